@@ -1,0 +1,133 @@
+clkpath bench: forwarded-clock receive path clkrx -> clkbuf -> div4, D_rx, duty, skew, tdiv, energy, input capacitance. Run: python -m gapcap.runbench benches/clkpath_tb.sp --corner typical
+* What is measured
+*   The forwarded 1 GHz clock arrives as a low-swing differential pair: two complementary pulse
+*   sources (80 ps ramps, common mode 1.1 V) behind 100 ohm each, with 150 fF on each pin for the
+*   microbump pad and ESD. clkrx -> clkbuf -> div4 carry their lane loads: on each of ck and ck_b
+*   a slicer clock pin (15 fF, the slicer's estimate) and a deser1to4 clock pin (2.2 fF, measured
+*   at 1 GHz on deser1to4); div4 takes both ck and ck_b; clkbuf holds its own 20 fF wire estimate
+*   on each output and div4 its 20 fF on each output; the two deserialisers' ck250 pins and the
+*   logic's clk250 input are 10 fF on each div4 output.
+*   Three runs: 250 mV peak-to-peak per side (the figures without a suffix), 150 mV (_150mv)
+*   and 350 mV (_350mv). D_rx is from the input crossing (in_p - in_n = 0) to ck at vdd/2,
+*   rising and falling edges averaged; duty is ck's high time over its period at vdd/2;
+*   ck_skew is the larger gap between ck and ck_b crossing vdd/2 at either edge; tdiv is from
+*   ck rising to ck250 rising at vdd/2 (tdiv_ps; the deserialisers sample ck250_b's falling
+*   edge, which the bench checks is within a few ps of it: ck250_pair_skew_ps).
+*   An AC run at 1 GHz about the operating point gives clkrx's input capacitance per side.
+*   Energies per ns come from each block's own supply, averaged over 10 ns of clocking.
+* Good: duty 47..53 %, ck_skew < 10 ps, cin_p_ff <= 15 fF, D_rx stated, tdiv stated.
+
+.include spice/clkrx.spice
+.include spice/clkbuf.spice
+.include spice/div4.spice
+
+.param swing=0.25 cm=1.1 tr_in=80p
+
+vdd_rx vdd_rx 0 {vdd}
+vdd_buf vdd_buf 0 {vdd}
+vdd_div vdd_div 0 {vdd}
+
+* low-swing forwarded clock: in_p rises at 0.5 ns + k ns
+vsp src_p 0 pulse({cm-swing/2} {cm+swing/2} 0.5n {tr_in} {tr_in} {0.5n-tr_in} 1n) ac 1
+vsn src_n 0 pulse({cm+swing/2} {cm-swing/2} 0.5n {tr_in} {tr_in} {0.5n-tr_in} 1n)
+rsp src_p pad_p 100
+rsn src_n pad_n 100
+cpad_p pad_p 0 150f
+cpad_n pad_n 0 150f
+* zero-volt sources read the current into clkrx's input pins
+vin_p pad_p in_p 0
+vin_n pad_n in_n 0
+
+xdut in_p in_n rx_out rx_out_b vdd_rx 0 clkrx
+xbuf rx_out rx_out_b ck ck_b vdd_buf 0 clkbuf
+cslc_e ck 0 15f
+cslc_o ck_b 0 15f
+cdes_e ck 0 2.2f
+cdes_o ck_b 0 2.2f
+vrst rst 0 pwl(0 0 4.2n 0 4.23n {vdd} 8.2n {vdd} 8.23n 0)
+xdiv ck ck_b rst ck250 ck250_b vdd_div 0 div4
+cl250 ck250 0 10f
+cl250b ck250_b 0 10f
+
+.control
+set num_threads=1
+$ input capacitance per side at 1 GHz about the operating point (in_p driven, in_n held by its source)
+op
+ac lin 1 1e9 1e9
+let cin = abs(imag(i(vin_p)/v(in_p)))/(2*3.14159265*1e9)*1e15
+echo "cin_p_ff = $&cin"
+foreach sw 0.25 0.15 0.35
+  alterparam swing=$sw
+  reset
+  tran 2p 24n
+  let vhh = v(vdd_rx)[0]/2
+  set vhs = "$&vhh"
+  let vd = v(in_p) - v(in_n)
+  meas tran t_ir when vd=0 rise=1 td=14n
+  meas tran t_if when vd=0 fall=1 td=14n
+  meas tran t_cr when v(ck)=$vhs rise=1 td=$&t_ir
+  meas tran t_cf when v(ck)=$vhs fall=1 td=$&t_if
+  meas tran t_cf1 when v(ck)=$vhs fall=1 td=$&t_cr
+  meas tran t_cr2 when v(ck)=$vhs rise=2 td=$&t_ir
+  meas tran t_bf when v(ck_b)=$vhs fall=1 td=$&t_ir
+  meas tran t_br when v(ck_b)=$vhs rise=1 td=$&t_if
+  meas tran t_br1 when v(ck_b)=$vhs rise=1 td=$&t_bf
+  meas tran t_bf2 when v(ck_b)=$vhs fall=2 td=$&t_ir
+  let d_r = (t_cr - t_ir)*1e12
+  let d_f = (t_cf - t_if)*1e12
+  let d_rx = (d_r + d_f)/2
+  let duty = (t_cf1 - t_cr)/(t_cr2 - t_cr)*100
+  let duty_b = (t_bf2 - t_br1)/(t_bf2 - t_bf)*100
+  let sk1 = abs(t_cr - t_bf)*1e12
+  let sk2 = abs(t_cf - t_br)*1e12
+  let skew = sk1
+  if sk2 > sk1
+    let skew = sk2
+  end
+  $ tdiv: both ck250 edges against the ck rising edge just before each
+  meas tran t_4f when v(ck250)=$vhs fall=1 td=14n
+  meas tran t_4r when v(ck250)=$vhs rise=1 td=14n
+  let t0 = t_4f - 0.9n
+  meas tran t_k4f when v(ck)=$vhs rise=1 td=$&t0
+  let t0 = t_4r - 0.9n
+  meas tran t_k4r when v(ck)=$vhs rise=1 td=$&t0
+  meas tran t_4p when v(ck250)=$vhs rise=2 td=14n
+  let t0 = t_4r - 0.5n
+  meas tran t_4bf when v(ck250_b)=$vhs fall=1 td=$&t0
+  let tdiv_f = (t_4f - t_k4f)*1e12
+  let tdiv_r = (t_4r - t_k4r)*1e12
+  let per250 = (t_4p - t_4r)*1e9
+  let sk250 = abs(t_4bf - t_4r)*1e12
+  meas tran i_rx avg i(vdd_rx) from=14n to=24n
+  meas tran i_buf avg i(vdd_buf) from=14n to=24n
+  meas tran i_div avg i(vdd_div) from=14n to=24n
+  let e_rx = -i_rx*vhh*2*1e3
+  let e_buf = -i_buf*vhh*2*1e3
+  let e_div = -i_div*vhh*2*1e3
+  let swv = $sw
+  if swv > 0.3
+    set sfx = "_350mv"
+  else
+    if swv < 0.2
+      set sfx = "_150mv"
+    else
+      set sfx = ""
+    end
+  end
+  echo "D_rx_ps$sfx = $&d_rx"
+  echo "D_rx_rise_ps$sfx = $&d_r"
+  echo "D_rx_fall_ps$sfx = $&d_f"
+  echo "duty_pct$sfx = $&duty"
+  echo "duty_b_pct$sfx = $&duty_b"
+  echo "ck_skew_ps$sfx = $&skew"
+  echo "tdiv_ps$sfx = $&tdiv_r"
+  echo "tdiv_fall_ps$sfx = $&tdiv_f"
+  echo "tdiv_rise_ps$sfx = $&tdiv_r"
+  echo "ck250_period_ns$sfx = $&per250"
+  echo "ck250_pair_skew_ps$sfx = $&sk250"
+  echo "e_clkrx_pj_per_ns$sfx = $&e_rx"
+  echo "e_clkbuf_pj_per_ns$sfx = $&e_buf"
+  echo "e_div4_pj_per_ns$sfx = $&e_div"
+end
+.endc
+.end

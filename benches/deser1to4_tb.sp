@@ -1,0 +1,336 @@
+deser1to4 bench: two deserialisers on one div4, words, latency and timing margins. Run: python -m gapcap.runbench benches/deser1to4_tb.sp --corner typical
+* What is measured
+*   A 1 GHz CMOS clock (pulse, 25 ps ramps, behind 100 ohm) drives clkbuf, which gives ck/ck_b
+*   with their lane loads: a slicer clock pin (15 fF, the slicer's estimate), a deser1to4 and a
+*   div4 clock pin, and clkbuf's own 20 fF wire estimate. div4 gives ck250/ck250_b to BOTH
+*   deserialisers: xdes_e (even: bit clock ck) and xdes_o (odd: bit clock ck_b).
+*   The data inputs mimic the slicers' SR-latch outputs: PWL sources (40 ps ramps, behind
+*   100 ohm) that change tdd_clk (150 ps) after each instance's own clock rising edge at the
+*   slicer pin; each carries its own part of a PRBS7 stream (bits listed below).
+*   div4 is clocked by a copy of clkbuf (xbuf_div, same loads: a div4, a 15 fF slicer pin and a
+*   2.2 fF cap for the deser clock pin, measured at 1 GHz) fed by a copy of the clock source that
+*   leads or lags by tsh. In the nominal run tsh = 0 and the copy's ck is the deserialisers' ck
+*   (the bench prints the difference). The main clkbuf carries a second div4 as the load of the
+*   div4 clock pin, so both clkbuf copies see the same load.
+* Runs
+*   1. nominal: 16 words per instance (64 bits each). The bench finds the alignment (index in the
+*      source stream of the bit that comes out on q0 in the first word checked) by the fewest
+*      wrong bits, and prints the wrong bits at that alignment (bad_bits_e, bad_bits_o; the name
+*      avoids the word "error", which the design-time runner reads as a simulator failure), the
+*      latency, the word window, tdiv, energies and the timing windows at the flop pins.
+*   2. late:  ck250 (div4's clock) 100 ps late AND both data streams 100 ps late.
+*   3. early: ck250 100 ps early AND both data streams 100 ps early.
+*      Runs 2 and 3 check 5 words per instance at the nominal alignment: zero wrong bits in both
+*      runs shows at least 100 ps of setup and of hold, for both instances, on the word-clock
+*      sampling (ck250 into the bit-clock domain) and on the data capture.
+* Good: bad_bits_* = 0 in every run, align_* the same in every run (runs 2 and 3 use run 1's),
+*   windows well above 100 ps.
+* Even bits: 111111100000010000011000010100011110010001011001110101001111101000011100010010011011010110111101
+* Odd bits:  100011010010111011100110010101011111110000001000001100001010001111001000101100111010100111110100
+
+.include spice/clkbuf.spice
+.include spice/div4.spice
+.include spice/deser1to4.spice
+
+.param tsh=0 tsh_d=0 tr_d=40p tdd_clk=150p tbuf_est=84p
+* tdd: from a clock source edge to the start of the data ramp, so that the data crosses vdd/2
+*   tdd_clk after the clock at the slicer pin (clkbuf delay tbuf_est; checked: d_after_clock_*)
+.param tdd={tbuf_est+tdd_clk-tr_d/2+tsh_d}
+
+* supplies: one per block so that each energy can be read
+vdd vdd 0 {vdd}
+vdd_buf vdd_buf 0 {vdd}
+vdd_div vdd_div 0 {vdd}
+vdd_e vdd_e 0 {vdd}
+vdd_o vdd_o 0 {vdd}
+
+* 1 GHz CMOS clock behind 100 ohm into clkbuf (rising edges at 0.5 ns + k ns)
+vck ck_src 0 pulse(0 {vdd} 0.5n 25p 25p 0.475n 1n)
+vckb ck_src_b 0 pulse({vdd} 0 0.5n 25p 25p 0.475n 1n)
+rck ck_src ck_in 100
+rckb ck_src_b ck_in_b 100
+xbuf ck_in ck_in_b ck ck_b vdd_buf 0 clkbuf
+* slicer clock pins (15 fF each, the slicer's estimate)
+cslc_e ck 0 15f
+cslc_o ck_b 0 15f
+* a div4 as the load of the div4 clock pins (outputs loaded like the real one)
+xdiv_load ck ck_b rst ck250_load ck250_b_load vdd 0 div4
+cl250_load ck250_load 0 10f
+cl250b_load ck250_b_load 0 10f
+* zero-volt sources name each instance's bit clock (ckx_e = ck, ckx_o = ck_b)
+vckx_e ck ckx_e 0
+vckx_o ck_b ckx_o 0
+
+* div4's own copy of the clock, shifted by tsh
+vckd ckd_src 0 pulse(0 {vdd} {0.5n+tsh} 25p 25p 0.475n 1n)
+vckdb ckd_src_b 0 pulse({vdd} 0 {0.5n+tsh} 25p 25p 0.475n 1n)
+rckd ckd_src ckd_in 100
+rckdb ckd_src_b ckd_in_b 100
+xbuf_div ckd_in ckd_in_b ckdv ckdv_b vdd 0 clkbuf
+cslcd ckdv 0 15f
+cslcdb ckdv_b 0 15f
+cdesd ckdv 0 2.2f
+cdesdb ckdv_b 0 2.2f
+
+* reset: high from 3.2 ns to 9.2 ns, released between two ck rising edges
+vrst rst 0 pwl(0 0 3.2n 0 3.23n {vdd} 9.2n {vdd} 9.23n 0)
+xdut ckdv ckdv_b rst ck250 ck250_b vdd_div 0 div4
+* the logic's clk250 input and its wire (estimate): 10 fF on each phase
+cl250 ck250 0 10f
+cl250b ck250_b 0 10f
+
+* slicer-output mimics: bit k of the even stream follows ck rising k, of the odd stream ck_b rising k
+vde dsrc_e 0 pwl(
++ 0 {vdd} {7.5n+tdd} {vdd} {7.5n+tdd+tr_d} 0 {13.5n+tdd} 0 {13.5n+tdd+tr_d} {vdd} {14.5n+tdd} {vdd} {14.5n+tdd+tr_d} 0 {19.5n+tdd} 0 {19.5n+tdd+tr_d} {vdd}
++ {21.5n+tdd} {vdd} {21.5n+tdd+tr_d} 0 {25.5n+tdd} 0 {25.5n+tdd+tr_d} {vdd} {26.5n+tdd} {vdd} {26.5n+tdd+tr_d} 0 {27.5n+tdd} 0 {27.5n+tdd+tr_d} {vdd} {28.5n+tdd} {vdd} {28.5n+tdd+tr_d} 0
++ {31.5n+tdd} 0 {31.5n+tdd+tr_d} {vdd} {35.5n+tdd} {vdd} {35.5n+tdd+tr_d} 0 {37.5n+tdd} 0 {37.5n+tdd+tr_d} {vdd} {38.5n+tdd} {vdd} {38.5n+tdd+tr_d} 0 {41.5n+tdd} 0 {41.5n+tdd+tr_d} {vdd}
++ {42.5n+tdd} {vdd} {42.5n+tdd+tr_d} 0 {43.5n+tdd} 0 {43.5n+tdd+tr_d} {vdd} {45.5n+tdd} {vdd} {45.5n+tdd+tr_d} 0 {47.5n+tdd} 0 {47.5n+tdd+tr_d} {vdd} {50.5n+tdd} {vdd} {50.5n+tdd+tr_d} 0
++ {51.5n+tdd} 0 {51.5n+tdd+tr_d} {vdd} {52.5n+tdd} {vdd} {52.5n+tdd+tr_d} 0 {53.5n+tdd} 0 {53.5n+tdd+tr_d} {vdd} {54.5n+tdd} {vdd} {54.5n+tdd+tr_d} 0 {56.5n+tdd} 0 {56.5n+tdd+tr_d} {vdd}
++ {61.5n+tdd} {vdd} {61.5n+tdd+tr_d} 0 {62.5n+tdd} 0 {62.5n+tdd+tr_d} {vdd} {63.5n+tdd} {vdd} {63.5n+tdd+tr_d} 0 {67.5n+tdd} 0 {67.5n+tdd+tr_d} {vdd} {70.5n+tdd} {vdd} {70.5n+tdd+tr_d} 0
++ {73.5n+tdd} 0 {73.5n+tdd+tr_d} {vdd} {74.5n+tdd} {vdd} {74.5n+tdd+tr_d} 0 {76.5n+tdd} 0 {76.5n+tdd+tr_d} {vdd} {77.5n+tdd} {vdd} {77.5n+tdd+tr_d} 0 {79.5n+tdd} 0 {79.5n+tdd+tr_d} {vdd}
++ {81.5n+tdd} {vdd} {81.5n+tdd+tr_d} 0 {82.5n+tdd} 0 {82.5n+tdd+tr_d} {vdd} {84.5n+tdd} {vdd} {84.5n+tdd+tr_d} 0 {85.5n+tdd} 0 {85.5n+tdd+tr_d} {vdd} {86.5n+tdd} {vdd} {86.5n+tdd+tr_d} 0
++ {87.5n+tdd} 0 {87.5n+tdd+tr_d} {vdd} {89.5n+tdd} {vdd} {89.5n+tdd+tr_d} 0 {90.5n+tdd} 0 {90.5n+tdd+tr_d} {vdd} {94.5n+tdd} {vdd} {94.5n+tdd+tr_d} 0 {95.5n+tdd} 0 {95.5n+tdd+tr_d} {vdd}
++ )
+vdo dsrc_o 0 pwl(
++ 0 {vdd} {2n+tdd} {vdd} {2n+tdd+tr_d} 0 {5n+tdd} 0 {5n+tdd+tr_d} {vdd} {7n+tdd} {vdd} {7n+tdd+tr_d} 0 {8n+tdd} 0 {8n+tdd+tr_d} {vdd}
++ {9n+tdd} {vdd} {9n+tdd+tr_d} 0 {11n+tdd} 0 {11n+tdd+tr_d} {vdd} {12n+tdd} {vdd} {12n+tdd+tr_d} 0 {13n+tdd} 0 {13n+tdd+tr_d} {vdd} {16n+tdd} {vdd} {16n+tdd+tr_d} 0
++ {17n+tdd} 0 {17n+tdd+tr_d} {vdd} {20n+tdd} {vdd} {20n+tdd+tr_d} 0 {22n+tdd} 0 {22n+tdd+tr_d} {vdd} {24n+tdd} {vdd} {24n+tdd+tr_d} 0 {26n+tdd} 0 {26n+tdd+tr_d} {vdd}
++ {27n+tdd} {vdd} {27n+tdd+tr_d} 0 {28n+tdd} 0 {28n+tdd+tr_d} {vdd} {29n+tdd} {vdd} {29n+tdd+tr_d} 0 {30n+tdd} 0 {30n+tdd+tr_d} {vdd} {31n+tdd} {vdd} {31n+tdd+tr_d} 0
++ {32n+tdd} 0 {32n+tdd+tr_d} {vdd} {39n+tdd} {vdd} {39n+tdd+tr_d} 0 {45n+tdd} 0 {45n+tdd+tr_d} {vdd} {46n+tdd} {vdd} {46n+tdd+tr_d} 0 {51n+tdd} 0 {51n+tdd+tr_d} {vdd}
++ {53n+tdd} {vdd} {53n+tdd+tr_d} 0 {57n+tdd} 0 {57n+tdd+tr_d} {vdd} {58n+tdd} {vdd} {58n+tdd+tr_d} 0 {59n+tdd} 0 {59n+tdd+tr_d} {vdd} {60n+tdd} {vdd} {60n+tdd+tr_d} 0
++ {63n+tdd} 0 {63n+tdd+tr_d} {vdd} {67n+tdd} {vdd} {67n+tdd+tr_d} 0 {69n+tdd} 0 {69n+tdd+tr_d} {vdd} {70n+tdd} {vdd} {70n+tdd+tr_d} 0 {73n+tdd} 0 {73n+tdd+tr_d} {vdd}
++ {74n+tdd} {vdd} {74n+tdd+tr_d} 0 {75n+tdd} 0 {75n+tdd+tr_d} {vdd} {77n+tdd} {vdd} {77n+tdd+tr_d} 0 {79n+tdd} 0 {79n+tdd+tr_d} {vdd} {82n+tdd} {vdd} {82n+tdd+tr_d} 0
++ {83n+tdd} 0 {83n+tdd+tr_d} {vdd} {84n+tdd} {vdd} {84n+tdd+tr_d} 0 {85n+tdd} 0 {85n+tdd+tr_d} {vdd} {86n+tdd} {vdd} {86n+tdd+tr_d} 0 {88n+tdd} 0 {88n+tdd+tr_d} {vdd}
++ {93n+tdd} {vdd} {93n+tdd+tr_d} 0 {94n+tdd} 0 {94n+tdd+tr_d} {vdd} {95n+tdd} {vdd} {95n+tdd+tr_d} 0
++ )
+rde dsrc_e d_e 100
+rdo dsrc_o d_o 100
+
+xdes_e d_e ckx_e ck250 ck250_b q0_e q1_e q2_e q3_e vdd_e 0 deser1to4
+xdes_o d_o ckx_o ck250 ck250_b q0_o q1_o q2_o q3_o vdd_o 0 deser1to4
+* the logic's inputs and their wires (estimate): 10 fF on each output
+cq0e q0_e 0 10f
+cq1e q1_e 0 10f
+cq2e q2_e 0 10f
+cq3e q3_e 0 10f
+cq0o q0_o 0 10f
+cq1o q1_o 0 10f
+cq2o q2_o 0 10f
+cq3o q3_o 0 10f
+
+.control
+set num_threads=1
+$ bit streams and values carried between runs live in the const plot
+setplot const
+compose bits_e values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1
+compose bits_o values 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0
+let tld_e = 0
+let tld_o = 0
+let align_e = 0
+let align_o = 0
+let vh = 0
+let toff_e = 0
+let toff_o = 0.5n
+
+$ ---------------------------------------------------------------- run 1: nominal
+tran 4p 90n
+set tp = $curplot
+let const.vh = v(vdd)[0]/2
+let x = const.vh
+set vhs = "$&x"
+$ the deserialisers' ck against div4's copy (zero in the nominal run)
+meas tran t_ck when v(ck)=$vhs rise=1 td=30n
+meas tran t_ckdv when v(ckdv)=$vhs rise=1 td=30n
+let x = (t_ckdv - t_ck)*1e12
+echo "ck_copy_offset_ps = $&x"
+$ tdiv: ck250 edges after div4's own ck rising edge
+meas tran t_250f when v(ck250)=$vhs fall=1 td=30n
+meas tran t_250r when v(ck250)=$vhs rise=1 td=30n
+meas tran t_250bf when v(ck250_b)=$vhs fall=1 td=30n
+let t0 = t_250f - 0.9n
+meas tran t_ckf when v(ckdv)=$vhs rise=1 td=$&t0
+let t0 = t_250r - 0.9n
+meas tran t_ckr when v(ckdv)=$vhs rise=1 td=$&t0
+let x = (t_250f - t_ckf)*1e12
+echo "tdiv_fall_ps = $&x"
+let x = (t_250r - t_ckr)*1e12
+echo "tdiv_rise_ps = $&x"
+let t0 = t_250bf - 0.9n
+meas tran t_ckbf when v(ckdv)=$vhs rise=1 td=$&t0
+let x = (t_250bf - t_ckbf)*1e12
+echo "tdiv_b_fall_ps = $&x"
+let x = abs(t_250bf - t_250r)*1e12
+echo "ck250_pair_skew_ps = $&x"
+$ energies per ns over 48 ns (12 words) of PRBS data
+meas tran i_e avg i(vdd_e) from=40n to=88n
+meas tran i_o avg i(vdd_o) from=40n to=88n
+meas tran i_div avg i(vdd_div) from=40n to=88n
+meas tran i_buf avg i(vdd_buf) from=40n to=88n
+let x = -i_e*const.vh*2*1e3
+echo "e_deser_e_pj_per_ns = $&x"
+let x = -i_o*const.vh*2*1e3
+echo "e_deser_o_pj_per_ns = $&x"
+let x = -i_div*const.vh*2*1e3
+echo "e_div4_pj_per_ns = $&x"
+let x = -i_buf*const.vh*2*1e3
+echo "e_clkbuf_pj_per_ns = $&x"
+foreach inst e o
+  $ data at the pin: delay after the instance's clock rising edge
+  meas tran t_d when v(d_$inst)=$vhs cross=1 td=30n
+  let t0 = t_d - 0.9n
+  meas tran t_c when v(ckx_$inst)=$vhs rise=1 td=$&t0
+  let x = (t_d - t_c)*1e12
+  echo "d_after_clock_$inst{}_ps = $&x"
+  $ data-capture window at the first flop: its data (d_b) against its capture edge (ckn rising)
+  meas tran t_db when v(xdes_$inst{}.d_b)=$vhs cross=1 td=30n
+  let t0 = t_db - 1n
+  meas tran t_sp when v(xdes_$inst{}.ckn)=$vhs rise=1 td=$&t0
+  meas tran t_sn when v(xdes_$inst{}.ckn)=$vhs rise=1 td=$&t_db
+  let x = (t_sn - t_db)*1e12
+  echo "d_setup_window_$inst{}_ps = $&x"
+  let x = (t_db - t_sp)*1e12
+  echo "d_hold_window_$inst{}_ps = $&x"
+  $ word-clock window at r1: c250 rising (from ck250_b falling) against ckn rising
+  meas tran t_w when v(xdes_$inst{}.c250)=$vhs rise=1 td=30n
+  let t0 = t_w - 1n
+  meas tran t_wp when v(xdes_$inst{}.ckn)=$vhs rise=1 td=$&t0
+  meas tran t_wn when v(xdes_$inst{}.ckn)=$vhs rise=1 td=$&t_w
+  let x = (t_wn - t_w)*1e12
+  echo "ld_setup_window_$inst{}_ps = $&x"
+  let x = (t_w - t_wp)*1e12
+  echo "ld_hold_window_$inst{}_ps = $&x"
+  $ load enable and the word change after it
+  meas tran t_ld when v(xdes_$inst{}.ld)=$vhs rise=1 td=24n
+  let const.tld_$inst = t_ld
+  meas tran t_q0 when v(q0_$inst)=$vhs cross=1 td=$&t_ld
+  meas tran t_q1 when v(q1_$inst)=$vhs cross=1 td=$&t_ld
+  meas tran t_q2 when v(q2_$inst)=$vhs cross=1 td=$&t_ld
+  meas tran t_q3 when v(q3_$inst)=$vhs cross=1 td=$&t_ld
+  let t_w0 = t_q0
+  if t_q1 < t_w0
+    let t_w0 = t_q1
+  end
+  if t_q2 < t_w0
+    let t_w0 = t_q2
+  end
+  if t_q3 < t_w0
+    let t_w0 = t_q3
+  end
+  if t_w0 > t_ld + 2n
+    let t_w0 = t_w0 - 4n
+  end
+  let x = (t_w0 - t_ld)*1e12
+  echo "word_after_ld_$inst{}_ps = $&x"
+  let t0 = t_w0 - 4n
+  meas tran t_r when v(ck250)=$vhs rise=1 td=$&t0
+  let x = (t_w0 - t_r)*1e12
+  echo "word_change_after_ck250_rise_$inst{}_ps = $&x"
+  let const.align_$inst = t_w0
+end
+$ sample the words mid-window (ld rising + 3 ns + k*4 ns) and find the alignment
+linearize v(q0_e) v(q1_e) v(q2_e) v(q3_e) v(q0_o) v(q1_o) v(q2_o) v(q3_o)
+let dt = time[1] - time[0]
+foreach inst e o
+  let qs = vector(64)
+  let k = 0
+  while k < 16
+    let ts = const.tld_$inst + 3n + k*4n
+    let idx = floor((ts - time[0])/dt + 0.5)
+    let j = 4*k
+    let qs[j] = 0
+    if v(q0_$inst)[idx] > const.vh
+      let qs[j] = 1
+    end
+    let qs[j+1] = 0
+    if v(q1_$inst)[idx] > const.vh
+      let qs[j+1] = 1
+    end
+    let qs[j+2] = 0
+    if v(q2_$inst)[idx] > const.vh
+      let qs[j+2] = 1
+    end
+    let qs[j+3] = 0
+    if v(q3_$inst)[idx] > const.vh
+      let qs[j+3] = 1
+    end
+    let k = k + 1
+  end
+  let bb = const.bits_$inst
+  let best = 65
+  let pbest = -1
+  let p = 0
+  while p < 32
+    let m = 0
+    let j = 0
+    while j < 64
+      let m = m + abs(qs[j] - bb[p+j])
+      let j = j + 1
+    end
+    if m < best
+      let best = m
+      let pbest = p
+    end
+    let p = p + 1
+  end
+  echo "bad_bits_$inst = $&best"
+  echo "checked_bits_$inst = 64"
+  echo "align_$inst = $&pbest"
+  $ latency: from q0's bit arriving at d (bit pbest) to the word at q0..q3
+  $ bit k of the even stream reaches d at 0.5 ns + k ns + tdd, of the odd stream 0.5 ns later
+  let tw = const.align_$inst
+  let const.align_$inst = pbest
+  let t_bit = 0.5n + pbest*1n + 84p + 150p
+  let t_bit = t_bit + const.toff_$inst
+  let x = (tw - t_bit)*1e12
+  echo "latency_first_bit_$inst{}_ps = $&x"
+end
+
+$ ---------------------------------------------------------------- runs 2 and 3: shifted
+foreach shs 100p -100p
+  alterparam tsh=$shs
+  alterparam tsh_d=$shs
+  reset
+  tran 4p 50n
+  linearize v(q0_e) v(q1_e) v(q2_e) v(q3_e) v(q0_o) v(q1_o) v(q2_o) v(q3_o)
+  let shv = $shs
+  let dt = time[1] - time[0]
+  foreach inst e o
+    $ the same words as run 1 (the load edge moves with ck250 by the shift)
+    let bb = const.bits_$inst
+    let m = 0
+    let k = 0
+    while k < 5
+      let ts = const.tld_$inst + 3n + k*4n + shv
+      let idx = floor((ts - time[0])/dt + 0.5)
+      let j = const.align_$inst + 4*k
+      let b = 0
+      if v(q0_$inst)[idx] > const.vh
+        let b = 1
+      end
+      let m = m + abs(b - bb[j])
+      let b = 0
+      if v(q1_$inst)[idx] > const.vh
+        let b = 1
+      end
+      let m = m + abs(b - bb[j+1])
+      let b = 0
+      if v(q2_$inst)[idx] > const.vh
+        let b = 1
+      end
+      let m = m + abs(b - bb[j+2])
+      let b = 0
+      if v(q3_$inst)[idx] > const.vh
+        let b = 1
+      end
+      let m = m + abs(b - bb[j+3])
+      let k = k + 1
+    end
+    if shv > 0
+      echo "bad_bits_late100_$inst = $&m"
+    else
+      echo "bad_bits_early100_$inst = $&m"
+    end
+  end
+end
+.endc
+.end

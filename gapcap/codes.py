@@ -1,0 +1,48 @@
+"""Route presets: the driver, load and trim codes of each route.
+
+These are the register presets of the first lane (the values the register block will hold at
+reset for each route). Until the training logic runs on the model, the lane is run with these
+presets; the reason for each value is in the capacitive driver's design note (docs/driver.md)
+and in the headers of spice/capdrv.spice and spice/rxterm.spice.
+
+A code is a tuple of bits, LSB first, as the SPICE pins are numbered (cs0 cs1 ...).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class RouteCodes:
+    """Codes of one route: Cs segments, Gm segments, RL segments (LSB first)."""
+
+    route: str
+    len_mm: float
+    cs_code: int
+    gm_code: int
+    rl_code: int
+
+    def bits(self, name: str, width: int) -> list[int]:
+        value = getattr(self, f"{name}_code")
+        if not 0 <= value < (1 << width):
+            raise ValueError(f"{name}_code {value} does not fit {width} bits")
+        return [(value >> k) & 1 for k in range(width)]
+
+
+CS_BITS, GM_BITS, RL_BITS, TRIM_BITS = 4, 3, 3, 6
+
+# Filled from the driver's design runs (benches/driver_line_tb.sp at typical); see docs/driver.md.
+PRESETS = {
+    "long": RouteCodes("long", 8.0, cs_code=15, gm_code=7, rl_code=7),
+    "short": RouteCodes("short", 2.0, cs_code=7, gm_code=3, rl_code=7),
+}
+
+# Trim DAC mid code: sign-magnitude, magnitude 0 (no trim capacitance on either side).
+TRIM_MID = 0
+
+
+def trim_bits(code: int) -> list[int]:
+    """Six trim bits, LSB first: trim0..trim4 magnitude, trim5 sign."""
+    if not 0 <= code < (1 << TRIM_BITS):
+        raise ValueError(f"trim code {code} does not fit {TRIM_BITS} bits")
+    return [(code >> k) & 1 for k in range(TRIM_BITS)]

@@ -1,0 +1,284 @@
+"""The lane bench: PRBS7 through the whole transistor lane, at one corner.
+
+    python -m gapcap.lane                       # under signoff: reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST
+    python -m gapcap.lane --corner typical      # while designing: kit header and spice/<cell>.spice
+
+What it runs (one ngspice transient, one thread):
+    bench   8 parallel PRBS7 bits a word at 250 MHz (d0 sent first) into ser8to4 through 200-ohm
+            sources with 30-ps ramps; clock phases ck250, ck500, ck1g and complements, and the
+            quadrature ck_q (ck1g 250 ps late) for the forwarded clock, each behind 50 ohm with
+            30-ps ramps; the aggressor pair driven with PRBS9 at 2 Gb/s through its own predriver
+            and capacitive driver; the route's codes; div4 reset for the first t_rst.
+    lane    spice/lane.spice: lane_tx, pads, channel (len_mm), pads, lane_rx; clk_tx, pads, its
+            own channel, pads, clk_rx; each block group on its own supply.
+What it measures (figures printed as `name = number`):
+    errors, bits   the words of both deserialisers, read at the settled phase of each word,
+                   interleaved (even slicer, odd slicer) and aligned once against the sent PRBS7;
+                   then every bit of the overlap is compared
+    eye_mv, eye_ui the slicer-input eye (v(rx_p) - v(rx_n)), differential, at the best phase:
+                   inner height in mV and the width over which it is open, in UI, over the
+                   compared bits (gapcap.eye)
+    energy_pj      supply energy per bit over whole words after start-up: vdd_tx (4:1 stage,
+                   predriver, driver) + vdd_rx (load, slicers, deserialisers) + vdd_cb (the slicers'
+                   clock buffers) + 1/16 of the clock lane (vdd_cl transmit, vdd_ck receive)
+    cpu_s_per_bit  ngspice's CPU time over the bits simulated
+The ngspice step (tmax) and tolerances are constants below. A failed simulation exits non-zero.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import resource
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import align, codes, corners, energy, eye, prbs, spice, words
+
+ROOT = spice.ROOT
+T_UI_S = 500e-12
+T_WORD_S = 8 * T_UI_S  # 8 bits a 250-MHz word
+T_EDGE_S = 30e-12  # bench ramps, 0 to 100 %
+R_CLOCK_OHM = 50.0
+R_DATA_OHM = 200.0
+T_RST_S = 6e-9  # div4 held in reset while the received clock starts
+TMAX_S = 10e-12  # the transient's largest step: 1/50 UI, 1/3 of the bench edges
+OPTIONS = "reltol=2e-3 abstol=1e-12 vntol=1e-6 method=gear"
+# Included by the deck: the bench models (pad, channel), the slicer's trim DAC (inside slicer, not a
+# listed cell) and the levels above the cells.
+LEVELS = ["pad", "channel", "trimdac", "lane_tx", "clk_tx", "lane_rx", "clk_rx", "lane"]
+SUPPLIES = ["vdd_ser", "vdd_tx", "vdd_rx", "vdd_cb", "vdd_ck", "vdd_cl", "vdd_agg", "vdd_pad"]
+CLOCK_LANE_SHARE = 1.0 / 16.0  # the forwarded clock serves 16 bits
+# supplies whose energy is reported (vdd_pad carries only the ESD diodes' leakage)
+ENERGY_SUPPLIES = ["vdd_ser", "vdd_tx", "vdd_rx", "vdd_cb", "vdd_ck", "vdd_cl", "vdd_agg"]
+
+
+@dataclass
+class LaneSetup:
+    route: str = "long"
+    n_words: int = 36  # 288 bits sent
+    skip_words: int = 3  # start-up (div4 reset, first words): not compared; 264 bits compared
+    max_lag_bits: int = 100  # latency search, below PRBS7's period of 127
+    seed: int = 0x7F
+    agg_seed: int = 0x1AB
+
+
+def _cells() -> list[str]:
+    cfg = tomllib.loads((ROOT / "signoff" / "gapcap.toml").read_text())
+    return list(cfg["library"]["cells"])
+
+
+def _pwl(times_s, values_v) -> str:
+    pts = " ".join(f"{t * 1e9:.4f}n {v}" for t, v in zip(times_s, values_v))
+    return f"pwl({pts})"
+
+
+def _bits_pwl(bits, t_first_s, t_bit_s, hi="{vdd}") -> str:
+    """PWL of a bit sequence: bit k holds from t_first + k*t_bit; ramps T_EDGE centred on changes."""
+    t = [0.0]
+    v = [hi if bits[0] else "0"]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            tc = t_first_s + k * t_bit_s
+            t += [tc - T_EDGE_S / 2, tc + T_EDGE_S / 2]
+            v += [hi if bits[k - 1] else "0", hi if bits[k] else "0"]
+    return _pwl(t, v)
+
+
+def _clock(name, period_s, delay_s, invert=False) -> str:
+    """A bench clock behind R_CLOCK_OHM: rising edges (50 %) at delay + k*period."""
+    lo, hi = ("{vdd}", "0") if invert else ("0", "{vdd}")
+    td = delay_s - T_EDGE_S / 2
+    while td < 0:
+        td += period_s
+    pw = period_s / 2 - T_EDGE_S
+    return (f"v{name} {name}_src 0 pulse({lo} {hi} {td * 1e9:.4f}n {T_EDGE_S * 1e12:.1f}p "
+            f"{T_EDGE_S * 1e12:.1f}p {pw * 1e9:.4f}n {period_s * 1e9:.4f}n)\n"
+            f"r{name} {name}_src {name} {R_CLOCK_OHM}\n")
+
+
+def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, dict]:
+    """The lane deck and what the analysis needs to know about it."""
+    route = codes.PRESETS[setup.route]
+    n_bits = 8 * setup.n_words
+    sent = prbs.prbs7(n_bits, seed=setup.seed)
+    w = prbs.to_words(sent, 8)
+    t_sample0 = T_WORD_S  # word k is sampled by ser8to4 at ck250 rising, t = (k + 1) * 4 ns
+    t_stop = t_sample0 + setup.n_words * T_WORD_S + 16e-9  # drain: serialiser, line, deserialisers
+    lines = [f"* gapcap lane bench: PRBS7, {setup.route} route ({route.len_mm:g} mm), transistors",
+             f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / ('benches/standin' if lv in standin else 'spice') / (lv + '.spice')}"
+              for lv in LEVELS]
+    lines.append(f".options {OPTIONS}")
+    for s in SUPPLIES:
+        lines.append(f"v{s} {s} 0 {{vdd}}")
+    lines.append("vhi code_hi 0 {vdd}")
+    # clocks: rising edges aligned at t = k*period (ck250 at 4k ns, ck500 at 2k ns, ck1g at k ns)
+    clk = ""
+    for name, period in (("ck250", 4e-9), ("ck500", 2e-9), ("ck1g", 1e-9)):
+        clk += _clock(name, period, period)
+        clk += _clock(name + "_b", period, period, invert=True)
+    clk += _clock("ck_q", 1e-9, 1e-9 + T_UI_S / 2)
+    clk += _clock("ck_qb", 1e-9, 1e-9 + T_UI_S / 2, invert=True)
+    lines.append(clk.rstrip())
+    # data words: word k is set at the ck250 falling edge before its sampling edge
+    for i in range(8):
+        lines.append(f"vd{i} d{i}_src 0 {_bits_pwl(w[:, i], t_sample0 - T_WORD_S / 2, T_WORD_S)}")
+        lines.append(f"rd{i} d{i}_src d{i} {R_DATA_OHM}")
+    # aggressor: PRBS9, uncorrelated with the data, changing 100 ps after ck1g edges
+    agg = prbs.prbs(int(t_stop / T_UI_S) + 2, 9, setup.agg_seed)
+    lines.append(f"vagg agg_src 0 {_bits_pwl(agg, 100e-12, T_UI_S)}")
+    lines.append(f"vaggb aggb_src 0 {_bits_pwl(1 - agg, 100e-12, T_UI_S)}")
+    lines.append(f"ragg agg_src agg_in {R_DATA_OHM}")
+    lines.append(f"raggb aggb_src agg_in_b {R_DATA_OHM}")
+    # static codes through 1 kohm, as register outputs would hold them
+    code_nets = {}
+    for name, width in (("cs", codes.CS_BITS), ("gm", codes.GM_BITS), ("rl", codes.RL_BITS)):
+        for k, b in enumerate(route.bits(name, width)):
+            code_nets[f"{name}{k}"] = b
+    code_nets["idle"] = 0
+    for k, b in enumerate(codes.trim_bits(codes.TRIM_MID)):
+        code_nets[f"te{k}"] = b
+        code_nets[f"to{k}"] = b
+    for net, b in code_nets.items():
+        lines.append(f"rc_{net} {'code_hi' if b else '0'} {net} 1k")
+    lines.append(f"vrst rst_src 0 pwl(0 {{vdd}} {T_RST_S * 1e9:.3f}n {{vdd}} "
+                 f"{(T_RST_S + T_EDGE_S) * 1e9:.3f}n 0)")
+    lines.append("rrst rst_src rst 1k")
+    ports = ("d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250_b ck500 ck500_b ck1g ck1g_b ck_q ck_qb "
+             "agg_in agg_in_b cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle rl0 rl1 rl2 "
+             "te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst "
+             "qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 " + " ".join(SUPPLIES) + " 0")
+    lines.append(f"xlane {ports} lane len_mm={route.len_mm:g}")
+    qn = [f"qe{k}" for k in range(4)] + [f"qo{k}" for k in range(4)]
+    vecs_q = " ".join(f"v({n})" for n in qn) + " v(xlane.ck250r)"
+    vecs_a = "v(xlane.rx_p) v(xlane.rx_n)"
+    vecs_i = " ".join(f"i(v{s})" for s in SUPPLIES)
+    lines += [f".tran 1p {t_stop * 1e9:.3f}n 0 {TMAX_S * 1e12:.1f}p", ".control",
+              "set num_threads=1", "run", "rusage time",
+              f"wrdata lane_q.txt {vecs_q}", f"wrdata lane_rx.txt {vecs_a}",
+              f"wrdata lane_i.txt {vecs_i}", f"wrdata lane_vdd.txt v(vdd_tx)",
+              "echo lane_done = 1", ".endc", ".end"]
+    info = {"sent": sent, "qn": qn, "t_stop": t_stop, "t_sample0": t_sample0}
+    return "\n".join(lines) + "\n", info
+
+
+def analyse(setup: LaneSetup, run_dir: Path, info: dict, vdd: float) -> dict:
+    """Figures of one lane run from its waveform files."""
+    qn = info["qn"]
+    q = spice.read_wrdata(run_dir / "lane_q.txt", qn + ["ck250r"])
+    t = q["time"]
+    t_from = info["t_sample0"] + setup.skip_words * T_WORD_S
+    # the word clock's rising edges after reset give the reference; the words are read mid-gap
+    ck_edges = words.crossings_s(t, q["ck250r"], vdd / 2)
+    rising = [tc for tc in ck_edges if tc > t_from and np.interp(tc + 20e-12, t, q["ck250r"]) > vdd / 2]
+    if not rising:
+        raise spice.SimulationError("the received word clock (div4) never rises after start-up")
+    t_ref = rising[0]
+    # each deserialiser gives 4 bits a word period (4 ns, the same as the transmit word)
+    phase, gap = words.sample_phase(t, [q[n] for n in qn], vdd / 2, t_ref, T_WORD_S, t_from)
+    t_first = t_ref + phase * T_WORD_S
+    n_words = int((t[-1] - t_first) // T_WORD_S) + 1
+    wq = words.sample_words(t, [q[n] for n in qn], vdd / 2, t_first, T_WORD_S, n_words)
+    even = wq[:, 0:4].reshape(-1)
+    odd = wq[:, 4:8].reshape(-1)
+    # the received words start when word skip_words is sampled at the transmitter, before it can
+    # arrive, so the received stream lags the compared part of the sent one (lag >= 0)
+    sent = info["sent"]
+    sent_cmp = sent[8 * setup.skip_words:]
+    al = align.align_halves(sent_cmp, even, odd, max_lag=setup.max_lag_bits)
+    out = {"errors": al.errors, "bits": al.compared, "word_settled_ui": gap * T_WORD_S / T_UI_S}
+    # slicer-input eye over the compared bits
+    a = spice.read_wrdata(run_dir / "lane_rx.txt", ["rx_p", "rx_n"])
+    vd = a["rx_p"] - a["rx_n"]
+    t_lo = info["t_sample0"]
+    t0 = eye.find_t0(a["time"], vd, T_UI_S, sent, t_lo, t_lo + 12e-9, 5e-12)
+    skip = setup.skip_words * 8
+    e = eye.eye(a["time"], vd, T_UI_S, sent, t0, skip_bits=skip)
+    out["eye_mv"] = e.height_v * 1e3
+    out["eye_ui"] = e.width_ui
+    # energy per bit over whole words after start-up
+    i = spice.read_wrdata(run_dir / "lane_i.txt", SUPPLIES)
+    t_a = t_from
+    n_bits_e = int((info["t_sample0"] + setup.n_words * T_WORD_S - t_a) // T_UI_S)
+    t_b = t_a + n_bits_e * T_UI_S
+    vsup = np.full_like(i["time"], vdd)
+    ej = {s: energy.energy_j(i["time"], vsup, -i[s], t_a, t_b) for s in ENERGY_SUPPLIES}
+    lane_j = ej["vdd_tx"] + ej["vdd_rx"] + ej["vdd_cb"] + CLOCK_LANE_SHARE * (ej["vdd_cl"] + ej["vdd_ck"])
+    out["energy_pj"] = lane_j / n_bits_e * 1e12
+    for s in ENERGY_SUPPLIES:
+        out[f"energy_{s}_pj"] = ej[s] / n_bits_e * 1e12
+    out["eye_t0_ns"] = t0 * 1e9
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="the lane bench (PRBS7 through the transistor lane)")
+    ap.add_argument("--corner", default=None, help="design-time run at a locked corner")
+    ap.add_argument("--route", default="long", choices=sorted(codes.PRESETS))
+    ap.add_argument("--words", type=int, default=LaneSetup.n_words)
+    ap.add_argument("--out", default=None)
+    ap.add_argument("--standin", default="", help="design-time bring-up only: comma-separated blocks "
+                    "taken from benches/standin/ instead of spice/ (refused under signoff)")
+    a = ap.parse_args(argv)
+    standin = [b for b in a.standin.split(",") if b]
+    if standin and a.corner is None:
+        print("lane: --standin is for design-time bring-up and is refused under signoff", file=sys.stderr)
+        return 2
+    setup = LaneSetup(route=a.route, n_words=a.words)
+    if a.corner is None:
+        try:
+            header = Path(os.environ["SIGNOFF_HEADER"])
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as err:
+            print(f"lane: {err.args[0]} is not set; give --corner for a design-time run", file=sys.stderr)
+            return 2
+    else:
+        run_dir = (Path(a.out) if a.out else ROOT / "build" / "lane" / f"{a.corner}_{a.route}").resolve()
+        run_dir.mkdir(parents=True, exist_ok=True)
+        header = run_dir / "header.spice"
+        header.write_text(corners.header(a.corner))
+        netlist = run_dir / "cells.spice"
+        blocks = _cells()
+        for b in standin:
+            if b not in blocks + LEVELS:
+                print(f"lane: --standin {b}: not a block of the lane", file=sys.stderr)
+                return 2
+        src = [(ROOT / "benches" / "standin" / f"{c}.spice") if c in standin else (ROOT / "spice" / f"{c}.spice")
+               for c in blocks if c not in LEVELS]
+        if standin:
+            src.insert(0, ROOT / "benches" / "standin" / "common.spice")
+        netlist.write_text("".join(p.read_text() for p in src))
+        vdd = corners.corners()[a.corner]["vdd"]
+    for p in (header, netlist):
+        if not p.is_file():
+            print(f"lane: {p} is missing", file=sys.stderr)
+            return 2
+    text, info = deck(setup, str(header), str(netlist), standin)
+    c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    w0 = time.time()
+    try:
+        spice.run_deck(text, run_dir, name="lane")
+        figs = analyse(setup, run_dir, info, vdd)
+    except (spice.SimulationError, ValueError) as err:
+        print(f"lane: {err}", file=sys.stderr)
+        return 1
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
+    figs["cpu_s_per_bit"] = cpu / (8 * setup.n_words)
+    print(f"lane: wall {time.time() - w0:.0f} s, cpu {cpu:.0f} s", file=sys.stderr)
+    for k in ("errors", "bits", "eye_mv", "eye_ui", "energy_pj", "cpu_s_per_bit"):
+        print(f"{k} = {figs[k]:.6g}")
+    with open(run_dir / "lane_figures.txt", "w") as fh:
+        for k, v in figs.items():
+            fh.write(f"{k} = {v:.6g}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+* lane -- one data bit of gapcap end to end, with the forwarded-clock lane and a neighbouring pair
+* Level (not a listed cell): includes of lane_tx, clk_tx, lane_rx, clk_rx and the bench models pad and
+*   channel are made by the deck.
+* Topology:
+*   data:  lane_tx ==tx pads== channel (len_mm) ==rx pads== lane_rx
+*   clock: clk_tx  ==tx pads== channel (its own instance, same route) ==rx pads== clk_rx -> ck, ck_b, ck250
+*   aggressor: the neighbouring pair of the data route, driven by the same predriver and capacitive driver
+*     from an uncorrelated bench PRBS (agg_in, agg_in_b) and loaded at the far end by pads and a receiver
+*     load; the clock route's neighbour is a quiet pair held by receiver loads at both ends.
+* Ports: d0..d7, bench clock phases, ck_q/ck_qb (quadrature 1 GHz for the forwarded clock), agg_in/agg_in_b
+*   (aggressor data, CMOS 2 Gb/s), the route's codes (cs, gm, idle, rl), trim codes te*/to*, rst (div4),
+*   the received words qe0..qe3, qo0..qo3; supplies per energy group: vdd_ser (8:4 stage), vdd_tx (4:1,
+*   predriver, driver), vdd_rx (load, slicers, deserialisers), vdd_cb (slicer clock buffers), vdd_ck (clock
+*   receive: load, clkrx, div4), vdd_cl (clock transmit), vdd_agg (the aggressor's driver and load),
+*   vdd_pad (the pads' ESD rail), vss.
+* Slicer inputs are rx_p/rx_n inside this level (v(xlane.rx_p)); the clock pins of the slicers are ck/ck_b.
+.subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250_b ck500 ck500_b ck1g ck1g_b ck_q ck_qb
++ agg_in agg_in_b cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle rl0 rl1 rl2
++ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst
++ qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3
++ vdd_ser vdd_tx vdd_rx vdd_cb vdd_ck vdd_cl vdd_agg vdd_pad vss params: len_mm=8
+* --- data bit
+xtx d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250_b ck500 ck500_b ck1g ck1g_b
++ cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle tx_p tx_n vdd_ser vdd_tx vss lane_tx
+xpad_txp bump_tx_p tx_p vdd_pad vss pad
+xpad_txn bump_tx_n tx_n vdd_pad vss pad
+xch bump_tx_p bump_tx_n bump_rx_p bump_rx_n agg_tx_p agg_tx_n agg_rx_p agg_rx_n vss channel len_mm={len_mm}
+xpad_rxp bump_rx_p rx_p vdd_pad vss pad
+xpad_rxn bump_rx_n rx_n vdd_pad vss pad
+xrx rx_p rx_n ck ck_b ck250r ck250r_b rl0 rl1 rl2
++ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5
++ qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 vdd_rx vss lane_rx
+* --- aggressor pair beside the data route
+xagg_pd agg_in agg_in_b agg_pd_p agg_pd_n vdd_agg vss predrv
+xagg_drv agg_pd_p agg_pd_n cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle agg_core_tx_p agg_core_tx_n vdd_agg vss capdrv
+xpad_atp agg_tx_p agg_core_tx_p vdd_pad vss pad
+xpad_atn agg_tx_n agg_core_tx_n vdd_pad vss pad
+xpad_arp agg_rx_p agg_core_rx_p vdd_pad vss pad
+xpad_arn agg_rx_n agg_core_rx_n vdd_pad vss pad
+xagg_term agg_core_rx_p agg_core_rx_n rl0 rl1 rl2 vdd_agg vss rxterm
+* --- forwarded clock
+xctx ck_q ck_qb cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle ctx_p ctx_n vdd_cl vss clk_tx
+xpad_ctp cbump_tx_p ctx_p vdd_pad vss pad
+xpad_ctn cbump_tx_n ctx_n vdd_pad vss pad
+xcch cbump_tx_p cbump_tx_n cbump_rx_p cbump_rx_n cq_tx_p cq_tx_n cq_rx_p cq_rx_n vss channel len_mm={len_mm}
+xpad_crp cbump_rx_p crx_p vdd_pad vss pad
+xpad_crn cbump_rx_n crx_n vdd_pad vss pad
+xcrx crx_p crx_n rl0 rl1 rl2 rst ck ck_b ck250r ck250r_b vdd_ck vdd_cb vss clk_rx
+* --- the clock route's quiet neighbour, held at the receiver loads' DC level at both ends
+xpad_qtp cq_tx_p cq_core_tx_p vdd_pad vss pad
+xpad_qtn cq_tx_n cq_core_tx_n vdd_pad vss pad
+xpad_qrp cq_rx_p cq_core_rx_p vdd_pad vss pad
+xpad_qrn cq_rx_n cq_core_rx_n vdd_pad vss pad
+xq_term_tx cq_core_tx_p cq_core_tx_n rl0 rl1 rl2 vdd_agg vss rxterm
+xq_term_rx cq_core_rx_p cq_core_rx_n rl0 rl1 rl2 vdd_agg vss rxterm
+.ends lane

@@ -1,0 +1,10 @@
+# Bring-up stand-ins
+
+Behavioural models (XSPICE flops and latches, B-source buffers, ideal R, C and Gm) with the ports of
+the leaf blocks, used only to close the lane bench (stimulus, PRBS compare, word alignment, eye and
+energy code) before the transistor blocks existed, and then swapped out one block at a time:
+
+    python -m gapcap.lane --corner typical --standin ser8to4,mux4to1,...
+
+They are never listed cells and never appear in a run that signoff makes: `gapcap.lane` refuses
+`--standin` when it runs under signoff (without `--corner`).
