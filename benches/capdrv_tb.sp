@@ -10,18 +10,24 @@
 *   (cs = 15, gm = 7) and gets a 1010 pattern at 2 Gb/s from 2 ns to 12 ns.
 * Printed (differential vdiff = v(tx_p) - v(tx_n); _long / _short):
 *   dc_mv      |vdiff| at the operating point (data static: the Gm/RL level, vdd*G*RL/(1+G*RL))
-*   hf_mv      vdiff 1 UI after the rising edge (the charge-sharing step, vdd*Cs/(Cs+Cwire))
+*   hf_mv      half the step of vdiff over the rising edge (from the operating point to 1 UI
+*              after the edge): the charge-sharing level, vdd*Cs/(Cs+Cwire) per side, that an eye
+*              of random data shows around its mean
+*   first_mv   vdiff 1 UI after the rising edge (= 2 hf_mv - dc_mv: the first bit after a long run)
 *   lvl32_mv   vdiff 32 UI after the rising edge (after 32 equal bits)
 *   lvl200_mv  vdiff 199 UI after the rising edge
-*   flat_pct   100 x dc_mv / hf_mv (100: Cs/Gm = RL*Cwire exactly)
+*   flat_pct   100 x dc_mv / hf_mv (100: Cs/Gm = RL*Cwire exactly; < 100: the DC level is lower than
+*              the edge's, a droop after long runs; > 100: the level grows after the edge)
 *   cm_mv      common mode at the operating point
 *   ecd_fj / epd_fj  energy per transition (both sides) from capdrv's and predrv's supplies,
 *              mean of the rising and the falling edge (windows of 1 ns from each edge)
 *   istat_ua   capdrv's supply current with static data (the Gm's DC current, both sides)
 *   idle_vpp_mv  peak-to-peak vdiff of the idle copy while its data toggles (should be ~0)
 *   idle_cm_mv   its common mode (rxterm's level with no Gm)
-*   idle_q_fc  charge into the idle copy's line capacitors over the toggling (should be ~0)
-* Good: flat_pct within ~10% of 100, lvl32 within 10% of hf, idle_vpp_mv < 1, idle_q_fc ~ 0.
+*   idle_dev_mv  largest deviation of either idle line side from its rest level while the data
+*              toggles (no charge reaches the line: glitches through the gate capacitances only)
+* Good: flat_pct within ~10% of 100 at typical; idle_vpp_mv and idle_dev_mv < 1 (the line at rest
+*   while the data toggles).
 .param cs_long=12 gm_long=6 rl_long=4 cs_short=6 gm_short=5 rl_short=3
 .param cw_long_pf=1.86 cw_short_pf=0.69
 .include spice/predrv.spice
@@ -88,15 +94,15 @@ cslc_n_s tx_n_s 0 5f
 * --- idle copy: every code bit on, idle = 1, long-route load
 xpd_i din_i dinb_i pd_p_i pd_n_i vdd_pd_i 0 predrv
 xdut_idle pd_p_i pd_n_i hi hi hi hi hi hi hi hi tx_p_i tx_n_i vdd_cd_i 0 capdrv
-vq_p tx_p_i txc_p_i 0
-vq_n tx_n_i txc_n_i 0
-cw_p_i txc_p_i 0 {cw_long_pf*1p}
-cw_n_i txc_n_i 0 {cw_long_pf*1p}
+cw_p_i tx_p_i 0 {cw_long_pf*1p}
+cw_n_i tx_n_i 0 {cw_long_pf*1p}
 xrt_i tx_p_i tx_n_i lo lo hi vdd_rx 0 rxterm
 .tran 5p 122n 0 20p
 .control
 set num_threads=1                                 $ one thread a run
 op
+let vd0_l = v(tx_p_l) - v(tx_n_l)
+let vd0_s = v(tx_p_s) - v(tx_n_s)
 let dc_mv_long = abs(v(tx_p_l) - v(tx_n_l))*1e3
 let dc_mv_short = abs(v(tx_p_s) - v(tx_n_s))*1e3
 let cm_mv_long = (v(tx_p_l) + v(tx_n_l))/2*1e3
@@ -104,6 +110,8 @@ let cm_mv_short = (v(tx_p_s) + v(tx_n_s))/2*1e3
 let istat_ua_long = -i(vcd_l)*1e6
 let istat_ua_short = -i(vcd_s)*1e6
 let idle_cm_mv = (v(tx_p_i) + v(tx_n_i))/2*1e3
+let rest_p = v(tx_p_i)
+let rest_n = v(tx_n_i)
 echo "dc_mv_long = $&dc_mv_long"
 echo "dc_mv_short = $&dc_mv_short"
 echo "cm_mv_long = $&cm_mv_long"
@@ -135,10 +143,14 @@ meas tran ecr_s integ pcd_s from=1.9n to=2.9n
 meas tran ecf_s integ pcd_s from=101.9n to=102.9n
 meas tran epr_s integ ppd_s from=1.9n to=2.9n
 meas tran epf_s integ ppd_s from=101.9n to=102.9n
-let iq = abs(i(vq_p)) + abs(i(vq_n))
-meas tran qi integ iq from=2n to=12n
-let hf_mv_long = hf_l*1e3
-let hf_mv_short = hf_s*1e3
+let dev_p = abs(v(tx_p_i) - op1.rest_p)
+let dev_n = abs(v(tx_n_i) - op1.rest_n)
+meas tran devp max dev_p from=2n to=12n
+meas tran devn max dev_n from=2n to=12n
+let first_mv_long = hf_l*1e3
+let first_mv_short = hf_s*1e3
+let hf_mv_long = (hf_l - op1.vd0_l)/2*1e3
+let hf_mv_short = (hf_s - op1.vd0_s)/2*1e3
 let lvl32_mv_long = l32_l*1e3
 let lvl32_mv_short = l32_s*1e3
 let lvl200_mv_long = l200_l*1e3
@@ -150,12 +162,17 @@ let epd_fj_long = (epr_l + epf_l)/2*1e15
 let ecd_fj_short = (ecr_s + ecf_s)/2*1e15
 let epd_fj_short = (epr_s + epf_s)/2*1e15
 let idle_vpp_mv = (imax - imin)*1e3
-let idle_q_fc = qi*1e15
+let idle_dev_mv = devp*1e3
+if devn > devp
+  let idle_dev_mv = devn*1e3
+end
 echo "hf_mv_long = $&hf_mv_long"
+echo "first_mv_long = $&first_mv_long"
 echo "lvl32_mv_long = $&lvl32_mv_long"
 echo "lvl200_mv_long = $&lvl200_mv_long"
 echo "flat_pct_long = $&flat_pct_long"
 echo "hf_mv_short = $&hf_mv_short"
+echo "first_mv_short = $&first_mv_short"
 echo "lvl32_mv_short = $&lvl32_mv_short"
 echo "lvl200_mv_short = $&lvl200_mv_short"
 echo "flat_pct_short = $&flat_pct_short"
@@ -164,6 +181,6 @@ echo "epd_fj_long = $&epd_fj_long"
 echo "ecd_fj_short = $&ecd_fj_short"
 echo "epd_fj_short = $&epd_fj_short"
 echo "idle_vpp_mv = $&idle_vpp_mv"
-echo "idle_q_fc = $&idle_q_fc"
+echo "idle_dev_mv = $&idle_dev_mv"
 .endc
 .end

@@ -1,10 +1,10 @@
 channel_pad_cap -- capacitance of one microbump pad with its ESD (spice/pad.spice); run: python -m gapcap.runbench benches/channel_pad_cap.sp --corner typical
 * What: the pin's capacitance at the line's DC level (1.1 V) and at the ends of its range
-*   (0.95 V and 1.25 V), and its split between the two kit ESD diodes and the bump's plain C.
+*   (0.95 V and 1.25 V).
 * How: a source at the pin with the DC level and ac 1 V, the core node open (it reaches the pin
 *   through the pad's series R), vdd from {vdd}; C = -Im(I(source)) / (2 pi f) at 1 GHz. The
-*   diodes' capacitances come from the operating point (@d[cd]) of xdut at 1.1 V.
-* Good: c_pad_ff_1v1 = 150 fF (+-5%) at typical; c_esd_* the diodes, c_bump_ff the rest.
+*   clamps' share is read by running it with the bump C set to 0 (46.5 fF at typical).
+* Good: c_pad_ff_1v1 = 150 fF (+-5%) at typical.
 .include spice/pad.spice
 
 vdd vdd 0 {vdd}
@@ -17,9 +17,6 @@ xdut_hi pin_hi core_hi vdd 0 pad
 
 .control
 set num_threads=1
-op
-let c_vss = @d.xdut.xd_esd_vss.dsky130_fd_pr__diode_pw2nd_05v5[cd] * 1e15   $ fF
-let c_vdd = 0   $ the PMOS clamp has no single [cd]: its share is the total less the others
 ac lin 10 0.1e9 1e9
 let cpad = -imag(i(vpin)) / (2 * pi * frequency) * 1e15      $ fF; i(v) flows into + terminal
 let cpad_lo = -imag(i(vpin_lo)) / (2 * pi * frequency) * 1e15
@@ -27,8 +24,5 @@ let cpad_hi = -imag(i(vpin_hi)) / (2 * pi * frequency) * 1e15
 meas ac c_pad_ff_1v1 find cpad at=1e9
 meas ac c_pad_ff_0v95 find cpad_lo at=1e9
 meas ac c_pad_ff_1v25 find cpad_hi at=1e9
-let c_bump = c_pad_ff_1v1 - op1.c_vss     $ op1: the operating-point plot; bump C and PMOS clamp
-echo "c_esd_vss_ff = $&op1.c_vss"
-echo "c_bump_and_clamp_ff = $&c_bump"
 .endc
 .end

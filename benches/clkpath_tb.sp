@@ -8,7 +8,8 @@ clkpath bench: forwarded-clock receive path clkrx -> clkbuf -> div4, D_rx, duty,
 *   on each output and div4 its 20 fF on each output; the two deserialisers' ck250 pins and the
 *   logic's clk250 input are 10 fF on each div4 output.
 *   Three runs: 250 mV peak-to-peak per side (the figures without a suffix), 150 mV (_150mv)
-*   and 350 mV (_350mv). D_rx is from the input crossing (in_p - in_n = 0) to ck at vdd/2,
+*   and 350 mV (_350mv), at common mode 1.1 V; then 250 mV at common mode 0.95 V (_cm095)
+*   and 1.25 V (_cm125), the ends of rxterm's range. D_rx is from the input crossing (in_p - in_n = 0) to ck at vdd/2,
 *   rising and falling edges averaged; duty is ck's high time over its period at vdd/2;
 *   ck_skew is the larger gap between ck and ck_b crossing vdd/2 at either edge; tdiv is from
 *   ck rising to ck250 rising at vdd/2 (tdiv_ps; the deserialisers sample ck250_b's falling
@@ -128,6 +129,43 @@ foreach sw 0.25 0.15 0.35
   echo "e_clkrx_pj_per_ns$sfx = $&e_rx"
   echo "e_clkbuf_pj_per_ns$sfx = $&e_buf"
   echo "e_div4_pj_per_ns$sfx = $&e_div"
+  $ ck edge, 20..80 % of vdd
+  let v20 = vhh*0.4
+  let v80 = vhh*1.6
+  meas tran t_a when v(ck)=$&v20 rise=1 td=$&t_ir
+  meas tran t_b when v(ck)=$&v80 rise=1 td=$&t_ir
+  let ckr = (t_b - t_a)*1e12
+  echo "ck_rise_2080_ps$sfx = $&ckr"
+  $ clkbuf's own delay: clkrx output to ck, both at vdd/2
+  meas tran t_or when v(rx_out)=$vhs rise=1 td=$&t_ir
+  let tb = (t_cr - t_or)*1e12
+  echo "clkbuf_delay_ps$sfx = $&tb"
+end
+$ line common mode at the ends of rxterm's range, 250 mV per side
+foreach cmv 0.95 1.25
+  alterparam swing=0.25
+  alterparam cm=$cmv
+  reset
+  tran 2p 24n
+  let vhh = v(vdd_rx)[0]/2
+  set vhs = "$&vhh"
+  let vd = v(in_p) - v(in_n)
+  meas tran t_ir when vd=0 rise=1 td=14n
+  meas tran t_if when vd=0 fall=1 td=14n
+  meas tran t_cr when v(ck)=$vhs rise=1 td=$&t_ir
+  meas tran t_cf when v(ck)=$vhs fall=1 td=$&t_if
+  meas tran t_cf1 when v(ck)=$vhs fall=1 td=$&t_cr
+  meas tran t_cr2 when v(ck)=$vhs rise=2 td=$&t_ir
+  let d_rx = ((t_cr - t_ir) + (t_cf - t_if))/2*1e12
+  let duty = (t_cf1 - t_cr)/(t_cr2 - t_cr)*100
+  let cmx = $cmv
+  if cmx < 1
+    set sfx = "_cm095"
+  else
+    set sfx = "_cm125"
+  end
+  echo "D_rx_ps$sfx = $&d_rx"
+  echo "duty_pct$sfx = $&duty"
 end
 .endc
 .end

@@ -32,7 +32,7 @@ deser1to4 bench: two deserialisers on one div4, words, latency and timing margin
 .include spice/div4.spice
 .include spice/deser1to4.spice
 
-.param tsh=0 tsh_d=0 tr_d=40p tdd_clk=150p tbuf_est=84p
+.param tsh=0 tsh_d=0 tr_d=40p tdd_clk=150p tbuf_est=92p
 * tdd: from a clock source edge to the start of the data ramp, so that the data crosses vdd/2
 *   tdd_clk after the clock at the slicer pin (clkbuf delay tbuf_est; checked: d_after_clock_*)
 .param tdd={tbuf_est+tdd_clk-tr_d/2+tsh_d}
@@ -181,6 +181,11 @@ foreach inst e o
   meas tran t_c when v(ckx_$inst)=$vhs rise=1 td=$&t0
   let x = (t_d - t_c)*1e12
   echo "d_after_clock_$inst{}_ps = $&x"
+  $ local clock delay: the instance's clock falling at its pin to ckn rising
+  meas tran t_kf when v(ckx_$inst)=$vhs fall=1 td=30n
+  meas tran t_kn when v(xdes_$inst{}.ckn)=$vhs rise=1 td=$&t_kf
+  let x = (t_kn - t_kf)*1e12
+  echo "local_clock_delay_$inst{}_ps = $&x"
   $ data-capture window at the first flop: its data (d_b) against its capture edge (ckn rising)
   meas tran t_db when v(xdes_$inst{}.d_b)=$vhs cross=1 td=30n
   let t0 = t_db - 1n
@@ -190,6 +195,10 @@ foreach inst e o
   echo "d_setup_window_$inst{}_ps = $&x"
   let x = (t_db - t_sp)*1e12
   echo "d_hold_window_$inst{}_ps = $&x"
+  $ clock to q of the first flop (ckn rising to s0_sb)
+  meas tran t_s0 when v(xdes_$inst{}.s0_sb)=$vhs cross=1 td=$&t_sn
+  let x = (t_s0 - t_sn)*1e12
+  echo "flop_tcq_$inst{}_ps = $&x"
   $ word-clock window at r1: c250 rising (from ck250_b falling) against ckn rising
   meas tran t_w when v(xdes_$inst{}.c250)=$vhs rise=1 td=30n
   let t0 = t_w - 1n
@@ -279,7 +288,7 @@ foreach inst e o
   $ bit k of the even stream reaches d at 0.5 ns + k ns + tdd, of the odd stream 0.5 ns later
   let tw = const.align_$inst
   let const.align_$inst = pbest
-  let t_bit = 0.5n + pbest*1n + 84p + 150p
+  let t_bit = 0.5n + pbest*1n + 92p + 150p
   let t_bit = t_bit + const.toff_$inst
   let x = (tw - t_bit)*1e12
   echo "latency_first_bit_$inst{}_ps = $&x"
@@ -327,8 +336,10 @@ foreach shs 100p -100p
     end
     if shv > 0
       echo "bad_bits_late100_$inst = $&m"
+      echo "checked_bits_late100_$inst = 20"
     else
       echo "bad_bits_early100_$inst = $&m"
+      echo "checked_bits_early100_$inst = 20"
     end
   end
 end

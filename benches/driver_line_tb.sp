@@ -1,46 +1,48 @@
-* driver_line_tb -- predrv + capdrv + line + pads + rxterm, long (8 mm) and short (2 mm) routes, PRBS with 32-bit runs: run with  python -m gapcap.runbench benches/driver_line_tb.sp --corner typical
+* driver_line_tb -- predrv + capdrv + pads + channel + pads + rxterm, long (8 mm) and short (2 mm) routes, PRBS with 32-bit runs: run with  python -m gapcap.runbench benches/driver_line_tb.sp --corner typical
 * What is measured: the transmit chain of one data bit with both routes side by side (two copies
-*   driven by the same pattern through their own sources): predrv -> capdrv -> tx pads -> line ->
+*   driven by the same pattern through their own sources): predrv -> capdrv -> tx pads -> channel ->
 *   rx pads -> rxterm, each rxterm node loaded by a slicer input (5 fF a side). Pattern at 2 Gb/s
-*   (UI = 500 ps, bits from t = 1 ns): 40 bits of PRBS7 (x^7 + x^6 + 1), a 0, 32 ones, a 0, 36 PRBS7
+*   (UI = 500 ps, bits from t = 1 ns): 40 bits of PRBS7 (x^7 + x^6 + 1, seed 0x5A), a 0, 32 ones, a 0, 36 PRBS7
 *   bits, a 1, 32 zeros, a 1, 24 PRBS7 bits; 168 bits (listed below in the compose line).
 * Source: a PWL at {vdd} with 30 ps ramps behind 100 ohm into predrv in and its complement into in_b.
-* Route: the project's channel (spice/channel.spice, len_mm = 8 and 2) between four pads per pair.
-*   Each pad is its equivalent at the line's DC level, 150 fF at the bump and 1.5 ohm to the core
-*   (spice/pad.spice's values); spice/pad.spice itself is not used: with its kit ESD diodes the
-*   transient stops at t = 0.4 ps (timestep too small; docs/failures/capdrv-pad-diode-transient.md).
-*   The neighbouring pair of each route is quiet, held at the DC level by pads and a receiver load
-*   at both ends. Cwire per side
+* Route: the project's channel (spice/channel.spice, len_mm = 8 and 2) between four pads
+*   (spice/pad.spice, 150 fF each at the line's DC level, ESD rail vdd_pad) per pair. The
+*   neighbouring pair of each route is quiet, held at the DC level by pads and a receiver load at
+*   both ends. Cwire per side
 *   (line C' 0.195 pF/mm at DC + 2 pads + slicer 5 fF + the blocks' wiring and devices, ~35 fF;
 *   disabled Cs not included): long ~1.90 pF (n side +0.15 pF of coupling to the neighbour),
 *   short ~0.74 pF (+0.04 pF).
 * Codes (binary): long cs = 12, gm = 6, rl = 4; short cs = 6, gm = 5, rl = 3 (docs/driver.md).
 * Printed (per route, _long / _short; differential = v(rx_p) - v(rx_n) at the rxterm node):
 *   cid_mv        smaller |vdiff| at the centre of the 32nd bit of the two runs (after 32 equal bits)
-*   cid1_mv/cid0_mv  the same for the run of ones / of zeros (signed magnitude, ones positive)
+*   level_mv      the same figure again (level_long_mv, level_short_mv), under the names of the
+*                 specification's rows on the level after 32 equal bits
+*   cid1_mv/cid0_mv  the same for the run of ones / for the run of zeros (each as a magnitude)
 *   peak_mv       largest |vdiff| in the first bit of the two runs (the transition peak, ringing
 *                 of the line included)
 *   first_mv      smaller |vdiff| at the best phase in the first bit of the two runs (what a slicer
 *                 sees right after the transition)
 *   flat_pct      100 x cid_mv / first_mv (100 = flat; below 100 = droop: the DC level is lower than
-*                 the level right after the edge, Gm*RL < Cs/Cwire; above 100 = Gm*RL too large)
+*                 the level right after the edge, Gm*RL < Cs/Cwire; above 100 = Gm*RL too large;
+*                 on the long route the first bit still carries some of the line's ringing)
 *   delay_ps      source edge (50%) to the receiver's zero crossing, into the run of ones
 *   eye_mv        eye height at the best sampling phase: min vdiff over ones - max vdiff over zeros
-*                 (bits 4..167, phases 0..495 ps after the crossing in 5 ps steps; the best phase is
-*                 the middle of the phases within 5% of the largest eye)
+*                 (bits 4..167, phases -100..+495 ps around the crossing in 5 ps steps; the best
+*                 phase is the middle of the phases within 5% of the largest eye)
 *   vmin_mv       crude eye: min over bits of sign(bit) x vdiff at the best phase (half the eye)
 *   phase_ps      that best phase, after the receiver's crossing
-*   eye_w_ps      eye width at the zero threshold: phases at which every one is > 0 and every zero < 0
+*   eye_w_ps      eye width at the zero threshold: 5 ps x the number of phases at which every one
+*                 is > 0 and every zero < 0
 *   cm_mv         common mode at the rxterm node (mean of rx_p, rx_n at the end of the run of ones)
 *   energy_fj     energy per bit from the transmit supply (predrv + capdrv) over 36 PRBS bits (21
 *                 transitions: transition density 0.58), fJ; etrans_fj the same per transition
 *   prx_uw        rxterm static power (its own supply, mean over the run), uW
 * Good: long eye_mv >= 200, cid_mv >= 100 and flat_pct near 100; short eye_mv >= 150.
 .param cs_long=12 gm_long=6 rl_long=4 cs_short=6 gm_short=5 rl_short=3
-.param ui=500p t0=1n
 .include spice/predrv.spice
 .include spice/capdrv.spice
 .include spice/rxterm.spice
+.include spice/pad.spice
 .include spice/channel.spice
 
 * --- supplies: one per group so each current is read alone
@@ -49,6 +51,7 @@ vtx_s vdd_tx_s 0 {vdd}
 vrx_l vdd_rx_l 0 {vdd}
 vrx_s vdd_rx_s 0 {vdd}
 vagg vdd_agg 0 {vdd}
+vpad vdd_pad 0 {vdd}
 
 * --- codes (static), bit k of a code = floor(c/2^k) - 2 floor(c/2^(k+1))
 vcs0_l cs0_l 0 {vdd*(floor(cs_long/1)-2*floor(cs_long/2))}
@@ -114,54 +117,38 @@ rsb_s datb_src dinb_s 100
 * --- long route (8 mm)
 xpd_l din_l dinb_l pd_p_l pd_n_l vdd_tx_l 0 predrv
 xdut_long pd_p_l pd_n_l cs0_l cs1_l cs2_l cs3_l gm0_l gm1_l gm2_l idle tx_p_l tx_n_l vdd_tx_l 0 capdrv
-rpad_tp_l bump_tp_l tx_p_l 1.5
-cpad_tp_l bump_tp_l 0 150f
-rpad_tn_l bump_tn_l tx_n_l 1.5
-cpad_tn_l bump_tn_l 0 150f
+xpad_tp_l bump_tp_l tx_p_l vdd_pad 0 pad
+xpad_tn_l bump_tn_l tx_n_l vdd_pad 0 pad
 xch_l bump_tp_l bump_tn_l bump_rp_l bump_rn_l agg_a_p_l agg_a_n_l agg_b_p_l agg_b_n_l 0 channel len_mm=8
-rpad_rp_l bump_rp_l rx_p_l 1.5
-cpad_rp_l bump_rp_l 0 150f
-rpad_rn_l bump_rn_l rx_n_l 1.5
-cpad_rn_l bump_rn_l 0 150f
+xpad_rp_l bump_rp_l rx_p_l vdd_pad 0 pad
+xpad_rn_l bump_rn_l rx_n_l vdd_pad 0 pad
 xrt_l rx_p_l rx_n_l rl0_l rl1_l rl2_l vdd_rx_l 0 rxterm
 cslc_p_l rx_p_l 0 5f
 cslc_n_l rx_n_l 0 5f
 * quiet neighbour pair: pads and a receiver load at both ends (held at the DC level)
-rpad_gtp_l agg_a_p_l agg_core_a_p_l 1.5
-cpad_gtp_l agg_a_p_l 0 150f
-rpad_gtn_l agg_a_n_l agg_core_a_n_l 1.5
-cpad_gtn_l agg_a_n_l 0 150f
-rpad_grp_l agg_b_p_l agg_core_b_p_l 1.5
-cpad_grp_l agg_b_p_l 0 150f
-rpad_grn_l agg_b_n_l agg_core_b_n_l 1.5
-cpad_grn_l agg_b_n_l 0 150f
+xpad_gtp_l agg_a_p_l agg_core_a_p_l vdd_pad 0 pad
+xpad_gtn_l agg_a_n_l agg_core_a_n_l vdd_pad 0 pad
+xpad_grp_l agg_b_p_l agg_core_b_p_l vdd_pad 0 pad
+xpad_grn_l agg_b_n_l agg_core_b_n_l vdd_pad 0 pad
 xrt_ga_l agg_core_a_p_l agg_core_a_n_l rl0_l rl1_l rl2_l vdd_agg 0 rxterm
 xrt_gb_l agg_core_b_p_l agg_core_b_n_l rl0_l rl1_l rl2_l vdd_agg 0 rxterm
 
 * --- short route (2 mm)
 xpd_s din_s dinb_s pd_p_s pd_n_s vdd_tx_s 0 predrv
 xdut_short pd_p_s pd_n_s cs0_s cs1_s cs2_s cs3_s gm0_s gm1_s gm2_s idle tx_p_s tx_n_s vdd_tx_s 0 capdrv
-rpad_tp_s bump_tp_s tx_p_s 1.5
-cpad_tp_s bump_tp_s 0 150f
-rpad_tn_s bump_tn_s tx_n_s 1.5
-cpad_tn_s bump_tn_s 0 150f
+xpad_tp_s bump_tp_s tx_p_s vdd_pad 0 pad
+xpad_tn_s bump_tn_s tx_n_s vdd_pad 0 pad
 xch_s bump_tp_s bump_tn_s bump_rp_s bump_rn_s agg_a_p_s agg_a_n_s agg_b_p_s agg_b_n_s 0 channel len_mm=2
-rpad_rp_s bump_rp_s rx_p_s 1.5
-cpad_rp_s bump_rp_s 0 150f
-rpad_rn_s bump_rn_s rx_n_s 1.5
-cpad_rn_s bump_rn_s 0 150f
+xpad_rp_s bump_rp_s rx_p_s vdd_pad 0 pad
+xpad_rn_s bump_rn_s rx_n_s vdd_pad 0 pad
 xrt_s rx_p_s rx_n_s rl0_s rl1_s rl2_s vdd_rx_s 0 rxterm
 cslc_p_s rx_p_s 0 5f
 cslc_n_s rx_n_s 0 5f
 * quiet neighbour pair: pads and a receiver load at both ends (held at the DC level)
-rpad_gtp_s agg_a_p_s agg_core_a_p_s 1.5
-cpad_gtp_s agg_a_p_s 0 150f
-rpad_gtn_s agg_a_n_s agg_core_a_n_s 1.5
-cpad_gtn_s agg_a_n_s 0 150f
-rpad_grp_s agg_b_p_s agg_core_b_p_s 1.5
-cpad_grp_s agg_b_p_s 0 150f
-rpad_grn_s agg_b_n_s agg_core_b_n_s 1.5
-cpad_grn_s agg_b_n_s 0 150f
+xpad_gtp_s agg_a_p_s agg_core_a_p_s vdd_pad 0 pad
+xpad_gtn_s agg_a_n_s agg_core_a_n_s vdd_pad 0 pad
+xpad_grp_s agg_b_p_s agg_core_b_p_s vdd_pad 0 pad
+xpad_grn_s agg_b_n_s agg_core_b_n_s vdd_pad 0 pad
 xrt_ga_s agg_core_a_p_s agg_core_a_n_s rl0_s rl1_s rl2_s vdd_agg 0 rxterm
 xrt_gb_s agg_core_b_p_s agg_core_b_n_s rl0_s rl1_s rl2_s vdd_agg 0 rxterm
 
@@ -226,21 +213,21 @@ let delay_ps_long = dly_l*1e12
 let delay_ps_short = dly_s*1e12
 echo "delay_ps_long = $&delay_ps_long"
 echo "delay_ps_short = $&delay_ps_short"
-$ --- bit-centre sampling on a uniform grid (5 ps): phases 0..495 ps after the receiver's crossing
+$ --- bit-centre sampling on a uniform grid (5 ps): phases -100..+495 ps around the receiver's crossing
 linearize vd_l vd_s
 compose bits values 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1
 let dt = 5p
 let nb = 168
-let d0_l = tran1.dly_l
-let d0_s = tran1.dly_s
-let eyes_l = vector(100)
-let eyes_s = vector(100)
-let lo1v_l = vector(100)
-let hi0v_l = vector(100)
-let lo1v_s = vector(100)
-let hi0v_s = vector(100)
+let d0_l = tran1.dly_l - 100p
+let d0_s = tran1.dly_s - 100p
+let eyes_l = vector(120)
+let eyes_s = vector(120)
+let lo1v_l = vector(120)
+let hi0v_l = vector(120)
+let lo1v_s = vector(120)
+let hi0v_s = vector(120)
 let ph = 0
-while ph < 100
+while ph < 120
   let lo1_l = 10
   let hi0_l = -10
   let lo1_s = 10
@@ -284,7 +271,7 @@ let sum_s = 0
 let w_l = 0
 let w_s = 0
 let ph = 0
-while ph < 100
+while ph < 120
   if eyes_l[ph] >= 0.95*eye_best_l
     let n_l = n_l + 1
     let sum_l = sum_l + ph
@@ -350,9 +337,10 @@ if -vd_s[j0_s]*1e3 < first_mv_short
 end
 let flat_pct_long = 100*cid_mv_long/first_mv_long
 let flat_pct_short = 100*cid_mv_short/first_mv_short
-let phase_ps_long = ph_l*5
-let phase_ps_short = ph_s*5
+let phase_ps_long = ph_l*5 - 100
+let phase_ps_short = ph_s*5 - 100
 echo "cid_mv_long = $&cid_mv_long"
+echo "level_long_mv = $&cid_mv_long"
 echo "cid1_mv_long = $&cid1_mv_long"
 echo "cid0_mv_long = $&cid0_mv_long"
 echo "first_mv_long = $&first_mv_long"
@@ -362,6 +350,7 @@ echo "vmin_mv_long = $&vmin_mv_long"
 echo "phase_ps_long = $&phase_ps_long"
 echo "eye_w_ps_long = $&eye_w_ps_long"
 echo "cid_mv_short = $&cid_mv_short"
+echo "level_short_mv = $&cid_mv_short"
 echo "cid1_mv_short = $&cid1_mv_short"
 echo "cid0_mv_short = $&cid0_mv_short"
 echo "first_mv_short = $&first_mv_short"

@@ -1,6 +1,7 @@
 slicer bench: clk->q delay, offset and trim step, energy, input and clock capacitance, kickback -- python -m gapcap.runbench benches/slicer_tb.sp --corner typical
 *
-* Device under test: xdut, one slicer (StrongARM + SR latch) with its trim DAC, no mismatch.
+* Device under test: xdut, one slicer (StrongARM + output latch) with its trim DAC, no mismatch.
+* Run time: about 2 minutes a corner (about 100 short transients).
 * Clock: 1 GHz, 30 ps edges, behind 50 ohm; 50% rising points at 0.5, 1.5, 2.5 ... ns
 *   (evaluation while clk is high, one decision a rising edge).
 * Inputs: per side a chain of plain sources (common mode vcm = 1.1 V, a pulse "pre" that is
@@ -40,8 +41,9 @@ slicer bench: clk->q delay, offset and trim step, energy, input and clock capaci
 *   trim_lsb_mv     (off_c31 - off_c63) / 62, the mean step; trim_step1_mv = off_c1 - offset;
 *   trim_range_mv   the smaller of |off_c31 - offset| and |off_c63 - offset| (the trim reach on
 *                   the weaker side).
-* Good looks like: tclkq_10mv_ps <= ~250 at typical, offset_mv ~0 and hyst_mv small (< 1 mV),
-*   off_c32 = offset, trim_lsb_mv 1-3 mV, trim_range_mv >= 30 mV, cin <= ~10 fF per side.
+* Good looks like: tclkq_10mv_ps <= ~250 at typical, offset_mv ~0 and |hyst_mv| small (~1 mV),
+*   off_c32 = offset, trim_lsb_mv 1-3 mV, trim_range_mv >= 30 mV, cin <= ~10 fF per side,
+*   kick_line_500ps_mv well under a mV.
 *
 .include spice/slicer.spice
 .include spice/trimdac.spice

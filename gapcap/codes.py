@@ -33,8 +33,10 @@ CS_BITS, GM_BITS, RL_BITS, TRIM_BITS = 4, 3, 3, 6
 
 # Filled from the driver's design runs (benches/driver_line_tb.sp at typical); see docs/driver.md.
 PRESETS = {
-    "long": RouteCodes("long", 8.0, cs_code=15, gm_code=7, rl_code=7),
-    "short": RouteCodes("short", 2.0, cs_code=7, gm_code=3, rl_code=7),
+    # long: Cs = 12 x 16.2 fF, G = 6 x 1.08 uS, RL = 63.6 kOhm / 4: G*RL = 0.103 ~ Cs/Cwire = 0.100
+    "long": RouteCodes("long", 8.0, cs_code=12, gm_code=6, rl_code=4),
+    # short: Cs = 6 units, G = 5 units, RL = 63.6 kOhm / 3: G*RL = 0.114 ~ Cs/Cwire = 0.111
+    "short": RouteCodes("short", 2.0, cs_code=6, gm_code=5, rl_code=3),
 }
 
 # Trim DAC mid code: sign-magnitude, magnitude 0 (no trim capacitance on either side).

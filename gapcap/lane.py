@@ -46,12 +46,16 @@ T_EDGE_S = 30e-12  # bench ramps, 0 to 100 %
 R_CLOCK_OHM = 50.0
 R_DATA_OHM = 200.0
 T_RST_S = 6e-9  # div4 held in reset while the received clock starts
-TMAX_S = 10e-12  # the transient's largest step: 1/50 UI, 1/3 of the bench edges
+TMAX_S = 20e-12  # the transient's largest step: 1/25 UI; edges are refined by the truncation error control
 OPTIONS = "reltol=2e-3 abstol=1e-12 vntol=1e-6 method=gear"
 # Included by the deck: the bench models (pad, channel), the slicer's trim DAC (inside slicer, not a
 # listed cell) and the levels above the cells.
 LEVELS = ["pad", "channel", "trimdac", "lane_tx", "clk_tx", "lane_rx", "clk_rx", "lane"]
 SUPPLIES = ["vdd_ser", "vdd_tx", "vdd_rx", "vdd_cb", "vdd_ck", "vdd_cl", "vdd_agg", "vdd_pad"]
+LINE_NODES = [f"{a}{s}" for a in ("tx_", "bump_tx_", "bump_rx_", "rx_", "ctx_", "cbump_tx_", "cbump_rx_",
+                                   "crx_", "agg_tx_", "agg_rx_", "agg_core_tx_", "agg_core_rx_")
+              for s in ("p", "n")]
+V_LINE_DC = 1.1  # V, rxterm's level (0.622 vdd at typical)
 CLOCK_LANE_SHARE = 1.0 / 16.0  # the forwarded clock serves 16 bits
 # supplies whose energy is reported (vdd_pad carries only the ESD diodes' leakage)
 ENERGY_SUPPLIES = ["vdd_ser", "vdd_tx", "vdd_rx", "vdd_cb", "vdd_ck", "vdd_cl", "vdd_agg"]
@@ -154,6 +158,9 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
              "te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst "
              "qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 " + " ".join(SUPPLIES) + " 0")
     lines.append(f"xlane {ports} lane len_mm={route.len_mm:g}")
+    # The serialiser's dynamic latches leave the operating point soft (a floating node can take
+    # any value); start the search with every line node at the receiver loads' DC level.
+    lines.append(".nodeset " + " ".join(f"v(xlane.{n})={V_LINE_DC:g}" for n in LINE_NODES))
     qn = [f"qe{k}" for k in range(4)] + [f"qo{k}" for k in range(4)]
     vecs_q = " ".join(f"v({n})" for n in qn) + " v(xlane.ck250r)"
     vecs_a = "v(xlane.rx_p) v(xlane.rx_n)"

@@ -1,6 +1,64 @@
-* deser1to4 -- draft
+* deser1to4 -- 1:4 deserialiser after one slicer: its 1 Gb/s half-rate stream to a 4-bit word at 250 MHz
+*
+* NOTE on ports: this block adds the port ck (after d) to the port list of gapcap blocks and
+*   ports (Receiver table). A 1:4 deserialiser of a 1 Gb/s stream cannot be clocked by 250 MHz
+*   phases alone: it takes its own slicer's 1 GHz clock for the bit-rate capture (even
+*   instance: ck, odd instance: ck_b) and ck250/ck250_b for the word.
+* Topology:
+*   Local bit clock: ck -> ck_i -> ckd (ck delayed) -> ckn (not ck). All flops are static
+*     master-slave transmission-gate flops capturing on ckn rising, i.e. after the falling edge
+*     of the slicer's clock: mid-way through the slicer output's 1 ns hold (its q changes 100 to
+*     200 ps after the clock's rising edge).
+*   Data: d -> inverter -> four-bit shift register s0..s3 (s0 the newest bit, s3 the oldest;
+*     the register holds the bits' complements).
+*   Word clock: ck250_b -> inverter (c250, ck250's polarity) -> flop r1 -> flop r2, all on the
+*     bit clock (a synchronous word load, no flop clocked by ck250). ld = r1 and not r2 is high
+*     for exactly one bit cycle after each ck250 rising edge that r1 has seen.
+*   Output register o0..o3 on the bit clock with a transmission-gate load mux: at the capture
+*     edge where ld is high, o_k takes s_(3-k), otherwise holds. q0 = s3, the earliest of the
+*     four bits. q_k = inverter(o_k_sb). ck250 drives one dummy inverter, equal to ck250_b's, so
+*     that div4's two outputs carry equal loads.
+*   Both instances use the same ck250/ck250_b from one div4 although their bit clocks are 500 ps
+*     apart: the even one samples c250 after ck falling, the odd one after ck rising; div4 places
+*     ck250's edge (ck rising + tdiv) between the two sampling edges.
+* Ports: d: CMOS from the slicer's SR latch (q); ck: CMOS 1 GHz, the slicer's own clock;
+*   ck250, ck250_b: CMOS 250 MHz from div4; q0..q3: CMOS word to the logic, q0 the earliest bit;
+*   vdd, vss.
+* Word timing: the word changes once every 4 ns, 1.46 ns (even) and 1.98 ns (odd) after a ck250
+*   rising edge at typical (1.45 / 1.97 ns slow, 1.47 / 1.99 ns fast), so both words are stable
+*   for 3.5 ns around every ck250 rising edge: capture both on ck250 rising. Word alignment (which
+*   stream bit lands on q0) is set by div4's reset and found by the lane; latency from q0's bit
+*   at d to the word at q0..q3 is 4.68 ns (even), 4.70 ns (odd), typical.
+* Sizing (typical unless stated):
+*   Flops, gates and input inverters at minimum devices (transmission gates 0.42/0.42 um, forward
+*     inverters 0.42/0.84, feedback 0.42/0.42, NOR2 0.42 / 1.26 um series pfets): every
+*     flop-to-flop path has a whole bit period, 1 ns, for ck-to-q 53..62 ps (measured on s0) plus a
+*     mux; the input inverter keeps the slicer's latch off the transmission gate.
+*   Local clock: ckd and ckn each drive 40 transmission-gate gates of 10 flops (about 25 fF) plus
+*     8 fF of wire (estimate); 1.5/3 um inverters give about 190 ps from the pin's falling edge to
+*     ckn rising. The delay only moves the capture later inside the data's stable window (data
+*     setup/hold windows at s0: 525 / 475 ps) and is allowed for by div4's tdiv; larger buffers
+*     would cost energy at 1 GHz. First inverter 0.6/1.2 um: 2.2 fF on the ck pin (AC at 1 GHz).
+*   Output drivers 0.84/1.68 um into the logic's input and wire (10 fF assumed in the bench).
+* Timing margins (benches/deser1to4_tb.sp, both instances on one div4, typical):
+*   word-clock windows at r1 (c250 edge against the sampling edge): even setup 281 ps / hold
+*     719 ps, odd setup 799 ps / hold 202 ps; with ck250 moved 100 ps late and then 100 ps early
+*     (and the data with it) both instances give 0 wrong bits of 20 (5 words) at the nominal alignment, so
+*     setup and hold are each at least 100 ps for both instances, on the word clock and on the
+*     data. Nominal run: 0 wrong bits of 64 per instance (16 words each).
+*   Energy 0.35 pJ/ns per instance (0.34 odd), most of it the local clock (counts in the lane).
+* Corners seen: slow: even word-clock setup window 189 ps, odd hold 292 ps; nominal 0 wrong bits
+*   both; with ck250 100 ps late the even instance moves by a bit (11 wrong bits at the nominal
+*   alignment), so its slow setup margin is under 100 ps; 100 ps early passes; 0.32 pJ/ns.
+*   fast: even setup window 335 ps, odd hold 150 ps; 0 wrong bits in all three runs; 0.38 pJ/ns.
+* Known limits: the word-clock placement rests on div4's tdiv and this block's local clock
+*   delay, both CMOS delays that move with corner by different amounts; the slow corner leaves
+*   the even instance's setup margin below 100 ps. The alignment found after reset can differ
+*   between corners (typical: 23/23, slow: 23/19 for even/odd in the bench).
 .subckt deser1to4 d ck ck250 ck250_b q0 q1 q2 q3 vdd vss
+* flops, gates and input inverters: minimum devices (see Sizing)
 .param w_tg_um=0.42 wn_ff_um=0.42 wp_ff_um=0.84 wn_fb_um=0.42 wp_fb_um=0.42 wn_nor_um=0.42 wp_nor_um=1.26
+* local clock buffer and output drivers
 .param wn_ck1_um=0.6 wp_ck1_um=1.2 wn_ck2_um=1.5 wp_ck2_um=3 wn_q_um=0.84 wp_q_um=1.68
 * local bit clock: ck -> ck_i -> ckd (= ck, delayed) -> ckn (= not ck); the flops capture on ckn rising (ck falling)
 xmick1_n ck_i ck vss vss sky130_fd_pr__nfet_01v8 w={wn_ck1_um} l=0.15 ad={wn_ck1_um*0.29} as={wn_ck1_um*0.29} pd={2*(wn_ck1_um+0.29)} ps={2*(wn_ck1_um+0.29)}
@@ -223,6 +281,7 @@ xmo3_tsf_n o3_s ckd o3_sf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_t
 xmo3_tsf_p o3_s ckn o3_sf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmiq3_n q3 o3_sb vss vss sky130_fd_pr__nfet_01v8 w={wn_q_um} l=0.15 ad={wn_q_um*0.29} as={wn_q_um*0.29} pd={2*(wn_q_um+0.29)} ps={2*(wn_q_um+0.29)}
 xmiq3_p q3 o3_sb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_q_um} l=0.15 ad={wp_q_um*0.29} as={wp_q_um*0.29} pd={2*(wp_q_um+0.29)} ps={2*(wp_q_um+0.29)}
+* estimated wire loads: the local clock runs past ten flops
 cw_ckd ckd vss 8f
 cw_ckn ckn vss 8f
 .ends deser1to4

@@ -6,7 +6,7 @@
 *   clock: clk_tx  ==tx pads== channel (its own instance, same route) ==rx pads== clk_rx -> ck, ck_b, ck250
 *   aggressor: the neighbouring pair of the data route, driven by the same predriver and capacitive driver
 *     from an uncorrelated bench PRBS (agg_in, agg_in_b) and loaded at the far end by pads and a receiver
-*     load; the clock route's neighbour is a quiet pair held by receiver loads at both ends.
+*     load; the clock route's neighbour is a quiet pair held by bench terminations at both ends.
 * Ports: d0..d7, bench clock phases, ck_q/ck_qb (quadrature 1 GHz for the forwarded clock), agg_in/agg_in_b
 *   (aggressor data, CMOS 2 Gb/s), the route's codes (cs, gm, idle, rl), trim codes te*/to*, rst (div4),
 *   the received words qe0..qe3, qo0..qo3; supplies per energy group: vdd_ser (8:4 stage), vdd_tx (4:1,
@@ -46,11 +46,19 @@ xcch cbump_tx_p cbump_tx_n cbump_rx_p cbump_rx_n cq_tx_p cq_tx_n cq_rx_p cq_rx_n
 xpad_crp cbump_rx_p crx_p vdd_pad vss pad
 xpad_crn cbump_rx_n crx_n vdd_pad vss pad
 xcrx crx_p crx_n rl0 rl1 rl2 rst ck ck_b ck250r ck250r_b vdd_ck vdd_cb vss clk_rx
-* --- the clock route's quiet neighbour, held at the receiver loads' DC level at both ends
-xpad_qtp cq_tx_p cq_core_tx_p vdd_pad vss pad
-xpad_qtn cq_tx_n cq_core_tx_n vdd_pad vss pad
-xpad_qrp cq_rx_p cq_core_rx_p vdd_pad vss pad
-xpad_qrn cq_rx_n cq_core_rx_n vdd_pad vss pad
-xq_term_tx cq_core_tx_p cq_core_tx_n rl0 rl1 rl2 vdd_agg vss rxterm
-xq_term_rx cq_core_rx_p cq_core_rx_n rl0 rl1 rl2 vdd_agg vss rxterm
+* --- the clock route's quiet neighbour: bench terminations at both ends (not IP): 150 fF for its
+*     pads and a Thevenin 15.9 kOhm at 1.12 V (the receiver load's level), plain elements, so the
+*     lane's transistor count stays with the IP
+rq_tp_up vdd_agg cq_tx_p 25.5k
+rq_tp_dn cq_tx_p vss 42.3k
+cq_tp cq_tx_p vss 150f
+rq_tn_up vdd_agg cq_tx_n 25.5k
+rq_tn_dn cq_tx_n vss 42.3k
+cq_tn cq_tx_n vss 150f
+rq_rp_up vdd_agg cq_rx_p 25.5k
+rq_rp_dn cq_rx_p vss 42.3k
+cq_rp cq_rx_p vss 150f
+rq_rn_up vdd_agg cq_rx_n 25.5k
+rq_rn_dn cq_rx_n vss 42.3k
+cq_rn cq_rx_n vss 150f
 .ends lane

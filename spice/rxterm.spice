@@ -3,34 +3,40 @@
 * Technique: "A 0.28pJ/b 2Gb/s/ch Transceiver in 90nm CMOS for 10mm On-Chip Interconnects",
 *   Fig. 22.9.2: RL with the driver's small Gm holds the line's DC level; RL*Cwire = Cs/Gm.
 * Topology, each side: 7 matched unit pairs (segments rl0, rl1, rl2 = 1, 2, 4 units in parallel);
-*   a unit is R_up from a PMOS switch at vdd to the line and R_dn from the line to an NMOS switch at
-*   vss (xhigh_po). Thevenin: RL_unit = R_up || R_dn = 64 kOhm at Vth = vdd x R_dn/(R_up+R_dn) =
-*   0.622 vdd = 1.12 V. The switches sit at the rails, where their gate drive is full (Vgs = 1.8 V)
-*   and they are small; a disabled segment is a floating resistor pair (no current, ~2 fF of poly
-*   to substrate on the line).
-* Ports: in_p, in_n (the line after the receive pads and the slicer inputs, low swing around the DC
-*   level); rl0..rl2 (static CMOS code, LSB first); vdd, vss.
-* Codes (binary, conductance): rl code r (1..7): RL = 64 kOhm / r per side (r = 4: 16 kOhm, the
-*   long route; r = 2: 32 kOhm, the short route). r = 0 leaves the line with no DC path but the
-*   driver's Gm: not a working code.
-* DC level: 1.12 V with the driver idle (1.064 V at slow 1.71 V, 1.176 V at fast 1.89 V: 0.622 vdd),
-*   inside the StrongARM NMOS pair's 0.95-1.25 V; with the driver's Gm on (pulling towards vdd/2
-*   with G*RL ~ 0.1) the line's common mode is ~1.10 V.
-* Static current: vdd/(R_up + R_dn) = 1.8/272k = 6.6 uA per unit per side; r = 4: 26.5 uA a side,
-*   53 uA (95 uW) for the pair; r = 2: 26 uA (48 uW).
-* Sizing (typical, measured here: xhigh_po 0.35 um wide ~7.04 kOhm per um + ~3.1 kOhm of heads;
-*   pfet 3.8 kOhm*um, nfet 0.88 kOhm*um in triode):
-*   - R_up = 64k x 1.8/1.12 = 102.9 kOhm total: switch Wp = 1.0 um (3.8 kOhm, 3.7%) + xhigh_po
-*     l = 13.6 um (99.1 kOhm).
-*   - R_dn = 64k x 1.8/0.68 = 169.4 kOhm total: switch Wn = 0.42 um (2.1 kOhm, 1.2%) + xhigh_po
-*     l = 23.3 um (167.3 kOhm).
-*   - The switches' share moves with the corner (pfet +19% at slow): Vth moves by < 0.5%.
-*   - Why xhigh_po: 7x the sheet of high_po, so 7 unit pairs are 7 x 37 um of 0.35 um poly a side
+*   a unit is R_up from vdd and R_dn to vss (xhigh_po), each joined to the line through a PMOS
+*   switch (gate rl_b_i = !rl_i, on with Vsg = v(line) ~ 1.1 V). Thevenin: RL_unit = R_up || R_dn
+*   = 63.6 kOhm at Vth = vdd x R_dn/(R_up + R_dn) = 0.622 vdd = 1.12 V. The switches sit between
+*   the resistors and the line, so a disabled unit's resistors rest at vdd and at vss (no current,
+*   no floating resistor end; docs/failures/capdrv-floating-resistor-chain.md) and the line sees
+*   only the switches' off junctions.
+* Ports: in_p, in_n (the line after the receive pads, and the slicer inputs: low swing around
+*   the DC level); rl0..rl2 (static CMOS code, LSB first); vdd, vss.
+* Codes (binary, conductance): rl code r (1..7): RL = 63.6 kOhm / r per side (r = 4: 15.9 kOhm,
+*   the long route; r = 3: 21.2 kOhm, the short route; r = 2: 31.8 kOhm). r = 0 leaves the line
+*   with no DC path but the driver's Gm: not a working code.
+* DC level: 1.119 V with the driver idle (measured at typical; 0.622 vdd: 1.064 V at slow 1.71 V,
+*   1.176 V at fast 1.89 V), inside the StrongARM NMOS pair's 0.95-1.25 V; with the driver's Gm on
+*   (pulling towards vdd/2 with G*RL ~ 0.1) the line's common mode is 1.100 V (typical).
+* Static current: vdd/(R_up + R_dn) = 1.8/(102.9k + 169.4k) = 6.6 uA per unit per side; r = 4:
+*   26.5 uA a side, 53 uA (96 uW) for the pair; r = 3: 40 uA (72 uW). Measured in
+*   benches/driver_line_tb.sp with the data running: 97 uW (long), 73 uW (short) at typical.
+* Sizing (typical, measured here: xhigh_po 0.35 um wide 7.04 kOhm per um + 3.1 kOhm of heads):
+*   - R_up = 63.6k x 1.8/1.12 = 102 kOhm total: PMOS switch 2.0 um (~7 kOhm at Vsg = 1.1 V, body
+*     at vdd) + xhigh_po l = 13.2 um (96 kOhm).
+*   - R_dn = 63.6k x 1.8/0.68 = 168 kOhm total: PMOS switch 2.0 um (~11 kOhm; its source is the
+*     line) + xhigh_po l = 22.0 um (158 kOhm).
+*   - The switches are 4-7% of a unit and move with the corner (pfet +19% at slow): Vth moves by
+*     < 0.5%, RL by < 1.5%. Wider switches would put more junction on the line (14 switches x 2 um
+*     a side now, ~10 fF, counted in Cwire).
+*   - Why xhigh_po: 7x the sheet of high_po, so 7 unit pairs are 7 x 35 um of 0.35 um poly a side
 *     instead of ~1.9 mm; and the driver's Gm is the same xhigh_po, so G*RL tracks over corners.
 *   - Code inverters at minimum size (static).
 * Estimated wire loads: 5 fF on in_p/in_n (the route from the bump to the load and the slicers).
-* Corners seen: see docs/driver.md (benches/driver_line_tb.sp prints the DC level and current).
-* Known limits: the DC level follows vdd (0.622 vdd); rl = 0 is not usable.
+* Corners seen: Vth and RL as above (RL 15.9k typical, 18.3k slow, 13.5k fast at r = 4, with
+*   G moving the same way, so G*RL holds); see docs/driver.md.
+* Known limits: the DC level follows vdd (0.622 vdd); rl = 0 is not usable; the static current is
+*   the price of the flat DC path (the alternative, a shared divider with RL to its tap, would cost
+*   less current but leaves the common mode soft).
 .subckt rxterm in_p in_n rl0 rl1 rl2 vdd vss
 .param rup_l_um=13.2 rdn_l_um=22.0 wp_sw_um=2.0 wn_lg_um=0.42 wp_lg_um=0.84
 * --- code inverters (static): rl_b_i = !rl_i for the PMOS switches

@@ -108,17 +108,17 @@ route acts on the driver as a distributed RC (38 ohm and 1.52 pF per side at 8 m
 
 | part | typical | slow (ss, 1.71 V, 105 C) | fast (ff, 1.89 V, -40 C) |
 |---|---|---|---|
-| n+/pwell diode to vss, sky130_fd_pr__diode_pw2nd_05v5, 40 um^2, 88 um | 39.2 fF | 45.9 fF | 32.0 fF |
-| PMOS clamp to vdd (sky130_fd_pr__pfet_01v8, 4 x 10 um, gate tied off), and the bump, landing and pad (plain C, 91.3 fF) | 110.8 fF | 112.6 fF | 108.9 fF |
-| total at the pin | 150.0 fF | 158.5 fF | 140.9 fF |
+| ESD clamps: gate-tied-off NMOS to vss and PMOS to vdd (sky130_fd_pr__nfet_01v8 / pfet_01v8, 4 x 10 um each) | 46.5 fF | - | - |
+| bump, landing and pad, plain C to vss | 103.5 fF | 103.5 fF | 103.5 fF |
+| total at the pin | 150.0 fF | 154.3 fF | 145.5 fF |
 
-At typical the total is 150.6 fF at 0.95 V and 149.6 fF at 1.25 V. Series R pin -> core: 1.5 ohm
-(1.5 ohm x 150 fF = 0.2 ps). The n+ diode is four 10 um x 1 um stripes and the PMOS clamp has the
-same 40 um of junction edge, a first cut for a die-to-die bump's reduced ESD target; the kit's
-compact models say nothing of ESD current, and no ESD design is claimed. The clamp to vdd was first
-the kit's p+/n-well diode (sky130_fd_pr__diode_pd2nw_05v5, 30.2 fF at typical); the lane's transient
-stalled with 32 of them (docs/failures/pad-pd2nw-transient-stall.md), so it became the PMOS, whose
-drain junction is the same p+/n-well diode in the MOSFET model.
+At typical the total is 150.0 fF at 0.95 V and 150.2 fF at 1.25 V. Series R pin -> core: 1.5 ohm
+(1.5 ohm x 150 fF = 0.2 ps). Each clamp has 40 um of drain junction edge, a first cut for a
+die-to-die bump's reduced ESD target; the kit's compact models say nothing of ESD current, and no
+ESD design is claimed. The clamps were first the kit's two diodes (sky130_fd_pr__diode_pw2nd_05v5
+to vss, sky130_fd_pr__diode_pd2nw_05v5 to vdd): with 32 pads the lane's transient stalled, and
+then its operating point landed at -0.9 V on the line (docs/failures/pad-diode-models-in-lane.md),
+so both became gate-tied-off MOSFETs, whose drain junctions are the same diodes in the MOSFET model.
 
 ## Known limits
 
