@@ -56,6 +56,9 @@ LINE_NODES = [f"{a}{s}" for a in ("tx_", "bump_tx_", "bump_rx_", "rx_", "ctx_", 
                                    "crx_", "agg_tx_", "agg_rx_", "agg_core_tx_", "agg_core_rx_")
               for s in ("p", "n")]
 V_LINE_DC = 1.1  # V, rxterm's level (0.622 vdd at typical)
+DRIVERS = ["xtx.xcapdrv", "xctx.xcapdrv", "xagg_drv"]
+GM_NODES = [f"{n}_{s}" for n in ("gmo", "gmr0_1", "gmr0_2", "gmr0_3", "gmr1_1", "gmsw0", "gmsw1", "gmsw2")
+            for s in ("p", "n")]
 CLOCK_LANE_SHARE = 1.0 / 16.0  # the forwarded clock serves 16 bits
 # supplies whose energy is reported (vdd_pad carries only the ESD diodes' leakage)
 ENERGY_SUPPLIES = ["vdd_ser", "vdd_tx", "vdd_rx", "vdd_cb", "vdd_ck", "vdd_cl", "vdd_agg"]
@@ -161,6 +164,10 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
     # The serialiser's dynamic latches leave the operating point soft (a floating node can take
     # any value); start the search with every line node at the receiver loads' DC level.
     lines.append(".nodeset " + " ".join(f"v(xlane.{n})={V_LINE_DC:g}" for n in LINE_NODES))
+    # The Gm resistor chains of the three drivers: the kit's poly resistor model turns negative
+    # beyond ~200 V across a unit, and a search started at 0 V has settled there
+    # (docs/failures/capdrv-open-chain-op.md); start every chain node at the line's level.
+    lines.append(".nodeset " + " ".join(f"v(xlane.{d}.{n})={V_LINE_DC:g}" for d in DRIVERS for n in GM_NODES))
     qn = [f"qe{k}" for k in range(4)] + [f"qo{k}" for k in range(4)]
     vecs_q = " ".join(f"v({n})" for n in qn) + " v(xlane.ck250r)"
     vecs_a = "v(xlane.rx_p) v(xlane.rx_n)"

@@ -20,8 +20,8 @@
 *   Feedback resistor res_xhigh_po_0p35, l = 27 um: 199 kOhm (229 slow, 169 fast, measured).
 *     Around a stage of gain A = 11.4 it looks like R/(1 + A) = 16 kOhm at the gate, so the
 *     high-pass pole is about 1/(2 pi x 16 kOhm x 90 fF) = 110 MHz; measured 104 MHz (101 slow,
-*     108 fast), 9.6x below 1 GHz: 1 GHz passes with 0.99 of its amplitude and a 6 degree (17 ps)
-*     lead, constant with swing. Open-loop R x C is 17 ns, so the bias node does not follow single
+*     108 fast), 9.6x below 1 GHz: 1 GHz passes with 0.99 of its amplitude and a 6 degree (17 ps) phase
+*     advance, constant with swing. Open-loop R x C is 17 ns, so the bias node does not follow single
 *     edges (no duty distortion from droop).
 *   Stage 1 Wn/Wp = 2.2/7 um, L = 0.15: Wp/Wn = 3.2 puts the trip point at 0.88 V (0.87 slow,
 *     0.90 fast), close to vdd/2, which the duty argument above needs (at Wp/Wn = 2 the trip was

@@ -35,7 +35,50 @@ Blocks, files and ports: [spice/](spice/) holds one `.subckt` a file; the levels
 Every figure names its run. "schematic" means the hand-written transistor netlists with their
 estimated wire loads; nothing is extracted yet, and no figure comes from a model.
 
-RESULTS_TABLE
+Figures of the lane bench (`gapcap/lane.py`: PRBS7, long route, 8 mm, route presets, trims at mid
+code) come from its design-time runs `python -m gapcap.lane --corner C`, which build the same deck
+from the same cells that `signoff run` simulates in CI.
+
+| figure | specification's limit | typical | slow | fast | run |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, 2 Gb/s, long route | 0 | 0 of 264 bits | 0 of 264 | 0 of 264 | lane bench, schematic |
+| slicer-input eye height, differential | >= 80 mV | 301 mV | 330 mV | 265 mV | lane bench, schematic |
+| slicer-input eye width | >= 0.55 UI | 0.989 UI | 0.986 UI | 0.989 UI | lane bench, schematic |
+| energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 1.68 pJ/bit | 1.58 | 1.79 | lane bench, schematic |
+| ngspice CPU time per simulated bit | - | 4.9 s | 4.1 s | 5.5 s | lane bench |
+| bare route SDD21 at 1 GHz, 2 mm / 8 mm | -1.0 / -3.0 dB (as built) | -0.999 / -3.000 dB | same | same | benches/channel_ac.sp (bench model) |
+| pad and ESD capacitance per pin at 1.1 V | 150 fF | 150.0 fF | 154.3 fF | 145.5 fF | benches/channel_pad_cap.sp, schematic |
+
+Route presets (gapcap/codes.py; reasons in docs/driver.md): long, cs = 12 (194 fF), gm = 6
+(6.5 uS), rl = 4 (15.9 kOhm); short, cs = 6, gm = 5, rl = 3. Energy split at typical (pJ/bit):
+vdd_tx 0.66 (4:1 stage, predriver, driver), vdd_rx 0.59 (load, two slicers, two deserialisers),
+vdd_cb 0.33 (the slicers' clock buffers), clock lane 1.54 of which 1/16 is charged.
+
+Not built yet, and so not signed: the pad, cid and slicer mismatch benches, the link model and
+training, the logic and its flow, the slicer's layout, the faults and the datasheet; each is a row
+of [signoff/pending](signoff/pending). The binding rows hold on the schematic only: no block is
+extracted yet.
+
+## The lane bench
+
+`signoff sim signoff/gapcap.toml lane --corner typical` (or `make lane`) runs `gapcap/lane.py`:
+one ngspice transient of spice/lane.spice with every block of the data path and of the clock lane
+as transistors. The bench feeds 8 parallel PRBS7 bits a word at 250 MHz into ser8to4 through
+200-ohm sources with 30-ps ramps, and the clock phases (ck250, ck500, ck1g, their complements, and
+the quadrature ck_q that launches the forwarded clock 0.5 UI late) through 50 ohm with 30-ps ramps;
+the neighbouring pair carries PRBS9 through its own predriver and capacitive driver. 36 words (288
+bits) are sent; the first 3 words are start-up (div4 reset) and the rest, 264 bits, are compared:
+the words of both deserialisers are read at the phase where all eight outputs are settled,
+interleaved, aligned once against the sent PRBS7 (latency and word alignment), and then every bit
+is compared. It prints `errors`, `bits`, the slicer-input eye (`eye_mv`, `eye_ui`, over the
+compared bits), `energy_pj` (per bit over whole words after start-up: vdd_tx, vdd_rx, vdd_cb and
+1/16 of the clock lane's vdd_cl and vdd_ck) and `cpu_s_per_bit`.
+
+Simulator settings: ngspice 45, one thread, gear integration, reltol = 2e-3, abstol = 1 pA,
+vntol = 1 uV, largest step 20 ps (the truncation error control refines every edge), route presets
+of gapcap/codes.py, trim DACs at their mid code. One transient of 164 ns took 1187 to 1585 CPU
+seconds on this machine (4.1 to 5.5 s a bit), about a minute of it spent expanding the
+netlist; signoff runs the three corners side by side.
 
 ## The two commands
 
