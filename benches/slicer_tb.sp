@@ -46,7 +46,6 @@ slicer bench: clk->q delay, offset and trim step, energy, input and clock capaci
 *   kick_line_500ps_mv well under a mV.
 *
 .include spice/slicer.spice
-.include spice/trimdac.spice
 
 .param vcm=1.1
 

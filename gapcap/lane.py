@@ -48,9 +48,9 @@ R_DATA_OHM = 200.0
 T_RST_S = 6e-9  # div4 held in reset while the received clock starts
 TMAX_S = 20e-12  # the transient's largest step: 1/25 UI; edges are refined by the truncation error control
 OPTIONS = "reltol=2e-3 abstol=1e-12 vntol=1e-6 method=gear"
-# Included by the deck: the bench models (pad, channel), the slicer's trim DAC (inside slicer, not a
-# listed cell) and the levels above the cells.
-LEVELS = ["pad", "channel", "trimdac", "lane_tx", "clk_tx", "lane_rx", "clk_rx", "lane"]
+# Included by the deck: the bench models (pad, channel) and the levels above the cells. The slicer's
+# trim DAC comes with the slicer cell (spice/slicer.spice includes spice/trimdac.spice).
+LEVELS = ["pad", "channel", "lane_tx", "clk_tx", "lane_rx", "clk_rx", "lane"]
 SUPPLIES = ["vdd_ser", "vdd_tx", "vdd_rx", "vdd_cb", "vdd_ck", "vdd_cl", "vdd_agg", "vdd_pad"]
 LINE_NODES = [f"{a}{s}" for a in ("tx_", "bump_tx_", "bump_rx_", "rx_", "ctx_", "cbump_tx_", "cbump_rx_",
                                    "crx_", "agg_tx_", "agg_rx_", "agg_core_tx_", "agg_core_rx_")
@@ -77,6 +77,19 @@ class LaneSetup:
 def _cells() -> list[str]:
     cfg = tomllib.loads((ROOT / "signoff" / "gapcap.toml").read_text())
     return list(cfg["library"]["cells"])
+
+
+def _inlined(path: Path) -> str:
+    """A cell file with its own `.include NAME` lines replaced by the named file (beside it), as
+    signoff inlines a cell's includes into $SIGNOFF_NETLIST."""
+    out = []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if len(parts) == 2 and parts[0].lower() == ".include" and not parts[1].startswith("/"):
+            out.append(_inlined(path.parent / parts[1].strip('"')).rstrip("\n"))
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def _pwl(times_s, values_v) -> str:
@@ -268,7 +281,7 @@ def main(argv=None) -> int:
                for c in blocks if c not in LEVELS]
         if standin:
             src.insert(0, ROOT / "benches" / "standin" / "common.spice")
-        netlist.write_text("".join(p.read_text() for p in src))
+        netlist.write_text("".join(_inlined(p) for p in src))
         vdd = corners.corners()[a.corner]["vdd"]
     for p in (header, netlist):
         if not p.is_file():

@@ -11,8 +11,8 @@
 *   o_p, o_n, x_p, x_n. In evaluation the stronger input pulls its side's o node to 0:
 *   in_p > in_n -> o_n falls, o_p returns to vdd.
 *   Offset trim: xtrim (trimdac) switches binary-weighted MOS capacitors onto x_p or x_n.
-*   The level above, or the bench, includes spice/trimdac.spice: this file instantiates
-*   the subckt trimdac but does not include it.
+*   This file includes spice/trimdac.spice (the line before the .subckt), so the slicer cell
+*   carries its trim DAC wherever it is read; decks include slicer.spice alone.
 *   Output latch (in place of a NAND SR latch, see docs/failures/slicer-sr-latch-memory.md):
 *   decision inverters dec_p = inv(o_n), dec_n = inv(o_p); q is pulled up by a pfet gated
 *   by o_n and pulled down by an nfet gated by dec_n (q_b the mirror), and a weak
@@ -80,6 +80,7 @@
 *   a memory of its last decision of up to 3.6 mV (its sign depends on the trim code and the
 *   corner); the trim is compressive (code 16 gives 34 mV, code 31 57 mV at typical).
 *
+.include trimdac.spice
 .subckt slicer in_p in_n clk trim0 trim1 trim2 trim3 trim4 trim5 q q_b vdd vss
 .param w_tail_um=10 l_tail_um=0.15
 .param w_in_um=6 l_in_um=0.15

@@ -49,6 +49,13 @@ from the same cells that `signoff run` simulates in CI.
 | bare route SDD21 at 1 GHz, 2 mm / 8 mm | -1.0 / -3.0 dB (as built) | -0.999 / -3.000 dB | same | same | benches/channel_ac.sp (bench model) |
 | pad and ESD capacitance per pin at 1.1 V | 150 fF | 150.0 fF | 154.3 fF | 145.5 fF | benches/channel_pad_cap.sp, schematic |
 
+![slicer-input eye](docs/eye_long_typical.png)
+
+The eye above is the slicer-input differential waveform of the typical run, folded on two UIs
+(`python -m gapcap.plots eye build/lane/typical_long docs/eye_long_typical.png` after
+`python -m gapcap.lane --corner typical`); the channel's loss and crosstalk are in
+[docs/channel_loss.png](docs/channel_loss.png) and [docs/channel.md](docs/channel.md).
+
 Route presets (gapcap/codes.py; reasons in docs/driver.md): long, cs = 12 (194 fF), gm = 6
 (6.5 uS), rl = 4 (15.9 kOhm); short, cs = 6, gm = 5, rl = 3. Energy split at typical (pJ/bit):
 vdd_tx 0.66 (4:1 stage, predriver, driver), vdd_rx 0.59 (load, two slicers, two deserialisers),
