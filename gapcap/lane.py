@@ -291,7 +291,7 @@ def main(argv=None) -> int:
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     w0 = time.time()
     try:
-        spice.run_deck(text, run_dir, name="lane")
+        spice.run_deck(text, run_dir, name="lane", done="lane_done")
         figs = analyse(setup, run_dir, info, vdd)
     except (spice.SimulationError, ValueError) as err:
         print(f"lane: {err}", file=sys.stderr)

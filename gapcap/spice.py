@@ -34,8 +34,12 @@ def absolute_includes(text: str, base: Path = ROOT) -> str:
     return "\n".join(out) + "\n"
 
 
-def run_deck(deck_text: str, run_dir: Path, name: str = "deck", timeout_s: float | None = None) -> str:
-    """Write deck_text to run_dir/name.sp, run ngspice in batch there, return its log text."""
+def run_deck(deck_text: str, run_dir: Path, name: str = "deck", timeout_s: float | None = None,
+             done: str | None = None) -> str:
+    """Write deck_text to run_dir/name.sp, run ngspice in batch there, return its log text.
+
+    done: a figure name the deck echoes as its last line; a log without it is a failed run.
+    """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = run_dir / f"{name}.sp"
@@ -45,11 +49,16 @@ def run_deck(deck_text: str, run_dir: Path, name: str = "deck", timeout_s: float
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=fh,
                               stderr=subprocess.STDOUT, timeout=timeout_s)
     text = log.read_text(errors="replace")
+    # ngspice's warnings on the way to an operating point (a singular matrix met during gmin or
+    # source stepping) are not failures when the run then goes on; its errors are
     bad = [ln for ln in text.splitlines()
-           if not _FIGURE.match(ln) and any(e in ln.lower() for e in _ERRORS)]
+           if not _FIGURE.match(ln) and not ln.lstrip().lower().startswith("warning:")
+           and any(e in ln.lower() for e in _ERRORS)]
     if proc.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed on {deck} (exit {proc.returncode}); "
                               f"first problem: {bad[0] if bad else 'see ' + str(log)}")
+    if done is not None and done not in figures(text):
+        raise SimulationError(f"ngspice did not finish {deck}: no '{done} = ...' line in {log}")
     return text
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from gapcap import spice
 from gapcap.spice import figures, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -71,3 +72,23 @@ def test_figures_from_a_log():
     f = figures((CASES / "bench_log.txt").read_text())
     expect = {"vb_end": 0.7674663, "eye_mv": 767.4663, "neg_ps": -56.25, "tiny_a": 1.5e-9, "small_ua": 0.25}
     assert f == expect, f"figures gave {f}, expected {expect}"
+
+
+def _rc_deck(last_echo: str) -> str:
+    return ("* rc\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 2n\n.control\nset num_threads=1\nrun\n"
+            f"meas tran vb find v(b) at=2n\n{last_echo}\n.endc\n.end\n")
+
+
+def test_run_deck_needs_its_done_line(tmp_path):
+    """A deck that never prints its completion figure is a failed run, not an empty pass."""
+    text = spice.run_deck(_rc_deck('echo "rc_done = 1"'), tmp_path / "ok", done="rc_done")
+    assert spice.figures(text)["rc_done"] == 1, "the completion figure was not read"
+    with pytest.raises(spice.SimulationError, match="did not finish"):
+        spice.run_deck(_rc_deck('echo "something = 1"'), tmp_path / "cut", done="rc_done")
+
+
+def test_run_deck_error_line_fails(tmp_path):
+    """An ngspice error (an unknown subcircuit) fails the run with the error named."""
+    deck = "* bad\nx1 a 0 nosuchcell\nv1 a 0 1\n.op\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run_deck(deck, tmp_path / "bad")

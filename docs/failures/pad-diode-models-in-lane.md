@@ -16,3 +16,12 @@
   so the pin stays at 150 fF (benches/channel_pad_cap.sp, typical: 150.0 fF at 1.1 V). Whether the
   pw2nd diode caused the -0.9 V state was not proven; the nodesets below were added at the same time. The lane deck
   also sets .nodeset on the line nodes, since dynamic latches leave its operating point soft.
+
+# lane: a recovered operating-point warning read as a failed run
+
+- Symptom: in CI's signoff run the fast corner's lane finished (0 errors of 264, eye 265 mV) but
+  the bench exited 1: its log held "Warning: singular matrix: check node xlane.xcrx.xclkrx.g_n"
+  from ngspice's source stepping, which then completed.
+- Cause: gapcap.spice counted any line naming a singular matrix as a failure, warnings included.
+- Fix: lines that ngspice marks "Warning:" are not failures; instead the lane deck's last line
+  (`lane_done = 1`) must be in the log, so a run cut short still fails.
