@@ -14,15 +14,15 @@
 *     which the lane's transient stalled or its operating point landed at -0.9 V on the line
 *     (docs/failures/pad-diode-models-in-lane.md); the MOSFET junctions are the same diodes.
 *   Their capacitance at the line's DC level, pin = 1.1 V, vdd = 1.8 V (typical, tt 27 C), from
-*     benches/channel_pad_cap.sp: n+/pwell to vss (1.1 V reverse) 39.2 fF (operating point);
-*     the PMOS (junction and gate overlap) 19.5 fF (the pin total less the diode with no bump C): 58.7 fF of devices.
-*   c_bump_ff = 150 - 58.7 = 91.3 fF: the bump's remaining capacitance (25 um microbump, landing
+*     benches/channel_pad_cap.sp run with the bump C set to 0: 46.5 fF for both clamps (junctions
+*     and gate overlap).
+*   c_bump_ff = 150 - 46.5 = 103.5 fF: the bump's remaining capacitance (25 um microbump, landing
 *     and pad over the substrate), so that the pin's total is 150 fF at 1.1 V.
 *   r_series_ohm = 1.5 ohm: pad via stack and the short strap to the core (R x 150 fF = 0.2 ps).
 * Measured (benches/channel_pad_cap.sp, .ac at 1 GHz, pin at 1.1 V DC, core open):
-*   typical 150.0 fF; slow (ss, 1.71 V, 105 C) 160.5 fF; fast (ff, 1.89 V, -40 C) 139.0 fF;
-*   over the line's DC range at typical: 150.4 fF at 0.95 V, 150.0 fF at 1.25 V.
-* Known limits: one lumped node (the bump, the diodes and the pad share the pin node); the bump C
+*   typical 150.0 fF; slow (ss, 1.71 V, 105 C) 154.3 fF; fast (ff, 1.89 V, -40 C) 145.5 fF;
+*   over the line's DC range at typical: 150.0 fF at 0.95 V, 150.2 fF at 1.25 V.
+* Known limits: one lumped node (the bump, the clamps and the pad share the pin node); the bump C
 *   does not move with the corner; no ESD clamp between vdd and vss; no bond or bump inductance.
 .subckt pad pin core vdd vss
 .param c_bump_ff=103.5 r_series_ohm=1.5

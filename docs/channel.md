@@ -1,7 +1,7 @@
 # channel and pad: the interposer route and the microbump pad (bench models)
 
 The route between the two dies and the pad at each of its ends are bench models, not IP: the
-channel holds ideal R, L, C and K elements, the pad holds the kit's two ESD diodes plus a plain
+channel holds ideal R, L, C and K elements, the pad holds two gate-tied-off kit MOSFETs as ESD clamps plus a plain
 capacitor and resistor. Every number below comes from a run named beside it (ngspice 45,
 `python -m gapcap.runbench <deck> --corner typical` from the project's root).
 

@@ -2,7 +2,8 @@
 
 Behavioural models (XSPICE flops and latches, B-source buffers, ideal R, C and Gm) with the ports of
 the leaf blocks, used only to close the lane bench (stimulus, PRBS compare, word alignment, eye and
-energy code) before the transistor blocks existed, and then swapped out one block at a time:
+energy code) before the transistor blocks existed. The transistor blocks then replaced them all
+at once, not one at a time (they arrived together); the stand-ins stay for bring-up runs such as:
 
     python -m gapcap.lane --corner typical --standin ser8to4,mux4to1,...
 
