@@ -72,6 +72,20 @@ class LaneSetup:
     max_lag_bits: int = 100  # latency search, below PRBS7's period of 127
     seed: int = 0x7F
     agg_seed: int = 0x1AB
+    # the codes the lane runs: the route's preset unless the logic's training gave others
+    cs_code: int | None = None
+    gm_code: int | None = None
+    rl_code: int | None = None
+    trim_e_code: int = codes.TRIM_MID
+    trim_o_code: int = codes.TRIM_MID
+
+    def codes(self) -> codes.RouteCodes:
+        """The route's codes with any trained value in place of its preset."""
+        pre = codes.PRESETS[self.route]
+        return codes.RouteCodes(pre.route, pre.len_mm,
+                                pre.cs_code if self.cs_code is None else self.cs_code,
+                                pre.gm_code if self.gm_code is None else self.gm_code,
+                                pre.rl_code if self.rl_code is None else self.rl_code)
 
 
 def _cells() -> list[str]:
@@ -123,7 +137,7 @@ def _clock(name, period_s, delay_s, invert=False) -> str:
 
 def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, dict]:
     """The lane deck and what the analysis needs to know about it."""
-    route = codes.PRESETS[setup.route]
+    route = setup.codes()
     n_bits = 8 * setup.n_words
     sent = prbs.prbs7(n_bits, seed=setup.seed)
     w = prbs.to_words(sent, 8)
@@ -161,8 +175,9 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
         for k, b in enumerate(route.bits(name, width)):
             code_nets[f"{name}{k}"] = b
     code_nets["idle"] = 0
-    for k, b in enumerate(codes.trim_bits(codes.TRIM_MID)):
+    for k, b in enumerate(codes.trim_bits(setup.trim_e_code)):
         code_nets[f"te{k}"] = b
+    for k, b in enumerate(codes.trim_bits(setup.trim_o_code)):
         code_nets[f"to{k}"] = b
     for net, b in code_nets.items():
         lines.append(f"rc_{net} {'code_hi' if b else '0'} {net} 1k")
