@@ -51,7 +51,9 @@ class ModelParams:
     rl_ohm: list = field(default_factory=list)         # [8] RL per rl code (code 0: math.inf, no DC path)
     v_line_idle_v: float = math.nan                    # the line's DC level with the driver idle (rxterm's Thevenin)
     v_line_data_v: float = math.nan                    # the line's common mode with data running (the Gm pulls it)
-    c_rx_f: float = math.nan                           # the rx node's capacitance: rxterm, two slicer inputs, wire
+    c_rx_f: float = math.nan                           # the rx node's capacitance without the slicers: rxterm, its switches, wire
+    c_in_slicer_f: float = math.nan                    # one slicer's input capacitance (mean of precharge and decided)
+    c_clkrx_in_f: float = math.nan                     # clkrx's input capacitance (the clock lane's rx node has rxterm + clkrx)
     # --- slicer (StrongARM with its trim DAC, loaded by deser1to4) ---------------------------------
     trim_data_mv: list = field(default_factory=list)   # [64] decision threshold (in_p - in_n at which q flips) per trim code, at the data's common mode
     trim_idle_mv: list = field(default_factory=list)   # [64] the same at the idle line's common mode
@@ -65,6 +67,8 @@ class ModelParams:
     # --- noise -------------------------------------------------------------------------------------
     v_noise_rms_v: float = math.nan                    # differential noise at the slicer input from .noise (line, RL, driver)
     noise_band_hz: float = math.nan                    # the band it is integrated over
+    v_noise_slicer_rms_v: float = math.nan             # the slicer's own input-referred noise (stated method in docs/model.md)
+    t_rj_rms_s: float = math.nan                       # random jitter of the sampling clock (clock path noise over its slew)
     # where each number came from: field name -> "bench (deck name), corner"
     source: dict = field(default_factory=dict)
 
