@@ -1,0 +1,249 @@
+* model_slicer_timing -- the slicer's sampling instant, clk->q delay, input capacitance, integration window
+*
+* Composed by gapcap.blocks.slicer (measure_slicer): title, signoff's header and netlist, then a
+*   `.param vcm_v=<V> tmax_s=<s>` line (the input common mode, the transient's largest
+*   step: 20 ps), then this body. Not a runbench deck (it includes no cells).
+* Device under test: xdut, one slicer cell at trim code 000000, no mismatch; clock, inputs and
+*   load as in model_slicer_trim (1 GHz behind 50 ohm with 58 ps ramps; per side a source, 50 ohm,
+*   1 pF; q into the deserialiser's input inverter, q_b open). Each side's source is a DC source
+*   (common mode and a static level) in series with a pulse source (the step).
+* A reference copy of the input network (ref_p, ref_n: the same sources, 50 ohm and 1 pF, no
+*   slicer) shows the pins' waveform without the latch's kickback; gapcap.blocks.slicer reads the
+*   step's 50 % crossing there.
+*
+* Measurements:
+*   cin_pre_ff   small-signal capacitance into in_p at 100 MHz at the operating point with clk
+*       low (precharge; the one DC solution).
+*   cin_dec_win_ff, cin_dec_lose_ff   the same with clk held high and in_p 20 mV above in_n (its
+*       side wins) and below (it loses). The operating point of a latch with its clock held
+*       high is either state or the balanced (metastable) one, whichever Newton meets, so
+*       1 kOhm from the o node that must be low to ground (no current in it once decided)
+*       picks the decided state; q_dec_win_v, q_dec_lose_v show it.
+*   clk->q: cycles 0..7 at alternating +-CQA (10 mV differential), each decision the opposite of the one
+*       before; the waveforms (wrdata slicer_timing.txt) give gapcap.blocks.slicer q's delays
+*       and the integration window.
+*   sampling instant: a step from -STP to +STP (STP = 100 mV differential), 100 ps ramp (0-100 %)
+*       at the sources, made at a time d after the clock source's 50 % point of a test
+*       decision; each trial is two decisions, a rest decision at -STP (so the test follows a 0)
+*       and the test. Bisection on d over +-RNG (250 ps), NBIS (11) halvings: flip_rise_s is
+*       the d at which the test's decision flips (mid-point of the last bracket, 0.24 ps wide),
+*       at the sources; flip_rise_lo_s / _hi_s the bracket. (At code 000000 the falling step
+*       after a 1 is the rising one's mirror image: not run.)
+* Figures: the above, cq_cycles, timing_cycles, timing_done = 1 last (all echoed after the
+*   last resume: ngspice's messages while it runs would break their lines).
+*
+* ---- the transient's largest step (tmax_s, from the .param line), read by the control section ----
+vtmax tmax_n 0 {tmax_s}
+
+* ---- supplies: vsup feeds the slicer alone, vsupl the load ----
+vsup vdd 0 {vdd}
+vsupl vddl 0 {vdd}
+
+* ---- clock: 1 GHz behind 50 ohm ----
+vclk clk_src 0 pulse(0 {vdd} 0.471n 58p 58p 442p 1n)
+rclk clk_src clk 50
+
+* ---- inputs: common mode and level (DC), step (pulse), 50 ohm, ammeter, 1 pF ----
+vinp cm_p 0 dc {vcm_v} ac 0
+vstp src_p cm_p pulse(0 0 1000n 100p 100p 1n 2000n)
+rsp src_p lin_p 50
+csp lin_p 0 1p
+vamp lin_p in_p 0
+vinn cm_n 0 dc {vcm_v}
+vstn src_n cm_n pulse(0 0 1000n 100p 100p 1n 2000n)
+rsn src_n lin_n 50
+csn lin_n 0 1p
+van lin_n in_n 0
+* reference copy of the input network, no slicer
+rrp src_p ref_p 50
+crp ref_p 0 1p
+rrn src_n ref_n 50
+crn ref_n 0 1p
+
+* ---- trim code 000000 ----
+vtr0 tr0 0 0
+vtr1 tr1 0 0
+vtr2 tr2 0 0
+vtr3 tr3 0 0
+vtr4 tr4 0 0
+vtr5 tr5 0 0
+
+* ---- device under test ----
+xdut in_p in_n clk tr0 tr1 tr2 tr3 tr4 tr5 q q_b vdd 0 slicer
+
+* ---- bench: resistors that pick the decided state for the input-capacitance analyses (1 kOhm
+* ---- from the o node that must be low to ground; 1 TOhm otherwise) ----
+rfn xdut.o_n 0 1e12
+rfp xdut.o_p 0 1e12
+
+* ---- load: the deserialiser's input inverter ----
+xmlq_n lq q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlq_p lq q vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.option bypass=1
+
+.control
+set num_threads=1
+let vcm = @vinp[dc]
+let vddv = @vsup[dc]
+let tmx = @vtmax[dc]
+set tmxs = "$&tmx"
+let cqa = 10e-3
+let stp = 100e-3
+let rng = 250e-12
+let nbis = 11
+let tr = 100e-12
+let tq = 440e-12
+
+$ ---------------- input capacitance, 100 MHz ----------------
+alter vinp ac = 1
+ac lin 1 100meg 100meg
+let c = imag(i(vamp)/v(in_p))/(2*pi*1e8)*1e15
+set cpre = "$&c"
+destroy all
+$ decided: clk held high, in_p 20 mV above in_n (wins) and below (loses); the operating point
+$ of a latch with clk held high is found in either state or balanced (metastable), so 1 kOhm from
+$ the o node that must be low to ground picks the decided state (no current flows in it there);
+$ q shows which
+alter @vclk[pulse] = [ $&vddv $&vddv 0 58p 58p 442p 1n ]
+foreach sgn 1 -1
+  let hv = $sgn*10e-3
+  if hv gt 0
+    set side = win
+    alter rfn r = 1k
+    alter rfp r = 1e12
+  else
+    set side = lose
+    alter rfn r = 1e12
+    alter rfp r = 1k
+  end
+  let vp = vcm + hv
+  let vn = vcm - hv
+  alter vinp dc = vp
+  alter vinn dc = vn
+  op
+  let qv = v(q)
+  if hv gt 0
+    set qwin = "$&qv"
+  else
+    set qlose = "$&qv"
+  end
+  destroy all
+  ac lin 1 100meg 100meg
+  let c = imag(i(vamp)/v(in_p))/(2*pi*1e8)*1e15
+  if hv gt 0
+    set cwin = "$&c"
+  else
+    set close = "$&c"
+  end
+  destroy all
+end
+alter rfn r = 1e12
+alter rfp r = 1e12
+alter vinp dc = vcm
+alter vinn dc = vcm
+alter vinp ac = 0
+alter @vclk[pulse] = [ 0 $&vddv 0.471n 58p 58p 442p 1n ]
+
+$ ---------------- one transient: clk->q (cycles 0..7), then the sampling-instant bisections ----------------
+save clk q xdut.o_p xdut.o_n xdut.x_p xdut.x_n ref_p ref_n src_p src_n in_p in_n vamp#branch
+let n = 0
+let ncq = 8
+$ cycle 0 at -cqa, then alternating
+let hv = -cqa/2
+let vp = vcm + hv
+let vn = vcm - hv
+alter vinp dc = vp
+alter vinn dc = vn
+while n lt ncq
+  let tstop = n*1n + 0.96n
+  set tss = "$&tstop"
+  stop when time > $tss
+  if n eq 0
+    tran 5p 200n 0 $tmxs
+  else
+    resume
+  end
+  delete all
+  let n = n + 1
+  let hv = -hv
+  if n eq ncq
+    let hv = 0
+  end
+  let vp = vcm + hv
+  let vn = vcm - hv
+  alter vinp dc = vp
+  alter vinn dc = vn
+end
+let ncqd = n
+
+alter vinp dc = vcm
+alter vinn dc = vcm
+
+$ sampling instant: dirn 1 = rising step (after a 0), dirn -1 = falling step (after a 1)
+foreach dirn 1
+  let sg = $dirn
+  let lo = -rng
+  let hi = rng
+  let k = 0
+  while k lt nbis
+    let d = (lo + hi)/2
+    $ cycle n: rest at the start level; cycle n+1: the test, step at d after its clock edge
+    let te = (n + 1)*1n + 0.5n
+    let td = te + d - tr/2
+    let pw = te + tq + 10p - td - tr
+    let v1 = -sg*stp/2
+    let v2 = sg*stp/2
+    let w1 = -v1
+    let w2 = -v2
+    alter @vstp[pulse] = [ $&v1 $&v2 $&td $&tr $&tr $&pw 2000n ]
+    alter @vstn[pulse] = [ $&w1 $&w2 $&td $&tr $&tr $&pw 2000n ]
+    let tstop = (n + 1)*1n + 0.96n
+    set tss = "$&tstop"
+    stop when time > $tss
+    resume
+    delete all
+    let tqa = te + tq
+    set tqs = "$&tqa"
+    meas tran qnow find v(q) at=$tqs
+    let early = 0
+    if sg gt 0 and qnow gt vddv/2
+      let early = 1
+    end
+    if sg lt 0 and qnow lt vddv/2
+      let early = 1
+    end
+    $ the step came before the sampling instant: the flip is later than d
+    if early eq 1
+      let lo = d
+    else
+      let hi = d
+    end
+    let n = n + 2
+    let k = k + 1
+  end
+  let fl = (lo + hi)/2
+  let flo = lo
+  let fhi = hi
+end
+$ finish the last cycle and write the waveforms
+let tstop = (n + 1)*1n
+set tss = "$&tstop"
+stop when time > $tss
+resume
+delete all
+wrdata slicer_timing.txt v(clk) v(q) v(xdut.o_p) v(xdut.o_n) v(xdut.x_p) v(xdut.x_n) v(ref_p) v(ref_n) v(src_p) v(src_n)
+$ the figures at the end (ngspice's messages while it runs would break their lines)
+echo "cin_pre_ff = $cpre"
+echo "cin_dec_win_ff = $cwin"
+echo "cin_dec_lose_ff = $close"
+echo "q_dec_win_v = $qwin"
+echo "q_dec_lose_v = $qlose"
+echo "flip_rise_s = $&fl"
+echo "flip_rise_lo_s = $&flo"
+echo "flip_rise_hi_s = $&fhi"
+echo "cq_cycles = $&ncqd"
+echo "timing_cycles = $&n"
+echo "timing_done = 1"
+.endc
+.end

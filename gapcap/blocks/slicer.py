@@ -1,0 +1,492 @@
+"""The slicer's block benches for the link model: trim tables, sampling instant, clk->q, input
+capacitance and noise, from transistor runs of the slicer cell at one corner.
+
+    from gapcap.blocks.slicer import measure_slicer
+    d = measure_slicer(env, v_cm_data_v, v_cm_idle_v)     # env: gapcap.simenv.SimEnv
+
+    python -m gapcap.blocks.slicer --corner typical --out build/blocks_slicer/typical \\
+        [--cm-data 1.10 --cm-idle 1.12] [--jobs 2]          # design time: prints the figures
+
+Every deck is the slicer cell (xdut; StrongARM, output latch, trim DAC; no mismatch) from the
+netlist that env names, loaded as in the lane (spice/lane_rx.spice): q drives the deserialiser's
+input inverter (deser1to4's d inverter, Wn 0.42 / Wp 0.84 um), q_b is open. The clock is a 1 GHz
+source behind 50 ohm with 58 ps ramps (about clkbuf's 35 ps 20-80 % edge at the slicer pin).
+Each input is a source behind 50 ohm with 1 pF at the pin: at the decision's time scale about
+the line's load on the pins (its impedance behind the pad, its capacitance), so the latch's
+kickback is about as large as in the lane, and a level settles within a cycle (10 time
+constants in the 0.54 ns between a level change and the next decision). The source matters at
+large codes, where the trim's asymmetry makes the kickback differential: code 31 at typical
+(schematic, after 20 mV decisions) reads 58.10 mV behind 50 ohm and 1 pF, 57.95 mV behind
+50 ohm and 150 fF, and 54.72 mV behind slicer_tb's 1 kOhm and 50 fF.
+
+What is measured, and how (each deck's header has the details):
+
+    trim_data_mv, trim_idle_mv   benches/model_slicer_trim.sp, one deck a common mode. One
+        transient held at the end of every 1-ns cycle (`stop`), levels set by `alter`, `resume`.
+        The threshold after a 1 (thr1) and after a 0 (thr0) of every code from three test
+        decisions near the predicted values (A after a 1 below thr1, B after a 0 above thr0,
+        C after a 1 above thr1) and the StrongARM's output difference od = o_p - o_n at sample
+        times while it regenerates: od is linear in (level - threshold) there, and its zero
+        converges to the level at which q flips; q itself must bracket thr1 and agree with
+        thr0's side. trim = (thr1 + thr0) / 2: the latch's memory taken out. Cost: 4 decisions
+        a code when the predictions hold (261-275 a deck; 51-68 CPU s for all four decks a
+        corner on this machine, schematic, typical / slow / fast).
+        The first decision after a code change is not a test: x_p, x_n start it from the
+        previous code's precharge level (0.10 mV of error at code 12; this deck, typical,
+        schematic). A follows a decision 20 mV beyond the prediction, B and C follow the test
+        before (0.75 mV from its threshold). The latch's memory grows with the size of the
+        decision before: at code 31 (typical, schematic, a deck that repeated levels after
+        decisions 0.75 to 200 mV from the threshold) the threshold after a 1 fell by 0.20 mV
+        and after a 0 rose by 0.30 mV from the smallest to the largest, their mean by 0.05 mV
+        (code 12: 0.10 and 0.17 mV, the mean 0.04 mV); the mean is what the tables hold. Per
+        code, od's zero and q's flip agree (code 31, after 20 mV decisions: q flips between
+        59.41 and 59.51 mV, od's zero at 160 ps 59.49 mV; after a 0 between 56.62 and 56.72,
+        od 56.70 mV). The sample time used is 160 ps at typical, 200 ps at slow, 100 ps at
+        fast. The transient's largest step, 20 ps (as the lane's):
+        at code 0 (typical, schematic, a deck of fixed levels) 5 ps moved thr1 and thr0 by
+        0.025 mV and their mean by 0.002 mV; 40 ps moved them by up to 0.08 mV.
+    hysteresis_mv   thr0 - thr1 at code 000000 and the data's common mode (> 0 favours repeating
+        the last decision).
+    t_sample_offset_s   benches/model_slicer_timing.sp: a differential step from -100 to
+        +100 mV (100 ps ramp at the sources, about 135 ps 10-90 % at the pins after 50 ohm and
+        1 pF) moved across a clock edge by bisection; each trial a rest decision (a 0) then the
+        test. The offset is the pins' 50 % crossing of the step at which the decision flips,
+        read on a copy of the input network without the slicer (no kickback), relative to the
+        clk pin's 50 % crossing; positive = after the clock edge. At code 000000 the falling step
+        after a 1 is the mirror image (both read -6.96 ps at the sources in a first version of
+        this deck that ran both, typical, schematic), so it is not run.
+    t_clk_q_s at clk_q_overdrive_mv   the same deck: alternating +-10 mV (each decision the
+        opposite of the one before), clk pin 50 % to q 50 %, the slower of q's two edges.
+    c_in_slicer_f   the same deck: the mean of in_p's capacitance in precharge and decided (mean
+        of in_p winning and losing), small signal at 100 MHz, clk held low and held high. With
+        the clock held high an operating point may be either state or the balanced, metastable
+        one, so a bench resistor of 1 kOhm from the o node that must be low to ground (no
+        current in it once decided) picks the decided state, and q is checked.
+    v_noise_slicer_rms_v   benches/model_slicer_noise.sp, a small-signal estimate: .noise with
+        clk held high and x_p, x_n held by bench sources at their level just before the clock
+        edge (the instant evaluation starts); the output is the differential current into the
+        x nodes, referred to the differential input (noiseless input sources): density S_v(f).
+        The StrongARM integrates that current over T_int, from the clk pin's 50 % crossing to
+        the end of integration, when the cross-coupled nfets conduct (x has fallen to their
+        threshold), read as the o nodes' common mode falling 20 mV below its peak after the
+        crossing (timing deck, alternating 10 mV). An integration over T_int is a filter
+        |H(f)|^2 = sinc^2(pi f T_int) (noise bandwidth 1/(2 T_int)):
+            v_noise^2 = integral of S_v(f) sinc^2(pi f T_int) df, 1 kHz .. 1 THz
+        plus the tail above 1 THz with S_v at its last value. Noise during regeneration and the
+        pair's falling gm as x falls are left out (stated: a small-signal estimate).
+
+Figures go into a dict with exactly the ModelParams fields above plus "source"
+({field: "deck, corner"}); decks run in env.sub("slicer_*") folders, at most `jobs` at once.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .. import spice
+from ..params import N_TRIM
+from ..simenv import SimEnv
+
+ROOT = spice.ROOT
+BENCHES = ROOT / "benches"
+TRIM_DECK = BENCHES / "model_slicer_trim.sp"
+TIMING_DECK = BENCHES / "model_slicer_timing.sp"
+NOISE_DECK = BENCHES / "model_slicer_noise.sp"
+
+T_CYCLE_S = 1e-9          # clock period of the decks
+T_EDGE_SRC_S = 0.5e-9     # the clock source's 50 % rising point in every cycle (0.5, 1.5, ... ns)
+T_EDGE_START_S = 0.471e-9  # and the start of its ramp
+CQ_CYCLES = 8             # clk->q cycles at the start of the timing deck
+CQ_OVERDRIVE_MV = 10.0    # their alternating differential input
+CQ_RISE_CYCLE, CQ_FALL_CYCLE = 7, 6   # q rises (+10 mV after -10 mV) and falls in these cycles
+STEP_MV = 100.0           # the sampling step: -STEP_MV .. +STEP_MV differential
+T_INT_OCM_DROP_V = 0.020  # end of integration: o common mode this far below its peak
+NOISE_F_MAX_HZ = 1e12     # the noise deck's last frequency (tail added above)
+TMAX_S = 20e-12           # the transients' largest step (the lane bench's too)
+
+FIELDS = ("trim_data_mv", "trim_idle_mv", "t_sample_offset_s", "t_clk_q_s", "clk_q_overdrive_mv",
+          "hysteresis_mv", "c_in_slicer_f", "v_noise_slicer_rms_v")
+
+
+# ----------------------------------------------------------------------------- decks
+def _deck(env: SimEnv, path: Path, params: dict[str, float], tmax_s: float = TMAX_S) -> str:
+    """The deck: env's title, header and netlist, a .param line, then the body file."""
+    if not path.is_file():
+        raise FileNotFoundError(f"deck body {path} is missing")
+    line = ".param " + " ".join(f"{k}={v:.9g}" for k, v in {**params, "tmax_s": tmax_s}.items())
+    return env.deck_text(f"{path.stem} ({env.corner})", line + "\n" + path.read_text())
+
+
+def _figure(fig: dict[str, float], name: str, where: str) -> float:
+    if name not in fig:
+        raise ValueError(f"{where}: no '{name} = ...' line")
+    v = fig[name]
+    if not math.isfinite(v):
+        raise ValueError(f"{where}: {name} = {v} is not finite")
+    return v
+
+
+INTERNAL_NODES = ("o_p", "o_n", "x_p", "x_n")  # read or held by the decks (xdut.<node>)
+
+
+def check_internal_nodes(netlist: Path) -> None:
+    """The decks read the StrongARM's o_p, o_n and hold x_p, x_n by name: the slicer subcircuit
+    in the netlist must have nets of those names (a drawn slicer's extraction keeps them only if
+    the layout labels them). Raise ValueError naming what is missing."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise FileNotFoundError(f"netlist {netlist} is missing")
+    body, inside = [], False
+    for line in netlist.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "slicer":
+            inside = True
+        elif inside and words[0].lower().startswith(".ends"):
+            break
+        if inside:
+            body += [w.lower() for w in words]
+    if not body:
+        raise ValueError(f"{netlist} holds no .subckt slicer")
+    missing = [n for n in INTERNAL_NODES if n not in body]
+    if missing:
+        raise ValueError(f"the slicer in {netlist} has no net {', '.join(missing)}: the model's slicer "
+                         f"decks read o_p, o_n and hold x_p, x_n by name")
+
+
+# ----------------------------------------------------------------------------- trim tables
+def parse_trim(text: str, where: str = "trim deck") -> tuple[list[float], list[float]]:
+    """The thresholds after a 1 and after a 0 (mV) of every code from a trim deck's log.
+
+    A search that gave up (trim_fail = code), a missing end line or a missing code raises."""
+    fig = spice.figures(text)
+    if "trim_done" not in fig:
+        raise ValueError(f"{where}: the deck did not finish (no 'trim_done = 1')")
+    fail = _figure(fig, "trim_fail", where)
+    if fail != -1:
+        raise ValueError(f"{where}: the threshold search gave up at trim code {int(fail)} "
+                         f"(no bracket within its tries)")
+    thr1, thr0, missing = [], [], []
+    for k in range(N_TRIM):
+        for name, out in ((f"thr1_c{k}_mv", thr1), (f"thr0_c{k}_mv", thr0)):
+            if name in fig and math.isfinite(fig[name]):
+                out.append(fig[name])
+            else:
+                missing.append(name)
+    if missing:
+        raise ValueError(f"{where}: missing {len(missing)} thresholds, first {missing[:4]}")
+    return thr1, thr0
+
+
+def trim_table_mv(thr1: list[float], thr0: list[float]) -> list[float]:
+    """The threshold per code with the latch's memory taken out: (after 1 + after 0) / 2."""
+    if len(thr1) != N_TRIM or len(thr0) != N_TRIM:
+        raise ValueError(f"trim tables need {N_TRIM} codes: got {len(thr1)} and {len(thr0)}")
+    return [(a + b) / 2 for a, b in zip(thr1, thr0)]
+
+
+def signed_order(table: list[float]) -> list[float]:
+    """The table in order of the signed trim value: codes 63..33 (-31..-1), 0, 1..31.
+    (Code 32, sign set with magnitude 0, is the second mid code and stands apart.)"""
+    if len(table) != N_TRIM:
+        raise ValueError(f"a trim table has {N_TRIM} codes, got {len(table)}")
+    return [table[c] for c in range(63, 32, -1)] + [table[c] for c in range(0, 32)]
+
+
+def trim_steps(table: list[float]) -> dict[str, float]:
+    """Monotonicity and step sizes of a trim table (mV): along the signed code -31..+31 the
+    threshold must rise; smallest and largest step, and the two mid codes' difference."""
+    s = np.diff(np.array(signed_order(table)))
+    return {"monotonic": bool(np.all(s > 0)), "step_min_mv": float(s.min()),
+            "step_max_mv": float(s.max()), "mid_codes_mv": float(table[32] - table[0]),
+            "range_pos_mv": float(table[31] - table[0]), "range_neg_mv": float(table[0] - table[63])}
+
+
+# ----------------------------------------------------------------------------- waveforms
+def crossing(t: np.ndarray, v: np.ndarray, level: float, t_from: float, t_to: float,
+             rising: bool) -> float:
+    """The first time in [t_from, t_to] where v crosses level in the given direction (linear
+    interpolation); none raises ValueError."""
+    m = (t >= t_from) & (t <= t_to)
+    idx = np.nonzero(m)[0]
+    if len(idx) < 2:
+        raise ValueError(f"no samples between {t_from:.4g} and {t_to:.4g} s")
+    i0, i1 = idx[0], idx[-1]
+    a, b = v[i0:i1], v[i0 + 1:i1 + 1]
+    hit = np.nonzero((a < level) & (b >= level) if rising else (a > level) & (b <= level))[0]
+    if len(hit) == 0:
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} "
+                         f"between {t_from:.4g} and {t_to:.4g} s")
+    i = i0 + hit[0]
+    return float(t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]))
+
+
+def clk_edge_s(w: dict, cycle: int, vdd_v: float) -> float:
+    """The clk pin's 50 % rising crossing in a cycle."""
+    t0 = cycle * T_CYCLE_S + T_EDGE_SRC_S
+    return crossing(w["time"], w["clk"], vdd_v / 2, t0 - 0.2e-9, t0 + 0.2e-9, True)
+
+
+def clk_q_s(w: dict, cycle: int, vdd_v: float, rising: bool) -> float:
+    """clk pin 50 % to q 50 % in a cycle (q rising or falling)."""
+    tc = clk_edge_s(w, cycle, vdd_v)
+    return crossing(w["time"], w["q"], vdd_v / 2, tc, tc + 0.48e-9, rising) - tc
+
+
+def t_int_s(w: dict, cycle: int, vdd_v: float) -> float:
+    """End of integration: from the clk pin's 50 % crossing until the o nodes' common mode has
+    fallen T_INT_OCM_DROP_V below its peak after that crossing."""
+    t = w["time"]
+    tc = clk_edge_s(w, cycle, vdd_v)
+    ocm = (w["o_p"] + w["o_n"]) / 2
+    m = (t >= tc) & (t <= tc + 0.3e-9)
+    if np.count_nonzero(m) < 2:
+        raise ValueError(f"no o-node samples after the clock edge of cycle {cycle}")
+    k_peak = np.nonzero(m)[0][np.argmax(ocm[m])]
+    return crossing(t, ocm, ocm[k_peak] - T_INT_OCM_DROP_V, t[k_peak], tc + 0.3e-9, False) - tc
+
+
+def step_crossing_s(w: dict, which: str, t_from: float, t_to: float) -> float:
+    """The differential 0-V crossing (rising) of a pair (src or ref) in a window."""
+    return crossing(w["time"], w[f"{which}_p"] - w[f"{which}_n"], 0.0, t_from, t_to, True)
+
+
+TIMING_VECTORS = ["clk", "q", "o_p", "o_n", "x_p", "x_n", "ref_p", "ref_n", "src_p", "src_n"]
+
+
+def parse_timing(text: str, wave_path: Path, vdd_v: float, where: str = "timing deck") -> dict:
+    """Sampling offset, clk->q, input capacitance, T_int and the x precharge level from the
+    timing deck's log and waveform file."""
+    fig = spice.figures(text)
+    if "timing_done" not in fig:
+        raise ValueError(f"{where}: the deck did not finish (no 'timing_done = 1')")
+    if int(_figure(fig, "cq_cycles", where)) != CQ_CYCLES:
+        raise ValueError(f"{where}: cq_cycles = {fig['cq_cycles']}, expected {CQ_CYCLES}")
+    q_win = _figure(fig, "q_dec_win_v", where)
+    q_lose = _figure(fig, "q_dec_lose_v", where)
+    if not (q_win > vdd_v / 2 > q_lose):
+        raise ValueError(f"{where}: the held decisions are not in_p winning then losing "
+                         f"(q = {q_win:.3g} V, {q_lose:.3g} V)")
+    c_pre = _figure(fig, "cin_pre_ff", where) * 1e-15
+    c_win = _figure(fig, "cin_dec_win_ff", where) * 1e-15
+    c_lose = _figure(fig, "cin_dec_lose_ff", where) * 1e-15
+    for name, c in (("cin_pre_ff", c_pre), ("cin_dec_win_ff", c_win), ("cin_dec_lose_ff", c_lose)):
+        if not 0 < c < 1e-12:
+            raise ValueError(f"{where}: {name} = {c * 1e15:.4g} fF is not a capacitance")
+    d_flip = _figure(fig, "flip_rise_s", where)
+    lo, hi = _figure(fig, "flip_rise_lo_s", where), _figure(fig, "flip_rise_hi_s", where)
+    if not lo <= d_flip <= hi:
+        raise ValueError(f"{where}: flip {d_flip} outside its bracket [{lo}, {hi}]")
+    w = spice.read_wrdata(wave_path, TIMING_VECTORS)
+    t = w["time"]
+    out = {}
+    out["t_clk_q_rise_s"] = clk_q_s(w, CQ_RISE_CYCLE, vdd_v, True)
+    out["t_clk_q_fall_s"] = clk_q_s(w, CQ_FALL_CYCLE, vdd_v, False)
+    out["t_clk_q_s"] = max(out["t_clk_q_rise_s"], out["t_clk_q_fall_s"])
+    out["t_int_s"] = float(np.mean([t_int_s(w, c, vdd_v) for c in (CQ_FALL_CYCLE, CQ_RISE_CYCLE)]))
+    t_start = CQ_RISE_CYCLE * T_CYCLE_S + T_EDGE_START_S
+    out["v_x_pre_v"] = float(np.interp(t_start, t, (w["x_p"] + w["x_n"]) / 2))
+    # the last rising step of the bisection: its crossing at the sources and at the pins (the
+    # reference copy of the input network); the clock pin's delay behind its source
+    src = w["src_p"] - w["src_n"]
+    up = np.nonzero((src[:-1] < 0) & (src[1:] >= 0))[0]
+    if len(up) == 0:
+        raise ValueError(f"{where}: no rising step in {wave_path}")
+    t_src = float(t[up[-1]])
+    t_src = step_crossing_s(w, "src", t_src - 0.1e-9, t_src + 0.1e-9)
+    t_ref = step_crossing_s(w, "ref", t_src - 0.05e-9, t_src + 0.4e-9)
+    cyc = int(round((t_src - T_EDGE_SRC_S) / T_CYCLE_S))
+    eps = clk_edge_s(w, cyc, vdd_v) - (cyc * T_CYCLE_S + T_EDGE_SRC_S)
+    out["t_step_pin_delay_s"] = t_ref - t_src
+    out["t_clk_pin_delay_s"] = eps
+    out["t_sample_offset_s"] = d_flip + (t_ref - t_src) - eps
+    out["t_sample_bracket_s"] = hi - lo
+    ref = w["ref_p"] - w["ref_n"]
+    v10, v90 = -0.8 * STEP_MV * 1e-3, 0.8 * STEP_MV * 1e-3
+    out["t_step_10_90_s"] = (crossing(t, ref, v90, t_src - 0.1e-9, t_src + 0.6e-9, True)
+                             - crossing(t, ref, v10, t_src - 0.2e-9, t_src + 0.6e-9, True))
+    out["cin_pre_f"], out["cin_dec_win_f"], out["cin_dec_lose_f"] = c_pre, c_win, c_lose
+    out["c_in_slicer_f"] = (c_pre + (c_win + c_lose) / 2) / 2
+    return out
+
+
+# ----------------------------------------------------------------------------- noise
+def integrate_noise(f_hz: np.ndarray, s_v_rt_hz: np.ndarray, t_int_s: float) -> float:
+    """rms of an input-referred density (V/sqrt(Hz), one-sided) through an integration over
+    t_int_s: sqrt(integral S_v(f)^2 sinc^2(pi f T) df) over the points given, plus the tail
+    above the last point with the density held (the mean of sinc^2 there is 1/(2 (pi f T)^2))."""
+    f = np.asarray(f_hz, dtype=float)
+    s = np.asarray(s_v_rt_hz, dtype=float)
+    if len(f) < 2 or len(f) != len(s) or np.any(np.diff(f) <= 0):
+        raise ValueError("noise spectrum: need >= 2 points at rising frequencies")
+    if not (t_int_s > 0 and math.isfinite(t_int_s)):
+        raise ValueError(f"integration time {t_int_s} is not a positive time")
+    if np.any(~np.isfinite(s)) or np.any(s < 0):
+        raise ValueError("noise spectrum holds a negative or non-finite density")
+    h2 = np.sinc(f * t_int_s) ** 2          # numpy's sinc(x) = sin(pi x) / (pi x)
+    y = s ** 2 * h2
+    v2 = float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(f)))
+    v2 += s[-1] ** 2 / (2 * math.pi ** 2 * t_int_s ** 2 * f[-1])
+    return math.sqrt(v2)
+
+
+def parse_noise(text: str, spec_path: Path, where: str = "noise deck") -> tuple[np.ndarray, np.ndarray]:
+    """The noise deck's input-referred density (f, V/sqrt(Hz))."""
+    if "noise_done" not in spice.figures(text):
+        raise ValueError(f"{where}: the deck did not finish (no 'noise_done = 1')")
+    w = spice.read_wrdata(spec_path, ["inoise"])
+    return w["time"], w["inoise"]
+
+
+# ----------------------------------------------------------------------------- the whole block
+def _run(env: SimEnv, sub: str, deck: str, done: str) -> tuple[str, Path, float]:
+    d = env.sub(sub)
+    t0 = time.time()
+    log = spice.run_deck(deck, d, name=sub, done=done)
+    return log, d, time.time() - t0
+
+
+def run_trim(env: SimEnv, v_cm_v: float, sub: str,
+             tmax_s: float = TMAX_S) -> tuple[list[float], list[float]]:
+    """One trim deck at a common mode, in env.sub(sub): thresholds after a 1 / after a 0 (mV)."""
+    log, d, _ = _run(env, sub, _deck(env, TRIM_DECK, {"vcm_v": v_cm_v}, tmax_s), "trim_done")
+    return parse_trim(log, f"{sub} ({d})")
+
+
+def run_timing(env: SimEnv, v_cm_v: float, sub: str = "slicer_timing",
+               tmax_s: float = TMAX_S) -> dict:
+    """The timing deck at a common mode, in env.sub(sub) (see parse_timing)."""
+    log, d, _ = _run(env, sub, _deck(env, TIMING_DECK, {"vcm_v": v_cm_v}, tmax_s), "timing_done")
+    return parse_timing(log, d / "slicer_timing.txt", env.vdd_v, f"{sub} ({d})")
+
+
+def run_noise(env: SimEnv, v_cm_v: float, v_x_v: float,
+              sub: str = "slicer_noise") -> tuple[np.ndarray, np.ndarray]:
+    """The noise deck, x held at v_x_v: the input-referred density (f, V/sqrt(Hz))."""
+    log, d, _ = _run(env, sub, _deck(env, NOISE_DECK, {"vcm_v": v_cm_v, "vx_v": v_x_v}), "noise_done")
+    return parse_noise(log, d / "slicer_noise.txt", f"{sub} ({d})")
+
+
+def measure_slicer(env: SimEnv, v_cm_data_v: float, v_cm_idle_v: float, jobs: int = 2,
+                   info: dict | None = None) -> dict:
+    """Every slicer field of ModelParams at env's corner (see the module docstring).
+
+    info, if given, receives the by-products: thresholds after a 1 / after a 0, the trim tables'
+    steps, T_int, the clk->q edges, the capacitances, the noise floor and wall times."""
+    for name, v in (("v_cm_data_v", v_cm_data_v), ("v_cm_idle_v", v_cm_idle_v)):
+        if not (isinstance(v, (int, float)) and 0.3 < v < env.vdd_v):
+            raise ValueError(f"{name} = {v!r} is not an input common mode in volts")
+    check_internal_nodes(env.netlist)
+    info = {} if info is None else info
+    wall = {}
+
+    def timed(key, fn, *args):
+        t0 = time.time()
+        r = fn(*args)
+        wall[key] = time.time() - t0
+        return r
+
+    with ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
+        # the timing deck first: the noise deck needs its precharge level
+        f_tim = pool.submit(timed, "slicer_timing", run_timing, env, v_cm_data_v)
+        f_data = pool.submit(timed, "slicer_trim_data", run_trim, env, v_cm_data_v, "slicer_trim_data")
+        f_idle = pool.submit(timed, "slicer_trim_idle", run_trim, env, v_cm_idle_v, "slicer_trim_idle")
+        tim = f_tim.result()
+        f_noise = pool.submit(timed, "slicer_noise", run_noise, env, v_cm_data_v, tim["v_x_pre_v"])
+        thr = {"data": f_data.result(), "idle": f_idle.result()}
+        f, s = f_noise.result()
+    info["wall_s"] = wall
+    v_n = integrate_noise(f, s, tim["t_int_s"])
+    tab_data = trim_table_mv(*thr["data"])
+    tab_idle = trim_table_mv(*thr["idle"])
+    out = {
+        "trim_data_mv": tab_data,
+        "trim_idle_mv": tab_idle,
+        "t_sample_offset_s": tim["t_sample_offset_s"],
+        "t_clk_q_s": tim["t_clk_q_s"],
+        "clk_q_overdrive_mv": CQ_OVERDRIVE_MV,
+        "hysteresis_mv": thr["data"][1][0] - thr["data"][0][0],
+        "c_in_slicer_f": tim["c_in_slicer_f"],
+        "v_noise_slicer_rms_v": v_n,
+    }
+    c = env.corner
+    out["source"] = {
+        "trim_data_mv": f"model_slicer_trim (slicer_trim_data, vcm {v_cm_data_v:.3f} V), {c}",
+        "trim_idle_mv": f"model_slicer_trim (slicer_trim_idle, vcm {v_cm_idle_v:.3f} V), {c}",
+        "hysteresis_mv": f"model_slicer_trim (slicer_trim_data, code 0), {c}",
+        "t_sample_offset_s": f"model_slicer_timing (slicer_timing), {c}",
+        "t_clk_q_s": f"model_slicer_timing (slicer_timing), {c}",
+        "clk_q_overdrive_mv": f"model_slicer_timing (slicer_timing, stated), {c}",
+        "c_in_slicer_f": f"model_slicer_timing (slicer_timing), {c}",
+        "v_noise_slicer_rms_v": f"model_slicer_noise (slicer_noise) with T_int from slicer_timing, {c}",
+    }
+    info.update({"thr_data": thr["data"], "thr_idle": thr["idle"],
+                 "steps_data": trim_steps(tab_data), "steps_idle": trim_steps(tab_idle),
+                 "timing": tim, "noise_floor_v_rt_hz": float(s[-1]),
+                 "noise_at_1ghz_v_rt_hz": float(np.interp(9, np.log10(f), s))})
+    return out
+
+
+# ----------------------------------------------------------------------------- design time
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="typical")
+    ap.add_argument("--out", default=None, help="run folder (default build/blocks_slicer/<corner>)")
+    ap.add_argument("--cm-data", type=float, default=1.10, help="the data's common mode (V)")
+    ap.add_argument("--cm-idle", type=float, default=1.12, help="the idle line's level (V)")
+    ap.add_argument("--jobs", type=int, default=2, help="decks at once (at most 2)")
+    a = ap.parse_args(argv)
+    out = Path(a.out) if a.out else ROOT / "build" / "blocks_slicer" / a.corner
+    env = SimEnv.design_time(a.corner, out)
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    info: dict = {}
+    d = measure_slicer(env, a.cm_data, a.cm_idle, jobs=min(2, a.jobs), info=info)
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    tim = info["timing"]
+    print(f"corner = {a.corner}  (cm data {a.cm_data:.3f} V, idle {a.cm_idle:.3f} V)")
+    for cm in ("data", "idle"):
+        tab = d[f"trim_{cm}_mv"]
+        st = info[f"steps_{cm}"]
+        print(f"trim_{cm}_c0_mv = {tab[0]:.4f}")
+        print(f"trim_{cm}_c31_mv = {tab[31]:.4f}")
+        print(f"trim_{cm}_c32_mv = {tab[32]:.4f}")
+        print(f"trim_{cm}_c63_mv = {tab[63]:.4f}")
+        print(f"trim_{cm}_monotonic = {int(st['monotonic'])}")
+        print(f"trim_{cm}_step_min_mv = {st['step_min_mv']:.4f}")
+        print(f"trim_{cm}_step_max_mv = {st['step_max_mv']:.4f}")
+        hy = [b - a_ for a_, b in zip(*info[f"thr_{cm}"])]
+        print(f"hyst_{cm}_min_mv = {min(hy):.4f}")
+        print(f"hyst_{cm}_max_mv = {max(hy):.4f}")
+    print(f"hysteresis_mv = {d['hysteresis_mv']:.4f}")
+    print(f"t_sample_offset_ps = {d['t_sample_offset_s'] * 1e12:.3f}")
+    print(f"t_step_10_90_ps = {tim['t_step_10_90_s'] * 1e12:.2f}")
+    print(f"t_clk_q_ps = {d['t_clk_q_s'] * 1e12:.2f}")
+    print(f"t_clk_q_rise_ps = {tim['t_clk_q_rise_s'] * 1e12:.2f}")
+    print(f"t_clk_q_fall_ps = {tim['t_clk_q_fall_s'] * 1e12:.2f}")
+    print(f"c_in_slicer_ff = {d['c_in_slicer_f'] * 1e15:.3f}")
+    print(f"cin_pre_ff = {tim['cin_pre_f'] * 1e15:.3f}")
+    print(f"cin_dec_win_ff = {tim['cin_dec_win_f'] * 1e15:.3f}")
+    print(f"cin_dec_lose_ff = {tim['cin_dec_lose_f'] * 1e15:.3f}")
+    print(f"t_int_ps = {tim['t_int_s'] * 1e12:.2f}")
+    print(f"v_x_pre_v = {tim['v_x_pre_v']:.4f}")
+    print(f"noise_1ghz_nv_rt_hz = {info['noise_at_1ghz_v_rt_hz'] * 1e9:.3f}")
+    print(f"noise_1thz_nv_rt_hz = {info['noise_floor_v_rt_hz'] * 1e9:.3f}")
+    print(f"v_noise_slicer_rms_mv = {d['v_noise_slicer_rms_v'] * 1e3:.4f}")
+    for k, v in info["wall_s"].items():
+        print(f"wall_{k}_s = {v:.1f}")
+    print(f"cpu_s = {cpu1.ru_utime + cpu1.ru_stime - cpu0.ru_utime - cpu0.ru_stime:.1f}")
+    (out / "slicer_params.txt").write_text(
+        "\n".join(f"{k} = {d[k]!r}" for k in FIELDS) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

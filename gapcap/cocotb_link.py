@@ -1,0 +1,245 @@
+"""cocotb test: gapcap_ctrl (Verilator) trains its lane against a link model.
+
+The case comes from a JSON file named by $GAPCAP_LINK_CONFIG (written by gapcap.training):
+params (ModelParams JSON), route, model ("module:Class" or "path/file.py:Class"), seed,
+offset_mv [even, odd], dead, latency_bits, sideband_cycles, rx_phase_ns, max_cycles,
+reset_cycles (clk125 cycles of reset at the start), restart_at (clk125 cycle of a reset in the
+middle of training, or null), restart_hold, writes (register writes [[addr, value], ...] made one a clk125 cycle right
+after every reset release; a write of 1 to CTRL (0x00) restarts the sequencer), out (the
+result JSON).
+
+Clocks: clk125_i 8 ns and clk250_i 4 ns with rising edges together (both start high at t = 0),
+clk250rx_i 4 ns starting rx_phase_ns later. At every clk250 falling edge the bench takes tx_d_o
+(d0 first) and hands the 8 bits to the model's run(); the 4 even and 4 odd decisions it returns
+are driven on rx_qe_i / rx_qo_i at the next clk250rx falling edge (mid-cycle), so the logic
+samples them at the following clk250rx rising edge. Once a clk125 cycle the bench reads the
+codes: cs_o, gm_o, idle_o (the far transmitter's) reach the model through a sideband of
+sideband_cycles clk125 cycles; rl_o, trim_e_o, trim_o_o reach it at once (same die).
+
+The run stops at done_o or fail_o (after the last reset release) or after max_cycles clk125
+cycles, which is reported as status "timeout" (a failure).
+"""
+from __future__ import annotations
+
+import importlib
+import importlib.util
+import json
+import os
+import time
+from collections import deque
+from pathlib import Path
+
+import numpy as np
+
+STEPS = ["START", "IDLE_CAL", "ALIGN", "SEARCH", "CHECK", "DONE", "FAIL", "MANUAL"]
+REASONS = ["none", "offset beyond trim range", "no lock", "no code error-free", "errors in check",
+           "time-out", "reason 6", "reason 7"]
+# register addresses (the register map in the logic's design note)
+ADDR_STATUS, ADDR_RES_CODES, ADDR_RES_TRIM, ADDR_RES_SCORE, ADDR_ERR_CNT, ADDR_SLIP = \
+    0x01, 0x11, 0x12, 0x13, 0x14, 0x15
+RESET_TX_CODES = (8, 4, 1)   # cs, gm, idle at reset (regs.sv)
+
+
+def load_class(spec: str):
+    """The class named by "package.module:Class" or "path/to/file.py:Class"."""
+    if ":" not in spec:
+        raise ValueError(f"model {spec!r} must be given as module:Class")
+    mod_name, cls_name = spec.rsplit(":", 1)
+    if mod_name.endswith(".py"):
+        path = Path(mod_name)
+        if not path.is_file():
+            raise ValueError(f"model file {path} is missing")
+        s = importlib.util.spec_from_file_location(path.stem, path)
+        mod = importlib.util.module_from_spec(s)
+        s.loader.exec_module(mod)
+    else:
+        mod = importlib.import_module(mod_name)
+    if not hasattr(mod, cls_name):
+        raise ValueError(f"model module {mod_name} has no class {cls_name}")
+    return getattr(mod, cls_name)
+
+
+def _bits8() -> list[np.ndarray]:
+    return [np.array([(v >> i) & 1 for i in range(8)], dtype=np.uint8) for v in range(256)]
+
+
+def _pack4(q: np.ndarray) -> int:
+    return int(q[0]) | int(q[1]) << 1 | int(q[2]) << 2 | int(q[3]) << 3
+
+
+try:
+    import cocotb
+    from cocotb.clock import Clock
+    from cocotb.triggers import FallingEdge, Timer
+except ImportError:      # the module is also imported outside a simulator (load_class, names)
+    cocotb = None
+
+if cocotb is not None:
+
+    @cocotb.test()
+    async def link_training(dut):
+        """Train gapcap_ctrl against the link model of the case in $GAPCAP_LINK_CONFIG."""
+        from gapcap.params import ModelParams
+
+        wall0 = time.time()
+        cfg = json.loads(Path(os.environ["GAPCAP_LINK_CONFIG"]).read_text())
+        params = ModelParams.from_json(Path(cfg["params"]))
+        model_cls = load_class(cfg["model"])
+        model = model_cls(params, cfg["route"], seed=int(cfg["seed"]),
+                          offset_mv=tuple(cfg["offset_mv"]), dead=bool(cfg["dead"]),
+                          latency_bits=int(cfg["latency_bits"]))
+        sideband = int(cfg["sideband_cycles"])
+        max_cycles = int(cfg["max_cycles"])
+        reset_cycles = int(cfg["reset_cycles"])
+        restart_at = cfg.get("restart_at")
+        restart_hold = int(cfg.get("restart_hold", 10))
+        bits8 = _bits8()
+        writes = [(int(a), int(v)) for a, v in cfg.get("writes", [])]
+        n_written = 0
+
+        dut.rst_ni.value = 0
+        dut.reg_we_i.value = 0
+        dut.reg_addr_i.value = ADDR_STATUS
+        dut.reg_wdata_i.value = 0
+        dut.rx_qe_i.value = 0
+        dut.rx_qo_i.value = 0
+        Clock(dut.clk125_i, 8, unit="ns").start()
+        Clock(dut.clk250_i, 4, unit="ns").start()
+        rx_queue: deque = deque()
+
+        async def rx_clock_and_drive():
+            phase_ps = round(float(cfg["rx_phase_ns"]) * 1000)
+            if phase_ps > 0:
+                await Timer(phase_ps, unit="ps")
+            Clock(dut.clk250rx_i, 4, unit="ns").start()
+            while True:
+                await FallingEdge(dut.clk250rx_i)
+                if rx_queue:
+                    qe, qo = rx_queue.popleft()
+                    dut.rx_qe_i.value = qe
+                    dut.rx_qo_i.value = qo
+
+        cocotb.start_soon(rx_clock_and_drive())
+
+        tx_pipe = deque([RESET_TX_CODES] * sideband)
+        tx_seen = RESET_TX_CODES
+        model.set_tx_codes(*tx_seen)
+        rx_seen = (4, 0, 0)
+        model.set_rx_codes(*rx_seen)
+        trace = []
+        n250 = 0
+        cycle = 0
+        release_cycle = reset_cycles
+        last_score_n = None
+        last_step = None
+        prev_codes = RESET_TX_CODES
+        status = "timeout"
+        in_reset = True
+        resets = 0
+        while True:
+            await FallingEdge(dut.clk250_i)
+            n250 += 1
+            if n250 % 2 == 0:
+                cycle += 1
+                # reset control: at the start, and once in the middle when asked
+                if in_reset and cycle >= release_cycle:
+                    dut.rst_ni.value = 1
+                    in_reset = False
+                    resets += 1
+                # register writes after every release (3 cycles for the reset synchroniser; a
+                # reset clears the registers); driven 2 ns before the clk125 edge that takes
+                # them, one a cycle
+                k = cycle - (release_cycle + 3)
+                if not in_reset and 0 <= k < len(writes):
+                    dut.reg_addr_i.value = writes[k][0]
+                    dut.reg_wdata_i.value = writes[k][1]
+                    dut.reg_we_i.value = 1
+                    n_written += 1
+                elif k == len(writes):
+                    dut.reg_we_i.value = 0
+                    dut.reg_addr_i.value = ADDR_STATUS
+                elif (not in_reset and restart_at is not None and resets == 1
+                      and cycle == int(restart_at)):
+                    dut.rst_ni.value = 0
+                    in_reset = True
+                    release_cycle = cycle + restart_hold
+                tx_codes = (int(dut.cs_o.value), int(dut.gm_o.value), int(dut.idle_o.value))
+                tx_pipe.append(tx_codes)
+                far = tx_pipe.popleft() if sideband > 0 else tx_codes
+                if far != tx_seen:
+                    model.set_tx_codes(*far)
+                    tx_seen = far
+                rx_codes = (int(dut.rl_o.value), int(dut.trim_e_o.value), int(dut.trim_o_o.value))
+                if rx_codes != rx_seen:
+                    model.set_rx_codes(*rx_codes)
+                    rx_seen = rx_codes
+                step = int(dut.step_o.value)
+                score_n = int(dut.score_n_o.value)
+                if score_n != last_score_n or step != last_step:
+                    # a new score belongs to the codes of the cycle before (the sequencer moves
+                    # to the next candidate's codes at the same edge)
+                    t_us = (cycle - release_cycle) * 8e-3
+                    cs_gm = prev_codes if score_n != last_score_n else tx_codes
+                    trace.append({"t_us": round(t_us, 3), "cycle": cycle, "step": STEPS[step],
+                                  "cs": cs_gm[0], "gm": cs_gm[1],
+                                  "score": int(dut.score_o.value), "scored": score_n})
+                    last_score_n, last_step = score_n, step
+                prev_codes = tx_codes
+                if not in_reset:
+                    if int(dut.done_o.value):
+                        status = "done"
+                        break
+                    if int(dut.fail_o.value):
+                        status = "fail"
+                        break
+                if cycle >= max_cycles:
+                    status = "timeout"
+                    break
+            tx = int(dut.tx_d_o.value)
+            even, odd = model.run(bits8[tx])
+            rx_queue.append((_pack4(even), _pack4(odd)))
+
+        async def read(addr: int) -> int:
+            dut.reg_addr_i.value = addr
+            await Timer(1, unit="ns")
+            return int(dut.reg_rdata_o.value)
+
+        st = await read(ADDR_STATUS)
+        res_codes = await read(ADDR_RES_CODES)
+        res_trim = await read(ADDR_RES_TRIM)
+        res_score = await read(ADDR_RES_SCORE)
+        err_cnt = await read(ADDR_ERR_CNT)
+        slip = await read(ADDR_SLIP)
+        fail_step = (st >> 3) & 7
+        reason = (st >> 6) & 7
+        result = {
+            "case": cfg.get("case", ""),
+            "route": cfg["route"],
+            "model": cfg["model"],
+            "status": status,
+            "step": STEPS[st & 7],
+            "fail_step": STEPS[fail_step] if status == "fail" else None,
+            "reason": REASONS[reason] if status == "fail" else None,
+            "cal_fail_even": bool(st >> 12 & 1),
+            "cal_fail_odd": bool(st >> 13 & 1),
+            "training_us": round((cycle - release_cycle) * 8e-3, 3),
+            "cycles_run": cycle,
+            "cycles_since_release": cycle - release_cycle,
+            "resets": resets,
+            "writes": n_written,
+            "codes": {"cs": res_codes & 0xF, "gm": (res_codes >> 4) & 7,
+                      "rl": (res_codes >> 7) & 7, "trim_e": res_trim & 0x3F,
+                      "trim_o": (res_trim >> 6) & 0x3F},
+            "outputs": {"cs": int(dut.cs_o.value), "gm": int(dut.gm_o.value),
+                        "idle": int(dut.idle_o.value), "rl": int(dut.rl_o.value),
+                        "trim_e": int(dut.trim_e_o.value), "trim_o": int(dut.trim_o_o.value)},
+            "best_span": res_score & 0x7F,
+            "last_score": (res_score >> 8) & 0x7F,
+            "checker_errors": err_cnt,
+            "slip": slip,
+            "wall_s": round(time.time() - wall0, 2),
+            "trace": trace,
+        }
+        Path(cfg["out"]).write_text(json.dumps(result, indent=1) + "\n")
+        dut._log.info("case %s: %s %s after %.1f us (%d cycles)", cfg.get("case", ""), status,
+                      result["reason"] or "", result["training_us"], cycle)

@@ -1,0 +1,198 @@
+"""Training of gapcap_ctrl against the link model: the Verilator build and one case.
+
+    python -m gapcap.training --build build/logic/sim                # build only
+    python -m gapcap.training --build build/logic/sim --params P.json --route long \
+        --case long --seed 1 --out build/logic/long.json [--model module:Class] [--no-presets]
+
+build(folder) compiles rtl/*.sv (top gapcap_ctrl) with Verilator through cocotb_tools.runner
+into folder/sim_build, from source every time (the folder is emptied first; no object cache,
+no -march=native). run_case() runs the cocotb test gapcap.cocotb_link for one case in its own
+folder and returns its result (also written to the output JSON): status ("done", "fail" or
+"timeout"), the failing step and reason, the training time in us of link time from the last
+reset release to done_o, the trained codes as register values (cs, gm, rl, trim_e, trim_o),
+the clk125 cycles run (also as "cycles"; "train_us" repeats training_us), the wall seconds
+and a trace (time, step, cs, gm, score) for a plot.
+A case that does not write its result (a crash, a model error) raises TrainingError.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from gapcap.cocotb_link import load_class
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+TOP = "gapcap_ctrl"
+DEFAULT_MODEL = "gapcap.model:LinkModel"
+DEFAULT_MAX_CYCLES = 100_000     # 800 us of link time
+ADDR_CTRL, ADDR_CODES = 0x00, 0x02
+
+
+def preset_writes(route: str) -> list[tuple[int, int]]:
+    """Register writes that load a route's presets (gapcap.codes.PRESETS: cs, gm, rl; idle = 1)
+    as the start codes and restart the sequencer."""
+    from gapcap.codes import PRESETS
+    p = PRESETS[route]
+    return [(ADDR_CODES, p.cs_code | p.gm_code << 4 | p.rl_code << 7 | 1 << 10), (ADDR_CTRL, 1)]
+BUILD_JOBS = 2
+
+
+class TrainingError(RuntimeError):
+    """A training simulation could not be built or run, or wrote no result."""
+
+
+def absolute_model(spec: str) -> str:
+    """A model given as path/file.py:Class with its path made absolute (the simulation runs in
+    its own folder); module:Class is left as it is."""
+    mod, sep, cls = spec.rpartition(":")
+    if sep and mod.endswith(".py"):
+        return f"{Path(mod).resolve()}:{cls}"
+    return spec
+
+
+def rtl_sources() -> list[Path]:
+    srcs = sorted(RTL.glob("*.sv"))
+    if not any(p.stem == TOP for p in srcs):
+        raise TrainingError(f"{RTL}/{TOP}.sv is missing")
+    return srcs
+
+
+def build(folder: Path) -> dict:
+    """Build the Verilator simulation of gapcap_ctrl into folder/sim_build; returns
+    {"build_dir": ..., "build_s": wall seconds}. Raises TrainingError if the build fails."""
+    from cocotb_tools import runner as cr
+
+    folder = Path(folder).resolve()
+    build_dir = folder / "sim_build"
+    if build_dir.exists():
+        shutil.rmtree(build_dir)
+    build_dir.mkdir(parents=True)
+    cr.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
+    os.environ["OBJCACHE"] = ""          # verilated.mk: compile without any object cache
+    # verilated.mk runs `python3` with the runner's PYTHONPATH (this interpreter's sys.path):
+    # the interpreter running this must come first on PATH, or another python3 loads this stdlib
+    bindir = str(Path(sys.executable).parent)
+    if not os.environ.get("PATH", "").startswith(bindir + os.pathsep):
+        os.environ["PATH"] = bindir + os.pathsep + os.environ.get("PATH", "")
+    r = cr.get_runner("verilator")
+    t0 = time.time()
+    try:
+        r.build(sources=rtl_sources(), hdl_toplevel=TOP, build_dir=build_dir, always=True,
+                timescale=("1ns", "1ps"), build_args=["-O2"],
+                log_file=folder / "build.log")
+    except (SystemExit, Exception) as err:     # the runner exits on a failed command
+        raise TrainingError(f"Verilator build of {TOP} failed ({err}); see {folder / 'build.log'}") from None
+    exe = build_dir / TOP
+    if not exe.is_file():
+        raise TrainingError(f"Verilator build wrote no {exe}; see {folder / 'build.log'}")
+    return {"build_dir": str(build_dir), "build_s": round(time.time() - t0, 1)}
+
+
+def run_case(build_dir: Path, params: Path, route: str, case: str, seed: int, out: Path, *,
+             model: str = DEFAULT_MODEL, offset_mv: tuple[float, float] = (0.0, 0.0),
+             dead: bool = False, latency_bits: int = 21, sideband_cycles: int = 32,
+             rx_phase_ns: float = 1.3, max_cycles: int = DEFAULT_MAX_CYCLES,
+             reset_cycles: int = 10, restart_at: int | None = None,
+             restart_hold: int = 10, writes: list[tuple[int, int]] | None = None) -> dict:
+    """Run one training case on the built simulation; returns the result dict (see module doc).
+    writes: register writes (address, value) made right after every reset release; None (the
+    default) loads the route's presets (preset_writes(route)), () writes nothing."""
+    from cocotb_tools import runner as cr
+    from gapcap.params import ModelParams
+
+    build_dir = Path(build_dir).resolve()
+    out = Path(out).resolve()
+    params = Path(params).resolve()
+    if route not in ("long", "short"):
+        raise ValueError(f"route {route!r} must be 'long' or 'short'")
+    if writes is None:
+        writes = preset_writes(route) if route in ("long", "short") else ()
+    if not 0.0 <= rx_phase_ns < 4.0:
+        raise ValueError(f"rx_phase_ns = {rx_phase_ns} must be in [0, 4) ns (one clk250rx period)")
+    ModelParams.from_json(params)          # a missing or garbled file fails here, clearly
+    model = absolute_model(model)
+    load_class(model)                      # an unknown model fails here, before the simulation
+    if not (build_dir / TOP).is_file():
+        raise TrainingError(f"no built simulation in {build_dir}: run build() first")
+    case_dir = out.parent / f"{out.stem}_run"
+    if case_dir.exists():
+        shutil.rmtree(case_dir)
+    case_dir.mkdir(parents=True)
+    if out.exists():
+        out.unlink()
+    cfg = {"params": str(params), "route": route, "case": case, "seed": int(seed),
+           "model": model, "offset_mv": list(offset_mv), "dead": bool(dead),
+           "latency_bits": int(latency_bits), "sideband_cycles": int(sideband_cycles),
+           "rx_phase_ns": float(rx_phase_ns), "max_cycles": int(max_cycles),
+           "reset_cycles": int(reset_cycles), "restart_at": restart_at,
+           "restart_hold": int(restart_hold), "writes": [list(w) for w in writes],
+           "out": str(out)}
+    cfg_path = case_dir / "case.json"
+    cfg_path.write_text(json.dumps(cfg, indent=1) + "\n")
+    env = {"GAPCAP_LINK_CONFIG": str(cfg_path)}
+    # the runner hands this interpreter's sys.path to the simulator's Python as PYTHONPATH
+    # (it replaces a PYTHONPATH given in extra_env): the project must be on it
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    r = cr.get_runner("verilator")
+    t0 = time.time()
+    try:
+        r.test(test_module="gapcap.cocotb_link", hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
+               build_dir=build_dir,
+               test_dir=case_dir, extra_env=env, results_xml=str(case_dir / "results.xml"),
+               seed=int(seed), log_file=case_dir / "sim.log")
+    except (SystemExit, Exception) as err:
+        raise TrainingError(f"case {case}: the simulation did not run ({err}); see {case_dir / 'sim.log'}") from None
+    if not out.is_file():
+        log = case_dir / "sim.log"
+        errs = [ln.strip() for ln in log.read_text(errors="replace").splitlines()
+                if "Error" in ln or "error" in ln] if log.is_file() else []
+        raise TrainingError(f"case {case}: the simulation wrote no result {out}"
+                            f"{' (' + errs[-1] + ')' if errs else ''}; see {log}")
+    result = json.loads(out.read_text())
+    result["process_s"] = round(time.time() - t0, 1)
+    result["train_us"] = result["training_us"]       # names other benches read
+    result["cycles"] = result["cycles_run"]
+    out.write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--build", required=True, type=Path, help="folder of the Verilator build")
+    ap.add_argument("--no-build", action="store_true", help="use an existing build in --build")
+    ap.add_argument("--params", type=Path, help="model parameter file (ModelParams JSON)")
+    ap.add_argument("--route", choices=["long", "short"])
+    ap.add_argument("--case", default="case")
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--out", type=Path)
+    ap.add_argument("--model", default=DEFAULT_MODEL)
+    ap.add_argument("--offset-mv", type=float, nargs=2, default=(0.0, 0.0))
+    ap.add_argument("--dead", action="store_true")
+    ap.add_argument("--max-cycles", type=int, default=DEFAULT_MAX_CYCLES)
+    ap.add_argument("--restart-at", type=int, default=None)
+    ap.add_argument("--no-presets", action="store_true",
+                    help="keep the reset start codes (default: load the route's presets, restart)")
+    a = ap.parse_args(argv)
+    if not a.no_build:
+        b = build(a.build)
+        print(f"verilator_build_s = {b['build_s']}")
+    if a.params is None:
+        return 0
+    if a.route is None or a.out is None:
+        ap.error("a case needs --route and --out")
+    res = run_case(a.build / "sim_build", a.params, a.route, a.case, a.seed, a.out, model=a.model,
+                   offset_mv=tuple(a.offset_mv), dead=a.dead, max_cycles=a.max_cycles,
+                   restart_at=a.restart_at, writes=() if a.no_presets else None)
+    print(json.dumps({k: v for k, v in res.items() if k != "trace"}, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+// cdc_fifo -- small asynchronous FIFO from the wclk_i domain to the rclk_i domain.
+//
+// Gray-coded pointers with one wrap bit (Depth = 2^AddrW entries); each pointer crosses through a
+// two-flop synchroniser (sync2). The crossing registers are: wptr_gray_q -> the read side's
+// sync2 (first flop), rptr_gray_q -> the write side's sync2, and mem_q -> rdata_q, which is read
+// only after the write pointer that covers the entry has passed the synchroniser (two or more
+// rclk_i cycles after the write). A flow declares the two clocks asynchronous and bounds those
+// paths by one period of the faster clock (set_max_delay -datapath_only); the logic's
+// design note lists them (section Clock-domain crossings). A write into a full FIFO is dropped and sets overflow_o (sticky until reset).
+// The read side reads whenever the FIFO is not empty: rvalid_o marks a word on rdata_o.
+module cdc_fifo #(
+  parameter int unsigned Width = 16,
+  parameter int unsigned AddrW = 3
+) (
+  input  logic             wclk_i,
+  input  logic             wrst_ni,
+  input  logic             we_i,
+  input  logic [Width-1:0] wdata_i,
+  output logic             overflow_o,
+  input  logic             rclk_i,
+  input  logic             rrst_ni,
+  output logic [Width-1:0] rdata_o,
+  output logic             rvalid_o
+);
+  localparam int unsigned Depth = 1 << AddrW;
+
+  logic [Width-1:0] mem_q [Depth];
+  logic [AddrW:0]   wptr_bin_q, wptr_gray_q, rptr_gray_w;
+  logic [AddrW:0]   rptr_bin_q, rptr_gray_q, wptr_gray_r;
+  logic [AddrW:0]   wptr_bin_d, rptr_bin_d;
+  logic             full, empty, overflow_q;
+  logic [Width-1:0] rdata_q;
+  logic             rvalid_q;
+
+  function automatic logic [AddrW:0] bin2gray(logic [AddrW:0] b);
+    return b ^ (b >> 1);
+  endfunction
+
+  // ---- write side (wclk_i) ----
+  sync2 #(.Width(AddrW + 1)) u_sync_rptr (
+    .clk_i (wclk_i),
+    .rst_ni(wrst_ni),
+    .d_i   (rptr_gray_q),
+    .q_o   (rptr_gray_w)
+  );
+
+  // full: the write pointer is one lap ahead (Gray: the two top bits inverted, the rest equal)
+  assign full       = (wptr_gray_q == {~rptr_gray_w[AddrW:AddrW-1], rptr_gray_w[AddrW-2:0]});
+  assign wptr_bin_d = wptr_bin_q + 1'b1;
+
+  always_ff @(posedge wclk_i or negedge wrst_ni) begin
+    if (!wrst_ni) begin
+      wptr_bin_q  <= '0;
+      wptr_gray_q <= '0;
+      overflow_q  <= 1'b0;
+      for (int i = 0; i < int'(Depth); i++) begin
+        mem_q[i] <= '0;
+      end
+    end else if (we_i) begin
+      if (full) begin
+        overflow_q <= 1'b1;
+      end else begin
+        mem_q[wptr_bin_q[AddrW-1:0]] <= wdata_i;
+        wptr_bin_q  <= wptr_bin_d;
+        wptr_gray_q <= bin2gray(wptr_bin_d);
+      end
+    end
+  end
+
+  assign overflow_o = overflow_q;
+
+  // ---- read side (rclk_i) ----
+  sync2 #(.Width(AddrW + 1)) u_sync_wptr (
+    .clk_i (rclk_i),
+    .rst_ni(rrst_ni),
+    .d_i   (wptr_gray_q),
+    .q_o   (wptr_gray_r)
+  );
+
+  assign empty      = (rptr_gray_q == wptr_gray_r);
+  assign rptr_bin_d = rptr_bin_q + 1'b1;
+
+  always_ff @(posedge rclk_i or negedge rrst_ni) begin
+    if (!rrst_ni) begin
+      rptr_bin_q  <= '0;
+      rptr_gray_q <= '0;
+      rdata_q     <= '0;
+      rvalid_q    <= 1'b0;
+    end else if (!empty) begin
+      rdata_q     <= mem_q[rptr_bin_q[AddrW-1:0]];
+      rvalid_q    <= 1'b1;
+      rptr_bin_q  <= rptr_bin_d;
+      rptr_gray_q <= bin2gray(rptr_bin_d);
+    end else begin
+      rvalid_q    <= 1'b0;
+    end
+  end
+
+  assign rdata_o  = rdata_q;
+  assign rvalid_o = rvalid_q;
+endmodule

@@ -1,0 +1,82 @@
+// des8to16 -- the two deserialisers' 4-bit words (clk250rx) to 16-bit words (clk125), with the
+// bit and word alignment chosen by slip_i.
+//
+// Each clk250rx cycle brings four even-slicer bits rx_qe_i and four odd-slicer bits rx_qo_i
+// (q0 the earliest of each). They are interleaved into eight serial bits, either
+// e0 o0 e1 o1 e2 o2 e3 o3 (slip_i[4] = 0) or o0 e0 o1 e1 o2 e2 o3 e3 (slip_i[4] = 1), and
+// shifted into a history (the last two words and the new one, 24 bits), oldest bit lowest. Every second clk250rx cycle (the one whose
+// phase_q equals slip_i[3]) a 16-bit word is cut from the history at bit offset slip_i[2:0], so
+// the 32 slip values step through the 16 bit offsets and both interleave orders. With slip_i = 0
+// the even bit positions of a word are the even slicer's decisions (the calibration uses that).
+//
+// Crossings (clk125 -> clk250rx): slip_i through a two-flop synchroniser per bit; it is
+// quasi-static (the sequencer holds it and waits a settle count before it reads words again).
+// (clk250rx -> clk125): the words through cdc_fifo (Gray pointers, two-flop synchronisers).
+module des8to16 (
+  input  logic        clk250rx_i,
+  input  logic        rst250rx_ni,
+  input  logic [3:0]  rx_qe_i,
+  input  logic [3:0]  rx_qo_i,
+  input  logic        clk125_i,
+  input  logic        rst125_ni,
+  input  logic [4:0]  slip_i,       // clk125 domain
+  output logic [15:0] word_o,       // clk125 domain, bit 0 the earliest
+  output logic        word_valid_o,
+  output logic        overflow_o    // clk250rx domain, sticky
+);
+  logic [3:0]  qe_q, qo_q;
+  logic [4:0]  slip_rx;
+  logic [7:0]  w8;
+  logic [15:0] hist_q;   // the last two 8-bit words, oldest bit lowest
+  logic [23:0] hist_d;
+  logic        phase_q;
+  logic [15:0] word_q;
+  logic        we_q;
+
+  sync2 #(.Width(5)) u_sync_slip (
+    .clk_i (clk250rx_i),
+    .rst_ni(rst250rx_ni),
+    .d_i   (slip_i),
+    .q_o   (slip_rx)
+  );
+
+  always_comb begin
+    for (int i = 0; i < 4; i++) begin
+      w8[2 * i]     = slip_rx[4] ? qo_q[i] : qe_q[i];
+      w8[2 * i + 1] = slip_rx[4] ? qe_q[i] : qo_q[i];
+    end
+    hist_d = {w8, hist_q};
+  end
+
+  always_ff @(posedge clk250rx_i or negedge rst250rx_ni) begin
+    if (!rst250rx_ni) begin
+      qe_q    <= '0;
+      qo_q    <= '0;
+      hist_q  <= '0;
+      phase_q <= 1'b0;
+      word_q  <= '0;
+      we_q    <= 1'b0;
+    end else begin
+      qe_q    <= rx_qe_i;
+      qo_q    <= rx_qo_i;
+      hist_q  <= hist_d[23:8];
+      phase_q <= ~phase_q;
+      we_q    <= (phase_q == slip_rx[3]);
+      if (phase_q == slip_rx[3]) begin
+        word_q <= hist_d[{2'd0, slip_rx[2:0]} +: 16];
+      end
+    end
+  end
+
+  cdc_fifo #(.Width(16), .AddrW(3)) u_fifo (
+    .wclk_i    (clk250rx_i),
+    .wrst_ni   (rst250rx_ni),
+    .we_i      (we_q),
+    .wdata_i   (word_q),
+    .overflow_o(overflow_o),
+    .rclk_i    (clk125_i),
+    .rrst_ni   (rst125_ni),
+    .rdata_o   (word_o),
+    .rvalid_o  (word_valid_o)
+  );
+endmodule

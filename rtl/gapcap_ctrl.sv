@@ -1,0 +1,263 @@
+// gapcap_ctrl -- top of the lane's logic: PRBS7 generator and 16:8 serialiser to ser8to4,
+// 8:16 deserialiser and word alignment after the two deser1to4, PRBS7 checker, register block
+// and bring-up sequencer; static code and trim outputs to the analog ports.
+//
+// Clocks: clk125_i (words, registers, sequencer), clk250_i (tx_d_o; rising edges aligned with
+// clk125_i's), clk250rx_i (the received word clock from div4, same frequency, unknown phase).
+// Reset: rst_ni asserts asynchronously in every domain and is released synchronously by one
+// reset synchroniser per clock domain.
+// Codes: cs_o, gm_o, idle_o are the far transmitter's (they reach the other die over a sideband
+// with a latency the sequencer's settle count covers); rl_o, trim_e_o, trim_o_o, dly_o are this
+// die's receiver. Status for a bench: done_o, fail_o, step_o, score_o (the span of the last
+// scored candidate) and score_n_o (candidates scored since the start, wraps at 64); the
+// register port gives the rest.
+module gapcap_ctrl (
+  input  logic        clk125_i,
+  input  logic        rst_ni,
+  input  logic        clk250_i,
+  input  logic        clk250rx_i,
+  // analog codes
+  output logic [3:0]  cs_o,
+  output logic [2:0]  gm_o,
+  output logic        idle_o,
+  output logic [2:0]  rl_o,
+  output logic [5:0]  trim_e_o,
+  output logic [5:0]  trim_o_o,
+  output logic [3:0]  dly_o,
+  // transmit data to ser8to4 (clk250_i), d0 first
+  output logic [7:0]  tx_d_o,
+  // receive data from the two deser1to4 (clk250rx_i), q0 first
+  input  logic [3:0]  rx_qe_i,
+  input  logic [3:0]  rx_qo_i,
+  // register port (clk125_i)
+  input  logic        reg_we_i,
+  input  logic [5:0]  reg_addr_i,
+  input  logic [15:0] reg_wdata_i,
+  output logic [15:0] reg_rdata_o,
+  // status
+  output logic        done_o,
+  output logic        fail_o,
+  output logic [2:0]  step_o,
+  output logic [6:0]  score_o,
+  output logic [5:0]  score_n_o
+);
+  logic rst125_n, rst250_n, rst250rx_n;
+
+  rst_sync u_rst125 (.clk_i(clk125_i), .rst_ni(rst_ni), .rst_no(rst125_n));
+  rst_sync u_rst250 (.clk_i(clk250_i), .rst_ni(rst_ni), .rst_no(rst250_n));
+  rst_sync u_rst250rx (.clk_i(clk250rx_i), .rst_ni(rst_ni), .rst_no(rst250rx_n));
+
+  // ---- register block outputs ----
+  logic        restart, manual, seed_load, err_clr;
+  logic [3:0]  reg_cs;
+  logic [2:0]  reg_gm, reg_rl;
+  logic        reg_idle;
+  logic [5:0]  reg_trim_e, reg_trim_o;
+  logic [6:0]  seed;
+  logic [7:0]  cal_words, trial_settle, align_words, lock_words;
+  logic [15:0] tx_settle, margin_words, check_words;
+  logic [3:0]  cs_min, cs_max;
+  logic [2:0]  gm_min, gm_max;
+  logic [15:0] to_cal, to_align, to_search, to_check;
+
+  // ---- data path ----
+  logic [15:0] tx_word;
+  logic [15:0] rx_word;
+  logic        rx_valid;
+  logic        overflow_rx, overflow;
+  logic [4:0]  slip;
+  logic        chk_clr, seq_clr;
+  logic        chk_valid, chk_err, lock;
+  logic [15:0] chk_word, err_cnt;
+
+  // ---- sequencer status ----
+  logic [2:0]  step, fail_step, reason;
+  logic        done, fail, cal_fail_e, cal_fail_o;
+  logic [3:0]  cs_sel;
+  logic [2:0]  gm_sel;
+  logic [5:0]  cal_e, cal_o;
+  logic [6:0]  best, score;
+  logic [15:0] cycles_q;
+
+  prbs7_gen u_gen (
+    .clk_i      (clk125_i),
+    .rst_ni     (rst125_n),
+    .seed_load_i(seed_load),
+    .seed_i     (seed),
+    .word_o     (tx_word)
+  );
+
+  ser16to8 u_ser (
+    .clk125_i (clk125_i),
+    .rst125_ni(rst125_n),
+    .word_i   (tx_word),
+    .clk250_i (clk250_i),
+    .rst250_ni(rst250_n),
+    .tx_d_o   (tx_d_o)
+  );
+
+  des8to16 u_des (
+    .clk250rx_i  (clk250rx_i),
+    .rst250rx_ni (rst250rx_n),
+    .rx_qe_i     (rx_qe_i),
+    .rx_qo_i     (rx_qo_i),
+    .clk125_i    (clk125_i),
+    .rst125_ni   (rst125_n),
+    .slip_i      (slip),
+    .word_o      (rx_word),
+    .word_valid_o(rx_valid),
+    .overflow_o  (overflow_rx)
+  );
+
+  // the sticky overflow flag crosses to clk125 for the status register
+  sync2 #(.Width(1)) u_sync_ovf (
+    .clk_i (clk125_i),
+    .rst_ni(rst125_n),
+    .d_i   (overflow_rx),
+    .q_o   (overflow)
+  );
+
+  assign chk_clr = seq_clr | err_clr;
+
+  prbs7_chk u_chk (
+    .clk_i       (clk125_i),
+    .rst_ni      (rst125_n),
+    .word_i      (rx_word),
+    .valid_i     (rx_valid),
+    .clr_i       (chk_clr),
+    .lock_words_i(lock_words),
+    .word_valid_o(chk_valid),
+    .word_o      (chk_word),
+    .word_err_o  (chk_err),
+    .err_cnt_o   (err_cnt),
+    .lock_o      (lock)
+  );
+
+  seq u_seq (
+    .clk_i         (clk125_i),
+    .rst_ni        (rst125_n),
+    .restart_i     (restart),
+    .manual_i      (manual),
+    .cs_start_i    (reg_cs),
+    .gm_start_i    (reg_gm),
+    .rl_i          (reg_rl),
+    .idle_man_i    (reg_idle),
+    .trim_e_man_i  (reg_trim_e),
+    .trim_o_man_i  (reg_trim_o),
+    .cal_words_i   (cal_words),
+    .trial_settle_i(trial_settle),
+    .tx_settle_i   (tx_settle),
+    .margin_words_i(margin_words),
+    .check_words_i (check_words),
+    .align_words_i (align_words),
+    .cs_min_i      (cs_min),
+    .cs_max_i      (cs_max),
+    .gm_min_i      (gm_min),
+    .gm_max_i      (gm_max),
+    .to_cal_i      (to_cal),
+    .to_align_i    (to_align),
+    .to_search_i   (to_search),
+    .to_check_i    (to_check),
+    .word_valid_i  (chk_valid),
+    .word_i        (chk_word),
+    .word_err_i    (chk_err),
+    .lock_i        (lock),
+    .chk_clr_o     (seq_clr),
+    .slip_o        (slip),
+    .cs_o          (cs_o),
+    .gm_o          (gm_o),
+    .idle_o        (idle_o),
+    .rl_o          (rl_o),
+    .trim_e_o      (trim_e_o),
+    .trim_o_o      (trim_o_o),
+    .step_o        (step),
+    .fail_step_o   (fail_step),
+    .reason_o      (reason),
+    .done_o        (done),
+    .fail_o        (fail),
+    .cal_fail_e_o  (cal_fail_e),
+    .cal_fail_o_o  (cal_fail_o),
+    .cs_sel_o      (cs_sel),
+    .gm_sel_o      (gm_sel),
+    .cal_e_o       (cal_e),
+    .cal_o_o       (cal_o),
+    .best_o        (best),
+    .score_o       (score),
+    .score_n_o     (score_n_o)
+  );
+
+  // training cycles since the last start (reset release or restart), held at done or fail
+  always_ff @(posedge clk125_i or negedge rst125_n) begin
+    if (!rst125_n) begin
+      cycles_q <= '0;
+    end else if (restart) begin
+      cycles_q <= '0;
+    end else if (!done && !fail && cycles_q != 16'hffff) begin
+      cycles_q <= cycles_q + 16'd1;
+    end
+  end
+
+  regs u_regs (
+    .clk_i         (clk125_i),
+    .rst_ni        (rst125_n),
+    .reg_we_i      (reg_we_i),
+    .reg_addr_i    (reg_addr_i),
+    .reg_wdata_i   (reg_wdata_i),
+    .reg_rdata_o   (reg_rdata_o),
+    .restart_o     (restart),
+    .manual_o      (manual),
+    .seed_load_o   (seed_load),
+    .err_clr_o     (err_clr),
+    .cs_o          (reg_cs),
+    .gm_o          (reg_gm),
+    .rl_o          (reg_rl),
+    .idle_o        (reg_idle),
+    .trim_e_o      (reg_trim_e),
+    .trim_o_o      (reg_trim_o),
+    .dly_o         (dly_o),
+    .seed_o        (seed),
+    .cal_words_o   (cal_words),
+    .trial_settle_o(trial_settle),
+    .tx_settle_o   (tx_settle),
+    .margin_words_o(margin_words),
+    .check_words_o (check_words),
+    .align_words_o (align_words),
+    .lock_words_o  (lock_words),
+    .cs_min_o      (cs_min),
+    .cs_max_o      (cs_max),
+    .gm_min_o      (gm_min),
+    .gm_max_o      (gm_max),
+    .to_cal_o      (to_cal),
+    .to_align_o    (to_align),
+    .to_search_o   (to_search),
+    .to_check_o    (to_check),
+    .step_i        (step),
+    .fail_step_i   (fail_step),
+    .reason_i      (reason),
+    .done_i        (done),
+    .fail_i        (fail),
+    .lock_i        (lock),
+    .cal_fail_e_i  (cal_fail_e),
+    .cal_fail_o_i  (cal_fail_o),
+    .overflow_i    (overflow),
+    .cs_sel_i      (cs_sel),
+    .gm_sel_i      (gm_sel),
+    .cal_e_i       (cal_e),
+    .cal_o_i       (cal_o),
+    .best_i        (best),
+    .score_i       (score),
+    .err_cnt_i     (err_cnt),
+    .slip_i        (slip),
+    .cs_out_i      (cs_o),
+    .gm_out_i      (gm_o),
+    .idle_out_i    (idle_o),
+    .trim_e_out_i  (trim_e_o),
+    .trim_o_out_i  (trim_o_o),
+    .cycles_i      (cycles_q)
+  );
+
+  assign done_o  = done;
+  assign fail_o  = fail;
+  assign step_o  = step;
+  assign score_o = score;
+endmodule

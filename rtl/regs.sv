@@ -1,0 +1,207 @@
+// regs -- the register block of gapcap_ctrl (clk125): analog codes, training settings, status,
+// results. 16-bit registers at word addresses 0x00..0x17; writes on reg_we_i at a clk125 edge,
+// combinational read (reg_rdata_o follows reg_addr_i; unused addresses read 0).
+// The register map with every field and reset value is in the design note "The lane's logic:
+// registers, sequencer, crossings and its benches", section Register map. Reset values are safe codes: rl = 4 (never 0, which leaves the line with no
+// DC path), cs = 8, gm = 4, idle = 1, trims 000000, dly = 8.
+module regs (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic        reg_we_i,
+  input  logic [5:0]  reg_addr_i,
+  input  logic [15:0] reg_wdata_i,
+  output logic [15:0] reg_rdata_o,
+  // control
+  output logic        restart_o,       // one-cycle pulse: CTRL.restart written with 1
+  output logic        manual_o,
+  output logic        seed_load_o,     // one-cycle pulse: SEED written
+  output logic        err_clr_o,       // one-cycle pulse: ERR_CNT written
+  // codes
+  output logic [3:0]  cs_o,
+  output logic [2:0]  gm_o,
+  output logic [2:0]  rl_o,
+  output logic        idle_o,
+  output logic [5:0]  trim_e_o,
+  output logic [5:0]  trim_o_o,
+  output logic [3:0]  dly_o,
+  output logic [6:0]  seed_o,
+  // training settings
+  output logic [7:0]  cal_words_o,
+  output logic [7:0]  trial_settle_o,
+  output logic [15:0] tx_settle_o,
+  output logic [15:0] margin_words_o,
+  output logic [15:0] check_words_o,
+  output logic [7:0]  align_words_o,
+  output logic [7:0]  lock_words_o,
+  output logic [3:0]  cs_min_o,
+  output logic [3:0]  cs_max_o,
+  output logic [2:0]  gm_min_o,
+  output logic [2:0]  gm_max_o,
+  output logic [15:0] to_cal_o,
+  output logic [15:0] to_align_o,
+  output logic [15:0] to_search_o,
+  output logic [15:0] to_check_o,
+  // status and results (read only)
+  input  logic [2:0]  step_i,
+  input  logic [2:0]  fail_step_i,
+  input  logic [2:0]  reason_i,
+  input  logic        done_i,
+  input  logic        fail_i,
+  input  logic        lock_i,
+  input  logic        cal_fail_e_i,
+  input  logic        cal_fail_o_i,
+  input  logic        overflow_i,
+  input  logic [3:0]  cs_sel_i,
+  input  logic [2:0]  gm_sel_i,
+  input  logic [5:0]  cal_e_i,
+  input  logic [5:0]  cal_o_i,
+  input  logic [6:0]  best_i,
+  input  logic [6:0]  score_i,
+  input  logic [15:0] err_cnt_i,
+  input  logic [4:0]  slip_i,
+  input  logic [3:0]  cs_out_i,
+  input  logic [2:0]  gm_out_i,
+  input  logic        idle_out_i,
+  input  logic [5:0]  trim_e_out_i,
+  input  logic [5:0]  trim_o_out_i,
+  input  logic [15:0] cycles_i
+);
+  // addresses
+  localparam logic [5:0] AddrCtrl = 6'h00, AddrStatus = 6'h01, AddrCodes = 6'h02,
+                         AddrTrim = 6'h03, AddrDly = 6'h04, AddrSeed = 6'h05,
+                         AddrCalSet = 6'h06, AddrTxSettle = 6'h07, AddrMarginWords = 6'h08,
+                         AddrCheckWords = 6'h09, AddrAlignSet = 6'h0a, AddrCsWin = 6'h0b,
+                         AddrGmWin = 6'h0c, AddrToCal = 6'h0d, AddrToAlign = 6'h0e,
+                         AddrToSearch = 6'h0f, AddrToCheck = 6'h10, AddrResCodes = 6'h11,
+                         AddrResTrim = 6'h12, AddrResScore = 6'h13, AddrErrCnt = 6'h14,
+                         AddrSlip = 6'h15, AddrOutCodes = 6'h16, AddrOutTrim = 6'h17,
+                         AddrCycles = 6'h18;
+
+  logic        manual_q, restart_q, seed_load_q, err_clr_q;
+  logic [10:0] codes_q;      // [3:0] cs, [6:4] gm, [9:7] rl, [10] idle
+  logic [11:0] trim_q;       // [5:0] trim_e, [11:6] trim_o
+  logic [3:0]  dly_q;
+  logic [6:0]  seed_q;
+  logic [15:0] cal_set_q;    // [7:0] cal words, [15:8] trial settle
+  logic [15:0] tx_settle_q, margin_words_q, check_words_q;
+  logic [15:0] align_set_q;  // [7:0] align words, [15:8] lock words
+  logic [7:0]  cs_win_q;     // [3:0] cs_min, [7:4] cs_max
+  logic [6:0]  gm_win_q;     // [2:0] gm_min, [6:4] gm_max
+  logic [15:0] to_cal_q, to_align_q, to_search_q, to_check_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      manual_q       <= 1'b0;
+      restart_q      <= 1'b0;
+      seed_load_q    <= 1'b0;
+      err_clr_q      <= 1'b0;
+      codes_q        <= {1'b1, 3'd4, 3'd4, 4'd8};
+      trim_q         <= '0;
+      dly_q          <= 4'd8;
+      seed_q         <= 7'h7f;
+      cal_set_q      <= {8'd16, 8'd16};
+      tx_settle_q    <= 16'd128;
+      margin_words_q <= 16'd32;
+      check_words_q  <= 16'd1024;
+      align_set_q    <= {8'd8, 8'd32};
+      cs_win_q       <= {4'd15, 4'd2};
+      gm_win_q       <= {3'd7, 1'b0, 3'd1};
+      to_cal_q       <= 16'd4096;
+      to_align_q     <= 16'd4096;
+      to_search_q    <= 16'd20000;
+      to_check_q     <= 16'd2048;
+    end else begin
+      restart_q   <= 1'b0;
+      seed_load_q <= 1'b0;
+      err_clr_q   <= 1'b0;
+      if (reg_we_i) begin
+        unique case (reg_addr_i)
+          AddrCtrl: begin
+            restart_q <= reg_wdata_i[0];
+            manual_q  <= reg_wdata_i[1];
+          end
+          AddrCodes:       codes_q        <= reg_wdata_i[10:0];
+          AddrTrim:        trim_q         <= reg_wdata_i[11:0];
+          AddrDly:         dly_q          <= reg_wdata_i[3:0];
+          AddrSeed: begin
+            seed_q      <= reg_wdata_i[6:0];
+            seed_load_q <= 1'b1;
+          end
+          AddrCalSet:      cal_set_q      <= reg_wdata_i;
+          AddrTxSettle:    tx_settle_q    <= reg_wdata_i;
+          AddrMarginWords: margin_words_q <= reg_wdata_i;
+          AddrCheckWords:  check_words_q  <= reg_wdata_i;
+          AddrAlignSet:    align_set_q    <= reg_wdata_i;
+          AddrCsWin:       cs_win_q       <= reg_wdata_i[7:0];
+          AddrGmWin:       gm_win_q       <= reg_wdata_i[6:0];
+          AddrToCal:       to_cal_q       <= reg_wdata_i;
+          AddrToAlign:     to_align_q     <= reg_wdata_i;
+          AddrToSearch:    to_search_q    <= reg_wdata_i;
+          AddrToCheck:     to_check_q     <= reg_wdata_i;
+          AddrErrCnt:      err_clr_q      <= 1'b1;
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  always_comb begin
+    unique case (reg_addr_i)
+      AddrCtrl:        reg_rdata_o = {14'd0, manual_q, 1'b0};
+      AddrStatus:      reg_rdata_o = {1'b0, overflow_i, cal_fail_o_i, cal_fail_e_i, lock_i,
+                                      fail_i, done_i, reason_i, fail_step_i, step_i};
+      AddrCodes:       reg_rdata_o = {5'd0, codes_q};
+      AddrTrim:        reg_rdata_o = {4'd0, trim_q};
+      AddrDly:         reg_rdata_o = {12'd0, dly_q};
+      AddrSeed:        reg_rdata_o = {9'd0, seed_q};
+      AddrCalSet:      reg_rdata_o = cal_set_q;
+      AddrTxSettle:    reg_rdata_o = tx_settle_q;
+      AddrMarginWords: reg_rdata_o = margin_words_q;
+      AddrCheckWords:  reg_rdata_o = check_words_q;
+      AddrAlignSet:    reg_rdata_o = align_set_q;
+      AddrCsWin:       reg_rdata_o = {8'd0, cs_win_q};
+      AddrGmWin:       reg_rdata_o = {9'd0, gm_win_q};
+      AddrToCal:       reg_rdata_o = to_cal_q;
+      AddrToAlign:     reg_rdata_o = to_align_q;
+      AddrToSearch:    reg_rdata_o = to_search_q;
+      AddrToCheck:     reg_rdata_o = to_check_q;
+      AddrResCodes:    reg_rdata_o = {6'd0, codes_q[9:7], gm_sel_i, cs_sel_i};
+      AddrResTrim:     reg_rdata_o = {4'd0, cal_o_i, cal_e_i};
+      AddrResScore:    reg_rdata_o = {1'b0, score_i, 1'b0, best_i};
+      AddrErrCnt:      reg_rdata_o = err_cnt_i;
+      AddrSlip:        reg_rdata_o = {11'd0, slip_i};
+      AddrOutCodes:    reg_rdata_o = {5'd0, idle_out_i, codes_q[9:7], gm_out_i, cs_out_i};
+      AddrOutTrim:     reg_rdata_o = {4'd0, trim_o_out_i, trim_e_out_i};
+      AddrCycles:      reg_rdata_o = cycles_i;
+      default:         reg_rdata_o = '0;
+    endcase
+  end
+
+  assign restart_o      = restart_q;
+  assign manual_o       = manual_q;
+  assign seed_load_o    = seed_load_q;
+  assign err_clr_o      = err_clr_q;
+  assign cs_o           = codes_q[3:0];
+  assign gm_o           = codes_q[6:4];
+  assign rl_o           = codes_q[9:7];
+  assign idle_o         = codes_q[10];
+  assign trim_e_o       = trim_q[5:0];
+  assign trim_o_o       = trim_q[11:6];
+  assign dly_o          = dly_q;
+  assign seed_o         = seed_q;
+  assign cal_words_o    = cal_set_q[7:0];
+  assign trial_settle_o = cal_set_q[15:8];
+  assign tx_settle_o    = tx_settle_q;
+  assign margin_words_o = margin_words_q;
+  assign check_words_o  = check_words_q;
+  assign align_words_o  = align_set_q[7:0];
+  assign lock_words_o   = align_set_q[15:8];
+  assign cs_min_o       = cs_win_q[3:0];
+  assign cs_max_o       = cs_win_q[7:4];
+  assign gm_min_o       = gm_win_q[2:0];
+  assign gm_max_o       = gm_win_q[6:4];
+  assign to_cal_o       = to_cal_q;
+  assign to_align_o     = to_align_q;
+  assign to_search_o    = to_search_q;
+  assign to_check_o     = to_check_q;
+endmodule

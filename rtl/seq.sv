@@ -1,0 +1,807 @@
+// seq -- bring-up sequencer of one lane (clk125): offset calibration, alignment, emphasis-code
+// search scored by vertical margin through the trim DAC, final check. The design note "The
+// lane's logic: registers, sequencer, crossings and its benches" has the state diagram (section
+// The sequencer) and the word counts with the training-time estimate.
+//
+// Steps (step_o): 0 START, 1 IDLE_CAL, 2 ALIGN, 3 SEARCH, 4 CHECK, 5 DONE, 6 FAIL, 7 MANUAL.
+// Reasons (reason_o): 0 none, 1 offset beyond trim range, 2 no lock, 3 no code error-free,
+// 4 errors in check, 5 time-out. fail_step_o names the step that failed.
+//
+// Trims are handled as signed steps t = -31..+31 (t > 0 moves the slicer threshold up, fewer
+// ones); the outputs are the sign-magnitude register codes (bit 5 sign, 1 = down; bits 4..0 |t|).
+//
+// A trial (the engine below) waits trial_settle_i cycles after the codes it measures were set,
+// pulses chk_clr_o, then takes the next N valid words from the checker: it sums the ones at the
+// even and odd word positions (the even and odd slicer's decisions while slip_o = 0), ORs the
+// words' error flags, and notes whether lock_i was seen (in lock mode it ends at the first lock).
+module seq (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  // control and settings (regs)
+  input  logic        restart_i,
+  input  logic        manual_i,
+  input  logic [3:0]  cs_start_i,
+  input  logic [2:0]  gm_start_i,
+  input  logic [2:0]  rl_i,
+  input  logic        idle_man_i,
+  input  logic [5:0]  trim_e_man_i,
+  input  logic [5:0]  trim_o_man_i,
+  input  logic [7:0]  cal_words_i,
+  input  logic [7:0]  trial_settle_i,
+  input  logic [15:0] tx_settle_i,
+  input  logic [15:0] margin_words_i,
+  input  logic [15:0] check_words_i,
+  input  logic [7:0]  align_words_i,
+  input  logic [3:0]  cs_min_i,
+  input  logic [3:0]  cs_max_i,
+  input  logic [2:0]  gm_min_i,
+  input  logic [2:0]  gm_max_i,
+  input  logic [15:0] to_cal_i,
+  input  logic [15:0] to_align_i,
+  input  logic [15:0] to_search_i,
+  input  logic [15:0] to_check_i,
+  // checker
+  input  logic        word_valid_i,
+  input  logic [15:0] word_i,
+  input  logic        word_err_i,
+  input  logic        lock_i,
+  output logic        chk_clr_o,
+  output logic [4:0]  slip_o,
+  // codes to the analog ports
+  output logic [3:0]  cs_o,
+  output logic [2:0]  gm_o,
+  output logic        idle_o,
+  output logic [2:0]  rl_o,
+  output logic [5:0]  trim_e_o,
+  output logic [5:0]  trim_o_o,
+  // status and results
+  output logic [2:0]  step_o,
+  output logic [2:0]  fail_step_o,
+  output logic [2:0]  reason_o,
+  output logic        done_o,
+  output logic        fail_o,
+  output logic        cal_fail_e_o,
+  output logic        cal_fail_o_o,
+  output logic [3:0]  cs_sel_o,
+  output logic [2:0]  gm_sel_o,
+  output logic [5:0]  cal_e_o,
+  output logic [5:0]  cal_o_o,
+  output logic [6:0]  best_o,
+  output logic [6:0]  score_o,
+  output logic [5:0]  score_n_o
+);
+  // ---------------------------------------------------------------------------------------------
+  // step and reason codes
+  localparam logic [2:0] StepStart = 3'd0, StepCal = 3'd1, StepAlign = 3'd2, StepSearch = 3'd3,
+                         StepCheck = 3'd4, StepDone = 3'd5, StepFail = 3'd6, StepManual = 3'd7;
+  localparam logic [2:0] RsnNone = 3'd0, RsnOffset = 3'd1, RsnNoLock = 3'd2, RsnNoCode = 3'd3,
+                         RsnCheck = 3'd4, RsnTimeout = 3'd5;
+  localparam logic signed [6:0] TrimMax = 7'sd31;
+
+  typedef enum logic [4:0] {
+    StStart, StCalWait, StCalHi, StCalLo, StCalSar,
+    StAlignWait, StAlignTry,
+    StSrStart, StSrWait, StSrK0, StSrUpEnd, StSrUpBin, StSrDnEnd, StSrDnBin, StSrNext,
+    StChkWait, StChkRun, StDone, StFail, StManual
+  } state_e;
+
+  // signed trim step -> sign-magnitude register code
+  function automatic logic [5:0] to_code(logic signed [6:0] t);
+    logic [4:0] m;
+    m = (t < 0) ? 5'(-t) : 5'(t);
+    return {(t < 0), m};
+  endfunction
+
+  // ---------------------------------------------------------------------------------------------
+  // trial engine
+  typedef enum logic [1:0] {TrIdle, TrSettle, TrCount} tr_state_e;
+  tr_state_e   tr_state_q;
+  logic        tr_start;                 // from the main state machine: start a trial now
+  logic [15:0] tr_words;                 // its word count
+  logic        tr_lock_mode;             // end at the first lock_i
+  logic [15:0] tr_cnt_q;
+  logic [11:0] tr_ones_e_q, tr_ones_o_q;
+  logic        tr_err_q, tr_lock_q, tr_done_q;
+  logic [15:0] tr_words_q;
+  logic        tr_lock_mode_q;
+  logic [3:0]  ones_e_w, ones_o_w;
+
+  always_comb begin
+    ones_e_w = '0;
+    ones_o_w = '0;
+    for (int j = 0; j < 8; j++) begin
+      ones_e_w = ones_e_w + {3'd0, word_i[2 * j]};
+      ones_o_w = ones_o_w + {3'd0, word_i[2 * j + 1]};
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      tr_state_q     <= TrIdle;
+      tr_cnt_q       <= '0;
+      tr_ones_e_q    <= '0;
+      tr_ones_o_q    <= '0;
+      tr_err_q       <= 1'b0;
+      tr_lock_q      <= 1'b0;
+      tr_done_q      <= 1'b0;
+      tr_words_q     <= '0;
+      tr_lock_mode_q <= 1'b0;
+      chk_clr_o      <= 1'b0;
+    end else begin
+      tr_done_q <= 1'b0;
+      chk_clr_o <= 1'b0;
+      if (tr_start) begin
+        tr_state_q     <= TrSettle;
+        tr_cnt_q       <= '0;
+        tr_words_q     <= tr_words;
+        tr_lock_mode_q <= tr_lock_mode;
+      end else begin
+        unique case (tr_state_q)
+          TrSettle: begin
+            if (tr_cnt_q >= {8'd0, trial_settle_i}) begin
+              chk_clr_o   <= 1'b1;
+              tr_state_q  <= TrCount;
+              tr_cnt_q    <= '0;
+              tr_ones_e_q <= '0;
+              tr_ones_o_q <= '0;
+              tr_err_q    <= 1'b0;
+              tr_lock_q   <= 1'b0;
+            end else begin
+              tr_cnt_q <= tr_cnt_q + 16'd1;
+            end
+          end
+          TrCount: begin
+            // the cycle after chk_clr_o the checker's outputs already follow the clear
+            if (tr_lock_mode_q && lock_i && !chk_clr_o) begin
+              tr_lock_q  <= 1'b1;
+              tr_done_q  <= 1'b1;
+              tr_state_q <= TrIdle;
+            end else if (word_valid_i && !chk_clr_o) begin
+              tr_cnt_q    <= tr_cnt_q + 16'd1;
+              tr_ones_e_q <= tr_ones_e_q + {8'd0, ones_e_w};
+              tr_ones_o_q <= tr_ones_o_q + {8'd0, ones_o_w};
+              tr_err_q    <= tr_err_q | word_err_i;
+              if (tr_cnt_q + 16'd1 >= tr_words_q) begin
+                tr_done_q  <= 1'b1;
+                tr_state_q <= TrIdle;
+              end
+            end
+          end
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------------------------
+  // main state machine
+  state_e             state_q, state_d;
+  logic [2:0]         step_q, step_d;
+  logic               pend_q, pend_d;            // a trial of this state is running
+  logic [15:0]        wait_q, wait_d;            // settle counter
+  logic [15:0]        step_cnt_q, step_cnt_d;    // cycles in the current step
+  logic [3:0]         cs_q, cs_d;
+  logic [2:0]         gm_q, gm_d;
+  logic               idle_q, idle_d;
+  logic signed [6:0]  te_q, te_d, to_q, to_d;    // trims on the outputs (signed steps)
+  logic signed [6:0]  cal_e_q, cal_e_d, cal_o_q, cal_o_d;
+  logic [5:0]         sar_e_q, sar_e_d, sar_o_q, sar_o_d;
+  logic [2:0]         sar_bit_q, sar_bit_d;
+  logic [4:0]         slip_q, slip_d;
+  logic [2:0]         fail_step_q, fail_step_d, reason_q, reason_d;
+  logic               cal_fail_e_q, cal_fail_e_d, cal_fail_o_q, cal_fail_o_d;
+  // search
+  logic               sweep_q, sweep_d;          // 0: cs at the start gm, 1: gm at the chosen cs
+  logic [3:0]         cand_q, cand_d;
+  logic [5:0]         kmax_up_q, kmax_up_d, kmax_dn_q, kmax_dn_d;
+  logic [5:0]         lo_q, lo_d, hi_q, hi_d, mid_q, mid_d;
+  logic [5:0]         up_q, up_d;
+  logic [6:0]         score_q, score_d, best_q, best_d, best_all_q, best_all_d;
+  logic [3:0]         run_start_q, run_start_d, run_len_q, run_len_d;      // longest run of best
+  logic [3:0]         cur_start_q, cur_start_d, cur_len_q, cur_len_d;      // current run of best
+  logic               prev_best_q, prev_best_d;
+  logic [3:0]         cs_sel_q, cs_sel_d;
+  logic [2:0]         gm_sel_q, gm_sel_d;
+  logic [5:0]         score_n_q, score_n_d;
+  logic               first_q, first_d;          // no candidate scored yet in this sweep
+  // temporaries of the state machine (assigned before use in every path)
+  logic [5:0]         ue, uo, bitv, ue_n, uo_n;
+  logic signed [6:0]  ce, co;
+  logic               dn, done_dir;
+  logic [5:0]         lo_n, hi_n, res, mid_n;
+  logic [3:0]         rs_n, rl_n, cs_n, cl_n, pick;
+  logic               last;
+
+  // trial thresholds of the calibration: total = 8 decisions a word of each slicer
+  logic [11:0] cal_half, cal_near_all, cal_near_none;
+  assign cal_half      = {2'd0, cal_words_i, 2'd0};                               // W*4
+  assign cal_near_all  = {1'd0, cal_words_i, 3'd0} - {5'd0, cal_words_i[7:1]};    // W*8 - W/2
+  assign cal_near_none = {5'd0, cal_words_i[7:1]};                                // W/2
+
+  logic [15:0] step_to;
+  always_comb begin
+    unique case (step_q)
+      StepCal:    step_to = to_cal_i;
+      StepAlign:  step_to = to_align_i;
+      StepSearch: step_to = to_search_i;
+      StepCheck:  step_to = to_check_i;
+      default:    step_to = 16'hffff;
+    endcase
+  end
+
+  // trims at k steps up (dir = 0) or down (dir = 1) from the calibrated codes
+  function automatic logic signed [6:0] shifted(logic signed [6:0] cal, logic [5:0] k, logic dir);
+    logic signed [6:0] ks;
+    ks = $signed({1'b0, k});
+    return dir ? (cal - ks) : (cal + ks);
+  endfunction
+
+  logic signed [6:0] max_cal, min_cal;
+  assign max_cal = (cal_e_q > cal_o_q) ? cal_e_q : cal_o_q;
+  assign min_cal = (cal_e_q < cal_o_q) ? cal_e_q : cal_o_q;
+
+  always_comb begin
+    state_d      = state_q;
+    step_d       = step_q;
+    pend_d       = pend_q;
+    wait_d       = wait_q;
+    step_cnt_d   = (step_cnt_q == 16'hffff) ? step_cnt_q : step_cnt_q + 16'd1;
+    cs_d         = cs_q;
+    gm_d         = gm_q;
+    idle_d       = idle_q;
+    te_d         = te_q;
+    to_d         = to_q;
+    cal_e_d      = cal_e_q;
+    cal_o_d      = cal_o_q;
+    sar_e_d      = sar_e_q;
+    sar_o_d      = sar_o_q;
+    sar_bit_d    = sar_bit_q;
+    slip_d       = slip_q;
+    fail_step_d  = fail_step_q;
+    reason_d     = reason_q;
+    cal_fail_e_d = cal_fail_e_q;
+    cal_fail_o_d = cal_fail_o_q;
+    sweep_d      = sweep_q;
+    cand_d       = cand_q;
+    kmax_up_d    = kmax_up_q;
+    kmax_dn_d    = kmax_dn_q;
+    lo_d         = lo_q;
+    hi_d         = hi_q;
+    mid_d        = mid_q;
+    up_d         = up_q;
+    score_d      = score_q;
+    best_d       = best_q;
+    best_all_d   = best_all_q;
+    run_start_d  = run_start_q;
+    run_len_d    = run_len_q;
+    cur_start_d  = cur_start_q;
+    cur_len_d    = cur_len_q;
+    prev_best_d  = prev_best_q;
+    cs_sel_d     = cs_sel_q;
+    gm_sel_d     = gm_sel_q;
+    score_n_d    = score_n_q;
+    first_d      = first_q;
+    tr_start     = 1'b0;
+    tr_words     = 16'd0;
+    tr_lock_mode = 1'b0;
+    ue = '0; uo = '0; bitv = '0; ue_n = '0; uo_n = '0; ce = '0; co = '0;
+    dn = 1'b0; done_dir = 1'b0; lo_n = '0; hi_n = '0; res = '0; mid_n = '0;
+    rs_n = '0; rl_n = '0; cs_n = '0; cl_n = '0; pick = '0; last = 1'b0;
+
+    // a trial state starts its trial once (pend_q) and acts on tr_done_q
+    unique case (state_q)
+      StCalHi, StCalLo, StCalSar: tr_words = {8'd0, cal_words_i};
+      StAlignTry:                 tr_words = {8'd0, align_words_i};
+      StChkRun:                   tr_words = check_words_i;
+      default:                    tr_words = margin_words_i;
+    endcase
+    tr_lock_mode = (state_q == StAlignTry);
+
+    unique case (state_q)
+      // ---- start: safe codes, idle far driver --------------------------------------------------
+      StStart: begin
+        step_d       = StepCal;
+        step_cnt_d   = '0;
+        idle_d       = 1'b1;
+        cs_d         = cs_start_i;
+        gm_d         = gm_start_i;
+        te_d         = '0;
+        to_d         = '0;
+        cal_e_d      = '0;
+        cal_o_d      = '0;
+        slip_d       = '0;
+        fail_step_d  = StepStart;
+        reason_d     = RsnNone;
+        cal_fail_e_d = 1'b0;
+        cal_fail_o_d = 1'b0;
+        cs_sel_d     = cs_start_i;
+        gm_sel_d     = gm_start_i;
+        score_d      = '0;
+        best_all_d   = '0;
+        score_n_d    = '0;
+        wait_d       = '0;
+        pend_d       = 1'b0;
+        state_d      = StCalWait;
+      end
+      // ---- 1. IDLE_CAL --------------------------------------------------------------------------
+      StCalWait: begin
+        if (wait_q >= tx_settle_i) begin
+          te_d    = TrimMax;
+          to_d    = TrimMax;
+          state_d = StCalHi;
+        end else begin
+          wait_d = wait_q + 16'd1;
+        end
+      end
+      StCalHi: begin           // threshold fully up: nearly all ones means beyond the range
+        if (!pend_q) begin
+          tr_start = 1'b1;
+          pend_d   = 1'b1;
+        end else if (tr_done_q) begin
+          pend_d       = 1'b0;
+          cal_fail_e_d = (tr_ones_e_q >= cal_near_all);
+          cal_fail_o_d = (tr_ones_o_q >= cal_near_all);
+          te_d         = -TrimMax;
+          to_d         = -TrimMax;
+          state_d      = StCalLo;
+        end
+      end
+      StCalLo: begin           // threshold fully down: nearly all zeros means beyond the range
+        if (!pend_q) begin
+          tr_start = 1'b1;
+          pend_d   = 1'b1;
+        end else if (tr_done_q) begin
+          pend_d = 1'b0;
+          cal_fail_e_d = cal_fail_e_q | (tr_ones_e_q <= cal_near_none);
+          cal_fail_o_d = cal_fail_o_q | (tr_ones_o_q <= cal_near_none);
+          if (cal_fail_e_q || cal_fail_o_q || (tr_ones_e_q <= cal_near_none) ||
+              (tr_ones_o_q <= cal_near_none)) begin
+            fail_step_d = StepCal;
+            reason_d    = RsnOffset;
+            state_d     = StFail;
+          end else begin
+            // successive approximation on u = t + 32 (offset binary), MSB first
+            sar_e_d   = '0;
+            sar_o_d   = '0;
+            sar_bit_d = 3'd5;
+            te_d      = 7'sd0;     // u = 32
+            to_d      = 7'sd0;
+            state_d   = StCalSar;
+          end
+        end
+      end
+      StCalSar: begin
+        if (!pend_q) begin
+          tr_start = 1'b1;
+          pend_d   = 1'b1;
+        end else if (tr_done_q) begin
+          pend_d = 1'b0;
+          bitv = 6'd1 << sar_bit_q;
+          ue   = sar_e_q | bitv;
+          uo   = sar_o_q | bitv;
+          // ones at least half: the threshold is still low, keep the bit (move up)
+          ue_n = (tr_ones_e_q >= cal_half) ? ue : sar_e_q;
+          uo_n = (tr_ones_o_q >= cal_half) ? uo : sar_o_q;
+          sar_e_d = ue_n;
+          sar_o_d = uo_n;
+          if (sar_bit_q == 3'd0) begin
+            // result: the last code with ones >= half, clamped to -31..+31
+            ce = $signed({1'b0, ue_n}) - 7'sd32;
+            co = $signed({1'b0, uo_n}) - 7'sd32;
+            cal_e_d = (ce < -TrimMax) ? -TrimMax : ce;
+            cal_o_d = (co < -TrimMax) ? -TrimMax : co;
+            te_d    = (ce < -TrimMax) ? -TrimMax : ce;
+            to_d    = (co < -TrimMax) ? -TrimMax : co;
+            // ---- 2. ALIGN ----
+            step_d     = StepAlign;
+            step_cnt_d = '0;
+            idle_d     = 1'b0;
+            cs_d       = cs_start_i;
+            gm_d       = gm_start_i;
+            wait_d     = '0;
+            state_d    = StAlignWait;
+          end else begin
+            sar_bit_d = sar_bit_q - 3'd1;
+            bitv = 6'd1 << (sar_bit_q - 3'd1);
+            te_d = $signed({1'b0, ue_n | bitv}) - 7'sd32;
+            to_d = $signed({1'b0, uo_n | bitv}) - 7'sd32;
+          end
+        end
+      end
+      // ---- 2. ALIGN -----------------------------------------------------------------------------
+      StAlignWait: begin
+        if (wait_q >= tx_settle_i) begin
+          state_d = StAlignTry;
+        end else begin
+          wait_d = wait_q + 16'd1;
+        end
+      end
+      StAlignTry: begin
+        if (!pend_q) begin
+          tr_start = 1'b1;
+          pend_d   = 1'b1;
+        end else if (tr_done_q) begin
+          pend_d = 1'b0;
+          if (tr_lock_q) begin
+            step_d     = StepSearch;
+            step_cnt_d = '0;
+            state_d    = StSrStart;
+          end else begin
+            slip_d = slip_q + 5'd1;
+          end
+        end
+      end
+      // ---- 3. SEARCH ----------------------------------------------------------------------------
+      StSrStart: begin
+        sweep_d     = 1'b0;
+        cand_d      = cs_min_i;
+        cs_d        = cs_min_i;
+        gm_d        = gm_start_i;
+        best_d      = '0;
+        first_d     = 1'b1;
+        prev_best_d = 1'b0;
+        wait_d      = '0;
+        state_d     = StSrWait;
+      end
+      StSrWait: begin            // after a transmitter code change: the sideband and the line
+        te_d = cal_e_q;
+        to_d = cal_o_q;
+        if (wait_q >= tx_settle_i) begin
+          state_d = StSrK0;
+        end else begin
+          wait_d = wait_q + 16'd1;
+        end
+      end
+      StSrK0: begin              // error-free at the calibrated trims?
+        if (!pend_q) begin
+          tr_start = 1'b1;
+          pend_d   = 1'b1;
+          kmax_up_d = 6'(TrimMax - max_cal);
+          kmax_dn_d = 6'(TrimMax + min_cal);
+        end else if (tr_done_q) begin
+          pend_d = 1'b0;
+          if (tr_err_q) begin
+            score_d = '0;
+            state_d = StSrNext;
+          end else if (kmax_up_q == 6'd0) begin
+            up_d    = '0;
+            te_d    = shifted(cal_e_q, kmax_dn_q, 1'b1);
+            to_d    = shifted(cal_o_q, kmax_dn_q, 1'b1);
+            if (kmax_dn_q == 6'd0) begin
+              state_d = StSrNext;
+            end else begin
+              state_d = StSrDnEnd;
+            end
+            score_d = '0;
+          end else begin
+            te_d    = shifted(cal_e_q, kmax_up_q, 1'b0);
+            to_d    = shifted(cal_o_q, kmax_up_q, 1'b0);
+            state_d = StSrUpEnd;
+          end
+        end
+      end
+      StSrUpEnd, StSrUpBin, StSrDnEnd, StSrDnBin: begin
+        if (!pend_q) begin
+          tr_start = 1'b1;
+          pend_d   = 1'b1;
+        end else if (tr_done_q) begin
+          pend_d = 1'b0;
+          dn     = (state_q == StSrDnEnd) || (state_q == StSrDnBin);
+          res    = '0;
+          lo_n   = lo_q;
+          hi_n   = hi_q;
+          done_dir = 1'b0;
+          if ((state_q == StSrUpEnd) || (state_q == StSrDnEnd)) begin
+            if (!tr_err_q) begin
+              res      = dn ? kmax_dn_q : kmax_up_q;
+              done_dir = 1'b1;
+            end else begin
+              lo_n = '0;
+              hi_n = (dn ? kmax_dn_q : kmax_up_q) - 6'd1;
+            end
+          end else begin
+            if (!tr_err_q) begin
+              lo_n = mid_q;
+            end else begin
+              hi_n = mid_q - 6'd1;
+            end
+          end
+          if (!done_dir && (lo_n == hi_n)) begin
+            res      = lo_n;
+            done_dir = 1'b1;
+          end
+          lo_d  = lo_n;
+          hi_d  = hi_n;
+          mid_n = 6'((7'(lo_n) + 7'(hi_n) + 7'd1) >> 1);
+          mid_d = mid_n;
+          if (done_dir) begin
+            if (!dn) begin
+              up_d = res;
+              if (kmax_dn_q == 6'd0) begin
+                score_d = {1'b0, res};
+                state_d = StSrNext;
+              end else begin
+                te_d    = shifted(cal_e_q, kmax_dn_q, 1'b1);
+                to_d    = shifted(cal_o_q, kmax_dn_q, 1'b1);
+                state_d = StSrDnEnd;
+              end
+            end else begin
+              score_d = 7'(up_q) + 7'(res);
+              state_d = StSrNext;
+            end
+          end else begin
+            te_d    = shifted(cal_e_q, mid_n, dn);
+            to_d    = shifted(cal_o_q, mid_n, dn);
+            if (dn) begin
+              state_d = StSrDnBin;
+            end else begin
+              state_d = StSrUpBin;
+            end
+          end
+        end
+      end
+      StSrNext: begin            // score_q is this candidate's span
+        score_n_d = score_n_q + 6'd1;
+        rs_n      = run_start_q;
+        rl_n      = run_len_q;
+        cs_n      = cur_start_q;
+        cl_n      = cur_len_q;
+        if (first_q || (score_q > best_q)) begin
+          // the sweep's first candidate or a new best span
+          best_d = score_q;
+          rs_n   = cand_q;
+          rl_n   = 4'd1;
+          cs_n   = cand_q;
+          cl_n   = 4'd1;
+          prev_best_d = 1'b1;
+        end else if (score_q == best_q) begin
+          if (prev_best_q) begin
+            cl_n = cur_len_q + 4'd1;
+          end else begin
+            cs_n = cand_q;
+            cl_n = 4'd1;
+          end
+          if (cl_n > run_len_q) begin
+            rs_n = cs_n;
+            rl_n = cl_n;
+          end
+          prev_best_d = 1'b1;
+        end else begin
+          prev_best_d = 1'b0;
+        end
+        first_d     = 1'b0;
+        run_start_d = rs_n;
+        run_len_d   = rl_n;
+        cur_start_d = cs_n;
+        cur_len_d   = cl_n;
+        if (score_q > best_all_q) begin
+          best_all_d = score_q;
+        end
+        // the chosen candidate: the centre of the longest run of the best span, rounded down
+        pick   = rs_n + ((rl_n - 4'd1) >> 1);
+        last   = sweep_q ? (cand_q[2:0] >= gm_max_i) : (cand_q >= cs_max_i);
+        te_d   = cal_e_q;
+        to_d   = cal_o_q;
+        wait_d = '0;
+        if (!last) begin
+          cand_d = cand_q + 4'd1;
+          if (sweep_q) begin
+            gm_d = cand_q[2:0] + 3'd1;
+          end else begin
+            cs_d = cand_q + 4'd1;
+          end
+          state_d = StSrWait;
+        end else if (!sweep_q) begin
+          // cs chosen; now gm from gm_min to gm_max at that cs
+          cs_sel_d    = pick;
+          cs_d        = pick;
+          sweep_d     = 1'b1;
+          first_d     = 1'b1;
+          cand_d      = {1'b0, gm_min_i};
+          gm_d        = gm_min_i;
+          best_d      = '0;
+          prev_best_d = 1'b0;
+          state_d     = StSrWait;
+        end else begin
+          // a gm sweep with no span above zero keeps the start gm
+          gm_sel_d = (best_d == 7'd0) ? gm_start_i : pick[2:0];
+          gm_d     = (best_d == 7'd0) ? gm_start_i : pick[2:0];
+          if (best_all_d == 7'd0) begin
+            fail_step_d = StepSearch;
+            reason_d    = RsnNoCode;
+            state_d     = StFail;
+          end else begin
+            step_d     = StepCheck;
+            step_cnt_d = '0;
+            state_d    = StChkWait;
+          end
+        end
+      end
+      // ---- 4. CHECK -----------------------------------------------------------------------------
+      StChkWait: begin
+        cs_d = cs_sel_q;
+        gm_d = gm_sel_q;
+        te_d = cal_e_q;
+        to_d = cal_o_q;
+        if (wait_q >= tx_settle_i) begin
+          state_d = StChkRun;
+        end else begin
+          wait_d = wait_q + 16'd1;
+        end
+      end
+      StChkRun: begin
+        if (!pend_q) begin
+          tr_start = 1'b1;
+          pend_d   = 1'b1;
+        end else if (tr_done_q) begin
+          pend_d = 1'b0;
+          if (tr_err_q) begin
+            fail_step_d = StepCheck;
+            reason_d    = RsnCheck;
+            state_d     = StFail;
+          end else begin
+            step_d  = StepDone;
+            state_d = StDone;
+          end
+        end
+      end
+      // ---- 5. DONE, FAIL, MANUAL ----------------------------------------------------------------
+      StDone: begin
+        step_d = StepDone;
+      end
+      StFail: begin
+        step_d = StepFail;
+        pend_d = 1'b0;
+      end
+      StManual: begin
+        step_d = StepManual;
+        if (!manual_i) begin
+          state_d = StStart;
+        end
+      end
+      default: state_d = StStart;
+    endcase
+
+    // time-out of the current step (ALIGN's time-out is "no lock")
+    if ((step_q == StepCal || step_q == StepAlign || step_q == StepSearch ||
+         step_q == StepCheck) && (step_cnt_q >= step_to) && state_q != StStart) begin
+      fail_step_d = step_q;
+      reason_d    = (step_q == StepAlign) ? RsnNoLock : RsnTimeout;
+      state_d     = StFail;
+      pend_d      = 1'b0;
+    end
+    if (state_d == StFail) begin
+      step_d = StepFail;
+    end
+    if (manual_i) begin
+      state_d = StManual;
+      step_d  = StepManual;
+      pend_d  = 1'b0;
+    end else if (restart_i) begin
+      state_d = StStart;
+      step_d  = StepStart;
+      pend_d  = 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q      <= StStart;
+      step_q       <= StepStart;
+      pend_q       <= 1'b0;
+      wait_q       <= '0;
+      step_cnt_q   <= '0;
+      cs_q         <= 4'd8;
+      gm_q         <= 3'd4;
+      idle_q       <= 1'b1;
+      te_q         <= '0;
+      to_q         <= '0;
+      cal_e_q      <= '0;
+      cal_o_q      <= '0;
+      sar_e_q      <= '0;
+      sar_o_q      <= '0;
+      sar_bit_q    <= '0;
+      slip_q       <= '0;
+      fail_step_q  <= StepStart;
+      reason_q     <= RsnNone;
+      cal_fail_e_q <= 1'b0;
+      cal_fail_o_q <= 1'b0;
+      sweep_q      <= 1'b0;
+      cand_q       <= '0;
+      kmax_up_q    <= '0;
+      kmax_dn_q    <= '0;
+      lo_q         <= '0;
+      hi_q         <= '0;
+      mid_q        <= '0;
+      up_q         <= '0;
+      score_q      <= '0;
+      best_q       <= '0;
+      best_all_q   <= '0;
+      run_start_q  <= '0;
+      run_len_q    <= 4'd1;
+      cur_start_q  <= '0;
+      cur_len_q    <= '0;
+      prev_best_q  <= 1'b0;
+      cs_sel_q     <= 4'd8;
+      gm_sel_q     <= 3'd4;
+      score_n_q    <= '0;
+      first_q      <= 1'b1;
+    end else begin
+      state_q      <= state_d;
+      step_q       <= step_d;
+      pend_q       <= pend_d;
+      wait_q       <= wait_d;
+      step_cnt_q   <= step_cnt_d;
+      cs_q         <= cs_d;
+      gm_q         <= gm_d;
+      idle_q       <= idle_d;
+      te_q         <= te_d;
+      to_q         <= to_d;
+      cal_e_q      <= cal_e_d;
+      cal_o_q      <= cal_o_d;
+      sar_e_q      <= sar_e_d;
+      sar_o_q      <= sar_o_d;
+      sar_bit_q    <= sar_bit_d;
+      slip_q       <= slip_d;
+      fail_step_q  <= fail_step_d;
+      reason_q     <= reason_d;
+      cal_fail_e_q <= cal_fail_e_d;
+      cal_fail_o_q <= cal_fail_o_d;
+      sweep_q      <= sweep_d;
+      cand_q       <= cand_d;
+      kmax_up_q    <= kmax_up_d;
+      kmax_dn_q    <= kmax_dn_d;
+      lo_q         <= lo_d;
+      hi_q         <= hi_d;
+      mid_q        <= mid_d;
+      up_q         <= up_d;
+      score_q      <= score_d;
+      best_q       <= best_d;
+      best_all_q   <= best_all_d;
+      run_start_q  <= run_start_d;
+      run_len_q    <= run_len_d;
+      cur_start_q  <= cur_start_d;
+      cur_len_q    <= cur_len_d;
+      prev_best_q  <= prev_best_d;
+      cs_sel_q     <= cs_sel_d;
+      gm_sel_q     <= gm_sel_d;
+      score_n_q    <= score_n_d;
+      first_q      <= first_d;
+    end
+  end
+
+  // ---------------------------------------------------------------------------------------------
+  // outputs (MANUAL: the register codes go straight through)
+  always_comb begin
+    if (state_q == StManual) begin
+      cs_o     = cs_start_i;
+      gm_o     = gm_start_i;
+      idle_o   = idle_man_i;
+      trim_e_o = trim_e_man_i;
+      trim_o_o = trim_o_man_i;
+    end else begin
+      cs_o     = cs_q;
+      gm_o     = gm_q;
+      idle_o   = idle_q;
+      trim_e_o = to_code(te_q);
+      trim_o_o = to_code(to_q);
+    end
+  end
+
+  assign rl_o         = rl_i;
+  assign slip_o       = slip_q;
+  assign step_o       = step_q;
+  assign fail_step_o  = fail_step_q;
+  assign reason_o     = reason_q;
+  assign done_o       = (state_q == StDone);
+  assign fail_o       = (state_q == StFail);
+  assign cal_fail_e_o = cal_fail_e_q;
+  assign cal_fail_o_o = cal_fail_o_q;
+  assign cs_sel_o     = cs_sel_q;
+  assign gm_sel_o     = gm_sel_q;
+  assign cal_e_o      = to_code(cal_e_q);
+  assign cal_o_o      = to_code(cal_o_q);
+  assign best_o       = best_all_q;
+  assign score_o      = score_q;
+  assign score_n_o    = score_n_q;
+endmodule

@@ -1,0 +1,63 @@
+// tb_reset -- Icarus reset test of gapcap_ctrl (not part of the design).
+//
+// Holds rst_ni low for 20 clk125 cycles with every clock running and every input at 0, checks
+// the outputs in reset, releases rst_ni, runs 200 more clk125 cycles (the reset synchronisers
+// need two cycles of each clock), and counts every output bit of gapcap_ctrl that was X or Z at
+// any clk125 sample from the 10th cycle of reset on. Prints "reset_unknowns = N".
+`timescale 1ns / 1ps
+module tb_reset;
+  logic        clk125 = 1'b0, clk250 = 1'b0, clk250rx = 1'b0, rst_n = 1'b0;
+  logic [3:0]  rx_qe = '0, rx_qo = '0;
+  logic        reg_we = 1'b0;
+  logic [5:0]  reg_addr = 6'h01;
+  logic [15:0] reg_wdata = '0;
+  wire  [3:0]  cs, dly;
+  wire  [2:0]  gm, rl, step;
+  wire         idle, done, fail;
+  wire  [5:0]  trim_e, trim_o, score_n;
+  wire  [7:0]  tx_d;
+  wire  [15:0] reg_rdata;
+  wire  [6:0]  score;
+
+  gapcap_ctrl dut (
+    .clk125_i(clk125), .rst_ni(rst_n), .clk250_i(clk250), .clk250rx_i(clk250rx),
+    .cs_o(cs), .gm_o(gm), .idle_o(idle), .rl_o(rl), .trim_e_o(trim_e), .trim_o_o(trim_o),
+    .dly_o(dly), .tx_d_o(tx_d), .rx_qe_i(rx_qe), .rx_qo_i(rx_qo), .reg_we_i(reg_we),
+    .reg_addr_i(reg_addr), .reg_wdata_i(reg_wdata), .reg_rdata_o(reg_rdata), .done_o(done),
+    .fail_o(fail), .step_o(step), .score_o(score), .score_n_o(score_n)
+  );
+
+  // clk125 8 ns, clk250 4 ns with rising edges together, clk250rx 4 ns 1.3 ns later
+  always #4 clk125 = ~clk125;
+  always #2 clk250 = ~clk250;
+  initial begin
+    #1.3;
+    forever #2 clk250rx = ~clk250rx;
+  end
+
+  // every output bit in one vector, in port order
+  localparam int NOut = 69;   // output bits of gapcap_ctrl
+  wire [NOut-1:0] outs = {cs, gm, idle, rl, trim_e, trim_o, dly, tx_d, reg_rdata, done, fail, step,
+                      score, score_n};
+  logic [NOut-1:0] bad = '0;
+  integer n_bad, i, cyc;
+
+  initial begin
+    for (cyc = 0; cyc < 20; cyc++) begin
+      @(negedge clk125);
+      if (cyc >= 10) for (i = 0; i < NOut; i++) if (outs[i] === 1'bx || outs[i] === 1'bz) bad[i] = 1'b1;
+    end
+    rst_n = 1'b1;
+    for (cyc = 0; cyc < 200; cyc++) begin
+      @(negedge clk125);
+      reg_addr = 6'(cyc % 26);
+      for (i = 0; i < NOut; i++) if (outs[i] === 1'bx || outs[i] === 1'bz) bad[i] = 1'b1;
+    end
+    n_bad = 0;
+    for (i = 0; i < NOut; i++) if (bad[i] === 1'b1 || bad[i] === 1'bx) n_bad++;
+    $display("reset_unknowns = %0d", n_bad);
+    $display("outputs after reset: cs=%h gm=%h idle=%b rl=%h trim_e=%h trim_o=%h dly=%h step=%0d",
+             cs, gm, idle, rl, trim_e, trim_o, dly, step);
+    $finish;
+  end
+endmodule

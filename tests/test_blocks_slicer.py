@@ -1,0 +1,333 @@
+"""Tests of gapcap.blocks.slicer: its decks and measurement code against an ideal comparator with
+known figures (tests/cases/slicer_ideal.spice, a stand-in for these tests only), and its parsing
+and numerics against known signals."""
+from __future__ import annotations
+
+import math
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gapcap import corners, spice
+from gapcap.blocks import slicer as sl
+from gapcap.simenv import SimEnv
+
+CASES = Path(__file__).parent / "cases"
+STANDIN = CASES / "slicer_ideal.spice"
+K_B = 1.380649e-23
+NEEDS_NGSPICE = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+T_CLK_RAMP_S = 58e-12        # the decks' clock ramp (0-100 %)
+R_SRC_OHM, C_SRC_F = 50.0, 1e-12
+T_STEP_RAMP_S = 100e-12      # the timing deck's step ramp at the sources
+
+
+def standin_text(**params) -> str:
+    """The stand-in with some of its .subckt parameters replaced."""
+    text = STANDIN.read_text()
+    for k, v in params.items():
+        text, n = re.subn(rf"(\s){k}=[^\s]+", rf"\g<1>{k}={v}", text, count=1)
+        assert n == 1, f"the stand-in has no parameter {k}"
+    return text
+
+
+def standin_env(tmp_path: Path, **params) -> SimEnv:
+    """A SimEnv whose netlist holds the stand-in (typical models for the bench's load inverter)."""
+    header = tmp_path / "header.spice"
+    header.write_text(corners.header("typical"))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(standin_text(**params))
+    return SimEnv(header, netlist, tmp_path, "typical", 1.8, 27.0, False)
+
+
+def expected_thresholds_mv(code: int, vcm: float, off_mv=0.3, k_mv=1.5, nl=-0.01, cmk=0.5, h_mv=0.4):
+    """The stand-in's thresholds after a 1 and after a 0 (its header's formula)."""
+    m = code & 31
+    s = -1.0 if code & 32 else 1.0
+    base = off_mv + s * k_mv * (m + nl * m * m) * (1 + cmk * (vcm - 1.1))
+    return base - h_mv / 2, base + h_mv / 2
+
+
+# ----------------------------------------------------------------------------- trim search
+@NEEDS_NGSPICE
+@pytest.mark.parametrize("vcm, h_mv, off_mv", [(1.1, 0.4, 0.3), (1.2, -0.6, -1.7)])
+def test_trim_search_known_answer(tmp_path, vcm, h_mv, off_mv):
+    """The trim deck reads the stand-in's 64 thresholds after a 1 and after a 0 to 0.02 mV, with
+    either sign of offset and of hysteresis, at two common modes (the CM term moves the table)."""
+    env = standin_env(tmp_path, h_mv=h_mv, off_mv=off_mv)
+    thr1, thr0 = sl.run_trim(env, vcm, "trim")
+    for code in range(64):
+        e1, e0 = expected_thresholds_mv(code, vcm, off_mv=off_mv, h_mv=h_mv)
+        assert abs(thr1[code] - e1) < 0.02, f"code {code}: after a 1 read {thr1[code]:.4f}, expected {e1:.4f}"
+        assert abs(thr0[code] - e0) < 0.02, f"code {code}: after a 0 read {thr0[code]:.4f}, expected {e0:.4f}"
+    table = sl.trim_table_mv(thr1, thr0)
+    e = expected_thresholds_mv(31, vcm, off_mv=off_mv, h_mv=h_mv)
+    assert abs(table[31] - sum(e) / 2) < 0.02, f"code 31's mean {table[31]:.4f}, expected {sum(e) / 2:.4f}"
+    assert abs((thr0[0] - thr1[0]) - h_mv) < 0.02, f"hysteresis {thr0[0] - thr1[0]:.4f}, expected {h_mv}"
+
+
+@NEEDS_NGSPICE
+def test_trim_search_gives_up_clearly(tmp_path):
+    """A comparator that never flips (an offset far beyond any bracket) makes the search end with
+    trim_fail and parse_trim raise, not return a table."""
+    env = standin_env(tmp_path, off_mv=5000)
+    with pytest.raises(ValueError, match="gave up at trim code 0"):
+        sl.run_trim(env, 1.1, "trim")
+
+
+def _trim_log(n_codes=64, fail=-1, done=True, drop=None) -> str:
+    lines = []
+    for k in range(n_codes):
+        if drop != k:
+            lines.append(f"thr1_c{k}_mv = {k * 1.0 - 0.1}")
+        lines.append(f"thr0_c{k}_mv = {k * 1.0 + 0.1}")
+    lines.append(f"trim_fail = {fail}")
+    if done:
+        lines.append("trim_done = 1")
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_trim_reads_both_tables():
+    """parse_trim returns the after-1 and after-0 thresholds in code order."""
+    thr1, thr0 = sl.parse_trim(_trim_log())
+    assert thr1[5] == pytest.approx(4.9) and thr0[5] == pytest.approx(5.1), "code 5's pair misread"
+    assert len(thr1) == len(thr0) == 64, "a table is not 64 codes long"
+
+
+@pytest.mark.parametrize("kwargs, message", [({"drop": 17}, "missing 1 thresholds"),
+                                             ({"fail": 12}, "gave up at trim code 12"),
+                                             ({"done": False}, "did not finish"),
+                                             ({"n_codes": 40}, "missing 48 thresholds")])
+def test_parse_trim_rejects_bad_logs(kwargs, message):
+    """A missing code, a search that gave up, an unfinished log or a short table raises."""
+    with pytest.raises(ValueError, match=message):
+        sl.parse_trim(_trim_log(**kwargs))
+
+
+def test_trim_steps_monotonic_and_sizes():
+    """trim_steps finds the smallest and largest step along the signed code, and flags a table
+    that is not monotonic, whichever half the reversal is in."""
+    tab = [0.0] * 64
+    for m in range(32):
+        tab[m] = 2.0 * m - 0.02 * m * m
+        tab[32 + m] = -(2.0 * m - 0.02 * m * m) + 0.05
+    tab[32] = 0.05
+    st = sl.trim_steps(tab)
+    assert st["monotonic"], "a monotonic table was flagged"
+    assert st["step_max_mv"] == pytest.approx(1.98, abs=1e-9), "largest step misread"
+    assert st["step_min_mv"] == pytest.approx(2.0 - 0.02 * 61, abs=1e-9), "smallest step misread"
+    assert st["mid_codes_mv"] == pytest.approx(0.05), "mid codes' difference misread"
+    for bad in (20, 50):
+        t2 = list(tab)
+        t2[bad], t2[bad + 1] = t2[bad + 1], t2[bad]
+        assert not sl.trim_steps(t2)["monotonic"], f"a swap at codes {bad}, {bad + 1} was not flagged"
+
+
+# ----------------------------------------------------------------------------- timing
+def _rc_ramp(t, t_c, amp, t_ramp, tau):
+    """A ramp from -amp to +amp centred at t_c, through a single RC of tau."""
+    t0 = t_c - t_ramp / 2
+    x = t - t0
+    s = 2 * amp / t_ramp
+    y = np.full_like(t, -amp)
+    m = (x >= 0) & (x <= t_ramp)
+    y[m] = -amp + s * (x[m] - tau * (1 - np.exp(-x[m] / tau)))
+    m2 = x > t_ramp
+    y[m2] = amp - s * tau * (np.exp(t_ramp / tau) - 1) * np.exp(-x[m2] / tau)
+    return y
+
+
+def expected_sample_offset_s(t_open_s, w_s, cin_f):
+    """Where the stand-in's window mean of the step is zero, as the pins' 50 % crossing read on
+    the bench's reference network (50 ohm, 1 pF), relative to the clock edge."""
+    tau_dut = R_SRC_OHM * (C_SRC_F + cin_f)
+    tau_ref = R_SRC_OHM * C_SRC_F
+    t = np.arange(-1e-9, 1e-9, 0.01e-12)
+    r_v = (t - t_open_s) * 1e9                       # the stand-in's r, 1 V per ns
+    weight = (t >= t_open_s) * 0.5 * (1 - np.tanh((r_v - w_s * 1e9) / 0.005))
+
+    def mean(tc):
+        return np.sum(_rc_ramp(t, tc, 0.1, T_STEP_RAMP_S, tau_dut) * weight)
+
+    lo, hi = -0.4e-9, 0.4e-9                          # mean falls as the step comes later
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if mean(mid) > 0 else (lo, mid)
+    tc = (lo + hi) / 2
+    y_ref = _rc_ramp(t, tc, 0.1, T_STEP_RAMP_S, tau_ref)
+    i = np.nonzero((y_ref[:-1] < 0) & (y_ref[1:] >= 0))[0][0]
+    return t[i]
+
+
+@NEEDS_NGSPICE
+@pytest.mark.parametrize("inv, td_ps, vth_frac, slow_edge", [(0, 25, 0.5, "rise"), (1, 440, 0.5, "fall"),
+                                                          (0, 10, 0.2, "rise")])
+def test_timing_known_answer(tmp_path, inv, td_ps, vth_frac, slow_edge):
+    """The timing deck reads the stand-in's sampling instant to 1 ps, after or before the
+    clock edge (inv=1 opens the window from the falling edge before), its slower q edge (one
+    edge's time constant 20 ps, the other's 1 ps, either way round) and its input capacitance."""
+    w_ps, tq_ps, cin_ff = 100, 60, 5
+    # (its o nodes fall tint after the window opens: after the clock edge in every case)
+    tqr, tqf = (20, 1) if slow_edge == "rise" else (1, 20)
+    env = standin_env(tmp_path, inv=inv, td_ps=td_ps, vth_frac=vth_frac, w_ps=w_ps, tq_ps=tq_ps,
+                      tint_ps=120 if inv else 30, tqr_ps=tqr, tqf_ps=tqf)
+    # the stand-in's B-source edges are a few ps wide: 1 ps steps (the decks' 20 ps left its
+    # window's mean 4-9 ps off); the deck and the code reading it are the product's
+    tim = sl.run_timing(env, 1.1, tmax_s=1e-12)
+    if inv:
+        t_open = -500e-12 + (vth_frac - 0.5) * T_CLK_RAMP_S + td_ps * 1e-12
+    else:
+        t_open = (vth_frac - 0.5) * T_CLK_RAMP_S + td_ps * 1e-12
+    ts = expected_sample_offset_s(t_open, w_ps * 1e-12, cin_ff * 1e-15)
+    assert abs(tim["t_sample_offset_s"] - ts) < 1e-12, \
+        f"sampling instant {tim['t_sample_offset_s'] * 1e12:.2f} ps, expected {ts * 1e12:.2f} ps"
+    t_q = t_open + (w_ps + tq_ps) * 1e-12
+    fast, slow = ("t_clk_q_fall_s", "t_clk_q_rise_s") if slow_edge == "rise" else ("t_clk_q_rise_s", "t_clk_q_fall_s")
+    assert abs(tim[fast] - t_q) < 3e-12, f"the fast edge's clk->q {tim[fast] * 1e12:.1f} ps, expected about {t_q * 1e12:.1f}"
+    assert 10e-12 < tim[slow] - tim[fast] < 20e-12, \
+        f"the {slow_edge} edge (20 ps time constant) should be about 14 ps slower than the other"
+    assert tim["t_clk_q_s"] == tim[slow], "t_clk_q is not the slower edge"
+    assert tim["c_in_slicer_f"] == pytest.approx(cin_ff * 1e-15, rel=0.01), "input capacitance misread"
+
+
+def _timing_log(**over) -> str:
+    fig = {"cin_pre_ff": 4.0, "cin_dec_win_ff": 9.0, "cin_dec_lose_ff": 9.0, "q_dec_win_v": 1.8,
+           "q_dec_lose_v": 0.0, "flip_rise_s": 1e-12, "flip_rise_lo_s": 0.9e-12,
+           "flip_rise_hi_s": 1.1e-12, "cq_cycles": 8, "timing_done": 1}
+    fig.update(over)
+    return "\n".join(f"{k} = {v}" for k, v in fig.items() if v is not None) + "\n"
+
+
+@pytest.mark.parametrize("over, message", [({"q_dec_win_v": 0.0, "q_dec_lose_v": 1.8}, "held decisions"),
+                                           ({"cin_dec_lose_ff": -3.0}, "not a capacitance"),
+                                           ({"flip_rise_s": 5e-12}, "outside its bracket"),
+                                           ({"timing_done": None}, "did not finish"),
+                                           ({"cin_pre_ff": None}, "no 'cin_pre_ff")])
+def test_parse_timing_rejects_bad_logs(tmp_path, over, message):
+    """Held decisions the wrong way round, a negative capacitance, a flip outside its bracket,
+    an unfinished log or a missing figure raise before the waveform is read."""
+    with pytest.raises(ValueError, match=message):
+        sl.parse_timing(_timing_log(**over), tmp_path / "none.txt", 1.8)
+
+
+def test_parse_timing_missing_waveform(tmp_path):
+    """A good log without its waveform file raises, naming the file."""
+    with pytest.raises(ValueError, match="none.txt"):
+        sl.parse_timing(_timing_log(), tmp_path / "none.txt", 1.8)
+
+
+def test_crossing_known_ramp():
+    """crossing finds a ramp's level in the stated direction only, and raises when there is none."""
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.where(t < 0.5e-9, t / 0.5e-9, 2 - t / 0.5e-9)   # up to 1 at 0.5 ns, back to 0
+    assert sl.crossing(t, v, 0.25, 0, 1e-9, True) == pytest.approx(0.125e-9), "rising crossing misread"
+    assert sl.crossing(t, v, 0.25, 0, 1e-9, False) == pytest.approx(0.875e-9), "falling crossing misread"
+    with pytest.raises(ValueError, match="no rising crossing"):
+        sl.crossing(t, v, 1.5, 0, 1e-9, True)
+    with pytest.raises(ValueError, match="no falling crossing"):
+        sl.crossing(t, v, 0.25, 0, 0.4e-9, False)
+
+
+# ----------------------------------------------------------------------------- noise
+def test_integrate_noise_white_and_bandwidth():
+    """A white density through an integration over T gives S / sqrt(2 T) (tail included);
+    twice the window gives 1/sqrt(2) of it."""
+    f = np.logspace(3, 12, 181)
+    s = np.full_like(f, 3e-9)
+    for t_int in (30e-12, 60e-12):
+        v = sl.integrate_noise(f, s, t_int)
+        assert v == pytest.approx(3e-9 / math.sqrt(2 * t_int), rel=0.01), f"white noise misread at T = {t_int}"
+    ratio = sl.integrate_noise(f, s, 60e-12) / sl.integrate_noise(f, s, 30e-12)
+    assert ratio == pytest.approx(1 / math.sqrt(2), rel=0.01), "the window's bandwidth scales wrongly"
+
+
+def test_integrate_noise_rejects_bad_input():
+    """Falling frequencies, a negative density or a non-positive window raise."""
+    f = np.array([1e3, 1e6, 1e9])
+    with pytest.raises(ValueError, match="rising"):
+        sl.integrate_noise(f[::-1], np.ones(3), 30e-12)
+    with pytest.raises(ValueError, match="negative"):
+        sl.integrate_noise(f, np.array([1.0, -1.0, 1.0]), 30e-12)
+    with pytest.raises(ValueError, match="positive time"):
+        sl.integrate_noise(f, np.ones(3), 0.0)
+
+
+@NEEDS_NGSPICE
+def test_noise_deck_known_density(tmp_path):
+    """The noise deck refers the stand-in's two 1-kOhm resistors (held x nodes) through its
+    transconductance to the input: sqrt(8 k T / R) / (2 gm)."""
+    env = standin_env(tmp_path, gm_s=1e-3)
+    f, s = sl.run_noise(env, 1.1, 1.7)
+    expect = math.sqrt(8 * K_B * 300.15 / 1e3) / (2 * 1e-3)
+    assert np.interp(9, np.log10(f), s) == pytest.approx(expect, rel=0.01), "input-referred density misread"
+
+
+# ----------------------------------------------------------------------------- interface
+def test_internal_nodes_checked(tmp_path):
+    """A slicer netlist without the nets the decks read (o_p, o_n, x_p, x_n) is refused by name;
+    the stand-in and the schematic pass."""
+    sl.check_internal_nodes(STANDIN)
+    sl.check_internal_nodes(sl.ROOT / "spice" / "slicer.spice")
+    bad = tmp_path / "cells.spice"
+    bad.write_text(STANDIN.read_text().replace("o_n", "on_net"))
+    with pytest.raises(ValueError, match="no net o_n"):
+        sl.check_internal_nodes(bad)
+    bad.write_text("* nothing\n.subckt other a b\n.ends other\n")
+    with pytest.raises(ValueError, match="no .subckt slicer"):
+        sl.check_internal_nodes(bad)
+
+
+def test_measure_slicer_rejects_bad_common_mode(tmp_path):
+    """A common mode that is not a voltage inside the supply raises before any deck runs."""
+    env = SimEnv(tmp_path / "h", tmp_path / "n", tmp_path, "typical", 1.8, 27.0, False)
+    with pytest.raises(ValueError, match="v_cm_idle_v"):
+        sl.measure_slicer(env, 1.1, 2.5)
+    with pytest.raises(ValueError, match="v_cm_data_v"):
+        sl.measure_slicer(env, "1.1", 1.12)
+
+
+def test_missing_deck_body(tmp_path, monkeypatch):
+    """A deck body that is not there raises FileNotFoundError naming it."""
+    env = standin_env(tmp_path)
+    monkeypatch.setattr(sl, "TRIM_DECK", tmp_path / "nothing.sp")
+    with pytest.raises(FileNotFoundError, match="nothing.sp"):
+        sl.run_trim(env, 1.1, "trim")
+
+
+def test_measure_slicer_returns_the_contract(tmp_path, monkeypatch):
+    """measure_slicer returns exactly the slicer's ModelParams fields and their sources, built
+    from its decks' readings: the trim tables as means, hysteresis = after 0 - after 1 at code 0,
+    the noise integrated over the timing deck's T_int (the decks replaced by known readings)."""
+    import dataclasses
+    from gapcap.params import ModelParams
+
+    netlist = tmp_path / "n"
+    netlist.write_text(STANDIN.read_text())
+    env = SimEnv(tmp_path / "h", netlist, tmp_path, "typical", 1.8, 27.0, False)
+    thr = {1.10: ([k - 0.2 for k in range(64)], [k + 0.3 for k in range(64)]),
+           1.12: ([2 * k - 0.2 for k in range(64)], [2 * k + 0.3 for k in range(64)])}
+    tim = {"t_sample_offset_s": 33e-12, "t_clk_q_s": 180e-12, "c_in_slicer_f": 6.6e-15,
+           "t_int_s": 32e-12, "v_x_pre_v": 1.77}
+    f = np.logspace(3, 12, 181)
+    seen = {}
+    monkeypatch.setattr(sl, "run_trim", lambda e, vcm, sub: thr[round(vcm, 2)])
+    monkeypatch.setattr(sl, "run_timing", lambda e, vcm: tim)
+
+    def fake_noise(e, vcm, vx):
+        seen["vx"] = vx
+        return f, np.full_like(f, 4e-9)
+
+    monkeypatch.setattr(sl, "run_noise", fake_noise)
+    d = sl.measure_slicer(env, 1.10, 1.12)
+    fields = {fl.name for fl in dataclasses.fields(ModelParams)}
+    assert set(d) - {"source"} == set(sl.FIELDS) and set(sl.FIELDS) <= fields, "not the ModelParams fields"
+    assert set(d["source"]) == set(sl.FIELDS), "a field has no source"
+    assert d["trim_data_mv"][10] == pytest.approx(10.05) and d["trim_idle_mv"][10] == pytest.approx(20.05), \
+        "trim tables are not the means at their own common modes"
+    assert d["hysteresis_mv"] == pytest.approx(0.5), "hysteresis is not after-0 minus after-1"
+    assert d["v_noise_slicer_rms_v"] == pytest.approx(4e-9 / math.sqrt(2 * 32e-12), rel=0.01), \
+        "noise not integrated over T_int"
+    assert seen["vx"] == 1.77, "the noise deck did not get the precharge level"
+    assert d["clk_q_overdrive_mv"] == 10.0, "the stated overdrive is missing"

@@ -1,0 +1,336 @@
+"""Tests of the lane's logic (rtl/): PRBS7 generator against gapcap.prbs, serialiser byte order,
+checker known answers (Icarus), the reset test, and training on the stand-in link model
+(cocotb on Verilator): both routes, calibration known answers, a slicer offset beyond the trim
+range, a dead route, a reset in the middle, the code search's selection, and bad inputs."""
+from __future__ import annotations
+
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gapcap import logic_bench, training
+from gapcap.codes import PRESETS
+from gapcap.prbs import prbs7
+
+ROOT = Path(__file__).resolve().parents[1]
+LOGIC = ROOT / "tests" / "logic"
+STANDIN = f"{LOGIC / 'standin_link.py'}:StandinLink"
+TABLE = f"{LOGIC / 'standin_link.py'}:TableLink"
+
+
+def _icarus(tmp: Path, top: str, files: list[Path], plusargs: list[str]) -> str:
+    vvp = tmp / f"{top}.vvp"
+    c = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", top, *map(str, files)],
+                       capture_output=True, text=True)
+    assert c.returncode == 0, f"iverilog failed on {top}: {c.stderr[-800:]}"
+    r = subprocess.run(["vvp", "-n", str(vvp), *plusargs], capture_output=True, text=True)
+    assert r.returncode == 0, f"vvp failed on {top}: {r.stderr[-800:]}"
+    return r.stdout
+
+
+def _bits(lines: list[str], tag: str) -> list[np.ndarray]:
+    return [np.array([int(ch) for ch in ln.split()[1]], dtype=np.uint8)
+            for ln in lines if ln.startswith(tag + " ")]
+
+
+# ---- PRBS7 generator and serialiser ----------------------------------------------------------
+
+@pytest.mark.parametrize("seed", [0x7F, 0x55, 0x01, 0x40])
+def test_prbs7_gen_matches_gapcap_prbs(tmp_path, seed):
+    """prbs7_gen's words, bit 0 first, are gapcap.prbs.prbs7(n, seed) from the loaded seed on."""
+    out = _icarus(tmp_path, "tb_prbs", [ROOT / "rtl/prbs7_gen.sv", ROOT / "rtl/ser16to8.sv",
+                                        LOGIC / "tb_prbs.sv"], [f"+seed={seed:x}"])
+    words = _bits(out.splitlines(), "word")
+    assert len(words) == 40, f"tb_prbs printed {len(words)} words, expected 40"
+    got = np.concatenate(words)
+    ref = prbs7(got.size, seed)
+    bad = np.flatnonzero(got != ref)
+    assert bad.size == 0, f"seed {seed:#x}: generator differs from prbs7 at bits {bad[:8]}"
+
+
+def test_ser16to8_sends_lower_byte_first(tmp_path):
+    """ser16to8's bytes (d0 first) continue the generator's stream word by word, lower byte
+    first: after the seed load the byte stream is prbs7 from a word boundary on."""
+    out = _icarus(tmp_path, "tb_prbs", [ROOT / "rtl/prbs7_gen.sv", ROOT / "rtl/ser16to8.sv",
+                                        LOGIC / "tb_prbs.sv"], ["+seed=55"])
+    lines = out.splitlines()
+    first_word = next(i for i, ln in enumerate(lines) if ln.startswith("word "))
+    # bytes printed after the first word is shown, skipping the one that is in flight
+    byts = _bits(lines[first_word + 1:], "byte")
+    stream = np.concatenate(byts[1:60])
+    ref = prbs7(16 * 45, 0x55)
+    hits = [k for k in range(0, 16 * 4) if np.array_equal(ref[k:k + stream.size], stream)]
+    assert hits, "the serialiser's byte stream is not a contiguous piece of the PRBS7 stream"
+    assert hits[0] % 16 == 0, f"byte stream starts {hits[0]} bits into the sequence, not at a word"
+    swapped = np.concatenate([np.concatenate([b2, b1]) for b1, b2 in zip(byts[1:59:2], byts[2:60:2])])
+    assert not any(np.array_equal(ref[k:k + swapped.size], swapped) for k in range(64)), \
+        "the stream with the bytes of each word swapped also matches: the order test is blind"
+
+
+# ---- checker -----------------------------------------------------------------------------------
+
+def _run_chk(tmp: Path, words: list[int], clr_at: int = -1) -> list[tuple[int, int, int]]:
+    f = tmp / "words.hex"
+    f.write_text("".join(f"{w:04x}\n" for w in words))
+    out = _icarus(tmp, "tb_chk", [ROOT / "rtl/prbs7_chk.sv", LOGIC / "tb_chk.sv"],
+                  [f"+words={f}", f"+n={len(words)}", f"+clr={clr_at}"])
+    rows = [ln.split() for ln in out.splitlines() if ln.startswith("chk ")]
+    assert len(rows) == len(words), f"tb_chk printed {len(rows)} rows for {len(words)} words"
+    return [(int(r[2]), int(r[3]), int(r[4])) for r in rows]   # word_err, err_cnt, lock
+
+
+def _prbs_words(n: int, seed: int = 0x7F) -> list[int]:
+    b = prbs7(16 * n, seed).reshape(n, 16)
+    return [int(sum(int(x) << i for i, x in enumerate(w))) for w in b]
+
+
+def test_checker_clean_stream_locks(tmp_path):
+    """A clean PRBS7 stream: no errors after the first word (reset history), lock after 4 good
+    words (lock_words = 4), not before."""
+    rows = _run_chk(tmp_path, _prbs_words(20, 0x2B))
+    e0 = rows[0][1]
+    assert all(r[1] == e0 for r in rows), f"errors grow on a clean stream: {[r[1] for r in rows]}"
+    assert [r[2] for r in rows[1:4]] == [0, 0, 0], f"locked before 4 good words: {rows[:5]}"
+    assert rows[4][2] == 1 and all(r[2] for r in rows[4:]), f"no lock after 4 good words: {rows[:6]}"
+
+
+@pytest.mark.parametrize("bit", [3, 15])
+def test_checker_single_flip_counts_three(tmp_path, bit):
+    """One flipped bit counts 3 errors (the bit and the two later predictions that use it),
+    also across a word boundary; lock drops at that word."""
+    w = _prbs_words(20)
+    w[10] ^= 1 << bit
+    rows = _run_chk(tmp_path, w)
+    base = rows[9][1]
+    assert rows[19][1] - base == 3, f"flip at bit {bit}: {rows[19][1] - base} errors, expected 3"
+    assert rows[10][0] == 1 and rows[10][2] == 0, f"flip at bit {bit}: word 10 not flagged {rows[10]}"
+
+
+@pytest.mark.parametrize("fill, name", [(0x0000, "zeros"), (0xFFFF, "ones")])
+def test_checker_stuck_line_counts_every_bit(tmp_path, fill, name):
+    """A line stuck at 0 (the recurrence alone would pass it) or at 1 counts 16 errors a word."""
+    rows = _run_chk(tmp_path, _prbs_words(8) + [fill] * 6)
+    steps = np.diff([r[1] for r in rows[9:]])
+    assert np.all(steps == 16), f"all {name}: errors per word {steps}, expected 16 each"
+    assert not any(r[2] for r in rows[9:]), f"all {name}: the checker locks"
+
+
+def test_checker_clear_and_saturation(tmp_path):
+    """clr_i zeroes the count; 4200 all-zero words saturate it at 65535 (not wrap)."""
+    rows = _run_chk(tmp_path, [0] * 10 + _prbs_words(4) + [0] * 20, clr_at=10)
+    assert rows[10][1] == 0, f"count not cleared by clr: {rows[10]}"
+    rows = _run_chk(tmp_path, [0] * 4200)
+    assert rows[-1][1] == 65535, f"count after 4200 zero words = {rows[-1][1]}, expected 65535"
+    assert rows[4094][1] == 16 * 4095, f"count before saturation {rows[4094][1]} != {16 * 4095}"
+
+
+# ---- reset test --------------------------------------------------------------------------------
+
+def test_reset_no_unknown_outputs(tmp_path):
+    """The Icarus reset test of rtl/ counts no X or Z output bit after reset."""
+    assert logic_bench.reset_test(tmp_path) == 0, "gapcap_ctrl has unknown outputs after reset"
+
+
+def test_reset_test_sees_unreset_register(tmp_path):
+    """A copy of rtl/ whose register block forgets dly's reset value leaves dly_o (4 bits) and
+    the register read of it unknown: the reset test counts at least those 4 bits."""
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    src = (rtl / "regs.sv").read_text()
+    patched = src.replace("      dly_q          <= 4'd8;\n", "", 1)
+    assert patched != src, "the patch did not apply"
+    (rtl / "regs.sv").write_text(patched)
+    n = logic_bench.reset_test(tmp_path / "run", rtl)
+    assert n >= 4, f"a register without its reset value gave reset_unknowns = {n}, expected >= 4"
+
+
+def test_reset_test_fails_without_sources(tmp_path):
+    """An empty source folder is an error, not a count of 0."""
+    with pytest.raises(RuntimeError, match="no SystemVerilog"):
+        logic_bench.reset_test(tmp_path / "run", tmp_path)
+
+
+# ---- training on the stand-in ------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def sim(tmp_path_factory):
+    """The Verilator build of gapcap_ctrl and a stand-in parameter file."""
+    import sys
+    sys.path.insert(0, str(LOGIC))
+    from standin_link import standin_params
+    d = tmp_path_factory.mktemp("logic_sim")
+    b = training.build(d)
+    p = d / "standin_params.json"
+    standin_params().to_json(p)
+    return {"build": Path(b["build_dir"]), "params": p, "dir": d}
+
+
+def _case(sim, name, route="long", **kw):
+    kw.setdefault("model", STANDIN)
+    return training.run_case(sim["build"], sim["params"], route, name, 1,
+                             sim["dir"] / f"{name}.json", **kw)
+
+
+@pytest.mark.parametrize("route", ["long", "short"])
+def test_training_routes_done(sim, route):
+    """Both routes train to DONE well within 250 us with codes inside the search windows."""
+    r = _case(sim, f"route_{route}", route)
+    assert r["status"] == "done", f"{route}: {r['status']} {r['fail_step']} {r['reason']}"
+    assert 0 < r["training_us"] < 250, f"{route}: training took {r['training_us']} us"
+    assert 2 <= r["codes"]["cs"] <= 15 and 1 <= r["codes"]["gm"] <= 7, f"{route}: codes {r['codes']}"
+    rl = PRESETS[route].rl_code
+    assert r["codes"]["rl"] == rl, f"{route}: rl {r['codes']['rl']} is not the route's preset {rl}"
+    assert r["outputs"]["idle"] == 0, f"{route}: the far driver is left idle"
+    assert logic_bench.judge("long", r) is None, f"{route}: judged a miss: {logic_bench.judge('long', r)}"
+
+
+def _sm(code: int) -> int:
+    return -(code & 31) if code & 32 else code & 31
+
+
+@pytest.mark.parametrize("off", [(20.0, -10.0), (-10.0, 20.0)])
+def test_calibration_known_answer(sim, off):
+    """Offsets (+20, -10) mV and the reverse, 2 mV a trim step: the calibrated trims are -10 and
+    +5 steps (each within one step), each on its own slicer."""
+    r = _case(sim, f"cal_{int(off[0])}", offset_mv=off, max_cycles=700)
+    assert r["status"] == "timeout", f"the case was stopped at 700 cycles: {r['status']}"
+    got = (_sm(r["codes"]["trim_e"]), _sm(r["codes"]["trim_o"]))
+    want = (-off[0] / 2.0, -off[1] / 2.0)
+    assert abs(got[0] - want[0]) <= 1 and abs(got[1] - want[1]) <= 1, \
+        f"offsets {off} mV: calibrated trims {got} steps, expected {want}"
+
+
+@pytest.mark.parametrize("off, even", [((90.0, 0.0), True), ((0.0, -90.0), False)])
+def test_offset_beyond_range_fails_in_calibration(sim, off, even):
+    """A 90 mV offset (the trim reaches 62 mV) on one slicer fails in IDLE_CAL with "offset
+    beyond trim range", flagged on that slicer only."""
+    r = _case(sim, f"off_{int(off[0])}_{int(off[1])}", offset_mv=off)
+    assert r["status"] == "fail" and r["fail_step"] == "IDLE_CAL", f"{off}: {r['status']} {r['fail_step']}"
+    assert r["reason"] == "offset beyond trim range", f"{off}: reason {r['reason']}"
+    assert (r["cal_fail_even"], r["cal_fail_odd"]) == (even, not even), \
+        f"{off}: flags even {r['cal_fail_even']} odd {r['cal_fail_odd']}"
+
+
+def test_dead_route_fails_no_lock(sim):
+    """A dead route fails in ALIGN with "no lock" (its time-out), not later."""
+    r = _case(sim, "dead", dead=True)
+    assert (r["status"], r["fail_step"], r["reason"]) == ("fail", "ALIGN", "no lock"), \
+        f"dead route: {r['status']} {r['fail_step']} {r['reason']}"
+
+
+def test_reset_in_training_trains_again(sim):
+    """rst_ni low for 10 cycles at cycle 3000 (in SEARCH): training restarts and ends DONE."""
+    r = _case(sim, "mid_reset", restart_at=3000)
+    assert r["resets"] == 2, f"the reset was not applied: resets = {r['resets']}"
+    assert r["writes"] == 4, f"presets written {r['writes']} times, expected twice (2 writes each)"
+    assert r["status"] == "done", f"after the reset: {r['status']} {r['reason']}"
+    assert logic_bench.judge("reset", r) is None, "judged a miss"
+
+
+def test_search_selects_centre_of_longest_best_run(sim):
+    """TableLink's spans: the longest run of the best span is cs 6..10 (cs 12 ties alone), then
+    gm 3..4 (gm 6 alone): the search picks cs = 8 and gm = 3 (centre, rounded down)."""
+    r = _case(sim, "table", model=TABLE, writes=())      # the cs sweep at the reset gm, 4
+    assert r["status"] == "done", f"table: {r['status']} {r['reason']}"
+    assert (r["codes"]["cs"], r["codes"]["gm"]) == (8, 3), f"table: chose {r['codes']}"
+    spans = {(t["cs"], t["gm"]): t["score"] for t in r["trace"] if t["scored"] > 0}
+    assert spans[(12, 4)] == spans[(8, 4)] > spans[(11, 4)], f"table spans not as designed: {spans}"
+
+
+@pytest.mark.parametrize("phase_ns", [0.0, 3.9])
+def test_alignment_finds_swapped_interleave(sim, phase_ns):
+    """With the odd slicer taking the earlier bit of each pair the alignment locks only in the
+    second interleave order (slip 16..31) and training ends DONE, at two receive-clock phases."""
+    r = _case(sim, f"swapped_{phase_ns}", model=f"{LOGIC / 'standin_link.py'}:SwappedLink",
+              rx_phase_ns=phase_ns)
+    assert r["status"] == "done", f"swapped order, phase {phase_ns}: {r['status']} {r['reason']}"
+    assert 16 <= r["slip"] <= 31, f"swapped order locked at slip {r['slip']}, expected 16..31"
+
+
+def test_presets_by_register_write_and_restart(sim):
+    """The short route's presets (cs 6, gm 5, rl 3) written to CODES, then CTRL.restart: the
+    sequencer restarts from them (rl_o = 3 held through training) and ends DONE."""
+    r = _case(sim, "presets_short", route="short")
+    assert r["writes"] == 2, f"{r['writes']} register writes made, expected 2"
+    assert r["status"] == "done", f"short with presets: {r['status']} {r['reason']}"
+    assert r["codes"]["rl"] == 3 and r["outputs"]["rl"] == 3, f"rl after presets: {r['codes']}"
+    first_sr = next(t for t in r["trace"] if t["step"] == "ALIGN")
+    assert (first_sr["cs"], first_sr["gm"]) == (6, 5), f"ALIGN started at {first_sr}, not the presets"
+
+
+def test_no_presets_keeps_reset_codes(sim):
+    """With no register writes the sequencer starts from the reset codes (cs 8, gm 4, rl 4)."""
+    r = _case(sim, "no_presets", route="short", writes=(), max_cycles=500)
+    assert r["writes"] == 0, f"{r['writes']} register writes made, expected none"
+    assert r["outputs"]["rl"] == 4 and (r["outputs"]["cs"], r["outputs"]["gm"]) == (8, 4), \
+        f"codes without presets: {r['outputs']}"
+
+
+def test_manual_mode_passes_register_codes(sim):
+    """CTRL.manual = 1 holds the sequencer in MANUAL and puts CODES (cs 5, gm 2, rl 6, idle 0)
+    and TRIM (even 0x25 = -5, odd 0x07 = +7) on the outputs unchanged."""
+    writes = [(0x02, 5 | 2 << 4 | 6 << 7), (0x03, 0x25 | 0x07 << 6), (0x00, 2)]
+    r = _case(sim, "manual", writes=writes, max_cycles=200)
+    assert r["step"] == "MANUAL", f"step after CTRL.manual = 1: {r['step']}"
+    want = {"cs": 5, "gm": 2, "idle": 0, "rl": 6, "trim_e": 0x25, "trim_o": 0x07}
+    assert r["outputs"] == want, f"MANUAL outputs {r['outputs']}, expected {want}"
+
+
+def test_max_cycles_is_a_timeout(sim):
+    """A case stopped by its cycle limit reports status "timeout" and is judged a miss."""
+    r = _case(sim, "short_limit", max_cycles=1000)
+    assert r["status"] == "timeout", f"stopped at 1000 cycles: {r['status']}"
+    assert logic_bench.judge("long", r) is not None, "a time-out is judged as trained"
+
+
+# ---- bad inputs and the bench's judgement ------------------------------------------------------
+
+def test_garbled_params_fail_clearly(tmp_path):
+    """A garbled, incomplete or missing parameter file raises ValueError naming the problem."""
+    g = tmp_path / "garbled.json"
+    g.write_text('{"corner": "typical", "vdd_v": 1.8,')
+    with pytest.raises(ValueError, match="not JSON"):
+        training.run_case(tmp_path, g, "long", "x", 1, tmp_path / "x.json", model=STANDIN)
+    i = tmp_path / "incomplete.json"
+    i.write_text(json.dumps({"corner": "typical", "vdd_v": 1.8}))
+    with pytest.raises(ValueError, match="missing"):
+        training.run_case(tmp_path, i, "long", "x", 1, tmp_path / "x.json", model=STANDIN)
+    with pytest.raises(ValueError, match="missing"):
+        training.run_case(tmp_path, tmp_path / "none.json", "long", "x", 1, tmp_path / "x.json",
+                          model=STANDIN)
+
+
+def test_bad_model_and_route_fail_clearly(sim, tmp_path):
+    """An unknown model class or file, or a route other than long/short, raises ValueError."""
+    with pytest.raises(ValueError, match="no class"):
+        training.run_case(sim["build"], sim["params"], "long", "x", 1, tmp_path / "x.json",
+                          model=f"{LOGIC / 'standin_link.py'}:Nothing")
+    with pytest.raises(ValueError, match="missing"):
+        training.run_case(sim["build"], sim["params"], "long", "x", 1, tmp_path / "x.json",
+                          model=f"{tmp_path / 'none.py'}:X")
+    with pytest.raises(ValueError, match="route"):
+        training.run_case(sim["build"], sim["params"], "medium", "x", 1, tmp_path / "x.json",
+                          model=STANDIN)
+
+
+def test_judge_expectations():
+    """The bench's judgement: DONE with errors, a calibration failure on the wrong slicer or in
+    the wrong step, and a dead route that 'trains' are misses; the right outcomes are not."""
+    done = {"status": "done", "checker_errors": 0, "resets": 1}
+    assert logic_bench.judge("long", done) is None, "a clean DONE is judged a miss"
+    assert logic_bench.judge("long", dict(done, checker_errors=3)), "DONE with errors passes"
+    assert logic_bench.judge("reset", done), "a reset case without its reset passes"
+    cal = {"status": "fail", "reason": "offset beyond trim range", "fail_step": "IDLE_CAL",
+           "cal_fail_even": True, "cal_fail_odd": False}
+    assert logic_bench.judge("offset", cal) is None, "the expected calibration failure is a miss"
+    assert logic_bench.judge("offset", dict(cal, cal_fail_even=False, cal_fail_odd=True)), \
+        "a failure flagged on the odd slicer passes the even-slicer case"
+    assert logic_bench.judge("offset", dict(cal, reason="no lock", fail_step="ALIGN")), \
+        "a failure for another reason passes the calibration case"
+    assert logic_bench.judge("dead", {"status": "fail"}) is None, "a reported failure is a miss"
+    assert logic_bench.judge("dead", done), "a dead route that trains passes"
+    assert logic_bench.judge("dead", {"status": "timeout"}), "a dead route that times out passes"

@@ -1,0 +1,141 @@
+"""Known answers for the bathtub and timing-margin code (gapcap/margin.py)."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.special import erfcinv
+
+from gapcap import margin as mg
+from gapcap import model as mdl
+from gapcap import prbs
+from gapcap.params import ModelParams
+
+CASE = Path(__file__).parent / "cases" / "model_params_example.json"
+T = mdl.T_UI_S
+
+
+def q_inv(p: float) -> float:
+    """Q^-1(p) = sqrt 2 erfcinv(2 p)."""
+    return math.sqrt(2.0) * float(erfcinv(2.0 * p))
+
+
+def test_centre_ber_is_q_of_a_over_sigma():
+    """A clean NRZ (+-A at the centre, no crosstalk): BER_0 = Q(A/sigma) exactly; doubling sigma
+    gives Q(A/(2 sigma)), orders of magnitude higher (a factor 2 in sigma is caught)."""
+    bits = prbs.prbs7(127)
+    a, sigma = 10e-3, 1.5e-3
+    v = (a * (2.0 * bits - 1.0))[None, :]
+    ber = mg.ber_no_jitter(v, bits, np.zeros((1, 1)), 0.0, sigma)[0]
+    want = 0.5 * math.erfc(a / sigma / math.sqrt(2))
+    assert math.isclose(ber, want, rel_tol=1e-9), f"BER at the centre {ber:.4g}, want Q(A/sigma) = {want:.4g}"
+    ber2 = mg.ber_no_jitter(v, bits, np.zeros((1, 1)), 0.0, 2 * sigma)[0]
+    assert ber2 > 1e3 * ber, f"sigma doubled: BER {ber2:.3g} should be far above {ber:.3g}"
+    # a threshold offset moves the ones' and zeros' errors in opposite directions
+    ber_th = mg.ber_no_jitter(v, bits, np.zeros((1, 1)), 3e-3, sigma)[0]
+    n1 = bits.sum() / bits.size
+    want_th = n1 * 0.5 * math.erfc(7e-3 / sigma / math.sqrt(2)) + (1 - n1) * 0.5 * math.erfc(13e-3 / sigma / math.sqrt(2))
+    assert math.isclose(ber_th, want_th, rel_tol=1e-9), f"threshold +3 mV: BER {ber_th:.4g}, want {want_th:.4g}"
+
+
+def trapezoid_pulse(t_mid_s: float, amp_v: float, tr_s: float) -> np.ndarray:
+    """An ideal NRZ pulse on the model's grid: 50 % width T, linear edges tr, centre t_mid."""
+    t = mdl.GRID.t_s
+    return amp_v * np.clip((T / 2 + tr_s / 2 - np.abs(t - t_mid_s)) / tr_s, 0.0, 1.0)
+
+
+@pytest.mark.parametrize("sigma_t_s", [2e-12, 4e-12])
+def test_opening_with_random_jitter_known_answer(sigma_t_s):
+    """Ideal NRZ with linear edges (A = 100 mV, tr = 50 ps, sigma_v = 6 mV: 1.5 ps of timing noise
+    at the crossing) and Gaussian RJ: at each edge BER = D Q(d / sigma_eff), sigma_eff^2 = sigma_t^2
+    + (sigma_v tr / 2A)^2, D = the pattern's transition density, so the 1e-12 opening is
+    1 - 2 sigma_eff Q^-1(1e-12 / D) / T wide, centred; checked at two jitters (a factor 2 shows)."""
+    a, tr, sigma_v = 0.1, 50e-12, 6e-3
+    t_mid = 10 * T
+    y = trapezoid_pulse(t_mid, a, tr)
+    bits = prbs.prbs7(127)
+    ph = np.arange(-256, 257) / 256
+    v = mg.pattern_levels(mdl.GRID, y, t_mid, ph, 2.0 * bits - 1.0)
+    ber = mg.rj_convolve(ph, mg.ber_no_jitter(v, bits, np.zeros((ph.size, 1)), 0.0, sigma_v), sigma_t_s)
+    dens = np.mean(bits != np.roll(bits, -1))
+    s_eff = math.hypot(sigma_t_s, sigma_v * tr / (2 * a))
+    want = 1 - 2 * s_eff * q_inv(1e-12 / dens) / T
+    o = mg.opening(ph, ber, 0.0)
+    assert abs(o.width_ui - want) < 0.002, f"RJ {sigma_t_s * 1e12:g} ps: opening {o.width_ui:.4f} UI, want {want:.4f} UI"
+    assert abs(o.left_ui + o.right_ui) < 1e-3, f"the opening should be centred: {o.left_ui:.4f} .. {o.right_ui:.4f}"
+    assert math.isclose(o.margin_ui, o.width_ui / 2, abs_tol=1e-3), "margin from the centre is half the width"
+
+
+def two_walls(ph: np.ndarray, a: float, sa: float, b: float, sb: float) -> np.ndarray:
+    """BER = Q((phi - a)/sa) ... a left wall at a (width sa) and a right wall at b (width sb):
+    BER = Q((phi - a) / sa) + Q((b - phi) / sb)."""
+    return mg.q_of((ph - a) / sa) + mg.q_of((b - ph) / sb)
+
+
+def test_opening_edges_in_both_orders():
+    """Unequal walls (steep left, soft right) and their mirror image: the edges are where each
+    wall alone reaches 1e-12 (a + sa Q^-1, b - sb Q^-1), the mirror swaps and negates them, and the
+    margin is the distance to the nearer edge in both orders (negative outside the opening)."""
+    ph = np.arange(-512, 513) / 512
+    a, sa, b, sb = -0.45, 0.01, 0.40, 0.03
+    qi = q_inv(1e-12)
+    ber = two_walls(ph, a, sa, b, sb)
+    o = mg.opening(ph, ber, 0.25)
+    assert abs(o.left_ui - (a + sa * qi)) < 2e-3, f"left edge {o.left_ui:.4f}, want {a + sa * qi:.4f}"
+    assert abs(o.right_ui - (b - sb * qi)) < 2e-3, f"right edge {o.right_ui:.4f}, want {b - sb * qi:.4f}"
+    assert math.isclose(o.margin_ui, o.right_ui - 0.25, abs_tol=1e-9), "the instant is nearer the right edge"
+    m = mg.opening(ph, ber[::-1], -0.25)          # mirror: phi -> -phi (the grid is symmetric)
+    assert math.isclose(m.left_ui, -o.right_ui, abs_tol=1e-6) and math.isclose(m.right_ui, -o.left_ui, abs_tol=1e-6), \
+        f"mirror: {m.left_ui:.4f}..{m.right_ui:.4f} against {o.left_ui:.4f}..{o.right_ui:.4f}"
+    assert math.isclose(m.margin_ui, o.margin_ui, abs_tol=1e-6), "the mirrored instant has the same margin"
+    out = mg.opening(ph, ber, 0.35)
+    assert out.margin_ui < 0, f"an instant past the right edge has a negative margin, got {out.margin_ui:.4f}"
+    closed = mg.opening(ph, two_walls(ph, 0.0, 0.05, 0.1, 0.05), 0.05)
+    assert closed.closed and closed.width_ui == 0.0 and math.isnan(closed.margin_ui), "a closed eye has no opening"
+
+
+def test_inputs_are_checked():
+    """Garbled inputs fail: NaN levels, sigma 0, a non-uniform phase grid, NaN in a BER curve."""
+    bits = np.array([0, 1, 1, 0])
+    v = np.array([[-1.0, 1.0, np.nan, -1.0]])
+    with pytest.raises(ValueError, match="NaN"):
+        mg.ber_no_jitter(v, bits, np.zeros((1, 1)), 0.0, 1e-3)
+    with pytest.raises(ValueError, match="sigma_v"):
+        mg.ber_no_jitter(np.ones((1, 4)), bits, np.zeros((1, 1)), 0.0, 0.0)
+    with pytest.raises(ValueError, match="uniform"):
+        mg.rj_convolve(np.array([0.0, 0.1, 0.3]), np.ones(3) * 1e-3, 1e-12)
+    with pytest.raises(ValueError, match="NaN"):
+        mg.opening(np.arange(5.0), np.array([1, 1e-20, np.nan, 1e-20, 1]), 2.0)
+
+
+def test_garbled_parameter_file_fails(tmp_path, capsys):
+    """The margin command fails (exit 2, the reason printed) on a garbled or incomplete parameter file."""
+    text = CASE.read_text()
+    bad = tmp_path / "garbled.json"
+    bad.write_text(text.replace("{", "[", 1))
+    assert mg.main(["--params", str(bad)]) == 2, "a garbled parameter file must fail"
+    assert "model parameter file" in capsys.readouterr().err, "the failure must name the file's problem"
+    missing = tmp_path / "nofile.json"
+    assert mg.main(["--params", str(missing)]) == 2, "a missing parameter file must fail"
+    assert "missing" in capsys.readouterr().err, "the failure must say the file is missing"
+
+
+def test_model_bathtub_long_route():
+    """The model's bathtub on the stand-in parameters (long presets): open at 1e-12, narrower than
+    the noise-free eye, with the slicers' instants inside; an odd-slicer offset of 200 mV (above
+    the eye's half height) closes the odd slicer's opening and leaves the even one as it was."""
+    p = ModelParams.from_json(CASE)
+    bt = mg.bathtub(p, "long", (12, 6, 4), offset_mv=(0.0, 200.0), n_per_ui=128)
+    e_mv, e_ui = mdl.model_eye(p, "long", (12, 6, 4))
+    o = bt.open_e
+    assert not o.closed and 0.5 < o.width_ui < e_ui, f"even opening {o.width_ui:.3f} UI (noise-free eye {e_ui:.3f} UI)"
+    assert o.margin_ui > 0, f"the even slicer's instant lies outside its opening ({o.margin_ui:.3f} UI)"
+    assert bt.open_o.closed, "a 200-mV offset must close the odd slicer's opening"
+    assert bt.n_bits == 127 * 511, "one joint period of PRBS7 and PRBS9"
+    f = mg.margin_ui(bt)
+    assert math.isnan(f["margin_ui"]) and f["width_ui"] == 0.0, "the worse slicer (closed) sets the figures"
+    est = mg.MarginEstimate(f["width_ui"], f["margin_ui"], bt)
+    text = est.describe()
+    assert "(closed)" in text and "estimate" in text and "ps rms" in text, f"describe() must state the figures and assumptions:\n{text}"

@@ -1,0 +1,230 @@
+# The lane's logic: registers, sequencer, crossings and its benches
+
+The logic of one lane is synthesisable SystemVerilog in `rtl/`, one module a file, top
+`gapcap_ctrl`. It is lint-clean in Verilator 5.046 (`verilator --lint-only -Wall`), synthesises
+in Yosys (`read_slang rtl/*.sv --top gapcap_ctrl; synth`: no latch, `check` finds no problem;
+about 780 flip-flops and 4.6k generic cells before mapping) and runs in Icarus 13
+(`iverilog -g2012`). It has not been through the stock OpenROAD flow yet (no SDC, no timing
+figures): that is the flow script's work.
+
+| module | clock | function |
+|---|---|---|
+| `prbs7_gen` | clk125 | 16 bits of PRBS7 (x^7 + x^6 + 1) a cycle; seed = register state, its MSB sent first (the convention of `gapcap.prbs.prbs7`) |
+| `ser16to8` | clk125 -> clk250 | 16-bit words to 8 bits a clk250 cycle, lower byte first; `tx_d_o[i]` to ser8to4's `d<i>`, d0 sent first |
+| `des8to16` | clk250rx -> clk125 | interleaves `rx_qe_i`/`rx_qo_i` (q0 earliest) in one of two orders, cuts 16-bit words at one of 16 bit offsets (32 slip values), crosses to clk125 through `cdc_fifo` |
+| `cdc_fifo` | clk250rx -> clk125 | 8-word asynchronous FIFO, Gray pointers, two-flop synchronisers |
+| `prbs7_chk` | clk125 | self-synchronising checker, saturating error counter, lock flag |
+| `regs` | clk125 | register block (map below), combinational read |
+| `seq` | clk125 | bring-up sequencer with a time-out on every step |
+| `rst_sync`, `sync2` | each domain | reset synchroniser (asynchronous assert, synchronous release); two-flop bus synchroniser |
+| `gapcap_ctrl` | all | the top: ports below |
+
+Ports of `gapcap_ctrl`: `clk125_i`, `rst_ni`, `clk250_i`, `clk250rx_i`; codes `cs_o[3:0]`,
+`gm_o[2:0]`, `idle_o` (the far transmitter's, over the sideband), `rl_o[2:0]`, `trim_e_o[5:0]`,
+`trim_o_o[5:0]`, `dly_o[3:0]` (this die's receiver); `tx_d_o[7:0]` (clk250); `rx_qe_i[3:0]`,
+`rx_qo_i[3:0]` (clk250rx); the register port `reg_we_i`, `reg_addr_i[5:0]`, `reg_wdata_i[15:0]`,
+`reg_rdata_o[15:0]`; status `done_o`, `fail_o`, `step_o[2:0]`, `score_o[6:0]` (the span of the
+last scored candidate), `score_n_o[5:0]` (candidates scored since the start, wraps at 64).
+
+## Conventions
+
+- A 16-bit word's bit 0 is the earliest bit on the line, in both directions.
+- Trims are handled as signed steps t = -31..+31. The register code is sign-magnitude: bit 5 is
+  the sign (0: threshold up, +; 1: down), bits 4..0 are |t|. The sequencer assumes a slicer
+  decides 1 when in_p - in_n is above its threshold, so moving the threshold up lowers the
+  fraction of ones.
+- The checker counts an error for every bit that differs from r[k-6] XOR r[k-7] of the received
+  stream, and for every bit that follows seven received zeros (PRBS7 has at most six zeros in a
+  row). Without the second rule a dead line (all zeros) satisfies the recurrence and would count
+  no error. So all zeros or all ones count 16 errors a word, one flipped bit counts 3.
+
+## Register map
+
+16-bit registers at word addresses; writes at a clk125 edge with `reg_we_i`; reads are
+combinational; an address not listed reads 0. rw = read/write, ro = read only.
+
+| addr | name | bits | field | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | restart | 0 | write 1: restart the sequencer (a one-cycle pulse; reads 0) |
+| | | 1 | manual | 0 | 1: sequencer held in MANUAL, the CODES and TRIM registers drive the outputs; writing 0 restarts |
+| 0x01 | STATUS (ro) | 2:0 | step | - | 0 START, 1 IDLE_CAL, 2 ALIGN, 3 SEARCH, 4 CHECK, 5 DONE, 6 FAIL, 7 MANUAL |
+| | | 5:3 | fail_step | - | the step that failed (same codes) |
+| | | 8:6 | reason | - | 0 none, 1 offset beyond trim range, 2 no lock, 3 no code error-free, 4 errors in check, 5 time-out |
+| | | 9 | done | - | = done_o |
+| | | 10 | fail | - | = fail_o |
+| | | 11 | lock | - | the checker's lock flag |
+| | | 12, 13 | cal_fail_e, cal_fail_o | - | which slicer's offset is beyond the trim range |
+| | | 14 | overflow | - | the receive FIFO dropped a word (sticky until reset) |
+| 0x02 | CODES | 3:0 | cs | 8 | start code of the search (and the MANUAL code) |
+| | | 6:4 | gm | 4 | start code of the search (and the MANUAL code) |
+| | | 9:7 | rl | 4 | RL code, held by the sequencer (0 would leave the line without a DC path: never a reset value) |
+| | | 10 | idle | 1 | MANUAL only: the far driver's idle (the sequencer drives idle itself) |
+| 0x03 | TRIM | 5:0, 11:6 | trim_e, trim_o | 0, 0 | MANUAL trims (sign-magnitude) |
+| 0x04 | DLY | 3:0 | dly | 8 | clock-delay code to clkbuf (not trained yet) |
+| 0x05 | SEED | 6:0 | seed | 0x7f | PRBS7 seed of the transmitter; a write loads it (0 loads 0x7f) |
+| 0x06 | CAL_SET | 7:0 | cal_words | 16 | words per calibration trial (8 decisions of each slicer a word) |
+| | | 15:8 | trial_settle | 16 | cycles between setting a trial's codes and counting its words |
+| 0x07 | TX_SETTLE | 15:0 | tx_settle | 128 | cycles waited after every transmitter code change (covers the sideband latency) |
+| 0x08 | MARGIN_WORDS | 15:0 | margin_words | 32 | words per margin trial |
+| 0x09 | CHECK_WORDS | 15:0 | check_words | 1024 | words of the final check |
+| 0x0A | ALIGN_SET | 7:0 | align_words | 32 | words tried at each slip value |
+| | | 15:8 | lock_words | 8 | consecutive error-free words for lock |
+| 0x0B | CS_WIN | 3:0, 7:4 | cs_min, cs_max | 2, 15 | cs search window |
+| 0x0C | GM_WIN | 2:0, 6:4 | gm_min, gm_max | 1, 7 | gm search window |
+| 0x0D | TO_CAL | 15:0 | | 4096 | time-out of IDLE_CAL, cycles |
+| 0x0E | TO_ALIGN | 15:0 | | 4096 | time-out of ALIGN (fails "no lock") |
+| 0x0F | TO_SEARCH | 15:0 | | 20000 | time-out of SEARCH |
+| 0x10 | TO_CHECK | 15:0 | | 2048 | time-out of CHECK |
+| 0x11 | RES_CODES (ro) | 3:0, 6:4, 9:7 | cs, gm, rl | 8, 4, 4 | trained codes |
+| 0x12 | RES_TRIM (ro) | 5:0, 11:6 | trim_e, trim_o | 0, 0 | calibrated trims (register codes) |
+| 0x13 | RES_SCORE (ro) | 6:0, 14:8 | best, last | 0 | best span found, span of the last candidate |
+| 0x14 | ERR_CNT | 15:0 | | 0 | checker's error count since its last clear (saturating); a write clears it |
+| 0x15 | SLIP (ro) | 4:0 | | 0 | slip value (bit 4 interleave order, bit 3 word phase, bits 2:0 bit offset) |
+| 0x16 | OUT_CODES (ro) | 3:0, 6:4, 9:7, 10 | cs, gm, rl, idle | | the codes on the outputs now |
+| 0x17 | OUT_TRIM (ro) | 5:0, 11:6 | trim_e, trim_o | | the trims on the outputs now |
+| 0x18 | CYCLES (ro) | 15:0 | | 0 | clk125 cycles since the last start, held at done or fail (saturating) |
+
+## The sequencer
+
+```
+ reset release, CTRL.restart, or leaving MANUAL
+        |
+      START ---------------- safe codes: idle = 1, cs/gm = CODES, trims 0, slip 0
+        |
+  1 IDLE_CAL  wait tx_settle; trial at t = +31 (both slicers): nearly all ones -> beyond range;
+        |     trial at t = -31: nearly all zeros -> beyond range;  any -> FAIL (offset beyond trim range)
+        |     SAR over u = t + 32, bits 5..0: keep a bit when ones >= half;
+        |     result t = u - 32 (clamped to -31): the last code with ones >= half
+        |
+  2 ALIGN     idle = 0, cs/gm = CODES, trims calibrated; wait tx_settle;
+        |     for slip = 0, 1, 2 ...: trial of align_words words, ends at the checker's lock
+        |     lock -> SEARCH;  time-out -> FAIL (no lock)
+        |
+  3 SEARCH    candidates: cs = cs_min..cs_max at gm = CODES.gm, then gm = gm_min..gm_max at the chosen cs
+        |     each: set codes, wait tx_settle; trial at k = 0 (calibrated trims): errors -> span 0;
+        |     up: trial at k = kmax_up (= 31 - max(t_e, t_o)); errors -> binary search on 0..kmax_up-1
+        |     down: the same with kmax_dn = 31 + min(t_e, t_o);  span = up + down
+        |     choice: the centre (rounded down) of the longest run of consecutive candidates with
+        |     the best span (first run on a tie); no span > 0 in either sweep -> FAIL (no code error-free)
+        |
+  4 CHECK     chosen codes, calibrated trims; wait tx_settle; trial of check_words words;
+        |     any error -> FAIL (errors in check)
+        |
+  5 DONE      done_o = 1, codes held                     FAIL: fail_o = 1, step and reason in STATUS
+```
+
+A trial waits `trial_settle` cycles after its codes were set (the trims reach the slicers at
+once; the decisions then pass des8to16, the FIFO and the checker), clears the checker's counter,
+then takes the next N valid words: it sums the ones at even and odd word positions (during
+IDLE_CAL slip = 0, so even positions are the even slicer's decisions), ORs the words' error
+flags, and notes the checker's lock. "Nearly all" is at least 15/16 of the trial's decisions,
+"nearly none" at most 1/16. Every step counts its cycles from its entry; at its time-out the
+sequencer fails with that step named (reason "time-out", or "no lock" in ALIGN). A reset or a
+write of CTRL.restart starts again from START at any time.
+
+Since the checker is self-synchronising, any bit offset of the right interleave order locks;
+the slip search in effect finds the interleave order (the word phase and bit offset only shift
+the PRBS). The clock-phase centring with the dly code that the block list names for the
+sequencer is not implemented: dly stays at its register value.
+
+## Word counts, settle counts, time-outs and the training time
+
+Defaults (register reset values): calibration trial 16 words, margin trial 32 words, align
+trial 32 words per slip, lock after 8 good words, final check 1024 words, trial settle 16
+cycles, transmitter settle 128 cycles (the benches' sideband latency is 32 cycles), windows
+cs 2..15 and gm 1..7 (21 candidates). A trial costs its settle, its words and about 3 cycles of
+hand-over: 35 cycles (calibration), 51 (margin).
+
+| step | cycles, estimate | worst on a working route |
+|---|---|---|
+| IDLE_CAL | 128 + 8 x 35 = 408 | 408 |
+| ALIGN | 128 + about 30 (lock at the first slip of the right order) | 128 + 32 x 51 = 1760 |
+| SEARCH, per candidate | 128 + 3 x 51 = 281 when the span is the full trim range | 128 + 13 x 51 = 791 (both edges by binary search, 5 + 1 trials each) |
+| SEARCH, 21 candidates | 5900 | 16,600 |
+| CHECK | 128 + 16 + 1024 + 3 = 1171 | 1171 |
+| total | about 7,700 (62 us) | about 20,000 (160 us) |
+
+Time-outs 4096 + 4096 + 20000 + 2048 = 30,240 cycles (242 us), so even a training that ends in
+a time-out stops within the 250 us of the specification's training row.
+
+Measured by the logic bench (`python -m gapcap.logic_bench --params P --model M --out DIR`, one
+fixed seed, receive clock 1.3 ns after clk250, sideband 32 cycles, the routes' presets loaded):
+
+| case | stand-in `tests/logic/standin_link.py:StandinLink` (build/logic/bench_standin) | link model `gapcap.model:LinkModel`, parameter file tests/cases/model_params_example.json (build/logic/bench_model) |
+|---|---|---|
+| long | DONE, 70.0 us (8750 cycles), cs 9, gm 4 | DONE, 78.3 us (9790 cycles), cs 10, gm 4, rl 4 |
+| short | DONE, 66.3 us (8282 cycles) | DONE, 65.8 us (8230 cycles), cs 9, gm 4, rl 3 |
+| offset +90 mV, even slicer | FAIL in IDLE_CAL, offset beyond trim range (even), 208 cycles | the same |
+| dead route | FAIL in ALIGN, no lock (its time-out), 4521 cycles | the same |
+| reset at cycle 3000 | DONE, 70.4 us after the second release | DONE, 78.3 us |
+| wall time, 5 cases 2 at a time with the 19-20 s build | 34 s | 63 s |
+
+The model's parameter file there is an example written while the model was being built, not a
+corner's measured file; the signoff bench reads tests/cases/model_params_typical.json. With the
+model every full-span candidate ties (span 61: the whole trim range the calibrated codes -1 and 0 leave), so the choice is the centre of
+the cs run 6..15 and of the whole gm window.
+
+## Clock-domain crossings (for the flow's SDC)
+
+- clk125 and clk250 come from one source with rising edges together: the flow declares clk125
+  as generated from clk250 divided by 2. `ser16to8` is then an ordinary synchronous path
+  (word_q, tog_q in clk125 -> tog_seen_q, tx_d_q in clk250, a full or half clk250 period).
+- clk250rx is asynchronous to both (same frequency, unknown phase). Registers that cross:
+  - clk125 -> clk250rx: `u_des.u_sync_slip.sync1_q` (slip, quasi-static: the sequencer holds it
+    and waits `trial_settle` before reading words);
+    `u_des.u_fifo.u_sync_rptr.sync1_q` (FIFO read pointer, Gray).
+  - clk250rx -> clk125: `u_des.u_fifo.u_sync_wptr.sync1_q` (write pointer, Gray);
+    `u_des.u_fifo.rdata_q` from `u_des.u_fifo.mem_q` (read only after the pointer covering the
+    entry has passed the synchroniser); `u_sync_ovf.sync1_q` (sticky overflow flag).
+  - Resets: `rst_ni` to every `rst_sync` (asynchronous assert).
+  An SDC declares clk250rx asynchronous to clk125/clk250 (`set_clock_groups -asynchronous`)
+  or, better for the Gray pointers, bounds each crossing above by
+  `set_max_delay -datapath_only 4.0` between the clocks (one clk250 period).
+
+## How the benches connect the logic to the link model
+
+`gapcap/cocotb_link.py` (cocotb 2.1 on Verilator 5.046) drives clk125 8 ns and clk250 4 ns
+(both start high at t = 0) and clk250rx 4 ns started `rx_phase_ns` later (1.3 ns by default).
+At each clk250 falling edge it reads `tx_d_o` and calls the model's `run()` with those 8 bits
+(d0 first); the 4 even and 4 odd decisions are driven on `rx_qe_i`/`rx_qo_i` at the next
+clk250rx falling edge. Once a clk125 cycle it reads the codes: `cs_o`, `gm_o`, `idle_o` reach
+the model's `set_tx_codes` through a sideband of 32 clk125 cycles (a queue), `rl_o` and the trims
+reach `set_rx_codes` at once. The model class is named as `module:Class` or `file.py:Class`.
+Register writes are made one a cycle right after every reset release (a reset clears the
+registers): by default the route's presets from `gapcap.codes` (long cs 12, gm 6, rl 4; short
+cs 6, gm 5, rl 3) into CODES, then CTRL.restart, so the search starts from the presets and rl
+stays at the route's value. The run stops at `done_o` or `fail_o` after the
+last release, or after `max_cycles` (100,000 = 800 us), reported as status "timeout".
+
+`gapcap/training.py` builds the simulation from `rtl/` into a given folder (emptied first; no
+object cache; the Verilator default -Os, no -march=native) and runs one case:
+`python -m gapcap.training --build DIR --params P.json --route long --case NAME --out R.json
+[--model module:Class] [--no-presets]`. Its result holds the status, failing step and reason, the
+training time (us from the last reset release to done_o), the trained codes as register values,
+the cycles run and a trace (time, step, cs, gm, score) for a plot.
+
+`gapcap/logic_bench.py` is the `logic` command bench (`python -m gapcap.logic_bench
+[--params FILE] [--model module:Class] [--out DIR]`, default folder `$SIGNOFF_DIR`). It runs five
+cases two at a time (long and short trained to DONE with 0 checker errors in the check; +90 mV
+even-slicer offset that must end in IDLE_CAL with "offset beyond trim range" flagged on the even
+slicer; a dead route that must end in a reported failure; rst_ni low for 10 cycles at cycle 3000,
+then DONE) and Icarus's reset test (`tests/logic/tb_reset.sv`: 20 clk125 cycles of reset with
+every clock running and every input 0, then 200 cycles; every output bit that is X or Z at any
+clk125 sample from the 10th reset cycle on counts). It prints `failures`, `reset_unknowns`,
+`training_us` (the larger of long and short, when both trained) and per case `training_us_<case>`, `cycles_<case>`
+and `wall_s_<case>`; it exits non-zero only when a simulation could not run.
+
+`tests/test_logic.py` runs the generator against `gapcap.prbs`, the serialiser's byte order,
+the checker's known answers, the reset test (and that it sees a register without its reset
+value), and training on the stand-in: both routes, calibration known answers with unequal offsets
+in both orders, an offset beyond range on each slicer, a dead route, a reset in the middle, the
+search's choice on a table of spans (known answer cs 8, gm 3), the swapped interleave order at
+two clock phases, the presets by register write and the reset codes without them, MANUAL mode,
+a cycle-limit time-out, and bad inputs (32 tests, about 75 s with the 20 s build).
+
+## Not done
+
+- Clock-phase centring (a dly scan with the checker) is not in the sequencer.
+- CTRL.restart is tested only as part of loading the presets (a restart right after the release),
+  not in the middle of a training.
+- No SDC and no flow run: the crossings above are written down, not constrained yet.

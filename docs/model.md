@@ -1,0 +1,243 @@
+# The link model: bit by bit, its eye and its margin
+
+The link model (`gapcap/model.py`) computes what one data bit of gapcap receives, bit by bit, from
+the block benches' figures at one corner: the capacitive driver as a Norton source, the pads, the
+route's coupled RLGC ladder with its neighbour, the receiver loads, the forwarded clock's timing
+and the two slicers' thresholds and noise. It is linear and time-invariant; a rate from it is an
+estimate under the noise and jitter it assumes, never a proof of a low error rate. The margin code
+(`gapcap/margin.py`) turns it into a bathtub (BER against sampling phase) and a 1e-12 timing margin.
+
+| file | what |
+|---|---|
+| gapcap/model.py | the equations below, `LinkModel` (the training bench's interface), `model_eye` |
+| gapcap/margin.py | `bathtub`, `margin_ui`, `plot` |
+| gapcap/params.py | `ModelParams`: every figure the model may use (filled by the block benches) |
+| tests/test_model.py, tests/test_margin.py | known answers (list below) |
+| tests/cases/model_params_example.json | a STAND-IN parameter file: figures typed in from the block headers, not measured |
+
+Commands (`--params` takes a `ModelParams` JSON file written by the block benches):
+
+    python -m gapcap.model  --params FILE --route long [--cs 12 --gm 6 --rl 4] [--runtime 2000]
+    python -m gapcap.margin --params FILE --route long --png docs/bathtub_long.png
+
+`docs/bathtub_long.png` is made by the second command from the block benches' parameter file at
+typical; it is not made from the stand-in file.
+
+## Equations
+
+All per frequency, s = j 2 pi f; each conductor is one side of a pair; conductor order victim p,
+victim n, aggressor p, aggressor n (victim n runs beside aggressor p).
+
+1. **Driver**, per side, Norton at the tx pin, from the bottom plates' waveform V_bot (0..vdd, the
+   n side driven by vdd - V_bot):
+   `I_inj = (s Cs_on[cs] + G[gm]) V_bot`, pin admittance `Y_tx = s C_tx + G[gm]`.
+   V_bot has linear edges of 0-100 % time `t_e = mean(t_bot_rise, t_bot_fall) / 0.8` (the
+   parameters are 10-90 %). idle = 1: no injection and G off.
+2. **Pads** at both ends of each conductor: C_pad at the bump, r_pad between bump and core.
+3. **Route**: the channel generator's values (`channel_gen.fit()`, the values spice/channel.spice
+   is written from) as the same ladder: R_end, N = 16 pi-sections of Z' len/N and Y' len/N, R_end,
+   cascaded as 8 x 8 ABCD matrices: `T = T_end T_Y/2 (T_Z T_Y)^(N-1) T_Z T_Y/2 T_end`; with the
+   pads `T_path = T_rpad T_Cpad T_route T_Cpad T_rpad`.
+4. **Receiver**, per side: victim `Y_rx = 1/RL[rl] + s (c_rx + 2 c_in_slicer)`; aggressor (a
+   receiver load without slicers) `1/RL[rl] + s c_rx`; clock pair `1/RL[rl] + s (c_rx + c_clkrx_in)`.
+   The clock route's neighbour is quiet: 150 fF and 15.9 kOhm (25.5k || 42.3k) at both ends, the
+   bench terminations of spice/lane.spice. A gmin of 1e-12 S sits at every network end.
+5. **Far-end voltages**: with `I2 = Y_rx V2`, `[V1; I1] = T_path [V2; I2]` and `I_inj = Y_tx V1 + I1`:
+   `V2 = M^-1 I_inj`, `M = Y_tx (A + B Y_rx) + C + D Y_rx`.
+6. **Pulses and superposition**: with symbols d_k = 2 b_k - 1, `V_bot,p = vdd/2 (1 + sum_k d_k u(t - kT))`,
+   u a 1-UI pulse (50 % width T = 500 ps, edges t_e). The victim's differential rx voltage is
+   `v(t) = sum_k d_k p(t - kT) + sum_k a_k x(t - kT)` (+ a mean of 0: no path from the common mode
+   to the difference in a symmetric pair) with
+   `p = vdd/2 F^-1{H_vic U}`, `H_vic = V2_vp - V2_vn` for `I_inj = (s Cs + G)(+1, -1, 0, 0)`, and the
+   aggressor's FEXT pulse `x = vdd/2 F^-1{H_x U_x}`, `I_inj = (s Cs + G)(0, 0, +1, -1)`.
+   Fourier synthesis by an inverse real FFT on a uniform grid: period 512 UI (256 ns; RL x Cwire is
+   about 31 ns on the long route), transfers to 80 GHz, time step T/128.
+7. **Timing** (as gapcap/lane.py): bit k launched at kT, its plates cross at `kT + t_tx_data`;
+   aggressor bit k (PRBS9, seed 0x1AB) changes at `kT + 100 ps`, its plates at `+ t_tx_clk` (its
+   own predriver and driver, as the clock's). The forwarded clock's plates rise at
+   `250 ps + t_tx_clk + m x 1 ns` and fall 500 ps later; its far-end differential waveform is the
+   periodic steady state (63 harmonics of 1 GHz through the clock route, same codes as the data);
+   its 0-V crossings t_cr (rising) and t_cf (falling). The sampling instants are
+   `even: t_cr + t_rxclk_rise + t_sample_offset`, `odd: t_cf + t_rxclk_fall + t_sample_offset`,
+   taken after the launch of the bit they decide and reduced by whole UIs to within half a UI of
+   the data pulse's centre t_mid (the midpoint of its main lobe's 50 % points): tau_e, tau_o.
+   `LinkModel.set_clock_delay(t)` adds t to both (a slicer then decides the next bit past half a UI).
+8. **Decision** of stream bit n by slicer s:
+   `q = 1 if v(nT + tau_s) + noise > th_s`, `th_s = trim[code_s] + offset_s + hyst/2 (after a 0) or
+   - hyst/2 (after a 1)`, trim = `trim_data_mv` while data run, `trim_idle_mv` when idle or dead;
+   `noise ~ N(0, sigma^2)`, `sigma^2 = v_noise_rms^2 + v_noise_slicer_rms^2`, from a seeded numpy
+   Generator. The trim register is sign-magnitude: bit 5 = 0 moves the threshold up, bits 4..0 the
+   magnitude, 000000 and 100000 both mid; the tables are indexed by the register's value.
+   Idle or dead: v = 0 (the line rests at its DC level) and the bits sent meanwhile count as d = 0.
+
+### LinkModel (the training bench's interface)
+
+    m = LinkModel(params, route, seed=1, offset_mv=(0.0, 0.0), dead=False, latency_bits=21)
+    m.set_tx_codes(cs, gm, idle); m.set_rx_codes(rl, trim_e, trim_o)
+    even, odd = m.run(tx_bits)      # 8 serial bits in (d0 first); 4 + 4 decisions of one 4-ns word
+
+`even[i]` decides stream bit `8w + 2i - latency_bits` of word w, `odd[i]` bit `8w + 2i + 1 -
+latency_bits` (an odd latency swaps which slicer sees stream bit 0; before the stream, zeros on a
+line at rest). The pulses of a code set (cs, gm, rl) are computed once (about 0.3 s) and kept in
+the object with the two slicers' cursors (cut where the rest of the tail sums below 1e-4 of the
+main cursor, 418 cursors on the long presets) and the aggressor's part for each stream index mod
+511. A call costs about 0.1 ms (measured: `python -m gapcap.model --params
+tests/cases/model_params_example.json --route long --runtime 5000`, 129 us a call on this machine
+beside other runs), so 60,000 calls take about 8 s. Code changes act at the next call, on the
+whole bit history. A code set that passes no pulse or no clean clock (cs = gm = 0: `NoSignal`)
+gives decisions on noise alone, as a dead link. `m.set_clock_delay(t_s)` (optional, default 0)
+delays both slicers' clock by t_s, for a phase scan; no clock delay trim table is measured yet.
+
+### model_eye
+
+`model_eye(params, route, (cs, gm, rl), n_words=36, skip_words=3)` returns the eye height (mV) and
+width (UI) (a named pair: `.height_mv`, `.width_ui`) of the noise-free slicer-input waveform for the lane bench's own PRBS7 words
+(`prbs7(8 x 36, seed 0x7F)`, 8 bits a word, d0 first) and PRBS9 aggressor, through gapcap.eye's
+`find_t0` (t0 from 0 to 12 ns in 5 ps steps) and `eye` (skipping the first 24 bits), as the lane
+bench calls them. Before bit 0 the line carries zeros. The aggressor's alignment to the data is
+the model's (bit k at kT + 100 ps), not the lane's, which also holds its serialiser's latency.
+
+## Parameters
+
+Every field of `ModelParams` (gapcap/params.py), where the model uses it, and the bench that
+measures it. The 'bench' column names the block benches' decks; it is left for those benches
+to fill where this document does not know it.
+
+| field | meaning | used in | bench |
+|---|---|---|---|
+| vdd_v | supply | 6 (plate swing) | corner |
+| temp_c | temperature | (not used) | corner |
+| cs_on_f[16] | series Cs switched by the data, per cs code, per side | 1 | |
+| g_s[8] | Gm conductance per gm code, per side | 1 | |
+| c_tx_f | tx pin capacitance to AC ground (all Cs units, wire, junctions) | 1 | |
+| t_bot_rise_s, t_bot_fall_s | bottom-plate 10-90 % edges (mean used) | 1, 6, 7 | |
+| t_tx_data_s | ck1g crossing to the plates' 50 % crossing (mux4to1, predrv, capdrv) | 7 | |
+| t_tx_clk_s | ck_q crossing to the plates' 50 % crossing (predrv, capdrv); also the aggressor's | 7 | |
+| e_tx_transition_j[16] | tx energy per transition | (not used: energy is the lane's figure) | |
+| c_pad_f, r_pad_ohm | pad and ESD capacitance, series R | 2 | |
+| rl_ohm[8] | RL per rl code (code 0: no DC path) | 4 | |
+| v_line_idle_v, v_line_data_v | the line's DC level idle / with data | (not used: the thresholds are given per common mode) | |
+| c_rx_f | rx node capacitance without the slicers | 4 | |
+| c_in_slicer_f | one slicer's input capacitance (mean of precharge and decided) | 4 | |
+| c_clkrx_in_f | clkrx's input capacitance | 4 | |
+| trim_data_mv[64], trim_idle_mv[64] | threshold per trim register value, data / idle common mode | 8 | |
+| t_sample_offset_s | effective sampling instant after the slicer's clk crossing | 7 | |
+| t_clk_q_s, clk_q_overdrive_mv | clk -> q at an overdrive | (not used: the decision is taken as made in time) | |
+| hysteresis_mv | threshold after a 0 minus after a 1 (code 000000) | 8 | |
+| t_rxclk_rise_s, t_rxclk_fall_s | clock line crossing to ck rising / ck_b rising at the slicers | 7 | |
+| v_noise_rms_v, noise_band_hz | differential noise at the slicer input from .noise, its band | 8, bathtub | |
+| v_noise_slicer_rms_v | the slicer's own input-referred noise | 8, bathtub | |
+| t_rj_rms_s | random jitter of the sampling clock | bathtub | |
+| source | field -> where the number came from | (printed by the benches) | |
+
+The route's values are not parameters: they come from the channel generator (ChannelParams after
+its fit, R_s = 1.32 ohm/mm and R_end = 1.45 ohm; the dataclass's own defaults, 1.9 and 1.25, are
+the fit's starting values). A test reads spice/channel.spice's header and checks that it states the
+same R_dc, R_s, L', C', tan(delta), R_end, Cm/C, Lm/L and N as the model uses.
+
+## Margin (gapcap/margin.py)
+
+Over one joint period of the victim's PRBS7 and the aggressor's PRBS9 (127 x 511 = 64,897 bits,
+each pair of pattern positions once), on phases phi from -1 to +1 UI about t_mid in steps of
+1/256 UI:
+
+- levels `v_n(phi) = V[n mod 127](phi) + X[n mod 511](phi)`, circular convolutions of the folded
+  cursors: the pattern's own deterministic jitter and noise (ISI, crosstalk);
+- `BER_0(phi) = mean_n Q(s_n (v_n(phi) - th) / sigma_v)`, s_n = 2 b_n - 1, th per slicer (trim
+  table at the data's common mode + offset), sigma_v from the two noise fields;
+- random jitter: `BER(phi) = integral BER_0(phi + delta) N(delta; 0, t_rj_rms) d delta` (the jitter
+  is independent of the bits and the noise, so this convolution is exact; computed on log BER_0
+  interpolated to steps of t_rj/8, kernel to +-10 sigma);
+- `margin_estimate(params, route, codes, trim)` returns `margin_ui` (the 1e-12 opening's width,
+  worse slicer), `margin_at_sample_ui` (the distance below, worse slicer) and `describe()`, the
+  figures with their assumptions as text;
+- the opening: the run of phases around the lowest BER with BER <= 1e-12, edges interpolated in
+  log BER; `margin_ui` is its width and the distance from each slicer's instant (tau_e, tau_o:
+  the clock's duty error is in them) to the nearer edge, negative outside; a closed opening gives
+  width 0 and a NaN margin.
+
+Assumptions: Gaussian voltage noise, independent from bit to bit; Gaussian jitter on the sampling
+instant only (no transmit jitter, no ISI on the clock line); no hysteresis in the bathtub; PRBS7
+with the lane's aggressor is the pattern (longer runs, e.g. 32 equal bits, are not in it); no
+mismatch unless an offset is given.
+
+## Checks (tests/test_model.py, tests/test_margin.py; 26 tests, about 26 s)
+
+- RC known answer: a Gm-only driver into R || C through the whole network code (a 1-nm route)
+  equals the closed-form ramp response within 0.2 % of its level (tau and 2 tau are told apart).
+- Norton swings: after an edge vdd Cs/(Cs + Cwire), long after vdd G RL/(1 + G RL), the one-pole
+  step between (to 0.5 %), flat within 0.5 % when Cs/G = RL Cwire, rising with G doubled.
+- Lossless line: the exact ABCD gives |H| = 1/2 and a delay of len sqrt(L C) = 73.98 ps (8 mm) at
+  every frequency; a 256-section ladder's pulse within 0.5 ps of it.
+- The route: the model's ladder terminated in 50 ohm equals channel_gen's cascade (to 1e-9);
+  against the exact distributed line of the same Z', Y' (eigen-decomposition of Z'Y'), SDD21
+  differs by 0.0004 dB at 1 GHz and 0.008 dB at 5 GHz (long). In the lane's terminations
+  (`data_transfers` with each ABCD, stand-in parameters, long presets) the two pulses differ by at most 2.9 mV of 212 mV (1.3 %, ringing of
+  the LC line at the edges; 0.10 mV on the short route). The model keeps the 16-section ladder, the
+  same network as spice/channel.spice, so the model and the lane simulate one route.
+- The model's circuit in ngspice: equations 1-5 written as a linear deck around spice/channel.spice
+  (PWL plates with Cs and 1/G to the pin, C_tx - Cs, pads, RL and loads): victim pulse and FEXT
+  pulse within 0.5 % of the victim's peak over 30 ns (long presets; one ngspice run). A longer run
+  (60 ns, reltol 1e-5, 2 ps steps, `build/model/eqv_*`): 0.47 mV of 212 mV long, 0.68 mV of 192 mV
+  short at the steepest edge; at the sampling instants the cursors agree within 0.001 mV (long) and
+  0.05 mV (short); the FEXT pulse (9.5 mV peak, long) within 0.08 mV.
+- Superposition: bits 1, 1 on a line of zeros = 2 p(t) + 2 p(t - T) (to 1e-9 V); LinkModel's
+  levels = the direct sum over cursors and the aggressor (to 0.2 mV, the tail cut).
+- Clock: a first-order lag's periodic steady state puts the rising crossing tau ln(1 + tanh(H/2 tau))
+  after the plates' edge (0.5 ps), the falling one 500 ps later; tau_o - tau_e is the duty error.
+- Trim decode (both mid codes, sign), and through the model (dead link, no noise: code 000001
+  decides 0, 100001 decides 1, per slicer); latency and even/odd order for an odd and an even
+  latency (the received stream is the sent one delayed, exactly); a clock delay of one UI makes
+  each slicer decide the next bit; dead and idle: decisions do not depend on the data sent; a
+  code set with no signal decides on the thresholds and noise alone; the hysteresis's sign (a
+  negative one makes a dead, noise-free slicer alternate, a positive one holds its decision).
+- Margin: BER at the centre of a clean NRZ = Q(A/sigma) (and with a threshold offset, each side's
+  share); with linear edges and RJ the 1e-12 opening is 1 - 2 sigma_eff Q^-1(1e-12/D)/T at 2 and
+  4 ps (within 0.002 UI); unequal walls and their mirror image give the analytic edges and the same
+  margin; a 200-mV offset closes one slicer's opening. Garbled, incomplete or missing parameter
+  files fail with the reason (exit 2 on the command lines).
+
+## First figures, from the STAND-IN parameters (not measured)
+
+`tests/cases/model_params_example.json` holds figures typed in from the block headers (and a few
+placeholders where no header states one: t_sample_offset 30 ps, the noise fields 0.1 mV and
+0.8 mV, t_rj 1 ps). With it, at the route presets (`python -m gapcap.model --params
+tests/cases/model_params_example.json --route long`, and `--route short`):
+
+| figure | model, stand-in | transistors (schematic, typical) |
+|---|---|---|
+| long route eye height, cs 12 gm 6 rl 4 | 303.5 mV | 301 mV (lane bench) |
+| long route eye width | 0.988 UI | 0.989 UI (lane bench) |
+| short route eye height, cs 6 gm 5 rl 3, neighbour quiet (`model_eye(..., aggressor=False)`) | 348.5 mV | 339.2 mV (benches/driver_line_tb.sp, quiet neighbour) |
+| short route eye height, aggressor running | 343.0 mV | - |
+| long route eye height, neighbour quiet | 311.3 mV | - |
+| long route 1e-12 opening (python -m gapcap.margin) | 0.964 UI | - |
+| long route margin from the slicers' instants | 0.138 UI even, 0.132 UI odd | - |
+| slicers' instants after the pulse centre | +0.34 UI | - |
+
+The logic's training (`python -m gapcap.training --build build/model/sim --params
+tests/cases/model_params_example.json --route long --case long --seed 1 --out ...`, Verilator,
+cocotb driving gapcap_ctrl against this LinkModel) ended done on both routes with the stand-in
+parameters: long in 76.6 us of link time (cs 10, gm 4, rl 4, trims 33 / 0; 17 s of wall time),
+short in 66.2 us (cs 9, gm 4, rl 4); a dead link failed at ALIGN ("no lock") and an even-slicer
+offset of 80 mV (beyond the 56.6-mV trim) at IDLE_CAL ("offset beyond trim range").
+
+This is a first sanity check of the equations, not an agreement figure: the parameters are not
+the block benches' measurements. With these figures the slicers sample 0.34 UI after the pulse's
+centre (the clock path's 292 ps against the data's 151 ps more of launch delay), which the
+clock-phase training would move.
+
+## Limits
+
+- Linear: no slicer kickback (0.09 mV on the line, spice/slicer.spice), no supply noise, no
+  common-mode to differential conversion, no edge asymmetry (the mean edge is used).
+- The bottom plates' waveform is a trapezoid; the predriver's and the segments' real edge shapes
+  are not in it.
+- The forwarded clock is a periodic steady state: no clock ISI, no jitter in LinkModel; the
+  clock lane uses the data's codes, and idle does not stop it (in spice/lane.spice the clock
+  driver's idle pin is the data's).
+- idle silences the aggressor too (in spice/lane.spice one idle net drives all three drivers).
+- A code change acts on the whole history at once (no transient of the line's DC state).
+- The trim tables are per common mode (data, idle); the threshold does not follow the line's
+  level between them. The slicer's clk -> q, metastability and aperture are not modelled.
+- The bathtub's rate is an estimate from assumed Gaussian noise and jitter over PRBS7.
