@@ -1,10 +1,14 @@
 """Plots of a lane run, for the docs.
 
     python -m gapcap.plots eye RUN_DIR OUT.png [--title TEXT]
+    python -m gapcap.plots training RESULT.json OUT.png [--title TEXT]
 
 `eye` folds the slicer-input differential waveform of a lane run (lane_rx.txt, written by
 gapcap.lane) on two UIs from the arrival time of the first sent bit (eye_t0_ns in
 lane_figures.txt), over the compared bits, and marks the inner opening found by gapcap.eye.
+`training` draws a training run's trace (the result file of gapcap.training: link time, the
+sequencer's step, and each scored candidate's cs, gm and score, the span of error-free trim
+steps) against link time in us.
 """
 from __future__ import annotations
 
@@ -57,6 +61,49 @@ def eye_plot(run_dir: Path, out_png: Path, title: str) -> None:
     plt.close(fig)
 
 
+STEPS = ["START", "IDLE_CAL", "ALIGN", "SEARCH", "CHECK", "DONE", "FAIL", "MANUAL"]
+
+
+def training_plot(result_json: Path, out_png: Path, title: str) -> None:
+    import json
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    path = Path(result_json)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing: not a finished training run")
+    r = json.loads(path.read_text())
+    tr = r.get("trace")
+    if not tr:
+        raise ValueError(f"{path} holds no trace")
+    t = np.array([e["t_us"] for e in tr])
+    step = np.array([STEPS.index(e["step"]) for e in tr])
+    fig, axs = plt.subplots(3, 1, figsize=(6, 5), dpi=100, sharex=True)
+    axs[0].step(t, step, where="post", color="k", lw=1)
+    axs[0].set_yticks(range(6), STEPS[:6], fontsize=7)
+    axs[0].set_ylabel("step", fontsize=8)
+    # each scored candidate's codes at the time its score was read (the trace's own points)
+    axs[1].plot(t, [e["cs"] for e in tr], "o", ms=3, label="cs")
+    axs[1].plot(t, [e["gm"] for e in tr], "s", ms=3, label="gm")
+    axs[1].set_ylabel("far tx code", fontsize=8)
+    axs[1].legend(fontsize=7, loc="upper left")
+    sc = [(e["t_us"], e["score"]) for e in tr if e["step"] == "SEARCH" and e["scored"] > 0]
+    if sc:
+        axs[2].plot([a for a, _ in sc], [b for _, b in sc], "o", ms=3)
+    axs[2].set_ylabel("score (trim steps)", fontsize=8)
+    axs[2].set_xlabel("link time from reset release (us)")
+    c = r.get("codes", {})
+    axs[0].set_title(f"{title}: {r.get('status')} at {r.get('train_us', float('nan')):.1f} us, "
+                     f"cs {c.get('cs')} gm {c.get('gm')} rl {c.get('rl')}", fontsize=9)
+    for a in axs:
+        a.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(out_png)
+    plt.close(fig)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="what", required=True)
@@ -64,9 +111,16 @@ def main(argv=None) -> int:
     pe.add_argument("run_dir")
     pe.add_argument("out_png")
     pe.add_argument("--title", default="slicer-input eye, lane bench")
+    pt = sub.add_parser("training")
+    pt.add_argument("result_json")
+    pt.add_argument("out_png")
+    pt.add_argument("--title", default="training, long route, link model")
     a = ap.parse_args(argv)
     try:
-        eye_plot(Path(a.run_dir), Path(a.out_png), a.title)
+        if a.what == "eye":
+            eye_plot(Path(a.run_dir), Path(a.out_png), a.title)
+        else:
+            training_plot(Path(a.result_json), Path(a.out_png), a.title)
     except ValueError as err:
         print(f"plots: {err}", file=sys.stderr)
         return 1

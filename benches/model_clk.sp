@@ -1,0 +1,179 @@
+* model_clk -- the forwarded-clock path for the link model: clock launch delay, receive delay to the slicers' clock pins, random jitter from the path's noise, energy per cycle
+* Run: `python -m gapcap.blocks --corner typical --out build/blocks_tx/typical` (gapcap.blocks.clock puts signoff's
+*   header and netlist, or the design-time ones, and the pad and channel models ahead of this body; the .param
+*   values below are the long route's and are set from gapcap.codes).
+* Path (all cells as netlisted): the bench's quadrature phase ck_q/ck_qb (1 GHz, 0..{vdd}, 30 ps ramps, behind
+*   50 ohm, as the lane drives it) -> predrv -> capdrv (the route's cs, gm) -> tx pads -> channel (len_mm; its quiet
+*   neighbour terminated as in the lane) -> rx pads -> rxterm (rl_code) and clkrx -> clkbuf -> ck, ck_b, loaded by
+*   the two slicers' clk pins (real slicers, inputs held at the line's level 20 mV apart, trims at mid code,
+*   outputs into 2 fF each), div4 (real, reset for the first 2.5 ns) and the two deserialisers' clock pins as
+*   their measured 2.2 fF each (deser1to4's 204 transistors a copy cost more than this bench's budget), with div4's
+*   outputs into 10 fF each (the clock-path bench's load).
+* Printed:
+*   t_tx_clk_ps    ck_q (50 % at predrv's pin) -> the clock capdrv's bottom plate bot_seg (50 %; the highest
+*                  segment the route's cs code enables): mean over both edges and both sides, cycles 3 to 6 ns
+*   t_rxclk_rise_ps  the clock line's differential 0-V crossing at the rx pads' core side (v(crx_p) - v(crx_n)
+*                  rising) -> ck rising (vdd/2) at the slicers' pins: mean over the crossings from 3 to 6 ns
+*   t_rxclk_fall_ps  the falling line crossing -> ck_b rising, the same cycles
+*   v_cm_clk_mv    the clock line's common mode there with the clock running (mean from 3 to 6 ns): the line's
+*                  common mode with data running at the route's codes (the same driver, pads, route, rxterm)
+*   e_cl_fj, e_ck_fj, e_cb_fj  energy per cycle from 3 to 6 ns: clock transmit (predrv, capdrv), clock
+*                  receive (rxterm, clkrx, div4), the slicers' clock buffers (clkbuf)
+*   vn_a_uv        .noise at clkrx's first-stage outputs, v(a_p) - v(a_n), at the operating point (clock static:
+*                  each first stage self-biased at its trip point, where its edge crosses), with the line, its
+*                  loads and the static driver, integrated over noise_f_lo .. noise_f_hi
+*   sr_a_v_per_ns  the slew of v(a_p) - v(a_n) at its 0-V crossings in the transient (mean of |slope|, 3..6 ns)
+*                  gapcap.blocks.clock gives the random jitter as vn_a_uv / sr_a_v_per_ns (the stages after the
+*                  first switch rail to rail and are not counted)
+* Pass rule: none here (the link model's parameters; gapcap.blocks checks them for sanity).
+.param cs_code=12 gm_code=6 rl_code=4 len_mm=8 bot_seg=3
+.param v_hold={0.611*vdd}
+.param noise_f_lo=1e4 noise_f_hi=1e10
+.csparam bot_seg={bot_seg} noise_f_lo={noise_f_lo} noise_f_hi={noise_f_hi}
+* --- supplies: the lane's groups
+vsup_cl vdd_cl 0 {vdd}
+vsup_ck vdd_ck 0 {vdd}
+vsup_cb vdd_cb 0 {vdd}
+vsup_rx vdd_rx 0 {vdd}
+vsup_pad vdd_pad 0 {vdd}
+* --- static codes
+vcs0 cs0 0 dc {vdd*(floor(cs_code/1)-2*floor(cs_code/2))}
+vcs1 cs1 0 dc {vdd*(floor(cs_code/2)-2*floor(cs_code/4))}
+vcs2 cs2 0 dc {vdd*(floor(cs_code/4)-2*floor(cs_code/8))}
+vcs3 cs3 0 dc {vdd*(floor(cs_code/8)-2*floor(cs_code/16))}
+vgm0 gm0 0 dc {vdd*(floor(gm_code/1)-2*floor(gm_code/2))}
+vgm1 gm1 0 dc {vdd*(floor(gm_code/2)-2*floor(gm_code/4))}
+vgm2 gm2 0 dc {vdd*(floor(gm_code/4)-2*floor(gm_code/8))}
+vrl0 rl0 0 dc {vdd*(floor(rl_code/1)-2*floor(rl_code/2))}
+vrl1 rl1 0 dc {vdd*(floor(rl_code/2)-2*floor(rl_code/4))}
+vrl2 rl2 0 dc {vdd*(floor(rl_code/4)-2*floor(rl_code/8))}
+vlo lo 0 dc 0
+* --- quadrature phase behind 50 ohm: rising edges (50 %) at k ns + 0.25 ns
+vckq ck_q_src 0 pulse(0 {vdd} 235p 30p 30p 470p 1n)
+vckqb ck_qb_src 0 pulse({vdd} 0 235p 30p 30p 470p 1n)
+rckq ck_q_src ck_q 50
+rckqb ck_qb_src ck_qb 50
+* --- clock lane transmit, line, receive
+xpd ck_q ck_qb pd_p pd_n vdd_cl 0 predrv
+xdrv pd_p pd_n cs0 cs1 cs2 cs3 gm0 gm1 gm2 lo ctx_p ctx_n vdd_cl 0 capdrv
+xpad_tp cbump_tx_p ctx_p vdd_pad 0 pad
+xpad_tn cbump_tx_n ctx_n vdd_pad 0 pad
+xch cbump_tx_p cbump_tx_n cbump_rx_p cbump_rx_n cq_tx_p cq_tx_n cq_rx_p cq_rx_n 0 channel len_mm={len_mm}
+xpad_rp cbump_rx_p crx_p vdd_pad 0 pad
+xpad_rn cbump_rx_n crx_n vdd_pad 0 pad
+xrt crx_p crx_n rl0 rl1 rl2 vdd_ck 0 rxterm
+xcrx crx_p crx_n cko cko_b vdd_ck 0 clkrx
+xcb cko cko_b ck ck_b vdd_cb 0 clkbuf
+* --- clock loads: two slicers (inputs held 20 mV apart at the line's level), div4, deserialiser clock pins
+vsl_p sl_p 0 dc {v_hold + 0.01}
+vsl_n sl_n 0 dc {v_hold - 0.01}
+xsl_e sl_p sl_n ck lo lo lo lo lo lo qe qe_b vdd_rx 0 slicer
+xsl_o sl_p sl_n ck_b lo lo lo lo lo lo qo qo_b vdd_rx 0 slicer
+cq_e qe 0 2f
+cq_eb qe_b 0 2f
+cq_o qo 0 2f
+cq_ob qo_b 0 2f
+cdes_e ck 0 2.2f
+cdes_o ck_b 0 2.2f
+vrst rst_src 0 pwl(0 {vdd} 2.5n {vdd} 2.53n 0)
+rrst rst_src rst 1k
+xdiv ck ck_b rst ck250 ck250_b vdd_ck 0 div4
+cl250 ck250 0 10f
+cl250b ck250_b 0 10f
+* the clock route's quiet neighbour: the lane's bench terminations
+rq_tp_up vdd_pad cq_tx_p 25.5k
+rq_tp_dn cq_tx_p 0 42.3k
+cq_tp cq_tx_p 0 150f
+rq_tn_up vdd_pad cq_tx_n 25.5k
+rq_tn_dn cq_tx_n 0 42.3k
+cq_tn cq_tx_n 0 150f
+rq_rp_up vdd_pad cq_rx_p 25.5k
+rq_rp_dn cq_rx_p 0 42.3k
+cq_rp cq_rx_p 0 150f
+rq_rn_up vdd_pad cq_rx_n 25.5k
+rq_rn_dn cq_rx_n 0 42.3k
+cq_rn cq_rx_n 0 150f
+* --- the noise analysis's input (its output noise is what is read; nothing else connects here)
+vnin nin 0 dc 0 ac 1
+rnin nin 0 1k
+* --- operating-point start: the Gm chain and the line at the line's level (capdrv-open-chain-op in docs/failures)
+.nodeset v(xdrv.gmo_p)=1.1 v(xdrv.gmr0_1_p)=1.1 v(xdrv.gmr0_2_p)=1.1 v(xdrv.gmr0_3_p)=1.1
++ v(xdrv.gmr1_1_p)=1.1 v(xdrv.gmsw0_p)=1.1 v(xdrv.gmsw1_p)=1.1 v(xdrv.gmsw2_p)=1.1
++ v(xdrv.gmo_n)=1.1 v(xdrv.gmr0_1_n)=1.1 v(xdrv.gmr0_2_n)=1.1 v(xdrv.gmr0_3_n)=1.1
++ v(xdrv.gmr1_1_n)=1.1 v(xdrv.gmsw0_n)=1.1 v(xdrv.gmsw1_n)=1.1 v(xdrv.gmsw2_n)=1.1
++ v(ctx_p)=1.1 v(ctx_n)=1.1 v(crx_p)=1.1 v(crx_n)=1.1 v(cbump_tx_p)=1.1 v(cbump_tx_n)=1.1
++ v(cbump_rx_p)=1.1 v(cbump_rx_n)=1.1
+.options reltol=5e-3 abstol=1e-12 vntol=1e-6 method=trap
+
+.control
+set num_threads=1                                  $ one thread a run
+set seg = "$&bot_seg"
+set flo = "$&noise_f_lo"
+set fhi = "$&noise_f_hi"
+$ ---- noise at clkrx's first-stage outputs about the operating point (clock static, stage 1 at its trip point)
+noise v(xcrx.a_p,xcrx.a_n) vnin dec 20 $flo $fhi 1
+let vn_a_uv = onoise_total*1e6
+echo "vn_a_uv = $&vn_a_uv"
+$ ---- the clock running: 6.6 ns, the cycles from 3 to 6 ns measured
+save v(ck_q) v(ck_qb) v(xdrv.bot{$seg}_p) v(xdrv.bot{$seg}_n) v(crx_p) v(crx_n) v(ck) v(ck_b) v(xcrx.a_p) v(xcrx.a_n) v(vdd_cl) i(vsup_cl) i(vsup_ck) i(vsup_cb)
+tran 2p 6.6n 0 50p
+let vdd_v = v(vdd_cl)[0]
+let vh = vdd_v/2
+let vl = v(crx_p) - v(crx_n)
+let va = v(xcrx.a_p) - v(xcrx.a_n)
+let dva = deriv(va)
+let n = 0
+let s_tx = 0
+let s_r = 0
+let s_f = 0
+let s_sr = 0
+foreach c 3 4 5
+  let t0 = $c*1n
+  $ launch: ck_q rising near c + 0.25 ns and falling near c + 0.75 ns
+  meas tran tq_r when v(ck_q)=$&vh rise=1 td=$&t0
+  meas tran tq_f when v(ck_q)=$&vh fall=1 td=$&t0
+  meas tran tbp_r when v(xdrv.bot{$seg}_p)=$&vh rise=1 td=$&tq_r
+  meas tran tbn_f when v(xdrv.bot{$seg}_n)=$&vh fall=1 td=$&tq_r
+  meas tran tbp_f when v(xdrv.bot{$seg}_p)=$&vh fall=1 td=$&tq_f
+  meas tran tbn_r when v(xdrv.bot{$seg}_n)=$&vh rise=1 td=$&tq_f
+  let s_tx = s_tx + (tbp_r - tq_r) + (tbn_f - tq_r) + (tbp_f - tq_f) + (tbn_r - tq_f)
+  $ receive: the line's crossings in this cycle, then ck rising and ck_b rising after them
+  meas tran tl_r when vl=0 rise=1 td=$&t0
+  meas tran tl_f when vl=0 fall=1 td=$&t0
+  meas tran tc_r when v(ck)=$&vh rise=1 td=$&tl_r
+  meas tran tcb_r when v(ck_b)=$&vh rise=1 td=$&tl_f
+  let s_r = s_r + (tc_r - tl_r)
+  let s_f = s_f + (tcb_r - tl_f)
+  $ the first stage's slew at its crossings (va falls as the line rises: two inversions to ck)
+  meas tran ta_f when va=0 fall=1 td=$&tl_r
+  meas tran ta_r when va=0 rise=1 td=$&tl_f
+  meas tran sra_f find dva at=$&ta_f
+  meas tran sra_r find dva at=$&ta_r
+  let s_sr = s_sr + abs(sra_f) + abs(sra_r)
+  let n = n + 1
+end
+let t_tx_clk_ps = s_tx/(4*n)*1e12
+let t_rxclk_rise_ps = s_r/n*1e12
+let t_rxclk_fall_ps = s_f/n*1e12
+let sr_a_v_per_ns = s_sr/(2*n)*1e-9
+echo "t_tx_clk_ps = $&t_tx_clk_ps"
+echo "t_rxclk_rise_ps = $&t_rxclk_rise_ps"
+echo "t_rxclk_fall_ps = $&t_rxclk_fall_ps"
+echo "sr_a_v_per_ns = $&sr_a_v_per_ns"
+let vcm = (v(crx_p) + v(crx_n))/2
+meas tran vcm_avg avg vcm from=3n to=6n
+let v_cm_clk_mv = vcm_avg*1e3
+echo "v_cm_clk_mv = $&v_cm_clk_mv"
+meas tran qcl integ i(vsup_cl) from=3n to=6n
+meas tran qck integ i(vsup_ck) from=3n to=6n
+meas tran qcb integ i(vsup_cb) from=3n to=6n
+let e_cl_fj = -qcl*vdd_v/3*1e15
+let e_ck_fj = -qck*vdd_v/3*1e15
+let e_cb_fj = -qcb*vdd_v/3*1e15
+echo "e_cl_fj = $&e_cl_fj"
+echo "e_ck_fj = $&e_ck_fj"
+echo "e_cb_fj = $&e_cb_fj"
+rusage time
+echo "model_clk_done = 1"
+.endc
+.end

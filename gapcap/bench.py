@@ -1,0 +1,192 @@
+"""The `model` and `lane` command benches: one script serves both.
+
+    python -m gapcap.bench model                 # under signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)
+    python -m gapcap.bench lane
+    python -m gapcap.bench model --corner typical [--out DIR]    # design time, a locked corner
+
+Both start the same way, at the corner that signoff gives:
+    1. the block benches (gapcap.blocks.measure): transistor runs of the listed cells that fill
+       the link model's parameters (gapcap.params.ModelParams), written to params.json;
+    2. the logic's Verilator simulation, built from rtl/ in this run's folder (gapcap.training);
+    3. training by the logic on the link model (cocotb drives gapcap_ctrl; gapcap.cocotb_link).
+`model` trains both routes and prints
+    train_long_us, train_short_us   link time from reset release to an error-free done, in us;
+                                    a route that ends in a failure or runs out of cycles prints
+                                    the cycles it was given as time (and says so on stderr)
+    margin_ui                       the model's 1e-12 timing-margin estimate on the long route at
+                                    the trained codes (gapcap.margin), with its stated noise and
+                                    jitter (margin.txt in the run folder)
+`lane` trains the long route, then runs the transistor lane (gapcap.lane) with every code that
+the logic found (cs, gm, rl, both trims) and prints the lane's figures, the model's eye at the
+same codes, and
+    model_error_pct                 |model eye height - lane eye height| / lane eye height x 100
+Benches share no results and write no cache: each run measures, builds and trains for itself.
+A simulation that can't run exits non-zero; the figures are `name = number` lines on stdout.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import resource
+import sys
+import time
+from pathlib import Path
+
+from . import lane as lane_bench
+from . import spice
+from .simenv import SimEnv
+
+ROOT = spice.ROOT
+TRAIN_SEED = 1
+ROUTES = ("long", "short")
+
+
+def _say(msg: str) -> None:
+    """Progress on stderr, in words (signoff reads `name = number` on both streams)."""
+    print(f"bench: {msg}".replace("=", " is "), file=sys.stderr, flush=True)
+
+
+def measure_params(env: SimEnv) -> Path:
+    """The block benches at this corner; the parameters' file."""
+    from .blocks import measure
+
+    t0 = time.time()
+    params = measure(env)
+    path = env.run_dir / "params.json"
+    params.to_json(path)
+    _say(f"block benches done in {time.time() - t0:.0f} s wall")
+    return path
+
+
+def build_logic(env: SimEnv) -> Path:
+    from . import training
+
+    b = training.build(env.sub("logic_build"))
+    _say(f"Verilator build of the logic in {b['build_s']} s")
+    return Path(b["build_dir"])
+
+
+def train(env: SimEnv, build_dir: Path, params_json: Path, route: str) -> dict:
+    """Train one route on the model with the real logic; the result dict of gapcap.training."""
+    from . import training
+
+    out = env.sub(f"train_{route}") / "result.json"
+    r = training.run_case(build_dir, params_json, route, f"train_{route}", TRAIN_SEED, out)
+    _say(f"{route} route: {r['status']} after {r['cycles']} cycles, codes {r.get('codes')}")
+    return r
+
+
+def train_us(r: dict) -> float:
+    """Training time: reset release to done; a failed or unfinished training counts as the whole
+    time it was given (so the row fails and the time stays a true bound)."""
+    from . import training
+
+    if r["status"] == "done":
+        return float(r["train_us"])
+    return r.get("cycles", training.DEFAULT_MAX_CYCLES) * 8e-3
+
+
+def run_model(env: SimEnv) -> dict:
+    from . import margin, model
+    from .params import ModelParams
+
+    pj = measure_params(env)
+    build_dir = build_logic(env)
+    figs = {}
+    results = {}
+    for route in ROUTES:
+        r = train(env, build_dir, pj, route)
+        results[route] = r
+        figs[f"train_{route}_us"] = train_us(r)
+    params = ModelParams.from_json(pj)
+    r = results["long"]
+    if r["status"] != "done":
+        raise RuntimeError("the long route did not train, so the margin estimate has no codes to run")
+    c = r["codes"]
+    m = margin.margin_estimate(params, "long", (c["cs"], c["gm"], c["rl"]), (c["trim_e"], c["trim_o"]))
+    (env.run_dir / "margin.txt").write_text(m.describe() + "\n")
+    figs["margin_ui"] = m.margin_ui
+    figs["margin_at_sample_ui"] = m.margin_at_sample_ui
+    (env.run_dir / "training.json").write_text(json.dumps(results, indent=1) + "\n")
+    return figs
+
+
+def run_lane(env: SimEnv, n_words: int | None = None) -> dict:
+    from . import model
+    from .params import ModelParams
+
+    pj = measure_params(env)
+    build_dir = build_logic(env)
+    r = train(env, build_dir, pj, "long")
+    if r["status"] != "done":
+        raise RuntimeError(f"the long route did not train on the model ({r['status']}: "
+                           f"{r.get('reason')}): the lane has no trained codes to run")
+    c = r["codes"]
+    setup = lane_bench.LaneSetup(route="long", cs_code=c["cs"], gm_code=c["gm"], rl_code=c["rl"],
+                                 trim_e_code=c["trim_e"], trim_o_code=c["trim_o"])
+    if n_words:
+        setup.n_words = n_words
+    lane_dir = env.sub("lane")
+    text, info = lane_bench.deck(setup, str(env.header), str(env.netlist))
+    c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run_deck(text, lane_dir, name="lane", done="lane_done")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
+    figs = lane_bench.analyse(setup, lane_dir, info, env.vdd_v)
+    figs["cpu_s_per_bit"] = cpu / (8 * setup.n_words)
+    params = ModelParams.from_json(pj)
+    me = model.model_eye(params, "long", (c["cs"], c["gm"], c["rl"]), n_words=setup.n_words,
+                         skip_words=setup.skip_words)
+    figs["model_eye_mv"] = me.height_mv
+    figs["model_eye_ui"] = me.width_ui
+    figs["model_error_pct"] = abs(me.height_mv - figs["eye_mv"]) / figs["eye_mv"] * 100.0
+    for k in ("cs", "gm", "rl", "trim_e", "trim_o"):
+        figs[f"code_{k}"] = c[k]
+    figs["train_long_us"] = train_us(r)
+    return figs
+
+
+LANE_FIGURES = ("errors", "bits", "eye_mv", "eye_ui", "energy_pj", "cpu_s_per_bit", "model_eye_mv",
+                "model_eye_ui", "model_error_pct", "train_long_us",
+                "code_cs", "code_gm", "code_rl", "code_trim_e", "code_trim_o")
+MODEL_FIGURES = ("train_long_us", "train_short_us", "margin_ui", "margin_at_sample_ui")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="the model and lane command benches")
+    ap.add_argument("which", choices=["model", "lane"])
+    ap.add_argument("--corner", default=None, help="design-time run at a locked corner")
+    ap.add_argument("--out", default=None)
+    ap.add_argument("--words", type=int, default=None, help="lane: words sent (design time)")
+    a = ap.parse_args(argv)
+    try:
+        if a.corner is None:
+            env = SimEnv.from_signoff()
+        else:
+            out = Path(a.out) if a.out else ROOT / "build" / "bench" / f"{a.which}_{a.corner}"
+            env = SimEnv.design_time(a.corner, out)
+    except (KeyError, FileNotFoundError, ValueError) as err:
+        print(f"bench: {err}; give --corner for a design-time run", file=sys.stderr)
+        return 2
+    w0 = time.time()
+    try:
+        figs = run_model(env) if a.which == "model" else run_lane(env, a.words)
+    except Exception as err:  # any failure to simulate, build or train is a failed bench
+        print(f"bench {a.which}: {type(err).__name__}: {err}".replace("=", " is "), file=sys.stderr)
+        return 1
+    names = MODEL_FIGURES if a.which == "model" else LANE_FIGURES
+    with open(env.run_dir / f"{a.which}_figures.txt", "w") as fh:
+        for k, v in figs.items():
+            fh.write(f"{k} = {v:.6g}\n")
+    for k in names:
+        v = figs[k]
+        if not math.isfinite(v):
+            print(f"bench {a.which}: figure {k} is not finite", file=sys.stderr)
+            return 1
+        print(f"{k} = {v:.6g}")
+    _say(f"{a.which} done in {time.time() - w0:.0f} s wall")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+"""Design-time entry of the block benches: `python -m gapcap.blocks --corner typical --out DIR`.
+
+Writes the design-time header and netlist for the locked corner into DIR (SimEnv.design_time),
+runs every block bench there and writes DIR/params.json (a checked ModelParams) and
+DIR/blocks_figures.json (every deck's figures and CPU seconds). --own-only runs this package's three
+decks alone (no slicer, no params.json): the fields they give are printed, nothing is checked whole.
+A failed simulation or a missing figure exits non-zero.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .. import codes, spice
+from ..simenv import SimEnv
+from . import measure, measure_own, summary_lines
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="typical")
+    ap.add_argument("--out", default=None, help="run folder (default build/blocks/<corner>)")
+    ap.add_argument("--route", default="long", choices=sorted(codes.PRESETS))
+    ap.add_argument("--own-only", action="store_true", help="skip the slicer; write no params.json")
+    a = ap.parse_args(argv)
+    out = Path(a.out) if a.out else spice.ROOT / "build" / "blocks" / a.corner
+    env = SimEnv.design_time(a.corner, out)
+    route = codes.PRESETS[a.route]
+    if a.own_only:
+        p, runs = measure_own(env, route)
+    else:
+        p = measure(env, route=route)
+        p.to_json(Path(env.run_dir) / "params.json")
+        runs = []
+    for line in summary_lines(p):
+        print(line)
+    for r in runs:
+        print(f"cpu_s_{r.name} = {r.cpu_s:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

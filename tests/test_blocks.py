@@ -1,0 +1,267 @@
+"""Known-answer tests of the block benches' measurement code (gapcap.blocks) on plain-element stand-ins.
+
+The decks in benches/model_*.sp run here unchanged, on tests/cases/blocks_standin_cells.spice: each
+cell a deck instantiates is a plain-element stand-in with a known answer (a known capacitor read as
+Cs, C_tx, C_pad, c_rx; a known conductance read as G and RL; known delays read as delays; a known
+resistor's noise). No kit is needed; ngspice is. The slicer's fields come from a stand-in function
+here (STANDIN_SLICER), never from these benches.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import pytest
+
+from gapcap import codes, spice
+from gapcap.blocks import SLICER_FIELDS, apply_slicer, clock, driver, measure, rx
+from gapcap.blocks.deck import BenchError, BenchRun, run_bench, set_params
+from gapcap.params import ModelParams
+from gapcap.simenv import SimEnv
+
+CASES = Path(__file__).parent / "cases"
+CELLS = CASES / "blocks_standin_cells.spice"
+VDD = 1.8
+K_B = 1.380649e-23
+T_K = 300.15  # ngspice's 27 C
+# the stand-ins' values (tests/cases/blocks_standin_cells.spice)
+CU_F, GU_S, CTX_F, R_CS_OHM = 24e-15, 1e-6, 210e-15, 200.0
+TAU_CD_S, T_RAMP_S, TD_MUX_S = 1e3 * 20e-15, 30e-12, 70e-12
+CE0_F, CE1_F, CM_F = 50e-15, 5e-15, 20e-15
+GU_RL_S, VTH_V, CRX_F, RLEAK_OHM = 16e-6, 1.116, 40e-15, 1e12
+CPAD_F, RPAD_OHM, CIN_CLKRX_F = 120e-15, 2.5, 13e-15
+TD_RX_S, TDR_S, TDF_S = 150e-12, 60e-12, 120e-12
+R_A_OHM, C_A_F = 100.0, 10e-15
+LEVELS = {"model_tx": ("channel",), "model_rx": (), "model_clk": ("channel",)}
+
+
+def ramp_rc(t_s: float) -> float:
+    """A 0..1 ramp of T_RAMP_S from t = 0 through the stand-in capdrv's RC (tau = TAU_CD_S), at t."""
+    tau, tr = TAU_CD_S, T_RAMP_S
+    if t_s <= tr:
+        return (t_s - tau * (1 - math.exp(-t_s / tau))) / tr
+    return 1 - tau / tr * (math.exp(tr / tau) - 1) * math.exp(-t_s / tau)
+
+
+def ramp_rc_time(level: float) -> float:
+    """When ramp_rc reaches level (bisection; ramp_rc rises monotonically)."""
+    lo, hi = 0.0, 20 * TAU_CD_S + T_RAMP_S
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if ramp_rc(mid) < level else (lo, mid)
+    return (lo + hi) / 2
+
+
+TD_CD_S = ramp_rc_time(0.5) - T_RAMP_S / 2          # the RC's 50 % delay after the ramp's 50 % point
+T_EDGE_CD_S = ramp_rc_time(0.9) - ramp_rc_time(0.1)  # its 10-90 % edge
+
+
+def standin_env(tmp_path: Path) -> SimEnv:
+    header = tmp_path / "header.spice"
+    header.write_text("* stand-in header: no kit\n.param vdd=1.8\n.temp 27\n")
+    return SimEnv(header.resolve(), CELLS.resolve(), tmp_path.resolve(), "standin", VDD, 27.0, False)
+
+
+def standin_slicer(env, v_cm_data_v, v_cm_idle_v) -> dict:
+    """STANDIN_SLICER: typed-in slicer fields for these tests only (the slicer's benches are elsewhere)."""
+    assert 0.5 < v_cm_idle_v < 1.5 and 0.5 < v_cm_data_v < 1.5, "the line's common modes reach the slicer"
+    return {"trim_data_mv": [float(k) for k in range(64)], "trim_idle_mv": [float(k) for k in range(64)],
+            "t_sample_offset_s": 30e-12, "t_clk_q_s": 200e-12, "clk_q_overdrive_mv": 10.0,
+            "hysteresis_mv": 0.5, "c_in_slicer_f": 6.7e-15, "v_noise_slicer_rms_v": 0.5e-3}
+
+
+@pytest.fixture(scope="module")
+def params(tmp_path_factory) -> ModelParams:
+    """One run of every deck on the stand-ins, through measure() (the same path as the command benches)."""
+    env = standin_env(tmp_path_factory.mktemp("blocks"))
+    return measure(env, slicer=standin_slicer, levels=LEVELS)
+
+
+def close(got, want, rel, what):
+    assert math.isclose(got, want, rel_tol=rel), f"{what}: got {got:.6g}, expected {want:.6g} (+-{rel:.1%})"
+
+
+def test_cs_on_reads_the_known_capacitor(params):
+    """Cs_on[k] is the stand-in's k x 24 fF (charge into the held pin per volt of plate move), every code."""
+    for k, c in enumerate(params.cs_on_f):
+        assert abs(c - k * CU_F) < 0.005 * CU_F * max(k, 1), f"Cs_on[{k}] = {c:.4g} F, expected {k * CU_F:.4g} F"
+
+
+def test_g_reads_the_known_conductance(params):
+    """G[g] is the stand-in's g x 1 uS (DC current, data high minus low, over vdd), every code."""
+    for g, x in enumerate(params.g_s):
+        assert abs(x - g * GU_S) < 0.002 * GU_S * max(g, 1), f"G[{g}] = {x:.4g} S, expected {g * GU_S:.4g} S"
+
+
+def test_c_tx_reads_every_unit_on_the_pin(params):
+    """C_tx is the pin's 210 fF plus the 15 Cs units (24 fF each, behind the stand-in's 200 ohm) at 1 GHz."""
+    wrc = 2 * math.pi * 1e9 * R_CS_OHM * 15 * CU_F
+    close(params.c_tx_f, CTX_F + 15 * CU_F / (1 + wrc ** 2), 0.01, "C_tx")
+
+
+def test_tx_delays_and_edges_read_the_known_delays(params):
+    """t_tx_data = mux 70 ps + the plates' RC delay; t_tx_clk = the RC delay; edges: the RC's 10-90 %."""
+    assert 10e-12 < TD_CD_S < 30e-12 and 30e-12 < T_EDGE_CD_S < 60e-12, "stand-in RC figures out of range"
+    assert abs(params.t_tx_data_s - (TD_MUX_S + TD_CD_S)) < 2e-12, \
+        f"t_tx_data = {params.t_tx_data_s:.4g} s, expected {TD_MUX_S + TD_CD_S:.4g} s"
+    assert abs(params.t_tx_clk_s - TD_CD_S) < 2e-12, f"t_tx_clk = {params.t_tx_clk_s:.4g} s, expected {TD_CD_S:.4g} s"
+    for name in ("t_bot_rise_s", "t_bot_fall_s"):
+        close(getattr(params, name), T_EDGE_CD_S, 0.05, name)
+
+
+def test_energy_per_transition_reads_the_known_supply_charge(params):
+    """e_tx[k] = (50 fF + k x 5 fF) vdd^2 (driver) + 20 fF vdd^2 (4:1 stage), and the slope over the codes."""
+    e = params.e_tx_transition_j
+    for k in (0, 7, 15):
+        close(e[k], (CE0_F + CE1_F * k + CM_F) * VDD ** 2, 0.02, f"e_tx_transition[{k}]")
+    close(e[15] - e[0], 15 * CE1_F * VDD ** 2, 0.02, "e_tx_transition[15] - [0]")
+
+
+def test_rl_reads_the_known_conductance(params):
+    """RL[r] = 1/(r x 16 uS + 1/1 TOhm) for r = 1..7; code 0 (the leak alone) becomes inf."""
+    assert math.isinf(params.rl_ohm[0]), f"rl code 0 should read as no DC path, got {params.rl_ohm[0]}"
+    for r in range(1, 8):
+        close(params.rl_ohm[r], 1 / (r * GU_RL_S + 1 / RLEAK_OHM), 0.002, f"RL[{r}]")
+
+
+def test_rx_capacitances_and_pad_read_the_known_elements(params):
+    """c_rx 40 fF, c_pad 120 fF, r_pad 2.5 ohm, clkrx input 13 fF (all at 1 GHz)."""
+    close(params.c_rx_f, CRX_F, 0.01, "c_rx")
+    close(params.c_pad_f, CPAD_F, 0.01, "c_pad")
+    close(params.r_pad_ohm, RPAD_OHM, 0.01, "r_pad")
+    close(params.c_clkrx_in_f, CIN_CLKRX_F, 0.01, "c_clkrx_in")
+
+
+def test_line_levels_read_the_known_thevenin(params):
+    """Idle: rxterm's 1.116 V; clock running: each side's mean (G vdd/2 + g vth)/(G + g), G = 6 x 1 uS."""
+    close(params.v_line_idle_v, VTH_V, 0.002, "v_line_idle")
+    g_tx, g_rl = 6 * GU_S, 4 * GU_RL_S
+    close(params.v_line_data_v, (g_tx * VDD / 2 + g_rl * VTH_V) / (g_tx + g_rl), 0.005, "v_line_data")
+
+
+def test_clock_path_delays_read_the_known_delays_per_edge(params):
+    """Rising: clkrx 150 ps + ck path 60 ps; falling: clkrx 150 ps + ck_b path 120 ps (a swapped edge is 60 ps off;
+    the stand-ins' ideal lines, rel = 10, move a crossing by a few ps)."""
+    for name, want in (("t_rxclk_rise_s", TD_RX_S + TDR_S), ("t_rxclk_fall_s", TD_RX_S + TDF_S)):
+        got = getattr(params, name)
+        assert abs(got - want) < 6e-12, f"{name} = {got:.4g} s, expected {want:.4g} s"
+
+
+def test_jitter_reads_a_known_resistor_noise_over_a_known_slew(params):
+    """t_rj = sqrt(2 x 4kTR fc [atan(f/fc)] over the band) / (2 pi 1 GHz x 1 V), R = 100 ohm, C = 10 fF a side."""
+    fc = 1 / (2 * math.pi * R_A_OHM * C_A_F)
+    band = math.atan(driver.NOISE_F_HI_HZ / fc) - math.atan(driver.NOISE_F_LO_HZ / fc)
+    vn = math.sqrt(2 * 4 * K_B * T_K * R_A_OHM * fc * band)
+    close(params.t_rj_rms_s, vn / (2 * math.pi * 1e9 * 1.0), 0.02, "t_rj_rms")
+
+
+def test_whole_params_are_checked_and_sourced(params):
+    """measure() returns a ModelParams that passes check(), each of these fields naming its deck and corner."""
+    params.check()
+    assert params.source["cs_on_f"].startswith("model_tx (benches/model_tx.sp), standin"), params.source["cs_on_f"]
+    assert params.source["rl_ohm"].startswith("model_rx"), params.source["rl_ohm"]
+    assert params.source["t_rj_rms_s"].startswith("model_clk"), params.source["t_rj_rms_s"]
+    assert params.noise_band_hz == driver.NOISE_F_HI_HZ, f"noise band {params.noise_band_hz}"
+
+
+# --- missing, garbled or implausible input: a clear error -----------------------------------------
+
+def run_of(figures: dict, name="model_tx") -> BenchRun:
+    return BenchRun(name, "standin", figures, 0.0, Path("/nonexistent"))
+
+
+def test_missing_figure_names_the_deck():
+    """A figure the deck did not print is a BenchError naming the deck and the figure."""
+    with pytest.raises(BenchError, match=r"model_rx: the deck printed no 'c_rx_ff"):
+        run_of({"c_pad_ff": 1.0}, "model_rx").get("c_rx_ff")
+
+
+def test_garbled_figure_line_is_not_read():
+    """A garbled `name = number` line gives no figure, so reading it fails (it is never a zero)."""
+    figs = spice.figures("c_tx_ff = 25x5.4\nt_tx_data_ps = nan\nc_pad_ff = 150\n")
+    assert "c_tx_ff" not in figs and "t_tx_data_ps" not in figs, f"garbled lines were parsed: {figs}"
+    with pytest.raises(BenchError, match="c_tx_ff"):
+        run_of(figs).get("c_tx_ff")
+
+
+def test_non_monotonic_cs_is_an_error():
+    """Cs_on that falls between two codes (a wrong bit order) is refused."""
+    q = {f"cs_on_ff_{k}": 16.2 * k for k in range(16)}
+    q["cs_on_ff_8"], q["cs_on_ff_7"] = q["cs_on_ff_7"], q["cs_on_ff_8"]
+    with pytest.raises(BenchError, match="not positive and increasing"):
+        driver.cs_on_f(run_of({**q, "bot_swing_min_v": 1.8}), VDD)
+
+
+def test_bottom_plate_swing_must_be_rail_to_rail():
+    """A plate move that is not about vdd (a plate that did not move, a wrong node) is refused."""
+    q = {f"cs_on_ff_{k}": 16.2 * k for k in range(16)}
+    with pytest.raises(BenchError, match="bot_swing_min_v"):
+        driver.cs_on_f(run_of({**q, "bot_swing_min_v": 0.02}), VDD)
+
+
+def test_rl_code_0_with_a_dc_path_is_an_error():
+    """rl code 0 must leave no DC path; a reading of 50 kOhm there is refused."""
+    r = {f"rl_kohm_{k}": 63.6 / max(k, 1) for k in range(8)}
+    r["rl_kohm_0"] = 50.0
+    with pytest.raises(BenchError, match="rl code 0"):
+        rx.rl_ohm(run_of(r, "model_rx"))
+
+
+def test_rl_in_the_wrong_order_is_an_error():
+    """RL must fall with the code (units add in parallel); a rising table (a swapped code) is refused."""
+    r = {f"rl_kohm_{k}": 10.0 * k for k in range(1, 8)}
+    r["rl_kohm_0"] = 1e9
+    with pytest.raises(BenchError, match="not positive and falling"):
+        rx.rl_ohm(run_of(r, "model_rx"))
+
+
+def test_negative_delay_is_an_error():
+    """A delay that came out negative (the wrong edge found) is refused, never used."""
+    figs = {"t_tx_clk_ps": -12.0, "t_rxclk_rise_ps": 250.0, "t_rxclk_fall_ps": 270.0,
+            "vn_a_uv": 3000.0, "sr_a_v_per_ns": 16.0, "v_cm_clk_mv": 1100.0}
+    with pytest.raises(BenchError, match="t_tx_clk_ps"):
+        clock.fields_from_run(run_of(figs, "model_clk"), VDD)
+
+
+def test_set_params_refuses_an_unknown_parameter():
+    """Setting a parameter the deck body does not declare is an error, not a silent no-op."""
+    body = "* t\n.param cs_code=12 gm_code=6\n"
+    assert "cs_code=9 gm_code=6" in set_params(body, {"cs_code": 9}), "cs_code was not rewritten"
+    with pytest.raises(BenchError, match="rl_code"):
+        set_params(body, {"rl_code": 3})
+
+
+def test_deck_without_its_last_line_fails(tmp_path):
+    """A deck that ends without `<name>_done = 1` (cut short) is a failed run, not a partial result."""
+    (tmp_path / "model_cut.sp").write_text("* model_cut -- a deck cut short\nr1 a 0 1k\nv1 a 0 1\n"
+                                           ".control\nop\necho \"x_ff = 1\"\n.endc\n.end\n")
+    env = standin_env(tmp_path)
+    with pytest.raises(spice.SimulationError, match="model_cut_done"):
+        run_bench(env, "model_cut", body_dir=tmp_path)
+
+
+def test_missing_deck_body_is_an_error(tmp_path):
+    """A deck body that is not there is a clear error naming the file."""
+    with pytest.raises(BenchError, match="model_none.sp"):
+        run_bench(standin_env(tmp_path), "model_none", body_dir=tmp_path)
+
+
+def test_slicer_result_must_carry_every_slicer_field():
+    """measure_slicer's dict must hold every slicer field and no unknown name."""
+    p = ModelParams(corner="standin", vdd_v=VDD, temp_c=27.0)
+    good = standin_slicer(None, 1.1, 1.12)
+    bad = dict(good)
+    del bad["hysteresis_mv"]
+    with pytest.raises(BenchError, match="hysteresis_mv"):
+        apply_slicer(p, bad, "standin")
+    with pytest.raises(BenchError, match="no_such_field"):
+        apply_slicer(p, {**good, "no_such_field": 1.0}, "standin")
+    apply_slicer(p, good, "standin")
+    assert set(SLICER_FIELDS) <= set(p.source), f"slicer fields without a source: {p.source}"
+
+
+def test_route_without_an_enabled_segment_is_refused():
+    """A cs code of 0 moves no bottom plate, so the decks' edge readings have nothing to read."""
+    with pytest.raises(BenchError, match="enables no Cs segment"):
+        driver.deck_values(codes.RouteCodes("x", 8.0, 0, 6, 4))
+    assert driver.bot_seg(12) == 3 and driver.bot_seg(6) == 2 and driver.bot_seg(1) == 0, "wrong plate"
