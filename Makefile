@@ -5,7 +5,7 @@ PY := .venv/bin/python
 SYS_PY ?= python3
 
 .DEFAULT_GOAL := help
-.PHONY: help setup lane test unit signoff pending bench channel plots clean
+.PHONY: help setup lane model logic lint params-typical plots-model test unit signoff pending bench channel plots clean
 
 help: ## list the targets
 	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-10s %s\n", $$1, $$2}'
@@ -21,7 +21,26 @@ setup: .venv/done ## make the Python venv (.venv) with the packages in requireme
 lane: setup ## run the transistor lane at CORNER (default typical) under signoff and print its figures
 	signoff sim signoff/gapcap.toml lane --corner $(CORNER) --samples 0
 
-unit: setup ## the unit tests (measurement code, channel)
+model: setup ## block benches, link model and training of both routes by the logic at CORNER, under signoff
+	signoff sim signoff/gapcap.toml model --corner $(CORNER) --samples 0
+
+logic: setup ## the logic bench: training cases (cocotb on Verilator) on the link model, Icarus reset test; PARAMS=, MODEL= to change
+	$(PY) -m gapcap.logic_bench --out build/logic/bench $(if $(PARAMS),--params $(PARAMS)) $(if $(MODEL),--model $(MODEL))
+
+lint: ## lint the logic (Verilator -Wall) and check that Yosys synthesises it without latches
+	verilator --lint-only -Wall --top-module gapcap_ctrl rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv --top gapcap_ctrl; synth -top gapcap_ctrl; check -assert; select -assert-none t:\$$dlatch* t:\$$_DLATCH*"
+
+params-typical: setup ## regenerate tests/cases/model_params_typical.json (the logic bench's model) from the block benches at typical
+	$(PY) -m gapcap.blocks --corner typical --out build/blocks/typical --params tests/cases/model_params_typical.json
+
+plots-model: setup ## docs/training_long.png and docs/bathtub_long.png from a design-time model run at typical
+	$(PY) -m gapcap.bench model --corner typical --out build/bench/model_typical
+	$(PY) -m gapcap.plots training build/bench/model_typical/train_long/result.json docs/training_long.png
+	$(PY) -m gapcap.margin --params build/bench/model_typical/params.json --route long --png docs/bathtub_long.png \
+	  $$($(PY) -c "import json; c=json.load(open('build/bench/model_typical/train_long/result.json'))['codes']; print('--cs', c['cs'], '--gm', c['gm'], '--rl', c['rl'])")
+
+unit: setup ## the unit tests (measurement code, channel, model, blocks' readings, logic)
 	$(PY) -m pytest -q tests
 
 pending: ## print the pending list: every row not met and every part not built yet

@@ -33,6 +33,7 @@ import sys
 import time
 from pathlib import Path
 
+from . import codes
 from . import lane as lane_bench
 from . import spice
 from .simenv import SimEnv
@@ -101,9 +102,14 @@ def run_model(env: SimEnv) -> dict:
         figs[f"train_{route}_us"] = train_us(r)
     params = ModelParams.from_json(pj)
     r = results["long"]
-    if r["status"] != "done":
-        raise RuntimeError("the long route did not train, so the margin estimate has no codes to run")
-    c = r["codes"]
+    if r["status"] == "done":
+        c = r["codes"]
+    else:
+        # no trained codes: the estimate is made at the route's preset codes, and says so
+        pre = codes.PRESETS["long"]
+        c = {"cs": pre.cs_code, "gm": pre.gm_code, "rl": pre.rl_code,
+             "trim_e": codes.TRIM_MID, "trim_o": codes.TRIM_MID}
+        _say("the long route did not train: the margin estimate below is at its preset codes")
     m = margin.margin_estimate(params, "long", (c["cs"], c["gm"], c["rl"]), (c["trim_e"], c["trim_o"]))
     (env.run_dir / "margin.txt").write_text(m.describe() + "\n")
     figs["margin_ui"] = m.margin_ui

@@ -466,8 +466,14 @@ def cursors(grid: Grid, y: np.ndarray, tau_s: float, ref: np.ndarray | None = No
 
 
 def pulse_set(params: ModelParams, route, cs: int, gm: int, rl: int,
-              grid: Grid = GRID) -> PulseSet:
-    """Pulses and sampling instants of one code set (equations 5-7)."""
+              grid: Grid = GRID, t_mid_ref_s: float | None = None) -> PulseSet:
+    """Pulses and sampling instants of one code set (equations 5-7).
+
+    t_mid_ref_s: the main-lobe centre that numbers the bits (which bit a sampling instant
+    decides). None takes this code set's own main lobe. A link model that changes codes passes
+    the centre of one reference code set, so the bit a clock edge decides depends on the timing
+    alone and not on the code: a weak code (cs = 0, a Gm-only driver whose response peaks many
+    UIs late) then decides the same bit with the little it passes, as the silicon would."""
     route = route_of(route)
     cs = _check_code("cs", cs, N_CS)
     gm = _check_code("gm", gm, N_GM)
@@ -479,7 +485,12 @@ def pulse_set(params: ModelParams, route, cs: int, gm: int, rl: int,
     p = synthesis_v(grid, h_vic, T_UI_S, te, pulse_centre_s(params.t_tx_data_s), half_vdd)
     x = synthesis_v(grid, h_x, T_UI_S, te, pulse_centre_s(T_AGG_DELAY_S + params.t_tx_clk_s), half_vdd)
     t = grid.t_s
-    t_mid = main_lobe_mid_s(t, p)
+    if t_mid_ref_s is None:
+        t_mid = main_lobe_mid_s(t, p)
+    else:
+        if not np.max(p) > 0:
+            raise NoSignal("the pulse response has no positive peak: the link passes no signal")
+        t_mid = float(t_mid_ref_s)
     t_cr, t_cf = clock_crossings_s(params, route, cs, gm, rl)
     # sampling instants: line crossing + clock path + the slicer's own offset, reduced to the UI
     tau_e = reduce_to_ui(t_cr + params.t_rxclk_rise_s + params.t_sample_offset_s, t_mid)
@@ -646,7 +657,8 @@ class LinkModel:
             pkey = (cs, gm, rl)
             if pkey not in self._pulses:
                 try:
-                    self._pulses[pkey] = pulse_set(self.params, self.route, cs, gm, rl)
+                    self._pulses[pkey] = pulse_set(self.params, self.route, cs, gm, rl,
+                                                   t_mid_ref_s=self._t_mid_ref())
                 except NoSignal as err:
                     # e.g. cs = gm = 0: nothing reaches the slicers; they decide on noise alone
                     self._pulses[pkey] = err
@@ -672,6 +684,16 @@ class LinkModel:
                 entry[name] = (c[::-1].copy(), n_pre, xr, k, tau)
             self._sets[key] = entry
         return self._sets[key]
+
+    def _t_mid_ref(self) -> float:
+        """The main-lobe centre of the route's preset codes (gapcap.codes), or of the strongest
+        code set (cs 15, gm 7, rl 4) for a route with no preset: it numbers the bits for every
+        code set (see pulse_set)."""
+        if getattr(self, "_t_ref", None) is None:
+            pre = codes_mod.PRESETS.get(self.route.name)
+            c = (pre.cs_code, pre.gm_code, pre.rl_code) if pre is not None else (N_CS - 1, N_GM - 1, 4)
+            self._t_ref = pulse_set(self.params, self.route, *c).t_mid_s
+        return self._t_ref
 
     def _grow(self, n: int) -> None:
         while self._n0 + n > self._cap:

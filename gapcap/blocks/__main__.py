@@ -4,7 +4,9 @@ Writes the design-time header and netlist for the locked corner into DIR (SimEnv
 runs every block bench there and writes DIR/params.json (a checked ModelParams) and
 DIR/blocks_figures.json (every deck's figures and CPU seconds). --own-only runs this package's three
 decks alone (no slicer, no params.json): the fields they give are printed, nothing is checked whole.
-A failed simulation or a missing figure exits non-zero.
+--params FILE also writes the checked parameters to FILE, with a `source` entry "generated"
+naming this command (tests/cases/model_params_typical.json, the logic bench's fixed model, is
+made so by `make params-typical`). A failed simulation or a missing figure exits non-zero.
 """
 from __future__ import annotations
 
@@ -23,6 +25,7 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default=None, help="run folder (default build/blocks/<corner>)")
     ap.add_argument("--route", default="long", choices=sorted(codes.PRESETS))
     ap.add_argument("--own-only", action="store_true", help="skip the slicer; write no params.json")
+    ap.add_argument("--params", default=None, help="also write the parameters here, marked as generated")
     a = ap.parse_args(argv)
     out = Path(a.out) if a.out else spice.ROOT / "build" / "blocks" / a.corner
     env = SimEnv.design_time(a.corner, out)
@@ -33,6 +36,11 @@ def main(argv=None) -> int:
         p = measure(env, route=route)
         p.to_json(Path(env.run_dir) / "params.json")
         runs = []
+        if a.params:
+            p.source["generated"] = (f"by `python -m gapcap.blocks --corner {a.corner} --route {a.route}"
+                                     f" --params FILE` (design-time header of the locked corner, the"
+                                     f" schematic cells of spice/); do not edit by hand")
+            p.to_json(Path(a.params))
     for line in summary_lines(p):
         print(line)
     for r in runs:
