@@ -23,8 +23,19 @@ deser1to4 bench: two deserialisers on one div4, words, latency and timing margin
 *      Runs 2 and 3 check 5 words per instance at the nominal alignment: zero wrong bits in both
 *      runs shows at least 100 ps of setup and of hold, for both instances, on the word-clock
 *      sampling (ck250 into the bit-clock domain) and on the data capture.
+*   The nominal run also prints master_float_change_*_mv: the flops' masters are dynamic, so it
+*   follows s1's master node while it floats (50 ps after ckn rising to 40 ps before ckd rising,
+*   0.5 ns less 90 ps) over 12 bit periods and prints the largest change, leakage and the
+*   coupling of its input's change (s0's output moves just after the master closes) together.
 * Good: bad_bits_* = 0 in every run, align_* the same in every run (runs 2 and 3 use run 1's),
-*   windows well above 100 ps.
+*   windows well above 100 ps, master_float_change_* a few % of the supply.
+* Last runs (python -m gapcap.runbench benches/deser1to4_tb.sp --corner C, the dynamic-master
+*   deserialiser of 164 devices; typical / slow / fast):
+*   energy per instance even 0.300 / 0.276 / 0.326 pJ/ns (odd 0.291 / 0.266 / 0.317; the static
+*     first cut: 0.35 / 0.32 / 0.38); word-clock windows even setup 269 / 174 / 325 ps, odd hold
+*     216 / 309 / 162 ps; s0 ck-to-q (even) 70 / 112 / 42 ps; alignment 23/23, 23/19, 23/23;
+*     wrong bits 0 in every run except slow late (even 11 of 20, as with the static first cut);
+*     largest master float change 54 / 61 / 44 mV (even).
 * Even bits: 111111100000010000011000010100011110010001011001110101001111101000011100010010011011010110111101
 * Odd bits:  100011010010111011100110010101011111110000001000001100001010001111001000101100111010100111110100
 
@@ -199,6 +210,26 @@ foreach inst e o
   meas tran t_s0 when v(xdes_$inst{}.s0_sb)=$vhs cross=1 td=$&t_sn
   let x = (t_s0 - t_sn)*1e12
   echo "flop_tcq_$inst{}_ps = $&x"
+  $ floating master: s1's master node (its input, s0's output, changes just after the master
+  $ closes) from 50 ps after ckn rising to 40 ps before ckd rising, the largest change of 12 periods
+  let dmax = 0
+  let k = 0
+  while k < 12
+    let t0 = 40n + k*1n
+    meas tran t_fc when v(xdes_$inst{}.ckn)=$vhs rise=1 td=$&t0
+    meas tran t_fo when v(xdes_$inst{}.ckd)=$vhs rise=1 td=$&t_fc
+    let t1 = t_fc + 50p
+    let t2 = t_fo - 40p
+    meas tran v_fa find v(xdes_$inst{}.s1_m) at=$&t1
+    meas tran v_fb find v(xdes_$inst{}.s1_m) at=$&t2
+    let dv = abs(v_fb - v_fa)
+    if dv > dmax
+      let dmax = dv
+    end
+    let k = k + 1
+  end
+  let x = dmax*1e3
+  echo "master_float_change_$inst{}_mv = $&x"
   $ word-clock window at r1: c250 rising (from ck250_b falling) against ckn rising
   meas tran t_w when v(xdes_$inst{}.c250)=$vhs rise=1 td=30n
   let t0 = t_w - 1n

@@ -21,13 +21,17 @@ What it measures (figures printed as `name = number`):
     energy_pj      supply energy per bit over whole words after start-up: vdd_tx (4:1 stage,
                    predriver, driver) + vdd_rx (load, slicers, deserialisers) + vdd_cb (the slicers'
                    clock buffers) + 1/16 of the clock lane (vdd_cl transmit, vdd_ck receive)
-    cpu_s_per_bit  ngspice's CPU time over the bits simulated
-The ngspice step (tmax) and tolerances are constants below. A failed simulation exits non-zero.
+    cpu_s_per_bit  ngspice's CPU time (user and system, netlist expansion included) over the bits
+                   sent; lane_figures.txt also keeps ngspice's statistics (`rusage all`: Newton
+                   iterations, time points, rejected points, load, factor and solve times)
+The ngspice step (tmax), tolerances, integration method and the drain time are constants below;
+only the vectors the analysis reads are saved. A failed simulation exits non-zero.
 """
 from __future__ import annotations
 
 import argparse
 import os
+import re
 import resource
 import sys
 import time
@@ -47,7 +51,12 @@ R_CLOCK_OHM = 50.0
 R_DATA_OHM = 200.0
 T_RST_S = 6e-9  # div4 held in reset while the received clock starts
 TMAX_S = 20e-12  # the transient's largest step: 1/25 UI; edges are refined by the truncation error control
-OPTIONS = "reltol=2e-3 abstol=1e-12 vntol=1e-6 method=gear"
+# Simulator settings (each one's effect is in the note "The lane bench's simulation cost"):
+# reltol 5e-3 and trapezoidal integration take Newton iterations and rejected time points off,
+# KLU cuts factor and solve 2.4 times, bypass skips evaluating devices whose terminals did not move.
+OPTIONS = "reltol=5e-3 abstol=1e-12 vntol=1e-6 method=trap klu bypass=1"
+SAVE_ONLY_READ = True  # save only the vectors analyse() reads (every node otherwise: 1.7 GB)
+T_DRAIN_S = 12e-9  # after the last word: serialiser, line and deserialisers (latency about 9 ns)
 # Included by the deck: the bench models (pad, channel) and the levels above the cells. The slicer's
 # trim DAC comes with the slicer cell (spice/slicer.spice includes spice/trimdac.spice).
 LEVELS = ["pad", "channel", "lane_tx", "clk_tx", "lane_rx", "clk_rx", "lane"]
@@ -142,7 +151,7 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
     sent = prbs.prbs7(n_bits, seed=setup.seed)
     w = prbs.to_words(sent, 8)
     t_sample0 = T_WORD_S  # word k is sampled by ser8to4 at ck250 rising, t = (k + 1) * 4 ns
-    t_stop = t_sample0 + setup.n_words * T_WORD_S + 16e-9  # drain: serialiser, line, deserialisers
+    t_stop = t_sample0 + setup.n_words * T_WORD_S + T_DRAIN_S
     lines = [f"* gapcap lane bench: PRBS7, {setup.route} route ({route.len_mm:g} mm), transistors",
              f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / ('benches/standin' if lv in standin else 'spice') / (lv + '.spice')}"
@@ -200,8 +209,11 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
     vecs_q = " ".join(f"v({n})" for n in qn) + " v(xlane.ck250r)"
     vecs_a = "v(xlane.rx_p) v(xlane.rx_n)"
     vecs_i = " ".join(f"i(v{s})" for s in SUPPLIES)
+    # keep only the vectors the analysis reads (ngspice keeps every node otherwise)
+    saves = qn + ["xlane.ck250r", "xlane.rx_p", "xlane.rx_n", "vdd_tx"] + [f"v{s}#branch" for s in SUPPLIES]
+    save = [f"save {' '.join(saves)}"] if SAVE_ONLY_READ else []
     lines += [f".tran 1p {t_stop * 1e9:.3f}n 0 {TMAX_S * 1e12:.1f}p", ".control",
-              "set num_threads=1", "run", "rusage time",
+              "set num_threads=1", *save, "run", "rusage all",
               f"wrdata lane_q.txt {vecs_q}", f"wrdata lane_rx.txt {vecs_a}",
               f"wrdata lane_i.txt {vecs_i}", f"wrdata lane_vdd.txt v(vdd_tx)",
               "echo lane_done = 1", ".endc", ".end"]
@@ -258,6 +270,25 @@ def analyse(setup: LaneSetup, run_dir: Path, info: dict, vdd: float) -> dict:
     return out
 
 
+_STATS = {"sim_iterations": "Transient iterations", "sim_timepoints": "Transient timepoints",
+          "sim_rejected": "Rejected timepoints", "sim_tran_s": "Transient analysis time",
+          "sim_load_s": "Transient load time", "sim_factor_s": "Transient factor time",
+          "sim_solve_s": "Transient solve time"}
+
+
+def sim_stats(log: str) -> dict:
+    """ngspice's transient statistics (`rusage all`) from a run's log: Newton iterations, time
+    points, rejected points, and the analysis, device-load, factor and solve times in seconds.
+    A statistic missing from the log raises SimulationError."""
+    out = {}
+    for key, label in _STATS.items():
+        m = re.search(rf"^{label} = ([-+0-9.eE]+)\s*$", log, re.M)
+        if not m:
+            raise spice.SimulationError(f"the lane log holds no '{label} = ...' line (rusage all)")
+        out[key] = float(m.group(1))
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="the lane bench (PRBS7 through the transistor lane)")
     ap.add_argument("--corner", default=None, help="design-time run at a locked corner")
@@ -271,7 +302,10 @@ def main(argv=None) -> int:
     if standin and a.corner is None:
         print("lane: --standin is for design-time bring-up and is refused under signoff", file=sys.stderr)
         return 2
-    setup = LaneSetup(route=a.route, n_words=a.words)
+    # the lane's latency is about 20 bits: a short design-time run (8 words) searches fewer lags so
+    # that its search window keeps at least align.MIN_SEARCH_BITS bits
+    setup = LaneSetup(route=a.route, n_words=a.words,
+                      max_lag_bits=min(LaneSetup.max_lag_bits, 4 * a.words))
     if a.corner is None:
         try:
             header = Path(os.environ["SIGNOFF_HEADER"])
@@ -303,17 +337,23 @@ def main(argv=None) -> int:
             print(f"lane: {p} is missing", file=sys.stderr)
             return 2
     text, info = deck(setup, str(header), str(netlist), standin)
-    c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     w0 = time.time()
     try:
-        spice.run_deck(text, run_dir, name="lane", done="lane_done")
+        log = spice.run_deck(text, run_dir, name="lane", done="lane_done")
         figs = analyse(setup, run_dir, info, vdd)
+        figs.update(sim_stats(log))
     except (spice.SimulationError, ValueError) as err:
         print(f"lane: {err}", file=sys.stderr)
         return 1
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # ngspice's whole CPU time (user and system; netlist expansion included) over the bits sent
+    cpu = (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)
+    figs["cpu_s"] = cpu
     figs["cpu_s_per_bit"] = cpu / (8 * setup.n_words)
-    print(f"lane: wall {time.time() - w0:.0f} s, cpu {cpu:.0f} s", file=sys.stderr)
+    print(f"lane: wall {time.time() - w0:.0f} s, cpu {cpu:.0f} s, {figs['sim_iterations']:.0f} Newton "
+          f"iterations, {figs['sim_timepoints']:.0f} time points ({figs['sim_rejected']:.0f} rejected)",
+          file=sys.stderr)
     for k in ("errors", "bits", "eye_mv", "eye_ui", "energy_pj", "cpu_s_per_bit"):
         print(f"{k} = {figs[k]:.6g}")
     with open(run_dir / "lane_figures.txt", "w") as fh:

@@ -5,10 +5,23 @@
 *   phases alone: it takes its own slicer's 1 GHz clock for the bit-rate capture (even
 *   instance: ck, odd instance: ck_b) and ck250/ck250_b for the word.
 * Topology:
-*   Local bit clock: ck -> ck_i -> ckd (ck delayed) -> ckn (not ck). All flops are static
-*     master-slave transmission-gate flops capturing on ckn rising, i.e. after the falling edge
-*     of the slicer's clock: mid-way through the slicer output's 1 ns hold (its q changes 100 to
-*     200 ps after the clock's rising edge).
+*   Local bit clock: ck -> ck_i -> ckd (ck delayed) -> ckn (not ck). All flops are master-slave
+*     transmission-gate flops capturing on ckn rising, i.e. after the falling edge of the
+*     slicer's clock: mid-way through the slicer output's 1 ns hold (its q changes 100 to 200 ps
+*     after the clock's rising edge). Each flop's master latch is dynamic (no feedback): its
+*     node floats only while ck is low, 0.5 ns of every bit period, and is written again in every
+*     period, since the forwarded clock runs whenever the link does. Each slave latch is static
+*     (clocked feedback). With the clock stopped high every flop holds; with the clock running,
+*     the word register holds each word for its 4 ns by rewriting it through the load mux.
+*   Why dynamic masters: the static first cut carried 204 devices and put 80 clocked gates on
+*     the 1 GHz local clock; dropping the ten masters' feedback (an inverter and a clocked
+*     transmission gate each) leaves 164 devices and 60 clocked gates, and cuts the block's
+*     energy by 14 % at typical (0.35 to 0.30 pJ/ns) with the same alignment and word-clock
+*     windows within 17 ps at every corner (bench figures below). The cost: a master node that
+*     floats for 0.5 ns (the bench's largest change of one while floating, leakage and the
+*     coupling of its input's change together: 54 / 61 / 44 mV at typical / slow / fast, 2 to
+*     4 % of the supply), and a clock stopped low would lose the bits in flight, which the link
+*     does not need.
 *   Data: d -> inverter -> four-bit shift register s0..s3 (s0 the newest bit, s3 the oldest;
 *     the register holds the bits' complements).
 *   Word clock: ck250_b -> inverter (c250, ck250's polarity) -> flop r1 -> flop r2, all on the
@@ -24,33 +37,36 @@
 * Ports: d: CMOS from the slicer's SR latch (q); ck: CMOS 1 GHz, the slicer's own clock;
 *   ck250, ck250_b: CMOS 250 MHz from div4; q0..q3: CMOS word to the logic, q0 the earliest bit;
 *   vdd, vss.
-* Word timing: the word changes once every 4 ns, 1.46 ns (even) and 1.98 ns (odd) after a ck250
-*   rising edge at typical (1.45 / 1.97 ns slow, 1.47 / 1.99 ns fast), so both words are stable
+* Word timing: the word changes once every 4 ns, 1.45 ns (even) and 1.96 ns (odd) after a ck250
+*   rising edge at typical (1.43 / 1.95 ns slow, 1.46 / 1.97 ns fast), so both words are stable
 *   for 3.5 ns around every ck250 rising edge: capture both on ck250 rising. Word alignment (which
 *   stream bit lands on q0) is set by div4's reset and found by the lane; latency from q0's bit
-*   at d to the word at q0..q3 is 4.68 ns (even), 4.70 ns (odd), typical.
+*   at d to the word at q0..q3 is 4.67 ns (even), 4.68 ns (odd), typical.
 * Sizing (typical unless stated):
 *   Flops, gates and input inverters at minimum devices (transmission gates 0.42/0.42 um, forward
-*     inverters 0.42/0.84, feedback 0.42/0.42, NOR2 0.42 / 1.26 um series pfets): every
-*     flop-to-flop path has a whole bit period, 1 ns, for ck-to-q 53..62 ps (measured on s0) plus a
+*     inverters 0.42/0.84, slave feedback 0.42/0.42, NOR2 0.42 / 1.26 um series pfets): every
+*     flop-to-flop path has a whole bit period, 1 ns, for ck-to-q 60..70 ps (measured on s0) plus a
 *     mux; the input inverter keeps the slicer's latch off the transmission gate.
-*   Local clock: ckd and ckn each drive 40 transmission-gate gates of 10 flops (about 25 fF) plus
-*     8 fF of wire (estimate); 1.5/3 um inverters give about 190 ps from the pin's falling edge to
+*   Local clock: ckd and ckn each drive 30 transmission-gate gates of 10 flops (about 19 fF) plus
+*     8 fF of wire (estimate); 1.5/3 um inverters give about 175 ps from the pin's falling edge to
 *     ckn rising. The delay only moves the capture later inside the data's stable window (data
-*     setup/hold windows at s0: 525 / 475 ps) and is allowed for by div4's tdiv; larger buffers
+*     setup/hold windows at s0: 510 / 489 ps) and is allowed for by div4's tdiv; larger buffers
 *     would cost energy at 1 GHz. First inverter 0.6/1.2 um: 2.2 fF on the ck pin (AC at 1 GHz).
 *   Output drivers 0.84/1.68 um into the logic's input and wire (10 fF assumed in the bench).
 * Timing margins (benches/deser1to4_tb.sp, both instances on one div4, typical):
-*   word-clock windows at r1 (c250 edge against the sampling edge): even setup 281 ps / hold
-*     719 ps, odd setup 799 ps / hold 202 ps; with ck250 moved 100 ps late and then 100 ps early
+*   word-clock windows at r1 (c250 edge against the sampling edge): even setup 269 ps / hold
+*     731 ps, odd setup 784 ps / hold 216 ps; with ck250 moved 100 ps late and then 100 ps early
 *     (and the data with it) both instances give 0 wrong bits of 20 (5 words) at the nominal alignment, so
 *     setup and hold are each at least 100 ps for both instances, on the word clock and on the
 *     data. Nominal run: 0 wrong bits of 64 per instance (16 words each).
-*   Energy 0.35 pJ/ns per instance (0.34 odd), most of it the local clock (counts in the lane).
-* Corners seen: slow: even word-clock setup window 189 ps, odd hold 292 ps; nominal 0 wrong bits
-*   both; with ck250 100 ps late the even instance moves by a bit (11 wrong bits at the nominal
-*   alignment), so its slow setup margin is under 100 ps; 100 ps early passes; 0.32 pJ/ns.
-*   fast: even setup window 335 ps, odd hold 150 ps; 0 wrong bits in all three runs; 0.38 pJ/ns.
+*   Energy 0.30 pJ/ns per instance (0.29 odd; 0.35 / 0.34 with the static first cut), most of
+*     it the local clock (counts in the lane).
+* Corners seen (same bench): slow: even word-clock setup window 174 ps (189 static), odd hold
+*   309 ps; nominal 0 wrong bits both; with ck250 100 ps late the even instance moves by a bit
+*   (11 wrong bits at the nominal alignment, as with the static first cut), so its slow setup
+*   margin is under 100 ps; 100 ps early passes; ck-to-q 112 ps; 0.28 pJ/ns (0.32 static).
+*   fast: even setup window 325 ps (335 static), odd hold 162 ps (150 static); 0 wrong bits in
+*   all three runs; ck-to-q 42 ps; 0.33 pJ/ns (0.38 static).
 * Known limits: the word-clock placement rests on div4's tdiv and this block's local clock
 *   delay, both CMOS delays that move with corner by different amounts; the slow corner leaves
 *   the even instance's setup margin below 100 ps. The alignment found after reset can differ
@@ -71,15 +87,11 @@ xmick3_p ckn ckd vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ck2_um} l=0.15 ad={wp_ck2
 xmidb_n d_b d vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xmidb_p d_b d vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
 * four-bit shift register on the bit clock: s0 takes the newest bit, s3 holds the oldest
-* flop s0: d=d_b, clocked on ckn rising; q = s0_sb, q_b = s0_s
+* flop s0: d=d_b, clocked on ckn rising; q = s0_sb, q_b = s0_s (dynamic master, static slave)
 xms0_tm_n s0_m ckd d_b vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms0_tm_p s0_m ckn d_b vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms0_im_n s0_mb s0_m vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xms0_im_p s0_mb s0_m vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
-xms0_fm_n s0_mf s0_mb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb_um*0.29} as={wn_fb_um*0.29} pd={2*(wn_fb_um+0.29)} ps={2*(wn_fb_um+0.29)}
-xms0_fm_p s0_mf s0_mb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
-xms0_tmf_n s0_m ckn s0_mf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-xms0_tmf_p s0_m ckd s0_mf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms0_ts_n s0_s ckn s0_mb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms0_ts_p s0_s ckd s0_mb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms0_is_n s0_sb s0_s vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
@@ -88,15 +100,11 @@ xms0_fs_n s0_sf s0_sb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn
 xms0_fs_p s0_sf s0_sb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
 xms0_tsf_n s0_s ckd s0_sf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms0_tsf_p s0_s ckn s0_sf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-* flop s1: d=s0_sb, clocked on ckn rising; q = s1_sb, q_b = s1_s
+* flop s1: d=s0_sb, clocked on ckn rising; q = s1_sb, q_b = s1_s (dynamic master, static slave)
 xms1_tm_n s1_m ckd s0_sb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms1_tm_p s1_m ckn s0_sb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms1_im_n s1_mb s1_m vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xms1_im_p s1_mb s1_m vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
-xms1_fm_n s1_mf s1_mb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb_um*0.29} as={wn_fb_um*0.29} pd={2*(wn_fb_um+0.29)} ps={2*(wn_fb_um+0.29)}
-xms1_fm_p s1_mf s1_mb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
-xms1_tmf_n s1_m ckn s1_mf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-xms1_tmf_p s1_m ckd s1_mf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms1_ts_n s1_s ckn s1_mb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms1_ts_p s1_s ckd s1_mb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms1_is_n s1_sb s1_s vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
@@ -105,15 +113,11 @@ xms1_fs_n s1_sf s1_sb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn
 xms1_fs_p s1_sf s1_sb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
 xms1_tsf_n s1_s ckd s1_sf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms1_tsf_p s1_s ckn s1_sf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-* flop s2: d=s1_sb, clocked on ckn rising; q = s2_sb, q_b = s2_s
+* flop s2: d=s1_sb, clocked on ckn rising; q = s2_sb, q_b = s2_s (dynamic master, static slave)
 xms2_tm_n s2_m ckd s1_sb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms2_tm_p s2_m ckn s1_sb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms2_im_n s2_mb s2_m vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xms2_im_p s2_mb s2_m vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
-xms2_fm_n s2_mf s2_mb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb_um*0.29} as={wn_fb_um*0.29} pd={2*(wn_fb_um+0.29)} ps={2*(wn_fb_um+0.29)}
-xms2_fm_p s2_mf s2_mb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
-xms2_tmf_n s2_m ckn s2_mf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-xms2_tmf_p s2_m ckd s2_mf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms2_ts_n s2_s ckn s2_mb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms2_ts_p s2_s ckd s2_mb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms2_is_n s2_sb s2_s vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
@@ -122,15 +126,11 @@ xms2_fs_n s2_sf s2_sb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn
 xms2_fs_p s2_sf s2_sb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
 xms2_tsf_n s2_s ckd s2_sf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms2_tsf_p s2_s ckn s2_sf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-* flop s3: d=s2_sb, clocked on ckn rising; q = s3_sb, q_b = s3_s
+* flop s3: d=s2_sb, clocked on ckn rising; q = s3_sb, q_b = s3_s (dynamic master, static slave)
 xms3_tm_n s3_m ckd s2_sb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms3_tm_p s3_m ckn s2_sb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms3_im_n s3_mb s3_m vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xms3_im_p s3_mb s3_m vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
-xms3_fm_n s3_mf s3_mb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb_um*0.29} as={wn_fb_um*0.29} pd={2*(wn_fb_um+0.29)} ps={2*(wn_fb_um+0.29)}
-xms3_fm_p s3_mf s3_mb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
-xms3_tmf_n s3_m ckn s3_mf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-xms3_tmf_p s3_m ckd s3_mf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms3_ts_n s3_s ckn s3_mb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms3_ts_p s3_s ckd s3_mb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xms3_is_n s3_sb s3_s vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
@@ -145,15 +145,11 @@ xmi250_p c250 ck250_b vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp
 * ck250 sees the same load as ck250_b so that the div4 pair stays balanced
 xmi250d_n c250_load ck250 vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xmi250d_p c250_load ck250 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
-* flop r1: d=c250, clocked on ckn rising; q = r1_sb, q_b = r1_s
+* flop r1: d=c250, clocked on ckn rising; q = r1_sb, q_b = r1_s (dynamic master, static slave)
 xmr1_tm_n r1_m ckd c250 vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr1_tm_p r1_m ckn c250 vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr1_im_n r1_mb r1_m vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xmr1_im_p r1_mb r1_m vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
-xmr1_fm_n r1_mf r1_mb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb_um*0.29} as={wn_fb_um*0.29} pd={2*(wn_fb_um+0.29)} ps={2*(wn_fb_um+0.29)}
-xmr1_fm_p r1_mf r1_mb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
-xmr1_tmf_n r1_m ckn r1_mf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-xmr1_tmf_p r1_m ckd r1_mf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr1_ts_n r1_s ckn r1_mb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr1_ts_p r1_s ckd r1_mb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr1_is_n r1_sb r1_s vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
@@ -162,15 +158,11 @@ xmr1_fs_n r1_sf r1_sb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn
 xmr1_fs_p r1_sf r1_sb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
 xmr1_tsf_n r1_s ckd r1_sf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr1_tsf_p r1_s ckn r1_sf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-* flop r2: d=r1_sb, clocked on ckn rising; q = r2_sb, q_b = r2_s
+* flop r2: d=r1_sb, clocked on ckn rising; q = r2_sb, q_b = r2_s (dynamic master, static slave)
 xmr2_tm_n r2_m ckd r1_sb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr2_tm_p r2_m ckn r1_sb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr2_im_n r2_mb r2_m vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xmr2_im_p r2_mb r2_m vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
-xmr2_fm_n r2_mf r2_mb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb_um*0.29} as={wn_fb_um*0.29} pd={2*(wn_fb_um+0.29)} ps={2*(wn_fb_um+0.29)}
-xmr2_fm_p r2_mf r2_mb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
-xmr2_tmf_n r2_m ckn r2_mf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-xmr2_tmf_p r2_m ckd r2_mf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr2_ts_n r2_s ckn r2_mb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr2_ts_p r2_s ckd r2_mb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr2_is_n r2_sb r2_s vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
@@ -193,15 +185,11 @@ xmmx0l_n o0_d ld s3_sb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_u
 xmmx0l_p o0_d ld_b s3_sb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmmx0h_n o0_d ld_b o0_sb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmmx0h_p o0_d ld o0_sb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-* flop o0: d=o0_d, clocked on ckn rising; q = o0_sb, q_b = o0_s
+* flop o0: d=o0_d, clocked on ckn rising; q = o0_sb, q_b = o0_s (dynamic master, static slave)
 xmo0_tm_n o0_m ckd o0_d vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo0_tm_p o0_m ckn o0_d vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo0_im_n o0_mb o0_m vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xmo0_im_p o0_mb o0_m vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
-xmo0_fm_n o0_mf o0_mb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb_um*0.29} as={wn_fb_um*0.29} pd={2*(wn_fb_um+0.29)} ps={2*(wn_fb_um+0.29)}
-xmo0_fm_p o0_mf o0_mb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
-xmo0_tmf_n o0_m ckn o0_mf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-xmo0_tmf_p o0_m ckd o0_mf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo0_ts_n o0_s ckn o0_mb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo0_ts_p o0_s ckd o0_mb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo0_is_n o0_sb o0_s vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
@@ -216,15 +204,11 @@ xmmx1l_n o1_d ld s2_sb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_u
 xmmx1l_p o1_d ld_b s2_sb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmmx1h_n o1_d ld_b o1_sb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmmx1h_p o1_d ld o1_sb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-* flop o1: d=o1_d, clocked on ckn rising; q = o1_sb, q_b = o1_s
+* flop o1: d=o1_d, clocked on ckn rising; q = o1_sb, q_b = o1_s (dynamic master, static slave)
 xmo1_tm_n o1_m ckd o1_d vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo1_tm_p o1_m ckn o1_d vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo1_im_n o1_mb o1_m vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xmo1_im_p o1_mb o1_m vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
-xmo1_fm_n o1_mf o1_mb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb_um*0.29} as={wn_fb_um*0.29} pd={2*(wn_fb_um+0.29)} ps={2*(wn_fb_um+0.29)}
-xmo1_fm_p o1_mf o1_mb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
-xmo1_tmf_n o1_m ckn o1_mf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-xmo1_tmf_p o1_m ckd o1_mf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo1_ts_n o1_s ckn o1_mb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo1_ts_p o1_s ckd o1_mb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo1_is_n o1_sb o1_s vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
@@ -239,15 +223,11 @@ xmmx2l_n o2_d ld s1_sb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_u
 xmmx2l_p o2_d ld_b s1_sb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmmx2h_n o2_d ld_b o2_sb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmmx2h_p o2_d ld o2_sb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-* flop o2: d=o2_d, clocked on ckn rising; q = o2_sb, q_b = o2_s
+* flop o2: d=o2_d, clocked on ckn rising; q = o2_sb, q_b = o2_s (dynamic master, static slave)
 xmo2_tm_n o2_m ckd o2_d vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo2_tm_p o2_m ckn o2_d vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo2_im_n o2_mb o2_m vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xmo2_im_p o2_mb o2_m vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
-xmo2_fm_n o2_mf o2_mb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb_um*0.29} as={wn_fb_um*0.29} pd={2*(wn_fb_um+0.29)} ps={2*(wn_fb_um+0.29)}
-xmo2_fm_p o2_mf o2_mb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
-xmo2_tmf_n o2_m ckn o2_mf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-xmo2_tmf_p o2_m ckd o2_mf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo2_ts_n o2_s ckn o2_mb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo2_ts_p o2_s ckd o2_mb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo2_is_n o2_sb o2_s vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
@@ -262,15 +242,11 @@ xmmx3l_n o3_d ld s0_sb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_u
 xmmx3l_p o3_d ld_b s0_sb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmmx3h_n o3_d ld_b o3_sb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmmx3h_p o3_d ld o3_sb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-* flop o3: d=o3_d, clocked on ckn rising; q = o3_sb, q_b = o3_s
+* flop o3: d=o3_d, clocked on ckn rising; q = o3_sb, q_b = o3_s (dynamic master, static slave)
 xmo3_tm_n o3_m ckd o3_d vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo3_tm_p o3_m ckn o3_d vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo3_im_n o3_mb o3_m vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xmo3_im_p o3_mb o3_m vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
-xmo3_fm_n o3_mf o3_mb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb_um*0.29} as={wn_fb_um*0.29} pd={2*(wn_fb_um+0.29)} ps={2*(wn_fb_um+0.29)}
-xmo3_fm_p o3_mf o3_mb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
-xmo3_tmf_n o3_m ckn o3_mf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-xmo3_tmf_p o3_m ckd o3_mf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo3_ts_n o3_s ckn o3_mb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo3_ts_p o3_s ckd o3_mb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmo3_is_n o3_sb o3_s vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
