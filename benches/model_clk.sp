@@ -11,24 +11,34 @@
 *   outputs into 10 fF each (the clock-path bench's load).
 * Printed:
 *   t_tx_clk_ps    ck_q (50 % at predrv's pin) -> the clock capdrv's bottom plate bot_seg (50 %; the highest
-*                  segment the route's cs code enables): mean over both edges and both sides, cycles 3 to 6 ns
+*                  segment the route's cs code enables): mean over both edges and both sides, cycles 10 to 16 ns
 *   t_rxclk_rise_ps  the clock line's differential 0-V crossing at the rx pads' core side (v(crx_p) - v(crx_n)
-*                  rising) -> ck rising (vdd/2) at the slicers' pins: mean over the crossings from 3 to 6 ns
+*                  rising) -> ck rising (vdd/2) at the slicers' pins: mean over the crossings from 10 to 16 ns
 *   t_rxclk_fall_ps  the falling line crossing -> ck_b rising, the same cycles
-*   v_cm_clk_mv    the clock line's common mode there with the clock running (mean from 3 to 6 ns): the line's
+*   v_cm_clk_mv    the clock line's common mode there with the clock running (mean from 10 to 16 ns): the line's
 *                  common mode with data running at the route's codes (the same driver, pads, route, rxterm)
-*   e_cl_fj, e_ck_fj, e_cb_fj  energy per cycle from 3 to 6 ns: clock transmit (predrv, capdrv), clock
+*   e_cl_fj, e_ck_fj, e_cb_fj  energy per cycle from 10 to 16 ns: clock transmit (predrv, capdrv), clock
 *                  receive (rxterm, clkrx, div4), the slicers' clock buffers (clkbuf)
 *   vn_a_uv        .noise at clkrx's first-stage outputs, v(a_p) - v(a_n), at the operating point (clock static:
 *                  each first stage self-biased at its trip point, where its edge crosses), with the line, its
 *                  loads and the static driver, integrated over noise_f_lo .. noise_f_hi
-*   sr_a_v_per_ns  the slew of v(a_p) - v(a_n) at its 0-V crossings in the transient (mean of |slope|, 3..6 ns)
+*   sr_a_v_per_ns  the slew of v(a_p) - v(a_n) at its 0-V crossings in the transient (mean of |slope|, 10..16 ns)
 *                  gapcap.blocks.clock gives the random jitter as vn_a_uv / sr_a_v_per_ns (the stages after the
 *                  first switch rail to rail and are not counted)
+* Start: the clock line starts in its running state. From a static operating point (ck_q low) the
+*   series Cs hold the rest state's charge, and the line's differential mean then decays with
+*   (Cs + Cwire) / (G + 1/RL), about 30 ns: the crossings of the first cycles are skewed by up to a
+*   whole swing (measured at slow, cycles 3-6 ns: ck rising 335 ps, ck_b rising 439 ps after the
+*   line; at 34-40 ns: 379 and 381 ps). So `.ic` starts the line's nodes at the running state's low
+*   phase on p and high phase on n: v_pre_lo / v_pre_hi = the line's common mode -/+ its per-side
+*   swing, both estimated by gapcap.blocks.clock from the model_tx / model_gm / model_rx figures of
+*   the same run (the Cs divider against the line's capacitance, the Gm against RL), and the
+*   cycles from 10 to 16 ns are measured.
 * Pass rule: none here (the link model's parameters; gapcap.blocks checks them for sanity).
 .param cs_code=12 gm_code=6 rl_code=4 len_mm=8 bot_seg=3
 .param v_hold={0.611*vdd}
 .param noise_f_lo=1e4 noise_f_hi=1e10
+.param v_pre_lo=1.1 v_pre_hi=1.1
 .csparam bot_seg={bot_seg} noise_f_lo={noise_f_lo} noise_f_hi={noise_f_hi}
 * --- supplies: the lane's groups
 vsup_cl vdd_cl 0 {vdd}
@@ -103,6 +113,10 @@ rnin nin 0 1k
 + v(xdrv.gmr1_1_n)=1.1 v(xdrv.gmsw0_n)=1.1 v(xdrv.gmsw1_n)=1.1 v(xdrv.gmsw2_n)=1.1
 + v(ctx_p)=1.1 v(ctx_n)=1.1 v(crx_p)=1.1 v(crx_n)=1.1 v(cbump_tx_p)=1.1 v(cbump_tx_n)=1.1
 + v(cbump_rx_p)=1.1 v(cbump_rx_n)=1.1
+* --- the transient's start: the line in its running state (see Start above); no DC path between the
+*     ends is forced (each side at one value), so no current starts in the route's inductors
+.ic v(ctx_p)={v_pre_lo} v(cbump_tx_p)={v_pre_lo} v(cbump_rx_p)={v_pre_lo} v(crx_p)={v_pre_lo}
++ v(ctx_n)={v_pre_hi} v(cbump_tx_n)={v_pre_hi} v(cbump_rx_n)={v_pre_hi} v(crx_n)={v_pre_hi}
 .options reltol=5e-3 abstol=1e-12 vntol=1e-6 method=trap
 
 .control
@@ -114,9 +128,9 @@ $ ---- noise at clkrx's first-stage outputs about the operating point (clock sta
 noise v(xcrx.a_p,xcrx.a_n) vnin dec 20 $flo $fhi 1
 let vn_a_uv = onoise_total*1e6
 echo "vn_a_uv = $&vn_a_uv"
-$ ---- the clock running: 6.6 ns, the cycles from 3 to 6 ns measured
+$ ---- the clock running: 16.6 ns, the cycles from 10 to 16 ns measured
 save v(ck_q) v(ck_qb) v(xdrv.bot{$seg}_p) v(xdrv.bot{$seg}_n) v(crx_p) v(crx_n) v(ck) v(ck_b) v(xcrx.a_p) v(xcrx.a_n) v(vdd_cl) i(vsup_cl) i(vsup_ck) i(vsup_cb)
-tran 2p 6.6n 0 50p
+tran 2p 16.6n 0 50p
 let vdd_v = v(vdd_cl)[0]
 let vh = vdd_v/2
 let vl = v(crx_p) - v(crx_n)
@@ -127,7 +141,7 @@ let s_tx = 0
 let s_r = 0
 let s_f = 0
 let s_sr = 0
-foreach c 3 4 5
+foreach c 10 11 12 13 14 15
   let t0 = $c*1n
   $ launch: ck_q rising near c + 0.25 ns and falling near c + 0.75 ns
   meas tran tq_r when v(ck_q)=$&vh rise=1 td=$&t0
@@ -161,15 +175,15 @@ echo "t_rxclk_rise_ps = $&t_rxclk_rise_ps"
 echo "t_rxclk_fall_ps = $&t_rxclk_fall_ps"
 echo "sr_a_v_per_ns = $&sr_a_v_per_ns"
 let vcm = (v(crx_p) + v(crx_n))/2
-meas tran vcm_avg avg vcm from=3n to=6n
+meas tran vcm_avg avg vcm from=10n to=16n
 let v_cm_clk_mv = vcm_avg*1e3
 echo "v_cm_clk_mv = $&v_cm_clk_mv"
-meas tran qcl integ i(vsup_cl) from=3n to=6n
-meas tran qck integ i(vsup_ck) from=3n to=6n
-meas tran qcb integ i(vsup_cb) from=3n to=6n
-let e_cl_fj = -qcl*vdd_v/3*1e15
-let e_ck_fj = -qck*vdd_v/3*1e15
-let e_cb_fj = -qcb*vdd_v/3*1e15
+meas tran qcl integ i(vsup_cl) from=10n to=16n
+meas tran qck integ i(vsup_ck) from=10n to=16n
+meas tran qcb integ i(vsup_cb) from=10n to=16n
+let e_cl_fj = -qcl*vdd_v/6*1e15
+let e_ck_fj = -qck*vdd_v/6*1e15
+let e_cb_fj = -qcb*vdd_v/6*1e15
 echo "e_cl_fj = $&e_cl_fj"
 echo "e_ck_fj = $&e_ck_fj"
 echo "e_cb_fj = $&e_cb_fj"

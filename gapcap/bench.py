@@ -14,8 +14,11 @@ Both start the same way, at the corner that signoff gives:
                                     a route that ends in a failure or runs out of cycles prints
                                     the cycles it was given as time (and says so on stderr)
     margin_ui                       the model's 1e-12 timing-margin estimate on the long route at
-                                    the trained codes (gapcap.margin), with its stated noise and
-                                    jitter (margin.txt in the run folder)
+                                    the trained codes (gapcap.margin): the distance from the
+                                    slicers' effective sampling instants to the nearer edge of the
+                                    1e-12 bathtub, the worse slicer, in UI; its stated noise and
+                                    jitter are in margin.txt in the run folder
+    opening_ui                      the width of that 1e-12 opening
 `lane` trains the long route, then runs the transistor lane (gapcap.lane) with every code that
 the logic found (cs, gm, rl, both trims) and prints the lane's figures, the model's eye at the
 same codes, and
@@ -112,8 +115,8 @@ def run_model(env: SimEnv) -> dict:
         _say("the long route did not train: the margin estimate below is at its preset codes")
     m = margin.margin_estimate(params, "long", (c["cs"], c["gm"], c["rl"]), (c["trim_e"], c["trim_o"]))
     (env.run_dir / "margin.txt").write_text(m.describe() + "\n")
-    figs["margin_ui"] = m.margin_ui
-    figs["margin_at_sample_ui"] = m.margin_at_sample_ui
+    figs["margin_ui"] = m.margin_ui           # sampling instant to the nearer 1e-12 edge
+    figs["opening_ui"] = m.width_ui           # the 1e-12 opening's width
     (env.run_dir / "training.json").write_text(json.dumps(results, indent=1) + "\n")
     return figs
 
@@ -135,11 +138,14 @@ def run_lane(env: SimEnv, n_words: int | None = None) -> dict:
         setup.n_words = n_words
     lane_dir = env.sub("lane")
     text, info = lane_bench.deck(setup, str(env.header), str(env.netlist))
-    c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run_deck(text, lane_dir, name="lane", done="lane_done")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = spice.run_deck(text, lane_dir, name="lane", done="lane_done")
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)
     figs = lane_bench.analyse(setup, lane_dir, info, env.vdd_v)
-    figs["cpu_s_per_bit"] = cpu / (8 * setup.n_words)
+    figs.update(lane_bench.sim_stats(log))
+    figs["cpu_s"] = cpu
+    figs["cpu_s_per_bit"] = cpu / (8 * setup.n_words)     # the lane's ngspice alone, expansion included
     params = ModelParams.from_json(pj)
     me = model.model_eye(params, "long", (c["cs"], c["gm"], c["rl"]), n_words=setup.n_words,
                          skip_words=setup.skip_words)
@@ -152,10 +158,11 @@ def run_lane(env: SimEnv, n_words: int | None = None) -> dict:
     return figs
 
 
-LANE_FIGURES = ("errors", "bits", "eye_mv", "eye_ui", "energy_pj", "cpu_s_per_bit", "model_eye_mv",
+LANE_FIGURES = ("errors", "bits", "eye_mv", "eye_ui", "energy_pj", "cpu_s_per_bit", "cpu_s",
+                "sim_iterations", "sim_timepoints", "model_eye_mv",
                 "model_eye_ui", "model_error_pct", "train_long_us",
                 "code_cs", "code_gm", "code_rl", "code_trim_e", "code_trim_o")
-MODEL_FIGURES = ("train_long_us", "train_short_us", "margin_ui", "margin_at_sample_ui")
+MODEL_FIGURES = ("train_long_us", "train_short_us", "margin_ui", "opening_ui")
 
 
 def main(argv=None) -> int:

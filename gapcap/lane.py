@@ -184,6 +184,12 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
         for k, b in enumerate(route.bits(name, width)):
             code_nets[f"{name}{k}"] = b
     code_nets["idle"] = 0
+    # the clock lane's own codes: the route's preset (it serves all 16 bits; spice/lane.spice)
+    clk = codes.PRESETS[setup.route]
+    for name, width in (("cs", codes.CS_BITS), ("gm", codes.GM_BITS), ("rl", codes.RL_BITS)):
+        for k, b in enumerate(clk.bits(name, width)):
+            code_nets[f"c{name}{k}"] = b
+    code_nets["cidle"] = 0
     for k, b in enumerate(codes.trim_bits(setup.trim_e_code)):
         code_nets[f"te{k}"] = b
     for k, b in enumerate(codes.trim_bits(setup.trim_o_code)):
@@ -195,6 +201,7 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
     lines.append("rrst rst_src rst 1k")
     ports = ("d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250_b ck500 ck500_b ck1g ck1g_b ck_q ck_qb "
              "agg_in agg_in_b cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle rl0 rl1 rl2 "
+             "ccs0 ccs1 ccs2 ccs3 cgm0 cgm1 cgm2 cidle crl0 crl1 crl2 "
              "te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst "
              "qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 " + " ".join(SUPPLIES) + " 0")
     lines.append(f"xlane {ports} lane len_mm={route.len_mm:g}")

@@ -230,11 +230,12 @@ def margin_ui(bt: Bathtub) -> dict:
 
 @dataclass(frozen=True)
 class MarginEstimate:
-    """The margin figures of one bathtub: margin_ui = the 1e-12 opening's width (the worse
-    slicer), margin_at_sample_ui = the distance from the slicers' instants to the nearer edge (the
-    worse slicer; NaN when closed), with what they assume."""
+    """The margin figures of one bathtub, with what they assume: margin_ui = the timing margin,
+    the distance from the slicers' effective sampling instants to the nearer 1e-12 edge (the
+    worse slicer; NaN when closed), as margin_ui() gives it; width_ui = the 1e-12 opening's
+    width (the worse slicer)."""
+    width_ui: float
     margin_ui: float
-    margin_at_sample_ui: float
     bathtub: Bathtub
 
     def describe(self) -> str:
@@ -243,8 +244,8 @@ class MarginEstimate:
         cs, gm, rl = bt.codes
         lines = [f"model estimate (gapcap.margin), corner {bt.notes.get('corner', '?')}, {bt.route} route, "
                  f"cs {cs} gm {gm} rl {rl}",
-                 f"margin_ui = {self.margin_ui:.6g}   (1e-12 opening, worse slicer)",
-                 f"margin_at_sample_ui = {self.margin_at_sample_ui:.6g}   (slicer instant to the nearer 1e-12 edge)"]
+                 f"timing margin {self.margin_ui:.6g} UI (slicer instant to the nearer 1e-12 edge, worse slicer)",
+                 f"1e-12 opening {self.width_ui:.6g} UI wide (worse slicer)"]
         for name, o in (("even", bt.open_e), ("odd", bt.open_o)):
             lines.append(f"{name}: opening {o.left_ui:.4f} .. {o.right_ui:.4f} UI (width {o.width_ui:.4f}), "
                          f"instant {o.instant_ui:.4f} UI, margin {o.margin_ui:.4f} UI"
@@ -315,7 +316,6 @@ def main(argv=None) -> int:
     bt = est.bathtub
     for k, v in margin_ui(bt).items():
         print(f"{k} = {v:.6g}")
-    print(f"margin_at_sample_ui = {est.margin_at_sample_ui:.6g}")
     print(f"instant_ui_e = {bt.open_e.instant_ui:.6g}")
     print(f"instant_ui_o = {bt.open_o.instant_ui:.6g}")
     if a.png:

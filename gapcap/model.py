@@ -491,7 +491,12 @@ def pulse_set(params: ModelParams, route, cs: int, gm: int, rl: int,
         if not np.max(p) > 0:
             raise NoSignal("the pulse response has no positive peak: the link passes no signal")
         t_mid = float(t_mid_ref_s)
-    t_cr, t_cf = clock_crossings_s(params, route, cs, gm, rl)
+    # the forwarded clock runs its own codes, the route's preset (spice/lane.spice): its
+    # crossings do not move with the data bit's codes
+    # (a route with no preset, as in the tests, runs the clock on the data's codes)
+    clk = codes_mod.PRESETS.get(route.name)
+    ck = (clk.cs_code, clk.gm_code, clk.rl_code) if clk is not None else (cs, gm, rl)
+    t_cr, t_cf = clock_crossings_s(params, route, *ck)
     # sampling instants: line crossing + clock path + the slicer's own offset, reduced to the UI
     tau_e = reduce_to_ui(t_cr + params.t_rxclk_rise_s + params.t_sample_offset_s, t_mid)
     tau_o = reduce_to_ui(t_cf + params.t_rxclk_fall_s + params.t_sample_offset_s, t_mid)

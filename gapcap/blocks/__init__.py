@@ -70,7 +70,8 @@ def measure_own(env: SimEnv, route: codes.RouteCodes | None = None, levels: dict
     p = ModelParams(corner=env.corner, vdd_v=env.vdd_v, temp_c=env.temp_c)
     runs: list[BenchRun] = []
     for mod, fn in ((driver, driver.measure_tx), (rx, rx.measure_rx), (clock, clock.measure_clock)):
-        fields, mod_runs, sources = fn(env, route, levels.get(mod.DECK, mod.LEVELS), body_dir)
+        extra = {"pre": p} if mod is clock else {}     # the clock deck starts from the running line
+        fields, mod_runs, sources = fn(env, route, levels.get(mod.DECK, mod.LEVELS), body_dir, **extra)
         runs += mod_runs
         for k, v in fields.items():
             setattr(p, k, v)

@@ -20,7 +20,7 @@ What the deck prints and how it becomes ModelParams:
 """
 from __future__ import annotations
 
-from .. import codes
+from .. import channel_gen, codes
 from .deck import BenchRun, run_bench
 from .driver import deck_values, line_level, positive
 
@@ -52,11 +52,35 @@ def extras(run: BenchRun) -> dict:
     return {k: run.get(k) for k in EXTRAS}
 
 
+def running_line_v(p, route: codes.RouteCodes) -> tuple[float, float]:
+    """(v_lo, v_hi): the clock line's level on its low and its high phase, running, estimated
+    from fields already measured in this run (p: a ModelParams with the driver's and the
+    receiver's fields set), for the deck's `.ic` start:
+        common mode  v_cm = (v_line_idle / RL + G vdd / 2) / (1 / RL + G)   (the Gm pulls the
+                     line towards the plates' mean, vdd/2, against rxterm's Thevenin)
+        swing        s = (vdd / 2) Cs_on / (C_tx + C' len + 2 C_pad + C_rx + C_clkrx_in)
+                     (the Cs divider at the clock's fundamental, the route's loss left out)
+    The estimate need not be exact: what is left of the start-up offset decays in the ~6 ns before
+    the measured cycles and is a small part of a swing."""
+    g = p.g_s[route.gm_code]
+    g_rl = 1.0 / p.rl_ohm[route.rl_code]
+    v_cm = (p.v_line_idle_v * g_rl + g * p.vdd_v / 2) / (g_rl + g)
+    c_line = channel_gen.ChannelParams().c_pf_per_mm * 1e-12 * route.len_mm
+    c_tot = p.c_tx_f + c_line + 2 * p.c_pad_f + p.c_rx_f + p.c_clkrx_in_f
+    s = p.vdd_v / 2 * p.cs_on_f[route.cs_code] / c_tot
+    return v_cm - s, v_cm + s
+
+
 def measure_clock(env, route: codes.RouteCodes = codes.PRESETS["long"], levels=LEVELS,
-                  body_dir=None) -> tuple[dict, list[BenchRun], dict]:
-    """Run model_clk at env's corner; return (fields, runs, field -> source)."""
+                  body_dir=None, pre=None) -> tuple[dict, list[BenchRun], dict]:
+    """Run model_clk at env's corner; return (fields, runs, field -> source). pre: the ModelParams
+    whose driver and receiver fields give the running line's start (running_line_v); None starts
+    the line at rest (its first cycles are then skewed: see the deck's Start)."""
     kw = {} if body_dir is None else {"body_dir": body_dir}
     values = deck_values(route)
+    if pre is not None:
+        lo, hi = running_line_v(pre, route)
+        values.update({"v_pre_lo": f"{lo:.4f}", "v_pre_hi": f"{hi:.4f}"})
     run = run_bench(env, DECK, values, levels, **kw)
     fields = fields_from_run(run, env.vdd_v)
     return fields, [run], {k: run.source for k in fields}

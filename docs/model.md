@@ -56,7 +56,7 @@ victim n, aggressor p, aggressor n (victim n runs beside aggressor p).
    aggressor bit k (PRBS9, seed 0x1AB) changes at `kT + 100 ps`, its plates at `+ t_tx_clk` (its
    own predriver and driver, as the clock's). The forwarded clock's plates rise at
    `250 ps + t_tx_clk + m x 1 ns` and fall 500 ps later; its far-end differential waveform is the
-   periodic steady state (63 harmonics of 1 GHz through the clock route, same codes as the data);
+   periodic steady state (63 harmonics of 1 GHz through the clock route, at the clock lane's own codes, the route's preset, as spice/lane.spice runs it);
    its 0-V crossings t_cr (rising) and t_cf (falling). The sampling instants are
    `even: t_cr + t_rxclk_rise + t_sample_offset`, `odd: t_cf + t_rxclk_fall + t_sample_offset`,
    taken after the launch of the bit they decide and reduced by whole UIs to within half a UI of
@@ -100,35 +100,36 @@ the model's (bit k at kT + 100 ps), not the lane's, which also holds its seriali
 ## Parameters
 
 Every field of `ModelParams` (gapcap/params.py), where the model uses it, and the bench that
-measures it. The 'bench' column names the block benches' decks; it is left for those benches
-to fill where this document does not know it.
+measures it. The 'bench' column names the block benches' decks (benches/model_*.sp, run by
+gapcap.blocks at the corner of every `model` and `lane` bench run, through signoff's header and
+netlist).
 
 | field | meaning | used in | bench |
 |---|---|---|---|
 | vdd_v | supply | 6 (plate swing) | corner |
 | temp_c | temperature | (not used) | corner |
-| cs_on_f[16] | series Cs switched by the data, per cs code, per side | 1 | |
-| g_s[8] | Gm conductance per gm code, per side | 1 | |
-| c_tx_f | tx pin capacitance to AC ground (all Cs units, wire, junctions) | 1 | |
-| t_bot_rise_s, t_bot_fall_s | bottom-plate 10-90 % edges (mean used) | 1, 6, 7 | |
-| t_tx_data_s | ck1g crossing to the plates' 50 % crossing (mux4to1, predrv, capdrv) | 7 | |
-| t_tx_clk_s | ck_q crossing to the plates' 50 % crossing (predrv, capdrv); also the aggressor's | 7 | |
-| e_tx_transition_j[16] | tx energy per transition | (not used: energy is the lane's figure) | |
-| c_pad_f, r_pad_ohm | pad and ESD capacitance, series R | 2 | |
-| rl_ohm[8] | RL per rl code (code 0: no DC path) | 4 | |
-| v_line_idle_v, v_line_data_v | the line's DC level idle / with data | (not used: the thresholds are given per common mode) | |
-| c_rx_f | rx node capacitance without the slicers | 4 | |
-| c_in_slicer_f | one slicer's input capacitance (mean of precharge and decided) | 4 | |
-| c_clkrx_in_f | clkrx's input capacitance | 4 | |
-| trim_data_mv[64], trim_idle_mv[64] | threshold per trim register value, data / idle common mode | 8 | |
-| t_sample_offset_s | effective sampling instant after the slicer's clk crossing | 7 | |
-| t_clk_q_s, clk_q_overdrive_mv | clk -> q at an overdrive | (not used: the decision is taken as made in time) | |
-| hysteresis_mv | threshold after a 0 minus after a 1 (code 000000) | 8 | |
-| t_rxclk_rise_s, t_rxclk_fall_s | clock line crossing to ck rising / ck_b rising at the slicers | 7 | |
-| v_noise_rms_v, noise_band_hz | differential noise at the slicer input from .noise, its band | 8, bathtub | |
-| v_noise_slicer_rms_v | the slicer's own input-referred noise | 8, bathtub | |
-| t_rj_rms_s | random jitter of the sampling clock | bathtub | |
-| source | field -> where the number came from | (printed by the benches) | |
+| cs_on_f[16] | series Cs switched by the data, per cs code, per side | 1 || model_tx: pins held at the line's level, each pin's charge over the highest enabled plate's move |
+| g_s[8] | Gm conductance per gm code, per side | 1 || model_gm: DC sweeps, current difference data high / low over vdd |
+| c_tx_f | tx pin capacitance to AC ground (all Cs units, wire, junctions) | 1 || model_gm: AC at 1 GHz |
+| t_bot_rise_s, t_bot_fall_s | bottom-plate 10-90 % edges (mean used) | 1, 6, 7 || model_txmux: mux4to1 -> predrv -> capdrv -> pads -> channel -> rxterm |
+| t_tx_data_s | ck1g crossing to the plates' 50 % crossing (mux4to1, predrv, capdrv) | 7 || model_txmux |
+| t_tx_clk_s | ck_q crossing to the plates' 50 % crossing (predrv, capdrv); also the aggressor's | 7 || model_clk: ck_q behind 50 ohm -> predrv -> capdrv (line-loaded) |
+| e_tx_transition_j[16] | tx energy per transition | (not used: energy is the lane's figure) || model_tx (line-loaded copy, dynamic) + model_txmux (the 4:1 stage at density 0.5) |
+| c_pad_f, r_pad_ohm | pad and ESD capacitance, series R | 2 || model_rx: AC at the line's DC level |
+| rl_ohm[8] | RL per rl code (code 0: no DC path) | 4 || model_rx: DC, per code |
+| v_line_idle_v, v_line_data_v | the line's DC level idle / with data | (not used: the thresholds are given per common mode) || model_tx (driver idle, whole line) / model_clk (clock running through the same driver, pads, route, rxterm) |
+| c_rx_f | rx node capacitance without the slicers | 4 || model_rx |
+| c_in_slicer_f | one slicer's input capacitance (mean of precharge and decided) | 4 || model_slicer_timing (gapcap.blocks.slicer): AC at 100 MHz, precharged and decided |
+| c_clkrx_in_f | clkrx's input capacitance | 4 || model_rx |
+| trim_data_mv[64], trim_idle_mv[64] | threshold per trim register value, data / idle common mode | 8 || model_slicer_trim: per code, mean of the thresholds after a 1 and after a 0 (o_p - o_n zero while regenerating, q as a check), inputs 50 ohm + 1 pF, q into deser1to4's input inverter |
+| t_sample_offset_s | effective sampling instant after the slicer's clk crossing | 7 || model_slicer_timing: a -100 to +100 mV step moved across the clock edge by bisection |
+| t_clk_q_s, clk_q_overdrive_mv | clk -> q at an overdrive | (not used: the decision is taken as made in time) || model_slicer_timing: +-10 mV alternating, the slower q edge |
+| hysteresis_mv | threshold after a 0 minus after a 1 (code 000000) | 8 || model_slicer_trim |
+| t_rxclk_rise_s, t_rxclk_fall_s | clock line crossing to ck rising / ck_b rising at the slicers | 7 || model_clk: the line's 0-V crossings at the rx pads -> ck / ck_b rising at the slicers (real slicers and div4), the line started in its running state |
+| v_noise_rms_v, noise_band_hz | differential noise at the slicer input from .noise, its band | 8, bathtub || model_tx: .noise of rx_p - rx_n, driver idle, 10 kHz to 10 GHz |
+| v_noise_slicer_rms_v | the slicer's own input-referred noise | 8, bathtub || model_slicer_noise: .noise of the front end at the start of evaluation, sinc^2 window of the integration time |
+| t_rj_rms_s | random jitter of the sampling clock | bathtub || model_clk: .noise of clkrx's first stage over its slew at the crossings |
+| source | field -> where the number came from | (printed by the benches) || every bench |
 
 The route's values are not parameters: they come from the channel generator (ChannelParams after
 its fit, R_s = 1.32 ohm/mm and R_end = 1.45 ohm; the dataclass's own defaults, 1.9 and 1.25, are
@@ -148,11 +149,12 @@ each pair of pattern positions once), on phases phi from -1 to +1 UI about t_mid
 - random jitter: `BER(phi) = integral BER_0(phi + delta) N(delta; 0, t_rj_rms) d delta` (the jitter
   is independent of the bits and the noise, so this convolution is exact; computed on log BER_0
   interpolated to steps of t_rj/8, kernel to +-10 sigma);
-- `margin_estimate(params, route, codes, trim)` returns `margin_ui` (the 1e-12 opening's width,
-  worse slicer), `margin_at_sample_ui` (the distance below, worse slicer) and `describe()`, the
-  figures with their assumptions as text;
+- `margin_estimate(params, route, codes, trim)` returns `margin_ui`, the timing margin (the
+  distance from the slicers' effective sampling instants to the nearer 1e-12 edge, worse slicer),
+  `width_ui` (the 1e-12 opening's width, worse slicer) and `describe()`, the figures with their
+  assumptions as text; the model bench prints them as `margin_ui` and `opening_ui`;
 - the opening: the run of phases around the lowest BER with BER <= 1e-12, edges interpolated in
-  log BER; `margin_ui` is its width and the distance from each slicer's instant (tau_e, tau_o:
+  log BER; `width_ui` is its width and `margin_ui` the distance from each slicer's instant (tau_e, tau_o:
   the clock's duty error is in them) to the nearer edge, negative outside; a closed opening gives
   width 0 and a NaN margin.
 
@@ -234,9 +236,13 @@ clock-phase training would move.
 - The bottom plates' waveform is a trapezoid; the predriver's and the segments' real edge shapes
   are not in it.
 - The forwarded clock is a periodic steady state: no clock ISI, no jitter in LinkModel; the
-  clock lane uses the data's codes, and idle does not stop it (in spice/lane.spice the clock
-  driver's idle pin is the data's).
-- idle silences the aggressor too (in spice/lane.spice one idle net drives all three drivers).
+  clock lane runs its own codes (the route's preset, spice/lane.spice: it serves 16 bits) and
+  idle does not stop it (its idle pin is its own, cidle).
+- idle silences the aggressor too (in spice/lane.spice the aggressor pair, another data bit,
+  shares the data bit's codes and idle).
+- The clock path's delay (t_rxclk_rise_s, t_rxclk_fall_s) is measured on the long route at its
+  preset; the short route uses the same figures, though its clock line's swing differs (the
+  short route's own figures are not measured by the benches).
 - A code change acts on the whole history at once (no transient of the line's DC state).
 - The trim tables are per common mode (data, idle); the threshold does not follow the line's
   level between them. The slicer's clk -> q, metastability and aperture are not modelled.
