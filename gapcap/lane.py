@@ -35,13 +35,12 @@ import re
 import resource
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import align, codes, corners, energy, eye, prbs, spice, words
+from . import align, codes, corners, energy, eye, prbs, simenv, spice, words
 
 ROOT = spice.ROOT
 T_UI_S = 500e-12
@@ -54,7 +53,7 @@ TMAX_S = 20e-12  # the transient's largest step: 1/25 UI; edges are refined by t
 # Simulator settings (each one's effect is in the note "The lane bench's simulation cost"):
 # reltol 5e-3 and trapezoidal integration take Newton iterations and rejected time points off,
 # KLU cuts factor and solve 2.4 times, bypass skips evaluating devices whose terminals did not move.
-OPTIONS = "reltol=5e-3 abstol=1e-12 vntol=1e-6 method=trap klu bypass=1"
+OPTIONS = "reltol=5e-3 abstol=1e-12 vntol=1e-6 method=trap klu bypass=1 trtol=10"
 SAVE_ONLY_READ = True  # save only the vectors analyse() reads (every node otherwise: 1.7 GB)
 T_DRAIN_S = 12e-9  # after the last word: serialiser, line and deserialisers (latency about 9 ns)
 # Included by the deck: the bench models (pad, channel) and the levels above the cells. The slicer's
@@ -95,24 +94,6 @@ class LaneSetup:
                                 pre.cs_code if self.cs_code is None else self.cs_code,
                                 pre.gm_code if self.gm_code is None else self.gm_code,
                                 pre.rl_code if self.rl_code is None else self.rl_code)
-
-
-def _cells() -> list[str]:
-    cfg = tomllib.loads((ROOT / "signoff" / "gapcap.toml").read_text())
-    return list(cfg["library"]["cells"])
-
-
-def _inlined(path: Path) -> str:
-    """A cell file with its own `.include NAME` lines replaced by the named file (beside it), as
-    signoff inlines a cell's includes into $SIGNOFF_NETLIST."""
-    out = []
-    for line in path.read_text().splitlines():
-        parts = line.split()
-        if len(parts) == 2 and parts[0].lower() == ".include" and not parts[1].startswith("/"):
-            out.append(_inlined(path.parent / parts[1].strip('"')).rstrip("\n"))
-        else:
-            out.append(line)
-    return "\n".join(out) + "\n"
 
 
 def _pwl(times_s, values_v) -> str:
@@ -328,7 +309,7 @@ def main(argv=None) -> int:
         header = run_dir / "header.spice"
         header.write_text(corners.header(a.corner))
         netlist = run_dir / "cells.spice"
-        blocks = _cells()
+        blocks = simenv.listed_cells()
         for b in standin:
             if b not in blocks + LEVELS:
                 print(f"lane: --standin {b}: not a block of the lane", file=sys.stderr)
@@ -337,7 +318,7 @@ def main(argv=None) -> int:
                for c in blocks if c not in LEVELS]
         if standin:
             src.insert(0, ROOT / "benches" / "standin" / "common.spice")
-        netlist.write_text("".join(_inlined(p) for p in src))
+        netlist.write_text("".join(simenv.inlined(p) for p in src))
         vdd = corners.corners()[a.corner]["vdd"]
     for p in (header, netlist):
         if not p.is_file():

@@ -9,10 +9,15 @@ all three segmented so that one code set fits each route. Its receiver is two ha
 slicers with a capacitive offset-trim DAC, each followed by a 1:4 deserialiser, clocked from the
 forwarded 1 GHz clock.
 
-This is the first lane: every block of one data bit and of the clock lane as first-cut transistors
-in hand-written SPICE, carrying PRBS7 through pads and the long route at the typical corner. The
-logic, the link model, training, the other benches and the slicer's layout are not built yet; they
-stand in [signoff/pending](signoff/pending).
+This is the first lane with its logic and link model: every block of one data bit and of the clock
+lane as first-cut transistors in hand-written SPICE; the SystemVerilog logic that trains the lane
+(PRBS7, the 16:8 and 8:16 stages with their own alignment, offset calibration, the emphasis-code
+search scored by vertical margin through the trim DAC, a final error-free check); a bit-by-bit
+Python link model whose every parameter comes from block benches at the same corner; training of
+both routes by the real logic (cocotb on Verilator) on that model; and the transistor lane running
+the codes that training found, carrying PRBS7 through pads and the long route at three corners.
+The clock-phase centring, the pad, cid and slicer-mismatch benches, the logic's flow, the slicer's
+layout and the datasheet are not built yet; they stand in [signoff/pending](signoff/pending).
 
 ## Block diagram
 
@@ -25,6 +30,13 @@ stand in [signoff/pending](signoff/pending).
                                                   PRBS9 through its own driver)
  ck_q -> predrv -> capdrv ==pad== channel ==pad== rxterm -> clkrx -> clkbuf -> ck, ck_b to the slicers
                                                                            \-> div4 -> ck250 to the deserialisers
+ (the clock lane runs its own codes, the route's preset; it serves all 16 bits)
+
+ logic (rtl/, 125 MHz core, 16-bit words)                      link model (gapcap/model.py)
+ prbs7_gen -> ser16to8 -> d0..d7            <- same corner ->   block benches (gapcap/blocks)
+ prbs7_chk <- des8to16 <- qe0..3, qo0..3       (cocotb on        -> ModelParams -> pulse responses,
+ regs, seq -> cs gm idle (far tx, sideband)     Verilator)           slicer thresholds, clock timing
+           -> rl, trim_e, trim_o, dly
 ```
 
 Blocks, files and ports: [spice/](spice/) holds one `.subckt` a file; the levels `lane_tx`,
@@ -66,35 +78,59 @@ training, the logic and its flow, the slicer's layout, the faults and the datash
 of [signoff/pending](signoff/pending). The binding rows hold on the schematic only: no block is
 extracted yet.
 
-## The lane bench
+## The benches
 
-`signoff sim signoff/gapcap.toml lane --corner typical` (or `make lane`) runs `gapcap/lane.py`:
-one ngspice transient of spice/lane.spice with every block of the data path and of the clock lane
-as transistors. The bench feeds 8 parallel PRBS7 bits a word at 250 MHz into ser8to4 through
-200-ohm sources with 30-ps ramps, and the clock phases (ck250, ck500, ck1g, their complements, and
-the quadrature ck_q that launches the forwarded clock 0.5 UI late) through 50 ohm with 30-ps ramps;
-the neighbouring pair carries PRBS9 through its own predriver and capacitive driver. 36 words (288
-bits) are sent; the first 3 words are start-up (div4 reset) and the rest, 264 bits, are compared:
-the words of both deserialisers are read at the phase where all eight outputs are settled,
-interleaved, aligned once against the sent PRBS7 (latency and word alignment), and then every bit
-is compared. It prints `errors`, `bits`, the slicer-input eye (`eye_mv`, `eye_ui`, over the
-compared bits), `energy_pj` (per bit over whole words after start-up: vdd_tx, vdd_rx, vdd_cb and
-1/16 of the clock lane's vdd_cl and vdd_ck) and `cpu_s_per_bit`.
+`signoff run signoff/gapcap.toml` runs three command benches (gapcap/bench.py serves the first two):
 
-Simulator settings: ngspice 45, one thread, gear integration, reltol = 2e-3, abstol = 1 pA,
-vntol = 1 uV, largest step 20 ps (the truncation error control refines every edge), route presets
-of gapcap/codes.py, trim DACs at their mid code. One transient of 164 ns took 1187 to 1585 CPU
-seconds on this machine (4.1 to 5.5 s a bit), about a minute of it spent expanding the
-netlist; signoff runs the three corners side by side.
+- **model** (`make model`, or `signoff sim signoff/gapcap.toml model --corner typical`): the block
+  benches at the corner (benches/model_*.sp through signoff's header and netlist: the driver's Cs
+  and G per code and its bottom-plate edges, the 4:1 stage's and the clock lane's launch delays,
+  the receiver load per code and the line's levels, the pads, the slicer's trim table over all 64
+  codes at the data's and the idle line's common mode, its sampling offset, clk-to-q and noise,
+  the clock path's delay from the line through pads, rxterm, clkrx and clkbuf to the slicers, the
+  noise at the slicer input from a `.noise` run, the clock's random jitter), then the logic's
+  Verilator simulation built from rtl/, then training of both routes by the logic on the link
+  model: `train_long_us`, `train_short_us` (link time from reset release to an error-free done),
+  and `margin_ui`, the model's 1e-12 timing-margin estimate on the long route (docs/model.md).
+- **lane** (`make lane`): the same block benches and training of the long route, then one ngspice
+  transient of spice/lane.spice with every block of the data path and of the clock lane as
+  transistors, running every code that training found (cs, gm, rl, both trims), and the model's
+  eye at the same codes. The bench feeds 8 parallel PRBS7 bits a word at 250 MHz into ser8to4
+  through 200-ohm sources with 30-ps ramps, and the clock phases (ck250, ck500, ck1g, their
+  complements, and the quadrature ck_q that launches the forwarded clock 0.5 UI late) through
+  50 ohm with 30-ps ramps; the neighbouring pair carries PRBS9 through its own predriver and
+  capacitive driver. 36 words (288 bits) are sent; the first 3 words are start-up (div4 reset) and
+  the rest are compared: the words of both deserialisers are read where all eight outputs are
+  settled, interleaved, aligned once against the sent PRBS7, and every bit is compared. It prints
+  `errors`, `bits`, the slicer-input eye (`eye_mv`, `eye_ui`), `energy_pj` (per bit over whole
+  words after start-up: vdd_tx, vdd_rx, vdd_cb and 1/16 of the clock lane's vdd_cl and vdd_ck),
+  `model_eye_mv` and `model_error_pct` (the model's eye height against the lane's), the trained
+  codes, and `cpu_s_per_bit` (the lane transient's ngspice CPU time, expansion included).
+- **logic** (`make logic`): the logic's self-checking bench on Verilator around the link model with
+  the typical corner's parameters (tests/cases/model_params_typical.json, made by
+  `make params-typical`): both routes trained to error-free, a slicer offset beyond the trim range
+  that must end in the reported calibration failure, a dead route that must end in a reported
+  failure, a reset in mid-training; and an Icarus reset test that counts every output of
+  gapcap_ctrl that is unknown after reset. It prints `failures` and `reset_unknowns`.
+
+Lane simulator settings (docs/lane_cost.md has each one's effect, measured one at a time): ngspice
+45, one thread, trapezoidal integration, reltol = 5e-3, abstol = 1 pA, vntol = 1 uV, KLU, device
+bypass, largest step 20 ps, only the vectors the analysis reads saved. Block benches and training
+add about 2 to 3 minutes of wall time to each `lane` and `model` run. The logic, its register map,
+sequencer and time-outs are in docs/logic.md; the model's equations and the bench behind each of
+its parameters in docs/model.md.
 
 ## The two commands
 
 On a fresh machine of this kind (ngspice 45, signoff, and the SKY130 kit under `$PDK_ROOT`):
 
-    make lane      # makes the Python venv, then runs the lane bench at typical under signoff and prints its figures
+    make lane      # makes the Python venv, then runs the lane bench (block benches, training on the model, the transistor lane) at typical under signoff
     make test      # makes the venv, runs the unit tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending
 
 `.ci/run` installs the Debian packages it needs and calls `make test`. `make` lists every target.
+Besides ngspice, signoff and the kit, the machine's Verilator 5.046 and Icarus 13 are used (the
+logic bench, and the logic's simulation inside the model and lane benches); cocotb 2.1 comes from
+PyPI into the venv.
 
 ## Sign-off
 
@@ -110,11 +146,12 @@ prints whole.
 | path | what |
 |---|---|
 | spice/ | the blocks (one `.subckt` a file, each opening with its topology and the reasons for its sizes), the levels, the pad and channel models |
-| benches/ | plain ngspice decks, one measurement each: `python -m gapcap.runbench benches/X.sp --corner typical`; benches/standin/ holds the behavioural stand-ins used only while the lane bench was first closed |
-| gapcap/ | the Python package: the lane bench (`gapcap.lane`), PRBS, alignment, eye, energy and word sampling, the channel generator, route presets |
-| tests/ | pytest: the measurement code's known-answer tests, the channel's checks; tests/cases holds the inputs the project wrote |
-| signoff/ | gapcap.toml (cells and benches), gapcap.limits.toml (the locked rows, an equal copy), pending |
-| docs/ | channel.md, driver.md, the plots, failures/ (each design failure: symptom, cause, fix) |
+| rtl/ | the logic, synthesisable SystemVerilog, one module a file (top gapcap_ctrl; docs/logic.md) |
+| benches/ | plain ngspice decks, one measurement each: `python -m gapcap.runbench benches/X.sp --corner typical`; benches/model_*.sp are the block benches' deck bodies that gapcap.blocks composes with the corner's header and netlist; benches/standin/ holds the behavioural stand-ins used only while the lane bench was first closed |
+| gapcap/ | the Python package: the command benches (`gapcap.bench`, `gapcap.logic_bench`), the lane deck (`gapcap.lane`), the block benches (`gapcap.blocks`), the link model (`gapcap.model`, `gapcap.params`), the margin estimate (`gapcap.margin`), training (`gapcap.training`, `gapcap.cocotb_link`), PRBS, alignment, eye, energy and word sampling, the channel generator, route presets, plots |
+| tests/ | pytest: known-answer tests of the measurement code, the model, the margin, the block benches' readings, the channel, the logic; tests/logic holds the Icarus benches and a stand-in model; tests/cases the inputs the project wrote; tests/faults the planted faults (patches) |
+| signoff/ | gapcap.toml (cells, benches, faults), gapcap.limits.toml and slicer.limits.toml (the locked rows, equal copies), pending |
+| docs/ | channel.md, driver.md, logic.md, model.md, lane_cost.md, the plots, failures/ (each design failure: symptom, cause, fix) |
 | build/ | ignored: runs, waveforms, logs |
 
 Nothing here claims compliance with any standard; the channel is the project's own model.

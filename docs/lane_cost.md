@@ -36,6 +36,7 @@ How to read the numbers:
 | drain after the last word | 16 ns | 12 ns | the 8-word run had 15 bits of received stream to spare after the compared ones |
 | largest step | 20 ps | 20 ps (kept) | 40 and 80 ps saved under 8 % of the time points (table below), and moved eye_ui by up to 0.6 % |
 | abstol / vntol | 1e-12 / 1e-6 | kept | 1e-9 / 1e-4 took 6 % of the iterations off and no CPU |
+| trtol | 7 (ngspice's default) | 10 | 3.5 % fewer Newton iterations and 5 % fewer time points on an 8-word run at typical; figures within 0.1 % (table below) |
 | minbreak | default | default (kept) | `minbreak=35p` (to merge each bench ramp's two breakpoints) stopped the run with "timestep too small" at 48.2 ns (8-word run, typical) |
 | integration at fast | trap | trap (kept) | gear takes 13 % of the iterations off at fast but needs 14 % more at typical (20458 against 18004 at reltol 5e-3) |
 
@@ -72,6 +73,16 @@ aggressor's PRBS9 100 ps after ck1g): after every source breakpoint ngspice rest
 of the previous step and first order. Device evaluation (the load time) is 70 to 75 % of the
 transient, and it is what is left: about 9 ms a Newton iteration for the lane's 1362 kit
 transistors (1282 after the deserialiser change below).
+
+## trtol (8-word runs, typical, after the deserialiser change, two runs side by side)
+
+| run | errors / bits | eye_mv | eye_ui | energy_pj | Newton iterations | time points | CPU s a bit |
+|---|---|---|---|---|---|---|---|
+| the final settings above, trtol 7 | 0 / 40 | 301.174 | 0.98999 | 1.64257 | 16765 | 4010 | 4.27 |
+| the same with trtol=10 | 0 / 40 | 301.444 | 0.98976 | 1.64251 | 16174 (-3.5 %) | 3797 (-5.3 %) | 4.18 |
+
+(`python -m gapcap.lane --corner typical --words 8` with the option string changed; an 8-word
+run's CPU a bit carries about 54 s of netlist expansion over 64 bits.) trtol 10 is kept.
 
 ## The fast corner (8-word runs, fast, dynamic-master deserialiser, drain 12 ns: 48 ns simulated)
 
