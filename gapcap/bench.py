@@ -12,7 +12,7 @@ Both start the same way, at the corner that signoff gives:
 `model` trains both routes and prints
     train_long_us, train_short_us   link time from reset release to an error-free done, in us;
                                     a route that ends in a failure or runs out of cycles prints
-                                    the cycles it was given as time (and says so on stderr)
+                                    the whole cycle limit as time, 800 us (and says so on stderr)
     margin_ui                       the model's 1e-12 timing-margin estimate on the long route at
                                     the trained codes (gapcap.margin): the distance from the
                                     slicers' effective sampling instants to the nearer edge of the
@@ -82,13 +82,17 @@ def train(env: SimEnv, build_dir: Path, params_json: Path, route: str) -> dict:
 
 
 def train_us(r: dict) -> float:
-    """Training time: reset release to done; a failed or unfinished training counts as the whole
-    time it was given (so the row fails and the time stays a true bound)."""
+    """Training time: reset release to an error-free done. A training that ends in a failure, or
+    runs out of cycles, never reaches error-free operation: it counts as the whole link time it
+    was given (the cycle limit, 800 us), a lower bound on a time that does not exist, so that the
+    row fails; it does not count the few cycles it took to fail."""
     from . import training
 
     if r["status"] == "done":
         return float(r["train_us"])
-    return r.get("cycles", training.DEFAULT_MAX_CYCLES) * 8e-3
+    _say(f"the {r.get('route')} route ended in {r['status']} ({r.get('fail_step')}: {r.get('reason')}): "
+         f"its training time is given as the cycle limit")
+    return training.DEFAULT_MAX_CYCLES * 8e-3
 
 
 def run_model(env: SimEnv) -> dict:

@@ -45,38 +45,64 @@ Blocks, files and ports: [spice/](spice/) holds one `.subckt` a file; the levels
 ## Results
 
 Every figure names its run. "schematic" means the hand-written transistor netlists with their
-estimated wire loads; nothing is extracted yet, and no figure comes from a model.
+estimated wire loads; nothing is extracted yet. "model" means the link model with its parameters
+from the block benches of the same run at the same corner (themselves transistor runs of the
+schematic).
 
-Figures of the lane bench (`gapcap/lane.py`: PRBS7, long route, 8 mm, route presets, trims at mid
-code) come from its design-time runs `python -m gapcap.lane --corner C`, which build the same deck
-from the same cells that `signoff run` simulates in CI.
+Figures of `signoff run signoff/gapcap.toml` (its spec/values.csv and the benches' logs), run in
+the project's work tree on this machine; the lane ran the codes that the logic trained on the
+model at each corner (long route, 8 mm, PRBS7, aggressor PRBS9):
 
 | figure | specification's limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, 2 Gb/s, long route | 0 | 0 of 264 bits | 0 of 264 | 0 of 264 | lane bench, schematic |
-| slicer-input eye height, differential | >= 80 mV | 301 mV | 330 mV | 265 mV | lane bench, schematic |
-| slicer-input eye width | >= 0.55 UI | 0.989 UI | 0.986 UI | 0.989 UI | lane bench, schematic |
-| energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 1.68 pJ/bit | 1.58 | 1.79 | lane bench, schematic |
-| ngspice CPU time per simulated bit | - | 4.9 s | 4.1 s | 5.5 s | lane bench |
+| PRBS7 bit errors, 2 Gb/s, long route, trained codes | 0 | 0 of 264 bits | 0 of 263 | 0 of 264 | lane bench, schematic |
+| slicer-input eye height, differential | >= 80 mV | 250.6 mV | 247.0 mV | 265.2 mV | lane bench, schematic |
+| slicer-input eye width | >= 0.55 UI | 0.988 UI | 0.987 UI | 0.992 UI | lane bench, schematic |
+| energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 1.56 pJ/bit | - | - | lane bench, schematic |
+| training, reset to error-free, long route | <= 250 us | 78.7 us | 70.4 us | 84.1 us | model bench, model (logic on Verilator) |
+| training, reset to error-free, short route | <= 250 us | 66.3 us | 70.4 us | 72.5 us | model bench, model (logic on Verilator) |
+| model eye height against the lane's, long route | <= 20 % | 5.2 % (237.6 against 250.6 mV) | 4.5 % (235.9 / 247.0) | 6.0 % (249.3 / 265.2) | lane bench, model against schematic |
+| timing margin at 1e-12, sampling instant to the nearer edge (stretch) | - | 0.198 UI | 0.068 UI | 0.323 UI | model bench, model estimate |
+| 1e-12 opening, long route | - | 0.980 UI | 0.963 UI | 0.987 UI | model bench, model estimate |
+| logic bench: cases that missed their expectation | 0 | 0 of 5 | | | logic bench (Verilator, typical parameters) |
+| logic reset test: outputs unknown after reset | 0 | 0 | | | logic bench (Icarus 13) |
+| trained codes, long route: cs, gm, rl, trim even, trim odd | - | 10, 4, 4, 33, 33 | 9, 4, 4, 33, 0 | 12, 4, 4, 0, 33 | model bench, logic on the model |
+| trained codes, short route: cs, gm, rl | - | 9, 4, 3 | 9, 4, 3 | 10, 4, 3 | model bench, logic on the model |
+| lane transient's CPU time per simulated bit | - (aim 2 s) | 2.32 s | 2.11 s | 3.23 s | lane bench under signoff, the three corners side by side |
 | bare route SDD21 at 1 GHz, 2 mm / 8 mm | -1.0 / -3.0 dB (as built) | -0.999 / -3.000 dB | same | same | benches/channel_ac.sp (bench model) |
-| pad and ESD capacitance per pin at 1.1 V | 150 fF | 150.0 fF | 154.3 fF | 145.5 fF | benches/channel_pad_cap.sp, schematic |
+| pad and ESD capacitance per pin at 1.1 V | 150 fF | 150.0 fF | 154.2 fF | 145.5 fF | model_rx block bench, schematic |
+
+Trim codes are the 6-bit register values (bit 5 the sign: 33 is one step down, 0 and 32 are the
+mid code). The margin estimate assumes Gaussian noise of 0.55 mV rms at the slicer (0.10 mV from
+the line's `.noise` run, 0.54 mV the slicer's own front-end estimate, typical) and 0.21 ps rms of
+random jitter (the clock receiver's first-stage noise over its slew); the deterministic jitter is
+the pattern's own ISI and crosstalk and the clock's duty error (docs/model.md). The sampling
+instant is not centred yet (the clock-phase step is the next part): at slow it lies 0.07 UI from
+the 1e-12 edge. A rate from the model is an estimate; the lane's 263 or 264 bits prove no low error
+rate.
 
 ![slicer-input eye](docs/eye_long_typical.png)
 
-The eye above is the slicer-input differential waveform of the typical run, folded on two UIs
-(`python -m gapcap.plots eye build/lane/typical_long docs/eye_long_typical.png` after
-`python -m gapcap.lane --corner typical`); the channel's loss and crosstalk are in
-[docs/channel_loss.png](docs/channel_loss.png) and [docs/channel.md](docs/channel.md).
+The eye above is the slicer-input differential waveform of a typical run at the route presets,
+folded on two UIs (`python -m gapcap.plots eye build/lane/typical_long docs/eye_long_typical.png`
+after `python -m gapcap.lane --corner typical`); the channel's loss and crosstalk are in
+[docs/channel_loss.png](docs/channel_loss.png) and [docs/channel.md](docs/channel.md). Training of
+the long route by the logic on the model at typical, step by step (`make plots-model`), and the
+model's bathtub at the trained codes:
 
-Route presets (gapcap/codes.py; reasons in docs/driver.md): long, cs = 12 (194 fF), gm = 6
-(6.5 uS), rl = 4 (15.9 kOhm); short, cs = 6, gm = 5, rl = 3. Energy split at typical (pJ/bit):
-vdd_tx 0.66 (4:1 stage, predriver, driver), vdd_rx 0.59 (load, two slicers, two deserialisers),
-vdd_cb 0.33 (the slicers' clock buffers), clock lane 1.54 of which 1/16 is charged.
+![training trace](docs/training_long.png)
+![bathtub](docs/bathtub_long.png)
 
-Not built yet, and so not signed: the pad, cid and slicer mismatch benches, the link model and
-training, the logic and its flow, the slicer's layout, the faults and the datasheet; each is a row
-of [signoff/pending](signoff/pending). The binding rows hold on the schematic only: no block is
-extracted yet.
+Route presets (gapcap/codes.py; reasons in docs/driver.md), the start codes that the benches write
+into the logic's register and the clock lane's fixed codes: long, cs = 12 (194 fF), gm = 6
+(6.5 uS), rl = 4 (15.9 kOhm); short, cs = 6, gm = 5, rl = 3. The search keeps rl and trains cs and
+gm; since the trim DAC reaches about +-40 to 85 mV while good codes open several hundred mV, most
+codes tie at the full span and the search takes the centre of the best run (docs/logic.md).
+
+Not built yet, and so not signed: the clock-phase centring and the sampling-margin row, the pad,
+cid and slicer mismatch benches, the logic's flow, the slicer's layout, two of the four faults,
+register presets per route and the datasheet; each is a row of [signoff/pending](signoff/pending).
+The binding rows hold on the schematic only: no block is extracted yet.
 
 ## The benches
 

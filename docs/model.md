@@ -199,6 +199,28 @@ mismatch unless an offset is given.
   margin; a 200-mV offset closes one slicer's opening. Garbled, incomplete or missing parameter
   files fail with the reason (exit 2 on the command lines).
 
+## Figures with the block benches' parameters
+
+From `signoff run signoff/gapcap.toml` in the project's work tree (the model and lane benches at
+each corner: block benches on the schematic, the model, training by the logic, and the lane at the
+trained codes):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| trained codes, long route (cs, gm, rl) | 10, 4, 4 | 9, 4, 4 | 12, 4, 4 |
+| model eye height at those codes | 237.6 mV | 235.9 mV | 249.3 mV |
+| lane eye height at those codes (schematic) | 250.6 mV | 247.0 mV | 265.2 mV |
+| model error (the row model_agreement_long) | 5.2 % | 4.5 % | 6.0 % |
+| model eye width / lane eye width | 0.973 / 0.988 UI | 0.942 / 0.987 UI | 0.981 / 0.992 UI |
+| training time, long / short route | 78.7 / 66.3 us | 70.4 / 70.4 us | 84.1 / 72.5 us |
+| timing margin at 1e-12 (instant to the nearer edge) / 1e-12 opening | 0.198 / 0.980 UI | 0.068 / 0.963 UI | 0.323 / 0.987 UI |
+
+At the route presets (cs 12, gm 6, rl 4) and the typical corner's parameters the model's eye is
+300.7 mV against the lane's 301 mV (design-time runs). The model reads low by 5 to 6 % at the
+trained codes. Its eye width at slow (0.942 UI) is narrower than the lane's (0.987 UI); both
+come from the lane's eye code over the same bits, and the cause is not analysed yet (no row
+compares widths).
+
 ## First figures, from the STAND-IN parameters (not measured)
 
 `tests/cases/model_params_example.json` holds figures typed in from the block headers (and a few
