@@ -166,3 +166,20 @@ Side by side (batch G, 8-word runs at typical with the final settings, drain 12 
 The iterations and time points stay within 0.4 %; the load time did not fall with the 80
 devices fewer (8 % more here, within the spread of runs that overlap others' on a shared
 machine), so the change is kept for its energy and device count, not for the simulation cost.
+
+## Under signoff
+
+`signoff run signoff/gapcap.toml` in the project's work tree (the lane bench at the three corners
+side by side with the model and logic benches, the lane at the codes that training found; lane
+transient alone, netlist expansion included; the final settings, trtol 10 included):
+
+| corner | CPU s | CPU s a bit | Newton iterations |
+|---|---|---|---|
+| typical | 667 | 2.32 | 54626 |
+| slow | 609 | 2.11 | 49298 |
+| fast | 929 | 3.23 | 97764 |
+
+The aim of at most 2 CPU s a bit is not met at any corner (signoff/pending, sim_time). What is
+left is device evaluation, and the fast corner takes about 1.8 times typical's iterations; the
+next things to try are the fast corner's rejected time points (about 1,200 of 16,000) and the
+aggressor's and trim DACs' devices.
