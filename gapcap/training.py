@@ -6,7 +6,7 @@
 
 build(folder) compiles rtl/*.sv (top gapcap_ctrl) with Verilator through cocotb_tools.runner
 into folder/sim_build, from source every time (the folder is emptied first; no object cache,
-no -march=native). run_case() runs the cocotb test gapcap.cocotb_link for one case in its own
+no -march flag). run_case() runs the cocotb test gapcap.cocotb_link for one case in its own
 folder and returns its result (also written to the output JSON): status ("done", "fail" or
 "timeout"), the failing step and reason, the training time in us of link time from the last
 reset release to done_o, the trained codes as register values (cs, gm, rl, trim_e, trim_o),

@@ -197,7 +197,7 @@ stays at the route's value. The run stops at `done_o` or `fail_o` after the
 last release, or after `max_cycles` (100,000 = 800 us), reported as status "timeout".
 
 `gapcap/training.py` builds the simulation from `rtl/` into a given folder (emptied first; no
-object cache; the Verilator default -Os, no -march=native) and runs one case:
+object cache; Verilator with -O2, no -march flag) and runs one case:
 `python -m gapcap.training --build DIR --params P.json --route long --case NAME --out R.json
 [--model module:Class] [--no-presets]`. Its result holds the status, failing step and reason, the
 training time (us from the last reset release to done_o), the trained codes as register values,
