@@ -185,3 +185,8 @@ most 2 is met at typical and slow in that run and missed at fast (signoff/pendin
 left is device evaluation, and the fast corner takes about 1.8 times typical's iterations; the
 next things to try are the fast corner's rejected time points (about 1,200 of 16,000) and the
 aggressor's and trim DACs' devices.
+
+One more try at fast, after the rest (8-word runs at fast, trtol 10 in both, side by side):
+trap 27352 Newton iterations, 4407 time points (182 rejected), 240 CPU s; gear 26518 (-3 %), 4321
+(136), 236 CPU s, with eye_ui 0.9858 against trap's 0.9919 (-0.6 %) and energy +0.6 %. Gear does not
+pay at fast either once trtol is 10, so trap stays for every corner.
