@@ -50,8 +50,8 @@ from the block benches of the same run at the same corner (themselves transistor
 schematic).
 
 Figures of `signoff run signoff/gapcap.toml` (its spec/values.csv and the benches' logs): `.ci/run`
-on a clean clone on this machine (18 minutes on 8 cores, 195 unit tests, SIGNOFF OPEN, both faults
-caught), whose every row figure equals an earlier run in the work tree; the lane ran the codes that
+on a clean clone on this machine (18 to 19 minutes on 8 cores, 195 unit tests, SIGNOFF OPEN, both
+faults caught; two such runs and an earlier one in the work tree gave the same row figures); the lane ran the codes that
 the logic trained on the model at each corner (long route, 8 mm, PRBS7, aggressor PRBS9):
 
 | figure | specification's limit | typical | slow | fast | run |
@@ -69,7 +69,7 @@ the logic trained on the model at each corner (long route, 8 mm, PRBS7, aggresso
 | logic reset test: outputs unknown after reset | 0 | 0 | | | logic bench (Icarus 13) |
 | trained codes, long route: cs, gm, rl, trim even, trim odd | - | 10, 4, 4, 33, 33 | 9, 4, 4, 33, 0 | 12, 4, 4, 0, 33 | model bench, logic on the model |
 | trained codes, short route: cs, gm, rl | - | 9, 4, 3 | 9, 4, 3 | 10, 4, 3 | model bench, logic on the model |
-| lane transient's CPU time per simulated bit | - (aim 2 s) | 1.63 s | 1.55 s | 2.36 s | lane bench under signoff in the clean-clone CI run (2.32 / 2.11 / 3.23 s in a run beside other work) |
+| lane transient's CPU time per simulated bit | - (aim 2 s) | 1.63 to 1.75 s | 1.55 to 1.65 s | 2.36 to 2.51 s | lane bench under signoff in two clean-clone CI runs (2.32 / 2.11 / 3.23 s in a run beside other work) |
 | bare route SDD21 at 1 GHz, 2 mm / 8 mm | -1.0 / -3.0 dB (as built) | -0.999 / -3.000 dB | same | same | benches/channel_ac.sp (bench model) |
 | pad and ESD capacitance per pin at 1.1 V | 150 fF | 150.0 fF | 154.2 fF | 145.5 fF | model_rx block bench, schematic |
 

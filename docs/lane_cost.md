@@ -179,9 +179,10 @@ transient alone, netlist expansion included; the final settings, trtol 10 includ
 | slow | 609 | 2.11 | 49298 |
 | fast | 929 | 3.23 | 97764 |
 
-The same benches in `.ci/run` on a clean clone, with nothing else running on the 8 cores (the same
-figures to the last digit): 1.63 CPU s a bit at typical, 1.55 at slow, 2.36 at fast. The aim of at
-most 2 is met at typical and slow in that run and missed at fast (signoff/pending, sim_time). What is
+The same benches in `.ci/run` on a clean clone, with little else running on the 8 cores (the same
+figures to the last digit), in two runs: 1.63 and 1.75 CPU s a bit at typical, 1.55 and 1.65 at
+slow, 2.36 and 2.51 at fast. The aim of at most 2 is met at typical and slow in those runs and
+missed at fast (signoff/pending, sim_time). What is
 left is device evaluation, and the fast corner takes about 1.8 times typical's iterations; the
 next things to try are the fast corner's rejected time points (about 1,200 of 16,000) and the
 aggressor's and trim DACs' devices.
