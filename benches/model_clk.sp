@@ -28,8 +28,8 @@
 * Start: the clock line starts in its running state. From a static operating point (ck_q low) the
 *   series Cs hold the rest state's charge, and the line's differential mean then decays with
 *   (Cs + Cwire) / (G + 1/RL), about 30 ns: the crossings of the first cycles are skewed by up to a
-*   whole swing (measured at slow, cycles 3-6 ns: ck rising 335 ps, ck_b rising 439 ps after the
-*   line; at 34-40 ns: 379 and 381 ps). So `.ic` starts the line's nodes at the running state's low
+*   whole swing (design-time runs of this deck at slow, schematic, started at rest: cycles 3-6 ns,
+*   ck rising 335 ps and ck_b rising 439 ps after the line; cycles 34-40 ns, 379 and 381 ps). So `.ic` starts the line's nodes at the running state's low
 *   phase on p and high phase on n: v_pre_lo / v_pre_hi = the line's common mode -/+ its per-side
 *   swing, both estimated by gapcap.blocks.clock from the model_tx / model_gm / model_rx figures of
 *   the same run (the Cs divider against the line's capacitance, the Gm against RL), and the

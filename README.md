@@ -51,7 +51,8 @@ schematic).
 
 Figures of `signoff run signoff/gapcap.toml` (its spec/values.csv and the benches' logs): `.ci/run`
 on a clean clone on this machine (18 to 19 minutes on 8 cores, 195 unit tests, SIGNOFF OPEN, both
-faults caught; two such runs and an earlier one in the work tree gave the same row figures); the lane ran the codes that
+faults caught; two such runs and an earlier one in the work tree gave the same row figures), except the
+last two rows, whose run column names their own bench; the lane ran the codes that
 the logic trained on the model at each corner (long route, 8 mm, PRBS7, aggressor PRBS9):
 
 | figure | specification's limit | typical | slow | fast | run |
@@ -71,7 +72,7 @@ the logic trained on the model at each corner (long route, 8 mm, PRBS7, aggresso
 | trained codes, short route: cs, gm, rl | - | 9, 4, 3 | 9, 4, 3 | 10, 4, 3 | model bench, logic on the model |
 | lane transient's CPU time per simulated bit | - (aim 2 s) | 1.63 to 1.75 s | 1.55 to 1.65 s | 2.36 to 2.51 s | lane bench under signoff in two clean-clone CI runs (2.32 / 2.11 / 3.23 s in a run beside other work) |
 | bare route SDD21 at 1 GHz, 2 mm / 8 mm | -1.0 / -3.0 dB (as built) | -0.999 / -3.000 dB | same | same | benches/channel_ac.sp (bench model) |
-| pad and ESD capacitance per pin at 1.1 V | 150 fF | 150.0 fF | 154.2 fF | 145.5 fF | model_rx block bench, schematic |
+| pad and ESD capacitance per pin at 1.1 V | 150 fF | 150.0 fF | 154.2 fF | 145.5 fF | model_rx block bench, design-time runs `python -m gapcap.blocks --corner C`, schematic |
 
 Trim codes are the 6-bit register values (bit 5 the sign: 33 is one step down, 0 and 32 are the
 mid code). The margin estimate assumes Gaussian noise of 0.55 mV rms at the slicer (0.10 mV from
@@ -84,8 +85,9 @@ rate.
 
 ![slicer-input eye](docs/eye_long_typical.png)
 
-The eye above is the slicer-input differential waveform of a typical run at the route presets,
-folded on two UIs (`python -m gapcap.plots eye build/lane/typical_long docs/eye_long_typical.png`
+The eye above is the slicer-input differential waveform of the first lane's typical run at the
+route presets (before the deserialiser and simulator-setting changes of docs/lane_cost.md, which
+moved its height by under 0.1 %; not redrawn from the trained-code runs), folded on two UIs (`python -m gapcap.plots eye build/lane/typical_long docs/eye_long_typical.png`
 after `python -m gapcap.lane --corner typical`); the channel's loss and crosstalk are in
 [docs/channel_loss.png](docs/channel_loss.png) and [docs/channel.md](docs/channel.md). Training of
 the long route by the logic on the model at typical, step by step (`make plots-model`), and the

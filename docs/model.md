@@ -216,7 +216,10 @@ trained codes):
 | timing margin at 1e-12 (instant to the nearer edge) / 1e-12 opening | 0.198 / 0.980 UI | 0.068 / 0.963 UI | 0.323 / 0.987 UI |
 
 At the route presets (cs 12, gm 6, rl 4) and the typical corner's parameters the model's eye is
-300.7 mV against the lane's 301 mV (design-time runs). The model reads low by 5 to 6 % at the
+300.7 mV (`model_eye` on the parameters of `python -m gapcap.blocks --corner typical`, before the
+clock bench's running-line start, which moves no eye height) against the lane's 301 mV
+(`python -m gapcap.lane --corner typical`, the first lane's run; 301.06 mV after the deserialiser
+and simulator-setting changes, docs/lane_cost.md). The model reads low by 5 to 6 % at the
 trained codes. Its eye width at slow (0.942 UI) is narrower than the lane's (0.987 UI); both
 come from the lane's eye code over the same bits, and the cause is not analysed yet (no row
 compares widths).
