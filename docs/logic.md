@@ -162,7 +162,10 @@ fixed seed, receive clock 1.3 ns after clk250, sideband 32 cycles, the routes' p
 The model's parameter file there is an example written while the model was being built, not a
 corner's measured file; the signoff bench reads tests/cases/model_params_typical.json. With the
 model every full-span candidate ties (span 61: the whole trim range the calibrated codes -1 and 0 leave), so the choice is the centre of
-the cs run 6..15 and of the whole gm window.
+the cs run 6..15 and of the whole gm window. The figures with the block benches' parameters at
+each corner (the logic bench on tests/cases/model_params_typical.json: 0 failures, long 78.7 us,
+short 66.3 us; the model bench's training at typical, slow and fast) are in the README's results
+table, from the clean-clone CI run.
 
 ## Clock-domain crossings (for the flow's SDC)
 
