@@ -40,7 +40,7 @@ vin_p pad_p in_p 0
 vin_n pad_n in_n 0
 
 xdut in_p in_n rx_out rx_out_b vdd_rx 0 clkrx
-xbuf rx_out rx_out_b ck ck_b vdd_buf 0 clkbuf
+xbuf rx_out rx_out_b 0 0 0 0 ck ck_b vdd_buf 0 clkbuf
 cslc_e ck 0 15f
 cslc_o ck_b 0 15f
 cdes_e ck 0 2.2f

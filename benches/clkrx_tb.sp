@@ -28,7 +28,7 @@ rsn src_n in_n 100
 cpad_p in_p 0 150f
 cpad_n in_n 0 150f
 xdut in_p in_n rx_out rx_out_b vdd_rx 0 clkrx
-xbuf rx_out rx_out_b ck ck_b vdd 0 clkbuf
+xbuf rx_out rx_out_b 0 0 0 0 ck ck_b vdd 0 clkbuf
 cl_e ck 0 20f
 cl_o ck_b 0 20f
 

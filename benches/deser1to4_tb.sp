@@ -60,7 +60,7 @@ vck ck_src 0 pulse(0 {vdd} 0.5n 25p 25p 0.475n 1n)
 vckb ck_src_b 0 pulse({vdd} 0 0.5n 25p 25p 0.475n 1n)
 rck ck_src ck_in 100
 rckb ck_src_b ck_in_b 100
-xbuf ck_in ck_in_b ck ck_b vdd_buf 0 clkbuf
+xbuf ck_in ck_in_b 0 0 0 0 ck ck_b vdd_buf 0 clkbuf
 * slicer clock pins (15 fF each, the slicer's estimate)
 cslc_e ck 0 15f
 cslc_o ck_b 0 15f
@@ -77,7 +77,7 @@ vckd ckd_src 0 pulse(0 {vdd} {0.5n+tsh} 25p 25p 0.475n 1n)
 vckdb ckd_src_b 0 pulse({vdd} 0 {0.5n+tsh} 25p 25p 0.475n 1n)
 rckd ckd_src ckd_in 100
 rckdb ckd_src_b ckd_in_b 100
-xbuf_div ckd_in ckd_in_b ckdv ckdv_b vdd 0 clkbuf
+xbuf_div ckd_in ckd_in_b 0 0 0 0 ckdv ckdv_b vdd 0 clkbuf
 cslcd ckdv 0 15f
 cslcdb ckdv_b 0 15f
 cdesd ckdv 0 2.2f

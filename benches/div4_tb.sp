@@ -24,7 +24,7 @@ vck ck_src 0 pulse(0 {vdd} 0.5n 25p 25p 0.475n 1n)
 vckb ck_src_b 0 pulse({vdd} 0 0.5n 25p 25p 0.475n 1n)
 rck ck_src ck_in 100
 rckb ck_src_b ck_in_b 100
-xbuf ck_in ck_in_b ck ck_b vdd 0 clkbuf
+xbuf ck_in ck_in_b 0 0 0 0 ck ck_b vdd 0 clkbuf
 cslc_e ck 0 15f
 cslc_o ck_b 0 15f
 cdes_e ck 0 2.2f

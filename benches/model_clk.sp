@@ -73,7 +73,7 @@ xpad_rp cbump_rx_p crx_p vdd_pad 0 pad
 xpad_rn cbump_rx_n crx_n vdd_pad 0 pad
 xrt crx_p crx_n rl0 rl1 rl2 vdd_ck 0 rxterm
 xcrx crx_p crx_n cko cko_b vdd_ck 0 clkrx
-xcb cko cko_b ck ck_b vdd_cb 0 clkbuf
+xcb cko cko_b 0 0 0 0 ck ck_b vdd_cb 0 clkbuf
 * --- clock loads: two slicers (inputs held 20 mV apart at the line's level), div4, deserialiser clock pins
 vsl_p sl_p 0 dc {v_hold + 0.01}
 vsl_n sl_n 0 dc {v_hold - 0.01}

@@ -48,3 +48,15 @@ def trim_bits(code: int) -> list[int]:
     if not 0 <= code < (1 << TRIM_BITS):
         raise ValueError(f"trim code {code} does not fit {TRIM_BITS} bits")
     return [(code >> k) & 1 for k in range(TRIM_BITS)]
+
+
+# clkbuf's delay code (dly0..dly3, binary): the register's reset value, mid-range.
+DLY_BITS = 4
+DLY_RESET = 8
+
+
+def dly_bits(code: int) -> list[int]:
+    """Four delay-code bits, LSB first (dly0 first)."""
+    if not 0 <= code < (1 << DLY_BITS):
+        raise ValueError(f"delay code {code} does not fit {DLY_BITS} bits")
+    return [(code >> k) & 1 for k in range(DLY_BITS)]

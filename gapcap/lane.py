@@ -86,6 +86,7 @@ class LaneSetup:
     rl_code: int | None = None
     trim_e_code: int = codes.TRIM_MID
     trim_o_code: int = codes.TRIM_MID
+    dly_code: int = codes.DLY_RESET  # clkbuf's delay code: the register's reset value unless trained
 
     def codes(self) -> codes.RouteCodes:
         """The route's codes with any trained value in place of its preset."""
@@ -175,6 +176,8 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
         code_nets[f"te{k}"] = b
     for k, b in enumerate(codes.trim_bits(setup.trim_o_code)):
         code_nets[f"to{k}"] = b
+    for k, b in enumerate(codes.dly_bits(setup.dly_code)):
+        code_nets[f"dly{k}"] = b
     for net, b in code_nets.items():
         lines.append(f"rc_{net} {'code_hi' if b else '0'} {net} 1k")
     lines.append(f"vrst rst_src 0 pwl(0 {{vdd}} {T_RST_S * 1e9:.3f}n {{vdd}} "
@@ -182,7 +185,7 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
     lines.append("rrst rst_src rst 1k")
     ports = ("d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250_b ck500 ck500_b ck1g ck1g_b ck_q ck_qb "
              "agg_in agg_in_b cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle rl0 rl1 rl2 "
-             "ccs0 ccs1 ccs2 ccs3 cgm0 cgm1 cgm2 cidle crl0 crl1 crl2 "
+             "ccs0 ccs1 ccs2 ccs3 cgm0 cgm1 cgm2 cidle crl0 crl1 crl2 dly0 dly1 dly2 dly3 "
              "te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst "
              "qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 " + " ".join(SUPPLIES) + " 0")
     lines.append(f"xlane {ports} lane len_mm={route.len_mm:g}")

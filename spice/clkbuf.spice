@@ -24,7 +24,7 @@
 * Known limits: at the fast corner and 150 mV the skew margin is under 1 ps. For a 16-bit slice
 *   each lane has its own clkbuf; clkrx then drives a clock spine to all of them, which this
 *   first lane does not model (clkrx carries 10 fF of wire and one clkbuf).
-.subckt clkbuf in in_b ck ck_b vdd vss
+.subckt clkbuf in in_b dly0 dly1 dly2 dly3 ck ck_b vdd vss
 .param wn1_um=2.5 wp1_um=5 wn2_um=6 wp2_um=12 wnx_um=1 wpx_um=2
 * first stage: in -> m_b, in_b -> m
 xmn1 m_b in vss vss sky130_fd_pr__nfet_01v8 w={wn1_um} l=0.15 ad={wn1_um*0.29} as={wn1_um*0.29} pd={2*(wn1_um+0.29)} ps={2*(wn1_um+0.29)}

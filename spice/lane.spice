@@ -20,7 +20,7 @@
 * Slicer inputs are rx_p/rx_n inside this level (v(xlane.rx_p)); the clock pins of the slicers are ck/ck_b.
 .subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250_b ck500 ck500_b ck1g ck1g_b ck_q ck_qb
 + agg_in agg_in_b cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle rl0 rl1 rl2
-+ ccs0 ccs1 ccs2 ccs3 cgm0 cgm1 cgm2 cidle crl0 crl1 crl2
++ ccs0 ccs1 ccs2 ccs3 cgm0 cgm1 cgm2 cidle crl0 crl1 crl2 dly0 dly1 dly2 dly3
 + te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst
 + qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3
 + vdd_ser vdd_tx vdd_rx vdd_cb vdd_ck vdd_cl vdd_agg vdd_pad vss params: len_mm=8
@@ -50,7 +50,7 @@ xpad_ctn cbump_tx_n ctx_n vdd_pad vss pad
 xcch cbump_tx_p cbump_tx_n cbump_rx_p cbump_rx_n cq_tx_p cq_tx_n cq_rx_p cq_rx_n vss channel len_mm={len_mm}
 xpad_crp cbump_rx_p crx_p vdd_pad vss pad
 xpad_crn cbump_rx_n crx_n vdd_pad vss pad
-xcrx crx_p crx_n crl0 crl1 crl2 rst ck ck_b ck250r ck250r_b vdd_ck vdd_cb vss clk_rx
+xcrx crx_p crx_n crl0 crl1 crl2 dly0 dly1 dly2 dly3 rst ck ck_b ck250r ck250r_b vdd_ck vdd_cb vss clk_rx
 * --- the clock route's quiet neighbour: bench terminations at both ends (not IP): 150 fF for its
 *     pads and a Thevenin 15.9 kOhm at 1.12 V (the receiver load's level), plain elements, so the
 *     lane's transistor count stays with the IP

@@ -127,7 +127,7 @@ c_an a_n vss {c}
 
 * clkbuf: ck = in delayed by tdr, ck_b = in_b delayed by tdf (unequal, so a swapped edge shows), matched ideal
 *   lines (rel = 10) behind copies
-.subckt clkbuf in in_b ck ck_b vdd vss params: tdr=60p tdf=120p
+.subckt clkbuf in in_b dly0 dly1 dly2 dly3 ck ck_b vdd vss params: tdr=60p tdf=120p
 b_x x vss v = v(in, vss)
 t_x x vss xd vss z0=50 td={tdr} rel=10
 r_x xd vss 50
