@@ -5,7 +5,7 @@ PY := .venv/bin/python
 SYS_PY ?= python3
 
 .DEFAULT_GOAL := help
-.PHONY: help setup lane model logic lint params-typical plots-model test unit signoff pending bench channel plots clean
+.PHONY: help setup lane model logic lint params-typical params-slow params-fast plots-model test unit signoff pending bench channel plots clean
 
 help: ## list the targets
 	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-10s %s\n", $$1, $$2}'
@@ -34,11 +34,23 @@ lint: ## lint the logic (Verilator -Wall) and check that Yosys synthesises it wi
 params-typical: setup ## regenerate tests/cases/model_params_typical.json (the logic bench's model) from the block benches at typical
 	$(PY) -m gapcap.blocks --corner typical --out build/blocks/typical --params tests/cases/model_params_typical.json
 
+params-slow: setup ## regenerate tests/cases/model_params_slow.json (the logic bench's mixed-corner case) from the block benches at slow
+	$(PY) -m gapcap.blocks --corner slow --out build/blocks/slow --params tests/cases/model_params_slow.json
+
+params-fast: setup ## regenerate tests/cases/model_params_fast.json (the logic bench's mixed-corner case) from the block benches at fast
+	$(PY) -m gapcap.blocks --corner fast --out build/blocks/fast --params tests/cases/model_params_fast.json
+
 plots-model: setup ## docs/training_long.png and docs/bathtub_long.png from a design-time model run at typical
 	$(PY) -m gapcap.bench model --corner typical --out build/bench/model_typical
 	$(PY) -m gapcap.plots training build/bench/model_typical/train_long/result.json docs/training_long.png
 	$(PY) -m gapcap.margin --params build/bench/model_typical/params.json --route long --png docs/bathtub_long.png \
 	  $$($(PY) -c "import json; c=json.load(open('build/bench/model_typical/train_long/result.json'))['codes']; print('--cs', c['cs'], '--gm', c['gm'], '--rl', c['rl'])")
+
+.PHONY: plots-pad
+plots-pad: setup ## docs/eye_short_pad.png from a design-time pad bench run at typical (driver and channel, short route, trained codes)
+	$(PY) -m gapcap.pad_bench --corner typical --out build/pad/typical
+	$(PY) -m gapcap.plots pad-eye build/pad/typical/pad docs/eye_short_pad.png \
+	  --title "receiver-pad eye, short route: pad bench, typical, schematic (make plots-pad)"
 
 unit: setup ## the unit tests (measurement code, channel, model, blocks' readings, logic)
 	$(PY) -m pytest -q tests

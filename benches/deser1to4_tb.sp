@@ -6,7 +6,11 @@ deser1to4 bench: two deserialisers on one div4, words, latency and timing margin
 *   deserialisers: xdes_e (even: bit clock ck) and xdes_o (odd: bit clock ck_b).
 *   The data inputs mimic the slicers' SR-latch outputs: PWL sources (40 ps ramps, behind
 *   100 ohm) that change tdd_clk (150 ps) after each instance's own clock rising edge at the
-*   slicer pin; each carries its own part of a PRBS7 stream (bits listed below).
+*   slicer pin; each carries its own part of a PRBS7 stream (bits listed below). Run 0 measures
+*   clkbuf's delay (source to ck) at the corner and delay code and sets tbuf_est to it, so the
+*   data follow the clock at the pin by tdd_clk whatever clkbuf's delay (d_after_clock_*).
+*   Both clkbufs take the delay code dly_code (default 0). The words load the logic's input
+*   flops as spice/lane_rx.spice does (a dfrtp_1 D pin as a gate of kit devices, 8 fF of wire).
 *   div4 is clocked by a copy of clkbuf (xbuf_div, same loads: a div4, a 15 fF slicer pin and a
 *   2.2 fF cap for the deser clock pin, measured at 1 GHz) fed by a copy of the clock source that
 *   leads or lags by tsh. In the nominal run tsh = 0 and the copy's ck is the deserialisers' ck
@@ -20,22 +24,37 @@ deser1to4 bench: two deserialisers on one div4, words, latency and timing margin
 *      latency, the word window, tdiv, energies and the timing windows at the flop pins.
 *   2. late:  ck250 (div4's clock) 100 ps late AND both data streams 100 ps late.
 *   3. early: ck250 100 ps early AND both data streams 100 ps early.
-*      Runs 2 and 3 check 5 words per instance at the nominal alignment: zero wrong bits in both
-*      runs shows at least 100 ps of setup and of hold, for both instances, on the word-clock
+*   4. slowest slicer: as run 2, with the data at the slicer's slowest clk->q (tdd_slow, 270 ps:
+*      benches/slicer_tb.sp at slow with its common mode at 1.044 V, the data's common mode at
+*      slow, about 20 mV under the idle line's 1.064 V, +-10 mV alternating; 234 ps at 50 mV);
+*      it prints the data setup window at s0 too.
+*      Runs 2 to 4 check 5 words per instance at the nominal alignment: zero wrong bits in each
+*      shows at least 100 ps of setup and of hold, for both instances, on the word-clock
 *      sampling (ck250 into the bit-clock domain) and on the data capture.
+*   word_sample_delay_*_ps: r1's sampling edge (ckwn rising) after the other flops' (ckn rising);
+*   ld_setup_window / ld_hold_window are taken against r1's edge.
 *   The nominal run also prints master_float_change_*_mv: the flops' masters are dynamic, so it
 *   follows s1's master node while it floats (50 ps after ckn rising to 40 ps before ckd rising,
 *   0.5 ns less 90 ps) over 12 bit periods and prints the largest change, leakage and the
 *   coupling of its input's change (s0's output moves just after the master closes) together.
-* Good: bad_bits_* = 0 in every run, align_* the same in every run (runs 2 and 3 use run 1's),
+* Good: bad_bits_* = 0 in every run, align_* the same in every run (runs 2 to 4 use run 1's),
 *   windows well above 100 ps, master_float_change_* a few % of the supply.
-* Last runs (python -m gapcap.runbench benches/deser1to4_tb.sp --corner C, the dynamic-master
-*   deserialiser of 164 devices; typical / slow / fast):
-*   energy per instance even 0.300 / 0.276 / 0.326 pJ/ns (odd 0.291 / 0.266 / 0.317; the static
-*     first cut: 0.35 / 0.32 / 0.38); word-clock windows even setup 269 / 174 / 325 ps, odd hold
-*     216 / 309 / 162 ps; s0 ck-to-q (even) 70 / 112 / 42 ps; alignment 23/23, 23/19, 23/23;
-*     wrong bits 0 in every run except slow late (even 11 of 20, as with the static first cut);
-*     largest master float change 54 / 61 / 44 mV (even).
+* Last runs (python -m gapcap.runbench benches/deser1to4_tb.sp --corner C, the deserialiser with
+*   r1 on its own clock, 168 devices, delay code 0; typical / slow / fast; the slow and fast runs
+*   before clkbuf's delay trim, the typical one with it; the data 12 ps earlier than tdd_clk in
+*   these three, as d_after_clock_* printed 138 ps before run 0 counted the source's half ramp):
+*   energy per instance even 0.323 / 0.296 / 0.351 pJ/ns (odd 0.315 / 0.289 / 0.343); word-clock
+*     windows even setup 355 / 298 / 392 ps, odd hold 130 / 185 / 95 ps; r1's edge after the
+*     others' 91 / 126 / 69 ps; s0 ck-to-q (even) 59 / 96 / 35 ps; alignment 21/21 at all three;
+*     wrong bits 0 of 64 nominal and 0 of 20 in runs 2, 3 and 4 at every corner; data setup
+*     window at s0 in run 4 294 / 331 / 270 ps; largest master float change 52 / 61 / 42 mV (even).
+*   Before r1's own clock (the same bench at slow, clkbuf before its trim): even setup window
+*     173 ps, 9 wrong bits of 20 in run 2.
+*   Slow with clkbuf's delay trim at dly_code 0 and 15 (the code-15 run with the bench's dly_code
+*     set to 15; clkbuf 422 / 770 ps source to ck; d_after_clock 150 ps; the code-0 run with the
+*     reset still released at 9.2 ns, 280 ps after a ck edge, before it followed clkbuf's delay): even setup window 296 /
+*     299 ps, odd hold 186 / 183 ps, 0 wrong bits in all four runs at both codes, alignment 21/21,
+*     run 4's data setup window 316 / 320 ps, 0.296 / 0.296 pJ/ns (even).
 * Even bits: 111111100000010000011000010100011110010001011001110101001111101000011100010010011011010110111101
 * Odd bits:  100011010010111011100110010101011111110000001000001100001010001111001000101100111010100111110100
 
@@ -55,12 +74,26 @@ vdd_div vdd_div 0 {vdd}
 vdd_e vdd_e 0 {vdd}
 vdd_o vdd_o 0 {vdd}
 
+* clkbuf's delay code dly_code (0..15, binary dly0 = LSB), the same on both clkbuf copies (in the lane one
+*   clkbuf drives the slicer, the deserialiser and div4), static through 1 kOhm
+.param dly_code=0
+.param dly_b0={dly_code-2*floor(dly_code/2)} dly_b1={floor(dly_code/2)-2*floor(dly_code/4)}
+.param dly_b2={floor(dly_code/4)-2*floor(dly_code/8)} dly_b3={floor(dly_code/8)}
+vdly0 dly0_src 0 {vdd*dly_b0}
+vdly1 dly1_src 0 {vdd*dly_b1}
+vdly2 dly2_src 0 {vdd*dly_b2}
+vdly3 dly3_src 0 {vdd*dly_b3}
+rdly0 dly0_src dly0 1k
+rdly1 dly1_src dly1 1k
+rdly2 dly2_src dly2 1k
+rdly3 dly3_src dly3 1k
+
 * 1 GHz CMOS clock behind 100 ohm into clkbuf (rising edges at 0.5 ns + k ns)
 vck ck_src 0 pulse(0 {vdd} 0.5n 25p 25p 0.475n 1n)
 vckb ck_src_b 0 pulse({vdd} 0 0.5n 25p 25p 0.475n 1n)
 rck ck_src ck_in 100
 rckb ck_src_b ck_in_b 100
-xbuf ck_in ck_in_b 0 0 0 0 ck ck_b vdd_buf 0 clkbuf
+xbuf ck_in ck_in_b dly0 dly1 dly2 dly3 ck ck_b vdd_buf 0 clkbuf
 * slicer clock pins (15 fF each, the slicer's estimate)
 cslc_e ck 0 15f
 cslc_o ck_b 0 15f
@@ -77,14 +110,15 @@ vckd ckd_src 0 pulse(0 {vdd} {0.5n+tsh} 25p 25p 0.475n 1n)
 vckdb ckd_src_b 0 pulse({vdd} 0 {0.5n+tsh} 25p 25p 0.475n 1n)
 rckd ckd_src ckd_in 100
 rckdb ckd_src_b ckd_in_b 100
-xbuf_div ckd_in ckd_in_b 0 0 0 0 ckdv ckdv_b vdd 0 clkbuf
+xbuf_div ckd_in ckd_in_b dly0 dly1 dly2 dly3 ckdv ckdv_b vdd 0 clkbuf
 cslcd ckdv 0 15f
 cslcdb ckdv_b 0 15f
 cdesd ckdv 0 2.2f
 cdesdb ckdv_b 0 2.2f
 
-* reset: high from 3.2 ns to 9.2 ns, released between two ck rising edges
-vrst rst 0 pwl(0 0 3.2n 0 3.23n {vdd} 9.2n {vdd} 9.23n 0)
+* reset: high from 3.2 ns, released mid-way between two ck rising edges whatever clkbuf's delay
+*   (ck rises at 0.5 ns + tbuf_est + k ns; tbuf_est = 92 ps gives 9.2 ns)
+vrst rst 0 pwl(0 0 3.2n 0 3.23n {vdd} {9.108n+tbuf_est} {vdd} {9.138n+tbuf_est} 0)
 xdut ckdv ckdv_b rst ck250 ck250_b vdd_div 0 div4
 * the logic's clk250 input and its wire (estimate): 10 fF on each phase
 cl250 ck250 0 10f
@@ -119,15 +153,33 @@ rdo dsrc_o d_o 100
 
 xdes_e d_e ckx_e ck250 ck250_b q0_e q1_e q2_e q3_e vdd_e 0 deser1to4
 xdes_o d_o ckx_o ck250 ck250_b q0_o q1_o q2_o q3_o vdd_o 0 deser1to4
-* the logic's inputs and their wires (estimate): 10 fF on each output
-cq0e q0_e 0 10f
-cq1e q1_e 0 10f
-cq2e q2_e 0 10f
-cq3e q3_e 0 10f
-cq0o q0_o 0 10f
-cq1o q1_o 0 10f
-cq2o q2_o 0 10f
-cq3o q3_o 0 10f
+* the logic's input flops and their wires, as spice/lane_rx.spice has them: the D pin of a
+* sky130_fd_sc_hd__dfrtp_1 (1.98 fF in the kit's Liberty at tt_025C_1v80) as an inverter of its input
+* stage's devices (nfet_01v8 / pfet_01v8_hvt, 0.76/0.15 um: 1.97 fF) on the logic's supply vdd, and 8 fF of wire
+xmld_q0_e_n q0_e_ld q0_e 0 0 sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmld_q0_e_p q0_e_ld q0_e vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+cw_q0_e q0_e 0 8f
+xmld_q1_e_n q1_e_ld q1_e 0 0 sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmld_q1_e_p q1_e_ld q1_e vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+cw_q1_e q1_e 0 8f
+xmld_q2_e_n q2_e_ld q2_e 0 0 sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmld_q2_e_p q2_e_ld q2_e vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+cw_q2_e q2_e 0 8f
+xmld_q3_e_n q3_e_ld q3_e 0 0 sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmld_q3_e_p q3_e_ld q3_e vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+cw_q3_e q3_e 0 8f
+xmld_q0_o_n q0_o_ld q0_o 0 0 sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmld_q0_o_p q0_o_ld q0_o vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+cw_q0_o q0_o 0 8f
+xmld_q1_o_n q1_o_ld q1_o 0 0 sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmld_q1_o_p q1_o_ld q1_o vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+cw_q1_o q1_o 0 8f
+xmld_q2_o_n q2_o_ld q2_o 0 0 sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmld_q2_o_p q2_o_ld q2_o vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+cw_q2_o q2_o 0 8f
+xmld_q3_o_n q3_o_ld q3_o 0 0 sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmld_q3_o_p q3_o_ld q3_o vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+cw_q3_o q3_o 0 8f
 
 .control
 set num_threads=1
@@ -142,6 +194,25 @@ let align_o = 0
 let vh = 0
 let toff_e = 0
 let toff_o = 0.5n
+let tbuf = 0
+$ run 4's data delay: the slicer's slowest clk->q (see the header)
+set tdd_slow = 270p
+
+$ ---------------------------------------------------------------- run 0: clkbuf's delay
+$ from the clock source to ck at this corner and delay code, so that the data mimics cross vdd/2
+$ tdd_clk after the clock at the slicer pin (tbuf_est is set to it for every later run)
+tran 4p 6n
+let x = v(vdd)[0]/2
+set vh0 = "$&x"
+meas tran t_src0 when v(ck_src)=$vh0 rise=3
+meas tran t_ck0 when v(ck)=$vh0 rise=1 td=$&t_src0
+$ from the source's ramp start (its 50 % point less half its 25 ps ramp), as tdd counts
+let tb0 = t_ck0 - t_src0 + 12.5p
+let const.tbuf = tb0
+let x = tb0*1e12
+echo "clkbuf_delay_ps = $&x"
+alterparam tbuf_est=$&tb0
+reset
 
 $ ---------------------------------------------------------------- run 1: nominal
 tran 4p 90n
@@ -230,11 +301,16 @@ foreach inst e o
   end
   let x = dmax*1e3
   echo "master_float_change_$inst{}_mv = $&x"
-  $ word-clock window at r1: c250 rising (from ck250_b falling) against ckn rising
+  $ word-clock window at r1: c250 rising (from ck250_b falling) against r1's sampling edge (ckwn rising)
   meas tran t_w when v(xdes_$inst{}.c250)=$vhs rise=1 td=30n
   let t0 = t_w - 1n
-  meas tran t_wp when v(xdes_$inst{}.ckn)=$vhs rise=1 td=$&t0
-  meas tran t_wn when v(xdes_$inst{}.ckn)=$vhs rise=1 td=$&t_w
+  meas tran t_wp when v(xdes_$inst{}.ckwn)=$vhs rise=1 td=$&t0
+  meas tran t_wn when v(xdes_$inst{}.ckwn)=$vhs rise=1 td=$&t_w
+  $ r1's sampling edge after the other flops' (ckn rising to ckwn rising)
+  meas tran t_cn when v(xdes_$inst{}.ckn)=$vhs rise=1 td=30n
+  meas tran t_cw when v(xdes_$inst{}.ckwn)=$vhs rise=1 td=$&t_cn
+  let x = (t_cw - t_cn)*1e12
+  echo "word_sample_delay_$inst{}_ps = $&x"
   let x = (t_wn - t_w)*1e12
   echo "ld_setup_window_$inst{}_ps = $&x"
   let x = (t_w - t_wp)*1e12
@@ -319,18 +395,36 @@ foreach inst e o
   $ bit k of the even stream reaches d at 0.5 ns + k ns + tdd, of the odd stream 0.5 ns later
   let tw = const.align_$inst
   let const.align_$inst = pbest
-  let t_bit = 0.5n + pbest*1n + 92p + 150p
+  let t_bit = 0.5n + pbest*1n + const.tbuf + 150p
   let t_bit = t_bit + const.toff_$inst
   let x = (tw - t_bit)*1e12
   echo "latency_first_bit_$inst{}_ps = $&x"
 end
 
-$ ---------------------------------------------------------------- runs 2 and 3: shifted
-foreach shs 100p -100p
+$ ---------------------------------------------------------------- runs 2, 3 and 4: shifted
+$ 2: ck250 and data 100 ps late; 3: both 100 ps early; 4: both 100 ps late with the data at the
+$ slicer's slowest clk->q (tdd_clk = tdd_slow)
+foreach run 2 3 4
+  set shs = 100p
+  if $run = 3
+    set shs = -100p
+  end
   alterparam tsh=$shs
   alterparam tsh_d=$shs
+  if $run = 4
+    alterparam tdd_clk=$tdd_slow
+  end
   reset
   tran 4p 50n
+  if $run = 4
+    $ the data-capture window at the first flop with the slowest slicer (as in run 1)
+    foreach inst e o
+      meas tran t_db when v(xdes_$inst{}.d_b)=$vhs cross=1 td=30n
+      meas tran t_sn when v(xdes_$inst{}.ckn)=$vhs rise=1 td=$&t_db
+      let x = (t_sn - t_db)*1e12
+      echo "d_setup_window_slowq_late100_$inst{}_ps = $&x"
+    end
+  end
   linearize v(q0_e) v(q1_e) v(q2_e) v(q3_e) v(q0_o) v(q1_o) v(q2_o) v(q3_o)
   let shv = $shs
   let dt = time[1] - time[0]
@@ -365,12 +459,17 @@ foreach shs 100p -100p
       let m = m + abs(b - bb[j+3])
       let k = k + 1
     end
-    if shv > 0
+    if $run = 2
       echo "bad_bits_late100_$inst = $&m"
       echo "checked_bits_late100_$inst = 20"
-    else
+    end
+    if $run = 3
       echo "bad_bits_early100_$inst = $&m"
       echo "checked_bits_early100_$inst = 20"
+    end
+    if $run = 4
+      echo "bad_bits_slowq_late100_$inst = $&m"
+      echo "checked_bits_slowq_late100_$inst = 20"
     end
   end
 end

@@ -1,22 +1,49 @@
-div4 bench: reset and phase of the divide-by-4, tdiv, duty. Run: python -m gapcap.runbench benches/div4_tb.sp --corner typical
+div4 bench: reset release swept over a ck period, phase of the divide-by-4, tdiv, duty. Run: python -m gapcap.runbench benches/div4_tb.sp --corner typical
 * What is measured
-*   A 1 GHz CMOS clock (pulse, 25 ps ramps, behind 100 ohm) drives clkbuf; ck/ck_b carry a slicer
-*   clock pin (15 fF, the slicer's estimate) and a deser1to4 clock pin (2.2 fF, measured at 1 GHz)
-*   besides div4 and clkbuf's own 20 fF wire. ck250/ck250_b carry 10 fF each for the two
-*   deserialisers' pins and the logic's clk250 input.
-*   The counter starts wherever the operating point leaves it. rst (active high) is held from
-*   3.2 ns to 9.2 ns while the clock runs; ck250 must stay low during it (ck250_max_in_rst_v).
-*   After rst falls (0.4 ns before a ck rising edge), the bench counts ck rising edges up to the
-*   first ck250 rising edge (edges_to_first_rise, expected 2), then checks period and duty.
-*   A second run releases rst 0.5 ns later (0.9 ns before the next ck rising edge) and must give
-*   the same count: the phase follows the ck edge after rst's fall, not the exact release time.
-* Good: ck250_max_in_rst_v near 0, edges_to_first_rise = 2 in both runs, ck250_period_ns = 4,
-*   duty 50 +- 1 %, tdiv stated.
+*   A 1 GHz CMOS clock (pulse, 25 ps ramps, behind 100 ohm) drives clkbuf (delay code 0); ck/ck_b
+*   carry a slicer clock pin (15 fF, the slicer's estimate) and a deser1to4 clock pin (2.2 fF,
+*   measured at 1 GHz) besides div4 and clkbuf's own 20 fF wire. ck250/ck250_b carry 10 fF each
+*   for the two deserialisers' pins and the logic's clk250 input. rst comes behind 100 ohm with
+*   30 ps ramps.
+*   The counter and the synchroniser start wherever the operating point leaves them. rst (active
+*   high) rises at 1.2 ns while the clock runs and falls at trel; ck250 must stay low from 4.6 ns
+*   (three ck edges after rst rose, the synchroniser's two and the counter's one, plus tdiv) to
+*   the release (ck250_max_in_rst_v).
+*   Sweep: trel = 7.2 ns + k x 25 ps, k = 0..39, one transient each (alterparam, reset): 40
+*   release times over one whole ck period (the ck pin rises near 7.59 ns at typical). Each run:
+*     release_before_ck  rst's 50 % fall to the next ck rising 50 % crossing at the pin
+*     edges              ck rising edges after the release up to the one before ck250's first rise
+*                        (4 when that first edge captures rst, 5 when the next one does)
+*     tdiv_first         ck250's first rise after the release less the ck edge before it
+*     tdiv               the same for ck250's second rise (the settled phase)
+*     runt               max of ck250 from the release to 150 ps before its first rise (a partial
+*                        pulse from a bad release shows here; 0 when ck250 stays low)
+*     period, duty, pair skew (ck250_b's first fall to ck250's first rise)
+*   A run is bad when edges is not 4 or 5, |tdiv_first - tdiv| > 10 ps, runt > vdd/10,
+*   |period - 4 ns| > 5 ps or duty is outside 47..53 %.
+*   Bisection: the first pair of neighbouring releases whose edge counts differ brackets the
+*   release that r1 (the synchroniser's first flop) can't decide at once; 14 halvings bring the
+*   bracket to 25 ps / 2^14 (about 1.5 fs, as far as the simulator's breakpoints follow). Each
+*   run is judged by the same rules, and r1's settling is read: its q (r1_sb) falling through
+*   vdd/2 after the release, from the ck rising edge before it (its clock-to-q, about 110 ps at
+*   typical far from the decision; longer as the release nears it). The bench reads div4's
+*   internal net r1_sb by name (xdut.r1_sb).
+* Figures: the sweep's worst (release_bad, the count of bad runs, must be 0), the range of edges,
+*   tdiv and its first-edge deviation with the release time where it is largest, period, duty,
+*   pair skew, and the largest ck250 during reset; the bisection's bad runs (bisect_bad, must be
+*   0), its largest r1 settling and ck250's worst there. Per-run lines start 'sweep:' and 'bisect:'.
+* Good: release_bad = 0, bisect_bad = 0, bisect_found = 1, ck250_max_in_rst_v near 0.
+* Last runs (python -m gapcap.runbench benches/div4_tb.sp --corner C, schematic; typical / slow /
+*   fast): release_bad 0 / 0 / 0 of 40, bisect_bad 0 / 0 / 0 of 14 (bracket 1.5 fs); edges 4..5
+*   at every corner; tdiv 366.8 / 482.2 / 282.5 ps, first rise within 0.01 ps of it; duty 51.1 /
+*   52.2 / 50.4 %; pair skew 2.0 / 9.1 / 0.15 ps; runt 0.8 / 1.5 / 0.003 mV; ck250 during reset
+*   under 0.003 mV; r1 settled at most 382 / 496 / 237 ps after its edge; 400 / 364 / 892 CPU s
+*   (54 transients, beside other runs on the machine).
 
 .include spice/clkbuf.spice
 .include spice/div4.spice
 
-.param trel=9.2n
+.param trel=7.2n
 
 vdd vdd 0 {vdd}
 vdd_div vdd_div 0 {vdd}
@@ -29,7 +56,7 @@ cslc_e ck 0 15f
 cslc_o ck_b 0 15f
 cdes_e ck 0 2.2f
 cdes_o ck_b 0 2.2f
-vrst rst_src 0 pwl(0 0 3.2n 0 3.23n {vdd} {trel} {vdd} {trel+30p} 0)
+vrst rst_src 0 pwl(0 0 1.2n 0 1.23n {vdd} {trel} {vdd} {trel+30p} 0)
 rrst rst_src rst 100
 xdut ck ck_b rst ck250 ck250_b vdd_div 0 div4
 cl250 ck250 0 10f
@@ -37,24 +64,56 @@ cl250b ck250_b 0 10f
 
 .control
 set num_threads=1
-foreach rel 9.2n 9.7n
-  alterparam trel=$rel
+save v(ck) v(ck250) v(ck250_b) v(rst) v(vdd) v(xdut.r1_sb)
+$ the sweep's summaries are shell variables: each run's vectors go with its plot (destroy all)
+set n_bad = 0
+set e_min = 99
+set e_max = 0
+set dev_max = 0
+set dev_rel = 0
+set dev_before = 0
+set tdiv_min = 1e9
+set tdiv_max = 0
+set per_dev_max = 0
+set duty_min = 100
+set duty_max = 0
+set skew_max = 0
+set runt_max = 0
+set rst_max = 0
+set kk = 0
+set prev_n = 0
+set prev_rel = 0
+set b_found = 0
+set b_base = 0
+set lo_as = 0
+set hi_as = 25e6
+set b_n_lo = 0
+repeat 40
+  let relv = 7.2e-9 + $kk*25e-12
+  alterparam trel = $&relv
   reset
   $ 2.5 ps steps: with 2 ps ngspice stopped at 16 ns ('timestep too small', a clock breakpoint)
-  tran 2.5p 30n
+  tran 2.5p 18.5n
   let vhh = v(vdd)[0]/2
   set vhs = "$&vhh"
-  $ ck250 during reset (after the first edges have had time to flush the flops)
-  meas tran v_rst max v(ck250) from=5.5n to=9.2n
-  $ first ck250 rising edge after rst falls, and the ck rising edges up to it
+  $ ck250 during reset (after the synchroniser and the counter have flushed)
+  meas tran v_rst max v(ck250) from=4.6n to=$&relv
+  $ the release, the next ck edge, ck250's first two rises after the release
   meas tran t_rel when v(rst)=$vhs fall=1
+  meas tran t_n1 when v(ck)=$vhs rise=1 td=$&t_rel
   meas tran t_r1 when v(ck250)=$vhs rise=1 td=$&t_rel
   meas tran t_r2 when v(ck250)=$vhs rise=2 td=$&t_rel
   meas tran t_f1 when v(ck250)=$vhs fall=1 td=$&t_r1
   meas tran t_b1 when v(ck250_b)=$vhs fall=1 td=$&t_rel
+  let t_runt_to = t_r1 - 150e-12
+  meas tran v_runt max v(ck250) from=$&t_rel to=$&t_runt_to
+  let t_c2_from = t_r2 - 1e-9
+  meas tran t_c2 when v(ck)=$vhs rise=1 td=$&t_c2_from
+  $ ck rising edges from the release up to ck250's first rise
   let n = 0
   let k = 1
-  while k < 6
+  let t_last = 0
+  while k < 8
     meas tran t_k when v(ck)=$vhs rise=$&k td=$&t_rel
     if t_k < t_r1
       let n = n + 1
@@ -62,22 +121,209 @@ foreach rel 9.2n 9.7n
     end
     let k = k + 1
   end
-  let tdiv = (t_r1 - t_last)*1e12
+  let tdiv1 = (t_r1 - t_last)*1e12
+  let tdiv = (t_r2 - t_c2)*1e12
+  let dev = abs(tdiv1 - tdiv)
   let per = (t_r2 - t_r1)*1e9
+  let per_dev = abs(per - 4)*1e3
   let duty = (t_f1 - t_r1)/(t_r2 - t_r1)*100
   let skew = abs(t_b1 - t_r1)*1e12
-  let relv = $rel
-  if relv > 9.5n
-    set sfx = "_late_release"
-  else
-    set sfx = ""
+  let before = (t_n1 - t_rel)*1e12
+  let rel_ns = t_rel*1e9
+  let bad = 0
+  if n < 4
+    let bad = 1
   end
-  echo "ck250_max_in_rst_v$sfx = $&v_rst"
-  echo "edges_to_first_rise$sfx = $&n"
-  echo "tdiv_ps$sfx = $&tdiv"
-  echo "ck250_period_ns$sfx = $&per"
-  echo "ck250_duty_pct$sfx = $&duty"
-  echo "ck250_pair_skew_ps$sfx = $&skew"
+  if n > 5
+    let bad = 1
+  end
+  if dev > 10
+    let bad = 1
+  end
+  if v_runt > vhh/5
+    let bad = 1
+  end
+  if per_dev > 5
+    let bad = 1
+  end
+  if duty < 47
+    let bad = 1
+  end
+  if duty > 53
+    let bad = 1
+  end
+  echo "sweep: k $kk release $&rel_ns ns, $&before ps before ck; edges $&n; tdiv_first $&tdiv1 ps, tdiv $&tdiv ps; runt $&v_runt V; period $&per ns; duty $&duty pct; skew $&skew ps; bad $&bad"
+  let acc = $n_bad + bad
+  set n_bad = "$&acc"
+  if n < $e_min
+    set e_min = "$&n"
+  end
+  if n > $e_max
+    set e_max = "$&n"
+  end
+  if dev > $dev_max
+    set dev_max = "$&dev"
+    set dev_rel = "$&rel_ns"
+    set dev_before = "$&before"
+  end
+  if tdiv < $tdiv_min
+    set tdiv_min = "$&tdiv"
+  end
+  if tdiv > $tdiv_max
+    set tdiv_max = "$&tdiv"
+  end
+  if per_dev > $per_dev_max
+    set per_dev_max = "$&per_dev"
+  end
+  if duty < $duty_min
+    set duty_min = "$&duty"
+  end
+  if duty > $duty_max
+    set duty_max = "$&duty"
+  end
+  if skew > $skew_max
+    set skew_max = "$&skew"
+  end
+  if v_runt > $runt_max
+    set runt_max = "$&v_runt"
+  end
+  if v_rst > $rst_max
+    set rst_max = "$&v_rst"
+  end
+  $ the first change of the edge count between neighbouring releases brackets the decision point
+  if $b_found = 0
+    if $kk > 0
+      if n <> $prev_n
+        set b_found = 1
+        set b_base = "$prev_rel"
+        set b_n_lo = "$prev_n"
+      end
+    end
+  end
+  set prev_n = "$&n"
+  set prev_rel = "$&relv"
+  let kn = $kk + 1
+  set kk = "$&kn"
+  destroy all
 end
+$ Bisection of the decision point: 14 halvings of the bracket (25 ps / 2^14, about 1.5 fs), kept
+$ in attoseconds after the sweep's release before it so that the shell variables' six digits do
+$ not round it; each run judged as in the sweep; r1's settling (its q falling after the release,
+$ from the ck edge before it) shows how long the synchroniser's first flop took to resolve
+set m_bad = 0
+set r1_max = 0
+set m_dev_max = 0
+set m_runt_max = 0
+set bb = 0
+if $b_found = 1
+  repeat 14
+    let mid_as = ($lo_as + $hi_as)/2
+    let relv = $b_base + mid_as*1e-18
+    alterparam trel = $&relv
+    reset
+    tran 2.5p 18.5n
+    let vhh = v(vdd)[0]/2
+    set vhs = "$&vhh"
+    meas tran t_rel when v(rst)=$vhs fall=1
+    meas tran t_r1 when v(ck250)=$vhs rise=1 td=$&t_rel
+    meas tran t_r2 when v(ck250)=$vhs rise=2 td=$&t_rel
+    meas tran t_f1 when v(ck250)=$vhs fall=1 td=$&t_r1
+    meas tran t_q1 when v(xdut.r1_sb)=$vhs fall=1 td=$&t_rel
+    let t_runt_to = t_r1 - 150e-12
+    meas tran v_runt max v(ck250) from=$&t_rel to=$&t_runt_to
+    let t_c2_from = t_r2 - 1e-9
+    meas tran t_c2 when v(ck)=$vhs rise=1 td=$&t_c2_from
+    let n = 0
+    let k = 1
+    let t_last = 0
+    let t_qck = 0
+    while k < 8
+      meas tran t_k when v(ck)=$vhs rise=$&k td=$&t_rel
+      if t_k < t_r1
+        let n = n + 1
+        let t_last = t_k
+      end
+      if t_k < t_q1
+        let t_qck = t_k
+      end
+      let k = k + 1
+    end
+    let tdiv1 = (t_r1 - t_last)*1e12
+    let tdiv = (t_r2 - t_c2)*1e12
+    let dev = abs(tdiv1 - tdiv)
+    let per_dev = abs((t_r2 - t_r1)*1e9 - 4)*1e3
+    let duty = (t_f1 - t_r1)/(t_r2 - t_r1)*100
+    let r1s = (t_q1 - t_qck)*1e12
+    let bad = 0
+    if n < 4
+      let bad = 1
+    end
+    if n > 5
+      let bad = 1
+    end
+    if dev > 10
+      let bad = 1
+    end
+    if v_runt > vhh/5
+      let bad = 1
+    end
+    if per_dev > 5
+      let bad = 1
+    end
+    if duty < 47
+      let bad = 1
+    end
+    if duty > 53
+      let bad = 1
+    end
+    let rel_ns = relv*1e9
+    let mid_fs = mid_as*1e-3
+    echo "bisect: release param $b_base s + $&mid_fs fs; edges $&n; r1 settles $&r1s ps after its ck edge; tdiv_first $&tdiv1 ps, tdiv $&tdiv ps; runt $&v_runt V; bad $&bad"
+    let acc = $m_bad + bad
+    set m_bad = "$&acc"
+    if r1s > $r1_max
+      set r1_max = "$&r1s"
+    end
+    if dev > $m_dev_max
+      set m_dev_max = "$&dev"
+    end
+    if v_runt > $m_runt_max
+      set m_runt_max = "$&v_runt"
+    end
+    if n = $b_n_lo
+      set lo_as = "$&mid_as"
+    else
+      set hi_as = "$&mid_as"
+    end
+    let bn = $bb + 1
+    set bb = "$&bn"
+    destroy all
+  end
+end
+let bw = ($hi_as - $lo_as)*1e-3
+echo "release_runs = $kk"
+echo "release_step_ps = 25"
+echo "release_bad = $n_bad"
+echo "edges_to_first_rise_min = $e_min"
+echo "edges_to_first_rise_max = $e_max"
+echo "tdiv_first_dev_max_ps = $dev_max"
+echo "tdiv_first_dev_release_ns = $dev_rel"
+echo "tdiv_first_dev_before_ck_ps = $dev_before"
+echo "tdiv_min_ps = $tdiv_min"
+echo "tdiv_max_ps = $tdiv_max"
+echo "ck250_period_dev_max_ps = $per_dev_max"
+echo "ck250_duty_min_pct = $duty_min"
+echo "ck250_duty_max_pct = $duty_max"
+echo "ck250_pair_skew_max_ps = $skew_max"
+echo "ck250_runt_max_v = $runt_max"
+echo "ck250_max_in_rst_v = $rst_max"
+echo "bisect_found = $b_found"
+echo "bisect_runs = $bb"
+echo "bisect_bracket_fs = $&bw"
+echo "bisect_bad = $m_bad"
+echo "bisect_r1_settle_max_ps = $r1_max"
+echo "bisect_tdiv_first_dev_max_ps = $m_dev_max"
+echo "bisect_runt_max_v = $m_runt_max"
+echo "div4_sweep_done = 1"
 .endc
 .end

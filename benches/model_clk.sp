@@ -17,6 +17,8 @@
 *   t_rxclk_fall_ps  the falling line crossing -> ck_b rising, the same cycles
 *   v_cm_clk_mv    the clock line's common mode there with the clock running (mean from 10 to 16 ns): the line's
 *                  common mode with data running at the route's codes (the same driver, pads, route, rxterm)
+*   vl_pp_mv, sr_l_v_per_ns  the line's differential peak-to-peak there (10 to 16 ns) and its mean |slope| at the
+*                  0-V crossings: benches/model_clkdly.sp drives clkrx with a source of this swing and slope
 *   e_cl_fj, e_ck_fj, e_cb_fj  energy per cycle from 10 to 16 ns: clock transmit (predrv, capdrv), clock
 *                  receive (rxterm, clkrx, div4), the slicers' clock buffers (clkbuf)
 *   vn_a_uv        .noise at clkrx's first-stage outputs, v(a_p) - v(a_n), at the operating point (clock static:
@@ -136,11 +138,13 @@ let vh = vdd_v/2
 let vl = v(crx_p) - v(crx_n)
 let va = v(xcrx.a_p) - v(xcrx.a_n)
 let dva = deriv(va)
+let dvl = deriv(vl)
 let n = 0
 let s_tx = 0
 let s_r = 0
 let s_f = 0
 let s_sr = 0
+let s_sl = 0
 foreach c 10 11 12 13 14 15
   let t0 = $c*1n
   $ launch: ck_q rising near c + 0.25 ns and falling near c + 0.75 ns
@@ -164,16 +168,25 @@ foreach c 10 11 12 13 14 15
   meas tran sra_f find dva at=$&ta_f
   meas tran sra_r find dva at=$&ta_r
   let s_sr = s_sr + abs(sra_f) + abs(sra_r)
+  meas tran srl_r find dvl at=$&tl_r
+  meas tran srl_f find dvl at=$&tl_f
+  let s_sl = s_sl + abs(srl_r) + abs(srl_f)
   let n = n + 1
 end
 let t_tx_clk_ps = s_tx/(4*n)*1e12
 let t_rxclk_rise_ps = s_r/n*1e12
 let t_rxclk_fall_ps = s_f/n*1e12
 let sr_a_v_per_ns = s_sr/(2*n)*1e-9
+let sr_l_v_per_ns = s_sl/(2*n)*1e-9
 echo "t_tx_clk_ps = $&t_tx_clk_ps"
 echo "t_rxclk_rise_ps = $&t_rxclk_rise_ps"
 echo "t_rxclk_fall_ps = $&t_rxclk_fall_ps"
 echo "sr_a_v_per_ns = $&sr_a_v_per_ns"
+echo "sr_l_v_per_ns = $&sr_l_v_per_ns"
+meas tran vl_max max vl from=10n to=16n
+meas tran vl_min min vl from=10n to=16n
+let vl_pp_mv = (vl_max - vl_min)*1e3
+echo "vl_pp_mv = $&vl_pp_mv"
 let vcm = (v(crx_p) + v(crx_n))/2
 meas tran vcm_avg avg vcm from=10n to=16n
 let v_cm_clk_mv = vcm_avg*1e3

@@ -5,7 +5,7 @@
 *   step: 20 ps), then this body. Not a runbench deck (it includes no cells).
 * Device under test: xdut, one slicer cell at trim code 000000, no mismatch; clock, inputs and
 *   load as in model_slicer_trim (1 GHz behind 50 ohm with 58 ps ramps; per side a source, 50 ohm,
-*   1 pF; q into the deserialiser's input inverter, q_b open). Each side's source is a DC source
+*   1 pF; q into the deserialiser's input inverter, q_b into a dummy of it, 2 fF of wire on each). Each side's source is a DC source
 *   (common mode and a static level) in series with a pulse source (the step).
 * A reference copy of the input network (ref_p, ref_n: the same sources, 50 ohm and 1 pF, no
 *   slicer) shows the pins' waveform without the latch's kickback; gapcap.blocks.slicer reads the
@@ -76,9 +76,14 @@ xdut in_p in_n clk tr0 tr1 tr2 tr3 tr4 tr5 q q_b vdd 0 slicer
 rfn xdut.o_n 0 1e12
 rfp xdut.o_p 0 1e12
 
-* ---- load: the deserialiser's input inverter ----
+* ---- load: the deserialiser's input inverter on q, a dummy of it on q_b, 2 fF of wire on each
+*      (as spice/lane_rx.spice loads both outputs) ----
 xmlq_n lq q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmlq_p lq q vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlqb_n lqb q_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlqb_p lqb q_b vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cwq q 0 2f
+cwqb q_b 0 2f
 
 .option bypass=1
 

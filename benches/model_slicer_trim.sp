@@ -12,7 +12,8 @@
 *   large as in the lane; the level changes once a cycle, 0.54 ns before the next decision,
 *   about 10 time constants (50 ohm x ~1.01 pF), so the level has settled to 1e-4 of its step.
 * Load: q drives the next stage's input inverter (deser1to4's d inverter, Wn 0.42 / Wp 0.84 um)
-*   on its own supply; q_b is left open, as in spice/lane_rx.spice.
+*   on its own supply; q_b drives a dummy of that inverter and each output 2 fF of wire, as in
+*   spice/lane_rx.spice.
 *
 * Method (one transient, held at the end of every cycle by `stop`, levels set by `alter`, then
 *   `resume`): for every code, three test decisions, each made right after a decision of the
@@ -74,9 +75,14 @@ vtr5 tr5 0 0
 * ---- device under test ----
 xdut in_p in_n clk tr0 tr1 tr2 tr3 tr4 tr5 q q_b vdd 0 slicer
 
-* ---- load: the deserialiser's input inverter ----
+* ---- load: the deserialiser's input inverter on q, a dummy of it on q_b, 2 fF of wire on each
+*      (as spice/lane_rx.spice loads both outputs) ----
 xmlq_n lq q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmlq_p lq q vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlqb_n lqb q_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlqb_p lqb q_b vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cwq q 0 2f
+cwqb q_b 0 2f
 
 * bypass: the trim DAC's static decode is not re-evaluated while its nodes stand still
 .option bypass=1

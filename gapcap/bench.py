@@ -14,15 +14,25 @@ Both start the same way, at the corner that signoff gives:
                                     a route that ends in a failure or runs out of cycles prints
                                     the whole cycle limit as time, 800 us (and says so on stderr)
     margin_ui                       the model's 1e-12 timing-margin estimate on the long route at
-                                    the trained codes (gapcap.margin): the distance from the
+                                    the trained codes, clkbuf's delay code among them
+                                    (gapcap.margin): the distance from the
                                     slicers' effective sampling instants to the nearer edge of the
                                     1e-12 bathtub, the worse slicer, in UI; its stated noise and
                                     jitter are in margin.txt in the run folder
     opening_ui                      the width of that 1e-12 opening
+  and writes the trained codes of both routes (code_<name>_<route>, dly among them) to
+  model_figures.txt in the run folder and on stderr, not on stdout.
 `lane` trains the long route, then runs the transistor lane (gapcap.lane) with every code that
-the logic found (cs, gm, rl, both trims) and prints the lane's figures, the model's eye at the
-same codes, and
+the logic found (cs, gm, rl, both trims, the delay code dly) and prints the lane's figures, the
+model's eye at the same codes, and
     model_error_pct                 |model eye height - lane eye height| / lane eye height x 100
+    sample_margin_ui                the smallest distance, over the compared bits of both slicers,
+                                    from the effective sampling instant (the clk crossing at the
+                                    slicer's pin in this run plus the slicer's sampling offset from
+                                    its block bench at this corner) to the nearer edge of the open
+                                    slicer-input eye at 0 V, in UI (gapcap.sampling)
+    sample_instant_e_ui, _o_ui      each slicer's mean instant after the eye's left edge (the data
+                                    crossing), in UI
 Benches share no results and write no cache: each run measures, builds and trains for itself.
 A simulation that can't run exits non-zero; the figures are `name = number` lines on stdout.
 """
@@ -44,6 +54,7 @@ from .simenv import SimEnv
 ROOT = spice.ROOT
 TRAIN_SEED = 1
 ROUTES = ("long", "short")
+CODE_NAMES = ("cs", "gm", "rl", "trim_e", "trim_o", "dly")     # the trained codes (training's "codes")
 
 
 def _say(msg: str) -> None:
@@ -115,12 +126,21 @@ def run_model(env: SimEnv) -> dict:
         # no trained codes: the estimate is made at the route's preset codes, and says so
         pre = codes.PRESETS["long"]
         c = {"cs": pre.cs_code, "gm": pre.gm_code, "rl": pre.rl_code,
-             "trim_e": codes.TRIM_MID, "trim_o": codes.TRIM_MID}
+             "trim_e": codes.TRIM_MID, "trim_o": codes.TRIM_MID, "dly": codes.DLY_RESET}
         _say("the long route did not train: the margin estimate below is at its preset codes")
-    m = margin.margin_estimate(params, "long", (c["cs"], c["gm"], c["rl"]), (c["trim_e"], c["trim_o"]))
+    m = margin.margin_estimate(params, "long", (c["cs"], c["gm"], c["rl"]), (c["trim_e"], c["trim_o"]),
+                               dly=c["dly"])
     (env.run_dir / "margin.txt").write_text(m.describe() + "\n")
     figs["margin_ui"] = m.margin_ui           # sampling instant to the nearer 1e-12 edge
     figs["opening_ui"] = m.width_ui           # the 1e-12 opening's width
+    for route, rr in results.items():          # the trained codes: model_figures.txt and stderr only
+        if rr["status"] == "done":
+            for k in CODE_NAMES:
+                figs[f"code_{k}_{route}"] = rr["codes"][k]
+    _say("trained codes: " + ", ".join(
+        f"{route} " + (" ".join(f"{k} {rr['codes'][k]}" for k in CODE_NAMES)
+                       if rr["status"] == "done" else "not trained")
+        for route, rr in results.items()))
     (env.run_dir / "training.json").write_text(json.dumps(results, indent=1) + "\n")
     return figs
 
@@ -137,7 +157,8 @@ def run_lane(env: SimEnv, n_words: int | None = None) -> dict:
                            f"{r.get('reason')}): the lane has no trained codes to run")
     c = r["codes"]
     setup = lane_bench.LaneSetup(route="long", cs_code=c["cs"], gm_code=c["gm"], rl_code=c["rl"],
-                                 trim_e_code=c["trim_e"], trim_o_code=c["trim_o"])
+                                 trim_e_code=c["trim_e"], trim_o_code=c["trim_o"],
+                                 dly_code=c["dly"])
     if n_words:
         setup.n_words = n_words
     lane_dir = env.sub("lane")
@@ -146,26 +167,29 @@ def run_lane(env: SimEnv, n_words: int | None = None) -> dict:
     log = spice.run_deck(text, lane_dir, name="lane", done="lane_done")
     ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)
-    figs = lane_bench.analyse(setup, lane_dir, info, env.vdd_v)
+    params = ModelParams.from_json(pj)
+    # the sampling margin: the clock crossing at each slicer's pin in this run plus the slicer's
+    # sampling offset from its block bench at this corner (gapcap.sampling)
+    figs = lane_bench.analyse(setup, lane_dir, info, env.vdd_v, t_sample_offset_s=params.t_sample_offset_s)
     figs.update(lane_bench.sim_stats(log))
     figs["cpu_s"] = cpu
     figs["cpu_s_per_bit"] = cpu / (8 * setup.n_words)     # the lane's ngspice alone, expansion included
-    params = ModelParams.from_json(pj)
     me = model.model_eye(params, "long", (c["cs"], c["gm"], c["rl"]), n_words=setup.n_words,
-                         skip_words=setup.skip_words)
+                         skip_words=setup.skip_words, dly=c["dly"])
     figs["model_eye_mv"] = me.height_mv
     figs["model_eye_ui"] = me.width_ui
     figs["model_error_pct"] = abs(me.height_mv - figs["eye_mv"]) / figs["eye_mv"] * 100.0
-    for k in ("cs", "gm", "rl", "trim_e", "trim_o"):
+    for k in CODE_NAMES:
         figs[f"code_{k}"] = c[k]
     figs["train_long_us"] = train_us(r)
     return figs
 
 
-LANE_FIGURES = ("errors", "bits", "eye_mv", "eye_ui", "energy_pj", "cpu_s_per_bit", "cpu_s",
-                "sim_iterations", "sim_timepoints", "model_eye_mv",
+LANE_FIGURES = ("errors", "bits", "eye_mv", "eye_ui", "energy_pj", "energy_clk_pins_pj",
+                "sample_margin_ui", "sample_instant_e_ui", "sample_instant_o_ui",
+                "cpu_s_per_bit", "cpu_s", "sim_iterations", "sim_timepoints", "model_eye_mv",
                 "model_eye_ui", "model_error_pct", "train_long_us",
-                "code_cs", "code_gm", "code_rl", "code_trim_e", "code_trim_o")
+                "code_cs", "code_gm", "code_rl", "code_trim_e", "code_trim_o", "code_dly")
 MODEL_FIGURES = ("train_long_us", "train_short_us", "margin_ui", "opening_ui")
 
 

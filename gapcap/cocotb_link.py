@@ -5,8 +5,8 @@ params (ModelParams JSON), route, model ("module:Class" or "path/file.py:Class")
 offset_mv [even, odd], dead, latency_bits, sideband_cycles, rx_phase_ns, max_cycles,
 reset_cycles (clk125 cycles of reset at the start), restart_at (clk125 cycle of a reset in the
 middle of training, or null), restart_hold, writes (register writes [[addr, value], ...] made one a clk125 cycle right
-after every reset release; a write of 1 to CTRL (0x00) restarts the sequencer), out (the
-result JSON).
+after every reset release; a write of 1 to CTRL (0x00) restarts the sequencer), post_cycles
+(clk125 cycles of data after done_o, 0 for none), out (the result JSON).
 
 Clocks: clk125_i 8 ns and clk250_i 4 ns with rising edges together (both start high at t = 0),
 clk250rx_i 4 ns starting rx_phase_ns later. At every clk250 falling edge the bench takes tx_d_o
@@ -14,10 +14,14 @@ clk250rx_i 4 ns starting rx_phase_ns later. At every clk250 falling edge the ben
 are driven on rx_qe_i / rx_qo_i at the next clk250rx falling edge (mid-cycle), so the logic
 samples them at the following clk250rx rising edge. Once a clk125 cycle the bench reads the
 codes: cs_o, gm_o, idle_o (the far transmitter's) reach the model through a sideband of
-sideband_cycles clk125 cycles; rl_o, trim_e_o, trim_o_o reach it at once (same die).
+sideband_cycles clk125 cycles; rl_o, trim_e_o, trim_o_o and the delay code dly_o reach it at
+once (same die), through set_rx_codes(rl, trim_e, trim_o, dly=dly).
 
 The run stops at done_o or fail_o (after the last reset release) or after max_cycles clk125
-cycles, which is reported as status "timeout" (a failure).
+cycles, which is reported as status "timeout" (a failure). With post_cycles > 0 a run that ends
+in done_o goes on for post_cycles more cycles at the trained codes (one received word a cycle):
+the checker's ERR_CNT is read at done (checker_errors, the final check's count), cleared, and
+read again at the end (post_errors: bit errors after training; post_lock: the lock flag then).
 """
 from __future__ import annotations
 
@@ -31,13 +35,36 @@ from pathlib import Path
 
 import numpy as np
 
-STEPS = ["START", "IDLE_CAL", "ALIGN", "SEARCH", "CHECK", "DONE", "FAIL", "MANUAL"]
+# step codes (STATUS bits 3:0) and reasons (bits 10:8), as in rtl/seq.sv
+STEPS = ["START", "IDLE_CAL", "ALIGN", "PHASE", "SEARCH", "REPHASE", "CHECK", "DONE", "FAIL",
+         "MANUAL", "step 10", "step 11", "step 12", "step 13", "step 14", "step 15"]
 REASONS = ["none", "offset beyond trim range", "no lock", "no code error-free", "errors in check",
-           "time-out", "reason 6", "reason 7"]
+           "time-out", "no error-free clock phase", "reason 7"]
 # register addresses (the register map in the logic's design note)
 ADDR_STATUS, ADDR_RES_CODES, ADDR_RES_TRIM, ADDR_RES_SCORE, ADDR_ERR_CNT, ADDR_SLIP = \
     0x01, 0x11, 0x12, 0x13, 0x14, 0x15
+ADDR_RES_PHASE, ADDR_PHASE_MAP = 0x1B, 0x1C
 RESET_TX_CODES = (8, 4, 1)   # cs, gm, idle at reset (regs.sv)
+RESET_RX_CODES = (4, 0, 0, 8)   # rl, trim_e, trim_o, dly at reset (regs.sv, seq.sv)
+
+
+def takes_dly(model_cls) -> bool:
+    """Whether the model's set_rx_codes takes the delay code as the keyword dly."""
+    import inspect
+    try:
+        sig = inspect.signature(model_cls.set_rx_codes)
+    except (AttributeError, TypeError, ValueError):
+        return False
+    return "dly" in sig.parameters or any(
+        p.kind is inspect.Parameter.VAR_KEYWORD for p in sig.parameters.values())
+
+
+def decode_status(st: int) -> dict:
+    """The fields of the STATUS register (0x01)."""
+    return {"step": STEPS[st & 0xF], "fail_step": STEPS[(st >> 4) & 0xF],
+            "reason": REASONS[(st >> 8) & 7], "done": bool(st >> 11 & 1), "fail": bool(st >> 12 & 1),
+            "lock": bool(st >> 13 & 1), "cal_fail_even": bool(st >> 14 & 1),
+            "cal_fail_odd": bool(st >> 15 & 1)}
 
 
 def load_class(spec: str):
@@ -85,6 +112,9 @@ if cocotb is not None:
         cfg = json.loads(Path(os.environ["GAPCAP_LINK_CONFIG"]).read_text())
         params = ModelParams.from_json(Path(cfg["params"]))
         model_cls = load_class(cfg["model"])
+        if not takes_dly(model_cls):
+            raise ValueError(f"model {cfg['model']}: set_rx_codes takes no dly keyword, so the "
+                             f"logic's delay code cannot reach it")
         model = model_cls(params, cfg["route"], seed=int(cfg["seed"]),
                           offset_mv=tuple(cfg["offset_mv"]), dead=bool(cfg["dead"]),
                           latency_bits=int(cfg["latency_bits"]))
@@ -93,6 +123,10 @@ if cocotb is not None:
         reset_cycles = int(cfg["reset_cycles"])
         restart_at = cfg.get("restart_at")
         restart_hold = int(cfg.get("restart_hold", 10))
+        post_cycles = int(cfg.get("post_cycles", 0))
+        post_end = None             # the cycle the run after training ends
+        done_cycle = None
+        check_errors = None
         bits8 = _bits8()
         writes = [(int(a), int(v)) for a, v in cfg.get("writes", [])]
         n_written = 0
@@ -124,14 +158,15 @@ if cocotb is not None:
         tx_pipe = deque([RESET_TX_CODES] * sideband)
         tx_seen = RESET_TX_CODES
         model.set_tx_codes(*tx_seen)
-        rx_seen = (4, 0, 0)
-        model.set_rx_codes(*rx_seen)
+        rx_seen = RESET_RX_CODES
+        model.set_rx_codes(*rx_seen[:3], dly=rx_seen[3])
         trace = []
         n250 = 0
         cycle = 0
         release_cycle = reset_cycles
         last_score_n = None
         last_step = None
+        last_dly = None
         prev_codes = RESET_TX_CODES
         status = "timeout"
         in_reset = True
@@ -169,30 +204,50 @@ if cocotb is not None:
                 if far != tx_seen:
                     model.set_tx_codes(*far)
                     tx_seen = far
-                rx_codes = (int(dut.rl_o.value), int(dut.trim_e_o.value), int(dut.trim_o_o.value))
+                rx_codes = (int(dut.rl_o.value), int(dut.trim_e_o.value), int(dut.trim_o_o.value),
+                            int(dut.dly_o.value))
                 if rx_codes != rx_seen:
-                    model.set_rx_codes(*rx_codes)
+                    model.set_rx_codes(*rx_codes[:3], dly=rx_codes[3])
                     rx_seen = rx_codes
                 step = int(dut.step_o.value)
                 score_n = int(dut.score_n_o.value)
-                if score_n != last_score_n or step != last_step:
+                dly = rx_codes[3]
+                if score_n != last_score_n or step != last_step or dly != last_dly:
                     # a new score belongs to the codes of the cycle before (the sequencer moves
                     # to the next candidate's codes at the same edge)
                     t_us = (cycle - release_cycle) * 8e-3
                     cs_gm = prev_codes if score_n != last_score_n else tx_codes
                     trace.append({"t_us": round(t_us, 3), "cycle": cycle, "step": STEPS[step],
-                                  "cs": cs_gm[0], "gm": cs_gm[1],
+                                  "cs": cs_gm[0], "gm": cs_gm[1], "dly": dly,
                                   "score": int(dut.score_o.value), "scored": score_n})
-                    last_score_n, last_step = score_n, step
+                    last_score_n, last_step, last_dly = score_n, step, dly
                 prev_codes = tx_codes
-                if not in_reset:
+                if post_end is not None:
+                    if cycle == post_end - post_cycles + 1:
+                        dut.reg_we_i.value = 0              # the clear was taken
+                        dut.reg_addr_i.value = ADDR_STATUS
+                    if not int(dut.done_o.value):
+                        status = "fail"                     # left DONE after training
+                        break
+                    if cycle >= post_end:
+                        break
+                elif not in_reset:
                     if int(dut.done_o.value):
                         status = "done"
-                        break
-                    if int(dut.fail_o.value):
+                        done_cycle = cycle
+                        if post_cycles <= 0:
+                            break
+                        # the final check's count, then clear it at the next clk125 edge
+                        dut.reg_addr_i.value = ADDR_ERR_CNT
+                        await Timer(1, unit="ns")
+                        check_errors = int(dut.reg_rdata_o.value)
+                        dut.reg_we_i.value = 1
+                        dut.reg_wdata_i.value = 0
+                        post_end = cycle + post_cycles
+                    elif int(dut.fail_o.value):
                         status = "fail"
                         break
-                if cycle >= max_cycles:
+                if cycle >= max_cycles and post_end is None:
                     status = "timeout"
                     break
             tx = int(dut.tx_d_o.value)
@@ -210,33 +265,44 @@ if cocotb is not None:
         res_score = await read(ADDR_RES_SCORE)
         err_cnt = await read(ADDR_ERR_CNT)
         slip = await read(ADDR_SLIP)
-        fail_step = (st >> 3) & 7
-        reason = (st >> 6) & 7
+        res_phase = await read(ADDR_RES_PHASE)
+        phase_map = await read(ADDR_PHASE_MAP)
+        sd = decode_status(st)
+        end_cycle = done_cycle if done_cycle is not None else cycle
         result = {
             "case": cfg.get("case", ""),
             "route": cfg["route"],
             "model": cfg["model"],
             "status": status,
-            "step": STEPS[st & 7],
-            "fail_step": STEPS[fail_step] if status == "fail" else None,
-            "reason": REASONS[reason] if status == "fail" else None,
-            "cal_fail_even": bool(st >> 12 & 1),
-            "cal_fail_odd": bool(st >> 13 & 1),
-            "training_us": round((cycle - release_cycle) * 8e-3, 3),
+            "step": sd["step"],
+            "fail_step": sd["fail_step"] if status == "fail" else None,
+            "reason": sd["reason"] if status == "fail" else None,
+            "cal_fail_even": sd["cal_fail_even"],
+            "cal_fail_odd": sd["cal_fail_odd"],
+            "training_us": round((end_cycle - release_cycle) * 8e-3, 3),
             "cycles_run": cycle,
-            "cycles_since_release": cycle - release_cycle,
+            "cycles_since_release": end_cycle - release_cycle,
             "resets": resets,
             "writes": n_written,
             "codes": {"cs": res_codes & 0xF, "gm": (res_codes >> 4) & 7,
                       "rl": (res_codes >> 7) & 7, "trim_e": res_trim & 0x3F,
-                      "trim_o": (res_trim >> 6) & 0x3F},
+                      "trim_o": (res_trim >> 6) & 0x3F, "dly": (res_codes >> 10) & 0xF},
             "outputs": {"cs": int(dut.cs_o.value), "gm": int(dut.gm_o.value),
                         "idle": int(dut.idle_o.value), "rl": int(dut.rl_o.value),
-                        "trim_e": int(dut.trim_e_o.value), "trim_o": int(dut.trim_o_o.value)},
+                        "trim_e": int(dut.trim_e_o.value), "trim_o": int(dut.trim_o_o.value),
+                        "dly": int(dut.dly_o.value)},
+            # the last phase step's scan: its longest error-free run and every error-free code
+            "phase": {"dly": res_phase & 0xF, "run_start": (res_phase >> 4) & 0xF,
+                      "run_len": (res_phase >> 8) & 0x1F,
+                      "error_free": [k for k in range(16) if phase_map >> k & 1]},
             "best_span": res_score & 0x7F,
             "last_score": (res_score >> 8) & 0x7F,
-            "checker_errors": err_cnt,
-            "slip": slip,
+            "checker_errors": err_cnt if check_errors is None else check_errors,
+            "post_cycles": (cycle - done_cycle) if post_end is not None else 0,
+            "post_errors": err_cnt if post_end is not None else None,
+            "post_lock": sd["lock"] if post_end is not None else None,
+            "slip": slip & 0x1F,
+            "overflow": bool(slip >> 15 & 1),
             "wall_s": round(time.time() - wall0, 2),
             "trace": trace,
         }

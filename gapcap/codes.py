@@ -28,6 +28,16 @@ class RouteCodes:
             raise ValueError(f"{name}_code {value} does not fit {width} bits")
         return [(value >> k) & 1 for k in range(width)]
 
+    def nets(self, prefix: str = "") -> dict[str, int]:
+        """The driver's and load's code pins as a deck names them (cs0..cs3, gm0..gm2, rl0..rl2,
+        each with prefix) -> bit, and the idle pin at 0 (driver running)."""
+        out = {}
+        for name, width in (("cs", CS_BITS), ("gm", GM_BITS), ("rl", RL_BITS)):
+            for k, b in enumerate(self.bits(name, width)):
+                out[f"{prefix}{name}{k}"] = b
+        out[f"{prefix}idle"] = 0
+        return out
+
 
 CS_BITS, GM_BITS, RL_BITS, TRIM_BITS = 4, 3, 3, 6
 

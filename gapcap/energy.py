@@ -19,6 +19,23 @@ E < -NEG_TOL * integral |p| dt (negative beyond 1% of the energy exchanged eithe
 energy_j raises ValueError: that is a swapped current sign.
 
     energy per bit = E / n_bits * 1e12      (pJ/bit)
+
+A pin driven by a bench source (a clock through a resistor), where the chip would have a CMOS
+buffer on a supply v_drive. i_pin_a is the current INTO the pin, v_pin_v the pin's voltage.
+
+    E_drive = v_drive * integral of max(i_pin, 0) dt        (drive_energy_j)
+
+is what the buffer spends: it takes from its supply the charge that the pin takes, at v_drive
+(C v_drive^2 a cycle for a capacitor C swinging 0..v_drive, whatever the source's resistance and
+ramp). The positive part is integrated exactly on the piecewise-linear current. The sign check:
+a pin takes charge while its voltage rises, so integral of i_pin dv_pin > 0; if it is below
+-NEG_TOL * integral |i_pin| |dv_pin|, drive_energy_j raises ValueError (the current is the one out
+of the pin).
+
+    E_pin = integral of v_pin * i_pin dt                    (pin_energy_j)
+
+is the energy the pin node absorbs (its own loss plus what it stores): close to zero over whole
+periods for a capacitive pin, and not a driver's cost. It may be negative; it is not checked.
 """
 from __future__ import annotations
 
@@ -78,3 +95,45 @@ def energy_pj_per_bit(t_s, v_supply_v, i_supply_a, t_start_s: float, t_stop_s: f
     if int(n_bits) != n_bits or n_bits < 1:
         raise ValueError(f"n_bits = {n_bits} must be a positive whole number")
     return energy_j(t_s, v_supply_v, i_supply_a, t_start_s, t_stop_s) / int(n_bits) * 1e12
+
+
+def _positive_part_integral(t: np.ndarray, f: np.ndarray) -> float:
+    """Integral of max(f, 0) dt for f linear between samples (exact, sign changes inside a step)."""
+    dt = np.diff(t)
+    f0, f1 = f[:-1], f[1:]
+    change = f0 * f1 < 0  # a strict sign change inside the step
+    # no change: the trapezoid of the positive parts (zero when both ends are <= 0)
+    area = dt * (np.maximum(f0, 0) + np.maximum(f1, 0)) / 2
+    # a change: the triangle above zero, over the fraction fp / (|f0| + |f1|) of the step
+    fp = np.maximum(f0, f1)
+    span = np.where(change, np.abs(f0) + np.abs(f1), 1.0)
+    area = np.where(change, dt * fp / span * fp / 2, area)
+    return float(np.sum(area))
+
+
+def drive_energy_j(t_s, v_pin_v, i_pin_a, v_drive_v: float, t_start_s: float, t_stop_s: float) -> float:
+    """Energy (J) a CMOS buffer on v_drive_v spends on a pin over [t_start_s, t_stop_s]:
+    v_drive x the charge the pin takes (integral of max(i_pin, 0) dt); i_pin_a is the current into
+    the pin. A current of the wrong sign (out of the pin: charge taken while the pin falls) raises."""
+    t, i = check_waveform(t_s, i_pin_a, "i_pin_a")
+    _, v = check_waveform(t, v_pin_v, "v_pin_v")
+    if not (np.isfinite(v_drive_v) and v_drive_v > 0):
+        raise ValueError(f"v_drive_v = {v_drive_v} must be a positive voltage")
+    tw, iw = _window(t, i, t_start_s, t_stop_s)
+    _, vw = _window(t, v, t_start_s, t_stop_s)
+    i_mid = (iw[1:] + iw[:-1]) / 2
+    dv = np.diff(vw)
+    q_dv = float(np.sum(i_mid * dv))
+    q_dv_abs = float(np.sum(np.abs(i_mid * dv)))
+    if q_dv < -NEG_TOL * q_dv_abs:
+        raise ValueError(f"the pin takes charge while its voltage falls over {t_start_s:g} .. {t_stop_s:g} s: "
+                         f"the current sign is swapped (pass the current into the pin)")
+    return float(v_drive_v) * _positive_part_integral(tw, iw)
+
+
+def pin_energy_j(t_s, v_pin_v, i_pin_a, t_start_s: float, t_stop_s: float) -> float:
+    """Energy (J) the pin node absorbs over [t_start_s, t_stop_s]: integral of v_pin * i_pin dt
+    (i_pin_a into the pin). Not checked for sign: a capacitive pin gives back what it took."""
+    t, p = _power_w(t_s, v_pin_v, i_pin_a)
+    tw, pw = _window(t, p, t_start_s, t_stop_s)
+    return _trapezoid(tw, pw)

@@ -8,7 +8,9 @@ What it runs (one ngspice transient, one thread):
             sources with 30-ps ramps; clock phases ck250, ck500, ck1g and complements, and the
             quadrature ck_q (ck1g 250 ps late) for the forwarded clock, each behind 50 ohm with
             30-ps ramps; the aggressor pair driven with PRBS9 at 2 Gb/s through its own predriver
-            and capacitive driver; the route's codes; div4 reset for the first t_rst.
+            and capacitive driver; the route's codes; div4 reset for the first t_rst; the clock
+            route's quiet neighbour terminated at its four ends (QUIET_*: 150 fF for its pads and
+            a Thevenin 15.9 kOhm at 1.12 V, the receiver load's level; plain bench elements).
     lane    spice/lane.spice: lane_tx, pads, channel (len_mm), pads, lane_rx; clk_tx, pads, its
             own channel, pads, clk_rx; each block group on its own supply.
 What it measures (figures printed as `name = number`):
@@ -18,9 +20,26 @@ What it measures (figures printed as `name = number`):
     eye_mv, eye_ui the slicer-input eye (v(rx_p) - v(rx_n)), differential, at the best phase:
                    inner height in mV and the width over which it is open, in UI, over the
                    compared bits (gapcap.eye)
-    energy_pj      supply energy per bit over whole words after start-up: vdd_tx (4:1 stage,
-                   predriver, driver) + vdd_rx (load, slicers, deserialisers) + vdd_cb (the slicers'
-                   clock buffers) + 1/16 of the clock lane (vdd_cl transmit, vdd_ck receive)
+    sample_margin_ui  (given the slicer's sampling offset: the `lane` command bench, or --params
+                   here) the sampling margin over the compared bits, from v(ck), v(ck_b) at the
+                   slicers' clock pins (gapcap.sampling; written whole to sampling.txt)
+    energy_pj      energy per bit over whole words after start-up: vdd_tx (4:1 stage, predriver,
+                   driver) + vdd_rx (load, slicers, deserialisers) + vdd_cb (the slicers' clock
+                   buffers) + energy_clk_pins_pj (the 4:1 stage's clock buffers, below) + 1/16 of
+                   the clock lane (vdd_cl transmit, vdd_ck receive, energy_clk_q_pins_pj)
+    energy_clk_pins_pj  the 4:1 stage's clock pins ck1g, ck1g_b, ck500, ck500_b (mux4to1's only
+                   clocks): the bench drives them from 50-ohm sources, where the chip has clock
+                   buffers on its supply, and the specification counts the 4:1 stage's clock
+                   buffers. Counted as a CMOS buffer on vdd would spend: vdd x the charge each pin
+                   takes (gapcap.energy.drive_energy_j), C vdd^2 f for a capacitive pin. Neither
+                   the sources' own energy (a 30-ps ramp into 50 ohm and ~10 fF charges the pin
+                   almost losslessly and takes the energy back on the falling ramp) nor the net
+                   v(pin) x i (the energy the pin keeps, close to zero over whole periods) is a
+                   buffer's cost; the net v(pin) x i is written as energy_clk_pins_absorbed_pj.
+                   ck250/ck250_b are not counted: they clock only the 8:4 stage (ser8to4, on its
+                   own supply vdd_ser), which the specification's energy leaves out.
+    energy_clk_q_pins_pj  the same for the forwarded clock's bench quadrature pins ck_q, ck_qb (the
+                   clock lane's predriver inputs), of which 1/16 is counted with the clock lane
     cpu_s_per_bit  ngspice's CPU time (user and system, netlist expansion included) over the bits
                    sent; lane_figures.txt also keeps ngspice's statistics (`rusage all`: Newton
                    iterations, time points, rejected points, load, factor and solve times)
@@ -40,7 +59,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import align, codes, corners, energy, eye, prbs, simenv, spice, words
+from . import align, codes, corners, energy, eye, prbs, sampling, simenv, spice, words
 
 ROOT = spice.ROOT
 T_UI_S = 500e-12
@@ -68,6 +87,17 @@ DRIVERS = ["xtx.xcapdrv", "xctx.xcapdrv", "xagg_drv"]
 GM_NODES = [f"{n}_{s}" for n in ("gmo", "gmr0_1", "gmr0_2", "gmr0_3", "gmr1_1", "gmsw0", "gmsw1", "gmsw2")
             for s in ("p", "n")]
 CLOCK_LANE_SHARE = 1.0 / 16.0  # the forwarded clock serves 16 bits
+# bench clock pins whose drive is counted (see energy_clk_pins_pj in the docstring): the 4:1
+# stage's, whole, and the clock lane's quadrature input, at CLOCK_LANE_SHARE; each has an ammeter
+CLK_PINS_MUX = ["ck1g", "ck1g_b", "ck500", "ck500_b"]
+CLK_PINS_Q = ["ck_q", "ck_qb"]
+# the clock route's quiet neighbour: bench terminations at its four ends (lane ports), a Thevenin
+# 25.5k to vdd_agg || 42.3k to ground (15.9 kOhm at 0.624 vdd, the receiver load's level) and
+# 150 fF for its pads, plain elements, so that the lane's transistor count stays with the IP
+QUIET_ENDS = ["cq_tx_p", "cq_tx_n", "cq_rx_p", "cq_rx_n"]
+QUIET_R_UP_OHM = 25.5e3
+QUIET_R_DN_OHM = 42.3e3
+QUIET_C_F = 150e-15
 # supplies whose energy is reported (vdd_pad carries only the ESD diodes' leakage)
 ENERGY_SUPPLIES = ["vdd_ser", "vdd_tx", "vdd_rx", "vdd_cb", "vdd_ck", "vdd_cl", "vdd_agg"]
 
@@ -114,16 +144,21 @@ def _bits_pwl(bits, t_first_s, t_bit_s, hi="{vdd}") -> str:
     return _pwl(t, v)
 
 
-def _clock(name, period_s, delay_s, invert=False) -> str:
-    """A bench clock behind R_CLOCK_OHM: rising edges (50 %) at delay + k*period."""
+def _clock(name, period_s, delay_s, invert=False, probe=False) -> str:
+    """A bench clock behind R_CLOCK_OHM: rising edges (50 %) at delay + k*period. With probe, a
+    0-V ammeter vpin_<name> sits between the resistor and the pin: i(vpin_<name>) is the current
+    into the pin."""
     lo, hi = ("{vdd}", "0") if invert else ("0", "{vdd}")
     td = delay_s - T_EDGE_S / 2
     while td < 0:
         td += period_s
     pw = period_s / 2 - T_EDGE_S
-    return (f"v{name} {name}_src 0 pulse({lo} {hi} {td * 1e9:.4f}n {T_EDGE_S * 1e12:.1f}p "
-            f"{T_EDGE_S * 1e12:.1f}p {pw * 1e9:.4f}n {period_s * 1e9:.4f}n)\n"
-            f"r{name} {name}_src {name} {R_CLOCK_OHM}\n")
+    src = (f"v{name} {name}_src 0 pulse({lo} {hi} {td * 1e9:.4f}n {T_EDGE_S * 1e12:.1f}p "
+           f"{T_EDGE_S * 1e12:.1f}p {pw * 1e9:.4f}n {period_s * 1e9:.4f}n)\n")
+    if not probe:
+        return src + f"r{name} {name}_src {name} {R_CLOCK_OHM}\n"
+    return src + (f"r{name} {name}_src {name}_r {R_CLOCK_OHM}\n"
+                  f"vpin_{name} {name}_r {name} 0\n")
 
 
 def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, dict]:
@@ -144,11 +179,12 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
     lines.append("vhi code_hi 0 {vdd}")
     # clocks: rising edges aligned at t = k*period (ck250 at 4k ns, ck500 at 2k ns, ck1g at k ns)
     clk = ""
+    probed = CLK_PINS_MUX + CLK_PINS_Q
     for name, period in (("ck250", 4e-9), ("ck500", 2e-9), ("ck1g", 1e-9)):
-        clk += _clock(name, period, period)
-        clk += _clock(name + "_b", period, period, invert=True)
-    clk += _clock("ck_q", 1e-9, 1e-9 + T_UI_S / 2)
-    clk += _clock("ck_qb", 1e-9, 1e-9 + T_UI_S / 2, invert=True)
+        clk += _clock(name, period, period, probe=name in probed)
+        clk += _clock(name + "_b", period, period, invert=True, probe=name + "_b" in probed)
+    clk += _clock("ck_q", 1e-9, 1e-9 + T_UI_S / 2, probe=True)
+    clk += _clock("ck_qb", 1e-9, 1e-9 + T_UI_S / 2, invert=True, probe=True)
     lines.append(clk.rstrip())
     # data words: word k is set at the ck250 falling edge before its sampling edge
     for i in range(8):
@@ -161,17 +197,9 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
     lines.append(f"ragg agg_src agg_in {R_DATA_OHM}")
     lines.append(f"raggb aggb_src agg_in_b {R_DATA_OHM}")
     # static codes through 1 kohm, as register outputs would hold them
-    code_nets = {}
-    for name, width in (("cs", codes.CS_BITS), ("gm", codes.GM_BITS), ("rl", codes.RL_BITS)):
-        for k, b in enumerate(route.bits(name, width)):
-            code_nets[f"{name}{k}"] = b
-    code_nets["idle"] = 0
+    code_nets = route.nets()
     # the clock lane's own codes: the route's preset (it serves all 16 bits; spice/lane.spice)
-    clk = codes.PRESETS[setup.route]
-    for name, width in (("cs", codes.CS_BITS), ("gm", codes.GM_BITS), ("rl", codes.RL_BITS)):
-        for k, b in enumerate(clk.bits(name, width)):
-            code_nets[f"c{name}{k}"] = b
-    code_nets["cidle"] = 0
+    code_nets.update(codes.PRESETS[setup.route].nets("c"))
     for k, b in enumerate(codes.trim_bits(setup.trim_e_code)):
         code_nets[f"te{k}"] = b
     for k, b in enumerate(codes.trim_bits(setup.trim_o_code)):
@@ -183,11 +211,15 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
     lines.append(f"vrst rst_src 0 pwl(0 {{vdd}} {T_RST_S * 1e9:.3f}n {{vdd}} "
                  f"{(T_RST_S + T_EDGE_S) * 1e9:.3f}n 0)")
     lines.append("rrst rst_src rst 1k")
+    # the clock route's quiet neighbour (not IP): terminated at each of its four ends
+    for n in QUIET_ENDS:
+        lines += [f"rq_up_{n} vdd_agg {n} {QUIET_R_UP_OHM:g}", f"rq_dn_{n} {n} 0 {QUIET_R_DN_OHM:g}",
+                  f"cq_{n} {n} 0 {QUIET_C_F:g}"]
     ports = ("d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250_b ck500 ck500_b ck1g ck1g_b ck_q ck_qb "
              "agg_in agg_in_b cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle rl0 rl1 rl2 "
              "ccs0 ccs1 ccs2 ccs3 cgm0 cgm1 cgm2 cidle crl0 crl1 crl2 dly0 dly1 dly2 dly3 "
              "te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst "
-             "qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 " + " ".join(SUPPLIES) + " 0")
+             "qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 " + " ".join(QUIET_ENDS) + " " + " ".join(SUPPLIES) + " 0")
     lines.append(f"xlane {ports} lane len_mm={route.len_mm:g}")
     # The serialiser's dynamic latches leave the operating point soft (a floating node can take
     # any value); start the search with every line node at the receiver loads' DC level.
@@ -198,22 +230,30 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
     lines.append(".nodeset " + " ".join(f"v(xlane.{d}.{n})={V_LINE_DC:g}" for d in DRIVERS for n in GM_NODES))
     qn = [f"qe{k}" for k in range(4)] + [f"qo{k}" for k in range(4)]
     vecs_q = " ".join(f"v({n})" for n in qn) + " v(xlane.ck250r)"
-    vecs_a = "v(xlane.rx_p) v(xlane.rx_n)"
+    vecs_a = "v(xlane.rx_p) v(xlane.rx_n) v(xlane.ck) v(xlane.ck_b)"
     vecs_i = " ".join(f"i(v{s})" for s in SUPPLIES)
+    vecs_c = " ".join(f"v({p}) i(vpin_{p})" for p in probed)
     # keep only the vectors the analysis reads (ngspice keeps every node otherwise)
-    saves = qn + ["xlane.ck250r", "xlane.rx_p", "xlane.rx_n", "vdd_tx"] + [f"v{s}#branch" for s in SUPPLIES]
+    saves = (qn + ["xlane.ck250r", "xlane.rx_p", "xlane.rx_n", "xlane.ck", "xlane.ck_b", "vdd_tx"] + [f"v{s}#branch" for s in SUPPLIES]
+             + probed + [f"vpin_{p}#branch" for p in probed])
     save = [f"save {' '.join(saves)}"] if SAVE_ONLY_READ else []
     lines += [f".tran 1p {t_stop * 1e9:.3f}n 0 {TMAX_S * 1e12:.1f}p", ".control",
               "set num_threads=1", *save, "run", "rusage all",
               f"wrdata lane_q.txt {vecs_q}", f"wrdata lane_rx.txt {vecs_a}",
               f"wrdata lane_i.txt {vecs_i}", f"wrdata lane_vdd.txt v(vdd_tx)",
+              f"wrdata lane_clk.txt {vecs_c}",
               "echo lane_done = 1", ".endc", ".end"]
     info = {"sent": sent, "qn": qn, "t_stop": t_stop, "t_sample0": t_sample0}
     return "\n".join(lines) + "\n", info
 
 
-def analyse(setup: LaneSetup, run_dir: Path, info: dict, vdd: float) -> dict:
-    """Figures of one lane run from its waveform files."""
+def analyse(setup: LaneSetup, run_dir: Path, info: dict, vdd: float,
+            t_sample_offset_s: float | None = None) -> dict:
+    """Figures of one lane run from its waveform files. With t_sample_offset_s (the slicer's
+    sampling offset from its block bench at the same corner) it also gives the sampling margin
+    (gapcap.sampling) over the compared bits: sample_margin_ui, and each slicer's mean instant
+    after the eye's left edge, sample_instant_e_ui and sample_instant_o_ui; the whole result is
+    written to sampling.txt in run_dir."""
     qn = info["qn"]
     q = spice.read_wrdata(run_dir / "lane_q.txt", qn + ["ck250r"])
     t = q["time"]
@@ -238,7 +278,7 @@ def analyse(setup: LaneSetup, run_dir: Path, info: dict, vdd: float) -> dict:
     al = align.align_halves(sent_cmp, even, odd, max_lag=setup.max_lag_bits)
     out = {"errors": al.errors, "bits": al.compared, "word_settled_ui": gap * T_WORD_S / T_UI_S}
     # slicer-input eye over the compared bits
-    a = spice.read_wrdata(run_dir / "lane_rx.txt", ["rx_p", "rx_n"])
+    a = spice.read_wrdata(run_dir / "lane_rx.txt", ["rx_p", "rx_n", "ck", "ck_b"])
     vd = a["rx_p"] - a["rx_n"]
     t_lo = info["t_sample0"]
     t0 = eye.find_t0(a["time"], vd, T_UI_S, sent, t_lo, t_lo + 12e-9, 5e-12)
@@ -246,18 +286,46 @@ def analyse(setup: LaneSetup, run_dir: Path, info: dict, vdd: float) -> dict:
     e = eye.eye(a["time"], vd, T_UI_S, sent, t0, skip_bits=skip)
     out["eye_mv"] = e.height_v * 1e3
     out["eye_ui"] = e.width_ui
+    if t_sample_offset_s is not None:
+        # the compared bits' UIs: bit k's centre is at t0 + (k + 0.5) UI
+        t_to = min(t0 + len(sent) * T_UI_S, float(a["time"][-1]))
+        sm = sampling.sample_margin(a["time"], vd, a["ck"], a["ck_b"], vdd, t0 + skip * T_UI_S, t_to,
+                                    T_UI_S, t_sample_offset_s)
+        (run_dir / "sampling.txt").write_text(sm.describe() + "\n")
+        out["sample_margin_ui"] = sm.sample_margin_ui
+        out["sample_instant_e_ui"] = sm.even.mean_after_left_ui
+        out["sample_instant_o_ui"] = sm.odd.mean_after_left_ui
     # energy per bit over whole words after start-up
-    i = spice.read_wrdata(run_dir / "lane_i.txt", SUPPLIES)
     t_a = t_from
     n_bits_e = int((info["t_sample0"] + setup.n_words * T_WORD_S - t_a) // T_UI_S)
-    t_b = t_a + n_bits_e * T_UI_S
+    out.update(energy_figures(run_dir, t_a, t_a + n_bits_e * T_UI_S, n_bits_e, vdd))
+    out["eye_t0_ns"] = t0 * 1e9
+    return out
+
+
+def energy_figures(run_dir: Path, t_a: float, t_b: float, n_bits: int, vdd: float) -> dict:
+    """The energy figures (pJ a bit) over [t_a, t_b], which holds n_bits bits, from lane_i.txt (the
+    supplies' currents) and lane_clk.txt (the probed bench clock pins): energy_pj, each supply's
+    energy_<supply>_pj, energy_clk_pins_pj, energy_clk_pins_absorbed_pj, energy_clk_q_pins_pj
+    (their definitions are in the module's docstring)."""
+    i = spice.read_wrdata(Path(run_dir) / "lane_i.txt", SUPPLIES)
     vsup = np.full_like(i["time"], vdd)
     ej = {s: energy.energy_j(i["time"], vsup, -i[s], t_a, t_b) for s in ENERGY_SUPPLIES}
-    lane_j = ej["vdd_tx"] + ej["vdd_rx"] + ej["vdd_cb"] + CLOCK_LANE_SHARE * (ej["vdd_cl"] + ej["vdd_ck"])
-    out["energy_pj"] = lane_j / n_bits_e * 1e12
+    # the bench clock pins: what a CMOS buffer on vdd would spend on each (vdd x the charge it takes)
+    probed = CLK_PINS_MUX + CLK_PINS_Q
+    c = spice.read_wrdata(Path(run_dir) / "lane_clk.txt", [f"{k}_{p}" for p in probed for k in ("v", "i")])
+    e_drive = {p: energy.drive_energy_j(c["time"], c[f"v_{p}"], c[f"i_{p}"], vdd, t_a, t_b) for p in probed}
+    e_pin = {p: energy.pin_energy_j(c["time"], c[f"v_{p}"], c[f"i_{p}"], t_a, t_b) for p in CLK_PINS_MUX}
+    clk_mux_j = sum(e_drive[p] for p in CLK_PINS_MUX)
+    clk_q_j = sum(e_drive[p] for p in CLK_PINS_Q)
+    lane_j = (ej["vdd_tx"] + ej["vdd_rx"] + ej["vdd_cb"] + clk_mux_j
+              + CLOCK_LANE_SHARE * (ej["vdd_cl"] + ej["vdd_ck"] + clk_q_j))
+    out = {"energy_pj": lane_j / n_bits * 1e12}
     for s in ENERGY_SUPPLIES:
-        out[f"energy_{s}_pj"] = ej[s] / n_bits_e * 1e12
-    out["eye_t0_ns"] = t0 * 1e9
+        out[f"energy_{s}_pj"] = ej[s] / n_bits * 1e12
+    out["energy_clk_pins_pj"] = clk_mux_j / n_bits * 1e12
+    out["energy_clk_pins_absorbed_pj"] = sum(e_pin.values()) / n_bits * 1e12
+    out["energy_clk_q_pins_pj"] = clk_q_j / n_bits * 1e12
     return out
 
 
@@ -286,6 +354,9 @@ def main(argv=None) -> int:
     ap.add_argument("--route", default="long", choices=sorted(codes.PRESETS))
     ap.add_argument("--words", type=int, default=LaneSetup.n_words)
     ap.add_argument("--out", default=None)
+    ap.add_argument("--dly", type=int, default=codes.DLY_RESET, help="clkbuf's delay code")
+    ap.add_argument("--params", default=None, help="design time: a ModelParams file of this corner "
+                    "(its t_sample_offset_s gives the sampling margin)")
     ap.add_argument("--standin", default="", help="design-time bring-up only: comma-separated blocks "
                     "taken from benches/standin/ instead of spice/ (refused under signoff)")
     a = ap.parse_args(argv)
@@ -296,7 +367,11 @@ def main(argv=None) -> int:
     # the lane's latency is about 20 bits: a short design-time run (8 words) searches fewer lags so
     # that its search window keeps at least align.MIN_SEARCH_BITS bits
     setup = LaneSetup(route=a.route, n_words=a.words,
-                      max_lag_bits=min(LaneSetup.max_lag_bits, 4 * a.words))
+                      max_lag_bits=min(LaneSetup.max_lag_bits, 4 * a.words), dly_code=a.dly)
+    t_off = None
+    if a.params:
+        from .params import ModelParams
+        t_off = ModelParams.from_json(Path(a.params)).t_sample_offset_s
     if a.corner is None:
         try:
             header = Path(os.environ["SIGNOFF_HEADER"])
@@ -332,7 +407,7 @@ def main(argv=None) -> int:
     w0 = time.time()
     try:
         log = spice.run_deck(text, run_dir, name="lane", done="lane_done")
-        figs = analyse(setup, run_dir, info, vdd)
+        figs = analyse(setup, run_dir, info, vdd, t_sample_offset_s=t_off)
         figs.update(sim_stats(log))
     except (spice.SimulationError, ValueError) as err:
         print(f"lane: {err}", file=sys.stderr)
@@ -345,8 +420,10 @@ def main(argv=None) -> int:
     print(f"lane: wall {time.time() - w0:.0f} s, cpu {cpu:.0f} s, {figs['sim_iterations']:.0f} Newton "
           f"iterations, {figs['sim_timepoints']:.0f} time points ({figs['sim_rejected']:.0f} rejected)",
           file=sys.stderr)
-    for k in ("errors", "bits", "eye_mv", "eye_ui", "energy_pj", "cpu_s_per_bit"):
-        print(f"{k} = {figs[k]:.6g}")
+    for k in ("errors", "bits", "eye_mv", "eye_ui", "energy_pj", "energy_clk_pins_pj", "sample_margin_ui",
+              "sample_instant_e_ui", "sample_instant_o_ui", "cpu_s_per_bit"):
+        if k in figs:
+            print(f"{k} = {figs[k]:.6g}")
     with open(run_dir / "lane_figures.txt", "w") as fh:
         for k, v in figs.items():
             fh.write(f"{k} = {v:.6g}\n")

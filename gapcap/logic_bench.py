@@ -1,6 +1,8 @@
 """The `logic` command bench: gapcap_ctrl's training cases on the link model, and its reset test.
 
     python -m gapcap.logic_bench [--params tests/cases/model_params_typical.json]
+                                 [--params-slow tests/cases/model_params_slow.json]
+                                 [--params-fast tests/cases/model_params_fast.json]
                                  [--model gapcap.model:LinkModel] [--out FOLDER]
 
 Every case first loads its route's presets (gapcap.codes: cs, gm, rl) into the start-code
@@ -16,7 +18,14 @@ rtl/ (gapcap.training.build), runs the cases below two at a time, then Icarus's 
     dead      long route with no signal: must fail (ALIGN, "no lock")
     reset     long route, rst_ni pulled low for 10 cycles at cycle 3000 (mid-SEARCH), then
               must train to DONE
+    long_tx_slow_rx_fast, long_tx_fast_rx_slow
+              long route across two dies at two corners (gapcap.params.mixed of the slow and
+              fast parameter files: the transmitting die at the first, the receiving die at the
+              second): must train to DONE, then run error-free for 4096 more words at the
+              trained codes (the checker's count after training is 0 and it stays locked)
 
+The first five cases use --params; the mixed ones --params-slow and --params-fast (the composed
+files are written to the run folder as params_<case>.json).
 Prints `failures = N` (cases that missed their expectation, each named on stderr),
 `reset_unknowns = N` (output bits of gapcap_ctrl that were X or Z after reset, Icarus), and per
 case its training time and cycles. Exits non-zero only when a simulation could not run (a build
@@ -39,7 +48,10 @@ from gapcap import training
 ROOT = training.ROOT
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_typical.json"
 TB_RESET = ROOT / "tests" / "logic" / "tb_reset.sv"
+DEFAULT_PARAMS_SLOW = ROOT / "tests" / "cases" / "model_params_slow.json"
+DEFAULT_PARAMS_FAST = ROOT / "tests" / "cases" / "model_params_fast.json"
 TRAINING_LIMIT_US = 250.0
+POST_CYCLES = 4096          # words of data after DONE in the mixed cases (65,536 bits)
 
 CASES = {
     "long": dict(route="long", expect="done"),
@@ -47,21 +59,41 @@ CASES = {
     "offset": dict(route="long", expect="offset", offset_mv=(90.0, 0.0)),
     "dead": dict(route="long", expect="fail", dead=True),
     "reset": dict(route="long", expect="done", restart_at=3000),
+    # mix: (the transmitting die's corner, the receiving die's)
+    "long_tx_slow_rx_fast": dict(route="long", expect="done_post", mix=("slow", "fast")),
+    "long_tx_fast_rx_slow": dict(route="long", expect="done_post", mix=("fast", "slow")),
 }
+
+
+def judge_done(name: str, res: dict) -> str | None:
+    """None if the case trained to DONE with an error-free final check, else why not."""
+    st = res.get("status")
+    if st != "done":
+        return f"expected DONE, got {st} ({res.get('fail_step')}: {res.get('reason')})"
+    if res.get("checker_errors", 1) != 0:
+        return f"DONE with {res.get('checker_errors')} checker errors in the final check"
+    if name == "reset" and res.get("resets") != 2:
+        return f"the reset in the middle was not applied ({res.get('resets')} resets)"
+    return None
 
 
 def judge(name: str, res: dict) -> str | None:
     """None if the case met its expectation, else why not."""
     exp = CASES[name]["expect"]
     st = res.get("status")
-    if exp == "done":
-        if st != "done":
-            return f"expected DONE, got {st} ({res.get('fail_step')}: {res.get('reason')})"
-        if res.get("checker_errors", 1) != 0:
-            return f"DONE with {res.get('checker_errors')} checker errors in the final check"
-        if name == "reset" and res.get("resets") != 2:
-            return f"the reset in the middle was not applied (resets = {res.get('resets')})"
+    if exp == "done_post":
+        why = judge_done(name, res)
+        if why:
+            return why
+        if res.get("post_cycles", 0) < POST_CYCLES:
+            return f"the run after training lasted {res.get('post_cycles')} cycles, not {POST_CYCLES}"
+        if res.get("post_errors") != 0:
+            return f"{res.get('post_errors')} checker errors in the run after training"
+        if not res.get("post_lock"):
+            return "the checker was not locked at the end of the run after training"
         return None
+    if exp == "done":
+        return judge_done(name, res)
     if exp == "offset":
         if st != "fail" or res.get("reason") != "offset beyond trim range":
             return f"expected the calibration failure, got {st} ({res.get('fail_step')}: {res.get('reason')})"
@@ -102,6 +134,10 @@ def reset_test(folder: Path, rtl_dir: Path | None = None) -> int:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--params", type=Path, default=DEFAULT_PARAMS, help="ModelParams JSON")
+    ap.add_argument("--params-slow", type=Path, default=DEFAULT_PARAMS_SLOW,
+                    help="ModelParams JSON at the slow corner (the mixed cases)")
+    ap.add_argument("--params-fast", type=Path, default=DEFAULT_PARAMS_FAST,
+                    help="ModelParams JSON at the fast corner (the mixed cases)")
     ap.add_argument("--model", default=training.DEFAULT_MODEL, help="module:Class or file.py:Class")
     ap.add_argument("--out", type=Path, default=None, help="run folder (default $SIGNOFF_DIR)")
     ap.add_argument("--cases", nargs="*", default=list(CASES), choices=list(CASES))
@@ -110,12 +146,27 @@ def main(argv: list[str] | None = None) -> int:
     out = a.out or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
+    case_params = {}
     try:                                   # inputs first: a missing file fails before the build
+        from gapcap import params as params_mod
         from gapcap.cocotb_link import load_class
         from gapcap.params import ModelParams
         ModelParams.from_json(a.params)
         load_class(training.absolute_model(a.model))
-    except (ValueError, ImportError) as err:
+        by_corner = {}
+        for name in a.cases:
+            c = CASES[name]
+            if "mix" not in c:
+                case_params[name] = Path(a.params)
+                continue
+            for corner in c["mix"]:
+                if corner not in by_corner:
+                    f = {"slow": a.params_slow, "fast": a.params_fast}[corner]
+                    by_corner[corner] = ModelParams.from_json(f)
+            mixed = params_mod.mixed(by_corner[c["mix"][0]], by_corner[c["mix"][1]])
+            case_params[name] = out / f"params_{name}.json"
+            mixed.to_json(case_params[name])
+    except (ValueError, ImportError, AttributeError) as err:
         print(f"logic bench: {err}", file=sys.stderr)
         return 2
     try:
@@ -128,9 +179,10 @@ def main(argv: list[str] | None = None) -> int:
     def one(name: str) -> dict:
         c = CASES[name]
         return training.run_case(
-            Path(b["build_dir"]), a.params, c["route"], name, 1, out / f"{name}.json",
+            Path(b["build_dir"]), case_params[name], c["route"], name, 1, out / f"{name}.json",
             model=a.model, offset_mv=c.get("offset_mv", (0.0, 0.0)), dead=c.get("dead", False),
-            restart_at=c.get("restart_at"))
+            restart_at=c.get("restart_at"),
+            post_cycles=POST_CYCLES if c["expect"] == "done_post" else 0)
 
     results, broken = {}, []
     t0 = time.time()
@@ -152,8 +204,14 @@ def main(argv: list[str] | None = None) -> int:
         if why:
             failures += 1
             print(f"logic bench: case {name} missed: {why}", file=sys.stderr)
-        if CASES[name]["expect"] == "done" and res["status"] == "done":
+        if CASES[name]["expect"] in ("done", "done_post") and res["status"] == "done":
             print(f"training_us_{name} = {res['training_us']}")
+            c = res["codes"]
+            print(f"logic bench: case {name}: DONE after {res['training_us']} us, codes cs {c['cs']} "
+                  f"gm {c['gm']} rl {c['rl']} trims {c['trim_e']} {c['trim_o']} dly {c['dly']}, "
+                  f"error-free delay codes {res['phase']['error_free']}"
+                  + (f", {res['post_errors']} errors in {res['post_cycles']} words after training"
+                     if res.get("post_errors") is not None else ""), file=sys.stderr)
         print(f"cycles_{name} = {res['cycles_since_release']}")
         print(f"wall_s_{name} = {res['wall_s']}")
     try:

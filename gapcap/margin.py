@@ -24,9 +24,10 @@ gapcap.model; the sampling instant of stream bit n is n T + t_mid + phi T):
     opening   the run of phases around the lowest BER where BER <= 1e-12; its edges interpolated
               in log10 BER between grid phases; width = right - left (UI)
     margin    the distance from the slicer's effective sampling instant (tau_e or tau_o of
-              gapcap.model: the forwarded clock's crossing + t_rxclk_rise/fall + t_sample_offset,
-              so the clock's duty error is in it) to the nearer edge (UI; negative outside the
-              opening). The even and odd slicers have their own thresholds and instants.
+              gapcap.model at clkbuf's delay code dly: the forwarded clock's crossing +
+              t_rxclk_rise/fall + t_dly_e/o[dly] + t_sample_offset, so the clock's duty error is
+              in it) to the nearer edge (UI; negative outside the opening). The even and odd
+              slicers have their own thresholds and instants.
 
 Assumptions: the model's (linear, time-invariant link; noise Gaussian, white from bit to bit);
 random jitter Gaussian on the sampling instant only (no transmit jitter, no clock ISI); the
@@ -192,12 +193,13 @@ def pattern_levels(grid: mdl.Grid, y: np.ndarray, t_mid_s: float, phases_ui: np.
 def bathtub(params: ModelParams, route, codes: tuple[int, int, int],
             trim: tuple[int, int] = (codes_mod.TRIM_MID, codes_mod.TRIM_MID),
             offset_mv: tuple[float, float] = (0.0, 0.0), n_per_ui: int = N_PHASES_PER_UI,
-            span_ui: float = SPAN_UI) -> Bathtub:
+            span_ui: float = SPAN_UI, dly: int = codes_mod.DLY_RESET) -> Bathtub:
     """The model's bathtub over one joint period of PRBS7 and the aggressor's PRBS9 (see the module
-    docstring); codes = (cs, gm, rl); trim = the two slicers' 6-bit registers."""
+    docstring); codes = (cs, gm, rl); trim = the two slicers' 6-bit registers; dly = clkbuf's
+    delay code, which sets the slicers' instants (the bathtub itself does not depend on it)."""
     params.check()
     r = mdl.route_of(route)
-    ps = mdl.pulse_set(params, r, *codes)
+    ps = mdl.pulse_set(params, r, *codes, dly=dly)
     ph = np.arange(-int(span_ui * n_per_ui), int(span_ui * n_per_ui) + 1) / n_per_ui
     bits = prbs.prbs7(127, seed=mdl.DATA_SEED)
     agg = prbs.prbs((1 << mdl.AGG_ORDER) - 1, mdl.AGG_ORDER, mdl.AGG_SEED)
@@ -213,7 +215,7 @@ def bathtub(params: ModelParams, route, codes: tuple[int, int, int],
         opens.append(opening(ph, b, (tau - ps.t_mid_s) / mdl.T_UI_S))
     return Bathtub(ph, bers[0], bers[1], opens[0], opens[1], tuple(codes), r.name, sigma_v,
                    params.t_rj_rms_s, ths, bits.size * agg.size,
-                   {"corner": params.corner, "t_mid_s": ps.t_mid_s})
+                   {"corner": params.corner, "t_mid_s": ps.t_mid_s, "dly": ps.dly})
 
 
 def margin_ui(bt: Bathtub) -> dict:
@@ -243,7 +245,7 @@ class MarginEstimate:
         bt = self.bathtub
         cs, gm, rl = bt.codes
         lines = [f"model estimate (gapcap.margin), corner {bt.notes.get('corner', '?')}, {bt.route} route, "
-                 f"cs {cs} gm {gm} rl {rl}",
+                 f"cs {cs} gm {gm} rl {rl}, delay code {bt.notes.get('dly', '?')}",
                  f"timing margin {self.margin_ui:.6g} UI (slicer instant to the nearer 1e-12 edge, worse slicer)",
                  f"1e-12 opening {self.width_ui:.6g} UI wide (worse slicer)"]
         for name, o in (("even", bt.open_e), ("odd", bt.open_o)):
@@ -260,9 +262,11 @@ class MarginEstimate:
 
 def margin_estimate(params: ModelParams, route, codes: tuple[int, int, int],
                     trim: tuple[int, int] = (codes_mod.TRIM_MID, codes_mod.TRIM_MID),
-                    offset_mv: tuple[float, float] = (0.0, 0.0)) -> MarginEstimate:
-    """bathtub() and margin_ui() in one: the figures the model bench prints."""
-    bt = bathtub(params, route, codes, trim, offset_mv)
+                    offset_mv: tuple[float, float] = (0.0, 0.0),
+                    dly: int = codes_mod.DLY_RESET) -> MarginEstimate:
+    """bathtub() and margin_ui() in one: the figures the model bench prints; dly = clkbuf's delay
+    code (the trained one; default the register's reset value)."""
+    bt = bathtub(params, route, codes, trim, offset_mv, dly=dly)
     f = margin_ui(bt)
     return MarginEstimate(f["width_ui"], f["margin_ui"], bt)
 
@@ -283,7 +287,7 @@ def plot(bt: Bathtub, png: Path, run: str) -> Path:
     ax.set_xlabel("sampling phase from the pulse centre (UI)")
     ax.set_ylabel("BER (model estimate)")
     cs, gm, rl = bt.codes
-    ax.set_title(f"{run}\n{bt.route} route, cs {cs} gm {gm} rl {rl}, sigma_v {bt.sigma_v * 1e3:.2f} mV, "
+    ax.set_title(f"{run}\n{bt.route} route, cs {cs} gm {gm} rl {rl} dly {bt.notes.get('dly', '?')}, sigma_v {bt.sigma_v * 1e3:.2f} mV, "
                  f"RJ {bt.sigma_t_s * 1e12:.2f} ps rms, PRBS7 + PRBS9 aggressor", fontsize=8)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower center")
@@ -302,6 +306,7 @@ def main(argv=None) -> int:
     ap.add_argument("--cs", type=int, default=None)
     ap.add_argument("--gm", type=int, default=None)
     ap.add_argument("--rl", type=int, default=None)
+    ap.add_argument("--dly", type=int, default=codes_mod.DLY_RESET, help="clkbuf's delay code (0..15)")
     ap.add_argument("--png", default=None, help="write the bathtub plot here")
     a = ap.parse_args(argv)
     try:
@@ -312,7 +317,7 @@ def main(argv=None) -> int:
     pre = codes_mod.PRESETS[a.route]
     c = (pre.cs_code if a.cs is None else a.cs, pre.gm_code if a.gm is None else a.gm,
          pre.rl_code if a.rl is None else a.rl)
-    est = margin_estimate(p, a.route, c)
+    est = margin_estimate(p, a.route, c, dly=a.dly)
     bt = est.bathtub
     for k, v in margin_ui(bt).items():
         print(f"{k} = {v:.6g}")

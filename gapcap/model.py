@@ -37,10 +37,14 @@ Equations (per frequency; every conductor is one side of a pair):
     (pulse centre k T + t_tx_data + T/2); aggressor bit k changes at k T + 100 ps, plates + t_tx_clk.
     Forwarded clock: plates rise at 250 ps + t_tx_clk + m x 1 ns, fall 500 ps later; its far-end
     differential waveform is the periodic steady state (harmonics of 1 GHz through the clock
-    route); t_cr, t_cf its rising and falling 0-V crossings. Sampling instants:
-        even slicer: t_cr + t_rxclk_rise + t_sample_offset,  odd: t_cf + t_rxclk_fall + t_sample_offset
+    route); t_cr, t_cf its rising and falling 0-V crossings. Sampling instants at clkbuf's delay
+    code k (0..15; t_dly_e[0] = t_dly_o[0] = 0):
+        even slicer: t_cr + t_rxclk_rise + t_dly_e[k] + t_sample_offset,
+        odd slicer:  t_cf + t_rxclk_fall + t_dly_o[k] + t_sample_offset
     taken relative to the launch of the bit they decide, reduced by whole UIs to within half a UI
     of the data pulse's centre t_mid (midpoint of its main lobe's 50 % points): tau_e, tau_o.
+    LinkModel numbers the bits at code 0 and adds t_dly_s[k] (and set_clock_delay's extra) to
+    each slicer's code-0 instant: past half a UI a slicer decides the next bit.
     The bits' order between the two slicers is the bench's pipeline (latency_bits, in LinkModel).
  8  Decision of stream bit n by slicer s:
         q = 1  if  v(n T + tau_s) + noise > th_s,   th_s = trim[code_s] + offset_s -/+ hyst/2
@@ -73,7 +77,7 @@ from . import codes as codes_mod
 from . import eye as eye_mod
 from . import prbs
 from . import sparams as sp
-from .params import N_CS, N_GM, N_RL, N_TRIM, ModelParams
+from .params import N_CS, N_DLY, N_GM, N_RL, N_TRIM, ModelParams
 
 T_UI_S = 500e-12
 T_CLK_S = 2 * T_UI_S                # forwarded clock period, 1 GHz
@@ -90,7 +94,7 @@ QUIET_C_F = 150e-15                 # the clock route's quiet neighbour: bench t
 QUIET_R_OHM = 1.0 / (1 / 25.5e3 + 1 / 42.3e3)   # spice/lane.spice (25.5k || 42.3k = 15.9 kOhm)
 TAIL_REL = 1e-4                     # pulse taps kept until the rest of the tail sums below this x main
 EDGE_10_90_OVER_0_100 = 0.8
-MAX_CLOCK_DELAY_UI = 8              # LinkModel.set_clock_delay's range, +-4 ns
+MAX_CLOCK_DELAY_UI = 8              # LinkModel's range of a slicer's extra clock delay (code + set_clock_delay), +-4 ns
 
 
 # ---------------------------------------------------------------------------------------------
@@ -440,6 +444,7 @@ class PulseSet:
     t_cf_s: float
     tau_e_s: float           # even slicer's sampling instant after its bit's launch
     tau_o_s: float           # odd slicer's
+    dly: int = 0             # clkbuf's delay code the instants are for
 
     def taps(self, tau_s: float) -> tuple[np.ndarray, int]:
         """Cursors c_j = p(tau + j T), j = -n_pre .. n_post; returns (c, n_pre)."""
@@ -465,9 +470,18 @@ def cursors(grid: Grid, y: np.ndarray, tau_s: float, ref: np.ndarray | None = No
     return c[: max(last, n_pre) + 1].copy(), n_pre
 
 
+def dly_delays_s(params: ModelParams, dly: int) -> tuple[float, float]:
+    """(t_dly_e[dly], t_dly_o[dly]): the extra delay of the even and the odd slicer's clock edge at
+    clkbuf's delay code dly against code 0; a code outside 0..15 is a ValueError."""
+    k = _check_code("dly", dly, N_DLY)
+    return float(params.t_dly_e_s[k]), float(params.t_dly_o_s[k])
+
+
 def pulse_set(params: ModelParams, route, cs: int, gm: int, rl: int,
-              grid: Grid = GRID, t_mid_ref_s: float | None = None) -> PulseSet:
-    """Pulses and sampling instants of one code set (equations 5-7).
+              grid: Grid = GRID, t_mid_ref_s: float | None = None,
+              dly: int = codes_mod.DLY_RESET) -> PulseSet:
+    """Pulses and sampling instants of one code set (equations 5-7), the instants at clkbuf's
+    delay code dly (default the register's reset value, codes.DLY_RESET).
 
     t_mid_ref_s: the main-lobe centre that numbers the bits (which bit a sampling instant
     decides). None takes this code set's own main lobe. A link model that changes codes passes
@@ -478,6 +492,7 @@ def pulse_set(params: ModelParams, route, cs: int, gm: int, rl: int,
     cs = _check_code("cs", cs, N_CS)
     gm = _check_code("gm", gm, N_GM)
     rl = _check_code("rl", rl, N_RL)
+    d_e, d_o = dly_delays_s(params, dly)
     t_route = _route_abcd_grid(route, grid)
     h_vic, h_x = data_transfers(params, route, cs, gm, rl, grid.f_hz, t_route)
     te = t_edge_s(params)
@@ -497,10 +512,31 @@ def pulse_set(params: ModelParams, route, cs: int, gm: int, rl: int,
     clk = codes_mod.PRESETS.get(route.name)
     ck = (clk.cs_code, clk.gm_code, clk.rl_code) if clk is not None else (cs, gm, rl)
     t_cr, t_cf = clock_crossings_s(params, route, *ck)
-    # sampling instants: line crossing + clock path + the slicer's own offset, reduced to the UI
-    tau_e = reduce_to_ui(t_cr + params.t_rxclk_rise_s + params.t_sample_offset_s, t_mid)
-    tau_o = reduce_to_ui(t_cf + params.t_rxclk_fall_s + params.t_sample_offset_s, t_mid)
-    return PulseSet(cs, gm, rl, grid, p, x, t_mid, t_cr, t_cf, tau_e, tau_o)
+    # sampling instants: line crossing + clock path (code 0) + the delay code's extra + the
+    # slicer's own offset, reduced to the UI
+    tau_e = reduce_to_ui(t_cr + params.t_rxclk_rise_s + d_e + params.t_sample_offset_s, t_mid)
+    tau_o = reduce_to_ui(t_cf + params.t_rxclk_fall_s + d_o + params.t_sample_offset_s, t_mid)
+    return PulseSet(cs, gm, rl, grid, p, x, t_mid, t_cr, t_cf, tau_e, tau_o, int(dly))
+
+
+def odd_numbering_shift(params: ModelParams, ps: PulseSet) -> int:
+    """The bits that the odd slicer's code-0 instant tau_o is numbered against, in UIs past its
+    nominal bit (the even slicer's bit + 1).
+
+    pulse_set reduces each slicer's instant to within half a UI of the pulse centre on its own.
+    The two clock edges are one UI apart plus a small skew s (ck_b rising against ck rising:
+    the line's falling crossing against its rising one, the path's fall against its rise), so
+    the odd instant after its nominal bit's launch is tau_o' = tau_e + s. When tau_e sits near
+    the +half-UI end of its range, tau_e + s may pass it and tau_o wraps to the other end:
+    tau_o = tau_o' - m T, and the odd slicer then decides its nominal bit + m. Without m the two
+    slicers would be numbered a bit apart from each other (both deciding bits of one parity).
+
+        s = ((tau_o_abs - tau_e_abs) reduced to [0, 2 T)) - T,   m = round((tau_e + s - tau_o) / T)
+    """
+    e_abs = ps.t_cr_s + params.t_rxclk_rise_s + params.t_sample_offset_s
+    o_abs = ps.t_cf_s + params.t_rxclk_fall_s + params.t_sample_offset_s
+    skew = ((o_abs - e_abs) % (2 * T_UI_S)) - T_UI_S
+    return int(round((ps.tau_e_s + skew - ps.tau_o_s) / T_UI_S))
 
 
 @functools.lru_cache(maxsize=8)
@@ -543,29 +579,42 @@ class EyeFigures(NamedTuple):
 
 @dataclass(frozen=True)
 class ModelEye:
-    """The model's noise-free slicer-input eye (gapcap.eye over the lane's PRBS7)."""
+    """The model's noise-free slicer-input eye (gapcap.eye over the lane's PRBS7), and the vertical
+    opening at each slicer's sampling instant for clkbuf's delay code dly."""
     height_mv: float
     width_ui: float
     t0_s: float
     n_bits: int
+    dly: int = codes_mod.DLY_RESET
+    instant_e_ui: float = math.nan   # the even slicer's instant after the pulse centre t_mid (UI), as in gapcap.margin
+    instant_o_ui: float = math.nan
+    height_e_mv: float = math.nan    # the vertical opening at that instant (lowest 1 minus highest 0)
+    height_o_mv: float = math.nan
 
 
 def model_eye(params: ModelParams, route, codes: tuple[int, int, int], n_words: int = 36,
-              skip_words: int = 3, aggressor: bool = True) -> EyeFigures:
+              skip_words: int = 3, aggressor: bool = True, dly: int = codes_mod.DLY_RESET) -> EyeFigures:
     """Eye height (mV) and width (UI) of the noise-free slicer-input waveform for the lane's PRBS7
     words (prbs7(8 n_words, seed 0x7F), d0 first) and its PRBS9 aggressor; t0 and the eye by
     gapcap.eye.find_t0 (t0 in 0 .. 12 ns, 5 ps steps) and gapcap.eye.eye (skip 8 skip_words bits).
-    aggressor=False: the neighbour quiet (as a driver-and-channel bench with a quiet neighbour)."""
-    e = model_eye_full(params, route, codes, n_words, skip_words, aggressor)
+    aggressor=False: the neighbour quiet (as a driver-and-channel bench with a quiet neighbour).
+    The height and width are the eye's own (best phase), as the lane bench measures them; dly (the
+    delay code) sets the slicers' instants, whose openings model_eye_full gives."""
+    e = model_eye_full(params, route, codes, n_words, skip_words, aggressor, dly)
     return EyeFigures(e.height_mv, e.width_ui)
 
 
 def model_eye_full(params: ModelParams, route, codes: tuple[int, int, int], n_words: int = 36,
-                   skip_words: int = 3, aggressor: bool = True) -> ModelEye:
-    """model_eye with t0 and the count of bits."""
+                   skip_words: int = 3, aggressor: bool = True,
+                   dly: int = codes_mod.DLY_RESET) -> ModelEye:
+    """model_eye with t0, the count of bits, and the opening at each slicer's instant for delay
+    code dly: with bit n's sample at n T + tau_s (tau_s of pulse_set at dly), over the bits the
+    eye counts (every bit, both slicers' instants each: the parity a slicer takes is the
+    bench's pipeline, not the waveform's)
+        height_s = min over ones of v(n T + tau_s) - max over zeros of v(n T + tau_s)."""
     params.check()
     cs, gm, rl = codes
-    ps = pulse_set(params, route, cs, gm, rl)
+    ps = pulse_set(params, route, cs, gm, rl, dly=dly)
     n_bits = 8 * n_words
     sent = prbs.prbs7(n_bits, seed=DATA_SEED)
     t_stop = n_bits * T_UI_S + 16e-9
@@ -576,7 +625,14 @@ def model_eye_full(params: ModelParams, route, codes: tuple[int, int, int], n_wo
     v = waveform_v(ps, sent, agg, t)
     t0 = eye_mod.find_t0(t, v, T_UI_S, sent, 0.0, 12e-9, 5e-12)
     e = eye_mod.eye(t, v, T_UI_S, sent, t0, skip_bits=8 * skip_words)
-    return ModelEye(e.height_v * 1e3, e.width_ui, t0, e.n_bits)
+    n = np.arange(8 * skip_words, n_bits)
+    out = []
+    for tau in (ps.tau_e_s, ps.tau_o_s):
+        s_n = np.interp(n * T_UI_S + tau, t, v)
+        b = sent[n]
+        out += [(tau - ps.t_mid_s) / T_UI_S, float(s_n[b == 1].min() - s_n[b == 0].max()) * 1e3]
+    return ModelEye(e.height_v * 1e3, e.width_ui, t0, e.n_bits, dly=int(dly), instant_e_ui=out[0],
+                    instant_o_ui=out[2], height_e_mv=out[1], height_o_mv=out[3])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -586,16 +642,18 @@ class LinkModel:
     """One data bit, bit by bit (equation 8): 8 serial bits in, one 4-ns receive word out.
 
         m = LinkModel(params, route, seed=1, offset_mv=(0.0, 0.0), dead=False, latency_bits=21)
-        m.set_tx_codes(cs, gm, idle); m.set_rx_codes(rl, trim_e, trim_o)
-        m.set_clock_delay(t_s)      # optional: extra delay of the slicers' clock (default 0)
+        m.set_tx_codes(cs, gm, idle); m.set_rx_codes(rl, trim_e, trim_o, dly=codes.DLY_RESET)
+        m.set_clock_delay(t_s)      # optional: an extra delay of both slicers' clock (default 0)
         even, odd = m.run(tx_bits)
 
     run() takes the next 8 serial bits (d0 first) and returns the 4 even and 4 odd decisions
     (np.uint8, time order) of receive word w: even[i] decides stream bit 8 w + 2 i - latency_bits,
     odd[i] stream bit 8 w + 2 i + 1 - latency_bits (an odd latency swaps which slicer sees stream
-    bit 0; bits before the stream are zeros, the line at rest before that). Codes take effect at
-    the next call (on the whole bit history: the model keeps no state of the line but the bits).
-    Pulses are computed once per (cs, gm, rl) and kept in this object.
+    bit 0; bits before the stream are zeros, the line at rest before that), at clkbuf's delay code
+    0. The delay code dly moves the even slicer's instant by t_dly_e_s[dly] and the odd one's by
+    t_dly_o_s[dly] (plus set_clock_delay's extra): past half a UI a slicer decides the next bit.
+    Codes take effect at the next call (on the whole bit history: the model keeps no state of the
+    line but the bits). Pulses are computed once per (cs, gm, rl) and kept in this object.
     """
 
     def __init__(self, params: ModelParams, route, seed: int = 1, offset_mv=(0.0, 0.0),
@@ -626,6 +684,7 @@ class LinkModel:
         self.cs = self.gm = self.rl = None
         self.idle = False
         self.trim = [codes_mod.TRIM_MID, codes_mod.TRIM_MID]
+        self.dly = codes_mod.DLY_RESET
         pre = codes_mod.PRESETS.get(self.route.name)
         if pre is not None:
             self.set_tx_codes(pre.cs_code, pre.gm_code, 0)
@@ -638,32 +697,48 @@ class LinkModel:
         self.gm = _check_code("gm", gm, N_GM)
         self.idle = bool(_check_code("idle", idle, 2))
 
-    def set_rx_codes(self, rl: int, trim_e: int, trim_o: int) -> None:
-        """Receiver load code (0..7) and the two slicers' 6-bit trim registers."""
-        self.rl = _check_code("rl", rl, N_RL)
-        self.trim = [_check_code("trim_e", trim_e, N_TRIM), _check_code("trim_o", trim_o, N_TRIM)]
+    def set_rx_codes(self, rl: int, trim_e: int, trim_o: int, dly: int = codes_mod.DLY_RESET) -> None:
+        """Receiver load code (0..7), the two slicers' 6-bit trim registers and clkbuf's 4-bit
+        delay code (0..15, default the register's reset value), from the next call on."""
+        rl = _check_code("rl", rl, N_RL)
+        trim = [_check_code("trim_e", trim_e, N_TRIM), _check_code("trim_o", trim_o, N_TRIM)]
+        d = _check_code("dly", dly, N_DLY)
+        self._slicer_delays_s(d, self.clock_delay_s)          # in range, or nothing is changed
+        self.rl, self.trim, self.dly = rl, trim, d
 
     # --- the code set's precomputed taps
     def set_clock_delay(self, t_s: float) -> None:
-        """An extra delay of both slicers' clock (s), from the next call on: the instants move by
-        t_s; past half a UI from the pulse centre a slicer decides the next (or previous) bit, as
-        a delayed clock would. 0 is the parameters' own clock path (t_rxclk_rise/fall). Not in
-        ModelParams: a clock delay trim's table is not measured yet."""
+        """An extra delay of both slicers' clock (s), from the next call on, on top of the delay
+        code's: the instants move by t_s; past half a UI from the pulse centre a slicer decides
+        the next (or previous) bit, as a delayed clock would. 0 is the parameters' own clock path
+        (t_rxclk_rise/fall and the delay code's table)."""
         if not (math.isfinite(t_s) and abs(t_s) <= MAX_CLOCK_DELAY_UI * T_UI_S):
             raise ValueError(f"clock delay {t_s!r} s is not a finite time within +-{MAX_CLOCK_DELAY_UI} UI")
+        self._slicer_delays_s(self.dly, float(t_s))
         self.clock_delay_s = float(t_s)
+
+    def _slicer_delays_s(self, dly: int, extra_s: float) -> tuple[float, float]:
+        """(even, odd): each slicer's clock delay against delay code 0, t_dly_s[dly] + extra_s;
+        ValueError if one is beyond +-MAX_CLOCK_DELAY_UI UI (the bit history's room)."""
+        d = tuple(t + extra_s for t in dly_delays_s(self.params, dly))
+        for name, t in zip(("even", "odd"), d):
+            if not abs(t) <= MAX_CLOCK_DELAY_UI * T_UI_S:
+                raise ValueError(f"the {name} slicer's clock delay at delay code {dly} ({t!r} s with "
+                                 f"{extra_s!r} s extra) is beyond +-{MAX_CLOCK_DELAY_UI} UI")
+        return d
 
     def code_set(self, cs: int, gm: int, rl: int) -> dict:
         """Per slicer: cursors of the victim (reversed for a correlation), n_pre, the aggressor's
-        contribution for each stream index mod 511 and the bit shift of the clock delay; the
-        pulses of (cs, gm, rl) are computed once, the taps once per clock delay."""
-        key = (cs, gm, rl, self.clock_delay_s)
+        contribution for each stream index mod 511, the bit shift of the slicer's clock delay and
+        its instant; the pulses of (cs, gm, rl) are computed once (instants at delay code 0), the
+        taps once per (delay code, extra clock delay)."""
+        key = (cs, gm, rl, self.dly, self.clock_delay_s)
         if key not in self._sets:
             pkey = (cs, gm, rl)
             if pkey not in self._pulses:
                 try:
                     self._pulses[pkey] = pulse_set(self.params, self.route, cs, gm, rl,
-                                                   t_mid_ref_s=self._t_mid_ref())
+                                                   t_mid_ref_s=self._t_mid_ref(), dly=0)
                 except NoSignal as err:
                     # e.g. cs = gm = 0: nothing reaches the slicers; they decide on noise alone
                     self._pulses[pkey] = err
@@ -673,10 +748,14 @@ class LinkModel:
                 return self._sets[key]
             entry = {"pulses": ps, "silent": ""}
             n_agg = self._agg.size
-            for name, tau0 in (("e", ps.tau_e_s), ("o", ps.tau_o_s)):
-                # tau0 + delay = tau + k T, |tau - t_mid| <= T/2: the slicer decides bit n + k
-                tau = reduce_to_ui(tau0 + self.clock_delay_s, ps.t_mid_s)
-                k = int(round((tau0 + self.clock_delay_s - tau) / T_UI_S))
+            delays = self._slicer_delays_s(self.dly, self.clock_delay_s)
+            m_o = odd_numbering_shift(self.params, ps)
+            for name, tau0, delay, m in (("e", ps.tau_e_s, delays[0], 0), ("o", ps.tau_o_s, delays[1], m_o)):
+                # tau0 (code 0) + delay = tau + k T, |tau - t_mid| <= T/2: the slicer decides bit n + k
+                # (+ m: the odd slicer's code-0 instant numbered against the even's, see
+                # odd_numbering_shift)
+                tau = reduce_to_ui(tau0 + delay, ps.t_mid_s)
+                k = int(round((tau0 + delay - tau) / T_UI_S)) + m
                 c, n_pre = ps.taps(tau)
                 if n_pre + k > self.latency_bits:
                     raise ValueError(f"latency_bits = {self.latency_bits} is shorter than the {n_pre + k} "
@@ -697,7 +776,7 @@ class LinkModel:
         if getattr(self, "_t_ref", None) is None:
             pre = codes_mod.PRESETS.get(self.route.name)
             c = (pre.cs_code, pre.gm_code, pre.rl_code) if pre is not None else (N_CS - 1, N_GM - 1, 4)
-            self._t_ref = pulse_set(self.params, self.route, *c).t_mid_s
+            self._t_ref = pulse_set(self.params, self.route, *c, dly=0).t_mid_s
         return self._t_ref
 
     def _grow(self, n: int) -> None:
@@ -764,6 +843,7 @@ def main(argv=None) -> int:
     ap.add_argument("--cs", type=int, default=None)
     ap.add_argument("--gm", type=int, default=None)
     ap.add_argument("--rl", type=int, default=None)
+    ap.add_argument("--dly", type=int, default=codes_mod.DLY_RESET, help="clkbuf's delay code (0..15)")
     ap.add_argument("--runtime", type=int, default=0, help="also time this many LinkModel.run calls")
     a = ap.parse_args(argv)
     try:
@@ -774,16 +854,18 @@ def main(argv=None) -> int:
     pre = codes_mod.PRESETS[a.route]
     c = (pre.cs_code if a.cs is None else a.cs, pre.gm_code if a.gm is None else a.gm,
          pre.rl_code if a.rl is None else a.rl)
-    e = model_eye_full(p, a.route, c)
-    ps = pulse_set(p, a.route, *c)
+    e = model_eye_full(p, a.route, c, dly=a.dly)
+    ps = pulse_set(p, a.route, *c, dly=a.dly)
     print(f"eye_mv = {e.height_mv:.6g}")
     print(f"eye_ui = {e.width_ui:.6g}")
+    print(f"eye_at_instant_mv_e = {e.height_e_mv:.6g}")
+    print(f"eye_at_instant_mv_o = {e.height_o_mv:.6g}")
     print(f"tau_e_ui = {(ps.tau_e_s - ps.t_mid_s) / T_UI_S:.6g}")
     print(f"tau_o_ui = {(ps.tau_o_s - ps.t_mid_s) / T_UI_S:.6g}")
     if a.runtime:
         m = LinkModel(p, a.route)
         m.set_tx_codes(c[0], c[1], 0)
-        m.set_rx_codes(c[2], codes_mod.TRIM_MID, codes_mod.TRIM_MID)
+        m.set_rx_codes(c[2], codes_mod.TRIM_MID, codes_mod.TRIM_MID, a.dly)
         bits = prbs.prbs7(8 * a.runtime).reshape(-1, 8)
         m.run(bits[0])
         t0 = time.perf_counter()

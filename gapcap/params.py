@@ -7,8 +7,11 @@ come from the channel generator (gapcap.channel_gen.ChannelParams), the one plac
 kept, as spice/channel.spice is generated from them.
 
 Units are in the names (SI unless the name says otherwise). Per-code tables are lists indexed by
-the code (cs 0..15, gm 0..7, rl 0..7, trim 0..63); a quantity "per side" is one conductor of the
-differential pair. The bench that measures each field is named in docs/model.md.
+the code (cs 0..15, gm 0..7, rl 0..7, trim 0..63, clock delay 0..15); a quantity "per side" is one
+conductor of the differential pair. The bench that measures each field is named in docs/model.md.
+
+mixed(tx, rx) composes the parameters of a link whose transmitting die is at one corner and whose
+receiving die is at another (the rule is in its docstring).
 
 The file format is JSON (to_json / from_json); a missing or unknown field is an error, so a
 parameter file and this dataclass can't drift apart silently.
@@ -21,7 +24,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-N_CS, N_GM, N_RL, N_TRIM = 16, 8, 8, 64
+N_CS, N_GM, N_RL, N_TRIM, N_DLY = 16, 8, 8, 64, 16
 
 
 @dataclass
@@ -64,6 +67,9 @@ class ModelParams:
     # --- clock path (clock lane receive: pads, rxterm, clkrx, clkbuf loaded by the slicers) -------
     t_rxclk_rise_s: float = math.nan                   # from the clock line's differential 0-V crossing (rising) to ck rising at the slicers
     t_rxclk_fall_s: float = math.nan                   # from the falling line crossing to ck falling (ck_b rising)
+    # (both at clkbuf's delay code 0; the code adds these, entry 0 = 0 by definition)
+    t_dly_e_s: list = field(default_factory=list)      # [16] extra delay of ck rising (the even slicer's edge) at code k against code 0
+    t_dly_o_s: list = field(default_factory=list)      # [16] extra delay of ck_b rising (the odd slicer's edge) at code k against code 0
     # --- noise -------------------------------------------------------------------------------------
     v_noise_rms_v: float = math.nan                    # differential noise at the slicer input from .noise (line, RL, driver)
     noise_band_hz: float = math.nan                    # the band it is integrated over
@@ -75,7 +81,7 @@ class ModelParams:
     def check(self) -> None:
         """Raise ValueError if any field is missing, not finite, or a table has the wrong length."""
         lengths = {"cs_on_f": N_CS, "g_s": N_GM, "rl_ohm": N_RL, "trim_data_mv": N_TRIM,
-                   "trim_idle_mv": N_TRIM, "e_tx_transition_j": N_CS}
+                   "trim_idle_mv": N_TRIM, "e_tx_transition_j": N_CS, "t_dly_e_s": N_DLY, "t_dly_o_s": N_DLY}
         for f in dataclasses.fields(self):
             v = getattr(self, f.name)
             if f.name in ("corner", "source"):
@@ -88,6 +94,10 @@ class ModelParams:
                     raise ValueError(f"ModelParams.{f.name}: entries {bad} are not finite")
             elif not math.isfinite(v):
                 raise ValueError(f"ModelParams.{f.name} is not set (or not finite): {v}")
+        for name in ("t_dly_e_s", "t_dly_o_s"):
+            if getattr(self, name)[0] != 0.0:
+                raise ValueError(f"ModelParams.{name}[0] = {getattr(self, name)[0]!r}: the delay at "
+                                 f"code 0 against code 0 is 0 by definition")
 
     def to_json(self, path: Path) -> None:
         d = dataclasses.asdict(self)
@@ -111,3 +121,68 @@ class ModelParams:
         p = cls(**d)
         p.check()
         return p
+
+
+# --- a link across two dies at two corners ------------------------------------------------------
+
+# The transmitting die's fields: the driver, its plates' edges and launch delays, its energy, its supply.
+TX_FIELDS = ("vdd_v", "cs_on_f", "g_s", "c_tx_f", "t_bot_rise_s", "t_bot_fall_s", "t_tx_data_s",
+             "t_tx_clk_s", "e_tx_transition_j")
+# The receiving die's fields: its load, the slicers, the clock path and its delay tables, the
+# slicer's noise and the clock's random jitter, its temperature.
+RX_FIELDS = ("temp_c", "rl_ohm", "v_line_idle_v", "v_line_data_v", "c_rx_f", "c_in_slicer_f",
+             "c_clkrx_in_f", "trim_data_mv", "trim_idle_mv", "t_sample_offset_s", "t_clk_q_s",
+             "clk_q_overdrive_mv", "hysteresis_mv", "t_rxclk_rise_s", "t_rxclk_fall_s", "t_dly_e_s",
+             "t_dly_o_s", "v_noise_slicer_rms_v", "t_rj_rms_s")
+# Fields of both ends that the model holds once: the larger of the two (the worse for the eye).
+WORSE_FIELDS = ("c_pad_f", "r_pad_ohm", "v_noise_rms_v")
+# The same on both sides by construction (the benches' own setting): must be equal.
+EQUAL_FIELDS = ("noise_band_hz",)
+
+
+def mixed(tx: ModelParams, rx: ModelParams) -> ModelParams:
+    """The parameters of a link from a transmitting die at tx's corner to a receiving die at rx's.
+
+    Rule: every field in TX_FIELDS from tx (driver tables, plate edges, the launch delays
+    t_tx_data_s and t_tx_clk_s, the transmit energy, vdd_v: the plates swing to the transmitting
+    die's supply); every field in RX_FIELDS from rx (RL, the line's levels, which rxterm's
+    Thevenin sets and at which rx's slicer tables were measured, the rx node's and slicers'
+    capacitances, the slicer, the clock path and its delay tables, the slicer's noise, the
+    clock's random jitter, temp_c). The model holds one pad (c_pad_f, r_pad_ohm, at both ends of
+    the route) and one line-noise figure (v_noise_rms_v: the line, RL and the idle driver), so
+    those take the larger of the two corners' values (the worse for the eye); noise_band_hz is
+    the benches' own band and must be equal. The corner is "tx_<tx.corner>_rx_<rx.corner>";
+    source names the die each field came from. Both inputs are checked first, the result after.
+    """
+    tx.check()
+    rx.check()
+    names = [f.name for f in dataclasses.fields(ModelParams) if f.name not in ("corner", "source")]
+    sorted_out = set(TX_FIELDS) | set(RX_FIELDS) | set(WORSE_FIELDS) | set(EQUAL_FIELDS)
+    if set(names) != sorted_out:
+        raise ValueError(f"mixed(): fields with no rule {sorted(set(names) - sorted_out)}, "
+                         f"rules for no field {sorted(sorted_out - set(names))}")
+    kw, source = {}, {}
+    for name in names:
+        if name in TX_FIELDS:
+            kw[name], side = getattr(tx, name), "tx"
+        elif name in RX_FIELDS:
+            kw[name], side = getattr(rx, name), "rx"
+        elif name in WORSE_FIELDS:
+            a, b = getattr(tx, name), getattr(rx, name)
+            kw[name], side = (a, "tx") if a >= b else (b, "rx")
+        else:
+            a, b = getattr(tx, name), getattr(rx, name)
+            if a != b:
+                raise ValueError(f"mixed(): {name} differs between the corners ({a!r} at {tx.corner}, "
+                                 f"{b!r} at {rx.corner}): the two parameter sets were not made alike")
+            kw[name], side = a, "rx"
+        src = tx if side == "tx" else rx
+        if isinstance(kw[name], list):
+            kw[name] = list(kw[name])
+        rule = "the larger, " if name in WORSE_FIELDS else ""
+        source[name] = f"{rule}{side} die at {src.corner}: {src.source.get(name, '(no source given)')}"
+    source["mixed"] = (f"gapcap.params.mixed: transmitting die at {tx.corner}, receiving die at "
+                       f"{rx.corner}")
+    p = ModelParams(corner=f"tx_{tx.corner}_rx_{rx.corner}", source=source, **kw)
+    p.check()
+    return p

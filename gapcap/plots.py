@@ -2,6 +2,7 @@
 
     python -m gapcap.plots eye RUN_DIR OUT.png [--title TEXT]
     python -m gapcap.plots training RESULT.json OUT.png [--title TEXT]
+    python -m gapcap.plots pad-eye RUN_DIR OUT.png [--title TEXT]
 
 `eye` folds the slicer-input differential waveform of a lane run (lane_rx.txt, written by
 gapcap.lane) on two UIs from the arrival time of the first sent bit (eye_t0_ns in
@@ -9,6 +10,10 @@ lane_figures.txt), over the compared bits, and marks the inner opening found by 
 `training` draws a training run's trace (the result file of gapcap.training: link time, the
 sequencer's step, and each scored candidate's cs, gm and score, the span of error-free trim
 steps) against link time in us.
+`pad-eye` folds the receiver-pad differential waveform of a pad-bench run (RUN_DIR is its pad/
+folder: pad_rx.txt and pad_setup.json, written by gapcap.pad_bench) on two UIs around the best
+phase, over the compared bits, and marks the inner height there (the lowest '1' and the highest
+'0' at the best phase, gapcap.eye through gapcap.pad_bench.analyse).
 """
 from __future__ import annotations
 
@@ -61,7 +66,60 @@ def eye_plot(run_dir: Path, out_png: Path, title: str) -> None:
     plt.close(fig)
 
 
-STEPS = ["START", "IDLE_CAL", "ALIGN", "SEARCH", "CHECK", "DONE", "FAIL", "MANUAL"]
+def pad_eye_plot(run_dir: Path, out_png: Path, title: str) -> dict:
+    """The pad bench's eye: v(rx_p) - v(rx_n) folded on 2 UIs, the inner height marked; returns
+    the figures it drew (pad_bench.analyse)."""
+    import json
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from . import pad_bench
+
+    run_dir = Path(run_dir)
+    sp = run_dir / "pad_setup.json"
+    if not sp.is_file():
+        raise ValueError(f"{sp} is missing: not a pad-bench run folder")
+    setup = pad_bench.PadSetup(**json.loads(sp.read_text()))
+    figs = pad_bench.analyse(setup, run_dir)
+    a = spice.read_wrdata(run_dir / "pad_rx.txt", ["rx_p", "rx_n"])
+    t, vd = a["time"], a["rx_p"] - a["rx_n"]
+    ui = pad_bench.T_UI_S
+    t0 = figs["eye_t0_ns"] * 1e-9
+    ph = figs["eye_phase_ui"]
+    sent = setup.sent()
+    k = np.arange(8 * setup.skip_words, sent.size)
+    k = k[t0 + (k + ph + 1.0) * ui <= t[-1]]
+    # the inner height at the best phase: the lowest '1' and the highest '0' there
+    s = np.interp(t0 + (k + ph) * ui, t, vd)
+    top, bot = s[sent[k] == 1].min(), s[sent[k] == 0].max()
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    x = np.linspace(-1.0, 1.0, 129)                   # UI, from the best phase
+    for kk in k:
+        ts = t0 + (kk + ph + x) * ui
+        if ts[0] < t[0] or ts[-1] > t[-1]:
+            continue
+        ax.plot(x, np.interp(ts, t, vd) * 1e3, color="tab:blue", lw=0.4, alpha=0.4)
+    ax.annotate("", xy=(0, top * 1e3), xytext=(0, bot * 1e3),
+                arrowprops=dict(arrowstyle="<->", color="tab:red", lw=1.2))
+    for y in (top, bot):
+        ax.axhline(y * 1e3, color="tab:red", lw=0.6, ls="--")
+    ax.set_xlabel("time from the best phase (UI, 500 ps)")
+    ax.set_ylabel("receiver pad v(rx_p) - v(rx_n) (mV)")
+    ax.set_title(title, fontsize=9)
+    ax.text(0.02, 0.03, f"inner height {figs['eye_mv']:.0f} mV, width {figs['eye_ui']:.2f} UI "
+            f"(gapcap.eye), {figs['bits']} bits, cs {setup.cs_code} gm {setup.gm_code} rl {setup.rl_code}",
+            transform=ax.transAxes, fontsize=8)
+    ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(out_png)
+    plt.close(fig)
+    return figs
+
+
+# the sequencer's step codes, in order (the logic's STATUS register; gapcap.cocotb_link decodes them)
+STEPS = ["START", "IDLE_CAL", "ALIGN", "PHASE", "SEARCH", "REPHASE", "CHECK", "DONE", "FAIL", "MANUAL"]
 
 
 def training_plot(result_json: Path, out_png: Path, title: str) -> None:
@@ -82,7 +140,7 @@ def training_plot(result_json: Path, out_png: Path, title: str) -> None:
     step = np.array([STEPS.index(e["step"]) for e in tr])
     fig, axs = plt.subplots(3, 1, figsize=(6, 5), dpi=100, sharex=True)
     axs[0].step(t, step, where="post", color="k", lw=1)
-    axs[0].set_yticks(range(6), STEPS[:6], fontsize=7)
+    axs[0].set_yticks(range(8), STEPS[:8], fontsize=7)
     axs[0].set_ylabel("step", fontsize=8)
     # each scored candidate's codes at the time its score was read (the trace's own points)
     axs[1].plot(t, [e["cs"] for e in tr], "o", ms=3, label="cs")
@@ -115,10 +173,16 @@ def main(argv=None) -> int:
     pt.add_argument("result_json")
     pt.add_argument("out_png")
     pt.add_argument("--title", default="training, long route, link model")
+    pp = sub.add_parser("pad-eye")
+    pp.add_argument("run_dir")
+    pp.add_argument("out_png")
+    pp.add_argument("--title", default="receiver-pad eye, short route, pad bench")
     a = ap.parse_args(argv)
     try:
         if a.what == "eye":
             eye_plot(Path(a.run_dir), Path(a.out_png), a.title)
+        elif a.what == "pad-eye":
+            pad_eye_plot(Path(a.run_dir), Path(a.out_png), a.title)
         else:
             training_plot(Path(a.result_json), Path(a.out_png), a.title)
     except ValueError as err:

@@ -9,9 +9,10 @@ into folder/sim_build, from source every time (the folder is emptied first; no o
 no -march flag). run_case() runs the cocotb test gapcap.cocotb_link for one case in its own
 folder and returns its result (also written to the output JSON): status ("done", "fail" or
 "timeout"), the failing step and reason, the training time in us of link time from the last
-reset release to done_o, the trained codes as register values (cs, gm, rl, trim_e, trim_o),
-the clk125 cycles run (also as "cycles"; "train_us" repeats training_us), the wall seconds
-and a trace (time, step, cs, gm, score) for a plot.
+reset release to done_o, the trained codes as register values (cs, gm, rl, trim_e, trim_o and
+dly, clkbuf's delay code), the last phase scan ("phase": its chosen code, longest error-free
+run and every error-free code), the clk125 cycles run (also as "cycles"; "train_us" repeats
+training_us), the wall seconds and a trace (time, step, cs, gm, dly, score) for a plot.
 A case that does not write its result (a crash, a model error) raises TrainingError.
 """
 from __future__ import annotations
@@ -24,7 +25,7 @@ import sys
 import time
 from pathlib import Path
 
-from gapcap.cocotb_link import load_class
+from gapcap.cocotb_link import load_class, takes_dly
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -99,10 +100,13 @@ def run_case(build_dir: Path, params: Path, route: str, case: str, seed: int, ou
              dead: bool = False, latency_bits: int = 21, sideband_cycles: int = 32,
              rx_phase_ns: float = 1.3, max_cycles: int = DEFAULT_MAX_CYCLES,
              reset_cycles: int = 10, restart_at: int | None = None,
-             restart_hold: int = 10, writes: list[tuple[int, int]] | None = None) -> dict:
+             restart_hold: int = 10, writes: list[tuple[int, int]] | None = None,
+             post_cycles: int = 0) -> dict:
     """Run one training case on the built simulation; returns the result dict (see module doc).
     writes: register writes (address, value) made right after every reset release; None (the
-    default) loads the route's presets (preset_writes(route)), () writes nothing."""
+    default) loads the route's presets (preset_writes(route)), () writes nothing.
+    post_cycles: clk125 cycles of data after a DONE at the trained codes; the result's
+    post_errors counts the checker's bit errors in them (gapcap.cocotb_link)."""
     from cocotb_tools import runner as cr
     from gapcap.params import ModelParams
 
@@ -113,11 +117,16 @@ def run_case(build_dir: Path, params: Path, route: str, case: str, seed: int, ou
         raise ValueError(f"route {route!r} must be 'long' or 'short'")
     if writes is None:
         writes = preset_writes(route) if route in ("long", "short") else ()
+    if int(post_cycles) != post_cycles or post_cycles < 0:
+        raise ValueError(f"post_cycles = {post_cycles!r} must be a whole number >= 0")
     if not 0.0 <= rx_phase_ns < 4.0:
         raise ValueError(f"rx_phase_ns = {rx_phase_ns} must be in [0, 4) ns (one clk250rx period)")
     ModelParams.from_json(params)          # a missing or garbled file fails here, clearly
     model = absolute_model(model)
-    load_class(model)                      # an unknown model fails here, before the simulation
+    cls = load_class(model)                # an unknown model fails here, before the simulation
+    if not takes_dly(cls):
+        raise ValueError(f"model {model}: set_rx_codes(rl, trim_e, trim_o, dly=...) takes no dly "
+                         f"keyword, so the logic's delay code cannot reach it")
     if not (build_dir / TOP).is_file():
         raise TrainingError(f"no built simulation in {build_dir}: run build() first")
     case_dir = out.parent / f"{out.stem}_run"
@@ -132,6 +141,7 @@ def run_case(build_dir: Path, params: Path, route: str, case: str, seed: int, ou
            "rx_phase_ns": float(rx_phase_ns), "max_cycles": int(max_cycles),
            "reset_cycles": int(reset_cycles), "restart_at": restart_at,
            "restart_hold": int(restart_hold), "writes": [list(w) for w in writes],
+           "post_cycles": int(post_cycles),
            "out": str(out)}
     cfg_path = case_dir / "case.json"
     cfg_path.write_text(json.dumps(cfg, indent=1) + "\n")

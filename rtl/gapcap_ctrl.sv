@@ -8,7 +8,8 @@
 // reset synchroniser per clock domain.
 // Codes: cs_o, gm_o, idle_o are the far transmitter's (they reach the other die over a sideband
 // with a latency the sequencer's settle count covers); rl_o, trim_e_o, trim_o_o, dly_o are this
-// die's receiver. Status for a bench: done_o, fail_o, step_o, score_o (the span of the last
+// die's receiver (dly_o: clkbuf's delay code, trained by the sequencer's phase steps; in MANUAL
+// the DLY register). Status for a bench: done_o, fail_o, step_o, score_o (the span of the last
 // scored candidate) and score_n_o (candidates scored since the start, wraps at 64); the
 // register port gives the rest.
 module gapcap_ctrl (
@@ -37,7 +38,7 @@ module gapcap_ctrl (
   // status
   output logic        done_o,
   output logic        fail_o,
-  output logic [2:0]  step_o,
+  output logic [3:0]  step_o,
   output logic [6:0]  score_o,
   output logic [5:0]  score_n_o
 );
@@ -54,8 +55,9 @@ module gapcap_ctrl (
   logic        reg_idle;
   logic [5:0]  reg_trim_e, reg_trim_o;
   logic [6:0]  seed;
-  logic [7:0]  cal_words, trial_settle, align_words, lock_words;
-  logic [15:0] tx_settle, margin_words, check_words;
+  logic [7:0]  cal_words, trial_settle, align_words, lock_words, phase_words;
+  logic [3:0]  reg_dly;
+  logic [15:0] tx_settle, margin_words, check_words, to_phase;
   logic [3:0]  cs_min, cs_max;
   logic [2:0]  gm_min, gm_max;
   logic [15:0] to_cal, to_align, to_search, to_check;
@@ -71,10 +73,14 @@ module gapcap_ctrl (
   logic [15:0] chk_word, err_cnt;
 
   // ---- sequencer status ----
-  logic [2:0]  step, fail_step, reason;
+  logic [3:0]  step, fail_step;
+  logic [2:0]  reason;
   logic        done, fail, cal_fail_e, cal_fail_o;
   logic [3:0]  cs_sel;
   logic [2:0]  gm_sel;
+  logic [3:0]  dly_sel, ph_start;
+  logic [4:0]  ph_len;
+  logic [15:0] ph_map;
   logic [5:0]  cal_e, cal_o;
   logic [6:0]  best, score;
   logic [15:0] cycles_q;
@@ -144,18 +150,21 @@ module gapcap_ctrl (
     .idle_man_i    (reg_idle),
     .trim_e_man_i  (reg_trim_e),
     .trim_o_man_i  (reg_trim_o),
+    .dly_reg_i     (reg_dly),
     .cal_words_i   (cal_words),
     .trial_settle_i(trial_settle),
     .tx_settle_i   (tx_settle),
     .margin_words_i(margin_words),
     .check_words_i (check_words),
     .align_words_i (align_words),
+    .phase_words_i (phase_words),
     .cs_min_i      (cs_min),
     .cs_max_i      (cs_max),
     .gm_min_i      (gm_min),
     .gm_max_i      (gm_max),
     .to_cal_i      (to_cal),
     .to_align_i    (to_align),
+    .to_phase_i    (to_phase),
     .to_search_i   (to_search),
     .to_check_i    (to_check),
     .word_valid_i  (chk_valid),
@@ -170,6 +179,7 @@ module gapcap_ctrl (
     .rl_o          (rl_o),
     .trim_e_o      (trim_e_o),
     .trim_o_o      (trim_o_o),
+    .dly_o         (dly_o),
     .step_o        (step),
     .fail_step_o   (fail_step),
     .reason_o      (reason),
@@ -179,6 +189,10 @@ module gapcap_ctrl (
     .cal_fail_o_o  (cal_fail_o),
     .cs_sel_o      (cs_sel),
     .gm_sel_o      (gm_sel),
+    .dly_sel_o     (dly_sel),
+    .ph_start_o    (ph_start),
+    .ph_len_o      (ph_len),
+    .ph_map_o      (ph_map),
     .cal_e_o       (cal_e),
     .cal_o_o       (cal_o),
     .best_o        (best),
@@ -214,7 +228,7 @@ module gapcap_ctrl (
     .idle_o        (reg_idle),
     .trim_e_o      (reg_trim_e),
     .trim_o_o      (reg_trim_o),
-    .dly_o         (dly_o),
+    .dly_o         (reg_dly),
     .seed_o        (seed),
     .cal_words_o   (cal_words),
     .trial_settle_o(trial_settle),
@@ -223,12 +237,14 @@ module gapcap_ctrl (
     .check_words_o (check_words),
     .align_words_o (align_words),
     .lock_words_o  (lock_words),
+    .phase_words_o (phase_words),
     .cs_min_o      (cs_min),
     .cs_max_o      (cs_max),
     .gm_min_o      (gm_min),
     .gm_max_o      (gm_max),
     .to_cal_o      (to_cal),
     .to_align_o    (to_align),
+    .to_phase_o    (to_phase),
     .to_search_o   (to_search),
     .to_check_o    (to_check),
     .step_i        (step),
@@ -242,6 +258,10 @@ module gapcap_ctrl (
     .overflow_i    (overflow),
     .cs_sel_i      (cs_sel),
     .gm_sel_i      (gm_sel),
+    .dly_sel_i     (dly_sel),
+    .ph_start_i    (ph_start),
+    .ph_len_i      (ph_len),
+    .ph_map_i      (ph_map),
     .cal_e_i       (cal_e),
     .cal_o_i       (cal_o),
     .best_i        (best),
@@ -253,6 +273,7 @@ module gapcap_ctrl (
     .idle_out_i    (idle_o),
     .trim_e_out_i  (trim_e_o),
     .trim_o_out_i  (trim_o_o),
+    .dly_out_i     (dly_o),
     .cycles_i      (cycles_q)
   );
 

@@ -1,5 +1,5 @@
 // regs -- the register block of gapcap_ctrl (clk125): analog codes, training settings, status,
-// results. 16-bit registers at word addresses 0x00..0x17; writes on reg_we_i at a clk125 edge,
+// results. 16-bit registers at word addresses 0x00..0x1C; writes on reg_we_i at a clk125 edge,
 // combinational read (reg_rdata_o follows reg_addr_i; unused addresses read 0).
 // The register map with every field and reset value is in the design note "The lane's logic:
 // registers, sequencer, crossings and its benches", section Register map. Reset values are safe codes: rl = 4 (never 0, which leaves the line with no
@@ -23,7 +23,7 @@ module regs (
   output logic        idle_o,
   output logic [5:0]  trim_e_o,
   output logic [5:0]  trim_o_o,
-  output logic [3:0]  dly_o,
+  output logic [3:0]  dly_o,           // the DLY register: ALIGN's first code, the MANUAL code
   output logic [6:0]  seed_o,
   // training settings
   output logic [7:0]  cal_words_o,
@@ -33,17 +33,19 @@ module regs (
   output logic [15:0] check_words_o,
   output logic [7:0]  align_words_o,
   output logic [7:0]  lock_words_o,
+  output logic [7:0]  phase_words_o,
   output logic [3:0]  cs_min_o,
   output logic [3:0]  cs_max_o,
   output logic [2:0]  gm_min_o,
   output logic [2:0]  gm_max_o,
   output logic [15:0] to_cal_o,
   output logic [15:0] to_align_o,
+  output logic [15:0] to_phase_o,
   output logic [15:0] to_search_o,
   output logic [15:0] to_check_o,
   // status and results (read only)
-  input  logic [2:0]  step_i,
-  input  logic [2:0]  fail_step_i,
+  input  logic [3:0]  step_i,
+  input  logic [3:0]  fail_step_i,
   input  logic [2:0]  reason_i,
   input  logic        done_i,
   input  logic        fail_i,
@@ -53,6 +55,10 @@ module regs (
   input  logic        overflow_i,
   input  logic [3:0]  cs_sel_i,
   input  logic [2:0]  gm_sel_i,
+  input  logic [3:0]  dly_sel_i,
+  input  logic [3:0]  ph_start_i,
+  input  logic [4:0]  ph_len_i,
+  input  logic [15:0] ph_map_i,
   input  logic [5:0]  cal_e_i,
   input  logic [5:0]  cal_o_i,
   input  logic [6:0]  best_i,
@@ -64,6 +70,7 @@ module regs (
   input  logic        idle_out_i,
   input  logic [5:0]  trim_e_out_i,
   input  logic [5:0]  trim_o_out_i,
+  input  logic [3:0]  dly_out_i,
   input  logic [15:0] cycles_i
 );
   // addresses
@@ -75,7 +82,8 @@ module regs (
                          AddrToSearch = 6'h0f, AddrToCheck = 6'h10, AddrResCodes = 6'h11,
                          AddrResTrim = 6'h12, AddrResScore = 6'h13, AddrErrCnt = 6'h14,
                          AddrSlip = 6'h15, AddrOutCodes = 6'h16, AddrOutTrim = 6'h17,
-                         AddrCycles = 6'h18;
+                         AddrCycles = 6'h18, AddrPhaseSet = 6'h19, AddrToPhase = 6'h1a,
+                         AddrResPhase = 6'h1b, AddrPhaseMap = 6'h1c;
 
   logic        manual_q, restart_q, seed_load_q, err_clr_q;
   logic [10:0] codes_q;      // [3:0] cs, [6:4] gm, [9:7] rl, [10] idle
@@ -88,6 +96,8 @@ module regs (
   logic [7:0]  cs_win_q;     // [3:0] cs_min, [7:4] cs_max
   logic [6:0]  gm_win_q;     // [2:0] gm_min, [6:4] gm_max
   logic [15:0] to_cal_q, to_align_q, to_search_q, to_check_q;
+  logic [7:0]  phase_set_q;  // [7:0] phase words
+  logic [15:0] to_phase_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -105,11 +115,13 @@ module regs (
       check_words_q  <= 16'd1024;
       align_set_q    <= {8'd8, 8'd32};
       cs_win_q       <= {4'd15, 4'd2};
-      gm_win_q       <= {3'd7, 1'b0, 3'd1};
-      to_cal_q       <= 16'd4096;
+      gm_win_q       <= {3'd7, 1'b0, 3'd2};   // gm 2..7: gm 1 droops under the cid row at slow, -40 C (the note "cid: the slicer-input level after 32 equal bits")
+      to_cal_q       <= 16'd1024;
       to_align_q     <= 16'd4096;
       to_search_q    <= 16'd20000;
       to_check_q     <= 16'd2048;
+      phase_set_q    <= 8'd32;
+      to_phase_q     <= 16'd1536;
     end else begin
       restart_q   <= 1'b0;
       seed_load_q <= 1'b0;
@@ -138,6 +150,8 @@ module regs (
           AddrToAlign:     to_align_q     <= reg_wdata_i;
           AddrToSearch:    to_search_q    <= reg_wdata_i;
           AddrToCheck:     to_check_q     <= reg_wdata_i;
+          AddrPhaseSet:    phase_set_q    <= reg_wdata_i[7:0];
+          AddrToPhase:     to_phase_q     <= reg_wdata_i;
           AddrErrCnt:      err_clr_q      <= 1'b1;
           default: ;
         endcase
@@ -148,8 +162,8 @@ module regs (
   always_comb begin
     unique case (reg_addr_i)
       AddrCtrl:        reg_rdata_o = {14'd0, manual_q, 1'b0};
-      AddrStatus:      reg_rdata_o = {1'b0, overflow_i, cal_fail_o_i, cal_fail_e_i, lock_i,
-                                      fail_i, done_i, reason_i, fail_step_i, step_i};
+      AddrStatus:      reg_rdata_o = {cal_fail_o_i, cal_fail_e_i, lock_i, fail_i, done_i,
+                                      reason_i, fail_step_i, step_i};
       AddrCodes:       reg_rdata_o = {5'd0, codes_q};
       AddrTrim:        reg_rdata_o = {4'd0, trim_q};
       AddrDly:         reg_rdata_o = {12'd0, dly_q};
@@ -165,14 +179,18 @@ module regs (
       AddrToAlign:     reg_rdata_o = to_align_q;
       AddrToSearch:    reg_rdata_o = to_search_q;
       AddrToCheck:     reg_rdata_o = to_check_q;
-      AddrResCodes:    reg_rdata_o = {6'd0, codes_q[9:7], gm_sel_i, cs_sel_i};
+      AddrResCodes:    reg_rdata_o = {2'd0, dly_sel_i, codes_q[9:7], gm_sel_i, cs_sel_i};
       AddrResTrim:     reg_rdata_o = {4'd0, cal_o_i, cal_e_i};
       AddrResScore:    reg_rdata_o = {1'b0, score_i, 1'b0, best_i};
       AddrErrCnt:      reg_rdata_o = err_cnt_i;
-      AddrSlip:        reg_rdata_o = {11'd0, slip_i};
-      AddrOutCodes:    reg_rdata_o = {5'd0, idle_out_i, codes_q[9:7], gm_out_i, cs_out_i};
+      AddrSlip:        reg_rdata_o = {overflow_i, 10'd0, slip_i};
+      AddrOutCodes:    reg_rdata_o = {1'b0, dly_out_i, idle_out_i, codes_q[9:7], gm_out_i, cs_out_i};
       AddrOutTrim:     reg_rdata_o = {4'd0, trim_o_out_i, trim_e_out_i};
       AddrCycles:      reg_rdata_o = cycles_i;
+      AddrPhaseSet:    reg_rdata_o = {8'd0, phase_set_q};
+      AddrToPhase:     reg_rdata_o = to_phase_q;
+      AddrResPhase:    reg_rdata_o = {3'd0, ph_len_i, ph_start_i, dly_sel_i};
+      AddrPhaseMap:    reg_rdata_o = ph_map_i;
       default:         reg_rdata_o = '0;
     endcase
   end
@@ -196,6 +214,8 @@ module regs (
   assign check_words_o  = check_words_q;
   assign align_words_o  = align_set_q[7:0];
   assign lock_words_o   = align_set_q[15:8];
+  assign phase_words_o  = phase_set_q;
+  assign to_phase_o     = to_phase_q;
   assign cs_min_o       = cs_win_q[3:0];
   assign cs_max_o       = cs_win_q[7:4];
   assign gm_min_o       = gm_win_q[2:0];

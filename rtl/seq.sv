@@ -1,11 +1,20 @@
-// seq -- bring-up sequencer of one lane (clk125): offset calibration, alignment, emphasis-code
-// search scored by vertical margin through the trim DAC, final check. The design note "The
-// lane's logic: registers, sequencer, crossings and its benches" has the state diagram (section
-// The sequencer) and the word counts with the training-time estimate.
+// seq -- bring-up sequencer of one lane (clk125): offset calibration, alignment, clock-phase
+// centring (a scan of clkbuf's delay code with the PRBS checker), emphasis-code search scored by
+// vertical margin through the trim DAC, the phase centred again, final check. The design note
+// "The lane's logic: registers, sequencer, crossings and its benches" has the state diagram
+// (section The sequencer) and the word counts with the training-time estimate.
 //
-// Steps (step_o): 0 START, 1 IDLE_CAL, 2 ALIGN, 3 SEARCH, 4 CHECK, 5 DONE, 6 FAIL, 7 MANUAL.
-// Reasons (reason_o): 0 none, 1 offset beyond trim range, 2 no lock, 3 no code error-free,
-// 4 errors in check, 5 time-out. fail_step_o names the step that failed.
+// Steps (step_o): 0 START, 1 IDLE_CAL, 2 ALIGN, 3 PHASE, 4 SEARCH, 5 REPHASE, 6 CHECK, 7 DONE,
+// 8 FAIL, 9 MANUAL. Reasons (reason_o): 0 none, 1 offset beyond trim range, 2 no lock, 3 no code
+// error-free, 4 errors in check, 5 time-out, 6 no error-free clock phase. fail_step_o names the
+// step that failed.
+//
+// Clock phase (PHASE after ALIGN, REPHASE after SEARCH at the chosen codes): one trial at each
+// delay code 0..15 (trial_settle_i cycles, then phase_words_i words' error flag); the longest run
+// of consecutive error-free codes (the first on a tie) and its centre, rounded down, is the code
+// set on dly_o. No error-free code fails the step with reason 6. ALIGN tries each slip pair at
+// the DLY register's code and at that code XOR 8, 4 and 12 in turn (a sample on a crossing never
+// locks), so a working lane locks within two trials when the register's code is inside the eye.
 //
 // Trims are handled as signed steps t = -31..+31 (t > 0 moves the slicer threshold up, fewer
 // ones); the outputs are the sign-magnitude register codes (bit 5 sign, 1 = down; bits 4..0 |t|).
@@ -26,18 +35,21 @@ module seq (
   input  logic        idle_man_i,
   input  logic [5:0]  trim_e_man_i,
   input  logic [5:0]  trim_o_man_i,
+  input  logic [3:0]  dly_reg_i,              // ALIGN's first delay code, and the MANUAL code
   input  logic [7:0]  cal_words_i,
   input  logic [7:0]  trial_settle_i,
   input  logic [15:0] tx_settle_i,
   input  logic [15:0] margin_words_i,
   input  logic [15:0] check_words_i,
   input  logic [7:0]  align_words_i,
+  input  logic [7:0]  phase_words_i,
   input  logic [3:0]  cs_min_i,
   input  logic [3:0]  cs_max_i,
   input  logic [2:0]  gm_min_i,
   input  logic [2:0]  gm_max_i,
   input  logic [15:0] to_cal_i,
   input  logic [15:0] to_align_i,
+  input  logic [15:0] to_phase_i,             // each of PHASE and REPHASE
   input  logic [15:0] to_search_i,
   input  logic [15:0] to_check_i,
   // checker
@@ -54,9 +66,10 @@ module seq (
   output logic [2:0]  rl_o,
   output logic [5:0]  trim_e_o,
   output logic [5:0]  trim_o_o,
+  output logic [3:0]  dly_o,
   // status and results
-  output logic [2:0]  step_o,
-  output logic [2:0]  fail_step_o,
+  output logic [3:0]  step_o,
+  output logic [3:0]  fail_step_o,
   output logic [2:0]  reason_o,
   output logic        done_o,
   output logic        fail_o,
@@ -64,6 +77,10 @@ module seq (
   output logic        cal_fail_o_o,
   output logic [3:0]  cs_sel_o,
   output logic [2:0]  gm_sel_o,
+  output logic [3:0]  dly_sel_o,              // the delay code the last phase step chose
+  output logic [3:0]  ph_start_o,             // first code of its longest error-free run
+  output logic [4:0]  ph_len_o,               // that run's length (0..16)
+  output logic [15:0] ph_map_o,               // bit k: code k was error-free in the last scan
   output logic [5:0]  cal_e_o,
   output logic [5:0]  cal_o_o,
   output logic [6:0]  best_o,
@@ -72,15 +89,16 @@ module seq (
 );
   // ---------------------------------------------------------------------------------------------
   // step and reason codes
-  localparam logic [2:0] StepStart = 3'd0, StepCal = 3'd1, StepAlign = 3'd2, StepSearch = 3'd3,
-                         StepCheck = 3'd4, StepDone = 3'd5, StepFail = 3'd6, StepManual = 3'd7;
+  localparam logic [3:0] StepStart = 4'd0, StepCal = 4'd1, StepAlign = 4'd2, StepPhase = 4'd3,
+                         StepSearch = 4'd4, StepRephase = 4'd5, StepCheck = 4'd6,
+                         StepDone = 4'd7, StepFail = 4'd8, StepManual = 4'd9;
   localparam logic [2:0] RsnNone = 3'd0, RsnOffset = 3'd1, RsnNoLock = 3'd2, RsnNoCode = 3'd3,
-                         RsnCheck = 3'd4, RsnTimeout = 3'd5;
+                         RsnCheck = 3'd4, RsnTimeout = 3'd5, RsnNoPhase = 3'd6;
   localparam logic signed [6:0] TrimMax = 7'sd31;
 
   typedef enum logic [4:0] {
     StStart, StCalWait, StCalHi, StCalLo, StCalSar,
-    StAlignWait, StAlignTry,
+    StAlignWait, StAlignTry, StPhWait, StPhTry,
     StSrStart, StSrWait, StSrK0, StSrUpEnd, StSrUpBin, StSrDnEnd, StSrDnBin, StSrNext,
     StChkWait, StChkRun, StDone, StFail, StManual
   } state_e;
@@ -176,7 +194,7 @@ module seq (
   // ---------------------------------------------------------------------------------------------
   // main state machine
   state_e             state_q, state_d;
-  logic [2:0]         step_q, step_d;
+  logic [3:0]         step_q, step_d;
   logic               pend_q, pend_d;            // a trial of this state is running
   logic [15:0]        wait_q, wait_d;            // settle counter
   logic [15:0]        step_cnt_q, step_cnt_d;    // cycles in the current step
@@ -188,7 +206,20 @@ module seq (
   logic [5:0]         sar_e_q, sar_e_d, sar_o_q, sar_o_d;
   logic [2:0]         sar_bit_q, sar_bit_d;
   logic [4:0]         slip_q, slip_d;
-  logic [2:0]         fail_step_q, fail_step_d, reason_q, reason_d;
+  // ALIGN's trial index: slip {order idx[0], bit offset idx[6:3]} at the DLY register's code
+  // XOR 0, 8, 4, 12 (idx[2:1] = 0..3): both orders at one code, then the next code
+  logic [6:0]         al_idx_q, al_idx_d;
+  logic [3:0]         fail_step_q, fail_step_d;
+  logic [2:0]         reason_q, reason_d;
+  // clock phase
+  logic [3:0]         dly_q, dly_d;              // the code on dly_o (outside MANUAL)
+  logic [3:0]         dly_sel_q, dly_sel_d;      // the last phase step's choice
+  logic [3:0]         ph_code_q, ph_code_d;      // the code of the running trial
+  logic [3:0]         ph_cs_q, ph_cs_d;          // start of the current error-free run
+  logic [4:0]         ph_cl_q, ph_cl_d;          // its length
+  logic [3:0]         ph_bs_q, ph_bs_d;          // start of the longest run so far
+  logic [4:0]         ph_bl_q, ph_bl_d;          // its length
+  logic [15:0]        ph_map_q, ph_map_d;
   logic               cal_fail_e_q, cal_fail_e_d, cal_fail_o_q, cal_fail_o_d;
   // search
   logic               sweep_q, sweep_d;          // 0: cs at the start gm, 1: gm at the chosen cs
@@ -211,6 +242,9 @@ module seq (
   logic [5:0]         lo_n, hi_n, res, mid_n;
   logic [3:0]         rs_n, rl_n, cs_n, cl_n, pick;
   logic               last;
+  logic [6:0]         al_n;
+  logic [3:0]         ph_cs_n, ph_bs_n, ph_pick;
+  logic [4:0]         ph_cl_n, ph_bl_n;
 
   // trial thresholds of the calibration: total = 8 decisions a word of each slicer
   logic [11:0] cal_half, cal_near_all, cal_near_none;
@@ -223,6 +257,8 @@ module seq (
     unique case (step_q)
       StepCal:    step_to = to_cal_i;
       StepAlign:  step_to = to_align_i;
+      StepPhase:  step_to = to_phase_i;
+      StepRephase: step_to = to_phase_i;
       StepSearch: step_to = to_search_i;
       StepCheck:  step_to = to_check_i;
       default:    step_to = 16'hffff;
@@ -257,6 +293,15 @@ module seq (
     sar_o_d      = sar_o_q;
     sar_bit_d    = sar_bit_q;
     slip_d       = slip_q;
+    al_idx_d     = al_idx_q;
+    dly_d        = dly_q;
+    dly_sel_d    = dly_sel_q;
+    ph_code_d    = ph_code_q;
+    ph_cs_d      = ph_cs_q;
+    ph_cl_d      = ph_cl_q;
+    ph_bs_d      = ph_bs_q;
+    ph_bl_d      = ph_bl_q;
+    ph_map_d     = ph_map_q;
     fail_step_d  = fail_step_q;
     reason_d     = reason_q;
     cal_fail_e_d = cal_fail_e_q;
@@ -287,11 +332,13 @@ module seq (
     ue = '0; uo = '0; bitv = '0; ue_n = '0; uo_n = '0; ce = '0; co = '0;
     dn = 1'b0; done_dir = 1'b0; lo_n = '0; hi_n = '0; res = '0; mid_n = '0;
     rs_n = '0; rl_n = '0; cs_n = '0; cl_n = '0; pick = '0; last = 1'b0;
+    al_n = '0; ph_cs_n = '0; ph_bs_n = '0; ph_pick = '0; ph_cl_n = '0; ph_bl_n = '0;
 
     // a trial state starts its trial once (pend_q) and acts on tr_done_q
     unique case (state_q)
       StCalHi, StCalLo, StCalSar: tr_words = {8'd0, cal_words_i};
       StAlignTry:                 tr_words = {8'd0, align_words_i};
+      StPhTry:                    tr_words = {8'd0, phase_words_i};
       StChkRun:                   tr_words = check_words_i;
       default:                    tr_words = margin_words_i;
     endcase
@@ -310,6 +357,12 @@ module seq (
         cal_e_d      = '0;
         cal_o_d      = '0;
         slip_d       = '0;
+        al_idx_d     = '0;
+        dly_d        = dly_reg_i;
+        dly_sel_d    = dly_reg_i;
+        ph_bs_d      = '0;
+        ph_bl_d      = '0;
+        ph_map_d     = '0;
         fail_step_d  = StepStart;
         reason_d     = RsnNone;
         cal_fail_e_d = 1'b0;
@@ -398,6 +451,9 @@ module seq (
             idle_d     = 1'b0;
             cs_d       = cs_start_i;
             gm_d       = gm_start_i;
+            al_idx_d   = '0;
+            slip_d     = '0;
+            dly_d      = dly_reg_i;
             wait_d     = '0;
             state_d    = StAlignWait;
           end else begin
@@ -423,11 +479,87 @@ module seq (
         end else if (tr_done_q) begin
           pend_d = 1'b0;
           if (tr_lock_q) begin
-            step_d     = StepSearch;
+            // ---- 3. PHASE: the scan starts at code 0 ----
+            step_d     = StepPhase;
             step_cnt_d = '0;
-            state_d    = StSrStart;
+            ph_code_d  = '0;
+            dly_d      = '0;
+            ph_cl_d    = '0;
+            ph_bl_d    = '0;
+            ph_bs_d    = '0;
+            ph_map_d   = '0;
+            state_d    = StPhTry;
           end else begin
-            slip_d = slip_q + 5'd1;
+            al_n     = al_idx_q + 7'd1;
+            al_idx_d = al_n;
+            slip_d   = {al_n[0], al_n[6:3]};
+            dly_d    = dly_reg_i ^ {al_n[1], al_n[2], 2'b00};
+          end
+        end
+      end
+      // ---- 3. PHASE and 5. REPHASE: delay scan with the checker --------------------------------
+      StPhWait: begin            // REPHASE: the chosen codes reach the far driver first
+        cs_d = cs_sel_q;
+        gm_d = gm_sel_q;
+        te_d = cal_e_q;
+        to_d = cal_o_q;
+        if (wait_q >= tx_settle_i) begin
+          ph_code_d = '0;
+          dly_d     = '0;
+          ph_cl_d   = '0;
+          ph_bl_d   = '0;
+          ph_bs_d   = '0;
+          ph_map_d  = '0;
+          state_d   = StPhTry;
+        end else begin
+          wait_d = wait_q + 16'd1;
+        end
+      end
+      StPhTry: begin
+        if (!pend_q) begin
+          tr_start = 1'b1;
+          pend_d   = 1'b1;
+        end else if (tr_done_q) begin
+          pend_d  = 1'b0;
+          ph_cs_n = ph_cs_q;
+          ph_cl_n = '0;
+          ph_bs_n = ph_bs_q;
+          ph_bl_n = ph_bl_q;
+          if (!tr_err_q) begin
+            ph_map_d = ph_map_q | (16'd1 << ph_code_q);
+            ph_cs_n  = (ph_cl_q == 5'd0) ? ph_code_q : ph_cs_q;
+            ph_cl_n  = ph_cl_q + 5'd1;
+            if (ph_cl_n > ph_bl_q) begin       // strictly longer: the first run wins a tie
+              ph_bs_n = ph_cs_n;
+              ph_bl_n = ph_cl_n;
+            end
+          end
+          ph_cs_d = ph_cs_n;
+          ph_cl_d = ph_cl_n;
+          ph_bs_d = ph_bs_n;
+          ph_bl_d = ph_bl_n;
+          if (ph_code_q != 4'd15) begin
+            ph_code_d = ph_code_q + 4'd1;
+            dly_d     = ph_code_q + 4'd1;
+          end else if (ph_bl_n == 5'd0) begin
+            dly_d       = dly_sel_q;           // back to the last chosen (or the register's) code
+            fail_step_d = step_q;
+            reason_d    = RsnNoPhase;
+            state_d     = StFail;
+          end else begin
+            // the centre of the longest error-free run, rounded down
+            ph_pick   = ph_bs_n + 4'((ph_bl_n - 5'd1) >> 1);
+            dly_d     = ph_pick;
+            dly_sel_d = ph_pick;
+            step_cnt_d = '0;
+            wait_d     = '0;
+            if (step_q == StepPhase) begin
+              step_d  = StepSearch;
+              state_d = StSrStart;
+            end else begin
+              step_d  = StepCheck;
+              state_d = StChkWait;
+            end
           end
         end
       end
@@ -611,9 +743,10 @@ module seq (
             reason_d    = RsnNoCode;
             state_d     = StFail;
           end else begin
-            step_d     = StepCheck;
+            // ---- 5. REPHASE at the chosen codes ----
+            step_d     = StepRephase;
             step_cnt_d = '0;
-            state_d    = StChkWait;
+            state_d    = StPhWait;
           end
         end
       end
@@ -663,8 +796,9 @@ module seq (
     endcase
 
     // time-out of the current step (ALIGN's time-out is "no lock")
-    if ((step_q == StepCal || step_q == StepAlign || step_q == StepSearch ||
-         step_q == StepCheck) && (step_cnt_q >= step_to) && state_q != StStart) begin
+    if ((step_q == StepCal || step_q == StepAlign || step_q == StepPhase ||
+         step_q == StepSearch || step_q == StepRephase || step_q == StepCheck) &&
+        (step_cnt_q >= step_to) && state_q != StStart) begin
       fail_step_d = step_q;
       reason_d    = (step_q == StepAlign) ? RsnNoLock : RsnTimeout;
       state_d     = StFail;
@@ -702,6 +836,15 @@ module seq (
       sar_o_q      <= '0;
       sar_bit_q    <= '0;
       slip_q       <= '0;
+      al_idx_q     <= '0;
+      dly_q        <= 4'd8;
+      dly_sel_q    <= 4'd8;
+      ph_code_q    <= '0;
+      ph_cs_q      <= '0;
+      ph_cl_q      <= '0;
+      ph_bs_q      <= '0;
+      ph_bl_q      <= '0;
+      ph_map_q     <= '0;
       fail_step_q  <= StepStart;
       reason_q     <= RsnNone;
       cal_fail_e_q <= 1'b0;
@@ -743,6 +886,15 @@ module seq (
       sar_o_q      <= sar_o_d;
       sar_bit_q    <= sar_bit_d;
       slip_q       <= slip_d;
+      al_idx_q     <= al_idx_d;
+      dly_q        <= dly_d;
+      dly_sel_q    <= dly_sel_d;
+      ph_code_q    <= ph_code_d;
+      ph_cs_q      <= ph_cs_d;
+      ph_cl_q      <= ph_cl_d;
+      ph_bs_q      <= ph_bs_d;
+      ph_bl_q      <= ph_bl_d;
+      ph_map_q     <= ph_map_d;
       fail_step_q  <= fail_step_d;
       reason_q     <= reason_d;
       cal_fail_e_q <= cal_fail_e_d;
@@ -779,12 +931,14 @@ module seq (
       idle_o   = idle_man_i;
       trim_e_o = trim_e_man_i;
       trim_o_o = trim_o_man_i;
+      dly_o    = dly_reg_i;
     end else begin
       cs_o     = cs_q;
       gm_o     = gm_q;
       idle_o   = idle_q;
       trim_e_o = to_code(te_q);
       trim_o_o = to_code(to_q);
+      dly_o    = dly_q;
     end
   end
 
@@ -799,6 +953,10 @@ module seq (
   assign cal_fail_o_o = cal_fail_o_q;
   assign cs_sel_o     = cs_sel_q;
   assign gm_sel_o     = gm_sel_q;
+  assign dly_sel_o    = dly_sel_q;
+  assign ph_start_o   = ph_bs_q;
+  assign ph_len_o     = ph_bl_q;
+  assign ph_map_o     = ph_map_q;
   assign cal_e_o      = to_code(cal_e_q);
   assign cal_o_o      = to_code(cal_o_q);
   assign best_o       = best_all_q;

@@ -29,11 +29,18 @@
 *     112 fast), gain 11.4 at DC (14.6 slow, 8.8 fast), 8.9 at 1 GHz (9.2 slow, 7.6 fast).
 *     The width is about the largest that keeps the input capacitance under 15 fF; a larger
 *     stage 1 gives a faster edge at the same swing.
-*   Stage 2 Wn/Wp = 1.5/3 um: drives clkbuf's input (2.5/5 um, about 11 fF), the cross pair and
-*     10 fF of wire; at 1.5 um it loads stage 1 with about 7 fF. Sizes 1..2.5 um changed D_rx by
-*     less than 10 ps, so the smaller one was kept.
+*   Stage 2 Wn/Wp = 1.5/3 um: drives clkbuf's input, the cross pair and 10 fF of wire; at
+*     1.5 um it loads stage 1 with about 7 fF. Sizes 1..2.5 um changed D_rx by less than 10 ps,
+*     so the smaller one was kept. (Sized against the first clkbuf's 2.5/5 um input, about
+*     11 fF; clkbuf with its delay trim takes a 1/2 um inverter, about 4.5 fF.)
 *   Cross pair 0.42/0.84 um, 0.28 of stage 2: enough to pull out/out_b together (crossing skew
 *     at clkbuf's outputs 1.8 ps at 250 mV) without holding the outputs against stage 2.
+* With clkbuf's delay trim (its header and the note "Forwarded clock: receive path and delay
+*   trim"): D_rx at clkbuf code 0 is 469 / 508 / 451 ps at 250 / 150 / 350 mV, typical
+*   (benches/clkpath_tb.sp), clkrx energy 0.40 pJ/ns; below the lane's swing (benches/clkrx_tb.sp,
+*   typical) D_rx 546 / 582 / 648 ps at 100 / 75 / 50 mV, duty 49.5..49.7 %, idle 258.7 uA,
+*   high-pass 103.7 MHz. The figures below are the first clkbuf's (no trim, about 101 ps delay),
+*   kept for the receiver's own design:
 * Measured (benches/clkpath_tb.sp, clkrx + clkbuf + div4 with their lane loads):
 *   D_rx (line crossing to ck at the slicers) 253 ps at 250 mV, 298 ps at 150 mV, 233 ps at
 *     350 mV, typical; duty of ck 49.6..50.9 % (ck_b 48.8..49.5 %) over 150..350 mV, the same

@@ -15,33 +15,39 @@
 *     the word register holds each word for its 4 ns by rewriting it through the load mux.
 *   Why dynamic masters: the static first cut carried 204 devices and put 80 clocked gates on
 *     the 1 GHz local clock; dropping the ten masters' feedback (an inverter and a clocked
-*     transmission gate each) leaves 164 devices and 60 clocked gates, and cuts the block's
-*     energy by 14 % at typical (0.35 to 0.30 pJ/ns) with the same alignment and word-clock
-*     windows within 17 ps at every corner (bench figures below). The cost: a master node that
-*     floats for 0.5 ns (the bench's largest change of one while floating, leakage and the
-*     coupling of its input's change together: 54 / 61 / 44 mV at typical / slow / fast, 2 to
-*     4 % of the supply), and a clock stopped low would lose the bits in flight, which the link
+*     transmission gate each) leaves 164 devices and 60 clocked gates (168 devices with r1's
+*     own clock, below), and cuts the block's energy by 14 % at typical (0.35 to 0.30 pJ/ns) with the
+*     same alignment and word-clock windows within 17 ps at every corner. The cost: a master node
+*     that floats for 0.5 ns (the bench's largest change of one while floating, leakage and the
+*     coupling of its input's change together: 52 / 61 / 42 mV at typical / slow / fast in the
+*     runs below, 2 to 4 % of the supply), and a clock stopped low would lose the bits in flight, which the link
 *     does not need.
 *   Data: d -> inverter -> four-bit shift register s0..s3 (s0 the newest bit, s3 the oldest;
 *     the register holds the bits' complements).
-*   Word clock: ck250_b -> inverter (c250, ck250's polarity) -> flop r1 -> flop r2, all on the
-*     bit clock (a synchronous word load, no flop clocked by ck250). ld = r1 and not r2 is high
-*     for exactly one bit cycle after each ck250 rising edge that r1 has seen.
+*   Word clock: ck250_b -> inverter (c250, ck250's polarity) -> flop r1 -> flop r2, on the bit
+*     clock (a synchronous word load, no flop clocked by ck250). ld = r1 and not r2 is high for
+*     exactly one bit cycle after each ck250 rising edge that r1 has seen. r1 alone runs on
+*     ckwd/ckwn, ckn through two minimum inverters: it samples c250 91 ps (typical) after the
+*     other flops' edge, a CMOS delay that grows at slow as div4's tdiv does (126 ps slow, 69 ps
+*     fast). r1's output then changes while r2's master is closed and r2 takes it at the next
+*     ckn edge, so ld, the load and the word timing stay on the bit clock.
 *   Output register o0..o3 on the bit clock with a transmission-gate load mux: at the capture
 *     edge where ld is high, o_k takes s_(3-k), otherwise holds. q0 = s3, the earliest of the
 *     four bits. q_k = inverter(o_k_sb). ck250 drives one dummy inverter, equal to ck250_b's, so
 *     that div4's two outputs carry equal loads.
 *   Both instances use the same ck250/ck250_b from one div4 although their bit clocks are 500 ps
 *     apart: the even one samples c250 after ck falling, the odd one after ck rising; div4 places
-*     ck250's edge (ck rising + tdiv) between the two sampling edges.
+*     ck250's edge (ck rising + tdiv) between the two sampling edges. Being one cell, the two
+*     share those 500 ps: the even instance's setup window and the odd one's hold window add up
+*     to about 500 ps at every corner, and r1's delay sets where the split falls.
 * Ports: d: CMOS from the slicer's SR latch (q); ck: CMOS 1 GHz, the slicer's own clock;
 *   ck250, ck250_b: CMOS 250 MHz from div4; q0..q3: CMOS word to the logic, q0 the earliest bit;
 *   vdd, vss.
-* Word timing: the word changes once every 4 ns, 1.45 ns (even) and 1.96 ns (odd) after a ck250
-*   rising edge at typical (1.43 / 1.95 ns slow, 1.46 / 1.97 ns fast), so both words are stable
+* Word timing: the word changes once every 4 ns, 1.45 ns (even) and 1.94 ns (odd) after a ck250
+*   rising edge at typical (1.44 / 1.93 ns slow, 1.47 / 1.96 ns fast), so both words are stable
 *   for 3.5 ns around every ck250 rising edge: capture both on ck250 rising. Word alignment (which
 *   stream bit lands on q0) is set by div4's reset and found by the lane; latency from q0's bit
-*   at d to the word at q0..q3 is 4.67 ns (even), 4.68 ns (odd), typical.
+*   at d to the word at q0..q3 is 4.69 ns (even), 4.67 ns (odd), typical.
 * Sizing (typical unless stated):
 *   Flops, gates and input inverters at minimum devices (transmission gates 0.42/0.42 um, forward
 *     inverters 0.42/0.84, slave feedback 0.42/0.42, NOR2 0.42 / 1.26 um series pfets): every
@@ -50,32 +56,47 @@
 *   Local clock: ckd and ckn each drive 30 transmission-gate gates of 10 flops (about 19 fF) plus
 *     8 fF of wire (estimate); 1.5/3 um inverters give about 175 ps from the pin's falling edge to
 *     ckn rising. The delay only moves the capture later inside the data's stable window (data
-*     setup/hold windows at s0: 510 / 489 ps) and is allowed for by div4's tdiv; larger buffers
+*     setup/hold windows at s0: 518 / 482 ps) and is allowed for by div4's tdiv; larger buffers
 *     would cost energy at 1 GHz. First inverter 0.6/1.2 um: 2.2 fF on the ck pin (AC at 1 GHz).
-*   Output drivers 0.84/1.68 um into the logic's input and wire (10 fF assumed in the bench).
-* Timing margins (benches/deser1to4_tb.sp, both instances on one div4, typical):
-*   word-clock windows at r1 (c250 edge against the sampling edge): even setup 269 ps / hold
-*     731 ps, odd setup 784 ps / hold 216 ps; with ck250 moved 100 ps late and then 100 ps early
-*     (and the data with it) both instances give 0 wrong bits of 20 (5 words) at the nominal alignment, so
-*     setup and hold are each at least 100 ps for both instances, on the word clock and on the
-*     data. Nominal run: 0 wrong bits of 64 per instance (16 words each).
-*   Energy 0.30 pJ/ns per instance (0.29 odd; 0.35 / 0.34 with the static first cut), most of
-*     it the local clock (counts in the lane).
-* Corners seen (same bench): slow: even word-clock setup window 174 ps (189 static), odd hold
-*   309 ps; nominal 0 wrong bits both; with ck250 100 ps late the even instance moves by a bit
-*   (11 wrong bits at the nominal alignment, as with the static first cut), so its slow setup
-*   margin is under 100 ps; 100 ps early passes; ck-to-q 112 ps; 0.28 pJ/ns (0.32 static).
-*   fast: even setup window 325 ps (335 static), odd hold 162 ps (150 static); 0 wrong bits in
-*   all three runs; ck-to-q 42 ps; 0.33 pJ/ns (0.38 static).
+*   Word-clock sampling clock: two 0.42/0.84 um inverters (ckwd, ckwn), each driving r1's three
+*     transmission gates and 1 fF of wire (estimate): 91 ps at typical. They add 4 devices (168
+*     a copy) and about 0.02 pJ/ns.
+*   Output drivers 0.84/1.68 um into the logic's input flop (a dfrtp_1 D pin, 1.98 fF in the
+*     kit's Liberty) and 8 fF of wire, as spice/lane_rx.spice loads them.
+* Timing margins (benches/deser1to4_tb.sp, both instances on one div4, clkbuf at delay code 0,
+*   the data 138 ps after the slicer's clock; typical, with clkbuf's delay trim, 310 ps source to ck):
+*   word-clock windows at r1 (c250 edge against r1's sampling edge): even setup 355 ps / hold
+*     645 ps, odd setup 871 ps / hold 130 ps; with ck250 moved 100 ps late and then 100 ps early
+*     (and the data with it) both instances give 0 wrong bits of 20 (5 words) at the nominal
+*     alignment, and again 100 ps late with the data at the slicer's slowest clk->q (270 ps: slow,
+*     common mode 1.044 V, +-10 mV, benches/slicer_tb.sp at that common mode), so setup and hold
+*     are each at least 100 ps for both instances, on the word clock and on the data. Nominal
+*     run: 0 wrong bits of 64 per instance (16 words each). Data windows at s0: 518 / 482 ps.
+*   Energy 0.323 pJ/ns per instance (0.315 odd; 0.300 / 0.291 before r1's own clock, 0.35 / 0.34
+*     with the static first cut), most of it the local clock (counts in the lane).
+* Corners seen (same bench): slow, clkbuf with its delay trim, delay code 0 / 15 (source to ck
+*   422 / 770 ps): even word-clock setup window 296 / 299 ps (173 before r1's own clock, first
+*   lane's clkbuf), odd hold 186 / 183 ps (309 before); 0 wrong bits in all four runs at both
+*   codes (before: 9 wrong bits 100 ps late); with the data at the slicer's slowest clk->q the
+*   data setup window at s0 is 316 / 320 ps; ck-to-q 96 ps; 0.296 / 0.288 pJ/ns (even / odd; 0.275
+*   / 0.267 before); alignment 21/21 at both codes (the code-15 run after the bench's reset
+*   release was made to follow clkbuf's delay). fast (clkbuf before its delay trim): even setup
+*   window 392 ps, odd hold 95 ps (162 before); 0 wrong bits in all four runs; ck-to-q 35 ps;
+*   0.351 / 0.343 pJ/ns (0.326 / 0.317 before). Where the capture edge moves (the bench's
+*   circuit, a design-time sweep of ck250's shift, 24-ns runs): the even instance's between 200
+*   and 250 ps late at slow, the odd instance's between 140 and 160 ps early at fast: each above
+*   100 ps.
 * Known limits: the word-clock placement rests on div4's tdiv and this block's local clock
-*   delay, both CMOS delays that move with corner by different amounts; the slow corner leaves
-*   the even instance's setup margin below 100 ps. The alignment found after reset can differ
-*   between corners (typical: 23/23, slow: 23/19 for even/odd in the bench).
+*   delays, CMOS delays that move with corner by different amounts; the margins above are for
+*   the three corners without mismatch. The alignment found after reset can differ between
+*   corners (21/21 for even/odd at all three in the runs above).
 .subckt deser1to4 d ck ck250 ck250_b q0 q1 q2 q3 vdd vss
 * flops, gates and input inverters: minimum devices (see Sizing)
 .param w_tg_um=0.42 wn_ff_um=0.42 wp_ff_um=0.84 wn_fb_um=0.42 wp_fb_um=0.42 wn_nor_um=0.42 wp_nor_um=1.26
 * local clock buffer and output drivers
 .param wn_ck1_um=0.6 wp_ck1_um=1.2 wn_ck2_um=1.5 wp_ck2_um=3 wn_q_um=0.84 wp_q_um=1.68
+* the word-clock sampling clock: r1's own copy of the bit clock, later by two small inverters
+.param wn_ckw_um=0.42 wp_ckw_um=0.84 l_ckw_um=0.15
 * local bit clock: ck -> ck_i -> ckd (= ck, delayed) -> ckn (= not ck); the flops capture on ckn rising (ck falling)
 xmick1_n ck_i ck vss vss sky130_fd_pr__nfet_01v8 w={wn_ck1_um} l=0.15 ad={wn_ck1_um*0.29} as={wn_ck1_um*0.29} pd={2*(wn_ck1_um+0.29)} ps={2*(wn_ck1_um+0.29)}
 xmick1_p ck_i ck vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ck1_um} l=0.15 ad={wp_ck1_um*0.29} as={wp_ck1_um*0.29} pd={2*(wp_ck1_um+0.29)} ps={2*(wp_ck1_um+0.29)}
@@ -83,6 +104,12 @@ xmick2_n ckd ck_i vss vss sky130_fd_pr__nfet_01v8 w={wn_ck2_um} l=0.15 ad={wn_ck
 xmick2_p ckd ck_i vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ck2_um} l=0.15 ad={wp_ck2_um*0.29} as={wp_ck2_um*0.29} pd={2*(wp_ck2_um+0.29)} ps={2*(wp_ck2_um+0.29)}
 xmick3_n ckn ckd vss vss sky130_fd_pr__nfet_01v8 w={wn_ck2_um} l=0.15 ad={wn_ck2_um*0.29} as={wn_ck2_um*0.29} pd={2*(wn_ck2_um+0.29)} ps={2*(wn_ck2_um+0.29)}
 xmick3_p ckn ckd vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ck2_um} l=0.15 ad={wp_ck2_um*0.29} as={wp_ck2_um*0.29} pd={2*(wp_ck2_um+0.29)} ps={2*(wp_ck2_um+0.29)}
+* word-clock sampling clock: ckn -> ckwd (ckd's polarity) -> ckwn (ckn's polarity), r1's clocks alone, so that
+* r1 samples c250 later than the other flops sample their data (see Word clock)
+xmickw1_n ckwd ckn vss vss sky130_fd_pr__nfet_01v8 w={wn_ckw_um} l={l_ckw_um} ad={wn_ckw_um*0.29} as={wn_ckw_um*0.29} pd={2*(wn_ckw_um+0.29)} ps={2*(wn_ckw_um+0.29)}
+xmickw1_p ckwd ckn vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckw_um} l={l_ckw_um} ad={wp_ckw_um*0.29} as={wp_ckw_um*0.29} pd={2*(wp_ckw_um+0.29)} ps={2*(wp_ckw_um+0.29)}
+xmickw2_n ckwn ckwd vss vss sky130_fd_pr__nfet_01v8 w={wn_ckw_um} l={l_ckw_um} ad={wn_ckw_um*0.29} as={wn_ckw_um*0.29} pd={2*(wn_ckw_um+0.29)} ps={2*(wn_ckw_um+0.29)}
+xmickw2_p ckwn ckwd vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckw_um} l={l_ckw_um} ad={wp_ckw_um*0.29} as={wp_ckw_um*0.29} pd={2*(wp_ckw_um+0.29)} ps={2*(wp_ckw_um+0.29)}
 * data input buffer: the shift register holds the complement of the bits (d_b)
 xmidb_n d_b d vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xmidb_p d_b d vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
@@ -145,19 +172,19 @@ xmi250_p c250 ck250_b vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp
 * ck250 sees the same load as ck250_b so that the div4 pair stays balanced
 xmi250d_n c250_load ck250 vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xmi250d_p c250_load ck250 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
-* flop r1: d=c250, clocked on ckn rising; q = r1_sb, q_b = r1_s (dynamic master, static slave)
-xmr1_tm_n r1_m ckd c250 vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-xmr1_tm_p r1_m ckn c250 vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+* flop r1: d=c250, clocked on ckwn rising (ckn delayed); q = r1_sb, q_b = r1_s (dynamic master, static slave)
+xmr1_tm_n r1_m ckwd c250 vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xmr1_tm_p r1_m ckwn c250 vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr1_im_n r1_mb r1_m vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xmr1_im_p r1_mb r1_m vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
-xmr1_ts_n r1_s ckn r1_mb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-xmr1_ts_p r1_s ckd r1_mb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xmr1_ts_n r1_s ckwn r1_mb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xmr1_ts_p r1_s ckwd r1_mb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr1_is_n r1_sb r1_s vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xmr1_is_p r1_sb r1_s vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
 xmr1_fs_n r1_sf r1_sb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb_um*0.29} as={wn_fb_um*0.29} pd={2*(wn_fb_um+0.29)} ps={2*(wn_fb_um+0.29)}
 xmr1_fs_p r1_sf r1_sb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
-xmr1_tsf_n r1_s ckd r1_sf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-xmr1_tsf_p r1_s ckn r1_sf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xmr1_tsf_n r1_s ckwd r1_sf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xmr1_tsf_p r1_s ckwn r1_sf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 * flop r2: d=r1_sb, clocked on ckn rising; q = r2_sb, q_b = r2_s (dynamic master, static slave)
 xmr2_tm_n r2_m ckd r1_sb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr2_tm_p r2_m ckn r1_sb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
@@ -260,4 +287,7 @@ xmiq3_p q3 o3_sb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_q_um} l=0.15 ad={wp_q_um*
 * estimated wire loads: the local clock runs past ten flops
 cw_ckd ckd vss 8f
 cw_ckn ckn vss 8f
+* r1's clock pair runs beside r1 alone
+cw_ckwd ckwd vss 1f
+cw_ckwn ckwn vss 1f
 .ends deser1to4

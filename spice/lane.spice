@@ -6,23 +6,25 @@
 *   clock: clk_tx  ==tx pads== channel (its own instance, same route) ==rx pads== clk_rx -> ck, ck_b, ck250
 *   aggressor: the neighbouring pair of the data route, driven by the same predriver and capacitive driver
 *     from an uncorrelated bench PRBS (agg_in, agg_in_b) and loaded at the far end by pads and a receiver
-*     load; the clock route's neighbour is a quiet pair held by bench terminations at both ends.
+*     load; the clock route's neighbour is a quiet pair whose four ends are ports (cq_*), held by
+*     the bench's terminations (they are not IP).
 * Ports: d0..d7, bench clock phases, ck_q/ck_qb (quadrature 1 GHz for the forwarded clock), agg_in/agg_in_b
 *   (aggressor data, CMOS 2 Gb/s), the data bit's codes (cs, gm, idle, rl: trained per bit; the
 *   aggressor pair, another data bit, runs the same codes), the clock lane's own codes (ccs, cgm, cidle,
 *   crl: the forwarded clock serves all 16 bits, so its driver and load keep their route preset while
 *   each bit trains its own; a data bit's lower cs must not shrink the clock's swing and move the
 *   clock receiver's delay), trim codes te*/to*, rst (div4),
-*   the received words qe0..qe3, qo0..qo3; supplies per energy group: vdd_ser (8:4 stage), vdd_tx (4:1,
-*   predriver, driver), vdd_rx (load, slicers, deserialisers), vdd_cb (slicer clock buffers), vdd_ck (clock
-*   receive: load, clkrx, div4), vdd_cl (clock transmit), vdd_agg (the aggressor's driver and load),
-*   vdd_pad (the pads' ESD rail), vss.
+*   the received words qe0..qe3, qo0..qo3, the ends of the clock route's quiet neighbour (cq_tx_p,
+*   cq_tx_n at the transmit end, cq_rx_p, cq_rx_n at the receive end: the bench terminates them);
+*   supplies per energy group: vdd_ser (8:4 stage), vdd_tx (4:1, predriver, driver), vdd_rx (load,
+*   slicers, deserialisers), vdd_cb (slicer clock buffers), vdd_ck (clock receive: load, clkrx, div4),
+*   vdd_cl (clock transmit), vdd_agg (the aggressor's driver and load), vdd_pad (the pads' ESD rail), vss.
 * Slicer inputs are rx_p/rx_n inside this level (v(xlane.rx_p)); the clock pins of the slicers are ck/ck_b.
 .subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250_b ck500 ck500_b ck1g ck1g_b ck_q ck_qb
 + agg_in agg_in_b cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle rl0 rl1 rl2
 + ccs0 ccs1 ccs2 ccs3 cgm0 cgm1 cgm2 cidle crl0 crl1 crl2 dly0 dly1 dly2 dly3
 + te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst
-+ qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3
++ qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 cq_tx_p cq_tx_n cq_rx_p cq_rx_n
 + vdd_ser vdd_tx vdd_rx vdd_cb vdd_ck vdd_cl vdd_agg vdd_pad vss params: len_mm=8
 * --- data bit
 xtx d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250_b ck500 ck500_b ck1g ck1g_b
@@ -51,19 +53,4 @@ xcch cbump_tx_p cbump_tx_n cbump_rx_p cbump_rx_n cq_tx_p cq_tx_n cq_rx_p cq_rx_n
 xpad_crp cbump_rx_p crx_p vdd_pad vss pad
 xpad_crn cbump_rx_n crx_n vdd_pad vss pad
 xcrx crx_p crx_n crl0 crl1 crl2 dly0 dly1 dly2 dly3 rst ck ck_b ck250r ck250r_b vdd_ck vdd_cb vss clk_rx
-* --- the clock route's quiet neighbour: bench terminations at both ends (not IP): 150 fF for its
-*     pads and a Thevenin 15.9 kOhm at 1.12 V (the receiver load's level), plain elements, so the
-*     lane's transistor count stays with the IP
-rq_tp_up vdd_agg cq_tx_p 25.5k
-rq_tp_dn cq_tx_p vss 42.3k
-cq_tp cq_tx_p vss 150f
-rq_tn_up vdd_agg cq_tx_n 25.5k
-rq_tn_dn cq_tx_n vss 42.3k
-cq_tn cq_tx_n vss 150f
-rq_rp_up vdd_agg cq_rx_p 25.5k
-rq_rp_dn cq_rx_p vss 42.3k
-cq_rp cq_rx_p vss 150f
-rq_rn_up vdd_agg cq_rx_n 25.5k
-rq_rn_dn cq_rx_n vss 42.3k
-cq_rn cq_rx_n vss 150f
 .ends lane

@@ -31,8 +31,9 @@ CE0_F, CE1_F, CM_F = 50e-15, 5e-15, 20e-15
 GU_RL_S, VTH_V, CRX_F, RLEAK_OHM = 16e-6, 1.116, 40e-15, 1e12
 CPAD_F, RPAD_OHM, CIN_CLKRX_F = 120e-15, 2.5, 13e-15
 TD_RX_S, TDR_S, TDF_S = 150e-12, 60e-12, 120e-12
+STEP_R_S, STEP_F_S = 20e-12, 35e-12      # the stand-in clkbuf's delay per code: ck, ck_b
 R_A_OHM, C_A_F = 100.0, 10e-15
-LEVELS = {"model_tx": ("channel",), "model_rx": (), "model_clk": ("channel",)}
+LEVELS = {"model_tx": ("channel",), "model_rx": (), "model_clk": ("channel",), "model_clkdly": ()}
 
 
 def ramp_rc(t_s: float) -> float:
@@ -141,10 +142,27 @@ def test_line_levels_read_the_known_thevenin(params):
 
 def test_clock_path_delays_read_the_known_delays_per_edge(params):
     """Rising: clkrx 150 ps + ck path 60 ps; falling: clkrx 150 ps + ck_b path 120 ps (a swapped edge is 60 ps off;
-    the stand-ins' ideal lines, rel = 10, move a crossing by a few ps)."""
+    the stand-ins' ideal lines, rel = 10, move a crossing by up to 7 ps in model_clk's 50-ps steps with the
+    stand-in clkbuf's delay chain beside the code-0 path)."""
     for name, want in (("t_rxclk_rise_s", TD_RX_S + TDR_S), ("t_rxclk_fall_s", TD_RX_S + TDF_S)):
         got = getattr(params, name)
-        assert abs(got - want) < 6e-12, f"{name} = {got:.4g} s, expected {want:.4g} s"
+        assert abs(got - want) < 8e-12, f"{name} = {got:.4g} s, expected {want:.4g} s"
+
+
+def test_delay_code_tables_read_the_known_steps(params):
+    """t_dly_e[K] = K x 20 ps (ck rising), t_dly_o[K] = K x 35 ps (ck_b rising), every code; entry 0 is 0;
+    a swapped pair of tables or of edges would be off by 15 ps a code, a factor of 2 by 20 or 35 ps a code
+    (allowed: 3 ps + 3 %, the stand-in's chain of ideal lines, interpolated in 20-ps steps, adds up to 6 ps at
+    code 15)."""
+    for name, step in (("t_dly_e_s", STEP_R_S), ("t_dly_o_s", STEP_F_S)):
+        table = getattr(params, name)
+        assert len(table) == 16 and table[0] == 0.0, f"{name}: 16 entries from 0 expected, got {table}"
+        for k, got in enumerate(table):
+            assert abs(got - k * step) < 3e-12 + 0.03 * k * step, \
+                f"{name}[{k}] = {got * 1e12:.2f} ps, expected {k * step * 1e12:.1f} ps"
+        assert params.source[name].startswith("model_clkdly (benches/model_clkdly.sp), standin; monotonic"), \
+            f"{name}: source {params.source[name]!r}"
+        assert "code 0 read again at the end: " in params.source[name], f"{name}: no drift recorded"
 
 
 def test_jitter_reads_a_known_resistor_noise_over_a_known_slew(params):
@@ -221,6 +239,89 @@ def test_negative_delay_is_an_error():
             "vn_a_uv": 3000.0, "sr_a_v_per_ns": 16.0, "v_cm_clk_mv": 1100.0}
     with pytest.raises(BenchError, match="t_tx_clk_ps"):
         clock.fields_from_run(run_of(figs, "model_clk"), VDD)
+
+
+def dly_figures(steps_e_ps, steps_o_ps, base_e=200.0, base_o=230.0) -> dict:
+    """model_clkdly's figures for given per-code delays (ps) above a base."""
+    figs = {f"t_ck_ps_{k}": base_e + x for k, x in enumerate(steps_e_ps)}
+    figs.update({f"t_ckb_ps_{k}": base_o + x for k, x in enumerate(steps_o_ps)})
+    figs.update({"t_ck_ps_0_end": base_e + 0.5, "t_ckb_ps_0_end": base_o - 0.25})
+    return figs
+
+
+def test_delay_tables_are_differences_against_code_0():
+    """The tables are each code's delay minus code 0's, per edge: unequal tables stay apart (not swapped)."""
+    fields, notes = clock.dly_fields(run_of(dly_figures([5.0 * k for k in range(16)], [9.0 * k for k in range(16)]),
+                                            "model_clkdly"))
+    assert fields["t_dly_e_s"][15] == pytest.approx(75e-12) and fields["t_dly_o_s"][15] == pytest.approx(135e-12), \
+        f"tables {fields}"
+    assert fields["t_dly_e_s"][0] == 0.0 and fields["t_dly_o_s"][0] == 0.0, "entry 0 must be exactly 0"
+    assert notes == {"t_dly_e_s": [], "t_dly_o_s": []}, f"monotonic tables flagged: {notes}"
+    drift = clock.dly_table_notes(run_of(dly_figures([5.0 * k for k in range(16)], [9.0 * k for k in range(16)]),
+                                         "model_clkdly"))
+    assert (drift["t_dly_e_s"]["code0_drift_ps"], drift["t_dly_o_s"]["code0_drift_ps"]) == (0.5, -0.25), \
+        f"code 0's drift per edge: {drift}"
+
+
+def test_a_delay_past_one_clock_period_is_unwrapped():
+    """Readings that drop by a clock period at code 9 (past the deck's 150 .. 1150 ps window the edge found is
+    the previous crossing's: 1110 ps of delay, then 1160 read as 160) are unwrapped into a rising table, and
+    the codes moved are recorded."""
+    steps = [50.0 * k for k in range(16)]
+    figs = dly_figures(steps, [9.0 * k for k in range(16)], base_e=710.0)   # 710 + 50 k: past 1150 ps from code 9
+    for k in range(9, 16):
+        figs[f"t_ck_ps_{k}"] -= 1000.0
+    run = run_of(figs, "model_clkdly")
+    fields, notes = clock.dly_fields(run)
+    assert fields["t_dly_e_s"][15] == pytest.approx(750e-12), f"unwrapped table {fields['t_dly_e_s']}"
+    assert notes["t_dly_e_s"] == [], f"an unwrapped table is monotonic: {notes}"
+    assert clock.dly_unwrapped(run) == {"t_dly_e_s": list(range(9, 16)), "t_dly_o_s": []}, "codes moved"
+    assert clock.unwrap_ps([900.0, 40.0, 60.0])[0] == [900.0, 1040.0, 1060.0], "one period added"
+    assert clock.unwrap_ps([30.0, 960.0])[0] == [30.0, -40.0], "a fall past a period back (a falling table)"
+
+
+def test_a_missing_delay_code_is_an_error():
+    """A code the deck did not print (here code 11 of ck_b) is a BenchError naming the figure."""
+    figs = dly_figures([5.0 * k for k in range(16)], [9.0 * k for k in range(16)])
+    del figs["t_ckb_ps_11"]
+    with pytest.raises(BenchError, match="t_ckb_ps_11"):
+        clock.dly_fields(run_of(figs, "model_clkdly"))
+
+
+def test_a_delay_that_is_no_delay_is_an_error():
+    """A reading outside the deck's search window, 150 .. 1150 ps (negative, or under the 150 ps skipped, or
+    past it by more than a period: the wrong edge found), is refused, naming the code."""
+    for bad in (-250.0, -80.0, 1000.0):
+        steps = [5.0 * k for k in range(16)]
+        steps[7] = bad
+        with pytest.raises(BenchError, match=r"codes \[7\]"):
+            clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)]), "model_clkdly"))
+
+
+def test_a_non_monotonic_table_is_kept_and_recorded():
+    """A table that falls between two codes is a measured fact: kept as measured, the falls recorded
+    (codes 8 and 12 of ck only), not refused; in a falling table the step against it is recorded."""
+    steps = [5.0 * k for k in range(16)]
+    steps[8], steps[12] = 30.0, 50.0          # 35 -> 30 at code 8, 55 -> 50 at code 12
+    fields, notes = clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)]), "model_clkdly"))
+    assert fields["t_dly_e_s"][8] == pytest.approx(30e-12), f"the measured value is kept: {fields['t_dly_e_s']}"
+    assert notes == {"t_dly_e_s": [8, 12], "t_dly_o_s": []}, f"falls recorded at {notes}"
+    # a falling table (a trim that takes delay off) is monotonic too; a rise inside it is the odd step
+    down = [-4.0 * k for k in range(16)]
+    down[5] = -12.0                            # -16 -> -12 at code 5, then -20 at code 6
+    _, notes = clock.dly_fields(run_of(dly_figures(down, [9.0 * k for k in range(16)], base_e=300.0), "model_clkdly"))
+    assert notes == {"t_dly_e_s": [5], "t_dly_o_s": []}, f"falling table: odd steps recorded at {notes}"
+
+
+def test_delay_deck_source_follows_the_clock_line():
+    """model_clkdly's source: v_sw a quarter of the line's differential swing, the edge = swing / slope."""
+    figs = {"vl_pp_mv": 240.0, "sr_l_v_per_ns": 2.4, "v_cm_clk_mv": 1100.0}
+    v = clock.dly_values(run_of(figs, "model_clk"), codes.PRESETS["long"])
+    assert v == {"rl_code": "4", "v_cm": "1.10000", "v_sw": "0.06000", "t_edge": "100.000p"}, f"values {v}"
+    with pytest.raises(BenchError, match="10..450 ps"):
+        clock.dly_values(run_of({**figs, "sr_l_v_per_ns": 0.1}, "model_clk"), codes.PRESETS["long"])
+    with pytest.raises(BenchError, match="vl_pp_mv"):
+        clock.dly_values(run_of({"sr_l_v_per_ns": 2.4, "v_cm_clk_mv": 1100.0}, "model_clk"), codes.PRESETS["long"])
 
 
 def test_set_params_refuses_an_unknown_parameter():

@@ -94,3 +94,111 @@ def test_bad_inputs_raise():
         energy_j(t, 1.8, i, 0, 11 * NS)
     with pytest.raises(ValueError, match="increasing"):
         energy_j(t, 1.8, i, 5 * NS, 5 * NS)
+
+
+# --- a pin driven through a resistor: what a CMOS buffer on vdd would spend (drive_energy_j) ---
+
+from gapcap.energy import drive_energy_j, pin_energy_j  # noqa: E402
+
+C_PIN = 10e-15
+VDD = 1.8
+T_CLK = 1 * NS
+
+
+def _rc_square(r_ohm: float, n_periods: int, steps_per_tau: int = 50):
+    """A 0..VDD square wave (ideal steps, period T_CLK, rising at k T_CLK) through r_ohm into C_PIN,
+    in its periodic steady state: exact exponentials on a grid dense after each step.
+    Returns t, v_src, v_pin, i_pin (into the pin)."""
+    tau = r_ohm * C_PIN
+    x_dense = min(12 * tau, 0.4 * T_CLK)
+    x = np.concatenate([np.linspace(0, x_dense, int(x_dense / tau * steps_per_tau) + 1),
+                        np.linspace(x_dense, T_CLK / 2, 200)[1:]])
+    t, vs, vp = [], [], []
+    for k in range(n_periods):
+        for half, (lvl, start) in enumerate(((VDD, 0.0), (0.0, VDD))):
+            t0 = k * T_CLK + half * T_CLK / 2
+            t.append(t0 + x)
+            vs.append(np.full_like(x, lvl))
+            vp.append(lvl + (start - lvl) * np.exp(-x / tau))
+    t, vs, vp = (np.concatenate(a) for a in (t, vs, vp))
+    t = np.maximum.accumulate(t)  # the two samples at each step: equal times, not one ulp back
+    return t, vs, vp, (vs - vp) / r_ohm
+
+
+def test_drive_energy_square_wave_is_c_v2_f():
+    """10 fF driven by a 1-GHz 0..1.8 V square wave through 50 ohm over 10 periods: C V^2 f x 10 ns
+    = 10 x 32.4 fJ = 324 fJ (not half of it: the buffer's pull-up loss is counted with the stored energy)."""
+    t, vs, vp, i = _rc_square(50.0, 10)
+    e = drive_energy_j(t, vp, i, VDD, 0.0, t[-1])
+    want = C_PIN * VDD ** 2 * 10
+    assert abs(e / want - 1) < 2e-3, f"drive energy {e:.5g} J, expected C V^2 f t = {want:.5g} J"
+
+
+def test_drive_energy_does_not_depend_on_the_source():
+    """The same pin behind 2 kOhm (tau 20 ps) costs the same C V^2 a cycle; the pin's net v_pin i is
+    ~0 (stored and given back), so it is not what a buffer spends."""
+    t, vs, vp, i = _rc_square(2e3, 6)
+    e = drive_energy_j(t, vp, i, VDD, 0.0, t[-1])
+    want = C_PIN * VDD ** 2 * 6
+    assert abs(e / want - 1) < 2e-3, f"drive energy behind 2 kOhm {e:.5g} J, expected {want:.5g} J"
+    e_pin = pin_energy_j(t, vp, i, 0.0, t[-1])
+    assert abs(e_pin) < 1e-3 * want, f"net energy into the pin {e_pin:.3g} J should be ~0 over whole periods"
+
+
+def test_drive_energy_slow_ramp():
+    """A pin that follows 100-ps ramps (i = C dv/dt, an adiabatic charge, where a source would spend
+    almost nothing) still costs a buffer C V^2 a cycle: 5 periods, 162 fJ."""
+    tr = 100e-12
+    t, v = [], []
+    for k in range(5):
+        t0 = k * T_CLK
+        t += [t0, t0 + tr, t0 + T_CLK / 2, t0 + T_CLK / 2 + tr]
+        v += [0.0, VDD, VDD, 0.0]
+    t.append(5 * T_CLK)
+    v.append(0.0)
+    t, v = np.array(t), np.array(v)
+    # current per segment, sampled at both ends of each segment (duplicate times at the corners)
+    ts, vs, i_s = [], [], []
+    for a in range(len(t) - 1):
+        slope = (v[a + 1] - v[a]) / (t[a + 1] - t[a])
+        ts += [t[a], t[a + 1]]
+        vs += [v[a], v[a + 1]]
+        i_s += [C_PIN * slope, C_PIN * slope]
+    e = drive_energy_j(ts, vs, i_s, VDD, 0.0, 5 * T_CLK)
+    want = C_PIN * VDD ** 2 * 5
+    assert abs(e / want - 1) < 1e-9, f"drive energy {e:.6g} J, expected {want:.6g} J"
+
+
+def test_drive_energy_window_and_supply():
+    """Half the window holds half the cycles (5 of 10), and the count scales with the buffer's
+    supply (vdd 0.9 V halves it: the charge is the pin's, the voltage the buffer's)."""
+    t, vs, vp, i = _rc_square(50.0, 10)
+    e_half = drive_energy_j(t, vp, i, VDD, 0.0, 5 * T_CLK)
+    e_all = drive_energy_j(t, vp, i, VDD, 0.0, t[-1])
+    assert abs(e_half / e_all - 0.5) < 2e-3, f"5 of 10 periods gave {e_half / e_all:.4f} of the energy"
+    e_low = drive_energy_j(t, vp, i, VDD / 2, 0.0, t[-1])
+    assert abs(e_low / e_all - 0.5) < 1e-12, f"half the buffer supply gave {e_low / e_all:.4f}"
+
+
+def test_drive_energy_swapped_sign_raises():
+    """The current out of the pin (charge taken while the pin falls) is refused, not counted."""
+    t, vs, vp, i = _rc_square(50.0, 4)
+    with pytest.raises(ValueError, match="sign is swapped"):
+        drive_energy_j(t, vp, -i, VDD, 0.0, t[-1])
+
+
+def test_drive_energy_bad_inputs_raise():
+    """Mismatched lengths, NaN, a window outside the record and a non-positive supply raise."""
+    t, vs, vp, i = _rc_square(50.0, 2)
+    with pytest.raises(ValueError, match="samples but"):
+        drive_energy_j(t, vp[:-1], i, VDD, 0.0, t[-1])
+    bad = i.copy()
+    bad[7] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        drive_energy_j(t, vp, bad, VDD, 0.0, t[-1])
+    with pytest.raises(ValueError, match="inside the record"):
+        drive_energy_j(t, vp, i, VDD, 0.0, 2 * t[-1])
+    with pytest.raises(ValueError, match="positive voltage"):
+        drive_energy_j(t, vp, i, 0.0, 0.0, t[-1])
+    with pytest.raises(ValueError, match="samples but"):
+        pin_energy_j(t, vp, i[:-3], 0.0, t[-1])

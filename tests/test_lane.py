@@ -1,6 +1,8 @@
-"""Tests of the lane bench's deck text and its reading of ngspice's statistics (no simulation)."""
+"""Tests of the lane bench's deck text, its energy accounting on synthetic waveforms and its reading
+of ngspice's statistics (no simulation)."""
 import re
 
+import numpy as np
 import pytest
 
 from gapcap import lane, spice
@@ -68,3 +70,105 @@ def test_deck_stop_time_and_options():
     text, info = lane.deck(setup, "header.spice", "cells.spice")
     assert info["t_stop"] == pytest.approx(lane.T_WORD_S + 8 * lane.T_WORD_S + lane.T_DRAIN_S), "stop time"
     assert f".options {lane.OPTIONS}" in text, "options line"
+
+
+def _subckt_ports(path, name):
+    """The port names of .subckt name in a SPICE file (continuation lines joined), params left out."""
+    text = path.read_text().replace("\n+", " ")
+    m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M)
+    assert m, f"no .subckt {name} in {path}"
+    return [p for p in m.group(1).split() if "=" not in p and p != "params:"]
+
+
+def test_deck_lane_ports_match_the_subckt():
+    """The deck's xlane line gives spice/lane.spice's lane exactly its port count, with the quiet
+    neighbour's four ends at the same places as in the .subckt line."""
+    text, _ = lane.deck(lane.LaneSetup(n_words=8), "header.spice", "cells.spice")
+    ports = _subckt_ports(spice.ROOT / "spice" / "lane.spice", "lane")
+    xl = [ln for ln in text.splitlines() if ln.startswith("xlane ")]
+    assert len(xl) == 1, "one lane instance"
+    nodes = [w for w in xl[0].split()[1:] if "=" not in w][:-1]  # the last word is the subckt name
+    assert len(nodes) == len(ports), f"xlane has {len(nodes)} nodes, lane has {len(ports)} ports"
+    for end in lane.QUIET_ENDS:
+        assert end in ports, f"lane has no port {end}"
+        assert nodes[ports.index(end)] == end, f"xlane connects {nodes[ports.index(end)]} to port {end}"
+
+
+def test_deck_terminates_the_quiet_neighbour():
+    """Each of the quiet pair's four ends gets 25.5k to vdd_agg, 42.3k to ground and 150 fF in the
+    deck, and spice/lane.spice holds no termination of its own any more."""
+    text, _ = lane.deck(lane.LaneSetup(n_words=8), "header.spice", "cells.spice")
+    lines = text.splitlines()
+    for end in lane.QUIET_ENDS:
+        assert f"rq_up_{end} vdd_agg {end} 25500" in lines, f"{end}: no 25.5k pull-up to vdd_agg"
+        assert f"rq_dn_{end} {end} 0 42300" in lines, f"{end}: no 42.3k pull-down"
+        assert f"cq_{end} {end} 0 1.5e-13" in lines, f"{end}: no 150 fF"
+    body = (spice.ROOT / "spice" / "lane.spice").read_text()
+    assert not re.search(r"^[rc]q_", body, re.M), "spice/lane.spice still terminates the quiet pair"
+
+
+def test_deck_probes_the_counted_clock_pins():
+    """The 4:1 stage's four clock pins and the quadrature pair get an ammeter between their 50-ohm
+    resistor and the pin; ck250/ck250_b (the 8:4 stage's, not counted) do not."""
+    text, _ = lane.deck(lane.LaneSetup(n_words=8), "header.spice", "cells.spice")
+    lines = text.splitlines()
+    for p in lane.CLK_PINS_MUX + lane.CLK_PINS_Q:
+        assert f"vpin_{p} {p}_r {p} 0" in lines, f"no ammeter into {p}"
+        assert f"r{p} {p}_src {p}_r 50.0" in lines, f"{p}'s resistor does not feed its ammeter"
+    for p in ("ck250", "ck250_b"):
+        assert f"r{p} {p}_src {p} 50.0" in lines, f"{p} should be driven straight through 50 ohm"
+        assert not any(ln.startswith(f"vpin_{p} ") for ln in lines), f"{p} is not counted: no ammeter"
+
+
+def _write_pairs(path, t, cols):
+    """A wrdata-like file: (time, value) pairs, one pair a vector."""
+    a = np.column_stack([c for col in cols for c in (t, col)])
+    np.savetxt(path, a, fmt="%.12e")
+
+
+def _trapezoid_clock(t, period, c_f, vdd, t_edge=30e-12):
+    """A pin that follows a 0..vdd trapezoid clock (rising at k period, t_edge ramps) and its
+    current into a capacitor c_f (c dv/dt)."""
+    ph = np.mod(t, period)
+    v = np.interp(ph, [0, t_edge, period / 2, period / 2 + t_edge, period], [0, vdd, vdd, 0, 0])
+    return v, c_f * np.gradient(v, t)
+
+
+def test_energy_figures_known_answer(tmp_path):
+    """Constant supply currents and capacitive clock pins give the known split: each counted supply
+    at its weight (the clock lane's at 1/16, vdd_ser and vdd_agg left out), the 4:1 stage's pins at
+    C vdd^2 f whole, the quadrature pins at 1/16."""
+    vdd = 1.8
+    t = np.arange(0, 20001) * 1e-12  # 0..20 ns, 1-ps grid
+    amps = {"vdd_ser": 5e-3, "vdd_tx": 1e-3, "vdd_rx": 2e-3, "vdd_cb": 0.5e-3, "vdd_ck": 3.2e-3,
+            "vdd_cl": 1.6e-3, "vdd_agg": 7e-3, "vdd_pad": 9e-3}
+    _write_pairs(tmp_path / "lane_i.txt", t, [np.full_like(t, -amps[s]) for s in lane.SUPPLIES])
+    caps = {"ck1g": (1e-9, 10e-15), "ck1g_b": (1e-9, 10e-15), "ck500": (2e-9, 20e-15),
+            "ck500_b": (2e-9, 20e-15), "ck_q": (1e-9, 200e-15), "ck_qb": (1e-9, 200e-15)}  # large, so that its 1/16 shows
+    cols = []
+    for p in lane.CLK_PINS_MUX + lane.CLK_PINS_Q:
+        v, i = _trapezoid_clock(t, *caps[p], vdd)
+        cols += [v, i]
+    _write_pairs(tmp_path / "lane_clk.txt", t, cols)
+    t_a, t_b, n = 4e-9, 12e-9, 16
+    f = lane.energy_figures(tmp_path, t_a, t_b, n, vdd)
+    span = t_b - t_a
+    e_sup = {s: vdd * a * span / n * 1e12 for s, a in amps.items()}
+    e_mux = sum(c * vdd ** 2 / per * span for per, c in (caps[p] for p in lane.CLK_PINS_MUX)) / n * 1e12
+    e_q = sum(c * vdd ** 2 / per * span for per, c in (caps[p] for p in lane.CLK_PINS_Q)) / n * 1e12
+    assert f["energy_clk_pins_pj"] == pytest.approx(e_mux, rel=2e-3), "the 4:1 stage's clock pins: C vdd^2 f"
+    assert f["energy_clk_q_pins_pj"] == pytest.approx(e_q, rel=2e-3), "the quadrature pins: C vdd^2 f"
+    assert abs(f["energy_clk_pins_absorbed_pj"]) < 1e-3 * e_mux, "the pins' net v i is ~0 for capacitors"
+    for s in lane.ENERGY_SUPPLIES:
+        assert f[f"energy_{s}_pj"] == pytest.approx(e_sup[s], rel=1e-9), f"{s} energy"
+    want = (e_sup["vdd_tx"] + e_sup["vdd_rx"] + e_sup["vdd_cb"] + e_mux
+            + (e_sup["vdd_cl"] + e_sup["vdd_ck"] + e_q) / 16)
+    assert f["energy_pj"] == pytest.approx(want, rel=2e-3), f"energy_pj {f['energy_pj']:.5g}, expected {want:.5g}"
+
+
+def test_energy_figures_missing_clock_file_fails(tmp_path):
+    """A run without lane_clk.txt (the clock pins' probes) fails; it is not a zero clock energy."""
+    t = np.arange(0, 101) * 1e-10
+    _write_pairs(tmp_path / "lane_i.txt", t, [np.full_like(t, -1e-3) for _ in lane.SUPPLIES])
+    with pytest.raises(ValueError, match="lane_clk.txt is missing"):
+        lane.energy_figures(tmp_path, 1e-9, 9e-9, 16, 1.8)

@@ -1,7 +1,9 @@
 """Tests of the lane's logic (rtl/): PRBS7 generator against gapcap.prbs, serialiser byte order,
 checker known answers (Icarus), the reset test, and training on the stand-in link model
 (cocotb on Verilator): both routes, calibration known answers, a slicer offset beyond the trim
-range, a dead route, a reset in the middle, the code search's selection, and bad inputs."""
+range, a dead route, a reset in the middle, the code search's selection, the clock-phase step
+(known windows, windows at either end, no error-free code, two runs in both orders, a tie), the
+STATUS layout, and bad inputs."""
 from __future__ import annotations
 
 import json
@@ -271,12 +273,12 @@ def test_no_presets_keeps_reset_codes(sim):
 
 
 def test_manual_mode_passes_register_codes(sim):
-    """CTRL.manual = 1 holds the sequencer in MANUAL and puts CODES (cs 5, gm 2, rl 6, idle 0)
-    and TRIM (even 0x25 = -5, odd 0x07 = +7) on the outputs unchanged."""
-    writes = [(0x02, 5 | 2 << 4 | 6 << 7), (0x03, 0x25 | 0x07 << 6), (0x00, 2)]
+    """CTRL.manual = 1 holds the sequencer in MANUAL and puts CODES (cs 5, gm 2, rl 6, idle 0),
+    TRIM (even 0x25 = -5, odd 0x07 = +7) and DLY (3) on the outputs unchanged."""
+    writes = [(0x02, 5 | 2 << 4 | 6 << 7), (0x03, 0x25 | 0x07 << 6), (0x04, 3), (0x00, 2)]
     r = _case(sim, "manual", writes=writes, max_cycles=200)
     assert r["step"] == "MANUAL", f"step after CTRL.manual = 1: {r['step']}"
-    want = {"cs": 5, "gm": 2, "idle": 0, "rl": 6, "trim_e": 0x25, "trim_o": 0x07}
+    want = {"cs": 5, "gm": 2, "idle": 0, "rl": 6, "trim_e": 0x25, "trim_o": 0x07, "dly": 3}
     assert r["outputs"] == want, f"MANUAL outputs {r['outputs']}, expected {want}"
 
 
@@ -285,6 +287,129 @@ def test_max_cycles_is_a_timeout(sim):
     r = _case(sim, "short_limit", max_cycles=1000)
     assert r["status"] == "timeout", f"stopped at 1000 cycles: {r['status']}"
     assert logic_bench.judge("long", r) is not None, "a time-out is judged as trained"
+
+
+# ---- clock phase ---------------------------------------------------------------------------------
+
+def _window(name: str) -> str:
+    return f"{LOGIC / 'standin_link.py'}:{name}"
+
+
+def _align_dly(r: dict) -> int:
+    """The delay code ALIGN locked at: the last trace entry of ALIGN."""
+    al = [t for t in r["trace"] if t["step"] == "ALIGN"]
+    assert al, "the trace holds no ALIGN entry"
+    return al[-1]["dly"]
+
+
+@pytest.mark.parametrize("model, window, centre, align_at", [
+    ("StandinLink", (3, 14), 8, 8),       # the default: the reset code is the centre
+    ("Window2to9", (2, 9), 5, 8),         # even length 8: 2 + 7 // 2, rounded down (not 6)
+    ("Window0to4", (0, 4), 2, 0),         # low end; ALIGN's code 8 does not lock, 0 does
+    ("Window11to15", (11, 15), 13, 12),   # high end; ALIGN locks at its third code, 12
+])
+def test_phase_picks_centre_of_window(sim, model, window, centre, align_at):
+    """The phase scan finds the error-free delay codes of a known window, sets the centre of it
+    (rounded down) in both phase steps, and training ends DONE with that code on dly_o; ALIGN
+    locks at the first of its codes (register 8, then 0, 12, 4) that is inside the window."""
+    r = _case(sim, f"phase_{model}", model=_window(model))
+    assert r["status"] == "done", f"{model}: {r['status']} {r['fail_step']} {r['reason']}"
+    free = list(range(window[0], window[1] + 1))
+    assert r["phase"]["error_free"] == free, f"{model}: error-free codes {r['phase']['error_free']}, expected {free}"
+    assert (r["phase"]["run_start"], r["phase"]["run_len"]) == (window[0], len(free)), \
+        f"{model}: longest run {r['phase']}, expected {window[0]} + {len(free)}"
+    assert r["codes"]["dly"] == centre and r["outputs"]["dly"] == centre, \
+        f"{model}: trained dly {r['codes']['dly']} (output {r['outputs']['dly']}), expected {centre}"
+    steps = [t["step"] for t in r["trace"]]
+    assert "PHASE" in steps and "REPHASE" in steps, f"{model}: phase steps missing from the trace"
+    assert steps.index("PHASE") < steps.index("SEARCH") < steps.index("REPHASE") < steps.index("CHECK"), \
+        f"{model}: steps out of order: {steps}"
+    search = {t["dly"] for t in r["trace"] if t["step"] == "SEARCH"}
+    assert search == {centre}, f"{model}: the search ran at delay codes {search}, expected {centre}"
+    assert _align_dly(r) == align_at, f"{model}: ALIGN locked at code {_align_dly(r)}, expected {align_at}"
+
+
+@pytest.mark.parametrize("model, free, centre", [
+    ("RunsShortFirst", [1, 2, 3, 7, 8, 9, 10, 11, 12], 9),    # 3 then 6: the second wins
+    ("RunsLongFirst", [2, 3, 4, 5, 6, 7, 8, 11, 12, 13], 5),  # 7 then 3: the first wins
+    ("RunsTie", [1, 2, 3, 4, 9, 10, 11, 12], 2),               # 4 and 4: the first wins
+])
+def test_phase_longest_of_two_runs(sim, model, free, centre):
+    """Two error-free runs of unequal length, in both orders, and a tie: the longest run's centre
+    is set (the first run on a tie), not the first error-free code or the overall middle."""
+    r = _case(sim, f"phase_{model}", model=_window(model))
+    assert r["status"] == "done", f"{model}: {r['status']} {r['fail_step']} {r['reason']}"
+    assert r["phase"]["error_free"] == free, f"{model}: error-free codes {r['phase']['error_free']}, expected {free}"
+    assert r["codes"]["dly"] == centre, f"{model}: trained dly {r['codes']['dly']}, expected {centre}"
+
+
+def test_phase_no_error_free_code_fails(sim):
+    """A link that locks but flips one decision in 64 at every delay code: the scan finds no
+    error-free code and training fails in PHASE with "no error-free clock phase", the delay code
+    back at the register's value."""
+    r = _case(sim, "phase_none", model=_window("NoisyLink"))
+    assert (r["status"], r["fail_step"], r["reason"]) == ("fail", "PHASE", "no error-free clock phase"), \
+        f"noisy link: {r['status']} {r['fail_step']} {r['reason']}"
+    assert r["phase"]["error_free"] == [] and r["phase"]["run_len"] == 0, f"noisy link: {r['phase']}"
+    assert r["outputs"]["dly"] == 8, f"dly left at {r['outputs']['dly']} after the failed scan, expected 8"
+    assert logic_bench.judge("long", r), "a failed phase step is judged as trained"
+
+
+def test_align_without_any_eye_fails_no_lock(sim):
+    """No delay code samples inside the eye: ALIGN tries its codes and fails "no lock" at its
+    time-out, having tried at least codes 8, 0, 12 and 4."""
+    r = _case(sim, "phase_noeye", model=_window("WindowNone"))
+    assert (r["status"], r["fail_step"], r["reason"]) == ("fail", "ALIGN", "no lock"), \
+        f"no eye: {r['status']} {r['fail_step']} {r['reason']}"
+    tried = {t["dly"] for t in r["trace"] if t["step"] == "ALIGN"}
+    assert {8, 0, 12, 4} <= tried, f"ALIGN tried delay codes {sorted(tried)}, expected 8, 0, 12, 4"
+
+
+def test_status_layout_decoded():
+    """STATUS (0x01): step 3:0, fail_step 7:4, reason 10:8, done 11, fail 12, lock 13, cal_fail
+    even 14, odd 15; unequal values in every field so a shifted field is caught."""
+    from gapcap.cocotb_link import decode_status
+    st = 8 | 3 << 4 | 6 << 8 | 1 << 12 | 1 << 15
+    d = decode_status(st)
+    assert (d["step"], d["fail_step"], d["reason"]) == ("FAIL", "PHASE", "no error-free clock phase"), d
+    assert (d["done"], d["fail"], d["lock"], d["cal_fail_even"], d["cal_fail_odd"]) == \
+        (False, True, False, False, True), d
+    d = decode_status(7 | 2 << 4 | 5 << 8 | 1 << 11 | 1 << 13 | 1 << 14)
+    assert (d["step"], d["fail_step"], d["reason"]) == ("DONE", "ALIGN", "time-out"), d
+    assert (d["done"], d["fail"], d["lock"], d["cal_fail_even"], d["cal_fail_odd"]) == \
+        (True, False, True, True, False), d
+
+
+def test_run_after_training_counts_errors(sim):
+    """post_cycles: a clean link gives DONE and 0 errors in 2000 cycles after training (judged a
+    pass for a mixed case); a link that turns noisy after training gives DONE, then errors in the
+    run after it (judged a miss)."""
+    r = _case(sim, "post_clean", post_cycles=2000)
+    assert r["status"] == "done" and r["checker_errors"] == 0, f"clean: {r['status']} {r['checker_errors']}"
+    assert r["post_cycles"] == 2000 and r["post_errors"] == 0 and r["post_lock"], \
+        f"clean link after training: {r['post_cycles']} cycles, {r['post_errors']} errors, lock {r['post_lock']}"
+    assert r["training_us"] == pytest.approx(r["cycles_since_release"] * 8e-3), "training time includes the run after it"
+    ok = dict(r, post_cycles=logic_bench.POST_CYCLES)
+    assert logic_bench.judge("long_tx_slow_rx_fast", ok) is None, "a clean run after training is a miss"
+    r = _case(sim, "post_late", model=_window("LateErrorsLink"), post_cycles=2000)
+    assert r["status"] == "done" and r["checker_errors"] == 0, f"late errors: {r['status']} {r['checker_errors']}"
+    assert r["post_errors"] > 30, f"a link flipping 1 in 64 after training: {r['post_errors']} errors counted"
+    bad = dict(r, post_cycles=logic_bench.POST_CYCLES)
+    assert logic_bench.judge("long_tx_fast_rx_slow", bad), "errors after training pass a mixed case"
+    assert logic_bench.judge("long_tx_fast_rx_slow", dict(ok, post_cycles=100)), "a short run after training passes"
+
+
+def test_model_without_dly_is_refused(sim, tmp_path):
+    """A model whose set_rx_codes takes no dly keyword is refused before the simulation runs
+    (the delay code would not reach it)."""
+    f = tmp_path / "old_model.py"
+    f.write_text("import sys\nsys.path.insert(0, %r)\nfrom standin_link import StandinLink\n"
+                 "class OldLink(StandinLink):\n"
+                 "    def set_rx_codes(self, rl, trim_e, trim_o):\n"
+                 "        super().set_rx_codes(rl, trim_e, trim_o)\n" % str(LOGIC))
+    with pytest.raises(ValueError, match="dly"):
+        training.run_case(sim["build"], sim["params"], "long", "x", 1, tmp_path / "x.json",
+                          model=f"{f}:OldLink")
 
 
 # ---- bad inputs and the bench's judgement ------------------------------------------------------

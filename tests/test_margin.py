@@ -139,3 +139,24 @@ def test_model_bathtub_long_route():
     est = mg.MarginEstimate(f["width_ui"], f["margin_ui"], bt)
     text = est.describe()
     assert "(closed)" in text and "estimate" in text and "ps rms" in text, f"describe() must state the figures and assumptions:\n{text}"
+
+
+def test_margin_uses_the_delay_codes_instants():
+    """margin_estimate(dly=k): the even instant is code 0's + t_dly_e[k], the odd one's + t_dly_o[k]
+    (unequal known tables, so a swap shows), the opening itself is the same at every code, and the
+    margin follows the moved instant (min of the distances to the edges); describe() names the code."""
+    import dataclasses
+    p = ModelParams.from_json(CASE)
+    p = dataclasses.replace(p, t_dly_e_s=[k * 6e-12 for k in range(16)], t_dly_o_s=[k * 11e-12 for k in range(16)])
+    m0 = mg.margin_estimate(p, "long", (12, 6, 4), dly=0)
+    m3 = mg.margin_estimate(p, "long", (12, 6, 4), dly=3)
+    for name, step in (("open_e", 6e-12), ("open_o", 11e-12)):
+        a, b = getattr(m0.bathtub, name), getattr(m3.bathtub, name)
+        assert abs((b.instant_ui - a.instant_ui) - 3 * step / T) < 1e-9, \
+            f"{name}: instant moved {(b.instant_ui - a.instant_ui) * T * 1e12:.2f} ps, want {3 * step * 1e12:.0f} ps"
+        assert (a.left_ui, a.right_ui) == (b.left_ui, b.right_ui), f"{name}: the opening moved with the code"
+        assert math.isclose(b.margin_ui, min(b.instant_ui - b.left_ui, b.right_ui - b.instant_ui), abs_tol=1e-12), \
+            f"{name}: margin {b.margin_ui} is not the distance to the nearer edge"
+    assert "delay code 3" in m3.describe(), "describe() names the delay code"
+    with pytest.raises(ValueError, match="dly"):
+        mg.margin_estimate(p, "long", (12, 6, 4), dly=16)

@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import dataclasses
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -449,3 +450,211 @@ def test_hysteresis_sign(params):
         for _ in range(3):
             e, o = m.run(np.zeros(8, dtype=np.uint8))
             assert list(e) == want and list(o) == want, f"hysteresis {h_mv} mV: got even {e}, odd {o}, want {want}"
+
+
+# --- clkbuf's delay code: the tables move the instants ------------------------------------------
+
+DLY_E_PS = [0.0, 9.0, 21.0, 28.0, 40.0, 500.0, 47.0, 55.0, 64.0, 70.0, 85.0, 90.0, 101.0, 110.0, 118.0, 130.0]
+DLY_O_PS = [0.0, 14.0, 30.0, 45.0, 61.0, 500.0, 88.0, 101.0, 117.0, 130.0, 148.0, 160.0, 175.0, 190.0, 204.0, 221.0]
+
+
+def with_dly(p: ModelParams, e_ps=DLY_E_PS, o_ps=DLY_O_PS) -> ModelParams:
+    """The parameters with known, unequal delay tables (code 5: one UI on both edges)."""
+    return dataclasses.replace(p, t_dly_e_s=[x * 1e-12 for x in e_ps], t_dly_o_s=[x * 1e-12 for x in o_ps])
+
+
+def test_delay_code_moves_each_slicers_instant_by_its_table(params):
+    """set_rx_codes(..., dly=k): the even instant moves by t_dly_e[k], the odd one by t_dly_o[k] (unequal
+    tables, so a swap shows: at code 12 they differ by 74 ps); counted with the bit shift (instant + shift x T),
+    since past half a UI the slicer decides the next bit (code 3 stays on the same bits, code 12 does not);
+    the default code is the register's reset value (8) and code 0 is the parameters' own clock path."""
+    from gapcap import codes
+    p = with_dly(quiet(params))
+    m = mdl.LinkModel(p, "long")
+    assert m.dly == codes.DLY_RESET == 8, f"a new LinkModel's delay code {m.dly}, expected the reset value 8"
+    m.set_rx_codes(4, 0, 0, dly=0)
+    base = m.code_set(12, 6, 4)
+    for k in (3, 12):
+        m.set_rx_codes(4, 0, 0, dly=k)
+        cs = m.code_set(12, 6, 4)
+        for s, table in (("e", DLY_E_PS), ("o", DLY_O_PS)):
+            moved = (cs[s][4] + cs[s][3] * T) - (base[s][4] + base[s][3] * T)
+            assert abs(moved - table[k] * 1e-12) < 1e-15, \
+                f"code {k}, slicer {s}: the instant moved {moved * 1e12:.3f} ps, the table says {table[k]} ps"
+            if k == 3:
+                assert cs[s][3] == base[s][3], f"code 3, slicer {s}: a move within the UI changed the bit decided"
+    assert m.code_set(12, 6, 4)["e"][3] == base["e"][3] + 1, "code 12: the even slicer decides the next bit"
+    m.set_rx_codes(4, 0, 0)
+    assert m.dly == 8, "set_rx_codes without dly sets the reset value"
+    m.set_clock_delay(10e-12)
+    m.set_rx_codes(4, 0, 0, dly=3)
+    moved = m.code_set(12, 6, 4)["e"][4] - base["e"][4]
+    assert abs(moved - (DLY_E_PS[3] + 10.0) * 1e-12) < 1e-15, "set_clock_delay adds to the code's delay"
+
+
+def test_delay_code_of_one_ui_decides_the_next_bit(params):
+    """At code 5 (one UI on both edges) each slicer decides the next bit: the stream comes out one bit
+    earlier than at code 0 (as a clock delay of one UI does), with the same code-0 numbering."""
+    sent = prbs.prbs7(8 * 40)
+    rx = {}
+    for dly in (0, 5):
+        m = mdl.LinkModel(with_dly(quiet(params)), "long", latency_bits=21)
+        m.set_rx_codes(4, 0, 0, dly=dly)
+        out = np.zeros(sent.size, dtype=np.uint8)
+        for w, word in enumerate(sent.reshape(-1, 8)):
+            e, o = m.run(word)
+            out[8 * w: 8 * w + 8: 2] = e
+            out[8 * w + 1: 8 * w + 8: 2] = o
+        rx[dly] = out
+    assert np.array_equal(rx[0][21:], sent[:-21]), "code 0: the stream delayed by 21 bits"
+    assert np.array_equal(rx[5][20:-1], sent[:-21]), "code 5 (one UI): each slicer decides the next bit"
+
+
+def test_delay_code_out_of_range_fails(params):
+    """A delay code outside 0..15 (or not a whole number) is a ValueError wherever it is given, and a
+    table entry beyond the model's +-8 UI of room is refused when the code is set."""
+    p = with_dly(params)
+    m = mdl.LinkModel(p, "long")
+    for bad in (-1, 16, 2.5, True):
+        with pytest.raises(ValueError, match="dly"):
+            m.set_rx_codes(4, 0, 0, dly=bad)
+    assert m.dly == 8, "a refused code leaves the register as it was"
+    with pytest.raises(ValueError, match="dly"):
+        mdl.pulse_set(p, "long", 12, 6, 4, dly=16)
+    with pytest.raises(ValueError, match="dly"):
+        mdl.model_eye(p, "long", (12, 6, 4), dly=16)
+    far = with_dly(params, e_ps=DLY_E_PS[:9] + [4100.0] + DLY_E_PS[10:])
+    with pytest.raises(ValueError, match="beyond"):
+        mdl.LinkModel(far, "long").set_rx_codes(4, 0, 0, dly=9)
+
+
+def test_pulse_set_and_model_eye_take_the_delay_code(params):
+    """pulse_set(dly=k): tau_e and tau_o are code 0's plus the tables (reduced to the UI: code 5 lands on
+    the same phase); model_eye_full's slicer phases move by the same, and its opening there is the eye's
+    h(p) at that phase (at the best phase it equals the height)."""
+    p = with_dly(params)
+    ps0 = mdl.pulse_set(p, "long", 12, 6, 4, dly=0)
+    assert ps0.dly == 0, "the pulse set names its delay code"
+    for k in (4, 5, 15):
+        ps = mdl.pulse_set(p, "long", 12, 6, 4, dly=k)
+        for name, table in (("tau_e_s", DLY_E_PS), ("tau_o_s", DLY_O_PS)):
+            want = mdl.reduce_to_ui(getattr(ps0, name) + table[k] * 1e-12, ps0.t_mid_s)
+            assert abs(getattr(ps, name) - want) < 1e-15, f"code {k}: {name} {getattr(ps, name)} want {want}"
+    assert mdl.pulse_set(p, "long", 12, 6, 4).dly == 8, "pulse_set's default is the reset value"
+    e0 = mdl.model_eye_full(p, "long", (12, 6, 4), dly=0)
+    e4 = mdl.model_eye_full(p, "long", (12, 6, 4), dly=4)
+    for a, b, table in ((e0.instant_e_ui, e4.instant_e_ui, DLY_E_PS), (e0.instant_o_ui, e4.instant_o_ui, DLY_O_PS)):
+        assert abs((b - a) - table[4] * 1e-12 / T) < 1e-9, f"model_eye's instant moved {b - a:.5f} UI, want {table[4] * 1e-12 / T}"
+    assert (e0.height_mv, e0.width_ui) == (e4.height_mv, e4.width_ui), "the eye itself does not depend on the code"
+    # the opening at an instant, by hand: lowest 1 minus highest 0 of v(n T + tau) over the counted bits
+    ps = mdl.pulse_set(p, "long", 12, 6, 4, dly=4)
+    sent = prbs.prbs7(8 * 36, seed=mdl.DATA_SEED)
+    agg = prbs.prbs(int((8 * 36 * T + 16e-9) / T) + 2, mdl.AGG_ORDER, mdl.AGG_SEED)
+    n = np.arange(24, 8 * 36)
+    s_n = mdl.waveform_v(ps, sent, agg, n * T + ps.tau_o_s)
+    want = (s_n[sent[n] == 1].min() - s_n[sent[n] == 0].max()) * 1e3
+    assert abs(e4.height_o_mv - want) < 0.5, f"opening at the odd instant {e4.height_o_mv:.2f} mV, by hand {want:.2f} mV"
+    assert 0 < e4.height_o_mv < e4.height_mv, f"the opening at an instant off the centre is open and below the eye's best"
+
+
+# --- the parameters: the delay tables and mixed() ---------------------------------------------------
+
+def test_delay_tables_are_checked(params):
+    """check(): both tables 16 long, finite, entry 0 exactly 0; each fault named."""
+    from gapcap.params import ModelParams as MP
+    with pytest.raises(ValueError, match="t_dly_o_s: 15 entries"):
+        dataclasses.replace(params, t_dly_o_s=[0.0] * 15).check()
+    with pytest.raises(ValueError, match=r"t_dly_e_s: entries \[3\]"):
+        dataclasses.replace(params, t_dly_e_s=[0.0, 1e-12, 2e-12, math.nan] + [0.0] * 12).check()
+    with pytest.raises(ValueError, match=r"t_dly_e_s\[0\]"):
+        dataclasses.replace(params, t_dly_e_s=[1e-12] * 16).check()
+    assert MP.__dataclass_fields__["t_dly_e_s"].default_factory() == [], "an unset table is empty (check() refuses it)"
+
+
+def corner_pair(params) -> tuple[ModelParams, ModelParams]:
+    """Two parameter sets that differ in every number (b = a scaled by 1.5, tables too)."""
+    a = with_dly(params)
+    kw = {}
+    for f in dataclasses.fields(ModelParams):
+        v = getattr(a, f.name)
+        if f.name in ("corner", "source", "noise_band_hz"):
+            continue
+        kw[f.name] = [x * 1.5 for x in v] if isinstance(v, list) else v * 1.5
+    b = dataclasses.replace(a, corner="slowish", source={"cs_on_f": "bench B"}, **kw)
+    a = dataclasses.replace(a, corner="fastish", source={"cs_on_f": "bench A"})
+    return a, b
+
+
+def test_mixed_takes_each_side_from_its_die(params):
+    """mixed(tx, rx), both orders: driver fields, launch delays and vdd from tx; load, slicer, clock path,
+    delay tables, slicer noise and RJ from rx; the pad and the line noise the larger of the two; the corner
+    named tx_<a>_rx_<b>; sources name the die."""
+    from gapcap.params import RX_FIELDS, TX_FIELDS, WORSE_FIELDS, mixed
+    a, b = corner_pair(params)
+    for tx, rx in ((a, b), (b, a)):
+        m = mixed(tx, rx)
+        assert m.corner == f"tx_{tx.corner}_rx_{rx.corner}", f"corner {m.corner}"
+        for name in ("cs_on_f", "g_s", "t_tx_data_s", "t_tx_clk_s", "t_bot_rise_s", "e_tx_transition_j", "vdd_v"):
+            assert getattr(m, name) == getattr(tx, name), f"{name} should come from the tx die ({tx.corner})"
+        for name in ("rl_ohm", "trim_data_mv", "t_rxclk_rise_s", "t_rxclk_fall_s", "t_dly_e_s", "t_dly_o_s",
+                     "t_sample_offset_s", "v_noise_slicer_rms_v", "t_rj_rms_s", "c_in_slicer_f", "v_line_idle_v"):
+            assert getattr(m, name) == getattr(rx, name), f"{name} should come from the rx die ({rx.corner})"
+        for name in WORSE_FIELDS:
+            assert getattr(m, name) == max(getattr(a, name), getattr(b, name)), f"{name}: the larger of the two"
+        assert m.source["cs_on_f"] == f"tx die at {tx.corner}: bench {'A' if tx is a else 'B'}", m.source["cs_on_f"]
+        assert m.source["t_dly_e_s"].startswith(f"rx die at {rx.corner}"), m.source["t_dly_e_s"]
+    assert not set(TX_FIELDS) & set(RX_FIELDS), "a field on both sides"
+
+
+def test_mixed_refuses_unlike_parameter_sets(params):
+    """mixed() checks both inputs, and two sets measured over different noise bands are refused."""
+    from gapcap.params import mixed
+    a, b = corner_pair(params)
+    with pytest.raises(ValueError, match="noise_band_hz differs"):
+        mixed(a, dataclasses.replace(b, noise_band_hz=2 * b.noise_band_hz))
+    with pytest.raises(ValueError, match="t_dly_e_s"):
+        mixed(a, dataclasses.replace(b, t_dly_e_s=[]))
+
+
+def test_odd_numbering_shift_both_wraps():
+    """The odd slicer's instant one small skew after the even's: when it wraps past the +half-UI
+    end the odd slicer is numbered one bit later (m = +1), past the -half-UI end one bit earlier
+    (m = -1), and not at all when both sit inside (m = 0)."""
+    from types import SimpleNamespace
+    from gapcap import model as mdl
+    T = mdl.T_UI_S
+    prm = SimpleNamespace(t_rxclk_rise_s=300e-12, t_rxclk_fall_s=300e-12, t_sample_offset_s=0.0)
+    t_mid = 1e-9
+    for frac_e, skew_frac, want in ((0.49, 0.03, 1), (-0.49, -0.03, -1), (0.10, 0.03, 0), (0.10, -0.03, 0)):
+        t_cr = 0.0
+        t_cf = t_cr + T + skew_frac * T          # the falling line crossing one UI (+ skew) later
+        tau_e = t_mid + frac_e * T
+        tau_o = mdl.reduce_to_ui(tau_e + skew_frac * T, t_mid)
+        ps = SimpleNamespace(t_cr_s=t_cr, t_cf_s=t_cf, tau_e_s=tau_e, tau_o_s=tau_o)
+        got = mdl.odd_numbering_shift(prm, ps)
+        assert got == want, f"tau_e at {frac_e} UI, skew {skew_frac} UI: shift {got}, expected {want}"
+
+
+def test_slicers_decide_adjacent_bits_when_code0_straddles_a_crossing():
+    """Fast corner, short route, preset codes (tests/cases/model_params_fast.json): the even
+    slicer's code-0 instant sits at the +half-UI end and the odd's wraps; both slicers must still
+    decide the stream with one latency (adjacent bits), at delay codes 0, 8 and 15."""
+    p = ModelParams.from_json(Path(__file__).resolve().parent / "cases" / "model_params_fast.json")
+    bits = prbs.prbs7(8 * 120, seed=0x7F)
+    for dly in (0, 8, 15):
+        m = mdl.LinkModel(p, "short")
+        m.set_tx_codes(6, 5, 0)
+        m.set_rx_codes(3, 0, 0, dly=dly)
+        ev, od = [], []
+        for w in range(120):
+            e, o = m.run(bits[8 * w:8 * w + 8])
+            ev += list(e)
+            od += list(o)
+        lags = []
+        for x, ph in ((np.array(ev), 0), (np.array(od), 1)):
+            best = min((int(np.sum(x[30:400][((np.arange(30, 400) * 2 + ph - lag) >= 0)]
+                                   != bits[(np.arange(30, 400) * 2 + ph - lag)[(np.arange(30, 400) * 2 + ph - lag) >= 0]])), lag)
+                       for lag in range(0, 40))
+            lags.append(best)
+        assert lags[0][0] <= 1 and lags[1][0] == 0, f"dly {dly}: errors at the best lag {lags}"
+        assert lags[0][1] == lags[1][1], f"dly {dly}: even lag {lags[0][1]} != odd lag {lags[1][1]}"

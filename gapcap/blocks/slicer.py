@@ -9,7 +9,7 @@ capacitance and noise, from transistor runs of the slicer cell at one corner.
 
 Every deck is the slicer cell (xdut; StrongARM, output latch, trim DAC; no mismatch) from the
 netlist that env names, loaded as in the lane (spice/lane_rx.spice): q drives the deserialiser's
-input inverter (deser1to4's d inverter, Wn 0.42 / Wp 0.84 um), q_b is open. The clock is a 1 GHz
+input inverter (deser1to4's d inverter, Wn 0.42 / Wp 0.84 um), q_b into a dummy of it, 2 fF of wire on each (as the lane). The clock is a 1 GHz
 source behind 50 ohm with 58 ps ramps (about clkbuf's 35 ps 20-80 % edge at the slicer pin).
 Each input is a source behind 50 ohm with 1 pF at the pin: at the decision's time scale about
 the line's load on the pins (its impedance behind the pad, its capacitance), so the latch's

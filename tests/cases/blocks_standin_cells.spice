@@ -2,7 +2,8 @@
 * each has the cell's ports and the internal nodes the decks read, and a known answer for each reading.
 * Behavioural sources and ideal lines are bench-side stand-ins for the tests only, never for the IP.
 * Delays: capdrv's plates are an RC (a 30 ps ramp through tau = 20 ps: its delay and edges are computed in the
-*   test); clkrx and clkbuf: matched ideal lines (T, rel = 10) behind a voltage copy, within a few ps.
+*   test); clkrx and clkbuf: matched ideal lines (T, rel = 10) behind a voltage copy, within a few ps; clkbuf's
+*   delay grows by a known step a code (20 ps on ck, 35 ps on ck_b).
 
 * a smooth max(0, x) for currents (A): x for x >> 1e-7, 0 for x << -1e-7
 .func sm(x) {0.5*(x + sqrt(x*x + 1e-14))}
@@ -125,17 +126,79 @@ r_an en a_n {r}
 c_an a_n vss {c}
 .ends clkrx
 
-* clkbuf: ck = in delayed by tdr, ck_b = in_b delayed by tdf (unequal, so a swapped edge shows), matched ideal
-*   lines (rel = 10) behind copies
-.subckt clkbuf in in_b dly0 dly1 dly2 dly3 ck ck_b vdd vss params: tdr=60p tdf=120p
+* dstep: one step of the stand-in clkbuf's delay chain: a copy of a, delayed by td (a matched ideal line, rel = 10)
+.subckt dstep a b vss params: td=20p
+b_c c vss v = v(a, vss)
+t_c c vss b vss z0=50 td={td} rel=10
+r_c b vss 50
+.ends dstep
+
+* clkbuf: ck = in delayed by tdr + K x sr, ck_b = in_b delayed by tdf + K x sf at delay code K = dly0 + 2 dly1
+*   + 4 dly2 + 8 dly3 (unequal, so a swapped edge or a swapped table shows): a copy of the input through an RC
+*   (tau 5 ps), a matched ideal line (rel = 10), a chain of 15 dstep a side, the code's tap picked by a weight of
+*   the code pins, and an RC (tau 5 ps) again before a copy drives the pin. The two RCs put the 50 % crossing
+*   1.678 tau = 8.39 ps after the input's (1 - e^-x (1 + x) = 1/2), which the first line's delay leaves out; they
+*   also make the simulator step finely at both ends of the lines, so no crossing is interpolated over a long step
+.subckt clkbuf in in_b dly0 dly1 dly2 dly3 ck ck_b vdd vss params: tdr=60p tdf=120p sr=20p sf=35p tau=5p
 b_x x vss v = v(in, vss)
-t_x x vss xd vss z0=50 td={tdr} rel=10
-r_x xd vss 50
-b_ck ck vss v = v(xd, vss)
+r_x x xs 1k
+c_x xs vss {tau/1k}
+b_xs xb vss v = v(xs, vss)
+t_x xb vss r0 vss z0=50 td={tdr-1.678*tau} rel=10
+r_x0 r0 vss 50
+x_r1 r0 r1 vss dstep td={sr}
+x_r2 r1 r2 vss dstep td={sr}
+x_r3 r2 r3 vss dstep td={sr}
+x_r4 r3 r4 vss dstep td={sr}
+x_r5 r4 r5 vss dstep td={sr}
+x_r6 r5 r6 vss dstep td={sr}
+x_r7 r6 r7 vss dstep td={sr}
+x_r8 r7 r8 vss dstep td={sr}
+x_r9 r8 r9 vss dstep td={sr}
+x_r10 r9 r10 vss dstep td={sr}
+x_r11 r10 r11 vss dstep td={sr}
+x_r12 r11 r12 vss dstep td={sr}
+x_r13 r12 r13 vss dstep td={sr}
+x_r14 r13 r14 vss dstep td={sr}
+x_r15 r14 r15 vss dstep td={sr}
 b_y y vss v = v(in_b, vss)
-t_y y vss yd vss z0=50 td={tdf} rel=10
-r_y yd vss 50
-b_ckb ck_b vss v = v(yd, vss)
+r_y y ys 1k
+c_y ys vss {tau/1k}
+b_ys yb vss v = v(ys, vss)
+t_y yb vss f0 vss z0=50 td={tdf-1.678*tau} rel=10
+r_y0 f0 vss 50
+x_f1 f0 f1 vss dstep td={sf}
+x_f2 f1 f2 vss dstep td={sf}
+x_f3 f2 f3 vss dstep td={sf}
+x_f4 f3 f4 vss dstep td={sf}
+x_f5 f4 f5 vss dstep td={sf}
+x_f6 f5 f6 vss dstep td={sf}
+x_f7 f6 f7 vss dstep td={sf}
+x_f8 f7 f8 vss dstep td={sf}
+x_f9 f8 f9 vss dstep td={sf}
+x_f10 f9 f10 vss dstep td={sf}
+x_f11 f10 f11 vss dstep td={sf}
+x_f12 f11 f12 vss dstep td={sf}
+x_f13 f12 f13 vss dstep td={sf}
+x_f14 f13 f14 vss dstep td={sf}
+x_f15 f14 f15 vss dstep td={sf}
+b_code code vss v = (v(dly0,vss) + 2*v(dly1,vss) + 4*v(dly2,vss) + 8*v(dly3,vss))/v(vdd,vss)
+b_ckr ckr vss v = u(0.5-abs(v(code,vss)-0))*v(r0,vss)
++ + u(0.5-abs(v(code,vss)-1))*v(r1,vss) + u(0.5-abs(v(code,vss)-2))*v(r2,vss) + u(0.5-abs(v(code,vss)-3))*v(r3,vss) + u(0.5-abs(v(code,vss)-4))*v(r4,vss)
++ + u(0.5-abs(v(code,vss)-5))*v(r5,vss) + u(0.5-abs(v(code,vss)-6))*v(r6,vss) + u(0.5-abs(v(code,vss)-7))*v(r7,vss) + u(0.5-abs(v(code,vss)-8))*v(r8,vss)
++ + u(0.5-abs(v(code,vss)-9))*v(r9,vss) + u(0.5-abs(v(code,vss)-10))*v(r10,vss) + u(0.5-abs(v(code,vss)-11))*v(r11,vss) + u(0.5-abs(v(code,vss)-12))*v(r12,vss)
++ + u(0.5-abs(v(code,vss)-13))*v(r13,vss) + u(0.5-abs(v(code,vss)-14))*v(r14,vss) + u(0.5-abs(v(code,vss)-15))*v(r15,vss)
+r_ckr ckr ckrs 1k
+c_ckr ckrs vss {tau/1k}
+b_ck ck vss v = v(ckrs, vss)
+b_ckbr ckbr vss v = u(0.5-abs(v(code,vss)-0))*v(f0,vss)
++ + u(0.5-abs(v(code,vss)-1))*v(f1,vss) + u(0.5-abs(v(code,vss)-2))*v(f2,vss) + u(0.5-abs(v(code,vss)-3))*v(f3,vss) + u(0.5-abs(v(code,vss)-4))*v(f4,vss)
++ + u(0.5-abs(v(code,vss)-5))*v(f5,vss) + u(0.5-abs(v(code,vss)-6))*v(f6,vss) + u(0.5-abs(v(code,vss)-7))*v(f7,vss) + u(0.5-abs(v(code,vss)-8))*v(f8,vss)
++ + u(0.5-abs(v(code,vss)-9))*v(f9,vss) + u(0.5-abs(v(code,vss)-10))*v(f10,vss) + u(0.5-abs(v(code,vss)-11))*v(f11,vss) + u(0.5-abs(v(code,vss)-12))*v(f12,vss)
++ + u(0.5-abs(v(code,vss)-13))*v(f13,vss) + u(0.5-abs(v(code,vss)-14))*v(f14,vss) + u(0.5-abs(v(code,vss)-15))*v(f15,vss)
+r_ckbr ckbr ckbrs 1k
+c_ckbr ckbrs vss {tau/1k}
+b_ckb ck_b vss v = v(ckbrs, vss)
 .ends clkbuf
 
 * slicer: a clock-pin capacitance; outputs and inputs to vss through 1 MOhm

@@ -12,6 +12,11 @@ training logic while the real model is written. Per received bit k (time order)
 With idle = 1 (or dead) the slicers see v = 0. Even-slicer decisions are the received bits at
 even positions of each 8-bit receive word, odd-slicer decisions the odd positions. The
 transmitter's codes act at once (the harness applies the sideband latency).
+
+Clock phase: clkbuf's delay code dly (set_rx_codes(..., dly=8)) samples inside the eye when it is
+in phase_window (lo, hi), inclusive; outside it every decision is a coin flip (a sample on a
+crossing), so no code outside the window is error-free and none locks. The default window 3..14
+has its centre (rounded down) at 8, the register's reset code.
 """
 from __future__ import annotations
 
@@ -21,7 +26,11 @@ from collections import deque
 
 import numpy as np
 
+from gapcap import params as params_mod
 from gapcap.params import N_CS, N_GM, N_RL, N_TRIM, ModelParams
+
+N_DLY = getattr(params_mod, "N_DLY", 16)
+DLY_RESET = 8
 
 A_ROUTE_MV = {"short": 420.0, "long": 300.0}
 P_ROUTE = {"short": 0.15, "long": 0.35}
@@ -36,7 +45,8 @@ def standin_params() -> ModelParams:
     """A complete ModelParams for the stand-in (every field set; only the trim tables and the
     noise are read by StandinLink). Built from the dataclass so added fields are filled too."""
     lengths = {"cs_on_f": N_CS, "g_s": N_GM, "rl_ohm": N_RL, "trim_data_mv": N_TRIM,
-               "trim_idle_mv": N_TRIM, "e_tx_transition_j": N_CS}
+               "trim_idle_mv": N_TRIM, "e_tx_transition_j": N_CS, "t_dly_e_s": N_DLY,
+               "t_dly_o_s": N_DLY}
     kw = {}
     for f in dataclasses.fields(ModelParams):
         if f.name == "corner":
@@ -51,6 +61,9 @@ def standin_params() -> ModelParams:
               rl_ohm=[math.inf] + [63.6e3 / k for k in range(1, N_RL)], v_noise_rms_v=1.0e-3)
     if "v_noise_slicer_rms_v" in kw:
         kw["v_noise_slicer_rms_v"] = 1.0e-3
+    for name in ("t_dly_e_s", "t_dly_o_s"):        # 20 ps a code, 0 at code 0
+        if name in kw:
+            kw[name] = [20e-12 * k for k in range(N_DLY)]
     p = ModelParams(**kw)
     p.check()
     return p
@@ -60,6 +73,7 @@ class StandinLink:
     """Stand-in with the interface of gapcap.model.LinkModel (see the module docstring)."""
 
     odd_first = 0      # 1: the odd slicer decides the earlier bit of each pair
+    phase_window = (3, 14)   # delay codes that sample inside the eye (inclusive)
 
     def __init__(self, params: ModelParams, route: str, seed: int = 1,
                  offset_mv: tuple[float, float] = (0.0, 0.0), dead: bool = False,
@@ -78,6 +92,7 @@ class StandinLink:
         self.prev_s = -1.0
         self.cs, self.gm, self.idle = 8, 4, 1
         self.rl, self.trim_e, self.trim_o = 4, 0, 0
+        self.dly = DLY_RESET
 
     def cursors_mv(self, cs: int, gm: int) -> tuple[float, float]:
         """Main cursor and first post-cursor (mV) at these driver codes."""
@@ -87,11 +102,15 @@ class StandinLink:
     def set_tx_codes(self, cs: int, gm: int, idle: int) -> None:
         self.cs, self.gm, self.idle = int(cs), int(gm), int(idle)
 
-    def set_rx_codes(self, rl: int, trim_e: int, trim_o: int) -> None:
-        for name, v in (("trim_e", trim_e), ("trim_o", trim_o)):
-            if not 0 <= int(v) < N_TRIM:
-                raise ValueError(f"{name} = {v} is not a 6-bit trim code")
-        self.rl, self.trim_e, self.trim_o = int(rl), int(trim_e), int(trim_o)
+    def set_rx_codes(self, rl: int, trim_e: int, trim_o: int, dly: int = DLY_RESET) -> None:
+        for name, v, n in (("trim_e", trim_e, N_TRIM), ("trim_o", trim_o, N_TRIM), ("dly", dly, N_DLY)):
+            if not 0 <= int(v) < n:
+                raise ValueError(f"{name} = {v} is not a code 0..{n - 1}")
+        self.rl, self.trim_e, self.trim_o, self.dly = int(rl), int(trim_e), int(trim_o), int(dly)
+
+    def in_eye(self) -> bool:
+        lo, hi = self.phase_window
+        return lo <= self.dly <= hi
 
     def run(self, tx_bits: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
         tx_bits = np.asarray(tx_bits, dtype=np.uint8)
@@ -102,6 +121,7 @@ class StandinLink:
         th = (self.offset_mv[0] + table[self.trim_e], self.offset_mv[1] + table[self.trim_o])
         a_mv, h1_mv = self.cursors_mv(self.cs, self.gm)
         noise = self.rng.normal(0.0, self.noise_mv, 8)
+        flips = self.rng.integers(0, 2, 8)           # drawn every word: the noise stays seeded alike
         q = np.zeros(8, dtype=np.uint8)
         for i in range(8):
             self.line.append(int(tx_bits[i]))
@@ -109,6 +129,8 @@ class StandinLink:
             v = 0.0 if quiet else a_mv * s - h1_mv * self.prev_s
             self.prev_s = s
             q[i] = 1 if v + noise[i] > th[(i + self.odd_first) % 2] else 0
+            if not quiet and not self.in_eye():
+                q[i] = flips[i]                      # sampled on a crossing
         if self.odd_first:
             return q[1::2].copy(), q[0::2].copy()
         return q[0::2].copy(), q[1::2].copy()
@@ -133,3 +155,79 @@ class SwappedLink(StandinLink):
     (stream o0 e0 o1 e1 ..): the alignment must find the second interleave order (slip 16..31)."""
 
     odd_first = 1
+
+
+def window_link(lo: int | None, hi: int | None = None) -> type:
+    """A StandinLink class whose error-free delay codes are lo..hi (None: none)."""
+    class _W(StandinLink):
+        phase_window = (lo, hi) if lo is not None else (N_DLY, -1)
+    _W.__name__ = f"Window_{lo}_{hi}"
+    return _W
+
+
+# the known answers of the phase tests (tests/test_logic.py): error-free delay codes lo..hi
+Window2to9 = window_link(2, 9)      # centre 5 (2 + 7 // 2: rounded down)
+Window0to4 = window_link(0, 4)      # low end: 2; ALIGN's code 8 is outside, its second code 0 locks
+Window11to15 = window_link(11, 15)  # high end: 13; ALIGN locks at its third code, 12
+WindowNone = window_link(None)      # no code error-free
+
+
+class TwoRunsLink(StandinLink):
+    """Two error-free runs of delay codes: runs[0] and runs[1] (inclusive pairs); a code in either
+    is error-free. Subclasses set runs."""
+
+    runs = ((1, 3), (7, 12))
+
+    def in_eye(self) -> bool:
+        return any(lo <= self.dly <= hi for lo, hi in self.runs)
+
+
+class RunsShortFirst(TwoRunsLink):
+    """codes 1..3 (3) then 7..12 (6): the longer second run wins, centre 9."""
+    runs = ((1, 3), (7, 12))
+
+
+class RunsLongFirst(TwoRunsLink):
+    """codes 2..8 (7) then 11..13 (3): the longer first run wins, centre 5."""
+    runs = ((2, 8), (11, 13))
+
+
+class RunsTie(TwoRunsLink):
+    """codes 1..4 and 9..12 (4 each): the first run wins the tie, centre 2; ALIGN's codes 8 and 0
+    are outside both, its third code 12 locks."""
+    runs = ((1, 4), (9, 12))
+
+
+class NoisyLink(StandinLink):
+    """Every delay code in the eye, but one decision in 64 flipped (its own seeded generator):
+    8 clean words for lock come often enough (about 1 trial in 8), a phase trial's 32 words
+    (512 decisions, about 8 flips expected) almost never: the scan finds no error-free code."""
+
+    phase_window = (0, 15)
+    p_flip = 1.0 / 64.0
+
+    def run(self, tx_bits):
+        even, odd = super().run(tx_bits)
+        if not hasattr(self, "_flip_rng"):
+            self._flip_rng = np.random.default_rng(12345)
+        if not (self.dead or self.idle):
+            fe = self._flip_rng.random(4) < self.p_flip
+            fo = self._flip_rng.random(4) < self.p_flip
+            even = even ^ fe.astype(np.uint8)
+            odd = odd ^ fo.astype(np.uint8)
+        return even, odd
+
+
+class LateErrorsLink(NoisyLink):
+    """StandinLink that is clean until its 22,000th call of run() (11,000 clk125 cycles, after
+    the long route's training on the stand-in, about 10,600 cycles), then flips one decision in
+    64: the run after training must count errors."""
+
+    phase_window = StandinLink.phase_window
+    late_calls = 22_000
+
+    def run(self, tx_bits):
+        self._calls = getattr(self, "_calls", 0) + 1
+        if self._calls < self.late_calls:
+            return StandinLink.run(self, tx_bits)
+        return NoisyLink.run(self, tx_bits)

@@ -11,8 +11,8 @@ module tb_reset;
   logic        reg_we = 1'b0;
   logic [5:0]  reg_addr = 6'h01;
   logic [15:0] reg_wdata = '0;
-  wire  [3:0]  cs, dly;
-  wire  [2:0]  gm, rl, step;
+  wire  [3:0]  cs, dly, step;
+  wire  [2:0]  gm, rl;
   wire         idle, done, fail;
   wire  [5:0]  trim_e, trim_o, score_n;
   wire  [7:0]  tx_d;
@@ -36,7 +36,7 @@ module tb_reset;
   end
 
   // every output bit in one vector, in port order
-  localparam int NOut = 69;   // output bits of gapcap_ctrl
+  localparam int NOut = 70;   // output bits of gapcap_ctrl
   wire [NOut-1:0] outs = {cs, gm, idle, rl, trim_e, trim_o, dly, tx_d, reg_rdata, done, fail, step,
                       score, score_n};
   logic [NOut-1:0] bad = '0;
@@ -50,7 +50,7 @@ module tb_reset;
     rst_n = 1'b1;
     for (cyc = 0; cyc < 200; cyc++) begin
       @(negedge clk125);
-      reg_addr = 6'(cyc % 26);
+      reg_addr = 6'(cyc % 30);    // every address 0x00..0x1C and one unused
       for (i = 0; i < NOut; i++) if (outs[i] === 1'bx || outs[i] === 1'bz) bad[i] = 1'b1;
     end
     n_bad = 0;

@@ -1,0 +1,141 @@
+* model_clkdly -- clkbuf's delay code for the link model: the extra delay of ck rising and of ck_b rising at each of the 16 codes against code 0
+* Run: `python -m gapcap.blocks --corner typical --out build/blocks/typical` (gapcap.blocks.clock puts signoff's
+*   header and netlist, or the design-time ones, and the pad model ahead of this body, right after model_clk,
+*   whose figures set the source below; the .param values here are placeholders that it rewrites).
+* Path (all cells as netlisted): a differential clock source at the rx bumps (per side v_cm -/+ v_sw, 1 GHz, 50 %,
+*   linear edges of t_edge 0-100 %, behind r_src each side) -> rx pads -> rxterm (rl_code) and clkrx -> clkbuf
+*   (delay code dly0..dly3 from bench sources) -> ck, ck_b with the lane's loads as in benches/model_clk.sp: the
+*   two slicers' clk pins (real slicers, inputs held at the line's level 20 mV apart, trims at mid code, outputs
+*   into 2 fF each), div4 (real, reset for the first 0.5 ns) with 10 fF on each output, and the two
+*   deserialisers' clock pins as their measured 2.2 fF each.
+* Source: the line as model_clk measures it at the rx pads with the clock running: v_cm = its common mode
+*   (v_cm_clk_mv), v_sw = a quarter of its differential peak-to-peak (vl_pp_mv), t_edge = vl_pp / its
+*   differential slope at the 0-V crossings (sr_l_v_per_ns), so that the ramp crosses with the line's slope at
+*   the source; r_src = 50 ohm (as model_clk's clock source) lags it a little at the pads (the slope there is
+*   printed). The line itself is not simulated here: the delay code acts after clkrx, whose output edge is what
+*   clkbuf sees. Until the first edge a step in series holds both sides at v_cm, so the operating point has
+*   clkrx's coupling caps charged to the running clock's mean (clkrx is AC-coupled and self-biased, its bias
+*   loop slow: 17 ns open loop) and the first cycles are close to the running state.
+* Method: one transient of 63 ns (steps of 20 ps at most): a lead-in of 12 ns at code 0 (what is left of the
+*   start-up: a first design-time run at typical without it read ck 14.5 ps late and ck_b 9.5 ps early in its
+*   first 3 ns, within 0.35 ps of the running state after 12 ns; `python -m gapcap.blocks --corner typical
+*   --own-only`, schematic), then 17 windows of 3 ns: window w holds code w (w = 16: code 0 again), the code switching
+*   at 12 + 3 w + 0.1 ns. In each window, the line's first rising differential 0-V crossing at the rx pads' core
+*   side (v(crx_p) - v(crx_n)) after 12 + 3 w + 1.2 ns (a whole clock cycle after the switch) and the falling one
+*   after it; ck rising (vdd/2) after the rising crossing, ck_b rising after the falling one, each searched
+*   from 150 ps after its crossing (no path is that fast), so a delay reads in 150 .. 1150 ps: at slow, code 15
+*   takes about a clock period (1002.6 ps, design-time, schematic), where "the first edge after the crossing"
+*   could be the previous crossing's edge or its own. (A design-time
+*   variant of this deck with 4-ns windows, read a cycle later, on a candidate of clkbuf's delay trim of 20-24 ps
+*   a code, typical, gave the same tables within 0.25 ps: one cycle is enough for a code to settle there.) Code 0
+*   is read again at the end: what is left of the start-up, and any drift, shows as the difference (printed;
+*   gapcap.blocks.clock records it). One run in place of 16 short ones: a transient run again after an alter of
+*   the code's sources crashed ngspice 45 on the stand-in cells' ideal lines, and a reset a code set the kit's
+*   models up again (about 11 s each).
+* Printed:
+*   t_ck_ps_K      line rising crossing -> ck rising at the slicers' pins, code K = 0..15
+*   t_ckb_ps_K     line falling crossing -> ck_b rising, the same
+*   t_ck_ps_0_end, t_ckb_ps_0_end  the same at code 0 in the last window
+*   sr_crx_v_per_ns  the differential slope at the pads' core side at the first crossings, against model_clk's
+*   gapcap.blocks.clock gives t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0 and t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0.
+* Pass rule: none here (the link model's parameters; gapcap.blocks checks them: every code present, delays
+*   positive; a table that is not monotonic is recorded, not refused).
+.param rl_code=4 v_cm=1.1 v_sw=0.06 t_edge=100p r_src=50
+.param v_hold={0.611*vdd}
+.csparam vdd_c={vdd}
+* --- supplies: the lane's groups
+vsup_ck vdd_ck 0 {vdd}
+vsup_cb vdd_cb 0 {vdd}
+vsup_rx vdd_rx 0 {vdd}
+vsup_pad vdd_pad 0 {vdd}
+* --- static codes
+vrl0 rl0 0 dc {vdd*(floor(rl_code/1)-2*floor(rl_code/2))}
+vrl1 rl1 0 dc {vdd*(floor(rl_code/2)-2*floor(rl_code/4))}
+vrl2 rl2 0 dc {vdd*(floor(rl_code/4)-2*floor(rl_code/8))}
+vlo lo 0 dc 0
+* --- the delay code (dly0 = LSB): 0 during the lead-in, code w in window w (12 + 3 w ns on), 0 again from
+*     60.1 ns, 30 ps edges
+vdly0 dly0 0 pwl(0 0 15.10n 0 15.13n {vdd} 18.10n {vdd} 18.13n 0 21.10n 0
++ 21.13n {vdd} 24.10n {vdd} 24.13n 0 27.10n 0 27.13n {vdd} 30.10n {vdd}
++ 30.13n 0 33.10n 0 33.13n {vdd} 36.10n {vdd} 36.13n 0 39.10n 0
++ 39.13n {vdd} 42.10n {vdd} 42.13n 0 45.10n 0 45.13n {vdd} 48.10n {vdd}
++ 48.13n 0 51.10n 0 51.13n {vdd} 54.10n {vdd} 54.13n 0 57.10n 0
++ 57.13n {vdd} 60.10n {vdd} 60.13n 0)
+vdly1 dly1 0 pwl(0 0 18.10n 0 18.13n {vdd} 24.10n {vdd} 24.13n 0 30.10n 0
++ 30.13n {vdd} 36.10n {vdd} 36.13n 0 42.10n 0 42.13n {vdd} 48.10n {vdd}
++ 48.13n 0 54.10n 0 54.13n {vdd} 60.10n {vdd} 60.13n 0)
+vdly2 dly2 0 pwl(0 0 24.10n 0 24.13n {vdd} 36.10n {vdd} 36.13n 0 48.10n 0
++ 48.13n {vdd} 60.10n {vdd} 60.13n 0)
+vdly3 dly3 0 pwl(0 0 36.10n 0 36.13n {vdd} 60.10n {vdd} 60.13n 0)
+* --- the clock at the rx bumps behind r_src: p rises (50 %) at 0.5 ns + k ns; in series with each side a step
+*     that holds it at v_cm until the first edge (see Source)
+vsp src_p st_p pulse({v_cm-v_sw} {v_cm+v_sw} {0.5n-t_edge/2} {t_edge} {t_edge} {0.5n-t_edge} 1n)
+vsn src_n st_n pulse({v_cm+v_sw} {v_cm-v_sw} {0.5n-t_edge/2} {t_edge} {t_edge} {0.5n-t_edge} 1n)
+vstp st_p 0 pwl(0 {v_sw} {0.5n-t_edge/2} {v_sw} {0.5n+t_edge/2} 0)
+vstn st_n 0 pwl(0 {-v_sw} {0.5n-t_edge/2} {-v_sw} {0.5n+t_edge/2} 0)
+rsp src_p cbump_rx_p {r_src}
+rsn src_n cbump_rx_n {r_src}
+* --- receive: pads, rxterm, clkrx, clkbuf
+xpad_rp cbump_rx_p crx_p vdd_pad 0 pad
+xpad_rn cbump_rx_n crx_n vdd_pad 0 pad
+xrt crx_p crx_n rl0 rl1 rl2 vdd_ck 0 rxterm
+xcrx crx_p crx_n cko cko_b vdd_ck 0 clkrx
+xcb cko cko_b dly0 dly1 dly2 dly3 ck ck_b vdd_cb 0 clkbuf
+* --- clock loads: two slicers (inputs held 20 mV apart at the line's level), div4, deserialiser clock pins
+vsl_p sl_p 0 dc {v_hold + 0.01}
+vsl_n sl_n 0 dc {v_hold - 0.01}
+xsl_e sl_p sl_n ck lo lo lo lo lo lo qe qe_b vdd_rx 0 slicer
+xsl_o sl_p sl_n ck_b lo lo lo lo lo lo qo qo_b vdd_rx 0 slicer
+cq_e qe 0 2f
+cq_eb qe_b 0 2f
+cq_o qo 0 2f
+cq_ob qo_b 0 2f
+cdes_e ck 0 2.2f
+cdes_o ck_b 0 2.2f
+vrst rst_src 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0)
+rrst rst_src rst 1k
+xdiv ck ck_b rst ck250 ck250_b vdd_ck 0 div4
+cl250 ck250 0 10f
+cl250b ck250_b 0 10f
+.options reltol=5e-3 abstol=1e-12 vntol=1e-6 method=trap
+
+.control
+set num_threads=1                                  $ one thread a run
+save v(crx_p) v(crx_n) v(ck) v(ck_b)
+tran 2p 63n 0 20p
+let vh = $&vdd_c/2
+let vl = v(crx_p) - v(crx_n)
+foreach w 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  $ ---- window w: code w (16: code 0 again); the line's crossings near 12 + 3 w + 1.5 ns (rising), + 2 ns (falling)
+  let t0 = 12n + 3n*$w + 1.2n
+  meas tran tl_r when vl=0 rise=1 td=$&t0
+  meas tran tl_f when vl=0 fall=1 td=$&tl_r
+  $ the edges searched from 150 ps after the crossings (t_skip): a delay is read in 150 .. 1150 ps, with no
+  $ reading near a whole clock period, where the edge a crossing launched and the previous one's meet
+  let tc0 = tl_r + 150p
+  let tb0 = tl_f + 150p
+  meas tran tc_r when v(ck)=$&vh rise=1 td=$&tc0
+  meas tran tb_r when v(ck_b)=$&vh rise=1 td=$&tb0
+  let t_ck = (tc_r - tl_r)*1e12
+  let t_ckb = (tb_r - tl_f)*1e12
+  if $w < 16
+    echo "t_ck_ps_$w = $&t_ck"
+    echo "t_ckb_ps_$w = $&t_ckb"
+  else
+    echo "t_ck_ps_0_end = $&t_ck"
+    echo "t_ckb_ps_0_end = $&t_ckb"
+  end
+  $ no figure of the next window may read this one's if a measurement fails
+  unlet tl_r tl_f tc0 tb0 tc_r tb_r t_ck t_ckb
+end
+let dvl = deriv(vl)
+meas tran tl_r when vl=0 rise=1 td=13.2n
+meas tran tl_f when vl=0 fall=1 td=13.2n
+meas tran srx_r find dvl at=$&tl_r
+meas tran srx_f find dvl at=$&tl_f
+let sr_crx_v_per_ns = (abs(srx_r) + abs(srx_f))/2*1e-9
+echo "sr_crx_v_per_ns = $&sr_crx_v_per_ns"
+rusage time
+echo "model_clkdly_done = 1"
+.endc
+.end

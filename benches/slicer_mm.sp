@@ -1,0 +1,376 @@
+slicer_mm -- one slicer with its trim DAC, one mismatch sample a run: the logic's offset calibration, then the offset -- signoff sim signoff/gapcap.toml slicer_mm --corner typical --samples 3
+*
+* What is measured: the input-referred offset of one slicer (the in_p - in_n at which its
+*   decisions turn) with the kit's mismatch of this run's sample, before trim (trim code 000000,
+*   the mid code) and after the offset calibration that the logic runs, at the data's common mode.
+* Device under test: xdut, one slicer cell (StrongARM, output latch, its trim DAC inside).
+* Clock: 1 GHz behind 50 ohm, 58 ps ramps (0-100 %; about 35 ps 20-80 %, as clkbuf's output
+*   stage gives at the slicer pin; the same clock as benches/model_slicer_trim.sp); rising 50 %
+*   points of the source at 0.5, 1.5, 2.5 ... ns.
+* Load: q drives the next stage's input inverter (deser1to4's d inverter, Wn 0.42 / Wp 0.84 um) on
+*   its own supply; q_b drives a dummy of that inverter, each output 2 fF of wire, as in the
+*   receive half of the lane.
+* Common modes (stated, from the receiver load's and the driver's own operating points; not
+*   simulated in this deck, see below):
+*   idle  cm_idle = 0.622 vdd: the receiver load's DC level (rxterm, a resistor ratio R_dn/(R_up +
+*         R_dn) of one poly, so it follows the corner through vdd). The operating point of an
+*         rxterm on the long route's code rl = 4, nothing else on the line (design-time run,
+*         schematic, no mismatch) gave 1.11905 / 1.06280 / 1.17563 V = 0.6217 / 0.6215 / 0.6220
+*         vdd at typical / slow / fast: this line is within 0.5 mV of it at every corner.
+*   data  cm_data = (cm_idle + g vdd/2) / (1 + g), g = 0.092: the driver's Gm (a linear
+*         conductance G from a rail-level copy of the data, spice/capdrv.spice) against RL pulls
+*         each side towards the data's mean, vdd/2 at a transition density of 1/2. g is the G*RL
+*         that the operating point of an rxterm with a capdrv on the long route's preset (cs 12,
+*         gm 6, idle 0, static data in_p = vdd, in_n = 0) gave at typical: 1.10066 V, 18.4 mV
+*         under the idle level (the same run: slow 1.04387 V, 18.9 mV under; fast 1.15970 V,
+*         15.9 mV under; this line gives 1.1007 / 1.0453 / 1.1562 V, within 1.4 / 3.5 mV at slow /
+*         fast). The lane's own figure (the model's v_line_data, the clock line running) is
+*         1.103 V at typical.
+*   Why not the blocks themselves in this deck: the kit's poly resistor is a behavioural card
+*   (its resistance an expression of its voltages), which ngspice evaluates at every iteration;
+*   an rxterm for each level and a capdrv beside the slicer made the transient 5.2 times as
+*   slow (18.7 against 3.6 CPU s for 20 cycles, design-time, typical, ngspice in signoff's hsa
+*   mode), and ngspice's .if, which could leave them out after an operating point, fails on the
+*   kit's model files (it evaluates unused model cards whose parameters the kit leaves undefined).
+* Inputs, per side: a bench source at the selected common mode +- level/2 (plain sources: the two
+*   levels, a selector and the level, summed by B sources), 50 ohm, 1 pF to ground at the pin, as
+*   in benches/model_slicer_trim.sp: at the decision's time scale about the line's load on the
+*   pins, so the kickback is about as large as in the lane. Levels and codes change at the end of
+*   a cycle (0.96 ns after its start), 0.54 ns (10 time constants) before the next decision.
+*
+* Method (one transient, held at the end of every cycle by `stop`, levels and codes set by
+*   `alter`, then `resume`; every decision's q is read at the hold point, 460 ps after the clock
+*   source's 50 % point; a hold point more than 30 ps off gives hold_fail = 1 and no offsets):
+*   1. Offset calibration at the idle common mode, zero differential input, as the logic's
+*      sequencer (its step IDLE_CAL) runs it on each slicer. Trims are signed steps t = -31..+31
+*      (t > 0 moves the threshold up, fewer ones), set as sign-magnitude register codes (trim5 =
+*      sign, 1 = down; trim4..trim0 = |t|). A trial: the code is set, one decision is let pass
+*      (the logic's settle; x_p, x_n start it from the previous code's precharge), then NCAL
+*      decisions are counted. Range checks: at t = +31 nearly all ones (ones >= NCAL - NCAL/16)
+*      or at t = -31 nearly none (ones <= NCAL/16) means the offset is beyond the trim's reach:
+*      cal_fail = 1, no search, and no offset_mv line (the logic stops in FAIL; the run fails).
+*      Otherwise a 6-bit successive approximation on u = t + 32, MSB first from u = 0: trial at
+*      u | bit, keep the bit when the ones are at least half (ones >= NCAL/2: the threshold is
+*      still below zero); t = u - 32, clamped to >= -31.
+*      No noise source is in the deck: at a static input the decisions of a trial repeat (the
+*      latch's memory of up to a few mV can make a trial follow the trial before it); NCAL = 4.
+*   2. The offset at the data's common mode, at the mid code (raw) and at the calibrated code:
+*      two bisections a code, of the threshold after a 1 (thr1) and after a 0 (thr0), each over
+*      +-BRK (100 mV) in NBIS = 12 halvings (final bracket 0.049 mV; the threshold is its middle,
+*      within 0.025 mV). Each test decision at the bracket's middle follows a forced decision of
+*      the stated polarity 20 mV beyond the bracket (so, at the end, about 20 mV beyond the
+*      threshold); a forced decision that does not come out as forced means the threshold is
+*      outside the bracket: bis_fail = 1 and no offset lines. offset = (thr1 + thr0) / 2, the
+*      latch's memory taken out (as in the model's trim tables).
+* Figures: offset_mv = |offset at the calibrated code| (mV), raw_offset_mv = the offset at the mid
+*   code, signed (mV; its sigma over the samples is the row), trim_code (the register code,
+*   0..63), trim_step (t), cal_fail, bis_fail, hold_fail, cal_hi_ones, cal_lo_ones, cm_idle_v,
+*   cm_data_v, raw_thr1_mv, raw_thr0_mv, trim_thr1_mv, trim_thr0_mv, decisions (cycles
+*   simulated), mm_done = 1 last, all echoed after the last resume (ngspice's messages while it
+*   runs would break their lines).
+* Cost: 138 decisions, 9.0 CPU s for one run's deck under signoff's start-up file (typical,
+*   sample 21, beside other work); 10.5-13.2 CPU s a run for `signoff sim ... --samples 30 -j 2`.
+*   Results over 30 samples a corner: "Slicer offset, trim table and offset calibration" (docs).
+* The pass rule is in the locked limits file.
+*
+* ---- the two common modes (see the header) ----
+.param cm_idle_ratio=0.622 g_rl_eff=0.092
+.param cmi_v={cm_idle_ratio*vdd}
+.param cmd_v={(cm_idle_ratio*vdd + g_rl_eff*vdd/2)/(1 + g_rl_eff)}
+
+* ---- supplies: vsup feeds the slicer alone, vsupl the load ----
+vsup vdd 0 {vdd}
+vsupl vddl 0 {vdd}
+
+* ---- clock: 1 GHz behind 50 ohm ----
+vclk clk_src 0 pulse(0 {vdd} 0.471n 58p 58p 442p 1n)
+rclk clk_src clk 50
+
+* ---- inputs: the selected common mode (sel = 1 idle, 0 data) +- level/2, 50 ohm, 1 pF ----
+vcmi cmi 0 {cmi_v}
+vcmd cmd 0 {cmd_v}
+vsel sel 0 dc 1
+vlvl lvl 0 dc 0
+bcm cm 0 v = v(sel)*v(cmi) + (1 - v(sel))*v(cmd)
+bsp src_p 0 v = v(cm) + v(lvl)/2
+bsn src_n 0 v = v(cm) - v(lvl)/2
+rsp src_p in_p 50
+csp in_p 0 1p
+rsn src_n in_n 50
+csn in_n 0 1p
+
+* ---- trim code (static CMOS levels, set by the control loop) ----
+vtr0 tr0 0 0
+vtr1 tr1 0 0
+vtr2 tr2 0 0
+vtr3 tr3 0 0
+vtr4 tr4 0 0
+vtr5 tr5 0 0
+
+* ---- device under test ----
+xdut in_p in_n clk tr0 tr1 tr2 tr3 tr4 tr5 q q_b vdd 0 slicer
+
+* ---- load: the deserialiser's input inverter on q, a dummy of it on q_b, 2 fF of wire on each
+*      (as spice/lane_rx.spice loads both outputs) ----
+xmlq_n lq q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlq_p lq q vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlqb_n lqb q_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlqb_p lqb q_b vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cwq q 0 2f
+cwqb q_b 0 2f
+
+* bypass: the trim DAC's static decode is not re-evaluated while its nodes stand still
+.option bypass=1
+
+.control
+set num_threads=1
+$ ---- constants ----
+let vddv = @vsup[dc]
+let ncal = 4
+let brk = 0.1
+let nbis = 12
+let frc = 20e-3
+let maxcyc = 400
+$ ---- state ----
+$ ph: 0 calibration, 1 offset bisections, 2 done
+$ calibration: ti = trial (0 range +31, 1 range -31, 2..7 SAR bits 5..0), tc = decision within
+$ the trial (0 settle, 1..ncal counted), ones, u (SAR result), tt (the trial's signed step)
+$ bisections: ri (0 mid code, 1 calibrated code), pl (polarity: 1 after a 1, 0 after a 0),
+$ bs (halving), sb (0 forced, 1 test), stl (1: a settle decision after a code change)
+let ph = 0
+let ti = 0
+let tc = 0
+let ones = 0
+let u = 0
+let tt = 31
+let ri = 0
+let pl = 1
+let bs = 0
+let sb = 0
+let stl = 0
+let blo = -brk
+let bhi = brk
+let thr = vector(4)*0
+let calfail = 0
+let bisfail = 0
+let hiones = -1
+let loones = -1
+let tcal = 0
+let bv = 32
+let n = 0
+let go = 1
+let tfail = 0
+$ first trial: t = +31, code 011111
+alter vtr0 dc = vddv
+alter vtr1 dc = vddv
+alter vtr2 dc = vddv
+alter vtr3 dc = vddv
+alter vtr4 dc = vddv
+alter vtr5 dc = 0
+alter vsel dc = 1
+alter vlvl dc = 0
+save q
+while go > 0
+  $ ---- simulate cycle n (decision at n + 0.5 ns), hold just before clk falls ----
+  let tstop = n*1n + 0.96n
+  set tss = "$&tstop"
+  stop when time > $tss
+  if n eq 0
+    tran 5p 1000n 0 20p
+  else
+    resume
+  end
+  delete all
+  $ q at the hold point (0.96 ns into the cycle, 460 ps after the clock source's 50 % point;
+  $ q holds the decision until the next one)
+  let nq = length(v(q)) - 1
+  let qnow = v(q)[nq]
+  let tnow = time[nq]
+  if abs(tnow - tstop) gt 30p
+    let tfail = 1
+    let go = 0
+  end
+  let qd = 0
+  if qnow gt vddv/2
+    let qd = 1
+  end
+  let n = n + 1
+  let newcode = 0
+  $ ================= calibration =================
+  if ph eq 0
+    if tc gt 0
+      let ones = ones + qd
+    end
+    let tc = tc + 1
+    if tc gt ncal
+      $ ---- a trial is complete ----
+      let tc = 0
+      if ti eq 0
+        let hiones = ones
+        if ones ge ncal - ncal/16
+          let calfail = 1
+        end
+        let tt = -31
+      end
+      if ti eq 1
+        let loones = ones
+        if ones le ncal/16
+          let calfail = 1
+        end
+        let tt = 0
+        if calfail eq 1
+          let go = 0
+        end
+      end
+      if ti ge 2
+        $ SAR: this trial was at u | bv; keep bv when ones >= half, then the next bit
+        if ones ge ncal/2
+          let u = u + bv
+        end
+        let bv = bv/2
+        if bv ge 1
+          let tt = u + bv - 32
+        else
+          let tcal = u - 32
+          if tcal lt -31
+            let tcal = -31
+          end
+          $ to the offset reads at the data's common mode, mid code first
+          let ph = 1
+          let tt = 0
+          let ri = 0
+          let pl = 1
+          let bs = 0
+          let sb = 0
+          let stl = 1
+          let blo = -brk
+          let bhi = brk
+          alter vsel dc = 0
+        end
+      end
+      let ti = ti + 1
+      let ones = 0
+      let newcode = 1
+    end
+  else
+    $ ================= offset bisections =================
+    if stl eq 1
+      let stl = 0
+    else
+      if sb eq 0
+        $ the forced decision must come out as forced
+        if qd ne pl
+          let bisfail = 1
+          let go = 0
+        end
+        let sb = 1
+      else
+        let mid = (blo + bhi)/2
+        if qd eq 1
+          let bhi = mid
+        else
+          let blo = mid
+        end
+        let sb = 0
+        let bs = bs + 1
+        if bs ge nbis
+          let thr[2*ri + 1 - pl] = (blo + bhi)/2
+          let bs = 0
+          let blo = -brk
+          let bhi = brk
+          if pl eq 1
+            let pl = 0
+          else
+            let pl = 1
+            let ri = ri + 1
+            if ri eq 2
+              let go = 0
+            else
+              let tt = tcal
+              let newcode = 1
+              let stl = 1
+            end
+          end
+        end
+      end
+    end
+  end
+  if n gt maxcyc
+    let go = 0
+    let bisfail = 1
+  end
+  $ ---- the next cycle's code ----
+  if newcode eq 1 and go > 0
+    let mg = abs(tt)
+    let sg = 0
+    if tt lt 0
+      let sg = 1
+    end
+    let b0 = (mg - 2*floor(mg/2))*vddv
+    let b1 = (floor(mg/2) - 2*floor(mg/4))*vddv
+    let b2 = (floor(mg/4) - 2*floor(mg/8))*vddv
+    let b3 = (floor(mg/8) - 2*floor(mg/16))*vddv
+    let b4 = (floor(mg/16) - 2*floor(mg/32))*vddv
+    let b5 = sg*vddv
+    alter vtr0 dc = b0
+    alter vtr1 dc = b1
+    alter vtr2 dc = b2
+    alter vtr3 dc = b3
+    alter vtr4 dc = b4
+    alter vtr5 dc = b5
+  end
+  $ ---- the next cycle's level ----
+  if go > 0
+    let lv = 0
+    if ph eq 1
+      if stl eq 1
+        let lv = frc*(2*pl - 1)
+      else
+        if sb eq 0
+          if pl eq 1
+            let lv = bhi + frc
+          else
+            let lv = blo - frc
+          end
+        else
+          let lv = (blo + bhi)/2
+        end
+      end
+    end
+    alter vlvl dc = lv
+  end
+end
+$ ---- the figures, all at the end ----
+let cmi = @vcmi[dc]
+let cmd = @vcmd[dc]
+echo "cm_idle_v = $&cmi"
+echo "cm_data_v = $&cmd"
+echo "cal_hi_ones = $&hiones"
+echo "cal_lo_ones = $&loones"
+echo "cal_fail = $&calfail"
+echo "bis_fail = $&bisfail"
+echo "decisions = $&n"
+echo "hold_fail = $&tfail"
+if calfail eq 0 and bisfail eq 0 and tfail eq 0
+  let tcode = abs(tcal)
+  if tcal lt 0
+    let tcode = tcode + 32
+  end
+  let r1 = thr[0]*1000
+  let r0 = thr[1]*1000
+  let c1 = thr[2]*1000
+  let c0 = thr[3]*1000
+  let rawm = (r1 + r0)/2
+  let offm = abs((c1 + c0)/2)
+  echo "raw_thr1_mv = $&r1"
+  echo "raw_thr0_mv = $&r0"
+  echo "trim_thr1_mv = $&c1"
+  echo "trim_thr0_mv = $&c0"
+  echo "trim_step = $&tcal"
+  echo "trim_code = $&tcode"
+  echo "raw_offset_mv = $&rawm"
+  echo "offset_mv = $&offm"
+end
+echo "mm_done = 1"
+.endc
+.end

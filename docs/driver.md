@@ -7,7 +7,9 @@ and RL): a series capacitor Cs from the predriver to the line injects a charge o
 transition, and a small transconductance Gm with the large receiver load RL holds the DC level.
 With Cs/Gm = RL x Cwire the response is flat: the level after a long run of equal bits equals the
 level right after the edge. All figures below are from the schematic (transistor-level ngspice
-runs of the benches named), typical corner unless a corner is named.
+runs of the benches named), typical corner unless a corner is named. Each results table names
+its run; the unit and code tables (and G x RL) are from a DC deck of the blocks run when the
+driver was designed, which the project does not keep: they were not rerun since.
 
 ## Blocks and topology
 
@@ -127,6 +129,16 @@ is ~6% lower on the long route, from its coupling capacitance).
 The same codes drive the forwarded-clock pair (a 1 GHz clock has no long runs; the Gm only sets
 its DC level).
 
+The forwarded clock is launched in quadrature: its predriver takes the bench's ck_q (ck1g delayed
+250 ps, 0.5 UI, spice/clk_tx.spice), so its edges leave the transmitter half a UI after the data's.
+That does not make it land mid-eye at the slicers: the receive clock path (rxterm, clkrx, clkbuf)
+adds a delay that the data path does not have. Before clkbuf had a delay code, the first lane's
+sampling instant lay 0.80 / 0.92 / 0.69 UI after the data crossing at typical / slow / fast (read on
+the first lane's own waveforms: lane bench, schematic, trained codes, the clock's crossing at each
+slicer's clk pin plus the slicer's sampling offset from its block bench, against the slicer-input
+data crossings). clkbuf's delay code (dly0..dly3) now compensates the path's delay, and the training
+centres it.
+
 ## Results
 
 ### Flat response with the route as a lumped capacitor (benches/capdrv_tb.sp)
@@ -145,6 +157,10 @@ towards dc with tau = RL x Cwire).
 | slow | short | 174.0 | 187.6 | 201.2 | 188.9 | 174.3 | 93% |
 | fast | long | 164.1 | 144.2 | 124.3 | 144.2 | 163.6 | 114% |
 | fast | short | 178.1 | 160.9 | 143.7 | 167.8 | 178.0 | 111% |
+
+Run: `python -m gapcap.runbench benches/capdrv_tb.sp --corner C` at typical, slow and fast,
+schematic, in this work tree: every figure of the table and of the idle paragraph below as
+printed, to the digits shown.
 
 At typical the response is flat within 2%. At slow the MIM is 18% up while G x RL stays, so the
 edge's level is 10% above the DC level (a mild pre-emphasis peak that decays over ~30 ns); at fast
@@ -165,17 +181,25 @@ source with 30 ps edges. Differential at the rxterm node.
 |---|---|---|---|---|---|---|---|---|---|---|
 | typical | long | 157.2 | 167.6 | 211.7 | 309.0 | 152.0 | >= 495 | 250 | 1100 |
 | typical | short | 175.0 | 173.7 | 178.0 | 339.2 | 168.1 | >= 495 | 219 | 1099 |
-| slow | long | 161.5 | 164.9 | 183.2 | 329.4 | 158.8 | >= 495 | 317 | 1044 |
-| slow | short | 176.0 | 181.3 | 187.6 | 353.4 | 174.2 | >= 495 | 297 | 1041 |
-| fast | long | 148.1 | 162.6 | 279.8 | 256.8 | 121.5 | >= 495 | 205 | 1159 |
-| fast | short | 171.5 | 161.0 | 172.5 | 300.1 | 147.5 | >= 490 | 162 | 1159 |
+| slow | long | 161.7 | 165.1 | 184.1 | 330.0 | 158.8 | >= 495 | 316 | 1044 |
+| slow | short | 176.4 | 182.2 | 189.5 | 354.4 | 174.3 | >= 495 | 297 | 1041 |
+| fast | long | 147.7 | 161.3 | 279.3 | 254.9 | 120.4 | >= 495 | 205 | 1159 |
+| fast | short | 170.9 | 159.1 | 171.5 | 294.4 | 144.3 | >= 495 | 163 | 1158 |
+
+Run: `python -m gapcap.runbench benches/driver_line_tb.sp --corner C` at typical, slow and fast,
+schematic, with the driver blocks, pads and channel as they are now (typical gave the earlier
+table's figures to the last digit; slow and fast moved by up to 6 mV: the rows above are these
+runs).
 
 - The level after 32 equal bits is 148-176 mV at every corner (the specification's limit is
-  50 mV at slow and fast); the eye is 257-353 mV high.
+  50 mV at slow and fast); the eye is 255-354 mV high.
 - The long route's "peak" is ringing, not pre-emphasis: the 8 mm route is an LC line (48.7 ohm)
   between a capacitive source and a 16-kOhm load, and rings at ~3 GHz for about one UI after
-  each edge (largest at fast, where the edges are fastest). The slicer
-  samples mid-bit, where it has decayed: the first-bit sample is 7-10% above the 32-bit level.
+  each edge (largest at fast, where the edges are fastest). At this bench's best phase (250 to
+  310 ps after the receiver's crossing, about mid-bit) it has decayed: the first-bit sample is
+  2-9% above the 32-bit level on the long route. Where the slicers sample in the lane is not
+  this bench's best phase but the forwarded clock's instant, which clkbuf's trained delay code
+  sets (see the route code sets above).
 - Eye width is printed as the phases (5 ps steps, up to 495 ps after the crossing) at which every
   bit is on its side of zero: the eye is open for all but < 10 ps of the UI (no jitter sources in
   this bench).
@@ -191,8 +215,10 @@ source with 30 ps edges. Differential at the rxterm node.
 | fast | long | 699 fJ | 1.20 pJ | 125 uW |
 | fast | short | 445 fJ | 0.76 pJ | 94 uW |
 
-At random data (transition density 0.5): 0.60 pJ/bit long, 0.37 pJ/bit short (typical).
-Breakdown per transition at typical on the long codes (benches/capdrv_tb.sp): Cs charge
+Run: the same driver_line_tb runs as the table above (energy_fj, etrans_fj, prx_uw; each row
+as printed, to the digits shown). At random data (transition density 0.5): 0.60 pJ/bit long,
+0.37 pJ/bit short (typical).
+Breakdown per transition at typical on the long codes (the capdrv_tb run above): Cs charge
 C_ser x vdd^2 = (194 x 1860/2054 fF) x 3.24 V^2 = 0.57 pJ; capdrv's segment gates and Gm ~0.33 pJ
 (capdrv total 0.90 pJ); predrv 0.29 pJ. The Gm's DC current is 4.0 uA for the pair (7 uW) on the
 long codes, 3.3 uA on the short. rxterm's static power is 48 fJ/bit (long) at 2 Gb/s.
@@ -205,16 +231,22 @@ long codes, 3.3 uA on the short. rxterm's static power is 48 fJ/bit (long) at 2 
 | slow | 109.7 / 109.8 ps | 0.1 ps | 8.0 ps | 8.8 fF |
 | fast | 70.3 / 70.2 ps | 0.1 ps | 7.3 ps | 8.8 fF |
 
+Run: `python -m gapcap.runbench benches/driver_predrv_tb.sp --corner C` at typical, slow and
+fast, schematic, in this work tree (the figures as printed, to the digits shown).
+
 ### rxterm
 
 DC level 1.119 V with the driver idle (0.622 vdd: 1.063 V slow, 1.176 V fast); 1.100 V with the
-Gm on (typical). Static current 53 uA (r = 4) / 40 uA (r = 3) for the pair at typical.
+Gm on (typical). Static current 53 uA (r = 4) / 40 uA (r = 3) for the pair at typical. (Runs:
+the levels are the capdrv_tb runs above; the currents are the DC deck's, and the driver_line_tb
+runs' rxterm power, 97.0 / 72.8 uW at typical, gives 53.9 / 40.4 uA at 1.8 V.)
 
 ## What was run, what was not
 
-- Run: the three benches above at typical, slow and fast, and a DC deck of the blocks for the
-  unit values. Not run: mismatch, the lane deck, an active aggressor on the neighbouring pair
-  (the neighbour is quiet in benches/driver_line_tb.sp).
+- Run: the three benches above at typical, slow and fast (the runs named under each table), and
+  a DC deck of the blocks for the unit values (at design time; not kept). Not run: mismatch, the
+  lane deck, an active aggressor on the neighbouring pair (the neighbour is quiet in
+  benches/driver_line_tb.sp).
 - The lane's cid figure (the `cid` deck) is not this bench; this bench prints the same quantity
   on both routes (cid_mv_long, cid_mv_short) with the pattern described in its header.
 - Known limits: disabled Cs units load the line (-15% swing on the short route); the long route

@@ -72,7 +72,11 @@ step and the rest crowd around the bench's source edges (ck1g and its quadrature
 aggressor's PRBS9 100 ps after ck1g): after every source breakpoint ngspice restarts at a tenth
 of the previous step and first order. Device evaluation (the load time) is 70 to 75 % of the
 transient, and it is what is left: about 9 ms a Newton iteration for the lane's 1362 kit
-transistors (1282 after the deserialiser change below).
+transistors (1282 after the deserialiser change below; 1450 with div4's reset synchroniser,
+clkbuf's delay trim, the receive half's next-stage loads and the deserialiser's word-clock
+sampling clock: the full typical run `python -m gapcap.lane --corner typical` then took 512 CPU s,
+1.78 a bit, 54925 Newton iterations, 12776 time points (33 rejected), 0 errors of 264, beside
+other ngspice runs; 5.8 ms a Newton iteration of device load).
 
 ## trtol (8-word runs, typical, after the deserialiser change, two runs side by side)
 

@@ -3,7 +3,7 @@
 The logic of one lane is synthesisable SystemVerilog in `rtl/`, one module a file, top
 `gapcap_ctrl`. It is lint-clean in Verilator 5.046 (`verilator --lint-only -Wall`), synthesises
 in Yosys (`read_slang rtl/*.sv --top gapcap_ctrl; synth`: no latch, `check` finds no problem;
-about 780 flip-flops and 4.6k generic cells before mapping) and runs in Icarus 13
+855 flip-flops and 5.1k generic cells before mapping, with the clock-phase step) and runs in Icarus 13
 (`iverilog -g2012`). It has not been through the stock OpenROAD flow yet (no SDC, no timing
 figures): that is the flow script's work.
 
@@ -15,16 +15,18 @@ figures): that is the flow script's work.
 | `cdc_fifo` | clk250rx -> clk125 | 8-word asynchronous FIFO, Gray pointers, two-flop synchronisers |
 | `prbs7_chk` | clk125 | self-synchronising checker, saturating error counter, lock flag |
 | `regs` | clk125 | register block (map below), combinational read |
-| `seq` | clk125 | bring-up sequencer with a time-out on every step |
+| `seq` | clk125 | bring-up sequencer with a time-out on every step; it trains clkbuf's delay code |
 | `rst_sync`, `sync2` | each domain | reset synchroniser (asynchronous assert, synchronous release); two-flop bus synchroniser |
 | `gapcap_ctrl` | all | the top: ports below |
 
 Ports of `gapcap_ctrl`: `clk125_i`, `rst_ni`, `clk250_i`, `clk250rx_i`; codes `cs_o[3:0]`,
 `gm_o[2:0]`, `idle_o` (the far transmitter's, over the sideband), `rl_o[2:0]`, `trim_e_o[5:0]`,
-`trim_o_o[5:0]`, `dly_o[3:0]` (this die's receiver); `tx_d_o[7:0]` (clk250); `rx_qe_i[3:0]`,
-`rx_qo_i[3:0]` (clk250rx); the register port `reg_we_i`, `reg_addr_i[5:0]`, `reg_wdata_i[15:0]`,
-`reg_rdata_o[15:0]`; status `done_o`, `fail_o`, `step_o[2:0]`, `score_o[6:0]` (the span of the
-last scored candidate), `score_n_o[5:0]` (candidates scored since the start, wraps at 64).
+`trim_o_o[5:0]`, `dly_o[3:0]` (this die's receiver; `dly_o` is clkbuf's delay code dly0..dly3,
+bit 0 = dly0, set by the sequencer's phase steps, the DLY register in MANUAL, 8 at reset);
+`tx_d_o[7:0]` (clk250); `rx_qe_i[3:0]`, `rx_qo_i[3:0]` (clk250rx); the register port
+`reg_we_i`, `reg_addr_i[5:0]`, `reg_wdata_i[15:0]`, `reg_rdata_o[15:0]`; status `done_o`,
+`fail_o`, `step_o[3:0]`, `score_o[6:0]` (the span of the last scored candidate), `score_n_o[5:0]`
+(candidates scored since the start, wraps at 64).
 
 ## Conventions
 
@@ -47,20 +49,19 @@ combinational; an address not listed reads 0. rw = read/write, ro = read only.
 |---|---|---|---|---|---|
 | 0x00 | CTRL | 0 | restart | 0 | write 1: restart the sequencer (a one-cycle pulse; reads 0) |
 | | | 1 | manual | 0 | 1: sequencer held in MANUAL, the CODES and TRIM registers drive the outputs; writing 0 restarts |
-| 0x01 | STATUS (ro) | 2:0 | step | - | 0 START, 1 IDLE_CAL, 2 ALIGN, 3 SEARCH, 4 CHECK, 5 DONE, 6 FAIL, 7 MANUAL |
-| | | 5:3 | fail_step | - | the step that failed (same codes) |
-| | | 8:6 | reason | - | 0 none, 1 offset beyond trim range, 2 no lock, 3 no code error-free, 4 errors in check, 5 time-out |
-| | | 9 | done | - | = done_o |
-| | | 10 | fail | - | = fail_o |
-| | | 11 | lock | - | the checker's lock flag |
-| | | 12, 13 | cal_fail_e, cal_fail_o | - | which slicer's offset is beyond the trim range |
-| | | 14 | overflow | - | the receive FIFO dropped a word (sticky until reset) |
+| 0x01 | STATUS (ro) | 3:0 | step | - | 0 START, 1 IDLE_CAL, 2 ALIGN, 3 PHASE, 4 SEARCH, 5 REPHASE, 6 CHECK, 7 DONE, 8 FAIL, 9 MANUAL (= step_o) |
+| | | 7:4 | fail_step | - | the step that failed (same codes) |
+| | | 10:8 | reason | - | 0 none, 1 offset beyond trim range, 2 no lock, 3 no code error-free, 4 errors in check, 5 time-out, 6 no error-free clock phase |
+| | | 11 | done | - | = done_o |
+| | | 12 | fail | - | = fail_o |
+| | | 13 | lock | - | the checker's lock flag |
+| | | 14, 15 | cal_fail_e, cal_fail_o | - | which slicer's offset is beyond the trim range |
 | 0x02 | CODES | 3:0 | cs | 8 | start code of the search (and the MANUAL code) |
 | | | 6:4 | gm | 4 | start code of the search (and the MANUAL code) |
 | | | 9:7 | rl | 4 | RL code, held by the sequencer (0 would leave the line without a DC path: never a reset value) |
 | | | 10 | idle | 1 | MANUAL only: the far driver's idle (the sequencer drives idle itself) |
 | 0x03 | TRIM | 5:0, 11:6 | trim_e, trim_o | 0, 0 | MANUAL trims (sign-magnitude) |
-| 0x04 | DLY | 3:0 | dly | 8 | clock-delay code to clkbuf (not trained yet) |
+| 0x04 | DLY | 3:0 | dly | 8 | clkbuf's delay code: ALIGN's first code (then XOR 8, 4, 12), and the MANUAL code; read at START |
 | 0x05 | SEED | 6:0 | seed | 0x7f | PRBS7 seed of the transmitter; a write loads it (0 loads 0x7f) |
 | 0x06 | CAL_SET | 7:0 | cal_words | 16 | words per calibration trial (8 decisions of each slicer a word) |
 | | | 15:8 | trial_settle | 16 | cycles between setting a trial's codes and counting its words |
@@ -70,26 +71,31 @@ combinational; an address not listed reads 0. rw = read/write, ro = read only.
 | 0x0A | ALIGN_SET | 7:0 | align_words | 32 | words tried at each slip value |
 | | | 15:8 | lock_words | 8 | consecutive error-free words for lock |
 | 0x0B | CS_WIN | 3:0, 7:4 | cs_min, cs_max | 2, 15 | cs search window |
-| 0x0C | GM_WIN | 2:0, 6:4 | gm_min, gm_max | 1, 7 | gm search window |
-| 0x0D | TO_CAL | 15:0 | | 4096 | time-out of IDLE_CAL, cycles |
+| 0x0C | GM_WIN | 2:0, 6:4 | gm_min, gm_max | 2, 7 | gm search window (gm 1 holds the long route's level after 32 equal bits at only 47.7 mV at slow, -40 C: the cid deck at the trained cs 10 and rl 4; the note "cid: the slicer-input level after 32 equal bits") |
+| 0x0D | TO_CAL | 15:0 | | 1024 | time-out of IDLE_CAL, cycles (408 needed) |
 | 0x0E | TO_ALIGN | 15:0 | | 4096 | time-out of ALIGN (fails "no lock") |
 | 0x0F | TO_SEARCH | 15:0 | | 20000 | time-out of SEARCH |
 | 0x10 | TO_CHECK | 15:0 | | 2048 | time-out of CHECK |
-| 0x11 | RES_CODES (ro) | 3:0, 6:4, 9:7 | cs, gm, rl | 8, 4, 4 | trained codes |
+| 0x11 | RES_CODES (ro) | 3:0, 6:4, 9:7, 13:10 | cs, gm, rl, dly | 8, 4, 4, 8 | trained codes (dly: the last phase step's choice; DLY until one has chosen) |
 | 0x12 | RES_TRIM (ro) | 5:0, 11:6 | trim_e, trim_o | 0, 0 | calibrated trims (register codes) |
 | 0x13 | RES_SCORE (ro) | 6:0, 14:8 | best, last | 0 | best span found, span of the last candidate |
 | 0x14 | ERR_CNT | 15:0 | | 0 | checker's error count since its last clear (saturating); a write clears it |
-| 0x15 | SLIP (ro) | 4:0 | | 0 | slip value (bit 4 interleave order, bit 3 word phase, bits 2:0 bit offset) |
-| 0x16 | OUT_CODES (ro) | 3:0, 6:4, 9:7, 10 | cs, gm, rl, idle | | the codes on the outputs now |
+| 0x15 | SLIP (ro) | 4:0 | slip | 0 | slip value (bit 4 interleave order, bit 3 word phase, bits 2:0 bit offset) |
+| | | 15 | overflow | 0 | the receive FIFO dropped a word (sticky until reset) |
+| 0x16 | OUT_CODES (ro) | 3:0, 6:4, 9:7, 10, 14:11 | cs, gm, rl, idle, dly | | the codes on the outputs now |
 | 0x17 | OUT_TRIM (ro) | 5:0, 11:6 | trim_e, trim_o | | the trims on the outputs now |
 | 0x18 | CYCLES (ro) | 15:0 | | 0 | clk125 cycles since the last start, held at done or fail (saturating) |
+| 0x19 | PHASE_SET | 7:0 | phase_words | 32 | words per phase trial (one trial a delay code) |
+| 0x1A | TO_PHASE | 15:0 | | 1536 | time-out of PHASE and of REPHASE, each |
+| 0x1B | RES_PHASE (ro) | 3:0, 7:4, 12:8 | dly, run_start, run_len | 8, 0, 0 | the last phase step's choice, the first code and the length (0..16) of its longest error-free run |
+| 0x1C | PHASE_MAP (ro) | 15:0 | | 0 | bit k = 1: delay code k was error-free in the last phase scan |
 
 ## The sequencer
 
 ```
  reset release, CTRL.restart, or leaving MANUAL
         |
-      START ---------------- safe codes: idle = 1, cs/gm = CODES, trims 0, slip 0
+      START ---------------- safe codes: idle = 1, cs/gm = CODES, trims 0, slip 0, dly = DLY
         |
   1 IDLE_CAL  wait tx_settle; trial at t = +31 (both slicers): nearly all ones -> beyond range;
         |     trial at t = -31: nearly all zeros -> beyond range;  any -> FAIL (offset beyond trim range)
@@ -97,75 +103,137 @@ combinational; an address not listed reads 0. rw = read/write, ro = read only.
         |     result t = u - 32 (clamped to -31): the last code with ones >= half
         |
   2 ALIGN     idle = 0, cs/gm = CODES, trims calibrated; wait tx_settle;
-        |     for slip = 0, 1, 2 ...: trial of align_words words, ends at the checker's lock
-        |     lock -> SEARCH;  time-out -> FAIL (no lock)
+        |     trials of align_words words, each ending at the checker's lock, in the order
+        |     for bit offset b = 0..15: for dly = DLY, DLY^8, DLY^4, DLY^12: slip b, then slip 16 + b
+        |     lock -> PHASE;  time-out -> FAIL (no lock)
         |
-  3 SEARCH    candidates: cs = cs_min..cs_max at gm = CODES.gm, then gm = gm_min..gm_max at the chosen cs
-        |     each: set codes, wait tx_settle; trial at k = 0 (calibrated trims): errors -> span 0;
-        |     up: trial at k = kmax_up (= 31 - max(t_e, t_o)); errors -> binary search on 0..kmax_up-1
-        |     down: the same with kmax_dn = 31 + min(t_e, t_o);  span = up + down
+  3 PHASE     for dly = 0..15: trial of phase_words words (error flag only)
+        |     the longest run of consecutive error-free codes (the first on a tie), its centre
+        |     rounded down: dly = start + (length - 1) / 2;  no error-free code -> FAIL (no error-free
+        |     clock phase), dly back to DLY
+        |
+  4 SEARCH    at that dly: candidates cs = cs_min..cs_max at gm = CODES.gm, then gm = gm_min..gm_max
+        |     at the chosen cs; each: set codes, wait tx_settle; trial at k = 0 (calibrated trims):
+        |     errors -> span 0; up: trial at k = kmax_up (= 31 - max(t_e, t_o)); errors -> binary
+        |     search on 0..kmax_up-1; down: the same with kmax_dn = 31 + min(t_e, t_o); span = up + down
         |     choice: the centre (rounded down) of the longest run of consecutive candidates with
         |     the best span (first run on a tie); no span > 0 in either sweep -> FAIL (no code error-free)
         |
-  4 CHECK     chosen codes, calibrated trims; wait tx_settle; trial of check_words words;
+  5 REPHASE   the chosen cs, gm; wait tx_settle; the scan of PHASE again at these codes
+        |     (no error-free code -> FAIL (no error-free clock phase), fail_step REPHASE)
+        |
+  6 CHECK     chosen codes and dly, calibrated trims; wait tx_settle; trial of check_words words;
         |     any error -> FAIL (errors in check)
         |
-  5 DONE      done_o = 1, codes held                     FAIL: fail_o = 1, step and reason in STATUS
+  7 DONE      done_o = 1, codes held                     FAIL: fail_o = 1, step and reason in STATUS
 ```
 
-A trial waits `trial_settle` cycles after its codes were set (the trims reach the slicers at
-once; the decisions then pass des8to16, the FIFO and the checker), clears the checker's counter,
-then takes the next N valid words: it sums the ones at even and odd word positions (during
-IDLE_CAL slip = 0, so even positions are the even slicer's decisions), ORs the words' error
-flags, and notes the checker's lock. "Nearly all" is at least 15/16 of the trial's decisions,
-"nearly none" at most 1/16. Every step counts its cycles from its entry; at its time-out the
-sequencer fails with that step named (reason "time-out", or "no lock" in ALIGN). A reset or a
-write of CTRL.restart starts again from START at any time.
+A trial waits `trial_settle` cycles after its codes were set (the trims and the delay code reach
+the slicers at once; the decisions then pass des8to16, the FIFO and the checker), clears the
+checker's counter, then takes the next N valid words: it sums the ones at even and odd word
+positions (during IDLE_CAL slip = 0, so even positions are the even slicer's decisions), ORs the
+words' error flags, and notes the checker's lock. "Nearly all" is at least 15/16 of the trial's
+decisions, "nearly none" at most 1/16. Every step counts its cycles from its entry; at its
+time-out the sequencer fails with that step named (reason "time-out", or "no lock" in ALIGN). A
+reset or a write of CTRL.restart starts again from START at any time. MANUAL puts the DLY
+register's code on `dly_o` with the other register codes.
 
 Since the checker is self-synchronising, any bit offset of the right interleave order locks;
 the slip search in effect finds the interleave order (the word phase and bit offset only shift
-the PRBS). The clock-phase centring with the dly code that the block list names for the
-sequencer is not implemented: dly stays at its register value.
+the PRBS). So ALIGN tries both orders at one delay code before it moves to the next: a working
+lane whose DLY code samples inside the eye locks within two trials.
+
+### The clock-phase step
+
+The phase steps judge a delay code by the checker's error flag, so they come after ALIGN (the
+checker must follow the stream; lock itself is not required in a phase trial) and are made
+twice: PHASE at the start codes, so that the emphasis search runs at a centred phase, and
+REPHASE at the chosen codes, since cs and gm move the pulse and with it the eye's centre in time.
+
+- One trial a code, 16 codes: a full scan, not a search from the current code, because the
+  error-free window can sit anywhere in the range and can be split (a tie or two runs).
+- Words a trial: `phase_words` = 32 (PHASE_SET, reset value): 512 decisions, 256 of each slicer.
+  An error rate of 6e-3 or more at a code is then seen with 95 % chance (1 - e^-3 at 512
+  bits). The trial only has to find where the eye's timing edge starts, and the bathtub's edge
+  rises over a few codes, so the chosen centre keeps several codes from any code with errors;
+  the final check (1024 words at the chosen codes) catches a marginal centre. 32 words keep the
+  two scans at 1.8k cycles together (the time-out budget below).
+- The choice: the longest run of consecutive error-free codes (0 and 15 are not neighbours: the
+  range is less than 1 UI), the first run on a tie; its centre rounded down, start +
+  (length - 1) / 2 (a run 2..9 gives 5; 3..14 gives 8; 0..15 gives 7). The choice is in RES_PHASE
+  and RES_CODES.dly, every error-free code of the scan in PHASE_MAP.
+- The scan centres the sampling instants on the eye only when both of the eye's error edges fall
+  inside the delay range. When every code is error-free (an eye wider than the range at 512
+  decisions a code) the choice is the range's centre, 7; when only one edge falls inside, the
+  run reaches the end of the range and the choice is the centre of that run, half way to the
+  edge. Either way the choice is error-free, but not the eye's centre.
+- No error-free code: FAIL with reason 6 "no error-free clock phase" and fail_step PHASE or
+  REPHASE; `dly_o` goes back to the last chosen code (DLY before any choice).
+- ALIGN at a code that samples on a crossing can't lock, so ALIGN moves the delay code itself:
+  DLY, then DLY XOR 8 (half the range away: at least 0.3 UI for the block list's clkbuf range of
+  at least 0.6 UI), then XOR
+  4 and XOR 12 (for DLY = 8: 8, 0, 12, 4). An eye that contains none of these four codes (three
+  codes or fewer between them: 1..3, 5..7, 9..11 or 13..15) fails ALIGN with "no lock".
+- The step code grew to 4 bits (step_o[3:0], STATUS bits 3:0 and fail_step bits 7:4), the steps
+  numbered in their order; the overflow flag moved from STATUS to SLIP bit 15 to make room.
 
 ## Word counts, settle counts, time-outs and the training time
 
 Defaults (register reset values): calibration trial 16 words, margin trial 32 words, align
-trial 32 words per slip, lock after 8 good words, final check 1024 words, trial settle 16
-cycles, transmitter settle 128 cycles (the benches' sideband latency is 32 cycles), windows
-cs 2..15 and gm 1..7 (21 candidates). A trial costs its settle, its words and about 3 cycles of
-hand-over: 35 cycles (calibration), 51 (margin).
+trial 32 words per slip, lock after 8 good words, phase trial 32 words, final check 1024
+words, trial settle 16 cycles, transmitter settle 128 cycles (the benches' sideband latency is
+32 cycles), windows cs 2..15 and gm 2..7 (20 candidates). A trial costs its settle, its words
+and about 3 cycles of hand-over: 35 cycles (calibration), 51 (margin, phase, a failed align
+trial).
 
 | step | cycles, estimate | worst on a working route |
 |---|---|---|
 | IDLE_CAL | 128 + 8 x 35 = 408 | 408 |
-| ALIGN | 128 + about 30 (lock at the first slip of the right order) | 128 + 32 x 51 = 1760 |
+| ALIGN | 128 + about 30 (lock at the first slip of the right order, DLY inside the eye) | 128 + 8 x 51 = 536 (the fourth delay code, the second order) |
+| PHASE | 16 x 52 = 832 | 832 |
 | SEARCH, per candidate | 128 + 3 x 51 = 281 when the span is the full trim range | 128 + 13 x 51 = 791 (both edges by binary search, 5 + 1 trials each) |
-| SEARCH, 21 candidates | 5900 | 16,600 |
+| SEARCH, 20 candidates | 5620 | 15,820 |
+| REPHASE | 128 + 832 = 960 | 960 |
 | CHECK | 128 + 16 + 1024 + 3 = 1171 | 1171 |
-| total | about 7,700 (62 us) | about 20,000 (160 us) |
+| total | about 9,200 (74 us) | about 19,700 (158 us) |
 
-Time-outs 4096 + 4096 + 20000 + 2048 = 30,240 cycles (242 us), so even a training that ends in
-a time-out stops within the 250 us of the specification's training row.
+The two phase steps add about 1,800 cycles (14 us); the stand-in's long route went from 70.0 us
+to 84.8 us with them (the stand-in column of the table below). Time-outs 1024 (IDLE_CAL, which needs
+408; it was 4096) + 4096 (ALIGN) + 1536 (PHASE) + 20000 (SEARCH) + 1536 (REPHASE) + 2048 (CHECK)
+= 30,240 cycles (242 us), the same sum as before the phase steps: even a training that ends in a
+time-out stops within the 250 us of the specification's training row.
 
-Measured by the logic bench (`python -m gapcap.logic_bench --params P --model M --out DIR`, one
-fixed seed, receive clock 1.3 ns after clk250, sideband 32 cycles, the routes' presets loaded):
+Measured by the logic bench (`python -m gapcap.logic_bench --params P --params-slow P
+--params-fast P --model M --out DIR`, one fixed seed, receive clock 1.3 ns after clk250, sideband
+32 cycles, the routes' presets loaded; the same file P at both ends of the mixed cases, so these
+runs test the cases' mechanics, not two corners):
 
-| case | stand-in `tests/logic/standin_link.py:StandinLink` (build/logic/bench_standin) | link model `gapcap.model:LinkModel`, parameter file tests/cases/model_params_example.json (build/logic/bench_model) |
+| case | stand-in `tests/logic/standin_link.py:StandinLink`, its own parameters (build/logic/bench_standin) | link model `gapcap.model:LinkModel`, tests/cases/model_params_example.json (build/logic/bench_example) |
 |---|---|---|
-| long | DONE, 70.0 us (8750 cycles), cs 9, gm 4 | DONE, 78.3 us (9790 cycles), cs 10, gm 4, rl 4 |
-| short | DONE, 66.3 us (8282 cycles) | DONE, 65.8 us (8230 cycles), cs 9, gm 4, rl 3 |
+| long | DONE, 84.8 us (10595 cycles), cs 9, gm 4, dly 8 (error-free codes 3..14) | DONE, 93.1 us (11635 cycles), cs 10, gm 4, rl 4, dly 7 (every code error-free) |
+| short | DONE, 80.6 us (10075 cycles), dly 8 | DONE, 80.2 us (10023 cycles), cs 9, gm 4, rl 3, dly 7 |
 | offset +90 mV, even slicer | FAIL in IDLE_CAL, offset beyond trim range (even), 208 cycles | the same |
 | dead route | FAIL in ALIGN, no lock (its time-out), 4521 cycles | the same |
-| reset at cycle 3000 | DONE, 70.4 us after the second release | DONE, 78.3 us |
-| wall time, 5 cases 2 at a time with the 19-20 s build | 34 s | 63 s |
+| reset at cycle 3000 | DONE, 84.8 us after the second release | DONE, 92.7 us |
+| long_tx_slow_rx_fast, long_tx_fast_rx_slow | DONE, 84.8 us; 0 errors in 4096 words after training | DONE, 93.1 us; 0 errors in 4096 words after training |
+| wall time, 7 cases 2 at a time with the 17-35 s build | 43 s | 133 s |
 
-The model's parameter file there is an example written while the model was being built, not a
-corner's measured file; the signoff bench reads tests/cases/model_params_typical.json. With the
-model every full-span candidate ties (span 61: the whole trim range the calibrated codes -1 and 0 leave), so the choice is the centre of
-the cs run 6..15 and of the whole gm window. The figures with the block benches' parameters at
-each corner (the logic bench on tests/cases/model_params_typical.json: 0 failures, long 78.7 us,
-short 66.3 us; the model bench's training at typical, slow and fast) are in the README's results
-table, from the clean-clone CI run.
+The example parameter file was written while the model was being built, not a corner's measured
+file, and its delay tables are 0 at every code (clkbuf has no delay trim yet), so every code is
+error-free and the phase choice is the centre of 0..15, 7. With the model every full-span
+candidate ties (span 61: the whole trim range the calibrated codes -1 and 0 leave), so the
+emphasis choice is the centre of the cs run 6..15 and of the whole gm window. The signoff bench
+reads tests/cases/model_params_typical.json for the first five cases and the slow and fast files
+for the mixed ones. With those files (`python -m gapcap.logic_bench --out build/logic/bench_final`,
+the defaults; 91 s wall): 0 failures, reset_unknowns 0; long DONE 93.1 us (cs 10, gm 4, rl 4,
+dly 7), short DONE 80.6 us (cs 9, gm 4, rl 3, dly 7), reset DONE 92.7 us, offset and dead as
+above; long_tx_slow_rx_fast DONE 97.2 us (cs 11, gm 4, dly 7) and long_tx_fast_rx_slow DONE
+86.0 us (cs 10, gm 4, dly 7), each with 0 errors in the 4096 words after training. Every delay
+code was error-free in every case: the three files' delay tables are within 0.3 ps of 0 (clkbuf
+ignores its code until its trim circuit lands). The model bench at typical
+(`python -m gapcap.bench model --corner typical --out build/logic/model_typ`) trained long in
+93.1 us and short in 80.6 us, both at dly 7. The figures of the model bench's training at each
+corner are in the README's results table.
 
 ## Clock-domain crossings (for the flow's SDC)
 
@@ -191,43 +259,68 @@ table, from the clean-clone CI run.
 At each clk250 falling edge it reads `tx_d_o` and calls the model's `run()` with those 8 bits
 (d0 first); the 4 even and 4 odd decisions are driven on `rx_qe_i`/`rx_qo_i` at the next
 clk250rx falling edge. Once a clk125 cycle it reads the codes: `cs_o`, `gm_o`, `idle_o` reach
-the model's `set_tx_codes` through a sideband of 32 clk125 cycles (a queue), `rl_o` and the trims
-reach `set_rx_codes` at once. The model class is named as `module:Class` or `file.py:Class`.
+the model's `set_tx_codes` through a sideband of 32 clk125 cycles (a queue), `rl_o`, the trims
+and the delay code `dly_o` reach `set_rx_codes(rl, trim_e, trim_o, dly=...)` at once. The model
+class is named as `module:Class` or `file.py:Class`; one whose `set_rx_codes` takes no `dly` is
+refused before the simulation starts.
 Register writes are made one a cycle right after every reset release (a reset clears the
 registers): by default the route's presets from `gapcap.codes` (long cs 12, gm 6, rl 4; short
 cs 6, gm 5, rl 3) into CODES, then CTRL.restart, so the search starts from the presets and rl
 stays at the route's value. The run stops at `done_o` or `fail_o` after the
-last release, or after `max_cycles` (100,000 = 800 us), reported as status "timeout".
+last release, or after `max_cycles` (100,000 = 800 us), reported as status "timeout". With
+`post_cycles` > 0 a run that reaches `done_o` goes on at the trained codes: ERR_CNT is read at
+done (the final check's count), cleared, and read again after `post_cycles` cycles (one word a
+cycle): `post_errors`, with the lock flag at the end as `post_lock`.
 
 `gapcap/training.py` builds the simulation from `rtl/` into a given folder (emptied first; no
 object cache; Verilator with -O2, no -march flag) and runs one case:
 `python -m gapcap.training --build DIR --params P.json --route long --case NAME --out R.json
 [--model module:Class] [--no-presets]`. Its result holds the status, failing step and reason, the
-training time (us from the last reset release to done_o), the trained codes as register values,
-the cycles run and a trace (time, step, cs, gm, score) for a plot.
+training time (us from the last reset release to done_o), the trained codes as register values
+(cs, gm, rl, trim_e, trim_o, dly), the last phase scan (`phase`: the chosen code, the longest
+error-free run's start and length, every error-free code), the cycles run and a trace (time,
+step, cs, gm, dly, score; an entry at every step, score or delay-code change) for a plot.
 
 `gapcap/logic_bench.py` is the `logic` command bench (`python -m gapcap.logic_bench
-[--params FILE] [--model module:Class] [--out DIR]`, default folder `$SIGNOFF_DIR`). It runs five
-cases two at a time (long and short trained to DONE with 0 checker errors in the check; +90 mV
-even-slicer offset that must end in IDLE_CAL with "offset beyond trim range" flagged on the even
-slicer; a dead route that must end in a reported failure; rst_ni low for 10 cycles at cycle 3000,
-then DONE) and Icarus's reset test (`tests/logic/tb_reset.sv`: 20 clk125 cycles of reset with
+[--params FILE] [--params-slow FILE] [--params-fast FILE] [--model module:Class] [--out DIR]`,
+default folder `$SIGNOFF_DIR`). It runs seven cases two at a time (long and short trained to
+DONE with 0 checker errors in the check; +90 mV even-slicer offset that must end in IDLE_CAL
+with "offset beyond trim range" flagged on the even slicer; a dead route that must end in a
+reported failure; rst_ni low for 10 cycles at cycle 3000, then DONE; and the long route across
+two dies at two corners, `long_tx_slow_rx_fast` and `long_tx_fast_rx_slow`, with
+`gapcap.params.mixed(tx, rx)` of tests/cases/model_params_slow.json and _fast.json, written to
+the run folder as params_<case>.json, that must train to DONE and then run 4096 words at the
+trained codes with 0 checker errors and the checker locked) and Icarus's reset test (`tests/logic/tb_reset.sv`: 20 clk125 cycles of reset with
 every clock running and every input 0, then 200 cycles; every output bit that is X or Z at any
 clk125 sample from the 10th reset cycle on counts). It prints `failures`, `reset_unknowns`,
 `training_us` (the larger of long and short, when both trained) and per case `training_us_<case>`, `cycles_<case>`
-and `wall_s_<case>`; it exits non-zero only when a simulation could not run.
+and `wall_s_<case>`; the trained codes (dly among them) and the error-free delay codes of each
+trained case go to stderr, in words. A missing or garbled parameter file fails before the build;
+it exits non-zero only when a simulation could not run.
 
 `tests/test_logic.py` runs the generator against `gapcap.prbs`, the serialiser's byte order,
 the checker's known answers, the reset test (and that it sees a register without its reset
 value), and training on the stand-in: both routes, calibration known answers with unequal offsets
 in both orders, an offset beyond range on each slicer, a dead route, a reset in the middle, the
 search's choice on a table of spans (known answer cs 8, gm 3), the swapped interleave order at
-two clock phases, the presets by register write and the reset codes without them, MANUAL mode,
-a cycle-limit time-out, and bad inputs (32 tests, about 75 s with the 20 s build).
+two clock phases, the presets by register write and the reset codes without them, MANUAL mode
+(with the DLY register on `dly_o`), a cycle-limit time-out, and bad inputs. The phase step:
+known windows of error-free delay codes 3..14 (centre 8), 2..9 (5: rounded down), at the low
+end 0..4 (2; ALIGN locks at its second code, 0) and at the high end 11..15 (13; ALIGN locks at
+its third code, 12), two runs of unequal length in both orders (1..3 and 7..12: 9; 2..8 and
+11..13: 5) and a tie (1..4 and 9..12: 2), no error-free code (a link that locks but flips one
+decision in 64: FAIL in PHASE, "no error-free clock phase"), no eye at any code (ALIGN tries 8,
+0, 12, 4 and fails "no lock"), the STATUS layout with unequal fields, a model without the
+`dly` keyword refused, and the run after training (0 errors on a clean link, errors counted on a
+link that turns noisy after DONE, both judged as the mixed cases are) (44 tests, 96 s with the
+20 s build, build/logic/pytest2.log).
 
 ## Not done
 
-- Clock-phase centring (a dly scan with the checker) is not in the sequencer.
+- The phase step has run only on the stand-in's windows and on model parameter files whose
+  delay tables are flat (clkbuf ignores its code until its trim circuit lands: every code is
+  error-free and the choice is the centre, 7); a measured table with a window inside the range
+  has not been trained on yet.
 - CTRL.restart is tested only as part of loading the presets (a restart right after the release),
   not in the middle of a training.
 - No SDC and no flow run: the crossings above are written down, not constrained yet.

@@ -10,15 +10,15 @@ estimate under the noise and jitter it assumes, never a proof of a low error rat
 | file | what |
 |---|---|
 | gapcap/model.py | the equations below, `LinkModel` (the training bench's interface), `model_eye` |
-| gapcap/margin.py | `bathtub`, `margin_ui`, `plot` |
-| gapcap/params.py | `ModelParams`: every figure the model may use (filled by the block benches) |
+| gapcap/margin.py | `bathtub`, `margin_ui`, `margin_estimate`, `plot` |
+| gapcap/params.py | `ModelParams`: every figure the model may use (filled by the block benches); `mixed(tx, rx)`: a link across two dies at two corners |
 | tests/test_model.py, tests/test_margin.py | known answers (list below) |
 | tests/cases/model_params_example.json | a STAND-IN parameter file: figures typed in from the block headers, not measured |
 
 Commands (`--params` takes a `ModelParams` JSON file written by the block benches):
 
-    python -m gapcap.model  --params FILE --route long [--cs 12 --gm 6 --rl 4] [--runtime 2000]
-    python -m gapcap.margin --params FILE --route long --png docs/bathtub_long.png
+    python -m gapcap.model  --params FILE --route long [--cs 12 --gm 6 --rl 4] [--dly 8] [--runtime 2000]
+    python -m gapcap.margin --params FILE --route long [--dly 8] --png docs/bathtub_long.png
 
 `docs/bathtub_long.png` is made by the second command from the block benches' parameter file at
 typical; it is not made from the stand-in file.
@@ -57,11 +57,15 @@ victim n, aggressor p, aggressor n (victim n runs beside aggressor p).
    own predriver and driver, as the clock's). The forwarded clock's plates rise at
    `250 ps + t_tx_clk + m x 1 ns` and fall 500 ps later; its far-end differential waveform is the
    periodic steady state (63 harmonics of 1 GHz through the clock route, at the clock lane's own codes, the route's preset, as spice/lane.spice runs it);
-   its 0-V crossings t_cr (rising) and t_cf (falling). The sampling instants are
-   `even: t_cr + t_rxclk_rise + t_sample_offset`, `odd: t_cf + t_rxclk_fall + t_sample_offset`,
+   its 0-V crossings t_cr (rising) and t_cf (falling). The sampling instants at clkbuf's delay
+   code k (0..15) are
+   `even: t_cr + t_rxclk_rise + t_dly_e[k] + t_sample_offset`, `odd: t_cf + t_rxclk_fall + t_dly_o[k] + t_sample_offset`
+   (t_rxclk_* are the path at code 0, t_dly_*[0] = 0),
    taken after the launch of the bit they decide and reduced by whole UIs to within half a UI of
    the data pulse's centre t_mid (the midpoint of its main lobe's 50 % points): tau_e, tau_o.
-   `LinkModel.set_clock_delay(t)` adds t to both (a slicer then decides the next bit past half a UI).
+   LinkModel numbers the bits at code 0 and adds t_dly_e[k] / t_dly_o[k] to each slicer's code-0
+   instant (past half a UI a slicer then decides the next bit); `LinkModel.set_clock_delay(t)`
+   adds t to both on top of the code's delay.
 8. **Decision** of stream bit n by slicer s:
    `q = 1 if v(nT + tau_s) + noise > th_s`, `th_s = trim[code_s] + offset_s + hyst/2 (after a 0) or
    - hyst/2 (after a 1)`, trim = `trim_data_mv` while data run, `trim_idle_mv` when idle or dead;
@@ -73,12 +77,17 @@ victim n, aggressor p, aggressor n (victim n runs beside aggressor p).
 ### LinkModel (the training bench's interface)
 
     m = LinkModel(params, route, seed=1, offset_mv=(0.0, 0.0), dead=False, latency_bits=21)
-    m.set_tx_codes(cs, gm, idle); m.set_rx_codes(rl, trim_e, trim_o)
+    m.set_tx_codes(cs, gm, idle); m.set_rx_codes(rl, trim_e, trim_o, dly=codes.DLY_RESET)
     even, odd = m.run(tx_bits)      # 8 serial bits in (d0 first); 4 + 4 decisions of one 4-ns word
 
 `even[i]` decides stream bit `8w + 2i - latency_bits` of word w, `odd[i]` bit `8w + 2i + 1 -
 latency_bits` (an odd latency swaps which slicer sees stream bit 0; before the stream, zeros on a
-line at rest). The pulses of a code set (cs, gm, rl) are computed once (about 0.3 s) and kept in
+line at rest), at delay code 0. The delay code `dly` (0..15, default the register's reset value
+`codes.DLY_RESET` = 8, also a new LinkModel's) moves the even slicer's instant by `t_dly_e_s[dly]`
+and the odd one's by `t_dly_o_s[dly]` from the next call on, like the other codes; past half a UI a
+slicer decides the next bit (a table entry of one UI shifts that slicer's decisions by one bit). A
+code outside 0..15, or a table entry that puts an instant beyond +-8 UI (the model's room in its
+bit history), is a ValueError and leaves the codes as they were. The pulses of a code set (cs, gm, rl) are computed once (about 0.3 s) and kept in
 the object with the two slicers' cursors (cut where the rest of the tail sums below 1e-4 of the
 main cursor, 418 cursors on the long presets) and the aggressor's part for each stream index mod
 511. A call costs about 0.1 ms (measured: `python -m gapcap.model --params
@@ -86,16 +95,21 @@ tests/cases/model_params_example.json --route long --runtime 5000`, 129 us a cal
 beside other runs), so 60,000 calls take about 8 s. Code changes act at the next call, on the
 whole bit history. A code set that passes no pulse or no clean clock (cs = gm = 0: `NoSignal`)
 gives decisions on noise alone, as a dead link. `m.set_clock_delay(t_s)` (optional, default 0)
-delays both slicers' clock by t_s, for a phase scan; no clock delay trim table is measured yet.
+delays both slicers' clock by t_s on top of the delay code's, for a phase scan.
 
 ### model_eye
 
-`model_eye(params, route, (cs, gm, rl), n_words=36, skip_words=3)` returns the eye height (mV) and
+`model_eye(params, route, (cs, gm, rl), n_words=36, skip_words=3, dly=8)` returns the eye height (mV) and
 width (UI) (a named pair: `.height_mv`, `.width_ui`) of the noise-free slicer-input waveform for the lane bench's own PRBS7 words
 (`prbs7(8 x 36, seed 0x7F)`, 8 bits a word, d0 first) and PRBS9 aggressor, through gapcap.eye's
 `find_t0` (t0 from 0 to 12 ns in 5 ps steps) and `eye` (skipping the first 24 bits), as the lane
 bench calls them. Before bit 0 the line carries zeros. The aggressor's alignment to the data is
 the model's (bit k at kT + 100 ps), not the lane's, which also holds its serialiser's latency.
+The height and width are the eye's own (its best phase, as the lane bench measures them) and do
+not depend on the delay code; `model_eye_full(..., dly=k)` adds each slicer's instant at code k
+(`instant_e_ui`, `instant_o_ui`, after t_mid, as in the margin) and the vertical opening there
+(`height_e_mv`, `height_o_mv`: the lowest 1 minus the highest 0 of v(nT + tau) over the counted
+bits, every bit at each slicer's instant). `pulse_set(..., dly=k)` gives tau_e, tau_o at code k.
 
 ## Parameters
 
@@ -125,11 +139,76 @@ netlist).
 | t_sample_offset_s | effective sampling instant after the slicer's clk crossing | 7 || model_slicer_timing: a -100 to +100 mV step moved across the clock edge by bisection |
 | t_clk_q_s, clk_q_overdrive_mv | clk -> q at an overdrive | (not used: the decision is taken as made in time) || model_slicer_timing: +-10 mV alternating, the slower q edge |
 | hysteresis_mv | threshold after a 0 minus after a 1 (code 000000) | 8 || model_slicer_trim |
-| t_rxclk_rise_s, t_rxclk_fall_s | clock line crossing to ck rising / ck_b rising at the slicers | 7 || model_clk: the line's 0-V crossings at the rx pads -> ck / ck_b rising at the slicers (real slicers and div4), the line started in its running state |
+| t_rxclk_rise_s, t_rxclk_fall_s | clock line crossing to ck rising / ck_b rising at the slicers, at clkbuf's delay code 0 | 7 || model_clk: the line's 0-V crossings at the rx pads -> ck / ck_b rising at the slicers (real slicers and div4), the line started in its running state, delay code tied to 0 |
+| t_dly_e_s[16], t_dly_o_s[16] | clkbuf's extra delay of ck rising / ck_b rising at delay code k against code 0 (entry 0 = 0) | 7 || model_clkdly: clkrx and clkbuf with their lane loads, fed by a source with model_clk's line swing, slope and common mode; one 63-ns transient, each code in a 3-ns window (below) |
 | v_noise_rms_v, noise_band_hz | differential noise at the slicer input from .noise, its band | 8, bathtub || model_tx: .noise of rx_p - rx_n, driver idle, 10 kHz to 10 GHz |
 | v_noise_slicer_rms_v | the slicer's own input-referred noise | 8, bathtub || model_slicer_noise: .noise of the front end at the start of evaluation, sinc^2 window of the integration time |
 | t_rj_rms_s | random jitter of the sampling clock | bathtub || model_clk: .noise of clkrx's first stage over its slew at the crossings |
 | source | field -> where the number came from | (printed by the benches) || every bench |
+
+### The delay-code bench (benches/model_clkdly.sp)
+
+Run by gapcap.blocks.clock right after model_clk, at the same corner through the same header and
+netlist. The clock line is not simulated: a differential source at the rx bumps (behind 50 ohm a
+side) reproduces the line that model_clk measures at the pads, its common mode (`v_cm_clk_mv`), a
+quarter of its differential peak-to-peak per side (`vl_pp_mv`) and, as the ramp's edge, the swing
+over its crossing slope (`sr_l_v_per_ns`); the pads, rxterm, clkrx, clkbuf, the two real slicers,
+div4 and the deserialisers' clock pins (2.2 fF) are as in model_clk. Until the first edge both
+sides sit at v_cm (a step in series), so clkrx's coupling caps start at the running clock's mean.
+After 12 ns at code 0 (a first run without that lead-in read ck 14.5 ps late and ck_b 9.5 ps early
+in the first 3 ns, `python -m gapcap.blocks --corner typical --own-only`, schematic), the code steps
+0, 1, .., 15 and back to 0, one code every 3 ns (switched 0.1 ns into its window, read a whole clock
+cycle later): the line's rising 0-V crossing to ck rising, and the falling one to ck_b rising, per
+code, `t_ck_ps_K` and `t_ckb_ps_K`, each edge searched from 150 ps after its crossing (so a
+reading lies in 150 .. 1150 ps: at slow, code 15 takes 1002.6 ps, where the first edge after the
+crossing could have been the previous crossing's). gapcap.blocks.clock takes `t_dly_e_s[K] = t_ck_ps_K -
+t_ck_ps_0`, `t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0`, after unwrapping: a delay past one clock
+period is read a period short (the first edge after a crossing is then the previous crossing's), so
+each reading is moved by whole periods to within half a period of the code before (the codes moved
+are recorded). A missing code, or a reading outside 150 .. 1150 ps, is a BenchError; a table that falls between two
+codes is a measured fact and is kept, and the codes where it falls are recorded in the fields'
+`source` and in blocks_figures.json (`dly_table_notes`), with code 0 read again at the end (its
+drift). One transient in place of 16: a transient run again after an `alter` of the code's sources
+crashed ngspice 45 on the stand-in cells' ideal lines, and a `reset` a code set the kit's models up
+again (about 11 s a code). With clkbuf not yet using its code the tables were flat within 0.4 ps
+(typical, schematic, `python -m gapcap.blocks --corner typical --own-only`): the bench's own
+resolution. A variant reading each code one cycle later (4-ns windows) on a candidate of the trim
+gave the same tables within 0.25 ps (typical).
+
+With clkbuf's delay trim (spice/clkbuf.spice as of this writing; `make params-typical`,
+`params-slow`, `params-fast`, design-time header of each locked corner, schematic), from the line's
+crossing at the rx pads:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| t_rxclk_rise / t_rxclk_fall (code 0, model_clk) | 485.6 / 493.2 ps | 666.1 / 680.5 ps | 369.2 / 378.7 ps |
+| t_dly_e[1] / [8] / [15] (ck rising) | 16.5 / 162.0 / 322.7 ps | 17.9 / 176.5 / 351.3 ps | 15.3 / 145.7 / 289.0 ps |
+| t_dly_o[1] / [8] / [15] (ck_b rising) | 16.6 / 162.6 / 323.3 ps | 18.0 / 177.1 / 351.8 ps | 15.3 / 146.0 / 289.2 ps |
+| monotonic; code 0 again at the end (e / o) | yes; -0.37 / +0.27 ps | yes; -0.31 / +0.29 ps | yes; -0.18 / +0.13 ps |
+| model_clkdly / model_clk CPU (beside other runs) | 47.7 / 28.2 s | 39.3 / 20.4 s | 81.4 / 51.8 s |
+
+clkbuf's own header (its bench, from clkbuf's input) states ranges of 327, 354 and 293 ps at
+the three corners: within 4 ps of these, which are taken through clkrx with the lane's loads.
+
+## Two dies at two corners: `mixed(tx, rx)` (gapcap/params.py)
+
+`mixed(tx, rx)` gives the parameters of a link whose transmitting die is at tx's corner and whose
+receiving die is at rx's; its corner is `tx_<a>_rx_<b>`, and each field's `source` names the die it
+came from. The rule (each field of ModelParams is in exactly one list, so a new field can't be left
+out silently):
+
+- from tx (`TX_FIELDS`): `vdd_v` (the plates swing to the transmitting die's supply), `cs_on_f`,
+  `g_s`, `c_tx_f`, `t_bot_rise_s`, `t_bot_fall_s`, `t_tx_data_s`, `t_tx_clk_s`, `e_tx_transition_j`;
+- from rx (`RX_FIELDS`): `temp_c`, `rl_ohm`, `v_line_idle_v` and `v_line_data_v` (rxterm's
+  Thevenin sets them, and rx's slicer tables were measured at them), `c_rx_f`, `c_in_slicer_f`,
+  `c_clkrx_in_f`, the slicer's fields, `t_rxclk_rise_s`, `t_rxclk_fall_s`, `t_dly_e_s`,
+  `t_dly_o_s`, `v_noise_slicer_rms_v`, `t_rj_rms_s`;
+- the larger of the two (`WORSE_FIELDS`): `c_pad_f`, `r_pad_ohm` (the model holds one pad for both
+  ends of the route) and `v_noise_rms_v` (the line's noise: the line, RL and the idle driver, one
+  figure for both dies);
+- equal on both (`EQUAL_FIELDS`): `noise_band_hz` (the benches' own band); a difference is an error.
+
+Both inputs are checked first, the result after.
 
 The route's values are not parameters: they come from the channel generator (ChannelParams after
 its fit, R_s = 1.32 ohm/mm and R_end = 1.45 ohm; the dataclass's own defaults, 1.9 and 1.25, are
@@ -163,7 +242,7 @@ instant only (no transmit jitter, no ISI on the clock line); no hysteresis in th
 with the lane's aggressor is the pattern (longer runs, e.g. 32 equal bits, are not in it); no
 mismatch unless an offset is given.
 
-## Checks (tests/test_model.py, tests/test_margin.py; 26 tests, about 26 s)
+## Checks (tests/test_model.py, tests/test_margin.py; 34 tests, about 40 s)
 
 - RC known answer: a Gm-only driver into R || C through the whole network code (a 1-nm route)
   equals the closed-form ramp response within 0.2 % of its level (tau and 2 tau are told apart).
@@ -193,6 +272,15 @@ mismatch unless an offset is given.
   each slicer decide the next bit; dead and idle: decisions do not depend on the data sent; a
   code set with no signal decides on the thresholds and noise alone; the hysteresis's sign (a
   negative one makes a dead, noise-free slicer alternate, a positive one holds its decision).
+- Delay code (known, unequal tables for the two edges): set_rx_codes(dly=k) moves each slicer's
+  instant by its own table entry (counted with the bit shift), set_clock_delay adds to it, the
+  default is the reset value 8; an entry of one UI makes each slicer decide the next bit (the stream
+  one bit earlier); a code outside 0..15 or an entry beyond +-8 UI is refused and changes nothing;
+  pulse_set(dly=k) and model_eye_full(dly=k) move the instants by the tables, model_eye's opening
+  at an instant equals one computed by hand, and the eye itself does not move; margin_estimate(dly=k)
+  moves the instants and not the opening. check() refuses a table of the wrong length, a non-finite
+  entry or an entry 0 that is not 0. mixed(): each listed field from its side in both orders, the
+  pads and line noise the larger, the corner's name, the sources; unlike noise bands are refused.
 - Margin: BER at the centre of a clean NRZ = Q(A/sigma) (and with a threshold offset, each side's
   share); with linear edges and RJ the 1e-12 opening is 1 - 2 sigma_eff Q^-1(1e-12/D)/T at 2 and
   4 ps (within 0.002 UI); unequal walls and their mirror image give the analytic edges and the same
@@ -267,7 +355,10 @@ clock-phase training would move.
   shares the data bit's codes and idle).
 - The clock path's delay (t_rxclk_rise_s, t_rxclk_fall_s) is measured on the long route at its
   preset; the short route uses the same figures, though its clock line's swing differs (the
-  short route's own figures are not measured by the benches).
+  short route's own figures are not measured by the benches). The delay code's tables come from a
+  source that copies the long route's line at the pads (swing, slope, common mode), not from the
+  line itself, and are added to the code-0 path as they are (the code's effect is taken not to
+  depend on the line's edge beyond what the source reproduces).
 - A code change acts on the whole history at once (no transient of the line's DC state).
 - The trim tables are per common mode (data, idle); the threshold does not follow the line's
   level between them. The slicer's clk -> q, metastability and aperture are not modelled.

@@ -8,3 +8,12 @@
   deserialiser's local clock delay (about 160 ps) minus its ck250 input inverter.
 - Fix: four output stages, the second with L = 0.3 um: tdiv = 350 ps at typical; windows
   220 ps (odd hold) and 264 ps (even setup) before the wire estimate in deser1to4.
+- As built now (the second stage at L = 0.35 um, Wp/Wn = 4.3, and the reset synchroniser, which
+  leaves the output path alone), schematic, typical / slow / fast: tdiv 366.8 / 482.2 / 282.5 ps
+  (benches/div4_tb.sp's release sweep, clkbuf from a 1 GHz source) and 364.6 / 479.2 / 281.3 ps
+  (benches/clkpath_tb.sp, the 250 mV forwarded clock through clkrx). In benches/deser1to4_tb.sp
+  at typical (tdiv 370.1 ps there; the deserialiser now takes ck250 on its own word clock,
+  91 ps after its bit clock) the word-clock windows are 355 ps (even setup) and 130 ps (odd
+  hold), within 1.5 ps of the same bench with the div4 of before the synchroniser, and every run
+  of that bench (nominal, ck250 and data 100 ps late, 100 ps early, slow clock-to-q 100 ps late)
+  gave 0 wrong bits with either.

@@ -1,0 +1,147 @@
+# cid: the slicer-input level after 32 equal bits
+
+The specification asks that after 32 equal bits the slicer-input level stays at or above 50 mV
+differential on both routes, from a driver-and-channel bench in transistors (rows cid_level_long
+and cid_level_short, at each corner and at -40 and 105 C). The `cid` deck, benches/cid.sp, is that
+bench. Every figure below comes from a run named beside it: `signoff sim signoff/gapcap.toml cid
+--corner typical,slow,fast` (ngspice 45, the schematics of predrv, capdrv, rxterm and slicer),
+or the same command in a copy of the project under build/cid/ whose deck had only its `.param`
+line of codes changed.
+
+## What the deck does
+
+- Both routes side by side, each with its own chain: a bench PWL source (30 ps ramps, 100 ohm)
+  -> predrv -> capdrv -> tx pads -> channel (spice/channel.spice, 8 mm and 2 mm) -> rx pads ->
+  rxterm, and on rxterm's node the two clocked slicers of spice/lane_rx.spice (even on ck, odd on
+  ck_b, trim code 0, 1 GHz bench clocks behind 50 ohm), their outputs loaded as the lane loads
+  them. The quiet neighbour of each route is terminated at both ends as the lane terminates the
+  clock route's neighbour (150 fF and a Thevenin 15.9 kOhm at 1.12 V).
+- Pattern, 104 bits at 2 Gb/s: 40 bits of the lane bench's PRBS7 (seed 0x7F), 32 ones, 32 zeros.
+  The run of ones follows mixed data; the run of zeros follows the run of ones, the hardest start
+  for a line whose level grows along a run.
+- Codes: a plain deck cannot train, so it runs the route presets that the benches write at reset
+  (gapcap/codes.py PRESETS): long cs 12, gm 6, rl 4; short cs 6, gm 5, rl 3.
+- Figure: level_long_mv and level_short_mv are the least of sign x (v(rx_p) - v(rx_n)) over the
+  32 bits of both runs, each bit read at its middle (the receiver's zero crossing into the run +
+  (k - 0.5) UI). The least over the run, not the 32nd bit alone, because every bit of the run is
+  sliced and the least is the stricter figure: a level that droops is smallest at the end of the
+  run, one that grows (G x RL above Cs/Cwire) at its start. Read at the bits' middles, so the
+  long route's ringing for about one UI after an edge stays out (it is in dip_*_mv). A wrong
+  polarity gives a negative figure.
+- Cost: 54 ns, about 20 000 Newton iterations; 130-155 s a run (ngspice's own elapsed time, one
+  thread, two runs at a time).
+
+## The level at the route presets
+
+signoff sim, final deck; mV; in brackets the least over the run of ones / the run of zeros.
+
+| corner | temp | level_long_mv | long: ones / zeros | level_short_mv | short: ones / zeros |
+|---|---|---|---|---|---|
+| typical | -40 | 125.9 | 125.9 / 143.6 | 133.9 | 133.9 / 142.8 |
+| typical | 105 | 149.4 | 161.5 / 149.4 | 164.1 | 175.7 / 164.1 |
+| slow | -40 | **94.6** | 94.6 / 145.5 | **96.2** | 96.2 / 127.5 |
+| slow | 105 | 161.3 | 161.3 / 171.8 | 176.2 | 176.2 / 177.9 |
+| fast | -40 | 125.1 | 150.3 / 125.1 | 146.3 | 161.3 / 146.3 |
+| fast | 105 | 120.0 | 154.5 / 120.0 | 138.3 | 163.5 / 138.3 |
+
+Both slicers of each route decided every run's value on its last bits at every point
+(slicer_ok_* = 1). The smallest level is at slow, -40 C, where the run of ones droops from 139 mV
+in its first bit to 95 mV in its 32nd (long route). At fast the run of zeros is the smaller: its
+first bits, right after the run of ones, are the low part of a level that then grows (the MIM is
+16% lower at fast while G x RL holds).
+
+## Trained codes and the lowest gm
+
+The same deck with its `.param` line set to the codes that training found in the first lane
+(long cs 10, gm 4, rl 4; short cs 9, gm 4, rl 3), then to those cs and rl with gm 1, the lowest
+code of the emphasis search's gm window (GM_WIN reset: gm_min 1, gm_max 7; "The lane's logic",
+section "Register map").
+
+| corner | temp | trained: long | trained: short | gm 1: long | gm 1: short |
+|---|---|---|---|---|---|
+| typical | -40 | 95.8 | 147.6 | 62.1 | 99.9 |
+| typical | 105 | 119.5 | 187.6 | 61.8 | 114.9 |
+| slow | -40 | **72.0** | 106.4 | **47.7** | 69.1 |
+| slow | 105 | 119.6 | 189.6 | 64.2 | 122.1 |
+| fast | -40 | 115.1 | 177.4 | 61.6 | 110.6 |
+| fast | 105 | 114.2 | 180.4 | 61.3 | 104.3 |
+
+The trained codes meet 50 mV everywhere (72 mV at the worst point). With gm 1 the long route
+falls to 47.7 mV at slow, -40 C, under the row's 50 mV: a gm window that starts at 1 lets the
+search pick a code that misses cid_level_long there. With gm 2 at the same cs and rl (one run,
+slow, -40 C) the levels are 56.2 mV long and 82.7 mV short; other cs codes were not run with
+gm 1 or 2. The short route's trained cs 9 sits far above flat (G x RL 0.092 against Cs/Cwire
+0.178) and still holds: its level falls from a first bit of 225-250 mV towards a DC value of
+about 150 mV (vdd x G x RL/(1 + G x RL)).
+
+## Why the level holds
+
+Each side of the line takes two paths from the driver (spice/capdrv.spice): the series Cs, which
+moves the line by vdd x Cs/(Cs + Cwire) on every edge, and the small Gm, which with rxterm's RL
+holds a DC swing of vdd x G x RL/(1 + G x RL). Between the two the level after an edge moves
+from the edge's value towards the DC value with tau = RL x (Cs + Cwire)/(1 + G x RL): about
+30 ns on the long route and 18 ns on the short at the presets, so after 32 bits (16 ns) a run has
+gone 41% (long) and 58% (short) of the way.
+
+The level is flat when G x RL = Cs/Cwire; the presets sit within 3% of it at typical (long 0.103
+against 0.100, short 0.115 against 0.112: the driver's design note, "The route code sets"), and
+the DC value alone, 163 mV long and 179 mV short (benches/capdrv_tb.sp at typical, the same note,
+"Results"), is three times the row's 50 mV. So the row holds with margin as long as G x RL holds,
+and G x RL holds over process because G and RL are the same xhigh_po resistor.
+
+What moves it here is the receiver load's switches at cold. rxterm joins each pull-down resistor
+to the line through a PMOS whose source is the line (~1.1 V), gate at 0 and body at vdd: at low
+temperature, and most at the slow corner, its overdrive is small and its resistance depends on
+the line's voltage. DC operating points of rxterm alone (line held at 1.1 and 1.2 V, rl = 4, a
+design-time deck under build/cid/) give its resistance per side over that 100 mV, against
+15.9 kOhm at typical, 27 C:
+
+| corner | -40 C | 27 C | 105 C | drop across the pull-down switch at 1.1 V, -40 / 27 C |
+|---|---|---|---|---|
+| typical | 12.1 kOhm | 15.9 kOhm | 15.8 kOhm | 171 / 49 mV |
+| slow | 9.5 kOhm | 17.9 kOhm | 18.1 kOhm | 345 / 58 mV |
+| fast | 12.9 kOhm | 13.6 kOhm | 13.4 kOhm | 87 / 43 mV |
+
+The driver's G moves by less than 5% over the same temperatures (5.3-5.45 against 5.55 uS at slow
+on the long codes, the same design-time deck). So at slow, -40 C the line's G x RL is about half of Cs/Cwire and the run
+droops (139 -> 95 mV long); on the trained long codes, which already sit under flat (G x RL
+0.069 against Cs/Cwire 0.082 at typical), it droops to 72 mV, and with gm 1 (G x RL 0.017) to
+48 mV. A wider pull-down switch, or one that does not sit with its source on the line, would take
+most of this back; that is a change to rxterm, not made here.
+
+Two further facts the runs rest on: the kit's xhigh_po body is a voltage-dependent resistor
+(r = {expression}), and ngspice 45 does not apply its model's temperature coefficient to it (the
+current through a lone 13.2 um unit at 0.7 V was the same to 0.03% from -40 to 105 C in the same
+design-time deck); so in every run here G and RL keep their 27 C values over temperature, which
+leaves G x RL unchanged but not tau. And the slicers' kickback and input capacitance are in the
+figures (real slicers, clocked).
+
+## The fault it catches
+
+tests/faults/rxterm_return_to_vdd.patch returns one pull-down unit of rxterm's rl2 segment on
+side n to vdd instead of vss (one resistor line). With rl = 4 (the long route) the n line sits
+about 150 mV high (common mode 1178 against 1100 mV at typical, 105 C), an offset that only one
+polarity sees. The deck applied to a copy of the project with the patch (build/cid/ft,
+`signoff sim ... --corner typical,slow,fast`):
+
+| corner | temp | level_long_mv | long: ones / zeros | level_short_mv |
+|---|---|---|---|---|
+| typical | -40 | 27.6 | 27.6 / 261.3 | 133.6 |
+| typical | 105 | 6.9 | 6.9 / 302.5 | 163.8 |
+| slow | -40 | 51.7 | 51.7 / 221.2 | 96.1 |
+| slow | 105 | 16.8 | 16.8 / 316.2 | 174.9 |
+| fast | -40 | -4.6 | -4.6 / 280.0 | 146.2 |
+| fast | 105 | -7.0 | -7.0 / 281.0 | 138.9 |
+
+cid_level_long fails at five of the six points (it passes at slow, -40 C, where the pull-down
+switches are weakest, see above); the short route (rl = 3 leaves rl2 off) is
+untouched. The run of zeros alone would have passed at every point, and the slicers still decided
+right at typical and slow (no noise, no offset in this deck): the level is what shows the fault.
+
+## Files
+
+| file | what |
+|---|---|
+| benches/cid.sp | the deck (signoff bench `cid`, cells predrv capdrv rxterm slicer) |
+| tests/faults/rxterm_return_to_vdd.patch | the fault above ([[fault]] in signoff/gapcap.toml, fails spec:cid_level_long) |
+| docs/failures/cid-control-redirect.md | failure note: the deck's first control block |

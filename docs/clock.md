@@ -1,0 +1,152 @@
+# Forwarded clock: receive path and delay trim
+
+Where the numbers come from: design-time runs of the project's plain decks, schematic with the
+blocks' wire estimates, at the locked corners (typical: tt, 1.8 V, 27 C; slow: ss, 1.71 V, 105
+C, high R and C; fast: ff, 1.89 V, -40 C, low R and C):
+
+```
+python -m gapcap.runbench benches/clkbuf_dly_tb.sp --corner typical   # the 16 codes (slow, fast alike)
+python -m gapcap.runbench benches/clkpath_tb.sp --corner typical      # the path at code 0, three swings
+```
+
+## The path
+
+```
+clock line ==rx pads== rxterm -> clkrx -> clkbuf (dly0..dly3) -> ck   -> even slicer clk, deser1to4 (even) ck
+                                                               -> ck_b -> odd slicer clk,  deser1to4 (odd) ck
+                                                     ck, ck_b  -> div4 -> ck250, ck250_b -> both deserialisers,
+                                                                                           the logic's clk250
+```
+
+- clkrx turns the low-swing 1 GHz pair (150..350 mV per side) into CMOS out/out_b
+  (AC-coupled, self-biased inverters; spice/clkrx.spice).
+- clkbuf (spice/clkbuf.spice) delays both phases by the code and buffers them to the slicers:
+  per phase six equal inverters whose nodes carry switched capacitor units (an nfet switch in
+  series with a pfet gate capacitor; bit k is 2 x 2^k units of one device pair, spread over the
+  six nodes in alike stage pairs), then the first lane's buffer: a pre-driver, a cross-coupled
+  pair between the two phases (1.4/2.8 um) and the output stage. The code reaches the switches
+  through two inverters a bit inside the block.
+- The even slicer decides on ck rising, the odd one on ck_b rising, so the sampling edges are
+  ck rising and ck_b rising; the link model reads both at every code (its t_dly_e_s and
+  t_dly_o_s tables, from benches/model_clkdly.sp).
+
+## Why a trim, and where its range sits
+
+With the first lane's clkbuf the slicers' sampling instants fell 0.80 / 0.92 / 0.69 UI after the
+data crossing (typical / slow / fast; UI = 500 ps; from the first lane's link-model parameters:
+the receive clock's delay to the slicers' clock pins plus the slicers' sampling offset), and the
+eye after the next crossing is centred at 1.5 UI. Delay only adds, so the trim adds d(code) = d0
++ code x step and training picks the code: the logic scans it with its PRBS checker and takes
+the centre of the error-free window. The range has to overlap the eye (1.0..2.0 UI after the
+crossing) by at least 0.5 UI at every corner for that scan to find the window's centre.
+
+The line crossing to ck (D_rx, rising and falling averaged, 250 mV per side) was 253 / 323 / 194
+ps with the first lane's clkbuf (benches/clkpath_tb.sp); the delay trim's bench gives it at
+every code. The sampling instant at code c is then the first lane's instant plus (D_rx(c) - D_rx
+of the first lane) / 500 ps:
+
+| corner | D_rx code 0 / 15 | sampling instant, code 0 .. 15 | overlap with the eye | eye centre at code |
+|---|---|---|---|---|
+| typical | 469 / 797 ps | 1.23 .. 1.89 UI | 0.65 UI | about 6 |
+| slow | 609 / 964 ps | 1.49 .. 2.20 UI | 0.51 UI | about 0 |
+| fast | 362 / 655 ps | 1.03 .. 1.61 UI | 0.59 UI | about 12 |
+
+(benches/clkbuf_dly_tb.sp, D_rx_ps_c0 and D_rx_ps_c15; the first lane's instants as stated
+above.)
+
+## The trim per corner
+
+clkbuf's own delay, its input to ck at vdd/2, the mean of ck and ck_b, rising and falling edges
+(benches/clkbuf_dly_tb.sp, clkrx at 250 mV per side, the lane's loads):
+
+| | typical | slow | fast |
+|---|---|---|---|
+| delay at code 0 / 8 / 15 | 334 / 498 / 661 ps | 434 / 612 / 788 ps | 262 / 410 / 556 ps |
+| ck rising (even slicer) at 0 / 8 / 15 | 329 / 492 / 654 ps | 428 / 606 / 781 ps | 258 / 406 / 550 ps |
+| ck falling at 0 / 8 / 15 | 339 / 504 / 668 ps | 440 / 618 / 796 ps | 267 / 415 / 561 ps |
+| step min / max, mean delay | 17.2 / 24.8 ps | 18.0 / 27.5 ps | 15.8 / 21.7 ps |
+| step min / max, ck and ck_b rising | 17.3 / 24.2 ps | 18.1 / 26.5 ps | 15.9 / 21.3 ps |
+| step min / max, every edge | 17.0 / 25.4 ps | 17.9 / 28.7 ps | 15.7 / 22.1 ps |
+| range (code 15 - code 0) | 327 ps, 0.65 UI | 354 ps, 0.71 UI | 293 ps, 0.59 UI |
+| largest step from the mean step | 0.21 LSB | 0.24 LSB | 0.19 LSB |
+| monotonic (every step of every edge positive) | yes | yes | yes |
+| ck/ck_b crossing skew, all codes | 0.4..3.1 ps | 0.4..2.9 ps | 1.8..4.9 ps |
+| ck duty, all codes | 49.7..50.1 % | 49.3..49.7 % | 49.5..49.8 % |
+| clkbuf energy at code 0 / 8 / 15 | 1.07 / 1.42 / 1.74 pJ/ns | 0.99 / 1.29 / 1.54 pJ/ns | 1.17 / 1.56 / 1.92 pJ/ns |
+
+The first lane's clkbuf drew 0.64 pJ/ns at typical (benches/clkpath_tb.sp): at the register's
+reset code 8 the trim adds 0.78 pJ/ns, 0.39 pJ a bit at 2 Gb/s (clkbuf is charged whole to its
+bit). clkbuf has 120 device instances (176 devices with m) against 12 before.
+
+At code 0 the path itself (benches/clkpath_tb.sp, line swing 250 / 150 / 350 mV per side):
+
+| | typical | slow | fast |
+|---|---|---|---|
+| D_rx, line crossing to ck | 469 / 508 / 451 ps | 610 / 663 / 584 ps | 362 / 390 / 350 ps |
+| the same with the first lane's clkbuf | 253 / 298 / 233 ps | 323 ps at 250 mV | 194 ps at 250 mV |
+| clkbuf's part (its input to ck) | 329 / 333 / 328 ps | 428 / 434 / 427 ps | 259 / 261 / 258 ps |
+| ck/ck_b crossing skew | 1.1 / 2.7 / 0.8 ps | 2.7 / 3.6 / 2.3 ps | 4.9 / 6.3 / 4.0 ps |
+| ck duty | 50.2 / 49.7 / 50.9 % | 50.9 / 49.7 / 52.1 % | 49.5 / 49.4 / 49.8 % |
+| ck edge, 20..80 % | 37.7 ps | 45.3 ps | 31.3 ps |
+| tdiv (ck rising to ck250 rising) | 365 ps | 480 ps | 282 ps |
+| clkbuf energy | 1.07 pJ/ns | 0.99 pJ/ns | 1.17 pJ/ns |
+
+clkbuf's part moves by 7 ps or less over the three swings: its first stage sees clkrx's CMOS
+edge, so the swing's effect is clkrx's alone. clkrx's input capacitance is unchanged (13.5 fF at
+typical); its energy fell from 0.44 to 0.40 pJ/ns at typical, since clkbuf's input is now one
+1/2 um inverter instead of 2.5/5 um.
+
+## The word clock follows the delayed clock
+
+div4 divides clkbuf's ck/ck_b, after the trim, so ck250/ck250_b and the deserialisers' bit
+clocks (their ck pins are ck and ck_b too) move together with the slicers' clock. tdiv (ck
+rising to ck250 rising) does not follow the code, because ck's edge comes from the same output
+stage at every code: 365 ps at code 0 (benches/clkpath_tb.sp, typical), and 366..368 ps at codes
+0, 15, 7 and 8 in the code-change run below (282..284 ps at fast; read on that run's 2-ps
+points). The deserialisers' timing against their slicers is therefore the same at every code.
+What moves is the whole receive clock domain against the rest: the logic's clk250 input from
+div4 moves by up to the range (327 ps typical, 0.08 of its 4 ns period) between codes 0 and 15;
+the logic's crossing out of that domain must allow it.
+
+A code change while the clock runs (design-time transients at typical and fast, the bench's
+circuit with the code stepping 0 -> 15 -> 0 -> 7 -> 8 -> 0 every 5 ns through 1 kohm with 50 ps
+edges, the units' capacitor nodes started at 0 V, the worst charge sharing when a switch closes
+on a high node) stretched or shortened one ck period by the delay change (typical: +324, -326,
++142, +18, -164 ps) and made no extra edge on ck, ck_b or the delay nodes read (d1, d3, d6);
+div4 kept counting (ck250 periods 4.0 ns plus the same changes). The jump from 15 to 0 leaves
+one ck high time of 260 ps (314 ps at fast); training steps the code by one, 16..29 ps.
+
+## What is not met
+
+- Step at slow: the largest step is 27.5 ps on the mean delay, 26.5 ps on the sampling edges
+  (0.055 UI, against at most 0.05 UI); typical meets it (24.8 and 24.2 ps).
+- Range at fast: 293 ps, 0.59 UI (against at least 0.6 UI); typical meets it (327 ps, 0.65 UI)
+  and slow too (354 ps, 0.71 UI). The whole range still lies inside the fast eye (1.03 .. 1.61 UI).
+- Every edge at typical: ck's and ck_b's falling edges step by up to 25.4 ps (the sampling edges,
+  rising, up to 24.2 ps).
+- d0 above the target: clkbuf's delay at code 0 is 334 ps at typical where about 300 was the
+  target (d0 233 ps above the first lane's 101 ps, against 200). The line-to-ck delay moves by
+  216 ps at code 0 (469 against 253 ps), as clkrx, now driving a smaller input, is 17 ps faster;
+  at slow it moves by 286 ps, and the slow eye's centre then sits at about code 0. The d0 knob
+  (lf_um, a fixed capacitor pair on the pre-driver's outputs) only raises d0; lowering it needs
+  wider delay inverters or fewer stages (a four-stage candidate gave 280 ps at code 0 with less
+  even steps: clkbuf's header, Sizing).
+- The steps are not equal: they grow with the code (17 ps for 0 -> 1, about 24 at the top), so
+  the mean step (21.8 ps typical) is 0.88 of the largest.
+
+## Why the range moves with the corner
+
+A delay line's delay is a resistance times a capacitance: each stage's on-resistance, which
+moves with the process, the supply and the temperature (ss at 1.71 V and 105 C about 1.3 times
+typical, ff at 1.89 V and -40 C about 0.78 times: clkbuf's code-0 delay is 434 / 334 / 262 ps),
+times node and unit capacitances that move only a little. The unit interval does not move: the
+data rate is fixed. So a trim whose step and range are fixed in picoseconds at typical is wider
+in UI at slow and narrower at fast. If the step scaled like the delay, the step bound at slow
+(25 ps) would ask for at most 25 / 1.3 = 19.2 ps at typical, and the range bound at fast (300 ps
+in 15 steps, 20 ps a step) for at least 20 / 0.78 = 25.6 ps at typical: no step does both.
+
+This trim does better than that ratio on the step (range 354 / 327 / 293 ps, 1.08 and 0.90 of
+typical, against 1.30 and 0.79 for the code-0 delay) because each unit's nfet switch is only
+partly on near its node's crossing: at slow it conducts less, so each unit counts for less,
+which offsets the weaker inverters; at fast the reverse. The rest of the spread is what is left
+in the two misses above.
