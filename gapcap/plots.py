@@ -39,7 +39,8 @@ def eye_plot(run_dir: Path, out_png: Path, title: str) -> None:
     import matplotlib.pyplot as plt
 
     figs = _figures(run_dir)
-    a = spice.read_wrdata(run_dir / "lane_rx.txt", ["rx_p", "rx_n"])
+    # the lane writes the slicer inputs and the slicers' clock pins (gapcap.lane.deck)
+    a = spice.read_wrdata(run_dir / "lane_rx.txt", ["rx_p", "rx_n", "ck", "ck_b"])
     t, vd = a["time"], (a["rx_p"] - a["rx_n"])
     setup = lane.LaneSetup()
     sent = prbs.prbs7(8 * setup.n_words, seed=setup.seed)

@@ -9,15 +9,19 @@ all three segmented so that one code set fits each route. Its receiver is two ha
 slicers with a capacitive offset-trim DAC, each followed by a 1:4 deserialiser, clocked from the
 forwarded 1 GHz clock.
 
-This is the first lane with its logic and link model: every block of one data bit and of the clock
-lane as first-cut transistors in hand-written SPICE; the SystemVerilog logic that trains the lane
-(PRBS7, the 16:8 and 8:16 stages with their own alignment, offset calibration, the emphasis-code
-search scored by vertical margin through the trim DAC, a final error-free check); a bit-by-bit
-Python link model whose every parameter comes from block benches at the same corner; training of
-both routes by the real logic (cocotb on Verilator) on that model; and the transistor lane running
-the codes that training found, carrying PRBS7 through pads and the long route at three corners.
-The clock-phase centring, the pad, cid and slicer-mismatch benches, the logic's flow, the slicer's
-layout and the datasheet are not built yet; they stand in [signoff/pending](signoff/pending).
+This is the first lane with its logic, its link model and its clock phase: every block of one data
+bit and of the clock lane as first-cut transistors in hand-written SPICE; the SystemVerilog logic
+that trains the lane (PRBS7, the 16:8 and 8:16 stages with their own alignment, offset calibration,
+clock-phase centring through clkbuf's delay trim, the emphasis-code search scored by vertical margin
+through the trim DAC, the phase centred again, a final error-free check); a bit-by-bit Python link
+model whose every parameter, the delay trim's table among them, comes from block benches at the same
+corner; training of both routes by the real logic (cocotb on Verilator) on that model, also with the
+two dies at different corners; the transistor lane running the codes that training found, carrying
+PRBS7 through pads and the long route at three corners, with its sampling margin read on its own
+clock edges; and the short route's driver-and-channel bench (pad), the level after 32 equal bits on
+both routes (cid) and the slicer's offset over 30 mismatch samples with the logic's trim search
+(slicer_mm). The logic's flow, the slicer's layout and the datasheet are not built yet; they stand
+in [signoff/pending](signoff/pending).
 
 ## Block diagram
 
@@ -28,8 +32,8 @@ layout and the datasheet are not built yet; they stand in [signoff/pending](sign
    8:4        4:1      skew-     Cs + Gm                                  RL      \-> slicer (odd, ck_b) -> deser1to4 -> qo0..3
   250 MHz   2 Gb/s     matched   segmented       neighbour pair (aggressor,        +trimdac                     ^ ck250 (div4)
                                                   PRBS9 through its own driver)
- ck_q -> predrv -> capdrv ==pad== channel ==pad== rxterm -> clkrx -> clkbuf -> ck, ck_b to the slicers
-                                                                           \-> div4 -> ck250 to the deserialisers
+ ck_q -> predrv -> capdrv ==pad== channel ==pad== rxterm -> clkrx -> clkbuf (delay trim, dly) -> ck, ck_b to the slicers
+                                                                                          \-> div4 -> ck250 to the deserialisers
  (the clock lane runs its own codes, the route's preset; it serves all 16 bits)
 
  logic (rtl/, 125 MHz core, 16-bit words)                      link model (gapcap/model.py)
@@ -49,49 +53,72 @@ estimated wire loads; nothing is extracted yet. "model" means the link model wit
 from the block benches of the same run at the same corner (themselves transistor runs of the
 schematic).
 
-Figures of `signoff run signoff/gapcap.toml` (its spec/values.csv and the benches' logs): `.ci/run`
-on a clean clone on this machine (18 to 19 minutes on 8 cores, 195 unit tests, SIGNOFF OPEN, both
-faults caught; two such runs and an earlier one in the work tree gave the same row figures), except the
-last two rows, whose run column names their own bench; the lane ran the codes that
-the logic trained on the model at each corner (long route, 8 mm, PRBS7, aggressor PRBS9):
+Figures of `signoff run signoff/gapcap.toml` (its spec/values.csv and the benches' logs) in
+`.ci/run` on a clean clone of commit d32fb48 on this machine (28.4 minutes on 8 cores, 272 unit
+tests, SIGNOFF OPEN: 18 of 22 rows passed, the four flow rows pending; 3 of 3 faults caught), except
+the last two rows, whose run column names their own bench. The lane ran the codes that the logic
+trained on the model at each corner (long route, 8 mm, PRBS7, aggressor PRBS9); the pad bench ran
+the short route's trained codes; cid runs the route presets (a plain deck cannot train):
 
 | figure | specification's limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, 2 Gb/s, long route, trained codes | 0 | 0 of 264 bits | 0 of 263 | 0 of 264 | lane bench, schematic |
-| slicer-input eye height, differential | >= 80 mV | 250.6 mV | 247.0 mV | 265.2 mV | lane bench, schematic |
-| slicer-input eye width | >= 0.55 UI | 0.988 UI | 0.987 UI | 0.992 UI | lane bench, schematic |
-| energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 1.56 pJ/bit | - | - | lane bench, schematic |
-| training, reset to error-free, long route | <= 250 us | 78.7 us | 70.4 us | 84.1 us | model bench, model (logic on Verilator) |
-| training, reset to error-free, short route | <= 250 us | 66.3 us | 70.4 us | 72.5 us | model bench, model (logic on Verilator) |
-| model eye height against the lane's, long route | <= 20 % | 5.2 % (237.6 against 250.6 mV) | 4.5 % (235.9 / 247.0) | 6.0 % (249.3 / 265.2) | lane bench, model against schematic |
-| timing margin at 1e-12, sampling instant to the nearer edge (stretch) | - | 0.198 UI | 0.068 UI | 0.323 UI | model bench, model estimate |
+| PRBS7 bit errors, 2 Gb/s, long route, trained codes | 0 | 0 of 264 bits | 0 of 264 | 0 of 264 | lane bench, schematic |
+| slicer-input eye height, differential | >= 80 mV | 271.7 mV | 246.9 mV | 264.8 mV | lane bench, schematic |
+| slicer-input eye width | >= 0.55 UI | 0.988 UI | 0.988 UI | 0.989 UI | lane bench, schematic |
+| sampling margin: effective sampling instant to the nearer edge of the open eye, both slicers | >= 0.25 UI | 0.488 UI | 0.294 UI | 0.267 UI | lane bench, schematic (clock crossings of that run plus the slicer bench's sampling offset) |
+| sampling instant after the data crossing, even / odd slicer (mean) | - | 0.495 / 0.498 UI | 0.691 / 0.693 UI | 0.272 / 0.274 UI | lane bench, schematic |
+| receiver-pad eye height, short route, trained codes | >= 80 mV | 425.5 mV | 401.6 mV | 399.1 mV | pad bench, schematic |
+| model eye height against the pad bench's, short route | <= 20 % | 2.8 % (413.6 against 425.5 mV) | 2.3 % (410.8 / 401.6) | 1.5 % (393.3 / 399.1) | pad bench, model against schematic |
+| slicer-input level after 32 equal bits, long route, -40 / 105 C | >= 50 mV | 125.9 / 149.4 mV | 94.6 / 161.3 mV | 125.1 / 120.0 mV | cid deck, route presets, schematic |
+| the same, short route, -40 / 105 C | >= 50 mV | 133.9 / 164.1 mV | 96.2 / 176.2 mV | 146.3 / 138.3 mV | cid deck, route presets, schematic |
+| slicer offset after the logic's trim search, worst of 30 mismatch samples | <= 10 mV | 2.44 mV | 1.39 mV | 3.69 mV | slicer_mm deck, schematic with the kit's mismatch |
+| raw slicer offset before trim, sigma of 30 samples (stretch) | - | 8.65 mV | 8.46 mV | 9.09 mV | slicer_mm deck, schematic with the kit's mismatch |
+| energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 2.07 pJ/bit | (1.82) | (2.26) | lane bench, schematic |
+| training, reset to error-free, long route | <= 250 us | 92.5 us | 82.5 us | 97.9 us | model bench, model (logic on Verilator) |
+| training, reset to error-free, short route | <= 250 us | 78.3 us | 74.2 us | 82.5 us | model bench, model (logic on Verilator) |
+| model eye height against the lane's, long route | <= 20 % | 7.4 % (251.6 against 271.7 mV) | 4.5 % (235.9 / 246.9) | 5.9 % (249.3 / 264.8) | lane bench, model against schematic |
+| timing margin at 1e-12, sampling instant to the nearer edge (stretch) | - | 0.474 UI | 0.280 UI | 0.258 UI | model bench, model estimate |
 | 1e-12 opening, long route | - | 0.980 UI | 0.963 UI | 0.987 UI | model bench, model estimate |
-| logic bench: cases that missed their expectation | 0 | 0 of 5 | | | logic bench (Verilator, typical parameters) |
+| logic bench: cases that missed their expectation | 0 | 0 of 7 | | | logic bench (Verilator, typical parameters; the two mixed-corner cases on the slow and fast parameter files) |
 | logic reset test: outputs unknown after reset | 0 | 0 | | | logic bench (Icarus 13) |
-| trained codes, long route: cs, gm, rl, trim even, trim odd | - | 10, 4, 4, 33, 33 | 9, 4, 4, 33, 0 | 12, 4, 4, 0, 33 | model bench, logic on the model |
-| trained codes, short route: cs, gm, rl | - | 9, 4, 3 | 9, 4, 3 | 10, 4, 3 | model bench, logic on the model |
-| lane transient's CPU time per simulated bit | - (aim 2 s) | 1.63 to 1.75 s | 1.55 to 1.65 s | 2.36 to 2.51 s | lane bench under signoff in two clean-clone CI runs (2.32 / 2.11 / 3.23 s in a run beside other work) |
+| trained codes, long route: cs, gm, rl, trim even, trim odd, delay | - | 11, 4, 4, 33, 0, 7 | 9, 4, 4, 33, 0, 5 | 12, 4, 4, 0, 33, 7 | model and lane benches, logic on the model |
+| trained codes, short route: cs, gm, rl, delay | - | 9, 4, 3, 7 | 8, 4, 3, 5 | 9, 4, 3, 7 | model and pad benches, logic on the model |
+| lane transient's CPU time per simulated bit | - (aim 2 s) | 2.06 s | 1.97 s | 2.27 s | lane bench under signoff, in the same CI run |
 | bare route SDD21 at 1 GHz, 2 mm / 8 mm | -1.0 / -3.0 dB (as built) | -0.999 / -3.000 dB | same | same | benches/channel_ac.sp (bench model) |
 | pad and ESD capacitance per pin at 1.1 V | 150 fF | 150.0 fF | 154.2 fF | 145.5 fF | model_rx block bench, design-time runs `python -m gapcap.blocks --corner C`, schematic |
 
 Trim codes are the 6-bit register values (bit 5 the sign: 33 is one step down, 0 and 32 are the
-mid code). The margin estimate assumes Gaussian noise of 0.55 mV rms at the slicer (0.10 mV from
-the line's `.noise` run, 0.54 mV the slicer's own front-end estimate, typical) and 0.21 ps rms of
-random jitter (the clock receiver's first-stage noise over its slew); the deterministic jitter is
-the pattern's own ISI and crosstalk and the clock's duty error (docs/model.md). The sampling
-instant is not centred yet (the clock-phase step is the next part): at slow it lies 0.07 UI from
-the 1e-12 edge. A rate from the model is an estimate; the lane's 263 or 264 bits prove no low error
+mid code); the delay code is clkbuf's dly (0..15). Energy at typical splits (pJ/bit, same run):
+transmit (4:1 stage, predriver, driver) 0.63, receive (load, slicers, deserialisers) 0.58, the
+slicers' clock buffers with the delay trim 0.70, the 4:1 stage's clock pins 0.06, 1/16 of the
+clock lane 0.10. The clock-phase step scans the delay code with the PRBS checker and takes the
+centre of the longest error-free run: at slow the run ends where the code puts the instant on the
+next crossing (codes 0..10, code 11 in error), at typical and fast the whole range is error-free
+(the eye is wider than the trim's 0.59..0.71 UI range), so the step takes the range's centre and
+the fast corner's instant lands 0.27 UI after the crossing, 0.017 UI inside the row; a phase score
+that finds the centre of an eye wider than the range (the vertical margin through the trim DAC)
+is not built. The trim misses its block targets at the extreme corners (largest step 0.055 UI at
+slow, range 0.59 UI at fast; docs/clock.md), listed in signoff/pending. The margin estimate
+assumes Gaussian noise at the slicer (the line's `.noise` run and the slicer's own front-end
+estimate) and the clock's random jitter (the clock receiver's first-stage noise over its slew);
+the deterministic jitter is the pattern's own ISI and crosstalk and the clock's duty error
+(docs/model.md). A rate from the model is an estimate; the lane's 264 bits prove no low error
 rate.
 
 ![slicer-input eye](docs/eye_long_typical.png)
 
-The eye above is the slicer-input differential waveform of the first lane's typical run at the
-route presets (before the deserialiser and simulator-setting changes of docs/lane_cost.md, which
-moved its height by under 0.1 %; not redrawn from the trained-code runs), folded on two UIs (`python -m gapcap.plots eye build/lane/typical_long docs/eye_long_typical.png`
-after `python -m gapcap.lane --corner typical`); the channel's loss and crosstalk are in
-[docs/channel_loss.png](docs/channel_loss.png) and [docs/channel.md](docs/channel.md). Training of
-the long route by the logic on the model at typical, step by step (`make plots-model`), and the
-model's bathtub at the trained codes:
+The eye above is the slicer-input differential waveform of the lane bench's typical run in that CI
+run (trained codes cs 11, gm 4, rl 4, delay 7), folded on two UIs (`python -m gapcap.plots eye DIR
+docs/eye_long_typical.png` on the run's lane_rx.txt and lane_figures.txt). The short route's
+receiver-pad eye, from the pad bench's typical run in the same CI run (`python -m gapcap.plots
+pad-eye`; `make plots-pad` makes it from a design-time run):
+
+![receiver-pad eye, short route](docs/eye_short_pad.png)
+
+The channel's loss and crosstalk are in [docs/channel_loss.png](docs/channel_loss.png) and
+[docs/channel.md](docs/channel.md). Training of the long route by the logic on the model at
+typical, step by step (`make plots-model`, a design-time run), and the model's bathtub at the
+trained codes:
 
 ![training trace](docs/training_long.png)
 ![bathtub](docs/bathtub_long.png)
@@ -100,16 +127,19 @@ Route presets (gapcap/codes.py; reasons in docs/driver.md), the start codes that
 into the logic's register and the clock lane's fixed codes: long, cs = 12 (194 fF), gm = 6
 (6.5 uS), rl = 4 (15.9 kOhm); short, cs = 6, gm = 5, rl = 3. The search keeps rl and trains cs and
 gm; since the trim DAC reaches about +-40 to 85 mV while good codes open several hundred mV, most
-codes tie at the full span and the search takes the centre of the best run (docs/logic.md).
+codes tie at the full span and the search takes the centre of the best run (docs/logic.md). Its gm
+window starts at 2: at gm 1 the long route's level after 32 equal bits falls to 47.7 mV at slow,
+-40 C (cid deck at the trained cs 10 and rl 4, a design-time run; docs/cid.md).
 
-Not built yet, and so not signed: the clock-phase centring and the sampling-margin row, the pad,
-cid and slicer mismatch benches, the logic's flow, the slicer's layout, two of the four faults,
-register presets per route and the datasheet; each is a row of [signoff/pending](signoff/pending).
-The binding rows hold on the schematic only: no block is extracted yet.
+Not built yet, and so not signed: the logic's flow, the slicer's layout with its layout fault,
+register presets per route and the datasheet; each is a row of [signoff/pending](signoff/pending),
+with the delay trim's block targets at slow and fast and the lane's simulation cost. The binding
+rows hold on the schematic only: no block is extracted yet.
 
 ## The benches
 
-`signoff run signoff/gapcap.toml` runs three command benches (gapcap/bench.py serves the first two):
+`signoff run signoff/gapcap.toml` runs four command benches (gapcap/bench.py serves the first two)
+and two plain decks:
 
 - **model** (`make model`, or `signoff sim signoff/gapcap.toml model --corner typical`): the block
   benches at the corner (benches/model_*.sp through signoff's header and netlist: the driver's Cs
@@ -123,8 +153,8 @@ The binding rows hold on the schematic only: no block is extracted yet.
   and `margin_ui`, the model's 1e-12 timing-margin estimate on the long route (docs/model.md).
 - **lane** (`make lane`): the same block benches and training of the long route, then one ngspice
   transient of spice/lane.spice with every block of the data path and of the clock lane as
-  transistors, running every code that training found (cs, gm, rl, both trims), and the model's
-  eye at the same codes. The bench feeds 8 parallel PRBS7 bits a word at 250 MHz into ser8to4
+  transistors, running every code that training found (cs, gm, rl, both trims, clkbuf's delay
+  code), and the model's eye at the same codes. The bench feeds 8 parallel PRBS7 bits a word at 250 MHz into ser8to4
   through 200-ohm sources with 30-ps ramps, and the clock phases (ck250, ck500, ck1g, their
   complements, and the quadrature ck_q that launches the forwarded clock 0.5 UI late) through
   50 ohm with 30-ps ramps; the neighbouring pair carries PRBS9 through its own predriver and
@@ -133,14 +163,37 @@ The binding rows hold on the schematic only: no block is extracted yet.
   settled, interleaved, aligned once against the sent PRBS7, and every bit is compared. It prints
   `errors`, `bits`, the slicer-input eye (`eye_mv`, `eye_ui`), `energy_pj` (per bit over whole
   words after start-up: vdd_tx, vdd_rx, vdd_cb and 1/16 of the clock lane's vdd_cl and vdd_ck),
-  `model_eye_mv` and `model_error_pct` (the model's eye height against the lane's), the trained
-  codes, and `cpu_s_per_bit` (the lane transient's ngspice CPU time, expansion included).
+  `model_eye_mv` and `model_error_pct` (the model's eye height against the lane's),
+  `sample_margin_ui` (the smallest distance, over the compared bits of both slicers, from the
+  effective sampling instant, the clk crossing at the slicer's pin in that run plus the slicer's
+  sampling offset from its block bench, to the nearer edge of the open slicer-input eye at 0 V;
+  gapcap/sampling.py), each slicer's mean instant after the data crossing, the trained codes, and
+  `cpu_s_per_bit` (the lane transient's ngspice CPU time, expansion included). Its energy counts
+  what the bench's 50-ohm sources put into the 4:1 stage's clock pins as a CMOS buffer on vdd
+  would spend (vdd times the charge each pin takes), since the specification counts that stage's
+  clock buffers.
+- **pad** (gapcap/pad_bench.py): the block benches and the logic's training of the short route on
+  the model, then one transient of the short route's driver and channel in transistors at those
+  codes (predriver, capacitive driver, pads, 2 mm channel, pads, receiver load, two clocked
+  slicers as its load, the neighbouring pair driven): the receiver-pad eye `eye_mv`, and
+  `model_error_pct` against the model's eye at the same codes.
+- **cid** (benches/cid.sp, a plain deck at each corner and at -40 and 105 C): both routes in
+  transistors at their route presets (a plain deck cannot train), 40 bits of PRBS7, then 32 ones
+  and 32 zeros: `level_long_mv`, `level_short_mv`, the least slicer-input level at the bit middles
+  of either run (docs/cid.md).
+- **slicer_mm** (benches/slicer_mm.sp, a plain deck, 30 mismatch samples a corner): one slicer
+  with its trim DAC, the logic's own offset calibration (range checks, then the 6-bit successive
+  approximation) at the idle line's common mode, then the offset read by bisection at the data's:
+  `raw_offset_mv` at the mid code and `offset_mv` at the calibrated one (docs/slicer.md).
 - **logic** (`make logic`): the logic's self-checking bench on Verilator around the link model with
   the typical corner's parameters (tests/cases/model_params_typical.json, made by
   `make params-typical`): both routes trained to error-free, a slicer offset beyond the trim range
   that must end in the reported calibration failure, a dead route that must end in a reported
-  failure, a reset in mid-training; and an Icarus reset test that counts every output of
-  gapcap_ctrl that is unknown after reset. It prints `failures` and `reset_unknowns`.
+  failure, a reset in mid-training, and the long route with the transmitter's die at slow and the
+  receiver's at fast and the reverse (tests/cases/model_params_slow.json and _fast.json, made by
+  `make params-slow` and `make params-fast`), each of which must train and then run 4096 words
+  error-free; and an Icarus reset test that counts every output of gapcap_ctrl that is unknown
+  after reset. It prints `failures` and `reset_unknowns`.
 
 Lane simulator settings (docs/lane_cost.md has each one's effect, measured one at a time): ngspice
 45, one thread, trapezoidal integration, reltol = 5e-3, abstol = 1 pA, vntol = 1 uV, KLU, device
@@ -177,10 +230,10 @@ prints whole.
 | spice/ | the blocks (one `.subckt` a file, each opening with its topology and the reasons for its sizes), the levels, the pad and channel models |
 | rtl/ | the logic, synthesisable SystemVerilog, one module a file (top gapcap_ctrl; docs/logic.md) |
 | benches/ | plain ngspice decks, one measurement each: `python -m gapcap.runbench benches/X.sp --corner typical`; benches/model_*.sp are the block benches' deck bodies that gapcap.blocks composes with the corner's header and netlist; benches/standin/ holds the behavioural stand-ins used only while the lane bench was first closed |
-| gapcap/ | the Python package: the command benches (`gapcap.bench`, `gapcap.logic_bench`), the lane deck (`gapcap.lane`), the block benches (`gapcap.blocks`), the link model (`gapcap.model`, `gapcap.params`), the margin estimate (`gapcap.margin`), training (`gapcap.training`, `gapcap.cocotb_link`), PRBS, alignment, eye, energy and word sampling, the channel generator, route presets, plots |
+| gapcap/ | the Python package: the command benches (`gapcap.bench`, `gapcap.pad_bench`, `gapcap.logic_bench`), the lane deck (`gapcap.lane`) and its sampling margin (`gapcap.sampling`), the block benches (`gapcap.blocks`), the link model (`gapcap.model`, `gapcap.params`), the margin estimate (`gapcap.margin`), training (`gapcap.training`, `gapcap.cocotb_link`), PRBS, alignment, eye, energy and word sampling, the channel generator, route presets, plots |
 | tests/ | pytest: known-answer tests of the measurement code, the model, the margin, the block benches' readings, the channel, the logic; tests/logic holds the Icarus benches and a stand-in model; tests/cases the inputs the project wrote; tests/faults the planted faults (patches) |
 | signoff/ | gapcap.toml (cells, benches, faults), gapcap.limits.toml and slicer.limits.toml (the locked rows, equal copies), pending |
-| docs/ | channel.md, driver.md, logic.md, model.md, lane_cost.md, the plots, failures/ (each design failure: symptom, cause, fix) |
+| docs/ | channel.md, driver.md, clock.md (the clock's receive path and its delay trim), slicer.md (trim table and mismatch), cid.md, logic.md, model.md, lane_cost.md, the plots, failures/ (each design failure: symptom, cause, fix) |
 | build/ | ignored: runs, waveforms, logs |
 
 Nothing here claims compliance with any standard; the channel is the project's own model.

@@ -150,3 +150,29 @@ typical, against 1.30 and 0.79 for the code-0 delay) because each unit's nfet sw
 partly on near its node's crossing: at slow it conducts less, so each unit counts for less,
 which offsets the weaker inverters; at fast the reverse. The rest of the spread is what is left
 in the two misses above.
+## Trained in the lane
+
+The logic's clock-phase step (after ALIGN, and again after the emphasis-code search; the note
+"The lane's logic: registers, sequencer, crossings and its benches") scans the 16 codes with the
+PRBS checker on the link model and takes the centre of the longest error-free run; the lane then
+runs that code. In `.ci/run` on a clean clone of commit d32fb48 (model bench and lane bench,
+schematic, long route):
+
+| | typical | slow | fast |
+|---|---|---|---|
+| error-free codes on the model (second scan) | 0..15 | 0..10, 12..15 | 0..15 |
+| trained delay code, long / short route | 7 / 7 | 5 / 5 | 7 / 7 |
+| sampling instant after the data crossing, even / odd slicer (lane) | 0.495 / 0.498 UI | 0.691 / 0.693 UI | 0.272 / 0.274 UI |
+| sampling margin, sample_margin_ui (lane) | 0.488 UI | 0.294 UI | 0.267 UI |
+| clock buffers' energy, vdd_cb (lane, trained codes) | 0.70 pJ/bit | 0.60 | 0.78 |
+
+At slow the run ends where the delay puts the instant on the next crossing (code 11), and the
+centre of 0..10 lands 0.69 UI after the crossing. At typical and fast the eye (0.99 UI at 0 V) is
+wider than the trim's range, every code is error-free, and the step takes the range's centre: at
+fast that instant is 0.27 UI after the crossing, 0.017 UI inside the sampling-margin row. A phase
+score that can find the centre of an eye wider than the range (the vertical margin through the
+trim DAC at each delay code, as the emphasis search scores codes) would centre fast too; it is not
+built. With the two dies at different corners on the model (the logic bench's mixed-corner cases),
+the scan saw one code in error in the middle of the range (code 5 with the transmitter at slow and
+the receiver at fast, code 8 the reverse: the instant on a crossing, the eye's edges narrower than
+a step) and took the centre of the longer side: codes 10 and 3, both then error-free for 4096 words.

@@ -195,3 +195,22 @@ One more try at fast, after the rest (8-word runs at fast, trtol 10 in both, sid
 trap 27352 Newton iterations, 4407 time points (182 rejected), 240 CPU s; gear 26518 (-3 %), 4321
 (136), 236 CPU s, with eye_ui 0.9858 against trap's 0.9919 (-0.6 %) and energy +0.6 %. Gear does not
 pay at fast either once trtol is 10, so trap stays for every corner.
+
+## With clkbuf's delay trim and the review repairs
+
+The lane grew by 164 devices in clkbuf (the delay trim: six stages a path with their switched
+units and the code buffers), 20 in lane_rx (the logic's input-flop loads, the slicers' q_b
+dummies), 8 in the deserialisers (the word-clock sampling flop's own clock) and 32 in div4 (its
+reset synchroniser). In `.ci/run` on a clean clone of commit d32fb48 (the lane bench at the
+three corners beside the other benches; lane transient alone, netlist expansion included):
+
+| corner | CPU s | CPU s a bit | Newton iterations | time points |
+|---|---|---|---|---|
+| typical | 593 | 2.06 | 54713 | 12658 |
+| slow | 567 | 1.97 | 49622 | 12419 |
+| fast | 654 | 2.27 | 65871 | 14251 |
+
+Against the first lane's clean-clone runs that is 18 to 27 % more at typical and slow; at fast the
+iterations fell (65871 against 97764 in the work-tree run; the trained codes differ), and the
+figure is under the first lane's 2.36..2.51. The aim of 2 is now missed at typical and fast by
+3 % and 14 % (signoff/pending, sim_time); nothing further was tried in this round.

@@ -65,7 +65,13 @@ victim n, aggressor p, aggressor n (victim n runs beside aggressor p).
    the data pulse's centre t_mid (the midpoint of its main lobe's 50 % points): tau_e, tau_o.
    LinkModel numbers the bits at code 0 and adds t_dly_e[k] / t_dly_o[k] to each slicer's code-0
    instant (past half a UI a slicer then decides the next bit); `LinkModel.set_clock_delay(t)`
-   adds t to both on top of the code's delay.
+   adds t to both on top of the code's delay. The odd slicer is numbered against the even one
+   (`odd_numbering_shift`): its instant after its own bit is tau_e + s, s the small skew of ck_b
+   rising against ck rising (`s = ((tau_o_abs - tau_e_abs) mod 2T) - T`); where tau_e + s passes
+   the half-UI end and tau_o wrapped, the odd slicer decides its nominal bit + m,
+   `m = round((tau_e + s - tau_o) / T)`, so the two slicers always decide adjacent bits (the fast
+   corner's short route at code 0 sat on that wrap: the failure note "Link model: the two slicers
+   numbered a bit apart when the code-0 instant sits on a crossing").
 8. **Decision** of stream bit n by slicer s:
    `q = 1 if v(nT + tau_s) + noise > th_s`, `th_s = trim[code_s] + offset_s + hyst/2 (after a 0) or
    - hyst/2 (after a 1)`, trim = `trim_data_mv` while data run, `trim_idle_mv` when idle or dead;
