@@ -45,7 +45,7 @@ A failed training, simulation or reading exits non-zero; the run folder keeps pa
 pad_setup.json (what the plot needs) and the deck, its log and the waveform file.
 
 Measured (design-time runs `python -m gapcap.pad_bench --corner C`, schematic, 288 bits sent, 264
-compared; CPU: the transient alone, beside other helpers' runs):
+compared; CPU: the transient alone, beside other simulations on the machine):
     corner    codes cs gm rl   eye_mv  eye_ui   model_eye_mv  model_error_pct   cpu_s
     typical   9 4 3            426.4   0.933    413.6         3.0               205
     slow      9 4 3            440.7   0.878    441.4         0.17              191

@@ -54,7 +54,8 @@ from the block benches of the same run at the same corner (themselves transistor
 schematic).
 
 Figures of `signoff run signoff/gapcap.toml` (its spec/values.csv and the benches' logs) in
-`.ci/run` on a clean clone of commit d32fb48 on this machine (28.4 minutes on 8 cores, 272 unit
+`.ci/run` on a clean clone of commit d32fb48 on this machine (28.4 minutes on 8 cores; a second
+run on the docs commit after it took 31.6 minutes and gave the same figures; 272 unit
 tests, SIGNOFF OPEN: 18 of 22 rows passed, the four flow rows pending; 3 of 3 faults caught), except
 the last two rows, whose run column names their own bench. The lane ran the codes that the logic
 trained on the model at each corner (long route, 8 mm, PRBS7, aggressor PRBS9); the pad bench ran
@@ -83,7 +84,7 @@ the short route's trained codes; cid runs the route presets (a plain deck cannot
 | logic reset test: outputs unknown after reset | 0 | 0 | | | logic bench (Icarus 13) |
 | trained codes, long route: cs, gm, rl, trim even, trim odd, delay | - | 11, 4, 4, 33, 0, 7 | 9, 4, 4, 33, 0, 5 | 12, 4, 4, 0, 33, 7 | model and lane benches, logic on the model |
 | trained codes, short route: cs, gm, rl, delay | - | 9, 4, 3, 7 | 8, 4, 3, 5 | 9, 4, 3, 7 | model and pad benches, logic on the model |
-| lane transient's CPU time per simulated bit | - (aim 2 s) | 2.06 s | 1.97 s | 2.27 s | lane bench under signoff, in the same CI run |
+| lane transient's CPU time per simulated bit | - (aim 2 s) | 2.06 / 2.43 s | 1.97 / 2.16 s | 2.27 / 2.71 s | lane bench under signoff, in that CI run / a second clean-clone CI run of the next commit (the same row figures, every one) |
 | bare route SDD21 at 1 GHz, 2 mm / 8 mm | -1.0 / -3.0 dB (as built) | -0.999 / -3.000 dB | same | same | benches/channel_ac.sp (bench model) |
 | pad and ESD capacitance per pin at 1.1 V | 150 fF | 150.0 fF | 154.2 fF | 145.5 fF | model_rx block bench, design-time runs `python -m gapcap.blocks --corner C`, schematic |
 

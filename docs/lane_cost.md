@@ -212,5 +212,7 @@ three corners beside the other benches; lane transient alone, netlist expansion 
 
 Against the first lane's clean-clone runs that is 18 to 27 % more at typical and slow; at fast the
 iterations fell (65871 against 97764 in the work-tree run; the trained codes differ), and the
-figure is under the first lane's 2.36..2.51. The aim of 2 is now missed at typical and fast by
-3 % and 14 % (signoff/pending, sim_time); nothing further was tried in this round.
+figure is under the first lane's 2.36..2.51. A second clean-clone run (the next commit, docs only)
+gave 2.43 / 2.16 / 2.71 CPU s a bit with the same iterations: the spread is the machine's. The aim
+of 2 is now missed at typical and fast (signoff/pending, sim_time); nothing further was tried in
+this round.
