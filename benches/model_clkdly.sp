@@ -53,7 +53,7 @@ vrl0 rl0 0 dc {vdd*(floor(rl_code/1)-2*floor(rl_code/2))}
 vrl1 rl1 0 dc {vdd*(floor(rl_code/2)-2*floor(rl_code/4))}
 vrl2 rl2 0 dc {vdd*(floor(rl_code/4)-2*floor(rl_code/8))}
 vlo lo 0 dc 0
-* --- the delay code (dly0 = LSB): 0 during the lead-in, code w in window w (12 + 3 w ns on), 0 again from
+* --- the delay code (dly0 = LSB): 0 for the first 12 ns (the line and clkrx settle), code w in window w (12 + 3 w ns on), 0 again from
 *     60.1 ns, 30 ps edges
 vdly0 dly0 0 pwl(0 0 15.10n 0 15.13n {vdd} 18.10n {vdd} 18.13n 0 21.10n 0
 + 21.13n {vdd} 24.10n {vdd} 24.13n 0 27.10n 0 27.13n {vdd} 30.10n {vdd}

@@ -20,8 +20,10 @@
 * Ports: in, in_b: CMOS from clkrx out/out_b; dly0..dly3: static CMOS code 0..vdd (dly0 the LSB),
 *   the delay grows with the code; ck, ck_b: CMOS 0..vdd, complementary 1 GHz; vdd, vss.
 * Loads on each of ck and ck_b (stated): one slicer clk pin 15 fF (the slicer's estimate), one
-*   deser1to4 clock pin 2.2 fF and one div4 clock pin about 3 fF (both measured at 1 GHz), and the
-*   20 fF wire estimate inside this block: about 40 fF plus the output stage's own 14 fF drain.
+*   deser1to4 clock pin 2.2 fF (measured at 1 GHz) and one div4 clock pin (3 fF for the first div4;
+*   about 6.4 fF with div4's reset synchroniser, which landed while the runs below were made: they
+*   were not all repeated after it), and the 20 fF wire estimate inside this block: about 40 fF
+*   plus the output stage's own 14 fF drain.
 *   Input: one delay inverter, 1/2 um (about 4.5 fF of gate), on each of in and in_b.
 *   Wire estimates inside: 0.5 fF on each delay node (its inverter and five units side by side),
 *   2 fF on m and m_b, 20 fF on ck and ck_b.
