@@ -1,11 +1,12 @@
 # gapcap -- `make` lists the targets. CORNER ?= typical.
 SHELL := /bin/bash
 CORNER ?= typical
+JOBS ?= 3
 PY := .venv/bin/python
 SYS_PY ?= python3
 
 .DEFAULT_GOAL := help
-.PHONY: help setup lane model logic lint params-typical params-slow params-fast plots-model test unit signoff pending bench channel plots clean
+.PHONY: help setup lane model logic lint params-typical params-slow params-fast plots-model test unit signoff pending bench channel plots clean slicer-compare layout extract plot-layout
 
 help: ## list the targets
 	@grep -hE '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-10s %s\n", $$1, $$2}'
@@ -18,10 +19,10 @@ help: ## list the targets
 
 setup: .venv/done ## make the Python venv (.venv) with the packages in requirements.txt
 
-lane: setup ## run the transistor lane at CORNER (default typical) under signoff and print its figures
+lane: extract ## run the transistor lane at CORNER (default typical) under signoff and print its figures
 	signoff sim signoff/gapcap.toml lane --corner $(CORNER) --samples 0
 
-model: setup ## block benches, link model and training of both routes by the logic at CORNER, under signoff
+model: extract ## block benches, link model and training of both routes by the logic at CORNER, under signoff
 	signoff sim signoff/gapcap.toml model --corner $(CORNER) --samples 0
 
 logic: setup ## the logic bench: training cases (cocotb on Verilator) on the link model, Icarus reset test; PARAMS=, MODEL= to change
@@ -31,42 +32,56 @@ lint: ## lint the logic (Verilator -Wall) and check that Yosys synthesises it wi
 	verilator --lint-only -Wall --top-module gapcap_ctrl rtl/*.sv
 	yosys -q -p "read_slang rtl/*.sv --top gapcap_ctrl; synth -top gapcap_ctrl; check -assert; select -assert-none t:\$$dlatch* t:\$$_DLATCH*"
 
-params-typical: setup ## regenerate tests/cases/model_params_typical.json (the logic bench's model) from the block benches at typical
+params-typical: extract ## regenerate tests/cases/model_params_typical.json (the logic bench's model) from the block benches at typical
 	$(PY) -m gapcap.blocks --corner typical --out build/blocks/typical --params tests/cases/model_params_typical.json
 
-params-slow: setup ## regenerate tests/cases/model_params_slow.json (the logic bench's mixed-corner case) from the block benches at slow
+params-slow: extract ## regenerate tests/cases/model_params_slow.json (the logic bench's mixed-corner case) from the block benches at slow
 	$(PY) -m gapcap.blocks --corner slow --out build/blocks/slow --params tests/cases/model_params_slow.json
 
-params-fast: setup ## regenerate tests/cases/model_params_fast.json (the logic bench's mixed-corner case) from the block benches at fast
+params-fast: extract ## regenerate tests/cases/model_params_fast.json (the logic bench's mixed-corner case) from the block benches at fast
 	$(PY) -m gapcap.blocks --corner fast --out build/blocks/fast --params tests/cases/model_params_fast.json
 
-plots-model: setup ## docs/training_long.png and docs/bathtub_long.png from a design-time model run at typical
+plots-model: extract ## docs/training_long.png and docs/bathtub_long.png from a design-time model run at typical
 	$(PY) -m gapcap.bench model --corner typical --out build/bench/model_typical
 	$(PY) -m gapcap.plots training build/bench/model_typical/train_long/result.json docs/training_long.png
 	$(PY) -m gapcap.margin --params build/bench/model_typical/params.json --route long --png docs/bathtub_long.png \
 	  $$($(PY) -c "import json; c=json.load(open('build/bench/model_typical/train_long/result.json'))['codes']; print('--cs', c['cs'], '--gm', c['gm'], '--rl', c['rl'])")
 
 .PHONY: plots-pad
-plots-pad: setup ## docs/eye_short_pad.png from a design-time pad bench run at typical (driver and channel, short route, trained codes)
+plots-pad: extract ## docs/eye_short_pad.png from a design-time pad bench run at typical (driver and channel, short route, trained codes)
 	$(PY) -m gapcap.pad_bench --corner typical --out build/pad/typical
 	$(PY) -m gapcap.plots pad-eye build/pad/typical/pad docs/eye_short_pad.png \
 	  --title "receiver-pad eye, short route: pad bench, typical, schematic (make plots-pad)"
 
-unit: setup ## the unit tests (measurement code, channel, model, blocks' readings, logic)
+layout: setup ## draw the slicer with its trim DAC (layout/slicer.py) into build/gds/slicer.gds and print its size
+	$(PY) layout/slicer.py build/gds/slicer.gds
+
+extract: layout ## the drawn slicer's C-only extraction by signoff into build/extracted/slicer.spice (what every bench simulates)
+	signoff extract signoff/slicer.toml slicer
+
+plot-layout: layout ## docs/slicer_layout.png from the GDS: the kit's KLayout renders it ($$PYTHON_EXE), matplotlib adds the legend
+	$${PYTHON_EXE:-python3} layout/plot.py build/gds/slicer.gds build/gds/slicer_raw.png
+	$(PY) layout/plot_legend.py build/gds/slicer_raw.png docs/slicer_layout.png \
+	  "gapcap slicer with its trim DAC: layout/slicer.py (make layout), $$($(PY) layout/slicer.py build/gds/slicer.gds | sed 's/.*slicer //')"
+
+unit: extract ## the unit tests (measurement code, channel, model, blocks' readings, logic)
 	$(PY) -m pytest -q tests
 
 pending: ## print the pending list: every row not met and every part not built yet
 	@echo "--- signoff/pending (not met, or not built yet) ---"; cat signoff/pending
 
-signoff: setup ## signoff run, whole, on each configuration in signoff/
+signoff: extract ## signoff run, whole, on each configuration in signoff/ (the slicer's GDS is built first)
 	@set -e; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "=== signoff run $$c"; signoff run $$c; done
 
 test: unit ## the tests: unit tests, then signoff run on every configuration, then the pending list
 	@rc=0; $(MAKE) --no-print-directory signoff || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
-bench: setup ## one block bench: make bench B=benches/slicer_tb.sp CORNER=typical
-	$(PY) -m gapcap.runbench $(B) --corner $(CORNER)
+bench: extract ## one block bench: make bench B=benches/slicer_tb.sp CORNER=typical [NETLIST=schematic]
+	$(PY) -m gapcap.runbench $(B) --corner $(CORNER) $(if $(NETLIST),--netlist $(NETLIST))
+
+slicer-compare: extract ## the slicer's figures on its extracted netlist and its schematic, three corners, into build/slicer_compare (JOBS=3)
+	$(PY) -m gapcap.slicer_compare --corners typical slow fast --out build/slicer_compare --jobs $(JOBS)
 
 channel: setup ## regenerate spice/channel.spice from its generator
 	$(PY) -m gapcap.channel_gen

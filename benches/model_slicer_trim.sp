@@ -26,7 +26,7 @@
 *   mirror the steps of codes 0..31). The first decision after a code change is no test but a
 *   decision at e1 + FRC (x_p, x_n start it from the previous code's precharge level); when the
 *   decision before a test has the wrong polarity, one decision at +-FRC beyond the prediction
-*   is inserted. DLT = 0.75 mV, FRC = 20 mV, VLIM = 0.25 V, TS_j = 60, 80 .. 340 ps, MAXTRY = 6.
+*   is inserted. DLT = 0.75 mV, FRC = 20 mV, VLIM = 0.25 V, TS_j = 60, 80 .. 420 ps, MAXTRY = 6.
 *   Each test records q just before clk falls and the StrongARM's output difference
 *   od = v(xdut.o_p) - v(xdut.o_n) at sample times TS_j after the clock source's 50 % point.
 *   While the latch regenerates, od is linear in (level - threshold) with a gain that grows with
@@ -39,6 +39,16 @@
 *   The code is accepted when q brackets thr1 (A gave 0, C gave 1), B's q agrees with the side
 *   of thr0 it was on, and |L_B - thr0| < 4 DLT; otherwise the estimates become the predictions
 *   and the three tests run again (at most MAXTRY times, else trim_fail = code and the deck ends).
+*   Where q disagrees with od (the output latch resolving late near threshold: on the drawn
+*   slicer at slow, code 0, q was still 0 at +1.37 mV after a 0 where od's zero says 0.62 mV;
+*   at +1.4 mV q crosses mid-supply 470 ps after the clock, 30 ps before clk falls), q decides:
+*   a test on the wrong side of q's flip moves its level by q, 2 DLT a try (A down, C up, B
+*   either way); thr1 is then the middle of A and C when they bracket q's flip but od's zero lies
+*   outside them, and thr0 the middle of the last two B levels that q put on either side (each
+*   within DLT of q's flip). A code still failing is tested wider, 2 DLT from its third try and
+*   4 DLT from its fifth (the drawn slicer at slow, code 22: the same level after a 1 gave 1
+*   after a +20 mV decision and 0 after a +3 mV one, a memory of the decision's size above
+*   1.5 mV), and its thresholds are known only to that width.
 * Figures: thr1_c<k>_mv, thr0_c<k>_mv (threshold in_p - in_n in mV after a 1 / after a 0, code k),
 *   slope_c<k>_v_per_mv (S), tsel_c<k>_ps (the sample time used), tries_c<k>; decisions (how many
 *   cycles were simulated), trim_fail (-1: none), trim_done = 1 last, all echoed after the last
@@ -95,12 +105,13 @@ let vddv = @vsup[dc]
 let tmx = @vtmax[dc]
 set tmxs = "$&tmx"
 let dlt = 0.75e-3
+let dlc = dlt
 let frc = 20e-3
 let vlim = 0.25
 let maxtry = 6
 let step0 = 2.5e-3
 $ sample times of od after the clock source's 50 % point (s)
-compose ts values 60e-12 80e-12 100e-12 120e-12 140e-12 160e-12 180e-12 200e-12 220e-12 240e-12 260e-12 280e-12 300e-12 320e-12 340e-12
+compose ts values 60e-12 80e-12 100e-12 120e-12 140e-12 160e-12 180e-12 200e-12 220e-12 240e-12 260e-12 280e-12 300e-12 320e-12 340e-12 360e-12 380e-12 400e-12 420e-12
 let nts = length(ts)
 let tq = 440p
 $ ---- tables ----
@@ -120,6 +131,9 @@ let stq = 1
 let frcd = 1
 let settle = 0
 let tries = 0
+let wb = 0
+let lbw = 0
+let qbw = 0
 let e1 = 0
 let e0 = 0
 let la = 0
@@ -211,7 +225,17 @@ while go > 0
       if qb eq 0 and t0 gt lb
         let okb = 1
       end
-      if qa eq 0 and qc eq 1 and okb eq 1 and abs(lb - t0) lt 4*dlt
+      $ where q disagrees with od (the output latch resolving late near threshold), q decides:
+      $ thr1 is the middle of A and C when they bracket it but od's zero lies outside them;
+      $ thr0 the middle of the two B levels that q put on either side of it
+      if qa eq 0 and qc eq 1 and (t1 lt la or t1 gt lc)
+        let t1 = (la + lc)/2
+      end
+      if wb eq 1 and qb ne qbw
+        let t0 = (lb + lbw)/2
+        let okb = 1
+      end
+      if qa eq 0 and qc eq 1 and okb eq 1 and abs(lb - t0) lt 4*dlc
         let ok = 1
       end
     end
@@ -223,6 +247,8 @@ while go > 0
       let trt[ci] = tries
       let ci = ci + 1
       let tries = 0
+      let wb = 0
+      let dlc = dlt
       if ci eq 64
         let go = 0
       end
@@ -233,6 +259,14 @@ while go > 0
         echo "retry: code $cs estimates t1 $&t1 t0 $&t0 at $&jsel"
       end
       let tries = tries + 1
+      $ a code that keeps failing is tested wider: 2 DLT from the third try, 4 DLT from the fifth
+      let dlc = dlt
+      if tries ge 3
+        let dlc = 2*dlt
+      end
+      if tries ge 5
+        let dlc = 4*dlt
+      end
       if tries gt maxtry
         let fail = ci
         let go = 0
@@ -240,6 +274,23 @@ while go > 0
       if found eq 1
         let e1 = t1
         let e0 = t0
+        $ q disagrees with od's zero: the level walks by q, 2 DLT a try
+        if qa eq 1
+          let e1 = la - dlc
+        end
+        if qc eq 0
+          let e1 = lc + dlc
+        end
+        if okb eq 0
+          let wb = 1
+          let lbw = lb
+          let qbw = qb
+          if qb eq 0
+            let e0 = lb + dlc
+          else
+            let e0 = lb - 3*dlc
+          end
+        end
       else
         $ od left its linear range at every sample time: move by the decisions alone
         let big = dlt*4*tries
@@ -331,15 +382,15 @@ while go > 0
     else
       let frcd = 0
       if ph eq 0
-        let la = e1 - dlt
+        let la = e1 - dlc
         let lvl = la
       end
       if ph eq 1
-        let lb = e0 + dlt
+        let lb = e0 + dlc
         let lvl = lb
       end
       if ph eq 2
-        let lc = e1 + dlt
+        let lc = e1 + dlc
         let lvl = lc
       end
     end

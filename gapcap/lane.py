@@ -392,8 +392,9 @@ def main(argv=None) -> int:
             if b not in blocks + LEVELS:
                 print(f"lane: --standin {b}: not a block of the lane", file=sys.stderr)
                 return 2
-        src = [(ROOT / "benches" / "standin" / f"{c}.spice") if c in standin else (ROOT / "spice" / f"{c}.spice")
-               for c in blocks if c not in LEVELS]
+        # the drawn cells' extractions (build/extracted, as signoff gives them), the rest from spice/
+        src = [(ROOT / "benches" / "standin" / f"{c}.spice") if c in standin else path
+               for c, path, _ in simenv.cell_sources("extracted") if c not in LEVELS]
         if standin:
             src.insert(0, ROOT / "benches" / "standin" / "common.spice")
         netlist.write_text("".join(simenv.inlined(p) for p in src))

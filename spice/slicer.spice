@@ -19,7 +19,8 @@
 *   cross-coupled inverter pair keeps q/q_b while o_p = o_n = vdd in precharge.
 *   q rises one gate after o_n falls, q falls two gates after o_p falls.
 *
-* Ports: in_p in_n (low-swing line, common mode 0.9-1.3 V, differential eye 80-400 mV),
+* Ports: in_p in_n (low-swing line, common mode 0.9-1.3 V, at slow 0.9 V too late: Known limits;
+*   differential eye 80-400 mV),
 *   clk (CMOS 0..vdd, 1 GHz, 50% duty), trim0..trim5 (static CMOS code: trim5 sign,
 *   trim4..trim0 magnitude, see spice/trimdac.spice), q q_b (CMOS 0..vdd), vdd vss.
 *
@@ -42,9 +43,13 @@
 *   Cross-coupled w_xn = w_xp = 1.5 um: 1 to 3 um moved the 10 mV clk->q by -6..+20 ps; 1.5 um
 *     keeps each o node at ~8 fF (their drains, the precharge pfet, the decision inverter,
 *     the q pull-up gate, 1.5 fF of wire).
-*   Precharge w_pre = 0.84 um: ~4 kOhm into the ~18 fF of an x node (pair drain, cross nfet
-*     source, 9.4-9.8 fF of trim DAC with no unit selected, wire) = 70 ps, 7 time constants
-*     within the 500 ps precharge phase (x back to 1.79 V, o to 1.80 V before clk rises, typical).
+*   Precharge w_pre = 1.68 um: each x node carries ~27 fF in the drawn slicer (pair drain, cross
+*     nfet source, 9.4-9.8 fF of trim DAC with no unit selected, and its wiring) and each o node
+*     ~16 fF. With 0.84 um (~4 kOhm) the extracted slicer left 37-39 mV between o_p and o_n and
+*     up to 46 mV between x_p and x_n at the end of the 500 ps precharge, typical, and its
+*     threshold then followed the last decision: -4.5 mV after a 1, +8.5 mV after a 0
+*     (docs/failures/slicer-precharge-memory.md). 1.68 um leaves 0.1 mV on o and under 3 mV on x
+*     (the same extracted netlist with only these widths changed).
 *   Decision inverters w_decn = 0.5, w_decp = 1 um: 2.3 fF on each o node, the same on both
 *     sides in precharge (both inputs high), so they add no memory; they drive one 1 um nfet.
 *   q pull-up w_pu = 1 um: 2 um made the 10 mV clk->q 200 ps but the latch remembered its last
@@ -53,39 +58,51 @@
 *     on q (wire, the next stage's inverter and its wire, the keeper, drains) = 24 ps.
 *   Keeper w_kn = w_kp = 0.42 um: the 1 um pull-up and pull-down overpower it by more than 2x
 *     in current; it only has to hold q through the 500 ps precharge.
-*   Estimated wire loads: cw_x_p/cw_x_n 1 fF (about 10 um of metal 1/2 at ~0.1 fF/um from the
-*     pair drain to the trim array), cw_o_p/cw_o_n 1.5 fF (o nodes cross the latch), cw_q/cw_q_b
-*     2 fF (to the cell edge). The next stage (deserialiser input) is the bench's load.
+*   Wiring: none here. The cell is drawn by layout/slicer.py and every bench simulates its
+*     extracted netlist (build/extracted/slicer.spice, capacitance only); this file is the LVS
+*     reference and the --schematic netlist. The next stage (deserialiser input) is the bench's load.
 *
-* Corners seen (benches/slicer_tb.sp, no mismatch; typical / slow / fast):
-*   clk->q, slower edge, alternating +-10 mV: 211 / 259 / 168 ps; 50 mV: 181 / 222 / 144 ps;
-*     200 mV: 165 / 202 / 132 ps. +-10 mV at common mode 0.9 V: 293 / 348 / 218 ps, at 1.3 V:
-*     199 / 251 / 163 ps. (Without the trim DAC, typical: 199 ps, 245 ps at 0.9 V.)
-*   Offset at code 000000: 0.00 / 0.03 / 0.03 mV (bisection step 0.06 mV); code 100000 the
-*     same. Hysteresis (threshold after a 0 minus after a 1): 0.7 / -0.3 / 2.0 mV at code 0,
-*     -1.7 / -3.6 / 0.1 mV at code 31.
-*   Trim (code 31, common mode 1.1 V): 56.6 / 39.0 / 72.8 mV each way; mean step 1.82 / 1.26 /
-*     2.35 mV, first step 2.47 / 1.84 / 2.94 mV. Common mode 0.9 V: 35.5 / 26.8 / 40.5 mV,
-*     1.3 V: 77.7 / 49.9 / 105.5 mV (the trim scales with the pair's overdrive).
-*   Energy per decision, slicer supply: 239 / 221 / 257 fJ with alternating data, 193 / 180 /
-*     204 fJ repeating; clock pin 17.3 / 17.0 / 17.6 fF = 56 / 50 / 63 fJ a cycle at the driver.
-*   Input capacitance: 8.9 / 8.7 / 9.1 fF decided, 4.4 fF precharged.
-*   Kickback, +10 mV input: behind 1 kOhm + 50 fF, 2.1 / 1.7 / 1.9 mV differential peak and
-*     37 / 31 / 47 mV common mode; on the line (15 kOhm to the common mode, 1.9 pF per side)
-*     0.09 mV differential peak (0.17 fC), 0.024 mV left 500 ps after clk rising, 2.6 mV
-*     common mode.
+* Corners seen (benches/slicer_tb.sp and benches/model_slicer_timing.sp, no mismatch, common mode
+*   1.1 V unless stated; design-time runs of `make slicer-compare`; typical / slow / fast; first the
+*   extracted layout (build/extracted/slicer.spice, what every bench simulates), then in brackets
+*   this schematic with no wiring at all):
+*   clk->q, slower edge, alternating +-10 mV: 293 / 371 / 237 ps [192 / 239 / 151]; 50 mV:
+*     253 / 318 / 208 ps [166 / 205 / 131]; 200 mV: 226 / 284 / 188 ps [150 / 186 / 120]. +-10 mV
+*     at common mode 0.9 V: 470 / 613 / 374 ps [273 / 330 / 199]; at 1.3 V: 269 / 342 / 219 ps.
+*   Sampling instant after the clk pin's 50 % crossing: 51 / 64 / 39 ps [34 / 41 / 22].
+*   Offset at code 000000: 0.72 / 1.44 / 0.72 mV [0.03 / 0.00 / 0.03] (bisection step 0.06 mV);
+*     code 100000: 0.69 / 1.41 / 0.69 mV: the layout's systematic part, from o_n carrying 0.14 fF
+*     and q 0.18 fF more than o_p and q_b (the crossings on the axis, layout/slicer.py).
+*     Hysteresis (threshold after a 0 minus after a 1), code 0: 0.88 / 3.19 / 1.13 mV
+*     [1.00 / 0.44 / 2.00]; code 31: 0.69 / 3.63 / 0.88 mV.
+*   Trim (code 31): 52.0 / 48.8 / 56.0 mV up, 50.7 / 45.6 / 54.8 mV down [73.3 / 64.0 / 84.8];
+*     mean step 1.66 / 1.52 / 1.79 mV [2.36 / 2.07 / 2.73], first step 1.91 / 1.78 / 2.03 mV.
+*     Common mode 0.9 V, code 31: 49.5 / 30.2 / 32.2 mV (with a latch that no longer resolves
+*     within the clock's high phase at slow: hysteresis 195 mV there, typical 67 mV); 1.3 V:
+*     78.1 / 68.8 / 88.1 mV.
+*   Energy per decision, slicer supply: 296 / 273 / 320 fJ with alternating data, 237 / 221 /
+*     254 fJ repeating; clock pin 26.1 / 25.9 / 26.4 fF = 85 / 76 / 94 fJ a cycle at the driver.
+*   Input capacitance: 10.2 / 10.1 / 10.5 fF decided, 5.8 / 5.7 / 5.9 fF precharged.
+*   Kickback, +10 mV input, on the line (15 kOhm to the common mode, 1.9 pF per side): 0.12 /
+*     0.11 / 0.14 mV differential peak, 0.025 mV left 500 ps after clk rising; 2.8 mV common mode.
+*   Wiring that the extraction adds (fF): x_p, x_n 6.90 each (equal to 0.005), o_p / o_n 3.69 /
+*     3.83, q / q_b 3.90 / 3.72, dec_p, dec_n 1.04, clk 4.39, tail 4.29.
 *
-* Known limits: below a 1.0 V common mode the decision slows (348 ps at 0.9 V, slow) and the
-*   trim reach falls under 30 mV at slow (26.8 mV at 0.9 V; ~30 mV at 0.95 V); the latch keeps
-*   a memory of its last decision of up to 3.6 mV (its sign depends on the trim code and the
-*   corner); the trim is compressive (code 16 gives 34 mV, code 31 57 mV at typical).
+* Known limits: the drawn slicer's wiring makes it 100 / 132 / 86 ps slower than the schematic
+*   at 10 mV (the o nodes' wiring, 3.7 fF each, is the largest part); at a 0.9 V common mode
+*   the decision slows to 613 ps at slow and does not resolve within the 500 ps evaluation
+*   phase (the lane's line sits at 1.10 V with data and 1.12 V idle, where it does); the
+*   latch keeps a memory of its last decision of up to 3.6 mV at slow (near threshold its output
+*   stage resolves late, 470 ps after the clock at +1.4 mV after a 0) and of the size of that
+*   decision (1.5 mV at slow between a +20 mV and a +3 mV decision before); the trim is
+*   compressive (code 16 gives 29 mV, code 31 52 mV at typical).
 *
 .include trimdac.spice
 .subckt slicer in_p in_n clk trim0 trim1 trim2 trim3 trim4 trim5 q q_b vdd vss
 .param w_tail_um=10 l_tail_um=0.15
 .param w_in_um=6 l_in_um=0.15
 .param w_xn_um=1.5 w_xp_um=1.5
-.param w_pre_um=0.84
+.param w_pre_um=1.68
 .param w_decn_um=0.5 w_decp_um=1 w_pu_um=1 w_pd_um=1
 .param w_kn_um=0.42 w_kp_um=0.42 l_k_um=0.15
 
@@ -125,11 +142,4 @@ xmkeep_qp q q_b vdd vdd sky130_fd_pr__pfet_01v8 w={w_kp_um} l={l_k_um} ad={w_kp_
 xmkeep_qbn q_b q vss vss sky130_fd_pr__nfet_01v8 w={w_kn_um} l={l_k_um} ad={w_kn_um*0.29} as={w_kn_um*0.29} pd={2*(w_kn_um+0.29)} ps={2*(w_kn_um+0.29)}
 xmkeep_qbp q_b q vdd vdd sky130_fd_pr__pfet_01v8 w={w_kp_um} l={l_k_um} ad={w_kp_um*0.29} as={w_kp_um*0.29} pd={2*(w_kp_um+0.29)} ps={2*(w_kp_um+0.29)}
 
-* ---- estimated wire loads (see the header) ----
-cw_x_p x_p vss 1f
-cw_x_n x_n vss 1f
-cw_o_p o_p vss 1.5f
-cw_o_n o_n vss 1.5f
-cw_q q vss 2f
-cw_q_b q_b vss 2f
 .ends slicer

@@ -17,7 +17,7 @@ KNOWN = ROOT / "tests" / "cases" / "slicer_known.spice"
 
 
 def run_known(tmp_path, off_mv, step_mv, hyst_mv=0.0, cmk=0.0) -> dict:
-    env = SimEnv.design_time("typical", tmp_path)
+    env = SimEnv.design_time("typical", tmp_path, netlist="schematic")
     body = (ROOT / "benches" / "slicer_mm.sp").read_text().split("\n", 1)[1].replace(".end\n", "")
     text = "\n".join([f"* slicer_mm on a known slicer, off {off_mv} mV", f".include {env.header}",
                       f".include {ROOT / 'benches' / 'standin' / 'common.spice'}", f".include {KNOWN}",
