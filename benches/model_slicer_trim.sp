@@ -38,20 +38,26 @@
 *   the mean of the two, typical; see gapcap.blocks.slicer.)
 *   The code is accepted when q brackets thr1 (A gave 0, C gave 1), B's q agrees with the side
 *   of thr0 it was on, and |L_B - thr0| < 4 DLT; otherwise the estimates become the predictions
-*   and the three tests run again (at most MAXTRY times, else trim_fail = code and the deck ends).
-*   Where q disagrees with od (the output latch resolving late near threshold: on the drawn
-*   slicer at slow, code 0, q was still 0 at +1.37 mV after a 0 where od's zero says 0.62 mV;
-*   at +1.4 mV q crosses mid-supply 470 ps after the clock, 30 ps before clk falls), q decides:
+*   and the three tests run again (at most MAXTRY times; then a code with od estimates keeps them
+*   and counts in trim_approx, one without ends the deck with trim_fail = code).
+*   Where q disagrees with od (the output latch resolving late near threshold: on the first
+*   drawn version of the slicer at slow, code 0, q was still 0 at +1.37 mV after a 0 where od's
+*   zero says 0.62 mV; at +1.4 mV q crossed mid-supply 470 ps after the clock, 30 ps before clk
+*   falls), q decides:
 *   a test on the wrong side of q's flip moves its level by q, 2 DLT a try (A down, C up, B
 *   either way); thr1 is then the middle of A and C when they bracket q's flip but od's zero lies
 *   outside them, and thr0 the middle of the last two B levels that q put on either side (each
 *   within DLT of q's flip). A code still failing is tested wider, 2 DLT from its third try and
-*   4 DLT from its fifth (the drawn slicer at slow, code 22: the same level after a 1 gave 1
+*   4 DLT from its fifth (the first drawn version at slow, code 22: the same level after a 1 gave 1
 *   after a +20 mV decision and 0 after a +3 mV one, a memory of the decision's size above
-*   1.5 mV), and its thresholds are known only to that width.
+*   1.5 mV), and its thresholds are known only to that width. At slow, code 29 (the slicer as
+*   drawn now, with its 3-um input fingers), the same level
+*   after a 1 gave 0 and then 1 in successive tries: a memory longer than one decision; such a
+*   code ends with od's estimates (trim_approx).
 * Figures: thr1_c<k>_mv, thr0_c<k>_mv (threshold in_p - in_n in mV after a 1 / after a 0, code k),
 *   slope_c<k>_v_per_mv (S), tsel_c<k>_ps (the sample time used), tries_c<k>; decisions (how many
-*   cycles were simulated), trim_fail (-1: none), trim_done = 1 last, all echoed after the last
+*   cycles were simulated), trim_fail (-1: none), trim_approx (codes left at od's estimates after
+*   MAXTRY tries), trim_done = 1 last, all echoed after the last
 *   resume (ngspice's messages while it runs would break their lines); `retry:` lines are
 *   diagnostics.
 *
@@ -143,6 +149,7 @@ let qa = 0
 let qb = 0
 let qc = 0
 let fail = -1
+let napx = 0
 let go = 1
 let n = 0
 let maxcyc = 900
@@ -268,8 +275,26 @@ while go > 0
         let dlc = 4*dlt
       end
       if tries gt maxtry
-        let fail = ci
-        let go = 0
+        if found eq 1
+          $ no agreement after MAXTRY tries: od's estimates stand, counted in trim_approx
+          let thr1[ci] = t1
+          let thr0[ci] = t0
+          let slt[ci] = sl
+          let tst[ci] = ts[jsel]
+          let trt[ci] = tries
+          let napx = napx + 1
+          let ci = ci + 1
+          let tries = 0
+          let wb = 0
+          let dlc = dlt
+          let ok = 1
+          if ci eq 64
+            let go = 0
+          end
+        else
+          let fail = ci
+          let go = 0
+        end
       end
       if found eq 1
         let e1 = t1
@@ -418,6 +443,7 @@ while k lt ci
 end
 echo "decisions = $&n"
 echo "trim_fail = $&fail"
+echo "trim_approx = $&napx"
 echo "trim_done = 1"
 .endc
 .end

@@ -7,7 +7,7 @@ spice/trimdac.spice): sky130A layers as Magic and netgen read them (nfet_01v8 an
 diffusion, poly and the n+/p+ implants, the trim units as nfet_01v8 gates on x_p / x_n, p+ taps
 to the substrate and n+ taps in the wells); ports labelled on metal in the top cell.
 
-Floorplan (y up; x = 0 is the axis of symmetry; 44.6 x 23.0 um):
+Floorplan (y up; x = 0 is the axis of symmetry; 44.6 x 23.8 um):
   y 0 - 3.6     met2 buses of the trim DAC's decode: trim0_b .. trim4_b, the NORs' sign input.
   y 3.6 - 9.9   the decode, one slice a bit on each side (bit 4 next to the axis, bit 0 at the
                 edge): NOR(trim<k>_b, sign) and the drive inverter sd<k>; the six shared
@@ -18,32 +18,35 @@ Floorplan (y up; x = 0 is the axis of symmetry; 44.6 x 23.0 um):
                 bus over the bar is only as long as the block. The drive lines of bits 3..0 run
                 in met2 over the p diffusions and rise to their groups; a lower bit lies further
                 out and higher, so no rise crosses another bit's line.
-  y 12.6 - 18.9 the StrongARM and latch: one n diffusion strip on the axis holding min_p (6
-                fingers of 1 um), the tail (10 fingers) and min_n (6), in_p / in_n poly bars
-                below it, the clock's poly bar above it; the precharge devices over the strip,
-                their gates carried down into the clock bar; on each side the cross-coupled
-                inverter (xn, xp), the decision inverter, the q driver and the keeper.
-  y 19.4 - 23.0 a met2 channel: o, dec and q of each side with the other side's, crossed at
-                the axis.
+  y 12.6 - 16.9 the StrongARM's bottom: the tail (10 fingers of 1 um) in one strip on the axis,
+                min_p and min_n beside it (2 fingers of 3 um each, their own diffusions: the
+                kit's mismatch grows for narrow fingers), the in_p, clk and in_n poly bars under
+                them; met1 straps join the tail's columns, and x_p, x_n, vss.
+  y 17.2 - 22.6 the latch over them, from the axis outward on each side: the cross-coupled
+                inverter (xn, xp; its o output next to the axis), the precharge pair (x, o;
+                its gates on a poly bar with a met2 drop to the clock's strip), the decision
+                inverter (dec_p = not o_n on the x_n side: its input is the o the side already
+                takes from the other, so only o and q cross), the q driver, the keeper.
+  y 23.0 - 23.8 a short met2 channel for q and q_b, crossed at the axis.
 
 Matching:
   - Mirror symmetry. The x_n side is drawn once and placed again mirrored about x = 0 for the
     x_p side (then flattened), so the input devices, the cross-coupled pairs, the precharge
     devices, the integrating nodes' wiring and the trim units are mirror images by
-    construction: x_p and x_n see the same wiring (extracted: 6.62 fF each, equal to 0.001 fF).
-    The input pair is mirrored, not common-centroid: its fingers sit on either side of the tail
-    in one diffusion strip, the nearest two 4.7 um apart.
-  - The two integrating nodes are routed alike: each side's x bus, its drop (met2) to the
-    strip's middle x column and its strap to the cross nfet's source are mirror images.
+    construction: x_p and x_n see the same wiring (extracted: 6.88 fF each, equal to 0.005 fF).
+    The input pair is mirrored, not common-centroid: each device has 2 fingers of 3 um in its
+    own diffusion on either side of the tail's strip, 5.2 um apart.
+  - The two integrating nodes are routed alike: each side's x bus, its drop (met2) to the input
+    device's outer x column and its met1 to the cross nfet's source are mirror images.
   - The trim DAC's units are placed alike on both sides (same rows, same groups, same bar),
     and an unselected unit's drive node sits at vdd on either side, so the mid code is balanced.
-  - The clock: one poly bar over the strip on the axis, strapped in li1 and met1, feeds the
-    tail's ten fingers and, through their own poly, the four precharge gates (two a side,
-    mirrored); clk's wiring couples 0.10 fF to x_p and to x_n alike (extracted).
-  - The one asymmetry: the channel's crossings on the axis. Each side's own net reaches the
-    other side's track through met2 (x_n side's) or met3 (x_p side's), about 1.5 um each; it
-    leaves o_n 0.19 fF above o_p (extracted: 6.64 / 6.45 fF), and q / q_b, dec_p / dec_n by
-    0.15 / 0.18 fF.
+  - The clock: one poly bar under the tail's strip on the axis, strapped in li1 and met1, feeds
+    its ten fingers; a met2 drop on each side (mirrored) feeds the precharge pair's gate bar;
+    clk's wiring couples 0.24 fF to x_p and to x_n alike (extracted).
+  - The one asymmetry: the crossings on the axis of o (in the latch's gap) and q (in the
+    channel). Each side's own net reaches the other side's gate through met2 (the x_n side's)
+    or met3 (the x_p side's), about 1.5 um each; it leaves o_n 0.14 fF above o_p (extracted:
+    3.87 / 3.73 fF) and q 0.18 fF above q_b (3.96 / 3.78 fF).
 
 Sizes are the schematic's: every transistor is drawn at its W and L (multi-finger where the
 schematic's W is wide; m units as m gates), so netgen's LVS matches them after parallel merging.
@@ -416,16 +419,19 @@ def cap_block(c: Cell, sd_x: dict, stacks: list) -> float:
 # ---- the latch's heights ----
 Y_KVSS = 12.75      # core ground rail (met1, 0.3 high), the whole width
 Y_INBAR = 13.35     # poly bars of in_p, clk, in_n (under the strip), li1 and met1 on each
-Y_K0 = 13.90        # the input-pair and tail strip (1.0 high)
-STRIP_W = 1.0
+Y_K0 = 13.90        # the tail strip (1.0 high) and the input devices (3.0 high) start here
+STRIP_W = 1.0       # the tail: 10 fingers of 1 um
+PAIR_W = 3.0        # min_p, min_n: 2 fingers of 3 um each (the kit's mismatch grows for narrow
+                    # fingers: 6 fingers of 1 um gave 1.56 times the offset of one 6-um device)
+U_PAIR0 = 2.60      # min_n's diffusion starts here (min_p's mirrored)
 Y_TAILSTRAP = Y_K0 + 0.23
 Y_XSTRAP = Y_K0 + 0.77
-Y_XN = 15.20        # met1 from the strip's x column to the cross nfet and the precharge device;
+Y_XN = 17.20        # met1 from the input device's x column to the cross nfet and the precharge device;
                     # further out, the latch nfets' ground piece at the same height
-Y_L0 = 15.45        # latch n diffusions (row K2)
-Y_LP0 = 18.05       # latch p diffusions (row K3)
-Y_AG = 17.50        # gate contacts of the cross-coupled and decision inverters; the o crossing
-Y_CLKPRE = 17.05    # the precharge devices' gate bar
+Y_L0 = 17.45        # latch n diffusions (row K2)
+Y_LP0 = 20.05       # latch p diffusions (row K3)
+Y_AG = 19.50        # gate contacts of the cross-coupled and decision inverters; the o crossing
+Y_CLKPRE = 19.05    # the precharge devices' gate bar
 W_PRE = 1.68        # precharge devices (spice/slicer.spice: w_pre_um)
 Y_KVDD = Y_LP0 + W_PRE + 0.47   # core supply rail: li1 over an n+ tap strip, met3 over it
 NW_CORE = (Y_LP0 - NW_ENC, Y_KVDD + 0.38)
@@ -478,7 +484,7 @@ def core_half(c: Cell) -> dict:
     gate_pad_at(c, g_a, x_an, Y_AG)                             # o_n in, right of the gate
     li_to(c, ap.cols_of("vdd")[0], Y_LP0 + 1.3, Y_KVDD)
     # x_n: A's source and (below) the strip's first x_n column, in met1 under row K2
-    sx = [x for n, x in zip(*strip_cols_x()) if n == "x_n"]
+    sx = pair_xn_cols()
     c.mcon(x_an, Y_L0 + 0.2)
     c.vwire(M1, x_an, Y_XN, Y_L0 + 0.2, 0.17)
     c.hwire(M1, x_an - 0.085, sx[0] + 0.085, Y_XN, 0.23)
@@ -503,7 +509,7 @@ def core_half(c: Cell) -> dict:
     c.vwire(M1, xpx, Y_XN, Y_LP0 + 0.3, 0.17)                  # precharge's x_n down to Y_XN
     c.hwire(M1, xpx - 0.085, sx[0] + 0.085, Y_XN, 0.23)
     # B: decision inverter, gate o_n, output dec_p
-    xb = pre.x1 + 0.3
+    xb = pre.x1 + 0.6
     bn = Mos(c, "n", xb, Y_L0, 0.5, ["vss", "G:o_n", "dec_p"], ext_top=Y_LP0 - Y_L0 - 0.5,
              implant=False)
     bp = Mos(c, "p", xb, Y_LP0, 1.0, ["vdd", "G:o_n", "dec_p"], implant=False)
@@ -623,30 +629,28 @@ def draw_half() -> tuple[Cell, dict]:
 
 
 def strip_cols() -> list:
-    """The input pair and tail in one strip, mirror-symmetric about x = 0: min_p's 6 fingers
-    (tail | in_p | x_p ...), the tail's 10 (tail | clk | vss ...), min_n's 6."""
+    """The tail in one strip on the axis, mirror-symmetric about x = 0: 10 fingers,
+    tail | clk | vss | clk | tail ... tail."""
     cols = ["tail"]
-    for i in range(6):
-        cols += ["G:in_p", "x_p" if i % 2 == 0 else "tail"]
     for i in range(10):
         cols += ["G:clk", "vss" if i % 2 == 0 else "tail"]
-    for i in range(6):
-        cols += ["G:in_n", "x_n" if i % 2 == 0 else "tail"]
     return cols
 
 
-def strip_cols_x() -> tuple[list, list]:
-    """Nets and centres of the strip's contact columns (drawn on a scratch cell)."""
-    m = Mos(Cell("scratch"), "n", -strip_width() / 2, Y_K0, STRIP_W, strip_cols())
-    return [n for n, _ in m.contacts], [x for _, x in m.contacts]
-
-
 def strip_width() -> float:
-    n_g = 22
-    return n_g * L + 21 * SD_MID + 2 * SD_END
+    return 10 * L + 9 * SD_MID + 2 * SD_END
 
 
-STRIP_XN_MID = [x for n, x in zip(*strip_cols_x()) if n == "x_n"][1]   # the x bus's drop
+PAIR_COLS = ["x_n", "G:in_n", "tail", "G:in_n", "x_n"]   # min_n; min_p the mirror image
+
+
+def pair_xn_cols() -> list[float]:
+    """Centres of min_n's two x_n columns (drawn on a scratch cell)."""
+    m = Mos(Cell("scratch"), "n", U_PAIR0, Y_K0, PAIR_W, PAIR_COLS)
+    return m.cols_of("x_n")
+
+
+STRIP_XN_MID = pair_xn_cols()[1]   # the x bus's drop
 CENTRE_INV = ["trim0", "trim1", "trim2", "trim5", "trim3", "trim4"]   # left to right
 
 
@@ -656,19 +660,24 @@ def draw_top(half: Cell, hp: dict) -> Cell:
     top.c.add(gdstk.Reference(half.c, (0, 0), rotation=3.141592653589793, x_reflection=True))
     top.c.flatten()   # one flat cell: each device sees its wells and implants in its own cell
     c = top
-    # ---- the strip: input pair and tail ----
+    # ---- the tail strip on the axis and the input devices beside it ----
     x0 = -strip_width() / 2
-    st = Mos(c, "n", x0, Y_K0, STRIP_W, strip_cols())
-    for net, xg in st.gates:
+    st = Mos(c, "n", x0, Y_K0, STRIP_W, strip_cols(), implant=False)
+    pn = Mos(c, "n", U_PAIR0, Y_K0, PAIR_W, PAIR_COLS, implant=False)
+    wp = pn.x1 - pn.x0
+    pp = Mos(c, "n", -U_PAIR0 - wp, Y_K0, PAIR_W, [n.replace("_n", "_p") if n else n for n in PAIR_COLS],
+             implant=False)
+    c.rect(NSDM, pp.x0 - IMP, Y_K0 - IMP, pn.x1 + IMP, Y_K0 + PAIR_W + IMP)
+    gates = st.gates + pn.gates + pp.gates
+    for net, xg in gates:
         c.rect(POLY, xg - L / 2, Y_INBAR, xg + L / 2, Y_K0)
-    # one poly bar a net under the strip (in_p, clk, in_n side by side, 0.28 apart); licons on
-    # all but the bar's end gates next to another bar; li1 and a met1 strip on each
+    # one poly bar a net under them (in_p, clk, in_n side by side); licons on all gates of the
+    # input devices, on all but the end gates of the clock's; li1 and a met1 strip on each
     for net in ("in_p", "clk", "in_n"):
-        gx = st.gates_of(net)
-        e0 = 0.135 if net == "in_p" else 0.075          # 0.135 where the end gate has a licon
-        e1 = 0.135 if net == "in_n" else 0.075
-        c.rect(POLY, gx[0] - e0, Y_INBAR - 0.165, gx[-1] + e1, Y_INBAR + 0.165)
-        cx = gx[1:] if net == "in_n" else gx[:-1] if net == "in_p" else gx[1:-1]
+        gx = sorted(x for n, x in gates if n == net)
+        e = 0.135 if net != "clk" else 0.075          # 0.135 where the end gate has a licon
+        c.rect(POLY, gx[0] - e, Y_INBAR - 0.165, gx[-1] + e, Y_INBAR + 0.165)
+        cx = gx if net != "clk" else gx[1:-1]
         for x in cx:
             c.box(LICON, x, Y_INBAR, CT, CT)
             c.box(MCON, x, Y_INBAR, CT, CT)
@@ -680,12 +689,12 @@ def draw_top(half: Cell, hp: dict) -> Cell:
         c.rect(M1, m0, Y_INBAR - 0.115, m1, Y_INBAR + 0.115)
         c.label(M1, (cx[0] + cx[-1]) / 2, Y_INBAR, net)
     # straps: the tail's columns low, x_p / vss / x_n high
-    tx = st.cols_of("tail")
+    tx = sorted(st.cols_of("tail") + pn.cols_of("tail") + pp.cols_of("tail"))
     for x in tx:
         c.box(MCON, x, Y_TAILSTRAP, CT, CT)
     c.rect(M1, tx[0] - 0.115, Y_TAILSTRAP - 0.145, tx[-1] + 0.115, Y_TAILSTRAP + 0.145)
-    for net in ("x_p", "vss", "x_n"):
-        xs = st.cols_of(net)
+    for net, m in (("x_p", pp), ("vss", st), ("x_n", pn)):
+        xs = m.cols_of(net)
         for x in xs:
             c.box(MCON, x, Y_XSTRAP, CT, CT)
         c.rect(M1, xs[0] - 0.115, Y_XSTRAP - 0.145, xs[-1] + 0.115, Y_XSTRAP + 0.145)

@@ -26,7 +26,8 @@
 *
 * Sizing (all L = 0.15 um, the kit's minimum, unless stated; 10 mV delays from
 *   benches/slicer_tb.sp at typical, common mode 1.1 V):
-*   Input pair w_in = 6 um, l_in = 0.15 um. Offset: the kit's matching constant for nfet_01v8 is
+*   Input pair w_in = 6 um, l_in = 0.15 um (drawn as 2 fingers of 3 um each: 6 fingers of 1 um
+*     raised the kit's mismatch by 1.56 times, docs/failures/slicer-narrow-input-fingers.md). Offset: the kit's matching constant for nfet_01v8 is
 *     3.356 mV um per device, times its small-geometry factors 1.52 at 6 x 0.15 um:
 *     3.356 / sqrt(0.9) x 1.52 = 5.4 mV per device, 7.6 mV sigma for the pair (the pair alone;
 *     raw sigma comes from the mismatch bench). Input capacitance: Cox 8.4 fF/um^2 x 0.9 um^2 =
@@ -66,36 +67,36 @@
 *   1.1 V unless stated; design-time runs of `make slicer-compare`; typical / slow / fast; first the
 *   extracted layout (build/extracted/slicer.spice, what every bench simulates), then in brackets
 *   this schematic with no wiring at all):
-*   clk->q, slower edge, alternating +-10 mV: 293 / 371 / 237 ps [192 / 239 / 151]; 50 mV:
-*     253 / 318 / 208 ps [166 / 205 / 131]; 200 mV: 226 / 284 / 188 ps [150 / 186 / 120]. +-10 mV
-*     at common mode 0.9 V: 470 / 613 / 374 ps [273 / 330 / 199]; at 1.3 V: 269 / 342 / 219 ps.
-*   Sampling instant after the clk pin's 50 % crossing: 51 / 64 / 39 ps [34 / 41 / 22].
-*   Offset at code 000000: 0.72 / 1.44 / 0.72 mV [0.03 / 0.00 / 0.03] (bisection step 0.06 mV);
-*     code 100000: 0.69 / 1.41 / 0.69 mV: the layout's systematic part, from o_n carrying 0.14 fF
+*   clk->q, slower edge, alternating +-10 mV: 285 / 358 / 234 ps [192 / 239 / 151]; 50 mV:
+*     244 / 305 / 204 ps [166 / 205 / 131]; 200 mV: 221 / 276 / 186 ps [150 / 186 / 120]. +-10 mV
+*     at common mode 0.9 V: 417 / 505 / 343 ps [273 / 330 / 199]; at 1.3 V: 269 / 340 / 220 ps.
+*   Sampling instant after the clk pin's 50 % crossing: 47 / 59 / 38 ps [34 / 41 / 22].
+*   Offset at code 000000: 0.75 / 1.28 / 0.75 mV [0.03 / 0.00 / 0.03] (bisection step 0.06 mV);
+*     code 100000: 0.69 / 1.22 / 0.72 mV: the layout's systematic part, from o_n carrying 0.14 fF
 *     and q 0.18 fF more than o_p and q_b (the crossings on the axis, layout/slicer.py).
-*     Hysteresis (threshold after a 0 minus after a 1), code 0: 0.88 / 3.19 / 1.13 mV
-*     [1.00 / 0.44 / 2.00]; code 31: 0.69 / 3.63 / 0.88 mV.
-*   Trim (code 31): 52.0 / 48.8 / 56.0 mV up, 50.7 / 45.6 / 54.8 mV down [73.3 / 64.0 / 84.8];
-*     mean step 1.66 / 1.52 / 1.79 mV [2.36 / 2.07 / 2.73], first step 1.91 / 1.78 / 2.03 mV.
-*     Common mode 0.9 V, code 31: 49.5 / 30.2 / 32.2 mV (with a latch that no longer resolves
-*     within the clock's high phase at slow: hysteresis 195 mV there, typical 67 mV); 1.3 V:
-*     78.1 / 68.8 / 88.1 mV.
-*   Energy per decision, slicer supply: 296 / 273 / 320 fJ with alternating data, 237 / 221 /
-*     254 fJ repeating; clock pin 26.1 / 25.9 / 26.4 fF = 85 / 76 / 94 fJ a cycle at the driver.
-*   Input capacitance: 10.2 / 10.1 / 10.5 fF decided, 5.8 / 5.7 / 5.9 fF precharged.
+*     Hysteresis (threshold after a 0 minus after a 1), code 0: 0.81 / 2.38 / 1.19 mV
+*     [1.00 / 0.44 / 2.00]; code 31: 0.63 / 2.31 / 0.88 mV.
+*   Trim (code 31): 53.0 / 46.9 / 58.7 mV up, 51.6 / 44.3 / 57.3 mV down [73.3 / 64.0 / 84.8];
+*     mean step 1.69 / 1.47 / 1.87 mV [2.36 / 2.07 / 2.73], first step 1.94 / 1.69 / 2.13 mV.
+*     Common mode 0.9 V, code 31: 35.4 / 54.8 / 31.8 mV (with a latch that no longer resolves
+*     within the clock's high phase at slow: hysteresis 142 mV there, typical 15 mV); 1.3 V:
+*     79.4 / 67.0 / 90.6 mV.
+*   Energy per decision, slicer supply: 305 / 283 / 328 fJ with alternating data, 246 / 230 /
+*     262 fJ repeating; clock pin 26.4 / 26.2 / 26.6 fF = 85 / 77 / 95 fJ a cycle at the driver.
+*   Input capacitance: 9.5 / 9.3 / 9.8 fF decided, 5.1 / 5.0 / 5.2 fF precharged.
 *   Kickback, +10 mV input, on the line (15 kOhm to the common mode, 1.9 pF per side): 0.12 /
-*     0.11 / 0.14 mV differential peak, 0.025 mV left 500 ps after clk rising; 2.8 mV common mode.
-*   Wiring that the extraction adds (fF): x_p, x_n 6.90 each (equal to 0.005), o_p / o_n 3.69 /
-*     3.83, q / q_b 3.90 / 3.72, dec_p, dec_n 1.04, clk 4.39, tail 4.29.
+*     0.11 / 0.14 mV differential peak, 0.023 mV left 500 ps after clk rising; 2.8 mV common mode.
+*   Wiring that the extraction adds (fF): x_p, x_n 6.88 each (equal to 0.005), o_p / o_n 3.73 /
+*     3.87, q / q_b 3.96 / 3.78, dec_p, dec_n 1.02, clk 4.60, tail 3.57.
 *
-* Known limits: the drawn slicer's wiring makes it 100 / 132 / 86 ps slower than the schematic
+* Known limits: the drawn slicer's wiring makes it 92 / 119 / 83 ps slower than the schematic
 *   at 10 mV (the o nodes' wiring, 3.7 fF each, is the largest part); at a 0.9 V common mode
-*   the decision slows to 613 ps at slow and does not resolve within the 500 ps evaluation
+*   the decision slows to 505 ps at slow and does not resolve within the 500 ps evaluation
 *   phase (the lane's line sits at 1.10 V with data and 1.12 V idle, where it does); the
-*   latch keeps a memory of its last decision of up to 3.6 mV at slow (near threshold its output
-*   stage resolves late, 470 ps after the clock at +1.4 mV after a 0) and of the size of that
-*   decision (1.5 mV at slow between a +20 mV and a +3 mV decision before); the trim is
-*   compressive (code 16 gives 29 mV, code 31 52 mV at typical).
+*   latch keeps a memory of its last decision of up to 2.4 mV at slow (near threshold its output
+*   stage resolves late) and of the size of that decision (above 1.5 mV at slow between a +20 mV
+*   and a +3 mV decision before); the trim is compressive (code 16 gives 30 mV, code 31 53 mV at
+*   typical).
 *
 .include trimdac.spice
 .subckt slicer in_p in_n clk trim0 trim1 trim2 trim3 trim4 trim5 q q_b vdd vss

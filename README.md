@@ -9,8 +9,10 @@ all three segmented so that one code set fits each route. Its receiver is two ha
 slicers with a capacitive offset-trim DAC, each followed by a 1:4 deserialiser, clocked from the
 forwarded 1 GHz clock.
 
-This is the first lane with its logic, its link model and its clock phase: every block of one data
-bit and of the clock lane as first-cut transistors in hand-written SPICE; the SystemVerilog logic
+This is the first lane with its logic, its link model, its clock phase and its drawn slicer: every
+block of one data bit and of the clock lane as first-cut transistors in hand-written SPICE, the
+slicer with its trim DAC also drawn (layout/slicer.py, DRC- and LVS-clean) and simulated
+everywhere as its extraction; the SystemVerilog logic
 that trains the lane (PRBS7, the 16:8 and 8:16 stages with their own alignment, offset calibration,
 clock-phase centring through clkbuf's delay trim, the emphasis-code search scored by vertical margin
 through the trim DAC, the phase centred again, a final error-free check); a bit-by-bit Python link
@@ -20,8 +22,8 @@ two dies at different corners; the transistor lane running the codes that traini
 PRBS7 through pads and the long route at three corners, with its sampling margin read on its own
 clock edges; and the short route's driver-and-channel bench (pad), the level after 32 equal bits on
 both routes (cid) and the slicer's offset over 30 mismatch samples with the logic's trim search
-(slicer_mm). The logic's flow, the slicer's layout and the datasheet are not built yet; they stand
-in [signoff/pending](signoff/pending).
+(slicer_mm). The logic's flow, the register presets per route and the datasheet are not built
+yet; they stand in [signoff/pending](signoff/pending).
 
 ## Block diagram
 
@@ -233,8 +235,9 @@ prints whole.
 | benches/ | plain ngspice decks, one measurement each: `python -m gapcap.runbench benches/X.sp --corner typical`; benches/model_*.sp are the block benches' deck bodies that gapcap.blocks composes with the corner's header and netlist; benches/standin/ holds the behavioural stand-ins used only while the lane bench was first closed |
 | gapcap/ | the Python package: the command benches (`gapcap.bench`, `gapcap.pad_bench`, `gapcap.logic_bench`), the lane deck (`gapcap.lane`) and its sampling margin (`gapcap.sampling`), the block benches (`gapcap.blocks`), the link model (`gapcap.model`, `gapcap.params`), the margin estimate (`gapcap.margin`), training (`gapcap.training`, `gapcap.cocotb_link`), PRBS, alignment, eye, energy and word sampling, the channel generator, route presets, plots |
 | tests/ | pytest: known-answer tests of the measurement code, the model, the margin, the block benches' readings, the channel, the logic; tests/logic holds the Icarus benches and a stand-in model; tests/cases the inputs the project wrote; tests/faults the planted faults (patches) |
-| signoff/ | gapcap.toml (cells, benches, faults), gapcap.limits.toml and slicer.limits.toml (the locked rows, equal copies), pending |
-| docs/ | channel.md, driver.md, clock.md (the clock's receive path and its delay trim), slicer.md (trim table and mismatch), cid.md, logic.md, model.md, lane_cost.md, the plots, failures/ (each design failure: symptom, cause, fix) |
-| build/ | ignored: runs, waveforms, logs |
+| layout/ | slicer.py, the slicer's layout script (gdstk; `make layout`, `make extract`), and plot.py with plot_legend.py, which draw docs/slicer_layout.png (`make plot-layout`) |
+| signoff/ | gapcap.toml (cells, benches, faults; the slicer's layout), slicer.toml (the drawn slicer alone, kind analog: DRC, LVS, extraction, its row, the layout fault), gapcap.limits.toml and slicer.limits.toml (the locked rows, equal copies), pending |
+| docs/ | channel.md, driver.md, clock.md (the clock's receive path and its delay trim), slicer.md (trim table and mismatch), slicer_layout.md (the drawn slicer, its checks, its extracted figures against the schematic's), attempts/ (the recorded attempts at a missed target), cid.md, logic.md, model.md, lane_cost.md, the plots, failures/ (each design failure: symptom, cause, fix) |
+| build/ | ignored: runs, waveforms, logs, the slicer's GDS and its extraction |
 
 Nothing here claims compliance with any standard; the channel is the project's own model.
