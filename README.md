@@ -50,55 +50,67 @@ Blocks, files and ports: [spice/](spice/) holds one `.subckt` a file; the levels
 
 ## Results
 
-Every figure names its run. "schematic" means the hand-written transistor netlists with their
-estimated wire loads; nothing is extracted yet. "model" means the link model with its parameters
-from the block benches of the same run at the same corner (themselves transistor runs of the
-schematic).
+Every figure names its run. "extracted slicer" means the transistor netlists with the slicer (and
+its trim DAC) replaced by its C-only extraction from the drawn layout (layout/slicer.py, signoff's
+pex); every other block is still the hand-written schematic with its estimated wire loads, so
+signoff labels these rows "met on the schematic". "model" means the link model with its
+parameters from the block benches of the same run at the same corner (themselves transistor runs
+with the extracted slicer).
 
 Figures of `signoff run signoff/gapcap.toml` (its spec/values.csv and the benches' logs) in
-`.ci/run` on a clean clone of commit d32fb48 on this machine (28.4 minutes on 8 cores; a second
-run on the docs commit after it took 31.6 minutes and gave the same figures; 272 unit
-tests, SIGNOFF OPEN: 18 of 22 rows passed, the four flow rows pending; 3 of 3 faults caught), except
-the last two rows, whose run column names their own bench. The lane ran the codes that the logic
-trained on the model at each corner (long route, 8 mm, PRBS7, aggressor PRBS9); the pad bench ran
-the short route's trained codes; cid runs the route presets (a plain deck cannot train):
+`.ci/run` on a clean clone of commit 422cf10 on this machine (69.1 minutes on 8 cores; 310 unit tests, SIGNOFF
+OPEN: 18 of 22 rows passed, the four flow rows pending; 3 of 3 faults caught), except the last
+two rows, whose run column names their own bench. In brackets, the same row in the clean-clone CI
+run of d32fb48, before the slicer was drawn (schematic slicer with estimated wire loads). The lane
+ran the codes that the logic trained on the model at each corner (long route, 8 mm, PRBS7,
+aggressor PRBS9); the pad bench ran the short route's trained codes; cid runs the route presets (a
+plain deck cannot train):
 
 | figure | specification's limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, 2 Gb/s, long route, trained codes | 0 | 0 of 264 bits | 0 of 264 | 0 of 264 | lane bench, schematic |
-| slicer-input eye height, differential | >= 80 mV | 271.7 mV | 246.9 mV | 264.8 mV | lane bench, schematic |
-| slicer-input eye width | >= 0.55 UI | 0.988 UI | 0.988 UI | 0.989 UI | lane bench, schematic |
-| sampling margin: effective sampling instant to the nearer edge of the open eye, both slicers | >= 0.25 UI | 0.488 UI | 0.294 UI | 0.267 UI | lane bench, schematic (clock crossings of that run plus the slicer bench's sampling offset) |
-| sampling instant after the data crossing, even / odd slicer (mean) | - | 0.495 / 0.498 UI | 0.691 / 0.693 UI | 0.272 / 0.274 UI | lane bench, schematic |
-| receiver-pad eye height, short route, trained codes | >= 80 mV | 425.5 mV | 401.6 mV | 399.1 mV | pad bench, schematic |
-| model eye height against the pad bench's, short route | <= 20 % | 2.8 % (413.6 against 425.5 mV) | 2.3 % (410.8 / 401.6) | 1.5 % (393.3 / 399.1) | pad bench, model against schematic |
-| slicer-input level after 32 equal bits, long route, -40 / 105 C | >= 50 mV | 125.9 / 149.4 mV | 94.6 / 161.3 mV | 125.1 / 120.0 mV | cid deck, route presets, schematic |
-| the same, short route, -40 / 105 C | >= 50 mV | 133.9 / 164.1 mV | 96.2 / 176.2 mV | 146.3 / 138.3 mV | cid deck, route presets, schematic |
-| slicer offset after the logic's trim search, worst of 30 mismatch samples | <= 10 mV | 2.44 mV | 1.39 mV | 3.69 mV | slicer_mm deck, schematic with the kit's mismatch |
-| raw slicer offset before trim, sigma of 30 samples (stretch) | - | 8.65 mV | 8.46 mV | 9.09 mV | slicer_mm deck, schematic with the kit's mismatch |
-| energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 2.07 pJ/bit | (1.82) | (2.26) | lane bench, schematic |
-| training, reset to error-free, long route | <= 250 us | 92.5 us | 82.5 us | 97.9 us | model bench, model (logic on Verilator) |
-| training, reset to error-free, short route | <= 250 us | 78.3 us | 74.2 us | 82.5 us | model bench, model (logic on Verilator) |
-| model eye height against the lane's, long route | <= 20 % | 7.4 % (251.6 against 271.7 mV) | 4.5 % (235.9 / 246.9) | 5.9 % (249.3 / 264.8) | lane bench, model against schematic |
-| timing margin at 1e-12, sampling instant to the nearer edge (stretch) | - | 0.474 UI | 0.280 UI | 0.258 UI | model bench, model estimate |
-| 1e-12 opening, long route | - | 0.980 UI | 0.963 UI | 0.987 UI | model bench, model estimate |
-| logic bench: cases that missed their expectation | 0 | 0 of 7 | | | logic bench (Verilator, typical parameters; the two mixed-corner cases on the slow and fast parameter files) |
-| logic reset test: outputs unknown after reset | 0 | 0 | | | logic bench (Icarus 13) |
-| trained codes, long route: cs, gm, rl, trim even, trim odd, delay | - | 11, 4, 4, 33, 0, 7 | 9, 4, 4, 33, 0, 5 | 12, 4, 4, 0, 33, 7 | model and lane benches, logic on the model |
-| trained codes, short route: cs, gm, rl, delay | - | 9, 4, 3, 7 | 8, 4, 3, 5 | 9, 4, 3, 7 | model and pad benches, logic on the model |
-| lane transient's CPU time per simulated bit | - (aim 2 s) | 2.06 / 2.43 s | 1.97 / 2.16 s | 2.27 / 2.71 s | lane bench under signoff, in that CI run / a second clean-clone CI run of the next commit (the same row figures, every one) |
+| PRBS7 bit errors, 2 Gb/s, long route, trained codes | 0 | 0 of 264 bits [0 of 264] | 0 of 264 [0 of 264] | 0 of 264 [0 of 264] | lane bench, extracted slicer |
+| slicer-input eye height, differential | >= 80 mV | 249.7 mV [271.7] | 244.0 mV [246.9] | 283.8 mV [264.8] | lane bench, extracted slicer |
+| slicer-input eye width | >= 0.55 UI | 0.989 UI [0.988] | 0.987 UI [0.988] | 0.990 UI [0.989] | lane bench, extracted slicer |
+| sampling margin: effective sampling instant to the nearer edge of the open eye, both slicers | >= 0.25 UI | 0.454 UI [0.488] | 0.277 UI [0.294] | 0.301 UI [0.267] | lane bench, extracted slicer (clock crossings of that run plus the slicer bench's sampling offset) |
+| sampling instant after the data crossing, even / odd slicer (mean) | - | 0.529 / 0.532 UI [0.495 / 0.498] | 0.706 / 0.708 UI [0.691 / 0.693] | 0.305 / 0.307 UI [0.272 / 0.274] | lane bench, extracted slicer |
+| receiver-pad eye height, short route, trained codes | >= 80 mV | 426.4 mV [425.5] | 441.0 mV [401.6] | 398.2 mV [399.1] | pad bench, extracted slicer (the slicers are the pad's load) |
+| model eye height against the pad bench's, short route | <= 20 % | 3.1 % (413.3 against 426.4 mV) [2.8 %] | 0.0005 % (441.04 / 441.04) [2.3 %] | 1.3 % (392.9 / 398.2) [1.5 %] | pad bench, model against extracted slicer |
+| slicer-input level after 32 equal bits, long route, -40 / 105 C | >= 50 mV | 126.3 / 149.4 mV [125.9 / 149.4] | 95.6 / 161.0 mV [94.6 / 161.3] | 132.3 / 119.7 mV [125.1 / 120.0] | cid deck, route presets, extracted slicer |
+| the same, short route, -40 / 105 C | >= 50 mV | 134.2 / 164.0 mV [133.9 / 164.1] | 96.4 / 174.7 mV [96.2 / 176.2] | 145.0 / 137.9 mV [146.3 / 138.3] | cid deck, route presets, extracted slicer |
+| slicer offset after the logic's trim search, worst of 30 mismatch samples | <= 10 mV | 2.39 mV [2.44] | 1.88 mV [1.39] | 3.71 mV [3.69] | slicer_mm deck, extracted slicer with the kit's mismatch |
+| raw slicer offset before trim, sigma of 30 samples (stretch) | - | 9.16 mV [8.65] | 9.03 mV [8.46] | 9.54 mV [9.09] | slicer_mm deck, extracted slicer with the kit's mismatch |
+| the drawn slicer alone: offset after trim, worst of 30 samples (signoff/slicer.toml's row) | <= 10 mV | 2.39 mV | 1.88 mV | 3.71 mV | slicer_mm deck under signoff/slicer.toml, extracted slicer (SIGNOFF PASS) |
+| energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 2.12 pJ/bit [2.07] | (1.88) [1.82] | (2.39) [2.26] | lane bench, extracted slicer |
+| training, reset to error-free, long route | <= 250 us | 90.8 us [92.5] | 82.5 us [82.5] | 105.8 us [97.9] | model bench, model (logic on Verilator) |
+| training, reset to error-free, short route | <= 250 us | 78.3 us [78.3] | 76.2 us [74.2] | 82.5 us [82.5] | model bench, model (logic on Verilator) |
+| model eye height against the lane's, long route | <= 20 % | 4.9 % (237.6 against 249.7 mV) [7.4 %] | 3.4 % (235.8 / 244.0) [4.5 %] | 7.7 % (261.9 / 283.8) [5.9 %] | lane bench, model against extracted slicer |
+| timing margin at 1e-12, sampling instant to the nearer edge (stretch) | - | 0.388 UI [0.474] | 0.269 UI [0.280] | 0.291 UI [0.258] | model bench, model estimate |
+| 1e-12 opening, long route | - | 0.981 UI [0.980] | 0.966 UI [0.963] | 0.987 UI [0.987] | model bench, model estimate |
+| logic bench: cases that missed their expectation | 0 | 0 of 7 [0 of 7] | | | logic bench (Verilator, typical parameters; the two mixed-corner cases on the slow and fast parameter files, all three from the extracted slicer) |
+| logic reset test: outputs unknown after reset | 0 | 0 [0] | | | logic bench (Icarus 13) |
+| trained codes, long route: cs, gm, rl, trim even, trim odd, delay | - | 10, 4, 4, 33, 33, 7 [11, 4, 4, 33, 0, 7] | 9, 4, 4, 33, 33, 4 [9, 4, 4, 33, 0, 5] | 13, 4, 4, 33, 33, 7 [12, 4, 4, 0, 33, 7] | model and lane benches, logic on the model |
+| trained codes, short route: cs, gm, rl, delay | - | 9, 4, 3, 7 [9, 4, 3, 7] | 9, 4, 3, 4 [8, 4, 3, 5] | 9, 4, 3, 7 [9, 4, 3, 7] | model and pad benches, logic on the model |
+| lane transient's CPU time per simulated bit | - (aim 2 s) | 2.88 s [2.06] | 2.73 s [1.97] | 3.29 s [2.27] | lane bench under signoff, in that CI run |
 | bare route SDD21 at 1 GHz, 2 mm / 8 mm | -1.0 / -3.0 dB (as built) | -0.999 / -3.000 dB | same | same | benches/channel_ac.sp (bench model) |
 | pad and ESD capacitance per pin at 1.1 V | 150 fF | 150.0 fF | 154.2 fF | 145.5 fF | model_rx block bench, design-time runs `python -m gapcap.blocks --corner C`, schematic |
 
+What the drawn slicer changed: it is 83 to 119 ps slower at 10 mV (clk->q 285 / 358 / 234 ps
+against 192 / 239 / 151 for the schematic with no wiring; docs/slicer_layout.md), which moves
+the trained sampling instant later (0.53 UI after the crossing at typical against 0.50); the trim
+reaches 30 % less (52 / 46 / 58 mV) and the offset's systematic part is 0.7 to 1.3 mV; the raw
+offset's sigma is 6 % higher than the schematic's (the input devices are drawn as two 3-um fingers,
+docs/failures/slicer-narrow-input-fingers.md); the energy rose by 0.05 pJ/bit at typical; the
+lane transient costs 40 % more CPU. Every binding row still holds at every corner.
+
 Trim codes are the 6-bit register values (bit 5 the sign: 33 is one step down, 0 and 32 are the
 mid code); the delay code is clkbuf's dly (0..15). Energy at typical splits (pJ/bit, same run):
-transmit (4:1 stage, predriver, driver) 0.63, receive (load, slicers, deserialisers) 0.58, the
-slicers' clock buffers with the delay trim 0.70, the 4:1 stage's clock pins 0.06, 1/16 of the
-clock lane 0.10. The clock-phase step scans the delay code with the PRBS checker and takes the
+transmit (predriver, driver) 0.59, receive (load, slicers, deserialisers) 0.64, the slicers'
+clock buffers with the delay trim 0.73, the 4:1 stage's clock pins 0.06, 1/16 of the clock lane
+0.10. The clock-phase step scans the delay code with the PRBS checker and takes the
 centre of the longest error-free run: at slow the run ends where the code puts the instant on the
-next crossing (codes 0..10, code 11 in error), at typical and fast the whole range is error-free
+next crossing (trained code 4 in that CI run), at typical and fast the whole range is error-free
 (the eye is wider than the trim's 0.59..0.71 UI range), so the step takes the range's centre and
-the fast corner's instant lands 0.27 UI after the crossing, 0.017 UI inside the row; a phase score
+the fast corner's instant lands 0.31 UI after the crossing, 0.05 UI inside the row; a phase score
 that finds the centre of an eye wider than the range (the vertical margin through the trim DAC)
 is not built. The trim misses its block targets at the extreme corners (largest step 0.055 UI at
 slow, range 0.59 UI at fast; docs/clock.md), listed in signoff/pending. The margin estimate
@@ -111,7 +123,7 @@ rate.
 ![slicer-input eye](docs/eye_long_typical.png)
 
 The eye above is the slicer-input differential waveform of the lane bench's typical run in that CI
-run (trained codes cs 11, gm 4, rl 4, delay 7), folded on two UIs (`python -m gapcap.plots eye DIR
+run (trained codes cs 10, gm 4, rl 4, delay 7; the extracted slicer), folded on two UIs (`python -m gapcap.plots eye DIR
 docs/eye_long_typical.png` on the run's lane_rx.txt and lane_figures.txt). The short route's
 receiver-pad eye, from the pad bench's typical run in the same CI run (`python -m gapcap.plots
 pad-eye`; `make plots-pad` makes it from a design-time run):
@@ -134,10 +146,23 @@ codes tie at the full span and the search takes the centre of the best run (docs
 window starts at 2: at gm 1 the long route's level after 32 equal bits falls to 47.7 mV at slow,
 -40 C (cid deck at the trained cs 10 and rl 4, a design-time run; docs/cid.md).
 
-Not built yet, and so not signed: the logic's flow, the slicer's layout with its layout fault,
-register presets per route and the datasheet; each is a row of [signoff/pending](signoff/pending),
-with the delay trim's block targets at slow and fast and the lane's simulation cost. The binding
-rows hold on the schematic only: no block is extracted yet.
+Not built yet, and so not signed: the logic's flow, register presets per route and the
+datasheet; each is a row of [signoff/pending](signoff/pending), with the delay trim's block
+targets at slow and fast (two recorded attempts, docs/attempts/) and the lane's simulation cost.
+The slicer is the one drawn block; the others are schematics with estimated wire loads.
+
+## The drawn slicer
+
+![the drawn slicer](docs/slicer_layout.png)
+
+The StrongARM slicer with its output latch and trim DAC, drawn by layout/slicer.py (gdstk), one
+flat cell of 44.60 x 23.77 um = 1060 um^2, mirror-symmetric about its axis: `signoff run
+signoff/slicer.toml` in that CI run gave zero DRC errors (the kit's KLayout deck and Magic's full
+rules), an LVS match against spice/slicer.spice, its extraction, its offset row on the extracted
+cell at three corners and both its faults caught (a via left out of the layout; the schematic's
+trim pins swapped alone): SIGNOFF PASS. The extraction adds 6.88 fF to each integrating node
+(x_p and x_n equal to 0.004 fF), 3.73 / 3.87 fF to o_p / o_n. docs/slicer_layout.md has the
+floorplan, the checks and the drawn slicer's figures against the schematic's at each corner.
 
 ## The benches
 
@@ -184,8 +209,9 @@ and two plain decks:
   transistors at their route presets (a plain deck cannot train), 40 bits of PRBS7, then 32 ones
   and 32 zeros: `level_long_mv`, `level_short_mv`, the least slicer-input level at the bit middles
   of either run (docs/cid.md).
-- **slicer_mm** (benches/slicer_mm.sp, a plain deck, 30 mismatch samples a corner): one slicer
-  with its trim DAC, the logic's own offset calibration (range checks, then the 6-bit successive
+- **slicer_mm** (benches/slicer_mm.sp, a plain deck, 30 mismatch samples a corner, in both
+  configurations: the same row in signoff/gapcap.toml and, for the drawn cell alone, in
+  signoff/slicer.toml): one slicer (its extraction) with its trim DAC, the logic's own offset calibration (range checks, then the 6-bit successive
   approximation) at the idle line's common mode, then the offset read by bisection at the data's:
   `raw_offset_mv` at the mid code and `offset_mv` at the calibrated one (docs/slicer.md).
 - **logic** (`make logic`): the logic's self-checking bench on Verilator around the link model with

@@ -169,7 +169,10 @@ schematic, long route):
 At slow the run ends where the delay puts the instant on the next crossing (code 11), and the
 centre of 0..10 lands 0.69 UI after the crossing. At typical and fast the eye (0.99 UI at 0 V) is
 wider than the trim's range, every code is error-free, and the step takes the range's centre: at
-fast that instant is 0.27 UI after the crossing, 0.017 UI inside the sampling-margin row. A phase
+fast that instant is 0.27 UI after the crossing, 0.017 UI inside the sampling-margin row (these
+from the CI run of d32fb48, schematic slicer; with the drawn slicer's extraction, in the CI run of
+422cf10, slow trained code 4 and its instant 0.71 UI after the crossing, fast 0.31 UI and 0.05 UI
+inside the row: the README's table). A phase
 score that can find the centre of an eye wider than the range (the vertical margin through the
 trim DAC at each delay code, as the emphasis search scores codes) would centre fast too; it is not
 built. With the two dies at different corners on the model (the logic bench's mixed-corner cases),
