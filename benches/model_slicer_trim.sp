@@ -42,8 +42,8 @@
 *   and counts in trim_approx, one without ends the deck with trim_fail = code).
 *   Where q disagrees with od (the output latch resolving late near threshold: on the first
 *   drawn version of the slicer at slow, code 0, q was still 0 at +1.37 mV after a 0 where od's
-*   zero says 0.62 mV; at +1.4 mV q crossed mid-supply 470 ps after the clock, 30 ps before clk
-*   falls), q decides:
+*   zero says 0.62 mV; in a scratch transient of that netlist at +1.4 mV, q crossed mid-supply
+*   470 ps after the clock, 30 ps before clk falls), q decides:
 *   a test on the wrong side of q's flip moves its level by q, 2 DLT a try (A down, C up, B
 *   either way); thr1 is then the middle of A and C when they bracket q's flip but od's zero lies
 *   outside them, and thr0 the middle of the last two B levels that q put on either side (each

@@ -8,22 +8,22 @@ implants and markers are hidden so the devices can be read. Needs KLayout's Pyth
 """
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20),
-         (68, 44), (69, 20), (69, 44), (70, 20), (67, 5), (68, 5), (69, 5), (70, 5)}
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit_layers import SHOWN as _DRAWN, lyp_path  # noqa: E402
+
+# the drawing layers, and the labels on li1 and met1..met3
+SHOWN = {tuple(int(v) for v in s.split("/")) for s in _DRAWN} | {(67, 5), (68, 5), (69, 5), (70, 5)}
 
 
 def main(gds: str, png: str, width_px: int = 1600) -> None:
-    lyp = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     if not Path(gds).is_file():
         raise SystemExit(f"{gds} is missing: run make layout")
-    if not lyp.is_file():
-        raise SystemExit(f"{lyp} is missing (the kit's KLayout layer properties)")
+    lyp = lyp_path()
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -7,7 +7,6 @@ $PDK_ROOT), the same file layout/plot.py renders with, for the layers it shows.
 """
 from __future__ import annotations
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -19,8 +18,8 @@ import matplotlib.image as mpimg  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Patch  # noqa: E402
 
-SHOWN = ["64/20", "65/20", "65/44", "66/20", "66/44", "67/20", "67/44", "68/20", "68/44",
-         "69/20", "69/44", "70/20"]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit_layers import SHOWN, lyp_path  # noqa: E402
 
 
 def layer_colours(lyp: Path) -> dict[str, tuple[str, str]]:
@@ -39,7 +38,7 @@ def layer_colours(lyp: Path) -> dict[str, tuple[str, str]]:
 
 
 def main(raw: str, png: str, title: str) -> None:
-    lyp = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    lyp = lyp_path()
     if not Path(raw).is_file():
         raise SystemExit(f"{raw} is missing: run layout/plot.py first (make plot-layout)")
     img = mpimg.imread(raw)

@@ -80,7 +80,6 @@ M2 = (69, 20)
 VIA2 = (69, 44)
 M3 = (70, 20)
 LABEL = {LI: (67, 5), M1: (68, 5), M2: (69, 5), M3: (70, 5)}
-PIN = {LI: (67, 16), M1: (68, 16), M2: (69, 16), M3: (70, 16)}
 
 # ---- rules used (sky130 periphery rules, um) ----
 GRID = 0.005
@@ -148,11 +147,6 @@ class Cell:
             self.box(POLY, x, y, 0.33, 0.27)
             self.box(LI, x, y, 0.33, 0.17)
         self.box(NPC, x, y, 0.37, 0.37)
-
-    def polycon_m1(self, x, y):
-        """poly to met1 at one spot: polycon + mcon."""
-        self.polycon(x, y)
-        self.mcon(x, y)
 
     # -- wires --
     def hwire(self, layer, x0, x1, y, w):
@@ -295,14 +289,11 @@ def li_to(c: Cell, x: float, y_from: float, y_to: float):
     c.rect(LI, x - 0.085, min(y_from, y_to), x + 0.085, max(y_from, y_to))
 
 
-def gate_pad_left(c: Cell, x_gate: float, y: float):
-    """A gate contact in the n-p gap, 0.22 um left of the gate (clear of the drain's column):
-    poly pad, licon, li1, mcon, met1; returns the pad's centre."""
-    xc = x_gate - 0.22
-    c.rect(POLY, xc - 0.165, y - 0.135, x_gate, y + 0.135)
-    c.polycon(xc, y, vert=False)
-    c.mcon(xc, y, vert=False)
-    return xc
+def gate_pad_left(c: Cell, x_gate: float, y: float) -> float:
+    """A gate contact in the n-p gap, 0.22 um left of the gate (clear of the drain's column);
+    returns the pad's centre."""
+    gate_pad_at(c, x_gate, x_gate - 0.22, y)
+    return x_gate - 0.22
 
 
 def dac_slice(c: Cell, k: int, ux: float) -> tuple[float, float, float]:

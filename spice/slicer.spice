@@ -25,9 +25,12 @@
 *   trim4..trim0 magnitude, see spice/trimdac.spice), q q_b (CMOS 0..vdd), vdd vss.
 *
 * Sizing (all L = 0.15 um, the kit's minimum, unless stated; 10 mV delays from
-*   benches/slicer_tb.sp at typical, common mode 1.1 V):
+*   benches/slicer_tb.sp at typical, common mode 1.1 V, on this schematic with the estimated wire
+*   loads it carried before the slicer was drawn, and the 0.84 um precharge; the drawn slicer's
+*   figures are under "Corners seen"):
 *   Input pair w_in = 6 um, l_in = 0.15 um (drawn as 2 fingers of 3 um each: 6 fingers of 1 um
-*     raised the kit's mismatch by 1.56 times, docs/failures/slicer-narrow-input-fingers.md). Offset: the kit's matching constant for nfet_01v8 is
+*     raised the kit's mismatch by 1.56 times, docs/failures/slicer-narrow-input-fingers.md).
+*     Offset: the kit's matching constant for nfet_01v8 is
 *     3.356 mV um per device, times its small-geometry factors 1.52 at 6 x 0.15 um:
 *     3.356 / sqrt(0.9) x 1.52 = 5.4 mV per device, 7.6 mV sigma for the pair (the pair alone;
 *     raw sigma comes from the mismatch bench). Input capacitance: Cox 8.4 fF/um^2 x 0.9 um^2 =
@@ -90,12 +93,13 @@
 *     3.87, q / q_b 3.96 / 3.78, dec_p, dec_n 1.02, clk 4.60, tail 3.57.
 *
 * Known limits: the drawn slicer's wiring makes it 92 / 119 / 83 ps slower than the schematic
-*   at 10 mV (the o nodes' wiring, 3.7 fF each, is the largest part); at a 0.9 V common mode
+*   at 10 mV (the o nodes' wiring, 3.7 fF each, is the largest part: a scratch deck that deleted
+*   each node's extracted capacitors in turn, not kept); at a 0.9 V common mode
 *   the decision slows to 505 ps at slow and does not resolve within the 500 ps evaluation
 *   phase (the lane's line sits at 1.10 V with data and 1.12 V idle, where it does); the
 *   latch keeps a memory of its last decision of up to 2.4 mV at slow (near threshold its output
 *   stage resolves late) and of the size of that decision (above 1.5 mV at slow between a +20 mV
-*   and a +3 mV decision before); the trim is compressive (code 16 gives 30 mV, code 31 53 mV at
+*   and a +3 mV decision before: the trim deck's retries, benches/model_slicer_trim.sp's header); the trim is compressive (code 16 gives 30 mV, code 31 53 mV at
 *   typical).
 *
 .include trimdac.spice

@@ -45,9 +45,12 @@
 *     0.84 um (bits 2, 3), 0.42 um (bits 0, 1).
 *   NOR and decode inverters: Wn 0.42 um, Wp 0.84 um (static, each drives one gate or two).
 *   Units in m groups carry mult = m as well, so the kit's mismatch scales by 1/sqrt(m).
-*   Estimated wire loads: none added here; the slicer carries cw_x_p / cw_x_n.
+*   Wiring: none here; the drawn slicer's extraction carries it (6.88 fF on each x node,
+*     spice/slicer.spice "Corners seen").
 *
-* Corners seen (benches/slicer_trimcap.sp and benches/slicer_tb.sp, typical / slow / fast):
+* Corners seen (benches/slicer_trimcap.sp and benches/slicer_tb.sp, typical / slow / fast; the
+*   schematic slicer with its former estimated wire loads and 0.84 um precharge, before it was
+*   drawn; the drawn slicer's trim figures are in spice/slicer.spice "Corners seen"):
 *   unit at x = 1.2 V: 0.31 / 0.30 / 0.31 fF; off capacitance per side 9.8 / 9.6 / 10.1 fF.
 *   Input-referred, common mode 1.1 V: code 31 = 56.6 / 39.0 / 72.8 mV; mean step 1.82 / 1.26 /
 *   2.35 mV; first step 2.47 / 1.84 / 2.94 mV. Common mode 0.9 V: 35.5 / 26.8 / 40.5 mV; 1.3 V:

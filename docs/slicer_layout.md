@@ -84,10 +84,11 @@ The offset at codes 000000 and 100000 with no mismatch is the layout's systemati
 schematic's is zero by symmetry. The trim units are unchanged, but each x node carries 6.9 fF
 more, so a unit moves the threshold by about 30 % less; the reach stays above the 30 mV that
 the slicer bench's header takes as good (benches/slicer_tb.sp). The drawn slicer is 83 to
-119 ps slower at 10 mV, most of it from the o nodes' wiring; at slow it keeps a memory of its
-last decision of about 2.4 mV, and near threshold its output stage resolves late (on the first
-drawn version at slow, a +1.4 mV decision after a 0: q crossed mid-supply 470 ps after the
-clock, 30 ps before clk falls). The model's trim deck (benches/model_slicer_trim.sp)
+119 ps slower at 10 mV, most of it from the o nodes' wiring (a scratch deck of this work that
+deleted each node's extracted capacitors in turn, not kept); at slow it keeps a memory of its
+last decision of about 2.4 mV (hysteresis above), and near threshold its output stage resolves
+late (the same kind of scratch deck on the first drawn version at slow, a +1.4 mV decision
+after a 0: q crossed mid-supply 470 ps after the clock, 30 ps before clk falls). The model's trim deck (benches/model_slicer_trim.sp)
 therefore lets q decide where it and the StrongARM's output difference disagree, and tests a code
 that keeps failing 2 and 4 times wider, leaving a code at the StrongARM's estimate after six
 tries (one code, 29, of the data table at slow); its header has the details.
