@@ -27,6 +27,13 @@
 *   decision at e1 + FRC (x_p, x_n start it from the previous code's precharge level); when the
 *   decision before a test has the wrong polarity, one decision at +-FRC beyond the prediction
 *   is inserted. DLT = 0.75 mV, FRC = 20 mV, VLIM = 0.25 V, TS_j = 60, 80 .. 420 ps, MAXTRY = 6.
+*   A step is scaled by the block's compression so far only where the block it is scaled against
+*   spans SPMIN = 1 mV or more, and the scale is held within CMPLO = 0.25 .. CMPHI = 2: a trim
+*   that does not move the threshold (a flat table, spans of noise) then predicts each code at
+*   its neighbour's threshold. Without these, a patched copy with such a trim left code 10
+*   unbracketed at slow_cold (the failure note "The model-row fault stops the model bench
+*   instead of failing its training row"); over every table of the clean-clone CI run of b5fb42a the scale ran 0.58 .. 1.27
+*   and the smallest span was 1.64 mV, so a working trim's predictions are unchanged.
 *   Each test records q just before clk falls and the StrongARM's output difference
 *   od = v(xdut.o_p) - v(xdut.o_n) at sample times TS_j after the clock source's 50 % point.
 *   While the latch regenerates, od is linear in (level - threshold) with a gain that grows with
@@ -120,6 +127,9 @@ let dlc = dlt
 let frc = 20e-3
 let vlim = 0.25
 let maxtry = 6
+let spmin = 1e-3
+let cmplo = 0.25
+let cmphi = 2
 let step0 = 2.5e-3
 $ sample times of od after the clock source's 50 % point (s)
 compose ts values 60e-12 80e-12 100e-12 120e-12 140e-12 160e-12 180e-12 200e-12 220e-12 240e-12 260e-12 280e-12 300e-12 320e-12 340e-12 360e-12 380e-12 400e-12 420e-12
@@ -383,14 +393,29 @@ while go > 0
           let p2 = p2*2
         end
         let kk = ci - p2
-        $ the trim compresses: scale that step by how much this block has shrunk so far
+        $ the trim compresses: scale that step by how much this block has shrunk so far, where
+        $ the block it is scaled against spans at least SPMIN (a working trim's smallest span here
+        $ is 1.64 mV, the data table at slow_cold; a trim that does not move the threshold spans
+        $ noise, and the ratio of two noise spans would throw the prediction mV away), and only
+        $ within CMPLO..CMPHI (0.58..1.27 over every table of the clean-clone CI run of b5fb42a,
+        $ all four corners: the bounds never act there)
         let cmp = 1
         let tm = (thr1 + thr0)/2
         if kk ge 2
-          let cmp = (tm[ci-1] - tm[p2])/(tm[kk-1] - tm[0])
+          if abs(tm[kk-1] - tm[0]) ge spmin
+            let cmp = (tm[ci-1] - tm[p2])/(tm[kk-1] - tm[0])
+          end
         end
         if kk le 1 and p2 ge 4
-          let cmp = (tm[p2-1] - tm[p2/2])/(tm[p2/2-1] - tm[0])
+          if abs(tm[p2/2-1] - tm[0]) ge spmin
+            let cmp = (tm[p2-1] - tm[p2/2])/(tm[p2/2-1] - tm[0])
+          end
+        end
+        if cmp lt cmplo
+          let cmp = cmplo
+        end
+        if cmp gt cmphi
+          let cmp = cmphi
         end
         if kk eq 0
           let kk = p2/2

@@ -346,21 +346,15 @@ def test_measure_slicer_returns_the_contract(tmp_path, monkeypatch):
     assert "b = 2," in d["source"]["trim_idle_mv"], d["source"]["trim_idle_mv"]
 
 
-def test_idle_table_measured_whole_where_the_line_misses(tmp_path, monkeypatch):
-    """An idle table that is not a line against the data table (code 16 bent by 0.3 mV, three times
-    the fit's tolerance) is measured whole: the second idle run has no code list, and its table is
-    the one returned (code 16's bend kept, code 40 from the whole run)."""
+def _fake_trim_run(tmp_path, monkeypatch, data, idle, calls, with_sub=False):
+    """measure_slicer on fake decks: the trim tables data (common mode 1.10 V) and idle (else),
+    whole or at the listed codes; each trim run's code list (with its folder, with_sub) in calls."""
     netlist = tmp_path / "n"
     netlist.write_text(STANDIN.read_text())
     env = SimEnv(tmp_path / "h", netlist, tmp_path, "typical", 1.8, 27.0, False)
-    data = ([k - 0.2 for k in range(64)], [k + 0.3 for k in range(64)])
-    idle = ([2 * k - 0.2 for k in range(64)], [2 * k + 0.3 for k in range(64)])
-    idle[0][16] += 0.6
-    idle[1][16] += 0.0                     # the mean at code 16 is 0.3 mV off the line
-    calls = []
 
     def fake_trim(e, vcm, sub, tmax_s=sl.TMAX_S, code_list=None, pred=None):
-        calls.append(code_list)
+        calls.append((sub, code_list) if with_sub else code_list)
         t1, t0 = data if round(vcm, 2) == 1.10 else idle
         return (t1, t0) if code_list is None else ([t1[c] for c in code_list], [t0[c] for c in code_list])
 
@@ -370,11 +364,43 @@ def test_idle_table_measured_whole_where_the_line_misses(tmp_path, monkeypatch):
                                                           "v_x_pre_v": 1.77})
     monkeypatch.setattr(sl, "run_noise", lambda e, vcm, vx: (np.logspace(3, 12, 181), np.full(181, 4e-9)))
     info = {}
-    d = sl.measure_slicer(env, 1.10, 1.12, info=info)
+    return sl.measure_slicer(env, 1.10, 1.12, info=info), info
+
+
+def test_idle_table_measured_whole_where_the_line_misses(tmp_path, monkeypatch):
+    """An idle table that is not a line against the data table (code 16 bent by 0.3 mV, three times
+    the fit's tolerance) is measured whole: the second idle run has no code list, and its table is
+    the one returned (code 16's bend kept, code 40 from the whole run)."""
+    data = ([k - 0.2 for k in range(64)], [k + 0.3 for k in range(64)])
+    idle = ([2 * k - 0.2 for k in range(64)], [2 * k + 0.3 for k in range(64)])
+    idle[0][16] += 0.6
+    idle[1][16] += 0.0                     # the mean at code 16 is 0.3 mV off the line
+    calls = []
+    d, info = _fake_trim_run(tmp_path, monkeypatch, data, idle, calls)
     assert calls == [None, sl.IDLE_CODES, None], f"runs: {calls}"
     assert info["idle_fit"]["whole_table"] and info["idle_fit"]["worst_miss_mv"] > sl.IDLE_FIT_TOL_MV
     assert d["trim_idle_mv"][16] == pytest.approx(32.35) and d["trim_idle_mv"][40] == pytest.approx(80.05)
     assert "slicer_trim_idle_whole" in d["source"]["trim_idle_mv"], d["source"]["trim_idle_mv"]
+
+
+def test_idle_table_measured_whole_where_the_data_table_is_flat(tmp_path, monkeypatch):
+    """A flat data table (a trim DAC that does not move the threshold: 0.65 to 0.80 mV over every
+    code) gives the list mode no gain: no listed idle run is made, the idle table is measured whole
+    and returned as measured (flat too, 0.9 mV up), and its source says why; list_mode_refusal
+    names the side, and passes the tables of a working trim (1.8 mV a code) in either sign."""
+    data = ([0.65 + 0.002 * k for k in range(64)], [0.70 + 0.0015 * k for k in range(64)])
+    idle = ([x + 0.9 for x in data[0]], [x + 0.9 for x in data[1]])
+    calls = []
+    d, info = _fake_trim_run(tmp_path, monkeypatch, data, idle, calls, with_sub=True)
+    assert calls == [("slicer_trim_data", None), ("slicer_trim_idle_whole", None)], f"runs: {calls}"
+    assert info["idle_fit"]["whole_table"] and "less than 1 mV apart" in info["idle_fit"]["refused"]
+    assert d["trim_idle_mv"][40] == pytest.approx(0.9 + (0.65 + 0.08 + 0.70 + 0.06) / 2), "not the measured table"
+    assert max(d["trim_data_mv"]) - min(d["trim_data_mv"]) < 0.2, "the flat data table was not kept"
+    assert "no list mode" in d["source"]["trim_idle_mv"], d["source"]["trim_idle_mv"]
+    assert "after a 1" in sl.list_mode_refusal([0.4, 0.9], [1.1, 55.1])
+    assert "after a 0" in sl.list_mode_refusal([0.4, 54.7], [1.1, 1.5])
+    assert sl.list_mode_refusal([0.4, 54.7], [1.1, 55.1]) == ""
+    assert sl.list_mode_refusal([0.4, -54.7], [1.1, -53.9]) == ""
 
 
 def test_fit_idle_known_line():
@@ -410,8 +436,10 @@ def test_list_mode_sets_the_codes_and_refuses_bad_lists():
             sl.list_mode(body, bad, [0.4, 54.7, -53.7], [1.1, 55.1, -53.3])
     with pytest.raises(ValueError, match="a prediction each"):
         sl.list_mode(body, (0, 31, 63), [0.4, 54.7], [1.1, 55.1, -53.3])
-    with pytest.raises(ValueError, match="1 mV apart"):
+    with pytest.raises(ValueError, match="less than 1 mV apart"):
         sl.list_mode(body, (0, 32, 63), [0.4, 0.5, -53.7], [1.1, 1.2, -53.3])
+    with pytest.raises(ValueError, match="finite"):
+        sl.list_mode(body, (0, 31, 63), [0.4, math.nan, -53.7], [1.1, 55.1, -53.3])
     with pytest.raises(ValueError, match="no code-list block"):
         sl.list_mode("x\n", (0, 31, 63), [0.4, 54.7, -53.7], [1.1, 55.1, -53.3])
 

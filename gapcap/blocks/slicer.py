@@ -210,6 +210,20 @@ let pl0 = vector(1)*0
 """
 
 
+def list_mode_refusal(pred1_mv: list[float], pred0_mv: list[float]) -> str:
+    """Why the list mode can't take these predictions (thresholds after a 1 / after a 0, mV, of the
+    listed codes), or "" where it can: every prediction finite, and the first two at least 1 mV apart
+    (the deck's gain is taken between them). A flat data table (a trim DAC that does not move the
+    threshold) gives no gain, so the idle table is then measured whole."""
+    for side, pred in (("after a 1", pred1_mv), ("after a 0", pred0_mv)):
+        if len(pred) < 2 or not all(math.isfinite(x) for x in pred):
+            return f"predictions must be finite ({side}): {pred}"
+        if abs(pred[1] - pred[0]) < 1.0:
+            return (f"the first two predictions ({side}) are less than 1 mV apart "
+                    f"({pred[0]:.4g}, {pred[1]:.4g} mV): no gain to predict from")
+    return ""
+
+
 def list_mode(body: str, code_list: tuple[int, ...], pred1_mv: list[float], pred0_mv: list[float]) -> str:
     """The trim deck's body set to measure code_list alone, in its order, with the predictions
     pred1_mv / pred0_mv (thresholds after a 1 / after a 0, mV) of each listed code. The first code
@@ -221,9 +235,9 @@ def list_mode(body: str, code_list: tuple[int, ...], pred1_mv: list[float], pred
                          f"{len(pred1_mv)}, {len(pred0_mv)}")
     if code_list[0] != 0 or len(set(code_list)) != n or not all(0 <= c < N_TRIM for c in code_list):
         raise ValueError(f"a code list starts at 0 and holds distinct trim codes: {code_list}")
-    for pred in (pred1_mv, pred0_mv):
-        if not all(math.isfinite(x) for x in pred) or abs(pred[1] - pred[0]) < 1.0:
-            raise ValueError(f"predictions must be finite, the first two 1 mV apart or more: {pred}")
+    why = list_mode_refusal(pred1_mv, pred0_mv)
+    if why:
+        raise ValueError(why)
     if body.count(LIST_MARK) != 1:
         raise ValueError("the trim deck's body has no code-list block to set")
 
@@ -474,14 +488,21 @@ def measure_slicer(env: SimEnv, v_cm_data_v: float, v_cm_idle_v: float, jobs: in
         thr = {"data": f_data.result()}
         tab_data = trim_table_mv(*thr["data"])
         pred = ([thr["data"][0][c] for c in IDLE_CODES], [thr["data"][1][c] for c in IDLE_CODES])
-        f_idle = pool.submit(timed, "slicer_trim_idle", run_trim, env, v_cm_idle_v, "slicer_trim_idle",
-                             TMAX_S, IDLE_CODES, pred)
-        thr_listed = f_idle.result()
-        listed = [(a + b) / 2 for a, b in zip(*thr_listed)]
-        tab_idle, fit_a, fit_b, miss = fit_idle_mv(tab_data, IDLE_CODES, listed)
-        info["idle_fit"] = {"codes": list(IDLE_CODES), "measured_mv": listed, "a_mv": fit_a, "b": fit_b,
-                            "worst_miss_mv": miss, "whole_table": miss > IDLE_FIT_TOL_MV}
-        if miss > IDLE_FIT_TOL_MV:
+        refusal = list_mode_refusal(*pred)
+        if refusal:
+            # the data table gives the list mode nothing to predict from (a flat table): the idle
+            # table is measured whole, and reported as measured
+            listed, fit_a, fit_b, miss = [], math.nan, math.nan, math.nan
+            info["idle_fit"] = {"codes": list(IDLE_CODES), "whole_table": True, "refused": refusal}
+        else:
+            f_idle = pool.submit(timed, "slicer_trim_idle", run_trim, env, v_cm_idle_v, "slicer_trim_idle",
+                                 TMAX_S, IDLE_CODES, pred)
+            thr_listed = f_idle.result()
+            listed = [(a + b) / 2 for a, b in zip(*thr_listed)]
+            tab_idle, fit_a, fit_b, miss = fit_idle_mv(tab_data, IDLE_CODES, listed)
+            info["idle_fit"] = {"codes": list(IDLE_CODES), "measured_mv": listed, "a_mv": fit_a, "b": fit_b,
+                                "worst_miss_mv": miss, "whole_table": miss > IDLE_FIT_TOL_MV}
+        if info["idle_fit"]["whole_table"]:
             thr["idle"] = timed("slicer_trim_idle_whole", run_trim, env, v_cm_idle_v, "slicer_trim_idle_whole")
             tab_idle = trim_table_mv(*thr["idle"])
         else:
@@ -502,7 +523,10 @@ def measure_slicer(env: SimEnv, v_cm_data_v: float, v_cm_idle_v: float, jobs: in
     c = env.corner
     out["source"] = {
         "trim_data_mv": f"model_slicer_trim (slicer_trim_data, vcm {v_cm_data_v:.3f} V), {c}",
-        "trim_idle_mv": (f"model_slicer_trim (slicer_trim_idle_whole, vcm {v_cm_idle_v:.3f} V: the fit through "
+        "trim_idle_mv": (f"model_slicer_trim (slicer_trim_idle_whole, vcm {v_cm_idle_v:.3f} V: no list mode, "
+                         f"{info['idle_fit']['refused']}), {c}"
+                         if info["idle_fit"].get("refused") else
+                         f"model_slicer_trim (slicer_trim_idle_whole, vcm {v_cm_idle_v:.3f} V: the fit through "
                          f"codes {list(IDLE_CODES)} missed by {miss:.3g} mV), {c}"
                          if info["idle_fit"]["whole_table"] else
                          f"model_slicer_trim (slicer_trim_idle, vcm {v_cm_idle_v:.3f} V, codes {list(IDLE_CODES)}) "
