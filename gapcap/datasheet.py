@@ -34,8 +34,8 @@ Every figure is labelled with its source, from the bench that printed it:
 
 A missing or garbled input (a file, a table line, a figure, a row that the configuration holds but
 the table lacks, a value without its row) raises DatasheetError with the file and line: no partial
-datasheet is written. The flow's rows and figures alone may be absent (its bench is built apart):
-the datasheet then says "not in this run" for them.
+datasheet is written: the flow's rows and its cells and area too (a run without the flow bench
+fails here).
 """
 from __future__ import annotations
 
@@ -71,8 +71,6 @@ SOURCE_BY_FIGURE = {
 }
 SOURCE_LAYOUT = "extracted slicer (the drawn cell alone)"
 NETLISTS = ("schematic", "configured", "layout")
-OPTIONAL_BENCHES = ("flow",)            # rows and figures that may be absent: "not in this run"
-NOT_IN_RUN = "not in this run"
 
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -357,7 +355,7 @@ def row_results(cfg: Config, spec_dir: Path) -> list[RowResult]:
     out = []
     for row in cfg.rows:
         line, vals = table[row.name], values.get(row.name, [])
-        if not vals and row.bench not in OPTIONAL_BENCHES:
+        if not vals:
             raise DatasheetError(f"{spec_dir / 'values.csv'}: row {row.name} has no value "
                                  f"(table.md: {line.status}); this run cannot make the datasheet")
         if vals and line.status == "not measured":
@@ -383,7 +381,7 @@ def corner_cell(rr: RowResult, corner: str) -> str:
     the worst of samples; '-' where the row does not run. Outside the limit: bold."""
     vals = rr.at(corner)
     if not vals:
-        return NOT_IN_RUN if not rr.values else "-"
+        return "-"
 
     def show(x: Value) -> str:
         s = fmt(x.value)
@@ -413,13 +411,11 @@ def spec_table(cfg: Config, results: list[RowResult]) -> list[str]:
     head = ["parameter", "conditions", "limit", *cols, "worst", "status", "source", "bench"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for rr in results:
-        if rr.values and rr.row.min is None and rr.row.max is None:
+        if rr.row.min is None and rr.row.max is None:
             worst = "-"
-        elif rr.values:
+        else:
             w = rr.worst()
             worst = f"{fmt(w.value)} at {w.where.corner}" + (f" {w.where.conditions}" if w.where.conditions else "")
-        else:
-            worst = NOT_IN_RUN
         cells = [rr.row.about, conditions_text(rr), rr.row.limit_text,
                  *[corner_cell(rr, c) for c in cols], worst, rr.line.status, rr.source, rr.row.bench]
         lines.append("| " + " | ".join(c.replace("|", r"\|") for c in cells) + " |")
@@ -562,20 +558,18 @@ def area_section(run: Path, spec_dir: Path, results: list[RowResult]) -> list[st
              f"signoff/slicer.toml's run |"]
     flow_corners = bench_corners(results, "flow")
     log = point_dir(spec_dir, "flow", flow_corners[0]) / "command.log" if flow_corners else None
-    if log is None and not (spec_dir / "flow").is_dir():
-        lines.append(f"| logic (gapcap_ctrl): cells, area | {NOT_IN_RUN} | the logic's OpenROAD flow |")
-    else:
-        if log is None:
-            hits = sorted((spec_dir / "flow").glob("*/command.log"))
-            if not hits:
-                raise DatasheetError(f"{spec_dir / 'flow'}: a flow run folder without its command.log")
-            log = hits[0]
-        f = read_log_figures(log)
-        missing = [k for k in FLOW_FIGURES if k not in f]
-        if missing:
-            raise DatasheetError(f"{log}: the flow bench printed no {', '.join(missing)}")
-        lines.append(f"| logic (gapcap_ctrl): cells, area | {int(f['cells'])} cells, {f['area_um2']:.0f} um^2 "
-                     f"| the logic's OpenROAD flow (sky130hd) |")
+    if log is None:
+        hits = sorted((spec_dir / "flow").glob("*/command.log"))
+        if not hits:
+            raise DatasheetError(f"{spec_dir / 'flow'}: no flow run folder with its command.log (the logic's "
+                                 f"cells and area come from the flow bench's run)")
+        log = hits[0]
+    f = read_log_figures(log)
+    missing = [k for k in FLOW_FIGURES if k not in f]
+    if missing:
+        raise DatasheetError(f"{log}: the flow bench printed no {', '.join(missing)}")
+    lines.append(f"| logic (gapcap_ctrl): cells, area | {int(f['cells'])} cells, {f['area_um2']:.0f} um^2 "
+                 f"| the logic's OpenROAD flow (sky130hd) |")
     return lines
 
 
@@ -798,7 +792,7 @@ def build(project: Project, run: Path, commit: str | None = None, run_label: str
         "",
         "A cell holds the figure at that corner: ' / ' between the values at each condition in the "
         "conditions column, the worst of the mismatch samples where there are samples; '-' where the "
-        f"row does not run at that corner; '{NOT_IN_RUN}' where the run has no such figure. A figure "
+        "row does not run at that corner. A figure "
         "outside the specification's limit is in bold. 'status' is signoff's.",
         "",
     ]

@@ -118,10 +118,16 @@ def test_model_against_transistors_sources(setup):
     assert b[9].startswith("model against the pad bench") and b[6] == "-", b
 
 
-def test_flow_rows_not_in_this_run(setup):
-    """The flow's rows, absent from the run, say 'not in this run' at every corner."""
+def test_flow_rows_from_the_run(setup):
+    """The flow's row shows the run's figure at typical ('configured': signoff's netlist column for a
+    command bench without cells), and a run without the flow's value fails, naming the row."""
     c = table_row(build(setup), "detailed-route violations of the logic")
-    assert c[3:8] == [ds.NOT_IN_RUN] * 5 and c[8] == "not measured", c
+    assert c[3] == "0" and c[4:7] == ["-"] * 3 and c[7].startswith("0 at typical") and c[8] == "met", c
+    _, run = setup
+    v = run / "gapcap" / "spec" / "values.csv"
+    v.write_text("".join(l for l in v.read_text().splitlines(True) if not l.startswith("flow_routed,")))
+    with pytest.raises(ds.DatasheetError, match="flow_routed has no value"):
+        build(setup)
 
 
 def test_slicer_configuration_is_the_drawn_cell(setup):
@@ -183,18 +189,23 @@ def test_energy_missing_part_fails(setup):
         build(setup)
 
 
-def test_area_slicer_and_flow_absent(setup):
-    """The drawn slicer's area from its report; the logic's 'not in this run' without a flow run."""
+def test_area_slicer_and_flow(setup):
+    """The drawn slicer's area from its report, the logic's cells and area from the flow bench's log;
+    a run without the flow's run folder fails, naming it."""
     part = section(build(setup), "Area")
     assert "| 1060.1 um^2 |" in part, part
-    assert f"| logic (gapcap_ctrl): cells, area | {ds.NOT_IN_RUN} |" in part, part
+    assert "| logic (gapcap_ctrl): cells, area | 6437 cells, 72362 um^2 |" in part, part
+    _, run = setup
+    shutil.rmtree(run / "gapcap" / "spec" / "flow")
+    with pytest.raises(ds.DatasheetError, match="flow.typical.command.log: no such file"):
+        build(setup)
 
 
 def test_area_flow_present(setup):
     """With a flow run folder, its cells and area are read from its log; without them it fails."""
     _, run = setup
     d = run / "gapcap" / "spec" / "flow" / "typical"
-    d.mkdir(parents=True)
+    d.mkdir(parents=True, exist_ok=True)
     (d / "command.log").write_text("flow: routing\ncells = 4321\narea_um2 = 56789.4\nroute_violations = 0\n")
     part = section(build(setup), "Area")
     assert "| 4321 cells, 56789 um^2 |" in part, part

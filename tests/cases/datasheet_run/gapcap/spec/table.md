@@ -9,4 +9,4 @@
 | model eye height against the transistor lane, long route | at most 20 | 7.7 | % | fast | 3.4 | 7.7 | met on the schematic |
 | model eye height against the pad bench, short route | at most 20 | 3.1 | % | typical | 0.0005 | 3.1 | met on the schematic |
 | model estimate of timing margin at 1e-12 | no limit | 0.388 | UI | typical | 0.25 | 0.388 | measured on the schematic (stretch) |
-| detailed-route violations of the logic | at most 0 |  | violations |  |  |  | not measured |
+| detailed-route violations of the logic | at most 0 | 0 | violations | typical | 0 | 0 | met |
