@@ -24,6 +24,10 @@ cycles, which is reported as status "timeout" (a failure). With post_cycles > 0 
 in done_o goes on for post_cycles more cycles at the trained codes (one received word a cycle):
 the checker's ERR_CNT is read at done (checker_errors, the final check's count), cleared, and
 read again at the end (post_errors: bit errors after training; post_lock: the lock flag then).
+The checker's count lags its other outputs by CHK_COUNT_LAG cycles (rtl/prbs7_chk.sv: a word's
+error bits, their popcount and the add are registered one after another) and the clear drops the
+words in flight, so the run goes on CHK_COUNT_LAG cycles past the post_cycles words before the
+count is read: post_errors then counts exactly the post_cycles words from the clearing word on.
 """
 from __future__ import annotations
 
@@ -43,6 +47,8 @@ STEPS = ["START", "IDLE_CAL", "ALIGN", "PHASE", "SEARCH", "REPHASE", "CHECK", "D
 REASONS = ["none", "offset beyond trim range", "no lock", "no code error-free", "errors in check",
            "time-out", "no error-free clock phase", "reason 7"]
 # register addresses (the register map in the logic's design note)
+# clk125 cycles by which the checker's error count lags its word outputs (rtl/prbs7_chk.sv)
+CHK_COUNT_LAG = 2
 ADDR_STATUS, ADDR_RES_CODES, ADDR_RES_TRIM, ADDR_RES_SCORE, ADDR_ERR_CNT, ADDR_SLIP = \
     0x01, 0x11, 0x12, 0x13, 0x14, 0x15
 ADDR_RES_PHASE, ADDR_PHASE_MAP = 0x1B, 0x1C
@@ -239,7 +245,7 @@ if cocotb is not None:
                     last_score_n, last_step, last_dly = score_n, step, dly
                 prev_codes = tx_codes
                 if post_end is not None:
-                    if cycle == post_end - post_cycles + 1:
+                    if cycle == done_cycle + 1:
                         reg_we.value = 0              # the clear was taken
                         reg_addr.value = ADDR_STATUS
                     if not int(done_o.value):
@@ -259,7 +265,7 @@ if cocotb is not None:
                         check_errors = int(reg_rdata.value)
                         reg_we.value = 1
                         reg_wdata.value = 0
-                        post_end = cycle + post_cycles
+                        post_end = cycle + post_cycles + CHK_COUNT_LAG
                     elif int(fail_o.value):
                         status = "fail"
                         break
@@ -315,7 +321,7 @@ if cocotb is not None:
             "best_span": res_score & 0x7F,
             "last_score": (res_score >> 8) & 0x7F,
             "checker_errors": err_cnt if check_errors is None else check_errors,
-            "post_cycles": (cycle - done_cycle) if post_end is not None else 0,
+            "post_cycles": (cycle - done_cycle - CHK_COUNT_LAG) if post_end is not None else 0,
             "post_errors": err_cnt if post_end is not None else None,
             "post_lock": sd["lock"] if post_end is not None else None,
             "slip": slip & 0x1F,
