@@ -8,16 +8,19 @@
 *   0, no trim capacitance), so the line carries their input capacitance and kickback. Each slicer
 *   output is loaded as spice/lane_rx.spice loads it: q by the deserialiser's input inverter
 *   (0.42/0.84 um), q_b by a dummy inverter of the same devices, each with 2 fF of wire.
-* Pattern (one source for both routes; UI = 500 ps; bit k holds from 1 ns + k x 500 ps at the
-*   source): bits 0..39 are the lane bench's PRBS7 (x^7 + x^6 + 1, gapcap.prbs, seed 0x7F: 17 ones,
-*   23 zeros, its longest runs 7 ones and 6 zeros, ending in a 0), bits 40..71 are 32 ones, bits
-*   72..103 are 32 zeros; 104 bits, 54 ns. Both polarities are run: the run of ones follows mixed
-*   data, the run of zeros follows the run of ones (the hardest start for a line whose level grows
-*   along a run; a line whose level droops is hardest at the end of the run of ones).
-*   The operating point is taken with the source at bit 0 (a one).
+* Pattern (one source for both routes; UI = 500 ps): the lane bench's PRBS7 (x^7 + x^6 + 1, gapcap.prbs,
+*   seed 0x7F) as bits 0..39 (17 ones, 23 zeros, its longest runs 7 ones and 6 zeros, ending in a 0), then
+*   32 ones (bits 40..71), then 32 zeros (bits 72..103). Bits 0..6, the PRBS's first seven ones, are the
+*   operating point's state (taken with the source at a one, the settled line of an endless run of ones) and
+*   stand until 1.5 ns; bit k >= 7 holds from (k - 4) x 500 ps at the source: the run of ones from 18 ns,
+*   the run of zeros from 34 ns to 50 ns; 51 ns in all. (The deck before held bits 0..6 from the operating
+*   point to 4.5 ns, 3 ns more of the same static state: the levels moved by 0.12 mV, slow, -40 C;
+*   docs/cid.md, "The deck's cost".) Both polarities are run: the run of ones follows mixed data, the run
+*   of zeros follows the run of ones (the hardest start for a line whose level grows along a run; a line
+*   whose level droops is hardest at the end of the run of ones).
 * Source: a PWL at {vdd} with 30 ps ramps behind 100 ohm into predrv in, its complement into in_b.
 * Slicer clocks: 1 GHz, 30 ps ramps, behind 50 ohm, shared by the four slicers; ck rises at
-*   1.5 ns + k x 1 ns, ck_b 500 ps later: the middle of each bit at the receiver for a source-to-
+*   0.5 ns + k x 1 ns, ck_b 500 ps later: the middle of each bit at the receiver for a source-to-
 *   receiver delay of 250 ps (the long route at typical, the driver's design note, "Results").
 * Route: the project's channel (spice/channel.spice, len_mm = 8 and 2) between four pads
 *   (spice/pad.spice) a pair. The neighbouring pair of each route is quiet and terminated as the
@@ -27,15 +30,18 @@
 * Codes: a plain deck cannot train, so each route runs the preset that the benches write at reset
 *   (gapcap/codes.py PRESETS): long cs 12, gm 6, rl 4; short cs 6, gm 5, rl 3 (the .param line
 *   below; a design-time copy may set others). Static codes enter through 1 kOhm.
-* Simulator settings: the lane deck's (gapcap/lane.py OPTIONS) with a 20 ps largest step. Against
+* Simulator settings: the lane deck's (gapcap/lane.py OPTIONS) with a 40 ps largest step. Against
 *   ngspice's default tolerances they moved the two levels by 0.5 and 0.8 mV and the other
 *   slicer-input figures by up to 1.7 mV, at 165 against 269 CPU s (design-time runs at typical,
 *   27 C, of an earlier version of this deck: the same circuit with 5 fF slicer-output loads and
-*   the least taken at any phase of the run). The largest step went from 10 to 20 ps: 33-38 %
-*   fewer Newton iterations and 40-44 % fewer time points at the six points, the levels within
-*   2.0 mV (1.1 %) of the 10-ps deck's, the worst point (slow, -40 C, long route) 1.0 mV lower
-*   (signoff sim, the extracted slicer; docs/cid.md, "The deck's cost"). The time points are the
-*   step's: 54 ns at 20 ps is 2700 of the 3400-3650.
+*   the least taken at any phase of the run). The largest step went from 10 to 20 ps, then to
+*   40 ps with the 3 ns of static start above taken out: against the 20-ps deck 22-28 % fewer
+*   Newton iterations (8837-10 527 a run) and 28-32 % fewer time points (2324-2625), the levels
+*   within 1.6 mV (1.2 %) both ways, the worst point (slow, -40 C) 0.2 mV (long) and 0.6 mV
+*   (short) higher (signoff sim at the six points, the extracted slicer; docs/cid.md, "The
+*   deck's cost"). Past 40 ps the time points are the slicer clock edges', not the step's (100 ps
+*   read the long route 3.7 % low at typical, 105 C), and the preamble stays whole: at slow, -40 C
+*   one started 11 ns later read 15.8 mV lower.
 * Operating point: every line node and every Gm resistor-chain node starts at the line's level
 *   (.nodeset 1.1 V), as the lane deck does (failure note "capdrv: the lane's operating point
 *   settled inside a Gm resistor chain at -660 V").
@@ -122,25 +128,25 @@ rtrim trim_lo 0 1k
 
 * --- data: the pattern above, PWL with 30 ps ramps behind 100 ohm, true and complement
 vdat dat_src 0 pwl(
-+ 0p {vdd} 4485p {vdd} 4515p 0 7485p 0 7515p {vdd} 7985p {vdd} 8015p 0 10485p 0
-+ 10515p {vdd} 11485p {vdd} 11515p 0 13485p 0 13515p {vdd} 13985p {vdd} 14015p 0 14485p 0
-+ 14515p {vdd} 14985p {vdd} 15015p 0 16485p 0 16515p {vdd} 18485p {vdd} 18515p 0 19485p 0
-+ 19515p {vdd} 19985p {vdd} 20015p 0 20985p 0 21015p {vdd} 36985p {vdd} 37015p 0
++ 0p {vdd} 1485p {vdd} 1515p 0 4485p 0 4515p {vdd} 4985p {vdd} 5015p 0 7485p 0
++ 7515p {vdd} 8485p {vdd} 8515p 0 10485p 0 10515p {vdd} 10985p {vdd} 11015p 0 11485p 0
++ 11515p {vdd} 11985p {vdd} 12015p 0 13485p 0 13515p {vdd} 15485p {vdd} 15515p 0 16485p 0
++ 16515p {vdd} 16985p {vdd} 17015p 0 17985p 0 18015p {vdd} 33985p {vdd} 34015p 0
 + )
 vdatb datb_src 0 pwl(
-+ 0p 0 4485p 0 4515p {vdd} 7485p {vdd} 7515p 0 7985p 0 8015p {vdd} 10485p {vdd}
-+ 10515p 0 11485p 0 11515p {vdd} 13485p {vdd} 13515p 0 13985p 0 14015p {vdd} 14485p {vdd}
-+ 14515p 0 14985p 0 15015p {vdd} 16485p {vdd} 16515p 0 18485p 0 18515p {vdd} 19485p {vdd}
-+ 19515p 0 19985p 0 20015p {vdd} 20985p {vdd} 21015p 0 36985p 0 37015p {vdd}
++ 0p 0 1485p 0 1515p {vdd} 4485p {vdd} 4515p 0 4985p 0 5015p {vdd} 7485p {vdd}
++ 7515p 0 8485p 0 8515p {vdd} 10485p {vdd} 10515p 0 10985p 0 11015p {vdd} 11485p {vdd}
++ 11515p 0 11985p 0 12015p {vdd} 13485p {vdd} 13515p 0 15485p 0 15515p {vdd} 16485p {vdd}
++ 16515p 0 16985p 0 17015p {vdd} 17985p {vdd} 18015p 0 33985p 0 34015p {vdd}
 + )
 rs_l dat_src din_l 100
 rsb_l datb_src dinb_l 100
 rs_s dat_src din_s 100
 rsb_s datb_src dinb_s 100
 
-* --- slicer clocks: 1 GHz behind 50 ohm, 30 ps ramps; ck 50 % rising at 1.5 ns + k ns
-vck ck_src 0 pulse(0 {vdd} 1485p 30p 30p 470p 1000p)
-vckb ckb_src 0 pulse({vdd} 0 1485p 30p 30p 470p 1000p)
+* --- slicer clocks: 1 GHz behind 50 ohm, 30 ps ramps; ck 50 % rising at 0.5 ns + k ns
+vck ck_src 0 pulse(0 {vdd} 485p 30p 30p 470p 1000p)
+vckb ckb_src 0 pulse({vdd} 0 485p 30p 30p 470p 1000p)
 rck ck_src ck 50
 rckb ckb_src ck_b 50
 
@@ -234,7 +240,7 @@ cq_bn_s q_bn_s 0 150f
 + v(xdrv_s.gmr1_1_n)=1.1 v(xdrv_s.gmsw0_n)=1.1 v(xdrv_s.gmsw1_n)=1.1 v(xdrv_s.gmsw2_n)=1.1
 
 .options noinit reltol=5e-3 abstol=1e-12 vntol=1e-6 method=trap klu bypass=1 trtol=10
-.tran 5p 54000p 0 20p
+.tran 5p 51000p 0 40p
 
 .control
 set num_threads=1                                 $ one thread a run
@@ -244,29 +250,29 @@ let vd_l = v(rx_p_l) - v(rx_n_l)
 let vd_s = v(rx_p_s) - v(rx_n_s)
 let cm_l = (v(rx_p_l) + v(rx_n_l))/2
 let cm_s = (v(rx_p_s) + v(rx_n_s))/2
-$ --- receiver crossings into each run (source edges at 21.0 ns and 37.0 ns)
-meas tran tc1_l when vd_l=0 rise=1 from=21000p
-meas tran tc0_l when vd_l=0 fall=1 from=37000p
-meas tran tc1_s when vd_s=0 rise=1 from=21000p
-meas tran tc0_s when vd_s=0 fall=1 from=37000p
-meas tran cma_l find cm_l at=36900p
-meas tran cma_s find cm_s at=36900p
+$ --- receiver crossings into each run (source edges at 18.0 ns and 34.0 ns)
+meas tran tc1_l when vd_l=0 rise=1 from=18000p
+meas tran tc0_l when vd_l=0 fall=1 from=34000p
+meas tran tc1_s when vd_s=0 rise=1 from=18000p
+meas tran tc0_s when vd_s=0 fall=1 from=34000p
+meas tran cma_l find cm_l at=33900p
+meas tran cma_s find cm_s at=33900p
 $ --- slicer decisions: q 900 ps after the last ck (even) and ck_b (odd) rising edges of each run
-meas tran qe1_l find v(qe_l) at=37400p
-meas tran qo1_l find v(qo_l) at=37900p
-meas tran qe0_l find v(qe_l) at=53400p
-meas tran qo0_l find v(qo_l) at=53900p
-meas tran qe1_s find v(qe_s) at=37400p
-meas tran qo1_s find v(qo_s) at=37900p
-meas tran qe0_s find v(qe_s) at=53400p
-meas tran qo0_s find v(qo_s) at=53900p
+meas tran qe1_l find v(qe_l) at=34400p
+meas tran qo1_l find v(qo_l) at=34900p
+meas tran qe0_l find v(qe_l) at=50400p
+meas tran qo0_l find v(qo_l) at=50900p
+meas tran qe1_s find v(qe_s) at=34400p
+meas tran qo1_s find v(qo_s) at=34900p
+meas tran qe0_s find v(qe_s) at=50400p
+meas tran qo0_s find v(qo_s) at=50900p
 let vhalf = 0.5*v(vdd_tx_l)[0]
 let slicer_ok_long = (qe1_l gt vhalf) * (qo1_l gt vhalf) * (qe0_l lt vhalf) * (qo0_l lt vhalf)
 let slicer_ok_short = (qe1_s gt vhalf) * (qo1_s gt vhalf) * (qe0_s lt vhalf) * (qo0_s lt vhalf)
-let delay1_long_ps = (tc1_l - 21000p)*1e12
-let delay0_long_ps = (tc0_l - 37000p)*1e12
-let delay1_short_ps = (tc1_s - 21000p)*1e12
-let delay0_short_ps = (tc0_s - 37000p)*1e12
+let delay1_long_ps = (tc1_l - 18000p)*1e12
+let delay0_long_ps = (tc0_l - 34000p)*1e12
+let delay1_short_ps = (tc1_s - 18000p)*1e12
+let delay0_short_ps = (tc0_s - 34000p)*1e12
 let cm_long_mv = cma_l*1e3
 let cm_short_mv = cma_s*1e3
 echo "delay1_long_ps = $&delay1_long_ps"

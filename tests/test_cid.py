@@ -15,7 +15,7 @@ from gapcap import spice
 
 ROOT = spice.ROOT
 UI = 500e-12
-T_ONES, T_ZEROS, T_END = 21.25e-9, 37.26e-9, 54e-9   # the deck's pattern: ones from bit 40, zeros from bit 72
+T_ONES, T_ZEROS, T_END = 18.25e-9, 34.26e-9, 51e-9   # the deck's pattern: ones from bit 40, zeros from bit 72
 
 
 def waveform(case: str):
@@ -50,7 +50,7 @@ def expected(t, vd):
     def cross(t0, rising):
         i = np.nonzero((t > t0) & ((vd > 0) if rising else (vd < 0)))[0][0]
         return t[i - 1] + (0 - vd[i - 1]) / (vd[i] - vd[i - 1]) * (t[i] - t[i - 1])
-    c1, c0 = cross(21e-9, True), cross(37e-9, False)
+    c1, c0 = cross(18e-9, True), cross(34e-9, False)
     lo1 = min(np.interp(c1 + (k + 0.5) * UI, t, vd) for k in range(32))
     lo0 = min(-np.interp(c0 + (k + 0.5) * UI, t, vd) for k in range(32))
     return lo1 * 1e3, lo0 * 1e3
@@ -62,7 +62,7 @@ def run_control(tmp_path, t, vd) -> dict:
 
     def pw(v):
         return " ".join(f"{a:.4e} {b:.6f}" for a, b in zip(t[::2], v[::2]))
-    q = "pwl(0 0 21n 0 21.1n 1.8 37.5n 1.8 37.6n 0)"
+    q = "pwl(0 0 18n 0 18.1n 1.8 34.5n 1.8 34.6n 0)"
     lines = ["cid measurement on known waveforms", ".param vdd=1.8", "vtx vdd_tx_l 0 1.8",
              f"vp rx_p_l 0 pwl({pw(1.1 + vd / 2)})", f"vn rx_n_l 0 pwl({pw(1.1 - vd / 2)})",
              f"vps rx_p_s 0 pwl({pw(1.1 + vd / 2)})", f"vns rx_n_s 0 pwl({pw(1.1 - vd / 2)})",
