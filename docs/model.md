@@ -294,6 +294,60 @@ Every parameter at typical against commit fc19ff7's (the two runs of the table a
 The parameter file's format is unchanged (the same fields); t_rxclk_rise_s and t_rxclk_fall_s
 now hold the pins' edges after the line's mean crossing.
 
+#### The transmit decks since: model_tx on one sweep, its charges integrated by the transient
+
+model_tx (25-35 CPU s) and model_txmux (4-7) run in every block-bench set. model_tx now runs its
+three instances on one code sweep and one data pair (code k at 2k + 4.3 ns for all three, the
+data high from 2k + 5.0 to 5.8 ns: three events a slot, not five; the line instance's pulse was
+one UI wide, the energy window moved from 2k + 4.4 .. 6.4 to 2k + 4.25 .. 6.25 ns), takes each
+charge from a copy of its current integrated on 1 pF by the transient itself in place of `meas
+integ` (docs/failures/model-tx-meas-integ-charge.md), and runs at trtol 14. The op, the noise
+analysis and model_txmux are unchanged. Design-time runs at typical (the design-time header,
+each deck alone through gapcap.blocks.deck.run_bench with a copy of the deck that prints `rusage
+all`; 100-ps largest step unless said), ngspice's counts, and the largest distance of the fields
+the driver hands the model (e_tx_transition = e_tr + model_txmux's e_mux of 132.2 fJ; Cs_on over
+codes 1..15) from the deck before and from that deck's 20-ps run (its energy window at 2k + 4.2 ..
+6.2 ns, which moved no e_tr by more than 0.04 % at 100 ps):
+
+| model_tx run | iterations | time points | e_tx (e_tr) from the deck before | from its 20-ps run | Cs_on from the deck before / its 20-ps run |
+|---|---|---|---|---|---|
+| the deck before | 5740 | 1473 | | 0.71 % (0.89 %) | 0.89 % (20-ps run) |
+| the deck before at 20 ps | 7985 | 2299 | 0.71 % (0.88 %) | | 0.88 % |
+| the deck before at 200 ps | 5710 | 1453 | 1.02 % (1.37 %) | 0.95 % (1.36 %) | 0.33 / 0.82 % |
+| one sweep, `meas integ` | 5039 | 1401 | 1.36 % (1.94 %) | 1.54 % (2.21 %) | 0.47 / 0.93 % |
+| one sweep, data one UI wide, `meas integ` | 5063 | 1404 | 3.16 % (3.66 %) | 3.19 % (3.81 %) | 1.31 / 0.74 % |
+| one sweep, integrators | 5115 | 1430 | 0.81 % (1.09 %) | 0.64 % (0.77 %) | 0.49 / 0.54 % |
+| **the same at trtol 14 (the deck now)** | **3995** | **1050** | **0.58 % (0.83 %)** | **0.77 % (1.10 %)** | **0.43 / 0.54 %** |
+| the same at trtol 20 | 3587 | 915 | 1.46 % (1.88 %) | 1.09 % (1.20 %) | 0.44 / 0.54 % |
+| the same at trtol 30 | 3326 | 816 | 1.40 % (1.80 %) | 0.72 % (0.92 %) | 0.50 / 0.54 % |
+| trtol 30, the sweep 4 ns earlier, 200 ps | 3080 | 714 | 1.76 % (2.04 %) | 1.18 % (1.37 %) | 0.42 / 0.56 % |
+
+v_idle_mv (1119.05) and vn_rms_uv (104.626) are the same to the printed digit in every run, and
+bot_swing_min_v is within 0.12 % except in the last row (1.6 %). The step is not what sets
+model_tx's points: 200 ps gave 20 fewer of 1473, so they are the events' (about 12 to 20 at each
+code change and data edge); the shared sweep took out two of five events a slot but only 5 % of the
+points, and the tolerance the rest. With `meas integ`'s trapezoid of the saved currents the
+energies moved by 1.4 % with the largest step alone and by 3.7 % with the shared sweep, where the
+steps fell rather than what the circuit did; with the integrators they hold within the figures
+above, and trtol 14 is the loosest setting tried that keeps every field within 1 % of the deck
+before (trtol 20 and 30 did not, at 1.1 % and 0.7 % from the 20-ps run: the spread between
+settings is of the order of the deck before's own 0.7-0.9 % from that run).
+
+Cost: model_tx's transient takes 3995 Newton iterations against 5740 (-30 %) and 1050 time points
+against 1473 (-29 %); its netlist set-up (4.6 s of the deck before's 29.7 CPU s) and the op and
+noise analysis (1.0 s) are as before. CPU beside other runs: 23.9 s in the block set of
+`python -m gapcap.blocks --corner typical` (model_txmux 9.1 s, model_clk 95.5 s and model_clkdly
+97.7 s in the same run, against 82.1 and 64.9 s in the table above: a heavier load), against
+29.7 s for the deck before run alone at a lighter load; side by side, the two decks started at once
+(load about 11 on 8 cores), 17.7 against 25.7 CPU s (-31 %), their transients 13.3 against 21.1 s.
+model_txmux is unchanged: its points are
+its 20-ps step's (430 of 526; 50 ps moved its delays by 2 to 4 %, above) and 2.6 s of its 6.4 s
+is set-up. So the two decks cost about 75-80 % of what they did (model_txmux at 4-7 s), not the 60 % aimed at; what would
+take more: model_txmux's 4.5-ns lead-in before the first launched nibble (its clocks and
+dynamic latches started nearer their running state, about 40 % of its points), and model_tx's
+instance c (a quarter of its devices; its subtraction of the code change and the Gm's static
+current would need another route to the same energy).
+
 ## Two dies at two corners: `mixed(tx, rx)` (gapcap/params.py)
 
 `mixed(tx, rx)` gives the parameters of a link whose transmitting die is at tx's corner and whose
