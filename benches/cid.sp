@@ -20,8 +20,13 @@
 *   whose level droops is hardest at the end of the run of ones).
 * Source: a PWL at {vdd} with 30 ps ramps behind 100 ohm into predrv in, its complement into in_b.
 * Slicer clocks: 1 GHz, 30 ps ramps, behind 50 ohm, shared by the four slicers; ck rises at
-*   0.5 ns + k x 1 ns, ck_b 500 ps later: the middle of each bit at the receiver for a source-to-
+*   12.5 ns + k x 1 ns, ck_b 500 ps later: the middle of each bit at the receiver for a source-to-
 *   receiver delay of 250 ps (the long route at typical, the driver's design note, "Results").
+*   Before 12.5 ns (11 bits before the run of ones) the clocks are held, ck low and ck_b high: the
+*   even slicers precharged, the odd ones holding a decision, all four on the line as its load;
+*   their kickback is in the last 11 bits of the preamble and in both runs. Against the same deck
+*   clocked from 0.5 ns the levels moved by -0.8 to +0.2 mV at the six points, for 9-10 % fewer
+*   Newton iterations (docs/cid.md, "The deck's cost").
 * Route: the project's channel (spice/channel.spice, len_mm = 8 and 2) between four pads
 *   (spice/pad.spice) a pair. The neighbouring pair of each route is quiet and terminated as the
 *   lane terminates the clock route's quiet neighbour (spice/lane.spice): at both ends of each
@@ -35,13 +40,13 @@
 *   slicer-input figures by up to 1.7 mV, at 165 against 269 CPU s (design-time runs at typical,
 *   27 C, of an earlier version of this deck: the same circuit with 5 fF slicer-output loads and
 *   the least taken at any phase of the run). The largest step went from 10 to 20 ps, then to
-*   40 ps with the 3 ns of static start above taken out: against the 20-ps deck 22-28 % fewer
-*   Newton iterations (8837-10 527 a run) and 28-32 % fewer time points (2324-2625), the levels
-*   within 1.6 mV (1.2 %) both ways, the worst point (slow, -40 C) 0.2 mV (long) and 0.6 mV
-*   (short) higher (signoff sim at the six points, the extracted slicer; docs/cid.md, "The
-*   deck's cost"). Past 40 ps the time points are the slicer clock edges', not the step's (100 ps
-*   read the long route 3.7 % low at typical, 105 C), and the preamble stays whole: at slow, -40 C
-*   one started 11 ns later read 15.8 mV lower.
+*   40 ps, with the 3 ns of static start above taken out and the clocks held until 12.5 ns:
+*   against the 20-ps deck 30-35 % fewer Newton iterations (7968-9558 a run) and 33-37 % fewer
+*   time points (2137-2455), the levels within 1.8 mV (1.1 %) both ways, the worst point (slow,
+*   -40 C) +0.16 mV (long) and -0.10 mV (short) (signoff sim at the six points, the extracted
+*   slicer; docs/cid.md, "The deck's cost"). Past 40 ps the time points are the slicer clock
+*   edges', not the step's (100 ps read the long route 3.7 % low at typical, 105 C), and the
+*   preamble stays whole: at slow, -40 C one started 11 ns later read 15.8 mV lower.
 * Operating point: every line node and every Gm resistor-chain node starts at the line's level
 *   (.nodeset 1.1 V), as the lane deck does (failure note "capdrv: the lane's operating point
 *   settled inside a Gm resistor chain at -660 V").
@@ -144,9 +149,9 @@ rsb_l datb_src dinb_l 100
 rs_s dat_src din_s 100
 rsb_s datb_src dinb_s 100
 
-* --- slicer clocks: 1 GHz behind 50 ohm, 30 ps ramps; ck 50 % rising at 0.5 ns + k ns
-vck ck_src 0 pulse(0 {vdd} 485p 30p 30p 470p 1000p)
-vckb ckb_src 0 pulse({vdd} 0 485p 30p 30p 470p 1000p)
+* --- slicer clocks: 1 GHz behind 50 ohm, 30 ps ramps; ck 50 % rising at 12.5 ns + k ns, held before
+vck ck_src 0 pulse(0 {vdd} 12485p 30p 30p 470p 1000p)
+vckb ckb_src 0 pulse({vdd} 0 12485p 30p 30p 470p 1000p)
 rck ck_src ck 50
 rckb ckb_src ck_b 50
 

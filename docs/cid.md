@@ -21,7 +21,9 @@ the project under build/cid/ whose deck had only its `.param` line of codes chan
   for a line whose level grows along a run. The PRBS's first seven bits are ones and the operating
   point is taken with the source at a one (the settled line of an endless run of ones), so those
   bits are the operating point's state until 1.5 ns; the run of ones starts at 18 ns, the run of
-  zeros at 34 ns, and the transient ends at 51 ns.
+  zeros at 34 ns, and the transient ends at 51 ns. The slicer clocks run from 12.5 ns, 11 bits
+  before the run of ones (held before: ck low, ck_b high, the four slicers on the line as its
+  load).
 - Codes: a plain deck cannot train, so it runs the driver's design codes of each route
   (gapcap/codes.py PRESETS, which the clock lane also runs): long cs 12, gm 6, rl 4; short cs 6,
   gm 5, rl 3. They are not the logic's register presets (codes.REG_PRESETS, the codes training
@@ -33,24 +35,24 @@ the project under build/cid/ whose deck had only its `.param` line of codes chan
   run, one that grows (G x RL above Cs/Cwire) at its start. Read at the bits' middles, so the
   long route's ringing for about one UI after an edge stays out (it is in dip_*_mv). A wrong
   polarity gives a negative figure.
-- Cost: 51 ns at a largest step of 40 ps, 8800-10 500 Newton iterations and 2320-2630 time
-  points a run, about 1.7 CPU minutes beside other work (the deck before, 54 ns at 20 ps: 12 300-
-  13 600 and 3400-3650, about 2.2-2.6; the 10-ps deck: about 20 000 and 6042, about 4.1; "The
-  deck's cost" below).
+- Cost: 51 ns at a largest step of 40 ps, 7970-9560 Newton iterations and 2140-2460 time points a
+  run, about 1.6 CPU minutes beside other work (the deck before, 54 ns at 20 ps: 12 300-13 600
+  and 3400-3650, about 2.2-2.6; the 10-ps deck: about 20 000 and 6042, about 4.1; "The deck's
+  cost" below).
 
 ## The level at the route presets
 
-The deck as it is now (40-ps step, 51 ns) on the drawn slicer's extraction, `signoff sim
-signoff/gapcap.toml cid --corner typical,slow,fast -j 1`; mV:
+The deck as it is now (40-ps step, 51 ns, the slicer clocks from 12.5 ns) on the drawn slicer's
+extraction, `signoff sim signoff/gapcap.toml cid --corner typical,slow,fast -j 2`; mV:
 
 | corner | temp | level_long_mv | long: ones / zeros | level_short_mv | short: ones / zeros |
 |---|---|---|---|---|---|
-| typical | -40 | 125.2 | 125.2 / 144.2 | 135.1 | 135.1 / 146.7 |
-| typical | 105 | 149.5 | 160.7 / 149.5 | 164.0 | 175.2 / 164.0 |
-| slow | -40 | **94.8** | 94.8 / 146.9 | **97.9** | 97.9 / 129.8 |
-| slow | 105 | 161.3 | 161.3 / 171.9 | 175.8 | 175.8 / 180.8 |
-| fast | -40 | 130.3 | 130.3 / 136.2 | 145.6 | 149.7 / 145.6 |
-| fast | 105 | 120.3 | 155.0 / 120.3 | 136.7 | 164.5 / 136.7 |
+| typical | -40 | 125.3 | 125.3 / 144.3 | 134.8 | 134.8 / 146.7 |
+| typical | 105 | 148.7 | 161.4 / 148.7 | 163.6 | 175.1 / 163.6 |
+| slow | -40 | **94.8** | 94.8 / 146.7 | **97.2** | 97.2 / 129.1 |
+| slow | 105 | 161.3 | 161.3 / 172.1 | 175.9 | 175.9 / 180.6 |
+| fast | -40 | 130.5 | 130.5 / 135.4 | 145.8 | 150.2 / 145.8 |
+| fast | 105 | 120.1 | 152.7 / 120.1 | 137.0 | 164.1 / 137.0 |
 
 The deck before (20-ps step, 54 ns), the same command with `--corner C` (C = slow, then
 typical,fast); mV:
@@ -154,7 +156,7 @@ figures (real slicers, clocked).
 ## The deck's cost
 
 CI runs cid at three corners and two temperatures for the rows, and again for the rxterm fault:
-12 runs (2.1-2.2 CPU minutes a run in the clean-clone CI run of b5fb42a, docs/ci_cost.md). Two
+12 runs (2.1-2.2 CPU minutes a run in the clean-clone CI run of b5fb42a, docs/ci_cost.md). Three
 changes since the 20-ps deck, nothing else:
 
 - The PRBS's first seven bits are ones, and the operating point is taken with the source at a
@@ -163,35 +165,42 @@ changes since the 20-ps deck, nothing else:
   phase to the data): the first zero leaves the source at 1.5 ns, the run of ones at 18 ns, the
   transient ends at 51 ns.
 - The largest step went from 20 to 40 ps.
+- The slicer clocks start at 12.5 ns, 11 bits before the run of ones, in place of the start of
+  the preamble; before, ck is held low and ck_b high (the even slicers precharged, the odd ones
+  holding a decision), so all four slicers still load the line.
 
-Each alone, on signoff's run deck for one point run by hand with signoff's start-up file
-(design-time runs under build/cid/, the extracted slicer): at slow, -40 C the 3 ns less moved the
-levels by -0.12 mV (long 94.62 -> 94.50, short 97.31 -> 97.19 mV) for 4.8 % fewer Newton
-iterations (12 534 -> 11 930) and 5.2 % fewer time points (3401 -> 3224); with the 40-ps step as
-well, 94.76 and 97.80 mV, 9326 iterations, 2431 points. At typical, 105 C the 40-ps step alone
-(54 ns) read 149.10 and 164.08 mV against 149.73 and 165.38 mV, 9536 against 12 380 iterations,
-2521 against 3420 points.
+The first two each alone, on signoff's run deck for one point run by hand with signoff's start-up
+file (design-time runs under build/cid/, the extracted slicer; such a run reads within about
+0.4 mV of the same deck under `signoff sim`): at slow, -40 C the 3 ns less moved the levels by
+-0.12 mV (long 94.62 -> 94.50, short 97.31 -> 97.19 mV) for 4.8 % fewer Newton iterations
+(12 534 -> 11 930) and 5.2 % fewer time points (3401 -> 3224); with the 40-ps step as well, 94.76
+and 97.80 mV, 9326 iterations, 2431 points. At typical, 105 C the 40-ps step alone (54 ns) read
+149.10 and 164.08 mV against 149.73 and 165.38 mV, 9536 against 12 380 iterations, 2521 against
+3420 points. The first two together and then all three, `signoff sim signoff/gapcap.toml cid
+--corner typical,slow,fast` (-j 1, then -j 2): the held clocks moved the levels by -0.8 to
++0.2 mV (typical, 105 C, long route: 149.49 -> 148.73 mV; slow, -40 C, short: 97.89 -> 97.21) for
+8.8-9.8 % fewer Newton iterations.
 
-The deck as it is now against the deck before, `signoff sim signoff/gapcap.toml cid --corner
-typical,slow,fast -j 1` (the runs of the first table of "The level at the route presets"); mV,
-and ngspice's counts (`rusage all`):
+The deck as it is now against the deck before, `signoff sim` as above (the runs of the first two
+tables of "The level at the route presets"); mV, and ngspice's counts (`rusage all`):
 
 | corner | temp | level_long_mv | level_short_mv | Newton iterations | time points |
 |---|---|---|---|---|---|
-| typical | -40 | 125.40 -> 125.22 (-0.1 %) | 134.08 -> 135.06 (+0.7 %) | 12 761 -> 9464 (-26 %) | 3454 -> 2427 |
-| typical | 105 | 149.70 -> 149.49 (-0.1 %) | 165.40 -> 163.96 (-0.9 %) | 12 394 -> 9140 (-26 %) | 3419 -> 2404 |
-| slow | -40 | 94.62 -> 94.83 (+0.2 %) | 97.31 -> 97.89 (+0.6 %) | 12 534 -> 9267 (-26 %) | 3401 -> 2420 |
-| slow | 105 | 161.39 -> 161.31 (-0.0 %) | 176.68 -> 175.82 (-0.5 %) | 12 275 -> 8837 (-28 %) | 3401 -> 2324 |
-| fast | -40 | 131.85 -> 130.26 (-1.2 %) | 145.39 -> 145.61 (+0.2 %) | 13 561 -> 10 527 (-22 %) | 3643 -> 2625 |
-| fast | 105 | 120.42 -> 120.31 (-0.1 %) | 138.18 -> 136.74 (-1.0 %) | 12 570 -> 9561 (-24 %) | 3591 -> 2548 |
+| typical | -40 | 125.40 -> 125.33 (-0.1 %) | 134.08 -> 134.80 (+0.5 %) | 12 761 -> 8630 (-32 %) | 3454 -> 2269 |
+| typical | 105 | 149.70 -> 148.73 (-0.6 %) | 165.40 -> 163.63 (-1.1 %) | 12 394 -> 8288 (-33 %) | 3419 -> 2239 |
+| slow | -40 | 94.62 -> 94.78 (+0.2 %) | 97.31 -> 97.21 (-0.1 %) | 12 534 -> 8368 (-33 %) | 3401 -> 2230 |
+| slow | 105 | 161.39 -> 161.31 (-0.0 %) | 176.68 -> 175.91 (-0.4 %) | 12 275 -> 7968 (-35 %) | 3401 -> 2137 |
+| fast | -40 | 131.85 -> 130.48 (-1.0 %) | 145.39 -> 145.77 (+0.3 %) | 13 561 -> 9558 (-30 %) | 3643 -> 2455 |
+| fast | 105 | 120.42 -> 120.11 (-0.3 %) | 138.18 -> 136.95 (-0.9 %) | 12 570 -> 8648 (-31 %) | 3591 -> 2363 |
 
-Every level is within 1.6 mV of the deck before (fast, -40 C, long route: -1.59 mV, 1.2 %; fast,
-105 C, short: -1.44 mV, 1.0 %; typical, 105 C, short: -1.44 mV, 0.9 %), both ways; the worst
-point, slow at -40 C, reads 0.2 and 0.6 mV higher; slicer_ok_* = 1 everywhere. CPU, user + sys
-of the command: 606 s over the six runs, 101 s a run, beside other work (load about 15 on 8
-cores); the deck before, the same command on the same day: 136 s a run (typical, both
-temperatures) and 132 s (slow, -40 C) at a load that rose from about 2 to 15. So a run costs
-about 1.7 CPU minutes against the 1.2 aimed at: not reached.
+Every level is within 1.8 mV of the deck before (typical, 105 C, short route: -1.77 mV, 1.1 %;
+fast, -40 C, long: -1.37 mV, 1.0 %), both ways; the worst point, slow at -40 C, reads 0.16 mV
+higher (long) and 0.10 mV lower (short); slicer_ok_* = 1 everywhere. CPU, user + sys of the
+command: 588 s over the six runs, 98 s a run, two at a time beside other work (load about 15 on
+8 cores; the first two changes alone, one at a time: 101 s a run); the deck before, the same
+command on the same day: 136 s a run (typical, both temperatures) and 132 s (slow, -40 C) at a
+load that rose from about 2 to 15. So a run costs about 1.6 CPU minutes against the 1.2 aimed
+at: not reached.
 
 What was tried and not kept, or not done:
 
@@ -210,8 +219,7 @@ What was tried and not kept, or not done:
   the same point read 148.5 and 162.0 mV at 8821 points, 1.2 and 3.4 mV under the 20-ps deck: the
   levels are read at the middles of the bits, where the slicer clocks' edges fall, in the
   slicers' kickback, and no setting run here is converged to better than about 2 % there.
-- Not run: the slicer clocks held during the first part of the preamble (fewer events there;
-  it drops their kickback from the line's history), a looser reltol.
+- Not run: the slicer clocks held for more of the preamble, a looser reltol or trtol.
 
 ### The step from 10 to 20 ps (the deck before)
 
@@ -263,11 +271,12 @@ switches are weakest, see above); the short route (rl = 3 leaves rl2 off) is
 untouched. The 20-ps deck (extracted slicer), in a copy of the project with the patch (`make
 extract` there, `signoff sim signoff/gapcap.toml cid --corner typical -j 1`): level_long_mv 28.09
 at -40 C and 6.96 at 105 C (ones 28.09 / 6.96, zeros 262.4 / 290.0), the row missed at both;
-level_short_mv 135.3 / 165.2. The deck as it is now (40-ps step, 51 ns), the same way (a copy of
-the project under build/cid/ with the patch applied by `patch -p1`, the extracted slicer copied
-in): level_long_mv 26.04 at -40 C and 6.33 at 105 C (zeros 258.2 / 286.4), cid_level_long
-missed at both; level_short_mv 134.7 / 164.2; 121 CPU s a run. Slow and fast were not rerun with
-the fault. The run of zeros alone would have passed at every point, and the slicers still decided
+level_short_mv 135.3 / 165.2. The deck as it is now (40-ps step, 51 ns, clocks from 12.5 ns),
+the same way (a copy of the project under build/cid/ with the patch applied by `patch -p1`, the
+extracted slicer copied in, `signoff sim signoff/gapcap.toml cid --corner typical -j 2`):
+level_long_mv 26.30 at -40 C and 7.29 at 105 C (zeros 258.4 / 285.5), cid_level_long missed at
+both; level_short_mv 135.0 / 164.5. (With the clocks from 0.5 ns, -j 1: 26.04 and 6.33 mV.) Slow
+and fast were not rerun with the fault. The run of zeros alone would have passed at every point, and the slicers still decided
 right at typical and slow (no noise, no offset in this deck): the level is what shows the fault.
 
 ## Files
