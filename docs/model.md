@@ -296,7 +296,7 @@ now hold the pins' edges after the line's mean crossing.
 
 #### The transmit decks since: model_tx on one sweep, its charges integrated by the transient
 
-model_tx (25-35 CPU s) and model_txmux (4-7) run in every block-bench set. model_tx now runs its
+model_tx (25-35 CPU s a run so far) and model_txmux (4-7) run in every block-bench set. model_tx now runs its
 three instances on one code sweep and one data pair (code k at 2k + 4.3 ns for all three, the
 data high from 2k + 5.0 to 5.8 ns: three events a slot, not five; the line instance's pulse was
 one UI wide, the energy window moved from 2k + 4.4 .. 6.4 to 2k + 4.25 .. 6.25 ns), takes each
@@ -311,8 +311,8 @@ codes 1..15) from the deck before and from that deck's 20-ps run (its energy win
 
 | model_tx run | iterations | time points | e_tx (e_tr) from the deck before | from its 20-ps run | Cs_on from the deck before / its 20-ps run |
 |---|---|---|---|---|---|
-| the deck before | 5740 | 1473 | | 0.71 % (0.89 %) | 0.89 % (20-ps run) |
-| the deck before at 20 ps | 7985 | 2299 | 0.71 % (0.88 %) | | 0.88 % |
+| the deck before | 5740 | 1473 | | 0.71 % (0.89 %) | - / 0.89 % |
+| the deck before at 20 ps | 7985 | 2299 | 0.71 % (0.88 %) | | 0.88 % / - |
 | the deck before at 200 ps | 5710 | 1453 | 1.02 % (1.37 %) | 0.95 % (1.36 %) | 0.33 / 0.82 % |
 | one sweep, `meas integ` | 5039 | 1401 | 1.36 % (1.94 %) | 1.54 % (2.21 %) | 0.47 / 0.93 % |
 | one sweep, data one UI wide, `meas integ` | 5063 | 1404 | 3.16 % (3.66 %) | 3.19 % (3.81 %) | 1.31 / 0.74 % |
@@ -335,18 +335,18 @@ settings is of the order of the deck before's own 0.7-0.9 % from that run).
 
 Cost: model_tx's transient takes 3995 Newton iterations against 5740 (-30 %) and 1050 time points
 against 1473 (-29 %); its netlist set-up (4.6 s of the deck before's 29.7 CPU s) and the op and
-noise analysis (1.0 s) are as before. CPU beside other runs: 23.9 s in the block set of
-`python -m gapcap.blocks --corner typical` (model_txmux 9.1 s, model_clk 95.5 s and model_clkdly
-97.7 s in the same run, against 82.1 and 64.9 s in the table above: a heavier load), against
-29.7 s for the deck before run alone at a lighter load; side by side, the two decks started at once
-(load about 11 on 8 cores), 17.7 against 25.7 CPU s (-31 %), their transients 13.3 against 21.1 s.
-model_txmux is unchanged: its points are
-its 20-ps step's (430 of 526; 50 ps moved its delays by 2 to 4 %, above) and 2.6 s of its 6.4 s
-is set-up. So the two decks cost about 75-80 % of what they did (model_txmux at 4-7 s), not the 60 % aimed at; what would
+noise analysis (1.0 s) are as before. Side by side, the two decks started at once (load about
+11 on 8 cores): 17.7 against 25.7 CPU s (-31 %), their transients 13.3 against 21.1 s. In the
+block-bench set (`python -m gapcap.blocks --corner typical`, extracted slicer, beside other runs)
+model_tx took 23.9 s, model_txmux 9.1 s, model_clk 95.5 s and model_clkdly 97.7 s (82.1 and
+64.9 s in the table above: a heavier load), and the set's parameters passed their check, the
+fields from these decks as in the table. model_txmux is unchanged: its points are its 20-ps
+step's (430 of 526; 50 ps moved its delays by 2 to 4 %, above) and 2.6 s of its 6.4 s is
+set-up. So the two decks cost about 75-80 % of what they did, not the 60 % aimed at. What would
 take more: model_txmux's 4.5-ns lead-in before the first launched nibble (its clocks and
-dynamic latches started nearer their running state, about 40 % of its points), and model_tx's
+dynamic latches started nearer their running state; about 40 % of its points), and model_tx's
 instance c (a quarter of its devices; its subtraction of the code change and the Gm's static
-current would need another route to the same energy).
+current would need another route to the same energy). Neither was tried.
 
 ## Two dies at two corners: `mixed(tx, rx)` (gapcap/params.py)
 
