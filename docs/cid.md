@@ -206,8 +206,8 @@ What was tried and not kept, or not done:
 
 - A shorter preamble. At slow, -40 C, where the run of ones droops most, the pattern started 11 ns
   later (the operating point at a one, then the last 19.5 bits of the preamble) read level_long_mv
-  78.8 and level_short_mv 85.2, 15.8 and 12.1 mV under the deck's (first bit of the run of ones
-  106.0 against 137.5 mV, long route; a run by hand as above). The line's slow state at the start
+  78.8 and level_short_mv 85.2, 15.8 and 12.1 mV under the 20-ps deck's (first bit of the run of
+  ones 106.0 against 137.5 mV, long route; a run by hand as above, on the 20-ps deck). The line's slow state at the start
   of the run is set by the whole preamble and by the operating point's endless run of ones
   before it, so the preamble stays as it is. The same run says that the level at slow, -40 C
   depends on the history before the preamble as well: a longer preamble, or another starting
@@ -215,10 +215,11 @@ What was tried and not kept, or not done:
 - A larger step. 100 ps (trtol 10, typical, 105 C, 54 ns) read level_long_mv 144.1 (-3.7 %) at
   2438 time points: past 40 ps the points are the slicer clock edges' (about a dozen for each
   edge; both clocks switch every 500 ps, one slicer of each route evaluating, the other
-  precharging), not the step's. With trtol 1 and 100 ps
-  the same point read 148.5 and 162.0 mV at 8821 points, 1.2 and 3.4 mV under the 20-ps deck: the
-  levels are read at the middles of the bits, where the slicer clocks' edges fall, in the
-  slicers' kickback, and no setting run here is converged to better than about 2 % there.
+  precharging), not the step's. With trtol 1 and 100 ps the same point read 148.5 and 162.0 mV
+  at 8821 points, 1.2 and 3.4 mV under the 20-ps deck: the levels are read at the middles of the
+  bits, where the slicer clocks' edges fall, in the slicers' kickback, and the 20-ps deck's
+  short-route level is 2 % from that tighter run, about as much of the integration's error as
+  its figures carry there.
 - Not run: the slicer clocks held for more of the preamble, a looser reltol or trtol.
 
 ### The step from 10 to 20 ps (the deck before)
