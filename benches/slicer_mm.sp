@@ -154,17 +154,22 @@ let nset = 2
 let ncal = 2
 let brk = 0.1
 let nbis = 11
-let brt = 12.5e-3
-let nbt = 8
-let brm = 6.25e-3
-let nbm = 7
+let brr = 25e-3
+let nbr = 9
+let btl = 5.46875e-3
+let bth = 0.78125e-3
+let nbt = 6
+let bml = 0.390625e-3
+let bmh = 2.734375e-3
+let nbm = 5
 let frc = 20e-3
 let maxcyc = 200
 $ ---- state ----
 $ ph: 0 calibration, 1 offset reads
 $ calibration: ti = trial (0 range +31, 1 range -31, 2..7 SAR bits 5..0), tc = decision within
-$ the trial (0..nset-1 settle, then ncal counted), ones, u (SAR result), tt (the trial's signed
-$ step)
+$ the trial (0..nset-1 settle, then counted), nc (decisions counted: 1, or ncal where the first
+$ counted one differs from the settle's last), qp (the decision before), ones, u (SAR result),
+$ tt (the trial's signed step)
 $ reads: ri (0 mid code, 1 calibrated code), pl (the threshold read: 1 after a 1, 0 after a 0),
 $ blo .. bhi its bracket (edges eblo, ebhi at the start), bs halvings done of nb, sb (0 forced,
 $ 1 test), stl (1: the settle decision after a code change), wide (1: this threshold is read over
@@ -173,6 +178,8 @@ let ph = 0
 let ti = 0
 let tc = 0
 let ones = 0
+let nc = 0
+let qp = -1
 let u = 0
 let tt = 31
 let ri = 0
@@ -235,23 +242,33 @@ while go > 0
   let newcode = 0
   $ ================= calibration =================
   if ph eq 0
+    let tdone = 0
     if tc ge nset
       let ones = ones + qd
+      let nc = nc + 1
+      $ the first counted decision repeats the one before it: the trial is steady, it ends here
+      if nc eq 1 and qd eq qp
+        let tdone = 1
+      end
+      if nc ge ncal
+        let tdone = 1
+      end
     end
+    let qp = qd
     let tc = tc + 1
-    if tc ge nset + ncal
-      $ ---- a trial is complete ----
+    if tdone eq 1
+      $ ---- a trial is complete (nc decisions counted) ----
       let tc = 0
       if ti eq 0
         let hiones = ones
-        if ones ge ncal - ncal/16
+        if ones ge nc - nc/16
           let calfail = 1
         end
         let tt = -31
       end
       if ti eq 1
         let loones = ones
-        if ones le ncal/16
+        if ones le nc/16
           let calfail = 1
         end
         let tt = 0
@@ -261,7 +278,7 @@ while go > 0
       end
       if ti ge 2
         $ SAR: this trial was at u | bv; keep bv when ones >= half, then the next bit
-        if ones ge ncal/2
+        if ones ge nc/2
           let u = u + bv
         end
         let bv = bv/2
@@ -272,7 +289,7 @@ while go > 0
           if tcal lt -31
             let tcal = -31
           end
-          $ to the offset reads at the data's common mode, mid code first: thr1 over +-BRK
+          $ to the offset reads at the data's common mode, mid code first: thr1 over +-BRR
           let ph = 1
           let tt = 0
           let ri = 0
@@ -280,15 +297,16 @@ while go > 0
           let bs = 0
           let sb = 0
           let stl = 1
-          let nb = nbis
-          let blo = -brk
-          let bhi = brk
+          let nb = nbr
+          let blo = -brr
+          let bhi = brr
           let wide = 0
           alter vsel dc = 0
         end
       end
       let ti = ti + 1
       let ones = 0
+      let nc = 0
       let newcode = 1
     end
   else
@@ -322,15 +340,8 @@ while go > 0
         end
       end
       if sb eq 2
-        $ outside the bracket: a narrow bracket gives way to the whole one, else the read fails
-        let narrow = 0
-        if ri eq 1
-          let narrow = 1
-        end
-        if pl eq 0
-          let narrow = 1
-        end
-        if wide eq 0 and narrow eq 1
+        $ outside the bracket: the narrow bracket gives way to the whole one, else the read fails
+        if wide eq 0
           let wide = 1
           let nwide = nwide + 1
           let nb = nbis
@@ -355,8 +366,8 @@ while go > 0
           $ the threshold after a 0, within the latch's memory of the one after a 1
           let pl = 0
           let nb = nbm
-          let blo = thr[2*ri] - brm
-          let bhi = thr[2*ri] + brm
+          let blo = thr[2*ri] - bml
+          let bhi = thr[2*ri] + bmh
           let eblo = blo
           let ebhi = bhi
         else
@@ -370,8 +381,8 @@ while go > 0
             let newcode = 1
             let stl = 1
             let nb = nbt
-            let blo = -brt
-            let bhi = brt
+            let blo = -btl
+            let bhi = bth
           end
         end
       end
