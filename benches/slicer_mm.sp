@@ -45,37 +45,46 @@ slicer_mm -- one slicer with its trim DAC, one mismatch sample a run: the logic'
 *   1. Offset calibration at the idle common mode, zero differential input, as the logic's
 *      sequencer (its step IDLE_CAL) runs it on each slicer. Trims are signed steps t = -31..+31
 *      (t > 0 moves the threshold up, fewer ones), set as sign-magnitude register codes (trim5 =
-*      sign, 1 = down; trim4..trim0 = |t|). A trial: the code is set, NSET decisions are let
-*      pass (the logic's settle; x_p, x_n start the first from the previous code's precharge),
-*      then NCAL decisions are counted. Range checks: at t = +31 nearly all ones (ones >= NCAL - NCAL/16)
-*      or at t = -31 nearly none (ones <= NCAL/16) means the offset is beyond the trim's reach:
-*      cal_fail = 1, no search, and no offset_mv line (the logic stops in FAIL; the run fails).
-*      Otherwise a 6-bit successive approximation on u = t + 32, MSB first from u = 0: trial at
-*      u | bit, keep the bit when the ones are at least half (ones >= NCAL/2: the threshold is
-*      still below zero); t = u - 32, clamped to >= -31.
+*      sign, 1 = down; trim4..trim0 = |t|). A trial: the code is set, NSET = 2 decisions are
+*      let pass (the logic's settle; x_p, x_n start the first from the previous code's
+*      precharge), then decisions are counted: one where it repeats the decision before it (the
+*      latch is steady: at a static input the next would repeat it too), else NCAL = 2. Range
+*      checks: at t = +31 nearly all ones (ones >= nc - nc/16, nc the count) or at t = -31
+*      nearly none (ones <= nc/16) means the offset is beyond the trim's reach: cal_fail = 1, no
+*      search, and no offset_mv line (the logic stops in FAIL; the run fails). Otherwise a 6-bit
+*      successive approximation on u = t + 32, MSB first from u = 0: trial at u | bit, keep the
+*      bit when the ones are at least half (ones >= nc/2: the threshold is still below zero);
+*      t = u - 32, clamped to >= -31.
 *      No noise source is in the deck: at a static input a trial's decisions repeat, or alternate
 *      where the latch's memory (the threshold after a 1 and after a 0 differ by up to a few mV)
-*      straddles zero. NSET = 2 decisions are let pass after the code change (the logic itself
-*      waits trial_settle_i cycles of 8 decisions, and its deserialiser's pipeline) and NCAL = 2
-*      are counted: an even count takes an alternating trial as half, as 4 did, and over the same
-*      30 seeds a corner it gave the codes of the earlier deck's 1 + 4 (docs/slicer.md, "The
-*      bench's cost"; 1 + 2 did not at slow, docs/failures/slicer-mm-cheaper-reads.md).
+*      straddles zero. 2 decisions are let pass after the code change (the logic itself waits
+*      trial_settle_i cycles of 8 decisions, and its deserialiser's pipeline; at slow a change
+*      took two decisions to settle, docs/failures/slicer-mm-cheaper-reads.md). A steady trial
+*      ends at its first counted decision; an alternating or still settling one (the first
+*      counted decision differs from the last settling one) counts 2, and an even count takes an
+*      alternating trial as half. Against 2 counted in every trial this reads a trial
+*      differently only where the decision after a repeat would not repeat it (a trial still
+*      settling after 3 decisions).
 *   2. The offset at the data's common mode, at the mid code (raw) and at the calibrated code:
 *      the threshold after a 1 (thr1), then after a 0 (thr0), each by bisection, each test
 *      decision at the bracket's middle after a decision forced to the stated polarity 20 mV
 *      beyond the bracket (a test after a test, whose input sits near its threshold, reads the
 *      threshold after a 0 up to 0.4 mV low at slow: the failure note above). After a code
-*      change one decision at +-20 mV is let pass (the settle). Brackets: thr1 at the mid code
-*      +-BRK (100 mV) in NBIS = 11 halvings; thr1 at the calibrated code +-BRT (12.5 mV) in
-*      NBT = 8 (the search leaves it within a trim step and the latch's memory of zero); thr0
-*      thr1 +-BRM (6.25 mV) in NBM = 7 (the memory is 0.6-1.4 mV over 90 samples of the drawn
-*      slicer). Every final bracket is 0.098 mV (the threshold is its middle, within 0.05 mV);
-*      the transient's own accuracy at its 20-ps step is about 0.1 mV (the earlier deck on
-*      sample 23 at typical, design-time: a 10-ps step moved its thresholds by up to 0.10 mV,
-*      a 50-ps step by 0.44 mV). A forced decision that does not come out as forced, or a bracket
-*      edge that never moved, means the threshold is outside the bracket: a narrow bracket then
-*      gives way to +-BRK in NBIS halvings (wide_reads counts them), and the whole bracket to
-*      bis_fail = 1 and no offset lines.
+*      change one decision at +-20 mV is let pass (the settle). Every read starts in a narrow
+*      bracket: thr1 at the mid code in +-BRR (25 mV) in NBR = 9 halvings, or in its half on the
+*      side the trim says (t > 0 was kept: below zero, -24.61..+0.39 mV; t < 0: above, -0.39..
+*      +24.61 mV) in 8; thr1 at the calibrated code in -5.47..+0.78 mV in NBT = 6 (the search
+*      leaves it at most a trim step, 4.3 mV at fast, below zero at the idle level, and the data's
+*      level moves it by up to 0.5 mV; -4.54..+0.24 mV over the 90 samples of the drawn slicer);
+*      thr0 in thr1 -0.39..+2.73 mV in NBM = 5 (the memory thr0 - thr1 is +0.63..+1.81 mV over
+*      those samples). Every final bracket is 0.098 mV on one grid (the whole bracket's, -100 mV
+*      + k 0.098 mV: the threshold is the middle, within 0.05 mV); the transient's own accuracy
+*      at its 20-ps step is about 0.1 mV (the earlier deck on sample 23 at typical, design-time:
+*      a 10-ps step moved its thresholds by up to 0.10 mV, a 50-ps step by 0.44 mV). A forced
+*      decision that does not come out as forced, or a bracket edge that never moved, means the
+*      threshold is outside the bracket: the narrow bracket then gives way to +-BRK (100 mV) in
+*      NBIS = 11 halvings (wide_reads counts them), and the whole bracket to bis_fail = 1 and no
+*      offset lines.
 * Figures: offset_mv = the offset at the calibrated code: the worse of its two thresholds against
 *   the input's zero, max(|thr1|, |thr0|) (mV): a static input within that of zero may be
 *   decided wrong after one of the two polarities; raw_offset_mv = the middle of the two
@@ -156,6 +165,7 @@ let brk = 0.1
 let nbis = 11
 let brr = 25e-3
 let nbr = 9
+let brs = 0.390625e-3
 let btl = 5.46875e-3
 let bth = 0.78125e-3
 let nbt = 6
@@ -300,6 +310,18 @@ while go > 0
           let nb = nbr
           let blo = -brr
           let bhi = brr
+          $ a trim step t > 0 was kept: the threshold at the mid code lies below zero (t < 0: above),
+          $ so half the bracket, on the same grid, holds it
+          if tcal gt 0
+            let nb = nbr - 1
+            let blo = brs - brr
+            let bhi = brs
+          end
+          if tcal lt 0
+            let nb = nbr - 1
+            let blo = -brs
+            let bhi = brr - brs
+          end
           let wide = 0
           alter vsel dc = 0
         end
