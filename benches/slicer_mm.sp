@@ -96,10 +96,22 @@ slicer_mm -- one slicer with its trim DAC, one mismatch sample a run: the logic'
 *   raw_thr0_mv, trim_thr1_mv, trim_thr0_mv, decisions (cycles simulated), mm_done = 1 last,
 *   all echoed after the last resume (ngspice's messages while it runs would break their
 *   lines), then ngspice's `rusage all` (iterations and time points of the run).
-* Cost: 100 decisions (the calibration 32, the reads 68), about 23 300-24 400 Newton iterations
-*   and 6740 time points a run; 14.1 / 14.6 / 16.4 CPU s a run at typical / slow / fast for
-*   `signoff sim ... -j 1` over 30 samples beside other work (the deck of 138 decisions: 20.8 s
-*   at typical, 19.7 s at slow, 32 175 iterations on typical sample 23).
+* Cost: 74-76 decisions a run (the calibration 24, one more for a trial that counts 2: slow
+*   samples 7, 8, 30; the reads 50, 52 where t = 0 leaves the mid code's read +-25 mV),
+*   17 100-18 600 Newton iterations and about 5 020 time points a run: mean 17 608 / 17 326 /
+*   18 166 iterations at typical / slow / fast over 30 samples, -25.4 / -25.5 / -25.5 % against
+*   the deck of 100 decisions (23 609 / 23 254 / 24 392), with the same trim codes, offset_mv and
+*   raw_offset_mv in all 90 samples and the same thresholds but one (slow sample 3's after a 0 at
+*   the calibrated code, one step of the read lower, not its worse one); 10.5 / 10.7 / 10.8 CPU s
+*   a run for `signoff sim ... -j 1` over 30 samples, two corners at once beside other work,
+*   against 12.9 / 12.0 / 12.9 s for the deck of 100 decisions in the same session (typical
+*   sample 23's run deck, the two decks alternately twice: 10.7 and 11.4 against 13.3 and 16.8 s
+*   of analysis). A decision is about 235 iterations and 68 time points: the 20-ps step over the
+*   cycle (50), the step cuts at the clock's four ramp corners (about 14), the hold (about 3). A
+*   clock without breakpoints (a B source with the same ramps) and a 25-ps step each moved a trim
+*   code or a threshold by more than the read's resolution:
+*   docs/failures/slicer-mm-clock-without-breakpoints.md. The deck of 138 decisions: 20.8 s at
+*   typical, 19.7 s at slow, 32 175 iterations on typical sample 23.
 *   Results over 30 samples a corner: "Slicer offset, trim table and offset calibration" (docs).
 * The pass rule is in the locked limits file.
 *
@@ -310,8 +322,8 @@ while go > 0
           let nb = nbr
           let blo = -brr
           let bhi = brr
-          $ a trim step t > 0 was kept: the threshold at the mid code lies below zero (t < 0: above),
-          $ so half the bracket, on the same grid, holds it
+          $ a trim step t > 0 was kept: the threshold at the mid code lies below zero (t < 0:
+          $ above), so half the bracket, on the same grid, holds it (else the whole one takes over)
           if tcal gt 0
             let nb = nbr - 1
             let blo = brs - brr

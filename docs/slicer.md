@@ -5,12 +5,13 @@ trimmed once per slicer by the logic's offset calibration, with the line idle. T
 trim table over all 64 codes at each corner, the offset over the kit's mismatch before and after
 that calibration, how the calibration works and why the common mode it runs at matters.
 
-Where the numbers come from (runs mm-x and mm-x0 on the drawn slicer's extraction,
+Where the numbers come from (runs mm-x2, mm-x and mm-x0 on the drawn slicer's extraction,
 build/extracted/slicer.spice, which every bench simulates; the others on the schematic):
 
 | run | what | how it was run |
 |---|---|---|
-| mm-x | 30 mismatch samples a corner of benches/slicer_mm.sp as it is now (100 decisions a run), extracted slicer | `signoff sim signoff/gapcap.toml slicer_mm --corner C -j 1` (C = typical, slow, fast; 30 samples, seeds 1..30) |
+| mm-x2 | 30 mismatch samples a corner of benches/slicer_mm.sp as it is now (74 decisions a run), extracted slicer | `signoff sim signoff/gapcap.toml slicer_mm --corner C -j 1` (C = typical, slow, fast; 30 samples, seeds 1..30; two corners at once, each in its own copy of the project) |
+| mm-x | the same 30 samples of the deck of 100 decisions, extracted slicer (rerun beside mm-x2 with the same figures) | `signoff sim signoff/gapcap.toml slicer_mm --corner C -j 1` (C = typical, slow, fast; 30 samples, seeds 1..30) |
 | mm-x0 | the same 30 samples of the deck before (138 decisions a run, the offset read as the middle of the two thresholds), extracted slicer | `signoff sim signoff/gapcap.toml slicer_mm --corner C` (typical with -j 2, slow with -j 1) |
 | mm | 30 mismatch samples a corner of the deck of 138 decisions on the schematic (before the slicer was drawn; the offset read as the middle of the two thresholds) | `signoff sim signoff/gapcap.toml slicer_mm --corner C --samples 30 -j 2` (C = typical, slow, fast) |
 | trim | the trim table, no mismatch, at the two common modes of the mm deck | `gapcap.blocks.slicer.run_trim` (benches/model_slicer_trim.sp), design-time header of the corner |
@@ -50,7 +51,10 @@ as raw_worst_mv beside it.
 | slow | -2.38 mV | 9.03 mV | 2.39 mV (sample 18) | 1.27 mV | 1.88 mV | 0.63-1.32 mV | -10 .. +11 |
 | fast | -2.34 mV | 9.54 mV | 4.54 mV (sample 18) | 2.20 mV | 3.69 mV | 1.61-1.81 mV | -7 .. +7 |
 
-Run mm-x, 30 samples a corner (seeds 1..30), the extracted slicer with the kit's mismatch. The
+Run mm-x, 30 samples a corner (seeds 1..30), the extracted slicer with the kit's mismatch; run
+mm-x2 (the deck now, 74 decisions) gave the same trim codes and the same four thresholds for all
+90 samples but one threshold: slow sample 3's after a 0 at the calibrated code, -0.195 against
+-0.098 mV (one step of the read), which is not its worse one (offset_mv 1.123 mV in both). The
 specification's limit on the trimmed offset (at most 10 mV, every sample) holds at every corner
 with 5.4 mV or more to spare. The trimmed thresholds lie within -4.54 .. +1.86 mV (fast) and no
 calibrated read left its narrow bracket (wide_reads = 0 in all 90 runs). The raw means (-2.3 to
@@ -126,11 +130,16 @@ gives a trial that repeats the decision before it (fast: +2 mV of memory) or alt
 thresholds; on the drawn slicer the memory is +0.6 to +1.8 mV at every corner, and the offset is
 now the worse threshold: "The offset's definition" above.)
 
-The mm deck runs this search with 2 decisions let pass after each code change and 2 counted (it
-was one and 4: the logic waits trial_settle_i cycles of 8 decisions after a code change; x_p and
-x_n start the first decision after a change from the previous code's precharge, and at slow a
-change took two decisions to settle, docs/failures/slicer-mm-cheaper-reads.md). An even count
-takes an alternating trial as half, as 4 did. The deck has no noise source, so a trial's decisions repeat; the
+The mm deck runs this search with 2 decisions let pass after each code change (the logic waits
+trial_settle_i cycles of 8 decisions after a code change; x_p and x_n start the first decision
+after a change from the previous code's precharge, and at slow a change took two decisions to
+settle, docs/failures/slicer-mm-cheaper-reads.md), then counts one decision where it repeats the
+last settling one (the trial is steady) and 2 where it does not (alternating or still settling;
+an even count takes an alternating trial as half, as 4 did). It was one settling decision and 4
+counted, then 2 and 2. In run mm-x2 every trial of the 90 samples but three was steady at its
+first counted decision; slow samples 7, 8 and 30 had one trial each that counted 2 (75 decisions;
+the rest 74, or 76 where t = 0 leaves the mid code's read the whole +-25 mV), and all three kept
+their codes. The deck has no noise source, so a trial's decisions repeat; the
 lane's 0.55 mV rms of slicer and line noise would dither a threshold within it of zero. Run
 known checked the search and the offset reading on a comparator with a stated threshold (design
 time, plain elements; threshold = offset + step x t, memory +-h/2): offset +7.3 mV and step 2 mV
@@ -173,13 +182,16 @@ kit's mismatch section and a seed per sample; seeds 1 and 2 gave raw offsets +1.
 at typical, the same in two runs), a 1 GHz clock behind 50 ohm with 58 ps ramps, q into the
 deserialiser's input inverter, each input from a source behind 50 ohm and 1 pF. The search above,
 at the idle level with zero input; then at the data's level two bisections a code, at the mid
-code and at the calibrated code: the threshold after a 1 (over +-100 mV in 11 halvings at the mid
-code, +-12.5 mV in 8 at the calibrated one), then after a 0 (within +-6.25 mV of the first, 7
-halvings), each final bracket 0.098 mV, each test decision after a forced one of the stated
-polarity 20 mV beyond the bracket; a narrow bracket that does not hold its threshold gives way to
-+-100 mV (wide_reads counts it). 100 decisions in one transient held by `stop` at the end of
-each cycle (138 before: one settle and 4 counted a trial, 12 halvings over +-100 mV for every
-threshold). It prints offset_mv (the worse threshold's magnitude), raw_offset_mv (the middle,
+code and at the calibrated code: the threshold after a 1 (at the mid code in the half of +-25 mV
+on the side that the kept trim's sign gives, 8 halvings, or all of it in 9 where t = 0; at the
+calibrated code in -5.47..+0.78 mV, 6 halvings), then after a 0 (in -0.39..+2.73 mV from the
+first, 5 halvings), each final bracket 0.098 mV on the grid of +-100 mV, each test decision after
+a forced one of the stated polarity 20 mV beyond the bracket; a narrow bracket that does not hold
+its threshold gives way to +-100 mV in 11 halvings (wide_reads counts it). 74 decisions in one
+transient held by `stop` at the end of each cycle (100 before: 2 settling and 2 counted a trial,
+the mid code's threshold after a 1 over +-100 mV in 11 halvings, the calibrated one's over
++-12.5 mV in 8, each after a 0 within +-6.25 mV of the one after a 1 in 7; 138 before that: one
+settle and 4 counted a trial, 12 halvings over +-100 mV for every threshold). It prints offset_mv (the worse threshold's magnitude), raw_offset_mv (the middle,
 signed, for the sigma row), raw_worst_mv, trim_code, trim_step, wide_reads and cal_fail /
 bis_fail / hold_fail flags; a failed calibration or bisection prints no offset lines, so the row
 fails.
@@ -204,7 +216,8 @@ small against the 10 mV limit.
 
 CI runs slicer_mm over 30 samples at three corners three times (the row in signoff/gapcap.toml,
 the same row in signoff/slicer.toml, the trim fault's rerun): 270 runs. The deck of 138 decisions
-cost about 20 CPU s a run beside CI's other work; it is now 100 decisions and about 14.
+cost about 20 CPU s a run beside CI's other work; that of 100 decisions about 13-14; it is now 74
+decisions and about 10 (-25 % in Newton iterations and time points, the same figures).
 
 | run | deck | decisions a run | Newton iterations a run | time points a run | CPU a run |
 |---|---|---|---|---|---|
@@ -214,6 +227,9 @@ cost about 20 CPU s a run beside CI's other work; it is now 100 decisions and ab
 | mm-x, slow (-j 1) | 100 decisions | 100 | 23 254 | 6 739 | 14.6 s |
 | mm-x, fast (-j 1) | 100 decisions | 100 | 24 392 | 6 738 | 16.4 s |
 | side by side: typical samples 5 and 23, their run decks by hand, both decks at once | 138 / 100 | 138 / 100 | 32 035-32 175 / 23 424-23 443 | 9 280 / 6 734 | 19.6-20.1 s / 13.2-13.3 s (-33 %) |
+| mm-x rerun, typical / slow / fast (-j 1) | 100 decisions | 100 | 23 609 / 23 254 / 24 392 | 6 742 / 6 739 / 6 738 | 12.9 / 12.0 / 12.9 s |
+| mm-x2, typical / slow / fast (-j 1, two corners at once) | 74 decisions | 74-76 | 17 608 / 17 326 / 18 166 (-25.4 / -25.5 / -25.5 %) | 5 025 / 5 021 / 5 022 | 10.5 / 10.7 / 10.8 s |
+| in turn: typical sample 23, its run deck by hand, the two decks alternately twice | 100 / 74 | 100 / 74 | 23 424 / 17 366 (-25.9 %) | 6 734 / 4 992 | analysis 13.3, 16.8 s / 10.7, 11.4 s (-26 %) |
 
 CPU a run: user + sys of the whole 30-sample command (`time`), over 30, beside other work (the
 machine's load was 13-15 on 8 cores), so the rows compare only roughly; iterations and time
@@ -232,7 +248,14 @@ runs are its signoff run deck at typical, run by hand with signoff's start-up fi
 | forced decisions 3 mV instead of 20 mV beyond the bracket | sample 23: the same four thresholds to the last bit | 32 175 -> 32 218 | (a check) |
 | tests after tests (no forced decisions), 1 settle + 2 counted a trial | typical, 30 samples: the same codes, thresholds within 0.07 mV; slow, 30 samples: thresholds after a 0 up to 0.42 mV lower, and sample 30 trimmed to t = 4 instead of 3 (docs/failures/slicer-mm-cheaper-reads.md) | 15 996 a run (typical, 65-73 decisions) | no |
 | the deck now (last row), with its hold point (and the level and code changes) at 0.971 ns, on the clock's own breakpoint, and thr0 within +-3.125 mV in 6 halvings (96 decisions) | typical, 30 samples: the same codes, thresholds within 0.098 mV | 23 609 -> 23 690 a run, time points 6 742 -> 6 855 | no |
-| now: 2 settle + 2 counted a trial (40 -> 32 decisions); thr0 within +-6.25 mV of thr1 (7 halvings), thr1 at the calibrated code within +-12.5 mV (8), thr1 at the mid code +-100 mV in 11: every bracket 0.098 mV (was 0.049); each test after a forced decision, as before | see below | 23 609 a run (typical) | yes |
+| 2 settle + 2 counted a trial (40 -> 32 decisions); thr0 within +-6.25 mV of thr1 (7 halvings), thr1 at the calibrated code within +-12.5 mV (8), thr1 at the mid code +-100 mV in 11: every bracket 0.098 mV (was 0.049); each test after a forced decision, as before | see below | 23 609 a run (typical) | yes (the deck of 100 decisions) |
+| clock from a B source (the same ramps, no breakpoints), 20-ps step | sample 1: one threshold one step of the read off; sample 19: raw thresholds +0.10 / +0.20 mV (the pulse at a 10-ps step reads them as at 20 ps) | 23 762 -> 19 202 (sample 1; time points 6 741 -> 5 335) | no (docs/failures/slicer-mm-clock-without-breakpoints.md) |
+| that clock and a 25-ps step, with the cheaper reads below | typical, 30 samples: 3 trim codes changed (samples 8, 16, 18), raw thresholds up to 0.29 mV off | 13 330 a run (82 decisions) | no |
+| pulse clock, 25-ps step | sample 8: t = -7 -> -6 (its trial at -7 lies within about 0.1 mV of zero); sample 19 the same | 23 762 -> 20 680 (sample 1) | no |
+| largest step 100 ps with trtol 1, 2 or 3 (B-source clock) | sample 1: trtol 1 one step of the read off, 2 up to 0.5 mV, 3 a code changed | 20 681 / 15 377 / 15 500 (against 19 202 at 20 ps) | no |
+| a calibration trial ends at its first counted decision when that repeats the last settling one, else counts 2 (32 -> 24 decisions) | with the brackets below: see the next table | | yes |
+| narrow first brackets on the whole bracket's grid, falling back to +-100 mV: thr1 at the mid code +-25 mV in 9 halvings (half of it, in 8, on the side the kept trim's sign gives), at the calibrated code -5.47..+0.78 mV in 6, thr0 thr1 -0.39..+2.73 mV in 5 (68 -> 50 decisions) | typical, 30 samples, with the trial count above and the half bracket not yet: every figure the same (76 decisions, 17 971 iterations, -23.9 %) | 23 609 -> 17 608 (typical, all of it) | yes |
+| no settling decision before the two reads (74 -> 72) | typical, 30 samples: one threshold after a 0 one step of the read off | 17 147 (-27.4 %) | no |
 
 The deck now against the deck of 138 decisions, the same 30 seeds (runs mm-x and mm-x0):
 
@@ -246,12 +269,24 @@ the transient's own accuracy) and the raw sigma within 0.04 %. At fast the deck 
 was not rerun here; CI's run of it (README) gave a worst of 3.71 mV by the middle and a sigma of
 9.54 mV, and run mm-x 3.69 mV by the middle (sample 18) and 9.54 mV.
 
-The 6 CPU s a run that would bring the three slicer_mm sets to about a third of their cost is not
-reached: the calibration's 8 trials need 4 decisions each (fewer changed a code), each threshold
-needs a forced decision before every test (tests after tests changed thr0 at slow), and 0.1 mV
-from a 200 mV bracket is 11 halvings; a decision costs about 235 Newton iterations whatever its
-kind, most of them at the 20-ps step that the read's accuracy needs (the quiet parts of each
-1-ns cycle already take the largest step; larger steps moved the figures, table above).
+The deck now (74 decisions) against the deck of 100, the same 30 seeds (runs mm-x2 and mm-x):
+
+| corner | trim codes | thresholds changed | offset_mv | raw_offset_mv | worst offset | raw sigma | Newton iterations a run |
+|---|---|---|---|---|---|---|---|
+| typical | all 30 the same | none | all 30 the same | all 30 the same | 2.783 mV (sample 23) in both | 9.160 mV in both | 23 609 -> 17 608 |
+| slow | all 30 the same | one: sample 3's after a 0 at the calibrated code, -0.098 -> -0.195 mV (not its worse one) | all 30 the same | all 30 the same | 2.393 mV (sample 18) in both | 9.026 mV in both | 23 254 -> 17 326 |
+| fast | all 30 the same | none | all 30 the same | all 30 the same | 4.541 mV (sample 18) in both | 9.542 mV in both | 24 392 -> 18 166 |
+
+Where the cost now goes: 74 decisions a run (the calibration 24: 8 trials of 2 settling and 1
+counted decisions; the reads 50: 2 settling decisions and 24 halvings of a forced and a test
+decision), about 235 Newton iterations and 68 time points a decision (50 of them the 20-ps step
+over the 1-ns cycle, about 14 the step cuts at the clock's four ramp corners, about 3 the hold
+and its source changes). The 6 CPU s a run that would halve the bench's cost is not reached:
+the decisions cannot go much lower (8 trials of at least 3 decisions; each threshold needs a
+forced decision before every test, and 0.098 mV from the brackets that the 90 samples need is
+24 halvings), and the cheaper decisions that were tried (a clock without breakpoints, a 25-ps
+step, a looser truncation-error control) each moved a trim code or a threshold by more than the
+read's resolution (table above and docs/failures/slicer-mm-clock-without-breakpoints.md).
 
 ## Known limits
 
