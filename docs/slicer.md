@@ -197,12 +197,13 @@ bis_fail / hold_fail flags; a failed calibration or bisection prints no offset l
 fails.
 
 The trim fault (tests/faults/trimdac_bit4_follows_bit3.patch, [[fault]] in signoff/gapcap.toml,
-fails spec:offset_trimmed) on this deck: applied to a copy of the project (the patch, its build
-line, `make extract`), `signoff sim signoff/gapcap.toml slicer_mm --corner typical -j 1` missed
-the row: sample 13 (t = -8 on the good slicer) ends at t = -24, whose code turns on bit 3's 8
-units and bit 4's 16 that now follow them, and reads 28.08 mV (its calibrated read left the
-narrow bracket and was read wide); the other 29 samples, which need under 8 units, stay within
-0.39-4.54 mV (the search finds the same units by another code).
+fails spec:offset_trimmed) on this deck of 74 decisions: applied to a copy of the project (the
+patch, its build line, `make extract`), `signoff sim signoff/gapcap.toml slicer_mm --corner
+typical -j 1` missed the row: sample 13 (t = -8 on the good slicer) ends at t = -24, whose code
+turns on bit 3's 8 units and bit 4's 16 that now follow them, and reads 28.08 mV (its calibrated
+read left the narrow bracket and was read wide, 96 decisions); the other 29 samples, which need
+under 8 units, stay within 0.39-4.54 mV (the search finds the same units by another code). The
+deck of 100 decisions gave the same in the same test (sample 13, t = -24, 28.08 mV).
 
 The two levels are stated in the deck (0.622 vdd, and (idle + g vdd/2) / (1 + g) with g = 0.092
 from run ref at typical) rather than made by the blocks in it: with an rxterm and a capdrv in
