@@ -47,8 +47,8 @@ slicer_mm -- one slicer with its trim DAC, one mismatch sample a run: the logic'
 *      (t > 0 moves the threshold up, fewer ones), set as sign-magnitude register codes (trim5 =
 *      sign, 1 = down; trim4..trim0 = |t|). A trial: the code is set, NSET = 2 decisions are
 *      let pass (the logic's settle; x_p, x_n start the first from the previous code's
-*      precharge), then decisions are counted: one where it repeats the decision before it (the
-*      latch is steady: at a static input the next would repeat it too), else NCAL = 2. Range
+*      precharge), then decisions are counted: one where it repeats the decision before it (taken
+*      as steady: at a static input a steady latch repeats it), else NCAL = 2. Range
 *      checks: at t = +31 nearly all ones (ones >= nc - nc/16, nc the count) or at t = -31
 *      nearly none (ones <= nc/16) means the offset is beyond the trim's reach: cal_fail = 1, no
 *      search, and no offset_mv line (the logic stops in FAIL; the run fails). Otherwise a 6-bit
@@ -92,10 +92,11 @@ slicer_mm -- one slicer with its trim DAC, one mismatch sample a run: the logic'
 *   row: the latch's memory, nearly the same in every sample, stays out of the spread, and a
 *   sign stays a sign); raw_worst_mv = max(|thr1|, |thr0|) at the mid code (mV, the offset's
 *   definition before trim); trim_code (the register code, 0..63), trim_step (t), wide_reads,
-*   cal_fail, bis_fail, hold_fail, cal_hi_ones, cal_lo_ones, cm_idle_v, cm_data_v, raw_thr1_mv,
-*   raw_thr0_mv, trim_thr1_mv, trim_thr0_mv, decisions (cycles simulated), mm_done = 1 last,
-*   all echoed after the last resume (ngspice's messages while it runs would break their
-*   lines), then ngspice's `rusage all` (iterations and time points of the run).
+*   cal_fail, bis_fail, hold_fail, cal_hi_ones, cal_lo_ones (the ones of the range checks' nc
+*   counted decisions: 0 and 1 in all 90 samples, 0 and 2 for the deck of 100, which counted
+*   2), cm_idle_v, cm_data_v, raw_thr1_mv, raw_thr0_mv, trim_thr1_mv, trim_thr0_mv, decisions
+*   (cycles simulated), mm_done = 1 last, all echoed after the last resume (ngspice's messages
+*   while it runs would break their lines), then ngspice's `rusage all` (iterations and time points of the run).
 * Cost: 74-76 decisions a run (the calibration 24, one more for a trial that counts 2: slow
 *   samples 7, 8, 30; the reads 50, 52 where t = 0 leaves the mid code's read +-25 mV),
 *   17 100-18 600 Newton iterations and about 5 020 time points a run: mean 17 608 / 17 326 /
