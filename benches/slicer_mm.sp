@@ -96,7 +96,8 @@ slicer_mm -- one slicer with its trim DAC, one mismatch sample a run: the logic'
 *   counted decisions: 0 and 1 in all 90 samples, 0 and 2 for the deck of 100, which counted
 *   2), cm_idle_v, cm_data_v, raw_thr1_mv, raw_thr0_mv, trim_thr1_mv, trim_thr0_mv, decisions
 *   (cycles simulated), mm_done = 1 last, all echoed after the last resume (ngspice's messages
-*   while it runs would break their lines), then ngspice's `rusage all` (iterations and time points of the run).
+*   while it runs would break their lines), then ngspice's `rusage all` (iterations and time
+*   points of the run).
 * Cost: 74-76 decisions a run (the calibration 24, one more for a trial that counts 2: slow
 *   samples 7, 8, 30; the reads 50, 52 where t = 0 leaves the mid code's read +-25 mV),
 *   17 100-18 600 Newton iterations and about 5 020 time points a run: mean 17 608 / 17 326 /
