@@ -256,6 +256,7 @@ runs are its signoff run deck at typical, run by hand with signoff's start-up fi
 | largest step 100 ps with trtol 1, 2 or 3 (B-source clock) | sample 1: trtol 1 one step of the read off, 2 up to 0.5 mV, 3 a code changed | 20 681 / 15 377 / 15 500 (against 19 202 at 20 ps) | no |
 | a calibration trial ends at its first counted decision when that repeats the last settling one, else counts 2 (32 -> 24 decisions) | with the brackets below: see the next table | | yes |
 | narrow first brackets on the whole bracket's grid, falling back to +-100 mV: thr1 at the mid code +-25 mV in 9 halvings (half of it, in 8, on the side the kept trim's sign gives), at the calibrated code -5.47..+0.78 mV in 6, thr0 thr1 -0.39..+2.73 mV in 5 (68 -> 50 decisions) | typical, 30 samples, with the trial count above and the half bracket not yet: every figure the same (76 decisions, 17 971 iterations, -23.9 %) | 23 609 -> 17 608 (typical, all of it) | yes |
+| ngspice without `ngbehavior=hsa` (signoff's start-up file sets it; the deck cannot unset it before its netlist is read), by hand on sample 1 | a different mismatch draw: raw offset -16.97 against -10.82 mV, so not the same sample; expansion 1.18 against 0.65 s, transient load time 7.4 against 8.1 s (one run each, beside other work) | 23 513 | no |
 | no settling decision before the two reads (74 -> 72) | typical, 30 samples: one threshold after a 0 one step of the read off | 17 147 (-27.4 %) | no |
 
 The deck now against the deck of 138 decisions, the same 30 seeds (runs mm-x and mm-x0):
@@ -285,7 +286,10 @@ over the 1-ns cycle, about 14 the step cuts at the clock's four ramp corners, ab
 and its source changes). The 6 CPU s a run that would halve the bench's cost is not reached:
 the decisions cannot go much lower (8 trials of at least 3 decisions; each threshold needs a
 forced decision before every test, and 0.098 mV from the brackets that the 90 samples need is
-24 halvings), and the cheaper decisions that were tried (a clock without breakpoints, a 25-ps
+24 halvings; a threshold read by a ramp of the input across many decisions was not tried: each
+decision of a ramp follows a near-threshold one of the same polarity, the read that set the
+threshold after a 0 up to 0.42 mV low at slow, docs/failures/slicer-mm-cheaper-reads.md), and the
+cheaper decisions that were tried (a clock without breakpoints, a 25-ps
 step, a looser truncation-error control) each moved a trim code or a threshold by more than the
 read's resolution (table above and docs/failures/slicer-mm-clock-without-breakpoints.md).
 
