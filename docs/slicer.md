@@ -60,7 +60,8 @@ with 5.4 mV or more to spare. The trimmed thresholds lie within -4.54 .. +1.86 m
 calibrated read left its narrow bracket (wide_reads = 0 in all 90 runs). The raw means (-2.3 to
 -2.5 mV, the same seeds at each corner) are 1.4-1.5 standard errors from zero. The drawn slicer's
 own row in signoff/slicer.toml runs the same deck on the same extraction: `signoff sim
-signoff/slicer.toml slicer_mm --corner typical -j 2` gave 2.7832 mV (sample 23), as above; slow
+signoff/slicer.toml slicer_mm --corner typical -j 2` gave 2.7832 mV (sample 23), as above, and
+so did the deck of 74 decisions (`-j 1`, the same 30 trim codes and thresholds as run mm-x2); slow
 and fast were not run under that configuration.
 
 ## Results on the schematic (run mm, the deck of 138 decisions, the offset as the middle)
