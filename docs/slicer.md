@@ -253,6 +253,7 @@ runs are its signoff run deck at typical, run by hand with signoff's start-up fi
 | 2 settle + 2 counted a trial (40 -> 32 decisions); thr0 within +-6.25 mV of thr1 (7 halvings), thr1 at the calibrated code within +-12.5 mV (8), thr1 at the mid code +-100 mV in 11: every bracket 0.098 mV (was 0.049); each test after a forced decision, as before | see below | 23 609 a run (typical) | yes (the deck of 100 decisions) |
 | clock from a B source (the same ramps, no breakpoints), 20-ps step | sample 1: one threshold one step of the read off; sample 19: raw thresholds +0.10 / +0.20 mV (the pulse at a 10-ps step reads them as at 20 ps) | 23 762 -> 19 202 (sample 1; time points 6 741 -> 5 335) | no (docs/failures/slicer-mm-clock-without-breakpoints.md) |
 | that clock and a 25-ps step, with the cheaper reads below | typical, 30 samples: 3 trim codes changed (samples 8, 16, 18), raw thresholds up to 0.29 mV off | 13 330 a run (82 decisions) | no |
+| the rise's corners from a source (its breakpoints kept), the fall from a B source (none), deck of 74 decisions | sample 19: the same four thresholds and code | 17 318 -> 17 253 (-0.4 %), time points 4 992 -> 4 900 | no (too little) |
 | pulse clock, 25-ps step | sample 8: t = -7 -> -6 (its trial at -7 lies within about 0.1 mV of zero); sample 19 the same | 23 762 -> 20 680 (sample 1) | no |
 | largest step 100 ps with trtol 1, 2 or 3 (B-source clock) | sample 1: trtol 1 one step of the read off, 2 up to 0.5 mV, 3 a code changed | 20 681 / 15 377 / 15 500 (against 19 202 at 20 ps) | no |
 | a calibration trial ends at its first counted decision when that repeats the last settling one, else counts 2 (32 -> 24 decisions) | with the brackets below: see the next table | | yes |
