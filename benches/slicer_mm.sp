@@ -45,37 +45,46 @@ slicer_mm -- one slicer with its trim DAC, one mismatch sample a run: the logic'
 *   1. Offset calibration at the idle common mode, zero differential input, as the logic's
 *      sequencer (its step IDLE_CAL) runs it on each slicer. Trims are signed steps t = -31..+31
 *      (t > 0 moves the threshold up, fewer ones), set as sign-magnitude register codes (trim5 =
-*      sign, 1 = down; trim4..trim0 = |t|). A trial: the code is set, NSET decisions are let
-*      pass (the logic's settle; x_p, x_n start the first from the previous code's precharge),
-*      then NCAL decisions are counted. Range checks: at t = +31 nearly all ones (ones >= NCAL - NCAL/16)
-*      or at t = -31 nearly none (ones <= NCAL/16) means the offset is beyond the trim's reach:
-*      cal_fail = 1, no search, and no offset_mv line (the logic stops in FAIL; the run fails).
-*      Otherwise a 6-bit successive approximation on u = t + 32, MSB first from u = 0: trial at
-*      u | bit, keep the bit when the ones are at least half (ones >= NCAL/2: the threshold is
-*      still below zero); t = u - 32, clamped to >= -31.
+*      sign, 1 = down; trim4..trim0 = |t|). A trial: the code is set, NSET = 2 decisions are
+*      let pass (the logic's settle; x_p, x_n start the first from the previous code's
+*      precharge), then decisions are counted: one where it repeats the decision before it (taken
+*      as steady: at a static input a steady latch repeats it), else NCAL = 2. Range
+*      checks: at t = +31 nearly all ones (ones >= nc - nc/16, nc the count) or at t = -31
+*      nearly none (ones <= nc/16) means the offset is beyond the trim's reach: cal_fail = 1, no
+*      search, and no offset_mv line (the logic stops in FAIL; the run fails). Otherwise a 6-bit
+*      successive approximation on u = t + 32, MSB first from u = 0: trial at u | bit, keep the
+*      bit when the ones are at least half (ones >= nc/2: the threshold is still below zero);
+*      t = u - 32, clamped to >= -31.
 *      No noise source is in the deck: at a static input a trial's decisions repeat, or alternate
 *      where the latch's memory (the threshold after a 1 and after a 0 differ by up to a few mV)
-*      straddles zero. NSET = 2 decisions are let pass after the code change (the logic itself
-*      waits trial_settle_i cycles of 8 decisions, and its deserialiser's pipeline) and NCAL = 2
-*      are counted: an even count takes an alternating trial as half, as 4 did, and over the same
-*      30 seeds a corner it gave the codes of the earlier deck's 1 + 4 (docs/slicer.md, "The
-*      bench's cost"; 1 + 2 did not at slow, docs/failures/slicer-mm-cheaper-reads.md).
+*      straddles zero. 2 decisions are let pass after the code change (the logic itself waits
+*      trial_settle_i cycles of 8 decisions, and its deserialiser's pipeline; at slow a change
+*      took two decisions to settle, docs/failures/slicer-mm-cheaper-reads.md). A steady trial
+*      ends at its first counted decision; an alternating or still settling one (the first
+*      counted decision differs from the last settling one) counts 2, and an even count takes an
+*      alternating trial as half. Against 2 counted in every trial this reads a trial
+*      differently only where the decision after a repeat would not repeat it (a trial still
+*      settling after 3 decisions).
 *   2. The offset at the data's common mode, at the mid code (raw) and at the calibrated code:
 *      the threshold after a 1 (thr1), then after a 0 (thr0), each by bisection, each test
 *      decision at the bracket's middle after a decision forced to the stated polarity 20 mV
 *      beyond the bracket (a test after a test, whose input sits near its threshold, reads the
 *      threshold after a 0 up to 0.4 mV low at slow: the failure note above). After a code
-*      change one decision at +-20 mV is let pass (the settle). Brackets: thr1 at the mid code
-*      +-BRK (100 mV) in NBIS = 11 halvings; thr1 at the calibrated code +-BRT (12.5 mV) in
-*      NBT = 8 (the search leaves it within a trim step and the latch's memory of zero); thr0
-*      thr1 +-BRM (6.25 mV) in NBM = 7 (the memory is 0.6-1.4 mV over 90 samples of the drawn
-*      slicer). Every final bracket is 0.098 mV (the threshold is its middle, within 0.05 mV);
-*      the transient's own accuracy at its 20-ps step is about 0.1 mV (the earlier deck on
-*      sample 23 at typical, design-time: a 10-ps step moved its thresholds by up to 0.10 mV,
-*      a 50-ps step by 0.44 mV). A forced decision that does not come out as forced, or a bracket
-*      edge that never moved, means the threshold is outside the bracket: a narrow bracket then
-*      gives way to +-BRK in NBIS halvings (wide_reads counts them), and the whole bracket to
-*      bis_fail = 1 and no offset lines.
+*      change one decision at +-20 mV is let pass (the settle). Every read starts in a narrow
+*      bracket: thr1 at the mid code in +-BRR (25 mV) in NBR = 9 halvings, or in its half on the
+*      side the trim says (t > 0 was kept: below zero, -24.61..+0.39 mV; t < 0: above, -0.39..
+*      +24.61 mV) in 8; thr1 at the calibrated code in -5.47..+0.78 mV in NBT = 6 (the search
+*      leaves it at most a trim step, 4.3 mV at fast, below zero at the idle level, and the data's
+*      level moves it by up to 0.5 mV; -4.54..+0.24 mV over the 90 samples of the drawn slicer);
+*      thr0 in thr1 -0.39..+2.73 mV in NBM = 5 (the memory thr0 - thr1 is +0.63..+1.81 mV over
+*      those samples). Every final bracket is 0.098 mV on one grid (the whole bracket's, -100 mV
+*      + k 0.098 mV: the threshold is the middle, within 0.05 mV); the transient's own accuracy
+*      at its 20-ps step is about 0.1 mV (the earlier deck on sample 23 at typical, design-time:
+*      a 10-ps step moved its thresholds by up to 0.10 mV, a 50-ps step by 0.44 mV). A forced
+*      decision that does not come out as forced, or a bracket edge that never moved, means the
+*      threshold is outside the bracket: the narrow bracket then gives way to +-BRK (100 mV) in
+*      NBIS = 11 halvings (wide_reads counts them), and the whole bracket to bis_fail = 1 and no
+*      offset lines.
 * Figures: offset_mv = the offset at the calibrated code: the worse of its two thresholds against
 *   the input's zero, max(|thr1|, |thr0|) (mV): a static input within that of zero may be
 *   decided wrong after one of the two polarities; raw_offset_mv = the middle of the two
@@ -83,14 +92,28 @@ slicer_mm -- one slicer with its trim DAC, one mismatch sample a run: the logic'
 *   row: the latch's memory, nearly the same in every sample, stays out of the spread, and a
 *   sign stays a sign); raw_worst_mv = max(|thr1|, |thr0|) at the mid code (mV, the offset's
 *   definition before trim); trim_code (the register code, 0..63), trim_step (t), wide_reads,
-*   cal_fail, bis_fail, hold_fail, cal_hi_ones, cal_lo_ones, cm_idle_v, cm_data_v, raw_thr1_mv,
-*   raw_thr0_mv, trim_thr1_mv, trim_thr0_mv, decisions (cycles simulated), mm_done = 1 last,
-*   all echoed after the last resume (ngspice's messages while it runs would break their
-*   lines), then ngspice's `rusage all` (iterations and time points of the run).
-* Cost: 100 decisions (the calibration 32, the reads 68), about 23 300-24 400 Newton iterations
-*   and 6740 time points a run; 14.1 / 14.6 / 16.4 CPU s a run at typical / slow / fast for
-*   `signoff sim ... -j 1` over 30 samples beside other work (the deck of 138 decisions: 20.8 s
-*   at typical, 19.7 s at slow, 32 175 iterations on typical sample 23).
+*   cal_fail, bis_fail, hold_fail, cal_hi_ones, cal_lo_ones (the ones of the range checks' nc
+*   counted decisions: 0 and 1 in all 90 samples, 0 and 2 for the deck of 100, which counted
+*   2), cm_idle_v, cm_data_v, raw_thr1_mv, raw_thr0_mv, trim_thr1_mv, trim_thr0_mv, decisions
+*   (cycles simulated), mm_done = 1 last, all echoed after the last resume (ngspice's messages
+*   while it runs would break their lines), then ngspice's `rusage all` (iterations and time
+*   points of the run).
+* Cost: 74-76 decisions a run (the calibration 24, one more for a trial that counts 2: slow
+*   samples 7, 8, 30; the reads 50, 52 where t = 0 leaves the mid code's read +-25 mV),
+*   17 100-18 600 Newton iterations and about 5 020 time points a run: mean 17 608 / 17 326 /
+*   18 166 iterations at typical / slow / fast over 30 samples, -25.4 / -25.5 / -25.5 % against
+*   the deck of 100 decisions (23 609 / 23 254 / 24 392), with the same trim codes, offset_mv and
+*   raw_offset_mv in all 90 samples and the same thresholds but one (slow sample 3's after a 0 at
+*   the calibrated code, one step of the read lower, not its worse one); 10.5 / 10.7 / 10.8 CPU s
+*   a run for `signoff sim ... -j 1` over 30 samples, two corners at once beside other work,
+*   against 12.9 / 12.0 / 12.9 s for the deck of 100 decisions in the same session (typical
+*   sample 23's run deck, the two decks alternately twice: 10.7 and 11.4 against 13.3 and 16.8 s
+*   of analysis). A decision is about 235 iterations and 68 time points: the 20-ps step over the
+*   cycle (50), the step cuts at the clock's four ramp corners (about 14), the hold (about 3). A
+*   clock without breakpoints (a B source with the same ramps) and a 25-ps step each moved a trim
+*   code or a threshold by more than the read's resolution:
+*   docs/failures/slicer-mm-clock-without-breakpoints.md. The deck of 138 decisions: 20.8 s at
+*   typical, 19.7 s at slow, 32 175 iterations on typical sample 23.
 *   Results over 30 samples a corner: "Slicer offset, trim table and offset calibration" (docs).
 * The pass rule is in the locked limits file.
 *
@@ -154,17 +177,23 @@ let nset = 2
 let ncal = 2
 let brk = 0.1
 let nbis = 11
-let brt = 12.5e-3
-let nbt = 8
-let brm = 6.25e-3
-let nbm = 7
+let brr = 25e-3
+let nbr = 9
+let brs = 0.390625e-3
+let btl = 5.46875e-3
+let bth = 0.78125e-3
+let nbt = 6
+let bml = 0.390625e-3
+let bmh = 2.734375e-3
+let nbm = 5
 let frc = 20e-3
 let maxcyc = 200
 $ ---- state ----
 $ ph: 0 calibration, 1 offset reads
 $ calibration: ti = trial (0 range +31, 1 range -31, 2..7 SAR bits 5..0), tc = decision within
-$ the trial (0..nset-1 settle, then ncal counted), ones, u (SAR result), tt (the trial's signed
-$ step)
+$ the trial (0..nset-1 settle, then counted), nc (decisions counted: 1, or ncal where the first
+$ counted one differs from the settle's last), qp (the decision before), ones, u (SAR result),
+$ tt (the trial's signed step)
 $ reads: ri (0 mid code, 1 calibrated code), pl (the threshold read: 1 after a 1, 0 after a 0),
 $ blo .. bhi its bracket (edges eblo, ebhi at the start), bs halvings done of nb, sb (0 forced,
 $ 1 test), stl (1: the settle decision after a code change), wide (1: this threshold is read over
@@ -173,6 +202,8 @@ let ph = 0
 let ti = 0
 let tc = 0
 let ones = 0
+let nc = 0
+let qp = -1
 let u = 0
 let tt = 31
 let ri = 0
@@ -235,23 +266,33 @@ while go > 0
   let newcode = 0
   $ ================= calibration =================
   if ph eq 0
+    let tdone = 0
     if tc ge nset
       let ones = ones + qd
+      let nc = nc + 1
+      $ the first counted decision repeats the one before it: the trial is steady, it ends here
+      if nc eq 1 and qd eq qp
+        let tdone = 1
+      end
+      if nc ge ncal
+        let tdone = 1
+      end
     end
+    let qp = qd
     let tc = tc + 1
-    if tc ge nset + ncal
-      $ ---- a trial is complete ----
+    if tdone eq 1
+      $ ---- a trial is complete (nc decisions counted) ----
       let tc = 0
       if ti eq 0
         let hiones = ones
-        if ones ge ncal - ncal/16
+        if ones ge nc - nc/16
           let calfail = 1
         end
         let tt = -31
       end
       if ti eq 1
         let loones = ones
-        if ones le ncal/16
+        if ones le nc/16
           let calfail = 1
         end
         let tt = 0
@@ -261,7 +302,7 @@ while go > 0
       end
       if ti ge 2
         $ SAR: this trial was at u | bv; keep bv when ones >= half, then the next bit
-        if ones ge ncal/2
+        if ones ge nc/2
           let u = u + bv
         end
         let bv = bv/2
@@ -272,7 +313,7 @@ while go > 0
           if tcal lt -31
             let tcal = -31
           end
-          $ to the offset reads at the data's common mode, mid code first: thr1 over +-BRK
+          $ to the offset reads at the data's common mode, mid code first: thr1 over +-BRR
           let ph = 1
           let tt = 0
           let ri = 0
@@ -280,15 +321,28 @@ while go > 0
           let bs = 0
           let sb = 0
           let stl = 1
-          let nb = nbis
-          let blo = -brk
-          let bhi = brk
+          let nb = nbr
+          let blo = -brr
+          let bhi = brr
+          $ a trim step t > 0 was kept: the threshold at the mid code lies below zero (t < 0:
+          $ above), so half the bracket, on the same grid, holds it (else the whole one takes over)
+          if tcal gt 0
+            let nb = nbr - 1
+            let blo = brs - brr
+            let bhi = brs
+          end
+          if tcal lt 0
+            let nb = nbr - 1
+            let blo = -brs
+            let bhi = brr - brs
+          end
           let wide = 0
           alter vsel dc = 0
         end
       end
       let ti = ti + 1
       let ones = 0
+      let nc = 0
       let newcode = 1
     end
   else
@@ -322,15 +376,8 @@ while go > 0
         end
       end
       if sb eq 2
-        $ outside the bracket: a narrow bracket gives way to the whole one, else the read fails
-        let narrow = 0
-        if ri eq 1
-          let narrow = 1
-        end
-        if pl eq 0
-          let narrow = 1
-        end
-        if wide eq 0 and narrow eq 1
+        $ outside the bracket: the narrow bracket gives way to the whole one, else the read fails
+        if wide eq 0
           let wide = 1
           let nwide = nwide + 1
           let nb = nbis
@@ -355,8 +402,8 @@ while go > 0
           $ the threshold after a 0, within the latch's memory of the one after a 1
           let pl = 0
           let nb = nbm
-          let blo = thr[2*ri] - brm
-          let bhi = thr[2*ri] + brm
+          let blo = thr[2*ri] - bml
+          let bhi = thr[2*ri] + bmh
           let eblo = blo
           let ebhi = bhi
         else
@@ -370,8 +417,8 @@ while go > 0
             let newcode = 1
             let stl = 1
             let nb = nbt
-            let blo = -brt
-            let bhi = brt
+            let blo = -btl
+            let bhi = bth
           end
         end
       end
