@@ -46,7 +46,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import aggressor, codes
+from . import aggressor, codes, kitmodels
 from . import lane as lane_bench
 from . import spice
 from .simenv import SimEnv
@@ -166,6 +166,8 @@ def run_lane(env: SimEnv, n_words: int | None = None) -> dict:
         setup.n_words = n_words
     lane_dir = env.sub("lane")
     text, info = lane_bench.deck(setup, str(env.header), str(env.netlist))
+    # the kit's MOSFET file cut to the binned cards this deck's instances can select (gapcap.kitmodels)
+    text, _ = kitmodels.prune_deck(text, env.header, lane_dir)
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = spice.run_deck(text, lane_dir, name="lane", done="lane_done")
     ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -47,7 +47,9 @@ What it measures (figures printed as `name = number`):
                    sent; lane_figures.txt also keeps ngspice's statistics (`rusage all`: Newton
                    iterations, time points, rejected points, load, factor and solve times)
 The ngspice step (tmax), tolerances, integration method and the drain time are constants below;
-only the vectors the analysis reads are saved. A failed simulation exits non-zero.
+only the vectors the analysis reads are saved. The header's kit MOSFET file is replaced by a copy
+that holds only the binned cards this deck's instances can select (gapcap.kitmodels: the same
+cards, about a tenth of the expansion). A failed simulation exits non-zero.
 """
 from __future__ import annotations
 
@@ -62,7 +64,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import aggressor, align, codes, corners, energy, eye, prbs, sampling, simenv, spice, words
+from . import aggressor, align, codes, corners, energy, eye, kitmodels, prbs, sampling, simenv, spice, words
 
 ROOT = spice.ROOT
 T_UI_S = 500e-12
@@ -420,6 +422,11 @@ def main(argv=None) -> int:
             print(f"lane: {p} is missing", file=sys.stderr)
             return 2
     text, info = deck(setup, str(header), str(netlist), standin)
+    try:
+        text, _ = kitmodels.prune_deck(text, header, run_dir)
+    except kitmodels.ModelFileError as err:
+        print(f"lane: {err}", file=sys.stderr)
+        return 1
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     w0 = time.time()
     try:

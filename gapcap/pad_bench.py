@@ -9,7 +9,8 @@ What it runs, at the corner signoff gives:
        time one slicer deck at a time): the link model's parameters, params.json;
     2. the logic's Verilator build and its training of the short route on the link model
        (gapcap.bench.build_logic, gapcap.bench.train): the trained cs, gm and rl;
-    3. one ngspice transient (one thread), deck pad/pad.sp:
+    3. one ngspice transient (one thread), deck pad/pad.sp (the header's kit MOSFET file cut to the
+       binned cards the deck's instances can select, gapcap.kitmodels):
        data     PRBS7 (prbs7(8 n_words, seed 0x7F), the lane's and the model's bits, bit 0 first),
                 one bit each 500 ps from T_LEAD_S, zeros before (the line at rest, as the model
                 starts); a PWL at {vdd} and its complement with 30-ps ramps behind 200 ohm each
@@ -69,7 +70,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import aggressor, bench, codes, eye, lane, prbs, spice
+from . import aggressor, bench, codes, eye, kitmodels, lane, prbs, spice
 from .simenv import SimEnv
 
 ROOT = spice.ROOT
@@ -242,7 +243,9 @@ def run_transient(env: SimEnv, setup: PadSetup) -> dict:
     run_dir = env.sub("pad")
     (run_dir / "pad_setup.json").write_text(json.dumps(asdict(setup), indent=1) + "\n")
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = spice.run_deck(deck(env, setup), run_dir, name="pad", done="pad_done")
+    # the kit's MOSFET file cut to the binned cards this deck's instances can select (gapcap.kitmodels)
+    text, _ = kitmodels.prune_deck(deck(env, setup), env.header, run_dir)
+    log = spice.run_deck(text, run_dir, name="pad", done="pad_done")
     ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     figs = analyse(setup, run_dir)
     figs.update(lane.sim_stats(log))
