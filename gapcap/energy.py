@@ -23,14 +23,26 @@ energy_j raises ValueError: that is a swapped current sign.
 A pin driven by a bench source (a clock through a resistor), where the chip would have a CMOS
 buffer on a supply v_drive. i_pin_a is the current INTO the pin, v_pin_v the pin's voltage.
 
-    E_drive = v_drive * integral of max(i_pin, 0) dt        (drive_energy_j)
+    E_drive = v_drive * integral of i_pin dt over the pin's pull-up intervals   (drive_energy_j)
 
-is what the buffer spends: it takes from its supply the charge that the pin takes, at v_drive
-(C v_drive^2 a cycle for a capacitor C swinging 0..v_drive, whatever the source's resistance and
-ramp). The positive part is integrated exactly on the piecewise-linear current. The sign check:
-a pin takes charge while its voltage rises, so integral of i_pin dv_pin > 0; if it is below
--NEG_TOL * integral |i_pin| |dv_pin|, drive_energy_j raises ValueError (the current is the one out
-of the pin).
+is what the buffer spends: while its pull-up drives the pin (from the rising edge until the next
+falling one), every charge the pin takes comes from the buffer's supply at v_drive, and every
+charge the pin gives back returns there (C v_drive^2 a cycle for a capacitor C swinging
+0..v_drive, whatever the source's resistance and ramp). The pull-up intervals are read from the
+pin's own crossings of v_drive / 2: each rising crossing's interval starts LEAD_FRACTION of the
+low level before it (the level between the falling crossing before and this one) ahead of the
+crossing, and ends LEAD_FRACTION of the high level after it ahead of the next falling crossing:
+the whole rising edge and the high level, not the falling edge (the bench clocks' edges take a
+few tens of ps, their levels at least 500 ps); the record's ends close the first and the last.
+The current is integrated signed (trapezoids, the interval ends interpolated) over the parts of
+those intervals inside the window. On a clean edge into a capacitive pin this is the integral of
+max(i_pin, 0); where the pin's current turns negative while it is high (a load's kick-back
+through a gate, or ringing in sign of a stiff pin under trapezoidal integration when the source
+sets no breakpoint at its edge) the charge it gives back is returned to the buffer's supply,
+where the positive part would count every positive half of it again. The sign
+check: a pin takes charge while its voltage rises, so integral of i_pin dv_pin > 0; if it is
+below -NEG_TOL * integral |i_pin| |dv_pin|, drive_energy_j raises ValueError (the current is the
+one out of the pin). A pin that never crosses v_drive / 2 upwards raises ValueError.
 
     E_pin = integral of v_pin * i_pin dt                    (pin_energy_j)
 
@@ -44,6 +56,7 @@ import numpy as np
 from gapcap.eye import check_waveform
 
 NEG_TOL = 0.01
+LEAD_FRACTION = 1.0 / 8.0   # a pull-up interval's ends lead the pin's crossings by this much of a level
 
 
 def sourced_current_a(i_vsrc_a):
@@ -97,20 +110,6 @@ def energy_pj_per_bit(t_s, v_supply_v, i_supply_a, t_start_s: float, t_stop_s: f
     return energy_j(t_s, v_supply_v, i_supply_a, t_start_s, t_stop_s) / int(n_bits) * 1e12
 
 
-def _positive_part_integral(t: np.ndarray, f: np.ndarray) -> float:
-    """Integral of max(f, 0) dt for f linear between samples (exact, sign changes inside a step)."""
-    dt = np.diff(t)
-    f0, f1 = f[:-1], f[1:]
-    change = f0 * f1 < 0  # a strict sign change inside the step
-    # no change: the trapezoid of the positive parts (zero when both ends are <= 0)
-    area = dt * (np.maximum(f0, 0) + np.maximum(f1, 0)) / 2
-    # a change: the triangle above zero, over the fraction fp / (|f0| + |f1|) of the step
-    fp = np.maximum(f0, f1)
-    span = np.where(change, np.abs(f0) + np.abs(f1), 1.0)
-    area = np.where(change, dt * fp / span * fp / 2, area)
-    return float(np.sum(area))
-
-
 def drive_energy_j(t_s, v_pin_v, i_pin_a, v_drive_v: float, t_start_s: float, t_stop_s: float) -> float:
     """Energy (J) a CMOS buffer on v_drive_v spends on a pin over [t_start_s, t_stop_s]:
     v_drive x the charge the pin takes (integral of max(i_pin, 0) dt); i_pin_a is the current into
@@ -128,7 +127,54 @@ def drive_energy_j(t_s, v_pin_v, i_pin_a, v_drive_v: float, t_start_s: float, t_
     if q_dv < -NEG_TOL * q_dv_abs:
         raise ValueError(f"the pin takes charge while its voltage falls over {t_start_s:g} .. {t_stop_s:g} s: "
                          f"the current sign is swapped (pass the current into the pin)")
-    return float(v_drive_v) * _positive_part_integral(tw, iw)
+    q = 0.0
+    for a, b in pull_up_intervals(t, v, v_drive_v / 2):
+        lo, hi = max(a, t_start_s), min(b, t_stop_s)
+        if hi > lo:
+            q += _charge(t, i, lo, hi)
+    return float(v_drive_v) * q
+
+
+def _crossings(t: np.ndarray, v: np.ndarray, level: float) -> list[tuple[float, int]]:
+    """(time, +1 rising / -1 falling) of each crossing of level, linear between samples; a sample
+    exactly at the level counts with the side it moves to."""
+    above = v > level
+    out = []
+    for n in np.nonzero(above[1:] != above[:-1])[0]:
+        v0, v1 = v[n], v[n + 1]
+        tc = t[n] + (level - v0) / (v1 - v0) * (t[n + 1] - t[n]) if v1 != v0 else t[n]
+        out.append((float(tc), 1 if above[n + 1] else -1))
+    return out
+
+
+def pull_up_intervals(t_s, v_pin_v, level: float) -> list[tuple[float, float]]:
+    """The intervals in which a buffer's pull-up drives a clock pin (see the module docstring): one
+    per rising crossing of level, from LEAD_FRACTION of the level before it ahead of the crossing
+    to LEAD_FRACTION of the level after it ahead of the next (falling) crossing; the record's first
+    or last time where there is no crossing before or after. A pin that never rises through level
+    raises ValueError."""
+    t, v = check_waveform(t_s, v_pin_v, "v_pin_v")
+    cr = _crossings(t, v, level)
+    if not any(d > 0 for _, d in cr):
+        raise ValueError(f"the pin never rises through {level:g} V: no pull-up interval to count")
+    out = []
+    for k, (tc, d) in enumerate(cr):
+        if d < 0:
+            continue
+        a = tc - LEAD_FRACTION * (tc - cr[k - 1][0]) if k > 0 else float(t[0])
+        if k + 1 < len(cr):
+            nxt = cr[k + 1][0]
+            b = nxt - LEAD_FRACTION * (nxt - tc)
+        else:
+            b = float(t[-1])
+        out.append((a, b))
+    return out
+
+
+def _charge(t: np.ndarray, i: np.ndarray, a: float, b: float) -> float:
+    """Signed integral of i over [a, b] (inside the record), i linear between samples."""
+    tw, iw = _window(t, i, a, b)
+    return _trapezoid(tw, iw)
 
 
 def pin_energy_j(t_s, v_pin_v, i_pin_a, t_start_s: float, t_stop_s: float) -> float:

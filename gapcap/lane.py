@@ -33,8 +33,9 @@ What it measures (figures printed as `name = number`):
     energy_clk_pins_pj  the 4:1 stage's clock pins ck1g, ck1g_b, ck500, ck500_b (mux4to1's only
                    clocks): the bench drives them from 50-ohm sources, where the chip has clock
                    buffers on its supply, and the specification counts the 4:1 stage's clock
-                   buffers. Counted as a CMOS buffer on vdd would spend: vdd x the charge each pin
-                   takes (gapcap.energy.drive_energy_j), C vdd^2 f for a capacitive pin. Neither
+                   buffers. Counted as a CMOS buffer on vdd would spend: vdd x the net charge each
+                   pin takes while the buffer's pull-up would drive it (from its rising edge to its
+                   falling one: gapcap.energy.drive_energy_j), C vdd^2 f for a capacitive pin. Neither
                    the sources' own energy (a 30-ps ramp into 50 ohm and ~10 fF charges the pin
                    almost losslessly and takes the energy back on the falling ramp) nor the net
                    v(pin) x i (the energy the pin keeps, close to zero over whole periods) is a

@@ -217,3 +217,49 @@ def test_drive_energy_bad_inputs_raise():
         drive_energy_j(t, vp, i, 0.0, 0.0, t[-1])
     with pytest.raises(ValueError, match="samples but"):
         pin_energy_j(t, vp, i[:-3], 0.0, t[-1])
+
+
+def test_drive_energy_ringing_on_the_levels_adds_nothing():
+    """The 50-ohm square wave with a current that rings in sign on both levels (+-200 uA at 40 GHz,
+    16 whole cycles after each edge, as a stiff pin under trapezoidal integration gives without a
+    breakpoint at the edge):
+    still C V^2 a cycle; the positive part of the current would read far more."""
+    t, vs, vp, i = _rc_square(50.0, 10)
+    ph = np.mod(t, T_CLK / 2)
+    ring = 200e-6 * np.sin(2 * np.pi * 40e9 * (ph - 20e-12)) * ((ph > 20e-12) & (ph < 420e-12))
+    e = drive_energy_j(t, vp, i + ring, VDD, 0.0, t[-1])
+    want = C_PIN * VDD ** 2 * 10
+    assert abs(e / want - 1) < 5e-3, f"drive energy with ringing {e:.5g} J, expected {want:.5g} J"
+    pos = VDD * np.trapezoid(np.maximum(i + ring, 0), t)
+    assert pos > 1.2 * want, "the test's ringing must be one the positive part would miscount"
+
+
+def test_drive_energy_counts_charge_given_back_while_high():
+    """A pin that gives 2 fC back to the buffer while high and takes it again later in the same high
+    level (a load's kick-back through its gate) costs the pull-up nothing net: C V^2 a cycle."""
+    t, vs, vp, i = _rc_square(50.0, 4)
+    ph = np.mod(t, T_CLK)
+    pulse = 2e-15 / 20e-12  # 2 fC in 20 ps
+    kick = np.where((ph > 200e-12) & (ph < 220e-12), -pulse, 0.0) + np.where((ph > 300e-12) & (ph < 320e-12), pulse, 0.0)
+    e = drive_energy_j(t, vp, i + kick, VDD, 0.0, t[-1])
+    want = C_PIN * VDD ** 2 * 4
+    assert abs(e / want - 1) < 1e-2, f"drive energy with kick-back {e:.5g} J, expected {want:.5g} J"
+
+
+def test_drive_energy_pull_up_intervals_from_the_pin():
+    """The intervals run from an eighth of each low level before its rising crossing to an eighth
+    of the high level before the falling one: a 1-GHz clock rising at k ns (crossings at k and
+    k + 0.5 ns) gives (k - 0.0625, k + 0.4375) ns, the first one opened at the record's start; a
+    flat pin raises."""
+    from gapcap.energy import pull_up_intervals
+
+    t = np.array([0.0, 0.2, 0.3, 0.7, 0.8, 1.2, 1.3, 1.7, 1.8, 2.0]) * NS
+    v = np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0, VDD, VDD, 0.0, 0.0])
+    got = pull_up_intervals(t, v, VDD / 2)
+    assert len(got) == 2
+    assert got[0][0] == 0.0 and got[0][1] == pytest.approx(0.6875 * NS)
+    assert got[1][0] == pytest.approx(1.1875 * NS) and got[1][1] == pytest.approx(1.6875 * NS)
+    with pytest.raises(ValueError, match="never rises"):
+        pull_up_intervals(t, np.full_like(t, VDD), VDD / 2)
+    with pytest.raises(ValueError, match="never rises"):
+        drive_energy_j(t, np.zeros_like(t), np.zeros_like(t), VDD, 0.0, t[-1])
