@@ -53,6 +53,8 @@ and bits.
 | lane and pad | the neighbouring pair from a bench source with the driver's impedance and edges in place of 134 transistors | -6 % Newton iterations, -7 % time points at typical and fast | fast eye -2.9 % (the crosstalk is not weaker anywhere measured), typical margin +0.006 UI (docs/lane_cost.md) |
 | flow | placement density 0.40 and cell padding (the router began with 4,123 violations at 0.60); 4 cores | 50 -> 28 CPU-min on one core (design-time runs); 32.6 CPU-min on 4 in the CI run (11.9 min of wall on 4 in a design-time run) | 0 violations either way (docs/flow.md) |
 | make test | the unit tests run beside signoff | -3.5 min wall | none |
+| lane and pad | the kit's MOSFET file cut to the binned cards the deck's instances can select (gapcap.kitmodels) | lane: expansion and parsing 15 % of a typical run to 2.5 % (12.5 to 2.1 % at slow_cold), about 10-12 % of its transient's cost; pad: about 5 % (design-time runs) | the same iterations, time points and figures (docs/lane_cost.md, last section) |
+| lane | the clock pins' drive counted as the signed charge over the pull-up intervals | none | energy_clk_pins_pj -18 % (0.0640 to 0.0523 at typical: the positive part had counted trapezoidal ringing), energy_pj -0.5 % (failure note lane-clock-pin-energy-step) |
 
 ## What is left, and what would reach the limits
 

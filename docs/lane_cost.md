@@ -3,8 +3,10 @@
 The lane bench (`gapcap/lane.py`, one ngspice 45 transient of the whole lane in kit transistors,
 one thread) was the project's slowest check: 3.8 to 5.5 CPU seconds a simulated bit. This note
 gives each change made to its cost, measured one at a time, and what each did to the figures.
-The last section ("The four-corner budget") has the latest round: where the CPU goes now, the
-aggressor's bench source, the word clock's pin load, and what was tried and not kept.
+The section "The four-corner budget" has the round before the last: where the CPU went, the
+aggressor's bench source, the word clock's pin load; the last section has the latest: the kit's
+binned cards cut to those the deck can select, the clock pins' energy count, and what was tried
+and not kept.
 
 Result: with the settings below, the full 36-word run costs 2.1 to 2.2 CPU s a bit at typical,
 1.9 to 2.0 at slow and 3.4 to 3.5 at fast, three corners side by side beside other runs (the
@@ -41,6 +43,7 @@ How to read the numbers:
 | trtol | 7 (ngspice's default) | 10 | 3.5 % fewer Newton iterations and 5 % fewer time points on an 8-word run at typical; figures within 0.1 % (table below) |
 | minbreak | default | default (kept) | `minbreak=35p` (to merge each bench ramp's two breakpoints) stopped the run with "timestep too small" at 48.2 ns (8-word run, typical) |
 | integration at fast | trap | trap (kept) | gear takes 13 % of the iterations off at fast but needs 14 % more at typical (20458 against 18004 at reltol 5e-3) |
+| the kit's MOSFET cards | every binned card of every kit MOSFET (models_fet.spice, 2.0 MB) | only the cards the deck's instances can select (gapcap.kitmodels, 0.12 MB) | subcircuit expansion and parsing 88 + 26 s of wall to 11 + 6 at typical; the same iterations, time points and figures (last section) |
 
 ## One change at a time (8-word runs, typical, static deserialiser)
 
@@ -460,3 +463,132 @@ the iterations and the devices the pad transient's cost falls by about 30 % (0.8
 4 CPU minutes a corner at the CI run's 6: the aim of about 3 is not reached either. The rest of
 it is the two extracted slicers (336 of the 486 transistors left), which are the pad's specified
 load.
+
+## The kit's binned cards, the clock pins' energy, and what else was tried (CI's-budget round)
+
+The clean-clone CI run of b5fb42a spent about 585 CPU s on the lane's transient at typical (62.6
+s of it subcircuit expansion and 22 s parsing) and about 4 CPU minutes on each pad transient; the
+aims were about 350 CPU s for the lane at typical, 400 at its slowest corner and 2 CPU minutes for
+the pad. One change cut the cost and is kept (the kit's binned cards); it leaves every figure and
+every ngspice count as it was. The lane stays far above the aim: what was tried beside it is
+below, with why it was not kept.
+
+Runs of this round (design-time, each beside four to eleven other simulations on the 8 cores, so
+CPU figures compare only within a run; the runs "before" ran the code of commit b81950b exported
+unchanged into a build folder):
+
+- "full": `python -m gapcap.lane --corner C --params P` (288 bits sent, 264 compared, 160 ns),
+  long route, presets cs 12 gm 6 rl 4, trims at mid code, clkbuf's reset delay code, extracted
+  slicer; at typical P is tests/cases/model_params_typical.json, at slow_cold a file written for
+  this round by `python -m gapcap.blocks --corner slow_cold` at b81950b (not committed; the
+  repository holds no slow_cold parameters file);
+- "8-word": `python -m gapcap.lane --corner typical --words 8 --params
+  tests/cases/model_params_typical.json` (64 bits sent, 40 compared, 48 ns), one setting changed
+  at a time by a wrapper that sets the module's constant before `main()`;
+- "pad": one pad transient at typical at the short route's codes cs 9 gm 4 rl 3 with the timing of
+  `timing_from_model` from tests/cases/model_params_typical.json (a design-time script calling
+  `pad_bench.run_transient` and `model.model_eye`, as in the pad section above).
+- No run of this round was made under signoff, and none at slow or fast.
+
+### Where the lane's run goes (full run before, typical)
+
+ngspice's own timers count wall seconds (the process had 81 % of a core: 619 CPU s in 764 s):
+subcircuit and parameter expansion 88.2 s and parsing 25.8 s (15 % of the run between them), the
+operating point 3321 Newton iterations (an operating-point-only copy of the deck took 32 s of
+analysis for them), the transient 642 s: device load 489 s, factor 59 s, solve 16 s; 51058
+iterations and 11821 time points (15 rejected). At slow_cold: 741 s of wall for 612 CPU s,
+expansion 76.7 s and parsing 15.8 s (12.5 %), 1480 + 49241 iterations, 11612 time points.
+
+### Kept: the kit's MOSFET file cut to the cards the deck can select (gapcap.kitmodels)
+
+The kit defines each MOSFET as a subcircuit holding 48 binned `.model` cards (8 length bins by 6
+width bins), and ngspice copies and evaluates every card in every instance before each instance
+selects one by its l and w: that is the expansion time. The lane and pad decks now include, in
+place of the kit's models_fet.spice (2.0 MB), a copy (0.12 MB) that keeps its text but for the 19
+device subcircuits no instance uses and, of the three used (nfet_01v8, pfet_01v8, pfet_01v8_hvt),
+the binned cards that no instance's l and w can select: 16 of their 144 cards stay. Sizes are
+read from the deck's own texts (a number, or a parameter taken at every value the texts give it:
+a superset); a size that can't be read keeps the device's every card; a card on a bin's edge
+keeps both neighbours. The cards kept are the kit's, unchanged, so each instance selects the card
+it selected before, and a card cut by mistake would stop ngspice ("could not find a valid
+modelname", tested), never move a result. bench.run_lane and pad_bench.run_transient call it on
+signoff's header and netlist as on the design-time ones.
+
+| run | errors / bits | eye_mv | eye_ui | sample_margin_ui | instants e / o (UI) | energy_pj | iterations (op + transient) | time points (rejected) | expansion + parsing (ngspice, wall s) | wall s | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| full, typical, before | 0 / 264 | 299.382 | 0.986049 | 0.410148 | 0.570497 / 0.57309 | 2.21197 (2.20021 read as below) | 3321 + 51058 | 11821 (15) | 88.2 + 25.8 | 764 | 619 |
+| full, typical, after | 0 / 264 | 299.382 | 0.986049 | 0.410148 | 0.570497 / 0.57309 | 2.20021 | 3321 + 51058 | 11821 (15) | 10.6 + 5.7 | 661 | 586 |
+| full, slow_cold, before | 0 / 264 | 302.509 | 0.97009 | 0.306417 | 0.335344 / 0.330298 | 1.96830 (1.95749 read as below) | 1480 + 49241 | 11612 (27) | 76.7 + 15.8 | 741 | 612 |
+| full, slow_cold, after | 0 / 264 | 302.509 | 0.97009 | 0.306417 | 0.335344 / 0.330298 | 1.95749 | 1480 + 49241 | 11612 (27) | 9.5 + 4.0 | 632 | 548 |
+
+(the typical and the slow_cold runs side by side each time: the before pair, then the after pair.)
+Every figure and every count is the same to the printed digit; only the energy differs, by the
+clock pins' count below, which the "read as below" column applies to the before runs' waveform
+files. Expansion and parsing fell from 15 % to 2.5 % of the typical run and from 12.5 % to 2.1 %
+of the slow_cold one; the CPU of the pairs (619 to 586 s, 612 to 548 s) moved with the machine's
+load as well (the before pair got 81 to 83 % of a core, the after pair 87 to 89 %). From the
+timers' shares the lane's transient costs about 10 to 12 % less; applied to the CI run's 585 CPU s at
+typical (62.6 s expansion, 22 s parsing) that is about 510 CPU s, still far above the aim of 350.
+The pad transient (same before and after: eye_mv 425.312, eye_ui 0.932158, 264 bits, model eye
+413.293 mV, model_error_pct 2.826, 47 + 39265 iterations, 11105 time points (110)) went from
+7.0 + 1.7 s to 1.4 + 0.7 s of expansion and parsing, 170 to 159 s of wall and 148 to 130 CPU s:
+the pad's expansion was small already (486 transistors, flat), so its cut is about 5 %, and its
+aim of 2 CPU minutes is not reached by it either (130 CPU s here; 4 CPU minutes a corner in the CI
+run).
+
+### The clock pins' drive energy: a count that moved with the step (definition changed)
+
+energy_clk_pins_pj read 0.0640 pJ/bit in the 8-word run at the 20-ps largest step and 0.0594 at a
+10-ps one (the positive part summed sample by sample on that run's files): the stiff 50-ohm pins
+ring in sign on the clock's levels under trapezoidal integration, and the positive part of the
+current counted every positive half (failure note "Lane bench: the clock pins' drive energy moved
+with the time step"). gapcap.energy.drive_energy_j now counts the signed charge over the intervals
+in which a pull-up would drive the pin, from the pin's own crossings: 0.05226 and 0.05225 pJ/bit at
+the two steps, and 52 fJ a bit against the 53 that mux4to1's header gives from its block bench
+(charge over one rising edge). In the full runs: energy_clk_pins_pj 0.06396 to 0.05232 at typical
+and 0.05658 to 0.04591 at slow_cold, energy_clk_q_pins_pj 0.03024 to 0.02827 and 0.02573 to
+0.02356, energy_pj -0.0118 and -0.0108 pJ/bit (-0.53 % and -0.55 %); the supplies' own energies do
+not change.
+
+### Tried and not kept
+
+Smooth-edged bench clocks (8-word runs). Each bench clock as a B source vdd/2 (1 + tanh(a
+sin(2 pi (t - delay) / period))) behind its 50 ohm, a set for the ramps' 24-ps 10-90 % time, no
+corners and so no breakpoints (the earlier trial with piecewise-linear B sources rang: failure note
+"Lane bench: bench clocks as B sources rang on their pins"):
+
+| run | eye_mv | eye_ui | sample_margin_ui | instants e / o (UI) | energy_clk_pins_pj (positive part / pull-up count) | iterations (transient) | time points (rejected) |
+|---|---|---|---|---|---|---|---|
+| pulse sources, tmax 20 ps (the bench) | 302.354 | 0.98605 | 0.41182 | 0.57019 / 0.57318 | 0.0640 / 0.05226 | 15142 | 3550 (7) |
+| pulse sources, tmax 10 ps | 301.605 | 0.98824 | 0.41099 | 0.57399 / 0.57706 | 0.0594 / 0.05225 | 22641 | 5948 (0) |
+| smooth clocks, tmax 20 ps | 301.683 | 0.98265 | 0.41090 | 0.56683 / 0.57051 | 0.1255 / 0.05194 | 11664 (-23 %) | 2467 (0) (-31 %) |
+| smooth clocks, tmax 10 ps | 301.787 | 0.98787 | 0.41060 | 0.57429 / 0.57702 | 0.0566 / 0.05226 | 19398 | 4860 (0) |
+
+Against the bench every figure of the smooth run at 20 ps is within 0.3 % or 0.0034 UI (the
+clock pins with the pull-up count; the positive part read them twice as high, the ringing of the
+failure note above), for 23 % fewer iterations; but its time points are the largest step's floor alone (1.5 points on the 30 ps
+around each ck1g edge, against 3.5 with the pulse's breakpoints), and halving the step moves its
+sampling instants by +0.0075 / +0.0065 UI, about twice the pulse bench's +0.0038 / +0.0039. At 10 ps the two sources agree
+(instants within 0.0003 UI): the edge's shape does not matter, its resolution does. At the same
+accuracy the smooth clocks need about the pulse's points, so the cut is a coarser simulation, not
+a cheaper one: not kept.
+
+- abstol 1e-9, vntol 1e-4 (8-word run): transient iterations -4.1 %, time points +0.8 %, the
+  operating point 3569 iterations (+7 %), but the sampling instants +0.0079 / +0.0065 UI and the
+  margin -0.0059 UI: beyond the 0.005 UI the round keeps to; not kept.
+- Fewer start-up words (35 sent, 2 skipped: the same 264 compared bits, 4 ns or 2.5 % less to
+  simulate). The before run at typical read again that way gives eye_mv 297.82 (-0.52 %), the same
+  eye_ui, margin and instants, energy +0.16 %; but the model's eye over that window, at the same
+  codes, moves from 249.455 to 236.454 mV at slow_cold (-5.2 %; typical 0.0 %, slow -0.49 %, fast
+  0.0 % with its width -0.0022 UI; `gapcap.model.model_eye` on the parameter files above): word 2
+  holds the model's worst pattern at slow_cold. Not kept.
+- A cheaper operating point (operating-point-only copies of the 8-word deck, the pruned header):
+  the deck's own takes 3321 iterations by dynamic gmin stepping after the first direct attempt
+  fails, landing with the 4:1 stage's ser and ser_b both at 0.3 uV, the predriver's pd_p and pd_n
+  both at 0.108 V and the data line at 1.18 V on both sides (failure note "Lane and pad benches: the
+  operating point puts complementary pairs at one level"); `itl1=1000` spent its 1000 direct
+  iterations and then the same gmin stepping (4221 in all, the same point); ngspice's transient
+  operating point (`optran 1 0 0 20p 5n 0`, and `50p 20n`) had not finished after 3.5 minutes of
+  wall, against 40 s for the whole deck with gmin stepping: stopped. The nodeset on the 4:1 stage's dynamic nodes
+  (el, el_b and the other latch nodes at opposite rails, as the first bits set them) is the next
+  thing to try; the operating point is about 6 % of the lane's iterations.

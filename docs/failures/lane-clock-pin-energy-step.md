@@ -2,9 +2,12 @@
 
 - Symptom: energy_clk_pins_pj (the 4:1 stage's four bench clock pins, counted as the buffers that
   would drive them) read 0.0640 pJ/bit in an 8-word lane run at typical with the bench's 20-ps
-  largest step and 0.0594 with a 10-ps one, the same circuit and sources (design-time runs
+  largest step and 0.0594 with a 10-ps one (its positive part summed sample by sample on that
+  run's waveform file), the same circuit and sources (design-time runs
   `python -m gapcap.lane --corner typical --words 8 --params tests/cases/model_params_typical.json`,
   extracted slicer, the step changed for the second); energy_clk_q_pins_pj 0.0302 and 0.0297.
+  mux4to1's header gives 53 fJ a bit for those four pins (charge over one rising edge, its
+  block bench).
   A trial with the bench clocks as B sources with smooth edges (no breakpoints) read 0.1255.
 - Cause: the count was vdd x the integral of max(i_pin, 0). Each pin is 50 ohm into a few fF, far
   stiffer than the step; under trapezoidal integration its current rings in sign on the clock's
