@@ -573,6 +573,10 @@ sampling instants by +0.0075 / +0.0065 UI, about twice the pulse bench's +0.0038
 accuracy the smooth clocks need about the pulse's points, so the cut is a coarser simulation, not
 a cheaper one: not kept.
 
+- trtol 20 (8-word run): transient iterations 14819 (-2.1 %), time points 3459 (-2.6 %); eye_mv
+  301.929 (-0.14 %), eye_ui +0.0014, margin +0.0026 UI, instants -0.0002 UI. A 2 % cut for a
+  truncation-error bound twice as loose, on a bench whose 20-ps step already leaves 0.004 UI of
+  step error in the instants (the table above): not kept.
 - abstol 1e-9, vntol 1e-4 (8-word run): transient iterations -4.1 %, time points +0.8 %, the
   operating point 3569 iterations (+7 %), but the sampling instants +0.0079 / +0.0065 UI and the
   margin -0.0059 UI: beyond the 0.005 UI the round keeps to; not kept.
