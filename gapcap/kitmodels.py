@@ -195,6 +195,23 @@ def _selectable(b, sizes) -> bool:
     return False
 
 
+def _card_end(lines: list[str], k: int, stop: int) -> int:
+    """The line after the card that starts at line k: its `+` lines, and any comment or blank
+    lines between them (the kit puts `*` lines inside some cards)."""
+    j = k + 1
+    end = j
+    while j < stop:
+        s = lines[j].strip()
+        if s.startswith("+"):
+            j += 1
+            end = j
+        elif not s or s.startswith("*"):
+            j += 1
+        else:
+            break
+    return end
+
+
 def prune(model_text: str, deck_texts: list[str]) -> tuple[str, dict]:
     """The model file cut to what the deck texts can select (see the module docstring), and a
     summary: subcircuits kept and dropped, cards kept and dropped, devices kept whole."""
@@ -250,9 +267,7 @@ def prune(model_text: str, deck_texts: list[str]) -> tuple[str, dict]:
         k = a + 1
         while k < b:
             if lines[k].strip().lower().startswith(".model"):
-                j = k + 1
-                while j < b and lines[j].lstrip().startswith("+"):
-                    j += 1
+                j = _card_end(lines, k, b)
                 card = "\n".join(lines[k:j])
                 bn = _bin(card)
                 drop = not whole and bn is not None and not _selectable(bn, sz)

@@ -155,3 +155,17 @@ def test_kit_pruned_header_gives_the_same_operating_point(tmp_path):
     with pytest.raises(spice.SimulationError, match="ngspice failed"):
         _op(tmp_path, "cut", 5.0, 0.42)
     assert "could not find a valid modelname" in (tmp_path / "cut" / "op.log").read_text()
+
+
+def test_a_card_with_comments_inside_goes_whole():
+    """A card whose `+` lines follow a comment line (as some of the kit's do) is cut with all its
+    lines: no orphaned `+` line is left to join the line before it."""
+    text = (".subckt cfet d g s b\n.param l=1 w=1\nMc d g s b cmod l={l} w={w}\n"
+            ".model cmod.1 nmos level=1 lmin=1e-7 lmax=1e-6\n* a note inside the card\n"
+            "+ wmin=1e-7 wmax=1e-6 vto=0.51\n"
+            ".model cmod.2 nmos level=1 lmin=1e-6 lmax=1e-5\n*\n+ wmin=1e-7 wmax=1e-6 vto=0.52\n"
+            "* after the cards\n.ends cfet\n")
+    out, s = kitmodels.prune(text, ["x1 d g 0 0 cfet w=0.5 l=2\n"])
+    assert "cmod.1" not in out and "vto=0.51" not in out and "a note inside" not in out
+    assert "cmod.2" in out and "vto=0.52" in out and "* after the cards" in out
+    assert s["cards_dropped"] == 1 and s["cards_kept"] == 1
