@@ -112,7 +112,8 @@ def energy_pj_per_bit(t_s, v_supply_v, i_supply_a, t_start_s: float, t_stop_s: f
 
 def drive_energy_j(t_s, v_pin_v, i_pin_a, v_drive_v: float, t_start_s: float, t_stop_s: float) -> float:
     """Energy (J) a CMOS buffer on v_drive_v spends on a pin over [t_start_s, t_stop_s]:
-    v_drive x the charge the pin takes (integral of max(i_pin, 0) dt); i_pin_a is the current into
+    v_drive x the signed charge the pin takes over its pull-up intervals (pull_up_intervals, the
+    module docstring) inside the window; i_pin_a is the current into
     the pin. A current of the wrong sign (out of the pin: charge taken while the pin falls) raises."""
     t, i = check_waveform(t_s, i_pin_a, "i_pin_a")
     _, v = check_waveform(t, v_pin_v, "v_pin_v")
