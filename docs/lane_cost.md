@@ -593,6 +593,29 @@ a cheaper one: not kept.
   operating point puts complementary pairs at one level"); `itl1=1000` spent its 1000 direct
   iterations and then the same gmin stepping (4221 in all, the same point); ngspice's transient
   operating point (`optran 1 0 0 20p 5n 0`, and `50p 20n`) had not finished after 3.5 minutes of
-  wall, against 40 s for the whole deck with gmin stepping: stopped. The nodeset on the 4:1 stage's dynamic nodes
-  (el, el_b and the other latch nodes at opposite rails, as the first bits set them) is the next
-  thing to try; the operating point is about 6 % of the lane's iterations.
+  wall, against 40 s for the whole deck with gmin stepping: stopped. The cause of the symmetric
+  point is mux4to1's last latches: in the operating point's clock phase (ck1g low) el_x / elc_x
+  and om_x / ocm_x are dynamic nodes with both clocked devices off, and gmin stepping settles each
+  pair at one level, so el and el_b, then ser and ser_b, come out equal. A `.nodeset` of the two
+  pairs at opposite rails took 697 iterations but ended by true gmin stepping at another symmetric
+  point (ser and ser_b 0.90 V, the line 1.39 V both sides); an `.ic` of them (held for the
+  operating point only, released at t = 0) gave 1884 iterations (-43 %) and a physical start: ser
+  1.8 V and ser_b 0 V, the predriver at the rails, the line 1.182 / 1.019 V (the clock lane's
+  line holds the mirror image, 1.0188 / 1.1825 V, behind its static quadrature input).
+
+  Full runs with that `.ic` (the kit's cards cut as above, side by side):
+
+  | corner | run | eye_mv | eye_ui | sample_margin_ui | instants e / o (UI) | energy_pj | iterations (op + transient) | time points (rejected) |
+  |---|---|---|---|---|---|---|---|---|
+  | typical | without (the bench) | 299.382 | 0.986049 | 0.410148 | 0.570497 / 0.57309 | 2.20021 | 3321 + 51058 | 11821 (15) |
+  | typical | with the `.ic` | 297.645 (-0.58 %) | 0.98275 (-0.0033) | 0.409066 (-0.0011) | 0.569293 / 0.571846 | 2.2005 (+0.01 %) | 1884 + 51057 (-2.6 % in all) | 11828 (17) |
+  | slow_cold | without (the bench) | 302.509 | 0.97009 | 0.306417 | 0.335344 / 0.330298 | 1.95749 | 1480 + 49241 | 11612 (27) |
+  | slow_cold | with the `.ic` | 303.719 (+0.40 %) | 0.969921 (-0.0002) | 0.324509 (+0.0181) | 0.331567 / 0.342984 (-0.0038 / +0.0127) | 1.96369 (+0.32 %) | 1401 + 49249 (-0.1 %) | 11623 (42) |
+
+  Not kept: the cut is 2.6 % at typical and nothing at slow_cold, and at slow_cold the start state
+  moves the sampling margin by 0.018 UI and the odd slicer's instant by 0.013 UI. That is a finding
+  about the bench more than about the operating point: at slow_cold the compared bits (from word 3)
+  still carry the start-up, and which start it is decides the margin to 0.018 UI, where the
+  round keeps figures to 0.005. Neither start is the link's steady state; a start nearer it (the
+  line at its running mean, the latches as the first bits set them) or a longer settling before
+  the compared words is what would make the slow_cold margin independent of it. Not done here.
