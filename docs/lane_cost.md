@@ -534,7 +534,12 @@ The pad transient (same before and after: eye_mv 425.312, eye_ui 0.932158, 264 b
 7.0 + 1.7 s to 1.4 + 0.7 s of expansion and parsing, 170 to 159 s of wall and 148 to 130 CPU s:
 the pad's expansion was small already (486 transistors, flat), so its cut is about 5 %, and its
 aim of 2 CPU minutes is not reached by it either (130 CPU s here; 4 CPU minutes a corner in the CI
-run).
+run). Under signoff, `signoff sim signoff/gapcap.toml pad --corner typical --samples 0` (its own
+block benches and training, trained codes cs 9 gm 4 rl 3) ran its deck on signoff's header
+through the cut copy (two device subcircuits kept, 15 cards of their 96) and gave eye_mv 425.06,
+model_error_pct 2.77, the CI run of b5fb42a's 425.1 mV and 2.8 % (README); its transient took
+0.9 + 0.5 s of expansion and parsing and 218 CPU s beside two lane runs and the other users'
+simulations (load average about 10 on the 8 cores). No lane run under signoff was made.
 
 ### The clock pins' drive energy: a count that moved with the step (definition changed)
 
