@@ -33,8 +33,9 @@ What it measures (figures printed as `name = number`):
     energy_clk_pins_pj  the 4:1 stage's clock pins ck1g, ck1g_b, ck500, ck500_b (mux4to1's only
                    clocks): the bench drives them from 50-ohm sources, where the chip has clock
                    buffers on its supply, and the specification counts the 4:1 stage's clock
-                   buffers. Counted as a CMOS buffer on vdd would spend: vdd x the charge each pin
-                   takes (gapcap.energy.drive_energy_j), C vdd^2 f for a capacitive pin. Neither
+                   buffers. Counted as a CMOS buffer on vdd would spend: vdd x the net charge each
+                   pin takes while the buffer's pull-up would drive it (from its rising edge to its
+                   falling one: gapcap.energy.drive_energy_j), C vdd^2 f for a capacitive pin. Neither
                    the sources' own energy (a 30-ps ramp into 50 ohm and ~10 fF charges the pin
                    almost losslessly and takes the energy back on the falling ramp) nor the net
                    v(pin) x i (the energy the pin keeps, close to zero over whole periods) is a
@@ -47,7 +48,9 @@ What it measures (figures printed as `name = number`):
                    sent; lane_figures.txt also keeps ngspice's statistics (`rusage all`: Newton
                    iterations, time points, rejected points, load, factor and solve times)
 The ngspice step (tmax), tolerances, integration method and the drain time are constants below;
-only the vectors the analysis reads are saved. A failed simulation exits non-zero.
+only the vectors the analysis reads are saved. The header's kit MOSFET file is replaced by a copy
+that holds only the binned cards this deck's instances can select (gapcap.kitmodels: the same
+cards, about a tenth of the expansion). A failed simulation exits non-zero.
 """
 from __future__ import annotations
 
@@ -62,7 +65,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import aggressor, align, codes, corners, energy, eye, prbs, sampling, simenv, spice, words
+from . import aggressor, align, codes, corners, energy, eye, kitmodels, prbs, sampling, simenv, spice, words
 
 ROOT = spice.ROOT
 T_UI_S = 500e-12
@@ -420,6 +423,11 @@ def main(argv=None) -> int:
             print(f"lane: {p} is missing", file=sys.stderr)
             return 2
     text, info = deck(setup, str(header), str(netlist), standin)
+    try:
+        text, _ = kitmodels.prune_deck(text, header, run_dir)
+    except kitmodels.ModelFileError as err:
+        print(f"lane: {err}", file=sys.stderr)
+        return 1
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     w0 = time.time()
     try:
