@@ -353,6 +353,22 @@ def prune_deck(deck_text: str, header: Path, out_dir: Path) -> tuple[str, dict]:
     return "\n".join(lines) + "\n", summary
 
 
+def header_has_fet_file(header: Path) -> bool:
+    """Whether the header `.include`s the kit's models_fet.spice (a stand-in header has no kit)."""
+    inc = re.compile(r"^\s*\.inc(?:lude)?\s+\"?([^\s\"]+)\"?\s*$", re.I)
+    return any((m := inc.match(ln)) and Path(m.group(1)).name == FET_FILE
+               for ln in Path(header).read_text().splitlines())
+
+
+def prune_deck_where_kit(deck_text: str, header: Path, out_dir: Path) -> tuple[str, dict | None]:
+    """prune_deck where the header includes the kit's models_fet.spice; a header without it (a
+    stand-in with no kit, as the block benches' tests use) leaves the deck as it is (summary None).
+    A header that names the file but can't be pruned still raises."""
+    if not header_has_fet_file(header):
+        return deck_text, None
+    return prune_deck(deck_text, header, out_dir)
+
+
 def describe(summary: dict) -> str:
     """One line on what a pruning kept."""
     whole = ", ".join(summary["kept_whole"]) or "none"

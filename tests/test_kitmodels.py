@@ -114,6 +114,25 @@ def test_prune_deck_replaces_the_header_once(tmp_path):
         kitmodels.prune_deck("* t\n.include cells.spice\n", h, run)
 
 
+def test_prune_where_kit_leaves_a_stand_in_deck(tmp_path):
+    """prune_deck_where_kit: a header without the kit's fet file (a stand-in) leaves the deck as it
+    is; one with it is pruned as prune_deck does; one that names a missing fet file still fails."""
+    h = tmp_path / "h.spice"
+    h.write_text("* stand-in header: no kit\n.param vdd=1.8\n")
+    deck = f"* t\n.include {h}\nr1 a 0 1k\n.end\n"
+    assert kitmodels.prune_deck_where_kit(deck, h, tmp_path) == (deck, None)
+    fet = tmp_path / "kit" / "models_fet.spice"
+    fet.parent.mkdir()
+    fet.write_text(CASE.read_text())
+    h.write_text(f".include {fet}\n")
+    deck = f"* t\n.include {h}\nxm y a 0 0 tfet w=0.42 l=0.15\n.end\n"
+    out, s = kitmodels.prune_deck_where_kit(deck, h, tmp_path)
+    assert s is not None and s["cards_kept"] == 1 and str(h) not in out, s
+    h.write_text(f".include {tmp_path / 'gone' / 'models_fet.spice'}\n")
+    with pytest.raises(kitmodels.ModelFileError, match="missing"):
+        kitmodels.prune_deck_where_kit(deck, h, tmp_path)
+
+
 KIT_DECK = """* two kit transistors at their operating point
 .include {header}
 vd d 0 1.2

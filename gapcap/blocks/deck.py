@@ -12,7 +12,7 @@ import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import spice
+from .. import kitmodels, spice
 from ..simenv import SimEnv
 
 BENCHES = spice.ROOT / "benches"
@@ -80,7 +80,10 @@ def run_bench(env: SimEnv, name: str, values: dict | None = None, levels: tuple[
     if values:
         body = set_params(body, values)
     title = body.splitlines()[0].lstrip("* ").strip() if body else name
-    text = env.deck_text(title, body, levels)
+    # the kit's MOSFET file cut to the binned cards this deck's instances can select
+    # (gapcap.kitmodels: the same cards, the same simulation, a fraction of the set-up; a stand-in
+    # header without the kit leaves the deck as it is)
+    text, _ = kitmodels.prune_deck_where_kit(env.deck_text(title, body, levels), env.header, env.sub(name))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = spice.run_deck(text, env.sub(name), name=name, done=f"{name}_done")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

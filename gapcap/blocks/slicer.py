@@ -93,7 +93,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import spice
+from .. import kitmodels, spice
 from ..params import N_TRIM
 from ..simenv import SimEnv
 
@@ -428,6 +428,8 @@ def parse_noise(text: str, spec_path: Path, where: str = "noise deck") -> tuple[
 def _run(env: SimEnv, sub: str, deck: str, done: str) -> tuple[str, Path, float]:
     d = env.sub(sub)
     t0 = time.time()
+    # the kit's MOSFET file cut to the binned cards this deck's instances can select (gapcap.kitmodels)
+    deck, _ = kitmodels.prune_deck_where_kit(deck, env.header, d)
     log = spice.run_deck(deck, d, name=sub, done=done)
     return log, d, time.time() - t0
 
