@@ -1,15 +1,17 @@
-* model_clk -- the forwarded-clock path for the link model: clock launch delay, receive delay to the slicers' clock pins, random jitter from the path's noise, energy per cycle
-* Run: `python -m gapcap.blocks --corner typical --out build/blocks_tx/typical` (gapcap.blocks.clock puts signoff's
+* model_clk -- the forwarded-clock path for the link model: clock launch delay, receive delay to the slicers' clock pins, random jitter from the path's noise, energy per cycle, and the extra delay of ck rising and of ck_b rising at each of clkbuf's 16 delay codes against code 0
+* Run: `python -m gapcap.blocks --corner typical --out build/blocks/typical` (gapcap.blocks.clock puts signoff's
 *   header and netlist, or the design-time ones, and the pad and channel models ahead of this body; the .param
-*   values below are the long route's and are set from gapcap.codes).
+*   values below are the long route's and are set from gapcap.codes, the delay code's timing from the constants
+*   that gapcap.blocks.clock checks its read-outs against, and v_pre_cm from the same run's earlier decks).
 * Path (all cells as netlisted): the bench's quadrature phase ck_q/ck_qb (1 GHz, 0..{vdd}, 30 ps ramps, behind
 *   50 ohm, as the lane drives it) -> predrv -> capdrv (the route's cs, gm) -> tx pads -> channel (len_mm; its quiet
-*   neighbour terminated as in the lane) -> rx pads -> rxterm (rl_code) and clkrx -> clkbuf -> ck, ck_b, loaded by
+*   neighbour terminated as in the lane) -> rx pads -> rxterm (rl_code) and clkrx -> clkbuf (its delay code from
+*   bench sources: 0 until the path has settled, then stepped, see Delay code) -> ck, ck_b, loaded by
 *   the two slicers' clk pins (real slicers, inputs held at the line's level 20 mV apart, trims at mid code,
 *   outputs into 2 fF each), div4 (real, reset for the first 2.5 ns) and the two deserialisers' clock pins as
 *   their measured 2.2 fF each (deser1to4's 204 transistors a copy cost more than this bench's budget), with div4's
 *   outputs into 10 fF each (the clock-path bench's load).
-* Printed:
+* Printed (the path at delay code 0, the last settled window):
 *   t_tx_clk_ps    ck_q (50 % at predrv's pin) -> the clock capdrv's bottom plate bot_seg (50 %; the highest
 *                  segment the route's cs code enables): mean over both edges and both sides, the last window's 6 cycles
 *   t_ck_line_rise_ps  the clock line's differential 0-V crossing at the rx pads' core side (v(crx_p) - v(crx_n)
@@ -25,7 +27,7 @@
 *   v_cm_clk_mv    the clock line's common mode there with the clock running (mean over the last window): the line's
 *                  common mode with data running at the route's codes (the same driver, pads, route, rxterm)
 *   vl_pp_mv, sr_l_v_per_ns  the line's differential peak-to-peak there (the last window) and its mean |slope| at the
-*                  0-V crossings: benches/model_clkdly.sp drives clkrx with a source of this swing and slope
+*                  0-V crossings (for docs)
 *   e_cl_fj, e_ck_fj, e_cb_fj  energy per cycle over the last window: clock transmit (predrv, capdrv), clock
 *                  receive (rxterm, clkrx, div4), the slicers' clock buffers (clkbuf)
 *   vn_a_uv        .noise at clkrx's first-stage outputs, v(a_p) - v(a_n), at the operating point (clock static:
@@ -34,21 +36,27 @@
 *   sr_a_v_per_ns  the slew of v(a_p) - v(a_n) at its 0-V crossings in the transient (mean of |slope|, the last window)
 *                  gapcap.blocks.clock gives the random jitter as vn_a_uv / sr_a_v_per_ns (the stages after the
 *                  first switch rail to rail and are not counted)
-* Start: the clock line starts in its running state. From a static operating point (ck_q low) the
+* Start: the transient starts at the running state's mean. From a static operating point (ck_q low) the
 *   series Cs hold the rest state's charge, and the line's differential mean then decays with
 *   (Cs + Cwire) / (G + 1/RL), about 30 ns: the crossings of the first cycles are skewed by up to a
 *   whole swing (design-time runs of this deck at slow, schematic, started at rest: cycles 3-6 ns,
-*   ck rising 335 ps and ck_b rising 439 ps after the line; cycles 34-40 ns, 379 and 381 ps). So `.ic` starts the line's nodes at the running state's low
-*   phase on p and high phase on n: v_pre_lo / v_pre_hi = the line's common mode -/+ its per-side
-*   swing, both estimated by gapcap.blocks.clock from the model_tx / model_gm / model_rx figures of
-*   the same run (the Cs divider against the line's capacitance, the Gm against RL), and the
-*   cycles from 9 ns on are measured (see Settling).
+*   ck rising 335 ps and ck_b rising 439 ps after the line; cycles 34-40 ns, 379 and 381 ps). So `.ic`
+*   holds, for the operating point, the line's nodes at its running common mode v_pre_cm (estimated by
+*   gapcap.blocks.clock.running_line_cm from the model_gm / model_rx figures of the same run) and the
+*   enabled Cs segments' bottom plates at vdd/2, the mean of their rail-to-rail swing: every series Cs and
+*   clkrx's AC coupling caps then hold their running mean charge, and at the start the plates go to their
+*   rails (ck_q low) and the line takes its first half step from its mean. (The deck before started the line
+*   at an estimated low phase, v_cm -/+ 82 mV a side where the running line swings about 105 mV, with
+*   clkrx's caps charged to that level: what was left decayed with the line's 30 ns and clkrx's self-bias,
+*   and the windows it read as settled, from 27 ns at typical and 45 ns at slow_cold, were still 1 to 2 ps
+*   from where the path goes; the failure note "model_clk: a settled read that was still drifting".)
 * Settling: what is left of the start-up decays with the line's (Cs + Cwire) / (G + 1/RL) and with clkrx's
 *   self-bias loop, which is slowest where clkrx's idle current is least (ss, -40 C). So the path is read
 *   over windows of 6 cycles, from 9 ns, then 15, 21, ... ns (each read once the run has gone a period past
 *   it), until the mean delays ck after the rising crossing, ck_b after the falling one and the line's duty
 *   error all move by less than settle_tol (0.5 ps) from one window to the next; every figure is the last
-*   window's. clk_settled = 1 then (-1: no window settled by 57 ns, a BenchError in gapcap.blocks.clock);
+*   window's. clk_settled = 1 then (-1: no window settled by 57 ns, a BenchError in gapcap.blocks.clock; the
+*   delay code is then not stepped);
 *   clk_window_ns is the last window's start, clk_change_*_ps its change from the window before. (At
 *   slow_cold, read over 9 to 15 ns alone, ck_b against ck less half a period was 8.4 ps at the pins,
 *   4.9 ps over 39 to 45 ns: design-time runs, extracted slicer.)
@@ -57,14 +65,50 @@
 *   pads read 507 mV against 419 mV, its duty error -11.2 ps against -2.3 ps, ck rising 8.6 ps and ck_b
 *   rising 10.6 ps later from the line's mean crossing, the first stage's slew 15.7 against 20.1 V/ns; with
 *   10 ps, 0.4 / 0.5 ps, 421 mV and 19.8 V/ns. The line's slope at its crossing (sr_l) is not settled at
-*   20 ps (4.97 V/ns; 5.77 at 10 ps): it sets model_clkdly's source edge only.
+*   20 ps (4.97 V/ns; 5.77 at 10 ps): it is printed for docs only.
+*   reltol stays 5e-3, the lane's. At 1e-2 (design-time runs of this deck, extracted slicer) t_rxclk_rise /
+*   t_rxclk_fall read -0.37 / -0.21 ps at typical and +0.59 / +0.12 ps at slow_cold against 5e-3, sr_a -0.4 %
+*   and -0.1 %, the tables within 1.3 ps, for 7 to 8 % fewer Newton iterations and time points a nanosecond;
+*   but the test stand-ins' tables (tests/test_blocks.py, ideal lines) then read 5.7 ps off at codes 4 and 7,
+*   outside their known answer's 3 ps + 3 %, so it was not taken. At 5e-3 a single cycle's ck_b now and then
+*   reads 6 to 9 ps late in the first 16 ns (typical: at 15.5 ns in one run, at 10.5 and 13.5 ns in another,
+*   at 15.5 ns in this deck's version before; none later in any run), which holds the settle rule back a
+*   window or two (21 or 27 ns at typical).
+* Delay code: once the path has settled, in the same transient (one set-up of the netlist and no lead-in of
+*   its own), clkbuf's code steps 0, 1, .., 15 and back to 0, one code a window, on the running line. A
+*   window's code is set by `alter` of the four bit sources at a stop and the run resumed (a transient run
+*   again after an alter crashed ngspice 45 on the stand-in cells' ideal lines, the failure note "model_clkdly
+*   bench: ngspice 45 crashed on a transient run again after an alter"; a resumed run is the same
+*   transient); each bit reaches its pin through 1 kOhm into 10 fF. The switch comes t_lead (400 ps) before
+*   a rising 0-V crossing of the line (the crossings' phase from the last settled cycle), and the window
+*   reads that crossing and the falling one after it: ck rising (vdd/2) after the rising crossing, ck_b
+*   rising after the falling one. Code 0's edges are searched from t_skip = 150 ps after their crossing (no
+*   path is that fast), every other code's from code 0's delay less t_back = 100 ps, so a table reads from
+*   100 ps below code 0 to 900 ps above it. A window lasts whole periods: the fewest that put the next switch
+*   t_guard (50 ps) after the falling crossing's edge, sized for the longest delay read so far and t_ahead
+*   (100 ps, four of the largest steps measured) more; a code that steps further than that fails the hold
+*   check below or leaves its edge outside the run, a failed run, never a reading. Each window prints how long
+*   before the next switch both edges were out (t_hold_ps), how long after its own switch its crossing came
+*   (t_settle_ps) and its length (t_win_ns): gapcap.blocks.clock refuses a window that held its code less
+*   than 50 ps past its edges or read a crossing less than 0.3 ns after its switch. Code 0 is read again at
+*   the end: what is left of the start-up, and any drift, shows as the difference (printed; gapcap.blocks.clock
+*   records it). Before, benches/model_clkdly.sp ran the code on a source that copied this deck's line
+*   (its swing, common mode and crossing slope) into the rx pads, in a deck of its own with a 13-ns lead-in.
+* Printed (the delay code):
+*   t_ck_ps_K      line rising crossing -> ck rising at the slicers' pins, code K = 0..15
+*   t_ckb_ps_K     line falling crossing -> ck_b rising, the same
+*   t_ck_ps_0_end, t_ckb_ps_0_end  the same at code 0 in the last window
+*   t_hold_ps_K, t_settle_ps_K, t_win_ns_K (and _0_end)  the window's hold, settling and length, above
+*   gapcap.blocks.clock gives t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0 and t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0.
 * Pass rule: none here (the link model's parameters; gapcap.blocks checks them for sanity).
 .param cs_code=12 gm_code=6 rl_code=4 len_mm=8 bot_seg=3
 .param v_hold={0.611*vdd}
 .param noise_f_lo=1e4 noise_f_hi=1e10
 .param settle_tol=0.5p
-.param v_pre_lo=1.1 v_pre_hi=1.1
-.csparam bot_seg={bot_seg} noise_f_lo={noise_f_lo} noise_f_hi={noise_f_hi} settle_tol={settle_tol}
+.param v_pre_cm=1.1
+.param t_settle=300p t_skip=150p t_back=100p t_guard=50p t_ahead=100p t_lead=400p
+.csparam bot_seg={bot_seg} noise_f_lo={noise_f_lo} noise_f_hi={noise_f_hi} settle_tol={settle_tol} vdd_c={vdd}
+.csparam t_settle={t_settle} t_skip={t_skip} t_back={t_back} t_guard={t_guard} t_ahead={t_ahead} t_lead={t_lead}
 * --- supplies: the lane's groups
 vsup_cl vdd_cl 0 {vdd}
 vsup_ck vdd_ck 0 {vdd}
@@ -83,6 +127,20 @@ vrl0 rl0 0 dc {vdd*(floor(rl_code/1)-2*floor(rl_code/2))}
 vrl1 rl1 0 dc {vdd*(floor(rl_code/2)-2*floor(rl_code/4))}
 vrl2 rl2 0 dc {vdd*(floor(rl_code/4)-2*floor(rl_code/8))}
 vlo lo 0 dc 0
+* --- clkbuf's delay code (dly0 = LSB): 0 until the path has settled, then stepped by `alter` at stops (see
+*     Delay code); each bit behind 1 kOhm into 10 fF, an edge of 10 ps (tau) at clkbuf's pins (see Delay code)
+vdly0 dly0_s 0 dc 0
+rdly0 dly0_s dly0 1k
+cdly0 dly0 0 10f
+vdly1 dly1_s 0 dc 0
+rdly1 dly1_s dly1 1k
+cdly1 dly1 0 10f
+vdly2 dly2_s 0 dc 0
+rdly2 dly2_s dly2 1k
+cdly2 dly2 0 10f
+vdly3 dly3_s 0 dc 0
+rdly3 dly3_s dly3 1k
+cdly3 dly3 0 10f
 * --- quadrature phase behind 50 ohm: rising edges (50 %) at k ns + 0.25 ns
 vckq ck_q_src 0 pulse(0 {vdd} 235p 30p 30p 470p 1n)
 vckqb ck_qb_src 0 pulse({vdd} 0 235p 30p 30p 470p 1n)
@@ -98,7 +156,7 @@ xpad_rp cbump_rx_p crx_p vdd_pad 0 pad
 xpad_rn cbump_rx_n crx_n vdd_pad 0 pad
 xrt crx_p crx_n rl0 rl1 rl2 vdd_ck 0 rxterm
 xcrx crx_p crx_n cko cko_b vdd_ck 0 clkrx
-xcb cko cko_b 0 0 0 0 ck ck_b vdd_cb 0 clkbuf
+xcb cko cko_b dly0 dly1 dly2 dly3 ck ck_b vdd_cb 0 clkbuf
 * --- clock loads: two slicers (inputs held 20 mV apart at the line's level), div4, deserialiser clock pins
 vsl_p sl_p 0 dc {v_hold + 0.01}
 vsl_n sl_n 0 dc {v_hold - 0.01}
@@ -138,10 +196,16 @@ rnin nin 0 1k
 + v(xdrv.gmr1_1_n)=1.1 v(xdrv.gmsw0_n)=1.1 v(xdrv.gmsw1_n)=1.1 v(xdrv.gmsw2_n)=1.1
 + v(ctx_p)=1.1 v(ctx_n)=1.1 v(crx_p)=1.1 v(crx_n)=1.1 v(cbump_tx_p)=1.1 v(cbump_tx_n)=1.1
 + v(cbump_rx_p)=1.1 v(cbump_rx_n)=1.1
-* --- the transient's start: the line in its running state (see Start above); no DC path between the
-*     ends is forced (each side at one value), so no current starts in the route's inductors
-.ic v(ctx_p)={v_pre_lo} v(cbump_tx_p)={v_pre_lo} v(cbump_rx_p)={v_pre_lo} v(crx_p)={v_pre_lo}
-+ v(ctx_n)={v_pre_hi} v(cbump_tx_n)={v_pre_hi} v(cbump_rx_n)={v_pre_hi} v(crx_n)={v_pre_hi}
+* --- the transient's start: the running state's mean (see Start above). The line's nodes at its common
+*     mode, both sides (one value a side: no DC current starts in the route's inductors), and each enabled
+*     Cs segment's bottom plates at vdd/2, the mean of their rail-to-rail swing (a disabled one is held at
+*     vss); the operating point then holds every series Cs and clkrx's coupling caps at their running mean
+.ic v(ctx_p)={v_pre_cm} v(cbump_tx_p)={v_pre_cm} v(cbump_rx_p)={v_pre_cm} v(crx_p)={v_pre_cm}
++ v(ctx_n)={v_pre_cm} v(cbump_tx_n)={v_pre_cm} v(cbump_rx_n)={v_pre_cm} v(crx_n)={v_pre_cm}
++ v(xdrv.bot0_p)={vdd/2*(floor(cs_code/1)-2*floor(cs_code/2))} v(xdrv.bot0_n)={vdd/2*(floor(cs_code/1)-2*floor(cs_code/2))}
++ v(xdrv.bot1_p)={vdd/2*(floor(cs_code/2)-2*floor(cs_code/4))} v(xdrv.bot1_n)={vdd/2*(floor(cs_code/2)-2*floor(cs_code/4))}
++ v(xdrv.bot2_p)={vdd/2*(floor(cs_code/4)-2*floor(cs_code/8))} v(xdrv.bot2_n)={vdd/2*(floor(cs_code/4)-2*floor(cs_code/8))}
++ v(xdrv.bot3_p)={vdd/2*(floor(cs_code/8)-2*floor(cs_code/16))} v(xdrv.bot3_n)={vdd/2*(floor(cs_code/8)-2*floor(cs_code/16))}
 .options reltol=5e-3 abstol=1e-12 vntol=1e-6 method=trap
 
 .control
@@ -160,7 +224,7 @@ $      (see Settling above); every figure below is the last window's
 save v(ck_q) v(ck_qb) v(xdrv.bot{$seg}_p) v(xdrv.bot{$seg}_n) v(crx_p) v(crx_n) v(ck) v(ck_b) v(xcrx.a_p) v(xcrx.a_n) v(vdd_cl) i(vsup_cl) i(vsup_ck) i(vsup_cb)
 $ (the loop's vectors are made after the first stop: each analysis makes its own plot)
 stop when time > 16.1n
-tran 2p 63.1n 0 20p
+tran 2p 130n 0 20p
 delete all
 let c0 = 9
 let settled = 0
@@ -303,7 +367,102 @@ echo "clk_window_ns = $&clk_window_ns"
 echo "clk_change_rise_ps = $&clk_change_rise_ps"
 echo "clk_change_fall_ps = $&clk_change_fall_ps"
 echo "clk_change_duty_ps = $&clk_change_duty_ps"
-rusage time
+$ ---- the delay code on the running line (see Delay code above): window w holds code w (w = 16: code 0
+$      again); its switch t_lead before a rising crossing of the line, its length whole periods
+if settled eq 1
+  let tnow = time[length(time)-1]
+  let t0 = (c0 + 5)*1n
+  meas tran tx_r when vl=0 rise=1 td=$&t0
+  $ the first switch: t_lead before a rising crossing, after the point the run has reached
+  let ts = tx_r + (floor((tnow + t_lead - tx_r)/1n) + 1)*1n - t_lead
+  let dmax = t_ck_line_rise_ps*1e-12
+  if t_ckb_line_fall_ps*1e-12 > dmax
+    let dmax = t_ckb_line_fall_ps*1e-12
+  end
+  set tss = "$&ts"
+  stop when time > $tss
+  resume
+  delete all
+  let d_ck0 = 0
+  let d_ckb0 = 0
+  foreach w 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    $ ---- window w: its code now (the run stopped at the switch), its length from the longest delay read
+    $      so far and t_ahead more
+    let code = $w
+    if $w = 16
+      let code = 0
+    end
+    let b0 = vdd_c*(code - 2*floor(code/2))
+    let b1 = vdd_c*(floor(code/2) - 2*floor(code/4))
+    let b2 = vdd_c*(floor(code/4) - 2*floor(code/8))
+    let b3 = vdd_c*(floor(code/8) - 2*floor(code/16))
+    alter vdly0 dc = $&b0
+    alter vdly1 dc = $&b1
+    alter vdly2 dc = $&b2
+    alter vdly3 dc = $&b3
+    let tsw = time[length(time)-1]
+    let nwp = ceil((t_lead + 0.5n + dmax + t_ahead + t_guard)/1n)
+    let tn = ts + nwp*1n
+    set tns = "$&tn"
+    stop when time > $tns
+    resume
+    delete all
+    let tnx = time[length(time)-1]
+    let vl = v(crx_p) - v(crx_n)
+    $ the line's first rising 0-V crossing t_settle after the switch, and the falling one after it
+    let t0 = tsw + t_settle
+    meas tran tl_r when vl=0 rise=1 td=$&t0
+    meas tran tl_f when vl=0 fall=1 td=$&tl_r
+    $ code 0 (window 0): each edge searched from t_skip after its crossing (no path is that fast);
+    $ the other codes from code 0's delay less t_back
+    if $w = 0
+      let tc0 = tl_r + t_skip
+      let tb0 = tl_f + t_skip
+    else
+      let tc0 = tl_r + d_ck0 - t_back
+      let tb0 = tl_f + d_ckb0 - t_back
+    end
+    meas tran tc_r when v(ck)=$&vh rise=1 td=$&tc0
+    meas tran tb_r when v(ck_b)=$&vh rise=1 td=$&tb0
+    if $w = 0
+      let d_ck0 = tc_r - tl_r
+      let d_ckb0 = tb_r - tl_f
+    end
+    if tc_r - tl_r > dmax
+      let dmax = tc_r - tl_r
+    end
+    if tb_r - tl_f > dmax
+      let dmax = tb_r - tl_f
+    end
+    let t_ck = (tc_r - tl_r)*1e12
+    let t_ckb = (tb_r - tl_f)*1e12
+    $ how long before the next switch both edges were out (the code held while they ran), and how
+    $ long after the switch the crossing came
+    let t_hold = (tnx - tc_r)*1e12
+    if tb_r > tc_r
+      let t_hold = (tnx - tb_r)*1e12
+    end
+    let t_set = (tl_r - tsw)*1e12
+    let t_w = nwp
+    if $w < 16
+      echo "t_ck_ps_$w = $&t_ck"
+      echo "t_ckb_ps_$w = $&t_ckb"
+      echo "t_hold_ps_$w = $&t_hold"
+      echo "t_settle_ps_$w = $&t_set"
+      echo "t_win_ns_$w = $&t_w"
+    else
+      echo "t_ck_ps_0_end = $&t_ck"
+      echo "t_ckb_ps_0_end = $&t_ckb"
+      echo "t_hold_ps_0_end = $&t_hold"
+      echo "t_settle_ps_0_end = $&t_set"
+      echo "t_win_ns_0_end = $&t_w"
+    end
+    $ no figure of the next window may read this one's if a measurement fails
+    unlet tl_r tl_f tc0 tb0 tc_r tb_r t_ck t_ckb t_hold t_set
+    let ts = tn
+  end
+end
+rusage all
 echo "model_clk_done = 1"
 .endc
 .end

@@ -33,7 +33,7 @@ CPAD_F, RPAD_OHM, CIN_CLKRX_F = 120e-15, 2.5, 13e-15
 TD_RX_S, TDR_S, TDF_S = 150e-12, 60e-12, 120e-12
 STEP_R_S, STEP_F_S = 20e-12, 35e-12      # the stand-in clkbuf's delay per code: ck, ck_b
 R_A_OHM, C_A_F = 100.0, 10e-15
-LEVELS = {"model_tx": ("channel",), "model_rx": (), "model_clk": ("channel",), "model_clkdly": ()}
+LEVELS = {"model_tx": ("channel",), "model_rx": (), "model_clk": ("channel",)}
 
 
 def ramp_rc(t_s: float) -> float:
@@ -160,7 +160,7 @@ def test_delay_code_tables_read_the_known_steps(params):
         for k, got in enumerate(table):
             assert abs(got - k * step) < 3e-12 + 0.03 * k * step, \
                 f"{name}[{k}] = {got * 1e12:.2f} ps, expected {k * step * 1e12:.1f} ps"
-        assert params.source[name].startswith("model_clkdly (benches/model_clkdly.sp), standin; monotonic"), \
+        assert params.source[name].startswith("model_clk (benches/model_clk.sp), standin; monotonic"), \
             f"{name}: source {params.source[name]!r}"
         assert "code 0 read again at the end: " in params.source[name], f"{name}: no drift recorded"
 
@@ -317,7 +317,7 @@ def test_a_duty_error_that_is_no_clock_is_an_error():
 
 
 def dly_figures(steps_e_ps, steps_o_ps, base_e=200.0, base_o=230.0, hold_ps=800.0, settle_ps=410.0) -> dict:
-    """model_clkdly's figures for given per-code delays (ps) above a base, every window holding its
+    """model_clk's delay-code figures for given per-code delays (ps) above a base, every window holding its
     code hold_ps past its edges and reading a crossing settle_ps after its change."""
     figs = {f"t_ck_ps_{k}": base_e + x for k, x in enumerate(steps_e_ps)}
     figs.update({f"t_ckb_ps_{k}": base_o + x for k, x in enumerate(steps_o_ps)})
@@ -331,13 +331,13 @@ def dly_figures(steps_e_ps, steps_o_ps, base_e=200.0, base_o=230.0, hold_ps=800.
 def test_delay_tables_are_differences_against_code_0():
     """The tables are each code's delay minus code 0's, per edge: unequal tables stay apart (not swapped)."""
     fields, notes = clock.dly_fields(run_of(dly_figures([5.0 * k for k in range(16)], [9.0 * k for k in range(16)]),
-                                            "model_clkdly"))
+                                            "model_clk"))
     assert fields["t_dly_e_s"][15] == pytest.approx(75e-12) and fields["t_dly_o_s"][15] == pytest.approx(135e-12), \
         f"tables {fields}"
     assert fields["t_dly_e_s"][0] == 0.0 and fields["t_dly_o_s"][0] == 0.0, "entry 0 must be exactly 0"
     assert notes == {"t_dly_e_s": [], "t_dly_o_s": []}, f"monotonic tables flagged: {notes}"
     drift = clock.dly_table_notes(run_of(dly_figures([5.0 * k for k in range(16)], [9.0 * k for k in range(16)]),
-                                         "model_clkdly"))
+                                         "model_clk"))
     assert (drift["t_dly_e_s"]["code0_drift_ps"], drift["t_dly_o_s"]["code0_drift_ps"]) == (0.5, -0.25), \
         f"code 0's drift per edge: {drift}"
 
@@ -347,7 +347,7 @@ def test_a_long_path_reads_past_one_clock_period():
     design-time run, extracted slicer) reads whole from code 0's delay less 100 ps; the table is
     each code's delay less code 0's (379 ps at code 15), with nothing wrapped or moved."""
     steps = [25.3 * k for k in range(16)]
-    fields, notes = clock.dly_fields(run_of(dly_figures(steps, steps, base_e=869.1, base_o=869.3), "model_clkdly"))
+    fields, notes = clock.dly_fields(run_of(dly_figures(steps, steps, base_e=869.1, base_o=869.3), "model_clk"))
     assert fields["t_dly_e_s"][15] == pytest.approx(379.5e-12), f"table {fields['t_dly_e_s']}"
     assert notes == {"t_dly_e_s": [], "t_dly_o_s": []}, f"a rising table is monotonic: {notes}"
 
@@ -358,15 +358,15 @@ def test_a_delay_beyond_the_search_window_is_an_error():
     7 a fall of 101 ps below code 0, or a rise of a whole period, the previous crossing's edge) is refused,
     naming the code; 100 ps below and 899 ps above are read."""
     with pytest.raises(BenchError, match=r"t_ck_ps_0 = 149"):
-        clock.dly_fields(run_of(dly_figures([0.0] * 16, [0.0] * 16, base_e=149.0), "model_clkdly"))
+        clock.dly_fields(run_of(dly_figures([0.0] * 16, [0.0] * 16, base_e=149.0), "model_clk"))
     for bad in (-101.0, 1000.0):
         steps = [5.0 * k for k in range(16)]
         steps[7] = bad
         with pytest.raises(BenchError, match=r"codes \[7\]"):
-            clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)], base_e=869.0), "model_clkdly"))
+            clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)], base_e=869.0), "model_clk"))
     steps = [5.0 * k for k in range(16)]
     steps[7], steps[8] = -100.0, 899.0
-    fields, _ = clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)], base_e=869.0), "model_clkdly"))
+    fields, _ = clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)], base_e=869.0), "model_clk"))
     assert fields["t_dly_e_s"][7] == pytest.approx(-100e-12) and fields["t_dly_e_s"][8] == pytest.approx(899e-12)
 
 
@@ -377,24 +377,15 @@ def test_a_window_that_did_not_hold_its_code_is_an_error():
     figs = dly_figures(steps, steps)
     figs["t_hold_ps_12"] = 49.0
     with pytest.raises(BenchError, match=r"codes \['12'\] an edge reached the pins"):
-        clock.dly_fields(run_of(figs, "model_clkdly"))
+        clock.dly_fields(run_of(figs, "model_clk"))
     figs = dly_figures(steps, steps)
     figs["t_settle_ps_0_end"] = 299.0
     with pytest.raises(BenchError, match=r"codes \['0_end'\] the crossing read came"):
-        clock.dly_fields(run_of(figs, "model_clkdly"))
+        clock.dly_fields(run_of(figs, "model_clk"))
     figs = dly_figures(steps, steps)
     del figs["t_hold_ps_3"]
     with pytest.raises(BenchError, match="t_hold_ps_3"):
-        clock.dly_fields(run_of(figs, "model_clkdly"))
-
-
-def test_the_window_follows_the_path_and_the_period():
-    """window_ns: 0.9 ns + 100 ps of lag + 50 ps of guard + the code-0 delay + 900 ps, whole ns up: 3 ns
-    for typical's 508 ps and slow_cold's 912 ps, 4 ns past 1050 ps (a path twice as long)."""
-    assert clock.window_ns(508.0) == 3 and clock.window_ns(912.0) == 3 and clock.window_ns(1050.0) == 3
-    assert clock.window_ns(1051.0) == 4 and clock.window_ns(1824.0) == 4 and clock.window_ns(2051.0) == 5
-    with pytest.raises(BenchError, match="not a delay"):
-        clock.window_ns(float("nan"))
+        clock.dly_fields(run_of(figs, "model_clk"))
 
 
 def test_a_missing_delay_code_is_an_error():
@@ -402,7 +393,7 @@ def test_a_missing_delay_code_is_an_error():
     figs = dly_figures([5.0 * k for k in range(16)], [9.0 * k for k in range(16)])
     del figs["t_ckb_ps_11"]
     with pytest.raises(BenchError, match="t_ckb_ps_11"):
-        clock.dly_fields(run_of(figs, "model_clkdly"))
+        clock.dly_fields(run_of(figs, "model_clk"))
 
 
 def test_a_delay_that_is_no_delay_is_an_error():
@@ -412,7 +403,7 @@ def test_a_delay_that_is_no_delay_is_an_error():
         steps = [5.0 * k for k in range(16)]
         steps[7] = bad
         with pytest.raises(BenchError, match=r"codes \[7\]"):
-            clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)]), "model_clkdly"))
+            clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)]), "model_clk"))
 
 
 def test_a_non_monotonic_table_is_kept_and_recorded():
@@ -420,34 +411,41 @@ def test_a_non_monotonic_table_is_kept_and_recorded():
     (codes 8 and 12 of ck only), not refused; in a falling table the step against it is recorded."""
     steps = [5.0 * k for k in range(16)]
     steps[8], steps[12] = 30.0, 50.0          # 35 -> 30 at code 8, 55 -> 50 at code 12
-    fields, notes = clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)]), "model_clkdly"))
+    fields, notes = clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)]), "model_clk"))
     assert fields["t_dly_e_s"][8] == pytest.approx(30e-12), f"the measured value is kept: {fields['t_dly_e_s']}"
     assert notes == {"t_dly_e_s": [8, 12], "t_dly_o_s": []}, f"falls recorded at {notes}"
     # a falling table (a trim that takes delay off) is monotonic too; a rise inside it is the odd step
     down = [-4.0 * k for k in range(16)]
     down[5] = -12.0                            # -16 -> -12 at code 5, then -20 at code 6
-    _, notes = clock.dly_fields(run_of(dly_figures(down, [9.0 * k for k in range(16)], base_e=300.0), "model_clkdly"))
+    _, notes = clock.dly_fields(run_of(dly_figures(down, [9.0 * k for k in range(16)], base_e=300.0), "model_clk"))
     assert notes == {"t_dly_e_s": [5], "t_dly_o_s": []}, f"falling table: odd steps recorded at {notes}"
 
 
-def test_delay_deck_source_follows_the_clock_line():
-    """model_clkdly's source: v_sw a quarter of the line's differential swing, the edge = swing / slope."""
-    figs = {"vl_pp_mv": 240.0, "sr_l_v_per_ns": 2.4, "v_cm_clk_mv": 1100.0, "t_ck_line_rise_ps": 882.0,
-            "t_ckb_line_fall_ps": 1100.0}
-    v = clock.dly_values(run_of(figs, "model_clk"), codes.PRESETS["long"])
-    assert v == {"rl_code": "4", "v_cm": "1.10000", "v_sw": "0.06000", "t_edge": "100.000p", "t_lead": "13n",
-                 "t_win": "4n", "t_settle": "300p", "t_skip": "150p", "t_back": "100p"}, \
-        f"values {v} (the window from the slower edge's 1100 ps)"
-    v = clock.dly_values(run_of({**figs, "t_ckb_line_fall_ps": 500.0}, "model_clk"), codes.PRESETS["long"])
-    assert v["t_win"] == "3n", f"the window from the slower edge's 882 ps: {v['t_win']}"
-    with pytest.raises(BenchError, match="10..450 ps"):
-        clock.dly_values(run_of({**figs, "sr_l_v_per_ns": 0.1}, "model_clk"), codes.PRESETS["long"])
-    with pytest.raises(BenchError, match="vl_pp_mv"):
-        clock.dly_values(run_of({k: v for k, v in figs.items() if k != "vl_pp_mv"}, "model_clk"),
-                         codes.PRESETS["long"])
-    with pytest.raises(BenchError, match="t_ckb_line_fall_ps"):
-        clock.dly_values(run_of({k: v for k, v in figs.items() if k != "t_ckb_line_fall_ps"}, "model_clk"),
-                         codes.PRESETS["long"])
+def test_clock_start_is_the_running_lines_common_mode():
+    """The deck's start: the line's common mode (v_idle / RL + G vdd/2) / (1/RL + G) at the route's gm and rl
+    codes: idle 1.116 V, RL[4] 15.9 kOhm, G[6] 6 uS, vdd 1.8 V give 1.0972 V (a swapped pair of codes, RL[6] and
+    G[4], would give 1.1072 V; a G ten times as large 1.0105 V)."""
+    p = ModelParams(corner="standin", vdd_v=VDD, temp_c=27.0)
+    p.v_line_idle_v = 1.116
+    p.rl_ohm = [math.inf] + [63.6e3 / k for k in range(1, 8)]
+    p.g_s = [k * 1e-6 for k in range(8)]
+    route = codes.PRESETS["long"]
+    assert (route.gm_code, route.rl_code) == (6, 4), f"the long route's codes changed: {route}"
+    v = clock.running_line_cm(p, route)
+    g, g_rl = 6e-6, 4 / 63.6e3
+    assert v == pytest.approx((1.116 * g_rl + g * 0.9) / (g_rl + g)) and v == pytest.approx(1.0972, abs=1e-4), v
+    p.g_s = [k * 1e-5 for k in range(8)]
+    assert clock.running_line_cm(p, route) == pytest.approx(1.0105, abs=1e-4), "G must pull towards vdd/2"
+
+
+def test_delay_code_timing_is_the_checks_own():
+    """The deck's delay-code timing (code_values) is set from the constants its read-outs are checked
+    against: a window's crossing 300 ps after its change, edges 50 ps before the next, searches from 150 ps
+    (code 0) and code 0's delay less 100 ps, the switch 400 ps before the crossing, windows sized 150 ps
+    past the longest delay read."""
+    assert clock.code_values() == {"t_settle": "300p", "t_skip": "150p", "t_back": "100p", "t_guard": "50p",
+                                   "t_ahead": "100p", "t_lead": "400p"}
+    assert clock.T_LEAD_PS > clock.T_SETTLE_PS, "the crossing read must come after the code has settled"
 
 
 def test_set_params_refuses_an_unknown_parameter():

@@ -14,9 +14,9 @@ composed after signoff's header and netlist (SimEnv.deck_text) and run in env.su
                edges, the 4:1 stage's energy per transition
     model_rx   (gapcap.blocks.rx)      RL per rl code, c_rx, the pad's C and R, clkrx's input C
     model_clk  (gapcap.blocks.clock)   the clock lane from ck_q through the long route to ck/ck_b at
-               the slicers: t_tx_clk, t_rxclk_rise/fall, random jitter, energy per cycle
-    model_clkdly (gapcap.blocks.clock) clkrx and clkbuf fed with model_clk's line: the extra delay of
-               ck rising and ck_b rising at each of clkbuf's 16 delay codes (t_dly_e, t_dly_o)
+               the slicers: t_tx_clk, t_rxclk_rise/fall, random jitter, energy per cycle; then, in
+               the same transient, the extra delay of ck rising and ck_b rising at each of clkbuf's
+               16 delay codes on the running line (t_dly_e, t_dly_o)
     slicer     (gapcap.blocks.slicer.measure_slicer, called with the line's two common modes)
 The route's codes are the long route's presets (gapcap.codes.PRESETS["long"]): cs, gm, rl, 8 mm.
 measure() also writes blocks_figures.json in env.run_dir: every deck's figures and CPU seconds.
@@ -72,8 +72,8 @@ def measure_own(env: SimEnv, route: codes.RouteCodes | None = None, levels: dict
     p = ModelParams(corner=env.corner, vdd_v=env.vdd_v, temp_c=env.temp_c)
     runs: list[BenchRun] = []
     for mod, fn in ((driver, driver.measure_tx), (rx, rx.measure_rx), (clock, clock.measure_clock)):
-        # the clock deck starts from the running line; its delay-code deck has levels of its own
-        extra = {"pre": p, "dly_levels": levels.get(clock.DLY_DECK, clock.DLY_LEVELS)} if mod is clock else {}
+        # the clock deck starts from the running line's mean, estimated from the fields before it
+        extra = {"pre": p} if mod is clock else {}
         fields, mod_runs, sources = fn(env, route, levels.get(mod.DECK, mod.LEVELS), body_dir, **extra)
         runs += mod_runs
         for k, v in fields.items():
@@ -82,7 +82,7 @@ def measure_own(env: SimEnv, route: codes.RouteCodes | None = None, levels: dict
     report = {r.name: {"cpu_s": r.cpu_s, "params": r.params, "figures": r.figures} for r in runs}
     by_name = {r.name: r for r in runs}
     report["clock_path_extras"] = clock.extras(by_name[clock.DECK])
-    report["dly_table_notes"] = clock.dly_table_notes(by_name[clock.DLY_DECK])
+    report["dly_table_notes"] = clock.dly_table_notes(by_name[clock.DECK])
     report["route"] = dataclasses.asdict(route)
     report["cpu_s_total"] = sum(r.cpu_s for r in runs)
     (Path(env.run_dir) / FIGURES_FILE).write_text(json.dumps(report, indent=1, default=str) + "\n")

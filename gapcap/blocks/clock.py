@@ -1,4 +1,5 @@
-"""The forwarded-clock path's parameters from benches/model_clk.sp and benches/model_clkdly.sp.
+"""The forwarded-clock path's parameters from benches/model_clk.sp (one transient: the path at delay
+code 0 once settled, then clkbuf's 16 delay codes on the same running line).
 
 What the deck prints and how it becomes ModelParams:
     t_tx_clk_ps       t_tx_clk: ck_q edge -> the clock lane's bottom plates (predrv, capdrv, line-loaded)
@@ -15,8 +16,7 @@ What the deck prints and how it becomes ModelParams:
                       wave that fits its two crossings. The model's line is linear and symmetric, its
                       crossings half a period apart about that mean, so the model puts each slicer's
                       clock edge where the bench sees it: t_rxclk_fall - t_rxclk_rise is ck_b rising
-                      against ck rising less half a period at the pins, whatever the line's duty. The
-                      slower of the first two sets model_clkdly's window.
+                      against ck rising less half a period at the pins, whatever the line's duty.
     vn_a_uv, sr_a_v_per_ns
                       t_rj = vn_a / sr_a: the rms noise voltage of clkrx's first-stage outputs
                       (difference, .noise about the self-biased operating point, where that stage's
@@ -31,9 +31,10 @@ What the deck prints and how it becomes ModelParams:
                       the slicers' clock buffers), for docs
     vl_pp_mv, sr_l_v_per_ns
                       not ModelParams fields: the line's differential swing and crossing slope at the
-                      rx pads, which set model_clkdly's source (dly_values)
+                      rx pads, for docs
 
-What model_clkdly prints (run after model_clk, its source and its windows set from model_clk's figures):
+Then, on the same run once the path has settled (the deck's Delay code), clkbuf's delay code steps
+0, 1, .., 15 and back to 0, one code a window:
     t_ck_ps_K, t_ckb_ps_K (K = 0..15)
                       the line's rising crossing -> ck rising, the falling one -> ck_b rising, at clkbuf's
                       delay code K:  t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0,  t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0
@@ -46,12 +47,14 @@ What model_clkdly prints (run after model_clk, its source and its windows set fr
                       outside those windows (a failed or wrong edge) is a BenchError; a table that is not
                       monotonic in the code (a step against its overall direction, rising or falling) is a
                       measured fact: it is kept and recorded (dly_table_notes, and the fields' source).
-    t_hold_ps_K, t_settle_ps_K
-                      how long before the next code change both measured edges had reached the pins, and
-                      how long after this code's change its rising crossing came: every window must hold
-                      its code while its edges run (t_hold_ps >= T_GUARD_PS) and the code must have settled
-                      (t_settle_ps >= T_SETTLE_PS), or the reading is a BenchError. The window's length
-                      comes from the period and the longest delay it must read (window_ns).
+    t_hold_ps_K, t_settle_ps_K, t_win_ns_K
+                      how long before the next code change both measured edges had reached the pins, how
+                      long after this code's change its rising crossing came, and the window's length in
+                      periods: every window must hold its code while its edges run (t_hold_ps >=
+                      T_GUARD_PS) and the code must have settled (t_settle_ps >= T_SETTLE_PS), or the
+                      reading is a BenchError. The deck sizes each window from the longest delay read
+                      before it and T_AHEAD_PS more, so a code that steps further than that fails the
+                      hold check (or its edge is not in the run) rather than being read.
     t_ck_ps_0_end, t_ckb_ps_0_end
                       code 0 read again at the end of the run: the difference from code 0 at the start
                       (what is left of the start-up, or a drift) is recorded with the tables.
@@ -60,24 +63,22 @@ from __future__ import annotations
 
 import math
 
-from .. import channel_gen, codes
+from .. import codes
 from ..params import N_DLY
 from .deck import BenchError, BenchRun, run_bench
 from .driver import deck_values, line_level, positive
 
 DECK = "model_clk"
 LEVELS = ("pad", "channel")
-DLY_DECK = "model_clkdly"
-DLY_LEVELS = ("pad",)
 EXTRAS = ("e_cl_fj", "e_ck_fj", "e_cb_fj", "t_ck_line_rise_ps", "t_ckb_line_fall_ps", "line_duty_err_ps",
           "clk_window_ns", "clk_change_rise_ps", "clk_change_fall_ps", "clk_change_duty_ps")
 T_CLK_PS = 1000.0              # the forwarded clock's period
-T_SKIP_PS = 150.0              # model_clkdly searches code 0's edges from this long after their crossing
+T_SKIP_PS = 150.0              # the delay code's read searches code 0's edges from this long after their crossing
 T_BACK_PS = 100.0              # and every other code's from code 0's delay less this
 T_SETTLE_PS = 300.0            # a window's crossing comes at least this long after its code changed
 T_GUARD_PS = 50.0              # and its edges reach the pins at least this long before the next change
-T_LAG_MAX_PS = 100.0           # the line's crossing at the pads lags the source's by at most this
-T_LEAD_NS = 13                 # model_clkdly's lead-in at code 0 (the start-up, see its header)
+T_LEAD_PS = 400.0              # the code switches this long before the rising crossing its window reads
+T_AHEAD_PS = 100.0             # a window is sized for the longest delay read before it and this much more
 
 
 def t_rj_s(run: BenchRun) -> float:
@@ -132,36 +133,10 @@ def extras(run: BenchRun) -> dict:
     return {k: run.get(k) for k in EXTRAS}
 
 
-def window_ns(d0_ps: float) -> int:
-    """model_clkdly's window, whole ns, for a path whose code-0 delay is d0_ps. A window starts on
-    a whole ns and its code changes 0.1 ns in; the source's rising 50 % point is at 0.5 ns + k
-    ns, so the crossing read (the first T_SETTLE_PS after the change) is at 0.5 ns + lag, the
-    falling one at 1.0 ns + lag, and the later edge reaches the pins at 1.0 ns + lag + d, d at
-    most d0 + T_CLK_PS - T_BACK_PS (the longest delay the search reads). The next change, at
-    W + 0.1 ns, must come T_GUARD_PS after that:
-        W >= 0.9 ns + T_LAG_MAX_PS + T_GUARD_PS + d0 + T_CLK_PS - T_BACK_PS."""
-    if not (math.isfinite(d0_ps) and 0 < d0_ps < 10 * T_CLK_PS):
-        raise BenchError(f"the clock path's code-0 delay {d0_ps!r} ps is not a delay")
-    need_ps = 900.0 + T_LAG_MAX_PS + T_GUARD_PS + d0_ps + T_CLK_PS - T_BACK_PS
-    return int(math.ceil(need_ps / 1000.0 - 1e-9))
-
-
-def dly_values(clk_run: BenchRun, route: codes.RouteCodes) -> dict:
-    """model_clkdly's source from model_clk's line at the rx pads: v_cm (V), v_sw = vl_pp / 4 (V,
-    per side), t_edge = vl_pp / sr_l (the ramp that crosses with the line's slope), rl code; and
-    its timing: the start-up window, the window (window_ns of the path's code-0 delay from the line's
-    crossings, the slower edge), the settling, the searches' starts."""
-    vl_pp_v = positive(clk_run, "vl_pp_mv", 1e-3)
-    sr_v_per_s = positive(clk_run, "sr_l_v_per_ns", 1e9)
-    t_edge_s = vl_pp_v / sr_v_per_s
-    if not 10e-12 < t_edge_s < 450e-12:
-        raise BenchError(f"{clk_run.name}: the line's edge vl_pp / sr_l = {t_edge_s * 1e12:.4g} ps is not "
-                         f"within 10..450 ps (a 1 GHz clock's half period)")
-    v_cm_v = positive(clk_run, "v_cm_clk_mv", 1e-3)
-    d0_ps = max(positive(clk_run, "t_ck_line_rise_ps", 1.0), positive(clk_run, "t_ckb_line_fall_ps", 1.0))
-    return {"rl_code": str(route.rl_code), "v_cm": f"{v_cm_v:.5f}", "v_sw": f"{vl_pp_v / 4:.5f}",
-            "t_edge": f"{t_edge_s * 1e12:.3f}p", "t_lead": f"{T_LEAD_NS}n", "t_win": f"{window_ns(d0_ps)}n",
-            "t_settle": f"{T_SETTLE_PS:g}p", "t_skip": f"{T_SKIP_PS:g}p", "t_back": f"{T_BACK_PS:g}p"}
+def code_values() -> dict:
+    """The deck's delay-code timing, from this module's constants (the checks below use the same)."""
+    return {"t_settle": f"{T_SETTLE_PS:g}p", "t_skip": f"{T_SKIP_PS:g}p", "t_back": f"{T_BACK_PS:g}p",
+            "t_guard": f"{T_GUARD_PS:g}p", "t_ahead": f"{T_AHEAD_PS:g}p", "t_lead": f"{T_LEAD_PS:g}p"}
 
 
 def dly_table_s(run: BenchRun, prefix: str) -> list[float]:
@@ -189,7 +164,8 @@ def check_windows(run: BenchRun) -> None:
     if short:
         raise BenchError(f"{run.name}: at codes {short} an edge reached the pins less than {T_GUARD_PS:g} ps "
                          f"before the next code change ({[run.get(f't_hold_ps_{k}') for k in short]} ps): "
-                         f"the window is too short for that delay")
+                         f"the window, sized for the longest delay read before it and {T_AHEAD_PS:g} ps more, "
+                         f"is too short for that delay")
     early = [k for k in keys if not run.get(f"t_settle_ps_{k}") >= T_SETTLE_PS]
     if early:
         raise BenchError(f"{run.name}: at codes {early} the crossing read came less than {T_SETTLE_PS:g} ps "
@@ -230,45 +206,38 @@ def dly_table_notes(run: BenchRun) -> dict:
             for k, v in fields.items()}
 
 
-def running_line_v(p, route: codes.RouteCodes) -> tuple[float, float]:
-    """(v_lo, v_hi): the clock line's level on its low and its high phase, running, estimated
-    from fields already measured in this run (p: a ModelParams with the driver's and the
-    receiver's fields set), for the deck's `.ic` start:
-        common mode  v_cm = (v_line_idle / RL + G vdd / 2) / (1 / RL + G)   (the Gm pulls the
-                     line towards the plates' mean, vdd/2, against rxterm's Thevenin)
-        swing        s = (vdd / 2) Cs_on / (C_tx + C' len + 2 C_pad + C_rx + C_clkrx_in)
-                     (the Cs divider at the clock's fundamental, the route's loss left out)
-    The estimate need not be exact: what is left of the start-up offset decays in the 9 ns before
-    the measured cycles and is a small part of a swing."""
+def running_line_cm(p, route: codes.RouteCodes) -> float:
+    """The clock line's common mode, running, estimated from fields already measured in this run
+    (p: a ModelParams with the driver's and the receiver's fields set), for the deck's `.ic` start
+    (the line's nodes there and each enabled plate at vdd/2: the running state's mean):
+        v_cm = (v_line_idle / RL + G vdd / 2) / (1 / RL + G)
+    (the Gm pulls the line towards the plates' mean, vdd/2, against rxterm's Thevenin). The
+    estimate need not be exact: its error is common mode, which the line's differential crossings
+    hardly see, and what is left of it decays before the measured cycles."""
     g = p.g_s[route.gm_code]
     g_rl = 1.0 / p.rl_ohm[route.rl_code]
-    v_cm = (p.v_line_idle_v * g_rl + g * p.vdd_v / 2) / (g_rl + g)
-    c_line = channel_gen.ChannelParams().c_pf_per_mm * 1e-12 * route.len_mm
-    c_tot = p.c_tx_f + c_line + 2 * p.c_pad_f + p.c_rx_f + p.c_clkrx_in_f
-    s = p.vdd_v / 2 * p.cs_on_f[route.cs_code] / c_tot
-    return v_cm - s, v_cm + s
+    return (p.v_line_idle_v * g_rl + g * p.vdd_v / 2) / (g_rl + g)
 
 
 def measure_clock(env, route: codes.RouteCodes = codes.PRESETS["long"], levels=LEVELS,
-                  body_dir=None, pre=None, dly_levels=DLY_LEVELS) -> tuple[dict, list[BenchRun], dict]:
-    """Run model_clk, then model_clkdly (its source from model_clk's line), at env's corner; return
-    (fields, runs, field -> source). pre: the ModelParams whose driver and receiver fields give the
-    running line's start (running_line_v); None starts the line at rest (its first cycles are then
-    skewed: see the deck's Start)."""
+                  body_dir=None, pre=None) -> tuple[dict, list[BenchRun], dict]:
+    """Run model_clk at env's corner (the path at code 0 once settled, then the delay code on the
+    same running line); return (fields, runs, field -> source). pre: the ModelParams whose driver
+    and receiver fields give the line's common mode for the start (running_line_cm); None starts
+    the line's nodes at 1.1 V."""
     kw = {} if body_dir is None else {"body_dir": body_dir}
     values = deck_values(route)
+    values.update(code_values())
     if pre is not None:
-        lo, hi = running_line_v(pre, route)
-        values.update({"v_pre_lo": f"{lo:.4f}", "v_pre_hi": f"{hi:.4f}"})
+        values["v_pre_cm"] = f"{running_line_cm(pre, route):.4f}"
     run = run_bench(env, DECK, values, levels, **kw)
     fields = fields_from_run(run, env.vdd_v)
     sources = {k: run.source for k in fields}
-    drun = run_bench(env, DLY_DECK, dly_values(run, route), dly_levels, **kw)
-    dfields, notes = dly_fields(drun)
-    drift = dly_drift_ps(drun)
+    dfields, notes = dly_fields(run)
+    drift = dly_drift_ps(run)
     for k, v in dfields.items():
         fields[k] = v
         falls = notes[k]
-        sources[k] = (drun.source + (f"; not monotonic: falls at codes {falls}" if falls else "; monotonic")
+        sources[k] = (run.source + (f"; not monotonic: falls at codes {falls}" if falls else "; monotonic")
                       + f"; code 0 read again at the end: {drift[k]:+.2f} ps")
-    return fields, [run, drun], sources
+    return fields, [run], sources

@@ -14,9 +14,11 @@ b_p out_p vss v = v(in, vss)
 b_n out_n vss v = v(in_b, vss)
 .ends predrv
 
-* capdrv: bottom plates = the data through an RC (rd x cd); Cs: a capacitor of 15 cu per side from a copy of the plate
-*   scaled by cs_code/15 (behind 200 ohm, 72 ps, so that no ideal source drives a capacitor), so the charge is
-*   cs_code x cu x dV(plate) and every unit sits on the pin (C_tx = ctx + 15 cu, less the 200 ohm's share at 1 GHz);
+* capdrv: bottom plates = the data through an RC (rd x cd), each segment's plate a copy of it where its cs bit is
+*   set and held at vss where it is not (as capdrv holds a disabled plate), behind 1 ohm (so that a deck's .ic can
+*   set a plate node); Cs: a capacitor of 15 cu per side from the plates' weighted sum over 15 (behind 200 ohm,
+*   72 ps, so that no ideal source drives a capacitor), so the charge is cs_code x cu x dV(plate) and every unit
+*   sits on the pin (C_tx = ctx + 15 cu, less the 200 ohm's share at 1 GHz);
 *   G = gm_code x gu per side from a copy of the data; idle = 1 stops both; the supply takes
 *   (ce0 + ce1 x cs_code) x vdd a rising plate (either side), through a 100 ohm / 100 fF sense network
 .subckt capdrv in_p in_n cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle tx_p tx_n vdd vss
@@ -27,16 +29,26 @@ c_p bd_p vss {cd}
 b_xn xn vss v = v(in_n, vss)
 r_n xn bd_n {rd}
 c_n bd_n vss {cd}
-b_b0p bot0_p vss v = v(bd_p, vss)
-b_b1p bot1_p vss v = v(bd_p, vss)
-b_b2p bot2_p vss v = v(bd_p, vss)
-b_b3p bot3_p vss v = v(bd_p, vss)
-b_b0n bot0_n vss v = v(bd_n, vss)
-b_b1n bot1_n vss v = v(bd_n, vss)
-b_b2n bot2_n vss v = v(bd_n, vss)
-b_b3n bot3_n vss v = v(bd_n, vss)
-b_vbp vb_p vss v = (v(cs0,vss)+2*v(cs1,vss)+4*v(cs2,vss)+8*v(cs3,vss))/v(vdd,vss)/15*(1-v(idle,vss)/v(vdd,vss))*v(bd_p,vss)
-b_vbn vb_n vss v = (v(cs0,vss)+2*v(cs1,vss)+4*v(cs2,vss)+8*v(cs3,vss))/v(vdd,vss)/15*(1-v(idle,vss)/v(vdd,vss))*v(bd_n,vss)
+b_b0p bot0_ps vss v = v(cs0,vss)/v(vdd,vss)*v(bd_p, vss)
+r_b0p bot0_ps bot0_p 1
+b_b1p bot1_ps vss v = v(cs1,vss)/v(vdd,vss)*v(bd_p, vss)
+r_b1p bot1_ps bot1_p 1
+b_b2p bot2_ps vss v = v(cs2,vss)/v(vdd,vss)*v(bd_p, vss)
+r_b2p bot2_ps bot2_p 1
+b_b3p bot3_ps vss v = v(cs3,vss)/v(vdd,vss)*v(bd_p, vss)
+r_b3p bot3_ps bot3_p 1
+b_b0n bot0_ns vss v = v(cs0,vss)/v(vdd,vss)*v(bd_n, vss)
+r_b0n bot0_ns bot0_n 1
+b_b1n bot1_ns vss v = v(cs1,vss)/v(vdd,vss)*v(bd_n, vss)
+r_b1n bot1_ns bot1_n 1
+b_b2n bot2_ns vss v = v(cs2,vss)/v(vdd,vss)*v(bd_n, vss)
+r_b2n bot2_ns bot2_n 1
+b_b3n bot3_ns vss v = v(cs3,vss)/v(vdd,vss)*v(bd_n, vss)
+r_b3n bot3_ns bot3_n 1
+b_vbp vb_p vss v = (v(bot0_p,vss)+2*v(bot1_p,vss)+4*v(bot2_p,vss)+8*v(bot3_p,vss))/15*(1-v(idle,vss)/v(vdd,vss))
+b_vbn vb_n vss v = (v(bot0_n,vss)+2*v(bot1_n,vss)+4*v(bot2_n,vss)+8*v(bot3_n,vss))/15*(1-v(idle,vss)/v(vdd,vss))
+b_bsp bs_p vss v = v(bd_p, vss)
+b_bsn bs_n vss v = v(bd_n, vss)
 r_csp vb_p vbr_p 200
 r_csn vb_n vbr_n 200
 c_csp vbr_p tx_p {15*cu}
@@ -47,11 +59,11 @@ b_gp vss tx_p i = {gu}*(v(gm0,vss)+2*v(gm1,vss)+4*v(gm2,vss))/v(vdd,vss)*(1-v(id
 b_gn vss tx_n i = {gu}*(v(gm0,vss)+2*v(gm1,vss)+4*v(gm2,vss))/v(vdd,vss)*(1-v(idle,vss)/v(vdd,vss))*(v(gmo_n,vss)-v(tx_n,vss))
 c_txp tx_p vss {ctx}
 c_txn tx_n vss {ctx}
-r_sp bot0_p sp 100
+r_sp bs_p sp 100
 c_sp sp vss 100f
-r_sn bot0_n sn 100
+r_sn bs_n sn 100
 c_sn sn vss 100f
-b_e vdd vss i = ({ce0}+{ce1}*(v(cs0,vss)+2*v(cs1,vss)+4*v(cs2,vss)+8*v(cs3,vss))/v(vdd,vss))/100f*(sm((v(bot0_p,vss)-v(sp,vss))/100) + sm((v(bot0_n,vss)-v(sn,vss))/100))
+b_e vdd vss i = ({ce0}+{ce1}*(v(cs0,vss)+2*v(cs1,vss)+4*v(cs2,vss)+8*v(cs3,vss))/v(vdd,vss))/100f*(sm((v(bs_p,vss)-v(sp,vss))/100) + sm((v(bs_n,vss)-v(sn,vss))/100))
 * the Gm chain nodes that the decks' .nodeset names
 r_c1p gmo_p gmr0_1_p 1k
 r_c2p gmr0_1_p gmr0_2_p 1k
