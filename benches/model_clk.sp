@@ -71,9 +71,9 @@
 *   and -0.1 %, the tables within 1.3 ps, for 7 to 8 % fewer Newton iterations and time points a nanosecond;
 *   but the test stand-ins' tables (tests/test_blocks.py, ideal lines) then read 5.7 ps off at codes 4 and 7,
 *   outside their known answer's 3 ps + 3 %, so it was not taken. At 5e-3 a single cycle's ck_b now and then
-*   reads 6 to 9 ps late in the first 16 ns (typical: at 15.5 ns in one run, at 10.5 and 13.5 ns in another,
-*   at 15.5 ns in this deck's version before; none later in any run), which holds the settle rule back a
-*   window or two (21 or 27 ns at typical).
+*   reads 6 to 9 ps late in the first 16 ns (typical: at 15.5 ns with this deck, at 10.5 and 13.5 ns with its
+*   code bits into 20 fF, at 15.5 ns with the deck before; none later in any run), which holds the settle
+*   rule back a window or two (27 ns at typical; 15 ns at slow and fast, 21 ns at slow_cold).
 * Delay code: once the path has settled, in the same transient (one set-up of the netlist and no lead-in of
 *   its own), clkbuf's code steps 0, 1, .., 15 and back to 0, one code a window, on the running line. A
 *   window's code is set by `alter` of the four bit sources at a stop and the run resumed (a transient run

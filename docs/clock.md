@@ -37,7 +37,7 @@ clock line ==rx pads== rxterm -> clkrx -> clkbuf (dly0..dly3) -> ck   -> even sl
   through two inverters a bit inside the block.
 - The even slicer decides on ck rising, the odd one on ck_b rising, so the sampling edges are
   ck rising and ck_b rising; the link model reads both at every code (its t_dly_e_s and
-  t_dly_o_s tables, from benches/model_clkdly.sp).
+  t_dly_o_s tables, from benches/model_clk.sp, which steps the code on the running line).
 
 ## Why a trim, and where its range sits
 
@@ -257,7 +257,7 @@ The locked corner slow_cold (ss, 1.71 V, -40 C, high R and C) is slower than slo
 for the clock's receive path: clkrx's self-biased inverters sit near their trip point, where the
 threshold voltage's rise in the cold outweighs the mobility's gain (temperature inversion). From the link model's clock benches (`python -m gapcap.bench model
 --corner slow_cold` and `--corner typical`, design-time headers of the locked corners, extracted slicer;
-benches/model_clk.sp, read once settled, and benches/model_clkdly.sp, at the 20-ps step; typical's
+benches/model_clk.sp, read once settled, and benches/model_clkdly.sp (since merged into model_clk), at the 20-ps step; typical's
 path from model_clk run alone at the same commit's benches, its tables at commit eb3904f's):
 
 | | slow_cold | typical (the same benches) |

@@ -330,9 +330,11 @@ command, the same files): 0 failures, reset_unknowns 0 in both.
 The training-time tables of section Route presets and the search's walk (make train-compare)
 are of the RTL before the registered compares; they were not run again.
 
-The delay tables of the three parameter files are measured (clkbuf's delay trim; model_clkdly
-block bench): code 0 to code 15 span 0 to 323 ps at typical, 0 to 351 ps at slow and 0 to 289 ps
-at fast (t_dly_e_s in tests/cases/model_params_typical.json, _slow.json, _fast.json). With the
+The delay tables of the three parameter files are measured (clkbuf's delay trim; the model_clk
+block bench, which steps the code on the running clock line): code 0 to code 15 span 0 to 324 ps
+at typical, 0 to 351 ps at slow and 0 to 290 ps at fast (t_dly_e_s in
+tests/cases/model_params_typical.json, _slow.json, _fast.json; before the code moved into model_clk
+323, 351 and 289 ps). With the
 typical file every delay code is error-free on both routes and the phase choice is the centre of
 0..15, 7. In the two mixed cases one code inside the range has errors (4 and 6), so the longest
 error-free run is the one above it and the choice is its centre (10, 11), not 7: the phase scan

@@ -145,8 +145,8 @@ netlist).
 | t_sample_offset_s | effective sampling instant after the slicer's clk crossing | 7 || model_slicer_timing: a -100 to +100 mV step moved across the clock edge by bisection |
 | t_clk_q_s, clk_q_overdrive_mv | clk -> q at an overdrive | (not used: the decision is taken as made in time) || model_slicer_timing: +-10 mV alternating, the slower q edge |
 | hysteresis_mv | threshold after a 0 minus after a 1 (code 000000) | 8 || model_slicer_trim |
-| t_rxclk_rise_s, t_rxclk_fall_s | the clock line's mean crossing to ck rising / ck_b rising at the slicers' pins, at clkbuf's delay code 0 (their difference: the pins' skew, ck_b against ck less half a period) | 7 || model_clk: the line's two 0-V crossings at the rx pads give its mean crossing (the 50 % square wave that fits both; the model's linear line crosses there), then ck / ck_b rising at the slicers (real slicers and div4), the line started in its running state and read in windows of 6 cycles until two agree within 0.5 ps, delay code tied to 0, largest step 20 ps |
-| t_dly_e_s[16], t_dly_o_s[16] | clkbuf's extra delay of ck rising / ck_b rising at delay code k against code 0 (entry 0 = 0) | 7 || model_clkdly: clkrx and clkbuf with their lane loads, fed by a source with model_clk's line swing, slope and common mode; one transient, 13 ns at code 0, then each code in a window whose length comes from the period and model_clk's code-0 path (3 ns at every corner so far; below) |
+| t_rxclk_rise_s, t_rxclk_fall_s | the clock line's mean crossing to ck rising / ck_b rising at the slicers' pins, at clkbuf's delay code 0 (their difference: the pins' skew, ck_b against ck less half a period) | 7 || model_clk: the line's two 0-V crossings at the rx pads give its mean crossing (the 50 % square wave that fits both; the model's linear line crosses there), then ck / ck_b rising at the slicers (real slicers and div4), started at the running state's mean (the line at its common mode, the enabled plates at vdd/2) and read in windows of 6 cycles until two agree within 0.5 ps, delay code 0, largest step 20 ps |
+| t_dly_e_s[16], t_dly_o_s[16] | clkbuf's extra delay of ck rising / ck_b rising at delay code k against code 0 (entry 0 = 0) | 7 || model_clk, in the same transient once the path has settled: the code stepped on the running line, one code a window of whole periods (below) |
 | v_noise_rms_v, noise_band_hz | differential noise at the slicer input from .noise, its band | 8, bathtub || model_tx: .noise of rx_p - rx_n, driver idle, 10 kHz to 10 GHz |
 | v_noise_slicer_rms_v | the slicer's own input-referred noise | 8, bathtub || model_slicer_noise: .noise of the front end at the start of evaluation, sinc^2 window of the integration time |
 | t_rj_rms_s | random jitter of the sampling clock | bathtub || model_clk: .noise of clkrx's first stage over its slew at the crossings |
@@ -176,51 +176,49 @@ through all 64 codes comes nearer than 0.5 mV rms (1.4 mV at code 40). So the si
 30 CPU s a run where the slicer repeats (typical) and cost 29 to 39 decisions more where it does
 not.
 
-### The delay-code bench (benches/model_clkdly.sp)
+### The delay code (benches/model_clk.sp, once the path has settled)
 
-Run by gapcap.blocks.clock right after model_clk, at the same corner through the same header and
-netlist. The clock line is not simulated: a differential source at the rx bumps (behind 50 ohm a
-side) reproduces the line that model_clk measures at the pads, its common mode (`v_cm_clk_mv`), a
-quarter of its differential peak-to-peak per side (`vl_pp_mv`) and, as the ramp's edge, the swing
-over its crossing slope (`sr_l_v_per_ns`); the pads, rxterm, clkrx, clkbuf, the two real slicers,
-div4 and the deserialisers' clock pins (2.2 fF) are as in model_clk. Until the first edge both
-sides sit at v_cm (a step in series), so clkrx's coupling caps start at the running clock's mean.
-After 13 ns at code 0 (a first run without a lead-in read ck 14.5 ps late and ck_b 9.5 ps early
-in the first 3 ns, `python -m gapcap.blocks --corner typical --own-only`, schematic; the failure
-note "model_clkdly bench: clkrx's start-up read as a delay-code table"), the code steps 0, 1, ..,
-15 and back to 0, one code a window. A window starts on a whole ns, its code changes 0.1 ns in, and
-the line's first rising 0-V crossing at the rx pads' core side 0.3 ns or more after the change
-(0.41 ns after it: the source crosses at 0.5 ns + k ns) and the falling one after it are read:
-ck rising after the rising crossing, ck_b rising after the falling one, `t_ck_ps_K` and
-`t_ckb_ps_K`. Code 0's edges are searched from 150 ps after their crossing (no path is that fast),
-every other code's from code 0's delay less 100 ps, so a table reads from 100 ps below code 0 to
-900 ps above it (past a period a delay is a phase already reached). The window's length comes from
-the period and the longest delay it must read (`gapcap.blocks.clock.window_ns`): the later edge
-reaches the pins 1.0 ns + the pads' lag + the delay after the window's start, the delay at most
-model_clk's code-0 path + 900 ps, and the next change must come 50 ps after it; whole ns up, that
-is 3 ns for a code-0 path up to 1050 ps. Every window prints how long before the next change its
-edges were out (`t_hold_ps_K`) and how long after its own change its crossing came
-(`t_settle_ps_K`); less than 50 ps or 300 ps is a BenchError, as is a reading outside its search
-window or a missing code. The crossing read 0.41 ns after the change gives the same tables as one
-read a cycle later (slow_cold, 4-ns windows, design-time runs, extracted slicer: within 0.18 ps);
-the start-up window grew by 1 ns so that code 0 is read as long after the start as before. (The fixed
-150 .. 1150 ps window of the first version could not read slow_cold's codes 12 to 15, whose path
-takes 869 ps at code 0: the failure note "model_clkdly bench: a fixed read-out window that a slow,
-cold path outgrows".) gapcap.blocks.clock takes `t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0`,
-`t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0`. A table that falls between two
+In the same transient as the path at code 0, on the running line (the driver, the route, the
+pads, rxterm, clkrx, clkbuf, the two real slicers, div4 and the deserialisers' clock pins as in the
+rest of the deck): once two windows of 6 cycles agree, clkbuf's code steps 0, 1, .., 15 and back to
+0, one code a window. A window's code is set by `alter` of the four bit sources at a stop and the
+run resumed, each bit behind 1 kOhm into 10 fF; the switch comes 400 ps before a rising 0-V
+crossing of the line at the rx pads' core side (the crossings' phase from the last settled cycle),
+and that crossing and the falling one after it are read: ck rising after the rising crossing, ck_b
+rising after the falling one, `t_ck_ps_K` and `t_ckb_ps_K`. Code 0's edges are searched from 150 ps
+after their crossing (no path is that fast), every other code's from code 0's delay less 100 ps, so
+a table reads from 100 ps below code 0 to 900 ps above it (past a period a delay is a phase already
+reached). A window lasts whole periods: the fewest that put the next switch 50 ps after the later
+edge, sized for the longest delay read so far and 100 ps more (`gapcap.blocks.clock.T_AHEAD_PS`,
+four of the largest steps measured; a code that steps further fails the hold check or leaves its
+edge outside the run, a failed run, never a reading). That is 2 ns at typical and fast, at slow
+2 ns up to code 12 and 3 ns above, at slow_cold 2 ns up to code 3 and 3 ns above. Every window prints how long before the
+next change its edges were out (`t_hold_ps_K`), how long after its own change its crossing came
+(`t_settle_ps_K`) and its length (`t_win_ns_K`); less than 50 ps or 300 ps is a BenchError, as is a
+reading outside its search window or a missing code. gapcap.blocks.clock takes `t_dly_e_s[K] =
+t_ck_ps_K - t_ck_ps_0`, `t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0`. A table that falls between two
 codes is a measured fact and is kept, and the codes where it falls are recorded in the fields'
 `source` and in blocks_figures.json (`dly_table_notes`), with code 0 read again at the end (its
-drift). One transient in place of 16: a transient run again after an `alter` of the code's sources
-crashed ngspice 45 on the stand-in cells' ideal lines, and a `reset` a code set the kit's models up
-again (about 11 s a code). With clkbuf not yet using its code the tables were flat within 0.4 ps
-(typical, schematic, `python -m gapcap.blocks --corner typical --own-only`): the bench's own
-resolution. The transient's largest step is 20 ps, as the lane's: with 10 ps every delay reads 2.2
-to 4.9 ps earlier and the tables up to 2.7 ps larger (typical, design-time runs of the deck alone
-with one source, extracted slicer; the 10-ps run's lead-in 13 ns, the 20-ps run's 12 ns), with 50 ps
-the delays move by 10 to 33 ps: the step is not refined further here for its cost (10 ps: 1.8 times
-the time points).
+drift). A `tran` run again after an `alter` crashed ngspice 45 on the test stand-ins' ideal lines
+(the failure note "model_clkdly bench: ngspice 45 crashed on a transient run again after an
+alter"); a stopped transient resumed after an `alter` is the same run and has run cleanly on the
+kit's cells at the four corners and on the stand-ins. The transient's largest step is 20 ps, as the lane's (with the source
+copy of the line, 10 ps read every delay 2.2 to 4.9 ps earlier and the tables up to 2.7 ps larger,
+and 50 ps moved the delays by 10 to 33 ps: design-time runs of benches/model_clkdly.sp at typical).
 
-With clkbuf's delay trim (spice/clkbuf.spice as of this writing), design-time runs of the model
+Before, benches/model_clkdly.sp ran the code in a deck of its own: a differential source at the rx
+bumps behind 50 ohm a side copied model_clk's line (its common mode, a quarter of its differential
+peak-to-peak a side, and as the ramp's edge the swing over its crossing slope), 13 ns at code 0
+came before the first window (the failure note "model_clkdly bench: clkrx's start-up read as a
+delay-code table"), and the windows were 3 ns. The real line is the better model of the lane: the
+lane's clkrx sees the line itself, and the source did not reproduce it. The source-driven path at
+code 0 read 490.5 ps at typical, 652.6 ps at slow and 873.2 ps at slow_cold where the line gives
+491.3, 673.3 and 887.9 ps (ck rising; design-time runs, extracted slicer, the run table below): up
+to 21 ps faster, so the code steps acted on a path other than the one model_clk measures. The
+tables themselves moved by less than that (below).
+
+With clkbuf's delay trim (spice/clkbuf.spice as of this writing), before the delay code moved into
+model_clk (the figures of this table come from the two decks as they were then), design-time runs of the model
 bench (`python -m gapcap.bench model --corner C`, the locked corners' headers; fast_hot, the
 design-time point ff, 1.89 V, 105 C, by `python -m gapcap.blocks --corner fast_hot`; extracted
 slicer): the path from the line at the rx pads to the slicers' pins at delay code 0 (model_clk,
@@ -293,6 +291,96 @@ Every parameter at typical against commit fc19ff7's (the two runs of the table a
 
 The parameter file's format is unchanged (the same fields); t_rxclk_rise_s and t_rxclk_fall_s
 now hold the pins' edges after the line's mean crossing.
+
+#### The clock decks as one transient
+
+benches/model_clkdly.sp's delay code moved into benches/model_clk.sp's own transient, on the running
+line once the path has settled (above, "The delay code"), and model_clk's start moved to the
+running state's mean (its header's Start; the failure note "model_clk: a settled read that was
+still drifting"). Design-time runs on this machine beside other runs (load 10 to 16 on 8 cores),
+extracted slicer, the decks alone through `gapcap.blocks.clock.measure_clock` with the same run's
+driver and receiver fields; before: the two decks at commit b81950b, whose figures equal the CI
+run of b5fb42a's within 0.01 ps at typical and slow_cold. ngspice's counts (`rusage all`):
+
+| corner | before: model_clk + model_clkdly | after: model_clk | change |
+|---|---|---|---|
+| typical | 9795 + 16975 = 26770 iterations, 2296 + 4068 = 6364 time points; 34 + 64 ns simulated; two set-ups (expansion 14.2 + 12.4 s) | 19709 iterations, 4686 time points; 69 ns; one set-up (13.2 s) | -26 % iterations, -26 % time points |
+| slow_cold | 13986 + 16627 = 30613, 3365 + 4063 = 7428; 52 + 64 ns; expansion 22.0 + 11.9 s | 20369 iterations, 4888 time points; 75 ns | -33 % iterations, -34 % time points |
+| slow | (the CI run's logs hold no counts: 92.6 + 78.3 CPU-s there) | 15058 iterations, 3741 time points; 60 ns | |
+| fast | (the CI run's logs hold no counts: 74.3 + 95.5 CPU-s there) | 23116 iterations, 4161 time points; 56 ns | |
+
+CPU side by side at typical (the old pair and the new deck started together, one ngspice each):
+65.3 + 87.1 = 152.4 s before, 133.3 s after (-12.5 %). The CPU falls less than the counts: the
+code's windows now carry the driver, the route and the quiet neighbour (696 kit transistors against
+model_clkdly's 580), about 6.1 ms of CPU an iteration against model_clkdly's 4.4 ms in the same run.
+Where the nanoseconds went, per change:
+
+- the start at the running state's mean: the path settles from 15 ns at slow and fast and 21 ns at
+  slow_cold in these runs (before 39, 15 and 45 ns) and from 27 ns at typical as before: there a
+  single cycle's ck_b reads 6 to 9 ps late in the first 16 ns (at 15.5 ns with this deck, at 10.5
+  and 13.5 ns with its code bits into 20 fF, which settled from 21 ns, and at 15.5 ns with the deck
+  before; none later in any run), which holds the settle rule back a window or two;
+- one transient: model_clkdly's set-up (12 to 13 s of expansion) and its 13-ns lead-in at code 0 are
+  gone;
+- windows of whole periods sized for the longest delay read so far (2 ns at typical and fast, at
+  slow 2 ns up to code 12 and 3 ns above, at slow_cold 2 ns up to code 3 and 3 ns above) in place of
+  3 ns for every code: 34 ns of code windows at typical against 51.
+
+Not taken: reltol 1e-2 (7 to 8 % fewer iterations and time points a nanosecond, the figures within
+0.6 ps and 1.3 ps of the tables at typical and slow_cold, but the test stand-ins' tables then read
+5.7 ps off, outside their known answer), a larger step (the 20 ps was chosen for accuracy, the
+deck's header), lighter saving (the deck saves 14 vectors; nothing to gain), the slicers' clock
+pins as a measured charge (the extracted slicers stay as the clock's load). The two together did
+not come to half: the path must settle (two windows of 6 cycles) and every code needs a window of
+at least two periods at the 20-ps step on the whole path, about 56 to 70 ns of the 696-transistor
+netlist.
+
+What the change moved (before: the CI run of b5fb42a; after: the runs above; the model's fields
+as gapcap.blocks.clock gives them):
+
+| figure | typical | slow | fast | slow_cold |
+|---|---|---|---|---|
+| t_tx_clk_s (ps) | 222.7 -> 222.7 (+0.0, +0.00 %) | 302.6 -> 302.6 (+0.0, +0.00 %) | 165.7 -> 166.0 (+0.3, +0.21 %) | 292.2 -> 292.6 (+0.4, +0.14 %) |
+| t_rxclk_rise_s (ps) | 490.9 -> 491.1 (+0.2, +0.05 %) | 672.6 -> 673.0 (+0.4, +0.06 %) | 366.7 -> 367.7 (+1.0, +0.27 %) | 886.9 -> 887.3 (+0.4, +0.04 %) |
+| t_rxclk_fall_s (ps) | 492.7 -> 492.4 (-0.3, -0.06 %) | 674.7 -> 674.2 (-0.5, -0.07 %) | 367.6 -> 368.2 (+0.6, +0.17 %) | 891.6 -> 891.0 (-0.6, -0.07 %) |
+| t_rj_rms_s (fs) | 165 -> 165 (+0.0, +0.02 %) | 355 -> 355 (+0.0, +0.01 %) | 100 -> 100 (+0.4, +0.43 %) | 565 -> 565 (+0.8, +0.14 %) |
+| v_line_data_v (v_cm_clk) (mV) | 1101.8 -> 1100.8 (-1.1, -0.10 %) | 1047.6 -> 1048.3 (+0.6, +0.06 %) | 1157.8 -> 1156.5 (-1.2, -0.11 %) | 1108.7 -> 1110.8 (+2.1, +0.19 %) |
+| vl_pp (docs) (mV) | 418.7 -> 418.2 (-0.5, -0.12 %) | 363.1 -> 361.6 (-1.4, -0.39 %) | 589.7 -> 587.8 (-1.9, -0.32 %) | 360.3 -> 360.2 (-0.1, -0.03 %) |
+| sr_l (docs) (V/ns) | 4.99 -> 4.99 (+0.01, +0.16 %) | 3.46 -> 3.45 (-0.01, -0.40 %) | 5.88 -> 5.89 (+0.01, +0.13 %) | 3.40 -> 3.43 (+0.03, +0.75 %) |
+| e_cl / e_ck / e_cb (docs) (fJ) | 2385 -> 2385 (+0.0 %) / 676 -> 676 (+0.0 %) / 1154 -> 1153 (-0.0 %) | 2372 -> 2372 (+0.0 %) / 562 -> 562 (-0.0 %) / 1054 -> 1055 (+0.0 %) | 2401 -> 2403 (+0.1 %) / 878 -> 879 (+0.2 %) / 1257 -> 1257 (+0.0 %) | 2276 -> 2284 (+0.4 %) / 380 -> 386 (+1.3 %) / 1034 -> 1030 (-0.3 %) |
+| the line's duty error (docs) (ps) | -1.26 -> 0.68 | -2.26 -> 0.78 | -0.89 -> 0.72 | -0.89 -> 0.93 |
+| settled: the last window's start (ns) | 27 -> 27 | 39 -> 15 | 15 -> 15 | 45 -> 21 |
+| t_dly_e_s (ps) | code 15 323.6 -> 324.3; largest change +1.8 ps (code 3); code 1 17.9 -> 17.7 | code 15 351.1 -> 350.9; largest change +1.0 ps (code 7); code 1 17.3 -> 18.3 | code 15 287.2 -> 290.0; largest change +3.4 ps (code 10); code 1 16.4 -> 14.6 | code 15 378.1 -> 379.6; largest change +2.7 ps (code 4); code 1 21.9 -> 23.1 |
+| t_dly_o_s (ps) | code 15 323.8 -> 324.2; largest change -1.1 ps (code 13); code 1 17.8 -> 17.0 | code 15 351.7 -> 351.2; largest change +0.7 ps (code 8); code 1 17.4 -> 18.0 | code 15 287.2 -> 289.7; largest change +2.5 ps (code 11); code 1 16.2 -> 14.4 | code 15 377.8 -> 381.9; largest change +4.1 ps (code 15); code 1 21.9 -> 24.5 |
+| the path at code 0 where the code is stepped, ck / ck_b (ps) | 490.5 / 490.4 -> 491.1 / 492.3 | 652.6 / 652.1 -> 673.3 / 673.8 | 368.2 / 368.2 -> 368.1 / 368.2 | 873.2 / 873.3 -> 888.4 / 890.0 |
+| code 0 again at the end, e / o (ps) | -0.17 / +0.13 -> +0.00 / -0.74 | -0.34 / +0.33 -> +0.52 / -0.03 | -0.08 / +0.06 -> -0.04 / -0.27 | +0.00 / +0.01 -> -0.27 / -0.51 |
+
+Every model field but the tables is within 1 % and 1.0 ps at the four corners. The line's duty
+error changes sign (by 1.6 to 3.0 ps): read at the running state's mean it is +0.7 to +0.9 ps
+wherever the path settles, where the start at the low phase still carried the start-up's skew;
+t_rxclk_rise and t_rxclk_fall, which take it out (the line's mean crossing), move by 0.2 to 1.0 ps.
+e_ck at slow_cold (+1.3 %, not a model field) is read over 21 to 27 ns against 39 to 45 ns before.
+The tables move by up to 1.8 ps at typical, 1.0 ps at slow, 3.4 ps at fast and 4.1 ps at slow_cold
+(at most 1.2 % of a table's span; at code 1 up to 2.6 ps, slow_cold's ck_b): the code now acts on the path that
+model_clk measures, fed by the line (the source-driven path at code 0 was 15 to 21 ps faster at
+slow and slow_cold), and each code is read on one cycle of the running line, whose cycles scatter
+by about +-0.7 ps a read (ck rising over a settled window at typical: 490.6 to 492.0 ps; code 0
+read again at the end: within 0.74 ps), where the source's did within 0.34 ps. The
+settle rule and every read-out check are as before.
+
+The model bench on the new deck (`signoff sim signoff/gapcap.toml model --corner C --samples 0`,
+extracted slicer): at typical the deck settled from 15 ns under signoff's header (16209 iterations,
+3863 time points) and the model trained in 74.696 us (long) and 79.336 us (short) with a margin of
+0.453 UI (the CI run of b5fb42a: 74.696, 79.336 us, 0.454 UI); at slow_cold it settled from 21 ns
+(20368, 4888) and trained in 79.336 / 75.096 us with 0.311 UI (there: 79.336 / 75.096 us, 0.306 UI).
+The parameter files tests/cases/model_params_typical.json, _slow.json and _fast.json were made
+again (`make params-typical`, `params-slow`, `params-fast`, one at a time). Besides the clock's
+fields, the slicer's moved with v_line_data_v (-1.06, +0.62, -1.25 mV), which the slicer's benches
+take as the data's common mode: trim_data_mv within 0.13, 0.56 and 0.24 mV, t_sample_offset_s
++0.5, 0.0 and +0.7 %, hysteresis_mv -0.5, -0.1 and -0.5 % (typical, slow, fast); and at typical the
+idle trim deck's line through its six codes missed the measured codes by 0.167 mV (0.005 mV in the
+file before), so that deck measured the whole idle table, as its rule says (section "The idle
+common mode's trim table"); under signoff at typical the line held.
 
 ## Two dies at two corners: `mixed(tx, rx)` (gapcap/params.py)
 
