@@ -52,9 +52,11 @@
 *   from where the path goes; the failure note "model_clk: a settled read that was still drifting".)
 * Settling: what is left of the start-up decays with the line's (Cs + Cwire) / (G + 1/RL) and with clkrx's
 *   self-bias loop, which is slowest where clkrx's idle current is least (ss, -40 C). So the path is read
-*   over windows of 6 cycles, from 9 ns, then 15, 21, ... ns (each read once the run has gone a period past
-*   it), until the mean delays ck after the rising crossing, ck_b after the falling one and the line's duty
-*   error all move by less than settle_tol (0.5 ps) from one window to the next; every figure is the last
+*   over windows of 6 cycles, from 9 ns, then 15, 21, ... ns (each read once the run has gone 1.6 ns past
+*   it; a cycle's reading is the line's rising 0-V crossing within the cycle, the falling one after it, and
+*   ck and ck_b rising after them: the failure note "model_clk: the line's falling crossing read at the edge
+*   of its search"), until the mean delays ck after the rising crossing, ck_b after the falling one and the
+*   line's duty error all move by less than settle_tol (0.5 ps) from one window to the next; every figure is the last
 *   window's. clk_settled = 1 then (-1: no window settled by 57 ns, a BenchError in gapcap.blocks.clock; the
 *   delay code is then not stepped);
 *   clk_window_ns is the last window's start, clk_change_*_ps its change from the window before. (At
@@ -70,10 +72,7 @@
 *   t_rxclk_fall read -0.37 / -0.21 ps at typical and +0.59 / +0.12 ps at slow_cold against 5e-3, sr_a -0.4 %
 *   and -0.1 %, the tables within 1.3 ps, for 7 to 8 % fewer Newton iterations and time points a nanosecond;
 *   but the test stand-ins' tables (tests/test_blocks.py, ideal lines) then read 5.7 ps off at codes 4 and 7,
-*   outside their known answer's 3 ps + 3 %, so it was not taken. At 5e-3 a single cycle's ck_b now and then
-*   reads 6 to 9 ps late in the first 16 ns (typical: at 15.5 ns with this deck, at 10.5 and 13.5 ns with its
-*   code bits into 20 fF, at 15.5 ns with the deck before; none later in any run), which holds the settle
-*   rule back a window or two (27 ns at typical; 15 ns at slow and fast, 21 ns at slow_cold).
+*   outside their known answer's 3 ps + 3 %, so it was not taken.
 * Delay code: once the path has settled, in the same transient (one set-up of the netlist and no lead-in of
 *   its own), clkbuf's code steps 0, 1, .., 15 and back to 0, one code a window, on the running line. A
 *   window's code is set by `alter` of the four bit sources at a stop and the run resumed (a transient run
@@ -218,12 +217,13 @@ noise v(xcrx.a_p,xcrx.a_n) vnin dec 20 $flo $fhi 1
 let vn_a_uv = onoise_total*1e6
 echo "vn_a_uv = $&vn_a_uv"
 $ ---- the clock running, largest step 20 ps as the lane's (see Steps above). The path is read over
-$      windows of 6 cycles from 9 ns on, each once the run has gone a period past it (a reading is the
-$      first edge within a period after a crossing within the cycle), until two windows in a row agree
-$      (see Settling above); every figure below is the last window's
+$      windows of 6 cycles from 9 ns on, each once the run has gone 1.6 ns past it (a cycle's reading:
+$      the line's rising crossing within the cycle, the falling one after it, and the first edge
+$      within a period after each), until two windows in a row agree (see Settling above); every
+$      figure below is the last window's
 save v(ck_q) v(ck_qb) v(xdrv.bot{$seg}_p) v(xdrv.bot{$seg}_n) v(crx_p) v(crx_n) v(ck) v(ck_b) v(xcrx.a_p) v(xcrx.a_n) v(vdd_cl) i(vsup_cl) i(vsup_ck) i(vsup_cb)
 $ (the loop's vectors are made after the first stop: each analysis makes its own plot)
-stop when time > 16.1n
+stop when time > 16.6n
 tran 2p 130n 0 20p
 delete all
 let c0 = 9
@@ -245,7 +245,7 @@ while settled eq 0
   while c lt c0 + 6
     let t0 = c*1n
     meas tran tl_r when vl=0 rise=1 td=$&t0
-    meas tran tl_f when vl=0 fall=1 td=$&t0
+    meas tran tl_f when vl=0 fall=1 td=$&tl_r
     meas tran tc_r when v(ck)=$&vh rise=1 td=$&tl_r
     meas tran tcb_r when v(ck_b)=$&vh rise=1 td=$&tl_f
     let hl = (tl_f - tl_r) - 1n*floor((tl_f - tl_r)/1n)
@@ -272,7 +272,7 @@ while settled eq 0
       let settled = -1
     else
       let c0 = c0 + 6
-      let tstop = (c0 + 7)*1n + 0.1n
+      let tstop = (c0 + 7)*1n + 0.6n
       set tss = "$&tstop"
       stop when time > $tss
       resume
@@ -313,7 +313,7 @@ while c lt c0 + 6
   let s_tx = s_tx + (tbp_r - tq_r) + (tbn_f - tq_r) + (tbp_f - tq_f) + (tbn_r - tq_f)
   $ receive: the line's crossings in this cycle, then ck rising and ck_b rising after them
   meas tran tl_r when vl=0 rise=1 td=$&t0
-  meas tran tl_f when vl=0 fall=1 td=$&t0
+  meas tran tl_f when vl=0 fall=1 td=$&tl_r
   meas tran tc_r when v(ck)=$&vh rise=1 td=$&tl_r
   meas tran tcb_r when v(ck_b)=$&vh rise=1 td=$&tl_f
   $ the line's high time (falling crossing after the rising one, reduced to one period)

@@ -5,8 +5,8 @@ from 27 ns at typical and 45 ns at slow_cold, yet the windows were still moving 
 to 0.5 ps a window (design-time runs of the deck at commit b81950b, extracted slicer: at typical ck
 after the line's rising crossing 489.8, 490.0, 490.2 ps and the line's duty error -3.1, -1.6,
 -1.3 ps over the windows from 15, 21 and 27 ns; at slow_cold ck_b after the falling crossing 894.1,
-893.1, 892.5, 892.0 ps from 27 to 45 ns). Started at the running state's mean instead (below), the
-same path reads 491.4 / 492.2 ps and a duty error of +0.6 ps at typical from 15 ns on, each window
+893.1, 892.5, 892.0 ps from 27 to 45 ns). Started at the running state's mean instead (below; a
+design-time copy of the deck read on to 33 ns and more), the same path reads 491.4 / 492.2 ps and a duty error of +0.6 ps at typical from 15 ns on, each window
 within 0.15 ps of the next, and 888.0 / 890.7 ps and +1.0 ps at slow_cold from 15 ns on: the
 earlier settled figures were 1 to 2 ps short of where the path was going, in the same direction as
 their drift.
