@@ -42,7 +42,7 @@
 *   whole swing (design-time runs of this deck at slow, schematic, started at rest: cycles 3-6 ns,
 *   ck rising 335 ps and ck_b rising 439 ps after the line; cycles 34-40 ns, 379 and 381 ps). So `.ic`
 *   holds, for the operating point, the line's nodes at its running common mode v_pre_cm (estimated by
-*   gapcap.blocks.clock.running_line_cm from the model_gm / model_rx figures of the same run) and the
+*   gapcap.blocks.clock.running_line_cm from the model_tx / model_gm / model_rx figures of the same run) and the
 *   enabled Cs segments' bottom plates at vdd/2, the mean of their rail-to-rail swing: every series Cs and
 *   clkrx's AC coupling caps then hold their running mean charge, and at the start the plates go to their
 *   rails (ck_q low) and the line takes its first half step from its mean. (The deck before started the line

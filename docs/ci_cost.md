@@ -61,9 +61,9 @@ and bits.
 - CPU: the lane (63), the flow (33), the three block-bench consumers beside the lane (pad,
   model, the model-row fault: 71 together) and slicer_mm (57 over its three uses) are 85 % of
   the run. Taken since that run (not yet in a CI run): one transient for model_clk and
-  model_clkdly, started at the running state's mean (-26 % Newton iterations and time points at
-  typical, -12.5 % CPU side by side; docs/model.md, "The clock decks as one transient"). Ways not
-  yet taken: a model-row fault that is caught early at every corner rather than one that stops in the
-  block benches, a flow that the router starts cleaner (fewer antenna repairs, pin access
+  model_clkdly, started at the running state's mean (-32 % Newton iterations and time points
+  at typical, -22 % at slow_cold, -13 % CPU side by side at typical; docs/model.md, "The clock
+  decks as one transient"). Ways not yet taken: a model-row fault that is caught early at every
+  corner rather than one that stops in the block benches, a flow that the router starts cleaner (fewer antenna repairs, pin access
   once), and a cheaper decision in slicer_mm (a decision costs about 235 Newton iterations at the
   20 ps step its accuracy needs).

@@ -332,7 +332,7 @@ are of the RTL before the registered compares; they were not run again.
 
 The delay tables of the three parameter files are measured (clkbuf's delay trim; the model_clk
 block bench, which steps the code on the running clock line): code 0 to code 15 span 0 to 324 ps
-at typical, 0 to 351 ps at slow and 0 to 290 ps at fast (t_dly_e_s in
+at typical, 0 to 351 ps at slow and 0 to 291 ps at fast (t_dly_e_s in
 tests/cases/model_params_typical.json, _slow.json, _fast.json; before the code moved into model_clk
 323, 351 and 289 ps). With the
 typical file every delay code is error-free on both routes and the phase choice is the centre of

@@ -213,7 +213,7 @@ came before the first window (the failure note "model_clkdly bench: clkrx's star
 delay-code table"), and the windows were 3 ns. The real line is the better model of the lane: the
 lane's clkrx sees the line itself, and the source did not reproduce it. The source-driven path at
 code 0 read 490.5 ps at typical, 652.6 ps at slow and 873.2 ps at slow_cold where the line gives
-491.3, 673.3 and 887.9 ps (ck rising; design-time runs, extracted slicer, the run table below): up
+491.1, 673.3 and 888.2 ps (ck rising; design-time runs, extracted slicer, the run table below): up
 to 21 ps faster, so the code steps acted on a path other than the one model_clk measures. The
 tables themselves moved by less than that (below).
 
@@ -295,44 +295,53 @@ now hold the pins' edges after the line's mean crossing.
 #### The clock decks as one transient
 
 benches/model_clkdly.sp's delay code moved into benches/model_clk.sp's own transient, on the running
-line once the path has settled (above, "The delay code"), and model_clk's start moved to the
-running state's mean (its header's Start; the failure note "model_clk: a settled read that was
-still drifting"). Design-time runs on this machine beside other runs (load 10 to 16 on 8 cores),
-extracted slicer, the decks alone through `gapcap.blocks.clock.measure_clock` with the same run's
-driver and receiver fields; before: the two decks at commit b81950b, whose figures equal the CI
-run of b5fb42a's within 0.01 ps at typical and slow_cold. ngspice's counts (`rusage all`):
+line once the path has settled (above, "The delay code"); model_clk's start moved to the running
+state's mean (its header's Start; the failure note "model_clk: a settled read that was still
+drifting"); and a cycle's falling crossing is now the one after its rising crossing (the failure
+note "model_clk: the line's falling crossing read at the edge of its search"). Design-time runs on
+this machine beside other runs (load 6 to 16 on 8 cores), extracted slicer, the decks alone through
+`gapcap.blocks.clock.measure_clock` with the driver and receiver fields of the CI run of b5fb42a;
+before: the two decks at commit b81950b, whose figures equal that CI run's within 0.01 ps at
+typical and slow_cold. ngspice's counts (`rusage all`):
 
 | corner | before: model_clk + model_clkdly | after: model_clk | change |
 |---|---|---|---|
-| typical | 9795 + 16975 = 26770 iterations, 2296 + 4068 = 6364 time points; 34 + 64 ns simulated; two set-ups (expansion 14.2 + 12.4 s) | 19709 iterations, 4686 time points; 69 ns; one set-up (13.2 s) | -26 % iterations, -26 % time points |
-| slow_cold | 13986 + 16627 = 30613, 3365 + 4063 = 7428; 52 + 64 ns; expansion 22.0 + 11.9 s | 20369 iterations, 4888 time points; 75 ns | -33 % iterations, -34 % time points |
-| slow | (the CI run's logs hold no counts: 92.6 + 78.3 CPU-s there) | 15058 iterations, 3741 time points; 60 ns | |
-| fast | (the CI run's logs hold no counts: 74.3 + 95.5 CPU-s there) | 23116 iterations, 4161 time points; 56 ns | |
+| typical | 9795 + 16975 = 26770 iterations, 2296 + 4068 = 6364 time points; 34 + 64 ns simulated; two set-ups (expansion 14.2 + 12.4 s) | 18275 iterations, 4353 time points; 63 ns (settled from 21 ns); one set-up (expansion 13 to 19 s over four runs) | -32 % iterations, -32 % time points |
+| slow_cold | 13986 + 16627 = 30613, 3365 + 4063 = 7428; 52 + 64 ns; expansion 22.0 + 11.9 s | 23737 iterations, 5690 time points; 88 ns (settled from 33 ns) | -22 % iterations, -23 % time points |
+| slow | (the CI run's logs hold no counts: 92.6 + 78.3 CPU-s there) | 15322 iterations, 3806 time points; 61 ns (from 15 ns) | |
+| fast | (the CI run's logs hold no counts: 74.3 + 95.5 CPU-s there) | 23113 iterations, 4161 time points; 57 ns (from 15 ns) | |
 
-CPU side by side at typical (the old pair and the new deck started together, one ngspice each):
-65.3 + 87.1 = 152.4 s before, 133.3 s after (-12.5 %). The CPU falls less than the counts: the
-code's windows now carry the driver, the route and the quiet neighbour (696 kit transistors against
-model_clkdly's 580), about 6.1 ms of CPU an iteration against model_clkdly's 4.4 ms in the same run.
+CPU side by side at typical (the old pair and the new deck started together, one ngspice each,
+load about 6): 76.3 + 89.7 = 166.0 s before, 144.3 s after (-13 %); an earlier pair of the same
+kind, with the new deck before the falling-crossing fix (19709 iterations, settled from 27 ns),
+152.4 and 133.3 s (-12.5 %). The CPU falls less than the counts: the code's windows now carry the
+driver, the route and the quiet neighbour (696 kit transistors against model_clkdly's 580), about
+7.0 ms of CPU an iteration against model_clkdly's 4.7 ms and the old model_clk's 6.2 ms in the same
+run (expansion and the operating point taken out). The CPU of the other runs above is not
+comparable from run to run (the same deck took 113 to 144 CPU-s at typical at different loads,
+and under signoff's model bench 165 CPU-s at typical and 275 at slow_cold beside other work).
 Where the nanoseconds went, per change:
 
-- the start at the running state's mean: the path settles from 15 ns at slow and fast and 21 ns at
-  slow_cold in these runs (before 39, 15 and 45 ns) and from 27 ns at typical as before: there a
-  single cycle's ck_b reads 6 to 9 ps late in the first 16 ns (at 15.5 ns with this deck, at 10.5
-  and 13.5 ns with its code bits into 20 fF, which settled from 21 ns, and at 15.5 ns with the deck
-  before; none later in any run), which holds the settle rule back a window or two;
-- one transient: model_clkdly's set-up (12 to 13 s of expansion) and its 13-ns lead-in at code 0 are
+- the start at the running state's mean: the path settles from 15 ns at slow and fast and from 21
+  ns at typical (39, 15 and 27 ns before); at slow_cold the windows agree from 21 or 33 ns (45
+  before), where each cycle's ck_b read scatters by about +-1 ps (889.0 to 891.8 ps over 9 to 39
+  ns), so that two means of 6 cycles meet the rule's 0.5 ps only now and then;
+- one transient: model_clkdly's set-up (10 to 13 s of expansion) and its 13-ns lead-in at code 0 are
   gone;
 - windows of whole periods sized for the longest delay read so far (2 ns at typical and fast, at
   slow 2 ns up to code 12 and 3 ns above, at slow_cold 2 ns up to code 3 and 3 ns above) in place of
-  3 ns for every code: 34 ns of code windows at typical against 51.
+  3 ns for every code: 34 ns of code windows at typical against 51, 47 at slow_cold;
+- the falling crossing read after the rising one: the settle windows are read 1.6 ns after their
+  end (1.1 ns before), half a nanosecond more a window, and at typical no cycle is read off by 6 to
+  9 ps any more (one such cycle had held the rule back to 27 ns).
 
 Not taken: reltol 1e-2 (7 to 8 % fewer iterations and time points a nanosecond, the figures within
-0.6 ps and 1.3 ps of the tables at typical and slow_cold, but the test stand-ins' tables then read
-5.7 ps off, outside their known answer), a larger step (the 20 ps was chosen for accuracy, the
+0.6 ps and the tables within 1.3 ps at typical and slow_cold, but the test stand-ins' tables then
+read 5.7 ps off, outside their known answer), a larger step (the 20 ps was chosen for accuracy, the
 deck's header), lighter saving (the deck saves 14 vectors; nothing to gain), the slicers' clock
 pins as a measured charge (the extracted slicers stay as the clock's load). The two together did
 not come to half: the path must settle (two windows of 6 cycles) and every code needs a window of
-at least two periods at the 20-ps step on the whole path, about 56 to 70 ns of the 696-transistor
+at least two periods at the 20-ps step on the whole path, about 57 to 88 ns of the 696-transistor
 netlist.
 
 What the change moved (before: the CI run of b5fb42a; after: the runs above; the model's fields
@@ -340,47 +349,51 @@ as gapcap.blocks.clock gives them):
 
 | figure | typical | slow | fast | slow_cold |
 |---|---|---|---|---|
-| t_tx_clk_s (ps) | 222.7 -> 222.7 (+0.0, +0.00 %) | 302.6 -> 302.6 (+0.0, +0.00 %) | 165.7 -> 166.0 (+0.3, +0.21 %) | 292.2 -> 292.6 (+0.4, +0.14 %) |
-| t_rxclk_rise_s (ps) | 490.9 -> 491.1 (+0.2, +0.05 %) | 672.6 -> 673.0 (+0.4, +0.06 %) | 366.7 -> 367.7 (+1.0, +0.27 %) | 886.9 -> 887.3 (+0.4, +0.04 %) |
-| t_rxclk_fall_s (ps) | 492.7 -> 492.4 (-0.3, -0.06 %) | 674.7 -> 674.2 (-0.5, -0.07 %) | 367.6 -> 368.2 (+0.6, +0.17 %) | 891.6 -> 891.0 (-0.6, -0.07 %) |
-| t_rj_rms_s (fs) | 165 -> 165 (+0.0, +0.02 %) | 355 -> 355 (+0.0, +0.01 %) | 100 -> 100 (+0.4, +0.43 %) | 565 -> 565 (+0.8, +0.14 %) |
-| v_line_data_v (v_cm_clk) (mV) | 1101.8 -> 1100.8 (-1.1, -0.10 %) | 1047.6 -> 1048.3 (+0.6, +0.06 %) | 1157.8 -> 1156.5 (-1.2, -0.11 %) | 1108.7 -> 1110.8 (+2.1, +0.19 %) |
-| vl_pp (docs) (mV) | 418.7 -> 418.2 (-0.5, -0.12 %) | 363.1 -> 361.6 (-1.4, -0.39 %) | 589.7 -> 587.8 (-1.9, -0.32 %) | 360.3 -> 360.2 (-0.1, -0.03 %) |
-| sr_l (docs) (V/ns) | 4.99 -> 4.99 (+0.01, +0.16 %) | 3.46 -> 3.45 (-0.01, -0.40 %) | 5.88 -> 5.89 (+0.01, +0.13 %) | 3.40 -> 3.43 (+0.03, +0.75 %) |
-| e_cl / e_ck / e_cb (docs) (fJ) | 2385 -> 2385 (+0.0 %) / 676 -> 676 (+0.0 %) / 1154 -> 1153 (-0.0 %) | 2372 -> 2372 (+0.0 %) / 562 -> 562 (-0.0 %) / 1054 -> 1055 (+0.0 %) | 2401 -> 2403 (+0.1 %) / 878 -> 879 (+0.2 %) / 1257 -> 1257 (+0.0 %) | 2276 -> 2284 (+0.4 %) / 380 -> 386 (+1.3 %) / 1034 -> 1030 (-0.3 %) |
-| the line's duty error (docs) (ps) | -1.26 -> 0.68 | -2.26 -> 0.78 | -0.89 -> 0.72 | -0.89 -> 0.93 |
-| settled: the last window's start (ns) | 27 -> 27 | 39 -> 15 | 15 -> 15 | 45 -> 21 |
-| t_dly_e_s (ps) | code 15 323.6 -> 324.3; largest change +1.8 ps (code 3); code 1 17.9 -> 17.7 | code 15 351.1 -> 350.9; largest change +1.0 ps (code 7); code 1 17.3 -> 18.3 | code 15 287.2 -> 290.0; largest change +3.4 ps (code 10); code 1 16.4 -> 14.6 | code 15 378.1 -> 379.6; largest change +2.7 ps (code 4); code 1 21.9 -> 23.1 |
-| t_dly_o_s (ps) | code 15 323.8 -> 324.2; largest change -1.1 ps (code 13); code 1 17.8 -> 17.0 | code 15 351.7 -> 351.2; largest change +0.7 ps (code 8); code 1 17.4 -> 18.0 | code 15 287.2 -> 289.7; largest change +2.5 ps (code 11); code 1 16.2 -> 14.4 | code 15 377.8 -> 381.9; largest change +4.1 ps (code 15); code 1 21.9 -> 24.5 |
-| the path at code 0 where the code is stepped, ck / ck_b (ps) | 490.5 / 490.4 -> 491.1 / 492.3 | 652.6 / 652.1 -> 673.3 / 673.8 | 368.2 / 368.2 -> 368.1 / 368.2 | 873.2 / 873.3 -> 888.4 / 890.0 |
-| code 0 again at the end, e / o (ps) | -0.17 / +0.13 -> +0.00 / -0.74 | -0.34 / +0.33 -> +0.52 / -0.03 | -0.08 / +0.06 -> -0.04 / -0.27 | +0.00 / +0.01 -> -0.27 / -0.51 |
+| t_tx_clk_s (ps) | 222.7 -> 222.7 (+0.0, +0.02 %) | 302.6 -> 302.6 (+0.0, +0.00 %) | 165.7 -> 165.9 (+0.2, +0.14 %) | 292.2 -> 292.3 (+0.0, +0.01 %) |
+| t_rxclk_rise_s (ps) | 490.9 -> 491.1 (+0.2, +0.04 %) | 672.6 -> 673.0 (+0.4, +0.07 %) | 366.7 -> 367.4 (+0.7, +0.19 %) | 886.9 -> 887.7 (+0.8, +0.09 %) |
+| t_rxclk_fall_s (ps) | 492.7 -> 492.5 (-0.2, -0.04 %) | 674.7 -> 674.2 (-0.5, -0.08 %) | 367.6 -> 368.3 (+0.7, +0.19 %) | 891.6 -> 890.7 (-0.9, -0.10 %) |
+| t_rj_rms_s (fs) | 165 -> 165 (-0.3, -0.15 %) | 355 -> 355 (+0.0, +0.01 %) | 100 -> 101 (+0.6, +0.64 %) | 565 -> 565 (+0.1, +0.01 %) |
+| v_line_data_v (v_cm_clk) (mV) | 1101.8 -> 1101.0 (-0.8, -0.08 %) | 1047.6 -> 1048.3 (+0.6, +0.06 %) | 1157.8 -> 1156.5 (-1.2, -0.11 %) | 1108.7 -> 1109.2 (+0.5, +0.04 %) |
+| vl_pp (docs) (mV) | 418.7 -> 417.9 (-0.8, -0.19 %) | 363.1 -> 362.6 (-0.4, -0.12 %) | 589.7 -> 585.7 (-4.0, -0.68 %) | 360.3 -> 360.1 (-0.3, -0.07 %) |
+| sr_l (docs) (V/ns) | 4.99 -> 4.99 (+0.00, +0.09 %) | 3.46 -> 3.46 (-0.01, -0.20 %) | 5.88 -> 5.93 (+0.05, +0.82 %) | 3.40 -> 3.41 (+0.01, +0.17 %) |
+| e_cl / e_ck / e_cb (docs) (fJ) | 2385 -> 2381 (-0.2 %) / 676 -> 676 (+0.0 %) / 1154 -> 1151 (-0.3 %) | 2372 -> 2372 (+0.0 %) / 562 -> 562 (-0.0 %) / 1054 -> 1054 (+0.0 %) | 2401 -> 2400 (-0.0 %) / 878 -> 880 (+0.2 %) / 1257 -> 1256 (-0.0 %) | 2276 -> 2276 (-0.0 %) / 380 -> 386 (+1.5 %) / 1034 -> 1033 (-0.0 %) |
+| the line's duty error (docs) (ps) | -1.26 -> 0.83 | -2.26 -> 0.71 | -0.89 -> 1.01 | -0.89 -> 0.96 |
+| settled: the last window's start (ns) | 27 -> 21 | 39 -> 15 | 15 -> 15 | 45 -> 33 |
+| t_dly_e_s (ps) | code 15 323.6 -> 323.9; largest change +1.7 ps (code 3); code 1 17.9 -> 16.5 | code 15 351.1 -> 350.6; largest change +1.2 ps (code 8); code 1 17.3 -> 18.3 | code 15 287.2 -> 290.5; largest change +3.6 ps (code 10); code 1 16.4 -> 15.1 | code 15 378.1 -> 379.2; largest change +2.7 ps (code 8); code 1 21.9 -> 23.9 |
+| t_dly_o_s (ps) | code 15 323.8 -> 324.9; largest change +1.2 ps (code 10); code 1 17.8 -> 17.7 | code 15 351.7 -> 351.2; largest change +0.7 ps (code 8); code 1 17.4 -> 18.1 | code 15 287.2 -> 290.2; largest change +3.4 ps (code 10); code 1 16.2 -> 16.2 | code 15 377.8 -> 380.1; largest change +2.2 ps (code 15); code 1 21.9 -> 24.0 |
+| the path at code 0 where the code is stepped, ck / ck_b (ps) | 490.5 / 490.4 -> 491.1 / 492.1 | 652.6 / 652.1 -> 673.3 / 673.8 | 368.2 / 368.2 -> 368.0 / 367.8 | 873.2 / 873.3 -> 888.2 / 891.3 |
+| code 0 again at the end, e / o (ps) | -0.17 / +0.13 -> +0.35 / -0.54 | -0.34 / +0.33 -> -0.10 / +0.01 | -0.08 / +0.06 -> +0.28 / +0.63 | +0.00 / +0.01 -> -0.77 / -1.80 |
 
-Every model field but the tables is within 1 % and 1.0 ps at the four corners. The line's duty
-error changes sign (by 1.6 to 3.0 ps): read at the running state's mean it is +0.7 to +0.9 ps
+Every model field but the tables is within 1 % and 0.9 ps at the four corners. The line's duty
+error changes sign (by 1.9 to 3.0 ps): read at the running state's mean it is +0.7 to +1.0 ps
 wherever the path settles, where the start at the low phase still carried the start-up's skew;
-t_rxclk_rise and t_rxclk_fall, which take it out (the line's mean crossing), move by 0.2 to 1.0 ps.
-e_ck at slow_cold (+1.3 %, not a model field) is read over 21 to 27 ns against 39 to 45 ns before.
-The tables move by up to 1.8 ps at typical, 1.0 ps at slow, 3.4 ps at fast and 4.1 ps at slow_cold
-(at most 1.2 % of a table's span; at code 1 up to 2.6 ps, slow_cold's ck_b): the code now acts on the path that
-model_clk measures, fed by the line (the source-driven path at code 0 was 15 to 21 ps faster at
-slow and slow_cold), and each code is read on one cycle of the running line, whose cycles scatter
-by about +-0.7 ps a read (ck rising over a settled window at typical: 490.6 to 492.0 ps; code 0
-read again at the end: within 0.74 ps), where the source's did within 0.34 ps. The
-settle rule and every read-out check are as before.
+t_rxclk_rise and t_rxclk_fall, which take it out (the line's mean crossing), move by 0.2 to 0.9 ps.
+e_ck at slow_cold (+1.5 %, not a model field) is read over 33 to 39 ns against 45 to 51 ns before.
+The tables move by up to 1.7 ps at typical, 1.2 ps at slow, 3.6 ps at fast and 2.7 ps at slow_cold
+(at most 1.3 % of a table's span; at code 1 up to 2.1 ps, slow_cold's): the code now acts on the
+path that model_clk measures, fed by the line (the source-driven path at code 0 was 15 to 21 ps
+faster at slow and slow_cold), and each code is read on one cycle of the running line, whose
+cycles scatter by about +-0.7 ps a read at typical and +-1 ps at slow_cold (ck rising over a
+settled window at typical: 490.6 to 492.0 ps; code 0 read again at the end: within 0.54 ps at
+typical, 1.80 ps at slow_cold), where the source's did within 0.34 ps. The settle rule and every
+read-out check are as before.
 
 The model bench on the new deck (`signoff sim signoff/gapcap.toml model --corner C --samples 0`,
-extracted slicer): at typical the deck settled from 15 ns under signoff's header (16209 iterations,
-3863 time points) and the model trained in 74.696 us (long) and 79.336 us (short) with a margin of
-0.453 UI (the CI run of b5fb42a: 74.696, 79.336 us, 0.454 UI); at slow_cold it settled from 21 ns
-(20368, 4888) and trained in 79.336 / 75.096 us with 0.311 UI (there: 79.336 / 75.096 us, 0.306 UI).
+extracted slicer): at typical the deck settled from 21 ns under signoff's header (18153 iterations,
+4333 time points) and the model trained in 74.696 us (long) and 79.336 us (short) with a margin of
+0.456 UI (the CI run of b5fb42a: 74.696, 79.336 us, 0.454 UI); at slow_cold it settled from 33 ns
+(23744, 5690) and trained in 79.336 / 75.096 us with 0.313 UI (there: 79.336 / 75.096 us, 0.306 UI).
 The parameter files tests/cases/model_params_typical.json, _slow.json and _fast.json were made
 again (`make params-typical`, `params-slow`, `params-fast`, one at a time). Besides the clock's
-fields, the slicer's moved with v_line_data_v (-1.06, +0.62, -1.25 mV), which the slicer's benches
-take as the data's common mode: trim_data_mv within 0.13, 0.56 and 0.24 mV, t_sample_offset_s
-+0.5, 0.0 and +0.7 %, hysteresis_mv -0.5, -0.1 and -0.5 % (typical, slow, fast); and at typical the
-idle trim deck's line through its six codes missed the measured codes by 0.167 mV (0.005 mV in the
-file before), so that deck measured the whole idle table, as its rule says (section "The idle
-common mode's trim table"); under signoff at typical the line held.
+fields, the slicer's moved with v_line_data_v (-0.84, +0.63 and -1.23 mV at typical, slow and
+fast), which the slicer's benches take as the data's common mode: trim_data_mv within 0.11, 0.56
+and 0.24 mV, t_sample_offset_s +0.5, 0.0 and +0.7 %, hysteresis_mv -0.4, -0.1 and -0.5 %; at
+typical the idle trim deck's line through its six codes still held (worst miss 0.010 mV; an
+earlier run of these benches, before the falling-crossing fix, read v_line_data_v 0.2 mV lower and
+missed by 0.167 mV, so that deck measured the whole idle table, as its rule says). The logic bench
+(`python -m gapcap.logic_bench`) on the new files and on the files before gave the same cases,
+codes and training times (0 failures; long 74.696 us, short 79.336 us, reset 70.256 us, the mixed
+cases 70.056 and 74.696 us).
 
 ## Two dies at two corners: `mixed(tx, rx)` (gapcap/params.py)
 
