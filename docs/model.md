@@ -145,8 +145,8 @@ netlist).
 | t_sample_offset_s | effective sampling instant after the slicer's clk crossing | 7 || model_slicer_timing: a -100 to +100 mV step moved across the clock edge by bisection |
 | t_clk_q_s, clk_q_overdrive_mv | clk -> q at an overdrive | (not used: the decision is taken as made in time) || model_slicer_timing: +-10 mV alternating, the slower q edge |
 | hysteresis_mv | threshold after a 0 minus after a 1 (code 000000) | 8 || model_slicer_trim |
-| t_rxclk_rise_s, t_rxclk_fall_s | the clock line's mean crossing to ck rising / ck_b rising at the slicers' pins, at clkbuf's delay code 0 (their difference: the pins' skew, ck_b against ck less half a period) | 7 || model_clk: the line's two 0-V crossings at the rx pads give its mean crossing (the 50 % square wave that fits both; the model's linear line crosses there), then ck / ck_b rising at the slicers (real slicers and div4), the line started in its running state and read in windows of 6 cycles until two agree within 0.5 ps, delay code tied to 0, largest step 20 ps |
-| t_dly_e_s[16], t_dly_o_s[16] | clkbuf's extra delay of ck rising / ck_b rising at delay code k against code 0 (entry 0 = 0) | 7 || model_clkdly: clkrx and clkbuf with their lane loads, fed by a source with model_clk's line swing, slope and common mode; one transient, 13 ns at code 0, then each code in a window whose length comes from the period and model_clk's code-0 path (3 ns at every corner so far; below) |
+| t_rxclk_rise_s, t_rxclk_fall_s | the clock line's mean crossing to ck rising / ck_b rising at the slicers' pins, at clkbuf's delay code 0 (their difference: the pins' skew, ck_b against ck less half a period) | 7 || model_clk: the line's two 0-V crossings at the rx pads give its mean crossing (the 50 % square wave that fits both; the model's linear line crosses there), then ck / ck_b rising at the slicers (real slicers and div4), started at the running state's mean (the line at its common mode, the enabled plates at vdd/2) and read in windows of 6 cycles until two agree within 0.5 ps, delay code 0, largest step 20 ps |
+| t_dly_e_s[16], t_dly_o_s[16] | clkbuf's extra delay of ck rising / ck_b rising at delay code k against code 0 (entry 0 = 0) | 7 || model_clk, in the same transient once the path has settled: the code stepped on the running line, one code a window of whole periods (below) |
 | v_noise_rms_v, noise_band_hz | differential noise at the slicer input from .noise, its band | 8, bathtub || model_tx: .noise of rx_p - rx_n, driver idle, 10 kHz to 10 GHz |
 | v_noise_slicer_rms_v | the slicer's own input-referred noise | 8, bathtub || model_slicer_noise: .noise of the front end at the start of evaluation, sinc^2 window of the integration time |
 | t_rj_rms_s | random jitter of the sampling clock | bathtub || model_clk: .noise of clkrx's first stage over its slew at the crossings |
@@ -176,51 +176,49 @@ through all 64 codes comes nearer than 0.5 mV rms (1.4 mV at code 40). So the si
 30 CPU s a run where the slicer repeats (typical) and cost 29 to 39 decisions more where it does
 not.
 
-### The delay-code bench (benches/model_clkdly.sp)
+### The delay code (benches/model_clk.sp, once the path has settled)
 
-Run by gapcap.blocks.clock right after model_clk, at the same corner through the same header and
-netlist. The clock line is not simulated: a differential source at the rx bumps (behind 50 ohm a
-side) reproduces the line that model_clk measures at the pads, its common mode (`v_cm_clk_mv`), a
-quarter of its differential peak-to-peak per side (`vl_pp_mv`) and, as the ramp's edge, the swing
-over its crossing slope (`sr_l_v_per_ns`); the pads, rxterm, clkrx, clkbuf, the two real slicers,
-div4 and the deserialisers' clock pins (2.2 fF) are as in model_clk. Until the first edge both
-sides sit at v_cm (a step in series), so clkrx's coupling caps start at the running clock's mean.
-After 13 ns at code 0 (a first run without a lead-in read ck 14.5 ps late and ck_b 9.5 ps early
-in the first 3 ns, `python -m gapcap.blocks --corner typical --own-only`, schematic; the failure
-note "model_clkdly bench: clkrx's start-up read as a delay-code table"), the code steps 0, 1, ..,
-15 and back to 0, one code a window. A window starts on a whole ns, its code changes 0.1 ns in, and
-the line's first rising 0-V crossing at the rx pads' core side 0.3 ns or more after the change
-(0.41 ns after it: the source crosses at 0.5 ns + k ns) and the falling one after it are read:
-ck rising after the rising crossing, ck_b rising after the falling one, `t_ck_ps_K` and
-`t_ckb_ps_K`. Code 0's edges are searched from 150 ps after their crossing (no path is that fast),
-every other code's from code 0's delay less 100 ps, so a table reads from 100 ps below code 0 to
-900 ps above it (past a period a delay is a phase already reached). The window's length comes from
-the period and the longest delay it must read (`gapcap.blocks.clock.window_ns`): the later edge
-reaches the pins 1.0 ns + the pads' lag + the delay after the window's start, the delay at most
-model_clk's code-0 path + 900 ps, and the next change must come 50 ps after it; whole ns up, that
-is 3 ns for a code-0 path up to 1050 ps. Every window prints how long before the next change its
-edges were out (`t_hold_ps_K`) and how long after its own change its crossing came
-(`t_settle_ps_K`); less than 50 ps or 300 ps is a BenchError, as is a reading outside its search
-window or a missing code. The crossing read 0.41 ns after the change gives the same tables as one
-read a cycle later (slow_cold, 4-ns windows, design-time runs, extracted slicer: within 0.18 ps);
-the start-up window grew by 1 ns so that code 0 is read as long after the start as before. (The fixed
-150 .. 1150 ps window of the first version could not read slow_cold's codes 12 to 15, whose path
-takes 869 ps at code 0: the failure note "model_clkdly bench: a fixed read-out window that a slow,
-cold path outgrows".) gapcap.blocks.clock takes `t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0`,
-`t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0`. A table that falls between two
+In the same transient as the path at code 0, on the running line (the driver, the route, the
+pads, rxterm, clkrx, clkbuf, the two real slicers, div4 and the deserialisers' clock pins as in the
+rest of the deck): once two windows of 6 cycles agree, clkbuf's code steps 0, 1, .., 15 and back to
+0, one code a window. A window's code is set by `alter` of the four bit sources at a stop and the
+run resumed, each bit behind 1 kOhm into 10 fF; the switch comes 400 ps before a rising 0-V
+crossing of the line at the rx pads' core side (the crossings' phase from the last settled cycle),
+and that crossing and the falling one after it are read: ck rising after the rising crossing, ck_b
+rising after the falling one, `t_ck_ps_K` and `t_ckb_ps_K`. Code 0's edges are searched from 150 ps
+after their crossing (no path is that fast), every other code's from code 0's delay less 100 ps, so
+a table reads from 100 ps below code 0 to 900 ps above it (past a period a delay is a phase already
+reached). A window lasts whole periods: the fewest that put the next switch 50 ps after the later
+edge, sized for the longest delay read so far and 100 ps more (`gapcap.blocks.clock.T_AHEAD_PS`,
+four of the largest steps measured; a code that steps further fails the hold check or leaves its
+edge outside the run, a failed run, never a reading). That is 2 ns at typical and fast, at slow
+2 ns up to code 12 and 3 ns above, at slow_cold 2 ns up to code 3 and 3 ns above. Every window prints how long before the
+next change its edges were out (`t_hold_ps_K`), how long after its own change its crossing came
+(`t_settle_ps_K`) and its length (`t_win_ns_K`); less than 50 ps or 300 ps is a BenchError, as is a
+reading outside its search window or a missing code. gapcap.blocks.clock takes `t_dly_e_s[K] =
+t_ck_ps_K - t_ck_ps_0`, `t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0`. A table that falls between two
 codes is a measured fact and is kept, and the codes where it falls are recorded in the fields'
 `source` and in blocks_figures.json (`dly_table_notes`), with code 0 read again at the end (its
-drift). One transient in place of 16: a transient run again after an `alter` of the code's sources
-crashed ngspice 45 on the stand-in cells' ideal lines, and a `reset` a code set the kit's models up
-again (about 11 s a code). With clkbuf not yet using its code the tables were flat within 0.4 ps
-(typical, schematic, `python -m gapcap.blocks --corner typical --own-only`): the bench's own
-resolution. The transient's largest step is 20 ps, as the lane's: with 10 ps every delay reads 2.2
-to 4.9 ps earlier and the tables up to 2.7 ps larger (typical, design-time runs of the deck alone
-with one source, extracted slicer; the 10-ps run's lead-in 13 ns, the 20-ps run's 12 ns), with 50 ps
-the delays move by 10 to 33 ps: the step is not refined further here for its cost (10 ps: 1.8 times
-the time points).
+drift). A `tran` run again after an `alter` crashed ngspice 45 on the test stand-ins' ideal lines
+(the failure note "model_clkdly bench: ngspice 45 crashed on a transient run again after an
+alter"); a stopped transient resumed after an `alter` is the same run and has run cleanly on the
+kit's cells at the four corners and on the stand-ins. The transient's largest step is 20 ps, as the lane's (with the source
+copy of the line, 10 ps read every delay 2.2 to 4.9 ps earlier and the tables up to 2.7 ps larger,
+and 50 ps moved the delays by 10 to 33 ps: design-time runs of benches/model_clkdly.sp at typical).
 
-With clkbuf's delay trim (spice/clkbuf.spice as of this writing), design-time runs of the model
+Before, benches/model_clkdly.sp ran the code in a deck of its own: a differential source at the rx
+bumps behind 50 ohm a side copied model_clk's line (its common mode, a quarter of its differential
+peak-to-peak a side, and as the ramp's edge the swing over its crossing slope), 13 ns at code 0
+came before the first window (the failure note "model_clkdly bench: clkrx's start-up read as a
+delay-code table"), and the windows were 3 ns. The real line is the better model of the lane: the
+lane's clkrx sees the line itself, and the source did not reproduce it. The source-driven path at
+code 0 read 490.5 ps at typical, 652.6 ps at slow and 873.2 ps at slow_cold where the line gives
+491.1, 673.3 and 888.2 ps (ck rising; design-time runs, extracted slicer, the run table below): up
+to 21 ps faster, so the code steps acted on a path other than the one model_clk measures. The
+tables themselves moved by less than that (below).
+
+With clkbuf's delay trim (spice/clkbuf.spice as of this writing), before the delay code moved into
+model_clk (the figures of this table come from the two decks as they were then), design-time runs of the model
 bench (`python -m gapcap.bench model --corner C`, the locked corners' headers; fast_hot, the
 design-time point ff, 1.89 V, 105 C, by `python -m gapcap.blocks --corner fast_hot`; extracted
 slicer): the path from the line at the rx pads to the slicers' pins at delay code 0 (model_clk,
@@ -347,6 +345,109 @@ take more: model_txmux's 4.5-ns lead-in before the first launched nibble (its cl
 dynamic latches started nearer their running state; about 40 % of its points), and model_tx's
 instance c (a quarter of its devices; its subtraction of the code change and the Gm's static
 current would need another route to the same energy). Neither was tried.
+
+#### The clock decks as one transient
+
+benches/model_clkdly.sp's delay code moved into benches/model_clk.sp's own transient, on the running
+line once the path has settled (above, "The delay code"); model_clk's start moved to the running
+state's mean (its header's Start; the failure note "model_clk: a settled read that was still
+drifting"); and a cycle's falling crossing is now the one after its rising crossing (the failure
+note "model_clk: the line's falling crossing read at the edge of its search"). Design-time runs on
+this machine beside other runs (load 6 to 16 on 8 cores), extracted slicer, the decks alone through
+`gapcap.blocks.clock.measure_clock` with the driver and receiver fields of the CI run of b5fb42a;
+before: the two decks at commit b81950b, whose figures equal that CI run's within 0.01 ps at
+typical and slow_cold. ngspice's counts (`rusage all`):
+
+| corner | before: model_clk + model_clkdly | after: model_clk | change |
+|---|---|---|---|
+| typical | 9795 + 16975 = 26770 iterations, 2296 + 4068 = 6364 time points; 34 + 64 ns simulated; two set-ups (expansion 14.2 + 12.4 s) | 18275 iterations, 4353 time points; 63 ns (settled from 21 ns); one set-up (expansion 13 to 19 s over four runs) | -32 % iterations, -32 % time points |
+| slow_cold | 13986 + 16627 = 30613, 3365 + 4063 = 7428; 52 + 64 ns; expansion 22.0 + 11.9 s | 23737 iterations, 5690 time points; 88 ns (settled from 33 ns) | -22 % iterations, -23 % time points |
+| slow | (the CI run's logs hold no counts: 92.6 + 78.3 CPU-s there) | 15322 iterations, 3806 time points; 61 ns (from 15 ns) | |
+| fast | (the CI run's logs hold no counts: 74.3 + 95.5 CPU-s there) | 23113 iterations, 4161 time points; 57 ns (from 15 ns) | |
+
+CPU side by side at typical (the old pair and the new deck started together, one ngspice each,
+load about 6): 76.3 + 89.7 = 166.0 s before, 144.3 s after (-13 %); an earlier pair of the same
+kind, with the new deck before the falling-crossing fix (19709 iterations, settled from 27 ns),
+152.4 and 133.3 s (-12.5 %). The CPU falls less than the counts: the code's windows now carry the
+driver, the route and the quiet neighbour (696 kit transistors against model_clkdly's 580), about
+7.0 ms of CPU an iteration against model_clkdly's 4.7 ms and the old model_clk's 6.2 ms in the same
+run (expansion and the operating point taken out). The CPU of the other runs above is not
+comparable from run to run (the same deck took 113 to 144 CPU-s at typical at different loads,
+and under signoff's model bench 165 CPU-s at typical and 275 at slow_cold beside other work).
+Where the nanoseconds went, per change:
+
+- the start at the running state's mean: the path settles from 15 ns at slow and fast and from 21
+  ns at typical (39, 15 and 27 ns before); at slow_cold the windows agree from 21 or 33 ns (45
+  before), where each cycle's ck_b read scatters by about +-1 ps (889.0 to 891.8 ps over 9 to 39
+  ns), so that two means of 6 cycles meet the rule's 0.5 ps only now and then;
+- one transient: model_clkdly's set-up (10 to 13 s of expansion) and its 13-ns lead-in at code 0 are
+  gone;
+- windows of whole periods sized for the longest delay read so far (2 ns at typical and fast, at
+  slow 2 ns up to code 12 and 3 ns above, at slow_cold 2 ns up to code 3 and 3 ns above) in place of
+  3 ns for every code: 34 ns of code windows at typical against 51, 47 at slow_cold;
+- the falling crossing read after the rising one: the settle windows are read 1.6 ns after their
+  end (1.1 ns before), half a nanosecond more a window, and at typical no cycle is read off by 6 to
+  9 ps any more (one such cycle had held the rule back to 27 ns).
+
+Not taken: reltol 1e-2 (7 to 8 % fewer iterations and time points a nanosecond, the figures within
+0.6 ps and the tables within 1.3 ps at typical and slow_cold, but the test stand-ins' tables then
+read 5.7 ps off, outside their known answer), a larger step (the 20 ps was chosen for accuracy, the
+deck's header), lighter saving (the deck saves 14 vectors; nothing to gain), the slicers' clock
+pins as a measured charge (the extracted slicers stay as the clock's load). The two together did
+not come to half: the path must settle (two windows of 6 cycles) and every code needs a window of
+at least two periods at the 20-ps step on the whole path, about 57 to 88 ns of the 696-transistor
+netlist.
+
+What the change moved (before: the CI run of b5fb42a; after: the runs above; the model's fields
+as gapcap.blocks.clock gives them):
+
+| figure | typical | slow | fast | slow_cold |
+|---|---|---|---|---|
+| t_tx_clk_s (ps) | 222.7 -> 222.7 (+0.0, +0.02 %) | 302.6 -> 302.6 (+0.0, +0.00 %) | 165.7 -> 165.9 (+0.2, +0.14 %) | 292.2 -> 292.3 (+0.0, +0.01 %) |
+| t_rxclk_rise_s (ps) | 490.9 -> 491.1 (+0.2, +0.04 %) | 672.6 -> 673.0 (+0.4, +0.07 %) | 366.7 -> 367.4 (+0.7, +0.19 %) | 886.9 -> 887.7 (+0.8, +0.09 %) |
+| t_rxclk_fall_s (ps) | 492.7 -> 492.5 (-0.2, -0.04 %) | 674.7 -> 674.2 (-0.5, -0.08 %) | 367.6 -> 368.3 (+0.7, +0.19 %) | 891.6 -> 890.7 (-0.9, -0.10 %) |
+| t_rj_rms_s (fs) | 165 -> 165 (-0.3, -0.15 %) | 355 -> 355 (+0.0, +0.01 %) | 100 -> 101 (+0.6, +0.64 %) | 565 -> 565 (+0.1, +0.01 %) |
+| v_line_data_v (v_cm_clk) (mV) | 1101.8 -> 1101.0 (-0.8, -0.08 %) | 1047.6 -> 1048.3 (+0.6, +0.06 %) | 1157.8 -> 1156.5 (-1.2, -0.11 %) | 1108.7 -> 1109.2 (+0.5, +0.04 %) |
+| vl_pp (docs) (mV) | 418.7 -> 417.9 (-0.8, -0.19 %) | 363.1 -> 362.6 (-0.4, -0.12 %) | 589.7 -> 585.7 (-4.0, -0.68 %) | 360.3 -> 360.1 (-0.3, -0.07 %) |
+| sr_l (docs) (V/ns) | 4.99 -> 4.99 (+0.00, +0.09 %) | 3.46 -> 3.46 (-0.01, -0.20 %) | 5.88 -> 5.93 (+0.05, +0.82 %) | 3.40 -> 3.41 (+0.01, +0.17 %) |
+| e_cl / e_ck / e_cb (docs) (fJ) | 2385 -> 2381 (-0.2 %) / 676 -> 676 (+0.0 %) / 1154 -> 1151 (-0.3 %) | 2372 -> 2372 (+0.0 %) / 562 -> 562 (-0.0 %) / 1054 -> 1054 (+0.0 %) | 2401 -> 2400 (-0.0 %) / 878 -> 880 (+0.2 %) / 1257 -> 1256 (-0.0 %) | 2276 -> 2276 (-0.0 %) / 380 -> 386 (+1.5 %) / 1034 -> 1033 (-0.0 %) |
+| the line's duty error (docs) (ps) | -1.26 -> 0.83 | -2.26 -> 0.71 | -0.89 -> 1.01 | -0.89 -> 0.96 |
+| settled: the last window's start (ns) | 27 -> 21 | 39 -> 15 | 15 -> 15 | 45 -> 33 |
+| t_dly_e_s (ps) | code 15 323.6 -> 323.9; largest change +1.7 ps (code 3); code 1 17.9 -> 16.5 | code 15 351.1 -> 350.6; largest change +1.2 ps (code 8); code 1 17.3 -> 18.3 | code 15 287.2 -> 290.5; largest change +3.6 ps (code 10); code 1 16.4 -> 15.1 | code 15 378.1 -> 379.2; largest change +2.7 ps (code 8); code 1 21.9 -> 23.9 |
+| t_dly_o_s (ps) | code 15 323.8 -> 324.9; largest change +1.2 ps (code 10); code 1 17.8 -> 17.7 | code 15 351.7 -> 351.2; largest change +0.7 ps (code 8); code 1 17.4 -> 18.1 | code 15 287.2 -> 290.2; largest change +3.4 ps (code 10); code 1 16.2 -> 16.2 | code 15 377.8 -> 380.1; largest change +2.2 ps (code 15); code 1 21.9 -> 24.0 |
+| the path at code 0 where the code is stepped, ck / ck_b (ps) | 490.5 / 490.4 -> 491.1 / 492.1 | 652.6 / 652.1 -> 673.3 / 673.8 | 368.2 / 368.2 -> 368.0 / 367.8 | 873.2 / 873.3 -> 888.2 / 891.3 |
+| code 0 again at the end, e / o (ps) | -0.17 / +0.13 -> +0.35 / -0.54 | -0.34 / +0.33 -> -0.10 / +0.01 | -0.08 / +0.06 -> +0.28 / +0.63 | +0.00 / +0.01 -> -0.77 / -1.80 |
+
+Every model field but the tables is within 1 % and 0.9 ps at the four corners. The line's duty
+error changes sign (by 1.9 to 3.0 ps): read at the running state's mean it is +0.7 to +1.0 ps
+wherever the path settles, where the start at the low phase still carried the start-up's skew;
+t_rxclk_rise and t_rxclk_fall, which take it out (the line's mean crossing), move by 0.2 to 0.9 ps.
+e_ck at slow_cold (+1.5 %, not a model field) is read over 33 to 39 ns against 45 to 51 ns before.
+The tables move by up to 1.7 ps at typical, 1.2 ps at slow, 3.6 ps at fast and 2.7 ps at slow_cold
+(at most 1.3 % of a table's span; at code 1 up to 2.1 ps, slow_cold's): the code now acts on the
+path that model_clk measures, fed by the line (the source-driven path at code 0 was 15 to 21 ps
+faster at slow and slow_cold), and each code is read on one cycle of the running line, whose
+cycles scatter by about +-0.7 ps a read at typical and +-1 ps at slow_cold (ck rising over a
+settled window at typical: 490.6 to 492.0 ps; code 0 read again at the end: within 0.54 ps at
+typical, 1.80 ps at slow_cold), where the source's did within 0.34 ps. The settle rule and every
+read-out check are as before.
+
+The model bench on the new deck (`signoff sim signoff/gapcap.toml model --corner C --samples 0`,
+extracted slicer): at typical the deck settled from 21 ns under signoff's header (18153 iterations,
+4333 time points) and the model trained in 74.696 us (long) and 79.336 us (short) with a margin of
+0.456 UI (the CI run of b5fb42a: 74.696, 79.336 us, 0.454 UI); at slow_cold it settled from 33 ns
+(23744, 5690) and trained in 79.336 / 75.096 us with 0.313 UI (there: 79.336 / 75.096 us, 0.306 UI).
+The parameter files tests/cases/model_params_typical.json, _slow.json and _fast.json were made
+again (`make params-typical`, `params-slow`, `params-fast`, one at a time). Besides the clock's
+fields, the slicer's moved with v_line_data_v (-0.84, +0.63 and -1.23 mV at typical, slow and
+fast), which the slicer's benches take as the data's common mode: trim_data_mv within 0.11, 0.56
+and 0.24 mV, t_sample_offset_s +0.5, 0.0 and +0.7 %, hysteresis_mv -0.4, -0.1 and -0.5 %; at
+typical the idle trim deck's line through its six codes still held (worst miss 0.010 mV; an
+earlier run of these benches, before the falling-crossing fix, read v_line_data_v 0.2 mV lower and
+missed by 0.167 mV, so that deck measured the whole idle table, as its rule says). The logic bench
+(`python -m gapcap.logic_bench`) on the new files and on the files before gave the same cases,
+codes and training times (0 failures; long 74.696 us, short 79.336 us, reset 70.256 us, the mixed
+cases 70.056 and 74.696 us).
 
 ## Two dies at two corners: `mixed(tx, rx)` (gapcap/params.py)
 
