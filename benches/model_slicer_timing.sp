@@ -25,12 +25,18 @@
 *   sampling instant: a step from -STP to +STP (STP = 100 mV differential), 100 ps ramp (0-100 %)
 *       at the sources, made at a time d after the clock source's 50 % point of a test
 *       decision; each trial is two decisions, a rest decision at -STP (so the test follows a 0)
-*       and the test. Bisection on d over +-RNG (250 ps), NBIS (11) halvings: flip_rise_s is
-*       the d at which the test's decision flips (mid-point of the last bracket, 0.24 ps wide),
-*       at the sources; flip_rise_lo_s / _hi_s the bracket. (At code 000000 the falling step
-*       after a 1 is the rising one's mirror image: not run.)
-* Figures: the above, cq_cycles, timing_cycles, timing_done = 1 last (all echoed after the
-*   last resume: ngspice's messages while it runs would break their lines).
+*       and the test. Bisection on d, first over +-RNG/8 (31.25 ps) in NBIS - 3 (8) halvings,
+*       a bracket on the grid of +-RNG (250 ps) in NBIS (11): where the flip lies inside it, the
+*       same last bracket as the wide search (0.24 ps); where a bracket end never moved (the flip
+*       outside it), the wide search runs after it (timing_wide = 1). flip_rise_s is the d at
+*       which the test's decision flips (mid-point of the last bracket), at the sources;
+*       flip_rise_lo_s / _hi_s the bracket. (At code 000000 the falling step after a 1 is the
+*       rising one's mirror image: not run.) The flip lay at -2.8, +6.2 and +17.7 ps at fast,
+*       typical and slow (design-time runs, extracted slicer, vcm 1.10 V); the narrow bracket
+*       took 6 of the deck's 30 cycles out (typical: 5691 against 6997 Newton iterations, the
+*       same figures to the last digit).
+* Figures: the above, cq_cycles, timing_cycles, timing_wide, timing_done = 1 last (all echoed
+*   after the last resume: ngspice's messages while it runs would break their lines).
 *
 * ---- the transient's largest step (tmax_s, from the .param line), read by the control section ----
 vtmax tmax_n 0 {tmax_s}
@@ -186,46 +192,68 @@ alter vinp dc = vcm
 alter vinn dc = vcm
 
 $ sampling instant: dirn 1 = rising step (after a 0), dirn -1 = falling step (after a 1)
+$ first over +-RNG/8 in NBIS - 3 halvings (the same grid, the same last bracket where the flip lies
+$ inside it); where the flip is not inside (a bracket end never moved), again over +-RNG in NBIS
+let nwide = 0
 foreach dirn 1
   let sg = $dirn
-  let lo = -rng
-  let hi = rng
-  let k = 0
-  while k lt nbis
-    let d = (lo + hi)/2
-    $ cycle n: rest at the start level; cycle n+1: the test, step at d after its clock edge
-    let te = (n + 1)*1n + 0.5n
-    let td = te + d - tr/2
-    let pw = te + tq + 10p - td - tr
-    let v1 = -sg*stp/2
-    let v2 = sg*stp/2
-    let w1 = -v1
-    let w2 = -v2
-    alter @vstp[pulse] = [ $&v1 $&v2 $&td $&tr $&tr $&pw 2000n ]
-    alter @vstn[pulse] = [ $&w1 $&w2 $&td $&tr $&tr $&pw 2000n ]
-    let tstop = (n + 1)*1n + 0.96n
-    set tss = "$&tstop"
-    stop when time > $tss
-    resume
-    delete all
-    let tqa = te + tq
-    set tqs = "$&tqa"
-    meas tran qnow find v(q) at=$tqs
-    let early = 0
-    if sg gt 0 and qnow gt vddv/2
-      let early = 1
+  let pass = 0
+  while pass lt 2
+    let lo = -rng/8
+    let hi = rng/8
+    let nb = nbis - 3
+    if pass eq 1
+      let lo = -rng
+      let hi = rng
+      let nb = nbis
     end
-    if sg lt 0 and qnow lt vddv/2
-      let early = 1
+    let lo0 = lo
+    let hi0 = hi
+    let k = 0
+    while k lt nb
+      let d = (lo + hi)/2
+      $ cycle n: rest at the start level; cycle n+1: the test, step at d after its clock edge
+      let te = (n + 1)*1n + 0.5n
+      let td = te + d - tr/2
+      let pw = te + tq + 10p - td - tr
+      let v1 = -sg*stp/2
+      let v2 = sg*stp/2
+      let w1 = -v1
+      let w2 = -v2
+      alter @vstp[pulse] = [ $&v1 $&v2 $&td $&tr $&tr $&pw 2000n ]
+      alter @vstn[pulse] = [ $&w1 $&w2 $&td $&tr $&tr $&pw 2000n ]
+      let tstop = (n + 1)*1n + 0.96n
+      set tss = "$&tstop"
+      stop when time > $tss
+      resume
+      delete all
+      let tqa = te + tq
+      set tqs = "$&tqa"
+      meas tran qnow find v(q) at=$tqs
+      let early = 0
+      if sg gt 0 and qnow gt vddv/2
+        let early = 1
+      end
+      if sg lt 0 and qnow lt vddv/2
+        let early = 1
+      end
+      $ the step came before the sampling instant: the flip is later than d
+      if early eq 1
+        let lo = d
+      else
+        let hi = d
+      end
+      let n = n + 2
+      let k = k + 1
     end
-    $ the step came before the sampling instant: the flip is later than d
-    if early eq 1
-      let lo = d
-    else
-      let hi = d
+    let pass = pass + 1
+    if pass eq 1
+      if lo gt lo0 and hi lt hi0
+        let pass = 2
+      else
+        let nwide = 1
+      end
     end
-    let n = n + 2
-    let k = k + 1
   end
   let fl = (lo + hi)/2
   let flo = lo
@@ -249,6 +277,7 @@ echo "flip_rise_lo_s = $&flo"
 echo "flip_rise_hi_s = $&fhi"
 echo "cq_cycles = $&ncqd"
 echo "timing_cycles = $&n"
+echo "timing_wide = $&nwide"
 echo "timing_done = 1"
 .endc
 .end
