@@ -16,11 +16,11 @@
 *   spice/lane_rx.spice.
 *
 * Method (one transient, held at the end of every cycle by `stop`, levels set by `alter`, then
-*   `resume`): for every code, three test decisions, each made right after a decision of the
-*   stated polarity (the latch's memory):
+*   `resume`): for every code, two or three test decisions, each made right after a decision of
+*   the stated polarity (the latch's memory):
 *     A  after a 1, level e1 - DLT (should give a 0)
 *     B  after a 0, level e0 + DLT (should give a 1)
-*     C  after a 1, level e1 + DLT (should give a 1)
+*     C  after a 1, level e1 + DLT (should give a 1), only where the code measures its own slope
 *   where e1, e0 are the predicted thresholds after a 1 and after a 0: the previous code's
 *   value plus the step measured where the lower bits last changed the same way (codes 32..63
 *   mirror the steps of codes 0..31). The first decision after a code change is no test but a
@@ -40,13 +40,29 @@
 *   time, and its zero converges to the level at which q flips. At the latest sample time where
 *   |od| < VLIM in all three tests:
 *     S = (od_C - od_A) / (L_C - L_A);  thr1 = L_A - od_A / S;  thr0 = L_B - od_B / S
+*   C runs at every CPER-th code (CPER = 8: codes 0, 8, .., 56), at every code of list mode (its
+*   codes lie far apart) and in every retry but those below; a code between runs A and B alone
+*   and takes S at each sample time from the last code that ran C (the latest sample time where
+*   A and B are within VLIM and that code's A and C were). The table holds (thr1 + thr0) / 2,
+*   which is first-order blind to S: A lies about DLT below thr1 and B about DLT above thr0, so
+*   an error e in S moves thr1 by about +DLT e and thr0 by about -DLT e, and their mean by e times
+*   the predictions' mean miss. (Typical, extracted slicer: S at 220 ps fell by 14 % from code 2
+*   to code 31, about 0.5 % a code; the table moved by at most 0.01 mV, gapcap.blocks.slicer.)
 *   A follows a decision FRC beyond the prediction, B and C the test before. (The latch's memory
 *   grows with the size of the decision before: up to 0.3 mV per side at code 31, 0.05 mV on
 *   the mean of the two, typical; see gapcap.blocks.slicer.)
 *   The code is accepted when q brackets thr1 (A gave 0, C gave 1), B's q agrees with the side
-*   of thr0 it was on, and |L_B - thr0| < 4 DLT; otherwise the estimates become the predictions
-*   and the three tests run again (at most MAXTRY times; then a code with od estimates keeps them
-*   and counts in trim_approx, one without ends the deck with trim_fail = code).
+*   of thr0 it was on, and |L_B - thr0| < 4 DLT; or (XOK = 1), where q did not bracket thr1
+*   (a code without C, or A and C on one side), when q is on od's side of its estimate at every
+*   test that ran, B's as above, and both estimates lie within 2 DLT of their tests' levels
+*   (4 DLT read the stand-in comparator's thr0 0.023 to 0.032 mV off, its od a tanh:
+*   tests/test_blocks_slicer.py); otherwise the estimates become the predictions and the tests
+*   run again: A and B alone on that try's S where only thr0 missed (q bracketed thr1, or agreed
+*   with a carried S's estimate; BRT = 1), else all three (at most MAXTRY times; then a code
+*   with od estimates keeps them and counts in trim_approx, one without ends the deck with
+*   trim_fail = code). List mode (six codes at the idle common mode, the fit through them
+*   sensitive to each) takes neither XOK's rule nor BRT's retries and runs C at every code: it
+*   runs as the deck did before CPER, XOK and BRT.
 *   Where q disagrees with od (the output latch resolving late near threshold: on the first
 *   drawn version of the slicer at slow, code 0, q was still 0 at +1.37 mV after a 0 where od's
 *   zero says 0.62 mV; in a scratch transient of that netlist at +1.4 mV, q crossed mid-supply
@@ -69,7 +85,8 @@
 * Figures: thr1_c<k>_mv, thr0_c<k>_mv (threshold in_p - in_n in mV after a 1 / after a 0, code k),
 *   slope_c<k>_v_per_mv (S), tsel_c<k>_ps (the sample time used), tries_c<k>; decisions (how many
 *   cycles were simulated), trim_fail (-1: none), trim_approx (codes left at od's estimates after
-*   MAXTRY tries), trim_done = 1 last, all echoed after the last
+*   MAXTRY tries), codes_without_c (codes taken on a carried S), codes_extrapolated (codes that
+*   ran C and were taken by XOK's rule), trim_done = 1 last, all echoed after the last
 *   resume (ngspice's messages while it runs would break their lines); `retry:` lines are
 *   diagnostics.
 *
@@ -131,6 +148,13 @@ let spmin = 1e-3
 let cmplo = 0.25
 let cmphi = 2
 let step0 = 2.5e-3
+$ C is run at every CPER-th code (and the first listed, every listed code in list mode, every
+$ retry but BRT's); the codes between carry its slope. XOK 1: a try whose q agrees with od's
+$ side at every test and whose estimates lie within 2 DLT of its levels is taken; BRT 1: a
+$ retry where only thr0 missed runs A and B alone (see the header). List mode takes neither.
+let cper = 8
+let xok = 1
+let brt = 1
 $ sample times of od after the clock source's 50 % point (s)
 compose ts values 60e-12 80e-12 100e-12 120e-12 140e-12 160e-12 180e-12 200e-12 220e-12 240e-12 260e-12 280e-12 300e-12 320e-12 340e-12 360e-12 380e-12 400e-12 420e-12
 let nts = length(ts)
@@ -145,6 +169,7 @@ let oda = vector(nts)*0
 let odb = vector(nts)*0
 let odc = vector(nts)*0
 let odn = vector(nts)*0
+let svc = vector(nts)*0
 $ ---- the codes measured, in order (clist, nl of them), and the list mode's predictions of each
 $ code's thresholds after a 1 and after a 0 (pl1, pl0, V); gapcap.blocks.slicer replaces the next
 $ five lines whole for a list of codes (see Codes in the header) ----
@@ -161,6 +186,9 @@ let stq = 1
 let frcd = 1
 let settle = 0
 let tries = 0
+let wc = 1
+let nwc = 0
+let nxk = 0
 let wb = 0
 let lbw = 0
 let qbw = 0
@@ -230,6 +258,12 @@ while go > 0
       let qc = qd
     end
     let ph = ph + 1
+    $ a code that carries its slope runs no C: its estimate follows B
+    if ph eq 2 and wc eq 0
+      let ph = 3
+      let qc = 1
+      let lc = la + 2*dlc
+    end
   end
   let stq = qd
   let n = n + 1
@@ -241,16 +275,29 @@ while go > 0
     let j = nts - 1
     while j ge 0
       if found eq 0
-        if abs(oda[j]) lt vlim and abs(odb[j]) lt vlim and abs(odc[j]) lt vlim and odc[j] gt oda[j]
-          let found = 1
-          let jsel = j
+        if wc eq 1
+          if abs(oda[j]) lt vlim and abs(odb[j]) lt vlim and abs(odc[j]) lt vlim and odc[j] gt oda[j]
+            let found = 1
+            let jsel = j
+          end
+        else
+          if abs(oda[j]) lt vlim and abs(odb[j]) lt vlim and svc[j] gt 0
+            let found = 1
+            let jsel = j
+          end
         end
       end
       let j = j - 1
     end
     let ok = 0
+    let okq = 0
+    let aga = 0
     if found eq 1
-      let sl = (odc[jsel] - oda[jsel])/(lc - la)
+      if wc eq 1
+        let sl = (odc[jsel] - oda[jsel])/(lc - la)
+      else
+        let sl = svc[jsel]
+      end
       let t1 = la - oda[jsel]/sl
       let t0 = lb - odb[jsel]/sl
       let okb = 0
@@ -260,21 +307,63 @@ while go > 0
       if qb eq 0 and t0 gt lb
         let okb = 1
       end
+      $ q on od's side of thr1's estimate at A (and at C where it ran), within 2 DLT of A's level
+      if qa eq 0 and t1 gt la
+        let aga = 1
+      end
+      if qa eq 1 and t1 lt la
+        let aga = 1
+      end
+      if wc eq 1 and qc eq 1 and t1 ge lc
+        let aga = 0
+      end
+      if wc eq 1 and qc eq 0 and t1 le lc
+        let aga = 0
+      end
+      if abs(la - t1) ge 2*dlc
+        let aga = 0
+      end
+      $ q brackets thr1 (A gave 0, C gave 1)
+      if wc eq 1 and qa eq 0 and qc eq 1
+        let okq = 1
+      end
       $ where q disagrees with od (the output latch resolving late near threshold), q decides:
       $ thr1 is the middle of A and C when they bracket it but od's zero lies outside them;
       $ thr0 the middle of the two B levels that q put on either side of it
-      if qa eq 0 and qc eq 1 and (t1 lt la or t1 gt lc)
+      if okq eq 1 and (t1 lt la or t1 gt lc)
         let t1 = (la + lc)/2
       end
       if wb eq 1 and qb ne qbw
         let t0 = (lb + lbw)/2
         let okb = 1
       end
-      if qa eq 0 and qc eq 1 and okb eq 1 and abs(lb - t0) lt 4*dlc
-        let ok = 1
+      if okb eq 1 and abs(lb - t0) lt 4*dlc
+        if okq eq 1
+          let ok = 1
+        end
+        if okq eq 0 and aga eq 1 and abs(lb - t0) lt 2*dlc and (wc eq 0 or (xok eq 1 and lm eq 0))
+          let ok = 1
+          if wc eq 1
+            let nxk = nxk + 1
+          end
+        end
       end
     end
     if ok eq 1
+      if wc eq 0
+        let nwc = nwc + 1
+      end
+      if wc eq 1
+        $ this code's slope at every sample time where A and C are linear, for the codes after it
+        let j = 0
+        while j lt nts
+          let svc[j] = 0
+          if abs(oda[j]) lt vlim and abs(odc[j]) lt vlim and odc[j] gt oda[j]
+            let svc[j] = (odc[j] - oda[j])/(lc - la)
+          end
+          let j = j + 1
+        end
+      end
       let thr1[ci] = t1
       let thr0[ci] = t0
       let slt[ci] = sl
@@ -296,6 +385,28 @@ while go > 0
         echo "retry: code $cs estimates t1 $&t1 t0 $&t0 at $&jsel"
       end
       let tries = tries + 1
+      $ where thr1 held (q bracketed it, or agreed with a carried slope's estimate) and only thr0
+      $ missed, the retry runs A and B on this try's slope (or the carried one), BRT 1, not in
+      $ list mode (whose retries run all three, as before); else all three
+      let wr = 0
+      if found eq 1 and okq eq 1
+        let wr = 1
+        let j = 0
+        while j lt nts
+          let svc[j] = 0
+          if abs(oda[j]) lt vlim and abs(odc[j]) lt vlim and odc[j] gt oda[j]
+            let svc[j] = (odc[j] - oda[j])/(lc - la)
+          end
+          let j = j + 1
+        end
+      end
+      if found eq 1 and wc eq 0 and aga eq 1
+        let wr = 1
+      end
+      let wc = 1
+      if wr eq 1 and xok eq 1 and brt eq 1 and lm eq 0
+        let wc = 0
+      end
       $ a code that keeps failing is tested wider: 2 DLT from the third try, 4 DLT from the fifth
       let dlc = dlt
       if tries ge 3
@@ -369,6 +480,10 @@ while go > 0
     $ is not a test (x_p, x_n start it from the previous code's precharge level) ----
     if ok eq 1 and go > 0
       let settle = 1
+      let wc = 0
+      if lm eq 1 or ci - cper*floor(ci/cper) eq 0
+        let wc = 1
+      end
       let b0 = (ci - 2*floor(ci/2))*vddv
       let b1 = (floor(ci/2) - 2*floor(ci/4))*vddv
       let b2 = (floor(ci/4) - 2*floor(ci/8))*vddv
@@ -504,6 +619,8 @@ end
 echo "decisions = $&n"
 echo "trim_fail = $&fail"
 echo "trim_approx = $&napx"
+echo "codes_without_c = $&nwc"
+echo "codes_extrapolated = $&nxk"
 echo "trim_done = 1"
 .endc
 .end

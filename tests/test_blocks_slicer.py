@@ -66,6 +66,11 @@ def test_trim_search_known_answer(tmp_path, vcm, h_mv, off_mv):
     e = expected_thresholds_mv(31, vcm, off_mv=off_mv, h_mv=h_mv)
     assert abs(table[31] - sum(e) / 2) < 0.02, f"code 31's mean {table[31]:.4f}, expected {sum(e) / 2:.4f}"
     assert abs((thr0[0] - thr1[0]) - h_mv) < 0.02, f"hysteresis {thr0[0] - thr1[0]:.4f}, expected {h_mv}"
+    # the codes between every 8th carry its slope and run A and B alone: on the stand-in (whose
+    # predictions hold after the first codes) most codes take 3 decisions, none more than a retry
+    fig = spice.figures((tmp_path / "trim" / "trim.log").read_text())
+    assert fig["codes_without_c"] >= 40, f"only {fig['codes_without_c']:.0f} codes carried their slope"
+    assert fig["decisions"] < 3.5 * 64, f"{fig['decisions']:.0f} decisions for 64 codes"
 
 
 @NEEDS_NGSPICE
@@ -162,12 +167,14 @@ def expected_sample_offset_s(t_open_s, w_s, cin_f):
 
 
 @NEEDS_NGSPICE
-@pytest.mark.parametrize("inv, td_ps, vth_frac, slow_edge", [(0, 25, 0.5, "rise"), (1, 440, 0.5, "fall"),
-                                                          (0, 10, 0.2, "rise")])
-def test_timing_known_answer(tmp_path, inv, td_ps, vth_frac, slow_edge):
+@pytest.mark.parametrize("inv, td_ps, vth_frac, slow_edge, wide", [(0, 25, 0.5, "rise", 1), (1, 440, 0.5, "fall", 1),
+                                                                (0, 10, 0.2, "rise", 0)])
+def test_timing_known_answer(tmp_path, inv, td_ps, vth_frac, slow_edge, wide):
     """The timing deck reads the stand-in's sampling instant to 1 ps, after or before the
     clock edge (inv=1 opens the window from the falling edge before), its slower q edge (one
-    edge's time constant 20 ps, the other's 1 ps, either way round) and its input capacitance."""
+    edge's time constant 20 ps, the other's 1 ps, either way round) and its input capacitance;
+    whether the flip lay in the narrow first bracket (+-31.25 ps at the sources, wide = 0) or
+    the bisection fell back to +-250 ps (wide = 1), the same answer."""
     w_ps, tq_ps, cin_ff = 100, 60, 5
     # (its o nodes fall tint after the window opens: after the clock edge in every case)
     tqr, tqf = (20, 1) if slow_edge == "rise" else (1, 20)
@@ -190,6 +197,9 @@ def test_timing_known_answer(tmp_path, inv, td_ps, vth_frac, slow_edge):
         f"the {slow_edge} edge (20 ps time constant) should be about 14 ps slower than the other"
     assert tim["t_clk_q_s"] == tim[slow], "t_clk_q is not the slower edge"
     assert tim["c_in_slicer_f"] == pytest.approx(cin_ff * 1e-15, rel=0.01), "input capacitance misread"
+    fig = spice.figures((tmp_path / "slicer_timing" / "slicer_timing.log").read_text())
+    assert fig["timing_wide"] == wide, f"timing_wide = {fig['timing_wide']:.0f}, expected {wide}"
+    assert fig["timing_cycles"] == 8 + 2 * (8 + (11 if wide else 0)), f"timing_cycles = {fig['timing_cycles']:.0f}"
 
 
 def _timing_log(**over) -> str:

@@ -26,14 +26,21 @@ What is measured, and how (each deck's header has the details):
         predicted from the data table), the table filled by a line through them against the data
         table (fit_idle_mv; the whole table measured instead where the line misses). One
         transient held at the end of every 1-ns cycle (`stop`), levels set by `alter`, `resume`.
-        The threshold after a 1 (thr1) and after a 0 (thr0) of every code from three test
-        decisions near the predicted values (A after a 1 below thr1, B after a 0 above thr0,
-        C after a 1 above thr1) and the StrongARM's output difference od = o_p - o_n at sample
-        times while it regenerates: od is linear in (level - threshold) there, and its zero
-        converges to the level at which q flips; q itself must bracket thr1 and agree with
-        thr0's side. trim = (thr1 + thr0) / 2: the latch's memory taken out. Cost: 4 decisions
-        a code when the predictions hold (261-275 a deck; 51-68 CPU s for all four decks a
-        corner on this machine, schematic, typical / slow / fast).
+        The threshold after a 1 (thr1) and after a 0 (thr0) of every code from test decisions
+        near the predicted values (A after a 1 below thr1, B after a 0 above thr0, and at every
+        8th code, every listed code and most retries C after a 1 above thr1) and the
+        StrongARM's output difference od = o_p - o_n at sample times while it regenerates: od
+        is linear in (level - threshold) there, and its zero converges to the level at which q
+        flips; q itself must bracket thr1 (A and C) and agree with thr0's side, or, where C did
+        not run or A and C fell on one side, agree with od's side at every test with both
+        estimates within 2 DLT (1.5 mV) of their levels. A code without C takes od's slope from
+        the last code with C; trim = (thr1 + thr0) / 2, the latch's memory taken out, is
+        first-order blind to that slope (A and B sit on either side of their thresholds). Cost:
+        3 decisions a code when the predictions hold, 4 at the codes with C (typical, extracted
+        slicer, design-time, vcm 1.10 V: 206 decisions and 49 313 Newton iterations for the
+        data's table against 262 and 62 285 with C at every code; the table within 0.0092 mV
+        and the idle one within 0.0081 mV of that deck's; see docs/model.md, "The slicer's
+        decks cheaper").
         The first decision after a code change is not a test: x_p, x_n start it from the
         previous code's precharge level (0.10 mV of error at code 12; this deck, typical,
         schematic). A follows a decision 20 mV beyond the prediction, B and C follow the test
@@ -52,8 +59,9 @@ What is measured, and how (each deck's header has the details):
         the last decision).
     t_sample_offset_s   benches/model_slicer_timing.sp: a differential step from -100 to
         +100 mV (100 ps ramp at the sources, about 135 ps 10-90 % at the pins after 50 ohm and
-        1 pF) moved across a clock edge by bisection; each trial a rest decision (a 0) then the
-        test. The offset is the pins' 50 % crossing of the step at which the decision flips,
+        1 pF) moved across a clock edge by bisection (first over +-31.25 ps at the sources in 8
+        halvings, on the grid of the +-250 ps search in 11, which follows where the flip lies
+        outside); each trial a rest decision (a 0) then the test. The offset is the pins' 50 % crossing of the step at which the decision flips,
         read on a copy of the input network without the slicer (no kickback), relative to the
         clk pin's 50 % crossing; positive = after the clock edge. At code 000000 the falling step
         after a 1 is the mirror image (both read -6.96 ps at the sources in a first version of
