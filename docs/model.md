@@ -348,6 +348,103 @@ dynamic latches started nearer their running state; about 40 % of its points), a
 instance c (a quarter of its devices; its subtraction of the code change and the Gm's static
 current would need another route to the same energy). Neither was tried.
 
+#### The slicer's decks cheaper: a carried slope, a narrow first bracket
+
+The slicer's four decks (the data's trim table, the idle line's, timing, noise) run in every
+block-bench set. What changed:
+
+- model_slicer_trim, every code at the data's common mode (and the whole idle table where its
+  line misses): the third test C (after a 1, above thr1) runs at every 8th code only (and in the
+  retries that need it); a code between runs A and B and takes od's slope from the last code
+  that ran C. The table holds the mean of the thresholds after a 1 and after a 0, and A and B sit
+  on either side of theirs, so a slope error moves the mean only by that error times the
+  predictions' mean miss. A code that q did not bracket is taken where q is on od's side at every
+  test and both estimates lie within 2 DLT (1.5 mV) of their levels; a retry where only thr0
+  missed runs A and B alone on that try's slope. Cost where the predictions hold: 3 decisions a
+  code, 4 at the codes with C, against 4 at every code.
+- The idle deck's list mode (six codes, the line through them) runs as before: C at every code,
+  neither new rule. A first version that took codes by extrapolation within 4 DLT in list mode
+  too took fast's code 31 on its first try at 64.948 mV, where the deck before read 64.845 mV
+  after a retry, and the filled idle table moved by up to 0.058 mV at codes 24 to 31.
+- model_slicer_timing: the sampling-instant bisection first over +-31.25 ps at the sources in 8
+  halvings, a bracket on the grid of the +-250 ps search in 11; where the flip lies inside, the
+  same last bracket (0.24 ps); where a bracket end never moved, the wide search follows
+  (timing_wide = 1). The flips lay at -2.8, +6.2 and +17.7 ps (fast, typical, slow): 24 cycles
+  against 30.
+- model_slicer_noise: unchanged (no transient; its cost is the netlist's set-up).
+
+Design-time runs, extracted slicer, the design-time header of each corner, data 1.10 V and idle
+1.12 V, every deck through `gapcap.blocks.slicer.measure_slicer` with `rusage all` added at the
+end of each deck and one deck at a time (`--jobs 1`), beside other work on this machine; "before"
+is the deck before with its new switches set to the old behaviour (CPER 1, XOK 0, BRT 0; the
+timing deck of the commit before), which reproduced the command's own run of the deck before to
+the last digit at typical and at slow (every table entry and field). Newton iterations of each deck's
+transient (time points in brackets):
+
+| deck | typical before | typical now | fast before | fast now | slow before | slow now |
+|---|---|---|---|---|---|---|
+| trim, data (decisions) | 62 285 [17 746] (262) | 49 313 [13 994] (206), -20.8 % | 64 488 [17 746] (262) | 51 097 [13 994] (206), -20.8 % | 105 561 [30 409] (451) | 102 982 [29 538] (438), -2.4 % |
+| trim, idle list (decisions) | 7 760 (33) | 7 761 (33) | 8 152 (33) | 8 149 (33) | 11 943 (51) | 11 696 (50) |
+| trim, idle whole (decisions) | - | - | - | - | 115 324 [33 223] (493) | 83 120 [23 843] (353), -27.9 % |
+| timing (cycles) | 6 997 [2 025] (30) | 5 691 [1 638] (24), -18.7 % | 7 304 [2 025] (30) | 5 899 [1 638] (24), -19.2 % | 6 983 [2 025] (30) | 5 668 [1 638] (24), -18.8 % |
+| the four decks | 77 042 | 62 765, -18.5 % | 79 944 | 65 145, -18.5 % | 239 811 | 203 466, -15.2 % |
+| CPU of the command (user + sys of its ngspice runs) | 51.2 s | 32.1 s | 46.8 s | 33.0 s | 148.4 s | 119.5 s |
+
+(The CPU of separate runs beside other work compares only roughly; the iterations are the
+figures.) Every field against the deck before, the same runs: trim_data_mv within 0.0092 mV at
+typical and 0.0121 mV at fast (code 4 in both), trim_idle_mv within 0.0081 and 0.0129 mV (code
+4); t_sample_offset_s, t_clk_q_s, c_in_slicer_f, hysteresis_mv and v_noise_slicer_rms_v the same
+to every printed digit (47.044 ps, 266.07 ps, 7.277 fF, 0.7383 mV, 0.5261 mV at typical). At slow (the idle line's fit missed
+by 0.83 and 0.90 mV in the two runs, so both measured the idle table whole) the timing deck's
+fields are the same to every digit, and the tables moved by up to 1.29 mV (data, code 55; rms
+0.69 mV) and 1.25 mV (idle, code 63; rms 0.59 mV), at 45 and 42 codes by more than 0.05 mV:
+there the drawn slicer's thresholds follow the decisions before them by about that much (its
+threshold after a 0 lies -0.52 to +2.46 mV from the one after a 1 over the data table before,
+above 1 mV at 29 codes, near 0 at most others; idle code 33's after a 0 read +0.42 mV before,
+by q's walk after q gave 0 at -0.33 mV where od's zero said -1.08 mV, and -1.07 mV now, where
+q agreed with od at its first test), as the idle line's six codes, read 0.41 to 0.79 mV away
+from the same codes of the whole table, showed above ("The idle common mode's trim table"). Any
+change to the order of decisions moves the slow tables by that much (a first version, every
+retry with C and extrapolations within 4 DLT, moved them by up to 1.27 mV). Both slow tables
+are monotonic; codes 0 and 32 read the same in both (their tests follow the same decisions).
+
+The logic's calibration on the model: `python -m gapcap.training` (Verilator) on
+tests/cases/model_params_typical.json with its slicer fields replaced by each typical run's
+(before, now): the same trim codes and training times in all three cases run, long route with
+no offset (33 / 33, 74.7 us), long route with offsets of +7.3 / -4.1 mV (37 / 1, 74.7 us) and
+short route, seed 2, -12.6 / +19.4 mV (5 / 42, 79.3 us). At slow, the same on
+tests/cases/model_params_slow.json with each slow run's slicer fields: the long route with no offset (33 / 33, 77.0 us) and with +7.3 / -4.1 mV (37 / 1)
+the same; the short route with -12.6 / +19.4 mV ended at 7 / 44 before and 6 / 44 now (77.2 us
+both), where the slow idle table moved: codes 6 and 7 read 12.07 and 12.68 mV before, 10.93 and
+12.70 mV now, against the 12.6 mV the even slicer's offset needs. At fast it was
+not run.
+
+What was tried and not kept, and what was not tried:
+
+- A code that q did not bracket taken with thr0's estimate within 4 DLT (3 mV) of B's level
+  (thr1's within 2 DLT): the stand-in comparator's thr0 read 0.023 and 0.032 mV off (its known
+  answer holds every threshold to 0.02 mV; docs/failures/slicer-trim-deck-wide-extrapolation.md).
+  At slow that rule took 313 decisions for the data table against 438 with 2 DLT.
+- Predicting the threshold after a 0 as the prediction after a 1 plus the code before's
+  hysteresis: at slow 476 decisions against 438 (the slow slicer's hysteresis jumps from code to
+  code, above).
+- BRT 0 (every retry with C): at slow 586 decisions for the data table against 438.
+- Fewer codes, the rest filled from a measured model of the binary-weighted DAC (threshold =
+  a0 + A x / (1 + b x) + c x^2 with x the bits' weights, 8 parameters a half): fitted to all 32
+  codes of each half of both tables in tests/cases/model_params_{typical,slow,fast}.json (the
+  logic bench's parameter files), the largest miss is 0.011-0.026 mV at typical, 0.044-0.077 mV
+  at fast and 0.65-0.85 mV at slow. A fill through a dozen codes a half would miss more, and at
+  fast and slow the whole table would follow the listed codes (more than today's cost there), so
+  it was not built; at typical it would take the data deck from 206 to about 90 decisions (an
+  estimate: about 22 codes at 4 decisions).
+- Larger steps in the reset phase: ngspice 45 cannot change a running transient's largest step,
+  and slicer_mm's cheaper decisions (a clock without breakpoints, a 25-ps step) moved its figures
+  (docs/slicer.md). The trim deck already saves q, o_p and o_n alone.
+
+So the slicer's decks cost about 81 % of their Newton iterations at typical and fast, not the
+half aimed at: a decision costs about 238 iterations whatever its kind, and each code still needs
+a settling decision and two tests.
+
 ## Two dies at two corners: `mixed(tx, rx)` (gapcap/params.py)
 
 `mixed(tx, rx)` gives the parameters of a link whose transmitting die is at tx's corner and whose
