@@ -419,6 +419,14 @@ both), where the slow idle table moved: codes 6 and 7 read 12.07 and 12.68 mV be
 12.70 mV now, against the 12.6 mV the even slicer's offset needs. At fast it was
 not run.
 
+The model-row fault (tests/faults/trimdac_sign_select_on_trim5.patch: a trim that does not move
+the threshold) on the decks now: applied to a copy of the project (the patch, its build line,
+`make extract`), `signoff sim signoff/gapcap.toml model --corner typical --samples 0` measured
+the data table flat (0.60 to 0.75 mV over the 64 codes, 206 decisions, 55 codes on a carried
+slope) and the idle table whole and flat (0.65 to 0.80 mV; the list mode refused, its first two
+predictions 0.15 mV apart), and training_long and training_short missed (800 us, the cycle
+limit: both routes ended in IDLE_CAL, "offset beyond trim range").
+
 What was tried and not kept, and what was not tried:
 
 - A code that q did not bracket taken with thr0's estimate within 4 DLT (3 mV) of B's level
