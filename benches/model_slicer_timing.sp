@@ -19,9 +19,12 @@
 *       high is either state or the balanced (metastable) one, whichever Newton meets, so
 *       1 kOhm from the o node that must be low to ground (no current in it once decided)
 *       picks the decided state; q_dec_win_v, q_dec_lose_v show it.
-*   clk->q: cycles 0..7 at alternating +-CQA (10 mV differential), each decision the opposite of the one
+*   clk->q: cycles 0..3 at alternating +-CQA (10 mV differential), each decision the opposite of the one
 *       before; the waveforms (wrdata slicer_timing.txt) give gapcap.blocks.slicer q's delays
-*       and the integration window.
+*       and the integration window from cycles 2 (q falls) and 3 (q rises). (The deck ran 8
+*       such cycles, read in 6 and 7; in those runs every cycle from 1 on gave the same clk->q
+*       to 0.01 ps, T_int to 0.02 ps and the x precharge level to 0.1 mV, at typical, slow and
+*       fast, design-time, extracted slicer.)
 *   sampling instant: a step from -STP to +STP (STP = 100 mV differential), 100 ps ramp (0-100 %)
 *       at the sources, made at a time d after the clock source's 50 % point of a test
 *       decision; each trial is two decisions, a rest decision at -STP (so the test follows a 0)
@@ -34,7 +37,8 @@
 *       rising one's mirror image: not run.) The flip lay at -2.8, +6.2 and +17.7 ps at fast,
 *       typical and slow (design-time runs, extracted slicer, vcm 1.10 V); the narrow bracket
 *       took 6 of the deck's 30 cycles out (typical: 5691 against 6997 Newton iterations, the
-*       same figures to the last digit).
+*       same figures to the last digit), and 4 clk->q cycles in place of 8 four more (4751
+*       iterations; the figures within 0.001 ps).
 * Figures: the above, cq_cycles, timing_cycles, timing_wide, timing_done = 1 last (all echoed
 *   after the last resume: ngspice's messages while it runs would break their lines).
 *
@@ -156,10 +160,10 @@ alter vinn dc = vcm
 alter vinp ac = 0
 alter @vclk[pulse] = [ 0 $&vddv 0.471n 58p 58p 442p 1n ]
 
-$ ---------------- one transient: clk->q (cycles 0..7), then the sampling-instant bisections ----------------
+$ ---------------- one transient: clk->q (cycles 0..3), then the sampling-instant bisections ----------------
 save clk q xdut.o_p xdut.o_n xdut.x_p xdut.x_n ref_p ref_n src_p src_n in_p in_n vamp#branch
 let n = 0
-let ncq = 8
+let ncq = 4
 $ cycle 0 at -cqa, then alternating
 let hv = -cqa/2
 let vp = vcm + hv

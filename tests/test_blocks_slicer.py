@@ -199,13 +199,13 @@ def test_timing_known_answer(tmp_path, inv, td_ps, vth_frac, slow_edge, wide):
     assert tim["c_in_slicer_f"] == pytest.approx(cin_ff * 1e-15, rel=0.01), "input capacitance misread"
     fig = spice.figures((tmp_path / "slicer_timing" / "slicer_timing.log").read_text())
     assert fig["timing_wide"] == wide, f"timing_wide = {fig['timing_wide']:.0f}, expected {wide}"
-    assert fig["timing_cycles"] == 8 + 2 * (8 + (11 if wide else 0)), f"timing_cycles = {fig['timing_cycles']:.0f}"
+    assert fig["timing_cycles"] == sl.CQ_CYCLES + 2 * (8 + (11 if wide else 0)), f"timing_cycles = {fig['timing_cycles']:.0f}"
 
 
 def _timing_log(**over) -> str:
     fig = {"cin_pre_ff": 4.0, "cin_dec_win_ff": 9.0, "cin_dec_lose_ff": 9.0, "q_dec_win_v": 1.8,
            "q_dec_lose_v": 0.0, "flip_rise_s": 1e-12, "flip_rise_lo_s": 0.9e-12,
-           "flip_rise_hi_s": 1.1e-12, "cq_cycles": 8, "timing_done": 1}
+           "flip_rise_hi_s": 1.1e-12, "cq_cycles": sl.CQ_CYCLES, "timing_done": 1}
     fig.update(over)
     return "\n".join(f"{k} = {v}" for k, v in fig.items() if v is not None) + "\n"
 

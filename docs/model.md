@@ -369,8 +369,9 @@ block-bench set. What changed:
 - model_slicer_timing: the sampling-instant bisection first over +-31.25 ps at the sources in 8
   halvings, a bracket on the grid of the +-250 ps search in 11; where the flip lies inside, the
   same last bracket (0.24 ps); where a bracket end never moved, the wide search follows
-  (timing_wide = 1). The flips lay at -2.8, +6.2 and +17.7 ps (fast, typical, slow): 24 cycles
-  against 30.
+  (timing_wide = 1). The flips lay at -2.8, +6.2 and +17.7 ps (fast, typical, slow). And 4
+  clk->q cycles in place of 8, read in cycles 2 and 3 (every cycle from 1 on had read the same
+  clk->q to 0.01 ps in the deck of 8): 20 cycles against 30.
 - model_slicer_noise: unchanged (no transient; its cost is the netlist's set-up).
 
 Design-time runs, extracted slicer, the design-time header of each corner, data 1.10 V and idle
@@ -386,12 +387,15 @@ transient (time points in brackets):
 | trim, data (decisions) | 62 285 [17 746] (262) | 49 313 [13 994] (206), -20.8 % | 64 488 [17 746] (262) | 51 097 [13 994] (206), -20.8 % | 105 561 [30 409] (451) | 102 982 [29 538] (438), -2.4 % |
 | trim, idle list (decisions) | 7 760 (33) | 7 761 (33) | 8 152 (33) | 8 149 (33) | 11 943 (51) | 11 696 (50) |
 | trim, idle whole (decisions) | - | - | - | - | 115 324 [33 223] (493) | 83 120 [23 843] (353), -27.9 % |
-| timing (cycles) | 6 997 [2 025] (30) | 5 691 [1 638] (24), -18.7 % | 7 304 [2 025] (30) | 5 899 [1 638] (24), -19.2 % | 6 983 [2 025] (30) | 5 668 [1 638] (24), -18.8 % |
-| the four decks | 77 042 | 62 765, -18.5 % | 79 944 | 65 145, -18.5 % | 239 811 | 203 466, -15.2 % |
-| CPU of the command (user + sys of its ngspice runs) | 51.2 s | 32.1 s | 46.8 s | 33.0 s | 148.4 s | 119.5 s |
+| timing, narrow bracket (cycles) | 6 997 [2 025] (30) | 5 691 [1 638] (24), -18.7 % | 7 304 [2 025] (30) | 5 899 [1 638] (24), -19.2 % | 6 983 [2 025] (30) | 5 668 [1 638] (24), -18.8 % |
+| timing, and 4 clk->q cycles (cycles) | | 4 751 [1 370] (20), -32.1 % | | 4 912 [1 370] (20), -32.7 % | | 4 731 [1 370] (20), -32.3 % |
+| the four decks | 77 042 | 61 825, -19.8 % | 79 944 | 64 158, -19.7 % | 239 811 | 202 529, -15.5 % |
+| CPU of the command (user + sys of its ngspice runs; the timing deck of 24 cycles) | 51.2 s | 32.1 s | 46.8 s | 33.0 s | 148.4 s | 119.5 s |
 
 (The CPU of separate runs beside other work compares only roughly; the iterations are the
-figures.) Every field against the deck before, the same runs: trim_data_mv within 0.0092 mV at
+figures. The timing deck of 20 cycles ran alone through `run_timing` at each corner, with
+`rusage all`: its fields within 0.001 ps and 0.001 fF of the 24-cycle deck's, and the noise deck's input, the x
+precharge level, within 0.5 uV.) Every field against the deck before, the same runs: trim_data_mv within 0.0092 mV at
 typical and 0.0121 mV at fast (code 4 in both), trim_idle_mv within 0.0081 and 0.0129 mV (code
 4); t_sample_offset_s, t_clk_q_s, c_in_slicer_f, hysteresis_mv and v_noise_slicer_rms_v the same
 to every printed digit (47.044 ps, 266.07 ps, 7.277 fF, 0.7383 mV, 0.5261 mV at typical). At slow (the idle line's fit missed
@@ -449,8 +453,8 @@ What was tried and not kept, and what was not tried:
   and slicer_mm's cheaper decisions (a clock without breakpoints, a 25-ps step) moved its figures
   (docs/slicer.md). The trim deck already saves q, o_p and o_n alone.
 
-So the slicer's decks cost about 81 % of their Newton iterations at typical and fast, not the
-half aimed at: a decision costs about 238 iterations whatever its kind, and each code still needs
+So the slicer's decks cost about 80 % of their Newton iterations at typical and fast and 84 % at
+slow, not the half aimed at: a decision costs about 238 iterations whatever its kind, and each code still needs
 a settling decision and two tests.
 
 ## Two dies at two corners: `mixed(tx, rx)` (gapcap/params.py)
