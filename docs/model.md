@@ -395,7 +395,11 @@ transient (time points in brackets):
 (The CPU of separate runs beside other work compares only roughly; the iterations are the
 figures. The timing deck of 20 cycles ran alone through `run_timing` at each corner, with
 `rusage all`: its fields within 0.001 ps and 0.001 fF of the 24-cycle deck's, and the noise deck's input, the x
-precharge level, within 0.5 uV.) Every field against the deck before, the same runs: trim_data_mv within 0.0092 mV at
+precharge level, within 0.5 uV.) Side by side at typical, the decks before and the decks now
+(20-cycle timing deck) started at once, each run one deck at a time (load about 5 to 6 on 8
+cores): 50.5 against 38.8 CPU s (-23 %); ngspice's analysis time of the data's trim deck 32.5
+against 23.1 s, of the timing deck 3.3 against 2.1 s, the idle deck and the noise deck the same
+work (the rest of each run is the decks' set-up). Every field against the deck before, the same runs: trim_data_mv within 0.0092 mV at
 typical and 0.0121 mV at fast (code 4 in both), trim_idle_mv within 0.0081 and 0.0129 mV (code
 4); t_sample_offset_s, t_clk_q_s, c_in_slicer_f, hysteresis_mv and v_noise_slicer_rms_v the same
 to every printed digit (47.044 ps, 266.07 ps, 7.277 fF, 0.7383 mV, 0.5261 mV at typical). At slow (the idle line's fit missed
