@@ -445,6 +445,10 @@ What was tried and not kept, and what was not tried:
   hysteresis: at slow 476 decisions against 438 (the slow slicer's hysteresis jumps from code to
   code, above).
 - BRT 0 (every retry with C): at slow 586 decisions for the data table against 438.
+- CPER 32 (C at codes 0 and 32 alone): 199 decisions for the data table at typical and at fast,
+  49 358 and 47 607 iterations against 49 313 and 51 097 with CPER 8, the tables within 0.0135
+  and 0.0133 mV of the decks before's (against 0.0092 and 0.0129): no gain at typical, so CPER
+  stays 8.
 - Fewer codes, the rest filled from a measured model of the binary-weighted DAC (threshold =
   a0 + A x / (1 + b x) + c x^2 with x the bits' weights, 8 parameters a half): fitted to all 32
   codes of each half of both tables in tests/cases/model_params_{typical,slow,fast}.json (the
