@@ -179,7 +179,7 @@ module seq (
       end else begin
         unique case (tr_state_q)
           TrSettle: begin
-            if (tr_cnt_q >= {8'd0, trial_settle_i}) begin
+            if (tr_cnt_q > {8'd0, trial_settle_i}) begin   // + the code outputs' register
               chk_clr_o   <= 1'b1;
               tr_state_q  <= TrCount;
               tr_cnt_q    <= '0;
@@ -967,7 +967,7 @@ module seq (
   // The binary search's next step for both trial outcomes (e = tr_err_q), from the registers that
   // stay fixed while a trial runs (state, lo, hi, mid, kmax, the calibrated trims, up): the next
   // midpoint, the trims there and the span, registered and picked by the outcome when the trial
-  // is done (at least trial_settle + 2 cycles after the state was entered).
+  // is done (at least trial_settle + 3 cycles after the state was entered).
   always_comb begin
     logic       b_dn, b_end, b_done;
     logic [5:0] b_k, b_lo, b_hi, b_res, b_mid;
@@ -1169,32 +1169,78 @@ module seq (
   end
 
   // ---------------------------------------------------------------------------------------------
-  // outputs (MANUAL: the register codes go straight through)
-  always_comb begin
-    if (state_q == StManual) begin
-      cs_o     = cs_start_i;
-      gm_o     = gm_start_i;
-      idle_o   = idle_man_i;
-      trim_e_o = trim_e_man_i;
-      trim_o_o = trim_o_man_i;
-      dly_o    = dly_reg_i;
+  // outputs (MANUAL: the register codes go straight through), each code from a flip-flop: the
+  // analog blocks' select gates see no glitch of the state decode or of to_code, and the
+  // outputs' half-period budget (the flow's constraints) starts at a clock-to-q. A code reaches
+  // its port one cycle after the register that sets it, and the trial engine counts that cycle
+  // in its settle wait (above), so a trial's count still starts as many cycles after its codes
+  // reach the ports as before; each trial takes one cycle more. The step's status (step, done,
+  // fail, and the failed step and reason) goes through the same stage, so that the status at the
+  // ports always names the step whose codes are on them.
+  logic [3:0] cs_out_q, dly_out_q;
+  logic [2:0] gm_out_q;
+  logic       idle_out_q;
+  logic [5:0] trim_e_out_q, trim_o_out_q;
+  logic [3:0] step_out_q, fail_step_out_q;
+  logic [2:0] reason_out_q;
+  logic       done_out_q, fail_out_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      // the status of the reset state
+      step_out_q      <= StepStart;
+      fail_step_out_q <= StepStart;
+      reason_out_q    <= RsnNone;
+      done_out_q      <= 1'b0;
+      fail_out_q      <= 1'b0;
     end else begin
-      cs_o     = cs_q;
-      gm_o     = gm_q;
-      idle_o   = idle_q;
-      trim_e_o = to_code(te_q);
-      trim_o_o = to_code(to_q);
-      dly_o    = dly_q;
+      step_out_q      <= step_q;
+      fail_step_out_q <= fail_step_q;
+      reason_out_q    <= reason_q;
+      done_out_q      <= (state_q == StDone);
+      fail_out_q      <= (state_q == StFail);
     end
   end
 
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      // the codes of the reset state (cs_q, gm_q, idle_q, te_q, to_q, dly_q at reset)
+      cs_out_q     <= 4'd8;
+      gm_out_q     <= 3'd4;
+      idle_out_q   <= 1'b1;
+      trim_e_out_q <= '0;
+      trim_o_out_q <= '0;
+      dly_out_q    <= 4'd8;
+    end else if (state_q == StManual) begin
+      cs_out_q     <= cs_start_i;
+      gm_out_q     <= gm_start_i;
+      idle_out_q   <= idle_man_i;
+      trim_e_out_q <= trim_e_man_i;
+      trim_o_out_q <= trim_o_man_i;
+      dly_out_q    <= dly_reg_i;
+    end else begin
+      cs_out_q     <= cs_q;
+      gm_out_q     <= gm_q;
+      idle_out_q   <= idle_q;
+      trim_e_out_q <= to_code(te_q);
+      trim_o_out_q <= to_code(to_q);
+      dly_out_q    <= dly_q;
+    end
+  end
+
+  assign cs_o         = cs_out_q;
+  assign gm_o         = gm_out_q;
+  assign idle_o       = idle_out_q;
+  assign trim_e_o     = trim_e_out_q;
+  assign trim_o_o     = trim_o_out_q;
+  assign dly_o        = dly_out_q;
   assign rl_o         = rl_i;
   assign slip_o       = slip_q;
-  assign step_o       = step_q;
-  assign fail_step_o  = fail_step_q;
-  assign reason_o     = reason_q;
-  assign done_o       = (state_q == StDone);
-  assign fail_o       = (state_q == StFail);
+  assign step_o       = step_out_q;
+  assign fail_step_o  = fail_step_out_q;
+  assign reason_o     = reason_out_q;
+  assign done_o       = done_out_q;
+  assign fail_o       = fail_out_q;
   assign cal_fail_e_o = cal_fail_e_q;
   assign cal_fail_o_o = cal_fail_o_q;
   assign cs_sel_o     = cs_sel_q;

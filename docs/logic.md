@@ -140,7 +140,10 @@ combinational; an address not listed reads 0. rw = read/write, ro = read only.
 ```
 
 A trial waits `trial_settle` cycles after its codes were set (the trims and the delay code reach
-the slicers at once; the decisions then pass des8to16, the FIFO and the checker), clears the
+the slicers at once; the decisions then pass des8to16, the FIFO and the checker; the codes and
+the step's status leave the sequencer through one register stage, a cycle after the state that
+sets them, and the settle count includes that cycle, so a trial counts its words as many cycles
+after its codes reach the ports as before the stage was added), clears the
 checker's counter, then takes the next N valid words: it sums the ones at even and odd word
 positions (during IDLE_CAL slip = 0, so even positions are the even slicer's decisions), ORs the
 words' error flags, and notes the checker's lock. "Nearly all" is at least 15/16 of the trial's
@@ -326,6 +329,22 @@ command, the same files): 0 failures, reset_unknowns 0 in both.
 | reset at cycle 3000 | DONE, 74.696 us after the second release | 71.416 us | 10, 4, 4, 33 / 33, 7 | 0..15 |
 | long_tx_slow_rx_fast | DONE, 65.616 us; 0 errors in 4096 words after training | 64.760 us | 11, 4, 4, 33 / 33, 10 | 0..3, 5..15 |
 | long_tx_fast_rx_slow | DONE, 74.696 us; 0 errors in 4096 words after training | 73.704 us | 10, 4, 4, 33 / 33, 11 | 0..5, 7..15 |
+
+With the code and status outputs registered, the FIFO's full flag registered and ser16to8's byte
+select taken from a clk250 flip-flop (the note "flow: setup slack negative at the slow corner",
+third attempt), the same run command on that RTL against the RTL of b81950b before it: 0
+failures and reset_unknowns 0 in both, the same codes and error-free delay codes in every case,
+and each trial a cycle longer: long 74.696 -> 75.552 us (9337 -> 9444 cycles), short 79.336 ->
+80.240 us (9917 -> 10030), offset 206 -> 209 cycles, dead 4525 -> 4534 cycles, reset 70.256 ->
+75.552 us, long_tx_slow_rx_fast 70.056 -> 70.864 us, long_tx_fast_rx_slow 74.696 -> 75.552 us.
+The reset case's change is not the stage's: after its reset at cycle 3000 the training runs at a
+different place in the model's noise, and on b81950b one search candidate (cs 5) scored a span
+of 61, not 62, which ended the walk's descent a candidate sooner (its trace); on the new RTL
+the case trains as the long case does, cycle for cycle. `make train-compare CORNER=typical
+PARAMS=tests/cases/model_params_typical.json` on both: the same codes from every start; long
+from the preset 74.696 -> 75.552 us, from the neutral code by the walk 74.728 -> 75.584 us, by
+the whole window 89.984 -> 91.088 us; short 79.336 -> 80.240, 79.368 -> 80.272, 79.384 ->
+80.288 us.
 
 The training-time tables of section Route presets and the search's walk (make train-compare)
 are of the RTL before the registered compares; they were not run again.
