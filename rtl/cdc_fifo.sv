@@ -28,7 +28,9 @@ module cdc_fifo #(
   logic [AddrW:0]   wptr_bin_q, wptr_gray_q, rptr_gray_w;
   logic [AddrW:0]   rptr_bin_q, rptr_gray_q, wptr_gray_r;
   logic [AddrW:0]   wptr_bin_d, rptr_bin_d;
-  logic             full, empty, overflow_q;
+  logic             full_q, full_d, empty, overflow_q;
+  logic             wr;
+  logic [AddrW:0]   wptr_gray_nx;
   logic [Width-1:0] rdata_q;
   logic             rvalid_q;
 
@@ -44,25 +46,35 @@ module cdc_fifo #(
     .q_o   (rptr_gray_w)
   );
 
-  // full: the write pointer is one lap ahead (Gray: the two top bits inverted, the rest equal)
-  assign full       = (wptr_gray_q == {~rptr_gray_w[AddrW:AddrW-1], rptr_gray_w[AddrW-2:0]});
-  assign wptr_bin_d = wptr_bin_q + 1'b1;
+  // full: the write pointer is one lap ahead (Gray: the two top bits inverted, the rest equal).
+  // Registered: full_q compares the write pointer after this edge with the synchronised read
+  // pointer before it, so the write decode and the entries' enables start at a flip-flop. The
+  // read pointer only advances, so full_q is set whenever the compare with the newer pointer
+  // would be, and at most one cycle longer (a slot freed by a read is seen a cycle later).
+  assign wr           = we_i && !full_q;
+  assign wptr_bin_d   = wptr_bin_q + 1'b1;
+  assign wptr_gray_nx = wr ? bin2gray(wptr_bin_d) : wptr_gray_q;
+  assign full_d       = (wptr_gray_nx == {~rptr_gray_w[AddrW:AddrW-1], rptr_gray_w[AddrW-2:0]});
 
   always_ff @(posedge wclk_i or negedge wrst_ni) begin
     if (!wrst_ni) begin
       wptr_bin_q  <= '0;
       wptr_gray_q <= '0;
       overflow_q  <= 1'b0;
+      full_q      <= 1'b0;
       for (int i = 0; i < int'(Depth); i++) begin
         mem_q[i] <= '0;
       end
-    end else if (we_i) begin
-      if (full) begin
-        overflow_q <= 1'b1;
-      end else begin
-        mem_q[wptr_bin_q[AddrW-1:0]] <= wdata_i;
-        wptr_bin_q  <= wptr_bin_d;
-        wptr_gray_q <= bin2gray(wptr_bin_d);
+    end else begin
+      full_q <= full_d;
+      if (we_i) begin
+        if (full_q) begin
+          overflow_q <= 1'b1;
+        end else begin
+          mem_q[wptr_bin_q[AddrW-1:0]] <= wdata_i;
+          wptr_bin_q  <= wptr_bin_d;
+          wptr_gray_q <= wptr_gray_nx;
+        end
       end
     end
   end

@@ -1,5 +1,5 @@
 """Tests of the lane's logic (rtl/): PRBS7 generator against gapcap.prbs, serialiser byte order,
-checker known answers (Icarus), the reset test, and training on the stand-in link model
+the crossing FIFO (every word in order; full, dropped writes and overflow), checker known answers (Icarus), the reset test, and training on the stand-in link model
 (cocotb on Verilator): both routes, calibration known answers, a slicer offset beyond the trim
 range, a dead route, a reset in the middle, the code search's selection, the clock-phase step
 (known windows, windows at either end, no error-free code, two runs in both orders, a tie), the
@@ -72,6 +72,34 @@ def test_ser16to8_sends_lower_byte_first(tmp_path):
     swapped = np.concatenate([np.concatenate([b2, b1]) for b1, b2 in zip(byts[1:59:2], byts[2:60:2])])
     assert not any(np.array_equal(ref[k:k + swapped.size], swapped) for k in range(64)), \
         "the stream with the bytes of each word swapped also matches: the order test is blind"
+
+
+# ---- the crossing FIFO -------------------------------------------------------------------------
+
+def _run_fifo(tmp: Path, mode: str) -> tuple[list[int], int]:
+    out = _icarus(tmp, "tb_fifo", [ROOT / "rtl/sync2.sv", ROOT / "rtl/cdc_fifo.sv",
+                                   LOGIC / "tb_fifo.sv"], [f"+mode={mode}"])
+    lines = out.splitlines()
+    words = [int(ln.split()[1], 16) for ln in lines if ln.startswith("read ")]
+    ovf = [int(ln.split()[1]) for ln in lines if ln.startswith("overflow ")]
+    assert len(ovf) == 1, f"tb_fifo printed {len(ovf)} overflow lines, expected 1"
+    return words, ovf[0]
+
+
+def test_fifo_passes_every_word_in_order(tmp_path):
+    """64 words written at the lane's rate (one every second write cycle, the read side running)
+    come out once each, in order, and the overflow flag stays clear."""
+    words, ovf = _run_fifo(tmp_path, "run")
+    assert words == [0x1000 + n for n in range(64)], f"read {[hex(w) for w in words[:12]]}..."
+    assert ovf == 0, "overflow set at the lane's rate"
+
+
+def test_fifo_full_drops_writes_and_flags_overflow(tmp_path):
+    """With the read clock stopped, the first 8 of 12 writes fill the FIFO and the rest are
+    dropped with overflow set; once reads run again exactly those 8 come out, in order."""
+    words, ovf = _run_fifo(tmp_path, "stop")
+    assert words == [0x1000 + n for n in range(8)], f"read {[hex(w) for w in words]}"
+    assert ovf == 1, "writes into a full FIFO did not set overflow"
 
 
 # ---- checker -----------------------------------------------------------------------------------
