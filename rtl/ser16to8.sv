@@ -17,6 +17,7 @@ module ser16to8 (
   logic [15:0] word_q;
   logic        tog_q;
   logic        tog_seen_q;
+  logic        lo_q;
   logic [7:0]  tx_d_q;
 
   always_ff @(posedge clk125_i or negedge rst125_ni) begin
@@ -32,10 +33,15 @@ module ser16to8 (
   always_ff @(posedge clk250_i or negedge rst250_ni) begin
     if (!rst250_ni) begin
       tog_seen_q <= 1'b0;
+      lo_q       <= 1'b0;
       tx_d_q     <= '0;
     end else begin
       tog_seen_q <= tog_q;
-      tx_d_q     <= (tog_q != tog_seen_q) ? word_q[7:0] : word_q[15:8];
+      // the next edge takes the lower byte: tog_q has not changed since the last edge, so it
+      // changes at this one (the compare (tog_q != tog_seen_q) of the next edge, made a cycle
+      // early, so that no clk125 flop's path runs through the byte select's decode)
+      lo_q       <= (tog_q == tog_seen_q);
+      tx_d_q     <= lo_q ? word_q[7:0] : word_q[15:8];
     end
   end
 
