@@ -375,14 +375,14 @@ module seq (
   assign to_ge   = to_hit_q || (step_to == 16'd0);
   // The search's compares, taken in StSrScore (score_q, best_q, cand_q and the window are held
   // there and in StSrNext) and read in StSrNext.
-  logic        sc_gt_best_q, sc_gt_all_q, cand_gt_min_q, cand_lt_hi_q, cand_lt_max_q, wlo_gt_min_q;
+  logic        sc_gt_best_q, sc_eq_best_q, sc_gt_all_q, cand_gt_min_q, cand_lt_hi_q, cand_lt_max_q, wlo_gt_min_q;
   logic        inc_gt_run_q, one_gt_run_q;   // the current run, one longer, or a new run of 1,
                                              // against the longest run
   logic [3:0]  sw_min, sw_max;               // the sweep's code range
   assign sw_min = sweep_q ? {1'b0, gm_min_i} : cs_min_i;
   assign sw_max = sweep_q ? {1'b0, gm_max_i} : cs_max_i;
   // The binary search's next step for both trial outcomes, registered (below, before the registers)
-  logic [5:0]        bs_mid_d [2], bs_mid_q [2];
+  logic [5:0]        bs_mid_d [2], bs_mid_q [2], bs_res_d [2], bs_res_q [2];
   logic signed [6:0] bs_te_d [2], bs_te_q [2], bs_to_d [2], bs_to_q [2];
   logic [6:0]        bs_sc_d [2], bs_sc_q [2];
 
@@ -807,7 +807,7 @@ module seq (
           cs_n   = cand_q;
           cl_n   = 4'd1;
           joined = 1'b1;
-        end else if (score_q == best_q) begin
+        end else if (sc_eq_best_q) begin   // score_q == best_q, registered
           joined = 1'b1;
           if (down_q) begin
             // the walk down: the chosen run starts at cand_q + 1, this candidate extends it
@@ -965,9 +965,10 @@ module seq (
   end
 
   // The binary search's next step for both trial outcomes (e = tr_err_q), from the registers that
-  // stay fixed while a trial runs (state, lo, hi, mid, kmax, the calibrated trims, up): the next
-  // midpoint, the trims there and the span, registered and picked by the outcome when the trial
-  // is done (at least trial_settle + 3 cycles after the state was entered).
+  // stay fixed while a trial runs (state, lo, hi, mid, kmax, the calibrated trims, up), in two
+  // register stages: the next midpoint and the direction's result, then the trims at that
+  // midpoint and the span. Picked by the outcome when the trial is done, at least
+  // trial_settle + 3 cycles after the state was entered, when both stages have long settled.
   always_comb begin
     logic       b_dn, b_end, b_done;
     logic [5:0] b_k, b_lo, b_hi, b_res, b_mid;
@@ -997,9 +998,11 @@ module seq (
       end
       b_mid       = 6'((7'(b_lo) + 7'(b_hi) + 7'd1) >> 1);
       bs_mid_d[e] = b_mid;
-      bs_te_d[e]  = shifted(cal_e_q, b_mid, b_dn);
-      bs_to_d[e]  = shifted(cal_o_q, b_mid, b_dn);
-      bs_sc_d[e]  = 7'(up_q) + 7'(b_res);
+      bs_res_d[e] = b_res;
+      // second stage, from the first's registers
+      bs_te_d[e]  = shifted(cal_e_q, bs_mid_q[e], b_dn);
+      bs_to_d[e]  = shifted(cal_o_q, bs_mid_q[e], b_dn);
+      bs_sc_d[e]  = 7'(up_q) + 7'(bs_res_q[e]);
     end
   end
 
@@ -1026,11 +1029,13 @@ module seq (
       to_hit_q      <= 1'b0;
       for (int e = 0; e < 2; e++) begin
         bs_mid_q[e] <= '0;
+        bs_res_q[e] <= '0;
         bs_te_q[e]  <= '0;
         bs_to_q[e]  <= '0;
         bs_sc_q[e]  <= '0;
       end
       sc_gt_best_q  <= 1'b0;
+      sc_eq_best_q  <= 1'b0;
       sc_gt_all_q   <= 1'b0;
       cand_gt_min_q <= 1'b0;
       cand_lt_hi_q  <= 1'b0;
@@ -1043,11 +1048,13 @@ module seq (
       to_hit_q      <= to_hit_d;
       for (int e = 0; e < 2; e++) begin
         bs_mid_q[e] <= bs_mid_d[e];
+        bs_res_q[e] <= bs_res_d[e];
         bs_te_q[e]  <= bs_te_d[e];
         bs_to_q[e]  <= bs_to_d[e];
         bs_sc_q[e]  <= bs_sc_d[e];
       end
       sc_gt_best_q  <= (score_q > best_q);
+      sc_eq_best_q  <= (score_q == best_q);
       sc_gt_all_q   <= (score_q > best_all_q);
       cand_gt_min_q <= (cand_q > sw_min);
       cand_lt_hi_q  <= (cand_q < win_hi_q);
