@@ -31,6 +31,8 @@ module cdc_fifo #(
   logic             full_q, full_d, empty, overflow_q;
   logic             wr;
   logic [AddrW:0]   wptr_gray_nx;
+  logic [AddrW-1:0] wslot_nx;           // the write pointer's entry after this edge
+  logic [Depth-1:0] wslot_q, wslot_d;   // one-hot: the entry the next write takes, if not full
   logic [Width-1:0] rdata_q;
   logic             rvalid_q;
 
@@ -54,7 +56,15 @@ module cdc_fifo #(
   assign wr           = we_i && !full_q;
   assign wptr_bin_d   = wptr_bin_q + 1'b1;
   assign wptr_gray_nx = wr ? bin2gray(wptr_bin_d) : wptr_gray_q;
+  assign wslot_nx     = wr ? wptr_bin_d[AddrW-1:0] : wptr_bin_q[AddrW-1:0];
   assign full_d       = (wptr_gray_nx == {~rptr_gray_w[AddrW:AddrW-1], rptr_gray_w[AddrW-2:0]});
+  // The entries' write enables, registered with full_q: wslot_q[i] is 1 when entry i is the
+  // write pointer's and the FIFO is not full, so an entry's enable is we_i and one flip-flop.
+  always_comb begin
+    for (int i = 0; i < int'(Depth); i++) begin
+      wslot_d[i] = !full_d && (wslot_nx == AddrW'(i));
+    end
+  end
 
   always_ff @(posedge wclk_i or negedge wrst_ni) begin
     if (!wrst_ni) begin
@@ -62,16 +72,22 @@ module cdc_fifo #(
       wptr_gray_q <= '0;
       overflow_q  <= 1'b0;
       full_q      <= 1'b0;
+      wslot_q     <= Depth'(1);
       for (int i = 0; i < int'(Depth); i++) begin
         mem_q[i] <= '0;
       end
     end else begin
-      full_q <= full_d;
+      full_q  <= full_d;
+      wslot_q <= wslot_d;
+      for (int i = 0; i < int'(Depth); i++) begin
+        if (we_i && wslot_q[i]) begin
+          mem_q[i] <= wdata_i;
+        end
+      end
       if (we_i) begin
         if (full_q) begin
           overflow_q <= 1'b1;
         end else begin
-          mem_q[wptr_bin_q[AddrW-1:0]] <= wdata_i;
           wptr_bin_q  <= wptr_bin_d;
           wptr_gray_q <= wptr_gray_nx;
         end
