@@ -77,8 +77,31 @@ export PLACE_DENSITY    = 0.40
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Before global routing: met1's and met2's capacities for the global router (flow/pre_grt.tcl,
+# which says why).
+export PRE_GLOBAL_ROUTE_TCL = $(GAPCAP_ROOT)/flow/pre_grt.tcl
+
+# OpenMP threads (global placement and pin access among the steps that use them) sleep when
+# they wait, not spin: on a machine shared with other benches a spinning thread burns CPU while the
+# thread it waits for has no core (the same one-round global placement took 27 to 176 CPU-s in
+# four runs at different loads). Every figure and router count the same, 29.0 -> 25.6 CPU-min
+# (design-time runs try4 and try5; docs/flow.md, "The flow's cost").
+export OMP_WAIT_POLICY = PASSIVE
+
 # Fixed seed for the detailed router, so that a run repeats.
 export OR_SEED = 42
+# The detailed router's arguments: the flow's own (the seed above, its iteration limit of 64,
+# verbose 1, a violation report every 5 iterations) and -no_pin_access. The global-route step
+# has already run pin access and keeps its access points in the database, the antenna diodes
+# it inserts included (every signal pin of a global-routed database had them, a design-time
+# check), so the first detailed-route pass reads them there instead of computing them again
+# (3.4 CPU-min; docs/flow.md, "The flow's cost"). The antenna repair after it and the passes
+# that follow run in flow/post_drt.tcl, with pin access of their own (the diodes it inserts
+# have no access points in the database).
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 \
+  -drc_report_iter_step 5 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(GAPCAP_ROOT)/flow/post_drt.tcl
 
 # The project's report of the routed result (flow/report.tcl), made after `finish` by
 # flow/run.sh, with the flow's own variables. Not the default goal.
