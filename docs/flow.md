@@ -15,6 +15,8 @@ reports:
 | flow/config.mk | the flow's settings (below), each with its reason; nothing from `$FLOW_HOME` is copied |
 | flow/constraint.sdc | clocks, derates, drivers and loads, port budgets, the reset and the crossings |
 | flow/post_cts.tcl | the flow's POST_CTS_TCL: `set ::clock_tree_built 1`, the SDC again, `repair_timing_helper`, `detailed_placement` |
+| flow/pre_grt.tcl | the flow's PRE_GLOBAL_ROUTE_TCL: met1's and met2's capacities for the global router |
+| flow/post_drt.tcl | the flow's POST_DETAIL_ROUTE_TCL: the antenna check and repair after detailed routing, each further pass with its own pin access |
 | flow/report.tcl | one openroad session on the final database: slack at each corner, the derate measured, size, power at typical; writes OUT/gapcap_flow.rpt |
 | gapcap/flow_bench.py | the bench: runs the script, times it, reads gapcap_flow.rpt and the detailed router's metrics file; tests in tests/test_flow_bench.py |
 
@@ -53,9 +55,29 @@ reports:
   (`at_mean_arrival` of signoff's sdc.tcl adds a `-reference_pin`); then `repair_timing_helper`
   (setup and hold at both corners, `SETUP_SLACK_MARGIN` and `HOLD_SLACK_MARGIN` 0.1 ns) and
   `detailed_placement`.
+- Global routing's layer capacities (flow/pre_grt.tcl, in the global-route step): 60 % off met1
+  and 40 % off met2, 20 % (the platform's figure) off met3 to met5. With the platform's 20 % on
+  every layer the global router put the long horizontal routes on met1 (41 % used, met3 5 %),
+  the layer of the cells' pin access and rails, and the detailed router began with 3,115
+  violations, 1,554 of them met1 shorts; with the capacities here met1's demand falls from
+  17,289 to about 12,300 (64 % of its reduced capacity), met3's use rises to about 20 %, and the
+  router begins with about 1,800 to 2,100 ("The flow's cost"). Set in the global-route step, not at floorplan: read there, the
+  capacities stayed in the database and routability-driven placement saw them as congestion
+  (the note "flow: met1's reduced routing capacity set at floorplan slowed global placement
+  tenfold").
 - Global routing without a second timing repair (`SKIP_INCREMENTAL_REPAIR = 1`): on this RTL it
   ran 1,700 moves for 0.03 ns of setup slack. The 0.1 ns hold margin covers the move from
   placement to routed parasitics (the hold slack after routing is in the results).
+- Detailed routing reads the global-route step's pin access (`-no_pin_access` in
+  `DETAILED_ROUTE_ARGS`, with the flow's own arguments: seed, 64 iterations at most, verbose 1,
+  a report every 5 iterations): that step computes the access points of every pin and keeps them
+  in the database, its own antenna diodes' included (a design-time check of 5_1_grt.odb with
+  odb: every signal pin had them), and the detailed router computed them all again (3.4 CPU-min).
+  The antenna check and repair after it run in flow/post_drt.tcl (`SKIP_ANTENNA_REPAIR_POST_DRT
+  = 1`), with the flow's loop and limit, but every further pass computes pin access again: the
+  diodes inserted there have no access points in the database, and a pass that read them
+  aborted (the note "flow: the detailed router aborted when it read the database's pin access
+  after an antenna repair").
 - Detailed routing with a fixed seed (`OR_SEED = 42`); `NUM_CORES` is `nproc` unless set (the
   bench works on 2 cores: only the wall time grows).
 - The final step's own extraction (OpenRCX, the platform's rules) gives 6_final.spef;
@@ -118,7 +140,19 @@ processes).
 
 ## Results
 
-The run that stands: the flow bench in `.ci/run` on a clean clone of b5fb42a (the registered
+The run that stands: the design-time run try5 of this round (`time NUM_CORES=4 flow/run.sh
+build/flow/try5`, the RTL of 5f72939, the settings of flow/config.mk as committed; its figures
+by `python -m gapcap.flow_bench --out build/flow/try5 --no-run`; try4, without
+OMP_WAIT_POLICY, gave every figure the same): 0 route violations; setup slack -1.056 ns
+at slow (55 endpoints violating, all clk125 paths of the sequencer: its worst state_q[4] ->
+step_q[3]) and +0.997 ns at fast, so flow_setup_slack is missed and pending; clk250 (ser16to8,
++0.79 ns) and clk250rx (des8to16's word, +0.03 ns; the FIFO's write side no longer among the
+misses) meet (6_finish.rpt); hold slack +0.295 ns at slow and +0.101 ns at fast; derate 5 %;
+6,374 cells, 72,684 um^2, 37.2 % utilisation, 29.7 mW at typical; 11.4 min of wall and 25.6
+CPU-min on 4 threads beside other work (a load of 6 to 9). Not a run under signoff: the flow bench under signoff
+was not run on this commit.
+
+Before it: the flow bench in `.ci/run` on a clean clone of b5fb42a (the registered
 compares in the RTL, the strap's false path, placement density 0.40 with cell padding,
 NUM_CORES=4): 0 route violations; setup slack -0.587 ns at slow (181 endpoints violating) and
 +1.029 ns at fast, so flow_setup_slack is missed and pending; hold slack +0.361 ns at slow and
@@ -206,6 +240,69 @@ u_seq.win_hi_q); the earlier RTL had no such port, so these setup figures do not
 the run under signoff, and the settings' own effect on setup was not measured (no run of this
 RTL at density 0.60).
 
+### Where the router's start came from, and the settings since the CI run of b5fb42a
+
+The CI run of b5fb42a (NUM_CORES=4; its logs, read only) took 32.6 CPU-min, 22.3 of them in the
+detailed router: pin access 2.9 CPU-min, a first pass of 14.0 (its 0th iteration 4.7, from
+3,115 violations, then 1,228, 1,142, 140, 17, 1, 0), 9 antenna violations and 9 diodes, and a
+second pass with pin access again (2.5 + 2.2, from 292 violations). The 0th iteration's
+violations were met1's (1,554 shorts, 540 spacing, 418 rechecks) and met2's (194 shorts, 206
+spacing), at the cells' pins across the middle of the core (the worker boxes of the first 20 %
+found none), and the global router had left the routing on the two lowest layers: met1 41 % and
+met2 41 % of their capacity, met3 5 %, met4 9 % (routed wire: met1 124 mm, met2 117 mm, met3
+11 mm, met4 10 mm). At 37 % utilisation the trouble is not room but where the routes go: every
+long horizontal route on met1, among the mcon hook-ups of the pins and beside the rails. The
+global route step also computed the pins' access points (3.0 CPU-min), so pin access ran three
+times in all.
+
+Design-time runs of this round, `time NUM_CORES=4 flow/run.sh build/flow/tryN` (not the runs
+of the same names above), beside other work at a load of 5 to 16 on the 8 cores. The machine's
+load inflates the CPU time of the multi-threaded steps several-fold (the same global placement,
+one routability round, took 36 CPU-s in the CI run, 73 in try2, 176 in try3 and 27 in try4), so the counts
+(violations, iterations, passes, rounds) are the figures to compare across runs; CPU is
+compared within a run:
+
+| run (RTL) | settings | global placement | global route: met1 / met3 use | router's 0th iteration | detailed route | whole run |
+|---|---|---|---|---|---|---|
+| CI run (b5fb42a) | committed before this round | 1 routability round | 41 % / 5 % | 3,115 (1,554 met1 shorts) | pin access, 7 iterations, 9 antenna violations, pin access and 4 iterations again: 22.3 CPU-min | 32.6 CPU-min |
+| try1 (b81950b) | met1 0.6, met2 0.4 off at floorplan (FASTROUTE_TCL) | 17 rounds (373 CPU-s) | 65 % of 40 % / 21 % | 2,083 (658 met1 shorts) | pin access 3.4, first pass 8.2 (2,083, 433, 325, 37, 0), 4 antenna violations, pin access 2.9 + 1.7: 16.9 CPU-min | 25.1 min, 34.1 CPU-min |
+| try2 (7fce2dc) | the capacities in the global-route step (flow/pre_grt.tcl), antenna repair there with a 20 % margin | 1 round | 64 % of 40 % / 21 % | 1,974, then 427 | stopped in its 2nd iteration (to run the next RTL) | - |
+| try3 (5f72939) | and `-no_pin_access` | 1 round | 64 % of 40 % / 19 % | 1,821 (527 met1 shorts) | no pin access, first pass 9.1 (1,821, 368, 346, 22, 0), 6 antenna violations, 7 diodes; the second pass aborted (the flow's loop reads the database's access points again) | failed at 5_2_route |
+| try4 (5f72939) | without the margin; the antenna loop in flow/post_drt.tcl | 1 round | 64 % of 40 % / 19 % | 1,789 (533 met1 shorts) | no pin access, first pass 9.1 (1,789, 383, 310, 14, 6, 0), 4 antenna violations, pin access 3.0 and 4 iterations (33 to 0) 2.0: 15.1 CPU-min | 12.5 min, 29.0 CPU-min |
+| try5 (5f72939, committed) | and OMP_WAIT_POLICY=PASSIVE | 1 round (14 CPU-s, 27 in try4) | the same | the same | the same counts: 15.1 CPU-min | 11.4 min, 25.6 CPU-min |
+
+- The capacities (60 % off met1, 40 % off met2): the router's start fell from 3,115 to about
+  1,800 to 2,100 violations and met1's shorts from 1,554 to 530 to 660; the first pass needs
+  five iterations, not seven, and its CPU within try1 against the CI run's pass fell from 14.0
+  to 8.2 CPU-min (a comparison across runs: the load was not the same). Set at floorplan they
+  cost 17 placement rounds (try1; the note "flow: met1's reduced routing capacity set at
+  floorplan slowed global placement tenfold"); set in the global-route step, one.
+- `-no_pin_access`: the first pass starts from the global-route step's access points, one pin
+  access of the three gone (3.4 CPU-min in try1 and try2). A further pass after an antenna
+  repair still needs its own (try3's abort; flow/post_drt.tcl).
+- The 20 % antenna margin (try2, try3) did not spare the second pass: try3's router still found
+  6 violations after its first pass, with 9 diodes from the global-route step (try2's step,
+  with the margin too, inserted 2; the CI run's and try1's, without it, 3 and 4), so the margin
+  was dropped (try4).
+- The second pass stays: the diodes it inserts are needed, and its cost is its pin access and
+  a few short iterations.
+- try4's CPU by step (each step's log, user + system; a load of about 6 to 8; try5's below): synthesis 0.5
+  min, floorplan 0.3, placement 1.7, clock tree and its timing repair 5.7 (the repair took 159 s
+  of wall against 65 s in the CI run: it worked longer on this RTL's worse paths), global routing
+  4.1 (pin access 2.9), detailed routing 15.1, the rest 0.8: 28.2 CPU-min in the logs, 29.0 by
+  `time`. The target of about 15 CPU-min is not reached: the detailed router (15.1) alone is at
+  it, and its first pass (9.1) and the pin access of the global-route step and of the pass
+  after the antenna repair (2.9 + 3.0) are what is left.
+- OMP_WAIT_POLICY=PASSIVE (flow/config.mk; try5 against try4, the same RTL and settings
+  otherwise, at about the same load of 6 to 9): OpenMP's waiting threads sleep instead of
+  spinning. Every figure of gapcap_flow.rpt and every count of the router came out the same (the
+  same repair end, -1.063 ns, the same 6 diodes of the global-route step, the same violations at
+  each iteration), and the CPU fell from 29.0 to 25.6 CPU-min (`time`): global placement 19 + 27
+  -> 4 + 14 CPU-s, the clock-tree step 342 -> 230, global routing 243 -> 198 (its pin access 2.9
+  -> 2.1 CPU-min), the detailed router 903 -> 908 (no change). The spin it removes grows with the
+  machine's load, so the saving in CI's run, where other benches share the cores, is not known
+  from these two runs.
+
 ![gapcap_ctrl routed](logic_layout.png)
 
 The plot is the routed GDS of the signoff run (the commands of make plot-logic-layout on its
@@ -215,14 +312,15 @@ and met5 are not shown).
 
 ## Not done
 
-- Setup at slow is not met: the RTL's deepest clk125 paths (the checker's popcount and error
-  count, the sequencer's compares) need a register each; the note "flow: setup slack negative at
-  the slow corner" has the paths and what was tried.
+- Setup at slow is not met: after three attempts the sequencer's next-state paths (from the
+  state register through its decode into the trims, the step, the state and the search's
+  registers) still miss; the note "flow: setup slack negative at the slow corner" has the
+  paths, the three attempts and what would close them.
 - The flow's `make lvs` fails as installed and signoff does not check this block's layout
   (the logic is judged by its command benches in a configuration of kind models): no DRC or LVS
   of the routed logic was run beyond the detailed router's own violation count.
-- The flow's cost: about 28 CPU-minutes a run on one core with the settings of "The flow's cost"
-  (try2), still far above the few CPU-minutes that CI can give; a run of this RTL at density
-  0.60, which would separate the settings' effect on setup slack, was not made.
+- The flow's cost: 25.6 CPU-min in try5 (design-time, beside other work), against about 15
+  aimed: the detailed router's first pass and the two pin-access runs that remain are most of
+  it (section "Where the router's start came from"); not run under signoff.
 - Unlisted crossings are not counted by a check of the project's; they show as synchronous
   paths in the timing reports (none was found in the design-time count above).

@@ -68,5 +68,47 @@ Routed result of the changed RTL (with the strap given a false path, and placeme
 with cell padding): the flow bench in `.ci/run` on a clean clone of b5fb42a gave setup -0.587 ns
 at slow (181 endpoints) and +1.029 ns at fast; that run's final report (6_finish.rpt) lists the
 sequencer's state to the trim outputs (-0.32 ns) and ser16to8's tx data (-0.02 ns) among the
-paths left. Two attempts so far (the flow's settings; the registered compares); the row stays
-pending.
+paths left.
+
+Third attempt (RTL of 5f72939; the flow's settings of "The flow's cost" in the note "The logic's
+OpenROAD flow"): a register in each of the paths that the CI run's final report named, then in
+each path that the clock tree's repair left worst.
+  - the trim and code outputs: the sequencer's codes (cs, gm, idle, trims, dly) and its status
+    (step, done, fail, failed step, reason) leave it from one register stage, so no port is fed
+    through the state decode or to_code; the trial engine counts that cycle in its settle wait,
+    so a trial still counts its words as many cycles after its codes reach the ports as before,
+    and each trial takes one cycle more (where the training's timing moves: the note "The lane's
+    logic", section Word counts, settle counts, time-outs and the training time);
+  - ser16to8: the byte select from a clk250 flip-flop taken a cycle early (the same byte stream);
+  - the FIFO's write side (clk250rx, the run's worst path, -0.59 ns: the synchronised read
+    pointer through the full compare into the entries' enables): a registered full flag, and the
+    entries' enables from a registered one-hot slot;
+  - seq: the binary search's next trims and span in two register stages (midpoint and result,
+    then trims and span), and the equality of a candidate's span with the best registered.
+  The logic bench trained the same codes with the same outcomes in every case, each trial a
+  cycle longer (long 74.696 -> 75.552 us, short 79.336 -> 80.240 us).
+  Design-time runs (`NUM_CORES=4 flow/run.sh build/flow/tryN`), and OpenROAD on each run's
+  4_cts.odb with its 4_cts.sdc, corner slow, placement parasitics (the earlier table's method):
+
+  | run, RTL | after the clock tree: worst setup slack, its endpoint | endpoints below zero | routed: setup slack slow / fast, endpoints |
+  |---|---|---|---|
+  | the CI run, b5fb42a | (not measured; the repair's last line: -0.546 ns, u_des.u_fifo.mem_q[82]) | - | -0.587 / +1.029 ns, 181 |
+  | try2, 7fce2dc (outputs, ser16to8, full flag) | -0.83 ns, u_seq.bs_to_q[13] | 35 (12 of the FIFO's entries, -0.10 ns) | stopped in detailed routing |
+  | try4, 5f72939 (and the two-stage search, the slot register) | -1.08 ns, u_seq.te_q[0] (try3's database; try4's flow is the same up to this stage and its repair ended at the same -1.063 ns) | 53 (the FIFO: 2, -0.01 ns) | -1.056 / +0.997 ns, 55 (worst u_seq.state_q[4] -> step_q[3]; clk250 +0.79, clk250rx +0.03 ns) |
+
+  The FIFO's write side and ser16to8 are no longer among the misses, and the search's next trims
+  (bs_te_q, bs_to_q) left the list; but in the same runs the sequencer's next-state paths got
+  worse: after the clock tree of try3 (the RTL of try4; its detailed routing stopped, the note
+  "flow: the detailed router aborted when it read the database's pin access after an antenna
+  repair") the worst were te_q and to_q (-1.08 ns, from state_q through the state decode and the
+  trims' source multiplexer), step_q, state_q, up_q, score_o and the trial's ones counts
+  (tr_ones_e_q, tr_ones_o_q), 53 endpoints in all, with 0.27 ns of clock skew against them
+  (launch at 2.12 ns, capture at 1.85 ns) and a timing repair that ended at -1.063 ns. At the
+  same stage of try2 these endpoints were at -0.19 ns (step_q, from score_q) or met; the
+  next-state logic changed between the two only by the registered equality, which takes logic
+  out of it, so the difference is in how synthesis, placement and the repair came out (not
+  analysed further). What would close them: the
+  state decoded once (a one-hot state register, or the decodes the multiplexers need as
+  registers of their own), so that te_q, to_q, step_q and up_q are picked by flip-flops, not by
+  a 5-bit compare; not made here. Three attempts now (the flow's settings; the registered
+  compares; this one); the row stays pending.
