@@ -332,7 +332,9 @@ command, the same files): 0 failures, reset_unknowns 0 in both.
 
 With the code and status outputs registered, the FIFO's full flag registered and ser16to8's byte
 select taken from a clk250 flip-flop (the note "flow: setup slack negative at the slow corner",
-third attempt), the same run command on that RTL against the RTL of b81950b before it: 0
+third attempt; the RTL of 7fce2dc, and of 5f72939 with the search's two-stage next step and
+the FIFO's slot register, which gave every figure the same), the same run command against the
+RTL of b81950b before it: 0
 failures and reset_unknowns 0 in both, the same codes and error-free delay codes in every case,
 and each trial a cycle longer: long 74.696 -> 75.552 us (9337 -> 9444 cycles), short 79.336 ->
 80.240 us (9917 -> 10030), offset 206 -> 209 cycles, dead 4525 -> 4534 cycles, reset 70.256 ->
@@ -341,7 +343,7 @@ The reset case's change is not the stage's: after its reset at cycle 3000 the tr
 different place in the model's noise, and on b81950b one search candidate (cs 5) scored a span
 of 61, not 62, which ended the walk's descent a candidate sooner (its trace); on the new RTL
 the case trains as the long case does, cycle for cycle. `make train-compare CORNER=typical
-PARAMS=tests/cases/model_params_typical.json` on both: the same codes from every start; long
+PARAMS=tests/cases/model_params_typical.json` on b81950b and on 7fce2dc (not run on 5f72939): the same codes from every start; long
 from the preset 74.696 -> 75.552 us, from the neutral code by the walk 74.728 -> 75.584 us, by
 the whole window 89.984 -> 91.088 us; short 79.336 -> 80.240, 79.368 -> 80.272, 79.384 ->
 80.288 us.

@@ -94,7 +94,7 @@ each path that the clock tree's repair left worst.
   |---|---|---|---|
   | the CI run, b5fb42a | (not measured; the repair's last line: -0.546 ns, u_des.u_fifo.mem_q[82]) | - | -0.587 / +1.029 ns, 181 |
   | try2, 7fce2dc (outputs, ser16to8, full flag) | -0.83 ns, u_seq.bs_to_q[13] | 35 (12 of the FIFO's entries, -0.10 ns) | stopped in detailed routing |
-  | try4, 5f72939 (and the two-stage search, the slot register) | -1.08 ns, u_seq.te_q[0] (try3's database; try4's flow is the same up to this stage and its repair ended at the same -1.063 ns) | 53 (the FIFO: 2, -0.01 ns) | -1.056 / +0.997 ns, 55 (worst u_seq.state_q[4] -> step_q[3]; clk250 +0.79, clk250rx +0.03 ns) |
+  | try4, 5f72939 (and the two-stage search, the slot register) | -1.08 ns, u_seq.te_q[0] (try3's database; try4's flow is the same up to this stage and its repair ended at the same -1.063 ns) | 53 (the FIFO: 2, -0.01 ns) | -1.056 / +0.997 ns, 55 (worst u_seq.state_q[4] -> step_q[3]; clk250 +0.79, clk250rx +0.03 ns; try5, the committed settings, the same) |
 
   The FIFO's write side and ser16to8 are no longer among the misses, and the search's next trims
   (bs_te_q, bs_to_q) left the list; but in the same runs the sequencer's next-state paths got
