@@ -270,6 +270,7 @@ compared within a run:
 | try3 (5f72939) | and `-no_pin_access` | 1 round | 64 % of 40 % / 19 % | 1,821 (527 met1 shorts) | no pin access, first pass 9.1 (1,821, 368, 346, 22, 0), 6 antenna violations, 7 diodes; the second pass aborted (the flow's loop reads the database's access points again) | failed at 5_2_route |
 | try4 (5f72939) | without the margin; the antenna loop in flow/post_drt.tcl | 1 round | 64 % of 40 % / 19 % | 1,789 (533 met1 shorts) | no pin access, first pass 9.1 (1,789, 383, 310, 14, 6, 0), 4 antenna violations, pin access 3.0 and 4 iterations (33 to 0) 2.0: 15.1 CPU-min | 12.5 min, 29.0 CPU-min |
 | try5 (5f72939, committed) | and OMP_WAIT_POLICY=PASSIVE | 1 round (14 CPU-s, 27 in try4) | the same | the same | the same counts: 15.1 CPU-min | 11.4 min, 25.6 CPU-min |
+| try6 (5f72939) | met1 0.7, met2 0.5 off (not kept) | 1 round | 70 % of 30 % / 27 % (met4 25 %) | 1,612 | first pass 8.1 (1,612, 269, 173, 5, 4, 4, 0), then 6 and 1 antenna violations: two more passes, each with pin access (2.8 + 2.1, 3.1 + 1.9): 19.5 CPU-min | 12.3 min, 31.5 CPU-min |
 
 - The capacities (60 % off met1, 40 % off met2): the router's start fell from 3,115 to about
   1,800 to 2,100 violations and met1's shorts from 1,554 to 530 to 660; the first pass needs
@@ -286,6 +287,12 @@ compared within a run:
   was dropped (try4).
 - The second pass stays: the diodes it inserts are needed, and its cost is its pin access and
   a few short iterations.
+- More off met1 and met2 (0.7 and 0.5, try6) started the router cleaner still (1,612; 269 and
+  173 after its first two iterations against 383 and 310) and shortened its first pass, but the
+  routes it sent up to met3 and met4 (27 % and 25 % used) came back with 6 antenna violations and
+  then 1 more, two further passes with their pin access: 19.5 CPU-min of detailed routing
+  against 15.1, the whole run 31.5 CPU-min; setup -1.004 ns at slow, hold +0.099 ns at fast,
+  0 violations. Not kept: 0.6 and 0.4 stand.
 - try4's CPU by step (each step's log, user + system; a load of about 6 to 8; try5's below): synthesis 0.5
   min, floorplan 0.3, placement 1.7, clock tree and its timing repair 5.7 (the repair took 159 s
   of wall against 65 s in the CI run: it worked longer on this RTL's worse paths), global routing
