@@ -179,7 +179,7 @@ module seq (
       end else begin
         unique case (tr_state_q)
           TrSettle: begin
-            if (tr_cnt_q >= {8'd0, trial_settle_i}) begin
+            if (tr_cnt_q > {8'd0, trial_settle_i}) begin   // + the code outputs' register
               chk_clr_o   <= 1'b1;
               tr_state_q  <= TrCount;
               tr_cnt_q    <= '0;
@@ -375,14 +375,14 @@ module seq (
   assign to_ge   = to_hit_q || (step_to == 16'd0);
   // The search's compares, taken in StSrScore (score_q, best_q, cand_q and the window are held
   // there and in StSrNext) and read in StSrNext.
-  logic        sc_gt_best_q, sc_gt_all_q, cand_gt_min_q, cand_lt_hi_q, cand_lt_max_q, wlo_gt_min_q;
+  logic        sc_gt_best_q, sc_eq_best_q, sc_gt_all_q, cand_gt_min_q, cand_lt_hi_q, cand_lt_max_q, wlo_gt_min_q;
   logic        inc_gt_run_q, one_gt_run_q;   // the current run, one longer, or a new run of 1,
                                              // against the longest run
   logic [3:0]  sw_min, sw_max;               // the sweep's code range
   assign sw_min = sweep_q ? {1'b0, gm_min_i} : cs_min_i;
   assign sw_max = sweep_q ? {1'b0, gm_max_i} : cs_max_i;
   // The binary search's next step for both trial outcomes, registered (below, before the registers)
-  logic [5:0]        bs_mid_d [2], bs_mid_q [2];
+  logic [5:0]        bs_mid_d [2], bs_mid_q [2], bs_res_d [2], bs_res_q [2];
   logic signed [6:0] bs_te_d [2], bs_te_q [2], bs_to_d [2], bs_to_q [2];
   logic [6:0]        bs_sc_d [2], bs_sc_q [2];
 
@@ -807,7 +807,7 @@ module seq (
           cs_n   = cand_q;
           cl_n   = 4'd1;
           joined = 1'b1;
-        end else if (score_q == best_q) begin
+        end else if (sc_eq_best_q) begin   // score_q == best_q, registered
           joined = 1'b1;
           if (down_q) begin
             // the walk down: the chosen run starts at cand_q + 1, this candidate extends it
@@ -965,9 +965,10 @@ module seq (
   end
 
   // The binary search's next step for both trial outcomes (e = tr_err_q), from the registers that
-  // stay fixed while a trial runs (state, lo, hi, mid, kmax, the calibrated trims, up): the next
-  // midpoint, the trims there and the span, registered and picked by the outcome when the trial
-  // is done (at least trial_settle + 2 cycles after the state was entered).
+  // stay fixed while a trial runs (state, lo, hi, mid, kmax, the calibrated trims, up), in two
+  // register stages: the next midpoint and the direction's result, then the trims at that
+  // midpoint and the span. Picked by the outcome when the trial is done, at least
+  // trial_settle + 3 cycles after the state was entered, when both stages have long settled.
   always_comb begin
     logic       b_dn, b_end, b_done;
     logic [5:0] b_k, b_lo, b_hi, b_res, b_mid;
@@ -997,9 +998,11 @@ module seq (
       end
       b_mid       = 6'((7'(b_lo) + 7'(b_hi) + 7'd1) >> 1);
       bs_mid_d[e] = b_mid;
-      bs_te_d[e]  = shifted(cal_e_q, b_mid, b_dn);
-      bs_to_d[e]  = shifted(cal_o_q, b_mid, b_dn);
-      bs_sc_d[e]  = 7'(up_q) + 7'(b_res);
+      bs_res_d[e] = b_res;
+      // second stage, from the first's registers
+      bs_te_d[e]  = shifted(cal_e_q, bs_mid_q[e], b_dn);
+      bs_to_d[e]  = shifted(cal_o_q, bs_mid_q[e], b_dn);
+      bs_sc_d[e]  = 7'(up_q) + 7'(bs_res_q[e]);
     end
   end
 
@@ -1026,11 +1029,13 @@ module seq (
       to_hit_q      <= 1'b0;
       for (int e = 0; e < 2; e++) begin
         bs_mid_q[e] <= '0;
+        bs_res_q[e] <= '0;
         bs_te_q[e]  <= '0;
         bs_to_q[e]  <= '0;
         bs_sc_q[e]  <= '0;
       end
       sc_gt_best_q  <= 1'b0;
+      sc_eq_best_q  <= 1'b0;
       sc_gt_all_q   <= 1'b0;
       cand_gt_min_q <= 1'b0;
       cand_lt_hi_q  <= 1'b0;
@@ -1043,11 +1048,13 @@ module seq (
       to_hit_q      <= to_hit_d;
       for (int e = 0; e < 2; e++) begin
         bs_mid_q[e] <= bs_mid_d[e];
+        bs_res_q[e] <= bs_res_d[e];
         bs_te_q[e]  <= bs_te_d[e];
         bs_to_q[e]  <= bs_to_d[e];
         bs_sc_q[e]  <= bs_sc_d[e];
       end
       sc_gt_best_q  <= (score_q > best_q);
+      sc_eq_best_q  <= (score_q == best_q);
       sc_gt_all_q   <= (score_q > best_all_q);
       cand_gt_min_q <= (cand_q > sw_min);
       cand_lt_hi_q  <= (cand_q < win_hi_q);
@@ -1169,32 +1176,78 @@ module seq (
   end
 
   // ---------------------------------------------------------------------------------------------
-  // outputs (MANUAL: the register codes go straight through)
-  always_comb begin
-    if (state_q == StManual) begin
-      cs_o     = cs_start_i;
-      gm_o     = gm_start_i;
-      idle_o   = idle_man_i;
-      trim_e_o = trim_e_man_i;
-      trim_o_o = trim_o_man_i;
-      dly_o    = dly_reg_i;
+  // outputs (MANUAL: the register codes go straight through), each code from a flip-flop: the
+  // analog blocks' select gates see no glitch of the state decode or of to_code, and the
+  // outputs' half-period budget (the flow's constraints) starts at a clock-to-q. A code reaches
+  // its port one cycle after the register that sets it, and the trial engine counts that cycle
+  // in its settle wait (above), so a trial's count still starts as many cycles after its codes
+  // reach the ports as before; each trial takes one cycle more. The step's status (step, done,
+  // fail, and the failed step and reason) goes through the same stage, so that the status at the
+  // ports always names the step whose codes are on them.
+  logic [3:0] cs_out_q, dly_out_q;
+  logic [2:0] gm_out_q;
+  logic       idle_out_q;
+  logic [5:0] trim_e_out_q, trim_o_out_q;
+  logic [3:0] step_out_q, fail_step_out_q;
+  logic [2:0] reason_out_q;
+  logic       done_out_q, fail_out_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      // the status of the reset state
+      step_out_q      <= StepStart;
+      fail_step_out_q <= StepStart;
+      reason_out_q    <= RsnNone;
+      done_out_q      <= 1'b0;
+      fail_out_q      <= 1'b0;
     end else begin
-      cs_o     = cs_q;
-      gm_o     = gm_q;
-      idle_o   = idle_q;
-      trim_e_o = to_code(te_q);
-      trim_o_o = to_code(to_q);
-      dly_o    = dly_q;
+      step_out_q      <= step_q;
+      fail_step_out_q <= fail_step_q;
+      reason_out_q    <= reason_q;
+      done_out_q      <= (state_q == StDone);
+      fail_out_q      <= (state_q == StFail);
     end
   end
 
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      // the codes of the reset state (cs_q, gm_q, idle_q, te_q, to_q, dly_q at reset)
+      cs_out_q     <= 4'd8;
+      gm_out_q     <= 3'd4;
+      idle_out_q   <= 1'b1;
+      trim_e_out_q <= '0;
+      trim_o_out_q <= '0;
+      dly_out_q    <= 4'd8;
+    end else if (state_q == StManual) begin
+      cs_out_q     <= cs_start_i;
+      gm_out_q     <= gm_start_i;
+      idle_out_q   <= idle_man_i;
+      trim_e_out_q <= trim_e_man_i;
+      trim_o_out_q <= trim_o_man_i;
+      dly_out_q    <= dly_reg_i;
+    end else begin
+      cs_out_q     <= cs_q;
+      gm_out_q     <= gm_q;
+      idle_out_q   <= idle_q;
+      trim_e_out_q <= to_code(te_q);
+      trim_o_out_q <= to_code(to_q);
+      dly_out_q    <= dly_q;
+    end
+  end
+
+  assign cs_o         = cs_out_q;
+  assign gm_o         = gm_out_q;
+  assign idle_o       = idle_out_q;
+  assign trim_e_o     = trim_e_out_q;
+  assign trim_o_o     = trim_o_out_q;
+  assign dly_o        = dly_out_q;
   assign rl_o         = rl_i;
   assign slip_o       = slip_q;
-  assign step_o       = step_q;
-  assign fail_step_o  = fail_step_q;
-  assign reason_o     = reason_q;
-  assign done_o       = (state_q == StDone);
-  assign fail_o       = (state_q == StFail);
+  assign step_o       = step_out_q;
+  assign fail_step_o  = fail_step_out_q;
+  assign reason_o     = reason_out_q;
+  assign done_o       = done_out_q;
+  assign fail_o       = fail_out_q;
   assign cal_fail_e_o = cal_fail_e_q;
   assign cal_fail_o_o = cal_fail_o_q;
   assign cs_sel_o     = cs_sel_q;
