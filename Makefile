@@ -84,17 +84,12 @@ unit: extract ## the unit tests (measurement code, channel, model, blocks' readi
 pending: ## print the pending list: every row not met and every part not built yet
 	@echo "--- signoff/pending (not met, or not built yet) ---"; cat signoff/pending
 
-# The configurations run side by side (each in its own build/signoff/NAME; neither writes what the
-# other reads), each into build/signoff_NAME.log, printed in turn when both have ended: the
-# slicer's run fills the cores that gapcap's faults phase leaves idle. Fails if either fails.
-signoff: extract ## signoff run, whole, on each configuration in signoff/ side by side (the slicer's GDS is built first)
-	@rc=0; cfgs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); mkdir -p build; \
-	rm -f build/signoff_*.log build/signoff_*.rc; \
-	for c in $$cfgs; do n=$$(basename $$c .toml); \
-	  ( signoff run $$c > build/signoff_$$n.log 2>&1; echo $$? > build/signoff_$$n.rc ) & done; wait; \
-	for c in $$cfgs; do n=$$(basename $$c .toml); echo "=== signoff run $$c"; cat build/signoff_$$n.log; \
-	  r=$$(cat build/signoff_$$n.rc 2>/dev/null || echo 1); [ "$$r" = 0 ] || { echo "signoff run $$c: exit $$r"; rc=1; }; done; \
-	exit $$rc
+# One configuration after the other: run side by side (the clean-clone CI run of 0c9001d), their
+# simulations outnumbered the cores and each took more CPU (slicer_mm 13.7 CPU-s a sample in the
+# slicer's run, against 7.9 in gapcap's; docs/ci_cost.md), and CPU is what a 2-core machine waits for.
+signoff: extract ## signoff run, whole, on each configuration in signoff/ (the slicer's GDS is built first)
+	@set -e; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "=== signoff run $$c"; signoff run $$c; done
 
 test: extract ## the tests: the unit tests beside signoff run on every configuration, the datasheet from that run, the pending list
 	@rc=0; mkdir -p build; rm -f build/unit.log build/unit.rc; \
