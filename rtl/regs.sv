@@ -135,7 +135,7 @@ module regs (
       to_search_q    <= 16'd20000;
       to_check_q     <= 16'd2048;
       phase_set_q    <= 8'd32;
-      to_phase_q     <= 16'd1536;
+      to_phase_q     <= 16'd1920;
     end else begin
       restart_q   <= 1'b0;
       seed_load_q <= 1'b0;

@@ -12,7 +12,12 @@
 // Clock phase (PHASE after ALIGN, REPHASE after SEARCH at the chosen codes): one trial at each
 // delay code 0..15 (trial_settle_i cycles, then phase_words_i words' error flag); the longest run
 // of consecutive error-free codes (the first on a tie) and its centre, rounded down, is the code
-// set on dly_o. No error-free code fails the step with reason 6. ALIGN tries each slip pair at
+// set on dly_o. No error-free code fails the step with reason 6. Where every code reads
+// error-free, the scan runs again with the trims PhStress steps above the calibrated ones (the
+// stressed threshold): a data crossing can lie between two codes, which the self-synchronising
+// checker then does not see, and the stress widens its closed zone past a delay step; the second
+// pass's run decides, or, where it finds no error-free code (an eye smaller than the stress), the
+// first pass's (the range's centre). ALIGN tries each slip pair at
 // the DLY register's code and at that code XOR 8, 4 and 12 in turn (a sample on a crossing never
 // locks), so a working lane locks within two trials when the register's code is inside the eye.
 //
@@ -114,6 +119,12 @@ module seq (
   localparam logic [2:0] RsnNone = 3'd0, RsnOffset = 3'd1, RsnNoLock = 3'd2, RsnNoCode = 3'd3,
                          RsnCheck = 3'd4, RsnTimeout = 3'd5, RsnNoPhase = 3'd6;
   localparam logic signed [6:0] TrimMax = 7'sd31;
+  // The clock-phase scan's stressed threshold (its second pass, above): 16 steps, about 22 to
+  // 29 mV on a slicer's threshold. At the calibrated threshold a crossing's closed zone is the
+  // crossings' spread alone (about 0.02 UI on the long route), narrower than a delay step (0.036
+  // to 0.055 UI); the stress widens it by about 2 x 16 steps over the line's slope at the
+  // crossing (the failure note "seq: a data crossing between two delay codes").
+  localparam logic signed [6:0] PhStress = 7'sd16;
 
   typedef enum logic [4:0] {
     StStart, StCalWait, StCalHi, StCalLo, StCalSar,
@@ -121,6 +132,11 @@ module seq (
     StSrStart, StSrWait, StSrK0, StSrUpEnd, StSrUpBin, StSrDnEnd, StSrDnBin, StSrScore, StSrNext,
     StChkWait, StChkRun, StDone, StFail, StManual
   } state_e;
+
+  // the clock-phase scan's stressed trim: PhStress steps above the calibrated one, at most TrimMax
+  function automatic logic signed [6:0] ph_stressed(logic signed [6:0] cal);
+    return (cal > TrimMax - PhStress) ? TrimMax : cal + PhStress;
+  endfunction
 
   // signed trim step -> sign-magnitude register code
   function automatic logic [5:0] to_code(logic signed [6:0] t);
@@ -243,6 +259,7 @@ module seq (
   logic [3:0]         ph_bs_q, ph_bs_d;          // start of the longest run so far
   logic [4:0]         ph_bl_q, ph_bl_d;          // its length
   logic [15:0]        ph_map_q, ph_map_d;
+  logic               ph_st_q, ph_st_d;          // the scan's second pass, at the stressed threshold
   logic               cal_fail_e_q, cal_fail_e_d, cal_fail_o_q, cal_fail_o_d;
   // search
   logic               sweep_q, sweep_d;          // 0: cs at the start gm, 1: gm at the chosen cs
@@ -271,6 +288,7 @@ module seq (
   logic [3:0]         next;
   logic [6:0]         al_n;
   logic [3:0]         ph_cs_n, ph_bs_n, ph_pick;
+  logic               ph_clear;                  // a scan (or its second pass) starts at code 0
   logic [4:0]         ph_cl_n, ph_bl_n;
 
   // trial thresholds of the calibration: total = 8 decisions a word of each slicer
@@ -387,6 +405,7 @@ module seq (
   logic [6:0]        bs_sc_d [2], bs_sc_q [2];
 
   always_comb begin
+    ph_clear     = 1'b0;
     state_d      = state_q;
     step_d       = step_q;
     pend_d       = pend_q;
@@ -412,6 +431,7 @@ module seq (
     ph_bs_d      = ph_bs_q;
     ph_bl_d      = ph_bl_q;
     ph_map_d     = ph_map_q;
+    ph_st_d      = ph_st_q;
     fail_step_d  = fail_step_q;
     reason_d     = reason_q;
     cal_fail_e_d = cal_fail_e_q;
@@ -593,15 +613,11 @@ module seq (
         end else if (tr_done_q) begin
           pend_d = 1'b0;
           if (tr_lock_q) begin
-            // ---- 3. PHASE: the scan starts at code 0 ----
+            // ---- 3. PHASE: the scan starts at code 0, at the calibrated threshold ----
             step_d     = StepPhase;
             step_cnt_d = '0;
-            ph_code_d  = '0;
-            dly_d      = '0;
-            ph_cl_d    = '0;
-            ph_bl_d    = '0;
-            ph_bs_d    = '0;
-            ph_map_d   = '0;
+            ph_st_d    = 1'b0;
+            ph_clear   = 1'b1;
             state_d    = StPhTry;
           end else begin
             al_n     = al_idx_q + 7'd1;
@@ -618,12 +634,8 @@ module seq (
         te_d = cal_e_q;
         to_d = cal_o_q;
         if (wait_ge) begin
-          ph_code_d = '0;
-          dly_d     = '0;
-          ph_cl_d   = '0;
-          ph_bl_d   = '0;
-          ph_bs_d   = '0;
-          ph_map_d  = '0;
+          ph_st_d   = 1'b0;
+          ph_clear  = 1'b1;
           state_d   = StPhTry;
         end else begin
           wait_d = wait_q + 16'd1;
@@ -655,14 +667,26 @@ module seq (
           if (ph_code_q != 4'd15) begin
             ph_code_d = ph_code_q + 4'd1;
             dly_d     = ph_code_q + 4'd1;
-          end else if (ph_bl_n == 5'd0) begin
+          end else if (ph_bl_n == 5'd0 && !ph_st_q) begin
             dly_d       = dly_sel_q;           // back to the last chosen (or the register's) code
             fail_step_d = step_q;
             reason_d    = RsnNoPhase;
             state_d     = StFail;
+          end else if (ph_bl_n == 5'd16 && !ph_st_q) begin
+            // every code error-free: the second pass, at the stressed threshold
+            ph_st_d   = 1'b1;
+            te_d      = ph_stressed(cal_e_q);
+            to_d      = ph_stressed(cal_o_q);
+            ph_clear  = 1'b1;
           end else begin
-            // the centre of the longest error-free run, rounded down
-            ph_pick   = ph_bs_n + 4'((ph_bl_n - 5'd1) >> 1);
+            // the centre of the longest error-free run, rounded down; where the stressed pass
+            // found none, the first pass's (all sixteen: the range's centre)
+            ph_pick   = (ph_bl_n == 5'd0) ? 4'd7 : ph_bs_n + 4'((ph_bl_n - 5'd1) >> 1);
+            if (ph_bl_n == 5'd0) begin
+              ph_map_d = 16'hffff;
+            end
+            te_d      = cal_e_q;
+            to_d      = cal_o_q;
             dly_d     = ph_pick;
             dly_sel_d = ph_pick;
             step_cnt_d = '0;
@@ -941,6 +965,16 @@ module seq (
       default: state_d = StStart;
     endcase
 
+    // a scan, or its second pass, starts at code 0 with no run found yet
+    if (ph_clear) begin
+      ph_code_d = '0;
+      dly_d     = '0;
+      ph_cl_d   = '0;
+      ph_bl_d   = '0;
+      ph_bs_d   = '0;
+      ph_map_d  = '0;
+    end
+
     // time-out of the current step (ALIGN's time-out is "no lock")
     if ((step_q == StepCal || step_q == StepAlign || step_q == StepPhase ||
          step_q == StepSearch || step_q == StepRephase || step_q == StepCheck) &&
@@ -1092,6 +1126,7 @@ module seq (
       ph_bs_q      <= '0;
       ph_bl_q      <= '0;
       ph_map_q     <= '0;
+      ph_st_q      <= 1'b0;
       fail_step_q  <= StepStart;
       reason_q     <= RsnNone;
       cal_fail_e_q <= 1'b0;
@@ -1145,6 +1180,7 @@ module seq (
       ph_bs_q      <= ph_bs_d;
       ph_bl_q      <= ph_bl_d;
       ph_map_q     <= ph_map_d;
+      ph_st_q      <= ph_st_d;
       fail_step_q  <= fail_step_d;
       reason_q     <= reason_d;
       cal_fail_e_q <= cal_fail_e_d;

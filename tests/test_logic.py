@@ -441,6 +441,29 @@ def test_phase_picks_centre_of_window(sim, model, window, centre, align_at):
     assert _align_dly(r) == align_at, f"{model}: ALIGN locked at code {_align_dly(r)}, expected {align_at}"
 
 
+def test_phase_stressed_pass_sees_a_crossing_between_codes(sim):
+    """Every code error-free at the calibrated threshold: the scan runs its second pass at the
+    stressed threshold, where codes 9 and 10 err (CrossingBetweenCodes), and that pass decides:
+    runs 0..8 and 11..15, centre 4 (not the range's centre, 7), the phase map the second pass's."""
+    r = _case(sim, "phase_crossing", model=_window("CrossingBetweenCodes"))
+    assert r["status"] == "done", f"{r['status']} {r['fail_step']} {r['reason']}"
+    assert r["codes"]["dly"] == 4 and r["outputs"]["dly"] == 4, f"trained dly {r['codes']['dly']}, expected 4"
+    free = [c for c in range(16) if c not in (9, 10)]
+    assert r["phase"]["error_free"] == free, f"error-free codes {r['phase']['error_free']}, expected {free}"
+    assert (r["phase"]["run_start"], r["phase"]["run_len"]) == (0, 9), r["phase"]
+
+
+def test_phase_stressed_pass_without_an_eye_keeps_the_first(sim):
+    """Where the stressed pass finds no error-free code (StressClosesEye), the first pass's all-free
+    run decides: dly 7, every code in the phase map, training DONE (the trims back at their
+    calibrated codes for the search and the check)."""
+    r = _case(sim, "phase_stress_closes", model=_window("StressClosesEye"))
+    assert r["status"] == "done", f"{r['status']} {r['fail_step']} {r['reason']}"
+    assert r["codes"]["dly"] == 7, f"trained dly {r['codes']['dly']}, expected 7"
+    assert r["phase"]["error_free"] == list(range(16)), r["phase"]
+    assert r["codes"]["trim_e"] in (0, 32) and r["codes"]["trim_o"] in (0, 32), r["codes"]
+
+
 @pytest.mark.parametrize("model, free, centre", [
     ("RunsShortFirst", [1, 2, 3, 7, 8, 9, 10, 11, 12], 9),    # 3 then 6: the second wins
     ("RunsLongFirst", [2, 3, 4, 5, 6, 7, 8, 11, 12, 13], 5),  # 7 then 3: the first wins

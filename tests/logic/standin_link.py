@@ -173,6 +173,30 @@ Window0to15 = window_link(0, 15)    # every code error-free (an eye wider than t
 WindowNone = window_link(None)      # no code error-free
 
 
+class CrossingBetweenCodes(StandinLink):
+    """Every delay code error-free at the calibrated threshold (a data crossing lies between codes
+    9 and 10, and the self-synchronising checker does not see the one-bit shift past it), but codes
+    9 and 10 sample inside the crossing's closed zone once the even slicer's threshold sits more
+    than STRESS_MV from zero (the stressed threshold of the phase scan's second pass): that pass's
+    error-free runs are 0..8 and 11..15, the longer first, centre 4."""
+
+    STRESS_MV = 10.0
+
+    def in_eye(self) -> bool:
+        return not (self.dly in (9, 10) and abs(self.trim_data_mv[self.trim_e]) > self.STRESS_MV)
+
+
+class StressClosesEye(StandinLink):
+    """Every delay code error-free at the calibrated threshold, and none once the even slicer's
+    threshold sits more than STRESS_MV from zero (an eye smaller than the phase scan's stress): the
+    second pass finds nothing and the first pass's all-free run decides, centre 7."""
+
+    STRESS_MV = 10.0
+
+    def in_eye(self) -> bool:
+        return abs(self.trim_data_mv[self.trim_e]) <= self.STRESS_MV
+
+
 class TwoRunsLink(StandinLink):
     """Two error-free runs of delay codes: runs[0] and runs[1] (inclusive pairs); a code in either
     is error-free. Subclasses set runs."""

@@ -93,7 +93,7 @@ combinational; an address not listed reads 0. rw = read/write, ro = read only.
 | 0x17 | OUT_TRIM (ro) | 5:0, 11:6 | trim_e, trim_o | | the trims on the outputs now |
 | 0x18 | CYCLES (ro) | 15:0 | | 0 | clk125 cycles since the last start, held at done or fail (saturating) |
 | 0x19 | PHASE_SET | 7:0 | phase_words | 32 | words per phase trial (one trial a delay code) |
-| 0x1A | TO_PHASE | 15:0 | | 1536 | time-out of PHASE and of REPHASE, each |
+| 0x1A | TO_PHASE | 15:0 | | 1920 | time-out of PHASE and of REPHASE, each (two passes of the scan) |
 | 0x1B | RES_PHASE (ro) | 3:0, 7:4, 12:8 | dly, run_start, run_len | 8, 0, 0 | the last phase step's choice, the first code and the length (0..16) of its longest error-free run |
 | 0x1C | PHASE_MAP (ro) | 15:0 | | 0 | bit k = 1: delay code k was error-free in the last phase scan |
 
@@ -176,9 +176,21 @@ REPHASE at the chosen codes, since cs and gm move the pulse and with it the eye'
   range is less than 1 UI), the first run on a tie; its centre rounded down, start +
   (length - 1) / 2 (a run 2..9 gives 5; 3..14 gives 8; 0..15 gives 7). The choice is in RES_PHASE
   and RES_CODES.dly, every error-free code of the scan in PHASE_MAP.
+- Where every code reads error-free, the scan runs a second pass with both trims 16 steps
+  (PhStress, about 22 to 29 mV) above the calibrated ones, and that pass's run decides; where it
+  finds no error-free code (an eye smaller than the stress), the first pass's all-free run does
+  (the range's centre, 7). The checker is self-synchronising, so a code whose instant has moved
+  past a data crossing reads error-free again (a one-bit shift of a good stream), and only a code
+  on the crossing reads errors; at the calibrated threshold the crossings' spread (about 0.02 UI
+  on the long route) is narrower than a delay step (0.036 to 0.055 UI), so a crossing could fall
+  between two codes and the first pass read all sixteen error-free (at slow in the CI run of
+  0c9001d: code 7, 0.14 UI from the next crossing; the failure note "seq: a data crossing between
+  two delay codes"). The stress widens the crossing's closed zone by about twice 16 steps over
+  the line's slope there, past a step. It costs a second scan, about 850 cycles (6.8 us), in
+  PHASE and in REPHASE wherever the first pass is all error-free (typical and fast).
 - The scan centres the sampling instants on the eye only when both of the eye's error edges fall
-  inside the delay range. When every code is error-free (an eye wider than the range at 512
-  decisions a code) the choice is the range's centre, 7; when only one edge falls inside, the
+  inside the delay range. When every code is error-free at the stressed threshold too (an eye
+  wider than the range at 512 decisions a code) the choice is the range's centre, 7; when only one edge falls inside, the
   run reaches the end of the range and the choice is the centre of that run, half way to the
   edge. Either way the choice is error-free, but not the eye's centre.
 - No error-free code: FAIL with reason 6 "no error-free clock phase" and fail_step PHASE or
@@ -309,9 +321,10 @@ estimates below leave out (about 130 cycles, 1 us, on a working route).
 | total | about 9,200 (74 us) | about 19,700 (158 us) |
 
 The two phase steps add about 1,800 cycles (14 us). Time-outs 1024 (IDLE_CAL, which needs
-408; it was 4096) + 4096 (ALIGN) + 1536 (PHASE) + 20000 (SEARCH) + 1536 (REPHASE) + 2048 (CHECK)
-= 30,240 cycles (242 us), the same sum as before the phase steps: even a training that ends in a
-time-out stops within the 250 us of the specification's training row.
+408; it was 4096) + 4096 (ALIGN) + 1920 (PHASE) + 20000 (SEARCH) + 1920 (REPHASE) + 2048 (CHECK)
+= 31,008 cycles (248 us; 1536 a phase step before its second pass, 30,240 cycles): even a
+training that ends in a time-out stops within the 250 us of the specification's training row.
+Each phase step takes up to 128 + 2 x 848 = 1,824 cycles with both passes.
 
 Measured by the logic bench with its defaults (`python -m gapcap.logic_bench --out
 build/logic/bench`: tests/cases/model_params_typical.json for the first five cases, the slow and
