@@ -85,8 +85,9 @@ pending: ## print the pending list: every row not met and every part not built y
 	@echo "--- signoff/pending (not met, or not built yet) ---"; cat signoff/pending
 
 # One configuration after the other: run side by side (the clean-clone CI run of 0c9001d), their
-# simulations outnumbered the cores and each took more CPU (slicer_mm 13.7 CPU-s a sample in the
-# slicer's run, against 7.9 in gapcap's; docs/ci_cost.md), and CPU is what a 2-core machine waits for.
+# simulations outnumbered the cores and each took more CPU (slicer_mm in the slicer's run 13.7
+# CPU-s a sample there, 10.5 one after the other in the CI run of deef2ef; docs/ci_cost.md), and
+# CPU is what a 2-core machine waits for.
 signoff: extract ## signoff run, whole, on each configuration in signoff/ (the slicer's GDS is built first)
 	@set -e; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "=== signoff run $$c"; signoff run $$c; done

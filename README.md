@@ -65,10 +65,10 @@ trained codes, the energy split, the register map and the pins, is the datasheet
 [docs/datasheet.md](docs/datasheet.md), built by `make datasheet` from the same run.
 
 Figures of `signoff run` (its spec/values.csv and the benches' logs) in `.ci/run` on a clean clone
-of commit b5fb42a on this machine, with an empty HOME: 44.4 minutes of wall time and 260.6
-CPU-minutes (user 254.8 + sys 5.9) on 8 cores; 446 unit tests passed; signoff/gapcap.toml SIGNOFF
-OPEN, 21 of 22 rows met (flow_setup_slack missed, pending) and 3 of 4 faults caught (the model-row
-fault pending); signoff/slicer.toml SIGNOFF PASS. The lane ran the codes that the logic trained on
+of commit deef2ef on this machine, with an empty HOME: 36.2 minutes of wall time and 207.2
+CPU-minutes (user 202.1 + sys 5.1) on 8 cores; 468 unit tests passed; signoff/gapcap.toml SIGNOFF
+OPEN, 21 of 22 rows met (flow_setup_slack missed, pending) and 4 of 4 faults caught;
+signoff/slicer.toml SIGNOFF PASS. The lane ran the codes that the logic trained on
 the model at each corner (long route, 8 mm, PRBS7, the neighbouring pair with PRBS9 from its bench
 source); the pad bench ran the short route's trained codes; cid runs the driver's design codes (a
 plain deck cannot train). slow_cold is ss, 1.71 V, -40 C with the resistors and capacitors high;
@@ -77,43 +77,48 @@ it holds the lane's and the model's rows ("-": the row does not run there).
 | figure | specification's limit | typical | slow | fast | slow_cold | run |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, 2 Gb/s, long route, trained codes | 0 | 0 of 264 bits | 0 of 264 | 0 of 264 | 0 of 264 | lane bench, extracted slicer |
-| slicer-input eye height, differential | >= 80 mV | 249.7 mV | 245.7 mV | 302.4 mV | 225.7 mV | lane bench, extracted slicer |
-| slicer-input eye width | >= 0.55 UI | 0.985 UI | 0.982 UI | 0.986 UI | 0.967 UI | lane bench, extracted slicer |
-| sampling margin: effective sampling instant to the nearer edge of the open eye, both slicers | >= 0.25 UI | 0.454 UI | 0.275 UI | 0.300 UI | 0.304 UI | lane bench, extracted slicer (clock crossings of that run plus the slicer bench's sampling offset) |
-| sampling instant after the data crossing, even / odd slicer (mean) | - | 0.527 / 0.530 UI | 0.705 / 0.707 UI | 0.303 / 0.305 UI | 0.333 / 0.328 UI | lane bench, extracted slicer |
-| receiver-pad eye height, short route, trained codes | >= 80 mV | 425.1 mV | 401.4 mV | 426.0 mV | - | pad bench, extracted slicer (the slicers are the pad's load) |
-| model eye height against the pad bench's, short route | <= 20 % | 2.8 % | 1.9 % | 7.8 % | - | pad bench, model against extracted slicer |
-| slicer-input level after 32 equal bits, long route, -40 / 105 C | >= 50 mV | 125.4 / 149.7 mV | 94.6 / 161.4 mV | 131.8 / 120.4 mV | - | cid deck, the driver's design codes, extracted slicer |
-| the same, short route, -40 / 105 C | >= 50 mV | 134.1 / 165.4 mV | 97.3 / 176.7 mV | 145.4 / 138.2 mV | - | cid deck, the driver's design codes, extracted slicer |
+| slicer-input eye height, differential | >= 80 mV | 248.4 mV | 245.7 mV | 301.6 mV | 226.6 mV | lane bench, extracted slicer |
+| slicer-input eye width | >= 0.55 UI | 0.985 UI | 0.982 UI | 0.986 UI | 0.968 UI | lane bench, extracted slicer |
+| sampling margin: effective sampling instant to the nearer edge of the open eye, both slicers | >= 0.25 UI | 0.453 UI | 0.275 UI | 0.300 UI | 0.303 UI | lane bench, extracted slicer (clock crossings of that run plus the slicer bench's sampling offset) |
+| sampling instant after the data crossing, even / odd slicer (mean) | - | 0.527 / 0.530 UI | 0.704 / 0.706 UI | 0.303 / 0.305 UI | 0.333 / 0.327 UI | lane bench, extracted slicer |
+| receiver-pad eye height, short route, trained codes | >= 80 mV | 426.2 mV | 403.1 mV | 425.6 mV | - | pad bench, extracted slicer (the slicers are the pad's load) |
+| model eye height against the pad bench's, short route | <= 20 % | 3.0 % | 0.8 % | 7.7 % | - | pad bench, model against extracted slicer |
+| slicer-input level after 32 equal bits, long route, -40 / 105 C | >= 50 mV | 125.3 / 148.7 mV | 94.8 / 161.3 mV | 130.5 / 120.1 mV | - | cid deck, the driver's design codes, extracted slicer |
+| the same, short route, -40 / 105 C | >= 50 mV | 134.8 / 163.6 mV | 97.2 / 175.9 mV | 145.8 / 137.0 mV | - | cid deck, the driver's design codes, extracted slicer |
 | slicer offset after the logic's trim search, worst of 30 mismatch samples (the worse of the thresholds after a 1 and after a 0) | <= 10 mV | 2.78 mV | 2.39 mV | 4.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch (the same in signoff/slicer.toml, SIGNOFF PASS) |
 | raw slicer offset before trim, sigma of 30 samples (stretch) | - | 9.16 mV | 9.03 mV | 9.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch |
-| energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 2.13 pJ/bit | (1.88) | (2.42) | (1.87) | lane bench, extracted slicer |
-| training, reset to error-free, long route, from the route's preset | <= 250 us | 74.7 us | 77.0 us | 75.8 us | 79.3 us | model bench, model (logic on Verilator) |
-| training, reset to error-free, short route, from the route's preset | <= 250 us | 79.3 us | 75.1 us | 77.0 us | 75.1 us | model bench, model (logic on Verilator) |
-| model eye height against the lane's, long route | <= 20 % | 5.0 % | 4.0 % | 9.3 % | 18.5 % | lane bench, model against extracted slicer |
-| timing margin at 1e-12, sampling instant to the nearer edge (stretch) | - | 0.454 UI | 0.272 UI | 0.302 UI | 0.306 UI | model bench, model estimate |
+| energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 2.11 pJ/bit | (1.87) | (2.42) | (1.86) | lane bench, extracted slicer |
+| training, reset to error-free, long route, from the route's preset | <= 250 us | 89.4 us | 84.8 us | 90.6 us | 80.2 us | model bench, model (logic on Verilator) |
+| training, reset to error-free, short route, from the route's preset | <= 250 us | 94.1 us | 75.9 us | 91.7 us | 75.9 us | model bench, model (logic on Verilator) |
+| model eye height against the lane's, long route | <= 20 % | 4.5 % | 4.1 % | 9.1 % | 18.9 % | lane bench, model against extracted slicer |
+| timing margin at 1e-12, sampling instant to the nearer edge (stretch) | - | 0.456 UI | 0.274 UI | 0.302 UI | 0.313 UI | model bench, model estimate |
 | logic bench: cases that missed their expectation | 0 | 0 | | | | logic bench (Verilator, typical parameters; the mixed-corner cases on the slow and fast parameter files) |
 | logic reset test: outputs unknown after reset (both strap values) | 0 | 0 | | | | logic bench (Icarus 13) |
-| the logic's flow: route violations; worst setup / hold slack over slow and fast, 5 % derate | 0; >= 0 / >= 0 ns | 0; -0.587 / +0.135 ns (setup missed at slow; fast +1.03 ns) | | | | flow bench (stock OpenROAD flow, sky130hd, ss 1.60 V 100 C and ff 1.95 V -40 C) |
-| the logic: cells, area, utilisation, power at typical | - | 6,437 cells, 72,362 um^2, 37.6 %, 30.6 mW (activity 0.5 on the rx words, 0.1 elsewhere) | | | | flow bench in that CI run (NUM_CORES=4) |
+| the logic's flow: route violations; worst setup / hold slack over slow and fast, 5 % derate | 0; >= 0 / >= 0 ns | 0; -0.498 / +0.113 ns (setup missed at slow, 14 endpoints; fast +1.02 ns) | | | | flow bench (stock OpenROAD flow, sky130hd, ss 1.60 V 100 C and ff 1.95 V -40 C) |
+| the logic: cells, area, utilisation, power at typical | - | 6,516 cells, 73,882 um^2, 36.9 %, 29.6 mW (activity 0.5 on the rx words, 0.1 elsewhere) | | | | flow bench in that CI run (NUM_CORES=4) |
 | trained codes, long route: cs, gm, rl, trim even, trim odd, delay | - | 10, 4, 4, 33, 33, 7 | 9, 4, 4, 33, 33, 4 | 14, 4, 4, 33, 33, 7 | 9, 4, 4, 33, 33, 8 | lane bench, logic on the model |
-| lane transient's CPU time per simulated bit | - | 2.00 s | 1.91 s | 2.29 s | 2.00 s | lane bench under signoff, in that CI run |
+| lane transient's CPU time per simulated bit | - | 1.89 s | 1.70 s | 2.04 s | 1.67 s | lane bench under signoff, in that CI run |
 
 The sampling margin at slow (0.275 UI) is the tightest lane row; the model agrees with the lane
-within 18.5 % at slow_cold, where the receiver load's high-resistance poly roughly halves in the
+within 18.9 % at slow_cold, where the receiver load's high-resistance poly roughly halves in the
 cold (docs/model.md). CI's cost per bench is in [docs/ci_cost.md](docs/ci_cost.md).
 
 Trim codes are the 6-bit register values (bit 5 the sign: 33 is one step down, 0 and 32 are the
 mid code); the delay code is clkbuf's dly (0..15). Energy at typical splits (pJ/bit, same run):
 transmit (4:1 stage, predriver, driver) 0.594, receive (load, slicers, deserialisers) 0.637, the
-slicers' clock buffers with the delay trim 0.733, the 4:1 stage's clock pins 0.064, 1/16 of the
-clock lane 0.097 (the datasheet has every corner). The clock-phase step scans the delay code with the PRBS checker and takes the
-centre of the longest error-free run: at slow the run ends where the code puts the instant on the
-next crossing (trained code 4 in that CI run), at typical and fast the whole range is error-free
+slicers' clock buffers with the delay trim 0.733, the 4:1 stage's clock pins 0.052, 1/16 of the
+clock lane 0.096 (the datasheet has every corner). The clock-phase step scans the delay code with
+the PRBS checker and takes the centre of the longest error-free run; where every code reads
+error-free it scans again with both trims 16 steps above their calibrated codes, since the
+self-synchronising checker does not see a data crossing that falls between two codes (at slow,
+in the CI run of 0c9001d, every code read error-free at the calibrated threshold and the range's
+centre, code 7, left 0.143 UI of margin: the failure note "seq: a data crossing between two delay
+codes"). At slow the stressed run ends where the code puts the instant on the next crossing
+(trained code 4, 0.275 UI), at typical and fast the whole range is error-free at both thresholds
 (the eye is wider than the trim's 0.59..0.76 UI range), so the step takes the range's centre and
-the fast corner's instant lands 0.30 UI after the crossing, 0.05 UI inside the row; a phase score
-that finds the centre of an eye wider than the range (the vertical margin through the trim DAC)
-is not built. The trim misses its block targets (at least 1.1 UI of range at every corner in steps of at most
+the fast corner's instant lands 0.30 UI after the crossing, 0.05 UI inside the row; the second
+scan adds about 14 us to training at typical and fast. A phase score that finds the centre of an
+eye wider than the range (the vertical margin through the trim DAC) is not built. The trim misses its block targets (at least 1.1 UI of range at every corner in steps of at most
 0.05 UI): its range is 0.59..0.76 UI at the four corners (a 4-bit code gives at most 0.75 UI at
 the largest step allowed), its largest step 0.055 UI at slow and slow_cold; clkrx's delay moves by
 0.33..0.50 UI between -40 and 105 C at ss against at most 0.1 UI (design-time runs,
@@ -127,18 +132,18 @@ rate.
 ![slicer-input eye](docs/eye_long_typical.png)
 
 The eye above is the slicer-input differential waveform of the lane bench's typical run in the
-clean-clone CI run of 422cf10, before this run (trained codes cs 10, gm 4, rl 4, delay 7, the
-aggressor then a transistor driver; the extracted slicer; not redrawn from the run above), folded on two UIs (`python -m gapcap.plots eye DIR
-docs/eye_long_typical.png` on the run's lane_rx.txt and lane_figures.txt). The short route's
-receiver-pad eye, from the pad bench's typical run in that same earlier CI run (`python -m gapcap.plots
-pad-eye`; `make plots-pad` makes it from a design-time run):
+CI run above (trained codes cs 10, gm 4, rl 4, delay 7; the extracted slicer), folded on two UIs
+(`python -m gapcap.plots eye DIR docs/eye_long_typical.png` on the run's lane_rx.txt and
+lane_figures.txt). The short route's receiver-pad eye, from the pad bench's typical run in the same
+CI run (`python -m gapcap.plots pad-eye`; `make plots-pad` makes it from a design-time run):
 
 ![receiver-pad eye, short route](docs/eye_short_pad.png)
 
 The channel's loss and crosstalk are in [docs/channel_loss.png](docs/channel_loss.png) and
 [docs/channel.md](docs/channel.md). Training of the long route by the logic on the model at
-typical, step by step (`make plots-model`, a design-time run), and the model's bathtub at the
-trained codes:
+typical, step by step (the model bench's typical run in the CI run above, `python -m gapcap.plots
+training`; `make plots-model` makes it from a design-time run), and the model's bathtub at the
+trained codes (`make plots-model`, a design-time run before the clock deck's change):
 
 ![training trace](docs/training_long.png)
 ![bathtub](docs/bathtub_long.png)
@@ -211,8 +216,8 @@ and two plain decks:
   gapcap/sampling.py), each slicer's mean instant after the data crossing, the trained codes, and
   `cpu_s_per_bit` (the lane transient's ngspice CPU time, expansion included). Its energy counts
   what the bench's 50-ohm sources put into the 4:1 stage's clock pins as a CMOS buffer on vdd
-  would spend (vdd times the charge each pin takes), since the specification counts that stage's
-  clock buffers.
+  would spend (vdd times the net charge each pin takes while a pull-up would drive it), since the
+  specification counts that stage's clock buffers.
 - **pad** (gapcap/pad_bench.py): the block benches and the logic's training of the short route on
   the model, then one transient of the short route's driver and channel in transistors at those
   codes (predriver, capacitive driver, pads, 2 mm channel, pads, receiver load, two clocked
@@ -269,7 +274,8 @@ PyPI into the venv.
 ## Sign-off
 
 The project needs `signoff`, the machine's tested sign-off command (`signoff help`). It judges
-every row of the specification's table at the typical, slow and fast corners; the project writes
+every row of the specification's table at its corners (typical, slow, fast, and slow_cold for the
+lane's and the model's rows); the project writes
 no check of its own for what it checks. Its last line is the verdict, and only **SIGNOFF PASS** is
 signed off. While rows stay open it ends in SIGNOFF OPEN, which is not a sign-off: every row that
 is not met, and every part not built yet, stands in [signoff/pending](signoff/pending), which CI
@@ -282,9 +288,9 @@ prints whole.
 | spice/ | the blocks (one `.subckt` a file, each opening with its topology and the reasons for its sizes), the levels, the pad and channel models |
 | rtl/ | the logic, synthesisable SystemVerilog, one module a file (top gapcap_ctrl; docs/logic.md) |
 | benches/ | plain ngspice decks, one measurement each: `python -m gapcap.runbench benches/X.sp --corner typical`; benches/model_*.sp are the block benches' deck bodies that gapcap.blocks composes with the corner's header and netlist; benches/standin/ holds the behavioural stand-ins used only while the lane bench was first closed |
-| gapcap/ | the Python package: the command benches (`gapcap.bench`, `gapcap.pad_bench`, `gapcap.logic_bench`), the lane deck (`gapcap.lane`) and its sampling margin (`gapcap.sampling`), the block benches (`gapcap.blocks`), the link model (`gapcap.model`, `gapcap.params`), the margin estimate (`gapcap.margin`), training (`gapcap.training`, `gapcap.cocotb_link`, `gapcap.train_compare`), the flow bench (`gapcap.flow_bench`), the datasheet (`gapcap.datasheet`), the aggressor's bench source (`gapcap.aggressor`) and its crosstalk comparison (`gapcap.xtalk`), PRBS, alignment, eye, energy and word sampling, the channel generator, route presets, plots |
+| gapcap/ | the Python package: the command benches (`gapcap.bench`, `gapcap.pad_bench`, `gapcap.logic_bench`), the lane deck (`gapcap.lane`) and its sampling margin (`gapcap.sampling`), the block benches (`gapcap.blocks`), the link model (`gapcap.model`, `gapcap.params`), the margin estimate (`gapcap.margin`), training (`gapcap.training`, `gapcap.cocotb_link`, `gapcap.train_compare`), the flow bench (`gapcap.flow_bench`), the datasheet (`gapcap.datasheet`), the aggressor's bench source (`gapcap.aggressor`) and its crosstalk comparison (`gapcap.xtalk`), the kit's MOSFET file cut to the cards a deck selects (`gapcap.kitmodels`), PRBS, alignment, eye, energy and word sampling, the channel generator, route presets, plots |
 | tests/ | pytest: known-answer tests of the measurement code, the model, the margin, the block benches' readings, the channel, the logic; tests/logic holds the Icarus benches and a stand-in model; tests/cases the inputs the project wrote; tests/faults the planted faults (patches) |
-| flow/ | the logic's OpenROAD flow: run.sh (`make flow`), config.mk (the stock flow's settings, each with its reason), constraint.sdc (clocks, derates, port budgets, the crossings), post_cts.tcl, report.tcl; the bench that reads it is `gapcap.flow_bench` (docs/flow.md) |
+| flow/ | the logic's OpenROAD flow: run.sh (`make flow`), config.mk (the stock flow's settings, each with its reason), constraint.sdc (clocks, derates, port budgets, the crossings), post_cts.tcl, pre_grt.tcl (the global router's layer capacity), post_drt.tcl (the antenna repair), report.tcl; the bench that reads it is `gapcap.flow_bench` (docs/flow.md) |
 | layout/ | slicer.py, the slicer's layout script (gdstk; `make layout`, `make extract`), and plot.py with plot_legend.py, which draw docs/slicer_layout.png (`make plot-layout`) |
 | signoff/ | gapcap.toml (cells, benches, faults; the slicer's layout), slicer.toml (the drawn slicer alone, kind analog: DRC, LVS, extraction, its row, the layout fault), gapcap.limits.toml and slicer.limits.toml (the locked rows, equal copies), pending |
 | docs/ | channel.md, driver.md, clock.md (the clock's receive path and its delay trim), slicer.md (trim table and mismatch), slicer_layout.md (the drawn slicer, its checks, its extracted figures against the schematic's), attempts/ (the recorded attempts at a missed target), cid.md, logic.md, flow.md (the logic's physical flow), model.md, lane_cost.md, ci_cost.md (CI's time per bench), datasheet.md (made by `make datasheet` from a whole signoff run), the plots, failures/ (each design failure: symptom, cause, fix) |

@@ -1,43 +1,56 @@
 # CI's cost
 
 The specification aims CI at 30 minutes; the project holds it to 30 minutes of wall time on 8
-cores and 160 CPU-minutes (user + sys of `time bash .ci/run`), so that a 2-core machine lands
-inside CI's 120 minutes. Neither is met yet: the row `ci_cost` in signoff/pending.
+cores and 160 CPU-minutes (user + sys of `time bash .ci/run`; the CI budget of known-here.md says
+150), so that a 2-core machine lands inside CI's 120 minutes. Neither is met yet: the row `ci_cost` in signoff/pending.
 
 ## The run
 
-`.ci/run` on a clean clone of b5fb42a, HOME an empty folder, CI=true, on this 8-core machine with
-nothing else running: rc 0, **44.4 min of wall time, 260.6 CPU-min** (user 254.8 + sys 5.9).
-signoff/gapcap.toml: the spec phase 1700 s, the faults phase 769 s; signoff/slicer.toml about
-3 min; the unit tests ran beside signoff (3.5 min wall). The run before this work (9bb1673, three
-corners, no flow, three faults) took 61 min and 317 CPU-min.
+`.ci/run` on a clean clone of deef2ef, HOME an empty folder, CI=true, on this 8-core machine with
+nothing else running: rc 0, **36.2 min of wall time, 207.2 CPU-min** (user 202.1 + sys 5.1), 468
+unit tests passed, signoff/gapcap.toml SIGNOFF OPEN (21 of 22 rows met, flow_setup_slack pending;
+4 of 4 faults caught), signoff/slicer.toml SIGNOFF PASS. signoff/gapcap.toml: the spec phase
+1382 s, the faults phase 613 s; signoff/slicer.toml after it, its mismatch row 130 s; the unit
+tests beside signoff. The runs before: b5fb42a, 44.4 min and 260.6 CPU-min; 9bb1673 (three
+corners, no flow, three faults), 61 min and 317 CPU-min.
 
 ## Where the CPU went
 
 Each process's own CPU time was sampled every 0.5 s from /proc during that run and grouped by the
 signoff run folder that its SIGNOFF_DIR or its working folder names (a throwaway script beside
-the run, not kept in the project; a process shorter than 0.5 s is missed, and the sampled total,
-258.1 CPU-min, is within 1 % of `time`'s).
+the run, not kept in the project; a process shorter than 0.5 s is missed; the sampled total,
+204.4 CPU-min, is within 1.5 % of `time`'s). The b5fb42a column is the same sampling of that run.
 
-| bench or fault | runs | CPU-min | a run |
-|---|---|---|---|
-| lane (block benches, Verilator build, training, the lane transient) | 4 corners | 63.0 | 15.8 |
-| flow (the stock OpenROAD flow, NUM_CORES=4) | 1 | 32.6 | 32.6 |
-| pad (block benches, build, training, the pad transient) | 3 | 24.6 | 8.2 |
-| model (block benches, build, training of both routes, margin) | 4 | 24.6 | 6.2 |
-| fault trimdac_sign_select_on_trim5 (the model bench at 4 corners; each stops in its block benches) | 4 | 22.4 | 5.6 |
-| slicer_mm in gapcap.toml | 90 samples | 19.6 | 0.22 (13 s) |
-| fault trimdac_bit4_follows_bit3 (slicer_mm, 90 samples) | 90 | 19.1 | 0.21 |
-| slicer_mm in slicer.toml | 90 samples | 18.0 | 0.20 (12 s) |
-| fault rxterm_return_to_vdd (cid, 6 runs) | 6 | 13.3 | 2.2 |
-| cid | 6 | 12.4 | 2.1 |
-| unit tests (446) | 1 | 3.4 | |
-| logic bench | 1 | 1.3 | |
-| fault seq_pick_past_run (logic bench) | 1 | 1.2 | |
-| the rest (setup, GDS, extraction, DRC, LVS, signoff itself) | | 2.6 | |
+| bench or fault | runs | CPU-min | a run | b5fb42a: CPU-min |
+|---|---|---|---|---|
+| lane (block benches, Verilator build, training, the lane transient) | 4 corners | 56.8 | 14.2 | 63.0 |
+| pad (block benches, build, training, the pad transient) | 3 | 23.3 | 7.8 | 24.6 |
+| flow (the stock OpenROAD flow, NUM_CORES=4; its own figure 22.7) | 1 | 22.1 | 22.1 | 32.6 |
+| fault trimdac_sign_select_on_trim5 (the model bench at 4 corners, caught at each; the idle trim table measured whole) | 4 | 17.6 | 4.4 | 22.4 (stopped in the block benches) |
+| slicer_mm in slicer.toml | 90 samples | 15.8 | 0.18 (10.5 s) | 18.0 |
+| fault trimdac_bit4_follows_bit3 (slicer_mm, 90 samples) | 90 | 14.2 | 0.16 | 19.1 |
+| model (block benches, build, training of both routes, margin) | 4 | 13.9 | 3.5 | 24.6 |
+| slicer_mm in gapcap.toml | 90 samples | 12.0 | 0.13 (8.0 s) | 19.6 |
+| cid | 6 | 10.8 | 1.8 | 12.4 |
+| fault rxterm_return_to_vdd (cid, 6 runs) | 6 | 9.1 | 1.5 | 13.3 |
+| unit tests (468) | 1 | 4.1 | | 3.4 |
+| fault seq_pick_past_run (logic bench) | 1 | 1.4 | | 1.2 |
+| logic bench | 1 | 0.9 | | 1.3 |
+| the rest (setup, GDS, extraction, DRC, LVS, signoff itself) | | 2.0 | | 2.6 |
 
-The block-bench set runs inside every lane, pad and model run and every model-fault run: 15 times,
-about 3.8 CPU-min each (docs/model.md, "The block benches' cost"), some 57 CPU-min in all.
+The lane's transient took 545 s of ngspice analysis at typical (51,035 Newton iterations, 11,789
+time points; subckt expansion 6.0 s, 62.6 s in b5fb42a's run). The block benches' driver and clock
+decks took 80-94 CPU-s a corner (model_clk, now with the delay code on the running line, 58-77 of
+them; the two clock decks 144-184 CPU-s in b5fb42a's run), the slicer's decks most of the rest of
+a set of about 2 CPU-min. slicer_mm's samples cost 8.0 CPU-s in gapcap's run, where they ran
+beside the lanes and the pad bench, and 10.5 CPU-s in the slicer's run, eight at once (a
+different load: CPU per run is comparable only within one run).
+
+Run side by side, the two configurations (the clean-clone CI run of 0c9001d, `make signoff`
+starting both at once, on the RTL and flow settings before the flow's third setup attempt, whose
+flow took 30.0 CPU-min) took 37.6 min and 217.4 CPU-min; the slicer's mismatch samples cost 13.7
+CPU-s each there, with sixteen simulations on eight cores. One after the other, as now, the wall
+time is about the same (the slicer's run, 2-3 min, follows gapcap's) and the CPU less.
 
 ## What was changed, and its effect on the figures
 
@@ -55,17 +68,31 @@ and bits.
 | make test | the unit tests run beside signoff | -3.5 min wall | none |
 | lane and pad | the kit's MOSFET file cut to the binned cards the deck's instances can select (gapcap.kitmodels) | lane: expansion and parsing 15 % of a typical run to 2.5 % (12.5 to 2.1 % at slow_cold), about 10-12 % of its transient's cost; pad: about 5 % (design-time runs) | the same iterations, time points and figures (docs/lane_cost.md, last section) |
 | lane | the clock pins' drive counted as the signed charge over the pull-up intervals | none | energy_clk_pins_pj -18 % (0.0640 to 0.0523 at typical: the positive part had counted trapezoidal ringing), energy_pj -0.5 % (failure note lane-clock-pin-energy-step) |
+| block benches | every deck on the kit's MOSFET file cut to the cards its instances select (gapcap.kitmodels) | model_clk's set-up 17.4 -> 2.8 s side by side; about 40 s a set | the model bench at typical under signoff: every block figure but model_tx's (changed by its own deck) equal to b5fb42a's CI run, the same training (the commit's message) |
+| model_clk, model_clkdly | one transient: the delay code stepped on the running line once the path has settled, started at the running state's mean | -32 % iterations and time points at typical, -22 % at slow_cold; 144-184 -> 58-77 CPU-s in CI with the set-up cut above | every model field but the delay tables within 1 % and 0.9 ps at the four corners; the tables within 3.6 ps (the real line against a copied source; docs/model.md, "The clock decks as one transient") |
+| model_tx | one code sweep for its three instances, charges integrated by the transient, trtol 14 | -30 % iterations; 25.7 -> 17.7 CPU-s side by side | energy per transition within 0.58 %, Cs within 0.43 % (docs/model.md) |
+| slicer decks | the trim deck's third test every 8th code with the slope carried, narrow first brackets in the timing deck, 4 clk-to-q cycles | -20 % iterations at typical and fast, -15.5 % at slow; 50.5 -> 38.8 CPU-s side by side | tables within 0.013 mV at typical and fast, up to 1.29 mV at slow, where the drawn slicer's thresholds depend on the decisions before them (docs/model.md, "The slicer's decks cheaper") |
+| slicer_mm | a calibration trial ends at its first counted decision when it repeats the one before; narrow first brackets on the same 0.098 mV grid | 100 -> 74 decisions, -25.5 % iterations and time points | trim codes, offset_mv and raw_offset_mv identical in all 90 samples but one threshold, one read step (docs/slicer.md) |
+| cid | the pattern started 3 ns later (its first seven ones are the operating point's state), largest step 40 ps, the slicers clocked from 12.5 ns | -30 to -35 % iterations; 2.1 -> 1.8 CPU-min a run in CI | levels within 1.77 mV (docs/cid.md) |
+| flow | the global router kept off 60 % of met1 and 40 % of met2, the first detailed-route pass without pin access, the antenna repair in its own step, OpenMP threads that sleep | the router's first iteration 3,115 -> 2,088 violations; 32.6 -> 22.7 CPU-min, 12 -> 9 min of wall (CI runs) | 0 violations; setup at slow -0.587 -> -0.498 ns with the RTL of the third setup attempt (docs/flow.md) |
+| model-row fault | caught at every corner (the idle trim deck measures a flat table whole) instead of stopping in the block benches | 22.4 -> 17.6 CPU-min (with the cheaper set) | training_long 800 us at the four corners |
+| make signoff | the configurations one after the other (side by side tried: more CPU, about the same wall) | the slicer run's mismatch samples 13.7 -> 10.5 CPU-s (about -5 CPU-min; the two CI runs' totals differ by the flow's changes too) | none |
 
 ## What is left, and what would reach the limits
 
-- Wall time: the spec phase (28 min) ends with the flow, which signoff starts among the last
-  benches; the lane at slow_cold took about 20 min. The faults phase (13 min) runs after it.
-- CPU: the lane (63), the flow (33), the three block-bench consumers beside the lane (pad,
-  model, the model-row fault: 71 together) and slicer_mm (57 over its three uses) are 85 % of
-  the run. Taken since that run (not yet in a CI run): one transient for model_clk and
-  model_clkdly, started at the running state's mean (-32 % Newton iterations and time points
-  at typical, -22 % at slow_cold, -13 % CPU side by side at typical; docs/model.md, "The clock
-  decks as one transient"). Ways not yet taken: a model-row fault that is caught early at every
-  corner rather than one that stops in the block benches, a flow that the router starts cleaner (fewer antenna repairs, pin access
-  once), and a cheaper decision in slicer_mm (a decision costs about 235 Newton iterations at the
-  20 ps step its accuracy needs).
+- Wall time (36.2 min): the spec phase (23 min) ends with the flow, which signoff starts after
+  every lane, pad, cid, slicer_mm and model run has started (the rows' order in the locked
+  file): at 14 min in that run, for 9 min of wall on 4 cores. The lanes took 14-15 min at four
+  corners side by side. The faults phase (10 min) follows, then the slicer's run (2-3 min).
+- CPU (207 min): the lane (57), the three block-bench consumers beside it (pad, model, the
+  model-row fault: 55 together), slicer_mm (42 over its three uses), the flow (22) and cid with
+  its fault (20) are 95 % of the run. What is left is mostly device evaluation at the accuracy
+  the figures need (the record "ci_cost, attempt 2" has each bench's floor): the lane transient's
+  51,000 iterations at its clocks' 20-ps step, slicer_mm's 74 decisions of about 235 iterations
+  each, the clock deck's settling and 17 code windows on a 696-transistor netlist, the router's
+  first pass. Ways not taken: the lane's start nearer its running state (its slow_cold margin
+  moved by 0.018 UI with the start state, docs/lane_cost.md), one Verilator build of the logic
+  ahead of signoff for every bench (about 15 x 20 CPU-s; benches share no results), the flow's
+  router on more threads where it runs alone at the end of the spec phase (wall only).
+- On a 2-core machine the run is CPU-bound: about 105 min, inside CI's 120 minutes with little
+  margin.

@@ -140,7 +140,19 @@ processes).
 
 ## Results
 
-The run that stands: the design-time run try5 of this round (`time NUM_CORES=4 flow/run.sh
+The run that stands: the flow bench in `.ci/run` on a clean clone of deef2ef (the RTL of try5
+below with the phase scan's second pass in the sequencer, the committed settings, NUM_CORES=4,
+under signoff): 0 route violations; setup slack -0.498 ns at slow (14 endpoints violating: the
+register read port, reg_addr_i to reg_rdata_o through the read multiplexer between the SDC's
+input and output budgets, -0.50 ns, clk125; ser16to8's word to tx data, -0.26 ns, clk250) and
++1.017 ns at fast, so flow_setup_slack is missed and pending; hold slack +0.339 ns at slow and
++0.113 ns at fast; derate 5 %; 6,516 cells, 73,882 um^2, 36.9 % utilisation, 29.6 mW at
+typical; 8.8 min of wall and 22.7 CPU-min (the router's first iteration at 2,088 violations).
+The sequencer's next-state paths that bound try5 met in this run: at this RTL synthesis and the
+repair decide them within about 1 ns from run to run (the failure note "flow: setup slack
+negative at the slow corner").
+
+Before it, the design-time run try5 of this round (`time NUM_CORES=4 flow/run.sh
 build/flow/try5`, the RTL of 5f72939, the settings of flow/config.mk as committed; its figures
 by `python -m gapcap.flow_bench --out build/flow/try5 --no-run`; try4, without
 OMP_WAIT_POLICY, gave every figure the same): 0 route violations; setup slack -1.056 ns

@@ -112,3 +112,15 @@ each path that the clock tree's repair left worst.
   registers of their own), so that te_q, to_q, step_q and up_q are picked by flip-flops, not by
   a 5-bit compare; not made here. Three attempts now (the flow's settings; the registered
   compares; this one); the row stays pending.
+
+  In the clean-clone CI run of deef2ef (the RTL of try5 with the phase scan's second pass added,
+  the committed settings, the flow bench under signoff with NUM_CORES=4) the routed slack came
+  out -0.498 ns at slow with 14 endpoints (+1.017 ns at fast; hold +0.339 / +0.113 ns; 6,516
+  cells, 36.9 %, 29.6 mW; 22.7 CPU-min): the sequencer's next-state paths met there, and the
+  flow's final report lists the register read port, reg_addr_i to reg_rdata_o through the read
+  multiplexer between the SDC's input and output budgets (-0.50 ns, clk125), and ser16to8's word
+  to tx data (-0.26 ns, clk250) as the paths left. The run-to-run spread of the sequencer's
+  paths (try5 against this run, whose RTL differs only in the phase step) says synthesis and
+  repair decide them within about 1 ns at this RTL. The next attempt: the read data registered
+  (one clk125 cycle of read latency, a change to the register interface that the benches' reads
+  must follow) and the serialiser's last stage driven from a flip-flop only.
