@@ -155,11 +155,9 @@ on fc19ff7, extracted slicer); the delay code has no route preset (both routes t
 and resets to 8. Training starts from the preset: the emphasis search scores the preset and its
 neighbours first and walks on while the best span holds (docs/logic.md). From the preset
 against the neutral code (cs 8, gm 4) with the same search, and against the former full sweep
-(`make train-compare`, design-time runs on the RTL before the checker's and the sequencer's
-registered compares, which added 1.1-3.3 us to the logic bench's trainings; the same codes from
-every start): long route 71.4 /
-71.4 / 90.8 us at typical, 76.0 / 76.0 / 82.5 us at slow, 66.4 / 79.4 / 106.2 us at fast; short
-route 78.3 / 78.3 / 78.3 us at typical (docs/logic.md has every corner). The clock lane, the block
+(`make train-compare CORNER=typical PARAMS=tests/cases/model_params_typical.json` on the RTL of
+deef2ef; the same codes from every start): long route 89.4 / 89.4 / 102.8 us, short route
+94.1 / 94.1 / 94.1 us at typical (docs/logic.md has the other corners on earlier RTL). The clock lane, the block
 benches and the cid deck run the driver's design codes (gapcap/codes.py `PRESETS`, reasons in
 docs/driver.md): long cs 12 (194 fF), gm 6 (6.5 uS), rl 4 (15.9 kOhm); short cs 6, gm 5, rl 3.
 The search keeps rl and trains cs and gm; since the trim DAC reaches about +-40 to 85 mV while

@@ -326,6 +326,13 @@ The two phase steps add about 1,800 cycles (14 us). Time-outs 1024 (IDLE_CAL, wh
 training that ends in a time-out stops within the 250 us of the specification's training row.
 Each phase step takes up to 128 + 2 x 848 = 1,824 cycles with both passes.
 
+The logic bench in the clean-clone CI run of deef2ef (the phase scan's second pass in the RTL; the
+defaults below): 0 failures, 0 outputs unknown after reset; long 89.376 us, short 94.064 us, reset
+89.376 us (every code error-free at both thresholds: the second pass ran in PHASE and REPHASE,
+about 14 us), long_tx_slow_rx_fast 70.864 us (delay code 10; code 4 erred in the first pass) and
+long_tx_fast_rx_slow 75.552 us (code 11; code 6 erred), each with 0 errors in 4096 words after
+training. The table below is of earlier RTL, named in it.
+
 Measured by the logic bench with its defaults (`python -m gapcap.logic_bench --out
 build/logic/bench`: tests/cases/model_params_typical.json for the first five cases, the slow and
 fast files for the mixed ones; one fixed seed, receive clock 1.3 ns after clk250, sideband 32
