@@ -38,8 +38,9 @@ def main(argv=None) -> int:
         runs = []
         if a.params:
             p.source["generated"] = (f"by `python -m gapcap.blocks --corner {a.corner} --route {a.route}"
-                                     f" --params FILE` (design-time header of the locked corner, the"
-                                     f" schematic cells of spice/); do not edit by hand")
+                                     f" --params FILE` (design-time header of the locked corner; the"
+                                     f" drawn slicer's extraction, build/extracted/slicer.spice, and"
+                                     f" the other cells' schematics from spice/); do not edit by hand")
             p.to_json(Path(a.params))
     for line in summary_lines(p):
         print(line)
