@@ -5,10 +5,11 @@
 # (-no_pin_access in DETAILED_ROUTE_ARGS); the diodes inserted here have none there, and a pass
 # that read the database's access points after them stopped with an assertion in the router's
 # guide processing (a design-time run; docs/flow.md, "The flow's cost").
-set gapcap_drt_args [list \
-  -output_drc $::env(REPORTS_DIR)/5_route_drc.rpt \
-  -output_maze $::env(RESULTS_DIR)/maze.log \
-  -or_seed $::env(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5]
+# The passes take the first pass's arguments (DETAILED_ROUTE_ARGS, flow/config.mk) less
+# -no_pin_access, and the flow's report and maze log.
+set gapcap_drt_args [concat \
+  [list -output_drc $::env(REPORTS_DIR)/5_route_drc.rpt -output_maze $::env(RESULTS_DIR)/maze.log] \
+  [lsearch -all -inline -not -exact $::env(DETAILED_ROUTE_ARGS) -no_pin_access]]
 set gapcap_ant_iter 0
 while {[check_antennas] && $gapcap_ant_iter < $::env(MAX_REPAIR_ANTENNAS_ITER_DRT)} {
   repair_antennas
