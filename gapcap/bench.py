@@ -54,7 +54,7 @@ from .simenv import SimEnv
 ROOT = spice.ROOT
 TRAIN_SEED = 1
 ROUTES = ("long", "short")
-CODE_NAMES = ("cs", "gm", "rl", "trim_e", "trim_o", "dly")     # the trained codes (training's "codes")
+CODE_NAMES = ("cs", "gm", "rl", "trim_e", "trim_o", "dly", "cdly")     # the trained codes (training's "codes")
 
 
 def _say(msg: str) -> None:
@@ -127,10 +127,11 @@ def run_model(env: SimEnv) -> dict:
         # start codes), and says so
         pre = codes.REG_PRESETS["long"]
         c = {"cs": pre.cs_code, "gm": pre.gm_code, "rl": pre.rl_code,
-             "trim_e": codes.TRIM_MID, "trim_o": codes.TRIM_MID, "dly": codes.DLY_RESET}
+             "trim_e": codes.TRIM_MID, "trim_o": codes.TRIM_MID, "dly": codes.DLY_RESET,
+             "cdly": codes.CDLY_RESET}
         _say("the long route did not train: the margin estimate below is at its preset codes")
     m = margin.margin_estimate(params, "long", (c["cs"], c["gm"], c["rl"]), (c["trim_e"], c["trim_o"]),
-                               dly=c["dly"])
+                               dly=c["dly"], cdly=c["cdly"])
     (env.run_dir / "margin.txt").write_text(m.describe() + "\n")
     figs["margin_ui"] = m.margin_ui           # sampling instant to the nearer 1e-12 edge
     figs["opening_ui"] = m.width_ui           # the 1e-12 opening's width
@@ -161,7 +162,7 @@ def run_lane(env: SimEnv, n_words: int | None = None) -> dict:
     # the aggressor's bench source takes the driver's launch delay and plate edges of this corner
     setup = lane_bench.LaneSetup(route="long", cs_code=c["cs"], gm_code=c["gm"], rl_code=c["rl"],
                                  trim_e_code=c["trim_e"], trim_o_code=c["trim_o"],
-                                 dly_code=c["dly"], agg_timing=aggressor.Timing.from_params(params))
+                                 dly_code=c["dly"], cdly_code=c["cdly"], agg_timing=aggressor.Timing.from_params(params))
     if n_words:
         setup.n_words = n_words
     lane_dir = env.sub("lane")
@@ -179,7 +180,7 @@ def run_lane(env: SimEnv, n_words: int | None = None) -> dict:
     figs["cpu_s"] = cpu
     figs["cpu_s_per_bit"] = cpu / (8 * setup.n_words)     # the lane's ngspice alone, expansion included
     me = model.model_eye(params, "long", (c["cs"], c["gm"], c["rl"]), n_words=setup.n_words,
-                         skip_words=setup.skip_words, dly=c["dly"])
+                         skip_words=setup.skip_words, dly=c["dly"], cdly=c["cdly"])
     figs["model_eye_mv"] = me.height_mv
     figs["model_eye_ui"] = me.width_ui
     figs["model_error_pct"] = abs(me.height_mv - figs["eye_mv"]) / figs["eye_mv"] * 100.0
@@ -193,7 +194,8 @@ LANE_FIGURES = ("errors", "bits", "eye_mv", "eye_ui", "energy_pj", "energy_clk_p
                 "sample_margin_ui", "sample_instant_e_ui", "sample_instant_o_ui",
                 "cpu_s_per_bit", "cpu_s", "sim_iterations", "sim_timepoints", "model_eye_mv",
                 "model_eye_ui", "model_error_pct", "train_long_us",
-                "code_cs", "code_gm", "code_rl", "code_trim_e", "code_trim_o", "code_dly")
+                "code_cs", "code_gm", "code_rl", "code_trim_e", "code_trim_o", "code_dly",
+                "code_cdly")
 MODEL_FIGURES = ("train_long_us", "train_short_us", "margin_ui", "opening_ui")
 
 

@@ -90,9 +90,13 @@ def trim_bits(code: int) -> list[int]:
     return [(code >> k) & 1 for k in range(TRIM_BITS)]
 
 
-# clkbuf's delay code (dly0..dly3, binary): the register's reset value, mid-range.
+# clkbuf's delay code (dly0..dly3, binary): the per-bit fine trim; the register's reset value, mid-range.
 DLY_BITS = 4
 DLY_RESET = 8
+# clkdly's delay code (cd0..cd4, binary): the shared trim of the clock lane, ahead of the 16 bits'
+# clkbufs; the register's reset value, mid-range.
+CDLY_BITS = 5
+CDLY_RESET = 16
 
 
 def dly_bits(code: int) -> list[int]:
@@ -100,3 +104,10 @@ def dly_bits(code: int) -> list[int]:
     if not 0 <= code < (1 << DLY_BITS):
         raise ValueError(f"delay code {code} does not fit {DLY_BITS} bits")
     return [(code >> k) & 1 for k in range(DLY_BITS)]
+
+
+def cdly_bits(code: int) -> list[int]:
+    """Five shared delay-code bits, LSB first (cd0 first)."""
+    if not 0 <= code < (1 << CDLY_BITS):
+        raise ValueError(f"shared delay code {code} does not fit {CDLY_BITS} bits")
+    return [(code >> k) & 1 for k in range(CDLY_BITS)]

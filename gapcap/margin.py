@@ -24,8 +24,9 @@ gapcap.model; the sampling instant of stream bit n is n T + t_mid + phi T):
     opening   the run of phases around the lowest BER where BER <= 1e-12; its edges interpolated
               in log10 BER between grid phases; width = right - left (UI)
     margin    the distance from the slicer's effective sampling instant (tau_e or tau_o of
-              gapcap.model at clkbuf's delay code dly: the forwarded clock's crossing +
-              t_rxclk_rise/fall + t_dly_e/o[dly] + t_sample_offset, so the skew of the slicers'
+              gapcap.model at clkdly's shared code cdly and clkbuf's fine code dly: the forwarded
+              clock's crossing + t_rxclk_rise/fall + t_cdly_e/o[cdly] + t_dly_e/o[dly] +
+              t_sample_offset, so the skew of the slicers'
               clock edges at their pins is in it) to the nearer edge (UI; negative outside the opening). The even and odd
               slicers have their own thresholds and instants.
 
@@ -193,13 +194,15 @@ def pattern_levels(grid: mdl.Grid, y: np.ndarray, t_mid_s: float, phases_ui: np.
 def bathtub(params: ModelParams, route, codes: tuple[int, int, int],
             trim: tuple[int, int] = (codes_mod.TRIM_MID, codes_mod.TRIM_MID),
             offset_mv: tuple[float, float] = (0.0, 0.0), n_per_ui: int = N_PHASES_PER_UI,
-            span_ui: float = SPAN_UI, dly: int = codes_mod.DLY_RESET) -> Bathtub:
+            span_ui: float = SPAN_UI, dly: int = codes_mod.DLY_RESET,
+            cdly: int = codes_mod.CDLY_RESET) -> Bathtub:
     """The model's bathtub over one joint period of PRBS7 and the aggressor's PRBS9 (see the module
-    docstring); codes = (cs, gm, rl); trim = the two slicers' 6-bit registers; dly = clkbuf's
-    delay code, which sets the slicers' instants (the bathtub itself does not depend on it)."""
+    docstring); codes = (cs, gm, rl); trim = the two slicers' 6-bit registers; dly = clkbuf's fine
+    delay code and cdly = clkdly's shared one, which set the slicers' instants (the bathtub itself
+    does not depend on them)."""
     params.check()
     r = mdl.route_of(route)
-    ps = mdl.pulse_set(params, r, *codes, dly=dly)
+    ps = mdl.pulse_set(params, r, *codes, dly=dly, cdly=cdly)
     ph = np.arange(-int(span_ui * n_per_ui), int(span_ui * n_per_ui) + 1) / n_per_ui
     bits = prbs.prbs7(127, seed=mdl.DATA_SEED)
     agg = prbs.prbs((1 << mdl.AGG_ORDER) - 1, mdl.AGG_ORDER, mdl.AGG_SEED)
@@ -215,7 +218,7 @@ def bathtub(params: ModelParams, route, codes: tuple[int, int, int],
         opens.append(opening(ph, b, (tau - ps.t_mid_s) / mdl.T_UI_S))
     return Bathtub(ph, bers[0], bers[1], opens[0], opens[1], tuple(codes), r.name, sigma_v,
                    params.t_rj_rms_s, ths, bits.size * agg.size,
-                   {"corner": params.corner, "t_mid_s": ps.t_mid_s, "dly": ps.dly})
+                   {"corner": params.corner, "t_mid_s": ps.t_mid_s, "dly": ps.dly, "cdly": ps.cdly})
 
 
 def margin_ui(bt: Bathtub) -> dict:
@@ -263,10 +266,11 @@ class MarginEstimate:
 def margin_estimate(params: ModelParams, route, codes: tuple[int, int, int],
                     trim: tuple[int, int] = (codes_mod.TRIM_MID, codes_mod.TRIM_MID),
                     offset_mv: tuple[float, float] = (0.0, 0.0),
-                    dly: int = codes_mod.DLY_RESET) -> MarginEstimate:
-    """bathtub() and margin_ui() in one: the figures the model bench prints; dly = clkbuf's delay
-    code (the trained one; default the register's reset value)."""
-    bt = bathtub(params, route, codes, trim, offset_mv, dly=dly)
+                    dly: int = codes_mod.DLY_RESET, cdly: int = codes_mod.CDLY_RESET) -> MarginEstimate:
+    """bathtub() and margin_ui() in one: the figures the model bench prints; dly = clkbuf's fine
+    delay code and cdly = clkdly's shared one (the trained ones; defaults the registers' reset
+    values)."""
+    bt = bathtub(params, route, codes, trim, offset_mv, dly=dly, cdly=cdly)
     f = margin_ui(bt)
     return MarginEstimate(f["width_ui"], f["margin_ui"], bt)
 
@@ -306,7 +310,8 @@ def main(argv=None) -> int:
     ap.add_argument("--cs", type=int, default=None)
     ap.add_argument("--gm", type=int, default=None)
     ap.add_argument("--rl", type=int, default=None)
-    ap.add_argument("--dly", type=int, default=codes_mod.DLY_RESET, help="clkbuf's delay code (0..15)")
+    ap.add_argument("--dly", type=int, default=codes_mod.DLY_RESET, help="clkbuf's fine delay code (0..15)")
+    ap.add_argument("--cdly", type=int, default=codes_mod.CDLY_RESET, help="clkdly's shared delay code (0..31)")
     ap.add_argument("--png", default=None, help="write the bathtub plot here")
     a = ap.parse_args(argv)
     try:
@@ -317,7 +322,7 @@ def main(argv=None) -> int:
     pre = codes_mod.PRESETS[a.route]
     c = (pre.cs_code if a.cs is None else a.cs, pre.gm_code if a.gm is None else a.gm,
          pre.rl_code if a.rl is None else a.rl)
-    est = margin_estimate(p, a.route, c, dly=a.dly)
+    est = margin_estimate(p, a.route, c, dly=a.dly, cdly=a.cdly)
     bt = est.bathtub
     for k, v in margin_ui(bt).items():
         print(f"{k} = {v:.6g}")

@@ -38,16 +38,16 @@ Equations (per frequency; every conductor is one side of a pair):
     Forwarded clock: plates rise at 250 ps + t_tx_clk + m x 1 ns, fall 500 ps later; its far-end
     differential waveform is the periodic steady state (harmonics of 1 GHz through the clock
     route); t_cr, t_cf its rising and falling 0-V crossings (half a period apart: the line is
-    linear and its plates' clock symmetric). Sampling instants at clkbuf's delay code k (0..15;
-    t_dly_e[0] = t_dly_o[0] = 0):
-        even slicer: t_cr + t_rxclk_rise + t_dly_e[k] + t_sample_offset,
-        odd slicer:  t_cf + t_rxclk_fall + t_dly_o[k] + t_sample_offset
+    linear and its plates' clock symmetric). Sampling instants at clkdly's shared delay code c
+    (0..31) and clkbuf's fine code k (0..15; t_cdly_e[0] = t_dly_e[0] = 0, and the same for o):
+        even slicer: t_cr + t_rxclk_rise + t_cdly_e[c] + t_dly_e[k] + t_sample_offset,
+        odd slicer:  t_cf + t_rxclk_fall + t_cdly_o[c] + t_dly_o[k] + t_sample_offset
     t_rxclk_rise/fall are what the clock bench measures at the slicers' pins from the transistor
     line's mean crossing (the 50 % square wave that fits its two crossings), so the two instants
     are as far apart as the pins' edges, whatever the transistor line's duty error.
     taken relative to the launch of the bit they decide, reduced by whole UIs to within half a UI
     of the data pulse's centre t_mid (midpoint of its main lobe's 50 % points): tau_e, tau_o.
-    LinkModel numbers the bits at code 0 and adds t_dly_s[k] (and set_clock_delay's extra) to
+    LinkModel numbers the bits at both codes 0 and adds t_cdly_s[c] + t_dly_s[k] (and set_clock_delay's extra) to
     each slicer's code-0 instant: past half a UI a slicer decides the next bit.
     The bits' order between the two slicers is the bench's pipeline (latency_bits, in LinkModel).
  8  Decision of stream bit n by slicer s:
@@ -81,7 +81,7 @@ from . import codes as codes_mod
 from . import eye as eye_mod
 from . import prbs
 from . import sparams as sp
-from .params import N_CS, N_DLY, N_GM, N_RL, N_TRIM, ModelParams
+from .params import N_CDLY, N_CS, N_DLY, N_GM, N_RL, N_TRIM, ModelParams
 
 T_UI_S = 500e-12
 T_CLK_S = 2 * T_UI_S                # forwarded clock period, 1 GHz
@@ -448,7 +448,8 @@ class PulseSet:
     t_cf_s: float
     tau_e_s: float           # even slicer's sampling instant after its bit's launch
     tau_o_s: float           # odd slicer's
-    dly: int = 0             # clkbuf's delay code the instants are for
+    dly: int = 0             # clkbuf's fine delay code the instants are for
+    cdly: int = 0            # clkdly's shared delay code the instants are for
 
     def taps(self, tau_s: float) -> tuple[np.ndarray, int]:
         """Cursors c_j = p(tau + j T), j = -n_pre .. n_post; returns (c, n_pre)."""
@@ -474,18 +475,22 @@ def cursors(grid: Grid, y: np.ndarray, tau_s: float, ref: np.ndarray | None = No
     return c[: max(last, n_pre) + 1].copy(), n_pre
 
 
-def dly_delays_s(params: ModelParams, dly: int) -> tuple[float, float]:
-    """(t_dly_e[dly], t_dly_o[dly]): the extra delay of the even and the odd slicer's clock edge at
-    clkbuf's delay code dly against code 0; a code outside 0..15 is a ValueError."""
+def dly_delays_s(params: ModelParams, dly: int, cdly: int = codes_mod.CDLY_RESET) -> tuple[float, float]:
+    """(t_cdly_e[cdly] + t_dly_e[dly], t_cdly_o[cdly] + t_dly_o[dly]): the extra delay of the even
+    and the odd slicer's clock edge at clkdly's shared code cdly and clkbuf's fine code dly against
+    both codes 0; a fine code outside 0..15 or a shared code outside 0..31 is a ValueError."""
     k = _check_code("dly", dly, N_DLY)
-    return float(params.t_dly_e_s[k]), float(params.t_dly_o_s[k])
+    c = _check_code("cdly", cdly, N_CDLY)
+    return (float(params.t_cdly_e_s[c]) + float(params.t_dly_e_s[k]),
+            float(params.t_cdly_o_s[c]) + float(params.t_dly_o_s[k]))
 
 
 def pulse_set(params: ModelParams, route, cs: int, gm: int, rl: int,
               grid: Grid = GRID, t_mid_ref_s: float | None = None,
-              dly: int = codes_mod.DLY_RESET) -> PulseSet:
+              dly: int = codes_mod.DLY_RESET, cdly: int = codes_mod.CDLY_RESET) -> PulseSet:
     """Pulses and sampling instants of one code set (equations 5-7), the instants at clkbuf's
-    delay code dly (default the register's reset value, codes.DLY_RESET).
+    fine delay code dly and clkdly's shared code cdly (defaults the registers' reset values,
+    codes.DLY_RESET and codes.CDLY_RESET).
 
     t_mid_ref_s: the main-lobe centre that numbers the bits (which bit a sampling instant
     decides). None takes this code set's own main lobe. A link model that changes codes passes
@@ -496,7 +501,7 @@ def pulse_set(params: ModelParams, route, cs: int, gm: int, rl: int,
     cs = _check_code("cs", cs, N_CS)
     gm = _check_code("gm", gm, N_GM)
     rl = _check_code("rl", rl, N_RL)
-    d_e, d_o = dly_delays_s(params, dly)
+    d_e, d_o = dly_delays_s(params, dly, cdly)
     t_route = _route_abcd_grid(route, grid)
     h_vic, h_x = data_transfers(params, route, cs, gm, rl, grid.f_hz, t_route)
     te = t_edge_s(params)
@@ -520,7 +525,7 @@ def pulse_set(params: ModelParams, route, cs: int, gm: int, rl: int,
     # slicer's own offset, reduced to the UI
     tau_e = reduce_to_ui(t_cr + params.t_rxclk_rise_s + d_e + params.t_sample_offset_s, t_mid)
     tau_o = reduce_to_ui(t_cf + params.t_rxclk_fall_s + d_o + params.t_sample_offset_s, t_mid)
-    return PulseSet(cs, gm, rl, grid, p, x, t_mid, t_cr, t_cf, tau_e, tau_o, int(dly))
+    return PulseSet(cs, gm, rl, grid, p, x, t_mid, t_cr, t_cf, tau_e, tau_o, int(dly), int(cdly))
 
 
 def odd_numbering_shift(params: ModelParams, ps: PulseSet) -> int:
@@ -584,12 +589,14 @@ class EyeFigures(NamedTuple):
 @dataclass(frozen=True)
 class ModelEye:
     """The model's noise-free slicer-input eye (gapcap.eye over the lane's PRBS7), and the vertical
-    opening at each slicer's sampling instant for clkbuf's delay code dly."""
+    opening at each slicer's sampling instant for clkbuf's fine code dly and clkdly's shared code
+    cdly."""
     height_mv: float
     width_ui: float
     t0_s: float
     n_bits: int
     dly: int = codes_mod.DLY_RESET
+    cdly: int = codes_mod.CDLY_RESET
     instant_e_ui: float = math.nan   # the even slicer's instant after the pulse centre t_mid (UI), as in gapcap.margin
     instant_o_ui: float = math.nan
     height_e_mv: float = math.nan    # the vertical opening at that instant (lowest 1 minus highest 0)
@@ -597,20 +604,22 @@ class ModelEye:
 
 
 def model_eye(params: ModelParams, route, codes: tuple[int, int, int], n_words: int = 36,
-              skip_words: int = 3, aggressor: bool = True, dly: int = codes_mod.DLY_RESET) -> EyeFigures:
+              skip_words: int = 3, aggressor: bool = True, dly: int = codes_mod.DLY_RESET,
+              cdly: int = codes_mod.CDLY_RESET) -> EyeFigures:
     """Eye height (mV) and width (UI) of the noise-free slicer-input waveform for the lane's PRBS7
     words (prbs7(8 n_words, seed 0x7F), d0 first) and its PRBS9 aggressor; t0 and the eye by
     gapcap.eye.find_t0 (t0 in 0 .. 12 ns, 5 ps steps) and gapcap.eye.eye (skip 8 skip_words bits).
     aggressor=False: the neighbour quiet (as a driver-and-channel bench with a quiet neighbour).
     The height and width are the eye's own (best phase), as the lane bench measures them; dly (the
-    delay code) sets the slicers' instants, whose openings model_eye_full gives."""
-    e = model_eye_full(params, route, codes, n_words, skip_words, aggressor, dly)
+    fine delay code) and cdly (the shared one) set the slicers' instants, whose openings
+    model_eye_full gives."""
+    e = model_eye_full(params, route, codes, n_words, skip_words, aggressor, dly, cdly)
     return EyeFigures(e.height_mv, e.width_ui)
 
 
 def model_eye_full(params: ModelParams, route, codes: tuple[int, int, int], n_words: int = 36,
                    skip_words: int = 3, aggressor: bool = True,
-                   dly: int = codes_mod.DLY_RESET) -> ModelEye:
+                   dly: int = codes_mod.DLY_RESET, cdly: int = codes_mod.CDLY_RESET) -> ModelEye:
     """model_eye with t0, the count of bits, and the opening at each slicer's instant for delay
     code dly: with bit n's sample at n T + tau_s (tau_s of pulse_set at dly), over the bits the
     eye counts (every bit, both slicers' instants each: the parity a slicer takes is the
@@ -618,7 +627,7 @@ def model_eye_full(params: ModelParams, route, codes: tuple[int, int, int], n_wo
         height_s = min over ones of v(n T + tau_s) - max over zeros of v(n T + tau_s)."""
     params.check()
     cs, gm, rl = codes
-    ps = pulse_set(params, route, cs, gm, rl, dly=dly)
+    ps = pulse_set(params, route, cs, gm, rl, dly=dly, cdly=cdly)
     n_bits = 8 * n_words
     sent = prbs.prbs7(n_bits, seed=DATA_SEED)
     t_stop = n_bits * T_UI_S + 16e-9
@@ -635,7 +644,8 @@ def model_eye_full(params: ModelParams, route, codes: tuple[int, int, int], n_wo
         s_n = np.interp(n * T_UI_S + tau, t, v)
         b = sent[n]
         out += [(tau - ps.t_mid_s) / T_UI_S, float(s_n[b == 1].min() - s_n[b == 0].max()) * 1e3]
-    return ModelEye(e.height_v * 1e3, e.width_ui, t0, e.n_bits, dly=int(dly), instant_e_ui=out[0],
+    return ModelEye(e.height_v * 1e3, e.width_ui, t0, e.n_bits, dly=int(dly), cdly=int(cdly),
+                    instant_e_ui=out[0],
                     instant_o_ui=out[2], height_e_mv=out[1], height_o_mv=out[3])
 
 
@@ -646,16 +656,18 @@ class LinkModel:
     """One data bit, bit by bit (equation 8): 8 serial bits in, one 4-ns receive word out.
 
         m = LinkModel(params, route, seed=1, offset_mv=(0.0, 0.0), dead=False, latency_bits=21)
-        m.set_tx_codes(cs, gm, idle); m.set_rx_codes(rl, trim_e, trim_o, dly=codes.DLY_RESET)
+        m.set_tx_codes(cs, gm, idle)
+        m.set_rx_codes(rl, trim_e, trim_o, dly=codes.DLY_RESET, cdly=codes.CDLY_RESET)
         m.set_clock_delay(t_s)      # optional: an extra delay of both slicers' clock (default 0)
         even, odd = m.run(tx_bits)
 
     run() takes the next 8 serial bits (d0 first) and returns the 4 even and 4 odd decisions
     (np.uint8, time order) of receive word w: even[i] decides stream bit 8 w + 2 i - latency_bits,
     odd[i] stream bit 8 w + 2 i + 1 - latency_bits (an odd latency swaps which slicer sees stream
-    bit 0; bits before the stream are zeros, the line at rest before that), at clkbuf's delay code
-    0. The delay code dly moves the even slicer's instant by t_dly_e_s[dly] and the odd one's by
-    t_dly_o_s[dly] (plus set_clock_delay's extra): past half a UI a slicer decides the next bit.
+    bit 0; bits before the stream are zeros, the line at rest before that), at both delay codes
+    0. The codes (cdly shared, dly fine) move the even slicer's instant by t_cdly_e_s[cdly] +
+    t_dly_e_s[dly] and the odd one's by t_cdly_o_s[cdly] + t_dly_o_s[dly] (plus
+    set_clock_delay's extra): past half a UI a slicer decides the next bit.
     Codes take effect at the next call (on the whole bit history: the model keeps no state of the
     line but the bits). Pulses are computed once per (cs, gm, rl) and kept in this object.
     """
@@ -689,6 +701,7 @@ class LinkModel:
         self.idle = False
         self.trim = [codes_mod.TRIM_MID, codes_mod.TRIM_MID]
         self.dly = codes_mod.DLY_RESET
+        self.cdly = codes_mod.CDLY_RESET
         pre = codes_mod.PRESETS.get(self.route.name)
         if pre is not None:
             self.set_tx_codes(pre.cs_code, pre.gm_code, 0)
@@ -701,14 +714,17 @@ class LinkModel:
         self.gm = _check_code("gm", gm, N_GM)
         self.idle = bool(_check_code("idle", idle, 2))
 
-    def set_rx_codes(self, rl: int, trim_e: int, trim_o: int, dly: int = codes_mod.DLY_RESET) -> None:
-        """Receiver load code (0..7), the two slicers' 6-bit trim registers and clkbuf's 4-bit
-        delay code (0..15, default the register's reset value), from the next call on."""
+    def set_rx_codes(self, rl: int, trim_e: int, trim_o: int, dly: int = codes_mod.DLY_RESET,
+                     cdly: int = codes_mod.CDLY_RESET) -> None:
+        """Receiver load code (0..7), the two slicers' 6-bit trim registers, clkbuf's 4-bit fine
+        delay code (0..15) and clkdly's 5-bit shared code (0..31; defaults the registers' reset
+        values), from the next call on."""
         rl = _check_code("rl", rl, N_RL)
         trim = [_check_code("trim_e", trim_e, N_TRIM), _check_code("trim_o", trim_o, N_TRIM)]
         d = _check_code("dly", dly, N_DLY)
-        self._slicer_delays_s(d, self.clock_delay_s)          # in range, or nothing is changed
-        self.rl, self.trim, self.dly = rl, trim, d
+        c = _check_code("cdly", cdly, N_CDLY)
+        self._slicer_delays_s(d, c, self.clock_delay_s)       # in range, or nothing is changed
+        self.rl, self.trim, self.dly, self.cdly = rl, trim, d, c
 
     # --- the code set's precomputed taps
     def set_clock_delay(self, t_s: float) -> None:
@@ -718,16 +734,17 @@ class LinkModel:
         (t_rxclk_rise/fall and the delay code's table)."""
         if not (math.isfinite(t_s) and abs(t_s) <= MAX_CLOCK_DELAY_UI * T_UI_S):
             raise ValueError(f"clock delay {t_s!r} s is not a finite time within +-{MAX_CLOCK_DELAY_UI} UI")
-        self._slicer_delays_s(self.dly, float(t_s))
+        self._slicer_delays_s(self.dly, self.cdly, float(t_s))
         self.clock_delay_s = float(t_s)
 
-    def _slicer_delays_s(self, dly: int, extra_s: float) -> tuple[float, float]:
-        """(even, odd): each slicer's clock delay against delay code 0, t_dly_s[dly] + extra_s;
-        ValueError if one is beyond +-MAX_CLOCK_DELAY_UI UI (the bit history's room)."""
-        d = tuple(t + extra_s for t in dly_delays_s(self.params, dly))
+    def _slicer_delays_s(self, dly: int, cdly: int, extra_s: float) -> tuple[float, float]:
+        """(even, odd): each slicer's clock delay against both codes 0, t_cdly_s[cdly] +
+        t_dly_s[dly] + extra_s; ValueError if one is beyond +-MAX_CLOCK_DELAY_UI UI (the bit
+        history's room)."""
+        d = tuple(t + extra_s for t in dly_delays_s(self.params, dly, cdly))
         for name, t in zip(("even", "odd"), d):
             if not abs(t) <= MAX_CLOCK_DELAY_UI * T_UI_S:
-                raise ValueError(f"the {name} slicer's clock delay at delay code {dly} ({t!r} s with "
+                raise ValueError(f"the {name} slicer's clock delay at delay codes {cdly}/{dly} ({t!r} s with "
                                  f"{extra_s!r} s extra) is beyond +-{MAX_CLOCK_DELAY_UI} UI")
         return d
 
@@ -736,13 +753,13 @@ class LinkModel:
         contribution for each stream index mod 511, the bit shift of the slicer's clock delay and
         its instant; the pulses of (cs, gm, rl) are computed once (instants at delay code 0), the
         taps once per (delay code, extra clock delay)."""
-        key = (cs, gm, rl, self.dly, self.clock_delay_s)
+        key = (cs, gm, rl, self.dly, self.cdly, self.clock_delay_s)
         if key not in self._sets:
             pkey = (cs, gm, rl)
             if pkey not in self._pulses:
                 try:
                     self._pulses[pkey] = pulse_set(self.params, self.route, cs, gm, rl,
-                                                   t_mid_ref_s=self._t_mid_ref(), dly=0)
+                                                   t_mid_ref_s=self._t_mid_ref(), dly=0, cdly=0)
                 except NoSignal as err:
                     # e.g. cs = gm = 0: nothing reaches the slicers; they decide on noise alone
                     self._pulses[pkey] = err
@@ -752,7 +769,7 @@ class LinkModel:
                 return self._sets[key]
             entry = {"pulses": ps, "silent": ""}
             n_agg = self._agg.size
-            delays = self._slicer_delays_s(self.dly, self.clock_delay_s)
+            delays = self._slicer_delays_s(self.dly, self.cdly, self.clock_delay_s)
             m_o = odd_numbering_shift(self.params, ps)
             for name, tau0, delay, m in (("e", ps.tau_e_s, delays[0], 0), ("o", ps.tau_o_s, delays[1], m_o)):
                 # tau0 (code 0) + delay = tau + k T, |tau - t_mid| <= T/2: the slicer decides bit n + k
@@ -780,7 +797,7 @@ class LinkModel:
         if getattr(self, "_t_ref", None) is None:
             pre = codes_mod.PRESETS.get(self.route.name)
             c = (pre.cs_code, pre.gm_code, pre.rl_code) if pre is not None else (N_CS - 1, N_GM - 1, 4)
-            self._t_ref = pulse_set(self.params, self.route, *c, dly=0).t_mid_s
+            self._t_ref = pulse_set(self.params, self.route, *c, dly=0, cdly=0).t_mid_s
         return self._t_ref
 
     def _grow(self, n: int) -> None:
@@ -847,7 +864,8 @@ def main(argv=None) -> int:
     ap.add_argument("--cs", type=int, default=None)
     ap.add_argument("--gm", type=int, default=None)
     ap.add_argument("--rl", type=int, default=None)
-    ap.add_argument("--dly", type=int, default=codes_mod.DLY_RESET, help="clkbuf's delay code (0..15)")
+    ap.add_argument("--dly", type=int, default=codes_mod.DLY_RESET, help="clkbuf's fine delay code (0..15)")
+    ap.add_argument("--cdly", type=int, default=codes_mod.CDLY_RESET, help="clkdly's shared delay code (0..31)")
     ap.add_argument("--runtime", type=int, default=0, help="also time this many LinkModel.run calls")
     a = ap.parse_args(argv)
     try:
@@ -858,8 +876,8 @@ def main(argv=None) -> int:
     pre = codes_mod.PRESETS[a.route]
     c = (pre.cs_code if a.cs is None else a.cs, pre.gm_code if a.gm is None else a.gm,
          pre.rl_code if a.rl is None else a.rl)
-    e = model_eye_full(p, a.route, c, dly=a.dly)
-    ps = pulse_set(p, a.route, *c, dly=a.dly)
+    e = model_eye_full(p, a.route, c, dly=a.dly, cdly=a.cdly)
+    ps = pulse_set(p, a.route, *c, dly=a.dly, cdly=a.cdly)
     print(f"eye_mv = {e.height_mv:.6g}")
     print(f"eye_ui = {e.width_ui:.6g}")
     print(f"eye_at_instant_mv_e = {e.height_e_mv:.6g}")
@@ -869,7 +887,7 @@ def main(argv=None) -> int:
     if a.runtime:
         m = LinkModel(p, a.route)
         m.set_tx_codes(c[0], c[1], 0)
-        m.set_rx_codes(c[2], codes_mod.TRIM_MID, codes_mod.TRIM_MID, a.dly)
+        m.set_rx_codes(c[2], codes_mod.TRIM_MID, codes_mod.TRIM_MID, a.dly, a.cdly)
         bits = prbs.prbs7(8 * a.runtime).reshape(-1, 8)
         m.run(bits[0])
         t0 = time.perf_counter()

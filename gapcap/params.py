@@ -24,7 +24,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-N_CS, N_GM, N_RL, N_TRIM, N_DLY = 16, 8, 8, 64, 16
+N_CS, N_GM, N_RL, N_TRIM, N_DLY, N_CDLY = 16, 8, 8, 64, 16, 32
 
 
 @dataclass
@@ -67,9 +67,12 @@ class ModelParams:
     # --- clock path (clock lane receive: pads, rxterm, clkrx, clkbuf loaded by the slicers) -------
     t_rxclk_rise_s: float = math.nan                   # from the clock line's mean rising crossing (the 50 % square wave that fits its two 0-V crossings) to ck rising at the slicers' pins
     t_rxclk_fall_s: float = math.nan                   # from the mean falling crossing, half a period later, to ck_b rising there (fall - rise: the pins' skew, ck_b against ck less half a period)
-    # (both at clkbuf's delay code 0; the code adds these, entry 0 = 0 by definition)
-    t_dly_e_s: list = field(default_factory=list)      # [16] extra delay of ck rising (the even slicer's edge) at code k against code 0
-    t_dly_o_s: list = field(default_factory=list)      # [16] extra delay of ck_b rising (the odd slicer's edge) at code k against code 0
+    # (both at clkdly's shared code 0 and clkbuf's fine code 0; the codes add these, entry 0 = 0
+    # by definition: the clock's delay at (cdly, dly) is t_cdly[cdly] + t_dly[dly])
+    t_dly_e_s: list = field(default_factory=list)      # [16] extra delay of ck rising (the even slicer's edge) at clkbuf's fine code k against code 0 (shared code at its reset value)
+    t_dly_o_s: list = field(default_factory=list)      # [16] extra delay of ck_b rising (the odd slicer's edge) at fine code k against code 0
+    t_cdly_e_s: list = field(default_factory=list)     # [32] extra delay of ck rising at clkdly's shared code k against code 0 (fine code at its reset value)
+    t_cdly_o_s: list = field(default_factory=list)     # [32] extra delay of ck_b rising at shared code k against code 0
     # --- noise -------------------------------------------------------------------------------------
     v_noise_rms_v: float = math.nan                    # differential noise at the slicer input from .noise (line, RL, driver)
     noise_band_hz: float = math.nan                    # the band it is integrated over
@@ -81,7 +84,8 @@ class ModelParams:
     def check(self) -> None:
         """Raise ValueError if any field is missing, not finite, or a table has the wrong length."""
         lengths = {"cs_on_f": N_CS, "g_s": N_GM, "rl_ohm": N_RL, "trim_data_mv": N_TRIM,
-                   "trim_idle_mv": N_TRIM, "e_tx_transition_j": N_CS, "t_dly_e_s": N_DLY, "t_dly_o_s": N_DLY}
+                   "trim_idle_mv": N_TRIM, "e_tx_transition_j": N_CS, "t_dly_e_s": N_DLY, "t_dly_o_s": N_DLY,
+                   "t_cdly_e_s": N_CDLY, "t_cdly_o_s": N_CDLY}
         for f in dataclasses.fields(self):
             v = getattr(self, f.name)
             if f.name in ("corner", "source"):
@@ -94,7 +98,7 @@ class ModelParams:
                     raise ValueError(f"ModelParams.{f.name}: entries {bad} are not finite")
             elif not math.isfinite(v):
                 raise ValueError(f"ModelParams.{f.name} is not set (or not finite): {v}")
-        for name in ("t_dly_e_s", "t_dly_o_s"):
+        for name in ("t_dly_e_s", "t_dly_o_s", "t_cdly_e_s", "t_cdly_o_s"):
             if getattr(self, name)[0] != 0.0:
                 raise ValueError(f"ModelParams.{name}[0] = {getattr(self, name)[0]!r}: the delay at "
                                  f"code 0 against code 0 is 0 by definition")
@@ -133,7 +137,7 @@ TX_FIELDS = ("vdd_v", "cs_on_f", "g_s", "c_tx_f", "t_bot_rise_s", "t_bot_fall_s"
 RX_FIELDS = ("temp_c", "rl_ohm", "v_line_idle_v", "v_line_data_v", "c_rx_f", "c_in_slicer_f",
              "c_clkrx_in_f", "trim_data_mv", "trim_idle_mv", "t_sample_offset_s", "t_clk_q_s",
              "clk_q_overdrive_mv", "hysteresis_mv", "t_rxclk_rise_s", "t_rxclk_fall_s", "t_dly_e_s",
-             "t_dly_o_s", "v_noise_slicer_rms_v", "t_rj_rms_s")
+             "t_dly_o_s", "t_cdly_e_s", "t_cdly_o_s", "v_noise_slicer_rms_v", "t_rj_rms_s")
 # Fields of both ends that the model holds once: the larger of the two (the worse for the eye).
 WORSE_FIELDS = ("c_pad_f", "r_pad_ohm", "v_noise_rms_v")
 # The same on both sides by construction (the benches' own setting): must be equal.

@@ -698,3 +698,49 @@ def test_slicers_decide_adjacent_bits_when_code0_straddles_a_crossing():
             lags.append(best)
         assert lags[0][0] <= 1 and lags[1][0] == 0, f"dly {dly}: errors at the best lag {lags}"
         assert lags[0][1] == lags[1][1], f"dly {dly}: even lag {lags[0][1]} != odd lag {lags[1][1]}"
+
+
+CDLY_E_PS = [21.0 * k for k in range(32)]
+CDLY_O_PS = [23.0 * k for k in range(32)]
+
+
+def test_shared_delay_code_adds_to_the_fine_code(params):
+    """set_rx_codes(..., dly=k, cdly=c): the even instant moves by t_cdly_e[c] + t_dly_e[k], the odd one by
+    t_cdly_o[c] + t_dly_o[k] (unequal tables for both codes and both slicers, so a swap of the codes or
+    of the slicers shows); the default shared code is the register's reset value (16)."""
+    from gapcap import codes
+    p = dataclasses.replace(with_dly(quiet(params)), t_cdly_e_s=[x * 1e-12 for x in CDLY_E_PS],
+                            t_cdly_o_s=[x * 1e-12 for x in CDLY_O_PS])
+    m = mdl.LinkModel(p, "long")
+    assert m.cdly == codes.CDLY_RESET == 16, f"a new LinkModel's shared code {m.cdly}, expected 16"
+    m.set_rx_codes(4, 0, 0, dly=0, cdly=0)
+    base = m.code_set(12, 6, 4)
+    for k, c in ((3, 7), (12, 2), (0, 31)):
+        m.set_rx_codes(4, 0, 0, dly=k, cdly=c)
+        cs = m.code_set(12, 6, 4)
+        for s, fine, shared in (("e", DLY_E_PS, CDLY_E_PS), ("o", DLY_O_PS, CDLY_O_PS)):
+            moved = (cs[s][4] + cs[s][3] * T) - (base[s][4] + base[s][3] * T)
+            want = (fine[k] + shared[c]) * 1e-12
+            assert abs(moved - want) < 1e-15, \
+                f"codes {c}/{k}, slicer {s}: the instant moved {moved * 1e12:.3f} ps, the tables say {want * 1e12} ps"
+    e0, o0 = mdl.dly_delays_s(p, 3, 7)
+    assert abs(e0 - (DLY_E_PS[3] + CDLY_E_PS[7]) * 1e-12) < 1e-18
+    assert abs(o0 - (DLY_O_PS[3] + CDLY_O_PS[7]) * 1e-12) < 1e-18
+    m.set_rx_codes(4, 0, 0)
+    assert (m.dly, m.cdly) == (8, 16), "set_rx_codes without codes sets the reset values"
+
+
+def test_shared_delay_code_out_of_range_fails(params):
+    """A shared code outside 0..31 is a ValueError wherever it is given, and leaves the codes as they were;
+    a table of the wrong length or with a non-zero entry at code 0 is refused by the parameters' check."""
+    m = mdl.LinkModel(params, "long")
+    for bad in (-1, 32, 2.5, True):
+        with pytest.raises(ValueError, match="cdly"):
+            m.set_rx_codes(4, 0, 0, cdly=bad)
+    assert m.cdly == 16
+    with pytest.raises(ValueError, match="cdly"):
+        mdl.pulse_set(params, "long", 12, 6, 4, cdly=32)
+    with pytest.raises(ValueError, match="t_cdly_e_s"):
+        dataclasses.replace(params, t_cdly_e_s=[0.0] * 16).check()
+    with pytest.raises(ValueError, match="t_cdly_o_s"):
+        dataclasses.replace(params, t_cdly_o_s=[1e-12] + [0.0] * 31).check()
