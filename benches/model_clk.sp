@@ -1,12 +1,13 @@
-* model_clk -- the forwarded-clock path for the link model: clock launch delay, receive delay to the slicers' clock pins, random jitter from the path's noise, energy per cycle, and the extra delay of ck rising and of ck_b rising at each of clkbuf's 16 delay codes against code 0
+* model_clk -- the forwarded-clock path for the link model: clock launch delay, receive delay to the slicers' clock pins, random jitter from the path's noise, energy per cycle, and the extra delay of ck rising and of ck_b rising at each of clkbuf's 16 fine codes and clkdly's 32 shared codes against code 0
 * Run: `python -m gapcap.blocks --corner typical --out build/blocks/typical` (gapcap.blocks.clock puts signoff's
 *   header and netlist, or the design-time ones, and the pad and channel models ahead of this body; the .param
 *   values below are the long route's and are set from gapcap.codes, the delay code's timing from the constants
 *   that gapcap.blocks.clock checks its read-outs against, and v_pre_cm from the same run's earlier decks).
 * Path (all cells as netlisted): the bench's quadrature phase ck_q/ck_qb (1 GHz, 0..{vdd}, 30 ps ramps, behind
 *   50 ohm, as the lane drives it) -> predrv -> capdrv (the route's cs, gm) -> tx pads -> channel (len_mm; its quiet
-*   neighbour terminated as in the lane) -> rx pads -> rxterm (rl_code) and clkrx -> clkbuf (its delay code from
-*   bench sources: 0 until the path has settled, then stepped, see Delay code) -> ck, ck_b, loaded by
+*   neighbour terminated as in the lane) -> rx pads -> rxterm (rl_code) and clkrx -> clkdly (the clock lane's
+*   shared delay trim, with the spine's load) -> clkbuf (the delay codes of both from bench sources: 0 until the
+*   path has settled, then stepped, see Delay code) -> ck, ck_b, loaded by
 *   the two slicers' clk pins (real slicers, inputs held at the line's level 20 mV apart, trims at mid code,
 *   outputs into 2 fF each), div4 (real, reset for the first 2.5 ns) and the two deserialisers' clock pins as
 *   their measured 2.2 fF each (deser1to4's 204 transistors a copy cost more than this bench's budget), with div4's
@@ -28,8 +29,9 @@
 *                  common mode with data running at the route's codes (the same driver, pads, route, rxterm)
 *   vl_pp_mv, sr_l_v_per_ns  the line's differential peak-to-peak there (the last window) and its mean |slope| at the
 *                  0-V crossings (for docs)
-*   e_cl_fj, e_ck_fj, e_cb_fj  energy per cycle over the last window: clock transmit (predrv, capdrv), clock
-*                  receive (rxterm, clkrx, div4), the slicers' clock buffers (clkbuf)
+*   e_cl_fj, e_ck_fj, e_cd_fj, e_cb_fj  energy per cycle over the last window: clock transmit (predrv, capdrv),
+*                  clock receive (rxterm, clkrx, div4), the shared delay trim with the spine (clkdly, at
+*                  code 0), the slicers' clock buffers (clkbuf, at code 0)
 *   vn_a_uv        .noise at clkrx's first-stage outputs, v(a_p) - v(a_n), at the operating point (clock static:
 *                  each first stage self-biased at its trip point, where its edge crosses), with the line, its
 *                  loads and the static driver, integrated over noise_f_lo .. noise_f_hi
@@ -74,16 +76,18 @@
 *   but the test stand-ins' tables (tests/test_blocks.py, ideal lines) then read 5.7 ps off at codes 4 and 7,
 *   outside their known answer's 3 ps + 3 %, so it was not taken.
 * Delay code: once the path has settled, in the same transient (one set-up of the netlist and no lead-in of
-*   its own), clkbuf's code steps 0, 1, .., 15 and back to 0, one code a window, on the running line. A
-*   window's code is set by `alter` of the four bit sources at a stop and the run resumed (a transient run
+*   its own), clkbuf's fine code steps 0, 1, .., 15 with clkdly's shared code at 0, then the shared code
+*   steps 1, .., 31 with the fine code at 0, and both go back to 0, one code pair a window, on the running
+*   line. A window's codes are set by `alter` of the nine bit sources at a stop and the run resumed (a transient run
 *   again after an alter crashed ngspice 45 on the stand-in cells' ideal lines, the failure note "model_clkdly
 *   bench: ngspice 45 crashed on a transient run again after an alter"; a resumed run is the same
 *   transient); each bit reaches its pin through 1 kOhm into 10 fF. The switch comes t_lead (400 ps) before
 *   a rising 0-V crossing of the line (the crossings' phase from the last settled cycle), and the window
 *   reads that crossing and the falling one after it: ck rising (vdd/2) after the rising crossing, ck_b
 *   rising after the falling one. Code 0's edges are searched from t_skip = 150 ps after their crossing (no
-*   path is that fast), every other code's from code 0's delay less t_back = 100 ps, so a table reads from
-*   100 ps below code 0 to 900 ps above it. A window lasts whole periods: the fewest that put the next switch
+*   path is that fast), every other window's from the window before's delay less t_back = 100 ps, so a step
+*   reads from 100 ps against the code to 900 ps with it (the shared trim's range is more than 900 ps at the
+*   slow corners, more than a search from code 0 could hold). A window lasts whole periods: the fewest that put the next switch
 *   t_guard (50 ps) after the falling crossing's edge, sized for the longest delay read so far and t_ahead
 *   (100 ps, four of the largest steps measured) more; a code that steps further than that fails the hold
 *   check below or leaves its edge outside the run, a failed run, never a reading. Each window prints how long
@@ -93,12 +97,14 @@
 *   the end: what is left of the start-up, and any drift, shows as the difference (printed; gapcap.blocks.clock
 *   records it). Before, benches/model_clkdly.sp ran the code on a source that copied this deck's line
 *   (its swing, common mode and crossing slope) into the rx pads, in a deck of its own with a 13-ns lead-in.
-* Printed (the delay code):
-*   t_ck_ps_K      line rising crossing -> ck rising at the slicers' pins, code K = 0..15
+* Printed (the delay codes):
+*   t_ck_ps_K      line rising crossing -> ck rising at the slicers' pins, fine code K = 0..15, shared code 0
 *   t_ckb_ps_K     line falling crossing -> ck_b rising, the same
-*   t_ck_ps_0_end, t_ckb_ps_0_end  the same at code 0 in the last window
-*   t_hold_ps_K, t_settle_ps_K, t_win_ns_K (and _0_end)  the window's hold, settling and length, above
-*   gapcap.blocks.clock gives t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0 and t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0.
+*   t_ck_cd_ps_C, t_ckb_cd_ps_C  the same at shared code C = 1..31, fine code 0
+*   t_ck_ps_0_end, t_ckb_ps_0_end  the same at both codes 0 in the last window
+*   t_hold_ps_K, t_settle_ps_K, t_win_ns_K (and _cd_C, _0_end)  the window's hold, settling and length, above
+*   gapcap.blocks.clock gives t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0, t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0,
+*   t_cdly_e_s[C] = t_ck_cd_ps_C - t_ck_ps_0 and t_cdly_o_s[C] = t_ckb_cd_ps_C - t_ckb_ps_0.
 * Pass rule: none here (the link model's parameters; gapcap.blocks checks them for sanity).
 .param cs_code=12 gm_code=6 rl_code=4 len_mm=8 bot_seg=3
 .param v_hold={0.611*vdd}
@@ -111,6 +117,7 @@
 * --- supplies: the lane's groups
 vsup_cl vdd_cl 0 {vdd}
 vsup_ck vdd_ck 0 {vdd}
+vsup_cd vdd_cd 0 {vdd}
 vsup_cb vdd_cb 0 {vdd}
 vsup_rx vdd_rx 0 {vdd}
 vsup_pad vdd_pad 0 {vdd}
@@ -126,8 +133,9 @@ vrl0 rl0 0 dc {vdd*(floor(rl_code/1)-2*floor(rl_code/2))}
 vrl1 rl1 0 dc {vdd*(floor(rl_code/2)-2*floor(rl_code/4))}
 vrl2 rl2 0 dc {vdd*(floor(rl_code/4)-2*floor(rl_code/8))}
 vlo lo 0 dc 0
-* --- clkbuf's delay code (dly0 = LSB): 0 until the path has settled, then stepped by `alter` at stops (see
-*     Delay code); each bit behind 1 kOhm into 10 fF, an edge of 10 ps (tau) at clkbuf's pins (see Delay code)
+* --- clkbuf's fine code (dly0 = LSB) and clkdly's shared code (cd0 = LSB): 0 until the path has settled,
+*     then stepped by `alter` at stops (see Delay code); each bit behind 1 kOhm into 10 fF, an edge of 10 ps
+*     (tau) at the blocks' pins (see Delay code)
 vdly0 dly0_s 0 dc 0
 rdly0 dly0_s dly0 1k
 cdly0 dly0 0 10f
@@ -140,6 +148,21 @@ cdly2 dly2 0 10f
 vdly3 dly3_s 0 dc 0
 rdly3 dly3_s dly3 1k
 cdly3 dly3 0 10f
+vcd0 cd0_s 0 dc 0
+rcd0 cd0_s cd0 1k
+ccd0 cd0 0 10f
+vcd1 cd1_s 0 dc 0
+rcd1 cd1_s cd1 1k
+ccd1 cd1 0 10f
+vcd2 cd2_s 0 dc 0
+rcd2 cd2_s cd2 1k
+ccd2 cd2 0 10f
+vcd3 cd3_s 0 dc 0
+rcd3 cd3_s cd3 1k
+ccd3 cd3 0 10f
+vcd4 cd4_s 0 dc 0
+rcd4 cd4_s cd4 1k
+ccd4 cd4 0 10f
 * --- quadrature phase behind 50 ohm: rising edges (50 %) at k ns + 0.25 ns
 vckq ck_q_src 0 pulse(0 {vdd} 235p 30p 30p 470p 1n)
 vckqb ck_qb_src 0 pulse({vdd} 0 235p 30p 30p 470p 1n)
@@ -155,7 +178,8 @@ xpad_rp cbump_rx_p crx_p vdd_pad 0 pad
 xpad_rn cbump_rx_n crx_n vdd_pad 0 pad
 xrt crx_p crx_n rl0 rl1 rl2 vdd_ck 0 rxterm
 xcrx crx_p crx_n cko cko_b vdd_ck 0 clkrx
-xcb cko cko_b dly0 dly1 dly2 dly3 ck ck_b vdd_cb 0 clkbuf
+xcdly cko cko_b cd0 cd1 cd2 cd3 cd4 sp sp_b vdd_cd 0 clkdly
+xcb sp sp_b dly0 dly1 dly2 dly3 ck ck_b vdd_cb 0 clkbuf
 * --- clock loads: two slicers (inputs held 20 mV apart at the line's level), div4, deserialiser clock pins
 vsl_p sl_p 0 dc {v_hold + 0.01}
 vsl_n sl_n 0 dc {v_hold - 0.01}
@@ -221,10 +245,10 @@ $      windows of 6 cycles from 9 ns on, each once the run has gone 1.6 ns past 
 $      the line's rising crossing within the cycle, the falling one after it, and the first edge
 $      within a period after each), until two windows in a row agree (see Settling above); every
 $      figure below is the last window's
-save v(ck_q) v(ck_qb) v(xdrv.bot{$seg}_p) v(xdrv.bot{$seg}_n) v(crx_p) v(crx_n) v(ck) v(ck_b) v(xcrx.a_p) v(xcrx.a_n) v(vdd_cl) i(vsup_cl) i(vsup_ck) i(vsup_cb)
+save v(ck_q) v(ck_qb) v(xdrv.bot{$seg}_p) v(xdrv.bot{$seg}_n) v(crx_p) v(crx_n) v(ck) v(ck_b) v(xcrx.a_p) v(xcrx.a_n) v(vdd_cl) i(vsup_cl) i(vsup_ck) i(vsup_cd) i(vsup_cb)
 $ (the loop's vectors are made after the first stop: each analysis makes its own plot)
 stop when time > 16.6n
-tran 2p 130n 0 20p
+tran 2p 300n 0 20p
 delete all
 let c0 = 9
 let settled = 0
@@ -355,20 +379,24 @@ let v_cm_clk_mv = vcm_avg*1e3
 echo "v_cm_clk_mv = $&v_cm_clk_mv"
 meas tran qcl integ i(vsup_cl) from=$&tw0 to=$&tw1
 meas tran qck integ i(vsup_ck) from=$&tw0 to=$&tw1
+meas tran qcd integ i(vsup_cd) from=$&tw0 to=$&tw1
 meas tran qcb integ i(vsup_cb) from=$&tw0 to=$&tw1
 let e_cl_fj = -qcl*vdd_v/6*1e15
 let e_ck_fj = -qck*vdd_v/6*1e15
 let e_cb_fj = -qcb*vdd_v/6*1e15
 echo "e_cl_fj = $&e_cl_fj"
 echo "e_ck_fj = $&e_ck_fj"
+let e_cd_fj = -qcd*vdd_v/6*1e15
+echo "e_cd_fj = $&e_cd_fj"
 echo "e_cb_fj = $&e_cb_fj"
 echo "clk_settled = $&clk_settled"
 echo "clk_window_ns = $&clk_window_ns"
 echo "clk_change_rise_ps = $&clk_change_rise_ps"
 echo "clk_change_fall_ps = $&clk_change_fall_ps"
 echo "clk_change_duty_ps = $&clk_change_duty_ps"
-$ ---- the delay code on the running line (see Delay code above): window w holds code w (w = 16: code 0
-$      again); its switch t_lead before a rising crossing of the line, its length whole periods
+$ ---- the delay codes on the running line (see Delay code above): window w holds fine code w (w < 16),
+$      shared code w - 15 (w = 16..46), both 0 again (w = 47); its switch t_lead before a rising crossing of
+$      the line, its length whole periods
 if settled eq 1
   let tnow = time[length(time)-1]
   let t0 = (c0 + 5)*1n
@@ -383,14 +411,20 @@ if settled eq 1
   stop when time > $tss
   resume
   delete all
-  let d_ck0 = 0
-  let d_ckb0 = 0
-  foreach w 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    $ ---- window w: its code now (the run stopped at the switch), its length from the longest delay read
+  let d_ckp = 0
+  let d_ckbp = 0
+  let w = 0
+  while w lt 48
+    $ ---- window w: its codes now (the run stopped at the switch), its length from the longest delay read
     $      so far and t_ahead more
-    let code = $w
-    if $w = 16
+    let code = w
+    let ccode = 0
+    if w gt 15
       let code = 0
+      let ccode = w - 15
+    end
+    if w eq 47
+      let ccode = 0
     end
     let b0 = vdd_c*(code - 2*floor(code/2))
     let b1 = vdd_c*(floor(code/2) - 2*floor(code/4))
@@ -400,6 +434,16 @@ if settled eq 1
     alter vdly1 dc = $&b1
     alter vdly2 dc = $&b2
     alter vdly3 dc = $&b3
+    let c0b = vdd_c*(ccode - 2*floor(ccode/2))
+    let c1b = vdd_c*(floor(ccode/2) - 2*floor(ccode/4))
+    let c2b = vdd_c*(floor(ccode/4) - 2*floor(ccode/8))
+    let c3b = vdd_c*(floor(ccode/8) - 2*floor(ccode/16))
+    let c4b = vdd_c*(floor(ccode/16) - 2*floor(ccode/32))
+    alter vcd0 dc = $&c0b
+    alter vcd1 dc = $&c1b
+    alter vcd2 dc = $&c2b
+    alter vcd3 dc = $&c3b
+    alter vcd4 dc = $&c4b
     let tsw = time[length(time)-1]
     let nwp = ceil((t_lead + 0.5n + dmax + t_ahead + t_guard)/1n)
     let tn = ts + nwp*1n
@@ -414,19 +458,30 @@ if settled eq 1
     meas tran tl_r when vl=0 rise=1 td=$&t0
     meas tran tl_f when vl=0 fall=1 td=$&tl_r
     $ code 0 (window 0): each edge searched from t_skip after its crossing (no path is that fast);
-    $ the other codes from code 0's delay less t_back
-    if $w = 0
+    $ the other windows from the window before's delay less t_back (at w = 16 and 47, where the fine code
+    $ goes back to 0, from fine code 0's delay less t_back)
+    if w eq 0
       let tc0 = tl_r + t_skip
       let tb0 = tl_f + t_skip
     else
-      let tc0 = tl_r + d_ck0 - t_back
-      let tb0 = tl_f + d_ckb0 - t_back
+      let tc0 = tl_r + d_ckp - t_back
+      let tb0 = tl_f + d_ckbp - t_back
     end
     meas tran tc_r when v(ck)=$&vh rise=1 td=$&tc0
     meas tran tb_r when v(ck_b)=$&vh rise=1 td=$&tb0
-    if $w = 0
+    if w eq 0
       let d_ck0 = tc_r - tl_r
       let d_ckb0 = tb_r - tl_f
+    end
+    let d_ckp = tc_r - tl_r
+    let d_ckbp = tb_r - tl_f
+    if w eq 15
+      let d_ckp = d_ck0
+      let d_ckbp = d_ckb0
+    end
+    if w eq 46
+      let d_ckp = d_ck0
+      let d_ckbp = d_ckb0
     end
     if tc_r - tl_r > dmax
       let dmax = tc_r - tl_r
@@ -444,13 +499,23 @@ if settled eq 1
     end
     let t_set = (tl_r - tsw)*1e12
     let t_w = nwp
-    if $w < 16
-      echo "t_ck_ps_$w = $&t_ck"
-      echo "t_ckb_ps_$w = $&t_ckb"
-      echo "t_hold_ps_$w = $&t_hold"
-      echo "t_settle_ps_$w = $&t_set"
-      echo "t_win_ns_$w = $&t_w"
-    else
+    set wl = "$&w"
+    set cl = "$&ccode"
+    if w lt 16
+      echo "t_ck_ps_$wl = $&t_ck"
+      echo "t_ckb_ps_$wl = $&t_ckb"
+      echo "t_hold_ps_$wl = $&t_hold"
+      echo "t_settle_ps_$wl = $&t_set"
+      echo "t_win_ns_$wl = $&t_w"
+    end
+    if w gt 15 and w lt 47
+      echo "t_ck_cd_ps_$cl = $&t_ck"
+      echo "t_ckb_cd_ps_$cl = $&t_ckb"
+      echo "t_hold_ps_cd_$cl = $&t_hold"
+      echo "t_settle_ps_cd_$cl = $&t_set"
+      echo "t_win_ns_cd_$cl = $&t_w"
+    end
+    if w eq 47
       echo "t_ck_ps_0_end = $&t_ck"
       echo "t_ckb_ps_0_end = $&t_ckb"
       echo "t_hold_ps_0_end = $&t_hold"
@@ -460,6 +525,7 @@ if settled eq 1
     $ no figure of the next window may read this one's if a measurement fails
     unlet tl_r tl_f tc0 tb0 tc_r tb_r t_ck t_ckb t_hold t_set
     let ts = tn
+    let w = w + 1
   end
 end
 rusage all

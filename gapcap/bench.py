@@ -190,7 +190,8 @@ def run_lane(env: SimEnv, n_words: int | None = None) -> dict:
     return figs
 
 
-LANE_FIGURES = ("errors", "bits", "eye_mv", "eye_ui", "energy_pj", "energy_clk_pins_pj",
+LANE_FIGURES = ("errors", "bits", "eye_mv", "eye_ui", "energy_pj", "energy_clk_pins_pj", "energy_vdd_cb_pj",
+                "energy_vdd_cd_pj", "energy_vdd_ck_pj",
                 "sample_margin_ui", "sample_instant_e_ui", "sample_instant_o_ui",
                 "cpu_s_per_bit", "cpu_s", "sim_iterations", "sim_timepoints", "model_eye_mv",
                 "model_eye_ui", "model_error_pct", "train_long_us",

@@ -81,8 +81,8 @@ WHERE_RE = re.compile(r"(?P<corner>[A-Za-z]\w*)(?P<changes>(?: [A-Za-z_]\w*=\S+)
 FIGURE_LINE_RE = re.compile(r"\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*")
 
 CONFIGS = (("gapcap", "signoff/gapcap.toml"), ("slicer", "signoff/slicer.toml"))
-CODE_NAMES_LONG = ("cs", "gm", "rl", "trim_e", "trim_o", "dly")
-CODE_NAMES_SHORT = ("cs", "gm", "rl", "trim_e", "trim_o", "dly")
+CODE_NAMES_LONG = ("cs", "gm", "rl", "trim_e", "trim_o", "dly", "cdly")
+CODE_NAMES_SHORT = ("cs", "gm", "rl", "trim_e", "trim_o", "dly", "cdly")
 CODE_NAMES_PAD = ("cs", "gm", "rl")
 FLOW_FIGURES = ("cells", "area_um2")   # printed by the flow bench (its command.log)
 # the energy split (pJ/bit) from lane_figures.txt; the clock lane's share as the lane bench counts it
@@ -90,10 +90,10 @@ CLOCK_LANE_SHARE = 1.0 / 16.0
 ENERGY_PARTS = (
     ("transmit: 4:1 stage, predriver, driver (vdd_tx)", ("energy_vdd_tx_pj",), 1.0),
     ("receive: load, slicers, deserialisers (vdd_rx)", ("energy_vdd_rx_pj",), 1.0),
-    ("the slicers' clock buffers with the delay trim (vdd_cb)", ("energy_vdd_cb_pj",), 1.0),
+    ("the slicers' clock buffers with the fine delay trim (vdd_cb)", ("energy_vdd_cb_pj",), 1.0),
     ("the 4:1 stage's clock pins (as CMOS buffers on vdd)", ("energy_clk_pins_pj",), 1.0),
-    ("1/16 of the clock lane (vdd_cl, vdd_ck, its quadrature pins)",
-     ("energy_vdd_cl_pj", "energy_vdd_ck_pj", "energy_clk_q_pins_pj"), CLOCK_LANE_SHARE),
+    ("1/16 of the clock lane (vdd_cl, vdd_ck, vdd_cd: clkdly and the spine, its quadrature pins)",
+     ("energy_vdd_cl_pj", "energy_vdd_ck_pj", "energy_vdd_cd_pj", "energy_clk_q_pins_pj"), CLOCK_LANE_SHARE),
 )
 ENERGY_SUM_TOL = 0.005                 # the parts must add up to energy_pj within 0.5 %
 PLOTS = (
@@ -487,9 +487,9 @@ def codes_section(spec_dir: Path, results: list[RowResult], presets: dict) -> li
              "Trained codes, as the logic found them on the model at each corner (model bench, "
              "model_figures.txt) and as the transistor benches ran them (lane: long route; pad: short "
              "route). Trim codes are the 6-bit register values (bit 5 the sign, 0 and 32 the mid code); "
-             "dly is clkbuf's delay code (0..15).", "",
-             "| corner | long route, model: cs, gm, rl, trim_e, trim_o, dly | long route, lane ran | "
-             "short route, model: cs, gm, rl, trim_e, trim_o, dly | short route, pad ran: cs, gm, rl |",
+             "dly is clkbuf's fine delay code (0..15), cdly clkdly's shared delay code (0..31).", "",
+             "| corner | long route, model: cs, gm, rl, trim_e, trim_o, dly, cdly | long route, lane ran | "
+             "short route, model: cs, gm, rl, trim_e, trim_o, dly, cdly | short route, pad ran: cs, gm, rl |",
              "|---|---|---|---|---|"]
     corners = list(dict.fromkeys(bench_corners(results, "model") + bench_corners(results, "lane")
                                  + bench_corners(results, "pad")))

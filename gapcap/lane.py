@@ -29,7 +29,8 @@ What it measures (figures printed as `name = number`):
     energy_pj      energy per bit over whole words after start-up: vdd_tx (4:1 stage, predriver,
                    driver) + vdd_rx (load, slicers, deserialisers) + vdd_cb (the slicers' clock
                    buffers) + energy_clk_pins_pj (the 4:1 stage's clock buffers, below) + 1/16 of
-                   the clock lane (vdd_cl transmit, vdd_ck receive, energy_clk_q_pins_pj)
+                   the clock lane (vdd_cl transmit, vdd_ck receive: rxterm, clkrx, div4; vdd_cd: the
+                   shared delay trim clkdly with the spine it drives; energy_clk_q_pins_pj)
     energy_clk_pins_pj  the 4:1 stage's clock pins ck1g, ck1g_b, ck500, ck500_b (mux4to1's only
                    clocks): the bench drives them from 50-ohm sources, where the chip has clock
                    buffers on its supply, and the specification counts the 4:1 stage's clock
@@ -86,7 +87,7 @@ T_DRAIN_S = 12e-9  # after the last word: serialiser, line and deserialisers (la
 LEVELS = ["pad", "channel", "lane_tx", "clk_tx", "lane_rx", "clk_rx", "lane"]
 # the bench's supplies; vdd_agg feeds only bench elements (the aggressor's far-end load, the quiet
 # neighbour's terminations), the others are the lane's own
-SUPPLIES = ["vdd_ser", "vdd_tx", "vdd_rx", "vdd_cb", "vdd_ck", "vdd_cl", "vdd_agg", "vdd_pad"]
+SUPPLIES = ["vdd_ser", "vdd_tx", "vdd_rx", "vdd_cb", "vdd_ck", "vdd_cd", "vdd_cl", "vdd_agg", "vdd_pad"]
 LANE_SUPPLIES = [s for s in SUPPLIES if s != "vdd_agg"]
 LINE_NODES = [f"{a}{s}" for a in ("tx_", "bump_tx_", "bump_rx_", "rx_", "ctx_", "cbump_tx_", "cbump_rx_",
                                    "crx_", "agg_tx_", "agg_rx_")
@@ -112,7 +113,7 @@ QUIET_R_DN_OHM = 42.3e3
 QUIET_C_F = 150e-15
 # supplies whose energy is reported (vdd_pad carries only the ESD diodes' leakage; vdd_agg only the
 # bench's own loads, reported and not counted in energy_pj)
-ENERGY_SUPPLIES = ["vdd_ser", "vdd_tx", "vdd_rx", "vdd_cb", "vdd_ck", "vdd_cl", "vdd_agg"]
+ENERGY_SUPPLIES = ["vdd_ser", "vdd_tx", "vdd_rx", "vdd_cb", "vdd_ck", "vdd_cd", "vdd_cl", "vdd_agg"]
 
 
 @dataclass
@@ -129,7 +130,8 @@ class LaneSetup:
     rl_code: int | None = None
     trim_e_code: int = codes.TRIM_MID
     trim_o_code: int = codes.TRIM_MID
-    dly_code: int = codes.DLY_RESET  # clkbuf's delay code: the register's reset value unless trained
+    dly_code: int = codes.DLY_RESET  # clkbuf's fine delay code: the register's reset value unless trained
+    cdly_code: int = codes.CDLY_RESET  # clkdly's shared delay code: the register's reset value unless trained
     # the aggressor's plate timing: the corner's block benches (bench.run_lane, --params here);
     # the typical corner's figures otherwise
     agg_timing: aggressor.Timing = aggressor.TYPICAL
@@ -221,6 +223,8 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
         code_nets[f"to{k}"] = b
     for k, b in enumerate(codes.dly_bits(setup.dly_code)):
         code_nets[f"dly{k}"] = b
+    for k, b in enumerate(codes.cdly_bits(setup.cdly_code)):
+        code_nets[f"cd{k}"] = b
     for net, b in code_nets.items():
         lines.append(f"rc_{net} {'code_hi' if b else '0'} {net} 1k")
     lines.append(f"vrst rst_src 0 pwl(0 {{vdd}} {T_RST_S * 1e9:.3f}n {{vdd}} "
@@ -233,7 +237,7 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
     ports = ("d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250_b ck500 ck500_b ck1g ck1g_b ck_q ck_qb "
              "cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle rl0 rl1 rl2 "
              "ccs0 ccs1 ccs2 ccs3 cgm0 cgm1 cgm2 cidle crl0 crl1 crl2 dly0 dly1 dly2 dly3 "
-             "te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst "
+             "cd0 cd1 cd2 cd3 cd4 te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst "
              "qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 " + " ".join(AGG_ENDS + QUIET_ENDS) + " "
              + " ".join(LANE_SUPPLIES) + " 0")
     lines.append(f"xlane {ports} lane len_mm={route.len_mm:g}")
@@ -336,7 +340,7 @@ def energy_figures(run_dir: Path, t_a: float, t_b: float, n_bits: int, vdd: floa
     clk_mux_j = sum(e_drive[p] for p in CLK_PINS_MUX)
     clk_q_j = sum(e_drive[p] for p in CLK_PINS_Q)
     lane_j = (ej["vdd_tx"] + ej["vdd_rx"] + ej["vdd_cb"] + clk_mux_j
-              + CLOCK_LANE_SHARE * (ej["vdd_cl"] + ej["vdd_ck"] + clk_q_j))
+              + CLOCK_LANE_SHARE * (ej["vdd_cl"] + ej["vdd_ck"] + ej["vdd_cd"] + clk_q_j))
     out = {"energy_pj": lane_j / n_bits * 1e12}
     for s in ENERGY_SUPPLIES:
         out[f"energy_{s}_pj"] = ej[s] / n_bits * 1e12

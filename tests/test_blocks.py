@@ -32,6 +32,8 @@ GU_RL_S, VTH_V, CRX_F, RLEAK_OHM = 16e-6, 1.116, 40e-15, 1e12
 CPAD_F, RPAD_OHM, CIN_CLKRX_F = 120e-15, 2.5, 13e-15
 TD_RX_S, TDR_S, TDF_S = 150e-12, 60e-12, 120e-12
 STEP_R_S, STEP_F_S = 20e-12, 35e-12      # the stand-in clkbuf's delay per code: ck, ck_b
+CSTEP_R_S, CSTEP_F_S = 12e-12, 18e-12    # the stand-in clkdly's delay per shared code: out, out_b
+TD_CD0_S = 2 * 1.678 * 5e-12             # the stand-in clkdly's two RCs (tau 5 ps) at every code
 R_A_OHM, C_A_F = 100.0, 10e-15
 LEVELS = {"model_tx": ("channel",), "model_rx": (), "model_clk": ("channel",)}
 
@@ -141,10 +143,10 @@ def test_line_levels_read_the_known_thevenin(params):
 
 
 def test_clock_path_delays_read_the_known_delays_per_edge(params):
-    """Rising: clkrx 150 ps + ck path 60 ps; falling: clkrx 150 ps + ck_b path 120 ps (a swapped edge is 60 ps off;
-    the stand-ins' ideal lines, rel = 10, move a crossing by up to 7 ps in model_clk's 50-ps steps with the
-    stand-in clkbuf's delay chain beside the code-0 path)."""
-    for name, want in (("t_rxclk_rise_s", TD_RX_S + TDR_S), ("t_rxclk_fall_s", TD_RX_S + TDF_S)):
+    """Rising: clkrx 150 ps + clkdly's 16.8 ps + ck path 60 ps; falling: clkrx 150 ps + 16.8 ps + ck_b path 120 ps
+    (a swapped edge is 60 ps off; the stand-ins' ideal lines, rel = 10, move a crossing by up to 7 ps in
+    model_clk's 50-ps steps with the stand-in clkbuf's delay chain beside the code-0 path)."""
+    for name, want in (("t_rxclk_rise_s", TD_RX_S + TD_CD0_S + TDR_S), ("t_rxclk_fall_s", TD_RX_S + TD_CD0_S + TDF_S)):
         got = getattr(params, name)
         assert abs(got - want) < 8e-12, f"{name} = {got:.4g} s, expected {want:.4g} s"
 
@@ -163,6 +165,22 @@ def test_delay_code_tables_read_the_known_steps(params):
         assert params.source[name].startswith("model_clk (benches/model_clk.sp), standin; monotonic"), \
             f"{name}: source {params.source[name]!r}"
         assert "code 0 read again at the end: " in params.source[name], f"{name}: no drift recorded"
+
+
+def test_shared_delay_code_tables_read_the_known_steps(params):
+    """t_cdly_e[C] = C x 12 ps (out rising, then ck rising), t_cdly_o[C] = C x 18 ps (out_b), every shared code
+    0..31, read on the same run as the fine tables (fine code 0); a swapped pair of tables is 6 ps a code off,
+    a swapped bit order (cd4 as the LSB) 180 ps at code 1 (allowed: 10 ps + 3 %: the stand-in's binary stages
+    of ideal lines, interpolated in 20-ps steps, read up to 8.6 ps off at a code, where the finer chain of the
+    fine code's stand-in reads within 3 ps)."""
+    for name, step in (("t_cdly_e_s", CSTEP_R_S), ("t_cdly_o_s", CSTEP_F_S)):
+        table = getattr(params, name)
+        assert len(table) == 32 and table[0] == 0.0, f"{name}: 32 entries from 0 expected, got {table}"
+        for k, got in enumerate(table):
+            assert abs(got - k * step) < 10e-12 + 0.03 * k * step, \
+                f"{name}[{k}] = {got * 1e12:.2f} ps, expected {k * step * 1e12:.1f} ps"
+        assert params.source[name].startswith("model_clk (benches/model_clk.sp), standin; monotonic"), \
+            f"{name}: source {params.source[name]!r}"
 
 
 def test_jitter_reads_a_known_resistor_noise_over_a_known_slew(params):
@@ -316,13 +334,19 @@ def test_a_duty_error_that_is_no_clock_is_an_error():
                                      "model_clk"), VDD)
 
 
-def dly_figures(steps_e_ps, steps_o_ps, base_e=200.0, base_o=230.0, hold_ps=800.0, settle_ps=410.0) -> dict:
-    """model_clk's delay-code figures for given per-code delays (ps) above a base, every window holding its
-    code hold_ps past its edges and reading a crossing settle_ps after its change."""
+def dly_figures(steps_e_ps, steps_o_ps, base_e=200.0, base_o=230.0, hold_ps=800.0, settle_ps=410.0,
+                cd_e_ps=None, cd_o_ps=None) -> dict:
+    """model_clk's delay-code figures for given per-code delays (ps) above a base (fine codes 0..15; the
+    shared codes 1..31 from cd_e_ps / cd_o_ps, 32 entries from 0, default 21 / 24 ps a code), every window
+    holding its code hold_ps past its edges and reading a crossing settle_ps after its change."""
+    cd_e_ps = [21.0 * c for c in range(32)] if cd_e_ps is None else cd_e_ps
+    cd_o_ps = [24.0 * c for c in range(32)] if cd_o_ps is None else cd_o_ps
     figs = {f"t_ck_ps_{k}": base_e + x for k, x in enumerate(steps_e_ps)}
     figs.update({f"t_ckb_ps_{k}": base_o + x for k, x in enumerate(steps_o_ps)})
+    figs.update({f"t_ck_cd_ps_{c}": base_e + cd_e_ps[c] for c in range(1, 32)})
+    figs.update({f"t_ckb_cd_ps_{c}": base_o + cd_o_ps[c] for c in range(1, 32)})
     figs.update({"t_ck_ps_0_end": base_e + 0.5, "t_ckb_ps_0_end": base_o - 0.25})
-    for k in [str(k) for k in range(16)] + ["0_end"]:
+    for k in [str(k) for k in range(16)] + [f"cd_{c}" for c in range(1, 32)] + ["0_end"]:
         figs[f"t_hold_ps_{k}"] = hold_ps
         figs[f"t_settle_ps_{k}"] = settle_ps
     return figs
@@ -335,7 +359,11 @@ def test_delay_tables_are_differences_against_code_0():
     assert fields["t_dly_e_s"][15] == pytest.approx(75e-12) and fields["t_dly_o_s"][15] == pytest.approx(135e-12), \
         f"tables {fields}"
     assert fields["t_dly_e_s"][0] == 0.0 and fields["t_dly_o_s"][0] == 0.0, "entry 0 must be exactly 0"
-    assert notes == {"t_dly_e_s": [], "t_dly_o_s": []}, f"monotonic tables flagged: {notes}"
+    assert fields["t_cdly_e_s"][31] == pytest.approx(651e-12) and fields["t_cdly_o_s"][31] == pytest.approx(744e-12), \
+        f"shared tables {fields}"
+    assert fields["t_cdly_e_s"][0] == 0.0 and fields["t_cdly_o_s"][0] == 0.0, "entry 0 must be exactly 0"
+    assert notes == {"t_dly_e_s": [], "t_dly_o_s": [], "t_cdly_e_s": [], "t_cdly_o_s": []}, \
+        f"monotonic tables flagged: {notes}"
     drift = clock.dly_table_notes(run_of(dly_figures([5.0 * k for k in range(16)], [9.0 * k for k in range(16)]),
                                          "model_clk"))
     assert (drift["t_dly_e_s"]["code0_drift_ps"], drift["t_dly_o_s"]["code0_drift_ps"]) == (0.5, -0.25), \
@@ -343,31 +371,42 @@ def test_delay_tables_are_differences_against_code_0():
 
 
 def test_a_long_path_reads_past_one_clock_period():
-    """The slow, cold corner's path: 869 ps at code 0 and about 25 ps a code (1248 ps at code 15,
-    design-time run, extracted slicer) reads whole from code 0's delay less 100 ps; the table is
-    each code's delay less code 0's (379 ps at code 15), with nothing wrapped or moved."""
+    """A slow, cold path: 869 ps at code 0 and about 25 ps a code (1248 ps at fine code 15), and a shared
+    trim of 31 x 30 ps (930 ps, more than a search from code 0 could hold: 1799 ps at code 31) reads whole,
+    each window from the one before's delay less 100 ps; the tables are each code's delay less code 0's
+    (379.5 ps at fine code 15, 930 ps at shared code 31), with nothing wrapped or moved."""
     steps = [25.3 * k for k in range(16)]
-    fields, notes = clock.dly_fields(run_of(dly_figures(steps, steps, base_e=869.1, base_o=869.3), "model_clk"))
+    cd = [30.0 * c for c in range(32)]
+    fields, notes = clock.dly_fields(run_of(dly_figures(steps, steps, base_e=869.1, base_o=869.3, cd_e_ps=cd,
+                                                        cd_o_ps=cd), "model_clk"))
     assert fields["t_dly_e_s"][15] == pytest.approx(379.5e-12), f"table {fields['t_dly_e_s']}"
-    assert notes == {"t_dly_e_s": [], "t_dly_o_s": []}, f"a rising table is monotonic: {notes}"
+    assert fields["t_cdly_o_s"][31] == pytest.approx(930e-12), f"table {fields['t_cdly_o_s']}"
+    assert all(v == [] for v in notes.values()), f"a rising table is monotonic: {notes}"
 
 
 def test_a_delay_beyond_the_search_window_is_an_error():
-    """Code 0 is searched from 150 ps after its crossing (150 .. 1150 ps), every other code from code 0's
-    delay less 100 ps to a period later (here 769 .. 1769 ps): a reading outside (149 ps at code 0; at code
-    7 a fall of 101 ps below code 0, or a rise of a whole period, the previous crossing's edge) is refused,
-    naming the code; 100 ps below and 899 ps above are read."""
+    """Code 0 is searched from 150 ps after its crossing (150 .. 1150 ps), every other window from the one
+    before's delay less 100 ps to a period later (shared code 1 from fine code 0's): a reading outside (149
+    ps at code 0; at fine code 7 a fall of 101 ps below code 6, or a rise of a whole period, the previous
+    crossing's edge; at shared code 1 a fall of 101 ps below fine code 0) is refused, naming the code; 100
+    ps below and 899 ps above the window before are read."""
     with pytest.raises(BenchError, match=r"t_ck_ps_0 = 149"):
         clock.dly_fields(run_of(dly_figures([0.0] * 16, [0.0] * 16, base_e=149.0), "model_clk"))
-    for bad in (-101.0, 1000.0):
+    for bad in (30.0 - 101.0, 30.0 + 900.0):
         steps = [5.0 * k for k in range(16)]
         steps[7] = bad
-        with pytest.raises(BenchError, match=r"codes \[7\]"):
+        with pytest.raises(BenchError, match=r"codes \[7[],]"):
             clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)], base_e=869.0), "model_clk"))
+    cd = [21.0 * c for c in range(32)]
+    cd[1] = -101.0
+    with pytest.raises(BenchError, match=r"codes \['cd1'\]"):
+        clock.dly_fields(run_of(dly_figures([5.0 * k for k in range(16)], [9.0 * k for k in range(16)],
+                                            base_e=869.0, cd_e_ps=cd), "model_clk"))
     steps = [5.0 * k for k in range(16)]
-    steps[7], steps[8] = -100.0, 899.0
+    steps[7], steps[8] = 30.0 - 100.0, 30.0 - 100.0 + 899.0
+    steps[9:] = [steps[8] + 5.0 * k for k in range(1, 8)]
     fields, _ = clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)], base_e=869.0), "model_clk"))
-    assert fields["t_dly_e_s"][7] == pytest.approx(-100e-12) and fields["t_dly_e_s"][8] == pytest.approx(899e-12)
+    assert fields["t_dly_e_s"][7] == pytest.approx(-70e-12) and fields["t_dly_e_s"][8] == pytest.approx(829e-12)
 
 
 def test_a_window_that_did_not_hold_its_code_is_an_error():
@@ -397,12 +436,12 @@ def test_a_missing_delay_code_is_an_error():
 
 
 def test_a_delay_that_is_no_delay_is_an_error():
-    """A reading outside its search window (negative, a fall of more than 100 ps below code 0's, or a
-    period past it: the wrong edge found) is refused, naming the code."""
-    for bad in (-250.0, -101.0, 1000.0):
+    """A reading outside its search window (negative, a fall of more than 100 ps below the code before's,
+    or a period past it: the wrong edge found) is refused, naming the code."""
+    for bad in (-250.0, 30.0 - 101.0, 30.0 + 900.0):
         steps = [5.0 * k for k in range(16)]
         steps[7] = bad
-        with pytest.raises(BenchError, match=r"codes \[7\]"):
+        with pytest.raises(BenchError, match=r"codes \[7[],]"):
             clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)]), "model_clk"))
 
 
@@ -413,12 +452,19 @@ def test_a_non_monotonic_table_is_kept_and_recorded():
     steps[8], steps[12] = 30.0, 50.0          # 35 -> 30 at code 8, 55 -> 50 at code 12
     fields, notes = clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)]), "model_clk"))
     assert fields["t_dly_e_s"][8] == pytest.approx(30e-12), f"the measured value is kept: {fields['t_dly_e_s']}"
-    assert notes == {"t_dly_e_s": [8, 12], "t_dly_o_s": []}, f"falls recorded at {notes}"
+    assert notes == {"t_dly_e_s": [8, 12], "t_dly_o_s": [], "t_cdly_e_s": [], "t_cdly_o_s": []}, \
+        f"falls recorded at {notes}"
+    cd = [21.0 * c for c in range(32)]
+    cd[20] = cd[19] - 3.0                      # a shared step against the code, kept and recorded
+    fields, notes = clock.dly_fields(run_of(dly_figures([5.0 * k for k in range(16)], [9.0 * k for k in range(16)],
+                                                        cd_o_ps=[24.0 * c for c in range(20)] + [24.0 * 19 - 3.0]
+                                                        + [24.0 * c for c in range(21, 32)]), "model_clk"))
+    assert notes["t_cdly_o_s"] == [20] and notes["t_cdly_e_s"] == [], f"shared falls recorded at {notes}"
     # a falling table (a trim that takes delay off) is monotonic too; a rise inside it is the odd step
     down = [-4.0 * k for k in range(16)]
     down[5] = -12.0                            # -16 -> -12 at code 5, then -20 at code 6
     _, notes = clock.dly_fields(run_of(dly_figures(down, [9.0 * k for k in range(16)], base_e=300.0), "model_clk"))
-    assert notes == {"t_dly_e_s": [5], "t_dly_o_s": []}, f"falling table: odd steps recorded at {notes}"
+    assert notes["t_dly_e_s"] == [5] and notes["t_dly_o_s"] == [], f"falling table: odd steps recorded at {notes}"
 
 
 def test_clock_start_is_the_running_lines_common_mode():

@@ -147,9 +147,9 @@ def test_codes_known_answer(setup):
     """Trained codes of both routes from the model and the lane and pad runs; a failed training
     says 'not trained'; the presets come from gapcap.codes."""
     part = section(build(setup), "Codes")
-    assert "| typical | 10, 4, 4, 33, 33, 7 | 10, 4, 4, 33, 33, 7 | 9, 4, 3, 0, 32, 7 | 9, 4, 3 |" in part, part
-    assert "| slow | 9, 4, 4, 33, 1, 4 | 9, 4, 4, 33, 33, 4 |" in part, part
-    assert "| slow_cold | not trained | 11, 4, 4, 33, 33, 3 | 8, 5, 3, 1, 33, 2 | - |" in part, part
+    assert "| typical | 10, 4, 4, 33, 33, 7, 17 | 10, 4, 4, 33, 33, 7, 17 | 9, 4, 3, 0, 32, 7, 17 | 9, 4, 3 |" in part, part
+    assert "| slow | 9, 4, 4, 33, 1, 4, 14 | 9, 4, 4, 33, 33, 4, 14 |" in part, part
+    assert "| slow_cold | not trained | 11, 4, 4, 33, 33, 3, 12 | 8, 5, 3, 1, 33, 2, 12 | - |" in part, part
     p = codes.PRESETS["long"]
     assert f"| long | 8 mm | {p.cs_code} | {p.gm_code} | {p.rl_code} |" in part, part
 
@@ -164,10 +164,12 @@ def test_codes_partial_set_fails(setup):
 
 
 def test_energy_split_known_answer(setup):
-    """The split at each corner (0.59 + 0.64 + 0.73 + 0.06 + 1.6/16 = 2.12 at typical)."""
+    """The split at each corner (0.59 + 0.64 + 0.73 + 0.06 + (0.9 + 0.30 + 0.32 + 0.08)/16 = 2.12 at typical;
+    without vdd_cd's 0.32 the clock lane's share would read 0.080)."""
     part = section(build(setup), "Energy per bit")
     assert "| transmit: 4:1 stage, predriver, driver (vdd_tx) | 0.590 | 0.520 | 0.660 | 0.500 |" in part, part
-    assert "| 1/16 of the clock lane (vdd_cl, vdd_ck, its quadrature pins) | 0.100 | 0.100 | 0.100 | 0.100 |" in part, part
+    assert ("| 1/16 of the clock lane (vdd_cl, vdd_ck, vdd_cd: clkdly and the spine, its quadrature pins) "
+            "| 0.100 | 0.100 | 0.100 | 0.100 |") in part, part
     assert "| total (energy_pj) | 2.120 | 1.880 | 2.390 | 1.800 |" in part, part
 
 

@@ -173,7 +173,7 @@ def test_energy_figures_known_answer(tmp_path):
     C vdd^2 f whole, the quadrature pins at 1/16."""
     vdd = 1.8
     t = np.arange(0, 20001) * 1e-12  # 0..20 ns, 1-ps grid
-    amps = {"vdd_ser": 5e-3, "vdd_tx": 1e-3, "vdd_rx": 2e-3, "vdd_cb": 0.5e-3, "vdd_ck": 3.2e-3,
+    amps = {"vdd_ser": 5e-3, "vdd_tx": 1e-3, "vdd_rx": 2e-3, "vdd_cb": 0.5e-3, "vdd_ck": 3.2e-3, "vdd_cd": 4.8e-3,
             "vdd_cl": 1.6e-3, "vdd_agg": 7e-3, "vdd_pad": 9e-3}
     _write_pairs(tmp_path / "lane_i.txt", t, [np.full_like(t, -amps[s]) for s in lane.SUPPLIES])
     caps = {"ck1g": (1e-9, 10e-15), "ck1g_b": (1e-9, 10e-15), "ck500": (2e-9, 20e-15),
@@ -195,7 +195,7 @@ def test_energy_figures_known_answer(tmp_path):
     for s in lane.ENERGY_SUPPLIES:
         assert f[f"energy_{s}_pj"] == pytest.approx(e_sup[s], rel=1e-9), f"{s} energy"
     want = (e_sup["vdd_tx"] + e_sup["vdd_rx"] + e_sup["vdd_cb"] + e_mux
-            + (e_sup["vdd_cl"] + e_sup["vdd_ck"] + e_q) / 16)
+            + (e_sup["vdd_cl"] + e_sup["vdd_ck"] + e_sup["vdd_cd"] + e_q) / 16)
     assert f["energy_pj"] == pytest.approx(want, rel=2e-3), f"energy_pj {f['energy_pj']:.5g}, expected {want:.5g}"
 
 

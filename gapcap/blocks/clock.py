@@ -1,5 +1,5 @@
 """The forwarded-clock path's parameters from benches/model_clk.sp (one transient: the path at delay
-code 0 once settled, then clkbuf's 16 delay codes on the same running line).
+codes 0 once settled, then clkbuf's 16 fine codes and clkdly's 32 shared codes on the same running line).
 
 What the deck prints and how it becomes ModelParams:
     t_tx_clk_ps       t_tx_clk: ck_q edge -> the clock lane's bottom plates (predrv, capdrv, line-loaded)
@@ -26,25 +26,30 @@ What the deck prints and how it becomes ModelParams:
     v_cm_clk_mv       v_line_data: the clock line's common mode at the rx pads with the clock running
                       through the same driver, pads, route and rxterm at the route's codes (the Gm
                       pulls it; the data line is the same circuit)
-    e_cl_fj, e_ck_fj, e_cb_fj
+    e_cl_fj, e_ck_fj, e_cd_fj, e_cb_fj
                       not ModelParams fields: the clock path's energy per cycle (transmit, receive,
                       the slicers' clock buffers), for docs
     vl_pp_mv, sr_l_v_per_ns
                       not ModelParams fields: the line's differential swing and crossing slope at the
                       rx pads, for docs
 
-Then, on the same run once the path has settled (the deck's Delay code), clkbuf's delay code steps
-0, 1, .., 15 and back to 0, one code a window:
+Then, on the same run once the path has settled (the deck's Delay code), clkbuf's fine code steps
+0, 1, .., 15 at shared code 0, then clkdly's shared code 1, .., 31 at fine code 0, and both go back
+to 0, one code pair a window:
     t_ck_ps_K, t_ckb_ps_K (K = 0..15)
                       the line's rising crossing -> ck rising, the falling one -> ck_b rising, at clkbuf's
-                      delay code K:  t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0,  t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0
-                      (entry 0 is 0 by definition). Code 0's edges are searched from T_SKIP_PS after their
-                      crossing (no path is that fast), so code 0 reads within T_SKIP_PS .. T_SKIP_PS + one
-                      period; every other code's from code 0's delay less T_BACK_PS, so it reads within
-                      one period from there: a table may fall T_BACK_PS below code 0 (a step against the
-                      trim, a fraction of a step) and rise T_CLK_PS - T_BACK_PS above it, which is more
-                      than any trim can use (past a period a delay is a phase already reached). A reading
-                      outside those windows (a failed or wrong edge) is a BenchError; a table that is not
+                      fine code K:  t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0,  t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0
+                      (entry 0 is 0 by definition)
+    t_ck_cd_ps_C, t_ckb_cd_ps_C (C = 1..31)
+                      the same at clkdly's shared code C: t_cdly_e_s[C] = t_ck_cd_ps_C - t_ck_ps_0,
+                      t_cdly_o_s[C] = t_ckb_cd_ps_C - t_ckb_ps_0 (entry 0 is 0)
+                      Code 0's edges are searched from T_SKIP_PS after their crossing (no path is that
+                      fast), so code 0 reads within T_SKIP_PS .. T_SKIP_PS + one period; every other
+                      window's from the window before's delay less T_BACK_PS (shared code 1's from fine
+                      code 0's), so each step reads within one period from there: a step may go T_BACK_PS
+                      against the code (a fraction of a step) and T_CLK_PS - T_BACK_PS with it, more than
+                      any one step can. A reading outside those windows (a failed or wrong edge) is a
+                      BenchError; a table that is not
                       monotonic in the code (a step against its overall direction, rising or falling) is a
                       measured fact: it is kept and recorded (dly_table_notes, and the fields' source).
     t_hold_ps_K, t_settle_ps_K, t_win_ns_K
@@ -64,13 +69,13 @@ from __future__ import annotations
 import math
 
 from .. import codes
-from ..params import N_DLY
+from ..params import N_CDLY, N_DLY
 from .deck import BenchError, BenchRun, run_bench
 from .driver import deck_values, line_level, positive
 
 DECK = "model_clk"
 LEVELS = ("pad", "channel")
-EXTRAS = ("e_cl_fj", "e_ck_fj", "e_cb_fj", "t_ck_line_rise_ps", "t_ckb_line_fall_ps", "line_duty_err_ps",
+EXTRAS = ("e_cl_fj", "e_ck_fj", "e_cd_fj", "e_cb_fj", "t_ck_line_rise_ps", "t_ckb_line_fall_ps", "line_duty_err_ps",
           "clk_window_ns", "clk_change_rise_ps", "clk_change_fall_ps", "clk_change_duty_ps")
 T_CLK_PS = 1000.0              # the forwarded clock's period
 T_SKIP_PS = 150.0              # the delay code's read searches code 0's edges from this long after their crossing
@@ -139,27 +144,58 @@ def code_values() -> dict:
             "t_guard": f"{T_GUARD_PS:g}p", "t_ahead": f"{T_AHEAD_PS:g}p", "t_lead": f"{T_LEAD_PS:g}p"}
 
 
-def dly_table_s(run: BenchRun, prefix: str) -> list[float]:
-    """[16] delay at code K minus the delay at code 0 (s), from figures prefix0..prefix15 (ps).
-    Every code must be there; code 0's reading within T_SKIP_PS .. T_SKIP_PS + one period, every
-    other code's within one period from code 0's less T_BACK_PS (the deck's searches)."""
-    t = run.table(prefix, N_DLY)
+def _readings_ps(run: BenchRun, prefix: str, cd_prefix: str | None) -> list[float]:
+    """The readings in the deck's window order: fine codes 0..15 (prefix0..prefix15), then, with
+    cd_prefix, shared codes 1..31 (cd_prefix1..cd_prefix31)."""
+    t = list(run.table(prefix, N_DLY))
+    if cd_prefix is not None:
+        t += [run.get(f"{cd_prefix}{c}") for c in range(1, N_CDLY)]
+    return t
+
+
+def check_search_windows(run: BenchRun, name: str, t: list[float], labels: list[str],
+                         restart: tuple[int, ...] = ()) -> None:
+    """The deck's searches: t[0] within T_SKIP_PS .. T_SKIP_PS + one period; every other reading
+    within one period from the reading before's less T_BACK_PS (at an index in restart, from
+    t[0]'s: the deck searches there from code 0's delay); a reading outside (a wrong edge or a
+    failed reading) is a BenchError."""
     if not (math.isfinite(t[0]) and T_SKIP_PS < t[0] < T_SKIP_PS + T_CLK_PS):
-        raise BenchError(f"{run.name}: {prefix}0 = {t[0]} ps: not a delay within the deck's search window for "
+        raise BenchError(f"{run.name}: {name}{labels[0]} = {t[0]} ps: not a delay within the deck's search window for "
                          f"code 0, {T_SKIP_PS:g} .. {T_SKIP_PS + T_CLK_PS:g} ps (a wrong edge or a failed reading)")
-    lo, hi = t[0] - T_BACK_PS, t[0] - T_BACK_PS + T_CLK_PS
-    bad = [k for k, x in enumerate(t) if k and not (math.isfinite(x) and lo <= x < hi)]
+    bad = []
+    for k in range(1, len(t)):
+        ref = t[0] if k in restart else t[k - 1]
+        if not (math.isfinite(t[k]) and math.isfinite(ref) and ref - T_BACK_PS <= t[k] < ref - T_BACK_PS + T_CLK_PS):
+            bad.append(k)
     if bad:
-        raise BenchError(f"{run.name}: {prefix}K at codes {bad} = {[t[k] for k in bad]} ps: not a delay within "
-                         f"the deck's search window, code 0's {t[0]:.6g} ps - {T_BACK_PS:g} .. + "
+        raise BenchError(f"{run.name}: {name}K at codes {[labels[k] for k in bad]} = {[t[k] for k in bad]} ps: not "
+                         f"a delay within the deck's search window, the window before's delay - {T_BACK_PS:g} .. + "
                          f"{T_CLK_PS - T_BACK_PS:g} ps (a wrong edge or a failed reading)")
+
+
+def dly_table_s(run: BenchRun, prefix: str) -> list[float]:
+    """[16] delay at fine code K minus the delay at code 0 (s), from figures prefix0..prefix15 (ps)
+    (check_search_windows: the deck's searches)."""
+    t = _readings_ps(run, prefix, None)
+    check_search_windows(run, prefix, t, list(range(N_DLY)))
     return [(x - t[0]) * 1e-12 for x in t]
+
+
+def cdly_table_s(run: BenchRun, prefix: str, cd_prefix: str) -> list[float]:
+    """[32] delay at shared code C minus the delay at both codes 0 (s): entry 0 is 0, entry C from
+    cd_prefixC (C = 1..31); the deck reads shared code 1 after fine code 15, searching from fine
+    code 0's delay (check_search_windows over the whole window order)."""
+    t = _readings_ps(run, prefix, cd_prefix)
+    labels = list(range(N_DLY)) + [f"cd{c}" for c in range(1, N_CDLY)]
+    check_search_windows(run, cd_prefix, t, labels, restart=(N_DLY,))
+    return [0.0] + [(x - t[0]) * 1e-12 for x in t[N_DLY:]]
 
 
 def check_windows(run: BenchRun) -> None:
     """Every window held its code while its edges ran (t_hold_ps_K >= T_GUARD_PS) and read a crossing
-    that came after its code had settled (t_settle_ps_K >= T_SETTLE_PS), K = 0..15 and 0_end."""
-    keys = [str(k) for k in range(N_DLY)] + ["0_end"]
+    that came after its code had settled (t_settle_ps_K >= T_SETTLE_PS), K = 0..15, cd_1..cd_31 and
+    0_end."""
+    keys = [str(k) for k in range(N_DLY)] + [f"cd_{c}" for c in range(1, N_CDLY)] + ["0_end"]
     short = [k for k in keys if not run.get(f"t_hold_ps_{k}") >= T_GUARD_PS]
     if short:
         raise BenchError(f"{run.name}: at codes {short} an edge reached the pins less than {T_GUARD_PS:g} ps "
@@ -188,14 +224,19 @@ def dly_fields(run: BenchRun) -> tuple[dict, dict]:
     for name, prefix in (("t_dly_e_s", "t_ck_ps_"), ("t_dly_o_s", "t_ckb_ps_")):
         fields[name] = dly_table_s(run, prefix)
         notes[name] = not_monotonic(fields[name])
+    for name, prefix, cd_prefix in (("t_cdly_e_s", "t_ck_ps_", "t_ck_cd_ps_"),
+                                    ("t_cdly_o_s", "t_ckb_ps_", "t_ckb_cd_ps_")):
+        fields[name] = cdly_table_s(run, prefix, cd_prefix)
+        notes[name] = not_monotonic(fields[name])
     return fields, notes
 
 
 def dly_drift_ps(run: BenchRun) -> dict:
     """Code 0 read again at the end of the deck's run minus at its start (ps), per edge: what is
     left of the start-up, or a drift, in the tables."""
-    return {"t_dly_e_s": run.get("t_ck_ps_0_end") - run.get("t_ck_ps_0"),
-            "t_dly_o_s": run.get("t_ckb_ps_0_end") - run.get("t_ckb_ps_0")}
+    e = run.get("t_ck_ps_0_end") - run.get("t_ck_ps_0")
+    o = run.get("t_ckb_ps_0_end") - run.get("t_ckb_ps_0")
+    return {"t_dly_e_s": e, "t_dly_o_s": o, "t_cdly_e_s": e, "t_cdly_o_s": o}
 
 
 def dly_table_notes(run: BenchRun) -> dict:

@@ -3,7 +3,8 @@
 * Behavioural sources and ideal lines are bench-side stand-ins for the tests only, never for the IP.
 * Delays: capdrv's plates are an RC (a 30 ps ramp through tau = 20 ps: its delay and edges are computed in the
 *   test); clkrx and clkbuf: matched ideal lines (T, rel = 10) behind a voltage copy, within a few ps; clkbuf's
-*   delay grows by a known step a code (20 ps on ck, 35 ps on ck_b).
+*   delay grows by a known step a code (20 ps on ck, 35 ps on ck_b); clkdly's by 12 ps on out and 18 ps on out_b
+*   a shared code, through binary stages of ideal lines.
 
 * a smooth max(0, x) for currents (A): x for x >> 1e-7, 0 for x << -1e-7
 .func sm(x) {0.5*(x + sqrt(x*x + 1e-14))}
@@ -212,6 +213,56 @@ r_ckbr ckbr ckbrs 1k
 c_ckbr ckbrs vss {tau/1k}
 b_ckb ck_b vss v = v(ckbrs, vss)
 .ends clkbuf
+
+* clkdly: out = in delayed by K x sr, out_b = in_b delayed by K x sf at shared code K = cd0 + 2 cd1 + .. + 16 cd4
+*   (unequal, so a swapped edge or table shows): a copy of the input through an RC (tau 5 ps), five stages that
+*   each pass their input or a copy of it delayed by a matched ideal line of 2^k steps (rel = 10), picked by bit
+*   k, and an RC (tau 5 ps) again before a copy drives the pin: the two RCs add 2 x 1.678 tau = 16.8 ps at every
+*   code (in the known path delays of tests/test_blocks.py)
+.subckt clkdly in in_b cd0 cd1 cd2 cd3 cd4 out out_b vdd vss params: sr=12p sf=18p tau=5p
+b_rx rx vss v = v(in, vss)
+r_rx rx rs0 1k
+c_rx rs0 vss {tau/1k}
+b_rc0 rc0 vss v = v(rs0, vss)
+x_rd0 rc0 rd0 vss dstep td={1*sr}
+b_rs1 rs1 vss v = u(v(cd0,vss)/v(vdd,vss)-0.5)*v(rd0,vss) + (1-u(v(cd0,vss)/v(vdd,vss)-0.5))*v(rs0,vss)
+b_rc1 rc1 vss v = v(rs1, vss)
+x_rd1 rc1 rd1 vss dstep td={2*sr}
+b_rs2 rs2 vss v = u(v(cd1,vss)/v(vdd,vss)-0.5)*v(rd1,vss) + (1-u(v(cd1,vss)/v(vdd,vss)-0.5))*v(rs1,vss)
+b_rc2 rc2 vss v = v(rs2, vss)
+x_rd2 rc2 rd2 vss dstep td={4*sr}
+b_rs3 rs3 vss v = u(v(cd2,vss)/v(vdd,vss)-0.5)*v(rd2,vss) + (1-u(v(cd2,vss)/v(vdd,vss)-0.5))*v(rs2,vss)
+b_rc3 rc3 vss v = v(rs3, vss)
+x_rd3 rc3 rd3 vss dstep td={8*sr}
+b_rs4 rs4 vss v = u(v(cd3,vss)/v(vdd,vss)-0.5)*v(rd3,vss) + (1-u(v(cd3,vss)/v(vdd,vss)-0.5))*v(rs3,vss)
+b_rc4 rc4 vss v = v(rs4, vss)
+x_rd4 rc4 rd4 vss dstep td={16*sr}
+b_rs5 rs5 vss v = u(v(cd4,vss)/v(vdd,vss)-0.5)*v(rd4,vss) + (1-u(v(cd4,vss)/v(vdd,vss)-0.5))*v(rs4,vss)
+r_ro rs5 ros 1k
+c_ro ros vss {tau/1k}
+b_ro out vss v = v(ros, vss)
+b_fx fx vss v = v(in_b, vss)
+r_fx fx fs0 1k
+c_fx fs0 vss {tau/1k}
+b_fc0 fc0 vss v = v(fs0, vss)
+x_fd0 fc0 fd0 vss dstep td={1*sf}
+b_fs1 fs1 vss v = u(v(cd0,vss)/v(vdd,vss)-0.5)*v(fd0,vss) + (1-u(v(cd0,vss)/v(vdd,vss)-0.5))*v(fs0,vss)
+b_fc1 fc1 vss v = v(fs1, vss)
+x_fd1 fc1 fd1 vss dstep td={2*sf}
+b_fs2 fs2 vss v = u(v(cd1,vss)/v(vdd,vss)-0.5)*v(fd1,vss) + (1-u(v(cd1,vss)/v(vdd,vss)-0.5))*v(fs1,vss)
+b_fc2 fc2 vss v = v(fs2, vss)
+x_fd2 fc2 fd2 vss dstep td={4*sf}
+b_fs3 fs3 vss v = u(v(cd2,vss)/v(vdd,vss)-0.5)*v(fd2,vss) + (1-u(v(cd2,vss)/v(vdd,vss)-0.5))*v(fs2,vss)
+b_fc3 fc3 vss v = v(fs3, vss)
+x_fd3 fc3 fd3 vss dstep td={8*sf}
+b_fs4 fs4 vss v = u(v(cd3,vss)/v(vdd,vss)-0.5)*v(fd3,vss) + (1-u(v(cd3,vss)/v(vdd,vss)-0.5))*v(fs3,vss)
+b_fc4 fc4 vss v = v(fs4, vss)
+x_fd4 fc4 fd4 vss dstep td={16*sf}
+b_fs5 fs5 vss v = u(v(cd4,vss)/v(vdd,vss)-0.5)*v(fd4,vss) + (1-u(v(cd4,vss)/v(vdd,vss)-0.5))*v(fs4,vss)
+r_fo fs5 fos 1k
+c_fo fos vss {tau/1k}
+b_fo out_b vss v = v(fos, vss)
+.ends clkdly
 
 * slicer: a clock-pin capacitance; outputs and inputs to vss through 1 MOhm
 .subckt slicer in_p in_n clk trim0 trim1 trim2 trim3 trim4 trim5 q q_b vdd vss
