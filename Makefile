@@ -45,7 +45,11 @@ plots-model: extract ## docs/training_long.png and docs/bathtub_long.png from a 
 	$(PY) -m gapcap.bench model --corner typical --out build/bench/model_typical
 	$(PY) -m gapcap.plots training build/bench/model_typical/train_long/result.json docs/training_long.png
 	$(PY) -m gapcap.margin --params build/bench/model_typical/params.json --route long --png docs/bathtub_long.png \
-	  $$($(PY) -c "import json; c=json.load(open('build/bench/model_typical/train_long/result.json'))['codes']; print('--cs', c['cs'], '--gm', c['gm'], '--rl', c['rl'])")
+	  $$($(PY) -c "import json; c=json.load(open('build/bench/model_typical/train_long/result.json'))['codes']; print('--cs', c['cs'], '--gm', c['gm'], '--rl', c['rl'], '--dly', c['dly'], '--cdly', c['cdly'])")
+
+.PHONY: hot-cold
+hot-cold: extract ## an ss die trained at 105 C (slow) and run at -40 C (slow_cold) with the same codes: the model's margin left (block benches at both first)
+	$(PY) -m gapcap.hot_cold --out build/hot_cold
 
 .PHONY: train-compare
 train-compare: extract ## training from the route presets against training from the neutral code, both routes, at CORNER (block benches first; PARAMS= to give a parameter file)
