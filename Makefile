@@ -104,6 +104,15 @@ test: extract ## the tests: the unit tests beside signoff run on every configura
 bench: extract ## one block bench: make bench B=benches/slicer_tb.sp CORNER=typical [NETLIST=schematic]
 	$(PY) -m gapcap.runbench $(B) --corner $(CORNER) $(if $(NETLIST),--netlist $(NETLIST))
 
+.PHONY: clkrx-temp
+clkrx-temp: setup ## clkrx over temperature: benches/clkrx_temp_tb.sp at tt, ss, ff and -40 / 105 C, one after the other, then the table of the delay's change (gapcap.clkrx_temp)
+	@set -e; mkdir -p build/clkrx_temp; rm -f build/clkrx_temp/*.txt; \
+	$(PY) -m gapcap.clkrx_temp points | while read -r name args; do \
+	  echo "=== $$name: gapcap.runbench benches/clkrx_temp_tb.sp $$args"; \
+	  $(PY) -m gapcap.runbench benches/clkrx_temp_tb.sp $$args > build/clkrx_temp/$$name.txt; \
+	done; \
+	$(PY) -m gapcap.clkrx_temp table build/clkrx_temp
+
 slicer-compare: extract ## the slicer's figures on its extracted netlist and its schematic, three corners, into build/slicer_compare (JOBS=3)
 	$(PY) -m gapcap.slicer_compare --corners typical slow fast --out build/slicer_compare --jobs $(JOBS)
 

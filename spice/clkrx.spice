@@ -67,30 +67,26 @@
 *   estimate is in cw_g_p/cw_g_n (bottom plate on the gate side).
 .subckt clkrx in_p in_n out out_b vdd vss
 .param wc_um=6 lr_um=27
-.param wn1_um=2.2 wp1_um=7 wn2_um=1.5 wp2_um=3 wnx_um=0.42 wpx_um=0.84
+.param wn1_um=1.9 wp1_um=4.6 wn2_um=1.15 wp2_um=2.76 lp_um=0.35
 * AC coupling: the line's common mode stays on the line side
 xcc_p in_p g_p sky130_fd_pr__cap_mim_m3_1 w={wc_um} l={wc_um}
 xcc_n in_n g_n sky130_fd_pr__cap_mim_m3_1 w={wc_um} l={wc_um}
 * self-bias: output to input of stage 1, holds g_p/g_n at the stage-1 trip point
 xrf_p g_p a_p vss sky130_fd_pr__res_xhigh_po_0p35 l={lr_um}
 xrf_n g_n a_n vss sky130_fd_pr__res_xhigh_po_0p35 l={lr_um}
-* stage 1: self-biased inverters, linear gain about 11 at typical
-xmn1_p a_p g_p vss vss sky130_fd_pr__nfet_01v8 w={wn1_um} l=0.15 ad={wn1_um*0.29} as={wn1_um*0.29} pd={2*(wn1_um+0.29)} ps={2*(wn1_um+0.29)}
-xmp1_p a_p g_p vdd vdd sky130_fd_pr__pfet_01v8 w={wp1_um} l=0.15 ad={wp1_um*0.29} as={wp1_um*0.29} pd={2*(wp1_um+0.29)} ps={2*(wp1_um+0.29)}
-xmn1_n a_n g_n vss vss sky130_fd_pr__nfet_01v8 w={wn1_um} l=0.15 ad={wn1_um*0.29} as={wn1_um*0.29} pd={2*(wn1_um+0.29)} ps={2*(wn1_um+0.29)}
-xmp1_n a_n g_n vdd vdd sky130_fd_pr__pfet_01v8 w={wp1_um} l=0.15 ad={wp1_um*0.29} as={wp1_um*0.29} pd={2*(wp1_um+0.29)} ps={2*(wp1_um+0.29)}
-* stage 2: out follows in_p, out_b follows in_n
-xmn2_p out a_p vss vss sky130_fd_pr__nfet_01v8 w={wn2_um} l=0.15 ad={wn2_um*0.29} as={wn2_um*0.29} pd={2*(wn2_um+0.29)} ps={2*(wn2_um+0.29)}
-xmp2_p out a_p vdd vdd sky130_fd_pr__pfet_01v8 w={wp2_um} l=0.15 ad={wp2_um*0.29} as={wp2_um*0.29} pd={2*(wp2_um+0.29)} ps={2*(wp2_um+0.29)}
-xmn2_n out_b a_n vss vss sky130_fd_pr__nfet_01v8 w={wn2_um} l=0.15 ad={wn2_um*0.29} as={wn2_um*0.29} pd={2*(wn2_um+0.29)} ps={2*(wn2_um+0.29)}
-xmp2_n out_b a_n vdd vdd sky130_fd_pr__pfet_01v8 w={wp2_um} l=0.15 ad={wp2_um*0.29} as={wp2_um*0.29} pd={2*(wp2_um+0.29)} ps={2*(wp2_um+0.29)}
-* weak cross-coupled pair on the outputs: keeps out/out_b complementary
-xmnx_p out out_b vss vss sky130_fd_pr__nfet_01v8 w={wnx_um} l=0.15 ad={wnx_um*0.29} as={wnx_um*0.29} pd={2*(wnx_um+0.29)} ps={2*(wnx_um+0.29)}
-xmpx_p out out_b vdd vdd sky130_fd_pr__pfet_01v8 w={wpx_um} l=0.15 ad={wpx_um*0.29} as={wpx_um*0.29} pd={2*(wpx_um+0.29)} ps={2*(wpx_um+0.29)}
-xmnx_n out_b out vss vss sky130_fd_pr__nfet_01v8 w={wnx_um} l=0.15 ad={wnx_um*0.29} as={wnx_um*0.29} pd={2*(wnx_um+0.29)} ps={2*(wnx_um+0.29)}
-xmpx_n out_b out vdd vdd sky130_fd_pr__pfet_01v8 w={wpx_um} l=0.15 ad={wpx_um*0.29} as={wpx_um*0.29} pd={2*(wpx_um+0.29)} ps={2*(wpx_um+0.29)}
+* stage 1: self-biased low-Vt inverters (the lvt pfet's shortest length, 0.35 um)
+xmn1_p a_p g_p vss vss sky130_fd_pr__nfet_01v8_lvt w={wn1_um} l=0.15 ad={wn1_um*0.29} as={wn1_um*0.29} pd={2*(wn1_um+0.29)} ps={2*(wn1_um+0.29)}
+xmp1_p a_p g_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp1_um} l={lp_um} ad={wp1_um*0.29} as={wp1_um*0.29} pd={2*(wp1_um+0.29)} ps={2*(wp1_um+0.29)}
+xmn1_n a_n g_n vss vss sky130_fd_pr__nfet_01v8_lvt w={wn1_um} l=0.15 ad={wn1_um*0.29} as={wn1_um*0.29} pd={2*(wn1_um+0.29)} ps={2*(wn1_um+0.29)}
+xmp1_n a_n g_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp1_um} l={lp_um} ad={wp1_um*0.29} as={wp1_um*0.29} pd={2*(wp1_um+0.29)} ps={2*(wp1_um+0.29)}
+* stage 2: a scaled copy of stage 1 (same devices, lengths and Wp/Wn to within 1 %), so its trip
+* point is stage 1's, where the self-bias holds a_p's and a_n's mean; out follows in_p, out_b in_n
+xmn2_p out a_p vss vss sky130_fd_pr__nfet_01v8_lvt w={wn2_um} l=0.15 ad={wn2_um*0.29} as={wn2_um*0.29} pd={2*(wn2_um+0.29)} ps={2*(wn2_um+0.29)}
+xmp2_p out a_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp2_um} l={lp_um} ad={wp2_um*0.29} as={wp2_um*0.29} pd={2*(wp2_um+0.29)} ps={2*(wp2_um+0.29)}
+xmn2_n out_b a_n vss vss sky130_fd_pr__nfet_01v8_lvt w={wn2_um} l=0.15 ad={wn2_um*0.29} as={wn2_um*0.29} pd={2*(wn2_um+0.29)} ps={2*(wn2_um+0.29)}
+xmp2_n out_b a_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp2_um} l={lp_um} ad={wp2_um*0.29} as={wp2_um*0.29} pd={2*(wp2_um+0.29)} ps={2*(wp2_um+0.29)}
 * estimated wire loads: pad to cap (1 fF), cap bottom plate and wire at the gate (2 fF),
-* clkrx to clkbuf (10 fF; first lane, clkbuf beside the slicers)
+* clkrx to the next block (10 fF)
 cw_in_p in_p vss 1f
 cw_in_n in_n vss 1f
 cw_g_p g_p vss 2f

@@ -188,3 +188,51 @@ def test_a_card_with_comments_inside_goes_whole():
     assert "cmod.1" not in out and "vto=0.51" not in out and "a note inside" not in out
     assert "cmod.2" in out and "vto=0.52" in out and "* after the cards" in out
     assert s["cards_dropped"] == 1 and s["cards_kept"] == 1
+
+
+LVT_DECK = """* two low-Vt kit transistors at their operating point (clkrx's devices and lengths)
+.include {header}
+vd d 0 1.0
+vg g 0 0.9
+.param wn=1.9 wp=4.6
+x1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt w={{wn}} l=0.15
+x2 d g vd2 vd2 sky130_fd_pr__pfet_01v8_lvt w={{wp}} l=0.35
+vd2 vd2 0 1.8
+.op
+.control
+run
+print i(vd)
+.endc
+.end
+"""
+
+
+def test_kit_pruned_header_keeps_the_low_vt_cards(tmp_path):
+    """The kit's low-Vt devices (nfet_01v8_lvt, pfet_01v8_lvt, as spice/clkrx.spice instances
+    them, sizes through .param): the pruned file keeps both subcircuits and the binned cards of
+    their size (the nlowvt / plowvt cards; the lvt pfet's shortest bin starts at l = 0.35 um),
+    drops the standard-Vt devices the deck does not instance, and ngspice gives the same current
+    as with the whole file."""
+    h = tmp_path / "h.spice"
+    h.write_text(corners.header("typical"))
+    runs = {}
+    for name in ("full", "pruned"):
+        d = tmp_path / name
+        d.mkdir()
+        if name == "pruned":
+            _, s = kitmodels.prune_deck(LVT_DECK.format(header=h), h, d)
+            hdr = d / "header_pruned.spice"
+        else:
+            hdr = h
+        runs[name] = spice.run_deck(LVT_DECK.format(header=hdr), d, name="op")
+    assert s["subckts_kept"] == 2 and 2 <= s["cards_kept"] <= 6, s
+    fet = tmp_path / "pruned" / f"pruned_{kitmodels.FET_FILE}"
+    assert str(fet) in (tmp_path / "pruned" / "header_pruned.spice").read_text()
+    text = fet.read_text()
+    cards = re.findall(r"^\.model (\S+)", text, re.M)
+    assert any(c.startswith("nlowvt_model.") for c in cards), cards
+    assert any(c.startswith("plowvt_model.") for c in cards), cards
+    assert ".subckt  sky130_fd_pr__nfet_01v8 " not in text and "nshort_model" not in text
+    cur = [re.search(r"i\(vd\) = (\S+)", t).group(1) for t in (runs["full"], runs["pruned"])]
+    assert cur[0] == cur[1]
+    assert abs(float(cur[0])) > 1e-6, "the devices conduct"
