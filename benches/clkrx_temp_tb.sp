@@ -12,8 +12,13 @@ clkrx over temperature: line crossing to out at 250 and 150 mV, duty, skew, ener
 *   (idle_ua), the self-biased gate node (v_bias_v). An AC run at 1 GHz about it gives the input
 *   capacitance of in_p (cin_p_ff; in_n held by its source).
 *   Transients at 250 mV (suffix _250mv) and 150 mV (_150mv) peak-to-peak per side: nset (20)
-*   cycles of settling (the self-bias loop's high-pass pole is near 100 MHz), then nmeas (4) cycles
-*   measured. Cycle k starts at k ns (in_p rises at k + 0.5 ns).
+*   cycles of settling, then nmeas (4) cycles measured. Cycle k starts at k ns (in_p rises at
+*   k + 0.5 ns). The line starts at its common mode (vst_p, vst_n below); what is left to settle is
+*   the self-bias's large-signal shift, which settles on one side later than on the other: with 8
+*   cycles the two sides' duty differed by up to 0.85 % (8 ps of skew) at slow_cold, with 16 by
+*   0.2 %; with 20 and 40 cycles the figures agreed within 0.3 ps at typical and fast at 105 C
+*   (design-time runs of this bench while sizing clkrx; at 350 mV, slow_cold, the skew still fell
+*   from 7.4 to 6.2 ps between 20 and 40 cycles).
 *     d_rx_ps: line crossing (in_p - in_n = 0) to out at vdd/2, the rising and the falling edge
 *       each averaged over the nmeas cycles, then the two averaged (d_rx_rise_ps, d_rx_fall_ps
 *       are printed too);
@@ -22,7 +27,7 @@ clkrx over temperature: line crossing to out at 250 and 150 mV, duty, skew, ener
 *     skew_ps: the larger gap between out and out_b crossing vdd/2 at either edge, first measured
 *       cycle;
 *     e_pj_per_ns: clkrx's own supply energy per ns over the nmeas cycles.
-* Good (the clkrx brief): between -40 and 105 C at each process (tt 1.8 V, ss 1.71 V, ff 1.89 V)
+* Good (clkrx's block targets): between -40 and 105 C at each process (tt 1.8 V, ss 1.71 V, ff 1.89 V)
 *   d_rx moves by at most 50 ps at each swing (aim 25 ps); d_rx as small as it can be at typical;
 *   duty 47..53 %, skew < 5 ps, cin_p_ff <= 15 at every point.
 * Points: --corner typical --temp -40 / --temp 105, --corner slow_cold (ss -40), --corner slow (ss

@@ -175,6 +175,16 @@ line-to-ck delay moves by up to 0.5 UI over temperature at ss" has the rest. Tra
 phase once; a drift of 0.33 to 0.50 UI after it is what the lane would see at ss between the
 ends of the temperature range.
 
+The table above is the previous clkrx (standard-Vt stage 1). The present one has a self-biased
+low-Vt first stage and a low-Vt copy of it as stage 2 (spice/clkrx.spice's header). On
+benches/clkrx_temp_tb.sp (clkrx alone, loaded by one inverter 1/2 um like clkdly's input and its
+10 fF wire; `make clkrx-temp`), the delay from the line crossing to clkrx's out moves between -40
+and 105 C by +17.9 / +19.3 ps at tt, +9.8 / +9.6 ps at ss and +16.7 / +18.7 ps at ff (250 / 150
+mV), against -36.5 / -49.9, -158.7 / -222.3 and -1.4 / -3.9 ps for the previous clkrx on the same
+bench; duty 49.5..50.4 %, out/out_b skew at most 4.5 ps, input at most 14.5 fF at every point.
+The clock path's line-to-ck figures at the six points (clkpath_tb) were not run again: the path
+after clkrx is being redesigned.
+
 ## What is not met
 
 The block targets (the specification's block list): clkbuf at least 1.1 UI of range at every
@@ -188,9 +198,10 @@ corner in steps of at most 0.05 UI; clkrx at most 0.1 UI of delay change between
 - Step at the slow corners: the largest step is 27.5 ps at slow and 27.3 ps at slow_cold (26.5 ps
   on the sampling edges at both; 0.055 UI), against at most 25 ps; typical (24.8 ps) and fast
   (21.7 ps) meet it.
-- clkrx over temperature at ss: D_rx moves by 167 ps (0.33 UI) at 250 mV and 251 ps (0.50 UI) at
-  150 mV between -40 and 105 C, against at most 0.1 UI; tt (19 / 39 ps) and ff (21 / 15 ps) meet
-  it (the section above).
+- clkrx over temperature at ss: with the previous clkrx, D_rx moved by 167 ps (0.33 UI) at 250 mV
+  and 251 ps (0.50 UI) at 150 mV between -40 and 105 C, against at most 0.1 UI. The present clkrx
+  moves by at most 19.3 ps to its own outputs at every process (the section above); the whole
+  path to ck has not been run again at the six points.
 - Every edge at typical: ck's and ck_b's falling edges step by up to 25.4 ps (the sampling edges,
   rising, up to 24.2 ps).
 - d0 above the target: clkbuf's delay at code 0 is 338 ps at typical where about 300 was the
