@@ -16,8 +16,9 @@ clk250rx_i 4 ns starting rx_phase_ns later. At every clk250 falling edge the ben
 are driven on rx_qe_i / rx_qo_i at the next clk250rx falling edge (mid-cycle), so the logic
 samples them at the following clk250rx rising edge. Once a clk125 cycle the bench reads the
 codes: cs_o, gm_o, idle_o (the far transmitter's) reach the model through a sideband of
-sideband_cycles clk125 cycles; rl_o, trim_e_o, trim_o_o and the delay code dly_o reach it at
-once (same die), through set_rx_codes(rl, trim_e, trim_o, dly=dly).
+sideband_cycles clk125 cycles; rl_o, trim_e_o, trim_o_o, clkbuf's fine delay code dly_o and
+clkdly's shared delay code cdly_o reach it at once (same die), through
+set_rx_codes(rl, trim_e, trim_o, dly=dly, cdly=cdly).
 
 The run stops at done_o or fail_o (after the last reset release) or after max_cycles clk125
 cycles, which is reported as status "timeout" (a failure). With post_cycles > 0 a run that ends
@@ -45,26 +46,45 @@ import numpy as np
 STEPS = ["START", "IDLE_CAL", "ALIGN", "PHASE", "SEARCH", "REPHASE", "CHECK", "DONE", "FAIL",
          "MANUAL", "step 10", "step 11", "step 12", "step 13", "step 14", "step 15"]
 REASONS = ["none", "offset beyond trim range", "no lock", "no code error-free", "errors in check",
-           "time-out", "no error-free clock phase", "reason 7"]
+           "time-out", "no eye edge", "reason 7"]
 # register addresses (the register map in the logic's design note)
 # clk125 cycles by which the checker's error count lags its word outputs (rtl/prbs7_chk.sv)
 CHK_COUNT_LAG = 2
 ADDR_STATUS, ADDR_RES_CODES, ADDR_RES_TRIM, ADDR_RES_SCORE, ADDR_ERR_CNT, ADDR_SLIP = \
     0x01, 0x11, 0x12, 0x13, 0x14, 0x15
-ADDR_RES_PHASE, ADDR_PHASE_MAP = 0x1B, 0x1C
+ADDR_RES_PHASE, ADDR_PHASE_MAP, ADDR_PHASE_MAP_HI, ADDR_OUT_CDLY = 0x1B, 0x1C, 0x1E, 0x1F
 RESET_TX_CODES = (8, 4, 1)   # cs, gm, idle on the outputs in reset (seq.sv; idle: the far driver off)
-RESET_RX_TRIMS_DLY = (0, 0, 8)   # trim_e, trim_o, dly at reset (seq.sv); rl is the strapped route's
+# trim_e, trim_o, dly, cdly at reset (seq.sv, codestep.sv); rl is the strapped route's
+RESET_RX_TRIMS_DLY = (0, 0, 8, 16)
+N_CDLY = 32                  # clkdly's shared delay codes (cd0..cd4)
+PHASE_RULES = ["none", "between two zones", "one zone + N_half", "one zone - N_half"]
 
 
-def takes_dly(model_cls) -> bool:
-    """Whether the model's set_rx_codes takes the delay code as the keyword dly."""
+def takes_dly(model_cls, name: str = "dly") -> bool:
+    """Whether the model's set_rx_codes takes the keyword name (dly: clkbuf's fine delay code;
+    cdly: clkdly's shared delay code)."""
     import inspect
     try:
         sig = inspect.signature(model_cls.set_rx_codes)
     except (AttributeError, TypeError, ValueError):
         return False
-    return "dly" in sig.parameters or any(
+    return name in sig.parameters or any(
         p.kind is inspect.Parameter.VAR_KEYWORD for p in sig.parameters.values())
+
+
+def takes_delay_codes(model_cls) -> bool:
+    """Whether the model's set_rx_codes takes both delay codes, dly and cdly."""
+    return takes_dly(model_cls, "dly") and takes_dly(model_cls, "cdly")
+
+
+def decode_res_phase(res_phase: int, phase_map: int) -> dict:
+    """RES_PHASE (0x1B) and the 32-bit phase map (PHASE_MAP_HI << 16 | PHASE_MAP): the last phase
+    step's choice of the shared delay code, its rule, the candidate taken, the check flag, the
+    closed zones seen and every error-free code of the scan."""
+    return {"cdly": res_phase & 0x1F, "rule": PHASE_RULES[(res_phase >> 5) & 3],
+            "cand": (res_phase >> 7) & 3, "check_failed": bool(res_phase >> 9 & 1),
+            "zones": (res_phase >> 10) & 0xF,
+            "error_free": [k for k in range(N_CDLY) if phase_map >> k & 1]}
 
 
 def decode_status(st: int) -> dict:
@@ -120,9 +140,9 @@ if cocotb is not None:
         cfg = json.loads(Path(os.environ["GAPCAP_LINK_CONFIG"]).read_text())
         params = ModelParams.from_json(Path(cfg["params"]))
         model_cls = load_class(cfg["model"])
-        if not takes_dly(model_cls):
-            raise ValueError(f"model {cfg['model']}: set_rx_codes takes no dly keyword, so the "
-                             f"logic's delay code cannot reach it")
+        if not takes_delay_codes(model_cls):
+            raise ValueError(f"model {cfg['model']}: set_rx_codes takes no dly or no cdly keyword, "
+                             f"so the logic's delay codes cannot reach it")
         model = model_cls(params, cfg["route"], seed=int(cfg["seed"]),
                           offset_mv=tuple(cfg["offset_mv"]), dead=bool(cfg["dead"]),
                           latency_bits=int(cfg["latency_bits"]))
@@ -158,6 +178,7 @@ if cocotb is not None:
         reg_we, reg_addr, reg_wdata, reg_rdata = dut.reg_we_i, dut.reg_addr_i, dut.reg_wdata_i, dut.reg_rdata_o
         cs_o, gm_o, idle_o, rl_o = dut.cs_o, dut.gm_o, dut.idle_o, dut.rl_o
         trim_e_o, trim_o_o, dly_o, tx_d_o = dut.trim_e_o, dut.trim_o_o, dut.dly_o, dut.tx_d_o
+        cdly_o = dut.cdly_o
         step_o, score_o, score_n_o, done_o, fail_o = (dut.step_o, dut.score_o, dut.score_n_o,
                                                       dut.done_o, dut.fail_o)
         tx_edge = FallingEdge(dut.clk250_i)
@@ -181,7 +202,7 @@ if cocotb is not None:
         tx_seen = RESET_TX_CODES
         model.set_tx_codes(*tx_seen)
         rx_seen = (REG_PRESETS["long" if route_long else "short"].rl_code, *RESET_RX_TRIMS_DLY)
-        model.set_rx_codes(*rx_seen[:3], dly=rx_seen[3])
+        model.set_rx_codes(*rx_seen[:3], dly=rx_seen[3], cdly=rx_seen[4])
         trace = []
         n250 = 0
         cycle = 0
@@ -189,6 +210,7 @@ if cocotb is not None:
         last_score_n = None
         last_step = None
         last_dly = None
+        steps = []                 # (cycle, cdly, dly) at every change of a delay code's output
         prev_codes = RESET_TX_CODES
         status = "timeout"
         in_reset = True
@@ -227,20 +249,22 @@ if cocotb is not None:
                     model.set_tx_codes(*far)
                     tx_seen = far
                 rx_codes = (int(rl_o.value), int(trim_e_o.value), int(trim_o_o.value),
-                            int(dly_o.value))
+                            int(dly_o.value), int(cdly_o.value))
                 if rx_codes != rx_seen:
-                    model.set_rx_codes(*rx_codes[:3], dly=rx_codes[3])
+                    if rx_codes[3:] != rx_seen[3:]:
+                        steps.append((cycle, rx_codes[4], rx_codes[3]))
+                    model.set_rx_codes(*rx_codes[:3], dly=rx_codes[3], cdly=rx_codes[4])
                     rx_seen = rx_codes
                 step = int(step_o.value)
                 score_n = int(score_n_o.value)
-                dly = rx_codes[3]
+                dly = rx_codes[4], rx_codes[3]
                 if score_n != last_score_n or step != last_step or dly != last_dly:
                     # a new score belongs to the codes of the cycle before (the sequencer moves
                     # to the next candidate's codes at the same edge)
                     t_us = (cycle - release_cycle) * 8e-3
                     cs_gm = prev_codes if score_n != last_score_n else tx_codes
                     trace.append({"t_us": round(t_us, 3), "cycle": cycle, "step": STEPS[step],
-                                  "cs": cs_gm[0], "gm": cs_gm[1], "dly": dly,
+                                  "cs": cs_gm[0], "gm": cs_gm[1], "cdly": dly[0], "dly": dly[1],
                                   "score": int(score_o.value), "scored": score_n})
                     last_score_n, last_step, last_dly = score_n, step, dly
                 prev_codes = tx_codes
@@ -288,7 +312,8 @@ if cocotb is not None:
         err_cnt = await read(ADDR_ERR_CNT)
         slip = await read(ADDR_SLIP)
         res_phase = await read(ADDR_RES_PHASE)
-        phase_map = await read(ADDR_PHASE_MAP)
+        phase_map = await read(ADDR_PHASE_MAP) | await read(ADDR_PHASE_MAP_HI) << 16
+        out_cdly = await read(ADDR_OUT_CDLY)
         sd = decode_status(st)
         end_cycle = done_cycle if done_cycle is not None else cycle
         result = {
@@ -309,15 +334,19 @@ if cocotb is not None:
             "writes": n_written,
             "codes": {"cs": res_codes & 0xF, "gm": (res_codes >> 4) & 7,
                       "rl": (res_codes >> 7) & 7, "trim_e": res_trim & 0x3F,
-                      "trim_o": (res_trim >> 6) & 0x3F, "dly": (res_codes >> 10) & 0xF},
+                      "trim_o": (res_trim >> 6) & 0x3F, "dly": (res_codes >> 10) & 0xF,
+                      "cdly": res_phase & 0x1F},
             "outputs": {"cs": int(dut.cs_o.value), "gm": int(dut.gm_o.value),
                         "idle": int(dut.idle_o.value), "rl": int(dut.rl_o.value),
                         "trim_e": int(dut.trim_e_o.value), "trim_o": int(dut.trim_o_o.value),
-                        "dly": int(dut.dly_o.value)},
-            # the last phase step's scan: its longest error-free run and every error-free code
-            "phase": {"dly": res_phase & 0xF, "run_start": (res_phase >> 4) & 0xF,
-                      "run_len": (res_phase >> 8) & 0x1F,
-                      "error_free": [k for k in range(16) if phase_map >> k & 1]},
+                        "dly": int(dut.dly_o.value), "cdly": int(dut.cdly_o.value)},
+            # OUT_CDLY: the shared code on the output, the code it moves toward, still stepping
+            "out_cdly": {"cdly": out_cdly & 0x1F, "target": (out_cdly >> 5) & 0x1F,
+                         "stepping": bool(out_cdly >> 15 & 1)},
+            # the last phase step: its choice, rule, candidate, zones and every error-free code
+            "phase": decode_res_phase(res_phase, phase_map),
+            # every change of the delay codes' outputs: [cycle, cdly, dly]
+            "delay_steps": [list(x) for x in steps],
             "best_span": res_score & 0x7F,
             "last_score": (res_score >> 8) & 0x7F,
             "checker_errors": err_cnt if check_errors is None else check_errors,

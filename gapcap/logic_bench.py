@@ -24,12 +24,19 @@ rtl/ (gapcap.training.build), runs the cases below two at a time, then Icarus's 
               fast parameter files: the transmitting die at the first, the receiving die at the
               second): must train to DONE, then run error-free for 4096 more words at the
               trained codes (the checker's count after training is 0 and it stays locked)
+    centre    long route at --params, where the eye is wider than clkbuf's old 16-code range
+              (every one of those codes error-free at typical): must train to DONE with both
+              slicers' instants 0.5 +- 0.1 UI after the data crossing (trained_instants: the
+              model's noise-free waveform at the trained codes, as the lane bench states it)
 
-The first five cases use --params; the mixed ones --params-slow and --params-fast (the composed
-files are written to the run folder as params_<case>.json).
+Every DONE case must also have moved its delay codes one code step at a time, at least
+codestep's 4 cycles apart (the result's delay_steps).
+The first five cases and centre use --params; the mixed ones --params-slow and --params-fast
+(the composed files are written to the run folder as params_<case>.json).
 Prints `failures = N` (cases that missed their expectation, each named on stderr),
-`reset_unknowns = N` (output bits of gapcap_ctrl that were X or Z after reset, Icarus), and per
-case its training time and cycles. Exits non-zero only when a simulation could not run (a build
+`reset_unknowns = N` (output bits of gapcap_ctrl that were X or Z after reset, Icarus), per
+case its training time, cycles and the cycles of each step, and for each DONE case the trained
+instants after the data crossing (`instant_e_ui_<case>`, `instant_o_ui_<case>`). Exits non-zero only when a simulation could not run (a build
 or a case that did not run, or a reset test that printed no count).
 """
 from __future__ import annotations
@@ -52,6 +59,8 @@ TB_RESET = ROOT / "tests" / "logic" / "tb_reset.sv"
 DEFAULT_PARAMS_SLOW = ROOT / "tests" / "cases" / "model_params_slow.json"
 DEFAULT_PARAMS_FAST = ROOT / "tests" / "cases" / "model_params_fast.json"
 TRAINING_LIMIT_US = 250.0
+INSTANT_UI = (0.4, 0.6)     # the trained instant after the data crossing: 0.5 +- 0.1 UI
+STEP_GAP_CYCLES = 4         # rtl/codestep.sv's StepGap: two delay-code steps at least 32 ns apart
 STRAP_VALUES = (0, 1)      # route_long_i in the reset test: short, long
 POST_CYCLES = 4096          # words of data after DONE in the mixed cases (65,536 bits)
 
@@ -64,7 +73,75 @@ CASES = {
     # mix: (the transmitting die's corner, the receiving die's)
     "long_tx_slow_rx_fast": dict(route="long", expect="done_post", mix=("slow", "fast")),
     "long_tx_fast_rx_slow": dict(route="long", expect="done_post", mix=("fast", "slow")),
+    "centre": dict(route="long", expect="done_centre"),
 }
+STEPS = ("IDLE_CAL", "ALIGN", "PHASE", "SEARCH", "REPHASE", "CHECK")
+
+
+def slicer_delays_s(params, dly: int, cdly: int) -> tuple[float, float]:
+    """Each slicer's clock delay against both delay codes at 0: t_cdly[cdly] + t_dly[dly] (the
+    link model's rule; ModelParams.t_cdly_e_s / t_cdly_o_s, clkdly's shared code, and t_dly_e_s /
+    t_dly_o_s, clkbuf's fine code). ValueError if the parameters hold no shared code's table."""
+    if not hasattr(params, "t_cdly_e_s") or not hasattr(params, "t_cdly_o_s"):
+        raise ValueError("the parameter file has no t_cdly_e_s / t_cdly_o_s (clkdly's delay tables)")
+    return (float(params.t_cdly_e_s[cdly]) + float(params.t_dly_e_s[dly]),
+            float(params.t_cdly_o_s[cdly]) + float(params.t_dly_o_s[dly]))
+
+
+def trained_instants(params, route: str, codes: dict, n_words: int = 36, skip_words: int = 3) -> dict:
+    """The slicers' sampling instants after the data crossing (UI) at the trained codes, as the
+    lane bench states them (gapcap.sampling): the model's noise-free slicer-input waveform for the
+    lane's PRBS7 words and its aggressor at (cs, gm, rl) (gapcap.model, as model_eye_full), its
+    0-V crossings folded on the UI, the eye's left edge the crossing that opens the widest gap;
+    each slicer's instant (the forwarded clock's crossing + its clock path at both delay codes 0
+    + slicer_delays_s + the sampling offset) folded the same way, taken after that edge.
+    Returns {"e": UI, "o": UI, "eye_width_ui": the widest gap}."""
+    import numpy as np
+    from gapcap import model as mdl
+    from gapcap import prbs
+    from gapcap import sampling
+    ps = mdl.pulse_set(params, route, int(codes["cs"]), int(codes["gm"]), int(codes["rl"]), dly=0)
+    n_bits = 8 * n_words
+    sent = prbs.prbs7(n_bits, seed=mdl.DATA_SEED)
+    t_stop = n_bits * mdl.T_UI_S + 16e-9
+    agg = prbs.prbs(int(t_stop / mdl.T_UI_S) + 2, mdl.AGG_ORDER, mdl.AGG_SEED)
+    t = np.arange(0.0, t_stop, mdl.T_UI_S / 128)
+    v = mdl.waveform_v(ps, sent, agg, t)
+    tc = sampling.crossings(t, v, 0.0, 0, skip_words * 8 * mdl.T_UI_S, n_bits * mdl.T_UI_S)
+    phi = sampling.fold_ui(tc, mdl.T_UI_S)
+    i, width, _ = sampling.eye_gap(phi)
+    left = float(np.sort(phi)[i])
+    d_e, d_o = slicer_delays_s(params, int(codes["dly"]), int(codes["cdly"]))
+    t_e = ps.t_cr_s + params.t_rxclk_rise_s + d_e + params.t_sample_offset_s
+    t_o = ps.t_cf_s + params.t_rxclk_fall_s + d_o + params.t_sample_offset_s
+    after = [float(np.mod(float(sampling.fold_ui(np.array([x]), mdl.T_UI_S)[0]) - left, 1.0))
+             for x in (t_e, t_o)]
+    return {"e": after[0], "o": after[1], "eye_width_ui": width}
+
+
+def single_steps(res: dict, gap: int = STEP_GAP_CYCLES) -> str | None:
+    """None if every change of the delay codes' outputs (the result's delay_steps) is one code
+    step of one code, at least gap cycles after the one before; else the first that is not."""
+    prev = None
+    for cyc, cdly, dly in res.get("delay_steps", []):
+        if prev is not None:
+            moved = abs(cdly - prev[1]) + abs(dly - prev[2])
+            if moved != 1:
+                return f"the delay codes moved by {moved} steps at cycle {cyc} ({prev[1:]} -> {[cdly, dly]})"
+            if cyc - prev[0] < gap:
+                return f"two delay-code steps {cyc - prev[0]} cycles apart at cycle {cyc}"
+        prev = (cyc, cdly, dly)
+    return None
+
+
+def step_cycles(res: dict) -> dict:
+    """Cycles spent in each training step, from the trace (the first entry of each step to the
+    first entry of the next)."""
+    first: dict = {}
+    for t in res.get("trace", []):
+        first.setdefault(t["step"], t["cycle"])
+    order = sorted(first.items(), key=lambda kv: kv[1])
+    return {a: cb - ca for (a, ca), (_, cb) in zip(order, order[1:]) if a in STEPS}
 
 
 def judge_done(name: str, res: dict) -> str | None:
@@ -76,7 +153,7 @@ def judge_done(name: str, res: dict) -> str | None:
         return f"DONE with {res.get('checker_errors')} checker errors in the final check"
     if name == "reset" and res.get("resets") != 2:
         return f"the reset in the middle was not applied ({res.get('resets')} resets)"
-    return None
+    return single_steps(res)
 
 
 def judge(name: str, res: dict) -> str | None:
@@ -96,6 +173,18 @@ def judge(name: str, res: dict) -> str | None:
         return None
     if exp == "done":
         return judge_done(name, res)
+    if exp == "done_centre":
+        why = judge_done(name, res)
+        if why:
+            return why
+        ins = res.get("instants")
+        if not ins:
+            return f"no trained instant computed ({res.get('instants_error', 'not run')})"
+        for s_ in ("e", "o"):
+            if not INSTANT_UI[0] <= ins[s_] <= INSTANT_UI[1]:
+                return (f"the {'even' if s_ == 'e' else 'odd'} slicer's instant lies {ins[s_]:.3f} UI "
+                        f"after the data crossing, outside {INSTANT_UI[0]}..{INSTANT_UI[1]}")
+        return None
     if exp == "offset":
         if st != "fail" or res.get("reason") != "offset beyond trim range":
             return f"expected the calibration failure, got {st} ({res.get('fail_step')}: {res.get('reason')})"
@@ -204,6 +293,13 @@ def main(argv: list[str] | None = None) -> int:
             except (training.TrainingError, ValueError) as err:
                 broken.append(name)
                 print(f"logic bench: case {name} did not run: {err}", file=sys.stderr)
+    for name, res in results.items():     # the trained instants, from the model at the trained codes
+        if res.get("status") == "done":
+            try:
+                params = ModelParams.from_json(case_params[name])
+                res["instants"] = trained_instants(params, CASES[name]["route"], res["codes"])
+            except (ValueError, KeyError, IndexError) as err:
+                res["instants_error"] = str(err)
     failures = 0
     for name in a.cases:
         if name in broken:
@@ -214,15 +310,26 @@ def main(argv: list[str] | None = None) -> int:
         if why:
             failures += 1
             print(f"logic bench: case {name} missed: {why}", file=sys.stderr)
-        if CASES[name]["expect"] in ("done", "done_post") and res["status"] == "done":
+        if CASES[name]["expect"] in ("done", "done_post", "done_centre") and res["status"] == "done":
             print(f"training_us_{name} = {res['training_us']}")
             c = res["codes"]
+            ins = res.get("instants")
+            if ins:
+                print(f"instant_e_ui_{name} = {ins['e']:.4f}")
+                print(f"instant_o_ui_{name} = {ins['o']:.4f}")
+            ph = res["phase"]
             print(f"logic bench: case {name}: DONE after {res['training_us']} us, codes cs {c['cs']} "
-                  f"gm {c['gm']} rl {c['rl']} trims {c['trim_e']} {c['trim_o']} dly {c['dly']}, "
-                  f"error-free delay codes {res['phase']['error_free']}"
+                  f"gm {c['gm']} rl {c['rl']} trims {c['trim_e']} {c['trim_o']} cdly {c['cdly']} "
+                  f"dly {c['dly']}, phase rule {ph['rule']}, candidate {ph['cand']}, "
+                  f"{ph['zones']} closed zones, error-free shared codes {ph['error_free']}"
+                  + (f", instants {ins['e']:.3f} / {ins['o']:.3f} UI after the data crossing "
+                     f"(eye {ins['eye_width_ui']:.3f} UI)" if ins else
+                     f", no instant ({res.get('instants_error')})")
                   + (f", {res['post_errors']} errors in {res['post_cycles']} words after training"
                      if res.get("post_errors") is not None else ""), file=sys.stderr)
         print(f"cycles_{name} = {res['cycles_since_release']}")
+        for st, n in step_cycles(res).items():
+            print(f"cycles_{st.lower()}_{name} = {n}")
         print(f"wall_s_{name} = {res['wall_s']}")
     try:
         unknowns = reset_test(out / "icarus")

@@ -11,11 +11,13 @@ folder/sim_build, from source every time (the folder is emptied first; no object
 -march flag). run_case() runs the cocotb test gapcap.cocotb_link for one case in its own
 folder and returns its result (also written to the output JSON): status ("done", "fail" or
 "timeout"), the failing step and reason, the training time in us of link time from the last
-reset release to done_o, the trained codes as register values (cs, gm, rl, trim_e, trim_o and
-dly, clkbuf's delay code), the last phase scan ("phase": its chosen code, longest error-free
-run and every error-free code), the clk125 cycles run (also as "cycles"; "train_us" repeats
-training_us), the wall seconds, the CPU seconds ("cpu_s") and a trace (time, step, cs, gm,
-dly, score) for a plot.
+reset release to done_o, the trained codes as register values (cs, gm, rl, trim_e, trim_o, dly,
+clkbuf's fine delay code, and cdly, clkdly's shared delay code), the last phase step ("phase":
+its chosen shared code, its rule, the candidate taken, the check flag, the closed zones seen and
+every error-free code of the scan), every change of the delay codes' outputs ("delay_steps":
+cycle, cdly, dly), the clk125 cycles run (also as "cycles"; "train_us" repeats training_us), the
+wall seconds, the CPU seconds ("cpu_s") and a trace (time, step, cs, gm, cdly, dly, score) for a
+plot.
 A case that does not write its result (a crash, a model error) raises TrainingError.
 """
 from __future__ import annotations
@@ -30,7 +32,7 @@ import sys
 import time
 from pathlib import Path
 
-from gapcap.cocotb_link import load_class, takes_dly
+from gapcap.cocotb_link import load_class, takes_delay_codes
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -185,9 +187,9 @@ def run_case(build_dir: Path, params: Path, route: str, case: str, seed: int, ou
     ModelParams.from_json(params)          # a missing or garbled file fails here, clearly
     model = absolute_model(model)
     cls = load_class(model)                # an unknown model fails here, before the simulation
-    if not takes_dly(cls):
-        raise ValueError(f"model {model}: set_rx_codes(rl, trim_e, trim_o, dly=...) takes no dly "
-                         f"keyword, so the logic's delay code cannot reach it")
+    if not takes_delay_codes(cls):
+        raise ValueError(f"model {model}: set_rx_codes(rl, trim_e, trim_o, dly=..., cdly=...) takes "
+                         f"no dly or no cdly keyword, so the logic's delay codes cannot reach it")
     if not (build_dir / TOP).is_file():
         raise TrainingError(f"no built simulation in {build_dir}: run build() first")
     case_dir = out.parent / f"{out.stem}_run"

@@ -9,9 +9,11 @@
 // Reset: rst_ni asserts asynchronously in every domain and is released synchronously by one
 // reset synchroniser per clock domain.
 // Codes: cs_o, gm_o, idle_o are the far transmitter's (they reach the other die over a sideband
-// with a latency the sequencer's settle count covers); rl_o, trim_e_o, trim_o_o, dly_o are this
-// die's receiver (dly_o: clkbuf's delay code, trained by the sequencer's phase steps; in MANUAL
-// the DLY register). Status for a bench: done_o, fail_o, step_o, score_o (the span of the last
+// with a latency the sequencer's settle count covers); rl_o, trim_e_o, trim_o_o, cdly_o, dly_o
+// are this die's receiver (cdly_o: clkdly's shared 5-bit delay code cd0..cd4, trained by the
+// sequencer's phase steps, the CDLY register in MANUAL; dly_o: clkbuf's per-bit 4-bit fine code
+// dly0..dly3, the DLY register's code, held through training). Both delay codes move one code step
+// at a time, at least 4 clk125 cycles (32 ns) apart (codestep). Status for a bench: done_o, fail_o, step_o, score_o (the span of the last
 // scored candidate) and score_n_o (candidates scored since the start, wraps at 64); the
 // register port gives the rest.
 module gapcap_ctrl (
@@ -30,6 +32,7 @@ module gapcap_ctrl (
   output logic [5:0]  trim_e_o,
   output logic [5:0]  trim_o_o,
   output logic [3:0]  dly_o,
+  output logic [4:0]  cdly_o,
   // transmit data to ser8to4 (clk250_i), d0 first
   output logic [7:0]  tx_d_o,
   // receive data from the two deser1to4 (clk250rx_i), q0 first
@@ -62,6 +65,7 @@ module gapcap_ctrl (
   logic [6:0]  seed;
   logic [7:0]  cal_words, trial_settle, align_words, lock_words, phase_words;
   logic [3:0]  reg_dly;
+  logic [4:0]  reg_cdly, ph_half;
   logic [15:0] tx_settle, margin_words, check_words, to_phase;
   logic [3:0]  cs_min, cs_max;
   logic [2:0]  gm_min, gm_max, gm_rad;
@@ -84,9 +88,11 @@ module gapcap_ctrl (
   logic        done, fail, cal_fail_e, cal_fail_o;
   logic [3:0]  cs_sel;
   logic [2:0]  gm_sel;
-  logic [3:0]  dly_sel, ph_start;
-  logic [4:0]  ph_len;
-  logic [15:0] ph_map;
+  logic [4:0]  cdly_sel, cdly_tgt;
+  logic        at_tgt;
+  logic [1:0]  ph_rule, ph_cand;
+  logic [3:0]  ph_zones;
+  logic [31:0] ph_map;
   logic [5:0]  cal_e, cal_o;
   logic [6:0]  best, score;
   logic [15:0] cycles_q;
@@ -157,6 +163,8 @@ module gapcap_ctrl (
     .trim_e_man_i  (reg_trim_e),
     .trim_o_man_i  (reg_trim_o),
     .dly_reg_i     (reg_dly),
+    .cdly_reg_i    (reg_cdly),
+    .ph_half_i     (ph_half),
     .cal_words_i   (cal_words),
     .trial_settle_i(trial_settle),
     .tx_settle_i   (tx_settle),
@@ -188,6 +196,9 @@ module gapcap_ctrl (
     .trim_e_o      (trim_e_o),
     .trim_o_o      (trim_o_o),
     .dly_o         (dly_o),
+    .cdly_o        (cdly_o),
+    .cdly_tgt_o    (cdly_tgt),
+    .at_tgt_o      (at_tgt),
     .step_o        (step),
     .fail_step_o   (fail_step),
     .reason_o      (reason),
@@ -197,9 +208,10 @@ module gapcap_ctrl (
     .cal_fail_o_o  (cal_fail_o),
     .cs_sel_o      (cs_sel),
     .gm_sel_o      (gm_sel),
-    .dly_sel_o     (dly_sel),
-    .ph_start_o    (ph_start),
-    .ph_len_o      (ph_len),
+    .cdly_sel_o    (cdly_sel),
+    .ph_rule_o     (ph_rule),
+    .ph_cand_o     (ph_cand),
+    .ph_zones_o    (ph_zones),
     .ph_map_o      (ph_map),
     .cal_e_o       (cal_e),
     .cal_o_o       (cal_o),
@@ -238,6 +250,7 @@ module gapcap_ctrl (
     .trim_e_o      (reg_trim_e),
     .trim_o_o      (reg_trim_o),
     .dly_o         (reg_dly),
+    .cdly_o        (reg_cdly),
     .seed_o        (seed),
     .cal_words_o   (cal_words),
     .trial_settle_o(trial_settle),
@@ -247,6 +260,7 @@ module gapcap_ctrl (
     .align_words_o (align_words),
     .lock_words_o  (lock_words),
     .phase_words_o (phase_words),
+    .ph_half_o     (ph_half),
     .cs_min_o      (cs_min),
     .cs_max_o      (cs_max),
     .gm_min_o      (gm_min),
@@ -269,9 +283,10 @@ module gapcap_ctrl (
     .overflow_i    (overflow),
     .cs_sel_i      (cs_sel),
     .gm_sel_i      (gm_sel),
-    .dly_sel_i     (dly_sel),
-    .ph_start_i    (ph_start),
-    .ph_len_i      (ph_len),
+    .cdly_sel_i    (cdly_sel),
+    .ph_rule_i     (ph_rule),
+    .ph_cand_i     (ph_cand),
+    .ph_zones_i    (ph_zones),
     .ph_map_i      (ph_map),
     .cal_e_i       (cal_e),
     .cal_o_i       (cal_o),
@@ -285,6 +300,9 @@ module gapcap_ctrl (
     .trim_e_out_i  (trim_e_o),
     .trim_o_out_i  (trim_o_o),
     .dly_out_i     (dly_o),
+    .cdly_out_i    (cdly_o),
+    .cdly_tgt_i    (cdly_tgt),
+    .at_tgt_i      (at_tgt),
     .cycles_i      (cycles_q)
   );
 

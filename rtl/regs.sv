@@ -1,9 +1,9 @@
 // regs -- the register block of gapcap_ctrl (clk125): analog codes, training settings, status,
-// results. 16-bit registers at word addresses 0x00..0x1C; writes on reg_we_i at a clk125 edge,
+// results. 16-bit registers at word addresses 0x00..0x1F; writes on reg_we_i at a clk125 edge,
 // combinational read (reg_rdata_o follows reg_addr_i; unused addresses read 0).
 // The register map with every field and reset value is in the design note "The lane's logic:
 // registers, sequencer, crossings and its benches", section Register map. Reset values are safe
-// codes: idle = 1, trims 000000, dly = 8, and the route's presets in CODES (cs, gm, rl; rl never
+// codes: idle = 1, trims 000000, dly = 8, cdly = 16, and the route's presets in CODES (cs, gm, rl; rl never
 // 0, which leaves the line with no DC path), chosen by the static route strap route_long_i:
 // until CODES is written it reads and drives the strapped route's preset, and a write replaces
 // it until the next reset.
@@ -27,7 +27,8 @@ module regs (
   output logic        idle_o,
   output logic [5:0]  trim_e_o,
   output logic [5:0]  trim_o_o,
-  output logic [3:0]  dly_o,           // the DLY register: ALIGN's first code, the MANUAL code
+  output logic [3:0]  dly_o,           // the DLY register: clkbuf's fine code (held in training, MANUAL)
+  output logic [4:0]  cdly_o,          // the CDLY register: ALIGN's first shared code, the MANUAL code
   output logic [6:0]  seed_o,
   // training settings
   output logic [7:0]  cal_words_o,
@@ -38,6 +39,7 @@ module regs (
   output logic [7:0]  align_words_o,
   output logic [7:0]  lock_words_o,
   output logic [7:0]  phase_words_o,
+  output logic [4:0]  ph_half_o,       // N_half: shared delay codes in half a UI
   output logic [3:0]  cs_min_o,
   output logic [3:0]  cs_max_o,
   output logic [2:0]  gm_min_o,
@@ -61,10 +63,11 @@ module regs (
   input  logic        overflow_i,
   input  logic [3:0]  cs_sel_i,
   input  logic [2:0]  gm_sel_i,
-  input  logic [3:0]  dly_sel_i,
-  input  logic [3:0]  ph_start_i,
-  input  logic [4:0]  ph_len_i,
-  input  logic [15:0] ph_map_i,
+  input  logic [4:0]  cdly_sel_i,
+  input  logic [1:0]  ph_rule_i,
+  input  logic [1:0]  ph_cand_i,
+  input  logic [3:0]  ph_zones_i,
+  input  logic [31:0] ph_map_i,
   input  logic [5:0]  cal_e_i,
   input  logic [5:0]  cal_o_i,
   input  logic [6:0]  best_i,
@@ -77,6 +80,9 @@ module regs (
   input  logic [5:0]  trim_e_out_i,
   input  logic [5:0]  trim_o_out_i,
   input  logic [3:0]  dly_out_i,
+  input  logic [4:0]  cdly_out_i,
+  input  logic [4:0]  cdly_tgt_i,
+  input  logic        at_tgt_i,
   input  logic [15:0] cycles_i
 );
   // addresses
@@ -89,7 +95,8 @@ module regs (
                          AddrResTrim = 6'h12, AddrResScore = 6'h13, AddrErrCnt = 6'h14,
                          AddrSlip = 6'h15, AddrOutCodes = 6'h16, AddrOutTrim = 6'h17,
                          AddrCycles = 6'h18, AddrPhaseSet = 6'h19, AddrToPhase = 6'h1a,
-                         AddrResPhase = 6'h1b, AddrPhaseMap = 6'h1c;
+                         AddrResPhase = 6'h1b, AddrPhaseMap = 6'h1c, AddrCdly = 6'h1d,
+                         AddrPhaseMapHi = 6'h1e, AddrOutCdly = 6'h1f;
 
   // the route presets (CODES' reset values): the codes that training finds at typical on each
   // route (gapcap/codes.py, REG_PRESETS, names the run); idle = 1
@@ -102,6 +109,7 @@ module regs (
   logic [10:0] codes;        // the CODES register's value: the preset until written
   logic [11:0] trim_q;       // [5:0] trim_e, [11:6] trim_o
   logic [3:0]  dly_q;
+  logic [4:0]  cdly_q;
   logic [6:0]  seed_q;
   logic [15:0] cal_set_q;    // [7:0] cal words, [15:8] trial settle
   logic [15:0] tx_settle_q, margin_words_q, check_words_q;
@@ -109,7 +117,7 @@ module regs (
   logic [11:0] cs_win_q;     // [3:0] cs_min, [7:4] cs_max, [11:8] cs_rad
   logic [10:0] gm_win_q;     // [2:0] gm_min, [6:4] gm_max, [10:8] gm_rad
   logic [15:0] to_cal_q, to_align_q, to_search_q, to_check_q;
-  logic [7:0]  phase_set_q;  // [7:0] phase words
+  logic [12:0] phase_set_q;  // [7:0] phase words, [12:8] N_half
   logic [15:0] to_phase_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -122,6 +130,7 @@ module regs (
       codes_set_q    <= 1'b0;
       trim_q         <= '0;
       dly_q          <= 4'd8;
+      cdly_q         <= 5'd16;
       seed_q         <= 7'h7f;
       cal_set_q      <= {8'd16, 8'd16};
       tx_settle_q    <= 16'd128;
@@ -131,11 +140,11 @@ module regs (
       cs_win_q       <= {4'd1, 4'd15, 4'd2};          // the walk's first window: preset +- 1
       gm_win_q       <= {3'd1, 1'b0, 3'd7, 1'b0, 3'd2};   // gm 2..7: gm 1 droops under the cid row at slow, -40 C (the note "cid: the slicer-input level after 32 equal bits")
       to_cal_q       <= 16'd1024;
-      to_align_q     <= 16'd4096;
+      to_align_q     <= 16'd3072;
       to_search_q    <= 16'd20000;
-      to_check_q     <= 16'd2048;
-      phase_set_q    <= 8'd32;
-      to_phase_q     <= 16'd1920;
+      to_check_q     <= 16'd1536;
+      phase_set_q    <= {5'd12, 8'd32};
+      to_phase_q     <= 16'd2560;
     end else begin
       restart_q   <= 1'b0;
       seed_load_q <= 1'b0;
@@ -152,6 +161,7 @@ module regs (
           end
           AddrTrim:        trim_q         <= reg_wdata_i[11:0];
           AddrDly:         dly_q          <= reg_wdata_i[3:0];
+          AddrCdly:        cdly_q         <= reg_wdata_i[4:0];
           AddrSeed: begin
             seed_q      <= reg_wdata_i[6:0];
             seed_load_q <= 1'b1;
@@ -167,7 +177,7 @@ module regs (
           AddrToAlign:     to_align_q     <= reg_wdata_i;
           AddrToSearch:    to_search_q    <= reg_wdata_i;
           AddrToCheck:     to_check_q     <= reg_wdata_i;
-          AddrPhaseSet:    phase_set_q    <= reg_wdata_i[7:0];
+          AddrPhaseSet:    phase_set_q    <= reg_wdata_i[12:0];
           AddrToPhase:     to_phase_q     <= reg_wdata_i;
           AddrErrCnt:      err_clr_q      <= 1'b1;
           default: ;
@@ -198,7 +208,7 @@ module regs (
       AddrToAlign:     reg_rdata_o = to_align_q;
       AddrToSearch:    reg_rdata_o = to_search_q;
       AddrToCheck:     reg_rdata_o = to_check_q;
-      AddrResCodes:    reg_rdata_o = {2'd0, dly_sel_i, codes[9:7], gm_sel_i, cs_sel_i};
+      AddrResCodes:    reg_rdata_o = {2'd0, dly_q, codes[9:7], gm_sel_i, cs_sel_i};
       AddrResTrim:     reg_rdata_o = {4'd0, cal_o_i, cal_e_i};
       AddrResScore:    reg_rdata_o = {1'b0, score_i, 1'b0, best_i};
       AddrErrCnt:      reg_rdata_o = err_cnt_i;
@@ -206,10 +216,14 @@ module regs (
       AddrOutCodes:    reg_rdata_o = {1'b0, dly_out_i, idle_out_i, codes[9:7], gm_out_i, cs_out_i};
       AddrOutTrim:     reg_rdata_o = {4'd0, trim_o_out_i, trim_e_out_i};
       AddrCycles:      reg_rdata_o = cycles_i;
-      AddrPhaseSet:    reg_rdata_o = {8'd0, phase_set_q};
+      AddrPhaseSet:    reg_rdata_o = {3'd0, phase_set_q};
       AddrToPhase:     reg_rdata_o = to_phase_q;
-      AddrResPhase:    reg_rdata_o = {3'd0, ph_len_i, ph_start_i, dly_sel_i};
-      AddrPhaseMap:    reg_rdata_o = ph_map_i;
+      AddrResPhase:    reg_rdata_o = {2'd0, ph_zones_i, ph_cand_i == 2'd3, ph_cand_i, ph_rule_i,
+                                      cdly_sel_i};
+      AddrPhaseMap:    reg_rdata_o = ph_map_i[15:0];
+      AddrCdly:        reg_rdata_o = {11'd0, cdly_q};
+      AddrPhaseMapHi:  reg_rdata_o = ph_map_i[31:16];
+      AddrOutCdly:     reg_rdata_o = {!at_tgt_i, 5'd0, cdly_tgt_i, cdly_out_i};
       default:         reg_rdata_o = '0;
     endcase
   end
@@ -225,6 +239,7 @@ module regs (
   assign trim_e_o       = trim_q[5:0];
   assign trim_o_o       = trim_q[11:6];
   assign dly_o          = dly_q;
+  assign cdly_o         = cdly_q;
   assign seed_o         = seed_q;
   assign cal_words_o    = cal_set_q[7:0];
   assign trial_settle_o = cal_set_q[15:8];
@@ -233,7 +248,8 @@ module regs (
   assign check_words_o  = check_words_q;
   assign align_words_o  = align_set_q[7:0];
   assign lock_words_o   = align_set_q[15:8];
-  assign phase_words_o  = phase_set_q;
+  assign phase_words_o  = phase_set_q[7:0];
+  assign ph_half_o      = phase_set_q[12:8];
   assign to_phase_o     = to_phase_q;
   assign cs_min_o       = cs_win_q[3:0];
   assign cs_max_o       = cs_win_q[7:4];

@@ -1,25 +1,39 @@
 // seq -- bring-up sequencer of one lane (clk125): offset calibration, alignment, clock-phase
-// centring (a scan of clkbuf's delay code with the PRBS checker), emphasis-code search scored by
+// centring (a scan of clkdly's shared delay code with the PRBS checker), emphasis-code search scored by
 // vertical margin through the trim DAC, the phase centred again, final check. The design note
 // "The lane's logic: registers, sequencer, crossings and its benches" has the state diagram
 // (section The sequencer) and the word counts with the training-time estimate.
 //
 // Steps (step_o): 0 START, 1 IDLE_CAL, 2 ALIGN, 3 PHASE, 4 SEARCH, 5 REPHASE, 6 CHECK, 7 DONE,
 // 8 FAIL, 9 MANUAL. Reasons (reason_o): 0 none, 1 offset beyond trim range, 2 no lock, 3 no code
-// error-free, 4 errors in check, 5 time-out, 6 no error-free clock phase. fail_step_o names the
-// step that failed.
+// error-free, 4 errors in check, 5 time-out, 6 no eye edge (the phase scan saw no closed zone or
+// no error-free code). fail_step_o names the step that failed.
 //
 // Clock phase (PHASE after ALIGN, REPHASE after SEARCH at the chosen codes): one trial at each
-// delay code 0..15 (trial_settle_i cycles, then phase_words_i words' error flag); the longest run
-// of consecutive error-free codes (the first on a tie) and its centre, rounded down, is the code
-// set on dly_o. No error-free code fails the step with reason 6. Where every code reads
-// error-free, the scan runs again with the trims PhStress steps above the calibrated ones (the
-// stressed threshold): a data crossing can lie between two codes, which the self-synchronising
-// checker then does not see, and the stress widens its closed zone past a delay step; the second
-// pass's run decides, or, where it finds no error-free code (an eye smaller than the stress), the
-// first pass's (the range's centre). ALIGN tries each slip pair at
-// the DLY register's code and at that code XOR 8, 4 and 12 in turn (a sample on a crossing never
-// locks), so a working lane locks within two trials when the register's code is inside the eye.
+// shared delay code cdly 0..31 (clkdly's trim; clkbuf's fine code dly held at the DLY register)
+// at the stressed threshold, both trims PhStress steps above the calibrated ones, so that the
+// closed zone around a data crossing is wider than a delay step and no crossing falls between
+// two codes unseen (the self-synchronising checker reads a code past a crossing error-free: a
+// one-bit shift of a good stream). The scan notes the closed zones (runs of codes in error) and
+// the error-free runs between two of them. The candidate: the centre, rounded down, of the
+// longest error-free run that lies between two closed zones (the first on a tie); where only one
+// zone is seen, centre x (rounded half up), x + N_half or x - N_half (N_half = ph_half_i,
+// PHASE_SET: codes in half a UI), whichever lies inside 0..31 with more room to the range's ends
+// (+ on a tie); no zone fails the step with reason 6 (no eye edge: a range over 1 UI holds a crossing,
+// so a scan with none has not seen it, and any code could lie on it), and so does no error-free
+// code in REPHASE; in PHASE, where the start codes' eye can be smaller than the stress, no
+// error-free code keeps the code that ALIGN locked at (the calibrated threshold) for SEARCH,
+// and REPHASE centres at the chosen codes (RES_PHASE rule 0). Then the
+// check at the candidate: two trials at the calibrated trims plus and minus PhStress; an error in
+// either rejects it for the next, in the order c0, c0 + 1, c0 - 1 (inside 0..31 and error-free in
+// the scan); where all three are rejected c0 is kept and RES_PHASE's check flag is set (CHECK
+// judges it at the calibrated threshold). ALIGN tries each slip pair at the CDLY register's code
+// and at that code XOR 16, 8 and 24 in turn (a sample on a crossing never locks), so a working
+// lane locks within two trials when the register's code is inside the eye.
+//
+// Code steps: cdly_o and dly_o leave through codestep, which moves them one code step at a time,
+// at least four cycles apart, toward the sequencer's codes (MANUAL: the CDLY and DLY registers);
+// a trial's settle count starts only when both outputs have reached the codes under trial.
 //
 // Emphasis search (SEARCH): a walk over cs at the start gm, then over gm at the chosen cs, each
 // seeded at the start code (CODES: the strapped route's preset unless written): up through the
@@ -57,7 +71,9 @@ module seq (
   input  logic        idle_man_i,
   input  logic [5:0]  trim_e_man_i,
   input  logic [5:0]  trim_o_man_i,
-  input  logic [3:0]  dly_reg_i,              // ALIGN's first delay code, and the MANUAL code
+  input  logic [3:0]  dly_reg_i,              // clkbuf's fine code: held through training, and MANUAL's
+  input  logic [4:0]  cdly_reg_i,             // ALIGN's first shared delay code, and the MANUAL code
+  input  logic [4:0]  ph_half_i,              // N_half: shared delay codes in half a UI
   input  logic [7:0]  cal_words_i,
   input  logic [7:0]  trial_settle_i,
   input  logic [15:0] tx_settle_i,
@@ -91,6 +107,9 @@ module seq (
   output logic [5:0]  trim_e_o,
   output logic [5:0]  trim_o_o,
   output logic [3:0]  dly_o,
+  output logic [4:0]  cdly_o,
+  output logic [4:0]  cdly_tgt_o,             // the code cdly_o moves toward
+  output logic        at_tgt_o,               // cdly_o and dly_o at their codes
   // status and results
   output logic [3:0]  step_o,
   output logic [3:0]  fail_step_o,
@@ -101,10 +120,11 @@ module seq (
   output logic        cal_fail_o_o,
   output logic [3:0]  cs_sel_o,
   output logic [2:0]  gm_sel_o,
-  output logic [3:0]  dly_sel_o,              // the delay code the last phase step chose
-  output logic [3:0]  ph_start_o,             // first code of its longest error-free run
-  output logic [4:0]  ph_len_o,               // that run's length (0..16)
-  output logic [15:0] ph_map_o,               // bit k: code k was error-free in the last scan
+  output logic [4:0]  cdly_sel_o,             // the shared delay code the last phase step chose
+  output logic [1:0]  ph_rule_o,              // its rule: 1 between two zones, 2 one zone + N_half, 3 - N_half
+  output logic [1:0]  ph_cand_o,              // the candidate taken: 0 c0, 1 c0 + 1, 2 c0 - 1, 3 none passed (c0 kept)
+  output logic [3:0]  ph_zones_o,             // closed zones seen in the last scan (saturating at 15)
+  output logic [31:0] ph_map_o,               // bit k: code k was error-free in the last scan
   output logic [5:0]  cal_e_o,
   output logic [5:0]  cal_o_o,
   output logic [6:0]  best_o,
@@ -119,16 +139,17 @@ module seq (
   localparam logic [2:0] RsnNone = 3'd0, RsnOffset = 3'd1, RsnNoLock = 3'd2, RsnNoCode = 3'd3,
                          RsnCheck = 3'd4, RsnTimeout = 3'd5, RsnNoPhase = 3'd6;
   localparam logic signed [6:0] TrimMax = 7'sd31;
-  // The clock-phase scan's stressed threshold (its second pass, above): 16 steps, about 22 to
-  // 29 mV on a slicer's threshold. At the calibrated threshold a crossing's closed zone is the
-  // crossings' spread alone (about 0.02 UI on the long route), narrower than a delay step (0.036
-  // to 0.055 UI); the stress widens it by about 2 x 16 steps over the line's slope at the
-  // crossing (the failure note "seq: a data crossing between two delay codes").
+  // The clock-phase scan's stressed threshold and its check's reach: 16 steps, about 22 to 29 mV
+  // on a slicer's threshold. At the calibrated threshold a crossing's closed zone is the
+  // crossings' spread alone (about 0.02 UI on the long route), narrower than a shared delay step
+  // (at most 0.05 UI); the stress widens it by about 2 x 16 steps over the line's slope at the
+  // crossing (the failure note "seq: a data crossing between two delay codes"); the scan's map at
+  // typical is in the design note (section The clock-phase step).
   localparam logic signed [6:0] PhStress = 7'sd16;
 
   typedef enum logic [4:0] {
     StStart, StCalWait, StCalHi, StCalLo, StCalSar,
-    StAlignWait, StAlignTry, StPhWait, StPhTry,
+    StAlignWait, StAlignTry, StPhWait, StPhTry, StPhEval, StPhCand, StPhChkHi, StPhChkLo,
     StSrStart, StSrWait, StSrK0, StSrUpEnd, StSrUpBin, StSrDnEnd, StSrDnBin, StSrScore, StSrNext,
     StChkWait, StChkRun, StDone, StFail, StManual
   } state_e;
@@ -136,6 +157,10 @@ module seq (
   // the clock-phase scan's stressed trim: PhStress steps above the calibrated one, at most TrimMax
   function automatic logic signed [6:0] ph_stressed(logic signed [6:0] cal);
     return (cal > TrimMax - PhStress) ? TrimMax : cal + PhStress;
+  endfunction
+  // and PhStress steps below it, at least -TrimMax (the check's second trial)
+  function automatic logic signed [6:0] ph_lowered(logic signed [6:0] cal);
+    return (cal < PhStress - TrimMax) ? -TrimMax : cal - PhStress;
   endfunction
 
   // signed trim step -> sign-magnitude register code
@@ -159,6 +184,7 @@ module seq (
   logic [15:0] tr_words_q;
   logic        tr_lock_mode_q;
   logic [3:0]  ones_e_w, ones_o_w;
+  logic        at_tgt;                   // the delay codes' outputs at the sequencer's codes (codestep)
 
   always_comb begin
     ones_e_w = '0;
@@ -195,7 +221,9 @@ module seq (
       end else begin
         unique case (tr_state_q)
           TrSettle: begin
-            if (tr_cnt_q > {8'd0, trial_settle_i}) begin   // + the code outputs' register
+            if (!at_tgt) begin
+              tr_cnt_q <= '0;        // the delay codes still stepping toward the codes under trial
+            end else if (tr_cnt_q > {8'd0, trial_settle_i}) begin   // + the code outputs' register
               chk_clr_o   <= 1'b1;
               tr_state_q  <= TrCount;
               tr_cnt_q    <= '0;
@@ -245,21 +273,30 @@ module seq (
   logic [5:0]         sar_e_q, sar_e_d, sar_o_q, sar_o_d;
   logic [2:0]         sar_bit_q, sar_bit_d;
   logic [4:0]         slip_q, slip_d;
-  // ALIGN's trial index: slip {order idx[0], bit offset idx[6:3]} at the DLY register's code
-  // XOR 0, 8, 4, 12 (idx[2:1] = 0..3): both orders at one code, then the next code
+  // ALIGN's trial index: slip {order idx[0], bit offset idx[6:3]} at the CDLY register's code
+  // XOR 0, 16, 8, 24 (idx[2:1] = 0..3): both orders at one code, then the next code
   logic [6:0]         al_idx_q, al_idx_d;
   logic [3:0]         fail_step_q, fail_step_d;
   logic [2:0]         reason_q, reason_d;
-  // clock phase
-  logic [3:0]         dly_q, dly_d;              // the code on dly_o (outside MANUAL)
-  logic [3:0]         dly_sel_q, dly_sel_d;      // the last phase step's choice
-  logic [3:0]         ph_code_q, ph_code_d;      // the code of the running trial
-  logic [3:0]         ph_cs_q, ph_cs_d;          // start of the current error-free run
-  logic [4:0]         ph_cl_q, ph_cl_d;          // its length
-  logic [3:0]         ph_bs_q, ph_bs_d;          // start of the longest run so far
-  logic [4:0]         ph_bl_q, ph_bl_d;          // its length
-  logic [15:0]        ph_map_q, ph_map_d;
-  logic               ph_st_q, ph_st_d;          // the scan's second pass, at the stressed threshold
+  // clock phase (shared delay code)
+  logic [4:0]         cdly_q, cdly_d;            // the code cdly_o moves toward (outside MANUAL)
+  logic [4:0]         cdly_sel_q, cdly_sel_d;    // the last phase step's choice
+  logic [4:0]         ph_code_q, ph_code_d;      // the code of the running scan trial
+  logic [31:0]        ph_map_q, ph_map_d;        // bit k: code k error-free in the scan
+  logic               ph_perr_q, ph_perr_d;      // the scan's previous code was in error
+  logic               ph_serr_q, ph_serr_d;      // a code in error was seen in this scan
+  logic [3:0]         ph_nz_q, ph_nz_d;          // closed zones seen (saturating at 15)
+  logic [4:0]         ph_zs_q, ph_zs_d;          // the first zone's first code
+  logic [4:0]         ph_ze_q, ph_ze_d;          // and its last
+  logic [4:0]         ph_fs_q, ph_fs_d;          // first code of the current error-free run
+  logic [4:0]         ph_bs_q, ph_bs_d;          // first code of the longest run between two zones
+  logic [5:0]         ph_bl_q, ph_bl_d;          // its length (0: none)
+  logic [1:0]         ph_ev_q, ph_ev_d;          // cycles in StPhEval (its pipeline's stages)
+  logic [4:0]         ph_c0_q, ph_c0_d;          // the first candidate
+  logic [4:0]         ph_try_q, ph_try_d;        // the candidate under check
+  logic               ph_tryv_q, ph_tryv_d;      // it lies inside 0..31
+  logic [1:0]         ph_cand_q, ph_cand_d;      // its index (0 c0, 1 c0 + 1, 2 c0 - 1; 3 none passed)
+  logic [1:0]         ph_rule_q, ph_rule_d;      // the rule that gave c0
   logic               cal_fail_e_q, cal_fail_e_d, cal_fail_o_q, cal_fail_o_d;
   // search
   logic               sweep_q, sweep_d;          // 0: cs at the start gm, 1: gm at the chosen cs
@@ -287,9 +324,10 @@ module seq (
   logic               joined, more;
   logic [3:0]         next;
   logic [6:0]         al_n;
-  logic [3:0]         ph_cs_n, ph_bs_n, ph_pick;
-  logic               ph_clear;                  // a scan (or its second pass) starts at code 0
-  logic [4:0]         ph_cl_n, ph_bl_n;
+  logic               ph_clear;                  // a scan starts at code 0
+  logic               ph_next;                   // the candidate under check is rejected
+  logic               ph_accept;                 // the candidate under check (ph_try_q) is taken
+  logic               ph_keep;                   // PHASE found no error-free code: ALIGN's code kept
 
   // trial thresholds of the calibration: total = 8 decisions a word of each slicer
   // (the subtraction's result is registered: CAL_WORDS is static while training runs)
@@ -399,6 +437,53 @@ module seq (
   logic [3:0]  sw_min, sw_max;               // the sweep's code range
   assign sw_min = sweep_q ? {1'b0, gm_min_i} : cs_min_i;
   assign sw_max = sweep_q ? {1'b0, gm_max_i} : cs_max_i;
+  // The phase scan's compares and its choice's arithmetic, registered. During the scan, from
+  // registers that hold while a trial runs: the length of the error-free run that ends before
+  // the code under trial (code - first code of the run) and whether it is longer than the
+  // longest run between two zones so far; read when the trial is done. After the scan (StPhEval,
+  // whose four cycles let three stages settle, the scan's registers held): stage 1 the centre of
+  // the longest run between zones, rounded down, and the one-zone candidates x + N_half and
+  // x - N_half (x = (first + last code of the zone) / 2, rounded half up) and whether each lies
+  // inside 0..31; stage 2 each one's room to the nearer end of the range; stage 3 the
+  // compare of the two rooms.
+  logic [5:0]  ph_len_q;                     // ph_code_q - ph_fs_q
+  logic        ph_gt_q;                      // that run is longer than ph_bl_q
+  logic [4:0]  ph_cb_q, ph_cp_q, ph_cm_q;    // stage 1
+  logic        ph_cpv_q, ph_cmv_q;
+  logic [4:0]  ph_rp_q, ph_rm_q;             // stage 2
+  logic        ph_pge_q;                     // stage 3: room of x + N_half >= room of x - N_half
+  logic        ph_map_try;                   // the scan's map at the candidate under check
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    logic [4:0] xh;             // the zone's centre x2 / 2 rounded half up, x2 = its first + last code
+    logic [5:0] cp;
+    if (!rst_ni) begin
+      ph_len_q <= '0;
+      ph_gt_q  <= 1'b0;
+      ph_cb_q  <= '0;
+      ph_cp_q  <= '0;
+      ph_cm_q  <= '0;
+      ph_cpv_q <= 1'b0;
+      ph_cmv_q <= 1'b0;
+      ph_rp_q  <= '0;
+      ph_rm_q  <= '0;
+      ph_pge_q <= 1'b0;
+    end else begin
+      ph_len_q <= {1'b0, ph_code_q} - {1'b0, ph_fs_q};
+      ph_gt_q  <= ({1'b0, ph_code_q} - {1'b0, ph_fs_q}) > ph_bl_q;
+      xh       = 5'(({1'b0, ph_zs_q} + {1'b0, ph_ze_q} + 6'd1) >> 1);
+      cp       = {1'b0, xh} + {1'b0, ph_half_i};              // x + N_half, rounded half up
+      ph_cb_q  <= ph_bs_q + 5'((ph_bl_q - 6'd1) >> 1);
+      ph_cp_q  <= cp[4:0];
+      ph_cpv_q <= (cp[5] == 1'b0);                           // inside 0..31
+      ph_cm_q  <= xh - ph_half_i;                            // x - N_half, rounded half up
+      ph_cmv_q <= (xh >= ph_half_i);                         // inside 0..31
+      ph_rp_q  <= (ph_cp_q[4] == 1'b0) ? ph_cp_q : 5'd31 - ph_cp_q;   // min(c, 31 - c)
+      ph_rm_q  <= (ph_cm_q[4] == 1'b0) ? ph_cm_q : 5'd31 - ph_cm_q;
+      ph_pge_q <= (ph_rp_q >= ph_rm_q);
+    end
+  end
+  assign ph_map_try = ph_map_q[ph_try_q];
+
   // The binary search's next step for both trial outcomes, registered (below, before the registers)
   logic [5:0]        bs_mid_d [2], bs_mid_q [2], bs_res_d [2], bs_res_q [2];
   logic signed [6:0] bs_te_d [2], bs_te_q [2], bs_to_d [2], bs_to_q [2];
@@ -423,15 +508,27 @@ module seq (
     sar_bit_d    = sar_bit_q;
     slip_d       = slip_q;
     al_idx_d     = al_idx_q;
-    dly_d        = dly_q;
-    dly_sel_d    = dly_sel_q;
+    cdly_d       = cdly_q;
+    cdly_sel_d   = cdly_sel_q;
     ph_code_d    = ph_code_q;
-    ph_cs_d      = ph_cs_q;
-    ph_cl_d      = ph_cl_q;
+    ph_map_d     = ph_map_q;
+    ph_perr_d    = ph_perr_q;
+    ph_serr_d    = ph_serr_q;
+    ph_nz_d      = ph_nz_q;
+    ph_zs_d      = ph_zs_q;
+    ph_ze_d      = ph_ze_q;
+    ph_fs_d      = ph_fs_q;
     ph_bs_d      = ph_bs_q;
     ph_bl_d      = ph_bl_q;
-    ph_map_d     = ph_map_q;
-    ph_st_d      = ph_st_q;
+    ph_ev_d      = ph_ev_q;
+    ph_c0_d      = ph_c0_q;
+    ph_try_d     = ph_try_q;
+    ph_tryv_d    = ph_tryv_q;
+    ph_cand_d    = ph_cand_q;
+    ph_rule_d    = ph_rule_q;
+    ph_next      = 1'b0;
+    ph_accept    = 1'b0;
+    ph_keep      = 1'b0;
     fail_step_d  = fail_step_q;
     reason_d     = reason_q;
     cal_fail_e_d = cal_fail_e_q;
@@ -466,13 +563,13 @@ module seq (
     dn = 1'b0; done_dir = 1'b0; lo_n = '0; hi_n = '0; res = '0; mid_n = '0;
     rs_n = '0; rl_n = '0; cs_n = '0; cl_n = '0; pick = '0;
     joined = 1'b0; more = 1'b0; next = '0;
-    al_n = '0; ph_cs_n = '0; ph_bs_n = '0; ph_pick = '0; ph_cl_n = '0; ph_bl_n = '0;
+    al_n = '0;
 
     // a trial state starts its trial once (pend_q) and acts on tr_done_q
     unique case (state_q)
       StCalHi, StCalLo, StCalSar: tr_words = {8'd0, cal_words_i};
       StAlignTry:                 tr_words = {8'd0, align_words_i};
-      StPhTry:                    tr_words = {8'd0, phase_words_i};
+      StPhTry, StPhChkHi, StPhChkLo: tr_words = {8'd0, phase_words_i};
       StChkRun:                   tr_words = check_words_i;
       default:                    tr_words = margin_words_i;
     endcase
@@ -492,11 +589,14 @@ module seq (
         cal_o_d      = '0;
         slip_d       = '0;
         al_idx_d     = '0;
-        dly_d        = dly_reg_i;
-        dly_sel_d    = dly_reg_i;
+        cdly_d       = cdly_reg_i;
+        cdly_sel_d   = cdly_reg_i;
         ph_bs_d      = '0;
         ph_bl_d      = '0;
         ph_map_d     = '0;
+        ph_nz_d      = '0;
+        ph_rule_d    = '0;
+        ph_cand_d    = '0;
         fail_step_d  = StepStart;
         reason_d     = RsnNone;
         cal_fail_e_d = 1'b0;
@@ -587,7 +687,7 @@ module seq (
             gm_d       = gm_start_i;
             al_idx_d   = '0;
             slip_d     = '0;
-            dly_d      = dly_reg_i;
+            cdly_d     = cdly_reg_i;
             wait_d     = '0;
             state_d    = StAlignWait;
           end else begin
@@ -613,91 +713,149 @@ module seq (
         end else if (tr_done_q) begin
           pend_d = 1'b0;
           if (tr_lock_q) begin
-            // ---- 3. PHASE: the scan starts at code 0, at the calibrated threshold ----
+            // ---- 3. PHASE: the scan starts at code 0, at the stressed threshold ----
+            cdly_sel_d = cdly_q;               // the code that locked, until a phase choice
             step_d     = StepPhase;
             step_cnt_d = '0;
-            ph_st_d    = 1'b0;
             ph_clear   = 1'b1;
             state_d    = StPhTry;
           end else begin
             al_n     = al_idx_q + 7'd1;
             al_idx_d = al_n;
             slip_d   = {al_n[0], al_n[6:3]};
-            dly_d    = dly_reg_i ^ {al_n[1], al_n[2], 2'b00};
+            cdly_d   = cdly_reg_i ^ {al_n[1], al_n[2], 3'b000};
           end
         end
       end
-      // ---- 3. PHASE and 5. REPHASE: delay scan with the checker --------------------------------
+      // ---- 3. PHASE and 5. REPHASE: the shared delay code's scan with the checker ---------------
       StPhWait: begin            // REPHASE: the chosen codes reach the far driver first
         cs_d = cs_sel_q;
         gm_d = gm_sel_q;
         te_d = cal_e_q;
         to_d = cal_o_q;
         if (wait_ge) begin
-          ph_st_d   = 1'b0;
           ph_clear  = 1'b1;
           state_d   = StPhTry;
         end else begin
           wait_d = wait_q + 16'd1;
         end
       end
-      StPhTry: begin
+      StPhTry: begin             // one trial a code, 0..31, at the stressed threshold
         if (!pend_q) begin
           tr_start = 1'b1;
           pend_d   = 1'b1;
         end else if (tr_done_q) begin
-          pend_d  = 1'b0;
-          ph_cs_n = ph_cs_q;
-          ph_cl_n = '0;
-          ph_bs_n = ph_bs_q;
-          ph_bl_n = ph_bl_q;
-          if (!tr_err_q) begin
-            ph_map_d = ph_map_q | (16'd1 << ph_code_q);
-            ph_cs_n  = (ph_cl_q == 5'd0) ? ph_code_q : ph_cs_q;
-            ph_cl_n  = ph_cl_q + 5'd1;
-            if (ph_cl_n > ph_bl_q) begin       // strictly longer: the first run wins a tie
-              ph_bs_n = ph_cs_n;
-              ph_bl_n = ph_cl_n;
+          pend_d    = 1'b0;
+          ph_perr_d = tr_err_q;
+          if (tr_err_q) begin
+            ph_serr_d = 1'b1;
+            if (!ph_perr_q) begin
+              // a closed zone starts here; the error-free run before it, where a zone lies
+              // before that run too, lies between two zones
+              if (ph_nz_q != 4'd15) begin
+                ph_nz_d = ph_nz_q + 4'd1;
+              end
+              if (ph_nz_q == 4'd0) begin
+                ph_zs_d = ph_code_q;
+              end
+              if (ph_serr_q && ph_gt_q) begin          // strictly longer: the first run wins a tie
+                ph_bs_d = ph_fs_q;
+                ph_bl_d = ph_len_q;
+              end
+            end
+            if (ph_nz_q == 4'd0 || (ph_nz_q == 4'd1 && ph_perr_q)) begin
+              ph_ze_d = ph_code_q;                     // the first zone goes on
+            end
+          end else begin
+            ph_map_d = ph_map_q | (32'd1 << ph_code_q);
+            if (ph_perr_q || ph_code_q == 5'd0) begin
+              ph_fs_d = ph_code_q;
             end
           end
-          ph_cs_d = ph_cs_n;
-          ph_cl_d = ph_cl_n;
-          ph_bs_d = ph_bs_n;
-          ph_bl_d = ph_bl_n;
-          if (ph_code_q != 4'd15) begin
-            ph_code_d = ph_code_q + 4'd1;
-            dly_d     = ph_code_q + 4'd1;
-          end else if (ph_bl_n == 5'd0 && !ph_st_q) begin
-            dly_d       = dly_sel_q;           // back to the last chosen (or the register's) code
+          if (ph_code_q != 5'd31) begin
+            ph_code_d = ph_code_q + 5'd1;
+            cdly_d    = ph_code_q + 5'd1;
+          end else begin
+            ph_ev_d = '0;
+            state_d = StPhEval;
+          end
+        end
+      end
+      StPhEval: begin            // the choice's pipeline settles (registered stages above)
+        if (ph_ev_q != 2'd3) begin
+          ph_ev_d = ph_ev_q + 2'd1;
+        end else begin
+          ph_cand_d = 2'd0;
+          ph_tryv_d = 1'b1;
+          state_d   = StPhCand;
+          if (ph_map_q == 32'd0 && step_q == StepPhase) begin
+            // PHASE, no error-free code: the eye at the start codes is smaller than the stress;
+            // ALIGN's code (locked at the calibrated threshold) is kept for SEARCH
+            ph_rule_d = 2'd0;
+            ph_keep   = 1'b1;
+          end else if (ph_map_q == 32'd0 || ph_nz_q == 4'd0) begin
+            // REPHASE with no error-free code, or no closed zone: no eye edge to centre on
+            ph_rule_d   = 2'd0;
+            cdly_d      = cdly_sel_q;        // back to the last chosen (or ALIGN's) code
             fail_step_d = step_q;
             reason_d    = RsnNoPhase;
             state_d     = StFail;
-          end else if (ph_bl_n == 5'd16 && !ph_st_q) begin
-            // every code error-free: the second pass, at the stressed threshold
-            ph_st_d   = 1'b1;
-            te_d      = ph_stressed(cal_e_q);
-            to_d      = ph_stressed(cal_o_q);
-            ph_clear  = 1'b1;
+          end else if (ph_bl_q != 6'd0) begin
+            ph_rule_d = 2'd1;                // between two zones: the run's centre
+            ph_c0_d   = ph_cb_q;
+            ph_try_d  = ph_cb_q;
+          end else if (ph_cpv_q && (!ph_cmv_q || ph_pge_q)) begin
+            ph_rule_d = 2'd2;                // one zone: x + N_half
+            ph_c0_d   = ph_cp_q;
+            ph_try_d  = ph_cp_q;
+          end else if (ph_cmv_q) begin
+            ph_rule_d = 2'd3;                // one zone: x - N_half
+            ph_c0_d   = ph_cm_q;
+            ph_try_d  = ph_cm_q;
           end else begin
-            // the centre of the longest error-free run, rounded down; where the stressed pass
-            // found none, the first pass's (all sixteen: the range's centre)
-            ph_pick   = (ph_bl_n == 5'd0) ? 4'd7 : ph_bs_n + 4'((ph_bl_n - 5'd1) >> 1);
-            if (ph_bl_n == 5'd0) begin
-              ph_map_d = 16'hffff;
-            end
-            te_d      = cal_e_q;
-            to_d      = cal_o_q;
-            dly_d     = ph_pick;
-            dly_sel_d = ph_pick;
-            step_cnt_d = '0;
-            wait_d     = '0;
-            if (step_q == StepPhase) begin
-              step_d  = StepSearch;
-              state_d = StSrStart;
-            end else begin
-              step_d  = StepCheck;
-              state_d = StChkWait;
-            end
+            ph_rule_d   = 2'd0;
+            cdly_d      = cdly_sel_q;
+            fail_step_d = step_q;
+            reason_d    = RsnNoPhase;
+            state_d     = StFail;
+          end
+        end
+      end
+      StPhCand: begin            // a candidate inside the range and error-free in the scan
+        te_d = ph_stressed(cal_e_q);
+        to_d = ph_stressed(cal_o_q);
+        if (ph_tryv_q && ph_map_try) begin
+          cdly_d  = ph_try_q;
+          state_d = StPhChkHi;
+        end else begin
+          ph_next = 1'b1;
+        end
+      end
+      StPhChkHi: begin           // the check's first trial: calibrated trims + PhStress
+        if (!pend_q) begin
+          tr_start = 1'b1;
+          pend_d   = 1'b1;
+        end else if (tr_done_q) begin
+          pend_d = 1'b0;
+          if (tr_err_q) begin
+            ph_next = 1'b1;
+          end else begin
+            te_d    = ph_lowered(cal_e_q);
+            to_d    = ph_lowered(cal_o_q);
+            state_d = StPhChkLo;
+          end
+        end
+      end
+      StPhChkLo: begin           // and its second: calibrated trims - PhStress
+        if (!pend_q) begin
+          tr_start = 1'b1;
+          pend_d   = 1'b1;
+        end else if (tr_done_q) begin
+          pend_d = 1'b0;
+          if (tr_err_q) begin
+            ph_next = 1'b1;
+          end else begin
+            ph_accept = 1'b1;
           end
         end
       end
@@ -965,14 +1123,50 @@ module seq (
       default: state_d = StStart;
     endcase
 
-    // a scan, or its second pass, starts at code 0 with no run found yet
+    // the phase check: the next candidate (c0, c0 + 1, c0 - 1), or, after the third, c0 kept
+    if (ph_next) begin
+      if (ph_cand_q == 2'd2) begin
+        ph_cand_d = 2'd3;
+      end else begin
+        ph_cand_d = ph_cand_q + 2'd1;
+        ph_try_d  = (ph_cand_q == 2'd0) ? ph_c0_q + 5'd1 : ph_c0_q - 5'd1;
+        ph_tryv_d = (ph_cand_q == 2'd0) ? (ph_c0_q != 5'd31) : (ph_c0_q != 5'd0);
+        te_d      = ph_stressed(cal_e_q);
+        to_d      = ph_stressed(cal_o_q);
+        state_d   = StPhCand;
+      end
+    end
+    // the phase step's choice: the candidate that passed, or c0; then SEARCH or CHECK
+    if (ph_accept || ph_keep || (ph_next && ph_cand_q == 2'd2)) begin
+      te_d       = cal_e_q;
+      to_d       = cal_o_q;
+      cdly_d     = ph_keep ? cdly_sel_q : (ph_accept ? ph_try_q : ph_c0_q);
+      cdly_sel_d = ph_keep ? cdly_sel_q : (ph_accept ? ph_try_q : ph_c0_q);
+      step_cnt_d = '0;
+      wait_d     = '0;
+      if (step_q == StepPhase) begin
+        step_d  = StepSearch;
+        state_d = StSrStart;
+      end else begin
+        step_d  = StepCheck;
+        state_d = StChkWait;
+      end
+    end
+    // a scan starts at code 0, at the stressed threshold, with no zone or run found yet
     if (ph_clear) begin
       ph_code_d = '0;
-      dly_d     = '0;
-      ph_cl_d   = '0;
-      ph_bl_d   = '0;
-      ph_bs_d   = '0;
+      cdly_d    = '0;
       ph_map_d  = '0;
+      ph_perr_d = 1'b0;
+      ph_serr_d = 1'b0;
+      ph_nz_d   = '0;
+      ph_zs_d   = '0;
+      ph_ze_d   = '0;
+      ph_fs_d   = '0;
+      ph_bs_d   = '0;
+      ph_bl_d   = '0;
+      te_d      = ph_stressed(cal_e_q);
+      to_d      = ph_stressed(cal_o_q);
     end
 
     // time-out of the current step (ALIGN's time-out is "no lock")
@@ -1118,15 +1312,24 @@ module seq (
       sar_bit_q    <= '0;
       slip_q       <= '0;
       al_idx_q     <= '0;
-      dly_q        <= 4'd8;
-      dly_sel_q    <= 4'd8;
+      cdly_q       <= 5'd16;
+      cdly_sel_q   <= 5'd16;
       ph_code_q    <= '0;
-      ph_cs_q      <= '0;
-      ph_cl_q      <= '0;
+      ph_map_q     <= '0;
+      ph_perr_q    <= 1'b0;
+      ph_serr_q    <= 1'b0;
+      ph_nz_q      <= '0;
+      ph_zs_q      <= '0;
+      ph_ze_q      <= '0;
+      ph_fs_q      <= '0;
       ph_bs_q      <= '0;
       ph_bl_q      <= '0;
-      ph_map_q     <= '0;
-      ph_st_q      <= 1'b0;
+      ph_ev_q      <= '0;
+      ph_c0_q      <= '0;
+      ph_try_q     <= '0;
+      ph_tryv_q    <= 1'b0;
+      ph_cand_q    <= '0;
+      ph_rule_q    <= '0;
       fail_step_q  <= StepStart;
       reason_q     <= RsnNone;
       cal_fail_e_q <= 1'b0;
@@ -1172,15 +1375,24 @@ module seq (
       sar_bit_q    <= sar_bit_d;
       slip_q       <= slip_d;
       al_idx_q     <= al_idx_d;
-      dly_q        <= dly_d;
-      dly_sel_q    <= dly_sel_d;
+      cdly_q       <= cdly_d;
+      cdly_sel_q   <= cdly_sel_d;
       ph_code_q    <= ph_code_d;
-      ph_cs_q      <= ph_cs_d;
-      ph_cl_q      <= ph_cl_d;
+      ph_map_q     <= ph_map_d;
+      ph_perr_q    <= ph_perr_d;
+      ph_serr_q    <= ph_serr_d;
+      ph_nz_q      <= ph_nz_d;
+      ph_zs_q      <= ph_zs_d;
+      ph_ze_q      <= ph_ze_d;
+      ph_fs_q      <= ph_fs_d;
       ph_bs_q      <= ph_bs_d;
       ph_bl_q      <= ph_bl_d;
-      ph_map_q     <= ph_map_d;
-      ph_st_q      <= ph_st_d;
+      ph_ev_q      <= ph_ev_d;
+      ph_c0_q      <= ph_c0_d;
+      ph_try_q     <= ph_try_d;
+      ph_tryv_q    <= ph_tryv_d;
+      ph_cand_q    <= ph_cand_d;
+      ph_rule_q    <= ph_rule_d;
       fail_step_q  <= fail_step_d;
       reason_q     <= reason_d;
       cal_fail_e_q <= cal_fail_e_d;
@@ -1212,7 +1424,8 @@ module seq (
   end
 
   // ---------------------------------------------------------------------------------------------
-  // outputs (MANUAL: the register codes go straight through), each code from a flip-flop: the
+  // outputs (MANUAL: the register codes go straight through; the delay codes step toward them,
+  // below), each code from a flip-flop: the
   // analog blocks' select gates see no glitch of the state decode or of to_code, and the
   // outputs' half-period budget (the flow's constraints) starts at a clock-to-q. A code reaches
   // its port one cycle after the register that sets it, and the trial engine counts that cycle
@@ -1220,7 +1433,7 @@ module seq (
   // reach the ports as before; each trial takes one cycle more. The step's status (step, done,
   // fail, and the failed step and reason) goes through the same stage, so that the status at the
   // ports always names the step whose codes are on them.
-  logic [3:0] cs_out_q, dly_out_q;
+  logic [3:0] cs_out_q;
   logic [2:0] gm_out_q;
   logic       idle_out_q;
   logic [5:0] trim_e_out_q, trim_o_out_q;
@@ -1247,27 +1460,24 @@ module seq (
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      // the codes of the reset state (cs_q, gm_q, idle_q, te_q, to_q, dly_q at reset)
+      // the codes of the reset state (cs_q, gm_q, idle_q, te_q, to_q at reset)
       cs_out_q     <= 4'd8;
       gm_out_q     <= 3'd4;
       idle_out_q   <= 1'b1;
       trim_e_out_q <= '0;
       trim_o_out_q <= '0;
-      dly_out_q    <= 4'd8;
     end else if (state_q == StManual) begin
       cs_out_q     <= cs_start_i;
       gm_out_q     <= gm_start_i;
       idle_out_q   <= idle_man_i;
       trim_e_out_q <= trim_e_man_i;
       trim_o_out_q <= trim_o_man_i;
-      dly_out_q    <= dly_reg_i;
     end else begin
       cs_out_q     <= cs_q;
       gm_out_q     <= gm_q;
       idle_out_q   <= idle_q;
       trim_e_out_q <= to_code(te_q);
       trim_o_out_q <= to_code(to_q);
-      dly_out_q    <= dly_q;
     end
   end
 
@@ -1276,7 +1486,21 @@ module seq (
   assign idle_o       = idle_out_q;
   assign trim_e_o     = trim_e_out_q;
   assign trim_o_o     = trim_o_out_q;
-  assign dly_o        = dly_out_q;
+  // the clock-delay codes: one step at a time (codestep), toward the sequencer's shared code and
+  // the DLY register's fine code (held through training); MANUAL: the CDLY and DLY registers
+  logic [4:0] cdly_tgt;
+  assign cdly_tgt = (state_q == StManual) ? cdly_reg_i : cdly_q;
+  codestep u_step (
+    .clk_i     (clk_i),
+    .rst_ni    (rst_ni),
+    .cdly_tgt_i(cdly_tgt),
+    .dly_tgt_i (dly_reg_i),
+    .cdly_o    (cdly_o),
+    .dly_o     (dly_o),
+    .at_tgt_o  (at_tgt)
+  );
+  assign cdly_tgt_o   = cdly_tgt;
+  assign at_tgt_o     = at_tgt;
   assign rl_o         = rl_i;
   assign slip_o       = slip_q;
   assign step_o       = step_out_q;
@@ -1288,9 +1512,10 @@ module seq (
   assign cal_fail_o_o = cal_fail_o_q;
   assign cs_sel_o     = cs_sel_q;
   assign gm_sel_o     = gm_sel_q;
-  assign dly_sel_o    = dly_sel_q;
-  assign ph_start_o   = ph_bs_q;
-  assign ph_len_o     = ph_bl_q;
+  assign cdly_sel_o   = cdly_sel_q;
+  assign ph_rule_o    = ph_rule_q;
+  assign ph_cand_o    = ph_cand_q;
+  assign ph_zones_o   = ph_nz_q;
   assign ph_map_o     = ph_map_q;
   assign cal_e_o      = to_code(cal_e_q);
   assign cal_o_o      = to_code(cal_o_q);

@@ -1,9 +1,12 @@
 """Tests of the lane's logic (rtl/): PRBS7 generator against gapcap.prbs, serialiser byte order,
 the crossing FIFO (every word in order; full, dropped writes and overflow), checker known answers (Icarus), the reset test, and training on the stand-in link model
 (cocotb on Verilator): both routes, calibration known answers, a slicer offset beyond the trim
-range, a dead route, a reset in the middle, the code search's selection, the clock-phase step
-(known windows, windows at either end, no error-free code, two runs in both orders, a tie), the
-STATUS layout, and bad inputs."""
+range, a dead route, a reset in the middle, the code search's selection, the clock-phase step on
+the shared 5-bit delay code (an error-free run between two closed zones, one zone at three
+places, N_half written, runs between zones in both orders and a tie, a crossing seen only at the
+stressed threshold, no eye edge, the check rejecting one candidate and all three), the delay
+codes' one-step rule (a MANUAL write 15 -> 0 on the shared code, and every step of a training),
+the STATUS and RES_PHASE layouts, and bad inputs."""
 from __future__ import annotations
 
 import json
@@ -167,8 +170,8 @@ def test_reset_no_unknown_outputs(tmp_path):
 
 
 def test_reset_test_sees_unreset_register(tmp_path):
-    """A copy of rtl/ whose register block forgets dly's reset value leaves dly_o (4 bits) and
-    the register read of it unknown: the reset test counts at least those 4 bits."""
+    """A copy of rtl/ whose register block forgets dly's reset value leaves the register reads of
+    it (DLY, RES_CODES: 4 bits) unknown: the reset test counts at least those 4 bits."""
     rtl = tmp_path / "rtl"
     shutil.copytree(ROOT / "rtl", rtl)
     src = (rtl / "regs.sv").read_text()
@@ -385,12 +388,45 @@ def test_neutral_writes_layout():
 
 def test_manual_mode_passes_register_codes(sim):
     """CTRL.manual = 1 holds the sequencer in MANUAL and puts CODES (cs 5, gm 2, rl 6, idle 0),
-    TRIM (even 0x25 = -5, odd 0x07 = +7) and DLY (3) on the outputs unchanged."""
-    writes = [(0x02, 5 | 2 << 4 | 6 << 7), (0x03, 0x25 | 0x07 << 6), (0x04, 3), (0x00, 2)]
+    TRIM (even 0x25 = -5, odd 0x07 = +7), DLY (3) and CDLY (27) on the outputs (the delay codes
+    by single steps: 200 cycles are enough for 5 + 11 steps at 4 cycles each)."""
+    writes = [(0x02, 5 | 2 << 4 | 6 << 7), (0x03, 0x25 | 0x07 << 6), (0x04, 3), (0x1D, 27), (0x00, 2)]
     r = _case(sim, "manual", writes=writes, max_cycles=200)
     assert r["step"] == "MANUAL", f"step after CTRL.manual = 1: {r['step']}"
-    want = {"cs": 5, "gm": 2, "idle": 0, "rl": 6, "trim_e": 0x25, "trim_o": 0x07, "dly": 3}
+    want = {"cs": 5, "gm": 2, "idle": 0, "rl": 6, "trim_e": 0x25, "trim_o": 0x07, "dly": 3, "cdly": 27}
     assert r["outputs"] == want, f"MANUAL outputs {r['outputs']}, expected {want}"
+    assert r["out_cdly"] == {"cdly": 27, "target": 27, "stepping": False}, r["out_cdly"]
+
+
+def _check_single_steps(r: dict, gap: int = 4) -> None:
+    """Every change of the delay codes' outputs is one code step of one of them, at least gap
+    cycles after the one before."""
+    st = r["delay_steps"]
+    prev = None
+    for cyc, cdly, dly in st:
+        if prev is not None:
+            moved = abs(cdly - prev[1]) + abs(dly - prev[2])
+            assert moved == 1, f"a change by {moved} code steps at cycle {cyc}: {prev} -> {[cyc, cdly, dly]}"
+            assert cyc - prev[0] >= gap, f"two steps {cyc - prev[0]} cycles apart at cycle {cyc}"
+        prev = (cyc, cdly, dly)
+
+
+def test_manual_write_steps_one_code_at_a_time(sim):
+    """MANUAL with CDLY written 15, then (after it has reached 15) 0: the shared code's output
+    goes 15, 14, ..., 0, one step every 4 cycles (32 ns; codestep's StepGap), fifteen steps; the
+    fine code stays at DLY's 8."""
+    writes = [(0x1D, 15), (0x00, 2)] + [(0x01, 0)] * 60 + [(0x1D, 0)]
+    r = _case(sim, "manual_steps", writes=writes, max_cycles=200)
+    assert r["step"] == "MANUAL" and r["outputs"]["cdly"] == 0 and r["outputs"]["dly"] == 8, r["outputs"]
+    st = r["delay_steps"]
+    # the way down from 15: the changes after the output first reached 15
+    i15 = next(i for i, s_ in enumerate(st) if s_[1] == 15)
+    down = st[i15:]
+    assert [s_[1] for s_ in down] == list(range(15, -1, -1)), f"the shared code went {[s_[1] for s_ in down]}"
+    gaps = [b[0] - a[0] for a, b in zip(down[1:], down[2:])]
+    assert min(gaps) >= 4, f"steps {gaps} cycles apart"
+    assert gaps.count(4) >= 10, f"steps {gaps} cycles apart: expected every 4 cycles once started"
+    _check_single_steps(r)
 
 
 def test_max_cycles_is_a_timeout(sim):
@@ -406,98 +442,149 @@ def _window(name: str) -> str:
     return f"{LOGIC / 'standin_link.py'}:{name}"
 
 
-def _align_dly(r: dict) -> int:
-    """The delay code ALIGN locked at: the last trace entry of ALIGN."""
+def _align_cdly(r: dict) -> int:
+    """The shared delay code ALIGN locked at: the last trace entry of ALIGN."""
     al = [t for t in r["trace"] if t["step"] == "ALIGN"]
     assert al, "the trace holds no ALIGN entry"
-    return al[-1]["dly"]
+    return al[-1]["cdly"]
 
 
-@pytest.mark.parametrize("model, window, centre, align_at", [
-    ("StandinLink", (3, 14), 8, 8),       # the default: the reset code is the centre
-    ("Window2to9", (2, 9), 5, 8),         # even length 8: 2 + 7 // 2, rounded down (not 6)
-    ("Window0to4", (0, 4), 2, 0),         # low end; ALIGN's code 8 does not lock, 0 does
-    ("Window11to15", (11, 15), 13, 12),   # high end; ALIGN locks at its third code, 12
-    ("Window0to15", (0, 15), 7, 8),       # every code error-free (the model at typical): 7
-])
-def test_phase_picks_centre_of_window(sim, model, window, centre, align_at):
-    """The phase scan finds the error-free delay codes of a known window, sets the centre of it
-    (rounded down) in both phase steps, and training ends DONE with that code on dly_o; ALIGN
-    locks at the first of its codes (register 8, then 0, 12, 4) that is inside the window."""
-    r = _case(sim, f"phase_{model}", model=_window(model))
-    assert r["status"] == "done", f"{model}: {r['status']} {r['fail_step']} {r['reason']}"
-    free = list(range(window[0], window[1] + 1))
-    assert r["phase"]["error_free"] == free, f"{model}: error-free codes {r['phase']['error_free']}, expected {free}"
-    assert (r["phase"]["run_start"], r["phase"]["run_len"]) == (window[0], len(free)), \
-        f"{model}: longest run {r['phase']}, expected {window[0]} + {len(free)}"
-    assert r["codes"]["dly"] == centre and r["outputs"]["dly"] == centre, \
-        f"{model}: trained dly {r['codes']['dly']} (output {r['outputs']['dly']}), expected {centre}"
+def _phase_done(r: dict, name: str, centre: int, rule: str, free: list[int]) -> None:
+    """Training DONE with the shared code centre from rule in both phase steps, the scan's map
+    free, the search at that code, and every delay-code change a single step."""
+    assert r["status"] == "done", f"{name}: {r['status']} {r['fail_step']} {r['reason']}"
+    assert r["phase"]["error_free"] == free, f"{name}: error-free codes {r['phase']['error_free']}, expected {free}"
+    assert r["phase"]["rule"] == rule, f"{name}: rule {r['phase']}, expected {rule}"
+    assert r["codes"]["cdly"] == centre and r["outputs"]["cdly"] == centre, \
+        f"{name}: trained cdly {r['codes']['cdly']} (output {r['outputs']['cdly']}), expected {centre}"
+    assert r["codes"]["dly"] == 8 and r["outputs"]["dly"] == 8, f"{name}: the fine code moved: {r['codes']}"
     steps = [t["step"] for t in r["trace"]]
-    assert "PHASE" in steps and "REPHASE" in steps, f"{model}: phase steps missing from the trace"
+    assert "PHASE" in steps and "REPHASE" in steps, f"{name}: phase steps missing from the trace"
     assert steps.index("PHASE") < steps.index("SEARCH") < steps.index("REPHASE") < steps.index("CHECK"), \
-        f"{model}: steps out of order: {steps}"
-    search = {t["dly"] for t in r["trace"] if t["step"] == "SEARCH"}
-    assert search == {centre}, f"{model}: the search ran at delay codes {search}, expected {centre}"
-    assert _align_dly(r) == align_at, f"{model}: ALIGN locked at code {_align_dly(r)}, expected {align_at}"
+        f"{name}: steps out of order: {steps}"
+    search = {t["cdly"] for t in r["trace"] if t["step"] == "SEARCH"}
+    assert search == {centre}, f"{name}: the search ran at shared codes {search}, expected {centre}"
+    _check_single_steps(r)
 
 
-def test_phase_stressed_pass_sees_a_crossing_between_codes(sim):
-    """Every code error-free at the calibrated threshold: the scan runs its second pass at the
-    stressed threshold, where codes 9 and 10 err (CrossingBetweenCodes), and that pass decides:
-    runs 0..8 and 11..15, centre 4 (not the range's centre, 7), the phase map the second pass's."""
-    r = _case(sim, "phase_crossing", model=_window("CrossingBetweenCodes"))
-    assert r["status"] == "done", f"{r['status']} {r['fail_step']} {r['reason']}"
-    assert r["codes"]["dly"] == 4 and r["outputs"]["dly"] == 4, f"trained dly {r['codes']['dly']}, expected 4"
-    free = [c for c in range(16) if c not in (9, 10)]
-    assert r["phase"]["error_free"] == free, f"error-free codes {r['phase']['error_free']}, expected {free}"
-    assert (r["phase"]["run_start"], r["phase"]["run_len"]) == (0, 9), r["phase"]
+def _span(lo: int, hi: int) -> list[int]:
+    return list(range(lo, hi + 1))
 
 
-def test_phase_stressed_pass_without_an_eye_keeps_the_first(sim):
-    """Where the stressed pass finds no error-free code (StressClosesEye), the first pass's all-free
-    run decides: dly 7, every code in the phase map, training DONE (the trims back at their
-    calibrated codes for the search and the check)."""
-    r = _case(sim, "phase_stress_closes", model=_window("StressClosesEye"))
-    assert r["status"] == "done", f"{r['status']} {r['fail_step']} {r['reason']}"
-    assert r["codes"]["dly"] == 7, f"trained dly {r['codes']['dly']}, expected 7"
-    assert r["phase"]["error_free"] == list(range(16)), r["phase"]
-    assert r["codes"]["trim_e"] in (0, 32) and r["codes"]["trim_o"] in (0, 32), r["codes"]
+def _but(*zones: tuple[int, int]) -> list[int]:
+    return [k for k in range(32) if not any(lo <= k <= hi for lo, hi in zones)]
+
+
+@pytest.mark.parametrize("model, centre, rule, free, align_at", [
+    # between two zones: the run's centre, rounded down
+    ("StandinLink", 16, "between two zones", _span(4, 28), 16),      # zones 0..3, 29..31: the reset code
+    ("Window5to26", 15, "between two zones", _span(5, 26), 16),      # even length 22: 5 + 21 // 2
+    # one zone at x (rounded half up): x + 12 or x - 12, inside 0..31 with more room
+    ("Window0to20", 14, "one zone - N_half", _span(0, 20), 16),      # zone 21..31, x 26: 14
+    ("Window10to31", 17, "one zone + N_half", _span(10, 31), 16),    # zone 0..9, x 4.5 -> 5: 17
+    ("ZoneMid", 4, "one zone - N_half", _but((14, 17)), 0),          # x 15.5 -> 16: 4 (room 4) over 28 (room 3)
+    ("ZoneLow", 17, "one zone + N_half", _but((3, 6)), 16),          # x 4.5 -> 5: 17
+    ("ZoneHigh", 12, "one zone - N_half", _but((22, 25)), 16),       # x 23.5 -> 24: 12
+])
+def test_phase_picks_the_eye_centre(sim, model, centre, rule, free, align_at):
+    """The phase scan over the 32 shared codes at the stressed threshold finds the closed zones of
+    a known window and sets the eye's centre by the rule in both phase steps; training ends DONE
+    with that code on cdly_o; ALIGN locks at the first of its codes (CDLY 16, then 0, 24, 8) that
+    is error-free."""
+    r = _case(sim, f"phase_{model}", model=_window(model))
+    _phase_done(r, model, centre, rule, free)
+    assert _align_cdly(r) == align_at, f"{model}: ALIGN locked at code {_align_cdly(r)}, expected {align_at}"
+
+
+def test_phase_half_ui_register(sim):
+    """PHASE_SET's N_half written 7 (bits 12:8, phase words 32 kept): one zone 22..25 (x 23.5,
+    rounded half up 24) gives x - 7 = 17 (room 14) over x + 7 = 31 (room 0)."""
+    r = _case(sim, "phase_half7", model=_window("ZoneHigh"), writes=[(0x19, 32 | 7 << 8), (0x00, 1)])
+    _phase_done(r, "ZoneHigh, N_half 7", 17, "one zone - N_half", _but((22, 25)))
 
 
 @pytest.mark.parametrize("model, free, centre", [
-    ("RunsShortFirst", [1, 2, 3, 7, 8, 9, 10, 11, 12], 9),    # 3 then 6: the second wins
-    ("RunsLongFirst", [2, 3, 4, 5, 6, 7, 8, 11, 12, 13], 5),  # 7 then 3: the first wins
-    ("RunsTie", [1, 2, 3, 4, 9, 10, 11, 12], 2),               # 4 and 4: the first wins
+    ("RunsShortFirst", _span(3, 8) + _span(12, 27), 19),    # 6 then 16: the second wins
+    ("RunsLongFirst", _span(2, 17) + _span(21, 26), 9),     # 16 then 6: the first wins
+    ("RunsTie", _span(2, 7) + _span(12, 17), 4),            # 6 and 6: the first wins
 ])
-def test_phase_longest_of_two_runs(sim, model, free, centre):
-    """Two error-free runs of unequal length, in both orders, and a tie: the longest run's centre
-    is set (the first run on a tie), not the first error-free code or the overall middle."""
+def test_phase_longest_run_between_zones(sim, model, free, centre):
+    """Two error-free runs between closed zones, of unequal length in both orders, and a tie: the
+    longest run's centre is set (the first run on a tie)."""
     r = _case(sim, f"phase_{model}", model=_window(model))
-    assert r["status"] == "done", f"{model}: {r['status']} {r['fail_step']} {r['reason']}"
-    assert r["phase"]["error_free"] == free, f"{model}: error-free codes {r['phase']['error_free']}, expected {free}"
-    assert r["codes"]["dly"] == centre, f"{model}: trained dly {r['codes']['dly']}, expected {centre}"
+    _phase_done(r, model, centre, "between two zones", free)
+    assert r["phase"]["zones"] == 3, f"{model}: {r['phase']['zones']} zones, expected 3"
 
 
-def test_phase_no_error_free_code_fails(sim):
-    """A link that locks but flips one decision in 64 at every delay code: the scan finds no
-    error-free code and training fails in PHASE with "no error-free clock phase", the delay code
-    back at the register's value."""
+def test_phase_stressed_scan_sees_a_crossing_between_codes(sim):
+    """Every code error-free at the calibrated threshold, codes 9 and 10 in error at the stressed
+    one (CrossingBetweenCodes): the scan, at the stressed threshold, sees the zone 9..10 and the
+    choice is x + 12 = 22 (x = 9.5, rounded half up)."""
+    r = _case(sim, "phase_crossing", model=_window("CrossingBetweenCodes"))
+    _phase_done(r, "crossing", 22, "one zone + N_half", _but((9, 10)))
+    assert r["codes"]["trim_e"] in (0, 32) and r["codes"]["trim_o"] in (0, 32), r["codes"]
+
+
+@pytest.mark.parametrize("model, step", [("Window0to31", "PHASE"), ("StressClosesEye", "REPHASE")])
+def test_phase_without_an_eye_edge_fails(sim, model, step):
+    """Every code error-free at the stressed threshold (no closed zone, Window0to31): no eye edge,
+    FAIL in PHASE with reason 6. None error-free there (StressClosesEye: every code error-free at
+    the calibrated threshold): PHASE keeps ALIGN's code 16 (rule none) and SEARCH runs, then
+    REPHASE fails with reason 6. Either way the shared code goes back to 16."""
+    r = _case(sim, f"phase_noedge_{model}", model=_window(model))
+    assert (r["status"], r["fail_step"], r["reason"]) == ("fail", step, "no eye edge"), \
+        f"{model}: {r['status']} {r['fail_step']} {r['reason']}"
+    # at fail_o the output is still on its way back from code 31, one step every 4 cycles
+    assert r["out_cdly"]["target"] == 16, f"{model}: cdly going to {r['out_cdly']}, expected 16"
+    assert r["phase"]["rule"] == "none", r["phase"]
+    _check_single_steps(r)
+
+
+@pytest.mark.parametrize("model, centre, cand, flag", [
+    ("CheckRejects", 17, 1, False),       # c0 = 16 fails at calibrated - PhStress; c0 + 1 passes
+    ("CheckRejectsAll", 16, 3, True),     # 16, 17 and 15 all fail: c0 kept, the check flag set
+])
+def test_phase_check_rejects_a_candidate(sim, model, centre, cand, flag):
+    """The check's two trials at the calibrated trims +- PhStress: a candidate that errs at the
+    lower one is rejected for the next (c0, c0 + 1, c0 - 1); where all three are, c0 is kept and
+    RES_PHASE's check flag set; training ends DONE (CHECK at the calibrated threshold)."""
+    r = _case(sim, f"phase_{model}", model=_window(model))
+    _phase_done(r, model, centre, "between two zones", _span(4, 28))
+    assert (r["phase"]["cand"], r["phase"]["check_failed"]) == (cand, flag), r["phase"]
+
+
+def test_phase_no_error_free_code_keeps_align_code(sim):
+    """A link that locks but flips one decision in 64 at every delay code: PHASE's scan finds no
+    error-free code and keeps the code ALIGN locked at (16, rule none) for SEARCH, which then
+    finds no error-free code and fails (reason 3); the shared code stays at 16."""
     r = _case(sim, "phase_none", model=_window("NoisyLink"))
-    assert (r["status"], r["fail_step"], r["reason"]) == ("fail", "PHASE", "no error-free clock phase"), \
+    assert (r["status"], r["fail_step"], r["reason"]) == ("fail", "SEARCH", "no code error-free"), \
         f"noisy link: {r['status']} {r['fail_step']} {r['reason']}"
-    assert r["phase"]["error_free"] == [] and r["phase"]["run_len"] == 0, f"noisy link: {r['phase']}"
-    assert r["outputs"]["dly"] == 8, f"dly left at {r['outputs']['dly']} after the failed scan, expected 8"
-    assert logic_bench.judge("long", r), "a failed phase step is judged as trained"
+    assert r["phase"]["error_free"] == [] and r["phase"]["rule"] == "none", f"noisy link: {r['phase']}"
+    assert r["outputs"]["cdly"] == 16 and r["codes"]["cdly"] == 16, f"cdly {r['outputs']['cdly']}, expected 16"
+    assert logic_bench.judge("long", r), "a failed training is judged as trained"
 
 
 def test_align_without_any_eye_fails_no_lock(sim):
     """No delay code samples inside the eye: ALIGN tries its codes and fails "no lock" at its
-    time-out, having tried at least codes 8, 0, 12 and 4."""
+    time-out, having tried at least codes 16, 0, 24 and 8."""
     r = _case(sim, "phase_noeye", model=_window("WindowNone"))
     assert (r["status"], r["fail_step"], r["reason"]) == ("fail", "ALIGN", "no lock"), \
         f"no eye: {r['status']} {r['fail_step']} {r['reason']}"
-    tried = {t["dly"] for t in r["trace"] if t["step"] == "ALIGN"}
-    assert {8, 0, 12, 4} <= tried, f"ALIGN tried delay codes {sorted(tried)}, expected 8, 0, 12, 4"
+    tried = {t["cdly"] for t in r["trace"] if t["step"] == "ALIGN"}
+    assert {16, 0, 24, 8} <= tried, f"ALIGN tried shared codes {sorted(tried)}, expected 16, 0, 24, 8"
+    _check_single_steps(r)
+
+
+def test_res_phase_layout_decoded():
+    """RES_PHASE (0x1B): cdly 4:0, rule 6:5, candidate 8:7, check flag 9, zones 13:10; the map's
+    32 bits from PHASE_MAP (codes 0..15) and PHASE_MAP_HI (16..31); unequal fields."""
+    from gapcap.cocotb_link import decode_res_phase
+    d = decode_res_phase(21 | 2 << 5 | 1 << 7 | 0 << 9 | 5 << 10, 1 << 3 | 1 << 17 | 1 << 31)
+    assert d == {"cdly": 21, "rule": "one zone + N_half", "cand": 1, "check_failed": False,
+                 "zones": 5, "error_free": [3, 17, 31]}, d
+    d = decode_res_phase(3 | 3 << 5 | 3 << 7 | 1 << 9 | 15 << 10, 0)
+    assert (d["cdly"], d["rule"], d["cand"], d["check_failed"], d["zones"]) == (3, "one zone - N_half", 3, True, 15), d
 
 
 def test_status_layout_decoded():
@@ -506,7 +593,7 @@ def test_status_layout_decoded():
     from gapcap.cocotb_link import decode_status
     st = 8 | 3 << 4 | 6 << 8 | 1 << 12 | 1 << 15
     d = decode_status(st)
-    assert (d["step"], d["fail_step"], d["reason"]) == ("FAIL", "PHASE", "no error-free clock phase"), d
+    assert (d["step"], d["fail_step"], d["reason"]) == ("FAIL", "PHASE", "no eye edge"), d
     assert (d["done"], d["fail"], d["lock"], d["cal_fail_even"], d["cal_fail_odd"]) == \
         (False, True, False, False, True), d
     d = decode_status(7 | 2 << 4 | 5 << 8 | 1 << 11 | 1 << 13 | 1 << 14)
@@ -534,15 +621,16 @@ def test_run_after_training_counts_errors(sim):
     assert logic_bench.judge("long_tx_fast_rx_slow", dict(ok, post_cycles=100)), "a short run after training passes"
 
 
-def test_model_without_dly_is_refused(sim, tmp_path):
-    """A model whose set_rx_codes takes no dly keyword is refused before the simulation runs
-    (the delay code would not reach it)."""
+@pytest.mark.parametrize("args", ["rl, trim_e, trim_o", "rl, trim_e, trim_o, dly=8"])
+def test_model_without_delay_codes_is_refused(sim, tmp_path, args):
+    """A model whose set_rx_codes takes no dly or no cdly keyword is refused before the simulation
+    runs (a delay code would not reach it)."""
     f = tmp_path / "old_model.py"
     f.write_text("import sys\nsys.path.insert(0, %r)\nfrom standin_link import StandinLink\n"
                  "class OldLink(StandinLink):\n"
-                 "    def set_rx_codes(self, rl, trim_e, trim_o):\n"
-                 "        super().set_rx_codes(rl, trim_e, trim_o)\n" % str(LOGIC))
-    with pytest.raises(ValueError, match="dly"):
+                 "    def set_rx_codes(self, %s):\n"
+                 "        super().set_rx_codes(rl, trim_e, trim_o)\n" % (str(LOGIC), args))
+    with pytest.raises(ValueError, match="cdly"):
         training.run_case(sim["build"], sim["params"], "long", "x", 1, tmp_path / "x.json",
                           model=f"{f}:OldLink")
 

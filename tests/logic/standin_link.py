@@ -13,10 +13,11 @@ With idle = 1 (or dead) the slicers see v = 0. Even-slicer decisions are the rec
 even positions of each 8-bit receive word, odd-slicer decisions the odd positions. The
 transmitter's codes act at once (the harness applies the sideband latency).
 
-Clock phase: clkbuf's delay code dly (set_rx_codes(..., dly=8)) samples inside the eye when it is
-in phase_window (lo, hi), inclusive; outside it every decision is a coin flip (a sample on a
-crossing), so no code outside the window is error-free and none locks. The default window 3..14
-has its centre (rounded down) at 8, the register's reset code.
+Clock phase: clkdly's shared delay code cdly (set_rx_codes(..., dly=8, cdly=16); 32 codes) samples
+inside the eye when it is in phase_window (lo, hi), inclusive; outside it every decision is a coin
+flip (a sample on a crossing), so no code outside the window is error-free and none locks. The
+default window 4..28 lies between two closed zones (0..3 and 29..31) and has its centre at 16,
+the CDLY register's reset code. clkbuf's fine code dly is taken and checked, and moves nothing.
 """
 from __future__ import annotations
 
@@ -30,7 +31,9 @@ from gapcap import params as params_mod
 from gapcap.params import N_CS, N_GM, N_RL, N_TRIM, ModelParams
 
 N_DLY = getattr(params_mod, "N_DLY", 16)
+N_CDLY = getattr(params_mod, "N_CDLY", 32)
 DLY_RESET = 8
+CDLY_RESET = 16
 
 A_ROUTE_MV = {"short": 420.0, "long": 300.0}
 P_ROUTE = {"short": 0.15, "long": 0.35}
@@ -46,7 +49,7 @@ def standin_params() -> ModelParams:
     noise are read by StandinLink). Built from the dataclass so added fields are filled too."""
     lengths = {"cs_on_f": N_CS, "g_s": N_GM, "rl_ohm": N_RL, "trim_data_mv": N_TRIM,
                "trim_idle_mv": N_TRIM, "e_tx_transition_j": N_CS, "t_dly_e_s": N_DLY,
-               "t_dly_o_s": N_DLY}
+               "t_dly_o_s": N_DLY, "t_cdly_e_s": N_CDLY, "t_cdly_o_s": N_CDLY}
     kw = {}
     for f in dataclasses.fields(ModelParams):
         if f.name == "corner":
@@ -64,6 +67,9 @@ def standin_params() -> ModelParams:
     for name in ("t_dly_e_s", "t_dly_o_s"):        # 20 ps a code, 0 at code 0
         if name in kw:
             kw[name] = [20e-12 * k for k in range(N_DLY)]
+    for name in ("t_cdly_e_s", "t_cdly_o_s"):      # the same for the shared code (when the field exists)
+        if name in kw:
+            kw[name] = [20e-12 * k for k in range(N_CDLY)]
     p = ModelParams(**kw)
     p.check()
     return p
@@ -73,7 +79,7 @@ class StandinLink:
     """Stand-in with the interface of gapcap.model.LinkModel (see the module docstring)."""
 
     odd_first = 0      # 1: the odd slicer decides the earlier bit of each pair
-    phase_window = (3, 14)   # delay codes that sample inside the eye (inclusive)
+    phase_window = (4, 28)   # shared delay codes that sample inside the eye (inclusive)
 
     def __init__(self, params: ModelParams, route: str, seed: int = 1,
                  offset_mv: tuple[float, float] = (0.0, 0.0), dead: bool = False,
@@ -93,6 +99,7 @@ class StandinLink:
         self.cs, self.gm, self.idle = 8, 4, 1
         self.rl, self.trim_e, self.trim_o = 4, 0, 0
         self.dly = DLY_RESET
+        self.cdly = CDLY_RESET
 
     def cursors_mv(self, cs: int, gm: int) -> tuple[float, float]:
         """Main cursor and first post-cursor (mV) at these driver codes."""
@@ -102,15 +109,18 @@ class StandinLink:
     def set_tx_codes(self, cs: int, gm: int, idle: int) -> None:
         self.cs, self.gm, self.idle = int(cs), int(gm), int(idle)
 
-    def set_rx_codes(self, rl: int, trim_e: int, trim_o: int, dly: int = DLY_RESET) -> None:
-        for name, v, n in (("trim_e", trim_e, N_TRIM), ("trim_o", trim_o, N_TRIM), ("dly", dly, N_DLY)):
+    def set_rx_codes(self, rl: int, trim_e: int, trim_o: int, dly: int = DLY_RESET,
+                     cdly: int = CDLY_RESET) -> None:
+        for name, v, n in (("trim_e", trim_e, N_TRIM), ("trim_o", trim_o, N_TRIM), ("dly", dly, N_DLY),
+                           ("cdly", cdly, N_CDLY)):
             if not 0 <= int(v) < n:
                 raise ValueError(f"{name} = {v} is not a code 0..{n - 1}")
-        self.rl, self.trim_e, self.trim_o, self.dly = int(rl), int(trim_e), int(trim_o), int(dly)
+        self.rl, self.trim_e, self.trim_o = int(rl), int(trim_e), int(trim_o)
+        self.dly, self.cdly = int(dly), int(cdly)
 
     def in_eye(self) -> bool:
         lo, hi = self.phase_window
-        return lo <= self.dly <= hi
+        return lo <= self.cdly <= hi
 
     def run(self, tx_bits: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
         tx_bits = np.asarray(tx_bits, dtype=np.uint8)
@@ -158,38 +168,66 @@ class SwappedLink(StandinLink):
 
 
 def window_link(lo: int | None, hi: int | None = None) -> type:
-    """A StandinLink class whose error-free delay codes are lo..hi (None: none)."""
+    """A StandinLink class whose error-free shared delay codes are lo..hi (None: none)."""
     class _W(StandinLink):
-        phase_window = (lo, hi) if lo is not None else (N_DLY, -1)
+        phase_window = (lo, hi) if lo is not None else (N_CDLY, -1)
     _W.__name__ = f"Window_{lo}_{hi}"
     return _W
 
 
-# the known answers of the phase tests (tests/test_logic.py): error-free delay codes lo..hi
-Window2to9 = window_link(2, 9)      # centre 5 (2 + 7 // 2: rounded down)
-Window0to4 = window_link(0, 4)      # low end: 2; ALIGN's code 8 is outside, its second code 0 locks
-Window11to15 = window_link(11, 15)  # high end: 13; ALIGN locks at its third code, 12
-Window0to15 = window_link(0, 15)    # every code error-free (an eye wider than the range): 7
+# the known answers of the phase tests (tests/test_logic.py): error-free shared codes lo..hi,
+# closed zones below and above (where the window does not reach the range's end)
+Window5to26 = window_link(5, 26)    # between two zones: centre 15 (5 + 21 // 2: rounded down)
+Window0to20 = window_link(0, 20)    # one zone, 21..31 (x = 26): x - 12 = 14 (x + 12 is outside)
+Window10to31 = window_link(10, 31)  # one zone, 0..9 (x = 4.5, rounded half up 5): x + 12 = 17
+Window0to31 = window_link(0, 31)    # every code error-free: no eye edge (FAIL, reason 6)
 WindowNone = window_link(None)      # no code error-free
 
 
+class ClosedZones(StandinLink):
+    """Error-free everywhere but at the shared codes of closed (inclusive pairs): each a data
+    crossing's closed zone, the codes past it error-free again (the self-synchronising checker
+    sees a one-bit shift). Subclasses set closed."""
+
+    closed: tuple = ((14, 17),)
+
+    def in_eye(self) -> bool:
+        return not any(lo <= self.cdly <= hi for lo, hi in self.closed)
+
+
+class ZoneMid(ClosedZones):
+    """One zone 14..17 (x = 15.5, rounded half up 16): x - 12 = 4 (room 4) over x + 12 = 28
+    (room 3): 4; ALIGN's first code 16 lies in the zone, its second, 0, locks."""
+    closed = ((14, 17),)
+
+
+class ZoneLow(ClosedZones):
+    """One zone 3..6 (x = 4.5 -> 5): x + 12 = 17, x - 12 outside."""
+    closed = ((3, 6),)
+
+
+class ZoneHigh(ClosedZones):
+    """One zone 22..25 (x = 23.5 -> 24): x - 12 = 12, x + 12 outside."""
+    closed = ((22, 25),)
+
+
 class CrossingBetweenCodes(StandinLink):
-    """Every delay code error-free at the calibrated threshold (a data crossing lies between codes
-    9 and 10, and the self-synchronising checker does not see the one-bit shift past it), but codes
-    9 and 10 sample inside the crossing's closed zone once the even slicer's threshold sits more
-    than STRESS_MV from zero (the stressed threshold of the phase scan's second pass): that pass's
-    error-free runs are 0..8 and 11..15, the longer first, centre 4."""
+    """Every shared delay code error-free at the calibrated threshold (a data crossing lies
+    between codes 9 and 10, and the self-synchronising checker does not see the one-bit shift past
+    it), but codes 9 and 10 sample inside the crossing's closed zone once the even slicer's
+    threshold sits more than STRESS_MV above zero (the phase scan's stressed threshold): the scan
+    sees one zone, 9..10 (x = 9.5 -> 10), and the choice is x + 12 = 22."""
 
     STRESS_MV = 10.0
 
     def in_eye(self) -> bool:
-        return not (self.dly in (9, 10) and abs(self.trim_data_mv[self.trim_e]) > self.STRESS_MV)
+        return not (self.cdly in (9, 10) and self.trim_data_mv[self.trim_e] > self.STRESS_MV)
 
 
 class StressClosesEye(StandinLink):
-    """Every delay code error-free at the calibrated threshold, and none once the even slicer's
-    threshold sits more than STRESS_MV from zero (an eye smaller than the phase scan's stress): the
-    second pass finds nothing and the first pass's all-free run decides, centre 7."""
+    """Every shared delay code error-free at the calibrated threshold, and none once the even
+    slicer's threshold sits more than STRESS_MV from zero (an eye smaller than the phase scan's
+    stress): the scan finds no error-free code, FAIL with reason 6 (no eye edge)."""
 
     STRESS_MV = 10.0
 
@@ -197,40 +235,57 @@ class StressClosesEye(StandinLink):
         return abs(self.trim_data_mv[self.trim_e]) <= self.STRESS_MV
 
 
-class TwoRunsLink(StandinLink):
-    """Two error-free runs of delay codes: runs[0] and runs[1] (inclusive pairs); a code in either
-    is error-free. Subclasses set runs."""
+class CheckRejects(StandinLink):
+    """The default window 4..28 (centre 16), but at the codes of weak the even slicer errs once its
+    threshold sits more than STRESS_MV below zero (the phase check's second trial, calibrated trims
+    - PhStress): weak = (16,) rejects c0 = 16, and c0 + 1 = 17 passes."""
 
-    runs = ((1, 3), (7, 12))
+    STRESS_MV = 10.0
+    weak: tuple = (16,)
 
     def in_eye(self) -> bool:
-        return any(lo <= self.dly <= hi for lo, hi in self.runs)
+        if self.cdly in self.weak and self.trim_data_mv[self.trim_e] < -self.STRESS_MV:
+            return False
+        return super().in_eye()
 
 
-class RunsShortFirst(TwoRunsLink):
-    """codes 1..3 (3) then 7..12 (6): the longer second run wins, centre 9."""
-    runs = ((1, 3), (7, 12))
+class CheckRejectsAll(CheckRejects):
+    """c0 = 16, c0 + 1 and c0 - 1 all rejected by the check: c0 is kept (RES_PHASE's check flag)."""
+    weak = (15, 16, 17)
 
 
-class RunsLongFirst(TwoRunsLink):
-    """codes 2..8 (7) then 11..13 (3): the longer first run wins, centre 5."""
-    runs = ((2, 8), (11, 13))
+class FreeRuns(StandinLink):
+    """Error-free shared codes in runs (inclusive pairs), closed zones between and around them.
+    Subclasses set runs."""
+
+    runs: tuple = ((3, 8), (12, 27))
+
+    def in_eye(self) -> bool:
+        return any(lo <= self.cdly <= hi for lo, hi in self.runs)
 
 
-class RunsTie(TwoRunsLink):
-    """codes 1..4 and 9..12 (4 each): the first run wins the tie, centre 2; ALIGN's codes 8 and 0
-    are outside both, its third code 12 locks."""
-    runs = ((1, 4), (9, 12))
+class RunsShortFirst(FreeRuns):
+    """runs 3..8 (6) then 12..27 (16), each between two zones: the longer second wins, centre 19."""
+    runs = ((3, 8), (12, 27))
+
+
+class RunsLongFirst(FreeRuns):
+    """runs 2..17 (16) then 21..26 (6): the longer first wins, centre 9."""
+    runs = ((2, 17), (21, 26))
+
+
+class RunsTie(FreeRuns):
+    """runs 2..7 and 12..17 (6 each): the first wins the tie, centre 4; ALIGN locks at 16."""
+    runs = ((2, 7), (12, 17))
 
 
 class NoisyLink(StandinLink):
-    """Every delay code in the eye, but one decision in 64 flipped (its own seeded generator):
-    8 clean words for lock come often enough (about 1 trial in 8), a phase trial's 32 words
-    (512 decisions, about 8 flips expected) almost never: the scan finds no error-free code."""
+    """Every shared delay code in the eye, but one decision in 64 flipped (its own seeded
+    generator): 8 clean words for lock come often enough (about 1 trial in 8), a phase trial's 32
+    words (512 decisions, about 8 flips expected) almost never: the scan finds no error-free code."""
 
-    phase_window = (0, 15)
+    phase_window = (0, 31)
     p_flip = 1.0 / 64.0
-
     def run(self, tx_bits):
         even, odd = super().run(tx_bits)
         if not hasattr(self, "_flip_rng"):
@@ -244,12 +299,12 @@ class NoisyLink(StandinLink):
 
 
 class LateErrorsLink(NoisyLink):
-    """StandinLink that is clean until its 22,000th call of run() (11,000 clk125 cycles, after
-    the long route's training on the stand-in, about 10,600 cycles), then flips one decision in
+    """StandinLink that is clean until its 25,000th call of run() (12,500 clk125 cycles, after
+    the long route's training on the stand-in, about 11,400 cycles), then flips one decision in
     64: the run after training must count errors."""
 
     phase_window = StandinLink.phase_window
-    late_calls = 22_000
+    late_calls = 25_000
 
     def run(self, tx_bits):
         self._calls = getattr(self, "_calls", 0) + 1

@@ -16,6 +16,7 @@ module tb_reset;
   logic        route_long = 1'bx;
   integer      route_arg;
   wire  [3:0]  cs, dly, step;
+  wire  [4:0]  cdly;
   wire  [2:0]  gm, rl;
   wire         idle, done, fail;
   wire  [5:0]  trim_e, trim_o, score_n;
@@ -27,7 +28,7 @@ module tb_reset;
     .clk125_i(clk125), .rst_ni(rst_n), .clk250_i(clk250), .clk250rx_i(clk250rx),
     .route_long_i(route_long),
     .cs_o(cs), .gm_o(gm), .idle_o(idle), .rl_o(rl), .trim_e_o(trim_e), .trim_o_o(trim_o),
-    .dly_o(dly), .tx_d_o(tx_d), .rx_qe_i(rx_qe), .rx_qo_i(rx_qo), .reg_we_i(reg_we),
+    .dly_o(dly), .cdly_o(cdly), .tx_d_o(tx_d), .rx_qe_i(rx_qe), .rx_qo_i(rx_qo), .reg_we_i(reg_we),
     .reg_addr_i(reg_addr), .reg_wdata_i(reg_wdata), .reg_rdata_o(reg_rdata), .done_o(done),
     .fail_o(fail), .step_o(step), .score_o(score), .score_n_o(score_n)
   );
@@ -41,9 +42,9 @@ module tb_reset;
   end
 
   // every output bit in one vector, in port order
-  localparam int NOut = 70;   // output bits of gapcap_ctrl
-  wire [NOut-1:0] outs = {cs, gm, idle, rl, trim_e, trim_o, dly, tx_d, reg_rdata, done, fail, step,
-                      score, score_n};
+  localparam int NOut = 75;   // output bits of gapcap_ctrl
+  wire [NOut-1:0] outs = {cs, gm, idle, rl, trim_e, trim_o, dly, cdly, tx_d, reg_rdata, done, fail,
+                      step, score, score_n};
   logic [NOut-1:0] bad = '0;
   integer n_bad, i, cyc;
 
@@ -60,14 +61,14 @@ module tb_reset;
     rst_n = 1'b1;
     for (cyc = 0; cyc < 200; cyc++) begin
       @(negedge clk125);
-      reg_addr = 6'(cyc % 30);    // every address 0x00..0x1C and one unused
+      reg_addr = 6'(cyc % 33);    // every address 0x00..0x1F and one unused
       for (i = 0; i < NOut; i++) if (outs[i] === 1'bx || outs[i] === 1'bz) bad[i] = 1'b1;
     end
     n_bad = 0;
     for (i = 0; i < NOut; i++) if (bad[i] === 1'b1 || bad[i] === 1'bx) n_bad++;
     $display("reset_unknowns = %0d", n_bad);
-    $display("outputs after reset, route_long %0d: cs=%h gm=%h idle=%b rl=%h trim_e=%h trim_o=%h dly=%h step=%0d",
-             route_long, cs, gm, idle, rl, trim_e, trim_o, dly, step);
+    $display("outputs after reset, route_long %0d: cs=%h gm=%h idle=%b rl=%h trim_e=%h trim_o=%h dly=%h cdly=%h step=%0d",
+             route_long, cs, gm, idle, rl, trim_e, trim_o, dly, cdly, step);
     $finish;
   end
 endmodule
