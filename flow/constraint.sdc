@@ -50,10 +50,12 @@ set reg_inputs {reg_we_i reg_addr_i[*] reg_wdata_i[*]}
 set rx_inputs {rx_qe_i[*] rx_qo_i[*]}
 # Transmit data to ser8to4 (clk250).
 set tx_outputs {tx_d_o[*]}
-# Codes to the analog blocks (rl, trims, delay code on this die; cs, gm, idle to the far die's
-# sideband) and the status outputs: registered on clk125, static while a trial runs (the
-# sequencer waits trial_settle or tx_settle cycles after every change).
-set code_outputs {cs_o[*] gm_o[*] idle_o rl_o[*] trim_e_o[*] trim_o_o[*] dly_o[*]}
+# Codes to the analog blocks (rl, trims, clkbuf's fine delay code and clkdly's shared delay code on
+# this die; cs, gm, idle to the far die's sideband) and the status outputs: registered on clk125,
+# static while a trial runs (the sequencer waits trial_settle or tx_settle cycles after every
+# change; the delay codes move one step at a time, at least 4 cycles apart, and clkdly and clkbuf
+# retime each step into the clock's own domain).
+set code_outputs {cs_o[*] gm_o[*] idle_o rl_o[*] trim_e_o[*] trim_o_o[*] dly_o[*] cdly_o[*]}
 set status_outputs {done_o fail_o step_o[*] score_o[*] score_n_o[*]}
 # The register port's read data (combinational from reg_addr_i), sampled by the host at clk125.
 set reg_outputs {reg_rdata_o[*]}

@@ -32,7 +32,7 @@ from . import training
 ROOT = training.ROOT
 ROUTES = ("long", "short")
 STARTS = ("preset", "neutral_walk", "neutral_full")
-CODE_NAMES = ("cs", "gm", "rl", "trim_e", "trim_o", "dly")
+CODE_NAMES = ("cs", "gm", "rl", "trim_e", "trim_o", "cdly", "dly")
 
 
 def start_writes(route: str, start: str) -> list[tuple[int, int]]:

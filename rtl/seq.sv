@@ -139,13 +139,15 @@ module seq (
   localparam logic [2:0] RsnNone = 3'd0, RsnOffset = 3'd1, RsnNoLock = 3'd2, RsnNoCode = 3'd3,
                          RsnCheck = 3'd4, RsnTimeout = 3'd5, RsnNoPhase = 3'd6;
   localparam logic signed [6:0] TrimMax = 7'sd31;
-  // The clock-phase scan's stressed threshold and its check's reach: 16 steps, about 22 to 29 mV
-  // on a slicer's threshold. At the calibrated threshold a crossing's closed zone is the
-  // crossings' spread alone (about 0.02 UI on the long route), narrower than a shared delay step
-  // (at most 0.05 UI); the stress widens it by about 2 x 16 steps over the line's slope at the
-  // crossing (the failure note "seq: a data crossing between two delay codes"); the scan's map at
-  // typical is in the design note (section The clock-phase step).
-  localparam logic signed [6:0] PhStress = 7'sd16;
+  // The clock-phase scan's stressed threshold and its check's reach: 24 steps (35 to 58 mV on a
+  // slicer's threshold in the three parameter files). The scan must see every data crossing as
+  // a closed zone wider than a shared delay step (at most 0.05 UI). The zone's noise-free width at
+  // each route's preset codes (python -m gapcap.phase_zone on tests/cases/model_params_typical,
+  // _slow and _fast.json) at 0, 16 and 24 steps: long route at typical 0.025, 0.049 and 0.064 UI
+  // (16 steps is no wider than a step), short route at typical 0.115, 0.092 and 0.106; at slow
+  // and fast at 24 steps 0.094 / 0.094 and 0.414 / 0.082 (long / short). 24 is the smallest
+  // multiple of 8 steps whose zone exceeds 0.05 UI in all six; noise widens it further.
+  localparam logic signed [6:0] PhStress = 7'sd24;
 
   typedef enum logic [4:0] {
     StStart, StCalWait, StCalHi, StCalLo, StCalSar,
