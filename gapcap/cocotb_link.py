@@ -25,6 +25,8 @@ cycles, which is reported as status "timeout" (a failure). With post_cycles > 0 
 in done_o goes on for post_cycles more cycles at the trained codes (one received word a cycle):
 the checker's ERR_CNT is read at done (checker_errors, the final check's count), cleared, and
 read again at the end (post_errors: bit errors after training; post_lock: the lock flag then).
+Every change of the delay codes' outputs is noted (delay_steps: cycle, cdly, dly), and the
+cycles at which rst_ni was pulled low in the middle (reset_at).
 The checker's count lags its other outputs by CHK_COUNT_LAG cycles (rtl/prbs7_chk.sv: a word's
 error bits, their popcount and the add are registered one after another) and the clear drops the
 words in flight, so the run goes on CHK_COUNT_LAG cycles past the post_cycles words before the
@@ -211,6 +213,7 @@ if cocotb is not None:
         last_step = None
         last_dly = None
         steps = []                 # (cycle, cdly, dly) at every change of a delay code's output
+        reset_at = []              # cycles at which rst_ni was pulled low in the middle
         prev_codes = RESET_TX_CODES
         status = "timeout"
         in_reset = True
@@ -241,6 +244,7 @@ if cocotb is not None:
                       and cycle == int(restart_at)):
                     rst_n.value = 0
                     in_reset = True
+                    reset_at.append(cycle)
                     release_cycle = cycle + restart_hold
                 tx_codes = (int(cs_o.value), int(gm_o.value), int(idle_o.value))
                 tx_pipe.append(tx_codes)
@@ -345,8 +349,9 @@ if cocotb is not None:
                          "stepping": bool(out_cdly >> 15 & 1)},
             # the last phase step: its choice, rule, candidate, zones and every error-free code
             "phase": decode_res_phase(res_phase, phase_map),
-            # every change of the delay codes' outputs: [cycle, cdly, dly]
+            # every change of the delay codes' outputs: [cycle, cdly, dly]; rst_ni's assertions
             "delay_steps": [list(x) for x in steps],
+            "reset_at": reset_at,
             "best_span": res_score & 0x7F,
             "last_score": (res_score >> 8) & 0x7F,
             "checker_errors": err_cnt if check_errors is None else check_errors,

@@ -61,6 +61,7 @@ DEFAULT_PARAMS_FAST = ROOT / "tests" / "cases" / "model_params_fast.json"
 TRAINING_LIMIT_US = 250.0
 INSTANT_UI = (0.4, 0.6)     # the trained instant after the data crossing: 0.5 +- 0.1 UI
 STEP_GAP_CYCLES = 4         # rtl/codestep.sv's StepGap: two delay-code steps at least 32 ns apart
+RESET_DELAY_CODES = (16, 8)  # cdly, dly at reset (rtl/codestep.sv)
 STRAP_VALUES = (0, 1)      # route_long_i in the reset test: short, long
 POST_CYCLES = 4096          # words of data after DONE in the mixed cases (65,536 bits)
 
@@ -121,9 +122,16 @@ def trained_instants(params, route: str, codes: dict, n_words: int = 36, skip_wo
 
 def single_steps(res: dict, gap: int = STEP_GAP_CYCLES) -> str | None:
     """None if every change of the delay codes' outputs (the result's delay_steps) is one code
-    step of one code, at least gap cycles after the one before; else the first that is not."""
+    step of one code, at least gap cycles after the one before; else the first that is not. The
+    one exception is rst_ni itself (the result's reset_at): it resets every flip-flop at once, so
+    the change to the reset codes (cdly 16, dly 8) in the two cycles after its assertion is not
+    a step, and the gap counts again from it."""
     prev = None
+    resets = list(res.get("reset_at", []))
     for cyc, cdly, dly in res.get("delay_steps", []):
+        if any(0 <= cyc - r <= 2 for r in resets) and (cdly, dly) == RESET_DELAY_CODES:
+            prev = (cyc, cdly, dly)
+            continue
         if prev is not None:
             moved = abs(cdly - prev[1]) + abs(dly - prev[2])
             if moved != 1:
@@ -135,10 +143,16 @@ def single_steps(res: dict, gap: int = STEP_GAP_CYCLES) -> str | None:
 
 
 def step_cycles(res: dict) -> dict:
-    """Cycles spent in each training step, from the trace (the first entry of each step to the
-    first entry of the next)."""
+    """Cycles spent in each training step of the last training (after the last reset release or
+    restart), from the trace: the first entry of each step to the first entry of the next."""
     first: dict = {}
+    order = {name: k for k, name in enumerate(("START",) + STEPS)}
+    last = -1
     for t in res.get("trace", []):
+        k = order.get(t["step"], len(order))
+        if k < last:
+            first = {}                 # a reset or restart: training begins again
+        last = k
         first.setdefault(t["step"], t["cycle"])
     order = sorted(first.items(), key=lambda kv: kv[1])
     return {a: cb - ca for (a, ca), (_, cb) in zip(order, order[1:]) if a in STEPS}

@@ -9,7 +9,10 @@
 //
 // StepGap is a localparam, not a register, so that no write can shorten the gap. Each output is
 // a flip-flop (no glitch of the target's decode reaches the analog select gates). Reset: the
-// registers' reset codes (cdly 16, dly 8), equal to the targets at reset.
+// registers' reset codes (cdly 16, dly 8), equal to the targets at reset. rst_ni is the one
+// change that is not a single step: it sets every flip-flop at once, these among them (a reset
+// of the logic in the middle of operation takes the lane down anyway); a restart by CTRL.restart
+// or by leaving MANUAL goes through the steps.
 module codestep (
   input  logic       clk_i,
   input  logic       rst_ni,

@@ -688,3 +688,47 @@ def test_judge_expectations():
     assert logic_bench.judge("dead", dict(dead, fail_step="PHASE")), "a failure in PHASE passes"
     assert logic_bench.judge("dead", done), "a dead route that trains passes"
     assert logic_bench.judge("dead", {"status": "timeout"}), "a dead route that times out passes"
+
+
+def test_judge_one_step_rule():
+    """The bench's one-step check: single steps 4 cycles apart pass; a change by two code steps,
+    two steps 3 cycles apart, or a jump to the reset codes without a reset are misses; the jump
+    to cdly 16, dly 8 right after rst_ni's assertion is not a step."""
+    done = {"status": "done", "checker_errors": 0, "resets": 1}
+    ok = [[10, 16, 8], [14, 15, 8], [18, 14, 8], [22, 14, 7]]
+    assert logic_bench.judge("long", dict(done, delay_steps=ok)) is None
+    assert "2 steps" in logic_bench.judge("long", dict(done, delay_steps=ok + [[30, 12, 7]]))
+    assert "3 cycles" in logic_bench.judge("long", dict(done, delay_steps=ok + [[25, 13, 7]]))
+    jump = ok + [[40, 16, 8]]
+    assert logic_bench.judge("long", dict(done, delay_steps=jump)), "a jump without a reset passes"
+    assert logic_bench.single_steps(dict(done, delay_steps=jump, reset_at=[39])) is None
+    assert logic_bench.single_steps(dict(done, delay_steps=jump + [[42, 17, 8]], reset_at=[39])), \
+        "a step 2 cycles after the reset's jump passes"
+
+
+def test_step_cycles_of_the_last_training():
+    """step_cycles: each step's cycles from the trace, counting only the training after the last
+    reset or restart."""
+    tr = [{"step": s_, "cycle": c} for s_, c in (
+        ("IDLE_CAL", 10), ("ALIGN", 400), ("PHASE", 600), ("SEARCH", 2000),      # reset here
+        ("IDLE_CAL", 3020), ("ALIGN", 3450), ("PHASE", 3610), ("SEARCH", 5540), ("REPHASE", 11000),
+        ("CHECK", 13100), ("DONE", 14300))]
+    assert logic_bench.step_cycles({"trace": tr}) == {
+        "IDLE_CAL": 430, "ALIGN": 160, "PHASE": 1930, "SEARCH": 5460, "REPHASE": 2100, "CHECK": 1200}
+
+
+def test_trained_instants_follow_the_delay_tables():
+    """trained_instants on the typical parameter file with a shared code's table of 20 ps a code:
+    one shared code later moves both instants 0.04 UI later (mod 1), one fine code later by that
+    table's step; the eye's width lies in (0, 1] UI."""
+    from gapcap.params import ModelParams
+    p = ModelParams.from_json(ROOT / "tests" / "cases" / "model_params_typical.json")
+    p.t_cdly_e_s = p.t_cdly_o_s = [20e-12 * k for k in range(32)]
+    c = {"cs": 10, "gm": 4, "rl": 4, "dly": 8, "cdly": 10}
+    a = logic_bench.trained_instants(p, "long", c)
+    b = logic_bench.trained_instants(p, "long", dict(c, cdly=11))
+    f = logic_bench.trained_instants(p, "long", dict(c, dly=9))
+    for s_, tab in (("e", p.t_dly_e_s), ("o", p.t_dly_o_s)):
+        assert (b[s_] - a[s_]) % 1.0 == pytest.approx(0.04, abs=1e-9), (s_, a, b)
+        assert (f[s_] - a[s_]) % 1.0 == pytest.approx((tab[9] - tab[8]) / 500e-12, abs=1e-9), (s_, a, f)
+    assert 0.0 < a["eye_width_ui"] <= 1.0, a

@@ -17,7 +17,8 @@ figures are of the RTL before the route presets and the search's walk).
 | `cdc_fifo` | clk250rx -> clk125 | 8-word asynchronous FIFO, Gray pointers, two-flop synchronisers |
 | `prbs7_chk` | clk125 | self-synchronising checker, saturating error counter (three cycles after a word: error bits, popcount and add each registered), lock flag |
 | `regs` | clk125 | register block (map below), combinational read; the route presets by the strap |
-| `seq` | clk125 | bring-up sequencer with a time-out on every step; it trains clkbuf's delay code |
+| `seq` | clk125 | bring-up sequencer with a time-out on every step; it trains clkdly's shared delay code |
+| `codestep` | clk125 | the delay codes' output stage: cdly_o and dly_o move one code step at a time, at least 4 cycles (32 ns) apart |
 | `rst_sync`, `sync2` | each domain | reset synchroniser (asynchronous assert, synchronous release); two-flop bus synchroniser |
 | `gapcap_ctrl` | all | the top: ports below |
 
@@ -25,8 +26,11 @@ Ports of `gapcap_ctrl`: `clk125_i`, `rst_ni`, `clk250_i`, `clk250rx_i`; the stat
 `route_long_i` (tied on the die: 1 for the long route, 8 mm; 0 for the short, 2 mm), which
 selects the route's presets as the start codes (section Route presets); codes `cs_o[3:0]`,
 `gm_o[2:0]`, `idle_o` (the far transmitter's, over the sideband), `rl_o[2:0]`, `trim_e_o[5:0]`,
-`trim_o_o[5:0]`, `dly_o[3:0]` (this die's receiver; `dly_o` is clkbuf's delay code dly0..dly3,
-bit 0 = dly0, set by the sequencer's phase steps, the DLY register in MANUAL, 8 at reset);
+`trim_o_o[5:0]`, `dly_o[3:0]`, `cdly_o[4:0]` (this die's receiver; `cdly_o` is clkdly's shared
+5-bit delay code cd0..cd4, bit 0 = cd0, set by the sequencer's phase steps, the CDLY register in
+MANUAL, 16 at reset; `dly_o` is clkbuf's per-bit 4-bit fine code dly0..dly3, bit 0 = dly0, the
+DLY register's code, held through training, 8 at reset; both move one step at a time, section
+The delay codes' one-step rule);
 `tx_d_o[7:0]` (clk250); `rx_qe_i[3:0]`, `rx_qo_i[3:0]` (clk250rx); the register port
 `reg_we_i`, `reg_addr_i[5:0]`, `reg_wdata_i[15:0]`, `reg_rdata_o[15:0]`; status `done_o`,
 `fail_o`, `step_o[3:0]`, `score_o[6:0]` (the span of the last scored candidate), `score_n_o[5:0]`
@@ -56,7 +60,7 @@ combinational; an address not listed reads 0. rw = read/write, ro = read only.
 | | | 2 | route_long (ro) | - | the route strap `route_long_i` |
 | 0x01 | STATUS (ro) | 3:0 | step | - | 0 START, 1 IDLE_CAL, 2 ALIGN, 3 PHASE, 4 SEARCH, 5 REPHASE, 6 CHECK, 7 DONE, 8 FAIL, 9 MANUAL (= step_o) |
 | | | 7:4 | fail_step | - | the step that failed (same codes) |
-| | | 10:8 | reason | - | 0 none, 1 offset beyond trim range, 2 no lock, 3 no code error-free, 4 errors in check, 5 time-out, 6 no error-free clock phase |
+| | | 10:8 | reason | - | 0 none, 1 offset beyond trim range, 2 no lock, 3 no code error-free, 4 errors in check, 5 time-out, 6 no eye edge (the phase scan saw no closed zone, or in REPHASE no error-free code) |
 | | | 11 | done | - | = done_o |
 | | | 12 | fail | - | = fail_o |
 | | | 13 | lock | - | the checker's lock flag |
@@ -66,7 +70,7 @@ combinational; an address not listed reads 0. rw = read/write, ro = read only.
 | | | 9:7 | rl | long 4, short 3 | RL code, held by the sequencer (0 would leave the line without a DC path: never a reset value) |
 | | | 10 | idle | 1 | MANUAL only: the far driver's idle (the sequencer drives idle itself) |
 | 0x03 | TRIM | 5:0, 11:6 | trim_e, trim_o | 0, 0 | MANUAL trims (sign-magnitude) |
-| 0x04 | DLY | 3:0 | dly | 8 | clkbuf's delay code: ALIGN's first code (then XOR 8, 4, 12), and the MANUAL code; read at START |
+| 0x04 | DLY | 3:0 | dly | 8 | clkbuf's per-bit fine delay code: on `dly_o` through training and in MANUAL (not trained in this version) |
 | 0x05 | SEED | 6:0 | seed | 0x7f | PRBS7 seed of the transmitter; a write loads it (0 loads 0x7f) |
 | 0x06 | CAL_SET | 7:0 | cal_words | 16 | words per calibration trial (8 decisions of each slicer a word) |
 | | | 15:8 | trial_settle | 16 | cycles between setting a trial's codes and counting its words |
@@ -80,29 +84,38 @@ combinational; an address not listed reads 0. rw = read/write, ro = read only.
 | 0x0C | GM_WIN | 2:0, 6:4 | gm_min, gm_max | 2, 7 | gm search window (gm 1 holds the long route's level after 32 equal bits at only 47.7 mV at slow, -40 C: the cid deck at the trained cs 10 and rl 4; the note "cid: the slicer-input level after 32 equal bits") |
 | | | 10:8 | gm_rad | 1 | the gm walk's first window: the start gm +- gm_rad (7: the whole window) |
 | 0x0D | TO_CAL | 15:0 | | 1024 | time-out of IDLE_CAL, cycles (408 needed) |
-| 0x0E | TO_ALIGN | 15:0 | | 4096 | time-out of ALIGN (fails "no lock") |
+| 0x0E | TO_ALIGN | 15:0 | | 3072 | time-out of ALIGN (fails "no lock") |
 | 0x0F | TO_SEARCH | 15:0 | | 20000 | time-out of SEARCH |
-| 0x10 | TO_CHECK | 15:0 | | 2048 | time-out of CHECK |
-| 0x11 | RES_CODES (ro) | 3:0, 6:4, 9:7, 13:10 | cs, gm, rl, dly | 8, 4, preset rl, 8 | trained codes (dly: the last phase step's choice; DLY until one has chosen) |
+| 0x10 | TO_CHECK | 15:0 | | 1536 | time-out of CHECK |
+| 0x11 | RES_CODES (ro) | 3:0, 6:4, 9:7, 13:10 | cs, gm, rl, dly | 8, 4, preset rl, 8 | trained codes (dly: the DLY register, held; the trained shared code is in RES_PHASE) |
 | 0x12 | RES_TRIM (ro) | 5:0, 11:6 | trim_e, trim_o | 0, 0 | calibrated trims (register codes) |
 | 0x13 | RES_SCORE (ro) | 6:0, 14:8 | best, last | 0 | best span found, span of the last candidate |
 | 0x14 | ERR_CNT | 15:0 | | 0 | checker's error count since its last clear (saturating; it counts a word three cycles after the word reaches the checker); a write clears it |
 | 0x15 | SLIP (ro) | 4:0 | slip | 0 | slip value (bit 4 interleave order, bit 3 word phase, bits 2:0 bit offset) |
 | | | 15 | overflow | 0 | the receive FIFO dropped a word (sticky until reset) |
-| 0x16 | OUT_CODES (ro) | 3:0, 6:4, 9:7, 10, 14:11 | cs, gm, rl, idle, dly | | the codes on the outputs now |
+| 0x16 | OUT_CODES (ro) | 3:0, 6:4, 9:7, 10, 14:11 | cs, gm, rl, idle, dly | | the codes on the outputs now (the shared delay code: OUT_CDLY) |
 | 0x17 | OUT_TRIM (ro) | 5:0, 11:6 | trim_e, trim_o | | the trims on the outputs now |
 | 0x18 | CYCLES (ro) | 15:0 | | 0 | clk125 cycles since the last start, held at done or fail (saturating) |
-| 0x19 | PHASE_SET | 7:0 | phase_words | 32 | words per phase trial (one trial a delay code) |
-| 0x1A | TO_PHASE | 15:0 | | 1920 | time-out of PHASE and of REPHASE, each (two passes of the scan) |
-| 0x1B | RES_PHASE (ro) | 3:0, 7:4, 12:8 | dly, run_start, run_len | 8, 0, 0 | the last phase step's choice, the first code and the length (0..16) of its longest error-free run |
-| 0x1C | PHASE_MAP (ro) | 15:0 | | 0 | bit k = 1: delay code k was error-free in the last phase scan |
+| 0x19 | PHASE_SET | 7:0 | phase_words | 32 | words per phase trial (one trial a shared delay code, and each trial of the check) |
+| | | 12:8 | n_half | 12 | N_half: shared delay codes in half a UI, for the phase step's one-zone rule (12: 0.48 UI at the parameter files' 20 ps a code; to be set from clkdly's measured table at typical) |
+| 0x1A | TO_PHASE | 15:0 | | 2560 | time-out of PHASE and of REPHASE, each |
+| 0x1B | RES_PHASE (ro) | 4:0 | cdly | 16 | the last phase step's shared code (before a choice: CDLY, then the code ALIGN locked at) |
+| | | 6:5 | rule | 0 | 0 none (PHASE: no error-free code, ALIGN's code kept; or the step failed), 1 the centre of an error-free run between two closed zones, 2 one zone, x + N_half, 3 one zone, x - N_half |
+| | | 8:7 | cand | 0 | the candidate the check took: 0 c0, 1 c0 + 1, 2 c0 - 1, 3 none passed (c0 kept) |
+| | | 9 | check_failed | 0 | cand = 3 |
+| | | 13:10 | zones | 0 | closed zones (runs of codes in error) seen by the scan, saturating at 15 |
+| 0x1C | PHASE_MAP (ro) | 15:0 | | 0 | bit k = 1: shared delay code k was error-free in the last phase scan (codes 0..15) |
+| 0x1D | CDLY | 4:0 | cdly | 16 | clkdly's shared delay code: ALIGN's first code (then XOR 16, 8, 24), and the MANUAL code; read at START and at ALIGN's entry |
+| 0x1E | PHASE_MAP_HI (ro) | 15:0 | | 0 | the same for codes 16..31 (bit k - 16) |
+| 0x1F | OUT_CDLY (ro) | 4:0, 9:5, 15 | cdly, target, stepping | 16, 16, 0 | the shared code on `cdly_o` now, the code it moves toward, 1 while either delay code is not at its target |
 
 ## The sequencer
 
 ```
  reset release, CTRL.restart, or leaving MANUAL
         |
-      START ---------------- safe codes: idle = 1, cs/gm = CODES (the route's presets), trims 0, slip 0, dly = DLY
+      START ---------------- safe codes: idle = 1, cs/gm = CODES (the route's presets), trims 0, slip 0, cdly = CDLY
+        |                    (dly = DLY throughout; both delay codes step one code at a time, 4 cycles apart)
         |
   1 IDLE_CAL  wait tx_settle; trial at t = +31 (both slicers): nearly all ones -> beyond range;
         |     trial at t = -31: nearly all zeros -> beyond range;  any -> FAIL (offset beyond trim range)
@@ -111,15 +124,20 @@ combinational; an address not listed reads 0. rw = read/write, ro = read only.
         |
   2 ALIGN     idle = 0, cs/gm = CODES, trims calibrated; wait tx_settle;
         |     trials of align_words words, each ending at the checker's lock, in the order
-        |     for bit offset b = 0..15: for dly = DLY, DLY^8, DLY^4, DLY^12: slip b, then slip 16 + b
+        |     for bit offset b = 0..15: for cdly = CDLY, CDLY^16, CDLY^8, CDLY^24: slip b, then slip 16 + b
         |     lock -> PHASE;  time-out -> FAIL (no lock)
         |
-  3 PHASE     for dly = 0..15: trial of phase_words words (error flag only)
-        |     the longest run of consecutive error-free codes (the first on a tie), its centre
-        |     rounded down: dly = start + (length - 1) / 2;  no error-free code -> FAIL (no error-free
-        |     clock phase), dly back to DLY
+  3 PHASE     trims = calibrated + 24 (PhStress, the stressed threshold); for cdly = 0..31: trial of
+        |     phase_words words (error flag only); closed zones = runs of codes in error
+        |     c0: the centre (rounded down) of the longest error-free run between two zones (the
+        |     first on a tie); else one zone at x (its centre, rounded half up): x + N_half or
+        |     x - N_half, whichever lies inside 0..31 with more room (+ on a tie)
+        |     check: c0, c0 + 1, c0 - 1 in turn (inside the range, error-free in the scan): trials at
+        |     the calibrated trims + 24 and - 24; the first with no error in both is taken (none:
+        |     c0 kept, the check flag set); trims back to calibrated
+        |     no zone -> FAIL (no eye edge), cdly back; no error-free code -> ALIGN's code kept
         |
-  4 SEARCH    at that dly: a walk over cs at gm = CODES.gm, then over gm at the chosen cs, each
+  4 SEARCH    at that cdly: a walk over cs at gm = CODES.gm, then over gm at the chosen cs, each
         |     seeded at the start code (CODES): candidates up through the first window
         |     start +- rad (cs_rad, gm_rad; inside cs_min..cs_max, gm_min..gm_max), on up while a
         |     candidate reaches the best span so far, then, when the chosen run begins at the
@@ -130,17 +148,18 @@ combinational; an address not listed reads 0. rw = read/write, ro = read only.
         |     choice: the centre (rounded down) of the longest run of consecutive candidates with
         |     the best span (first run on a tie); no span > 0 in either walk -> FAIL (no code error-free)
         |
-  5 REPHASE   the chosen cs, gm; wait tx_settle; the scan of PHASE again at these codes
-        |     (no error-free code -> FAIL (no error-free clock phase), fail_step REPHASE)
+  5 REPHASE   the chosen cs, gm; wait tx_settle; the scan and check of PHASE again at these codes
+        |     (no zone or no error-free code -> FAIL (no eye edge), fail_step REPHASE)
         |
-  6 CHECK     chosen codes and dly, calibrated trims; wait tx_settle; trial of check_words words;
+  6 CHECK     chosen codes and cdly, calibrated trims; wait tx_settle; trial of check_words words;
         |     any error -> FAIL (errors in check)
         |
   7 DONE      done_o = 1, codes held                     FAIL: fail_o = 1, step and reason in STATUS
 ```
 
-A trial waits `trial_settle` cycles after its codes were set (the trims and the delay code reach
-the slicers at once; the decisions then pass des8to16, the FIFO and the checker; the codes and
+A trial waits until both delay codes' outputs have reached the codes under trial (they step one
+code at a time, section The delay codes' one-step rule), then `trial_settle` cycles (the trims
+reach the slicers at once; the decisions then pass des8to16, the FIFO and the checker; the codes and
 the step's status leave the sequencer through one register stage, a cycle after the state that
 sets them, and the settle count includes that cycle, so a trial counts its words as many cycles
 after its codes reach the ports as before the stage was added), clears the
@@ -149,59 +168,103 @@ positions (during IDLE_CAL slip = 0, so even positions are the even slicer's dec
 words' error flags, and notes the checker's lock. "Nearly all" is at least 15/16 of the trial's
 decisions, "nearly none" at most 1/16. Every step counts its cycles from its entry; at its
 time-out the sequencer fails with that step named (reason "time-out", or "no lock" in ALIGN). A
-reset or a write of CTRL.restart starts again from START at any time. MANUAL puts the DLY
-register's code on `dly_o` with the other register codes.
+reset or a write of CTRL.restart starts again from START at any time. MANUAL puts the register
+codes on the outputs; the CDLY and DLY registers' codes reach `cdly_o` and `dly_o` by single
+steps.
 
 Since the checker is self-synchronising, any bit offset of the right interleave order locks;
 the slip search in effect finds the interleave order (the word phase and bit offset only shift
 the PRBS). So ALIGN tries both orders at one delay code before it moves to the next: a working
-lane whose DLY code samples inside the eye locks within two trials.
+lane whose CDLY code samples inside the eye locks within two trials. ALIGN's entry sets the
+shared code to CDLY again, and its other codes CDLY XOR 16, 8 and 24 (for CDLY = 16: 16, 0,
+24, 8) lie 8 codes (0.28 to 0.4 UI at 0.035 to 0.05 UI a code) or more apart, so a crossing's
+closed zone at the calibrated threshold (about 0.03 to 0.1 UI noise-free, section The
+clock-phase step) spoils at most one of them.
 
 ### The clock-phase step
 
-The phase steps judge a delay code by the checker's error flag, so they come after ALIGN (the
-checker must follow the stream; lock itself is not required in a phase trial) and are made
-twice: PHASE at the start codes, so that the emphasis search runs at a centred phase, and
-REPHASE at the chosen codes, since cs and gm move the pulse and with it the eye's centre in time.
+The phase steps judge a shared delay code (clkdly's cd0..cd4, 32 codes; the block list asks for a
+range of at least 1.1 UI in steps of at most 0.05 UI) by the checker's error flag, so they come
+after ALIGN (the checker must follow the stream; lock itself is not required in a phase trial)
+and are made twice: PHASE at the start codes, so that the emphasis search runs at a centred
+phase, and REPHASE at the chosen codes, since cs and gm move the pulse and with it the eye's
+centre in time. clkbuf's per-bit fine code (DLY) is held at the register's value throughout.
 
-- One trial a code, 16 codes: a full scan, not a search from the current code, because the
-  error-free window can sit anywhere in the range and can be split (a tie or two runs).
-- Words a trial: `phase_words` = 32 (PHASE_SET, reset value): 512 decisions, 256 of each slicer.
-  An error rate of 6e-3 or more at a code is then seen with 95 % chance (1 - e^-3 at 512
-  bits). The trial only has to find where the eye's timing edge starts, and the bathtub's edge
-  rises over a few codes, so the chosen centre keeps several codes from any code with errors;
-  the final check (1024 words at the chosen codes) catches a marginal centre. 32 words keep the
-  two scans at 1.8k cycles together (the time-out budget below).
-- The choice: the longest run of consecutive error-free codes (0 and 15 are not neighbours: the
-  range is less than 1 UI), the first run on a tie; its centre rounded down, start +
-  (length - 1) / 2 (a run 2..9 gives 5; 3..14 gives 8; 0..15 gives 7). The choice is in RES_PHASE
-  and RES_CODES.dly, every error-free code of the scan in PHASE_MAP.
-- Where every code reads error-free, the scan runs a second pass with both trims 16 steps
-  (PhStress, about 22 to 29 mV) above the calibrated ones, and that pass's run decides; where it
-  finds no error-free code (an eye smaller than the stress), the first pass's all-free run does
-  (the range's centre, 7). The checker is self-synchronising, so a code whose instant has moved
-  past a data crossing reads error-free again (a one-bit shift of a good stream), and only a code
-  on the crossing reads errors; at the calibrated threshold the crossings' spread (about 0.02 UI
-  on the long route) is narrower than a delay step (0.036 to 0.055 UI), so a crossing could fall
-  between two codes and the first pass read all sixteen error-free (at slow in the CI run of
-  0c9001d: code 7, 0.14 UI from the next crossing; the failure note "seq: a data crossing between
-  two delay codes"). The stress widens the crossing's closed zone by about twice 16 steps over
-  the line's slope there, past a step. It costs a second scan, about 850 cycles (6.8 us), in
-  PHASE and in REPHASE wherever the first pass is all error-free (typical and fast).
-- The scan centres the sampling instants on the eye only when both of the eye's error edges fall
-  inside the delay range. When every code is error-free at the stressed threshold too (an eye
-  wider than the range at 512 decisions a code) the choice is the range's centre, 7; when only one edge falls inside, the
-  run reaches the end of the range and the choice is the centre of that run, half way to the
-  edge. Either way the choice is error-free, but not the eye's centre.
-- No error-free code: FAIL with reason 6 "no error-free clock phase" and fail_step PHASE or
-  REPHASE; `dly_o` goes back to the last chosen code (DLY before any choice).
-- ALIGN at a code that samples on a crossing can't lock, so ALIGN moves the delay code itself:
-  DLY, then DLY XOR 8 (half the range away: at least 0.3 UI for the block list's clkbuf range of
-  at least 0.6 UI), then XOR
-  4 and XOR 12 (for DLY = 8: 8, 0, 12, 4). An eye that contains none of these four codes (three
-  codes or fewer between them: 1..3, 5..7, 9..11 or 13..15) fails ALIGN with "no lock".
-- The step code grew to 4 bits (step_o[3:0], STATUS bits 3:0 and fail_step bits 7:4), the steps
-  numbered in their order; the overflow flag moved from STATUS to SLIP bit 15 to make room.
+With a range over 1 UI the scan always holds a data crossing, and the longest error-free run
+(the rule of the 16-code trim before) no longer lies on the eye's centre: a run can run from a
+crossing to the range's end, or across a crossing that falls between two codes (the
+self-synchronising checker reads a code whose instant has moved past a crossing error-free: a
+one-bit shift of a good stream). So the scan looks for the crossings themselves:
+
+- One trial a code, 32 codes, all at the stressed threshold: both trims PhStress = 24 steps above
+  the calibrated ones (clamped at +31). A code in error is on a crossing's closed zone; a run of
+  such codes is one closed zone. The stress makes each zone wider than a delay step, so that no
+  crossing falls between two codes unseen: the noise-free zone at each route's preset codes
+  (`python -m gapcap.phase_zone` on the three parameter files, section below) at 16 steps is
+  0.049 UI on the long route at typical, no wider than a 0.05 UI step, and at 24 steps 0.064 UI
+  there and 0.082 to 0.41 UI on the other five route and corner pairs. Noise widens it further
+  (the runs below saw two codes of 20 ps, 40 ps, where the noise-free zone is 32 ps).
+- Words a trial: `phase_words` = 32 (PHASE_SET, reset value): 512 decisions, 256 of each slicer;
+  an error rate of 6e-3 or more at a code is seen with 95 % chance (1 - e^-3 at 512 bits).
+- The choice c0:
+  - where an error-free run lies between two closed zones: the centre of the longest such run
+    (the first on a tie), rounded down, start + (length - 1) / 2. The two zones are the two
+    crossings 1 UI apart, so the run's centre is the eye's centre whatever the code's step.
+  - where only one zone is seen (a range of 1.1 to 1.5 UI often holds only one crossing with its
+    whole zone, the other beyond an end), its centre x ((first + last) / 2, rounded half up):
+    x + N_half or x - N_half, whichever lies inside 0..31 with more room to the nearer end (+ on
+    a tie). N_half is PHASE_SET bits 12:8 (reset 12: half a UI at the parameter files' 20 ps a
+    code is 12.5 codes). Its error is (true half UI in codes - N_half) x the step: at 0.035 UI a
+    code (1.1 UI over 31 steps) half a UI is 14.1 codes, at 0.05 UI 10, so a fixed N_half of 12
+    is off by up to about 2 codes, 0.07 to 0.1 UI, at a corner whose step is not typical's; the
+    rule between two zones has no such error. N_half is to be set from clkdly's measured table.
+  - no closed zone (every code error-free at the stressed threshold): FAIL with reason 6 (no eye
+    edge), and the shared code goes back to the last choice. A range over 1 UI holds a crossing,
+    so a scan that saw none has missed it and any code could lie on it; the range's centre
+    would be a guess.
+  - no error-free code: in PHASE, where the start codes' eye can be smaller than the stress
+    (a die whose presets miss), the code ALIGN locked at (at the calibrated threshold) is kept
+    for SEARCH (RES_PHASE rule 0) and REPHASE centres at the chosen codes; in REPHASE, FAIL with
+    reason 6.
+- The check: at the candidate, two trials at the calibrated trims + 24 and - 24 steps (PhStress
+  is the reach). A candidate with an error in either is rejected for the next, in the order c0,
+  c0 + 1, c0 - 1 (a candidate outside 0..31 or in error in the scan is skipped without a trial);
+  the first with no error in both is taken. Where all three are rejected c0 is kept, RES_PHASE's
+  check flag is set, and training goes on (CHECK judges the code at the calibrated threshold).
+  At the three parameter files' eyes (about 400 mV) the check has not rejected a candidate in
+  the runs below; the stand-in tests reject one and all three.
+- The choice is in RES_PHASE (with its rule, the candidate taken, the check flag and the count of
+  closed zones), every error-free code of the scan in PHASE_MAP (codes 0..15) and PHASE_MAP_HI
+  (16..31).
+- ALIGN at a code that samples on a crossing can't lock, so ALIGN moves the shared code itself:
+  CDLY, then CDLY XOR 16 (half the range away: 0.55 to 0.75 UI), then XOR 8 and XOR 24 (for
+  CDLY = 16: 16, 0, 24, 8), each pair at least 8 codes apart. An eye that contains none of these
+  four codes (seven codes or fewer between them) fails ALIGN with "no lock".
+
+A phase step takes, on the long route at typical in the runs below: PHASE 1,933 cycles (the
+move from ALIGN's code to 0, 16 steps of 4 cycles, then 32 trials of about 53 cycles, the
+choice's 4 cycles, the move to c0 and the check's two trials), REPHASE 2,086 (with tx_settle's
+128). Its worst case, with the check rejecting all three candidates, is about 2,320 cycles; the
+time-out TO_PHASE is 2,560 for each.
+
+### The delay codes' one-step rule
+
+clkdly and clkbuf retime each change of their codes into the clock's own domain, one step at a
+time. The logic guarantees that there is only one step to retime at a time: `cdly_o` and `dly_o`
+leave through `codestep` (rtl/codestep.sv), which moves each toward its target (the sequencer's
+shared code, or CDLY in MANUAL; the DLY register) by +1 or -1 on the code's value, and lets two
+steps, of either code, be no closer than StepGap = 4 clk125 cycles (32 ns); the shared code goes
+first where both differ. StepGap is a localparam, not a register, so that no write can shorten
+the gap: a MANUAL write of CDLY from 15 to 0 comes out as fifteen steps over 60 cycles
+(`test_manual_write_steps_one_code_at_a_time`). The trial engine starts a trial's settle count
+only once both outputs have reached the codes under trial (`at_tgt`), so each trial's words are
+taken at its own code. OUT_CDLY shows the shared code on the output, its target and whether a
+code is still stepping. On a FAIL the shared code goes back by single steps; fail_o rises at
+once, before the code has arrived. rst_ni is the one exception: it sets every flip-flop at once,
+so an assertion in the middle of operation puts the reset codes (cdly 16, dly 8) on the outputs
+in one change (the link is down during a reset anyway); CTRL.restart and leaving MANUAL go
+through the steps. The logic bench's check of every DONE case allows exactly that change in the
+two cycles after a reset's assertion (the reset case).
 
 ### Route presets and the search's walk
 
@@ -311,20 +374,22 @@ estimates below leave out (about 130 cycles, 1 us, on a working route).
 | step | cycles, estimate | worst on a working route |
 |---|---|---|
 | IDLE_CAL | 128 + 8 x 35 = 408 | 408 |
-| ALIGN | 128 + about 30 (lock at the first slip of the right order, DLY inside the eye) | 128 + 8 x 51 = 536 (the fourth delay code, the second order) |
-| PHASE | 16 x 52 = 832 | 832 |
+| ALIGN | 128 + about 30 (lock at the first slip of the right order, CDLY inside the eye) | 128 + 8 x 51 + 64 steps x 4 = about 790 (the fourth shared code, the second order; 16, 24, 16 and 8 steps between the codes) |
+| PHASE | 16 steps x 4 + 32 x 53 + 4 + the move to c0 + 2 x 53 = about 1,900 (1,933 measured, below) | about 2,320 (the check rejecting all three candidates) |
 | SEARCH, per candidate | 128 + 3 x 51 = 281 when the span is the full trim range | 128 + 13 x 51 = 791 (both edges by binary search, 5 + 1 trials each) |
 | SEARCH, the whole window's 20 candidates | 5620 | 15,820 |
 | SEARCH, the walk | each code at most once: up to 20 candidates (17 on the long route, 20 on the short at typical: the table of section Route presets and the search's walk) | 15,820 |
-| REPHASE | 128 + 832 = 960 | 960 |
+| REPHASE | 128 + 31 steps x 4 + about 1,840 = about 2,090 (2,086 measured) | about 2,450 |
 | CHECK | 128 + 16 + 1024 + 3 = 1171 | 1171 |
-| total | about 9,200 (74 us) | about 19,700 (158 us) |
+| total | about 11,300 (90 us) | about 21,700 (174 us) |
 
-The two phase steps add about 1,800 cycles (14 us). Time-outs 1024 (IDLE_CAL, which needs
-408; it was 4096) + 4096 (ALIGN) + 1920 (PHASE) + 20000 (SEARCH) + 1920 (REPHASE) + 2048 (CHECK)
-= 31,008 cycles (248 us; 1536 a phase step before its second pass, 30,240 cycles): even a
-training that ends in a time-out stops within the 250 us of the specification's training row.
-Each phase step takes up to 128 + 2 x 848 = 1,824 cycles with both passes.
+The two phase steps take about 4,000 cycles (32 us) on the 32-code scan. Time-outs (register
+reset values) 1024 (IDLE_CAL, which needs 433 measured) + 3072 (ALIGN; was 4096: a working route
+needs at most about 790) + 2560 (PHASE; was 1920) + 20000 (SEARCH) + 2560 (REPHASE) + 1536
+(CHECK, which needs 1175 measured; was 2048) = 30,752 cycles = 246.0 us (it was 31,008, 248 us):
+even a training that ends in a time-out stops within the 250 us of the specification's training
+row. The measured step lengths (cycles from a step's first trace entry to the next step's) are
+printed by the logic bench per case (`cycles_<step>_<case>`).
 
 The logic bench in the clean-clone CI run of deef2ef (the phase scan's second pass in the RTL; the
 defaults below): 0 failures, 0 outputs unknown after reset; long 89.376 us, short 94.064 us, reset
@@ -447,9 +512,12 @@ At each clk250 falling edge it reads `tx_d_o` and calls the model's `run()` with
 (d0 first); the 4 even and 4 odd decisions are driven on `rx_qe_i`/`rx_qo_i` at the next
 clk250rx falling edge. Once a clk125 cycle it reads the codes: `cs_o`, `gm_o`, `idle_o` reach
 the model's `set_tx_codes` through a sideband of 32 clk125 cycles (a queue), `rl_o`, the trims
-and the delay code `dly_o` reach `set_rx_codes(rl, trim_e, trim_o, dly=...)` at once. The model
-class is named as `module:Class` or `file.py:Class`; one whose `set_rx_codes` takes no `dly` is
-refused before the simulation starts.
+and the two delay codes, clkbuf's fine code `dly_o` and clkdly's shared code `cdly_o`, reach
+`set_rx_codes(rl, trim_e, trim_o, dly=..., cdly=...)` at once (the link model adds
+t_cdly[cdly] + t_dly[dly] to each slicer's clock delay). Every change of a delay code's output is
+noted (`delay_steps`: cycle, cdly, dly). The model class is named as `module:Class` or
+`file.py:Class`; one whose `set_rx_codes` takes no `dly` or no `cdly` is refused before the
+simulation starts.
 The route strap `route_long_i` is held from t = 0 at the route's value (1 long, 0 short; a case
 may give the other), so training starts from the strapped route's presets, as on the die; no
 register is written by default. A case may give register writes, made one a cycle right after
@@ -467,13 +535,14 @@ object cache; Verilator and make with the flags of the section The Verilator bui
 [--model module:Class] [--neutral full|walk]` (`--neutral` starts from the neutral code by
 register writes instead of the strapped presets). Its result holds the status, failing step and
 reason, the training time (us from the last reset release to done_o), the trained codes as register values
-(cs, gm, rl, trim_e, trim_o, dly), the last phase scan (`phase`: the chosen code, the longest
-error-free run's start and length, every error-free code), the cycles run and a trace (time,
-step, cs, gm, dly, score; an entry at every step, score or delay-code change) for a plot.
+(cs, gm, rl, trim_e, trim_o, dly, cdly), the last phase step (`phase`: the chosen shared code,
+its rule, the candidate the check took, the check flag, the closed zones seen, every error-free
+code of the 32), OUT_CDLY (`out_cdly`), the delay codes' steps, the cycles run and a trace (time,
+step, cs, gm, cdly, dly, score; an entry at every step, score or delay-code change) for a plot.
 
 `gapcap/logic_bench.py` is the `logic` command bench (`python -m gapcap.logic_bench
 [--params FILE] [--params-slow FILE] [--params-fast FILE] [--model module:Class] [--out DIR]`,
-default folder `$SIGNOFF_DIR`). It runs seven cases two at a time, each on its route's strap
+default folder `$SIGNOFF_DIR`). It runs eight cases two at a time, each on its route's strap
 (long and short trained to DONE with 0 checker errors in the check; +90 mV even-slicer offset
 that must end in IDLE_CAL with "offset beyond trim range" flagged on the even slicer; a dead
 route that must fail in ALIGN with "no lock", no other step or reason; rst_ni low for 10 cycles
@@ -481,13 +550,23 @@ at cycle 3000, then DONE; and the long route across
 two dies at two corners, `long_tx_slow_rx_fast` and `long_tx_fast_rx_slow`, with
 `gapcap.params.mixed(tx, rx)` of tests/cases/model_params_slow.json and _fast.json, written to
 the run folder as params_<case>.json, that must train to DONE and then run 4096 words at the
-trained codes with 0 checker errors and the checker locked) and Icarus's reset test (`tests/logic/tb_reset.sv`: 20 clk125 cycles of reset with
+trained codes with 0 checker errors and the checker locked; and `centre`, the long route at
+--params, where the eye is wider than clkbuf's old 16-code range (every one of those codes was
+error-free at typical), which must train to DONE with both slicers' instants 0.5 +- 0.1 UI after
+the data crossing) and Icarus's reset test (`tests/logic/tb_reset.sv`: 20 clk125 cycles of reset with
 every clock running and every input 0, then 200 cycles; every output bit that is X or Z at any
 clk125 sample from the 10th reset cycle on counts; run once with the route strap at 0 and once
 at 1, the counts added). It prints `failures`, `reset_unknowns`,
-`training_us` (the larger of long and short, when both trained) and per case `training_us_<case>`, `cycles_<case>`
-and `wall_s_<case>`; the trained codes (dly among them) and the error-free delay codes of each
-trained case go to stderr, in words. A missing or garbled parameter file fails before the build;
+`training_us` (the larger of long and short, when both trained) and per case `training_us_<case>`, `cycles_<case>`,
+`cycles_<step>_<case>` (the cycles of each training step, from the trace) and `wall_s_<case>`,
+and for each DONE case `instant_e_ui_<case>` and `instant_o_ui_<case>`: the trained sampling
+instants after the data crossing, as the lane bench states them (`trained_instants`: the model's
+noise-free slicer-input waveform at the trained cs, gm, rl, its 0-V crossings folded on the UI,
+the eye's left edge the crossing that opens the widest gap, each slicer's instant from the
+forwarded clock's crossing, its clock path, t_cdly[cdly] + t_dly[dly] and the sampling offset,
+taken after that edge). Every DONE case must also have moved its delay codes one step at a time,
+at least 4 cycles apart. The trained codes (cdly and dly among them), the phase rule and the
+error-free shared codes of each trained case go to stderr, in words. A missing or garbled parameter file fails before the build;
 it exits non-zero only when a simulation could not run.
 
 `tests/test_logic.py` runs the generator against `gapcap.prbs`, the serialiser's byte order,
@@ -500,19 +579,24 @@ climbing past its first window from cs 4, and kept on an isolated code (cs 12: i
 neutral code's register writes, the swapped interleave order at two clock phases, the strap at
 each value selecting its presets, the presets in rtl/regs.sv against gapcap/codes.py, a CODES
 write replacing the strapped presets, MANUAL mode
-(with the DLY register on `dly_o`), a cycle-limit time-out, and bad inputs. The phase step:
-known windows of error-free delay codes 3..14 (centre 8), 2..9 (5: rounded down), every code
-0..15 (7; the model at typical), at the low
-end 0..4 (2; ALIGN locks at its second code, 0) and at the high end 11..15 (13; ALIGN locks at
-its third code, 12), two runs of unequal length in both orders (1..3 and 7..12: 9; 2..8 and
-11..13: 5) and a tie (1..4 and 9..12: 2), no error-free code (a link that locks but flips one
-decision in 64: FAIL in PHASE, "no error-free clock phase"), no eye at any code (ALIGN tries 8,
-0, 12, 4 and fails "no lock"), the STATUS layout with unequal fields, a model without the
-`dly` keyword refused, and the run after training (0 errors on a clean link, errors counted on a
+(with the DLY and CDLY registers on `dly_o` and `cdly_o`), a cycle-limit time-out, and bad inputs. The phase step:
+on the 32 shared codes (every case DONE with the code set in both phase steps, the search at
+it, the fine code at 8 and every delay-code change a single step): error-free runs between two
+closed zones, 4..28 (16, the stand-in's default) and 5..26 (15: rounded down); one zone at
+21..31 (x 26: 14), 0..9 (17), 14..17 (x 15.5 -> 16: 4 with room 4 over 28 with room 3; ALIGN
+locks at its second code, 0), 3..6 (17), 22..25 (12) and, with N_half written 7, 22..25 again
+(17); two runs between three zones in both orders (3..8 and 12..27: 19; 2..17 and 21..26: 9)
+and a tie (2..7 and 12..17: 4); a crossing seen only at the stressed threshold (codes 9..10:
+22); no closed zone (FAIL in PHASE, "no eye edge") and no error-free code at the stressed
+threshold (PHASE keeps ALIGN's code, REPHASE fails "no eye edge"); the check rejecting c0 (17
+taken) and all three (16 kept, the flag set); a link that flips one decision in 64 (PHASE keeps
+ALIGN's 16, SEARCH fails "no code error-free"); no eye at any code (ALIGN tries 16, 0, 24, 8
+and fails "no lock"); a MANUAL write of CDLY 15 -> 0 (fifteen single steps, 4 cycles apart);
+the STATUS and RES_PHASE layouts with unequal fields, models without the `dly` or
+the `cdly` keyword refused, and the run after training (0 errors on a clean link, errors counted on a
 link that turns noisy after DONE, both judged as the mixed cases are), and the bench's
-judgement (a dead route passes only as a failure in ALIGN with "no lock") (51 tests, 288 s
-beside other work, `pytest -q tests/test_logic.py` on 31b746c; 217 s on 848ae47, with the
-build's final flags).
+judgement (a dead route passes only as a failure in ALIGN with "no lock") (64 tests, 160 s
+beside other work, `pytest -q tests/test_logic.py` on 36c83f9).
 
 ## The Verilator build's cost
 
@@ -574,10 +658,18 @@ not end, so it was left alone.
 
 ## Not done
 
-- The phase step has run on the stand-in's windows and on the measured delay tables of the
-  three parameter files (every code error-free at typical; one code with errors inside the
-  range in the mixed cases); a window whose two error edges both fall inside the range has
-  only run on the stand-in.
+- The 32-code phase step has run on the stand-in's windows and zones and on the link model with
+  placeholder tables of the shared code (17.7, 20 and 25 ps a code by hand, and the 20 ps table
+  the lead put into the three parameter files), not on clkdly's measured table, which is not
+  built yet; N_half's reset value (12) is for 20 ps a code and is to be set from that table.
+  The one-zone rule lands the instant off by (half a UI in codes - N_half) x the step at a corner
+  whose step differs from typical's: at 17.7 ps a code with N_half 12 the short route's trained
+  instant was 0.350 UI after the data crossing (a design-time run with the synthetic table),
+  outside 0.5 +- 0.1. The mixed cases' instants (0.468 and 0.514 UI) are of the slow and fast
+  files with the same 20 ps placeholder table.
+- clkbuf's per-bit fine code is held at DLY through training; training it is not built.
+- The check (calibrated trims +- 24 steps at the candidate) has rejected candidates only on the
+  stand-in.
 - The presets and the walk were run here on the model at typical (the model bench, the logic
   bench's files, make train-compare) and at slow and fast (make train-compare, design-time
   runs); the model bench under signoff at slow, fast and slow_cold and the lane bench were not
