@@ -3,8 +3,9 @@
 The logic of one lane is synthesisable SystemVerilog in `rtl/`, one module a file, top
 `gapcap_ctrl`. It is lint-clean in Verilator 5.046 (`verilator --lint-only -Wall`), synthesises
 in Yosys (`read_slang rtl/*.sv --top gapcap_ctrl; synth`: no latch, `check` finds no problem;
-873 flip-flops and 5.5k generic cells before mapping, with the clock-phase step, the route presets
-and the search's walk: `stat` after that `synth` on 5847d4a) and runs in Icarus 13
+1,157 flip-flops and 7,387 generic cells before mapping with the 32-code phase step and the
+delay codes' stepper, against 1,058 and 6,323 on main at 05ff930: `stat` after that `synth`, on
+the RTL of 40f924f) and runs in Icarus 13
 (`iverilog -g2012`). The stock OpenROAD flow runs it by flow/run.sh, with the crossings below
 constrained in flow/constraint.sdc (the note "The logic's OpenROAD flow", docs/flow.md; its
 figures are of the RTL before the route presets and the search's walk).
@@ -284,8 +285,8 @@ The presets are the codes of the model bench at typical before they existed
 (`signoff sim signoff/gapcap.toml model --corner typical --samples 0` on commit fc19ff7,
 extracted slicer; its model_figures.txt), also in gapcap/codes.py (`REG_PRESETS`; a test checks
 that rtl/regs.sv and it agree). Both routes trained to delay code 7, so the delay code has no
-route preset: DLY keeps its reset value 8, ALIGN's first code (the order 8, 0, 12, 4 covers the
-range). The trims have none either: they are calibrated from the idle line on every die. Each
+route preset: DLY kept its reset value 8, then ALIGN's first code; with the shared 5-bit code
+CDLY has none either (reset 16, ALIGN's first code; the order 16, 0, 24, 8 covers the range). The trims have none either: they are calibrated from the idle line on every die. Each
 preset is safe at reset: the far driver is idle through START and IDLE_CAL, rl is never 0, and cs
 and gm lie inside the search windows. The driver-design codes of gapcap/codes.py (`PRESETS`: long
 cs 12, gm 6, rl 4; short cs 6, gm 5, rl 3; docs/driver.md), which the benches wrote into CODES
@@ -391,6 +392,39 @@ even a training that ends in a time-out stops within the 250 us of the specifica
 row. The measured step lengths (cycles from a step's first trace entry to the next step's) are
 printed by the logic bench per case (`cycles_<step>_<case>`).
 
+The logic bench on the 32-code phase step (`python -m gapcap.logic_bench --out
+build/logic/bench2`, design-time run, beside other work): the RTL and benches of 40f924f merged
+with main at 05ff930 in a scratch tree (main's link model with clkdly's shared code; the three
+parameter files' placeholder table of 20 ps a shared code; N_half 12): 0 failures, 0 outputs
+unknown after reset. Cycles per step are from each case's trace.
+
+| case | outcome | cdly (rule), closed zones | instants after the data crossing, even / odd | IDLE_CAL, ALIGN, PHASE, SEARCH, REPHASE, CHECK (cycles) |
+|---|---|---|---|---|
+| long | DONE, 90.472 us (11,309 cycles) | 23 (one zone at 10..11, + N_half), 1 | 0.483 / 0.487 UI (eye 0.974 UI) | 433, 160, 1929, 5522, 2086, 1175 |
+| short | DONE, 97.536 us (12,192 cycles) | 22 (one zone at 9..11, + N_half), 1 | 0.416 / 0.420 UI (eye 0.884 UI: its centre 0.442) | 433, 160, 1933, 6401, 2086, 1175 |
+| offset +90 mV, even slicer | FAIL in IDLE_CAL, offset beyond trim range (even), 209 cycles | | | |
+| dead route | FAIL in ALIGN, no lock (its time-out, 3072), 3,510 cycles | | | |
+| reset at cycle 3000 | DONE, 90.472 us after the second release | 23, 1 | 0.483 / 0.487 UI | 433, 160, 1929, 5522, 2086, 1175 |
+| long_tx_slow_rx_fast | DONE, 90.888 us; 0 errors in 4096 words after training | 10 (one zone at 20..23, - N_half), 1 | 0.468 / 0.469 UI | 433, 160, 1981, 5522, 2086, 1175 |
+| long_tx_fast_rx_slow | DONE, 93.200 us; 0 errors in 4096 words after training | 11 (one zone at 23, - N_half), 1 | 0.514 / 0.516 UI | 433, 160, 1977, 5815, 2086, 1175 |
+| centre | DONE, as long | 23, 1 | 0.483 / 0.487 UI, inside 0.5 +- 0.1 | as long |
+
+Every trained code is cs 10, gm 4, rl 4 (long) or cs 9, gm 4, rl 3 (short), trims 33 / 33, dly 8;
+no check rejected a candidate. The instants agree with main's `model_eye_full` at the same codes
+(the long route's even instant 0.0035 UI before the pulse's centre, the eye 0.974 UI wide). Against
+the 16-code scan with its second pass (the clean-clone CI run of deef2ef, below: long 89.376,
+short 94.064 us) training takes 1.1 and 3.5 us more (not broken down by step for that run). `make train-compare`'s recipe on the same
+tree (`python -m gapcap.train_compare --corner typical --params
+tests/cases/model_params_typical.json`): long 90.472 us from the preset, 90.504 from the neutral
+code by the walk, 110.512 by the whole window (20.04 us saved); short 97.536, 97.568, 97.584
+(0.048 us); the same codes from every start.
+
+Design-time runs with a stand-in of the link model's shared-code interface (build folder only:
+LinkModel with set_clock_delay(t_cdly[cdly]), synthetic tables) on the RTL of 36c83f9 and the
+typical file, long / short route, instants after the data crossing (even slicer): 17.7 ps a
+code (1.1 UI over 31 steps) 0.413 / 0.350 UI (one zone; half a UI is 14.1 codes there against
+N_half 12); 20 ps 0.483 / 0.416; 25 ps (0.05 UI) 0.463 / 0.436 UI (two zones, the run's centre).
+
 The logic bench in the clean-clone CI run of deef2ef (the phase scan's second pass in the RTL; the
 defaults below): 0 failures, 0 outputs unknown after reset; long 89.376 us, short 94.064 us, reset
 89.376 us (every code error-free at both thresholds: the second pass ran in PHASE and REPHASE,
@@ -436,7 +470,7 @@ the whole window 89.984 -> 91.088 us; short 79.336 -> 80.240, 79.368 -> 80.272, 
 The training-time tables of section Route presets and the search's walk (make train-compare)
 are of the RTL before the registered compares; they were not run again.
 
-The delay tables of the three parameter files are measured (clkbuf's delay trim; the model_clk
+Of the 16-code trim before the shared code (the runs named in this paragraph): the delay tables of the three parameter files are measured (clkbuf's delay trim; the model_clk
 block bench, which steps the code on the running clock line): code 0 to code 15 span 0 to 324 ps
 at typical, 0 to 351 ps at slow and 0 to 291 ps at fast (t_dly_e_s in
 tests/cases/model_params_typical.json, _slow.json, _fast.json; before the code moved into model_clk
