@@ -152,6 +152,7 @@ module seq (
   typedef enum logic [4:0] {
     StStart, StCalWait, StCalHi, StCalLo, StCalSar,
     StAlignWait, StAlignTry, StPhWait, StPhTry, StPhEval, StPhCand, StPhChkHi, StPhChkLo,
+    StPhRej, StPhAcc,
     StSrStart, StSrWait, StSrK0, StSrUpEnd, StSrUpBin, StSrDnEnd, StSrDnBin, StSrScore, StSrNext,
     StChkWait, StChkRun, StDone, StFail, StManual
   } state_e;
@@ -327,9 +328,6 @@ module seq (
   logic [3:0]         next;
   logic [6:0]         al_n;
   logic               ph_clear;                  // a scan starts at code 0
-  logic               ph_next;                   // the candidate under check is rejected
-  logic               ph_accept;                 // the candidate under check (ph_try_q) is taken
-  logic               ph_keep;                   // PHASE found no error-free code: ALIGN's code kept
 
   // trial thresholds of the calibration: total = 8 decisions a word of each slicer
   // (the subtraction's result is registered: CAL_WORDS is static while training runs)
@@ -528,9 +526,6 @@ module seq (
     ph_tryv_d    = ph_tryv_q;
     ph_cand_d    = ph_cand_q;
     ph_rule_d    = ph_rule_q;
-    ph_next      = 1'b0;
-    ph_accept    = 1'b0;
-    ph_keep      = 1'b0;
     fail_step_d  = fail_step_q;
     reason_d     = reason_q;
     cal_fail_e_d = cal_fail_e_q;
@@ -794,7 +789,8 @@ module seq (
             // PHASE, no error-free code: the eye at the start codes is smaller than the stress;
             // ALIGN's code (locked at the calibrated threshold) is kept for SEARCH
             ph_rule_d = 2'd0;
-            ph_keep   = 1'b1;
+            ph_try_d  = cdly_sel_q;
+            state_d   = StPhAcc;
           end else if (ph_map_q == 32'd0 || ph_nz_q == 4'd0) begin
             // REPHASE with no error-free code, or no closed zone: no eye edge to centre on
             ph_rule_d   = 2'd0;
@@ -830,7 +826,7 @@ module seq (
           cdly_d  = ph_try_q;
           state_d = StPhChkHi;
         end else begin
-          ph_next = 1'b1;
+          state_d = StPhRej;
         end
       end
       StPhChkHi: begin           // the check's first trial: calibrated trims + PhStress
@@ -839,11 +835,12 @@ module seq (
           pend_d   = 1'b1;
         end else if (tr_done_q) begin
           pend_d = 1'b0;
+          te_d   = ph_lowered(cal_e_q);
+          to_d   = ph_lowered(cal_o_q);
+          // the outcome picks the next state only: rejection and acceptance act there
           if (tr_err_q) begin
-            ph_next = 1'b1;
+            state_d = StPhRej;
           end else begin
-            te_d    = ph_lowered(cal_e_q);
-            to_d    = ph_lowered(cal_o_q);
             state_d = StPhChkLo;
           end
         end
@@ -855,10 +852,39 @@ module seq (
         end else if (tr_done_q) begin
           pend_d = 1'b0;
           if (tr_err_q) begin
-            ph_next = 1'b1;
+            state_d = StPhRej;
           end else begin
-            ph_accept = 1'b1;
+            state_d = StPhAcc;
           end
+        end
+      end
+      StPhRej: begin             // the candidate is rejected: the next (c0 + 1, c0 - 1), or c0 kept
+        te_d = ph_stressed(cal_e_q);
+        to_d = ph_stressed(cal_o_q);
+        if (ph_cand_q == 2'd2) begin
+          ph_cand_d = 2'd3;
+          ph_try_d  = ph_c0_q;
+          state_d   = StPhAcc;
+        end else begin
+          ph_cand_d = ph_cand_q + 2'd1;
+          ph_try_d  = (ph_cand_q == 2'd0) ? ph_c0_q + 5'd1 : ph_c0_q - 5'd1;
+          ph_tryv_d = (ph_cand_q == 2'd0) ? (ph_c0_q != 5'd31) : (ph_c0_q != 5'd0);
+          state_d   = StPhCand;
+        end
+      end
+      StPhAcc: begin             // the phase step's choice (ph_try_q); then SEARCH or CHECK
+        te_d       = cal_e_q;
+        to_d       = cal_o_q;
+        cdly_d     = ph_try_q;
+        cdly_sel_d = ph_try_q;
+        step_cnt_d = '0;
+        wait_d     = '0;
+        if (step_q == StepPhase) begin
+          step_d  = StepSearch;
+          state_d = StSrStart;
+        end else begin
+          step_d  = StepCheck;
+          state_d = StChkWait;
         end
       end
       // ---- 3. SEARCH ----------------------------------------------------------------------------
@@ -1125,35 +1151,6 @@ module seq (
       default: state_d = StStart;
     endcase
 
-    // the phase check: the next candidate (c0, c0 + 1, c0 - 1), or, after the third, c0 kept
-    if (ph_next) begin
-      if (ph_cand_q == 2'd2) begin
-        ph_cand_d = 2'd3;
-      end else begin
-        ph_cand_d = ph_cand_q + 2'd1;
-        ph_try_d  = (ph_cand_q == 2'd0) ? ph_c0_q + 5'd1 : ph_c0_q - 5'd1;
-        ph_tryv_d = (ph_cand_q == 2'd0) ? (ph_c0_q != 5'd31) : (ph_c0_q != 5'd0);
-        te_d      = ph_stressed(cal_e_q);
-        to_d      = ph_stressed(cal_o_q);
-        state_d   = StPhCand;
-      end
-    end
-    // the phase step's choice: the candidate that passed, or c0; then SEARCH or CHECK
-    if (ph_accept || ph_keep || (ph_next && ph_cand_q == 2'd2)) begin
-      te_d       = cal_e_q;
-      to_d       = cal_o_q;
-      cdly_d     = ph_keep ? cdly_sel_q : (ph_accept ? ph_try_q : ph_c0_q);
-      cdly_sel_d = ph_keep ? cdly_sel_q : (ph_accept ? ph_try_q : ph_c0_q);
-      step_cnt_d = '0;
-      wait_d     = '0;
-      if (step_q == StepPhase) begin
-        step_d  = StepSearch;
-        state_d = StSrStart;
-      end else begin
-        step_d  = StepCheck;
-        state_d = StChkWait;
-      end
-    end
     // a scan starts at code 0, at the stressed threshold, with no zone or run found yet
     if (ph_clear) begin
       ph_code_d = '0;

@@ -510,6 +510,17 @@ or adder chain feeds the next-state logic in the cycle it is taken:
   from registers that hold while a trial runs, registered, and picked by the outcome. The walk's
   first windows (the start code clamped into the window, then +- the radius) are compares of
   static settings and take two register stages.
+- seq, the 32-code phase step: the scan's run-length compare (the run before the code under
+  trial against the longest run between zones) is registered on registers that hold while a
+  trial runs; the choice's arithmetic (the run's centre, x +- N_half, each one's room, the rooms'
+  compare) takes three register stages in StPhEval's four cycles; the check's outcome only picks
+  the next state (StPhRej or StPhAcc), where the next candidate and the step's change are
+  decoded from the state alone. A first cut (8e82e78) took the step change from the trial's
+  error flag in the same cycle: of its two design-time flow runs, the one with the register map
+  folded for an experiment (CDLY in DLY's bits 8:4, no OUT_CDLY) had its worst setup path at
+  slow on tr_err_q -> step_q, -0.661 ns; the one as committed had the register read port worst,
+  -0.606 ns, the sequencer's paths met. codestep's compares are on its own registers and the
+  sequencer's code.
 - Settings read by these compares (TX_SETTLE, LOCK_WORDS, CAL_WORDS, CODES and the strap, the
   windows and radii, the time-outs) are static while training runs; a write to one takes effect
   a cycle later (the windows: two).
