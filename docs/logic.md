@@ -242,9 +242,9 @@ one-bit shift of a good stream). So the scan looks for the crossings themselves:
   CDLY = 16: 16, 0, 24, 8), each pair at least 8 codes apart. An eye that contains none of these
   four codes (seven codes or fewer between them) fails ALIGN with "no lock".
 
-A phase step takes, on the long route at typical in the runs below: PHASE 1,933 cycles (the
+A phase step takes, on the long route at typical in the runs below: PHASE 1,930 cycles (the
 move from ALIGN's code to 0, 16 steps of 4 cycles, then 32 trials of about 53 cycles, the
-choice's 4 cycles, the move to c0 and the check's two trials), REPHASE 2,086 (with tx_settle's
+choice's 4 cycles, the move to c0 and the check's two trials), REPHASE 2,087 (with tx_settle's
 128). Its worst case, with the check rejecting all three candidates, is about 2,320 cycles; the
 time-out TO_PHASE is 2,560 for each.
 
@@ -376,11 +376,11 @@ estimates below leave out (about 130 cycles, 1 us, on a working route).
 |---|---|---|
 | IDLE_CAL | 128 + 8 x 35 = 408 | 408 |
 | ALIGN | 128 + about 30 (lock at the first slip of the right order, CDLY inside the eye) | 128 + 8 x 51 + 64 steps x 4 = about 790 (the fourth shared code, the second order; 16, 24, 16 and 8 steps between the codes) |
-| PHASE | 16 steps x 4 + 32 x 53 + 4 + the move to c0 + 2 x 53 = about 1,900 (1,933 measured, below) | about 2,320 (the check rejecting all three candidates) |
+| PHASE | 16 steps x 4 + 32 x 53 + 4 + the move to c0 + 2 x 53 = about 1,900 (1,930 measured, below) | about 2,320 (the check rejecting all three candidates) |
 | SEARCH, per candidate | 128 + 3 x 51 = 281 when the span is the full trim range | 128 + 13 x 51 = 791 (both edges by binary search, 5 + 1 trials each) |
 | SEARCH, the whole window's 20 candidates | 5620 | 15,820 |
 | SEARCH, the walk | each code at most once: up to 20 candidates (17 on the long route, 20 on the short at typical: the table of section Route presets and the search's walk) | 15,820 |
-| REPHASE | 128 + 31 steps x 4 + about 1,840 = about 2,090 (2,086 measured) | about 2,450 |
+| REPHASE | 128 + 31 steps x 4 + about 1,840 = about 2,090 (2,087 measured) | about 2,450 |
 | CHECK | 128 + 16 + 1024 + 3 = 1171 | 1171 |
 | total | about 11,300 (90 us) | about 21,700 (174 us) |
 
@@ -393,20 +393,20 @@ row. The measured step lengths (cycles from a step's first trace entry to the ne
 printed by the logic bench per case (`cycles_<step>_<case>`).
 
 The logic bench on the 32-code phase step (`python -m gapcap.logic_bench --out
-build/logic/bench2`, design-time run, beside other work): the RTL and benches of 40f924f merged
+build/logic/bench3`, design-time run, beside other work): the RTL and benches of 726d265 merged
 with main at 05ff930 in a scratch tree (main's link model with clkdly's shared code; the three
 parameter files' placeholder table of 20 ps a shared code; N_half 12): 0 failures, 0 outputs
 unknown after reset. Cycles per step are from each case's trace.
 
 | case | outcome | cdly (rule), closed zones | instants after the data crossing, even / odd | IDLE_CAL, ALIGN, PHASE, SEARCH, REPHASE, CHECK (cycles) |
 |---|---|---|---|---|
-| long | DONE, 90.472 us (11,309 cycles) | 23 (one zone at 10..11, + N_half), 1 | 0.483 / 0.487 UI (eye 0.974 UI) | 433, 160, 1929, 5522, 2086, 1175 |
-| short | DONE, 97.536 us (12,192 cycles) | 22 (one zone at 9..11, + N_half), 1 | 0.416 / 0.420 UI (eye 0.884 UI: its centre 0.442) | 433, 160, 1933, 6401, 2086, 1175 |
+| long | DONE, 90.488 us (11,311 cycles) | 23 (one zone at 10..11, + N_half), 1 | 0.483 / 0.487 UI (eye 0.974 UI) | 433, 160, 1930, 5522, 2087, 1175 |
+| short | DONE, 97.552 us (12,194 cycles) | 22 (one zone at 9..11, + N_half), 1 | 0.416 / 0.420 UI (eye 0.884 UI: its centre 0.442) | 433, 160, 1934, 6401, 2087, 1175 |
 | offset +90 mV, even slicer | FAIL in IDLE_CAL, offset beyond trim range (even), 209 cycles | | | |
 | dead route | FAIL in ALIGN, no lock (its time-out, 3072), 3,510 cycles | | | |
-| reset at cycle 3000 | DONE, 90.472 us after the second release | 23, 1 | 0.483 / 0.487 UI | 433, 160, 1929, 5522, 2086, 1175 |
-| long_tx_slow_rx_fast | DONE, 90.888 us; 0 errors in 4096 words after training | 10 (one zone at 20..23, - N_half), 1 | 0.468 / 0.469 UI | 433, 160, 1981, 5522, 2086, 1175 |
-| long_tx_fast_rx_slow | DONE, 93.200 us; 0 errors in 4096 words after training | 11 (one zone at 23, - N_half), 1 | 0.514 / 0.516 UI | 433, 160, 1977, 5815, 2086, 1175 |
+| reset at cycle 3000 | DONE, 90.488 us after the second release | 23, 1 | 0.483 / 0.487 UI | 433, 160, 1930, 5522, 2087, 1175 |
+| long_tx_slow_rx_fast | DONE, 90.904 us; 0 errors in 4096 words after training | 10 (one zone at 20..23, - N_half), 1 | 0.468 / 0.469 UI | 433, 160, 1982, 5522, 2087, 1175 |
+| long_tx_fast_rx_slow | DONE, 93.216 us; 0 errors in 4096 words after training | 11 (one zone at 23, - N_half), 1 | 0.514 / 0.516 UI | 433, 160, 1978, 5815, 2087, 1175 |
 | centre | DONE, as long | 23, 1 | 0.483 / 0.487 UI, inside 0.5 +- 0.1 | as long |
 
 Every trained code is cs 10, gm 4, rl 4 (long) or cs 9, gm 4, rl 3 (short), trims 33 / 33, dly 8;
@@ -415,8 +415,8 @@ no check rejected a candidate. The instants agree with main's `model_eye_full` a
 the 16-code scan with its second pass (the clean-clone CI run of deef2ef, below: long 89.376,
 short 94.064 us) training takes 1.1 and 3.5 us more (not broken down by step for that run). `make train-compare`'s recipe on the same
 tree (`python -m gapcap.train_compare --corner typical --params
-tests/cases/model_params_typical.json`): long 90.472 us from the preset, 90.504 from the neutral
-code by the walk, 110.512 by the whole window (20.04 us saved); short 97.536, 97.568, 97.584
+tests/cases/model_params_typical.json`): long 90.488 us from the preset, 90.520 from the neutral
+code by the walk, 110.528 by the whole window (20.04 us saved); short 97.552, 97.584, 97.600
 (0.048 us); the same codes from every start.
 
 Design-time runs with a stand-in of the link model's shared-code interface (build folder only:
@@ -640,8 +640,9 @@ and fails "no lock"); a MANUAL write of CDLY 15 -> 0 (fifteen single steps, 4 cy
 the STATUS and RES_PHASE layouts with unequal fields, models without the `dly` or
 the `cdly` keyword refused, and the run after training (0 errors on a clean link, errors counted on a
 link that turns noisy after DONE, both judged as the mixed cases are), and the bench's
-judgement (a dead route passes only as a failure in ALIGN with "no lock") (64 tests, 160 s
-beside other work, `pytest -q tests/test_logic.py` on 36c83f9).
+judgement (a dead route passes only as a failure in ALIGN with "no lock") (67 tests; with
+tests/test_bench.py and tests/test_datasheet.py 115 passed in 131 s beside other work, `pytest -q`
+on 726d265).
 
 ## The Verilator build's cost
 
@@ -723,7 +724,18 @@ not end, so it was left alone.
   3.07 % from it, `signoff sim signoff/gapcap.toml pad --corner typical --samples 0` on 848ae47).
 - CTRL.restart is tested only as part of loading the presets (a restart right after the release),
   not in the middle of a training.
-- The flow's setup slack at the slow corner was negative (docs/flow.md; the note "flow: setup
-  slack negative at the slow corner"). The registered compares (section Timing at the slow
-  corner) were checked by the flow's synthesis step and OpenSTA alone; the whole flow has not
-  run on them, so the routed slack is not known.
+- The flow's setup slack at the slow corner stays negative and is a little worse than main's
+  -0.498 ns (the CI run of deef2ef, 14 endpoints). Design-time runs of `make flow`'s recipe
+  (`NUM_CORES=2 python -m gapcap.flow_bench --out build/flow/run`, beside other work), each with
+  0 route violations: on 8e82e78 -0.606 ns at slow (94 endpoints: the register read port,
+  reg_addr_i -> reg_rdata_o, worst, and clk250rx's FIFO slots to -0.14 ns), hold +0.093 ns at
+  fast, 7,111 cells; on a variant of it with CDLY folded into DLY's bits 8:4 and no OUT_CDLY
+  (one read address fewer than main's four new ones, an experiment, not committed) -0.661 ns (37
+  endpoints, worst tr_err_q -> step_q); on 726d265 (the check's outcome picking a state only)
+  -0.597 ns at slow (55 endpoints, worst state_q -> to_q[1], the sequencer's next-state logic;
+  the read port -0.46 ns), +1.018 ns at fast, hold +0.302 ns at slow and +0.101 ns at fast,
+  6,977 cells, 79,235 um^2, 36.9 % utilisation, 32.6 mW at typical, 837 s of wall and 1,426
+  CPU-s; on a variant of 726d265 with the stressed and lowered trims registered (not
+  committed) -0.703 ns (44 endpoints). The runs differ by about 0.1 ns with small changes, as
+  the note "flow: setup slack negative at the slow corner" found for the sequencer's paths; the
+  design is about 9 % larger than main's (6,516 cells in deef2ef's CI run).
