@@ -730,7 +730,7 @@ not end, so it was left alone.
   0 route violations: on 8e82e78 -0.606 ns at slow (94 endpoints: the register read port,
   reg_addr_i -> reg_rdata_o, worst, and clk250rx's FIFO slots to -0.14 ns), hold +0.093 ns at
   fast, 7,111 cells; on a variant of it with CDLY folded into DLY's bits 8:4 and no OUT_CDLY
-  (one read address fewer than main's four new ones, an experiment, not committed) -0.661 ns (37
+  (one new read address instead of three; an experiment, not committed) -0.661 ns (37
   endpoints, worst tr_err_q -> step_q); on 726d265 (the check's outcome picking a state only)
   -0.597 ns at slow (55 endpoints, worst state_q -> to_q[1], the sequencer's next-state logic;
   the read port -0.46 ns), +1.018 ns at fast, hold +0.302 ns at slow and +0.101 ns at fast,
