@@ -55,7 +55,7 @@ set tx_outputs {tx_d_o[*]}
 # static while a trial runs (the sequencer waits trial_settle or tx_settle cycles after every
 # change; the delay codes move one step at a time, at least 4 cycles apart, and clkdly and clkbuf
 # retime each step into the clock's own domain).
-set code_outputs {cs_o[*] gm_o[*] idle_o rl_o[*] trim_e_o[*] trim_o_o[*] dly_o[*] cdly_o[*]}
+set code_outputs {cs_o[*] gm_o[*] idle_o rl_o[*] trim_e_o[*] trim_o_o[*] dly_o[*] cdly_th_o[*]}
 set status_outputs {done_o fail_o step_o[*] score_o[*] score_n_o[*]}
 # The register port's read data (combinational from reg_addr_i), sampled by the host at clk125.
 set reg_outputs {reg_rdata_o[*]}

@@ -17,7 +17,7 @@ are driven on rx_qe_i / rx_qo_i at the next clk250rx falling edge (mid-cycle), s
 samples them at the following clk250rx rising edge. Once a clk125 cycle the bench reads the
 codes: cs_o, gm_o, idle_o (the far transmitter's) reach the model through a sideband of
 sideband_cycles clk125 cycles; rl_o, trim_e_o, trim_o_o, clkbuf's fine delay code dly_o and
-clkdly's shared delay code cdly_o reach it at once (same die), through
+clkdly's shared delay code (its thermometer lines cdly_th_o, read by therm_code) reach it at once (same die), through
 set_rx_codes(rl, trim_e, trim_o, dly=dly, cdly=cdly).
 
 The run stops at done_o or fail_o (after the last reset release) or after max_cycles clk125
@@ -77,6 +77,22 @@ def takes_dly(model_cls, name: str = "dly") -> bool:
 def takes_delay_codes(model_cls) -> bool:
     """Whether the model's set_rx_codes takes both delay codes, dly and cdly."""
     return takes_dly(model_cls, "dly") and takes_dly(model_cls, "cdly")
+
+
+THERM_BITS = 31      # clkdly's unit lines ct1..ct31: gapcap_ctrl's cdly_th_o
+
+
+def therm_code(value: int) -> int:
+    """The shared delay code that clkdly's thermometer lines carry: k for bits 0..k-1 set and the
+    rest clear (cdly_th_o); anything else (a gap, a line set above a clear one, a bit past 31) is a
+    ValueError, never a code."""
+    v = int(value)
+    if v < 0 or v >> THERM_BITS:
+        raise ValueError(f"cdly_th_o = {v:#x} does not fit the {THERM_BITS} unit lines")
+    k = v.bit_length()
+    if v != (1 << k) - 1:
+        raise ValueError(f"cdly_th_o = {v:#x} is not a thermometer code (a unit line set above a clear one)")
+    return k
 
 
 def decode_res_phase(res_phase: int, phase_map: int) -> dict:
@@ -180,7 +196,7 @@ if cocotb is not None:
         reg_we, reg_addr, reg_wdata, reg_rdata = dut.reg_we_i, dut.reg_addr_i, dut.reg_wdata_i, dut.reg_rdata_o
         cs_o, gm_o, idle_o, rl_o = dut.cs_o, dut.gm_o, dut.idle_o, dut.rl_o
         trim_e_o, trim_o_o, dly_o, tx_d_o = dut.trim_e_o, dut.trim_o_o, dut.dly_o, dut.tx_d_o
-        cdly_o = dut.cdly_o
+        cdly_th_o = dut.cdly_th_o
         step_o, score_o, score_n_o, done_o, fail_o = (dut.step_o, dut.score_o, dut.score_n_o,
                                                       dut.done_o, dut.fail_o)
         tx_edge = FallingEdge(dut.clk250_i)
@@ -253,7 +269,7 @@ if cocotb is not None:
                     model.set_tx_codes(*far)
                     tx_seen = far
                 rx_codes = (int(rl_o.value), int(trim_e_o.value), int(trim_o_o.value),
-                            int(dly_o.value), int(cdly_o.value))
+                            int(dly_o.value), therm_code(int(cdly_th_o.value)))
                 if rx_codes != rx_seen:
                     if rx_codes[3:] != rx_seen[3:]:
                         steps.append((cycle, rx_codes[4], rx_codes[3]))
@@ -343,7 +359,7 @@ if cocotb is not None:
             "outputs": {"cs": int(dut.cs_o.value), "gm": int(dut.gm_o.value),
                         "idle": int(dut.idle_o.value), "rl": int(dut.rl_o.value),
                         "trim_e": int(dut.trim_e_o.value), "trim_o": int(dut.trim_o_o.value),
-                        "dly": int(dut.dly_o.value), "cdly": int(dut.cdly_o.value)},
+                        "dly": int(dut.dly_o.value), "cdly": therm_code(int(dut.cdly_th_o.value))},
             # OUT_CDLY: the shared code on the output, the code it moves toward, still stepping
             "out_cdly": {"cdly": out_cdly & 0x1F, "target": (out_cdly >> 5) & 0x1F,
                          "stepping": bool(out_cdly >> 15 & 1)},

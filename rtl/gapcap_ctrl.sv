@@ -9,9 +9,10 @@
 // Reset: rst_ni asserts asynchronously in every domain and is released synchronously by one
 // reset synchroniser per clock domain.
 // Codes: cs_o, gm_o, idle_o are the far transmitter's (they reach the other die over a sideband
-// with a latency the sequencer's settle count covers); rl_o, trim_e_o, trim_o_o, cdly_o, dly_o
-// are this die's receiver (cdly_o: clkdly's shared 5-bit delay code cd0..cd4, trained by the
-// sequencer's phase steps, the CDLY register in MANUAL; dly_o: clkbuf's per-bit 4-bit fine code
+// with a latency the sequencer's settle count covers); rl_o, trim_e_o, trim_o_o, cdly_th_o, dly_o
+// are this die's receiver (cdly_th_o: clkdly's shared 5-bit delay code as its 31 thermometer unit
+// lines ct1..ct31, bit k - 1 set for every k up to the code, trained by the sequencer's phase
+// steps, the CDLY register in MANUAL; dly_o: clkbuf's per-bit 4-bit fine code
 // dly0..dly3, the DLY register's code, held through training). Both delay codes move one code step
 // at a time, at least 4 clk125 cycles (32 ns) apart (codestep). Status for a bench: done_o, fail_o, step_o, score_o (the span of the last
 // scored candidate) and score_n_o (candidates scored since the start, wraps at 64); the
@@ -32,7 +33,7 @@ module gapcap_ctrl (
   output logic [5:0]  trim_e_o,
   output logic [5:0]  trim_o_o,
   output logic [3:0]  dly_o,
-  output logic [4:0]  cdly_o,
+  output logic [30:0] cdly_th_o,
   // transmit data to ser8to4 (clk250_i), d0 first
   output logic [7:0]  tx_d_o,
   // receive data from the two deser1to4 (clk250rx_i), q0 first
@@ -89,6 +90,7 @@ module gapcap_ctrl (
   logic [3:0]  cs_sel;
   logic [2:0]  gm_sel;
   logic [4:0]  cdly_sel, cdly_tgt;
+  logic [4:0]  cdly_bin;       // the shared code on cdly_th_o, in binary (the registers' read-back)
   logic        at_tgt;
   logic [1:0]  ph_rule, ph_cand;
   logic [3:0]  ph_zones;
@@ -196,7 +198,8 @@ module gapcap_ctrl (
     .trim_e_o      (trim_e_o),
     .trim_o_o      (trim_o_o),
     .dly_o         (dly_o),
-    .cdly_o        (cdly_o),
+    .cdly_o        (cdly_bin),
+    .cdly_th_o     (cdly_th_o),
     .cdly_tgt_o    (cdly_tgt),
     .at_tgt_o      (at_tgt),
     .step_o        (step),
@@ -300,7 +303,7 @@ module gapcap_ctrl (
     .trim_e_out_i  (trim_e_o),
     .trim_o_out_i  (trim_o_o),
     .dly_out_i     (dly_o),
-    .cdly_out_i    (cdly_o),
+    .cdly_out_i    (cdly_bin),
     .cdly_tgt_i    (cdly_tgt),
     .at_tgt_i      (at_tgt),
     .cycles_i      (cycles_q)

@@ -108,6 +108,7 @@ module seq (
   output logic [5:0]  trim_o_o,
   output logic [3:0]  dly_o,
   output logic [4:0]  cdly_o,
+  output logic [30:0] cdly_th_o,              // cdly_o as clkdly's thermometer lines (codestep)
   output logic [4:0]  cdly_tgt_o,             // the code cdly_o moves toward
   output logic        at_tgt_o,               // cdly_o and dly_o at their codes
   // status and results
@@ -1495,6 +1496,7 @@ module seq (
     .cdly_tgt_i(cdly_tgt),
     .dly_tgt_i (dly_reg_i),
     .cdly_o    (cdly_o),
+    .cdly_th_o (cdly_th_o),
     .dly_o     (dly_o),
     .at_tgt_o  (at_tgt)
   );

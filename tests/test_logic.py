@@ -732,3 +732,14 @@ def test_trained_instants_follow_the_delay_tables():
         assert (b[s_] - a[s_]) % 1.0 == pytest.approx(0.04, abs=1e-9), (s_, a, b)
         assert (f[s_] - a[s_]) % 1.0 == pytest.approx((tab[9] - tab[8]) / 500e-12, abs=1e-9), (s_, a, f)
     assert 0.0 < a["eye_width_ui"] <= 1.0, a
+
+
+def test_therm_code_reads_clkdlys_unit_lines():
+    """cdly_th_o carries the shared code as thermometer lines: bits 0..k-1 set is code k (0, 1, 16 and 31
+    known); a gap, a set line above a clear one, a bit past the 31st or a negative value is refused,
+    never read as a code."""
+    from gapcap.cocotb_link import therm_code
+    assert [therm_code(v) for v in (0, 1, 0xFFFF, (1 << 31) - 1)] == [0, 1, 16, 31]
+    for bad in (0b101, 0b10, 1 << 30, 1 << 31, -1):
+        with pytest.raises(ValueError, match="cdly_th_o"):
+            therm_code(bad)

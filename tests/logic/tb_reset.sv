@@ -16,7 +16,7 @@ module tb_reset;
   logic        route_long = 1'bx;
   integer      route_arg;
   wire  [3:0]  cs, dly, step;
-  wire  [4:0]  cdly;
+  wire  [30:0] cdly;
   wire  [2:0]  gm, rl;
   wire         idle, done, fail;
   wire  [5:0]  trim_e, trim_o, score_n;
@@ -28,7 +28,7 @@ module tb_reset;
     .clk125_i(clk125), .rst_ni(rst_n), .clk250_i(clk250), .clk250rx_i(clk250rx),
     .route_long_i(route_long),
     .cs_o(cs), .gm_o(gm), .idle_o(idle), .rl_o(rl), .trim_e_o(trim_e), .trim_o_o(trim_o),
-    .dly_o(dly), .cdly_o(cdly), .tx_d_o(tx_d), .rx_qe_i(rx_qe), .rx_qo_i(rx_qo), .reg_we_i(reg_we),
+    .dly_o(dly), .cdly_th_o(cdly), .tx_d_o(tx_d), .rx_qe_i(rx_qe), .rx_qo_i(rx_qo), .reg_we_i(reg_we),
     .reg_addr_i(reg_addr), .reg_wdata_i(reg_wdata), .reg_rdata_o(reg_rdata), .done_o(done),
     .fail_o(fail), .step_o(step), .score_o(score), .score_n_o(score_n)
   );
@@ -42,7 +42,7 @@ module tb_reset;
   end
 
   // every output bit in one vector, in port order
-  localparam int NOut = 75;   // output bits of gapcap_ctrl
+  localparam int NOut = 101;   // output bits of gapcap_ctrl
   wire [NOut-1:0] outs = {cs, gm, idle, rl, trim_e, trim_o, dly, cdly, tx_d, reg_rdata, done, fail,
                       step, score, score_n};
   logic [NOut-1:0] bad = '0;
