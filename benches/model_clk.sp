@@ -78,7 +78,7 @@
 * Delay code: once the path has settled, in the same transient (one set-up of the netlist and no lead-in of
 *   its own), clkbuf's fine code steps 0, 1, .., 15 with clkdly's shared code at 0, then the shared code
 *   steps 1, .., 31 with the fine code at 0, and both go back to 0, one code pair a window, on the running
-*   line. A window's codes are set by `alter` of the nine bit sources at a stop and the run resumed (a transient run
+*   line. A window's codes are set by `alter` of the 35 line sources at a stop and the run resumed (a transient run
 *   again after an alter crashed ngspice 45 on the stand-in cells' ideal lines, the failure note "model_clkdly
 *   bench: ngspice 45 crashed on a transient run again after an alter"; a resumed run is the same
 *   transient); each bit reaches its pin through 1 kOhm into 10 fF. The switch comes t_lead (400 ps) before
@@ -133,7 +133,8 @@ vrl0 rl0 0 dc {vdd*(floor(rl_code/1)-2*floor(rl_code/2))}
 vrl1 rl1 0 dc {vdd*(floor(rl_code/2)-2*floor(rl_code/4))}
 vrl2 rl2 0 dc {vdd*(floor(rl_code/4)-2*floor(rl_code/8))}
 vlo lo 0 dc 0
-* --- clkbuf's fine code (dly0 = LSB) and clkdly's shared code (cd0 = LSB): 0 until the path has settled,
+* --- clkbuf's fine code (dly0 = LSB) and clkdly's shared code (its unit lines ct1..ct31, a thermometer
+*     code: line k high for k <= the code): 0 until the path has settled,
 *     then stepped by `alter` at stops (see Delay code); each bit behind 1 kOhm into 10 fF, an edge of 10 ps
 *     (tau) at the blocks' pins (see Delay code)
 vdly0 dly0_s 0 dc 0
@@ -148,21 +149,99 @@ cdly2 dly2 0 10f
 vdly3 dly3_s 0 dc 0
 rdly3 dly3_s dly3 1k
 cdly3 dly3 0 10f
-vcd0 cd0_s 0 dc 0
-rcd0 cd0_s cd0 1k
-ccd0 cd0 0 10f
-vcd1 cd1_s 0 dc 0
-rcd1 cd1_s cd1 1k
-ccd1 cd1 0 10f
-vcd2 cd2_s 0 dc 0
-rcd2 cd2_s cd2 1k
-ccd2 cd2 0 10f
-vcd3 cd3_s 0 dc 0
-rcd3 cd3_s cd3 1k
-ccd3 cd3 0 10f
-vcd4 cd4_s 0 dc 0
-rcd4 cd4_s cd4 1k
-ccd4 cd4 0 10f
+vct1 ct1_s 0 dc 0
+rct1 ct1_s ct1 1k
+cct1 ct1 0 10f
+vct2 ct2_s 0 dc 0
+rct2 ct2_s ct2 1k
+cct2 ct2 0 10f
+vct3 ct3_s 0 dc 0
+rct3 ct3_s ct3 1k
+cct3 ct3 0 10f
+vct4 ct4_s 0 dc 0
+rct4 ct4_s ct4 1k
+cct4 ct4 0 10f
+vct5 ct5_s 0 dc 0
+rct5 ct5_s ct5 1k
+cct5 ct5 0 10f
+vct6 ct6_s 0 dc 0
+rct6 ct6_s ct6 1k
+cct6 ct6 0 10f
+vct7 ct7_s 0 dc 0
+rct7 ct7_s ct7 1k
+cct7 ct7 0 10f
+vct8 ct8_s 0 dc 0
+rct8 ct8_s ct8 1k
+cct8 ct8 0 10f
+vct9 ct9_s 0 dc 0
+rct9 ct9_s ct9 1k
+cct9 ct9 0 10f
+vct10 ct10_s 0 dc 0
+rct10 ct10_s ct10 1k
+cct10 ct10 0 10f
+vct11 ct11_s 0 dc 0
+rct11 ct11_s ct11 1k
+cct11 ct11 0 10f
+vct12 ct12_s 0 dc 0
+rct12 ct12_s ct12 1k
+cct12 ct12 0 10f
+vct13 ct13_s 0 dc 0
+rct13 ct13_s ct13 1k
+cct13 ct13 0 10f
+vct14 ct14_s 0 dc 0
+rct14 ct14_s ct14 1k
+cct14 ct14 0 10f
+vct15 ct15_s 0 dc 0
+rct15 ct15_s ct15 1k
+cct15 ct15 0 10f
+vct16 ct16_s 0 dc 0
+rct16 ct16_s ct16 1k
+cct16 ct16 0 10f
+vct17 ct17_s 0 dc 0
+rct17 ct17_s ct17 1k
+cct17 ct17 0 10f
+vct18 ct18_s 0 dc 0
+rct18 ct18_s ct18 1k
+cct18 ct18 0 10f
+vct19 ct19_s 0 dc 0
+rct19 ct19_s ct19 1k
+cct19 ct19 0 10f
+vct20 ct20_s 0 dc 0
+rct20 ct20_s ct20 1k
+cct20 ct20 0 10f
+vct21 ct21_s 0 dc 0
+rct21 ct21_s ct21 1k
+cct21 ct21 0 10f
+vct22 ct22_s 0 dc 0
+rct22 ct22_s ct22 1k
+cct22 ct22 0 10f
+vct23 ct23_s 0 dc 0
+rct23 ct23_s ct23 1k
+cct23 ct23 0 10f
+vct24 ct24_s 0 dc 0
+rct24 ct24_s ct24 1k
+cct24 ct24 0 10f
+vct25 ct25_s 0 dc 0
+rct25 ct25_s ct25 1k
+cct25 ct25 0 10f
+vct26 ct26_s 0 dc 0
+rct26 ct26_s ct26 1k
+cct26 ct26 0 10f
+vct27 ct27_s 0 dc 0
+rct27 ct27_s ct27 1k
+cct27 ct27 0 10f
+vct28 ct28_s 0 dc 0
+rct28 ct28_s ct28 1k
+cct28 ct28 0 10f
+vct29 ct29_s 0 dc 0
+rct29 ct29_s ct29 1k
+cct29 ct29 0 10f
+vct30 ct30_s 0 dc 0
+rct30 ct30_s ct30 1k
+cct30 ct30 0 10f
+vct31 ct31_s 0 dc 0
+rct31 ct31_s ct31 1k
+cct31 ct31 0 10f
 * --- quadrature phase behind 50 ohm: rising edges (50 %) at k ns + 0.25 ns
 vckq ck_q_src 0 pulse(0 {vdd} 235p 30p 30p 470p 1n)
 vckqb ck_qb_src 0 pulse({vdd} 0 235p 30p 30p 470p 1n)
@@ -178,7 +257,9 @@ xpad_rp cbump_rx_p crx_p vdd_pad 0 pad
 xpad_rn cbump_rx_n crx_n vdd_pad 0 pad
 xrt crx_p crx_n rl0 rl1 rl2 vdd_ck 0 rxterm
 xcrx crx_p crx_n cko cko_b vdd_ck 0 clkrx
-xcdly cko cko_b cd0 cd1 cd2 cd3 cd4 sp sp_b vdd_cd 0 clkdly
+xcdly cko cko_b
++ ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 ct31
++ sp sp_b vdd_cd 0 clkdly
 xcb sp sp_b dly0 dly1 dly2 dly3 ck ck_b vdd_cb 0 clkbuf
 * --- clock loads: two slicers (inputs held 20 mV apart at the line's level), div4, deserialiser clock pins
 vsl_p sl_p 0 dc {v_hold + 0.01}
@@ -434,16 +515,17 @@ if settled eq 1
     alter vdly1 dc = $&b1
     alter vdly2 dc = $&b2
     alter vdly3 dc = $&b3
-    let c0b = vdd_c*(ccode - 2*floor(ccode/2))
-    let c1b = vdd_c*(floor(ccode/2) - 2*floor(ccode/4))
-    let c2b = vdd_c*(floor(ccode/4) - 2*floor(ccode/8))
-    let c3b = vdd_c*(floor(ccode/8) - 2*floor(ccode/16))
-    let c4b = vdd_c*(floor(ccode/16) - 2*floor(ccode/32))
-    alter vcd0 dc = $&c0b
-    alter vcd1 dc = $&c1b
-    alter vcd2 dc = $&c2b
-    alter vcd3 dc = $&c3b
-    alter vcd4 dc = $&c4b
+    $ clkdly's unit lines: ct<k> high for every k up to the shared code (a thermometer code)
+    let kt = 1
+    while kt le 31
+      let vt = 0
+      if ccode ge kt
+        let vt = vdd_c
+      end
+      set ktl = "$&kt"
+      alter vct$ktl dc = $&vt
+      let kt = kt + 1
+    end
     let tsw = time[length(time)-1]
     let nwp = ceil((t_lead + 0.5n + dmax + t_ahead + t_guard)/1n)
     let tn = ts + nwp*1n

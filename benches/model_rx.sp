@@ -40,7 +40,7 @@ xpad_r pin_r core_r vdd_pad 0 pad
 vcp crx_p 0 dc {v_hold} ac 1
 vcn crx_n 0 dc {v_hold}
 xcrx crx_p crx_n cko cko_b vdd_ck 0 clkrx
-xcdly cko cko_b 0 0 0 0 0 sp sp_b vdd_ck 0 clkdly
+xcdly cko cko_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sp sp_b vdd_ck 0 clkdly
 xcb sp sp_b 0 0 0 0 ck ck_b vdd_ck 0 clkbuf
 cl_ck ck 0 {2*17.3f + 2.2f + 6.4f}
 cl_ck_b ck_b 0 {2*17.3f + 2.2f + 6.4f}

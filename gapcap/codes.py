@@ -93,8 +93,9 @@ def trim_bits(code: int) -> list[int]:
 # clkbuf's delay code (dly0..dly3, binary): the per-bit fine trim; the register's reset value, mid-range.
 DLY_BITS = 4
 DLY_RESET = 8
-# clkdly's delay code (cd0..cd4, binary): the shared trim of the clock lane, ahead of the 16 bits'
-# clkbufs; the register's reset value, mid-range.
+# clkdly's delay code (0..31): the shared trim of the clock lane, ahead of the 16 bits' clkbufs; the
+# register's reset value, mid-range. It reaches clkdly as 31 thermometer unit lines ct1..ct31
+# (cdly_therm: line k set for every k up to the code), as the logic's cdly_th_o drives them.
 CDLY_BITS = 5
 CDLY_RESET = 16
 
@@ -106,8 +107,8 @@ def dly_bits(code: int) -> list[int]:
     return [(code >> k) & 1 for k in range(DLY_BITS)]
 
 
-def cdly_bits(code: int) -> list[int]:
-    """Five shared delay-code bits, LSB first (cd0 first)."""
+def cdly_therm(code: int) -> list[int]:
+    """clkdly's 31 unit lines ct1..ct31 for a shared code: line k is 1 for k <= code."""
     if not 0 <= code < (1 << CDLY_BITS):
         raise ValueError(f"shared delay code {code} does not fit {CDLY_BITS} bits")
-    return [(code >> k) & 1 for k in range(CDLY_BITS)]
+    return [1 if k <= code else 0 for k in range(1, 1 << CDLY_BITS)]

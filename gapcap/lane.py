@@ -223,8 +223,8 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
         code_nets[f"to{k}"] = b
     for k, b in enumerate(codes.dly_bits(setup.dly_code)):
         code_nets[f"dly{k}"] = b
-    for k, b in enumerate(codes.cdly_bits(setup.cdly_code)):
-        code_nets[f"cd{k}"] = b
+    for k, b in enumerate(codes.cdly_therm(setup.cdly_code), start=1):
+        code_nets[f"ct{k}"] = b
     for net, b in code_nets.items():
         lines.append(f"rc_{net} {'code_hi' if b else '0'} {net} 1k")
     lines.append(f"vrst rst_src 0 pwl(0 {{vdd}} {T_RST_S * 1e9:.3f}n {{vdd}} "
@@ -237,7 +237,7 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
     ports = ("d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250_b ck500 ck500_b ck1g ck1g_b ck_q ck_qb "
              "cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle rl0 rl1 rl2 "
              "ccs0 ccs1 ccs2 ccs3 cgm0 cgm1 cgm2 cidle crl0 crl1 crl2 dly0 dly1 dly2 dly3 "
-             "cd0 cd1 cd2 cd3 cd4 te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst "
+             + " ".join(f"ct{k}" for k in range(1, 32)) + " te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst "
              "qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 " + " ".join(AGG_ENDS + QUIET_ENDS) + " "
              + " ".join(LANE_SUPPLIES) + " 0")
     lines.append(f"xlane {ports} lane len_mm={route.len_mm:g}")

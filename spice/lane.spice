@@ -18,7 +18,8 @@
 *   bit's driver, runs the same codes), the clock lane's own codes (ccs, cgm, cidle,
 *   crl: the forwarded clock serves all 16 bits, so its driver and load keep their route preset while
 *   each bit trains its own; a data bit's lower cs must not shrink the clock's swing and move the
-*   clock receiver's delay), the delay codes (cd0..cd4: clkdly's shared code in the clock lane;
+*   clock receiver's delay), the delay codes (ct1..ct31: clkdly's shared code in the clock lane, its
+*   thermometer unit lines;
 *   dly0..dly3: this bit's clkbuf fine code), trim codes te*/to*, rst (div4),
 *   the received words qe0..qe3, qo0..qo3, the core ends of the aggressor pair (agg_core_tx_p,
 *   agg_core_tx_n at the transmit end, agg_core_rx_p, agg_core_rx_n at the receive end: the bench
@@ -31,7 +32,8 @@
 * Slicer inputs are rx_p/rx_n inside this level (v(xlane.rx_p)); the clock pins of the slicers are ck/ck_b.
 .subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250_b ck500 ck500_b ck1g ck1g_b ck_q ck_qb
 + cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle rl0 rl1 rl2
-+ ccs0 ccs1 ccs2 ccs3 cgm0 cgm1 cgm2 cidle crl0 crl1 crl2 dly0 dly1 dly2 dly3 cd0 cd1 cd2 cd3 cd4
++ ccs0 ccs1 ccs2 ccs3 cgm0 cgm1 cgm2 cidle crl0 crl1 crl2 dly0 dly1 dly2 dly3
++ ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 ct31
 + te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst
 + qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 agg_core_tx_p agg_core_tx_n agg_core_rx_p agg_core_rx_n
 + cq_tx_p cq_tx_n cq_rx_p cq_rx_n vdd_ser vdd_tx vdd_rx vdd_cb vdd_ck vdd_cd vdd_cl vdd_pad vss params: len_mm=8
@@ -58,8 +60,9 @@ xpad_ctn cbump_tx_n ctx_n vdd_pad vss pad
 xcch cbump_tx_p cbump_tx_n cbump_rx_p cbump_rx_n cq_tx_p cq_tx_n cq_rx_p cq_rx_n vss channel len_mm={len_mm}
 xpad_crp cbump_rx_p crx_p vdd_pad vss pad
 xpad_crn cbump_rx_n crx_n vdd_pad vss pad
-xcrx crx_p crx_n crl0 crl1 crl2 cd0 cd1 cd2 cd3 cd4 dly0 dly1 dly2 dly3 rst ck ck_b ck250r ck250r_b vdd_ck vdd_cd
-+ vdd_cb vss clk_rx
+xcrx crx_p crx_n crl0 crl1 crl2
++ ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 ct31
++ dly0 dly1 dly2 dly3 rst ck ck_b ck250r ck250r_b vdd_ck vdd_cd vdd_cb vss clk_rx
 * --- the logic's clk250 pin on the word clock (see the header)
 cl_clk250 ck250r vss 10f
 .ends lane

@@ -170,7 +170,7 @@ def test_delay_code_tables_read_the_known_steps(params):
 def test_shared_delay_code_tables_read_the_known_steps(params):
     """t_cdly_e[C] = C x 12 ps (out rising, then ck rising), t_cdly_o[C] = C x 18 ps (out_b), every shared code
     0..31, read on the same run as the fine tables (fine code 0); a swapped pair of tables is 6 ps a code off,
-    a swapped bit order (cd4 as the LSB) 180 ps at code 1 (allowed: 10 ps + 3 %: the stand-in's binary stages
+    a table read a code late (the lines stepped one window behind) 12 ps off, outside the allowance at the low codes (allowed: 10 ps + 3 %: the stand-in's binary stages
     of ideal lines, interpolated in 20-ps steps, read up to 8.6 ps off at a code, where the finer chain of the
     fine code's stand-in reads within 3 ps)."""
     for name, step in (("t_cdly_e_s", CSTEP_R_S), ("t_cdly_o_s", CSTEP_F_S)):

@@ -205,3 +205,17 @@ def test_energy_figures_missing_clock_file_fails(tmp_path):
     _write_pairs(tmp_path / "lane_i.txt", t, [np.full_like(t, -1e-3) for _ in lane.SUPPLIES])
     with pytest.raises(ValueError, match="lane_clk.txt is missing"):
         lane.energy_figures(tmp_path, 1e-9, 9e-9, 16, 1.8)
+
+
+def test_deck_drives_clkdlys_unit_lines_as_a_thermometer():
+    """The shared code reaches clkdly as its 31 unit lines: code 5 drives ct1..ct5 high and ct6..ct31 low
+    (a code of 0 none, 31 all); a code past 31 is refused."""
+    from gapcap import codes
+    assert codes.cdly_therm(5) == [1] * 5 + [0] * 26
+    assert codes.cdly_therm(0) == [0] * 31 and codes.cdly_therm(31) == [1] * 31
+    with pytest.raises(ValueError, match="shared delay code"):
+        codes.cdly_therm(32)
+    text, _ = lane.deck(lane.LaneSetup(route="long", cdly_code=5), "header.spice", "cells.spice")
+    hi = {ln.split()[2] for ln in text.splitlines() if ln.startswith("rc_ct") and ln.split()[1] == "code_hi"}
+    lo = {ln.split()[2] for ln in text.splitlines() if ln.startswith("rc_ct") and ln.split()[1] == "0"}
+    assert hi == {f"ct{k}" for k in range(1, 6)} and lo == {f"ct{k}" for k in range(6, 32)}, (hi, lo)

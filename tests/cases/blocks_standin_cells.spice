@@ -214,30 +214,37 @@ c_ckbr ckbrs vss {tau/1k}
 b_ckb ck_b vss v = v(ckbrs, vss)
 .ends clkbuf
 
-* clkdly: out = in delayed by K x sr, out_b = in_b delayed by K x sf at shared code K = cd0 + 2 cd1 + .. + 16 cd4
-*   (unequal, so a swapped edge or table shows): a copy of the input through an RC (tau 5 ps), five stages that
-*   each pass their input or a copy of it delayed by a matched ideal line of 2^k steps (rel = 10), picked by bit
-*   k, and an RC (tau 5 ps) again before a copy drives the pin: the two RCs add 2 x 1.678 tau = 16.8 ps at every
-*   code (in the known path delays of tests/test_blocks.py)
-.subckt clkdly in in_b cd0 cd1 cd2 cd3 cd4 out out_b vdd vss params: sr=12p sf=18p tau=5p
+* clkdly: out = in delayed by K x sr, out_b = in_b delayed by K x sf at shared code K = the count of its
+*   thermometer unit lines ct1..ct31 that are high (unequal, so a swapped edge or table shows): the count's
+*   binary bits pick five stages that each pass their input or a copy of it delayed by a matched ideal line of
+*   2^k steps (rel = 10), between a copy of the input through an RC (tau 5 ps) and an RC (tau 5 ps) again before
+*   a copy drives the pin: the two RCs add 2 x 1.678 tau = 16.8 ps at every code (in the known path delays of
+*   tests/test_blocks.py)
+.subckt clkdly in in_b ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 ct31 out out_b vdd vss params: sr=12p sf=18p tau=5p
+b_code code vss v = (v(ct1,vss) + v(ct2,vss) + v(ct3,vss) + v(ct4,vss) + v(ct5,vss) + v(ct6,vss) + v(ct7,vss) + v(ct8,vss) + v(ct9,vss) + v(ct10,vss) + v(ct11,vss) + v(ct12,vss) + v(ct13,vss) + v(ct14,vss) + v(ct15,vss) + v(ct16,vss) + v(ct17,vss) + v(ct18,vss) + v(ct19,vss) + v(ct20,vss) + v(ct21,vss) + v(ct22,vss) + v(ct23,vss) + v(ct24,vss) + v(ct25,vss) + v(ct26,vss) + v(ct27,vss) + v(ct28,vss) + v(ct29,vss) + v(ct30,vss) + v(ct31,vss))/v(vdd,vss)
+b_cb0 cb0 vss v = floor(v(code,vss)/1 + 0.5e-3) - 2*floor(v(code,vss)/2 + 0.5e-3)
+b_cb1 cb1 vss v = floor(v(code,vss)/2 + 0.5e-3) - 2*floor(v(code,vss)/4 + 0.5e-3)
+b_cb2 cb2 vss v = floor(v(code,vss)/4 + 0.5e-3) - 2*floor(v(code,vss)/8 + 0.5e-3)
+b_cb3 cb3 vss v = floor(v(code,vss)/8 + 0.5e-3) - 2*floor(v(code,vss)/16 + 0.5e-3)
+b_cb4 cb4 vss v = floor(v(code,vss)/16 + 0.5e-3) - 2*floor(v(code,vss)/32 + 0.5e-3)
 b_rx rx vss v = v(in, vss)
 r_rx rx rs0 1k
 c_rx rs0 vss {tau/1k}
 b_rc0 rc0 vss v = v(rs0, vss)
 x_rd0 rc0 rd0 vss dstep td={1*sr}
-b_rs1 rs1 vss v = u(v(cd0,vss)/v(vdd,vss)-0.5)*v(rd0,vss) + (1-u(v(cd0,vss)/v(vdd,vss)-0.5))*v(rs0,vss)
+b_rs1 rs1 vss v = u(v(cb0,vss)-0.5)*v(rd0,vss) + (1-u(v(cb0,vss)-0.5))*v(rs0,vss)
 b_rc1 rc1 vss v = v(rs1, vss)
 x_rd1 rc1 rd1 vss dstep td={2*sr}
-b_rs2 rs2 vss v = u(v(cd1,vss)/v(vdd,vss)-0.5)*v(rd1,vss) + (1-u(v(cd1,vss)/v(vdd,vss)-0.5))*v(rs1,vss)
+b_rs2 rs2 vss v = u(v(cb1,vss)-0.5)*v(rd1,vss) + (1-u(v(cb1,vss)-0.5))*v(rs1,vss)
 b_rc2 rc2 vss v = v(rs2, vss)
 x_rd2 rc2 rd2 vss dstep td={4*sr}
-b_rs3 rs3 vss v = u(v(cd2,vss)/v(vdd,vss)-0.5)*v(rd2,vss) + (1-u(v(cd2,vss)/v(vdd,vss)-0.5))*v(rs2,vss)
+b_rs3 rs3 vss v = u(v(cb2,vss)-0.5)*v(rd2,vss) + (1-u(v(cb2,vss)-0.5))*v(rs2,vss)
 b_rc3 rc3 vss v = v(rs3, vss)
 x_rd3 rc3 rd3 vss dstep td={8*sr}
-b_rs4 rs4 vss v = u(v(cd3,vss)/v(vdd,vss)-0.5)*v(rd3,vss) + (1-u(v(cd3,vss)/v(vdd,vss)-0.5))*v(rs3,vss)
+b_rs4 rs4 vss v = u(v(cb3,vss)-0.5)*v(rd3,vss) + (1-u(v(cb3,vss)-0.5))*v(rs3,vss)
 b_rc4 rc4 vss v = v(rs4, vss)
 x_rd4 rc4 rd4 vss dstep td={16*sr}
-b_rs5 rs5 vss v = u(v(cd4,vss)/v(vdd,vss)-0.5)*v(rd4,vss) + (1-u(v(cd4,vss)/v(vdd,vss)-0.5))*v(rs4,vss)
+b_rs5 rs5 vss v = u(v(cb4,vss)-0.5)*v(rd4,vss) + (1-u(v(cb4,vss)-0.5))*v(rs4,vss)
 r_ro rs5 ros 1k
 c_ro ros vss {tau/1k}
 b_ro out vss v = v(ros, vss)
@@ -246,19 +253,19 @@ r_fx fx fs0 1k
 c_fx fs0 vss {tau/1k}
 b_fc0 fc0 vss v = v(fs0, vss)
 x_fd0 fc0 fd0 vss dstep td={1*sf}
-b_fs1 fs1 vss v = u(v(cd0,vss)/v(vdd,vss)-0.5)*v(fd0,vss) + (1-u(v(cd0,vss)/v(vdd,vss)-0.5))*v(fs0,vss)
+b_fs1 fs1 vss v = u(v(cb0,vss)-0.5)*v(fd0,vss) + (1-u(v(cb0,vss)-0.5))*v(fs0,vss)
 b_fc1 fc1 vss v = v(fs1, vss)
 x_fd1 fc1 fd1 vss dstep td={2*sf}
-b_fs2 fs2 vss v = u(v(cd1,vss)/v(vdd,vss)-0.5)*v(fd1,vss) + (1-u(v(cd1,vss)/v(vdd,vss)-0.5))*v(fs1,vss)
+b_fs2 fs2 vss v = u(v(cb1,vss)-0.5)*v(fd1,vss) + (1-u(v(cb1,vss)-0.5))*v(fs1,vss)
 b_fc2 fc2 vss v = v(fs2, vss)
 x_fd2 fc2 fd2 vss dstep td={4*sf}
-b_fs3 fs3 vss v = u(v(cd2,vss)/v(vdd,vss)-0.5)*v(fd2,vss) + (1-u(v(cd2,vss)/v(vdd,vss)-0.5))*v(fs2,vss)
+b_fs3 fs3 vss v = u(v(cb2,vss)-0.5)*v(fd2,vss) + (1-u(v(cb2,vss)-0.5))*v(fs2,vss)
 b_fc3 fc3 vss v = v(fs3, vss)
 x_fd3 fc3 fd3 vss dstep td={8*sf}
-b_fs4 fs4 vss v = u(v(cd3,vss)/v(vdd,vss)-0.5)*v(fd3,vss) + (1-u(v(cd3,vss)/v(vdd,vss)-0.5))*v(fs3,vss)
+b_fs4 fs4 vss v = u(v(cb3,vss)-0.5)*v(fd3,vss) + (1-u(v(cb3,vss)-0.5))*v(fs3,vss)
 b_fc4 fc4 vss v = v(fs4, vss)
 x_fd4 fc4 fd4 vss dstep td={16*sf}
-b_fs5 fs5 vss v = u(v(cd4,vss)/v(vdd,vss)-0.5)*v(fd4,vss) + (1-u(v(cd4,vss)/v(vdd,vss)-0.5))*v(fs4,vss)
+b_fs5 fs5 vss v = u(v(cb4,vss)-0.5)*v(fd4,vss) + (1-u(v(cb4,vss)-0.5))*v(fs4,vss)
 r_fo fs5 fos 1k
 c_fo fos vss {tau/1k}
 b_fo out_b vss v = v(fos, vss)
