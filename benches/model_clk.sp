@@ -1,4 +1,4 @@
-* model_clk -- the forwarded-clock path for the link model: clock launch delay, receive delay to the slicers' clock pins, random jitter from the path's noise, energy per cycle, and the extra delay of ck rising and of ck_b rising at each of clkbuf's 16 fine codes and clkdly's 32 shared codes against code 0
+* model_clk -- the forwarded-clock path for the link model: clock launch delay, receive delay to the slicers' clock pins, random jitter from the path's noise, energy per cycle, and the extra delay of ck rising and of ck_b rising at each of clkbuf's 16 fine codes against code 0 (clkdly's shared codes: benches/model_clkdly.sp)
 * Run: `python -m gapcap.blocks --corner typical --out build/blocks/typical` (gapcap.blocks.clock puts signoff's
 *   header and netlist, or the design-time ones, and the pad and channel models ahead of this body; the .param
 *   values below are the long route's and are set from gapcap.codes, the delay code's timing from the constants
@@ -76,9 +76,10 @@
 *   but the test stand-ins' tables (tests/test_blocks.py, ideal lines) then read 5.7 ps off at codes 4 and 7,
 *   outside their known answer's 3 ps + 3 %, so it was not taken.
 * Delay code: once the path has settled, in the same transient (one set-up of the netlist and no lead-in of
-*   its own), clkbuf's fine code steps 0, 1, .., 15 with clkdly's shared code at 0, then the shared code
-*   steps 1, .., 31 with the fine code at 0, and both go back to 0, one code pair a window, on the running
-*   line. A window's codes are set by `alter` of the 35 line sources at a stop and the run resumed (a transient run
+*   its own), clkbuf's fine code steps 0, 1, .., 15 and back to 0, one code a window, on the running line,
+*   with clkdly's shared code at 0 (its table comes from benches/model_clkdly.sp: clkdly alone behind
+*   clkrx, as the shared code changes nothing after the spine; stepping it here took 316 s of analysis at
+*   typical against about 70). A window's code is set by `alter` of the four bit sources at a stop and the run resumed (a transient run
 *   again after an alter crashed ngspice 45 on the stand-in cells' ideal lines, the failure note "model_clkdly
 *   bench: ngspice 45 crashed on a transient run again after an alter"; a resumed run is the same
 *   transient); each bit reaches its pin through 1 kOhm into 10 fF. The switch comes t_lead (400 ps) before
@@ -86,8 +87,7 @@
 *   reads that crossing and the falling one after it: ck rising (vdd/2) after the rising crossing, ck_b
 *   rising after the falling one. Code 0's edges are searched from t_skip = 150 ps after their crossing (no
 *   path is that fast), every other window's from the window before's delay less t_back = 100 ps, so a step
-*   reads from 100 ps against the code to 900 ps with it (the shared trim's range is more than 900 ps at the
-*   slow corners, more than a search from code 0 could hold). A window lasts whole periods: the fewest that put the next switch
+*   reads from 100 ps against the code to 900 ps with it. A window lasts whole periods: the fewest that put the next switch
 *   t_guard (50 ps) after the falling crossing's edge, sized for the longest delay read so far and t_ahead
 *   (100 ps, four of the largest steps measured) more; a code that steps further than that fails the hold
 *   check below or leaves its edge outside the run, a failed run, never a reading. Each window prints how long
@@ -97,14 +97,12 @@
 *   the end: what is left of the start-up, and any drift, shows as the difference (printed; gapcap.blocks.clock
 *   records it). Before, benches/model_clkdly.sp ran the code on a source that copied this deck's line
 *   (its swing, common mode and crossing slope) into the rx pads, in a deck of its own with a 13-ns lead-in.
-* Printed (the delay codes):
+* Printed (the fine code):
 *   t_ck_ps_K      line rising crossing -> ck rising at the slicers' pins, fine code K = 0..15, shared code 0
 *   t_ckb_ps_K     line falling crossing -> ck_b rising, the same
-*   t_ck_cd_ps_C, t_ckb_cd_ps_C  the same at shared code C = 1..31, fine code 0
-*   t_ck_ps_0_end, t_ckb_ps_0_end  the same at both codes 0 in the last window
-*   t_hold_ps_K, t_settle_ps_K, t_win_ns_K (and _cd_C, _0_end)  the window's hold, settling and length, above
-*   gapcap.blocks.clock gives t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0, t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0,
-*   t_cdly_e_s[C] = t_ck_cd_ps_C - t_ck_ps_0 and t_cdly_o_s[C] = t_ckb_cd_ps_C - t_ckb_ps_0.
+*   t_ck_ps_0_end, t_ckb_ps_0_end  the same at code 0 in the last window
+*   t_hold_ps_K, t_settle_ps_K, t_win_ns_K (and _0_end)  the window's hold, settling and length, above
+*   gapcap.blocks.clock gives t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0 and t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0.
 * Pass rule: none here (the link model's parameters; gapcap.blocks checks them for sanity).
 .param cs_code=12 gm_code=6 rl_code=4 len_mm=8 bot_seg=3
 .param v_hold={0.611*vdd}
@@ -329,7 +327,7 @@ $      figure below is the last window's
 save v(ck_q) v(ck_qb) v(xdrv.bot{$seg}_p) v(xdrv.bot{$seg}_n) v(crx_p) v(crx_n) v(ck) v(ck_b) v(xcrx.a_p) v(xcrx.a_n) v(vdd_cl) i(vsup_cl) i(vsup_ck) i(vsup_cd) i(vsup_cb)
 $ (the loop's vectors are made after the first stop: each analysis makes its own plot)
 stop when time > 16.6n
-tran 2p 300n 0 20p
+tran 2p 200n 0 20p
 delete all
 let c0 = 9
 let settled = 0
@@ -475,9 +473,8 @@ echo "clk_window_ns = $&clk_window_ns"
 echo "clk_change_rise_ps = $&clk_change_rise_ps"
 echo "clk_change_fall_ps = $&clk_change_fall_ps"
 echo "clk_change_duty_ps = $&clk_change_duty_ps"
-$ ---- the delay codes on the running line (see Delay code above): window w holds fine code w (w < 16),
-$      shared code w - 15 (w = 16..46), both 0 again (w = 47); its switch t_lead before a rising crossing of
-$      the line, its length whole periods
+$ ---- the fine code on the running line (see Delay code above): window w holds code w (w = 16: code 0
+$      again); its switch t_lead before a rising crossing of the line, its length whole periods
 if settled eq 1
   let tnow = time[length(time)-1]
   let t0 = (c0 + 5)*1n
@@ -495,17 +492,12 @@ if settled eq 1
   let d_ckp = 0
   let d_ckbp = 0
   let w = 0
-  while w lt 48
-    $ ---- window w: its codes now (the run stopped at the switch), its length from the longest delay read
+  while w lt 17
+    $ ---- window w: its code now (the run stopped at the switch), its length from the longest delay read
     $      so far and t_ahead more
     let code = w
-    let ccode = 0
-    if w gt 15
+    if w eq 16
       let code = 0
-      let ccode = w - 15
-    end
-    if w eq 47
-      let ccode = 0
     end
     let b0 = vdd_c*(code - 2*floor(code/2))
     let b1 = vdd_c*(floor(code/2) - 2*floor(code/4))
@@ -515,17 +507,6 @@ if settled eq 1
     alter vdly1 dc = $&b1
     alter vdly2 dc = $&b2
     alter vdly3 dc = $&b3
-    $ clkdly's unit lines: ct<k> high for every k up to the shared code (a thermometer code)
-    let kt = 1
-    while kt le 31
-      let vt = 0
-      if ccode ge kt
-        let vt = vdd_c
-      end
-      set ktl = "$&kt"
-      alter vct$ktl dc = $&vt
-      let kt = kt + 1
-    end
     let tsw = time[length(time)-1]
     let nwp = ceil((t_lead + 0.5n + dmax + t_ahead + t_guard)/1n)
     let tn = ts + nwp*1n
@@ -540,8 +521,8 @@ if settled eq 1
     meas tran tl_r when vl=0 rise=1 td=$&t0
     meas tran tl_f when vl=0 fall=1 td=$&tl_r
     $ code 0 (window 0): each edge searched from t_skip after its crossing (no path is that fast);
-    $ the other windows from the window before's delay less t_back (at w = 16 and 47, where the fine code
-    $ goes back to 0, from fine code 0's delay less t_back)
+    $ the other windows from the window before's delay less t_back (at w = 16, where the code goes back
+    $ to 0, from code 0's delay less t_back)
     if w eq 0
       let tc0 = tl_r + t_skip
       let tb0 = tl_f + t_skip
@@ -558,10 +539,6 @@ if settled eq 1
     let d_ckp = tc_r - tl_r
     let d_ckbp = tb_r - tl_f
     if w eq 15
-      let d_ckp = d_ck0
-      let d_ckbp = d_ckb0
-    end
-    if w eq 46
       let d_ckp = d_ck0
       let d_ckbp = d_ckb0
     end
@@ -582,7 +559,6 @@ if settled eq 1
     let t_set = (tl_r - tsw)*1e12
     let t_w = nwp
     set wl = "$&w"
-    set cl = "$&ccode"
     if w lt 16
       echo "t_ck_ps_$wl = $&t_ck"
       echo "t_ckb_ps_$wl = $&t_ckb"
@@ -590,14 +566,7 @@ if settled eq 1
       echo "t_settle_ps_$wl = $&t_set"
       echo "t_win_ns_$wl = $&t_w"
     end
-    if w gt 15 and w lt 47
-      echo "t_ck_cd_ps_$cl = $&t_ck"
-      echo "t_ckb_cd_ps_$cl = $&t_ckb"
-      echo "t_hold_ps_cd_$cl = $&t_hold"
-      echo "t_settle_ps_cd_$cl = $&t_set"
-      echo "t_win_ns_cd_$cl = $&t_w"
-    end
-    if w eq 47
+    if w eq 16
       echo "t_ck_ps_0_end = $&t_ck"
       echo "t_ckb_ps_0_end = $&t_ckb"
       echo "t_hold_ps_0_end = $&t_hold"

@@ -169,7 +169,7 @@ def test_delay_code_tables_read_the_known_steps(params):
 
 def test_shared_delay_code_tables_read_the_known_steps(params):
     """t_cdly_e[C] = C x 12 ps (out rising, then ck rising), t_cdly_o[C] = C x 18 ps (out_b), every shared code
-    0..31, read on the same run as the fine tables (fine code 0); a swapped pair of tables is 6 ps a code off,
+    0..31, read on model_clkdly (clkrx and clkdly alone); a swapped pair of tables is 6 ps a code off,
     a table read a code late (the lines stepped one window behind) 12 ps off, outside the allowance at the low codes (allowed: 10 ps + 3 %: the stand-in's binary stages
     of ideal lines, interpolated in 20-ps steps, read up to 8.6 ps off at a code, where the finer chain of the
     fine code's stand-in reads within 3 ps)."""
@@ -179,7 +179,7 @@ def test_shared_delay_code_tables_read_the_known_steps(params):
         for k, got in enumerate(table):
             assert abs(got - k * step) < 10e-12 + 0.03 * k * step, \
                 f"{name}[{k}] = {got * 1e12:.2f} ps, expected {k * step * 1e12:.1f} ps"
-        assert params.source[name].startswith("model_clk (benches/model_clk.sp), standin; monotonic"), \
+        assert params.source[name].startswith("model_clkdly (benches/model_clkdly.sp), standin; monotonic"), \
             f"{name}: source {params.source[name]!r}"
 
 
@@ -335,18 +335,15 @@ def test_a_duty_error_that_is_no_clock_is_an_error():
 
 
 def dly_figures(steps_e_ps, steps_o_ps, base_e=200.0, base_o=230.0, hold_ps=800.0, settle_ps=410.0,
-                cd_e_ps=None, cd_o_ps=None) -> dict:
-    """model_clk's delay-code figures for given per-code delays (ps) above a base (fine codes 0..15; the
-    shared codes 1..31 from cd_e_ps / cd_o_ps, 32 entries from 0, default 21 / 24 ps a code), every window
+                prefix=("t_ck_ps_", "t_ckb_ps_")) -> dict:
+    """model_clk's delay-code figures for given per-code delays (ps) above a base (its 16 fine codes;
+    with prefix ("t_sp_ps_", "t_spb_ps_") and 32 entries, model_clkdly's shared codes), every window
     holding its code hold_ps past its edges and reading a crossing settle_ps after its change."""
-    cd_e_ps = [21.0 * c for c in range(32)] if cd_e_ps is None else cd_e_ps
-    cd_o_ps = [24.0 * c for c in range(32)] if cd_o_ps is None else cd_o_ps
-    figs = {f"t_ck_ps_{k}": base_e + x for k, x in enumerate(steps_e_ps)}
-    figs.update({f"t_ckb_ps_{k}": base_o + x for k, x in enumerate(steps_o_ps)})
-    figs.update({f"t_ck_cd_ps_{c}": base_e + cd_e_ps[c] for c in range(1, 32)})
-    figs.update({f"t_ckb_cd_ps_{c}": base_o + cd_o_ps[c] for c in range(1, 32)})
-    figs.update({"t_ck_ps_0_end": base_e + 0.5, "t_ckb_ps_0_end": base_o - 0.25})
-    for k in [str(k) for k in range(16)] + [f"cd_{c}" for c in range(1, 32)] + ["0_end"]:
+    pe, po = prefix
+    figs = {f"{pe}{k}": base_e + x for k, x in enumerate(steps_e_ps)}
+    figs.update({f"{po}{k}": base_o + x for k, x in enumerate(steps_o_ps)})
+    figs.update({f"{pe}0_end": base_e + 0.5, f"{po}0_end": base_o - 0.25})
+    for k in [str(k) for k in range(len(steps_e_ps))] + ["0_end"]:
         figs[f"t_hold_ps_{k}"] = hold_ps
         figs[f"t_settle_ps_{k}"] = settle_ps
     return figs
@@ -359,11 +356,7 @@ def test_delay_tables_are_differences_against_code_0():
     assert fields["t_dly_e_s"][15] == pytest.approx(75e-12) and fields["t_dly_o_s"][15] == pytest.approx(135e-12), \
         f"tables {fields}"
     assert fields["t_dly_e_s"][0] == 0.0 and fields["t_dly_o_s"][0] == 0.0, "entry 0 must be exactly 0"
-    assert fields["t_cdly_e_s"][31] == pytest.approx(651e-12) and fields["t_cdly_o_s"][31] == pytest.approx(744e-12), \
-        f"shared tables {fields}"
-    assert fields["t_cdly_e_s"][0] == 0.0 and fields["t_cdly_o_s"][0] == 0.0, "entry 0 must be exactly 0"
-    assert notes == {"t_dly_e_s": [], "t_dly_o_s": [], "t_cdly_e_s": [], "t_cdly_o_s": []}, \
-        f"monotonic tables flagged: {notes}"
+    assert notes == {"t_dly_e_s": [], "t_dly_o_s": []}, f"monotonic tables flagged: {notes}"
     drift = clock.dly_table_notes(run_of(dly_figures([5.0 * k for k in range(16)], [9.0 * k for k in range(16)]),
                                          "model_clk"))
     assert (drift["t_dly_e_s"]["code0_drift_ps"], drift["t_dly_o_s"]["code0_drift_ps"]) == (0.5, -0.25), \
@@ -371,17 +364,22 @@ def test_delay_tables_are_differences_against_code_0():
 
 
 def test_a_long_path_reads_past_one_clock_period():
-    """A slow, cold path: 869 ps at code 0 and about 25 ps a code (1248 ps at fine code 15), and a shared
-    trim of 31 x 30 ps (930 ps, more than a search from code 0 could hold: 1799 ps at code 31) reads whole,
-    each window from the one before's delay less 100 ps; the tables are each code's delay less code 0's
-    (379.5 ps at fine code 15, 930 ps at shared code 31), with nothing wrapped or moved."""
+    """A slow, cold path: 869 ps at code 0 and about 25 ps a code (1248 ps at fine code 15) reads whole;
+    and a shared trim of 31 x 30 ps (930 ps, more than a search from code 0 could hold: 1430 ps at code
+    31 from 500 ps) reads whole on model_clkdly, each window from the one before's delay less 100 ps;
+    the tables are each code's delay less code 0's (379.5 ps, 930 ps), with nothing wrapped or moved."""
     steps = [25.3 * k for k in range(16)]
-    cd = [30.0 * c for c in range(32)]
-    fields, notes = clock.dly_fields(run_of(dly_figures(steps, steps, base_e=869.1, base_o=869.3, cd_e_ps=cd,
-                                                        cd_o_ps=cd), "model_clk"))
+    fields, notes = clock.dly_fields(run_of(dly_figures(steps, steps, base_e=869.1, base_o=869.3), "model_clk"))
     assert fields["t_dly_e_s"][15] == pytest.approx(379.5e-12), f"table {fields['t_dly_e_s']}"
-    assert fields["t_cdly_o_s"][31] == pytest.approx(930e-12), f"table {fields['t_cdly_o_s']}"
-    assert all(v == [] for v in notes.values()), f"a rising table is monotonic: {notes}"
+    assert notes == {"t_dly_e_s": [], "t_dly_o_s": []}, f"a rising table is monotonic: {notes}"
+    cd = [30.0 * c for c in range(32)]
+    fields, notes = clock.cdly_fields(run_of(dly_figures(cd, [31.0 * c for c in range(32)], base_e=500.0,
+                                                         base_o=510.0, prefix=("t_sp_ps_", "t_spb_ps_")),
+                                             "model_clkdly"))
+    assert fields["t_cdly_e_s"][31] == pytest.approx(930e-12) and fields["t_cdly_o_s"][31] == pytest.approx(961e-12), \
+        f"shared tables {fields}"
+    assert fields["t_cdly_e_s"][0] == 0.0 and fields["t_cdly_o_s"][0] == 0.0, "entry 0 must be exactly 0"
+    assert notes == {"t_cdly_e_s": [], "t_cdly_o_s": []}, f"a rising table is monotonic: {notes}"
 
 
 def test_a_delay_beyond_the_search_window_is_an_error():
@@ -398,10 +396,13 @@ def test_a_delay_beyond_the_search_window_is_an_error():
         with pytest.raises(BenchError, match=r"codes \[7[],]"):
             clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)], base_e=869.0), "model_clk"))
     cd = [21.0 * c for c in range(32)]
-    cd[1] = -101.0
-    with pytest.raises(BenchError, match=r"codes \['cd1'\]"):
-        clock.dly_fields(run_of(dly_figures([5.0 * k for k in range(16)], [9.0 * k for k in range(16)],
-                                            base_e=869.0, cd_e_ps=cd), "model_clk"))
+    cd[20] = cd[19] - 101.0
+    with pytest.raises(BenchError, match=r"t_sp_ps_K at codes \[20[],]"):
+        clock.cdly_fields(run_of(dly_figures(cd, cd, base_e=400.0, base_o=400.0, prefix=("t_sp_ps_", "t_spb_ps_")),
+                                 "model_clkdly"))
+    with pytest.raises(BenchError, match=r"t_sp_ps_0 = 49"):
+        clock.cdly_fields(run_of(dly_figures([21.0 * c for c in range(32)], [21.0 * c for c in range(32)],
+                                             base_e=49.0, prefix=("t_sp_ps_", "t_spb_ps_")), "model_clkdly"))
     steps = [5.0 * k for k in range(16)]
     steps[7], steps[8] = 30.0 - 100.0, 30.0 - 100.0 + 899.0
     steps[9:] = [steps[8] + 5.0 * k for k in range(1, 8)]
@@ -452,14 +453,11 @@ def test_a_non_monotonic_table_is_kept_and_recorded():
     steps[8], steps[12] = 30.0, 50.0          # 35 -> 30 at code 8, 55 -> 50 at code 12
     fields, notes = clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)]), "model_clk"))
     assert fields["t_dly_e_s"][8] == pytest.approx(30e-12), f"the measured value is kept: {fields['t_dly_e_s']}"
-    assert notes == {"t_dly_e_s": [8, 12], "t_dly_o_s": [], "t_cdly_e_s": [], "t_cdly_o_s": []}, \
-        f"falls recorded at {notes}"
-    cd = [21.0 * c for c in range(32)]
-    cd[20] = cd[19] - 3.0                      # a shared step against the code, kept and recorded
-    fields, notes = clock.dly_fields(run_of(dly_figures([5.0 * k for k in range(16)], [9.0 * k for k in range(16)],
-                                                        cd_o_ps=[24.0 * c for c in range(20)] + [24.0 * 19 - 3.0]
-                                                        + [24.0 * c for c in range(21, 32)]), "model_clk"))
-    assert notes["t_cdly_o_s"] == [20] and notes["t_cdly_e_s"] == [], f"shared falls recorded at {notes}"
+    assert notes == {"t_dly_e_s": [8, 12], "t_dly_o_s": []}, f"falls recorded at {notes}"
+    cd_o = [24.0 * c for c in range(20)] + [24.0 * 19 - 3.0] + [24.0 * c for c in range(21, 32)]
+    fields, notes = clock.cdly_fields(run_of(dly_figures([21.0 * c for c in range(32)], cd_o,
+                                                         prefix=("t_sp_ps_", "t_spb_ps_")), "model_clkdly"))
+    assert notes == {"t_cdly_e_s": [], "t_cdly_o_s": [20]}, f"shared falls recorded at {notes}"
     # a falling table (a trim that takes delay off) is monotonic too; a rise inside it is the odd step
     down = [-4.0 * k for k in range(16)]
     down[5] = -12.0                            # -16 -> -12 at code 5, then -20 at code 6

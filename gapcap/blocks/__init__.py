@@ -82,7 +82,7 @@ def measure_own(env: SimEnv, route: codes.RouteCodes | None = None, levels: dict
     report = {r.name: {"cpu_s": r.cpu_s, "params": r.params, "figures": r.figures} for r in runs}
     by_name = {r.name: r for r in runs}
     report["clock_path_extras"] = clock.extras(by_name[clock.DECK])
-    report["dly_table_notes"] = clock.dly_table_notes(by_name[clock.DECK])
+    report["dly_table_notes"] = clock.dly_table_notes(by_name[clock.DECK], by_name[clock.DECK_CDLY])
     report["route"] = dataclasses.asdict(route)
     report["cpu_s_total"] = sum(r.cpu_s for r in runs)
     (Path(env.run_dir) / FIGURES_FILE).write_text(json.dumps(report, indent=1, default=str) + "\n")

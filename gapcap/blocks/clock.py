@@ -34,15 +34,17 @@ What the deck prints and how it becomes ModelParams:
                       rx pads, for docs
 
 Then, on the same run once the path has settled (the deck's Delay code), clkbuf's fine code steps
-0, 1, .., 15 at shared code 0, then clkdly's shared code 1, .., 31 at fine code 0, and both go back
-to 0, one code pair a window:
+0, 1, .., 15 and back to 0, one code a window (clkdly's shared code at 0):
     t_ck_ps_K, t_ckb_ps_K (K = 0..15)
                       the line's rising crossing -> ck rising, the falling one -> ck_b rising, at clkbuf's
                       fine code K:  t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0,  t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0
                       (entry 0 is 0 by definition)
-    t_ck_cd_ps_C, t_ckb_cd_ps_C (C = 1..31)
-                      the same at clkdly's shared code C: t_cdly_e_s[C] = t_ck_cd_ps_C - t_ck_ps_0,
-                      t_cdly_o_s[C] = t_ckb_cd_ps_C - t_ckb_ps_0 (entry 0 is 0)
+And from benches/model_clkdly.sp (clkrx and clkdly alone, the clock from a bench source, the shared
+code stepped 0, 1, .., 31 and back to 0 on the running clock; the shared code changes nothing after
+the spine, so the model adds its table to model_clk's path):
+    t_sp_ps_C, t_spb_ps_C (C = 0..31)
+                      the source's rising crossing -> the spine's out rising, the falling one -> out_b
+                      rising: t_cdly_e_s[C] = t_sp_ps_C - t_sp_ps_0, t_cdly_o_s[C] = t_spb_ps_C - t_spb_ps_0
                       Code 0's edges are searched from T_SKIP_PS after their crossing (no path is that
                       fast), so code 0 reads within T_SKIP_PS .. T_SKIP_PS + one period; every other
                       window's from the window before's delay less T_BACK_PS (shared code 1's from fine
@@ -74,11 +76,13 @@ from .deck import BenchError, BenchRun, run_bench
 from .driver import deck_values, line_level, positive
 
 DECK = "model_clk"
+DECK_CDLY = "model_clkdly"
 LEVELS = ("pad", "channel")
 EXTRAS = ("e_cl_fj", "e_ck_fj", "e_cd_fj", "e_cb_fj", "t_ck_line_rise_ps", "t_ckb_line_fall_ps", "line_duty_err_ps",
           "clk_window_ns", "clk_change_rise_ps", "clk_change_fall_ps", "clk_change_duty_ps")
 T_CLK_PS = 1000.0              # the forwarded clock's period
 T_SKIP_PS = 150.0              # the delay code's read searches code 0's edges from this long after their crossing
+T_SKIP_CDLY_PS = 50.0          # model_clkdly's (clkrx and clkdly alone, no route: a shorter path)
 T_BACK_PS = 100.0              # and every other code's from code 0's delay less this
 T_SETTLE_PS = 300.0            # a window's crossing comes at least this long after its code changed
 T_GUARD_PS = 50.0              # and its edges reach the pins at least this long before the next change
@@ -138,33 +142,23 @@ def extras(run: BenchRun) -> dict:
     return {k: run.get(k) for k in EXTRAS}
 
 
-def code_values() -> dict:
-    """The deck's delay-code timing, from this module's constants (the checks below use the same)."""
-    return {"t_settle": f"{T_SETTLE_PS:g}p", "t_skip": f"{T_SKIP_PS:g}p", "t_back": f"{T_BACK_PS:g}p",
+def code_values(skip_ps: float = T_SKIP_PS) -> dict:
+    """The decks' delay-code timing, from this module's constants (the checks below use the same)."""
+    return {"t_settle": f"{T_SETTLE_PS:g}p", "t_skip": f"{skip_ps:g}p", "t_back": f"{T_BACK_PS:g}p",
             "t_guard": f"{T_GUARD_PS:g}p", "t_ahead": f"{T_AHEAD_PS:g}p", "t_lead": f"{T_LEAD_PS:g}p"}
 
 
-def _readings_ps(run: BenchRun, prefix: str, cd_prefix: str | None) -> list[float]:
-    """The readings in the deck's window order: fine codes 0..15 (prefix0..prefix15), then, with
-    cd_prefix, shared codes 1..31 (cd_prefix1..cd_prefix31)."""
-    t = list(run.table(prefix, N_DLY))
-    if cd_prefix is not None:
-        t += [run.get(f"{cd_prefix}{c}") for c in range(1, N_CDLY)]
-    return t
-
-
-def check_search_windows(run: BenchRun, name: str, t: list[float], labels: list[str],
-                         restart: tuple[int, ...] = ()) -> None:
-    """The deck's searches: t[0] within T_SKIP_PS .. T_SKIP_PS + one period; every other reading
-    within one period from the reading before's less T_BACK_PS (at an index in restart, from
-    t[0]'s: the deck searches there from code 0's delay); a reading outside (a wrong edge or a
-    failed reading) is a BenchError."""
-    if not (math.isfinite(t[0]) and T_SKIP_PS < t[0] < T_SKIP_PS + T_CLK_PS):
+def check_search_windows(run: BenchRun, name: str, t: list[float], labels: list,
+                         skip_ps: float = T_SKIP_PS) -> None:
+    """The deck's searches: t[0] within skip_ps .. skip_ps + one period; every other reading
+    within one period from the reading before's less T_BACK_PS; a reading outside (a wrong edge or
+    a failed reading) is a BenchError."""
+    if not (math.isfinite(t[0]) and skip_ps < t[0] < skip_ps + T_CLK_PS):
         raise BenchError(f"{run.name}: {name}{labels[0]} = {t[0]} ps: not a delay within the deck's search window for "
-                         f"code 0, {T_SKIP_PS:g} .. {T_SKIP_PS + T_CLK_PS:g} ps (a wrong edge or a failed reading)")
+                         f"code 0, {skip_ps:g} .. {skip_ps + T_CLK_PS:g} ps (a wrong edge or a failed reading)")
     bad = []
     for k in range(1, len(t)):
-        ref = t[0] if k in restart else t[k - 1]
+        ref = t[k - 1]
         if not (math.isfinite(t[k]) and math.isfinite(ref) and ref - T_BACK_PS <= t[k] < ref - T_BACK_PS + T_CLK_PS):
             bad.append(k)
     if bad:
@@ -176,26 +170,25 @@ def check_search_windows(run: BenchRun, name: str, t: list[float], labels: list[
 def dly_table_s(run: BenchRun, prefix: str) -> list[float]:
     """[16] delay at fine code K minus the delay at code 0 (s), from figures prefix0..prefix15 (ps)
     (check_search_windows: the deck's searches)."""
-    t = _readings_ps(run, prefix, None)
+    t = run.table(prefix, N_DLY)
     check_search_windows(run, prefix, t, list(range(N_DLY)))
     return [(x - t[0]) * 1e-12 for x in t]
 
 
-def cdly_table_s(run: BenchRun, prefix: str, cd_prefix: str) -> list[float]:
-    """[32] delay at shared code C minus the delay at both codes 0 (s): entry 0 is 0, entry C from
-    cd_prefixC (C = 1..31); the deck reads shared code 1 after fine code 15, searching from fine
-    code 0's delay (check_search_windows over the whole window order)."""
-    t = _readings_ps(run, prefix, cd_prefix)
-    labels = list(range(N_DLY)) + [f"cd{c}" for c in range(1, N_CDLY)]
-    check_search_windows(run, cd_prefix, t, labels, restart=(N_DLY,))
-    return [0.0] + [(x - t[0]) * 1e-12 for x in t[N_DLY:]]
+def cdly_table_s(run: BenchRun, prefix: str) -> list[float]:
+    """[32] delay at shared code C minus the delay at code 0 (s), from model_clkdly's figures
+    prefix0..prefix31 (ps) (check_search_windows: the deck's searches, each window from the one
+    before's delay; code 0's from its crossing, T_SKIP_CDLY_PS .. one period more)."""
+    t = run.table(prefix, N_CDLY)
+    check_search_windows(run, prefix, t, list(range(N_CDLY)), skip_ps=T_SKIP_CDLY_PS)
+    return [(x - t[0]) * 1e-12 for x in t]
 
 
-def check_windows(run: BenchRun) -> None:
+def check_windows(run: BenchRun, n_codes: int = N_DLY) -> None:
     """Every window held its code while its edges ran (t_hold_ps_K >= T_GUARD_PS) and read a crossing
-    that came after its code had settled (t_settle_ps_K >= T_SETTLE_PS), K = 0..15, cd_1..cd_31 and
-    0_end."""
-    keys = [str(k) for k in range(N_DLY)] + [f"cd_{c}" for c in range(1, N_CDLY)] + ["0_end"]
+    that came after its code had settled (t_settle_ps_K >= T_SETTLE_PS), K = 0..n_codes - 1 and
+    0_end (model_clk's 16 fine codes, model_clkdly's 32 shared ones)."""
+    keys = [str(k) for k in range(n_codes)] + ["0_end"]
     short = [k for k in keys if not run.get(f"t_hold_ps_{k}") >= T_GUARD_PS]
     if short:
         raise BenchError(f"{run.name}: at codes {short} an edge reached the pins less than {T_GUARD_PS:g} ps "
@@ -224,9 +217,16 @@ def dly_fields(run: BenchRun) -> tuple[dict, dict]:
     for name, prefix in (("t_dly_e_s", "t_ck_ps_"), ("t_dly_o_s", "t_ckb_ps_")):
         fields[name] = dly_table_s(run, prefix)
         notes[name] = not_monotonic(fields[name])
-    for name, prefix, cd_prefix in (("t_cdly_e_s", "t_ck_ps_", "t_ck_cd_ps_"),
-                                    ("t_cdly_o_s", "t_ckb_ps_", "t_ckb_cd_ps_")):
-        fields[name] = cdly_table_s(run, prefix, cd_prefix)
+    return fields, notes
+
+
+def cdly_fields(run: BenchRun) -> tuple[dict, dict]:
+    """(fields, notes): from model_clkdly, t_cdly_e_s and t_cdly_o_s and the codes where each is not
+    monotonic; the windows are checked first (check_windows over the 32 codes)."""
+    check_windows(run, N_CDLY)
+    fields, notes = {}, {}
+    for name, prefix in (("t_cdly_e_s", "t_sp_ps_"), ("t_cdly_o_s", "t_spb_ps_")):
+        fields[name] = cdly_table_s(run, prefix)
         notes[name] = not_monotonic(fields[name])
     return fields, notes
 
@@ -234,17 +234,25 @@ def dly_fields(run: BenchRun) -> tuple[dict, dict]:
 def dly_drift_ps(run: BenchRun) -> dict:
     """Code 0 read again at the end of the deck's run minus at its start (ps), per edge: what is
     left of the start-up, or a drift, in the tables."""
-    e = run.get("t_ck_ps_0_end") - run.get("t_ck_ps_0")
-    o = run.get("t_ckb_ps_0_end") - run.get("t_ckb_ps_0")
-    return {"t_dly_e_s": e, "t_dly_o_s": o, "t_cdly_e_s": e, "t_cdly_o_s": o}
+    if run.name == DECK_CDLY:
+        return {"t_cdly_e_s": run.get("t_sp_ps_0_end") - run.get("t_sp_ps_0"),
+                "t_cdly_o_s": run.get("t_spb_ps_0_end") - run.get("t_spb_ps_0")}
+    return {"t_dly_e_s": run.get("t_ck_ps_0_end") - run.get("t_ck_ps_0"),
+            "t_dly_o_s": run.get("t_ckb_ps_0_end") - run.get("t_ckb_ps_0")}
 
 
-def dly_table_notes(run: BenchRun) -> dict:
-    """For blocks_figures.json: each table in ps, the codes where it falls, code 0's drift."""
-    fields, notes = dly_fields(run)
-    drift = dly_drift_ps(run)
-    return {k: {"ps": [x * 1e12 for x in v], "falls_at_codes": notes[k], "code0_drift_ps": drift[k]}
-            for k, v in fields.items()}
+def dly_table_notes(run: BenchRun, run_cdly: BenchRun | None = None) -> dict:
+    """For blocks_figures.json: each table in ps, the codes where it falls, code 0's drift (the fine
+    tables from model_clk's run, the shared ones from model_clkdly's where given)."""
+    out = {}
+    for r, reader in ((run, dly_fields), (run_cdly, cdly_fields)):
+        if r is None:
+            continue
+        fields, notes = reader(r)
+        drift = dly_drift_ps(r)
+        out.update({k: {"ps": [x * 1e12 for x in v], "falls_at_codes": notes[k], "code0_drift_ps": drift[k]}
+                    for k, v in fields.items()})
+    return out
 
 
 def running_line_cm(p, route: codes.RouteCodes) -> float:
@@ -272,13 +280,15 @@ def measure_clock(env, route: codes.RouteCodes = codes.PRESETS["long"], levels=L
     if pre is not None:
         values["v_pre_cm"] = f"{running_line_cm(pre, route):.4f}"
     run = run_bench(env, DECK, values, levels, **kw)
+    run_cd = run_bench(env, DECK_CDLY, code_values(T_SKIP_CDLY_PS), (), **kw)
     fields = fields_from_run(run, env.vdd_v)
     sources = {k: run.source for k in fields}
-    dfields, notes = dly_fields(run)
-    drift = dly_drift_ps(run)
-    for k, v in dfields.items():
-        fields[k] = v
-        falls = notes[k]
-        sources[k] = (run.source + (f"; not monotonic: falls at codes {falls}" if falls else "; monotonic")
-                      + f"; code 0 read again at the end: {drift[k]:+.2f} ps")
-    return fields, [run], sources
+    for r, reader in ((run, dly_fields), (run_cd, cdly_fields)):
+        dfields, notes = reader(r)
+        drift = dly_drift_ps(r)
+        for k, v in dfields.items():
+            fields[k] = v
+            falls = notes[k]
+            sources[k] = (r.source + (f"; not monotonic: falls at codes {falls}" if falls else "; monotonic")
+                          + f"; code 0 read again at the end: {drift[k]:+.2f} ps")
+    return fields, [run, run_cd], sources
