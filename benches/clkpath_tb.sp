@@ -1,8 +1,8 @@
-clkpath bench: forwarded-clock receive path clkrx -> clkbuf -> div4, D_rx, duty, skew, tdiv, energy, input capacitance. Run: python -m gapcap.runbench benches/clkpath_tb.sp --corner typical
+clkpath bench: forwarded-clock receive path clkrx -> clkdly (shared code 0) -> clkbuf (fine code 0) -> div4, D_rx, duty, skew, tdiv, energy, input capacitance. Run: python -m gapcap.runbench benches/clkpath_tb.sp --corner typical
 * What is measured
 *   The forwarded 1 GHz clock arrives as a low-swing differential pair: two complementary pulse
 *   sources (80 ps ramps, common mode 1.1 V) behind 100 ohm each, with 150 fF on each pin for the
-*   microbump pad and ESD. clkrx -> clkbuf -> div4 carry their lane loads: on each of ck and ck_b
+*   microbump pad and ESD. clkrx -> clkdly (code 0, the spine's load inside it) -> clkbuf -> div4 carry their lane loads: on each of ck and ck_b
 *   the drawn slicer itself (its C-only extraction, build/extracted/slicer.spice, which
 *   gapcap.runbench puts in place of spice/slicer.spice; see the load's comment below) and a
 *   deser1to4 clock pin (2.2 fF, measured at 1 GHz on deser1to4); div4 takes both ck and ck_b;
@@ -28,6 +28,7 @@ clkpath bench: forwarded-clock receive path clkrx -> clkbuf -> div4, D_rx, duty,
 *   (--corner typical --temp -40, --temp 105; --corner fast --temp 105).
 
 .include spice/clkrx.spice
+.include spice/clkdly.spice
 .include spice/clkbuf.spice
 .include spice/div4.spice
 .include spice/slicer.spice
@@ -36,6 +37,7 @@ clkpath bench: forwarded-clock receive path clkrx -> clkbuf -> div4, D_rx, duty,
 
 vdd_rx vdd_rx 0 {vdd}
 vdd_buf vdd_buf 0 {vdd}
+vdd_cd vdd_cd 0 {vdd}
 vdd_div vdd_div 0 {vdd}
 
 * low-swing forwarded clock: in_p rises at 0.5 ns + k ns
@@ -50,7 +52,10 @@ vin_p pad_p in_p 0
 vin_n pad_n in_n 0
 
 xdut in_p in_n rx_out rx_out_b vdd_rx 0 clkrx
-xbuf rx_out rx_out_b 0 0 0 0 ck ck_b vdd_buf 0 clkbuf
+* clkdly at shared code 0 (its 31 unit lines low; the spine's estimated load is inside it), then this bit's
+* clkbuf at fine code 0 on the spine
+xcdly rx_out rx_out_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sp sp_b vdd_cd 0 clkdly
+xbuf sp sp_b 0 0 0 0 ck ck_b vdd_buf 0 clkbuf
 * the two slicers' clock pins: the drawn slicer itself (the deck includes spice/slicer.spice, for
 *   which gapcap.runbench gives the C-only extraction build/extracted/slicer.spice, as signoff
 *   does), as spice/lane_rx.spice places it: the even one on ck, the odd one on ck_b, on a supply
@@ -134,9 +139,11 @@ foreach sw 0.25 0.15 0.35
   let sk250 = abs(t_4bf - t_4r)*1e12
   meas tran i_rx avg i(vdd_rx) from=14n to=24n
   meas tran i_buf avg i(vdd_buf) from=14n to=24n
+  meas tran i_cd avg i(vdd_cd) from=14n to=24n
   meas tran i_div avg i(vdd_div) from=14n to=24n
   let e_rx = -i_rx*vhh*2*1e3
   let e_buf = -i_buf*vhh*2*1e3
+  let e_cd = -i_cd*vhh*2*1e3
   let e_div = -i_div*vhh*2*1e3
   let swv = $sw
   if swv > 0.3
@@ -161,6 +168,7 @@ foreach sw 0.25 0.15 0.35
   echo "ck250_pair_skew_ps$sfx = $&sk250"
   echo "e_clkrx_pj_per_ns$sfx = $&e_rx"
   echo "e_clkbuf_pj_per_ns$sfx = $&e_buf"
+  echo "e_clkdly_pj_per_ns$sfx = $&e_cd"
   echo "e_div4_pj_per_ns$sfx = $&e_div"
   $ ck edge, 20..80 % of vdd
   let v20 = vhh*0.4
@@ -169,9 +177,12 @@ foreach sw 0.25 0.15 0.35
   meas tran t_b when v(ck)=$&v80 rise=1 td=$&t_ir
   let ckr = (t_b - t_a)*1e12
   echo "ck_rise_2080_ps$sfx = $&ckr"
-  $ clkbuf's own delay: clkrx output to ck, both at vdd/2
+  $ clkdly's and clkbuf's own delays at code 0: clkrx output to the spine, the spine to ck, at vdd/2
   meas tran t_or when v(rx_out)=$vhs rise=1 td=$&t_ir
-  let tb = (t_cr - t_or)*1e12
+  meas tran t_sr when v(sp)=$vhs rise=1 td=$&t_or
+  let tcd = (t_sr - t_or)*1e12
+  let tb = (t_cr - t_sr)*1e12
+  echo "clkdly_delay_ps$sfx = $&tcd"
   echo "clkbuf_delay_ps$sfx = $&tb"
   $ the even slicer's clock pin: the charge it takes on ck's rising edge over vdd, as benches/slicer_tb.sp reads it
   let t1 = t_cr - 0.1n

@@ -481,9 +481,19 @@ if settled eq 1
   meas tran tx_r when vl=0 rise=1 td=$&t0
   $ the first switch: t_lead before a rising crossing, after the point the run has reached
   let ts = tx_r + (floor((tnow + t_lead - tx_r)/1n) + 1)*1n - t_lead
+  $ the longest delay the windows may read: the settled path's, or a period more where the settled
+  $ reading (taken within a period of its crossing) is under t_skip, since code 0 is then read an
+  $ edge later (a path longer than a period: slow_cold, 1.14 ns)
   let dmax = t_ck_line_rise_ps*1e-12
-  if t_ckb_line_fall_ps*1e-12 > dmax
-    let dmax = t_ckb_line_fall_ps*1e-12
+  if dmax < t_skip
+    let dmax = dmax + 1n
+  end
+  let dmb = t_ckb_line_fall_ps*1e-12
+  if dmb < t_skip
+    let dmb = dmb + 1n
+  end
+  if dmb > dmax
+    let dmax = dmb
   end
   set tss = "$&ts"
   stop when time > $tss
