@@ -36,11 +36,20 @@ def test_a_later_cold_clock_moves_each_instant_by_its_own_shift(hot):
 def test_a_shift_towards_the_edge_loses_margin_and_away_gains(hot):
     """The same clock shift (0.1 UI = 50 ps) both ways: towards the nearer 1e-12 edge it loses the whole
     shift, away from it it gains margin (a negative loss); a factor of 2 or a swapped sign shows."""
+    # a shared code whose instant sits between 0.15 and 0.35 UI from the nearer 1e-12 edge, so that a
+    # shift of 0.1 UI either way keeps the same edge the nearer one
+    off = None
+    for c in range(32):
+        codes = {**CODES, "cdly": c}
+        if 0.15 < hc.at_codes(hot, "long", codes)["margin_ui"] < 0.35:
+            off = codes
+            break
+    assert off is not None, "no shared code puts the instant 0.15..0.35 UI from an edge"
     lost = {}
     for sign in (+1, -1):
         d = sign * 50e-12
         cold = dataclasses.replace(hot, t_rxclk_rise_s=hot.t_rxclk_rise_s + d, t_rxclk_fall_s=hot.t_rxclk_fall_s + d)
-        lost[sign] = hc.compare(hot, cold, "long", CODES)["margin_lost_ui"]
+        lost[sign] = hc.compare(hot, cold, "long", off)["margin_lost_ui"]
     assert max(lost.values()) == pytest.approx(0.1, abs=0.005), lost
     assert min(lost.values()) < 0.0, lost
 

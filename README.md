@@ -14,7 +14,8 @@ the logic's physical flow: every block of one data bit and of the clock lane as 
 transistors in hand-written SPICE, the slicer with its trim DAC also drawn (layout/slicer.py,
 DRC- and LVS-clean) and simulated everywhere as its extraction; the SystemVerilog logic that
 trains the lane (PRBS7, the 16:8 and 8:16 stages with their own alignment, offset calibration,
-clock-phase centring through clkbuf's delay trim, the emphasis-code search scored by vertical
+clock-phase centring through the clock lane's shared delay trim (clkdly, 1.16..1.32 UI in 31 steps, its
+code stepped one unit at a time) on the eye's crossings, the emphasis-code search scored by vertical
 margin through the trim DAC and seeded by the route's register presets, the phase centred again,
 a final error-free check), taken through the kit's stock OpenROAD flow (flow/); a bit-by-bit
 Python link model whose every parameter, the delay trim's table among them, comes from block
@@ -38,15 +39,17 @@ search (slicer_mm); and a datasheet built from the CI run's tables
   250 MHz   2 Gb/s     matched   segmented       neighbour pair (aggressor:        +trimdac                     ^ ck250 (div4)
                                                   PRBS9 from a bench source with the
                                                   driver's impedance and edges)
- ck_q -> predrv -> capdrv ==pad== channel ==pad== rxterm -> clkrx -> clkbuf (delay trim, dly) -> ck, ck_b to the slicers
-                                                                                          \-> div4 -> ck250 to the deserialisers
+ ck_q -> predrv -> capdrv ==pad== channel ==pad== rxterm -> clkrx -> clkdly (shared trim, 31 steps, ct1..ct31) -> spine
+                                                          (low-Vt, self-biased)   (clock lane: 1/16 a bit)
+        spine -> clkbuf (one a bit: fine trim, dly0..dly3) -> ck, ck_b to the slicers
+                                                          \-> div4 -> ck250 to the deserialisers
  (the clock lane runs fixed codes, the driver's design codes for the route; it serves all 16 bits)
 
  logic (rtl/, 125 MHz core, 16-bit words)                      link model (gapcap/model.py)
  prbs7_gen -> ser16to8 -> d0..d7            <- same corner ->   block benches (gapcap/blocks)
  prbs7_chk <- des8to16 <- qe0..3, qo0..3       (cocotb on        -> ModelParams -> pulse responses,
  regs, seq -> cs gm idle (far tx, sideband)     Verilator)           slicer thresholds, clock timing
-           -> rl, trim_e, trim_o, dly
+           -> rl, trim_e, trim_o, dly, cdly_th (one code step at a time, codestep)
  route_long_i (strap) -> the route's register presets
 ```
 

@@ -71,9 +71,65 @@ The whole path's delay at code 0 over the six points (clkpath_tb through clkdly 
 not run; the buffers after clkrx add their own drift (at ss their CMOS delay hardly moves with
 temperature at 1.71 V; at tt the earlier clkbuf moved by +16 ps).
 
-SHARED_TRIM_SECTION
+## The shared trim (clkdly) per corner
 
-FINE_TRIM_SECTION
+benches/model_clkdly.sp (the block benches' deck that gives the link model its table: a bench source
+of 250 mV per side into clkrx and clkdly, the source's crossing to the spine's out rising, and half a
+period later to out_b rising) and benches/clkdly_step_tb.sp (the glitch walk: all 62 single steps
+0 -> 31 -> 0 landing at ten clock phases), design-time runs:
+
+| | typical | slow | fast | slow_cold |
+|---|---|---|---|---|
+| source crossing to out, code 0 / 16 / 31 | 597 / 916 / 1222 ps | 788 / 1133 / 1447 ps | 457 / 753 / 1042 ps | 759 / 1066 / 1339 ps |
+| range (code 31 - code 0) | 624.6 ps, 1.25 UI | 658.8 ps, 1.32 UI | 584.6 ps, 1.17 UI | 579.4 ps, 1.16 UI |
+| step min / max, out and out_b rising | 15.7 / 21.7 ps | 18.3 / 23.4 ps | 14.4 / 20.4 ps | 17.4 / 20.9 ps |
+| mean step | 20.15 ps | 21.25 ps | 18.86 ps | 18.69 ps |
+| monotonic | yes | yes | yes | yes |
+| energy at code 0 / 31 (vdd_cd) | 1.69 / 2.93 pJ/ns | 1.55 / 2.52 | 1.81 / 3.32 | 1.48 / 2.22 |
+| glitch walk: shortest phase of out / out_b | 471.0 / 469.6 ps | 469.4 / 467.9 ps | 472.0 / 473.1 ps | 473.3 / 471.3 ps |
+| glitch walk: edges (273 expected) | exact | exact | exact | exact |
+| glitch walk: largest one-period change | 27.3 ps | 26.1 ps | 31.6 ps | 28.6 ps |
+
+The block list's targets for the trim: range at least 1.1 UI at every corner (met: 1.16 UI at
+slow_cold binds), steps at most 0.05 UI (met: 23.4 ps at slow), monotonic (met), codes that change
+without a glitch (met for the shared code: no phase under 467.9 ps against 458 asked, no edge
+missing or extra). The largest step at slow over the mean step at fast is 1.24; 31 steps of at most
+25 ps can hold 550 ps at fast up to 1.41. The steps move with the process (the mean step 18.7 to
+21.3 ps: a CMOS delay, not a UI-referenced phase), which is what the phase step's half-UI count
+(the n_half field of PHASE_SET, bits 12:8, reset 12 codes) has to live with: half a UI is 11.8 codes at slow and 13.4 at slow_cold,
+so a pick made from one crossing lands within about 0.05 UI of the eye's centre (0.5 UI after the
+crossing).
+
+
+## The fine trim (clkbuf) per corner
+
+benches/clkbuf_dly_tb.sp (clkrx at 250 mV per side into clkdly at code 0, the spine into clkbuf, the
+lane's loads with the drawn slicer's extraction on ck and ck_b; delays from clkbuf's input to its
+outputs, the mean of ck and ck_b, rising and falling) and benches/clkbuf_step_tb.sp (every step
+0 -> 15 -> 0 one at a time, landing at ten clock phases), design-time runs:
+
+| | typical | slow | fast | slow_cold |
+|---|---|---|---|---|
+| delay at code 0 / 15 | 260.7 / 361.9 ps | 344.8 / 458.2 ps | not run | 337.1 / 450.9 ps |
+| step min / max, every edge | 6.2 / 7.2 ps | 6.4 / 8.2 ps | not run | 6.9 / 8.3 ps |
+| range | 101.2 ps | 113.4 ps | not run | 113.8 ps |
+| monotonic | yes | yes | not run | yes |
+| ck/ck_b crossing skew, all codes (the spine's own) | 3.5..4.5 ps (3.7) | 1.6..3.6 ps (2.3) | not run | 6.7..7.7 ps (4.6) |
+| ck duty | 50.3..50.4 % | 49.8..50.3 % | not run | 49.2..49.3 % |
+| ck edge 20..80 %, worst code | 84.4 ps | 106.0 ps | not run | 96.8 ps |
+| energy at code 0 / worst (vdd_cb) | 0.690 / 0.854 pJ/ns | 0.633 / 0.768 | not run | 0.603 / 0.721 |
+| step walk: shortest phase of ck / ck_b | 489.1 / 485.7 ps | 481.6 / 482.6 ps | 489.4 / 489.4 ps | not run |
+| step walk: edges | exact | exact (first count: ck_b's window) | exact (the same) | not run |
+
+(At slow and fast the step walk ran before its ck_b count window was put on in_b's edges, and
+counted one ck_b edge short of in's; the typical run after the fix counts 100 of 100 on both.)
+
+A binary step can pass through other codes for the few tens of ps in which its bits change (7 -> 8
+through 0 or 15), so one edge may then see up to eight steps, about 55 ps, either way: the walk
+landed no such edge at its ten phases (shortest phase 481.6 ps at slow against 458), but the bound
+itself is above the 42 ps of room. The training holds the fine code at its register's value (DLY,
+reset 8); the sampling instant is the shared code's.
+
 
 PATH_SECTION
 
