@@ -58,6 +58,11 @@
 *   | ck edge 20..80 %, worst code | 84.4 ps | 106.0 ps | 96.8 ps |
 *   | energy at code 0 / worst code | 0.690 / 0.854 pJ/ns | 0.633 / 0.768 pJ/ns | 0.603 / 0.721 pJ/ns |
 *   fast: not run on this netlist.
+*   benches/clkbuf_step_tb.sp (every step 0 -> 15 -> 0 one at a time, landing at ten clock phases):
+*   shortest high / low phase of ck 492.3 / 489.1 ps, of ck_b 496.7 / 485.7 ps at typical; 486.3 /
+*   481.6 and 482.6 / 485.5 ps at slow; 496.8 / 489.4 and 496.9 / 489.4 ps at fast; largest one-period
+*   change 10.8 / 16.2 / 12.5 ps; edges exact (at slow and fast counted before the ck_b window was put
+*   on in_b's edges, which then read one ck_b edge short of in's).
 * Known limits: energy 0.69..0.85 pJ/ns at typical (0.35..0.43 pJ/bit) against the target of 0.30
 *   pJ/bit: the loads alone (slicer pin, deserialiser, div4, the 20 fF wire and the output stage's
 *   drain, both phases) take about 0.45 pJ/ns at 1.8 V and 1 GHz, the chain and the units the rest.

@@ -131,12 +131,87 @@ itself is above the 42 ps of room. The training holds the fine code at its regis
 reset 8); the sampling instant is the shared code's.
 
 
-PATH_SECTION
+## The path at code 0
 
-TRAINING_SECTION
+benches/clkpath_tb.sp at typical (clkrx -> clkdly at shared code 0 -> clkbuf at fine code 0 -> div4,
+the drawn slicer's extraction on ck and ck_b; design-time run):
 
-HOTCOLD_SECTION
+| | 250 mV per side | 150 mV | 350 mV |
+|---|---|---|---|
+| line crossing to ck (D_rx) | 851.7 ps | 875.2 ps | 838.1 ps |
 
-ENERGY_SECTION
+At 250 mV: clkdly 468.7 ps and clkbuf 260.9 ps of it (clkrx's output to the spine, the spine to ck),
+ck/ck_b crossing skew 3.7 ps, ck duty 50.4 %, ck edge 71.4 ps (20..80 %), ck rising to ck250 rising
+381.7 ps; clkdly 1.68 pJ/ns, clkbuf 0.69 pJ/ns. The previous path read 473 ps here: the shared line's
+eight stages and its off units' junctions are the difference, the price of 1.25 UI of range in one
+CMOS line (the pending row clock_insertion_delay). The path at the six temperature points was not
+run on this netlist.
 
-NOTMET_SECTION
+
+## Phase training that centres
+
+The sequencer's phase step (docs/logic.md, section The clock-phase step) scans the shared code 0..31
+with the trims 24 steps above the calibrated ones (a stressed threshold, so that the closed zone
+around a data crossing is wider than one step and no crossing falls between two codes), finds the
+closed zones, and takes the centre of an error-free run between two zones, or, with one zone seen,
+its centre plus or minus n_half codes (half a UI, 12), whichever lies inside the range with more room;
+two more trials at the calibrated trims plus and minus 24 steps reject a phase whose vertical
+opening dips there. The lane then runs the trained codes on its own clock edges (`python -m
+gapcap.bench lane --corner C`, design-time runs on this commit's netlists, long route, extracted
+slicer, 264 bits):
+
+| | typical | slow | fast | slow_cold |
+|---|---|---|---|---|
+| trained shared code (cdly) / fine code (dly, held) | 11 / 8 | 20 / 8 | 20 / 8 | 23 / 8 |
+| sampling instant after the data crossing, even / odd slicer | 0.523 / 0.527 UI | 0.507 / 0.511 UI | 0.451 / 0.456 UI | 0.419 / 0.423 UI |
+| sampling margin (sample_margin_ui) | 0.457 UI | 0.471 UI | 0.448 UI | 0.416 UI |
+| bit errors | 0 of 264 | 0 of 264 | 0 of 264 | 0 of 264 |
+| training, long route | 93.2 us | 95.3 us | 85.9 us | 97.5 us |
+
+Every instant lands within 0.5 +- 0.1 UI of the crossing and every margin is above 0.40 UI (the
+earlier trim's CI run of deef2ef: 0.453 / 0.275 / 0.300 / 0.303 UI). slow_cold sits lowest: half a
+UI there is 13.4 codes against n_half's 12, so the one-zone pick lands about 1.4 codes (26 ps) early.
+
+
+## An ss die trained hot and run cold
+
+`make hot-cold` (gapcap.hot_cold: the block benches at slow and slow_cold, the logic trains the long
+route on the slow parameters, then the model's figures at those codes with each parameter set),
+here on the parameter files of the design-time block runs above (`--hot`, `--cold`):
+
+| | trained at 105 C, run at 105 C | the same codes at -40 C |
+|---|---|---|
+| trained codes | cs 9, gm 4, rl 4, trims 33 / 33, dly 8, cdly 20 | (the same) |
+| the model's 1e-12 margin | 0.468 UI | 0.299 UI |
+| even / odd instant from the pulse centre | +0.005 / +0.010 UI | -0.182 / -0.175 UI |
+| vertical opening at the instants, even / odd | 211.8 / 210.4 mV | 177.8 / 177.7 mV |
+
+The cold die's clock arrives 93 ps (0.19 UI) earlier at the same codes: clkrx moves by under 10 ps
+(its table above), but clkdly's step falls from 21.25 to 18.69 ps at ss between 105 and -40 C
+(20 codes: about 51 ps), its code-0 delay by 29 ps, and clkbuf's by 8 ps. 0.30 UI of margin is left;
+nothing follows the drift after training (the pending row clock_path_drift).
+
+
+## Energy
+
+The lane at typical (design-time run above, trained codes; pJ/bit): the whole 1.84 (the earlier
+path's CI run of deef2ef: 2.11), of which the slicers' clock buffers (vdd_cb) 0.390 (0.73 before),
+and 1/16 of the clock lane 0.171: its transmit side 1.192, its receive side (rxterm, clkrx, div4)
+0.424, clkdly with the spine 1.093, the quadrature pins 0.028 before the share. clkbuf takes 0.69 to
+0.85 pJ/ns on its bench, against 0.6 pJ/ns (0.30 pJ/bit) aimed at: the loads alone take about 0.45
+(the pending row clock_buffer_energy).
+
+
+## What is not met
+
+- The trim's range is clkdly's, a shared block that the block list does not have; clkbuf's own
+  four bits are the fine part (pending row clock_trim_split).
+- The clock buffers take 0.39 pJ/bit at typical in the lane against 0.30 (clock_buffer_energy).
+- The line-to-ck delay at code 0 is 851.7 ps against 300 (clock_insertion_delay).
+- The ck/ck_b skew reaches 7.7 ps at slow_cold against 5 (clock_skew); clkbuf was not run at fast.
+- A binary step of the fine code can show an edge up to eight fine steps (about 55 ps) for one
+  edge while its bits change; the step walk saw none below 481.6 ps, but the bound is above the 42
+  ps of room. Training does not move the fine code.
+- The path drifts by 0.19 UI at ss between the temperature ends, and nothing tracks it
+  (clock_path_drift).
+

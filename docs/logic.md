@@ -19,7 +19,7 @@ figures are of the RTL before the route presets and the search's walk).
 | `prbs7_chk` | clk125 | self-synchronising checker, saturating error counter (three cycles after a word: error bits, popcount and add each registered), lock flag |
 | `regs` | clk125 | register block (map below), combinational read; the route presets by the strap |
 | `seq` | clk125 | bring-up sequencer with a time-out on every step; it trains clkdly's shared delay code |
-| `codestep` | clk125 | the delay codes' output stage: cdly_o and dly_o move one code step at a time, at least 4 cycles (32 ns) apart |
+| `codestep` | clk125 | the delay codes' output stage: the shared code (as the thermometer lines cdly_th_o) and dly_o move one code step at a time, at least 4 cycles (32 ns) apart |
 | `rst_sync`, `sync2` | each domain | reset synchroniser (asynchronous assert, synchronous release); two-flop bus synchroniser |
 | `gapcap_ctrl` | all | the top: ports below |
 
@@ -27,9 +27,10 @@ Ports of `gapcap_ctrl`: `clk125_i`, `rst_ni`, `clk250_i`, `clk250rx_i`; the stat
 `route_long_i` (tied on the die: 1 for the long route, 8 mm; 0 for the short, 2 mm), which
 selects the route's presets as the start codes (section Route presets); codes `cs_o[3:0]`,
 `gm_o[2:0]`, `idle_o` (the far transmitter's, over the sideband), `rl_o[2:0]`, `trim_e_o[5:0]`,
-`trim_o_o[5:0]`, `dly_o[3:0]`, `cdly_o[4:0]` (this die's receiver; `cdly_o` is clkdly's shared
-5-bit delay code cd0..cd4, bit 0 = cd0, set by the sequencer's phase steps, the CDLY register in
-MANUAL, 16 at reset; `dly_o` is clkbuf's per-bit 4-bit fine code dly0..dly3, bit 0 = dly0, the
+`trim_o_o[5:0]`, `dly_o[3:0]`, `cdly_th_o[30:0]` (this die's receiver; `cdly_th_o` is clkdly's
+shared 5-bit delay code as its 31 thermometer unit lines ct1..ct31, bit k - 1 set for every k up to
+the code, one flip-flop a line in codestep, set by the sequencer's phase steps, the CDLY register in
+MANUAL, 16 at reset (the binary code stays inside, for the registers' read-back); `dly_o` is clkbuf's per-bit 4-bit fine code dly0..dly3, bit 0 = dly0, the
 DLY register's code, held through training, 8 at reset; both move one step at a time, section
 The delay codes' one-step rule);
 `tx_d_o[7:0]` (clk250); `rx_qe_i[3:0]`, `rx_qo_i[3:0]` (clk250rx); the register port
@@ -98,7 +99,7 @@ combinational; an address not listed reads 0. rw = read/write, ro = read only.
 | 0x17 | OUT_TRIM (ro) | 5:0, 11:6 | trim_e, trim_o | | the trims on the outputs now |
 | 0x18 | CYCLES (ro) | 15:0 | | 0 | clk125 cycles since the last start, held at done or fail (saturating) |
 | 0x19 | PHASE_SET | 7:0 | phase_words | 32 | words per phase trial (one trial a shared delay code, and each trial of the check) |
-| | | 12:8 | n_half | 12 | N_half: shared delay codes in half a UI, for the phase step's one-zone rule (12: 0.48 UI at the parameter files' 20 ps a code; to be set from clkdly's measured table at typical) |
+| | | 12:8 | n_half | 12 | N_half: shared delay codes in half a UI, for the phase step's one-zone rule (12: half a UI is 12.4 codes of clkdly's table at typical, 20.15 ps a code, benches/model_clkdly.sp; 11.8 at slow, 13.3 at fast, 13.4 at slow_cold) |
 | 0x1A | TO_PHASE | 15:0 | | 2560 | time-out of PHASE and of REPHASE, each |
 | 0x1B | RES_PHASE (ro) | 4:0 | cdly | 16 | the last phase step's shared code (before a choice: CDLY, then the code ALIGN locked at) |
 | | | 6:5 | rule | 0 | 0 none (PHASE: no error-free code, ALIGN's code kept; or the step failed), 1 the centre of an error-free run between two closed zones, 2 one zone, x + N_half, 3 one zone, x - N_half |
@@ -108,7 +109,7 @@ combinational; an address not listed reads 0. rw = read/write, ro = read only.
 | 0x1C | PHASE_MAP (ro) | 15:0 | | 0 | bit k = 1: shared delay code k was error-free in the last phase scan (codes 0..15) |
 | 0x1D | CDLY | 4:0 | cdly | 16 | clkdly's shared delay code: ALIGN's first code (then XOR 16, 8, 24), and the MANUAL code; read at START and at ALIGN's entry |
 | 0x1E | PHASE_MAP_HI (ro) | 15:0 | | 0 | the same for codes 16..31 (bit k - 16) |
-| 0x1F | OUT_CDLY (ro) | 4:0, 9:5, 15 | cdly, target, stepping | 16, 16, 0 | the shared code on `cdly_o` now, the code it moves toward, 1 while either delay code is not at its target |
+| 0x1F | OUT_CDLY (ro) | 4:0, 9:5, 15 | cdly, target, stepping | 16, 16, 0 | the shared code on `cdly_th_o` now (in binary), the code it moves toward, 1 while either delay code is not at its target |
 
 ## The sequencer
 
@@ -170,7 +171,7 @@ words' error flags, and notes the checker's lock. "Nearly all" is at least 15/16
 decisions, "nearly none" at most 1/16. Every step counts its cycles from its entry; at its
 time-out the sequencer fails with that step named (reason "time-out", or "no lock" in ALIGN). A
 reset or a write of CTRL.restart starts again from START at any time. MANUAL puts the register
-codes on the outputs; the CDLY and DLY registers' codes reach `cdly_o` and `dly_o` by single
+codes on the outputs; the CDLY and DLY registers' codes reach `cdly_th_o` and `dly_o` by single
 steps.
 
 Since the checker is self-synchronising, any bit offset of the right interleave order locks;
@@ -184,7 +185,7 @@ clock-phase step) spoils at most one of them.
 
 ### The clock-phase step
 
-The phase steps judge a shared delay code (clkdly's cd0..cd4, 32 codes; the block list asks for a
+The phase steps judge a shared delay code (clkdly's 32 codes on its lines ct1..ct31; the block list asks for a
 range of at least 1.1 UI in steps of at most 0.05 UI) by the checker's error flag, so they come
 after ALIGN (the checker must follow the stream; lock itself is not required in a phase trial)
 and are made twice: PHASE at the start codes, so that the emphasis search runs at a centred
@@ -250,9 +251,11 @@ time-out TO_PHASE is 2,560 for each.
 
 ### The delay codes' one-step rule
 
-clkdly and clkbuf retime each change of their codes into the clock's own domain, one step at a
-time. The logic guarantees that there is only one step to retime at a time: `cdly_o` and `dly_o`
-leave through `codestep` (rtl/codestep.sv), which moves each toward its target (the sequencer's
+The logic changes each delay code one step at a time: the shared code leaves as clkdly's 31
+thermometer lines (`cdly_th_o`, one flip-flop a line), so a step toggles exactly one line and one
+unit pair in clkdly, and an edge in flight then sees a delay between the two codes' (clkdly's
+header: why no retiming is needed there); the fine code `dly_o` is binary. Both leave through
+`codestep` (rtl/codestep.sv), which moves each toward its target (the sequencer's
 shared code, or CDLY in MANUAL; the DLY register) by +1 or -1 on the code's value, and lets two
 steps, of either code, be no closer than StepGap = 4 clk125 cycles (32 ns); the shared code goes
 first where both differ. StepGap is a localparam, not a register, so that no write can shorten
@@ -557,7 +560,7 @@ At each clk250 falling edge it reads `tx_d_o` and calls the model's `run()` with
 (d0 first); the 4 even and 4 odd decisions are driven on `rx_qe_i`/`rx_qo_i` at the next
 clk250rx falling edge. Once a clk125 cycle it reads the codes: `cs_o`, `gm_o`, `idle_o` reach
 the model's `set_tx_codes` through a sideband of 32 clk125 cycles (a queue), `rl_o`, the trims
-and the two delay codes, clkbuf's fine code `dly_o` and clkdly's shared code `cdly_o`, reach
+and the two delay codes, clkbuf's fine code `dly_o` and clkdly's shared code (its lines `cdly_th_o`, read back by therm_code), reach
 `set_rx_codes(rl, trim_e, trim_o, dly=..., cdly=...)` at once (the link model adds
 t_cdly[cdly] + t_dly[dly] to each slicer's clock delay). Every change of a delay code's output is
 noted (`delay_steps`: cycle, cdly, dly). The model class is named as `module:Class` or
@@ -624,7 +627,7 @@ climbing past its first window from cs 4, and kept on an isolated code (cs 12: i
 neutral code's register writes, the swapped interleave order at two clock phases, the strap at
 each value selecting its presets, the presets in rtl/regs.sv against gapcap/codes.py, a CODES
 write replacing the strapped presets, MANUAL mode
-(with the DLY and CDLY registers on `dly_o` and `cdly_o`), a cycle-limit time-out, and bad inputs. The phase step:
+(with the DLY and CDLY registers on `dly_o` and `cdly_th_o`), a cycle-limit time-out, and bad inputs. The phase step:
 on the 32 shared codes (every case DONE with the code set in both phase steps, the search at
 it, the fine code at 8 and every delay-code change a single step): error-free runs between two
 closed zones, 4..28 (16, the stand-in's default) and 5..26 (15: rounded down); one zone at

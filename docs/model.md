@@ -63,6 +63,8 @@ victim n, aggressor p, aggressor n (victim n runs beside aggressor p).
    (t_rxclk_* are the path at code 0, t_dly_*[0] = 0),
    taken after the launch of the bit they decide and reduced by whole UIs to within half a UI of
    the data pulse's centre t_mid (the midpoint of its main lobe's 50 % points): tau_e, tau_o.
+   (with clkdly's shared code c, t_cdly_e[c] / t_cdly_o[c] add to these: the shared code moves
+   both slicers' clocks ahead of clkbuf, gapcap.model's dly_delays_s)
    LinkModel numbers the bits at code 0 and adds t_dly_e[k] / t_dly_o[k] to each slicer's code-0
    instant (past half a UI a slicer then decides the next bit); `LinkModel.set_clock_delay(t)`
    adds t to both on top of the code's delay. The odd slicer is numbered against the even one
@@ -147,6 +149,7 @@ netlist).
 | hysteresis_mv | threshold after a 0 minus after a 1 (code 000000) | 8 || model_slicer_trim |
 | t_rxclk_rise_s, t_rxclk_fall_s | the clock line's mean crossing to ck rising / ck_b rising at the slicers' pins, at clkbuf's delay code 0 (their difference: the pins' skew, ck_b against ck less half a period) | 7 || model_clk: the line's two 0-V crossings at the rx pads give its mean crossing (the 50 % square wave that fits both; the model's linear line crosses there), then ck / ck_b rising at the slicers (real slicers and div4), started at the running state's mean (the line at its common mode, the enabled plates at vdd/2) and read in windows of 6 cycles until two agree within 0.5 ps, delay code 0, largest step 20 ps |
 | t_dly_e_s[16], t_dly_o_s[16] | clkbuf's extra delay of ck rising / ck_b rising at delay code k against code 0 (entry 0 = 0) | 7 || model_clk, in the same transient once the path has settled: the code stepped on the running line, one code a window of whole periods (below) |
+| t_cdly_e_s[32], t_cdly_o_s[32] | clkdly's extra delay of the spine's out rising / out_b rising at shared code c against code 0 (entry 0 = 0); the slicers' clock delay at codes (c, k) is t_cdly[c] + t_dly[k] | 7 || model_clkdly: a bench source of 250 mV per side into clkrx and clkdly alone (the spine's load inside clkdly), the shared code stepped 0..31 and back on the running clock, each window searched from the one before's delay (the failure note "model_clk: stepping the shared code in the whole path's deck took 316 s of analysis") |
 | v_noise_rms_v, noise_band_hz | differential noise at the slicer input from .noise, its band | 8, bathtub || model_tx: .noise of rx_p - rx_n, driver idle, 10 kHz to 10 GHz |
 | v_noise_slicer_rms_v | the slicer's own input-referred noise | 8, bathtub || model_slicer_noise: .noise of the front end at the start of evaluation, sinc^2 window of the integration time |
 | t_rj_rms_s | random jitter of the sampling clock | bathtub || model_clk: .noise of clkrx's first stage over its slew at the crossings |

@@ -17,3 +17,4 @@
   gives 1.39 (27.3 ps at slow_cold over 19.6 ps at fast) and 1.41 with slow's 27.5 ps: a fifth
   bit on this line would meet both bounds with no room left, so the step's spread over the
   corners has to shrink as well. The row stays in signoff/pending (clock_delay_trim).
+- Fix (later): the long trim moved into clkdly, a 31-step trim shared by the 16 bits in the clock lane (range 1.16..1.32 UI, steps 14.4..23.4 ps at the four corners, benches/model_clkdly.sp design-time runs), and clkbuf kept a 4-bit fine trim of its own (0.20..0.23 UI); the note "Forwarded clock: receive path, delay trims and phase training" has the split and its reasons.
