@@ -57,7 +57,8 @@
 *   | ck duty | 50.3..50.4 % | 49.8..50.3 % | 49.2..49.3 % |
 *   | ck edge 20..80 %, worst code | 84.4 ps | 106.0 ps | 96.8 ps |
 *   | energy at code 0 / worst code | 0.690 / 0.854 pJ/ns | 0.633 / 0.768 pJ/ns | 0.603 / 0.721 pJ/ns |
-*   fast: not run on this netlist.
+*   fast: 202.7 / 292.6 ps at code 0 / 15, steps 5.6..6.5 ps on every edge, range 90.0 ps, monotonic, skew
+*     up to 4.7 ps, duty 50.3..50.4 %, ck edge 68.6 ps, 0.751 / 0.944 pJ/ns at code 0 / worst.
 *   benches/clkbuf_step_tb.sp (every step 0 -> 15 -> 0 one at a time, landing at ten clock phases):
 *   shortest high / low phase of ck 492.3 / 489.1 ps, of ck_b 496.7 / 485.7 ps at typical; 486.3 /
 *   481.6 and 482.6 / 485.5 ps at slow; 496.8 / 489.4 and 496.9 / 489.4 ps at fast; largest one-period

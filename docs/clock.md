@@ -110,14 +110,14 @@ outputs, the mean of ck and ck_b, rising and falling) and benches/clkbuf_step_tb
 
 | | typical | slow | fast | slow_cold |
 |---|---|---|---|---|
-| delay at code 0 / 15 | 260.7 / 361.9 ps | 344.8 / 458.2 ps | not run | 337.1 / 450.9 ps |
-| step min / max, every edge | 6.2 / 7.2 ps | 6.4 / 8.2 ps | not run | 6.9 / 8.3 ps |
-| range | 101.2 ps | 113.4 ps | not run | 113.8 ps |
-| monotonic | yes | yes | not run | yes |
-| ck/ck_b crossing skew, all codes (the spine's own) | 3.5..4.5 ps (3.7) | 1.6..3.6 ps (2.3) | not run | 6.7..7.7 ps (4.6) |
-| ck duty | 50.3..50.4 % | 49.8..50.3 % | not run | 49.2..49.3 % |
-| ck edge 20..80 %, worst code | 84.4 ps | 106.0 ps | not run | 96.8 ps |
-| energy at code 0 / worst (vdd_cb) | 0.690 / 0.854 pJ/ns | 0.633 / 0.768 | not run | 0.603 / 0.721 |
+| delay at code 0 / 15 | 260.7 / 361.9 ps | 344.8 / 458.2 ps | 202.7 / 292.6 ps | 337.1 / 450.9 ps |
+| step min / max, every edge | 6.2 / 7.2 ps | 6.4 / 8.2 ps | 5.6 / 6.5 ps | 6.9 / 8.3 ps |
+| range | 101.2 ps | 113.4 ps | 90.0 ps | 113.8 ps |
+| monotonic | yes | yes | yes | yes |
+| ck/ck_b crossing skew, all codes (the spine's own) | 3.5..4.5 ps (3.7) | 1.6..3.6 ps (2.3) | up to 4.7 ps (0.1) | 6.7..7.7 ps (4.6) |
+| ck duty | 50.3..50.4 % | 49.8..50.3 % | 50.3..50.4 % | 49.2..49.3 % |
+| ck edge 20..80 %, worst code | 84.4 ps | 106.0 ps | 68.6 ps | 96.8 ps |
+| energy at code 0 / worst (vdd_cb) | 0.690 / 0.854 pJ/ns | 0.633 / 0.768 | 0.751 / 0.944 | 0.603 / 0.721 |
 | step walk: shortest phase of ck / ck_b | 489.1 / 485.7 ps | 481.6 / 482.6 ps | 489.4 / 489.4 ps | not run |
 | step walk: edges | exact | exact (first count: ck_b's window) | exact (the same) | not run |
 
@@ -208,7 +208,7 @@ and 1/16 of the clock lane 0.171: its transmit side 1.192, its receive side (rxt
   four bits are the fine part (pending row clock_trim_split).
 - The clock buffers take 0.39 pJ/bit at typical in the lane against 0.30 (clock_buffer_energy).
 - The line-to-ck delay at code 0 is 851.7 ps against 300 (clock_insertion_delay).
-- The ck/ck_b skew reaches 7.7 ps at slow_cold against 5 (clock_skew); clkbuf was not run at fast.
+- The ck/ck_b skew reaches 7.7 ps at slow_cold against 5 (clock_skew).
 - A binary step of the fine code can show an edge up to eight fine steps (about 55 ps) for one
   edge while its bits change; the step walk saw none below 481.6 ps, but the bound is above the 42
   ps of room. Training does not move the fine code.
