@@ -138,3 +138,29 @@ def test_design_time_point_is_not_a_locked_corner(tmp_path, monkeypatch):
                                                         "res": "high", "cap": "high"})
     with pytest.raises(ValueError, match="locked corner's name"):
         corners.design_corners()
+
+
+def test_the_whole_lane_benches_list_every_cell_their_levels_instantiate():
+    """signoff netlists a command bench's `cell` list only, while design-time runs take every listed cell
+    (simenv.listed_cells): the lane, model and pad benches must list each cell that the levels they
+    simulate instantiate (spice/lane_tx, clk_tx, lane_rx, clk_rx: clkdly was once left out, and every
+    lane, model and pad row failed on an unknown subckt under signoff alone)."""
+    import re
+    import tomllib
+    root = Path(__file__).resolve().parent.parent
+    cfg = tomllib.loads((root / "signoff" / "gapcap.toml").read_text())
+    cells = set(cfg["library"]["cells"])
+    used = set()
+    for level in ("lane_tx", "clk_tx", "lane_rx", "clk_rx"):
+        text = (root / "spice" / f"{level}.spice").read_text()
+        joined = re.sub(r"\n\+", " ", text)                 # continuation lines
+        for line in joined.splitlines():
+            if line[:1].lower() == "x":
+                name = line.split()[-1]
+                if name in cells:
+                    used.add(name)
+    assert "clkdly" in used and "clkbuf" in used, f"the levels' cells read: {sorted(used)}"
+    benches = {b["name"]: set(b.get("cell", [])) for b in cfg["bench"]}
+    for name in ("lane", "model", "pad"):
+        missing = used - benches[name]
+        assert not missing, f"bench {name} does not list {sorted(missing)}, which its levels instantiate"
