@@ -68,8 +68,8 @@ trained codes, the energy split, the register map and the pins, is the datasheet
 [docs/datasheet.md](docs/datasheet.md), built by `make datasheet` from the same run.
 
 Figures of `signoff run` (its spec/values.csv and the benches' logs) in `.ci/run` on a clean clone
-of commit deef2ef on this machine, with an empty HOME: 36.2 minutes of wall time and 207.2
-CPU-minutes (user 202.1 + sys 5.1) on 8 cores; 468 unit tests passed; signoff/gapcap.toml SIGNOFF
+of commit 1ac282c on this machine, with an empty HOME: 39.4 minutes of wall time and 226.2
+CPU-minutes (user 220.7 + sys 5.5) on 8 cores; 495 unit tests passed; signoff/gapcap.toml SIGNOFF
 OPEN, 21 of 22 rows met (flow_setup_slack missed, pending) and 4 of 4 faults caught;
 signoff/slicer.toml SIGNOFF PASS. The lane ran the codes that the logic trained on
 the model at each corner (long route, 8 mm, PRBS7, the neighbouring pair with PRBS9 from its bench
@@ -80,52 +80,51 @@ it holds the lane's and the model's rows ("-": the row does not run there).
 | figure | specification's limit | typical | slow | fast | slow_cold | run |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, 2 Gb/s, long route, trained codes | 0 | 0 of 264 bits | 0 of 264 | 0 of 264 | 0 of 264 | lane bench, extracted slicer |
-| slicer-input eye height, differential | >= 80 mV | 248.4 mV | 245.7 mV | 301.6 mV | 226.6 mV | lane bench, extracted slicer |
-| slicer-input eye width | >= 0.55 UI | 0.985 UI | 0.982 UI | 0.986 UI | 0.968 UI | lane bench, extracted slicer |
-| sampling margin: effective sampling instant to the nearer edge of the open eye, both slicers | >= 0.25 UI | 0.453 UI | 0.275 UI | 0.300 UI | 0.303 UI | lane bench, extracted slicer (clock crossings of that run plus the slicer bench's sampling offset) |
-| sampling instant after the data crossing, even / odd slicer (mean) | - | 0.527 / 0.530 UI | 0.704 / 0.706 UI | 0.303 / 0.305 UI | 0.333 / 0.327 UI | lane bench, extracted slicer |
-| receiver-pad eye height, short route, trained codes | >= 80 mV | 426.2 mV | 403.1 mV | 425.6 mV | - | pad bench, extracted slicer (the slicers are the pad's load) |
-| model eye height against the pad bench's, short route | <= 20 % | 3.0 % | 0.8 % | 7.7 % | - | pad bench, model against extracted slicer |
+| slicer-input eye height, differential | >= 80 mV | 248.2 mV | 247.3 mV | 236.8 mV | 225.0 mV | lane bench, extracted slicer |
+| slicer-input eye width | >= 0.55 UI | 0.985 UI | 0.983 UI | 0.985 UI | 0.969 UI | lane bench, extracted slicer |
+| sampling margin: effective sampling instant to the nearer edge of the open eye, both slicers | >= 0.25 UI | 0.457 UI | 0.471 UI | 0.441 UI | 0.416 UI | lane bench, extracted slicer (clock crossings of that run plus the slicer bench's sampling offset) |
+| sampling instant after the data crossing, even / odd slicer (mean) | - | 0.523 / 0.527 UI | 0.506 / 0.510 UI | 0.445 / 0.449 UI | 0.419 / 0.423 UI | lane bench, extracted slicer |
+| receiver-pad eye height, short route, trained codes | >= 80 mV | 423.8 mV | 401.6 mV | 424.7 mV | - | pad bench, extracted slicer (the slicers are the pad's load) |
+| model eye height against the pad bench's, short route | <= 20 % | 2.5 % | 1.2 % | 7.5 % | - | pad bench, model against extracted slicer |
 | slicer-input level after 32 equal bits, long route, -40 / 105 C | >= 50 mV | 125.3 / 148.7 mV | 94.8 / 161.3 mV | 130.5 / 120.1 mV | - | cid deck, the driver's design codes, extracted slicer |
 | the same, short route, -40 / 105 C | >= 50 mV | 134.8 / 163.6 mV | 97.2 / 175.9 mV | 145.8 / 137.0 mV | - | cid deck, the driver's design codes, extracted slicer |
 | slicer offset after the logic's trim search, worst of 30 mismatch samples (the worse of the thresholds after a 1 and after a 0) | <= 10 mV | 2.78 mV | 2.39 mV | 4.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch (the same in signoff/slicer.toml, SIGNOFF PASS) |
 | raw slicer offset before trim, sigma of 30 samples (stretch) | - | 9.16 mV | 9.03 mV | 9.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch |
-| energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 2.11 pJ/bit | (1.87) | (2.42) | (1.86) | lane bench, extracted slicer |
-| training, reset to error-free, long route, from the route's preset | <= 250 us | 89.4 us | 84.8 us | 90.6 us | 80.2 us | model bench, model (logic on Verilator) |
-| training, reset to error-free, short route, from the route's preset | <= 250 us | 94.1 us | 75.9 us | 91.7 us | 75.9 us | model bench, model (logic on Verilator) |
-| model eye height against the lane's, long route | <= 20 % | 4.5 % | 4.1 % | 9.1 % | 18.9 % | lane bench, model against extracted slicer |
-| timing margin at 1e-12, sampling instant to the nearer edge (stretch) | - | 0.456 UI | 0.274 UI | 0.302 UI | 0.313 UI | model bench, model estimate |
+| energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 1.84 pJ/bit | (1.69) | (2.03) | (1.61) | lane bench, extracted slicer |
+| the slicers' clock buffers with the fine trim (vdd_cb), energy per bit | - (0.30 aimed at, pending) | 0.390 pJ/bit | (0.354) | (0.428) | (0.333) | lane bench, extracted slicer |
+| training, reset to error-free, long route, from the route's preset | <= 250 us | 93.2 us | 95.3 us | 85.9 us | 97.5 us | model bench, model (logic on Verilator) |
+| training, reset to error-free, short route, from the route's preset | <= 250 us | 97.9 us | 93.3 us | 95.2 us | 93.2 us | model bench, model (logic on Verilator) |
+| model eye height against the lane's, long route | <= 20 % | 4.4 % | 4.7 % | 0.02 % | 18.4 % | lane bench, model against extracted slicer |
+| timing margin at 1e-12, sampling instant to the nearer edge (stretch) | - | 0.462 UI | 0.468 UI | 0.453 UI | 0.409 UI | model bench, model estimate |
 | logic bench: cases that missed their expectation | 0 | 0 | | | | logic bench (Verilator, typical parameters; the mixed-corner cases on the slow and fast parameter files) |
 | logic reset test: outputs unknown after reset (both strap values) | 0 | 0 | | | | logic bench (Icarus 13) |
-| the logic's flow: route violations; worst setup / hold slack over slow and fast, 5 % derate | 0; >= 0 / >= 0 ns | 0; -0.498 / +0.113 ns (setup missed at slow, 14 endpoints; fast +1.02 ns) | | | | flow bench (stock OpenROAD flow, sky130hd, ss 1.60 V 100 C and ff 1.95 V -40 C) |
-| the logic: cells, area, utilisation, power at typical | - | 6,516 cells, 73,882 um^2, 36.9 %, 29.6 mW (activity 0.5 on the rx words, 0.1 elsewhere) | | | | flow bench in that CI run (NUM_CORES=4) |
-| trained codes, long route: cs, gm, rl, trim even, trim odd, delay | - | 10, 4, 4, 33, 33, 7 | 9, 4, 4, 33, 33, 4 | 14, 4, 4, 33, 33, 7 | 9, 4, 4, 33, 33, 8 | lane bench, logic on the model |
-| lane transient's CPU time per simulated bit | - | 1.89 s | 1.70 s | 2.04 s | 1.67 s | lane bench under signoff, in that CI run |
+| the logic's flow: route violations; worst setup / hold slack over slow and fast, 5 % derate | 0; >= 0 / >= 0 ns | 0; -0.407 / +0.130 ns (setup missed at slow) | | | | flow bench (stock OpenROAD flow, sky130hd, ss 1.60 V 100 C and ff 1.95 V -40 C) |
+| the logic: cells, area, utilisation, power at typical | - | 7,274 cells, 82,649 um^2, 36.8 %, 32.9 mW (activity 0.5 on the rx words, 0.1 elsewhere) | | | | flow bench in that CI run |
+| trained codes, long route: cs, gm, rl, trim even, trim odd, fine delay, shared delay | - | 10, 4, 4, 33, 33, 8, 11 | 9, 4, 4, 33, 33, 8, 20 | 11, 4, 4, 33, 33, 8, 20 | 9, 4, 4, 33, 33, 8, 23 | lane bench, logic on the model |
+| lane transient's CPU time per simulated bit | - | 1.86 s | 1.84 s | 2.19 s | 1.78 s | lane bench under signoff, in that CI run |
 
-The sampling margin at slow (0.275 UI) is the tightest lane row; the model agrees with the lane
-within 18.9 % at slow_cold, where the receiver load's high-resistance poly roughly halves in the
-cold (docs/model.md). CI's cost per bench is in [docs/ci_cost.md](docs/ci_cost.md).
+The sampling margin at slow_cold (0.416 UI) is the tightest lane row; the model agrees with the
+lane within 18.4 % at slow_cold, where the receiver load's high-resistance poly roughly halves in
+the cold (docs/model.md). CI's cost per bench is in [docs/ci_cost.md](docs/ci_cost.md).
+The logic's flow: 7,274 cells, 82,649 um^2, 36.8 %, 32.9 mW at typical (activity 0.5 on the rx
+words, 0.1 elsewhere), the same CI run.
 
 Trim codes are the 6-bit register values (bit 5 the sign: 33 is one step down, 0 and 32 are the
-mid code); the delay code is clkbuf's dly (0..15). Energy at typical splits (pJ/bit, same run):
-transmit (4:1 stage, predriver, driver) 0.594, receive (load, slicers, deserialisers) 0.637, the
-slicers' clock buffers with the delay trim 0.733, the 4:1 stage's clock pins 0.052, 1/16 of the
-clock lane 0.096 (the datasheet has every corner). The clock-phase step scans the delay code with
-the PRBS checker and takes the centre of the longest error-free run; where every code reads
-error-free it scans again with both trims 16 steps above their calibrated codes, since the
-self-synchronising checker does not see a data crossing that falls between two codes (at slow,
-in the CI run of 0c9001d, every code read error-free at the calibrated threshold and the range's
-centre, code 7, left 0.143 UI of margin: the failure note "seq: a data crossing between two delay
-codes"). At slow the stressed run ends where the code puts the instant on the next crossing
-(trained code 4, 0.275 UI), at typical and fast the whole range is error-free at both thresholds
-(the eye is wider than the trim's 0.59..0.76 UI range), so the step takes the range's centre and
-the fast corner's instant lands 0.30 UI after the crossing, 0.05 UI inside the row; the second
-scan adds about 14 us to training at typical and fast. A phase score that finds the centre of an
-eye wider than the range (the vertical margin through the trim DAC) is not built. The trim misses its block targets (at least 1.1 UI of range at every corner in steps of at most
-0.05 UI): its range is 0.59..0.76 UI at the four corners (a 4-bit code gives at most 0.75 UI at
-the largest step allowed), its largest step 0.055 UI at slow and slow_cold; clkrx's delay moves by
-0.33..0.50 UI between -40 and 105 C at ss against at most 0.1 UI (design-time runs,
-docs/clock.md), listed in signoff/pending. The margin estimate
+mid code); the fine delay code is clkbuf's dly (0..15, held at the register's 8), the shared one
+clkdly's (0..31). Energy at typical splits (pJ/bit, same run): transmit (4:1 stage, predriver,
+driver) 0.594, receive (load, slicers, deserialisers) 0.634, the slicers' clock buffers with the
+fine trim 0.390 (0.733 with the earlier per-bit trim), the 4:1 stage's clock pins 0.052, 1/16 of
+the clock lane 0.171 (clkdly with the spine 1.093 of it before the share; the datasheet has every
+corner). The clock path (docs/clock.md): clkrx with low-Vt self-biased stages moves by 9.6 to
+19.3 ps between -40 and 105 C at tt, ss and ff (`make clkrx-temp`); clkdly, shared by the 16 bits
+in the clock lane, holds 1.16 to 1.32 UI in 31 steps of at most 23.4 ps at the four corners,
+stepped one unit at a time from the logic's thermometer lines, with no phase under 467.9 ps in a
+walk over every step (design-time runs); the phase step scans its 32 codes at a stressed
+threshold and centres on the crossings it finds, so every trained instant in the table above lies
+0.42 to 0.53 UI after the data crossing. Not met (signoff/pending): the clock buffers' 0.30
+pJ/bit, the line-to-ck delay at code 0 (851.7 ps against 300), the ck/ck_b skew at slow_cold (7.7
+ps against 5), and the path's drift at ss after training (-93 ps between the temperature ends:
+`make hot-cold`, 0.468 UI of the model's margin hot, 0.299 UI cold). The margin estimate
 assumes Gaussian noise at the slicer (the line's `.noise` run and the slicer's own front-end
 estimate) and the clock's random jitter (the clock receiver's first-stage noise over its slew);
 the deterministic jitter is the pattern's own ISI and crosstalk and the clock's duty error
@@ -135,7 +134,7 @@ rate.
 ![slicer-input eye](docs/eye_long_typical.png)
 
 The eye above is the slicer-input differential waveform of the lane bench's typical run in the
-CI run above (trained codes cs 10, gm 4, rl 4, delay 7; the extracted slicer), folded on two UIs
+CI run above (trained codes cs 10, gm 4, rl 4, fine delay 8, shared delay 11; the extracted slicer), folded on two UIs
 (`python -m gapcap.plots eye DIR docs/eye_long_typical.png` on the run's lane_rx.txt and
 lane_figures.txt). The short route's receiver-pad eye, from the pad bench's typical run in the same
 CI run (`python -m gapcap.plots pad-eye`; `make plots-pad` makes it from a design-time run):

@@ -4,7 +4,19 @@ The specification aims CI at 30 minutes; the project holds it to 30 minutes of w
 cores and 160 CPU-minutes (user + sys of `time bash .ci/run`; the CI budget of known-here.md says
 150), so that a 2-core machine lands inside CI's 120 minutes. Neither is met yet: the row `ci_cost` in signoff/pending.
 
-## The run
+## The latest run
+
+`.ci/run` on a clean clone of 1ac282c (the clock path with clkdly), HOME an empty folder, CI=true, on
+this 8-core machine with design-time benches running beside it at the lowest priority: rc 0, **39.4
+min of wall time, 226.2 CPU-min** (user 220.7 + sys 5.5), 495 unit tests passed,
+signoff/gapcap.toml SIGNOFF OPEN (21 of 22 rows met, flow_setup_slack pending; 4 of 4 faults
+caught; the spec phase 1622 s, the faults phase 593 s), signoff/slicer.toml SIGNOFF PASS. Its CPU was
+not sampled per bench. What grew (design-time runs of the same netlists): every lane and block-bench
+deck carries clkdly (292 devices), the shared code's table comes from a deck of its own
+(model_clkdly, about 25 CPU-s a corner), and model_clk takes 86..157 CPU-s a corner against about 70
+before; the lane's transient was 453..493 CPU-s a corner in the design-time runs.
+
+## The run of deef2ef
 
 `.ci/run` on a clean clone of deef2ef, HOME an empty folder, CI=true, on this 8-core machine with
 nothing else running: rc 0, **36.2 min of wall time, 207.2 CPU-min** (user 202.1 + sys 5.1), 468

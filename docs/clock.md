@@ -67,9 +67,12 @@ capacitance at most 14.5 fF. The low-Vt first stage keeps its current at ss, -40
 291 uA idle at 105 C; the standard-Vt one fell from 207 to 24.6 uA). The failure note "clkrx: the
 line-to-ck delay moves by up to 0.5 UI over temperature at ss" has the cause and the fix.
 
-The whole path's delay at code 0 over the six points (clkpath_tb through clkdly and clkbuf) was
-not run; the buffers after clkrx add their own drift (at ss their CMOS delay hardly moves with
-temperature at 1.71 V; at tt the earlier clkbuf moved by +16 ps).
+The whole path from the line to ck at both codes 0 (benches/clkpath_tb.sp through clkdly and
+clkbuf) moves more than clkrx: at tt 822.7 / 884.0 ps at -40 / 105 C (250 mV; 845.2 / 907.7 ps at
+150 mV), +61.3 / +62.6 ps against the 50 ps asked, of which clkrx +17.9, clkdly +29.1 and clkbuf
++11.7 ps (design-time runs at typical moved to -40 and 105 C). The ss and ff points of the whole
+path were not finished in this work; at ss the model's hot-cold case below reads the path's drift
+at the trained codes (-93 ps).
 
 ## The shared trim (clkdly) per corner
 
