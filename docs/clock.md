@@ -70,9 +70,11 @@ line-to-ck delay moves by up to 0.5 UI over temperature at ss" has the cause and
 The whole path from the line to ck at both codes 0 (benches/clkpath_tb.sp through clkdly and
 clkbuf) moves more than clkrx: at tt 822.7 / 884.0 ps at -40 / 105 C (250 mV; 845.2 / 907.7 ps at
 150 mV), +61.3 / +62.6 ps against the 50 ps asked, of which clkrx +17.9, clkdly +29.1 and clkbuf
-+11.7 ps (design-time runs at typical moved to -40 and 105 C). The ss and ff points of the whole
-path were not finished in this work; at ss the model's hot-cold case below reads the path's drift
-at the trained codes (-93 ps).
++11.7 ps (design-time runs at typical moved to -40 and 105 C). At ss (slow and slow_cold) the path
+is longer than a period and the bench reads it modulo one period (129.7 / 95.4 ps): 1129.7 / 1095.4
+ps at 105 / -40 C, -34.3 ps (150 mV: -32.8 ps), inside the 50 ps at codes 0; at the trained codes the
+model's hot-cold case below reads -93 ps, since clkdly's step shrinks in the cold. The ff points of
+the whole path were not finished in this work.
 
 ## The shared trim (clkdly) per corner
 
