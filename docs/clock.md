@@ -74,7 +74,7 @@ clkbuf) moves more than clkrx: at tt 822.7 / 884.0 ps at -40 / 105 C (250 mV; 84
 is longer than a period and the bench reads it modulo one period (129.7 / 95.4 ps): 1129.7 / 1095.4
 ps at 105 / -40 C, -34.3 ps (150 mV: -32.8 ps), inside the 50 ps at codes 0; at the trained codes the
 model's hot-cold case below reads -93 ps, since clkdly's step shrinks in the cold. The ff points of
-the whole path were not finished in this work.
+the whole path: 652.9 ps at -40 C (fast; 666.2 ps at 150 mV), the 105 C point not finished in this work.
 
 ## The shared trim (clkdly) per corner
 
