@@ -7,8 +7,8 @@
 other, into build/clkrx_temp/<name>.txt, then prints the table: d_rx (line crossing to clkrx's
 out, rising and falling averaged) at -40 and 105 C for each process at its corner's supply, and
 its change between the two, at 250 and 150 mV per side; then duty, skew, input capacitance,
-energy and idle current at each point. The clkrx brief's target is a change of at most 50 ps
-(0.1 UI) at each process and swing.
+energy and idle current at each point. clkrx's block target (the specification's block list) is a
+change of at most 50 ps (0.1 UI) at each process and swing.
 """
 from __future__ import annotations
 
@@ -30,7 +30,7 @@ POINTS = [
     ("ff_105", "ff", 105, ["--corner", "fast", "--temp", "105"]),
 ]
 SWINGS = ("250mv", "150mv")
-LIMIT_PS = 50.0          # the brief's target: at most 0.1 UI of change at 1 GHz
+LIMIT_PS = 50.0          # clkrx's block target: at most 0.1 UI of change at 1 GHz
 PER_POINT = ("duty_pct_250mv", "duty_pct_150mv", "duty_b_pct_250mv", "duty_b_pct_150mv",
              "skew_ps_250mv", "skew_ps_150mv", "cin_p_ff", "e_pj_per_ns_250mv", "idle_ua")
 

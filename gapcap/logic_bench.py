@@ -79,23 +79,13 @@ CASES = {
 STEPS = ("IDLE_CAL", "ALIGN", "PHASE", "SEARCH", "REPHASE", "CHECK")
 
 
-def slicer_delays_s(params, dly: int, cdly: int) -> tuple[float, float]:
-    """Each slicer's clock delay against both delay codes at 0: t_cdly[cdly] + t_dly[dly] (the
-    link model's rule; ModelParams.t_cdly_e_s / t_cdly_o_s, clkdly's shared code, and t_dly_e_s /
-    t_dly_o_s, clkbuf's fine code). ValueError if the parameters hold no shared code's table."""
-    if not hasattr(params, "t_cdly_e_s") or not hasattr(params, "t_cdly_o_s"):
-        raise ValueError("the parameter file has no t_cdly_e_s / t_cdly_o_s (clkdly's delay tables)")
-    return (float(params.t_cdly_e_s[cdly]) + float(params.t_dly_e_s[dly]),
-            float(params.t_cdly_o_s[cdly]) + float(params.t_dly_o_s[dly]))
-
-
 def trained_instants(params, route: str, codes: dict, n_words: int = 36, skip_words: int = 3) -> dict:
     """The slicers' sampling instants after the data crossing (UI) at the trained codes, as the
     lane bench states them (gapcap.sampling): the model's noise-free slicer-input waveform for the
     lane's PRBS7 words and its aggressor at (cs, gm, rl) (gapcap.model, as model_eye_full), its
     0-V crossings folded on the UI, the eye's left edge the crossing that opens the widest gap;
     each slicer's instant (the forwarded clock's crossing + its clock path at both delay codes 0
-    + slicer_delays_s + the sampling offset) folded the same way, taken after that edge.
+    + gapcap.model.dly_delays_s + the sampling offset) folded the same way, taken after that edge.
     Returns {"e": UI, "o": UI, "eye_width_ui": the widest gap}."""
     import numpy as np
     from gapcap import model as mdl
@@ -112,7 +102,7 @@ def trained_instants(params, route: str, codes: dict, n_words: int = 36, skip_wo
     phi = sampling.fold_ui(tc, mdl.T_UI_S)
     i, width, _ = sampling.eye_gap(phi)
     left = float(np.sort(phi)[i])
-    d_e, d_o = slicer_delays_s(params, int(codes["dly"]), int(codes["cdly"]))
+    d_e, d_o = mdl.dly_delays_s(params, int(codes["dly"]), int(codes["cdly"]))
     t_e = ps.t_cr_s + params.t_rxclk_rise_s + d_e + params.t_sample_offset_s
     t_o = ps.t_cf_s + params.t_rxclk_fall_s + d_o + params.t_sample_offset_s
     after = [float(np.mod(float(sampling.fold_ui(np.array([x]), mdl.T_UI_S)[0]) - left, 1.0))

@@ -707,15 +707,15 @@ not end, so it was left alone.
 
 ## Not done
 
-- The 32-code phase step has run on the stand-in's windows and zones and on the link model with
-  placeholder tables of the shared code (17.7, 20 and 25 ps a code by hand, and the 20 ps table
-  the lead put into the three parameter files), not on clkdly's measured table, which is not
-  built yet; N_half's reset value (12) is for 20 ps a code and is to be set from that table.
-  The one-zone rule lands the instant off by (half a UI in codes - N_half) x the step at a corner
-  whose step differs from typical's: at 17.7 ps a code with N_half 12 the short route's trained
-  instant was 0.350 UI after the data crossing (a design-time run with the synthetic table),
-  outside 0.5 +- 0.1. The mixed cases' instants (0.468 and 0.514 UI) are of the slow and fast
-  files with the same 20 ps placeholder table.
+- The 32-code phase step was first tried on the stand-in's windows and zones and on placeholder
+  tables of the shared code (17.7, 20 and 25 ps a code, written by hand); at 17.7 ps a code with
+  N_half 12 the short route's trained instant was 0.350 UI after the data crossing, outside 0.5 +-
+  0.1. clkdly's measured table (benches/model_clkdly.sp) is 18.7 to 21.3 ps a code over the four
+  corners (half a UI 11.8 to 13.4 codes), and the three parameter files are now made from it; in the
+  clean-clone CI run of 1ac282c the lane's trained instants were 0.419 to 0.523 UI after the
+  crossing at the four corners (docs/clock.md, section Phase training that centres). N_half is
+  not measured by the logic itself: a corner whose step differs from typical's lands the one-zone
+  pick off by (half a UI in codes - 12) x the step, about 26 ps at slow_cold.
 - clkbuf's per-bit fine code is held at DLY through training; training it is not built.
 - The check (calibrated trims +- 24 steps at the candidate) has rejected candidates only on the
   stand-in.
