@@ -9,26 +9,6 @@ all three segmented so that one code set fits each route. Its receiver is two ha
 slicers with a capacitive offset-trim DAC, each followed by a 1:4 deserialiser, clocked from the
 forwarded 1 GHz clock.
 
-This is the first lane with its logic, its link model, its clock phase, its drawn slicer and
-the logic's physical flow: every block of one data bit and of the clock lane as first-cut
-transistors in hand-written SPICE, the slicer with its trim DAC also drawn (layout/slicer.py,
-DRC- and LVS-clean) and simulated everywhere as its extraction; the SystemVerilog logic that
-trains the lane (PRBS7, the 16:8 and 8:16 stages with their own alignment, offset calibration,
-clock-phase centring through the clock lane's shared delay trim (clkdly, 1.16..1.32 UI in 31 steps, its
-code stepped one unit at a time) on the eye's crossings, the emphasis-code search scored by vertical
-margin through the trim DAC and seeded by the route's register presets, the phase centred again,
-a final error-free check), taken through the kit's stock OpenROAD flow (flow/); a bit-by-bit
-Python link model whose every parameter, the delay trim's table among them, comes from block
-benches at the same corner; training of both routes by the real logic (cocotb on Verilator) on
-that model, also with the two dies at different corners; the transistor lane running the codes
-that training found, carrying PRBS7 through pads and the long route at four corners (typical,
-slow, fast and the slow process at the cold end, slow_cold), with its sampling margin read on its
-own clock edges; the short route's driver-and-channel bench (pad), the level after 32 equal bits
-on both routes (cid) and the slicer's offset over 30 mismatch samples with the logic's trim
-search (slicer_mm); and a datasheet built from the CI run's tables
-([docs/datasheet.md](docs/datasheet.md), `make datasheet`). What is not met stands in
-[signoff/pending](signoff/pending).
-
 ## Block diagram
 
 ```
@@ -58,24 +38,9 @@ Blocks, files and ports: [spice/](spice/) holds one `.subckt` a file; the levels
 
 ## Results
 
-Every figure names its run. "extracted slicer" means the transistor netlists with the slicer (and
-its trim DAC) replaced by its C-only extraction from the drawn layout (layout/slicer.py, signoff's
-pex); every other block is still the hand-written schematic with its estimated wire loads, so
-signoff labels these rows "met on the schematic". "model" means the link model with its
-parameters from the block benches of the same run at the same corner (themselves transistor runs
-with the extracted slicer). The whole table, every row at every corner with its source, the
-trained codes, the energy split, the register map and the pins, is the datasheet,
-[docs/datasheet.md](docs/datasheet.md), built by `make datasheet` from the same run.
-
-Figures of `signoff run` (its spec/values.csv and the benches' logs) in `.ci/run` on a clean clone
-of commit 1ac282c on this machine, with an empty HOME: 39.4 minutes of wall time and 226.2
-CPU-minutes (user 220.7 + sys 5.5) on 8 cores; 495 unit tests passed; signoff/gapcap.toml SIGNOFF
-OPEN, 21 of 22 rows met (flow_setup_slack missed, pending) and 4 of 4 faults caught;
-signoff/slicer.toml SIGNOFF PASS. The lane ran the codes that the logic trained on
-the model at each corner (long route, 8 mm, PRBS7, the neighbouring pair with PRBS9 from its bench
-source); the pad bench ran the short route's trained codes; cid runs the driver's design codes (a
-plain deck cannot train). slow_cold is ss, 1.71 V, -40 C with the resistors and capacitors high;
-it holds the lane's and the model's rows ("-": the row does not run there).
+Figures of the clean-clone CI run named below, at each corner; "extracted slicer": the
+transistor netlists with the slicer replaced by its extraction from the drawn layout; "model":
+the link model on the block benches of the same run and corner; "-": the row does not run there.
 
 | figure | specification's limit | typical | slow | fast | slow_cold | run |
 |---|---|---|---|---|---|---|
@@ -102,6 +67,26 @@ it holds the lane's and the model's rows ("-": the row does not run there).
 | the logic: cells, area, utilisation, power at typical | - | 7,274 cells, 82,649 um^2, 36.8 %, 32.9 mW (activity 0.5 on the rx words, 0.1 elsewhere) | | | | flow bench in that CI run |
 | trained codes, long route: cs, gm, rl, trim even, trim odd, fine delay, shared delay | - | 10, 4, 4, 33, 33, 8, 11 | 9, 4, 4, 33, 33, 8, 20 | 11, 4, 4, 33, 33, 8, 20 | 9, 4, 4, 33, 33, 8, 23 | lane bench, logic on the model |
 | lane transient's CPU time per simulated bit | - | 1.86 s | 1.84 s | 2.19 s | 1.78 s | lane bench under signoff, in that CI run |
+
+Every figure names its run. "extracted slicer" means the transistor netlists with the slicer (and
+its trim DAC) replaced by its C-only extraction from the drawn layout (layout/slicer.py, signoff's
+pex); every other block is still the hand-written schematic with its estimated wire loads, so
+signoff labels these rows "met on the schematic". "model" means the link model with its
+parameters from the block benches of the same run at the same corner (themselves transistor runs
+with the extracted slicer). The whole table, every row at every corner with its source, the
+trained codes, the energy split, the register map and the pins, is the datasheet,
+[docs/datasheet.md](docs/datasheet.md), built by `make datasheet` from the same run.
+
+Figures of `signoff run` (its spec/values.csv and the benches' logs) in `.ci/run` on a clean clone
+of commit 1ac282c on this machine, with an empty HOME: 39.4 minutes of wall time and 226.2
+CPU-minutes (user 220.7 + sys 5.5) on 8 cores; 495 unit tests passed; signoff/gapcap.toml SIGNOFF
+OPEN, 21 of 22 rows met (flow_setup_slack missed, pending) and 4 of 4 faults caught;
+signoff/slicer.toml SIGNOFF PASS. The lane ran the codes that the logic trained on
+the model at each corner (long route, 8 mm, PRBS7, the neighbouring pair with PRBS9 from its bench
+source); the pad bench ran the short route's trained codes; cid runs the driver's design codes (a
+plain deck cannot train). slow_cold is ss, 1.71 V, -40 C with the resistors and capacitors high;
+it holds the lane's and the model's rows ("-": the row does not run there).
+
 
 The sampling margin at slow_cold (0.416 UI) is the tightest lane row; the model agrees with the
 lane within 18.4 % at slow_cold, where the receiver load's high-resistance poly roughly halves in
@@ -168,6 +153,31 @@ centre of the best run. Its gm window starts at 2: at gm 1 the long route's leve
 bits falls to 47.7 mV at slow, -40 C (cid deck at cs 10 and rl 4, a design-time run; docs/cid.md).
 
 The slicer is the one drawn block; the others are schematics with estimated wire loads.
+
+## What is built
+
+One data bit and the forwarded-clock lane, every block first-cut transistors in hand-written SPICE
+(spice/), with:
+
+- the slicer and its trim DAC also drawn (layout/slicer.py, DRC- and LVS-clean) and simulated
+  everywhere as its C-only extraction;
+- the SystemVerilog logic that trains the lane (rtl/, docs/logic.md): PRBS7, the 16:8 and 8:16
+  stages with their own alignment, offset calibration of both slicers, clock-phase centring through
+  the clock lane's shared delay trim (clkdly, 31 steps, stepped one unit at a time) on the eye's
+  crossings, the emphasis-code search scored by vertical margin through the trim DAC and seeded by
+  the route's register presets, the phase centred again and a final error-free check; taken
+  through the kit's stock OpenROAD flow (flow/, docs/flow.md);
+- a bit-by-bit Python link model (gapcap/model.py, docs/model.md) whose every parameter comes from
+  block benches at the same corner, on which the real logic (cocotb on Verilator) trains both
+  routes, also with the two dies at different corners;
+- the transistor lane running the codes that training found, carrying PRBS7 through pads and the
+  long route at four corners (typical, slow, fast, and the slow process at the cold end,
+  slow_cold), with its sampling margin read on its own clock edges;
+- the short route's driver-and-channel bench (pad), the level after 32 equal bits on both routes
+  (cid), and the slicer's offset over 30 mismatch samples with the logic's trim search (slicer_mm);
+- a datasheet built from the CI run's tables ([docs/datasheet.md](docs/datasheet.md), `make datasheet`).
+
+What is not met, or not built yet, stands in [signoff/pending](signoff/pending).
 
 ## The drawn slicer
 
