@@ -13,6 +13,7 @@ change of at most 50 ps (0.1 UI) at each process and swing.
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -40,6 +41,10 @@ class MissingFigure(KeyError):
 
     def __str__(self):
         return self.args[0]
+
+
+class GarbledFile(ValueError):
+    """A point's output file is missing, or is not runbench's `name = number` lines."""
 
 
 def need(figs: dict[str, dict[str, float]], point: str, name: str) -> float:
@@ -82,14 +87,31 @@ def table(figs: dict[str, dict[str, float]]) -> str:
     return "\n".join(out)
 
 
-def read_dir(run_dir: Path) -> dict[str, dict[str, float]]:
-    """The figures of each point whose output file DIR/<name>.txt is there."""
-    figs = {}
-    for name, *_ in POINTS:
-        f = Path(run_dir) / f"{name}.txt"
-        if f.is_file():
-            figs[name] = spice.figures(f.read_text())
+_ASSIGN = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+
+
+def read_file(path: Path) -> dict[str, float]:
+    """The figures of one point's output (runbench's `name = number` lines; its other lines, such
+    as `runbench: ...`, are passed over). A missing file, a `name = ...` line whose value is not a
+    number, or a file with no figure at all raises GarbledFile naming the file (and line)."""
+    path = Path(path)
+    if not path.is_file():
+        raise GarbledFile(f"clkrx_temp: {path} is missing (was the point run?)")
+    text = path.read_text(errors="replace")
+    for n, line in enumerate(text.splitlines(), start=1):
+        m = _ASSIGN.match(line)
+        if m and not spice.figures(line):
+            raise GarbledFile(f"clkrx_temp: {path}:{n}: {m.group(1)!r} is not followed by a number: "
+                              f"{line.strip()!r}")
+    figs = spice.figures(text)
+    if not figs:
+        raise GarbledFile(f"clkrx_temp: {path} holds no `name = number` figure (not runbench's output)")
     return figs
+
+
+def read_dir(run_dir: Path) -> dict[str, dict[str, float]]:
+    """The figures of every point from DIR/<name>.txt; each file must be there (read_file)."""
+    return {name: read_file(Path(run_dir) / f"{name}.txt") for name, *_ in POINTS}
 
 
 def main(argv=None) -> int:
@@ -105,7 +127,7 @@ def main(argv=None) -> int:
         return 0
     try:
         print(table(read_dir(Path(a.dir))))
-    except MissingFigure as err:
+    except (MissingFigure, GarbledFile) as err:
         print(err, file=sys.stderr)
         return 1
     return 0
