@@ -5,6 +5,7 @@ schematic and the flat extraction."""
 from __future__ import annotations
 
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -140,27 +141,159 @@ def test_design_time_point_is_not_a_locked_corner(tmp_path, monkeypatch):
         corners.design_corners()
 
 
-def test_the_whole_lane_benches_list_every_cell_their_levels_instantiate():
-    """signoff netlists a command bench's `cell` list only, while design-time runs take every listed cell
-    (simenv.listed_cells): the lane, model and pad benches must list each cell that the levels they
-    simulate instantiate (spice/lane_tx, clk_tx, lane_rx, clk_rx: clkdly was once left out, and every
-    lane, model and pad row failed on an unknown subckt under signoff alone)."""
-    import re
-    import tomllib
-    root = Path(__file__).resolve().parent.parent
-    cfg = tomllib.loads((root / "signoff" / "gapcap.toml").read_text())
-    cells = set(cfg["library"]["cells"])
-    used = set()
-    for level in ("lane_tx", "clk_tx", "lane_rx", "clk_rx"):
-        text = (root / "spice" / f"{level}.spice").read_text()
-        joined = re.sub(r"\n\+", " ", text)                 # continuation lines
-        for line in joined.splitlines():
-            if line[:1].lower() == "x":
-                name = line.split()[-1]
-                if name in cells:
-                    used.add(name)
-    assert "clkdly" in used and "clkbuf" in used, f"the levels' cells read: {sorted(used)}"
-    benches = {b["name"]: set(b.get("cell", [])) for b in cfg["bench"]}
-    for name in ("lane", "model", "pad"):
-        missing = used - benches[name]
-        assert not missing, f"bench {name} does not list {sorted(missing)}, which its levels instantiate"
+# --- the command benches' cell lists against what their decks instantiate ------------------
+
+KIT_PREFIX = "sky130_fd_pr__"          # the kit's devices: the header holds them, no cell list does
+
+
+def _spice_lines(text: str) -> list[str]:
+    """A SPICE text's lines with continuations ('+') joined and comments (lines of '*', a ';' or
+    '$ ' to the end of a line) dropped."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = re.split(r";|\$ ", raw, maxsplit=1)[0].rstrip()
+        s = line.lstrip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def _x_subckt(line: str) -> str:
+    """The subcircuit an X line instantiates: its last word that is no parameter (k=v), before any
+    'params:'."""
+    words = line.split()[1:]
+    if "params:" in (w.lower() for w in words):
+        words = words[:[w.lower() for w in words].index("params:")]
+    words = [w for w in words if "=" not in w]
+    if not words:
+        raise ValueError(f"an X line without a subcircuit: {line!r}")
+    return words[-1]
+
+
+def deck_subckts(texts: list[tuple[str, Path]]) -> tuple[set[str], set[str]]:
+    """(subcircuits instantiated, subcircuits defined) in deck texts and every file they
+    `.include` (relative to the including file's folder, else to the project's root; a name that
+    is no file, such as the header's and netlist's place-holders, is passed over)."""
+    used, defined, seen = set(), set(), set()
+    todo = list(texts)
+    while todo:
+        text, base = todo.pop()
+        control = False
+        for line in _spice_lines(text):
+            low = line.lower()
+            if low.startswith((".control", ".endc")):
+                control = low.startswith(".control")
+            elif control:
+                continue                  # ngspice's commands, no circuit lines
+            elif low.startswith("x"):
+                used.add(_x_subckt(line))
+            elif low.startswith(".subckt "):
+                defined.add(line.split()[1])
+            elif low.startswith((".include ", ".inc ")):
+                name = line.split(None, 1)[1].strip().strip('"')
+                for cand in (Path(name), base / name, ROOT / name):
+                    if cand.is_file():
+                        cand = cand.resolve()
+                        if cand not in seen:
+                            seen.add(cand)
+                            todo.append((cand.read_text(), cand.parent))
+                        break
+    return used, defined
+
+
+def bench_decks(bench: str) -> list[tuple[str, Path]]:
+    """The deck texts a command bench runs, from the code that writes them (no simulation): the block
+    benches (benches/model_*.sp) with the levels their modules include, which every one of the
+    lane, model and pad benches runs first; then the lane's deck (gapcap.lane.deck, which includes
+    spice/pad, channel, lane_tx, clk_tx, lane_rx, clk_rx and lane) or the pad bench's body with its
+    levels (gapcap.pad_bench)."""
+    from gapcap import lane, pad_bench
+    from gapcap.blocks import clock, driver, rx
+
+    inc = lambda levels: "".join(f".include spice/{lv}.spice\n" for lv in levels)
+    decks = [(p.read_text(), p.parent) for p in sorted((ROOT / "benches").glob("model_*.sp"))]
+    decks.append((inc(dict.fromkeys(driver.LEVELS + rx.LEVELS + clock.LEVELS)), ROOT))
+    if bench == "lane":
+        decks.append((lane.deck(lane.LaneSetup(), "HEADER", "NETLIST")[0], ROOT))
+    elif bench == "pad":
+        decks.append((inc(pad_bench.LEVELS) + pad_bench.deck_body(pad_bench.PadSetup(9, 4, 3)), ROOT))
+    elif bench != "model":
+        raise ValueError(f"no decks known for bench {bench!r}")
+    return decks
+
+
+def cells_needed(cfg: dict, bench: str) -> set[str]:
+    """The subcircuits a bench's decks instantiate that only signoff's netlist can give: every
+    library cell they use (signoff drops a deck's own copy of a cell), and every name that no
+    deck, level or bench model defines."""
+    used, defined = deck_subckts(bench_decks(bench))
+    library = set(cfg["library"]["cells"])
+    return {n for n in used if not n.startswith(KIT_PREFIX) and (n in library or n not in defined)}
+
+
+def cells_missing(config: Path, bench: str) -> list[str]:
+    """The cells a bench needs (cells_needed) that its `cell` list in the configuration lacks."""
+    cfg = tomllib.loads(Path(config).read_text())
+    listed = {b["name"]: set(b.get("cell", [])) for b in cfg["bench"]}
+    if bench not in listed:
+        raise ValueError(f"{config} has no bench {bench!r}")
+    return sorted(cells_needed(cfg, bench) - listed[bench])
+
+
+GAPCAP_TOML = ROOT / "signoff" / "gapcap.toml"
+
+
+def test_the_lane_model_and_pad_benches_list_every_cell_their_decks_instantiate():
+    """signoff netlists a command bench's `cell` list only, while design-time runs take every listed
+    cell (simenv.listed_cells): the cells that the lane, model and pad benches' decks and levels
+    instantiate, read from their X lines, are each in that bench's list in signoff/gapcap.toml. The
+    scan finds the whole slice's leaves through the lane's levels (clkdly among them, inside clk_rx)."""
+    cfg = tomllib.loads(GAPCAP_TOML.read_text())
+    lane_needs = cells_needed(cfg, "lane")
+    assert lane_needs == set(cfg["library"]["cells"]), \
+        f"the lane's levels instantiate {sorted(lane_needs)}, the library is {cfg['library']['cells']}"
+    assert {"clkdly", "clkrx", "rxterm", "slicer", "capdrv"} <= cells_needed(cfg, "model"), \
+        f"the block benches' cells: {sorted(cells_needed(cfg, 'model'))}"
+    for bench in ("lane", "model", "pad"):
+        assert cells_missing(GAPCAP_TOML, bench) == [], \
+            f"bench {bench} does not list {cells_missing(GAPCAP_TOML, bench)}, which its decks instantiate"
+
+
+def test_a_configuration_without_clkdly_in_the_bench_lists_fails(tmp_path):
+    """The configuration before 1ac282c had clkdly among the library's cells but not in the lane,
+    model and pad benches' lists (every one of their rows failed on an unknown subckt under
+    signoff): a copy of signoff/gapcap.toml with clkdly taken out of the [[bench]] lists is caught
+    for each of the three benches, naming clkdly alone; taken out of the pad bench's list only,
+    only the pad bench is caught."""
+    text = GAPCAP_TOML.read_text()
+    head, *benches = text.split("[[bench]]")
+    assert benches and all('"clkdly", ' in b for b in benches if re.search(r'name = "(lane|model|pad)"', b)), \
+        "the three benches' lists hold clkdly in the form this test removes"
+    old = tmp_path / "gapcap_without_clkdly.toml"
+    old.write_text("[[bench]]".join([head] + [b.replace('"clkdly", ', "") for b in benches]))
+    cfg = tomllib.loads(old.read_text())
+    assert "clkdly" in cfg["library"]["cells"], "the library still lists clkdly, as it did then"
+    for bench in ("lane", "model", "pad"):
+        assert cells_missing(old, bench) == ["clkdly"], f"{bench}: {cells_missing(old, bench)}"
+    pad_only = tmp_path / "gapcap_pad_without_clkdly.toml"
+    pad_only.write_text("[[bench]]".join([head] + [b.replace('"clkdly", ', "") if 'name = "pad"' in b else b
+                                                   for b in benches]))
+    got = {b: cells_missing(pad_only, b) for b in ("lane", "model", "pad")}
+    assert got == {"lane": [], "model": [], "pad": ["clkdly"]}, f"one bench's list changed: {got}"
+
+
+def test_the_scan_reads_continuations_parameters_and_includes(tmp_path):
+    """A known deck: an X line continued on '+' lines with parameters after its subcircuit, one
+    with 'params:', a comment and a .control line that name a cell, a subcircuit defined in an
+    included level, and a kit device: each instantiated name read, and only those."""
+    (tmp_path / "lvl.spice").write_text(".subckt lvl a b\nxin a\n+ b clkdly\n.ends\n")
+    deck = ("* xfake a b slicer\n.include lvl.spice\nxl a b lvl\nxd a b\n+ c clkbuf w=1 l=2\n"
+            "xp a b div4 params: n=2\nxm a b c d sky130_fd_pr__nfet_01v8 w=1\n"
+            ".control\nxnot_a_line a b predrv\n.endc\n")
+    used, defined = deck_subckts([(deck, tmp_path)])
+    assert used == {"lvl", "clkdly", "clkbuf", "div4", "sky130_fd_pr__nfet_01v8"}, f"instantiated {used}"
+    assert defined == {"lvl"}, f"defined {defined}"
