@@ -201,7 +201,7 @@ trap 27352 Newton iterations, 4407 time points (182 rejected), 240 CPU s; gear 2
 (136), 236 CPU s, with eye_ui 0.9858 against trap's 0.9919 (-0.6 %) and energy +0.6 %. Gear does not
 pay at fast either once trtol is 10, so trap stays for every corner.
 
-## With clkbuf's delay trim and the review repairs
+## With clkbuf's delay trim, lane_rx's flop loads, the deserialisers' word-clock flop and div4's reset synchroniser
 
 The lane grew by 164 devices in clkbuf (the delay trim: six stages a path with their switched
 units and the code buffers), 20 in lane_rx (the logic's input-flop loads, the slicers' q_b
