@@ -33,6 +33,49 @@ from .codes import REG_PRESETS
 from .params import ModelParams
 
 
+def closed_at(samples: np.ndarray, bits: np.ndarray, th_v: float) -> np.ndarray:
+    """The closed-zone rule at each phase: samples (n_phase, n_bits) of the counted bits, bits their
+    sent values; a phase is closed where the lowest 1 is at or below th_v, or the highest 0 at or
+    above it. Returns one bool a phase. Bits that are not all 0 and 1, or counted bits without
+    both a 1 and a 0, raise ValueError."""
+    s = np.asarray(samples, dtype=float)
+    b = np.asarray(bits)
+    if s.ndim != 2 or b.shape != (s.shape[1],):
+        raise ValueError(f"samples {s.shape} must be (phases, bits) with one bit value a column ({b.shape})")
+    if not np.all((b == 0) | (b == 1)):
+        raise ValueError("bits must be 0 and 1")
+    if not (np.any(b == 1) and np.any(b == 0)):
+        raise ValueError("the counted bits need both a 1 and a 0")
+    if not np.all(np.isfinite(s)):
+        raise ValueError("the samples hold NaN or infinite values")
+    return (s[:, b == 1].min(axis=1) <= th_v) | (s[:, b == 0].max(axis=1) >= th_v)
+
+
+def closed_phases(tt: np.ndarray, v: np.ndarray, sent: np.ndarray, t_mid_s: float, th_v: float,
+                  skip_bits: int, n_phase: int = 512, t_ui_s: float = mdl.T_UI_S) -> tuple[np.ndarray, np.ndarray]:
+    """The phases phi = k / n_phase of the UI and whether each is closed (closed_at) for a waveform
+    v(tt) carrying the bits sent, bit n's pulse centred at n T + t_mid_s: bit n sampled at
+    n T + t_mid_s + (phi - 1/2) T for n from skip_bits on. A waveform whose times are not
+    increasing, whose length differs from its times', or that ends before the last sample, raises
+    ValueError."""
+    tt = np.asarray(tt, dtype=float)
+    v = np.asarray(v, dtype=float)
+    sent = np.asarray(sent)
+    if tt.ndim != 1 or tt.shape != v.shape or tt.size < 2:
+        raise ValueError(f"times {tt.shape} and values {v.shape} must be 1-D of one length (2 or more)")
+    if np.any(np.diff(tt) <= 0):
+        raise ValueError("the waveform's times are not increasing")
+    if n_phase < 2 or not 0 <= skip_bits < sent.size:
+        raise ValueError(f"n_phase {n_phase} (2 or more) and skip_bits {skip_bits} (< {sent.size} bits)")
+    ph = np.arange(n_phase) / n_phase
+    n = np.arange(skip_bits, sent.size)
+    t = (n[None, :] + ph[:, None] - 0.5) * t_ui_s + t_mid_s
+    if t.min() < tt[0] or t.max() > tt[-1]:
+        raise ValueError(f"the samples span {t.min():.4g} .. {t.max():.4g} s, the waveform "
+                         f"{tt[0]:.4g} .. {tt[-1]:.4g} s")
+    return ph, closed_at(np.interp(t, tt, v), sent[n], th_v)
+
+
 def zone_ui(params: ModelParams, route: str, codes: tuple[int, int, int], th_mv: float,
             n_words: int = 36, skip_words: int = 3, n_phase: int = 512) -> float:
     """The closed fraction of the UI at threshold th_mv (see the module docstring)."""
@@ -44,12 +87,7 @@ def zone_ui(params: ModelParams, route: str, codes: tuple[int, int, int], th_mv:
     agg = prbs.prbs(int(t_stop / mdl.T_UI_S) + 2, mdl.AGG_ORDER, mdl.AGG_SEED)
     tt = np.arange(0.0, t_stop, mdl.T_UI_S / 128)
     v = mdl.waveform_v(ps, sent, agg, tt)
-    ph = np.arange(n_phase) / n_phase
-    n = np.arange(8 * skip_words, n_bits)
-    s = np.interp((n[None, :] + ph[:, None] - 0.5) * mdl.T_UI_S + ps.t_mid_s, tt, v)
-    b = sent[n]
-    th = th_mv * 1e-3
-    closed = (s[:, b == 1].min(axis=1) <= th) | (s[:, b == 0].max(axis=1) >= th)
+    _, closed = closed_phases(tt, v, sent, ps.t_mid_s, th_mv * 1e-3, 8 * skip_words, n_phase)
     return float(closed.mean())
 
 
