@@ -24,6 +24,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -57,15 +58,28 @@ def compare(build_dir: Path, params: Path, out: Path, seed: int = 1) -> dict:
 
 
 def figures(res: dict) -> dict:
-    """train_<route>_<start>_us and saved_<route>_us; raises ValueError for a training that did
-    not end in DONE (its time would not be a training time)."""
+    """train_<route>_<start>_us and saved_<route>_us (the neutral full sweep's time less the
+    preset's); raises ValueError for a route without one of the three starts, a training that did
+    not end in DONE (its time would not be a training time), or a time that is not a finite
+    number of us, 0 or more."""
     figs = {}
     for route, by_start in res.items():
-        for start, r in by_start.items():
+        missing = [s for s in STARTS if s not in by_start]
+        if missing:
+            raise ValueError(f"{route}: no training from {', '.join(missing)}")
+        for start in STARTS:
+            r = by_start[start]
             if r.get("status") != "done":
                 raise ValueError(f"{route} from {start}: {r.get('status')} "
                                  f"({r.get('fail_step')}: {r.get('reason')}), not DONE")
-            figs[f"train_{route}_{start}_us"] = float(r["training_us"])
+            try:
+                t = float(r["training_us"])
+            except (KeyError, TypeError, ValueError):
+                raise ValueError(f"{route} from {start}: training_us is {r.get('training_us')!r}, "
+                                 f"not a time in us") from None
+            if not (math.isfinite(t) and t >= 0):
+                raise ValueError(f"{route} from {start}: training_us is {t}, not a time in us")
+            figs[f"train_{route}_{start}_us"] = t
         figs[f"saved_{route}_us"] = (figs[f"train_{route}_neutral_full_us"]
                                      - figs[f"train_{route}_preset_us"])
     return figs
