@@ -4,6 +4,8 @@ CORNER ?= typical
 JOBS ?= 3
 PY := .venv/bin/python
 SYS_PY ?= python3
+# what a design-time plot's title says of its run: the commit of the work tree, and whether it had changes
+DESIGN_RUN = design-time run on $(shell git rev-parse --short=7 HEAD 2>/dev/null || echo 'no commit')$(shell git diff --quiet HEAD 2>/dev/null || echo ' with changes not committed')
 
 .DEFAULT_GOAL := help
 .PHONY: help setup lane model logic lint params-typical params-slow params-fast plots-model test unit signoff pending bench channel plots clean slicer-compare layout extract plot-layout
@@ -41,11 +43,12 @@ params-slow: extract ## regenerate tests/cases/model_params_slow.json (the logic
 params-fast: extract ## regenerate tests/cases/model_params_fast.json (the logic bench's mixed-corner case) from the block benches at fast
 	$(PY) -m gapcap.blocks --corner fast --out build/blocks/fast --params tests/cases/model_params_fast.json
 
-plots-model: extract ## docs/training_long.png and docs/bathtub_long.png from a design-time model run at typical
+plots-model: extract ## docs/training_long.png and docs/bathtub_long.png from a design-time model run at typical (titles name the run: DESIGN_RUN)
 	$(PY) -m gapcap.bench model --corner typical --out build/bench/model_typical
-	$(PY) -m gapcap.plots training build/bench/model_typical/train_long/result.json docs/training_long.png
-	$(PY) -m gapcap.margin --params build/bench/model_typical/params.json --route long --png docs/bathtub_long.png \
-	  $$($(PY) -c "import json; c=json.load(open('build/bench/model_typical/train_long/result.json'))['codes']; print('--cs', c['cs'], '--gm', c['gm'], '--rl', c['rl'], '--dly', c['dly'], '--cdly', c['cdly'])")
+	$(PY) -m gapcap.plots training build/bench/model_typical/train_long/result.json docs/training_long.png \
+	  --corner typical --run "$(DESIGN_RUN) (make plots-model)"
+	$(PY) -m gapcap.plots bathtub build/bench/model_typical/params.json build/bench/model_typical/train_long/result.json \
+	  docs/bathtub_long.png --corner typical --run "$(DESIGN_RUN) (make plots-model)"
 
 .PHONY: hot-cold
 hot-cold: extract ## an ss die trained at 105 C (slow) and run at -40 C (slow_cold) with the same codes: the model's margin left (block benches at both first)
@@ -59,7 +62,7 @@ train-compare: extract ## training from the route presets against training from 
 plots-pad: extract ## docs/eye_short_pad.png from a design-time pad bench run at typical (driver and channel, short route, trained codes)
 	$(PY) -m gapcap.pad_bench --corner typical --out build/pad/typical
 	$(PY) -m gapcap.plots pad-eye build/pad/typical/pad docs/eye_short_pad.png \
-	  --title "receiver-pad eye, short route: pad bench, typical, schematic (make plots-pad)"
+	  --corner typical --run "$(DESIGN_RUN) (make plots-pad)"
 
 layout: setup ## draw the slicer with its trim DAC (layout/slicer.py) into build/gds/slicer.gds and print its size
 	$(PY) layout/slicer.py build/gds/slicer.gds
