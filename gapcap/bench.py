@@ -20,6 +20,10 @@ Both start the same way, at the corner that signoff gives:
                                     1e-12 bathtub, the worse slicer, in UI; its stated noise and
                                     jitter are in margin.txt in the run folder
     opening_ui                      the width of that 1e-12 opening
+    margin_noise_mv, margin_rj_ps   what that estimate assumes at this corner: the Gaussian
+                                    voltage noise at the slicer (mV rms, the line's and the
+                                    slicer's together) and the Gaussian random jitter of the
+                                    sampling instant (ps rms), from the block benches
   and writes the trained codes of both routes (code_<name>_<route>, dly among them) to
   model_figures.txt in the run folder and on stderr, not on stdout.
 `lane` trains the long route, then runs the transistor lane (gapcap.lane) with every code that
@@ -135,6 +139,8 @@ def run_model(env: SimEnv) -> dict:
     (env.run_dir / "margin.txt").write_text(m.describe() + "\n")
     figs["margin_ui"] = m.margin_ui           # sampling instant to the nearer 1e-12 edge
     figs["opening_ui"] = m.width_ui           # the 1e-12 opening's width
+    figs["margin_noise_mv"] = m.bathtub.sigma_v * 1e3      # the noise it assumes, rms
+    figs["margin_rj_ps"] = m.bathtub.sigma_t_s * 1e12      # the random jitter it assumes, rms
     for route, rr in results.items():          # the trained codes: model_figures.txt and stderr only
         if rr["status"] == "done":
             for k in CODE_NAMES:
@@ -197,7 +203,7 @@ LANE_FIGURES = ("errors", "bits", "eye_mv", "eye_ui", "energy_pj", "energy_clk_p
                 "model_eye_ui", "model_error_pct", "train_long_us",
                 "code_cs", "code_gm", "code_rl", "code_trim_e", "code_trim_o", "code_dly",
                 "code_cdly")
-MODEL_FIGURES = ("train_long_us", "train_short_us", "margin_ui", "opening_ui")
+MODEL_FIGURES = ("train_long_us", "train_short_us", "margin_ui", "opening_ui", "margin_noise_mv", "margin_rj_ps")
 
 
 def main(argv=None) -> int:

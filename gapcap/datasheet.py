@@ -12,7 +12,8 @@ What it reads (it writes only its output file):
                  hashes of the inputs it read (compared with the files here: the header says
                  whether the run was made from these files)
   RUN/gapcap/spec/BENCH/POINT/
-                 the benches' run folders: model_figures.txt (trained codes of both routes),
+                 the benches' run folders: model_figures.txt (trained codes of both routes, and
+                 the noise and jitter that the 1e-12 timing margin assumes at that corner),
                  lane_figures.txt (the long route's codes as the lane ran them, the energy split),
                  pad_figures.txt (the short route's codes as the pad bench ran them), and the flow
                  bench's command.log (its figures cells and area_um2, printed as `name = number`)
@@ -85,6 +86,14 @@ CODE_NAMES_LONG = ("cs", "gm", "rl", "trim_e", "trim_o", "dly", "cdly")
 CODE_NAMES_SHORT = ("cs", "gm", "rl", "trim_e", "trim_o", "dly", "cdly")
 CODE_NAMES_PAD = ("cs", "gm", "rl")
 FLOW_FIGURES = ("cells", "area_um2")   # printed by the flow bench (its command.log)
+# rows whose figure is an estimate under assumed noise and jitter: each corner's cell states them,
+# from the bench's figures file at that corner (bench, file, (figure, label, unit) ...)
+ASSUMED = {
+    "model.margin_ui": ("model", "model_figures.txt",
+                        (("margin_noise_mv", "noise", "mV"), ("margin_rj_ps", "RJ", "ps"))),
+}
+ASSUMED_CONDITIONS = ("assumed at each corner: Gaussian noise at the slicer and random jitter of the "
+                      "sampling instant, both rms (the model bench's block benches at that corner)")
 # the energy split (pJ/bit) from lane_figures.txt; the clock lane's share as the lane bench counts it
 CLOCK_LANE_SHARE = 1.0 / 16.0
 ENERGY_PARTS = (
@@ -376,12 +385,15 @@ def row_results(cfg: Config, spec_dir: Path) -> list[RowResult]:
     return out
 
 
-def corner_cell(rr: RowResult, corner: str) -> str:
+def corner_cell(rr: RowResult, corner: str, assumed: str = "") -> str:
     """The figure(s) at one corner: one value; the values at each condition, ' / ' between them;
-    the worst of samples; '-' where the row does not run. Outside the limit: bold."""
+    the worst of samples; '-' where the row does not run. Outside the limit: bold. assumed: what
+    the figure assumes at that corner, in brackets after it."""
     vals = rr.at(corner)
     if not vals:
         return "-"
+    if assumed:
+        return f"{corner_cell(rr, corner)} ({assumed})"
 
     def show(x: Value) -> str:
         s = fmt(x.value)
@@ -394,7 +406,7 @@ def corner_cell(rr: RowResult, corner: str) -> str:
 
 
 def conditions_text(rr: RowResult) -> str:
-    parts = []
+    parts = [ASSUMED_CONDITIONS] if rr.row.figure in ASSUMED else []
     conds = list(dict.fromkeys(x.where.conditions for x in rr.values if x.where.conditions))
     if conds:
         parts.append(" / ".join(conds))
@@ -406,7 +418,25 @@ def conditions_text(rr: RowResult) -> str:
     return "; ".join(parts) or "-"
 
 
-def spec_table(cfg: Config, results: list[RowResult]) -> list[str]:
+def assumed_texts(spec_dir: Path, results: list[RowResult]) -> dict[tuple[str, str], str]:
+    """(row name, corner) -> what the row's figure assumes there ('noise 0.54 mV, RJ 0.16 ps rms'),
+    for the rows in ASSUMED, read from the bench's figures file at each corner where the row has
+    a value; a missing file or figure raises DatasheetError."""
+    out = {}
+    for rr in results:
+        if rr.row.figure not in ASSUMED:
+            continue
+        bench, name, figures = ASSUMED[rr.row.figure]
+        for c in dict.fromkeys(x.where.corner for x in rr.values):
+            p = point_dir(spec_dir, bench, c) / name
+            f = read_figures(p, tuple(k for k, _, _ in figures))
+            out[(rr.row.name, c)] = ", ".join(f"{label} {fmt(f[k])} {unit}" for k, label, unit in figures) + " rms"
+    return out
+
+
+def spec_table(cfg: Config, results: list[RowResult], assumed: dict | None = None) -> list[str]:
+    """The rows' table; assumed: (row, corner) -> what a row's figure assumes there (assumed_texts)."""
+    assumed = assumed or {}
     cols = cfg.corners
     head = ["parameter", "conditions", "limit", *cols, "worst", "status", "source", "bench"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
@@ -417,7 +447,8 @@ def spec_table(cfg: Config, results: list[RowResult]) -> list[str]:
             w = rr.worst()
             worst = f"{fmt(w.value)} at {w.where.corner}" + (f" {w.where.conditions}" if w.where.conditions else "")
         cells = [rr.row.about, conditions_text(rr), rr.row.limit_text,
-                 *[corner_cell(rr, c) for c in cols], worst, rr.line.status, rr.source, rr.row.bench]
+                 *[corner_cell(rr, c, assumed.get((rr.row.name, c), "")) for c in cols], worst,
+                 rr.line.status, rr.source, rr.row.bench]
         lines.append("| " + " | ".join(c.replace("|", r"\|") for c in cells) + " |")
     return lines
 
@@ -800,7 +831,8 @@ def build(project: Project, run: Path, commit: str | None = None, run_label: str
         rel = cfg.path.relative_to(root) if cfg.path.is_relative_to(root) else cfg.path
         title = (f"## The specification's rows ({rel})" if cfg is main_cfg
                  else f"## The drawn slicer alone ({rel})")
-        out += [title, ""] + spec_table(cfg, results[cfg.name]) + [""]
+        spec_dir = run / cfg.name / "spec"
+        out += [title, ""] + spec_table(cfg, results[cfg.name], assumed_texts(spec_dir, results[cfg.name])) + [""]
     out += codes_section(main_spec, results[main_cfg.name], presets) + [""]
     out += energy_section(main_spec, results[main_cfg.name]) + [""]
     out += area_section(run, main_spec, results[main_cfg.name]) + [""]

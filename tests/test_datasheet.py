@@ -106,7 +106,39 @@ def test_statistic_and_no_limit_rows(setup):
     assert s[1] == "sigma of 3 mismatch samples" and s[3:6] == ["9.16", "9.03", "9.54"], s
     assert s[2] == "- (stretch)" and s[7] == "-", s
     m = table_row(text, "model estimate of timing margin at 1e-12")
-    assert m[3:7] == ["0.388", "0.269", "0.291", "0.25"] and m[7] == "-" and m[9] == "model", m
+    assert [c.split(" (")[0] for c in m[3:7]] == ["0.388", "0.269", "0.291", "0.25"], m
+    assert m[7] == "-" and m[9] == "model", m
+
+
+def test_timing_margin_row_states_its_noise_and_jitter_at_each_corner(setup):
+    """The 1e-12 timing margin's cell at each corner carries the noise and random jitter the model
+    bench's figures give at that corner (each corner its own: typical 0.54 mV / 0.16 ps, slow
+    0.61 / 0.21, fast 0.47 / 0.12, slow_cold 0.58 / 0.19 in the case), and its conditions say what
+    they are; no other row carries them."""
+    text = build(setup)
+    m = table_row(text, "model estimate of timing margin at 1e-12")
+    assert m[3:7] == ["0.388 (noise 0.54 mV, RJ 0.16 ps rms)", "0.269 (noise 0.61 mV, RJ 0.21 ps rms)",
+                      "0.291 (noise 0.47 mV, RJ 0.12 ps rms)", "0.25 (noise 0.58 mV, RJ 0.19 ps rms)"], m
+    assert m[1].startswith("assumed at each corner: Gaussian noise at the slicer and random jitter"), m
+    t = table_row(text, "training from reset to error-free operation, long route")
+    assert "noise" not in " ".join(t) and t[3] == "90.8", f"another row of the model bench: {t}"
+
+
+@pytest.mark.parametrize("corner, old, new, match", [
+    ("slow", "margin_rj_ps = 0.21\n", "", r"slow/model_figures.txt: lacks margin_rj_ps"),
+    ("slow_cold", "margin_noise_mv = 0.58\n", "", r"slow_cold/model_figures.txt: lacks margin_noise_mv"),
+    ("fast", "margin_noise_mv = 0.47", "margin_noise_mv = 0.4.7", r"fast/model_figures.txt:5: not a line"),
+    ("typical", "margin_rj_ps = 0.16", "margin_rj_ps = nan", r"typical/model_figures.txt: lacks margin_rj_ps"),
+])
+def test_timing_margin_without_its_noise_or_jitter_fails(setup, corner, old, new, match):
+    """A model run folder whose figures lack the assumed noise or jitter, or hold them garbled or
+    NaN, at any one corner: DatasheetError naming the file (and figure or line); no datasheet."""
+    _, run = setup
+    f = run / "gapcap" / "spec" / "model" / corner / "model_figures.txt"
+    assert old in f.read_text(), f"the case holds {old!r}"
+    f.write_text(f.read_text().replace(old, new))
+    with pytest.raises(ds.DatasheetError, match=match):
+        build(setup)
 
 
 def test_model_against_transistors_sources(setup):
