@@ -13,9 +13,11 @@ victim beside a driven neighbour, the same PRBS9 bits (seed 0x1AB, as the lane) 
               rxterm (as spice/lane.spice held it)
     copy b    the bench source (gapcap.aggressor) on the same codes and pads, the bits' plates
               crossing t_plate_s after the copy-t source's edges
-Printed (ngspice's .meas, over MEAS_FROM_S .. the end; differential v(rx_p) - v(rx_n)):
+Printed (gapcap.xtalk.measure on the waveforms the deck writes, xtalk_waves.txt: each copy's
+victim differential v(rx_p) - v(rx_n), its aggressor's far-end and near-end differentials; over
+MEAS_FROM_S .. the end):
     xt_pp_mv_t, xt_pp_mv_b     peak-to-peak crosstalk at each victim's receiver (max - min)
-    xt_rms_mv_t, xt_rms_mv_b   its rms (the victims rest at 0 V differential)
+    xt_rms_mv_t, xt_rms_mv_b   its rms over time (the victims rest at 0 V differential)
     xt_diff_max_mv             the largest |victim t - victim b| over the window
     agg_pp_mv_t, agg_pp_mv_b   each aggressor's own far-end differential peak-to-peak
     agg_t50_ns_t, agg_t50_ns_b the first rising 0-V crossing of each aggressor's near-end
@@ -29,6 +31,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import aggressor, codes, lane, prbs, spice
 from .simenv import SimEnv
 
@@ -38,6 +42,15 @@ T_FIRST_S = 1e-9            # the aggressor's bit 0 at the source
 MEAS_FROM_S = 8e-9          # after the start-up
 C_SLICERS_F = 10e-15        # two slicers' inputs a side, a stand-in load for both copies alike
 LEVELS = ("pad", "channel")
+WAVES_FILE = "xtalk_waves.txt"
+FIGURES = ("xt_pp_mv_t", "xt_pp_mv_b", "xt_rms_mv_t", "xt_rms_mv_b", "xt_diff_max_mv",
+           "agg_pp_mv_t", "agg_pp_mv_b", "agg_t50_ns_t", "agg_t50_ns_b")
+
+
+def wave_names(labels) -> list[str]:
+    """The columns of WAVES_FILE after time, per copy label: xt_ (the victim's differential at its
+    receiver), ag_ (the aggressor's far-end differential), an_ (its near-end differential), in V."""
+    return [f"{k}_{c}" for c in labels for k in ("xt", "ag", "an")]
 
 
 def deck_body(route: str, timing: aggressor.Timing, n_bits: int = N_BITS,
@@ -87,25 +100,76 @@ def deck_body(route: str, timing: aggressor.Timing, n_bits: int = N_BITS,
     gm_nodes = [f"v({d}.{n})={lane.V_LINE_DC:g}" for d in ("xvdrv_t", *(f"xvdrv_{c}" for c in copies), "xagg_drv")
                 for n in lane.GM_NODES]
     lines.append(".nodeset " + " ".join(gm_nodes))
-    f = f"from={MEAS_FROM_S * 1e9:g}n"
     lines += [f".tran 1p {t_stop * 1e9:.3f}n 0 {lane.TMAX_S * 1e12:.1f}p", ".control", "set num_threads=1",
               "save " + " ".join(f"{n}_{c}" for c in ("t", *copies) for n in ("rx_p", "rx_n", "atx_p", "atx_n", "arx_p", "arx_n")),
               "run", "rusage all"]
     for c in ("t", *copies):
-        lines += [f"let xt_{c} = 1000*(v(rx_p_{c}) - v(rx_n_{c}))",
-                  f"let ag_{c} = 1000*(v(arx_p_{c}) - v(arx_n_{c}))",
-                  f"let an_{c} = v(atx_p_{c}) - v(atx_n_{c})",
-                  f"meas tran xt_max_{c} max xt_{c} {f}", f"meas tran xt_min_{c} min xt_{c} {f}",
-                  f"meas tran xt_rms_mv_{c} rms xt_{c} {f}",
-                  f"meas tran ag_max_{c} max ag_{c} {f}", f"meas tran ag_min_{c} min ag_{c} {f}",
-                  f"meas tran agg_t50_{c} when an_{c}=0 rise=1 {f}",
-                  f"let xt_pp_mv_{c} = xt_max_{c} - xt_min_{c}", f"let agg_pp_mv_{c} = ag_max_{c} - ag_min_{c}",
-                  f"let agg_t50_ns_{c} = agg_t50_{c}*1e9",
-                  f"echo xt_pp_mv_{c} = $&xt_pp_mv_{c}", f"echo xt_rms_mv_{c} = $&xt_rms_mv_{c}",
-                  f"echo agg_pp_mv_{c} = $&agg_pp_mv_{c}", f"echo agg_t50_ns_{c} = $&agg_t50_ns_{c}"]
-    lines += ["let xd = abs(xt_t - xt_b)", f"meas tran xd_max max xd {f}",
-              "echo xt_diff_max_mv = $&xd_max", "echo xtalk_done = 1", ".endc", ".end"]
+        lines += [f"let xt_{c} = v(rx_p_{c}) - v(rx_n_{c})", f"let ag_{c} = v(arx_p_{c}) - v(arx_n_{c})",
+                  f"let an_{c} = v(atx_p_{c}) - v(atx_n_{c})"]
+    lines += [f"wrdata {WAVES_FILE} " + " ".join(wave_names(("t", *copies))),
+              "echo xtalk_done = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n", t_stop
+
+
+def _window(t: np.ndarray, v: np.ndarray, t_from: float) -> tuple[np.ndarray, np.ndarray]:
+    """t, v from t_from to the end, with v interpolated at t_from as the first point."""
+    if not t[0] <= t_from < t[-1]:
+        raise ValueError(f"the window's start {t_from:.4g} s is outside the run (0 .. {t[-1]:.4g} s)")
+    k = np.searchsorted(t, t_from, side="right")
+    return np.concatenate([[t_from], t[k:]]), np.concatenate([[np.interp(t_from, t, v)], v[k:]])
+
+
+def peak_to_peak(t: np.ndarray, v: np.ndarray, t_from: float) -> float:
+    """max - min of v over t_from .. the end."""
+    _, w = _window(t, v, t_from)
+    return float(w.max() - w.min())
+
+
+def rms(t: np.ndarray, v: np.ndarray, t_from: float) -> float:
+    """The rms of v over time, t_from .. the end (trapezoidal rule on the time points)."""
+    tw, w = _window(t, v, t_from)
+    return float(np.sqrt(np.trapezoid(w * w, tw) / (tw[-1] - tw[0])))
+
+
+def first_rise(t: np.ndarray, v: np.ndarray, t_from: float, level: float = 0.0) -> float:
+    """The first time after t_from at which v rises through level (linear between time points);
+    no such crossing raises ValueError."""
+    tw, w = _window(t, v, t_from)
+    up = np.nonzero((w[:-1] < level) & (w[1:] >= level))[0]
+    if up.size == 0:
+        raise ValueError(f"no rising crossing of {level:g} V after {t_from * 1e9:g} ns")
+    i = up[0]
+    return float(tw[i] + (level - w[i]) * (tw[i + 1] - tw[i]) / (w[i + 1] - w[i]))
+
+
+def measure(waves: dict, labels=("t", "b"), t_from: float = MEAS_FROM_S) -> dict[str, float]:
+    """The printed figures (module docstring) from the waveforms of each copy label (waves: "time"
+    and the wave_names columns, in V), the first two labels the transistor and the bench-source
+    copies: mV, ns. A missing column raises ValueError naming it."""
+    missing = [k for k in ["time", *wave_names(labels)] if k not in waves]
+    if missing:
+        raise ValueError(f"the waveforms lack {', '.join(missing)}")
+    t = np.asarray(waves["time"], dtype=float)
+    figs = {}
+    for c in labels:
+        xt, ag, an = (np.asarray(waves[f"{k}_{c}"], dtype=float) for k in ("xt", "ag", "an"))
+        figs[f"xt_pp_mv_{c}"] = 1e3 * peak_to_peak(t, xt, t_from)
+        figs[f"xt_rms_mv_{c}"] = 1e3 * rms(t, xt, t_from)
+        figs[f"agg_pp_mv_{c}"] = 1e3 * peak_to_peak(t, ag, t_from)
+        try:
+            figs[f"agg_t50_ns_{c}"] = 1e9 * first_rise(t, an, t_from)
+        except ValueError as err:
+            raise ValueError(f"copy {c}'s aggressor near end: {err}") from None
+    a, b = labels[0], labels[1]
+    d = np.abs(np.asarray(waves[f"xt_{a}"], dtype=float) - np.asarray(waves[f"xt_{b}"], dtype=float))
+    figs["xt_diff_max_mv"] = 1e3 * float(_window(t, d, t_from)[1].max())
+    return figs
+
+
+def read_waves(run_dir: Path, labels=("t", "b")) -> dict:
+    """WAVES_FILE of a run folder (spice.read_wrdata: a missing, short or garbled file raises
+    ValueError naming it)."""
+    return spice.read_wrdata(Path(run_dir) / WAVES_FILE, wave_names(labels))
 
 
 def main(argv=None) -> int:
@@ -125,16 +189,12 @@ def main(argv=None) -> int:
     text = env.deck_text(f"gapcap crosstalk: bench-source aggressor against the transistor one, {a.route} route",
                          body, levels=LEVELS)
     try:
-        log = spice.run_deck(text, env.run_dir, name="xtalk", done="xtalk_done")
-    except spice.SimulationError as err:
+        spice.run_deck(text, env.run_dir, name="xtalk", done="xtalk_done")
+        figs = measure(read_waves(env.run_dir))
+    except (spice.SimulationError, ValueError) as err:
         print(f"xtalk: {err}", file=sys.stderr)
         return 1
-    figs = spice.figures(log)
-    for k in ("xt_pp_mv_t", "xt_pp_mv_b", "xt_rms_mv_t", "xt_rms_mv_b", "xt_diff_max_mv",
-              "agg_pp_mv_t", "agg_pp_mv_b", "agg_t50_ns_t", "agg_t50_ns_b"):
-        if k not in figs:
-            print(f"xtalk: the log holds no {k}", file=sys.stderr)
-            return 1
+    for k in FIGURES:
         print(f"{k} = {figs[k]:.6g}")
     return 0
 
