@@ -202,7 +202,7 @@ def training_plot(result_json: Path, out_png: Path, title: str) -> None:
     axs[2].step(t, [e["dly"] for e in tr], where="post", color="tab:purple", lw=1.0, ls="--",
                 label="dly (clkbuf, fine)")
     axs[2].set_ylabel("delay code", fontsize=8)
-    axs[2].legend(fontsize=7, loc="upper left")
+    axs[2].legend(fontsize=7, loc="upper center", ncol=2)      # above the settled codes, between the scans
     sc = [(e["t_us"], e["score"]) for e in tr if e["step"] == "SEARCH" and e["scored"] > 0]
     if sc:
         axs[3].plot([a for a, _ in sc], [b for _, b in sc], "o", ms=3)
