@@ -14,7 +14,8 @@ Both start the same way, at the corner that signoff gives:
                                     a route that ends in a failure or runs out of cycles prints
                                     the whole cycle limit as time, 800 us (and says so on stderr)
     margin_ui                       the model's 1e-12 timing-margin estimate on the long route at
-                                    the trained codes, clkbuf's delay code among them
+                                    the trained codes, clkdly's shared delay code cdly among them
+                                    (clkbuf's fine code dly is held at its register's value)
                                     (gapcap.margin): the distance from the
                                     slicers' effective sampling instants to the nearer edge of the
                                     1e-12 bathtub, the worse slicer, in UI; its stated noise and
@@ -24,10 +25,11 @@ Both start the same way, at the corner that signoff gives:
                                     voltage noise at the slicer (mV rms, the line's and the
                                     slicer's together) and the Gaussian random jitter of the
                                     sampling instant (ps rms), from the block benches
-  and writes the trained codes of both routes (code_<name>_<route>, dly among them) to
+  and writes the trained codes of both routes (code_<name>_<route>, cdly and dly among them) to
   model_figures.txt in the run folder and on stderr, not on stdout.
 `lane` trains the long route, then runs the transistor lane (gapcap.lane) with every code that
-the logic found (cs, gm, rl, both trims, the delay code dly) and prints the lane's figures, the
+the logic found (cs, gm, rl, both trims, the shared delay code cdly and the
+fine code dly) and prints the lane's figures, the
 model's eye at the same codes, and
     model_error_pct                 |model eye height - lane eye height| / lane eye height x 100
     sample_margin_ui                the smallest distance, over the compared bits of both slicers,
