@@ -10,6 +10,7 @@ the STATUS and RES_PHASE layouts, and bad inputs."""
 from __future__ import annotations
 
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -165,8 +166,11 @@ def test_checker_clear_and_saturation(tmp_path):
 # ---- reset test --------------------------------------------------------------------------------
 
 def test_reset_no_unknown_outputs(tmp_path):
-    """The Icarus reset test of rtl/ counts no X or Z output bit after reset."""
-    assert logic_bench.reset_test(tmp_path) == 0, "gapcap_ctrl has unknown outputs after reset"
+    """The Icarus reset test of rtl/ counts no X or Z output bit after reset, and every port and
+    register holds its documented reset value, at both strap values."""
+    rt = logic_bench.reset_test(tmp_path)
+    assert rt["unknowns"] == 0, f"gapcap_ctrl has {rt['unknowns']} unknown output bits after reset"
+    assert rt["mismatches"] == 0, f"reset values differ from the register map: {rt['lines']}"
 
 
 def test_reset_test_sees_unreset_register(tmp_path):
@@ -178,8 +182,33 @@ def test_reset_test_sees_unreset_register(tmp_path):
     patched = src.replace("      dly_q          <= 4'd8;\n", "", 1)
     assert patched != src, "the patch did not apply"
     (rtl / "regs.sv").write_text(patched)
-    n = logic_bench.reset_test(tmp_path / "run", rtl)
+    n = logic_bench.reset_test(tmp_path / "run", rtl)["unknowns"]
     assert n >= 4, f"a register without its reset value gave reset_unknowns = {n}, expected >= 4"
+
+
+def _edit(path: Path, old: str, new: str) -> None:
+    src = path.read_text()
+    assert src.count(old) == 1, f"{path.name}: {old!r} found {src.count(old)} times, expected once"
+    path.write_text(src.replace(old, new))
+
+
+def test_reset_test_sees_wrong_reset_values(tmp_path):
+    """A copy of rtl/ with three wrong reset values: TO_CAL 1000 (both straps), the short route's
+    cs preset 8 (strap 0 only: CODES) and cs_o's output register 7 (both straps: the port and
+    OUT_CODES, which shows it): the reset test names exactly those, at the right straps, and
+    counts 7 mismatches and no unknown bit."""
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    _edit(rtl / "regs.sv", "to_cal_q       <= 16'd1024;", "to_cal_q       <= 16'd1000;")
+    _edit(rtl / "regs.sv", "CodesShort = {1'b1, 3'd3, 3'd4, 4'd9}", "CodesShort = {1'b1, 3'd3, 3'd4, 4'd8}")
+    _edit(rtl / "seq.sv", "cs_out_q     <= 4'd8;", "cs_out_q     <= 4'd7;")
+    rt = logic_bench.reset_test(tmp_path / "run", rtl)
+    assert rt["unknowns"] == 0, f"unknown bits {rt['unknowns']}"
+    got = sorted(ln.split(" = ")[0] for ln in rt["lines"])
+    want = sorted([f"route_long {s_}: {w}" for s_ in (0, 1) for w in ("register 0d", "register 16", "cs_o")]
+                  + ["route_long 0: register 02"])
+    assert got == want, f"mismatches named {got}, expected {want} (all: {rt['lines']})"
+    assert rt["mismatches"] == 7, f"{rt['mismatches']} mismatches counted, expected 7"
 
 
 def test_reset_test_fails_without_sources(tmp_path):
@@ -203,9 +232,9 @@ def sim(tmp_path_factory):
     return {"build": Path(b["build_dir"]), "params": p, "dir": d}
 
 
-def _case(sim, name, route="long", **kw):
+def _case(sim, name, route="long", seed=1, **kw):
     kw.setdefault("model", STANDIN)
-    return training.run_case(sim["build"], sim["params"], route, name, 1,
+    return training.run_case(sim["build"], sim["params"], route, name, seed,
                              sim["dir"] / f"{name}.json", **kw)
 
 
@@ -316,7 +345,8 @@ def test_strap_presets_agree_with_codes(tmp_path):
     """The reset test's outputs after reset at each strap value hold the rl of gapcap.codes'
     presets (long 4, short 3), and the CODES reset values in rtl/regs.sv are codes.REG_PRESETS:
     the presets are stated once in the RTL and once in Python, and these must agree."""
-    assert logic_bench.reset_test(tmp_path) == 0, "unknown outputs after reset"
+    rt = logic_bench.reset_test(tmp_path)
+    assert rt["unknowns"] == 0 and rt["mismatches"] == 0, f"reset test: {rt}"
     for strap, route in ((0, "short"), (1, "long")):
         log = (tmp_path / f"vvp_route_long_{strap}.log").read_text()
         m = re.search(r"route_long (\d): cs=(\w+) gm=(\w+) idle=(\d) rl=(\w+)", log)
@@ -516,13 +546,23 @@ def test_phase_longest_run_between_zones(sim, model, free, centre):
     assert r["phase"]["zones"] == 3, f"{model}: {r['phase']['zones']} zones, expected 3"
 
 
-def test_phase_stressed_scan_sees_a_crossing_between_codes(sim):
+@pytest.mark.parametrize("seed", [1, 2])
+def test_phase_stressed_scan_sees_a_crossing_between_codes(sim, seed):
     """Every code error-free at the calibrated threshold, codes 9 and 10 in error at the stressed
     one (CrossingBetweenCodes): the scan, at the stressed threshold, sees the zone 9..10 and the
-    choice is x + 12 = 22 (x = 9.5, rounded half up)."""
-    r = _case(sim, "phase_crossing", model=_window("CrossingBetweenCodes"))
-    _phase_done(r, "crossing", 22, "one zone + N_half", _but((9, 10)))
-    assert r["codes"]["trim_e"] in (0, 32) and r["codes"]["trim_o"] in (0, 32), r["codes"]
+    choice is x + 12 = 22 (x = 9.5, rounded half up), at two noise seeds. The calibration's rule
+    (the last trim code with ones >= half) puts each trim within one step of the threshold the
+    stand-in's offset needs (0 mV: 0 steps; noise 1.4 mV against 2 mV a step), so the stressed
+    threshold, 24 steps above it, lies above the stand-in's STRESS_MV (10 mV)."""
+    import sys
+    sys.path.insert(0, str(LOGIC))
+    from standin_link import CrossingBetweenCodes
+    r = _case(sim, f"phase_crossing_{seed}", model=_window("CrossingBetweenCodes"), seed=seed)
+    _phase_done(r, f"crossing, seed {seed}", 22, "one zone + N_half", _but((9, 10)))
+    for s_ in ("trim_e", "trim_o"):
+        t = _sm(r["codes"][s_])
+        assert abs(t) <= 1, f"seed {seed}: calibrated {s_} {t} steps, expected 0 +- 1 (no offset)"
+        assert 2.0 * (t + 24) > CrossingBetweenCodes.STRESS_MV, f"seed {seed}: stressed {s_} at {t + 24} steps"
 
 
 @pytest.mark.parametrize("model, step", [("Window0to31", "PHASE"), ("StressClosesEye", "REPHASE")])
@@ -718,18 +758,23 @@ def test_step_cycles_of_the_last_training():
 
 
 def test_trained_instants_follow_the_delay_tables():
-    """trained_instants on the typical parameter file with a shared code's table of 20 ps a code:
-    one shared code later moves both instants 0.04 UI later (mod 1), one fine code later by that
-    table's step; the eye's width lies in (0, 1] UI."""
+    """trained_instants on the typical parameter file with unequal shared-code tables, 20 ps a
+    code on the even slicer's and 26 ps on the odd one's: one shared code later moves the even
+    instant 0.04 UI and the odd one 0.052 UI later (mod 1), so swapped tables are caught; one fine
+    code later moves each by its own fine table's step (unequal between 8 and 9); the eye's width
+    lies in (0, 1] UI."""
     from gapcap.params import ModelParams
     p = ModelParams.from_json(ROOT / "tests" / "cases" / "model_params_typical.json")
-    p.t_cdly_e_s = p.t_cdly_o_s = [20e-12 * k for k in range(32)]
+    p.t_cdly_e_s = [20e-12 * k for k in range(32)]
+    p.t_cdly_o_s = [26e-12 * k for k in range(32)]
     c = {"cs": 10, "gm": 4, "rl": 4, "dly": 8, "cdly": 10}
     a = logic_bench.trained_instants(p, "long", c)
     b = logic_bench.trained_instants(p, "long", dict(c, cdly=11))
     f = logic_bench.trained_instants(p, "long", dict(c, dly=9))
-    for s_, tab in (("e", p.t_dly_e_s), ("o", p.t_dly_o_s)):
-        assert (b[s_] - a[s_]) % 1.0 == pytest.approx(0.04, abs=1e-9), (s_, a, b)
+    assert p.t_dly_e_s[9] - p.t_dly_e_s[8] != pytest.approx(p.t_dly_o_s[9] - p.t_dly_o_s[8], abs=0.2e-12), \
+        "the fine tables' steps at 8 -> 9 are equal: a swap of them would pass"
+    for s_, cstep, tab in (("e", 0.04, p.t_dly_e_s), ("o", 0.052, p.t_dly_o_s)):
+        assert (b[s_] - a[s_]) % 1.0 == pytest.approx(cstep, abs=1e-9), (s_, a, b)
         assert (f[s_] - a[s_]) % 1.0 == pytest.approx((tab[9] - tab[8]) / 500e-12, abs=1e-9), (s_, a, f)
     assert 0.0 < a["eye_width_ui"] <= 1.0, a
 
@@ -743,3 +788,159 @@ def test_therm_code_reads_clkdlys_unit_lines():
     for bad in (0b101, 0b10, 1 << 30, 1 << 31, -1):
         with pytest.raises(ValueError, match="cdly_th_o"):
             therm_code(bad)
+
+
+# ---- the bench's added cases: time-outs, restart and MANUAL in a trial, the centring -------------
+
+def _trace(*steps: tuple[str, int]) -> list[dict]:
+    return [{"step": s_, "cycle": c} for s_, c in steps]
+
+
+def test_judge_timeouts():
+    """A time-out case passes only as a FAIL in its own step with reason "time-out", STATUS.step
+    FAIL, step_o's last step FAIL, and the step lasting its written time-out +- 4 cycles (PHASE,
+    TO_PHASE 1000 in to_phase); another step, another reason, a wrong length or a DONE miss."""
+    c = logic_bench.CASES["to_phase"]
+    assert (c["step"], c["to"]) == ("PHASE", 1000) and (0x1A, 1000) in c["writes"], c
+    ok = {"status": "fail", "fail_step": "PHASE", "reason": "time-out", "step": "FAIL",
+          "trace": _trace(("START", 1), ("IDLE_CAL", 16), ("ALIGN", 449), ("PHASE", 609), ("FAIL", 1611))}
+    assert logic_bench.judge("to_phase", ok) is None, logic_bench.judge("to_phase", ok)
+    assert logic_bench.judge("to_phase", dict(ok, fail_step="SEARCH")), "a time-out of SEARCH passes"
+    assert logic_bench.judge("to_phase", dict(ok, reason="no eye edge")), "another reason passes"
+    assert logic_bench.judge("to_phase", dict(ok, step="DONE")), "STATUS.step DONE passes"
+    short = dict(ok, trace=ok["trace"][:-1] + [{"step": "FAIL", "cycle": 1590}])
+    assert "lasted 981" in logic_bench.judge("to_phase", short), logic_bench.judge("to_phase", short)
+    assert logic_bench.judge("to_phase", {"status": "done", "checker_errors": 0}), "a DONE passes"
+    for name, step in (("to_idle_cal", "IDLE_CAL"), ("to_search", "SEARCH"), ("to_rephase", "REPHASE"),
+                       ("to_check", "CHECK")):
+        assert logic_bench.CASES[name]["step"] == step, name
+
+
+def test_judge_restart_cases():
+    """The restart case passes only as DONE with START entered three times (the release, the
+    case's first CTRL.restart and the one in the trial) and every step after the last; the MANUAL
+    case with MANUAL entered once. A missing restart, a skipped step or a FAIL is a miss."""
+    steps = [("IDLE_CAL", 20), ("ALIGN", 453), ("PHASE", 613), ("SEARCH", 2591), ("REPHASE", 3200),
+             ("CHECK", 5287), ("DONE", 6462)]
+    tr = _trace(("START", 1), ("IDLE_CAL", 14), ("START", 17), ("IDLE_CAL", 18), ("START", 571),
+                *[(s_, c + 560) for s_, c in steps])
+    ok = {"status": "done", "checker_errors": 0, "resets": 1, "trace": tr}
+    assert logic_bench.judge("restart", ok) is None, logic_bench.judge("restart", ok)
+    assert "entered 2 times" in logic_bench.judge("restart", dict(ok, trace=tr[:4] + tr[5:])), "no restart passes"
+    assert "skipped" in logic_bench.judge("restart", dict(ok, trace=[t for t in tr if t["step"] != "REPHASE"]))
+    assert logic_bench.judge("restart", dict(ok, status="fail", fail_step="IDLE_CAL",
+                                             reason="offset beyond trim range")), "a FAIL passes"
+    man = [t if t["cycle"] != 571 else {"step": "MANUAL", "cycle": 563} for t in tr]
+    assert logic_bench.judge("manual", dict(ok, trace=man)) is None, logic_bench.judge("manual", dict(ok, trace=man))
+    assert logic_bench.judge("manual", ok), "the MANUAL case without MANUAL passes"
+
+
+def test_restart_writes_timing():
+    """timed_writes puts each write at its index, the gaps filled with writes to the read-only
+    STATUS; indices that do not rise are refused. The restart case's writes: the narrowed search,
+    CAL_SET 255 words, CTRL.restart, then RESTART_AFTER later CTRL.restart and CAL_SET 16 words;
+    the MANUAL case enters MANUAL MANUAL_CYCLES before that and leaves it then."""
+    assert logic_bench.timed_writes((0, 0x0B, 5), (3, 0x00, 1)) == [(0x0B, 5), (0x01, 0), (0x01, 0), (0x00, 1)]
+    with pytest.raises(ValueError, match="not after"):
+        logic_bench.timed_writes((3, 0x00, 1), (2, 0x00, 1))
+    for name, manual in (("restart", False), ("manual", True)):
+        w = logic_bench.CASES[name]["writes"]
+        real = [(k, x) for k, x in enumerate(w) if x != (0x01, 0)]
+        i = len(logic_bench.NARROW_LONG) + 1
+        n = logic_bench.RESTART_AFTER
+        want = [(0, (0x0B, 10 | 10 << 4)), (1, (0x0C, 4 | 4 << 4)), (2, (0x06, 255 | 16 << 8)), (3, (0x00, 1))]
+        want += ([(i + n - logic_bench.MANUAL_CYCLES, (0x00, 2)), (i + n, (0x00, 0))] if manual
+                 else [(i + n, (0x00, 1))])
+        want += [(i + n + 1, (0x06, 16 | 16 << 8))]
+        assert real == want, f"{name}: writes {real}, expected {want}"
+
+
+def test_judge_centre():
+    """The centre case passes only as DONE by the rule between two zones at the model's centre
+    +- 1 code, with the one-zone rule's codes at least 1.5 codes away (else the case cannot tell
+    the rules apart) and both instants 0.5 +- 0.1 UI; the one-zone rule's code, the wrong rule,
+    fewer than two zones or missing figures are misses."""
+    pe = {"zones": [4.6, 24.2], "centre": 14.4, "one_zone": [17, 12]}
+    ok = {"status": "done", "checker_errors": 0, "resets": 1, "codes": {"cdly": 14},
+          "phase": {"rule": "between two zones", "zones": 2}, "phase_expect": pe,
+          "instants": {"e": 0.47, "o": 0.49, "eye_width_ui": 0.97}}
+    assert logic_bench.judge("centre", ok) is None, logic_bench.judge("centre", ok)
+    assert logic_bench.judge("centre", dict(ok, codes={"cdly": 15})) is None, "a code 0.6 from the centre is a miss"
+    assert "trained shared code 17" in logic_bench.judge("centre", dict(ok, codes={"cdly": 17}))
+    assert "trained shared code 12" in logic_bench.judge("centre", dict(ok, codes={"cdly": 12}))
+    assert "phase rule" in logic_bench.judge("centre", dict(ok, phase={"rule": "one zone + N_half", "zones": 1}))
+    assert "cannot tell" in logic_bench.judge("centre", dict(ok, phase_expect=dict(pe, one_zone=[15, 12])))
+    assert "cannot test" in logic_bench.judge("centre", dict(ok, phase_expect=dict(pe, zones=[4.6], centre=None)))
+    assert logic_bench.judge("centre", {k: v for k, v in ok.items() if k != "phase_expect"}), "no expectation passes"
+    assert "0.650" in logic_bench.judge("centre", dict(ok, instants={"e": 0.47, "o": 0.65, "eye_width_ui": 0.97}))
+
+
+def test_phase_expectation_known_answers():
+    """phase_expectation from the model alone. At typical (the long route's presets, dly 8) one
+    zone at code 22.67, whose one-zone rule gives 11 (the logic bench's long case trained 11 with
+    codes 22 and 23 in error: a design-time run of the logic bench on 34745a5); at the centre
+    case's parameters two zones, 4.6 and 24.2, the centre 14.4 between them and the one-zone
+    rule's 17 and 12. Cross-checked by trained_instants, which reads no zone: at the code nearest
+    each zone the even instant lies within a code's step of the crossings' middle, (1 + W) / 2
+    after the eye's left edge, and at the code nearest the centre within one of W / 2."""
+    from gapcap.params import ModelParams
+    typ = ModelParams.from_json(ROOT / "tests" / "cases" / "model_params_typical.json")
+    codes = {"cs": 10, "gm": 4, "rl": 4, "dly": 8}
+    pe = logic_bench.phase_expectation(typ, "long", codes)
+    assert len(pe["zones"]) == 1 and pe["zones"][0] == pytest.approx(22.67, abs=0.05), pe
+    assert pe["centre"] is None and pe["one_zone"] == [11], pe
+    p = logic_bench.centre_params(typ, **logic_bench.CASES["centre"]["centre"])
+    pe = logic_bench.phase_expectation(p, "long", codes)
+    assert [round(x, 1) for x in pe["zones"]] == [4.6, 24.2], pe
+    assert pe["centre"] == pytest.approx(14.4, abs=0.05) and pe["one_zone"] == [17, 12], pe
+    step = 25e-12 / 500e-12
+    for x, at in [(x, None) for x in pe["zones"]] + [(pe["centre"], "centre")]:
+        ins = logic_bench.trained_instants(p, "long", dict(codes, cdly=int(round(x))))
+        w = ins["eye_width_ui"]
+        want = w / 2 if at else (1 + w) / 2
+        off = (ins["e"] - want + 0.5) % 1.0 - 0.5
+        assert abs(off) <= step * 1.3, f"code {round(x)}: instant {ins['e']:.3f} UI, expected {want:.3f} +- a step"
+
+
+def test_centre_params():
+    """centre_params scales both shared tables to 25 ps a code on average (code 31 at 775 ps, the
+    table's shape kept: each code's share of code 31 unchanged), moves both receive-clock delays
+    by -150 ps, names the change in source, and leaves every other field alone."""
+    from gapcap.params import ModelParams
+    typ = ModelParams.from_json(ROOT / "tests" / "cases" / "model_params_typical.json")
+    p = logic_bench.centre_params(typ, 25e-12, -150e-12)
+    for name in ("t_cdly_e_s", "t_cdly_o_s"):
+        a, b = getattr(typ, name), getattr(p, name)
+        assert b[31] == pytest.approx(775e-12, rel=1e-12), (name, b[31])
+        assert [x / b[31] for x in b] == pytest.approx([x / a[31] for x in a], rel=1e-12), name
+        assert "centre case" in p.source[name], p.source[name]
+    assert p.t_rxclk_rise_s == pytest.approx(typ.t_rxclk_rise_s - 150e-12, abs=1e-18)
+    assert p.t_rxclk_fall_s == pytest.approx(typ.t_rxclk_fall_s - 150e-12, abs=1e-18)
+    assert p.t_dly_e_s == typ.t_dly_e_s and p.trim_data_mv == typ.trim_data_mv, "other fields changed"
+
+
+def test_codestep_fault_caught_by_one_step_check(tmp_path):
+    """The deliberate test bug tests/faults/codestep_two_codes_at_once.patch (the shared code
+    moves two codes at once when two or more away), applied with patch -p1 to a copy of the
+    project: the logic bench's to_phase case (its time-out still met: PHASE's first move, 16 to
+    0, is made in steps of two) is reported missed by the one-step check, the only failure."""
+    import sys
+    copy = tmp_path / "gapcap_copy"
+    for d in ("rtl", "gapcap", "tests/logic", "tests/faults"):
+        shutil.copytree(ROOT / d, copy / d, ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "tests" / "cases").mkdir(parents=True)
+    for corner in ("typical", "slow", "fast"):
+        shutil.copy(ROOT / "tests" / "cases" / f"model_params_{corner}.json", copy / "tests" / "cases")
+    patch = copy / "tests" / "faults" / "codestep_two_codes_at_once.patch"
+    assert patch.read_text().startswith("This is a deliberate test bug"), "the patch does not say what it is"
+    p = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert p.returncode == 0, f"the patch did not apply: {p.stdout}{p.stderr}"
+    assert "cdly_q + 5'd2" in (copy / "rtl" / "codestep.sv").read_text(), "the patch changed nothing"
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    r = subprocess.run([sys.executable, "-m", "gapcap.logic_bench", "--cases", "to_phase", "--jobs", "1",
+                        "--out", str(copy / "build" / "run")], cwd=copy, capture_output=True, text=True, env=env)
+    assert r.returncode == 0, f"the bench did not run on the patched copy: {r.stderr[-1500:]}"
+    assert re.search(r"^failures = 1$", r.stdout, re.M), f"expected 1 failure: {r.stdout[-800:]}"
+    missed = [ln for ln in r.stderr.splitlines() if " missed: " in ln]
+    assert len(missed) == 1 and "case to_phase missed: the delay codes moved by 2 steps" in missed[0], \
+        f"the one-step check did not report the patched codestep: {missed or r.stderr[-1500:]}"
