@@ -588,34 +588,119 @@ its rule, the candidate the check took, the check flag, the closed zones seen, e
 code of the 32), OUT_CDLY (`out_cdly`), the delay codes' steps, the cycles run and a trace (time,
 step, cs, gm, cdly, dly, score; an entry at every step, score or delay-code change) for a plot.
 
+### The logic bench
+
 `gapcap/logic_bench.py` is the `logic` command bench (`python -m gapcap.logic_bench
-[--params FILE] [--params-slow FILE] [--params-fast FILE] [--model module:Class] [--out DIR]`,
-default folder `$SIGNOFF_DIR`). It runs eight cases two at a time, each on its route's strap
-(long and short trained to DONE with 0 checker errors in the check; +90 mV even-slicer offset
-that must end in IDLE_CAL with "offset beyond trim range" flagged on the even slicer; a dead
-route that must fail in ALIGN with "no lock", no other step or reason; rst_ni low for 10 cycles
-at cycle 3000, then DONE; and the long route across
-two dies at two corners, `long_tx_slow_rx_fast` and `long_tx_fast_rx_slow`, with
-`gapcap.params.mixed(tx, rx)` of tests/cases/model_params_slow.json and _fast.json, written to
-the run folder as params_<case>.json, that must train to DONE and then run 4096 words at the
-trained codes with 0 checker errors and the checker locked; and `centre`, the long route at
---params, where the eye is wider than clkbuf's old 16-code range (every one of those codes was
-error-free at typical), which must train to DONE with both slicers' instants 0.5 +- 0.1 UI after
-the data crossing) and Icarus's reset test (`tests/logic/tb_reset.sv`: 20 clk125 cycles of reset with
-every clock running and every input 0, then 200 cycles; every output bit that is X or Z at any
-clk125 sample from the 10th reset cycle on counts; run once with the route strap at 0 and once
-at 1, the counts added). It prints `failures`, `reset_unknowns`,
-`training_us` (the larger of long and short, when both trained) and per case `training_us_<case>`, `cycles_<case>`,
-`cycles_<step>_<case>` (the cycles of each training step, from the trace) and `wall_s_<case>`,
-and for each DONE case `instant_e_ui_<case>` and `instant_o_ui_<case>`: the trained sampling
-instants after the data crossing, as the lane bench states them (`trained_instants`: the model's
-noise-free slicer-input waveform at the trained cs, gm, rl, its 0-V crossings folded on the UI,
-the eye's left edge the crossing that opens the widest gap, each slicer's instant from the
-forwarded clock's crossing, its clock path, t_cdly[cdly] + t_dly[dly] and the sampling offset,
-taken after that edge). Every DONE case must also have moved its delay codes one step at a time,
-at least 4 cycles apart. The trained codes (cdly and dly among them), the phase rule and the
-error-free shared codes of each trained case go to stderr, in words. A missing or garbled parameter file fails before the build;
-it exits non-zero only when a simulation could not run.
+[--params FILE] [--params-slow FILE] [--params-fast FILE] [--model module:Class] [--out DIR]
+[--cases NAME ...] [--jobs N]`, default folder `$SIGNOFF_DIR`). It runs fifteen cases, two at a
+time by default, each on its route's strap, writing registers only where a case says so (one
+write a cycle after the release): long and short trained to DONE with 0 checker errors in the
+check; +90 mV even-slicer offset that must end in IDLE_CAL with "offset beyond trim range"
+flagged on the even slicer; a dead route that must fail in ALIGN with "no lock", no other step or
+reason; rst_ni low for 10 cycles at cycle 3000, then DONE; the long route across two dies at two
+corners, `long_tx_slow_rx_fast` and `long_tx_fast_rx_slow`, with `gapcap.params.mixed(tx, rx)`
+of tests/cases/model_params_slow.json and _fast.json, written to the run folder as
+params_<case>.json, that must train to DONE and then run 4096 words at the trained codes with 0
+checker errors and the checker locked; and the cases below. Every case, whatever its outcome,
+must have moved its delay codes one step at a time, at least 4 cycles apart (`single_steps`;
+rst_ni's own change to the reset codes excepted).
+
+- `centre`: the phase step's rule between two zones. The long route at --params with clkdly's
+  two shared tables scaled to 25 ps a code on average (0.05 UI, the block list's largest step;
+  their shape kept) and the receive clock's path 150 ps earlier (`centre_params`; written as
+  params_centre.json), so that the 32 codes span 1.55 UI and the scan sees both crossings. The
+  expected code comes from the model alone (`phase_expectation`: each slicer's instant after the
+  data crossing at code 0, from `trained_instants`, plus the table; a closed zone centred where
+  the instant reaches the middle of the crossings' spread, (1 + W) / 2 UI after the eye's left
+  edge): zones at codes 4.61 and 24.22, their centre 14.41, where the one-zone rule would give
+  17 or 12 (x + N_half, x - N_half). The case must train to DONE by the rule between two zones,
+  within 1 code of that centre, with the one-zone rule's codes at least 1.5 codes from it (else
+  the case is a miss: it could not tell the rules apart), and both instants 0.5 +- 0.1 UI after
+  the data crossing. At the typical file itself the same computation (at the long case's trained
+  codes) gives one zone at 22.67 and the one-zone rule's 11, which the long case trains.
+- `to_idle_cal`, `to_phase`, `to_search`, `to_rephase`, `to_check`: each step's time-out
+  register written below what the step needs, then CTRL.restart: TO_CAL 200, TO_PHASE 1000,
+  TO_SEARCH 400, TO_CHECK 600; for REPHASE, which shares TO_PHASE with PHASE, TX_SETTLE 640
+  (REPHASE waits it before its scan, PHASE does not) with TO_PHASE 2300 and TO_CAL 2048.
+  to_rephase and to_check narrow the search to the long presets (CS_WIN 10..10, GM_WIN 4..4,
+  radii 0: two candidates) to stay short. Each must fail in its step with reason "time-out",
+  STATUS.step and step_o at FAIL, the step lasting its written time-out +- 4 cycles (from the
+  trace).
+- `restart`, `manual`: CTRL.restart, or MANUAL for 8 cycles (CTRL.manual 1, then 0), in the
+  middle of a trial, then training must complete: DONE with 0 errors in the check, the restart
+  (START entered three times) or MANUAL seen on step_o, and every step after it. The search is
+  narrowed as above; the first training's calibration trials are 255 words (CAL_SET), and the
+  restart comes in IDLE_CAL's second trial (threshold fully down, nearly all ones) at the cycle
+  that puts its last word one cycle before the new training's first trial (threshold fully up):
+  552 cycles after the first training's CTRL.restart write, on the RTL of 34745a5. A trial
+  engine that the restart does not abort reports the old trial's done in the new one, which
+  then reads nearly all ones at the threshold fully up: FAIL in IDLE_CAL, "offset beyond trim
+  range" on both slicers. So both cases miss on that RTL (below); with the trial engine aborted
+  by restart_i and manual_i (a scratch variant of seq.sv, not committed; `--cases restart manual`,
+  design-time run) both trained to DONE with the long case's codes and steps (IDLE_CAL 433
+  cycles; 6,982 cycles in all). The cycle is
+  that RTL's: a change of the schedule between the restart and a trial's start moves it.
+
+Icarus's reset test (`tests/logic/tb_reset.sv`, run once with the route strap at 0 and once at
+1): rst_ni low with every clock running and every input 0; from the 10th clk125 cycle of reset
+on, at every sample, every output bit that is X or Z counts (`reset_unknowns`, also through the
+200 cycles after the release), and every port is compared with its documented reset state (cs_o
+8, gm_o 4, idle_o 1, rl_o the strapped preset, trims 0, dly_o 8, cdly_th_o code 16, tx_d_o 0,
+done_o, fail_o 0, step_o START, score_o, score_n_o 0); each address 0x00..0x1F and three unused
+ones is held 4 cycles in reset and reg_rdata_o compared at the last with the register map's
+reset column at that strap (STATUS, OUT_CODES and OUT_TRIM, which have none, with the ports'
+reset states they show). A port or register that differs counts once (`reset_mismatches`, each
+named on stderr) and makes the reset test one failure of `failures`.
+
+It prints `failures`, `reset_unknowns`, `reset_mismatches`, `training_us` (the larger of long and
+short, when both trained), per case `cycles_<case>`, `cycles_<step>_<case>` (the cycles of each
+training step, from the trace) and `wall_s_<case>`, and for each DONE case `training_us_<case>`,
+`instant_e_ui_<case>` and `instant_o_ui_<case>`: the trained sampling instants after the data
+crossing, as the lane bench states them (`trained_instants`: the model's noise-free
+slicer-input waveform at the trained cs, gm, rl, its 0-V crossings folded on the UI, the eye's
+left edge the crossing that opens the widest gap, each slicer's instant from the forwarded
+clock's crossing, its clock path, t_cdly[cdly] + t_dly[dly] and the sampling offset, taken after
+that edge). The trained codes (cdly and dly among them), the phase rule and the error-free
+shared codes of each trained case, and each failed case's step and reason, go to stderr, in
+words. A missing or garbled parameter file fails before the build; it exits non-zero only when
+a simulation could not run. The bench's clk250rx stays 1.3 ns after clk250 whatever the delay
+codes (the model applies them to the slicers' instants; a receive clock that follows them would
+need a clock driven from Python, which costs CPU: not built).
+
+The bench on the RTL of 34745a5 (`python -m gapcap.logic_bench --out build/logic/bench --jobs
+1`, design-time run beside other work, typical, slow and fast files): failures 2 (restart and
+manual, above), reset_unknowns 0, reset_mismatches 0; 304.5 s user + 12.4 s system CPU, 245 s of
+wall time, against 242.5 + 10.8 s and 196 s for the eight cases before (the same command on
+34745a5's bench, the same host, beside other work).
+
+| case | outcome | cycles (IDLE_CAL, PHASE, SEARCH, REPHASE, CHECK) | wall s |
+|---|---|---|---|
+| long | DONE, 93.216 us, cdly 11 (one zone, - N_half) | 11,652 (433, 1978, 5815, 2087, 1175) | 20.3 |
+| short | DONE, 97.936 us, cdly 10 (one zone, - N_half) | 12,242 (433, 1982, 6401, 2087, 1175) | 23.2 |
+| offset | FAIL in IDLE_CAL, offset beyond trim range (even) | 209 | 4.7 |
+| dead | FAIL in ALIGN, no lock | 3,510 | 5.5 |
+| reset | DONE, 93.216 us after the second release | 11,652 (as long) | 17.8 |
+| long_tx_slow_rx_fast | DONE, 90.392 us, cdly 26; 0 errors in 4096 words after | 11,299 | 19.7 |
+| long_tx_fast_rx_slow | DONE, 93.088 us, cdly 15 (between two zones); 0 errors in 4096 words after | 11,636 | 20.0 |
+| centre | DONE, 90.776 us, cdly 14 between two zones (codes 5 and 24 in error; the model's centre 14.41); instants 0.468 / 0.467 UI | 11,347 (433, 1966, 5522, 2087, 1175) | 18.2 |
+| to_idle_cal | FAIL in IDLE_CAL, time-out, after 201 cycles of it | 209 | 6.6 |
+| to_phase | FAIL in PHASE, time-out, after 1001 | 1,602 | 8.6 |
+| to_search | FAIL in SEARCH, time-out, after 401 | 2,980 | 8.7 |
+| to_rephase | FAIL in REPHASE, time-out, after 2301 (IDLE_CAL 945, SEARCH 1611 at TX_SETTLE 640) | 7,519 | 10.6 |
+| to_check | FAIL in CHECK, time-out, after 601 | 5,856 | 11.6 |
+| restart | missed: FAIL in IDLE_CAL, offset beyond trim range (the old trial's done) | 731 | 6.7 |
+| manual | missed: the same | 731 | 4.8 |
+
+The unit tests of the bench's additions (tests/test_logic.py): the judgement of the time-out,
+restart and centre cases on result records (each with the outcomes that must miss),
+`timed_writes` and the restart cases' writes, `phase_expectation` against known answers (the
+typical file's one zone and the centre case's two zones, cross-checked by `trained_instants`
+at the codes it names) and `centre_params`; the reset test's check of values on a copy of rtl/
+with three wrong reset values (TO_CAL at both straps, the short route's cs preset at strap 0
+only, cs_o's register at both: exactly those 7 named); and the deliberate test bug
+tests/faults/codestep_two_codes_at_once.patch (the shared code moves two codes at once when two
+or more away), applied with `patch -p1` to a copy of the project, on which the bench's to_phase
+case is the one failure, reported by the one-step check ("the delay codes moved by 2 steps").
 
 `tests/test_logic.py` runs the generator against `gapcap.prbs`, the serialiser's byte order,
 the checker's known answers, the reset test (and that it sees a register without its reset
