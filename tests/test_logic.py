@@ -6,7 +6,11 @@ the shared 5-bit delay code (an error-free run between two closed zones, one zon
 places, N_half written, runs between zones in both orders and a tie, a crossing seen only at the
 stressed threshold, no eye edge, the check rejecting one candidate and all three), the delay
 codes' one-step rule (a MANUAL write 15 -> 0 on the shared code, and every step of a training),
-the STATUS and RES_PHASE layouts, and bad inputs."""
+the STATUS and RES_PHASE layouts, and bad inputs; the logic bench's own pieces: the reset
+test's value check (a copy of rtl/ with wrong reset values), the judgement of its time-out,
+restart and centre cases, the centre case's model expectation and parameters, and the planted
+codestep bug (tests/faults/codestep_two_codes_at_once.patch on a copy of the project) that its
+one-step check must report."""
 from __future__ import annotations
 
 import json
