@@ -43,8 +43,9 @@ tests/logic/tb_reset.sv). Each case has an expectation:
     restart, manual
               long route, search narrowed; CTRL.restart, or MANUAL for 8 cycles, in the middle of
               a calibration trial of 255 words, timed so that its last word comes a cycle before
-              the new training's first trial (RESTART_AFTER): must then train to DONE, with the
-              restart or MANUAL seen in step_o and every step after it
+              the new training's first trial (FIRST_AFTER, LINK_AFTER), five times in a row at
+              that cycle -2..+2: must never enter FAIL and then train to DONE, with every
+              restart or MANUAL seen on step_o and every step after the last
 
 Every case, whatever its outcome, must have moved its delay codes one code step at a time, at
 least codestep's 4 cycles apart (the result's delay_steps; single_steps).
@@ -93,19 +94,31 @@ N_HALF_RESET = 12           # PHASE_SET.n_half at reset: the phase step's one-zo
 # the long route's search narrowed to its presets (cs 10..10, gm 4..4, radii 0): two candidates
 # instead of about 17, so that the cases that must get past SEARCH stay short
 NARROW_LONG = [(A_CS_WIN, 10 | 10 << 4), (A_GM_WIN, 4 | 4 << 4)]
-# The restart and MANUAL cases: the first training's calibration trials at 255 words (CAL_SET,
-# settle 16), then CTRL.restart (or MANUAL entered and left) in the middle of IDLE_CAL's second
-# trial (threshold fully down: nearly all ones), RESTART_AFTER cycles after the first training's
-# start, which puts that trial's last word one cycle before the new training's first trial
-# starts (threshold fully up). A trial engine that the restart does not abort reports the old
-# trial's done in the new trial: it then reads nearly all ones at the threshold fully up and
-# fails "offset beyond trim range". The cycles are those of the RTL of 34745a5 (on the ports, with
-# the first CTRL.restart written at index i of the writes: the thresholds fully up at i + 146,
-# fully down at i + 423, and after the second restart, at i + RESTART_AFTER, fully up again at
-# i + RESTART_AFTER + 146, the cycle after the old trial's last word).
+# The restart and MANUAL cases. A trial engine that CTRL.restart (or MANUAL) does not abort
+# reports an old trial's done in the new training's first trial when the old trial's last word
+# comes one cycle before that trial starts. The cases make that happen: IDLE_CAL's second trial
+# (threshold fully down on the idle line: nearly all ones) runs 255 words (CAL_SET), and the
+# restart comes in its middle on the cycle that puts its last word there. CAL_SET is written
+# back to 16 words right after each restart, so that a leaked done, judged against the
+# nearly-all-ones threshold of 16 words, reads nearly all ones at the threshold fully up: FAIL
+# "offset beyond trim range". Cycles of the RTL of 34745a5, seen on the ports, with a
+# CTRL.restart written at index i of the writes (one a cycle): the new training's first trial
+# (threshold fully up) starts at i + 146; a trial of 16 words takes 38 cycles, of 255 words 277.
+# The first restart starts a training whose trials are all 255 words, so the next restart comes
+# FIRST_AFTER = 146 + 277 + 277 - 2 - 146 cycles after it; a restart of the chain writes CAL_SET
+# 16 at once (its first trial: 16 words) and 255 again LINK_CAL_AT cycles later (in that trial,
+# for the second), so the next comes LINK_AFTER = 38 + 277 - 2 after it. So that a schedule a
+# cycle or two longer or shorter is caught too, the chain has five restarts, each d cycles off
+# that interval (d in RESTART_OFFSETS; after the last CAL_SET stays at 16 and training runs on):
+# a restart on the right cycle ends its training in FAIL, and the run stops there (the link's
+# run ends at the first done_o or fail_o after the release); the judge also refuses any FAIL
+# in the trace.
 CAL_LONG = (A_CAL_SET, 255 | 16 << 8)
 CAL_RESET = (A_CAL_SET, 16 | 16 << 8)
-RESTART_AFTER = 552
+FIRST_AFTER = 552
+LINK_AFTER = 313
+LINK_CAL_AT = 150
+RESTART_OFFSETS = (-2, -1, 0, 1, 2)
 MANUAL_CYCLES = 8           # MANUAL held over the old trial's last words (CTRL.manual 1, then 0)
 
 
@@ -122,16 +135,20 @@ def timed_writes(*at: tuple[int, int, int]) -> list[tuple[int, int]]:
 
 
 def restart_writes(manual: bool) -> list[tuple[int, int]]:
-    """The writes of the restart case (manual False) or the MANUAL case: the search narrowed, the
-    calibration trials at 255 words and CTRL.restart; RESTART_AFTER cycles later CTRL.restart
-    (or MANUAL_CYCLES of MANUAL ending then), and the calibration trials back at 16 words."""
+    """The writes of the restart case (manual False) or the MANUAL case: the search narrowed,
+    CAL_SET 255 words and CTRL.restart; then for each d in RESTART_OFFSETS, FIRST_AFTER + d
+    (the first) or LINK_AFTER + d cycles after the restart before, CTRL.restart (or MANUAL_CYCLES
+    of MANUAL ending then) and CAL_SET 16 words at once, and but after the last, CAL_SET 255 words
+    LINK_CAL_AT cycles later."""
     i = len(NARROW_LONG) + 1                  # the first CTRL.restart's index
     w = [(k, a, v) for k, (a, v) in enumerate(NARROW_LONG + [CAL_LONG, RESTART])]
-    if manual:
-        w += [(i + RESTART_AFTER - MANUAL_CYCLES, A_CTRL, 2), (i + RESTART_AFTER, A_CTRL, 0)]
-    else:
-        w += [(i + RESTART_AFTER, *RESTART)]
-    return timed_writes(*w, (i + RESTART_AFTER + 1, *CAL_RESET))
+    for n, d in enumerate(RESTART_OFFSETS):
+        i += (FIRST_AFTER if n == 0 else LINK_AFTER) + d
+        w += ([(i - MANUAL_CYCLES, A_CTRL, 2), (i, A_CTRL, 0)] if manual else [(i, *RESTART)])
+        w += [(i + 1, *CAL_RESET)]
+        if n < len(RESTART_OFFSETS) - 1:
+            w += [(i + LINK_CAL_AT, *CAL_LONG)]
+    return timed_writes(*w)
 
 
 CASES = {
@@ -162,9 +179,12 @@ CASES = {
                      writes=NARROW_LONG + [(A_TO_CHECK, 600), RESTART]),
     # CTRL.restart, and MANUAL entered and left, in the middle of a trial: training must then
     # complete (search narrowed as above)
-    # (seen: the step entered, and how often in all, that shows the restart or MANUAL was applied)
-    "restart": dict(route="long", expect="done_restart", seen=("START", 3), writes=restart_writes(False)),
-    "manual": dict(route="long", expect="done_restart", seen=("MANUAL", 1), writes=restart_writes(True)),
+    # (seen: the step entered, and how often in all, that shows the restarts or MANUAL applied:
+    # START at the release, the first CTRL.restart and each restart in a trial)
+    "restart": dict(route="long", expect="done_restart", seen=("START", 2 + len(RESTART_OFFSETS)),
+                    writes=restart_writes(False)),
+    "manual": dict(route="long", expect="done_restart", seen=("MANUAL", len(RESTART_OFFSETS)),
+                   writes=restart_writes(True)),
 }
 STEPS = ("IDLE_CAL", "ALIGN", "PHASE", "SEARCH", "REPHASE", "CHECK")
 
@@ -377,6 +397,10 @@ def _judge_expectation(name: str, res: dict) -> str | None:
         if entered != c["seen"][1]:
             return (f"{c['seen'][0]} entered {entered} times, expected {c['seen'][1]}: the {name} was "
                     f"not applied as written")
+        if "FAIL" in steps:
+            k = steps.index("FAIL")
+            return (f"FAIL entered at cycle {res['trace'][k]['cycle']} before the last {c['seen'][0]} "
+                    f"(the training after a restart in a trial failed)")
         missing = [x for x in STEPS if x not in step_cycles(res)]
         if missing:
             return f"the training after the {name} skipped {missing}"

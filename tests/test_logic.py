@@ -821,20 +821,27 @@ def test_judge_timeouts():
 
 
 def test_judge_restart_cases():
-    """The restart case passes only as DONE with START entered three times (the release, the
-    case's first CTRL.restart and the one in the trial) and every step after the last; the MANUAL
-    case with MANUAL entered once. A missing restart, a skipped step or a FAIL is a miss."""
+    """The restart case passes only as DONE with START entered seven times (the release, the
+    case's first CTRL.restart and the five in a trial), no FAIL, and every step after the last;
+    the MANUAL case with MANUAL entered five times. A missing restart, a FAIL in between, a
+    skipped step or a FAIL at the end is a miss."""
     steps = [("IDLE_CAL", 20), ("ALIGN", 453), ("PHASE", 613), ("SEARCH", 2591), ("REPHASE", 3200),
              ("CHECK", 5287), ("DONE", 6462)]
-    tr = _trace(("START", 1), ("IDLE_CAL", 14), ("START", 17), ("IDLE_CAL", 18), ("START", 571),
-                *[(s_, c + 560) for s_, c in steps])
+    starts = [569, 881, 1195, 1510, 1823]
+    tr = _trace(("START", 1), ("IDLE_CAL", 14), ("START", 19), ("IDLE_CAL", 20),
+                *[x for c in starts for x in (("START", c), ("IDLE_CAL", c + 1))][:-1],
+                *[(s_, c + 1803) for s_, c in steps])
     ok = {"status": "done", "checker_errors": 0, "resets": 1, "trace": tr}
+    assert logic_bench.CASES["restart"]["seen"] == ("START", 7), logic_bench.CASES["restart"]["seen"]
     assert logic_bench.judge("restart", ok) is None, logic_bench.judge("restart", ok)
-    assert "entered 2 times" in logic_bench.judge("restart", dict(ok, trace=tr[:4] + tr[5:])), "no restart passes"
+    assert "entered 6 times" in logic_bench.judge("restart", dict(ok, trace=tr[:4] + tr[6:])), "a lost restart passes"
+    mid = tr[:8] + [{"step": "FAIL", "cycle": 1050}] + tr[8:]
+    assert "FAIL entered at cycle 1050" in logic_bench.judge("restart", dict(ok, trace=mid)), "a FAIL between passes"
     assert "skipped" in logic_bench.judge("restart", dict(ok, trace=[t for t in tr if t["step"] != "REPHASE"]))
     assert logic_bench.judge("restart", dict(ok, status="fail", fail_step="IDLE_CAL",
                                              reason="offset beyond trim range")), "a FAIL passes"
-    man = [t if t["cycle"] != 571 else {"step": "MANUAL", "cycle": 563} for t in tr]
+    man = [{"step": "MANUAL", "cycle": t["cycle"] - 8} if t["step"] == "START" and t["cycle"] in starts else t
+           for t in tr]
     assert logic_bench.judge("manual", dict(ok, trace=man)) is None, logic_bench.judge("manual", dict(ok, trace=man))
     assert logic_bench.judge("manual", ok), "the MANUAL case without MANUAL passes"
 
@@ -842,20 +849,22 @@ def test_judge_restart_cases():
 def test_restart_writes_timing():
     """timed_writes puts each write at its index, the gaps filled with writes to the read-only
     STATUS; indices that do not rise are refused. The restart case's writes: the narrowed search,
-    CAL_SET 255 words, CTRL.restart, then RESTART_AFTER later CTRL.restart and CAL_SET 16 words;
-    the MANUAL case enters MANUAL MANUAL_CYCLES before that and leaves it then."""
+    CAL_SET 255 words, CTRL.restart; five restarts, FIRST_AFTER - 2, then LINK_AFTER - 1, + 0,
+    + 1, + 2 cycles after the one before, each with CAL_SET 16 words at once and (but the last)
+    255 again LINK_CAL_AT later; the MANUAL case the same with MANUAL entered MANUAL_CYCLES before
+    each restart and left then."""
     assert logic_bench.timed_writes((0, 0x0B, 5), (3, 0x00, 1)) == [(0x0B, 5), (0x01, 0), (0x01, 0), (0x00, 1)]
     with pytest.raises(ValueError, match="not after"):
         logic_bench.timed_writes((3, 0x00, 1), (2, 0x00, 1))
+    assert (logic_bench.FIRST_AFTER, logic_bench.LINK_AFTER, logic_bench.LINK_CAL_AT) == (552, 313, 150)
+    assert logic_bench.RESTART_OFFSETS == (-2, -1, 0, 1, 2)
     for name, manual in (("restart", False), ("manual", True)):
         w = logic_bench.CASES[name]["writes"]
         real = [(k, x) for k, x in enumerate(w) if x != (0x01, 0)]
-        i = len(logic_bench.NARROW_LONG) + 1
-        n = logic_bench.RESTART_AFTER
         want = [(0, (0x0B, 10 | 10 << 4)), (1, (0x0C, 4 | 4 << 4)), (2, (0x06, 255 | 16 << 8)), (3, (0x00, 1))]
-        want += ([(i + n - logic_bench.MANUAL_CYCLES, (0x00, 2)), (i + n, (0x00, 0))] if manual
-                 else [(i + n, (0x00, 1))])
-        want += [(i + n + 1, (0x06, 16 | 16 << 8))]
+        for i, last in ((553, False), (865, False), (1178, False), (1492, False), (1807, True)):
+            want += [(i - 8, (0x00, 2)), (i, (0x00, 0))] if manual else [(i, (0x00, 1))]
+            want += [(i + 1, (0x06, 16 | 16 << 8))] + ([] if last else [(i + 150, (0x06, 255 | 16 << 8))])
         assert real == want, f"{name}: writes {real}, expected {want}"
 
 
