@@ -627,19 +627,23 @@ rst_ni's own change to the reset codes excepted).
   STATUS.step and step_o at FAIL, the step lasting its written time-out +- 4 cycles (from the
   trace).
 - `restart`, `manual`: CTRL.restart, or MANUAL for 8 cycles (CTRL.manual 1, then 0), in the
-  middle of a trial, then training must complete: DONE with 0 errors in the check, the restart
-  (START entered three times) or MANUAL seen on step_o, and every step after it. The search is
-  narrowed as above; the first training's calibration trials are 255 words (CAL_SET), and the
-  restart comes in IDLE_CAL's second trial (threshold fully down, nearly all ones) at the cycle
-  that puts its last word one cycle before the new training's first trial (threshold fully up):
-  552 cycles after the first training's CTRL.restart write, on the RTL of 34745a5. A trial
-  engine that the restart does not abort reports the old trial's done in the new one, which
-  then reads nearly all ones at the threshold fully up: FAIL in IDLE_CAL, "offset beyond trim
-  range" on both slicers. So both cases miss on that RTL (below); with the trial engine aborted
-  by restart_i and manual_i (a scratch variant of seq.sv, not committed; `--cases restart manual`,
-  design-time run) both trained to DONE with the long case's codes and steps (IDLE_CAL 433
-  cycles; 6,982 cycles in all). The cycle is
-  that RTL's: a change of the schedule between the restart and a trial's start moves it.
+  middle of a trial, then training must complete: DONE with 0 errors in the check, no FAIL on
+  the way, every restart (START entered seven times) or MANUAL (five times) seen on step_o, and
+  every step after the last. The search is narrowed as above. The restart comes in IDLE_CAL's
+  second trial (threshold fully down, nearly all ones; 255 words by CAL_SET) on the cycle that
+  puts that trial's last word one cycle before the new training's first trial (threshold fully
+  up), and CAL_SET goes back to 16 words at once. A trial engine that the restart does not abort
+  reports the old trial's done in the new one, which then reads nearly all ones against the
+  16-word threshold: FAIL in IDLE_CAL, "offset beyond trim range" on both slicers. The cycle is
+  that of the RTL of 34745a5 (552 cycles after a restart whose training's trials are all 255
+  words; 313 after one whose first trial is 16 words, CAL_SET written 255 again 150 cycles after
+  it); so that a schedule a cycle or two longer or shorter is caught too, the case restarts five
+  times in a row, at that cycle -2, -1, 0, +1 and +2 (on the stand-in, design-time: a leak at
+  the offset 0 wherever it stands in the chain, none at the others). Both cases miss on that
+  RTL (below); with the trial engine aborted by restart_i and manual_i (a scratch variant of
+  seq.sv, not committed; `--cases restart manual`, design-time run) both trained to DONE with
+  the long case's codes and steps (IDLE_CAL 433 cycles; 8,234 cycles from the release, the five
+  restarts included).
 
 Icarus's reset test (`tests/logic/tb_reset.sv`, run once with the route strap at 0 and once at
 1): rst_ni low with every clock running and every input 0; from the 10th clk125 cycle of reset
@@ -669,27 +673,29 @@ need a clock driven from Python, which costs CPU: not built).
 
 The bench on the RTL of 34745a5 (`python -m gapcap.logic_bench --out build/logic/bench --jobs
 1`, design-time run beside other work, typical, slow and fast files): failures 2 (restart and
-manual, above), reset_unknowns 0, reset_mismatches 0; 304.5 s user + 12.4 s system CPU, 245 s of
+manual, above), reset_unknowns 0, reset_mismatches 0; 312.9 s user + 13.1 s system CPU, 258 s of
 wall time, against 242.5 + 10.8 s and 196 s for the eight cases before (the same command on
-34745a5's bench, the same host, beside other work).
+34745a5's bench, the same host, beside other work): 73 CPU-s more, about 29 %. On an RTL whose
+trial engine the restart aborts, the restart and manual cases train to the end (8,234 cycles
+each, above) and add about 15 CPU-s more.
 
 | case | outcome | cycles (IDLE_CAL, PHASE, SEARCH, REPHASE, CHECK) | wall s |
 |---|---|---|---|
-| long | DONE, 93.216 us, cdly 11 (one zone, - N_half) | 11,652 (433, 1978, 5815, 2087, 1175) | 20.3 |
-| short | DONE, 97.936 us, cdly 10 (one zone, - N_half) | 12,242 (433, 1982, 6401, 2087, 1175) | 23.2 |
-| offset | FAIL in IDLE_CAL, offset beyond trim range (even) | 209 | 4.7 |
-| dead | FAIL in ALIGN, no lock | 3,510 | 5.5 |
-| reset | DONE, 93.216 us after the second release | 11,652 (as long) | 17.8 |
-| long_tx_slow_rx_fast | DONE, 90.392 us, cdly 26; 0 errors in 4096 words after | 11,299 | 19.7 |
-| long_tx_fast_rx_slow | DONE, 93.088 us, cdly 15 (between two zones); 0 errors in 4096 words after | 11,636 | 20.0 |
-| centre | DONE, 90.776 us, cdly 14 between two zones (codes 5 and 24 in error; the model's centre 14.41); instants 0.468 / 0.467 UI | 11,347 (433, 1966, 5522, 2087, 1175) | 18.2 |
-| to_idle_cal | FAIL in IDLE_CAL, time-out, after 201 cycles of it | 209 | 6.6 |
-| to_phase | FAIL in PHASE, time-out, after 1001 | 1,602 | 8.6 |
-| to_search | FAIL in SEARCH, time-out, after 401 | 2,980 | 8.7 |
-| to_rephase | FAIL in REPHASE, time-out, after 2301 (IDLE_CAL 945, SEARCH 1611 at TX_SETTLE 640) | 7,519 | 10.6 |
-| to_check | FAIL in CHECK, time-out, after 601 | 5,856 | 11.6 |
-| restart | missed: FAIL in IDLE_CAL, offset beyond trim range (the old trial's done) | 731 | 6.7 |
-| manual | missed: the same | 731 | 4.8 |
+| long | DONE, 93.216 us, cdly 11 (one zone, - N_half) | 11,652 (433, 1978, 5815, 2087, 1175) | 22.8 |
+| short | DONE, 97.936 us, cdly 10 (one zone, - N_half) | 12,242 (433, 1982, 6401, 2087, 1175) | 20.3 |
+| offset | FAIL in IDLE_CAL, offset beyond trim range (even) | 209 | 6.3 |
+| dead | FAIL in ALIGN, no lock | 3,510 | 7.6 |
+| reset | DONE, 93.216 us after the second release | 11,652 (as long) | 24.5 |
+| long_tx_slow_rx_fast | DONE, 90.392 us, cdly 26; 0 errors in 4096 words after | 11,299 | 22.7 |
+| long_tx_fast_rx_slow | DONE, 93.088 us, cdly 15 (between two zones); 0 errors in 4096 words after | 11,636 | 24.3 |
+| centre | DONE, 90.776 us, cdly 14 between two zones (codes 5 and 24 in error; the model's centre 14.41); instants 0.468 / 0.467 UI | 11,347 (433, 1966, 5522, 2087, 1175) | 17.9 |
+| to_idle_cal | FAIL in IDLE_CAL, time-out, after 201 cycles of it | 209 | 5.1 |
+| to_phase | FAIL in PHASE, time-out, after 1001 | 1,602 | 8.5 |
+| to_search | FAIL in SEARCH, time-out, after 401 | 2,980 | 7.2 |
+| to_rephase | FAIL in REPHASE, time-out, after 2301 (IDLE_CAL 945, SEARCH 1611 at TX_SETTLE 640) | 7,519 | 9.4 |
+| to_check | FAIL in CHECK, time-out, after 601 | 5,856 | 11.1 |
+| restart | missed: FAIL in IDLE_CAL, offset beyond trim range, after the third restart in a trial (offset 0) | 1,354 | 4.2 |
+| manual | missed: the same, after the third MANUAL | 1,354 | 6.3 |
 
 The unit tests of the bench's additions (tests/test_logic.py): the judgement of the time-out,
 restart and centre cases on result records (each with the outcomes that must miss),
@@ -700,7 +706,10 @@ with three wrong reset values (TO_CAL at both straps, the short route's cs prese
 only, cs_o's register at both: exactly those 7 named); and the deliberate test bug
 tests/faults/codestep_two_codes_at_once.patch (the shared code moves two codes at once when two
 or more away), applied with `patch -p1` to a copy of the project, on which the bench's to_phase
-case is the one failure, reported by the one-step check ("the delay codes moved by 2 steps").
+case is the one failure, reported by the one-step check ("the delay codes moved by 2 steps";
+32 s of wall time and about 46 CPU-s, most of it the copy's Verilator build: `pytest -q
+tests/test_logic.py -k codestep_fault`, beside other work). The whole file: 77 passed in 332 s
+(`pytest -q tests/test_logic.py` on 5db6400, beside other work).
 
 `tests/test_logic.py` runs the generator against `gapcap.prbs`, the serialiser's byte order,
 the checker's known answers, the reset test (and that it sees a register without its reset
