@@ -671,7 +671,7 @@ a simulation could not run. The bench's clk250rx stays 1.3 ns after clk250 whate
 codes (the model applies them to the slicers' instants; a receive clock that follows them would
 need a clock driven from Python, which costs CPU: not built).
 
-The bench on the RTL of 34745a5 (`python -m gapcap.logic_bench --out build/logic/bench --jobs
+The bench of 5db6400 on the RTL of 34745a5 (`python -m gapcap.logic_bench --out build/logic/bench --jobs
 1`, design-time run beside other work, typical, slow and fast files): failures 2 (restart and
 manual, above), reset_unknowns 0, reset_mismatches 0; 312.9 s user + 13.1 s system CPU, 258 s of
 wall time, against 242.5 + 10.8 s and 196 s for the eight cases before (the same command on
