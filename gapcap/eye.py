@@ -23,6 +23,8 @@ inside the record):
                  the length of the run of phases around the best one where
                  g(p) = min(top(p) - v_th, v_th - bot(p)) > 0, i.e. every '1' above and
                  every '0' below the threshold
+    left, right = the ends of that run (phases from t0; width = right - left), centre their mean:
+                 the centre of the eye's open interval
     width_free = the length of the run of phases around best_phase where h(p) > 0 (open at
                  some threshold: the threshold-free inner eye; width <= width_free)
 
@@ -70,6 +72,13 @@ class Eye:
     phases_ui: np.ndarray    # p, n_phases in [0, 1)
     h_v: np.ndarray          # h(p), the inner vertical opening per phase
     n_bits: int              # bits counted
+    left_ui: float = float("nan")    # the width's run at v_th: its ends (phases from t0, UI;
+    right_ui: float = float("nan")   # width = right - left; nan when closed)
+
+    @property
+    def centre_ui(self) -> float:
+        """The centre of the open interval at v_th (phase from t0, UI; nan when closed)."""
+        return 0.5 * (self.left_ui + self.right_ui)
 
 
 def check_waveform(t_s, v, name: str = "v") -> tuple[np.ndarray, np.ndarray]:
@@ -117,10 +126,11 @@ def _flat_top_centre(f: np.ndarray, j: int, tol: float) -> float:
     return 0.5 * (a + b)
 
 
-def open_run_ui(f: np.ndarray, j: int, q_ui: np.ndarray) -> float:
-    """Length (UI) of the run of f > 0 around index j, ends interpolated at f = 0."""
+def open_run_ends_ui(f: np.ndarray, j: int, q_ui: np.ndarray) -> tuple[float, float]:
+    """(left, right): the ends (UI, on q's axis) of the run of f > 0 around index j, interpolated
+    at f = 0; (nan, nan) when f[j] <= 0 (closed)."""
     if f[j] <= 0:
-        return 0.0
+        return float("nan"), float("nan")
     a = b = j
     while a > 0 and f[a - 1] > 0:
         a -= 1
@@ -130,6 +140,14 @@ def open_run_ui(f: np.ndarray, j: int, q_ui: np.ndarray) -> float:
     # f[a-1] <= 0 < f[a]: zero at q[a-1] + dq * (0 - f[a-1]) / (f[a] - f[a-1])
     left = q_ui[a] if a == 0 else q_ui[a - 1] + dq * (-f[a - 1]) / (f[a] - f[a - 1])
     right = q_ui[b] if b == f.size - 1 else q_ui[b] + dq * f[b] / (f[b] - f[b + 1])
+    return float(left), float(right)
+
+
+def open_run_ui(f: np.ndarray, j: int, q_ui: np.ndarray) -> float:
+    """Length (UI) of the run of f > 0 around index j, ends interpolated at f = 0."""
+    if f[j] <= 0:
+        return 0.0
+    left, right = open_run_ends_ui(f, j, q_ui)
     return float(right - left)
 
 
@@ -160,11 +178,13 @@ def eye(t_s, v, t_ui_s: float, bits, t0_s: float, skip_bits: int = 0,
     j = n_phases // 2 + int(np.argmax(h[main]))
     jc = _flat_top_centre(h, j, FLAT_TOL * np.max(np.abs(y)))
     jg = n_phases // 2 + int(np.argmax(g[main]))
+    left, right = open_run_ends_ui(g, jg, q)
     return Eye(height_v=float(h[j]),
                width_ui=open_run_ui(g, jg, q),
                width_free_ui=open_run_ui(h, j, q),
                best_phase_ui=float((jc - n_phases // 2) / n_phases),
-               phases_ui=q[main].copy(), h_v=h[main].copy(), n_bits=int(k.size))
+               phases_ui=q[main].copy(), h_v=h[main].copy(), n_bits=int(k.size),
+               left_ui=left, right_ui=right)
 
 
 def find_t0(t_s, v, t_ui_s: float, bits, t_lo_s: float, t_hi_s: float, step_s: float) -> float:

@@ -17,10 +17,17 @@ own folder under DIR; with them the parameter files are taken as given. Then:
 
 Prints, for each of hot and cold: margin_ui_<t> (the 1e-12 margin: the sampling instant to the
 nearer edge of the 1e-12 opening, the worse slicer), opening_ui_<t>, instant_e_ui_<t> and
-instant_o_ui_<t> (each slicer's instant after the pulse centre, UI), height_e_mv_<t> and
-height_o_mv_<t> (the noise-free vertical opening there); and margin_lost_ui = margin_ui_hot -
-margin_ui_cold, instant_shift_ps_e / _o (how far the cold clock path moved each instant, ps, within
-half a UI either way: an instant pushed past half a UI decides the next bit).
+instant_o_ui_<t> (each slicer's instant after that corner's own pulse centre, UI: the hot and the
+cold figures are read from different centres), height_e_mv_<t> and height_o_mv_<t> (the
+noise-free vertical opening there); and margin_lost_ui = margin_ui_hot - margin_ui_cold,
+instant_shift_ps_e / _o (how far the instant moved against the pulse centre, cold less hot, ps,
+within half a UI either way: an instant pushed past half a UI decides the next bit) with its
+parts, cold less hot: shift_line_ps_<s> (the clock line's crossing at the rx pads),
+shift_path_ps_<s> (the clock path at both delay codes 0; these two are known modulo the clock's
+period and are given within half a period either way), shift_cdly_ps_<s> (clkdly's shared
+table at the trained code), shift_dly_ps_<s> (clkbuf's fine table), shift_offset_ps_<s> (the
+slicer's sampling offset), shift_centre_ps_<s> (minus the pulse centre's move) and
+shift_sum_ps_<s>, their sum (equal to instant_shift_ps_<s> within whole UIs).
 Writes hot_cold.json into DIR. A training that does not end in DONE is an error (exit 1): the
 case has no codes to carry.
 """
@@ -60,8 +67,10 @@ def check_codes(codes: dict) -> dict:
 
 def at_codes(params: ModelParams, route: str, codes: dict) -> dict:
     """The model's figures at one parameter set and one code set: margin_ui, opening_ui (the 1e-12
-    figures of gapcap.margin), instant_e_ui / instant_o_ui and height_e_mv / height_o_mv (gapcap.model's
-    noise-free eye at each slicer's instant)."""
+    figures of gapcap.margin), instant_e_ui / instant_o_ui (each slicer's instant after this
+    parameter set's own pulse centre t_mid, in UI, reduced to within half a UI of the eye's
+    centre: gapcap.model.model_eye_full) and height_e_mv / height_o_mv (the noise-free opening
+    there)."""
     c = check_codes(codes)
     rx = (c["cs"], c["gm"], c["rl"])
     est = margin_mod.margin_estimate(params, route, rx, (c["trim_e"], c["trim_o"]), dly=c["dly"], cdly=c["cdly"])
@@ -71,9 +80,44 @@ def at_codes(params: ModelParams, route: str, codes: dict) -> dict:
             "height_e_mv": eye.height_e_mv, "height_o_mv": eye.height_o_mv}
 
 
+# the parts of a slicer's instant after the pulse centre (gapcap.model, equation 7), in the order
+# printed: each a time (s) that adds to the instant, the pulse centre with its sign (the instant
+# is read from it)
+SHIFT_PARTS = ("line", "path", "cdly", "dly", "offset", "centre")
+# parts known modulo the forwarded clock's period: the line's crossing is a phase in the 1-ns
+# period, and the clock bench reads the path at codes 0 as the first ck edge after the crossing
+# (gapcap.params: t_rxclk_rise_s), one period short where the path is longer than a period
+PERIODIC_PARTS = ("line", "path")
+T_CLK_PS = mdl.T_CLK_S * 1e12
+
+
+def instant_parts(params: ModelParams, route: str, codes: dict) -> dict:
+    """{"e": {...}, "o": {...}}: each slicer's instant after the pulse centre as the sum of its
+    parts (s), before the reduction to the UI:
+        line    the forwarded clock line's 0-V crossing at the rx pads (t_cr for the even
+                slicer, t_cf for the odd), its phase in the 1-ns period
+        path    the clock path at both delay codes 0 (t_rxclk_rise_s / t_rxclk_fall_s)
+        cdly    clkdly's shared table at the code (t_cdly_e_s / t_cdly_o_s [cdly])
+        dly     clkbuf's fine table at the code (t_dly_e_s / t_dly_o_s [dly])
+        offset  the slicer's sampling offset (t_sample_offset_s)
+        centre  minus the data pulse's centre t_mid (the instant is read after it)"""
+    c = check_codes(codes)
+    ps = mdl.pulse_set(params, route, c["cs"], c["gm"], c["rl"], dly=c["dly"], cdly=c["cdly"])
+    out = {}
+    for s, line, path, cdly_t, dly_t in (("e", ps.t_cr_s, params.t_rxclk_rise_s, params.t_cdly_e_s, params.t_dly_e_s),
+                                         ("o", ps.t_cf_s, params.t_rxclk_fall_s, params.t_cdly_o_s, params.t_dly_o_s)):
+        out[s] = {"line": line, "path": path, "cdly": float(cdly_t[c["cdly"]]), "dly": float(dly_t[c["dly"]]),
+                  "offset": params.t_sample_offset_s, "centre": -ps.t_mid_s}
+    return out
+
+
 def compare(hot: ModelParams, cold: ModelParams, route: str, codes: dict) -> dict:
     """at_codes at the hot and the cold parameters, suffixed _hot and _cold, with margin_lost_ui
-    (hot less cold) and instant_shift_ps_e / _o (cold less hot, ps)."""
+    (hot less cold), instant_shift_ps_e / _o (cold less hot, ps, each instant read after its own
+    corner's pulse centre, within half a UI either way) and its parts, shift_<part>_ps_e / _o
+    (cold less hot, ps: SHIFT_PARTS, instant_parts; the line's and the path's, known modulo the
+    clock's period, within half a period either way), which sum to instant_shift_ps_<s> to within
+    whole UIs (shift_sum_ps_<s> is their sum)."""
     h = at_codes(hot, route, codes)
     k = at_codes(cold, route, codes)
     out = {f"{n}_hot": v for n, v in h.items()}
@@ -81,11 +125,23 @@ def compare(hot: ModelParams, cold: ModelParams, route: str, codes: dict) -> dic
     out["margin_lost_ui"] = h["margin_ui"] - k["margin_ui"]
     out["instant_shift_ps_e"] = _wrapped_ui(k["instant_e_ui"] - h["instant_e_ui"]) * T_UI_PS
     out["instant_shift_ps_o"] = _wrapped_ui(k["instant_o_ui"] - h["instant_o_ui"]) * T_UI_PS
+    ph, pk = instant_parts(hot, route, codes), instant_parts(cold, route, codes)
+    for s in ("e", "o"):
+        total = 0.0
+        for part in SHIFT_PARTS:
+            d = (pk[s][part] - ph[s][part]) * 1e12
+            if part in PERIODIC_PARTS:
+                # known modulo the clock's period only (the line's phase; the path as model_clk
+                # reads it): the drift is the difference within half a period either way
+                d = (d + T_CLK_PS / 2) % T_CLK_PS - T_CLK_PS / 2
+            out[f"shift_{part}_ps_{s}"] = d
+            total += d
+        out[f"shift_sum_ps_{s}"] = total
     return out
 
 
 def _wrapped_ui(d_ui: float) -> float:
-    """A difference of two instants (each reduced to within half a UI of the pulse centre) as the
+    """A difference of two instants (each reduced to within half a UI of its eye's centre) as the
     shift within -0.5 .. 0.5 UI: an instant pushed past half a UI reads on the next bit."""
     return float((d_ui + 0.5) % 1.0 - 0.5)
 

@@ -21,14 +21,18 @@ gapcap.model; the sampling instant of stream bit n is n T + t_mid + phi T):
               (Gaussian random jitter of the sampling instant, independent of bits and noise, so
               the average over bits and noise commutes with the one over delta: a convolution;
               done on log BER_0 interpolated to steps of t_rj/8 or finer, kernel to +-10 sigma)
-    opening   the run of phases around the lowest BER where BER <= 1e-12; its edges interpolated
-              in log10 BER between grid phases; width = right - left (UI)
+    opening   the run of phases where BER <= 1e-12 around the lowest BER of the central UI
+              (|phi| <= 1/2; the bathtub repeats every UI, since phase phi + 1 samples every bit
+              of the joint period as phi samples the next); its edges interpolated in log10 BER
+              between grid phases; width = right - left (UI)
     margin    the distance from the slicer's effective sampling instant (tau_e or tau_o of
               gapcap.model at clkdly's shared code cdly and clkbuf's fine code dly: the forwarded
               clock's crossing + t_rxclk_rise/fall + t_cdly_e/o[cdly] + t_dly_e/o[dly] +
-              t_sample_offset, so the skew of the slicers'
-              clock edges at their pins is in it) to the nearer edge (UI; negative outside the opening). The even and odd
-              slicers have their own thresholds and instants.
+              t_sample_offset, so the skew of the slicers' clock edges at their pins is in it),
+              reduced by whole UIs to within half a UI of the opening's centre (left + right) / 2
+              (the instant decides the bit whose opening it lies in), to the nearer edge (UI;
+              negative outside the opening). The even and odd slicers have their own thresholds
+              and instants.
 
 Assumptions: the model's (linear, time-invariant link; noise Gaussian, white from bit to bit);
 random jitter Gaussian on the sampling instant only (no transmit jitter, no clock ISI); the
@@ -130,16 +134,36 @@ class Opening:
     closed: bool
 
 
+def reduce_ui(instant_ui: float, centre_ui: float) -> float:
+    """instant_ui moved by whole UIs to centre - 1/2 <= instant < centre + 1/2."""
+    return float(centre_ui + ((instant_ui - centre_ui + 0.5) % 1.0) - 0.5)
+
+
 def opening(phases_ui: np.ndarray, ber: np.ndarray, instant_ui: float,
-            target: float = BER_TARGET) -> Opening:
-    """The run of phases around the lowest BER where BER <= target, edges in log10 BER."""
+            target: float = BER_TARGET, periodic: bool = False) -> Opening:
+    """The run of phases around the lowest BER where BER <= target, edges in log10 BER.
+
+    periodic=True, for a bathtub that repeats every UI (the model's: the phase phi + 1 samples
+    every bit of the joint period as phi samples the next one): the lowest BER is sought in the
+    central UI (|phi| <= 1/2), and the instant is reduced by whole UIs to within half a UI of the
+    opening's centre, (left + right) / 2: a sampling instant decides the bit whose opening it
+    lies in, so one inside the opening reads a positive margin and one outside at most half the
+    closed part of the UI below zero. Without it the instant is taken as given."""
     ph = np.asarray(phases_ui, dtype=float)
     b = np.asarray(ber, dtype=float)
     if ph.shape != b.shape or ph.ndim != 1 or ph.size < 2:
         raise ValueError("phases and BER must be 1-D of equal length")
     if not np.all(np.isfinite(b)):
         raise ValueError("the BER holds NaN or infinite values")
-    j = int(np.argmin(b))
+    if not math.isfinite(instant_ui):
+        raise ValueError(f"the sampling instant {instant_ui!r} is not a finite phase")
+    if periodic:
+        central = np.flatnonzero(np.abs(ph) <= 0.5 + 1e-12)
+        if central.size == 0 or ph[0] > -0.5 or ph[-1] < 0.5:
+            raise ValueError("a periodic bathtub needs phases over at least -1/2 .. +1/2 UI")
+        j = int(central[np.argmin(b[central])])
+    else:
+        j = int(np.argmin(b))
     if b[j] > target:
         return Opening(math.nan, math.nan, 0.0, instant_ui, math.nan, True)
     lb = np.log10(np.clip(b, LOG_FLOOR, None))
@@ -155,6 +179,8 @@ def opening(phases_ui: np.ndarray, ber: np.ndarray, instant_ui: float,
     # b[a-1] > target >= b[a]: the edge where log10 BER = log10 target
     left = ph[a - 1] + (ph[a] - ph[a - 1]) * (lb[a - 1] - lt) / (lb[a - 1] - lb[a])
     right = ph[z] + (ph[z + 1] - ph[z]) * (lt - lb[z]) / (lb[z + 1] - lb[z])
+    if periodic:
+        instant_ui = reduce_ui(instant_ui, 0.5 * (left + right))
     margin = min(instant_ui - left, right - instant_ui)
     return Opening(float(left), float(right), float(right - left), float(instant_ui), float(margin), False)
 
@@ -215,7 +241,8 @@ def bathtub(params: ModelParams, route, codes: tuple[int, int, int],
     for th, tau in zip(ths, (ps.tau_e_s, ps.tau_o_s)):
         b = rj_convolve(ph, ber_no_jitter(v, bits, x, th, sigma_v), params.t_rj_rms_s)
         bers.append(b)
-        opens.append(opening(ph, b, (tau - ps.t_mid_s) / mdl.T_UI_S))
+        # the instant after the pulse centre, reduced about the opening's centre (opening, periodic)
+        opens.append(opening(ph, b, (tau - ps.t_mid_s) / mdl.T_UI_S, periodic=True))
     return Bathtub(ph, bers[0], bers[1], opens[0], opens[1], tuple(codes), r.name, sigma_v,
                    params.t_rj_rms_s, ths, bits.size * agg.size,
                    {"corner": params.corner, "t_mid_s": ps.t_mid_s, "dly": ps.dly, "cdly": ps.cdly})
@@ -248,7 +275,8 @@ class MarginEstimate:
         bt = self.bathtub
         cs, gm, rl = bt.codes
         lines = [f"model estimate (gapcap.margin), corner {bt.notes.get('corner', '?')}, {bt.route} route, "
-                 f"cs {cs} gm {gm} rl {rl}, delay code {bt.notes.get('dly', '?')}",
+                 f"cs {cs} gm {gm} rl {rl}, delay code {bt.notes.get('dly', '?')} (clkbuf's fine code), "
+                 f"shared code {bt.notes.get('cdly', '?')} (clkdly's)",
                  f"timing margin {self.margin_ui:.6g} UI (slicer instant to the nearer 1e-12 edge, worse slicer)",
                  f"1e-12 opening {self.width_ui:.6g} UI wide (worse slicer)"]
         for name, o in (("even", bt.open_e), ("odd", bt.open_o)):
@@ -291,7 +319,7 @@ def plot(bt: Bathtub, png: Path, run: str) -> Path:
     ax.set_xlabel("sampling phase from the pulse centre (UI)")
     ax.set_ylabel("BER (model estimate)")
     cs, gm, rl = bt.codes
-    ax.set_title(f"{run}\n{bt.route} route, cs {cs} gm {gm} rl {rl} dly {bt.notes.get('dly', '?')}, sigma_v {bt.sigma_v * 1e3:.2f} mV, "
+    ax.set_title(f"{run}\n{bt.route} route, cs {cs} gm {gm} rl {rl} cdly {bt.notes.get('cdly', '?')} dly {bt.notes.get('dly', '?')}, sigma_v {bt.sigma_v * 1e3:.2f} mV, "
                  f"RJ {bt.sigma_t_s * 1e12:.2f} ps rms, PRBS7 + PRBS9 aggressor", fontsize=8)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower center")

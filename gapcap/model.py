@@ -1,4 +1,4 @@
-"""The bit-by-bit link model: one data bit of gapcap, its forwarded clock and its neighbour, linear.
+"""The link model: one data bit of gapcap with its forwarded clock and its neighbour, linear, bit by bit.
 
     python -m gapcap.model --params FILE --route long            # the model's eye at the route's presets
     python -m gapcap.model --params FILE --route short --cs 6 --gm 5 --rl 3 --runtime 2000
@@ -45,10 +45,14 @@ Equations (per frequency; every conductor is one side of a pair):
     t_rxclk_rise/fall are what the clock bench measures at the slicers' pins from the transistor
     line's mean crossing (the 50 % square wave that fits its two crossings), so the two instants
     are as far apart as the pins' edges, whatever the transistor line's duty error.
-    taken relative to the launch of the bit they decide, reduced by whole UIs to within half a UI
-    of the data pulse's centre t_mid (midpoint of its main lobe's 50 % points): tau_e, tau_o.
-    LinkModel numbers the bits at both codes 0 and adds t_cdly_s[c] + t_dly_s[k] (and set_clock_delay's extra) to
-    each slicer's code-0 instant: past half a UI a slicer decides the next bit.
+    pulse_set takes each instant after the launch of the bit it decides and reduces it by whole
+    UIs to within half a UI of the data pulse's centre t_mid (the midpoint of its main lobe's
+    50 % points): tau_e, tau_o. That numbers the bits (LinkModel, below); the eye and the
+    margin read each instant against the eye instead, reduced to within half a UI of the centre
+    of the eye's open interval (model_eye_full; gapcap.margin about its 1e-12 opening), so an
+    instant inside the eye always reads inside it.
+    LinkModel numbers the bits at both codes 0 and adds t_cdly[c] + t_dly[k] (and set_clock_delay's
+    extra) to each slicer's code-0 instant: past half a UI a slicer decides the next bit.
     The bits' order between the two slicers is the bench's pipeline (latency_bits, in LinkModel).
  8  Decision of stream bit n by slicer s:
         q = 1  if  v(n T + tau_s) + noise > th_s,   th_s = trim[code_s] + offset_s -/+ hyst/2
@@ -56,6 +60,11 @@ Equations (per frequency; every conductor is one side of a pair):
     +hyst/2 after a 0: hysteresis_mv is the threshold after a 0 minus after a 1);
         noise ~ N(0, sigma^2),  sigma^2 = v_noise_rms^2 + v_noise_slicer_rms^2  (seeded Generator).
     Idle or dead: no signal (v = 0; the line rests at its DC level); bits sent then count as d = 0.
+ 9  Start-up (model_eye, waveform_v): before bit 0 the line carries the sent pattern's own period
+    continued backwards for 504 UI (history "periodic"), so it enters bit 0 in the pattern's
+    periodic steady state, as the lane, started at its operating point and run for a long time,
+    would; the slow pole RL x Cwire (about 30 ns) would otherwise still be settling in the
+    compared bits. LinkModel starts from zeros on a line at rest (training runs for tens of us).
 
 Assumptions and limits (the model's design note lists them all): linear and time-invariant (no
 slicer kickback, no supply noise, no clock jitter in LinkModel; the bathtub has random jitter);
@@ -554,17 +563,60 @@ def _route_abcd_grid(route: Route, grid: Grid) -> np.ndarray:
     return route_abcd(route, grid.f_hz)
 
 
+HISTORIES = ("periodic", "zeros", "rest")
+
+
+def pattern_period(bits) -> int:
+    """The shortest period P of a bit sequence (bits[k + P] == bits[k] wherever both exist and at
+    least one whole repeat fits, P <= len / 2), or its length when it does not repeat within it:
+    127 for the lane's 288 PRBS7 bits."""
+    b = np.asarray(bits)
+    n = b.size
+    for p in range(1, n // 2 + 1):
+        if np.array_equal(b[p:], b[:n - p]):
+            return p
+    return n
+
+
+def history_symbols(bits, n_ui: int, history: str = "periodic") -> np.ndarray:
+    """The n_ui symbols d_k (k = -n_ui .. -1) the line carries before bit 0 of bits:
+
+        periodic  the bits' own period continued backwards, d_k = 2 b_(k mod P) - 1 with P =
+                  pattern_period(bits): the line enters bit 0 as it would after a long run of the
+                  same data (its periodic steady state, to within the pulse's tail beyond n_ui UI)
+        zeros     d_k = -1: the line after a long run of zeros (a bench that holds a 0 from its
+                  operating point)
+        rest      d_k = 0: the line at rest, both plates at mid-rail (no differential signal)
+    """
+    if history not in HISTORIES:
+        raise ValueError(f"history {history!r} is not one of {HISTORIES}")
+    n_ui = int(n_ui)
+    if history == "zeros":
+        return -np.ones(n_ui)
+    if history == "rest":
+        return np.zeros(n_ui)
+    b = np.asarray(bits, dtype=float)
+    if b.size == 0:
+        raise ValueError("a periodic history needs the bits it repeats")
+    period = pattern_period(b)
+    return 2.0 * b[np.arange(-n_ui, 0) % period] - 1.0
+
+
 def waveform_v(ps: PulseSet, bits, agg_bits, t_s: np.ndarray, n_rest_ui: int = N_PERIOD_UI - 8,
-               agg_first: int | None = None) -> np.ndarray:
+               agg_first: int | None = None, history: str = "periodic") -> np.ndarray:
     """v(t) = sum_k d_k p(t - k T) + sum_k a_k x(t - k T) at times t_s, for bits 0.. sent from
-    t = 0 (before them the line carries n_rest_ui zeros, d = -1) and the aggressor's bits a_k from
-    k = 0 (before them its first bit, as the lane's PWL holds it)."""
+    t = 0, the n_rest_ui bits before them given by history (history_symbols: by default the
+    bits' own period continued backwards, so the line enters bit 0 in the pattern's periodic
+    steady state; n_rest_ui = 504 UI, 252 ns, is 6.5 or more time constants of the line's slow
+    pole RL x Cwire, at most 38 ns at the corners: docs/model.md), and the aggressor's
+    bits a_k from k = 0 (before them its first bit, as the lane's PWL holds it: the crosstalk has
+    no DC part, so its history moves only the first few bits)."""
     g = ps.grid
     step = N_PER_UI
     d = 2.0 * np.asarray(bits, dtype=float) - 1.0
     a = 2.0 * np.asarray(agg_bits, dtype=float) - 1.0
     pre_a = a[0] if agg_first is None else 2.0 * agg_first - 1.0
-    dd = np.concatenate([-np.ones(n_rest_ui), d])
+    dd = np.concatenate([history_symbols(bits, n_rest_ui, history), d])
     aa = np.concatenate([np.full(n_rest_ui, pre_a), a])
     n_out = max(dd.size, aa.size) * step + g.n_t
     imp_d = np.zeros(n_out)
@@ -597,33 +649,42 @@ class ModelEye:
     n_bits: int
     dly: int = codes_mod.DLY_RESET
     cdly: int = codes_mod.CDLY_RESET
-    instant_e_ui: float = math.nan   # the even slicer's instant after the pulse centre t_mid (UI), as in gapcap.margin
+    instant_e_ui: float = math.nan   # the even slicer's instant after the pulse centre t_mid (UI), reduced to within half a UI of the eye's centre
     instant_o_ui: float = math.nan
     height_e_mv: float = math.nan    # the vertical opening at that instant (lowest 1 minus highest 0)
     height_o_mv: float = math.nan
+    eye_centre_ui: float = math.nan  # the centre of the eye's open interval at 0 V, after t_mid (UI)
+    history: str = "periodic"        # the line's bits before bit 0 (waveform_v)
 
 
 def model_eye(params: ModelParams, route, codes: tuple[int, int, int], n_words: int = 36,
               skip_words: int = 3, aggressor: bool = True, dly: int = codes_mod.DLY_RESET,
-              cdly: int = codes_mod.CDLY_RESET) -> EyeFigures:
+              cdly: int = codes_mod.CDLY_RESET, history: str = "periodic") -> EyeFigures:
     """Eye height (mV) and width (UI) of the noise-free slicer-input waveform for the lane's PRBS7
     words (prbs7(8 n_words, seed 0x7F), d0 first) and its PRBS9 aggressor; t0 and the eye by
     gapcap.eye.find_t0 (t0 in 0 .. 12 ns, 5 ps steps) and gapcap.eye.eye (skip 8 skip_words bits).
+    Before bit 0 the line carries history (waveform_v; by default the pattern's own period, so the
+    line enters bit 0 in its periodic steady state, as a bench whose line starts at its operating
+    point and has run the data for a long time; "zeros" mirrors a bench that holds a 0 first).
     aggressor=False: the neighbour quiet (as a driver-and-channel bench with a quiet neighbour).
     The height and width are the eye's own (best phase), as the lane bench measures them; dly (the
     fine delay code) and cdly (the shared one) set the slicers' instants, whose openings
     model_eye_full gives."""
-    e = model_eye_full(params, route, codes, n_words, skip_words, aggressor, dly, cdly)
+    e = model_eye_full(params, route, codes, n_words, skip_words, aggressor, dly, cdly, history)
     return EyeFigures(e.height_mv, e.width_ui)
 
 
 def model_eye_full(params: ModelParams, route, codes: tuple[int, int, int], n_words: int = 36,
                    skip_words: int = 3, aggressor: bool = True,
-                   dly: int = codes_mod.DLY_RESET, cdly: int = codes_mod.CDLY_RESET) -> ModelEye:
+                   dly: int = codes_mod.DLY_RESET, cdly: int = codes_mod.CDLY_RESET,
+                   history: str = "periodic") -> ModelEye:
     """model_eye with t0, the count of bits, and the opening at each slicer's instant for delay
-    code dly: with bit n's sample at n T + tau_s (tau_s of pulse_set at dly), over the bits the
-    eye counts (every bit, both slicers' instants each: the parity a slicer takes is the
-    bench's pipeline, not the waveform's)
+    codes (cdly, dly). Each instant tau_s of pulse_set (after its bit's launch) is reduced by
+    whole UIs to within half a UI of the centre of the eye's open interval at 0 V (t0 + the
+    centre of gapcap.eye's width run; the best phase if the eye is closed), so it decides the bit
+    whose eye it lies in; then with bit n's sample at n T + tau_s, over the bits the eye counts
+    (every bit, both slicers' instants each: the parity a slicer takes is the bench's pipeline,
+    not the waveform's)
         height_s = min over ones of v(n T + tau_s) - max over zeros of v(n T + tau_s)."""
     params.check()
     cs, gm, rl = codes
@@ -635,18 +696,20 @@ def model_eye_full(params: ModelParams, route, codes: tuple[int, int, int], n_wo
     t = np.arange(0.0, t_stop, T_UI_S / 64)
     if not aggressor:
         ps = dataclasses.replace(ps, x_v=np.zeros_like(ps.x_v))
-    v = waveform_v(ps, sent, agg, t)
+    v = waveform_v(ps, sent, agg, t, history=history)
     t0 = eye_mod.find_t0(t, v, T_UI_S, sent, 0.0, 12e-9, 5e-12)
     e = eye_mod.eye(t, v, T_UI_S, sent, t0, skip_bits=8 * skip_words)
+    centre_s = t0 + (e.centre_ui if math.isfinite(e.centre_ui) else e.best_phase_ui) * T_UI_S
     n = np.arange(8 * skip_words, n_bits)
     out = []
     for tau in (ps.tau_e_s, ps.tau_o_s):
+        tau = reduce_to_ui(tau, centre_s)
         s_n = np.interp(n * T_UI_S + tau, t, v)
         b = sent[n]
         out += [(tau - ps.t_mid_s) / T_UI_S, float(s_n[b == 1].min() - s_n[b == 0].max()) * 1e3]
     return ModelEye(e.height_v * 1e3, e.width_ui, t0, e.n_bits, dly=int(dly), cdly=int(cdly),
-                    instant_e_ui=out[0],
-                    instant_o_ui=out[2], height_e_mv=out[1], height_o_mv=out[3])
+                    instant_e_ui=out[0], instant_o_ui=out[2], height_e_mv=out[1], height_o_mv=out[3],
+                    eye_centre_ui=(centre_s - ps.t_mid_s) / T_UI_S, history=history)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -866,6 +929,8 @@ def main(argv=None) -> int:
     ap.add_argument("--rl", type=int, default=None)
     ap.add_argument("--dly", type=int, default=codes_mod.DLY_RESET, help="clkbuf's fine delay code (0..15)")
     ap.add_argument("--cdly", type=int, default=codes_mod.CDLY_RESET, help="clkdly's shared delay code (0..31)")
+    ap.add_argument("--history", default="periodic", choices=HISTORIES,
+                    help="the line's bits before bit 0 (waveform_v): the pattern's period (default), zeros, or at rest")
     ap.add_argument("--runtime", type=int, default=0, help="also time this many LinkModel.run calls")
     a = ap.parse_args(argv)
     try:
@@ -876,14 +941,14 @@ def main(argv=None) -> int:
     pre = codes_mod.PRESETS[a.route]
     c = (pre.cs_code if a.cs is None else a.cs, pre.gm_code if a.gm is None else a.gm,
          pre.rl_code if a.rl is None else a.rl)
-    e = model_eye_full(p, a.route, c, dly=a.dly, cdly=a.cdly)
-    ps = pulse_set(p, a.route, *c, dly=a.dly, cdly=a.cdly)
+    e = model_eye_full(p, a.route, c, dly=a.dly, cdly=a.cdly, history=a.history)
     print(f"eye_mv = {e.height_mv:.6g}")
     print(f"eye_ui = {e.width_ui:.6g}")
     print(f"eye_at_instant_mv_e = {e.height_e_mv:.6g}")
     print(f"eye_at_instant_mv_o = {e.height_o_mv:.6g}")
-    print(f"tau_e_ui = {(ps.tau_e_s - ps.t_mid_s) / T_UI_S:.6g}")
-    print(f"tau_o_ui = {(ps.tau_o_s - ps.t_mid_s) / T_UI_S:.6g}")
+    print(f"eye_centre_ui = {e.eye_centre_ui:.6g}")
+    print(f"tau_e_ui = {e.instant_e_ui:.6g}")
+    print(f"tau_o_ui = {e.instant_o_ui:.6g}")
     if a.runtime:
         m = LinkModel(p, a.route)
         m.set_tx_codes(c[0], c[1], 0)

@@ -7,8 +7,10 @@ come from the channel generator (gapcap.channel_gen.ChannelParams), the one plac
 kept, as spice/channel.spice is generated from them.
 
 Units are in the names (SI unless the name says otherwise). Per-code tables are lists indexed by
-the code (cs 0..15, gm 0..7, rl 0..7, trim 0..63, clock delay 0..15); a quantity "per side" is one
-conductor of the differential pair. The bench that measures each field is named in docs/model.md.
+the code: cs 0..15, gm 0..7, rl 0..7, trim 0..63 (the 6-bit register value), clkbuf's fine delay
+code dly 0..15 (t_dly_e_s, t_dly_o_s: 16 entries) and clkdly's shared delay code cdly 0..31
+(t_cdly_e_s, t_cdly_o_s: 32 entries); a quantity "per side" is one conductor of the differential
+pair. The bench that measures each field is named in docs/model.md.
 
 mixed(tx, rx) composes the parameters of a link whose transmitting die is at one corner and whose
 receiving die is at another (the rule is in its docstring).
@@ -67,12 +69,15 @@ class ModelParams:
     # --- clock path (clock lane receive: pads, rxterm, clkrx, clkbuf loaded by the slicers) -------
     t_rxclk_rise_s: float = math.nan                   # from the clock line's mean rising crossing (the 50 % square wave that fits its two 0-V crossings) to ck rising at the slicers' pins
     t_rxclk_fall_s: float = math.nan                   # from the mean falling crossing, half a period later, to ck_b rising there (fall - rise: the pins' skew, ck_b against ck less half a period)
-    # (both at clkdly's shared code 0 and clkbuf's fine code 0; the codes add these, entry 0 = 0
-    # by definition: the clock's delay at (cdly, dly) is t_cdly[cdly] + t_dly[dly])
-    t_dly_e_s: list = field(default_factory=list)      # [16] extra delay of ck rising (the even slicer's edge) at clkbuf's fine code k against code 0 (shared code at its reset value)
-    t_dly_o_s: list = field(default_factory=list)      # [16] extra delay of ck_b rising (the odd slicer's edge) at fine code k against code 0
-    t_cdly_e_s: list = field(default_factory=list)     # [32] extra delay of ck rising at clkdly's shared code k against code 0 (fine code at its reset value)
-    t_cdly_o_s: list = field(default_factory=list)     # [32] extra delay of ck_b rising at shared code k against code 0
+    # (both at clkdly's shared code cdly 0 and clkbuf's fine code dly 0, and read modulo the 1-ns
+    # period: model_clk takes the first edge after the line's crossing, so a path longer than a
+    # period, as at ss, reads one period short; the model needs the phase alone. The codes
+    # add the tables below, entry 0 = 0 by definition: the clock's delay at (cdly, dly) is
+    # t_rxclk + t_cdly[cdly] + t_dly[dly])
+    t_dly_e_s: list = field(default_factory=list)      # [16] extra delay of ck rising (the even slicer's edge) at clkbuf's fine code dly against dly 0, read with clkdly's shared code at 0 (model_clk)
+    t_dly_o_s: list = field(default_factory=list)      # [16] extra delay of ck_b rising (the odd slicer's edge) at fine code dly against dly 0, shared code 0 (model_clk)
+    t_cdly_e_s: list = field(default_factory=list)     # [32] extra delay of the spine's out rising (which ck rising follows) at clkdly's shared code cdly against cdly 0 (model_clkdly: clkrx and clkdly alone, so no fine code is in that path)
+    t_cdly_o_s: list = field(default_factory=list)     # [32] extra delay of the spine's out_b rising (which ck_b rising follows) at shared code cdly against cdly 0 (model_clkdly)
     # --- noise -------------------------------------------------------------------------------------
     v_noise_rms_v: float = math.nan                    # differential noise at the slicer input from .noise (line, RL, driver)
     noise_band_hz: float = math.nan                    # the band it is integrated over

@@ -270,3 +270,19 @@ def test_bad_inputs_raise():
         find_t0(t, v, UI, BITS[:4], 1.0e-9, 1.5e-9, 1e-12)
     with pytest.raises(ValueError, match="step"):
         find_t0(t, v, UI, BITS, 1.5e-9, 1.0e-9, 1e-12)
+
+
+@pytest.mark.parametrize("shift_ui", [+0.2, -0.15])
+def test_open_interval_ends_and_centre(shift_ui):
+    """The width's run ends: NRZ whose rising edges come 100 ps (0.2 UI) late opens from the rising
+    edge's 0-V crossing to the falling one's, 0.2 .. 1.0 UI after t0 (width 0.8, centre 0.6);
+    with t0 given shift_ui late (either sign) the same interval reads shift_ui earlier, so the
+    centre names the same instant; a closed eye gives no ends (nan)."""
+    t, v = nrz(tr_s=60e-12, d_rise_s=100e-12)
+    e = eye(t, v, UI, BITS, T0 + shift_ui * UI)
+    assert abs(e.left_ui - (0.2 - shift_ui)) < 0.02 and abs(e.right_ui - (1.0 - shift_ui)) < 0.02, \
+        f"t0 {shift_ui:+} UI late: open {e.left_ui:.3f} .. {e.right_ui:.3f} UI, want {0.2 - shift_ui:.2f} .. {1.0 - shift_ui:.2f}"
+    assert abs((e.right_ui - e.left_ui) - e.width_ui) < 1e-12, "the ends span the width"
+    assert abs(e.centre_ui - (0.6 - shift_ui)) < 0.02, f"centre {e.centre_ui:.3f} UI, want {0.6 - shift_ui:.2f}"
+    shut = eye(t, np.zeros_like(v) + 0.01 * np.sin(t / UI), UI, BITS, T0)
+    assert np.isnan(shut.left_ui) and np.isnan(shut.centre_ui), "a closed eye has no open interval"

@@ -66,3 +66,53 @@ def test_a_missing_parameter_file_fails(tmp_path):
     """The command refuses a parameter file that is not there before anything runs."""
     assert hc.main(["--out", str(tmp_path), "--hot", str(tmp_path / "none.json"),
                     "--cold", str(tmp_path / "none.json")]) == 1
+
+
+SLOW_TRAINED = {"cs": 9, "gm": 4, "rl": 4, "trim_e": 33, "trim_o": 33, "dly": 8, "cdly": 20}
+
+
+def test_hot_trained_codes_run_cold_against_hot():
+    """The ss die trained hot (tests/cases/model_params_slow.json, 105 C) and run cold with the same
+    codes (tests/cases/model_params_slow_cold.json, -40 C; the codes the logic trained at slow in
+    the CI run of 1ac282c): each part of the instants' shift is the two files' own difference (the
+    line's crossing from the clock's transfer at each corner, the path at codes 0, clkdly's table
+    at code 20, clkbuf's at code 8, the sampling offset, minus the pulse centre's move), unequal
+    for the two slicers where the files differ; the parts sum to the shift read from the two
+    model eyes within whole UIs; the margin lost is the hot margin less the cold one, each
+    margin_estimate's own figure; and clkdly's step, shorter in the cold, moves the instants
+    earlier."""
+    from gapcap import margin as mg
+    from gapcap import model as mdl
+    hot = ModelParams.from_json(CASES / "model_params_slow.json")
+    cold = ModelParams.from_json(CASES / "model_params_slow_cold.json")
+    c = SLOW_TRAINED
+    f = hc.compare(hot, cold, "long", c)
+    route = mdl.route_of("long")
+    pre = mdl.codes_mod.PRESETS["long"]
+    cr_h = mdl.clock_crossings_s(hot, route, pre.cs_code, pre.gm_code, pre.rl_code)
+    cr_c = mdl.clock_crossings_s(cold, route, pre.cs_code, pre.gm_code, pre.rl_code)
+    mid_h = mdl.pulse_set(hot, route, 9, 4, 4).t_mid_s
+    mid_c = mdl.pulse_set(cold, route, 9, 4, 4).t_mid_s
+
+    def per(d_ps):          # within half a clock period either way
+        return (d_ps + 500.0) % 1000.0 - 500.0
+    for s, i, rx, cd, fd in (("e", 0, "t_rxclk_rise_s", "t_cdly_e_s", "t_dly_e_s"),
+                             ("o", 1, "t_rxclk_fall_s", "t_cdly_o_s", "t_dly_o_s")):
+        want = {"line": per((cr_c[i] - cr_h[i]) * 1e12), "path": per((getattr(cold, rx) - getattr(hot, rx)) * 1e12),
+                "cdly": (getattr(cold, cd)[20] - getattr(hot, cd)[20]) * 1e12,
+                "dly": (getattr(cold, fd)[8] - getattr(hot, fd)[8]) * 1e12,
+                "offset": (cold.t_sample_offset_s - hot.t_sample_offset_s) * 1e12,
+                "centre": -(mid_c - mid_h) * 1e12}
+        for part, w in want.items():
+            assert f[f"shift_{part}_ps_{s}"] == pytest.approx(w, abs=1e-6), f"slicer {s}, part {part}: {f[f'shift_{part}_ps_{s}']} ps, want {w} ps"
+        total = sum(want.values())
+        assert f[f"shift_sum_ps_{s}"] == pytest.approx(total, abs=1e-6), f"slicer {s}: the parts' sum"
+        wrapped = (total + 250.0) % 500.0 - 250.0
+        assert f[f"instant_shift_ps_{s}"] == pytest.approx(wrapped, abs=0.01), \
+            f"slicer {s}: the eyes' instants moved {f[f'instant_shift_ps_{s}']:.3f} ps, the parts sum to {total:.3f} ps"
+        assert want["cdly"] < -20.0, f"slicer {s}: clkdly's table at code 20 is shorter in the cold by {-want['cdly']:.1f} ps"
+    assert f["shift_cdly_ps_e"] != f["shift_cdly_ps_o"], "the two slicers' tables differ: a swapped slicer shows"
+    m_h = mg.margin_estimate(hot, "long", (9, 4, 4), (33, 33), dly=8, cdly=20).margin_ui
+    m_c = mg.margin_estimate(cold, "long", (9, 4, 4), (33, 33), dly=8, cdly=20).margin_ui
+    assert f["margin_ui_hot"] == m_h and f["margin_ui_cold"] == m_c, "the margins are margin_estimate's own"
+    assert f["margin_lost_ui"] == pytest.approx(m_h - m_c, abs=1e-12), "the margin lost is hot less cold"

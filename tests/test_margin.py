@@ -206,3 +206,97 @@ def test_opening_that_reaches_the_end_of_the_range_fails(side):
     both = mg.q_of((ph + 0.9) / 0.02) + mg.q_of((0.9 - ph) / 0.02)
     o = mg.opening(ph, both, 0.0)
     assert not o.closed and 1.3 < o.width_ui < 1.8, f"walls inside the grid give an opening: {o}"
+
+
+def periodic_bathtub(centre_ui: float, ph: np.ndarray) -> np.ndarray:
+    """A bathtub that repeats every UI, its walls Q((0.49 -+ x) / 0.01) about centre_ui (x the
+    phase from the centre within half a UI): the 1e-12 opening is centre -+ (0.49 - 0.01
+    Q^-1(1e-12 / 2)), and the replica a UI earlier has exactly the same BER."""
+    x = ((ph - centre_ui + 0.5) % 1.0) - 0.5
+    return mg.q_of((0.49 - x) / 0.01) + mg.q_of((x + 0.49) / 0.01)
+
+
+@pytest.mark.parametrize("centre", [0.33, -0.33])
+def test_periodic_opening_reads_each_instant_in_the_opening_it_lies_in(centre):
+    """An opening centred a third of a UI off the phase origin (either side), on a bathtub that
+    repeats every UI: the opening found is the central one (its replica a UI away has the same
+    BER), and an instant in the outer third on either side of its centre (0.38 UI after, 0.30
+    before), given a UI off, reads inside with its distance to the nearer edge (0.0397 / 0.1197
+    UI); one 0.47 UI after the centre lies past the right edge and reads -0.050 UI. Taken as given
+    (not reduced) the instant 0.38 UI after the centre, given a UI early, would read -0.20 UI; a
+    phase grid that does
+    not hold the central UI is refused."""
+    ph = np.arange(-256, 257) / 256
+    ber = periodic_bathtub(centre, ph)
+    half = 0.49 - 0.01 * q_inv(1e-12 / 2)
+    for off, given_shift, want in ((+0.38, -1.0, half - 0.38), (-0.30, +1.0, half - 0.30), (+0.47, -1.0, half - 0.47)):
+        inst = centre + off + given_shift
+        o = mg.opening(ph, ber, inst, periodic=True)
+        assert abs(o.left_ui - (centre - half)) < 2e-3 and abs(o.right_ui - (centre + half)) < 2e-3, \
+            f"centre {centre}: opening {o.left_ui:.4f} .. {o.right_ui:.4f}, want the central one about {centre}"
+        assert abs(o.instant_ui - (centre + off)) < 1e-12, f"instant reduced to {o.instant_ui:.4f}, want {centre + off:.4f}"
+        assert abs(o.margin_ui - want) < 2e-3, f"centre {centre}, instant {off:+.2f} UI from it: margin {o.margin_ui:.4f}, want {want:.4f}"
+        assert (o.margin_ui > 0) == (want > 0), f"centre {centre}, instant {off:+.2f}: the margin's sign"
+    o = mg.opening(ph, ber, centre + 0.38 - 1.0, periodic=True)
+    as_given = min((centre + 0.38 - 1.0) - o.left_ui, o.right_ui - (centre + 0.38 - 1.0))
+    assert abs(as_given - (-0.62 + half)) < 2e-3, f"taken as given, the instant a UI off would read {as_given:.3f} UI"
+    with pytest.raises(ValueError, match="-1/2"):
+        mg.opening(ph[ph > -0.25], ber[ph > -0.25], 0.0, periodic=True)
+
+
+def fast_case() -> ModelParams:
+    """The fast corner's parameter file: its long-route 1e-12 opening at cs 11, gm 4, rl 4 is
+    centred about a third of a UI after the pulse centre t_mid."""
+    return ModelParams.from_json(Path(__file__).parent / "cases" / "model_params_fast.json")
+
+
+def test_model_margin_in_the_outer_third_on_each_side():
+    """Fast corner, long route, trained codes (cs 11, gm 4, rl 4, trims 33): the even instant put
+    0.38 UI after the centre of its 1e-12 opening and the odd one 0.30 UI before it (unequal, so a
+    swap shows) by fine code 1's table entries: both margins positive, the opening's half width
+    less 0.38 and less 0.30 UI; the even instant, 0.71 UI after t_mid, read about t_mid (the
+    reduction before) would have read below zero."""
+    import dataclasses
+    p0 = fast_case()
+    codes = (11, 4, 4)
+    m0 = mg.margin_estimate(p0, "long", codes, (33, 33), dly=0, cdly=0)
+    o0e, o0o = m0.bathtub.open_e, m0.bathtub.open_o
+    ce, co = 0.5 * (o0e.left_ui + o0e.right_ui), 0.5 * (o0o.left_ui + o0o.right_ui)
+    assert 0.25 < ce < 0.4, f"the case's opening centre sits {ce:.3f} UI after t_mid"
+    e = list(p0.t_dly_e_s)
+    o = list(p0.t_dly_o_s)
+    e[1] = ((ce + 0.38 - o0e.instant_ui) % 1.0) * T
+    o[1] = ((co - 0.30 - o0o.instant_ui) % 1.0) * T
+    p = dataclasses.replace(p0, t_dly_e_s=e, t_dly_o_s=o)
+    m = mg.margin_estimate(p, "long", codes, (33, 33), dly=1, cdly=0)
+    f = mg.margin_ui(m.bathtub)
+    be, bo = m.bathtub.open_e, m.bathtub.open_o
+    assert abs(f["margin_ui_e"] - (be.width_ui / 2 - 0.38)) < 1e-6 and f["margin_ui_e"] > 0, \
+        f"even, 0.38 UI after the centre: margin {f['margin_ui_e']:.4f}, want {be.width_ui / 2 - 0.38:.4f} UI"
+    assert abs(f["margin_ui_o"] - (bo.width_ui / 2 - 0.30)) < 1e-6 and f["margin_ui_o"] > 0, \
+        f"odd, 0.30 UI before the centre: margin {f['margin_ui_o']:.4f}, want {bo.width_ui / 2 - 0.30:.4f} UI"
+    assert be.instant_ui > 0.5, f"the even instant sits {be.instant_ui:.3f} UI after t_mid, past half a UI"
+    old = ((be.instant_ui + 0.5) % 1.0) - 0.5
+    assert min(old - be.left_ui, be.right_ui - old) < 0, "about t_mid the even instant would read outside"
+
+
+def test_margin_uses_the_shared_delay_codes_instants():
+    """margin_estimate(cdly=c, dly=k): the even instant is both codes 0's + t_cdly_e[c] + t_dly_e[k],
+    the odd one's + t_cdly_o[c] + t_dly_o[k] (unequal known tables for both codes and both slicers,
+    so a swap shows), the opening is the same at every code; describe() names both codes."""
+    import dataclasses
+    p = ModelParams.from_json(CASE)
+    p = dataclasses.replace(p, t_dly_e_s=[k * 6e-12 for k in range(16)], t_dly_o_s=[k * 11e-12 for k in range(16)],
+                            t_cdly_e_s=[k * 4e-12 for k in range(32)], t_cdly_o_s=[k * 7e-12 for k in range(32)])
+    m0 = mg.margin_estimate(p, "long", (12, 6, 4), dly=0, cdly=0)
+    m = mg.margin_estimate(p, "long", (12, 6, 4), dly=2, cdly=5)
+    for name, fine, shared in (("open_e", 6e-12, 4e-12), ("open_o", 11e-12, 7e-12)):
+        a, b = getattr(m0.bathtub, name), getattr(m.bathtub, name)
+        want = (2 * fine + 5 * shared) / T
+        assert abs((b.instant_ui - a.instant_ui) - want) < 1e-9, \
+            f"{name}: instant moved {(b.instant_ui - a.instant_ui) * T * 1e12:.2f} ps, want {want * T * 1e12:.0f} ps"
+        assert (a.left_ui, a.right_ui) == (b.left_ui, b.right_ui), f"{name}: the opening moved with the codes"
+    text = m.describe()
+    assert "delay code 2" in text and "shared code 5" in text, f"describe() names both codes:\n{text}"
+    with pytest.raises(ValueError, match="cdly"):
+        mg.margin_estimate(p, "long", (12, 6, 4), cdly=32)

@@ -181,7 +181,8 @@ def test_superposition_of_two_pulses(params):
     zeros_a = np.zeros(60, dtype=np.uint8)
     bits = np.zeros(40, dtype=np.uint8)
     bits[:2] = 1
-    v = mdl.waveform_v(ps, bits, zeros_a, t) - mdl.waveform_v(ps, np.zeros(40, dtype=np.uint8), zeros_a, t)
+    v = (mdl.waveform_v(ps, bits, zeros_a, t, history="zeros")
+         - mdl.waveform_v(ps, np.zeros(40, dtype=np.uint8), zeros_a, t, history="zeros"))
     def p_of(tt):  # one period of p as a causal kernel (nothing before t = 0)
         return np.interp(tt, ps.grid.t_s, ps.p_v, left=0.0)
     want = 2 * p_of(t) + 2 * p_of(t - T)
@@ -212,6 +213,53 @@ def test_superposition_of_two_pulses(params):
 def n_pre_of(tau_s: float) -> int:
     """Bits sent after a bit that reach its sampling instant (as model.cursors counts them)."""
     return int(math.floor(tau_s / T))
+
+
+def test_start_up_enters_the_periodic_steady_state(params):
+    """A slow single-pole line (Cs 1 pF and G 16.7 uS into RL 15 kOhm || 1 pF, lumped: tau =
+    (Cs + C)/(G + 1/RL) = 24 ns, DC gain G RL/(1 + G RL) = 0.2 against Cs/(Cs + C) = 0.5 at the
+    edges) carrying 1110 repeated (mean symbol +1/2): in its periodic steady state the line's mean
+    over one period is vdd x 1/2 x G RL/(1 + G RL) = 180 mV. With the pattern's own period before
+    bit 0 (the default history) the waveform is already that, over the 4 bits after the 24 that
+    model_eye skips (within 1 %) and from bit 0 on (periodic to 0.1 % of the level); with zeros
+    before bit 0 (the start-up before) the same 4 bits read about -150 mV, still 1.5 time
+    constants from the level (off by more than the level itself: a factor of 2 shows)."""
+    cs, g, rl, c = 1e-12, 1 / 60e3, 15e3, 1e-12
+    p = lumped_params(params, cs, g, rl, c)
+    ps = mdl.pulse_set(p, lumped_route(), 1, 1, 1)
+    bits = np.tile(np.array([1, 1, 1, 0], dtype=np.uint8), 72)
+    assert mdl.pattern_period(bits) == 4, "1110 repeated has a period of 4 bits"
+    zeros_a = np.zeros(bits.size + 40, dtype=np.uint8)
+    want = p.vdd_v * 0.5 * g * rl / (1 + g * rl)
+    t = 24 * T + np.arange(0, 4 * T, T / 128)            # one period after the 24 skipped bits
+    v_per = mdl.waveform_v(ps, bits, zeros_a, t)
+    v_zero = mdl.waveform_v(ps, bits, zeros_a, t, history="zeros")
+    assert abs(v_per.mean() - want) < 0.01 * want, \
+        f"periodic start: mean {v_per.mean() * 1e3:.2f} mV over bits 24..27, steady state {want * 1e3:.2f} mV"
+    assert abs(v_zero.mean() - want) > want, \
+        f"zeros before bit 0: mean {v_zero.mean() * 1e3:.2f} mV should still be far from {want * 1e3:.2f} mV"
+    t0 = np.arange(0, 40 * T, T / 32)
+    drift = np.max(np.abs(mdl.waveform_v(ps, bits, zeros_a, t0) - mdl.waveform_v(ps, bits, zeros_a, t0 + 4 * T)))
+    assert drift < 1e-3 * want, f"the periodic start is not periodic from bit 0: {drift * 1e3:.3f} mV in one period"
+
+
+def test_history_of_the_line_before_bit_0():
+    """history_symbols: the period of PRBS7 in the lane's 288 bits is 127 and the bits before bit 0
+    continue it (bit -1 is bit 126), zeros give -1, rest gives 0, a bit run with no repeat is
+    repeated whole; an unknown history or an empty pattern is refused with the reason."""
+    sent = prbs.prbs7(8 * 36, seed=mdl.DATA_SEED)
+    assert mdl.pattern_period(sent) == 127, f"PRBS7's period in 288 bits: {mdl.pattern_period(sent)}"
+    h = mdl.history_symbols(sent, 300)
+    assert h[-1] == 2.0 * sent[126] - 1 and h[-127] == 2.0 * sent[0] - 1, "the history continues the pattern backwards"
+    assert np.array_equal(h[-254:-127], h[-127:]), "the history repeats with the pattern's period"
+    assert np.all(mdl.history_symbols(sent, 5, "zeros") == -1.0) and np.all(mdl.history_symbols(sent, 5, "rest") == 0.0)
+    odd = np.array([1, 0, 0, 1, 1], dtype=np.uint8)
+    assert mdl.pattern_period(odd) == 5 and np.array_equal(mdl.history_symbols(odd, 5), 2.0 * odd - 1), \
+        "a pattern with no repeat inside it is repeated whole"
+    with pytest.raises(ValueError, match="history"):
+        mdl.history_symbols(sent, 5, "steady")
+    with pytest.raises(ValueError, match="bits"):
+        mdl.history_symbols(np.array([], dtype=np.uint8), 5)
 
 
 def test_trim_decode():
@@ -464,7 +512,13 @@ def test_clock_delay_moves_the_instants(params):
         assert abs(moved - 50e-12) < 1e-15, f"slicer {s}: 50 ps of delay moved the instant by {moved * 1e12:.2f} ps"
     with pytest.raises(ValueError, match="finite"):
         mdl.LinkModel(params, "long").set_clock_delay(float("nan"))
-    assert ps.tau_e_s > 0, "the pulse set carries the instants"
+    # the pulses LinkModel keeps carry the code-0 instants: the clock line's crossing + the path at
+    # codes 0 + the slicer's offset, reduced to within half a UI of the reference pulse centre
+    t_cr, t_cf = mdl.clock_crossings_s(params, mdl.route_of("long"), 12, 6, 4)
+    for name, t_line, t_path in (("tau_e_s", t_cr, params.t_rxclk_rise_s), ("tau_o_s", t_cf, params.t_rxclk_fall_s)):
+        want = mdl.reduce_to_ui(t_line + t_path + params.t_sample_offset_s, ps.t_mid_s)
+        assert abs(getattr(ps, name) - want) < 1e-15, \
+            f"{name} = {getattr(ps, name) * 1e12:.3f} ps, the clock's crossing and path give {want * 1e12:.3f} ps"
 
 
 def test_a_code_set_without_signal_decides_on_noise(params):
@@ -612,8 +666,10 @@ def test_delay_tables_are_checked(params):
 
 
 def corner_pair(params) -> tuple[ModelParams, ModelParams]:
-    """Two parameter sets that differ in every number (b = a scaled by 1.5, tables too)."""
-    a = with_dly(params)
+    """Two parameter sets that differ in every number (b = a scaled by 1.5, tables too; both delay
+    codes' tables non-zero, so a table taken from the wrong die shows)."""
+    a = dataclasses.replace(with_dly(params), t_cdly_e_s=[x * 1e-12 for x in CDLY_E_PS],
+                            t_cdly_o_s=[x * 1e-12 for x in CDLY_O_PS])
     kw = {}
     for f in dataclasses.fields(ModelParams):
         v = getattr(a, f.name)
@@ -637,12 +693,14 @@ def test_mixed_takes_each_side_from_its_die(params):
         for name in ("cs_on_f", "g_s", "t_tx_data_s", "t_tx_clk_s", "t_bot_rise_s", "e_tx_transition_j", "vdd_v"):
             assert getattr(m, name) == getattr(tx, name), f"{name} should come from the tx die ({tx.corner})"
         for name in ("rl_ohm", "trim_data_mv", "t_rxclk_rise_s", "t_rxclk_fall_s", "t_dly_e_s", "t_dly_o_s",
-                     "t_sample_offset_s", "v_noise_slicer_rms_v", "t_rj_rms_s", "c_in_slicer_f", "v_line_idle_v"):
+                     "t_cdly_e_s", "t_cdly_o_s", "t_sample_offset_s", "v_noise_slicer_rms_v", "t_rj_rms_s",
+                     "c_in_slicer_f", "v_line_idle_v"):
             assert getattr(m, name) == getattr(rx, name), f"{name} should come from the rx die ({rx.corner})"
         for name in WORSE_FIELDS:
             assert getattr(m, name) == max(getattr(a, name), getattr(b, name)), f"{name}: the larger of the two"
         assert m.source["cs_on_f"] == f"tx die at {tx.corner}: bench {'A' if tx is a else 'B'}", m.source["cs_on_f"]
         assert m.source["t_dly_e_s"].startswith(f"rx die at {rx.corner}"), m.source["t_dly_e_s"]
+        assert m.source["t_cdly_o_s"].startswith(f"rx die at {rx.corner}"), m.source["t_cdly_o_s"]
     assert not set(TX_FIELDS) & set(RX_FIELDS), "a field on both sides"
 
 
@@ -676,10 +734,28 @@ def test_odd_numbering_shift_both_wraps():
 
 
 def test_slicers_decide_adjacent_bits_when_code0_straddles_a_crossing():
-    """Fast corner, short route, preset codes (tests/cases/model_params_fast.json): the even
-    slicer's code-0 instant sits at the +half-UI end and the odd's wraps; both slicers must still
-    decide the stream with one latency (adjacent bits), at delay codes 0, 8 and 15."""
-    p = ModelParams.from_json(Path(__file__).resolve().parent / "cases" / "model_params_fast.json")
+    """Fast corner, short route, preset codes (tests/cases/model_params_fast.json with its clock
+    path moved by 192 ps, so that the even slicer's code-0 instant sits at +0.497 UI and the odd's,
+    0.006 UI later, wraps to the other end): both slicers must still decide the stream with one
+    latency (adjacent bits), at fine delay codes 0, 8 and 15."""
+    p0 = ModelParams.from_json(Path(__file__).resolve().parent / "cases" / "model_params_fast.json")
+    # the parameter file's own code-0 instant sits 0.11 UI after the pulse centre: the clock path
+    # moved later by the same time on both edges puts the even instant at +0.497 UI, and the
+    # pins' skew (+3 ps, 0.006 UI) takes the odd one past the half-UI end, where it wraps
+    m0 = mdl.LinkModel(p0, "short")
+    m0.set_tx_codes(6, 5, 0)
+    m0.set_rx_codes(3, 0, 0, dly=0, cdly=0)
+    ps0 = m0.pulses(6, 5, 3)
+    d = (0.497 * T) - (ps0.tau_e_s - ps0.t_mid_s)
+    p = dataclasses.replace(p0, t_rxclk_rise_s=p0.t_rxclk_rise_s + d, t_rxclk_fall_s=p0.t_rxclk_fall_s + d)
+    m1 = mdl.LinkModel(p, "short")
+    m1.set_tx_codes(6, 5, 0)
+    m1.set_rx_codes(3, 0, 0, dly=0, cdly=0)
+    ps1 = m1.pulses(6, 5, 3)
+    assert abs((ps1.tau_e_s - ps1.t_mid_s) / T - 0.497) < 1e-9 and (ps1.tau_o_s - ps1.t_mid_s) / T < -0.49, \
+        f"the case must straddle the crossing: even at {(ps1.tau_e_s - ps1.t_mid_s) / T:+.4f} UI, odd at " \
+        f"{(ps1.tau_o_s - ps1.t_mid_s) / T:+.4f} UI after the pulse centre"
+    assert mdl.odd_numbering_shift(p, ps1) == 1, "the odd slicer's wrapped instant is numbered one bit on"
     bits = prbs.prbs7(8 * 120, seed=0x7F)
     for dly in (0, 8, 15):
         m = mdl.LinkModel(p, "short")
@@ -744,3 +820,55 @@ def test_shared_delay_code_out_of_range_fails(params):
         dataclasses.replace(params, t_cdly_e_s=[0.0] * 16).check()
     with pytest.raises(ValueError, match="t_cdly_o_s"):
         dataclasses.replace(params, t_cdly_o_s=[1e-12] + [0.0] * 31).check()
+
+
+def fast_case() -> ModelParams:
+    """The fast corner's parameter file (tests/cases/model_params_fast.json): its long-route eye at
+    cs 11, gm 4, rl 4 is centred a third of a UI after the data pulse's centre t_mid."""
+    return ModelParams.from_json(Path(__file__).resolve().parent / "cases" / "model_params_fast.json")
+
+
+def instants_at(p: ModelParams, codes: tuple, centre_ui: float, base: "mdl.ModelEye",
+                off_e_ui: float, off_o_ui: float) -> ModelParams:
+    """p with fine code 1's table entries set so that the even instant lands off_e_ui and the odd
+    one off_o_ui from centre_ui (UI after t_mid), from the code-0 instants of base."""
+    e = list(p.t_dly_e_s)
+    o = list(p.t_dly_o_s)
+    e[1] = ((centre_ui + off_e_ui - base.instant_e_ui) % 1.0) * T
+    o[1] = ((centre_ui + off_o_ui - base.instant_o_ui) % 1.0) * T
+    return dataclasses.replace(p, t_dly_e_s=e, t_dly_o_s=o)
+
+
+def test_model_eye_reads_each_instant_in_the_eye_it_lies_in():
+    """Fast corner, long route, cs 11 gm 4 rl 4 (the eye's centre 0.33 UI after t_mid): an even
+    instant 0.38 UI after the eye's centre and an odd one 0.30 UI before it (the outer third of
+    the UI on each side, unequal so a swap shows) read at +0.38 and -0.30 UI from the centre, and
+    the opening there is positive and equals the one worked by hand over the bit each instant
+    lies in; the even instant reduced about t_mid instead (the reduction before) falls a UI
+    early, on the next bit's sample, and reads closed."""
+    p0 = fast_case()
+    codes = (11, 4, 4)
+    base = mdl.model_eye_full(p0, "long", codes, dly=0, cdly=0)
+    assert 0.25 < base.eye_centre_ui < 0.4, f"the case's eye centre sits {base.eye_centre_ui:.3f} UI after t_mid"
+    p = instants_at(p0, codes, base.eye_centre_ui, base, +0.38, -0.30)
+    e = mdl.model_eye_full(p, "long", codes, dly=1, cdly=0)
+    assert abs(e.eye_centre_ui - base.eye_centre_ui) < 1e-12, "the eye does not move with the code"
+    assert abs((e.instant_e_ui - e.eye_centre_ui) - 0.38) < 1e-9, f"even instant {e.instant_e_ui - e.eye_centre_ui:+.4f} UI from the centre"
+    assert abs((e.instant_o_ui - e.eye_centre_ui) + 0.30) < 1e-9, f"odd instant {e.instant_o_ui - e.eye_centre_ui:+.4f} UI from the centre"
+    assert e.height_e_mv > 0 and e.height_o_mv > 0, f"both instants lie in the eye: {e.height_e_mv:.1f} / {e.height_o_mv:.1f} mV"
+    ps = mdl.pulse_set(p, "long", *codes, dly=1, cdly=0)
+    sent = prbs.prbs7(8 * 36, seed=mdl.DATA_SEED)
+    agg = prbs.prbs(int((8 * 36 * T + 16e-9) / T) + 2, mdl.AGG_ORDER, mdl.AGG_SEED)
+    n = np.arange(24, 8 * 36)
+    b = sent[n]
+    for name, inst, got in (("even", e.instant_e_ui, e.height_e_mv), ("odd", e.instant_o_ui, e.height_o_mv)):
+        s_n = mdl.waveform_v(ps, sent, agg, n * T + ps.t_mid_s + inst * T)
+        want = (s_n[b == 1].min() - s_n[b == 0].max()) * 1e3
+        assert abs(got - want) < 0.5, f"{name}: opening {got:.2f} mV, by hand {want:.2f} mV"
+    # the even instant, 0.71 UI after t_mid, reduced about t_mid instead (the reduction before):
+    # -0.29 UI, the next bit's sample taken as this bit's, closed
+    old = ((e.instant_e_ui + 0.5) % 1.0) - 0.5
+    assert old < -0.2, f"the even instant about t_mid sits at {old:+.3f} UI"
+    s_old = mdl.waveform_v(ps, sent, agg, n * T + ps.t_mid_s + old * T)
+    assert s_old[b == 1].min() - s_old[b == 0].max() < 0, \
+        f"about t_mid the even instant ({old:+.3f} UI) should read another bit's, closed"
