@@ -12,10 +12,16 @@ What it runs, at the corner signoff gives:
     3. one ngspice transient (one thread), deck pad/pad.sp (the header's kit MOSFET file cut to the
        binned cards the deck's instances can select, gapcap.kitmodels):
        data     PRBS7 (prbs7(8 n_words, seed 0x7F), the lane's and the model's bits, bit 0 first),
-                one bit each 500 ps from T_LEAD_S, zeros before (the line at rest, as the model
-                starts); a PWL at {vdd} and its complement with 30-ps ramps behind 200 ohm each
-                into predrv in / in_b;
-       path     predrv -> capdrv (trained cs, gm; idle 0) -> tx pads -> channel (len_mm 2, the
+                one bit each 500 ps from T_LEAD_S, zeros before; a PWL at {vdd} and its
+                complement with 30-ps ramps behind 200 ohm each into predrv in / in_b;
+       start    capdrv's idle held at 1 until T_LEAD_S (every plate at vss, the Gm off), so the
+                line starts at rest, with no differential signal, and the compared bits see the
+                data's own settled state: a line that starts after a run of zeros is still one
+                and a half time constants (RL x Cwire, about 20 ns on this route) from it at the
+                first compared bit, and its eye then measures that start (the model's eye, from
+                the pattern's periodic steady state, is within 0.6 % of one from a line at rest:
+                docs/model.md);
+       path     predrv -> capdrv (trained cs, gm; idle 0 from T_LEAD_S) -> tx pads -> channel (len_mm 2, the
                 short route) -> rx pads -> rxterm (trained rl) at rx_p / rx_n, loaded there by
                 two slicer instances (the even and odd slicers' inputs, trim code mid, 000000)
                 clocked by a bench 1 GHz clock (ck, and ck_b for the odd one) behind 50 ohm with
@@ -173,9 +179,15 @@ def deck_body(setup: PadSetup) -> str:
              f"rd d_src d_in {R_DATA_OHM:g}", f"rdb db_src d_in_b {R_DATA_OHM:g}",
              "* the slicers' clock: 1 GHz and its complement behind 50 ohm, 30-ps ramps",
              (lane._clock("ck", T_CLK_S, setup.t_ck_s) + lane._clock("ck_b", T_CLK_S, setup.t_ck_s, invert=True)).rstrip(),
-             "* static codes through 1 kohm (trained cs, gm, rl; idle 0; trims at mid code)"]
-    for net, b in _code_nets(setup).items():
+             "* static codes through 1 kohm (trained cs, gm, rl; trims at mid code); idle held at 1",
+             "* until bit 0's source edge, so the line starts at rest (no differential signal), as",
+             "* the lane's does from its operating point, and not after a long run of zeros"]
+    nets = _code_nets(setup)
+    del nets["idle"]
+    for net, b in nets.items():
         lines.append(f"rc_{net} {'code_hi' if b else '0'} {net} 1k")
+    lines += [f"vidle idle_src 0 pwl(0 {{vdd}} {T_LEAD_S * 1e9:.4f}n {{vdd}} "
+              f"{(T_LEAD_S + lane.T_EDGE_S) * 1e9:.4f}n 0)", "rc_idle idle_src idle 1k"]
     trims = " ".join(f"tr{k}" for k in range(codes.TRIM_BITS))
     lines += ["* --- data path: predriver, capacitive driver, pads, channel, pads, receiver load",
               "xpredrv d_in d_in_b pd_p pd_n vdd_tx 0 predrv",

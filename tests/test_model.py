@@ -367,12 +367,12 @@ def test_model_eye_runs_the_lanes_eye_code(params):
     eye's definition worked here by hand on the same waveform (lowest 1 minus highest 0 per phase,
     64 phases a UI; the width where every 1 is above 0 V and every 0 below), within 0.5 mV and
     1/64 UI; the height lies between the pulse's peak-distortion bound and twice its main cursor
-    at the best phase; and both equal the figures docs/model.md records for this file (303.5 mV,
+    at the best phase; and both equal the figures docs/model.md records for this file (304.2 mV,
     0.988 UI) within 1 % and 0.005 UI. A cs code halved gives a clearly smaller eye."""
     from gapcap import prbs
     e = mdl.model_eye_full(params, "long", (12, 6, 4))
-    assert abs(e.height_mv - 303.47) < 3.0 and abs(e.width_ui - 0.9877) < 0.005, \
-        f"eye {e.height_mv:.2f} mV, {e.width_ui:.4f} UI; docs/model.md records 303.5 mV, 0.988 UI"
+    assert abs(e.height_mv - 304.20) < 3.0 and abs(e.width_ui - 0.9882) < 0.005, \
+        f"eye {e.height_mv:.2f} mV, {e.width_ui:.4f} UI; docs/model.md records 304.2 mV, 0.988 UI"
     assert e.n_bits > 200, f"too few bits counted: {e.n_bits}"
     # the definition by hand, on the waveform model_eye_full builds
     ps = mdl.pulse_set(params, "long", 12, 6, 4)

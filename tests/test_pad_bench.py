@@ -37,7 +37,7 @@ def _code_levels(body: str) -> dict[str, int]:
     out = {}
     for ln in body.splitlines():
         w = ln.split()
-        if w and w[0].startswith("rc_"):
+        if w and w[0].startswith("rc_") and w[0] != "rc_idle":
             assert w[1] in ("code_hi", "0") and w[3] == "1k", f"unexpected code line {ln}"
             out[w[2]] = 1 if w[1] == "code_hi" else 0
     return out
@@ -55,7 +55,8 @@ def _pwl_points(body: str, source: str) -> tuple[np.ndarray, np.ndarray]:
 @pytest.mark.parametrize("cs,gm,rl", [(10, 6, 3), (5, 1, 4)])
 def test_deck_puts_the_trained_codes_on_the_driver_and_load_pins(cs, gm, rl):
     """Each capdrv's csK/gmK pin and each rxterm's rlK pin sit on a net tied to bit K of the
-    trained code (LSB first); idle and the slicers' trims are 0. Codes whose bits are not
+    trained code (LSB first); idle is 1 until bit 0's source edge and 0 after; the slicers' trims
+    are 0. Codes whose bits are not
     palindromes, two sets: a reversed or swapped code changes some pin."""
     body = pad_bench.deck_body(pad_bench.PadSetup(cs, gm, rl))
     level = _code_levels(body)
@@ -65,7 +66,13 @@ def test_deck_puts_the_trained_codes_on_the_driver_and_load_pins(cs, gm, rl):
     for name in ("cs", "gm"):
         got = sum(level[pins[f"{name}{k}"]] << k for k in range(widths[name]))
         assert got == want[name], f"xcapdrv: {name} pins carry code {got}, trained {want[name]}"
-    assert level[pins["idle"]] == 0, "xcapdrv: idle must be 0"
+    # idle: 1 (through 1 kohm from a source) until bit 0's source edge, so the line starts at
+    # rest, then 0 for every bit sent
+    idle_line = next(ln for ln in body.splitlines() if ln.split()[:1] == ["rc_idle"]).split()
+    assert idle_line[2:] == [pins["idle"], "1k"] and idle_line[1] == "idle_src", f"xcapdrv: idle from {idle_line}"
+    t_i, v_i = _pwl_points(body, "vidle")
+    assert v_i[0] == 1.0 and np.all(v_i[t_i > pad_bench.T_LEAD_S] == 0.0) and np.all(v_i[t_i <= pad_bench.T_LEAD_S] == 1.0), \
+        f"xcapdrv: idle must be 1 until bit 0's source edge ({pad_bench.T_LEAD_S} s) and 0 after: {list(zip(t_i, v_i))}"
     pins = _instance(body, "xrxterm")
     got = sum(level[pins[f"rl{k}"]] << k for k in range(codes.RL_BITS))
     assert got == rl, f"xrxterm: rl pins carry code {got}, trained {rl}"
