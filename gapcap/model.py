@@ -62,9 +62,10 @@ Equations (per frequency; every conductor is one side of a pair):
     Idle or dead: no signal (v = 0; the line rests at its DC level); bits sent then count as d = 0.
  9  Start-up (model_eye, waveform_v): before bit 0 the line carries the sent pattern's own period
     continued backwards for 504 UI (history "periodic"), so it enters bit 0 in the pattern's
-    periodic steady state, as the lane, started at its operating point and run for a long time,
-    would; the slow pole RL x Cwire (about 30 ns) would otherwise still be settling in the
-    compared bits. LinkModel starts from zeros on a line at rest (training runs for tens of us).
+    periodic steady state, as a line that has carried the data for a long time; from a run of
+    zeros the line's slow pole RL x Cwire (19 to 39 ns at the trained codes) would still be
+    settling in the bits the eye compares. LinkModel starts from zeros on a line at rest (its
+    training runs for tens of microseconds).
 
 Assumptions and limits (the model's design note lists them all): linear and time-invariant (no
 slicer kickback, no supply noise, no clock jitter in LinkModel; the bathtub has random jitter);
@@ -608,7 +609,7 @@ def waveform_v(ps: PulseSet, bits, agg_bits, t_s: np.ndarray, n_rest_ui: int = N
     t = 0, the n_rest_ui bits before them given by history (history_symbols: by default the
     bits' own period continued backwards, so the line enters bit 0 in the pattern's periodic
     steady state; n_rest_ui = 504 UI, 252 ns, is 6.5 or more time constants of the line's slow
-    pole RL x Cwire, at most 38 ns at the corners: docs/model.md), and the aggressor's
+    pole RL x Cwire, at most 38.5 ns at the trained codes: docs/model.md), and the aggressor's
     bits a_k from k = 0 (before them its first bit, as the lane's PWL holds it: the crosstalk has
     no DC part, so its history moves only the first few bits)."""
     g = ps.grid

@@ -53,15 +53,16 @@ What it prints (`name = number`; messages go to stderr in words):
 A failed training, simulation or reading exits non-zero; the run folder keeps pad_figures.txt,
 pad_setup.json (what the plot needs) and the deck, its log and the waveform file.
 
-Measured (design-time runs `python -m gapcap.pad_bench --corner C`, schematic, 288 bits sent, 264
-compared; CPU: the transient alone, beside other simulations on the machine):
+Measured, with the line starting at rest (design-time runs of the transient alone,
+gapcap.pad_bench.run_transient, at the CI run of 1ac282c's trained short-route codes on the
+parameter files tests/cases/model_params_C.json, extracted slicer, 288 bits sent, 264 compared;
+CPU: the transient alone, beside other simulations on the machine):
     corner    codes cs gm rl   eye_mv  eye_ui   model_eye_mv  model_error_pct   cpu_s
-    typical   9 4 3            426.4   0.933    413.6         3.0               205
-    slow      9 4 3            440.7   0.878    441.4         0.17              191
-    fast      10 4 3           429.2   0.967    422.9         1.5               181
-The eye (docs/eye_short_pad.png, `make plots-pad`) is flat-topped: its inner height stays
-within 2 % over half a UI (phases 0 to 0.5 UI from t0, typical); its worst '0' (about -190 mV
-at typical) sits nearer the threshold than its worst '1' (about +233 mV).
+    typical   9 4 3            468.8   0.979    471.4         0.55              152
+    slow      8 4 3            452.5   0.968    466.4         3.1               135
+    fast      9 4 3            424.6   0.985    429.8         1.2               151
+The same codes with the data held at 0 from the operating point (the CI run of 1ac282c) read
+423.8, 401.6 and 424.7 mV: the compared bits then carried the line's start-up.
 """
 from __future__ import annotations
 

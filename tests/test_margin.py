@@ -97,7 +97,8 @@ def test_opening_edges_in_both_orders():
 
 
 def test_inputs_are_checked():
-    """Garbled inputs fail: NaN levels, sigma 0, a non-uniform phase grid, NaN in a BER curve."""
+    """Garbled inputs fail: NaN levels, sigma 0, a non-uniform phase grid, NaN in a BER curve, a
+    sampling instant that is not a number."""
     bits = np.array([0, 1, 1, 0])
     v = np.array([[-1.0, 1.0, np.nan, -1.0]])
     with pytest.raises(ValueError, match="NaN"):
@@ -108,6 +109,8 @@ def test_inputs_are_checked():
         mg.rj_convolve(np.array([0.0, 0.1, 0.3]), np.ones(3) * 1e-3, 1e-12)
     with pytest.raises(ValueError, match="NaN"):
         mg.opening(np.arange(5.0), np.array([1, 1e-20, np.nan, 1e-20, 1]), 2.0)
+    with pytest.raises(ValueError, match="instant"):
+        mg.opening(np.arange(5.0), np.array([1, 1e-20, 1e-20, 1e-20, 1]), float("nan"))
 
 
 def test_garbled_parameter_file_fails(tmp_path, capsys):
