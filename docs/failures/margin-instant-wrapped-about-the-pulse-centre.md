@@ -3,7 +3,8 @@
 **Symptom.** At fast (the parameter file tests/cases/model_params_fast.json, long route, trained
 codes cs 11, gm 4, rl 4, trims 33 / 33, fine code 8), `margin_estimate` gave -0.306 UI at the shared
 code 26 and -0.120 UI at code 31, for instants 0.292 and 0.105 UI inside the 1e-12 opening;
-LinkModel decoded 3,800 bits at code 26 without error. hot_cold and `model_eye_full` read the
+LinkModel decided 3,780 bits at each of the two codes without an error (seed 1, 500 words, the
+first 200 bits left out). hot_cold and `model_eye_full` read the
 instants the same way.
 
 **Cause.** Each instant was reduced by whole UIs to within half a UI of the data pulse's centre
