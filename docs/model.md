@@ -338,10 +338,11 @@ instead, 1.5 time constants (about 20 ns on this route) from its steady state at
 compared bit, where the tail is heavier than on the long route (-102 mV against 261 mV of main
 cursor at typical, cs 9 gm 4 rl 3): the CI run of 1ac282c ran the pad bench so and compared it
 with the model's eye from zeros, and the model's eyes from zeros and from the steady state differ
-by 37 to 60 mV. Design-time runs of the pad transient alone at the CI run
-of 1ac282c's trained short-route codes (typical 9, 4, 3; slow 8, 4, 3; fast 9, 4, 3) on the
-parameter files above (`build/pad/pad_run.py`-style runs of `gapcap.pad_bench.run_transient`,
-extracted slicer, 264 bits compared):
+by 37 to 60 mV. Design-time runs of the pad transient alone (`gapcap.pad_bench.run_transient`
+with the aggressor's and the clock's timing from `timing_from_model`, as the bench sets them) at
+the CI run of 1ac282c's trained short-route codes (typical 9, 4, 3; slow 8, 4, 3; fast 9, 4, 3) on
+the parameter files above, extracted slicer, 264 bits compared, and `model_eye` at the same codes
+with each history:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
