@@ -356,8 +356,11 @@ with each history:
 At typical and slow the pad's own eye moved with its start by 45 and 51 mV, as the model's did;
 at fast it did not (424.7 against 424.6 mV), where the model's from zeros read 37 mV lower: the
 model's slow tail from a 0's DC level is larger there than the transistor line's, a difference
-that the steady-state comparison no longer weighs. The pad bench under signoff runs its block
-benches and its training first; its transient is the one above.
+that the steady-state comparison no longer weighs. The whole bench under signoff at fast (`signoff
+sim signoff/gapcap.toml pad --corner fast --samples 0`, design-time run at the commit of this
+note: block benches, training of the short route, the transient; 777 CPU-s, 13.3 min beside
+other runs) trained to 9, 4, 3 and read 425.2 mV / 0.985 UI against the model's 429.8 mV / 0.985
+UI: model_error_pct 1.09 % (the CI run of 1ac282c: 7.5 %).
 
 ### The two slicers' spacing
 
