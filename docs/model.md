@@ -25,8 +25,11 @@ Commands (`--params` takes a `ModelParams` JSON file written by the block benche
     python -m gapcap.model  --params FILE --route long [--cs 10 --gm 4 --rl 4] [--cdly 16 --dly 8] [--history periodic] [--runtime 2000]
     python -m gapcap.margin --params FILE --route long [--cdly 16 --dly 8] --png docs/bathtub_long.png
 
-`docs/bathtub_long.png` is made by the second command from the block benches' parameter file at
-typical; it is not made from the stand-in file.
+The second command draws a bathtub at the codes given (the trims at their mid code). The committed
+`docs/bathtub_long.png` is drawn at every trained code of a model run (both trims, cdly and dly) by
+`python -m gapcap.plots bathtub PARAMS RESULT PNG --corner C --run RUN` on that run's parameter file
+and training result (`make plots-model` for a design-time run at typical); it is not made from the
+stand-in file.
 
 ## Equations
 
