@@ -120,17 +120,20 @@ rate.
 
 The eye above is the slicer-input differential waveform of the lane bench's typical run in the
 CI run above (trained codes cs 10, gm 4, rl 4, fine delay 8, shared delay 11; the extracted slicer), folded on two UIs
-(`python -m gapcap.plots eye DIR docs/eye_long_typical.png` on the run's lane_rx.txt and
-lane_figures.txt). The short route's receiver-pad eye, from the pad bench's typical run in the same
-CI run (`python -m gapcap.plots pad-eye`; `make plots-pad` makes it from a design-time run):
+(`python -m gapcap.plots eye DIR docs/eye_long_typical.png --corner typical --run RUN` on the
+run's lane_rx.txt and lane_figures.txt). The short route's receiver-pad eye, from the pad bench's typical run in the same
+CI run (`python -m gapcap.plots pad-eye ... --corner typical --run RUN`; `make plots-pad` makes it
+from a design-time run):
 
 ![receiver-pad eye, short route](docs/eye_short_pad.png)
 
 The channel's loss and crosstalk are in [docs/channel_loss.png](docs/channel_loss.png) and
 [docs/channel.md](docs/channel.md). Training of the long route by the logic on the model at
-typical, step by step (the model bench's typical run in the CI run above, `python -m gapcap.plots
-training`; `make plots-model` makes it from a design-time run), and the model's bathtub at the
-trained codes (`make plots-model`, a design-time run before the clock deck's change):
+typical, step by step, with the shared delay code cdly and the fine code dly traced (the model
+bench's typical run in the CI run above, `python -m gapcap.plots training ... --corner typical
+--run RUN`), and the model's bathtub at every trained code of that run, both trims, cdly and dly
+among them (`python -m gapcap.plots bathtub` on the run's parameter file and training result;
+`make plots-model` makes both from a design-time run):
 
 ![training trace](docs/training_long.png)
 ![bathtub](docs/bathtub_long.png)
@@ -138,8 +141,9 @@ trained codes (`make plots-model`, a design-time run before the clock deck's cha
 Register presets per route: the static strap `route_long_i` selects the route's preset codes as
 the CODES register's reset value (rtl/regs.sv; gapcap/codes.py `REG_PRESETS`): long cs 10, gm 4,
 rl 4; short cs 9, gm 4, rl 3, the codes that training found at typical (the model bench at typical
-on fc19ff7, extracted slicer); the delay code has no route preset (both routes trained 7 there)
-and resets to 8. Training starts from the preset: the emphasis search scores the preset and its
+on fc19ff7, extracted slicer). The delay codes have no route preset: clkdly's shared code cdly
+resets to 16 and the phase step trains it; clkbuf's fine code dly resets to 8 and is held there
+through training. Training starts from the preset: the emphasis search scores the preset and its
 neighbours first and walks on while the best span holds (docs/logic.md). From the preset
 against the neutral code (cs 8, gm 4) with the same search, and against the former full sweep
 (`make train-compare CORNER=typical PARAMS=tests/cases/model_params_typical.json` on the RTL of
