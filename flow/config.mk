@@ -44,9 +44,14 @@ export TYPICAL_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
 # anyway. Timing is repaired after the clock tree.
 export REMOVE_ABC_BUFFERS = 1
 
-# Repair past zero so that the final, extracted timing keeps a margin over the estimates.
+# Repair past zero so that the final, extracted timing keeps a margin over the estimates. Setup:
+# routing took 0.24 to 0.43 ns off the worst setup slack at slow after the repair after the clock
+# tree (design-time flow runs of the RTL of 34745a5, NUM_CORES=2: -0.172 ns after the repair,
+# -0.407 ns routed), so the repair aims 0.45 ns past zero, the largest loss measured rounded up.
+# Hold: 0.1 ns covers the move from placement to routed parasitics (hold after routing stayed
+# within it in every run of docs/flow.md).
 export HOLD_SLACK_MARGIN  = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.45
 # Timing repair after the clock tree runs in POST_CTS_TCL, once the SDC has been read again with
 # the tree built (port budgets then count from the tree's mean arrival).
 export SKIP_CTS_REPAIR_TIMING = 1

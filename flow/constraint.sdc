@@ -19,15 +19,22 @@ set p250 4.0
 create_clock -name clk125 -period $p125 -waveform [list 0 [expr {$p125 / 2}]] [get_ports clk125_i]
 create_clock -name clk250 -period $p250 -waveform [list 0 [expr {$p250 / 2}]] [get_ports clk250_i]
 # clk250rx is div4's received word clock: the same frequency, but its phase follows the
-# forwarded clock and moves with clkbuf's delay code by up to 0.35 ns, so it is asynchronous to
-# clk125 and clk250 (the crossings below).
+# forwarded clock and the delay codes, so it is asynchronous to clk125 and clk250 (the
+# crossings below).
 create_clock -name clk250rx -period $p250 -waveform [list 0 [expr {$p250 / 2}]] [get_ports clk250rx_i]
 
-# Setup uncertainty: 0.2 ns of source jitter and margin on each clock; clk250rx adds the 0.35 ns
-# by which one period shortens when the sequencer steps the delay code down across its range.
+# Setup uncertainty: 0.2 ns of source jitter and margin on each clock; clk250rx adds the most
+# by which one of its periods can shorten when a delay code moves. The codes move one code step
+# at a time, at least 32 ns (eight clk250rx periods) apart (rtl/codestep.sv), so one period sees
+# at most one step: clkdly's shared code at most 23.4 ps a step (its largest step, at slow;
+# 31.6 ps the largest one-period change of its glitch walk, at fast) and clkbuf's fine code
+# about 55 ps (a binary step can pass through up to eight fine steps while its bits change),
+# benches/model_clkdly.sp, benches/clkdly_step_tb.sp and clkbuf's step walk, design-time runs
+# (the design note "Forwarded clock: receive path, delay trims and phase training"): 0.06 ns covers the larger.
 # Hold: 0.05 ns.
+set clk250rx_step 0.06
 set_clock_uncertainty -setup 0.2 [get_clocks {clk125 clk250}]
-set_clock_uncertainty -setup [expr {0.2 + 0.35}] [get_clocks clk250rx]
+set_clock_uncertainty -setup [expr {0.2 + $clk250rx_step}] [get_clocks clk250rx]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
 if {$tree_built} {
@@ -53,11 +60,13 @@ set tx_outputs {tx_d_o[*]}
 # Codes to the analog blocks (rl, trims, clkbuf's fine delay code and clkdly's shared delay code on
 # this die; cs, gm, idle to the far die's sideband) and the status outputs: registered on clk125,
 # static while a trial runs (the sequencer waits trial_settle or tx_settle cycles after every
-# change; the delay codes move one step at a time, at least 4 cycles apart, and clkdly and clkbuf
-# retime each step into the clock's own domain).
+# change; the delay codes move one step at a time, at least 4 cycles apart). clkdly and clkbuf
+# take their codes without retiming: a step of the shared code switches one unit line, and the
+# setup uncertainty of clk250rx above covers the one period that a step shortens.
 set code_outputs {cs_o[*] gm_o[*] idle_o rl_o[*] trim_e_o[*] trim_o_o[*] dly_o[*] cdly_th_o[*]}
 set status_outputs {done_o fail_o step_o[*] score_o[*] score_n_o[*]}
-# The register port's read data (combinational from reg_addr_i), sampled by the host at clk125.
+# The register port's read data (a register on clk125: one cycle of read latency), sampled by
+# the host at clk125.
 set reg_outputs {reg_rdata_o[*]}
 
 # ---- drivers and loads ----------------------------------------------------------------------------
@@ -90,7 +99,7 @@ set_input_delay {*}$at250rx -max 2.2 [get_ports $rx_inputs]
 set_input_delay {*}$at250rx -min 1.2 [get_ports $rx_inputs]
 # Register port: a host beside the logic on this die, its registers on this clk125 tree: 20 % of
 # the period outside, both ways (clock-to-q and about 200 um of route at slow take under 1 ns);
-# the read data is combinational from reg_addr_i, so the path through has 60 %.
+# the read data leaves the read register, so no path runs from the port's inputs to its outputs.
 set_input_delay {*}$at125 -max [expr {0.2 * $p125}] [get_ports $reg_inputs]
 set_input_delay {*}$at125 -min 0.2 [get_ports $reg_inputs]
 set_output_delay {*}$at125 -max [expr {0.2 * $p125}] [get_ports $reg_outputs]
@@ -139,17 +148,17 @@ proc crossing_pins {patterns} {
   return $pins
 }
 # clk125 -> clk250rx: slip (quasi-static, sync2 in des8to16).
-set x_slip [crossing_pins {u_des.u_sync_slip.sync1_q*/D}]
+set x_slip [crossing_pins {u_bit.u_des.u_sync_slip.sync1_q*/D}]
 # clk125 -> clk250rx: the FIFO's read pointer (Gray, sync2 on the write side).
-set x_rptr [crossing_pins {u_des.u_fifo.u_sync_rptr.sync1_q*/D}]
+set x_rptr [crossing_pins {u_bit.u_des.u_fifo.u_sync_rptr.sync1_q*/D}]
 # clk250rx -> clk125: the FIFO's write pointer (Gray, sync2 on the read side).
-set x_wptr [crossing_pins {u_des.u_fifo.u_sync_wptr.sync1_q*/D}]
+set x_wptr [crossing_pins {u_bit.u_des.u_fifo.u_sync_wptr.sync1_q*/D}]
 # clk250rx -> clk125: the FIFO's entries into its read register, read only after the write
 # pointer covering the entry has passed its synchroniser (at least two clk125 periods after the
 # write). Only the paths from clk250rx: the read register's own clk125 paths stay synchronous.
-set x_rdata [crossing_pins {u_des.u_fifo.rdata_q*/D u_des.u_fifo.rdata_o*/D}]
+set x_rdata [crossing_pins {u_bit.u_des.u_fifo.rdata_q*/D u_bit.u_des.u_fifo.rdata_o*/D}]
 # clk250rx -> clk125: the sticky overflow flag (one bit, sync2 in gapcap_ctrl).
-set x_ovf [crossing_pins {u_sync_ovf.sync1_q*/D}]
+set x_ovf [crossing_pins {u_bit.u_sync_ovf.sync1_q*/D}]
 
 foreach {from to} [list clk125 $x_slip clk125 $x_rptr clk250rx $x_wptr clk250rx $x_rdata clk250rx $x_ovf] {
   # the crossing's bound (data path alone) and no hold check, as stated above

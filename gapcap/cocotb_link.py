@@ -50,6 +50,9 @@ STEPS = ["START", "IDLE_CAL", "ALIGN", "PHASE", "SEARCH", "REPHASE", "CHECK", "D
 REASONS = ["none", "offset beyond trim range", "no lock", "no code error-free", "errors in check",
            "time-out", "no eye edge", "reason 7"]
 # register addresses (the register map in the logic's design note)
+# the register port's read latency in clk125 cycles (rtl/regs.sv: the read data is registered;
+# the register map in the logic's design note states it)
+READ_LATENCY = 1
 # clk125 cycles by which the checker's error count lags its word outputs (rtl/prbs7_chk.sv)
 CHK_COUNT_LAG = 2
 ADDR_STATUS, ADDR_RES_CODES, ADDR_RES_TRIM, ADDR_RES_SCORE, ADDR_ERR_CNT, ADDR_SLIP = \
@@ -143,7 +146,7 @@ def _pack4(q: np.ndarray) -> int:
 try:
     import cocotb
     from cocotb.clock import Clock
-    from cocotb.triggers import FallingEdge, Timer
+    from cocotb.triggers import FallingEdge, RisingEdge, Timer
 except ImportError:      # the module is also imported outside a simulator (load_class, names)
     cocotb = None
 
@@ -290,7 +293,9 @@ if cocotb is not None:
                 prev_codes = tx_codes
                 if post_end is not None:
                     if cycle == done_cycle + 1:
-                        reg_we.value = 0              # the clear was taken
+                        # the edge took the clear and read ERR_CNT before it (READ_LATENCY)
+                        check_errors = int(reg_rdata.value)
+                        reg_we.value = 0
                         reg_addr.value = ADDR_STATUS
                     if not int(done_o.value):
                         status = "fail"                     # left DONE after training
@@ -303,10 +308,10 @@ if cocotb is not None:
                         done_cycle = cycle
                         if post_cycles <= 0:
                             break
-                        # the final check's count, then clear it at the next clk125 edge
+                        # the final check's count, read at the next clk125 edge, which
+                        # also takes the clear (a register written at the edge that reads it
+                        # reads its old value)
                         reg_addr.value = ADDR_ERR_CNT
-                        await Timer(1, unit="ns")
-                        check_errors = int(reg_rdata.value)
                         reg_we.value = 1
                         reg_wdata.value = 0
                         post_end = cycle + post_cycles + CHK_COUNT_LAG
@@ -321,7 +326,11 @@ if cocotb is not None:
             rx_queue.append((_pack4(even), _pack4(odd)))
 
         async def read(addr: int) -> int:
+            # registered read port: the address is taken at a clk125 edge and its register's
+            # value is on reg_rdata_o from that edge on (READ_LATENCY cycles)
             dut.reg_addr_i.value = addr
+            for _ in range(READ_LATENCY):
+                await RisingEdge(dut.clk125_i)
             await Timer(1, unit="ns")
             return int(dut.reg_rdata_o.value)
 

@@ -8,6 +8,9 @@
 // paths by one period of the faster clock (set_max_delay -datapath_only); the logic's
 // design note lists them (section Clock-domain crossings). A write into a full FIFO is dropped and sets overflow_o (sticky until reset).
 // The read side reads whenever the FIFO is not empty: rvalid_o marks a word on rdata_o.
+// The write port is registered: we_i and wdata_i are taken at a wclk_i edge and written into
+// the entry at the next, and each entry's write enable is a flip-flop of its own (en_q), set
+// at the edge that takes we_i, so no net fans out to every entry.
 module cdc_fifo #(
   parameter int unsigned Width = 16,
   parameter int unsigned AddrW = 3
@@ -32,7 +35,10 @@ module cdc_fifo #(
   logic             wr;
   logic [AddrW:0]   wptr_gray_nx;
   logic [AddrW-1:0] wslot_nx;           // the write pointer's entry after this edge
-  logic [Depth-1:0] wslot_q, wslot_d;   // one-hot: the entry the next write takes, if not full
+  logic [Depth-1:0] wslot_d;           // one-hot: the entry the next write takes, if not full
+  logic [Depth-1:0] en_q;              // the entries' write enables, registered with we_q
+  logic             we_q;              // the write port's register
+  logic [Width-1:0] wdata_q;
   logic [Width-1:0] rdata_q;
   logic             rvalid_q;
 
@@ -53,13 +59,14 @@ module cdc_fifo #(
   // pointer before it, so the write decode and the entries' enables start at a flip-flop. The
   // read pointer only advances, so full_q is set whenever the compare with the newer pointer
   // would be, and at most one cycle longer (a slot freed by a read is seen a cycle later).
-  assign wr           = we_i && !full_q;
+  assign wr           = we_q && !full_q;
   assign wptr_bin_d   = wptr_bin_q + 1'b1;
   assign wptr_gray_nx = wr ? bin2gray(wptr_bin_d) : wptr_gray_q;
   assign wslot_nx     = wr ? wptr_bin_d[AddrW-1:0] : wptr_bin_q[AddrW-1:0];
   assign full_d       = (wptr_gray_nx == {~rptr_gray_w[AddrW:AddrW-1], rptr_gray_w[AddrW-2:0]});
-  // The entries' write enables, registered with full_q: wslot_q[i] is 1 when entry i is the
-  // write pointer's and the FIFO is not full, so an entry's enable is we_i and one flip-flop.
+  // The entries' write enables: en_q[i] is we_q and entry i being the write pointer's with the
+  // FIFO not full, registered at the edge that takes we_i (wslot_d is the pointer's entry
+  // after that edge, full_d the full flag after it).
   always_comb begin
     for (int i = 0; i < int'(Depth); i++) begin
       wslot_d[i] = !full_d && (wslot_nx == AddrW'(i));
@@ -72,19 +79,23 @@ module cdc_fifo #(
       wptr_gray_q <= '0;
       overflow_q  <= 1'b0;
       full_q      <= 1'b0;
-      wslot_q     <= Depth'(1);
+      en_q        <= '0;
+      we_q        <= 1'b0;
+      wdata_q     <= '0;
       for (int i = 0; i < int'(Depth); i++) begin
         mem_q[i] <= '0;
       end
     end else begin
       full_q  <= full_d;
-      wslot_q <= wslot_d;
+      we_q    <= we_i;
+      wdata_q <= wdata_i;
+      en_q    <= {Depth{we_i}} & wslot_d;
       for (int i = 0; i < int'(Depth); i++) begin
-        if (we_i && wslot_q[i]) begin
-          mem_q[i] <= wdata_i;
+        if (en_q[i]) begin
+          mem_q[i] <= wdata_q;
         end
       end
-      if (we_i) begin
+      if (we_q) begin
         if (full_q) begin
           overflow_q <= 1'b1;
         end else begin

@@ -30,8 +30,8 @@ module des8to16 (
   logic [15:0] hist_q;   // the last two 8-bit words, oldest bit lowest
   logic [23:0] hist_d;
   logic        phase_q;
-  logic [15:0] word_q;
-  logic        we_q;
+  logic        we;
+  logic [15:0] word;
 
   sync2 #(.Width(5)) u_sync_slip (
     .clk_i (clk250rx_i),
@@ -48,31 +48,29 @@ module des8to16 (
     hist_d = {w8, hist_q};
   end
 
+  // every second cycle a word, cut at the bit offset; cdc_fifo registers it (its write port)
+  assign we   = (phase_q == slip_rx[3]);
+  assign word = hist_d[{2'd0, slip_rx[2:0]} +: 16];
+
   always_ff @(posedge clk250rx_i or negedge rst250rx_ni) begin
     if (!rst250rx_ni) begin
       qe_q    <= '0;
       qo_q    <= '0;
       hist_q  <= '0;
       phase_q <= 1'b0;
-      word_q  <= '0;
-      we_q    <= 1'b0;
     end else begin
       qe_q    <= rx_qe_i;
       qo_q    <= rx_qo_i;
       hist_q  <= hist_d[23:8];
       phase_q <= ~phase_q;
-      we_q    <= (phase_q == slip_rx[3]);
-      if (phase_q == slip_rx[3]) begin
-        word_q <= hist_d[{2'd0, slip_rx[2:0]} +: 16];
-      end
     end
   end
 
   cdc_fifo #(.Width(16), .AddrW(3)) u_fifo (
     .wclk_i    (clk250rx_i),
     .wrst_ni   (rst250rx_ni),
-    .we_i      (we_q),
-    .wdata_i   (word_q),
+    .we_i      (we),
+    .wdata_i   (word),
     .overflow_o(overflow_o),
     .rclk_i    (clk125_i),
     .rrst_ni   (rst125_ni),

@@ -74,10 +74,9 @@ module gapcap_ctrl (
   logic [15:0] to_cal, to_align, to_search, to_check;
 
   // ---- data path ----
-  logic [15:0] tx_word;
-  logic [15:0] rx_word;
-  logic        rx_valid;
-  logic        overflow_rx, overflow;
+  logic        overflow;
+  logic        trim_ld;
+  logic [5:0]  trim_e_nx, trim_o_nx;
   logic [4:0]  slip;
   logic        chk_clr, seq_clr;
   logic        chk_valid, chk_err, lock;
@@ -99,60 +98,38 @@ module gapcap_ctrl (
   logic [6:0]  best, score;
   logic [15:0] cycles_q;
 
-  prbs7_gen u_gen (
-    .clk_i      (clk125_i),
-    .rst_ni     (rst125_n),
-    .seed_load_i(seed_load),
-    .seed_i     (seed),
-    .word_o     (tx_word)
-  );
-
-  ser16to8 u_ser (
-    .clk125_i (clk125_i),
-    .rst125_ni(rst125_n),
-    .word_i   (tx_word),
-    .clk250_i (clk250_i),
-    .rst250_ni(rst250_n),
-    .tx_d_o   (tx_d_o)
-  );
-
-  des8to16 u_des (
-    .clk250rx_i  (clk250rx_i),
-    .rst250rx_ni (rst250rx_n),
-    .rx_qe_i     (rx_qe_i),
-    .rx_qo_i     (rx_qo_i),
+  // ---- the bit: data path, checker and the bit's trims ----
+  gapcap_bit u_bit (
     .clk125_i    (clk125_i),
     .rst125_ni   (rst125_n),
+    .clk250_i    (clk250_i),
+    .rst250_ni   (rst250_n),
+    .clk250rx_i  (clk250rx_i),
+    .rst250rx_ni (rst250rx_n),
+    .seed_load_i (seed_load),
+    .seed_i      (seed),
+    .tx_d_o      (tx_d_o),
+    .rx_qe_i     (rx_qe_i),
+    .rx_qo_i     (rx_qo_i),
     .slip_i      (slip),
-    .word_o      (rx_word),
-    .word_valid_o(rx_valid),
-    .overflow_o  (overflow_rx)
-  );
-
-  // the sticky overflow flag crosses to clk125 for the status register
-  sync2 #(.Width(1)) u_sync_ovf (
-    .clk_i (clk125_i),
-    .rst_ni(rst125_n),
-    .d_i   (overflow_rx),
-    .q_o   (overflow)
-  );
-
-  assign chk_clr = seq_clr | err_clr;
-
-  prbs7_chk u_chk (
-    .clk_i       (clk125_i),
-    .rst_ni      (rst125_n),
-    .word_i      (rx_word),
-    .valid_i     (rx_valid),
-    .clr_i       (chk_clr),
+    .chk_clr_i   (chk_clr),
     .lock_words_i(lock_words),
     .word_valid_o(chk_valid),
     .word_o      (chk_word),
     .word_err_o  (chk_err),
     .err_cnt_o   (err_cnt),
-    .lock_o      (lock)
+    .lock_o      (lock),
+    .overflow_o  (overflow),
+    .trim_ld_i   (trim_ld),
+    .trim_e_nx_i (trim_e_nx),
+    .trim_o_nx_i (trim_o_nx),
+    .trim_e_o    (trim_e_o),
+    .trim_o_o    (trim_o_o)
   );
 
+  assign chk_clr = seq_clr | err_clr;
+
+  // ---- the controller: sequencer and the delay codes' output stage ----
   seq u_seq (
     .clk_i         (clk125_i),
     .rst_ni        (rst125_n),
@@ -160,11 +137,9 @@ module gapcap_ctrl (
     .manual_i      (manual),
     .cs_start_i    (reg_cs),
     .gm_start_i    (reg_gm),
-    .rl_i          (reg_rl),
     .idle_man_i    (reg_idle),
     .trim_e_man_i  (reg_trim_e),
     .trim_o_man_i  (reg_trim_o),
-    .dly_reg_i     (reg_dly),
     .cdly_reg_i    (reg_cdly),
     .ph_half_i     (ph_half),
     .cal_words_i   (cal_words),
@@ -189,19 +164,16 @@ module gapcap_ctrl (
     .word_i        (chk_word),
     .word_err_i    (chk_err),
     .lock_i        (lock),
+    .at_tgt_i      (at_tgt),
     .chk_clr_o     (seq_clr),
     .slip_o        (slip),
     .cs_o          (cs_o),
     .gm_o          (gm_o),
     .idle_o        (idle_o),
-    .rl_o          (rl_o),
-    .trim_e_o      (trim_e_o),
-    .trim_o_o      (trim_o_o),
-    .dly_o         (dly_o),
-    .cdly_o        (cdly_bin),
-    .cdly_th_o     (cdly_th_o),
+    .trim_ld_o     (trim_ld),
+    .trim_e_nx_o   (trim_e_nx),
+    .trim_o_nx_o   (trim_o_nx),
     .cdly_tgt_o    (cdly_tgt),
-    .at_tgt_o      (at_tgt),
     .step_o        (step),
     .fail_step_o   (fail_step),
     .reason_o      (reason),
@@ -222,6 +194,22 @@ module gapcap_ctrl (
     .score_o       (score),
     .score_n_o     (score_n_o)
   );
+
+  // the delay codes, one step at a time: clkdly's shared code toward the sequencer's target
+  // (MANUAL: the CDLY register), the bit's fine code toward the DLY register (held through
+  // training); the one-step rule spans both, so one stage steps them
+  codestep u_step (
+    .clk_i     (clk125_i),
+    .rst_ni    (rst125_n),
+    .cdly_tgt_i(cdly_tgt),
+    .dly_tgt_i (reg_dly),
+    .cdly_o    (cdly_bin),
+    .cdly_th_o (cdly_th_o),
+    .dly_o     (dly_o),
+    .at_tgt_o  (at_tgt)
+  );
+
+  assign rl_o = reg_rl;
 
   // training cycles since the last start (reset release or restart), held at done or fail
   always_ff @(posedge clk125_i or negedge rst125_n) begin

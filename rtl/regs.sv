@@ -1,6 +1,8 @@
 // regs -- the register block of gapcap_ctrl (clk125): analog codes, training settings, status,
-// results. 16-bit registers at word addresses 0x00..0x1F; writes on reg_we_i at a clk125 edge,
-// combinational read (reg_rdata_o follows reg_addr_i; unused addresses read 0).
+// results. 16-bit registers at word addresses 0x00..0x1F; writes on reg_we_i at a clk125 edge;
+// reads registered, one cycle of latency: the address on reg_addr_i at a clk125 edge is read
+// into the read register at that edge, and reg_rdata_o holds its value until the next edge
+// (unused addresses read 0; a register written at the same edge reads its old value).
 // The register map with every field and reset value is in the design note "The lane's logic:
 // registers, sequencer, crossings and its benches", section Register map. Reset values are safe
 // codes: idle = 1, trims 000000, dly = 8, cdly = 16, and the route's presets in CODES (cs, gm, rl; rl never
@@ -119,6 +121,7 @@ module regs (
   logic [15:0] to_cal_q, to_align_q, to_search_q, to_check_q;
   logic [12:0] phase_set_q;  // [7:0] phase words, [12:8] N_half
   logic [15:0] to_phase_q;
+  logic [15:0] rdata, rdata_q;  // the read multiplexer and the read register
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -190,43 +193,53 @@ module regs (
 
   always_comb begin
     unique case (reg_addr_i)
-      AddrCtrl:        reg_rdata_o = {13'd0, route_long_i, manual_q, 1'b0};
-      AddrStatus:      reg_rdata_o = {cal_fail_o_i, cal_fail_e_i, lock_i, fail_i, done_i,
+      AddrCtrl:        rdata = {13'd0, route_long_i, manual_q, 1'b0};
+      AddrStatus:      rdata = {cal_fail_o_i, cal_fail_e_i, lock_i, fail_i, done_i,
                                       reason_i, fail_step_i, step_i};
-      AddrCodes:       reg_rdata_o = {5'd0, codes};
-      AddrTrim:        reg_rdata_o = {4'd0, trim_q};
-      AddrDly:         reg_rdata_o = {12'd0, dly_q};
-      AddrSeed:        reg_rdata_o = {9'd0, seed_q};
-      AddrCalSet:      reg_rdata_o = cal_set_q;
-      AddrTxSettle:    reg_rdata_o = tx_settle_q;
-      AddrMarginWords: reg_rdata_o = margin_words_q;
-      AddrCheckWords:  reg_rdata_o = check_words_q;
-      AddrAlignSet:    reg_rdata_o = align_set_q;
-      AddrCsWin:       reg_rdata_o = {4'd0, cs_win_q};
-      AddrGmWin:       reg_rdata_o = {5'd0, gm_win_q};
-      AddrToCal:       reg_rdata_o = to_cal_q;
-      AddrToAlign:     reg_rdata_o = to_align_q;
-      AddrToSearch:    reg_rdata_o = to_search_q;
-      AddrToCheck:     reg_rdata_o = to_check_q;
-      AddrResCodes:    reg_rdata_o = {2'd0, dly_q, codes[9:7], gm_sel_i, cs_sel_i};
-      AddrResTrim:     reg_rdata_o = {4'd0, cal_o_i, cal_e_i};
-      AddrResScore:    reg_rdata_o = {1'b0, score_i, 1'b0, best_i};
-      AddrErrCnt:      reg_rdata_o = err_cnt_i;
-      AddrSlip:        reg_rdata_o = {overflow_i, 10'd0, slip_i};
-      AddrOutCodes:    reg_rdata_o = {1'b0, dly_out_i, idle_out_i, codes[9:7], gm_out_i, cs_out_i};
-      AddrOutTrim:     reg_rdata_o = {4'd0, trim_o_out_i, trim_e_out_i};
-      AddrCycles:      reg_rdata_o = cycles_i;
-      AddrPhaseSet:    reg_rdata_o = {3'd0, phase_set_q};
-      AddrToPhase:     reg_rdata_o = to_phase_q;
-      AddrResPhase:    reg_rdata_o = {2'd0, ph_zones_i, ph_cand_i == 2'd3, ph_cand_i, ph_rule_i,
+      AddrCodes:       rdata = {5'd0, codes};
+      AddrTrim:        rdata = {4'd0, trim_q};
+      AddrDly:         rdata = {12'd0, dly_q};
+      AddrSeed:        rdata = {9'd0, seed_q};
+      AddrCalSet:      rdata = cal_set_q;
+      AddrTxSettle:    rdata = tx_settle_q;
+      AddrMarginWords: rdata = margin_words_q;
+      AddrCheckWords:  rdata = check_words_q;
+      AddrAlignSet:    rdata = align_set_q;
+      AddrCsWin:       rdata = {4'd0, cs_win_q};
+      AddrGmWin:       rdata = {5'd0, gm_win_q};
+      AddrToCal:       rdata = to_cal_q;
+      AddrToAlign:     rdata = to_align_q;
+      AddrToSearch:    rdata = to_search_q;
+      AddrToCheck:     rdata = to_check_q;
+      AddrResCodes:    rdata = {2'd0, dly_q, codes[9:7], gm_sel_i, cs_sel_i};
+      AddrResTrim:     rdata = {4'd0, cal_o_i, cal_e_i};
+      AddrResScore:    rdata = {1'b0, score_i, 1'b0, best_i};
+      AddrErrCnt:      rdata = err_cnt_i;
+      AddrSlip:        rdata = {overflow_i, 10'd0, slip_i};
+      AddrOutCodes:    rdata = {1'b0, dly_out_i, idle_out_i, codes[9:7], gm_out_i, cs_out_i};
+      AddrOutTrim:     rdata = {4'd0, trim_o_out_i, trim_e_out_i};
+      AddrCycles:      rdata = cycles_i;
+      AddrPhaseSet:    rdata = {3'd0, phase_set_q};
+      AddrToPhase:     rdata = to_phase_q;
+      AddrResPhase:    rdata = {2'd0, ph_zones_i, ph_cand_i == 2'd3, ph_cand_i, ph_rule_i,
                                       cdly_sel_i};
-      AddrPhaseMap:    reg_rdata_o = ph_map_i[15:0];
-      AddrCdly:        reg_rdata_o = {11'd0, cdly_q};
-      AddrPhaseMapHi:  reg_rdata_o = ph_map_i[31:16];
-      AddrOutCdly:     reg_rdata_o = {!at_tgt_i, 5'd0, cdly_tgt_i, cdly_out_i};
-      default:         reg_rdata_o = '0;
+      AddrPhaseMap:    rdata = ph_map_i[15:0];
+      AddrCdly:        rdata = {11'd0, cdly_q};
+      AddrPhaseMapHi:  rdata = ph_map_i[31:16];
+      AddrOutCdly:     rdata = {!at_tgt_i, 5'd0, cdly_tgt_i, cdly_out_i};
+      default:         rdata = '0;
     endcase
   end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      rdata_q <= '0;
+    end else begin
+      rdata_q <= rdata;
+    end
+  end
+
+  assign reg_rdata_o = rdata_q;
 
   assign restart_o      = restart_q;
   assign manual_o       = manual_q;
