@@ -28,9 +28,11 @@ model: extract ## block benches, link model and training of both routes by the l
 logic: setup ## the logic bench: training cases (cocotb on Verilator) on the link model, Icarus reset test; PARAMS=, MODEL= to change
 	$(PY) -m gapcap.logic_bench --out build/logic/bench $(if $(PARAMS),--params $(PARAMS)) $(if $(MODEL),--model $(MODEL))
 
-lint: ## lint the logic (Verilator -Wall) and check that Yosys synthesises it without latches
+lint: ## lint the logic (Verilator -Wall) and check that Yosys synthesises it without latches (its log, slang's warnings among them, in build/lint/yosys.log; the warning lines printed)
 	verilator --lint-only -Wall --top-module gapcap_ctrl rtl/*.sv
-	yosys -q -p "read_slang rtl/*.sv --top gapcap_ctrl; synth -top gapcap_ctrl; check -assert; select -assert-none t:\$$dlatch* t:\$$_DLATCH*"
+	mkdir -p build/lint
+	yosys -l build/lint/yosys.log -p "read_slang rtl/*.sv --top gapcap_ctrl; synth -top gapcap_ctrl; check -assert; select -assert-none t:\$$dlatch* t:\$$_DLATCH*" > /dev/null
+	@grep -i 'warning' build/lint/yosys.log || true
 
 params-typical: extract ## regenerate tests/cases/model_params_typical.json (the logic bench's model) from the block benches at typical
 	$(PY) -m gapcap.blocks --corner typical --out build/blocks/typical --params tests/cases/model_params_typical.json

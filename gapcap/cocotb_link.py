@@ -50,9 +50,10 @@ STEPS = ["START", "IDLE_CAL", "ALIGN", "PHASE", "SEARCH", "REPHASE", "CHECK", "D
 REASONS = ["none", "offset beyond trim range", "no lock", "no code error-free", "errors in check",
            "time-out", "no eye edge", "reason 7"]
 # register addresses (the register map in the logic's design note)
-# the register port's read latency in clk125 cycles (rtl/regs.sv: the read data is registered;
-# the register map in the logic's design note states it)
-READ_LATENCY = 1
+# the register port's read latency in clk125 cycles (rtl/regs.sv: the address and the read data
+# are registered; the register map in the logic's design note states it): an address driven
+# before a clk125 edge is read from READ_LATENCY edges on
+READ_LATENCY = 2
 # clk125 cycles by which the checker's error count lags its word outputs (rtl/prbs7_chk.sv)
 CHK_COUNT_LAG = 2
 ADDR_STATUS, ADDR_RES_CODES, ADDR_RES_TRIM, ADDR_RES_SCORE, ADDR_ERR_CNT, ADDR_SLIP = \
@@ -293,9 +294,11 @@ if cocotb is not None:
                 prev_codes = tx_codes
                 if post_end is not None:
                     if cycle == done_cycle + 1:
-                        # the edge took the clear and read ERR_CNT before it (READ_LATENCY)
+                        reg_we.value = 0              # the clear was taken
+                    if cycle == done_cycle + READ_LATENCY:
+                        # ERR_CNT as the read port took it, before the clear reached the
+                        # checker (the clear needs as many edges as the read)
                         check_errors = int(reg_rdata.value)
-                        reg_we.value = 0
                         reg_addr.value = ADDR_STATUS
                     if not int(done_o.value):
                         status = "fail"                     # left DONE after training
@@ -308,9 +311,8 @@ if cocotb is not None:
                         done_cycle = cycle
                         if post_cycles <= 0:
                             break
-                        # the final check's count, read at the next clk125 edge, which
-                        # also takes the clear (a register written at the edge that reads it
-                        # reads its old value)
+                        # the final check's count, read READ_LATENCY edges on; the clear
+                        # written at the next edge
                         reg_addr.value = ADDR_ERR_CNT
                         reg_we.value = 1
                         reg_wdata.value = 0
@@ -325,9 +327,24 @@ if cocotb is not None:
             even, odd = model.run(bits8[tx])
             rx_queue.append((_pack4(even), _pack4(odd)))
 
+        # the link keeps running while the results are read (each read takes READ_LATENCY
+        # clk125 cycles, and a receive stream that stopped would count errors in the checker):
+        # the words of the last cycle, then every cycle on
+        def feed_link():
+            even, odd = model.run(bits8[int(tx_d_o.value)])
+            rx_queue.append((_pack4(even), _pack4(odd)))
+
+        async def keep_link():
+            while True:
+                await tx_edge
+                feed_link()
+
+        feed_link()
+        cocotb.start_soon(keep_link())
+
         async def read(addr: int) -> int:
-            # registered read port: the address is taken at a clk125 edge and its register's
-            # value is on reg_rdata_o from that edge on (READ_LATENCY cycles)
+            # registered read port: the address is taken at a clk125 edge and the register's
+            # value is on reg_rdata_o READ_LATENCY edges on
             dut.reg_addr_i.value = addr
             for _ in range(READ_LATENCY):
                 await RisingEdge(dut.clk125_i)

@@ -33,8 +33,6 @@ module cdc_fifo #(
   logic [AddrW:0]   wptr_bin_d, rptr_bin_d;
   logic             full_q, full_d, empty, overflow_q;
   logic             wr;
-  logic [AddrW:0]   wptr_gray_nx;
-  logic [AddrW-1:0] wslot_nx;           // the write pointer's entry after this edge
   logic [Depth-1:0] wslot_d;           // one-hot: the entry the next write takes, if not full
   logic [Depth-1:0] en_q;              // the entries' write enables, registered with we_q
   logic             we_q;              // the write port's register
@@ -59,49 +57,57 @@ module cdc_fifo #(
   // pointer before it, so the write decode and the entries' enables start at a flip-flop. The
   // read pointer only advances, so full_q is set whenever the compare with the newer pointer
   // would be, and at most one cycle longer (a slot freed by a read is seen a cycle later).
+  // The pointer after a write is a register too (wnext_gray_q, the Gray code of the pointer + 1;
+  // woh_q, the one-hot entry of the pointer), so the full compare and the entries' enables of
+  // the next edge are a compare of flip-flops and a pick by wr.
+  logic [AddrW:0]   wnext_gray_q, rfull;
+  logic [Depth-1:0] woh_q, woh_rot;
   assign wr           = we_q && !full_q;
   assign wptr_bin_d   = wptr_bin_q + 1'b1;
-  assign wptr_gray_nx = wr ? bin2gray(wptr_bin_d) : wptr_gray_q;
-  assign wslot_nx     = wr ? wptr_bin_d[AddrW-1:0] : wptr_bin_q[AddrW-1:0];
-  assign full_d       = (wptr_gray_nx == {~rptr_gray_w[AddrW:AddrW-1], rptr_gray_w[AddrW-2:0]});
+  assign rfull        = {~rptr_gray_w[AddrW:AddrW-1], rptr_gray_w[AddrW-2:0]};
+  assign full_d       = wr ? (wnext_gray_q == rfull) : (wptr_gray_q == rfull);
+  assign woh_rot      = {woh_q[Depth-2:0], woh_q[Depth-1]};
   // The entries' write enables: en_q[i] is we_q and entry i being the write pointer's with the
   // FIFO not full, registered at the edge that takes we_i (wslot_d is the pointer's entry
   // after that edge, full_d the full flag after it).
-  always_comb begin
-    for (int i = 0; i < int'(Depth); i++) begin
-      wslot_d[i] = !full_d && (wslot_nx == AddrW'(i));
-    end
-  end
+  assign wslot_d = {Depth{!full_d}} & (wr ? woh_rot : woh_q);
 
   always_ff @(posedge wclk_i or negedge wrst_ni) begin
     if (!wrst_ni) begin
       wptr_bin_q  <= '0;
       wptr_gray_q <= '0;
+      wnext_gray_q <= bin2gray((AddrW + 1)'(1));
+      woh_q       <= Depth'(1);
       overflow_q  <= 1'b0;
       full_q      <= 1'b0;
       en_q        <= '0;
       we_q        <= 1'b0;
       wdata_q     <= '0;
-      for (int i = 0; i < int'(Depth); i++) begin
-        mem_q[i] <= '0;
-      end
     end else begin
       full_q  <= full_d;
       we_q    <= we_i;
       wdata_q <= wdata_i;
       en_q    <= {Depth{we_i}} & wslot_d;
-      for (int i = 0; i < int'(Depth); i++) begin
-        if (en_q[i]) begin
-          mem_q[i] <= wdata_q;
-        end
-      end
       if (we_q) begin
         if (full_q) begin
           overflow_q <= 1'b1;
         end else begin
-          wptr_bin_q  <= wptr_bin_d;
-          wptr_gray_q <= wptr_gray_nx;
+          wptr_bin_q   <= wptr_bin_d;
+          wptr_gray_q  <= wnext_gray_q;
+          wnext_gray_q <= bin2gray(wptr_bin_d + 1'b1);
+          woh_q        <= woh_rot;
         end
+      end
+    end
+  end
+
+  // The entries have no reset: an entry is read only after a write has filled it (the read
+  // side reads only while the FIFO is not empty), so a flip-flop with an enable and no reset
+  // (one cell) holds each bit.
+  always_ff @(posedge wclk_i) begin
+    for (int i = 0; i < int'(Depth); i++) begin
+      if (en_q[i]) begin
+        mem_q[i] <= wdata_q;
       end
     end
   end

@@ -4,10 +4,12 @@
 // Each clk250rx cycle brings four even-slicer bits rx_qe_i and four odd-slicer bits rx_qo_i
 // (q0 the earliest of each). They are interleaved into eight serial bits, either
 // e0 o0 e1 o1 e2 o2 e3 o3 (slip_i[4] = 0) or o0 e0 o1 e1 o2 e2 o3 e3 (slip_i[4] = 1), and
-// shifted into a history (the last two words and the new one, 24 bits), oldest bit lowest. Every second clk250rx cycle (the one whose
-// phase_q equals slip_i[3]) a 16-bit word is cut from the history at bit offset slip_i[2:0], so
-// the 32 slip values step through the 16 bit offsets and both interleave orders. With slip_i = 0
-// the even bit positions of a word are the even slicer's decisions (the calibration uses that).
+// shifted into a history register (the last three 8-bit words, 24 bits), oldest bit lowest. In
+// the cycle after each one whose phase_q equals slip_i[3] (every second clk250rx cycle) a 16-bit
+// word is cut from the history at bit offset slip_i[2:0], so the 32 slip values step through the
+// 16 bit offsets and both interleave orders. With slip_i = 0 the even bit positions of a word are
+// the even slicer's decisions (the calibration uses that). The interleave and the cut each take
+// one multiplexer after a register (the history is registered between them).
 //
 // Crossings (clk125 -> clk250rx): slip_i through a two-flop synchroniser per bit; it is
 // quasi-static (the sequencer holds it and waits a settle count before it reads words again).
@@ -27,10 +29,9 @@ module des8to16 (
   logic [3:0]  qe_q, qo_q;
   logic [4:0]  slip_rx;
   logic [7:0]  w8;
-  logic [15:0] hist_q;   // the last two 8-bit words, oldest bit lowest
-  logic [23:0] hist_d;
+  logic [23:0] hist_q;   // the last three 8-bit words, oldest bit lowest
   logic        phase_q;
-  logic        we;
+  logic        we_q;     // a word is cut from hist_q this cycle
   logic [15:0] word;
 
   sync2 #(.Width(5)) u_sync_slip (
@@ -45,12 +46,10 @@ module des8to16 (
       w8[2 * i]     = slip_rx[4] ? qo_q[i] : qe_q[i];
       w8[2 * i + 1] = slip_rx[4] ? qe_q[i] : qo_q[i];
     end
-    hist_d = {w8, hist_q};
   end
 
   // every second cycle a word, cut at the bit offset; cdc_fifo registers it (its write port)
-  assign we   = (phase_q == slip_rx[3]);
-  assign word = hist_d[{2'd0, slip_rx[2:0]} +: 16];
+  assign word = hist_q[{2'd0, slip_rx[2:0]} +: 16];
 
   always_ff @(posedge clk250rx_i or negedge rst250rx_ni) begin
     if (!rst250rx_ni) begin
@@ -58,18 +57,20 @@ module des8to16 (
       qo_q    <= '0;
       hist_q  <= '0;
       phase_q <= 1'b0;
+      we_q    <= 1'b0;
     end else begin
       qe_q    <= rx_qe_i;
       qo_q    <= rx_qo_i;
-      hist_q  <= hist_d[23:8];
+      hist_q  <= {w8, hist_q[23:8]};
       phase_q <= ~phase_q;
+      we_q    <= (phase_q == slip_rx[3]);
     end
   end
 
   cdc_fifo #(.Width(16), .AddrW(3)) u_fifo (
     .wclk_i    (clk250rx_i),
     .wrst_ni   (rst250rx_ni),
-    .we_i      (we),
+    .we_i      (we_q),
     .wdata_i   (word),
     .overflow_o(overflow_o),
     .rclk_i    (clk125_i),

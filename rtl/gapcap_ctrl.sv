@@ -209,7 +209,19 @@ module gapcap_ctrl (
     .at_tgt_o  (at_tgt)
   );
 
-  assign rl_o = reg_rl;
+  // rl leaves from a flip-flop too (CODES' rl: the strapped preset until written), loaded every
+  // cycle; its reset value is the long route's preset (4), so on the short route rl_o holds 4
+  // until the first clk125 edge after the reset's release and then the preset 3 (both are
+  // terminations with a DC path; no flip-flop takes the strap as a reset value)
+  logic [2:0] rl_q;
+  always_ff @(posedge clk125_i or negedge rst125_n) begin
+    if (!rst125_n) begin
+      rl_q <= 3'd4;
+    end else begin
+      rl_q <= reg_rl;
+    end
+  end
+  assign rl_o = rl_q;
 
   // training cycles since the last start (reset release or restart), held at done or fail
   always_ff @(posedge clk125_i or negedge rst125_n) begin

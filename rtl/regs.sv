@@ -1,8 +1,9 @@
 // regs -- the register block of gapcap_ctrl (clk125): analog codes, training settings, status,
 // results. 16-bit registers at word addresses 0x00..0x1F; writes on reg_we_i at a clk125 edge;
-// reads registered, one cycle of latency: the address on reg_addr_i at a clk125 edge is read
-// into the read register at that edge, and reg_rdata_o holds its value until the next edge
-// (unused addresses read 0; a register written at the same edge reads its old value).
+// reads registered, two cycles of latency: the address on reg_addr_i at a clk125 edge is taken
+// into the address register at that edge, the register it names is read into the read register
+// at the next edge, and reg_rdata_o holds that value until the edge after (unused addresses
+// read 0; a write at the edge that takes the address is seen by the read).
 // The register map with every field and reset value is in the design note "The lane's logic:
 // registers, sequencer, crossings and its benches", section Register map. Reset values are safe
 // codes: idle = 1, trims 000000, dly = 8, cdly = 16, and the route's presets in CODES (cs, gm, rl; rl never
@@ -122,6 +123,7 @@ module regs (
   logic [12:0] phase_set_q;  // [7:0] phase words, [12:8] N_half
   logic [15:0] to_phase_q;
   logic [15:0] rdata, rdata_q;  // the read multiplexer and the read register
+  logic [5:0]  addr_q;          // the read address register
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -192,7 +194,7 @@ module regs (
   assign codes = codes_set_q ? codes_q : (route_long_i ? CodesLong : CodesShort);
 
   always_comb begin
-    unique case (reg_addr_i)
+    unique case (addr_q)
       AddrCtrl:        rdata = {13'd0, route_long_i, manual_q, 1'b0};
       AddrStatus:      rdata = {cal_fail_o_i, cal_fail_e_i, lock_i, fail_i, done_i,
                                       reason_i, fail_step_i, step_i};
@@ -231,10 +233,15 @@ module regs (
     endcase
   end
 
+  // the read port's two stages: the address from the port into a register, then the
+  // multiplexer from that register into the read register (no path from the port's address to
+  // its data)
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      addr_q  <= AddrStatus;
       rdata_q <= '0;
     end else begin
+      addr_q  <= reg_addr_i;
       rdata_q <= rdata;
     end
   end

@@ -107,11 +107,6 @@ module seq (
   localparam logic [2:0] RsnNone = 3'd0, RsnOffset = 3'd1, RsnNoLock = 3'd2, RsnNoCode = 3'd3,
                          RsnCheck = 3'd4, RsnTimeout = 3'd5, RsnNoPhase = 3'd6;
 
-  function automatic logic [5:0] to_code(logic signed [6:0] t);
-    logic [4:0] m;
-    m = (t < 0) ? 5'(-t) : 5'(t);
-    return {(t < 0), m};
-  endfunction
   function automatic logic [3:0] step_code(logic [9:0] a);
     logic [3:0] c;
     c = '0;
@@ -130,16 +125,17 @@ module seq (
 
   // module outputs
   logic              cal_tr, cal_wt, cal_ok, cal_fail;
-  logic signed [6:0] cal_te, cal_to, cal_e, cal_o;
+  logic [5:0]        cal_te, cal_to, cal_e_code, cal_o_code;
+  logic signed [6:0] cal_e, cal_o;
   logic              al_tr, al_wt, al_ok;
   logic [4:0]        al_slip, al_cdly;
   logic              ph_tr, ph_wt, ph_ok, ph_fail;
   logic [4:0]        ph_cdly, ph_choice;
-  logic signed [6:0] ph_te, ph_to;
+  logic [5:0]        ph_te, ph_to;
   logic              sr_tr, sr_wt, sr_ok, sr_fail;
   logic [3:0]        sr_cs, sr_cs_sel;
   logic [2:0]        sr_gm, sr_gm_sel;
-  logic signed [6:0] sr_te, sr_to;
+  logic [5:0]        sr_te, sr_to;
   logic              ck_tr, ck_wt, ck_ok, ck_fail;
   // shared engine and timer
   logic              tr_done, tr_err, tr_lock, to_hit, wait_done;
@@ -281,8 +277,8 @@ module seq (
     .fail_o      (cal_fail),
     .cal_e_o     (cal_e),
     .cal_o_o     (cal_o),
-    .cal_e_code_o(cal_e_o),
-    .cal_o_code_o(cal_o_o),
+    .cal_e_code_o(cal_e_code),
+    .cal_o_code_o(cal_o_code),
     .cal_fail_e_o(cal_fail_e_o),
     .cal_fail_o_o(cal_fail_o_o)
   );
@@ -312,6 +308,8 @@ module seq (
     .rephase_i   (act_q[SRephase]),
     .cal_e_i     (cal_e),
     .cal_o_i     (cal_o),
+    .cal_e_code_i(cal_e_code),
+    .cal_o_code_i(cal_o_code),
     .cdly_sel_i  (cdly_sel_o),
     .ph_half_i   (ph_half_i),
     .wait_done_i (wait_done),
@@ -347,6 +345,8 @@ module seq (
     .gm_rad_i    (gm_rad_i),
     .cal_e_i     (cal_e),
     .cal_o_i     (cal_o),
+    .cal_e_code_i(cal_e_code),
+    .cal_o_code_i(cal_o_code),
     .wait_done_i (wait_done),
     .done_i      (tr_done),
     .err_i       (tr_err),
@@ -430,26 +430,28 @@ module seq (
   logic [2:0]        gm_q;
   logic              idle_q;
   logic [4:0]        slip_q, cdly_hold_q, cdly_tgt, cdly_sel_q;
-  logic signed [6:0] te_src, to_src;
+  logic [5:0]        te_src, to_src;
   logic              t_ld;
   logic [5:0]        te_nx, to_nx;
   logic [3:0]        step_out_q, fail_step_out_q;
   logic [2:0]        reason_out_q;
   logic              done_out_q, fail_out_q;
 
-  // the trims' source: a one-hot pick (START: 0)
-  assign te_src = ({7{act_q[SCal] & drv}} & cal_te) |
-                  ({7{(act_q[SAlign] | act_q[SCheck]) & drv}} & cal_e) |
-                  ({7{(act_q[SPhase] | act_q[SRephase]) & drv}} & ph_te) |
-                  ({7{act_q[SSearch] & drv}} & sr_te);
-  assign to_src = ({7{act_q[SCal] & drv}} & cal_to) |
-                  ({7{(act_q[SAlign] | act_q[SCheck]) & drv}} & cal_o) |
-                  ({7{(act_q[SPhase] | act_q[SRephase]) & drv}} & ph_to) |
-                  ({7{act_q[SSearch] & drv}} & sr_to);
+  // the trims' source: a one-hot pick among the modules' registered codes (START: 0)
+  assign te_src = ({6{act_q[SCal] & drv}} & cal_te) |
+                  ({6{(act_q[SAlign] | act_q[SCheck]) & drv}} & cal_e_code) |
+                  ({6{(act_q[SPhase] | act_q[SRephase]) & drv}} & ph_te) |
+                  ({6{act_q[SSearch] & drv}} & sr_te) |
+                  ({6{act_q[SManual]}} & trim_e_man_i);
+  assign to_src = ({6{act_q[SCal] & drv}} & cal_to) |
+                  ({6{(act_q[SAlign] | act_q[SCheck]) & drv}} & cal_o_code) |
+                  ({6{(act_q[SPhase] | act_q[SRephase]) & drv}} & ph_to) |
+                  ({6{act_q[SSearch] & drv}} & sr_to) |
+                  ({6{act_q[SManual]}} & trim_o_man_i);
   assign t_ld   = act_q[SStart] | act_q[SManual] | (drv & (act_q[SCal] | act_q[SAlign] |
                   act_q[SPhase] | act_q[SRephase] | act_q[SSearch] | act_q[SCheck]));
-  assign te_nx  = act_q[SManual] ? trim_e_man_i : to_code(te_src);
-  assign to_nx  = act_q[SManual] ? trim_o_man_i : to_code(to_src);
+  assign te_nx  = te_src;
+  assign to_nx  = to_src;
 
   // the shared delay code's target: START and MANUAL the CDLY register, ALIGN's and the
   // phase steps' own codes, held otherwise (through SEARCH, CHECK, DONE and FAIL)
@@ -534,4 +536,6 @@ module seq (
   assign cs_sel_o    = sr_cs_sel;
   assign gm_sel_o    = sr_gm_sel;
   assign cdly_sel_o  = cdly_sel_q;
+  assign cal_e_o     = cal_e_code;
+  assign cal_o_o     = cal_o_code;
 endmodule

@@ -5,7 +5,7 @@
 // Time-out: TO_CAL, counted by seq_timer; seq fails the step with reason "time-out".
 // Reads: go_i (the step's first cycle), init_i (START: results back to their reset values),
 //   cal_words_i (CAL_SET), the settle wait (wait_done_i), the trial's done_i and ones counts.
-// Drives: the trims under trial te_o, to_o (signed steps), the trial's start (tr_start_o) and
+// Drives: the trims under trial te_o, to_o (register codes, sign-magnitude), the trial's start (tr_start_o) and
 //   the wait's start (wait_start_o), ok_o / fail_o (one-cycle pulses: calibrated, or an offset
 //   beyond the trim range), the results cal_e_o, cal_o_o (signed steps), their register codes
 //   cal_e_code_o, cal_o_code_o (sign-magnitude), and cal_fail_e_o, cal_fail_o_o.
@@ -30,8 +30,8 @@ module seq_cal (
   input  logic              done_i,
   input  logic [11:0]       ones_e_i,
   input  logic [11:0]       ones_o_i,
-  output logic signed [6:0] te_o,
-  output logic signed [6:0] to_o,
+  output logic [5:0]        te_o,
+  output logic [5:0]        to_o,
   output logic              tr_start_o,
   output logic              wait_start_o,
   output logic              ok_o,
@@ -47,7 +47,8 @@ module seq_cal (
 
   logic              st_wait_q, st_hi_q, st_lo_q, st_sar_q;
   logic              dn_q;                 // the trial's done, a cycle later (compares valid)
-  logic signed [6:0] te_q, to_q, cal_e_q, cal_o_q;
+  logic [5:0]        te_q, to_q;         // the trims under trial, register codes
+  logic signed [6:0] cal_e_q, cal_o_q;
   logic [5:0]        sar_e_q, sar_o_q, bit_q;   // bit_q: one-hot, the bit under trial
   logic              fail_e_q, fail_o_q;
   logic              tr_start_q, wait_start_q, ok_q, fail_q;
@@ -143,8 +144,8 @@ module seq_cal (
         if (wait_done_i) begin
           st_wait_q  <= 1'b0;
           st_hi_q    <= 1'b1;
-          te_q       <= TrimMax;
-          to_q       <= TrimMax;
+          te_q       <= to_code(TrimMax);
+          to_q       <= to_code(TrimMax);
           tr_start_q <= 1'b1;
         end
       end else if (st_hi_q) begin          // threshold fully up: nearly all ones, beyond range
@@ -153,8 +154,8 @@ module seq_cal (
           fail_o_q   <= ge_all_o_q;
           st_hi_q    <= 1'b0;
           st_lo_q    <= 1'b1;
-          te_q       <= -TrimMax;
-          to_q       <= -TrimMax;
+          te_q       <= to_code(-TrimMax);
+          to_q       <= to_code(-TrimMax);
           tr_start_q <= 1'b1;
         end
       end else if (st_lo_q) begin          // threshold fully down: nearly all zeros, beyond range
@@ -184,13 +185,13 @@ module seq_cal (
             // the last code with ones >= half, clamped to -31..+31
             cal_e_q  <= u2res(ue_n);
             cal_o_q  <= u2res(uo_n);
-            te_q     <= u2res(ue_n);
-            to_q     <= u2res(uo_n);
+            te_q     <= to_code(u2res(ue_n));
+            to_q     <= to_code(u2res(uo_n));
             st_sar_q <= 1'b0;
             ok_q     <= 1'b1;
           end else begin
-            te_q       <= u2t(ue_n | nbit);
-            to_q       <= u2t(uo_n | nbit);
+            te_q       <= to_code(u2t(ue_n | nbit));
+            to_q       <= to_code(u2t(uo_n | nbit));
             tr_start_q <= 1'b1;
           end
         end

@@ -49,14 +49,16 @@ module seq_phase (
   input  logic              rephase_i,
   input  logic signed [6:0] cal_e_i,
   input  logic signed [6:0] cal_o_i,
+  input  logic [5:0]        cal_e_code_i,
+  input  logic [5:0]        cal_o_code_i,
   input  logic [4:0]        cdly_sel_i,
   input  logic [4:0]        ph_half_i,
   input  logic              wait_done_i,
   input  logic              done_i,
   input  logic              err_i,
   output logic [4:0]        cdly_o,
-  output logic signed [6:0] te_o,
-  output logic signed [6:0] to_o,
+  output logic [5:0]        te_o,
+  output logic [5:0]        to_o,
   output logic              tr_start_o,
   output logic              wait_start_o,
   output logic              ok_o,
@@ -73,8 +75,8 @@ module seq_phase (
   logic              st_wait_q, st_scan_q, st_eval_q, st_cand_q, st_chkhi_q, st_chklo_q, st_rej_q;
   logic              reph_q;
   logic [4:0]        cdly_q, choice_q;
-  logic signed [6:0] te_q, to_q;
-  logic signed [6:0] hi_e_q, hi_o_q, lo_e_q, lo_o_q;   // stressed and lowered trims (static)
+  logic [5:0]        te_q, to_q;       // the trims under trial, register codes
+  logic [5:0]        hi_e_q, hi_o_q, lo_e_q, lo_o_q;   // stressed and lowered trims' codes (static)
   logic [4:0]        code_q;          // the code of the running scan trial
   logic [31:0]       map_q;           // bit k: code k error-free in the scan
   logic              perr_q;          // the scan's previous code was in error
@@ -105,12 +107,20 @@ module seq_phase (
   function automatic logic signed [6:0] lowered(logic signed [6:0] cal);
     return (cal < PhStress - TrimMax) ? -TrimMax : cal - PhStress;
   endfunction
+  function automatic logic [5:0] to_code(logic signed [6:0] t);
+    logic [4:0] m;
+    m = (t < 0) ? 5'(-t) : 5'(t);
+    return {(t < 0), m};
+  endfunction
 
   assign code_bit = 32'd1 << code_q;
 
+  logic [4:0] xh;               // the zone's centre (first + last code) / 2, rounded half up
+  logic [5:0] cp;               // x + N_half
+  assign xh = 5'(({1'b0, zs_q} + {1'b0, ze_q} + 6'd1) >> 1);
+  assign cp = {1'b0, xh} + {1'b0, ph_half_i};
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
-    logic [4:0] xh;             // the zone's centre (first + last code) / 2, rounded half up
-    logic [5:0] cp;
     if (!rst_ni) begin
       hi_e_q    <= '0;
       hi_o_q    <= '0;
@@ -128,14 +138,12 @@ module seq_phase (
       pge_q     <= 1'b0;
       map0_q    <= 1'b1;
     end else begin
-      hi_e_q    <= stressed(cal_e_i);
-      hi_o_q    <= stressed(cal_o_i);
-      lo_e_q    <= lowered(cal_e_i);
-      lo_o_q    <= lowered(cal_o_i);
+      hi_e_q    <= to_code(stressed(cal_e_i));
+      hi_o_q    <= to_code(stressed(cal_o_i));
+      lo_e_q    <= to_code(lowered(cal_e_i));
+      lo_o_q    <= to_code(lowered(cal_o_i));
       len_q     <= {1'b0, code_q} - {1'b0, fs_q};
       gt_q      <= ({1'b0, code_q} - {1'b0, fs_q}) > bl_q;
-      xh        = 5'(({1'b0, zs_q} + {1'b0, ze_q} + 6'd1) >> 1);
-      cp        = {1'b0, xh} + {1'b0, ph_half_i};              // x + N_half
       cb_q      <= bs_q + 5'((bl_q - 6'd1) >> 1);
       cp_q      <= cp[4:0];
       cpv_q     <= (cp[5] == 1'b0);                            // inside 0..31
@@ -209,8 +217,8 @@ module seq_phase (
           // REPHASE: the chosen codes reach the far driver first, at the calibrated trims
           st_wait_q    <= 1'b1;
           wait_start_q <= 1'b1;
-          te_q         <= cal_e_i;
-          to_q         <= cal_o_i;
+          te_q         <= cal_e_code_i;
+          to_q         <= cal_o_code_i;
         end else begin
           // a scan starts at code 0, at the stressed threshold, with no zone or run found yet
           st_wait_q  <= 1'b0;
@@ -279,8 +287,8 @@ module seq_phase (
             // PHASE, no error-free code: the eye at the start codes is smaller than the
             // stress; the code ALIGN locked at (the calibrated threshold) is kept for SEARCH
             rule_q   <= 2'd0;
-            te_q     <= cal_e_i;
-            to_q     <= cal_o_i;
+            te_q     <= cal_e_code_i;
+            to_q     <= cal_o_code_i;
             cdly_q   <= cdly_sel_i;
             choice_q <= cdly_sel_i;
             ok_q     <= 1'b1;
@@ -339,8 +347,8 @@ module seq_phase (
           if (err_i) begin
             st_rej_q <= 1'b1;
           end else begin
-            te_q     <= cal_e_i;
-            to_q     <= cal_o_i;
+            te_q     <= cal_e_code_i;
+            to_q     <= cal_o_code_i;
             cdly_q   <= try_q;
             choice_q <= try_q;
             ok_q     <= 1'b1;
@@ -352,8 +360,8 @@ module seq_phase (
         to_q     <= hi_o_q;
         if (cand_q == 2'd2) begin
           cand_q   <= 2'd3;
-          te_q     <= cal_e_i;
-          to_q     <= cal_o_i;
+          te_q     <= cal_e_code_i;
+          to_q     <= cal_o_code_i;
           cdly_q   <= c0_q;
           choice_q <= c0_q;
           ok_q     <= 1'b1;

@@ -45,13 +45,15 @@ module seq_search (
   input  logic [2:0]        gm_rad_i,
   input  logic signed [6:0] cal_e_i,
   input  logic signed [6:0] cal_o_i,
+  input  logic [5:0]        cal_e_code_i,
+  input  logic [5:0]        cal_o_code_i,
   input  logic              wait_done_i,
   input  logic              done_i,
   input  logic              err_i,
   output logic [3:0]        cs_o,
   output logic [2:0]        gm_o,
-  output logic signed [6:0] te_o,
-  output logic signed [6:0] to_o,
+  output logic [5:0]        te_o,
+  output logic [5:0]        to_o,
   output logic              tr_start_o,
   output logic              wait_start_o,
   output logic              ok_o,
@@ -69,6 +71,11 @@ module seq_search (
     ks = $signed({1'b0, k});
     return dir ? (cal - ks) : (cal + ks);
   endfunction
+  function automatic logic [5:0] to_code(logic signed [6:0] t);
+    logic [4:0] m;
+    m = (t < 0) ? 5'(-t) : 5'(t);
+    return {(t < 0), m};
+  endfunction
   function automatic logic [3:0] win_seed(logic [3:0] start, logic [3:0] mn, logic [3:0] mx);
     return (start < mn) ? mn : ((start > mx) ? mx : start);
   endfunction
@@ -84,7 +91,7 @@ module seq_search (
   logic signed [6:0] max_cal_q, min_cal_q;
   logic [5:0]        kup_q, kdn_q;           // kmax_up, kmax_dn
   logic              kup0_q, kdn0_q;         // each is 0
-  logic signed [6:0] te_up_q, to_up_q, te_dn_q, to_dn_q;   // the trims at kmax_up, kmax_dn
+  logic [5:0]        te_up_q, to_up_q, te_dn_q, to_dn_q;   // the trims' codes at kmax_up, kmax_dn
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -117,10 +124,10 @@ module seq_search (
       kdn_q     <= 6'(TrimMax + min_cal_q);
       kup0_q    <= (kup_q == 6'd0);
       kdn0_q    <= (kdn_q == 6'd0);
-      te_up_q   <= shifted(cal_e_i, kup_q, 1'b0);
-      to_up_q   <= shifted(cal_o_i, kup_q, 1'b0);
-      te_dn_q   <= shifted(cal_e_i, kdn_q, 1'b1);
-      to_dn_q   <= shifted(cal_o_i, kdn_q, 1'b1);
+      te_up_q   <= to_code(shifted(cal_e_i, kup_q, 1'b0));
+      to_up_q   <= to_code(shifted(cal_o_i, kup_q, 1'b0));
+      te_dn_q   <= to_code(shifted(cal_e_i, kdn_q, 1'b1));
+      to_dn_q   <= to_code(shifted(cal_o_i, kdn_q, 1'b1));
     end
   end
 
@@ -129,7 +136,7 @@ module seq_search (
   logic              st_score_q, st_next_q, st_fin_q;
   logic [3:0]        cs_q, cand_q, win_lo_q, win_hi_q, cs_sel_q;
   logic [2:0]        gm_q, gm_sel_q;
-  logic signed [6:0] te_q, to_q;
+  logic [5:0]        te_q, to_q;       // the trims under trial, register codes
   logic              sweep_q;          // 0: cs at the start gm, 1: gm at the chosen cs
   logic              down_q;           // the walk goes down from the window's start
   logic              first_q;          // no candidate scored yet in this sweep
@@ -144,15 +151,43 @@ module seq_search (
   logic              b_dn, b_end;
   logic [5:0]        bs_lo_q [2], bs_hi_q [2], bs_mid_q [2], bs_res_q [2];
   logic              bs_fin_q [2];
-  logic signed [6:0] bs_te_q [2], bs_to_q [2];
+  logic [5:0]        bs_te_q [2], bs_to_q [2];   // codes
   logic [6:0]        bs_sc_q [2];
 
   assign b_dn  = st_dnend_q || st_dnbin_q;
   assign b_end = st_upend_q || st_dnend_q;
 
+  logic [5:0] b_k;
+  logic [5:0] b_lo [2], b_hi [2], b_res [2];
+  logic       b_fin [2];
+  assign b_k = b_dn ? kdn_q : kup_q;
+  always_comb begin
+    for (int e = 0; e < 2; e++) begin
+      b_lo[e]  = lo_q;
+      b_hi[e]  = hi_q;
+      b_res[e] = '0;
+      b_fin[e] = 1'b0;
+      if (b_end) begin
+        if (e == 0) begin
+          b_res[e] = b_k;
+          b_fin[e] = 1'b1;
+        end else begin
+          b_lo[e] = '0;
+          b_hi[e] = b_k - 6'd1;
+        end
+      end else if (e == 0) begin
+        b_lo[e] = mid_q;
+      end else begin
+        b_hi[e] = mid_q - 6'd1;
+      end
+      if (!b_fin[e] && (b_lo[e] == b_hi[e])) begin
+        b_res[e] = b_lo[e];
+        b_fin[e] = 1'b1;
+      end
+    end
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
-    logic [5:0] b_k, b_lo, b_hi, b_res;
-    logic       b_fin;
     if (!rst_ni) begin
       for (int e = 0; e < 2; e++) begin
         bs_lo_q[e]  <= '0;
@@ -165,37 +200,15 @@ module seq_search (
         bs_sc_q[e]  <= '0;
       end
     end else begin
-      b_k = b_dn ? kdn_q : kup_q;
       for (int e = 0; e < 2; e++) begin
-        b_lo  = lo_q;
-        b_hi  = hi_q;
-        b_res = '0;
-        b_fin = 1'b0;
-        if (b_end) begin
-          if (e == 0) begin
-            b_res = b_k;
-            b_fin = 1'b1;
-          end else begin
-            b_lo = '0;
-            b_hi = b_k - 6'd1;
-          end
-        end else if (e == 0) begin
-          b_lo = mid_q;
-        end else begin
-          b_hi = mid_q - 6'd1;
-        end
-        if (!b_fin && (b_lo == b_hi)) begin
-          b_res = b_lo;
-          b_fin = 1'b1;
-        end
-        bs_lo_q[e]  <= b_lo;
-        bs_hi_q[e]  <= b_hi;
-        bs_mid_q[e] <= 6'((7'(b_lo) + 7'(b_hi) + 7'd1) >> 1);
-        bs_res_q[e] <= b_res;
-        bs_fin_q[e] <= b_fin;
+        bs_lo_q[e]  <= b_lo[e];
+        bs_hi_q[e]  <= b_hi[e];
+        bs_mid_q[e] <= 6'((7'(b_lo[e]) + 7'(b_hi[e]) + 7'd1) >> 1);
+        bs_res_q[e] <= b_res[e];
+        bs_fin_q[e] <= b_fin[e];
         // second stage, from the first's registers
-        bs_te_q[e]  <= shifted(cal_e_i, bs_mid_q[e], b_dn);
-        bs_to_q[e]  <= shifted(cal_o_i, bs_mid_q[e], b_dn);
+        bs_te_q[e]  <= to_code(shifted(cal_e_i, bs_mid_q[e], b_dn));
+        bs_to_q[e]  <= to_code(shifted(cal_o_i, bs_mid_q[e], b_dn));
         bs_sc_q[e]  <= 7'(up_q) + 7'(bs_res_q[e]);
       end
     end
@@ -366,8 +379,8 @@ module seq_search (
         best_q       <= '0;
         first_q      <= 1'b1;
         prev_best_q  <= 1'b0;
-        te_q         <= cal_e_i;
-        to_q         <= cal_o_i;
+        te_q         <= cal_e_code_i;
+        to_q         <= cal_o_code_i;
         st_wait_q    <= 1'b1;
         wait_start_q <= 1'b1;
       end else if (st_wait_q) begin      // after a transmitter code change
@@ -451,8 +464,8 @@ module seq_search (
         if (sc_gt_all_q) begin
           best_all_q <= score_q;
         end
-        te_q <= cal_e_i;
-        to_q <= cal_o_i;
+        te_q <= cal_e_code_i;
+        to_q <= cal_o_code_i;
         if (more) begin
           cand_q       <= nxt;
           down_q       <= down_q | go_down;

@@ -15,7 +15,7 @@
 // Settle wait: wait_done_o is high tx_settle_i cycles after the wait's first cycle (in that
 // first cycle already when tx_settle_i = 0), as the wait states counted before: a wait of S
 // cycles, then the step goes on. tx_settle_i - 1 is a register (TX_SETTLE is static while
-// training runs; a write reaches it a cycle later).
+// training runs; a write reaches it a cycle later); the count's zero is a flip-flop of its own.
 module seq_timer (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -29,6 +29,7 @@ module seq_timer (
 );
   logic [15:0] to_cnt_q, wait_cnt_q, settle_m1_q;
   logic        to_q, settle_zero_q;
+  logic        wait_z_q;          // wait_cnt_q is 0 (registered with it)
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -37,6 +38,7 @@ module seq_timer (
       wait_cnt_q    <= '0;
       settle_m1_q   <= '0;
       settle_zero_q <= 1'b0;
+      wait_z_q      <= 1'b1;
     end else begin
       settle_m1_q   <= tx_settle_i - 16'd1;
       settle_zero_q <= (tx_settle_i == 16'd0);
@@ -53,12 +55,14 @@ module seq_timer (
       end
       if (wait_start_i) begin
         wait_cnt_q <= settle_zero_q ? 16'd0 : settle_m1_q;
-      end else if (wait_cnt_q != 16'd0) begin
+        wait_z_q   <= settle_zero_q || (settle_m1_q == 16'd0);
+      end else if (!wait_z_q) begin
         wait_cnt_q <= wait_cnt_q - 16'd1;
+        wait_z_q   <= (wait_cnt_q == 16'd1);
       end
     end
   end
 
   assign to_o        = to_q;
-  assign wait_done_o = wait_start_i ? settle_zero_q : (wait_cnt_q == 16'd0);
+  assign wait_done_o = wait_start_i ? settle_zero_q : wait_z_q;
 endmodule

@@ -12,16 +12,31 @@ figures are of the RTL before the route presets and the search's walk).
 
 | module | clock | function |
 |---|---|---|
+| `gapcap_bit` | all three | the bit's data path: `prbs7_gen`, `ser16to8`, `des8to16` with its `cdc_fifo`, the FIFO's overflow flag through `sync2`, `prbs7_chk`, and the bit's trim codes' output register |
 | `prbs7_gen` | clk125 | 16 bits of PRBS7 (x^7 + x^6 + 1) a cycle; seed = register state, its MSB sent first (the convention of `gapcap.prbs.prbs7`) |
 | `ser16to8` | clk125 -> clk250 | 16-bit words to 8 bits a clk250 cycle, lower byte first; `tx_d_o[i]` to ser8to4's `d<i>`, d0 sent first |
 | `des8to16` | clk250rx -> clk125 | interleaves `rx_qe_i`/`rx_qo_i` (q0 earliest) in one of two orders, cuts 16-bit words at one of 16 bit offsets (32 slip values), crosses to clk125 through `cdc_fifo` |
-| `cdc_fifo` | clk250rx -> clk125 | 8-word asynchronous FIFO, Gray pointers, two-flop synchronisers |
+| `cdc_fifo` | clk250rx -> clk125 | 8-word asynchronous FIFO, Gray pointers, two-flop synchronisers; a registered write port whose entry enables are flip-flops of their own (one an entry) |
 | `prbs7_chk` | clk125 | self-synchronising checker, saturating error counter (three cycles after a word: error bits, popcount and add each registered), lock flag |
-| `regs` | clk125 | register block (map below), combinational read; the route presets by the strap |
-| `seq` | clk125 | bring-up sequencer with a time-out on every step; it trains clkdly's shared delay code |
-| `codestep` | clk125 | the delay codes' output stage: the shared code (as the thermometer lines cdly_th_o) and dly_o move one code step at a time, at least 4 cycles (32 ns) apart |
+| `regs` | clk125 | register block (map below), registered read (one cycle of read latency); the route presets by the strap |
+| `seq` | clk125 | the sequencer's top: a one-hot step register over the step modules below, the codes' and the status's output stage, the time-out's and the failure's bookkeeping; it trains clkdly's shared delay code |
+| `seq_cal` | clk125 | step IDLE_CAL: offset calibration of both slicers |
+| `seq_align` | clk125 | step ALIGN: slip values and ALIGN's four shared codes until the checker locks |
+| `seq_phase` | clk125 | steps PHASE and REPHASE: the shared code's scan, its choice and check |
+| `seq_search` | clk125 | step SEARCH: the emphasis codes' walks scored by vertical margin |
+| `seq_check` | clk125 | step CHECK: the final error-free trial |
+| `seq_trial` | clk125 | the trial engine all steps share: settle, checker clear, words, ones counts, error flag, lock |
+| `seq_timer` | clk125 | the timer all steps share: the running step's time-out and the settle wait after a transmitter code change |
+| `codestep` | clk125 | the delay codes' output stage: the shared code (as the thermometer lines cdly_th_o) and the bit's fine code dly_o move one code step at a time, at least 4 cycles (32 ns) apart |
 | `rst_sync`, `sync2` | each domain | reset synchroniser (asynchronous assert, synchronous release); two-flop bus synchroniser |
-| `gapcap_ctrl` | all | the top: ports below |
+| `gapcap_ctrl` | all | the top: one bit (`gapcap_bit`), the controller (`seq`, `codestep`), the registers; ports below |
+
+The per-bit parts (`gapcap_bit`) are kept apart from the controller that owns what the bits
+share: the far driver's codes, clkdly's shared delay code and the delay codes' one-step rule
+(`codestep` steps the bit's fine code too, since the rule spans both codes). This version has
+one bit; the bit count is not a parameter yet (section Not done).
+
+Each file's header lists its states, its time-out, what it reads and what it drives.
 
 Ports of `gapcap_ctrl`: `clk125_i`, `rst_ni`, `clk250_i`, `clk250rx_i`; the static route strap
 `route_long_i` (tied on the die: 1 for the long route, 8 mm; 0 for the short, 2 mm), which
@@ -52,8 +67,11 @@ The delay codes' one-step rule);
 
 ## Register map
 
-16-bit registers at word addresses; writes at a clk125 edge with `reg_we_i`; reads are
-combinational; an address not listed reads 0. rw = read/write, ro = read only.
+16-bit registers at word addresses; writes at a clk125 edge with `reg_we_i`. Reads are
+registered, with a read latency of one clk125 cycle: the address on `reg_addr_i` at a clk125
+edge is read into the read register at that edge, and `reg_rdata_o` holds that value from the
+edge until the next one (a register written at the same edge reads its value before the write).
+An address not listed reads 0. rw = read/write, ro = read only.
 
 | addr | name | bits | field | reset | meaning |
 |---|---|---|---|---|---|
@@ -168,11 +186,49 @@ after its codes reach the ports as before the stage was added), clears the
 checker's counter, then takes the next N valid words: it sums the ones at even and odd word
 positions (during IDLE_CAL slip = 0, so even positions are the even slicer's decisions), ORs the
 words' error flags, and notes the checker's lock. "Nearly all" is at least 15/16 of the trial's
-decisions, "nearly none" at most 1/16. Every step counts its cycles from its entry; at its
-time-out the sequencer fails with that step named (reason "time-out", or "no lock" in ALIGN). A
-reset or a write of CTRL.restart starts again from START at any time. MANUAL puts the register
-codes on the outputs; the CDLY and DLY registers' codes reach `cdly_th_o` and `dly_o` by single
-steps.
+decisions, "nearly none" at most 1/16. Every step counts its cycles from its first cycle; when
+it has run more than its time-out's cycles (a time-out of T ends the step in its cycle T + 1)
+the sequencer fails with that step named (reason "time-out", or "no lock" in ALIGN). A reset or
+a write of CTRL.restart starts again from START at any time. MANUAL puts the register codes on
+the outputs; the CDLY and DLY registers' codes reach `cdly_th_o` and `dly_o` by single steps.
+Every change of step (a step's end, CTRL.restart, MANUAL, a time-out) aborts the trial engine:
+a trial in flight is dropped with any done still in its pipeline, so an old trial's outcome
+never lands in a new step or a new training.
+
+### The sequencer's modules
+
+`seq` is a small top: a one-hot register of the ten steps (START ... MANUAL, their codes the
+STATUS step codes), a flag for a step's first cycle, the failed step and reason, the codes'
+output stage and the status's. Each step is a module of its own, started in its step's first
+cycle and ending it with a one-cycle ok or fail pulse; all share one trial engine (`seq_trial`)
+and one timer (`seq_timer`), and a module returns to idle whenever its step is not the running
+one. The states of each (every module's states are one-hot flip-flops):
+
+| module | states | time-out | reads | drives |
+|---|---|---|---|---|
+| `seq` | START, IDLE_CAL, ALIGN, PHASE, SEARCH, REPHASE, CHECK, DONE, FAIL, MANUAL (one-hot) | the running step's, from `seq_timer` | CTRL, the settings, the modules' pulses | cs, gm, idle (registered), the trims' next codes and load, the shared code's target, slip, STATUS's fields |
+| `seq_cal` | WAIT, HI, LO, SAR | TO_CAL | CAL_SET's words, the trial's ones counts | the trims under trial, the calibrated trims, cal_fail_e / _o |
+| `seq_align` | WAIT, TRY | TO_ALIGN ("no lock") | CDLY, the trial's lock | slip, the shared code under trial |
+| `seq_phase` | WAIT (REPHASE only), SCAN, EVAL, CAND, CHKHI, CHKLO, REJ | TO_PHASE, each of PHASE and REPHASE | the calibrated trims, the last chosen shared code, N_half, the trial's error flag | the shared code under trial and chosen, the trims under trial, RES_PHASE's and PHASE_MAP's fields |
+| `seq_search` | WAIT, K0, UPEND, UPBIN, DNEND, DNBIN, SCORE, NEXT, FIN | TO_SEARCH | CODES, CS_WIN, GM_WIN, the calibrated trims, the trial's error flag | cs and gm under trial, the trims under trial, the choice, RES_SCORE, score_o, score_n_o |
+| `seq_check` | WAIT, RUN | TO_CHECK | the trial's error flag | the trial's start (the codes are the choices, driven by `seq`) |
+| `seq_trial` | SETTLE, COUNT | none (the step's) | the running step's trial start and word count, trial_settle, at_tgt, the checker | the checker's clear, done, error flag, lock, ones counts |
+| `seq_timer` | (two down counters) | counts them | the step's first cycle and time-out register, TX_SETTLE | the time-out flag, the settle wait's end |
+
+Timing: no trial outcome drives a select in the cycle it arrives through a state decode. The
+outcome (the trial engine's registered error flag, lock or done) meets a one-hot state flip-flop
+and picks among registers computed while the trial ran: the calibration's compares of the ones
+counts (registered the cycle after done, acted on the cycle after that), the binary search's
+next bounds, midpoint, end flag, result, trims and span for both outcomes (two register stages),
+the search's static arithmetic (the windows, kmax_up, kmax_dn, the trims at them) and the phase
+step's stressed and lowered trims (registers of static values), the phase scan's run lengths
+and its choice's three stages. The time-out and settle counts are down counters ended by a
+zero test of a flip-flop bus. A trial's two popcounts are registered before they are added, so
+done comes two cycles after the last word as before (the calibration acts a cycle later).
+
+After DONE or FAIL nothing of the sequencer moves: every step module is idle, the trial
+engine's counters and the timer stand still and the codes hold (the checker and the FIFO keep
+running for ERR_CNT and the run after training). No clock is gated.
 
 Since the checker is self-synchronising, any bit offset of the right interleave order locks;
 the slip search in effect finds the interleave order (the word phase and bit offset only shift
