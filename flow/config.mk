@@ -47,11 +47,15 @@ export REMOVE_ABC_BUFFERS = 1
 # Repair past zero so that the final, extracted timing keeps a margin over the estimates. Setup:
 # routing took 0.24 to 0.43 ns off the worst setup slack at slow after the repair after the clock
 # tree (design-time flow runs of the RTL of 34745a5, NUM_CORES=2: -0.172 ns after the repair,
-# -0.407 ns routed), so the repair aims 0.45 ns past zero, the largest loss measured rounded up.
+# -0.407 ns routed), and up to 0.525 ns off an endpoint (the register read multiplexer's, whose
+# wires cross the core; every other endpoint at most 0.14 ns, the median 0.05 ns: design-time
+# run run2 of docs/flow.md, each endpoint's slack at slow on 4_cts.odb with placement parasitics
+# against 6_final.odb with its extraction), so the repair aims 0.55 ns past zero, the largest loss
+# measured rounded up.
 # Hold: 0.1 ns covers the move from placement to routed parasitics (hold after routing stayed
 # within it in every run of docs/flow.md).
 export HOLD_SLACK_MARGIN  = 0.1
-export SETUP_SLACK_MARGIN = 0.45
+export SETUP_SLACK_MARGIN = 0.55
 # Timing repair after the clock tree runs in POST_CTS_TCL, once the SDC has been read again with
 # the tree built (port budgets then count from the tree's mean arrival).
 export SKIP_CTS_REPAIR_TIMING = 1

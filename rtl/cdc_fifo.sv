@@ -6,11 +6,18 @@
 // only after the write pointer that covers the entry has passed the synchroniser (two or more
 // rclk_i cycles after the write). A flow declares the two clocks asynchronous and bounds those
 // paths by one period of the faster clock (set_max_delay -datapath_only); the logic's
-// design note lists them (section Clock-domain crossings). A write into a full FIFO is dropped and sets overflow_o (sticky until reset).
+// design note lists them (section Clock-domain crossings). A write into a full FIFO is dropped
+// and sets overflow_o (sticky until reset). The write port takes at most one write every two
+// wclk_i cycles (des8to16 writes every second cycle; only a change of its word phase can put
+// two writes in a row, and the second of such a pair is dropped without overflow_o: the words
+// around a slip change are discarded by the sequencer's settle count anyway).
 // The read side reads whenever the FIFO is not empty: rvalid_o marks a word on rdata_o.
 // The write port is registered: we_i and wdata_i are taken at a wclk_i edge and written into
 // the entry at the next, and each entry's write enable is a flip-flop of its own (en_q), set
 // at the edge that takes we_i, so no net fans out to every entry.
+//
+// States: none (pointers). Time-out: none. Reads: we_i, wdata_i (wclk_i). Drives: rdata_o,
+// rvalid_o (rclk_i), overflow_o (wclk_i).
 module cdc_fifo #(
   parameter int unsigned Width = 16,
   parameter int unsigned AddrW = 3
@@ -31,10 +38,10 @@ module cdc_fifo #(
   logic [AddrW:0]   wptr_bin_q, wptr_gray_q, rptr_gray_w;
   logic [AddrW:0]   rptr_bin_q, rptr_gray_q, wptr_gray_r;
   logic [AddrW:0]   wptr_bin_d, rptr_bin_d;
-  logic             full_q, full_d, empty, overflow_q;
-  logic             wr;
-  logic [Depth-1:0] wslot_d;           // one-hot: the entry the next write takes, if not full
-  logic [Depth-1:0] en_q;              // the entries' write enables, registered with we_q
+  logic             full_now, empty, overflow_q;
+  logic             take;              // a write is taken at this edge (written at the next)
+  logic             wacc_q;            // a write is being written this cycle
+  logic [Depth-1:0] en_q;              // the entries' write enables, registered
   logic             we_q;              // the write port's register
   logic [Width-1:0] wdata_q;
   logic [Width-1:0] rdata_q;
@@ -53,50 +60,45 @@ module cdc_fifo #(
   );
 
   // full: the write pointer is one lap ahead (Gray: the two top bits inverted, the rest equal).
-  // Registered: full_q compares the write pointer after this edge with the synchronised read
-  // pointer before it, so the write decode and the entries' enables start at a flip-flop. The
-  // read pointer only advances, so full_q is set whenever the compare with the newer pointer
-  // would be, and at most one cycle longer (a slot freed by a read is seen a cycle later).
-  // The pointer after a write is a register too (wnext_gray_q, the Gray code of the pointer + 1;
-  // woh_q, the one-hot entry of the pointer), so the full compare and the entries' enables of
-  // the next edge are a compare of flip-flops and a pick by wr.
+  // A write is taken only in a cycle with no write in progress (we_q = 0: the write port's
+  // rule above), so the pointer after this edge is the pointer now: full is the compare of the
+  // write pointer's register with the synchronised read pointer, and the entry's enable is the
+  // pointer's one-hot register (woh_q), each a compare or an AND of flip-flops. The read
+  // pointer only advances, so full is set whenever it would be with the newer read pointer,
+  // and at most a cycle longer. The pointer after a write is a register too (wnext_gray_q, the
+  // Gray code of the pointer + 1).
   logic [AddrW:0]   wnext_gray_q, rfull;
   logic [Depth-1:0] woh_q, woh_rot;
-  assign wr           = we_q && !full_q;
-  assign wptr_bin_d   = wptr_bin_q + 1'b1;
-  assign rfull        = {~rptr_gray_w[AddrW:AddrW-1], rptr_gray_w[AddrW-2:0]};
-  assign full_d       = wr ? (wnext_gray_q == rfull) : (wptr_gray_q == rfull);
-  assign woh_rot      = {woh_q[Depth-2:0], woh_q[Depth-1]};
-  // The entries' write enables: en_q[i] is we_q and entry i being the write pointer's with the
-  // FIFO not full, registered at the edge that takes we_i (wslot_d is the pointer's entry
-  // after that edge, full_d the full flag after it).
-  assign wslot_d = {Depth{!full_d}} & (wr ? woh_rot : woh_q);
+  assign wptr_bin_d = wptr_bin_q + 1'b1;
+  assign rfull      = {~rptr_gray_w[AddrW:AddrW-1], rptr_gray_w[AddrW-2:0]};
+  assign full_now   = (wptr_gray_q == rfull);
+  assign take       = we_i && !we_q && !full_now;
+  assign woh_rot    = {woh_q[Depth-2:0], woh_q[Depth-1]};
 
   always_ff @(posedge wclk_i or negedge wrst_ni) begin
     if (!wrst_ni) begin
-      wptr_bin_q  <= '0;
-      wptr_gray_q <= '0;
+      wptr_bin_q   <= '0;
+      wptr_gray_q  <= '0;
       wnext_gray_q <= bin2gray((AddrW + 1)'(1));
-      woh_q       <= Depth'(1);
-      overflow_q  <= 1'b0;
-      full_q      <= 1'b0;
-      en_q        <= '0;
-      we_q        <= 1'b0;
-      wdata_q     <= '0;
+      woh_q        <= Depth'(1);
+      overflow_q   <= 1'b0;
+      en_q         <= '0;
+      wacc_q       <= 1'b0;
+      we_q         <= 1'b0;
+      wdata_q      <= '0;
     end else begin
-      full_q  <= full_d;
       we_q    <= we_i;
       wdata_q <= wdata_i;
-      en_q    <= {Depth{we_i}} & wslot_d;
-      if (we_q) begin
-        if (full_q) begin
-          overflow_q <= 1'b1;
-        end else begin
-          wptr_bin_q   <= wptr_bin_d;
-          wptr_gray_q  <= wnext_gray_q;
-          wnext_gray_q <= bin2gray(wptr_bin_d + 1'b1);
-          woh_q        <= woh_rot;
-        end
+      en_q    <= {Depth{take}} & woh_q;
+      wacc_q  <= take;
+      if (we_i && !we_q && full_now) begin
+        overflow_q <= 1'b1;
+      end
+      if (wacc_q) begin
+        wptr_bin_q   <= wptr_bin_d;
+        wptr_gray_q  <= wnext_gray_q;
+        wnext_gray_q <= bin2gray(wptr_bin_d + 1'b1);
+        woh_q        <= woh_rot;
       end
     end
   end

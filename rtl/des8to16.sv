@@ -4,12 +4,17 @@
 // Each clk250rx cycle brings four even-slicer bits rx_qe_i and four odd-slicer bits rx_qo_i
 // (q0 the earliest of each). They are interleaved into eight serial bits, either
 // e0 o0 e1 o1 e2 o2 e3 o3 (slip_i[4] = 0) or o0 e0 o1 e1 o2 e2 o3 e3 (slip_i[4] = 1), and
-// shifted into a history register (the last three 8-bit words, 24 bits), oldest bit lowest. In
-// the cycle after each one whose phase_q equals slip_i[3] (every second clk250rx cycle) a 16-bit
+// shifted into a history register (the last three 8-bit words, 24 bits), oldest bit lowest. From
+// the history of each cycle whose phase_q equals slip_i[3] (every second clk250rx cycle) a 16-bit
 // word is cut from the history at bit offset slip_i[2:0], so the 32 slip values step through the
 // 16 bit offsets and both interleave orders. With slip_i = 0 the even bit positions of a word are
 // the even slicer's decisions (the calibration uses that). The interleave and the cut each take
-// one multiplexer after a register (the history is registered between them).
+// a multiplexer after a register: the history is registered after the interleave, and the cut
+// is made in two registered stages (a shift by 0 or 4 bits, then by 0..3 with a one-hot select
+// register), so each stage of the 4 ns clk250rx cycle holds one multiplexer level or two.
+//
+// States: none. Time-out: none. Reads: rx_qe_i, rx_qo_i (clk250rx), slip_i (clk125). Drives:
+// word_o, word_valid_o (clk125, through cdc_fifo), overflow_o (clk250rx).
 //
 // Crossings (clk125 -> clk250rx): slip_i through a two-flop synchroniser per bit; it is
 // quasi-static (the sequencer holds it and waits a settle count before it reads words again).
@@ -32,6 +37,10 @@ module des8to16 (
   logic [23:0] hist_q;   // the last three 8-bit words, oldest bit lowest
   logic        phase_q;
   logic        we_q;     // a word is cut from hist_q this cycle
+  logic        we2_q;    // and leaves the second stage of the cut this cycle
+  logic        sel4_q;   // the cut's first stage: shift by 4 (slip bit 2)
+  logic [3:0]  sel_oh_q; // its second: shift by 0..3 (slip bits 1:0), one-hot
+  logic [19:0] cut_q;    // the first stage's 20 bits
   logic [15:0] word;
 
   sync2 #(.Width(5)) u_sync_slip (
@@ -49,28 +58,41 @@ module des8to16 (
   end
 
   // every second cycle a word, cut at the bit offset; cdc_fifo registers it (its write port)
-  assign word = hist_q[{2'd0, slip_rx[2:0]} +: 16];
+  always_comb begin
+    word = '0;
+    for (int i = 0; i < 4; i++) begin
+      word = word | ({16{sel_oh_q[i]}} & cut_q[i +: 16]);
+    end
+  end
 
   always_ff @(posedge clk250rx_i or negedge rst250rx_ni) begin
     if (!rst250rx_ni) begin
       qe_q    <= '0;
       qo_q    <= '0;
       hist_q  <= '0;
-      phase_q <= 1'b0;
-      we_q    <= 1'b0;
+      phase_q  <= 1'b0;
+      we_q     <= 1'b0;
+      we2_q    <= 1'b0;
+      sel4_q   <= 1'b0;
+      sel_oh_q <= 4'b0001;
+      cut_q    <= '0;
     end else begin
       qe_q    <= rx_qe_i;
       qo_q    <= rx_qo_i;
       hist_q  <= {w8, hist_q[23:8]};
       phase_q <= ~phase_q;
       we_q    <= (phase_q == slip_rx[3]);
+      we2_q   <= we_q;
+      sel4_q  <= slip_rx[2];
+      sel_oh_q <= 4'b0001 << slip_rx[1:0];
+      cut_q   <= sel4_q ? hist_q[23:4] : hist_q[19:0];
     end
   end
 
   cdc_fifo #(.Width(16), .AddrW(3)) u_fifo (
     .wclk_i    (clk250rx_i),
     .wrst_ni   (rst250rx_ni),
-    .we_i      (we_q),
+    .we_i      (we2_q),
     .wdata_i   (word),
     .overflow_o(overflow_o),
     .rclk_i    (clk125_i),

@@ -123,7 +123,7 @@ module regs (
   logic [12:0] phase_set_q;  // [7:0] phase words, [12:8] N_half
   logic [15:0] to_phase_q;
   logic [15:0] rdata, rdata_q;  // the read multiplexer and the read register
-  logic [5:0]  addr_q;          // the read address register
+  logic [31:0] addr_oh_q;       // the read address register, one-hot (0 for 0x20..0x3F)
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -193,55 +193,63 @@ module regs (
 
   assign codes = codes_set_q ? codes_q : (route_long_i ? CodesLong : CodesShort);
 
+  // the read values by address (addresses not listed read 0)
+  logic [15:0] rv [32];
   always_comb begin
-    unique case (addr_q)
-      AddrCtrl:        rdata = {13'd0, route_long_i, manual_q, 1'b0};
-      AddrStatus:      rdata = {cal_fail_o_i, cal_fail_e_i, lock_i, fail_i, done_i,
-                                      reason_i, fail_step_i, step_i};
-      AddrCodes:       rdata = {5'd0, codes};
-      AddrTrim:        rdata = {4'd0, trim_q};
-      AddrDly:         rdata = {12'd0, dly_q};
-      AddrSeed:        rdata = {9'd0, seed_q};
-      AddrCalSet:      rdata = cal_set_q;
-      AddrTxSettle:    rdata = tx_settle_q;
-      AddrMarginWords: rdata = margin_words_q;
-      AddrCheckWords:  rdata = check_words_q;
-      AddrAlignSet:    rdata = align_set_q;
-      AddrCsWin:       rdata = {4'd0, cs_win_q};
-      AddrGmWin:       rdata = {5'd0, gm_win_q};
-      AddrToCal:       rdata = to_cal_q;
-      AddrToAlign:     rdata = to_align_q;
-      AddrToSearch:    rdata = to_search_q;
-      AddrToCheck:     rdata = to_check_q;
-      AddrResCodes:    rdata = {2'd0, dly_q, codes[9:7], gm_sel_i, cs_sel_i};
-      AddrResTrim:     rdata = {4'd0, cal_o_i, cal_e_i};
-      AddrResScore:    rdata = {1'b0, score_i, 1'b0, best_i};
-      AddrErrCnt:      rdata = err_cnt_i;
-      AddrSlip:        rdata = {overflow_i, 10'd0, slip_i};
-      AddrOutCodes:    rdata = {1'b0, dly_out_i, idle_out_i, codes[9:7], gm_out_i, cs_out_i};
-      AddrOutTrim:     rdata = {4'd0, trim_o_out_i, trim_e_out_i};
-      AddrCycles:      rdata = cycles_i;
-      AddrPhaseSet:    rdata = {3'd0, phase_set_q};
-      AddrToPhase:     rdata = to_phase_q;
-      AddrResPhase:    rdata = {2'd0, ph_zones_i, ph_cand_i == 2'd3, ph_cand_i, ph_rule_i,
-                                      cdly_sel_i};
-      AddrPhaseMap:    rdata = ph_map_i[15:0];
-      AddrCdly:        rdata = {11'd0, cdly_q};
-      AddrPhaseMapHi:  rdata = ph_map_i[31:16];
-      AddrOutCdly:     rdata = {!at_tgt_i, 5'd0, cdly_tgt_i, cdly_out_i};
-      default:         rdata = '0;
-    endcase
+    for (int a = 0; a < 32; a++) begin
+      rv[a] = '0;
+    end
+    rv[AddrCtrl[4:0]] = {13'd0, route_long_i, manual_q, 1'b0};
+    rv[AddrStatus[4:0]] = {cal_fail_o_i, cal_fail_e_i, lock_i, fail_i, done_i, reason_i, fail_step_i, step_i};
+    rv[AddrCodes[4:0]] = {5'd0, codes};
+    rv[AddrTrim[4:0]] = {4'd0, trim_q};
+    rv[AddrDly[4:0]] = {12'd0, dly_q};
+    rv[AddrSeed[4:0]] = {9'd0, seed_q};
+    rv[AddrCalSet[4:0]] = cal_set_q;
+    rv[AddrTxSettle[4:0]] = tx_settle_q;
+    rv[AddrMarginWords[4:0]] = margin_words_q;
+    rv[AddrCheckWords[4:0]] = check_words_q;
+    rv[AddrAlignSet[4:0]] = align_set_q;
+    rv[AddrCsWin[4:0]] = {4'd0, cs_win_q};
+    rv[AddrGmWin[4:0]] = {5'd0, gm_win_q};
+    rv[AddrToCal[4:0]] = to_cal_q;
+    rv[AddrToAlign[4:0]] = to_align_q;
+    rv[AddrToSearch[4:0]] = to_search_q;
+    rv[AddrToCheck[4:0]] = to_check_q;
+    rv[AddrResCodes[4:0]] = {2'd0, dly_q, codes[9:7], gm_sel_i, cs_sel_i};
+    rv[AddrResTrim[4:0]] = {4'd0, cal_o_i, cal_e_i};
+    rv[AddrResScore[4:0]] = {1'b0, score_i, 1'b0, best_i};
+    rv[AddrErrCnt[4:0]] = err_cnt_i;
+    rv[AddrSlip[4:0]] = {overflow_i, 10'd0, slip_i};
+    rv[AddrOutCodes[4:0]] = {1'b0, dly_out_i, idle_out_i, codes[9:7], gm_out_i, cs_out_i};
+    rv[AddrOutTrim[4:0]] = {4'd0, trim_o_out_i, trim_e_out_i};
+    rv[AddrCycles[4:0]] = cycles_i;
+    rv[AddrPhaseSet[4:0]] = {3'd0, phase_set_q};
+    rv[AddrToPhase[4:0]] = to_phase_q;
+    rv[AddrResPhase[4:0]] = {2'd0, ph_zones_i, ph_cand_i == 2'd3, ph_cand_i, ph_rule_i, cdly_sel_i};
+    rv[AddrPhaseMap[4:0]] = ph_map_i[15:0];
+    rv[AddrCdly[4:0]] = {11'd0, cdly_q};
+    rv[AddrPhaseMapHi[4:0]] = ph_map_i[31:16];
+    rv[AddrOutCdly[4:0]] = {!at_tgt_i, 5'd0, cdly_tgt_i, cdly_out_i};
   end
 
-  // the read port's two stages: the address from the port into a register, then the
-  // multiplexer from that register into the read register (no path from the port's address to
-  // its data)
+  // the read multiplexer: an AND-OR of the values picked by the registered one-hot address
+  always_comb begin
+    rdata = '0;
+    for (int a = 0; a < 32; a++) begin
+      rdata = rdata | ({16{addr_oh_q[a]}} & rv[a]);
+    end
+  end
+
+  // the read port's two stages: the address from the port into a register (decoded one-hot),
+  // then the multiplexer from that register into the read register (no path from the port's
+  // address to its data; the one-hot address keeps the multiplexer to an AND-OR, without a decode)
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      addr_q  <= AddrStatus;
+      addr_oh_q <= 32'd1 << AddrStatus[4:0];
       rdata_q <= '0;
     end else begin
-      addr_q  <= reg_addr_i;
+      addr_oh_q <= reg_addr_i[5] ? 32'd0 : (32'd1 << reg_addr_i[4:0]);
       rdata_q <= rdata;
     end
   end

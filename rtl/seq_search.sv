@@ -25,9 +25,9 @@
 //
 // Timing: the states are one-hot flip-flops. Static arithmetic (the windows, kmax_up,
 // kmax_dn, the trims at them) is registered in stages; the binary search's next step is
-// registered for both trial outcomes while the trial runs (the next bounds, midpoint, whether
-// the direction ends and its result, then the trims at the midpoint and the span), so an
-// outcome only picks among flip-flops; the candidate's compares are registered in SCORE, and
+// registered for both trial outcomes while the trial runs (the next midpoint, whether the
+// direction ends and its result, then the trims at the midpoint and the span; the next bounds
+// are picks among lo, hi, mid and 0), so an outcome only picks among flip-flops; the candidate's compares are registered in SCORE, and
 // the walk's choice (FIN) reads the run registers that NEXT wrote.
 module seq_search (
   input  logic              clk_i,
@@ -149,7 +149,7 @@ module seq_search (
 
   // ---- the binary search's next step for both outcomes (e = err_i), two register stages ---
   logic              b_dn, b_end;
-  logic [5:0]        bs_lo_q [2], bs_hi_q [2], bs_mid_q [2], bs_res_q [2];
+  logic [5:0]        bs_mid_q [2], bs_res_q [2];
   logic              bs_fin_q [2];
   logic [5:0]        bs_te_q [2], bs_to_q [2];   // codes
   logic [6:0]        bs_sc_q [2];
@@ -190,8 +190,6 @@ module seq_search (
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       for (int e = 0; e < 2; e++) begin
-        bs_lo_q[e]  <= '0;
-        bs_hi_q[e]  <= '0;
         bs_mid_q[e] <= '0;
         bs_res_q[e] <= '0;
         bs_fin_q[e] <= 1'b0;
@@ -201,8 +199,6 @@ module seq_search (
       end
     end else begin
       for (int e = 0; e < 2; e++) begin
-        bs_lo_q[e]  <= b_lo[e];
-        bs_hi_q[e]  <= b_hi[e];
         bs_mid_q[e] <= 6'((7'(b_lo[e]) + 7'(b_hi[e]) + 7'd1) >> 1);
         bs_res_q[e] <= b_res[e];
         bs_fin_q[e] <= b_fin[e];
@@ -419,8 +415,8 @@ module seq_search (
           st_upbin_q <= 1'b0;
           st_dnend_q <= 1'b0;
           st_dnbin_q <= 1'b0;
-          lo_q       <= bs_lo_q[err_i];
-          hi_q       <= bs_hi_q[err_i];
+          lo_q       <= b_lo[err_i];          // muxes of registers (the state, lo, hi, mid)
+          hi_q       <= b_hi[err_i];
           mid_q      <= bs_mid_q[err_i];
           if (bs_fin_q[err_i]) begin
             if (!b_dn) begin

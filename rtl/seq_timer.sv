@@ -14,8 +14,8 @@
 // step runs (DONE, FAIL, MANUAL), so the timer stands still after training.
 // Settle wait: wait_done_o is high tx_settle_i cycles after the wait's first cycle (in that
 // first cycle already when tx_settle_i = 0), as the wait states counted before: a wait of S
-// cycles, then the step goes on. tx_settle_i - 1 is a register (TX_SETTLE is static while
-// training runs; a write reaches it a cycle later); the count's zero is a flip-flop of its own.
+// cycles, then the step goes on. The count is loaded with S and the wait ends when it reaches 1;
+// its end is a flip-flop of its own, set the cycle before.
 module seq_timer (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -27,20 +27,18 @@ module seq_timer (
   input  logic [15:0] tx_settle_i,
   output logic        wait_done_o
 );
-  logic [15:0] to_cnt_q, wait_cnt_q, settle_m1_q;
-  logic        to_q, settle_zero_q;
-  logic        wait_z_q;          // wait_cnt_q is 0 (registered with it)
+  logic [15:0] to_cnt_q, wait_cnt_q;
+  logic        to_q, settle_zero_q;   // settle_zero_q: TX_SETTLE is 0 (registered, static)
+  logic        wait_z_q;          // the wait is over (wait_cnt_q has reached 1, or S = 0)
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       to_cnt_q      <= '0;
       to_q          <= 1'b0;
       wait_cnt_q    <= '0;
-      settle_m1_q   <= '0;
-      settle_zero_q <= 1'b0;
       wait_z_q      <= 1'b1;
+      settle_zero_q <= 1'b0;
     end else begin
-      settle_m1_q   <= tx_settle_i - 16'd1;
       settle_zero_q <= (tx_settle_i == 16'd0);
       if (to_load_i) begin
         to_cnt_q <= to_val_i;
@@ -54,11 +52,11 @@ module seq_timer (
         to_q <= 1'b0;
       end
       if (wait_start_i) begin
-        wait_cnt_q <= settle_zero_q ? 16'd0 : settle_m1_q;
-        wait_z_q   <= settle_zero_q || (settle_m1_q == 16'd0);
+        wait_cnt_q <= tx_settle_i;
+        wait_z_q   <= (tx_settle_i[15:1] == 15'd0);     // S = 0 or 1: over from the next cycle
       end else if (!wait_z_q) begin
         wait_cnt_q <= wait_cnt_q - 16'd1;
-        wait_z_q   <= (wait_cnt_q == 16'd1);
+        wait_z_q   <= (wait_cnt_q == 16'd2);
       end
     end
   end

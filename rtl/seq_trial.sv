@@ -2,8 +2,8 @@
 //
 // States (one-hot, idle = neither): SETTLE, COUNT.
 // Time-out: none of its own (the step that starts a trial is timed by seq_timer).
-// Reads: start_i with words_i and lock_mode_i (a registered pulse and the settings of the step
-//   that starts the trial), trial_settle_i, at_tgt_i (codestep: both delay codes' outputs at
+// Reads: start_i with words_i and lock_mode_i (a registered pulse of the step that starts the
+//   trial, and that step's settings, held while its trial runs), trial_settle_i, at_tgt_i (codestep: both delay codes' outputs at
 //   the codes under trial), the checker's word_valid_i, word_i, word_err_i, lock_i.
 // Drives: chk_clr_o (clears the checker's count and run when counting starts), done_o (a
 //   one-cycle pulse), and with it err_o, lock_o and the ones counts ones_e_o, ones_o_o.
@@ -45,8 +45,6 @@ module seq_trial (
   logic        settle_q, count_q;
   logic [8:0]  set_cnt_q;          // settle cycles left (trial_settle_i + 1 down to 0)
   logic [15:0] rem_q;              // words left to count
-  logic [15:0] words_q;
-  logic        lock_mode_q;
   logic        err_q, lock_q, last_q, done_q, clr_q;
   logic [3:0]  pc_e_q, pc_o_q;     // the last counted word's popcounts, added in the next cycle
   logic        pc_v_q;
@@ -65,7 +63,7 @@ module seq_trial (
   end
 
   // the cycle after chk_clr_o the checker's outputs already follow the clear
-  assign lock_end = count_q && !clr_q && lock_mode_q && lock_i;
+  assign lock_end = count_q && !clr_q && lock_mode_i && lock_i;
   assign take     = count_q && !clr_q && !lock_end && word_valid_i;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -74,8 +72,6 @@ module seq_trial (
       count_q     <= 1'b0;
       set_cnt_q   <= '0;
       rem_q       <= '0;
-      words_q     <= '0;
-      lock_mode_q <= 1'b0;
       err_q       <= 1'b0;
       lock_q      <= 1'b0;
       last_q      <= 1'b0;
@@ -110,8 +106,6 @@ module seq_trial (
         settle_q    <= 1'b1;
         count_q     <= 1'b0;
         set_cnt_q   <= {1'b0, trial_settle_i} + 9'd1;
-        words_q     <= words_i;
-        lock_mode_q <= lock_mode_i;
       end else if (settle_q) begin
         if (!at_tgt_i) begin
           set_cnt_q <= {1'b0, trial_settle_i} + 9'd1;   // the delay codes still stepping
@@ -119,7 +113,7 @@ module seq_trial (
           clr_q    <= 1'b1;
           settle_q <= 1'b0;
           count_q  <= 1'b1;
-          rem_q    <= words_q;
+          rem_q    <= words_i;
           err_q    <= 1'b0;
           lock_q   <= 1'b0;
           ones_e_q <= '0;

@@ -2,7 +2,8 @@
 //
 // The write clock runs at 250 MHz, the read clock at 125 MHz, as in des8to16. +mode=run: 64
 // words (0x1000 + n) written every second write cycle with the read side running; +mode=stop:
-// the read clock stops after reset and 12 words are written on consecutive write cycles, then
+// the read clock stops after reset and 12 words are written, again every second write cycle
+// (the FIFO's write port takes at most one write every two cycles, as des8to16 writes), then
 // the read clock runs again. Prints every word read ("read <hex>") and at the end the sticky
 // overflow flag ("overflow <0|1>"). tests/test_logic.py checks the words and the flag.
 `timescale 1ns / 1ps
@@ -29,7 +30,7 @@ module tb_fifo;
 
   initial begin
     if (!$value$plusargs("mode=%s", mode)) mode = "run";
-    gap = (mode == "stop") ? 0 : 1;
+    gap = 1;
     #17 rst_n = 1'b1;
     if (mode == "stop") begin
       @(negedge rclk) rclk_en = 1'b0;          // the read clock stays low from here

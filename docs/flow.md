@@ -53,8 +53,10 @@ reports:
   `signoff help closing`): the SDC is read again with `::clock_tree_built` set, so the clocks
   are propagated and every port budget counts from its clock's mean arrival at the registers
   (`at_mean_arrival` of signoff's sdc.tcl adds a `-reference_pin`); then `repair_timing_helper`
-  (setup and hold at both corners, `SETUP_SLACK_MARGIN` and `HOLD_SLACK_MARGIN` 0.1 ns) and
-  `detailed_placement`.
+  (setup and hold at both corners, `SETUP_SLACK_MARGIN` 0.45 ns, `HOLD_SLACK_MARGIN` 0.1 ns)
+  and `detailed_placement`. The setup margin is the loss to routing measured on the RTL of
+  34745a5: 0.24 to 0.43 ns off the worst setup slack at slow between the repair after the clock
+  tree and the routed result (design-time runs, NUM_CORES=2), rounded up; it was 0.1 ns.
 - Global routing's layer capacities (flow/pre_grt.tcl, in the global-route step): 60 % off met1
   and 40 % off met2, 20 % (the platform's figure) off met3 to met5. With the platform's 20 % on
   every layer the global router put the long horizontal routes on met1 (41 % used, met3 5 %),
@@ -89,10 +91,17 @@ reports:
 - Clocks: clk125 8 ns and clk250 4 ns on their ports with rising edges together, related (one
   source; ser16to8's clk125 -> clk250 paths are ordinary synchronous paths, launched at a clk125
   edge and captured at the clk250 edge 4 ns later, hold at the coincident edges); clk250rx 4 ns,
-  div4's received word clock, whose phase moves with clkbuf's delay code by up to 0.35 ns:
-  asynchronous to the other two. Setup uncertainty 0.2 ns, on clk250rx 0.55 ns (the 0.35 ns by
-  which one period shortens when the sequencer steps the delay code down across its range);
-  hold 0.05 ns.
+  div4's received word clock, whose phase follows the forwarded clock and the delay codes:
+  asynchronous to the other two. Setup uncertainty 0.2 ns, on clk250rx 0.26 ns: 0.06 ns more,
+  the most by which one of its periods can shorten when a delay code moves. The codes move one
+  code step at a time, at least 32 ns apart (codestep), so one period sees at most one step:
+  clkdly's shared code at most 23.4 ps (its largest step, at slow; its glitch walk's largest
+  one-period change 31.6 ps, at fast) and clkbuf's fine code about 55 ps (a binary step can pass
+  through up to eight fine steps while its bits change), design-time runs of the note "Forwarded
+  clock: receive path, delay trims and phase training". It was 0.35 ns more, for a delay code
+  that once moved across its whole range at one step. Hold 0.05 ns. clkdly and clkbuf take the
+  codes without retiming (a step of the shared code switches one unit line); the uncertainty
+  covers the period a step shortens.
 - Derates: `set_timing_derate` 0.95 early and 1.05 late on cell and net delays.
 - Ports by role, each role a list in one place (a new port joins one list): static strap inputs
   (route_long_i), the register port, the rx words, tx data, codes, status, read data. Drivers: the
@@ -103,8 +112,9 @@ reports:
 - Budgets from each clock's mean arrival: rx words 2.2 ns max, 1.2 ns min after clk250rx
   (deser1to4 changes its word 1.44 to 1.96 ns after its ck250 edge at the three corners, its
   header's "Word timing", with 0.25 ns either way); tx data 1.0 ns before clk250 (25 %), held
-  0.1 ns after it (ser8to4's C2MOS master); register port 20 % of clk125 in and out (the read
-  data is combinational from the address, so the path through gets 60 %); codes and status
+  0.1 ns after it (ser8to4's C2MOS master); register port 20 % of clk125 in and out (the
+  address and the read data are registers of their own, two cycles of read latency, so no path
+  runs from the port's address to its data); codes and status
   half a clk125 period (no clocked receiver; the sequencer waits its settle counts after every
   change); static straps (route_long_i) a false path from the port: the strap is tied at
   integration and never changes while the clocks run (timed as an ordinary input at half a clk125
@@ -112,6 +122,7 @@ reports:
   worst after the clock tree at -3.7 ns, a design-time run to cts on the merged RTL).
 - The reset: rst_ni reaches only the three rst_sync's clears (asynchronous assert); it is
   bounded by one clk250 period (`set_max_delay` from the port) and has no hold check.
+- Crossing registers by name under the bit's module (`u_bit.u_des...`, `u_bit.u_sync_ovf`).
 - Crossings, no `set_clock_groups` (it would remove their bounds): each crossing register, by
   name, gets `set_max_delay -ignore_clock_latency 4.0` (one clk250 period of data path alone:
   a Gray pointer's or the slip code's bits stay within a period of the receiving clock) and
