@@ -52,9 +52,10 @@ export REMOVE_ABC_BUFFERS = 1
 # run run2 of docs/flow.md, each endpoint's slack at slow on 4_cts.odb with placement parasitics
 # against 6_final.odb with its extraction), so the repair aims 0.55 ns past zero, the largest loss
 # measured rounded up.
-# Hold: 0.1 ns covers the move from placement to routed parasitics (hold after routing stayed
-# within it in every run of docs/flow.md).
-export HOLD_SLACK_MARGIN  = 0.1
+# Hold: 0.15 ns. At 0.1 ns the routed hold slack at fast came out 0.095 ns (design-time run run3
+# of docs/flow.md: the release of clk250rx's reset synchroniser to des8to16's registers), so the
+# margin covers the move from placement to routed parasitics with 0.05 ns to spare.
+export HOLD_SLACK_MARGIN  = 0.15
 export SETUP_SLACK_MARGIN = 0.55
 # Timing repair after the clock tree runs in POST_CTS_TCL, once the SDC has been read again with
 # the tree built (port budgets then count from the tree's mean arrival).

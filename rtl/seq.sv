@@ -119,6 +119,7 @@ module seq (
   // ---- the steps' flags --------------------------------------------------------------------
   logic [9:0] act_q, act_d;
   logic       entry_q, entry_d;
+  logic       tr_abort_q;          // entry_q's copy for the trial engine (reset 0: not merged)
   logic [3:0] fail_step_q, fail_step_d;
   logic [2:0] reason_q, reason_d;
   logic       timed, drv;
@@ -247,11 +248,13 @@ module seq (
     if (!rst_ni) begin
       act_q       <= 10'd1 << SStart;
       entry_q     <= 1'b1;
+      tr_abort_q  <= 1'b0;
       fail_step_q <= 4'(SStart);
       reason_q    <= RsnNone;
     end else begin
       act_q       <= act_d;
       entry_q     <= entry_d;
+      tr_abort_q  <= entry_d;
       fail_step_q <= fail_step_d;
       reason_q    <= reason_d;
     end
@@ -389,7 +392,7 @@ module seq (
   seq_trial u_trial (
     .clk_i         (clk_i),
     .rst_ni        (rst_ni),
-    .abort_i       (entry_q),
+    .abort_i       (tr_abort_q),
     .start_i       (cal_tr | al_tr | ph_tr | sr_tr | ck_tr),
     .words_i       (tr_words),
     .lock_mode_i   (act_q[SAlign]),

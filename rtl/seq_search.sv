@@ -24,9 +24,10 @@
 // same with kmax_dn = 31 + min(t_e, t_o); span = up + down.
 //
 // Timing: the states are one-hot flip-flops. Static arithmetic (the windows, kmax_up,
-// kmax_dn, the trims at them) is registered in stages; the binary search's next step is
+// kmax_dn, the trims at them, their codes) is registered in stages; the binary search's next step is
 // registered for both trial outcomes while the trial runs (the next midpoint, whether the
-// direction ends and its result, then the trims at the midpoint and the span; the next bounds
+// direction ends and its result, then the trims at the midpoint and the span, then the trims'
+// codes: three stages, settled long before a trial's done; the next bounds
 // are picks among lo, hi, mid and 0), so an outcome only picks among flip-flops; the candidate's compares are registered in SCORE, and
 // the walk's choice (FIN) reads the run registers that NEXT wrote.
 module seq_search (
@@ -91,7 +92,8 @@ module seq_search (
   logic signed [6:0] max_cal_q, min_cal_q;
   logic [5:0]        kup_q, kdn_q;           // kmax_up, kmax_dn
   logic              kup0_q, kdn0_q;         // each is 0
-  logic [5:0]        te_up_q, to_up_q, te_dn_q, to_dn_q;   // the trims' codes at kmax_up, kmax_dn
+  logic signed [6:0] sh_up_e_q, sh_up_o_q, sh_dn_e_q, sh_dn_o_q;   // the trims at kmax_up, kmax_dn
+  logic [5:0]        te_up_q, to_up_q, te_dn_q, to_dn_q;   // and their codes, a stage later
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -107,6 +109,10 @@ module seq_search (
       kdn_q     <= '0;
       kup0_q    <= 1'b1;
       kdn0_q    <= 1'b1;
+      sh_up_e_q <= '0;
+      sh_up_o_q <= '0;
+      sh_dn_e_q <= '0;
+      sh_dn_o_q <= '0;
       te_up_q   <= '0;
       to_up_q   <= '0;
       te_dn_q   <= '0;
@@ -124,10 +130,14 @@ module seq_search (
       kdn_q     <= 6'(TrimMax + min_cal_q);
       kup0_q    <= (kup_q == 6'd0);
       kdn0_q    <= (kdn_q == 6'd0);
-      te_up_q   <= to_code(shifted(cal_e_i, kup_q, 1'b0));
-      to_up_q   <= to_code(shifted(cal_o_i, kup_q, 1'b0));
-      te_dn_q   <= to_code(shifted(cal_e_i, kdn_q, 1'b1));
-      to_dn_q   <= to_code(shifted(cal_o_i, kdn_q, 1'b1));
+      sh_up_e_q <= shifted(cal_e_i, kup_q, 1'b0);
+      sh_up_o_q <= shifted(cal_o_i, kup_q, 1'b0);
+      sh_dn_e_q <= shifted(cal_e_i, kdn_q, 1'b1);
+      sh_dn_o_q <= shifted(cal_o_i, kdn_q, 1'b1);
+      te_up_q   <= to_code(sh_up_e_q);
+      to_up_q   <= to_code(sh_up_o_q);
+      te_dn_q   <= to_code(sh_dn_e_q);
+      to_dn_q   <= to_code(sh_dn_o_q);
     end
   end
 
@@ -151,7 +161,8 @@ module seq_search (
   logic              b_dn, b_end;
   logic [5:0]        bs_mid_q [2], bs_res_q [2];
   logic              bs_fin_q [2];
-  logic [5:0]        bs_te_q [2], bs_to_q [2];   // codes
+  logic signed [6:0] bs_she_q [2], bs_sho_q [2];   // the trims at the next midpoint
+  logic [5:0]        bs_te_q [2], bs_to_q [2];     // and their codes, a stage later
   logic [6:0]        bs_sc_q [2];
 
   assign b_dn  = st_dnend_q || st_dnbin_q;
@@ -193,6 +204,8 @@ module seq_search (
         bs_mid_q[e] <= '0;
         bs_res_q[e] <= '0;
         bs_fin_q[e] <= 1'b0;
+        bs_she_q[e] <= '0;
+        bs_sho_q[e] <= '0;
         bs_te_q[e]  <= '0;
         bs_to_q[e]  <= '0;
         bs_sc_q[e]  <= '0;
@@ -203,8 +216,11 @@ module seq_search (
         bs_res_q[e] <= b_res[e];
         bs_fin_q[e] <= b_fin[e];
         // second stage, from the first's registers
-        bs_te_q[e]  <= to_code(shifted(cal_e_i, bs_mid_q[e], b_dn));
-        bs_to_q[e]  <= to_code(shifted(cal_o_i, bs_mid_q[e], b_dn));
+        bs_she_q[e] <= shifted(cal_e_i, bs_mid_q[e], b_dn);
+        bs_sho_q[e] <= shifted(cal_o_i, bs_mid_q[e], b_dn);
+        // third stage: the codes
+        bs_te_q[e]  <= to_code(bs_she_q[e]);
+        bs_to_q[e]  <= to_code(bs_sho_q[e]);
         bs_sc_q[e]  <= 7'(up_q) + 7'(bs_res_q[e]);
       end
     end

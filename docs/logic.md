@@ -15,10 +15,10 @@ figures are of the RTL before the route presets and the search's walk).
 | `gapcap_bit` | all three | the bit's data path: `prbs7_gen`, `ser16to8`, `des8to16` with its `cdc_fifo`, the FIFO's overflow flag through `sync2`, `prbs7_chk`, and the bit's trim codes' output register |
 | `prbs7_gen` | clk125 | 16 bits of PRBS7 (x^7 + x^6 + 1) a cycle; seed = register state, its MSB sent first (the convention of `gapcap.prbs.prbs7`) |
 | `ser16to8` | clk125 -> clk250 | 16-bit words to 8 bits a clk250 cycle, lower byte first; `tx_d_o[i]` to ser8to4's `d<i>`, d0 sent first |
-| `des8to16` | clk250rx -> clk125 | interleaves `rx_qe_i`/`rx_qo_i` (q0 earliest) in one of two orders, cuts 16-bit words at one of 16 bit offsets (32 slip values), crosses to clk125 through `cdc_fifo` |
-| `cdc_fifo` | clk250rx -> clk125 | 8-word asynchronous FIFO, Gray pointers, two-flop synchronisers; a registered write port whose entry enables are flip-flops of their own (one an entry) |
+| `des8to16` | clk250rx -> clk125 | interleaves `rx_qe_i`/`rx_qo_i` (q0 earliest) in one of two orders into a registered history, cuts 16-bit words at one of 16 bit offsets (32 slip values) in two registered stages, crosses to clk125 through `cdc_fifo` |
+| `cdc_fifo` | clk250rx -> clk125 | 8-word asynchronous FIFO, Gray pointers, two-flop synchronisers; a registered write port, at most one write every two cycles, whose entry enables are flip-flops of their own (one an entry) |
 | `prbs7_chk` | clk125 | self-synchronising checker, saturating error counter (three cycles after a word: error bits, popcount and add each registered), lock flag |
-| `regs` | clk125 | register block (map below), registered read (one cycle of read latency); the route presets by the strap |
+| `regs` | clk125 | register block (map below), registered read (a one-hot address register, then the read register: two cycles of read latency); the route presets by the strap |
 | `seq` | clk125 | the sequencer's top: a one-hot step register over the step modules below, the codes' and the status's output stage, the time-out's and the failure's bookkeeping; it trains clkdly's shared delay code |
 | `seq_cal` | clk125 | step IDLE_CAL: offset calibration of both slicers |
 | `seq_align` | clk125 | step ALIGN: slip values and ALIGN's four shared codes until the checker locks |
@@ -68,10 +68,12 @@ The delay codes' one-step rule);
 ## Register map
 
 16-bit registers at word addresses; writes at a clk125 edge with `reg_we_i`. Reads are
-registered, with a read latency of one clk125 cycle: the address on `reg_addr_i` at a clk125
-edge is read into the read register at that edge, and `reg_rdata_o` holds that value from the
-edge until the next one (a register written at the same edge reads its value before the write).
-An address not listed reads 0. rw = read/write, ro = read only.
+registered, with a read latency of two clk125 cycles: the address on `reg_addr_i` at a clk125
+edge is taken into the address register (one-hot) at that edge, the register it names is read
+into the read register at the next edge, and `reg_rdata_o` holds that value until the edge after
+(a register written at the edge that takes the address reads its new value). A host drives the
+address before an edge and takes the data after the second edge from it (gapcap/cocotb_link.py,
+`READ_LATENCY`). An address not listed reads 0. rw = read/write, ro = read only.
 
 | addr | name | bits | field | reset | meaning |
 |---|---|---|---|---|---|
@@ -451,6 +453,31 @@ even a training that ends in a time-out stops within the 250 us of the specifica
 row. The measured step lengths (cycles from a step's first trace entry to the next step's) are
 printed by the logic bench per case (`cycles_<step>_<case>`).
 
+The logic bench on the split sequencer (the step modules, the shared trial engine and timer,
+the registered read port and the FIFO's and des8to16's registered stages: `python -m
+gapcap.logic_bench --out build/logic/r4`, design-time run on the RTL of a684ff1, the committed
+parameter files), against the same command on 34745a5 before it (`--out build/logic/base`):
+0 failures and 0 outputs unknown after reset in both; every case trained the same codes, the
+same shared code with the same rule and the same error-free codes, at the same instants; each
+training 19 cycles (0.152 us) longer:
+
+| case | 34745a5 | a684ff1 | IDLE_CAL, ALIGN, PHASE, SEARCH, REPHASE, CHECK (cycles, a684ff1) |
+|---|---|---|---|
+| long | DONE, 93.216 us (11,652 cycles) | DONE, 93.368 us (11,671) | 443, 162, 1979, 5818, 2088, 1177 |
+| short | DONE, 97.936 us (12,242) | DONE, 98.088 us (12,261) | 443, 162, 1983, 6404, 2088, 1177 |
+| offset +90 mV, even slicer | FAIL in IDLE_CAL, offset beyond trim range (even), 209 cycles | the same, 213 cycles | 209 |
+| dead route | FAIL in ALIGN, no lock, 3,510 cycles | the same, 3,521 cycles | 443, 3074 |
+| reset at cycle 3000 | DONE, 93.216 us | DONE, 93.368 us | as long |
+| long_tx_slow_rx_fast | DONE, 90.392 us, 0 errors in 4096 words after | DONE, 90.544 us, 0 errors | 443, 162, 1919, 5525, 2088, 1177 |
+| long_tx_fast_rx_slow | DONE, 93.088 us, 0 errors | DONE, 93.24 us, 0 errors | 443, 162, 1963, 5818, 2088, 1177 |
+| centre | DONE, 93.216 us | DONE, 93.368 us, instants 0.514 / 0.513 UI | as long |
+
+Where the 19 cycles go: 10 in IDLE_CAL (its eight trials act a cycle after the ones counts'
+registered compares, and its module starts in the step's first cycle), 1 to 3 in each other
+step (a step's module starts in the step's first cycle and ends it with a pulse). The trained
+codes: long cs 10, gm 4, rl 4, trims 33 / 33, cdly 11 (one zone, - N_half), dly 8; short cs 9,
+gm 4, rl 3, trims 33 / 33, cdly 10.
+
 The logic bench on the 32-code phase step (`python -m gapcap.logic_bench --out
 build/logic/bench3`, design-time run, beside other work): the RTL and benches of 726d265 merged
 with main at 05ff930 in a scratch tree (main's link model with clkdly's shared code; the three
@@ -628,9 +655,11 @@ register is written by default. A case may give register writes, made one a cycl
 every reset release (a reset clears the registers), e.g. the neutral code for the comparison
 below. The run stops at `done_o` or `fail_o` after the
 last release, or after `max_cycles` (100,000 = 800 us), reported as status "timeout". With
-`post_cycles` > 0 a run that reaches `done_o` goes on at the trained codes: ERR_CNT is read at
-done (the final check's count), cleared, and read again after `post_cycles` cycles (one word a
-cycle): `post_errors`, with the lock flag at the end as `post_lock`.
+`post_cycles` > 0 a run that reaches `done_o` goes on at the trained codes: ERR_CNT's address
+and its clear are written at done, its count read two edges later (the final check's count, the
+read port's latency), and it is read again after `post_cycles` cycles (one word a cycle):
+`post_errors`, with the lock flag at the end as `post_lock`. The results are read after the run
+with the link model still fed every cycle (each read takes the read port's two cycles).
 
 `gapcap/training.py` builds the simulation from `rtl/` into a given folder (emptied first; no
 object cache; Verilator and make with the flags of the section The Verilator build's cost, no
