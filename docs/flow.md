@@ -53,10 +53,12 @@ reports:
   `signoff help closing`): the SDC is read again with `::clock_tree_built` set, so the clocks
   are propagated and every port budget counts from its clock's mean arrival at the registers
   (`at_mean_arrival` of signoff's sdc.tcl adds a `-reference_pin`); then `repair_timing_helper`
-  (setup and hold at both corners, `SETUP_SLACK_MARGIN` 0.45 ns, `HOLD_SLACK_MARGIN` 0.1 ns)
-  and `detailed_placement`. The setup margin is the loss to routing measured on the RTL of
-  34745a5: 0.24 to 0.43 ns off the worst setup slack at slow between the repair after the clock
-  tree and the routed result (design-time runs, NUM_CORES=2), rounded up; it was 0.1 ns.
+  (setup and hold at both corners, `SETUP_SLACK_MARGIN` 0.55 ns, `HOLD_SLACK_MARGIN` 0.15 ns)
+  and `detailed_placement`. The setup margin is the loss to routing measured: 0.24 to 0.43 ns
+  off the worst setup slack at slow between the repair after the clock tree and the routed
+  result on the RTL of 34745a5 (design-time runs, NUM_CORES=2), and up to 0.525 ns off one
+  endpoint in run2 below (section The split sequencer), rounded up; it was 0.1 ns. The hold
+  margin was 0.1 ns until run3's routed hold came out 0.095 ns at fast.
 - Global routing's layer capacities (flow/pre_grt.tcl, in the global-route step): 60 % off met1
   and 40 % off met2, 20 % (the platform's figure) off met3 to met5. With the platform's 20 % on
   every layer the global router put the long horizontal routes on met1 (41 % used, met3 5 %),
@@ -68,8 +70,8 @@ reports:
   (the note "flow: met1's reduced routing capacity set at floorplan slowed global placement
   tenfold").
 - Global routing without a second timing repair (`SKIP_INCREMENTAL_REPAIR = 1`): on this RTL it
-  ran 1,700 moves for 0.03 ns of setup slack. The 0.1 ns hold margin covers the move from
-  placement to routed parasitics (the hold slack after routing is in the results).
+  ran 1,700 moves for 0.03 ns of setup slack. The hold margin covers the move from placement to
+  routed parasitics (the hold slack after routing is in the results).
 - Detailed routing reads the global-route step's pin access (`-no_pin_access` in
   `DETAILED_ROUTE_ARGS`, with the flow's own arguments: seed, 64 iterations at most, verbose 1,
   a report every 5 iterations): that step computes the access points of every pin and keeps them
@@ -150,6 +152,46 @@ The bench prints the worst over slow and fast for each slack, the derate as the 
 processes).
 
 ## Results
+
+### The split sequencer (design-time runs of this round)
+
+The RTL changed between the runs (docs/logic.md: the step modules under a one-hot top, the
+shared trial engine and timer, the registered read port, the FIFO's and des8to16's registered
+stages), with the settings named in each row; every run `NUM_CORES=4 python -m
+gapcap.flow_bench --out build/flow/runN` (figures from its own gapcap_flow.rpt), beside other
+work. After the clock tree: OpenROAD on the run's 4_cts.odb with its 4_cts.sdc and placement
+parasitics, corner slow; routed: on 6_final.odb with 6_final.sdc and 6_final.spef (the
+report's own inputs). The commit before the round, 34745a5, gave -0.407 ns at slow, hold
++0.130 ns, 7,274 cells, 82,649 um^2 and 32.9 mW at typical (design-time runs, NUM_CORES=2).
+
+| run, RTL, settings | after the clock tree: worst setup at slow, its endpoint | routed setup slow / fast, endpoints below 0 | routed hold slow / fast | cells, area, utilisation | power at typical (sequential, combinational, clock) | wall, CPU |
+|---|---|---|---|---|---|---|
+| run1, 1e345d8 (the split; read latency 1; clk250rx 0.26 ns; setup margin 0.45 ns) | -0.320 ns, the FIFO's entry enables u_bit.u_des.u_fifo.en_q (clk250rx) | -0.285 / +1.303 ns, 5 (all en_q) | +0.350 / +0.119 ns | 7,114, 85,746 um^2, 36.3 % | 29.74 mW (12.30, 8.01, 9.42) | 911 s, 2,156 CPU-s |
+| run2, f84f54b (read latency 2; the FIFO's next pointer registered; the history between interleave and cut; the trims as codes from the modules; rl_o registered) | +0.149 ns, des8to16's cut into the FIFO's word register (clk250rx) | -0.029 / +1.308 ns, 1 (u_regs.reg_rdata_o[6] from the address register, through the read multiplexer) | +0.353 / +0.123 ns | 7,536, 89,154 um^2, 36.3 % | 27.13 mW (12.02, 5.58, 9.53) | 1,012 s, 2,577 CPU-s |
+| run3, a684ff1 (the read multiplexer from a one-hot address register; the FIFO's write rule; the cut in two stages; setup margin 0.55 ns) | +0.320 ns, the search's trims at kmax_dn (u_seq.u_search.to_dn_q, a static value) | +0.291 / +1.301 ns, 0 (worst u_seq.entry_q to the trial engine's u_seq.u_trial.rem_q) | +0.274 / +0.095 ns (the release of clk250rx's reset synchroniser to des8to16's registers) | 7,333, 86,557 um^2, 35.9 % | 26.48 mW (12.03, 5.04, 9.41) | 993 s, 2,643 CPU-s |
+| run4, 9e94aee (the search's trims registered before their codes; the trial engine's abort from its own flip-flop; hold margin 0.15 ns) | +0.445 ns, the calibration's half-trial compare (u_seq.u_cal.ge_half_o_q) | +0.503 / +1.304 ns, 0 | +0.374 / +0.138 ns | 7,227, 87,249 um^2, 35.8 % | 28.07 mW (12.50, 5.53, 10.03) | 897 s, 2,279 CPU-s |
+
+All runs: 0 route violations, derate 5 %. run4 is the committed RTL and settings: routed setup
++0.503 ns at slow and hold +0.138 ns at fast, against the aim of +0.3 and +0.1 ns; its three
+worst setup paths at slow (routed), each of another kind: the register port's address to a
+register's write enable (reg_addr_i[4] to TO_SEARCH's bit 12, between the port's input
+budget and the write's decode; the register to_search_q takes its port's name in the netlist,
+u_regs.to_search_o, +0.503 ns), CAL_SET's words to the calibration's compare of the
+ones counts with half a trial (u_regs.cal_set_q[0] to u_seq.u_cal.ge_half_o_q, +0.533 ns), and
+the binary search's state to its trims at the next midpoint (u_seq.u_search.st_dnend_q to
+bs_she_q[13], +0.539 ns); clk250rx's worst +0.657 ns (the FIFO's entries into its read
+register), clk250 (ser16to8) +0.8 ns or more. Its worst hold at fast: the release of clk250rx's
+reset synchroniser to the FIFO's write register (+0.138 ns). Against 34745a5: cells 7,274 ->
+7,227, area 82,649 -> 87,249 um^2 (the flip-flops of the registered stages), power at typical
+32.9 -> 28.1 mW. The loss to routing, endpoint by endpoint (run2's
+445 endpoints within 1.5 ns of failing at both stages): the read multiplexer's lost up to
+0.525 ns (its wires cross the core from registers placed everywhere), every other endpoint at
+most 0.14 ns, the median 0.05 ns; in run1 the same held (the read port's path from the address
+pin lost 0.367 ns, the rest less than 0.1). SETUP_SLACK_MARGIN is sized from it (0.55 ns), and
+the read multiplexer was made an AND-OR of a one-hot address register (in run3 no endpoint of
+the register block was among the 60 worst, all above +0.6 ns). The clk250rx group, which missed
+in run1 and bound run2 after the clock tree, was at +0.713 ns or more routed in run3 (its
+paths: the FIFO's enables from flip-flops only, the cut one multiplexer level a stage).
 
 The run that stands: the flow bench in `.ci/run` on a clean clone of deef2ef (the RTL of try5
 below with the phase scan's second pass in the sequencer, the committed settings, NUM_CORES=4,
@@ -342,10 +384,10 @@ and met5 are not shown).
 
 ## Not done
 
-- Setup at slow is not met: after three attempts the sequencer's next-state paths (from the
-  state register through its decode into the trims, the step, the state and the search's
-  registers) still miss; the note "flow: setup slack negative at the slow corner" has the
-  paths, the three attempts and what would close them.
+- Setup at slow is met in the design-time runs of the split sequencer (run4: +0.503 ns; section
+  The split sequencer), not yet in a run under signoff or CI; the note "flow: setup slack
+  negative at the slow corner" has the four attempts.
+- Area: 7,227 cells in run4, not the 4,000 aimed at (docs/logic.md, Not done); no clock gate.
 - The flow's `make lvs` fails as installed and signoff does not check this block's layout
   (the logic is judged by its command benches in a configuration of kind models): no DRC or LVS
   of the routed logic was run beyond the detailed router's own violation count.

@@ -5,7 +5,8 @@ The logic of one lane is synthesisable SystemVerilog in `rtl/`, one module a fil
 in Yosys (`read_slang rtl/*.sv --top gapcap_ctrl; synth`: no latch, `check` finds no problem;
 1,157 flip-flops and 7,387 generic cells before mapping with the 32-code phase step and the
 delay codes' stepper, against 1,058 and 6,323 on main at 05ff930: `stat` after that `synth`, on
-the RTL of 40f924f) and runs in Icarus 13
+the RTL of 40f924f; on the split sequencer of 9e94aee 1,507 flip-flops and 8,060 generic
+cells, the same command) and runs in Icarus 13
 (`iverilog -g2012`). The stock OpenROAD flow runs it by flow/run.sh, with the crossings below
 constrained in flow/constraint.sdc (the note "The logic's OpenROAD flow", docs/flow.md; its
 figures are of the RTL before the route presets and the search's walk).
@@ -812,18 +813,26 @@ not end, so it was left alone.
   3.07 % from it, `signoff sim signoff/gapcap.toml pad --corner typical --samples 0` on 848ae47).
 - CTRL.restart is tested only as part of loading the presets (a restart right after the release),
   not in the middle of a training.
-- The flow's setup slack at the slow corner stays negative and is a little worse than main's
-  -0.498 ns (the CI run of deef2ef, 14 endpoints). Design-time runs of `make flow`'s recipe
-  (`NUM_CORES=2 python -m gapcap.flow_bench --out build/flow/run`, beside other work), each with
-  0 route violations: on 8e82e78 -0.606 ns at slow (94 endpoints: the register read port,
-  reg_addr_i -> reg_rdata_o, worst, and clk250rx's FIFO slots to -0.14 ns), hold +0.093 ns at
-  fast, 7,111 cells; on a variant of it with CDLY folded into DLY's bits 8:4 and no OUT_CDLY
-  (one new read address instead of three; an experiment, not committed) -0.661 ns (37
-  endpoints, worst tr_err_q -> step_q); on 726d265 (the check's outcome picking a state only)
-  -0.597 ns at slow (55 endpoints, worst state_q -> to_q[1], the sequencer's next-state logic;
-  the read port -0.46 ns), +1.018 ns at fast, hold +0.302 ns at slow and +0.101 ns at fast,
-  6,977 cells, 79,235 um^2, 36.9 % utilisation, 32.6 mW at typical, 837 s of wall and 1,426
-  CPU-s; on a variant of 726d265 with the stressed and lowered trims registered (not
-  committed) -0.703 ns (44 endpoints). The runs differ by about 0.1 ns with small changes, as
-  the note "flow: setup slack negative at the slow corner" found for the sequencer's paths; the
-  design is about 9 % larger than main's (6,516 cells in deef2ef's CI run).
+- The flow's setup slack at the slow corner: before this round it stayed negative (34745a5:
+  -0.407 ns, design-time runs; the earlier runs in the note "The logic's OpenROAD flow"); on the
+  split sequencer the design-time flow runs gave -0.285, -0.029, +0.291 and +0.503 ns at slow
+  as the paths were registered (run1 to run4 of that note, section The split sequencer; run4,
+  the committed RTL: hold +0.138 ns at fast); the flow bench under signoff has not run on it.
+- Area: 7,227 cells and 87,249 um^2 in run4 (34745a5: 7,274 and 82,649 um^2), far from the
+  4,000 cells aimed at. The split's registered stages (the search's three stages for both
+  outcomes, the static arithmetic's stages, the FIFO's and des8to16's write stages, the
+  one-hot read address) added flip-flops where logic was taken out; the register block (its
+  settings and read multiplexer), the FIFO's 128 entry bits and the search's arithmetic are
+  the largest parts (a Yosys `synth` of each module alone: seq_search 1,875 generic cells,
+  seq_phase 1,222, regs 1,180, seq_cal 756, des8to16 with the FIFO 625, of 7,903 for
+  gapcap_ctrl, on the RTL of a684ff1). Power at typical fell from 32.9 to 28.1 mW (run4).
+- Nothing is clock-gated: after DONE the sequencer's modules, trial engine and timer hold
+  their values (no flip-flop of theirs toggles) but stay clocked; the kit's clock gate was not
+  tried in the flow.
+- The bit count is not a parameter: gapcap_ctrl has one bit (gapcap_bit) and the sequencer
+  calibrates, scans and checks that bit; more bits need a calibration, trims and a trial
+  outcome per bit in the sequencer, not built.
+- CTRL.restart and MANUAL abort the trial engine (every change of step does); no test starts a
+  restart or MANUAL in the middle of a trial (the reset case pulls rst_ni).
+- Training takes 19 cycles (0.152 us) longer than on 34745a5 (section Word counts, settle
+  counts, time-outs and the training time).
