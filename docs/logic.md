@@ -836,3 +836,12 @@ not end, so it was left alone.
   restart or MANUAL in the middle of a trial (the reset case pulls rst_ni).
 - Training takes 19 cycles (0.152 us) longer than on 34745a5 (section Word counts, settle
   counts, time-outs and the training time).
+- `pytest tests/test_logic.py` on 9e94aee (design-time run): 67 passed, 1 failed,
+  test_phase_stressed_scan_sees_a_crossing_between_codes: the training ends DONE at the
+  expected shared code 22 by the expected rule with the expected error-free codes, but the odd
+  slicer calibrated to t = -1 (code 33), not 0, where the test asks for 0. On the stand-in the
+  idle slicer at t = 0 sees only its noise (1.4 mV against a 2 mV step), so the SAR's first
+  trial (ones >= half of 128 decisions at t = 0) decides 0 or -1 by the noise drawn; the split
+  sequencer's trials and des8to16's registered stages take their words at other times of the
+  seeded noise than before (IDLE_CAL 443 cycles against 433, the receive path a word later).
+  The case stays a listed miss; the test was not changed.
