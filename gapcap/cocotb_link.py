@@ -44,7 +44,7 @@ from pathlib import Path
 
 import numpy as np
 
-# step codes (STATUS bits 3:0) and reasons (bits 10:8), as in rtl/seq.sv
+# step codes (STATUS bits 3:0) and reasons (bits 10:8), as in rtl/seq.sv (the sequencer's top)
 STEPS = ["START", "IDLE_CAL", "ALIGN", "PHASE", "SEARCH", "REPHASE", "CHECK", "DONE", "FAIL",
          "MANUAL", "step 10", "step 11", "step 12", "step 13", "step 14", "step 15"]
 REASONS = ["none", "offset beyond trim range", "no lock", "no code error-free", "errors in check",

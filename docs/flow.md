@@ -193,7 +193,7 @@ the register block was among the 60 worst, all above +0.6 ns). The clk250rx grou
 in run1 and bound run2 after the clock tree, was at +0.713 ns or more routed in run3 (its
 paths: the FIFO's enables from flip-flops only, the cut one multiplexer level a stage).
 
-The run that stands: the flow bench in `.ci/run` on a clean clone of deef2ef (the RTL of try5
+The run under signoff that stands (before this round): the flow bench in `.ci/run` on a clean clone of deef2ef (the RTL of try5
 below with the phase scan's second pass in the sequencer, the committed settings, NUM_CORES=4,
 under signoff): 0 route violations; setup slack -0.498 ns at slow (14 endpoints violating: the
 register read port, reg_addr_i to reg_rdata_o through the read multiplexer between the SDC's

@@ -608,6 +608,11 @@ or adder chain feeds the next-state logic in the cycle it is taken:
   slow on tr_err_q -> step_q, -0.661 ns; the one as committed had the register read port worst,
   -0.606 ns, the sequencer's paths met. codestep's compares are on its own registers and the
   sequencer's code.
+- Since the split into step modules (section The sequencer's modules) these stages live in the
+  modules: StSrScore is seq_search's SCORE, StPhEval seq_phase's EVAL, StPhRej and StPhAcc its
+  REJ and its ok pulse; the settle and time-out flags are seq_timer's down counters, ended by a
+  registered zero (no compare of a counter with a setting); the calibration's compares are
+  seq_cal's, a cycle after the trial's done.
 - Settings read by these compares (TX_SETTLE, LOCK_WORDS, CAL_WORDS, CODES and the strap, the
   windows and radii, the time-outs) are static while training runs; a write to one takes effect
   a cycle later (the windows: two).
