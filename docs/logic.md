@@ -473,6 +473,8 @@ training 19 cycles (0.152 us) longer:
 | long_tx_fast_rx_slow | DONE, 93.088 us, 0 errors | DONE, 93.24 us, 0 errors | 443, 162, 1963, 5818, 2088, 1177 |
 | centre | DONE, 93.216 us | DONE, 93.368 us, instants 0.514 / 0.513 UI | as long |
 
+The same command on 9e94aee (`--out build/logic/r5`, the search's trims a stage later and the
+trial engine's abort from its own flip-flop) gave every figure of the a684ff1 column the same.
 Where the 19 cycles go: 10 in IDLE_CAL (its eight trials act a cycle after the ones counts'
 registered compares, and its module starts in the step's first cycle), 1 to 3 in each other
 step (a step's module starts in the step's first cycle and ends it with a pulse). The trained
