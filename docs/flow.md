@@ -385,8 +385,8 @@ and met5 are not shown).
 ## Not done
 
 - Setup at slow is met in the design-time runs of the split sequencer (run4: +0.503 ns; section
-  The split sequencer), not yet in a run under signoff or CI; the note "flow: setup slack
-  negative at the slow corner" has the four attempts.
+  The split sequencer, the fourth attempt), not yet in a run under signoff or CI; the note
+  "flow: setup slack negative at the slow corner" has the three attempts before it.
 - Area: 7,227 cells in run4, not the 4,000 aimed at (docs/logic.md, Not done); no clock gate.
 - The flow's `make lvs` fails as installed and signoff does not check this block's layout
   (the logic is judged by its command benches in a configuration of kind models): no DRC or LVS

@@ -124,23 +124,3 @@ each path that the clock tree's repair left worst.
   repair decide them within about 1 ns at this RTL. The next attempt: the read data registered
   (one clk125 cycle of read latency, a change to the register interface that the benches' reads
   must follow) and the serialiser's last stage driven from a flip-flop only.
-
-Fourth attempt (this round; design-time runs run1 to run4 of the note "The logic's OpenROAD
-flow", section The split sequencer): the sequencer made one module a step under a one-hot top,
-so that no trial outcome meets a state decode: an outcome (a flip-flop) meets a one-hot state
-flip-flop and picks among registers computed while the trial ran (the search's next step for
-both outcomes in three stages, its static arithmetic in stages, the calibration's compares a
-cycle after the counts, the phase step's stressed and lowered codes); one trial engine and one
-timer shared by the steps, their counts down counters ended by a registered zero; the trims
-leaving the step modules as register codes; the register port's address and data registered
-(read latency 2; the multiplexer an AND-OR of a one-hot address register); the FIFO's entry
-enables from flip-flops alone (a write only in a cycle with none in progress); des8to16's
-history and cut registered; clk250rx's setup uncertainty from one code step (0.26 ns, it was
-0.55); the repair's margins from the measured loss to routing (setup 0.55 ns, hold 0.15 ns).
-Routed setup at slow went -0.285 (run1: the FIFO's enables), -0.029 (run2: the read
-multiplexer), +0.291 (run3, 0 endpoints below zero; worst the trial engine's abort from the step
-register) and +0.503 ns (run4, with the search's trims registered before their codes and the
-abort from a flip-flop of its own; worst the register port's address to a register's write
-enable), hold at fast +0.119, +0.123, +0.095 and +0.138 ns (run4 with the hold margin at
-0.15 ns). The row's limit (>= 0) is met in the design-time runs; the flow bench under signoff
-has not run on this RTL.
