@@ -10,8 +10,13 @@
   multiplexers; but their D logic held the whole write side of a cycle: the pointer's increment
   picked by the write, its Gray code, the compare with the synchronised read pointer (full) and
   the entry decode, then the des8to16 compare that makes the write.
-- Fix (rtl/cdc_fifo.sv, rtl/des8to16.sv): the pointer after a write is kept in registers (its Gray
-  code plus one, and a one-hot entry that rotates), so the full compare is two compares of
-  flip-flops picked by the write, and the entry enable a pick between two one-hot registers;
-  des8to16's write flag is a register. The FIFO test (tests/logic/tb_fifo.sv: 64 words in order,
-  8 of 12 kept at a stopped read clock) passes as before.
+- Fix (rtl/cdc_fifo.sv, rtl/des8to16.sv), in two steps: first the pointer after a write kept in
+  registers (its Gray code plus one, and a one-hot entry that rotates) and des8to16's write flag
+  a register (run2: the enables +0.30 ns routed, clk250rx's word cut then worst); then the
+  write port's rule that a write is taken only in a cycle with none in progress (des8to16
+  writes every second cycle; only a change of its word phase puts two in a row, and the second
+  is dropped), so full is one compare of the pointer's register with the synchronised read
+  pointer and each enable an AND of flip-flops, and des8to16's cut in two registered stages
+  (run3: clk250rx's worst +0.713 ns routed; run4 +0.657 ns). The FIFO test
+  (tests/logic/tb_fifo.sv: 64 words in order; 8 of 12 kept at a stopped read clock, the 12 now
+  written every second cycle as des8to16 writes) passes.
