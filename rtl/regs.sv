@@ -1,6 +1,9 @@
 // regs -- the register block of gapcap_ctrl (clk125): analog codes, training settings, status,
-// results. 16-bit registers at word addresses 0x00..0x1F; writes on reg_we_i at a clk125 edge,
-// combinational read (reg_rdata_o follows reg_addr_i; unused addresses read 0).
+// results. 16-bit registers at word addresses 0x00..0x1F; writes on reg_we_i at a clk125 edge;
+// reads registered, two cycles of latency: the address on reg_addr_i at a clk125 edge is taken
+// into the address register at that edge, the register it names is read into the read register
+// at the next edge, and reg_rdata_o holds that value until the edge after (unused addresses
+// read 0; a write at the edge that takes the address is seen by the read).
 // The register map with every field and reset value is in the design note "The lane's logic:
 // registers, sequencer, crossings and its benches", section Register map. Reset values are safe
 // codes: idle = 1, trims 000000, dly = 8, cdly = 16, and the route's presets in CODES (cs, gm, rl; rl never
@@ -119,6 +122,8 @@ module regs (
   logic [15:0] to_cal_q, to_align_q, to_search_q, to_check_q;
   logic [12:0] phase_set_q;  // [7:0] phase words, [12:8] N_half
   logic [15:0] to_phase_q;
+  logic [15:0] rdata, rdata_q;  // the read multiplexer and the read register
+  logic [31:0] addr_oh_q;       // the read address register, one-hot (0 for 0x20..0x3F)
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -188,45 +193,68 @@ module regs (
 
   assign codes = codes_set_q ? codes_q : (route_long_i ? CodesLong : CodesShort);
 
+  // the read values by address (addresses not listed read 0)
+  logic [15:0] rv [32];
   always_comb begin
-    unique case (reg_addr_i)
-      AddrCtrl:        reg_rdata_o = {13'd0, route_long_i, manual_q, 1'b0};
-      AddrStatus:      reg_rdata_o = {cal_fail_o_i, cal_fail_e_i, lock_i, fail_i, done_i,
-                                      reason_i, fail_step_i, step_i};
-      AddrCodes:       reg_rdata_o = {5'd0, codes};
-      AddrTrim:        reg_rdata_o = {4'd0, trim_q};
-      AddrDly:         reg_rdata_o = {12'd0, dly_q};
-      AddrSeed:        reg_rdata_o = {9'd0, seed_q};
-      AddrCalSet:      reg_rdata_o = cal_set_q;
-      AddrTxSettle:    reg_rdata_o = tx_settle_q;
-      AddrMarginWords: reg_rdata_o = margin_words_q;
-      AddrCheckWords:  reg_rdata_o = check_words_q;
-      AddrAlignSet:    reg_rdata_o = align_set_q;
-      AddrCsWin:       reg_rdata_o = {4'd0, cs_win_q};
-      AddrGmWin:       reg_rdata_o = {5'd0, gm_win_q};
-      AddrToCal:       reg_rdata_o = to_cal_q;
-      AddrToAlign:     reg_rdata_o = to_align_q;
-      AddrToSearch:    reg_rdata_o = to_search_q;
-      AddrToCheck:     reg_rdata_o = to_check_q;
-      AddrResCodes:    reg_rdata_o = {2'd0, dly_q, codes[9:7], gm_sel_i, cs_sel_i};
-      AddrResTrim:     reg_rdata_o = {4'd0, cal_o_i, cal_e_i};
-      AddrResScore:    reg_rdata_o = {1'b0, score_i, 1'b0, best_i};
-      AddrErrCnt:      reg_rdata_o = err_cnt_i;
-      AddrSlip:        reg_rdata_o = {overflow_i, 10'd0, slip_i};
-      AddrOutCodes:    reg_rdata_o = {1'b0, dly_out_i, idle_out_i, codes[9:7], gm_out_i, cs_out_i};
-      AddrOutTrim:     reg_rdata_o = {4'd0, trim_o_out_i, trim_e_out_i};
-      AddrCycles:      reg_rdata_o = cycles_i;
-      AddrPhaseSet:    reg_rdata_o = {3'd0, phase_set_q};
-      AddrToPhase:     reg_rdata_o = to_phase_q;
-      AddrResPhase:    reg_rdata_o = {2'd0, ph_zones_i, ph_cand_i == 2'd3, ph_cand_i, ph_rule_i,
-                                      cdly_sel_i};
-      AddrPhaseMap:    reg_rdata_o = ph_map_i[15:0];
-      AddrCdly:        reg_rdata_o = {11'd0, cdly_q};
-      AddrPhaseMapHi:  reg_rdata_o = ph_map_i[31:16];
-      AddrOutCdly:     reg_rdata_o = {!at_tgt_i, 5'd0, cdly_tgt_i, cdly_out_i};
-      default:         reg_rdata_o = '0;
-    endcase
+    for (int a = 0; a < 32; a++) begin
+      rv[a] = '0;
+    end
+    rv[AddrCtrl[4:0]] = {13'd0, route_long_i, manual_q, 1'b0};
+    rv[AddrStatus[4:0]] = {cal_fail_o_i, cal_fail_e_i, lock_i, fail_i, done_i, reason_i, fail_step_i, step_i};
+    rv[AddrCodes[4:0]] = {5'd0, codes};
+    rv[AddrTrim[4:0]] = {4'd0, trim_q};
+    rv[AddrDly[4:0]] = {12'd0, dly_q};
+    rv[AddrSeed[4:0]] = {9'd0, seed_q};
+    rv[AddrCalSet[4:0]] = cal_set_q;
+    rv[AddrTxSettle[4:0]] = tx_settle_q;
+    rv[AddrMarginWords[4:0]] = margin_words_q;
+    rv[AddrCheckWords[4:0]] = check_words_q;
+    rv[AddrAlignSet[4:0]] = align_set_q;
+    rv[AddrCsWin[4:0]] = {4'd0, cs_win_q};
+    rv[AddrGmWin[4:0]] = {5'd0, gm_win_q};
+    rv[AddrToCal[4:0]] = to_cal_q;
+    rv[AddrToAlign[4:0]] = to_align_q;
+    rv[AddrToSearch[4:0]] = to_search_q;
+    rv[AddrToCheck[4:0]] = to_check_q;
+    rv[AddrResCodes[4:0]] = {2'd0, dly_q, codes[9:7], gm_sel_i, cs_sel_i};
+    rv[AddrResTrim[4:0]] = {4'd0, cal_o_i, cal_e_i};
+    rv[AddrResScore[4:0]] = {1'b0, score_i, 1'b0, best_i};
+    rv[AddrErrCnt[4:0]] = err_cnt_i;
+    rv[AddrSlip[4:0]] = {overflow_i, 10'd0, slip_i};
+    rv[AddrOutCodes[4:0]] = {1'b0, dly_out_i, idle_out_i, codes[9:7], gm_out_i, cs_out_i};
+    rv[AddrOutTrim[4:0]] = {4'd0, trim_o_out_i, trim_e_out_i};
+    rv[AddrCycles[4:0]] = cycles_i;
+    rv[AddrPhaseSet[4:0]] = {3'd0, phase_set_q};
+    rv[AddrToPhase[4:0]] = to_phase_q;
+    rv[AddrResPhase[4:0]] = {2'd0, ph_zones_i, ph_cand_i == 2'd3, ph_cand_i, ph_rule_i, cdly_sel_i};
+    rv[AddrPhaseMap[4:0]] = ph_map_i[15:0];
+    rv[AddrCdly[4:0]] = {11'd0, cdly_q};
+    rv[AddrPhaseMapHi[4:0]] = ph_map_i[31:16];
+    rv[AddrOutCdly[4:0]] = {!at_tgt_i, 5'd0, cdly_tgt_i, cdly_out_i};
   end
+
+  // the read multiplexer: an AND-OR of the values picked by the registered one-hot address
+  always_comb begin
+    rdata = '0;
+    for (int a = 0; a < 32; a++) begin
+      rdata = rdata | ({16{addr_oh_q[a]}} & rv[a]);
+    end
+  end
+
+  // the read port's two stages: the address from the port into a register (decoded one-hot),
+  // then the multiplexer from that register into the read register (no path from the port's
+  // address to its data; the one-hot address keeps the multiplexer to an AND-OR, without a decode)
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      addr_oh_q <= 32'd1 << AddrStatus[4:0];
+      rdata_q <= '0;
+    end else begin
+      addr_oh_q <= reg_addr_i[5] ? 32'd0 : (32'd1 << reg_addr_i[4:0]);
+      rdata_q <= rdata;
+    end
+  end
+
+  assign reg_rdata_o = rdata_q;
 
   assign restart_o      = restart_q;
   assign manual_o       = manual_q;

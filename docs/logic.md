@@ -5,23 +5,39 @@ The logic of one lane is synthesisable SystemVerilog in `rtl/`, one module a fil
 in Yosys (`read_slang rtl/*.sv --top gapcap_ctrl; synth`: no latch, `check` finds no problem;
 1,157 flip-flops and 7,387 generic cells before mapping with the 32-code phase step and the
 delay codes' stepper, against 1,058 and 6,323 on main at 05ff930: `stat` after that `synth`, on
-the RTL of 40f924f) and runs in Icarus 13
+the RTL of 40f924f; on the split sequencer of 9e94aee 1,507 flip-flops and 8,060 generic
+cells, the same command) and runs in Icarus 13
 (`iverilog -g2012`). The stock OpenROAD flow runs it by flow/run.sh, with the crossings below
 constrained in flow/constraint.sdc (the note "The logic's OpenROAD flow", docs/flow.md; its
 figures are of the RTL before the route presets and the search's walk).
 
 | module | clock | function |
 |---|---|---|
+| `gapcap_bit` | all three | the bit's data path: `prbs7_gen`, `ser16to8`, `des8to16` with its `cdc_fifo`, the FIFO's overflow flag through `sync2`, `prbs7_chk`, and the bit's trim codes' output register |
 | `prbs7_gen` | clk125 | 16 bits of PRBS7 (x^7 + x^6 + 1) a cycle; seed = register state, its MSB sent first (the convention of `gapcap.prbs.prbs7`) |
 | `ser16to8` | clk125 -> clk250 | 16-bit words to 8 bits a clk250 cycle, lower byte first; `tx_d_o[i]` to ser8to4's `d<i>`, d0 sent first |
-| `des8to16` | clk250rx -> clk125 | interleaves `rx_qe_i`/`rx_qo_i` (q0 earliest) in one of two orders, cuts 16-bit words at one of 16 bit offsets (32 slip values), crosses to clk125 through `cdc_fifo` |
-| `cdc_fifo` | clk250rx -> clk125 | 8-word asynchronous FIFO, Gray pointers, two-flop synchronisers |
+| `des8to16` | clk250rx -> clk125 | interleaves `rx_qe_i`/`rx_qo_i` (q0 earliest) in one of two orders into a registered history, cuts 16-bit words at one of 16 bit offsets (32 slip values) in two registered stages, crosses to clk125 through `cdc_fifo` |
+| `cdc_fifo` | clk250rx -> clk125 | 8-word asynchronous FIFO, Gray pointers, two-flop synchronisers; a registered write port, at most one write every two cycles, whose entry enables are flip-flops of their own (one an entry) |
 | `prbs7_chk` | clk125 | self-synchronising checker, saturating error counter (three cycles after a word: error bits, popcount and add each registered), lock flag |
-| `regs` | clk125 | register block (map below), combinational read; the route presets by the strap |
-| `seq` | clk125 | bring-up sequencer with a time-out on every step; it trains clkdly's shared delay code |
-| `codestep` | clk125 | the delay codes' output stage: the shared code (as the thermometer lines cdly_th_o) and dly_o move one code step at a time, at least 4 cycles (32 ns) apart |
+| `regs` | clk125 | register block (map below), registered read (a one-hot address register, then the read register: two cycles of read latency); the route presets by the strap |
+| `seq` | clk125 | the sequencer's top: a one-hot step register over the step modules below, the codes' and the status's output stage, the time-out's and the failure's bookkeeping; it trains clkdly's shared delay code |
+| `seq_cal` | clk125 | step IDLE_CAL: offset calibration of both slicers |
+| `seq_align` | clk125 | step ALIGN: slip values and ALIGN's four shared codes until the checker locks |
+| `seq_phase` | clk125 | steps PHASE and REPHASE: the shared code's scan, its choice and check |
+| `seq_search` | clk125 | step SEARCH: the emphasis codes' walks scored by vertical margin |
+| `seq_check` | clk125 | step CHECK: the final error-free trial |
+| `seq_trial` | clk125 | the trial engine all steps share: settle, checker clear, words, ones counts, error flag, lock |
+| `seq_timer` | clk125 | the timer all steps share: the running step's time-out and the settle wait after a transmitter code change |
+| `codestep` | clk125 | the delay codes' output stage: the shared code (as the thermometer lines cdly_th_o) and the bit's fine code dly_o move one code step at a time, at least 4 cycles (32 ns) apart |
 | `rst_sync`, `sync2` | each domain | reset synchroniser (asynchronous assert, synchronous release); two-flop bus synchroniser |
-| `gapcap_ctrl` | all | the top: ports below |
+| `gapcap_ctrl` | all | the top: one bit (`gapcap_bit`), the controller (`seq`, `codestep`), the registers; ports below |
+
+The per-bit parts (`gapcap_bit`) are kept apart from the controller that owns what the bits
+share: the far driver's codes, clkdly's shared delay code and the delay codes' one-step rule
+(`codestep` steps the bit's fine code too, since the rule spans both codes). This version has
+one bit; the bit count is not a parameter yet (section Not done).
+
+Each file's header lists its states, its time-out, what it reads and what it drives.
 
 Ports of `gapcap_ctrl`: `clk125_i`, `rst_ni`, `clk250_i`, `clk250rx_i`; the static route strap
 `route_long_i` (tied on the die: 1 for the long route, 8 mm; 0 for the short, 2 mm), which
@@ -52,8 +68,13 @@ The delay codes' one-step rule);
 
 ## Register map
 
-16-bit registers at word addresses; writes at a clk125 edge with `reg_we_i`; reads are
-combinational; an address not listed reads 0. rw = read/write, ro = read only.
+16-bit registers at word addresses; writes at a clk125 edge with `reg_we_i`. Reads are
+registered, with a read latency of two clk125 cycles: the address on `reg_addr_i` at a clk125
+edge is taken into the address register (one-hot) at that edge, the register it names is read
+into the read register at the next edge, and `reg_rdata_o` holds that value until the edge after
+(a register written at the edge that takes the address reads its new value). A host drives the
+address before an edge and takes the data after the second edge from it (gapcap/cocotb_link.py,
+`READ_LATENCY`). An address not listed reads 0. rw = read/write, ro = read only.
 
 | addr | name | bits | field | reset | meaning |
 |---|---|---|---|---|---|
@@ -168,11 +189,49 @@ after its codes reach the ports as before the stage was added), clears the
 checker's counter, then takes the next N valid words: it sums the ones at even and odd word
 positions (during IDLE_CAL slip = 0, so even positions are the even slicer's decisions), ORs the
 words' error flags, and notes the checker's lock. "Nearly all" is at least 15/16 of the trial's
-decisions, "nearly none" at most 1/16. Every step counts its cycles from its entry; at its
-time-out the sequencer fails with that step named (reason "time-out", or "no lock" in ALIGN). A
-reset or a write of CTRL.restart starts again from START at any time. MANUAL puts the register
-codes on the outputs; the CDLY and DLY registers' codes reach `cdly_th_o` and `dly_o` by single
-steps.
+decisions, "nearly none" at most 1/16. Every step counts its cycles from its first cycle; when
+it has run more than its time-out's cycles (a time-out of T ends the step in its cycle T + 1)
+the sequencer fails with that step named (reason "time-out", or "no lock" in ALIGN). A reset or
+a write of CTRL.restart starts again from START at any time. MANUAL puts the register codes on
+the outputs; the CDLY and DLY registers' codes reach `cdly_th_o` and `dly_o` by single steps.
+Every change of step (a step's end, CTRL.restart, MANUAL, a time-out) aborts the trial engine:
+a trial in flight is dropped with any done still in its pipeline, so an old trial's outcome
+never lands in a new step or a new training.
+
+### The sequencer's modules
+
+`seq` is a small top: a one-hot register of the ten steps (START ... MANUAL, their codes the
+STATUS step codes), a flag for a step's first cycle, the failed step and reason, the codes'
+output stage and the status's. Each step is a module of its own, started in its step's first
+cycle and ending it with a one-cycle ok or fail pulse; all share one trial engine (`seq_trial`)
+and one timer (`seq_timer`), and a module returns to idle whenever its step is not the running
+one. The states of each (every module's states are one-hot flip-flops):
+
+| module | states | time-out | reads | drives |
+|---|---|---|---|---|
+| `seq` | START, IDLE_CAL, ALIGN, PHASE, SEARCH, REPHASE, CHECK, DONE, FAIL, MANUAL (one-hot) | the running step's, from `seq_timer` | CTRL, the settings, the modules' pulses | cs, gm, idle (registered), the trims' next codes and load, the shared code's target, slip, STATUS's fields |
+| `seq_cal` | WAIT, HI, LO, SAR | TO_CAL | CAL_SET's words, the trial's ones counts | the trims under trial, the calibrated trims, cal_fail_e / _o |
+| `seq_align` | WAIT, TRY | TO_ALIGN ("no lock") | CDLY, the trial's lock | slip, the shared code under trial |
+| `seq_phase` | WAIT (REPHASE only), SCAN, EVAL, CAND, CHKHI, CHKLO, REJ | TO_PHASE, each of PHASE and REPHASE | the calibrated trims, the last chosen shared code, N_half, the trial's error flag | the shared code under trial and chosen, the trims under trial, RES_PHASE's and PHASE_MAP's fields |
+| `seq_search` | WAIT, K0, UPEND, UPBIN, DNEND, DNBIN, SCORE, NEXT, FIN | TO_SEARCH | CODES, CS_WIN, GM_WIN, the calibrated trims, the trial's error flag | cs and gm under trial, the trims under trial, the choice, RES_SCORE, score_o, score_n_o |
+| `seq_check` | WAIT, RUN | TO_CHECK | the trial's error flag | the trial's start (the codes are the choices, driven by `seq`) |
+| `seq_trial` | SETTLE, COUNT | none (the step's) | the running step's trial start and word count, trial_settle, at_tgt, the checker | the checker's clear, done, error flag, lock, ones counts |
+| `seq_timer` | (two down counters) | counts them | the step's first cycle and time-out register, TX_SETTLE | the time-out flag, the settle wait's end |
+
+Timing: no trial outcome drives a select in the cycle it arrives through a state decode. The
+outcome (the trial engine's registered error flag, lock or done) meets a one-hot state flip-flop
+and picks among registers computed while the trial ran: the calibration's compares of the ones
+counts (registered the cycle after done, acted on the cycle after that), the binary search's
+next bounds, midpoint, end flag, result, trims and span for both outcomes (two register stages),
+the search's static arithmetic (the windows, kmax_up, kmax_dn, the trims at them) and the phase
+step's stressed and lowered trims (registers of static values), the phase scan's run lengths
+and its choice's three stages. The time-out and settle counts are down counters ended by a
+zero test of a flip-flop bus. A trial's two popcounts are registered before they are added, so
+done comes two cycles after the last word as before (the calibration acts a cycle later).
+
+After DONE or FAIL nothing of the sequencer moves: every step module is idle, the trial
+engine's counters and the timer stand still and the codes hold (the checker and the FIFO keep
+running for ERR_CNT and the run after training). No clock is gated.
 
 Since the checker is self-synchronising, any bit offset of the right interleave order locks;
 the slip search in effect finds the interleave order (the word phase and bit offset only shift
@@ -395,6 +454,33 @@ even a training that ends in a time-out stops within the 250 us of the specifica
 row. The measured step lengths (cycles from a step's first trace entry to the next step's) are
 printed by the logic bench per case (`cycles_<step>_<case>`).
 
+The logic bench on the split sequencer (the step modules, the shared trial engine and timer,
+the registered read port and the FIFO's and des8to16's registered stages: `python -m
+gapcap.logic_bench --out build/logic/r4`, design-time run on the RTL of a684ff1, the committed
+parameter files), against the same command on 34745a5 before it (`--out build/logic/base`):
+0 failures and 0 outputs unknown after reset in both; every case trained the same codes, the
+same shared code with the same rule and the same error-free codes, at the same instants; each
+training 19 cycles (0.152 us) longer:
+
+| case | 34745a5 | a684ff1 | IDLE_CAL, ALIGN, PHASE, SEARCH, REPHASE, CHECK (cycles, a684ff1) |
+|---|---|---|---|
+| long | DONE, 93.216 us (11,652 cycles) | DONE, 93.368 us (11,671) | 443, 162, 1979, 5818, 2088, 1177 |
+| short | DONE, 97.936 us (12,242) | DONE, 98.088 us (12,261) | 443, 162, 1983, 6404, 2088, 1177 |
+| offset +90 mV, even slicer | FAIL in IDLE_CAL, offset beyond trim range (even), 209 cycles | the same, 213 cycles | 209 |
+| dead route | FAIL in ALIGN, no lock, 3,510 cycles | the same, 3,521 cycles | 443, 3074 |
+| reset at cycle 3000 | DONE, 93.216 us | DONE, 93.368 us | as long |
+| long_tx_slow_rx_fast | DONE, 90.392 us, 0 errors in 4096 words after | DONE, 90.544 us, 0 errors | 443, 162, 1919, 5525, 2088, 1177 |
+| long_tx_fast_rx_slow | DONE, 93.088 us, 0 errors | DONE, 93.24 us, 0 errors | 443, 162, 1963, 5818, 2088, 1177 |
+| centre | DONE, 93.216 us | DONE, 93.368 us, instants 0.514 / 0.513 UI | as long |
+
+The same command on 9e94aee (`--out build/logic/r5`, the search's trims a stage later and the
+trial engine's abort from its own flip-flop) gave every figure of the a684ff1 column the same.
+Where the 19 cycles go: 10 in IDLE_CAL (its eight trials act a cycle after the ones counts'
+registered compares, and its module starts in the step's first cycle), 1 to 3 in each other
+step (a step's module starts in the step's first cycle and ends it with a pulse). The trained
+codes: long cs 10, gm 4, rl 4, trims 33 / 33, cdly 11 (one zone, - N_half), dly 8; short cs 9,
+gm 4, rl 3, trims 33 / 33, cdly 10.
+
 The logic bench on the 32-code phase step (`python -m gapcap.logic_bench --out
 build/logic/bench3`, design-time run, beside other work): the RTL and benches of 726d265 merged
 with main at 05ff930 in a scratch tree (main's link model with clkdly's shared code; the three
@@ -524,6 +610,11 @@ or adder chain feeds the next-state logic in the cycle it is taken:
   slow on tr_err_q -> step_q, -0.661 ns; the one as committed had the register read port worst,
   -0.606 ns, the sequencer's paths met. codestep's compares are on its own registers and the
   sequencer's code.
+- Since the split into step modules (section The sequencer's modules) these stages live in the
+  modules: StSrScore is seq_search's SCORE, StPhEval seq_phase's EVAL, StPhRej and StPhAcc its
+  REJ and its ok pulse; the settle and time-out flags are seq_timer's down counters, ended by a
+  registered zero (no compare of a counter with a setting); the calibration's compares are
+  seq_cal's, a cycle after the trial's done.
 - Settings read by these compares (TX_SETTLE, LOCK_WORDS, CAL_WORDS, CODES and the strap, the
   windows and radii, the time-outs) are static while training runs; a write to one takes effect
   a cycle later (the windows: two).
@@ -572,9 +663,11 @@ register is written by default. A case may give register writes, made one a cycl
 every reset release (a reset clears the registers), e.g. the neutral code for the comparison
 below. The run stops at `done_o` or `fail_o` after the
 last release, or after `max_cycles` (100,000 = 800 us), reported as status "timeout". With
-`post_cycles` > 0 a run that reaches `done_o` goes on at the trained codes: ERR_CNT is read at
-done (the final check's count), cleared, and read again after `post_cycles` cycles (one word a
-cycle): `post_errors`, with the lock flag at the end as `post_lock`.
+`post_cycles` > 0 a run that reaches `done_o` goes on at the trained codes: ERR_CNT's address
+and its clear are written at done, its count read two edges later (the final check's count, the
+read port's latency), and it is read again after `post_cycles` cycles (one word a cycle):
+`post_errors`, with the lock flag at the end as `post_lock`. The results are read after the run
+with the link model still fed every cycle (each read takes the read port's two cycles).
 
 `gapcap/training.py` builds the simulation from `rtl/` into a given folder (emptied first; no
 object cache; Verilator and make with the flags of the section The Verilator build's cost, no
@@ -821,18 +914,35 @@ not end, so it was left alone.
   3.07 % from it, `signoff sim signoff/gapcap.toml pad --corner typical --samples 0` on 848ae47).
 - CTRL.restart is tested only as part of loading the presets (a restart right after the release),
   not in the middle of a training.
-- The flow's setup slack at the slow corner stays negative and is a little worse than main's
-  -0.498 ns (the CI run of deef2ef, 14 endpoints). Design-time runs of `make flow`'s recipe
-  (`NUM_CORES=2 python -m gapcap.flow_bench --out build/flow/run`, beside other work), each with
-  0 route violations: on 8e82e78 -0.606 ns at slow (94 endpoints: the register read port,
-  reg_addr_i -> reg_rdata_o, worst, and clk250rx's FIFO slots to -0.14 ns), hold +0.093 ns at
-  fast, 7,111 cells; on a variant of it with CDLY folded into DLY's bits 8:4 and no OUT_CDLY
-  (one new read address instead of three; an experiment, not committed) -0.661 ns (37
-  endpoints, worst tr_err_q -> step_q); on 726d265 (the check's outcome picking a state only)
-  -0.597 ns at slow (55 endpoints, worst state_q -> to_q[1], the sequencer's next-state logic;
-  the read port -0.46 ns), +1.018 ns at fast, hold +0.302 ns at slow and +0.101 ns at fast,
-  6,977 cells, 79,235 um^2, 36.9 % utilisation, 32.6 mW at typical, 837 s of wall and 1,426
-  CPU-s; on a variant of 726d265 with the stressed and lowered trims registered (not
-  committed) -0.703 ns (44 endpoints). The runs differ by about 0.1 ns with small changes, as
-  the note "flow: setup slack negative at the slow corner" found for the sequencer's paths; the
-  design is about 9 % larger than main's (6,516 cells in deef2ef's CI run).
+- The flow's setup slack at the slow corner: before this round it stayed negative (34745a5:
+  -0.407 ns, design-time runs; the earlier runs in the note "The logic's OpenROAD flow"); on the
+  split sequencer the design-time flow runs gave -0.285, -0.029, +0.291 and +0.503 ns at slow
+  as the paths were registered (run1 to run4 of that note, section The split sequencer; run4,
+  the committed RTL: hold +0.138 ns at fast); the flow bench under signoff has not run on it.
+- Area: 7,227 cells and 87,249 um^2 in run4 (34745a5: 7,274 and 82,649 um^2), far from the
+  4,000 cells aimed at. The split's registered stages (the search's three stages for both
+  outcomes, the static arithmetic's stages, the FIFO's and des8to16's write stages, the
+  one-hot read address) added flip-flops where logic was taken out; the register block (its
+  settings and read multiplexer), the FIFO's 128 entry bits and the search's arithmetic are
+  the largest parts (a Yosys `synth` of each module alone: seq_search 1,875 generic cells,
+  seq_phase 1,222, regs 1,180, seq_cal 756, des8to16 with the FIFO 625, of 7,903 for
+  gapcap_ctrl, on the RTL of a684ff1). Power at typical fell from 32.9 to 28.1 mW (run4).
+- Nothing is clock-gated: after DONE the sequencer's modules, trial engine and timer hold
+  their values (no flip-flop of theirs toggles) but stay clocked; the kit's clock gate was not
+  tried in the flow.
+- The bit count is not a parameter: gapcap_ctrl has one bit (gapcap_bit) and the sequencer
+  calibrates, scans and checks that bit; more bits need a calibration, trims and a trial
+  outcome per bit in the sequencer, not built.
+- CTRL.restart and MANUAL abort the trial engine (every change of step does); no test starts a
+  restart or MANUAL in the middle of a trial (the reset case pulls rst_ni).
+- Training takes 19 cycles (0.152 us) longer than on 34745a5 (section Word counts, settle
+  counts, time-outs and the training time).
+- `pytest tests/test_logic.py` on 9e94aee (design-time run): 67 passed, 1 failed,
+  test_phase_stressed_scan_sees_a_crossing_between_codes: the training ends DONE at the
+  expected shared code 22 by the expected rule with the expected error-free codes, but the odd
+  slicer calibrated to t = -1 (code 33), not 0, where the test asks for 0. On the stand-in the
+  idle slicer at t = 0 sees only its noise (1.4 mV against a 2 mV step), so the SAR's first
+  trial (ones >= half of 128 decisions at t = 0) decides 0 or -1 by the noise drawn; the split
+  sequencer's trials and des8to16's registered stages take their words at other times of the
+  seeded noise than before (IDLE_CAL 443 cycles against 433, the receive path a word later).
+  The case stays a listed miss; the test was not changed.
