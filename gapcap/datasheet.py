@@ -638,10 +638,11 @@ def register_map(sv: Path, md: Path) -> list[str]:
         start = next(i for i, l in enumerate(text) if l.strip() == "## Register map")
     except StopIteration:
         raise DatasheetError(f"{md}: no section '## Register map'") from None
-    table, i = [], start + 1
+    table, prose, i = [], [], start + 1
     while i < len(text) and not text[i].startswith("|"):
         if text[i].startswith("## "):
             break
+        prose.append(text[i])
         i += 1
     while i < len(text) and text[i].startswith("|"):
         table.append((i + 1, text[i]))
@@ -668,7 +669,8 @@ def register_map(sv: Path, md: Path) -> list[str]:
         raise DatasheetError(f"{md}: the register map lacks {sv.name}'s {', '.join(missing)}")
     return (["## Register map", "",
              f"From docs/logic.md (section 'Register map'), its {len(seen)} addresses and names checked "
-             f"against rtl/regs.sv's address list. 16-bit registers at word addresses; rw unless ro.", ""]
+             f"against rtl/regs.sv's address list; its opening paragraph (the read latency among it):", ""]
+            + [l for l in prose if l.strip()] + [""]
             + [l for _, l in table])
 
 

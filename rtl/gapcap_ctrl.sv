@@ -210,16 +210,13 @@ module gapcap_ctrl (
   );
 
   // rl leaves from a flip-flop too (CODES' rl: the strapped preset until written), loaded every
-  // cycle; its reset value is the long route's preset (4), so on the short route rl_o holds 4
-  // until the first clk125 edge after the reset's release and then the preset 3 (both are
-  // terminations with a DC path; no flip-flop takes the strap as a reset value)
+  // cycle, in reset too: it has no reset of its own, so from the first clk125 edge of a reset
+  // (the clocks run through reset) it drives what CODES holds there, the strapped route's preset
+  // (long 4, short 3; both terminations with a DC path), with no flip-flop taking the strap as a
+  // reset value
   logic [2:0] rl_q;
-  always_ff @(posedge clk125_i or negedge rst125_n) begin
-    if (!rst125_n) begin
-      rl_q <= 3'd4;
-    end else begin
-      rl_q <= reg_rl;
-    end
+  always_ff @(posedge clk125_i) begin
+    rl_q <= reg_rl;
   end
   assign rl_o = rl_q;
 

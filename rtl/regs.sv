@@ -243,15 +243,13 @@ module regs (
 
   // the read port's two stages: the address from the port into a register (decoded one-hot),
   // then the multiplexer from that register into the read register (no path from the port's
-  // address to its data; the one-hot address keeps the multiplexer to an AND-OR, without a decode)
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      addr_oh_q <= 32'd1 << AddrStatus[4:0];
-      rdata_q <= '0;
-    end else begin
-      addr_oh_q <= reg_addr_i[5] ? 32'd0 : (32'd1 << reg_addr_i[4:0]);
-      rdata_q <= rdata;
-    end
+  // address to its data; the one-hot address keeps the multiplexer to an AND-OR, without a decode).
+  // Neither stage has a reset: both load at every clk125 edge, in reset too (the clocks run
+  // through reset), so the port reads the registers' reset values while reset is held, two cycles
+  // after its address
+  always_ff @(posedge clk_i) begin
+    addr_oh_q <= reg_addr_i[5] ? 32'd0 : (32'd1 << reg_addr_i[4:0]);
+    rdata_q <= rdata;
   end
 
   assign reg_rdata_o = rdata_q;

@@ -264,6 +264,8 @@ def test_register_map_known_answer():
     lines = ds.register_map(CASES / "datasheet_regs.sv", CASES / "datasheet_logic.md")
     text = "\n".join(lines)
     assert "its 4 addresses and names checked" in text, text
+    assert "16-bit registers at word addresses. Reads have a latency of two cycles." in lines, \
+        f"the map's opening paragraph (its read latency) is not carried: {text}"
     assert "| 0x11 | RES_CODES (ro) | 3:0, 6:4 | cs, gm | 8, 4 | trained codes |" in lines, text
     assert "| | | 1 | manual | 0 | 1: held in MANUAL |" in lines, text
     assert "Not part of the map." not in text, "the next section was copied"

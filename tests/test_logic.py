@@ -205,7 +205,7 @@ def test_reset_test_sees_wrong_reset_values(tmp_path):
     shutil.copytree(ROOT / "rtl", rtl)
     _edit(rtl / "regs.sv", "to_cal_q       <= 16'd1024;", "to_cal_q       <= 16'd1000;")
     _edit(rtl / "regs.sv", "CodesShort = {1'b1, 3'd3, 3'd4, 4'd9}", "CodesShort = {1'b1, 3'd3, 3'd4, 4'd8}")
-    _edit(rtl / "seq.sv", "cs_out_q     <= 4'd8;", "cs_out_q     <= 4'd7;")
+    _edit(rtl / "seq.sv", "cs_q        <= 4'd8;", "cs_q        <= 4'd7;")
     rt = logic_bench.reset_test(tmp_path / "run", rtl)
     assert rt["unknowns"] == 0, f"unknown bits {rt['unknowns']}"
     got = sorted(ln.split(" = ")[0] for ln in rt["lines"])

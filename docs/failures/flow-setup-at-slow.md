@@ -124,3 +124,14 @@ each path that the clock tree's repair left worst.
   repair decide them within about 1 ns at this RTL. The next attempt: the read data registered
   (one clk125 cycle of read latency, a change to the register interface that the benches' reads
   must follow) and the serialiser's last stage driven from a flip-flop only.
+
+Fix (the fourth attempt): the sequencer split into one module a step under a one-hot top, with
+one trial engine and one timer; the read port in two register stages (a one-hot address
+register, then the read register: read latency 2 cycles, which the benches' reads follow); the
+FIFO's entry enables from flip-flops alone; des8to16's cut in two registered stages; the search's
+static and binary-search trims registered before their codes; clk250rx's setup uncertainty sized
+from one code step (0.26 ns); SETUP_SLACK_MARGIN 0.55 ns from the measured loss to routing and
+HOLD_SLACK_MARGIN 0.15 ns (the note "The logic's OpenROAD flow", section "The split sequencer",
+has the four design-time runs). The design-time flow bench run4 on the RTL of 9e94aee routed with
++0.503 ns of setup slack at slow and +0.138 ns of hold at fast, 0 violations, 7,227 cells; the
+row is judged again by the flow bench under signoff in the next CI run.

@@ -2,7 +2,7 @@
 
 ## Register map
 
-16-bit registers at word addresses.
+16-bit registers at word addresses. Reads have a latency of two cycles.
 
 | addr | name | bits | field | reset | meaning |
 |---|---|---|---|---|---|
