@@ -14,8 +14,9 @@
 *   bench sources, each behind 1 kOhm into 10 fF; the spine's estimated load is inside clkdly) -> on each of out
 *   and out_b the lane's own bit's clkbuf input as 2.0 fF (clkdly's estimate for each of the other 15).
 * Delay code: after settle_ns at code 0, one code a window on the running clock: 0, 1, .., 31 and 0 again. A
-*   window's lines are set by `alter` at a stop and the run resumed, t_lead (400 ps) before a rising crossing of
-*   the source; the window reads that crossing and the falling one after it: out rising (vdd/2) after the
+*   window's lines are set by `alter` at a stop and the run resumed, t_lead (400 ps) before a whole nanosecond,
+*   954 ps before the source's next rising crossing (see Window phase); the window reads the first rising
+*   crossing t_settle after the switch and the falling one after it: out rising (vdd/2) after the
 *   rising crossing (in_p - in_n = 0), out_b rising after the falling one. Code 0's edges are searched from
 *   t_skip (50 ps) after their crossing, every other window's from the window before's delay less t_back
 *   (100 ps); a window lasts the fewest whole periods that put the next switch t_guard (50 ps) after its edges,
@@ -28,6 +29,14 @@
 *                  settling (its crossing after its switch) and length
 *   e_cd_pj_per_ns_C0 / _C31  clkdly's supply energy per ns over 4 cycles at codes 0 and 31 (for docs)
 *   gapcap.blocks.clock gives t_cdly_e_s[C] = t_sp_ps_C - t_sp_ps_0 and t_cdly_o_s[C] = t_spb_ps_C - t_spb_ps_0.
+* Window phase: the source's rising crossing comes 0.55 ns into each nanosecond, so a switch at a whole
+*   nanosecond less t_lead comes 954 ps before the crossing its window reads (t_settle_ps_C), and with the
+*   1-ns floor of the delay each window is 3 ns. Switching t_lead before the crossing and sizing the
+*   windows from the delays read (2 ns up to code 18 at typical) read the rising edge up to 0.54 ps later
+*   at codes 5, 9, .., 29 (growing with the code; the falling edge, read 0.5 ns later, within 0.03 ps):
+*   at 400 ps those codes have not settled, so the phase and the floor stay. A lead-in (settle_ns) of
+*   10 ns left code 0 0.42 ps off its settled reading at slow_cold; it stays 20 ns. (Design-time runs,
+*   the record "ci_cost, attempt 3".)
 * Pass rule: none here (the link model's parameters; gapcap.blocks checks them for sanity).
 .param swing=0.25 cm=1.1 tr_in=80p
 .param settle_ns=20
