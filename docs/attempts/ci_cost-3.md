@@ -36,7 +36,7 @@ run printed its analysis time alone.) What the counts say:
 
 - Device evaluation (ngspice's matrix load) is 71 % of model_clk's analysis at typical (104.1
   of 146.9 s), 79 % of model_clkdly's, 71 % of the trim deck's, 73 % of model_tx's; factor and
-  solve 19 % of model_clk's (19.3 + 8.1 s; 6040 equations) and 13 % of the others'. Netlist
+  solve 19 % of model_clk's (19.3 + 8.1 s; 6040 equations) and 11 to 19 % of the others'. Netlist
   loading, expansion and parsing are 7.5 s of model_clk's run and about 15 s a set: the kit's
   cut cards (attempt 2) left little there.
 - model_clk is half the set at typical: its path settles in the fewest windows its rule allows
@@ -53,9 +53,10 @@ run printed its analysis time alone.) What the counts say:
 - The idle line's six codes missed their line at both corners (by 0.164 mV at typical and 0.759
   mV at slow_cold, against the 0.1-mV rule), so the whole idle table was measured after them at
   both: the six codes' 5-9 CPU-s buy nothing at these corners.
-- model_clkdly's windows are 3 ns where 2 would hold its edges: its code switches 954 ps before
-  the crossing it reads, not the 400 ps its header said (failure note "model_clkdly: the code
-  switched 954 ps before the crossing it read, not t_lead").
+- model_clkdly's windows are all 3 ns: its code switches 954 ps before the crossing it reads,
+  not the 400 ps its header said, at which 2-ns windows would hold both edges up to code 18 at
+  typical (failure note "model_clkdly: the code switched 954 ps before the crossing it read, not
+  t_lead"; tried below).
 
 ## What was changed
 
@@ -150,9 +151,9 @@ All design-time runs of the composed decks of the set above, one change at a tim
 The set costs what its device evaluations cost at the accuracy its figures need: model_clk's
 settle and code windows are at the fewest their rules allow, its 20-ps step was set for the
 path's accuracy (its header), and KLU reaches only the fifth of its analysis that is factor and
-solve. What would take more, each moving figures and so needing its own accuracy record: a
-trim search at slow_cold that reaches q's thresholds in fewer tries (692 decisions a table
-there against typical's 206: at most about 2 x 85 CPU-s a set at slow_cold); skipping the idle line's six codes
+solve. What would take more: a trim search at slow_cold that reaches q's thresholds in fewer tries (692 decisions a table
+there against typical's 206: at most about 2 x 85 CPU-s a set at slow_cold, but it would read
+other thresholds within q's bracket, a change needing its own accuracy record); skipping the idle line's six codes
 where they miss (5-9 CPU-s a set, but at a corner where the line holds the whole table costs 37
 to 130 CPU-s more); and a lighter clock load in model_clk (the two extracted slicers), which the
 bench's rule of real loads does not allow.
