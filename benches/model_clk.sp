@@ -267,8 +267,8 @@ xrt crx_p crx_n rl0 rl1 rl2 vdd_ck 0 rxterm
 xcrx crx_p crx_n cko cko_b vdd_ck 0 clkrx
 xcdly cko cko_b
 + ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 ct31
-+ sp sp_b vdd_cd 0 clkdly
-xcb sp sp_b dly0 dly1 dly2 dly3 ck ck_b vdd_cb 0 clkbuf
++ spine spine_b vdd_cd 0 clkdly
+xcb spine spine_b dly0 dly1 dly2 dly3 ck ck_b vdd_cb 0 clkbuf
 * --- clock loads: two slicers (inputs held 20 mV apart at the line's level), div4, deserialiser clock pins
 vsl_p sl_p 0 dc {v_hold + 0.01}
 vsl_n sl_n 0 dc {v_hold - 0.01}
@@ -334,7 +334,7 @@ $      windows of 6 cycles from 9 ns on, each once the run has gone 1.6 ns past 
 $      the line's rising crossing within the cycle, the falling one after it, and the first edge
 $      within a period after each), until two windows in a row agree (see Settling above); every
 $      figure below is the last window's
-save v(ck_q) v(ck_qb) v(xdrv.bot{$seg}_p) v(xdrv.bot{$seg}_n) v(crx_p) v(crx_n) v(ck) v(ck_b) v(xcrx.a_p) v(xcrx.a_n) v(vdd_cl) i(vsup_cl) i(vsup_ck) i(vsup_cd) i(vsup_cb)
+save v(ck_q) v(ck_qb) v(xdrv.bot{$seg}_p) v(xdrv.bot{$seg}_n) v(crx_p) v(crx_n) v(cko) v(spine) v(ck) v(ck_b) v(xcrx.a_p) v(xcrx.a_n) v(vdd_cl) i(vsup_cl) i(vsup_ck) i(vsup_cd) i(vsup_cb)
 $ (the loop's vectors are made after the first stop: each analysis makes its own plot)
 stop when time > 16.6n
 $ the transient on KLU (the noise analysis above needs Sparse, ngspice's default here): the same
@@ -414,6 +414,7 @@ let s_tx = 0
 let s_sr = 0
 let s_sl = 0
 let s_rl = 0
+let s_un = 0
 let s_fl = 0
 let s_dl = 0
 let c = c0
@@ -435,6 +436,20 @@ while c lt c0 + 6
   $ the line's high time (falling crossing after the rising one, reduced to one period)
   let hl = (tl_f - tl_r) - 1n*floor((tl_f - tl_r)/1n)
   let s_rl = s_rl + (tc_r - tl_r)
+  $ the same edge stage by stage (clkrx's out, the spine, ck; each stage under a period), so that
+  $ their sum is the path's delay unwrapped, where tc_r - tl_r reads it modulo one period
+  $ (each read in a window from 20 ps before the stage before's edge to a period after it: on the
+  $ stand-in cells of tests/test_blocks.py, whose spine follows clkrx's out by 12 ps, a search that
+  $ started at that edge itself, by td or from, read 1.74e4 s; every stage here is longer than 20 ps)
+  let tw_a = tl_r + 1n
+  meas tran tk_r when v(cko)=$&vh rise=1 from=$&tl_r to=$&tw_a
+  let tw_0 = tk_r - 20p
+  let tw_b = tk_r + 1n
+  meas tran ts_r when v(spine)=$&vh rise=1 from=$&tw_0 to=$&tw_b
+  let tw_0 = ts_r - 20p
+  let tw_c = ts_r + 1n
+  meas tran tu_r when v(ck)=$&vh rise=1 from=$&tw_0 to=$&tw_c
+  let s_un = s_un + (tu_r - tl_r)
   let s_fl = s_fl + (tcb_r - tl_f)
   let s_dl = s_dl + (hl - 0.5n)
   $ the first stage's slew at its crossings (va falls as the line rises: two inversions to ck)
@@ -457,6 +472,8 @@ let sr_a_v_per_ns = s_sr/(2*n)*1e-9
 let sr_l_v_per_ns = s_sl/(2*n)*1e-9
 echo "t_tx_clk_ps = $&t_tx_clk_ps"
 echo "t_ck_line_rise_ps = $&t_ck_line_rise_ps"
+let t_ck_line_rise_unwrapped_ps = s_un/n*1e12
+echo "t_ck_line_rise_unwrapped_ps = $&t_ck_line_rise_unwrapped_ps"
 echo "t_ckb_line_fall_ps = $&t_ckb_line_fall_ps"
 echo "line_duty_err_ps = $&line_duty_err_ps"
 echo "sr_a_v_per_ns = $&sr_a_v_per_ns"

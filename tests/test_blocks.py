@@ -534,3 +534,24 @@ def test_route_without_an_enabled_segment_is_refused():
     with pytest.raises(BenchError, match="enables no Cs segment"):
         driver.deck_values(codes.RouteCodes("x", 8.0, 0, 6, 4))
     assert driver.bot_seg(12) == 3 and driver.bot_seg(6) == 2 and driver.bot_seg(1) == 0, "wrong plate"
+
+
+def test_rxclk_unwrapped_adds_the_whole_periods():
+    """t_rxclk_rise is read modulo one period; the deck's stage-by-stage reading gives the whole
+    periods: a path read as 129.7 ps whole and 1129.7 ps by stages (the slow corner's path over a
+    period) is 1129.7 ps less half the duty error unwrapped, and a path under a period stays as read;
+    stage readings that are not the whole reading plus whole periods are refused, and so is a missing one."""
+    figs = {**CLK_FIGS, "t_ck_line_rise_ps": 129.7, "t_ck_line_rise_unwrapped_ps": 1129.7, "line_duty_err_ps": -2.0}
+    run = run_of(figs, "model_clk")
+    assert clock.rxclk_rise_unwrapped_ps(run) == pytest.approx(1130.7), "one whole period added, err/2 taken off"
+    assert clock.rxclk_from_line(run)[0] * 1e12 == pytest.approx(130.7), "the parameter stays modulo a period"
+    under = run_of({**figs, "t_ck_line_rise_unwrapped_ps": 129.7}, "model_clk")
+    assert clock.rxclk_rise_unwrapped_ps(under) == pytest.approx(130.7), "a path under a period is as read"
+    two = run_of({**figs, "t_ck_line_rise_unwrapped_ps": 2131.0}, "model_clk")
+    assert clock.rxclk_rise_unwrapped_ps(two) == pytest.approx(2130.7), "two whole periods"
+    with pytest.raises(BenchError, match="plus whole periods"):
+        clock.rxclk_rise_unwrapped_ps(run_of({**figs, "t_ck_line_rise_unwrapped_ps": 629.7}, "model_clk"))
+    with pytest.raises(BenchError, match="plus whole periods"):
+        clock.rxclk_rise_unwrapped_ps(run_of({**figs, "t_ck_line_rise_unwrapped_ps": 29.7}, "model_clk"))
+    with pytest.raises(BenchError, match="t_ck_line_rise_unwrapped_ps"):
+        clock.rxclk_rise_unwrapped_ps(run_of(CLK_FIGS, "model_clk"))

@@ -11,6 +11,7 @@ made so by `make params-typical`). A failed simulation or a missing figure exits
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -44,6 +45,11 @@ def main(argv=None) -> int:
             p.to_json(Path(a.params))
     for line in summary_lines(p):
         print(line)
+    # t_rxclk_rise_s is read modulo one period; its unwrapped value beside it (blocks_figures.json)
+    extras = json.loads((Path(env.run_dir) / "blocks_figures.json").read_text()).get("clock_path_extras", {})
+    for name in ("t_rxclk_rise_ps", "t_rxclk_rise_unwrapped_ps"):
+        if name in extras:
+            print(f"{name} = {extras[name]:.6g}")
     for r in runs:
         print(f"cpu_s_{r.name} = {r.cpu_s:.2f}")
     return 0

@@ -78,7 +78,8 @@ from .driver import deck_values, line_level, positive
 DECK = "model_clk"
 DECK_CDLY = "model_clkdly"
 LEVELS = ("pad", "channel")
-EXTRAS = ("e_cl_fj", "e_ck_fj", "e_cd_fj", "e_cb_fj", "t_ck_line_rise_ps", "t_ckb_line_fall_ps", "line_duty_err_ps",
+EXTRAS = ("e_cl_fj", "e_ck_fj", "e_cd_fj", "e_cb_fj", "t_ck_line_rise_ps", "t_ck_line_rise_unwrapped_ps",
+          "t_ckb_line_fall_ps", "line_duty_err_ps",
           "clk_window_ns", "clk_change_rise_ps", "clk_change_fall_ps", "clk_change_duty_ps")
 T_CLK_PS = 1000.0              # the forwarded clock's period
 T_SKIP_PS = 150.0              # the delay code's read searches code 0's edges from this long after their crossing
@@ -137,9 +138,29 @@ def fields_from_run(run: BenchRun, vdd_v: float) -> dict:
     }
 
 
+def rxclk_rise_unwrapped_ps(run: BenchRun) -> float:
+    """ck rising after the line's mean crossing, unwrapped, in ps: t_rxclk_rise reads the path modulo
+    one period (the first ck edge after the crossing), and the deck also reads the same edge stage by
+    stage (clkrx's out, the spine, ck: t_ck_line_rise_unwrapped_ps); the unwrapped figure is
+    t_rxclk_rise plus the whole periods between the two. The two readings must differ by a whole
+    number of periods within 5 ps, else the stages were not read on one edge: refused."""
+    rise_ps = rxclk_from_line(run)[0] * 1e12
+    wrapped = positive(run, "t_ck_line_rise_ps", 1.0)
+    staged = positive(run, "t_ck_line_rise_unwrapped_ps", 1.0)
+    k = round((staged - wrapped) / T_CLK_PS)
+    if k < 0 or abs(staged - wrapped - k * T_CLK_PS) > 5.0:
+        raise BenchError(f"{run.name}: the path read stage by stage ({staged:.4g} ps) is not the path "
+                         f"read whole ({wrapped:.4g} ps) plus whole periods")
+    return rise_ps + k * T_CLK_PS
+
+
 def extras(run: BenchRun) -> dict:
-    """The figures for docs that are not model parameters."""
-    return {k: run.get(k) for k in EXTRAS}
+    """The figures for docs that are not model parameters, with t_rxclk_rise unwrapped beside the
+    parameter (which the model reads modulo a period)."""
+    out = {k: run.get(k) for k in EXTRAS}
+    out["t_rxclk_rise_ps"] = rxclk_from_line(run)[0] * 1e12
+    out["t_rxclk_rise_unwrapped_ps"] = rxclk_rise_unwrapped_ps(run)
+    return out
 
 
 def code_values(skip_ps: float = T_SKIP_PS) -> dict:

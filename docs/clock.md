@@ -182,19 +182,24 @@ UI there is 13.4 codes against n_half's 12, so the one-zone pick lands about 1.4
 
 `make hot-cold` (gapcap.hot_cold: the block benches at slow and slow_cold, the logic trains the long
 route on the slow parameters, then the model's figures at those codes with each parameter set),
-here on the parameter files of the design-time block runs above (`--hot`, `--cold`):
+here on the parameter files of the design-time block runs at slow and slow_cold
+(`python -m gapcap.hot_cold --hot tests/cases/model_params_slow.json --cold
+tests/cases/model_params_slow_cold.json`, the model with the line entering bit 0 in the pattern's
+periodic steady state):
 
 | | trained at 105 C, run at 105 C | the same codes at -40 C |
 |---|---|---|
 | trained codes | cs 9, gm 4, rl 4, trims 33 / 33, dly 8, cdly 20 | (the same) |
 | the model's 1e-12 margin | 0.468 UI | 0.299 UI |
-| even / odd instant from the pulse centre | +0.005 / +0.010 UI | -0.182 / -0.175 UI |
-| vertical opening at the instants, even / odd | 211.8 / 210.4 mV | 177.8 / 177.7 mV |
+| even / odd instant after each corner's own pulse centre | +0.005 / +0.010 UI | -0.182 / -0.175 UI |
+| vertical opening at the instants, even / odd | 226.0 / 224.6 mV | 223.5 / 223.5 mV |
 
-The cold die's clock arrives 93 ps (0.19 UI) earlier at the same codes: clkrx moves by under 10 ps
-(its table above), but clkdly's step falls from 21.25 to 18.69 ps at ss between 105 and -40 C
-(20 codes: about 51 ps), its code-0 delay by 29 ps, and clkbuf's by 8 ps. 0.30 UI of margin is left;
-nothing follows the drift after training (the pending row clock_path_drift).
+The cold die's even instant moves 93.4 ps (0.19 UI) earlier against its pulse centre at the same
+codes. Its parts (the same run, even slicer; cold less hot): the line's crossing -6.9 ps, the path
+at codes 0 -32.4 ps, clkdly's table at code 20 -53.2 ps (its step falls from 21.25 to 18.69 ps at
+ss between 105 and -40 C), clkbuf's table at code 8 +1.3 ps, the slicer's sampling offset -14.1 ps,
+and the pulse centre's own move +11.9 ps (which brings the instant back). 0.30 UI of margin is
+left; nothing follows the drift after training (the pending row clock_path_drift).
 
 
 ## Energy

@@ -170,8 +170,12 @@ report's own inputs). The commit before the round, 34745a5, gave -0.407 ns at sl
 | run2, f84f54b (read latency 2; the FIFO's next pointer registered; the history between interleave and cut; the trims as codes from the modules; rl_o registered) | +0.149 ns, des8to16's cut into the FIFO's word register (clk250rx) | -0.029 / +1.308 ns, 1 (u_regs.reg_rdata_o[6] from the address register, through the read multiplexer) | +0.353 / +0.123 ns | 7,536, 89,154 um^2, 36.3 % | 27.13 mW (12.02, 5.58, 9.53) | 1,012 s, 2,577 CPU-s |
 | run3, a684ff1 (the read multiplexer from a one-hot address register; the FIFO's write rule; the cut in two stages; setup margin 0.55 ns) | +0.320 ns, the search's trims at kmax_dn (u_seq.u_search.to_dn_q, a static value) | +0.291 / +1.301 ns, 0 (worst u_seq.entry_q to the trial engine's u_seq.u_trial.rem_q) | +0.274 / +0.095 ns (the release of clk250rx's reset synchroniser to des8to16's registers) | 7,333, 86,557 um^2, 35.9 % | 26.48 mW (12.03, 5.04, 9.41) | 993 s, 2,643 CPU-s |
 | run4, 9e94aee (the search's trims registered before their codes; the trial engine's abort from its own flip-flop; hold margin 0.15 ns) | +0.445 ns, the calibration's half-trial compare (u_seq.u_cal.ge_half_o_q) | +0.503 / +1.304 ns, 0 | +0.374 / +0.138 ns | 7,227, 87,249 um^2, 35.8 % | 28.07 mW (12.50, 5.53, 10.03) | 897 s, 2,279 CPU-s |
+| final, 042c2d6 (run4's RTL with the read port's two stages and rl's output flip-flop without reset, the reset test's fix) | (not read) | +0.318 / +1.303 ns, 0 (worst u_seq.act_q[3] to the trial engine's abort u_seq.tr_abort_q) | +0.475 / +0.142 ns (worst clk250rx's reset synchroniser to the FIFO's word register) | 7,272, 87,520 um^2, 36.0 % | 27.88 mW (12.50, 5.31, 10.07) | 681 s, 1,812 CPU-s |
 
-All runs: 0 route violations, derate 5 %. run4 is the committed RTL and settings: routed setup
+All runs: 0 route violations, derate 5 %. The committed RTL and settings are the last row's
+(`NUM_CORES=4 python -m gapcap.flow_bench --out build/flow/final`, a design-time run: routed setup
++0.318 ns at slow, hold +0.142 ns at fast; the flow bench under signoff judges it again in CI).
+run4, the RTL before the reset test's fix, routed setup
 +0.503 ns at slow and hold +0.138 ns at fast, against the aim of +0.3 and +0.1 ns; its three
 worst setup paths at slow (routed), each of another kind: the register port's address to a
 register's write enable (reg_addr_i[4] to TO_SEARCH's bit 12, between the port's input
@@ -384,10 +388,11 @@ and met5 are not shown).
 
 ## Not done
 
-- Setup at slow is met in the design-time runs of the split sequencer (run4: +0.503 ns; section
-  The split sequencer, the fourth attempt), not yet in a run under signoff or CI; the note
+- Setup at slow is met in the design-time runs of the split sequencer (the committed RTL: +0.318 ns,
+  run4 before the reset test's fix +0.503 ns; section The split sequencer, the fourth attempt), not
+  yet in a run under signoff or CI; the note
   "flow: setup slack negative at the slow corner" has the three attempts before it.
-- Area: 7,227 cells in run4, not the 4,000 aimed at (docs/logic.md, Not done); no clock gate.
+- Area: 7,272 cells in the final design-time run (7,227 in run4), not the 4,000 aimed at (docs/logic.md, Not done); no clock gate.
 - The flow's `make lvs` fails as installed and signoff does not check this block's layout
   (the logic is judged by its command benches in a configuration of kind models): no DRC or LVS
   of the routed logic was run beyond the detailed router's own violation count.

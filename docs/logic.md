@@ -262,8 +262,9 @@ one-bit shift of a good stream). So the scan looks for the crossings themselves:
   such codes is one closed zone. The stress makes each zone wider than a delay step, so that no
   crossing falls between two codes unseen: the noise-free zone at each route's preset codes
   (`python -m gapcap.phase_zone` on the three parameter files, section below) at 16 steps is
-  0.049 UI on the long route at typical, no wider than a 0.05 UI step, and at 24 steps 0.064 UI
-  there and 0.082 to 0.41 UI on the other five route and corner pairs. Noise widens it further
+  0.049 UI on the long route at typical, no wider than a 0.05 UI step, and at 24 steps 0.066 UI
+  there and 0.078 to 0.41 UI on the other five route and corner pairs (the model with the line
+  entering bit 0 in the pattern's periodic steady state). Noise widens it further
   (the runs below saw two codes of 20 ps, 40 ps, where the noise-free zone is 32 ps).
 - Words a trial: `phase_words` = 32 (PHASE_SET, reset value): 512 decisions, 256 of each slicer;
   an error rate of 6e-3 or more at a code is seen with 95 % chance (1 - e^-3 at 512 bits).
@@ -838,7 +839,7 @@ on 726d265).
 
 Every lane, model and pad bench run builds the logic's simulation once in its own folder
 (benches share no results) and trains one route on it (lane, pad) or both (model); the logic
-bench builds once and runs its seven cases; tests/test_logic.py builds once for its cases on the
+bench builds once and runs its fifteen cases; tests/test_logic.py builds once for its cases on the
 stand-in. `gapcap.training.build` runs Verilator and make itself, with cocotb's runner's
 commands but the project's flags:
 
@@ -912,8 +913,6 @@ not end, so it was left alone.
   run with them (the pad
   bench at typical was: short route cs 9, gm 4, rl 3 through the strap, eye 426.37 mV, model
   3.07 % from it, `signoff sim signoff/gapcap.toml pad --corner typical --samples 0` on 848ae47).
-- CTRL.restart is tested only as part of loading the presets (a restart right after the release),
-  not in the middle of a training.
 - The flow's setup slack at the slow corner: before this round it stayed negative (34745a5:
   -0.407 ns, design-time runs; the earlier runs in the note "The logic's OpenROAD flow"); on the
   split sequencer the design-time flow runs gave -0.285, -0.029, +0.291 and +0.503 ns at slow
