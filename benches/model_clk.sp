@@ -75,16 +75,11 @@
 *   and -0.1 %, the tables within 1.3 ps, for 7 to 8 % fewer Newton iterations and time points a nanosecond;
 *   but the test stand-ins' tables (tests/test_blocks.py, ideal lines) then read 5.7 ps off at codes 4 and 7,
 *   outside their known answer's 3 ps + 3 %, so it was not taken.
-* Solver: the noise analysis on Sparse (ngspice 45 runs no .noise on KLU), the transient on KLU (`option
-*   klu` ahead of it, as the lane's deck): the same equations, with factor and solve 22.2 -> 15.3 s at
-*   typical and 39.0 -> 22.7 s at slow_cold (design-time runs of this deck, extracted slicer, each pair back
-*   to back: 17245 -> 17390 and 20125 -> 20318 Newton iterations). At slow_cold every figure stayed within
-*   0.01 ps. At typical the path's figures moved by at most 0.28 ps and the fine-code tables by up to 1.4 ps:
-*   a table reads each code on one cycle, and one cycle's edge is reproducible there to a few ps only (the
-*   same deck on Sparse with trtol 7.0001 in place of ngspice's 7 moved the tables by up to 2.7 ps and
-*   settled a window later; the failure note "model_clk: the fine-code tables reproducible to a few ps at
-*   typical"). KLU in the other block decks (smaller matrices) gave no shorter factor and solve and is not
-*   used there.
+* Solver: Sparse, ngspice's default here, for the noise analysis and the transient. KLU for the
+*   transient was tried (factor and solve 22.2 -> 15.3 s at typical and 39.0 -> 22.7 s at slow_cold,
+*   design-time runs, every figure within 1.4 ps), but at fast its transient's operating point failed
+*   ("timestep too small") in the clean-clone CI run of e5297b0, stopping the lane and model benches
+*   there (the failure note "model_clk: KLU's operating point failed at fast").
 * Delay code: once the path has settled, in the same transient (one set-up of the netlist and no lead-in of
 *   its own), clkbuf's fine code steps 0, 1, .., 15 and back to 0, one code a window, on the running line,
 *   with clkdly's shared code at 0 (its table comes from benches/model_clkdly.sp: clkdly alone behind
@@ -337,9 +332,6 @@ $      figure below is the last window's
 save v(ck_q) v(ck_qb) v(xdrv.bot{$seg}_p) v(xdrv.bot{$seg}_n) v(crx_p) v(crx_n) v(cko) v(spine) v(ck) v(ck_b) v(xcrx.a_p) v(xcrx.a_n) v(vdd_cl) i(vsup_cl) i(vsup_ck) i(vsup_cd) i(vsup_cb)
 $ (the loop's vectors are made after the first stop: each analysis makes its own plot)
 stop when time > 16.6n
-$ the transient on KLU (the noise analysis above needs Sparse, ngspice's default here): the same
-$ equations, factor and solve about a third shorter (see Solver above)
-option klu
 tran 2p 200n 0 20p
 delete all
 let c0 = 9

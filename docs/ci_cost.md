@@ -89,7 +89,7 @@ and bits.
 | flow | the global router kept off 60 % of met1 and 40 % of met2, the first detailed-route pass without pin access, the antenna repair in its own step, OpenMP threads that sleep | the router's first iteration 3,115 -> 2,088 violations; 32.6 -> 22.7 CPU-min, 12 -> 9 min of wall (CI runs) | 0 violations; setup at slow -0.587 -> -0.498 ns with the RTL of the third setup attempt (docs/flow.md) |
 | model-row fault | caught at every corner (the idle trim deck measures a flat table whole) instead of stopping in the block benches | 22.4 -> 17.6 CPU-min (with the cheaper set) | training_long 800 us at the four corners |
 | make signoff | the configurations one after the other (side by side tried: more CPU, about the same wall) | the slicer run's mismatch samples 13.7 -> 10.5 CPU-s (about -5 CPU-min; the two CI runs' totals differ by the flow's changes too) | none |
-| block benches (the record "ci_cost, attempt 3") | model_clk's transient on KLU (its noise analysis stays on Sparse); every other block deck as it was (KLU there gave no shorter factor and solve; bypass, model_clkdly's shorter windows and lead-in moved its tables) | model_clk's factor and solve 22.2 -> 15.3 s at typical and 39.0 -> 22.7 s at slow_cold, 138.9 -> 132.2 and 195.8 -> 166.0 CPU-s (means of two back-to-back pairs): about 2 % of the set at typical (328.5 CPU-s) and 3-6 % at slow_cold (520.4; design-time runs) | every model parameter within 0.28 ps, 0.0015 mV and 0.01 % at typical and the same to its last digit at slow_cold (one entry 0.01 ps), but the fine-code tables at typical within 1.4 ps: each code is read on one cycle, and the deck on Sparse with trtol 7.0001 moved them by 2.7 ps (the record "ci_cost, attempt 3") |
+| block benches (the record "ci_cost, attempt 3") | model_clk's transient on KLU (its noise analysis stays on Sparse), taken back: its operating point failed at fast in the clean-clone CI run of e5297b0 (the failure note "model_clk: KLU's operating point failed at fast"); every other block deck as it was (KLU there gave no shorter factor and solve; bypass, model_clkdly's shorter windows and lead-in moved its tables) | model_clk's factor and solve 22.2 -> 15.3 s at typical and 39.0 -> 22.7 s at slow_cold, 138.9 -> 132.2 and 195.8 -> 166.0 CPU-s (means of two back-to-back pairs): about 2 % of the set at typical (328.5 CPU-s) and 3-6 % at slow_cold (520.4; design-time runs) | every model parameter within 0.28 ps, 0.0015 mV and 0.01 % at typical and the same to its last digit at slow_cold (one entry 0.01 ps), but the fine-code tables at typical within 1.4 ps: each code is read on one cycle, and the deck on Sparse with trtol 7.0001 moved them by 2.7 ps (the record "ci_cost, attempt 3") |
 
 ## What is left, and what would reach the limits
 

@@ -58,9 +58,9 @@ run printed its analysis time alone.) What the counts say:
   typical (failure note "model_clkdly: the code switched 954 ps before the crossing it read, not
   t_lead"; tried below).
 
-## What was changed
+## What was changed, and taken back
 
-model_clk's transient runs on KLU (`option klu` ahead of `tran`; the noise analysis before it
+The one change (taken back after the clean-clone CI run of e5297b0, below): model_clk's transient on KLU (`option klu` ahead of `tran`; the noise analysis before it
 stays on Sparse, since ngspice 45 runs no `.noise` on KLU: the deck on KLU throughout lost
 vn_a_uv with "Noise simulation is not (yet) supported with 'option KLU'"). The same equations:
 the iterations and time points are those of the same deck within 1 %.
@@ -145,6 +145,14 @@ All design-time runs of the composed decks of the set above, one change at a tim
   its settled reading at slow_cold (tables within 0.50 ps there, 0.10 ps at typical).
 - The trim deck's StrongARM difference read as one vector (19 `meas` a decision in place of 38):
   the same thresholds, 0.4 of its 3.5 s outside the analysis at typical: not worth a change.
+
+## Taken back
+
+In the clean-clone CI run of e5297b0 model_clk's transient on KLU failed its operating point at
+fast ("timestep too small"), a corner this record had not run, and stopped the lane and model
+benches there (the failure note "model_clk: KLU's operating point failed at fast"). The deck is
+back on Sparse: this attempt leaves the block-bench set as it was, with its cost measured per deck
+above.
 
 ## Why it fell short
 
