@@ -49,24 +49,25 @@ the link model on the block benches of the same run and corner; "-": the row doe
 | slicer-input eye width | >= 0.55 UI | 0.985 UI | 0.983 UI | 0.985 UI | 0.969 UI | lane bench, extracted slicer |
 | sampling margin: effective sampling instant to the nearer edge of the open eye, both slicers | >= 0.25 UI | 0.457 UI | 0.471 UI | 0.441 UI | 0.416 UI | lane bench, extracted slicer (clock crossings of that run plus the slicer bench's sampling offset) |
 | sampling instant after the data crossing, even / odd slicer (mean) | - | 0.523 / 0.527 UI | 0.506 / 0.510 UI | 0.445 / 0.449 UI | 0.419 / 0.423 UI | lane bench, extracted slicer |
-| receiver-pad eye height, short route, trained codes | >= 80 mV | 423.8 mV | 401.6 mV | 424.7 mV | - | pad bench, extracted slicer (the slicers are the pad's load) |
-| model eye height against the pad bench's, short route | <= 20 % | 2.5 % | 1.2 % | 7.5 % | - | pad bench, model against extracted slicer |
+| receiver-pad eye height, short route, trained codes | >= 80 mV | 468.3 mV | 453.4 mV | 425.2 mV | - | pad bench, extracted slicer (the slicers are the pad's load; the line starts at rest) |
+| model eye height against the pad bench's, short route | <= 20 % | 0.7 % | 2.9 % | 1.1 % | - | pad bench, model against extracted slicer |
 | slicer-input level after 32 equal bits, long route, -40 / 105 C | >= 50 mV | 125.3 / 148.7 mV | 94.8 / 161.3 mV | 130.5 / 120.1 mV | - | cid deck, the driver's design codes, extracted slicer |
 | the same, short route, -40 / 105 C | >= 50 mV | 134.8 / 163.6 mV | 97.2 / 175.9 mV | 145.8 / 137.0 mV | - | cid deck, the driver's design codes, extracted slicer |
 | slicer offset after the logic's trim search, worst of 30 mismatch samples (the worse of the thresholds after a 1 and after a 0) | <= 10 mV | 2.78 mV | 2.39 mV | 4.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch (the same in signoff/slicer.toml, SIGNOFF PASS) |
 | raw slicer offset before trim, sigma of 30 samples (stretch) | - | 9.16 mV | 9.03 mV | 9.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch |
 | energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 1.84 pJ/bit | (1.69) | (2.03) | (1.61) | lane bench, extracted slicer |
 | the slicers' clock buffers with the fine trim (vdd_cb), energy per bit | - (0.30 aimed at, pending) | 0.390 pJ/bit | (0.354) | (0.428) | (0.333) | lane bench, extracted slicer |
-| training, reset to error-free, long route, from the route's preset | <= 250 us | 93.2 us | 95.3 us | 85.9 us | 97.5 us | model bench, model (logic on Verilator) |
-| training, reset to error-free, short route, from the route's preset | <= 250 us | 97.9 us | 93.3 us | 95.2 us | 93.2 us | model bench, model (logic on Verilator) |
-| model eye height against the lane's, long route | <= 20 % | 4.4 % | 4.7 % | 0.02 % | 18.4 % | lane bench, model against extracted slicer |
-| timing margin at 1e-12, sampling instant to the nearer edge (stretch) | - | 0.462 UI | 0.468 UI | 0.453 UI | 0.409 UI | model bench, model estimate |
-| logic bench: cases that missed their expectation | 0 | 0 | | | | logic bench (Verilator, typical parameters; the mixed-corner cases on the slow and fast parameter files) |
-| logic reset test: outputs unknown after reset (both strap values) | 0 | 0 | | | | logic bench (Icarus 13) |
-| the logic's flow: route violations; worst setup / hold slack over slow and fast, 5 % derate | 0; >= 0 / >= 0 ns | 0; -0.407 / +0.130 ns (setup missed at slow) | | | | flow bench (stock OpenROAD flow, sky130hd, ss 1.60 V 100 C and ff 1.95 V -40 C) |
-| the logic: cells, area, utilisation, power at typical | - | 7,274 cells, 82,649 um^2, 36.8 %, 32.9 mW (activity 0.5 on the rx words, 0.1 elsewhere) | | | | flow bench in that CI run |
-| trained codes, long route: cs, gm, rl, trim even, trim odd, fine delay, shared delay | - | 10, 4, 4, 33, 33, 8, 11 | 9, 4, 4, 33, 33, 8, 20 | 11, 4, 4, 33, 33, 8, 20 | 9, 4, 4, 33, 33, 8, 23 | lane bench, logic on the model |
-| lane transient's CPU time per simulated bit | - | 1.86 s | 1.84 s | 2.19 s | 1.78 s | lane bench under signoff, in that CI run |
+| training, reset to error-free, long route, from the route's preset | <= 250 us | 93.4 us | 95.4 us | 86.0 us | 97.7 us | model bench, model (logic on Verilator) |
+| training, reset to error-free, short route, from the route's preset | <= 250 us | 98.1 us | 93.4 us | 95.4 us | 93.4 us | model bench, model (logic on Verilator) |
+| model eye height against the lane's, long route | <= 20 % | 0.16 % | 0.37 % | 2.8 % | 0.47 % | lane bench, model against extracted slicer |
+| model eye width against the lane's (model less lane), long route | - | +0.001 UI | -0.005 UI | +0.008 UI | -0.005 UI | lane bench, model against extracted slicer |
+| timing margin at 1e-12, sampling instant to the nearer edge (stretch); its assumed noise at the slicer and random jitter, rms | - | 0.462 UI; 0.54 mV, 0.16 ps | 0.468 UI; 0.64 mV, 0.35 ps | 0.453 UI; 0.46 mV, 0.10 ps | 0.409 UI; 0.47 mV, 0.25 ps | model bench, model estimate |
+| logic bench: cases that missed their expectation (15 cases) | 0 | 0 | | | | logic bench (Verilator, typical parameters; the mixed-corner cases on the slow and fast parameter files) |
+| logic reset test: outputs unknown after reset, and ports and registers off their reset values (both strap values) | 0 | 0 | | | | logic bench (Icarus 13) |
+| the logic's flow: route violations; worst setup / hold slack over slow and fast, 5 % derate | 0; >= 0 / >= 0 ns | 0; +0.318 / +0.142 ns | | | | flow bench (stock OpenROAD flow, sky130hd, ss 1.60 V 100 C and ff 1.95 V -40 C) |
+| the logic: cells, area, utilisation, power at typical | - | 7,272 cells, 87,520 um^2, 36.0 %, 27.9 mW (activity 0.5 on the rx words, 0.1 elsewhere) | | | | flow bench in that CI run |
+| trained codes, long route: cs, gm, rl, trim even, trim odd, fine delay (held), shared delay | - | 10, 4, 4, 33, 33, 8, 11 | 9, 4, 4, 33, 33, 8, 20 | 11, 4, 4, 33, 33, 8, 20 | 9, 4, 4, 33, 33, 8, 23 | lane bench, logic on the model |
+| lane transient's CPU time per simulated bit | - | 1.95 s | 1.85 s | 2.17 s | 1.81 s | lane bench under signoff, in that CI run |
 
 Every figure names its run. "extracted slicer" means the transistor netlists with the slicer (and
 its trim DAC) replaced by its C-only extraction from the drawn layout (layout/slicer.py, signoff's
@@ -78,9 +79,9 @@ trained codes, the energy split, the register map and the pins, is the datasheet
 [docs/datasheet.md](docs/datasheet.md), built by `make datasheet` from the same run.
 
 Figures of `signoff run` (its spec/values.csv and the benches' logs) in `.ci/run` on a clean clone
-of commit 1ac282c on this machine, with an empty HOME: 39.4 minutes of wall time and 226.2
-CPU-minutes (user 220.7 + sys 5.5) on 8 cores; 495 unit tests passed; signoff/gapcap.toml SIGNOFF
-OPEN, 21 of 22 rows met (flow_setup_slack missed, pending) and 4 of 4 faults caught;
+of commit b8e4c52 on this machine, with an empty HOME and the machine to itself: 42.8 minutes of
+wall time and 255.0 CPU-minutes (user 250.2 + sys 4.8) on 8 cores; 560 unit tests passed;
+signoff/gapcap.toml SIGNOFF PASS, 22 of 22 rows met at their corners and 4 of 4 faults caught;
 signoff/slicer.toml SIGNOFF PASS. The lane ran the codes that the logic trained on
 the model at each corner (long route, 8 mm, PRBS7, the neighbouring pair with PRBS9 from its bench
 source); the pad bench ran the short route's trained codes; cid runs the driver's design codes (a
@@ -88,11 +89,17 @@ plain deck cannot train). slow_cold is ss, 1.71 V, -40 C with the resistors and 
 it holds the lane's and the model's rows ("-": the row does not run there).
 
 
-The sampling margin at slow_cold (0.416 UI) is the tightest lane row; the model agrees with the
-lane within 18.4 % at slow_cold, where the receiver load's high-resistance poly roughly halves in
-the cold (docs/model.md). CI's cost per bench is in [docs/ci_cost.md](docs/ci_cost.md).
-The logic's flow: 7,274 cells, 82,649 um^2, 36.8 %, 32.9 mW at typical (activity 0.5 on the rx
-words, 0.1 elsewhere), the same CI run.
+The sampling margin at slow_cold (0.416 UI) is the tightest lane row. The model starts its line in
+the pattern's periodic steady state, the state the lane's compared bits are in: it agrees with the
+lane's eye within 2.8 % in height and 0.008 UI in width at the four corners, and with the pad
+bench's within 2.9 %. Before, it started its line from a run of zeros, whose slow settling (the
+line's RL x Cwire pole, 19 to 39 ns) was still in the compared bits, and read 18.4 % low at
+slow_cold (the CI run of 1ac282c; docs/model.md, section Agreement with the transistor benches).
+CI's cost per bench is in [docs/ci_cost.md](docs/ci_cost.md). The logic's flow: 7,272 cells,
+87,520 um^2, 36.0 %, 27.9 mW at typical (activity 0.5 on the rx words, 0.1 elsewhere), routed with
++0.318 ns of setup slack at slow and +0.142 ns of hold at fast, the same CI run (docs/flow.md); its
+sequencer is one module a step under a small top, with a registered read port of two cycles'
+latency (docs/logic.md).
 
 Trim codes are the 6-bit register values (bit 5 the sign: 33 is one step down, 0 and 32 are the
 mid code); the fine delay code is clkbuf's dly (0..15, held at the register's 8), the shared one
@@ -119,7 +126,7 @@ rate.
 ![slicer-input eye](docs/eye_long_typical.png)
 
 The eye above is the slicer-input differential waveform of the lane bench's typical run in the
-CI run above (trained codes cs 10, gm 4, rl 4, fine delay 8, shared delay 11; the extracted slicer), folded on two UIs
+CI run above (trained codes cs 10, gm 4, rl 4, shared delay cdly 11, fine delay dly held at 8; the extracted slicer), folded on two UIs
 (`python -m gapcap.plots eye DIR docs/eye_long_typical.png --corner typical --run RUN` on the
 run's lane_rx.txt and lane_figures.txt). The short route's receiver-pad eye, from the pad bench's typical run in the same
 CI run (`python -m gapcap.plots pad-eye ... --corner typical --run RUN`; `make plots-pad` makes it
@@ -213,8 +220,8 @@ and two plain decks:
   and `margin_ui`, the model's 1e-12 timing-margin estimate on the long route (docs/model.md).
 - **lane** (`make lane`): the same block benches and training of the long route, then one ngspice
   transient of spice/lane.spice with every block of the data path and of the clock lane as
-  transistors, running every code that training found (cs, gm, rl, both trims, clkbuf's delay
-  code), and the model's eye at the same codes. The bench feeds 8 parallel PRBS7 bits a word at 250 MHz into ser8to4
+  transistors, running every code that training found (cs, gm, rl, both trims, clkdly's shared
+  delay code cdly; clkbuf's fine code dly held at 8), and the model's eye at the same codes. The bench feeds 8 parallel PRBS7 bits a word at 250 MHz into ser8to4
   through 200-ohm sources with 30-ps ramps, and the clock phases (ck250, ck500, ck1g, their
   complements, and the quadrature ck_q that launches the forwarded clock 0.5 UI late) through
   50 ohm with 30-ps ramps; the neighbouring pair carries PRBS9 through its own predriver and
@@ -255,8 +262,12 @@ and two plain decks:
   failure, a reset in mid-training, and the long route with the transmitter's die at slow and the
   receiver's at fast and the reverse (tests/cases/model_params_slow.json and _fast.json, made by
   `make params-slow` and `make params-fast`), each of which must train and then run 4096 words
-  error-free; and an Icarus reset test that counts every output of gapcap_ctrl that is unknown
-  after reset. It prints `failures` and `reset_unknowns`.
+  error-free; the phase step's centring between two closed zones; a time-out of each step
+  (IDLE_CAL, PHASE, SEARCH, REPHASE, CHECK) with its reported reason and step; a restart and a
+  MANUAL entry in the middle of a trial, five times in a row (no old trial's result may land in the
+  new one); the delay codes' one-step rule on every case; and an Icarus reset test that counts
+  every output of gapcap_ctrl that is unknown after reset and every port and register off its
+  reset value, at both straps. It prints `failures`, `reset_unknowns` and `reset_mismatches`.
 - **flow** (`make flow`; gapcap/flow_bench.py runs flow/run.sh): the logic through the kit's stock
   OpenROAD flow on sky130hd, synthesised by Yosys's slang front end, with CORNERS = slow fast
   (ss 1.60 V 100 C and ff 1.95 V -40 C, the kit's nearest views that bound the specification's

@@ -1,20 +1,33 @@
 # CI's cost
 
-The specification aims CI at 30 minutes; the project holds it to 30 minutes of wall time on 8
-cores and 160 CPU-minutes (user + sys of `time bash .ci/run`; the CI budget of known-here.md says
-150), so that a 2-core machine lands inside CI's 120 minutes. Neither is met yet: the row `ci_cost` in signoff/pending.
+The specification aims CI at 30 minutes; the project holds it to CI's budget, 30 minutes of wall
+time on 8 cores and 150 CPU-minutes (user + sys of `time bash .ci/run`), so that a 2-core machine
+lands inside CI's 120 minutes. Neither is met yet: the row `ci_cost` in signoff/pending.
 
 ## The latest run
 
+`.ci/run` on a clean clone of b8e4c52 (the split sequencer, the model's periodic start, the logic
+bench's fifteen cases), HOME an empty folder, CI=true, on this 8-core machine with nothing else
+running: rc 0, **42.8 min of wall time, 255.0 CPU-min** (user 250.2 + sys 4.8), 560 unit tests
+passed (469.7 s of wall beside signoff), signoff/gapcap.toml SIGNOFF PASS (22 of 22 rows met; 4 of
+4 faults caught; the spec phase 1638 s, the faults phase 723 s), signoff/slicer.toml SIGNOFF PASS
+(its spec phase 159 s). Its CPU was not sampled per bench; what grew against 1ac282c's 226.2 CPU-min
+(beside low-priority runs there), from the run's own figures and design-time runs: the flow bench
+took 1,710 CPU-s (its own figure; 22.7 CPU-min in the run of deef2ef), the logic bench runs fifteen
+cases in place of seven (about 5.4 CPU-min a run in a design-time run against 4.2; the logic fault
+reruns it), and tests/test_logic.py's new cases and its planted codestep bug's run (about 46 CPU-s)
+run beside signoff. On a 2-core machine the run would take about 128 min of CPU-bound wall, over
+CI's 120: the pending row ci_cost.
+
+## The run of 1ac282c
+
 `.ci/run` on a clean clone of 1ac282c (the clock path with clkdly), HOME an empty folder, CI=true, on
-this 8-core machine with design-time benches running beside it at the lowest priority: rc 0, **39.4
-min of wall time, 226.2 CPU-min** (user 220.7 + sys 5.5), 495 unit tests passed,
-signoff/gapcap.toml SIGNOFF OPEN (21 of 22 rows met, flow_setup_slack pending; 4 of 4 faults
-caught; the spec phase 1622 s, the faults phase 593 s), signoff/slicer.toml SIGNOFF PASS. Its CPU was
-not sampled per bench. What grew (design-time runs of the same netlists): every lane and block-bench
-deck carries clkdly (292 devices), the shared code's table comes from a deck of its own
-(model_clkdly, about 25 CPU-s a corner), and model_clk takes 86..157 CPU-s a corner against about 70
-before; the lane's transient was 453..493 CPU-s a corner in the design-time runs.
+this 8-core machine with design-time benches running beside it at the lowest priority: rc 0, 39.4
+min of wall time, 226.2 CPU-min (user 220.7 + sys 5.5), 495 unit tests passed. What grew (design-time
+runs of the same netlists): every lane and block-bench deck carries clkdly (292 devices), the shared
+code's table comes from a deck of its own (model_clkdly, about 25 CPU-s a corner), and model_clk
+takes 86..157 CPU-s a corner against about 70 before; the lane's transient was 453..493 CPU-s a
+corner in the design-time runs.
 
 ## The run of deef2ef
 
