@@ -306,6 +306,17 @@ signed off. While rows stay open it ends in SIGNOFF OPEN, which is not a sign-of
 is not met, and every part not built yet, stands in [signoff/pending](signoff/pending), which CI
 prints whole.
 
+The release: `signoff run --release` on both configurations, on the clean clone of commit b8e4c52
+right after its CI run (this machine, empty HOME). Their last lines:
+
+    signoff run --release signoff/slicer.toml   SIGNOFF PASS slicer: 6 passed; not applicable: lef, rebuilt, goals   (2.6 min)
+    signoff run --release signoff/gapcap.toml   SIGNOFF PASS gapcap: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals   (44.2 min; 22 of 22 rows, 4 of 4 faults)
+
+What still stands in signoff/pending are parts and aims of the project's own, which signoff does not
+judge: CI's cost, the logic's area, the clock-gated idle state, the 16-bit port, and the clock
+path's targets of the block list and the clock note (its energy, insertion delay, skew, drift over
+temperature, clkdly's one-step rule for an edge in flight and clkbuf's glitch rule at its real edge).
+
 ## Where things live
 
 | path | what |
