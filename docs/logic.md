@@ -791,6 +791,15 @@ each, above) and add about 15 CPU-s more.
 | restart | missed: FAIL in IDLE_CAL, offset beyond trim range, after the third restart in a trial (offset 0) | 1,354 | 4.2 |
 | manual | missed: the same, after the third MANUAL | 1,354 | 6.3 |
 
+On the committed RTL (the split sequencer, whose trial engine restart_i and manual_i abort; the
+logic bench under signoff in the clean-clone CI run of b8e4c52): failures 0, reset_unknowns 0,
+reset_mismatches 0. Training times and cycles: long 93.368 us (11,671), short 98.088 us (12,261),
+reset 93.368 us, long_tx_slow_rx_fast 90.544 us, long_tx_fast_rx_slow 93.24 us, centre 90.928 us
+(11,366); offset FAIL after 213 cycles, dead after 3,521; the time-outs after 210 / 1,615 / 2,994
+/ 7,536 / 5,874 cycles (to_idle_cal, to_phase, to_search, to_rephase, to_check); restart and
+manual both DONE in 66.024 us (8,253 cycles from the release, the five restarts included). The
+table above is of 34745a5's RTL, where restart and manual missed.
+
 The unit tests of the bench's additions (tests/test_logic.py): the judgement of the time-out,
 restart and centre cases on result records (each with the outcomes that must miss),
 `timed_writes` and the restart cases' writes, `phase_expectation` against known answers (the
@@ -932,8 +941,9 @@ not end, so it was left alone.
 - The bit count is not a parameter: gapcap_ctrl has one bit (gapcap_bit) and the sequencer
   calibrates, scans and checks that bit; more bits need a calibration, trims and a trial
   outcome per bit in the sequencer, not built.
-- CTRL.restart and MANUAL abort the trial engine (every change of step does); no test starts a
-  restart or MANUAL in the middle of a trial (the reset case pulls rst_ni).
+- CTRL.restart and MANUAL abort the trial engine (every change of step does); the logic bench's
+  restart and manual cases start them in the middle of a trial, five times in a row (section The
+  logic bench), and both train to DONE on the committed RTL.
 - Training takes 19 cycles (0.152 us) longer than on 34745a5 (section Word counts, settle
   counts, time-outs and the training time).
 - `pytest tests/test_logic.py` on 9e94aee (design-time run): 67 passed, 1 failed,
@@ -944,4 +954,6 @@ not end, so it was left alone.
   trial (ones >= half of 128 decisions at t = 0) decides 0 or -1 by the noise drawn; the split
   sequencer's trials and des8to16's registered stages take their words at other times of the
   seeded noise than before (IDLE_CAL 443 cycles against 433, the receive path a word later).
-  The case stays a listed miss; the test was not changed.
+  The case stays a listed miss; the test was not changed. On the committed RTL (after the read
+  port's and rl's reset-less stages) it passes: the unit tests of the clean-clone CI run of
+  b8e4c52 gave 560 passed, none failed.
