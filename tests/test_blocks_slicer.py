@@ -19,14 +19,25 @@ CASES = Path(__file__).parent / "cases"
 STANDIN = CASES / "slicer_ideal.spice"
 K_B = 1.380649e-23
 NEEDS_NGSPICE = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-T_CLK_RAMP_S = 58e-12        # the decks' clock ramp (0-100 %)
 R_SRC_OHM, C_SRC_F = 50.0, 1e-12
 T_STEP_RAMP_S = 100e-12      # the timing deck's step ramp at the sources
 
 
+# The stand-in's ideal delay line (a lossless T line) with ngspice's breakpoint controls loosened
+# (rel, abs = 10; default 1): the timing deck's clock now comes from a CMOS driver, whose output
+# wiggles at the uV level before an edge, and at the default controls the line set a breakpoint at
+# nearly every wiggle (the first test's transient crawled at 1e-16 s steps near 0.15 ns and ran for
+# 10 minutes without finishing); with them it ran its first 0.2 ns in 208 time points.
+TLINE_DEFAULT = "td={td_ps*1e-12}"
+TLINE_LOOSE = "td={td_ps*1e-12} rel=10 abs=10"
+
+
 def standin_text(**params) -> str:
-    """The stand-in with some of its .subckt parameters replaced."""
+    """The stand-in with some of its .subckt parameters replaced, its delay line's breakpoint
+    controls loosened (TLINE_LOOSE)."""
     text = STANDIN.read_text()
+    assert text.count(TLINE_DEFAULT) == 1, "the stand-in's delay line is not where these tests expect it"
+    text = text.replace(TLINE_DEFAULT, TLINE_LOOSE)
     for k, v in params.items():
         text, n = re.subn(rf"(\s){k}=[^\s]+", rf"\g<1>{k}={v}", text, count=1)
         assert n == 1, f"the stand-in has no parameter {k}"
@@ -166,15 +177,24 @@ def expected_sample_offset_s(t_open_s, w_s, cin_f):
     return t[i]
 
 
+def _clk_crossing_s(wave: Path, level_v: float, t_from: float, t_to: float, rising: bool) -> float:
+    """A crossing of the clk pin in the timing deck's waveform file."""
+    w = spice.read_wrdata(wave, sl.TIMING_VECTORS)
+    return sl.crossing(w["time"], w["clk"], level_v, t_from, t_to, rising)
+
+
 @NEEDS_NGSPICE
-@pytest.mark.parametrize("inv, td_ps, vth_frac, slow_edge, wide", [(0, 25, 0.5, "rise", 1), (1, 440, 0.5, "fall", 1),
-                                                                (0, 10, 0.2, "rise", 0)])
-def test_timing_known_answer(tmp_path, inv, td_ps, vth_frac, slow_edge, wide):
+@pytest.mark.parametrize("inv, td_ps, vth_frac, slow_edge, wide, edge_ps",
+                         [(0, 25, 0.5, "rise", 1, None), (1, 440, 0.5, "fall", 1, None),
+                          (0, 10, 0.2, "rise", 0, 40)])
+def test_timing_known_answer(tmp_path, inv, td_ps, vth_frac, slow_edge, wide, edge_ps):
     """The timing deck reads the stand-in's sampling instant to 1 ps, after or before the
     clock edge (inv=1 opens the window from the falling edge before), its slower q edge (one
     edge's time constant 20 ps, the other's 1 ps, either way round) and its input capacitance;
     whether the flip lay in the narrow first bracket (+-31.25 ps at the sources, wide = 0) or
-    the bisection fell back to +-250 ps (wide = 1), the same answer."""
+    the bisection fell back to +-250 ps (wide = 1), the same answer. Its clock is the corner's
+    edge (CLK_EDGE_20_80_S at typical) or one given (40 ps), reached at the pin within
+    CLK_EDGE_TOL_S; where the stand-in opens its window is read on that clock's waveform."""
     w_ps, tq_ps, cin_ff = 100, 60, 5
     # (its o nodes fall tint after the window opens: after the clock edge in every case)
     tqr, tqf = (20, 1) if slow_edge == "rise" else (1, 20)
@@ -182,11 +202,20 @@ def test_timing_known_answer(tmp_path, inv, td_ps, vth_frac, slow_edge, wide):
                       tint_ps=120 if inv else 30, tqr_ps=tqr, tqf_ps=tqf)
     # the stand-in's B-source edges are a few ps wide: 1 ps steps (the decks' 20 ps left its
     # window's mean 4-9 ps off); the deck and the code reading it are the product's
-    tim = sl.run_timing(env, 1.1, tmax_s=1e-12)
+    edge_s = None if edge_ps is None else edge_ps * 1e-12
+    tim = sl.run_timing(env, 1.1, tmax_s=1e-12, edge_s=edge_s)
+    want_edge = sl.clk_edge_for("typical") if edge_s is None else edge_s
+    assert tim["t_clk_edge_asked_s"] == pytest.approx(want_edge, rel=1e-5), "the deck got another edge"
+    assert abs(tim["t_clk_edge_rise_s"] - want_edge) <= sl.CLK_EDGE_TOL_S, \
+        f"the pin's edge is {tim['t_clk_edge_rise_s'] * 1e12:.2f} ps, asked {want_edge * 1e12:.2f} ps"
+    # the window opens td after the clock (inv=0: rising; inv=1: its complement, the falling edge
+    # before) crosses vth_frac * vdd, relative to the pin's 50 % rising crossing (cycle 3)
+    wave = tmp_path / "slicer_timing" / "slicer_timing.txt"
+    t50 = _clk_crossing_s(wave, 0.9, 3.3e-9, 3.95e-9, True)
     if inv:
-        t_open = -500e-12 + (vth_frac - 0.5) * T_CLK_RAMP_S + td_ps * 1e-12
+        t_open = _clk_crossing_s(wave, 1.8 * (1 - vth_frac), 2.8e-9, t50, False) - t50 + td_ps * 1e-12
     else:
-        t_open = (vth_frac - 0.5) * T_CLK_RAMP_S + td_ps * 1e-12
+        t_open = _clk_crossing_s(wave, 1.8 * vth_frac, 3.3e-9, t50 + 1e-12, True) - t50 + td_ps * 1e-12
     ts = expected_sample_offset_s(t_open, w_ps * 1e-12, cin_ff * 1e-15)
     assert abs(tim["t_sample_offset_s"] - ts) < 1e-12, \
         f"sampling instant {tim['t_sample_offset_s'] * 1e12:.2f} ps, expected {ts * 1e12:.2f} ps"
@@ -203,7 +232,8 @@ def test_timing_known_answer(tmp_path, inv, td_ps, vth_frac, slow_edge, wide):
 
 
 def _timing_log(**over) -> str:
-    fig = {"cin_pre_ff": 4.0, "cin_dec_win_ff": 9.0, "cin_dec_lose_ff": 9.0, "q_dec_win_v": 1.8,
+    fig = {"clk_edge_rise_s": 60e-12, "clk_edge_asked_s": 60e-12, "clk_cload_f": 40e-15,
+           "cin_pre_ff": 4.0, "cin_dec_win_ff": 9.0, "cin_dec_lose_ff": 9.0, "q_dec_win_v": 1.8,
            "q_dec_lose_v": 0.0, "flip_rise_s": 1e-12, "flip_rise_lo_s": 0.9e-12,
            "flip_rise_hi_s": 1.1e-12, "cq_cycles": sl.CQ_CYCLES, "timing_done": 1}
     fig.update(over)
@@ -214,12 +244,24 @@ def _timing_log(**over) -> str:
                                            ({"cin_dec_lose_ff": -3.0}, "not a capacitance"),
                                            ({"flip_rise_s": 5e-12}, "outside its bracket"),
                                            ({"timing_done": None}, "did not finish"),
-                                           ({"cin_pre_ff": None}, "no 'cin_pre_ff")])
+                                           ({"cin_pre_ff": None}, "no 'cin_pre_ff"),
+                                           ({"clk_edge_asked_s": None}, "no 'clk_edge_asked_s"),
+                                           ({"clk_edge_fail": 1, "clk_edge_rise_s": 72e-12, "timing_done": None},
+                                            "can't make the edge asked .60.0 ps 20..80 %.: with no load it gives 72.0 ps")])
 def test_parse_timing_rejects_bad_logs(tmp_path, over, message):
     """Held decisions the wrong way round, a negative capacitance, a flip outside its bracket,
-    an unfinished log or a missing figure raise before the waveform is read."""
+    an unfinished log, a missing figure (the edge asked among them) or a clock edge the deck's
+    driver could not make raise before the waveform is read; the last says which edge, and what
+    the driver gave with no load."""
     with pytest.raises(ValueError, match=message):
         sl.parse_timing(_timing_log(**over), tmp_path / "none.txt", 1.8)
+
+
+def test_parse_timing_rejects_another_edge(tmp_path):
+    """A log whose deck was asked for another clock edge than the one the caller gave raises,
+    naming both."""
+    with pytest.raises(ValueError, match="asked for a 60.00 ps clock edge, not 45.00 ps"):
+        sl.parse_timing(_timing_log(), tmp_path / "none.txt", 1.8, edge_s=45e-12)
 
 
 def test_parse_timing_missing_waveform(tmp_path):
@@ -238,6 +280,96 @@ def test_crossing_known_ramp():
         sl.crossing(t, v, 1.5, 0, 1e-9, True)
     with pytest.raises(ValueError, match="no falling crossing"):
         sl.crossing(t, v, 0.25, 0, 0.4e-9, False)
+
+
+def _edge_wave(t_rise_ps=100.0, t_fall_ps=50.0, vdd=1.8):
+    """A clock of one linear falling ramp (0-100 % in t_fall_ps, from 0.2 ns) then one linear rising
+    ramp (t_rise_ps, from 0.6 ns), on a 0.1 ps grid."""
+    t = np.arange(0, 1.2e-9, 0.1e-12)
+    v = np.full_like(t, vdd)
+    tf, tr = t_fall_ps * 1e-12, t_rise_ps * 1e-12
+    m = (t >= 0.2e-9) & (t < 0.2e-9 + tf)
+    v[m] = vdd * (1 - (t[m] - 0.2e-9) / tf)
+    v[(t >= 0.2e-9 + tf) & (t < 0.6e-9)] = 0.0
+    m = (t >= 0.6e-9) & (t < 0.6e-9 + tr)
+    v[m] = vdd * (t[m] - 0.6e-9) / tr
+    return t, v
+
+
+def test_edge_20_80_known_ramps():
+    """edge_20_80_s gives 0.6 of a linear ramp's length, the rising edge (100 ps ramp: 60 ps) and the
+    falling one (50 ps: 30 ps) each in its own direction, whichever comes first in the window, and
+    tau ln 4 of an RC edge (tau 40 ps: 55.45 ps)."""
+    t, v = _edge_wave(100.0, 50.0)
+    assert sl.edge_20_80_s(t, v, 1.8, 0, 1.2e-9, True) == pytest.approx(60e-12, abs=0.05e-12), "rising edge misread"
+    assert sl.edge_20_80_s(t, v, 1.8, 0, 1.2e-9, False) == pytest.approx(30e-12, abs=0.05e-12), "falling edge misread"
+    t2, v2 = _edge_wave(40.0, 120.0)
+    assert sl.edge_20_80_s(t2, v2, 1.8, 0, 1.2e-9, True) == pytest.approx(24e-12, abs=0.05e-12), \
+        "rising edge misread when it is the faster one"
+    assert sl.edge_20_80_s(t2, v2, 1.8, 0, 1.2e-9, False) == pytest.approx(72e-12, abs=0.05e-12), \
+        "falling edge misread when it is the slower one"
+    tau = 40e-12
+    t3 = np.arange(0, 1e-9, 0.05e-12)
+    v3 = np.where(t3 < 0.1e-9, 0.0, 1.8 * (1 - np.exp(-(t3 - 0.1e-9) / tau)))
+    assert sl.edge_20_80_s(t3, v3, 1.8, 0, 1e-9, True) == pytest.approx(tau * math.log(4), rel=1e-3), \
+        "an RC edge is not tau ln 4"
+
+
+def test_edge_20_80_swapped_edge_fails():
+    """A window that holds only the falling edge gives no rising edge (and the reverse): an error,
+    not the other edge's time; an edge cut by the window's end raises too."""
+    t, v = _edge_wave(100.0, 50.0)
+    with pytest.raises(ValueError, match="no rising crossing"):
+        sl.edge_20_80_s(t, v, 1.8, 0, 0.5e-9, True)
+    with pytest.raises(ValueError, match="no falling crossing"):
+        sl.edge_20_80_s(t, v, 1.8, 0.5e-9, 1.2e-9, False)
+    with pytest.raises(ValueError, match="no rising crossing"):
+        sl.edge_20_80_s(t, v, 1.8, 0.5e-9, 0.65e-9, True)    # the 80 % point lies after 0.65 ns
+
+
+@pytest.mark.parametrize("garble, message", [("nan", "non-finite"), ("order", "does not rise"),
+                                             ("short", "one length"), ("vdd", "positive supply")])
+def test_edge_20_80_garbled_input_fails(garble, message):
+    """A non-finite sample, time out of order, vectors of unequal length or no supply raise, naming
+    the fault."""
+    t, v = _edge_wave(100.0, 50.0)
+    vdd = 1.8
+    if garble == "nan":
+        v = v.copy()
+        v[6100] = math.nan
+    elif garble == "order":
+        t = t.copy()
+        t[[100, 101]] = t[[101, 100]]
+    elif garble == "short":
+        v = v[:-1]
+    else:
+        vdd = 0.0
+    with pytest.raises(ValueError, match=message):
+        sl.edge_20_80_s(t, v, vdd, 0, 1.2e-9, True)
+
+
+def test_clk_edge_per_corner(monkeypatch):
+    """Every locked corner and the design-time point have a clock edge (the clock buffer's 60 ps
+    target, said so in its note); a corner not in the table, or an entry that is not an edge in
+    seconds (60 s, a string), raises naming it."""
+    for c in [*corners.corners(), *corners.DESIGN_POINTS]:
+        assert sl.clk_edge_for(c) == pytest.approx(60e-12), f"{c}: edge {sl.clk_edge_for(c)}"
+        assert "target" in sl.CLK_EDGE_NOTE[c], f"{c}'s edge is not marked as the target"
+    with pytest.raises(ValueError, match="no clock edge for corner 'nowhere'"):
+        sl.clk_edge_for("nowhere")
+    for bad in (60.0, "60e-12"):
+        monkeypatch.setitem(sl.CLK_EDGE_20_80_S, "slow", bad)
+        with pytest.raises(ValueError, match=r"CLK_EDGE_20_80_S\['slow'\]"):
+            sl.clk_edge_for("slow")
+
+
+@NEEDS_NGSPICE
+def test_timing_deck_edge_out_of_reach(tmp_path):
+    """An edge faster than the deck's clock driver gives with no load (5 ps) stops the deck after
+    its search, and run_timing raises saying so, not a sampling offset at another edge."""
+    env = standin_env(tmp_path)
+    with pytest.raises(ValueError, match="can't make the edge asked .5.0 ps"):
+        sl.run_timing(env, 1.1, tmax_s=1e-12, edge_s=5e-12)
 
 
 # ----------------------------------------------------------------------------- noise
@@ -354,6 +486,8 @@ def test_measure_slicer_returns_the_contract(tmp_path, monkeypatch):
     assert d["clk_q_overdrive_mv"] == 10.0, "the stated overdrive is missing"
     assert calls == [(1.10, None), (1.12, sl.IDLE_CODES)], f"the data table whole, the idle codes alone: {calls}"
     assert "b = 2," in d["source"]["trim_idle_mv"], d["source"]["trim_idle_mv"]
+    assert "clock edge 60.0 ps 20..80 %" in d["source"]["t_sample_offset_s"] and \
+        "target" in d["source"]["t_sample_offset_s"], d["source"]["t_sample_offset_s"]
 
 
 def _fake_trim_run(tmp_path, monkeypatch, data, idle, calls, with_sub=False):

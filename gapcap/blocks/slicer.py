@@ -9,8 +9,13 @@ capacitance and noise, from transistor runs of the slicer cell at one corner.
 
 Every deck is the slicer cell (xdut; StrongARM, output latch, trim DAC; no mismatch) from the
 netlist that env names, loaded as in the lane (spice/lane_rx.spice): q drives the deserialiser's
-input inverter (deser1to4's d inverter, Wn 0.42 / Wp 0.84 um), q_b into a dummy of it, 2 fF of wire on each (as the lane). The clock is a 1 GHz
-source behind 50 ohm with 58 ps ramps (about clkbuf's 35 ps 20-80 % edge at the slicer pin).
+input inverter (deser1to4's d inverter, Wn 0.42 / Wp 0.84 um), q_b into a dummy of it, 2 fF of wire on each (as the lane). The trim and
+noise decks' clock is a 1 GHz source behind 50 ohm with 58 ps ramps (about 35 ps 20-80 % at the
+slicer pin). The timing deck's clock is shaped by CMOS (an ideal pulse through a pre-stage and an
+output-stage inverter into the clk pin and a load capacitor searched by the deck) to the clock's
+real edge at the corner, CLK_EDGE_20_80_S: its 20..80 % rise time at the clk pin, passed to the
+deck as tclk_edge_s. Until the clock buffer's figures are in, every corner holds its target, 60 ps
+(CLK_EDGE_NOTE); a measured figure replaces a corner's entry there.
 Each input is a source behind 50 ohm with 1 pF at the pin: at the decision's time scale about
 the line's load on the pins (its impedance behind the pad, its capacitance), so the latch's
 kickback is about as large as in the lane, and a level settles within a cycle (10 time
@@ -63,7 +68,13 @@ What is measured, and how (each deck's header has the details):
         halvings, on the grid of the +-250 ps search in 11, which follows where the flip lies
         outside); each trial a rest decision (a 0) then the test. The offset is the pins' 50 % crossing of the step at which the decision flips,
         read on a copy of the input network without the slicer (no kickback), relative to the
-        clk pin's 50 % crossing; positive = after the clock edge. At code 000000 the falling step
+        clk pin's 50 % crossing; positive = after the clock edge. The clock's edge is the
+        corner's CLK_EDGE_20_80_S; the deck's pin edge, read again here from its waveform
+        (edge_20_80_s, cycle CQ_RISE_CYCLE), must be within CLK_EDGE_TOL_S of it. At the 60 ps
+        target the offset reads 51.97 / 74.00 / 34.11 / 62.02 ps at typical / slow / fast /
+        slow_cold (the 58 ps linear ramp this deck had before: 47.04 / 67.25 / 32.99 / 53.17 ps at
+        a 20 ps step, 47.02 / 68.06 / 31.32 / 54.48 ps at 5 ps; design-time runs, extracted slicer,
+        each corner's data common mode). At code 000000 the falling step
         after a 1 is the mirror image (both read -6.96 ps at the sources in a first version of
         this deck that ran both, typical, schematic), so it is not run.
     t_clk_q_s at clk_q_overdrive_mv   the same deck: alternating +-10 mV (each decision the
@@ -113,7 +124,8 @@ NOISE_DECK = BENCHES / "model_slicer_noise.sp"
 
 T_CYCLE_S = 1e-9          # clock period of the decks
 T_EDGE_SRC_S = 0.5e-9     # the clock source's 50 % rising point in every cycle (0.5, 1.5, ... ns)
-T_EDGE_START_S = 0.471e-9  # and the start of its ramp
+T_EDGE_START_S = 0.485e-9  # and the start of its ramp (the timing deck's ideal source; the pin's ramp
+                           # starts later, behind the deck's clock driver)
 CQ_CYCLES = 4             # clk->q cycles at the start of the timing deck
 CQ_OVERDRIVE_MV = 10.0    # their alternating differential input
 CQ_RISE_CYCLE, CQ_FALL_CYCLE = 3, 2   # q rises (+10 mV after -10 mV) and falls in these cycles
@@ -121,6 +133,19 @@ STEP_MV = 100.0           # the sampling step: -STEP_MV .. +STEP_MV differential
 T_INT_OCM_DROP_V = 0.020  # end of integration: o common mode this far below its peak
 NOISE_F_MAX_HZ = 1e12     # the noise deck's last frequency (tail added above)
 TMAX_S = 20e-12           # the transients' largest step (the lane bench's too)
+# the timing deck's: its clock's edge is set at the pin, and at 20 ps the edge in the transient read
+# 61.95 / 62.29 ps 20..80 % against 60 ps asked (fast / typical); at 5 ps 60.07 ps at fast, and the
+# sampling offset within 0.02 ps of a 2-ps run's (34.11 / 34.13 ps; design-time, extracted slicer)
+TIMING_TMAX_S = 5e-12
+
+# The clock's real edge at the slicer's clk pin, per corner: its 20..80 % rise time (s), which the
+# timing deck shapes its clock to (tclk_edge_s). Every entry is the new clock buffer's target
+# (60 ps or less at slow) until that buffer's measured figures are in; when they are, put each
+# corner's figure here and set its CLK_EDGE_NOTE to the run that measured it.
+CLK_EDGE_20_80_S = {"typical": 60e-12, "slow": 60e-12, "fast": 60e-12, "slow_cold": 60e-12,
+                    "fast_hot": 60e-12}
+CLK_EDGE_NOTE = {c: "the clock buffer's target, not yet its measured edge" for c in CLK_EDGE_20_80_S}
+CLK_EDGE_TOL_S = 1e-12    # the deck's pin edge, read from its waveform, within this of the edge asked
 
 FIELDS = ("trim_data_mv", "trim_idle_mv", "t_sample_offset_s", "t_clk_q_s", "clk_q_overdrive_mv",
           "hysteresis_mv", "c_in_slicer_f", "v_noise_slicer_rms_v")
@@ -296,6 +321,42 @@ def trim_steps(table: list[float]) -> dict[str, float]:
             "range_pos_mv": float(table[31] - table[0]), "range_neg_mv": float(table[0] - table[63])}
 
 
+# ----------------------------------------------------------------------------- the clock's edge
+def clk_edge_for(corner: str) -> float:
+    """The clock's 20..80 % edge at the slicer's clk pin at a corner (s), from CLK_EDGE_20_80_S; a
+    corner not in the table raises ValueError (no edge is guessed)."""
+    if corner not in CLK_EDGE_20_80_S:
+        raise ValueError(f"no clock edge for corner {corner!r} in CLK_EDGE_20_80_S "
+                         f"(corners: {sorted(CLK_EDGE_20_80_S)})")
+    e = CLK_EDGE_20_80_S[corner]
+    if not (isinstance(e, (int, float)) and math.isfinite(e) and 5e-12 <= e <= 300e-12):
+        raise ValueError(f"CLK_EDGE_20_80_S[{corner!r}] = {e!r} is not an edge in seconds (5..300 ps)")
+    return float(e)
+
+
+def edge_20_80_s(t: np.ndarray, v: np.ndarray, vdd_v: float, t_from: float, t_to: float,
+                 rising: bool = True) -> float:
+    """The 20..80 % time of the first rising edge (rising=True: 20 % to the next 80 % crossing) or
+    falling edge (80 % to the next 20 %) of v in [t_from, t_to], levels as fractions of vdd_v.
+    An edge of the other direction alone, an edge that does not finish inside the window, or a
+    waveform that is not finite, not of equal length or not in rising time raises ValueError."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise ValueError(f"edge_20_80_s: time and value must be 1-D of one length ({t.shape}, {v.shape})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("edge_20_80_s: the waveform holds a non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("edge_20_80_s: time does not rise from sample to sample")
+    if not (math.isfinite(vdd_v) and vdd_v > 0):
+        raise ValueError(f"edge_20_80_s: vdd {vdd_v!r} is not a positive supply")
+    lo, hi = 0.2 * vdd_v, 0.8 * vdd_v
+    first, last = (lo, hi) if rising else (hi, lo)
+    t1 = crossing(t, v, first, t_from, t_to, rising)
+    t2 = crossing(t, v, last, t1, t_to, rising)
+    return t2 - t1
+
+
 # ----------------------------------------------------------------------------- waveforms
 def crossing(t: np.ndarray, v: np.ndarray, level: float, t_from: float, t_to: float,
              rising: bool) -> float:
@@ -348,10 +409,17 @@ def step_crossing_s(w: dict, which: str, t_from: float, t_to: float) -> float:
 TIMING_VECTORS = ["clk", "q", "o_p", "o_n", "x_p", "x_n", "ref_p", "ref_n", "src_p", "src_n"]
 
 
-def parse_timing(text: str, wave_path: Path, vdd_v: float, where: str = "timing deck") -> dict:
-    """Sampling offset, clk->q, input capacitance, T_int and the x precharge level from the
-    timing deck's log and waveform file."""
+def parse_timing(text: str, wave_path: Path, vdd_v: float, where: str = "timing deck",
+                 edge_s: float | None = None) -> dict:
+    """Sampling offset, clk->q, input capacitance, T_int, the x precharge level and the clock's
+    edge from the timing deck's log and waveform file. edge_s, if given, is the clock edge the
+    deck was asked for (its clk_edge_asked_s must be that); the pin's rising edge read from the
+    waveform must be within CLK_EDGE_TOL_S of the edge asked."""
     fig = spice.figures(text)
+    if fig.get("clk_edge_fail") == 1:
+        raise ValueError(f"{where}: the deck's clock driver can't make the edge asked "
+                         f"({fig.get('clk_edge_asked_s', math.nan) * 1e12:.1f} ps 20..80 %): with no "
+                         f"load it gives {fig.get('clk_edge_rise_s', math.nan) * 1e12:.1f} ps")
     if "timing_done" not in fig:
         raise ValueError(f"{where}: the deck did not finish (no 'timing_done = 1')")
     if int(_figure(fig, "cq_cycles", where)) != CQ_CYCLES:
@@ -371,9 +439,21 @@ def parse_timing(text: str, wave_path: Path, vdd_v: float, where: str = "timing 
     lo, hi = _figure(fig, "flip_rise_lo_s", where), _figure(fig, "flip_rise_hi_s", where)
     if not lo <= d_flip <= hi:
         raise ValueError(f"{where}: flip {d_flip} outside its bracket [{lo}, {hi}]")
+    asked = _figure(fig, "clk_edge_asked_s", where)
+    if edge_s is not None and not math.isclose(asked, edge_s, rel_tol=1e-5):
+        raise ValueError(f"{where}: the deck was asked for a {asked * 1e12:.2f} ps clock edge, "
+                         f"not {edge_s * 1e12:.2f} ps")
     w = spice.read_wrdata(wave_path, TIMING_VECTORS)
     t = w["time"]
     out = {}
+    t_rise = CQ_RISE_CYCLE * T_CYCLE_S + T_EDGE_SRC_S
+    out["t_clk_edge_rise_s"] = edge_20_80_s(t, w["clk"], vdd_v, t_rise - 0.2e-9, t_rise + 0.45e-9, True)
+    out["t_clk_edge_fall_s"] = edge_20_80_s(t, w["clk"], vdd_v, t_rise + 0.3e-9, t_rise + 0.95e-9, False)
+    if abs(out["t_clk_edge_rise_s"] - asked) > CLK_EDGE_TOL_S:
+        raise ValueError(f"{where}: the clk pin's rising edge is {out['t_clk_edge_rise_s'] * 1e12:.2f} ps "
+                         f"20..80 % in the waveform, not the {asked * 1e12:.2f} ps asked")
+    out["t_clk_edge_asked_s"] = asked
+    out["c_clk_load_f"] = _figure(fig, "clk_cload_f", where)
     out["t_clk_q_rise_s"] = clk_q_s(w, CQ_RISE_CYCLE, vdd_v, True)
     out["t_clk_q_fall_s"] = clk_q_s(w, CQ_FALL_CYCLE, vdd_v, False)
     out["t_clk_q_s"] = max(out["t_clk_q_rise_s"], out["t_clk_q_fall_s"])
@@ -433,7 +513,7 @@ def parse_noise(text: str, spec_path: Path, where: str = "noise deck") -> tuple[
 
 
 # ----------------------------------------------------------------------------- the whole block
-def _run(env: SimEnv, sub: str, deck: str, done: str) -> tuple[str, Path, float]:
+def _run(env: SimEnv, sub: str, deck: str, done: str | None) -> tuple[str, Path, float]:
     d = env.sub(sub)
     t0 = time.time()
     # the kit's MOSFET file cut to the binned cards this deck's instances can select (gapcap.kitmodels)
@@ -456,10 +536,14 @@ def run_trim(env: SimEnv, v_cm_v: float, sub: str, tmax_s: float = TMAX_S,
 
 
 def run_timing(env: SimEnv, v_cm_v: float, sub: str = "slicer_timing",
-               tmax_s: float = TMAX_S) -> dict:
-    """The timing deck at a common mode, in env.sub(sub) (see parse_timing)."""
-    log, d, _ = _run(env, sub, _deck(env, TIMING_DECK, {"vcm_v": v_cm_v}, tmax_s), "timing_done")
-    return parse_timing(log, d / "slicer_timing.txt", env.vdd_v, f"{sub} ({d})")
+               tmax_s: float = TIMING_TMAX_S, edge_s: float | None = None) -> dict:
+    """The timing deck at a common mode, in env.sub(sub), its clock at edge_s (20..80 % at the clk
+    pin; default the corner's, clk_edge_for(env.corner)); see parse_timing."""
+    edge = clk_edge_for(env.corner) if edge_s is None else float(edge_s)
+    deck = _deck(env, TIMING_DECK, {"vcm_v": v_cm_v, "tclk_edge_s": edge}, tmax_s)
+    # the end line is checked by parse_timing, which first names a clock edge the deck could not make
+    log, d, _ = _run(env, sub, deck, None)
+    return parse_timing(log, d / "slicer_timing.txt", env.vdd_v, f"{sub} ({d})", edge)
 
 
 def run_noise(env: SimEnv, v_cm_v: float, v_x_v: float,
@@ -479,6 +563,7 @@ def measure_slicer(env: SimEnv, v_cm_data_v: float, v_cm_idle_v: float, jobs: in
         if not (isinstance(v, (int, float)) and 0.3 < v < env.vdd_v):
             raise ValueError(f"{name} = {v!r} is not an input common mode in volts")
     check_internal_nodes(env.netlist)
+    clk_edge_for(env.corner)          # a corner without a clock edge fails before any deck runs
     info = {} if info is None else info
     wall = {}
 
@@ -543,7 +628,8 @@ def measure_slicer(env: SimEnv, v_cm_data_v: float, v_cm_idle_v: float, jobs: in
                          f"and the data table: a + b trim_data, a = {fit_a:.4g} mV, b = {fit_b:.5g}, worst miss "
                          f"{miss:.3g} mV at the measured codes, {c}"),
         "hysteresis_mv": f"model_slicer_trim (slicer_trim_data, code 0), {c}",
-        "t_sample_offset_s": f"model_slicer_timing (slicer_timing), {c}",
+        "t_sample_offset_s": (f"model_slicer_timing (slicer_timing, clock edge {clk_edge_for(c) * 1e12:.1f} ps "
+                              f"20..80 % at the clk pin: {CLK_EDGE_NOTE[c]}), {c}"),
         "t_clk_q_s": f"model_slicer_timing (slicer_timing), {c}",
         "clk_q_overdrive_mv": f"model_slicer_timing (slicer_timing, stated), {c}",
         "c_in_slicer_f": f"model_slicer_timing (slicer_timing), {c}",
@@ -590,6 +676,10 @@ def main(argv=None) -> int:
     print(f"t_sample_offset_ps = {d['t_sample_offset_s'] * 1e12:.3f}")
     print(f"t_step_10_90_ps = {tim['t_step_10_90_s'] * 1e12:.2f}")
     print(f"t_clk_q_ps = {d['t_clk_q_s'] * 1e12:.2f}")
+    print(f"t_clk_edge_asked_ps = {tim['t_clk_edge_asked_s'] * 1e12:.2f}")
+    print(f"t_clk_edge_rise_ps = {tim['t_clk_edge_rise_s'] * 1e12:.2f}")
+    print(f"t_clk_edge_fall_ps = {tim['t_clk_edge_fall_s'] * 1e12:.2f}")
+    print(f"c_clk_load_ff = {tim['c_clk_load_f'] * 1e15:.2f}")
     print(f"t_clk_q_rise_ps = {tim['t_clk_q_rise_s'] * 1e12:.2f}")
     print(f"t_clk_q_fall_ps = {tim['t_clk_q_fall_s'] * 1e12:.2f}")
     print(f"c_in_slicer_ff = {d['c_in_slicer_f'] * 1e15:.3f}")
