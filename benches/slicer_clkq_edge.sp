@@ -3,7 +3,7 @@ slicer clk->q and sampling instant against the clock's 20..80 % edge, 10 mV -- p
 * What it is for: the glitch rule (no ck or ck_b phase shorter than the drawn slicer's clk->q at the
 *   clock's real edge plus 100 ps, at the slowest corner) needs clk->q at the edge the clock buffer
 *   gives, not at a bench's fast ramp. This deck gives clk->q and the sampling instant at five clock
-*   edges, EDGES_PS below (20..80 % rise times at the slicer's clk pin). Its make file
+*   edges, the `edges` list of its control section (20..80 % rise times at the slicer's clk pin). Its make file
 *   (benches/slicer_clkq_edge.mk) runs it at the four locked corners, one run at a time, and prints
 *   the rule per edge: the slowest corner's clk->q + 100 ps.
 * Device under test: xdut, one slicer (StrongARM + output latch) with its trim DAC at code 000000, no
@@ -38,10 +38,12 @@ slicer clk->q and sampling instant against the clock's 20..80 % edge, 10 mV -- p
 *     edge. tsamp_shift_<e>_ps = tsamp_<e>_ps - tsamp_30_ps (against the 30 ps edge).
 *   The clk pin's delay behind the source, tpin_<e>_ps, and the edges reached, edge_<e>_rise_ps and
 *   edge_<e>_fall_ps (20..80 % / 80..20 % at the pin, cycle 3), are printed for the record.
-* Time step: tran 1p ... 0 2p (as slicer_tb); every source ramp in this deck is 30 ps or longer, and no
-*   pulse edge is left to a ramp's breakpoints alone at the slow edges: see the failure note on the
-*   slicer bench's slow clock ramp (docs/failures/slicer-bench-slow-clock-timestep.md).
-* Figures: per edge e in EDGES_PS: cload_<e>_ff, edge_<e>_rise_ps, edge_<e>_fall_ps, tpin_<e>_ps,
+* Time step: tran 1p ... 0 2p (a largest step of 2 ps). The ideal source's ramps stay at 30 ps at
+*   every edge and the slicer's pin sees the driver's rounded edge, no source corner; the deck ran
+*   through all 20 edge and corner points. (slicer_tb, whose 50-ohm clock puts the source's corners
+*   on the pin, stopped at a 177 ps ramp at 2 ps and runs at 2.5 ps: the failure note "slicer bench:
+*   a slow clock ramp stopped the transient at slow".)
+* Figures: per edge e: cload_<e>_ff, edge_<e>_rise_ps, edge_<e>_fall_ps, tpin_<e>_ps,
 *   tqr_<e>_ps, tqf_<e>_ps, tclkq_<e>_ps, tsamp_<e>_ps, tsamp_shift_<e>_ps, bis_ok_<e> (1 where the
 *   flip lay inside the bisection's range), cal_iters_<e>; glitch_phase_<e>_ps = tclkq_<e>_ps + 100
 *   (this corner's; the rule takes the slowest corner, the make file); edge_done = 1 last.

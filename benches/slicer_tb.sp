@@ -2,8 +2,14 @@ slicer bench: clk->q delay, offset and trim step, energy, input and clock capaci
 *
 * Device under test: xdut, one slicer (StrongARM + output latch) with its trim DAC, no mismatch.
 * Run time: about 2 minutes a corner (about 100 short transients).
-* Clock: 1 GHz, 30 ps edges, behind 50 ohm; 50% rising points at 0.5, 1.5, 2.5 ... ns
-*   (evaluation while clk is high, one decision a rising edge).
+* Clock: 1 GHz, linear ramps of tclk_ramp (0..100 %, 30 ps: about 19 ps 20..80 % at the pin),
+*   behind 50 ohm; 50% rising points at 0.5, 1.5, 2.5 ... ns (evaluation while clk is high, one
+*   decision a rising edge). The rule's clk->q at the clock's real edge, with a CMOS-shaped clock,
+*   is benches/slicer_clkq_edge.sp's; tclk_ramp is here to rerun this bench's other figures at a
+*   slower ramp (its .param line; run at 30 and 177 ps at slow, design-time).
+* Time step: the transients' largest step is 2.5 ps (tmx). At 2 ps the kickback-on-line transient
+*   stopped at slow with a 177 ps ramp ("timestep too small" at the start of a clock fall ramp;
+*   see the failure note "slicer bench: a slow clock ramp stopped the transient at slow").
 * Inputs: per side a chain of plain sources (common mode vcm = 1.1 V, a pulse "pre" that is
 *   non-zero on the decisions at 0.5, 2.5, 4.5 ... ns, a DC "test" value, a PWL "search" source
 *   for the offset bisection), then 1 kOhm and 50 fF to ground (the receiver line seen through
@@ -48,13 +54,15 @@ slicer bench: clk->q delay, offset and trim step, energy, input and clock capaci
 .include spice/slicer.spice
 
 .param vcm=1.1
+.param tclk_ramp=30p
+.csparam tclk_ramp_c = {tclk_ramp}
 
 * ---- supplies: vsup feeds the slicer alone ----
 vsup vdd 0 {vdd}
 vsupl vddl 0 {vdd}
 
 * ---- clock: 1 GHz behind 50 ohm, an ammeter into the pin ----
-vclk clk_src 0 pulse(0 {vdd} 0.485n 30p 30p 470p 1n)
+vclk clk_src 0 pulse(0 {vdd} {0.5n - tclk_ramp/2} {tclk_ramp} {tclk_ramp} {0.5n - tclk_ramp} 1n)
 rclk clk_src clk_r 50
 vclkm clk_r clk 0
 
@@ -95,6 +103,8 @@ cwlqb q_b 0 5f
 
 .control
 set num_threads=1
+$ the transients' largest step (see the header's Time step)
+set tmx = 2.5p
 op
 let vddv = v(vdd)
 set vddv = "$&vddv"
@@ -104,6 +114,9 @@ let vcmv = v(cm_p)
 set vcm = "$&vcmv"
 $ work vectors live in the const plot from here on (every analysis plot is destroyed after use)
 destroy all
+let ckr = tclk_ramp_c
+let cktd = 0.5n - ckr/2
+let ckpw = 0.5n - ckr
 
 * ---------------- clk->q delay vs amplitude (alternating decisions) ----------------
 foreach amv 10 50 200
@@ -117,7 +130,7 @@ foreach amv 10 50 200
   let na = -pa
   alter @vprep[pulse] = [ 0 $&pa 0 20p 20p 960p 2n ]
   alter @vpren[pulse] = [ 0 $&na 0 20p 20p 960p 2n ]
-  tran 1p 8n 0 2p
+  tran 1p 8n 0 $tmx
   $ decision at 6.5 ns follows +amp: q rises; at 5.5 ns follows -amp: q falls
   meas tran tqr trig v(clk) val=$vh td=6.3n rise=1 targ v(q) val=$vh td=6.3n rise=1
   meas tran tqf trig v(clk) val=$vh td=5.3n rise=1 targ v(q) val=$vh td=5.3n fall=1
@@ -154,7 +167,7 @@ foreach cmmv 900 1300
   let cmv = $cmmv/1000
   alter vcmp dc = cmv
   alter vcmn dc = cmv
-  tran 1p 8n 0 2p
+  tran 1p 8n 0 $tmx
   meas tran tqr trig v(clk) val=$vh td=6.3n rise=1 targ v(q) val=$vh td=6.3n rise=1
   meas tran tqf trig v(clk) val=$vh td=5.3n rise=1 targ v(q) val=$vh td=5.3n fall=1
   let tw = tqr*1e12
@@ -172,7 +185,7 @@ alter @vprep[pulse] = [ 0 0 0 20p 20p 960p 2n ]
 alter @vpren[pulse] = [ 0 0 0 20p 20p 960p 2n ]
 alter vtstp dc = 0.1
 alter vtstn dc = -0.1
-tran 1p 8n 0 2p
+tran 1p 8n 0 $tmx
 meas tran qsup integ i(vsup) from=2.4n to=6.4n
 let e_fj = abs(qsup)*$vddv/4*1e15
 echo "energy_same_fj = $&e_fj"
@@ -181,7 +194,7 @@ destroy all
 * ---------------- kickback, 1 kOhm + 50 fF source, +10 mV ----------------
 alter vtstp dc = 0.005
 alter vtstn dc = -0.005
-tran 1p 8n 0 2p
+tran 1p 8n 0 $tmx
 let vdif = v(in_p) - v(in_n) - 0.01
 let vcmk = (v(in_p) + v(in_n))/2 - $vcm
 meas tran dmax max vdif from=4.4n to=6.4n
@@ -199,7 +212,7 @@ alter rsp r = 15k
 alter rsn r = 15k
 alter csp c = 1.9p
 alter csn c = 1.9p
-tran 1p 20n 0 2p
+tran 1p 20n 0 $tmx
 let vdif = v(in_p) - v(in_n) - 0.01
 let vcmk = (v(in_p) + v(in_n))/2 - $vcm
 meas tran dmax max vdif from=16.4n to=18.4n
@@ -225,13 +238,13 @@ ac lin 1 100meg 100meg
 let cpre = imag(i(vinm_p)/v(in_p))/(2*pi*1e8)*1e15
 echo "cin_pre_ff = $&cpre"
 destroy all
-alter @vclk[pulse] = [ $vddv $vddv 0 30p 30p 470p 1n ]
+alter @vclk[pulse] = [ $vddv $vddv 0 $&ckr $&ckr $&ckpw 1n ]
 ac lin 1 100meg 100meg
 let ceval = imag(i(vinm_p)/v(in_p))/(2*pi*1e8)*1e15
 echo "cin_eval_ff = $&ceval"
 destroy all
 alter vtstp ac = 0
-alter @vclk[pulse] = [ 0 $vddv 0.485n 30p 30p 470p 1n ]
+alter @vclk[pulse] = [ 0 $vddv $&cktd $&ckr $&ckr $&ckpw 1n ]
 
 * ---------------- offset by bisection, at several trim codes ----------------
 $ the delay and kickback sources back to zero: the search source alone sets the input
