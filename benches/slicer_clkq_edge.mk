@@ -8,8 +8,9 @@
 # edge reached and the sampling instant's shift against the 30 ps edge, and the glitch rule:
 #   glitch_min_phase_<e>_ps = the slowest corner's clk->q at that edge + 100 ps
 # (the shortest ck or ck_b phase a clock-code change may leave). The same lines are written to
-# $(OUT)/slicer_clkq_edge_rule.txt. A corner whose run failed, or an edge it did not reach, stops the
-# make with an error naming it.
+# $(OUT)/slicer_clkq_edge_rule.txt (gapcap.blocks.slicer.glitch_rule_text). A corner whose run failed,
+# an edge it did not reach or a bisection that did not bracket its flip stops the make with an error
+# naming it. EDGES must be the deck's own list (its control section's `edges`).
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PY ?= .venv/bin/python
@@ -18,6 +19,8 @@ CORNERS := typical slow fast slow_cold
 EDGES := 30 50 70 90 110
 DECK := benches/slicer_clkq_edge.sp
 RULE := $(OUT)/slicer_clkq_edge_rule.txt
+comma := ,
+space := $(subst ,, )
 
 .PHONY: all
 all: $(RULE)
@@ -31,23 +34,6 @@ $(OUT)/slicer_clkq_edge_%/figures.txt: $(DECK) build/extracted/slicer.spice
 	mv $@.tmp $@
 
 $(RULE): $(foreach c,$(CORNERS),$(OUT)/slicer_clkq_edge_$(c)/figures.txt)
-	awk -v corners="$(CORNERS)" -v edges="$(EDGES)" ' \
-	  { n = split(FILENAME, p, "/"); c = p[n - 1]; sub(/^slicer_clkq_edge_/, "", c); v[c, $$1] = $$3; seen[c, $$1] = 1 } \
-	  function get(c, k) { if (!((c, k) in seen)) { printf "no %s at %s\n", k, c > "/dev/stderr"; bad = 1; return 0 } return v[c, k] } \
-	  END { nc = split(corners, C, " "); ne = split(edges, E, " "); \
-	    print "# slicer clk->q (10 mV, the slower q edge) against the clock edge, benches/slicer_clkq_edge.sp, extracted slicer"; \
-	    printf "# %-9s", "edge (ps)"; for (i = 1; i <= nc; i++) printf " | %-30s", C[i] " clk->q (edge) shift"; printf "\n"; \
-	    for (j = 1; j <= ne; j++) { e = E[j]; printf "# %-9s", e; \
-	      for (i = 1; i <= nc; i++) printf " | %8.1f (%5.1f) %+6.1f ps     ", get(C[i], "tclkq_" e "_ps"), get(C[i], "edge_" e "_rise_ps"), get(C[i], "tsamp_shift_" e "_ps"); \
-	      printf "\n" } \
-	    for (j = 1; j <= ne; j++) { e = E[j]; w = ""; m = -1; \
-	      for (i = 1; i <= nc; i++) { x = get(C[i], "tclkq_" e "_ps"); \
-	        printf "clkq_%s_%s_ps = %.2f\n", e, C[i], x; \
-	        printf "edge_%s_%s_ps = %.2f\n", e, C[i], get(C[i], "edge_" e "_rise_ps"); \
-	        printf "tsamp_shift_%s_%s_ps = %.2f\n", e, C[i], get(C[i], "tsamp_shift_" e "_ps"); \
-	        if (get(C[i], "bis_ok_" e) != 1) { printf "the sampling bisection at %s, edge %s ps, did not bracket the flip\n", C[i], e > "/dev/stderr"; bad = 1 } \
-	        if (x > m) { m = x; w = C[i] } } \
-	      printf "# edge %s ps: the slowest clk->q is at %s\n", e, w; \
-	      printf "glitch_min_phase_%s_ps = %.1f\n", e, m + 100 } \
-	    exit bad }' $^ > $@.tmp
+	$(PY) -c 'import sys; from gapcap.blocks.slicer import glitch_rule_main; sys.exit(glitch_rule_main(sys.argv[1:]))' \
+	  --edges $(subst $(space),$(comma),$(EDGES)) $^ > $@.tmp
 	mv $@.tmp $@

@@ -372,6 +372,72 @@ def test_timing_deck_edge_out_of_reach(tmp_path):
         sl.run_timing(env, 1.1, tmax_s=1e-12, edge_s=5e-12)
 
 
+def _scan_figs(cq: dict[str, tuple[float, float]], **over) -> dict[str, dict[str, float]]:
+    """Scan figures of corners at edges 30 and 50 ps: cq gives each corner's clk->q at both."""
+    figs = {}
+    for c, (a, b) in cq.items():
+        figs[c] = {"tclkq_30_ps": a, "tclkq_50_ps": b, "bis_ok_30": 1, "bis_ok_50": 1,
+                   "edge_30_rise_ps": 30.1, "edge_50_rise_ps": 49.9, "tsamp_shift_30_ps": 0.0,
+                   "tsamp_shift_50_ps": 4.0}
+    for key, val in over.items():
+        c, name = key.split("__")
+        if val is None:
+            del figs[c][name]
+        else:
+            figs[c][name] = val
+    return figs
+
+
+def test_glitch_rule_known_answer_both_orders():
+    """The rule at each edge is the slowest corner's clk->q + 100 ps, and names that corner, with
+    the slowest corner first at one edge and last at the other."""
+    rule = sl.glitch_rule(_scan_figs({"slow": (362.6, 368.0), "fast": (236.3, 239.5), "slow_cold": (357.4, 371.2)}),
+                          [30, 50])
+    assert rule[30] == (pytest.approx(462.6), "slow", pytest.approx(362.6)), f"edge 30: {rule[30]}"
+    assert rule[50] == (pytest.approx(471.2), "slow_cold", pytest.approx(371.2)), f"edge 50: {rule[50]}"
+    rule = sl.glitch_rule(_scan_figs({"slow_cold": (357.4, 371.2), "slow": (362.6, 368.0)}), [30, 50])
+    assert rule[30][1] == "slow" and rule[50][1] == "slow_cold", f"the other order: {rule}"
+    text = sl.glitch_rule_text(_scan_figs({"slow": (362.6, 368.0), "fast": (236.3, 239.5)}), [30, 50])
+    fig = spice.figures(text)
+    assert fig["glitch_min_phase_30_ps"] == pytest.approx(462.6) and fig["glitch_min_phase_50_ps"] == pytest.approx(468.0), text
+    assert fig["clkq_50_fast_ps"] == pytest.approx(239.5) and "slowest clk->q is at slow" in text, text
+
+
+@pytest.mark.parametrize("over, message", [({"fast__tclkq_50_ps": None}, "no finite, positive tclkq_50_ps at fast"),
+                                           ({"slow__tclkq_30_ps": math.nan}, "tclkq_30_ps at slow"),
+                                           ({"fast__tclkq_30_ps": -5.0}, "tclkq_30_ps at fast"),
+                                           ({"slow__bis_ok_50": 0}, "at slow, edge 50 ps, the sampling bisection"),
+                                           ({"fast__edge_fail_30": 1}, "at fast the deck did not reach the 30 ps edge")])
+def test_glitch_rule_refuses_bad_figures(over, message):
+    """A corner without a finite, positive clk->q at an edge, a bisection that did not bracket its
+    flip, or an edge the deck did not reach raises, naming the corner and the edge."""
+    with pytest.raises(ValueError, match=message):
+        sl.glitch_rule(_scan_figs({"slow": (362.6, 368.0), "fast": (236.3, 239.5)}, **over), [30, 50])
+
+
+def test_scan_figures_reads_corners_from_folders(tmp_path):
+    """scan_figures takes each file's corner from its folder (slicer_clkq_edge_<corner>), and refuses
+    a file in another folder or a corner given twice; glitch_rule_main prints the rule and returns
+    0, or names the fault and returns 1."""
+    paths = []
+    for c, v in (("slow", 362.6), ("fast", 236.3)):
+        d = tmp_path / f"slicer_clkq_edge_{c}"
+        d.mkdir()
+        (d / "figures.txt").write_text(f"tclkq_30_ps = {v}\nbis_ok_30 = 1\n")
+        paths.append(d / "figures.txt")
+    figs = sl.scan_figures(paths)
+    assert figs["slow"]["tclkq_30_ps"] == 362.6 and figs["fast"]["tclkq_30_ps"] == 236.3, figs
+    other = tmp_path / "elsewhere"
+    other.mkdir()
+    (other / "figures.txt").write_text("tclkq_30_ps = 1\n")
+    with pytest.raises(ValueError, match="not in a folder named slicer_clkq_edge_"):
+        sl.scan_figures([other / "figures.txt"])
+    with pytest.raises(ValueError, match="corner slow given twice"):
+        sl.scan_figures([paths[0], paths[0]])
+    assert sl.glitch_rule_main(["--edges", "30", *map(str, paths)]) == 0, "a good scan was refused"
+    assert sl.glitch_rule_main(["--edges", "30,50", *map(str, paths)]) == 1, "an edge no corner ran was taken"
+
+
 # ----------------------------------------------------------------------------- noise
 def test_integrate_noise_white_and_bandwidth():
     """A white density through an integration over T gives S / sqrt(2 T) (tail included);

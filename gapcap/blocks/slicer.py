@@ -357,6 +357,94 @@ def edge_20_80_s(t: np.ndarray, v: np.ndarray, vdd_v: float, t_from: float, t_to
     return t2 - t1
 
 
+# ----------------------------------------------------------------------------- the glitch rule
+GLITCH_MARGIN_PS = 100.0   # the rule: no ck or ck_b phase shorter than the slowest clk->q + this
+SCAN_PREFIX = "slicer_clkq_edge_"   # benches/slicer_clkq_edge.mk's run folders: <prefix><corner>
+
+
+def glitch_rule(figs: dict[str, dict[str, float]], edges_ps: list[int],
+                margin_ps: float = GLITCH_MARGIN_PS) -> dict[int, tuple[float, str, float]]:
+    """The glitch rule per clock edge from benches/slicer_clkq_edge.sp's figures at each corner
+    (figs: corner -> its figures): {edge: (shortest phase allowed in ps, the slowest corner, its
+    clk->q in ps)}, the shortest phase = the slowest corner's tclkq_<e>_ps + margin_ps. A corner
+    whose run did not reach an edge (edge_fail_<e>), whose sampling bisection did not bracket the
+    flip (bis_ok_<e> not 1), or that lacks a finite, positive clk->q at an edge raises ValueError
+    naming the corner and the edge."""
+    if not figs or not edges_ps:
+        raise ValueError("glitch rule: no corners or no edges")
+    out = {}
+    for e in edges_ps:
+        worst, at = -math.inf, ""
+        for c, f in figs.items():
+            if f"edge_fail_{e}" in f:
+                raise ValueError(f"glitch rule: at {c} the deck did not reach the {e} ps edge")
+            if f.get(f"bis_ok_{e}") != 1:
+                raise ValueError(f"glitch rule: at {c}, edge {e} ps, the sampling bisection did not "
+                                 f"bracket the flip (bis_ok_{e} = {f.get(f'bis_ok_{e}')})")
+            v = f.get(f"tclkq_{e}_ps")
+            if v is None or not math.isfinite(v) or v <= 0:
+                raise ValueError(f"glitch rule: no finite, positive tclkq_{e}_ps at {c} ({v!r})")
+            if v > worst:
+                worst, at = v, c
+        out[e] = (worst + margin_ps, at, worst)
+    return out
+
+
+def scan_figures(paths: list[Path]) -> dict[str, dict[str, float]]:
+    """The scan's figures by corner from its figure files, each in a folder named
+    SCAN_PREFIX<corner>; a file elsewhere, or a corner given twice, raises ValueError."""
+    out = {}
+    for p in map(Path, paths):
+        name = p.parent.name
+        if not name.startswith(SCAN_PREFIX) or len(name) == len(SCAN_PREFIX):
+            raise ValueError(f"{p}: not in a folder named {SCAN_PREFIX}<corner>")
+        c = name[len(SCAN_PREFIX):]
+        if c in out:
+            raise ValueError(f"{p}: corner {c} given twice")
+        out[c] = spice.figures(p.read_text())
+    return out
+
+
+def glitch_rule_text(figs: dict[str, dict[str, float]], edges_ps: list[int]) -> str:
+    """The scan's table (clk->q, the edge reached, the sampling instant's shift, per edge and corner)
+    as comment lines, then each corner's figures and the rule as `name = number` lines."""
+    rule = glitch_rule(figs, edges_ps)
+    cs = list(figs)
+    lines = ["# slicer clk->q at 10 mV (the slower q edge) against the clock's 20..80 % edge, "
+             "benches/slicer_clkq_edge.sp",
+             "# edge (ps) | " + " | ".join(f"{c}: clk->q (edge reached), shift" for c in cs)]
+    for e in edges_ps:
+        lines.append(f"# {e:>9} | " + " | ".join(
+            f"{figs[c][f'tclkq_{e}_ps']:.1f} ps ({figs[c].get(f'edge_{e}_rise_ps', math.nan):.1f}), "
+            f"{figs[c].get(f'tsamp_shift_{e}_ps', math.nan):+.1f} ps" for c in cs))
+    for e in edges_ps:
+        for c in cs:
+            lines.append(f"clkq_{e}_{c}_ps = {figs[c][f'tclkq_{e}_ps']:.2f}")
+            for k, name in ((f"edge_{e}_rise_ps", f"edge_{e}_{c}_ps"), (f"tsamp_shift_{e}_ps", f"tsamp_shift_{e}_{c}_ps")):
+                if k in figs[c]:
+                    lines.append(f"{name} = {figs[c][k]:.2f}")
+        ph, at, cq = rule[e]
+        lines.append(f"# edge {e} ps: the slowest clk->q is at {at} ({cq:.1f} ps)")
+        lines.append(f"glitch_min_phase_{e}_ps = {ph:.1f}")
+    return "\n".join(lines) + "\n"
+
+
+def glitch_rule_main(argv: list[str]) -> int:
+    """`--edges 30,50,... FILE...`: print glitch_rule_text of the scan's figure files; an error
+    prints its reason and returns 1 (benches/slicer_clkq_edge.mk calls this)."""
+    ap = argparse.ArgumentParser(description="the glitch rule from the clk->q scan's figure files")
+    ap.add_argument("--edges", required=True, help="the edges in ps, comma-separated")
+    ap.add_argument("files", nargs="+")
+    a = ap.parse_args(argv)
+    try:
+        edges = [int(x) for x in a.edges.replace(" ", ",").split(",") if x]
+        sys.stdout.write(glitch_rule_text(scan_figures(a.files), edges))
+    except (ValueError, OSError) as err:
+        print(f"glitch rule: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
 # ----------------------------------------------------------------------------- waveforms
 def crossing(t: np.ndarray, v: np.ndarray, level: float, t_from: float, t_to: float,
              rising: bool) -> float:
