@@ -63,6 +63,8 @@ slicer clk->q and sampling instant against the clock's 20..80 % edge, 10 mV -- p
 *   The glitch rule from it (the slowest corner, slow at every edge, + 100 ps): the shortest ck or
 *   ck_b phase 462.6 / 468.5 / 473.7 / 478.2 / 482.1 ps at a 30 / 50 / 70 / 90 / 110 ps edge.
 *   slow_cold's clk->q stays 3..5 ps under slow's, but its sampling instant moves most.
+*   At 60 ps, the new clock buffer's target at slow (the same deck with edges = ( 60 ), design-time
+*   runs): clk->q 371.2 ps at slow, 366.9 ps at slow_cold, so the rule there is 471.2 ps.
 *   cload reached each edge in 2..5 transients; the four corners took 13.4 min of wall time, one
 *   run at a time.
 *
