@@ -24,13 +24,12 @@ create_clock -name clk250 -period $p250 -waveform [list 0 [expr {$p250 / 2}]] [g
 create_clock -name clk250rx -period $p250 -waveform [list 0 [expr {$p250 / 2}]] [get_ports clk250rx_i]
 
 # Setup uncertainty: 0.2 ns of source jitter and margin on each clock; clk250rx adds the most
-# by which one of its periods can shorten when a delay code moves. The codes move one code step
+# by which one of its periods can shorten when a clock code moves. The codes move one code step
 # at a time, at least 32 ns (eight clk250rx periods) apart (rtl/codestep.sv), so one period sees
-# at most one step: clkdly's shared code at most 23.4 ps a step (its largest step, at slow;
-# 31.6 ps the largest one-period change of its glitch walk, at fast) and clkbuf's fine code
-# about 55 ps (a binary step can pass through up to eight fine steps while its bits change),
-# benches/model_clkdly.sp, benches/clkdly_step_tb.sp and clkbuf's step walk, design-time runs
-# (the design note "Forwarded clock: receive path, delay trims and phase training"): 0.06 ns covers the larger.
+# at most one step: the transmit die's phase interpolator at most 0.04 UI (20 ps) a step and
+# clkbuf's thermometer fine code at most 0.02 UI (10 ps) a step (their targets in the
+# forwarded-clock architecture; not measured here yet): 0.06 ns, the figure of the clock blocks
+# before them, covers the larger.
 # Hold: 0.05 ns.
 set clk250rx_step 0.06
 set_clock_uncertainty -setup 0.2 [get_clocks {clk125 clk250}]
@@ -57,13 +56,14 @@ set reg_inputs {reg_we_i reg_addr_i[*] reg_wdata_i[*]}
 set rx_inputs {rx_qe_i[*] rx_qo_i[*]}
 # Transmit data to ser8to4 (clk250).
 set tx_outputs {tx_d_o[*]}
-# Codes to the analog blocks (rl, trims, clkbuf's fine delay code and clkdly's shared delay code on
-# this die; cs, gm, idle to the far die's sideband) and the status outputs: registered on clk125,
-# static while a trial runs (the sequencer waits trial_settle or tx_settle cycles after every
-# change; the delay codes move one step at a time, at least 4 cycles apart). clkdly and clkbuf
-# take their codes without retiming: a step of the shared code switches one unit line, and the
-# setup uncertainty of clk250rx above covers the one period that a step shortens.
-set code_outputs {cs_o[*] gm_o[*] idle_o rl_o[*] trim_e_o[*] trim_o_o[*] dly_o[*] cdly_th_o[*]}
+# Codes to the analog blocks (rl, trims, clkbuf's fine code lines on this die; cs, gm, idle and
+# the shared phase code cpi_o to the far die's sideband) and the status outputs: registered on
+# clk125, static while a trial runs (the sequencer waits trial_settle, tx_settle or CPI_SETTLE
+# cycles after every change; the clock codes move one step at a time, at least 4 cycles apart).
+# clkbuf takes its lines without retiming: a step of the fine code switches one line, and the
+# setup uncertainty of clk250rx above covers the one period that a step shortens; the transmit
+# die's code register synchronises cpi_o (rtl/clkpi_code.sv).
+set code_outputs {cs_o[*] gm_o[*] idle_o rl_o[*] trim_e_o[*] trim_o_o[*] dt_o[*] cpi_o[*]}
 set status_outputs {done_o fail_o step_o[*] score_o[*] score_n_o[*]}
 # The register port's read data (a register on clk125: one cycle of read latency), sampled by
 # the host at clk125.

@@ -14,7 +14,7 @@
 //   at a clk125 edge: no glitch reaches the trim DACs).
 //
 // The controller (gapcap_ctrl's seq and codestep) owns what the bits share: the far driver's
-// codes, clkdly's shared delay code and the one-step rule of the delay codes.
+// codes, the shared phase code (clkpi's, over the sideband) and the clock codes' one-step rule.
 module gapcap_bit (
   input  logic        clk125_i,
   input  logic        rst125_ni,

@@ -8,13 +8,15 @@
 // rl) as the start codes of training at reset (regs; the register map's CODES row).
 // Reset: rst_ni asserts asynchronously in every domain and is released synchronously by one
 // reset synchroniser per clock domain.
-// Codes: cs_o, gm_o, idle_o are the far transmitter's (they reach the other die over a sideband
-// with a latency the sequencer's settle count covers); rl_o, trim_e_o, trim_o_o, cdly_th_o, dly_o
-// are this die's receiver (cdly_th_o: clkdly's shared 5-bit delay code as its 31 thermometer unit
-// lines ct1..ct31, bit k - 1 set for every k up to the code, trained by the sequencer's phase
-// steps, the CDLY register in MANUAL; dly_o: clkbuf's per-bit 4-bit fine code
-// dly0..dly3, the DLY register's code, held through training). Both delay codes move one code step
-// at a time, at least 4 clk125 cycles (32 ns) apart (codestep). Status for a bench: done_o, fail_o, step_o, score_o (the span of the last
+// Codes: cs_o, gm_o, idle_o and cpi_o are the far transmitter's (they reach the other die over a
+// sideband with a latency the sequencer's settle counts cover: TX_SETTLE after cs, gm and idle,
+// CPI_SETTLE after a step of cpi_o); cpi_o is the shared 6-bit phase code of the transmit die's
+// phase interpolator clkpi (0..63, 1/32 UI a code, binary; the transmit die's clkpi_code
+// decodes it to clkpi's 64 lines), trained by the sequencer's phase steps, the CDLY register in
+// MANUAL. rl_o, trim_e_o, trim_o_o, dt_o are this die's receiver (dt_o: clkbuf's per-bit fine
+// deskew code 0..20 as its 20 thermometer lines dt1..dt20, bit k - 1 = dt<k>, the DLY register's
+// code, held through training). Both clock codes move one code step at a time, at least 4 clk125
+// cycles (32 ns) apart (codestep). Status for a bench: done_o, fail_o, step_o, score_o (the span of the last
 // scored candidate) and score_n_o (candidates scored since the start, wraps at 64); the
 // register port gives the rest.
 module gapcap_ctrl (
@@ -32,8 +34,8 @@ module gapcap_ctrl (
   output logic [2:0]  rl_o,
   output logic [5:0]  trim_e_o,
   output logic [5:0]  trim_o_o,
-  output logic [3:0]  dly_o,
-  output logic [30:0] cdly_th_o,
+  output logic [19:0] dt_o,
+  output logic [5:0]  cpi_o,
   // transmit data to ser8to4 (clk250_i), d0 first
   output logic [7:0]  tx_d_o,
   // receive data from the two deser1to4 (clk250rx_i), q0 first
@@ -65,8 +67,10 @@ module gapcap_ctrl (
   logic [5:0]  reg_trim_e, reg_trim_o;
   logic [6:0]  seed;
   logic [7:0]  cal_words, trial_settle, align_words, lock_words, phase_words;
-  logic [3:0]  reg_dly;
-  logic [4:0]  reg_cdly, ph_half;
+  logic [4:0]  reg_dly, dly_bin;   // dly_bin: the fine code on dt_o, in binary (the read-back)
+  logic [5:0]  reg_cdly;
+  logic [4:0]  ph_half;
+  logic [7:0]  cpi_settle;
   logic [15:0] tx_settle, margin_words, check_words, to_phase;
   logic [3:0]  cs_min, cs_max;
   logic [2:0]  gm_min, gm_max, gm_rad;
@@ -88,12 +92,11 @@ module gapcap_ctrl (
   logic        done, fail, cal_fail_e, cal_fail_o;
   logic [3:0]  cs_sel;
   logic [2:0]  gm_sel;
-  logic [4:0]  cdly_sel, cdly_tgt;
-  logic [4:0]  cdly_bin;       // the shared code on cdly_th_o, in binary (the registers' read-back)
+  logic [5:0]  cdly_sel, cdly_tgt;
   logic        at_tgt;
   logic [1:0]  ph_rule, ph_cand;
   logic [3:0]  ph_zones;
-  logic [31:0] ph_map;
+  logic [63:0] ph_map;
   logic [5:0]  cal_e, cal_o;
   logic [6:0]  best, score;
   logic [15:0] cycles_q;
@@ -129,7 +132,7 @@ module gapcap_ctrl (
 
   assign chk_clr = seq_clr | err_clr;
 
-  // ---- the controller: sequencer and the delay codes' output stage ----
+  // ---- the controller: sequencer and the clock codes' output stage ----
   seq u_seq (
     .clk_i         (clk125_i),
     .rst_ni        (rst125_n),
@@ -195,18 +198,19 @@ module gapcap_ctrl (
     .score_n_o     (score_n_o)
   );
 
-  // the delay codes, one step at a time: clkdly's shared code toward the sequencer's target
+  // the clock codes, one step at a time: the shared phase code toward the sequencer's target
   // (MANUAL: the CDLY register), the bit's fine code toward the DLY register (held through
   // training); the one-step rule spans both, so one stage steps them
   codestep u_step (
-    .clk_i     (clk125_i),
-    .rst_ni    (rst125_n),
-    .cdly_tgt_i(cdly_tgt),
-    .dly_tgt_i (reg_dly),
-    .cdly_o    (cdly_bin),
-    .cdly_th_o (cdly_th_o),
-    .dly_o     (dly_o),
-    .at_tgt_o  (at_tgt)
+    .clk_i       (clk125_i),
+    .rst_ni      (rst125_n),
+    .cdly_tgt_i  (cdly_tgt),
+    .dly_tgt_i   (reg_dly),
+    .cpi_settle_i(cpi_settle),
+    .cpi_o       (cpi_o),
+    .dt_o        (dt_o),
+    .dly_o       (dly_bin),
+    .at_tgt_o    (at_tgt)
   );
 
   // rl leaves from a flip-flop too (CODES' rl: the strapped preset until written), loaded every
@@ -251,6 +255,7 @@ module gapcap_ctrl (
     .trim_o_o      (reg_trim_o),
     .dly_o         (reg_dly),
     .cdly_o        (reg_cdly),
+    .cpi_settle_o  (cpi_settle),
     .seed_o        (seed),
     .cal_words_o   (cal_words),
     .trial_settle_o(trial_settle),
@@ -299,8 +304,8 @@ module gapcap_ctrl (
     .idle_out_i    (idle_o),
     .trim_e_out_i  (trim_e_o),
     .trim_o_out_i  (trim_o_o),
-    .dly_out_i     (dly_o),
-    .cdly_out_i    (cdly_bin),
+    .dly_out_i     (dly_bin),
+    .cdly_out_i    (cpi_o),
     .cdly_tgt_i    (cdly_tgt),
     .at_tgt_i      (at_tgt),
     .cycles_i      (cycles_q)

@@ -19,7 +19,7 @@
 //   checker's words, error flags and lock, and codestep's at_tgt_i.
 // Drives: the far driver's codes cs_o, gm_o, idle_o (registered here), the bit's trims
 //   (trim_e_nx_o, trim_o_nx_o with their load trim_ld_o, registered in gapcap_bit), the shared
-//   delay code's target cdly_tgt_o (codestep), slip_o, the checker's clear, and the status and
+//   phase code's target cdly_tgt_o (codestep), slip_o, the checker's clear, and the status and
 //   results the registers read.
 //
 // A reset or CTRL.restart starts again from START at any time, and MANUAL (held by manual_i)
@@ -44,8 +44,8 @@ module seq (
   input  logic        idle_man_i,
   input  logic [5:0]  trim_e_man_i,
   input  logic [5:0]  trim_o_man_i,
-  input  logic [4:0]  cdly_reg_i,             // ALIGN's first shared delay code, and the MANUAL code
-  input  logic [4:0]  ph_half_i,              // N_half: shared delay codes in half a UI
+  input  logic [5:0]  cdly_reg_i,             // ALIGN's first shared phase code, and the MANUAL code
+  input  logic [4:0]  ph_half_i,              // N_half: shared phase codes in half a UI
   input  logic [7:0]  cal_words_i,
   input  logic [7:0]  trial_settle_i,
   input  logic [15:0] tx_settle_i,
@@ -79,7 +79,7 @@ module seq (
   output logic        trim_ld_o,
   output logic [5:0]  trim_e_nx_o,
   output logic [5:0]  trim_o_nx_o,
-  output logic [4:0]  cdly_tgt_o,
+  output logic [5:0]  cdly_tgt_o,
   // status and results
   output logic [3:0]  step_o,
   output logic [3:0]  fail_step_o,
@@ -90,11 +90,11 @@ module seq (
   output logic        cal_fail_o_o,
   output logic [3:0]  cs_sel_o,
   output logic [2:0]  gm_sel_o,
-  output logic [4:0]  cdly_sel_o,             // the shared code the last phase step chose
+  output logic [5:0]  cdly_sel_o,             // the shared code the last phase step chose
   output logic [1:0]  ph_rule_o,
   output logic [1:0]  ph_cand_o,
   output logic [3:0]  ph_zones_o,
-  output logic [31:0] ph_map_o,
+  output logic [63:0] ph_map_o,
   output logic [5:0]  cal_e_o,
   output logic [5:0]  cal_o_o,
   output logic [6:0]  best_o,
@@ -129,9 +129,10 @@ module seq (
   logic [5:0]        cal_te, cal_to, cal_e_code, cal_o_code;
   logic signed [6:0] cal_e, cal_o;
   logic              al_tr, al_wt, al_ok;
-  logic [4:0]        al_slip, al_cdly;
+  logic [4:0]        al_slip;
+  logic [5:0]        al_cdly;
   logic              ph_tr, ph_wt, ph_ok, ph_fail;
-  logic [4:0]        ph_cdly, ph_choice;
+  logic [5:0]        ph_cdly, ph_choice;
   logic [5:0]        ph_te, ph_to;
   logic              sr_tr, sr_wt, sr_ok, sr_fail;
   logic [3:0]        sr_cs, sr_cs_sel;
@@ -432,7 +433,8 @@ module seq (
   logic [3:0]        cs_q;
   logic [2:0]        gm_q;
   logic              idle_q;
-  logic [4:0]        slip_q, cdly_hold_q, cdly_tgt, cdly_sel_q;
+  logic [4:0]        slip_q;
+  logic [5:0]        cdly_hold_q, cdly_tgt, cdly_sel_q;
   logic [5:0]        te_src, to_src;
   logic              t_ld;
   logic [5:0]        te_nx, to_nx;
@@ -456,7 +458,7 @@ module seq (
   assign te_nx  = te_src;
   assign to_nx  = to_src;
 
-  // the shared delay code's target: START and MANUAL the CDLY register, ALIGN's and the
+  // the shared phase code's target: START and MANUAL the CDLY register, ALIGN's and the
   // phase steps' own codes, held otherwise (through SEARCH, CHECK, DONE and FAIL)
   assign cdly_tgt = (act_q[SStart] | act_q[SManual]) ? cdly_reg_i :
                     (act_q[SAlign] & drv) ? al_cdly :
@@ -469,8 +471,8 @@ module seq (
       gm_q        <= 3'd4;
       idle_q      <= 1'b1;
       slip_q      <= '0;
-      cdly_hold_q <= 5'd16;
-      cdly_sel_q  <= 5'd16;
+      cdly_hold_q <= 6'd16;
+      cdly_sel_q  <= 6'd16;
     end else begin
       cdly_hold_q <= cdly_tgt;
       if (act_q[SStart] | act_q[SManual] | (act_q[SAlign] & drv)) begin

@@ -1,7 +1,7 @@
 // seq_check -- the sequencer's final check, step 6 CHECK (clk125).
 //
 // States (one-hot, idle = none): WAIT (tx_settle at the chosen codes), RUN (one trial of
-//   CHECK_WORDS words at the calibrated trims and the chosen shared delay code).
+//   CHECK_WORDS words at the calibrated trims and the chosen shared phase code).
 // Time-out: TO_CHECK, counted by seq_timer (reason "time-out").
 // Reads: go_i, the settle wait, the trial's done_i and err_i.
 // Drives: the trial's and the wait's start, ok_o (a one-cycle pulse: no error, DONE follows)

@@ -3,7 +3,7 @@
 // States (one-hot, idle = neither): SETTLE, COUNT.
 // Time-out: none of its own (the step that starts a trial is timed by seq_timer).
 // Reads: start_i with words_i and lock_mode_i (a registered pulse of the step that starts the
-//   trial, and that step's settings, held while its trial runs), trial_settle_i, at_tgt_i (codestep: both delay codes' outputs at
+//   trial, and that step's settings, held while its trial runs), trial_settle_i, at_tgt_i (codestep: both clock codes' outputs at
 //   the codes under trial), the checker's word_valid_i, word_i, word_err_i, lock_i.
 // Drives: chk_clr_o (clears the checker's count and run when counting starts), done_o (a
 //   one-cycle pulse), and with it err_o, lock_o and the ones counts ones_e_o, ones_o_o.
@@ -108,7 +108,7 @@ module seq_trial (
         set_cnt_q   <= {1'b0, trial_settle_i} + 9'd1;
       end else if (settle_q) begin
         if (!at_tgt_i) begin
-          set_cnt_q <= {1'b0, trial_settle_i} + 9'd1;   // the delay codes still stepping
+          set_cnt_q <= {1'b0, trial_settle_i} + 9'd1;   // the clock codes still stepping
         end else if (set_cnt_q == 9'd0) begin
           clr_q    <= 1'b1;
           settle_q <= 1'b0;
