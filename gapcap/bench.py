@@ -14,7 +14,7 @@ Both start the same way, at the corner that signoff gives:
                                     a route that ends in a failure or runs out of cycles prints
                                     the whole cycle limit as time, 800 us (and says so on stderr)
     margin_ui                       the model's 1e-12 timing-margin estimate on the long route at
-                                    the trained codes, clkdly's shared delay code cdly among them
+                                    the trained codes, clkpi's shared phase code cdly among them
                                     (clkbuf's fine code dly is held at its register's value)
                                     (gapcap.margin): the distance from the
                                     slicers' effective sampling instants to the nearer edge of the

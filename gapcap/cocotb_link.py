@@ -16,16 +16,21 @@ clk250rx_i 4 ns starting rx_phase_ns later. At every clk250 falling edge the ben
 are driven on rx_qe_i / rx_qo_i at the next clk250rx falling edge (mid-cycle), so the logic
 samples them at the following clk250rx rising edge. Once a clk125 cycle the bench reads the
 codes: cs_o, gm_o, idle_o (the far transmitter's) reach the model through a sideband of
-sideband_cycles clk125 cycles; rl_o, trim_e_o, trim_o_o, clkbuf's fine delay code dly_o and
-clkdly's shared delay code (its thermometer lines cdly_th_o, read by therm_code) reach it at once (same die), through
-set_rx_codes(rl, trim_e, trim_o, dly=dly, cdly=cdly).
+sideband_cycles clk125 cycles; the shared phase code cpi_o (the far transmitter's phase
+interpolator's, binary) through the same sideband and the transmit die's code register
+(rtl/clkpi_code.sv: CPI_REG_CYCLES more cycles, its synchroniser and its line register at a
+clk125 of the transmit die), so sideband_cycles + CPI_REG_CYCLES cycles in all; rl_o, trim_e_o,
+trim_o_o and clkbuf's fine code (its thermometer lines dt_o, read by therm_code) reach it at once
+(same die). Both clock codes reach the model through set_rx_codes(rl, trim_e, trim_o, dly=dly,
+cdly=cdly).
 
 The run stops at done_o or fail_o (after the last reset release) or after max_cycles clk125
 cycles, which is reported as status "timeout" (a failure). With post_cycles > 0 a run that ends
 in done_o goes on for post_cycles more cycles at the trained codes (one received word a cycle):
 the checker's ERR_CNT is read at done (checker_errors, the final check's count), cleared, and
 read again at the end (post_errors: bit errors after training; post_lock: the lock flag then).
-Every change of the delay codes' outputs is noted (delay_steps: cycle, cdly, dly), and the
+Every change of the clock codes' outputs (the logic's ports) is noted (delay_steps: cycle, cdly,
+dly), and the
 cycles at which rst_ni was pulled low in the middle (reset_at).
 The checker's count lags its other outputs by CHK_COUNT_LAG cycles (rtl/prbs7_chk.sv: a word's
 error bits, their popcount and the add are registered one after another) and the clear drops the
@@ -59,16 +64,20 @@ CHK_COUNT_LAG = 2
 ADDR_STATUS, ADDR_RES_CODES, ADDR_RES_TRIM, ADDR_RES_SCORE, ADDR_ERR_CNT, ADDR_SLIP = \
     0x01, 0x11, 0x12, 0x13, 0x14, 0x15
 ADDR_RES_PHASE, ADDR_PHASE_MAP, ADDR_PHASE_MAP_HI, ADDR_OUT_CDLY = 0x1B, 0x1C, 0x1E, 0x1F
+ADDR_PHASE_MAP_2, ADDR_PHASE_MAP_3 = 0x20, 0x21
 RESET_TX_CODES = (8, 4, 1)   # cs, gm, idle on the outputs in reset (seq.sv; idle: the far driver off)
 # trim_e, trim_o, dly, cdly at reset (seq.sv, codestep.sv); rl is the strapped route's
-RESET_RX_TRIMS_DLY = (0, 0, 8, 16)
-N_CDLY = 32                  # clkdly's shared delay codes (cd0..cd4)
+RESET_RX_TRIMS_DLY = (0, 0, 10, 16)
+N_CDLY = 64                  # the shared phase codes (clkpi's, cpi_o[5:0])
+# clk125 cycles from the sideband's end to clkpi's lines: clkpi_code's three synchroniser stages
+# and its line register at the transmit die's clk125 (rtl/clkpi_code.sv)
+CPI_REG_CYCLES = 4
 PHASE_RULES = ["none", "between two zones", "one zone + N_half", "one zone - N_half"]
 
 
 def takes_dly(model_cls, name: str = "dly") -> bool:
-    """Whether the model's set_rx_codes takes the keyword name (dly: clkbuf's fine delay code;
-    cdly: clkdly's shared delay code)."""
+    """Whether the model's set_rx_codes takes the keyword name (dly: clkbuf's fine code;
+    cdly: the shared phase code)."""
     import inspect
     try:
         sig = inspect.signature(model_cls.set_rx_codes)
@@ -83,29 +92,30 @@ def takes_delay_codes(model_cls) -> bool:
     return takes_dly(model_cls, "dly") and takes_dly(model_cls, "cdly")
 
 
-THERM_BITS = 31      # clkdly's unit lines ct1..ct31: gapcap_ctrl's cdly_th_o
+THERM_BITS = 20      # clkbuf's fine-code lines dt1..dt20: gapcap_ctrl's dt_o
 
 
 def therm_code(value: int) -> int:
-    """The shared delay code that clkdly's thermometer lines carry: k for bits 0..k-1 set and the
-    rest clear (cdly_th_o); anything else (a gap, a line set above a clear one, a bit past 31) is a
-    ValueError, never a code."""
+    """The fine code that clkbuf's thermometer lines carry: k for bits 0..k-1 set and the rest
+    clear (dt_o, bit k - 1 = dt<k>); anything else (a gap, a line set above a clear one, a bit
+    past 20) is a ValueError, never a code."""
     v = int(value)
     if v < 0 or v >> THERM_BITS:
-        raise ValueError(f"cdly_th_o = {v:#x} does not fit the {THERM_BITS} unit lines")
+        raise ValueError(f"dt_o = {v:#x} does not fit the {THERM_BITS} lines")
     k = v.bit_length()
     if v != (1 << k) - 1:
-        raise ValueError(f"cdly_th_o = {v:#x} is not a thermometer code (a unit line set above a clear one)")
+        raise ValueError(f"dt_o = {v:#x} is not a thermometer code (a line set above a clear one)")
     return k
 
 
 def decode_res_phase(res_phase: int, phase_map: int) -> dict:
-    """RES_PHASE (0x1B) and the 32-bit phase map (PHASE_MAP_HI << 16 | PHASE_MAP): the last phase
-    step's choice of the shared delay code, its rule, the candidate taken, the check flag, the
-    closed zones seen and every error-free code of the scan."""
-    return {"cdly": res_phase & 0x1F, "rule": PHASE_RULES[(res_phase >> 5) & 3],
-            "cand": (res_phase >> 7) & 3, "check_failed": bool(res_phase >> 9 & 1),
-            "zones": (res_phase >> 10) & 0xF,
+    """RES_PHASE (0x1B: cdly 5:0, rule 7:6, candidate 9:8, check flag 10, zones 14:11) and the
+    64-bit phase map (PHASE_MAP_3 << 48 | PHASE_MAP_2 << 32 | PHASE_MAP_HI << 16 | PHASE_MAP):
+    the last phase step's choice of the shared phase code, its rule, the candidate taken, the
+    check flag, the closed zones seen and every error-free code of the scan."""
+    return {"cdly": res_phase & 0x3F, "rule": PHASE_RULES[(res_phase >> 6) & 3],
+            "cand": (res_phase >> 8) & 3, "check_failed": bool(res_phase >> 10 & 1),
+            "zones": (res_phase >> 11) & 0xF,
             "error_free": [k for k in range(N_CDLY) if phase_map >> k & 1]}
 
 
@@ -199,8 +209,8 @@ if cocotb is not None:
         rx_qe, rx_qo, rst_n = dut.rx_qe_i, dut.rx_qo_i, dut.rst_ni
         reg_we, reg_addr, reg_wdata, reg_rdata = dut.reg_we_i, dut.reg_addr_i, dut.reg_wdata_i, dut.reg_rdata_o
         cs_o, gm_o, idle_o, rl_o = dut.cs_o, dut.gm_o, dut.idle_o, dut.rl_o
-        trim_e_o, trim_o_o, dly_o, tx_d_o = dut.trim_e_o, dut.trim_o_o, dut.dly_o, dut.tx_d_o
-        cdly_th_o = dut.cdly_th_o
+        trim_e_o, trim_o_o, dt_o, tx_d_o = dut.trim_e_o, dut.trim_o_o, dut.dt_o, dut.tx_d_o
+        cpi_o = dut.cpi_o
         step_o, score_o, score_n_o, done_o, fail_o = (dut.step_o, dut.score_o, dut.score_n_o,
                                                       dut.done_o, dut.fail_o)
         tx_edge = FallingEdge(dut.clk250_i)
@@ -223,7 +233,10 @@ if cocotb is not None:
         tx_pipe = deque([RESET_TX_CODES] * sideband)
         tx_seen = RESET_TX_CODES
         model.set_tx_codes(*tx_seen)
+        # the shared phase code's way to the far die: the sideband, then clkpi_code
+        cpi_pipe = deque([RESET_RX_TRIMS_DLY[3]] * (max(sideband, 0) + CPI_REG_CYCLES))
         rx_seen = (REG_PRESETS["long" if route_long else "short"].rl_code, *RESET_RX_TRIMS_DLY)
+        out_seen = rx_seen
         model.set_rx_codes(*rx_seen[:3], dly=rx_seen[3], cdly=rx_seen[4])
         trace = []
         n250 = 0
@@ -272,16 +285,20 @@ if cocotb is not None:
                 if far != tx_seen:
                     model.set_tx_codes(*far)
                     tx_seen = far
-                rx_codes = (int(rl_o.value), int(trim_e_o.value), int(trim_o_o.value),
-                            int(dly_o.value), therm_code(int(cdly_th_o.value)))
+                # the codes on the logic's ports; the model takes the shared one after its way
+                out_codes = (int(rl_o.value), int(trim_e_o.value), int(trim_o_o.value),
+                             therm_code(int(dt_o.value)), int(cpi_o.value))
+                if out_codes[3:] != out_seen[3:]:
+                    steps.append((cycle, out_codes[4], out_codes[3]))
+                out_seen = out_codes
+                cpi_pipe.append(out_codes[4])
+                rx_codes = (*out_codes[:4], cpi_pipe.popleft())
                 if rx_codes != rx_seen:
-                    if rx_codes[3:] != rx_seen[3:]:
-                        steps.append((cycle, rx_codes[4], rx_codes[3]))
                     model.set_rx_codes(*rx_codes[:3], dly=rx_codes[3], cdly=rx_codes[4])
                     rx_seen = rx_codes
                 step = int(step_o.value)
                 score_n = int(score_n_o.value)
-                dly = rx_codes[4], rx_codes[3]
+                dly = out_codes[4], out_codes[3]
                 if score_n != last_score_n or step != last_step or dly != last_dly:
                     # a new score belongs to the codes of the cycle before (the sequencer moves
                     # to the next candidate's codes at the same edge)
@@ -358,7 +375,8 @@ if cocotb is not None:
         err_cnt = await read(ADDR_ERR_CNT)
         slip = await read(ADDR_SLIP)
         res_phase = await read(ADDR_RES_PHASE)
-        phase_map = await read(ADDR_PHASE_MAP) | await read(ADDR_PHASE_MAP_HI) << 16
+        phase_map = (await read(ADDR_PHASE_MAP) | await read(ADDR_PHASE_MAP_HI) << 16
+                     | await read(ADDR_PHASE_MAP_2) << 32 | await read(ADDR_PHASE_MAP_3) << 48)
         out_cdly = await read(ADDR_OUT_CDLY)
         sd = decode_status(st)
         end_cycle = done_cycle if done_cycle is not None else cycle
@@ -380,18 +398,18 @@ if cocotb is not None:
             "writes": n_written,
             "codes": {"cs": res_codes & 0xF, "gm": (res_codes >> 4) & 7,
                       "rl": (res_codes >> 7) & 7, "trim_e": res_trim & 0x3F,
-                      "trim_o": (res_trim >> 6) & 0x3F, "dly": (res_codes >> 10) & 0xF,
-                      "cdly": res_phase & 0x1F},
+                      "trim_o": (res_trim >> 6) & 0x3F, "dly": (res_codes >> 10) & 0x1F,
+                      "cdly": res_phase & 0x3F},
             "outputs": {"cs": int(dut.cs_o.value), "gm": int(dut.gm_o.value),
                         "idle": int(dut.idle_o.value), "rl": int(dut.rl_o.value),
                         "trim_e": int(dut.trim_e_o.value), "trim_o": int(dut.trim_o_o.value),
-                        "dly": int(dut.dly_o.value), "cdly": therm_code(int(dut.cdly_th_o.value))},
+                        "dly": therm_code(int(dut.dt_o.value)), "cdly": int(dut.cpi_o.value)},
             # OUT_CDLY: the shared code on the output, the code it moves toward, still stepping
-            "out_cdly": {"cdly": out_cdly & 0x1F, "target": (out_cdly >> 5) & 0x1F,
+            "out_cdly": {"cdly": out_cdly & 0x3F, "target": (out_cdly >> 6) & 0x3F,
                          "stepping": bool(out_cdly >> 15 & 1)},
             # the last phase step: its choice, rule, candidate, zones and every error-free code
             "phase": decode_res_phase(res_phase, phase_map),
-            # every change of the delay codes' outputs: [cycle, cdly, dly]; rst_ni's assertions
+            # every change of the clock codes' outputs: [cycle, cdly, dly]; rst_ni's assertions
             "delay_steps": [list(x) for x in steps],
             "reset_at": reset_at,
             "best_span": res_score & 0x7F,

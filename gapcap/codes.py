@@ -90,25 +90,61 @@ def trim_bits(code: int) -> list[int]:
     return [(code >> k) & 1 for k in range(TRIM_BITS)]
 
 
-# clkbuf's delay code (dly0..dly3, binary): the per-bit fine trim; the register's reset value, mid-range.
-DLY_BITS = 4
-DLY_RESET = 8
-# clkdly's delay code (0..31): the shared trim of the clock lane, ahead of the 16 bits' clkbufs; the
-# register's reset value, mid-range. It reaches clkdly as 31 thermometer unit lines ct1..ct31
-# (cdly_therm: line k set for every k up to the code), as the logic's cdly_th_o drives them.
-CDLY_BITS = 5
+# clkbuf's fine deskew code: 21 codes, 0..20, on its 20 thermometer lines dt1..dt20 (code k: dt1..dtk
+# high; any mix of lines is a valid code and one step toggles one line); the DLY register's field is
+# DLY_BITS wide (a write above DLY_MAX sets DLY_MAX) and resets to DLY_RESET, mid-range, which is
+# also the value training holds. The logic drives the lines as gapcap_ctrl's dt_o (bit k - 1 = dt<k>).
+N_DLY_CODES = 21
+DLY_MAX = N_DLY_CODES - 1
+DLY_LINES = 20
+DLY_BITS = 5
+DLY_RESET = 10
+# The shared phase code of the transmit die's phase interpolator clkpi: 64 codes, 0..63, code c at
+# c * T/64 (T = 1 ns, 2 UI: 1/32 UI a code, 32 codes a UI, half a UI 16 codes); the receive die's
+# logic sends it in binary over the sideband (gapcap_ctrl's cpi_o, CDLY_BITS lines), and the
+# transmit die's code register (rtl/clkpi_code.sv) decodes it to clkpi's 64 one-hot lines u<j>p<p>
+# (cpi_lines). CDLY_RESET is the CDLY register's reset value and ALIGN's first code (16, 0, 24, 8
+# then lie a quarter of a UI apart over one UI). CDLY_HALF_UI is PHASE_SET.n_half's reset value.
+N_CDLY_CODES = 64
+CDLY_BITS = 6
 CDLY_RESET = 16
+CDLY_HALF_UI = 16
+CPI_UNITS, CPI_PHASES = 16, 4
+# CPI_SETTLE's reset value: clk125 cycles the logic waits after a step of the shared code before a
+# trial counts (the benches' sideband latency of 32 cycles, the code register's 3 to 4 cycles and 12
+# to spare)
+CPI_SETTLE_RESET = 48
 
 
-def dly_bits(code: int) -> list[int]:
-    """Four delay-code bits, LSB first (dly0 first)."""
-    if not 0 <= code < (1 << DLY_BITS):
-        raise ValueError(f"delay code {code} does not fit {DLY_BITS} bits")
-    return [(code >> k) & 1 for k in range(DLY_BITS)]
+def dt_therm(code: int) -> list[int]:
+    """clkbuf's 20 fine-code lines dt1..dt20 for a code 0..20: line k is 1 for k <= code."""
+    if not 0 <= code <= DLY_MAX:
+        raise ValueError(f"fine code {code} is not a code 0..{DLY_MAX}")
+    return [1 if k <= code else 0 for k in range(1, DLY_LINES + 1)]
 
 
-def cdly_therm(code: int) -> list[int]:
-    """clkdly's 31 unit lines ct1..ct31 for a shared code: line k is 1 for k <= code."""
-    if not 0 <= code < (1 << CDLY_BITS):
-        raise ValueError(f"shared delay code {code} does not fit {CDLY_BITS} bits")
-    return [1 if k <= code else 0 for k in range(1, 1 << CDLY_BITS)]
+def cpi_bits(code: int) -> list[int]:
+    """The shared phase code's six sideband bits, LSB first (cpi_o[0] first)."""
+    if not 0 <= code < N_CDLY_CODES:
+        raise ValueError(f"shared phase code {code} does not fit {CDLY_BITS} bits")
+    return [(code >> k) & 1 for k in range(CDLY_BITS)]
+
+
+def cpi_unit_phase(code: int, unit: int) -> int:
+    """The phase clkpi's unit j takes at code c: floor((c + j) / 16) mod 4 (0 i, 1 q, 2 i_b, 3 q_b)."""
+    if not 0 <= code < N_CDLY_CODES:
+        raise ValueError(f"shared phase code {code} is not a code 0..{N_CDLY_CODES - 1}")
+    if not 0 <= unit < CPI_UNITS:
+        raise ValueError(f"clkpi unit {unit} is not a unit 0..{CPI_UNITS - 1}")
+    return ((code + unit) // CPI_UNITS) % CPI_PHASES
+
+
+def cpi_line_names() -> list[str]:
+    """clkpi's 64 code lines in the order of clkpi_code's u_o (index 4 j + p): u0p0 u0p1 .. u15p3."""
+    return [f"u{j}p{p}" for j in range(CPI_UNITS) for p in range(CPI_PHASES)]
+
+
+def cpi_lines(code: int) -> list[int]:
+    """clkpi's 64 one-hot lines for a shared code, in cpi_line_names' order: u<j>p<p> is 1 when unit
+    j takes phase p (one line a unit)."""
+    return [1 if cpi_unit_phase(code, j) == p else 0 for j in range(CPI_UNITS) for p in range(CPI_PHASES)]

@@ -518,7 +518,8 @@ def codes_section(spec_dir: Path, results: list[RowResult], presets: dict) -> li
              "Trained codes, as the logic found them on the model at each corner (model bench, "
              "model_figures.txt) and as the transistor benches ran them (lane: long route; pad: short "
              "route). Trim codes are the 6-bit register values (bit 5 the sign, 0 and 32 the mid code); "
-             "dly is clkbuf's fine delay code (0..15), cdly clkdly's shared delay code (0..31).", "",
+             "dly is clkbuf's fine deskew code (0..20), cdly the shared phase code of the transmit die's phase "
+             "interpolator clkpi (0..63).", "",
              "| corner | long route, model: cs, gm, rl, trim_e, trim_o, dly, cdly | long route, lane ran | "
              "short route, model: cs, gm, rl, trim_e, trim_o, dly, cdly | short route, pad ran: cs, gm, rl |",
              "|---|---|---|---|---|"]

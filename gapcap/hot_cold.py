@@ -24,7 +24,7 @@ instant_shift_ps_e / _o (how far the instant moved against the pulse centre, col
 within half a UI either way: an instant pushed past half a UI decides the next bit) with its
 parts, cold less hot: shift_line_ps_<s> (the clock line's crossing at the rx pads),
 shift_path_ps_<s> (the clock path at both delay codes 0; these two are known modulo the clock's
-period and are given within half a period either way), shift_cdly_ps_<s> (clkdly's shared
+period and are given within half a period either way), shift_cdly_ps_<s> (clkpi's shared
 table at the trained code), shift_dly_ps_<s> (clkbuf's fine table), shift_offset_ps_<s> (the
 slicer's sampling offset), shift_centre_ps_<s> (minus the pulse centre's move) and
 shift_sum_ps_<s>, their sum (equal to instant_shift_ps_<s> within whole UIs).
@@ -97,7 +97,7 @@ def instant_parts(params: ModelParams, route: str, codes: dict) -> dict:
         line    the forwarded clock line's 0-V crossing at the rx pads (t_cr for the even
                 slicer, t_cf for the odd), its phase in the 1-ns period
         path    the clock path at both delay codes 0 (t_rxclk_rise_s / t_rxclk_fall_s)
-        cdly    clkdly's shared table at the code (t_cdly_e_s / t_cdly_o_s [cdly])
+        cdly    clkpi's shared table at the code (t_cdly_e_s / t_cdly_o_s [cdly])
         dly     clkbuf's fine table at the code (t_dly_e_s / t_dly_o_s [dly])
         offset  the slicer's sampling offset (t_sample_offset_s)
         centre  minus the data pulse's centre t_mid (the instant is read after it)"""

@@ -130,8 +130,8 @@ class LaneSetup:
     rl_code: int | None = None
     trim_e_code: int = codes.TRIM_MID
     trim_o_code: int = codes.TRIM_MID
-    dly_code: int = codes.DLY_RESET  # clkbuf's fine delay code: the register's reset value unless trained
-    cdly_code: int = codes.CDLY_RESET  # clkdly's shared delay code: the register's reset value unless trained
+    dly_code: int = codes.DLY_RESET  # clkbuf's fine code: the register's reset value unless trained
+    cdly_code: int = codes.CDLY_RESET  # the shared clock code: the register's reset value unless trained
     # the aggressor's plate timing: the corner's block benches (bench.run_lane, --params here);
     # the typical corner's figures otherwise
     agg_timing: aggressor.Timing = aggressor.TYPICAL
@@ -179,6 +179,28 @@ def _clock(name, period_s, delay_s, invert=False, probe=False) -> str:
                   f"vpin_{name} {name}_r {name} 0\n")
 
 
+# The clock blocks of spice/lane.spice as drawn in this deck: clkdly's 31 thermometer unit lines
+# ct1..ct31 (shared code 0..31) and clkbuf's four binary fine-code bits dly0..dly3 (0..15). The
+# logic's clock codes are now the transmit die's interpolator code (0..63, gapcap.codes.cpi_lines)
+# and clkbuf's 20 thermometer lines (0..20, gapcap.codes.dt_therm); this deck drives the old lines
+# until spice/lane.spice carries the new blocks, and refuses a code they cannot take.
+OLD_CDLY_CODES, OLD_DLY_CODES = 32, 16
+
+
+def old_clkdly_therm(code: int) -> list[int]:
+    """clkdly's 31 unit lines ct1..ct31 for a shared code 0..31: line k is 1 for k <= code."""
+    if not 0 <= code < OLD_CDLY_CODES:
+        raise ValueError(f"shared delay code {code} is not a code 0..{OLD_CDLY_CODES - 1} of the lane deck's clkdly")
+    return [1 if k <= code else 0 for k in range(1, OLD_CDLY_CODES)]
+
+
+def old_clkbuf_bits(code: int) -> list[int]:
+    """clkbuf's four binary fine-code bits dly0..dly3 (LSB first) for a code 0..15."""
+    if not 0 <= code < OLD_DLY_CODES:
+        raise ValueError(f"fine delay code {code} is not a code 0..{OLD_DLY_CODES - 1} of the lane deck's clkbuf")
+    return [(code >> k) & 1 for k in range(4)]
+
+
 def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, dict]:
     """The lane deck and what the analysis needs to know about it."""
     route = setup.codes()
@@ -221,9 +243,9 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
         code_nets[f"te{k}"] = b
     for k, b in enumerate(codes.trim_bits(setup.trim_o_code)):
         code_nets[f"to{k}"] = b
-    for k, b in enumerate(codes.dly_bits(setup.dly_code)):
+    for k, b in enumerate(old_clkbuf_bits(setup.dly_code)):
         code_nets[f"dly{k}"] = b
-    for k, b in enumerate(codes.cdly_therm(setup.cdly_code), start=1):
+    for k, b in enumerate(old_clkdly_therm(setup.cdly_code), start=1):
         code_nets[f"ct{k}"] = b
     for net, b in code_nets.items():
         lines.append(f"rc_{net} {'code_hi' if b else '0'} {net} 1k")

@@ -26,16 +26,18 @@ tests/logic/tb_reset.sv). Each case has an expectation:
               fast parameter files: the transmitting die at the first, the receiving die at the
               second): must train to DONE, then run error-free for 4096 more words at the
               trained codes (the checker's count after training is 0 and it stays locked)
-    centre    long route at --params with clkdly's shared tables scaled to 25 ps a code and the
-              receive clock 150 ps earlier (centre_params), where the scan sees two closed zones:
-              must train to DONE by the rule between two zones, at the centre between them that
-              the model gives (phase_expectation, +- 1 code; the one-zone rule's codes lie at
-              least 1.5 codes from it there), with both slicers' instants 0.5 +- 0.1 UI after the
-              data crossing (trained_instants: the model's noise-free waveform at the trained
-              codes, as the lane bench states it)
+    centre    long route at --params with the shared phase code's tables scaled to 14 ps a code
+              (the interpolator's T/64 step 10 % short, inside its +-20 % over the corners, so
+              that half a UI is 17.9 codes against N_half's 16) and the receive clock 150 ps
+              earlier (centre_params), where the scan sees two closed zones: must train to DONE
+              by the rule between two zones, at the centre between them that the model gives
+              (phase_expectation, +- 1 code; the one-zone rule's codes lie at least 1.5 codes
+              from it there), with both slicers' instants 0.5 +- 0.1 UI after the data crossing
+              (trained_instants: the model's noise-free waveform at the trained codes, as the
+              lane bench states it)
     to_idle_cal, to_phase, to_search, to_rephase, to_check
               long route with that step's time-out register written below what the step needs
-              (TO_CAL 200, TO_PHASE 1000, TO_SEARCH 400; TO_PHASE 2300 with TX_SETTLE 640, which
+              (TO_CAL 200, TO_PHASE 1000, TO_SEARCH 400; TO_PHASE 7600 with TX_SETTLE 1280, which
               REPHASE waits and PHASE does not; TO_CHECK 600), then CTRL.restart: must fail in
               that step with reason "time-out", STATUS.step and step_o FAIL, the step lasting its
               time-out +- 4 cycles (to_rephase and to_check with the search narrowed to the
@@ -47,8 +49,9 @@ tests/logic/tb_reset.sv). Each case has an expectation:
               that cycle -2..+2: must never enter FAIL and then train to DONE, with every
               restart or MANUAL seen on step_o and every step after the last
 
-Every case, whatever its outcome, must have moved its delay codes one code step at a time, at
-least codestep's 4 cycles apart (the result's delay_steps; single_steps).
+Every case, whatever its outcome, must have moved its clock codes (the shared phase code and
+the fine code) one code step at a time, at least codestep's 4 cycles apart (the result's
+delay_steps; single_steps).
 The cases but the mixed ones use --params (centre a file made from it); the mixed ones
 --params-slow and --params-fast (the composed files are written to the run folder as
 params_<case>.json).
@@ -81,8 +84,8 @@ DEFAULT_PARAMS_SLOW = ROOT / "tests" / "cases" / "model_params_slow.json"
 DEFAULT_PARAMS_FAST = ROOT / "tests" / "cases" / "model_params_fast.json"
 TRAINING_LIMIT_US = 250.0
 INSTANT_UI = (0.4, 0.6)     # the trained instant after the data crossing: 0.5 +- 0.1 UI
-STEP_GAP_CYCLES = 4         # rtl/codestep.sv's StepGap: two delay-code steps at least 32 ns apart
-RESET_DELAY_CODES = (16, 8)  # cdly, dly at reset (rtl/codestep.sv)
+STEP_GAP_CYCLES = 4         # rtl/codestep.sv's StepGap: two clock-code steps at least 32 ns apart
+RESET_DELAY_CODES = (16, 10)  # cdly, dly at reset (rtl/codestep.sv)
 STRAP_VALUES = (0, 1)      # route_long_i in the reset test: short, long
 POST_CYCLES = 4096          # words of data after DONE in the mixed cases (65,536 bits)
 
@@ -90,7 +93,7 @@ POST_CYCLES = 4096          # words of data after DONE in the mixed cases (65,53
 A_CTRL, A_STATUS, A_CAL_SET, A_TX_SETTLE = 0x00, 0x01, 0x06, 0x07
 A_CS_WIN, A_GM_WIN, A_TO_CAL, A_TO_SEARCH, A_TO_CHECK, A_TO_PHASE = 0x0B, 0x0C, 0x0D, 0x0F, 0x10, 0x1A
 RESTART = (A_CTRL, 1)       # CTRL.restart
-N_HALF_RESET = 12           # PHASE_SET.n_half at reset: the phase step's one-zone rule
+N_HALF_RESET = 16           # PHASE_SET.n_half at reset: the phase step's one-zone rule
 # the long route's search narrowed to its presets (cs 10..10, gm 4..4, radii 0): two candidates
 # instead of about 17, so that the cases that must get past SEARCH stay short
 NARROW_LONG = [(A_CS_WIN, 10 | 10 << 4), (A_GM_WIN, 4 | 4 << 4)]
@@ -160,9 +163,10 @@ CASES = {
     # mix: (the transmitting die's corner, the receiving die's)
     "long_tx_slow_rx_fast": dict(route="long", expect="done_post", mix=("slow", "fast")),
     "long_tx_fast_rx_slow": dict(route="long", expect="done_post", mix=("fast", "slow")),
-    # --params with clkdly's shared table scaled to 25 ps a code (0.05 UI, the block list's largest
-    # step) and the receive clock path 150 ps earlier: the scan sees both crossings
-    "centre": dict(route="long", expect="done_centre", centre=dict(cdly_step_s=25e-12, rxclk_shift_s=-150e-12)),
+    # --params with the shared phase code's tables scaled to 14 ps a code (T/64 less 10 %) and the
+    # receive clock path 150 ps earlier: the scan sees both crossings, and the one-zone rule's
+    # N_half (16) is 1.9 codes off half a UI, so the case tells the rules apart
+    "centre": dict(route="long", expect="done_centre", centre=dict(cdly_step_s=14e-12, rxclk_shift_s=-150e-12)),
     # each step's time-out written below what the step needs (then CTRL.restart)
     "to_idle_cal": dict(route="long", expect="timeout", step="IDLE_CAL", to=200,
                         writes=[(A_TO_CAL, 200), RESTART]),
@@ -170,11 +174,11 @@ CASES = {
                      writes=[(A_TO_PHASE, 1000), RESTART]),
     "to_search": dict(route="long", expect="timeout", step="SEARCH", to=400,
                       writes=[(A_TO_SEARCH, 400), RESTART]),
-    # REPHASE waits TX_SETTLE before its scan, PHASE does not: TX_SETTLE 640 makes REPHASE about
-    # 2,600 cycles and PHASE stays about 1,980, so TO_PHASE 2300 ends REPHASE only (TO_CAL raised
-    # for IDLE_CAL's longer wait)
-    "to_rephase": dict(route="long", expect="timeout", step="REPHASE", to=2300,
-                       writes=NARROW_LONG + [(A_TX_SETTLE, 640), (A_TO_CAL, 2048), (A_TO_PHASE, 2300), RESTART]),
+    # REPHASE waits TX_SETTLE before its scan, PHASE does not: TX_SETTLE 1280 makes REPHASE about
+    # 8,200 cycles and PHASE stays about 7,000 (the 64-code scan), so TO_PHASE 7600 ends REPHASE
+    # only (TO_CAL raised for IDLE_CAL's longer wait)
+    "to_rephase": dict(route="long", expect="timeout", step="REPHASE", to=7600,
+                       writes=NARROW_LONG + [(A_TX_SETTLE, 1280), (A_TO_CAL, 2048), (A_TO_PHASE, 7600), RESTART]),
     "to_check": dict(route="long", expect="timeout", step="CHECK", to=600,
                      writes=NARROW_LONG + [(A_TO_CHECK, 600), RESTART]),
     # CTRL.restart, and MANUAL entered and left, in the middle of a trial: training must then
@@ -237,9 +241,9 @@ def phase_expectation(params, route: str, codes: dict, n_half: int = N_HALF_RESE
     closed zone is centred where that instant reaches the middle of the crossings' spread,
     n + (1 + W) / 2 UI after the eye's left edge (W the eye's width, n whole), at a fractional
     code found by interpolation (the even and odd slicers' codes averaged). Returns {"zones": the
-    zones' centres inside codes 0..31 (fractional codes), "centre": the centre between the two
+    zones' centres inside codes 0..63 (fractional codes), "centre": the centre between the two
     zones farthest apart or None with fewer than two, "one_zone": the codes the one-zone rule
-    would give from each zone (its centre rounded half up, +- n_half, inside 0..31)}."""
+    would give from each zone (its centre rounded half up, +- n_half, inside 0..63)}."""
     import math
     import numpy as np
     from gapcap import model as mdl
@@ -267,7 +271,7 @@ def phase_expectation(params, route: str, codes: dict, n_half: int = N_HALF_RESE
 
 def centre_params(params, cdly_step_s: float, rxclk_shift_s: float):
     """The centre case's parameters: params with both shared-code tables scaled to cdly_step_s a
-    code on average (their shape kept: t_cdly[c] x step x 31 / t_cdly[31]) and the receive
+    code on average (their shape kept: t_cdly[c] x step x 63 / t_cdly[63]) and the receive
     clock's path (t_rxclk_rise_s, t_rxclk_fall_s) moved by rxclk_shift_s."""
     import copy
     p = copy.deepcopy(params)
@@ -290,10 +294,10 @@ def centre_params(params, cdly_step_s: float, rxclk_shift_s: float):
 
 
 def single_steps(res: dict, gap: int = STEP_GAP_CYCLES) -> str | None:
-    """None if every change of the delay codes' outputs (the result's delay_steps) is one code
+    """None if every change of the clock codes' outputs (the result's delay_steps) is one code
     step of one code, at least gap cycles after the one before; else the first that is not. The
     one exception is rst_ni itself (the result's reset_at): it resets every flip-flop at once, so
-    the change to the reset codes (cdly 16, dly 8) in the two cycles after its assertion is not
+    the change to the reset codes (cdly 16, dly 10) in the two cycles after its assertion is not
     a step, and the gap counts again from it."""
     prev = None
     resets = list(res.get("reset_at", []))

@@ -26,7 +26,7 @@ gapcap.model; the sampling instant of stream bit n is n T + t_mid + phi T):
               of the joint period as phi samples the next); its edges interpolated in log10 BER
               between grid phases; width = right - left (UI)
     margin    the distance from the slicer's effective sampling instant (tau_e or tau_o of
-              gapcap.model at clkdly's shared code cdly and clkbuf's fine code dly: the forwarded
+              gapcap.model at clkpi's shared phase code cdly and clkbuf's fine code dly: the forwarded
               clock's crossing + t_rxclk_rise/fall + t_cdly_e/o[cdly] + t_dly_e/o[dly] +
               t_sample_offset, so the skew of the slicers' clock edges at their pins is in it),
               reduced by whole UIs to within half a UI of the opening's centre (left + right) / 2
@@ -224,7 +224,7 @@ def bathtub(params: ModelParams, route, codes: tuple[int, int, int],
             cdly: int = codes_mod.CDLY_RESET) -> Bathtub:
     """The model's bathtub over one joint period of PRBS7 and the aggressor's PRBS9 (see the module
     docstring); codes = (cs, gm, rl); trim = the two slicers' 6-bit registers; dly = clkbuf's fine
-    delay code and cdly = clkdly's shared one, which set the slicers' instants (the bathtub itself
+    delay code and cdly = clkpi's shared phase code, which set the slicers' instants (the bathtub itself
     does not depend on them)."""
     params.check()
     r = mdl.route_of(route)
@@ -276,7 +276,7 @@ class MarginEstimate:
         cs, gm, rl = bt.codes
         lines = [f"model estimate (gapcap.margin), corner {bt.notes.get('corner', '?')}, {bt.route} route, "
                  f"cs {cs} gm {gm} rl {rl}, delay code {bt.notes.get('dly', '?')} (clkbuf's fine code), "
-                 f"shared code {bt.notes.get('cdly', '?')} (clkdly's)",
+                 f"shared code {bt.notes.get('cdly', '?')} (clkpi's)",
                  f"timing margin {self.margin_ui:.6g} UI (slicer instant to the nearer 1e-12 edge, worse slicer)",
                  f"1e-12 opening {self.width_ui:.6g} UI wide (worse slicer)"]
         for name, o in (("even", bt.open_e), ("odd", bt.open_o)):
@@ -296,7 +296,7 @@ def margin_estimate(params: ModelParams, route, codes: tuple[int, int, int],
                     offset_mv: tuple[float, float] = (0.0, 0.0),
                     dly: int = codes_mod.DLY_RESET, cdly: int = codes_mod.CDLY_RESET) -> MarginEstimate:
     """bathtub() and margin_ui() in one: the figures the model bench prints; dly = clkbuf's fine
-    delay code and cdly = clkdly's shared one (the trained ones; defaults the registers' reset
+    delay code and cdly = clkpi's shared phase code (the trained ones; defaults the registers' reset
     values)."""
     bt = bathtub(params, route, codes, trim, offset_mv, dly=dly, cdly=cdly)
     f = margin_ui(bt)
@@ -338,8 +338,8 @@ def main(argv=None) -> int:
     ap.add_argument("--cs", type=int, default=None)
     ap.add_argument("--gm", type=int, default=None)
     ap.add_argument("--rl", type=int, default=None)
-    ap.add_argument("--dly", type=int, default=codes_mod.DLY_RESET, help="clkbuf's fine delay code (0..15)")
-    ap.add_argument("--cdly", type=int, default=codes_mod.CDLY_RESET, help="clkdly's shared delay code (0..31)")
+    ap.add_argument("--dly", type=int, default=codes_mod.DLY_RESET, help="clkbuf's fine deskew code (0..20)")
+    ap.add_argument("--cdly", type=int, default=codes_mod.CDLY_RESET, help="clkpi's shared phase code (0..63)")
     ap.add_argument("--png", default=None, help="write the bathtub plot here")
     a = ap.parse_args(argv)
     try:

@@ -38,8 +38,9 @@ Equations (per frequency; every conductor is one side of a pair):
     Forwarded clock: plates rise at 250 ps + t_tx_clk + m x 1 ns, fall 500 ps later; its far-end
     differential waveform is the periodic steady state (harmonics of 1 GHz through the clock
     route); t_cr, t_cf its rising and falling 0-V crossings (half a period apart: the line is
-    linear and its plates' clock symmetric). Sampling instants at clkdly's shared delay code c
-    (0..31) and clkbuf's fine code k (0..15; t_cdly_e[0] = t_dly_e[0] = 0, and the same for o):
+    linear and its plates' clock symmetric). Sampling instants at the transmit die's phase
+    interpolator's shared code c (clkpi, 0..63, ideally c x T/64) and clkbuf's fine deskew code k
+    (0..20; t_cdly_e[0] = t_dly_e[0] = 0, and the same for o):
         even slicer: t_cr + t_rxclk_rise + t_cdly_e[c] + t_dly_e[k] + t_sample_offset,
         odd slicer:  t_cf + t_rxclk_fall + t_cdly_o[c] + t_dly_o[k] + t_sample_offset
     t_rxclk_rise/fall are what the clock bench measures at the slicers' pins from the transistor
@@ -458,8 +459,8 @@ class PulseSet:
     t_cf_s: float
     tau_e_s: float           # even slicer's sampling instant after its bit's launch
     tau_o_s: float           # odd slicer's
-    dly: int = 0             # clkbuf's fine delay code the instants are for
-    cdly: int = 0            # clkdly's shared delay code the instants are for
+    dly: int = 0             # clkbuf's fine deskew code the instants are for
+    cdly: int = 0            # clkpi's shared phase code the instants are for
 
     def taps(self, tau_s: float) -> tuple[np.ndarray, int]:
         """Cursors c_j = p(tau + j T), j = -n_pre .. n_post; returns (c, n_pre)."""
@@ -487,8 +488,8 @@ def cursors(grid: Grid, y: np.ndarray, tau_s: float, ref: np.ndarray | None = No
 
 def dly_delays_s(params: ModelParams, dly: int, cdly: int = codes_mod.CDLY_RESET) -> tuple[float, float]:
     """(t_cdly_e[cdly] + t_dly_e[dly], t_cdly_o[cdly] + t_dly_o[dly]): the extra delay of the even
-    and the odd slicer's clock edge at clkdly's shared code cdly and clkbuf's fine code dly against
-    both codes 0; a fine code outside 0..15 or a shared code outside 0..31 is a ValueError."""
+    and the odd slicer's clock edge at clkpi's shared phase code cdly and clkbuf's fine code dly
+    against both codes 0; a fine code outside 0..20 or a shared code outside 0..63 is a ValueError."""
     k = _check_code("dly", dly, N_DLY)
     c = _check_code("cdly", cdly, N_CDLY)
     return (float(params.t_cdly_e_s[c]) + float(params.t_dly_e_s[k]),
@@ -499,7 +500,7 @@ def pulse_set(params: ModelParams, route, cs: int, gm: int, rl: int,
               grid: Grid = GRID, t_mid_ref_s: float | None = None,
               dly: int = codes_mod.DLY_RESET, cdly: int = codes_mod.CDLY_RESET) -> PulseSet:
     """Pulses and sampling instants of one code set (equations 5-7), the instants at clkbuf's
-    fine delay code dly and clkdly's shared code cdly (defaults the registers' reset values,
+    fine deskew code dly and clkpi's shared phase code cdly (defaults the registers' reset values,
     codes.DLY_RESET and codes.CDLY_RESET).
 
     t_mid_ref_s: the main-lobe centre that numbers the bits (which bit a sampling instant
@@ -642,7 +643,7 @@ class EyeFigures(NamedTuple):
 @dataclass(frozen=True)
 class ModelEye:
     """The model's noise-free slicer-input eye (gapcap.eye over the lane's PRBS7), and the vertical
-    opening at each slicer's sampling instant for clkbuf's fine code dly and clkdly's shared code
+    opening at each slicer's sampling instant for clkbuf's fine code dly and clkpi's shared phase code
     cdly."""
     height_mv: float
     width_ui: float
@@ -780,9 +781,10 @@ class LinkModel:
 
     def set_rx_codes(self, rl: int, trim_e: int, trim_o: int, dly: int = codes_mod.DLY_RESET,
                      cdly: int = codes_mod.CDLY_RESET) -> None:
-        """Receiver load code (0..7), the two slicers' 6-bit trim registers, clkbuf's 4-bit fine
-        delay code (0..15) and clkdly's 5-bit shared code (0..31; defaults the registers' reset
-        values), from the next call on."""
+        """Receiver load code (0..7), the two slicers' 6-bit trim registers, clkbuf's fine deskew
+        code (0..20) and the shared phase code (clkpi's, 0..63: the transmit die's, which the logic
+        sends over the sideband; the caller applies that latency), defaults the registers' reset
+        values, from the next call on."""
         rl = _check_code("rl", rl, N_RL)
         trim = [_check_code("trim_e", trim_e, N_TRIM), _check_code("trim_o", trim_o, N_TRIM)]
         d = _check_code("dly", dly, N_DLY)
@@ -928,8 +930,8 @@ def main(argv=None) -> int:
     ap.add_argument("--cs", type=int, default=None)
     ap.add_argument("--gm", type=int, default=None)
     ap.add_argument("--rl", type=int, default=None)
-    ap.add_argument("--dly", type=int, default=codes_mod.DLY_RESET, help="clkbuf's fine delay code (0..15)")
-    ap.add_argument("--cdly", type=int, default=codes_mod.CDLY_RESET, help="clkdly's shared delay code (0..31)")
+    ap.add_argument("--dly", type=int, default=codes_mod.DLY_RESET, help="clkbuf's fine deskew code (0..20)")
+    ap.add_argument("--cdly", type=int, default=codes_mod.CDLY_RESET, help="clkpi's shared phase code (0..63)")
     ap.add_argument("--history", default="periodic", choices=HISTORIES,
                     help="the line's bits before bit 0 (waveform_v): the pattern's period (default), zeros, or at rest")
     ap.add_argument("--runtime", type=int, default=0, help="also time this many LinkModel.run calls")

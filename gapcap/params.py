@@ -7,9 +7,9 @@ come from the channel generator (gapcap.channel_gen.ChannelParams), the one plac
 kept, as spice/channel.spice is generated from them.
 
 Units are in the names (SI unless the name says otherwise). Per-code tables are lists indexed by
-the code: cs 0..15, gm 0..7, rl 0..7, trim 0..63 (the 6-bit register value), clkbuf's fine delay
-code dly 0..15 (t_dly_e_s, t_dly_o_s: 16 entries) and clkdly's shared delay code cdly 0..31
-(t_cdly_e_s, t_cdly_o_s: 32 entries); a quantity "per side" is one conductor of the differential
+the code: cs 0..15, gm 0..7, rl 0..7, trim 0..63 (the 6-bit register value), clkbuf's fine
+deskew code dly 0..20 (t_dly_e_s, t_dly_o_s: 21 entries) and the shared phase code cdly 0..63 of the
+transmit die's phase interpolator clkpi (t_cdly_e_s, t_cdly_o_s: 64 entries); a quantity "per side" is one conductor of the differential
 pair. The bench that measures each field is named in docs/model.md.
 
 mixed(tx, rx) composes the parameters of a link whose transmitting die is at one corner and whose
@@ -26,7 +26,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-N_CS, N_GM, N_RL, N_TRIM, N_DLY, N_CDLY = 16, 8, 8, 64, 16, 32
+N_CS, N_GM, N_RL, N_TRIM, N_DLY, N_CDLY = 16, 8, 8, 64, 21, 64
 
 
 @dataclass
@@ -66,18 +66,19 @@ class ModelParams:
     t_clk_q_s: float = math.nan                        # clk -> q at the stated overdrive
     clk_q_overdrive_mv: float = math.nan
     hysteresis_mv: float = math.nan                    # threshold after a 0 minus after a 1, code 000000
-    # --- clock path (clock lane receive: pads, rxterm, clkrx, clkbuf loaded by the slicers) -------
+    # --- clock path (the transmit die's clkpi and clock lane; the receive path: pads, rxterm,
+    # clkrx, clkspine and the spine, clkbuf loaded by the slicers) --------------------------------
     t_rxclk_rise_s: float = math.nan                   # from the clock line's mean rising crossing (the 50 % square wave that fits its two 0-V crossings) to ck rising at the slicers' pins
     t_rxclk_fall_s: float = math.nan                   # from the mean falling crossing, half a period later, to ck_b rising there (fall - rise: the pins' skew, ck_b against ck less half a period)
-    # (both at clkdly's shared code cdly 0 and clkbuf's fine code dly 0, and read modulo the 1-ns
-    # period: model_clk takes the first edge after the line's crossing, so a path longer than a
-    # period, as at ss, reads one period short; the model needs the phase alone. The codes
-    # add the tables below, entry 0 = 0 by definition: the clock's delay at (cdly, dly) is
-    # t_rxclk + t_cdly[cdly] + t_dly[dly])
-    t_dly_e_s: list = field(default_factory=list)      # [16] extra delay of ck rising (the even slicer's edge) at clkbuf's fine code dly against dly 0, read with clkdly's shared code at 0 (model_clk)
-    t_dly_o_s: list = field(default_factory=list)      # [16] extra delay of ck_b rising (the odd slicer's edge) at fine code dly against dly 0, shared code 0 (model_clk)
-    t_cdly_e_s: list = field(default_factory=list)     # [32] extra delay of the spine's out rising (which ck rising follows) at clkdly's shared code cdly against cdly 0 (model_clkdly: clkrx and clkdly alone, so no fine code is in that path)
-    t_cdly_o_s: list = field(default_factory=list)     # [32] extra delay of the spine's out_b rising (which ck_b rising follows) at shared code cdly against cdly 0 (model_clkdly)
+    # (both at clkpi's shared phase code cdly 0 and clkbuf's fine code dly 0, and read modulo the
+    # 1-ns period: the first edge after the line's crossing is taken, so a path longer than a
+    # period reads one period short; the model needs the phase alone. The codes add the tables
+    # below, entry 0 = 0 by definition: the clock's delay at (cdly, dly) is t_rxclk + t_cdly[cdly]
+    # + t_dly[dly])
+    t_dly_e_s: list = field(default_factory=list)      # [21] extra delay of ck rising (the even slicer's edge) at clkbuf's fine code dly (0..20) against dly 0, the shared code at 0
+    t_dly_o_s: list = field(default_factory=list)      # [21] extra delay of ck_b rising (the odd slicer's edge) at fine code dly against dly 0, the shared code at 0
+    t_cdly_e_s: list = field(default_factory=list)     # [64] extra delay of ck rising at clkpi's shared phase code cdly (0..63, ideally cdly x 15.625 ps) against cdly 0, the fine code at 0
+    t_cdly_o_s: list = field(default_factory=list)     # [64] extra delay of ck_b rising at shared code cdly against cdly 0, the fine code at 0
     # --- noise -------------------------------------------------------------------------------------
     v_noise_rms_v: float = math.nan                    # differential noise at the slicer input from .noise (line, RL, driver)
     noise_band_hz: float = math.nan                    # the band it is integrated over
@@ -134,15 +135,16 @@ class ModelParams:
 
 # --- a link across two dies at two corners ------------------------------------------------------
 
-# The transmitting die's fields: the driver, its plates' edges and launch delays, its energy, its supply.
+# The transmitting die's fields: the driver, its plates' edges and launch delays, its energy, its
+# supply, and the phase interpolator's shared-code tables (clkpi sits on the transmit die).
 TX_FIELDS = ("vdd_v", "cs_on_f", "g_s", "c_tx_f", "t_bot_rise_s", "t_bot_fall_s", "t_tx_data_s",
-             "t_tx_clk_s", "e_tx_transition_j")
-# The receiving die's fields: its load, the slicers, the clock path and its delay tables, the
-# slicer's noise and the clock's random jitter, its temperature.
+             "t_tx_clk_s", "e_tx_transition_j", "t_cdly_e_s", "t_cdly_o_s")
+# The receiving die's fields: its load, the slicers, the clock path and clkbuf's fine-code tables,
+# the slicer's noise and the clock's random jitter, its temperature.
 RX_FIELDS = ("temp_c", "rl_ohm", "v_line_idle_v", "v_line_data_v", "c_rx_f", "c_in_slicer_f",
              "c_clkrx_in_f", "trim_data_mv", "trim_idle_mv", "t_sample_offset_s", "t_clk_q_s",
              "clk_q_overdrive_mv", "hysteresis_mv", "t_rxclk_rise_s", "t_rxclk_fall_s", "t_dly_e_s",
-             "t_dly_o_s", "t_cdly_e_s", "t_cdly_o_s", "v_noise_slicer_rms_v", "t_rj_rms_s")
+             "t_dly_o_s", "v_noise_slicer_rms_v", "t_rj_rms_s")
 # Fields of both ends that the model holds once: the larger of the two (the worse for the eye).
 WORSE_FIELDS = ("c_pad_f", "r_pad_ohm", "v_noise_rms_v")
 # The same on both sides by construction (the benches' own setting): must be equal.
@@ -153,10 +155,11 @@ def mixed(tx: ModelParams, rx: ModelParams) -> ModelParams:
     """The parameters of a link from a transmitting die at tx's corner to a receiving die at rx's.
 
     Rule: every field in TX_FIELDS from tx (driver tables, plate edges, the launch delays
-    t_tx_data_s and t_tx_clk_s, the transmit energy, vdd_v: the plates swing to the transmitting
-    die's supply); every field in RX_FIELDS from rx (RL, the line's levels, which rxterm's
-    Thevenin sets and at which rx's slicer tables were measured, the rx node's and slicers'
-    capacitances, the slicer, the clock path and its delay tables, the slicer's noise, the
+    t_tx_data_s and t_tx_clk_s, the transmit energy, the phase interpolator's shared-code tables
+    t_cdly_e_s and t_cdly_o_s, vdd_v: the plates swing to the transmitting die's supply); every
+    field in RX_FIELDS from rx (RL, the line's levels, which rxterm's Thevenin sets and at which
+    rx's slicer tables were measured, the rx node's and slicers' capacitances, the slicer, the
+    clock path and clkbuf's fine-code tables, the slicer's noise, the
     clock's random jitter, temp_c). The model holds one pad (c_pad_f, r_pad_ohm, at both ends of
     the route) and one line-noise figure (v_noise_rms_v: the line, RL and the idle driver), so
     those take the larger of the two corners' values (the worse for the eye); noise_band_hz is

@@ -17,7 +17,7 @@ gapcap.lane) on two UIs from the arrival time of the first sent bit (eye_t0_ns i
 lane_figures.txt), over the compared bits, and marks the inner opening found by gapcap.eye.
 `training` draws a training run's trace (the result file of gapcap.training: link time, the
 sequencer's step, each scored candidate's cs and gm, the delay codes as the logic drove them --
-clkdly's shared code cdly, the code training sets, and clkbuf's fine code dly -- and the score,
+clkpi's shared phase code cdly, the code training sets, and clkbuf's fine code dly -- and the score,
 the span of error-free trim steps) against link time in us.
 `pad-eye` folds the receiver-pad differential waveform of a pad-bench run (RUN_DIR is its pad/
 folder: pad_rx.txt and pad_setup.json, written by gapcap.pad_bench) on two UIs around the best
@@ -197,8 +197,8 @@ def training_plot(result_json: Path, out_png: Path, title: str) -> None:
     axs[1].plot(t, [e["gm"] for e in tr], "s", ms=3, label="gm")
     axs[1].set_ylabel("far tx code", fontsize=8)
     axs[1].legend(fontsize=7, loc="upper left")
-    # the delay codes as the logic drove them: clkdly's shared code (trained) and clkbuf's fine code
-    axs[2].step(t, [e["cdly"] for e in tr], where="post", color="tab:green", lw=1.2, label="cdly (clkdly, shared)")
+    # the clock codes as the logic drove them: clkpi's shared phase code (trained) and clkbuf's fine code
+    axs[2].step(t, [e["cdly"] for e in tr], where="post", color="tab:green", lw=1.2, label="cdly (clkpi, shared)")
     axs[2].step(t, [e["dly"] for e in tr], where="post", color="tab:purple", lw=1.0, ls="--",
                 label="dly (clkbuf, fine)")
     axs[2].set_ylabel("delay code", fontsize=8)
@@ -248,7 +248,7 @@ def bathtub_plot(params_json: Path, result_json: Path, out_png: Path, title: str
     est = margin.margin_estimate(p, route, (c["cs"], c["gm"], c["rl"]), (c["trim_e"], c["trim_o"]),
                                  dly=c["dly"], cdly=c["cdly"])
     margin.plot(est.bathtub, Path(out_png),
-                f"{title}\ntrained codes: trims {c['trim_e']} / {c['trim_o']}, cdly {c['cdly']} (clkdly, shared), "
+                f"{title}\ntrained codes: trims {c['trim_e']} / {c['trim_o']}, cdly {c['cdly']} (clkpi, shared), "
                 f"dly {c['dly']} (clkbuf, fine)")
     return margin.margin_ui(est.bathtub)
 

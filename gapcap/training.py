@@ -12,7 +12,7 @@ folder/sim_build, from source every time (the folder is emptied first; no object
 folder and returns its result (also written to the output JSON): status ("done", "fail" or
 "timeout"), the failing step and reason, the training time in us of link time from the last
 reset release to done_o, the trained codes as register values (cs, gm, rl, trim_e, trim_o, dly,
-clkbuf's fine delay code, and cdly, clkdly's shared delay code), the last phase step ("phase":
+clkbuf's fine deskew code, and cdly, clkpi's shared phase code), the last phase step ("phase":
 its chosen shared code, its rule, the candidate taken, the check flag, the closed zones seen and
 every error-free code of the scan), every change of the delay codes' outputs ("delay_steps":
 cycle, cdly, dly), the clk125 cycles run (also as "cycles"; "train_us" repeats training_us), the

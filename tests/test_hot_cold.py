@@ -1,5 +1,7 @@
 """gapcap.hot_cold: the hot-trained codes carried to the cold parameters (known answers on the
-parameter file tests/cases/model_params_typical.json, with the clock path moved by hand)."""
+parameter file tests/cases/model_params_typical.json, with the clock path moved by hand). The
+parameter files take the made-up clock-code tables of tests/cases/clock_tables_standin.json
+(tests/clock_tables.py)."""
 import dataclasses
 from pathlib import Path
 
@@ -8,13 +10,15 @@ import pytest
 from gapcap import hot_cold as hc
 from gapcap.params import ModelParams
 
+import clock_tables
+
 CASES = Path(__file__).resolve().parent / "cases"
 CODES = {"cs": 10, "gm": 4, "rl": 4, "trim_e": 32, "trim_o": 32, "dly": 8, "cdly": 0}
 
 
 @pytest.fixture(scope="module")
 def hot():
-    return ModelParams.from_json(CASES / "model_params_typical.json")
+    return clock_tables.load(CASES / "model_params_typical.json")
 
 
 def test_a_later_cold_clock_moves_each_instant_by_its_own_shift(hot):
@@ -39,7 +43,7 @@ def test_a_shift_towards_the_edge_loses_margin_and_away_gains(hot):
     # a shared code whose instant sits between 0.15 and 0.35 UI from the nearer 1e-12 edge, so that a
     # shift of 0.1 UI either way keeps the same edge the nearer one
     off = None
-    for c in range(32):
+    for c in range(64):
         codes = {**CODES, "cdly": c}
         if 0.15 < hc.at_codes(hot, "long", codes)["margin_ui"] < 0.35:
             off = codes
@@ -74,17 +78,23 @@ SLOW_TRAINED = {"cs": 9, "gm": 4, "rl": 4, "trim_e": 33, "trim_o": 33, "dly": 8,
 def test_hot_trained_codes_run_cold_against_hot():
     """The ss die trained hot (tests/cases/model_params_slow.json, 105 C) and run cold with the same
     codes (tests/cases/model_params_slow_cold.json, -40 C; the codes the logic trained at slow in
-    the CI run of 1ac282c): each part of the instants' shift is the two files' own difference (the
-    line's crossing from the clock's transfer at each corner, the path at codes 0, clkdly's table
-    at code 20, clkbuf's at code 8, the sampling offset, minus the pulse centre's move), unequal
-    for the two slicers where the files differ; the parts sum to the shift read from the two
-    model eyes within whole UIs; the margin lost is the hot margin less the cold one, each
-    margin_estimate's own figure; and clkdly's step, shorter in the cold, moves the instants
+    the CI run of 1ac282c), both files with the made-up clock tables and, in the cold one, the
+    shared-code tables made 3 % (even) and 4 % (odd) shorter and the fine tables 2 % longer (made
+    up, unequal): each part of the instants' shift is the two files' own difference (the line's
+    crossing from the clock's transfer at each corner, the path at codes 0, the shared table at
+    code 20, clkbuf's at code 8, the sampling offset, minus the pulse centre's move), unequal for
+    the two slicers where the files differ; the parts sum to the shift read from the two model
+    eyes within whole UIs; the margin lost is the hot margin less the cold one, each
+    margin_estimate's own figure; and the shorter shared step in the cold moves the instants
     earlier."""
     from gapcap import margin as mg
     from gapcap import model as mdl
-    hot = ModelParams.from_json(CASES / "model_params_slow.json")
-    cold = ModelParams.from_json(CASES / "model_params_slow_cold.json")
+    hot = clock_tables.load(CASES / "model_params_slow.json")
+    cold = clock_tables.load(CASES / "model_params_slow_cold.json")
+    cold = dataclasses.replace(cold, t_cdly_e_s=[x * 0.97 for x in cold.t_cdly_e_s],
+                               t_cdly_o_s=[x * 0.96 for x in cold.t_cdly_o_s],
+                               t_dly_e_s=[x * 1.02 for x in cold.t_dly_e_s],
+                               t_dly_o_s=[x * 1.02 for x in cold.t_dly_o_s])
     c = SLOW_TRAINED
     f = hc.compare(hot, cold, "long", c)
     route = mdl.route_of("long")
@@ -110,7 +120,7 @@ def test_hot_trained_codes_run_cold_against_hot():
         wrapped = (total + 250.0) % 500.0 - 250.0
         assert f[f"instant_shift_ps_{s}"] == pytest.approx(wrapped, abs=0.01), \
             f"slicer {s}: the eyes' instants moved {f[f'instant_shift_ps_{s}']:.3f} ps, the parts sum to {total:.3f} ps"
-        assert want["cdly"] < -20.0, f"slicer {s}: clkdly's table at code 20 is shorter in the cold by {-want['cdly']:.1f} ps"
+        assert want["cdly"] < -8.0, f"slicer {s}: the shared table at code 20 is shorter in the cold by {-want['cdly']:.1f} ps"
     assert f["shift_cdly_ps_e"] != f["shift_cdly_ps_o"], "the two slicers' tables differ: a swapped slicer shows"
     m_h = mg.margin_estimate(hot, "long", (9, 4, 4), (33, 33), dly=8, cdly=20).margin_ui
     m_c = mg.margin_estimate(cold, "long", (9, 4, 4), (33, 33), dly=8, cdly=20).margin_ui

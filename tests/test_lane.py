@@ -208,13 +208,16 @@ def test_energy_figures_missing_clock_file_fails(tmp_path):
 
 
 def test_deck_drives_clkdlys_unit_lines_as_a_thermometer():
-    """The shared code reaches clkdly as its 31 unit lines: code 5 drives ct1..ct5 high and ct6..ct31 low
-    (a code of 0 none, 31 all); a code past 31 is refused."""
-    from gapcap import codes
-    assert codes.cdly_therm(5) == [1] * 5 + [0] * 26
-    assert codes.cdly_therm(0) == [0] * 31 and codes.cdly_therm(31) == [1] * 31
+    """The shared code reaches the deck's clkdly as its 31 unit lines: code 5 drives ct1..ct5 high and
+    ct6..ct31 low (a code of 0 none, 31 all); a code past 31, which that block cannot take, is refused;
+    the fine code reaches the deck's clkbuf as four binary bits (code 10: dly1 and dly3)."""
+    assert lane.old_clkdly_therm(5) == [1] * 5 + [0] * 26
+    assert lane.old_clkdly_therm(0) == [0] * 31 and lane.old_clkdly_therm(31) == [1] * 31
     with pytest.raises(ValueError, match="shared delay code"):
-        codes.cdly_therm(32)
+        lane.old_clkdly_therm(32)
+    assert lane.old_clkbuf_bits(10) == [0, 1, 0, 1] and lane.old_clkbuf_bits(15) == [1, 1, 1, 1]
+    with pytest.raises(ValueError, match="fine delay code"):
+        lane.old_clkbuf_bits(16)
     text, _ = lane.deck(lane.LaneSetup(route="long", cdly_code=5), "header.spice", "cells.spice")
     hi = {ln.split()[2] for ln in text.splitlines() if ln.startswith("rc_ct") and ln.split()[1] == "code_hi"}
     lo = {ln.split()[2] for ln in text.splitlines() if ln.startswith("rc_ct") and ln.split()[1] == "0"}

@@ -2,11 +2,13 @@
 the crossing FIFO (every word in order; full, dropped writes and overflow), checker known answers (Icarus), the reset test, and training on the stand-in link model
 (cocotb on Verilator): both routes, calibration known answers, a slicer offset beyond the trim
 range, a dead route, a reset in the middle, the code search's selection, the clock-phase step on
-the shared 5-bit delay code (an error-free run between two closed zones, one zone at three
+the shared 6-bit phase code (an error-free run between two closed zones, one zone at four
 places, N_half written, runs between zones in both orders and a tie, a crossing seen only at the
-stressed threshold, no eye edge, the check rejecting one candidate and all three), the delay
+stressed threshold, no eye edge, the check rejecting one candidate and all three), the clock
 codes' one-step rule (a MANUAL write 15 -> 0 on the shared code, and every step of a training),
-the STATUS and RES_PHASE layouts, and bad inputs; the logic bench's own pieces: the reset
+the STATUS and RES_PHASE layouts, and bad inputs; the transmit die's code register clkpi_code
+(Icarus: every single step up and down, the wrap 63 -> 0 among them, changes exactly two lines
+at one edge, also when the bits arrive skewed; its reset value); the logic bench's own pieces: the reset
 test's value check (a copy of rtl/ with wrong reset values), the judgement of its time-out,
 restart and centre cases, the centre case's model expectation and parameters, and the planted
 codestep bug (tests/faults/codestep_two_codes_at_once.patch on a copy of the project) that its
@@ -23,9 +25,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gapcap import logic_bench, training
+from gapcap import codes, logic_bench, training
 from gapcap.codes import NEUTRAL, REG_PRESETS
 from gapcap.prbs import prbs7
+
+import clock_tables
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "tests" / "logic"
@@ -167,6 +171,77 @@ def test_checker_clear_and_saturation(tmp_path):
     assert rows[4094][1] == 16 * 4095, f"count before saturation {rows[4094][1]} != {16 * 4095}"
 
 
+# ---- the transmit die's code register (clkpi_code) -----------------------------------------------
+
+def _lines_int(code: int) -> int:
+    return sum(b << i for i, b in enumerate(codes.cpi_lines(code)))
+
+
+@pytest.fixture(scope="module")
+def clkpi_run(tmp_path_factory):
+    """tb_clkpi's printout (Icarus) on rtl/clkpi_code.sv, split by kind."""
+    out = _icarus(tmp_path_factory.mktemp("clkpi"), "tb_clkpi",
+                  [ROOT / "rtl/clkpi_code.sv", LOGIC / "tb_clkpi.sv"], [])
+    rows = [ln.split() for ln in out.splitlines() if ln.strip() and "$finish" not in ln]
+    assert rows and rows[-1] == ["end"], f"tb_clkpi did not finish: {out[-400:]}"
+    return {k: [r[1:] for r in rows if r[0] == k] for k in ("reset", "step", "skew")}
+
+
+def _check_step(row: list[str], kind: str) -> tuple[int, int]:
+    frm, to, edges, n_lines = (int(x) for x in row[:4])
+    before, after = int(row[4], 16), int(row[5], 16)
+    assert before == _lines_int(frm), f"{kind} {frm} -> {to}: lines before {row[4]}, expected code {frm}'s"
+    assert after == _lines_int(to), f"{kind} {frm} -> {to}: lines after {row[5]}, expected code {to}'s"
+    assert edges == 1, f"{kind} {frm} -> {to}: the lines changed at {edges} clock edges, expected one"
+    assert n_lines == 2, f"{kind} {frm} -> {to}: {n_lines} lines changed, expected two"
+    diff = before ^ after
+    units = {i // 4 for i in range(64) if diff >> i & 1}
+    # up: the unit j with (to + j) mod 16 = 0 moves; down: the one with (from + j) mod 16 = 0
+    up = to == (frm + 1) % 64
+    want = (-(to if up else frm)) % 16
+    assert units == {want}, f"{kind} {frm} -> {to}: units {sorted(units)} moved, expected unit {want}"
+    return frm, to
+
+
+def test_clkpi_code_every_single_step_changes_two_lines(clkpi_run):
+    """Every code c and both steps c -> c + 1 and c -> c - 1 (mod 64, so 63 -> 0 and 0 -> 63 are
+    among them): the 64 lines go from code c's decode (gapcap.codes.cpi_lines) to the new code's at
+    exactly one clock edge, exactly two lines change, and they are the one unit the step moves."""
+    rows = clkpi_run["step"]
+    assert len(rows) == 128, f"tb_clkpi printed {len(rows)} steps, expected 128"
+    seen = {_check_step(r, "step") for r in rows}
+    want = {(c, (c + 1) % 64) for c in range(64)} | {(c, (c - 1) % 64) for c in range(64)}
+    assert seen == want, f"steps missing: {sorted(want - seen)[:8]}"
+    assert (63, 0) in seen and (0, 63) in seen, "the wrap was not stepped"
+
+
+def test_clkpi_code_skewed_bits_change_once(clkpi_run):
+    """A step whose six sideband bits arrive one at a time, 1.2 ns apart across a clock edge (31 ->
+    32 and back, all six bits changing; 15 -> 16; 63 -> 0): the register takes no mixed sample, and
+    the lines still change once, two of them, from the old code's to the new code's."""
+    rows = clkpi_run["skew"]
+    got = [_check_step(r, "skew") for r in rows]
+    assert got == [(31, 32), (32, 31), (15, 16), (63, 0)], f"skewed steps {got}"
+
+
+def test_clkpi_code_reset_value():
+    """clkpi_code's lines in reset, and after its release with the sideband at the same code, are
+    the decode of its reset code, which is the CDLY register's reset code (codes.CDLY_RESET, 16):
+    every unit at phase 1 (q); the parameter in the RTL says 16."""
+    src = (ROOT / "rtl" / "clkpi_code.sv").read_text()
+    m = re.search(r"parameter logic \[5:0\] ResetCode = 6'd(\d+)", src)
+    assert m and int(m.group(1)) == codes.CDLY_RESET == 16, f"clkpi_code's ResetCode {m and m.group(1)}"
+    assert codes.cpi_lines(16) == [0, 1, 0, 0] * 16, "code 16: every unit at phase 1"
+
+
+def test_clkpi_code_reset_lines(clkpi_run):
+    """tb_clkpi's lines while reset is held and after its release are code 16's decode."""
+    rows = clkpi_run["reset"]
+    assert len(rows) == 2, f"tb_clkpi printed {len(rows)} reset lines, expected 2"
+    for r in rows:
+        assert int(r[0], 16) == _lines_int(16), f"lines {r[0]} in and after reset, expected code 16's"
+
+
 # ---- reset test --------------------------------------------------------------------------------
 
 def test_reset_no_unknown_outputs(tmp_path):
@@ -179,15 +254,15 @@ def test_reset_no_unknown_outputs(tmp_path):
 
 def test_reset_test_sees_unreset_register(tmp_path):
     """A copy of rtl/ whose register block forgets dly's reset value leaves the register reads of
-    it (DLY, RES_CODES: 4 bits) unknown: the reset test counts at least those 4 bits."""
+    it (DLY, RES_CODES: 5 bits) unknown: the reset test counts at least those 5 bits."""
     rtl = tmp_path / "rtl"
     shutil.copytree(ROOT / "rtl", rtl)
     src = (rtl / "regs.sv").read_text()
-    patched = src.replace("      dly_q          <= 4'd8;\n", "", 1)
+    patched = src.replace("      dly_q          <= 5'd10;\n", "", 1)
     assert patched != src, "the patch did not apply"
     (rtl / "regs.sv").write_text(patched)
     n = logic_bench.reset_test(tmp_path / "run", rtl)["unknowns"]
-    assert n >= 4, f"a register without its reset value gave reset_unknowns = {n}, expected >= 4"
+    assert n >= 5, f"a register without its reset value gave reset_unknowns = {n}, expected >= 5"
 
 
 def _edit(path: Path, old: str, new: str) -> None:
@@ -422,14 +497,14 @@ def test_neutral_writes_layout():
 
 def test_manual_mode_passes_register_codes(sim):
     """CTRL.manual = 1 holds the sequencer in MANUAL and puts CODES (cs 5, gm 2, rl 6, idle 0),
-    TRIM (even 0x25 = -5, odd 0x07 = +7), DLY (3) and CDLY (27) on the outputs (the delay codes
-    by single steps: 200 cycles are enough for 5 + 11 steps at 4 cycles each)."""
-    writes = [(0x02, 5 | 2 << 4 | 6 << 7), (0x03, 0x25 | 0x07 << 6), (0x04, 3), (0x1D, 27), (0x00, 2)]
-    r = _case(sim, "manual", writes=writes, max_cycles=200)
+    TRIM (even 0x25 = -5, odd 0x07 = +7), DLY (3) and CDLY (43: the sixth bit set) on the outputs
+    (the clock codes by single steps: 250 cycles are enough for 7 + 27 steps at 4 cycles each)."""
+    writes = [(0x02, 5 | 2 << 4 | 6 << 7), (0x03, 0x25 | 0x07 << 6), (0x04, 3), (0x1D, 43), (0x00, 2)]
+    r = _case(sim, "manual", writes=writes, max_cycles=250)
     assert r["step"] == "MANUAL", f"step after CTRL.manual = 1: {r['step']}"
-    want = {"cs": 5, "gm": 2, "idle": 0, "rl": 6, "trim_e": 0x25, "trim_o": 0x07, "dly": 3, "cdly": 27}
+    want = {"cs": 5, "gm": 2, "idle": 0, "rl": 6, "trim_e": 0x25, "trim_o": 0x07, "dly": 3, "cdly": 43}
     assert r["outputs"] == want, f"MANUAL outputs {r['outputs']}, expected {want}"
-    assert r["out_cdly"] == {"cdly": 27, "target": 27, "stepping": False}, r["out_cdly"]
+    assert r["out_cdly"] == {"cdly": 43, "target": 43, "stepping": False}, r["out_cdly"]
 
 
 def _check_single_steps(r: dict, gap: int = 4) -> None:
@@ -448,10 +523,10 @@ def _check_single_steps(r: dict, gap: int = 4) -> None:
 def test_manual_write_steps_one_code_at_a_time(sim):
     """MANUAL with CDLY written 15, then (after it has reached 15) 0: the shared code's output
     goes 15, 14, ..., 0, one step every 4 cycles (32 ns; codestep's StepGap), fifteen steps; the
-    fine code stays at DLY's 8."""
+    fine code stays at DLY's 10."""
     writes = [(0x1D, 15), (0x00, 2)] + [(0x01, 0)] * 60 + [(0x1D, 0)]
     r = _case(sim, "manual_steps", writes=writes, max_cycles=200)
-    assert r["step"] == "MANUAL" and r["outputs"]["cdly"] == 0 and r["outputs"]["dly"] == 8, r["outputs"]
+    assert r["step"] == "MANUAL" and r["outputs"]["cdly"] == 0 and r["outputs"]["dly"] == 10, r["outputs"]
     st = r["delay_steps"]
     # the way down from 15: the changes after the output first reached 15
     i15 = next(i for i, s_ in enumerate(st) if s_[1] == 15)
@@ -491,7 +566,7 @@ def _phase_done(r: dict, name: str, centre: int, rule: str, free: list[int]) -> 
     assert r["phase"]["rule"] == rule, f"{name}: rule {r['phase']}, expected {rule}"
     assert r["codes"]["cdly"] == centre and r["outputs"]["cdly"] == centre, \
         f"{name}: trained cdly {r['codes']['cdly']} (output {r['outputs']['cdly']}), expected {centre}"
-    assert r["codes"]["dly"] == 8 and r["outputs"]["dly"] == 8, f"{name}: the fine code moved: {r['codes']}"
+    assert r["codes"]["dly"] == 10 and r["outputs"]["dly"] == 10, f"{name}: the fine code moved: {r['codes']}"
     steps = [t["step"] for t in r["trace"]]
     assert "PHASE" in steps and "REPHASE" in steps, f"{name}: phase steps missing from the trace"
     assert steps.index("PHASE") < steps.index("SEARCH") < steps.index("REPHASE") < steps.index("CHECK"), \
@@ -506,22 +581,23 @@ def _span(lo: int, hi: int) -> list[int]:
 
 
 def _but(*zones: tuple[int, int]) -> list[int]:
-    return [k for k in range(32) if not any(lo <= k <= hi for lo, hi in zones)]
+    return [k for k in range(64) if not any(lo <= k <= hi for lo, hi in zones)]
 
 
 @pytest.mark.parametrize("model, centre, rule, free, align_at", [
     # between two zones: the run's centre, rounded down
-    ("StandinLink", 16, "between two zones", _span(4, 28), 16),      # zones 0..3, 29..31: the reset code
+    ("StandinLink", 16, "between two zones", _span(4, 28), 16),      # zones 0..3, 29..63: the reset code
     ("Window5to26", 15, "between two zones", _span(5, 26), 16),      # even length 22: 5 + 21 // 2
-    # one zone at x (rounded half up): x + 12 or x - 12, inside 0..31 with more room
-    ("Window0to20", 14, "one zone - N_half", _span(0, 20), 16),      # zone 21..31, x 26: 14
-    ("Window10to31", 17, "one zone + N_half", _span(10, 31), 16),    # zone 0..9, x 4.5 -> 5: 17
-    ("ZoneMid", 4, "one zone - N_half", _but((14, 17)), 0),          # x 15.5 -> 16: 4 (room 4) over 28 (room 3)
-    ("ZoneLow", 17, "one zone + N_half", _but((3, 6)), 16),          # x 4.5 -> 5: 17
-    ("ZoneHigh", 12, "one zone - N_half", _but((22, 25)), 16),       # x 23.5 -> 24: 12
+    # one zone at x (rounded half up): x + 16 or x - 16, inside 0..63 with more room
+    ("Window0to40", 36, "one zone - N_half", _span(0, 40), 16),      # zone 41..63, x 52: 36
+    ("Window10to63", 21, "one zone + N_half", _span(10, 63), 16),    # zone 0..9, x 4.5 -> 5: 21
+    ("ZoneMid", 24, "one zone - N_half", _but((38, 41)), 16),        # x 39.5 -> 40: 24 (room 24) over 56 (room 7)
+    ("ZoneAtAlign", 32, "one zone + N_half", _but((14, 17)), 0),     # x 15.5 -> 16: 32 (room 31) over 0 (room 0)
+    ("ZoneLow", 21, "one zone + N_half", _but((3, 6)), 16),          # x 4.5 -> 5: 21
+    ("ZoneHigh", 40, "one zone - N_half", _but((54, 57)), 16),       # x 55.5 -> 56: 40
 ])
 def test_phase_picks_the_eye_centre(sim, model, centre, rule, free, align_at):
-    """The phase scan over the 32 shared codes at the stressed threshold finds the closed zones of
+    """The phase scan over the 64 shared codes at the stressed threshold finds the closed zones of
     a known window and sets the eye's centre by the rule in both phase steps; training ends DONE
     with that code on cdly_o; ALIGN locks at the first of its codes (CDLY 16, then 0, 24, 8) that
     is error-free."""
@@ -531,10 +607,10 @@ def test_phase_picks_the_eye_centre(sim, model, centre, rule, free, align_at):
 
 
 def test_phase_half_ui_register(sim):
-    """PHASE_SET's N_half written 7 (bits 12:8, phase words 32 kept): one zone 22..25 (x 23.5,
-    rounded half up 24) gives x - 7 = 17 (room 14) over x + 7 = 31 (room 0)."""
+    """PHASE_SET's N_half written 7 (bits 12:8, phase words 32 kept): one zone 54..57 (x 55.5,
+    rounded half up 56) gives x - 7 = 49 (room 14) over x + 7 = 63 (room 0)."""
     r = _case(sim, "phase_half7", model=_window("ZoneHigh"), writes=[(0x19, 32 | 7 << 8), (0x00, 1)])
-    _phase_done(r, "ZoneHigh, N_half 7", 17, "one zone - N_half", _but((22, 25)))
+    _phase_done(r, "ZoneHigh, N_half 7", 49, "one zone - N_half", _but((54, 57)))
 
 
 @pytest.mark.parametrize("model, free, centre", [
@@ -554,7 +630,7 @@ def test_phase_longest_run_between_zones(sim, model, free, centre):
 def test_phase_stressed_scan_sees_a_crossing_between_codes(sim, seed):
     """Every code error-free at the calibrated threshold, codes 9 and 10 in error at the stressed
     one (CrossingBetweenCodes): the scan, at the stressed threshold, sees the zone 9..10 and the
-    choice is x + 12 = 22 (x = 9.5, rounded half up), at two noise seeds. The calibration's rule
+    choice is x + 16 = 26 (x = 9.5, rounded half up), at two noise seeds. The calibration's rule
     (the last trim code with ones >= half) puts each trim within one step of the threshold the
     stand-in's offset needs (0 mV: 0 steps; noise 1.4 mV against 2 mV a step), so the stressed
     threshold, 24 steps above it, lies above the stand-in's STRESS_MV (10 mV)."""
@@ -562,23 +638,23 @@ def test_phase_stressed_scan_sees_a_crossing_between_codes(sim, seed):
     sys.path.insert(0, str(LOGIC))
     from standin_link import CrossingBetweenCodes
     r = _case(sim, f"phase_crossing_{seed}", model=_window("CrossingBetweenCodes"), seed=seed)
-    _phase_done(r, f"crossing, seed {seed}", 22, "one zone + N_half", _but((9, 10)))
+    _phase_done(r, f"crossing, seed {seed}", 26, "one zone + N_half", _but((9, 10)))
     for s_ in ("trim_e", "trim_o"):
         t = _sm(r["codes"][s_])
         assert abs(t) <= 1, f"seed {seed}: calibrated {s_} {t} steps, expected 0 +- 1 (no offset)"
         assert 2.0 * (t + 24) > CrossingBetweenCodes.STRESS_MV, f"seed {seed}: stressed {s_} at {t + 24} steps"
 
 
-@pytest.mark.parametrize("model, step", [("Window0to31", "PHASE"), ("StressClosesEye", "REPHASE")])
+@pytest.mark.parametrize("model, step", [("Window0to63", "PHASE"), ("StressClosesEye", "REPHASE")])
 def test_phase_without_an_eye_edge_fails(sim, model, step):
-    """Every code error-free at the stressed threshold (no closed zone, Window0to31): no eye edge,
+    """Every code error-free at the stressed threshold (no closed zone, Window0to63): no eye edge,
     FAIL in PHASE with reason 6. None error-free there (StressClosesEye: every code error-free at
     the calibrated threshold): PHASE keeps ALIGN's code 16 (rule none) and SEARCH runs, then
     REPHASE fails with reason 6. Either way the shared code goes back to 16."""
     r = _case(sim, f"phase_noedge_{model}", model=_window(model))
     assert (r["status"], r["fail_step"], r["reason"]) == ("fail", step, "no eye edge"), \
         f"{model}: {r['status']} {r['fail_step']} {r['reason']}"
-    # at fail_o the output is still on its way back from code 31, one step every 4 cycles
+    # at fail_o the output is still on its way back from code 63, one step every 4 cycles
     assert r["out_cdly"]["target"] == 16, f"{model}: cdly going to {r['out_cdly']}, expected 16"
     assert r["phase"]["rule"] == "none", r["phase"]
     _check_single_steps(r)
@@ -621,13 +697,14 @@ def test_align_without_any_eye_fails_no_lock(sim):
 
 
 def test_res_phase_layout_decoded():
-    """RES_PHASE (0x1B): cdly 4:0, rule 6:5, candidate 8:7, check flag 9, zones 13:10; the map's
-    32 bits from PHASE_MAP (codes 0..15) and PHASE_MAP_HI (16..31); unequal fields."""
+    """RES_PHASE (0x1B): cdly 5:0, rule 7:6, candidate 9:8, check flag 10, zones 14:11; the map's
+    64 bits from PHASE_MAP (codes 0..15), PHASE_MAP_HI (16..31), PHASE_MAP_2 (32..47) and
+    PHASE_MAP_3 (48..63); unequal fields."""
     from gapcap.cocotb_link import decode_res_phase
-    d = decode_res_phase(21 | 2 << 5 | 1 << 7 | 0 << 9 | 5 << 10, 1 << 3 | 1 << 17 | 1 << 31)
-    assert d == {"cdly": 21, "rule": "one zone + N_half", "cand": 1, "check_failed": False,
-                 "zones": 5, "error_free": [3, 17, 31]}, d
-    d = decode_res_phase(3 | 3 << 5 | 3 << 7 | 1 << 9 | 15 << 10, 0)
+    d = decode_res_phase(45 | 2 << 6 | 1 << 8 | 0 << 10 | 5 << 11, 1 << 3 | 1 << 17 | 1 << 31 | 1 << 40 | 1 << 63)
+    assert d == {"cdly": 45, "rule": "one zone + N_half", "cand": 1, "check_failed": False,
+                 "zones": 5, "error_free": [3, 17, 31, 40, 63]}, d
+    d = decode_res_phase(3 | 3 << 6 | 3 << 8 | 1 << 10 | 15 << 11, 0)
     assert (d["cdly"], d["rule"], d["cand"], d["check_failed"], d["zones"]) == (3, "one zone - N_half", 3, True, 15), d
 
 
@@ -737,16 +814,16 @@ def test_judge_expectations():
 def test_judge_one_step_rule():
     """The bench's one-step check: single steps 4 cycles apart pass; a change by two code steps,
     two steps 3 cycles apart, or a jump to the reset codes without a reset are misses; the jump
-    to cdly 16, dly 8 right after rst_ni's assertion is not a step."""
+    to cdly 16, dly 10 right after rst_ni's assertion is not a step."""
     done = {"status": "done", "checker_errors": 0, "resets": 1}
-    ok = [[10, 16, 8], [14, 15, 8], [18, 14, 8], [22, 14, 7]]
+    ok = [[10, 16, 10], [14, 15, 10], [18, 14, 10], [22, 14, 9]]
     assert logic_bench.judge("long", dict(done, delay_steps=ok)) is None
-    assert "2 steps" in logic_bench.judge("long", dict(done, delay_steps=ok + [[30, 12, 7]]))
-    assert "3 cycles" in logic_bench.judge("long", dict(done, delay_steps=ok + [[25, 13, 7]]))
-    jump = ok + [[40, 16, 8]]
+    assert "2 steps" in logic_bench.judge("long", dict(done, delay_steps=ok + [[30, 12, 9]]))
+    assert "3 cycles" in logic_bench.judge("long", dict(done, delay_steps=ok + [[25, 13, 9]]))
+    jump = ok + [[40, 16, 10]]
     assert logic_bench.judge("long", dict(done, delay_steps=jump)), "a jump without a reset passes"
     assert logic_bench.single_steps(dict(done, delay_steps=jump, reset_at=[39])) is None
-    assert logic_bench.single_steps(dict(done, delay_steps=jump + [[42, 17, 8]], reset_at=[39])), \
+    assert logic_bench.single_steps(dict(done, delay_steps=jump + [[42, 17, 10]], reset_at=[39])), \
         "a step 2 cycles after the reset's jump passes"
 
 
@@ -762,35 +839,37 @@ def test_step_cycles_of_the_last_training():
 
 
 def test_trained_instants_follow_the_delay_tables():
-    """trained_instants on the typical parameter file with unequal shared-code tables, 20 ps a
-    code on the even slicer's and 26 ps on the odd one's: one shared code later moves the even
-    instant 0.04 UI and the odd one 0.052 UI later (mod 1), so swapped tables are caught; one fine
-    code later moves each by its own fine table's step (unequal between 8 and 9); the eye's width
-    lies in (0, 1] UI."""
-    from gapcap.params import ModelParams
-    p = ModelParams.from_json(ROOT / "tests" / "cases" / "model_params_typical.json")
-    p.t_cdly_e_s = [20e-12 * k for k in range(32)]
-    p.t_cdly_o_s = [26e-12 * k for k in range(32)]
-    c = {"cs": 10, "gm": 4, "rl": 4, "dly": 8, "cdly": 10}
+    """trained_instants on the typical parameter file (with the made-up clock tables of
+    tests/cases/clock_tables_standin.json) and unequal shared-code tables, 20 ps a code on the even
+    slicer's and 26 ps on the odd one's: one shared code later moves the even instant 0.04 UI and
+    the odd one 0.052 UI later (mod 1), so swapped tables are caught; one fine code later moves each
+    by its own fine table's step (unequal between 10 and 11); the eye's width lies in (0, 1] UI."""
+    p = clock_tables.load(ROOT / "tests" / "cases" / "model_params_typical.json")
+    p.t_cdly_e_s = [20e-12 * k for k in range(64)]
+    p.t_cdly_o_s = [26e-12 * k for k in range(64)]
+    c = {"cs": 10, "gm": 4, "rl": 4, "dly": 10, "cdly": 10}
     a = logic_bench.trained_instants(p, "long", c)
     b = logic_bench.trained_instants(p, "long", dict(c, cdly=11))
-    f = logic_bench.trained_instants(p, "long", dict(c, dly=9))
-    assert p.t_dly_e_s[9] - p.t_dly_e_s[8] != pytest.approx(p.t_dly_o_s[9] - p.t_dly_o_s[8], abs=0.2e-12), \
-        "the fine tables' steps at 8 -> 9 are equal: a swap of them would pass"
+    f = logic_bench.trained_instants(p, "long", dict(c, dly=11))
+    assert p.t_dly_e_s[11] - p.t_dly_e_s[10] != pytest.approx(p.t_dly_o_s[11] - p.t_dly_o_s[10], abs=0.2e-12), \
+        "the fine tables' steps at 10 -> 11 are equal: a swap of them would pass"
     for s_, cstep, tab in (("e", 0.04, p.t_dly_e_s), ("o", 0.052, p.t_dly_o_s)):
         assert (b[s_] - a[s_]) % 1.0 == pytest.approx(cstep, abs=1e-9), (s_, a, b)
-        assert (f[s_] - a[s_]) % 1.0 == pytest.approx((tab[9] - tab[8]) / 500e-12, abs=1e-9), (s_, a, f)
+        assert (f[s_] - a[s_]) % 1.0 == pytest.approx((tab[11] - tab[10]) / 500e-12, abs=1e-9), (s_, a, f)
     assert 0.0 < a["eye_width_ui"] <= 1.0, a
 
 
-def test_therm_code_reads_clkdlys_unit_lines():
-    """cdly_th_o carries the shared code as thermometer lines: bits 0..k-1 set is code k (0, 1, 16 and 31
-    known); a gap, a set line above a clear one, a bit past the 31st or a negative value is refused,
-    never read as a code."""
+def test_therm_code_reads_clkbufs_fine_lines():
+    """dt_o carries the fine code as thermometer lines: bits 0..k-1 set is code k (0, 1, 10 and 20
+    known, as codes.dt_therm writes them); a gap, a set line above a clear one, a bit past the 20th
+    or a negative value is refused, never read as a code."""
     from gapcap.cocotb_link import therm_code
-    assert [therm_code(v) for v in (0, 1, 0xFFFF, (1 << 31) - 1)] == [0, 1, 16, 31]
-    for bad in (0b101, 0b10, 1 << 30, 1 << 31, -1):
-        with pytest.raises(ValueError, match="cdly_th_o"):
+    assert [therm_code(v) for v in (0, 1, 0x3FF, (1 << 20) - 1)] == [0, 1, 10, 20]
+    for k in (0, 7, 20):
+        v = sum(b << i for i, b in enumerate(codes.dt_therm(k)))
+        assert therm_code(v) == k, f"dt_therm({k}) read back as {therm_code(v)}"
+    for bad in (0b101, 0b10, 1 << 19, 1 << 20, -1):
+        with pytest.raises(ValueError, match="dt_o"):
             therm_code(bad)
 
 
@@ -889,43 +968,43 @@ def test_judge_centre():
 
 
 def test_phase_expectation_known_answers():
-    """phase_expectation from the model alone. At typical (the long route's presets, dly 8) one
-    zone at code 22.67, whose one-zone rule gives 11 (the logic bench's long case trained 11 with
-    codes 22 and 23 in error: a design-time run of the logic bench on 34745a5); at the centre
-    case's parameters two zones, 4.6 and 24.2, the centre 14.4 between them and the one-zone
-    rule's 17 and 12. Cross-checked by trained_instants, which reads no zone: at the code nearest
-    each zone the even instant lies within a code's step of the crossings' middle, (1 + W) / 2
-    after the eye's left edge, and at the code nearest the centre within one of W / 2."""
-    from gapcap.params import ModelParams
-    typ = ModelParams.from_json(ROOT / "tests" / "cases" / "model_params_typical.json")
-    codes = {"cs": 10, "gm": 4, "rl": 4, "dly": 8}
-    pe = logic_bench.phase_expectation(typ, "long", codes)
-    assert len(pe["zones"]) == 1 and pe["zones"][0] == pytest.approx(22.67, abs=0.05), pe
-    assert pe["centre"] is None and pe["one_zone"] == [11], pe
+    """phase_expectation from the model alone, on the typical parameter file with the made-up
+    clock tables of tests/cases/clock_tables_standin.json (15.625 ps a code and a small
+    nonlinearity). At typical (the long route's presets, dly 10) two zones, 27.98 and 59.98, 32
+    codes (one UI) apart, the centre 43.98 between them and the one-zone rule's 44, 12 and 44; at
+    the centre case's parameters (14 ps a code, the receive clock 150 ps earlier) two zones, 6.1
+    and 41.9, 35.8 codes apart, the centre 24.0 and the one-zone rule's 22, 58 and 26.
+    Cross-checked by trained_instants, which reads no zone: at the code nearest each zone the even
+    instant lies within a code's step of the crossings' middle, (1 + W) / 2 after the eye's left
+    edge, and at the code nearest the centre within one of W / 2."""
+    typ = clock_tables.load(ROOT / "tests" / "cases" / "model_params_typical.json")
+    codes_ = {"cs": 10, "gm": 4, "rl": 4, "dly": 10}
+    pe = logic_bench.phase_expectation(typ, "long", codes_)
+    assert [round(x, 2) for x in pe["zones"]] == [27.98, 59.98], pe
+    assert pe["centre"] == pytest.approx(43.98, abs=0.01) and pe["one_zone"] == [44, 12, 44], pe
     p = logic_bench.centre_params(typ, **logic_bench.CASES["centre"]["centre"])
-    pe = logic_bench.phase_expectation(p, "long", codes)
-    assert [round(x, 1) for x in pe["zones"]] == [4.6, 24.2], pe
-    assert pe["centre"] == pytest.approx(14.4, abs=0.05) and pe["one_zone"] == [17, 12], pe
-    step = 25e-12 / 500e-12
-    for x, at in [(x, None) for x in pe["zones"]] + [(pe["centre"], "centre")]:
-        ins = logic_bench.trained_instants(p, "long", dict(codes, cdly=int(round(x))))
-        w = ins["eye_width_ui"]
-        want = w / 2 if at else (1 + w) / 2
-        off = (ins["e"] - want + 0.5) % 1.0 - 0.5
-        assert abs(off) <= step * 1.3, f"code {round(x)}: instant {ins['e']:.3f} UI, expected {want:.3f} +- a step"
+    pe2 = logic_bench.phase_expectation(p, "long", codes_)
+    assert [round(x, 1) for x in pe2["zones"]] == [6.1, 41.9], pe2
+    assert pe2["centre"] == pytest.approx(24.0, abs=0.05) and pe2["one_zone"] == [22, 58, 26], pe2
+    for prm, e, step in ((typ, pe, 15.625e-12 / 500e-12), (p, pe2, 14e-12 / 500e-12)):
+        for x, at in [(x, None) for x in e["zones"]] + [(e["centre"], "centre")]:
+            ins = logic_bench.trained_instants(prm, "long", dict(codes_, cdly=int(round(x))))
+            w = ins["eye_width_ui"]
+            want = w / 2 if at else (1 + w) / 2
+            off = (ins["e"] - want + 0.5) % 1.0 - 0.5
+            assert abs(off) <= step * 1.3, f"code {round(x)}: instant {ins['e']:.3f} UI, expected {want:.3f} +- a step"
 
 
 def test_centre_params():
-    """centre_params scales both shared tables to 25 ps a code on average (code 31 at 775 ps, the
-    table's shape kept: each code's share of code 31 unchanged), moves both receive-clock delays
+    """centre_params scales both shared tables to 14 ps a code on average (code 63 at 882 ps, the
+    table's shape kept: each code's share of code 63 unchanged), moves both receive-clock delays
     by -150 ps, names the change in source, and leaves every other field alone."""
-    from gapcap.params import ModelParams
-    typ = ModelParams.from_json(ROOT / "tests" / "cases" / "model_params_typical.json")
-    p = logic_bench.centre_params(typ, 25e-12, -150e-12)
+    typ = clock_tables.load(ROOT / "tests" / "cases" / "model_params_typical.json")
+    p = logic_bench.centre_params(typ, 14e-12, -150e-12)
     for name in ("t_cdly_e_s", "t_cdly_o_s"):
         a, b = getattr(typ, name), getattr(p, name)
-        assert b[31] == pytest.approx(775e-12, rel=1e-12), (name, b[31])
-        assert [x / b[31] for x in b] == pytest.approx([x / a[31] for x in a], rel=1e-12), name
+        assert b[63] == pytest.approx(882e-12, rel=1e-12), (name, b[63])
+        assert [x / b[63] for x in b] == pytest.approx([x / a[63] for x in a], rel=1e-12), name
         assert "centre case" in p.source[name], p.source[name]
     assert p.t_rxclk_rise_s == pytest.approx(typ.t_rxclk_rise_s - 150e-12, abs=1e-18)
     assert p.t_rxclk_fall_s == pytest.approx(typ.t_rxclk_fall_s - 150e-12, abs=1e-18)
@@ -935,20 +1014,22 @@ def test_centre_params():
 def test_codestep_fault_caught_by_one_step_check(tmp_path):
     """The deliberate test bug tests/faults/codestep_two_codes_at_once.patch (the shared code
     moves two codes at once when two or more away), applied with patch -p1 to a copy of the
-    project: the logic bench's to_phase case (its time-out still met: PHASE's first move, 16 to
-    0, is made in steps of two) is reported missed by the one-step check, the only failure."""
+    project (its parameter files with the made-up clock tables of tests/cases): the logic bench's
+    to_phase case (its time-out still met: PHASE's first move, 16 to 0, is made in steps of two)
+    is reported missed by the one-step check, the only failure."""
     import sys
     copy = tmp_path / "gapcap_copy"
     for d in ("rtl", "gapcap", "tests/logic", "tests/faults"):
         shutil.copytree(ROOT / d, copy / d, ignore=shutil.ignore_patterns("__pycache__"))
     (copy / "tests" / "cases").mkdir(parents=True)
     for corner in ("typical", "slow", "fast"):
-        shutil.copy(ROOT / "tests" / "cases" / f"model_params_{corner}.json", copy / "tests" / "cases")
+        clock_tables.write(ROOT / "tests" / "cases" / f"model_params_{corner}.json",
+                           copy / "tests" / "cases" / f"model_params_{corner}.json")
     patch = copy / "tests" / "faults" / "codestep_two_codes_at_once.patch"
     assert patch.read_text().startswith("This is a deliberate test bug"), "the patch does not say what it is"
     p = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert p.returncode == 0, f"the patch did not apply: {p.stdout}{p.stderr}"
-    assert "cdly_q + 5'd2" in (copy / "rtl" / "codestep.sv").read_text(), "the patch changed nothing"
+    assert "cdly_q + 6'd2" in (copy / "rtl" / "codestep.sv").read_text(), "the patch changed nothing"
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
     r = subprocess.run([sys.executable, "-m", "gapcap.logic_bench", "--cases", "to_phase", "--jobs", "1",
                         "--out", str(copy / "build" / "run")], cwd=copy, capture_output=True, text=True, env=env)

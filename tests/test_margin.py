@@ -13,6 +13,8 @@ from gapcap import model as mdl
 from gapcap import prbs
 from gapcap.params import ModelParams
 
+import clock_tables
+
 CASE = Path(__file__).parent / "cases" / "model_params_example.json"
 T = mdl.T_UI_S
 
@@ -150,7 +152,7 @@ def test_margin_uses_the_delay_codes_instants():
     margin follows the moved instant (min of the distances to the edges); describe() names the code."""
     import dataclasses
     p = ModelParams.from_json(CASE)
-    p = dataclasses.replace(p, t_dly_e_s=[k * 6e-12 for k in range(16)], t_dly_o_s=[k * 11e-12 for k in range(16)])
+    p = dataclasses.replace(p, t_dly_e_s=[k * 6e-12 for k in range(21)], t_dly_o_s=[k * 11e-12 for k in range(21)])
     m0 = mg.margin_estimate(p, "long", (12, 6, 4), dly=0)
     m3 = mg.margin_estimate(p, "long", (12, 6, 4), dly=3)
     for name, step in (("open_e", 6e-12), ("open_o", 11e-12)):
@@ -162,7 +164,7 @@ def test_margin_uses_the_delay_codes_instants():
             f"{name}: margin {b.margin_ui} is not the distance to the nearer edge"
     assert "delay code 3" in m3.describe(), "describe() names the delay code"
     with pytest.raises(ValueError, match="dly"):
-        mg.margin_estimate(p, "long", (12, 6, 4), dly=16)
+        mg.margin_estimate(p, "long", (12, 6, 4), dly=21)
 
 
 def bathtub_with(open_e: mg.Opening, open_o: mg.Opening) -> mg.Bathtub:
@@ -250,7 +252,7 @@ def test_periodic_opening_reads_each_instant_in_the_opening_it_lies_in(centre):
 def fast_case() -> ModelParams:
     """The fast corner's parameter file: its long-route 1e-12 opening at cs 11, gm 4, rl 4 is
     centred about a third of a UI after the pulse centre t_mid."""
-    return ModelParams.from_json(Path(__file__).parent / "cases" / "model_params_fast.json")
+    return clock_tables.load(Path(__file__).parent / "cases" / "model_params_fast.json")
 
 
 def test_model_margin_in_the_outer_third_on_each_side():
@@ -289,8 +291,8 @@ def test_margin_uses_the_shared_delay_codes_instants():
     so a swap shows), the opening is the same at every code; describe() names both codes."""
     import dataclasses
     p = ModelParams.from_json(CASE)
-    p = dataclasses.replace(p, t_dly_e_s=[k * 6e-12 for k in range(16)], t_dly_o_s=[k * 11e-12 for k in range(16)],
-                            t_cdly_e_s=[k * 4e-12 for k in range(32)], t_cdly_o_s=[k * 7e-12 for k in range(32)])
+    p = dataclasses.replace(p, t_dly_e_s=[k * 6e-12 for k in range(21)], t_dly_o_s=[k * 11e-12 for k in range(21)],
+                            t_cdly_e_s=[k * 4e-12 for k in range(64)], t_cdly_o_s=[k * 7e-12 for k in range(64)])
     m0 = mg.margin_estimate(p, "long", (12, 6, 4), dly=0, cdly=0)
     m = mg.margin_estimate(p, "long", (12, 6, 4), dly=2, cdly=5)
     for name, fine, shared in (("open_e", 6e-12, 4e-12), ("open_o", 11e-12, 7e-12)):
@@ -302,4 +304,4 @@ def test_margin_uses_the_shared_delay_codes_instants():
     text = m.describe()
     assert "delay code 2" in text and "shared code 5" in text, f"describe() names both codes:\n{text}"
     with pytest.raises(ValueError, match="cdly"):
-        mg.margin_estimate(p, "long", (12, 6, 4), cdly=32)
+        mg.margin_estimate(p, "long", (12, 6, 4), cdly=64)

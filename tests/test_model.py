@@ -1,7 +1,9 @@
 """Known answers for the link model (gapcap/model.py): its network code, its timing and LinkModel.
 
 The parameter file is the stand-in tests/cases/model_params_example.json (figures typed in from
-the block headers, not measured); the tests check the model's equations, not those figures.
+the block headers, not measured; its clock-code tables 0 at every code, 64 shared and 21 fine);
+the fast corner's file takes the made-up clock-code tables of tests/cases/clock_tables_standin.json
+(tests/clock_tables.py); the tests check the model's equations, not those figures.
 """
 from __future__ import annotations
 
@@ -18,6 +20,8 @@ from gapcap import prbs
 from gapcap import sparams as sp
 from gapcap.params import ModelParams
 from pathlib import Path
+
+import clock_tables
 
 CASE = Path(__file__).parent / "cases" / "model_params_example.json"
 T = mdl.T_UI_S
@@ -548,8 +552,10 @@ def test_hysteresis_sign(params):
 
 # --- clkbuf's delay code: the tables move the instants ------------------------------------------
 
-DLY_E_PS = [0.0, 9.0, 21.0, 28.0, 40.0, 500.0, 47.0, 55.0, 64.0, 70.0, 85.0, 90.0, 101.0, 110.0, 118.0, 130.0]
-DLY_O_PS = [0.0, 14.0, 30.0, 45.0, 61.0, 500.0, 88.0, 101.0, 117.0, 130.0, 148.0, 160.0, 175.0, 190.0, 204.0, 221.0]
+DLY_E_PS = [0.0, 9.0, 21.0, 28.0, 40.0, 500.0, 47.0, 55.0, 64.0, 70.0, 85.0, 90.0, 101.0, 110.0, 118.0, 130.0,
+            137.0, 146.0, 152.0, 161.0, 170.0]
+DLY_O_PS = [0.0, 14.0, 30.0, 45.0, 61.0, 500.0, 88.0, 101.0, 117.0, 130.0, 148.0, 160.0, 175.0, 190.0, 204.0, 221.0,
+            236.0, 250.0, 263.0, 279.0, 292.0]
 
 
 def with_dly(p: ModelParams, e_ps=DLY_E_PS, o_ps=DLY_O_PS) -> ModelParams:
@@ -561,11 +567,11 @@ def test_delay_code_moves_each_slicers_instant_by_its_table(params):
     """set_rx_codes(..., dly=k): the even instant moves by t_dly_e[k], the odd one by t_dly_o[k] (unequal
     tables, so a swap shows: at code 12 they differ by 74 ps); counted with the bit shift (instant + shift x T),
     since past half a UI the slicer decides the next bit (code 3 stays on the same bits, code 12 does not);
-    the default code is the register's reset value (8) and code 0 is the parameters' own clock path."""
+    the default code is the register's reset value (10) and code 0 is the parameters' own clock path."""
     from gapcap import codes
     p = with_dly(quiet(params))
     m = mdl.LinkModel(p, "long")
-    assert m.dly == codes.DLY_RESET == 8, f"a new LinkModel's delay code {m.dly}, expected the reset value 8"
+    assert m.dly == codes.DLY_RESET == 10, f"a new LinkModel's delay code {m.dly}, expected the reset value 10"
     m.set_rx_codes(4, 0, 0, dly=0)
     base = m.code_set(12, 6, 4)
     for k in (3, 12):
@@ -579,7 +585,7 @@ def test_delay_code_moves_each_slicers_instant_by_its_table(params):
                 assert cs[s][3] == base[s][3], f"code 3, slicer {s}: a move within the UI changed the bit decided"
     assert m.code_set(12, 6, 4)["e"][3] == base["e"][3] + 1, "code 12: the even slicer decides the next bit"
     m.set_rx_codes(4, 0, 0)
-    assert m.dly == 8, "set_rx_codes without dly sets the reset value"
+    assert m.dly == 10, "set_rx_codes without dly sets the reset value"
     m.set_clock_delay(10e-12)
     m.set_rx_codes(4, 0, 0, dly=3)
     moved = m.code_set(12, 6, 4)["e"][4] - base["e"][4]
@@ -605,18 +611,18 @@ def test_delay_code_of_one_ui_decides_the_next_bit(params):
 
 
 def test_delay_code_out_of_range_fails(params):
-    """A delay code outside 0..15 (or not a whole number) is a ValueError wherever it is given, and a
+    """A delay code outside 0..20 (or not a whole number) is a ValueError wherever it is given, and a
     table entry beyond the model's +-8 UI of room is refused when the code is set."""
     p = with_dly(params)
     m = mdl.LinkModel(p, "long")
-    for bad in (-1, 16, 2.5, True):
+    for bad in (-1, 21, 2.5, True):
         with pytest.raises(ValueError, match="dly"):
             m.set_rx_codes(4, 0, 0, dly=bad)
-    assert m.dly == 8, "a refused code leaves the register as it was"
+    assert m.dly == 10, "a refused code leaves the register as it was"
     with pytest.raises(ValueError, match="dly"):
-        mdl.pulse_set(p, "long", 12, 6, 4, dly=16)
+        mdl.pulse_set(p, "long", 12, 6, 4, dly=21)
     with pytest.raises(ValueError, match="dly"):
-        mdl.model_eye(p, "long", (12, 6, 4), dly=16)
+        mdl.model_eye(p, "long", (12, 6, 4), dly=21)
     far = with_dly(params, e_ps=DLY_E_PS[:9] + [4100.0] + DLY_E_PS[10:])
     with pytest.raises(ValueError, match="beyond"):
         mdl.LinkModel(far, "long").set_rx_codes(4, 0, 0, dly=9)
@@ -634,7 +640,7 @@ def test_pulse_set_and_model_eye_take_the_delay_code(params):
         for name, table in (("tau_e_s", DLY_E_PS), ("tau_o_s", DLY_O_PS)):
             want = mdl.reduce_to_ui(getattr(ps0, name) + table[k] * 1e-12, ps0.t_mid_s)
             assert abs(getattr(ps, name) - want) < 1e-15, f"code {k}: {name} {getattr(ps, name)} want {want}"
-    assert mdl.pulse_set(p, "long", 12, 6, 4).dly == 8, "pulse_set's default is the reset value"
+    assert mdl.pulse_set(p, "long", 12, 6, 4).dly == 10, "pulse_set's default is the reset value"
     e0 = mdl.model_eye_full(p, "long", (12, 6, 4), dly=0)
     e4 = mdl.model_eye_full(p, "long", (12, 6, 4), dly=4)
     for a, b, table in ((e0.instant_e_ui, e4.instant_e_ui, DLY_E_PS), (e0.instant_o_ui, e4.instant_o_ui, DLY_O_PS)):
@@ -654,14 +660,17 @@ def test_pulse_set_and_model_eye_take_the_delay_code(params):
 # --- the parameters: the delay tables and mixed() ---------------------------------------------------
 
 def test_delay_tables_are_checked(params):
-    """check(): both tables 16 long, finite, entry 0 exactly 0; each fault named."""
+    """check(): both tables 21 long, finite, entry 0 exactly 0; each fault named (16 entries, the
+    fine code before the thermometer, is refused too)."""
     from gapcap.params import ModelParams as MP
-    with pytest.raises(ValueError, match="t_dly_o_s: 15 entries"):
-        dataclasses.replace(params, t_dly_o_s=[0.0] * 15).check()
+    with pytest.raises(ValueError, match="t_dly_o_s: 20 entries"):
+        dataclasses.replace(params, t_dly_o_s=[0.0] * 20).check()
+    with pytest.raises(ValueError, match="t_dly_e_s: 16 entries, expected 21"):
+        dataclasses.replace(params, t_dly_e_s=[0.0] * 16).check()
     with pytest.raises(ValueError, match=r"t_dly_e_s: entries \[3\]"):
-        dataclasses.replace(params, t_dly_e_s=[0.0, 1e-12, 2e-12, math.nan] + [0.0] * 12).check()
+        dataclasses.replace(params, t_dly_e_s=[0.0, 1e-12, 2e-12, math.nan] + [0.0] * 17).check()
     with pytest.raises(ValueError, match=r"t_dly_e_s\[0\]"):
-        dataclasses.replace(params, t_dly_e_s=[1e-12] * 16).check()
+        dataclasses.replace(params, t_dly_e_s=[1e-12] * 21).check()
     assert MP.__dataclass_fields__["t_dly_e_s"].default_factory() == [], "an unset table is empty (check() refuses it)"
 
 
@@ -682,25 +691,27 @@ def corner_pair(params) -> tuple[ModelParams, ModelParams]:
 
 
 def test_mixed_takes_each_side_from_its_die(params):
-    """mixed(tx, rx), both orders: driver fields, launch delays and vdd from tx; load, slicer, clock path,
-    delay tables, slicer noise and RJ from rx; the pad and the line noise the larger of the two; the corner
-    named tx_<a>_rx_<b>; sources name the die."""
+    """mixed(tx, rx), both orders: driver fields, launch delays, the phase interpolator's shared-code
+    tables (clkpi is on the transmit die) and vdd from tx; load, slicer, clock path, the fine-code tables,
+    slicer noise and RJ from rx; the pad and the line noise the larger of the two; the corner named
+    tx_<a>_rx_<b>; sources name the die."""
     from gapcap.params import RX_FIELDS, TX_FIELDS, WORSE_FIELDS, mixed
     a, b = corner_pair(params)
     for tx, rx in ((a, b), (b, a)):
         m = mixed(tx, rx)
         assert m.corner == f"tx_{tx.corner}_rx_{rx.corner}", f"corner {m.corner}"
-        for name in ("cs_on_f", "g_s", "t_tx_data_s", "t_tx_clk_s", "t_bot_rise_s", "e_tx_transition_j", "vdd_v"):
+        for name in ("cs_on_f", "g_s", "t_tx_data_s", "t_tx_clk_s", "t_bot_rise_s", "e_tx_transition_j", "vdd_v",
+                     "t_cdly_e_s", "t_cdly_o_s"):
             assert getattr(m, name) == getattr(tx, name), f"{name} should come from the tx die ({tx.corner})"
         for name in ("rl_ohm", "trim_data_mv", "t_rxclk_rise_s", "t_rxclk_fall_s", "t_dly_e_s", "t_dly_o_s",
-                     "t_cdly_e_s", "t_cdly_o_s", "t_sample_offset_s", "v_noise_slicer_rms_v", "t_rj_rms_s",
+                     "t_sample_offset_s", "v_noise_slicer_rms_v", "t_rj_rms_s",
                      "c_in_slicer_f", "v_line_idle_v"):
             assert getattr(m, name) == getattr(rx, name), f"{name} should come from the rx die ({rx.corner})"
         for name in WORSE_FIELDS:
             assert getattr(m, name) == max(getattr(a, name), getattr(b, name)), f"{name}: the larger of the two"
         assert m.source["cs_on_f"] == f"tx die at {tx.corner}: bench {'A' if tx is a else 'B'}", m.source["cs_on_f"]
         assert m.source["t_dly_e_s"].startswith(f"rx die at {rx.corner}"), m.source["t_dly_e_s"]
-        assert m.source["t_cdly_o_s"].startswith(f"rx die at {rx.corner}"), m.source["t_cdly_o_s"]
+        assert m.source["t_cdly_o_s"].startswith(f"tx die at {tx.corner}"), m.source["t_cdly_o_s"]
     assert not set(TX_FIELDS) & set(RX_FIELDS), "a field on both sides"
 
 
@@ -738,7 +749,7 @@ def test_slicers_decide_adjacent_bits_when_code0_straddles_a_crossing():
     path moved by 192 ps, so that the even slicer's code-0 instant sits at +0.497 UI and the odd's,
     0.006 UI later, wraps to the other end): both slicers must still decide the stream with one
     latency (adjacent bits), at fine delay codes 0, 8 and 15."""
-    p0 = ModelParams.from_json(Path(__file__).resolve().parent / "cases" / "model_params_fast.json")
+    p0 = clock_tables.load(Path(__file__).resolve().parent / "cases" / "model_params_fast.json")
     # the parameter file's own code-0 instant sits 0.11 UI after the pulse centre: the clock path
     # moved later by the same time on both edges puts the even instant at +0.497 UI, and the
     # pins' skew (+3 ps, 0.006 UI) takes the odd one past the half-UI end, where it wraps
@@ -776,8 +787,8 @@ def test_slicers_decide_adjacent_bits_when_code0_straddles_a_crossing():
         assert lags[0][1] == lags[1][1], f"dly {dly}: even lag {lags[0][1]} != odd lag {lags[1][1]}"
 
 
-CDLY_E_PS = [21.0 * k for k in range(32)]
-CDLY_O_PS = [23.0 * k for k in range(32)]
+CDLY_E_PS = [21.0 * k for k in range(64)]
+CDLY_O_PS = [23.0 * k for k in range(64)]
 
 
 def test_shared_delay_code_adds_to_the_fine_code(params):
@@ -791,7 +802,7 @@ def test_shared_delay_code_adds_to_the_fine_code(params):
     assert m.cdly == codes.CDLY_RESET == 16, f"a new LinkModel's shared code {m.cdly}, expected 16"
     m.set_rx_codes(4, 0, 0, dly=0, cdly=0)
     base = m.code_set(12, 6, 4)
-    for k, c in ((3, 7), (12, 2), (0, 31)):
+    for k, c in ((3, 7), (12, 2), (0, 31), (20, 63)):
         m.set_rx_codes(4, 0, 0, dly=k, cdly=c)
         cs = m.code_set(12, 6, 4)
         for s, fine, shared in (("e", DLY_E_PS, CDLY_E_PS), ("o", DLY_O_PS, CDLY_O_PS)):
@@ -803,29 +814,30 @@ def test_shared_delay_code_adds_to_the_fine_code(params):
     assert abs(e0 - (DLY_E_PS[3] + CDLY_E_PS[7]) * 1e-12) < 1e-18
     assert abs(o0 - (DLY_O_PS[3] + CDLY_O_PS[7]) * 1e-12) < 1e-18
     m.set_rx_codes(4, 0, 0)
-    assert (m.dly, m.cdly) == (8, 16), "set_rx_codes without codes sets the reset values"
+    assert (m.dly, m.cdly) == (10, 16), "set_rx_codes without codes sets the reset values"
 
 
 def test_shared_delay_code_out_of_range_fails(params):
-    """A shared code outside 0..31 is a ValueError wherever it is given, and leaves the codes as they were;
-    a table of the wrong length or with a non-zero entry at code 0 is refused by the parameters' check."""
+    """A shared code outside 0..63 is a ValueError wherever it is given, and leaves the codes as they were;
+    a table of the wrong length (32, the shared code before the interpolator, among them) or with a
+    non-zero entry at code 0 is refused by the parameters' check."""
     m = mdl.LinkModel(params, "long")
-    for bad in (-1, 32, 2.5, True):
+    for bad in (-1, 64, 2.5, True):
         with pytest.raises(ValueError, match="cdly"):
             m.set_rx_codes(4, 0, 0, cdly=bad)
     assert m.cdly == 16
     with pytest.raises(ValueError, match="cdly"):
-        mdl.pulse_set(params, "long", 12, 6, 4, cdly=32)
-    with pytest.raises(ValueError, match="t_cdly_e_s"):
-        dataclasses.replace(params, t_cdly_e_s=[0.0] * 16).check()
-    with pytest.raises(ValueError, match="t_cdly_o_s"):
-        dataclasses.replace(params, t_cdly_o_s=[1e-12] + [0.0] * 31).check()
+        mdl.pulse_set(params, "long", 12, 6, 4, cdly=64)
+    with pytest.raises(ValueError, match="t_cdly_e_s: 32 entries, expected 64"):
+        dataclasses.replace(params, t_cdly_e_s=[0.0] * 32).check()
+    with pytest.raises(ValueError, match=r"t_cdly_o_s\[0\]"):
+        dataclasses.replace(params, t_cdly_o_s=[1e-12] + [0.0] * 63).check()
 
 
 def fast_case() -> ModelParams:
     """The fast corner's parameter file (tests/cases/model_params_fast.json): its long-route eye at
     cs 11, gm 4, rl 4 is centred a third of a UI after the data pulse's centre t_mid."""
-    return ModelParams.from_json(Path(__file__).resolve().parent / "cases" / "model_params_fast.json")
+    return clock_tables.load(Path(__file__).resolve().parent / "cases" / "model_params_fast.json")
 
 
 def instants_at(p: ModelParams, codes: tuple, centre_ui: float, base: "mdl.ModelEye",

@@ -11,13 +11,15 @@ import pytest
 from gapcap import train_compare as tc
 from gapcap import training
 
+import clock_tables
+
 CASES = Path(__file__).parent / "cases"
 
 # known training times (us): unequal everywhere, the preset the fastest on the long route and
 # slower than the neutral walk on the short one
 TIMES = {"long": {"preset": 90.8, "neutral_walk": 101.5, "neutral_full": 131.25},
          "short": {"preset": 80.0, "neutral_walk": 70.5, "neutral_full": 77.0}}
-CODES = {"cs": 10, "gm": 4, "rl": 4, "trim_e": 33, "trim_o": 32, "cdly": 11, "dly": 8}
+CODES = {"cs": 10, "gm": 4, "rl": 4, "trim_e": 33, "trim_o": 32, "cdly": 43, "dly": 10}
 
 
 def _result(t_us, status="done"):
@@ -97,7 +99,7 @@ def test_main_runs_six_trainings_and_prints_their_figures(tmp_path, monkeypatch,
     with the figures and the runs without their traces."""
     calls = _stub(monkeypatch, tmp_path)
     params = tmp_path / "p.json"
-    shutil.copy(CASES / "model_params_typical.json", params)
+    clock_tables.write(CASES / "model_params_typical.json", params)
     out = tmp_path / "out"
     assert tc.main(["--params", str(params), "--out", str(out)]) == 0, "a whole comparison exits 0"
     assert [(c[0], c[1]) for c in calls] == [(rt, f"{rt}_{st}") for rt in tc.ROUTES for st in tc.STARTS], calls
@@ -119,7 +121,7 @@ def test_main_fails_on_a_failed_training_and_on_a_bad_parameter_file(tmp_path, m
     parameter file exits 1 before anything is built."""
     _stub(monkeypatch, tmp_path, status={"short_neutral_full": "fail"})
     params = tmp_path / "p.json"
-    shutil.copy(CASES / "model_params_typical.json", params)
+    clock_tables.write(CASES / "model_params_typical.json", params)
     assert tc.main(["--params", str(params), "--out", str(tmp_path / "o1")]) == 1, "a failed training"
     io = capsys.readouterr()
     assert "short from neutral_full: fail" in io.err and " = " not in io.out, (io.err, io.out)

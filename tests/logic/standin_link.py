@@ -13,11 +13,13 @@ With idle = 1 (or dead) the slicers see v = 0. Even-slicer decisions are the rec
 even positions of each 8-bit receive word, odd-slicer decisions the odd positions. The
 transmitter's codes act at once (the harness applies the sideband latency).
 
-Clock phase: clkdly's shared delay code cdly (set_rx_codes(..., dly=8, cdly=16); 32 codes) samples
+Clock phase: the shared phase code cdly (set_rx_codes(..., dly=10, cdly=16); 64 codes) samples
 inside the eye when it is in phase_window (lo, hi), inclusive; outside it every decision is a coin
 flip (a sample on a crossing), so no code outside the window is error-free and none locks. The
-default window 4..28 lies between two closed zones (0..3 and 29..31) and has its centre at 16,
-the CDLY register's reset code. clkbuf's fine code dly is taken and checked, and moves nothing.
+default window 4..28 lies between two closed zones (0..3 and 29..63) and has its centre at 16,
+the CDLY register's reset code. The windows are not periodic in the code (a real eye repeats
+every 32 codes, one UI): each stand-in sets the zones its test needs. clkbuf's fine code dly is
+taken and checked, and moves nothing.
 """
 from __future__ import annotations
 
@@ -30,9 +32,9 @@ import numpy as np
 from gapcap import params as params_mod
 from gapcap.params import N_CS, N_GM, N_RL, N_TRIM, ModelParams
 
-N_DLY = getattr(params_mod, "N_DLY", 16)
-N_CDLY = getattr(params_mod, "N_CDLY", 32)
-DLY_RESET = 8
+N_DLY = params_mod.N_DLY
+N_CDLY = params_mod.N_CDLY
+DLY_RESET = 10
 CDLY_RESET = 16
 
 A_ROUTE_MV = {"short": 420.0, "long": 300.0}
@@ -178,9 +180,9 @@ def window_link(lo: int | None, hi: int | None = None) -> type:
 # the known answers of the phase tests (tests/test_logic.py): error-free shared codes lo..hi,
 # closed zones below and above (where the window does not reach the range's end)
 Window5to26 = window_link(5, 26)    # between two zones: centre 15 (5 + 21 // 2: rounded down)
-Window0to20 = window_link(0, 20)    # one zone, 21..31 (x = 26): x - 12 = 14 (x + 12 is outside)
-Window10to31 = window_link(10, 31)  # one zone, 0..9 (x = 4.5, rounded half up 5): x + 12 = 17
-Window0to31 = window_link(0, 31)    # every code error-free: no eye edge (FAIL, reason 6)
+Window0to40 = window_link(0, 40)    # one zone, 41..63 (x = 52): x - 16 = 36 (x + 16 is outside)
+Window10to63 = window_link(10, 63)  # one zone, 0..9 (x = 4.5, rounded half up 5): x + 16 = 21
+Window0to63 = window_link(0, 63)    # every code error-free: no eye edge (FAIL, reason 6)
 WindowNone = window_link(None)      # no code error-free
 
 
@@ -196,19 +198,25 @@ class ClosedZones(StandinLink):
 
 
 class ZoneMid(ClosedZones):
-    """One zone 14..17 (x = 15.5, rounded half up 16): x - 12 = 4 (room 4) over x + 12 = 28
-    (room 3): 4; ALIGN's first code 16 lies in the zone, its second, 0, locks."""
+    """One zone 38..41 (x = 39.5, rounded half up 40): x - 16 = 24 (room 24) over x + 16 = 56
+    (room 7): 24."""
+    closed = ((38, 41),)
+
+
+class ZoneAtAlign(ClosedZones):
+    """One zone 14..17 (x = 15.5 -> 16): x + 16 = 32 (room 31) over x - 16 = 0 (room 0): 32;
+    ALIGN's first code 16 lies in the zone, its second, 0, locks."""
     closed = ((14, 17),)
 
 
 class ZoneLow(ClosedZones):
-    """One zone 3..6 (x = 4.5 -> 5): x + 12 = 17, x - 12 outside."""
+    """One zone 3..6 (x = 4.5 -> 5): x + 16 = 21, x - 16 outside."""
     closed = ((3, 6),)
 
 
 class ZoneHigh(ClosedZones):
-    """One zone 22..25 (x = 23.5 -> 24): x - 12 = 12, x + 12 outside."""
-    closed = ((22, 25),)
+    """One zone 54..57 (x = 55.5 -> 56): x - 16 = 40, x + 16 outside."""
+    closed = ((54, 57),)
 
 
 class CrossingBetweenCodes(StandinLink):
@@ -216,7 +224,7 @@ class CrossingBetweenCodes(StandinLink):
     between codes 9 and 10, and the self-synchronising checker does not see the one-bit shift past
     it), but codes 9 and 10 sample inside the crossing's closed zone once the even slicer's
     threshold sits more than STRESS_MV above zero (the phase scan's stressed threshold): the scan
-    sees one zone, 9..10 (x = 9.5 -> 10), and the choice is x + 12 = 22."""
+    sees one zone, 9..10 (x = 9.5 -> 10), and the choice is x + 16 = 26."""
 
     STRESS_MV = 10.0
 
@@ -284,7 +292,7 @@ class NoisyLink(StandinLink):
     generator): 8 clean words for lock come often enough (about 1 trial in 8), a phase trial's 32
     words (512 decisions, about 8 flips expected) almost never: the scan finds no error-free code."""
 
-    phase_window = (0, 31)
+    phase_window = (0, 63)
     p_flip = 1.0 / 64.0
     def run(self, tx_bits):
         even, odd = super().run(tx_bits)
@@ -299,12 +307,12 @@ class NoisyLink(StandinLink):
 
 
 class LateErrorsLink(NoisyLink):
-    """StandinLink that is clean until its 25,000th call of run() (12,500 clk125 cycles, after
-    the long route's training on the stand-in, about 11,400 cycles), then flips one decision in
-    64: the run after training must count errors."""
+    """StandinLink that is clean until its 45,000th call of run() (22,500 clk125 cycles, after
+    the long route's training on the stand-in, about 21,900 cycles with the 64-code phase scan),
+    then flips one decision in 64: the run after training must count errors."""
 
     phase_window = StandinLink.phase_window
-    late_calls = 25_000
+    late_calls = 45_000
 
     def run(self, tx_bits):
         self._calls = getattr(self, "_calls", 0) + 1
