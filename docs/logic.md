@@ -20,7 +20,7 @@ figures are of the RTL before the route presets and the search's walk).
 | `cdc_fifo` | clk250rx -> clk125 | 8-word asynchronous FIFO, Gray pointers, two-flop synchronisers; a registered write port, at most one write every two cycles, whose entry enables are flip-flops of their own (one an entry) |
 | `prbs7_chk` | clk125 | self-synchronising checker, saturating error counter (three cycles after a word: error bits, popcount and add each registered), lock flag |
 | `regs` | clk125 | register block (map below), registered read (a one-hot address register, then the read register: two cycles of read latency); the route presets by the strap |
-| `seq` | clk125 | the sequencer's top: a one-hot step register over the step modules below, the codes' and the status's output stage, the time-out's and the failure's bookkeeping; it trains clkdly's shared delay code |
+| `seq` | clk125 | the sequencer's top: a one-hot step register over the step modules below, the codes' and the status's output stage, the time-out's and the failure's bookkeeping; it trains the shared phase code (the transmit die's phase interpolator clkpi) |
 | `seq_cal` | clk125 | step IDLE_CAL: offset calibration of both slicers |
 | `seq_align` | clk125 | step ALIGN: slip values and ALIGN's four shared codes until the checker locks |
 | `seq_phase` | clk125 | steps PHASE and REPHASE: the shared code's scan, its choice and check |
@@ -28,12 +28,13 @@ figures are of the RTL before the route presets and the search's walk).
 | `seq_check` | clk125 | step CHECK: the final error-free trial |
 | `seq_trial` | clk125 | the trial engine all steps share: settle, checker clear, words, ones counts, error flag, lock |
 | `seq_timer` | clk125 | the timer all steps share: the running step's time-out and the settle wait after a transmitter code change |
-| `codestep` | clk125 | the delay codes' output stage: the shared code (as the thermometer lines cdly_th_o) and the bit's fine code dly_o move one code step at a time, at least 4 cycles (32 ns) apart |
+| `codestep` | clk125 | the clock codes' output stage: the shared phase code (binary, `cpi_o`, to the sideband) and the bit's fine code (as clkbuf's thermometer lines `dt_o`) move one code step at a time, at least 4 cycles (32 ns) apart; a trial waits CPI_SETTLE cycles after a step of the shared code |
+| `clkpi_code` | the transmit die's logic clock | the transmit die's code register of clkpi (not in `gapcap_ctrl`, which has no sideband receiver for cs and gm either): the 6-bit code from the sideband through a synchroniser that takes it only when two consecutive samples agree, decoded to clkpi's 64 one-hot lines u<j>p<p> in flip-flops (section The clock codes) |
 | `rst_sync`, `sync2` | each domain | reset synchroniser (asynchronous assert, synchronous release); two-flop bus synchroniser |
 | `gapcap_ctrl` | all | the top: one bit (`gapcap_bit`), the controller (`seq`, `codestep`), the registers; ports below |
 
 The per-bit parts (`gapcap_bit`) are kept apart from the controller that owns what the bits
-share: the far driver's codes, clkdly's shared delay code and the delay codes' one-step rule
+share: the far driver's codes, the shared phase code and the clock codes' one-step rule
 (`codestep` steps the bit's fine code too, since the rule spans both codes). This version has
 one bit; the bit count is not a parameter yet (section Not done).
 
@@ -42,13 +43,13 @@ Each file's header lists its states, its time-out, what it reads and what it dri
 Ports of `gapcap_ctrl`: `clk125_i`, `rst_ni`, `clk250_i`, `clk250rx_i`; the static route strap
 `route_long_i` (tied on the die: 1 for the long route, 8 mm; 0 for the short, 2 mm), which
 selects the route's presets as the start codes (section Route presets); codes `cs_o[3:0]`,
-`gm_o[2:0]`, `idle_o` (the far transmitter's, over the sideband), `rl_o[2:0]`, `trim_e_o[5:0]`,
-`trim_o_o[5:0]`, `dly_o[3:0]`, `cdly_th_o[30:0]` (this die's receiver; `cdly_th_o` is clkdly's
-shared 5-bit delay code as its 31 thermometer unit lines ct1..ct31, bit k - 1 set for every k up to
-the code, one flip-flop a line in codestep, set by the sequencer's phase steps, the CDLY register in
-MANUAL, 16 at reset (the binary code stays inside, for the registers' read-back); `dly_o` is clkbuf's per-bit 4-bit fine code dly0..dly3, bit 0 = dly0, the
-DLY register's code, held through training, 8 at reset; both move one step at a time, section
-The delay codes' one-step rule);
+`gm_o[2:0]`, `idle_o` and `cpi_o[5:0]` (the far transmitter's, over the sideband; `cpi_o` is
+the shared phase code of the transmit die's phase interpolator clkpi, 0..63 in binary, one
+flip-flop a bit in codestep, set by the sequencer's phase steps, the CDLY register in MANUAL, 16 at
+reset), `rl_o[2:0]`, `trim_e_o[5:0]`, `trim_o_o[5:0]`, `dt_o[19:0]` (this die's receiver; `dt_o`
+is clkbuf's per-bit fine deskew code 0..20 as its 20 thermometer lines dt1..dt20, bit k - 1 =
+dt<k>, set for every k up to the code, one flip-flop a line, the DLY register's code, held through
+training, 10 at reset; both clock codes move one step at a time, section The clock codes);
 `tx_d_o[7:0]` (clk250); `rx_qe_i[3:0]`, `rx_qo_i[3:0]` (clk250rx); the register port
 `reg_we_i`, `reg_addr_i[5:0]`, `reg_wdata_i[15:0]`, `reg_rdata_o[15:0]`; status `done_o`,
 `fail_o`, `step_o[3:0]`, `score_o[6:0]` (the span of the last scored candidate), `score_n_o[5:0]`
@@ -93,7 +94,7 @@ address before an edge and takes the data after the second edge from it (gapcap/
 | | | 9:7 | rl | long 4, short 3 | RL code, held by the sequencer (0 would leave the line without a DC path: never a reset value) |
 | | | 10 | idle | 1 | MANUAL only: the far driver's idle (the sequencer drives idle itself) |
 | 0x03 | TRIM | 5:0, 11:6 | trim_e, trim_o | 0, 0 | MANUAL trims (sign-magnitude) |
-| 0x04 | DLY | 3:0 | dly | 8 | clkbuf's per-bit fine delay code: on `dly_o` through training and in MANUAL (not trained in this version) |
+| 0x04 | DLY | 4:0 | dly | 10 | clkbuf's per-bit fine deskew code, 0..20 (a write above 20 sets 20): on `dt_o` as its thermometer lines through training and in MANUAL (not trained in this version) |
 | 0x05 | SEED | 6:0 | seed | 0x7f | PRBS7 seed of the transmitter; a write loads it (0 loads 0x7f) |
 | 0x06 | CAL_SET | 7:0 | cal_words | 16 | words per calibration trial (8 decisions of each slicer a word) |
 | | | 15:8 | trial_settle | 16 | cycles between setting a trial's codes and counting its words |
@@ -110,27 +111,30 @@ address before an edge and takes the data after the second edge from it (gapcap/
 | 0x0E | TO_ALIGN | 15:0 | | 3072 | time-out of ALIGN (fails "no lock") |
 | 0x0F | TO_SEARCH | 15:0 | | 20000 | time-out of SEARCH |
 | 0x10 | TO_CHECK | 15:0 | | 1536 | time-out of CHECK |
-| 0x11 | RES_CODES (ro) | 3:0, 6:4, 9:7, 13:10 | cs, gm, rl, dly | 8, 4, preset rl, 8 | trained codes (dly: the DLY register, held; the trained shared code is in RES_PHASE) |
+| 0x11 | RES_CODES (ro) | 3:0, 6:4, 9:7, 14:10 | cs, gm, rl, dly | 8, 4, preset rl, 10 | trained codes (dly: the DLY register, held; the trained shared code is in RES_PHASE) |
 | 0x12 | RES_TRIM (ro) | 5:0, 11:6 | trim_e, trim_o | 0, 0 | calibrated trims (register codes) |
 | 0x13 | RES_SCORE (ro) | 6:0, 14:8 | best, last | 0 | best span found, span of the last candidate |
 | 0x14 | ERR_CNT | 15:0 | | 0 | checker's error count since its last clear (saturating; it counts a word three cycles after the word reaches the checker); a write clears it |
 | 0x15 | SLIP (ro) | 4:0 | slip | 0 | slip value (bit 4 interleave order, bit 3 word phase, bits 2:0 bit offset) |
 | | | 15 | overflow | 0 | the receive FIFO dropped a word (sticky until reset) |
-| 0x16 | OUT_CODES (ro) | 3:0, 6:4, 9:7, 10, 14:11 | cs, gm, rl, idle, dly | | the codes on the outputs now (the shared delay code: OUT_CDLY) |
+| 0x16 | OUT_CODES (ro) | 3:0, 6:4, 9:7, 10, 15:11 | cs, gm, rl, idle, dly | | the codes on the outputs now (dly: the fine code on `dt_o`, in binary; the shared phase code: OUT_CDLY) |
 | 0x17 | OUT_TRIM (ro) | 5:0, 11:6 | trim_e, trim_o | | the trims on the outputs now |
 | 0x18 | CYCLES (ro) | 15:0 | | 0 | clk125 cycles since the last start, held at done or fail (saturating) |
-| 0x19 | PHASE_SET | 7:0 | phase_words | 32 | words per phase trial (one trial a shared delay code, and each trial of the check) |
-| | | 12:8 | n_half | 12 | N_half: shared delay codes in half a UI, for the phase step's one-zone rule (12: half a UI is 12.4 codes of clkdly's table at typical, 20.15 ps a code, benches/model_clkdly.sp; 11.8 at slow, 13.3 at fast, 13.4 at slow_cold) |
-| 0x1A | TO_PHASE | 15:0 | | 2560 | time-out of PHASE and of REPHASE, each |
-| 0x1B | RES_PHASE (ro) | 4:0 | cdly | 16 | the last phase step's shared code (before a choice: CDLY, then the code ALIGN locked at) |
-| | | 6:5 | rule | 0 | 0 none (PHASE: no error-free code, ALIGN's code kept; or the step failed), 1 the centre of an error-free run between two closed zones, 2 one zone, x + N_half, 3 one zone, x - N_half |
-| | | 8:7 | cand | 0 | the candidate the check took: 0 c0, 1 c0 + 1, 2 c0 - 1, 3 none passed (c0 kept) |
-| | | 9 | check_failed | 0 | cand = 3 |
-| | | 13:10 | zones | 0 | closed zones (runs of codes in error) seen by the scan, saturating at 15 |
-| 0x1C | PHASE_MAP (ro) | 15:0 | | 0 | bit k = 1: shared delay code k was error-free in the last phase scan (codes 0..15) |
-| 0x1D | CDLY | 4:0 | cdly | 16 | clkdly's shared delay code: ALIGN's first code (then XOR 16, 8, 24), and the MANUAL code; read at START and at ALIGN's entry |
+| 0x19 | PHASE_SET | 7:0 | phase_words | 32 | words per phase trial (one trial a shared phase code, and each trial of the check) |
+| | | 12:8 | n_half | 16 | N_half: shared phase codes in half a UI, for the phase step's one-zone rule (16: the interpolator's code is T/64, 1/32 UI, at every corner) |
+| 0x1A | TO_PHASE | 15:0 | | 8960 | time-out of PHASE and of REPHASE, each |
+| 0x1B | RES_PHASE (ro) | 5:0 | cdly | 16 | the last phase step's shared code (before a choice: CDLY, then the code ALIGN locked at) |
+| | | 7:6 | rule | 0 | 0 none (PHASE: no error-free code, ALIGN's code kept; or the step failed), 1 the centre of an error-free run between two closed zones, 2 one zone, x + N_half, 3 one zone, x - N_half |
+| | | 9:8 | cand | 0 | the candidate the check took: 0 c0, 1 c0 + 1, 2 c0 - 1, 3 none passed (c0 kept) |
+| | | 10 | check_failed | 0 | cand = 3 |
+| | | 14:11 | zones | 0 | closed zones (runs of codes in error) seen by the scan, saturating at 15 |
+| 0x1C | PHASE_MAP (ro) | 15:0 | | 0 | bit k = 1: shared phase code k was error-free in the last phase scan (codes 0..15) |
+| 0x1D | CDLY | 5:0 | cdly | 16 | the shared phase code (the transmit die's interpolator clkpi, 0..63): ALIGN's first code (then XOR 16, 8, 24), and the MANUAL code; read at START and at ALIGN's entry |
 | 0x1E | PHASE_MAP_HI (ro) | 15:0 | | 0 | the same for codes 16..31 (bit k - 16) |
-| 0x1F | OUT_CDLY (ro) | 4:0, 9:5, 15 | cdly, target, stepping | 16, 16, 0 | the shared code on `cdly_th_o` now (in binary), the code it moves toward, 1 while either delay code is not at its target |
+| 0x1F | OUT_CDLY (ro) | 5:0, 11:6, 15 | cdly, target, stepping | 16, 16, 0 | the shared code on `cpi_o` now, the code it moves toward, 1 while either clock code is not at its target or the sideband's settle after a shared-code step (CPI_SETTLE) is still counting |
+| 0x20 | PHASE_MAP_2 (ro) | 15:0 | | 0 | the same for codes 32..47 (bit k - 32) |
+| 0x21 | PHASE_MAP_3 (ro) | 15:0 | | 0 | the same for codes 48..63 (bit k - 48) |
+| 0x22 | CPI_SETTLE | 7:0 | cpi_settle | 48 | clk125 cycles after a step of the shared phase code before a trial's settle count starts: the sideband's latency to the transmit die and its code register's 3 to 4 cycles (48: the benches' sideband of 32 cycles, 4 for the register, 12 to spare) |
 
 ## The sequencer
 
@@ -150,11 +154,11 @@ address before an edge and takes the data after the second edge from it (gapcap/
         |     for bit offset b = 0..15: for cdly = CDLY, CDLY^16, CDLY^8, CDLY^24: slip b, then slip 16 + b
         |     lock -> PHASE;  time-out -> FAIL (no lock)
         |
-  3 PHASE     trims = calibrated + 24 (PhStress, the stressed threshold); for cdly = 0..31: trial of
+  3 PHASE     trims = calibrated + 24 (PhStress, the stressed threshold); for cdly = 0..63: trial of
         |     phase_words words (error flag only); closed zones = runs of codes in error
         |     c0: the centre (rounded down) of the longest error-free run between two zones (the
         |     first on a tie); else one zone at x (its centre, rounded half up): x + N_half or
-        |     x - N_half, whichever lies inside 0..31 with more room (+ on a tie)
+        |     x - N_half, whichever lies inside 0..63 with more room (+ on a tie)
         |     check: c0, c0 + 1, c0 - 1 in turn (inside the range, error-free in the scan): trials at
         |     the calibrated trims + 24 and - 24; the first with no error in both is taken (none:
         |     c0 kept, the check flag set); trims back to calibrated
@@ -180,8 +184,9 @@ address before an edge and takes the data after the second edge from it (gapcap/
   7 DONE      done_o = 1, codes held                     FAIL: fail_o = 1, step and reason in STATUS
 ```
 
-A trial waits until both delay codes' outputs have reached the codes under trial (they step one
-code at a time, section The delay codes' one-step rule), then `trial_settle` cycles (the trims
+A trial waits until both clock codes' outputs have reached the codes under trial (they step one
+code at a time, section The clock codes) and, after a step of the shared phase code,
+CPI_SETTLE cycles more (the sideband to the transmit die), then `trial_settle` cycles (the trims
 reach the slicers at once; the decisions then pass des8to16, the FIFO and the checker; the codes and
 the step's status leave the sequencer through one register stage, a cycle after the state that
 sets them, and the settle count includes that cycle, so a trial counts its words as many cycles
@@ -193,7 +198,7 @@ decisions, "nearly none" at most 1/16. Every step counts its cycles from its fir
 it has run more than its time-out's cycles (a time-out of T ends the step in its cycle T + 1)
 the sequencer fails with that step named (reason "time-out", or "no lock" in ALIGN). A reset or
 a write of CTRL.restart starts again from START at any time. MANUAL puts the register codes on
-the outputs; the CDLY and DLY registers' codes reach `cdly_th_o` and `dly_o` by single steps.
+the outputs; the CDLY and DLY registers' codes reach `cpi_o` and `dt_o` by single steps.
 Every change of step (a step's end, CTRL.restart, MANUAL, a time-out) aborts the trial engine:
 a trial in flight is dropped with any done still in its pipeline, so an old trial's outcome
 never lands in a new step or a new training.
@@ -235,100 +240,123 @@ running for ERR_CNT and the run after training). No clock is gated.
 
 Since the checker is self-synchronising, any bit offset of the right interleave order locks;
 the slip search in effect finds the interleave order (the word phase and bit offset only shift
-the PRBS). So ALIGN tries both orders at one delay code before it moves to the next: a working
+the PRBS). So ALIGN tries both orders at one shared code before it moves to the next: a working
 lane whose CDLY code samples inside the eye locks within two trials. ALIGN's entry sets the
 shared code to CDLY again, and its other codes CDLY XOR 16, 8 and 24 (for CDLY = 16: 16, 0,
-24, 8) lie 8 codes (0.28 to 0.4 UI at 0.035 to 0.05 UI a code) or more apart, so a crossing's
+24, 8): with 32 codes a UI the four lie a quarter of a UI apart over one UI, so a crossing's
 closed zone at the calibrated threshold (about 0.03 to 0.1 UI noise-free, section The
 clock-phase step) spoils at most one of them.
 
 ### The clock-phase step
 
-The phase steps judge a shared delay code (clkdly's 32 codes on its lines ct1..ct31; the block list asks for a
-range of at least 1.1 UI in steps of at most 0.05 UI) by the checker's error flag, so they come
-after ALIGN (the checker must follow the stream; lock itself is not required in a phase trial)
-and are made twice: PHASE at the start codes, so that the emphasis search runs at a centred
-phase, and REPHASE at the chosen codes, since cs and gm move the pulse and with it the eye's
-centre in time. clkbuf's per-bit fine code (DLY) is held at the register's value throughout.
+The phase steps judge a shared phase code (the transmit die's phase interpolator clkpi: 64
+codes, code c at c x T/64, T = 1 ns = 2 UI, so 1/32 UI a code and half a UI exactly 16 codes at
+every corner) by the checker's error flag, so they come after ALIGN (the checker must follow the
+stream; lock itself is not required in a phase trial) and are made twice: PHASE at the start
+codes, so that the emphasis search runs at a centred phase, and REPHASE at the chosen codes,
+since cs and gm move the pulse and with it the eye's centre in time. clkbuf's per-bit fine code
+(DLY) is held at the register's value throughout.
 
-With a range over 1 UI the scan always holds a data crossing, and the longest error-free run
-(the rule of the 16-code trim before) no longer lies on the eye's centre: a run can run from a
+The scan covers the whole range, 0..63: two UI, so it holds two data crossings 32 codes apart,
+and the longest error-free run is no longer the eye's centre by itself: a run can run from a
 crossing to the range's end, or across a crossing that falls between two codes (the
 self-synchronising checker reads a code whose instant has moved past a crossing error-free: a
 one-bit shift of a good stream). So the scan looks for the crossings themselves:
 
-- One trial a code, 32 codes, all at the stressed threshold: both trims PhStress = 24 steps above
+- One trial a code, 64 codes, all at the stressed threshold: both trims PhStress = 24 steps above
   the calibrated ones (clamped at +31). A code in error is on a crossing's closed zone; a run of
-  such codes is one closed zone. The stress makes each zone wider than a delay step, so that no
+  such codes is one closed zone. The stress makes each zone wider than a code's step, so that no
   crossing falls between two codes unseen: the noise-free zone at each route's preset codes
-  (`python -m gapcap.phase_zone` on the three parameter files, section below) at 16 steps is
-  0.049 UI on the long route at typical, no wider than a 0.05 UI step, and at 24 steps 0.066 UI
-  there and 0.078 to 0.41 UI on the other five route and corner pairs (the model with the line
-  entering bit 0 in the pattern's periodic steady state). Noise widens it further
-  (the runs below saw two codes of 20 ps, 40 ps, where the noise-free zone is 32 ps).
+  (`python -m gapcap.phase_zone` on the three parameter files of the clock blocks before the
+  interpolator) was 0.066 UI on the long route at typical at 24 steps and 0.078 to 0.41 UI on the
+  other five route and corner pairs, against the interpolator's 1/32 UI (0.031 UI) a code.
 - Words a trial: `phase_words` = 32 (PHASE_SET, reset value): 512 decisions, 256 of each slicer;
   an error rate of 6e-3 or more at a code is seen with 95 % chance (1 - e^-3 at 512 bits).
 - The choice c0:
   - where an error-free run lies between two closed zones: the centre of the longest such run
-    (the first on a tie), rounded down, start + (length - 1) / 2. The two zones are the two
-    crossings 1 UI apart, so the run's centre is the eye's centre whatever the code's step.
-  - where only one zone is seen (a range of 1.1 to 1.5 UI often holds only one crossing with its
-    whole zone, the other beyond an end), its centre x ((first + last) / 2, rounded half up):
-    x + N_half or x - N_half, whichever lies inside 0..31 with more room to the nearer end (+ on
-    a tie). N_half is PHASE_SET bits 12:8 (reset 12: half a UI at the parameter files' 20 ps a
-    code is 12.5 codes). Its error is (true half UI in codes - N_half) x the step: at 0.035 UI a
-    code (1.1 UI over 31 steps) half a UI is 14.1 codes, at 0.05 UI 10, so a fixed N_half of 12
-    is off by up to about 2 codes, 0.07 to 0.1 UI, at a corner whose step is not typical's; the
-    rule between two zones has no such error. N_half is to be set from clkdly's measured table.
+    (the first on a tie), rounded down, start + (length - 1) / 2. The two zones are two
+    crossings 1 UI apart, so the run's centre is the eye's centre whatever the code's step. Over
+    two UI the scan normally sees both crossings and this rule applies.
+  - where only one zone is seen (the other cut by the range's end, or missed), its centre x
+    ((first + last) / 2, rounded half up): x + N_half or x - N_half, whichever lies inside 0..63
+    with more room to the nearer end (+ on a tie). N_half is PHASE_SET bits 12:8 (reset 16: half a
+    UI is 16 codes of the interpolator at every corner; its error is (true half UI in codes -
+    N_half) x the step, which only the interpolator's own step error makes nonzero).
   - no closed zone (every code error-free at the stressed threshold): FAIL with reason 6 (no eye
-    edge), and the shared code goes back to the last choice. A range over 1 UI holds a crossing,
-    so a scan that saw none has missed it and any code could lie on it; the range's centre
-    would be a guess.
+    edge), and the shared code goes back to the last choice. A range of two UI holds a crossing,
+    so a scan that saw none has missed it and any code could lie on it.
   - no error-free code: in PHASE, where the start codes' eye can be smaller than the stress
     (a die whose presets miss), the code ALIGN locked at (at the calibrated threshold) is kept
     for SEARCH (RES_PHASE rule 0) and REPHASE centres at the chosen codes; in REPHASE, FAIL with
     reason 6.
 - The check: at the candidate, two trials at the calibrated trims + 24 and - 24 steps (PhStress
   is the reach). A candidate with an error in either is rejected for the next, in the order c0,
-  c0 + 1, c0 - 1 (a candidate outside 0..31 or in error in the scan is skipped without a trial);
+  c0 + 1, c0 - 1 (a candidate outside 0..63 or in error in the scan is skipped without a trial);
   the first with no error in both is taken. Where all three are rejected c0 is kept, RES_PHASE's
   check flag is set, and training goes on (CHECK judges the code at the calibrated threshold).
-  At the three parameter files' eyes (about 400 mV) the check has not rejected a candidate in
-  the runs below; the stand-in tests reject one and all three.
 - The choice is in RES_PHASE (with its rule, the candidate taken, the check flag and the count of
-  closed zones), every error-free code of the scan in PHASE_MAP (codes 0..15) and PHASE_MAP_HI
-  (16..31).
+  closed zones), every error-free code of the scan in PHASE_MAP (codes 0..15), PHASE_MAP_HI
+  (16..31), PHASE_MAP_2 (32..47) and PHASE_MAP_3 (48..63).
 - ALIGN at a code that samples on a crossing can't lock, so ALIGN moves the shared code itself:
-  CDLY, then CDLY XOR 16 (half the range away: 0.55 to 0.75 UI), then XOR 8 and XOR 24 (for
-  CDLY = 16: 16, 0, 24, 8), each pair at least 8 codes apart. An eye that contains none of these
-  four codes (seven codes or fewer between them) fails ALIGN with "no lock".
+  CDLY, then CDLY XOR 16 (half a UI away), then XOR 8 and XOR 24 (for CDLY = 16: 16, 0, 24, 8),
+  a quarter of a UI apart. An eye that contains none of these four codes (seven codes or fewer
+  between them, under a quarter of a UI) fails ALIGN with "no lock".
+- The scan never crosses the code's wrap (section The clock codes), so it runs 0 up to 63 and the
+  check's candidates stay inside 0..63.
 
-A phase step takes, on the long route at typical in the runs below: PHASE 1,930 cycles (the
-move from ALIGN's code to 0, 16 steps of 4 cycles, then 32 trials of about 53 cycles, the
-choice's 4 cycles, the move to c0 and the check's two trials), REPHASE 2,087 (with tx_settle's
-128). Its worst case, with the check rejecting all three candidates, is about 2,320 cycles; the
-time-out TO_PHASE is 2,560 for each.
+A phase step takes, on the stand-in link at the long route's presets (`pytest
+tests/test_logic.py`'s cases, design-time run): PHASE 6,935 cycles (the move from ALIGN's code to
+0, 16 steps of 4 cycles, then 64 trials of about 104 cycles: the step, CPI_SETTLE's 48, the
+trial's settle of 18, its 32 words and the hand-over; the choice's 4 cycles, the move to c0 and
+the check's two trials), REPHASE 7,064 (with tx_settle's 128). Its worst case, with the move to
+or from code 63 and the check rejecting all three candidates, is about 7,900 cycles; the
+time-out TO_PHASE is 8,960 for each.
 
-### The delay codes' one-step rule
+### The clock codes
 
-The logic changes each delay code one step at a time: the shared code leaves as clkdly's 31
-thermometer lines (`cdly_th_o`, one flip-flop a line), so a step toggles exactly one line and one
-unit pair in clkdly, and an edge in flight then sees a delay between the two codes' (clkdly's
-header: why no retiming is needed there); the fine code `dly_o` is binary. Both leave through
-`codestep` (rtl/codestep.sv), which moves each toward its target (the sequencer's
-shared code, or CDLY in MANUAL; the DLY register) by +1 or -1 on the code's value, and lets two
-steps, of either code, be no closer than StepGap = 4 clk125 cycles (32 ns); the shared code goes
-first where both differ. StepGap is a localparam, not a register, so that no write can shorten
-the gap: a MANUAL write of CDLY from 15 to 0 comes out as fifteen steps over 60 cycles
-(`test_manual_write_steps_one_code_at_a_time`). The trial engine starts a trial's settle count
-only once both outputs have reached the codes under trial (`at_tgt`), so each trial's words are
-taken at its own code. OUT_CDLY shows the shared code on the output, its target and whether a
-code is still stepping. On a FAIL the shared code goes back by single steps; fail_o rises at
-once, before the code has arrived. rst_ni is the one exception: it sets every flip-flop at once,
-so an assertion in the middle of operation puts the reset codes (cdly 16, dly 8) on the outputs
-in one change (the link is down during a reset anyway); CTRL.restart and leaving MANUAL go
-through the steps. The logic bench's check of every DONE case allows exactly that change in the
-two cycles after a reset's assertion (the reset case).
+The shared phase code leaves codestep (rtl/codestep.sv) in binary on `cpi_o`, one flip-flop a
+bit, and crosses the sideband, as cs and gm do, to the transmit die's code register
+rtl/clkpi_code.sv. That register takes it into the transmit die's logic clock through a
+synchroniser: each bit through two flip-flops, then a third stage, and the code is taken only
+when two consecutive samples agree. The sideband is assumed to be six static wires whose bits of
+one change arrive within one period of that clock (less the flip-flops' setup and hold), each
+code held at least 32 ns (3 periods of a 125 MHz clock or more); then at most one sample of a
+change mixes old and new bits (31 -> 32 changes all six and could read 0 or 63 there), it
+differs from both its neighbours, and it is never taken. The code is decoded to clkpi's 64
+one-hot lines u<j>p<p> (unit j takes phase floor((c + j) / 16) mod 4; the line is high when unit
+j takes phase p), each a flip-flop, so a +-1 step changes exactly one unit's two lines at one
+clock edge, 63 -> 0 among them (the unit tests step every code both ways, and once with the six
+bits arriving 1.2 ns apart). From codestep's step to clkpi's lines the code takes the
+sideband's latency and the register's 3 to 4 cycles; codestep holds its at-target flag low for
+CPI_SETTLE cycles (reset 48: the benches' sideband of 32 cycles, 4 for the register, 12 to
+spare) after each step of the shared code, so that a trial's settle count starts only once the
+phase has moved. The link bench (gapcap/cocotb_link.py) hands the code to the model through the
+same sideband and CPI_REG_CYCLES = 4 cycles for the register.
+
+The fine code leaves as clkbuf's 20 thermometer lines (`dt_o`, one flip-flop a line): a step
+toggles exactly one line, and any mix of lines is a valid code, so it is safe while data runs.
+Both codes move toward their targets (the sequencer's shared code, or CDLY in MANUAL; the DLY
+register) by +1 or -1 on the code's value, and two steps, of either code, are no closer than
+StepGap = 4 clk125 cycles (32 ns); the shared code goes first where both differ. StepGap is a
+localparam, not a register, so that no write can shorten the gap: a MANUAL write of CDLY from 15
+to 0 comes out as fifteen steps over 60 cycles (`test_manual_write_steps_one_code_at_a_time`).
+
+The logic never takes the shared code across its wrap (63 -> 0), although clkpi takes that as one
+step: the 64 codes span the clock's whole period, so every phase is reachable without it, and a
+phase moved forward through the wrap samples two bits later than the same code reached the other
+way, which would move the received stream against ALIGN's slip value (and the model's numbering
+of the bits).
+
+The trial engine starts a trial's settle count only once both outputs have reached the codes
+under trial and CPI_SETTLE has passed (`at_tgt`), so each trial's words are taken at its own
+code. OUT_CDLY shows the shared code on the output, its target and whether a code is still
+stepping or settling. On a FAIL the shared code goes back by single steps; fail_o rises at once,
+before the code has arrived. rst_ni is the one exception: it sets every flip-flop at once, so an
+assertion in the middle of operation puts the reset codes (cdly 16, dly 10) on the outputs in
+one change (the link is down during a reset anyway), and the transmit die's register follows
+in one change too; CTRL.restart and leaving MANUAL go through the steps. The logic bench's check
+of every DONE case allows exactly that change in the two cycles after a reset's assertion (the
+reset case).
 
 ### Route presets and the search's walk
 
@@ -429,7 +457,8 @@ the walk from the preset never scores.
 Defaults (register reset values): calibration trial 16 words, margin trial 32 words, align
 trial 32 words per slip, lock after 8 good words, phase trial 32 words, final check 1024
 words, trial settle 16 cycles, transmitter settle 128 cycles (the benches' sideband latency is
-32 cycles), windows cs 2..15 and gm 2..7 (20 candidates). A trial costs its settle, its words
+32 cycles), CPI_SETTLE 48 cycles after each step of the shared phase code, windows cs 2..15 and
+gm 2..7 (20 candidates). A trial costs its settle, its words
 and about 3 cycles of hand-over: 35 cycles (calibration), 51 (margin, phase, a failed align
 trial). Since the registered compares (section Timing at the slow corner) a trial's hand-over
 is a cycle longer and each search candidate takes one cycle more (StSrScore), which the
@@ -438,22 +467,28 @@ estimates below leave out (about 130 cycles, 1 us, on a working route).
 | step | cycles, estimate | worst on a working route |
 |---|---|---|
 | IDLE_CAL | 128 + 8 x 35 = 408 | 408 |
-| ALIGN | 128 + about 30 (lock at the first slip of the right order, CDLY inside the eye) | 128 + 8 x 51 + 64 steps x 4 = about 790 (the fourth shared code, the second order; 16, 24, 16 and 8 steps between the codes) |
-| PHASE | 16 steps x 4 + 32 x 53 + 4 + the move to c0 + 2 x 53 = about 1,900 (1,930 measured, below) | about 2,320 (the check rejecting all three candidates) |
+| ALIGN | 128 + about 30 (lock at the first slip of the right order, CDLY inside the eye) | 128 + 8 x 51 + 64 steps x 4 + 3 x 48 = about 940 (the fourth shared code, the second order; 16, 24, 16 and 8 steps between the codes, CPI_SETTLE after each move) |
+| PHASE | 16 steps x 4 + 64 x 104 + 4 + the move to c0 + 2 x 104 = about 7,000 (6,935 on the stand-in) | about 7,900 (the moves to and from code 63, the check rejecting all three candidates) |
 | SEARCH, per candidate | 128 + 3 x 51 = 281 when the span is the full trim range | 128 + 13 x 51 = 791 (both edges by binary search, 5 + 1 trials each) |
 | SEARCH, the whole window's 20 candidates | 5620 | 15,820 |
 | SEARCH, the walk | each code at most once: up to 20 candidates (17 on the long route, 20 on the short at typical: the table of section Route presets and the search's walk) | 15,820 |
-| REPHASE | 128 + 31 steps x 4 + about 1,840 = about 2,090 (2,087 measured) | about 2,450 |
+| REPHASE | 128 + the move to 0 + about 6,900 = about 7,100 (7,064 on the stand-in) | about 8,100 |
 | CHECK | 128 + 16 + 1024 + 3 = 1171 | 1171 |
-| total | about 11,300 (90 us) | about 21,700 (174 us) |
+| total | about 21,900 (175 us; 21,896 cycles, 175.2 us on the stand-in's long route) | about 32,300 (258 us) |
 
-The two phase steps take about 4,000 cycles (32 us) on the 32-code scan. Time-outs (register
-reset values) 1024 (IDLE_CAL, which needs 433 measured) + 3072 (ALIGN; was 4096: a working route
-needs at most about 790) + 2560 (PHASE; was 1920) + 20000 (SEARCH) + 2560 (REPHASE) + 1536
-(CHECK, which needs 1175 measured; was 2048) = 30,752 cycles = 246.0 us (it was 31,008, 248 us):
-even a training that ends in a time-out stops within the 250 us of the specification's training
-row. The measured step lengths (cycles from a step's first trace entry to the next step's) are
-printed by the logic bench per case (`cycles_<step>_<case>`).
+The two phase steps take about 14,000 cycles (112 us) on the 64-code scan with CPI_SETTLE 48:
+three times the 32-code scan of clkdly, which took about 4,000 (32 us) with no sideband wait. A
+training on a working route stays under the 250 us of the specification's training row (175 us
+on the stand-in), but the worst case on a working route, the search's 15,820 cycles with both
+phase steps at their worst, is about 258 us: above it. Time-outs (register reset values) 1024
+(IDLE_CAL, which needs 433 measured) + 3072 (ALIGN, which needs at most about 940) + 8960 (PHASE)
++ 20000 (SEARCH) + 8960 (REPHASE) + 1536 (CHECK, which needs 1175 measured) = 43,552 cycles =
+348.4 us: a training that ends in a time-out no longer stops within 250 us (it did with the
+32-code scan: 30,752 cycles, 246.0 us). What the phase steps spend is mostly CPI_SETTLE (64 x 48
+cycles a scan) and the words (64 x 32); a shorter sideband, or a scan of one UI (33 codes: the
+eye repeats every 32 codes), would bring both back under 250 us. The measured step lengths
+(cycles from a step's first trace entry to the next step's) are printed by the logic bench per
+case (`cycles_<step>_<case>`).
 
 The logic bench on the split sequencer (the step modules, the shared trial engine and timer,
 the registered read port and the FIFO's and des8to16's registered stages: `python -m
@@ -651,11 +686,12 @@ its repair -2.351 ns on fabd80a and -0.364 ns on 2696f8a (design-time runs).
 At each clk250 falling edge it reads `tx_d_o` and calls the model's `run()` with those 8 bits
 (d0 first); the 4 even and 4 odd decisions are driven on `rx_qe_i`/`rx_qo_i` at the next
 clk250rx falling edge. Once a clk125 cycle it reads the codes: `cs_o`, `gm_o`, `idle_o` reach
-the model's `set_tx_codes` through a sideband of 32 clk125 cycles (a queue), `rl_o`, the trims
-and the two delay codes, clkbuf's fine code `dly_o` and clkdly's shared code (its lines `cdly_th_o`, read back by therm_code), reach
-`set_rx_codes(rl, trim_e, trim_o, dly=..., cdly=...)` at once (the link model adds
-t_cdly[cdly] + t_dly[dly] to each slicer's clock delay). Every change of a delay code's output is
-noted (`delay_steps`: cycle, cdly, dly). The model class is named as `module:Class` or
+the model's `set_tx_codes` through a sideband of 32 clk125 cycles (a queue); the shared phase
+code `cpi_o` through the same sideband and 4 cycles more for the transmit die's code register
+(CPI_REG_CYCLES); `rl_o`, the trims and clkbuf's fine code (its lines `dt_o`, read back by
+therm_code) at once; both clock codes reach `set_rx_codes(rl, trim_e, trim_o, dly=..., cdly=...)`
+(the link model adds t_cdly[cdly] + t_dly[dly] to each slicer's clock delay). Every change of a
+clock code's output at the logic's ports is noted (`delay_steps`: cycle, cdly, dly). The model class is named as `module:Class` or
 `file.py:Class`; one whose `set_rx_codes` takes no `dly` or no `cdly` is refused before the
 simulation starts.
 The route strap `route_long_i` is held from t = 0 at the route's value (1 long, 0 short; a case
@@ -699,23 +735,24 @@ checker errors and the checker locked; and the cases below. Every case, whatever
 must have moved its delay codes one step at a time, at least 4 cycles apart (`single_steps`;
 rst_ni's own change to the reset codes excepted).
 
-- `centre`: the phase step's rule between two zones. The long route at --params with clkdly's
-  two shared tables scaled to 25 ps a code on average (0.05 UI, the block list's largest step;
-  their shape kept) and the receive clock's path 150 ps earlier (`centre_params`; written as
-  params_centre.json), so that the 32 codes span 1.55 UI and the scan sees both crossings. The
-  expected code comes from the model alone (`phase_expectation`: each slicer's instant after the
-  data crossing at code 0, from `trained_instants`, plus the table; a closed zone centred where
-  the instant reaches the middle of the crossings' spread, (1 + W) / 2 UI after the eye's left
-  edge): zones at codes 4.61 and 24.22, their centre 14.41, where the one-zone rule would give
-  17 or 12 (x + N_half, x - N_half). The case must train to DONE by the rule between two zones,
-  within 1 code of that centre, with the one-zone rule's codes at least 1.5 codes from it (else
-  the case is a miss: it could not tell the rules apart), and both instants 0.5 +- 0.1 UI after
-  the data crossing. At the typical file itself the same computation (at the long case's trained
-  codes) gives one zone at 22.67 and the one-zone rule's 11, which the long case trains.
+- `centre`: the phase step's rule between two zones. The long route at --params with the two
+  shared tables scaled to 14 ps a code on average (the interpolator's T/64 less 10 %, inside its
+  +-20 % over the corners; their shape kept) and the receive clock's path 150 ps earlier
+  (`centre_params`; written as params_centre.json), so that the 64 codes span 1.76 UI, the scan
+  sees both crossings and half a UI is 17.9 codes against N_half's 16: the one-zone rule then
+  lands about 2 codes off the centre, and the case tells the rules apart. The expected code comes
+  from the model alone (`phase_expectation`: each slicer's instant after the data crossing at
+  code 0, from `trained_instants`, plus the table; a closed zone centred where the instant
+  reaches the middle of the crossings' spread, (1 + W) / 2 UI after the eye's left edge). The
+  case must train to DONE by the rule between two zones, within 1 code of that centre, with the
+  one-zone rule's codes at least 1.5 codes from it (else the case is a miss: it could not tell
+  the rules apart), and both instants 0.5 +- 0.1 UI after the data crossing. With the
+  interpolator's own step, T/64, half a UI is exactly N_half and the two rules agree within a
+  code.
 - `to_idle_cal`, `to_phase`, `to_search`, `to_rephase`, `to_check`: each step's time-out
   register written below what the step needs, then CTRL.restart: TO_CAL 200, TO_PHASE 1000,
-  TO_SEARCH 400, TO_CHECK 600; for REPHASE, which shares TO_PHASE with PHASE, TX_SETTLE 640
-  (REPHASE waits it before its scan, PHASE does not) with TO_PHASE 2300 and TO_CAL 2048.
+  TO_SEARCH 400, TO_CHECK 600; for REPHASE, which shares TO_PHASE with PHASE, TX_SETTLE 1280
+  (REPHASE waits it before its scan, PHASE does not) with TO_PHASE 7600 and TO_CAL 2048.
   to_rephase and to_check narrow the search to the long presets (CS_WIN 10..10, GM_WIN 4..4,
   radii 0: two candidates) to stay short. Each must fail in its step with reason "time-out",
   STATUS.step and step_o at FAIL, the step lasting its written time-out +- 4 cycles (from the
@@ -743,8 +780,8 @@ Icarus's reset test (`tests/logic/tb_reset.sv`, run once with the route strap at
 1): rst_ni low with every clock running and every input 0; from the 10th clk125 cycle of reset
 on, at every sample, every output bit that is X or Z counts (`reset_unknowns`, also through the
 200 cycles after the release), and every port is compared with its documented reset state (cs_o
-8, gm_o 4, idle_o 1, rl_o the strapped preset, trims 0, dly_o 8, cdly_th_o code 16, tx_d_o 0,
-done_o, fail_o 0, step_o START, score_o, score_n_o 0); each address 0x00..0x1F and three unused
+8, gm_o 4, idle_o 1, rl_o the strapped preset, trims 0, dt_o code 10, cpi_o 16, tx_d_o 0,
+done_o, fail_o 0, step_o START, score_o, score_n_o 0); each address 0x00..0x22 and three unused
 ones is held 4 cycles in reset and reg_rdata_o compared at the last with the register map's
 reset column at that strap (STATUS, OUT_CODES and OUT_TRIM, which have none, with the ports'
 reset states they show). A port or register that differs counts once (`reset_mismatches`, each
@@ -824,15 +861,16 @@ climbing past its first window from cs 4, and kept on an isolated code (cs 12: i
 neutral code's register writes, the swapped interleave order at two clock phases, the strap at
 each value selecting its presets, the presets in rtl/regs.sv against gapcap/codes.py, a CODES
 write replacing the strapped presets, MANUAL mode
-(with the DLY and CDLY registers on `dly_o` and `cdly_th_o`), a cycle-limit time-out, and bad inputs. The phase step:
-on the 32 shared codes (every case DONE with the code set in both phase steps, the search at
-it, the fine code at 8 and every delay-code change a single step): error-free runs between two
-closed zones, 4..28 (16, the stand-in's default) and 5..26 (15: rounded down); one zone at
-21..31 (x 26: 14), 0..9 (17), 14..17 (x 15.5 -> 16: 4 with room 4 over 28 with room 3; ALIGN
-locks at its second code, 0), 3..6 (17), 22..25 (12) and, with N_half written 7, 22..25 again
-(17); two runs between three zones in both orders (3..8 and 12..27: 19; 2..17 and 21..26: 9)
-and a tie (2..7 and 12..17: 4); a crossing seen only at the stressed threshold (codes 9..10:
-22); no closed zone (FAIL in PHASE, "no eye edge") and no error-free code at the stressed
+(with the DLY and CDLY registers on `dt_o` and `cpi_o`, CDLY 43 with its sixth bit set), a
+cycle-limit time-out, and bad inputs. The phase step on the 64 shared codes (every case DONE with
+the code set in both phase steps, the search at it, the fine code at 10 and every clock-code
+change a single step; the stand-in's windows are not periodic in the code, each sets the zones
+its case needs): error-free runs between two closed zones, 4..28 (16, the stand-in's default) and
+5..26 (15: rounded down); one zone at 41..63 (x 52: 36), 0..9 (21), 38..41 (x 39.5 -> 40: 24 with
+room 24 over 56 with room 7), 14..17 (x 16: 32 with room 31 over 0 with room 0; ALIGN locks at
+its second code, 0), 3..6 (21), 54..57 (40) and, with N_half written 7, 54..57 again (49); two
+runs between three zones in both orders (3..8 and 12..27: 19; 2..17 and 21..26: 9) and a tie
+(2..7 and 12..17: 4); a crossing seen only at the stressed threshold (codes 9..10: 26); no closed zone (FAIL in PHASE, "no eye edge") and no error-free code at the stressed
 threshold (PHASE keeps ALIGN's code, REPHASE fails "no eye edge"); the check rejecting c0 (17
 taken) and all three (16 kept, the flag set); a link that flips one decision in 64 (PHASE keeps
 ALIGN's 16, SEARCH fails "no code error-free"); no eye at any code (ALIGN tries 16, 0, 24, 8
@@ -904,16 +942,20 @@ not end, so it was left alone.
 
 ## Not done
 
-- The 32-code phase step was first tried on the stand-in's windows and zones and on placeholder
-  tables of the shared code (17.7, 20 and 25 ps a code, written by hand); at 17.7 ps a code with
-  N_half 12 the short route's trained instant was 0.350 UI after the data crossing, outside 0.5 +-
-  0.1. clkdly's measured table (benches/model_clkdly.sp) is 18.7 to 21.3 ps a code over the four
-  corners (half a UI 11.8 to 13.4 codes), and the three parameter files are now made from it; in the
-  clean-clone CI run of 1ac282c the lane's trained instants were 0.419 to 0.523 UI after the
-  crossing at the four corners (docs/clock.md, section Phase training that centres). N_half is
-  not measured by the logic itself: a corner whose step differs from typical's lands the one-zone
-  pick off by (half a UI in codes - 12) x the step, about 26 ps at slow_cold.
-- clkbuf's per-bit fine code is held at DLY through training; training it is not built.
+- The 64-code phase step on the transmit die's interpolator has run on the stand-in and on the
+  committed parameter files with the made-up clock tables of tests/cases/clock_tables_standin.json
+  (the unit tests, design-time runs): the parameter files at the corners are still those of the
+  clock blocks before the interpolator (32 shared and 16 fine codes), which ModelParams refuses,
+  so the model, lane, pad and logic benches need the parameter files that the new clock blocks'
+  benches give (t_cdly_e_s, t_cdly_o_s: 64 entries; t_dly_e_s, t_dly_o_s: 21).
+- The 64-code scan with CPI_SETTLE 48 takes about 14,000 cycles (112 us) for the two phase steps:
+  a working route trains within 250 us (175 us on the stand-in), its worst case (about 258 us)
+  and a training that ends in a time-out (348 us) do not (section Word counts, settle counts,
+  time-outs and the training time).
+- clkpi_code, the transmit die's code register, is not in `gapcap_ctrl` (this die's logic has no
+  receiver of the sideband's cs and gm either) and not in the flow; the sideband itself (its
+  wires or link, and its latency) is not designed.
+- clkbuf's per-bit fine code is held at DLY (10) through training; training it is not built.
 - The check (calibrated trims +- 24 steps at the candidate) has rejected candidates only on the
   stand-in.
 - The presets and the walk were run here on the model at typical (the model bench, the logic

@@ -3,7 +3,8 @@
 The link model (`gapcap/model.py`) computes what one data bit of gapcap receives, bit by bit, from
 the block benches' figures at one corner: the capacitive driver as a Norton source, the pads, the
 route's coupled RLGC ladder with its neighbour, the receiver loads, the forwarded clock's timing
-through the shared delay trim (clkdly) and the bit's fine trim (clkbuf), and the two slicers'
+through the shared phase code (the transmit die's phase interpolator clkpi; before it, the
+receive die's shared delay trim clkdly) and the bit's fine deskew (clkbuf), and the two slicers'
 thresholds and noise. It is linear and time-invariant; a rate from it is an estimate under the
 noise and jitter it assumes, never a proof of a low error rate. The margin code
 (`gapcap/margin.py`) turns it into a bathtub (BER against sampling phase) and a 1e-12 timing
@@ -22,8 +23,8 @@ their transistor runs.
 
 Commands (`--params` takes a `ModelParams` JSON file written by the block benches):
 
-    python -m gapcap.model  --params FILE --route long [--cs 10 --gm 4 --rl 4] [--cdly 16 --dly 8] [--history periodic] [--runtime 2000]
-    python -m gapcap.margin --params FILE --route long [--cdly 16 --dly 8] --png docs/bathtub_long.png
+    python -m gapcap.model  --params FILE --route long [--cs 10 --gm 4 --rl 4] [--cdly 16 --dly 10] [--history periodic] [--runtime 2000]
+    python -m gapcap.margin --params FILE --route long [--cdly 16 --dly 10] --png docs/bathtub_long.png
 
 The second command draws a bathtub at the codes given (the trims at their mid code). The committed
 `docs/bathtub_long.png` is drawn at every trained code of a model run (both trims, cdly and dly) by
@@ -66,8 +67,9 @@ victim n, aggressor p, aggressor n (victim n runs beside aggressor p).
    `250 ps + t_tx_clk + m x 1 ns` and fall 500 ps later; its far-end differential waveform is the
    periodic steady state (63 harmonics of 1 GHz through the clock route, at the clock lane's own
    codes, the route's preset, as spice/lane.spice runs it); its 0-V crossings t_cr (rising) and
-   t_cf (falling). The slicers' effective sampling instants at clkdly's shared code c (0..31) and
-   clkbuf's fine code k (0..15) are
+   t_cf (falling). The slicers' effective sampling instants at the shared phase code c (clkpi's,
+   0..63, ideally c x T/64; the logic sends it over the sideband, so the link bench hands it to
+   the model after that latency) and clkbuf's fine code k (0..20) are
 
        even: t_cr + t_rxclk_rise + t_cdly_e[c] + t_dly_e[k] + t_sample_offset
        odd:  t_cf + t_rxclk_fall + t_cdly_o[c] + t_dly_o[k] + t_sample_offset
@@ -100,7 +102,7 @@ victim n, aggressor p, aggressor n (victim n runs beside aggressor p).
 ### LinkModel (the training bench's interface)
 
     m = LinkModel(params, route, seed=1, offset_mv=(0.0, 0.0), dead=False, latency_bits=21)
-    m.set_tx_codes(cs, gm, idle); m.set_rx_codes(rl, trim_e, trim_o, dly=8, cdly=16)
+    m.set_tx_codes(cs, gm, idle); m.set_rx_codes(rl, trim_e, trim_o, dly=10, cdly=16)
     m.set_clock_delay(t_s)          # optional: both slicers' clock later by t_s (default 0)
     even, odd = m.run(tx_bits)      # 8 serial bits in (d0 first); 4 + 4 decisions of one 4-ns word
 
@@ -109,7 +111,7 @@ latency_bits` (an odd latency swaps which slicer sees stream bit 0; before the s
 line at rest), at both delay codes 0. The codes move the even slicer's instant by
 `t_cdly_e_s[cdly] + t_dly_e_s[dly]` and the odd one's by `t_cdly_o_s[cdly] + t_dly_o_s[dly]` (plus
 `set_clock_delay`'s extra) from the next call on; past half a UI a slicer decides the next bit.
-The defaults are the registers' reset values (`codes.DLY_RESET` = 8, `codes.CDLY_RESET` = 16),
+The defaults are the registers' reset values (`codes.DLY_RESET` = 10, `codes.CDLY_RESET` = 16),
 also a new LinkModel's. A code outside its range, or a sum that puts an instant beyond +-8 UI (the
 model's room in its bit history), is a ValueError and leaves the codes as they were.
 
@@ -132,7 +134,7 @@ next call, on the whole bit history. A code set that passes no pulse or no clean
 
 ### model_eye
 
-`model_eye(params, route, (cs, gm, rl), n_words=36, skip_words=3, dly=8, cdly=16,
+`model_eye(params, route, (cs, gm, rl), n_words=36, skip_words=3, dly=10, cdly=16,
 history="periodic")` returns the eye height (mV) and width (UI) (a named pair: `.height_mv`,
 `.width_ui`) of the noise-free slicer-input waveform for the lane bench's own PRBS7 words
 (`prbs7(8 x 36, seed 0x7F)`, 8 bits a word, d0 first) and PRBS9 aggressor, through gapcap.eye's
@@ -214,17 +216,21 @@ run, through signoff's header and netlist).
 | t_clk_q_s, clk_q_overdrive_mv | clk -> q at an overdrive | (not used: the decision is taken as made in time) | model_slicer_timing: +-10 mV alternating, the slower q edge |
 | hysteresis_mv | threshold after a 0 minus after a 1 (code 000000) | 8 | model_slicer_trim |
 | t_rxclk_rise_s, t_rxclk_fall_s | the clock line's mean crossing to ck rising / ck_b rising at the slicers' pins, at both delay codes 0, modulo the 1-ns period (below) | 7 | model_clk: the line's two 0-V crossings at the rx pads give its mean crossing (the 50 % square wave that fits both), then the first ck / ck_b rising after it at the slicers (real slicers and div4; rxterm, clkrx, clkdly, clkbuf), started at the running state's mean and read in windows of 6 cycles until two agree within 0.5 ps, largest step 20 ps |
-| t_dly_e_s[16], t_dly_o_s[16] | clkbuf's extra delay of ck rising / ck_b rising at fine code dly against dly 0 (entry 0 = 0), clkdly's shared code at 0 | 7 | model_clk, in the same transient once the path has settled: the fine code stepped 0..15 and back to 0 on the running line, one code a window of whole periods (below) |
-| t_cdly_e_s[32], t_cdly_o_s[32] | clkdly's extra delay of the spine's out rising / out_b rising (which ck and ck_b follow) at shared code cdly against cdly 0 (entry 0 = 0) | 7 | model_clkdly: a bench source of 250 mV per side into clkrx and clkdly alone (the spine's load inside clkdly; no clkbuf, so no fine code), the shared code stepped 0..31 and back on the running clock, each window searched from the one before's delay |
+| t_dly_e_s[21], t_dly_o_s[21] | clkbuf's extra delay of ck rising / ck_b rising at fine code dly (0..20, thermometer) against dly 0 (entry 0 = 0), the shared code at 0 | 7 | the new clock blocks' bench (being rewritten with clkbuf; before it model_clk stepped the 16 binary codes of the clkbuf before, described below) |
+| t_cdly_e_s[64], t_cdly_o_s[64] | the extra delay of ck rising / ck_b rising at the transmit die's interpolator code cdly (0..63) against cdly 0 (entry 0 = 0), the fine code at 0; a transmit-die field in `mixed` | 7 | the new clock blocks' bench (being rewritten with clkpi; before it model_clkdly stepped clkdly's 32 codes, described below) |
 | v_noise_rms_v, noise_band_hz | differential noise at the slicer input from .noise, its band | 8, bathtub | model_tx: .noise of rx_p - rx_n, driver idle, 10 kHz to 10 GHz |
 | v_noise_slicer_rms_v | the slicer's own input-referred noise | 8, bathtub | model_slicer_noise: .noise of the front end at the start of evaluation, sinc^2 window of the integration time |
 | t_rj_rms_s | random jitter of the sampling clock | bathtub | model_clk: .noise of clkrx's first stage over its slew at the crossings |
 | source | field -> where the number came from | (printed by the benches) | every bench |
 
-The clock's fields at the four corners (the parameter files tests/cases/model_params_C.json,
-extracted slicer; design-time runs of `python -m gapcap.blocks --corner C` at the benches of this
-note reproduce each file exactly but for its `source`, and the model's eye from zeros on each
-equals the CI run of 1ac282c's model_eye_mv at that run's codes to 0.1 mV):
+The clock's fields at the four corners, of the clock blocks before the phase interpolator (the
+parameter files tests/cases/model_params_C.json, extracted slicer; design-time runs of `python -m
+gapcap.blocks --corner C` at the benches of this note reproduce each file exactly but for its
+`source`, and the model's eye from zeros on each equals the CI run of 1ac282c's model_eye_mv at
+that run's codes to 0.1 mV). Their tables have 32 shared and 16 fine codes, which `ModelParams`
+now refuses (64 and 21); the tests read these files with the made-up tables of
+tests/cases/clock_tables_standin.json in place of the four (tests/clock_tables.py), and the
+files at the corners come again from the new clock blocks' benches:
 
 | figure | typical | slow | fast | slow_cold |
 |---|---|---|---|---|
