@@ -23,7 +23,7 @@
 // (rule 2) or minus N_half (rule 3), whichever lies inside 0..63 with more room to the range's
 // ends (+ on a tie); no zone fails the step (no eye edge), and so does no error-free code in
 // REPHASE; in PHASE no error-free code keeps cdly_sel_i (rule 0: the start codes' eye can be
-// smaller than the stress). The check takes c0, c0 + 1, c0 - 1 in turn (inside 0..31 and
+// smaller than the stress). The check takes c0, c0 + 1, c0 - 1 in turn (inside 0..63 and
 // error-free in the scan); the first with no error in both trials is chosen; where all three
 // are rejected c0 is kept (cand 3, RES_PHASE's check flag). The scan runs from 0 up to 63 and
 // the candidates stay inside 0..63: the logic never takes the code across its wrap (codestep).

@@ -538,6 +538,26 @@ def test_manual_write_steps_one_code_at_a_time(sim):
     _check_single_steps(r)
 
 
+def test_dly_write_above_20_sets_20(sim):
+    """DLY written 31 in MANUAL: the register holds 20, the fine code's highest (21 codes), and the
+    output steps 10 -> 20, all twenty lines dt1..dt20 on, one line a step."""
+    r = _case(sim, "dly_clamp", writes=[(0x04, 31), (0x00, 2)], max_cycles=120)
+    assert r["step"] == "MANUAL" and r["outputs"]["dly"] == 20, f"fine code after DLY = 31: {r['outputs']}"
+    assert [s_[2] for s_ in r["delay_steps"]] == list(range(11, 21)), f"the fine code went {r['delay_steps']}"
+    _check_single_steps(r)
+
+
+def test_phase_scan_needs_the_sideband_settle(sim):
+    """The shared code reaches the link model 36 cycles after it leaves the logic (the sideband's 32
+    and the transmit die's register's 4): with CPI_SETTLE written 0 the scan's trials count words
+    taken at the code before, so the default window 4..28 reads 5..28 (code 4's trial counts words
+    at code 3, in error; code 29's its own, in error too); at the reset value (48) it reads 4..28
+    (test_phase_picks_the_eye_centre)."""
+    r = _case(sim, "phase_no_settle", writes=[(0x22, 0), (0x00, 1)])
+    assert r["phase"]["error_free"] == _span(5, 28), \
+        f"without the sideband's settle the scan read {r['phase']['error_free']}, expected 5..28"
+
+
 def test_max_cycles_is_a_timeout(sim):
     """A case stopped by its cycle limit reports status "timeout" and is judged a miss."""
     r = _case(sim, "short_limit", max_cycles=1000)
@@ -599,7 +619,7 @@ def _but(*zones: tuple[int, int]) -> list[int]:
 def test_phase_picks_the_eye_centre(sim, model, centre, rule, free, align_at):
     """The phase scan over the 64 shared codes at the stressed threshold finds the closed zones of
     a known window and sets the eye's centre by the rule in both phase steps; training ends DONE
-    with that code on cdly_o; ALIGN locks at the first of its codes (CDLY 16, then 0, 24, 8) that
+    with that code on cpi_o; ALIGN locks at the first of its codes (CDLY 16, then 0, 24, 8) that
     is error-free."""
     r = _case(sim, f"phase_{model}", model=_window(model))
     _phase_done(r, model, centre, rule, free)

@@ -94,8 +94,8 @@ def test_model_zone_on_the_typical_parameter_file():
     """The model's noise-free zone on tests/cases/model_params_typical.json, long route presets (cs 10,
     gm 4, rl 4) at trim +16: 0.0488 UI (the figure the seq phase-stress failure note records for this
     file); far above the eye (1 V) the whole UI is closed."""
-    from gapcap.params import ModelParams
-    p = ModelParams.from_json(CASES / "model_params_typical.json")
+    import clock_tables           # the file with the made-up clock tables (they move no zone)
+    p = clock_tables.load(CASES / "model_params_typical.json")
     z = phase_zone.zone_ui(p, "long", (10, 4, 4), p.trim_data_mv[16])
     assert z == pytest.approx(0.0488, abs=1e-4), f"zone {z:.4f} UI at trim +16, long route"
     assert phase_zone.zone_ui(p, "long", (10, 4, 4), 1000.0) == 1.0, "a 1 V threshold closes every phase"
@@ -141,7 +141,8 @@ def test_main_refuses_a_missing_or_garbled_file_and_a_bad_step(tmp_path, capsys)
     (tmp_path / "short.json").write_text(json.dumps(d))
     assert phase_zone.main([str(tmp_path / "short.json")]) == 1, "a field missing"
     assert "trim_data_mv" in capsys.readouterr().err
-    shutil.copy(CASES / "model_params_typical.json", tmp_path / "p.json")
+    import clock_tables
+    clock_tables.write(CASES / "model_params_typical.json", tmp_path / "p.json")
     assert phase_zone.main([str(tmp_path / "p.json"), "--steps", "32"]) == 1, "step 32"
     err = capsys.readouterr()
     assert "step 32" in err.err and "zone_ui" not in err.out, f"{err.err!r} {err.out!r}"

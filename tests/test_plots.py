@@ -20,6 +20,12 @@ CASES = Path(__file__).parent / "cases"
 RUN = "CI run of c0ffee1"
 
 
+def _typical(tmp_path: Path) -> Path:
+    """The typical parameter file with the made-up clock tables (tests/clock_tables.py)."""
+    import clock_tables
+    return clock_tables.write(CASES / "model_params_typical.json", tmp_path / "params_typical.json")
+
+
 @pytest.fixture
 def drawn(monkeypatch):
     """Every figure saved: its axes' titles and its lines (label -> y data), then the PNG is written."""
@@ -133,7 +139,7 @@ def test_bathtub_plot_names_its_run_and_the_trained_codes(tmp_path, drawn, capsy
     those of the same codes (a margin inside the UI's half)."""
     res = _result(tmp_path / "result.json")
     out = tmp_path / "bathtub.png"
-    rc = plots.main(["bathtub", str(CASES / "model_params_typical.json"), str(res), str(out),
+    rc = plots.main(["bathtub", str(_typical(tmp_path)), str(res), str(out),
                      "--corner", "typical", "--run", RUN])
     assert rc == 0, "bathtub plot"
     _check_png(out)
@@ -170,12 +176,12 @@ def test_garbled_training_inputs_fail(tmp_path, capsys):
                        "--run", RUN]) == 1
     assert "trace entry 2 has no cdly" in capsys.readouterr().err
     r = _result(tmp_path / "f.json", status="fail")
-    assert plots.main(["bathtub", str(CASES / "model_params_typical.json"), str(r), str(tmp_path / "b.png"),
+    assert plots.main(["bathtub", str(_typical(tmp_path)), str(r), str(tmp_path / "b.png"),
                        "--corner", "typical", "--run", RUN]) == 1
     assert "did not end in DONE" in capsys.readouterr().err
     r = json.loads(_result(tmp_path / "c.json").read_text())
     del r["codes"]["cdly"]
     (tmp_path / "c.json").write_text(json.dumps(r))
-    assert plots.main(["bathtub", str(CASES / "model_params_typical.json"), str(tmp_path / "c.json"),
+    assert plots.main(["bathtub", str(_typical(tmp_path)), str(tmp_path / "c.json"),
                        str(tmp_path / "b.png"), "--corner", "typical", "--run", RUN]) == 1
     assert "lacks the codes cdly" in capsys.readouterr().err

@@ -3,10 +3,10 @@
 The logic of one lane is synthesisable SystemVerilog in `rtl/`, one module a file, top
 `gapcap_ctrl`. It is lint-clean in Verilator 5.046 (`verilator --lint-only -Wall`), synthesises
 in Yosys (`read_slang rtl/*.sv --top gapcap_ctrl; synth`: no latch, `check` finds no problem;
-1,157 flip-flops and 7,387 generic cells before mapping with the 32-code phase step and the
-delay codes' stepper, against 1,058 and 6,323 on main at 05ff930: `stat` after that `synth`, on
-the RTL of 40f924f; on the split sequencer of 9e94aee 1,507 flip-flops and 8,060 generic
-cells, the same command) and runs in Icarus 13
+1,570 flip-flops and 8,633 generic cells before mapping with the 64-code phase scan and the
+thermometer fine code, against 1,507 and 8,036 on the 32-code scan of d746ff4: `stat` after that
+`synth`, design-time runs; the transmit die's code register clkpi_code alone, the same command
+with `--top clkpi_code`, 82 flip-flops and 236 generic cells) and runs in Icarus 13
 (`iverilog -g2012`). The stock OpenROAD flow runs it by flow/run.sh, with the crossings below
 constrained in flow/constraint.sdc (the note "The logic's OpenROAD flow", docs/flow.md; its
 figures are of the RTL before the route presets and the search's walk).
@@ -517,6 +517,12 @@ step (a step's module starts in the step's first cycle and ends it with a pulse)
 codes: long cs 10, gm 4, rl 4, trims 33 / 33, cdly 11 (one zone, - N_half), dly 8; short cs 9,
 gm 4, rl 3, trims 33 / 33, cdly 10.
 
+The runs of the logic bench below, and their tables, are of the RTL before the transmit die's
+phase interpolator (clkdly's 32-code shared scan, clkbuf's 4-bit binary fine code) on the
+parameter files of those clock blocks; on this RTL the bench needs the parameter files of the new
+clock blocks (section Not done), and the step lengths of the 64-code scan are those of section
+The clock-phase step.
+
 The logic bench on the 32-code phase step (`python -m gapcap.logic_bench --out
 build/logic/bench3`, design-time run, beside other work): the RTL and benches of 726d265 merged
 with main at 05ff930 in a scratch tree (main's link model with clkdly's shared code; the three
@@ -870,7 +876,9 @@ its case needs): error-free runs between two closed zones, 4..28 (16, the stand-
 room 24 over 56 with room 7), 14..17 (x 16: 32 with room 31 over 0 with room 0; ALIGN locks at
 its second code, 0), 3..6 (21), 54..57 (40) and, with N_half written 7, 54..57 again (49); two
 runs between three zones in both orders (3..8 and 12..27: 19; 2..17 and 21..26: 9) and a tie
-(2..7 and 12..17: 4); a crossing seen only at the stressed threshold (codes 9..10: 26); no closed zone (FAIL in PHASE, "no eye edge") and no error-free code at the stressed
+(2..7 and 12..17: 4); a crossing seen only at the stressed threshold (codes 9..10: 26); the
+scan with CPI_SETTLE written 0, whose trials count words taken at the code before (the window
+4..28 reads 5..28); a DLY write of 31 held at 20; no closed zone (FAIL in PHASE, "no eye edge") and no error-free code at the stressed
 threshold (PHASE keeps ALIGN's code, REPHASE fails "no eye edge"); the check rejecting c0 (17
 taken) and all three (16 kept, the flag set); a link that flips one decision in 64 (PHASE keeps
 ALIGN's 16, SEARCH fails "no code error-free"); no eye at any code (ALIGN tries 16, 0, 24, 8
@@ -880,7 +888,11 @@ the `cdly` keyword refused, and the run after training (0 errors on a clean link
 link that turns noisy after DONE, both judged as the mixed cases are), and the bench's
 judgement (a dead route passes only as a failure in ALIGN with "no lock") (67 tests; with
 tests/test_bench.py and tests/test_datasheet.py 115 passed in 131 s beside other work, `pytest -q`
-on 726d265).
+on 726d265). The transmit die's code register (Icarus, tests/logic/tb_clkpi.sv): every code and both
+single steps from it, 63 -> 0 and 0 -> 63 among them, change exactly two lines (one unit's) at
+one clock edge, from the old code's decode (gapcap.codes.cpi_lines) to the new one's; the same
+with the six bits arriving 1.2 ns apart across a clock edge (31 -> 32 and back, 15 -> 16, 63 ->
+0); and the lines in and after reset are code 16's.
 
 ## The Verilator build's cost
 

@@ -412,11 +412,12 @@ came from. The rule (each field of ModelParams is in exactly one list, so a new 
 out silently):
 
 - from tx (`TX_FIELDS`): `vdd_v` (the plates swing to the transmitting die's supply), `cs_on_f`,
-  `g_s`, `c_tx_f`, `t_bot_rise_s`, `t_bot_fall_s`, `t_tx_data_s`, `t_tx_clk_s`, `e_tx_transition_j`;
+  `g_s`, `c_tx_f`, `t_bot_rise_s`, `t_bot_fall_s`, `t_tx_data_s`, `t_tx_clk_s`, `e_tx_transition_j`,
+  `t_cdly_e_s`, `t_cdly_o_s` (the shared code's phase interpolator clkpi sits on the transmit die);
 - from rx (`RX_FIELDS`): `temp_c`, `rl_ohm`, `v_line_idle_v` and `v_line_data_v` (rxterm's
   Thevenin sets them, and rx's slicer tables were measured at them), `c_rx_f`, `c_in_slicer_f`,
   `c_clkrx_in_f`, the slicer's fields, `t_rxclk_rise_s`, `t_rxclk_fall_s`, `t_dly_e_s`,
-  `t_dly_o_s`, `t_cdly_e_s`, `t_cdly_o_s`, `v_noise_slicer_rms_v`, `t_rj_rms_s`;
+  `t_dly_o_s` (clkbuf's fine code), `v_noise_slicer_rms_v`, `t_rj_rms_s`;
 - the larger of the two (`WORSE_FIELDS`): `c_pad_f`, `r_pad_ohm` (the model holds one pad for both
   ends of the route) and `v_noise_rms_v` (the line's noise: the line, RL and the idle driver, one
   figure for both dies);
