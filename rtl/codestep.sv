@@ -16,6 +16,13 @@
 // register's synchroniser, so that the phase has moved before a trial counts; the fine code is
 // this die's and takes effect at once). The trial engine starts a trial's settle count only then.
 //
+// Timing: whether each code is at its target and which way it steps are registered every cycle
+// (cdly_ne_q, cdly_up_q, dly_ne_q, dly_up_q), so no magnitude compare lies between the target's
+// source and the outputs' flip-flops; the step taken StepGap cycles after the last one reads
+// flags of the code as it is. A target changed in the cycle of a step is followed from the next
+// step on (at worst one step the old way, then back: single steps still). at_tgt_o compares the
+// codes themselves.
+//
 // StepGap is a localparam, not a register, so that no write can shorten the gap. Each output is
 // a flip-flop (no glitch of the target's decode reaches the sideband or clkbuf's lines): a step
 // of the fine code changes exactly one flip-flop of dt_o, so clkbuf switches one line a step; a
@@ -44,6 +51,21 @@ module codestep (
   logic [19:0] dt_q;          // thermometer of dly_q: dt_q[k] = (dly_q > k)
   logic [2:0]  gap_q;         // cycles since the last step, saturating at StepGap - 1
   logic [7:0]  sb_q;          // cycles left of the sideband's settle after a shared-code step
+  logic        cdly_ne_q, cdly_up_q, dly_ne_q, dly_up_q;   // registered compares with the targets
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      cdly_ne_q <= 1'b0;
+      cdly_up_q <= 1'b0;
+      dly_ne_q  <= 1'b0;
+      dly_up_q  <= 1'b0;
+    end else begin
+      cdly_ne_q <= (cdly_q != cdly_tgt_i);
+      cdly_up_q <= (cdly_tgt_i > cdly_q);
+      dly_ne_q  <= (dly_q != dly_tgt_i);
+      dly_up_q  <= (dly_tgt_i > dly_q);
+    end
+  end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -52,17 +74,17 @@ module codestep (
       dt_q   <= 20'h003ff;
       gap_q  <= GapLast;
       sb_q   <= '0;
-    end else if (gap_q == GapLast && cdly_q != cdly_tgt_i) begin
-      cdly_q <= (cdly_tgt_i > cdly_q) ? cdly_q + 6'd1 : cdly_q - 6'd1;
+    end else if (gap_q == GapLast && cdly_ne_q) begin
+      cdly_q <= cdly_up_q ? cdly_q + 6'd1 : cdly_q - 6'd1;
       gap_q  <= '0;
       sb_q   <= cpi_settle_i;
     end else begin
       if (sb_q != 8'd0) begin
         sb_q <= sb_q - 8'd1;
       end
-      if (gap_q == GapLast && dly_q != dly_tgt_i) begin
+      if (gap_q == GapLast && dly_ne_q) begin
         // one step: the next line on (up, bit dly_q) or the last one off (down, bit dly_q - 1)
-        if (dly_tgt_i > dly_q) begin
+        if (dly_up_q) begin
           dly_q            <= dly_q + 5'd1;
           dt_q[dly_q]      <= 1'b1;
         end else begin

@@ -95,15 +95,16 @@ reports:
   edge and captured at the clk250 edge 4 ns later, hold at the coincident edges); clk250rx 4 ns,
   div4's received word clock, whose phase follows the forwarded clock and the delay codes:
   asynchronous to the other two. Setup uncertainty 0.2 ns, on clk250rx 0.26 ns: 0.06 ns more,
-  the most by which one of its periods can shorten when a delay code moves. The codes move one
-  code step at a time, at least 32 ns apart (codestep), so one period sees at most one step:
-  clkdly's shared code at most 23.4 ps (its largest step, at slow; its glitch walk's largest
-  one-period change 31.6 ps, at fast) and clkbuf's fine code about 55 ps (a binary step can pass
-  through up to eight fine steps while its bits change), design-time runs of the note "Forwarded
-  clock: receive path, delay trims and phase training". It was 0.35 ns more, for a delay code
-  that once moved across its whole range at one step. Hold 0.05 ns. clkdly and clkbuf take the
-  codes without retiming (a step of the shared code switches one unit line); the uncertainty
-  covers the period a step shortens.
+  the most by which one of its periods can shorten when a clock code moves. The codes move one
+  code step at a time, at least 32 ns apart (codestep), so one period sees at most one step: the
+  transmit die's phase interpolator at most 0.04 UI (20 ps) a step and clkbuf's thermometer fine
+  code at most 0.02 UI (10 ps) a step (the forwarded-clock targets, not measured here yet); the
+  0.06 ns of the clock blocks before them (clkdly's shared code at most 23.4 ps a step, its glitch
+  walk's largest one-period change 31.6 ps, and clkbuf's binary fine code about 55 ps) covers
+  the larger. It was 0.35 ns more, for a delay code that once moved across its whole range at one
+  step. Hold 0.05 ns. clkbuf takes its lines without retiming (a step of the fine code switches
+  one line), the transmit die's code register synchronises the shared code (rtl/clkpi_code.sv);
+  the uncertainty covers the period a step shortens.
 - Derates: `set_timing_derate` 0.95 early and 1.05 late on cell and net delays.
 - Ports by role, each role a list in one place (a new port joins one list): static strap inputs
   (route_long_i), the register port, the rx words, tx data, codes, status, read data. Drivers: the

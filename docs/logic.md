@@ -337,7 +337,12 @@ The fine code leaves as clkbuf's 20 thermometer lines (`dt_o`, one flip-flop a l
 toggles exactly one line, and any mix of lines is a valid code, so it is safe while data runs.
 Both codes move toward their targets (the sequencer's shared code, or CDLY in MANUAL; the DLY
 register) by +1 or -1 on the code's value, and two steps, of either code, are no closer than
-StepGap = 4 clk125 cycles (32 ns); the shared code goes first where both differ. StepGap is a
+StepGap = 4 clk125 cycles (32 ns); the shared code goes first where both differ. Whether each
+code is at its target and which way it steps are registered every cycle, so that no magnitude
+compare lies between a target's source and the outputs' flip-flops (the fine code's compare,
+unregistered, was the slowest path into codestep at synthesis, 0.32 ns of setup slack at slow
+with ideal clocks: the stock flow's synthesis and OpenSTA on its netlist, design-time run; 2.14 ns
+registered); a target changed in the cycle of a step is followed from the next step on. StepGap is a
 localparam, not a register, so that no write can shorten the gap: a MANUAL write of CDLY from 15
 to 0 comes out as fifteen steps over 60 cycles (`test_manual_write_steps_one_code_at_a_time`).
 
@@ -650,8 +655,10 @@ or adder chain feeds the next-state logic in the cycle it is taken:
   error flag in the same cycle: of its two design-time flow runs, the one with the register map
   folded for an experiment (CDLY in DLY's bits 8:4, no OUT_CDLY) had its worst setup path at
   slow on tr_err_q -> step_q, -0.661 ns; the one as committed had the register read port worst,
-  -0.606 ns, the sequencer's paths met. codestep's compares are on its own registers and the
-  sequencer's code.
+  -0.606 ns, the sequencer's paths met. codestep's step decisions read its own registered
+  compares of each code with its target (section The clock codes); only at_tgt, the codes'
+  equality with the targets, is a compare in the cycle it is used (in the trial engine's settle
+  count, as before).
 - Since the split into step modules (section The sequencer's modules) these stages live in the
   modules: StSrScore is seq_search's SCORE, StPhEval seq_phase's EVAL, StPhRej and StPhAcc its
   REJ and its ok pulse; the settle and time-out flags are seq_timer's down counters, ended by a
