@@ -308,7 +308,7 @@ class NoisyLink(StandinLink):
 
 class LateErrorsLink(NoisyLink):
     """StandinLink that is clean until its 45,000th call of run() (22,500 clk125 cycles, after
-    the long route's training on the stand-in, about 21,900 cycles with the 64-code phase scan),
+    the long route's training on the stand-in, about 22,000 cycles with the 64-code phase scan),
     then flips one decision in 64: the run after training must count errors."""
 
     phase_window = StandinLink.phase_window

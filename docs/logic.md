@@ -142,7 +142,7 @@ address before an edge and takes the data after the second edge from it (gapcap/
  reset release, CTRL.restart, or leaving MANUAL
         |
       START ---------------- safe codes: idle = 1, cs/gm = CODES (the route's presets), trims 0, slip 0, cdly = CDLY
-        |                    (dly = DLY throughout; both delay codes step one code at a time, 4 cycles apart)
+        |                    (dly = DLY throughout; both clock codes step one code at a time, 4 cycles apart)
         |
   1 IDLE_CAL  wait tx_settle; trial at t = +31 (both slicers): nearly all ones -> beyond range;
         |     trial at t = -31: nearly all zeros -> beyond range;  any -> FAIL (offset beyond trim range)
@@ -305,10 +305,10 @@ one-bit shift of a good stream). So the scan looks for the crossings themselves:
   check's candidates stay inside 0..63.
 
 A phase step takes, on the stand-in link at the long route's presets (`pytest
-tests/test_logic.py`'s cases, design-time run): PHASE 6,935 cycles (the move from ALIGN's code to
-0, 16 steps of 4 cycles, then 64 trials of about 104 cycles: the step, CPI_SETTLE's 48, the
+tests/test_logic.py`'s cases, design-time run): PHASE 7,000 cycles (the move from ALIGN's code to
+0, 16 steps of 4 cycles, then 64 trials of about 105 cycles: the step, CPI_SETTLE's 48, the
 trial's settle of 18, its 32 words and the hand-over; the choice's 4 cycles, the move to c0 and
-the check's two trials), REPHASE 7,064 (with tx_settle's 128). Its worst case, with the move to
+the check's two trials), REPHASE 7,129 (with tx_settle's 128). Its worst case, with the move to
 or from code 63 and the check rejecting all three candidates, is about 7,900 cycles; the
 time-out TO_PHASE is 8,960 for each.
 
@@ -381,8 +381,8 @@ The presets are the codes of the model bench at typical before they existed
 (`signoff sim signoff/gapcap.toml model --corner typical --samples 0` on commit fc19ff7,
 extracted slicer; its model_figures.txt), also in gapcap/codes.py (`REG_PRESETS`; a test checks
 that rtl/regs.sv and it agree). Both routes trained to delay code 7, so the delay code has no
-route preset: DLY kept its reset value 8, then ALIGN's first code; with the shared 5-bit code
-CDLY has none either (reset 16, ALIGN's first code; the order 16, 0, 24, 8 covers the range). The trims have none either: they are calibrated from the idle line on every die. Each
+route preset: DLY kept its reset value (8 then, 10 on the 21-code fine code); the shared code
+CDLY has none either (reset 16, ALIGN's first code; the order 16, 0, 24, 8 covers one UI). The trims have none either: they are calibrated from the idle line on every die. Each
 preset is safe at reset: the far driver is idle through START and IDLE_CAL, rl is never 0, and cs
 and gm lie inside the search windows. The driver-design codes of gapcap/codes.py (`PRESETS`: long
 cs 12, gm 6, rl 4; short cs 6, gm 5, rl 3; docs/driver.md), which the benches wrote into CODES
@@ -473,17 +473,17 @@ estimates below leave out (about 130 cycles, 1 us, on a working route).
 |---|---|---|
 | IDLE_CAL | 128 + 8 x 35 = 408 | 408 |
 | ALIGN | 128 + about 30 (lock at the first slip of the right order, CDLY inside the eye) | 128 + 8 x 51 + 64 steps x 4 + 3 x 48 = about 940 (the fourth shared code, the second order; 16, 24, 16 and 8 steps between the codes, CPI_SETTLE after each move) |
-| PHASE | 16 steps x 4 + 64 x 104 + 4 + the move to c0 + 2 x 104 = about 7,000 (6,935 on the stand-in) | about 7,900 (the moves to and from code 63, the check rejecting all three candidates) |
+| PHASE | 16 steps x 4 + 64 x 105 + 4 + the move to c0 + 2 x 105 = about 7,000 (7,000 on the stand-in) | about 7,900 (the moves to and from code 63, the check rejecting all three candidates) |
 | SEARCH, per candidate | 128 + 3 x 51 = 281 when the span is the full trim range | 128 + 13 x 51 = 791 (both edges by binary search, 5 + 1 trials each) |
 | SEARCH, the whole window's 20 candidates | 5620 | 15,820 |
 | SEARCH, the walk | each code at most once: up to 20 candidates (17 on the long route, 20 on the short at typical: the table of section Route presets and the search's walk) | 15,820 |
-| REPHASE | 128 + the move to 0 + about 6,900 = about 7,100 (7,064 on the stand-in) | about 8,100 |
+| REPHASE | 128 + the move to 0 + about 6,900 = about 7,150 (7,129 on the stand-in) | about 8,100 |
 | CHECK | 128 + 16 + 1024 + 3 = 1171 | 1171 |
-| total | about 21,900 (175 us; 21,896 cycles, 175.2 us on the stand-in's long route) | about 32,300 (258 us) |
+| total | about 22,000 (176 us; 22,026 cycles, 176.2 us on the stand-in's long route) | about 32,300 (258 us) |
 
 The two phase steps take about 14,000 cycles (112 us) on the 64-code scan with CPI_SETTLE 48:
 three times the 32-code scan of clkdly, which took about 4,000 (32 us) with no sideband wait. A
-training on a working route stays under the 250 us of the specification's training row (175 us
+training on a working route stays under the 250 us of the specification's training row (176 us
 on the stand-in), but the worst case on a working route, the search's 15,820 cycles with both
 phase steps at their worst, is about 258 us: above it. Time-outs (register reset values) 1024
 (IDLE_CAL, which needs 433 measured) + 3072 (ALIGN, which needs at most about 940) + 8960 (PHASE)
@@ -728,8 +728,8 @@ register writes instead of the strapped presets). Its result holds the status, f
 reason, the training time (us from the last reset release to done_o), the trained codes as register values
 (cs, gm, rl, trim_e, trim_o, dly, cdly), the last phase step (`phase`: the chosen shared code,
 its rule, the candidate the check took, the check flag, the closed zones seen, every error-free
-code of the 32), OUT_CDLY (`out_cdly`), the delay codes' steps, the cycles run and a trace (time,
-step, cs, gm, cdly, dly, score; an entry at every step, score or delay-code change) for a plot.
+code of the 64), OUT_CDLY (`out_cdly`), the clock codes' steps, the cycles run and a trace (time,
+step, cs, gm, cdly, dly, score; an entry at every step, score or clock-code change) for a plot.
 
 ### The logic bench
 
@@ -745,7 +745,7 @@ corners, `long_tx_slow_rx_fast` and `long_tx_fast_rx_slow`, with `gapcap.params.
 of tests/cases/model_params_slow.json and _fast.json, written to the run folder as
 params_<case>.json, that must train to DONE and then run 4096 words at the trained codes with 0
 checker errors and the checker locked; and the cases below. Every case, whatever its outcome,
-must have moved its delay codes one step at a time, at least 4 cycles apart (`single_steps`;
+must have moved its clock codes one step at a time, at least 4 cycles apart (`single_steps`;
 rst_ni's own change to the reset codes excepted).
 
 - `centre`: the phase step's rule between two zones. The long route at --params with the two
@@ -968,7 +968,7 @@ not end, so it was left alone.
   so the model, lane, pad and logic benches need the parameter files that the new clock blocks'
   benches give (t_cdly_e_s, t_cdly_o_s: 64 entries; t_dly_e_s, t_dly_o_s: 21).
 - The 64-code scan with CPI_SETTLE 48 takes about 14,000 cycles (112 us) for the two phase steps:
-  a working route trains within 250 us (175 us on the stand-in), its worst case (about 258 us)
+  a working route trains within 250 us (176 us on the stand-in), its worst case (about 258 us)
   and a training that ends in a time-out (348 us) do not (section Word counts, settle counts,
   time-outs and the training time).
 - clkpi_code, the transmit die's code register, is not in `gapcap_ctrl` (this die's logic has no
