@@ -30,8 +30,7 @@ in done_o goes on for post_cycles more cycles at the trained codes (one received
 the checker's ERR_CNT is read at done (checker_errors, the final check's count), cleared, and
 read again at the end (post_errors: bit errors after training; post_lock: the lock flag then).
 Every change of the clock codes' outputs (the logic's ports) is noted (delay_steps: cycle, cdly,
-dly), and the
-cycles at which rst_ni was pulled low in the middle (reset_at).
+dly), and the cycles at which rst_ni was pulled low in the middle (reset_at).
 The checker's count lags its other outputs by CHK_COUNT_LAG cycles (rtl/prbs7_chk.sv: a word's
 error bits, their popcount and the add are registered one after another) and the clear drops the
 words in flight, so the run goes on CHK_COUNT_LAG cycles past the post_cycles words before the
