@@ -1,5 +1,42 @@
 clkpi bench: the phase at every code (0..63 and the wrap back to 0), duty, out/out_b skew, supply sensitivity, energy. Run: python -m gapcap.runbench benches/clkpi_tb.sp --corner typical
-* (header to be written)
+* What is measured
+*   clkpi (xdut) on its own supply vdd_pi, loaded as clk_tx loads it: predrv, and behind it capdrv on the
+*   long route's codes (cs = 12, gm = 6) with each line side as its lumped equivalent (1.85 pF) and
+*   rxterm (rl = 4) at the far end, as benches/driver_predrv_tb.sp loads predrv (predrv and capdrv on
+*   vdd_cl). The four phases: an ideal 1 GHz generator each (40 ps ramps) into the transmit die's clock
+*   distribution's last buffer, a kit inverter (1.0 / 2.5 um) on its own supply vdd_ck, and 10 fF of wire
+*   to clkpi's pin; the i pin rises at 0.55 ns + k ns, q, i_b and q_b 250, 500 and 750 ps later.
+*   The code lines: PWL sources (0 / vdd, 100 ps edges) behind 1 kOhm, as the code register's flip-flops
+*   drive them, written by `python -m gapcap.clkpi write` from gapcap.clkpi's TB_CODES (the generated
+*   block below). Window 0 is code 0 (read after 16 ns); window w (1..70) takes its code at t_first +
+*   (w - 1) t_win (20 ns, 3.5 ns): codes 1, 2, .., 63, then 0 (the wrap 63 -> 0), then 0, 0, 21, 21, 42,
+*   42 with vdd_pi at vdd + 20 mV and vdd - 20 mV in turn (windows 65..70; the other supplies stay).
+*   Each window reads the first i rising crossing t_settle (200 ps) after its switch, so that the edge
+*   it follows mixes wholly at the new code, then out rising from that crossing plus the code before's
+*   delay less 150 ps, out falling after it, and out_b's falling and rising crossings from 200 ps before
+*   out's. Transient to t_first + 70 t_win + 1 ns (266 ns).
+* Printed
+*   t_pi_ps_C    the i pin's rising crossing (vdd/2) to out rising (vdd/2), code C = 0..63: each code's delay,
+*                read without a wrap (it grows by about one step a code, past 1 ns); t_pi_ps_0_end: code 0
+*                after 63 -> 0, read against the same i edge as code 63 and printed less one period
+*   t_pib_ps_C   the i pin's falling crossing to out_b rising (the other sampling edge); _0_end as above
+*   step_ps_C    t_pi_ps_C - t_pi_ps_(C-1), C = 1..63; step_ps_wrap: 63 -> 0 (code 0 read against code 63's
+*                i edge, less code 63's delay)
+*   step_min_ps, step_max_ps  over the 64 steps (the wrap included); monotonic: 1 when every step > 0
+*   step_mean_ps  (code 0 after the wrap, unwrapped, less code 0) / 64: one period / 64 when the wrap reads
+*                one step on (15.625 ps)
+*   duty_pct_C   out's high time over the source's period (1 ns); duty_min_pct, duty_max_pct over codes 0..63
+*                and 0 after the wrap
+*   skew_ps_C    the larger of |out rising - out_b falling| and |out falling - out_b rising| at vdd/2;
+*                skew_max_ps over the same codes
+*   dly_i_to_out_ps_c0  = t_pi_ps_0, the i source's crossing (at clkpi's pin) to out at code 0
+*   sup_ps_per_mv_c0, _c21, _c42  (t_pi at vdd + 20 mV - t_pi at vdd - 20 mV) / 40 mV on vdd_pi alone, codes
+*                0, 21, 42 (negative: out earlier at a higher vdd)
+*   e_pi_pj_per_ns_c0, _c32  clkpi's supply energy per ns over two whole periods of the window, codes 0 and 32
+* For a model: each code's delay is t_pi_ps_C (out rising) and t_pib_ps_C (out_b rising), C = 0..63, from the
+*   i pin's crossings; code c's phase against code 0 is t_pi_ps_c - t_pi_ps_0 (about c x 15.6 ps).
+* Pass rule: none here (block figures for the designer; the steps at most 20 ps, monotonic, duty 50 +- 1 %,
+*   skew under 5 ps are the block's aims, stated in spice/clkpi.spice).
 .include spice/clkpi.spice
 .include spice/predrv.spice
 .include spice/capdrv.spice
