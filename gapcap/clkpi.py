@@ -73,8 +73,10 @@ def _fet(name: str, d: str, g: str, s: str, b: str, kind: str, w: str, l: str) -
 
 
 def clkpi_slices() -> str:
-    """clkpi's 64 slices: each code line's buffer on the block's vdd (line -> lb, active low ->
-    lt, active high) and its transmission gate z<p> -> mix (pmos gate lb, nmos gate lt)."""
+    """clkpi's 64 slices and 16 unit resistors: each code line's buffer on the block's vdd (line ->
+    lb_, active low -> lt_, active high) and its transmission gate from the phase driver z<p> to the
+    unit's node m<j> (pmos gate lb_, nmos gate lt_); then each unit's poly resistor m<j> -> mix,
+    32 kOhm / f<j> (xhigh_po: 7.04 kOhm per um of length plus 3.1 kOhm of heads)."""
     out = []
     for j in range(N_UNITS):
         out.append(f"* unit {j}")

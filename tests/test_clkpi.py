@@ -82,3 +82,25 @@ def test_walk_is_single_steps():
     assert len(w) == 129 and w[0] == 0 and w[64] == 0 and w[-1] == 0, f"walk ends: {w[:2]}, {w[-2:]}"
     steps = [(w[k + 1] - w[k]) % 64 for k in range(128)]
     assert steps[:64] == [1] * 64 and steps[64:] == [63] * 64, "the walk is not up 64 then down 64"
+
+
+def test_generated_parts_are_current(tmp_path):
+    """spice/clkpi.spice and the two benches hold what `python -m gapcap.clkpi write` writes now:
+    the generator run on copies leaves them unchanged."""
+    import shutil
+    files = ["spice/clkpi.spice", "benches/clkpi_tb.sp", "benches/clkpi_step_tb.sp"]
+    for f in files:
+        (tmp_path / f).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(clkpi.ROOT / f, tmp_path / f)
+    clkpi.write(tmp_path)
+    for f in files:
+        assert (tmp_path / f).read_text() == (clkpi.ROOT / f).read_text(), \
+            f"{f} differs from the generator's output: run python -m gapcap.clkpi write"
+
+
+def test_generator_needs_its_markers(tmp_path):
+    """A file without the generated block's markers fails with an error that says so."""
+    p = tmp_path / "x.spice"
+    p.write_text("* no markers here\n")
+    with pytest.raises(ValueError, match="needs exactly one"):
+        clkpi._replace_generated(p, "text")
