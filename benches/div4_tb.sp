@@ -1,16 +1,17 @@
 div4 bench: reset release swept over a ck period, phase of the divide-by-4, tdiv, duty. Run: python -m gapcap.runbench benches/div4_tb.sp --corner typical
 * What is measured
-*   A 1 GHz CMOS clock (pulse, 25 ps ramps, behind 100 ohm) drives clkbuf (delay code 0); ck/ck_b
-*   carry a slicer clock pin (15 fF, the slicer's estimate) and a deser1to4 clock pin (2.2 fF,
-*   measured at 1 GHz) besides div4 and clkbuf's own 20 fF wire. ck250/ck250_b carry 10 fF each
-*   for the two deserialisers' pins and the logic's clk250 input. rst comes behind 100 ohm with
-*   30 ps ramps.
+*   div4 on the spine: a 1 GHz CMOS clock (pulse, 40 ps ramps, behind 100 ohm; the stand-in for
+*   clkrx's out/out_b) drives clkspine, and div4 takes the spine at its driver (spc/spc_b, the nets
+*   ck/ck_b here); the spine's far end carries the lane's own bit's clkbuf input (3 fF a phase).
+*   div4 carries its own estimate of the word clock's wire, the other 30 deserialiser pins and the
+*   logic's clk250 input (its header); ck250/ck250_b, the far end of that wire, carry the lane's own
+*   bit's two deserialiser pins (4 fF each). rst comes behind 100 ohm with 30 ps ramps.
 *   The counter and the synchroniser start wherever the operating point leaves them. rst (active
 *   high) rises at 1.2 ns while the clock runs and falls at trel; ck250 must stay low from 4.6 ns
 *   (three ck edges after rst rose, the synchroniser's two and the counter's one, plus tdiv) to
 *   the release (ck250_max_in_rst_v).
 *   Sweep: trel = 7.2 ns + k x 25 ps, k = 0..39, one transient each (alterparam, reset): 40
-*   release times over one whole ck period (the ck pin rises near 7.59 ns at typical). Each run:
+*   release times over one whole ck period (the spine at div4 rises near 7.7 ns at typical). Each run:
 *     release_before_ck  rst's 50 % fall to the next ck rising 50 % crossing at the pin
 *     edges              ck rising edges after the release up to the one before ck250's first rise
 *                        (4 when that first edge captures rst, 5 when the next one does)
@@ -20,7 +21,8 @@ div4 bench: reset release swept over a ck period, phase of the divide-by-4, tdiv
 *                        pulse from a bad release shows here; 0 when ck250 stays low)
 *     period, duty, pair skew (ck250_b's first fall to ck250's first rise)
 *   A run is bad when edges is not 4 or 5, |tdiv_first - tdiv| > 10 ps, runt > vdd/10,
-*   |period - 4 ns| > 5 ps or duty is outside 47..53 %.
+*   |period - 4 ns| > 5 ps or duty is outside 34.5..40.5 % (div4's word clock is high for 1.5 of
+*   its 4 ns, 37.5 %: its header).
 *   Bisection: the first pair of neighbouring releases whose edge counts differ brackets the
 *   release that r1 (the synchroniser's first flop) can't decide at once; 14 halvings bring the
 *   bracket to 25 ps / 2^14 (about 1.5 fs, as far as the simulator's breakpoints follow). Each
@@ -33,34 +35,31 @@ div4 bench: reset release swept over a ck period, phase of the divide-by-4, tdiv
 *   pair skew, and the largest ck250 during reset; the bisection's bad runs (bisect_bad, must be
 *   0), its largest r1 settling and ck250's worst there. Per-run lines start 'sweep:' and 'bisect:'.
 * Good: release_bad = 0, bisect_bad = 0, bisect_found = 1, ck250_max_in_rst_v near 0.
-* Last runs (python -m gapcap.runbench benches/div4_tb.sp --corner C, schematic; typical / slow /
-*   fast): release_bad 0 / 0 / 0 of 40, bisect_bad 0 / 0 / 0 of 14 (bracket 1.5 fs); edges 4..5
-*   at every corner; tdiv 366.8 / 482.2 / 282.5 ps, first rise within 0.01 ps of it; duty 51.1 /
-*   52.2 / 50.4 %; pair skew 2.0 / 9.1 / 0.15 ps; runt 0.8 / 1.5 / 0.003 mV; ck250 during reset
-*   under 0.003 mV; r1 settled at most 382 / 496 / 237 ps after its edge; 400 / 364 / 892 CPU s
-*   (54 transients, beside other runs on the machine).
+* Last runs: DIV4_RUNS
 
-.include spice/clkbuf.spice
+.include spice/clkspine.spice
 .include spice/div4.spice
 
 .param trel=7.2n
 
 vdd vdd 0 {vdd}
 vdd_div vdd_div 0 {vdd}
-vck ck_src 0 pulse(0 {vdd} 0.5n 25p 25p 0.475n 1n)
-vckb ck_src_b 0 pulse({vdd} 0 0.5n 25p 25p 0.475n 1n)
+* the spine: a 1 GHz CMOS clock (the stand-in for clkrx's out/out_b) into clkspine; div4 takes the spine
+*   at the driver (spc/spc_b, the nets ck/ck_b here), the lane's own bit's clkbuf input loads the far end
+vck ck_src 0 pulse(0 {vdd} 0.5n 40p 40p 0.46n 1n)
+vckb ck_src_b 0 pulse({vdd} 0 0.5n 40p 40p 0.46n 1n)
 rck ck_src ck_in 100
 rckb ck_src_b ck_in_b 100
-xbuf ck_in ck_in_b 0 0 0 0 ck ck_b vdd 0 clkbuf
-cslc_e ck 0 15f
-cslc_o ck_b 0 15f
-cdes_e ck 0 2.2f
-cdes_o ck_b 0 2.2f
+xspine ck_in ck_in_b ck ck_b sp sp_b vdd 0 clkspine
+ccb sp 0 3f
+ccb_b sp_b 0 3f
 vrst rst_src 0 pwl(0 0 1.2n 0 1.23n {vdd} {trel} {vdd} {trel+30p} 0)
 rrst rst_src rst 100
 xdut ck ck_b rst ck250 ck250_b vdd_div 0 div4
-cl250 ck250 0 10f
-cl250b ck250_b 0 10f
+* at the far end of div4's word-clock wire: the lane's own bit's two deserialiser pins (div4 carries the
+*   rest of the load, its header)
+cl250 ck250 0 4f
+cl250b ck250_b 0 4f
 
 .control
 set num_threads=1
@@ -146,10 +145,10 @@ repeat 40
   if per_dev > 5
     let bad = 1
   end
-  if duty < 47
+  if duty < 34.5
     let bad = 1
   end
-  if duty > 53
+  if duty > 40.5
     let bad = 1
   end
   echo "sweep: k $kk release $&rel_ns ns, $&before ps before ck; edges $&n; tdiv_first $&tdiv1 ps, tdiv $&tdiv ps; runt $&v_runt V; period $&per ns; duty $&duty pct; skew $&skew ps; bad $&bad"
@@ -270,10 +269,10 @@ if $b_found = 1
     if per_dev > 5
       let bad = 1
     end
-    if duty < 47
+    if duty < 34.5
       let bad = 1
     end
-    if duty > 53
+    if duty > 40.5
       let bad = 1
     end
     let rel_ns = relv*1e9

@@ -41,23 +41,28 @@
 *     edge where ld is high, o_k takes s_(3-k), otherwise holds. q0 = s3, the earliest of the
 *     four bits. q_k = inverter(o_k_sb). ck250 drives one dummy inverter, equal to ck250_b's, so
 *     that div4's two outputs carry equal loads.
-*   Both instances use the same ck250/ck250_b from one div4 although their bit clocks are 500 ps
-*     apart: the even one samples c250 after ck falling, the odd one after ck rising; div4 places
-*     ck250's edge (ck rising + tdiv) between the two sampling edges. Being one cell, the two
-*     share those 500 ps: the even instance's setup window and the odd one's hold window add up
-*     to about 500 ps at every corner, and r1's delay sets where the split falls.
+*   Connection on the forwarded-clock path (div4 on the spine, each bit's ck/ck_b from its own clkbuf,
+*     the spine delayed by clkbuf's code-0 delay plus a fine code of up to 0.2..0.3 UI): the even
+*     instance takes ck250 on ck250 and ck250_b on ck250_b; the odd instance takes them EXCHANGED
+*     (its ck250 pin on ck250_b, its ck250_b pin on ck250), so its c250 is ck250 inverted and rises at
+*     ck250's fall. div4's ck250 is high for 1.5 of its 4 ns, so the odd instance's c250 edge comes
+*     1.5 ns after the even one's: half a bit-clock period later, modulo the 1 ns bit period, which is
+*     where the odd instance's own sampling edges are against the even one's. Each instance's handover
+*     then sits at the same place against its own bit clock, and a bit's fine code moves only its own
+*     two instances' sampling edges: of the 1000 ps between two of an instance's sampling edges, the
+*     fine range (250 ps in the bench) leaves 750 ps for the word-clock edge. With one word-clock
+*     edge for both instances (the earlier connection) the two shared 500 ps and the fine range left
+*     250 ps (failure note "deser1to4: the word-clock handover with the fine trim's range").
 * Ports: d: CMOS from the slicer's SR latch (q); ck: CMOS 1 GHz, the slicer's own clock;
-*   ck250, ck250_b: CMOS 250 MHz from div4; q0..q3: CMOS word to the logic, q0 the earliest bit;
-*   vdd, vss.
-* Word timing: the word changes once every 4 ns, 1.45 ns (even) and 1.94 ns (odd) after a ck250
-*   rising edge at typical (1.44 / 1.93 ns slow, 1.47 / 1.96 ns fast; the earlier runs with a
-*   15 fF slicer pin; with the drawn slicer 1.44 / 1.93 ns at slow, code 0, and 1.47 / 1.96 ns at
-*   fast, code 15), so both words are stable for 3.5 ns around every ck250 rising edge: capture
-*   both on ck250 rising. Word alignment (which stream bit lands on q0) is set by div4's reset
-*   and found by the lane; latency from q0's bit at d to the word at q0..q3 is 4.69 ns (even),
-*   4.67 ns (odd) at typical with the data 138 ps after the clock (the earlier runs), 4.64 /
-*   4.63 ns at slow and 4.47 / 4.46 ns at fast with the data 285 ps after it (the drawn slicer's
-*   runs).
+*   ck250, ck250_b: CMOS 250 MHz from div4 (exchanged on the odd instance, above); q0..q3: CMOS word
+*   to the logic, q0 the earliest bit; vdd, vss.
+* Word timing (benches/deser1to4_tb.sp, the last runs): the word changes once every 4 ns; at typical
+*   1.49 / 1.74 ns (even, bit clock 110 / 360 ps after the spine) and 2.97 / 3.22 ns (odd) after
+*   ck250's rising edge at the far bit, so every word is stable from 0.78 ns before to 1.49 ns after
+*   each ck250 rising edge: the logic captures both on ck250 rising (its clock insertion delay must
+*   stay under the hold side). Word alignment (which stream bit lands on q0) is set by div4's reset
+*   and found by the lane; latency from q0's bit at d to the word at q0..q3 is 4.55 ns (even) and
+*   4.54 ns (odd) at typical with the data 285 ps after the clock.
 * Sizing (typical unless stated):
 *   Flops, gates and input inverters at minimum devices (transmission gates 0.42/0.42 um, forward
 *     inverters 0.42/0.84, slave feedback 0.42/0.42, NOR2 0.42 / 1.26 um series pfets): every
@@ -74,47 +79,37 @@
 *     a copy) and about 0.02 pJ/ns.
 *   Output drivers 0.84/1.68 um into the logic's input flop (a dfrtp_1 D pin, 1.98 fF in the
 *     kit's Liberty) and 8 fF of wire, as spice/lane_rx.spice loads them.
-* Timing margins (benches/deser1to4_tb.sp, both instances on one div4, the drawn slicer's
-*   extraction on ck and ck_b, the data 285 ps after the slicer's clock, 400 ps in run 4;
-*   design-time runs):
-*   slow, delay code 0 (clkbuf 426 ps source to ck): word-clock windows at r1 (c250's crossing
-*     against r1's sampling edge, both at vdd/2): even setup 294 ps / hold 706 ps, odd setup
-*     812 ps / hold 189 ps; data windows at s0 setup 404 / hold 596 ps, in run 4 (data 500 ps
-*     after the clock) setup 187 ps; 0 wrong bits of 64 per instance nominally and 0 of 20 in
-*     each of runs 2, 3 and 4 (ck250 and the data 100 ps late, 100 ps early, 100 ps late with
-*     the data at 400 ps); alignment 21/21; s0 ck-to-q 96 ps; local clock 218 ps, r1's own
-*     126 ps more; energy 0.296 / 0.288 pJ/ns (even / odd).
-*   fast, delay code 15 (a design-time copy of the bench at dly_code 15 without run 2; clkbuf
-*     555 ps source to ck): even setup 390 ps / hold 611 ps, odd setup 904 ps / hold 97 ps;
-*     data windows at s0 setup 343 / hold 656 ps, in run 4 (data 500 ps after the clock) setup
-*     128 / 117 ps (even / odd); 0 wrong bits of 64 per instance nominally and 0 of 20 in runs 3
-*     and 4; alignment 21/21; s0 ck-to-q 35 ps; local clock 144 ps, r1's own 69 ps more; energy
-*     0.351 / 0.342 pJ/ns.
-*   So the windows at the crossings are above 100 ps everywhere but one: the odd instance's
-*     word-clock hold at fast, 97 ps (95 ps in the earlier fast run before the delay trim, 15 fF
-*     slicer pin). The 100 ps-early run still gives 0 wrong bits there (c250 then crosses 3 ps
-*     before r1's sampling edge, so r1 decides before ckwn's 50 % crossing): as a shift the
-*     margin is at least 100 ps, as a window at the crossings it is 3 ps short (failure note
-*     "deser1to4: the odd instance's word-clock hold window is under 100 ps at fast").
-*   Not rerun with the drawn slicer: typical, slow at code 15, fast at code 0, and the sweep of
-*     ck250's shift below.
-*   Earlier runs (a 15 fF capacitor for each slicer pin, the data 138 ps after the clock, 270 ps
-*     in run 4): typical, delay code 0 (310 ps source to ck): even setup 355 / hold 645 ps, odd
-*     setup 871 / hold 130 ps, 0 wrong bits in all four runs; data windows at s0 518 / 482 ps;
-*     0.323 / 0.315 pJ/ns (0.300 / 0.291 before r1's own clock, 0.35 / 0.34 with the static first
-*     cut), most of it the local clock (counts in the lane). Slow, codes 0 / 15: even setup
-*     296 / 299 ps, odd hold 186 / 183 ps, 0 wrong bits in all four runs at both codes (before
-*     r1's own clock: 173 ps and 9 wrong bits 100 ps late). Fast before the delay trim: even
-*     setup 392 ps, odd hold 95 ps (162 before r1's own clock), 0 wrong bits in all four runs.
-*     Where the capture edge moves (the bench's circuit then, a design-time sweep of ck250's
-*     shift, 24-ns runs): the even instance's between 200 and 250 ps late at slow, the odd
-*     instance's between 140 and 160 ps early at fast; as shifts both above 100 ps, though the
-*     odd hold window at the crossings was 95 ps.
-* Known limits: the word-clock placement rests on div4's tdiv and this block's local clock
-*   delays, CMOS delays that move with corner by different amounts: the even setup window and
-*   the odd hold window share about 500 ps, and at fast the odd hold window is 97 ps. The
-*   margins above are for corners without mismatch, and none is from slow_cold. The alignment
-*   found after reset can differ between corners (21/21 for even/odd in every run above).
+* Timing margins (benches/deser1to4_tb.sp: clkspine from a CMOS clock source, div4 on the spine with its
+*   word-clock wire, two bits whose clocks are the spine's far end delayed by 110 and 360 ps, bench
+*   stand-ins for clkbuf at fine codes 0 and 20; the data 285 ps after each bit clock; schematic):
+*   word-clock windows at r1 (c250's rising crossing against r1's sampling edges, ckwn rising, both at
+*   vdd/2; setup to the next edge, hold from the one before; the two sum to the 1 ns bit period):
+*   | | typical | slow | fast | slow_cold |
+*   | even, bit 0 (110 ps): setup / hold | 380.7 / 619.0 ps | 286.0 / 713.3 ps | 457.5 / 542.7 ps | SC_0E |
+*   | odd, bit 0 (110 ps): setup / hold | 380.5 / 619.8 ps | 279.3 / 720.4 ps | 457.7 / 542.9 ps | SC_0O |
+*   | even, bit 1 (360 ps): setup / hold | 650.5 / 348.5 ps | 560.0 / 439.1 ps | 723.1 / 276.5 ps | SC_1E |
+*   | odd, bit 1 (360 ps): setup / hold | 650.9 / 350.0 ps | 552.4 / 447.1 ps | 723.8 / 277.2 ps | SC_1O |
+*   | smallest window | 348.5 ps (hold, bit 1) | 279.3 ps (setup, bit 0) | 276.5 ps (hold, bit 1) | SC_MIN |
+*   | wrong bits, nominal (64 per instance) | 0 | 0 | 0 | SC_BAD |
+*   | alignment even / odd | 21 / 22 | 21 / 22 | 21 / 22 | SC_AL |
+*   | tdiv rise / fall (spine at div4 to ck250 at the far bit) | 462.6 / 462.7 ps | 597.0 / 620.3 ps | 378.4 / 349.9 ps | SC_TD |
+*   | local clock delay; r1's own delay after it | 186 ps; 89..92 ps | 225 ps; 125..127 ps | 159 ps; 69..70 ps | SC_LC |
+*   | data windows at s0 (data 285 ps after the clock) setup / hold | 378 / 622 ps | 408 / 592 ps | 356 / 644 ps | SC_DW |
+*   | word change after ck250 rising, even / odd, bit 0 .. bit 1 | 1.49..1.74 / 2.97..3.22 ns | 1.45..1.70 / 2.94..3.19 ns | 1.51..1.76 / 2.99..3.24 ns | SC_WC |
+*   | largest master float change | 52 mV | 60 mV | 41 mV | SC_MF |
+*   | energy per deserialiser (even / odd) | 0.322 / 0.315 pJ/ns | 0.296 / 0.288 pJ/ns | 0.350 / 0.342 pJ/ns | SC_E |
+*   Typical is the whole bench: runs 2 (ck250 and the data 100 ps late against the bit clocks), 3
+*   (100 ps early) and 4 (100 ps late, data 500 ps after the clock) gave 0 wrong bits of 20 for every
+*   instance TYP_RUN4. Slow, fast and slow_cold are design-time copies of the bench with runs 0 and 1
+*   only (the whole bench takes about an hour a corner beside other runs on the machine); their shifted
+*   runs were not made.
+* Earlier runs of the former clock path (one bit, its own clkbuf and div4; the figures of this header
+*   before the spine) are in the failure notes "deser1to4: the odd instance's word-clock hold window is
+*   under 100 ps at fast" and "deser1to4: word-clock setup margin under 100 ps at the slow corner".
+* Known limits: the word-clock placement rests on div4's tdiv against this block's local clock delay,
+*   CMOS delays that move with corner by different amounts, and on the stand-ins' 110..360 ps for
+*   clkbuf (to be replaced by clkbuf's own delays and range). The margins are for corners without
+*   mismatch. The odd instance's word-clock pins are exchanged in the lane's netlist.
 .subckt deser1to4 d ck ck250 ck250_b q0 q1 q2 q3 vdd vss
 * flops, gates and input inverters: minimum devices (see Sizing)
 .param w_tg_um=0.42 wn_ff_um=0.42 wp_ff_um=0.84 wn_fb_um=0.42 wp_fb_um=0.42 wn_nor_um=0.42 wp_nor_um=1.26

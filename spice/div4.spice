@@ -1,90 +1,86 @@
-* div4 -- divide-by-4 of the received 1 GHz clock: ck250/ck250_b for both deserialisers
+* div4 -- divide-by-4 of the spine's 1 GHz clock: the port's word clock ck250/ck250_b (37.5 % duty) for the
+*   32 deserialisers of the 16 bits and the logic's clk250 (shared by the 16 bits, in the clock lane; 1/16
+*   charged to each bit)
 *
+* Place: the spine's driver (clkspine) in the clock lane feeds div4 at spc/spc_b; div4 sits beside it and
+*   drives the word clock both ways along the port (Loads).
 * Topology: a synchronous two-flop twisted-ring (Johnson) counter, both flops on ck rising:
-*   a <= not b, b <= a, states ab = 00, 10, 11, 01; b is ck divided by 4 at 50 % duty. The two
-*   flops are the two divide-by-2 stages, but both take ck, so every ck250 edge comes from one ck
-*   rising edge through one flop (a ripple of two divide-by-2 stages would add the first stage's
-*   delay and its spread). Each flop is a static master-slave transmission-gate flop driven
-*   directly by clkbuf's ck/ck_b (no local clock inverters: ck/ck_b cross within 10 ps).
-*   Reset: a two-flop synchroniser on ck rising (r1, r2, the counter's own flop) takes rst; its
-*   output rst_s drives NOR gates at the counter flops' inputs, which force both D inputs low
-*   while rst_s is high. rst_s changes only clock-to-q after a ck rising edge, so the counter
-*   never sees its inputs change near its sampling edge, whatever rst's timing.
-*   Outputs: flop b's slave nodes (b_sb = q, b_s = not q), four inverter stages each, a weak
-*   cross-coupled pair after the first stage, and a long-channel second stage that sets tdiv.
-* Ports: ck, ck_b: CMOS 1 GHz from clkbuf, complementary; rst: CMOS, active high, asynchronous
-*   to ck; ck250, ck250_b: CMOS 250 MHz, complementary, edges at ck rising + tdiv; vdd, vss.
+*   a <= not b, b <= a, states ab = 00, 10, 11, 01; b is ck divided by 4 at 50 % duty. Both flops take
+*   ck, so every rising edge of the word clock comes from one ck rising edge through one flop. Each flop
+*   is a static master-slave transmission-gate flop driven directly by the spine (no local clock
+*   inverters). A third flop, a2, takes not a on ck falling (ck_b rising): not a, half a period late.
+*   The word clock is b and not a2: high from b's rise (a ck rising edge) to a2's rise (the ck falling
+*   edge 1.5 periods later), 1.5 of its 4 ns (37.5 %). Both of its edges start from a flop's q rising
+*   (failure note "div4: ck250's falling edge 71 ps later than its rising edge").
+*   Why 37.5 %: every deserialiser samples the word clock on its own bit clock, and a bit's clock sits
+*   anywhere in the fine trim's range after the spine (0.2..0.3 UI, 250 ps in the deserialiser's bench).
+*   The even deserialiser of a bit samples after ck falling, the odd one after ck rising: with one
+*   word-clock edge for both, the two instances' sampling edges of all bits fall on a 500 ps grid that the
+*   fine range spreads over 250 ps, leaving 250 ps for the edge, at most 125 ps either side. The odd
+*   deserialisers take the word clock inverted (their ck250 and ck250_b pins exchanged in the lane), so
+*   they take its falling edge, 1.5 ns after its rising edge, i.e. half a bit-clock period after the even
+*   ones' edge: each instance then has its own edge at the same place against its own bit clock, with
+*   1000 - 250 = 750 ps left for it, 375 ps either side at best (failure note "deser1to4: the word-clock
+*   handover with the fine trim's range"). The logic takes ck250's rising edge only.
+*   Reset: a two-flop synchroniser on ck rising (r1, r2, the counter's own flop) takes rst; its output
+*   rst_s drives NOR gates at the counter flops' inputs, which force both D inputs low while rst_s is high
+*   (a2 follows a low, so the word clock stays low). rst_s changes only clock-to-q after a ck rising
+*   edge, so the counter never sees its inputs change near its sampling edge, whatever rst's timing.
+*   Outputs: o1_b = nand(b, not a2) from b_sb and a2_s, o1 = nor(not b, a2) from b_s and a2_sb; a weak
+*   cross-coupled pair between them; then three inverter stages each, the last driving the wire.
+* Ports: ck, ck_b: the spine at its driver (clkspine's spc/spc_b), CMOS 1 GHz, complementary; rst: CMOS,
+*   active high, asynchronous to ck; ck250, ck250_b: the word clock at the far end of its longer half
+*   (the lane's own bit's two deserialisers, outside), CMOS 250 MHz, complementary, ck250 rising at ck
+*   rising + tdiv, falling 1.5 ns later; vdd, vss.
 * Reset: rst must be high at one ck rising edge or more (r1 takes it there); one edge later rst_s
 *   is high and the next edge sets ab = 00 (ck250 low), held while rst stays high. After rst
 *   falls, ck250 rises tdiv after the 4th ck rising edge and every 4th one after that: r1 takes
 *   the release at the 1st edge, r2 passes it at the 2nd, the counter leaves 00 at the 3rd and b
-*   rises at the 4th. r1 decides at a point in time before each ck edge (between 28 and 53 ps
-*   before it at typical, 49 and 74 ps at slow, 18 and 43 ps at fast: the sweep's bracket in
-*   benches/div4_tb.sp): a release later than that point is taken at the 2nd edge instead, and
-*   ck250 rises after the 5th. That choice moves the word alignment, which the lane finds, and
-*   nothing else: ck250 keeps rising on a ck rising edge + tdiv. Nothing needs to time the
-*   release against ck (the former requirement of 200 ps between rst's change and a ck edge is
-*   gone; failure note "div4: reset release taken straight into the counter").
-*   Release sweep (benches/div4_tb.sp, schematic, typical / slow / fast): rst released at 40
-*   times 25 ps apart over one ck period, and a 14-step bisection of r1's decision point to
-*   1.5 fs: 0 bad runs of 40 + 14 at each corner; edges to ck250's first rise 4 or 5; ck250's
-*   first rise within 0.01 ps of the settled tdiv in every run; no runt on ck250 (largest level
-*   before the first rise 0.8 / 1.5 / 0.003 mV); at the bisection's end r1 took 382 / 496 /
-*   237 ps to settle (its clock-to-q with a settled input: 98 / 140 / 65 ps), inside the ck
-*   period that r2 allows it.
+*   rises at the 4th. A release inside r1's decision window is taken at the 2nd edge instead, and
+*   ck250 rises after the 5th; that choice moves the word alignment, which the lane finds, and
+*   nothing else (failure note "div4: reset release taken straight into the counter").
+* Loads (an estimate; the floorplan of clkspine's header: 16 bits of 110 um, the clock lane in the
+*   middle, 880 um from the lane's centre to the far bit's centre each way):
+*   - Wire: metal 3, 0.4 um wide, 2 um clear of its neighbours on each side, each way 880 um to the far
+*     bit's deserialisers (1760 um a phase). From the kit's standard-cell technology LEF
+*     (sky130_fd_sc_hd, nominal corner; its LAYER met3 section): RPERSQ 0.047 ohm, CPERSQDIST
+*     12.37 aF/um^2, EDGECAPACITANCE 40.99 aF/um. Per um: R = 0.047 / 0.4 = 0.1175 ohm; C to substrate
+*     0.4 x 12.37 + 2 x 40.99 = 86.9 aF; to the neighbours, as parallel plates of the metal's 0.8 um
+*     thickness at 2 um in oxide (relative permittivity 3.9, an assumption), 2 x 3.9 x 8.854 x 0.8 / 2
+*     = 27.6 aF: c_um = 0.115 fF/um, 101 fF and 103 ohm each way, 202 fF a phase.
+*   - 32 deserialiser pins (ck250 and ck250_b each drive one 0.42/0.84 um inverter in each
+*     deserialiser, about 1.6 fF of gate, with a stub of wire c_pin_ff = 2 fF): 30 inside, 15 a half
+*     (the far half's pins 5, 5, 4 on its three nodes; the lane's own bit's 2 at the ports, outside),
+*     60 fF inside.
+*   - The logic's clk250 input and its wire: c_lg_ff = 10 fF at the driver.
+*   - In all 272 fF a phase inside the block, 276 fF with the lane's own bit (against 40 fF before,
+*     when div4 ran on one bit's clock for its own two deserialisers).
+*   Model: each half three pi sections of 293 um (34 ohm, 33.7 fF) with its pins at the nodes.
 * Sizing (typical unless stated):
 *   Flops at minimum devices (transmission gates 0.42/0.42 um, forward inverters 0.42/0.84,
-*     feedback inverters 0.42/0.42): the loop b -> NOR -> a has a whole ck period, 1 ns, for
-*     ck-to-q 132..171 ps (measured) + NOR about 40 ps + setup. The synchroniser's r1 and r2 are
-*     the same flop; r2's q drives the four NOR inputs (about 3.4 um of gate).
-*   NOR2: nfets 0.42 um, series pfets 1.26 um (two in series at about half the nfet mobility).
-*   First output stage 0.84/1.68 um on b_sb, 0.6/1.2 um on b_s: b_sb comes one inverter after b_s,
-*     and the lighter inverter on b_s makes up that delay (with equal first stages ck250 and
-*     ck250_b crossed 22 ps apart). Cross pair 0.42/0.84 um, half the first stage.
-*   Delay stage 0.42/1.8 um at L = 0.35 um: the two deserialisers sample ck250 (through one
-*     inverter from ck250_b) on their local bit clock, which runs about 190 ps after the clock
-*     pin: the even one after ck falling, the odd one after ck rising, 500 ps apart. ck250's edge
-*     belongs between them, a little nearer the odd one, because their flops need less on the
-*     hold side than on the setup side (see deser1to4). In benches/deser1to4_tb.sp (typical,
-*     tdiv 370 ps there; the deserialiser now samples ck250 on its own word clock, 91 ps after
-*     its bit clock) the edge comes 130 ps after the odd instance's word-clock sampling edge and
-*     355 ps before the even one's, within 1.5 ps of the same bench with the div4 of before the
-*     synchroniser, which leaves the output path alone.
-*     Wp/Wn = 4.3 at L = 0.35 keeps that stage's two edges equal (at Wp/Wn = 2 the pair skew was
-*     52 ps).
-*   Third stage 0.84/1.68 um; output stage 2/4 um drives the 20 fF wire estimate, two
-*     deserialiser pins (one inverter each, about 2 fF) and the logic's clk250 input (10 fF
-*     assumed in the benches), about 35 fF, with about 70 ps edges (20..80 %).
-*   94 transistors (62 before the synchroniser: its two flops are 32).
-* Measured (schematic; typical / slow / fast):
-*   benches/div4_tb.sp (clkbuf at delay code 0 from a 1 GHz source behind 100 ohm; a 15 fF
-*     capacitor for each slicer clock pin, not rerun with the drawn slicer): tdiv
-*     366.8 / 482.2 / 282.5 ps (ck rising to ck250 rising), duty 51.1 / 52.2 / 50.4 %, pair skew
-*     2.0 / 9.1 / 0.15 ps.
-*   benches/clkpath_tb.sp (clkrx -> clkbuf -> div4 from a 250 mV forwarded clock; these with a
-*     15 fF capacitor for each slicer clock pin): tdiv 364.6 / 479.2 / 281.3 ps; ck250 falling
-*     406.9 / 565.4 / 298.2 ps after ck rising (not used by the deserialisers); pair skew 2.0 /
-*     9.1 / 0.14 ps; energy from div4's own supply 0.145 / 0.134 / 0.157 pJ/ns (the shared clock
-*     lane; the synchroniser's flops switch only at a reset). With the drawn slicer's extraction
-*     on ck and ck_b (design-time runs; slow and fast from a copy of the bench with the 250 and
-*     150 mV runs only): tdiv 368.9 / 484.7 / 284.8 ps, ck250 falling 411.9 ps after ck rising
-*     at typical, pair skew 2.0 ps and 0.145 pJ/ns at typical; 484.8 ps at slow_cold.
-*   Clock pin load (a design-time deck, not kept: this div4 and the one before the synchroniser
-*     side by side on ideal 35 ps clock ramps, outputs on 10 fF; the charge each pin takes on its
-*     rising edge, C = Q / vdd): 6.5 / 6.3 / 6.6 fF on ck and
-*     6.4 / 6.2 / 6.5 fF on ck_b, against 2.6..2.8 fF before the synchroniser; the 3.8 fF more a
-*     side is about 0.025 pJ/ns more in clkbuf at 1 GHz (2.4 % of its 1.03 pJ/ns at typical).
-* Known limits: tdiv moves with corner (283..482 ps) as a CMOS delay; the deserialisers' local
-*   clock delay moves with it only in part, so at the slow corner the even instance's word-clock
-*   setup margin is under 100 ps (see deser1to4). ck250's falling edge is 17..86 ps later than
-*   its rising edge (fast .. slow). A reset takes two ck periods longer to reach the counter than
-*   before the synchroniser, and rst must span a ck rising edge (the clock must run during reset).
+*     feedback inverters 0.42/0.42); NOR2 for the reset 0.42 / 1.26 um.
+*   NAND2 1.68 um nfets (series) and 1.68 um pfets; NOR2 0.6 um nfets and 2.4 um pfets (series); the
+*     cross pair 0.42/0.84 um.
+*   Inverter stages 0.42/1.0, 3/6.6, 10/22 um: the last drives about 276 fF behind the wire's
+*     103 ohm a half. The second stage's size sets tdiv (Timing).
+*   114 transistors (94 before the 37.5 % word clock: a2 is 16, the NAND and NOR 8 against the former
+*     first-stage inverters' 4).
+* Timing: see deser1to4's header: the even instances' word-clock edge (c250, one inverter after
+*   ck250_b's fall) should come about 235 ps plus the deserialiser's local delay to r1's sampling edge
+*   after the spine's rising edge at the bit, mid-way in the 750 ps that the fine range leaves.
+* Measured: benches/div4_tb.sp and benches/deser1to4_tb.sp, their headers (the last runs).
+* Known limits: the word clock is the port's longest shared wire (1760 um a phase); its far end sees the
+*   edges about 10 ps after the near bits do (the wire's RC), inside the handover's margins. The
+*   estimate is not from a layout.
 .subckt div4 ck ck_b rst ck250 ck250_b vdd vss
 * flops and reset gates: minimum devices (see Sizing)
 .param w_tg_um=0.42 wn_ff_um=0.42 wp_ff_um=0.84 wn_fb_um=0.42 wp_fb_um=0.42 wn_nor_um=0.42 wp_nor_um=1.26
 * output stages
-.param wn_o1_um=0.84 wp_o1_um=1.68 wn_o1b_um=0.6 wp_o1b_um=1.2 wn_x_um=0.42 wp_x_um=0.84
-.param l_o2_um=0.35 wn_o2_um=0.42 wp_o2_um=1.8 wn_o3_um=0.84 wp_o3_um=1.68 wn_o4_um=2 wp_o4_um=4
+.param wn_nd_um=1.68 wp_nd_um=1.68 wn_nr_um=0.6 wp_nr_um=2.4 wn_x_um=0.42 wp_x_um=0.84
+.param l_o2_um=0.15 wn_o2_um=0.42 wp_o2_um=1.0 wn_o3_um=3 wp_o3_um=6.6 wn_o4_um=10 wp_o4_um=22
+* the word clock's wire (per um: c_um fF, r_um ohm), one section's length, a deserialiser pin, the logic's input
+.param c_um=0.115 r_um=0.1175 lsec_um=293 c_pin_ff=2 c_lg_ff=10
+.param rws={r_um*lsec_um} cws={c_um*lsec_um*1e-15} cpin={c_pin_ff*1e-15} clg={c_lg_ff*1e-15}
 * reset synchroniser: rst through two flops on ck rising (r1, r2: the counter's flop at minimum
 *   devices); rst_s = r2's q changes only ck-to-q after a ck rising edge, whatever rst's timing
 * flop r1: d=rst, clocked on ck rising; q = r1_sb
@@ -149,6 +145,24 @@ xma_fs_n a_sf a_sb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb
 xma_fs_p a_sf a_sb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
 xma_tsf_n a_s ck_b a_sf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xma_tsf_p a_s ck a_sf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+* flop a2: d=a_qb (not a), clocked on ck_b rising (ck falling): not a, a half period behind a; ck250 falls
+*   when its q (a2_sb) rises, the same kind of flop transition as b's rise that starts ck250
+xma2_tm_n a2_m ck a_qb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xma2_tm_p a2_m ck_b a_qb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xma2_im_n a2_mb a2_m vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
+xma2_im_p a2_mb a2_m vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
+xma2_fm_n a2_mf a2_mb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb_um*0.29} as={wn_fb_um*0.29} pd={2*(wn_fb_um+0.29)} ps={2*(wn_fb_um+0.29)}
+xma2_fm_p a2_mf a2_mb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
+xma2_tmf_n a2_m ck_b a2_mf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xma2_tmf_p a2_m ck a2_mf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xma2_ts_n a2_s ck_b a2_mb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xma2_ts_p a2_s ck a2_mb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xma2_is_n a2_sb a2_s vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
+xma2_is_p a2_sb a2_s vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
+xma2_fs_n a2_sf a2_sb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb_um*0.29} as={wn_fb_um*0.29} pd={2*(wn_fb_um+0.29)} ps={2*(wn_fb_um+0.29)}
+xma2_fs_p a2_sf a2_sb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
+xma2_tsf_n a2_s ck a2_sf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xma2_tsf_p a2_s ck_b a2_sf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 * flop b: d=b_d, clocked on ck rising; q = b_sb, q_b = b_s
 xmb_tm_n b_m ck_b b_d vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmb_tm_p b_m ck b_d vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
@@ -166,11 +180,16 @@ xmb_fs_n b_sf b_sb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb
 xmb_fs_p b_sf b_sb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
 xmb_tsf_n b_s ck_b b_sf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmb_tsf_p b_s ck b_sf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-* output drivers: ck250 = flop b q (from b_sb), ck250_b = its complement (from b_s)
-xmio1_n o1_b b_sb vss vss sky130_fd_pr__nfet_01v8 w={wn_o1_um} l=0.15 ad={wn_o1_um*0.29} as={wn_o1_um*0.29} pd={2*(wn_o1_um+0.29)} ps={2*(wn_o1_um+0.29)}
-xmio1_p o1_b b_sb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_o1_um} l=0.15 ad={wp_o1_um*0.29} as={wp_o1_um*0.29} pd={2*(wp_o1_um+0.29)} ps={2*(wp_o1_um+0.29)}
-xmio1b_n o1 b_s vss vss sky130_fd_pr__nfet_01v8 w={wn_o1b_um} l=0.15 ad={wn_o1b_um*0.29} as={wn_o1b_um*0.29} pd={2*(wn_o1b_um+0.29)} ps={2*(wn_o1b_um+0.29)}
-xmio1b_p o1 b_s vdd vdd sky130_fd_pr__pfet_01v8 w={wp_o1b_um} l=0.15 ad={wp_o1b_um*0.29} as={wp_o1b_um*0.29} pd={2*(wp_o1b_um+0.29)} ps={2*(wp_o1b_um+0.29)}
+* output gates: ck250 = b and not a2 (high from b's rise on a ck rising edge to a2's rise on a ck falling
+*   edge, 1.5 of the 4 ns); o1_b = nand(b, not a2) (ck250_b's polarity), o1 = nor(not b, a2) (ck250's)
+xmio1_na o1_b b_sb nand_mid vss sky130_fd_pr__nfet_01v8 w={wn_nd_um} l=0.15 ad={wn_nd_um*0.29} as={wn_nd_um*0.29} pd={2*(wn_nd_um+0.29)} ps={2*(wn_nd_um+0.29)}
+xmio1_nb nand_mid a2_s vss vss sky130_fd_pr__nfet_01v8 w={wn_nd_um} l=0.15 ad={wn_nd_um*0.29} as={wn_nd_um*0.29} pd={2*(wn_nd_um+0.29)} ps={2*(wn_nd_um+0.29)}
+xmio1_pa o1_b b_sb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_nd_um} l=0.15 ad={wp_nd_um*0.29} as={wp_nd_um*0.29} pd={2*(wp_nd_um+0.29)} ps={2*(wp_nd_um+0.29)}
+xmio1_pb o1_b a2_s vdd vdd sky130_fd_pr__pfet_01v8 w={wp_nd_um} l=0.15 ad={wp_nd_um*0.29} as={wp_nd_um*0.29} pd={2*(wp_nd_um+0.29)} ps={2*(wp_nd_um+0.29)}
+xmio1b_na o1 b_s vss vss sky130_fd_pr__nfet_01v8 w={wn_nr_um} l=0.15 ad={wn_nr_um*0.29} as={wn_nr_um*0.29} pd={2*(wn_nr_um+0.29)} ps={2*(wn_nr_um+0.29)}
+xmio1b_nb o1 a2_sb vss vss sky130_fd_pr__nfet_01v8 w={wn_nr_um} l=0.15 ad={wn_nr_um*0.29} as={wn_nr_um*0.29} pd={2*(wn_nr_um+0.29)} ps={2*(wn_nr_um+0.29)}
+xmio1b_pa nor_mid b_s vdd vdd sky130_fd_pr__pfet_01v8 w={wp_nr_um} l=0.15 ad={wp_nr_um*0.29} as={wp_nr_um*0.29} pd={2*(wp_nr_um+0.29)} ps={2*(wp_nr_um+0.29)}
+xmio1b_pb o1 a2_sb nor_mid vdd sky130_fd_pr__pfet_01v8 w={wp_nr_um} l=0.15 ad={wp_nr_um*0.29} as={wp_nr_um*0.29} pd={2*(wp_nr_um+0.29)} ps={2*(wp_nr_um+0.29)}
 * weak cross-coupled pair: pulls the two paths' crossings together
 xmixo_n o1_b o1 vss vss sky130_fd_pr__nfet_01v8 w={wn_x_um} l=0.15 ad={wn_x_um*0.29} as={wn_x_um*0.29} pd={2*(wn_x_um+0.29)} ps={2*(wn_x_um+0.29)}
 xmixo_p o1_b o1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_x_um} l=0.15 ad={wp_x_um*0.29} as={wp_x_um*0.29} pd={2*(wp_x_um+0.29)} ps={2*(wp_x_um+0.29)}
@@ -185,11 +204,41 @@ xmio3_n o3_b o2 vss vss sky130_fd_pr__nfet_01v8 w={wn_o3_um} l=0.15 ad={wn_o3_um
 xmio3_p o3_b o2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_o3_um} l=0.15 ad={wp_o3_um*0.29} as={wp_o3_um*0.29} pd={2*(wp_o3_um+0.29)} ps={2*(wp_o3_um+0.29)}
 xmio3b_n o3 o2_b vss vss sky130_fd_pr__nfet_01v8 w={wn_o3_um} l=0.15 ad={wn_o3_um*0.29} as={wn_o3_um*0.29} pd={2*(wn_o3_um+0.29)} ps={2*(wn_o3_um+0.29)}
 xmio3b_p o3 o2_b vdd vdd sky130_fd_pr__pfet_01v8 w={wp_o3_um} l=0.15 ad={wp_o3_um*0.29} as={wp_o3_um*0.29} pd={2*(wp_o3_um+0.29)} ps={2*(wp_o3_um+0.29)}
-xmio4_n ck250 o3_b vss vss sky130_fd_pr__nfet_01v8 w={wn_o4_um} l=0.15 ad={wn_o4_um*0.29} as={wn_o4_um*0.29} pd={2*(wn_o4_um+0.29)} ps={2*(wn_o4_um+0.29)}
-xmio4_p ck250 o3_b vdd vdd sky130_fd_pr__pfet_01v8 w={wp_o4_um} l=0.15 ad={wp_o4_um*0.29} as={wp_o4_um*0.29} pd={2*(wp_o4_um+0.29)} ps={2*(wp_o4_um+0.29)}
-xmio4b_n ck250_b o3 vss vss sky130_fd_pr__nfet_01v8 w={wn_o4_um} l=0.15 ad={wn_o4_um*0.29} as={wn_o4_um*0.29} pd={2*(wn_o4_um+0.29)} ps={2*(wn_o4_um+0.29)}
-xmio4b_p ck250_b o3 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_o4_um} l=0.15 ad={wp_o4_um*0.29} as={wp_o4_um*0.29} pd={2*(wp_o4_um+0.29)} ps={2*(wp_o4_um+0.29)}
-* estimated wire loads: ck250/ck250_b run to both deserialisers and the logic's clk250 input
-cw_ck250 ck250 vss 20f
-cw_ck250_b ck250_b vss 20f
+xmio4_n w250 o3_b vss vss sky130_fd_pr__nfet_01v8 w={wn_o4_um} l=0.15 ad={wn_o4_um*0.29} as={wn_o4_um*0.29} pd={2*(wn_o4_um+0.29)} ps={2*(wn_o4_um+0.29)}
+xmio4_p w250 o3_b vdd vdd sky130_fd_pr__pfet_01v8 w={wp_o4_um} l=0.15 ad={wp_o4_um*0.29} as={wp_o4_um*0.29} pd={2*(wp_o4_um+0.29)} ps={2*(wp_o4_um+0.29)}
+xmio4b_n w250_b o3 vss vss sky130_fd_pr__nfet_01v8 w={wn_o4_um} l=0.15 ad={wn_o4_um*0.29} as={wn_o4_um*0.29} pd={2*(wn_o4_um+0.29)} ps={2*(wn_o4_um+0.29)}
+xmio4b_p w250_b o3 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_o4_um} l=0.15 ad={wp_o4_um*0.29} as={wp_o4_um*0.29} pd={2*(wp_o4_um+0.29)} ps={2*(wp_o4_um+0.29)}
+* the word clock's wire along the port (see Loads): the logic's clk250 input at the driver, then each half
+*   in three pi sections with the deserialisers' pins it passes; the far half ends at the ports ck250 /
+*   ck250_b (the lane's own bit, whose two pins are outside)
+cw_lg w250 vss {clg}
+cw_lg_b w250_b vss {clg}
+cwf0 w250 vss {cws/2}
+rwf1 w250 wf1 {rws}
+cwf1 wf1 vss {cws+5*cpin}
+rwf2 wf1 wf2 {rws}
+cwf2 wf2 vss {cws+5*cpin}
+rwf3 wf2 ck250 {rws}
+cwf3 ck250 vss {cws/2+4*cpin}
+cwf0_b w250_b vss {cws/2}
+rwf1_b w250_b wf1_b {rws}
+cwf1_b wf1_b vss {cws+5*cpin}
+rwf2_b wf1_b wf2_b {rws}
+cwf2_b wf2_b vss {cws+5*cpin}
+rwf3_b wf2_b ck250_b {rws}
+cwf3_b ck250_b vss {cws/2+4*cpin}
+cwn0 w250 vss {cws/2}
+rwn1 w250 wn1 {rws}
+cwn1 wn1 vss {cws+5*cpin}
+rwn2 wn1 wn2 {rws}
+cwn2 wn2 vss {cws+5*cpin}
+rwn3 wn2 wn3 {rws}
+cwn3 wn3 vss {cws/2+6*cpin}
+cwn0_b w250_b vss {cws/2}
+rwn1_b w250_b wn1_b {rws}
+cwn1_b wn1_b vss {cws+5*cpin}
+rwn2_b wn1_b wn2_b {rws}
+cwn2_b wn2_b vss {cws+5*cpin}
+rwn3_b wn2_b wn3_b {rws}
+cwn3_b wn3_b vss {cws/2+6*cpin}
 .ends div4
