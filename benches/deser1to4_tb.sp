@@ -53,7 +53,18 @@ deser1to4 bench: two bits' deserialisers on the spine's div4, words, latency and
 *   rising (falling) crossing at the far end; ck250_pair_skew_*: ck250_b's crossing against ck250's.
 * Good: bad_bits_* = 0 in every run, align_* the same in every run (runs 2 to 4 use run 1's), the
 *   word-clock windows well above 100 ps, master_float_change_* a few % of the supply.
-* Last runs: see the end of this header.
+* Last runs (python -m gapcap.runbench benches/deser1to4_tb.sp --corner C, schematic; the word-clock
+*   windows and the rest per corner are in spice/deser1to4.spice's header, Timing margins):
+*   typical, the whole bench: wrong bits 0 of 64 per instance nominally and 0 of 20 in each of runs 2, 3
+*     and 4, for all four instances; alignment 21 (even) / 22 (odd); smallest word-clock window 348.5 ps
+*     (bit 1's hold; bit 0's setup 380.5 ps); tdiv 462.6 / 462.7 ps (rise / fall), ck250's duty 37.4 %,
+*     pair skew 5.9 / 12.7 ps; run 4's data setup window at s0 162 ps; energy clkspine 3.18, div4 0.68,
+*     each deserialiser 0.32 (even) / 0.31 (odd) pJ/ns. (This run printed bit<n>_clock_after_spine_ps
+*     as 127 / 377 ps: it read them in run 0, before tsp_est was set; the bench now reads them in run
+*     1, 110.01 / 360.01 ps at fast.)
+*   slow, fast, slow_cold: design-time copies of this deck with runs 0 and 1 only (figures in the
+*     block's header; 0 wrong bits of 64 per instance at each; smallest word-clock window 279.3 ps at slow
+*     (bit 0's setup), 276.5 ps at fast (bit 1's hold), 304.8 ps at slow_cold (bit 0's setup)).
 
 * Even bits: 111111100000010000011000010100011110010001011001110101001111101000011100010010011011010110111101
 * Odd bits:  100011010010111011100110010101011111110000001000001100001010001111001000101100111010100111110100

@@ -36,13 +36,21 @@
 *     (against 92 fF in the former estimate of 16 lanes at 20 um).
 *   - Model: each half is four pi sections of 220 um (13 ohm, 30.8 fF), two bits' clkbuf inputs at
 *     each inner node and at the far node one (plus the lane's bit outside on the far half).
-* Sizing (typical; benches/clkspine_tb.sp, design-time runs):
-*   Output stage 14/32 um: the spine's about 300 fF in 20..80 % edges of about 70 ps at the far end;
-*     the wire's own RC (52 ohm, 123 fF a half) adds a few ps only, so the edge is the driver's.
-*   First stage 3/7 um: about a fan-out of 5 into the output stage; it loads clkrx's out with about
-*     13 fF (besides clkrx's own 10 fF wire).
-*   Cross pair 0.42/0.84 um on n1/n1_b.
-*   10 devices.
+* Sizing (typical; benches/clkspine_tb.sp and debug decks of clkrx and this block, design-time runs):
+*   Three stages a phase, 2/4.8, 6.5/15 and 18/42 um (Wp/Wn 2.3..2.4), fan-outs of about 4..5 from the
+*     first stage's 9 fF to the spine's about 300 fF. The output stage gives 66 ps (20..80 %) at the
+*     far end at typical; the wire's own RC (52 ohm, 123 fF a half) adds 4 ps from spc to the far end.
+*   Why three and not two: a two-stage driver (3/7, 14/32 um) took 170 ps from clkrx's out with an
+*     85 ps edge; with a larger first stage (5/12 or 6/14 um) 146..150 ps, but clkrx's out edge then
+*     grew to 131..145 ps and the line-to-spine delay stayed at about 308 ps. With three stages clkrx
+*     keeps a 75..89 ps edge and the line-to-spine delay is 306..311 ps (failure note "clkspine:
+*     clkrx's out to the far bit's spine input is over 100 ps at typical").
+*   Cross pair 0.42/0.84 um on n1/n1_b (larger ones, or one on n0/n0_b, cost delay for little skew:
+*     failure note "clkspine: out/out_b crossing skew 27 ps at slow, most of it from clkrx").
+*   16 transistors.
+*   The wire's R and C are plain elements at the nominal values: they do not follow the corners' R
+*     and C extremes (the kit's LEF gives metal 4's sheet resistance 0.038..0.056 ohm at its min / max
+*     corners and the same capacitance; the wire's R is a few ps here either way).
 * Measured: see benches/clkspine_tb.sp's header (its last runs).
 .subckt clkspine in in_b spc spc_b out out_b vdd vss
 .param wn0_um=2 wp0_um=4.8 wn1_um=6.5 wp1_um=15 wn2_um=18 wp2_um=42 wnx_um=0.42 wpx_um=0.84

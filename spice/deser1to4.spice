@@ -59,7 +59,8 @@
 * Word timing (benches/deser1to4_tb.sp, the last runs): the word changes once every 4 ns; at typical
 *   1.49 / 1.74 ns (even, bit clock 110 / 360 ps after the spine) and 2.97 / 3.22 ns (odd) after
 *   ck250's rising edge at the far bit, so every word is stable from 0.78 ns before to 1.49 ns after
-*   each ck250 rising edge: the logic captures both on ck250 rising (its clock insertion delay must
+*   each ck250 rising edge (0.76 ns before at fast, 0.81 at slow and slow_cold): the logic captures
+*   both on ck250 rising (its clock insertion delay must
 *   stay under the hold side). Word alignment (which stream bit lands on q0) is set by div4's reset
 *   and found by the lane; latency from q0's bit at d to the word at q0..q3 is 4.55 ns (even) and
 *   4.54 ns (odd) at typical with the data 285 ps after the clock.
@@ -85,22 +86,22 @@
 *   word-clock windows at r1 (c250's rising crossing against r1's sampling edges, ckwn rising, both at
 *   vdd/2; setup to the next edge, hold from the one before; the two sum to the 1 ns bit period):
 *   | | typical | slow | fast | slow_cold |
-*   | even, bit 0 (110 ps): setup / hold | 380.7 / 619.0 ps | 286.0 / 713.3 ps | 457.5 / 542.7 ps | SC_0E |
-*   | odd, bit 0 (110 ps): setup / hold | 380.5 / 619.8 ps | 279.3 / 720.4 ps | 457.7 / 542.9 ps | SC_0O |
-*   | even, bit 1 (360 ps): setup / hold | 650.5 / 348.5 ps | 560.0 / 439.1 ps | 723.1 / 276.5 ps | SC_1E |
-*   | odd, bit 1 (360 ps): setup / hold | 650.9 / 350.0 ps | 552.4 / 447.1 ps | 723.8 / 277.2 ps | SC_1O |
-*   | smallest window | 348.5 ps (hold, bit 1) | 279.3 ps (setup, bit 0) | 276.5 ps (hold, bit 1) | SC_MIN |
-*   | wrong bits, nominal (64 per instance) | 0 | 0 | 0 | SC_BAD |
-*   | alignment even / odd | 21 / 22 | 21 / 22 | 21 / 22 | SC_AL |
-*   | tdiv rise / fall (spine at div4 to ck250 at the far bit) | 462.6 / 462.7 ps | 597.0 / 620.3 ps | 378.4 / 349.9 ps | SC_TD |
-*   | local clock delay; r1's own delay after it | 186 ps; 89..92 ps | 225 ps; 125..127 ps | 159 ps; 69..70 ps | SC_LC |
-*   | data windows at s0 (data 285 ps after the clock) setup / hold | 378 / 622 ps | 408 / 592 ps | 356 / 644 ps | SC_DW |
-*   | word change after ck250 rising, even / odd, bit 0 .. bit 1 | 1.49..1.74 / 2.97..3.22 ns | 1.45..1.70 / 2.94..3.19 ns | 1.51..1.76 / 2.99..3.24 ns | SC_WC |
-*   | largest master float change | 52 mV | 60 mV | 41 mV | SC_MF |
-*   | energy per deserialiser (even / odd) | 0.322 / 0.315 pJ/ns | 0.296 / 0.288 pJ/ns | 0.350 / 0.342 pJ/ns | SC_E |
+*   | even, bit 0 (110 ps): setup / hold | 380.7 / 619.0 ps | 286.0 / 713.3 ps | 457.5 / 542.7 ps | 304.8 / 695.3 ps |
+*   | odd, bit 0 (110 ps): setup / hold | 380.5 / 619.8 ps | 279.3 / 720.4 ps | 457.7 / 542.9 ps | 308.5 / 692.3 ps |
+*   | even, bit 1 (360 ps): setup / hold | 650.5 / 348.5 ps | 560.0 / 439.1 ps | 723.1 / 276.5 ps | 577.5 / 422.6 ps |
+*   | odd, bit 1 (360 ps): setup / hold | 650.9 / 350.0 ps | 552.4 / 447.1 ps | 723.8 / 277.2 ps | 580.9 / 419.7 ps |
+*   | smallest window | 348.5 ps (hold, bit 1) | 279.3 ps (setup, bit 0) | 276.5 ps (hold, bit 1) | 304.8 ps (setup, bit 0) |
+*   | wrong bits, nominal (64 per instance) | 0 | 0 | 0 | 0 |
+*   | alignment even / odd | 21 / 22 | 21 / 22 | 21 / 22 | 21 / 22 |
+*   | tdiv rise / fall (spine at div4 to ck250 at the far bit) | 462.6 / 462.7 ps | 597.0 / 620.3 ps | 378.4 / 349.9 ps | 608.7 / 611.3 ps |
+*   | local clock delay; r1's own delay after it | 186 ps; 89..92 ps | 225 ps; 125..127 ps | 159 ps; 69..70 ps | 235 ps; 126..128 ps |
+*   | data windows at s0 (data 285 ps after the clock) setup / hold | 378 / 622 ps | 408 / 592 ps | 356 / 644 ps | 423 / 577 ps |
+*   | word change after ck250 rising, even / odd, bit 0 .. bit 1 | 1.49..1.74 / 2.97..3.22 ns | 1.45..1.70 / 2.94..3.19 ns | 1.51..1.76 / 2.99..3.24 ns | 1.45..1.70 / 2.94..3.19 ns |
+*   | largest master float change | 52 mV | 60 mV | 41 mV | 59 mV |
+*   | energy per deserialiser (even / odd) | 0.322 / 0.315 pJ/ns | 0.296 / 0.288 pJ/ns | 0.350 / 0.342 pJ/ns | 0.283 / 0.276 pJ/ns |
 *   Typical is the whole bench: runs 2 (ck250 and the data 100 ps late against the bit clocks), 3
 *   (100 ps early) and 4 (100 ps late, data 500 ps after the clock) gave 0 wrong bits of 20 for every
-*   instance TYP_RUN4. Slow, fast and slow_cold are design-time copies of the bench with runs 0 and 1
+*   instance (run 4: the data setup window at s0 162 ps). Slow, fast and slow_cold are design-time copies of the bench with runs 0 and 1
 *   only (the whole bench takes about an hour a corner beside other runs on the machine); their shifted
 *   runs were not made.
 * Earlier runs of the former clock path (one bit, its own clkbuf and div4; the figures of this header
