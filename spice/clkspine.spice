@@ -51,7 +51,30 @@
 *   The wire's R and C are plain elements at the nominal values: they do not follow the corners' R
 *     and C extremes (the kit's LEF gives metal 4's sheet resistance 0.038..0.056 ohm at its min / max
 *     corners and the same capacitance; the wire's R is a few ps here either way).
-* Measured: see benches/clkspine_tb.sp's header (its last runs).
+* Measured (benches/clkspine_tb.sp, schematic: a 250 mV-per-side 1 GHz line into clkrx, this block,
+*   div4 at spc/spc_b, the lane's bit's clkbuf input as a 0.6/1.5 um inverter at the far end; times at
+*   vdd/2, rising and falling averaged over six periods; supply sensitivity from +-20 mV; each
+*   corner's process, supply and R and C, and the design-time points tt and ff at the other end of
+*   -40..105 C with --temp):
+*   | | tt 27 C (typical) | tt -40 C | tt 105 C | ff -40 C (fast) | ff 105 C | ss -40 C (slow_cold) | ss 105 C (slow) |
+*   | clkrx out to the far end | 181.4 ps | 173.2 ps | 189.8 ps | 138.6 ps | 162.2 ps | 219.8 ps | 230.2 ps |
+*   | clkrx out to spc | 177.4 ps | 169.2 ps | 185.8 ps | 134.6 ps | 158.3 ps | 215.9 ps | 226.2 ps |
+*   | line to the far end | 311.1 ps | 292.5 ps | 330.3 ps | 231.4 ps | 274.6 ps | 385.2 ps | 408.6 ps |
+*   | crossing skew, far end | 10.7 ps | 1.8 ps | 19.4 ps | 3.0 ps | 12.5 ps | 6.2 ps | 26.7 ps |
+*   | edge 20..80 %, far end, worst | 66.3 ps | 67.5 ps | 66.0 ps | 56.1 ps | 59.8 ps | 85.0 ps | 77.5 ps |
+*   | duty of out | 51.1 % | 50.2 % | 52.0 % | 50.3 % | 51.2 % | 49.6 % | 52.8 % |
+*   | energy, clkspine | 3.16 pJ/ns | 3.12 pJ/ns | 3.23 pJ/ns | 3.45 pJ/ns | 3.61 pJ/ns | 2.81 pJ/ns | 2.89 pJ/ns |
+*   | clkspine supply alone | 0.105 ps/mV | 0.118 ps/mV | 0.095 ps/mV | 0.074 ps/mV | 0.067 ps/mV | 0.197 ps/mV | 0.140 ps/mV |
+*   | clkrx and clkspine supplies | 0.222 ps/mV | 0.239 ps/mV | 0.209 ps/mV | 0.142 ps/mV | 0.140 ps/mV | 0.485 ps/mV | 0.337 ps/mV |
+*   Drift from -40 to 105 C: clkrx out to the far end +16.6 ps at tt, +10.4 ps at ss,
+*   +23.6 ps at ff; the line to the far end (clkrx with it) +37.9 / +23.3 / +43.2 ps.
+*   Energy per bit: 3.16 pJ/ns / 16 bits at 2 Gb/s a bit is 0.099 pJ/bit at typical (a third of the
+*     clock's 0.30 pJ/bit), nearly all of it the spine's C at 1 GHz: 2 x 290 fF x 1.8 V^2 = 1.9 pJ/ns.
+* Known limits: clkrx's out to the far end takes 181 ps at typical against 100 ps (failure note
+*   "clkspine: clkrx's out to the far bit's spine input is over 100 ps at typical"); the crossing skew
+*   reaches 26.7 ps at slow, about 19 ps of it clkrx's own at this load (failure note "clkspine:
+*   out/out_b crossing skew 27 ps at slow, most of it from clkrx"); the far-end edge is 85 ps at
+*   slow_cold and 56 ps at fast; the spine takes 0.099 pJ/bit; the estimate is not from a layout.
 .subckt clkspine in in_b spc spc_b out out_b vdd vss
 .param wn0_um=2 wp0_um=4.8 wn1_um=6.5 wp1_um=15 wn2_um=18 wp2_um=42 wnx_um=0.42 wpx_um=0.84
 * the spine's wire (per um: c_um fF, r_um ohm), one section's length, the clkbuf input a phase
