@@ -68,10 +68,32 @@
 * Timing: see deser1to4's header: the even instances' word-clock edge (c250, one inverter after
 *   ck250_b's fall) should come about 235 ps plus the deserialiser's local delay to r1's sampling edge
 *   after the spine's rising edge at the bit, mid-way in the 750 ps that the fine range leaves.
-* Measured: benches/div4_tb.sp and benches/deser1to4_tb.sp, their headers (the last runs).
+* Measured (schematic; design-time and bench runs named):
+*   benches/div4_tb.sp (div4 on clkspine from a CMOS clock source; the release sweep, 40 releases 25 ps
+*     apart over a period and a 14-step bisection of r1's decision point):
+*   | | typical | slow | fast | slow_cold |
+*   | bad runs, sweep / bisection | 0 of 40 / 0 of 14 | 0 of 40 / 0 of 14 | FA_BAD | 0 of 40 / 0 of 14 |
+*   | edges to ck250's first rise | 4..5 | 4..5 | FA_ED | 4..5 |
+*   | tdiv (spine at div4 to ck250 rising at the far end) | 461.8 ps | 596.2 ps | FA_TD | 608.1 ps |
+*   | first rise against the settled tdiv | 0.24 ps | 0.61 ps | FA_DV | 0.47 ps |
+*   | duty | 37.4 % | 38.1 % | FA_DU | 37.0 % |
+*   | pair skew (ck250_b's first fall to ck250's first rise) | 5.6 ps | 18.0 ps | FA_SK | 15.5 ps |
+*   | r1's longest settling at the bisection's end | 344 ps | 499 ps | FA_R1 | 496 ps |
+*   | largest ck250 during reset, from 4.6 ns | 0.0002 mV | 23 mV | FA_RS | 0.00003 mV |
+*   (at slow the 23 mV is the tail of ck250's last fall before the reset took hold, at the far end of
+*   the wire: the bench's window opens 4.6 ns in, three edges after rst rises plus a tdiv of 600 ps.)
+*   benches/deser1to4_tb.sp (div4 on the spine, four deserialisers at the far end): tdiv rise / fall
+*     462.6 / 462.7 ps at typical, 597.0 / 620.3 slow, 378.4 / 349.9 fast, 608.7 / 611.3 slow_cold;
+*     duty 37.4 / 38.1 / 36.6 / 37.0 %; pair skew at the rising / falling edge 5.9 / 12.7 ps at
+*     typical, 17.7 / 9.7 slow, 35.7 / 38.8 fast, 15.9 / 28.0 slow_cold; energy 0.68 / 0.62 / 0.74 /
+*     0.60 pJ/ns (typical / slow / fast / slow_cold; 0.145 pJ/ns before, at 40 fF): 0.021 pJ/bit at
+*     typical for each of 16 bits at 2 Gb/s.
 * Known limits: the word clock is the port's longest shared wire (1760 um a phase); its far end sees the
-*   edges about 10 ps after the near bits do (the wire's RC), inside the handover's margins. The
-*   estimate is not from a layout.
+*   edges some ps after the near bits do (the wire's RC, 103 ohm and 101 fF a half), inside the
+*   handover's margins. ck250 and ck250_b cross up to 39 ps apart at fast (the NAND and the NOR take
+*   their edges differently): the even deserialisers take ck250_b's edge and the odd ones ck250's, so
+*   their windows differ by that much at most; the logic takes ck250. The word clock is high for 37.5 %
+*   (a logic that used its falling edge would need to know). The estimate is not from a layout.
 .subckt div4 ck ck_b rst ck250 ck250_b vdd vss
 * flops and reset gates: minimum devices (see Sizing)
 .param w_tg_um=0.42 wn_ff_um=0.42 wp_ff_um=0.84 wn_fb_um=0.42 wp_fb_um=0.42 wn_nor_um=0.42 wp_nor_um=1.26
