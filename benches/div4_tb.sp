@@ -35,7 +35,13 @@ div4 bench: reset release swept over a ck period, phase of the divide-by-4, tdiv
 *   pair skew, and the largest ck250 during reset; the bisection's bad runs (bisect_bad, must be
 *   0), its largest r1 settling and ck250's worst there. Per-run lines start 'sweep:' and 'bisect:'.
 * Good: release_bad = 0, bisect_bad = 0, bisect_found = 1, ck250_max_in_rst_v near 0.
-* Last runs: DIV4_RUNS
+* Last runs (python -m gapcap.runbench benches/div4_tb.sp --corner C, schematic, div4 on the spine;
+*   typical / slow / slow_cold / fast): release_bad 0 / 0 / 0 / 0 of 40, bisect_bad 0 / 0 / 0 / 0 of
+*   14 (bracket 1.5..1.6 fs); edges 4..5 at every corner; tdiv 461.8 / 596.2 / 608.1 / 377.6 ps, first
+*   rise within 0.24 / 0.61 / 0.47 / 0.00 ps of it; duty 37.4 / 38.1 / 37.0 / 36.6 %; pair skew 5.6 /
+*   18.0 / 15.5 / 35.4 ps; runt under 0.5 mV; ck250 during reset 0.0002 / 23 / 0.00003 / 0.00005 mV (at
+*   slow the tail of ck250's last fall at 4.6 ns, div4's header); r1 settled at most 344 / 499 / 496 /
+*   213 ps after its edge.
 
 .include spice/clkspine.spice
 .include spice/div4.spice

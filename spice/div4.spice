@@ -72,14 +72,14 @@
 *   benches/div4_tb.sp (div4 on clkspine from a CMOS clock source; the release sweep, 40 releases 25 ps
 *     apart over a period and a 14-step bisection of r1's decision point):
 *   | | typical | slow | fast | slow_cold |
-*   | bad runs, sweep / bisection | 0 of 40 / 0 of 14 | 0 of 40 / 0 of 14 | FA_BAD | 0 of 40 / 0 of 14 |
-*   | edges to ck250's first rise | 4..5 | 4..5 | FA_ED | 4..5 |
-*   | tdiv (spine at div4 to ck250 rising at the far end) | 461.8 ps | 596.2 ps | FA_TD | 608.1 ps |
-*   | first rise against the settled tdiv | 0.24 ps | 0.61 ps | FA_DV | 0.47 ps |
-*   | duty | 37.4 % | 38.1 % | FA_DU | 37.0 % |
-*   | pair skew (ck250_b's first fall to ck250's first rise) | 5.6 ps | 18.0 ps | FA_SK | 15.5 ps |
-*   | r1's longest settling at the bisection's end | 344 ps | 499 ps | FA_R1 | 496 ps |
-*   | largest ck250 during reset, from 4.6 ns | 0.0002 mV | 23 mV | FA_RS | 0.00003 mV |
+*   | bad runs, sweep / bisection | 0 of 40 / 0 of 14 | 0 of 40 / 0 of 14 | 0 of 40 / 0 of 14 | 0 of 40 / 0 of 14 |
+*   | edges to ck250's first rise | 4..5 | 4..5 | 4..5 | 4..5 |
+*   | tdiv (spine at div4 to ck250 rising at the far end) | 461.8 ps | 596.2 ps | 377.6 ps | 608.1 ps |
+*   | first rise against the settled tdiv | 0.24 ps | 0.61 ps | 0.00 ps | 0.47 ps |
+*   | duty | 37.4 % | 38.1 % | 36.6 % | 37.0 % |
+*   | pair skew (ck250_b's first fall to ck250's first rise) | 5.6 ps | 18.0 ps | 35.4 ps | 15.5 ps |
+*   | r1's longest settling at the bisection's end | 344 ps | 499 ps | 213 ps | 496 ps |
+*   | largest ck250 during reset, from 4.6 ns | 0.0002 mV | 23 mV | 0.00005 mV | 0.00003 mV |
 *   (at slow the 23 mV is the tail of ck250's last fall before the reset took hold, at the far end of
 *   the wire: the bench's window opens 4.6 ns in, three edges after rst rises plus a tdiv of 600 ps.)
 *   benches/deser1to4_tb.sp (div4 on the spine, four deserialisers at the far end): tdiv rise / fall
