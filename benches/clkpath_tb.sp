@@ -1,13 +1,14 @@
-clkpath bench: forwarded-clock receive path clkrx -> clkdly (shared code 0) -> clkbuf (fine code 0) -> div4, D_rx, duty, skew, tdiv, energy, input capacitance. Run: python -m gapcap.runbench benches/clkpath_tb.sp --corner typical
+clkpath bench: forwarded-clock receive path clkrx -> clkspine (the spine, its far end) -> clkbuf (fine code 0), div4 on the spine, D_rx, duty, skew, tdiv, energy, input capacitance. Run: python -m gapcap.runbench benches/clkpath_tb.sp --corner typical
 * What is measured
 *   The forwarded 1 GHz clock arrives as a low-swing differential pair: two complementary pulse
 *   sources (80 ps ramps, common mode 1.1 V) behind 100 ohm each, with 150 fF on each pin for the
-*   microbump pad and ESD. clkrx -> clkdly (code 0, the spine's load inside it) -> clkbuf -> div4 carry their lane loads: on each of ck and ck_b
+*   microbump pad and ESD. clkrx -> clkspine (the spine's wire and the other 15 bits' inputs inside it; this bit at its far end) ->
+*   clkbuf (fine code 0) carry their lane loads, and div4 takes the spine at its driver (clkspine's spc/spc_b),
+*   with the port's word-clock load inside it: on each of ck and ck_b
 *   the drawn slicer itself (its C-only extraction, build/extracted/slicer.spice, which
 *   gapcap.runbench puts in place of spice/slicer.spice; see the load's comment below) and a
-*   deser1to4 clock pin (2.2 fF, measured at 1 GHz on deser1to4); div4 takes both ck and ck_b;
-*   clkbuf holds its own 20 fF wire estimate on each output and div4 its 20 fF on each output; the
-*   two deserialisers' ck250 pins and the logic's clk250 input are 10 fF on each div4 output.
+*   deser1to4 clock pin (2.2 fF, measured at 1 GHz on deser1to4); clkbuf holds its own wire estimate on
+*   each output.
 *   c_slicer_clk_ff is the charge the even slicer's clock pin takes on ck's rising edge (100 ps
 *   before its 50 % crossing to 400 ps after) over vdd, as benches/slicer_tb.sp reads cclk_ff.
 *   Run it with the default --netlist extracted (with --netlist schematic the slicers are the
@@ -17,8 +18,8 @@ clkpath bench: forwarded-clock receive path clkrx -> clkdly (shared code 0) -> c
 *   and 1.25 V (_cm125), the ends of rxterm's range. D_rx is from the input crossing (in_p - in_n = 0) to ck at vdd/2,
 *   rising and falling edges averaged; duty is ck's high time over its period at vdd/2;
 *   ck_skew is the larger gap between ck and ck_b crossing vdd/2 at either edge; tdiv is from
-*   ck rising to ck250 rising at vdd/2 (tdiv_ps; the deserialisers sample ck250_b's falling
-*   edge, which the bench checks is within a few ps of it: ck250_pair_skew_ps).
+*   the spine's rising edge at the driver (spc) to ck250 rising at vdd/2 (tdiv_ps;
+*   ck250_pair_skew_ps: ck250_b's falling edge against it).
 *   An AC run at 1 GHz about the operating point gives clkrx's input capacitance per side.
 *   Energies per ns come from each block's own supply, averaged over 10 ns of clocking.
 * Good: duty 47..53 %, ck_skew < 10 ps, cin_p_ff <= 15 fF, D_rx stated, tdiv stated.
@@ -28,7 +29,7 @@ clkpath bench: forwarded-clock receive path clkrx -> clkdly (shared code 0) -> c
 *   (--corner typical --temp -40, --temp 105; --corner fast --temp 105).
 
 .include spice/clkrx.spice
-.include spice/clkdly.spice
+.include spice/clkspine.spice
 .include spice/clkbuf.spice
 .include spice/div4.spice
 .include spice/slicer.spice
@@ -52,10 +53,10 @@ vin_p pad_p in_p 0
 vin_n pad_n in_n 0
 
 xdut in_p in_n rx_out rx_out_b vdd_rx 0 clkrx
-* clkdly at shared code 0 (its 31 unit lines low; the spine's estimated load is inside it), then this bit's
-* clkbuf at fine code 0 on the spine
-xcdly rx_out rx_out_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sp sp_b vdd_cd 0 clkdly
-xbuf sp sp_b 0 0 0 0 ck ck_b vdd_buf 0 clkbuf
+* the spine (its driver in the clock lane, its wire and the other 15 bits' inputs inside clkspine), then
+* this bit's clkbuf at fine code 0 (its 20 thermometer lines low) at the spine's far end
+xsp rx_out rx_out_b spc spc_b sp sp_b vdd_cd 0 clkspine
+xbuf sp sp_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ck ck_b vdd_buf 0 clkbuf
 * the two slicers' clock pins: the drawn slicer itself (the deck includes spice/slicer.spice, for
 *   which gapcap.runbench gives the C-only extraction build/extracted/slicer.spice, as signoff
 *   does), as spice/lane_rx.spice places it: the even one on ck, the odd one on ck_b, on a supply
@@ -84,9 +85,7 @@ cw_qs_o_b qs_o_b 0 2f
 cdes_e ck 0 2.2f
 cdes_o ck_b 0 2.2f
 vrst rst 0 pwl(0 0 4.2n 0 4.23n {vdd} 8.2n {vdd} 8.23n 0)
-xdiv ck ck_b rst ck250 ck250_b vdd_div 0 div4
-cl250 ck250 0 10f
-cl250b ck250_b 0 10f
+xdiv spc spc_b rst ck250 ck250_b vdd_div 0 div4
 
 .control
 set num_threads=1
@@ -123,13 +122,13 @@ foreach sw 0.25 0.15 0.35
   if sk2 > sk1
     let skew = sk2
   end
-  $ tdiv: both ck250 edges against the ck rising edge just before each
+  $ tdiv: both ck250 edges against the spine's rising edge at the driver just before each
   meas tran t_4f when v(ck250)=$vhs fall=1 td=14n
   meas tran t_4r when v(ck250)=$vhs rise=1 td=14n
   let t0 = t_4f - 0.9n
-  meas tran t_k4f when v(ck)=$vhs rise=1 td=$&t0
+  meas tran t_k4f when v(spc)=$vhs rise=1 td=$&t0
   let t0 = t_4r - 0.9n
-  meas tran t_k4r when v(ck)=$vhs rise=1 td=$&t0
+  meas tran t_k4r when v(spc)=$vhs rise=1 td=$&t0
   meas tran t_4p when v(ck250)=$vhs rise=2 td=14n
   let t0 = t_4r - 0.5n
   meas tran t_4bf when v(ck250_b)=$vhs fall=1 td=$&t0
@@ -168,7 +167,7 @@ foreach sw 0.25 0.15 0.35
   echo "ck250_pair_skew_ps$sfx = $&sk250"
   echo "e_clkrx_pj_per_ns$sfx = $&e_rx"
   echo "e_clkbuf_pj_per_ns$sfx = $&e_buf"
-  echo "e_clkdly_pj_per_ns$sfx = $&e_cd"
+  echo "e_clkspine_pj_per_ns$sfx = $&e_cd"
   echo "e_div4_pj_per_ns$sfx = $&e_div"
   $ ck edge, 20..80 % of vdd
   let v20 = vhh*0.4
@@ -177,12 +176,12 @@ foreach sw 0.25 0.15 0.35
   meas tran t_b when v(ck)=$&v80 rise=1 td=$&t_ir
   let ckr = (t_b - t_a)*1e12
   echo "ck_rise_2080_ps$sfx = $&ckr"
-  $ clkdly's and clkbuf's own delays at code 0: clkrx output to the spine, the spine to ck, at vdd/2
+  $ clkspine's and clkbuf's own delays at code 0: clkrx output to the spine's far end, the spine to ck, at vdd/2
   meas tran t_or when v(rx_out)=$vhs rise=1 td=$&t_ir
   meas tran t_sr when v(sp)=$vhs rise=1 td=$&t_or
   let tcd = (t_sr - t_or)*1e12
   let tb = (t_cr - t_sr)*1e12
-  echo "clkdly_delay_ps$sfx = $&tcd"
+  echo "clkspine_delay_ps$sfx = $&tcd"
   echo "clkbuf_delay_ps$sfx = $&tb"
   $ the even slicer's clock pin: the charge it takes on ck's rising edge over vdd, as benches/slicer_tb.sp reads it
   let t1 = t_cr - 0.1n

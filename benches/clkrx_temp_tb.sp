@@ -4,7 +4,7 @@ clkrx over temperature: line crossing to out at 250 and 150 mV, duty, skew, ener
 *   forwarded 1 GHz clock comes as in benches/clkpath_tb.sp: two complementary pulse sources (80 ps
 *   ramps, common mode 1.1 V) behind 100 ohm each, 150 fF on each pin for the microbump pad and
 *   ESD, zero-volt sources reading the current into clkrx's input pins.
-*   Load on each of out and out_b: an input like clkdly's, one inverter 1/2 um (W n/p, L 0.15, on
+*   Load on each of out and out_b: clkspine's input stage, one inverter 2/4.8 um (W n/p, L 0.15, on
 *   a supply of its own, vdd_ld, so its current is not counted as clkrx's), whose output carries
 *   4 fF (about the gate of a like inverter and its wire); the 10 fF wire estimate from clkrx to
 *   the next block is inside clkrx (cw_out, cw_out_b).
@@ -56,11 +56,11 @@ vin_p pad_p in_p 0
 vin_n pad_n in_n 0
 
 xdut in_p in_n out out_b vdd_rx 0 clkrx
-* the next block's input (like clkdly's): one inverter 1/2 um on each output, its output 4 fF
-xmld_n ld_o out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmld_p ld_o out vdd_ld vdd_ld sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmldb_n ld_ob out_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmldb_p ld_ob out_b vdd_ld vdd_ld sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the next block's input (clkspine's first stage): one inverter 2/4.8 um on each output, its output 4 fF
+xmld_n ld_o out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmld_p ld_o out vdd_ld vdd_ld sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmldb_n ld_ob out_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmldb_p ld_ob out_b vdd_ld vdd_ld sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
 cld_o ld_o 0 4f
 cld_ob ld_ob 0 4f
 

@@ -1,19 +1,21 @@
-* model_clk -- the forwarded-clock path for the link model: clock launch delay, receive delay to the slicers' clock pins, random jitter from the path's noise, energy per cycle, and the extra delay of ck rising and of ck_b rising at each of clkbuf's 16 fine codes against code 0 (clkdly's shared codes: benches/model_clkdly.sp)
+* model_clk -- the forwarded-clock path for the link model: clock launch delay, receive delay to the slicers' clock pins, random jitter from the path's noise, energy per cycle, and the extra delay of ck rising and of ck_b rising at each of clkbuf's 21 fine codes against code 0 (clkpi's shared codes: benches/model_clkpi.sp)
 * Run: `python -m gapcap.blocks --corner typical --out build/blocks/typical` (gapcap.blocks.clock puts signoff's
 *   header and netlist, or the design-time ones, and the pad and channel models ahead of this body; the .param
 *   values below are the long route's and are set from gapcap.codes, the delay code's timing from the constants
 *   that gapcap.blocks.clock checks its read-outs against, and v_pre_cm from the same run's earlier decks).
-* Path (all cells as netlisted): the bench's quadrature phase ck_q/ck_qb (1 GHz, 0..{vdd}, 30 ps ramps, behind
-*   50 ohm, as the lane drives it) -> predrv -> capdrv (the route's cs, gm) -> tx pads -> channel (len_mm; its quiet
-*   neighbour terminated as in the lane) -> rx pads -> rxterm (rl_code) and clkrx -> clkdly (the clock lane's
-*   shared delay trim, with the spine's load) -> clkbuf (the delay codes of both from bench sources: 0 until the
-*   path has settled, then stepped, see Delay code) -> ck, ck_b, loaded by
+* Path (all cells as netlisted): the bench's quadrature phases i, i_b, q, q_b (1 GHz, 0..{vdd}, 30 ps ramps,
+*   behind 50 ohm, as the lane drives ck1g, ck1g_b, ck_q, ck_qb) -> clkpi (the clock lane's phase interpolator,
+*   at shared code 0: its table comes from benches/model_clkpi.sp) -> predrv -> capdrv (the route's cs, gm) -> tx
+*   pads -> channel (len_mm; its quiet neighbour terminated as in the lane) -> rx pads -> rxterm (rl_code) and
+*   clkrx -> clkspine (the spine's driver and wire, with the other 15 bits' inputs; the lane's bit at its far end)
+*   -> clkbuf (its fine code from bench sources: 0 until the path has settled, then stepped, see Delay code) ->
+*   ck, ck_b, loaded by
 *   the two slicers' clk pins (real slicers, inputs held at the line's level 20 mV apart, trims at mid code,
-*   outputs into 2 fF each), div4 (real, reset for the first 2.5 ns) and the two deserialisers' clock pins as
-*   their measured 2.2 fF each (deser1to4's 204 transistors a copy cost more than this bench's budget), with div4's
-*   outputs into 10 fF each (the clock-path bench's load).
+*   outputs into 2 fF each) and the two deserialisers' clock pins as their measured 2.2 fF each (deser1to4's
+*   transistors a copy cost more than this bench's budget); div4 (real, reset for the first 2.5 ns) on the
+*   spine's driver node in the clock lane, with the port's word-clock load inside it (its header).
 * Printed (the path at delay code 0, the last settled window):
-*   t_tx_clk_ps    ck_q (50 % at predrv's pin) -> the clock capdrv's bottom plate bot_seg (50 %; the highest
+*   t_tx_clk_ps    clkpi's out (50 % at predrv's pin) -> the clock capdrv's bottom plate bot_seg (50 %; the highest
 *                  segment the route's cs code enables): mean over both edges and both sides, the last window's 6 cycles
 *   t_ck_line_rise_ps  the clock line's differential 0-V crossing at the rx pads' core side (v(crx_p) - v(crx_n)
 *                  rising, tl_r) -> ck rising (vdd/2) at the slicers' pins: mean over the last window's 6 cycles
@@ -29,16 +31,17 @@
 *                  common mode with data running at the route's codes (the same driver, pads, route, rxterm)
 *   vl_pp_mv, sr_l_v_per_ns  the line's differential peak-to-peak there (the last window) and its mean |slope| at the
 *                  0-V crossings (for docs)
-*   e_cl_fj, e_ck_fj, e_cd_fj, e_cb_fj  energy per cycle over the last window: clock transmit (predrv, capdrv),
-*                  clock receive (rxterm, clkrx, div4), the shared delay trim with the spine (clkdly, at
-*                  code 0), the slicers' clock buffers (clkbuf, at code 0)
+*   e_cl_fj, e_ck_fj, e_cd_fj, e_cb_fj  energy per cycle over the last window: clock transmit (clkpi at code 0,
+*                  predrv, capdrv), clock receive (rxterm, clkrx), the clock lane's distribution (clkspine
+*                  with the spine's wire, div4 with the port's word-clock load), the slicers' clock buffers
+*                  (clkbuf, at code 0)
 *   vn_a_uv        .noise at clkrx's first-stage outputs, v(a_p) - v(a_n), at the operating point (clock static:
 *                  each first stage self-biased at its trip point, where its edge crosses), with the line, its
 *                  loads and the static driver, integrated over noise_f_lo .. noise_f_hi
 *   sr_a_v_per_ns  the slew of v(a_p) - v(a_n) at its 0-V crossings in the transient (mean of |slope|, the last window)
 *                  gapcap.blocks.clock gives the random jitter as vn_a_uv / sr_a_v_per_ns (the stages after the
 *                  first switch rail to rail and are not counted)
-* Start: the transient starts at the running state's mean. From a static operating point (ck_q low) the
+* Start: the transient starts at the running state's mean. From a static operating point (i low, clkpi at code 0) the
 *   series Cs hold the rest state's charge, and the line's differential mean then decays with
 *   (Cs + Cwire) / (G + 1/RL), about 30 ns: the crossings of the first cycles are skewed by up to a
 *   whole swing (design-time runs of this deck at slow, schematic, started at rest: cycles 3-6 ns,
@@ -47,7 +50,7 @@
 *   gapcap.blocks.clock.running_line_cm from the model_tx / model_gm / model_rx figures of the same run) and the
 *   enabled Cs segments' bottom plates at vdd/2, the mean of their rail-to-rail swing: every series Cs and
 *   clkrx's AC coupling caps then hold their running mean charge, and at the start the plates go to their
-*   rails (ck_q low) and the line takes its first half step from its mean. (The deck before started the line
+*   rails (i low, clkpi at code 0) and the line takes its first half step from its mean. (The deck before started the line
 *   at an estimated low phase, v_cm -/+ 82 mV a side where the running line swings about 105 mV, with
 *   clkrx's caps charged to that level: what was left decayed with the line's 30 ns and clkrx's self-bias,
 *   and the windows it read as settled, from 27 ns at typical and 45 ns at slow_cold, were still 1 to 2 ps
@@ -81,13 +84,13 @@
 *   ("timestep too small") in the clean-clone CI run of e5297b0, stopping the lane and model benches
 *   there (the failure note "model_clk: KLU's operating point failed at fast").
 * Delay code: once the path has settled, in the same transient (one set-up of the netlist and no lead-in of
-*   its own), clkbuf's fine code steps 0, 1, .., 15 and back to 0, one code a window, on the running line,
-*   with clkdly's shared code at 0 (its table comes from benches/model_clkdly.sp: clkdly alone behind
-*   clkrx, as the shared code changes nothing after the spine; stepping it here took 316 s of analysis at
-*   typical against about 70). A window's code is set by `alter` of the four bit sources at a stop and the run resumed (a transient run
+*   its own), clkbuf's fine code steps 0, 1, .., 20 and back to 0, one code a window, on the running line,
+*   with clkpi's shared code at 0 (its table comes from benches/model_clkpi.sp: clkpi alone, as the shared
+*   code changes only the launch's phase ahead of the linear line). A window's code is set by `alter` of the
+*   twenty line sources at a stop and the run resumed (a transient run
 *   again after an alter crashed ngspice 45 on the stand-in cells' ideal lines, the failure note "model_clkdly
 *   bench: ngspice 45 crashed on a transient run again after an alter"; a resumed run is the same
-*   transient); each bit reaches its pin through 1 kOhm into 10 fF. The switch comes t_lead (400 ps) before
+*   transient); each line reaches its pin through 1 kOhm into 10 fF. The switch comes t_lead (400 ps) before
 *   a rising 0-V crossing of the line (the crossings' phase from the last settled cycle), and the window
 *   reads that crossing and the falling one after it: ck rising (vdd/2) after the rising crossing, ck_b
 *   rising after the falling one. Code 0's edges are searched from t_skip = 150 ps after their crossing (no
@@ -100,10 +103,9 @@
 *   (t_settle_ps) and its length (t_win_ns): gapcap.blocks.clock refuses a window that held its code less
 *   than 50 ps past its edges or read a crossing less than 0.3 ns after its switch. Code 0 is read again at
 *   the end: what is left of the start-up, and any drift, shows as the difference (printed; gapcap.blocks.clock
-*   records it). Before, benches/model_clkdly.sp ran the code on a source that copied this deck's line
-*   (its swing, common mode and crossing slope) into the rx pads, in a deck of its own with a 13-ns lead-in.
+*   records it).
 * Printed (the fine code):
-*   t_ck_ps_K      line rising crossing -> ck rising at the slicers' pins, fine code K = 0..15, shared code 0
+*   t_ck_ps_K      line rising crossing -> ck rising at the slicers' pins, fine code K = 0..20, shared code 0
 *   t_ckb_ps_K     line falling crossing -> ck_b rising, the same
 *   t_ck_ps_0_end, t_ckb_ps_0_end  the same at code 0 in the last window
 *   t_hold_ps_K, t_settle_ps_K, t_win_ns_K (and _0_end)  the window's hold, settling and length, above
@@ -136,122 +138,148 @@ vrl0 rl0 0 dc {vdd*(floor(rl_code/1)-2*floor(rl_code/2))}
 vrl1 rl1 0 dc {vdd*(floor(rl_code/2)-2*floor(rl_code/4))}
 vrl2 rl2 0 dc {vdd*(floor(rl_code/4)-2*floor(rl_code/8))}
 vlo lo 0 dc 0
-* --- clkbuf's fine code (dly0 = LSB) and clkdly's shared code (its unit lines ct1..ct31, a thermometer
-*     code: line k high for k <= the code): 0 until the path has settled,
-*     then stepped by `alter` at stops (see Delay code); each bit behind 1 kOhm into 10 fF, an edge of 10 ps
-*     (tau) at the blocks' pins (see Delay code)
-vdly0 dly0_s 0 dc 0
-rdly0 dly0_s dly0 1k
-cdly0 dly0 0 10f
-vdly1 dly1_s 0 dc 0
-rdly1 dly1_s dly1 1k
-cdly1 dly1 0 10f
-vdly2 dly2_s 0 dc 0
-rdly2 dly2_s dly2 1k
-cdly2 dly2 0 10f
-vdly3 dly3_s 0 dc 0
-rdly3 dly3_s dly3 1k
-cdly3 dly3 0 10f
-vct1 ct1_s 0 dc 0
-rct1 ct1_s ct1 1k
-cct1 ct1 0 10f
-vct2 ct2_s 0 dc 0
-rct2 ct2_s ct2 1k
-cct2 ct2 0 10f
-vct3 ct3_s 0 dc 0
-rct3 ct3_s ct3 1k
-cct3 ct3 0 10f
-vct4 ct4_s 0 dc 0
-rct4 ct4_s ct4 1k
-cct4 ct4 0 10f
-vct5 ct5_s 0 dc 0
-rct5 ct5_s ct5 1k
-cct5 ct5 0 10f
-vct6 ct6_s 0 dc 0
-rct6 ct6_s ct6 1k
-cct6 ct6 0 10f
-vct7 ct7_s 0 dc 0
-rct7 ct7_s ct7 1k
-cct7 ct7 0 10f
-vct8 ct8_s 0 dc 0
-rct8 ct8_s ct8 1k
-cct8 ct8 0 10f
-vct9 ct9_s 0 dc 0
-rct9 ct9_s ct9 1k
-cct9 ct9 0 10f
-vct10 ct10_s 0 dc 0
-rct10 ct10_s ct10 1k
-cct10 ct10 0 10f
-vct11 ct11_s 0 dc 0
-rct11 ct11_s ct11 1k
-cct11 ct11 0 10f
-vct12 ct12_s 0 dc 0
-rct12 ct12_s ct12 1k
-cct12 ct12 0 10f
-vct13 ct13_s 0 dc 0
-rct13 ct13_s ct13 1k
-cct13 ct13 0 10f
-vct14 ct14_s 0 dc 0
-rct14 ct14_s ct14 1k
-cct14 ct14 0 10f
-vct15 ct15_s 0 dc 0
-rct15 ct15_s ct15 1k
-cct15 ct15 0 10f
-vct16 ct16_s 0 dc 0
-rct16 ct16_s ct16 1k
-cct16 ct16 0 10f
-vct17 ct17_s 0 dc 0
-rct17 ct17_s ct17 1k
-cct17 ct17 0 10f
-vct18 ct18_s 0 dc 0
-rct18 ct18_s ct18 1k
-cct18 ct18 0 10f
-vct19 ct19_s 0 dc 0
-rct19 ct19_s ct19 1k
-cct19 ct19 0 10f
-vct20 ct20_s 0 dc 0
-rct20 ct20_s ct20 1k
-cct20 ct20 0 10f
-vct21 ct21_s 0 dc 0
-rct21 ct21_s ct21 1k
-cct21 ct21 0 10f
-vct22 ct22_s 0 dc 0
-rct22 ct22_s ct22 1k
-cct22 ct22 0 10f
-vct23 ct23_s 0 dc 0
-rct23 ct23_s ct23 1k
-cct23 ct23 0 10f
-vct24 ct24_s 0 dc 0
-rct24 ct24_s ct24 1k
-cct24 ct24 0 10f
-vct25 ct25_s 0 dc 0
-rct25 ct25_s ct25 1k
-cct25 ct25 0 10f
-vct26 ct26_s 0 dc 0
-rct26 ct26_s ct26 1k
-cct26 ct26 0 10f
-vct27 ct27_s 0 dc 0
-rct27 ct27_s ct27 1k
-cct27 ct27 0 10f
-vct28 ct28_s 0 dc 0
-rct28 ct28_s ct28 1k
-cct28 ct28 0 10f
-vct29 ct29_s 0 dc 0
-rct29 ct29_s ct29 1k
-cct29 ct29 0 10f
-vct30 ct30_s 0 dc 0
-rct30 ct30_s ct30 1k
-cct30 ct30 0 10f
-vct31 ct31_s 0 dc 0
-rct31 ct31_s ct31 1k
-cct31 ct31 0 10f
-* --- quadrature phase behind 50 ohm: rising edges (50 %) at k ns + 0.25 ns
-vckq ck_q_src 0 pulse(0 {vdd} 235p 30p 30p 470p 1n)
-vckqb ck_qb_src 0 pulse({vdd} 0 235p 30p 30p 470p 1n)
-rckq ck_q_src ck_q 50
-rckqb ck_qb_src ck_qb 50
-* --- clock lane transmit, line, receive
-xpd ck_q ck_qb pd_p pd_n vdd_cl 0 predrv
+* --- clkbuf's fine code (its 20 thermometer lines dt1..dt20: line k high for k <= the code): 0 until the
+*     path has settled, then stepped (see Delay code); each line behind 1 kOhm into 10 fF
+vdt1 dt1_s 0 dc 0
+rdt1 dt1_s dt1 1k
+cdt1 dt1 0 10f
+vdt2 dt2_s 0 dc 0
+rdt2 dt2_s dt2 1k
+cdt2 dt2 0 10f
+vdt3 dt3_s 0 dc 0
+rdt3 dt3_s dt3 1k
+cdt3 dt3 0 10f
+vdt4 dt4_s 0 dc 0
+rdt4 dt4_s dt4 1k
+cdt4 dt4 0 10f
+vdt5 dt5_s 0 dc 0
+rdt5 dt5_s dt5 1k
+cdt5 dt5 0 10f
+vdt6 dt6_s 0 dc 0
+rdt6 dt6_s dt6 1k
+cdt6 dt6 0 10f
+vdt7 dt7_s 0 dc 0
+rdt7 dt7_s dt7 1k
+cdt7 dt7 0 10f
+vdt8 dt8_s 0 dc 0
+rdt8 dt8_s dt8 1k
+cdt8 dt8 0 10f
+vdt9 dt9_s 0 dc 0
+rdt9 dt9_s dt9 1k
+cdt9 dt9 0 10f
+vdt10 dt10_s 0 dc 0
+rdt10 dt10_s dt10 1k
+cdt10 dt10 0 10f
+vdt11 dt11_s 0 dc 0
+rdt11 dt11_s dt11 1k
+cdt11 dt11 0 10f
+vdt12 dt12_s 0 dc 0
+rdt12 dt12_s dt12 1k
+cdt12 dt12 0 10f
+vdt13 dt13_s 0 dc 0
+rdt13 dt13_s dt13 1k
+cdt13 dt13 0 10f
+vdt14 dt14_s 0 dc 0
+rdt14 dt14_s dt14 1k
+cdt14 dt14 0 10f
+vdt15 dt15_s 0 dc 0
+rdt15 dt15_s dt15 1k
+cdt15 dt15 0 10f
+vdt16 dt16_s 0 dc 0
+rdt16 dt16_s dt16 1k
+cdt16 dt16 0 10f
+vdt17 dt17_s 0 dc 0
+rdt17 dt17_s dt17 1k
+cdt17 dt17 0 10f
+vdt18 dt18_s 0 dc 0
+rdt18 dt18_s dt18 1k
+cdt18 dt18 0 10f
+vdt19 dt19_s 0 dc 0
+rdt19 dt19_s dt19 1k
+cdt19 dt19 0 10f
+vdt20 dt20_s 0 dc 0
+rdt20 dt20_s dt20 1k
+cdt20 dt20 0 10f
+* --- clkpi's code lines at code 0 (every unit on phase 0, i: u<j>p0 high), behind 1 kOhm (the code register)
+vhi hi 0 {vdd}
+ru0p0 hi u0p0 1k
+ru0p1 lo u0p1 1k
+ru0p2 lo u0p2 1k
+ru0p3 lo u0p3 1k
+ru1p0 hi u1p0 1k
+ru1p1 lo u1p1 1k
+ru1p2 lo u1p2 1k
+ru1p3 lo u1p3 1k
+ru2p0 hi u2p0 1k
+ru2p1 lo u2p1 1k
+ru2p2 lo u2p2 1k
+ru2p3 lo u2p3 1k
+ru3p0 hi u3p0 1k
+ru3p1 lo u3p1 1k
+ru3p2 lo u3p2 1k
+ru3p3 lo u3p3 1k
+ru4p0 hi u4p0 1k
+ru4p1 lo u4p1 1k
+ru4p2 lo u4p2 1k
+ru4p3 lo u4p3 1k
+ru5p0 hi u5p0 1k
+ru5p1 lo u5p1 1k
+ru5p2 lo u5p2 1k
+ru5p3 lo u5p3 1k
+ru6p0 hi u6p0 1k
+ru6p1 lo u6p1 1k
+ru6p2 lo u6p2 1k
+ru6p3 lo u6p3 1k
+ru7p0 hi u7p0 1k
+ru7p1 lo u7p1 1k
+ru7p2 lo u7p2 1k
+ru7p3 lo u7p3 1k
+ru8p0 hi u8p0 1k
+ru8p1 lo u8p1 1k
+ru8p2 lo u8p2 1k
+ru8p3 lo u8p3 1k
+ru9p0 hi u9p0 1k
+ru9p1 lo u9p1 1k
+ru9p2 lo u9p2 1k
+ru9p3 lo u9p3 1k
+ru10p0 hi u10p0 1k
+ru10p1 lo u10p1 1k
+ru10p2 lo u10p2 1k
+ru10p3 lo u10p3 1k
+ru11p0 hi u11p0 1k
+ru11p1 lo u11p1 1k
+ru11p2 lo u11p2 1k
+ru11p3 lo u11p3 1k
+ru12p0 hi u12p0 1k
+ru12p1 lo u12p1 1k
+ru12p2 lo u12p2 1k
+ru12p3 lo u12p3 1k
+ru13p0 hi u13p0 1k
+ru13p1 lo u13p1 1k
+ru13p2 lo u13p2 1k
+ru13p3 lo u13p3 1k
+ru14p0 hi u14p0 1k
+ru14p1 lo u14p1 1k
+ru14p2 lo u14p2 1k
+ru14p3 lo u14p3 1k
+ru15p0 hi u15p0 1k
+ru15p1 lo u15p1 1k
+ru15p2 lo u15p2 1k
+ru15p3 lo u15p3 1k
+* --- the transmit die's quadrature clocks, as gapcap/lane.py drives ck1g (i), ck1g_b, ck_q (q), ck_qb, into clkpi
+vi i_src 0 pulse(0 {vdd} 0.985n 30p 30p 0.47n 1n)
+vib ib_src 0 pulse({vdd} 0 0.985n 30p 30p 0.47n 1n)
+vq q_src 0 pulse(0 {vdd} 0.235n 30p 30p 0.47n 1n)
+vqb qb_src 0 pulse({vdd} 0 0.235n 30p 30p 0.47n 1n)
+ri i_src i 50
+rib ib_src i_b 50
+rq q_src q 50
+rqb qb_src q_b 50
+* --- clock lane transmit (clkpi at code 0, predrv, capdrv), line, receive
+xpi i i_b q q_b
++ u0p0 u0p1 u0p2 u0p3 u1p0 u1p1 u1p2 u1p3 u2p0 u2p1 u2p2 u2p3 u3p0 u3p1 u3p2 u3p3 u4p0 u4p1 u4p2 u4p3 u5p0 u5p1 u5p2 u5p3 u6p0 u6p1 u6p2 u6p3 u7p0 u7p1 u7p2 u7p3 u8p0 u8p1 u8p2 u8p3 u9p0 u9p1 u9p2 u9p3 u10p0 u10p1 u10p2 u10p3 u11p0 u11p1 u11p2 u11p3 u12p0 u12p1 u12p2 u12p3 u13p0 u13p1 u13p2 u13p3 u14p0 u14p1 u14p2 u14p3 u15p0 u15p1 u15p2 u15p3
++ pi_p pi_n vdd_cl 0 clkpi
+xpd pi_p pi_n pd_p pd_n vdd_cl 0 predrv
 xdrv pd_p pd_n cs0 cs1 cs2 cs3 gm0 gm1 gm2 lo ctx_p ctx_n vdd_cl 0 capdrv
 xpad_tp cbump_tx_p ctx_p vdd_pad 0 pad
 xpad_tn cbump_tx_n ctx_n vdd_pad 0 pad
@@ -260,10 +288,8 @@ xpad_rp cbump_rx_p crx_p vdd_pad 0 pad
 xpad_rn cbump_rx_n crx_n vdd_pad 0 pad
 xrt crx_p crx_n rl0 rl1 rl2 vdd_ck 0 rxterm
 xcrx crx_p crx_n cko cko_b vdd_ck 0 clkrx
-xcdly cko cko_b
-+ ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 ct31
-+ spine spine_b vdd_cd 0 clkdly
-xcb spine spine_b dly0 dly1 dly2 dly3 ck ck_b vdd_cb 0 clkbuf
+xsp cko cko_b spc spc_b spine spine_b vdd_cd 0 clkspine
+xcb spine spine_b dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15 dt16 dt17 dt18 dt19 dt20 ck ck_b vdd_cb 0 clkbuf
 * --- clock loads: two slicers (inputs held 20 mV apart at the line's level), div4, deserialiser clock pins
 vsl_p sl_p 0 dc {v_hold + 0.01}
 vsl_n sl_n 0 dc {v_hold - 0.01}
@@ -277,9 +303,7 @@ cdes_e ck 0 2.2f
 cdes_o ck_b 0 2.2f
 vrst rst_src 0 pwl(0 {vdd} 2.5n {vdd} 2.53n 0)
 rrst rst_src rst 1k
-xdiv ck ck_b rst ck250 ck250_b vdd_ck 0 div4
-cl250 ck250 0 10f
-cl250b ck250_b 0 10f
+xdiv spc spc_b rst ck250 ck250_b vdd_cd 0 div4
 * the clock route's quiet neighbour: the lane's bench terminations
 rq_tp_up vdd_pad cq_tx_p 25.5k
 rq_tp_dn cq_tx_p 0 42.3k
@@ -329,7 +353,7 @@ $      windows of 6 cycles from 9 ns on, each once the run has gone 1.6 ns past 
 $      the line's rising crossing within the cycle, the falling one after it, and the first edge
 $      within a period after each), until two windows in a row agree (see Settling above); every
 $      figure below is the last window's
-save v(ck_q) v(ck_qb) v(xdrv.bot{$seg}_p) v(xdrv.bot{$seg}_n) v(crx_p) v(crx_n) v(cko) v(spine) v(ck) v(ck_b) v(xcrx.a_p) v(xcrx.a_n) v(vdd_cl) i(vsup_cl) i(vsup_ck) i(vsup_cd) i(vsup_cb)
+save v(pi_p) v(pi_n) v(xdrv.bot{$seg}_p) v(xdrv.bot{$seg}_n) v(crx_p) v(crx_n) v(cko) v(spine) v(ck) v(ck_b) v(xcrx.a_p) v(xcrx.a_n) v(vdd_cl) i(vsup_cl) i(vsup_ck) i(vsup_cd) i(vsup_cb)
 $ (the loop's vectors are made after the first stop: each analysis makes its own plot)
 stop when time > 16.6n
 tran 2p 200n 0 20p
@@ -412,9 +436,9 @@ let s_dl = 0
 let c = c0
 while c lt c0 + 6
   let t0 = c*1n
-  $ launch: ck_q rising near c + 0.25 ns and falling near c + 0.75 ns
-  meas tran tq_r when v(ck_q)=$&vh rise=1 td=$&t0
-  meas tran tq_f when v(ck_q)=$&vh fall=1 td=$&t0
+  $ launch: clkpi's out (the predriver's pin) rising and falling in this cycle
+  meas tran tq_r when v(pi_p)=$&vh rise=1 td=$&t0
+  meas tran tq_f when v(pi_p)=$&vh fall=1 td=$&tq_r
   meas tran tbp_r when v(xdrv.bot{$seg}_p)=$&vh rise=1 td=$&tq_r
   meas tran tbn_f when v(xdrv.bot{$seg}_n)=$&vh fall=1 td=$&tq_r
   meas tran tbp_f when v(xdrv.bot{$seg}_p)=$&vh fall=1 td=$&tq_f
@@ -495,7 +519,7 @@ echo "clk_window_ns = $&clk_window_ns"
 echo "clk_change_rise_ps = $&clk_change_rise_ps"
 echo "clk_change_fall_ps = $&clk_change_fall_ps"
 echo "clk_change_duty_ps = $&clk_change_duty_ps"
-$ ---- the fine code on the running line (see Delay code above): window w holds code w (w = 16: code 0
+$ ---- the fine code on the running line (see Delay code above): window w holds code w (w = 21: code 0
 $      again); its switch t_lead before a rising crossing of the line, its length whole periods
 if settled eq 1
   let tnow = time[length(time)-1]
@@ -524,21 +548,23 @@ if settled eq 1
   let d_ckp = 0
   let d_ckbp = 0
   let w = 0
-  while w lt 17
+  while w lt 22
     $ ---- window w: its code now (the run stopped at the switch), its length from the longest delay read
     $      so far and t_ahead more
     let code = w
-    if w eq 16
+    if w eq 21
       let code = 0
     end
-    let b0 = vdd_c*(code - 2*floor(code/2))
-    let b1 = vdd_c*(floor(code/2) - 2*floor(code/4))
-    let b2 = vdd_c*(floor(code/4) - 2*floor(code/8))
-    let b3 = vdd_c*(floor(code/8) - 2*floor(code/16))
-    alter vdly0 dc = $&b0
-    alter vdly1 dc = $&b1
-    alter vdly2 dc = $&b2
-    alter vdly3 dc = $&b3
+    let kt = 1
+    while kt le 20
+      let vt = 0
+      if code ge kt
+        let vt = vdd_c
+      end
+      set ktl = "$&kt"
+      alter vdt$ktl dc = $&vt
+      let kt = kt + 1
+    end
     let tsw = time[length(time)-1]
     let nwp = ceil((t_lead + 0.5n + dmax + t_ahead + t_guard)/1n)
     let tn = ts + nwp*1n
@@ -553,7 +579,7 @@ if settled eq 1
     meas tran tl_r when vl=0 rise=1 td=$&t0
     meas tran tl_f when vl=0 fall=1 td=$&tl_r
     $ code 0 (window 0): each edge searched from t_skip after its crossing (no path is that fast);
-    $ the other windows from the window before's delay less t_back (at w = 16, where the code goes back
+    $ the other windows from the window before's delay less t_back (at w = 21, where the code goes back
     $ to 0, from code 0's delay less t_back)
     if w eq 0
       let tc0 = tl_r + t_skip
@@ -570,7 +596,7 @@ if settled eq 1
     end
     let d_ckp = tc_r - tl_r
     let d_ckbp = tb_r - tl_f
-    if w eq 15
+    if w eq 20
       let d_ckp = d_ck0
       let d_ckbp = d_ckb0
     end
@@ -591,14 +617,14 @@ if settled eq 1
     let t_set = (tl_r - tsw)*1e12
     let t_w = nwp
     set wl = "$&w"
-    if w lt 16
+    if w lt 21
       echo "t_ck_ps_$wl = $&t_ck"
       echo "t_ckb_ps_$wl = $&t_ckb"
       echo "t_hold_ps_$wl = $&t_hold"
       echo "t_settle_ps_$wl = $&t_set"
       echo "t_win_ns_$wl = $&t_w"
     end
-    if w eq 16
+    if w eq 21
       echo "t_ck_ps_0_end = $&t_ck"
       echo "t_ckb_ps_0_end = $&t_ckb"
       echo "t_hold_ps_0_end = $&t_hold"

@@ -12,9 +12,10 @@
 * pad (xpad_c, xpad_r): the microbump pad and ESD at the line's DC level (the method of the pad's own bench):
 *   c_pad_ff      pin held at v_hold with ac 1, core open: -Im(I)/(2 pi f) at 1 GHz
 *   r_pad_ohm     core driven with ac 1 at v_hold, pin held at v_hold by a source: Re(V/I) at 1 GHz
-* clkrx (xcrx): in_p at v_hold with ac 1, in_n held at v_hold, its outputs loaded by clkdly (xcdly, code 0,
-*   with the spine's load it carries), the spine by clkbuf (xcb) and clkbuf's outputs by the lane's clock loads (two slicer clk pins as 17.3 fF each, from the slicer cell's header;
-*   a deserialiser clock pin 2.2 fF and a div4 clock pin 6.4 fF, div4 with its reset synchroniser):
+* clkrx (xcrx): in_p at v_hold with ac 1, in_n held at v_hold, its outputs loaded by clkspine (xsp, the
+*   spine's driver with the spine's wire and the other 15 bits' inputs it carries), the spine's far end by
+*   clkbuf (xcb, code 0) and clkbuf's outputs by the lane's clock loads (two slicer clk pins as 17.3 fF each,
+*   from the slicer cell's header, and a deserialiser clock pin 2.2 fF; div4 takes the spine, not ck):
 *   c_clkrx_in_ff  -Im(I)/(2 pi f) at 1 GHz about clkrx's self-biased operating point
 * Pass rule: none here (the link model's parameters; gapcap.blocks checks them for sanity).
 .param rl_code=4
@@ -36,14 +37,14 @@ xpad_c pin_c core_c vdd_pad 0 pad
 vpr pin_r 0 dc {v_hold}
 vcr core_r 0 dc {v_hold} ac 1
 xpad_r pin_r core_r vdd_pad 0 pad
-* --- clkrx, loaded by clkdly, clkbuf and the clock loads
+* --- clkrx, loaded by clkspine, clkbuf and the clock loads
 vcp crx_p 0 dc {v_hold} ac 1
 vcn crx_n 0 dc {v_hold}
 xcrx crx_p crx_n cko cko_b vdd_ck 0 clkrx
-xcdly cko cko_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sp sp_b vdd_ck 0 clkdly
-xcb sp sp_b 0 0 0 0 ck ck_b vdd_ck 0 clkbuf
-cl_ck ck 0 {2*17.3f + 2.2f + 6.4f}
-cl_ck_b ck_b 0 {2*17.3f + 2.2f + 6.4f}
+xsp cko cko_b spc spc_b sp sp_b vdd_ck 0 clkspine
+xcb sp sp_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ck ck_b vdd_ck 0 clkbuf
+cl_ck ck 0 {2*17.3f + 2.2f}
+cl_ck_b ck_b 0 {2*17.3f + 2.2f}
 .options reltol=1e-4 abstol=1e-15 vntol=1e-7
 
 .control

@@ -101,7 +101,7 @@ ENERGY_PARTS = (
     ("receive: load, slicers, deserialisers (vdd_rx)", ("energy_vdd_rx_pj",), 1.0),
     ("the slicers' clock buffers with the fine delay trim (vdd_cb)", ("energy_vdd_cb_pj",), 1.0),
     ("the 4:1 stage's clock pins (as CMOS buffers on vdd)", ("energy_clk_pins_pj",), 1.0),
-    ("1/16 of the clock lane (vdd_cl, vdd_ck, vdd_cd: clkdly and the spine, its quadrature pins)",
+    ("1/16 of the clock lane (vdd_cl: clkpi and the clock driver, vdd_ck, vdd_cd: the spine and div4, its quadrature pins)",
      ("energy_vdd_cl_pj", "energy_vdd_ck_pj", "energy_vdd_cd_pj", "energy_clk_q_pins_pj"), CLOCK_LANE_SHARE),
 )
 ENERGY_SUM_TOL = 0.005                 # the parts must add up to energy_pj within 0.5 %

@@ -29,8 +29,9 @@ What it measures (figures printed as `name = number`):
     energy_pj      energy per bit over whole words after start-up: vdd_tx (4:1 stage, predriver,
                    driver) + vdd_rx (load, slicers, deserialisers) + vdd_cb (the slicers' clock
                    buffers) + energy_clk_pins_pj (the 4:1 stage's clock buffers, below) + 1/16 of
-                   the clock lane (vdd_cl transmit, vdd_ck receive: rxterm, clkrx, div4; vdd_cd: the
-                   shared delay trim clkdly with the spine it drives; energy_clk_q_pins_pj)
+                   the clock lane (vdd_cl transmit: clkpi, predriver, driver; vdd_ck receive: rxterm,
+                   clkrx; vdd_cd distribution: clkspine with the spine's wire, div4 on the spine;
+                   energy_clk_q_pins_pj)
     energy_clk_pins_pj  the 4:1 stage's clock pins ck1g, ck1g_b, ck500, ck500_b (mux4to1's only
                    clocks): the bench drives them from 50-ohm sources, where the chip has clock
                    buffers on its supply, and the specification counts the 4:1 stage's clock
@@ -44,7 +45,10 @@ What it measures (figures printed as `name = number`):
                    ck250/ck250_b are not counted: they clock only the 8:4 stage (ser8to4, on its
                    own supply vdd_ser), which the specification's energy leaves out.
     energy_clk_q_pins_pj  the same for the forwarded clock's bench quadrature pins ck_q, ck_qb (the
-                   clock lane's predriver inputs), of which 1/16 is counted with the clock lane
+                   clock lane's interpolator inputs q, q_b), of which 1/16 is counted with the clock
+                   lane; ck1g, ck1g_b are also its i, i_b, and their pins' charge, clkpi's inputs
+                   with it, is counted whole with the 4:1 stage's (an overcount of 15/16 of
+                   clkpi's two input gates)
     cpu_s_per_bit  ngspice's CPU time (user and system, netlist expansion included) over the bits
                    sent; lane_figures.txt also keeps ngspice's statistics (`rusage all`: Newton
                    iterations, time points, rejected points, load, factor and solve times)
@@ -179,28 +183,6 @@ def _clock(name, period_s, delay_s, invert=False, probe=False) -> str:
                   f"vpin_{name} {name}_r {name} 0\n")
 
 
-# The clock blocks of spice/lane.spice as drawn in this deck: clkdly's 31 thermometer unit lines
-# ct1..ct31 (shared code 0..31) and clkbuf's four binary fine-code bits dly0..dly3 (0..15). The
-# logic's clock codes are now the transmit die's interpolator code (0..63, gapcap.codes.cpi_lines)
-# and clkbuf's 20 thermometer lines (0..20, gapcap.codes.dt_therm); this deck drives the old lines
-# until spice/lane.spice carries the new blocks, and refuses a code they cannot take.
-OLD_CDLY_CODES, OLD_DLY_CODES = 32, 16
-
-
-def old_clkdly_therm(code: int) -> list[int]:
-    """clkdly's 31 unit lines ct1..ct31 for a shared code 0..31: line k is 1 for k <= code."""
-    if not 0 <= code < OLD_CDLY_CODES:
-        raise ValueError(f"shared delay code {code} is not a code 0..{OLD_CDLY_CODES - 1} of the lane deck's clkdly")
-    return [1 if k <= code else 0 for k in range(1, OLD_CDLY_CODES)]
-
-
-def old_clkbuf_bits(code: int) -> list[int]:
-    """clkbuf's four binary fine-code bits dly0..dly3 (LSB first) for a code 0..15."""
-    if not 0 <= code < OLD_DLY_CODES:
-        raise ValueError(f"fine delay code {code} is not a code 0..{OLD_DLY_CODES - 1} of the lane deck's clkbuf")
-    return [(code >> k) & 1 for k in range(4)]
-
-
 def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, dict]:
     """The lane deck and what the analysis needs to know about it."""
     route = setup.codes()
@@ -243,10 +225,12 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
         code_nets[f"te{k}"] = b
     for k, b in enumerate(codes.trim_bits(setup.trim_o_code)):
         code_nets[f"to{k}"] = b
-    for k, b in enumerate(old_clkbuf_bits(setup.dly_code)):
-        code_nets[f"dly{k}"] = b
-    for k, b in enumerate(old_clkdly_therm(setup.cdly_code), start=1):
-        code_nets[f"ct{k}"] = b
+    # clkbuf's fine code (20 thermometer lines from the logic's flip-flops) and the clock lane's
+    # interpolator code (the transmit die's code register's 64 one-hot lines)
+    for k, b in enumerate(codes.dt_therm(setup.dly_code), start=1):
+        code_nets[f"dt{k}"] = b
+    for name, b in zip(codes.cpi_line_names(), codes.cpi_lines(setup.cdly_code)):
+        code_nets[name] = b
     for net, b in code_nets.items():
         lines.append(f"rc_{net} {'code_hi' if b else '0'} {net} 1k")
     lines.append(f"vrst rst_src 0 pwl(0 {{vdd}} {T_RST_S * 1e9:.3f}n {{vdd}} "
@@ -258,8 +242,9 @@ def deck(setup: LaneSetup, header: str, netlist: str, standin=()) -> tuple[str, 
                   f"cq_{n} {n} 0 {QUIET_C_F:g}"]
     ports = ("d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250_b ck500 ck500_b ck1g ck1g_b ck_q ck_qb "
              "cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle rl0 rl1 rl2 "
-             "ccs0 ccs1 ccs2 ccs3 cgm0 cgm1 cgm2 cidle crl0 crl1 crl2 dly0 dly1 dly2 dly3 "
-             + " ".join(f"ct{k}" for k in range(1, 32)) + " te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst "
+             "ccs0 ccs1 ccs2 ccs3 cgm0 cgm1 cgm2 cidle crl0 crl1 crl2 "
+             + " ".join(f"dt{k}" for k in range(1, codes.DLY_LINES + 1)) + " "
+             + " ".join(codes.cpi_line_names()) + " te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst "
              "qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3 " + " ".join(AGG_ENDS + QUIET_ENDS) + " "
              + " ".join(LANE_SUPPLIES) + " 0")
     lines.append(f"xlane {ports} lane len_mm={route.len_mm:g}")

@@ -35,7 +35,8 @@ Equations (per frequency; every conductor is one side of a pair):
     by Fourier synthesis (inverse real FFT) on a uniform grid: df = 1/(512 T), H to 80 GHz, dt = T/128.
  7  Timing (gapcap/lane.py): bit k launched at k T, its bottom plates cross at k T + t_tx_data
     (pulse centre k T + t_tx_data + T/2); aggressor bit k changes at k T + 100 ps, plates + t_tx_clk.
-    Forwarded clock: plates rise at 250 ps + t_tx_clk + m x 1 ns, fall 500 ps later; its far-end
+    Forwarded clock: the i phase (ck1g) rises at m x 1 ns, clkpi's out t_pi later at code 0, and the
+    plates t_tx_clk after that: plates rise at t_pi + t_tx_clk + m x 1 ns, fall 500 ps later; its far-end
     differential waveform is the periodic steady state (harmonics of 1 GHz through the clock
     route); t_cr, t_cf its rising and falling 0-V crossings (half a period apart: the line is
     linear and its plates' clock symmetric). Sampling instants at the transmit die's phase
@@ -96,7 +97,7 @@ from .params import N_CDLY, N_CS, N_DLY, N_GM, N_RL, N_TRIM, ModelParams
 
 T_UI_S = 500e-12
 T_CLK_S = 2 * T_UI_S                # forwarded clock period, 1 GHz
-T_CLK_RISE0_S = 250e-12             # ck_q rises at 250 ps + m x 1 ns (gapcap/lane.py)
+T_CLK_RISE0_S = 0.0                 # the i phase (ck1g) rises at m x 1 ns (gapcap/lane.py)
 T_AGG_DELAY_S = 100e-12             # aggressor bits change 100 ps after ck1g's edges (gapcap/lane.py)
 AGG_ORDER, AGG_SEED = 9, 0x1AB      # aggressor PRBS9 and its seed (gapcap/lane.py)
 DATA_SEED = 0x7F                    # the lane's PRBS7 seed
@@ -416,14 +417,14 @@ def main_lobe_mid_s(t_s: np.ndarray, p: np.ndarray) -> float:
 
 def clock_crossings_s(params: ModelParams, route: Route, cs: int, gm: int, rl: int) -> tuple[float, float]:
     """(t_cr, t_cf) in [0, 1 ns): the clock line's differential 0-V rising and falling crossings at
-    the far end in the periodic steady state. The plates' clock s(t) = +-1 rises at 250 ps +
-    t_tx_clk (+ m ns), 50 % duty, edges t_e:  v(t) = vdd/2 sum_n 2 Re(H_clk(n f0) S_n e^{j 2 pi n f0 t}),
+    the far end in the periodic steady state. The plates' clock s(t) = +-1 rises at t_pi +
+    t_tx_clk (+ m ns; clkpi at code 0), 50 % duty, edges t_e:  v(t) = vdd/2 sum_n 2 Re(H_clk(n f0) S_n e^{j 2 pi n f0 t}),
     S_n = 2 U_n, U_n = P(n f0)/T_clk (the 0..1 pulse's Fourier coefficients)."""
     f0 = 1.0 / T_CLK_S
     n = np.arange(1, N_HARMONICS + 1)
     fn = n * f0
     h = clock_transfer(params, route, cs, gm, rl, fn)
-    t_c = T_CLK_RISE0_S + params.t_tx_clk_s + T_CLK_S / 4
+    t_c = T_CLK_RISE0_S + params.t_pi_s + params.t_tx_clk_s + T_CLK_S / 4
     s_n = 2.0 * sp.trapezoid_spectrum(fn, T_CLK_S / 2, t_edge_s(params), t_c) / T_CLK_S
     t = np.arange(0, 1000) * (T_CLK_S / 1000)
     v = 0.5 * params.vdd_v * 2.0 * np.real(np.exp(2j * np.pi * np.outer(t, fn)) @ (h * s_n))

@@ -47,7 +47,8 @@ class ModelParams:
     t_bot_fall_s: float = math.nan                     # bottom-plate 90-10 % fall time
     # launch delays to the bottom plates' 50 % crossing
     t_tx_data_s: float = math.nan                      # from the ck1g crossing that launches a bit (mux4to1, predrv, capdrv)
-    t_tx_clk_s: float = math.nan                       # from the ck_q crossing (clock lane: predrv, capdrv)
+    t_tx_clk_s: float = math.nan                       # from the clock lane's predriver pin (clkpi's out) crossing (predrv, capdrv)
+    t_pi_s: float = math.nan                           # from the i phase's rising crossing (ck1g) to clkpi's out rising at code 0
     e_tx_transition_j: list = field(default_factory=list)  # [16] tx energy per data transition (4:1 stage, predriver, driver) per cs code at the bench's gm
     # --- pads (one pin) -------------------------------------------------------------------------
     c_pad_f: float = math.nan                          # pad and ESD at the line's DC level
@@ -138,7 +139,7 @@ class ModelParams:
 # The transmitting die's fields: the driver, its plates' edges and launch delays, its energy, its
 # supply, and the phase interpolator's shared-code tables (clkpi sits on the transmit die).
 TX_FIELDS = ("vdd_v", "cs_on_f", "g_s", "c_tx_f", "t_bot_rise_s", "t_bot_fall_s", "t_tx_data_s",
-             "t_tx_clk_s", "e_tx_transition_j", "t_cdly_e_s", "t_cdly_o_s")
+             "t_tx_clk_s", "t_pi_s", "e_tx_transition_j", "t_cdly_e_s", "t_cdly_o_s")
 # The receiving die's fields: its load, the slicers, the clock path and clkbuf's fine-code tables,
 # the slicer's noise and the clock's random jitter, its temperature.
 RX_FIELDS = ("temp_c", "rl_ohm", "v_line_idle_v", "v_line_data_v", "c_rx_f", "c_in_slicer_f",

@@ -200,7 +200,7 @@ def test_energy_split_known_answer(setup):
     without vdd_cd's 0.32 the clock lane's share would read 0.080)."""
     part = section(build(setup), "Energy per bit")
     assert "| transmit: 4:1 stage, predriver, driver (vdd_tx) | 0.590 | 0.520 | 0.660 | 0.500 |" in part, part
-    assert ("| 1/16 of the clock lane (vdd_cl, vdd_ck, vdd_cd: clkdly and the spine, its quadrature pins) "
+    assert ("| 1/16 of the clock lane (vdd_cl: clkpi and the clock driver, vdd_ck, vdd_cd: the spine and div4, its quadrature pins) "
             "| 0.100 | 0.100 | 0.100 | 0.100 |") in part, part
     assert "| total (energy_pj) | 2.120 | 1.880 | 2.390 | 1.800 |" in part, part
 

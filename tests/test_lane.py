@@ -119,11 +119,14 @@ def test_deck_drives_the_aggressor_from_its_bench_source():
     assert not any(ln.startswith("xagg") for ln in body.splitlines()), "no aggressor driver or load in the lane"
 
 
-def test_lane_loads_the_word_clock_with_the_logic_pin():
-    """spice/lane.spice puts the logic's clk250 pin (10 fF, div4's stated load) on ck250r, the
-    word clock that the deck reads and the deserialisers take."""
+def test_lane_loads_the_word_clock_inside_div4():
+    """The word clock ck250r comes from div4 on the spine, whose subcircuit holds the port's load (the
+    logic's clk250 input, cw_lg, and the word clock's wire with the deserialisers' pins), so
+    spice/lane.spice adds no load of its own on it; it is the word clock lane_rx takes."""
     body = (spice.ROOT / "spice" / "lane.spice").read_text()
-    assert re.search(r"^cl_clk250 ck250r vss 10f$", body, re.M), "10 fF on ck250r"
+    assert not re.search(r"^c\S* ck250r ", body, re.M), "a second load on ck250r in the lane"
+    div4 = (spice.ROOT / "spice" / "div4.spice").read_text()
+    assert re.search(r"^cw_lg w250 vss ", div4, re.M), "the logic's clk250 input inside div4"
     assert re.search(r"^xrx .* ck250r ck250r_b ", body, re.M), "ck250r is the word clock lane_rx takes"
 
 
@@ -207,18 +210,21 @@ def test_energy_figures_missing_clock_file_fails(tmp_path):
         lane.energy_figures(tmp_path, 1e-9, 9e-9, 16, 1.8)
 
 
-def test_deck_drives_clkdlys_unit_lines_as_a_thermometer():
-    """The shared code reaches the deck's clkdly as its 31 unit lines: code 5 drives ct1..ct5 high and
-    ct6..ct31 low (a code of 0 none, 31 all); a code past 31, which that block cannot take, is refused;
-    the fine code reaches the deck's clkbuf as four binary bits (code 10: dly1 and dly3)."""
-    assert lane.old_clkdly_therm(5) == [1] * 5 + [0] * 26
-    assert lane.old_clkdly_therm(0) == [0] * 31 and lane.old_clkdly_therm(31) == [1] * 31
-    with pytest.raises(ValueError, match="shared delay code"):
-        lane.old_clkdly_therm(32)
-    assert lane.old_clkbuf_bits(10) == [0, 1, 0, 1] and lane.old_clkbuf_bits(15) == [1, 1, 1, 1]
-    with pytest.raises(ValueError, match="fine delay code"):
-        lane.old_clkbuf_bits(16)
-    text, _ = lane.deck(lane.LaneSetup(route="long", cdly_code=5), "header.spice", "cells.spice")
-    hi = {ln.split()[2] for ln in text.splitlines() if ln.startswith("rc_ct") and ln.split()[1] == "code_hi"}
-    lo = {ln.split()[2] for ln in text.splitlines() if ln.startswith("rc_ct") and ln.split()[1] == "0"}
-    assert hi == {f"ct{k}" for k in range(1, 6)} and lo == {f"ct{k}" for k in range(6, 32)}, (hi, lo)
+def test_deck_drives_the_clock_codes_lines():
+    """The shared code reaches the deck's clkpi as its 64 one-hot lines (code 21: units 0..10 on phase 1,
+    q, and units 11..15 on phase 2, i_b), and the fine code reaches clkbuf as its thermometer (code 7:
+    dt1..dt7 high, dt8..dt20 low); the lines are the lane's ports, each driven once."""
+    text, _ = lane.deck(lane.LaneSetup(route="long", cdly_code=21, dly_code=7), "header.spice", "cells.spice")
+    rows = [ln.split() for ln in text.splitlines() if ln.startswith("rc_")]
+    hi = {r[2] for r in rows if r[1] == "code_hi"}
+    lo = {r[2] for r in rows if r[1] == "0"}
+    want_u = {f"u{j}p1" for j in range(11)} | {f"u{j}p2" for j in range(11, 16)}
+    assert {n for n in hi if n.startswith("u")} == want_u, sorted(n for n in hi if n.startswith("u"))
+    assert {n for n in lo if n.startswith("u")} == {f"u{j}p{p}" for j in range(16) for p in range(4)} - want_u, \
+        "every other interpolator line is low"
+    assert {n for n in hi if n.startswith("dt")} == {f"dt{k}" for k in range(1, 8)}, sorted(hi)
+    assert {n for n in lo if n.startswith("dt")} == {f"dt{k}" for k in range(8, 21)}, sorted(lo)
+    names = [r[2] for r in rows]
+    assert len(names) == len(set(names)), "a code line is driven twice"
+    xlane = next(ln for ln in text.splitlines() if ln.startswith("xlane "))
+    assert all(f" {n} " in xlane for n in want_u | {"dt1", "dt20", "u15p3"}), "a code line is not a lane port"

@@ -251,39 +251,40 @@ def test_the_lane_model_and_pad_benches_list_every_cell_their_decks_instantiate(
     """signoff netlists a command bench's `cell` list only, while design-time runs take every listed
     cell (simenv.listed_cells): the cells that the lane, model and pad benches' decks and levels
     instantiate, read from their X lines, are each in that bench's list in signoff/gapcap.toml. The
-    scan finds the whole slice's leaves through the lane's levels (clkdly among them, inside clk_rx)."""
+    scan finds the whole slice's leaves through the lane's levels (clkpi among them, inside clk_tx, and
+    clkspine inside clk_rx)."""
     cfg = tomllib.loads(GAPCAP_TOML.read_text())
     lane_needs = cells_needed(cfg, "lane")
     assert lane_needs == set(cfg["library"]["cells"]), \
         f"the lane's levels instantiate {sorted(lane_needs)}, the library is {cfg['library']['cells']}"
-    assert {"clkdly", "clkrx", "rxterm", "slicer", "capdrv"} <= cells_needed(cfg, "model"), \
+    assert {"clkpi", "clkspine", "clkrx", "rxterm", "slicer", "capdrv"} <= cells_needed(cfg, "model"), \
         f"the block benches' cells: {sorted(cells_needed(cfg, 'model'))}"
     for bench in ("lane", "model", "pad"):
         assert cells_missing(GAPCAP_TOML, bench) == [], \
             f"bench {bench} does not list {cells_missing(GAPCAP_TOML, bench)}, which its decks instantiate"
 
 
-def test_a_configuration_without_clkdly_in_the_bench_lists_fails(tmp_path):
-    """The configuration before 1ac282c had clkdly among the library's cells but not in the lane,
-    model and pad benches' lists (every one of their rows failed on an unknown subckt under
-    signoff): a copy of signoff/gapcap.toml with clkdly taken out of the [[bench]] lists is caught
-    for each of the three benches, naming clkdly alone; taken out of the pad bench's list only,
-    only the pad bench is caught."""
+def test_a_configuration_without_clkpi_in_the_bench_lists_fails(tmp_path):
+    """A configuration with clkpi among the library's cells but not in the lane, model and pad
+    benches' lists (as the configuration before 1ac282c had clkdly, and every one of their rows
+    failed on an unknown subckt under signoff): a copy of signoff/gapcap.toml with clkpi taken out
+    of the [[bench]] lists is caught for each of the three benches, naming clkpi alone; taken out of
+    the pad bench's list only, only the pad bench is caught."""
     text = GAPCAP_TOML.read_text()
     head, *benches = text.split("[[bench]]")
-    assert benches and all('"clkdly", ' in b for b in benches if re.search(r'name = "(lane|model|pad)"', b)), \
-        "the three benches' lists hold clkdly in the form this test removes"
-    old = tmp_path / "gapcap_without_clkdly.toml"
-    old.write_text("[[bench]]".join([head] + [b.replace('"clkdly", ', "") for b in benches]))
+    assert benches and all('"clkpi", ' in b for b in benches if re.search(r'name = "(lane|model|pad)"', b)), \
+        "the three benches' lists hold clkpi in the form this test removes"
+    old = tmp_path / "gapcap_without_clkpi.toml"
+    old.write_text("[[bench]]".join([head] + [b.replace('"clkpi", ', "") for b in benches]))
     cfg = tomllib.loads(old.read_text())
-    assert "clkdly" in cfg["library"]["cells"], "the library still lists clkdly, as it did then"
+    assert "clkpi" in cfg["library"]["cells"], "the library still lists clkpi"
     for bench in ("lane", "model", "pad"):
-        assert cells_missing(old, bench) == ["clkdly"], f"{bench}: {cells_missing(old, bench)}"
-    pad_only = tmp_path / "gapcap_pad_without_clkdly.toml"
-    pad_only.write_text("[[bench]]".join([head] + [b.replace('"clkdly", ', "") if 'name = "pad"' in b else b
+        assert cells_missing(old, bench) == ["clkpi"], f"{bench}: {cells_missing(old, bench)}"
+    pad_only = tmp_path / "gapcap_pad_without_clkpi.toml"
+    pad_only.write_text("[[bench]]".join([head] + [b.replace('"clkpi", ', "") if 'name = "pad"' in b else b
                                                    for b in benches]))
     got = {b: cells_missing(pad_only, b) for b in ("lane", "model", "pad")}
-    assert got == {"lane": [], "model": [], "pad": ["clkdly"]}, f"one bench's list changed: {got}"
+    assert got == {"lane": [], "model": [], "pad": ["clkpi"]}, f"one bench's list changed: {got}"
 
 
 def test_the_scan_reads_continuations_parameters_and_includes(tmp_path):

@@ -1,5 +1,6 @@
 """The forwarded-clock path's parameters from benches/model_clk.sp (one transient: the path at delay
-codes 0 once settled, then clkbuf's 16 fine codes and clkdly's 32 shared codes on the same running line).
+codes 0 once settled, then clkbuf's 21 fine codes on the same running line) and benches/model_clkpi.sp (the
+clock lane's phase interpolator alone, its 64 shared codes).
 
 What the deck prints and how it becomes ModelParams:
     t_tx_clk_ps       t_tx_clk: ck_q edge -> the clock lane's bottom plates (predrv, capdrv, line-loaded)
@@ -34,21 +35,23 @@ What the deck prints and how it becomes ModelParams:
                       rx pads, for docs
 
 Then, on the same run once the path has settled (the deck's Delay code), clkbuf's fine code steps
-0, 1, .., 15 and back to 0, one code a window (clkdly's shared code at 0):
-    t_ck_ps_K, t_ckb_ps_K (K = 0..15)
+0, 1, .., 20 and back to 0, one code a window (clkpi's shared code at 0):
+    t_ck_ps_K, t_ckb_ps_K (K = 0..20)
                       the line's rising crossing -> ck rising, the falling one -> ck_b rising, at clkbuf's
                       fine code K:  t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0,  t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0
                       (entry 0 is 0 by definition)
-And from benches/model_clkdly.sp (clkrx and clkdly alone, the clock from a bench source, the shared
-code stepped 0, 1, .., 31 and back to 0 on the running clock; the shared code changes nothing after
-the spine, so the model adds its table to model_clk's path):
-    t_sp_ps_C, t_spb_ps_C (C = 0..31)
-                      the source's rising crossing -> the spine's out rising, the falling one -> out_b
-                      rising: t_cdly_e_s[C] = t_sp_ps_C - t_sp_ps_0, t_cdly_o_s[C] = t_spb_ps_C - t_spb_ps_0
+And from benches/model_clkpi.sp (clkpi alone, the quadrature clocks from bench sources as the lane drives
+them, loaded by the clock lane's predriver and driver; the shared code stepped 0, 1, .., 63 and back to 0 on
+the running clock; the shared code changes only clkpi's phase, ahead of the linear line and the receive path,
+so the model adds its table to model_clk's path):
+    t_pi_ps_0         t_pi_s: the i phase's rising crossing -> clkpi's out rising at code 0 (the launch)
+    t_pi_ps_C, t_pib_ps_C (C = 0..63)
+                      i's rising crossing -> out rising, i's falling one -> out_b rising:
+                      t_cdly_e_s[C] = t_pi_ps_C - t_pi_ps_0, t_cdly_o_s[C] = t_pib_ps_C - t_pib_ps_0
                       Code 0's edges are searched from T_SKIP_PS after their crossing (no path is that
                       fast), so code 0 reads within T_SKIP_PS .. T_SKIP_PS + one period; every other
-                      window's from the window before's delay less T_BACK_PS (shared code 1's from fine
-                      code 0's), so each step reads within one period from there: a step may go T_BACK_PS
+                      window's from the window before's delay less T_BACK_PS, so each step reads
+                      within one period from there: a step may go T_BACK_PS
                       against the code (a fraction of a step) and T_CLK_PS - T_BACK_PS with it, more than
                       any one step can. A reading outside those windows (a failed or wrong edge) is a
                       BenchError; a table that is not
@@ -76,14 +79,14 @@ from .deck import BenchError, BenchRun, run_bench
 from .driver import deck_values, line_level, positive
 
 DECK = "model_clk"
-DECK_CDLY = "model_clkdly"
+DECK_CDLY = "model_clkpi"
 LEVELS = ("pad", "channel")
 EXTRAS = ("e_cl_fj", "e_ck_fj", "e_cd_fj", "e_cb_fj", "t_ck_line_rise_ps", "t_ck_line_rise_unwrapped_ps",
           "t_ckb_line_fall_ps", "line_duty_err_ps",
           "clk_window_ns", "clk_change_rise_ps", "clk_change_fall_ps", "clk_change_duty_ps")
 T_CLK_PS = 1000.0              # the forwarded clock's period
 T_SKIP_PS = 150.0              # the delay code's read searches code 0's edges from this long after their crossing
-T_SKIP_CDLY_PS = 50.0          # model_clkdly's (clkrx and clkdly alone, no route: a shorter path)
+T_SKIP_CDLY_PS = 50.0          # model_clkpi's (clkpi alone, from its i phase: a shorter path)
 T_BACK_PS = 100.0              # and every other code's from code 0's delay less this
 T_SETTLE_PS = 300.0            # a window's crossing comes at least this long after its code changed
 T_GUARD_PS = 50.0              # and its edges reach the pins at least this long before the next change
@@ -189,7 +192,7 @@ def check_search_windows(run: BenchRun, name: str, t: list[float], labels: list,
 
 
 def dly_table_s(run: BenchRun, prefix: str) -> list[float]:
-    """[16] delay at fine code K minus the delay at code 0 (s), from figures prefix0..prefix15 (ps)
+    """[21] delay at fine code K minus the delay at code 0 (s), from figures prefix0..prefix20 (ps)
     (check_search_windows: the deck's searches)."""
     t = run.table(prefix, N_DLY)
     check_search_windows(run, prefix, t, list(range(N_DLY)))
@@ -197,7 +200,7 @@ def dly_table_s(run: BenchRun, prefix: str) -> list[float]:
 
 
 def cdly_table_s(run: BenchRun, prefix: str) -> list[float]:
-    """[32] delay at shared code C minus the delay at code 0 (s), from model_clkdly's figures
+    """[64] delay at shared code C minus the delay at code 0 (s), from model_clkpi's figures
     prefix0..prefix31 (ps) (check_search_windows: the deck's searches, each window from the one
     before's delay; code 0's from its crossing, T_SKIP_CDLY_PS .. one period more)."""
     t = run.table(prefix, N_CDLY)
@@ -205,10 +208,20 @@ def cdly_table_s(run: BenchRun, prefix: str) -> list[float]:
     return [(x - t[0]) * 1e-12 for x in t]
 
 
+def t_pi_s(run: BenchRun) -> float:
+    """clkpi's launch delay at code 0: the i phase's rising crossing -> out rising (s), model_clkpi's
+    t_pi_ps_0, read within its search window (T_SKIP_CDLY_PS .. one period more)."""
+    t = run.get("t_pi_ps_0")
+    if not (math.isfinite(t) and T_SKIP_CDLY_PS < t < T_SKIP_CDLY_PS + T_CLK_PS):
+        raise BenchError(f"{run.name}: t_pi_ps_0 = {t} ps: not a delay within the deck's search window "
+                         f"{T_SKIP_CDLY_PS:g} .. {T_SKIP_CDLY_PS + T_CLK_PS:g} ps")
+    return t * 1e-12
+
+
 def check_windows(run: BenchRun, n_codes: int = N_DLY) -> None:
     """Every window held its code while its edges ran (t_hold_ps_K >= T_GUARD_PS) and read a crossing
     that came after its code had settled (t_settle_ps_K >= T_SETTLE_PS), K = 0..n_codes - 1 and
-    0_end (model_clk's 16 fine codes, model_clkdly's 32 shared ones)."""
+    0_end (model_clk's 21 fine codes, model_clkpi's 64 shared ones)."""
     keys = [str(k) for k in range(n_codes)] + ["0_end"]
     short = [k for k in keys if not run.get(f"t_hold_ps_{k}") >= T_GUARD_PS]
     if short:
@@ -242,11 +255,11 @@ def dly_fields(run: BenchRun) -> tuple[dict, dict]:
 
 
 def cdly_fields(run: BenchRun) -> tuple[dict, dict]:
-    """(fields, notes): from model_clkdly, t_cdly_e_s and t_cdly_o_s and the codes where each is not
+    """(fields, notes): from model_clkpi, t_cdly_e_s and t_cdly_o_s and the codes where each is not
     monotonic; the windows are checked first (check_windows over the 32 codes)."""
     check_windows(run, N_CDLY)
     fields, notes = {}, {}
-    for name, prefix in (("t_cdly_e_s", "t_sp_ps_"), ("t_cdly_o_s", "t_spb_ps_")):
+    for name, prefix in (("t_cdly_e_s", "t_pi_ps_"), ("t_cdly_o_s", "t_pib_ps_")):
         fields[name] = cdly_table_s(run, prefix)
         notes[name] = not_monotonic(fields[name])
     return fields, notes
@@ -256,15 +269,15 @@ def dly_drift_ps(run: BenchRun) -> dict:
     """Code 0 read again at the end of the deck's run minus at its start (ps), per edge: what is
     left of the start-up, or a drift, in the tables."""
     if run.name == DECK_CDLY:
-        return {"t_cdly_e_s": run.get("t_sp_ps_0_end") - run.get("t_sp_ps_0"),
-                "t_cdly_o_s": run.get("t_spb_ps_0_end") - run.get("t_spb_ps_0")}
+        return {"t_cdly_e_s": run.get("t_pi_ps_0_end") - run.get("t_pi_ps_0"),
+                "t_cdly_o_s": run.get("t_pib_ps_0_end") - run.get("t_pib_ps_0")}
     return {"t_dly_e_s": run.get("t_ck_ps_0_end") - run.get("t_ck_ps_0"),
             "t_dly_o_s": run.get("t_ckb_ps_0_end") - run.get("t_ckb_ps_0")}
 
 
 def dly_table_notes(run: BenchRun, run_cdly: BenchRun | None = None) -> dict:
     """For blocks_figures.json: each table in ps, the codes where it falls, code 0's drift (the fine
-    tables from model_clk's run, the shared ones from model_clkdly's where given)."""
+    tables from model_clk's run, the shared ones from model_clkpi's where given)."""
     out = {}
     for r, reader in ((run, dly_fields), (run_cdly, cdly_fields)):
         if r is None:
@@ -304,6 +317,8 @@ def measure_clock(env, route: codes.RouteCodes = codes.PRESETS["long"], levels=L
     run_cd = run_bench(env, DECK_CDLY, code_values(T_SKIP_CDLY_PS), (), **kw)
     fields = fields_from_run(run, env.vdd_v)
     sources = {k: run.source for k in fields}
+    fields["t_pi_s"] = t_pi_s(run_cd)
+    sources["t_pi_s"] = run_cd.source
     for r, reader in ((run, dly_fields), (run_cd, cdly_fields)):
         dfields, notes = reader(r)
         drift = dly_drift_ps(r)
