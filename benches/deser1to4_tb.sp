@@ -62,9 +62,14 @@ deser1to4 bench: two bits' deserialisers on the spine's div4, words, latency and
 *     each deserialiser 0.32 (even) / 0.31 (odd) pJ/ns. (This run printed bit<n>_clock_after_spine_ps
 *     as 127 / 377 ps: it read them in run 0, before tsp_est was set; the bench now reads them in run
 *     1, 110.01 / 360.01 ps at fast.)
-*   slow, fast, slow_cold: design-time copies of this deck with runs 0 and 1 only (figures in the
-*     block's header; 0 wrong bits of 64 per instance at each; smallest word-clock window 279.3 ps at slow
-*     (bit 0's setup), 276.5 ps at fast (bit 1's hold), 304.8 ps at slow_cold (bit 0's setup)).
+*   fast, the whole bench: wrong bits 0 of 64 per instance nominally and 0 of 20 in each of runs 2, 3
+*     and 4 for all four instances; alignment 21 / 22; bit clocks 110.01 / 360.01 ps after the spine;
+*     smallest word-clock window 276.5 ps (bit 1's hold); run 4's data setup window 140.5 ps.
+*   slow, the whole bench: runs 1, 2 and 3 gave 0 wrong bits for all four instances (run 4 still
+*     running at the last commit); bit clocks 110.06 / 360.06 ps after the spine; smallest window
+*     279.3 ps (bit 0's setup).
+*   slow_cold: a design-time copy of this deck with runs 0 and 1 only: 0 wrong bits of 64 per
+*     instance; smallest window 304.8 ps (bit 0's setup). Figures per corner in the block's header.
 
 * Even bits: 111111100000010000011000010100011110010001011001110101001111101000011100010010011011010110111101
 * Odd bits:  100011010010111011100110010101011111110000001000001100001010001111001000101100111010100111110100
