@@ -65,9 +65,9 @@ deser1to4 bench: two bits' deserialisers on the spine's div4, words, latency and
 *   fast, the whole bench: wrong bits 0 of 64 per instance nominally and 0 of 20 in each of runs 2, 3
 *     and 4 for all four instances; alignment 21 / 22; bit clocks 110.01 / 360.01 ps after the spine;
 *     smallest word-clock window 276.5 ps (bit 1's hold); run 4's data setup window 140.5 ps.
-*   slow, the whole bench: runs 1, 2 and 3 gave 0 wrong bits for all four instances (run 4 still
-*     running at the last commit); bit clocks 110.06 / 360.06 ps after the spine; smallest window
-*     279.3 ps (bit 0's setup).
+*   slow, the whole bench: wrong bits 0 in all four runs for all four instances; alignment 21 / 22;
+*     bit clocks 110.06 / 360.06 ps after the spine; smallest window 279.3 ps (bit 0's setup); run 4's
+*     data setup window 190.8 ps.
 *   slow_cold: a design-time copy of this deck with runs 0 and 1 only: 0 wrong bits of 64 per
 *     instance; smallest window 304.8 ps (bit 0's setup). Figures per corner in the block's header.
 

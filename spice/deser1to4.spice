@@ -99,12 +99,12 @@
 *   | word change after ck250 rising, even / odd, bit 0 .. bit 1 | 1.49..1.74 / 2.97..3.22 ns | 1.45..1.70 / 2.94..3.19 ns | 1.51..1.76 / 2.99..3.24 ns | 1.45..1.70 / 2.94..3.19 ns |
 *   | largest master float change | 52 mV | 60 mV | 41 mV | 59 mV |
 *   | energy per deserialiser (even / odd) | 0.322 / 0.315 pJ/ns | 0.296 / 0.288 pJ/ns | 0.350 / 0.342 pJ/ns | 0.283 / 0.276 pJ/ns |
-*   Typical and fast are the whole bench: runs 2 (ck250 and the data 100 ps late against the bit
+*   Typical, slow and fast are the whole bench: runs 2 (ck250 and the data 100 ps late against the bit
 *   clocks), 3 (100 ps early) and 4 (100 ps late, data 500 ps after the clock) gave 0 wrong bits of 20
-*   for every instance (run 4: the data setup window at s0 162 ps at typical, 140.5 ps at fast).
-*   At slow the whole bench's runs 1 to 3 gave 0 wrong bits (its run 4 was still running at the
-*   last commit); the slow figures above are from a design-time copy with runs 0 and 1 only, the same
-*   to the digit where both printed. slow_cold is such a copy only; its shifted runs were not made.
+*   for every instance (run 4: the data setup window at s0 162 ps at typical, 190.8 ps at slow,
+*   140.5 ps at fast). The slow figures above are from a design-time copy with runs 0 and 1 only, the
+*   same to the digit as the whole bench's where both printed. slow_cold is such a copy only; its
+*   shifted runs were not made.
 * Earlier runs of the former clock path (one bit, its own clkbuf and div4; the figures of this header
 *   before the spine) are in the failure notes "deser1to4: the odd instance's word-clock hold window is
 *   under 100 ps at fast" and "deser1to4: word-clock setup margin under 100 ps at the slow corner".
