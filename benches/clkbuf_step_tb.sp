@@ -3,7 +3,9 @@ clkbuf step bench: every single step of the thermometer code 0 -> 20 -> 0, each 
 *   The spine's far end, the code lines and the loads of benches/clkbuf_dly_tb.sp (the
 *   stand-in for the spine with the other 15 inputs, each line from an inverter on the logic's
 *   supply, the drawn slicer's extraction and a deser1to4 pin on ck and on ck_b).
-*   Single steps (4 ns to 488 ns): the code lines toggle one at a time, 1.1 ns apart, so that
+*   Single steps (4 ns to 488 ns): the code lines toggle one at a time, 1.1 ns apart (from
+*   4.013 ns: 13 ps off the clock source's own breakpoints, on which the transient stopped with
+*   a time step too small at 31.5 ns), so that
 *   consecutive changes land 0.1 ns later in the 1 ns clock period (ten phases). Walk up: for
 *   k = 1..20, line k toggles 11 times (up, down, ..., up: the steps k-1 -> k and k -> k-1),
 *   then one idle slot of 1.1 ns; walk down: for k = 20..1, line k toggles 11 times (down, up,
@@ -11,9 +13,9 @@ clkbuf step bench: every single step of the thermometer code 0 -> 20 -> 0, each 
 *   lands at each of the ten phases (440 changes; the schedule's phases were checked when it
 *   was written). The design rule is one step at least 32 ns apart; 1.1 ns is more than one
 *   clock period, so each period holds at most one change.
-*   Spread changes (488 ns to 516 ns): from code 0, all 20 lines rise at 492 ns + 0.4 ns x n
+*   Spread changes (488 ns to 516 ns): from code 0, all 20 lines rise at 492.013 ns + 0.4 ns x n
 *   (n = 0..19, spread over one clk125 period, 8 ns) in the order 8 20 10 6 12 3 18 5 14 11 1 2
-*   15 4 13 7 16 9 19 17, then fall from 504 ns in the order 16 6 20 5 2 17 12 10 11 9 7 1 3 13
+*   15 4 13 7 16 9 19 17, then fall from 504.013 ns in the order 16 6 20 5 2 17 12 10 11 9 7 1 3 13
 *   18 14 15 19 4 8. The two orders are Python's random.Random(125).sample(range(1, 21), 20),
 *   drawn twice in that order, and written here as drawn.
 *   For ck and for ck_b at vdd/2, over the single steps (_walk) and over the spread changes
@@ -74,178 +76,178 @@ xo2pb on2b in_b vdd_sp vdd_sp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0
 con2b on2b 0 7f
 
 * the code lines: the logic's output inverters on vdd_lg (ctl low = line high)
-vctl1 ctl1 0 pwl(0 {vdd} 4.00n {vdd} 4.05n 0 5.10n 0 5.15n {vdd} 6.20n {vdd} 6.25n 0 
-+ 7.30n 0 7.35n {vdd} 8.40n {vdd} 8.45n 0 9.50n 0 9.55n {vdd} 10.60n {vdd} 10.65n 0 
-+ 11.70n 0 11.75n {vdd} 12.80n {vdd} 12.85n 0 13.90n 0 13.95n {vdd} 15.00n {vdd} 15.05n 0 
-+ 477.00n 0 477.05n {vdd} 478.10n {vdd} 478.15n 0 479.20n 0 479.25n {vdd} 
-+ 480.30n {vdd} 480.35n 0 481.40n 0 481.45n {vdd} 482.50n {vdd} 482.55n 0 
-+ 483.60n 0 483.65n {vdd} 484.70n {vdd} 484.75n 0 485.80n 0 485.85n {vdd} 
-+ 486.90n {vdd} 486.95n 0 488.00n 0 488.05n {vdd} 496.00n {vdd} 496.05n 0 
-+ 508.40n 0 508.45n {vdd})
-vctl2 ctl2 0 pwl(0 {vdd} 16.10n {vdd} 16.15n 0 17.20n 0 17.25n {vdd} 18.30n {vdd} 18.35n 0 
-+ 19.40n 0 19.45n {vdd} 20.50n {vdd} 20.55n 0 21.60n 0 21.65n {vdd} 22.70n {vdd} 22.75n 0 
-+ 23.80n 0 23.85n {vdd} 24.90n {vdd} 24.95n 0 26.00n 0 26.05n {vdd} 27.10n {vdd} 27.15n 0 
-+ 464.90n 0 464.95n {vdd} 466.00n {vdd} 466.05n 0 467.10n 0 467.15n {vdd} 
-+ 468.20n {vdd} 468.25n 0 469.30n 0 469.35n {vdd} 470.40n {vdd} 470.45n 0 
-+ 471.50n 0 471.55n {vdd} 472.60n {vdd} 472.65n 0 473.70n 0 473.75n {vdd} 
-+ 474.80n {vdd} 474.85n 0 475.90n 0 475.95n {vdd} 496.40n {vdd} 496.45n 0 
-+ 505.60n 0 505.65n {vdd})
-vctl3 ctl3 0 pwl(0 {vdd} 28.20n {vdd} 28.25n 0 29.30n 0 29.35n {vdd} 30.40n {vdd} 30.45n 0 
-+ 31.50n 0 31.55n {vdd} 32.60n {vdd} 32.65n 0 33.70n 0 33.75n {vdd} 34.80n {vdd} 34.85n 0 
-+ 35.90n 0 35.95n {vdd} 37.00n {vdd} 37.05n 0 38.10n 0 38.15n {vdd} 39.20n {vdd} 39.25n 0 
-+ 452.80n 0 452.85n {vdd} 453.90n {vdd} 453.95n 0 455.00n 0 455.05n {vdd} 
-+ 456.10n {vdd} 456.15n 0 457.20n 0 457.25n {vdd} 458.30n {vdd} 458.35n 0 
-+ 459.40n 0 459.45n {vdd} 460.50n {vdd} 460.55n 0 461.60n 0 461.65n {vdd} 
-+ 462.70n {vdd} 462.75n 0 463.80n 0 463.85n {vdd} 494.00n {vdd} 494.05n 0 
-+ 508.80n 0 508.85n {vdd})
-vctl4 ctl4 0 pwl(0 {vdd} 40.30n {vdd} 40.35n 0 41.40n 0 41.45n {vdd} 42.50n {vdd} 42.55n 0 
-+ 43.60n 0 43.65n {vdd} 44.70n {vdd} 44.75n 0 45.80n 0 45.85n {vdd} 46.90n {vdd} 46.95n 0 
-+ 48.00n 0 48.05n {vdd} 49.10n {vdd} 49.15n 0 50.20n 0 50.25n {vdd} 51.30n {vdd} 51.35n 0 
-+ 440.70n 0 440.75n {vdd} 441.80n {vdd} 441.85n 0 442.90n 0 442.95n {vdd} 
-+ 444.00n {vdd} 444.05n 0 445.10n 0 445.15n {vdd} 446.20n {vdd} 446.25n 0 
-+ 447.30n 0 447.35n {vdd} 448.40n {vdd} 448.45n 0 449.50n 0 449.55n {vdd} 
-+ 450.60n {vdd} 450.65n 0 451.70n 0 451.75n {vdd} 497.20n {vdd} 497.25n 0 
-+ 511.20n 0 511.25n {vdd})
-vctl5 ctl5 0 pwl(0 {vdd} 52.40n {vdd} 52.45n 0 53.50n 0 53.55n {vdd} 54.60n {vdd} 54.65n 0 
-+ 55.70n 0 55.75n {vdd} 56.80n {vdd} 56.85n 0 57.90n 0 57.95n {vdd} 59.00n {vdd} 59.05n 0 
-+ 60.10n 0 60.15n {vdd} 61.20n {vdd} 61.25n 0 62.30n 0 62.35n {vdd} 63.40n {vdd} 63.45n 0 
-+ 428.60n 0 428.65n {vdd} 429.70n {vdd} 429.75n 0 430.80n 0 430.85n {vdd} 
-+ 431.90n {vdd} 431.95n 0 433.00n 0 433.05n {vdd} 434.10n {vdd} 434.15n 0 
-+ 435.20n 0 435.25n {vdd} 436.30n {vdd} 436.35n 0 437.40n 0 437.45n {vdd} 
-+ 438.50n {vdd} 438.55n 0 439.60n 0 439.65n {vdd} 494.80n {vdd} 494.85n 0 
-+ 505.20n 0 505.25n {vdd})
-vctl6 ctl6 0 pwl(0 {vdd} 64.50n {vdd} 64.55n 0 65.60n 0 65.65n {vdd} 66.70n {vdd} 66.75n 0 
-+ 67.80n 0 67.85n {vdd} 68.90n {vdd} 68.95n 0 70.00n 0 70.05n {vdd} 71.10n {vdd} 71.15n 0 
-+ 72.20n 0 72.25n {vdd} 73.30n {vdd} 73.35n 0 74.40n 0 74.45n {vdd} 75.50n {vdd} 75.55n 0 
-+ 416.50n 0 416.55n {vdd} 417.60n {vdd} 417.65n 0 418.70n 0 418.75n {vdd} 
-+ 419.80n {vdd} 419.85n 0 420.90n 0 420.95n {vdd} 422.00n {vdd} 422.05n 0 
-+ 423.10n 0 423.15n {vdd} 424.20n {vdd} 424.25n 0 425.30n 0 425.35n {vdd} 
-+ 426.40n {vdd} 426.45n 0 427.50n 0 427.55n {vdd} 493.20n {vdd} 493.25n 0 
-+ 504.40n 0 504.45n {vdd})
-vctl7 ctl7 0 pwl(0 {vdd} 76.60n {vdd} 76.65n 0 77.70n 0 77.75n {vdd} 78.80n {vdd} 78.85n 0 
-+ 79.90n 0 79.95n {vdd} 81.00n {vdd} 81.05n 0 82.10n 0 82.15n {vdd} 83.20n {vdd} 83.25n 0 
-+ 84.30n 0 84.35n {vdd} 85.40n {vdd} 85.45n 0 86.50n 0 86.55n {vdd} 87.60n {vdd} 87.65n 0 
-+ 404.40n 0 404.45n {vdd} 405.50n {vdd} 405.55n 0 406.60n 0 406.65n {vdd} 
-+ 407.70n {vdd} 407.75n 0 408.80n 0 408.85n {vdd} 409.90n {vdd} 409.95n 0 
-+ 411.00n 0 411.05n {vdd} 412.10n {vdd} 412.15n 0 413.20n 0 413.25n {vdd} 
-+ 414.30n {vdd} 414.35n 0 415.40n 0 415.45n {vdd} 498.00n {vdd} 498.05n 0 
-+ 508.00n 0 508.05n {vdd})
-vctl8 ctl8 0 pwl(0 {vdd} 88.70n {vdd} 88.75n 0 89.80n 0 89.85n {vdd} 90.90n {vdd} 90.95n 0 
-+ 92.00n 0 92.05n {vdd} 93.10n {vdd} 93.15n 0 94.20n 0 94.25n {vdd} 95.30n {vdd} 95.35n 0 
-+ 96.40n 0 96.45n {vdd} 97.50n {vdd} 97.55n 0 98.60n 0 98.65n {vdd} 99.70n {vdd} 99.75n 0 
-+ 392.30n 0 392.35n {vdd} 393.40n {vdd} 393.45n 0 394.50n 0 394.55n {vdd} 
-+ 395.60n {vdd} 395.65n 0 396.70n 0 396.75n {vdd} 397.80n {vdd} 397.85n 0 
-+ 398.90n 0 398.95n {vdd} 400.00n {vdd} 400.05n 0 401.10n 0 401.15n {vdd} 
-+ 402.20n {vdd} 402.25n 0 403.30n 0 403.35n {vdd} 492.00n {vdd} 492.05n 0 
-+ 511.60n 0 511.65n {vdd})
-vctl9 ctl9 0 pwl(0 {vdd} 100.80n {vdd} 100.85n 0 101.90n 0 101.95n {vdd} 
-+ 103.00n {vdd} 103.05n 0 104.10n 0 104.15n {vdd} 105.20n {vdd} 105.25n 0 
-+ 106.30n 0 106.35n {vdd} 107.40n {vdd} 107.45n 0 108.50n 0 108.55n {vdd} 
-+ 109.60n {vdd} 109.65n 0 110.70n 0 110.75n {vdd} 111.80n {vdd} 111.85n 0 
-+ 380.20n 0 380.25n {vdd} 381.30n {vdd} 381.35n 0 382.40n 0 382.45n {vdd} 
-+ 383.50n {vdd} 383.55n 0 384.60n 0 384.65n {vdd} 385.70n {vdd} 385.75n 0 
-+ 386.80n 0 386.85n {vdd} 387.90n {vdd} 387.95n 0 389.00n 0 389.05n {vdd} 
-+ 390.10n {vdd} 390.15n 0 391.20n 0 391.25n {vdd} 498.80n {vdd} 498.85n 0 
-+ 507.60n 0 507.65n {vdd})
-vctl10 ctl10 0 pwl(0 {vdd} 112.90n {vdd} 112.95n 0 114.00n 0 114.05n {vdd} 
-+ 115.10n {vdd} 115.15n 0 116.20n 0 116.25n {vdd} 117.30n {vdd} 117.35n 0 
-+ 118.40n 0 118.45n {vdd} 119.50n {vdd} 119.55n 0 120.60n 0 120.65n {vdd} 
-+ 121.70n {vdd} 121.75n 0 122.80n 0 122.85n {vdd} 123.90n {vdd} 123.95n 0 
-+ 368.10n 0 368.15n {vdd} 369.20n {vdd} 369.25n 0 370.30n 0 370.35n {vdd} 
-+ 371.40n {vdd} 371.45n 0 372.50n 0 372.55n {vdd} 373.60n {vdd} 373.65n 0 
-+ 374.70n 0 374.75n {vdd} 375.80n {vdd} 375.85n 0 376.90n 0 376.95n {vdd} 
-+ 378.00n {vdd} 378.05n 0 379.10n 0 379.15n {vdd} 492.80n {vdd} 492.85n 0 
-+ 506.80n 0 506.85n {vdd})
-vctl11 ctl11 0 pwl(0 {vdd} 125.00n {vdd} 125.05n 0 126.10n 0 126.15n {vdd} 
-+ 127.20n {vdd} 127.25n 0 128.30n 0 128.35n {vdd} 129.40n {vdd} 129.45n 0 
-+ 130.50n 0 130.55n {vdd} 131.60n {vdd} 131.65n 0 132.70n 0 132.75n {vdd} 
-+ 133.80n {vdd} 133.85n 0 134.90n 0 134.95n {vdd} 136.00n {vdd} 136.05n 0 
-+ 356.00n 0 356.05n {vdd} 357.10n {vdd} 357.15n 0 358.20n 0 358.25n {vdd} 
-+ 359.30n {vdd} 359.35n 0 360.40n 0 360.45n {vdd} 361.50n {vdd} 361.55n 0 
-+ 362.60n 0 362.65n {vdd} 363.70n {vdd} 363.75n 0 364.80n 0 364.85n {vdd} 
-+ 365.90n {vdd} 365.95n 0 367.00n 0 367.05n {vdd} 495.60n {vdd} 495.65n 0 
-+ 507.20n 0 507.25n {vdd})
-vctl12 ctl12 0 pwl(0 {vdd} 137.10n {vdd} 137.15n 0 138.20n 0 138.25n {vdd} 
-+ 139.30n {vdd} 139.35n 0 140.40n 0 140.45n {vdd} 141.50n {vdd} 141.55n 0 
-+ 142.60n 0 142.65n {vdd} 143.70n {vdd} 143.75n 0 144.80n 0 144.85n {vdd} 
-+ 145.90n {vdd} 145.95n 0 147.00n 0 147.05n {vdd} 148.10n {vdd} 148.15n 0 
-+ 343.90n 0 343.95n {vdd} 345.00n {vdd} 345.05n 0 346.10n 0 346.15n {vdd} 
-+ 347.20n {vdd} 347.25n 0 348.30n 0 348.35n {vdd} 349.40n {vdd} 349.45n 0 
-+ 350.50n 0 350.55n {vdd} 351.60n {vdd} 351.65n 0 352.70n 0 352.75n {vdd} 
-+ 353.80n {vdd} 353.85n 0 354.90n 0 354.95n {vdd} 493.60n {vdd} 493.65n 0 
-+ 506.40n 0 506.45n {vdd})
-vctl13 ctl13 0 pwl(0 {vdd} 149.20n {vdd} 149.25n 0 150.30n 0 150.35n {vdd} 
-+ 151.40n {vdd} 151.45n 0 152.50n 0 152.55n {vdd} 153.60n {vdd} 153.65n 0 
-+ 154.70n 0 154.75n {vdd} 155.80n {vdd} 155.85n 0 156.90n 0 156.95n {vdd} 
-+ 158.00n {vdd} 158.05n 0 159.10n 0 159.15n {vdd} 160.20n {vdd} 160.25n 0 
-+ 331.80n 0 331.85n {vdd} 332.90n {vdd} 332.95n 0 334.00n 0 334.05n {vdd} 
-+ 335.10n {vdd} 335.15n 0 336.20n 0 336.25n {vdd} 337.30n {vdd} 337.35n 0 
-+ 338.40n 0 338.45n {vdd} 339.50n {vdd} 339.55n 0 340.60n 0 340.65n {vdd} 
-+ 341.70n {vdd} 341.75n 0 342.80n 0 342.85n {vdd} 497.60n {vdd} 497.65n 0 
-+ 509.20n 0 509.25n {vdd})
-vctl14 ctl14 0 pwl(0 {vdd} 161.30n {vdd} 161.35n 0 162.40n 0 162.45n {vdd} 
-+ 163.50n {vdd} 163.55n 0 164.60n 0 164.65n {vdd} 165.70n {vdd} 165.75n 0 
-+ 166.80n 0 166.85n {vdd} 167.90n {vdd} 167.95n 0 169.00n 0 169.05n {vdd} 
-+ 170.10n {vdd} 170.15n 0 171.20n 0 171.25n {vdd} 172.30n {vdd} 172.35n 0 
-+ 319.70n 0 319.75n {vdd} 320.80n {vdd} 320.85n 0 321.90n 0 321.95n {vdd} 
-+ 323.00n {vdd} 323.05n 0 324.10n 0 324.15n {vdd} 325.20n {vdd} 325.25n 0 
-+ 326.30n 0 326.35n {vdd} 327.40n {vdd} 327.45n 0 328.50n 0 328.55n {vdd} 
-+ 329.60n {vdd} 329.65n 0 330.70n 0 330.75n {vdd} 495.20n {vdd} 495.25n 0 
-+ 510.00n 0 510.05n {vdd})
-vctl15 ctl15 0 pwl(0 {vdd} 173.40n {vdd} 173.45n 0 174.50n 0 174.55n {vdd} 
-+ 175.60n {vdd} 175.65n 0 176.70n 0 176.75n {vdd} 177.80n {vdd} 177.85n 0 
-+ 178.90n 0 178.95n {vdd} 180.00n {vdd} 180.05n 0 181.10n 0 181.15n {vdd} 
-+ 182.20n {vdd} 182.25n 0 183.30n 0 183.35n {vdd} 184.40n {vdd} 184.45n 0 
-+ 307.60n 0 307.65n {vdd} 308.70n {vdd} 308.75n 0 309.80n 0 309.85n {vdd} 
-+ 310.90n {vdd} 310.95n 0 312.00n 0 312.05n {vdd} 313.10n {vdd} 313.15n 0 
-+ 314.20n 0 314.25n {vdd} 315.30n {vdd} 315.35n 0 316.40n 0 316.45n {vdd} 
-+ 317.50n {vdd} 317.55n 0 318.60n 0 318.65n {vdd} 496.80n {vdd} 496.85n 0 
-+ 510.40n 0 510.45n {vdd})
-vctl16 ctl16 0 pwl(0 {vdd} 185.50n {vdd} 185.55n 0 186.60n 0 186.65n {vdd} 
-+ 187.70n {vdd} 187.75n 0 188.80n 0 188.85n {vdd} 189.90n {vdd} 189.95n 0 
-+ 191.00n 0 191.05n {vdd} 192.10n {vdd} 192.15n 0 193.20n 0 193.25n {vdd} 
-+ 194.30n {vdd} 194.35n 0 195.40n 0 195.45n {vdd} 196.50n {vdd} 196.55n 0 
-+ 295.50n 0 295.55n {vdd} 296.60n {vdd} 296.65n 0 297.70n 0 297.75n {vdd} 
-+ 298.80n {vdd} 298.85n 0 299.90n 0 299.95n {vdd} 301.00n {vdd} 301.05n 0 
-+ 302.10n 0 302.15n {vdd} 303.20n {vdd} 303.25n 0 304.30n 0 304.35n {vdd} 
-+ 305.40n {vdd} 305.45n 0 306.50n 0 306.55n {vdd} 498.40n {vdd} 498.45n 0 
-+ 504.00n 0 504.05n {vdd})
-vctl17 ctl17 0 pwl(0 {vdd} 197.60n {vdd} 197.65n 0 198.70n 0 198.75n {vdd} 
-+ 199.80n {vdd} 199.85n 0 200.90n 0 200.95n {vdd} 202.00n {vdd} 202.05n 0 
-+ 203.10n 0 203.15n {vdd} 204.20n {vdd} 204.25n 0 205.30n 0 205.35n {vdd} 
-+ 206.40n {vdd} 206.45n 0 207.50n 0 207.55n {vdd} 208.60n {vdd} 208.65n 0 
-+ 283.40n 0 283.45n {vdd} 284.50n {vdd} 284.55n 0 285.60n 0 285.65n {vdd} 
-+ 286.70n {vdd} 286.75n 0 287.80n 0 287.85n {vdd} 288.90n {vdd} 288.95n 0 
-+ 290.00n 0 290.05n {vdd} 291.10n {vdd} 291.15n 0 292.20n 0 292.25n {vdd} 
-+ 293.30n {vdd} 293.35n 0 294.40n 0 294.45n {vdd} 499.60n {vdd} 499.65n 0 
-+ 506.00n 0 506.05n {vdd})
-vctl18 ctl18 0 pwl(0 {vdd} 209.70n {vdd} 209.75n 0 210.80n 0 210.85n {vdd} 
-+ 211.90n {vdd} 211.95n 0 213.00n 0 213.05n {vdd} 214.10n {vdd} 214.15n 0 
-+ 215.20n 0 215.25n {vdd} 216.30n {vdd} 216.35n 0 217.40n 0 217.45n {vdd} 
-+ 218.50n {vdd} 218.55n 0 219.60n 0 219.65n {vdd} 220.70n {vdd} 220.75n 0 
-+ 271.30n 0 271.35n {vdd} 272.40n {vdd} 272.45n 0 273.50n 0 273.55n {vdd} 
-+ 274.60n {vdd} 274.65n 0 275.70n 0 275.75n {vdd} 276.80n {vdd} 276.85n 0 
-+ 277.90n 0 277.95n {vdd} 279.00n {vdd} 279.05n 0 280.10n 0 280.15n {vdd} 
-+ 281.20n {vdd} 281.25n 0 282.30n 0 282.35n {vdd} 494.40n {vdd} 494.45n 0 
-+ 509.60n 0 509.65n {vdd})
-vctl19 ctl19 0 pwl(0 {vdd} 221.80n {vdd} 221.85n 0 222.90n 0 222.95n {vdd} 
-+ 224.00n {vdd} 224.05n 0 225.10n 0 225.15n {vdd} 226.20n {vdd} 226.25n 0 
-+ 227.30n 0 227.35n {vdd} 228.40n {vdd} 228.45n 0 229.50n 0 229.55n {vdd} 
-+ 230.60n {vdd} 230.65n 0 231.70n 0 231.75n {vdd} 232.80n {vdd} 232.85n 0 
-+ 259.20n 0 259.25n {vdd} 260.30n {vdd} 260.35n 0 261.40n 0 261.45n {vdd} 
-+ 262.50n {vdd} 262.55n 0 263.60n 0 263.65n {vdd} 264.70n {vdd} 264.75n 0 
-+ 265.80n 0 265.85n {vdd} 266.90n {vdd} 266.95n 0 268.00n 0 268.05n {vdd} 
-+ 269.10n {vdd} 269.15n 0 270.20n 0 270.25n {vdd} 499.20n {vdd} 499.25n 0 
-+ 510.80n 0 510.85n {vdd})
-vctl20 ctl20 0 pwl(0 {vdd} 233.90n {vdd} 233.95n 0 235.00n 0 235.05n {vdd} 
-+ 236.10n {vdd} 236.15n 0 237.20n 0 237.25n {vdd} 238.30n {vdd} 238.35n 0 
-+ 239.40n 0 239.45n {vdd} 240.50n {vdd} 240.55n 0 241.60n 0 241.65n {vdd} 
-+ 242.70n {vdd} 242.75n 0 243.80n 0 243.85n {vdd} 244.90n {vdd} 244.95n 0 
-+ 247.10n 0 247.15n {vdd} 248.20n {vdd} 248.25n 0 249.30n 0 249.35n {vdd} 
-+ 250.40n {vdd} 250.45n 0 251.50n 0 251.55n {vdd} 252.60n {vdd} 252.65n 0 
-+ 253.70n 0 253.75n {vdd} 254.80n {vdd} 254.85n 0 255.90n 0 255.95n {vdd} 
-+ 257.00n {vdd} 257.05n 0 258.10n 0 258.15n {vdd} 492.40n {vdd} 492.45n 0 
-+ 504.80n 0 504.85n {vdd})
+vctl1 ctl1 0 pwl(0 {vdd} 4.013n {vdd} 4.063n 0 5.113n 0 5.163n {vdd} 6.213n {vdd} 6.263n 0 
++ 7.313n 0 7.363n {vdd} 8.413n {vdd} 8.463n 0 9.513n 0 9.563n {vdd} 10.613n {vdd} 10.663n 0 
++ 11.713n 0 11.763n {vdd} 12.813n {vdd} 12.863n 0 13.913n 0 13.963n {vdd} 15.013n {vdd} 15.063n 0 
++ 477.013n 0 477.063n {vdd} 478.113n {vdd} 478.163n 0 479.213n 0 479.263n {vdd} 
++ 480.313n {vdd} 480.363n 0 481.413n 0 481.463n {vdd} 482.513n {vdd} 482.563n 0 
++ 483.613n 0 483.663n {vdd} 484.713n {vdd} 484.763n 0 485.813n 0 485.863n {vdd} 
++ 486.913n {vdd} 486.963n 0 488.013n 0 488.063n {vdd} 496.013n {vdd} 496.063n 0 
++ 508.413n 0 508.463n {vdd})
+vctl2 ctl2 0 pwl(0 {vdd} 16.113n {vdd} 16.163n 0 17.213n 0 17.263n {vdd} 18.313n {vdd} 18.363n 0 
++ 19.413n 0 19.463n {vdd} 20.513n {vdd} 20.563n 0 21.613n 0 21.663n {vdd} 22.713n {vdd} 22.763n 0 
++ 23.813n 0 23.863n {vdd} 24.913n {vdd} 24.963n 0 26.013n 0 26.063n {vdd} 27.113n {vdd} 27.163n 0 
++ 464.913n 0 464.963n {vdd} 466.013n {vdd} 466.063n 0 467.113n 0 467.163n {vdd} 
++ 468.213n {vdd} 468.263n 0 469.313n 0 469.363n {vdd} 470.413n {vdd} 470.463n 0 
++ 471.513n 0 471.563n {vdd} 472.613n {vdd} 472.663n 0 473.713n 0 473.763n {vdd} 
++ 474.813n {vdd} 474.863n 0 475.913n 0 475.963n {vdd} 496.413n {vdd} 496.463n 0 
++ 505.613n 0 505.663n {vdd})
+vctl3 ctl3 0 pwl(0 {vdd} 28.213n {vdd} 28.263n 0 29.313n 0 29.363n {vdd} 30.413n {vdd} 30.463n 0 
++ 31.513n 0 31.563n {vdd} 32.613n {vdd} 32.663n 0 33.713n 0 33.763n {vdd} 34.813n {vdd} 34.863n 0 
++ 35.913n 0 35.963n {vdd} 37.013n {vdd} 37.063n 0 38.113n 0 38.163n {vdd} 39.213n {vdd} 39.263n 0 
++ 452.813n 0 452.863n {vdd} 453.913n {vdd} 453.963n 0 455.013n 0 455.063n {vdd} 
++ 456.113n {vdd} 456.163n 0 457.213n 0 457.263n {vdd} 458.313n {vdd} 458.363n 0 
++ 459.413n 0 459.463n {vdd} 460.513n {vdd} 460.563n 0 461.613n 0 461.663n {vdd} 
++ 462.713n {vdd} 462.763n 0 463.813n 0 463.863n {vdd} 494.013n {vdd} 494.063n 0 
++ 508.813n 0 508.863n {vdd})
+vctl4 ctl4 0 pwl(0 {vdd} 40.313n {vdd} 40.363n 0 41.413n 0 41.463n {vdd} 42.513n {vdd} 42.563n 0 
++ 43.613n 0 43.663n {vdd} 44.713n {vdd} 44.763n 0 45.813n 0 45.863n {vdd} 46.913n {vdd} 46.963n 0 
++ 48.013n 0 48.063n {vdd} 49.113n {vdd} 49.163n 0 50.213n 0 50.263n {vdd} 51.313n {vdd} 51.363n 0 
++ 440.713n 0 440.763n {vdd} 441.813n {vdd} 441.863n 0 442.913n 0 442.963n {vdd} 
++ 444.013n {vdd} 444.063n 0 445.113n 0 445.163n {vdd} 446.213n {vdd} 446.263n 0 
++ 447.313n 0 447.363n {vdd} 448.413n {vdd} 448.463n 0 449.513n 0 449.563n {vdd} 
++ 450.613n {vdd} 450.663n 0 451.713n 0 451.763n {vdd} 497.213n {vdd} 497.263n 0 
++ 511.213n 0 511.263n {vdd})
+vctl5 ctl5 0 pwl(0 {vdd} 52.413n {vdd} 52.463n 0 53.513n 0 53.563n {vdd} 54.613n {vdd} 54.663n 0 
++ 55.713n 0 55.763n {vdd} 56.813n {vdd} 56.863n 0 57.913n 0 57.963n {vdd} 59.013n {vdd} 59.063n 0 
++ 60.113n 0 60.163n {vdd} 61.213n {vdd} 61.263n 0 62.313n 0 62.363n {vdd} 63.413n {vdd} 63.463n 0 
++ 428.613n 0 428.663n {vdd} 429.713n {vdd} 429.763n 0 430.813n 0 430.863n {vdd} 
++ 431.913n {vdd} 431.963n 0 433.013n 0 433.063n {vdd} 434.113n {vdd} 434.163n 0 
++ 435.213n 0 435.263n {vdd} 436.313n {vdd} 436.363n 0 437.413n 0 437.463n {vdd} 
++ 438.513n {vdd} 438.563n 0 439.613n 0 439.663n {vdd} 494.813n {vdd} 494.863n 0 
++ 505.213n 0 505.263n {vdd})
+vctl6 ctl6 0 pwl(0 {vdd} 64.513n {vdd} 64.563n 0 65.613n 0 65.663n {vdd} 66.713n {vdd} 66.763n 0 
++ 67.813n 0 67.863n {vdd} 68.913n {vdd} 68.963n 0 70.013n 0 70.063n {vdd} 71.113n {vdd} 71.163n 0 
++ 72.213n 0 72.263n {vdd} 73.313n {vdd} 73.363n 0 74.413n 0 74.463n {vdd} 75.513n {vdd} 75.563n 0 
++ 416.513n 0 416.563n {vdd} 417.613n {vdd} 417.663n 0 418.713n 0 418.763n {vdd} 
++ 419.813n {vdd} 419.863n 0 420.913n 0 420.963n {vdd} 422.013n {vdd} 422.063n 0 
++ 423.113n 0 423.163n {vdd} 424.213n {vdd} 424.263n 0 425.313n 0 425.363n {vdd} 
++ 426.413n {vdd} 426.463n 0 427.513n 0 427.563n {vdd} 493.213n {vdd} 493.263n 0 
++ 504.413n 0 504.463n {vdd})
+vctl7 ctl7 0 pwl(0 {vdd} 76.613n {vdd} 76.663n 0 77.713n 0 77.763n {vdd} 78.813n {vdd} 78.863n 0 
++ 79.913n 0 79.963n {vdd} 81.013n {vdd} 81.063n 0 82.113n 0 82.163n {vdd} 83.213n {vdd} 83.263n 0 
++ 84.313n 0 84.363n {vdd} 85.413n {vdd} 85.463n 0 86.513n 0 86.563n {vdd} 87.613n {vdd} 87.663n 0 
++ 404.413n 0 404.463n {vdd} 405.513n {vdd} 405.563n 0 406.613n 0 406.663n {vdd} 
++ 407.713n {vdd} 407.763n 0 408.813n 0 408.863n {vdd} 409.913n {vdd} 409.963n 0 
++ 411.013n 0 411.063n {vdd} 412.113n {vdd} 412.163n 0 413.213n 0 413.263n {vdd} 
++ 414.313n {vdd} 414.363n 0 415.413n 0 415.463n {vdd} 498.013n {vdd} 498.063n 0 
++ 508.013n 0 508.063n {vdd})
+vctl8 ctl8 0 pwl(0 {vdd} 88.713n {vdd} 88.763n 0 89.813n 0 89.863n {vdd} 90.913n {vdd} 90.963n 0 
++ 92.013n 0 92.063n {vdd} 93.113n {vdd} 93.163n 0 94.213n 0 94.263n {vdd} 95.313n {vdd} 95.363n 0 
++ 96.413n 0 96.463n {vdd} 97.513n {vdd} 97.563n 0 98.613n 0 98.663n {vdd} 99.713n {vdd} 99.763n 0 
++ 392.313n 0 392.363n {vdd} 393.413n {vdd} 393.463n 0 394.513n 0 394.563n {vdd} 
++ 395.613n {vdd} 395.663n 0 396.713n 0 396.763n {vdd} 397.813n {vdd} 397.863n 0 
++ 398.913n 0 398.963n {vdd} 400.013n {vdd} 400.063n 0 401.113n 0 401.163n {vdd} 
++ 402.213n {vdd} 402.263n 0 403.313n 0 403.363n {vdd} 492.013n {vdd} 492.063n 0 
++ 511.613n 0 511.663n {vdd})
+vctl9 ctl9 0 pwl(0 {vdd} 100.813n {vdd} 100.863n 0 101.913n 0 101.963n {vdd} 
++ 103.013n {vdd} 103.063n 0 104.113n 0 104.163n {vdd} 105.213n {vdd} 105.263n 0 
++ 106.313n 0 106.363n {vdd} 107.413n {vdd} 107.463n 0 108.513n 0 108.563n {vdd} 
++ 109.613n {vdd} 109.663n 0 110.713n 0 110.763n {vdd} 111.813n {vdd} 111.863n 0 
++ 380.213n 0 380.263n {vdd} 381.313n {vdd} 381.363n 0 382.413n 0 382.463n {vdd} 
++ 383.513n {vdd} 383.563n 0 384.613n 0 384.663n {vdd} 385.713n {vdd} 385.763n 0 
++ 386.813n 0 386.863n {vdd} 387.913n {vdd} 387.963n 0 389.013n 0 389.063n {vdd} 
++ 390.113n {vdd} 390.163n 0 391.213n 0 391.263n {vdd} 498.813n {vdd} 498.863n 0 
++ 507.613n 0 507.663n {vdd})
+vctl10 ctl10 0 pwl(0 {vdd} 112.913n {vdd} 112.963n 0 114.013n 0 114.063n {vdd} 
++ 115.113n {vdd} 115.163n 0 116.213n 0 116.263n {vdd} 117.313n {vdd} 117.363n 0 
++ 118.413n 0 118.463n {vdd} 119.513n {vdd} 119.563n 0 120.613n 0 120.663n {vdd} 
++ 121.713n {vdd} 121.763n 0 122.813n 0 122.863n {vdd} 123.913n {vdd} 123.963n 0 
++ 368.113n 0 368.163n {vdd} 369.213n {vdd} 369.263n 0 370.313n 0 370.363n {vdd} 
++ 371.413n {vdd} 371.463n 0 372.513n 0 372.563n {vdd} 373.613n {vdd} 373.663n 0 
++ 374.713n 0 374.763n {vdd} 375.813n {vdd} 375.863n 0 376.913n 0 376.963n {vdd} 
++ 378.013n {vdd} 378.063n 0 379.113n 0 379.163n {vdd} 492.813n {vdd} 492.863n 0 
++ 506.813n 0 506.863n {vdd})
+vctl11 ctl11 0 pwl(0 {vdd} 125.013n {vdd} 125.063n 0 126.113n 0 126.163n {vdd} 
++ 127.213n {vdd} 127.263n 0 128.313n 0 128.363n {vdd} 129.413n {vdd} 129.463n 0 
++ 130.513n 0 130.563n {vdd} 131.613n {vdd} 131.663n 0 132.713n 0 132.763n {vdd} 
++ 133.813n {vdd} 133.863n 0 134.913n 0 134.963n {vdd} 136.013n {vdd} 136.063n 0 
++ 356.013n 0 356.063n {vdd} 357.113n {vdd} 357.163n 0 358.213n 0 358.263n {vdd} 
++ 359.313n {vdd} 359.363n 0 360.413n 0 360.463n {vdd} 361.513n {vdd} 361.563n 0 
++ 362.613n 0 362.663n {vdd} 363.713n {vdd} 363.763n 0 364.813n 0 364.863n {vdd} 
++ 365.913n {vdd} 365.963n 0 367.013n 0 367.063n {vdd} 495.613n {vdd} 495.663n 0 
++ 507.213n 0 507.263n {vdd})
+vctl12 ctl12 0 pwl(0 {vdd} 137.113n {vdd} 137.163n 0 138.213n 0 138.263n {vdd} 
++ 139.313n {vdd} 139.363n 0 140.413n 0 140.463n {vdd} 141.513n {vdd} 141.563n 0 
++ 142.613n 0 142.663n {vdd} 143.713n {vdd} 143.763n 0 144.813n 0 144.863n {vdd} 
++ 145.913n {vdd} 145.963n 0 147.013n 0 147.063n {vdd} 148.113n {vdd} 148.163n 0 
++ 343.913n 0 343.963n {vdd} 345.013n {vdd} 345.063n 0 346.113n 0 346.163n {vdd} 
++ 347.213n {vdd} 347.263n 0 348.313n 0 348.363n {vdd} 349.413n {vdd} 349.463n 0 
++ 350.513n 0 350.563n {vdd} 351.613n {vdd} 351.663n 0 352.713n 0 352.763n {vdd} 
++ 353.813n {vdd} 353.863n 0 354.913n 0 354.963n {vdd} 493.613n {vdd} 493.663n 0 
++ 506.413n 0 506.463n {vdd})
+vctl13 ctl13 0 pwl(0 {vdd} 149.213n {vdd} 149.263n 0 150.313n 0 150.363n {vdd} 
++ 151.413n {vdd} 151.463n 0 152.513n 0 152.563n {vdd} 153.613n {vdd} 153.663n 0 
++ 154.713n 0 154.763n {vdd} 155.813n {vdd} 155.863n 0 156.913n 0 156.963n {vdd} 
++ 158.013n {vdd} 158.063n 0 159.113n 0 159.163n {vdd} 160.213n {vdd} 160.263n 0 
++ 331.813n 0 331.863n {vdd} 332.913n {vdd} 332.963n 0 334.013n 0 334.063n {vdd} 
++ 335.113n {vdd} 335.163n 0 336.213n 0 336.263n {vdd} 337.313n {vdd} 337.363n 0 
++ 338.413n 0 338.463n {vdd} 339.513n {vdd} 339.563n 0 340.613n 0 340.663n {vdd} 
++ 341.713n {vdd} 341.763n 0 342.813n 0 342.863n {vdd} 497.613n {vdd} 497.663n 0 
++ 509.213n 0 509.263n {vdd})
+vctl14 ctl14 0 pwl(0 {vdd} 161.313n {vdd} 161.363n 0 162.413n 0 162.463n {vdd} 
++ 163.513n {vdd} 163.563n 0 164.613n 0 164.663n {vdd} 165.713n {vdd} 165.763n 0 
++ 166.813n 0 166.863n {vdd} 167.913n {vdd} 167.963n 0 169.013n 0 169.063n {vdd} 
++ 170.113n {vdd} 170.163n 0 171.213n 0 171.263n {vdd} 172.313n {vdd} 172.363n 0 
++ 319.713n 0 319.763n {vdd} 320.813n {vdd} 320.863n 0 321.913n 0 321.963n {vdd} 
++ 323.013n {vdd} 323.063n 0 324.113n 0 324.163n {vdd} 325.213n {vdd} 325.263n 0 
++ 326.313n 0 326.363n {vdd} 327.413n {vdd} 327.463n 0 328.513n 0 328.563n {vdd} 
++ 329.613n {vdd} 329.663n 0 330.713n 0 330.763n {vdd} 495.213n {vdd} 495.263n 0 
++ 510.013n 0 510.063n {vdd})
+vctl15 ctl15 0 pwl(0 {vdd} 173.413n {vdd} 173.463n 0 174.513n 0 174.563n {vdd} 
++ 175.613n {vdd} 175.663n 0 176.713n 0 176.763n {vdd} 177.813n {vdd} 177.863n 0 
++ 178.913n 0 178.963n {vdd} 180.013n {vdd} 180.063n 0 181.113n 0 181.163n {vdd} 
++ 182.213n {vdd} 182.263n 0 183.313n 0 183.363n {vdd} 184.413n {vdd} 184.463n 0 
++ 307.613n 0 307.663n {vdd} 308.713n {vdd} 308.763n 0 309.813n 0 309.863n {vdd} 
++ 310.913n {vdd} 310.963n 0 312.013n 0 312.063n {vdd} 313.113n {vdd} 313.163n 0 
++ 314.213n 0 314.263n {vdd} 315.313n {vdd} 315.363n 0 316.413n 0 316.463n {vdd} 
++ 317.513n {vdd} 317.563n 0 318.613n 0 318.663n {vdd} 496.813n {vdd} 496.863n 0 
++ 510.413n 0 510.463n {vdd})
+vctl16 ctl16 0 pwl(0 {vdd} 185.513n {vdd} 185.563n 0 186.613n 0 186.663n {vdd} 
++ 187.713n {vdd} 187.763n 0 188.813n 0 188.863n {vdd} 189.913n {vdd} 189.963n 0 
++ 191.013n 0 191.063n {vdd} 192.113n {vdd} 192.163n 0 193.213n 0 193.263n {vdd} 
++ 194.313n {vdd} 194.363n 0 195.413n 0 195.463n {vdd} 196.513n {vdd} 196.563n 0 
++ 295.513n 0 295.563n {vdd} 296.613n {vdd} 296.663n 0 297.713n 0 297.763n {vdd} 
++ 298.813n {vdd} 298.863n 0 299.913n 0 299.963n {vdd} 301.013n {vdd} 301.063n 0 
++ 302.113n 0 302.163n {vdd} 303.213n {vdd} 303.263n 0 304.313n 0 304.363n {vdd} 
++ 305.413n {vdd} 305.463n 0 306.513n 0 306.563n {vdd} 498.413n {vdd} 498.463n 0 
++ 504.013n 0 504.063n {vdd})
+vctl17 ctl17 0 pwl(0 {vdd} 197.613n {vdd} 197.663n 0 198.713n 0 198.763n {vdd} 
++ 199.813n {vdd} 199.863n 0 200.913n 0 200.963n {vdd} 202.013n {vdd} 202.063n 0 
++ 203.113n 0 203.163n {vdd} 204.213n {vdd} 204.263n 0 205.313n 0 205.363n {vdd} 
++ 206.413n {vdd} 206.463n 0 207.513n 0 207.563n {vdd} 208.613n {vdd} 208.663n 0 
++ 283.413n 0 283.463n {vdd} 284.513n {vdd} 284.563n 0 285.613n 0 285.663n {vdd} 
++ 286.713n {vdd} 286.763n 0 287.813n 0 287.863n {vdd} 288.913n {vdd} 288.963n 0 
++ 290.013n 0 290.063n {vdd} 291.113n {vdd} 291.163n 0 292.213n 0 292.263n {vdd} 
++ 293.313n {vdd} 293.363n 0 294.413n 0 294.463n {vdd} 499.613n {vdd} 499.663n 0 
++ 506.013n 0 506.063n {vdd})
+vctl18 ctl18 0 pwl(0 {vdd} 209.713n {vdd} 209.763n 0 210.813n 0 210.863n {vdd} 
++ 211.913n {vdd} 211.963n 0 213.013n 0 213.063n {vdd} 214.113n {vdd} 214.163n 0 
++ 215.213n 0 215.263n {vdd} 216.313n {vdd} 216.363n 0 217.413n 0 217.463n {vdd} 
++ 218.513n {vdd} 218.563n 0 219.613n 0 219.663n {vdd} 220.713n {vdd} 220.763n 0 
++ 271.313n 0 271.363n {vdd} 272.413n {vdd} 272.463n 0 273.513n 0 273.563n {vdd} 
++ 274.613n {vdd} 274.663n 0 275.713n 0 275.763n {vdd} 276.813n {vdd} 276.863n 0 
++ 277.913n 0 277.963n {vdd} 279.013n {vdd} 279.063n 0 280.113n 0 280.163n {vdd} 
++ 281.213n {vdd} 281.263n 0 282.313n 0 282.363n {vdd} 494.413n {vdd} 494.463n 0 
++ 509.613n 0 509.663n {vdd})
+vctl19 ctl19 0 pwl(0 {vdd} 221.813n {vdd} 221.863n 0 222.913n 0 222.963n {vdd} 
++ 224.013n {vdd} 224.063n 0 225.113n 0 225.163n {vdd} 226.213n {vdd} 226.263n 0 
++ 227.313n 0 227.363n {vdd} 228.413n {vdd} 228.463n 0 229.513n 0 229.563n {vdd} 
++ 230.613n {vdd} 230.663n 0 231.713n 0 231.763n {vdd} 232.813n {vdd} 232.863n 0 
++ 259.213n 0 259.263n {vdd} 260.313n {vdd} 260.363n 0 261.413n 0 261.463n {vdd} 
++ 262.513n {vdd} 262.563n 0 263.613n 0 263.663n {vdd} 264.713n {vdd} 264.763n 0 
++ 265.813n 0 265.863n {vdd} 266.913n {vdd} 266.963n 0 268.013n 0 268.063n {vdd} 
++ 269.113n {vdd} 269.163n 0 270.213n 0 270.263n {vdd} 499.213n {vdd} 499.263n 0 
++ 510.813n 0 510.863n {vdd})
+vctl20 ctl20 0 pwl(0 {vdd} 233.913n {vdd} 233.963n 0 235.013n 0 235.063n {vdd} 
++ 236.113n {vdd} 236.163n 0 237.213n 0 237.263n {vdd} 238.313n {vdd} 238.363n 0 
++ 239.413n 0 239.463n {vdd} 240.513n {vdd} 240.563n 0 241.613n 0 241.663n {vdd} 
++ 242.713n {vdd} 242.763n 0 243.813n 0 243.863n {vdd} 244.913n {vdd} 244.963n 0 
++ 247.113n 0 247.163n {vdd} 248.213n {vdd} 248.263n 0 249.313n 0 249.363n {vdd} 
++ 250.413n {vdd} 250.463n 0 251.513n 0 251.563n {vdd} 252.613n {vdd} 252.663n 0 
++ 253.713n 0 253.763n {vdd} 254.813n {vdd} 254.863n 0 255.913n 0 255.963n {vdd} 
++ 257.013n {vdd} 257.063n 0 258.113n 0 258.163n {vdd} 492.413n {vdd} 492.463n 0 
++ 504.813n 0 504.863n {vdd})
 xlg1n dt1 ctl1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlg1p dt1 ctl1 vdd_lg vdd_lg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cw_dt1 dt1 0 5f
@@ -351,12 +353,17 @@ foreach sig ck ck_b
   let nin = 1
   let tlast = ti1
   while t < 514n
+    let told = t
     meas tran tn when v($inp)=$&vh rise=1 td=$&t
     if tn < 515n
       let nin = nin + 1
       let tlast = tn
     end
     let t = tn + 0.1n
+    $ a failed meas keeps its old value: stop rather than loop
+    if t <= told
+      let t = 600n
+    end
   end
   echo "edges_$isfx = $&nin"
   $ this output's rising edges from the one after ti1 to the one after tlast
@@ -372,7 +379,11 @@ foreach sig ck ck_b
   let ps = 0
   while tr < tcl - 0.05n
     meas tran tf when v($sig)=$&vh fall=1 td=$&tr
+    let trold = tr
     meas tran tr2 when v($sig)=$&vh rise=1 td=$&tf
+    if tr2 <= trold
+      let tr2 = 600n
+    end
     let hi = tf - tr
     let lo = tr2 - tf
     let pd = abs(tr2 - tr - 1n)

@@ -21,21 +21,99 @@
 *   de<k>); the switches see only those, so the logic's supply reaches no trim node, only the
 *   gates of the line buffers' first inverters. Code k is dt1..dtk high; the delay grows with the
 *   code. Any mix of lines is a valid setting (each line adds its own unit), one step toggles one
-*   line, and a line that switches while an edge is in flight moves that edge by at most its own
-*   unit's share: the code is safe to step while data runs (benches/clkbuf_step_tb.sp).
+*   line, and a line that switches while an edge is in flight moves that edge by about one step
+*   (8.7 ps at most at slow against static steps of up to 8.21 ps): the code is safe to step while
+*   data runs (benches/clkbuf_step_tb.sp, below).
 * Ports: in, in_b: the spine, CMOS complementary 1 GHz (an edge of 60..80 ps at the far end);
 *   dt1..dt20: static CMOS 0..vdd of the logic's supply, thermometer (dt1 first); ck, ck_b: CMOS
 *   complementary, ck follows in, ck_b follows in_b; vdd, vss.
 * Input capacitance: one inverter 0.6 / 1.5 um a phase; the charge it draws over in's rising edge
-*   is 2.6 fF x vdd (cin_ff_c0 = 2.64 / 2.61 fF at fast / slow, 2.58 / 2.48 at code 20,
-*   benches/clkbuf_dly_tb.sp, design-time runs, Miller charge included). The spine carries 16.
+*   is 2.62 fF x vdd at typical (2.41..2.64 fF over the corners and codes, cin_ff_c0 / cin_ff_c20 in
+*   the table below; Miller charge included). The spine carries 16, about 42 fF.
 * Loads on each of ck and ck_b (the benches' too): the drawn slicer's clock pin (its C-only
 *   extraction), one deser1to4 clock pin (2.2 fF), and 20 fF of wire inside this block (cw_ck,
 *   cw_ck_b: the run to the slicer and the deserialiser, the earlier block's estimate, which also
 *   reached div4, kept). 0.5 fF of wire on n1 and n2, 1 fF on n3.
 * Devices: 164 kit transistors (the two chains 16, cross pairs 8, trim units 80 (40 switches, 40
 *   capacitors), line buffers 60) and 8 wire capacitors.
-* Sizing and measured figures: to follow on this netlist (design-time runs in progress).
+* Sizing (design-time runs; "static copy" is a copy of benches/clkbuf_dly_tb.sp that holds one code
+*   and reads two periods, the sizes then tried; every other figure is this netlist's, below):
+*   Stage 1, 0.6 / 1.5 um: the input (2.6 fF above). 0.42 / 1.0 um took 77.9 ps from in to n1 at
+*     typical, 0.6 / 1.5 um 69.8 ps with a larger stage 2 on it (static copies).
+*   Stages 2..4, 1.2 / 3.09, 2.4 / 6, 5.4 / 13.58 um: a taper of about 2..2.3 a stage to ck's load.
+*     Stage 4 is sized for ck's 20..80 % edge under 60 ps at slow at every code (52.7 ps below);
+*     Wp / Wn about 2.5 keeps each stage's two edges close, and stage 2's and stage 4's pfets
+*     (3.09, 13.58 um) set where ck's rising delay sits against its falling one: at
+*     3.0 / 13.3 um the crossing skew reached 6.78 ps at slow (2.64 ps at fast), at 3.13 / 13.7 um
+*     5.26 ps at fast (3.50 ps at slow) (benches/clkbuf_dly_tb.sp, both netlists otherwise this one).
+*   Trim units: switches at the minimum, 0.42 um (nfet and pfet); capacitors 0.42 um wide, 0.49 um
+*     long (nfet-switched, n1), 0.36 um (pfet-switched, n1), 2.5 um (nfet-switched, n2), 2.0 um
+*     (pfet-switched, n2), n2's larger because stage 2 drives harder than stage 1. The pfet units
+*     vary about twice as much over the corners as the nfet units (failure note "clkbuf:
+*     pfet-switched trim units stepped twice as far at slow as at fast"), so they are sized for
+*     about 4 ps at fast and the nfet units for about 6 ps: the range holds 100 ps at fast while
+*     no step reaches 10 ps at slow.
+*   Line buffers 0.42 / 0.84 um: they drive only the switches' gates (two a line).
+*   Cross pairs: n3 / n3_b 0.6 / 1.4 um, ck / ck_b 2.2 / 5.3 um. An output pair of 1.0 / 2.4 um
+*     left 6.6 ps of skew at code 20 at fast (9.5 ps with none and a stronger n3 pair, static
+*     copies); at slow, with earlier unit sizes, 1.4 / 3.4 um left 6.7 ps and 2.2 / 5.3 um 6.1 ps
+*     (static copies). The pair costs energy in contention (Known limits).
+* Measured (this netlist; benches/clkbuf_dly_tb.sp and benches/clkbuf_step_tb.sp at each corner,
+*   design-time runs, the drawn slicer's extraction on ck and ck_b; delays from clkbuf's input to
+*   its outputs at vdd/2, the mean of ck and ck_b, rising and falling; energy on clkbuf's own
+*   supply with its loads; the step bench's walk is every single step 0 -> 20 -> 0 at ten clock
+*   phases each, its spread part all 20 lines arriving 0.4 ns apart over 8 ns):
+*   | | typical | slow | fast | slow_cold |
+*   | delay at code 0 / 10 / 20 | 233.3 / 289.7 / 348.4 ps | 294.0 / 359.7 / 421.6 ps | 184.1 / 232.4 / 285.4 ps | 293.2 / 346.3 / 399.4 ps |
+*   | range (code 20 - code 0) | 115.1 ps (0.230 UI) | 127.6 ps (0.255 UI) | 101.3 ps (0.203 UI) | 106.3 ps (0.213 UI) |
+*   | step min / max, mean delay | 3.69 / 7.58 ps | 3.39 / 7.47 ps | 3.25 / 7.13 ps | 2.86 / 7.14 ps |
+*   | step min / max, every edge | 3.02 / 7.90 ps | 2.70 / 8.21 ps | 2.78 / 7.36 ps | 2.30 / 7.35 ps |
+*   | monotonic | yes | yes | yes | yes |
+*   | ck/ck_b crossing skew, worst code | 3.51 ps | 4.49 ps | 4.50 ps | 3.33 ps |
+*   | ck duty, all codes | 49.92..50.35 % | 49.55..49.99 % | 49.89..50.45 % | 49.88..50.33 % |
+*   | ck edge 20..80 % rise / fall, code 0 | 45.0 / 36.0 ps | 51.5 / 48.1 ps | 38.7 / 26.8 ps | 59.2 / 37.3 ps |
+*   | ck edge, worst code | 48.3 ps | 52.7 ps | 43.7 ps | 63.6 ps |
+*   | energy at code 0 / 10 / 20 | 1.030 / 1.169 / 1.328 pJ/ns | 0.940 / 1.052 / 1.175 pJ/ns | 1.134 / 1.305 / 1.523 pJ/ns | 0.899 / 0.984 / 1.089 pJ/ns |
+*   | vdd sensitivity, code 0 / 10 / 20 | 0.165 / 0.163 / 0.155 ps/mV | 0.211 / 0.208 / 0.194 ps/mV | 0.127 / 0.124 / 0.117 ps/mV | 0.317 / 0.312 / 0.298 ps/mV |
+*   | the same, ck rising alone | 0.164 / 0.156 / 0.145 ps/mV | 0.206 / 0.196 / 0.176 ps/mV | 0.127 / 0.120 / 0.112 ps/mV | 0.318 / 0.307 / 0.290 ps/mV |
+*   | code lines' level (vdd_lg) alone, worst code | 1.3e-04 ps/mV | 2.5e-04 ps/mV | 1.3e-04 ps/mV | 1.9e-04 ps/mV |
+*   | input charge / vdd, code 0 / 20 | 2.62 / 2.53 fF | 2.61 / 2.48 fF | 2.64 / 2.58 fF | 2.41 / 2.30 fF |
+*   | in's edge 20..80 % (the bench's spine) | 69.4 ps | 68.0 ps | 69.5 ps | 66.3 ps |
+*   | step walk: shortest high / low, ck | not run | 487.7 / 493.6 ps | not run | not run |
+*   | step walk: shortest high / low, ck_b | not run | 487.7 / 493.6 ps | not run | not run |
+*   | step walk: largest period change, ck / ck_b | not run | 8.70 / 8.70 ps | not run | not run |
+*   | spread lines: shortest high / low, ck | not run | 482.8 / 491.1 ps | not run | not run |
+*   | spread lines: shortest high / low, ck_b | not run | 485.6 / 489.2 ps | not run | not run |
+*   | spread lines: largest period change, ck / ck_b | not run | 23.50 / 22.60 ps | not run | not run |
+*   | edges ck / ck_b / in / in_b (error) | not run | 512 / 512 / 512 / 512 (0) | not run | not run |
+*   The model's table: dly_ps_c0 .. dly_ps_c20 (the mean of the four edges), with each edge's own
+*     dly_ck_rise_ps_cC, dly_ck_fall_ps_cC, dly_ckb_rise_ps_cC, dly_ckb_fall_ps_cC.
+*   Drift at code 10, each process at its corner's supply (benches/clkbuf_dly_tb.sp, --temp for the
+*     points that are not locked corners): tt 280.2 ps at -40 C,
+*     300.3 at 105 C (+20.1 ps, typical --temp -40 / 105);
+*     ss 346.3 / 359.7 ps (+13.3 ps, slow_cold / slow); ff 232.4 / 256.9 ps (+24.4 ps,
+*     fast / fast --temp 105). The block's own part of the trained instant's drift at the mid code.
+* Known limits:
+*   The delay at code 0 is 233 ps at typical against the 160 ps aimed at (failure note "clkbuf: the
+*     delay at code 0 stays above 160 ps"): the untrimmed chain alone takes about 160..175 ps.
+*   Energy 1.03 / 1.17 / 1.33 pJ/ns at typical at codes 0 / 10 / 20, against 0.60 pJ/ns aimed at for
+*     the whole clock of a bit: the loads alone (slicer pin, deserialiser pin, 20 fF of wire, both
+*     phases) take about 0.32 pJ/ns at 1.8 V and 1 GHz; the output stages' drains, the ck / ck_b
+*     cross pair's contention and the trim units (0.30 pJ/ns from code 0 to 20) the rest.
+*   ck's edge reaches 63.6 ps at slow_cold (52.7 ps at slow, the corner it was sized at).
+*   The step walk's largest period change at slow, 8.7 ps, is 0.5 ps above the largest static step
+*     there (8.21 ps, every edge): a unit switched in during an edge takes its charge from the node
+*     mid-swing. With the lines spread 0.4 ns apart, two or three land in one period, and a period
+*     changes by up to 23.5 ps (three steps); the code is still monotonic at every mix, no phase
+*     is shorter than 482.8 ps at slow, and no edge is lost or added.
+*   The glitch rule: the shortest phase, 482.8 ps at slow, against the drawn slicer's slowest
+*     clk->q plus 100 ps (358.0 + 100 ps at slow with a 30 ps clock ramp: benches/slicer_tb.sp,
+*     extracted slicer, design-time run; ck's edge here is 52.7 ps at slow, and a slower edge
+*     lengthens clk->q).
+*   The step bench ran at slow; not at typical, fast, slow_cold (its 516 ns took about 20
+*     minutes a corner, beyond the time of this work).
+*   The spine in both benches is a stand-in (ramps behind a wire ladder with the other inputs); the
+*     ck / ck_b skew read here is this block's own, with 0.7..0.9 ps from the stand-in.
 .subckt clkbuf in in_b dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15 dt16 dt17 dt18 dt19 dt20 ck ck_b vdd vss
 .param wn1_um=0.6 wp1_um=1.5 wn2_um=1.2 wp2_um=3.09 wn3_um=2.4 wp3_um=6 wn4_um=5.4 wp4_um=13.58
 + wsn_um=0.42 wsp_um=0.42 wu_um=0.42 lun1_um=0.49 lup1_um=0.36 lun2_um=2.5 lup2_um=2.0
