@@ -28,7 +28,7 @@
 *   dt1..dt20: static CMOS 0..vdd of the logic's supply, thermometer (dt1 first); ck, ck_b: CMOS
 *   complementary, ck follows in, ck_b follows in_b; vdd, vss.
 * Input capacitance: one inverter 0.6 / 1.5 um a phase; the charge it draws over in's rising edge
-*   is 2.62 fF x vdd at typical (2.41..2.64 fF over the corners and codes, cin_ff_c0 / cin_ff_c20 in
+*   is 2.62 fF x vdd at typical (2.30..2.64 fF over the corners and codes, cin_ff_c0 / cin_ff_c20 in
 *   the table below; Miller charge included). The spine carries 16, about 42 fF.
 * Loads on each of ck and ck_b (the benches' too): the drawn slicer's clock pin (its C-only
 *   extraction), one deser1to4 clock pin (2.2 fF), and 20 fF of wire inside this block (cw_ck,
