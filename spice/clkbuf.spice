@@ -22,7 +22,7 @@
 *   gates of the line buffers' first inverters. Code k is dt1..dtk high; the delay grows with the
 *   code. Any mix of lines is a valid setting (each line adds its own unit), one step toggles one
 *   line, and a line that switches while an edge is in flight moves that edge by about one step
-*   (8.7 ps at most at slow against static steps of up to 8.21 ps): the code is safe to step while
+*   (8.7 ps at most at slow against static steps of up to 8.21 ps; Known limits): the code is safe to step while
 *   data runs (benches/clkbuf_step_tb.sp, below).
 * Ports: in, in_b: the spine, CMOS complementary 1 GHz (an edge of 60..80 ps at the far end);
 *   dt1..dt20: static CMOS 0..vdd of the logic's supply, thermometer (dt1 first); ck, ck_b: CMOS
@@ -79,13 +79,13 @@
 *   | code lines' level (vdd_lg) alone, worst code | 1.3e-04 ps/mV | 2.5e-04 ps/mV | 1.3e-04 ps/mV | 1.9e-04 ps/mV |
 *   | input charge / vdd, code 0 / 20 | 2.62 / 2.53 fF | 2.61 / 2.48 fF | 2.64 / 2.58 fF | 2.41 / 2.30 fF |
 *   | in's edge 20..80 % (the bench's spine) | 69.4 ps | 68.0 ps | 69.5 ps | 66.3 ps |
-*   | step walk: shortest high / low, ck | not run | 487.7 / 493.6 ps | not run | not run |
-*   | step walk: shortest high / low, ck_b | not run | 487.7 / 493.6 ps | not run | not run |
-*   | step walk: largest period change, ck / ck_b | not run | 8.70 / 8.70 ps | not run | not run |
-*   | spread lines: shortest high / low, ck | not run | 482.8 / 491.1 ps | not run | not run |
-*   | spread lines: shortest high / low, ck_b | not run | 485.6 / 489.2 ps | not run | not run |
-*   | spread lines: largest period change, ck / ck_b | not run | 23.50 / 22.60 ps | not run | not run |
-*   | edges ck / ck_b / in / in_b (error) | not run | 512 / 512 / 512 / 512 (0) | not run | not run |
+*   | step walk: shortest high / low, ck | 493.0 / 489.6 ps | 487.7 / 493.6 ps | 493.6 / 489.3 ps | not run |
+*   | step walk: shortest high / low, ck_b | 493.0 / 489.6 ps | 487.7 / 493.6 ps | 493.6 / 489.3 ps | not run |
+*   | step walk: largest period change, ck / ck_b | 8.20 / 8.20 ps | 8.70 / 8.70 ps | 7.50 / 7.50 ps | not run |
+*   | spread lines: shortest high / low, ck | 487.1 / 490.8 ps | 482.8 / 491.1 ps | 487.7 / 491.4 ps | not run |
+*   | spread lines: shortest high / low, ck_b | 492.3 / 486.0 ps | 485.6 / 489.2 ps | 492.9 / 487.1 ps | not run |
+*   | spread lines: largest period change, ck / ck_b | 19.40 / 21.30 ps | 23.50 / 22.60 ps | 18.00 / 19.60 ps | not run |
+*   | edges ck / ck_b / in / in_b (error) | 512 / 512 / 512 / 512 (0) | 512 / 512 / 512 / 512 (0) | 512 / 512 / 512 / 512 (0) | not run |
 *   The model's table: dly_ps_c0 .. dly_ps_c20 (the mean of the four edges), with each edge's own
 *     dly_ck_rise_ps_cC, dly_ck_fall_ps_cC, dly_ckb_rise_ps_cC, dly_ckb_fall_ps_cC.
 *   Drift at code 10, each process at its corner's supply (benches/clkbuf_dly_tb.sp, --temp for the
@@ -101,16 +101,16 @@
 *     phases) take about 0.32 pJ/ns at 1.8 V and 1 GHz; the output stages' drains, the ck / ck_b
 *     cross pair's contention and the trim units (0.30 pJ/ns from code 0 to 20) the rest.
 *   ck's edge reaches 63.6 ps at slow_cold (52.7 ps at slow, the corner it was sized at).
-*   The step walk's largest period change at slow, 8.7 ps, is 0.5 ps above the largest static step
-*     there (8.21 ps, every edge): a unit switched in during an edge takes its charge from the node
-*     mid-swing. With the lines spread 0.4 ns apart, two or three land in one period, and a period
+*   The step walk's largest period change, 8.7 / 8.2 / 7.5 ps at slow / typical / fast, is 0.1..0.5
+*     ps above the largest static step there (8.21 / 7.90 / 7.36 ps, every edge): a unit switched in
+*     during an edge takes its charge from the node mid-swing. With the lines spread 0.4 ns apart, two or three land in one period, and a period
 *     changes by up to 23.5 ps (three steps); the code is still monotonic at every mix, no phase
 *     is shorter than 482.8 ps at slow, and no edge is lost or added.
 *   The glitch rule: the shortest phase, 482.8 ps at slow, against the drawn slicer's slowest
 *     clk->q plus 100 ps (358.0 + 100 ps at slow with a 30 ps clock ramp: benches/slicer_tb.sp,
 *     extracted slicer, design-time run; ck's edge here is 52.7 ps at slow, and a slower edge
 *     lengthens clk->q).
-*   The step bench ran at slow; not at typical, fast, slow_cold (its 516 ns took about 20
+*   The step bench ran at typical, slow, fast; not at slow_cold (its 516 ns took about 20
 *     minutes a corner, beyond the time of this work).
 *   The spine in both benches is a stand-in (ramps behind a wire ladder with the other inputs); the
 *     ck / ck_b skew read here is this block's own, with 0.7..0.9 ps from the stand-in.
