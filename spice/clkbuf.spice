@@ -22,8 +22,8 @@
 *   gates of the line buffers' first inverters. Code k is dt1..dtk high; the delay grows with the
 *   code. Any mix of lines is a valid setting (each line adds its own unit), one step toggles one
 *   line, and a line that switches while an edge is in flight moves that edge by about one step
-*   (8.7 ps at most at slow against static steps of up to 8.21 ps; Known limits): the code is safe to step while
-*   data runs (benches/clkbuf_step_tb.sp, below).
+*   (8.7 ps at most at slow against static steps of up to 8.21 ps; Known limits): the code is
+*   safe to step while data runs (benches/clkbuf_step_tb.sp, below).
 * Ports: in, in_b: the spine, CMOS complementary 1 GHz (an edge of 60..80 ps at the far end);
 *   dt1..dt20: static CMOS 0..vdd of the logic's supply, thermometer (dt1 first); ck, ck_b: CMOS
 *   complementary, ck follows in, ck_b follows in_b; vdd, vss.
@@ -103,9 +103,9 @@
 *   ck's edge reaches 63.6 ps at slow_cold (52.7 ps at slow, the corner it was sized at).
 *   The step walk's largest period change, 8.7 / 8.2 / 7.5 ps at slow / typical / fast, is 0.1..0.5
 *     ps above the largest static step there (8.21 / 7.90 / 7.36 ps, every edge): a unit switched in
-*     during an edge takes its charge from the node mid-swing. With the lines spread 0.4 ns apart, two or three land in one period, and a period
-*     changes by up to 23.5 ps (three steps); the code is still monotonic at every mix, no phase
-*     is shorter than 482.8 ps at slow, and no edge is lost or added.
+*     during an edge takes its charge from the node mid-swing. With the lines spread 0.4 ns apart,
+*     two or three land in one period, and a period changes by up to 23.5 ps at slow (three
+*     steps); no phase is shorter than 482.8 ps at slow, and no edge is lost or added.
 *   The glitch rule: the shortest phase, 482.8 ps at slow, against the drawn slicer's slowest
 *     clk->q plus 100 ps (358.0 + 100 ps at slow with a 30 ps clock ramp: benches/slicer_tb.sp,
 *     extracted slicer, design-time run; ck's edge here is 52.7 ps at slow, and a slower edge
