@@ -95,7 +95,7 @@
 *     fast / fast --temp 105). The block's own part of the trained instant's drift at the mid code.
 * Known limits:
 *   The delay at code 0 is 233 ps at typical against the 160 ps aimed at (failure note "clkbuf: the
-*     delay at code 0 stays above 160 ps"): the untrimmed chain alone takes about 160..175 ps.
+*     delay at code 0 stays above 160 ps"): three inverters with no trim units took 157..175 ps.
 *   Energy 1.03 / 1.17 / 1.33 pJ/ns at typical at codes 0 / 10 / 20, against 0.60 pJ/ns aimed at for
 *     the whole clock of a bit: the loads alone (slicer pin, deserialiser pin, 20 fF of wire, both
 *     phases) take about 0.32 pJ/ns at 1.8 V and 1 GHz; the output stages' drains, the ck / ck_b
