@@ -1,7 +1,8 @@
 clkrx bench: self-bias point, input coupling and high-pass corner, stage-1 gain, swing down to the limit. Run: python -m gapcap.runbench benches/clkrx_tb.sp --corner typical
 * What is measured
-*   clkrx alone, loaded by clkbuf (its next stage; clkbuf's outputs carry 40 fF each for the
-*   slicer pin, a deser1to4 and a div4 pin on top of clkbuf's own 20 fF wire estimate). The
+*   clkrx alone, loaded by clkspine (its next stage: the spine's driver with the spine's wire and
+*   the 15 other bits' inputs inside it), whose far end drives one clkbuf at fine code 0 into the
+*   slicer pin and a deserialiser pin (20 fF each); ck is clkbuf's output. The
 *   low-swing pair comes from two complementary pulse sources (80 ps ramps, common mode 1.1 V)
 *   behind 100 ohm, with 150 fF per pin for the pad and ESD.
 *   Operating point with the inputs at their common mode: the self-biased gate node (v_bias_v),
@@ -15,6 +16,7 @@ clkrx bench: self-bias point, input coupling and high-pass corner, stage-1 gain,
 *   and above (benches/clkpath_tb.sp); the low-swing runs are for information.
 
 .include spice/clkrx.spice
+.include spice/clkspine.spice
 .include spice/clkbuf.spice
 
 .param swing=0.1 cm=1.1 tr_in=80p
@@ -28,7 +30,8 @@ rsn src_n in_n 100
 cpad_p in_p 0 150f
 cpad_n in_n 0 150f
 xdut in_p in_n rx_out rx_out_b vdd_rx 0 clkrx
-xbuf rx_out rx_out_b 0 0 0 0 ck ck_b vdd 0 clkbuf
+xsp rx_out rx_out_b spc spc_b sp sp_b vdd 0 clkspine
+xbuf sp sp_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ck ck_b vdd 0 clkbuf
 cl_e ck 0 20f
 cl_o ck_b 0 20f
 

@@ -9,3 +9,7 @@ at once, not one at a time (they arrived together); the stand-ins stay for bring
 
 They are never listed cells and never appear in a run that signoff makes: `gapcap.lane` refuses
 `--standin` when it runs under signoff (without `--corner`).
+
+The forwarded clock's interpolator (clkpi) and spine (clkspine) came after the stand-ins and have
+none: a bring-up run of the lane takes them from spice/ (the stand-ins of the other clock blocks
+keep the current ports: clkbuf's takes dt1..dt20 and ignores them).
