@@ -33,7 +33,7 @@ xrxterm rx_p rx_n rl0 rl1 rl2 vdd_rx vss rxterm
 xslicer_e rx_p rx_n ck te0 te1 te2 te3 te4 te5 de de_b vdd_rx vss slicer
 xslicer_o rx_p rx_n ck_b to0 to1 to2 to3 to4 to5 do do_b vdd_rx vss slicer
 xdeser_e de ck ck250 ck250_b qe0 qe1 qe2 qe3 vdd_rx vss deser1to4
-xdeser_o do ck_b ck250_b ck250 qo0 qo1 qo2 qo3 vdd_rx vss deser1to4
+xdeser_o do ck_b ck250 ck250_b qo0 qo1 qo2 qo3 vdd_rx vss deser1to4
 * the logic's input flops (dfrtp_1 D pin: its input inverter) and their wire, on each word bit
 xmld_qe0_n qe0_ld qe0 vss vss sky130_fd_pr__nfet_01v8 w={wld_n_um} l=0.15 ad={wld_n_um*0.29} as={wld_n_um*0.29} pd={2*(wld_n_um+0.29)} ps={2*(wld_n_um+0.29)}
 xmld_qe0_p qe0_ld qe0 vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_hvt w={wld_p_um} l=0.15 ad={wld_p_um*0.29} as={wld_p_um*0.29} pd={2*(wld_p_um+0.29)} ps={2*(wld_p_um+0.29)}
