@@ -243,8 +243,8 @@ foreach s pi tl ck cd cb lg all
   end
   let dr = sd/10*1e12
   let dsn = dr/50
-  echo "droop_$s""_ps = $&dr"
-  echo "sens_$s""_ps_per_mv = $&dsn"
+  echo "droop_$s{}_ps = $&dr"
+  echo "sens_$s{}_ps_per_mv = $&dsn"
   destroy all
 end
 echo "clkpath_droop_done = 1"

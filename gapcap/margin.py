@@ -17,10 +17,12 @@ gapcap.model; the sampling instant of stream bit n is n T + t_mid + phi T):
     no jitter BER_0(phi) = mean_n Q( s_n (v_n(phi) - th) / sigma_v ),   s_n = 2 b_n - 1,
               Q(x) = erfc(x / sqrt 2) / 2,  sigma_v^2 = v_noise_rms^2 + v_noise_slicer_rms^2,
               th = trim_data_mv[trim code] + offset_mv  (per slicer)
-    jitter    BER(phi) = integral BER_0(phi + delta) N(delta; 0, t_rj_rms) d delta
-              (Gaussian random jitter of the sampling instant, independent of bits and noise, so
+    jitter    BER(phi) = integral BER_0(phi + delta) N(delta; 0, sigma_t) d delta,
+              sigma_t^2 = t_rj_rms^2 + t_sj_rms^2 (the clock path's random jitter and its jitter from
+              supply noise, taken as Gaussian and independent: clock_jitter_rms_s)
+              (Gaussian jitter of the sampling instant, independent of bits and noise, so
               the average over bits and noise commutes with the one over delta: a convolution;
-              done on log BER_0 interpolated to steps of t_rj/8 or finer, kernel to +-10 sigma)
+              done on log BER_0 interpolated to steps of sigma_t/8 or finer, kernel to +-10 sigma)
     opening   the run of phases where BER <= 1e-12 around the lowest BER of the central UI
               (|phi| <= 1/2; the bathtub repeats every UI, since phase phi + 1 samples every bit
               of the joint period as phi samples the next); its edges interpolated in log10 BER
@@ -62,6 +64,16 @@ N_PHASES_PER_UI = 256
 SPAN_UI = 1.0               # phases from -SPAN to +SPAN UI about t_mid
 KERNEL_SIGMAS = 10.0
 LOG_FLOOR = 1e-300
+
+
+def clock_jitter_rms_s(params) -> float:
+    """The sampling clock's jitter (s rms) that the bathtub convolves: the path's random jitter and
+    its supply-induced jitter, independent:  sigma_t = sqrt(t_rj^2 + t_sj^2). A field that is not
+    set (NaN) or negative is a ValueError."""
+    rj, sj = params.t_rj_rms_s, params.t_sj_rms_s
+    if not (math.isfinite(rj) and math.isfinite(sj) and rj >= 0 and sj >= 0):
+        raise ValueError(f"clock jitter fields t_rj_rms_s = {rj!r}, t_sj_rms_s = {sj!r}: both must be set, >= 0")
+    return math.hypot(rj, sj)
 
 
 def q_of(x: np.ndarray) -> np.ndarray:
@@ -239,12 +251,12 @@ def bathtub(params: ModelParams, route, codes: tuple[int, int, int],
                 for t, o in zip(trim, offset_mv))
     bers, opens = [], []
     for th, tau in zip(ths, (ps.tau_e_s, ps.tau_o_s)):
-        b = rj_convolve(ph, ber_no_jitter(v, bits, x, th, sigma_v), params.t_rj_rms_s)
+        b = rj_convolve(ph, ber_no_jitter(v, bits, x, th, sigma_v), clock_jitter_rms_s(params))
         bers.append(b)
         # the instant after the pulse centre, reduced about the opening's centre (opening, periodic)
         opens.append(opening(ph, b, (tau - ps.t_mid_s) / mdl.T_UI_S, periodic=True))
     return Bathtub(ph, bers[0], bers[1], opens[0], opens[1], tuple(codes), r.name, sigma_v,
-                   params.t_rj_rms_s, ths, bits.size * agg.size,
+                   clock_jitter_rms_s(params), ths, bits.size * agg.size,
                    {"corner": params.corner, "t_mid_s": ps.t_mid_s, "dly": ps.dly, "cdly": ps.cdly})
 
 

@@ -85,6 +85,7 @@ class ModelParams:
     noise_band_hz: float = math.nan                    # the band it is integrated over
     v_noise_slicer_rms_v: float = math.nan             # the slicer's own input-referred noise (stated method in docs/model.md)
     t_rj_rms_s: float = math.nan                       # random jitter of the sampling clock (clock path noise over its slew)
+    t_sj_rms_s: float = math.nan                       # the sampling clock's jitter from supply noise (10 mV rms a supply of the path)
     # where each number came from: field name -> "bench (deck name), corner"
     source: dict = field(default_factory=dict)
 
@@ -145,7 +146,7 @@ TX_FIELDS = ("vdd_v", "cs_on_f", "g_s", "c_tx_f", "t_bot_rise_s", "t_bot_fall_s"
 RX_FIELDS = ("temp_c", "rl_ohm", "v_line_idle_v", "v_line_data_v", "c_rx_f", "c_in_slicer_f",
              "c_clkrx_in_f", "trim_data_mv", "trim_idle_mv", "t_sample_offset_s", "t_clk_q_s",
              "clk_q_overdrive_mv", "hysteresis_mv", "t_rxclk_rise_s", "t_rxclk_fall_s", "t_dly_e_s",
-             "t_dly_o_s", "v_noise_slicer_rms_v", "t_rj_rms_s")
+             "t_dly_o_s", "v_noise_slicer_rms_v", "t_rj_rms_s", "t_sj_rms_s")
 # Fields of both ends that the model holds once: the larger of the two (the worse for the eye).
 WORSE_FIELDS = ("c_pad_f", "r_pad_ohm", "v_noise_rms_v")
 # The same on both sides by construction (the benches' own setting): must be equal.

@@ -208,6 +208,30 @@ def cdly_table_s(run: BenchRun, prefix: str) -> list[float]:
     return [(x - t[0]) * 1e-12 for x in t]
 
 
+# The sampling clock's jitter from supply noise, ps rms: benches/clkpath_noise_tb.sp (every supply of the
+# clock path and the code lines' high levels each carrying an independent 10 mV rms stream, 10 MHz to
+# 1 GHz; the even slicer's clock instant, clkpi's and the receive path's errors added edge by edge), the
+# design-time runs named in SUPPLY_JITTER_RUN. Not re-run with the block benches: its transients take
+# 20 to 40 CPU-min a corner, past CI's budget (the pending row ci_cost).
+SUPPLY_JITTER_RMS_PS = {}
+SUPPLY_JITTER_RUN = ""
+
+
+def t_sj_s(corner: str, table: dict | None = None, run: str | None = None) -> tuple[float, str]:
+    """(t_sj_rms_s, its source) at a locked corner, from SUPPLY_JITTER_RMS_PS (or table); a corner
+    the table does not hold is a BenchError (no supply-noise run at that corner)."""
+    table = SUPPLY_JITTER_RMS_PS if table is None else table
+    run = SUPPLY_JITTER_RUN if run is None else run
+    base = corner.split("_t")[0] if corner not in table else corner
+    if base not in table:
+        raise BenchError(f"no supply-noise figure for corner {corner!r}: benches/clkpath_noise_tb.sp was run at "
+                         f"{sorted(table)}")
+    v = float(table[base])
+    if not (math.isfinite(v) and v >= 0):
+        raise BenchError(f"supply-noise figure for {base}: {v!r} ps is not a jitter")
+    return v * 1e-12, f"benches/clkpath_noise_tb.sp, {base}, {run}"
+
+
 def t_pi_s(run: BenchRun) -> float:
     """clkpi's launch delay at code 0: the i phase's rising crossing -> out rising (s), model_clkpi's
     t_pi_ps_0, read within its search window (T_SKIP_CDLY_PS .. one period more)."""
@@ -319,6 +343,7 @@ def measure_clock(env, route: codes.RouteCodes = codes.PRESETS["long"], levels=L
     sources = {k: run.source for k in fields}
     fields["t_pi_s"] = t_pi_s(run_cd)
     sources["t_pi_s"] = run_cd.source
+    fields["t_sj_rms_s"], sources["t_sj_rms_s"] = t_sj_s(env.corner)
     for r, reader in ((run, dly_fields), (run_cd, cdly_fields)):
         dfields, notes = reader(r)
         drift = dly_drift_ps(r)
