@@ -2,19 +2,22 @@
 
 The decks in benches/model_*.sp run here unchanged, on tests/cases/blocks_standin_cells.spice: each
 cell a deck instantiates is a plain-element stand-in with a known answer (a known capacitor read as
-Cs, C_tx, C_pad, c_rx; a known conductance read as G and RL; known delays read as delays; a known
+Cs, C_tx, C_pad, c_rx; a known conductance read as G and RL; known delays read as delays, on the clock
+path clkpi -> predrv -> capdrv -> line -> rxterm, clkrx -> clkspine -> clkbuf, and clkpi alone; a known
 resistor's noise). No kit is needed; ngspice is. The slicer's fields come from a stand-in function
 here (STANDIN_SLICER), never from these benches.
 """
 from __future__ import annotations
 
+import json
 import math
+import re
 from pathlib import Path
 
 import pytest
 
 from gapcap import codes, spice
-from gapcap.blocks import SLICER_FIELDS, apply_slicer, clock, driver, measure, rx
+from gapcap.blocks import FIGURES_FILE, SLICER_FIELDS, apply_slicer, clock, driver, measure, rx
 from gapcap.blocks.deck import BenchError, BenchRun, run_bench, set_params
 from gapcap.params import ModelParams
 from gapcap.simenv import SimEnv
@@ -26,14 +29,15 @@ K_B = 1.380649e-23
 T_K = 300.15  # ngspice's 27 C
 # the stand-ins' values (tests/cases/blocks_standin_cells.spice)
 CU_F, GU_S, CTX_F, R_CS_OHM = 24e-15, 1e-6, 210e-15, 200.0
-TAU_CD_S, T_RAMP_S, TD_MUX_S = 1e3 * 20e-15, 30e-12, 70e-12
+TAU_CD_S, T_RAMP_S, TD_MUX_S = 1e3 * 60e-15, 30e-12, 70e-12
 CE0_F, CE1_F, CM_F = 50e-15, 5e-15, 20e-15
 GU_RL_S, VTH_V, CRX_F, RLEAK_OHM = 16e-6, 1.116, 40e-15, 1e12
 CPAD_F, RPAD_OHM, CIN_CLKRX_F = 120e-15, 2.5, 13e-15
-TD_RX_S, TDR_S, TDF_S = 150e-12, 60e-12, 120e-12
-STEP_R_S, STEP_F_S = 20e-12, 35e-12      # the stand-in clkbuf's delay per code: ck, ck_b
-CSTEP_R_S, CSTEP_F_S = 12e-12, 18e-12    # the stand-in clkdly's delay per shared code: out, out_b
-TD_CD0_S = 2 * 1.678 * 5e-12             # the stand-in clkdly's two RCs (tau 5 ps) at every code
+TD_RX_S, TD_SP_S = 150e-12, 60e-12      # the stand-in clkrx's delay, clkspine's (in -> out)
+TDR_S, TDF_S = 60e-12, 120e-12           # the stand-in clkbuf's delay at fine code 0: ck, ck_b
+STEP_R_S, STEP_F_S = 10e-12, 16e-12      # and per fine code: ck, ck_b
+TPI_R_S, TPI_F_S = 90e-12, 130e-12       # the stand-in clkpi's delay at shared code 0: out (from i), out_b (from i_b)
+PSTEP_R_S, PSTEP_F_S = 9e-12, 14e-12     # and per shared code: out, out_b
 R_A_OHM, C_A_F = 100.0, 10e-15
 LEVELS = {"model_tx": ("channel",), "model_rx": (), "model_clk": ("channel",)}
 
@@ -74,10 +78,24 @@ def standin_slicer(env, v_cm_data_v, v_cm_idle_v) -> dict:
 
 
 @pytest.fixture(scope="module")
-def params(tmp_path_factory) -> ModelParams:
+def blocks_dir(tmp_path_factory) -> Path:
+    """The run folder of the module's one run of every deck."""
+    return tmp_path_factory.mktemp("blocks")
+
+
+@pytest.fixture(scope="module")
+def params(blocks_dir) -> ModelParams:
     """One run of every deck on the stand-ins, through measure() (the same path as the command benches)."""
-    env = standin_env(tmp_path_factory.mktemp("blocks"))
+    env = standin_env(blocks_dir)
     return measure(env, slicer=standin_slicer, levels=LEVELS)
+
+
+@pytest.fixture(scope="module")
+def figures(params, blocks_dir) -> dict:
+    """That run's blocks_figures.json (every deck's figures), which measure() writes in the run folder."""
+    path = blocks_dir / FIGURES_FILE
+    assert path.is_file(), f"measure() wrote no {FIGURES_FILE} in {blocks_dir}"
+    return json.loads(path.read_text())
 
 
 def close(got, want, rel, what):
@@ -103,11 +121,17 @@ def test_c_tx_reads_every_unit_on_the_pin(params):
 
 
 def test_tx_delays_and_edges_read_the_known_delays(params):
-    """t_tx_data = mux 70 ps + the plates' RC delay; t_tx_clk = the RC delay; edges: the RC's 10-90 %."""
-    assert 10e-12 < TD_CD_S < 30e-12 and 30e-12 < T_EDGE_CD_S < 60e-12, "stand-in RC figures out of range"
+    """t_tx_data = mux 70 ps + the plates' RC delay; t_tx_clk = the RC delay + (130 - 90) / 2 ps: model_clk
+    reads it from clkpi's out, over both edges and both sides, and the n side's plate follows the stand-in
+    clkpi's out_b, 40 ps behind out (a reading of the p side alone is 20 ps off, of a wrong edge a period);
+    edges: the RC's 10-90 %. The RC's delay is over 40 ps: model_clk reads the plates from clkpi's out
+    crossing (`meas ... td=`), and ngspice reads a crossing between the first two points after td (20-ps
+    steps) from the next pair."""
+    assert 40e-12 < TD_CD_S < 50e-12 and 120e-12 < T_EDGE_CD_S < 150e-12, "stand-in RC figures out of range"
     assert abs(params.t_tx_data_s - (TD_MUX_S + TD_CD_S)) < 2e-12, \
         f"t_tx_data = {params.t_tx_data_s:.4g} s, expected {TD_MUX_S + TD_CD_S:.4g} s"
-    assert abs(params.t_tx_clk_s - TD_CD_S) < 2e-12, f"t_tx_clk = {params.t_tx_clk_s:.4g} s, expected {TD_CD_S:.4g} s"
+    want = TD_CD_S + (TPI_F_S - TPI_R_S) / 2
+    assert abs(params.t_tx_clk_s - want) < 2e-12, f"t_tx_clk = {params.t_tx_clk_s:.4g} s, expected {want:.4g} s"
     for name in ("t_bot_rise_s", "t_bot_fall_s"):
         close(getattr(params, name), T_EDGE_CD_S, 0.05, name)
 
@@ -142,45 +166,88 @@ def test_line_levels_read_the_known_thevenin(params):
     close(params.v_line_data_v, (g_tx * VDD / 2 + g_rl * VTH_V) / (g_tx + g_rl), 0.005, "v_line_data")
 
 
-def test_clock_path_delays_read_the_known_delays_per_edge(params):
-    """Rising: clkrx 150 ps + clkdly's 16.8 ps + ck path 60 ps; falling: clkrx 150 ps + 16.8 ps + ck_b path 120 ps
-    (a swapped edge is 60 ps off; the stand-ins' ideal lines, rel = 10, move a crossing by up to 7 ps in
-    model_clk's 50-ps steps with the stand-in clkbuf's delay chain beside the code-0 path)."""
-    for name, want in (("t_rxclk_rise_s", TD_RX_S + TD_CD0_S + TDR_S), ("t_rxclk_fall_s", TD_RX_S + TD_CD0_S + TDF_S)):
+def test_clock_path_delays_read_the_known_delays_per_edge(params, figures):
+    """Rising: clkrx 150 ps + clkspine 60 ps + clkbuf's ck path 60 ps; falling: 150 + 60 + clkbuf's ck_b path
+    120 ps, each after the line's own crossing, so from the line's mean crossing less / plus half its duty
+    error (the deck's line_duty_err_ps, a couple of ps here). A swapped edge is 60 ps off, a path without
+    the spine 60 ps; allowed 1.5 ps (the stand-ins' ideal lines, rel = 10, interpolated in model_clk's
+    20-ps steps). The path is under a period, so read whole and stage by stage it is the same."""
+    clk = figures["model_clk"]["figures"]
+    err_ps = clk["line_duty_err_ps"]
+    assert abs(err_ps) < 10.0, f"the stand-in line's duty error {err_ps} ps: not a small one"
+    for name, want in (("t_rxclk_rise_s", TD_RX_S + TD_SP_S + TDR_S - err_ps / 2 * 1e-12),
+                       ("t_rxclk_fall_s", TD_RX_S + TD_SP_S + TDF_S + err_ps / 2 * 1e-12)):
         got = getattr(params, name)
-        assert abs(got - want) < 8e-12, f"{name} = {got:.4g} s, expected {want:.4g} s"
+        assert abs(got - want) < 1.5e-12, f"{name} = {got:.4g} s, expected {want:.4g} s"
+    extras = figures["clock_path_extras"]
+    assert extras["t_rxclk_rise_unwrapped_ps"] == pytest.approx(extras["t_rxclk_rise_ps"]), \
+        f"a path under a period read stage by stage differs: {extras}"
+
+
+def code0_drift_ps(source: str) -> float:
+    """The drift of code 0 that a table's source records ('code 0 read again at the end: +x ps')."""
+    m = re.search(r"code 0 read again at the end: ([-+][0-9.]+) ps$", source)
+    assert m, f"no drift recorded in the source {source!r}"
+    return float(m.group(1))
 
 
 def test_delay_code_tables_read_the_known_steps(params):
-    """t_dly_e[K] = K x 20 ps (ck rising), t_dly_o[K] = K x 35 ps (ck_b rising), every code; entry 0 is 0;
-    a swapped pair of tables or of edges would be off by 15 ps a code, a factor of 2 by 20 or 35 ps a code
-    (allowed: 3 ps + 3 %, the stand-in's chain of ideal lines, interpolated in 20-ps steps, adds up to 6 ps at
-    code 15)."""
+    """t_dly_e[K] = K x 10 ps (ck rising), t_dly_o[K] = K x 16 ps (ck_b rising), every fine code 0..20 (the
+    stand-in clkbuf counts its high thermometer lines); entry 0 is 0; a swapped pair of tables or of edges
+    would be off by 6 ps a code, a factor of 2 by 10 or 16 ps a code, a table read a code late 10 or 16 ps
+    (allowed: 3 ps + 3 %, the stand-in's ideal lines, interpolated in 20-ps steps, read within 2.5 ps);
+    code 0 read again at the end is within 3 ps of code 0 at the start."""
     for name, step in (("t_dly_e_s", STEP_R_S), ("t_dly_o_s", STEP_F_S)):
         table = getattr(params, name)
-        assert len(table) == 16 and table[0] == 0.0, f"{name}: 16 entries from 0 expected, got {table}"
+        assert len(table) == 21 and table[0] == 0.0, f"{name}: 21 entries from 0 expected, got {table}"
         for k, got in enumerate(table):
             assert abs(got - k * step) < 3e-12 + 0.03 * k * step, \
                 f"{name}[{k}] = {got * 1e12:.2f} ps, expected {k * step * 1e12:.1f} ps"
         assert params.source[name].startswith("model_clk (benches/model_clk.sp), standin; monotonic"), \
             f"{name}: source {params.source[name]!r}"
-        assert "code 0 read again at the end: " in params.source[name], f"{name}: no drift recorded"
+        assert abs(code0_drift_ps(params.source[name])) < 3.0, f"{name}: code 0's drift {params.source[name]!r}"
 
 
 def test_shared_delay_code_tables_read_the_known_steps(params):
-    """t_cdly_e[C] = C x 12 ps (out rising, then ck rising), t_cdly_o[C] = C x 18 ps (out_b), every shared code
-    0..31, read on model_clkdly (clkrx and clkdly alone); a swapped pair of tables is 6 ps a code off,
-    a table read a code late (the lines stepped one window behind) 12 ps off, outside the allowance at the low codes (allowed: 10 ps + 3 %: the stand-in's binary stages
-    of ideal lines, interpolated in 20-ps steps, read up to 8.6 ps off at a code, where the finer chain of the
-    fine code's stand-in reads within 3 ps)."""
-    for name, step in (("t_cdly_e_s", CSTEP_R_S), ("t_cdly_o_s", CSTEP_F_S)):
+    """t_cdly_e[C] = C x 9 ps (clkpi's out rising after i's rising crossing), t_cdly_o[C] = C x 14 ps (out_b
+    rising after i's falling one), every shared code 0..63, read on model_clkpi (clkpi alone). The stand-in
+    decodes the code from its 64 one-hot lines (unit 0's phase and the count of units a phase ahead of it),
+    so a deck that drives a wrong unit or phase, or steps the lines a window behind, reads 9 or 14 ps a code
+    off or more; a swapped pair of tables is 5 ps a code off, a factor of 2 9 or 14 ps (allowed: 1.5 ps: the
+    stand-in's lines carry the bench's 30-ps ramps, whose corners are the simulator's time points). Code 0
+    read again after code 63 (a period later: the deck takes the period off) is within 1.5 ps of code 0 at
+    the start (a deck that did not take it off would read 1000 ps)."""
+    for name, step in (("t_cdly_e_s", PSTEP_R_S), ("t_cdly_o_s", PSTEP_F_S)):
         table = getattr(params, name)
-        assert len(table) == 32 and table[0] == 0.0, f"{name}: 32 entries from 0 expected, got {table}"
+        assert len(table) == 64 and table[0] == 0.0, f"{name}: 64 entries from 0 expected, got {table}"
         for k, got in enumerate(table):
-            assert abs(got - k * step) < 10e-12 + 0.03 * k * step, \
+            assert abs(got - k * step) < 1.5e-12, \
                 f"{name}[{k}] = {got * 1e12:.2f} ps, expected {k * step * 1e12:.1f} ps"
-        assert params.source[name].startswith("model_clkdly (benches/model_clkdly.sp), standin; monotonic"), \
+        assert params.source[name].startswith("model_clkpi (benches/model_clkpi.sp), standin; monotonic"), \
             f"{name}: source {params.source[name]!r}"
+        assert abs(code0_drift_ps(params.source[name])) < 1.5, f"{name}: code 0's drift {params.source[name]!r}"
+
+
+def test_pi_launch_delay_reads_the_known_delay(params):
+    """t_pi_s is clkpi's out rising after i's rising crossing at shared code 0: the stand-in's 90 ps (its out_b,
+    read from i's falling crossing, is 130 ps: a swapped edge is 40 ps off), read on model_clkpi (allowed:
+    1 ps)."""
+    assert abs(params.t_pi_s - TPI_R_S) < 1e-12, f"t_pi = {params.t_pi_s:.4g} s, expected {TPI_R_S:.4g} s"
+    assert params.source["t_pi_s"] == "model_clkpi (benches/model_clkpi.sp), standin", params.source["t_pi_s"]
+
+
+def test_pi_launch_delay_reader():
+    """t_pi_s reads model_clkpi's t_pi_ps_0 in seconds (92.5 ps, and 1049 ps at the far end of its window); a
+    reading outside the deck's search window for code 0, 50 .. 1050 ps (49 ps, 50 ps, 1050 ps, negative,
+    nan: a wrong edge or a failed reading), is a BenchError naming the figure, and so is a missing one."""
+    assert clock.t_pi_s(run_of({"t_pi_ps_0": 92.5, "t_pib_ps_0": 131.0}, "model_clkpi")) == pytest.approx(92.5e-12), \
+        "t_pi_s is t_pi_ps_0 (out rising), in s"
+    assert clock.t_pi_s(run_of({"t_pi_ps_0": 1049.0}, "model_clkpi")) == pytest.approx(1049e-12)
+    for bad in (49.0, 50.0, 1050.0, -90.0, float("nan")):
+        with pytest.raises(BenchError, match=r"model_clkpi: t_pi_ps_0 = .* not a delay within the deck's search"):
+            clock.t_pi_s(run_of({"t_pi_ps_0": bad}, "model_clkpi"))
+    with pytest.raises(BenchError, match=r"model_clkpi: the deck printed no 't_pi_ps_0 = \.\.\.' figure"):
+        clock.t_pi_s(run_of({"t_pib_ps_0": 130.0}, "model_clkpi"))
 
 
 def test_jitter_reads_a_known_resistor_noise_over_a_known_slew(params):
@@ -197,6 +264,7 @@ def test_whole_params_are_checked_and_sourced(params):
     assert params.source["cs_on_f"].startswith("model_tx (benches/model_tx.sp), standin"), params.source["cs_on_f"]
     assert params.source["rl_ohm"].startswith("model_rx"), params.source["rl_ohm"]
     assert params.source["t_rj_rms_s"].startswith("model_clk"), params.source["t_rj_rms_s"]
+    assert params.source["t_cdly_e_s"].startswith("model_clkpi"), params.source["t_cdly_e_s"]
     assert params.noise_band_hz == driver.NOISE_F_HI_HZ, f"noise band {params.noise_band_hz}"
 
 
@@ -334,11 +402,14 @@ def test_a_duty_error_that_is_no_clock_is_an_error():
                                      "model_clk"), VDD)
 
 
+PI = ("t_pi_ps_", "t_pib_ps_")   # model_clkpi's prefixes: out rising, out_b rising
+
+
 def dly_figures(steps_e_ps, steps_o_ps, base_e=200.0, base_o=230.0, hold_ps=800.0, settle_ps=410.0,
                 prefix=("t_ck_ps_", "t_ckb_ps_")) -> dict:
-    """model_clk's delay-code figures for given per-code delays (ps) above a base (its 16 fine codes;
-    with prefix ("t_sp_ps_", "t_spb_ps_") and 32 entries, model_clkdly's shared codes), every window
-    holding its code hold_ps past its edges and reading a crossing settle_ps after its change."""
+    """model_clk's delay-code figures for given per-code delays (ps) above a base (its 21 fine codes;
+    with prefix PI and 64 entries, model_clkpi's shared codes), every window holding its code hold_ps
+    past its edges and reading a crossing settle_ps after its change."""
     pe, po = prefix
     figs = {f"{pe}{k}": base_e + x for k, x in enumerate(steps_e_ps)}
     figs.update({f"{po}{k}": base_o + x for k, x in enumerate(steps_o_ps)})
@@ -349,71 +420,97 @@ def dly_figures(steps_e_ps, steps_o_ps, base_e=200.0, base_o=230.0, hold_ps=800.
     return figs
 
 
+def fine(step_ps: float) -> list:
+    """A fine table of 21 codes: step_ps a code."""
+    return [step_ps * k for k in range(21)]
+
+
+def shared(step_ps: float) -> list:
+    """A shared table of 64 codes: step_ps a code."""
+    return [step_ps * c for c in range(64)]
+
+
 def test_delay_tables_are_differences_against_code_0():
-    """The tables are each code's delay minus code 0's, per edge: unequal tables stay apart (not swapped)."""
-    fields, notes = clock.dly_fields(run_of(dly_figures([5.0 * k for k in range(16)], [9.0 * k for k in range(16)]),
-                                            "model_clk"))
-    assert fields["t_dly_e_s"][15] == pytest.approx(75e-12) and fields["t_dly_o_s"][15] == pytest.approx(135e-12), \
+    """The tables are each code's delay minus code 0's, per edge: unequal tables stay apart (not swapped),
+    fine (21 codes, model_clk) and shared (64 codes, model_clkpi), with code 0's drift per edge."""
+    fields, notes = clock.dly_fields(run_of(dly_figures(fine(5.0), fine(9.0)), "model_clk"))
+    assert fields["t_dly_e_s"][20] == pytest.approx(100e-12) and fields["t_dly_o_s"][20] == pytest.approx(180e-12), \
         f"tables {fields}"
+    assert len(fields["t_dly_e_s"]) == 21 and len(fields["t_dly_o_s"]) == 21, "21 fine codes"
     assert fields["t_dly_e_s"][0] == 0.0 and fields["t_dly_o_s"][0] == 0.0, "entry 0 must be exactly 0"
     assert notes == {"t_dly_e_s": [], "t_dly_o_s": []}, f"monotonic tables flagged: {notes}"
-    drift = clock.dly_table_notes(run_of(dly_figures([5.0 * k for k in range(16)], [9.0 * k for k in range(16)]),
-                                         "model_clk"))
+    drift = clock.dly_table_notes(run_of(dly_figures(fine(5.0), fine(9.0)), "model_clk"),
+                                  run_of(dly_figures(shared(7.0), shared(11.0), base_e=90.0, base_o=131.0,
+                                                     prefix=PI), "model_clkpi"))
     assert (drift["t_dly_e_s"]["code0_drift_ps"], drift["t_dly_o_s"]["code0_drift_ps"]) == (0.5, -0.25), \
         f"code 0's drift per edge: {drift}"
+    assert (drift["t_cdly_e_s"]["code0_drift_ps"], drift["t_cdly_o_s"]["code0_drift_ps"]) == (0.5, -0.25), \
+        f"shared code 0's drift per edge: {drift}"
+    assert drift["t_cdly_e_s"]["ps"][63] == pytest.approx(441.0) and drift["t_cdly_o_s"]["ps"][63] == pytest.approx(693.0), \
+        f"shared tables in ps {drift}"
+    fields, notes = clock.cdly_fields(run_of(dly_figures(shared(7.0), shared(11.0), base_e=90.0, base_o=131.0,
+                                                         prefix=PI), "model_clkpi"))
+    assert len(fields["t_cdly_e_s"]) == 64 and fields["t_cdly_o_s"][63] == pytest.approx(693e-12), f"{fields}"
+    assert fields["t_cdly_e_s"][0] == 0.0 and fields["t_cdly_o_s"][0] == 0.0, "entry 0 must be exactly 0"
+    assert notes == {"t_cdly_e_s": [], "t_cdly_o_s": []}, f"monotonic shared tables flagged: {notes}"
 
 
 def test_a_long_path_reads_past_one_clock_period():
-    """A slow, cold path: 869 ps at code 0 and about 25 ps a code (1248 ps at fine code 15) reads whole;
-    and a shared trim of 31 x 30 ps (930 ps, more than a search from code 0 could hold: 1430 ps at code
-    31 from 500 ps) reads whole on model_clkdly, each window from the one before's delay less 100 ps;
-    the tables are each code's delay less code 0's (379.5 ps, 930 ps), with nothing wrapped or moved."""
-    steps = [25.3 * k for k in range(16)]
+    """A slow, cold path: 869 ps at code 0 and about 25 ps a code (1375 ps at fine code 20) reads whole;
+    and the shared code's whole turn, 63 x 15.625 ps (984 ps, more than a search from code 0 could hold:
+    1484 ps at code 63 from 500 ps), reads whole on model_clkpi, each window from the one before's delay
+    less 100 ps; the tables are each code's delay less code 0's (506 ps, 984.4 ps and 1008 ps), with
+    nothing wrapped or moved."""
+    steps = fine(25.3)
     fields, notes = clock.dly_fields(run_of(dly_figures(steps, steps, base_e=869.1, base_o=869.3), "model_clk"))
-    assert fields["t_dly_e_s"][15] == pytest.approx(379.5e-12), f"table {fields['t_dly_e_s']}"
+    assert fields["t_dly_e_s"][20] == pytest.approx(506e-12), f"table {fields['t_dly_e_s']}"
     assert notes == {"t_dly_e_s": [], "t_dly_o_s": []}, f"a rising table is monotonic: {notes}"
-    cd = [30.0 * c for c in range(32)]
-    fields, notes = clock.cdly_fields(run_of(dly_figures(cd, [31.0 * c for c in range(32)], base_e=500.0,
-                                                         base_o=510.0, prefix=("t_sp_ps_", "t_spb_ps_")),
-                                             "model_clkdly"))
-    assert fields["t_cdly_e_s"][31] == pytest.approx(930e-12) and fields["t_cdly_o_s"][31] == pytest.approx(961e-12), \
-        f"shared tables {fields}"
+    fields, notes = clock.cdly_fields(run_of(dly_figures(shared(15.625), shared(16.0), base_e=500.0,
+                                                         base_o=510.0, prefix=PI), "model_clkpi"))
+    assert fields["t_cdly_e_s"][63] == pytest.approx(984.375e-12) and \
+        fields["t_cdly_o_s"][63] == pytest.approx(1008e-12), f"shared tables {fields}"
     assert fields["t_cdly_e_s"][0] == 0.0 and fields["t_cdly_o_s"][0] == 0.0, "entry 0 must be exactly 0"
     assert notes == {"t_cdly_e_s": [], "t_cdly_o_s": []}, f"a rising table is monotonic: {notes}"
 
 
 def test_a_delay_beyond_the_search_window_is_an_error():
-    """Code 0 is searched from 150 ps after its crossing (150 .. 1150 ps), every other window from the one
-    before's delay less 100 ps to a period later (shared code 1 from fine code 0's): a reading outside (149
-    ps at code 0; at fine code 7 a fall of 101 ps below code 6, or a rise of a whole period, the previous
-    crossing's edge; at shared code 1 a fall of 101 ps below fine code 0) is refused, naming the code; 100
-    ps below and 899 ps above the window before are read."""
+    """Fine code 0 is searched from 150 ps after its crossing (150 .. 1150 ps), shared code 0 from 50 ps
+    (50 .. 1050 ps: clkpi alone, from its i phase), every other window from the one before's delay less
+    100 ps to a period later: a reading outside (149 ps at fine code 0, 49 ps at shared code 0; at fine code
+    7 a fall of 101 ps below code 6, or a rise of a whole period, the previous crossing's edge; at shared
+    code 20 a fall of 101 ps below code 19, or a rise of a period at code 63) is refused, naming the code;
+    100 ps below and 899 ps above the window before are read."""
     with pytest.raises(BenchError, match=r"t_ck_ps_0 = 149"):
-        clock.dly_fields(run_of(dly_figures([0.0] * 16, [0.0] * 16, base_e=149.0), "model_clk"))
+        clock.dly_fields(run_of(dly_figures([0.0] * 21, [0.0] * 21, base_e=149.0), "model_clk"))
     for bad in (30.0 - 101.0, 30.0 + 900.0):
-        steps = [5.0 * k for k in range(16)]
+        steps = fine(5.0)
         steps[7] = bad
         with pytest.raises(BenchError, match=r"codes \[7[],]"):
-            clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)], base_e=869.0), "model_clk"))
-    cd = [21.0 * c for c in range(32)]
+            clock.dly_fields(run_of(dly_figures(steps, fine(9.0), base_e=869.0), "model_clk"))
+    cd = shared(9.0)
     cd[20] = cd[19] - 101.0
-    with pytest.raises(BenchError, match=r"t_sp_ps_K at codes \[20[],]"):
-        clock.cdly_fields(run_of(dly_figures(cd, cd, base_e=400.0, base_o=400.0, prefix=("t_sp_ps_", "t_spb_ps_")),
-                                 "model_clkdly"))
-    with pytest.raises(BenchError, match=r"t_sp_ps_0 = 49"):
-        clock.cdly_fields(run_of(dly_figures([21.0 * c for c in range(32)], [21.0 * c for c in range(32)],
-                                             base_e=49.0, prefix=("t_sp_ps_", "t_spb_ps_")), "model_clkdly"))
-    steps = [5.0 * k for k in range(16)]
+    with pytest.raises(BenchError, match=r"t_pi_ps_K at codes \[20[],]"):
+        clock.cdly_fields(run_of(dly_figures(cd, shared(14.0), base_e=400.0, base_o=400.0, prefix=PI),
+                                 "model_clkpi"))
+    cd = shared(9.0)
+    cd[63] = cd[62] + 1000.0
+    with pytest.raises(BenchError, match=r"t_pib_ps_K at codes \[63\]"):
+        clock.cdly_fields(run_of(dly_figures(shared(9.0), cd, prefix=PI), "model_clkpi"))
+    with pytest.raises(BenchError, match=r"t_pi_ps_0 = 49"):
+        clock.cdly_fields(run_of(dly_figures(shared(9.0), shared(14.0), base_e=49.0, prefix=PI), "model_clkpi"))
+    clock.cdly_fields(run_of(dly_figures(shared(9.0), shared(14.0), base_e=51.0, prefix=PI), "model_clkpi"))
+    steps = fine(5.0)
     steps[7], steps[8] = 30.0 - 100.0, 30.0 - 100.0 + 899.0
-    steps[9:] = [steps[8] + 5.0 * k for k in range(1, 8)]
-    fields, _ = clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)], base_e=869.0), "model_clk"))
+    steps[9:] = [steps[8] + 5.0 * k for k in range(1, 13)]
+    fields, _ = clock.dly_fields(run_of(dly_figures(steps, fine(9.0), base_e=869.0), "model_clk"))
     assert fields["t_dly_e_s"][7] == pytest.approx(-70e-12) and fields["t_dly_e_s"][8] == pytest.approx(829e-12)
 
 
 def test_a_window_that_did_not_hold_its_code_is_an_error():
     """A code that changed less than 50 ps after an edge it measured reached the pins (the edge ran
-    through the next code), or a crossing read less than 300 ps after the code changed, is refused."""
-    steps = [5.0 * k for k in range(16)]
+    through the next code), or a crossing read less than 300 ps after the code changed, is refused, on
+    model_clk's 21 windows and model_clkpi's 64 (up to shared code 63 and code 0 again)."""
+    steps = fine(5.0)
     figs = dly_figures(steps, steps)
     figs["t_hold_ps_12"] = 49.0
     with pytest.raises(BenchError, match=r"codes \['12'\] an edge reached the pins"):
@@ -426,42 +523,72 @@ def test_a_window_that_did_not_hold_its_code_is_an_error():
     del figs["t_hold_ps_3"]
     with pytest.raises(BenchError, match="t_hold_ps_3"):
         clock.dly_fields(run_of(figs, "model_clk"))
+    figs = dly_figures(steps, steps)
+    del figs["t_hold_ps_20"]
+    with pytest.raises(BenchError, match="t_hold_ps_20"):
+        clock.dly_fields(run_of(figs, "model_clk"))
+    figs = dly_figures(shared(9.0), shared(14.0), prefix=PI)
+    figs["t_hold_ps_63"] = 49.0
+    with pytest.raises(BenchError, match=r"model_clkpi: at codes \['63'\] an edge reached the pins"):
+        clock.cdly_fields(run_of(figs, "model_clkpi"))
+    figs = dly_figures(shared(9.0), shared(14.0), prefix=PI)
+    figs["t_settle_ps_40"] = 299.0
+    with pytest.raises(BenchError, match=r"model_clkpi: at codes \['40'\] the crossing read came"):
+        clock.cdly_fields(run_of(figs, "model_clkpi"))
+    figs = dly_figures(shared(9.0), shared(14.0), prefix=PI)
+    del figs["t_settle_ps_0_end"]
+    with pytest.raises(BenchError, match="t_settle_ps_0_end"):
+        clock.cdly_fields(run_of(figs, "model_clkpi"))
 
 
 def test_a_missing_delay_code_is_an_error():
-    """A code the deck did not print (here code 11 of ck_b) is a BenchError naming the figure."""
-    figs = dly_figures([5.0 * k for k in range(16)], [9.0 * k for k in range(16)])
-    del figs["t_ckb_ps_11"]
-    with pytest.raises(BenchError, match="t_ckb_ps_11"):
-        clock.dly_fields(run_of(figs, "model_clk"))
+    """A code the deck did not print (code 11 of ck_b; fine code 20 of ck; shared code 63 of out_b) is a
+    BenchError naming the figure."""
+    for missing in ("t_ckb_ps_11", "t_ck_ps_20"):
+        figs = dly_figures(fine(5.0), fine(9.0))
+        del figs[missing]
+        with pytest.raises(BenchError, match=missing):
+            clock.dly_fields(run_of(figs, "model_clk"))
+    figs = dly_figures(shared(9.0), shared(14.0), prefix=PI)
+    del figs["t_pib_ps_63"]
+    with pytest.raises(BenchError, match="model_clkpi: the deck printed no 't_pib_ps_63"):
+        clock.cdly_fields(run_of(figs, "model_clkpi"))
 
 
 def test_a_delay_that_is_no_delay_is_an_error():
     """A reading outside its search window (negative, a fall of more than 100 ps below the code before's,
     or a period past it: the wrong edge found) is refused, naming the code."""
     for bad in (-250.0, 30.0 - 101.0, 30.0 + 900.0):
-        steps = [5.0 * k for k in range(16)]
+        steps = fine(5.0)
         steps[7] = bad
         with pytest.raises(BenchError, match=r"codes \[7[],]"):
-            clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)]), "model_clk"))
+            clock.dly_fields(run_of(dly_figures(steps, fine(9.0)), "model_clk"))
 
 
 def test_a_non_monotonic_table_is_kept_and_recorded():
     """A table that falls between two codes is a measured fact: kept as measured, the falls recorded
-    (codes 8 and 12 of ck only), not refused; in a falling table the step against it is recorded."""
-    steps = [5.0 * k for k in range(16)]
+    (codes 8 and 12 of ck only), not refused; in a falling table the step against it is recorded. Shared:
+    one fall of out_b at code 20; and a table that rises 9 ps a code to code 48 and then falls 27 ps a code
+    (a phase interpolator whose units wrap to phase 0 past code 48 without the step forward: 9 ps x (c - 4
+    (c - 48))) is kept, with falls recorded at codes 49..63, each within the search window."""
+    steps = fine(5.0)
     steps[8], steps[12] = 30.0, 50.0          # 35 -> 30 at code 8, 55 -> 50 at code 12
-    fields, notes = clock.dly_fields(run_of(dly_figures(steps, [9.0 * k for k in range(16)]), "model_clk"))
+    fields, notes = clock.dly_fields(run_of(dly_figures(steps, fine(9.0)), "model_clk"))
     assert fields["t_dly_e_s"][8] == pytest.approx(30e-12), f"the measured value is kept: {fields['t_dly_e_s']}"
     assert notes == {"t_dly_e_s": [8, 12], "t_dly_o_s": []}, f"falls recorded at {notes}"
-    cd_o = [24.0 * c for c in range(20)] + [24.0 * 19 - 3.0] + [24.0 * c for c in range(21, 32)]
-    fields, notes = clock.cdly_fields(run_of(dly_figures([21.0 * c for c in range(32)], cd_o,
-                                                         prefix=("t_sp_ps_", "t_spb_ps_")), "model_clkdly"))
+    cd_o = shared(24.0)
+    cd_o[20] = 24.0 * 19 - 3.0
+    fields, notes = clock.cdly_fields(run_of(dly_figures(shared(21.0), cd_o, prefix=PI), "model_clkpi"))
     assert notes == {"t_cdly_e_s": [], "t_cdly_o_s": [20]}, f"shared falls recorded at {notes}"
+    wrap = [9.0 * (c if c <= 48 else c - 4 * (c - 48)) for c in range(64)]
+    fields, notes = clock.cdly_fields(run_of(dly_figures(wrap, shared(14.0), base_e=90.0, prefix=PI), "model_clkpi"))
+    assert fields["t_cdly_e_s"][48] == pytest.approx(432e-12) and fields["t_cdly_e_s"][63] == pytest.approx(27e-12), \
+        f"the measured table is kept: {fields['t_cdly_e_s']}"
+    assert notes == {"t_cdly_e_s": list(range(49, 64)), "t_cdly_o_s": []}, f"wrapped table's falls at {notes}"
     # a falling table (a trim that takes delay off) is monotonic too; a rise inside it is the odd step
-    down = [-4.0 * k for k in range(16)]
+    down = fine(-4.0)
     down[5] = -12.0                            # -16 -> -12 at code 5, then -20 at code 6
-    _, notes = clock.dly_fields(run_of(dly_figures(down, [9.0 * k for k in range(16)], base_e=300.0), "model_clk"))
+    _, notes = clock.dly_fields(run_of(dly_figures(down, fine(9.0), base_e=300.0), "model_clk"))
     assert notes["t_dly_e_s"] == [5] and notes["t_dly_o_s"] == [], f"falling table: odd steps recorded at {notes}"
 
 

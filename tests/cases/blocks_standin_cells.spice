@@ -1,13 +1,31 @@
 * Plain-element stand-ins for the cells that gapcap.blocks' decks instantiate (tests/test_blocks.py):
 * each has the cell's ports and the internal nodes the decks read, and a known answer for each reading.
 * Behavioural sources and ideal lines are bench-side stand-ins for the tests only, never for the IP.
-* Delays: capdrv's plates are an RC (a 30 ps ramp through tau = 20 ps: its delay and edges are computed in the
-*   test); clkrx and clkbuf: matched ideal lines (T, rel = 10) behind a voltage copy, within a few ps; clkbuf's
-*   delay grows by a known step a code (20 ps on ck, 35 ps on ck_b); clkdly's by 12 ps on out and 18 ps on out_b
-*   a shared code, through binary stages of ideal lines.
+* Delays: capdrv's plates are an RC (a 30 ps ramp through tau = 60 ps: its delay and edges are computed in the
+*   test); clkpi, clkrx, clkspine and clkbuf: matched ideal lines (T, rel = 10) behind a voltage copy, with no RC
+*   between them (an RC's delay would depend on the edge it is given, and RCs of a few ps did not make the
+*   simulator step finely enough to read their crossings within a few ps), within a ps or so; clkpi's delay grows
+*   by a known step a shared code (9 ps on out, 14 ps on out_b) and clkbuf's a fine code (10 ps on ck, 16 ps on
+*   ck_b), each code through its own line.
 
 * a smooth max(0, x) for currents (A): x for x >> 1e-7, 0 for x << -1e-7
 .func sm(x) {0.5*(x + sqrt(x*x + 1e-14))}
+
+* dstep: a copy of a, delayed by td (a matched ideal line, rel = 10)
+.subckt dstep a b vss params: td=20p
+b_c c vss v = v(a, vss)
+t_c c vss b vss z0=50 td={td} rel=10
+r_c b vss 50
+.ends dstep
+
+* dtap: one code's tap of the stand-in clkpi and clkbuf: a (a copy of the cell's input, driven by an ideal
+*   source) delayed by td (a matched ideal line, rel = 10), put into the summing node y as a current while
+*   the code node c reads k (y has 1 ohm to vss: its voltage is the tap's while c = k)
+.subckt dtap a y c vss params: k=0 td=100p
+t_a a vss d vss z0=50 td={td} rel=10
+r_d d vss 50
+b_y vss y i = u(0.5-abs(v(c,vss)-{k}))*v(d,vss)
+.ends dtap
 
 * predrv: out_p = in, out_n = in_b, no delay
 .subckt predrv in in_b out_p out_n vdd vss
@@ -15,15 +33,17 @@ b_p out_p vss v = v(in, vss)
 b_n out_n vss v = v(in_b, vss)
 .ends predrv
 
-* capdrv: bottom plates = the data through an RC (rd x cd), each segment's plate a copy of it where its cs bit is
-*   set and held at vss where it is not (as capdrv holds a disabled plate), behind 1 ohm (so that a deck's .ic can
-*   set a plate node); Cs: a capacitor of 15 cu per side from the plates' weighted sum over 15 (behind 200 ohm,
+* capdrv: bottom plates = the data through an RC (rd x cd, 60 ps: model_clk reads the clock lane's plates from
+*   clkpi's out crossing with `meas ... td=`, and ngspice reads a crossing between the first two time points
+*   after td from the next pair, so the plates' must come more than two 20-ps steps later), each segment's
+*   plate a copy of it where its cs bit is set and held at vss where it is not (as capdrv holds a disabled
+*   plate), behind 1 ohm (so that a deck's .ic can set a plate node); Cs: a capacitor of 15 cu per side from the plates' weighted sum over 15 (behind 200 ohm,
 *   72 ps, so that no ideal source drives a capacitor), so the charge is cs_code x cu x dV(plate) and every unit
 *   sits on the pin (C_tx = ctx + 15 cu, less the 200 ohm's share at 1 GHz);
 *   G = gm_code x gu per side from a copy of the data; idle = 1 stops both; the supply takes
 *   (ce0 + ce1 x cs_code) x vdd a rising plate (either side), through a 100 ohm / 100 fF sense network
 .subckt capdrv in_p in_n cs0 cs1 cs2 cs3 gm0 gm1 gm2 idle tx_p tx_n vdd vss
-+ params: rd=1k cd=20f cu=24f gu=1u ctx=210f ce0=50f ce1=5f
++ params: rd=1k cd=60f cu=24f gu=1u ctx=210f ce0=50f ce1=5f
 b_xp xp vss v = v(in_p, vss)
 r_p xp bd_p {rd}
 c_p bd_p vss {cd}
@@ -120,17 +140,19 @@ c_b pin vss {cpad}
 r_s pin core {rs}
 .ends pad
 
-* clkrx: cin on each input; out/out_b switch td after the input difference crosses 0 (a matched ideal line, rel = 10,
-*   behind a copy of the difference, then a comparator); the first-stage nodes a_p/a_n carry a 1 GHz sine (0.5 V,
-*   opposite on a_n) behind r into c (the only noise: r's)
+* clkrx: cin on each input; out/out_b cross vdd/2 td after the input difference crosses 0 (a matched ideal line,
+*   rel = 10, behind a copy of the difference, then a soft comparator, vdd/2 (1 + tanh(20/V x)): its edge lasts
+*   about 20 ps on the line's crossing slope, so the simulator's steps of up to 20 ps sample it, where a hard one
+*   switched between two points and moved the crossing read by up to half a step); the first-stage nodes a_p/a_n
+*   carry a 1 GHz sine (0.5 V, opposite on a_n) behind r into c (the only noise: r's)
 .subckt clkrx in_p in_n out out_b vdd vss params: td=150p cin=13f r=100 c=10f
 c_ip in_p vss {cin}
 c_in in_n vss {cin}
 b_x x vss v = v(in_p, vss) - v(in_n, vss)
 t_x x vss xd vss z0=50 td={td} rel=10
 r_x xd vss 50
-b_o out vss v = v(vdd, vss)*0.5*(1 + tanh(1000*v(xd, vss)))
-b_ob out_b vss v = v(vdd, vss)*0.5*(1 - tanh(1000*v(xd, vss)))
+b_o out vss v = v(vdd, vss)*0.5*(1 + tanh(20*v(xd, vss)))
+b_ob out_b vss v = v(vdd, vss)*0.5*(1 - tanh(20*v(xd, vss)))
 b_ep ep vss v = 0.9 + 0.5*sin(6.283185307e9*time)
 r_ap ep a_p {r}
 c_ap a_p vss {c}
@@ -139,137 +161,232 @@ r_an en a_n {r}
 c_an a_n vss {c}
 .ends clkrx
 
-* dstep: one step of the stand-in clkbuf's delay chain: a copy of a, delayed by td (a matched ideal line, rel = 10)
-.subckt dstep a b vss params: td=20p
-b_c c vss v = v(a, vss)
-t_c c vss b vss z0=50 td={td} rel=10
-r_c b vss 50
-.ends dstep
+* clkpi: out = i delayed by tdr + C x sr, out_b = i_b delayed by tdf + C x sf at shared code C (unequal, so a
+*   swapped edge or a swapped table shows). C is decoded from the one-hot lines as clkpi's header defines
+*   them (unit j on phase floor((C + j) / 16) mod 4): unit 0's phase p0 = floor(C / 16), and the count of
+*   units one phase ahead of it (mod 4) = C mod 16, so C = 16 p0 + that count, 0..63, rising by one a step
+*   and 63 -> 0 at the wrap. Each code's delay is its own matched ideal line (rel = 10) from a copy of the
+*   input, picked by C (dtap): out is the input's edge (the bench's 30 ps ramp) moved by exactly that delay,
+*   with no RC, so the capdrv stand-in's RC sees the same ramp as from a bench source (tests/test_blocks.py's
+*   TD_CD_S). At code 63 the delays are tdr + 63 sr < 1 ns, so code 0 read again after it (a period later,
+*   as model_clkpi reads it) is the edge of the next period. q and q_b are not used.
+.subckt clkpi i i_b q q_b u0p0 u0p1 u0p2 u0p3 u1p0 u1p1 u1p2 u1p3 u2p0 u2p1 u2p2 u2p3 u3p0 u3p1 u3p2 u3p3 u4p0
++ u4p1 u4p2 u4p3 u5p0 u5p1 u5p2 u5p3 u6p0 u6p1 u6p2 u6p3 u7p0 u7p1 u7p2 u7p3 u8p0 u8p1 u8p2 u8p3 u9p0 u9p1
++ u9p2 u9p3 u10p0 u10p1 u10p2 u10p3 u11p0 u11p1 u11p2 u11p3 u12p0 u12p1 u12p2 u12p3 u13p0 u13p1 u13p2 u13p3
++ u14p0 u14p1 u14p2 u14p3 u15p0 u15p1 u15p2 u15p3
++ out out_b vdd vss params: tdr=90p tdf=130p sr=9p sf=14p
+b_n0 n0 vss v = (v(u0p0,vss) + v(u1p0,vss) + v(u2p0,vss) + v(u3p0,vss) + v(u4p0,vss) + v(u5p0,vss) + v(u6p0,vss) + v(u7p0,vss) + v(u8p0,vss) + v(u9p0,vss) + v(u10p0,vss) + v(u11p0,vss) + v(u12p0,vss) + v(u13p0,vss) + v(u14p0,vss) + v(u15p0,vss))/v(vdd,vss)
+b_n1 n1 vss v = (v(u0p1,vss) + v(u1p1,vss) + v(u2p1,vss) + v(u3p1,vss) + v(u4p1,vss) + v(u5p1,vss) + v(u6p1,vss) + v(u7p1,vss) + v(u8p1,vss) + v(u9p1,vss) + v(u10p1,vss) + v(u11p1,vss) + v(u12p1,vss) + v(u13p1,vss) + v(u14p1,vss) + v(u15p1,vss))/v(vdd,vss)
+b_n2 n2 vss v = (v(u0p2,vss) + v(u1p2,vss) + v(u2p2,vss) + v(u3p2,vss) + v(u4p2,vss) + v(u5p2,vss) + v(u6p2,vss) + v(u7p2,vss) + v(u8p2,vss) + v(u9p2,vss) + v(u10p2,vss) + v(u11p2,vss) + v(u12p2,vss) + v(u13p2,vss) + v(u14p2,vss) + v(u15p2,vss))/v(vdd,vss)
+b_n3 n3 vss v = (v(u0p3,vss) + v(u1p3,vss) + v(u2p3,vss) + v(u3p3,vss) + v(u4p3,vss) + v(u5p3,vss) + v(u6p3,vss) + v(u7p3,vss) + v(u8p3,vss) + v(u9p3,vss) + v(u10p3,vss) + v(u11p3,vss) + v(u12p3,vss) + v(u13p3,vss) + v(u14p3,vss) + v(u15p3,vss))/v(vdd,vss)
+b_p0 p0 vss v = (v(u0p1,vss) + 2*v(u0p2,vss) + 3*v(u0p3,vss))/v(vdd,vss)
+b_c c vss v = 16*v(p0,vss) + u(0.5-abs(v(p0,vss)-0))*v(n1,vss) + u(0.5-abs(v(p0,vss)-1))*v(n2,vss)
++ + u(0.5-abs(v(p0,vss)-2))*v(n3,vss) + u(0.5-abs(v(p0,vss)-3))*v(n0,vss)
+b_x x vss v = v(i, vss)
+x_r0 x yr c vss dtap k=0 td={tdr+0*sr}
+x_r1 x yr c vss dtap k=1 td={tdr+1*sr}
+x_r2 x yr c vss dtap k=2 td={tdr+2*sr}
+x_r3 x yr c vss dtap k=3 td={tdr+3*sr}
+x_r4 x yr c vss dtap k=4 td={tdr+4*sr}
+x_r5 x yr c vss dtap k=5 td={tdr+5*sr}
+x_r6 x yr c vss dtap k=6 td={tdr+6*sr}
+x_r7 x yr c vss dtap k=7 td={tdr+7*sr}
+x_r8 x yr c vss dtap k=8 td={tdr+8*sr}
+x_r9 x yr c vss dtap k=9 td={tdr+9*sr}
+x_r10 x yr c vss dtap k=10 td={tdr+10*sr}
+x_r11 x yr c vss dtap k=11 td={tdr+11*sr}
+x_r12 x yr c vss dtap k=12 td={tdr+12*sr}
+x_r13 x yr c vss dtap k=13 td={tdr+13*sr}
+x_r14 x yr c vss dtap k=14 td={tdr+14*sr}
+x_r15 x yr c vss dtap k=15 td={tdr+15*sr}
+x_r16 x yr c vss dtap k=16 td={tdr+16*sr}
+x_r17 x yr c vss dtap k=17 td={tdr+17*sr}
+x_r18 x yr c vss dtap k=18 td={tdr+18*sr}
+x_r19 x yr c vss dtap k=19 td={tdr+19*sr}
+x_r20 x yr c vss dtap k=20 td={tdr+20*sr}
+x_r21 x yr c vss dtap k=21 td={tdr+21*sr}
+x_r22 x yr c vss dtap k=22 td={tdr+22*sr}
+x_r23 x yr c vss dtap k=23 td={tdr+23*sr}
+x_r24 x yr c vss dtap k=24 td={tdr+24*sr}
+x_r25 x yr c vss dtap k=25 td={tdr+25*sr}
+x_r26 x yr c vss dtap k=26 td={tdr+26*sr}
+x_r27 x yr c vss dtap k=27 td={tdr+27*sr}
+x_r28 x yr c vss dtap k=28 td={tdr+28*sr}
+x_r29 x yr c vss dtap k=29 td={tdr+29*sr}
+x_r30 x yr c vss dtap k=30 td={tdr+30*sr}
+x_r31 x yr c vss dtap k=31 td={tdr+31*sr}
+x_r32 x yr c vss dtap k=32 td={tdr+32*sr}
+x_r33 x yr c vss dtap k=33 td={tdr+33*sr}
+x_r34 x yr c vss dtap k=34 td={tdr+34*sr}
+x_r35 x yr c vss dtap k=35 td={tdr+35*sr}
+x_r36 x yr c vss dtap k=36 td={tdr+36*sr}
+x_r37 x yr c vss dtap k=37 td={tdr+37*sr}
+x_r38 x yr c vss dtap k=38 td={tdr+38*sr}
+x_r39 x yr c vss dtap k=39 td={tdr+39*sr}
+x_r40 x yr c vss dtap k=40 td={tdr+40*sr}
+x_r41 x yr c vss dtap k=41 td={tdr+41*sr}
+x_r42 x yr c vss dtap k=42 td={tdr+42*sr}
+x_r43 x yr c vss dtap k=43 td={tdr+43*sr}
+x_r44 x yr c vss dtap k=44 td={tdr+44*sr}
+x_r45 x yr c vss dtap k=45 td={tdr+45*sr}
+x_r46 x yr c vss dtap k=46 td={tdr+46*sr}
+x_r47 x yr c vss dtap k=47 td={tdr+47*sr}
+x_r48 x yr c vss dtap k=48 td={tdr+48*sr}
+x_r49 x yr c vss dtap k=49 td={tdr+49*sr}
+x_r50 x yr c vss dtap k=50 td={tdr+50*sr}
+x_r51 x yr c vss dtap k=51 td={tdr+51*sr}
+x_r52 x yr c vss dtap k=52 td={tdr+52*sr}
+x_r53 x yr c vss dtap k=53 td={tdr+53*sr}
+x_r54 x yr c vss dtap k=54 td={tdr+54*sr}
+x_r55 x yr c vss dtap k=55 td={tdr+55*sr}
+x_r56 x yr c vss dtap k=56 td={tdr+56*sr}
+x_r57 x yr c vss dtap k=57 td={tdr+57*sr}
+x_r58 x yr c vss dtap k=58 td={tdr+58*sr}
+x_r59 x yr c vss dtap k=59 td={tdr+59*sr}
+x_r60 x yr c vss dtap k=60 td={tdr+60*sr}
+x_r61 x yr c vss dtap k=61 td={tdr+61*sr}
+x_r62 x yr c vss dtap k=62 td={tdr+62*sr}
+x_r63 x yr c vss dtap k=63 td={tdr+63*sr}
+r_yr yr vss 1
+b_o out vss v = v(yr, vss)
+b_xb xb vss v = v(i_b, vss)
+x_f0 xb yf c vss dtap k=0 td={tdf+0*sf}
+x_f1 xb yf c vss dtap k=1 td={tdf+1*sf}
+x_f2 xb yf c vss dtap k=2 td={tdf+2*sf}
+x_f3 xb yf c vss dtap k=3 td={tdf+3*sf}
+x_f4 xb yf c vss dtap k=4 td={tdf+4*sf}
+x_f5 xb yf c vss dtap k=5 td={tdf+5*sf}
+x_f6 xb yf c vss dtap k=6 td={tdf+6*sf}
+x_f7 xb yf c vss dtap k=7 td={tdf+7*sf}
+x_f8 xb yf c vss dtap k=8 td={tdf+8*sf}
+x_f9 xb yf c vss dtap k=9 td={tdf+9*sf}
+x_f10 xb yf c vss dtap k=10 td={tdf+10*sf}
+x_f11 xb yf c vss dtap k=11 td={tdf+11*sf}
+x_f12 xb yf c vss dtap k=12 td={tdf+12*sf}
+x_f13 xb yf c vss dtap k=13 td={tdf+13*sf}
+x_f14 xb yf c vss dtap k=14 td={tdf+14*sf}
+x_f15 xb yf c vss dtap k=15 td={tdf+15*sf}
+x_f16 xb yf c vss dtap k=16 td={tdf+16*sf}
+x_f17 xb yf c vss dtap k=17 td={tdf+17*sf}
+x_f18 xb yf c vss dtap k=18 td={tdf+18*sf}
+x_f19 xb yf c vss dtap k=19 td={tdf+19*sf}
+x_f20 xb yf c vss dtap k=20 td={tdf+20*sf}
+x_f21 xb yf c vss dtap k=21 td={tdf+21*sf}
+x_f22 xb yf c vss dtap k=22 td={tdf+22*sf}
+x_f23 xb yf c vss dtap k=23 td={tdf+23*sf}
+x_f24 xb yf c vss dtap k=24 td={tdf+24*sf}
+x_f25 xb yf c vss dtap k=25 td={tdf+25*sf}
+x_f26 xb yf c vss dtap k=26 td={tdf+26*sf}
+x_f27 xb yf c vss dtap k=27 td={tdf+27*sf}
+x_f28 xb yf c vss dtap k=28 td={tdf+28*sf}
+x_f29 xb yf c vss dtap k=29 td={tdf+29*sf}
+x_f30 xb yf c vss dtap k=30 td={tdf+30*sf}
+x_f31 xb yf c vss dtap k=31 td={tdf+31*sf}
+x_f32 xb yf c vss dtap k=32 td={tdf+32*sf}
+x_f33 xb yf c vss dtap k=33 td={tdf+33*sf}
+x_f34 xb yf c vss dtap k=34 td={tdf+34*sf}
+x_f35 xb yf c vss dtap k=35 td={tdf+35*sf}
+x_f36 xb yf c vss dtap k=36 td={tdf+36*sf}
+x_f37 xb yf c vss dtap k=37 td={tdf+37*sf}
+x_f38 xb yf c vss dtap k=38 td={tdf+38*sf}
+x_f39 xb yf c vss dtap k=39 td={tdf+39*sf}
+x_f40 xb yf c vss dtap k=40 td={tdf+40*sf}
+x_f41 xb yf c vss dtap k=41 td={tdf+41*sf}
+x_f42 xb yf c vss dtap k=42 td={tdf+42*sf}
+x_f43 xb yf c vss dtap k=43 td={tdf+43*sf}
+x_f44 xb yf c vss dtap k=44 td={tdf+44*sf}
+x_f45 xb yf c vss dtap k=45 td={tdf+45*sf}
+x_f46 xb yf c vss dtap k=46 td={tdf+46*sf}
+x_f47 xb yf c vss dtap k=47 td={tdf+47*sf}
+x_f48 xb yf c vss dtap k=48 td={tdf+48*sf}
+x_f49 xb yf c vss dtap k=49 td={tdf+49*sf}
+x_f50 xb yf c vss dtap k=50 td={tdf+50*sf}
+x_f51 xb yf c vss dtap k=51 td={tdf+51*sf}
+x_f52 xb yf c vss dtap k=52 td={tdf+52*sf}
+x_f53 xb yf c vss dtap k=53 td={tdf+53*sf}
+x_f54 xb yf c vss dtap k=54 td={tdf+54*sf}
+x_f55 xb yf c vss dtap k=55 td={tdf+55*sf}
+x_f56 xb yf c vss dtap k=56 td={tdf+56*sf}
+x_f57 xb yf c vss dtap k=57 td={tdf+57*sf}
+x_f58 xb yf c vss dtap k=58 td={tdf+58*sf}
+x_f59 xb yf c vss dtap k=59 td={tdf+59*sf}
+x_f60 xb yf c vss dtap k=60 td={tdf+60*sf}
+x_f61 xb yf c vss dtap k=61 td={tdf+61*sf}
+x_f62 xb yf c vss dtap k=62 td={tdf+62*sf}
+x_f63 xb yf c vss dtap k=63 td={tdf+63*sf}
+r_yf yf vss 1
+b_ob out_b vss v = v(yf, vss)
+r_q q vss 1meg
+r_qb q_b vss 1meg
+.ends clkpi
 
-* clkbuf: ck = in delayed by tdr + K x sr, ck_b = in_b delayed by tdf + K x sf at delay code K = dly0 + 2 dly1
-*   + 4 dly2 + 8 dly3 (unequal, so a swapped edge or a swapped table shows): a copy of the input through an RC
-*   (tau 5 ps), a matched ideal line (rel = 10), a chain of 15 dstep a side, the code's tap picked by a weight of
-*   the code pins, and an RC (tau 5 ps) again before a copy drives the pin. The two RCs put the 50 % crossing
-*   1.678 tau = 8.39 ps after the input's (1 - e^-x (1 + x) = 1/2), which the first line's delay leaves out; they
-*   also make the simulator step finely at both ends of the lines, so no crossing is interpolated over a long step
-.subckt clkbuf in in_b dly0 dly1 dly2 dly3 ck ck_b vdd vss params: tdr=60p tdf=120p sr=20p sf=35p tau=5p
-b_x x vss v = v(in, vss)
-r_x x xs 1k
-c_x xs vss {tau/1k}
-b_xs xb vss v = v(xs, vss)
-t_x xb vss r0 vss z0=50 td={tdr-1.678*tau} rel=10
-r_x0 r0 vss 50
-x_r1 r0 r1 vss dstep td={sr}
-x_r2 r1 r2 vss dstep td={sr}
-x_r3 r2 r3 vss dstep td={sr}
-x_r4 r3 r4 vss dstep td={sr}
-x_r5 r4 r5 vss dstep td={sr}
-x_r6 r5 r6 vss dstep td={sr}
-x_r7 r6 r7 vss dstep td={sr}
-x_r8 r7 r8 vss dstep td={sr}
-x_r9 r8 r9 vss dstep td={sr}
-x_r10 r9 r10 vss dstep td={sr}
-x_r11 r10 r11 vss dstep td={sr}
-x_r12 r11 r12 vss dstep td={sr}
-x_r13 r12 r13 vss dstep td={sr}
-x_r14 r13 r14 vss dstep td={sr}
-x_r15 r14 r15 vss dstep td={sr}
-b_y y vss v = v(in_b, vss)
-r_y y ys 1k
-c_y ys vss {tau/1k}
-b_ys yb vss v = v(ys, vss)
-t_y yb vss f0 vss z0=50 td={tdf-1.678*tau} rel=10
-r_y0 f0 vss 50
-x_f1 f0 f1 vss dstep td={sf}
-x_f2 f1 f2 vss dstep td={sf}
-x_f3 f2 f3 vss dstep td={sf}
-x_f4 f3 f4 vss dstep td={sf}
-x_f5 f4 f5 vss dstep td={sf}
-x_f6 f5 f6 vss dstep td={sf}
-x_f7 f6 f7 vss dstep td={sf}
-x_f8 f7 f8 vss dstep td={sf}
-x_f9 f8 f9 vss dstep td={sf}
-x_f10 f9 f10 vss dstep td={sf}
-x_f11 f10 f11 vss dstep td={sf}
-x_f12 f11 f12 vss dstep td={sf}
-x_f13 f12 f13 vss dstep td={sf}
-x_f14 f13 f14 vss dstep td={sf}
-x_f15 f14 f15 vss dstep td={sf}
-b_code code vss v = (v(dly0,vss) + 2*v(dly1,vss) + 4*v(dly2,vss) + 8*v(dly3,vss))/v(vdd,vss)
-b_ckr ckr vss v = u(0.5-abs(v(code,vss)-0))*v(r0,vss)
-+ + u(0.5-abs(v(code,vss)-1))*v(r1,vss) + u(0.5-abs(v(code,vss)-2))*v(r2,vss) + u(0.5-abs(v(code,vss)-3))*v(r3,vss) + u(0.5-abs(v(code,vss)-4))*v(r4,vss)
-+ + u(0.5-abs(v(code,vss)-5))*v(r5,vss) + u(0.5-abs(v(code,vss)-6))*v(r6,vss) + u(0.5-abs(v(code,vss)-7))*v(r7,vss) + u(0.5-abs(v(code,vss)-8))*v(r8,vss)
-+ + u(0.5-abs(v(code,vss)-9))*v(r9,vss) + u(0.5-abs(v(code,vss)-10))*v(r10,vss) + u(0.5-abs(v(code,vss)-11))*v(r11,vss) + u(0.5-abs(v(code,vss)-12))*v(r12,vss)
-+ + u(0.5-abs(v(code,vss)-13))*v(r13,vss) + u(0.5-abs(v(code,vss)-14))*v(r14,vss) + u(0.5-abs(v(code,vss)-15))*v(r15,vss)
-r_ckr ckr ckrs 1k
-c_ckr ckrs vss {tau/1k}
-b_ck ck vss v = v(ckrs, vss)
-b_ckbr ckbr vss v = u(0.5-abs(v(code,vss)-0))*v(f0,vss)
-+ + u(0.5-abs(v(code,vss)-1))*v(f1,vss) + u(0.5-abs(v(code,vss)-2))*v(f2,vss) + u(0.5-abs(v(code,vss)-3))*v(f3,vss) + u(0.5-abs(v(code,vss)-4))*v(f4,vss)
-+ + u(0.5-abs(v(code,vss)-5))*v(f5,vss) + u(0.5-abs(v(code,vss)-6))*v(f6,vss) + u(0.5-abs(v(code,vss)-7))*v(f7,vss) + u(0.5-abs(v(code,vss)-8))*v(f8,vss)
-+ + u(0.5-abs(v(code,vss)-9))*v(f9,vss) + u(0.5-abs(v(code,vss)-10))*v(f10,vss) + u(0.5-abs(v(code,vss)-11))*v(f11,vss) + u(0.5-abs(v(code,vss)-12))*v(f12,vss)
-+ + u(0.5-abs(v(code,vss)-13))*v(f13,vss) + u(0.5-abs(v(code,vss)-14))*v(f14,vss) + u(0.5-abs(v(code,vss)-15))*v(f15,vss)
-r_ckbr ckbr ckbrs 1k
-c_ckbr ckbrs vss {tau/1k}
-b_ckb ck_b vss v = v(ckbrs, vss)
+* clkspine: spc/spc_b copies of in/in_b (the spine at its driver, div4's clock), out/out_b in/in_b delayed by td
+*   (a matched ideal line, dstep)
+.subckt clkspine in in_b spc spc_b out out_b vdd vss params: td=60p
+b_spc spc vss v = v(in, vss)
+b_spcb spc_b vss v = v(in_b, vss)
+x_o in out vss dstep td={td}
+x_ob in_b out_b vss dstep td={td}
+.ends clkspine
+
+* clkbuf: ck = in delayed by tdr + K x sr, ck_b = in_b delayed by tdf + K x sf at fine code K = the count of its
+*   thermometer lines dt1..dt20 that are high (unequal, so a swapped edge or a swapped table shows): a copy of the
+*   input into each code's own matched ideal line (rel = 10) of its delay (dtap), the code's tap picked by K,
+*   and a copy of it drives the pin
+.subckt clkbuf in in_b dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dt15 dt16 dt17 dt18 dt19
++ dt20 ck ck_b vdd vss
++ params: tdr=60p tdf=120p sr=10p sf=16p
+b_code code vss v = (v(dt1,vss) + v(dt2,vss) + v(dt3,vss) + v(dt4,vss) + v(dt5,vss) + v(dt6,vss) + v(dt7,vss) + v(dt8,vss) + v(dt9,vss) + v(dt10,vss)
++ + v(dt11,vss) + v(dt12,vss) + v(dt13,vss) + v(dt14,vss) + v(dt15,vss) + v(dt16,vss) + v(dt17,vss) + v(dt18,vss) + v(dt19,vss) + v(dt20,vss))/v(vdd,vss)
+b_x xb vss v = v(in, vss)
+x_r0 xb yr code vss dtap k=0 td={tdr+0*sr}
+x_r1 xb yr code vss dtap k=1 td={tdr+1*sr}
+x_r2 xb yr code vss dtap k=2 td={tdr+2*sr}
+x_r3 xb yr code vss dtap k=3 td={tdr+3*sr}
+x_r4 xb yr code vss dtap k=4 td={tdr+4*sr}
+x_r5 xb yr code vss dtap k=5 td={tdr+5*sr}
+x_r6 xb yr code vss dtap k=6 td={tdr+6*sr}
+x_r7 xb yr code vss dtap k=7 td={tdr+7*sr}
+x_r8 xb yr code vss dtap k=8 td={tdr+8*sr}
+x_r9 xb yr code vss dtap k=9 td={tdr+9*sr}
+x_r10 xb yr code vss dtap k=10 td={tdr+10*sr}
+x_r11 xb yr code vss dtap k=11 td={tdr+11*sr}
+x_r12 xb yr code vss dtap k=12 td={tdr+12*sr}
+x_r13 xb yr code vss dtap k=13 td={tdr+13*sr}
+x_r14 xb yr code vss dtap k=14 td={tdr+14*sr}
+x_r15 xb yr code vss dtap k=15 td={tdr+15*sr}
+x_r16 xb yr code vss dtap k=16 td={tdr+16*sr}
+x_r17 xb yr code vss dtap k=17 td={tdr+17*sr}
+x_r18 xb yr code vss dtap k=18 td={tdr+18*sr}
+x_r19 xb yr code vss dtap k=19 td={tdr+19*sr}
+x_r20 xb yr code vss dtap k=20 td={tdr+20*sr}
+r_yr yr vss 1
+b_ck ck vss v = v(yr, vss)
+b_y yb vss v = v(in_b, vss)
+x_f0 yb yf code vss dtap k=0 td={tdf+0*sf}
+x_f1 yb yf code vss dtap k=1 td={tdf+1*sf}
+x_f2 yb yf code vss dtap k=2 td={tdf+2*sf}
+x_f3 yb yf code vss dtap k=3 td={tdf+3*sf}
+x_f4 yb yf code vss dtap k=4 td={tdf+4*sf}
+x_f5 yb yf code vss dtap k=5 td={tdf+5*sf}
+x_f6 yb yf code vss dtap k=6 td={tdf+6*sf}
+x_f7 yb yf code vss dtap k=7 td={tdf+7*sf}
+x_f8 yb yf code vss dtap k=8 td={tdf+8*sf}
+x_f9 yb yf code vss dtap k=9 td={tdf+9*sf}
+x_f10 yb yf code vss dtap k=10 td={tdf+10*sf}
+x_f11 yb yf code vss dtap k=11 td={tdf+11*sf}
+x_f12 yb yf code vss dtap k=12 td={tdf+12*sf}
+x_f13 yb yf code vss dtap k=13 td={tdf+13*sf}
+x_f14 yb yf code vss dtap k=14 td={tdf+14*sf}
+x_f15 yb yf code vss dtap k=15 td={tdf+15*sf}
+x_f16 yb yf code vss dtap k=16 td={tdf+16*sf}
+x_f17 yb yf code vss dtap k=17 td={tdf+17*sf}
+x_f18 yb yf code vss dtap k=18 td={tdf+18*sf}
+x_f19 yb yf code vss dtap k=19 td={tdf+19*sf}
+x_f20 yb yf code vss dtap k=20 td={tdf+20*sf}
+r_yf yf vss 1
+b_ckb ck_b vss v = v(yf, vss)
 .ends clkbuf
-
-* clkdly: out = in delayed by K x sr, out_b = in_b delayed by K x sf at shared code K = the count of its
-*   thermometer unit lines ct1..ct31 that are high (unequal, so a swapped edge or table shows): the count's
-*   binary bits pick five stages that each pass their input or a copy of it delayed by a matched ideal line of
-*   2^k steps (rel = 10), between a copy of the input through an RC (tau 5 ps) and an RC (tau 5 ps) again before
-*   a copy drives the pin: the two RCs add 2 x 1.678 tau = 16.8 ps at every code (in the known path delays of
-*   tests/test_blocks.py)
-.subckt clkdly in in_b ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 ct31 out out_b vdd vss params: sr=12p sf=18p tau=5p
-b_code code vss v = (v(ct1,vss) + v(ct2,vss) + v(ct3,vss) + v(ct4,vss) + v(ct5,vss) + v(ct6,vss) + v(ct7,vss) + v(ct8,vss) + v(ct9,vss) + v(ct10,vss) + v(ct11,vss) + v(ct12,vss) + v(ct13,vss) + v(ct14,vss) + v(ct15,vss) + v(ct16,vss) + v(ct17,vss) + v(ct18,vss) + v(ct19,vss) + v(ct20,vss) + v(ct21,vss) + v(ct22,vss) + v(ct23,vss) + v(ct24,vss) + v(ct25,vss) + v(ct26,vss) + v(ct27,vss) + v(ct28,vss) + v(ct29,vss) + v(ct30,vss) + v(ct31,vss))/v(vdd,vss)
-b_cb0 cb0 vss v = floor(v(code,vss)/1 + 0.5e-3) - 2*floor(v(code,vss)/2 + 0.5e-3)
-b_cb1 cb1 vss v = floor(v(code,vss)/2 + 0.5e-3) - 2*floor(v(code,vss)/4 + 0.5e-3)
-b_cb2 cb2 vss v = floor(v(code,vss)/4 + 0.5e-3) - 2*floor(v(code,vss)/8 + 0.5e-3)
-b_cb3 cb3 vss v = floor(v(code,vss)/8 + 0.5e-3) - 2*floor(v(code,vss)/16 + 0.5e-3)
-b_cb4 cb4 vss v = floor(v(code,vss)/16 + 0.5e-3) - 2*floor(v(code,vss)/32 + 0.5e-3)
-b_rx rx vss v = v(in, vss)
-r_rx rx rs0 1k
-c_rx rs0 vss {tau/1k}
-b_rc0 rc0 vss v = v(rs0, vss)
-x_rd0 rc0 rd0 vss dstep td={1*sr}
-b_rs1 rs1 vss v = u(v(cb0,vss)-0.5)*v(rd0,vss) + (1-u(v(cb0,vss)-0.5))*v(rs0,vss)
-b_rc1 rc1 vss v = v(rs1, vss)
-x_rd1 rc1 rd1 vss dstep td={2*sr}
-b_rs2 rs2 vss v = u(v(cb1,vss)-0.5)*v(rd1,vss) + (1-u(v(cb1,vss)-0.5))*v(rs1,vss)
-b_rc2 rc2 vss v = v(rs2, vss)
-x_rd2 rc2 rd2 vss dstep td={4*sr}
-b_rs3 rs3 vss v = u(v(cb2,vss)-0.5)*v(rd2,vss) + (1-u(v(cb2,vss)-0.5))*v(rs2,vss)
-b_rc3 rc3 vss v = v(rs3, vss)
-x_rd3 rc3 rd3 vss dstep td={8*sr}
-b_rs4 rs4 vss v = u(v(cb3,vss)-0.5)*v(rd3,vss) + (1-u(v(cb3,vss)-0.5))*v(rs3,vss)
-b_rc4 rc4 vss v = v(rs4, vss)
-x_rd4 rc4 rd4 vss dstep td={16*sr}
-b_rs5 rs5 vss v = u(v(cb4,vss)-0.5)*v(rd4,vss) + (1-u(v(cb4,vss)-0.5))*v(rs4,vss)
-r_ro rs5 ros 1k
-c_ro ros vss {tau/1k}
-b_ro out vss v = v(ros, vss)
-b_fx fx vss v = v(in_b, vss)
-r_fx fx fs0 1k
-c_fx fs0 vss {tau/1k}
-b_fc0 fc0 vss v = v(fs0, vss)
-x_fd0 fc0 fd0 vss dstep td={1*sf}
-b_fs1 fs1 vss v = u(v(cb0,vss)-0.5)*v(fd0,vss) + (1-u(v(cb0,vss)-0.5))*v(fs0,vss)
-b_fc1 fc1 vss v = v(fs1, vss)
-x_fd1 fc1 fd1 vss dstep td={2*sf}
-b_fs2 fs2 vss v = u(v(cb1,vss)-0.5)*v(fd1,vss) + (1-u(v(cb1,vss)-0.5))*v(fs1,vss)
-b_fc2 fc2 vss v = v(fs2, vss)
-x_fd2 fc2 fd2 vss dstep td={4*sf}
-b_fs3 fs3 vss v = u(v(cb2,vss)-0.5)*v(fd2,vss) + (1-u(v(cb2,vss)-0.5))*v(fs2,vss)
-b_fc3 fc3 vss v = v(fs3, vss)
-x_fd3 fc3 fd3 vss dstep td={8*sf}
-b_fs4 fs4 vss v = u(v(cb3,vss)-0.5)*v(fd3,vss) + (1-u(v(cb3,vss)-0.5))*v(fs3,vss)
-b_fc4 fc4 vss v = v(fs4, vss)
-x_fd4 fc4 fd4 vss dstep td={16*sf}
-b_fs5 fs5 vss v = u(v(cb4,vss)-0.5)*v(fd4,vss) + (1-u(v(cb4,vss)-0.5))*v(fs4,vss)
-r_fo fs5 fos 1k
-c_fo fos vss {tau/1k}
-b_fo out_b vss v = v(fos, vss)
-.ends clkdly
 
 * slicer: a clock-pin capacitance; outputs and inputs to vss through 1 MOhm
 .subckt slicer in_p in_n clk trim0 trim1 trim2 trim3 trim4 trim5 q q_b vdd vss
@@ -280,7 +397,7 @@ r_ip in_p vss 1meg
 r_in in_n vss 1meg
 .ends slicer
 
-* div4: clock-pin capacitances; outputs to vss through 1 MOhm
+* div4: clock-pin capacitances (on the spine's driver node, clkspine's spc/spc_b); outputs to vss through 1 MOhm
 .subckt div4 ck ck_b rst ck250 ck250_b vdd vss
 c_ck ck vss 3f
 c_ckb ck_b vss 3f
