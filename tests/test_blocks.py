@@ -613,9 +613,12 @@ def test_delay_code_timing_is_the_checks_own():
     """The deck's delay-code timing (code_values) is set from the constants its read-outs are checked
     against: a window's crossing 300 ps after its change, edges 50 ps before the next, searches from 150 ps
     (code 0) and code 0's delay less 100 ps, the switch 400 ps before the crossing, windows sized 150 ps
-    past the longest delay read."""
+    past the longest delay read; model_clkpi's the same but its search for code 0 from 50 ps (clkpi alone, from
+    its i phase)."""
     assert clock.code_values() == {"t_settle": "300p", "t_skip": "150p", "t_back": "100p", "t_guard": "50p",
                                    "t_ahead": "100p", "t_lead": "400p"}
+    assert clock.code_values(clock.T_SKIP_CDLY_PS) == {**clock.code_values(), "t_skip": "50p"}, \
+        "model_clkpi's timing: code 0 searched from 50 ps, the rest as model_clk's"
     assert clock.T_LEAD_PS > clock.T_SETTLE_PS, "the crossing read must come after the code has settled"
 
 
