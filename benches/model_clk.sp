@@ -455,8 +455,9 @@ while c lt c0 + 6
   $ the same edge stage by stage (clkrx's out, the spine, ck; each stage under a period), so that
   $ their sum is the path's delay unwrapped, where tc_r - tl_r reads it modulo one period
   $ (each read in a window from 20 ps before the stage before's edge to a period after it: on the
-  $ stand-in cells of tests/test_blocks.py, whose spine follows clkrx's out by 12 ps, a search that
-  $ started at that edge itself, by td or from, read 1.74e4 s; every stage here is longer than 20 ps)
+  $ stand-in cells of tests/test_blocks.py, an earlier spine that followed clkrx's out by 12 ps, a search that
+  $ started at that edge itself, by td or from, read 1.74e4 s; ngspice misreads a crossing within the
+  $ first two time points of a search, so every stage here must be longer than 40 ps: they are)
   let tw_a = tl_r + 1n
   meas tran tk_r when v(cko)=$&vh rise=1 from=$&tl_r to=$&tw_a
   let tw_0 = tk_r - 20p

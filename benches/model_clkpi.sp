@@ -26,7 +26,7 @@
 *   t_hold_ps_C, t_settle_ps_C, t_win_ns_C (and _0_end)  the window's hold (its edges before the next switch),
 *                  settling (its crossing after its switch) and length
 *   e_pi_pj_per_ns_c0 / _c32  clkpi's supply energy per ns over 4 cycles at codes 0 and 32 (for docs)
-*   gapcap.blocks.clock gives t_pi_s = t_pi_ps_0 (the launch's delay at code 0, mean of out and out_b), and
+*   gapcap.blocks.clock gives t_pi_s = t_pi_ps_0 (the launch's delay at code 0, out rising), and
 *   t_cdly_e_s[C] = t_pi_ps_C - t_pi_ps_0, t_cdly_o_s[C] = t_pib_ps_C - t_pib_ps_0.
 * Pass rule: none here (the link model's parameters; gapcap.blocks checks them for sanity).
 .param settle_ns=12

@@ -83,11 +83,31 @@ def blocks_dir(tmp_path_factory) -> Path:
     return tmp_path_factory.mktemp("blocks")
 
 
+SJ_STANDIN_PS = 1.75  # the supply-noise figure the stand-in run takes for its corner (a made-up value)
+
+
 @pytest.fixture(scope="module")
 def params(blocks_dir) -> ModelParams:
-    """One run of every deck on the stand-ins, through measure() (the same path as the command benches)."""
+    """One run of every deck on the stand-ins, through measure() (the same path as the command benches),
+    with the supply-noise table holding the stand-in corner (SJ_STANDIN_PS)."""
     env = standin_env(blocks_dir)
-    return measure(env, slicer=standin_slicer, levels=LEVELS)
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setitem(clock.SUPPLY_JITTER_RMS_PS, env.corner, SJ_STANDIN_PS)
+        return measure(env, slicer=standin_slicer, levels=LEVELS)
+
+
+def test_supply_jitter_is_the_tables_figure(params):
+    """t_sj_rms_s is the supply-noise table's figure for the run's corner, in seconds, with its source
+    naming the supply-noise bench; a corner the table lacks fails with a clear error, and a corner
+    with a design-time temperature takes its locked corner's figure."""
+    close(params.t_sj_rms_s, SJ_STANDIN_PS * 1e-12, 1e-9, "t_sj_rms_s")
+    assert params.source["t_sj_rms_s"].startswith("benches/clkpath_noise_tb.sp"), params.source["t_sj_rms_s"]
+    with pytest.raises(clock.BenchError, match="no supply-noise figure for corner 'no_such_corner'"):
+        clock.t_sj_s("no_such_corner", table={"typical": 1.0})
+    v, src = clock.t_sj_s("typical_t105", table={"typical": 2.0, "slow": 3.0}, run="run X")
+    assert math.isclose(v, 2.0e-12) and src == "benches/clkpath_noise_tb.sp, typical, run X", (v, src)
+    with pytest.raises(clock.BenchError, match="is not a jitter"):
+        clock.t_sj_s("typical", table={"typical": float("nan")})
 
 
 @pytest.fixture(scope="module")

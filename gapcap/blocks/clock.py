@@ -201,7 +201,7 @@ def dly_table_s(run: BenchRun, prefix: str) -> list[float]:
 
 def cdly_table_s(run: BenchRun, prefix: str) -> list[float]:
     """[64] delay at shared code C minus the delay at code 0 (s), from model_clkpi's figures
-    prefix0..prefix31 (ps) (check_search_windows: the deck's searches, each window from the one
+    prefix0..prefix63 (ps) (check_search_windows: the deck's searches, each window from the one
     before's delay; code 0's from its crossing, T_SKIP_CDLY_PS .. one period more)."""
     t = run.table(prefix, N_CDLY)
     check_search_windows(run, prefix, t, list(range(N_CDLY)), skip_ps=T_SKIP_CDLY_PS)
@@ -280,7 +280,7 @@ def dly_fields(run: BenchRun) -> tuple[dict, dict]:
 
 def cdly_fields(run: BenchRun) -> tuple[dict, dict]:
     """(fields, notes): from model_clkpi, t_cdly_e_s and t_cdly_o_s and the codes where each is not
-    monotonic; the windows are checked first (check_windows over the 32 codes)."""
+    monotonic; the windows are checked first (check_windows over the 64 codes)."""
     check_windows(run, N_CDLY)
     fields, notes = {}, {}
     for name, prefix in (("t_cdly_e_s", "t_pi_ps_"), ("t_cdly_o_s", "t_pib_ps_")):
