@@ -173,6 +173,16 @@ report's own inputs). The commit before the round, 34745a5, gave -0.407 ns at sl
 | run4, 9e94aee (the search's trims registered before their codes; the trial engine's abort from its own flip-flop; hold margin 0.15 ns) | +0.445 ns, the calibration's half-trial compare (u_seq.u_cal.ge_half_o_q) | +0.503 / +1.304 ns, 0 | +0.374 / +0.138 ns | 7,227, 87,249 um^2, 35.8 % | 28.07 mW (12.50, 5.53, 10.03) | 897 s, 2,279 CPU-s |
 | final, 042c2d6 (run4's RTL with the read port's two stages and rl's output flip-flop without reset, the reset test's fix) | (not read) | +0.318 / +1.303 ns, 0 (worst u_seq.act_q[3] to the trial engine's abort u_seq.tr_abort_q) | +0.475 / +0.142 ns (worst clk250rx's reset synchroniser to the FIFO's word register) | 7,272, 87,520 um^2, 36.0 % | 27.88 mW (12.50, 5.31, 10.07) | 681 s, 1,812 CPU-s |
 
+The RTL of the transmit die's interpolator code (the 6-bit shared code on cpi_o, clkbuf's 20
+thermometer lines on dt_o, the 64-code phase scan, codestep's registered compares; f667ab3, whose
+RTL the later commits of this round leave alone), `NUM_CORES=4 python -m gapcap.flow_bench`
+(build/flow/run, design-time run): routed setup +0.261 ns at slow and +1.307 ns at fast, hold
++0.512 ns at slow and +0.151 ns at fast, 0 setup and 0 hold violations, 0 route violations,
+derate 5 %; 7,530 cells, 91,690 um^2, 36.1 % utilisation; 28.35 mW at typical (12.93
+sequential, 5.29 combinational, 10.13 clock); 1,315 s of wall time and 2,466 CPU-s. Against the
+last row: setup 0.057 ns less, hold 0.009 ns more, 258 cells and 4,170 um^2 more. rtl/clkpi_code.sv
+is not in this flow (gapcap_ctrl does not instantiate it).
+
 All runs: 0 route violations, derate 5 %. The committed RTL and settings are the last row's
 (`NUM_CORES=4 python -m gapcap.flow_bench --out build/flow/final`, a design-time run: routed setup
 +0.318 ns at slow, hold +0.142 ns at fast; the flow bench under signoff judges it again in CI).
