@@ -3,7 +3,7 @@
 The logic of one lane is synthesisable SystemVerilog in `rtl/`, one module a file, top
 `gapcap_ctrl`. It is lint-clean in Verilator 5.046 (`verilator --lint-only -Wall`), synthesises
 in Yosys (`read_slang rtl/*.sv --top gapcap_ctrl; synth`: no latch, `check` finds no problem;
-1,570 flip-flops and 8,633 generic cells before mapping with the 64-code phase scan and the
+1,574 flip-flops and 8,736 generic cells before mapping with the 64-code phase scan and the
 thermometer fine code, against 1,507 and 8,036 on the 32-code scan of d746ff4: `stat` after that
 `synth`, design-time runs; the transmit die's code register clkpi_code alone, the same command
 with `--top clkpi_code`, 82 flip-flops and 236 generic cells) and runs in Icarus 13
