@@ -349,12 +349,18 @@ def test_edge_20_80_garbled_input_fails(garble, message):
 
 
 def test_clk_edge_per_corner(monkeypatch):
-    """Every locked corner and the design-time point have a clock edge (the clock buffer's 60 ps
-    target, said so in its note); a corner not in the table, or an entry that is not an edge in
-    seconds (60 s, a string), raises naming it."""
+    """Every locked corner and the design-time point have a clock edge: the locked corners clkbuf's
+    measured edges (48.3 / 52.7 / 43.7 / 63.6 ps at typical / slow / fast / slow_cold, its bench named
+    in the note), the design-time point the clock buffer's 60 ps target, said so; a corner not in
+    the table, or an entry that is not an edge in seconds (60 s, a string), raises naming it."""
+    want = {"typical": 48.3e-12, "slow": 52.7e-12, "fast": 43.7e-12, "slow_cold": 63.6e-12}
     for c in [*corners.corners(), *corners.DESIGN_POINTS]:
-        assert sl.clk_edge_for(c) == pytest.approx(60e-12), f"{c}: edge {sl.clk_edge_for(c)}"
-        assert "target" in sl.CLK_EDGE_NOTE[c], f"{c}'s edge is not marked as the target"
+        if c in want:
+            assert sl.clk_edge_for(c) == pytest.approx(want[c]), f"{c}: edge {sl.clk_edge_for(c)}"
+            assert "clkbuf_dly_tb" in sl.CLK_EDGE_NOTE[c], f"{c}'s edge does not name its bench"
+        else:
+            assert sl.clk_edge_for(c) == pytest.approx(60e-12), f"{c}: edge {sl.clk_edge_for(c)}"
+            assert "target" in sl.CLK_EDGE_NOTE[c], f"{c}'s edge is not marked as the target"
     with pytest.raises(ValueError, match="no clock edge for corner 'nowhere'"):
         sl.clk_edge_for("nowhere")
     for bad in (60.0, "60e-12"):
@@ -552,8 +558,8 @@ def test_measure_slicer_returns_the_contract(tmp_path, monkeypatch):
     assert d["clk_q_overdrive_mv"] == 10.0, "the stated overdrive is missing"
     assert calls == [(1.10, None), (1.12, sl.IDLE_CODES)], f"the data table whole, the idle codes alone: {calls}"
     assert "b = 2," in d["source"]["trim_idle_mv"], d["source"]["trim_idle_mv"]
-    assert "clock edge 60.0 ps 20..80 %" in d["source"]["t_sample_offset_s"] and \
-        "target" in d["source"]["t_sample_offset_s"], d["source"]["t_sample_offset_s"]
+    assert "clock edge 48.3 ps 20..80 %" in d["source"]["t_sample_offset_s"] and \
+        "clkbuf_dly_tb" in d["source"]["t_sample_offset_s"], d["source"]["t_sample_offset_s"]
 
 
 def _fake_trim_run(tmp_path, monkeypatch, data, idle, calls, with_sub=False):

@@ -14,8 +14,8 @@ noise decks' clock is a 1 GHz source behind 50 ohm with 58 ps ramps (about 35 ps
 slicer pin). The timing deck's clock is shaped by CMOS (an ideal pulse through a pre-stage and an
 output-stage inverter into the clk pin and a load capacitor searched by the deck) to the clock's
 real edge at the corner, CLK_EDGE_20_80_S: its 20..80 % rise time at the clk pin, passed to the
-deck as tclk_edge_s. Until the clock buffer's figures are in, every corner holds its target, 60 ps
-(CLK_EDGE_NOTE); a measured figure replaces a corner's entry there.
+deck as tclk_edge_s: clkbuf's ck edge at each locked corner (its bench's worst code), the 60 ps
+target at fast_hot where clkbuf was not run (CLK_EDGE_NOTE says which).
 Each input is a source behind 50 ohm with 1 pF at the pin: at the decision's time scale about
 the line's load on the pins (its impedance behind the pad, its capacitance), so the latch's
 kickback is about as large as in the lane, and a level settles within a cycle (10 time
@@ -142,9 +142,12 @@ TIMING_TMAX_S = 5e-12
 # timing deck shapes its clock to (tclk_edge_s). Every entry is the new clock buffer's target
 # (60 ps or less at slow) until that buffer's measured figures are in; when they are, put each
 # corner's figure here and set its CLK_EDGE_NOTE to the run that measured it.
-CLK_EDGE_20_80_S = {"typical": 60e-12, "slow": 60e-12, "fast": 60e-12, "slow_cold": 60e-12,
+CLK_EDGE_20_80_S = {"typical": 48.3e-12, "slow": 52.7e-12, "fast": 43.7e-12, "slow_cold": 63.6e-12,
                     "fast_hot": 60e-12}
-CLK_EDGE_NOTE = {c: "the clock buffer's target, not yet its measured edge" for c in CLK_EDGE_20_80_S}
+CLK_EDGE_NOTE = {c: ("clkbuf's ck edge at its worst code with the drawn slicer's extraction on ck and ck_b "
+                     "(benches/clkbuf_dly_tb.sp, design-time run, schematic clkbuf)")
+                 for c in ("typical", "slow", "fast", "slow_cold")}
+CLK_EDGE_NOTE["fast_hot"] = "the clock buffer's target, 60 ps: clkbuf's bench was not run at fast_hot"
 CLK_EDGE_TOL_S = 1e-12    # the deck's pin edge, read from its waveform, within this of the edge asked
 
 FIELDS = ("trim_data_mv", "trim_idle_mv", "t_sample_offset_s", "t_clk_q_s", "clk_q_overdrive_mv",
