@@ -135,3 +135,15 @@ datasheet: setup ## docs/datasheet.md from a whole signoff run's tables and run 
 
 clean: ## remove build outputs (runs, raw files, logs)
 	rm -rf build
+
+.PHONY: params-slow_cold clock-blocks clock-noise
+params-slow_cold: extract ## regenerate tests/cases/model_params_slow_cold.json (make hot-cold's cold die) from the block benches at slow_cold
+	$(PY) -m gapcap.blocks --corner slow_cold --out build/blocks/slow_cold --params tests/cases/model_params_slow_cold.json
+
+clock-blocks: extract ## the clock path's block benches at CORNER: clkpi (every code, the in-flight walk), clkspine, clkbuf (delay, step walk), div4, the deserialisers' handover, the whole receive path (clkpath)
+	@set -e; for b in clkpi_tb clkpi_step_tb clkspine_tb clkbuf_dly_tb clkbuf_step_tb div4_tb deser1to4_tb clkpath_tb; do \
+	  echo "=== $$b at $(CORNER)"; $(PY) -m gapcap.runbench benches/$$b.sp --corner $(CORNER) --out build/clock/$$b/$(CORNER); done
+
+clock-noise: extract ## the clock path under supply noise and a supply droop at CORNER (benches/clkpath_noise_tb.sp, benches/clkpath_droop_tb.sp; the noise is benches/supply_noise.inc, from gapcap/supply_noise.py)
+	@set -e; for b in clkpath_noise_tb clkpath_droop_tb; do \
+	  echo "=== $$b at $(CORNER)"; $(PY) -m gapcap.runbench benches/$$b.sp --corner $(CORNER) --out build/clock/$$b/$(CORNER); done
