@@ -84,11 +84,13 @@ def clkpi_slices() -> str:
             ln = line_name(j, p)
             out.append(_fet(f"mb{ln}_n", f"lb_{ln}", ln, "vss", "vss", "n", "wbn_um", "lbuf_um"))
             out.append(_fet(f"mb{ln}_p", f"lb_{ln}", ln, "vdd", "vdd", "p", "wbp_um", "lbuf_um"))
-            out.append(_fet(f"mt{ln}_n", f"lt_{ln}", f"lb_{ln}", "vss", "vss", "n", "wbn_um", "lbuf_um"))
-            out.append(_fet(f"mt{ln}_p", f"lt_{ln}", f"lb_{ln}", "vdd", "vdd", "p", "wbp_um", "lbuf_um"))
             out.append(_fet(f"ms{ln}_p", f"m{j}", f"lb_{ln}", f"z{p}", "vdd", "p", "wsp_um", "lsp_um"))
-            out.append(_fet(f"ms{ln}_n", f"m{j}", f"lt_{ln}", f"z{p}", "vss", "n", "wsn_um", "lsn_um"))
+            out.append(_fet(f"ms{ln}_n", f"m{j}", ln, f"z{p}", "vss", "n", "wsn_um", "lsn_um"))
+            zb = f"z{(p + 2) % N_PHASES}"
+            out.append(_fet(f"mt{ln}_p", f"mb{j}", f"lb_{ln}", zb, "vdd", "p", "wsp_um", "lsp_um"))
+            out.append(_fet(f"mt{ln}_n", f"mb{j}", ln, zb, "vss", "n", "wsn_um", "lsn_um"))
         out.append(f"xru{j} m{j} mix vss sky130_fd_pr__res_xhigh_po_0p35 l={{(ru_kohm/f{j} - 3.1)/7.04}}")
+        out.append(f"xrv{j} mb{j} mixb vss sky130_fd_pr__res_xhigh_po_0p35 l={{(ru_kohm/f{j} - 3.1)/7.04}}")
     return "\n".join(out)
 
 

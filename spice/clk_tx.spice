@@ -9,7 +9,8 @@
 *   interpolator's figures (benches/clkpi_tb.sp and benches/clkpi_step_tb.sp, which load it with this
 *   predrv and capdrv on the long route's codes).
 * Ports: i i_b q q_b (CMOS 1 GHz, q 250 ps after i, i_b and q_b their complements); u0p0 .. u15p3 (the 64
-*   code lines, static CMOS from the logic, in clkpi's order: unit-major, u<j>p0 .. u<j>p3); driver codes
+*   code lines, static CMOS from the code register, which runs on vdd_cl, in clkpi's order: unit-major,
+*   u<j>p0 .. u<j>p3); driver codes
 *   cs0..cs3 gm0..gm2 idle (the route's codes, as the data bits); the line pair tx_p tx_n; vdd_cl (the
 *   clock lane's transmit supply, clkpi's too; 1/16 of it is charged to each bit), vss.
 .subckt clk_tx i i_b q q_b

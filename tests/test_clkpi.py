@@ -104,3 +104,25 @@ def test_generator_needs_its_markers(tmp_path):
     p.write_text("* no markers here\n")
     with pytest.raises(ValueError, match="needs exactly one"):
         clkpi._replace_generated(p, "text")
+
+
+def test_mixer_b_takes_the_complementary_phase():
+    """In the generated slices, line u<j>p<p> switches z<p> onto unit j's node m<j> in mixer A and
+    z<(p + 2) mod 4> onto mb<j> in mixer B (worked by hand for u3p1: z1 -> m3, z3 -> mb3; u5p3: z3 ->
+    m5, z1 -> mb5), each through a pmos and an nmos."""
+    text = clkpi.clkpi_slices()
+    for j, p, za, zb in ((3, 1, "z1", "z3"), (5, 3, "z3", "z1")):
+        ln = f"u{j}p{p}"
+        for dev, node, z in ((f"xms{ln}_p", f"m{j}", za), (f"xms{ln}_n", f"m{j}", za),
+                             (f"xmt{ln}_p", f"mb{j}", zb), (f"xmt{ln}_n", f"mb{j}", zb)):
+            row = [r for r in text.splitlines() if r.startswith(dev + " ")]
+            assert len(row) == 1, f"{dev}: {len(row)} lines"
+            f = row[0].split()
+            assert f[1] == node and f[3] == z, f"{dev} connects {f[1]} and {f[3]}, expected {node} and {z}"
+    for j in range(16):
+        for p in range(4):
+            ln = f"u{j}p{p}"
+            nrow = [r for r in text.splitlines() if r.startswith(f"xms{ln}_n ")][0].split()
+            assert nrow[2] == ln, f"{ln}'s mixer A nmos is gated by {nrow[2]}, not the line"
+            assert f"xmt{ln}_n mb{j} {ln} z{(p + 2) % 4} " in text, f"{ln}'s mixer B nmos is wrong"
+    assert text.count("xru") == 16 and text.count("xrv") == 16, "16 unit resistors a mixer expected"

@@ -17,3 +17,7 @@
   stage biased at the mean of mix through a large resistor, or a replica of the network at mid
   code), or phase drivers whose pull-up and pull-down track over temperature (a pmos sized for
   slow_cold and a duty trim); each changes the unit weights, which would be fitted again.
+- Fix (second iteration): a twin mixer on the complementary phases with its own chain to out_b, and
+  cross pairs between the chains, so the duty is set by symmetry rather than by one wave's shape; a
+  first stage read at mix's own mean did not fix it (failure note "clkpi: an AC-coupled first stage
+  left the slow_cold duty at 40 %"). The figures are in the netlist's header.
