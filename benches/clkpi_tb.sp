@@ -35,8 +35,9 @@ clkpi bench: the phase at every code (0..63 and the wrap back to 0), duty, out/o
 *   e_pi_pj_per_ns_c0, _c32  clkpi's supply energy per ns over two whole periods of the window, codes 0 and 32
 * For a model: each code's delay is t_pi_ps_C (out rising) and t_pib_ps_C (out_b rising), C = 0..63, from the
 *   i pin's crossings; code c's phase against code 0 is t_pi_ps_c - t_pi_ps_0 (about c x 15.6 ps).
-* Pass rule: none here (block figures for the designer; the steps at most 20 ps, monotonic, duty 50 +- 1 %,
-*   skew under 5 ps are the block's aims, stated in spice/clkpi.spice).
+* Pass rule: none here (block figures for the designer; the steps at most 20 ps and within +-20 % over the
+*   corners, monotonic, duty 50 +- 1 %, skew under 5 ps, at most 0.25 ps/mV are the block's aims, stated in
+*   spice/clkpi.spice).
 .include spice/clkpi.spice
 .include spice/predrv.spice
 .include spice/capdrv.spice
