@@ -73,10 +73,12 @@ def _fet(name: str, d: str, g: str, s: str, b: str, kind: str, w: str, l: str) -
 
 
 def clkpi_slices() -> str:
-    """clkpi's 64 slices and 16 unit resistors: each code line's buffer on the block's vdd (line ->
-    lb_, active low -> lt_, active high) and its transmission gate from the phase driver z<p> to the
-    unit's node m<j> (pmos gate lb_, nmos gate lt_); then each unit's poly resistor m<j> -> mix,
-    32 kOhm / f<j> (xhigh_po: 7.04 kOhm per um of length plus 3.1 kOhm of heads)."""
+    """clkpi's 64 slices and 32 unit resistors: each code line's inverter on the block's vdd (line ->
+    lb_, active low; the line itself, at the block's levels, is the active-high gate), its
+    transmission gate in mixer A from the phase driver z<p> to unit j's node m<j>, and its gate in
+    mixer B from z<(p + 2) mod 4>, the complementary phase, to mb<j> (pmos gate lb_, nmos gate the
+    line); then each unit's poly resistors m<j> -> mix and mb<j> -> mixb, 32 kOhm / f<j> (xhigh_po:
+    7.04 kOhm per um of length plus 3.1 kOhm of heads)."""
     out = []
     for j in range(N_UNITS):
         out.append(f"* unit {j}")
