@@ -73,10 +73,12 @@ def _fet(name: str, d: str, g: str, s: str, b: str, kind: str, w: str, l: str) -
 
 
 def clkpi_slices() -> str:
-    """clkpi's 64 slices and 16 unit resistors: each code line's buffer on the block's vdd (line ->
-    lb_, active low -> lt_, active high) and its transmission gate from the phase driver z<p> to the
-    unit's node m<j> (pmos gate lb_, nmos gate lt_); then each unit's poly resistor m<j> -> mix,
-    32 kOhm / f<j> (xhigh_po: 7.04 kOhm per um of length plus 3.1 kOhm of heads)."""
+    """clkpi's 64 slices and 32 unit resistors: each code line's inverter on the block's vdd (line ->
+    lb_, active low; the line itself, at the block's levels, is the active-high gate), its
+    transmission gate in mixer A from the phase driver z<p> to unit j's node m<j>, and its gate in
+    mixer B from z<(p + 2) mod 4>, the complementary phase, to mb<j> (pmos gate lb_, nmos gate the
+    line); then each unit's poly resistors m<j> -> mix and mb<j> -> mixb, 32 kOhm / f<j> (xhigh_po:
+    7.04 kOhm per um of length plus 3.1 kOhm of heads)."""
     out = []
     for j in range(N_UNITS):
         out.append(f"* unit {j}")
@@ -84,11 +86,13 @@ def clkpi_slices() -> str:
             ln = line_name(j, p)
             out.append(_fet(f"mb{ln}_n", f"lb_{ln}", ln, "vss", "vss", "n", "wbn_um", "lbuf_um"))
             out.append(_fet(f"mb{ln}_p", f"lb_{ln}", ln, "vdd", "vdd", "p", "wbp_um", "lbuf_um"))
-            out.append(_fet(f"mt{ln}_n", f"lt_{ln}", f"lb_{ln}", "vss", "vss", "n", "wbn_um", "lbuf_um"))
-            out.append(_fet(f"mt{ln}_p", f"lt_{ln}", f"lb_{ln}", "vdd", "vdd", "p", "wbp_um", "lbuf_um"))
             out.append(_fet(f"ms{ln}_p", f"m{j}", f"lb_{ln}", f"z{p}", "vdd", "p", "wsp_um", "lsp_um"))
-            out.append(_fet(f"ms{ln}_n", f"m{j}", f"lt_{ln}", f"z{p}", "vss", "n", "wsn_um", "lsn_um"))
+            out.append(_fet(f"ms{ln}_n", f"m{j}", ln, f"z{p}", "vss", "n", "wsn_um", "lsn_um"))
+            zb = f"z{(p + 2) % N_PHASES}"
+            out.append(_fet(f"mt{ln}_p", f"mb{j}", f"lb_{ln}", zb, "vdd", "p", "wsp_um", "lsp_um"))
+            out.append(_fet(f"mt{ln}_n", f"mb{j}", ln, zb, "vss", "n", "wsn_um", "lsn_um"))
         out.append(f"xru{j} m{j} mix vss sky130_fd_pr__res_xhigh_po_0p35 l={{(ru_kohm/f{j} - 3.1)/7.04}}")
+        out.append(f"xrv{j} mb{j} mixb vss sky130_fd_pr__res_xhigh_po_0p35 l={{(ru_kohm/f{j} - 3.1)/7.04}}")
     return "\n".join(out)
 
 
