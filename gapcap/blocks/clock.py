@@ -213,8 +213,8 @@ def cdly_table_s(run: BenchRun, prefix: str) -> list[float]:
 # 1 GHz; the even slicer's clock instant, clkpi's and the receive path's errors added edge by edge), the
 # design-time runs named in SUPPLY_JITTER_RUN. Not re-run with the block benches: its transients take
 # 20 to 40 CPU-min a corner, past CI's budget (the pending row ci_cost).
-SUPPLY_JITTER_RMS_PS = {}
-SUPPLY_JITTER_RUN = ""
+SUPPLY_JITTER_RMS_PS = {"typical": 4.975, "slow": 6.503, "fast": 3.371, "slow_cold": 9.084}
+SUPPLY_JITTER_RUN = "design-time runs of a6fd0fe (schematic, extracted slicer), ck rising (jit_rms_ps)"
 
 
 def t_sj_s(corner: str, table: dict | None = None, run: str | None = None) -> tuple[float, str]:

@@ -19,17 +19,17 @@ forwarded 1 GHz clock.
   250 MHz   2 Gb/s     matched   segmented       neighbour pair (aggressor:        +trimdac                     ^ ck250 (div4)
                                                   PRBS9 from a bench source with the
                                                   driver's impedance and edges)
- ck_q -> predrv -> capdrv ==pad== channel ==pad== rxterm -> clkrx -> clkdly (shared trim, 31 steps, ct1..ct31) -> spine
-                                                          (low-Vt, self-biased)   (clock lane: 1/16 a bit)
-        spine -> clkbuf (one a bit: fine trim, dly0..dly3) -> ck, ck_b to the slicers
-                                                          \-> div4 -> ck250 to the deserialisers
+ ck1g, ck_q (i, q and their complements) -> clkpi (the clock's phase: 64 codes over 2 UI, wraps; shared) -> predrv -> capdrv
+        ==pad== channel ==pad== rxterm -> clkrx -> clkspine (the spine, both ways from the clock lane) -> clkbuf (one a bit:
+                                          (low-Vt, self-biased)   (clock lane: 1/16 a bit)            fine deskew, dt1..dt20)
+                                                                        \-> div4 -> ck250 (the port's word clock)   -> ck, ck_b to the slicers
  (the clock lane runs fixed codes, the driver's design codes for the route; it serves all 16 bits)
 
  logic (rtl/, 125 MHz core, 16-bit words)                      link model (gapcap/model.py)
  prbs7_gen -> ser16to8 -> d0..d7            <- same corner ->   block benches (gapcap/blocks)
  prbs7_chk <- des8to16 <- qe0..3, qo0..3       (cocotb on        -> ModelParams -> pulse responses,
  regs, seq -> cs gm idle (far tx, sideband)     Verilator)           slicer thresholds, clock timing
-           -> rl, trim_e, trim_o, dly, cdly_th (one code step at a time, codestep)
+           -> rl, trim_e, trim_o, dt (fine code), cpi (the phase code, sideband to clkpi_code) (one step at a time, codestep)
  route_long_i (strap) -> the route's register presets
 ```
 
@@ -102,31 +102,26 @@ sequencer is one module a step under a small top, with a registered read port of
 latency (docs/logic.md).
 
 Trim codes are the 6-bit register values (bit 5 the sign: 33 is one step down, 0 and 32 are the
-mid code); the fine delay code is clkbuf's dly (0..15, held at the register's 8), the shared one
-clkdly's (0..31). Energy at typical splits (pJ/bit, same run): transmit (4:1 stage, predriver,
-driver) 0.594, receive (load, slicers, deserialisers) 0.634, the slicers' clock buffers with the
-fine trim 0.390 (0.733 with the earlier per-bit trim), the 4:1 stage's clock pins 0.052, 1/16 of
-the clock lane 0.171 (clkdly with the spine 1.093 of it before the share; the datasheet has every
-corner). The clock path (docs/clock.md): clkrx with low-Vt self-biased stages moves by 9.6 to
-19.3 ps between -40 and 105 C at tt, ss and ff (`make clkrx-temp`); clkdly, shared by the 16 bits
-in the clock lane, holds 1.16 to 1.32 UI in 31 steps of at most 23.4 ps at the four corners,
-stepped one unit at a time from the logic's thermometer lines, with no phase under 467.9 ps in a
-walk over every step (design-time runs); the phase step scans its 32 codes at a stressed
-threshold and centres on the crossings it finds, so every trained instant in the table above lies
-0.42 to 0.53 UI after the data crossing. Not met (signoff/pending): the clock buffers' 0.30
-pJ/bit, the line-to-ck delay at code 0 (851.7 ps against 300), the ck/ck_b skew at slow_cold (7.7
-ps against 5), and the path's drift at ss after training (-93 ps between the temperature ends:
-`make hot-cold`, 0.468 UI of the model's margin hot, 0.299 UI cold). The margin estimate
-assumes Gaussian noise at the slicer (the line's `.noise` run and the slicer's own front-end
-estimate) and the clock's random jitter (the clock receiver's first-stage noise over its slew);
-the deterministic jitter is the pattern's own ISI and crosstalk and the clock's duty error
-(docs/model.md). A rate from the model is an estimate; the lane's 264 bits prove no low error
-rate.
+mid code); the fine code is clkbuf's dt thermometer (0..20, held at the register's 10), the phase
+code clkpi's (0..63 over one 1 GHz period, two UI). Energy at typical splits (pJ/bit, same run):
+README_ENERGY. The clock path (docs/clock.md): the clock's phase is set on the transmit die by
+clkpi, an interpolator on the quadrature clocks ahead of the clock lane's driver (its step 1/32 UI
+by construction at every corner, 15.6 ps mean), whose code the logic sends over the sideband; the
+receive path is clkrx, the spine (clkspine, its load from a floorplan of the 16 bits) and each bit's
+clkbuf, whose fine deskew is a 20-line thermometer of 101 to 128 ps in steps of at most 8.2 ps,
+safe to step while data runs; div4 on the spine drives the port's word clock. The phase step scans
+the 64 codes at a stressed threshold and centres on the crossings it finds (docs/logic.md).
+Not met (signoff/pending): README_NOTMET. The margin estimate assumes Gaussian noise at the slicer
+(the line's `.noise` run and the slicer's own front-end estimate) and Gaussian clock jitter: the
+clock receiver's first-stage noise over its slew and the path's jitter under 10 mV rms of supply
+noise on each supply (benches/clkpath_noise_tb.sp, design-time runs); the deterministic jitter is
+the pattern's own ISI and crosstalk and the clock's duty error (docs/model.md). A rate from the
+model is an estimate; the lane's 264 bits prove no low error rate.
 
 ![slicer-input eye](docs/eye_long_typical.png)
 
 The eye above is the slicer-input differential waveform of the lane bench's typical run in the
-CI run above (trained codes cs 10, gm 4, rl 4, shared delay cdly 11, fine delay dly held at 8; the extracted slicer), folded on two UIs
+CI run above (trained codes README_EYE_CODES; the extracted slicer), folded on two UIs
 (`python -m gapcap.plots eye DIR docs/eye_long_typical.png --corner typical --run RUN` on the
 run's lane_rx.txt and lane_figures.txt). The short route's receiver-pad eye, from the pad bench's typical run in the same
 CI run (`python -m gapcap.plots pad-eye ... --corner typical --run RUN`; `make plots-pad` makes it
@@ -136,7 +131,7 @@ from a design-time run):
 
 The channel's loss and crosstalk are in [docs/channel_loss.png](docs/channel_loss.png) and
 [docs/channel.md](docs/channel.md). Training of the long route by the logic on the model at
-typical, step by step, with the shared delay code cdly and the fine code dly traced (the model
+typical, step by step, with the phase code cdly and the fine code dly traced (the model
 bench's typical run in the CI run above, `python -m gapcap.plots training ... --corner typical
 --run RUN`), and the model's bathtub at every trained code of that run, both trims, cdly and dly
 among them (`python -m gapcap.plots bathtub` on the run's parameter file and training result;
@@ -148,8 +143,8 @@ among them (`python -m gapcap.plots bathtub` on the run's parameter file and tra
 Register presets per route: the static strap `route_long_i` selects the route's preset codes as
 the CODES register's reset value (rtl/regs.sv; gapcap/codes.py `REG_PRESETS`): long cs 10, gm 4,
 rl 4; short cs 9, gm 4, rl 3, the codes that training found at typical (the model bench at typical
-on fc19ff7, extracted slicer). The delay codes have no route preset: clkdly's shared code cdly
-resets to 16 and the phase step trains it; clkbuf's fine code dly resets to 8 and is held there
+on fc19ff7, extracted slicer). The clock codes have no route preset: clkpi's phase code cdly
+resets to 16 and the phase step trains it; clkbuf's fine code dly resets to 10 and is held there
 through training. Training starts from the preset: the emphasis search scores the preset and its
 neighbours first and walks on while the best span holds (docs/logic.md). From the preset
 against the neutral code (cs 8, gm 4) with the same search, and against the former full sweep
@@ -174,7 +169,8 @@ One data bit and the forwarded-clock lane, every block first-cut transistors in 
   everywhere as its C-only extraction;
 - the SystemVerilog logic that trains the lane (rtl/, docs/logic.md): PRBS7, the 16:8 and 8:16
   stages with their own alignment, offset calibration of both slicers, clock-phase centring through
-  the clock lane's shared delay trim (clkdly, 31 steps, stepped one unit at a time) on the eye's
+  the clock lane's transmit-side interpolator (clkpi, 64 codes over two UI, stepped one unit at a
+  time over the sideband) on the eye's
   crossings, the emphasis-code search scored by vertical margin through the trim DAC and seeded by
   the route's register presets, the phase centred again and a final error-free check; taken
   through the kit's stock OpenROAD flow (flow/, docs/flow.md);
@@ -220,10 +216,11 @@ and two plain decks:
   and `margin_ui`, the model's 1e-12 timing-margin estimate on the long route (docs/model.md).
 - **lane** (`make lane`): the same block benches and training of the long route, then one ngspice
   transient of spice/lane.spice with every block of the data path and of the clock lane as
-  transistors, running every code that training found (cs, gm, rl, both trims, clkdly's shared
-  delay code cdly; clkbuf's fine code dly held at 8), and the model's eye at the same codes. The bench feeds 8 parallel PRBS7 bits a word at 250 MHz into ser8to4
+  transistors, running every code that training found (cs, gm, rl, both trims, clkpi's phase
+  code cdly; clkbuf's fine code dly held at 10), and the model's eye at the same codes. The bench feeds 8 parallel PRBS7 bits a word at 250 MHz into ser8to4
   through 200-ohm sources with 30-ps ramps, and the clock phases (ck250, ck500, ck1g, their
-  complements, and the quadrature ck_q that launches the forwarded clock 0.5 UI late) through
+  complements, and the quadrature ck_q: ck1g, ck_q and their complements are clkpi's i, q, i_b,
+  q_b) through
   50 ohm with 30-ps ramps; the neighbouring pair carries PRBS9 through its own predriver and
   capacitive driver. 36 words (288 bits) are sent; the first 3 words are start-up (div4 reset) and
   the rest are compared: the words of both deserialisers are read where all eight outputs are
@@ -314,8 +311,9 @@ right after its CI run (this machine, empty HOME). Their last lines:
 
 What still stands in signoff/pending are parts and aims of the project's own, which signoff does not
 judge: CI's cost, the logic's area, the clock-gated idle state, the 16-bit port, and the clock
-path's targets of the block list and the clock note (its energy, insertion delay, skew, drift over
-temperature, clkdly's one-step rule for an edge in flight and clkbuf's glitch rule at its real edge).
+path's targets of the block list and the clock note (the interpolator's steps and its walk against
+the glitch rule, the receive path's delay, the supply sensitivity, the drift over temperature, the
+path's own noise beyond clkrx's first stage, the clock's energy and the ck/ck_b skew).
 
 ## Where things live
 

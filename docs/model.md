@@ -255,23 +255,35 @@ path's drift between two corners within half a period either way.
 ### How the clock benches read the tables
 
 model_clk, once the path has settled (two windows of 6 cycles agree within 0.5 ps), steps clkbuf's
-fine code 0, 1, .., 15 and back to 0 on the running line (the driver, the route, the pads, rxterm,
-clkrx, clkdly at code 0, clkbuf, the two real slicers, div4 and the deserialisers' clock pins),
-one code a window. A window's code is set by `alter` of the four bit sources at a stop and the run
-resumed, each bit behind 1 kOhm into 10 fF, 400 ps before a rising 0-V crossing of the line at the
-rx pads' core side; that crossing and the falling one after it are read: ck rising after the
-rising crossing, ck_b rising after the falling one, `t_ck_ps_K` and `t_ckb_ps_K`, and
-`t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0`, `t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0`. Code 0's edges
-are searched from 150 ps after their crossing, every other code's from the code before's delay
-less 100 ps. A window lasts whole periods, sized for the longest delay read so far and 100 ps more;
-every window prints how long before the next change its edges were out (`t_hold_ps_K`, at least
-50 ps) and how long after its own change its crossing came (`t_settle_ps_K`, at least 300 ps),
-else a BenchError. A table that falls between two codes is kept and recorded (`dly_table_notes`
-in blocks_figures.json, and the field's `source`), with code 0 read again at the end (its drift).
-model_clkdly does the same for the shared code, 0..31 and back, on clkrx and clkdly alone behind a
-bench source of 250 mV per side (the failure note "model_clk: stepping the shared code in the
-whole path's deck took 316 s of analysis"): the shared code moves the spine's edges, and clkbuf
-adds its own table after it. The transients' largest step is 20 ps, as the lane's.
+fine code 0, 1, .., 20 and back to 0 on the running line (the quadrature phases, clkpi at code 0,
+the driver, the route, the pads, rxterm, clkrx, clkspine with the spine's load, clkbuf, the two
+real slicers and the deserialisers' clock pins; div4 on the spine), one code a window. A window's
+code is set by `alter` of the twenty line sources at a stop and the run resumed, each line behind
+1 kOhm into 10 fF, 400 ps before a rising 0-V crossing of the line at the rx pads' core side; that
+crossing and the falling one after it are read: ck rising after the rising crossing, ck_b rising
+after the falling one, `t_ck_ps_K` and `t_ckb_ps_K`, and `t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0`,
+`t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0`. Code 0's edges are searched from 150 ps after their
+crossing, every other code's from the code before's delay less 100 ps. A window lasts whole
+periods, sized for the longest delay read so far and 100 ps more; every window prints how long
+before the next change its edges were out (`t_hold_ps_K`, at least 50 ps) and how long after its
+own change its crossing came (`t_settle_ps_K`, at least 300 ps), else a BenchError. A table that
+falls between two codes is kept and recorded (`dly_table_notes` in blocks_figures.json, and the
+field's `source`), with code 0 read again at the end (its drift). model_clkpi does the same for
+the shared phase code, 0..63 and back to 0, on clkpi alone (the quadrature phases as the lane
+drives them, clkpi loaded by the clock lane's predriver and driver): i's rising crossing to out
+rising and i's falling one to out_b rising, `t_cdly_e_s[C] = t_pi_ps_C - t_pi_ps_0`, and
+`t_pi_s = t_pi_ps_0`, the launch's delay at code 0, which the model adds to t_tx_clk (the plates
+rise at t_pi + t_tx_clk after i); code 0 is read again after 63 -> 0, one period later, less the
+period. The code moves the launch ahead of the linear line, and clkbuf adds its own table after it.
+The transients' largest step is 20 ps, as the lane's.
+
+The supply-induced jitter t_sj_rms_s is the supply-noise bench's figure at the corner
+(benches/clkpath_noise_tb.sp: each supply of the clock path, and the code lines' high levels,
+carrying an independent seeded stream of 10 mV rms from 10 MHz to 1 GHz; gapcap.blocks.clock
+SUPPLY_JITTER_RMS_PS, design-time runs named there), not re-run with the block benches (its two
+105-ns transients take 20 to 40 CPU-min a corner). The margin's jitter is sigma_t = sqrt(t_rj^2 +
+t_sj^2); the path's own noise beyond clkrx's first stage is not counted yet (the pending row
+clock_path_noise).
 
 ### The idle common mode's trim table (benches/model_slicer_trim.sp, list mode)
 
