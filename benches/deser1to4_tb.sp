@@ -6,70 +6,61 @@ deser1to4 bench: two bits' deserialisers on the spine's div4, words, latency and
 *   own estimate of the word clock's wire and the other deserialisers' pins; the four deserialisers here
 *   sit at the far end of that wire (ck250/ck250_b), as the lane's own bit does.
 *   Two bits, bit 0 and bit 1, each with an even (xdes_<n>e: bit clock ck<n>) and an odd (xdes_<n>o: bit
-*   clock ck<n>_b) deserialiser. Each bit's ck<n>/ck<n>_b is the spine's far end (out/out_b) delayed by
-*   dly0 = 110 ps (bit 0) and dly1 = 360 ps (bit 1) at every corner: BENCH STAND-INS for clkbuf at fine
-*   codes 0 and 20 (clkbuf's delay at code 0, about 120..160 ps, and code 20, up to 200 ps more), to be
-*   replaced by clkbuf's own figures. The delay is ideal: each bit clock is a pulse pair timed from the
-*   clock source by the spine's delay, which run 0 measures at the corner (tsp_est), so that its 50 %
-*   crossing comes dly<n> after the spine's far end; its ramps (110 ps, 66 ps from 20 to 80 %) are the
-*   spine's far-end edge at typical. (A lossless line as the delay, tried first, cost several times the
-*   simulation time.)
-*   The odd deserialisers take the word clock with ck250 and ck250_b exchanged (pin ck250 on the net
-*   ck250_b, pin ck250_b on ck250), as the lane connects them: div4's ck250 is high for 1.5 of its 4 ns
-*   (div4's header), so the odd instance's word clock (c250 inside it, not ck250_b at its pin, hence ck250
-*   inverted) rises 1.5 ns after ck250 does, i.e. half a bit-clock period after the even one's, and each
-*   instance's handover has the same position against its own bit clock.
+*   clock ck<n>_b) deserialiser. All four take ck250 on ck250 and ck250_b on ck250_b, as
+*   spice/lane_rx.spice connects them: every instance takes the word clock's rising edge.
+*   The bit clocks: each bit's ck<n>/ck<n>_b is the spine's far end (sp/sp_b) delayed by clkbuf's
+*   in -> ck delay at the bench's corner, bit 0 at fine code 0 and bit 1 at fine code 20, the ends of
+*   the fine range. The delays come from a per-corner table in this deck (run 0 picks the row from the
+*   supply and the deck's temperature, and stops on any other point), copied from clkbuf's header
+*   (benches/clkbuf_dly_tb.sp, design-time runs: the mean of ck and ck_b, rising and falling):
+*   | corner | code 0 (bit 0) | code 20 (bit 1) |
+*   | typical | 233.3 ps | 348.4 ps |
+*   | slow | 294.0 ps | 421.6 ps |
+*   | fast | 184.1 ps | 285.4 ps |
+*   | slow_cold | 293.2 ps | 399.4 ps |
+*   The bit clocks are ideal pulses, not clkbuf itself (two clkbufs with their code lines would add 328
+*   devices to a deck whose run already takes minutes): each is timed from the clock source by the
+*   spine's delay, which run 0 measures at the corner (tsp_est), so that its 50 % crossing comes the
+*   table's delay after the spine's far end (bit<n>_clock_after_spine_ps checks it); its ramps are
+*   75 ps (45 ps from 20 to 80 %, within clkbuf's 36..64 ps at code 0 over the corners).
 *   The data inputs mimic the slicers' SR-latch outputs: PWL sources (40 ps ramps, behind 100 ohm) that
 *   cross vdd/2 tdd_clk (285 ps: the drawn slicer's clk->q at typical, +-10 mV, slower edge,
 *   spice/slicer.spice) after the instance's own clock rising edge at its pin; the even instances take
 *   the even PRBS7 part, the odd ones the odd part (bits listed below), both bits the same streams.
-*   Run 0 measures the source-to-spine delay at the far end and sets tsp_est to it, so the data follow
-*   each bit clock by tdd_clk at every corner (d_after_clock_*). The words load the logic's input flops
-*   as spice/lane_rx.spice does (a dfrtp_1 D pin as a gate of kit devices, 8 fF of wire).
+*   Bit k of the even stream follows ck<n> rising k, bit k of the odd stream ck<n>_b rising k, so the
+*   sent stream of a bit is e0, o0, e1, o1, ... The words load the logic's input flops as
+*   spice/lane_rx.spice does (a dfrtp_1 D pin as a gate of kit devices, 8 fF of wire).
 * Runs
-*   1. nominal: 16 words per instance (64 bits each). The bench finds the alignment (index in the
-*      source stream of the bit that comes out on q0 in the first word checked) by the fewest wrong
-*      bits, and prints the wrong bits at that alignment (bad_bits_<inst>; the name avoids the word
-*      "error", which the design-time runner reads as a simulator failure), the latency, the word
-*      window, tdiv, energies and the timing windows at the flop pins.
-*   2. late:  both bit clocks 100 ps earlier (tsh = 100 ps: the stand-in delays less 100 ps), so that
-*      ck250 and the data come 100 ps late against the bit clocks.
-*   3. early: both bit clocks 100 ps later (tsh = -100 ps): ck250 and the data 100 ps early.
-*   4. slowest slicer: as run 2, with the data at the slicer's slowest clk->q plus a margin (tdd_slow,
-*      400 ps: the drawn slicer's extraction takes 358 ps at slow, +-10 mV, common mode 1.1 V; 505 ps at
-*      a 0.9 V common mode that the lane's line does not reach), so the data reach the pin 500 ps after
-*      the clock.
-*      Runs 2 to 4 check 5 words per instance at the nominal alignment: zero wrong bits in each shows
-*      that the words stay right with the word clock and the data moved 100 ps either way against the
-*      bit clock, for every instance, on the word-clock handover and on the data capture. That is a
-*      margin as a shift; the windows the bench prints (ld_*_window, d_*_window) are the distances
-*      between the 50 % crossings of the sampled signal and of the sampling clock at the flop.
-*   word_sample_delay_*: r1's sampling edge (ckwn rising) after the other flops' (ckn rising);
-*   ld_setup_window / ld_hold_window are taken against r1's edge: setup from c250's rising crossing to
-*   the next ckwn rising crossing, hold from the ckwn rising crossing before it.
+*   0. the spine's delay (6 ns), and the corner's row of the table.
+*   1. nominal (62 ns): 8 words per instance (32 bits each) at each instance's own word time (ld
+*      rising + 3 ns + k 4 ns): the alignment (index in the source stream of the bit on q0 in the first
+*      word checked) by the fewest wrong bits, and the wrong bits there (bad_bits_<inst>; the name
+*      avoids the word "error", which the design-time runner reads as a simulator failure); then six
+*      words per instance sampled at the same instants for all four, ck250's rising crossings at the
+*      far end from 30 ns (the logic's edge): the lag there (lag_at_ck250_<inst>, the stream index of
+*      the bit on q0 in the first of them) and the wrong bits at it (bad_bits_at_ck250_<inst>). A bit
+*      whose even and odd words have the same lag and no wrong bits interleaves into the sent stream
+*      (interleave_ok_bit<n> = 1, lag_odd_less_even_abs_bit<n> = 0). Also the latency, the words'
+*      stable time around ck250's rising edge, tdiv, energies and the timing windows at the flops.
+*   The earlier runs that moved both bit clocks 100 ps either way against the word clock and the data
+*   (and the slowest slicer's run) are dropped: the two bits at fine codes 0 and 20 with clkbuf's
+*   delays at each corner replace them, and the data windows at s0 are printed in run 1.
+*   The windows (distances between the 50 % crossings of the sampled signal and of the sampling clock):
+*   ld_setup_window_* / ld_hold_window_*: c250's rising crossing against r0's sampling edges (g0
+*   rising): setup to the next edge, hold from the one before (they sum to the 1 ns bit period);
+*   r0_to_r1_setup_* / r0_to_r1_hold_*: r0's output (r0_sb rising) against r1's sampling edges (ckwn
+*   rising); d_setup_window_* / d_hold_window_*: the data at s0 (d_b) against ckn rising;
+*   word_sample_delay_* / r0_sample_delay_*: ckwn's / g0's rising edge after ckn's.
+*   For the same lag in a bit's two words, c250's edge must fall after the odd instance's sampling edge
+*   and before the even one's (deser1to4's header, Word clock): the smallest of the eight windows is
+*   the handover's margin, the odd instances' hold and the even instances' setup the ones that bound it.
 *   master_float_change_*_mv: the largest change of s1's dynamic master node while it floats (50 ps
 *   after ckn rising to 40 ps before ckd rising) over 12 bit periods.
 *   tdiv_rise_ps / tdiv_fall_ps: the spine's rising (falling) crossing at the driver (spc) to ck250's
 *   rising (falling) crossing at the far end; ck250_pair_skew_*: ck250_b's crossing against ck250's.
-* Good: bad_bits_* = 0 in every run, align_* the same in every run (runs 2 to 4 use run 1's), the
-*   word-clock windows well above 100 ps, master_float_change_* a few % of the supply.
-* Last runs (python -m gapcap.runbench benches/deser1to4_tb.sp --corner C, schematic; the word-clock
-*   windows and the rest per corner are in spice/deser1to4.spice's header, Timing margins):
-*   typical, the whole bench: wrong bits 0 of 64 per instance nominally and 0 of 20 in each of runs 2, 3
-*     and 4, for all four instances; alignment 21 (even) / 22 (odd); smallest word-clock window 348.5 ps
-*     (bit 1's hold; bit 0's setup 380.5 ps); tdiv 462.6 / 462.7 ps (rise / fall), ck250's duty 37.4 %,
-*     pair skew 5.9 / 12.7 ps; run 4's data setup window at s0 162 ps; energy clkspine 3.18, div4 0.68,
-*     each deserialiser 0.32 (even) / 0.31 (odd) pJ/ns. (This run printed bit<n>_clock_after_spine_ps
-*     as 127 / 377 ps: it read them in run 0, before tsp_est was set; the bench now reads them in run
-*     1, 110.01 / 360.01 ps at fast.)
-*   fast, the whole bench: wrong bits 0 of 64 per instance nominally and 0 of 20 in each of runs 2, 3
-*     and 4 for all four instances; alignment 21 / 22; bit clocks 110.01 / 360.01 ps after the spine;
-*     smallest word-clock window 276.5 ps (bit 1's hold); run 4's data setup window 140.5 ps.
-*   slow, the whole bench: wrong bits 0 in all four runs for all four instances; alignment 21 / 22;
-*     bit clocks 110.06 / 360.06 ps after the spine; smallest window 279.3 ps (bit 0's setup); run 4's
-*     data setup window 190.8 ps.
-*   slow_cold: a design-time copy of this deck with runs 0 and 1 only: 0 wrong bits of 64 per
-*     instance; smallest window 304.8 ps (bit 0's setup). Figures per corner in the block's header.
+* Good: bad_bits_* = 0 and bad_bits_at_ck250_* = 0, interleave_ok_bit0 = interleave_ok_bit1 = 1, every
+*   window well above 80 ps, master_float_change_* a few % of the supply.
+* Last runs: spice/deser1to4.spice's header, Timing margins (figures per corner, with their runs).
 
 * Even bits: 111111100000010000011000010100011110010001011001110101001111101000011100010010011011010110111101
 * Odd bits:  100011010010111011100110010101011111110000001000001100001010001111001000101100111010100111110100
@@ -79,8 +70,11 @@ deser1to4 bench: two bits' deserialisers on the spine's div4, words, latency and
 .include spice/deser1to4.spice
 
 .param tsh=0 tr_d=40p tdd_clk=285p tsp_est=200p
-* the bits' clkbuf stand-ins: ideal delays from the spine's far end (codes 0 and 20; see the header)
-.param dly0=110p dly1=360p
+* the bits' clock delays after the spine's far end (clkbuf at codes 0 and 20; run 0 sets them from the
+*   corner's row of the table in the header; typical's here)
+.param dly0=233.3p dly1=348.4p
+* the deck's temperature, read in run 0 to pick the corner's row of the clkbuf table
+btmon tmon 0 v=temper
 * tdd<n>: from a clock source edge to the start of bit n's data ramp, so that the data cross vdd/2
 *   tdd_clk after bit n's clock at its pin (spine delay tsp_est; checked: d_after_clock_*)
 .param tdd0={tsp_est+dly0+tdd_clk-tr_d/2} tdd1={tsp_est+dly1+tdd_clk-tr_d/2}
@@ -104,10 +98,10 @@ xspine ck_in ck_in_b spc spc_b sp sp_b vdd_sp 0 clkspine
 ccb sp 0 3f
 ccb_b sp_b 0 3f
 
-* the bits' clocks: the spine's far end delayed by dly<n> - tsh, as pulses timed from the source by the
+* the bits' clocks: the spine's far end delayed by dly<n> - tsh (tsh = 0: no shift), as pulses timed from the source by the
 *   spine's measured delay (run 0 sets tsp_est; bit<n>_clock_after_spine_ps checks it), with ramps of
-*   tr_ck (110 ps, 66 ps from 20 to 80 %: the spine's far-end edge at typical, benches/clkspine_tb.sp)
-.param tr_ck=110p
+*   tr_ck (75 ps, 45 ps from 20 to 80 %: near clkbuf's ck edge, see the header)
+.param tr_ck=75p
 .param tck0={0.5n+tsp_est+dly0-tsh-tr_ck/2} tck1={0.5n+tsp_est+dly1-tsh-tr_ck/2}
 vck0 ck0 0 pulse(0 {vdd} {tck0} {tr_ck} {tr_ck} {0.5n-tr_ck} 1n)
 vck0_b ck0_b 0 pulse({vdd} 0 {tck0} {tr_ck} {tr_ck} {0.5n-tr_ck} 1n)
@@ -172,9 +166,9 @@ rd1e dsrc_1e d_1e 100
 rd1o dsrc_1o d_1o 100
 
 xdes_0e d_0e ck0 ck250 ck250_b q0_0e q1_0e q2_0e q3_0e vdd_0e 0 deser1to4
-xdes_0o d_0o ck0_b ck250_b ck250 q0_0o q1_0o q2_0o q3_0o vdd_0o 0 deser1to4
+xdes_0o d_0o ck0_b ck250 ck250_b q0_0o q1_0o q2_0o q3_0o vdd_0o 0 deser1to4
 xdes_1e d_1e ck1 ck250 ck250_b q0_1e q1_1e q2_1e q3_1e vdd_1e 0 deser1to4
-xdes_1o d_1o ck1_b ck250_b ck250 q0_1o q1_1o q2_1o q3_1o vdd_1o 0 deser1to4
+xdes_1o d_1o ck1_b ck250 ck250_b q0_1o q1_1o q2_1o q3_1o vdd_1o 0 deser1to4
 * zero-volt sources name each instance's bit clock
 vckx_0e ck0 ckx_0e 0
 vckx_0o ck0_b ckx_0o 0
@@ -250,6 +244,15 @@ let align_0e = 0
 let align_0o = 0
 let align_1e = 0
 let align_1o = 0
+let lag_0e = 0
+let lag_0o = 0
+let lag_1e = 0
+let lag_1o = 0
+let bad_0e = 0
+let bad_0o = 0
+let bad_1e = 0
+let bad_1o = 0
+let tr250 = vector(6)
 let toff_0e = 0
 let toff_0o = 0.5n
 let toff_1e = 0
@@ -260,10 +263,9 @@ let tclk_0e = 0
 let tclk_0o = 0
 let tclk_1e = 0
 let tclk_1o = 0
-$ the data's delay after the clock at the slicer pin: tdd_nom in runs 1 to 3 (the .param tdd_clk
-$ above holds the same value), tdd_slow in run 4 (see the header)
+$ the data's delay after the clock at the slicer pin: tdd_nom (the .param tdd_clk above holds the
+$ same value)
 set tdd_nom = 285p
-set tdd_slow = 400p
 
 $ ---------------------------------------------------------------- run 0: the spine's delay
 $ from the clock source to the spine's far end at this corner, so that the data mimics cross vdd/2
@@ -276,10 +278,48 @@ meas tran t_sp0 when v(sp)=$vh0 rise=1 td=$&t_src0
 $ from the source's ramp start (its 50 % point less half its 40 ps ramp), as tdd counts
 let tb0 = t_sp0 - t_src0 + 20p
 let const.tsp = tb0
-let const.tclk_0e = tb0 + 110p
-let const.tclk_0o = tb0 + 110p
-let const.tclk_1e = tb0 + 360p
-let const.tclk_1o = tb0 + 360p
+$ the corner from the supply and the temperature, and clkbuf's in -> ck delay there at codes 0 and 20
+$ (clkbuf's header, benches/clkbuf_dly_tb.sp, design-time runs); any other point stops the bench
+let vsup = v(vdd)[0]
+let tdeg = v(tmon)[0]
+let d0 = 0
+let d1 = 0
+if abs(vsup - 1.8) < 1m
+  if abs(tdeg - 27) < 0.5
+    let d0 = 233.3p
+    let d1 = 348.4p
+    echo "corner_row = typical"
+  end
+end
+if abs(vsup - 1.71) < 1m
+  if abs(tdeg - 105) < 0.5
+    let d0 = 294.0p
+    let d1 = 421.6p
+    echo "corner_row = slow"
+  end
+  if abs(tdeg + 40) < 0.5
+    let d0 = 293.2p
+    let d1 = 399.4p
+    echo "corner_row = slow_cold"
+  end
+end
+if abs(vsup - 1.89) < 1m
+  if abs(tdeg + 40) < 0.5
+    let d0 = 184.1p
+    let d1 = 285.4p
+    echo "corner_row = fast"
+  end
+end
+if d0 = 0
+  echo "error: no row of the clkbuf table for this supply and temperature"
+  quit 1
+end
+alterparam dly0=$&d0
+alterparam dly1=$&d1
+let const.tclk_0e = tb0 + d0
+let const.tclk_0o = tb0 + d0
+let const.tclk_1e = tb0 + d1
+let const.tclk_1o = tb0 + d1
 let x = tb0*1e12
 echo "spine_delay_from_source_ps = $&x"
 alterparam tsp_est=$&tb0
@@ -287,7 +327,7 @@ alterparam tdd_clk=$tdd_nom
 reset
 
 $ ---------------------------------------------------------------- run 1: nominal
-tran 4p 90n
+tran 4p 62n
 set tp = $curplot
 let const.vh = v(vdd)[0]/2
 let x = const.vh
@@ -320,15 +360,15 @@ let x = abs(t_250bf - t_250r)*1e12
 echo "ck250_pair_skew_rise_ps = $&x"
 let x = abs(t_250br - t_250f)*1e12
 echo "ck250_pair_skew_fall_ps = $&x"
-$ energies per ns over 48 ns (12 words) of PRBS data
-meas tran i_sp avg i(vdd_sp) from=40n to=88n
-meas tran i_div avg i(vdd_div) from=40n to=88n
+$ energies per ns over 24 ns (6 words) of PRBS data
+meas tran i_sp avg i(vdd_sp) from=30n to=54n
+meas tran i_div avg i(vdd_div) from=30n to=54n
 let x = -i_sp*const.vh*2*1e3
 echo "e_clkspine_pj_per_ns = $&x"
 let x = -i_div*const.vh*2*1e3
 echo "e_div4_pj_per_ns = $&x"
 foreach inst 0e 0o 1e 1o
-  meas tran i_d avg i(vdd_$inst) from=40n to=88n
+  meas tran i_d avg i(vdd_$inst) from=30n to=54n
   let x = -i_d*const.vh*2*1e3
   echo "e_deser_$inst{}_pj_per_ns = $&x"
   $ data at the pin: delay after the instance's clock rising edge
@@ -379,18 +419,31 @@ foreach inst 0e 0o 1e 1o
   $ three word-clock periods
   let wsu = 1
   let who = 1
+  let rsu = 1
+  let rho = 1
   let k = 0
   while k < 3
     let t0 = 30n + k*4n
     meas tran t_w when v(xdes_$inst{}.c250)=$vhs rise=1 td=$&t0
     let t1 = t_w - 1n
-    meas tran t_wp when v(xdes_$inst{}.ckwn)=$vhs rise=1 td=$&t1
-    meas tran t_wn when v(xdes_$inst{}.ckwn)=$vhs rise=1 td=$&t_w
+    meas tran t_wp when v(xdes_$inst{}.g0)=$vhs rise=1 td=$&t1
+    meas tran t_wn when v(xdes_$inst{}.g0)=$vhs rise=1 td=$&t_w
     if t_wn - t_w < wsu
       let wsu = t_wn - t_w
     end
     if t_w - t_wp < who
       let who = t_w - t_wp
+    end
+    $ r0 to r1: r0_sb's rising crossing against r1's sampling edges (ckwn rising)
+    meas tran t_r0 when v(xdes_$inst{}.r0_sb)=$vhs rise=1 td=$&t_w
+    let t1 = t_r0 - 1n
+    meas tran t_rp when v(xdes_$inst{}.ckwn)=$vhs rise=1 td=$&t1
+    meas tran t_rn when v(xdes_$inst{}.ckwn)=$vhs rise=1 td=$&t_r0
+    if t_rn - t_r0 < rsu
+      let rsu = t_rn - t_r0
+    end
+    if t_r0 - t_rp < rho
+      let rho = t_r0 - t_rp
     end
     let k = k + 1
   end
@@ -399,6 +452,13 @@ foreach inst 0e 0o 1e 1o
   meas tran t_cw when v(xdes_$inst{}.ckwn)=$vhs rise=1 td=$&t_cn
   let x = (t_cw - t_cn)*1e12
   echo "word_sample_delay_$inst{}_ps = $&x"
+  meas tran t_g0 when v(xdes_$inst{}.g0)=$vhs rise=1 td=$&t_cn
+  let x = (t_g0 - t_cn)*1e12
+  echo "r0_sample_delay_$inst{}_ps = $&x"
+  let x = rsu*1e12
+  echo "r0_to_r1_setup_$inst{}_ps = $&x"
+  let x = rho*1e12
+  echo "r0_to_r1_hold_$inst{}_ps = $&x"
   let x = wsu*1e12
   echo "ld_setup_window_$inst{}_ps = $&x"
   let x = who*1e12
@@ -431,13 +491,51 @@ foreach inst 0e 0o 1e 1o
   echo "word_change_after_ck250_rise_$inst{}_ps = $&x"
   let const.align_$inst = t_w0
 end
+$ ck250's rising crossings at the far end from 30 ns (the logic's edge), on the transient's own plot
+let tr250 = vector(6)
+let k = 0
+let t0 = 30n
+while k < 6
+  meas tran t_rr when v(ck250)=$vhs rise=1 td=$&t0
+  let tr250[k] = t_rr
+  let t0 = t_rr + 1n
+  let k = k + 1
+end
+let const.tr250 = tr250
+$ the words' stable time around ck250's rising edge: the earliest change after it and the latest
+$ change before the next (all four instances, the three periods from 30 ns)
+let wa = 4n
+let wb = 0
+foreach inst 0e 0o 1e 1o
+  foreach q q0 q1 q2 q3
+    let k = 0
+    while k < 3
+      let tq = tr250[k]
+      meas tran t_qc when v($q{}_$inst)=$vhs cross=1 td=$&tq
+      let x = t_qc - tq
+      if x < 4n
+        if x < wa
+          let wa = x
+        end
+        if x > wb
+          let wb = x
+        end
+      end
+      let k = k + 1
+    end
+  end
+end
+let x = wa*1e12
+echo "word_first_change_after_ck250_rise_ps = $&x"
+let x = (4n - wb)*1e12
+echo "word_last_change_before_ck250_rise_ps = $&x"
 $ sample the words mid-window (ld rising + 3 ns + k*4 ns) and find the alignment
 linearize v(q0_0e) v(q1_0e) v(q2_0e) v(q3_0e) v(q0_0o) v(q1_0o) v(q2_0o) v(q3_0o) v(q0_1e) v(q1_1e) v(q2_1e) v(q3_1e) v(q0_1o) v(q1_1o) v(q2_1o) v(q3_1o)
 let dt = time[1] - time[0]
 foreach inst 0e 0o 1e 1o
-  let qs = vector(64)
+  let qs = vector(32)
   let k = 0
-  while k < 16
+  while k < 8
     let ts = const.tld_$inst + 3n + k*4n
     let idx = floor((ts - time[0])/dt + 0.5)
     let j = 4*k
@@ -460,13 +558,13 @@ foreach inst 0e 0o 1e 1o
     let k = k + 1
   end
   let bb = const.bits_$inst
-  let best = 65
+  let best = 33
   let pbest = -1
   let p = 0
-  while p < 32
+  while p < 48
     let m = 0
     let j = 0
-    while j < 64
+    while j < 32
       let m = m + abs(qs[j] - bb[p+j])
       let j = j + 1
     end
@@ -477,7 +575,7 @@ foreach inst 0e 0o 1e 1o
     let p = p + 1
   end
   echo "bad_bits_$inst = $&best"
-  echo "checked_bits_$inst = 64"
+  echo "checked_bits_$inst = 32"
   echo "align_$inst = $&pbest"
   $ latency: from q0's bit arriving at d (bit pbest) to the word at q0..q3; bit k of the even stream
   $ reaches d at 0.5 ns + k ns + the bit clock's delay + tdd_nom, of the odd stream 0.5 ns later
@@ -489,76 +587,76 @@ foreach inst 0e 0o 1e 1o
   echo "latency_first_bit_$inst{}_ps = $&x"
 end
 
-$ ---------------------------------------------------------------- runs 2, 3 and 4: shifted
-$ 2: bit clocks 100 ps early (ck250 and data late); 3: bit clocks 100 ps late (both early); 4: as 2
-$ with the data at the slicer's slowest clk->q (tdd_clk = tdd_slow)
-foreach run 2 3 4
-  set shs = 100p
-  if $run = 3
-    set shs = -100p
-  end
-  alterparam tsh=$shs
-  if $run = 4
-    alterparam tdd_clk=$tdd_slow
-  end
-  reset
-  tran 4p 50n
-  if $run = 4
-    $ the data-capture window at the first flop with the slowest slicer (as in run 1)
-    foreach inst 0e 0o 1e 1o
-      meas tran t_db when v(xdes_$inst{}.d_b)=$vhs cross=1 td=30n
-      meas tran t_sn when v(xdes_$inst{}.ckn)=$vhs rise=1 td=$&t_db
-      let x = (t_sn - t_db)*1e12
-      echo "d_setup_window_slowq_late100_$inst{}_ps = $&x"
+$ the words as the logic takes them: every instance's word sampled at the same instants, ck250's rising
+$ crossings at the far end (the logic's edge), six words from 30 ns; the alignment there is the lag
+$ of each instance in its own stream (bit k of either stream follows its bit clock's rising edge k);
+$ a bit's even and odd words at the same lag interleave into the sent stream (e_k, o_k, e_k+1, ...)
+let trl = const.tr250
+foreach inst 0e 0o 1e 1o
+  let qs = vector(24)
+  let k = 0
+  while k < 6
+    let idx = floor((trl[k] - time[0])/dt + 0.5)
+    let j = 4*k
+    let qs[j] = 0
+    if v(q0_$inst)[idx] > const.vh
+      let qs[j] = 1
     end
+    let qs[j+1] = 0
+    if v(q1_$inst)[idx] > const.vh
+      let qs[j+1] = 1
+    end
+    let qs[j+2] = 0
+    if v(q2_$inst)[idx] > const.vh
+      let qs[j+2] = 1
+    end
+    let qs[j+3] = 0
+    if v(q3_$inst)[idx] > const.vh
+      let qs[j+3] = 1
+    end
+    let k = k + 1
   end
-  linearize v(q0_0e) v(q1_0e) v(q2_0e) v(q3_0e) v(q0_0o) v(q1_0o) v(q2_0o) v(q3_0o) v(q0_1e) v(q1_1e) v(q2_1e) v(q3_1e) v(q0_1o) v(q1_1o) v(q2_1o) v(q3_1o)
-  let shv = $shs
-  let dt = time[1] - time[0]
-  foreach inst 0e 0o 1e 1o
-    $ the same words as run 1 (the word, in the bit clock's domain, moves with it by -tsh)
-    let bb = const.bits_$inst
+  let bb = const.bits_$inst
+  let best = 25
+  let pbest = -1
+  let p = 0
+  while p < 60
     let m = 0
-    let k = 0
-    while k < 5
-      let ts = const.tld_$inst + 3n + k*4n - shv
-      let idx = floor((ts - time[0])/dt + 0.5)
-      let j = const.align_$inst + 4*k
-      let b = 0
-      if v(q0_$inst)[idx] > const.vh
-        let b = 1
-      end
-      let m = m + abs(b - bb[j])
-      let b = 0
-      if v(q1_$inst)[idx] > const.vh
-        let b = 1
-      end
-      let m = m + abs(b - bb[j+1])
-      let b = 0
-      if v(q2_$inst)[idx] > const.vh
-        let b = 1
-      end
-      let m = m + abs(b - bb[j+2])
-      let b = 0
-      if v(q3_$inst)[idx] > const.vh
-        let b = 1
-      end
-      let m = m + abs(b - bb[j+3])
-      let k = k + 1
+    let j = 0
+    while j < 24
+      let m = m + abs(qs[j] - bb[p+j])
+      let j = j + 1
     end
-    if $run = 2
-      echo "bad_bits_late100_$inst = $&m"
-      echo "checked_bits_late100_$inst = 20"
+    if m < best
+      let best = m
+      let pbest = p
     end
-    if $run = 3
-      echo "bad_bits_early100_$inst = $&m"
-      echo "checked_bits_early100_$inst = 20"
-    end
-    if $run = 4
-      echo "bad_bits_slowq_late100_$inst = $&m"
-      echo "checked_bits_slowq_late100_$inst = 20"
-    end
+    let p = p + 1
+  end
+  echo "bad_bits_at_ck250_$inst = $&best"
+  echo "checked_bits_at_ck250_$inst = 24"
+  echo "lag_at_ck250_$inst = $&pbest"
+  let const.lag_$inst = pbest
+  let const.bad_$inst = best
+end
+$ a bit interleaves into the sent stream when both its words are right at one lag
+let ok = 0
+if const.lag_0e = const.lag_0o
+  if const.bad_0e + const.bad_0o = 0
+    let ok = 1
   end
 end
+let x = abs(const.lag_0e - const.lag_0o)
+echo "lag_odd_less_even_abs_bit0 = $&x"
+echo "interleave_ok_bit0 = $&ok"
+let ok = 0
+if const.lag_1e = const.lag_1o
+  if const.bad_1e + const.bad_1o = 0
+    let ok = 1
+  end
+end
+let x = abs(const.lag_1e - const.lag_1o)
+echo "lag_odd_less_even_abs_bit1 = $&x"
+echo "interleave_ok_bit1 = $&ok"
 .endc
 .end

@@ -119,6 +119,8 @@
 .param wn_ck1_um=0.6 wp_ck1_um=1.2 wn_ck2_um=1.5 wp_ck2_um=3 wn_q_um=0.84 wp_q_um=1.68
 * the word-clock sampling clock: r1's own copy of the bit clock, later by two small inverters
 .param wn_ckw_um=0.42 wp_ckw_um=0.84 l_ckw_um=0.15
+* r0's sampling clock: the length of its long-device inverter sets r0's edge (see Word clock)
+.param l_r0d_um=1.3
 * local bit clock: ck -> ck_i -> ckd (= ck, delayed) -> ckn (= not ck); the flops capture on ckn rising (ck falling)
 xmick1_n ck_i ck vss vss sky130_fd_pr__nfet_01v8 w={wn_ck1_um} l=0.15 ad={wn_ck1_um*0.29} as={wn_ck1_um*0.29} pd={2*(wn_ck1_um+0.29)} ps={2*(wn_ck1_um+0.29)}
 xmick1_p ck_i ck vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ck1_um} l=0.15 ad={wp_ck1_um*0.29} as={wp_ck1_um*0.29} pd={2*(wp_ck1_um+0.29)} ps={2*(wp_ck1_um+0.29)}
@@ -194,9 +196,33 @@ xmi250_p c250 ck250_b vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp
 * ck250 sees the same load as ck250_b so that the div4 pair stays balanced
 xmi250d_n c250_load ck250 vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xmi250d_p c250_load ck250 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
-* flop r1: d=c250, clocked on ckwn rising (ckn delayed); q = r1_sb, q_b = r1_s (dynamic master, static slave)
-xmr1_tm_n r1_m ckwd c250 vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
-xmr1_tm_p r1_m ckwn c250 vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+* the word clock's first sampling clock: ckn -> g0x (ckd's polarity) -> g0a (long devices) -> g0 (ckd's
+*   polarity, rising about 0.27 ns after ckn falls at typical) -> g0b; r0 alone runs on g0/g0b (see Word clock)
+xmig0x_n g0x ckn vss vss sky130_fd_pr__nfet_01v8 w={wn_ckw_um} l={l_ckw_um} ad={wn_ckw_um*0.29} as={wn_ckw_um*0.29} pd={2*(wn_ckw_um+0.29)} ps={2*(wn_ckw_um+0.29)}
+xmig0x_p g0x ckn vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckw_um} l={l_ckw_um} ad={wp_ckw_um*0.29} as={wp_ckw_um*0.29} pd={2*(wp_ckw_um+0.29)} ps={2*(wp_ckw_um+0.29)}
+xmig0a_n g0a g0x vss vss sky130_fd_pr__nfet_01v8 w={wn_ckw_um} l={l_r0d_um} ad={wn_ckw_um*0.29} as={wn_ckw_um*0.29} pd={2*(wn_ckw_um+0.29)} ps={2*(wn_ckw_um+0.29)}
+xmig0a_p g0a g0x vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckw_um} l={l_r0d_um} ad={wp_ckw_um*0.29} as={wp_ckw_um*0.29} pd={2*(wp_ckw_um+0.29)} ps={2*(wp_ckw_um+0.29)}
+xmig0_n g0 g0a vss vss sky130_fd_pr__nfet_01v8 w={wn_ckw_um} l={l_ckw_um} ad={wn_ckw_um*0.29} as={wn_ckw_um*0.29} pd={2*(wn_ckw_um+0.29)} ps={2*(wn_ckw_um+0.29)}
+xmig0_p g0 g0a vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckw_um} l={l_ckw_um} ad={wp_ckw_um*0.29} as={wp_ckw_um*0.29} pd={2*(wp_ckw_um+0.29)} ps={2*(wp_ckw_um+0.29)}
+xmig0b_n g0b g0 vss vss sky130_fd_pr__nfet_01v8 w={wn_ckw_um} l={l_ckw_um} ad={wn_ckw_um*0.29} as={wn_ckw_um*0.29} pd={2*(wn_ckw_um+0.29)} ps={2*(wn_ckw_um+0.29)}
+xmig0b_p g0b g0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckw_um} l={l_ckw_um} ad={wp_ckw_um*0.29} as={wp_ckw_um*0.29} pd={2*(wp_ckw_um+0.29)} ps={2*(wp_ckw_um+0.29)}
+* flop r0: d=c250, clocked on g0 rising (half a bit period and about 0.18 ns after r1's edge at typical);
+*   q = r0_sb, q_b = r0_s (dynamic master, static slave)
+xmr0_tm_n r0_m g0b c250 vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xmr0_tm_p r0_m g0 c250 vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xmr0_im_n r0_mb r0_m vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
+xmr0_im_p r0_mb r0_m vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
+xmr0_ts_n r0_s g0 r0_mb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xmr0_ts_p r0_s g0b r0_mb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xmr0_is_n r0_sb r0_s vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
+xmr0_is_p r0_sb r0_s vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
+xmr0_fs_n r0_sf r0_sb vss vss sky130_fd_pr__nfet_01v8 w={wn_fb_um} l=0.15 ad={wn_fb_um*0.29} as={wn_fb_um*0.29} pd={2*(wn_fb_um+0.29)} ps={2*(wn_fb_um+0.29)}
+xmr0_fs_p r0_sf r0_sb vdd vdd sky130_fd_pr__pfet_01v8 w={wp_fb_um} l=0.15 ad={wp_fb_um*0.29} as={wp_fb_um*0.29} pd={2*(wp_fb_um+0.29)} ps={2*(wp_fb_um+0.29)}
+xmr0_tsf_n r0_s g0b r0_sf vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xmr0_tsf_p r0_s g0 r0_sf vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+* flop r1: d=r0_sb, clocked on ckwn rising (ckn delayed); q = r1_sb, q_b = r1_s (dynamic master, static slave)
+xmr1_tm_n r1_m ckwd r0_sb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
+xmr1_tm_p r1_m ckwn r0_sb vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr1_im_n r1_mb r1_m vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xmr1_im_p r1_mb r1_m vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
 xmr1_ts_n r1_s ckwn r1_mb vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
@@ -312,4 +338,7 @@ cw_ckn ckn vss 8f
 * r1's clock pair runs beside r1 alone
 cw_ckwd ckwd vss 1f
 cw_ckwn ckwn vss 1f
+* r0's clock pair runs beside r0 alone
+cw_g0 g0 vss 1f
+cw_g0b g0b vss 1f
 .ends deser1to4
