@@ -30,31 +30,37 @@
 *     does not need.
 *   Data: d -> inverter -> four-bit shift register s0..s3 (s0 the newest bit, s3 the oldest;
 *     the register holds the bits' complements).
-*   Word clock: ck250_b -> inverter (c250, ck250's polarity) -> flop r1 -> flop r2, on the bit
-*     clock (a synchronous word load, no flop clocked by ck250). ld = r1 and not r2 is high for
-*     exactly one bit cycle after each ck250 rising edge that r1 has seen. r1 alone runs on
-*     ckwd/ckwn, ckn through two minimum inverters: it samples c250 91 ps (typical) after the
-*     other flops' edge, a CMOS delay that grows at slow as div4's tdiv does (126 ps slow, 69 ps
-*     fast). r1's output then changes while r2's master is closed and r2 takes it at the next
-*     ckn edge, so ld, the load and the word timing stay on the bit clock.
+*   Word clock: ck250_b -> inverter (c250, ck250's polarity) -> flop r0 -> flop r1 -> flop r2, on the
+*     bit clock (a synchronous word load, no flop clocked by ck250). ld = r1 and not r2 is high for
+*     exactly one bit cycle after each ck250 rising edge that r0 has seen. r1 runs on ckwd/ckwn, ckn
+*     through two minimum inverters (ckwn rises 93 ps after ckn at typical, 128..133 ps at slow), so
+*     that its input changes while r2's master is closed and ld, the load and the word timing stay on
+*     the bit clock. r0, the flop that decides where the word-clock edge falls, runs on its own clock
+*     g0/g0b: ckn through a minimum inverter, an inverter of 1.3 um long devices and a minimum one
+*     (g0, ckd's polarity), g0b after it. g0 rises 0.79 ns after ckn at typical (0.87 at slow): half a
+*     bit period, which does not change with the corner, plus about 0.29 ns of CMOS. r0's output then
+*     reaches r1 0.11 ns (slow) to 0.2 ns (typical) before r1's edge (Timing margins).
+*   Where the handover must fall: every instance samples c250 once a bit period at r0's edge, the even
+*     instance of a bit 500 ps before the odd one in each bit period (the odd one's bit clock is ck_b).
+*     The logic takes the two words of a bit on one ck250 rising edge, and they hold one stretch of the
+*     sent stream (e_k, o_k, e_k+1, ...) only when c250's edge falls after the odd instance's r0 edge
+*     and before the even one's, 500 ps later: an edge in the other half of the period gives the odd
+*     word the odd bits one word-bit later (failure note "deser1to4: the exchanged word clock made the
+*     odd word hold the odd bits one word-bit late"). A bit's fine code moves both its instances'
+*     edges together; over the port's codes 0..20 they spread over clkbuf's range (101..128 ps over
+*     the corners), which leaves 500 ps less that range for the edge. With r1 as the first flop, 93 ps
+*     after ckn, c250 fell 10.9 ps before the odd instance's edge of bit 0 at typical, on the wrong
+*     side; r0's later clock moves the handover by the half period plus 0.2 ns to mid-way between the
+*     odd instances' edges at code 20 and the even ones' at code 0.
 *   Output register o0..o3 on the bit clock with a transmission-gate load mux: at the capture
 *     edge where ld is high, o_k takes s_(3-k), otherwise holds. q0 = s3, the earliest of the
 *     four bits. q_k = inverter(o_k_sb). ck250 drives one dummy inverter, equal to ck250_b's, so
 *     that div4's two outputs carry equal loads.
-*   Connection on the forwarded-clock path (div4 on the spine, each bit's ck/ck_b from its own clkbuf,
-*     the spine delayed by clkbuf's code-0 delay plus a fine code of up to 0.2..0.3 UI): the even
-*     instance takes ck250 on ck250 and ck250_b on ck250_b; the odd instance takes them EXCHANGED
-*     (its ck250 pin on ck250_b, its ck250_b pin on ck250), so its c250 is ck250 inverted and rises at
-*     ck250's fall. div4's ck250 is high for 1.5 of its 4 ns, so the odd instance's c250 edge comes
-*     1.5 ns after the even one's: half a bit-clock period later, modulo the 1 ns bit period, which is
-*     where the odd instance's own sampling edges are against the even one's. Each instance's handover
-*     then sits at the same place against its own bit clock, and a bit's fine code moves only its own
-*     two instances' sampling edges: of the 1000 ps between two of an instance's sampling edges, the
-*     fine range (250 ps in the bench) leaves 750 ps for the word-clock edge. With one word-clock
-*     edge for both instances (the earlier connection) the two shared 500 ps and the fine range left
-*     250 ps (failure note "deser1to4: the word-clock handover with the fine trim's range").
+*   Connection on the forwarded-clock path (div4 on the spine, each bit's ck/ck_b from its own clkbuf):
+*     both instances of a bit take ck250 on ck250 and ck250_b on ck250_b (spice/lane_rx.spice), so
+*     every instance takes the word clock's rising edge.
 * Ports: d: CMOS from the slicer's SR latch (q); ck: CMOS 1 GHz, the slicer's own clock;
-*   ck250, ck250_b: CMOS 250 MHz from div4 (exchanged on the odd instance, above); q0..q3: CMOS word
+*   ck250, ck250_b: CMOS 250 MHz from div4, in order on both instances; q0..q3: CMOS word
 *   to the logic, q0 the earliest bit; vdd, vss.
 * Word timing (benches/deser1to4_tb.sp, the last runs): the word changes once every 4 ns; at typical
 *   1.49 / 1.74 ns (even, bit clock 110 / 360 ps after the spine) and 2.97 / 3.22 ns (odd) after
@@ -76,8 +82,17 @@
 *     at typical, the 15 fF runs) and is allowed for by div4's tdiv; larger buffers
 *     would cost energy at 1 GHz. First inverter 0.6/1.2 um: 2.2 fF on the ck pin (AC at 1 GHz).
 *   Word-clock sampling clock: two 0.42/0.84 um inverters (ckwd, ckwn), each driving r1's three
-*     transmission gates and 1 fF of wire (estimate): 91 ps at typical. They add 4 devices (168
-*     a copy) and about 0.02 pJ/ns.
+*     transmission gates and 1 fF of wire (estimate): 93 ps at typical. They add 4 devices (168
+*     a copy before r0) and about 0.02 pJ/ns.
+*   r0's clock: 0.42/0.84 um inverters, the second with 1.3 um long devices (l_r0d_um), each of g0 and
+*     g0b driving r0's three transmission gates and 1 fF of wire (estimate). The length sets r0's
+*     edge: g0 rises 0.79 ns after ckn at typical (a design-time chain deck gave 187 ps at 1.1 um
+*     and 0.42/0.84 um devices and about 20 ps more per 0.2 um at typical; 1.3 um was chosen to
+*     put the edge 0.78 ns after ckn, the middle of the handover window from the former netlist's
+*     typical run). r0 (12 devices) and its clock (8) make 188 devices a copy. The clock runs at
+*     1 GHz through long devices: the deserialiser's energy rose from 0.32 / 0.30 (even / odd) to
+*     0.40 / 0.38 pJ/ns at typical (benches/deser1to4_tb.sp, the former and this netlist, the
+*     same run otherwise; Known limits).
 *   Output drivers 0.84/1.68 um into the logic's input flop (a dfrtp_1 D pin, 1.98 fF in the
 *     kit's Liberty) and 8 fF of wire, as spice/lane_rx.spice loads them.
 * Timing margins (benches/deser1to4_tb.sp: clkspine from a CMOS clock source, div4 on the spine with its
@@ -108,10 +123,13 @@
 * Earlier runs of the former clock path (one bit, its own clkbuf and div4; the figures of this header
 *   before the spine) are in the failure notes "deser1to4: the odd instance's word-clock hold window is
 *   under 100 ps at fast" and "deser1to4: word-clock setup margin under 100 ps at the slow corner".
-* Known limits: the word-clock placement rests on div4's tdiv against this block's local clock delay,
-*   CMOS delays that move with corner by different amounts, and on the stand-ins' 110..360 ps for
-*   clkbuf (to be replaced by clkbuf's own delays and range). The margins are for corners without
-*   mismatch. The odd instance's word-clock pins are exchanged in the lane's netlist.
+* Known limits: the handover's place rests on div4's tdiv against this block's local clock and r0's
+*   clock, CMOS delays that move with the corner by different amounts, and on clkbuf's delays at codes
+*   0 and 20 as clkbuf's header gives them (the bench's bit clocks are ideal pulses at those delays, not
+*   clkbuf itself). The margins are for corners without mismatch. r0's clock through long devices
+*   costs about 0.08 pJ/ns a deserialiser at typical (32 in the port); shorter pfets in its long
+*   inverter (only its falling output edge sets r0's edge) would save part of it, not tried. r0's
+*   dynamic master floats while g0 is high, about half a bit period, like the other masters.
 .subckt deser1to4 d ck ck250 ck250_b q0 q1 q2 q3 vdd vss
 * flops, gates and input inverters: minimum devices (see Sizing)
 .param w_tg_um=0.42 wn_ff_um=0.42 wp_ff_um=0.84 wn_fb_um=0.42 wp_fb_um=0.42 wn_nor_um=0.42 wp_nor_um=1.26

@@ -12,16 +12,18 @@
 *   The word clock is b and not a2: high from b's rise (a ck rising edge) to a2's rise (the ck falling
 *   edge 1.5 periods later), 1.5 of its 4 ns (37.5 %). Both of its edges start from a flop's q rising
 *   (failure note "div4: ck250's falling edge 71 ps later than its rising edge").
-*   Why 37.5 %: every deserialiser samples the word clock on its own bit clock, and a bit's clock sits
-*   anywhere in the fine trim's range after the spine (0.2..0.3 UI, 250 ps in the deserialiser's bench).
-*   The even deserialiser of a bit samples after ck falling, the odd one after ck rising: with one
-*   word-clock edge for both, the two instances' sampling edges of all bits fall on a 500 ps grid that the
-*   fine range spreads over 250 ps, leaving 250 ps for the edge, at most 125 ps either side. The odd
-*   deserialisers take the word clock inverted (their ck250 and ck250_b pins exchanged in the lane), so
-*   they take its falling edge, 1.5 ns after its rising edge, i.e. half a bit-clock period after the even
-*   ones' edge: each instance then has its own edge at the same place against its own bit clock, with
-*   1000 - 250 = 750 ps left for it, 375 ps either side at best (failure note "deser1to4: the word-clock
-*   handover with the fine trim's range"). The logic takes ck250's rising edge only.
+*   Why 37.5 %: the duty was chosen for a wiring in which the odd deserialisers took ck250 and ck250_b
+*     exchanged and handed over on ck250's fall; that wiring made the odd word hold the odd bits one
+*     word-bit late (failure note "deser1to4: the exchanged word clock made the odd word hold the odd
+*     bits one word-bit late") and is gone. Every deserialiser now takes ck250's rising edge (through
+*     its c250, one inverter after ck250_b's fall), and the logic takes ck250's rising edge too;
+*     nothing uses the falling edge. The 37.5 % is kept because it is harmless for that rising-edge
+*     detection: a deserialiser's first word-clock flop (r0) samples c250 once a bit period and ld
+*     = r1 and not r2 fires on a 0 -> 1 change only, so the word clock needs to be high for at least
+*     one bit period (1.5 ns >= 1 ns: at least one sample sees it high) and low for at least two (2.5
+*     ns >= 2 ns: r1 and r2 are low again before the next rise); a falling edge sampled at r0's
+*     decision point only moves the bit period in which r1 falls, which makes no ld. A 50 % word
+*     clock would serve as well; keeping this one leaves div4 and its measured figures unchanged.
 *   Reset: a two-flop synchroniser on ck rising (r1, r2, the counter's own flop) takes rst; its output
 *   rst_s drives NOR gates at the counter flops' inputs, which force both D inputs low while rst_s is high
 *   (a2 follows a low, so the word clock stays low). rst_s changes only clock-to-q after a ck rising
@@ -65,9 +67,9 @@
 *     103 ohm a half. The second stage's size sets tdiv (Timing).
 *   114 transistors (94 before the 37.5 % word clock: a2 is 16, the NAND and NOR 8 against the former
 *     first-stage inverters' 4).
-* Timing: see deser1to4's header: the even instances' word-clock edge (c250, one inverter after
-*   ck250_b's fall) should come about 235 ps plus the deserialiser's local delay to r1's sampling edge
-*   after the spine's rising edge at the bit, mid-way in the 750 ps that the fine range leaves.
+* Timing: see deser1to4's header: c250's rising edge (one inverter after ck250_b's fall) must fall after
+*   the odd deserialisers' first word-clock sampling edge (r0's) and before the even ones', over every
+*   bit's fine code; deser1to4's r0 clock places its edge for div4's tdiv (Timing margins there).
 * Measured (schematic; design-time and bench runs named):
 *   benches/div4_tb.sp (div4 on clkspine from a CMOS clock source; the release sweep, 40 releases 25 ps
 *     apart over a period and a 14-step bisection of r1's decision point):
@@ -91,9 +93,9 @@
 * Known limits: the word clock is the port's longest shared wire (1760 um a phase); its far end sees the
 *   edges some ps after the near bits do (the wire's RC, 103 ohm and 101 fF a half), inside the
 *   handover's margins. ck250 and ck250_b cross up to 39 ps apart at fast (the NAND and the NOR take
-*   their edges differently): the even deserialisers take ck250_b's edge and the odd ones ck250's, so
-*   their windows differ by that much at most; the logic takes ck250. The word clock is high for 37.5 %
-*   (a logic that used its falling edge would need to know). The estimate is not from a layout.
+*   their edges differently): every deserialiser takes ck250_b's edge (its c250) and the logic takes
+*   ck250's, so the logic's edge and the deserialisers' differ by that much at most. The word clock is high for 37.5 %
+*   (a logic that used its falling edge would need to know; nothing uses it now). The estimate is not from a layout.
 .subckt div4 ck ck_b rst ck250 ck250_b vdd vss
 * flops and reset gates: minimum devices (see Sizing)
 .param w_tg_um=0.42 wn_ff_um=0.42 wp_ff_um=0.84 wn_fb_um=0.42 wp_fb_um=0.42 wn_nor_um=0.42 wp_nor_um=1.26

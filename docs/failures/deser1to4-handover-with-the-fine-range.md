@@ -21,3 +21,8 @@
   lane's netlist exchanges the two pins of the odd instance. The logic takes ck250's rising edge
   only. The odd words now change about 1.5 ns after the even ones (0.5 ns before), still more than
   0.8 ns from every ck250 rising edge at either end of the fine range (deser1to4's header).
+- Superseded: the exchanged odd wiring made the odd word hold the odd bits one word-bit later than
+  the even word (66 wrong bits of 264 in the lane at typical); every instance takes ck250's rising
+  edge again, and deser1to4's first word-clock flop r0, on its own clock half a bit period after
+  r1's, places the handover between the two instances' edges instead (failure note "deser1to4: the
+  exchanged word clock made the odd word hold the odd bits one word-bit late").
