@@ -12,8 +12,8 @@
 *     186 to 358 ps after the clock's rising edge (its extraction, fast at 200 mV to slow at
 *     +-10 mV, common mode 1.1 V; 505 ps at slow at a 0.9 V common mode, which the lane's line
 *     does not reach; spice/slicer.spice), so the capture comes before the middle of that time
-*     (at slow, s0's window for data 285 ps after the clock is setup 404 / hold 596 ps, and for
-*     data 500 ps after it setup 187 ps; Timing margins below). Each flop's master latch is
+*     (at slow, s0's window for data 285 ps after the clock is setup 403 / hold 596 ps, Timing
+*     margins below; for data 500 ps after it setup 187 ps, the bench's former slowest-slicer run). Each flop's master latch is
 *     dynamic (no feedback): its
 *     node floats only while ck is low, 0.5 ns of every bit period, and is written again in every
 *     period, since the forwarded clock runs whenever the link does. Each slave latch is static
@@ -25,7 +25,7 @@
 *     own clock, below), and cuts the block's energy by 14 % at typical (0.35 to 0.30 pJ/ns) with the
 *     same alignment and word-clock windows within 17 ps at every corner. The cost: a master node
 *     that floats for 0.5 ns (the bench's largest change of one while floating, leakage and the
-*     coupling of its input's change together: 52 / 61 / 42 mV at typical / slow / fast in the
+*     coupling of its input's change together: 51 / 60 / 40 mV at typical / slow / fast in the
 *     runs below, 2 to 4 % of the supply), and a clock stopped low would lose the bits in flight, which the link
 *     does not need.
 *   Data: d -> inverter -> four-bit shift register s0..s3 (s0 the newest bit, s3 the oldest;
@@ -62,14 +62,15 @@
 * Ports: d: CMOS from the slicer's SR latch (q); ck: CMOS 1 GHz, the slicer's own clock;
 *   ck250, ck250_b: CMOS 250 MHz from div4, in order on both instances; q0..q3: CMOS word
 *   to the logic, q0 the earliest bit; vdd, vss.
-* Word timing (benches/deser1to4_tb.sp, the last runs): the word changes once every 4 ns; at typical
-*   1.49 / 1.74 ns (even, bit clock 110 / 360 ps after the spine) and 2.97 / 3.22 ns (odd) after
-*   ck250's rising edge at the far bit, so every word is stable from 0.78 ns before to 1.49 ns after
-*   each ck250 rising edge (0.76 ns before at fast, 0.81 at slow and slow_cold): the logic captures
-*   both on ck250 rising (its clock insertion delay must
-*   stay under the hold side). Word alignment (which stream bit lands on q0) is set by div4's reset
-*   and found by the lane; latency from q0's bit at d to the word at q0..q3 is 4.55 ns (even) and
-*   4.54 ns (odd) at typical with the data 285 ps after the clock.
+* Word timing (benches/deser1to4_tb.sp, the runs of Timing margins): the word changes once every 4 ns;
+*   at typical 1.61 / 1.72 ns (even, bit 0 at code 0 / bit 1 at code 20) and 2.09 / 2.20 ns (odd)
+*   after ck250's rising edge at the far bit, so every word is stable from 1.78 ns before to 1.59 ns
+*   after each ck250 rising edge (1.74 / 1.61 ns at slow, 1.82 / 1.56 ns at fast): the logic captures
+*   both on ck250 rising (its clock insertion delay must stay under the hold side). Word alignment
+*   (which stream bit lands on q0) is set by div4's reset and found by the lane; at ck250 rising all
+*   four copies held lag 25 at typical, slow and fast, so each bit's even and odd words interleave
+*   into the sent stream. Latency from q0's bit at d to the word at q0..q3 is 4.55 ns (even) and
+*   4.53 ns (odd) at typical with the data 285 ps after the clock.
 * Sizing (typical unless stated):
 *   Flops, gates and input inverters at minimum devices (transmission gates 0.42/0.42 um, forward
 *     inverters 0.42/0.84, slave feedback 0.42/0.42, NOR2 0.42 / 1.26 um series pfets): every
@@ -96,34 +97,50 @@
 *   Output drivers 0.84/1.68 um into the logic's input flop (a dfrtp_1 D pin, 1.98 fF in the
 *     kit's Liberty) and 8 fF of wire, as spice/lane_rx.spice loads them.
 * Timing margins (benches/deser1to4_tb.sp: clkspine from a CMOS clock source, div4 on the spine with its
-*   word-clock wire, two bits whose clocks are the spine's far end delayed by 110 and 360 ps, bench
-*   stand-ins for clkbuf at fine codes 0 and 20; the data 285 ps after each bit clock; schematic):
-*   word-clock windows at r1 (c250's rising crossing against r1's sampling edges, ckwn rising, both at
-*   vdd/2; setup to the next edge, hold from the one before; the two sum to the 1 ns bit period):
+*   word-clock wire, four deserialisers at its far end wired in order as in the lane, two bits whose
+*   clocks are the spine's far end delayed by clkbuf's in -> ck delay at fine code 0 (bit 0) and code
+*   20 (bit 1) at the corner, from clkbuf's header, as ideal pulses; the data 285 ps after each bit
+*   clock; run 1 of the bench, 62 ns; schematic; one run a corner, design-time runs of this netlist):
+*   word-clock windows at r0 (c250's rising crossing against r0's sampling edges, g0 rising, both at
+*   vdd/2; setup to the next edge, hold from the one before; the two sum to the 1 ns bit period). The
+*   handover's margin is the even instances' setup and the odd instances' hold (Word clock above):
 *   | | typical | slow | fast | slow_cold |
-*   | even, bit 0 (110 ps): setup / hold | 380.7 / 619.0 ps | 286.0 / 713.3 ps | 457.5 / 542.7 ps | 304.8 / 695.3 ps |
-*   | odd, bit 0 (110 ps): setup / hold | 380.5 / 619.8 ps | 279.3 / 720.4 ps | 457.7 / 542.9 ps | 308.5 / 692.3 ps |
-*   | even, bit 1 (360 ps): setup / hold | 650.5 / 348.5 ps | 560.0 / 439.1 ps | 723.1 / 276.5 ps | 577.5 / 422.6 ps |
-*   | odd, bit 1 (360 ps): setup / hold | 650.9 / 350.0 ps | 552.4 / 447.1 ps | 723.8 / 277.2 ps | 580.9 / 419.7 ps |
-*   | smallest window | 348.5 ps (hold, bit 1) | 279.3 ps (setup, bit 0) | 276.5 ps (hold, bit 1) | 304.8 ps (setup, bit 0) |
-*   | wrong bits, nominal (64 per instance) | 0 | 0 | 0 | 0 |
-*   | alignment even / odd | 21 / 22 | 21 / 22 | 21 / 22 | 21 / 22 |
-*   | tdiv rise / fall (spine at div4 to ck250 at the far bit) | 462.6 / 462.7 ps | 597.0 / 620.3 ps | 378.4 / 349.9 ps | 608.7 / 611.3 ps |
-*   | local clock delay; r1's own delay after it | 186 ps; 89..92 ps | 225 ps; 125..127 ps | 159 ps; 69..70 ps | 235 ps; 126..128 ps |
-*   | data windows at s0 (data 285 ps after the clock) setup / hold | 378 / 622 ps | 408 / 592 ps | 356 / 644 ps | 423 / 577 ps |
-*   | word change after ck250 rising, even / odd, bit 0 .. bit 1 | 1.49..1.74 / 2.97..3.22 ns | 1.45..1.70 / 2.94..3.19 ns | 1.51..1.76 / 2.99..3.24 ns | 1.45..1.70 / 2.94..3.19 ns |
-*   | largest master float change | 52 mV | 60 mV | 41 mV | 59 mV |
-*   | energy per deserialiser (even / odd) | 0.322 / 0.315 pJ/ns | 0.296 / 0.288 pJ/ns | 0.350 / 0.342 pJ/ns | 0.283 / 0.276 pJ/ns |
-*   Typical, slow and fast are the whole bench: runs 2 (ck250 and the data 100 ps late against the bit
-*   clocks), 3 (100 ps early) and 4 (100 ps late, data 500 ps after the clock) gave 0 wrong bits of 20
-*   for every instance (run 4: the data setup window at s0 162 ps at typical, 190.8 ps at slow,
-*   140.5 ps at fast). The slow figures above are from a design-time copy with runs 0 and 1 only, the
-*   same to the digit as the whole bench's where both printed. slow_cold is such a copy only; its
-*   shifted runs were not made.
+*   | even, bit 0 (code 0): setup / hold | 224.7 / 778.1 ps | 243.0 / 760.4 ps | 188.3 / 814.2 ps | 180.9 / 820.5 ps |
+*   | odd, bit 0 (code 0): setup / hold | 724.7 / 278.0 ps | 744.1 / 259.8 ps | 705.3 / 297.2 ps | 682.8 / 319.7 ps |
+*   | even, bit 1 (code 20): setup / hold | 339.7 / 663.4 ps | 370.7 / 632.6 ps | 306.7 / 695.9 ps | 288.7 / 714.1 ps |
+*   | odd, bit 1 (code 20): setup / hold | 839.8 / 162.9 ps | 870.2 / 133.9 ps | 806.6 / 195.9 ps | 789.0 / 213.5 ps |
+*   | smallest window | 162.9 ps (hold, odd bit 1) | 133.9 ps (hold, odd bit 1) | 188.3 ps (setup, even bit 0) | 180.9 ps (setup, even bit 0) |
+*   | r0 to r1, smallest setup / hold | 197.1 / 801.8 ps | 108.2 / 893.9 ps | 265.0 / 734.2 ps | 95.8 / 831.6 ps |
+*   | r0's / r1's edge after ckn rising | 791..792 / 93..94 ps | 872..874 / 128..133 ps | 727..730 / 70..71 ps | 798..800 / 130..132 ps |
+*   | wrong bits: own word time (32 a copy) / at ck250 (24 a copy) | 0 / 0 | 0 / 0 | 0 / 0 | 6 / 5 |
+*   | lag at ck250, even / odd, bit 0; bit 1 | 25 / 25; 25 / 25 | 25 / 25; 25 / 25 | 25 / 25; 25 / 25 | 25 / 25; 25 / 25 |
+*   | interleaves into the sent stream, bit 0 / bit 1 | yes / yes | yes / yes | yes / yes | NO / yes |
+*   | alignment at each copy's own word time | 21/21/21/21 | 21/21/21/21 | 21/21/21/21 | 21/21/21/21 |
+*   | tdiv rise / fall (spine at div4 to ck250 at the far bit) | 462.6 / 462.7 ps | 597.0 / 620.3 ps | 378.5 / 349.9 ps | 608.7 / 611.3 ps |
+*   | local clock delay | 181..181 ps | 220..221 ps | 154..154 ps | 228..229 ps |
+*   | data windows at s0 (data 285 ps after the clock) setup / hold | 372 / 627 ps | 403 / 596 ps | 351 / 649 ps | 416 / 583 ps |
+*   | word change after ck250 rising, even / odd, bit 0 .. bit 1 | 1.61..1.72 / 2.09..2.20 ns | 1.63..1.76 / 2.11..2.24 ns | 1.58..1.68 / 2.06..2.16 ns | 2.61..1.73 / 2.11..2.22 ns |
+*   | words stable before / after ck250 rising | 1.78 / 1.59 ns | 1.74 / 1.61 ns | 1.82 / 1.56 ns | 1.37 / -1.37 ns |
+*   | latency, q0's bit at d to the word, even / odd | 4.55 / 4.53 ns | 4.64 / 4.63 ns | 4.48 / 4.46 ns | 5.64 / 4.64 ns |
+*   | largest master float change | 51 mV | 60 mV | 40 mV | 58 mV |
+*   | energy per deserialiser (even / odd) | 0.402 / 0.384 pJ/ns | 0.366 / 0.350 pJ/ns | 0.441 / 0.422 pJ/ns | 0.350 / 0.332 pJ/ns |
+*   | bit clocks after the spine, bit 0 / bit 1 | 233.4 / 348.5 ps | 294.1 / 421.7 ps | 184.1 / 285.4 ps | 293.3 / 399.5 ps |
+
+*   slow_cold FAILS: the even instance of bit 0 (code 0) gave 6 wrong bits of 32 at its own word time
+*   and 5 of 24 at ck250, its first word checked one bit period late (latency 5.64 ns against 4.64 ns,
+*   its word changing 2.61 ns after ck250 rising against 1.73 ns for bit 1's even copy) and r0 to r1
+*   setup 95.8 ps against 169 ps in the other copies, with its word-clock window at r0 180.9 ps; the
+*   other three copies were right. Its cause is not found yet (Known limits). The same bench with the
+*   former netlist (r1 as the first word-clock flop, 93 ps after ckn) at typical gave c250 10.9 ps
+*   before the odd bit 0's edge and 112.4 ps before the odd bit 1's, and bit 1's odd word at lag 24
+*   against its even word's 25 (bit 0 at 25 / 25, 10.9 ps from the wrong side; design-time run).
+*   The runs that moved the word clock 100 ps either way against the bit clocks are dropped: the two
+*   fine-code ends at each corner replace them.
 * Earlier runs of the former clock path (one bit, its own clkbuf and div4; the figures of this header
 *   before the spine) are in the failure notes "deser1to4: the odd instance's word-clock hold window is
 *   under 100 ps at fast" and "deser1to4: word-clock setup margin under 100 ps at the slow corner".
-* Known limits: the handover's place rests on div4's tdiv against this block's local clock and r0's
+* Known limits: at slow_cold the even copy at code 0 loaded some words one bit period late (Timing
+*   margins); its cause is not found. The handover's place rests on div4's tdiv against this block's local clock and r0's
 *   clock, CMOS delays that move with the corner by different amounts, and on clkbuf's delays at codes
 *   0 and 20 as clkbuf's header gives them (the bench's bit clocks are ideal pulses at those delays, not
 *   clkbuf itself). The margins are for corners without mismatch. r0's clock through long devices

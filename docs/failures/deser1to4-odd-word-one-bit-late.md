@@ -21,10 +21,15 @@
     edge falls after the odd instance's sampling edge and before the even one's. With clkbuf's
     real delays (codes 0 and 20 at each corner, clkbuf's header) the former sampling edge, r1 at
     ckwn, 91 ps after ckn at typical, put c250 10.9 ps before the odd instance's edge of bit 0 (its
-    setup window; 112.4 ps for bit 1) and on the wrong side of it: the lags at ck250 differed
+    setup window; 112.4 ps for bit 1), on the wrong side of it: bit 1's odd word came out at lag
+    24 at ck250 against its even word's 25, and bit 0's at 25 / 25 only by those 10.9 ps
     (benches/deser1to4_tb.sp with the former netlist, typical, schematic, design-time run). A new
     first flop r0 now takes c250 on its own clock g0, half a bit period and about 0.2 ns after r1's
     edge (0.79 ns after ckn rising at typical, 0.87 at slow), and r1 takes r0: the handover is
     moved by the half bit period, which does not change with the corner, and a short CMOS delay,
     to mid-way between the two instances' edges. Both instances gain the same one bit of latency.
     Figures per corner in deser1to4's header (Timing margins).
+- Left open: with r0, typical, slow and fast gave no wrong bits and every word at lag 25 (smallest
+  window 133.9 ps, at slow); at slow_cold bit 0's even copy loaded some words one bit period late
+  (6 wrong bits of 32), with the other three copies right; its cause is not found yet (deser1to4's
+  header, Timing margins).
