@@ -36,7 +36,7 @@
 *     through two minimum inverters (ckwn rises 93 ps after ckn at typical, 128..133 ps at slow), so
 *     that its input changes while r2's master is closed and ld, the load and the word timing stay on
 *     the bit clock. r0, the flop that decides where the word-clock edge falls, runs on its own clock
-*     g0/g0b: ckn through a minimum inverter, an inverter of 1.3 um long devices and a minimum one
+*     g0/g0b: ckn through a minimum inverter, an inverter with a 1.3 um long nfet and a minimum one
 *     (g0, ckd's polarity), g0b after it. g0 rises 0.79 ns after ckn at typical (0.87 at slow): half a
 *     bit period, which does not change with the corner, plus about 0.29 ns of CMOS. r0's output then
 *     reaches r1 0.11 ns (slow) to 0.2 ns (typical) before r1's edge (Timing margins).
@@ -85,15 +85,19 @@
 *   Word-clock sampling clock: two 0.42/0.84 um inverters (ckwd, ckwn), each driving r1's three
 *     transmission gates and 1 fF of wire (estimate): 93 ps at typical. They add 4 devices (168
 *     a copy before r0) and about 0.02 pJ/ns.
-*   r0's clock: 0.42/0.84 um inverters, the second with 1.3 um long devices (l_r0d_um), each of g0 and
+*   r0's clock: 0.42/0.84 um inverters, the second with a 1.3 um long nfet (l_r0d_um), each of g0 and
 *     g0b driving r0's three transmission gates and 1 fF of wire (estimate). The length sets r0's
 *     edge: g0 rises 0.79 ns after ckn at typical (a design-time chain deck gave 187 ps at 1.1 um
 *     and 0.42/0.84 um devices and about 20 ps more per 0.2 um at typical; 1.3 um was chosen to
 *     put the edge 0.78 ns after ckn, the middle of the handover window from the former netlist's
-*     typical run). r0 (12 devices) and its clock (8) make 188 devices a copy. The clock runs at
-*     1 GHz through long devices: the deserialiser's energy rose from 0.32 / 0.30 (even / odd) to
-*     0.40 / 0.38 pJ/ns at typical (benches/deser1to4_tb.sp, the former and this netlist, the
-*     same run otherwise; Known limits).
+*     typical run). Only g0a's falling edge sets r0's edge, so the pfet is short (0.15 um): with a
+*     1.3 um pfet too, g0a rose so slowly that g0 stayed high for about 0.8 ns of each 1 ns at
+*     slow_cold, r0's master was open for only 196 ps, c250 came 16 ps after it opened, r0_m reached
+*     1.19 V of 1.71 V when it closed, and bit 0's even copy loaded some words one bit period late
+*     (benches/deser1to4_tb.sp at slow_cold with that netlist, its g0 and r0_m written out;
+*     design-time run). r0 (12 devices) and its clock (8) make 188 devices a copy. The clock runs at
+*     1 GHz: with both devices long the deserialiser's energy rose from 0.32 / 0.30 (even / odd) to
+*     0.40 / 0.38 pJ/ns at typical (benches/deser1to4_tb.sp, the former netlist and that one).
 *   Output drivers 0.84/1.68 um into the logic's input flop (a dfrtp_1 D pin, 1.98 fF in the
 *     kit's Liberty) and 8 fF of wire, as spice/lane_rx.spice loads them.
 * Timing margins (benches/deser1to4_tb.sp: clkspine from a CMOS clock source, div4 on the spine with its
@@ -236,7 +240,7 @@ xmi250d_p c250_load ck250 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad
 xmig0x_n g0x ckn vss vss sky130_fd_pr__nfet_01v8 w={wn_ckw_um} l={l_ckw_um} ad={wn_ckw_um*0.29} as={wn_ckw_um*0.29} pd={2*(wn_ckw_um+0.29)} ps={2*(wn_ckw_um+0.29)}
 xmig0x_p g0x ckn vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckw_um} l={l_ckw_um} ad={wp_ckw_um*0.29} as={wp_ckw_um*0.29} pd={2*(wp_ckw_um+0.29)} ps={2*(wp_ckw_um+0.29)}
 xmig0a_n g0a g0x vss vss sky130_fd_pr__nfet_01v8 w={wn_ckw_um} l={l_r0d_um} ad={wn_ckw_um*0.29} as={wn_ckw_um*0.29} pd={2*(wn_ckw_um+0.29)} ps={2*(wn_ckw_um+0.29)}
-xmig0a_p g0a g0x vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckw_um} l={l_r0d_um} ad={wp_ckw_um*0.29} as={wp_ckw_um*0.29} pd={2*(wp_ckw_um+0.29)} ps={2*(wp_ckw_um+0.29)}
+xmig0a_p g0a g0x vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckw_um} l={l_ckw_um} ad={wp_ckw_um*0.29} as={wp_ckw_um*0.29} pd={2*(wp_ckw_um+0.29)} ps={2*(wp_ckw_um+0.29)}
 xmig0_n g0 g0a vss vss sky130_fd_pr__nfet_01v8 w={wn_ckw_um} l={l_ckw_um} ad={wn_ckw_um*0.29} as={wn_ckw_um*0.29} pd={2*(wn_ckw_um+0.29)} ps={2*(wn_ckw_um+0.29)}
 xmig0_p g0 g0a vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckw_um} l={l_ckw_um} ad={wp_ckw_um*0.29} as={wp_ckw_um*0.29} pd={2*(wp_ckw_um+0.29)} ps={2*(wp_ckw_um+0.29)}
 xmig0b_n g0b g0 vss vss sky130_fd_pr__nfet_01v8 w={wn_ckw_um} l={l_ckw_um} ad={wn_ckw_um*0.29} as={wn_ckw_um*0.29} pd={2*(wn_ckw_um+0.29)} ps={2*(wn_ckw_um+0.29)}
