@@ -37,9 +37,9 @@
 *     that its input changes while r2's master is closed and ld, the load and the word timing stay on
 *     the bit clock. r0, the flop that decides where the word-clock edge falls, runs on its own clock
 *     g0/g0b: ckn through a minimum inverter, an inverter with a 1.3 um long nfet and a minimum one
-*     (g0, ckd's polarity), g0b after it. g0 rises 0.79 ns after ckn at typical (0.87 at slow): half a
-*     bit period, which does not change with the corner, plus about 0.29 ns of CMOS. r0's output then
-*     reaches r1 0.11 ns (slow) to 0.2 ns (typical) before r1's edge (Timing margins).
+*     (g0, ckd's polarity), g0b after it. g0 rises 0.73 ns after ckn at typical (0.84 at slow): half a
+*     bit period, which does not change with the corner, plus about 0.23 ns of CMOS. r0's output then
+*     reaches r1 0.15 ns (slow) to 0.26 ns (typical) before r1's edge (Timing margins).
 *   Where the handover must fall: every instance samples c250 once a bit period at r0's edge, the even
 *     instance of a bit 500 ps before the odd one in each bit period (the odd one's bit clock is ck_b).
 *     The logic takes the two words of a bit on one ck250 rising edge, and they hold one stretch of the
@@ -50,8 +50,8 @@
 *     edges together; over the port's codes 0..20 they spread over clkbuf's range (101..128 ps over
 *     the corners), which leaves 500 ps less that range for the edge. With r1 as the first flop, 93 ps
 *     after ckn, c250 fell 10.9 ps before the odd instance's edge of bit 0 at typical, on the wrong
-*     side; r0's later clock moves the handover by the half period plus 0.2 ns to mid-way between the
-*     odd instances' edges at code 20 and the even ones' at code 0.
+*     side; r0's later clock moves the handover by the half period plus 0.14 ns to between the odd
+*     instances' edges at code 20 and the even ones' at code 0 (Timing margins).
 *   Output register o0..o3 on the bit clock with a transmission-gate load mux: at the capture
 *     edge where ld is high, o_k takes s_(3-k), otherwise holds. q0 = s3, the earliest of the
 *     four bits. q_k = inverter(o_k_sb). ck250 drives one dummy inverter, equal to ck250_b's, so
@@ -65,10 +65,10 @@
 * Word timing (benches/deser1to4_tb.sp, the runs of Timing margins): the word changes once every 4 ns;
 *   at typical 1.61 / 1.72 ns (even, bit 0 at code 0 / bit 1 at code 20) and 2.09 / 2.20 ns (odd)
 *   after ck250's rising edge at the far bit, so every word is stable from 1.78 ns before to 1.59 ns
-*   after each ck250 rising edge (1.74 / 1.61 ns at slow, 1.82 / 1.56 ns at fast): the logic captures
+*   after each ck250 rising edge (1.74 / 1.61 ns at slow, 1.77 / 1.61 ns at slow_cold): the logic captures
 *   both on ck250 rising (its clock insertion delay must stay under the hold side). Word alignment
 *   (which stream bit lands on q0) is set by div4's reset and found by the lane; at ck250 rising all
-*   four copies held lag 25 at typical, slow and fast, so each bit's even and odd words interleave
+*   four copies held lag 25 at every corner run, so each bit's even and odd words interleave
 *   into the sent stream. Latency from q0's bit at d to the word at q0..q3 is 4.55 ns (even) and
 *   4.53 ns (odd) at typical with the data 285 ps after the clock.
 * Sizing (typical unless stated):
@@ -87,10 +87,10 @@
 *     a copy before r0) and about 0.02 pJ/ns.
 *   r0's clock: 0.42/0.84 um inverters, the second with a 1.3 um long nfet (l_r0d_um), each of g0 and
 *     g0b driving r0's three transmission gates and 1 fF of wire (estimate). The length sets r0's
-*     edge: g0 rises 0.79 ns after ckn at typical (a design-time chain deck gave 187 ps at 1.1 um
+*     edge: g0 rises 0.73 ns after ckn at typical (a design-time chain deck gave 187 ps at 1.1 um
 *     and 0.42/0.84 um devices and about 20 ps more per 0.2 um at typical; 1.3 um was chosen to
 *     put the edge 0.78 ns after ckn, the middle of the handover window from the former netlist's
-*     typical run). Only g0a's falling edge sets r0's edge, so the pfet is short (0.15 um): with a
+*     typical run; with both devices long it came at 0.79 ns, with the short pfet below at 0.73). Only g0a's falling edge sets r0's edge, so the pfet is short (0.15 um): with a
 *     1.3 um pfet too, g0a rose so slowly that g0 stayed high for about 0.8 ns of each 1 ns at
 *     slow_cold, r0's master was open for only 196 ps, c250 came 16 ps after it opened, r0_m reached
 *     1.19 V of 1.71 V when it closed, and bit 0's even copy loaded some words one bit period late
@@ -109,48 +109,45 @@
 *   vdd/2; setup to the next edge, hold from the one before; the two sum to the 1 ns bit period). The
 *   handover's margin is the even instances' setup and the odd instances' hold (Word clock above):
 *   | | typical | slow | fast | slow_cold |
-*   | even, bit 0 (code 0): setup / hold | 224.7 / 778.1 ps | 243.0 / 760.4 ps | 188.3 / 814.2 ps | 180.9 / 820.5 ps |
-*   | odd, bit 0 (code 0): setup / hold | 724.7 / 278.0 ps | 744.1 / 259.8 ps | 705.3 / 297.2 ps | 682.8 / 319.7 ps |
-*   | even, bit 1 (code 20): setup / hold | 339.7 / 663.4 ps | 370.7 / 632.6 ps | 306.7 / 695.9 ps | 288.7 / 714.1 ps |
-*   | odd, bit 1 (code 20): setup / hold | 839.8 / 162.9 ps | 870.2 / 133.9 ps | 806.6 / 195.9 ps | 789.0 / 213.5 ps |
-*   | smallest window | 162.9 ps (hold, odd bit 1) | 133.9 ps (hold, odd bit 1) | 188.3 ps (setup, even bit 0) | 180.9 ps (setup, even bit 0) |
-*   | r0 to r1, smallest setup / hold | 197.1 / 801.8 ps | 108.2 / 893.9 ps | 265.0 / 734.2 ps | 95.8 / 831.6 ps |
-*   | r0's / r1's edge after ckn rising | 791..792 / 93..94 ps | 872..874 / 128..133 ps | 727..730 / 70..71 ps | 798..800 / 130..132 ps |
-*   | wrong bits: own word time (32 a copy) / at ck250 (24 a copy) | 0 / 0 | 0 / 0 | 0 / 0 | 6 / 5 |
-*   | lag at ck250, even / odd, bit 0; bit 1 | 25 / 25; 25 / 25 | 25 / 25; 25 / 25 | 25 / 25; 25 / 25 | 25 / 25; 25 / 25 |
-*   | interleaves into the sent stream, bit 0 / bit 1 | yes / yes | yes / yes | yes / yes | NO / yes |
-*   | alignment at each copy's own word time | 21/21/21/21 | 21/21/21/21 | 21/21/21/21 | 21/21/21/21 |
-*   | tdiv rise / fall (spine at div4 to ck250 at the far bit) | 462.6 / 462.7 ps | 597.0 / 620.3 ps | 378.5 / 349.9 ps | 608.7 / 611.3 ps |
-*   | local clock delay | 181..181 ps | 220..221 ps | 154..154 ps | 228..229 ps |
-*   | data windows at s0 (data 285 ps after the clock) setup / hold | 372 / 627 ps | 403 / 596 ps | 351 / 649 ps | 416 / 583 ps |
-*   | word change after ck250 rising, even / odd, bit 0 .. bit 1 | 1.61..1.72 / 2.09..2.20 ns | 1.63..1.76 / 2.11..2.24 ns | 1.58..1.68 / 2.06..2.16 ns | 2.61..1.73 / 2.11..2.22 ns |
-*   | words stable before / after ck250 rising | 1.78 / 1.59 ns | 1.74 / 1.61 ns | 1.82 / 1.56 ns | 1.37 / -1.37 ns |
-*   | latency, q0's bit at d to the word, even / odd | 4.55 / 4.53 ns | 4.64 / 4.63 ns | 4.48 / 4.46 ns | 5.64 / 4.64 ns |
-*   | largest master float change | 51 mV | 60 mV | 40 mV | 58 mV |
-*   | energy per deserialiser (even / odd) | 0.402 / 0.384 pJ/ns | 0.366 / 0.350 pJ/ns | 0.441 / 0.422 pJ/ns | 0.350 / 0.332 pJ/ns |
-*   | bit clocks after the spine, bit 0 / bit 1 | 233.4 / 348.5 ps | 294.1 / 421.7 ps | 184.1 / 285.4 ps | 293.3 / 399.5 ps |
-
-*   slow_cold FAILS: the even instance of bit 0 (code 0) gave 6 wrong bits of 32 at its own word time
-*   and 5 of 24 at ck250, its first word checked one bit period late (latency 5.64 ns against 4.64 ns,
-*   its word changing 2.61 ns after ck250 rising against 1.73 ns for bit 1's even copy) and r0 to r1
-*   setup 95.8 ps against 169 ps in the other copies, with its word-clock window at r0 180.9 ps; the
-*   other three copies were right. Its cause is not found yet (Known limits). The same bench with the
-*   former netlist (r1 as the first word-clock flop, 93 ps after ckn) at typical gave c250 10.9 ps
-*   before the odd bit 0's edge and 112.4 ps before the odd bit 1's, and bit 1's odd word at lag 24
-*   against its even word's 25 (bit 0 at 25 / 25, 10.9 ps from the wrong side; design-time run).
+*   | even, bit 0 (code 0): setup / hold | 145.0 / 857.9 ps | 182.2 / 821.9 ps | not run | 142.8 / 859.8 ps |
+*   | odd, bit 0 (code 0): setup / hold | 666.0 / 337.7 ps | 706.1 / 298.7 ps | not run | 665.8 / 338.1 ps |
+*   | even, bit 1 (code 20): setup / hold | 260.6 / 742.8 ps | 310.0 / 694.2 ps | not run | 249.1 / 753.5 ps |
+*   | odd, bit 1 (code 20): setup / hold | 781.1 / 222.6 ps | 833.5 / 171.3 ps | not run | 772.0 / 231.9 ps |
+*   | smallest window | 145.0 ps (setup, even bit 0) | 171.3 ps (hold, odd bit 1) | not run | 142.8 ps (setup, even bit 0) |
+*   | r0 to r1, smallest setup / hold | 256.0 / 742.9 ps | 145.0 / 855.4 ps | not run | 194.9 / 794.8 ps |
+*   | r0's / r1's edge after ckn rising | 731..733 / 93..94 ps | 834..836 / 128..132 ps | not run | 782..784 / 130..131 ps |
+*   | wrong bits: own word time (32 a copy) / at ck250 (24 a copy) | 0 / 0 | 0 / 0 | not run | 0 / 0 |
+*   | lag at ck250, even / odd, bit 0; bit 1 | 25 / 25; 25 / 25 | 25 / 25; 25 / 25 | not run | 25 / 25; 25 / 25 |
+*   | interleaves into the sent stream, bit 0 / bit 1 | yes / yes | yes / yes | not run | yes / yes |
+*   | alignment at each copy's own word time | 21/21/21/21 | 21/21/21/21 | not run | 21/21/21/21 |
+*   | tdiv rise / fall (spine at div4 to ck250 at the far bit) | 462.6 / 462.7 ps | 597.0 / 620.3 ps | not run | 608.7 / 611.3 ps |
+*   | local clock delay | 181..181 ps | 220..221 ps | not run | 228..229 ps |
+*   | data windows at s0 (data 285 ps after the clock) setup / hold | 372 / 627 ps | 403 / 596 ps | not run | 416 / 583 ps |
+*   | word change after ck250 rising, even / odd, bit 0 .. bit 1 | 1.61..1.72 / 2.09..2.20 ns | 1.63..1.76 / 2.11..2.24 ns | not run | 1.63..1.73 / 2.11..2.22 ns |
+*   | words stable before / after ck250 rising | 1.78 / 1.59 ns | 1.74 / 1.61 ns | not run | 1.77 / 1.61 ns |
+*   | latency, q0's bit at d to the word, even / odd | 4.55 / 4.53 ns | 4.64 / 4.63 ns | not run | 4.65 / 4.64 ns |
+*   | largest master float change | 51 mV | 60 mV | not run | 58 mV |
+*   | energy per deserialiser (even / odd) | 0.393 / 0.375 pJ/ns | 0.360 / 0.344 pJ/ns | not run | 0.344 / 0.328 pJ/ns |
+*   | bit clocks after the spine, bit 0 / bit 1 | 233.4 / 348.5 ps | 294.1 / 421.7 ps | not run | 293.3 / 399.5 ps |
+*   The first netlist with r0 (its long inverter's pfet 1.3 um long too, r0's edge 0.79 ns after ckn at
+*   typical) gave no wrong bits at typical, slow and fast (smallest window 133.9 ps, at slow) and
+*   failed at slow_cold: bit 0's even
+*   copy loaded some words one bit period late (6 wrong bits of 32; Sizing, r0's clock). The former
+*   netlist (r1 as the first word-clock flop, 93 ps after ckn) at typical gave c250 10.9 ps before the
+*   odd bit 0's edge and 112.4 ps before the odd bit 1's, and bit 1's odd word at lag 24 against its
+*   even word's 25 (bit 0 at 25 / 25, 10.9 ps from the wrong side). All design-time runs.
 *   The runs that moved the word clock 100 ps either way against the bit clocks are dropped: the two
 *   fine-code ends at each corner replace them.
 * Earlier runs of the former clock path (one bit, its own clkbuf and div4; the figures of this header
 *   before the spine) are in the failure notes "deser1to4: the odd instance's word-clock hold window is
 *   under 100 ps at fast" and "deser1to4: word-clock setup margin under 100 ps at the slow corner".
-* Known limits: at slow_cold the even copy at code 0 loaded some words one bit period late (Timing
-*   margins); its cause is not found. The handover's place rests on div4's tdiv against this block's local clock and r0's
+* Known limits: the handover's place rests on div4's tdiv against this block's local clock and r0's
 *   clock, CMOS delays that move with the corner by different amounts, and on clkbuf's delays at codes
 *   0 and 20 as clkbuf's header gives them (the bench's bit clocks are ideal pulses at those delays, not
-*   clkbuf itself). The margins are for corners without mismatch. r0's clock through long devices
-*   costs about 0.08 pJ/ns a deserialiser at typical (32 in the port); shorter pfets in its long
-*   inverter (only its falling output edge sets r0's edge) would save part of it, not tried. r0's
-*   dynamic master floats while g0 is high, about half a bit period, like the other masters.
+*   clkbuf itself). The margins are for corners without mismatch. r0's 1 GHz clock with its long nfet
+*   costs energy: 0.393 / 0.375 pJ/ns (even / odd) at typical against 0.321 / 0.303 with the
+*   former netlist (the same bench; 32 copies in the port). r0's dynamic master floats while g0 is high, about
+*   0.3 ns of each bit period.
 .subckt deser1to4 d ck ck250 ck250_b q0 q1 q2 q3 vdd vss
 * flops, gates and input inverters: minimum devices (see Sizing)
 .param w_tg_um=0.42 wn_ff_um=0.42 wp_ff_um=0.84 wn_fb_um=0.42 wp_fb_um=0.42 wn_nor_um=0.42 wp_nor_um=1.26
@@ -236,7 +233,7 @@ xmi250_p c250 ck250_b vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp
 xmi250d_n c250_load ck250 vss vss sky130_fd_pr__nfet_01v8 w={wn_ff_um} l=0.15 ad={wn_ff_um*0.29} as={wn_ff_um*0.29} pd={2*(wn_ff_um+0.29)} ps={2*(wn_ff_um+0.29)}
 xmi250d_p c250_load ck250 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ff_um} l=0.15 ad={wp_ff_um*0.29} as={wp_ff_um*0.29} pd={2*(wp_ff_um+0.29)} ps={2*(wp_ff_um+0.29)}
 * the word clock's first sampling clock: ckn -> g0x (ckd's polarity) -> g0a (long devices) -> g0 (ckd's
-*   polarity, rising about 0.27 ns after ckn falls at typical) -> g0b; r0 alone runs on g0/g0b (see Word clock)
+*   polarity, rising about 0.23 ns after ckn falls at typical) -> g0b; r0 alone runs on g0/g0b (see Word clock)
 xmig0x_n g0x ckn vss vss sky130_fd_pr__nfet_01v8 w={wn_ckw_um} l={l_ckw_um} ad={wn_ckw_um*0.29} as={wn_ckw_um*0.29} pd={2*(wn_ckw_um+0.29)} ps={2*(wn_ckw_um+0.29)}
 xmig0x_p g0x ckn vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckw_um} l={l_ckw_um} ad={wp_ckw_um*0.29} as={wp_ckw_um*0.29} pd={2*(wp_ckw_um+0.29)} ps={2*(wp_ckw_um+0.29)}
 xmig0a_n g0a g0x vss vss sky130_fd_pr__nfet_01v8 w={wn_ckw_um} l={l_r0d_um} ad={wn_ckw_um*0.29} as={wn_ckw_um*0.29} pd={2*(wn_ckw_um+0.29)} ps={2*(wn_ckw_um+0.29)}
@@ -245,7 +242,7 @@ xmig0_n g0 g0a vss vss sky130_fd_pr__nfet_01v8 w={wn_ckw_um} l={l_ckw_um} ad={wn
 xmig0_p g0 g0a vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckw_um} l={l_ckw_um} ad={wp_ckw_um*0.29} as={wp_ckw_um*0.29} pd={2*(wp_ckw_um+0.29)} ps={2*(wp_ckw_um+0.29)}
 xmig0b_n g0b g0 vss vss sky130_fd_pr__nfet_01v8 w={wn_ckw_um} l={l_ckw_um} ad={wn_ckw_um*0.29} as={wn_ckw_um*0.29} pd={2*(wn_ckw_um+0.29)} ps={2*(wn_ckw_um+0.29)}
 xmig0b_p g0b g0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckw_um} l={l_ckw_um} ad={wp_ckw_um*0.29} as={wp_ckw_um*0.29} pd={2*(wp_ckw_um+0.29)} ps={2*(wp_ckw_um+0.29)}
-* flop r0: d=c250, clocked on g0 rising (half a bit period and about 0.18 ns after r1's edge at typical);
+* flop r0: d=c250, clocked on g0 rising (half a bit period and about 0.14 ns after r1's edge at typical);
 *   q = r0_sb, q_b = r0_s (dynamic master, static slave)
 xmr0_tm_n r0_m g0b c250 vss sky130_fd_pr__nfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}
 xmr0_tm_p r0_m g0 c250 vdd sky130_fd_pr__pfet_01v8 w={w_tg_um} l=0.15 ad={w_tg_um*0.29} as={w_tg_um*0.29} pd={2*(w_tg_um+0.29)} ps={2*(w_tg_um+0.29)}

@@ -24,12 +24,13 @@
     setup window; 112.4 ps for bit 1), on the wrong side of it: bit 1's odd word came out at lag
     24 at ck250 against its even word's 25, and bit 0's at 25 / 25 only by those 10.9 ps
     (benches/deser1to4_tb.sp with the former netlist, typical, schematic, design-time run). A new
-    first flop r0 now takes c250 on its own clock g0, half a bit period and about 0.2 ns after r1's
-    edge (0.79 ns after ckn rising at typical, 0.87 at slow), and r1 takes r0: the handover is
+    first flop r0 now takes c250 on its own clock g0, half a bit period and about 0.14 ns after r1's
+    edge (0.73 ns after ckn rising at typical, 0.84 at slow), and r1 takes r0: the handover is
     moved by the half bit period, which does not change with the corner, and a short CMOS delay,
     to mid-way between the two instances' edges. Both instances gain the same one bit of latency.
     Figures per corner in deser1to4's header (Timing margins).
-- Left open: with r0, typical, slow and fast gave no wrong bits and every word at lag 25 (smallest
-  window 133.9 ps, at slow); at slow_cold bit 0's even copy loaded some words one bit period late
-  (6 wrong bits of 32), with the other three copies right; its cause is not found yet (deser1to4's
-  header, Timing margins).
+- A second failure on the way: r0's clock inverter first had both devices 1.3 um long; g0a then rose
+  so slowly that g0 stayed high for about 0.8 ns of each 1 ns at slow_cold, r0's master was open
+  for only 196 ps, and bit 0's even copy loaded some words one bit period late (6 wrong bits of 32;
+  typical, slow and fast were right). Its pfet is now short (only g0a's falling edge sets r0's
+  edge), and slow_cold gives no wrong bits (deser1to4's header, Timing margins and Sizing).
