@@ -39,7 +39,7 @@
 *     g0/g0b: ckn through a minimum inverter, an inverter with a 1.3 um long nfet and a minimum one
 *     (g0, ckd's polarity), g0b after it. g0 rises 0.73 ns after ckn at typical (0.84 at slow): half a
 *     bit period, which does not change with the corner, plus about 0.23 ns of CMOS. r0's output then
-*     reaches r1 0.15 ns (slow) to 0.26 ns (typical) before r1's edge (Timing margins).
+*     reaches r1 0.15 ns (slow) to 0.33 ns (fast) before r1's edge (Timing margins).
 *   Where the handover must fall: every instance samples c250 once a bit period at r0's edge, the even
 *     instance of a bit 500 ps before the odd one in each bit period (the odd one's bit clock is ck_b).
 *     The logic takes the two words of a bit on one ck250 rising edge, and they hold one stretch of the
@@ -65,7 +65,7 @@
 * Word timing (benches/deser1to4_tb.sp, the runs of Timing margins): the word changes once every 4 ns;
 *   at typical 1.61 / 1.72 ns (even, bit 0 at code 0 / bit 1 at code 20) and 2.09 / 2.20 ns (odd)
 *   after ck250's rising edge at the far bit, so every word is stable from 1.78 ns before to 1.59 ns
-*   after each ck250 rising edge (1.74 / 1.61 ns at slow, 1.77 / 1.61 ns at slow_cold): the logic captures
+*   after each ck250 rising edge (1.74 / 1.61 ns at slow, 1.82 / 1.56 ns at fast, 1.77 / 1.61 ns at slow_cold): the logic captures
 *   both on ck250 rising (its clock insertion delay must stay under the hold side). Word alignment
 *   (which stream bit lands on q0) is set by div4's reset and found by the lane; at ck250 rising all
 *   four copies held lag 25 at every corner run, so each bit's even and odd words interleave
@@ -109,26 +109,26 @@
 *   vdd/2; setup to the next edge, hold from the one before; the two sum to the 1 ns bit period). The
 *   handover's margin is the even instances' setup and the odd instances' hold (Word clock above):
 *   | | typical | slow | fast | slow_cold |
-*   | even, bit 0 (code 0): setup / hold | 145.0 / 857.9 ps | 182.2 / 821.9 ps | not run | 142.8 / 859.8 ps |
-*   | odd, bit 0 (code 0): setup / hold | 666.0 / 337.7 ps | 706.1 / 298.7 ps | not run | 665.8 / 338.1 ps |
-*   | even, bit 1 (code 20): setup / hold | 260.6 / 742.8 ps | 310.0 / 694.2 ps | not run | 249.1 / 753.5 ps |
-*   | odd, bit 1 (code 20): setup / hold | 781.1 / 222.6 ps | 833.5 / 171.3 ps | not run | 772.0 / 231.9 ps |
-*   | smallest window | 145.0 ps (setup, even bit 0) | 171.3 ps (hold, odd bit 1) | not run | 142.8 ps (setup, even bit 0) |
-*   | r0 to r1, smallest setup / hold | 256.0 / 742.9 ps | 145.0 / 855.4 ps | not run | 194.9 / 794.8 ps |
-*   | r0's / r1's edge after ckn rising | 731..733 / 93..94 ps | 834..836 / 128..132 ps | not run | 782..784 / 130..131 ps |
-*   | wrong bits: own word time (32 a copy) / at ck250 (24 a copy) | 0 / 0 | 0 / 0 | not run | 0 / 0 |
-*   | lag at ck250, even / odd, bit 0; bit 1 | 25 / 25; 25 / 25 | 25 / 25; 25 / 25 | not run | 25 / 25; 25 / 25 |
-*   | interleaves into the sent stream, bit 0 / bit 1 | yes / yes | yes / yes | not run | yes / yes |
-*   | alignment at each copy's own word time | 21/21/21/21 | 21/21/21/21 | not run | 21/21/21/21 |
-*   | tdiv rise / fall (spine at div4 to ck250 at the far bit) | 462.6 / 462.7 ps | 597.0 / 620.3 ps | not run | 608.7 / 611.3 ps |
-*   | local clock delay | 181..181 ps | 220..221 ps | not run | 228..229 ps |
-*   | data windows at s0 (data 285 ps after the clock) setup / hold | 372 / 627 ps | 403 / 596 ps | not run | 416 / 583 ps |
-*   | word change after ck250 rising, even / odd, bit 0 .. bit 1 | 1.61..1.72 / 2.09..2.20 ns | 1.63..1.76 / 2.11..2.24 ns | not run | 1.63..1.73 / 2.11..2.22 ns |
-*   | words stable before / after ck250 rising | 1.78 / 1.59 ns | 1.74 / 1.61 ns | not run | 1.77 / 1.61 ns |
-*   | latency, q0's bit at d to the word, even / odd | 4.55 / 4.53 ns | 4.64 / 4.63 ns | not run | 4.65 / 4.64 ns |
-*   | largest master float change | 51 mV | 60 mV | not run | 58 mV |
-*   | energy per deserialiser (even / odd) | 0.393 / 0.375 pJ/ns | 0.360 / 0.344 pJ/ns | not run | 0.344 / 0.328 pJ/ns |
-*   | bit clocks after the spine, bit 0 / bit 1 | 233.4 / 348.5 ps | 294.1 / 421.7 ps | not run | 293.3 / 399.5 ps |
+*   | even, bit 0 (code 0): setup / hold | 145.0 / 857.9 ps | 182.2 / 821.9 ps | 121.9 / 880.0 ps | 142.8 / 859.8 ps |
+*   | odd, bit 0 (code 0): setup / hold | 666.0 / 337.7 ps | 706.1 / 298.7 ps | 639.9 / 363.0 ps | 665.8 / 338.1 ps |
+*   | even, bit 1 (code 20): setup / hold | 260.6 / 742.8 ps | 310.0 / 694.2 ps | 223.9 / 778.7 ps | 249.1 / 753.5 ps |
+*   | odd, bit 1 (code 20): setup / hold | 781.1 / 222.6 ps | 833.5 / 171.3 ps | 741.2 / 261.7 ps | 772.0 / 231.9 ps |
+*   | smallest window | 145.0 ps (setup, even bit 0) | 171.3 ps (hold, odd bit 1) | 121.9 ps (setup, even bit 0) | 142.8 ps (setup, even bit 0) |
+*   | r0 to r1, smallest setup / hold | 256.0 / 742.9 ps | 145.0 / 855.4 ps | 330.6 / 668.5 ps | 194.9 / 794.8 ps |
+*   | r0's / r1's edge after ckn rising | 731..733 / 93..94 ps | 834..836 / 128..132 ps | 661..664 / 70..71 ps | 782..784 / 130..131 ps |
+*   | wrong bits: own word time (32 a copy) / at ck250 (24 a copy) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+*   | lag at ck250, even / odd, bit 0; bit 1 | 25 / 25; 25 / 25 | 25 / 25; 25 / 25 | 25 / 25; 25 / 25 | 25 / 25; 25 / 25 |
+*   | interleaves into the sent stream, bit 0 / bit 1 | yes / yes | yes / yes | yes / yes | yes / yes |
+*   | alignment at each copy's own word time | 21/21/21/21 | 21/21/21/21 | 21/21/21/21 | 21/21/21/21 |
+*   | tdiv rise / fall (spine at div4 to ck250 at the far bit) | 462.6 / 462.7 ps | 597.0 / 620.3 ps | 378.5 / 349.9 ps | 608.7 / 611.3 ps |
+*   | local clock delay | 181..181 ps | 220..221 ps | 154..154 ps | 228..229 ps |
+*   | data windows at s0 (data 285 ps after the clock) setup / hold | 372 / 627 ps | 403 / 596 ps | 351 / 649 ps | 416 / 583 ps |
+*   | word change after ck250 rising, even / odd, bit 0 .. bit 1 | 1.61..1.72 / 2.09..2.20 ns | 1.63..1.76 / 2.11..2.24 ns | 1.58..1.68 / 2.06..2.16 ns | 1.63..1.73 / 2.11..2.22 ns |
+*   | words stable before / after ck250 rising | 1.78 / 1.59 ns | 1.74 / 1.61 ns | 1.82 / 1.56 ns | 1.77 / 1.61 ns |
+*   | latency, q0's bit at d to the word, even / odd | 4.55 / 4.53 ns | 4.64 / 4.63 ns | 4.48 / 4.46 ns | 4.65 / 4.64 ns |
+*   | largest master float change | 51 mV | 60 mV | 40 mV | 58 mV |
+*   | energy per deserialiser (even / odd) | 0.393 / 0.375 pJ/ns | 0.360 / 0.344 pJ/ns | 0.427 / 0.407 pJ/ns | 0.344 / 0.328 pJ/ns |
+*   | bit clocks after the spine, bit 0 / bit 1 | 233.4 / 348.5 ps | 294.1 / 421.7 ps | 184.2 / 285.5 ps | 293.3 / 399.5 ps |
 *   The first netlist with r0 (its long inverter's pfet 1.3 um long too, r0's edge 0.79 ns after ckn at
 *   typical) gave no wrong bits at typical, slow and fast (smallest window 133.9 ps, at slow) and
 *   failed at slow_cold: bit 0's even
