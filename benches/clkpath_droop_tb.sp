@@ -35,18 +35,18 @@ clkpath_droop bench: the forwarded clock's sampling instant after a 50 mV droop 
 .include spice/slicer.spice
 
 .param t_dr=20n drp=0.05
-.param d_pi=0 d_tl=0 d_ck=0 d_cd=0 d_cb=0 d_lg=0
+.param d_pi=0 d_tl=0 d_ck=0 d_cd=0 d_cb=0 d_lg=0 d_all=0
 .param swing=0.25 cm=1.1 tr_in=80p tr_ck=40p
 .param pi_code=21 dly_code=10
 .csparam vdd_c={vdd} pi_code={pi_code}
 
 * ---- the supplies: {vdd} with a droop step each
-vs_pi s_pi 0 pwl(0 {vdd} {t_dr} {vdd} {t_dr+1n} {vdd-d_pi*drp})
-vs_tl s_tl 0 pwl(0 {vdd} {t_dr} {vdd} {t_dr+1n} {vdd-d_tl*drp})
-vs_ck s_ck 0 pwl(0 {vdd} {t_dr} {vdd} {t_dr+1n} {vdd-d_ck*drp})
-vs_cd s_cd 0 pwl(0 {vdd} {t_dr} {vdd} {t_dr+1n} {vdd-d_cd*drp})
-vs_cb s_cb 0 pwl(0 {vdd} {t_dr} {vdd} {t_dr+1n} {vdd-d_cb*drp})
-vs_lg s_lg 0 pwl(0 {vdd} {t_dr} {vdd} {t_dr+1n} {vdd-d_lg*drp})
+vs_pi s_pi 0 pwl(0 {vdd} {t_dr} {vdd} {t_dr+1n} {vdd-(d_pi+d_all)*drp})
+vs_tl s_tl 0 pwl(0 {vdd} {t_dr} {vdd} {t_dr+1n} {vdd-(d_tl+d_all)*drp})
+vs_ck s_ck 0 pwl(0 {vdd} {t_dr} {vdd} {t_dr+1n} {vdd-(d_ck+d_all)*drp})
+vs_cd s_cd 0 pwl(0 {vdd} {t_dr} {vdd} {t_dr+1n} {vdd-(d_cd+d_all)*drp})
+vs_cb s_cb 0 pwl(0 {vdd} {t_dr} {vdd} {t_dr+1n} {vdd-(d_cb+d_all)*drp})
+vs_lg s_lg 0 pwl(0 {vdd} {t_dr} {vdd} {t_dr+1n} {vdd-(d_lg+d_all)*drp})
 v_pi vdd_pi s_pi 0
 v_tl vdd_tl s_tl 0
 v_ck vdd_ck s_ck 0
@@ -215,16 +215,8 @@ foreach s pi tl ck cd cb lg all
   alterparam d_cd = 0
   alterparam d_cb = 0
   alterparam d_lg = 0
-  if $s eq all
-    alterparam d_pi = 1
-    alterparam d_tl = 1
-    alterparam d_ck = 1
-    alterparam d_cd = 1
-    alterparam d_cb = 1
-    alterparam d_lg = 1
-  else
-    alterparam d_$s = 1
-  end
+  alterparam d_all = 0
+  alterparam d_$s = 1
   reset
   tran 2p 40n 0 20p
   let sd = 0
