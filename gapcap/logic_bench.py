@@ -26,9 +26,11 @@ tests/logic/tb_reset.sv). Each case has an expectation:
               fast parameter files: the transmitting die at the first, the receiving die at the
               second): must train to DONE, then run error-free for 4096 more words at the
               trained codes (the checker's count after training is 0 and it stays locked)
-    centre    long route at --params with the shared phase code's tables scaled to 14 ps a code
-              (the interpolator's T/64 step 10 % short, inside its +-20 % over the corners, so
-              that half a UI is 17.9 codes against N_half's 16) and the receive clock 150 ps
+    centre    long route at --params with the shared phase code's tables scaled to 12.5 ps a code
+              (the interpolator's T/64 step 20 % short, at the edge of its +-20 % over the corners,
+              so that half a UI is 20 codes against N_half's 16; at 14 ps, 10 % short, the typical
+              parameter file of the interpolator's blocks put the one-zone rule's code 1.48 codes
+              from the centre, too near to tell the rules apart) and the receive clock 150 ps
               earlier (centre_params), where the scan sees two closed zones: must train to DONE
               by the rule between two zones, at the centre between them that the model gives
               (phase_expectation, +- 1 code; the one-zone rule's codes lie at least 1.5 codes
@@ -166,7 +168,7 @@ CASES = {
     # --params with the shared phase code's tables scaled to 14 ps a code (T/64 less 10 %) and the
     # receive clock path 150 ps earlier: the scan sees both crossings, and the one-zone rule's
     # N_half (16) is 1.9 codes off half a UI, so the case tells the rules apart
-    "centre": dict(route="long", expect="done_centre", centre=dict(cdly_step_s=14e-12, rxclk_shift_s=-150e-12)),
+    "centre": dict(route="long", expect="done_centre", centre=dict(cdly_step_s=12.5e-12, rxclk_shift_s=-150e-12)),
     # each step's time-out written below what the step needs (then CTRL.restart)
     "to_idle_cal": dict(route="long", expect="timeout", step="IDLE_CAL", to=200,
                         writes=[(A_TO_CAL, 200), RESTART]),

@@ -60,7 +60,38 @@ the sideband's latency.
 
 ## clkpi per corner
 
-CLKPI_TABLE
+benches/clkpi_tb.sp (every code 0..63 and the wrap back to 0, one code a window on the running
+clock, supply steps) and benches/clkpi_step_tb.sp (the in-flight walk: every single step up over
+all 64 codes with the wrap and back down, each landing at ten clock phases), clkpi loaded by the
+clock lane's predriver and capdrv at the long route's codes, from the quadrature clocks through the
+clock distribution's last buffer (a kit inverter 1.0 / 2.5 um and 10 fF); design-time runs,
+schematic (the second attempt: a twin mixer, out_b from the complementary phases, so its edges sit
+half a period from out's by symmetry; docs/attempts/clock_phase_interpolator-1.md and -2.md):
+
+| | typical | slow | fast | slow_cold |
+|---|---|---|---|---|
+| i -> out at code 0 / 32 | 626.4 / 1126.4 ps | 794.7 / 1294.7 | 483.2 / 983.2 | 793.2 / 1293.2 |
+| steps, out rising, min / max | 14.1 / 17.4 ps | 12.3 / 17.4 | 10.9 / 20.7 | 12.8 / 20.6 |
+| steps, out_b rising, min / max | 14.1 / 17.4 ps | 12.3 / 16.6 | 11.0 / 20.7 | 13.0 / 20.2 |
+| mean step (the period over 64) | 15.625 ps | 15.625 | 15.625 | 15.625 |
+| monotonic | yes | yes | yes | yes |
+| duty | 50.01..50.15 % | 50.17..50.55 | 50.05..50.19 | 49.05..49.53 |
+| out/out_b skew | 1.4 ps | 3.5 | 1.9 | 9.3 |
+| its own supply sensitivity at codes 0 / 21 / 42 | 0.40 / 0.40 / 0.37 ps/mV | 0.51 / 0.63 / 0.51 | 0.28 / 0.29 / 0.24 | 0.87 / 0.88 / 0.84 |
+| energy (1/16 charged to a bit) | 3.28 pJ/ns | 2.74 | 3.68 | 2.70 |
+| walk: shortest phase of out / out_b | 477.6 ps | 470.8 | 470.3 | 461.6 |
+| walk: largest one-period change, out / out_b | 22.6 / 25.4 ps | 25.2 / 24.8 | 30.6 / 28.5 | 24.7 / 26.0 |
+| walk: edges | exact | exact | exact | exact |
+
+fast at 105 C (fast_hot): steps 13.1..17.7 ps, duty 50.33..50.54 %, skew 5.4 ps, 0.21 ps/mV. The
+drift at code 0 between -40 and 105 C, out / out_b: -39.4 / -26.2 ps at tt, -1.5 / +18.8 ps at ss,
+-59.1 / -50.1 ps at ff. Each code's step spreads -21.2 % / +28.0 % over the four corners. The block
+list's clkdly, the clock lane's shared delay trim, is clkpi here: its range wraps (at least the
+list's 1.1 UI), its steps are at most 0.05 UI at every corner and it is monotonic; a code change
+moves an edge in flight by up to about 1.5 of its largest steps, which the list asks to be one
+(the pending rows clock_phase_steps and clock_glitch_rule). 424 transistors, 16 poly resistors and
+wire capacitors; the code lines arrive at its own supply's levels from the code register, which runs
+on the clock lane's transmit supply (rtl/clkpi_code.sv, a flip-flop a line).
 
 ## The receive path
 
@@ -121,7 +152,32 @@ clkbuf is 164 transistors and 8 wire capacitors; its input is one 0.6 / 1.5 um i
 
 ### div4 on the spine and the deserialisers' word clock
 
-DESER_TABLE
+div4 takes the spine at the driver (clkspine's spc/spc_b) and drives the port's word clock: 30
+deserialiser pins, the logic's clk250 input and the wire along the port (metal 3, 0.4 um, 202 fF a
+phase), 272 fF a phase inside it, 276 fF with the lane's own bit; its output stage is 10 / 22 um
+(div4's header; benches/div4_tb.sp at the four corners: 0 bad runs of 40 + 14 at each, tdiv from
+the spine at div4 to ck250 at the far bit 461.8 / 596.2 / 377.6 / 608.1 ps, ck250 high 37.4 / 38.1 /
+36.6 / 37.0 % of its period, which rising-edge detection does not mind). Both deserialisers of a
+bit detect ck250's rising edge on their own bit clocks; a first word-clock flop, r0, on a late copy
+of the bit clock, puts the handover after the odd instance's sampling edge and before the even
+one's, so that both words hold the same stretch of the stream (the failure note "deser1to4: the
+odd word held one word-bit late"). benches/deser1to4_tb.sp (two bits, their bit clocks at clkbuf's
+delays at fine codes 0 and 20 after the spine, from a per-corner table; clkspine and div4 real;
+design-time runs, schematic) gives c250's rising edge against r0's sampling edge, setup / hold:
+
+| | typical | slow | fast | slow_cold |
+|---|---|---|---|---|
+| even, bit 0 (fine code 0) | 145.0 / 857.9 ps | 182.2 / 821.9 | 121.9 / 880.0 | 142.8 / 859.8 |
+| odd, bit 0 (fine code 0) | 666.0 / 337.7 ps | 706.1 / 298.7 | 639.9 / 363.0 | 665.8 / 338.1 |
+| even, bit 1 (fine code 20) | 260.6 / 742.8 ps | 310.0 / 694.2 | 223.9 / 778.7 | 249.1 / 753.5 |
+| odd, bit 1 (fine code 20) | 781.1 / 222.6 ps | 833.5 / 171.3 | 741.2 / 261.7 | 772.0 / 231.9 |
+| r0 to r1, smallest setup | 256.0 ps | 145.0 | 330.6 | 194.9 |
+| wrong bits, every instance | 0 | 0 | 0 | 0 |
+| lag of the even / odd words at ck250's rising edge (both bits) | 25 / 25 | 25 / 25 | 25 / 25 | 25 / 25 |
+
+The smallest window, 121.9 ps at fast, holds the whole fine range at every corner. r0's 1 GHz clock
+adds about 0.07 pJ/ns a deserialiser (0.393 / 0.375 pJ/ns even / odd at typical). deser1to4 is 188
+devices.
 
 ## The glitch rule at the clock's real edge
 
@@ -140,7 +196,37 @@ each corner (gapcap.blocks.slicer.CLK_EDGE_20_80_S): SAMPLING_OFFSET.
 
 ## Supply sensitivity and supply noise
 
-NOISE_TABLE
+benches/clkpath_noise_tb.sp and benches/clkpath_droop_tb.sp (`make clock-noise CORNER=C`): clkpi at
+code 21 from the quadrature clocks through the clock distribution's last buffer, loaded by the clock
+lane's predriver and driver; beside it the receive path from a bench line source (250 mV per side)
+through clkrx, clkspine and clkbuf at code 10 into the drawn slicer pair. The instants' errors of
+the two parts add edge by edge. The noise: an independent seeded stream on each supply and on the
+code lines' high levels, 10 mV rms from 10 MHz to 1 GHz (benches/supply_noise.inc, generated by
+gapcap/supply_noise.py), over the 90 edges from 10 to 100 ns. The droop: 50 mV on one supply at a
+time. predrv and capdrv are the data bits' own cells on one transmit supply, so their share moves
+the data's edges as well and is not counted. Design-time runs on a6fd0fe's netlists (schematic,
+extracted slicer):
+
+| | typical | slow | fast | slow_cold |
+|---|---|---|---|---|
+| jitter under supply noise at ck, rms / peak to peak | 4.98 / 25.7 ps | 6.50 / 32.9 | 3.37 / 18.1 | 9.08 / 46.0 |
+| of which clkpi's part / the receive path's, rms | 3.26 / 3.25 ps | 4.62 / 4.04 | 2.81 / 2.00 | 6.80 / 5.25 |
+| at ck_b, rms / peak to peak | 4.50 / 21.3 ps | 6.38 / 30.6 | 3.35 / 17.7 | 8.94 / 42.8 |
+| sensitivity (50 mV droop), clkpi's supply | 0.379 ps/mV | 0.574 | 0.312 | 0.911 |
+| the code register's supply (clkpi's code lines' level) | 0.069 ps/mV | 0.114 | 0.042 | 0.138 |
+| clkrx's (vdd_ck) | 0.109 ps/mV | 0.215 | 0.058 | 0.338 |
+| clkspine's and div4's (vdd_cd) | 0.211 ps/mV | 0.341 | 0.138 | 0.455 |
+| clkbuf's (vdd_cb) | 0.158 ps/mV | 0.239 | 0.105 | 0.322 |
+| the logic's, on clkbuf's dt lines | 0.006 ps/mV | 0.022 | 0.000 | 0.020 |
+| every supply together | SENS_ALL |
+
+The receive path alone (clkrx, the spine, clkbuf) takes 0.48 ps/mV at typical (0.76 to 1.87 ps/mV
+before, on the path with the receive-side delay line), and nothing of the logic's supply reaches the
+instant (the dt lines are buffered on clkbuf's supply: 0.006 ps/mV). The interpolator's own 480 to
+800 ps of CMOS adds 0.31 to 0.91 ps/mV, so the whole path misses the 0.5 ps/mV asked at every corner
+(the pending row clock_supply_sensitivity). The model's 1e-12 margin takes the jitter under noise
+as t_sj_rms_s (gapcap.blocks.clock.SUPPLY_JITTER_RMS_PS: the ck rms of this table) beside the random
+jitter t_rj_rms_s of clkrx's first stage (docs/model.md).
 
 ## Drift over temperature, and an ss die trained hot and run cold
 
@@ -156,4 +242,18 @@ ENERGY_TABLE
 
 ## What is not met
 
-NOTMET_LIST
+Each item is a row of signoff/pending, with its figures there:
+
+- clkpi's steps reach 20.7 / 20.6 ps at fast / slow_cold against 20, each code's step spreads
+  -21 % / +28 % over the corners against +-20 %, and an edge in flight when a unit moves can move by
+  about 1.5 largest steps against one (clock_phase_steps); its walk leaves a phase of 461.6 ps at
+  slow_cold against the glitch rule's 469..471 ps (clock_glitch_rule).
+- The receive path from the line to ck at fine code 0 takes 534.2 ps at typical against 400
+  (clock_insertion_delay).
+- The sampling instant moves by SENS_ALL_SHORT with every supply of the path together, against 0.5
+  (clock_supply_sensitivity): the interpolator's own CMOS delay is the larger part.
+- The trained instant's drift over temperature (clock_path_drift): DRIFT_SHORT.
+- The path's own noise beyond clkrx's first stage is not counted in the model's margin yet
+  (clock_path_noise); the supply-induced jitter is.
+- The clock's energy per bit is ENERGY_SHORT against 0.30 pJ/bit (clock_energy).
+- The spine's far end carries up to 26.7 ps of ck/ck_b skew at slow, mostly clkrx's own (clock_skew).

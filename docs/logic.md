@@ -749,11 +749,13 @@ must have moved its clock codes one step at a time, at least 4 cycles apart (`si
 rst_ni's own change to the reset codes excepted).
 
 - `centre`: the phase step's rule between two zones. The long route at --params with the two
-  shared tables scaled to 14 ps a code on average (the interpolator's T/64 less 10 %, inside its
-  +-20 % over the corners; their shape kept) and the receive clock's path 150 ps earlier
-  (`centre_params`; written as params_centre.json), so that the 64 codes span 1.76 UI, the scan
-  sees both crossings and half a UI is 17.9 codes against N_half's 16: the one-zone rule then
-  lands about 2 codes off the centre, and the case tells the rules apart. The expected code comes
+  shared tables scaled to 12.5 ps a code on average (the interpolator's T/64 less 20 %, the edge
+  of its +-20 % over the corners; their shape kept) and the receive clock's path 150 ps earlier
+  (`centre_params`; written as params_centre.json), so that the 64 codes span 1.6 UI, the scan
+  sees both crossings and half a UI is 20 codes against N_half's 16: the one-zone rule then lands
+  about 4 codes off the centre, and the case tells the rules apart (at 14 ps a code it landed 1.48
+  codes off on the measured typical file: the failure note "Logic bench: the centre case could not
+  tell the phase rules apart on the interpolator's table"). The expected code comes
   from the model alone (`phase_expectation`: each slicer's instant after the data crossing at
   code 0, from `trained_instants`, plus the table; a closed zone centred where the instant
   reaches the middle of the crossings' spread, (1 + W) / 2 UI after the eye's left edge). The

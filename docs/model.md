@@ -203,7 +203,7 @@ run, through signoff's header and netlist).
 | c_tx_f | tx pin capacitance to AC ground (all Cs units, wire, junctions) | 1 | model_gm: AC at 1 GHz |
 | t_bot_rise_s, t_bot_fall_s | bottom-plate 10-90 % edges (mean used) | 1, 6, 7 | model_txmux: mux4to1 -> predrv -> capdrv -> pads -> channel -> rxterm |
 | t_tx_data_s | ck1g crossing to the plates' 50 % crossing (mux4to1, predrv, capdrv) | 7 | model_txmux |
-| t_tx_clk_s | ck_q crossing to the plates' 50 % crossing (predrv, capdrv); also the aggressor's | 7 | model_clk: ck_q behind 50 ohm -> predrv -> capdrv (line-loaded) |
+| t_tx_clk_s | the clock lane's predriver pin (clkpi's out) crossing to the plates' 50 % crossing (predrv, capdrv); also the aggressor's | 7 | model_clk: the quadrature phases behind 50 ohm -> clkpi (code 0) -> predrv -> capdrv (line-loaded) |
 | e_tx_transition_j[16] | tx energy per transition | (not used: energy is the lane's figure) | model_tx (line-loaded copy, dynamic) + model_txmux (the 4:1 stage at density 0.5) |
 | c_pad_f, r_pad_ohm | pad and ESD capacitance, series R | 2 | model_rx: AC at the line's DC level |
 | rl_ohm[8] | RL per rl code (code 0: no DC path) | 4 | model_rx: DC, per code; code 0 reads the off switches' leak, which must be at least 50 x the largest RL in use |
@@ -215,42 +215,37 @@ run, through signoff's header and netlist).
 | t_sample_offset_s | effective sampling instant after the slicer's clk crossing | 7 | model_slicer_timing: a -100 to +100 mV step moved across the clock edge by bisection |
 | t_clk_q_s, clk_q_overdrive_mv | clk -> q at an overdrive | (not used: the decision is taken as made in time) | model_slicer_timing: +-10 mV alternating, the slower q edge |
 | hysteresis_mv | threshold after a 0 minus after a 1 (code 000000) | 8 | model_slicer_trim |
-| t_rxclk_rise_s, t_rxclk_fall_s | the clock line's mean crossing to ck rising / ck_b rising at the slicers' pins, at both delay codes 0, modulo the 1-ns period (below) | 7 | model_clk: the line's two 0-V crossings at the rx pads give its mean crossing (the 50 % square wave that fits both), then the first ck / ck_b rising after it at the slicers (real slicers and div4; rxterm, clkrx, clkdly, clkbuf), started at the running state's mean and read in windows of 6 cycles until two agree within 0.5 ps, largest step 20 ps |
-| t_dly_e_s[21], t_dly_o_s[21] | clkbuf's extra delay of ck rising / ck_b rising at fine code dly (0..20, thermometer) against dly 0 (entry 0 = 0), the shared code at 0 | 7 | the new clock blocks' bench (being rewritten with clkbuf; before it model_clk stepped the 16 binary codes of the clkbuf before, described below) |
-| t_cdly_e_s[64], t_cdly_o_s[64] | the extra delay of ck rising / ck_b rising at the transmit die's interpolator code cdly (0..63) against cdly 0 (entry 0 = 0), the fine code at 0; a transmit-die field in `mixed` | 7 | the new clock blocks' bench (being rewritten with clkpi; before it model_clkdly stepped clkdly's 32 codes, described below) |
+| t_rxclk_rise_s, t_rxclk_fall_s | the clock line's mean crossing to ck rising / ck_b rising at the slicers' pins, at both clock codes 0, modulo the 1-ns period (below) | 7 | model_clk: the line's two 0-V crossings at the rx pads give its mean crossing (the 50 % square wave that fits both), then the first ck / ck_b rising after it at the slicers (real slicers; rxterm, clkrx, clkspine, clkbuf), started at the running state's mean and read in windows of 6 cycles until two agree within 0.5 ps, largest step 20 ps |
+| t_dly_e_s[21], t_dly_o_s[21] | clkbuf's extra delay of ck rising / ck_b rising at fine code dly (0..20, thermometer) against dly 0 (entry 0 = 0), the shared code at 0 | 7 | model_clk: the fine code stepped 0..20 and back on the running line (below) |
+| t_cdly_e_s[64], t_cdly_o_s[64] | the extra delay of ck rising / ck_b rising at the transmit die's interpolator code cdly (0..63) against cdly 0 (entry 0 = 0), the fine code at 0; a transmit-die field in `mixed` | 7 | model_clkpi: clkpi alone, the code stepped 0..63 and back (below) |
 | v_noise_rms_v, noise_band_hz | differential noise at the slicer input from .noise, its band | 8, bathtub | model_tx: .noise of rx_p - rx_n, driver idle, 10 kHz to 10 GHz |
 | v_noise_slicer_rms_v | the slicer's own input-referred noise | 8, bathtub | model_slicer_noise: .noise of the front end at the start of evaluation, sinc^2 window of the integration time |
 | t_rj_rms_s | random jitter of the sampling clock | bathtub | model_clk: .noise of clkrx's first stage over its slew at the crossings |
+| t_pi_s | the i phase's rising crossing to clkpi's out rising at code 0 (the launch's delay ahead of t_tx_clk) | 7 | model_clkpi |
+| t_sj_rms_s | the sampling clock's jitter under 10 mV rms of supply noise on each supply of the path | bathtub | benches/clkpath_noise_tb.sp, design-time runs (gapcap.blocks.clock.SUPPLY_JITTER_RMS_PS) |
 | source | field -> where the number came from | (printed by the benches) | every bench |
 
-The clock's fields at the four corners, of the clock blocks before the phase interpolator (the
-parameter files tests/cases/model_params_C.json, extracted slicer; design-time runs of `python -m
-gapcap.blocks --corner C` at the benches of this note reproduce each file exactly but for its
-`source`, and the model's eye from zeros on each equals the CI run of 1ac282c's model_eye_mv at
-that run's codes to 0.1 mV). Their tables have 32 shared and 16 fine codes, which `ModelParams`
-now refuses (64 and 21); the tests read these files with the made-up tables of
-tests/cases/clock_tables_standin.json in place of the four (tests/clock_tables.py), and the
-files at the corners come again from the new clock blocks' benches:
+The clock's fields at the four corners (the parameter files tests/cases/model_params_C.json, the
+block benches of the design-time lane runs of 4eb0f1b at each corner, extracted slicer, on the
+clock path of docs/clock.md):
 
 | figure | typical | slow | fast | slow_cold |
 |---|---|---|---|---|
-| t_rxclk_rise / t_rxclk_fall as read (modulo 1 ns) | 857.1 / 858.6 ps | 169.6 / 170.9 ps | 648.6 / 651.6 ps | 137.2 / 140.1 ps |
-| the path they stand for, unwrapped | 857.1 / 858.6 ps | 1169.6 / 1170.9 ps | 648.6 / 651.6 ps | 1137.2 / 1140.1 ps |
-| the pins' skew, t_rxclk_fall - t_rxclk_rise | +1.5 ps | +1.3 ps | +3.0 ps | +2.8 ps |
-| t_dly_e[1] / [8] / [15] (ck rising) | 8.3 / 54.2 / 101.5 ps | 8.0 / 59.3 / 111.3 ps | 7.1 / 49.4 / 90.6 ps | 7.2 / 60.5 / 112.9 ps |
-| t_dly_o[1] / [8] / [15] (ck_b rising) | 6.9 / 52.3 / 100.6 ps | 7.9 / 60.5 / 111.2 ps | 5.4 / 49.2 / 90.0 ps | 8.3 / 61.4 / 114.6 ps |
-| t_cdly_e[1] / [16] / [31] (out rising; out_b within 0.1 ps) | 15.8 / 318.2 / 624.6 ps | 18.9 / 345.2 / 658.8 ps | 14.5 / 295.6 / 584.6 ps | 20.8 / 307.2 / 579.4 ps |
-| t_tx_clk / t_tx_data / t_sample_offset | 222.7 / 386.0 / 47.0 ps | 302.6 / 525.0 / 67.2 ps | 166.0 / 290.3 / 33.0 ps | 292.3 / 511.4 / 53.2 ps |
-| t_rj_rms | 159 fs | 351 fs | 97 fs | 247 fs |
+| t_rxclk_rise / t_rxclk_fall as read (modulo 1 ns) | 549.7 / 547.3 ps | 742.1 / 739.6 ps | 403.8 / 401.8 ps | 712.2 / 709.7 ps |
+| the pins' skew, t_rxclk_fall - t_rxclk_rise | -2.4 ps | -2.6 ps | -1.9 ps | -2.5 ps |
+| t_dly_e[1] / [10] / [20] (ck rising) | 4.8 / 53.8 / 110.7 ps | 6.1 / 65.1 / 126.8 ps | 3.3 / 44.3 / 94.1 ps | 5.4 / 50.5 / 102.0 ps |
+| t_dly_o[1] / [10] / [20] (ck_b rising) | 5.1 / 54.0 / 109.9 ps | 5.8 / 65.2 / 127.1 ps | 5.2 / 45.3 / 96.1 ps | 5.9 / 52.5 / 104.4 ps |
+| t_cdly_e[1] / [16] / [32] / [63] (clkpi's out rising) | 14.4 / 249.7 / 499.6 / 985.4 ps | 16.3 / 248.2 / 498.9 / 987.5 ps | 11.6 / 250.4 / 500.5 / 985.6 ps | 13.5 / 248.8 / 498.5 / 985.4 ps |
+| t_cdly_o[1] / [16] / [32] / [63] (out_b rising) | 14.4 / 250.1 / 500.2 / 985.6 ps | 16.0 / 250.6 / 500.2 / 987.0 ps | 11.6 / 250.0 / 499.9 / 984.8 ps | 13.3 / 250.2 / 500.8 / 986.0 ps |
+| t_pi / t_tx_clk / t_tx_data / t_sample_offset | 610.4 / 236.2 / 386.0 / 50.0 ps | 766.2 / 323.4 / 525.0 / 72.8 ps | 475.7 / 174.6 / 290.0 / 32.6 ps | 768.3 / 312.4 / 511.4 / 62.8 ps |
+| t_rj_rms / t_sj_rms | 158 fs / 4.97 ps | 353 fs / 6.50 ps | 91 fs / 3.37 ps | 247 fs / 9.08 ps |
 
 t_rxclk is read modulo the clock's period: model_clk takes the first ck edge after the line's
-crossing, so at ss, where rxterm, clkrx, clkdly at code 0 and clkbuf at code 0 take more than a
-period, it reads one period short. The unwrapped row adds the period where the reading is below
-the fastest corner's path (648.6 ps at fast): no reading of this path is that short
-(benches/clkpath_tb.sp reads the whole path at codes 0 as 1129.7 ps at slow and 1095.4 ps at
-slow_cold, docs/clock.md). The model needs the phase alone: an instant is reduced to the UI, and
-LinkModel's numbering takes any whole number of periods into its latency. gapcap.hot_cold gives the
-path's drift between two corners within half a period either way.
+crossing. On this path (rxterm, clkrx, clkspine and clkbuf at code 0) it is under a period at every
+corner, 403.8 to 742.1 ps, so the reading is the path itself (the stage-by-stage reading,
+t_ck_line_rise_unwrapped_ps, agrees). The model needs the phase alone: an instant is reduced to the
+UI, and LinkModel's numbering takes any whole number of periods into its latency. gapcap.hot_cold
+gives the path's drift between two corners within half a period either way.
 
 ### How the clock benches read the tables
 
@@ -496,8 +491,7 @@ replaced (design-time runs at commit b81950b's benches against the new deck, the
 tables within 1 % and 0.9 ps at the four corners, the tables within 3.6 ps (the real line against a
 copied source, whose path at code 0 was up to 21 ps faster). The 20-ps step stays: 50 ps moved the
 delays by 10 to 33 ps, and 10 ps read every delay 2.2 to 4.9 ps earlier than 20 ps (design-time
-runs at typical). The shared code's 32 windows run in model_clkdly on clkrx and clkdly alone
-(above).
+runs at typical). The shared code's 64 windows run in model_clkpi on clkpi alone (above).
 
 #### The slicer's decks cheaper: a carried slope, a narrow first bracket
 
