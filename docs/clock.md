@@ -230,7 +230,27 @@ jitter t_rj_rms_s of clkrx's first stage (docs/model.md).
 
 ## Drift over temperature, and an ss die trained hot and run cold
 
-HOTCOLD_TABLE
+`make hot-cold` (gapcap.hot_cold: the block benches at slow and slow_cold, the logic trains the long
+route on the slow parameters, then the model's figures at those codes with each parameter set;
+design-time run on 62b137c's netlists, extracted slicer):
+
+| | trained at 105 C, run at 105 C | the same codes at -40 C |
+|---|---|---|
+| trained codes | cs 9, gm 4, rl 4, trims 33 / 33, dly 10, cdly 20 | (the same) |
+| the model's 1e-12 margin | 0.390 UI | 0.264 UI |
+| even / odd instant after each corner's own pulse centre | +0.009 / +0.004 UI | -0.105 / -0.104 UI |
+| vertical opening at the instants, even / odd | 226.6 / 227.6 mV | 223.2 / 223.2 mV |
+
+The cold die's even instant moves 57.2 ps (0.11 UI) earlier at the same codes (93.4 ps on the path
+with the receive-side delay line). Its parts (even slicer, cold less hot): the line's crossing
+-5.5 ps, the receive path at codes 0 (clkrx, the spine, clkbuf) -30.0 ps, clkpi's table at code 20
+-9.2 ps, clkbuf's table at code 10 -14.6 ps (its units' steps shrink in the cold), the slicer's
+sampling offset -9.8 ps, and the pulse centre's own move +11.9 ps. The drift is asked to be at most
+30 ps at each process, and the margin cold at least 0.40 UI: both are missed (the pending row
+clock_path_drift). The margin hot, 0.390 UI, is itself below 0.40 now that the model counts the
+clock's supply-induced jitter, 6.50 ps rms at slow and 9.08 ps at slow_cold, beside its random
+jitter (0.35 / 0.25 ps): at 1e-12 the bathtub's edges move in by about 7 sigma each. Nothing
+follows the drift after training (issue 15's tracking).
 
 ## Phase training on the interpolator's code
 
@@ -252,7 +272,7 @@ Each item is a row of signoff/pending, with its figures there:
   (clock_insertion_delay).
 - The sampling instant moves by SENS_ALL_SHORT with every supply of the path together, against 0.5
   (clock_supply_sensitivity): the interpolator's own CMOS delay is the larger part.
-- The trained instant's drift over temperature (clock_path_drift): DRIFT_SHORT.
+- The trained instant's drift over temperature (clock_path_drift): the cold die's instant moves 57.2 ps earlier at the hot die's codes (make hot-cold, ss), against 30 ps, leaving the model's 1e-12 margin at 0.264 UI against 0.40.
 - The path's own noise beyond clkrx's first stage is not counted in the model's margin yet
   (clock_path_noise); the supply-induced jitter is.
 - The clock's energy per bit is ENERGY_SHORT against 0.30 pJ/bit (clock_energy).
