@@ -218,7 +218,7 @@ extracted slicer):
 | clkspine's and div4's (vdd_cd) | 0.211 ps/mV | 0.341 | 0.138 | 0.455 |
 | clkbuf's (vdd_cb) | 0.158 ps/mV | 0.239 | 0.105 | 0.322 |
 | the logic's, on clkbuf's dt lines | 0.006 ps/mV | 0.022 | 0.000 | 0.020 |
-| every supply together | SENS_ALL |
+| every supply together | 0.927 ps/mV | 1.385 | 0.658 | 2.038 |
 
 The receive path alone (clkrx, the spine, clkbuf) takes 0.48 ps/mV at typical (0.76 to 1.87 ps/mV
 before, on the path with the receive-side delay line), and nothing of the logic's supply reaches the
@@ -258,7 +258,17 @@ LANE_TABLE
 
 ## Energy
 
-ENERGY_TABLE
+The lane at typical (the design-time lane run of 4eb0f1b below, trained codes; pJ/bit): the whole
+2.28 (1.84 on the receive-side delay line, the CI run of b8e4c52), of which transmit (4:1 stage,
+predriver, driver) 0.594, receive (load, slicers, deserialisers) 0.709, the slicers' clock buffers
+(vdd_cb) 0.587, the 4:1 stage's clock pins 0.066, and 1/16 of the clock lane 0.325: its transmit
+side (clkpi, predrv, capdrv) 2.907, its receive side (rxterm, clkrx) 0.365, the spine with div4
+1.919 and the quadrature pins 0.014 before the share. The clock per bit, clkbuf with its loads and
+1/16 of the shared blocks, is 0.91 pJ/bit against the 0.30 asked (0.39 + 0.07 before). Where it goes:
+clkbuf 1.03..1.33 pJ/ns on its bench (its loads about 0.32 of it; the cross pairs' contention, the
+output drains and the trim units the rest), the spine's 300 fF a phase from the floorplan 3.16 pJ/ns
+shared (0.10 pJ/bit), clkpi 3.28 pJ/ns shared (0.10 pJ/bit), div4 with the port's 276 fF word-clock
+load 0.68 pJ/ns shared (the pending row clock_energy).
 
 ## What is not met
 
@@ -270,10 +280,10 @@ Each item is a row of signoff/pending, with its figures there:
   slow_cold against the glitch rule's 469..471 ps (clock_glitch_rule).
 - The receive path from the line to ck at fine code 0 takes 534.2 ps at typical against 400
   (clock_insertion_delay).
-- The sampling instant moves by SENS_ALL_SHORT with every supply of the path together, against 0.5
+- The sampling instant moves by 0.93 / 1.39 / 0.66 / 2.04 ps/mV at typical / slow / fast / slow_cold with every supply of the path together, against 0.5
   (clock_supply_sensitivity): the interpolator's own CMOS delay is the larger part.
 - The trained instant's drift over temperature (clock_path_drift): the cold die's instant moves 57.2 ps earlier at the hot die's codes (make hot-cold, ss), against 30 ps, leaving the model's 1e-12 margin at 0.264 UI against 0.40.
 - The path's own noise beyond clkrx's first stage is not counted in the model's margin yet
   (clock_path_noise); the supply-induced jitter is.
-- The clock's energy per bit is ENERGY_SHORT against 0.30 pJ/bit (clock_energy).
+- The clock's energy per bit is 0.91 pJ/bit at typical in the lane against 0.30 pJ/bit (clock_energy).
 - The spine's far end carries up to 26.7 ps of ck/ck_b skew at slow, mostly clkrx's own (clock_skew).
