@@ -192,7 +192,7 @@ clock shaped by CMOS stages to each 20..80 % edge, alternating 10 mV; design-tim
 slow is the slowest corner at every edge (typical 288.1..303.3 ps, fast 236.3..245.9, slow_cold
 357.4..379.6 ps). clkbuf's ck edge at slow is 52.7 ps, so the rule there is about 469.3 ps; clkbuf's
 own walks keep 482.8 ps or more. The model's sampling offset is taken at clkbuf's measured edge at
-each corner (gapcap.blocks.slicer.CLK_EDGE_20_80_S): SAMPLING_OFFSET.
+each corner (gapcap.blocks.slicer.CLK_EDGE_20_80_S): 50.0 / 72.8 / 32.6 / 62.8 ps at typical / slow / fast / slow_cold (the parameter files; 47.0 / 67.2 / 33.0 / 53.2 ps from the 58 ps ramp before).
 
 ## Supply sensitivity and supply noise
 
@@ -254,7 +254,28 @@ follows the drift after training (issue 15's tracking).
 
 ## Phase training on the interpolator's code
 
-LANE_TABLE
+The sequencer's phase step (docs/logic.md, section The clock-phase step) scans the interpolator's
+64 codes (two UI) with the trims 24 steps above the calibrated ones, finds the closed zones around
+the data crossings, and takes the centre between two zones, or one zone's centre plus or minus
+n_half (16 codes, half a UI at every corner by construction); every step of the code waits
+CPI_SETTLE (48 clk125 cycles) for the sideband. The lane then runs the trained codes on its own
+clock edges (`signoff sim signoff/gapcap.toml lane --corner C`, design-time runs of 4eb0f1b, long
+route, extracted slicer, 264 bits):
+
+| | typical | slow | fast | slow_cold |
+|---|---|---|---|---|
+| trained phase code (cdly) / fine code (dly, held) | 41 / 10 | 20 / 10 | 25 / 10 | 23 / 10 |
+| sampling instant after the data crossing, even / odd slicer | 0.501 / 0.497 UI | 0.511 / 0.506 | 0.487 / 0.484 | 0.477 / 0.473 |
+| sampling margin (sample_margin_ui) | 0.478 UI | 0.469 | 0.480 | 0.471 |
+| bit errors | 0 of 264 | 0 of 264 | 0 of 264 | 0 of 264 |
+| eye height / width | 244.0 mV / 0.982 UI | 246.2 / 0.983 | 236.6 / 0.987 | 226.6 / 0.967 |
+| the model's eye against the lane's | 1.5 % | 0.8 % | 2.9 % | 1.3 % |
+| training, long route | 168.6 us | 176.1 | 168.9 | 176.0 |
+
+Every instant lands within 0.03 UI of the eye's centre (0.42 to 0.53 UI on the path before) and
+every margin is 0.47 UI or more (0.416 to 0.471 before). The training is longer than before (86 to
+98 us): the scan has twice the codes and waits for the sideband at each (docs/logic.md; the
+specification's limit is 250 us).
 
 ## Energy
 
