@@ -473,7 +473,8 @@ def test_network_against_ngspice_equivalent_circuit(params, tmp_path):
 
 def test_clock_crossings_and_sampling_instants(params):
     """A Gm-only clock driver into R || C (1-nm route, 1-ps edges): the 1 GHz square wave's rising
-    0-V crossing comes tau ln(1 + tanh(H / 2 tau)) after the plates' edge (H = 500 ps, tau =
+    0-V crossing comes tau ln(1 + tanh(H / 2 tau)) after the plates' edge (the plates rise t_pi +
+    t_tx_clk after the i phase; H = 500 ps, tau =
     C/(G + 1/R): the first-order lag's periodic steady state), the falling one 500 ps later; the
     odd slicer's instant is then the even one's + (t_rxclk_fall - t_rxclk_rise), the skew of the two
     clock edges at the slicers' pins (the model's line itself has none)."""
@@ -483,7 +484,7 @@ def test_clock_crossings_and_sampling_instants(params):
                             t_rxclk_rise_s=292e-12, t_rxclk_fall_s=312e-12)
     tau = c / (g + 1 / r)
     t_cr, t_cf = mdl.clock_crossings_s(p, lumped_route(), 0, 1, 1)
-    want = (mdl.T_CLK_RISE0_S + p.t_tx_clk_s + tau * math.log(1 + math.tanh(250e-12 / tau))) % 1e-9
+    want = (mdl.T_CLK_RISE0_S + p.t_pi_s + p.t_tx_clk_s + tau * math.log(1 + math.tanh(250e-12 / tau))) % 1e-9
     assert abs(t_cr - want) < 0.5e-12, f"rising crossing at {t_cr * 1e12:.2f} ps, want {want * 1e12:.2f} ps (tau {tau * 1e12:.0f} ps)"
     assert abs((t_cf - t_cr) % 1e-9 - 500e-12) < 0.2e-12, f"falling crossing {(t_cf - t_cr) * 1e12:.2f} ps after the rising one, want 500 ps"
     ps = mdl.pulse_set(p, lumped_route(), 0, 1, 1)
@@ -746,19 +747,20 @@ def test_odd_numbering_shift_both_wraps():
 
 def test_slicers_decide_adjacent_bits_when_code0_straddles_a_crossing():
     """Fast corner, short route, preset codes (tests/cases/model_params_fast.json with its clock
-    path moved by 192 ps, so that the even slicer's code-0 instant sits at +0.497 UI and the odd's,
-    0.006 UI later, wraps to the other end): both slicers must still decide the stream with one
-    latency (adjacent bits), at fine delay codes 0, 8 and 15."""
+    path moved so that the even slicer's code-0 instant sits at +0.497 UI, and the odd's edge set
+    3 ps (0.006 UI) after the even's, so that it wraps to the other end): both slicers must still
+    decide the stream with one latency (adjacent bits), at fine delay codes 0, 8 and 15."""
     p0 = clock_tables.load(Path(__file__).resolve().parent / "cases" / "model_params_fast.json")
-    # the parameter file's own code-0 instant sits 0.11 UI after the pulse centre: the clock path
-    # moved later by the same time on both edges puts the even instant at +0.497 UI, and the
-    # pins' skew (+3 ps, 0.006 UI) takes the odd one past the half-UI end, where it wraps
+    # the clock path moved by the same time on both edges puts the even instant at +0.497 UI, and
+    # the odd edge 3 ps (0.006 UI) after it (the file's own pins' skew replaced) takes the odd one
+    # past the half-UI end, where it wraps
     m0 = mdl.LinkModel(p0, "short")
     m0.set_tx_codes(6, 5, 0)
     m0.set_rx_codes(3, 0, 0, dly=0, cdly=0)
     ps0 = m0.pulses(6, 5, 3)
     d = (0.497 * T) - (ps0.tau_e_s - ps0.t_mid_s)
-    p = dataclasses.replace(p0, t_rxclk_rise_s=p0.t_rxclk_rise_s + d, t_rxclk_fall_s=p0.t_rxclk_fall_s + d)
+    skew = (ps0.tau_o_s - ps0.tau_e_s) - 3e-12
+    p = dataclasses.replace(p0, t_rxclk_rise_s=p0.t_rxclk_rise_s + d, t_rxclk_fall_s=p0.t_rxclk_fall_s + d - skew)
     m1 = mdl.LinkModel(p, "short")
     m1.set_tx_codes(6, 5, 0)
     m1.set_rx_codes(3, 0, 0, dly=0, cdly=0)

@@ -104,14 +104,25 @@ latency (docs/logic.md).
 Trim codes are the 6-bit register values (bit 5 the sign: 33 is one step down, 0 and 32 are the
 mid code); the fine code is clkbuf's dt thermometer (0..20, held at the register's 10), the phase
 code clkpi's (0..63 over one 1 GHz period, two UI). Energy at typical splits (pJ/bit, same run):
-README_ENERGY. The clock path (docs/clock.md): the clock's phase is set on the transmit die by
+transmit (4:1 stage, predriver, driver) 0.594, receive (load, slicers,
+deserialisers) 0.709, the slicers' clock buffers with the fine deskew 0.587, the 4:1 stage's clock
+pins 0.066, 1/16 of the clock lane 0.325 (clkpi with the clock's driver 2.907 of it, the spine with
+div4 1.919, before the share; the design-time lane run of 4eb0f1b at typical; the datasheet has
+every corner of the CI run). The clock path (docs/clock.md): the clock's phase is set on the transmit die by
 clkpi, an interpolator on the quadrature clocks ahead of the clock lane's driver (its step 1/32 UI
 by construction at every corner, 15.6 ps mean), whose code the logic sends over the sideband; the
 receive path is clkrx, the spine (clkspine, its load from a floorplan of the 16 bits) and each bit's
 clkbuf, whose fine deskew is a 20-line thermometer of 101 to 128 ps in steps of at most 8.2 ps,
 safe to step while data runs; div4 on the spine drives the port's word clock. The phase step scans
 the 64 codes at a stressed threshold and centres on the crossings it finds (docs/logic.md).
-Not met (signoff/pending): README_NOTMET. The margin estimate assumes Gaussian noise at the slicer
+Not met (signoff/pending): the interpolator's steps at fast and slow_cold (20.7 / 20.6 ps
+against 20), their spread and the one-period change of an edge in flight, and its walk against the
+glitch rule at slow_cold; the receive path's 534 ps against 400 at typical; the supply sensitivity
+(0.93 ps/mV at typical, 2.04 at slow_cold, all supplies together, against 0.5); the drift between
+-40 and 105 C at ss (the cold die's instant 57 ps early at the hot die's codes, `make hot-cold`:
+the model's margin 0.390 UI hot, 0.264 UI cold, against 0.40); the path's own noise beyond clkrx's
+first stage, not counted; the clock's 0.91 pJ/bit against 0.30; the ck/ck_b skew at the spine
+(26.7 ps at slow). The margin estimate assumes Gaussian noise at the slicer
 (the line's `.noise` run and the slicer's own front-end estimate) and Gaussian clock jitter: the
 clock receiver's first-stage noise over its slew and the path's jitter under 10 mV rms of supply
 noise on each supply (benches/clkpath_noise_tb.sp, design-time runs); the deterministic jitter is
