@@ -45,29 +45,29 @@ the link model on the block benches of the same run and corner; "-": the row doe
 | figure | specification's limit | typical | slow | fast | slow_cold | run |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, 2 Gb/s, long route, trained codes | 0 | 0 of 264 bits | 0 of 264 | 0 of 264 | 0 of 264 | lane bench, extracted slicer |
-| slicer-input eye height, differential | >= 80 mV | 248.2 mV | 247.3 mV | 236.8 mV | 225.0 mV | lane bench, extracted slicer |
-| slicer-input eye width | >= 0.55 UI | 0.985 UI | 0.983 UI | 0.985 UI | 0.969 UI | lane bench, extracted slicer |
-| sampling margin: effective sampling instant to the nearer edge of the open eye, both slicers | >= 0.25 UI | 0.457 UI | 0.471 UI | 0.441 UI | 0.416 UI | lane bench, extracted slicer (clock crossings of that run plus the slicer bench's sampling offset) |
-| sampling instant after the data crossing, even / odd slicer (mean) | - | 0.523 / 0.527 UI | 0.506 / 0.510 UI | 0.445 / 0.449 UI | 0.419 / 0.423 UI | lane bench, extracted slicer |
+| slicer-input eye height, differential | >= 80 mV | 244.0 mV | 246.2 mV | 236.6 mV | 226.6 mV | lane bench, extracted slicer |
+| slicer-input eye width | >= 0.55 UI | 0.982 UI | 0.983 UI | 0.987 UI | 0.967 UI | lane bench, extracted slicer |
+| sampling margin: effective sampling instant to the nearer edge of the open eye, both slicers | >= 0.25 UI | 0.478 UI | 0.469 UI | 0.480 UI | 0.471 UI | lane bench, extracted slicer (clock crossings of that run plus the slicer bench's sampling offset) |
+| sampling instant after the data crossing, even / odd slicer (mean) | - | 0.501 / 0.497 UI | 0.511 / 0.506 UI | 0.487 / 0.484 UI | 0.477 / 0.473 UI | lane bench, extracted slicer |
 | receiver-pad eye height, short route, trained codes | >= 80 mV | 468.3 mV | 453.4 mV | 425.2 mV | - | pad bench, extracted slicer (the slicers are the pad's load; the line starts at rest) |
 | model eye height against the pad bench's, short route | <= 20 % | 0.7 % | 2.9 % | 1.1 % | - | pad bench, model against extracted slicer |
 | slicer-input level after 32 equal bits, long route, -40 / 105 C | >= 50 mV | 125.3 / 148.7 mV | 94.8 / 161.3 mV | 130.5 / 120.1 mV | - | cid deck, the driver's design codes, extracted slicer |
 | the same, short route, -40 / 105 C | >= 50 mV | 134.8 / 163.6 mV | 97.2 / 175.9 mV | 145.8 / 137.0 mV | - | cid deck, the driver's design codes, extracted slicer |
 | slicer offset after the logic's trim search, worst of 30 mismatch samples (the worse of the thresholds after a 1 and after a 0) | <= 10 mV | 2.78 mV | 2.39 mV | 4.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch (the same in signoff/slicer.toml, SIGNOFF PASS) |
 | raw slicer offset before trim, sigma of 30 samples (stretch) | - | 9.16 mV | 9.03 mV | 9.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch |
-| energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 1.84 pJ/bit | (1.69) | (2.03) | (1.61) | lane bench, extracted slicer |
-| the slicers' clock buffers with the fine trim (vdd_cb), energy per bit | - (0.30 aimed at, pending) | 0.390 pJ/bit | (0.354) | (0.428) | (0.333) | lane bench, extracted slicer |
-| training, reset to error-free, long route, from the route's preset | <= 250 us | 93.4 us | 95.4 us | 86.0 us | 97.7 us | model bench, model (logic on Verilator) |
-| training, reset to error-free, short route, from the route's preset | <= 250 us | 98.1 us | 93.4 us | 95.4 us | 93.4 us | model bench, model (logic on Verilator) |
-| model eye height against the lane's, long route | <= 20 % | 0.16 % | 0.37 % | 2.8 % | 0.47 % | lane bench, model against extracted slicer |
-| model eye width against the lane's (model less lane), long route | - | +0.001 UI | -0.005 UI | +0.008 UI | -0.005 UI | lane bench, model against extracted slicer |
-| timing margin at 1e-12, sampling instant to the nearer edge (stretch); its assumed noise at the slicer and random jitter, rms | - | 0.462 UI; 0.54 mV, 0.16 ps | 0.468 UI; 0.64 mV, 0.35 ps | 0.453 UI; 0.46 mV, 0.10 ps | 0.409 UI; 0.47 mV, 0.25 ps | model bench, model estimate |
+| energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 2.28 pJ/bit | (2.07) | (2.50) | (1.96) | lane bench, extracted slicer |
+| the slicers' clock buffers with the fine deskew (vdd_cb), energy per bit | - (the whole clock 0.30 aimed at, pending) | 0.587 pJ/bit | (0.530) | (0.647) | (0.483) | lane bench, extracted slicer |
+| training, reset to error-free, long route, from the route's preset | <= 250 us | 168.6 us | 176.1 us | 168.9 us | 176.0 us | model bench, model (logic on Verilator) |
+| training, reset to error-free, short route, from the route's preset | <= 250 us | 177.8 us | 174.1 us | 175.9 us | 174.0 us | model bench, model (logic on Verilator) |
+| model eye height against the lane's, long route | <= 20 % | 1.5 % | 0.8 % | 2.9 % | 1.3 % | lane bench, model against extracted slicer |
+| model eye width against the lane's (model less lane), long route | - | +0.005 UI | -0.006 UI | +0.006 UI | -0.003 UI | lane bench, model against extracted slicer |
+| timing margin at 1e-12, sampling instant to the nearer edge (stretch); its assumed jitter: random, and under 10 mV rms of supply noise, rms | - | 0.419 UI; 0.16 ps, 4.98 ps | 0.389 UI; 0.35, 6.50 ps | 0.439 UI; 0.09, 3.37 ps | 0.358 UI; 0.25, 9.08 ps | model bench, model estimate (the supply-noise jitter from benches/clkpath_noise_tb.sp, design-time runs) |
 | logic bench: cases that missed their expectation (15 cases) | 0 | 0 | | | | logic bench (Verilator, typical parameters; the mixed-corner cases on the slow and fast parameter files) |
 | logic reset test: outputs unknown after reset, and ports and registers off their reset values (both strap values) | 0 | 0 | | | | logic bench (Icarus 13) |
 | the logic's flow: route violations; worst setup / hold slack over slow and fast, 5 % derate | 0; >= 0 / >= 0 ns | 0; +0.318 / +0.142 ns | | | | flow bench (stock OpenROAD flow, sky130hd, ss 1.60 V 100 C and ff 1.95 V -40 C) |
 | the logic: cells, area, utilisation, power at typical | - | 7,272 cells, 87,520 um^2, 36.0 %, 27.9 mW (activity 0.5 on the rx words, 0.1 elsewhere) | | | | flow bench in that CI run |
-| trained codes, long route: cs, gm, rl, trim even, trim odd, fine delay (held), shared delay | - | 10, 4, 4, 33, 33, 8, 11 | 9, 4, 4, 33, 33, 8, 20 | 11, 4, 4, 33, 33, 8, 20 | 9, 4, 4, 33, 33, 8, 23 | lane bench, logic on the model |
-| lane transient's CPU time per simulated bit | - | 1.95 s | 1.85 s | 2.17 s | 1.81 s | lane bench under signoff, in that CI run |
+| trained codes, long route: cs, gm, rl, trim even, trim odd, fine deskew (held), phase | - | 10, 4, 4, 33, 33, 10, 41 | 9, 4, 4, 33, 33, 10, 20 | 11, 4, 4, 33, 33, 10, 25 | 9, 4, 4, 33, 33, 10, 23 | lane bench, logic on the model |
+| lane transient's CPU time per simulated bit | - | 2.78 s | 2.45 s | 3.21 s | 2.62 s | lane bench under signoff, in that CI run |
 
 Every figure names its run. "extracted slicer" means the transistor netlists with the slicer (and
 its trim DAC) replaced by its C-only extraction from the drawn layout (layout/slicer.py, signoff's
@@ -79,10 +79,8 @@ trained codes, the energy split, the register map and the pins, is the datasheet
 [docs/datasheet.md](docs/datasheet.md), built by `make datasheet` from the same run.
 
 Figures of `signoff run` (its spec/values.csv and the benches' logs) in `.ci/run` on a clean clone
-of commit b8e4c52 on this machine, with an empty HOME and the machine to itself: 42.8 minutes of
-wall time and 255.0 CPU-minutes (user 250.2 + sys 4.8) on 8 cores; 560 unit tests passed;
-signoff/gapcap.toml SIGNOFF PASS, 22 of 22 rows met at their corners and 4 of 4 faults caught;
-signoff/slicer.toml SIGNOFF PASS. The lane ran the codes that the logic trained on
+of commit 64350f3 on this machine, with an empty HOME and the machine to itself: CI_SUMMARY. The lane
+figures equal the design-time lane runs of 4eb0f1b at every corner (the same netlists). The lane ran the codes that the logic trained on
 the model at each corner (long route, 8 mm, PRBS7, the neighbouring pair with PRBS9 from its bench
 source); the pad bench ran the short route's trained codes; cid runs the driver's design codes (a
 plain deck cannot train). slow_cold is ss, 1.71 V, -40 C with the resistors and capacitors high;
