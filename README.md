@@ -49,8 +49,8 @@ the link model on the block benches of the same run and corner; "-": the row doe
 | slicer-input eye width | >= 0.55 UI | 0.982 UI | 0.983 UI | 0.987 UI | 0.967 UI | lane bench, extracted slicer |
 | sampling margin: effective sampling instant to the nearer edge of the open eye, both slicers | >= 0.25 UI | 0.478 UI | 0.469 UI | 0.480 UI | 0.471 UI | lane bench, extracted slicer (clock crossings of that run plus the slicer bench's sampling offset) |
 | sampling instant after the data crossing, even / odd slicer (mean) | - | 0.501 / 0.497 UI | 0.511 / 0.506 UI | 0.487 / 0.484 UI | 0.477 / 0.473 UI | lane bench, extracted slicer |
-| receiver-pad eye height, short route, trained codes | >= 80 mV | 468.3 mV | 453.4 mV | 425.2 mV | - | pad bench, extracted slicer (the slicers are the pad's load; the line starts at rest) |
-| model eye height against the pad bench's, short route | <= 20 % | 0.7 % | 2.9 % | 1.1 % | - | pad bench, model against extracted slicer |
+| receiver-pad eye height, short route, trained codes | >= 80 mV | 467.4 mV | 450.4 mV | 423.7 mV | - | pad bench, extracted slicer (the slicers are the pad's load; the line starts at rest) |
+| model eye height against the pad bench's, short route | <= 20 % | 0.9 % | 3.5 % | 1.4 % | - | pad bench, model against extracted slicer |
 | slicer-input level after 32 equal bits, long route, -40 / 105 C | >= 50 mV | 125.3 / 148.7 mV | 94.8 / 161.3 mV | 130.5 / 120.1 mV | - | cid deck, the driver's design codes, extracted slicer |
 | the same, short route, -40 / 105 C | >= 50 mV | 134.8 / 163.6 mV | 97.2 / 175.9 mV | 145.8 / 137.0 mV | - | cid deck, the driver's design codes, extracted slicer |
 | slicer offset after the logic's trim search, worst of 30 mismatch samples (the worse of the thresholds after a 1 and after a 0) | <= 10 mV | 2.78 mV | 2.39 mV | 4.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch (the same in signoff/slicer.toml, SIGNOFF PASS) |
@@ -87,16 +87,11 @@ plain deck cannot train). slow_cold is ss, 1.71 V, -40 C with the resistors and 
 it holds the lane's and the model's rows ("-": the row does not run there).
 
 
-The sampling margin at slow_cold (0.416 UI) is the tightest lane row. The model starts its line in
-the pattern's periodic steady state, the state the lane's compared bits are in: it agrees with the
-lane's eye within 2.8 % in height and 0.008 UI in width at the four corners, and with the pad
-bench's within 2.9 %. Before, it started its line from a run of zeros, whose slow settling (the
-line's RL x Cwire pole, 19 to 39 ns) was still in the compared bits, and read 18.4 % low at
-slow_cold (the CI run of 1ac282c; docs/model.md, section Agreement with the transistor benches).
-CI's cost per bench is in [docs/ci_cost.md](docs/ci_cost.md). The logic's flow: 7,272 cells,
-87,520 um^2, 36.0 %, 27.9 mW at typical (activity 0.5 on the rx words, 0.1 elsewhere), routed with
-+0.318 ns of setup slack at slow and +0.142 ns of hold at fast, the same CI run (docs/flow.md); its
-sequencer is one module a step under a small top, with a registered read port of two cycles'
+The sampling margin at slow (0.469 UI) is the tightest lane row; every trained instant lies within
+0.03 UI of the eye's centre. The model starts its line in the pattern's periodic steady state, the
+state the lane's compared bits are in: it agrees with the lane's eye within 2.9 % in height and
+0.006 UI in width at the four corners, and with the pad bench's within 3.5 % (docs/model.md,
+section Agreement with the transistor benches). CI's cost per bench is in [docs/ci_cost.md](docs/ci_cost.md). The logic's flow: FLOW_SUMMARY (docs/flow.md); its sequencer is one module a step under a small top, with a registered read port of two cycles'
 latency (docs/logic.md).
 
 Trim codes are the 6-bit register values (bit 5 the sign: 33 is one step down, 0 and 32 are the
