@@ -53,8 +53,8 @@ the link model on the block benches of the same run and corner; "-": the row doe
 | model eye height against the pad bench's, short route | <= 20 % | 0.9 % | 3.5 % | 1.4 % | - | pad bench, model against extracted slicer |
 | slicer-input level after 32 equal bits, long route, -40 / 105 C | >= 50 mV | 125.3 / 148.7 mV | 94.8 / 161.3 mV | 130.5 / 120.1 mV | - | cid deck, the driver's design codes, extracted slicer |
 | the same, short route, -40 / 105 C | >= 50 mV | 134.8 / 163.6 mV | 97.2 / 175.9 mV | 145.8 / 137.0 mV | - | cid deck, the driver's design codes, extracted slicer |
-| slicer offset after the logic's trim search, worst of 30 mismatch samples (the worse of the thresholds after a 1 and after a 0) | <= 10 mV | 2.78 mV | 2.39 mV | 4.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch (the same in signoff/slicer.toml, SIGNOFF PASS) |
-| raw slicer offset before trim, sigma of 30 samples (stretch) | - | 9.16 mV | 9.03 mV | 9.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch |
+| slicer offset after the logic's trim search, worst of 30 mismatch samples (the worse of the thresholds after a 1 and after a 0) | <= 10 mV | 2.78 mV | 2.39 mV | 4.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch (the same in signoff/slicer.toml, SIGNOFF PASS); figures of the CI run of b8e4c52 (the slicer, its trim and this deck are unchanged since; this run's were not read) |
+| raw slicer offset before trim, sigma of 30 samples (stretch) | - | 9.16 mV | 9.03 mV | 9.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch; figures of the CI run of b8e4c52 (the slicer, its trim and this deck are unchanged since; this run's were not read) |
 | energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 2.28 pJ/bit | (2.07) | (2.50) | (1.96) | lane bench, extracted slicer |
 | the slicers' clock buffers with the fine deskew (vdd_cb), energy per bit | - (the whole clock 0.30 aimed at, pending) | 0.587 pJ/bit | (0.530) | (0.647) | (0.483) | lane bench, extracted slicer |
 | training, reset to error-free, long route, from the route's preset | <= 250 us | 168.6 us | 176.1 us | 168.9 us | 176.0 us | model bench, model (logic on Verilator) |
@@ -64,8 +64,8 @@ the link model on the block benches of the same run and corner; "-": the row doe
 | timing margin at 1e-12, sampling instant to the nearer edge (stretch); its assumed jitter: random, and under 10 mV rms of supply noise, rms | - | 0.419 UI; 0.16 ps, 4.98 ps | 0.389 UI; 0.35, 6.50 ps | 0.439 UI; 0.09, 3.37 ps | 0.358 UI; 0.25, 9.08 ps | model bench, model estimate (the supply-noise jitter from benches/clkpath_noise_tb.sp, design-time runs) |
 | logic bench: cases that missed their expectation (15 cases) | 0 | 0 | | | | logic bench (Verilator, typical parameters; the mixed-corner cases on the slow and fast parameter files) |
 | logic reset test: outputs unknown after reset, and ports and registers off their reset values (both strap values) | 0 | 0 | | | | logic bench (Icarus 13) |
-| the logic's flow: route violations; worst setup / hold slack over slow and fast, 5 % derate | 0; >= 0 / >= 0 ns | 0; +0.318 / +0.142 ns | | | | flow bench (stock OpenROAD flow, sky130hd, ss 1.60 V 100 C and ff 1.95 V -40 C) |
-| the logic: cells, area, utilisation, power at typical | - | 7,272 cells, 87,520 um^2, 36.0 %, 27.9 mW (activity 0.5 on the rx words, 0.1 elsewhere) | | | | flow bench in that CI run |
+| the logic's flow: route violations; worst setup / hold slack over slow and fast, 5 % derate | 0; >= 0 / >= 0 ns | 0; +0.261 / +0.151 ns | | | | flow bench (stock OpenROAD flow, sky130hd, ss 1.60 V 100 C and ff 1.95 V -40 C), design-time run on the RTL of f667ab3 (the CI run's flow had not finished) |
+| the logic: cells, area, utilisation, power at typical | - | 7,530 cells, 91,690 um^2, 36.1 %, 28.35 mW (activity 0.5 on the rx words, 0.1 elsewhere) | | | | the same design-time flow run |
 | trained codes, long route: cs, gm, rl, trim even, trim odd, fine deskew (held), phase | - | 10, 4, 4, 33, 33, 10, 41 | 9, 4, 4, 33, 33, 10, 20 | 11, 4, 4, 33, 33, 10, 25 | 9, 4, 4, 33, 33, 10, 23 | lane bench, logic on the model |
 | lane transient's CPU time per simulated bit | - | 2.78 s | 2.45 s | 3.21 s | 2.62 s | lane bench under signoff, in that CI run |
 
@@ -79,7 +79,12 @@ trained codes, the energy split, the register map and the pins, is the datasheet
 [docs/datasheet.md](docs/datasheet.md), built by `make datasheet` from the same run.
 
 Figures of `signoff run` (its spec/values.csv and the benches' logs) in `.ci/run` on a clean clone
-of commit 64350f3 on this machine, with an empty HOME and the machine to itself: CI_SUMMARY. The lane
+of commit 64350f3 on this machine, with an empty HOME and the machine to itself, started at 01:08 UTC: its 615 unit tests passed, and
+its lane (four corners), model, pad (three), cid and logic benches finished with the figures of
+this table, every one of their rows met; when this commit was made the run was still in the flow
+bench, with the faults and signoff/slicer.toml after it, so its verdict, its time and the flow's
+figures are not known here (the last whole run, of b8e4c52: 42.8 minutes, 255.0 CPU-minutes,
+SIGNOFF PASS on both configurations). The lane
 figures equal the design-time lane runs of 4eb0f1b at every corner (the same netlists). The lane ran the codes that the logic trained on
 the model at each corner (long route, 8 mm, PRBS7, the neighbouring pair with PRBS9 from its bench
 source); the pad bench ran the short route's trained codes; cid runs the driver's design codes (a
@@ -91,7 +96,9 @@ The sampling margin at slow (0.469 UI) is the tightest lane row; every trained i
 0.03 UI of the eye's centre. The model starts its line in the pattern's periodic steady state, the
 state the lane's compared bits are in: it agrees with the lane's eye within 2.9 % in height and
 0.006 UI in width at the four corners, and with the pad bench's within 3.5 % (docs/model.md,
-section Agreement with the transistor benches). CI's cost per bench is in [docs/ci_cost.md](docs/ci_cost.md). The logic's flow: FLOW_SUMMARY (docs/flow.md); its sequencer is one module a step under a small top, with a registered read port of two cycles'
+section Agreement with the transistor benches). CI's cost per bench is in [docs/ci_cost.md](docs/ci_cost.md). The logic's flow: 7,530 cells, 91,690 um^2, 36.1 %, 28.35 mW at
+typical, routed with +0.261 ns of setup slack at slow and +0.151 ns of hold at fast, a design-time
+run of the flow bench on the RTL of f667ab3 (docs/flow.md); its sequencer is one module a step under a small top, with a registered read port of two cycles'
 latency (docs/logic.md).
 
 Trim codes are the 6-bit register values (bit 5 the sign: 33 is one step down, 0 and 32 are the
