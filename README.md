@@ -81,7 +81,7 @@ trained codes, the energy split, the register map and the pins, is the datasheet
 Figures of `signoff run` (its spec/values.csv and the benches' logs) in `.ci/run` on a clean clone
 of commit 64350f3 on this machine, with an empty HOME and the machine to itself, started at 01:08 UTC: its 615 unit tests passed, and
 its lane (four corners), model, pad (three), cid and logic benches finished with the figures of
-this table, every one of their rows met; when this commit was made the run was still in the flow
+this table, each within its row's limit (read from the run folders; signoff's own verdict comes at the end); when this commit was made the run was still in the flow
 bench, with the faults and signoff/slicer.toml after it, so its verdict, its time and the flow's
 figures are not known here (the last whole run, of b8e4c52: 42.8 minutes, 255.0 CPU-minutes,
 SIGNOFF PASS on both configurations). The lane
