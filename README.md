@@ -76,7 +76,9 @@ signoff labels these rows "met on the schematic". "model" means the link model w
 parameters from the block benches of the same run at the same corner (themselves transistor runs
 with the extracted slicer). The whole table, every row at every corner with its source, the
 trained codes, the energy split, the register map and the pins, is the datasheet,
-[docs/datasheet.md](docs/datasheet.md), built by `make datasheet` from the same run.
+[docs/datasheet.md](docs/datasheet.md), built by `make datasheet` from a whole run: the one there is
+the CI run of b8e4c52's, on the clock path before the interpolator (its clock blocks, ports and
+register map are stale), since the run above had not finished.
 
 Figures of `signoff run` (its spec/values.csv and the benches' logs) in `.ci/run` on a clean clone
 of commit 64350f3 on this machine, with an empty HOME and the machine to itself, started at 01:08 UTC: its 615 unit tests passed, and
