@@ -64,8 +64,8 @@ the link model on the block benches of the same run and corner; "-": the row doe
 | timing margin at 1e-12, sampling instant to the nearer edge (stretch); its assumed jitter: random, and under 10 mV rms of supply noise, rms | - | 0.419 UI; 0.16 ps, 4.98 ps | 0.389 UI; 0.35, 6.50 ps | 0.439 UI; 0.09, 3.37 ps | 0.358 UI; 0.25, 9.08 ps | model bench, model estimate (the supply-noise jitter from benches/clkpath_noise_tb.sp, design-time runs) |
 | logic bench: cases that missed their expectation (15 cases) | 0 | 0 | | | | logic bench (Verilator, typical parameters; the mixed-corner cases on the slow and fast parameter files) |
 | logic reset test: outputs unknown after reset, and ports and registers off their reset values (both strap values) | 0 | 0 | | | | logic bench (Icarus 13) |
-| the logic's flow: route violations; worst setup / hold slack over slow and fast, 5 % derate | 0; >= 0 / >= 0 ns | 0; +0.261 / +0.151 ns | | | | flow bench (stock OpenROAD flow, sky130hd, ss 1.60 V 100 C and ff 1.95 V -40 C), design-time run on the RTL of f667ab3 (the CI run's flow had not finished) |
-| the logic: cells, area, utilisation, power at typical | - | 7,530 cells, 91,690 um^2, 36.1 %, 28.35 mW (activity 0.5 on the rx words, 0.1 elsewhere) | | | | the same design-time flow run |
+| the logic's flow: route violations; worst setup / hold slack over slow and fast, 5 % derate | 0; >= 0 / >= 0 ns | 0; +0.261 / +0.151 ns | | | | flow bench (stock OpenROAD flow, sky130hd, ss 1.60 V 100 C and ff 1.95 V -40 C) in that CI run (the same as its design-time run on the RTL of f667ab3) |
+| the logic: cells, area, utilisation, power at typical | - | 7,530 cells, 91,690 um^2, 36.1 %, 28.35 mW (activity 0.5 on the rx words, 0.1 elsewhere) | | | | flow bench in that CI run |
 | trained codes, long route: cs, gm, rl, trim even, trim odd, fine deskew (held), phase | - | 10, 4, 4, 33, 33, 10, 41 | 9, 4, 4, 33, 33, 10, 20 | 11, 4, 4, 33, 33, 10, 25 | 9, 4, 4, 33, 33, 10, 23 | lane bench, logic on the model |
 | lane transient's CPU time per simulated bit | - | 2.78 s | 2.45 s | 3.21 s | 2.62 s | lane bench under signoff, in that CI run |
 
@@ -82,10 +82,10 @@ register map are stale), since the run above had not finished.
 
 Figures of `signoff run` (its spec/values.csv and the benches' logs) in `.ci/run` on a clean clone
 of commit 64350f3 on this machine, with an empty HOME and the machine to itself, started at 01:08 UTC: its 615 unit tests passed, and
-its lane (four corners), model, pad (three), cid and logic benches finished with the figures of
-this table, each within its row's limit (read from the run folders; signoff's own verdict comes at the end); when this commit was made the run was still in the flow
-bench, with the faults and signoff/slicer.toml after it, so its verdict, its time and the flow's
-figures are not known here (the last whole run, of b8e4c52: 42.8 minutes, 255.0 CPU-minutes,
+its spec phase passed 22 of 22 rows in 2806 s (the lane at four corners, the model, pad, cid, logic
+and flow benches, with the figures of this table); when this commit was made the run was still in
+its faults phase, with signoff/slicer.toml after it, so its verdict and its time are not known here
+(the last whole run, of b8e4c52: 42.8 minutes, 255.0 CPU-minutes,
 SIGNOFF PASS on both configurations). The lane
 figures equal the design-time lane runs of 4eb0f1b at every corner (the same netlists). The lane ran the codes that the logic trained on
 the model at each corner (long route, 8 mm, PRBS7, the neighbouring pair with PRBS9 from its bench
