@@ -10,9 +10,10 @@ lands inside CI's 120 minutes. Neither is met yet: the row `ci_cost` in signoff/
 deskew, the spine with div4 on it, the deserialisers' r0, the supply-noise generator's tests),
 HOME an empty folder, CI=true, on this 8-core machine with nothing else running, started at 01:08
 UTC: its 615 unit tests passed (729.6 s beside signoff), and its lane, model, pad, cid and logic
-benches finished with every figure within its row's limit (read from their run folders); when
-this was written, 40 minutes in, it was still in the flow bench, with the faults and
-signoff/slicer.toml to come, so its verdict and its wall and CPU time are not known here. What grew, from design-time
+benches finished with every figure within its row's limit; signoff/gapcap.toml's spec phase passed
+22 of 22 rows in 2806 s (1638 s in the run of b8e4c52); when this was written, 50 minutes in, it
+was in its faults phase, with signoff/slicer.toml to come, so its verdict and its wall and CPU
+time are not known here. What grew, from design-time
 runs: the lane transient took 841..1020 CPU-s a corner beside other runs (453..493 for 1ac282c's
 netlists): clkpi's 424 transistors and 64 code lines on the transmit side, the deserialisers' r0
 on a 1 GHz clock, the spine's ladder and the 15 other bits' inputs; model_clkpi runs 65 windows
