@@ -250,7 +250,7 @@ sampling offset -9.8 ps, and the pulse centre's own move +11.9 ps. The drift is 
 clock_path_drift). The margin hot, 0.390 UI, is itself below 0.40 now that the model counts the
 clock's supply-induced jitter, 6.50 ps rms at slow and 9.08 ps at slow_cold, beside its random
 jitter (0.35 / 0.25 ps): at 1e-12 the bathtub's edges move in by about 7 sigma each. Nothing
-follows the drift after training (issue 15's tracking).
+follows the drift after training (no background tracking is built).
 
 ## Phase training on the interpolator's code
 
