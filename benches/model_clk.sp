@@ -3,9 +3,10 @@
 *   header and netlist, or the design-time ones, and the pad and channel models ahead of this body; the .param
 *   values below are the long route's and are set from gapcap.codes, the delay code's timing from the constants
 *   that gapcap.blocks.clock checks its read-outs against, and v_pre_cm from the same run's earlier decks).
-* Path (all cells as netlisted): the bench's quadrature phases i, i_b, q, q_b (1 GHz, 0..{vdd}, 30 ps ramps,
-*   behind 50 ohm, as the lane drives ck1g, ck1g_b, ck_q, ck_qb) -> clkpi (the clock lane's phase interpolator,
-*   at shared code 0: its table comes from benches/model_clkpi.sp) -> predrv -> capdrv (the route's cs, gm) -> tx
+* Path (all cells as netlisted): clkpi's out and out_b at shared code 0 (the clock lane's phase interpolator on
+*   the bench's quadrature phases, as the lane drives them), as benches/model_clkpi.sp reads them at the
+*   predriver's pins: one whole period of that run at code 0, repeated (pi_replay.inc, below) -> predrv -> capdrv
+*   (the route's cs, gm) -> tx
 *   pads -> channel (len_mm; its quiet neighbour terminated as in the lane) -> rx pads -> rxterm (rl_code) and
 *   clkrx -> clkspine (the spine's driver and wire, with the other 15 bits' inputs; the lane's bit at its far end)
 *   -> clkbuf (its fine code from bench sources: 0 until the path has settled, then stepped, see Delay code) ->
@@ -14,6 +15,15 @@
 *   outputs into 2 fF each) and the two deserialisers' clock pins as their measured 2.2 fF each (deser1to4's
 *   transistors a copy cost more than this bench's budget); div4 (real, reset for the first 2.5 ns) on the
 *   spine's driver node in the clock lane, with the port's word-clock load inside it (its header).
+* The launch from model_clkpi's run: clkpi (424 transistors) took about a third of this deck's device
+*   evaluations, and at code 0 its output is one periodic waveform, which model_clkpi already reads at the same
+*   pins with the same predriver and capdrv behind them (the long route's codes). gapcap.blocks.clock takes the
+*   last whole period of code 0 there, cut in the middle of out's low phase, keeps the simulator's points to
+*   within 2 mV (so the source's corners, each a breakpoint, are few) and repeats it with that run's phase
+*   (pwl ... r=0 td=...): the predriver's gates then see what clkpi gave them. What this leaves out: the
+*   predriver's and capdrv's kick-back on clkpi's output with the real line behind them in place of
+*   model_clkpi's 1 pF (the predriver's input sees capdrv's gates, the same in both), and clkpi's supply
+*   current on the clock lane's transmit supply, which model_clkpi measures (e_pi_pj_per_ns_c0).
 * Printed (the path at delay code 0, the last settled window):
 *   t_tx_clk_ps    clkpi's out (50 % at predrv's pin) -> the clock capdrv's bottom plate bot_seg (50 %; the highest
 *                  segment the route's cs code enables): mean over both edges and both sides, the last window's 6 cycles
@@ -31,8 +41,8 @@
 *                  common mode with data running at the route's codes (the same driver, pads, route, rxterm)
 *   vl_pp_mv, sr_l_v_per_ns  the line's differential peak-to-peak there (the last window) and its mean |slope| at the
 *                  0-V crossings (for docs)
-*   e_cl_fj, e_ck_fj, e_cd_fj, e_cb_fj  energy per cycle over the last window: clock transmit (clkpi at code 0,
-*                  predrv, capdrv), clock receive (rxterm, clkrx), the clock lane's distribution (clkspine
+*   e_cl_fj, e_ck_fj, e_cd_fj, e_cb_fj  energy per cycle over the last window: clock transmit (predrv, capdrv;
+*                  gapcap.blocks.clock adds clkpi's at code 0 from model_clkpi), clock receive (rxterm, clkrx), the clock lane's distribution (clkspine
 *                  with the spine's wire, div4 with the port's word-clock load), the slicers' clock buffers
 *                  (clkbuf, at code 0)
 *   vn_a_uv        .noise at clkrx's first-stage outputs, v(a_p) - v(a_n), at the operating point (clock static:
@@ -41,7 +51,7 @@
 *   sr_a_v_per_ns  the slew of v(a_p) - v(a_n) at its 0-V crossings in the transient (mean of |slope|, the last window)
 *                  gapcap.blocks.clock gives the random jitter as vn_a_uv / sr_a_v_per_ns (the stages after the
 *                  first switch rail to rail and are not counted)
-* Start: the transient starts at the running state's mean. From a static operating point (i low, clkpi at code 0) the
+* Start: the transient starts at the running state's mean. From a static operating point (clkpi's out low) the
 *   series Cs hold the rest state's charge, and the line's differential mean then decays with
 *   (Cs + Cwire) / (G + 1/RL), about 30 ns: the crossings of the first cycles are skewed by up to a
 *   whole swing (design-time runs of this deck at slow, schematic, started at rest: cycles 3-6 ns,
@@ -50,7 +60,7 @@
 *   gapcap.blocks.clock.running_line_cm from the model_tx / model_gm / model_rx figures of the same run) and the
 *   enabled Cs segments' bottom plates at vdd/2, the mean of their rail-to-rail swing: every series Cs and
 *   clkrx's AC coupling caps then hold their running mean charge, and at the start the plates go to their
-*   rails (i low, clkpi at code 0) and the line takes its first half step from its mean. (The deck before started the line
+*   rails (clkpi's out low) and the line takes its first half step from its mean. (The deck before started the line
 *   at an estimated low phase, v_cm -/+ 82 mV a side where the running line swings about 105 mV, with
 *   clkrx's caps charged to that level: what was left decayed with the line's 30 ns and clkrx's self-bias,
 *   and the windows it read as settled, from 27 ns at typical and 45 ns at slow_cold, were still 1 to 2 ps
@@ -200,85 +210,10 @@ cdt19 dt19 0 10f
 vdt20 dt20_s 0 dc 0
 rdt20 dt20_s dt20 1k
 cdt20 dt20 0 10f
-* --- clkpi's code lines at code 0 (every unit on phase 0, i: u<j>p0 high), behind 1 kOhm (the code register)
-vhi hi 0 {vdd}
-ru0p0 hi u0p0 1k
-ru0p1 lo u0p1 1k
-ru0p2 lo u0p2 1k
-ru0p3 lo u0p3 1k
-ru1p0 hi u1p0 1k
-ru1p1 lo u1p1 1k
-ru1p2 lo u1p2 1k
-ru1p3 lo u1p3 1k
-ru2p0 hi u2p0 1k
-ru2p1 lo u2p1 1k
-ru2p2 lo u2p2 1k
-ru2p3 lo u2p3 1k
-ru3p0 hi u3p0 1k
-ru3p1 lo u3p1 1k
-ru3p2 lo u3p2 1k
-ru3p3 lo u3p3 1k
-ru4p0 hi u4p0 1k
-ru4p1 lo u4p1 1k
-ru4p2 lo u4p2 1k
-ru4p3 lo u4p3 1k
-ru5p0 hi u5p0 1k
-ru5p1 lo u5p1 1k
-ru5p2 lo u5p2 1k
-ru5p3 lo u5p3 1k
-ru6p0 hi u6p0 1k
-ru6p1 lo u6p1 1k
-ru6p2 lo u6p2 1k
-ru6p3 lo u6p3 1k
-ru7p0 hi u7p0 1k
-ru7p1 lo u7p1 1k
-ru7p2 lo u7p2 1k
-ru7p3 lo u7p3 1k
-ru8p0 hi u8p0 1k
-ru8p1 lo u8p1 1k
-ru8p2 lo u8p2 1k
-ru8p3 lo u8p3 1k
-ru9p0 hi u9p0 1k
-ru9p1 lo u9p1 1k
-ru9p2 lo u9p2 1k
-ru9p3 lo u9p3 1k
-ru10p0 hi u10p0 1k
-ru10p1 lo u10p1 1k
-ru10p2 lo u10p2 1k
-ru10p3 lo u10p3 1k
-ru11p0 hi u11p0 1k
-ru11p1 lo u11p1 1k
-ru11p2 lo u11p2 1k
-ru11p3 lo u11p3 1k
-ru12p0 hi u12p0 1k
-ru12p1 lo u12p1 1k
-ru12p2 lo u12p2 1k
-ru12p3 lo u12p3 1k
-ru13p0 hi u13p0 1k
-ru13p1 lo u13p1 1k
-ru13p2 lo u13p2 1k
-ru13p3 lo u13p3 1k
-ru14p0 hi u14p0 1k
-ru14p1 lo u14p1 1k
-ru14p2 lo u14p2 1k
-ru14p3 lo u14p3 1k
-ru15p0 hi u15p0 1k
-ru15p1 lo u15p1 1k
-ru15p2 lo u15p2 1k
-ru15p3 lo u15p3 1k
-* --- the transmit die's quadrature clocks, as gapcap/lane.py drives ck1g (i), ck1g_b, ck_q (q), ck_qb, into clkpi
-vi i_src 0 pulse(0 {vdd} 0.985n 30p 30p 0.47n 1n)
-vib ib_src 0 pulse({vdd} 0 0.985n 30p 30p 0.47n 1n)
-vq q_src 0 pulse(0 {vdd} 0.235n 30p 30p 0.47n 1n)
-vqb qb_src 0 pulse({vdd} 0 0.235n 30p 30p 0.47n 1n)
-ri i_src i 50
-rib ib_src i_b 50
-rq q_src q 50
-rqb qb_src q_b 50
-* --- clock lane transmit (clkpi at code 0, predrv, capdrv), line, receive
-xpi i i_b q q_b
-+ u0p0 u0p1 u0p2 u0p3 u1p0 u1p1 u1p2 u1p3 u2p0 u2p1 u2p2 u2p3 u3p0 u3p1 u3p2 u3p3 u4p0 u4p1 u4p2 u4p3 u5p0 u5p1 u5p2 u5p3 u6p0 u6p1 u6p2 u6p3 u7p0 u7p1 u7p2 u7p3 u8p0 u8p1 u8p2 u8p3 u9p0 u9p1 u9p2 u9p3 u10p0 u10p1 u10p2 u10p3 u11p0 u11p1 u11p2 u11p3 u12p0 u12p1 u12p2 u12p3 u13p0 u13p1 u13p2 u13p3 u14p0 u14p1 u14p2 u14p3 u15p0 u15p1 u15p2 u15p3
-+ pi_p pi_n vdd_cl 0 clkpi
+* --- the launch: clkpi's out and out_b at code 0, one period of benches/model_clkpi.sp's run repeated into the
+*     predriver's pins (gapcap.blocks.clock.launch_replay writes the sources in place of this line)
+.include pi_replay.inc
+* --- clock lane transmit (predrv, capdrv), line, receive
 xpd pi_p pi_n pd_p pd_n vdd_cl 0 predrv
 xdrv pd_p pd_n cs0 cs1 cs2 cs3 gm0 gm1 gm2 lo ctx_p ctx_n vdd_cl 0 capdrv
 xpad_tp cbump_tx_p ctx_p vdd_pad 0 pad

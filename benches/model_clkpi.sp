@@ -1,33 +1,46 @@
-* model_clkpi -- the clock lane's phase interpolator for the link model: clkpi's delay at code 0 from the i phase, and the extra delay of its out rising and out_b rising at each of its 64 codes against code 0
+* model_clkpi -- the clock lane's phase interpolator for the link model: clkpi's delay at code 0 from the i phase, and the extra delay of its out rising and out_b rising at the 16 codes of one quadrant (0..15, and 16 to check the rotation) against code 0; one period of clkpi's output at code 0 for model_clk
 * Run: `python -m gapcap.blocks --corner typical --out build/blocks/typical` (gapcap.blocks.clock puts signoff's
 *   header and netlist, or the design-time ones, ahead of this body; the code's timing from the constants that
 *   gapcap.blocks.clock checks its read-outs against).
-* Why a deck of its own: benches/model_clk.sp reads the whole path (clkpi at code 0, predrv, capdrv, route, pads,
-*   rxterm, clkrx, clkspine, clkbuf, the slicers) and clkbuf's fine codes; the shared code changes only clkpi's
-*   phase, ahead of the clock lane's predriver, whose edge the linear line and the receive path carry the same at
-*   every code, so the link model adds this deck's table to model_clk's path (t_cdly + t_dly).
+* Why a deck of its own: benches/model_clk.sp reads the whole path (predrv, capdrv, route, pads, rxterm, clkrx,
+*   clkspine, clkbuf, the slicers) and clkbuf's fine codes, from one period of clkpi's output at code 0 that this
+*   deck writes (pi_wave.txt, below) and model_clk repeats; the shared code changes only clkpi's phase, ahead of
+*   the clock lane's predriver, whose edge the linear line and the receive path carry the same at every code, so
+*   the link model adds this deck's table to model_clk's path (t_cdly + t_dly).
 * Path: the transmit die's quadrature 1 GHz clocks as the lane bench drives them (gapcap/lane.py: i = ck1g rising at
 *   k ns, q = ck_q at k ns + 250 ps, i_b and q_b their complements; 0..vdd pulses with 30 ps ramps behind 50 ohm)
 *   -> clkpi (its 64 code lines from bench sources, each behind 1 kOhm into 10 fF) -> out/out_b into the clock
 *   lane's predriver, itself into capdrv at the long route's codes (cs 12, gm 6) with 1 pF a side standing in for
 *   the line (clk_tx's loads: clkpi's phase is read at predriver's pins, where the lane's model_clk reads its launch).
-* Delay code: after settle_ns at code 0, one code a window on the running clock: 0, 1, .., 63 and 0 again. A
-*   window's lines are set by `alter` at a stop and the run resumed, t_lead (400 ps) before a whole nanosecond;
+* One quadrant: code c + 16 drives every unit from the phase a quarter period after the one it takes at code c
+*   (unit j takes phase floor((c + j) / 16) mod 4), and the four phases reach clkpi through equal paths (the same
+*   source, 50 ohm, input inverter and phase driver, each loaded by its 32 slices; clkpi's header): so clkpi at
+*   code c + 16 is clkpi at code c with every input a quarter period later, its edges 250 ps later. The deck reads
+*   codes 0..16; gapcap.blocks.clock builds the 64-code table from codes 0..15 and that rotation, and checks that
+*   code 16 reads code 0 plus 250 ps (the clean-clone CI run of 64350f3 read all 64 codes: every code c + 16
+*   within 0.6..1.8 ps of code c plus 250 ps at the four corners, the deck's own repeatability; schematic).
+*   The in-flight walk over every code and the wrap 63 -> 0 are benches/clkpi_tb.sp's and clkpi_step_tb.sp's.
+* Delay code: after settle_ns at code 0, one code a window on the running clock: 0, 1, .., 16. A window's lines
+*   are set by `alter` at a stop and the run resumed, t_lead (400 ps) before a whole nanosecond;
 *   the window reads the first rising crossing of i (vdd/2) t_settle after the switch and the falling one after
 *   it: out rising (vdd/2) after i's rising crossing, out_b rising after i's falling one. Code 0's edges are
 *   searched from t_skip after their crossing, every other window's from the window before's delay less t_back
 *   (100 ps); a window lasts the fewest whole periods that put the next switch t_guard (50 ps) after its edges,
 *   sized from the longest delay read so far (at least 1 ns) and t_ahead (100 ps) more (as benches/model_clk.sp
-*   reads its codes). A step moves exactly one unit by one phase (clkpi's header), so the sixty-four windows
-*   walk the whole period once: code 63 lies one step short of code 0 a period later.
+*   reads its codes). A step moves exactly one unit by one phase (clkpi's header).
+* The launch's waveform: at the end of code 0's window the deck writes v(pi_p) and v(pi_n), the predriver's pins,
+*   from the start of the run (pi_wave.txt: time and the two voltages, the simulator's own time points);
+*   gapcap.blocks.clock takes its last whole period at code 0 and model_clk repeats it into the predriver.
 * Printed:
 *   t_pi_ps_C, t_pib_ps_C  i's rising crossing -> out rising, i's falling crossing -> out_b rising, code
-*                  C = 0..63; t_pi_ps_0_end, t_pib_ps_0_end: code 0 again in the last window
-*   t_hold_ps_C, t_settle_ps_C, t_win_ns_C (and _0_end)  the window's hold (its edges before the next switch),
+*                  C = 0..16
+*   t_hold_ps_C, t_settle_ps_C, t_win_ns_C  the window's hold (its edges before the next switch),
 *                  settling (its crossing after its switch) and length
-*   e_pi_pj_per_ns_c0 / _c32  clkpi's supply energy per ns over 4 cycles at codes 0 and 32 (for docs)
+*   t_wave_end_ns  the time of the last point written to pi_wave.txt (code 0 holds until then)
+*   e_pi_pj_per_ns_c0  clkpi's supply energy per ns over 4 cycles at code 0 (for docs: gapcap.blocks.clock adds
+*                  it to model_clk's clock transmit energy, which no longer holds clkpi)
 *   gapcap.blocks.clock gives t_pi_s = t_pi_ps_0 (the launch's delay at code 0, out rising), and
-*   t_cdly_e_s[C] = t_pi_ps_C - t_pi_ps_0, t_cdly_o_s[C] = t_pib_ps_C - t_pib_ps_0.
+*   t_cdly_e_s[C] = t_pi_ps_(C mod 16) - t_pi_ps_0 + 250 ps x floor(C / 16), t_cdly_o_s from t_pib_ps the same.
 * Pass rule: none here (the link model's parameters; gapcap.blocks checks them for sanity).
 .param settle_ns=12
 .param t_settle=300p t_skip=50p t_back=100p t_guard=50p t_ahead=100p t_lead=400p
@@ -261,7 +274,7 @@ save v(i) v(pi_p) v(pi_n) i(vsup_pi)
 let tstop0 = settle_ns*1n - t_lead
 set tss = "$&tstop0"
 stop when time > $tss
-tran 2p 400n 0 20p
+tran 2p 120n 0 20p
 delete all
 let vh = vdd_c/2
 let ts = settle_ns*1n - t_lead
@@ -271,15 +284,12 @@ let d_p0 = 0
 let d_pb0 = 0
 let dmax = 1n
 let w = 0
-while w lt 65
-  $ ---- window w: code w (w = 64: code 0 again), set at the stop t_lead before a whole nanosecond
-  $      a +1 step moves one unit: at code c (1..63) unit j = (16 - c mod 16) mod 16 takes phase floor((c + j)/16)
-  $      mod 4 from the phase before it; at w = 64 (code 0 again) unit 0 steps from phase 3 back to 0
+while w lt 17
+  $ ---- window w: code w (0..16), set at the stop t_lead before a whole nanosecond
+  $      a +1 step moves one unit: at code c (1..16) unit j = (16 - c mod 16) mod 16 takes phase floor((c + j)/16)
+  $      mod 4 from the phase before it
   if w gt 0
     let cc = w
-    if w eq 64
-      let cc = 0
-    end
     let jj = 16 - (cc - 16*floor(cc/16))
     if jj eq 16
       let jj = 0
@@ -336,33 +346,26 @@ while w lt 65
   let t_set = (tl_r - tsw)*1e12
   let t_w = nwp
   set wl = "$&w"
-  if w lt 64
-    echo "t_pi_ps_$wl = $&t_pi"
-    echo "t_pib_ps_$wl = $&t_pib"
-    echo "t_hold_ps_$wl = $&t_hold"
-    echo "t_settle_ps_$wl = $&t_set"
-    echo "t_win_ns_$wl = $&t_w"
-  else
-    $ code 0 a period later than code 63 + 1: read less one period, as code 0 at the start
-    let t_pi = t_pi - 1000
-    let t_pib = t_pib - 1000
-    echo "t_pi_ps_0_end = $&t_pi"
-    echo "t_pib_ps_0_end = $&t_pib"
-    echo "t_hold_ps_0_end = $&t_hold"
-    echo "t_settle_ps_0_end = $&t_set"
-    echo "t_win_ns_0_end = $&t_w"
+  echo "t_pi_ps_$wl = $&t_pi"
+  echo "t_pib_ps_$wl = $&t_pib"
+  echo "t_hold_ps_$wl = $&t_hold"
+  echo "t_settle_ps_$wl = $&t_set"
+  echo "t_win_ns_$wl = $&t_w"
+  $ code 0's window: the predriver's pins from the start of the run, for model_clk's launch
+  if w eq 0
+    set wr_singlescale
+    set wr_vecnames
+    wrdata pi_wave.txt v(pi_p) v(pi_n)
+    let t_we = tnx*1e9
+    echo "t_wave_end_ns = $&t_we"
   end
-  $ clkpi's energy over the window's last 4 whole periods at codes 0 and 32
-  if w eq 0 or w eq 32
+  $ clkpi's energy over code 0's last 4 whole periods
+  if w eq 0
     let te1 = tnx - 0.2n
     let te0 = te1 - 4n
     meas tran qpi integ i(vsup_pi) from=$&te0 to=$&te1
     let epi = -qpi*vdd_c/4*1e12
-    if w eq 0
-      echo "e_pi_pj_per_ns_c0 = $&epi"
-    else
-      echo "e_pi_pj_per_ns_c32 = $&epi"
-    end
+    echo "e_pi_pj_per_ns_c0 = $&epi"
     unlet qpi
   end
   unlet tl_r tl_f tc0 tb0 tc_r tb_r t_pi t_pib t_hold t_set

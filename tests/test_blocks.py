@@ -228,24 +228,33 @@ def test_delay_code_tables_read_the_known_steps(params):
         assert abs(code0_drift_ps(params.source[name])) < 3.0, f"{name}: code 0's drift {params.source[name]!r}"
 
 
+def rotation_residual_ps(source: str) -> float:
+    """Code 16's residual from the rotation that a shared table's source records (': +x ps' at its end)."""
+    m = re.search(r"code 16 against code 0 \+ 250 ps: ([-+][0-9.]+) ps$", source)
+    assert m, f"no rotation residual recorded in the source {source!r}"
+    return float(m.group(1))
+
+
 def test_shared_delay_code_tables_read_the_known_steps(params):
-    """t_cdly_e[C] = C x 9 ps (clkpi's out rising after i's rising crossing), t_cdly_o[C] = C x 14 ps (out_b
-    rising after i's falling one), every shared code 0..63, read on model_clkpi (clkpi alone). The stand-in
+    """t_cdly_e[C] = (C mod 16) x 9 ps + 250 ps x floor(C / 16) (clkpi's out rising after i's rising
+    crossing), t_cdly_o[C] the same with 14 ps (out_b rising after i's falling one), every shared code
+    0..63, from model_clkpi's codes 0..16 (clkpi alone) and the quarter-period rotation. The stand-in
     decodes the code from its 64 one-hot lines (unit 0's phase and the count of units a phase ahead of it),
     so a deck that drives a wrong unit or phase, or steps the lines a window behind, reads 9 or 14 ps a code
-    off or more; a swapped pair of tables is 5 ps a code off, a factor of 2 9 or 14 ps (allowed: 1.5 ps: the
-    stand-in's lines carry the bench's 30-ps ramps, whose corners are the simulator's time points). Code 0
-    read again after code 63 (a period later: the deck takes the period off) is within 1.5 ps of code 0 at
-    the start (a deck that did not take it off would read 1000 ps)."""
+    off or more; a swapped pair of tables is 5 ps a code off, a factor of 2 9 or 14 ps, a rotation the wrong
+    way 500 ps a quadrant (allowed: 1.5 ps: the stand-in's lines carry the bench's 30-ps ramps, whose
+    corners are the simulator's time points). Code 16 reads code 0 + 250 ps within 1.5 ps."""
     for name, step in (("t_cdly_e_s", PSTEP_R_S), ("t_cdly_o_s", PSTEP_F_S)):
         table = getattr(params, name)
         assert len(table) == 64 and table[0] == 0.0, f"{name}: 64 entries from 0 expected, got {table}"
         for k, got in enumerate(table):
-            assert abs(got - k * step) < 1.5e-12, \
-                f"{name}[{k}] = {got * 1e12:.2f} ps, expected {k * step * 1e12:.1f} ps"
-        assert params.source[name].startswith("model_clkpi (benches/model_clkpi.sp), standin; monotonic"), \
+            want = (k % 16) * step + 250e-12 * (k // 16)
+            assert abs(got - want) < 1.5e-12, \
+                f"{name}[{k}] = {got * 1e12:.2f} ps, expected {want * 1e12:.1f} ps"
+        assert params.source[name].startswith("model_clkpi (benches/model_clkpi.sp), standin; monotonic; "
+                                              "codes 0..15 read, the rest by the quarter-period rotation"), \
             f"{name}: source {params.source[name]!r}"
-        assert abs(code0_drift_ps(params.source[name])) < 1.5, f"{name}: code 0's drift {params.source[name]!r}"
+        assert abs(rotation_residual_ps(params.source[name])) < 1.5, f"{name}: {params.source[name]!r}"
 
 
 def test_pi_launch_delay_reads_the_known_delay(params):
@@ -440,6 +449,29 @@ def dly_figures(steps_e_ps, steps_o_ps, base_e=200.0, base_o=230.0, hold_ps=800.
     return figs
 
 
+def pi_figures(steps_e_ps, steps_o_ps, base_e=200.0, base_o=230.0, hold_ps=800.0, settle_ps=410.0) -> dict:
+    """model_clkpi's figures for given per-code delays (ps) above a base, codes 0..16 (17 entries), every
+    window holding its code hold_ps past its edges and reading a crossing settle_ps after its change."""
+    assert len(steps_e_ps) == 17 and len(steps_o_ps) == 17, "model_clkpi reads codes 0..16"
+    figs = {f"t_pi_ps_{k}": base_e + x for k, x in enumerate(steps_e_ps)}
+    figs.update({f"t_pib_ps_{k}": base_o + x for k, x in enumerate(steps_o_ps)})
+    for k in range(17):
+        figs[f"t_hold_ps_{k}"] = hold_ps
+        figs[f"t_settle_ps_{k}"] = settle_ps
+    return figs
+
+
+def quadrant(step_ps: float, res_ps: float = 0.0) -> list:
+    """model_clkpi's 17 readings: step_ps a code over codes 0..15, and code 16 a quarter period (250 ps)
+    after code 0, plus res_ps."""
+    return [step_ps * c for c in range(16)] + [250.0 + res_ps]
+
+
+def rotated(step_ps: float) -> list:
+    """The 64-code table (ps) that quadrant(step_ps) stands for: (c mod 16) x step + 250 x floor(c / 16)."""
+    return [step_ps * (c % 16) + 250.0 * (c // 16) for c in range(64)]
+
+
 def fine(step_ps: float) -> list:
     """A fine table of 21 codes: step_ps a code."""
     return [step_ps * k for k in range(21)]
@@ -460,35 +492,48 @@ def test_delay_tables_are_differences_against_code_0():
     assert fields["t_dly_e_s"][0] == 0.0 and fields["t_dly_o_s"][0] == 0.0, "entry 0 must be exactly 0"
     assert notes == {"t_dly_e_s": [], "t_dly_o_s": []}, f"monotonic tables flagged: {notes}"
     drift = clock.dly_table_notes(run_of(dly_figures(fine(5.0), fine(9.0)), "model_clk"),
-                                  run_of(dly_figures(shared(7.0), shared(11.0), base_e=90.0, base_o=131.0,
-                                                     prefix=PI), "model_clkpi"))
+                                  run_of(pi_figures(quadrant(7.0, 0.5), quadrant(11.0, -0.25), base_e=90.0,
+                                                    base_o=131.0), "model_clkpi"))
     assert (drift["t_dly_e_s"]["code0_drift_ps"], drift["t_dly_o_s"]["code0_drift_ps"]) == (0.5, -0.25), \
         f"code 0's drift per edge: {drift}"
-    assert (drift["t_cdly_e_s"]["code0_drift_ps"], drift["t_cdly_o_s"]["code0_drift_ps"]) == (0.5, -0.25), \
-        f"shared code 0's drift per edge: {drift}"
-    assert drift["t_cdly_e_s"]["ps"][63] == pytest.approx(441.0) and drift["t_cdly_o_s"]["ps"][63] == pytest.approx(693.0), \
+    assert (drift["t_cdly_e_s"]["rotation_residual_ps"], drift["t_cdly_o_s"]["rotation_residual_ps"]) == \
+        pytest.approx((0.5, -0.25)), f"shared code 16's residual per edge: {drift}"
+    assert drift["t_cdly_e_s"]["ps"][63] == pytest.approx(855.0) and drift["t_cdly_o_s"]["ps"][63] == pytest.approx(915.0), \
         f"shared tables in ps {drift}"
-    fields, notes = clock.cdly_fields(run_of(dly_figures(shared(7.0), shared(11.0), base_e=90.0, base_o=131.0,
-                                                         prefix=PI), "model_clkpi"))
-    assert len(fields["t_cdly_e_s"]) == 64 and fields["t_cdly_o_s"][63] == pytest.approx(693e-12), f"{fields}"
+    fields, notes = clock.cdly_fields(run_of(pi_figures(quadrant(7.0), quadrant(11.0), base_e=90.0, base_o=131.0),
+                                             "model_clkpi"))
+    assert len(fields["t_cdly_e_s"]) == 64 and fields["t_cdly_o_s"][63] == pytest.approx(915e-12), f"{fields}"
+    assert fields["t_cdly_e_s"] == pytest.approx([x * 1e-12 for x in rotated(7.0)]), "out's table: the rotated quadrant"
+    assert fields["t_cdly_o_s"] == pytest.approx([x * 1e-12 for x in rotated(11.0)]), "out_b's: the rotated quadrant"
     assert fields["t_cdly_e_s"][0] == 0.0 and fields["t_cdly_o_s"][0] == 0.0, "entry 0 must be exactly 0"
     assert notes == {"t_cdly_e_s": [], "t_cdly_o_s": []}, f"monotonic shared tables flagged: {notes}"
 
 
+def test_a_quadrant_that_does_not_rotate_is_an_error():
+    """Code 16 more than 5 ps from code 0 + 250 ps (a clkpi that is not symmetric under a quarter-period
+    rotation of its phases) is refused, either way and on either edge; 4.9 ps is read."""
+    for res in (5.1, -5.1):
+        with pytest.raises(BenchError, match=r"t_pi_ps_16 .* not symmetric under a quarter-period rotation"):
+            clock.cdly_fields(run_of(pi_figures(quadrant(9.0, res), quadrant(14.0)), "model_clkpi"))
+        with pytest.raises(BenchError, match=r"t_pib_ps_16 .* not symmetric"):
+            clock.cdly_fields(run_of(pi_figures(quadrant(9.0), quadrant(14.0, res)), "model_clkpi"))
+    fields, _ = clock.cdly_fields(run_of(pi_figures(quadrant(9.0, 4.9), quadrant(14.0, -4.9)), "model_clkpi"))
+    assert fields["t_cdly_e_s"][16] == pytest.approx(250e-12), "code 16 comes from the rotation, not its reading"
+
+
 def test_a_long_path_reads_past_one_clock_period():
     """A slow, cold path: 869 ps at code 0 and about 25 ps a code (1375 ps at fine code 20) reads whole;
-    and the shared code's whole turn, 63 x 15.625 ps (984 ps, more than a search from code 0 could hold:
-    1484 ps at code 63 from 500 ps), reads whole on model_clkpi, each window from the one before's delay
-    less 100 ps; the tables are each code's delay less code 0's (506 ps, 984.4 ps and 1008 ps), with
-    nothing wrapped or moved."""
+    and the shared code's whole turn, 63 x 15.625 ps (984 ps), from model_clkpi's codes 0..16 read from 869 ps
+    (code 16 at 1119 ps, past a period), each window from the one before's delay less 100 ps; the tables are each code's delay less code 0's (506 ps, 984.4 ps), with nothing wrapped or
+    moved."""
     steps = fine(25.3)
     fields, notes = clock.dly_fields(run_of(dly_figures(steps, steps, base_e=869.1, base_o=869.3), "model_clk"))
     assert fields["t_dly_e_s"][20] == pytest.approx(506e-12), f"table {fields['t_dly_e_s']}"
     assert notes == {"t_dly_e_s": [], "t_dly_o_s": []}, f"a rising table is monotonic: {notes}"
-    fields, notes = clock.cdly_fields(run_of(dly_figures(shared(15.625), shared(16.0), base_e=500.0,
-                                                         base_o=510.0, prefix=PI), "model_clkpi"))
+    fields, notes = clock.cdly_fields(run_of(pi_figures(quadrant(15.625), quadrant(15.625), base_e=869.0,
+                                                        base_o=870.0), "model_clkpi"))
     assert fields["t_cdly_e_s"][63] == pytest.approx(984.375e-12) and \
-        fields["t_cdly_o_s"][63] == pytest.approx(1008e-12), f"shared tables {fields}"
+        fields["t_cdly_o_s"][63] == pytest.approx(984.375e-12), f"shared tables {fields}"
     assert fields["t_cdly_e_s"][0] == 0.0 and fields["t_cdly_o_s"][0] == 0.0, "entry 0 must be exactly 0"
     assert notes == {"t_cdly_e_s": [], "t_cdly_o_s": []}, f"a rising table is monotonic: {notes}"
 
@@ -498,7 +543,7 @@ def test_a_delay_beyond_the_search_window_is_an_error():
     (50 .. 1050 ps: clkpi alone, from its i phase), every other window from the one before's delay less
     100 ps to a period later: a reading outside (149 ps at fine code 0, 49 ps at shared code 0; at fine code
     7 a fall of 101 ps below code 6, or a rise of a whole period, the previous crossing's edge; at shared
-    code 20 a fall of 101 ps below code 19, or a rise of a period at code 63) is refused, naming the code;
+    code 10 a fall of 101 ps below code 9, or a rise of a period at code 15) is refused, naming the code;
     100 ps below and 899 ps above the window before are read."""
     with pytest.raises(BenchError, match=r"t_ck_ps_0 = 149"):
         clock.dly_fields(run_of(dly_figures([0.0] * 21, [0.0] * 21, base_e=149.0), "model_clk"))
@@ -507,18 +552,17 @@ def test_a_delay_beyond_the_search_window_is_an_error():
         steps[7] = bad
         with pytest.raises(BenchError, match=r"codes \[7[],]"):
             clock.dly_fields(run_of(dly_figures(steps, fine(9.0), base_e=869.0), "model_clk"))
-    cd = shared(9.0)
-    cd[20] = cd[19] - 101.0
-    with pytest.raises(BenchError, match=r"t_pi_ps_K at codes \[20[],]"):
-        clock.cdly_fields(run_of(dly_figures(cd, shared(14.0), base_e=400.0, base_o=400.0, prefix=PI),
-                                 "model_clkpi"))
-    cd = shared(9.0)
-    cd[63] = cd[62] + 1000.0
-    with pytest.raises(BenchError, match=r"t_pib_ps_K at codes \[63\]"):
-        clock.cdly_fields(run_of(dly_figures(shared(9.0), cd, prefix=PI), "model_clkpi"))
+    cd = quadrant(9.0)
+    cd[10] = cd[9] - 101.0
+    with pytest.raises(BenchError, match=r"t_pi_ps_K at codes \[10[],]"):
+        clock.cdly_fields(run_of(pi_figures(cd, quadrant(14.0), base_e=400.0, base_o=400.0), "model_clkpi"))
+    cd = quadrant(9.0)
+    cd[15] = cd[14] + 1000.0
+    with pytest.raises(BenchError, match=r"t_pib_ps_K at codes \[15[],]"):
+        clock.cdly_fields(run_of(pi_figures(quadrant(9.0), cd), "model_clkpi"))
     with pytest.raises(BenchError, match=r"t_pi_ps_0 = 49"):
-        clock.cdly_fields(run_of(dly_figures(shared(9.0), shared(14.0), base_e=49.0, prefix=PI), "model_clkpi"))
-    clock.cdly_fields(run_of(dly_figures(shared(9.0), shared(14.0), base_e=51.0, prefix=PI), "model_clkpi"))
+        clock.cdly_fields(run_of(pi_figures(quadrant(9.0), quadrant(14.0), base_e=49.0), "model_clkpi"))
+    clock.cdly_fields(run_of(pi_figures(quadrant(9.0), quadrant(14.0), base_e=51.0), "model_clkpi"))
     steps = fine(5.0)
     steps[7], steps[8] = 30.0 - 100.0, 30.0 - 100.0 + 899.0
     steps[9:] = [steps[8] + 5.0 * k for k in range(1, 13)]
@@ -529,7 +573,7 @@ def test_a_delay_beyond_the_search_window_is_an_error():
 def test_a_window_that_did_not_hold_its_code_is_an_error():
     """A code that changed less than 50 ps after an edge it measured reached the pins (the edge ran
     through the next code), or a crossing read less than 300 ps after the code changed, is refused, on
-    model_clk's 21 windows and model_clkpi's 64 (up to shared code 63 and code 0 again)."""
+    model_clk's 21 windows and code 0 again, and model_clkpi's 17 (shared codes 0..16)."""
     steps = fine(5.0)
     figs = dly_figures(steps, steps)
     figs["t_hold_ps_12"] = 49.0
@@ -547,32 +591,33 @@ def test_a_window_that_did_not_hold_its_code_is_an_error():
     del figs["t_hold_ps_20"]
     with pytest.raises(BenchError, match="t_hold_ps_20"):
         clock.dly_fields(run_of(figs, "model_clk"))
-    figs = dly_figures(shared(9.0), shared(14.0), prefix=PI)
-    figs["t_hold_ps_63"] = 49.0
-    with pytest.raises(BenchError, match=r"model_clkpi: at codes \['63'\] an edge reached the pins"):
+    figs = pi_figures(quadrant(9.0), quadrant(14.0))
+    figs["t_hold_ps_16"] = 49.0
+    with pytest.raises(BenchError, match=r"model_clkpi: at codes \['16'\] an edge reached the pins"):
         clock.cdly_fields(run_of(figs, "model_clkpi"))
-    figs = dly_figures(shared(9.0), shared(14.0), prefix=PI)
-    figs["t_settle_ps_40"] = 299.0
-    with pytest.raises(BenchError, match=r"model_clkpi: at codes \['40'\] the crossing read came"):
+    figs = pi_figures(quadrant(9.0), quadrant(14.0))
+    figs["t_settle_ps_8"] = 299.0
+    with pytest.raises(BenchError, match=r"model_clkpi: at codes \['8'\] the crossing read came"):
         clock.cdly_fields(run_of(figs, "model_clkpi"))
-    figs = dly_figures(shared(9.0), shared(14.0), prefix=PI)
-    del figs["t_settle_ps_0_end"]
-    with pytest.raises(BenchError, match="t_settle_ps_0_end"):
+    figs = pi_figures(quadrant(9.0), quadrant(14.0))
+    del figs["t_settle_ps_16"]
+    with pytest.raises(BenchError, match="t_settle_ps_16"):
         clock.cdly_fields(run_of(figs, "model_clkpi"))
 
 
 def test_a_missing_delay_code_is_an_error():
-    """A code the deck did not print (code 11 of ck_b; fine code 20 of ck; shared code 63 of out_b) is a
-    BenchError naming the figure."""
+    """A code the deck did not print (code 11 of ck_b; fine code 20 of ck; shared code 15 or 16 of out_b) is
+    a BenchError naming the figure."""
     for missing in ("t_ckb_ps_11", "t_ck_ps_20"):
         figs = dly_figures(fine(5.0), fine(9.0))
         del figs[missing]
         with pytest.raises(BenchError, match=missing):
             clock.dly_fields(run_of(figs, "model_clk"))
-    figs = dly_figures(shared(9.0), shared(14.0), prefix=PI)
-    del figs["t_pib_ps_63"]
-    with pytest.raises(BenchError, match="model_clkpi: the deck printed no 't_pib_ps_63"):
-        clock.cdly_fields(run_of(figs, "model_clkpi"))
+    for missing in ("t_pib_ps_15", "t_pib_ps_16"):
+        figs = pi_figures(quadrant(9.0), quadrant(14.0))
+        del figs[missing]
+        with pytest.raises(BenchError, match=f"model_clkpi: the deck printed no '{missing}"):
+            clock.cdly_fields(run_of(figs, "model_clkpi"))
 
 
 def test_a_delay_that_is_no_delay_is_an_error():
@@ -588,23 +633,25 @@ def test_a_delay_that_is_no_delay_is_an_error():
 def test_a_non_monotonic_table_is_kept_and_recorded():
     """A table that falls between two codes is a measured fact: kept as measured, the falls recorded
     (codes 8 and 12 of ck only), not refused; in a falling table the step against it is recorded. Shared:
-    one fall of out_b at code 20; and a table that rises 9 ps a code to code 48 and then falls 27 ps a code
-    (a phase interpolator whose units wrap to phase 0 past code 48 without the step forward: 9 ps x (c - 4
-    (c - 48))) is kept, with falls recorded at codes 49..63, each within the search window."""
+    one fall of out_b at code 10, kept and recorded in every quadrant (codes 10, 26, 42, 58); and a
+    quadrant that rises 20 ps a code to code 8 and then falls 5 ps a code, with code 16 a quarter period on,
+    is kept, its falls recorded at codes 9..15 of each quadrant."""
     steps = fine(5.0)
     steps[8], steps[12] = 30.0, 50.0          # 35 -> 30 at code 8, 55 -> 50 at code 12
     fields, notes = clock.dly_fields(run_of(dly_figures(steps, fine(9.0)), "model_clk"))
     assert fields["t_dly_e_s"][8] == pytest.approx(30e-12), f"the measured value is kept: {fields['t_dly_e_s']}"
     assert notes == {"t_dly_e_s": [8, 12], "t_dly_o_s": []}, f"falls recorded at {notes}"
-    cd_o = shared(24.0)
-    cd_o[20] = 24.0 * 19 - 3.0
-    fields, notes = clock.cdly_fields(run_of(dly_figures(shared(21.0), cd_o, prefix=PI), "model_clkpi"))
-    assert notes == {"t_cdly_e_s": [], "t_cdly_o_s": [20]}, f"shared falls recorded at {notes}"
-    wrap = [9.0 * (c if c <= 48 else c - 4 * (c - 48)) for c in range(64)]
-    fields, notes = clock.cdly_fields(run_of(dly_figures(wrap, shared(14.0), base_e=90.0, prefix=PI), "model_clkpi"))
-    assert fields["t_cdly_e_s"][48] == pytest.approx(432e-12) and fields["t_cdly_e_s"][63] == pytest.approx(27e-12), \
+    cd_o = quadrant(15.0)
+    cd_o[10] = 15.0 * 9 - 3.0
+    fields, notes = clock.cdly_fields(run_of(pi_figures(quadrant(14.0), cd_o), "model_clkpi"))
+    assert fields["t_cdly_o_s"][42] == pytest.approx((132.0 + 500.0) * 1e-12), f"kept: {fields['t_cdly_o_s']}"
+    assert notes == {"t_cdly_e_s": [], "t_cdly_o_s": [10, 26, 42, 58]}, f"shared falls recorded at {notes}"
+    bent = [20.0 * c if c <= 8 else 160.0 - 5.0 * (c - 8) for c in range(16)] + [250.0]
+    fields, notes = clock.cdly_fields(run_of(pi_figures(bent, quadrant(14.0), base_e=90.0), "model_clkpi"))
+    assert fields["t_cdly_e_s"][8] == pytest.approx(160e-12) and fields["t_cdly_e_s"][63] == pytest.approx(875e-12), \
         f"the measured table is kept: {fields['t_cdly_e_s']}"
-    assert notes == {"t_cdly_e_s": list(range(49, 64)), "t_cdly_o_s": []}, f"wrapped table's falls at {notes}"
+    assert notes == {"t_cdly_e_s": [c + 16 * q for q in range(4) for c in range(9, 16)], "t_cdly_o_s": []}, \
+        f"the bent quadrant's falls at {notes}"
     # a falling table (a trim that takes delay off) is monotonic too; a rise inside it is the odd step
     down = fine(-4.0)
     down[5] = -12.0                            # -16 -> -12 at code 5, then -20 at code 6

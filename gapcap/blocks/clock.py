@@ -1,6 +1,7 @@
 """The forwarded-clock path's parameters from benches/model_clk.sp (one transient: the path at delay
 codes 0 once settled, then clkbuf's 21 fine codes on the same running line) and benches/model_clkpi.sp (the
-clock lane's phase interpolator alone, its 64 shared codes).
+clock lane's phase interpolator alone: one quadrant of its 64 shared codes, and its output at code 0, which
+model_clk repeats into the predriver: launch_replay). model_clkpi runs first.
 
 What the deck prints and how it becomes ModelParams:
     t_tx_clk_ps       t_tx_clk: ck_q edge -> the clock lane's bottom plates (predrv, capdrv, line-loaded)
@@ -41,13 +42,18 @@ Then, on the same run once the path has settled (the deck's Delay code), clkbuf'
                       fine code K:  t_dly_e_s[K] = t_ck_ps_K - t_ck_ps_0,  t_dly_o_s[K] = t_ckb_ps_K - t_ckb_ps_0
                       (entry 0 is 0 by definition)
 And from benches/model_clkpi.sp (clkpi alone, the quadrature clocks from bench sources as the lane drives
-them, loaded by the clock lane's predriver and driver; the shared code stepped 0, 1, .., 63 and back to 0 on
-the running clock; the shared code changes only clkpi's phase, ahead of the linear line and the receive path,
-so the model adds its table to model_clk's path):
+them, loaded by the clock lane's predriver and driver; the shared code stepped 0, 1, .., 16 on the running
+clock; the shared code changes only clkpi's phase, ahead of the linear line and the receive path, so the
+model adds its table to model_clk's path):
     t_pi_ps_0         t_pi_s: the i phase's rising crossing -> clkpi's out rising at code 0 (the launch)
-    t_pi_ps_C, t_pib_ps_C (C = 0..63)
-                      i's rising crossing -> out rising, i's falling one -> out_b rising:
-                      t_cdly_e_s[C] = t_pi_ps_C - t_pi_ps_0, t_cdly_o_s[C] = t_pib_ps_C - t_pib_ps_0
+    t_pi_ps_C, t_pib_ps_C (C = 0..16)
+                      i's rising crossing -> out rising, i's falling one -> out_b rising. Code C + 16 is
+                      code C with every phase a quarter period later (the deck's header: clkpi's four
+                      phase paths are equal), so over the 64 codes
+                          t_cdly_e_s[C] = t_pi_ps_(C mod 16) - t_pi_ps_0 + T_QUAD_PS x floor(C / 16)
+                      and t_cdly_o_s from t_pib_ps the same (cdly_table_s); code 16's reading must be code
+                      0's plus T_QUAD_PS within ROTATION_TOL_PS, or the rotation does not hold for this
+                      netlist: a BenchError
                       Code 0's edges are searched from T_SKIP_PS after their crossing (no path is that
                       fast), so code 0 reads within T_SKIP_PS .. T_SKIP_PS + one period; every other
                       window's from the window before's delay less T_BACK_PS, so each step reads
@@ -66,12 +72,19 @@ so the model adds its table to model_clk's path):
                       before it and T_AHEAD_PS more, so a code that steps further than that fails the
                       hold check (or its edge is not in the run) rather than being read.
     t_ck_ps_0_end, t_ckb_ps_0_end
-                      code 0 read again at the end of the run: the difference from code 0 at the start
-                      (what is left of the start-up, or a drift) is recorded with the tables.
+                      model_clk's code 0 read again at the end of the run: the difference from code 0 at
+                      the start (what is left of the start-up, or a drift) is recorded with the tables;
+                      model_clkpi's tables record code 16's residual from the rotation instead.
+    pi_wave.txt, t_wave_end_ns
+                      model_clkpi's predriver pins from the start of its run to the end of code 0's window:
+                      launch_replay cuts its last whole period and writes model_clk's sources.
+    e_pi_pj_per_ns_c0 clkpi's supply energy at code 0, added to model_clk's clock transmit energy (extras).
 """
 from __future__ import annotations
 
+import bisect
 import math
+from pathlib import Path
 
 from .. import codes
 from ..params import N_CDLY, N_DLY
@@ -92,6 +105,15 @@ T_SETTLE_PS = 300.0            # a window's crossing comes at least this long af
 T_GUARD_PS = 50.0              # and its edges reach the pins at least this long before the next change
 T_LEAD_PS = 400.0              # the code switches this long before the rising crossing its window reads
 T_AHEAD_PS = 100.0             # a window is sized for the longest delay read before it and this much more
+QUADRANT = 16                  # model_clkpi reads codes 0 .. QUADRANT (one quadrant and the rotation's check)
+T_QUAD_PS = T_CLK_PS / 4       # code C + QUADRANT is code C a quarter period later
+ROTATION_TOL_PS = 5.0          # code 16 against code 0 + T_QUAD_PS: a third of a step (15.6 ps); the deck's
+                               # repeatability was 0.6..1.8 ps (the 64 codes read whole in CI, 64350f3)
+WAVE_FILE = "pi_wave.txt"      # model_clkpi's predriver pins up to the end of code 0's window
+REPLAY_FILE = "pi_replay.inc"  # model_clk's launch sources (launch_replay), inlined at its .include line
+REPLAY_TOL_V = 2e-3            # the replay keeps the simulator's points to within this (a 0.1 ps shift at
+                               # clkpi's 20 to 40 mV/ps edges)
+REPLAY_CLOSE_V = 20e-3         # one period's two ends must agree within this (a periodic, settled waveform)
 
 
 def t_rj_s(run: BenchRun) -> float:
@@ -157,10 +179,19 @@ def rxclk_rise_unwrapped_ps(run: BenchRun) -> float:
     return rise_ps + k * T_CLK_PS
 
 
-def extras(run: BenchRun) -> dict:
+def extras(run: BenchRun, run_cd: BenchRun | None = None) -> dict:
     """The figures for docs that are not model parameters, with t_rxclk_rise unwrapped beside the
-    parameter (which the model reads modulo a period)."""
+    parameter (which the model reads modulo a period). With model_clkpi's run, e_pi_fj is clkpi's energy
+    a cycle at code 0 (its pJ/ns over the 1 ns period) and e_cl_fj, the clock transmit energy, takes it
+    beside model_clk's predriver and capdrv (model_clk's own e_cl_fj, kept as e_cl_drv_fj)."""
     out = {k: run.get(k) for k in EXTRAS}
+    if run_cd is not None:
+        e_pi = run_cd.get("e_pi_pj_per_ns_c0") * T_CLK_PS
+        if not (math.isfinite(e_pi) and e_pi >= 0):
+            raise BenchError(f"{run_cd.name}: e_pi_pj_per_ns_c0 = {e_pi / T_CLK_PS}: not an energy")
+        out["e_cl_drv_fj"] = out["e_cl_fj"]
+        out["e_pi_fj"] = e_pi
+        out["e_cl_fj"] = out["e_cl_drv_fj"] + e_pi
     out["t_rxclk_rise_ps"] = rxclk_from_line(run)[0] * 1e12
     out["t_rxclk_rise_unwrapped_ps"] = rxclk_rise_unwrapped_ps(run)
     return out
@@ -199,13 +230,26 @@ def dly_table_s(run: BenchRun, prefix: str) -> list[float]:
     return [(x - t[0]) * 1e-12 for x in t]
 
 
+def rotation_residual_ps(run: BenchRun, prefix: str) -> float:
+    """Code QUADRANT's reading less code 0's and T_QUAD_PS (ps): zero where clkpi is symmetric under a
+    quarter-period rotation of its phases."""
+    return run.get(f"{prefix}{QUADRANT}") - run.get(f"{prefix}0") - T_QUAD_PS
+
+
 def cdly_table_s(run: BenchRun, prefix: str) -> list[float]:
     """[64] delay at shared code C minus the delay at code 0 (s), from model_clkpi's figures
-    prefix0..prefix63 (ps) (check_search_windows: the deck's searches, each window from the one
-    before's delay; code 0's from its crossing, T_SKIP_CDLY_PS .. one period more)."""
-    t = run.table(prefix, N_CDLY)
-    check_search_windows(run, prefix, t, list(range(N_CDLY)), skip_ps=T_SKIP_CDLY_PS)
-    return [(x - t[0]) * 1e-12 for x in t]
+    prefix0..prefix16 (ps): codes 0..15 read, every other one by the rotation, t[C mod 16] - t[0] +
+    T_QUAD_PS x floor(C / 16) (check_search_windows: the deck's searches, each window from the one
+    before's delay; code 0's from its crossing, T_SKIP_CDLY_PS .. one period more). Code 16 more than
+    ROTATION_TOL_PS from code 0 + T_QUAD_PS is a BenchError: the rotation does not hold."""
+    t = run.table(prefix, QUADRANT + 1)
+    check_search_windows(run, prefix, t, list(range(QUADRANT + 1)), skip_ps=T_SKIP_CDLY_PS)
+    res = rotation_residual_ps(run, prefix)
+    if not abs(res) <= ROTATION_TOL_PS:
+        raise BenchError(f"{run.name}: {prefix}{QUADRANT} = {t[QUADRANT]} ps is {res:+.2f} ps from code 0's "
+                         f"{t[0]} ps + {T_QUAD_PS:g} ps (allowed {ROTATION_TOL_PS:g}): clkpi is not symmetric under a "
+                         f"quarter-period rotation, so one quadrant cannot stand for the 64 codes")
+    return [(t[c % QUADRANT] - t[0] + T_QUAD_PS * (c // QUADRANT)) * 1e-12 for c in range(N_CDLY)]
 
 
 # The sampling clock's jitter from supply noise, ps rms: benches/clkpath_noise_tb.sp (every supply of the
@@ -242,11 +286,11 @@ def t_pi_s(run: BenchRun) -> float:
     return t * 1e-12
 
 
-def check_windows(run: BenchRun, n_codes: int = N_DLY) -> None:
+def check_windows(run: BenchRun, n_codes: int = N_DLY, end: bool = True) -> None:
     """Every window held its code while its edges ran (t_hold_ps_K >= T_GUARD_PS) and read a crossing
-    that came after its code had settled (t_settle_ps_K >= T_SETTLE_PS), K = 0..n_codes - 1 and
-    0_end (model_clk's 21 fine codes, model_clkpi's 64 shared ones)."""
-    keys = [str(k) for k in range(n_codes)] + ["0_end"]
+    that came after its code had settled (t_settle_ps_K >= T_SETTLE_PS), K = 0..n_codes - 1 and, with
+    end, 0_end (model_clk's 21 fine codes and code 0 again; model_clkpi's codes 0..16)."""
+    keys = [str(k) for k in range(n_codes)] + (["0_end"] if end else [])
     short = [k for k in keys if not run.get(f"t_hold_ps_{k}") >= T_GUARD_PS]
     if short:
         raise BenchError(f"{run.name}: at codes {short} an edge reached the pins less than {T_GUARD_PS:g} ps "
@@ -280,8 +324,8 @@ def dly_fields(run: BenchRun) -> tuple[dict, dict]:
 
 def cdly_fields(run: BenchRun) -> tuple[dict, dict]:
     """(fields, notes): from model_clkpi, t_cdly_e_s and t_cdly_o_s and the codes where each is not
-    monotonic; the windows are checked first (check_windows over the 64 codes)."""
-    check_windows(run, N_CDLY)
+    monotonic; the windows are checked first (check_windows over codes 0..16)."""
+    check_windows(run, QUADRANT + 1, end=False)
     fields, notes = {}, {}
     for name, prefix in (("t_cdly_e_s", "t_pi_ps_"), ("t_cdly_o_s", "t_pib_ps_")):
         fields[name] = cdly_table_s(run, prefix)
@@ -290,11 +334,12 @@ def cdly_fields(run: BenchRun) -> tuple[dict, dict]:
 
 
 def dly_drift_ps(run: BenchRun) -> dict:
-    """Code 0 read again at the end of the deck's run minus at its start (ps), per edge: what is
-    left of the start-up, or a drift, in the tables."""
+    """model_clk: code 0 read again at the end of the deck's run minus at its start (ps), per edge:
+    what is left of the start-up, or a drift, in the tables. model_clkpi: code 16's residual from the
+    rotation (rotation_residual_ps), per edge."""
     if run.name == DECK_CDLY:
-        return {"t_cdly_e_s": run.get("t_pi_ps_0_end") - run.get("t_pi_ps_0"),
-                "t_cdly_o_s": run.get("t_pib_ps_0_end") - run.get("t_pib_ps_0")}
+        return {"t_cdly_e_s": rotation_residual_ps(run, "t_pi_ps_"),
+                "t_cdly_o_s": rotation_residual_ps(run, "t_pib_ps_")}
     return {"t_dly_e_s": run.get("t_ck_ps_0_end") - run.get("t_ck_ps_0"),
             "t_dly_o_s": run.get("t_ckb_ps_0_end") - run.get("t_ckb_ps_0")}
 
@@ -308,7 +353,8 @@ def dly_table_notes(run: BenchRun, run_cdly: BenchRun | None = None) -> dict:
             continue
         fields, notes = reader(r)
         drift = dly_drift_ps(r)
-        out.update({k: {"ps": [x * 1e12 for x in v], "falls_at_codes": notes[k], "code0_drift_ps": drift[k]}
+        key = "rotation_residual_ps" if r.name == DECK_CDLY else "code0_drift_ps"
+        out.update({k: {"ps": [x * 1e12 for x in v], "falls_at_codes": notes[k], key: drift[k]}
                     for k, v in fields.items()})
     return out
 
@@ -326,9 +372,130 @@ def running_line_cm(p, route: codes.RouteCodes) -> float:
     return (p.v_line_idle_v * g_rl + g * p.vdd_v / 2) / (g_rl + g)
 
 
+def read_wave(path: Path) -> tuple[list[float], list[float], list[float]]:
+    """(t, v_p, v_n) from model_clkpi's pi_wave.txt (ngspice wrdata, one time column, a header row naming
+    time, v(pi_p), v(pi_n)); a missing file, a wrong header, a short or garbled row, a time that does not
+    rise or a value that is not finite is a BenchError."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"model_clkpi wrote no launch waveform: {path} is missing")
+    rows = path.read_text().split("\n")
+    head = rows[0].split() if rows else []
+    if [h.lower() for h in head] != ["time", "v(pi_p)", "v(pi_n)"]:
+        raise BenchError(f"{path}: header {head!r}, expected time v(pi_p) v(pi_n)")
+    t, vp, vn = [], [], []
+    for k, row in enumerate(rows[1:], start=2):
+        if not row.strip():
+            continue
+        cols = row.split()
+        try:
+            x = [float(c) for c in cols]
+        except ValueError:
+            x = []
+        if len(x) != 3 or not all(math.isfinite(c) for c in x):
+            raise BenchError(f"{path}: line {k} is not three numbers: {row!r}")
+        if t and not x[0] > t[-1]:
+            if x[0] == t[-1]:          # ngspice repeats a time point at a stop: keep the last value
+                vp[-1], vn[-1] = x[1], x[2]
+                continue
+            raise BenchError(f"{path}: line {k}: time {x[0]} after {t[-1]}")
+        t.append(x[0])
+        vp.append(x[1])
+        vn.append(x[2])
+    if len(t) < 10:
+        raise BenchError(f"{path}: {len(t)} points, not a waveform")
+    return t, vp, vn
+
+
+def interp(t: list[float], v: list[float], x: float) -> float:
+    """v at x, linear between the points of t; x outside t's span is a ValueError."""
+    if not t[0] <= x <= t[-1]:
+        raise ValueError(f"{x} outside {t[0]} .. {t[-1]}")
+    k = min(max(bisect.bisect_right(t, x), 1), len(t) - 1)
+    a, b = k - 1, k
+    return v[a] + (v[b] - v[a]) * (x - t[a]) / (t[b] - t[a])
+
+
+def crossings(t: list[float], v: list[float], level: float, rising: bool) -> list[float]:
+    """The times where v crosses level upward (rising) or downward, linear between points."""
+    out = []
+    for k in range(1, len(t)):
+        a, b = v[k - 1] - level, v[k] - level
+        if (a < 0 <= b) if rising else (a >= 0 > b):
+            out.append(t[k - 1] + (t[k] - t[k - 1]) * a / (a - b))
+    return out
+
+
+def simplify(t: list[float], v: list[float], tol: float) -> list[int]:
+    """The indices of the points to keep so that the straight lines between them stay within tol of every
+    point dropped (Ramer-Douglas-Peucker, in v at the dropped point's time); the ends are kept."""
+    keep = {0, len(t) - 1}
+    stack = [(0, len(t) - 1)]
+    while stack:
+        a, b = stack.pop()
+        worst, at = 0.0, -1
+        for k in range(a + 1, b):
+            line = v[a] + (v[b] - v[a]) * (t[k] - t[a]) / (t[b] - t[a])
+            if abs(v[k] - line) > worst:
+                worst, at = abs(v[k] - line), k
+        if at >= 0 and worst > tol:
+            keep.add(at)
+            stack += [(a, at), (at, b)]
+    return sorted(keep)
+
+
+def launch_replay(path: Path, vdd_v: float, t_end_s: float, period_s: float = T_CLK_PS * 1e-12,
+                  tol_v: float = REPLAY_TOL_V) -> str:
+    """model_clk's launch sources (vpi_p, vpi_n on pi_p, pi_n) from model_clkpi's waveform: the last whole
+    period before t_end_s, cut in the middle of v(pi_p)'s last low phase (between its last falling
+    vdd/2 crossing with a whole period after it and the rising one after that, where both pins are
+    still), kept to within tol_v (simplify) and repeated (pwl ... r=0) with td = the cut modulo the period,
+    so the source's edges fall where model_clkpi's did. The period's two ends must agree within
+    REPLAY_CLOSE_V on both pins (else the waveform was not periodic: a BenchError); the end point takes
+    the start's value so the repeat joins. Before td the sources hold the cut's values (an edge of the
+    first period before td is not there; the deck reads its path from 9 ns). A waveform with no such
+    period is a BenchError."""
+    t, vp, vn = read_wave(path)
+    if not t[-1] >= t_end_s - 1e-12:
+        raise BenchError(f"{path}: ends at {t[-1]:.4g} s, before code 0's window ends ({t_end_s:.4g} s)")
+    half = vdd_v / 2
+    falls = crossings(t, vp, half, rising=False)
+    rises = crossings(t, vp, half, rising=True)
+    cut = None
+    for tf in reversed(falls):
+        tr = [x for x in rises if x > tf]
+        if not tr:
+            continue
+        tc = (tf + tr[0]) / 2
+        if tc + period_s <= t_end_s and tc >= period_s:
+            cut = tc
+            break
+    if cut is None:
+        raise BenchError(f"{path}: no whole period of v(pi_p) between its low phases before {t_end_s:.4g} s "
+                         f"({len(falls)} falling, {len(rises)} rising crossings)")
+    lines = []
+    for name, node, v in (("vpi_p", "pi_p", vp), ("vpi_n", "pi_n", vn)):
+        v0, v1 = interp(t, v, cut), interp(t, v, cut + period_s)
+        if abs(v1 - v0) > REPLAY_CLOSE_V:
+            raise BenchError(f"{path}: v({node}) is {v0:.4f} V at the cut and {v1:.4f} V a period later: "
+                             f"not periodic within {REPLAY_CLOSE_V * 1e3:g} mV (not settled)")
+        ts = [0.0] + [x - cut for x in t if cut < x < cut + period_s] + [period_s]
+        vs = [v0] + [y for x, y in zip(t, v) if cut < x < cut + period_s] + [v0]
+        keep = simplify(ts, vs, tol_v)
+        pts = [f"{ts[k] * 1e12:.3f}p {vs[k]:.5f}" for k in keep]
+        lines.append(f"* {node}: {len(keep)} of {len(ts)} points within {tol_v * 1e3:g} mV")
+        lines.append(f"{name} {node} 0 pwl(")
+        lines += ["+ " + " ".join(pts[k:k + 8]) for k in range(0, len(pts), 8)]
+        lines.append(f"+ ) r=0 td={math.fmod(cut, period_s) * 1e12:.3f}p")
+    head = (f"* model_clk's launch, written by gapcap.blocks.clock.launch_replay from {Path(path).name}: clkpi's "
+            f"out and out_b at code 0 at the predriver's pins, the period from {cut * 1e9:.4f} ns, repeated")
+    return "\n".join([head] + lines) + "\n"
+
+
 def measure_clock(env, route: codes.RouteCodes = codes.PRESETS["long"], levels=LEVELS,
                   body_dir=None, pre=None) -> tuple[dict, list[BenchRun], dict]:
-    """Run model_clk at env's corner (the path at code 0 once settled, then the delay code on the
+    """Run model_clkpi, then model_clk on its launch (launch_replay), at env's corner (model_clk: the
+    path at code 0 once settled, then the delay code on the
     same running line); return (fields, runs, field -> source). pre: the ModelParams whose driver
     and receiver fields give the line's common mode for the start (running_line_cm); None starts
     the line's nodes at 1.1 V."""
@@ -337,8 +504,9 @@ def measure_clock(env, route: codes.RouteCodes = codes.PRESETS["long"], levels=L
     values.update(code_values())
     if pre is not None:
         values["v_pre_cm"] = f"{running_line_cm(pre, route):.4f}"
-    run = run_bench(env, DECK, values, levels, **kw)
     run_cd = run_bench(env, DECK_CDLY, code_values(T_SKIP_CDLY_PS), (), **kw)
+    replay = launch_replay(run_cd.run_dir / WAVE_FILE, env.vdd_v, run_cd.get("t_wave_end_ns") * 1e-9)
+    run = run_bench(env, DECK, values, levels, includes={REPLAY_FILE: replay}, **kw)
     fields = fields_from_run(run, env.vdd_v)
     sources = {k: run.source for k in fields}
     fields["t_pi_s"] = t_pi_s(run_cd)
@@ -350,6 +518,9 @@ def measure_clock(env, route: codes.RouteCodes = codes.PRESETS["long"], levels=L
         for k, v in dfields.items():
             fields[k] = v
             falls = notes[k]
+            how = (f"codes 0..15 read, the rest by the quarter-period rotation; code 16 against code 0 + "
+                   f"{T_QUAD_PS:g} ps: {drift[k]:+.2f} ps" if r.name == DECK_CDLY
+                   else f"code 0 read again at the end: {drift[k]:+.2f} ps")
             sources[k] = (r.source + (f"; not monotonic: falls at codes {falls}" if falls else "; monotonic")
-                          + f"; code 0 read again at the end: {drift[k]:+.2f} ps")
+                          + f"; {how}")
     return fields, [run, run_cd], sources

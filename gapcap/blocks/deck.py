@@ -67,9 +67,27 @@ def set_params(body: str, values: dict) -> str:
     return "\n".join(out) + "\n"
 
 
+def inline_includes(body: str, texts: dict) -> str:
+    """Put texts[NAME] in place of the body's `.include NAME` line, for each NAME (a file another run
+    wrote, given as text so the deck needs no path); a NAME the body does not include is an error."""
+    out, seen = [], set()
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1] in texts:
+            out.append(texts[words[1]].rstrip("\n"))
+            seen.add(words[1])
+        else:
+            out.append(line)
+    missing = set(texts) - seen
+    if missing:
+        raise BenchError(f"the deck body has no .include line for {sorted(missing)}")
+    return "\n".join(out) + "\n"
+
+
 def run_bench(env: SimEnv, name: str, values: dict | None = None, levels: tuple[str, ...] = (),
-              body_dir: Path = BENCHES) -> BenchRun:
-    """Run benches/<name>.sp with its parameters set, in env.sub(name); return its figures.
+              body_dir: Path = BENCHES, includes: dict | None = None) -> BenchRun:
+    """Run benches/<name>.sp with its parameters set (and includes inlined: inline_includes), in
+    env.sub(name); return its figures.
 
     The run must end with `<name>_done = 1` (spice.run_deck raises SimulationError otherwise).
     """
@@ -79,6 +97,8 @@ def run_bench(env: SimEnv, name: str, values: dict | None = None, levels: tuple[
     body = path.read_text()
     if values:
         body = set_params(body, values)
+    if includes:
+        body = inline_includes(body, includes)
     title = body.splitlines()[0].lstrip("* ").strip() if body else name
     # the kit's MOSFET file cut to the binned cards this deck's instances can select
     # (gapcap.kitmodels: the same cards, the same simulation, a fraction of the set-up; a stand-in

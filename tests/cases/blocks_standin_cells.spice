@@ -161,15 +161,17 @@ r_an en a_n {r}
 c_an a_n vss {c}
 .ends clkrx
 
-* clkpi: out = i delayed by tdr + C x sr, out_b = i_b delayed by tdf + C x sf at shared code C (unequal, so a
-*   swapped edge or a swapped table shows). C is decoded from the one-hot lines as clkpi's header defines
+* clkpi: out = i delayed by tdr + (C mod 16) x sr + 250 ps x floor(C / 16), out_b = i_b delayed by tdf +
+*   (C mod 16) x sf + 250 ps x floor(C / 16) at shared code C (unequal steps, so a swapped edge or a swapped
+*   table shows; a quadrant on is a quarter period later, as the real clkpi's phases make it, which
+*   model_clkpi's one-quadrant read relies on). C is decoded from the one-hot lines as clkpi's header defines
 *   them (unit j on phase floor((C + j) / 16) mod 4): unit 0's phase p0 = floor(C / 16), and the count of
 *   units one phase ahead of it (mod 4) = C mod 16, so C = 16 p0 + that count, 0..63, rising by one a step
 *   and 63 -> 0 at the wrap. Each code's delay is its own matched ideal line (rel = 10) from a copy of the
 *   input, picked by C (dtap): out is the input's edge (the bench's 30 ps ramp) moved by exactly that delay,
 *   with no RC, so the capdrv stand-in's RC sees the same ramp as from a bench source (tests/test_blocks.py's
-*   TD_CD_S). At code 63 the delays are tdr + 63 sr < 1 ns, so code 0 read again after it (a period later,
-*   as model_clkpi reads it) is the edge of the next period. q and q_b are not used.
+*   TD_CD_S). model_clkpi reads codes 0..16 (code 16: tdr + 250 ps, tdf + 250 ps). q and q_b are not
+*   used.
 .subckt clkpi i i_b q q_b u0p0 u0p1 u0p2 u0p3 u1p0 u1p1 u1p2 u1p3 u2p0 u2p1 u2p2 u2p3 u3p0 u3p1 u3p2 u3p3 u4p0
 + u4p1 u4p2 u4p3 u5p0 u5p1 u5p2 u5p3 u6p0 u6p1 u6p2 u6p3 u7p0 u7p1 u7p2 u7p3 u8p0 u8p1 u8p2 u8p3 u9p0 u9p1
 + u9p2 u9p3 u10p0 u10p1 u10p2 u10p3 u11p0 u11p1 u11p2 u11p3 u12p0 u12p1 u12p2 u12p3 u13p0 u13p1 u13p2 u13p3
@@ -183,137 +185,137 @@ b_p0 p0 vss v = (v(u0p1,vss) + 2*v(u0p2,vss) + 3*v(u0p3,vss))/v(vdd,vss)
 b_c c vss v = 16*v(p0,vss) + u(0.5-abs(v(p0,vss)-0))*v(n1,vss) + u(0.5-abs(v(p0,vss)-1))*v(n2,vss)
 + + u(0.5-abs(v(p0,vss)-2))*v(n3,vss) + u(0.5-abs(v(p0,vss)-3))*v(n0,vss)
 b_x x vss v = v(i, vss)
-x_r0 x yr c vss dtap k=0 td={tdr+0*sr}
-x_r1 x yr c vss dtap k=1 td={tdr+1*sr}
-x_r2 x yr c vss dtap k=2 td={tdr+2*sr}
-x_r3 x yr c vss dtap k=3 td={tdr+3*sr}
-x_r4 x yr c vss dtap k=4 td={tdr+4*sr}
-x_r5 x yr c vss dtap k=5 td={tdr+5*sr}
-x_r6 x yr c vss dtap k=6 td={tdr+6*sr}
-x_r7 x yr c vss dtap k=7 td={tdr+7*sr}
-x_r8 x yr c vss dtap k=8 td={tdr+8*sr}
-x_r9 x yr c vss dtap k=9 td={tdr+9*sr}
-x_r10 x yr c vss dtap k=10 td={tdr+10*sr}
-x_r11 x yr c vss dtap k=11 td={tdr+11*sr}
-x_r12 x yr c vss dtap k=12 td={tdr+12*sr}
-x_r13 x yr c vss dtap k=13 td={tdr+13*sr}
-x_r14 x yr c vss dtap k=14 td={tdr+14*sr}
-x_r15 x yr c vss dtap k=15 td={tdr+15*sr}
-x_r16 x yr c vss dtap k=16 td={tdr+16*sr}
-x_r17 x yr c vss dtap k=17 td={tdr+17*sr}
-x_r18 x yr c vss dtap k=18 td={tdr+18*sr}
-x_r19 x yr c vss dtap k=19 td={tdr+19*sr}
-x_r20 x yr c vss dtap k=20 td={tdr+20*sr}
-x_r21 x yr c vss dtap k=21 td={tdr+21*sr}
-x_r22 x yr c vss dtap k=22 td={tdr+22*sr}
-x_r23 x yr c vss dtap k=23 td={tdr+23*sr}
-x_r24 x yr c vss dtap k=24 td={tdr+24*sr}
-x_r25 x yr c vss dtap k=25 td={tdr+25*sr}
-x_r26 x yr c vss dtap k=26 td={tdr+26*sr}
-x_r27 x yr c vss dtap k=27 td={tdr+27*sr}
-x_r28 x yr c vss dtap k=28 td={tdr+28*sr}
-x_r29 x yr c vss dtap k=29 td={tdr+29*sr}
-x_r30 x yr c vss dtap k=30 td={tdr+30*sr}
-x_r31 x yr c vss dtap k=31 td={tdr+31*sr}
-x_r32 x yr c vss dtap k=32 td={tdr+32*sr}
-x_r33 x yr c vss dtap k=33 td={tdr+33*sr}
-x_r34 x yr c vss dtap k=34 td={tdr+34*sr}
-x_r35 x yr c vss dtap k=35 td={tdr+35*sr}
-x_r36 x yr c vss dtap k=36 td={tdr+36*sr}
-x_r37 x yr c vss dtap k=37 td={tdr+37*sr}
-x_r38 x yr c vss dtap k=38 td={tdr+38*sr}
-x_r39 x yr c vss dtap k=39 td={tdr+39*sr}
-x_r40 x yr c vss dtap k=40 td={tdr+40*sr}
-x_r41 x yr c vss dtap k=41 td={tdr+41*sr}
-x_r42 x yr c vss dtap k=42 td={tdr+42*sr}
-x_r43 x yr c vss dtap k=43 td={tdr+43*sr}
-x_r44 x yr c vss dtap k=44 td={tdr+44*sr}
-x_r45 x yr c vss dtap k=45 td={tdr+45*sr}
-x_r46 x yr c vss dtap k=46 td={tdr+46*sr}
-x_r47 x yr c vss dtap k=47 td={tdr+47*sr}
-x_r48 x yr c vss dtap k=48 td={tdr+48*sr}
-x_r49 x yr c vss dtap k=49 td={tdr+49*sr}
-x_r50 x yr c vss dtap k=50 td={tdr+50*sr}
-x_r51 x yr c vss dtap k=51 td={tdr+51*sr}
-x_r52 x yr c vss dtap k=52 td={tdr+52*sr}
-x_r53 x yr c vss dtap k=53 td={tdr+53*sr}
-x_r54 x yr c vss dtap k=54 td={tdr+54*sr}
-x_r55 x yr c vss dtap k=55 td={tdr+55*sr}
-x_r56 x yr c vss dtap k=56 td={tdr+56*sr}
-x_r57 x yr c vss dtap k=57 td={tdr+57*sr}
-x_r58 x yr c vss dtap k=58 td={tdr+58*sr}
-x_r59 x yr c vss dtap k=59 td={tdr+59*sr}
-x_r60 x yr c vss dtap k=60 td={tdr+60*sr}
-x_r61 x yr c vss dtap k=61 td={tdr+61*sr}
-x_r62 x yr c vss dtap k=62 td={tdr+62*sr}
-x_r63 x yr c vss dtap k=63 td={tdr+63*sr}
+x_r0 x yr c vss dtap k=0 td={tdr+0*sr+0p}
+x_r1 x yr c vss dtap k=1 td={tdr+1*sr+0p}
+x_r2 x yr c vss dtap k=2 td={tdr+2*sr+0p}
+x_r3 x yr c vss dtap k=3 td={tdr+3*sr+0p}
+x_r4 x yr c vss dtap k=4 td={tdr+4*sr+0p}
+x_r5 x yr c vss dtap k=5 td={tdr+5*sr+0p}
+x_r6 x yr c vss dtap k=6 td={tdr+6*sr+0p}
+x_r7 x yr c vss dtap k=7 td={tdr+7*sr+0p}
+x_r8 x yr c vss dtap k=8 td={tdr+8*sr+0p}
+x_r9 x yr c vss dtap k=9 td={tdr+9*sr+0p}
+x_r10 x yr c vss dtap k=10 td={tdr+10*sr+0p}
+x_r11 x yr c vss dtap k=11 td={tdr+11*sr+0p}
+x_r12 x yr c vss dtap k=12 td={tdr+12*sr+0p}
+x_r13 x yr c vss dtap k=13 td={tdr+13*sr+0p}
+x_r14 x yr c vss dtap k=14 td={tdr+14*sr+0p}
+x_r15 x yr c vss dtap k=15 td={tdr+15*sr+0p}
+x_r16 x yr c vss dtap k=16 td={tdr+0*sr+250p}
+x_r17 x yr c vss dtap k=17 td={tdr+1*sr+250p}
+x_r18 x yr c vss dtap k=18 td={tdr+2*sr+250p}
+x_r19 x yr c vss dtap k=19 td={tdr+3*sr+250p}
+x_r20 x yr c vss dtap k=20 td={tdr+4*sr+250p}
+x_r21 x yr c vss dtap k=21 td={tdr+5*sr+250p}
+x_r22 x yr c vss dtap k=22 td={tdr+6*sr+250p}
+x_r23 x yr c vss dtap k=23 td={tdr+7*sr+250p}
+x_r24 x yr c vss dtap k=24 td={tdr+8*sr+250p}
+x_r25 x yr c vss dtap k=25 td={tdr+9*sr+250p}
+x_r26 x yr c vss dtap k=26 td={tdr+10*sr+250p}
+x_r27 x yr c vss dtap k=27 td={tdr+11*sr+250p}
+x_r28 x yr c vss dtap k=28 td={tdr+12*sr+250p}
+x_r29 x yr c vss dtap k=29 td={tdr+13*sr+250p}
+x_r30 x yr c vss dtap k=30 td={tdr+14*sr+250p}
+x_r31 x yr c vss dtap k=31 td={tdr+15*sr+250p}
+x_r32 x yr c vss dtap k=32 td={tdr+0*sr+500p}
+x_r33 x yr c vss dtap k=33 td={tdr+1*sr+500p}
+x_r34 x yr c vss dtap k=34 td={tdr+2*sr+500p}
+x_r35 x yr c vss dtap k=35 td={tdr+3*sr+500p}
+x_r36 x yr c vss dtap k=36 td={tdr+4*sr+500p}
+x_r37 x yr c vss dtap k=37 td={tdr+5*sr+500p}
+x_r38 x yr c vss dtap k=38 td={tdr+6*sr+500p}
+x_r39 x yr c vss dtap k=39 td={tdr+7*sr+500p}
+x_r40 x yr c vss dtap k=40 td={tdr+8*sr+500p}
+x_r41 x yr c vss dtap k=41 td={tdr+9*sr+500p}
+x_r42 x yr c vss dtap k=42 td={tdr+10*sr+500p}
+x_r43 x yr c vss dtap k=43 td={tdr+11*sr+500p}
+x_r44 x yr c vss dtap k=44 td={tdr+12*sr+500p}
+x_r45 x yr c vss dtap k=45 td={tdr+13*sr+500p}
+x_r46 x yr c vss dtap k=46 td={tdr+14*sr+500p}
+x_r47 x yr c vss dtap k=47 td={tdr+15*sr+500p}
+x_r48 x yr c vss dtap k=48 td={tdr+0*sr+750p}
+x_r49 x yr c vss dtap k=49 td={tdr+1*sr+750p}
+x_r50 x yr c vss dtap k=50 td={tdr+2*sr+750p}
+x_r51 x yr c vss dtap k=51 td={tdr+3*sr+750p}
+x_r52 x yr c vss dtap k=52 td={tdr+4*sr+750p}
+x_r53 x yr c vss dtap k=53 td={tdr+5*sr+750p}
+x_r54 x yr c vss dtap k=54 td={tdr+6*sr+750p}
+x_r55 x yr c vss dtap k=55 td={tdr+7*sr+750p}
+x_r56 x yr c vss dtap k=56 td={tdr+8*sr+750p}
+x_r57 x yr c vss dtap k=57 td={tdr+9*sr+750p}
+x_r58 x yr c vss dtap k=58 td={tdr+10*sr+750p}
+x_r59 x yr c vss dtap k=59 td={tdr+11*sr+750p}
+x_r60 x yr c vss dtap k=60 td={tdr+12*sr+750p}
+x_r61 x yr c vss dtap k=61 td={tdr+13*sr+750p}
+x_r62 x yr c vss dtap k=62 td={tdr+14*sr+750p}
+x_r63 x yr c vss dtap k=63 td={tdr+15*sr+750p}
 r_yr yr vss 1
 b_o out vss v = v(yr, vss)
 b_xb xb vss v = v(i_b, vss)
-x_f0 xb yf c vss dtap k=0 td={tdf+0*sf}
-x_f1 xb yf c vss dtap k=1 td={tdf+1*sf}
-x_f2 xb yf c vss dtap k=2 td={tdf+2*sf}
-x_f3 xb yf c vss dtap k=3 td={tdf+3*sf}
-x_f4 xb yf c vss dtap k=4 td={tdf+4*sf}
-x_f5 xb yf c vss dtap k=5 td={tdf+5*sf}
-x_f6 xb yf c vss dtap k=6 td={tdf+6*sf}
-x_f7 xb yf c vss dtap k=7 td={tdf+7*sf}
-x_f8 xb yf c vss dtap k=8 td={tdf+8*sf}
-x_f9 xb yf c vss dtap k=9 td={tdf+9*sf}
-x_f10 xb yf c vss dtap k=10 td={tdf+10*sf}
-x_f11 xb yf c vss dtap k=11 td={tdf+11*sf}
-x_f12 xb yf c vss dtap k=12 td={tdf+12*sf}
-x_f13 xb yf c vss dtap k=13 td={tdf+13*sf}
-x_f14 xb yf c vss dtap k=14 td={tdf+14*sf}
-x_f15 xb yf c vss dtap k=15 td={tdf+15*sf}
-x_f16 xb yf c vss dtap k=16 td={tdf+16*sf}
-x_f17 xb yf c vss dtap k=17 td={tdf+17*sf}
-x_f18 xb yf c vss dtap k=18 td={tdf+18*sf}
-x_f19 xb yf c vss dtap k=19 td={tdf+19*sf}
-x_f20 xb yf c vss dtap k=20 td={tdf+20*sf}
-x_f21 xb yf c vss dtap k=21 td={tdf+21*sf}
-x_f22 xb yf c vss dtap k=22 td={tdf+22*sf}
-x_f23 xb yf c vss dtap k=23 td={tdf+23*sf}
-x_f24 xb yf c vss dtap k=24 td={tdf+24*sf}
-x_f25 xb yf c vss dtap k=25 td={tdf+25*sf}
-x_f26 xb yf c vss dtap k=26 td={tdf+26*sf}
-x_f27 xb yf c vss dtap k=27 td={tdf+27*sf}
-x_f28 xb yf c vss dtap k=28 td={tdf+28*sf}
-x_f29 xb yf c vss dtap k=29 td={tdf+29*sf}
-x_f30 xb yf c vss dtap k=30 td={tdf+30*sf}
-x_f31 xb yf c vss dtap k=31 td={tdf+31*sf}
-x_f32 xb yf c vss dtap k=32 td={tdf+32*sf}
-x_f33 xb yf c vss dtap k=33 td={tdf+33*sf}
-x_f34 xb yf c vss dtap k=34 td={tdf+34*sf}
-x_f35 xb yf c vss dtap k=35 td={tdf+35*sf}
-x_f36 xb yf c vss dtap k=36 td={tdf+36*sf}
-x_f37 xb yf c vss dtap k=37 td={tdf+37*sf}
-x_f38 xb yf c vss dtap k=38 td={tdf+38*sf}
-x_f39 xb yf c vss dtap k=39 td={tdf+39*sf}
-x_f40 xb yf c vss dtap k=40 td={tdf+40*sf}
-x_f41 xb yf c vss dtap k=41 td={tdf+41*sf}
-x_f42 xb yf c vss dtap k=42 td={tdf+42*sf}
-x_f43 xb yf c vss dtap k=43 td={tdf+43*sf}
-x_f44 xb yf c vss dtap k=44 td={tdf+44*sf}
-x_f45 xb yf c vss dtap k=45 td={tdf+45*sf}
-x_f46 xb yf c vss dtap k=46 td={tdf+46*sf}
-x_f47 xb yf c vss dtap k=47 td={tdf+47*sf}
-x_f48 xb yf c vss dtap k=48 td={tdf+48*sf}
-x_f49 xb yf c vss dtap k=49 td={tdf+49*sf}
-x_f50 xb yf c vss dtap k=50 td={tdf+50*sf}
-x_f51 xb yf c vss dtap k=51 td={tdf+51*sf}
-x_f52 xb yf c vss dtap k=52 td={tdf+52*sf}
-x_f53 xb yf c vss dtap k=53 td={tdf+53*sf}
-x_f54 xb yf c vss dtap k=54 td={tdf+54*sf}
-x_f55 xb yf c vss dtap k=55 td={tdf+55*sf}
-x_f56 xb yf c vss dtap k=56 td={tdf+56*sf}
-x_f57 xb yf c vss dtap k=57 td={tdf+57*sf}
-x_f58 xb yf c vss dtap k=58 td={tdf+58*sf}
-x_f59 xb yf c vss dtap k=59 td={tdf+59*sf}
-x_f60 xb yf c vss dtap k=60 td={tdf+60*sf}
-x_f61 xb yf c vss dtap k=61 td={tdf+61*sf}
-x_f62 xb yf c vss dtap k=62 td={tdf+62*sf}
-x_f63 xb yf c vss dtap k=63 td={tdf+63*sf}
+x_f0 xb yf c vss dtap k=0 td={tdf+0*sf+0p}
+x_f1 xb yf c vss dtap k=1 td={tdf+1*sf+0p}
+x_f2 xb yf c vss dtap k=2 td={tdf+2*sf+0p}
+x_f3 xb yf c vss dtap k=3 td={tdf+3*sf+0p}
+x_f4 xb yf c vss dtap k=4 td={tdf+4*sf+0p}
+x_f5 xb yf c vss dtap k=5 td={tdf+5*sf+0p}
+x_f6 xb yf c vss dtap k=6 td={tdf+6*sf+0p}
+x_f7 xb yf c vss dtap k=7 td={tdf+7*sf+0p}
+x_f8 xb yf c vss dtap k=8 td={tdf+8*sf+0p}
+x_f9 xb yf c vss dtap k=9 td={tdf+9*sf+0p}
+x_f10 xb yf c vss dtap k=10 td={tdf+10*sf+0p}
+x_f11 xb yf c vss dtap k=11 td={tdf+11*sf+0p}
+x_f12 xb yf c vss dtap k=12 td={tdf+12*sf+0p}
+x_f13 xb yf c vss dtap k=13 td={tdf+13*sf+0p}
+x_f14 xb yf c vss dtap k=14 td={tdf+14*sf+0p}
+x_f15 xb yf c vss dtap k=15 td={tdf+15*sf+0p}
+x_f16 xb yf c vss dtap k=16 td={tdf+0*sf+250p}
+x_f17 xb yf c vss dtap k=17 td={tdf+1*sf+250p}
+x_f18 xb yf c vss dtap k=18 td={tdf+2*sf+250p}
+x_f19 xb yf c vss dtap k=19 td={tdf+3*sf+250p}
+x_f20 xb yf c vss dtap k=20 td={tdf+4*sf+250p}
+x_f21 xb yf c vss dtap k=21 td={tdf+5*sf+250p}
+x_f22 xb yf c vss dtap k=22 td={tdf+6*sf+250p}
+x_f23 xb yf c vss dtap k=23 td={tdf+7*sf+250p}
+x_f24 xb yf c vss dtap k=24 td={tdf+8*sf+250p}
+x_f25 xb yf c vss dtap k=25 td={tdf+9*sf+250p}
+x_f26 xb yf c vss dtap k=26 td={tdf+10*sf+250p}
+x_f27 xb yf c vss dtap k=27 td={tdf+11*sf+250p}
+x_f28 xb yf c vss dtap k=28 td={tdf+12*sf+250p}
+x_f29 xb yf c vss dtap k=29 td={tdf+13*sf+250p}
+x_f30 xb yf c vss dtap k=30 td={tdf+14*sf+250p}
+x_f31 xb yf c vss dtap k=31 td={tdf+15*sf+250p}
+x_f32 xb yf c vss dtap k=32 td={tdf+0*sf+500p}
+x_f33 xb yf c vss dtap k=33 td={tdf+1*sf+500p}
+x_f34 xb yf c vss dtap k=34 td={tdf+2*sf+500p}
+x_f35 xb yf c vss dtap k=35 td={tdf+3*sf+500p}
+x_f36 xb yf c vss dtap k=36 td={tdf+4*sf+500p}
+x_f37 xb yf c vss dtap k=37 td={tdf+5*sf+500p}
+x_f38 xb yf c vss dtap k=38 td={tdf+6*sf+500p}
+x_f39 xb yf c vss dtap k=39 td={tdf+7*sf+500p}
+x_f40 xb yf c vss dtap k=40 td={tdf+8*sf+500p}
+x_f41 xb yf c vss dtap k=41 td={tdf+9*sf+500p}
+x_f42 xb yf c vss dtap k=42 td={tdf+10*sf+500p}
+x_f43 xb yf c vss dtap k=43 td={tdf+11*sf+500p}
+x_f44 xb yf c vss dtap k=44 td={tdf+12*sf+500p}
+x_f45 xb yf c vss dtap k=45 td={tdf+13*sf+500p}
+x_f46 xb yf c vss dtap k=46 td={tdf+14*sf+500p}
+x_f47 xb yf c vss dtap k=47 td={tdf+15*sf+500p}
+x_f48 xb yf c vss dtap k=48 td={tdf+0*sf+750p}
+x_f49 xb yf c vss dtap k=49 td={tdf+1*sf+750p}
+x_f50 xb yf c vss dtap k=50 td={tdf+2*sf+750p}
+x_f51 xb yf c vss dtap k=51 td={tdf+3*sf+750p}
+x_f52 xb yf c vss dtap k=52 td={tdf+4*sf+750p}
+x_f53 xb yf c vss dtap k=53 td={tdf+5*sf+750p}
+x_f54 xb yf c vss dtap k=54 td={tdf+6*sf+750p}
+x_f55 xb yf c vss dtap k=55 td={tdf+7*sf+750p}
+x_f56 xb yf c vss dtap k=56 td={tdf+8*sf+750p}
+x_f57 xb yf c vss dtap k=57 td={tdf+9*sf+750p}
+x_f58 xb yf c vss dtap k=58 td={tdf+10*sf+750p}
+x_f59 xb yf c vss dtap k=59 td={tdf+11*sf+750p}
+x_f60 xb yf c vss dtap k=60 td={tdf+12*sf+750p}
+x_f61 xb yf c vss dtap k=61 td={tdf+13*sf+750p}
+x_f62 xb yf c vss dtap k=62 td={tdf+14*sf+750p}
+x_f63 xb yf c vss dtap k=63 td={tdf+15*sf+750p}
 r_yf yf vss 1
 b_ob out_b vss v = v(yf, vss)
 r_q q vss 1meg
