@@ -69,10 +69,10 @@ echo "replay_done = 1"
 def test_replay_puts_both_edges_where_the_run_had_them(tmp_path):
     """pi_p rising at 0.611 ns, falling at 1.091 ns (mod 1 ns), pi_n rising at 0.131 ns: repeated from the
     run's last period, the sources cross vdd/2 at those times plus whole periods, within 0.2 ps (the 2 mV
-    thinning at a 45 mV/ps edge is 0.05 ps). Before td (the cut's phase, 0.371 ns) both hold the cut's
+    thinning at a 45 mV/ps edge is 0.05 ps). Before the cut's phase (0.371 ns) both hold the cut's
     values, so pi_n's edge at 0.131 ns is not in the first period: its third rise is at 3.131 ns. A swapped
-    pair of pins is 480 ps off, a replay without the run's phase (td) up to a period, one with a period of
-    its own more than the shift of 3 periods."""
+    pair of pins is 480 ps off, a replay without the run's phase up to a period, one with a period of its
+    own more than the shift of 3 periods."""
     wave = write_wave(tmp_path / "pi_wave.txt", 14.6e-9)
     text = clock.launch_replay(wave, VDD, 14.6e-9)
     figs = run_replay(text, tmp_path)
@@ -84,15 +84,16 @@ def test_replay_puts_both_edges_where_the_run_had_them(tmp_path):
 
 def test_replay_thins_the_points_and_cuts_in_the_low_phase(tmp_path):
     """A trapezoid sampled every 2 ps over a period (500 points) keeps its corners only (4 a pin, two points
-    a corner where it falls between samples, and the period's ends: at most 10); the cut sits in the middle of pi_p's low phase, between 1.131 and 1.611 ns (mod 1 ns),
-    so the sources' held value before td is pi_p low and pi_n at its own level there."""
+    a corner where it falls between samples, and the period's ends: at most 10); the cut sits in the middle
+    of pi_p's low phase, between 1.131 and 1.611 ns (mod 1 ns), so the sources' held value before the cut's
+    phase is pi_p low."""
     wave = write_wave(tmp_path / "pi_wave.txt", 14.6e-9)
     text = clock.launch_replay(wave, VDD, 14.6e-9)
     counts = [int(m.group(1)) for m in re.finditer(r"\* pi_[pn]: (\d+) of \d+ points", text)]
     assert len(counts) == 2 and all(4 <= c <= 10 for c in counts), f"points kept: {counts}\n{text}"
-    td = [float(m.group(1)) for m in re.finditer(r"td=([0-9.]+)p", text)]
+    td = [float(m.group(1)) for m in re.finditer(r"cut phase ([0-9.]+) ps", text)]
     assert len(td) == 2 and all(abs(x - 371.0) < 2.0 for x in td), f"cut phase {td} ps, expected 371 (mod 1000)"
-    first_p = re.search(r"vpi_p pi_p 0 pwl\(\n\+ 0\.000p ([-0-9.]+)", text)
+    first_p = re.search(r"bpi_p pi_p 0 v = pwl\(.*,\n\+ -1u, ([-0-9.]+),", text)
     assert first_p and abs(float(first_p.group(1))) < 1e-3, f"pi_p at the cut: {text[:300]}"
 
 

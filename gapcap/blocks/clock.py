@@ -446,15 +446,17 @@ def simplify(t: list[float], v: list[float], tol: float) -> list[int]:
 
 def launch_replay(path: Path, vdd_v: float, t_end_s: float, period_s: float = T_CLK_PS * 1e-12,
                   tol_v: float = REPLAY_TOL_V) -> str:
-    """model_clk's launch sources (vpi_p, vpi_n on pi_p, pi_n) from model_clkpi's waveform: the last whole
+    """model_clk's launch sources (bpi_p, bpi_n on pi_p, pi_n) from model_clkpi's waveform: the last whole
     period before t_end_s, cut in the middle of v(pi_p)'s last low phase (between its last falling
     vdd/2 crossing with a whole period after it and the rising one after that, where both pins are
-    still), kept to within tol_v (simplify) and repeated (pwl ... r=0) with td = the cut modulo the period,
-    so the source's edges fall where model_clkpi's did. The period's two ends must agree within
+    still), kept to within tol_v (simplify) and repeated: a behavioural source, pwl() of the time since
+    the cut's phase modulo the period, so the edges fall where model_clkpi's did. (A pwl voltage source
+    puts a breakpoint at every corner, which doubled model_clk's time points; a behavioural source
+    leaves the steps to the circuit.) Before the cut's phase both hold the cut's values (an edge of the
+    first period before it is not there; the deck reads its path from 9 ns), so the operating point
+    sees pi_p low, as clkpi at code 0 with i low gives it. The period's two ends must agree within
     REPLAY_CLOSE_V on both pins (else the waveform was not periodic: a BenchError); the end point takes
-    the start's value so the repeat joins. Before td the sources hold the cut's values (an edge of the
-    first period before td is not there; the deck reads its path from 9 ns). A waveform with no such
-    period is a BenchError."""
+    the start's value so the repeat joins. A waveform with no such period is a BenchError."""
     t, vp, vn = read_wave(path)
     if not t[-1] >= t_end_s - 1e-12:
         raise BenchError(f"{path}: ends at {t[-1]:.4g} s, before code 0's window ends ({t_end_s:.4g} s)")
@@ -474,7 +476,7 @@ def launch_replay(path: Path, vdd_v: float, t_end_s: float, period_s: float = T_
         raise BenchError(f"{path}: no whole period of v(pi_p) between its low phases before {t_end_s:.4g} s "
                          f"({len(falls)} falling, {len(rises)} rising crossings)")
     lines = []
-    for name, node, v in (("vpi_p", "pi_p", vp), ("vpi_n", "pi_n", vn)):
+    for name, node, v in (("bpi_p", "pi_p", vp), ("bpi_n", "pi_n", vn)):
         v0, v1 = interp(t, v, cut), interp(t, v, cut + period_s)
         if abs(v1 - v0) > REPLAY_CLOSE_V:
             raise BenchError(f"{path}: v({node}) is {v0:.4f} V at the cut and {v1:.4f} V a period later: "
@@ -482,11 +484,14 @@ def launch_replay(path: Path, vdd_v: float, t_end_s: float, period_s: float = T_
         ts = [0.0] + [x - cut for x in t if cut < x < cut + period_s] + [period_s]
         vs = [v0] + [y for x, y in zip(t, v) if cut < x < cut + period_s] + [v0]
         keep = simplify(ts, vs, tol_v)
-        pts = [f"{ts[k] * 1e12:.3f}p {vs[k]:.5f}" for k in keep]
-        lines.append(f"* {node}: {len(keep)} of {len(ts)} points within {tol_v * 1e3:g} mV")
-        lines.append(f"{name} {node} 0 pwl(")
-        lines += ["+ " + " ".join(pts[k:k + 8]) for k in range(0, len(pts), 8)]
-        lines.append(f"+ ) r=0 td={math.fmod(cut, period_s) * 1e12:.3f}p")
+        phase = math.fmod(cut, period_s)
+        pts = [f"{ts[k] * 1e12:.3f}p, {vs[k]:.5f}" for k in keep]
+        lines.append(f"* {node}: {len(keep)} of {len(ts)} points within {tol_v * 1e3:g} mV; cut phase "
+                     f"{phase * 1e12:.3f} ps")
+        arg = f"time - {phase * 1e12:.3f}p - {period_s * 1e12:g}p*floor(max(time - {phase * 1e12:.3f}p, 0)/{period_s * 1e12:g}p)"
+        lines.append(f"{name} {node} 0 v = pwl({arg},")
+        lines.append(f"+ -1u, {vs[0]:.5f},")
+        lines += ["+ " + ", ".join(pts[k:k + 8]) + ("," if k + 8 < len(pts) else ")") for k in range(0, len(pts), 8)]
     head = (f"* model_clk's launch, written by gapcap.blocks.clock.launch_replay from {Path(path).name}: clkpi's "
             f"out and out_b at code 0 at the predriver's pins, the period from {cut * 1e9:.4f} ns, repeated")
     return "\n".join([head] + lines) + "\n"
