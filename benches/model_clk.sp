@@ -5,7 +5,7 @@
 *   that gapcap.blocks.clock checks its read-outs against, and v_pre_cm from the same run's earlier decks).
 * Path (all cells as netlisted): clkpi's out and out_b at shared code 0 (the clock lane's phase interpolator on
 *   the bench's quadrature phases, as the lane drives them), as benches/model_clkpi.sp reads them at the
-*   predriver's pins: one whole period of that run at code 0, repeated (pi_replay.inc, below) -> predrv -> capdrv
+*   predriver's pins: one whole period of that run at code 0, repeated (The launch, below) -> predrv -> capdrv
 *   (the route's cs, gm) -> tx
 *   pads -> channel (len_mm; its quiet neighbour terminated as in the lane) -> rx pads -> rxterm (rl_code) and
 *   clkrx -> clkspine (the spine's driver and wire, with the other 15 bits' inputs; the lane's bit at its far end)
@@ -19,11 +19,19 @@
 *   evaluations, and at code 0 its output is one periodic waveform, which model_clkpi already reads at the same
 *   pins with the same predriver and capdrv behind them (the long route's codes). gapcap.blocks.clock takes the
 *   last whole period of code 0 there, cut in the middle of out's low phase, keeps the simulator's points to
-*   within 2 mV (so the source's corners, each a breakpoint, are few) and repeats it with that run's phase
-*   (pwl ... r=0 td=...): the predriver's gates then see what clkpi gave them. What this leaves out: the
-*   predriver's and capdrv's kick-back on clkpi's output with the real line behind them in place of
-*   model_clkpi's 1 pF (the predriver's input sees capdrv's gates, the same in both), and clkpi's supply
-*   current on the clock lane's transmit supply, which model_clkpi measures (e_pi_pj_per_ns_c0).
+*   within 2 mV and repeats it as two behavioural sources, pwl() of the time since the cut's phase modulo the
+*   period (with that run's phase, and held at the cut's values before it, so the operating point has out
+*   low): the predriver's gates see what clkpi gave them. A pwl voltage source was tried first: its corners,
+*   each a breakpoint, doubled the transient's time points (11,916 against 5,633 with clkpi in the deck, at
+*   typical; design-time runs). What the replay leaves out: the predriver's and capdrv's kick-back on clkpi's
+*   output with the real line behind them in place of model_clkpi's 1 pF (the predriver's input sees capdrv's
+*   gates, the same in both), and clkpi's supply current on the clock lane's transmit supply, which
+*   model_clkpi measures (e_pi_pj_per_ns_c0). Against this deck with clkpi in it (the clean-clone CI run of
+*   64350f3, design-time runs of the replay at typical and slow_cold, schematic, extracted slicer): the path's
+*   fields within 2.5 ps (t_tx_clk +1.75 ps at typical, the line-to-ck delays -0.1 to -2.4 ps), the fine
+*   tables within 1.9 ps, the noise and slew within 0.2 %, inside what the 20-ps step itself leaves (10 ps read
+*   the delays 2.2 to 4.9 ps earlier, Steps below); 17,214 Newton iterations and 3,844 time points against
+*   22,819 and 5,633 at typical.
 * Printed (the path at delay code 0, the last settled window):
 *   t_tx_clk_ps    clkpi's out (50 % at predrv's pin) -> the clock capdrv's bottom plate bot_seg (50 %; the highest
 *                  segment the route's cs code enables): mean over both edges and both sides, the last window's 6 cycles

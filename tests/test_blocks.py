@@ -3,8 +3,8 @@
 The decks in benches/model_*.sp run here unchanged, on tests/cases/blocks_standin_cells.spice: each
 cell a deck instantiates is a plain-element stand-in with a known answer (a known capacitor read as
 Cs, C_tx, C_pad, c_rx; a known conductance read as G and RL; known delays read as delays, on the clock
-path clkpi -> predrv -> capdrv -> line -> rxterm, clkrx -> clkspine -> clkbuf, and clkpi alone; a known
-resistor's noise). No kit is needed; ngspice is. The slicer's fields come from a stand-in function
+path clkpi -> predrv -> capdrv -> line -> rxterm, clkrx -> clkspine -> clkbuf, model_clk's clkpi being the
+stand-in's output as model_clkpi's run gave it, repeated; and clkpi alone; a known resistor's noise). No kit is needed; ngspice is. The slicer's fields come from a stand-in function
 here (STANDIN_SLICER), never from these benches.
 """
 from __future__ import annotations

@@ -13,13 +13,16 @@ composed after signoff's header and netlist (SimEnv.deck_text) and run in env.su
     model_txmux (gapcap.blocks.driver) mux4to1 -> predrv -> capdrv on the line: t_tx_data, the plates'
                edges, the 4:1 stage's energy per transition
     model_rx   (gapcap.blocks.rx)      RL per rl code, c_rx, the pad's C and R, clkrx's input C
-    model_clk  (gapcap.blocks.clock)   the clock lane from the quadrature phases through clkpi at code
-               0 and the long route to ck/ck_b at the slicers: t_tx_clk, t_rxclk_rise/fall, random
-               jitter, energy per cycle; then, in the same transient, the extra delay of ck rising
-               and ck_b rising at each of clkbuf's 21 fine codes on the running line (t_dly_e, t_dly_o)
-    model_clkpi (gapcap.blocks.clock)  clkpi alone: its launch delay at code 0 (t_pi) and its 64
-               shared codes' extra delay (t_cdly_e, t_cdly_o); t_sj, the supply-induced jitter, is
-               the supply-noise bench's design-time figure (gapcap.blocks.clock.SUPPLY_JITTER_RMS_PS)
+    model_clkpi (gapcap.blocks.clock)  clkpi alone: its launch delay at code 0 (t_pi), one quadrant of
+               its 64 shared codes (0..16) and the table by the quarter-period rotation (t_cdly_e,
+               t_cdly_o), and one period of its output at code 0 for model_clk; t_sj, the
+               supply-induced jitter, is the supply-noise bench's design-time figure
+               (gapcap.blocks.clock.SUPPLY_JITTER_RMS_PS)
+    model_clk  (gapcap.blocks.clock)   the clock lane from clkpi's output at code 0 (model_clkpi's,
+               repeated) through the long route to ck/ck_b at the slicers: t_tx_clk, t_rxclk_rise/fall,
+               random jitter, energy per cycle; then, in the same transient, the extra delay of ck
+               rising and ck_b rising at each of clkbuf's 21 fine codes on the running line (t_dly_e,
+               t_dly_o)
     slicer     (gapcap.blocks.slicer.measure_slicer, called with the line's two common modes)
 The route's codes are the long route's presets (gapcap.codes.PRESETS["long"]): cs, gm, rl, 8 mm.
 measure() also writes blocks_figures.json in env.run_dir: every deck's figures and CPU seconds.

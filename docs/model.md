@@ -264,12 +264,16 @@ before the next change its edges were out (`t_hold_ps_K`, at least 50 ps) and ho
 own change its crossing came (`t_settle_ps_K`, at least 300 ps), else a BenchError. A table that
 falls between two codes is kept and recorded (`dly_table_notes` in blocks_figures.json, and the
 field's `source`), with code 0 read again at the end (its drift). model_clkpi does the same for
-the shared phase code, 0..63 and back to 0, on clkpi alone (the quadrature phases as the lane
-drives them, clkpi loaded by the clock lane's predriver and driver): i's rising crossing to out
-rising and i's falling one to out_b rising, `t_cdly_e_s[C] = t_pi_ps_C - t_pi_ps_0`, and
-`t_pi_s = t_pi_ps_0`, the launch's delay at code 0, which the model adds to t_tx_clk (the plates
-rise at t_pi + t_tx_clk after i); code 0 is read again after 63 -> 0, one period later, less the
-period. The code moves the launch ahead of the linear line, and clkbuf adds its own table after it.
+the shared phase code on clkpi alone (the quadrature phases as the lane drives them, clkpi loaded by
+the clock lane's predriver and driver), over one quadrant, codes 0..16: i's rising crossing to out
+rising and i's falling one to out_b rising, and `t_pi_s = t_pi_ps_0`, the launch's delay at code 0,
+which the model adds to t_tx_clk (the plates rise at t_pi + t_tx_clk after i). Code c + 16 drives
+every unit from the phase a quarter period after the one it takes at code c, and clkpi's four phase
+paths are equal, so `t_cdly_e_s[C] = t_pi_ps_(C mod 16) - t_pi_ps_0 + 250 ps x floor(C / 16)` (and
+out_b's the same); code 16 must read code 0 plus 250 ps within 5 ps, or the table is refused. The
+code moves the launch ahead of the linear line, and clkbuf adds its own table after it. model_clkpi
+runs first, and model_clk takes its launch from it: one period of the predriver's pins at code 0,
+repeated (below, "The clock decks cheaper").
 The transients' largest step is 20 ps, as the lane's.
 
 The supply-induced jitter t_sj_rms_s is the supply-noise bench's figure at the corner
@@ -492,6 +496,33 @@ tables within 1 % and 0.9 ps at the four corners, the tables within 3.6 ps (the 
 copied source, whose path at code 0 was up to 21 ps faster). The 20-ps step stays: 50 ps moved the
 delays by 10 to 33 ps, and 10 ps read every delay 2.2 to 4.9 ps earlier than 20 ps (design-time
 runs at typical). The shared code's 64 windows run in model_clkpi on clkpi alone (above).
+
+#### The clock decks cheaper: one quadrant, and the launch repeated
+
+In the clean-clone CI run of 64350f3 the two clock decks took 565 CPU-s of the block-bench set's 594
+at typical (model_clk 294 with clkpi in it, model_clkpi 272 over 65 windows), and the set runs fifteen
+times in CI (the lane at four corners, the model at four, the pad at three, the model-row fault at
+four): about 141 CPU-min. Two changes, each checked against that run:
+- model_clkpi reads codes 0..16 and takes the rest by the quarter-period rotation (above). That CI run
+  read all 64 codes at the four corners: every code c + 16 read within 0.6..1.8 ps of code c plus 250
+  ps, the deck's own repeatability. Codes 0..16 read the same figures to the 0.01 ps printed, at
+  typical and slow_cold.
+- model_clk no longer holds clkpi (424 transistors, about a third of its device evaluations): its
+  predriver takes one period of clkpi's output at code 0 from model_clkpi's run, repeated by two
+  behavioural sources (gapcap.blocks.clock.launch_replay: the period cut in out's low phase, the
+  simulator's points kept to within 2 mV, pwl() of the time modulo the period). A pwl voltage source
+  was tried first and dropped: every corner is a breakpoint, and the transient's time points doubled
+  (11,916 against 5,633 at typical). Against the deck with clkpi (design-time runs of the replay,
+  schematic, extracted slicer): t_tx_clk +1.75 / +0.50 ps at typical / slow_cold, the line-to-ck
+  delays -0.1 to -2.4 ps, t_rxclk_rise -0.6 / -1.1 ps, the fine tables within 1.9 ps, the first stage's
+  noise identical and its slew within 0.2 %: inside what the 20-ps step leaves (10 ps read the delays
+  2.2 to 4.9 ps earlier). clkpi's supply energy comes from model_clkpi (e_pi_fj in
+  clock_path_extras), and the clock transmit energy e_cl_fj adds it to the predriver's and capdrv's.
+
+The cost (design-time runs, each deck alone beside up to eight other runs): model_clkpi 54.7 / 52.6
+CPU-s at typical / slow_cold, model_clk 99.6 / 87.4 (17,214 Newton iterations and 3,844 time points at
+typical, against 22,819 and 5,633), so the two decks take 154 / 140 CPU-s against 565 / 556 in the CI
+run (which ran beside the rest of CI).
 
 #### The slicer's decks cheaper: a carried slope, a narrow first bracket
 
