@@ -27,11 +27,11 @@
 *   output with the real line behind them in place of model_clkpi's 1 pF (the predriver's input sees capdrv's
 *   gates, the same in both), and clkpi's supply current on the clock lane's transmit supply, which
 *   model_clkpi measures (e_pi_pj_per_ns_c0). Against this deck with clkpi in it (the clean-clone CI run of
-*   64350f3, design-time runs of the replay at typical and slow_cold, schematic, extracted slicer): the path's
-*   fields within 2.5 ps (t_tx_clk +1.75 ps at typical, the line-to-ck delays -0.1 to -2.4 ps), the fine
-*   tables within 1.9 ps, the noise and slew within 0.2 %, inside what the 20-ps step itself leaves (10 ps read
-*   the delays 2.2 to 4.9 ps earlier, Steps below); 17,214 Newton iterations and 3,844 time points against
-*   22,819 and 5,633 at typical.
+*   64350f3, design-time runs of the replay at the four corners, schematic, extracted slicer): t_tx_clk +0.45
+*   to +1.75 ps, t_rxclk_rise / fall -1.1 to +1.5 ps, the fine tables within 2.6 ps, the noise identical and
+*   the slew within 5.3 %, inside what the 20-ps step itself leaves (10 ps read the delays 2.2 to 4.9 ps
+*   earlier, Steps below); 17,214 Newton iterations and 3,844 time points against 22,819 and 5,633 at
+*   typical (docs/model.md, "The clock decks cheaper").
 * Printed (the path at delay code 0, the last settled window):
 *   t_tx_clk_ps    clkpi's out (50 % at predrv's pin) -> the clock capdrv's bottom plate bot_seg (50 %; the highest
 *                  segment the route's cs code enables): mean over both edges and both sides, the last window's 6 cycles

@@ -512,17 +512,19 @@ four): about 141 CPU-min. Two changes, each checked against that run:
   behavioural sources (gapcap.blocks.clock.launch_replay: the period cut in out's low phase, the
   simulator's points kept to within 2 mV, pwl() of the time modulo the period). A pwl voltage source
   was tried first and dropped: every corner is a breakpoint, and the transient's time points doubled
-  (11,916 against 5,633 at typical). Against the deck with clkpi (design-time runs of the replay,
-  schematic, extracted slicer): t_tx_clk +1.75 / +0.50 ps at typical / slow_cold, the line-to-ck
-  delays -0.1 to -2.4 ps, t_rxclk_rise -0.6 / -1.1 ps, the fine tables within 1.9 ps, the first stage's
-  noise identical and its slew within 0.2 %: inside what the 20-ps step leaves (10 ps read the delays
-  2.2 to 4.9 ps earlier). clkpi's supply energy comes from model_clkpi (e_pi_fj in
-  clock_path_extras), and the clock transmit energy e_cl_fj adds it to the predriver's and capdrv's.
+  (11,916 against 5,633 at typical). Against the deck with clkpi (design-time runs of the replay at
+  the four corners, schematic, extracted slicer, against the CI run's lane folders): t_tx_clk +0.45 to
+  +1.75 ps, t_rxclk_rise -1.1 to +0.7 ps and t_rxclk_fall -1.1 to +1.5 ps (slow_cold and fast the
+  ends), the fine tables within 2.6 ps (fast), the first stage's noise identical and its slew -5.3 %
+  at fast (t_rj 0.091 -> 0.096 ps) and within 0.4 % elsewhere: inside what the 20-ps step leaves (10 ps
+  read the delays 2.2 to 4.9 ps earlier; the slew is read at the time points, which clkpi's fast nodes
+  had made denser). clkpi's supply energy comes from model_clkpi (e_pi_fj in clock_path_extras), and
+  the clock transmit energy e_cl_fj adds it to the predriver's and capdrv's.
 
-The cost (design-time runs, each deck alone beside up to eight other runs): model_clkpi 54.7 / 52.6
-CPU-s at typical / slow_cold, model_clk 99.6 / 87.4 (17,214 Newton iterations and 3,844 time points at
-typical, against 22,819 and 5,633), so the two decks take 154 / 140 CPU-s against 565 / 556 in the CI
-run (which ran beside the rest of CI).
+The cost (design-time runs, each corner's decks alone beside up to eight other runs): model_clkpi
+51.6 to 64.6 CPU-s, model_clk 87.4 to 125.9 (17,214 Newton iterations and 3,844 time points at
+typical, against 22,819 and 5,633), so the two decks take 140 to 190 CPU-s a corner against 556 to 785
+in the CI run (which ran beside the rest of CI).
 
 #### The slicer's decks cheaper: a carried slope, a narrow first bracket
 
