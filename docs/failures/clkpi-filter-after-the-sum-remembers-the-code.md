@@ -16,7 +16,8 @@
   The two poles were also slower than their MIMs alone give: the 33 um2 diffusion resistor adds
   its junction capacitance to both nodes.
 - Fix: much lighter filtering (the units 32 kOhm, a 3 x 3 um MIM at mix, a 0.5 x 14 um diffusion
-  resistor and a 3 x 3 um MIM after it: each pole about 100 ps), which left the second node's swing
-  near 1 V and the window-to-window alternation under about 1 ps at typical. The linearity it gives
+  resistor and a 3 x 3 um MIM after it: time constants of roughly 60 and 100 ps, estimated from the
+  parts), which left the second node's swing near 1 V and the window-to-window alternation small
+  (steps 13.1 .. 16.8 ps over every code at typical). The linearity it gives
   is then set partly by the phase drivers' own edges (the attempt note for this interpolator's third
   attempt).
