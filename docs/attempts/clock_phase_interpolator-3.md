@@ -64,9 +64,10 @@ failure has its failure note):
 
 ## What it gave (the candidate; the same benches, design-time runs, schematic)
 
-benches/clkpi_tb.sp (every code and the wrap; design-time runs of the candidate netlist, schematic,
-one run a corner, three at a time) and benches/clkpi_step_tb.sp (the walk of all 128 single steps),
-both loaded by predrv and capdrv on the long route's codes, as for attempt 2; attempt 2's figures in
+benches/clkpi_tb.sp (every code and the wrap) and benches/clkpi_step_tb.sp (the walk of all 128
+single steps), each run as it stands but for its include line, which took the candidate netlist in
+place of spice/clkpi.spice (design-time runs, schematic, one run a corner, three at a time); both
+loaded by predrv and capdrv on the long route's codes, as for attempt 2; attempt 2's figures in
 brackets:
 
 | | typical | slow | fast | slow_cold |
@@ -134,8 +135,9 @@ not replace attempt 2.
   place a slope can be set (z<p> -> gate -> m<j> -> unit resistor -> the shared node), so any slewing is
   either shared by a phase's units (its load, and so its edge, then depends on the code: failure note
   "clkpi: weak phase drivers tilted the steps across each quadrant") or done after the switches (a filter that holds the previous code). A
-  design-time numerical model (ideal square phases, first-order RC sections, crossings at the wave's
-  mean; not a circuit) gives, for two 250 ps poles after the switches, steps of 12.5 .. 17.2 ps with an
+  design-time numerical model (not a circuit, not committed: ideal 1 GHz square phases 250 ps apart,
+  first-order RC sections in 0.5 ps steps, crossings at the wave's mean; in flight, code n -> n + 1 for
+  n = 0, 3, 7, 8, 12, 15, switched at 50 ps intervals over one period, the largest |period - 1 ns|) gives, for two 250 ps poles after the switches, steps of 12.5 .. 17.2 ps with an
   in-flight one-period change of up to 24.3 ps, and for two 190 ps poles ahead of the switches (and a
   40 ps one after them) 12.2 .. 18.1 ps with 17.7 ps, under one step. A fourth attempt would give
   each unit its own slewed driver (the unit's gates choose its phase at a driver's input, and a
