@@ -142,6 +142,9 @@ not replace attempt 2.
   40 ps one after them) 12.2 .. 18.1 ps with 17.7 ps, under one step. A fourth attempt would give
   each unit its own slewed driver (the unit's gates choose its phase at a driver's input, and a
   slew-limited unit driver, the same for all sixteen, drives the shared node), which needs the slice
-  generator to write a different slice.
+  generator to write a different slice. A plain long-channel inverter a unit is not that driver: a
+  design-time cut read steps of 0.8 .. 26.0 ps at typical and lost edges at slow_cold (failure note
+  "clkpi: long-channel unit inverters into a shared node tilted the steps and stopped at slow_cold");
+  the unit's current has to be set by a source.
 - The drift and the supply sensitivity fell with the delay, but the path is still 410 .. 690 ps of
   mostly CMOS; at slow_cold 0.57 .. 0.68 ps/mV is more than the whole path's 0.5 ps/mV.
