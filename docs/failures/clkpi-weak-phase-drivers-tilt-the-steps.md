@@ -7,6 +7,7 @@
 - Cause: each phase driver z<p> feeds every unit on its phase through that unit's resistor, so its load
   and its edge depend on how many units it carries; the later phase's edge slows as it gains units,
   and a unit added late in the quadrant moves the crossing further than one added early. Larger
-  transmission gates (0.84 / 1.68 um) made it worse (7.5 .. 23.0 ps) by adding capacitance on z<p>.
+  transmission gates (0.84 / 1.68 um, with 3 / 8 um drivers) made it worse (7.5 .. 23.0 ps), which fits
+  the same cause: they add capacitance on z<p>.
 - Fix: phase drivers of 6 / 16 um, several times stronger than the sixteen units they can carry,
   and transmission gates of 0.6 / 1.2 um.
