@@ -95,8 +95,9 @@ clkpath_stage_noise bench: the clock path's own random jitter from its switching
 *                            jit_rx_ck_fall_ps, jit_rx_ckb_fall_ps: every node on the other edge
 *   jit_pi_out_rise_ps, jit_pi_outb_rise_ps (and _1m, _100g, _fall)  levels 11..17, clkpi's the same way
 * Pass rule: none (figures for the link model's random jitter; gapcap.blocks.clock does not read them).
-* Solver: Sparse, ngspice's default here (KLU breaks .noise). Cost: about 7 CPU-min a corner (design-time
-*   runs at typical and slow, one thread, beside other work).
+* Solver: Sparse, ngspice's default here (KLU breaks .noise). Cost (design-time runs, one thread, beside
+*   other work): about 7 CPU-min at typical, slow and slow_cold, 21.5 at fast, where most points of the
+*   DC sweeps needed gmin stepping.
 .include spice/clkrx.spice
 .include spice/clkspine.spice
 .include spice/clkbuf.spice

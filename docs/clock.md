@@ -228,6 +228,84 @@ instant (the dt lines are buffered on clkbuf's supply: 0.006 ps/mV). The interpo
 as t_sj_rms_s (gapcap.blocks.clock.SUPPLY_JITTER_RMS_PS: the ck rms of this table) beside the random
 jitter t_rj_rms_s of clkrx's first stage (docs/model.md).
 
+## The path's own noise beyond clkrx's first stage
+
+The model's random jitter t_rj_rms_s is clkrx's first stage alone (benches/model_clk.sp: its noise
+over its slew). The stages after it switch rail to rail, and clkpi's noise on the transmit die is
+the clock's own (the data shares none of it). benches/clkpath_stage_noise.sp (`python -m
+gapcap.runbench benches/clkpath_stage_noise.sp --corner C --netlist schematic`) measures them: each
+stage's output noise voltage at its own switching point over its output's slope there, the stages
+summed in quadrature (each is its own devices' noise). Each stage's input is held by a noiseless
+source at its switching level (where its output equals its input, from a DC sweep in the deck); its
+load is the next stage as netlisted, with that stage's outputs pinned at their own switching level;
+a cross-coupled stage is read one side at a time, the other side's output tied to the same level
+(the pair's symmetric point is a latch's, where ngspice's operating point did not converge); the
+slope is the node's dv/dt at the same level in the deck's own transient of the path (12 ns, steps
+of at most 2 ps, three edges of each sign). The receive path is clkrx's second stage, clkspine's
+three stages with the spine's wire, and clkbuf's four at fine code 10 into the two slicers' pins,
+from benches/clkpath_tb.sp's line (250 mV a side); clkpi is at code 0, driven and loaded as in
+benches/clkpi_tb.sp. The band is 10 kHz to 10 GHz, benches/model_clk.sp's own, so that these figures
+add to t_rj on one footing: nothing tracks the clock's phase after training, so a slow wander
+moves the instant against the data as a fast one does (1 MHz to 10 GHz and 10 kHz to 100 GHz below,
+for the band's ends). Design-time runs of the deck at 3f3454e, schematic (the slicer too), supplies
+quiet:
+
+| ps rms on the sampling edge | typical | slow | fast | slow_cold | typical: noise / slope |
+|---|---|---|---|---|---|
+| clkrx stage 2 (out_b falling) | 0.097 | 0.171 | 0.059 | 0.103 | 1.84 mV / 19.0 V/ns |
+| clkspine stage 0 (n0 rising) | 0.115 | 0.179 | 0.075 | 0.135 | 2.38 mV / 20.6 V/ns |
+| clkspine stage 1, cross pair (n1 falling) | 0.048 | 0.082 | 0.028 | 0.055 | 1.28 mV / 26.7 V/ns |
+| clkspine driver and the wire (the far end rising) | 0.039 | 0.061 | 0.026 | 0.055 | 0.72 mV / 18.4 V/ns |
+| clkbuf stage 1, trim on n1 (n1 falling) | 0.225 | 0.378 | 0.148 | 0.235 | 3.51 mV / 15.6 V/ns |
+| clkbuf stage 2, trim on n2 (n2 rising) | 0.154 | 0.248 | 0.105 | 0.169 | 2.56 mV / 16.7 V/ns |
+| clkbuf stage 3, cross pair (n3 falling) | 0.088 | 0.150 | 0.054 | 0.092 | 2.08 mV / 23.7 V/ns |
+| clkbuf stage 4, cross pair (ck rising) | 0.049 | 0.080 | 0.029 | 0.061 | 1.31 mV / 26.8 V/ns |
+| **receive path, ck rising** (ck_b rising) | **0.333** (0.333) | **0.552** (0.553) | **0.218** (0.218) | **0.362** (0.362) | |
+| clkpi input inverter (s0 falling) | 0.198 | 0.323 | 0.123 | 0.215 | 2.88 mV / 14.6 V/ns |
+| clkpi phase driver (z0 rising) | 0.084 | 0.137 | 0.053 | 0.121 | 1.01 mV / 12.0 V/ns |
+| clkpi mixer (mix rising) | 0.032 | 0.045 | 0.023 | 0.045 | 0.13 mV / 3.9 V/ns |
+| clkpi stage a (a falling) | 0.260 | 0.449 | 0.151 | 0.329 | 3.75 mV / 14.4 V/ns |
+| clkpi stage c, cross pair (c rising) | 0.097 | 0.204 | 0.059 | 0.133 | 3.10 mV / 32.1 V/ns |
+| clkpi stage e, cross pair (e falling) | 0.129 | 0.233 | 0.080 | 0.131 | 3.21 mV / 25.0 V/ns |
+| clkpi output stage (out rising) | 0.119 | 0.181 | 0.082 | 0.147 | 3.08 mV / 26.0 V/ns |
+| **clkpi, out rising** (out_b rising) | **0.393** (0.393) | **0.675** (0.675) | **0.241** (0.241) | **0.477** (0.477) | |
+
+| band | typical | slow | fast | slow_cold |
+|---|---|---|---|---|
+| receive, ck rising: 1 MHz..10 GHz / 10 kHz..10 GHz / 10 kHz..100 GHz | 0.303 / 0.333 / 0.336 | 0.504 / 0.552 / 0.556 | 0.199 / 0.218 / 0.221 | 0.317 / 0.362 / 0.362 |
+| clkpi, out rising: the same | 0.366 / 0.393 / 0.396 | 0.629 / 0.675 / 0.679 | 0.224 / 0.241 / 0.244 | 0.424 / 0.477 / 0.478 |
+| the other edge (ck falling / out falling) | 0.352 / 0.393 | 0.560 / 0.625 | 0.244 / 0.257 | 0.395 / 0.481 |
+| t_rj, the first stage (the link model's parameters) | 0.158 | 0.353 | 0.091 | 0.247 |
+| all three in quadrature: t_rj (the first stage), the receive path, clkpi | 0.539 | 0.941 | 0.337 | 0.648 |
+
+The receive path's own noise adds 0.22..0.55 ps rms to ck's rising edge and clkpi's 0.24..0.68 ps
+to the launch, both larger than the first stage's t_rj (0.09..0.35 ps, the link model's
+parameters from the design-time lane runs of 4eb0f1b); the three together are 0.34..0.94 ps rms,
+against 3.37..9.08 ps of supply-induced jitter (t_sj, above). slow (ss at 105 C) is the worst
+corner here, not slow_cold: hot, the noise is larger and the edges slower (clkbuf's stage 1: 4.17
+against 3.55 mV, 11.0 against 15.1 V/ns). The largest parts are the
+first, smallest stages of each chain: clkbuf's stage 1 (0.6 / 1.5 um, its trim units on n1) and
+clkpi's stage a (0.84 / 2.6 um, behind the 70 ps mixing node). On the path to ck the other edge
+(ck falling) reads 0.24..0.56 ps; ck_b and out_b read as ck and out to within 0.001 ps.
+
+What the figures leave out or may overstate:
+- The kit's poly resistors (xhigh_po) carry their body as a resistance that depends on the voltage
+  across it, which ngspice evaluates as a behavioural element with no thermal noise: clkpi's
+  mixer counts only its resistors' heads. A design-time copy of clkpi with plain resistors of the
+  units' values (32 kOhm / f_j), levels 13..16 of the deck at typical, read the mixing node's noise
+  343 uV against 126 uV and its jitter 0.086 ps against 0.032 ps, which puts clkpi's total at about
+  0.401 ps against 0.393 ps. (clkrx's feedback resistor in benches/model_clk.sp's first stage is the
+  same kind.)
+- The estimate is stationary: a real edge passes through the switching point in tens of ps, so the
+  part of a stage's noise below the inverse of its edge time, which the held input lets rise with
+  the stage's DC gain, is likely overstated; a cross-coupled pair's regeneration on its own noise is
+  not counted (its devices' noise and load are).
+- Not counted: the clock lane's predrv and capdrv (the clock's own devices too), the transmit die's
+  clock distribution, and the supplies (t_sj).
+
+The figures are not in the model (the pending row clock_path_noise): they would enter as a stated
+constant per corner beside SUPPLY_JITTER_RMS_PS.
+
 ## Drift over temperature, and an ss die trained hot and run cold
 
 `make hot-cold` (gapcap.hot_cold: the block benches at slow and slow_cold, the logic trains the long
@@ -305,6 +383,7 @@ Each item is a row of signoff/pending, with its figures there:
   (clock_supply_sensitivity): the interpolator's own CMOS delay is the larger part.
 - The trained instant's drift over temperature (clock_path_drift): the cold die's instant moves 57.2 ps earlier at the hot die's codes (make hot-cold, ss), against 30 ps, leaving the model's 1e-12 margin at 0.264 UI against 0.40.
 - The path's own noise beyond clkrx's first stage is not counted in the model's margin yet
-  (clock_path_noise); the supply-induced jitter is.
+  (clock_path_noise; measured: 0.22..0.55 ps rms on the receive side and 0.24..0.68 ps in clkpi,
+  benches/clkpath_stage_noise.sp); the supply-induced jitter is.
 - The clock's energy per bit is 0.91 pJ/bit at typical in the lane against 0.30 pJ/bit (clock_energy).
 - The spine's far end carries up to 26.7 ps of ck/ck_b skew at slow, mostly clkrx's own (clock_skew).
