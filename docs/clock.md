@@ -95,6 +95,29 @@ on the clock lane's transmit supply (rtl/clkpi_code.sv, a flip-flop a line).
 
 ## The receive path
 
+### clkrx over temperature
+
+`make clkrx-temp` (benches/clkrx_temp_tb.sp: clkrx alone from the bench line, out and out_b each
+loaded by clkspine's input stage, a 2 / 4.8 um inverter; d_rx from the line's crossing to out at
+vdd/2; each process at its corner's supply and R and C; design-time run of e88a848's netlists,
+schematic):
+
+| process | d_rx -40 / 105 C, 250 mV | change | d_rx -40 / 105 C, 150 mV | change |
+|---|---|---|---|---|
+| tt (1.8 V) | 119.2 / 140.8 ps | +21.6 ps | 139.9 / 163.2 ps | +23.3 ps |
+| ss (1.71 V) | 165.2 / 178.6 ps | +13.4 ps | 197.9 / 211.2 ps | +13.4 ps |
+| ff (1.89 V) | 92.9 / 112.8 ps | +19.9 ps | 106.0 / 127.9 ps | +21.9 ps |
+
+Over the six points and both swings: out's duty 48.86..50.09 % (out_b the same within 0.01 %),
+out/out_b crossing skew 0.95..11.38 ps (the most at ss 105 C, both swings; 9.87 ps at ss -40 C,
+150 mV), input capacitance 9.83..14.61 fF, energy 0.29 (ss -40 C) .. 1.06 (ff 105 C) pJ/ns at
+250 mV, idle current 178 (ss -40 C) .. 731 uA (ff 105 C). Against the lighter load clkrx was sized
+on (one 1 / 2 um inverter: +17.9 / +19.3 ps tt, +9.8 / +9.6 ss, +16.7 / +18.7 ff, skew at most
+4.5 ps; clkrx's netlist header) clkspine's input stage delays clkrx's out by 8.8..17.0 ps and
+raises the worst skew from 4.5 to 11.4 ps (the spine's far end carries 26.7 ps at slow, below).
+The change over temperature grows by 3.0..4.2 ps and stays within the block's 0.1 UI (50 ps) at
+each process.
+
 ### clkspine and the floorplan
 
 clkspine's header has the estimate: two microbumps a bit at 40..55 um pitch (80..110 um of port a
