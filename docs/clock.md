@@ -115,7 +115,7 @@ out/out_b crossing skew 0.95..11.38 ps (the most at ss 105 C, both swings; 9.87 
 on (one 1 / 2 um inverter: +17.9 / +19.3 ps tt, +9.8 / +9.6 ss, +16.7 / +18.7 ff, skew at most
 4.5 ps; clkrx's netlist header) clkspine's input stage delays clkrx's out by 8.8..17.0 ps and
 raises the worst skew from 4.5 to 11.4 ps (the spine's far end carries 26.7 ps at slow, below).
-The change over temperature grows by 3.0..4.2 ps and stays within the block's 0.1 UI (50 ps) at
+The change over temperature grows by 3.2..4.0 ps and stays within the block's 0.1 UI (50 ps) at
 each process.
 
 ### clkspine and the floorplan
