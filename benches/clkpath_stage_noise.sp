@@ -46,8 +46,8 @@ clkpath_stage_noise bench: the clock path's own random jitter from its switching
 *      mixer; for level 17 predrv's first stage, v_sw_18; for level 8 none, the slicers' pins), and the
 *      stage after that has its outputs pinned at 0 V. Pinning them stops the chain of high-gain stages
 *      after the load from sitting at their trip points, where the operating point was found to be
-*      ill-conditioned (ngspice's gmin and source stepping failed), and it gives the load its gate capacitance
-*      with one Cgd, where in a real edge the next stage's output swings the other way (about two) and a
+*      ill-conditioned (ngspice's gmin and source stepping failed), and it gives the load its gate
+*      capacitance with one Cgd, where in a real edge the next stage's output swings the other way (about two) and a
 *      load left at its trip point gives (1 + its gain) Cgd: the pinned load is the lighter, so the
 *      noise read is the larger. (Design-time runs of this deck at typical, schematic: clkspine stage 0's
 *      output read 2.38 mV rms with its load pinned and 2.18 mV with everything after it free.)
@@ -65,6 +65,11 @@ clkpath_stage_noise bench: the clock path's own random jitter from its switching
 *      8 ns (clkrx's self-bias and clkpi have settled by then).
 *   6. jitter = vn / slope for the edge the node takes on the sampling path; the stages' figures are
 *      summed in quadrature (each is its own devices' noise: independent).
+*   7. For the DC analyses div4 is held in reset (vrst_dc) and every node has 1 GOhm to ground
+*      (rshunt): a divider clocked mid-rail and clkbuf's switched trim capacitors otherwise left the
+*      operating point unsolved (the failure note "clkpath_stage_noise: operating points at the stages'
+*      switching points did not converge"). The band's integral was checked on an RC (1 kOhm, 1 pF)
+*      against kT/C: 64.05 against 64.3 uV rms (a design-time run).
 * The band: 10 kHz to 10 GHz, benches/model_clk.sp's (noise_f_lo, noise_f_hi), so that these figures
 *   add to its first-stage figure on one footing. The lower end is not raised to 1 MHz: nothing in the
 *   link tracks the clock's phase after training (no clock recovery; the codes are trained and held),
