@@ -161,9 +161,15 @@ pin; design-time runs):
 | energy at code 0 / 10 / 20 | 1.030 / 1.169 / 1.328 pJ/ns | 0.940 / 1.052 / 1.175 | 1.134 / 1.305 / 1.523 | 0.899 / 0.984 / 1.089 |
 | supply sensitivity at code 0 / 10 / 20 | 0.165 / 0.163 / 0.155 ps/mV | 0.211 / 0.208 / 0.194 | 0.127 / 0.124 / 0.117 | 0.317 / 0.312 / 0.298 |
 | the dt lines' level (the logic's supply) stepped alone | <= 1.3e-4 ps/mV | <= 2.5e-4 | <= 1.3e-4 | <= 1.9e-4 |
-| step walk (every step 0 -> 20 -> 0 at ten phases): shortest phase / largest one-period change | 489.6 / 8.2 ps | 487.7 / 8.7 | 489.3 / 7.5 | not run |
-| code 0 -> 20 -> 0 with the lines spread over 8 ns: shortest phase / largest change | 486.0 / 21.3 ps | 482.8 / 23.5 | 487.1 / 19.6 | not run |
-| edges counted (ck, ck_b, in, in_b) | 512 each, exact | exact | exact | not run |
+| step walk (every step 0 -> 20 -> 0 at ten phases): shortest phase / largest one-period change | 489.6 / 8.2 ps | 487.7 / 8.7 | 489.3 / 7.5 | 490.0 / 7.9 |
+| code 0 -> 20 -> 0 with the lines spread over 8 ns: shortest phase / largest change | 486.0 / 21.3 ps | 482.8 / 23.5 | 487.1 / 19.6 | 486.2 / 20.5 |
+| edges counted (ck, ck_b, in, in_b) | 512 each, exact | exact | exact | exact |
+
+The slow_cold column of the three step-bench rows is a design-time run of e88a848's netlists
+(benches/clkbuf_step_tb.sp at slow_cold, extracted slicer; 22 CPU-min): the walk's shortest phase
+490.0 ps (ck low; ck high 492.7, ck_b the same), its largest one-period change 7.9 ps on ck and
+7.8 on ck_b, 0.55 ps above the largest static step there (7.35 ps, every edge); with the lines
+spread, 486.2 ps (ck_b low; ck 486.5 high, 490.5 low) and 19.1 / 20.5 ps.
 
 The range (at least 0.2 UI, 100 ps) and the steps (at most 0.02 UI, 10 ps) hold at every corner,
 and the thermometer is safe to step while data runs: any mix of lines is a code, so lines arriving
