@@ -3,11 +3,13 @@
 *
 * Place in the clock path: rx pads -> rxterm -> clkrx -> clkspine -> spine wire -> clkbuf (one a bit) ->
 *   ck/ck_b. div4 takes the spine too, at the driver in the clock lane (port spc/spc_b).
-* Topology (the two phases are alike: in -> out, in_b -> out_b): two inverters a phase, in -> n1 -> spc,
-*   so spc follows in; a weak cross-coupled inverter pair between n1 and n1_b pulls the two phases'
-*   crossings together. spc/spc_b, in the middle of the clock lane, feed the wire each way: four pi
-*   sections towards the lane's own bit at the far end of one half (out/out_b, the worst bit) and four
-*   towards the far end of the other half, each section with the clkbuf inputs of the bits it passes.
+* Topology (the two phases are alike: in -> out, in_b -> out_b): four inverters a phase,
+*   in -> n0 -> n1 -> n2 -> spc, so spc follows in; no cross pair. An even number of inversions puts
+*   every edge through two pull-ups and two pull-downs, so the rise/fall imbalance of one stage is undone
+*   by the next and what is left of the out/out_b crossing skew moves little with temperature (Sizing).
+*   spc/spc_b, in the middle of the clock lane, feed the wire each way: four pi sections towards the
+*   lane's own bit at the far end of one half (out/out_b, the worst bit) and four towards the far end of
+*   the other half, each section with the clkbuf inputs of the bits it passes.
 * Ports: in, in_b: CMOS from clkrx out/out_b (its stage 2, a low-Vt inverter 1.15/2.76 um); spc, spc_b:
 *   the spine at the driver, in the clock lane (div4's ck/ck_b); out, out_b: the spine at the far end of
 *   its longer half, the lane's own bit (its clkbuf's in/in_b, outside this block); vdd (the clock lane's
@@ -36,17 +38,41 @@
 *     (against 92 fF in the former estimate of 16 lanes at 20 um).
 *   - Model: each half is four pi sections of 220 um (13 ohm, 30.8 fF), two bits' clkbuf inputs at
 *     each inner node and at the far node one (plus the lane's bit outside on the far half).
-* Sizing (typical; benches/clkspine_tb.sp and debug decks of clkrx and this block, design-time runs):
-*   Three stages a phase, 2/4.8, 6.5/15 and 18/42 um (Wp/Wn 2.3..2.4), fan-outs of about 4..5 from the
-*     first stage's 9 fF to the spine's about 300 fF. The output stage gives 66 ps (20..80 %) at the
-*     far end at typical; the wire's own RC (52 ohm, 123 fF a half) adds 4 ps from spc to the far end.
-*   Why three and not two: a two-stage driver (3/7, 14/32 um) took 170 ps from clkrx's out with an
+* Sizing (typical; benches/clkspine_tb.sp and a debug deck of its circuit with one transient and each
+*   node's crossing read, design-time runs, schematic):
+*   Four stages a phase, 2/4, 4/9.2, 8.5/20 and 15.6/42 um (W n/p, L 0.15), fan-outs of about 2..4 from
+*     the first stage's about 8 fF to the spine's about 300 fF. The output stage gives 65 ps (20..80 %) at
+*     the far end at typical; the wire's own RC (52 ohm, 123 fF a half) adds 4 ps from spc to the far end.
+*   Why four and not three: the former three-stage driver (2/4.8, 6.5/15, 18/42 um with a 0.42/0.84 um
+*     cross pair on its second node) put each edge through two pull-ups and one pull-down, or the
+*     reverse, so its own rise/fall imbalance reached the far end: at slow it added 15.3 ps to clkrx's
+*     own 11.2 ps (26.5 ps at the far end), at slow_cold it took 10.5 ps off clkrx's 5.0 (-5.5 ps), a
+*     25.8 ps swing of the driver's part between ss at 105 and -40 C (stage by stage at slow
+*     +9.4 / +7.9 / -2.0 ps, at slow_cold -12.7 / +21.5 / -19.3 ps). Four stages at the same Wp/Wn of
+*     2.3..2.4 (2/4.8, 4/9.2, 8.5/20, 18/42 um) gave -24.5 / -18.9 ps at slow / slow_cold (signed: out_b's
+*     crossing minus out's at the line's rising edge), of which the driver's own part was -13.3 /
+*     -14.1 ps: 0.8 ps apart over the same temperature span. What is left (clkrx's skew, which an even
+*     driver takes with the opposite sign, and the driver's constant part) is centred by the ratios:
+*     each of stage 0's Wp 4.8 -> 4.0, stage 1's 9.2 -> 11, stage 2's 20 -> 17 and stage 3's 42 -> 50 um
+*     moved the far-end skew by +9..+12 ps at slow and slow_cold alike. Stage 0's lower ratio (2.0) also
+*     loads clkrx less (its skew 9.2 against 11.2 ps at slow). Putting the whole shift in stage 0 alone
+*     (2/3.3 um) left 1.8 / 7.0 ps at slow / slow_cold: a strongly skewed stage brings back a
+*     temperature term, so the shift is shared by stages 0 and 3. Stage 3's nfet: 15 um gave 2.35 /
+*     1.79 / 0.35 / 2.17 ps at typical / slow / fast / slow_cold but 6.4 ps at ff 105 C; 15.6 um puts the
+*     two hot points, ss and ff at 105 C, at about the same 4.2..4.5 ps of opposite sign (the table).
+*   The delay of the fourth stage: the line to the far end is 14 ps longer at typical than with three
+*     stages (324.6 against 311.1 ps). Larger stages (2/4, 5/11.5, 10.5/25, 18/50 um) were no faster
+*     (324.7 ps) for 8 % more energy, a smaller first stage (1.6/3.2 um) 3 ps slower.
+*   Why not two stages: a two-stage driver (3/7, 14/32 um) took 170 ps from clkrx's out with an
 *     85 ps edge; with a larger first stage (5/12 or 6/14 um) 146..150 ps, but clkrx's out edge then
-*     grew to 131..145 ps and the line-to-spine delay stayed at about 308 ps. With three stages clkrx
-*     keeps a 75..89 ps edge and the line-to-spine delay is 306..311 ps (failure note "clkspine:
-*     clkrx's out to the far bit's spine input is over 100 ps at typical").
-*   Cross pair 0.42/0.84 um on n1/n1_b (larger ones, or one on n0/n0_b, cost delay for little skew:
-*     failure note "clkspine: out/out_b crossing skew 27 ps at slow, most of it from clkrx").
+*     grew to 131..145 ps and the line-to-spine delay stayed at about 308 ps (failure note "clkspine:
+*     clkrx's out to the far bit's spine input is over 100 ps at typical"); with the 3/7, 14/32 um stages
+*     and no cross pair the far-end skew was 32.7 / 17.6 ps at slow / slow_cold and its edge 102..110 ps.
+*   No cross pair: cross pairs pull the two phases together but add their own rise/fall imbalance and
+*     contention. On the three-stage driver, 0.6/1.4, 2/4.6 and 5.4/12.6 um pairs on all three nodes
+*     gave 5.6 / 14.8 ps at slow / slow_cold for 33 ps more delay at slow and 23 % more energy, and one
+*     2/4.6 um pair on the second node 17.6 / 4.8 ps (failure note "clkspine: out/out_b crossing skew
+*     from the driver's odd number of inversions").
 *   16 transistors.
 *   The wire's R and C are plain elements at the nominal values: they do not follow the corners' R
 *     and C extremes (the kit's LEF gives metal 4's sheet resistance 0.038..0.056 ohm at its min / max
@@ -57,54 +83,62 @@
 *   corner's process, supply and R and C, and the design-time points tt and ff at the other end of
 *   -40..105 C with --temp):
 *   | | tt 27 C (typical) | tt -40 C | tt 105 C | ff -40 C (fast) | ff 105 C | ss -40 C (slow_cold) | ss 105 C (slow) |
-*   | clkrx out to the far end | 181.4 ps | 173.2 ps | 189.8 ps | 138.6 ps | 162.2 ps | 219.8 ps | 230.2 ps |
-*   | clkrx out to spc | 177.4 ps | 169.2 ps | 185.8 ps | 134.6 ps | 158.3 ps | 215.9 ps | 226.2 ps |
-*   | line to the far end | 311.1 ps | 292.5 ps | 330.3 ps | 231.4 ps | 274.6 ps | 385.2 ps | 408.6 ps |
-*   | crossing skew, far end | 10.7 ps | 1.8 ps | 19.4 ps | 3.0 ps | 12.5 ps | 6.2 ps | 26.7 ps |
-*   | edge 20..80 %, far end, worst | 66.3 ps | 67.5 ps | 66.0 ps | 56.1 ps | 59.8 ps | 85.0 ps | 77.5 ps |
-*   | duty of out | 51.1 % | 50.2 % | 52.0 % | 50.3 % | 51.2 % | 49.6 % | 52.8 % |
-*   | energy, clkspine | 3.16 pJ/ns | 3.12 pJ/ns | 3.23 pJ/ns | 3.45 pJ/ns | 3.61 pJ/ns | 2.81 pJ/ns | 2.89 pJ/ns |
-*   | clkspine supply alone | 0.105 ps/mV | 0.118 ps/mV | 0.095 ps/mV | 0.074 ps/mV | 0.067 ps/mV | 0.197 ps/mV | 0.140 ps/mV |
-*   | clkrx and clkspine supplies | 0.222 ps/mV | 0.239 ps/mV | 0.209 ps/mV | 0.142 ps/mV | 0.140 ps/mV | 0.485 ps/mV | 0.337 ps/mV |
-*   Drift from -40 to 105 C: clkrx out to the far end +16.6 ps at tt, +10.4 ps at ss,
-*   +23.6 ps at ff; the line to the far end (clkrx with it) +37.9 / +23.3 / +43.2 ps.
-*   Energy per bit: 3.16 pJ/ns / 16 bits at 2 Gb/s a bit is 0.099 pJ/bit at typical (a third of the
+*   | clkrx out to the far end | 197.0 ps | 189.1 ps | 205.3 ps | 150.4 ps | 175.4 ps | 240.2 ps | 249.5 ps |
+*   | clkrx out to spc | 193.0 ps | 185.1 ps | 201.3 ps | 146.4 ps | 171.4 ps | 236.3 ps | 245.6 ps |
+*   | line to the far end | 324.6 ps | 306.5 ps | 343.3 ps | 241.4 ps | 285.5 ps | 403.4 ps | 425.2 ps |
+*   | crossing skew, far end | 0.5 ps | 0.3 ps | 2.1 ps | 1.1 ps | 4.5 ps | 0.5 ps | 4.2 ps |
+*   | edge 20..80 %, far end, worst | 65.0 ps | 66.6 ps | 64.2 ps | 55.5 ps | 58.0 ps | 83.9 ps | 75.4 ps |
+*   | duty of out | 50.1 % | 50.0 % | 50.2 % | 49.9 % | 50.5 % | 50.2 % | 49.8 % |
+*   | energy, clkspine | 3.38 pJ/ns | 3.34 pJ/ns | 3.45 pJ/ns | 3.68 pJ/ns | 3.84 pJ/ns | 3.00 pJ/ns | 3.09 pJ/ns |
+*   | clkspine supply alone | 0.128 ps/mV | 0.141 ps/mV | 0.116 ps/mV | 0.088 ps/mV | 0.080 ps/mV | 0.234 ps/mV | 0.171 ps/mV |
+*   | clkrx and clkspine supplies | 0.236 ps/mV | 0.255 ps/mV | 0.221 ps/mV | 0.151 ps/mV | 0.147 ps/mV | 0.511 ps/mV | 0.356 ps/mV |
+*   The former three-stage driver on the same bench: skew 10.7 / 26.7 / 3.0 / 6.2 ps at typical / slow /
+*   fast / slow_cold (1.8 / 19.4 / 12.5 ps at tt -40, tt 105, ff 105 C), line to the far end 311.1 /
+*   408.6 / 231.4 / 385.2 ps, energy 3.16 / 2.89 / 3.45 / 2.81 pJ/ns, supply sensitivity 0.105 / 0.140 /
+*   0.074 / 0.197 ps/mV (0.222 / 0.337 / 0.142 / 0.485 with clkrx's): this one costs 10..19 ps of delay,
+*   6.4..6.6 % more energy and 5..6 % more path supply sensitivity for the skew.
+*   Drift from -40 to 105 C: clkrx out to the far end +16.2 ps at tt, +9.3 ps at ss,
+*   +25.0 ps at ff; the line to the far end (clkrx with it) +36.8 / +21.8 / +44.1 ps.
+*   Energy per bit: 3.38 pJ/ns / 16 bits at 2 Gb/s a bit is 0.106 pJ/bit at typical (a third of the
 *     clock's 0.30 pJ/bit), nearly all of it the spine's C at 1 GHz: 2 x 290 fF x 1.8 V^2 = 1.9 pJ/ns.
-* Known limits: clkrx's out to the far end takes 181 ps at typical against 100 ps (failure note
-*   "clkspine: clkrx's out to the far bit's spine input is over 100 ps at typical"); the crossing skew
-*   reaches 26.7 ps at slow, about 19 ps of it clkrx's own at this load (failure note "clkspine:
-*   out/out_b crossing skew 27 ps at slow, most of it from clkrx"); the far-end edge is 85 ps at
-*   slow_cold and 56 ps at fast; the spine takes 0.099 pJ/bit; the estimate is not from a layout.
+* Known limits: clkrx's out to the far end takes 197 ps at typical against 100 ps (failure note
+*   "clkspine: clkrx's out to the far bit's spine input is over 100 ps at typical"), 14 ps more than
+*   the three-stage driver for the skew; the crossing skew is 4.2 / 4.5 ps at ss / ff 105 C, the
+*   hot points, with under 1 ps to spare; the far-end edge is 84 ps at slow_cold and 55 ps at fast;
+*   the spine takes 0.106 pJ/bit; the estimate is not from a layout.
 .subckt clkspine in in_b spc spc_b out out_b vdd vss
-.param wn0_um=2 wp0_um=4.8 wn1_um=6.5 wp1_um=15 wn2_um=18 wp2_um=42 wnx_um=0.42 wpx_um=0.84
+.param wn0_um=2 wp0_um=4 wn1_um=4 wp1_um=9.2 wn2_um=8.5 wp2_um=20 wn3_um=15.6 wp3_um=42
 * the spine's wire (per um: c_um fF, r_um ohm), one section's length, the clkbuf input a phase
 .param c_um=0.14 r_um=0.059 lsec_um=220 c_cb_ff=3
 .param rsec={r_um*lsec_um} csec={c_um*lsec_um*1e-15} ccb={c_cb_ff*1e-15}
-* driver: in_b -> n0 -> n1 -> spc, three inversions, so spc follows in (and spc_b follows in_b through
-*   in's path): the first stage is small, to load clkrx's out lightly
-xmn0 n0 in_b vss vss sky130_fd_pr__nfet_01v8 w={wn0_um} l=0.15 ad={wn0_um*0.29} as={wn0_um*0.29} pd={2*(wn0_um+0.29)} ps={2*(wn0_um+0.29)}
-xmp0 n0 in_b vdd vdd sky130_fd_pr__pfet_01v8 w={wp0_um} l=0.15 ad={wp0_um*0.29} as={wp0_um*0.29} pd={2*(wp0_um+0.29)} ps={2*(wp0_um+0.29)}
-xmn0_b n0_b in vss vss sky130_fd_pr__nfet_01v8 w={wn0_um} l=0.15 ad={wn0_um*0.29} as={wn0_um*0.29} pd={2*(wn0_um+0.29)} ps={2*(wn0_um+0.29)}
-xmp0_b n0_b in vdd vdd sky130_fd_pr__pfet_01v8 w={wp0_um} l=0.15 ad={wp0_um*0.29} as={wp0_um*0.29} pd={2*(wp0_um+0.29)} ps={2*(wp0_um+0.29)}
+* driver: in -> n0 -> n1 -> n2 -> spc, four inversions, so spc follows in (and spc_b in_b): every edge
+*   passes two pull-ups and two pull-downs, so one stage's rise/fall imbalance is undone by the next
+*   over process and temperature; the ratios (stage 0 lower, stage 3 higher) centre what is left
+xmn0 n0 in vss vss sky130_fd_pr__nfet_01v8 w={wn0_um} l=0.15 ad={wn0_um*0.29} as={wn0_um*0.29} pd={2*(wn0_um+0.29)} ps={2*(wn0_um+0.29)}
+xmp0 n0 in vdd vdd sky130_fd_pr__pfet_01v8 w={wp0_um} l=0.15 ad={wp0_um*0.29} as={wp0_um*0.29} pd={2*(wp0_um+0.29)} ps={2*(wp0_um+0.29)}
+xmn0_b n0_b in_b vss vss sky130_fd_pr__nfet_01v8 w={wn0_um} l=0.15 ad={wn0_um*0.29} as={wn0_um*0.29} pd={2*(wn0_um+0.29)} ps={2*(wn0_um+0.29)}
+xmp0_b n0_b in_b vdd vdd sky130_fd_pr__pfet_01v8 w={wp0_um} l=0.15 ad={wp0_um*0.29} as={wp0_um*0.29} pd={2*(wp0_um+0.29)} ps={2*(wp0_um+0.29)}
 xmn1 n1 n0 vss vss sky130_fd_pr__nfet_01v8 w={wn1_um} l=0.15 ad={wn1_um*0.29} as={wn1_um*0.29} pd={2*(wn1_um+0.29)} ps={2*(wn1_um+0.29)}
 xmp1 n1 n0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp1_um} l=0.15 ad={wp1_um*0.29} as={wp1_um*0.29} pd={2*(wp1_um+0.29)} ps={2*(wp1_um+0.29)}
 xmn1_b n1_b n0_b vss vss sky130_fd_pr__nfet_01v8 w={wn1_um} l=0.15 ad={wn1_um*0.29} as={wn1_um*0.29} pd={2*(wn1_um+0.29)} ps={2*(wn1_um+0.29)}
 xmp1_b n1_b n0_b vdd vdd sky130_fd_pr__pfet_01v8 w={wp1_um} l=0.15 ad={wp1_um*0.29} as={wp1_um*0.29} pd={2*(wp1_um+0.29)} ps={2*(wp1_um+0.29)}
-* weak cross pair: pulls n1's and n1_b's crossings together
-xmnx n1 n1_b vss vss sky130_fd_pr__nfet_01v8 w={wnx_um} l=0.15 ad={wnx_um*0.29} as={wnx_um*0.29} pd={2*(wnx_um+0.29)} ps={2*(wnx_um+0.29)}
-xmpx n1 n1_b vdd vdd sky130_fd_pr__pfet_01v8 w={wpx_um} l=0.15 ad={wpx_um*0.29} as={wpx_um*0.29} pd={2*(wpx_um+0.29)} ps={2*(wpx_um+0.29)}
-xmnx_b n1_b n1 vss vss sky130_fd_pr__nfet_01v8 w={wnx_um} l=0.15 ad={wnx_um*0.29} as={wnx_um*0.29} pd={2*(wnx_um+0.29)} ps={2*(wnx_um+0.29)}
-xmpx_b n1_b n1 vdd vdd sky130_fd_pr__pfet_01v8 w={wpx_um} l=0.15 ad={wpx_um*0.29} as={wpx_um*0.29} pd={2*(wpx_um+0.29)} ps={2*(wpx_um+0.29)}
+xmn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w={wn2_um} l=0.15 ad={wn2_um*0.29} as={wn2_um*0.29} pd={2*(wn2_um+0.29)} ps={2*(wn2_um+0.29)}
+xmp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp2_um} l=0.15 ad={wp2_um*0.29} as={wp2_um*0.29} pd={2*(wp2_um+0.29)} ps={2*(wp2_um+0.29)}
+xmn2_b n2_b n1_b vss vss sky130_fd_pr__nfet_01v8 w={wn2_um} l=0.15 ad={wn2_um*0.29} as={wn2_um*0.29} pd={2*(wn2_um+0.29)} ps={2*(wn2_um+0.29)}
+xmp2_b n2_b n1_b vdd vdd sky130_fd_pr__pfet_01v8 w={wp2_um} l=0.15 ad={wp2_um*0.29} as={wp2_um*0.29} pd={2*(wp2_um+0.29)} ps={2*(wp2_um+0.29)}
 * output stage: drives the spine
-xmn2 spc n1 vss vss sky130_fd_pr__nfet_01v8 w={wn2_um} l=0.15 ad={wn2_um*0.29} as={wn2_um*0.29} pd={2*(wn2_um+0.29)} ps={2*(wn2_um+0.29)}
-xmp2 spc n1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp2_um} l=0.15 ad={wp2_um*0.29} as={wp2_um*0.29} pd={2*(wp2_um+0.29)} ps={2*(wp2_um+0.29)}
-xmn2_b spc_b n1_b vss vss sky130_fd_pr__nfet_01v8 w={wn2_um} l=0.15 ad={wn2_um*0.29} as={wn2_um*0.29} pd={2*(wn2_um+0.29)} ps={2*(wn2_um+0.29)}
-xmp2_b spc_b n1_b vdd vdd sky130_fd_pr__pfet_01v8 w={wp2_um} l=0.15 ad={wp2_um*0.29} as={wp2_um*0.29} pd={2*(wp2_um+0.29)} ps={2*(wp2_um+0.29)}
-* estimated wire inside the driver: 2 fF on n1 and n1_b, 3 fF on spc and spc_b (the drains' strap)
+xmn3 spc n2 vss vss sky130_fd_pr__nfet_01v8 w={wn3_um} l=0.15 ad={wn3_um*0.29} as={wn3_um*0.29} pd={2*(wn3_um+0.29)} ps={2*(wn3_um+0.29)}
+xmp3 spc n2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp3_um} l=0.15 ad={wp3_um*0.29} as={wp3_um*0.29} pd={2*(wp3_um+0.29)} ps={2*(wp3_um+0.29)}
+xmn3_b spc_b n2_b vss vss sky130_fd_pr__nfet_01v8 w={wn3_um} l=0.15 ad={wn3_um*0.29} as={wn3_um*0.29} pd={2*(wn3_um+0.29)} ps={2*(wn3_um+0.29)}
+xmp3_b spc_b n2_b vdd vdd sky130_fd_pr__pfet_01v8 w={wp3_um} l=0.15 ad={wp3_um*0.29} as={wp3_um*0.29} pd={2*(wp3_um+0.29)} ps={2*(wp3_um+0.29)}
+* estimated wire inside the driver: 1 fF on n0 and n0_b, 2 fF on n1, n2 and their complements, 3 fF on
+*   spc and spc_b (the drains' strap)
 cw_n0 n0 vss 1f
 cw_n0_b n0_b vss 1f
 cw_n1 n1 vss 2f
 cw_n1_b n1_b vss 2f
+cw_n2 n2 vss 2f
+cw_n2_b n2_b vss 2f
 cw_spc spc vss 3f
 cw_spc_b spc_b vss 3f
 * the far half (towards the lane's own bit): f1..f3 carry two bits' clkbuf inputs, out one (bit 7; bit 8,
