@@ -103,22 +103,30 @@ lane in the middle, 8 bits each side, the far bit's clkbuf 880 um away; metal 4,
 vss shields 1.2 um away on both sides (0.14 fF/um and 0.059 ohm/um from the kit's standard-cell
 technology LEF values, the shields as parallel plates, 10 % for crossings); the 15 other bits'
 clkbuf inputs at 3 fF a phase; about 300 fF a phase in all (against 92 fF in the former estimate of
-20 um a bit). benches/clkspine_tb.sp (250 mV line -> clkrx -> clkspine, div4 at the driver node, a
-small inverter at the far end; design-time runs):
+20 um a bit). The driver is four inverters a phase (2/4, 4/9.2, 8.5/20, 15.6/42 um) with no cross
+pair: an even number of inversions puts each edge through two pull-ups and two pull-downs, so one
+stage's rise/fall imbalance is undone by the next and the out/out_b skew left at the far end moves
+little with temperature (the former three-stage driver's own part swung by 25.8 ps between ss at
+-40 and 105 C; failure note "clkspine: out/out_b crossing skew from the driver's odd number of
+inversions"). benches/clkspine_tb.sp (250 mV line -> clkrx -> clkspine, div4 at the driver node, a
+small inverter at the far end; design-time runs, schematic):
 
 | | typical | slow | fast | slow_cold |
 |---|---|---|---|---|
-| clkrx out -> the far bit's spine | 181.4 ps | 230.2 ps | 138.6 ps | 219.8 ps |
-| line crossing -> the far bit's spine | 311.1 ps | 408.6 ps | 231.4 ps | 385.2 ps |
-| out/out_b crossing skew at the far end | 10.7 ps | 26.7 ps | 3.0 ps | 6.2 ps |
-| edge 20..80 % at the far end | 66.3 ps | 77.5 ps | 56.1 ps | 85.0 ps |
-| energy (the spine's supply) | 3.16 pJ/ns | 2.89 | 3.45 | 2.81 |
-| supply sensitivity: the spine's / clkrx's and the spine's together | 0.105 / 0.222 ps/mV | 0.140 / 0.337 | 0.074 / 0.142 | 0.197 / 0.485 |
+| clkrx out -> the far bit's spine | 197.0 ps | 249.5 ps | 150.4 ps | 240.2 ps |
+| line crossing -> the far bit's spine | 324.6 ps | 425.2 ps | 241.4 ps | 403.4 ps |
+| out/out_b crossing skew at the far end | 0.5 ps | 4.2 ps | 1.1 ps | 0.5 ps |
+| edge 20..80 % at the far end | 65.0 ps | 75.4 ps | 55.5 ps | 83.9 ps |
+| energy (the spine's supply) | 3.38 pJ/ns | 3.09 | 3.68 | 3.00 |
+| supply sensitivity: the spine's / clkrx's and the spine's together | 0.128 / 0.236 ps/mV | 0.171 / 0.356 | 0.088 / 0.151 | 0.234 / 0.511 |
 
-The drift of clkrx's out to the far end between -40 and 105 C: +16.6 ps at tt, +10.4 ps at ss,
-+23.6 ps at ff; from the line, clkrx included, +37.9 / +23.3 / +43.2 ps. The skew at slow is mostly
-clkrx's own out/out_b skew under this load (about 19 ps of the 26.7; failure note "clkspine: the
-crossing skew at slow comes from clkrx").
+At the design-time points the skew is 0.3 / 2.1 ps at tt -40 / 105 C and 4.5 ps at ff 105 C. The
+former three-stage driver gave 10.7 / 26.7 / 3.0 / 6.2 ps at the four corners (19.4 ps at tt 105 C,
+12.5 at ff 105 C) with 311.1 / 408.6 / 231.4 / 385.2 ps from the line and 3.16 / 2.89 / 3.45 / 2.81
+pJ/ns: the fourth stage costs 10..19 ps of delay (14 ps at typical) and 6.4..6.6 % of the spine's
+energy (the attempt record "clock_skew, attempt 3: a four-stage spine driver"). The drift of clkrx's
+out to the far end between -40 and 105 C: +16.2 ps at tt, +9.3 ps at ss, +25.0 ps at ff; from the
+line, clkrx included, +36.8 / +21.8 / +44.1 ps.
 
 ### clkbuf: the fine deskew
 
@@ -307,4 +315,6 @@ Each item is a row of signoff/pending, with its figures there:
 - The path's own noise beyond clkrx's first stage is not counted in the model's margin yet
   (clock_path_noise); the supply-induced jitter is.
 - The clock's energy per bit is 0.91 pJ/bit at typical in the lane against 0.30 pJ/bit (clock_energy).
-- The spine's far end carries up to 26.7 ps of ck/ck_b skew at slow, mostly clkrx's own (clock_skew).
+- The spine's far end carries 0.5..4.2 ps of crossing skew at the four corners (4.5 ps at ff 105 C)
+  since the four-stage spine driver (clock_skew); clkbuf's own is 3.33..4.50 ps, and the two are not
+  yet measured together at ck.

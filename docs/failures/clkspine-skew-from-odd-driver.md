@@ -10,8 +10,8 @@
   gives 11.26 ps); the driver added +15.3 ps at slow and -10.5 ps at slow_cold. With three
   inversions one phase's edge goes through two pull-ups and a pull-down while the other's goes
   through two pull-downs and a pull-up, so one stage's rise/fall imbalance is left over, and that
-  imbalance changes sign between -40 and 105 C (the pfet's current falls less than the nfet's when
-  hot): a 25.8 ps swing of the driver's part between ss at -40 and 105 C. The earlier note
+  imbalance moves with temperature (a stage's rising delay was 13..22 ps longer than its falling
+  one at slow_cold, and -9..+8 ps at slow): a 25.8 ps swing of the driver's part between ss at -40 and 105 C. The earlier note
   ("clkspine: out/out_b crossing skew 27 ps at slow, most of it from clkrx") put about 19 ps of the
   27 on clkrx; at vdd/2 clkrx's part is 11 ps and the driver's 15 ps.
 - Tried: cross pairs (each also an inverter with its own imbalance, and contention): 0.6/1.4,
