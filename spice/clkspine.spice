@@ -101,6 +101,10 @@
 *   +25.0 ps at ff; the line to the far end (clkrx with it) +36.8 / +21.8 / +44.1 ps.
 *   Energy per bit: 3.38 pJ/ns / 16 bits at 2 Gb/s a bit is 0.106 pJ/bit at typical (a third of the
 *     clock's 0.30 pJ/bit), nearly all of it the spine's C at 1 GHz: 2 x 290 fF x 1.8 V^2 = 1.9 pJ/ns.
+*   Through clkbuf at code 0 to the drawn slicer's extraction on ck/ck_b (benches/clkpath_tb.sp, 250 mV,
+*     design-time runs): line to ck 548.8 / 715.1 / 412.8 / 686.3 ps at typical / slow / fast / slow_cold
+*     (534.2 / 697.2 / 402.1 / 666.6 with the three-stage driver), ck/ck_b skew 2.24 / 4.71 / 4.35 /
+*     7.84 ps (0.34 / 5.29 / 3.64 / 10.83): at ck what is left is mostly clkbuf's own.
 * Known limits: clkrx's out to the far end takes 197 ps at typical against 100 ps (failure note
 *   "clkspine: clkrx's out to the far bit's spine input is over 100 ps at typical"), 14 ps more than
 *   the three-stage driver for the skew; the crossing skew is 4.2 / 4.5 ps at ss / ff 105 C, the

@@ -315,6 +315,7 @@ Each item is a row of signoff/pending, with its figures there:
 - The path's own noise beyond clkrx's first stage is not counted in the model's margin yet
   (clock_path_noise); the supply-induced jitter is.
 - The clock's energy per bit is 0.91 pJ/bit at typical in the lane against 0.30 pJ/bit (clock_energy).
-- The spine's far end carries 0.5..4.2 ps of crossing skew at the four corners (4.5 ps at ff 105 C)
-  since the four-stage spine driver (clock_skew); clkbuf's own is 3.33..4.50 ps, and the two are not
-  yet measured together at ck.
+- The ck/ck_b crossing skew is 2.24 / 4.71 / 4.35 / 7.84 ps at typical / slow / fast / slow_cold
+  (benches/clkpath_tb.sp at 250 mV, clkbuf at code 0; 9.49 ps at slow_cold, 150 mV) against 5
+  (clock_skew): the spine's far end carries 0.5..4.2 ps at the four corners since the four-stage
+  driver, and what is left at ck is mostly clkbuf's own under the real spine's edge.

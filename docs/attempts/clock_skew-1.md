@@ -1,9 +1,9 @@
 # clock_skew, attempt 1: a stronger cross pair after the spine driver's first stage
 
-- Target: ck/ck_b crossing skew under 5 ps at every corner (typical, slow, fast, slow_cold); here its
-  part at the spine's far end (benches/clkspine_tb.sp's skew_far_ps), without more than about 15 ps
-  of delay at typical or 10 % of the spine's energy (the receive path's delay and the clock's energy
-  are over their targets already).
+- Target: ck/ck_b crossing skew under 5 ps at every corner (typical, slow, fast, slow_cold); here
+  its part at the spine's far end (benches/clkspine_tb.sp's skew_far_ps), without more than about 15
+  ps of delay at typical or 10 % of the spine's energy (the receive path's delay and the clock's
+  energy are over their targets already).
 - Start: the three-stage spine driver (2/4.8, 6.5/15, 18/42 um a phase, a 0.42/0.84 um cross pair
   on the second node n1/n1_b): 10.7 / 26.7 / 3.0 / 6.2 ps at typical / slow / fast / slow_cold,
   line to the far end 311.1 / 408.6 / 231.4 / 385.2 ps, 3.16 / 2.89 / 3.45 / 2.81 pJ/ns

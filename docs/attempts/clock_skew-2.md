@@ -52,9 +52,10 @@ typical, clkrx's own skew and duty, its drift over temperature, and 1.2..1.8x it
 ## What is left, and why
 
 A third inverter makes clkrx's own chain odd: out's rising edge then passes two pull-ups and one
-pull-down, out_b's the reverse, and a stage's rising and falling delays are not equal, so the
-third stage adds its own imbalance (clkrx's skew 30.2 against 11.3 ps at ss 105 C) where it was
-only to take the load off stage 2. Under the old driver the far end would still carry the driver's own imbalance, +15.3 ps at
-slow and -10.5 ps at slow_cold even with a perfect clkrx (failure note "clkspine: out/out_b
-crossing skew from the driver's odd number of inversions"); a fourth stage in clkrx to make it even
-again would cost two stages of delay. Attempt 3 takes the even count in the spine driver instead.
+pull-down, out_b's the reverse, and a stage's rising and falling delays are not equal, so the third
+stage adds its own imbalance (clkrx's skew 30.2 against 11.3 ps at ss 105 C) where it was only to
+take the load off stage 2. Under the old driver the far end would still carry the driver's own
+imbalance, +15.3 ps at slow and -10.5 ps at slow_cold even with a perfect clkrx (failure note
+"clkspine: out/out_b crossing skew from the driver's odd number of inversions"); a fourth stage in
+clkrx to make it even again would cost two stages of delay. Attempt 3 takes the even count in the
+spine driver instead.
