@@ -19,10 +19,10 @@ clkspine bench: clkrx's out to the far bit's spine input, crossing skew, far-end
 *   (clkspine's supply alone) and sens_path_ps_per_mv of d_line (clkrx's and clkspine's supplies).
 * Good: d_spine <= 100 ps at typical, edge_far about 60..80 ps, skew_far a few ps.
 * Last runs (python -m gapcap.runbench benches/clkspine_tb.sp --corner C [--temp T], schematic; the table
-*   with its reading is in spice/clkspine.spice's header): d_spine 181.4 ps at typical (138.6 fast,
-*   230.2 slow, 219.8 slow_cold), edge_far 66.3 ps, skew_far 10.7 ps (26.7 at slow), e_spine
-*   3.16 pJ/ns, sens_spine 0.105 ps/mV (0.140 slow), sens_path 0.222 ps/mV (0.337 slow, 0.485
-*   slow_cold).
+*   with its reading is in spice/clkspine.spice's header; the four-stage driver): d_spine 197.0 ps at
+*   typical (150.4 fast, 249.5 slow, 240.2 slow_cold), edge_far 65.0 ps, skew_far 0.5 ps (4.2 at slow,
+*   1.1 fast, 0.5 slow_cold; 4.5 at ff 105 C), e_spine 3.38 pJ/ns, sens_spine 0.128 ps/mV (0.171
+*   slow), sens_path 0.236 ps/mV (0.356 slow, 0.511 slow_cold).
 
 .include spice/clkrx.spice
 .include spice/clkspine.spice

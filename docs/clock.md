@@ -296,7 +296,8 @@ side (clkpi, predrv, capdrv) 2.907, its receive side (rxterm, clkrx) 0.365, the 
 1/16 of the shared blocks, is 0.91 pJ/bit against the 0.30 asked (0.39 + 0.07 before). Where it goes:
 clkbuf 1.03..1.33 pJ/ns on its bench (its loads about 0.32 of it; the cross pairs' contention, the
 output drains and the trim units the rest), the spine's 300 fF a phase from the floorplan 3.16 pJ/ns
-shared (0.10 pJ/bit), clkpi 3.28 pJ/ns shared (0.10 pJ/bit), div4 with the port's 276 fF word-clock
+shared (0.10 pJ/bit; 3.38 pJ/ns, 0.106 pJ/bit, with the four-stage driver, benches/clkspine_tb.sp,
+after that lane run), clkpi 3.28 pJ/ns shared (0.10 pJ/bit), div4 with the port's 276 fF word-clock
 load 0.68 pJ/ns shared (the pending row clock_energy).
 
 ## What is not met
@@ -308,7 +309,8 @@ Each item is a row of signoff/pending, with its figures there:
   about 1.5 largest steps against one (clock_phase_steps); its walk leaves a phase of 461.6 ps at
   slow_cold against the glitch rule's 469..471 ps (clock_glitch_rule).
 - The receive path from the line to ck at fine code 0 takes 534.2 ps at typical against 400
-  (clock_insertion_delay).
+  (clock_insertion_delay); 548.8 ps with the four-stage spine driver (benches/clkpath_tb.sp,
+  design-time run).
 - The sampling instant moves by 0.93 / 1.39 / 0.66 / 2.04 ps/mV at typical / slow / fast / slow_cold with every supply of the path together, against 0.5
   (clock_supply_sensitivity): the interpolator's own CMOS delay is the larger part.
 - The trained instant's drift over temperature (clock_path_drift): the cold die's instant moves 57.2 ps earlier at the hot die's codes (make hot-cold, ss), against 30 ps, leaving the model's 1e-12 margin at 0.264 UI against 0.40.
