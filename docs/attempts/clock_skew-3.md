@@ -84,6 +84,10 @@ over the corners), 6.4..6.6 % more spine energy, 0.02..0.04 ps/mV more supply se
 alone) and 0.01..0.03 with clkrx's; inside the 15 ps and 10 % asked, so spice/clkspine.spice takes
 it (its header has the sizing and the table).
 
+div4 on the new spine (benches/div4_tb.sp, design-time runs at slow and fast): release_bad 0 of 40
+and bisect_bad 0 of 14 at both, tdiv 600.9 / 380.8 ps (596.2 / 377.6 in its header's last runs),
+ck250 pair skew 17.9 / 35.4 ps (18.0 / 35.4).
+
 ## What is left, and why
 
 The margin at the hot points is under 1 ps (4.2 ps at ss 105 C, 4.5 ps at ff 105 C, of opposite
