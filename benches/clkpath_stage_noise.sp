@@ -3,8 +3,8 @@ clkpath_stage_noise bench: the clock path's own random jitter from its switching
 *   The random jitter that the devices' own noise gives the sampling instant in the clock path's switching
 *   stages that benches/model_clk.sp does not count (it takes clkrx's first stage alone, vn_a_uv over
 *   sr_a_v_per_ns: gapcap.blocks.clock t_rj_s). Supplies quiet (their noise is benches/clkpath_noise_tb.sp's).
-*   - Receive: clkrx's second stage, clkspine's three stages (the spine's wire and the other 15 bits'
-*     inputs with the third), clkbuf's four stages at fine code 10 (dt1..dt10 high: the trim units on n1
+*   - Receive: clkrx's second stage, clkspine's four stages (the spine's wire and the other 15 bits'
+*     inputs with the fourth), clkbuf's four stages at fine code 10 (dt1..dt10 high: the trim units on n1
 *     and n2, the cross pairs on n3 and ck), up to ck / ck_b at the two slicers' clock pins (the slicer
 *     as netlisted: spice/slicer.spice with --netlist schematic, its extraction by default) and the
 *     deserialisers' pins; div4 on the spine's driver node. The line at the rx pads is benches/clkpath_tb.sp's
@@ -16,14 +16,15 @@ clkpath_stage_noise bench: the clock path's own random jitter from its switching
 * The stages (level L; side a is the path to ck rising and to clkpi's out rising, side b to ck_b rising
 *   and out_b rising; the edge each node takes on that path):
 *   | L  | stage                          | input held (a / b)   | output read (a / b)  | edge |
-*   | 1  | clkrx stage 2                  | a_n / a_p            | out_b / out          | fall |
-*   | 2  | clkspine stage 0               | in_b / in            | n0 / n0_b            | rise |
-*   | 3  | clkspine stage 1, cross pair   | n0 / n0_b            | n1 / n1_b            | fall |
-*   | 4  | clkspine driver and the wire   | n1 / n1_b            | the far end sp/sp_b  | rise |
-*   | 5  | clkbuf stage 1 (trim on n1)    | sp / sp_b            | n1 / n1_b            | fall |
-*   | 6  | clkbuf stage 2 (trim on n2)    | n1 / n1_b            | n2 / n2_b            | rise |
-*   | 7  | clkbuf stage 3, cross pair     | n2 / n2_b            | n3 / n3_b            | fall |
-*   | 8  | clkbuf stage 4, cross pair     | n3 / n3_b            | ck / ck_b            | rise |
+*   | 1  | clkrx stage 2                  | a_p / a_n            | out / out_b          | rise |
+*   | 2  | clkspine stage 0               | in / in_b            | n0 / n0_b            | fall |
+*   | 3  | clkspine stage 1               | n0 / n0_b            | n1 / n1_b            | rise |
+*   | 4  | clkspine stage 2               | n1 / n1_b            | n2 / n2_b            | fall |
+*   | 5  | clkspine driver and the wire   | n2 / n2_b            | the far end sp/sp_b  | rise |
+*   | 6  | clkbuf stage 1 (trim on n1)    | sp / sp_b            | n1 / n1_b            | fall |
+*   | 7  | clkbuf stage 2 (trim on n2)    | n1 / n1_b            | n2 / n2_b            | rise |
+*   | 8  | clkbuf stage 3, cross pair     | n2 / n2_b            | n3 / n3_b            | fall |
+*   | 9  | clkbuf stage 4, cross pair     | n3 / n3_b            | ck / ck_b            | rise |
 *   | 11 | clkpi input inverter           | i / i_b              | s0 / s2              | fall |
 *   | 12 | clkpi phase driver             | s0 / s2              | z0 / z2              | rise |
 *   | 13 | clkpi mixer (16 units)         | z0 / z2              | mix / mixb           | rise |
@@ -31,6 +32,8 @@ clkpath_stage_noise bench: the clock path's own random jitter from its switching
 *   | 15 | clkpi chain stage c, cross pair| a / ab               | c / cb               | rise |
 *   | 16 | clkpi chain stage e, cross pair| c / cb               | e / eb               | fall |
 *   | 17 | clkpi output stage             | e / eb               | out / out_b          | rise |
+*   clkspine's four inversions put spc and the far end on in's edge (spice/clkspine.spice): ck rises
+*   with clkrx's out rising, so side a is clkrx's out, clkspine's in and out.
 * Method (the usual estimate for a switching stage: its output noise voltage at its switching point
 *   over its output's slope there, each stage on its own, the stages summed in quadrature):
 *   1. The stage's input nodes are held by an ideal source through 1 mOhm (rha<L> / rhb<L>; 1 TOhm when
@@ -38,20 +41,21 @@ clkpath_stage_noise bench: the clock path's own random jitter from its switching
 *      Its level v_sw is the stage's switching point: where its output equals its input, found by a DC
 *      sweep of the source (0.7..1.05 V, 2.5 mV steps, interpolated by meas; clkbuf's first stage
 *      failed to converge with its input held past 1.12 V at slow). The mixer has no level of its
-*      own (mix equals z0 at DC): its phase drivers are held at stage a's level. For receive levels 2..8
+*      own (mix equals z0 at DC): its phase drivers are held at stage a's level. For receive levels 2..9
 *      clkrx's first-stage outputs are held at 0.3 V as well, so the path before the held input sits at
 *      its rails (clkrx self-biases at its trip point, which leaves every stage after it near its own).
 *   2. The stage's load is the next stage as netlisted, at its own switching point: the next stage's
 *      outputs are pinned at that stage's level (rpa / rpb: for level 12 the a stage's outputs, past the
-*      mixer; for level 17 predrv's first stage, v_sw_18; for level 8 none, the slicers' pins), and the
+*      mixer; for level 17 predrv's first stage, v_sw_18; for level 9 none, the slicers' pins), and the
 *      stage after that has its outputs pinned at 0 V. Pinning them stops the chain of high-gain stages
 *      after the load from sitting at their trip points, where the operating point was found to be
 *      ill-conditioned (ngspice's gmin and source stepping failed), and it gives the load its gate
 *      capacitance with one Cgd, where in a real edge the next stage's output swings the other way (about two) and a
 *      load left at its trip point gives (1 + its gain) Cgd: the pinned load is the lighter, so the
-*      noise read is the larger. (Design-time runs of this deck at typical, schematic: clkspine stage 0's
-*      output read 2.38 mV rms with its load pinned and 2.18 mV with everything after it free.)
-*   3. Cross-coupled stages (levels 3, 7, 8, 15, 16) are read one side at a time, the other side's output
+*      noise read is the larger. (Design-time runs of this deck at typical, schematic, on clkspine's
+*      former three-stage driver: its stage 0's output read 2.38 mV rms with its load pinned and
+*      2.18 mV with everything after it free.)
+*   3. Cross-coupled stages (levels 8, 9, 15, 16) are read one side at a time, the other side's output
 *      tied to the same source as the inputs (rxa / rxb), so the pair's gates sit at the level the two
 *      sides cross at together. With both outputs free the pair's symmetric point is a latch's metastable
 *      point: ngspice's operating point did not converge there (gmin and source stepping failed at
@@ -95,7 +99,7 @@ clkpath_stage_noise bench: the clock path's own random jitter from its switching
 *                            10 GHz; vn_100g_uv_sL 10 kHz .. 100 GHz
 *   sr_rise_v_per_ns_sL, sr_fall_v_per_ns_sL  the output's slope at v_sw, rising and falling edges
 *   jit_rise_ps_sL, jit_fall_ps_sL   vn_uv over each slope (ps rms); jit_ps_sL on the sampling path's edge
-*   jit_rx_ck_rise_ps, jit_rx_ckb_rise_ps   levels 1..8 summed, sides a and b (the receive path's
+*   jit_rx_ck_rise_ps, jit_rx_ckb_rise_ps   levels 1..9 summed, sides a and b (the receive path's
 *                            own noise on ck rising and on ck_b rising); _1m and _100g: the other bands;
 *                            jit_rx_ck_fall_ps, jit_rx_ckb_fall_ps: every node on the other edge
 *   jit_pi_out_rise_ps, jit_pi_outb_rise_ps (and _1m, _100g, _fall)  levels 11..17, clkpi's the same way
@@ -264,25 +268,25 @@ xrt tx_p tx_n lo lo hi vdd_rt 0 rxterm
 *          time); ia<L> copies side a's input, oa<L> / ob<L> the two outputs (level 18: predrv's first
 *          stage, a pin only)
 vh1 h1 0 {v_hold0}
-rha1 h1 xrx.a_n 1e12
-rhb1 h1 xrx.a_p 1e12
+rha1 h1 xrx.a_p 1e12
+rhb1 h1 xrx.a_n 1e12
 vp1 p1 0 {v_hold0}
-rpa1 p1 rx_out_b 1e12
-rpb1 p1 rx_out 1e12
-rxa1 h1 rx_out_b 1e12
-rxb1 h1 rx_out 1e12
-eia1 ia1 0 xrx.a_n 0 1
-eoa1 oa1 0 rx_out_b 0 1
-eob1 ob1 0 rx_out 0 1
+rpa1 p1 rx_out 1e12
+rpb1 p1 rx_out_b 1e12
+rxa1 h1 rx_out 1e12
+rxb1 h1 rx_out_b 1e12
+eia1 ia1 0 xrx.a_p 0 1
+eoa1 oa1 0 rx_out 0 1
+eob1 ob1 0 rx_out_b 0 1
 vh2 h2 0 {v_hold0}
-rha2 h2 rx_out_b 1e12
-rhb2 h2 rx_out 1e12
+rha2 h2 rx_out 1e12
+rhb2 h2 rx_out_b 1e12
 vp2 p2 0 {v_hold0}
 rpa2 p2 xsp.n0 1e12
 rpb2 p2 xsp.n0_b 1e12
 rxa2 h2 xsp.n0 1e12
 rxb2 h2 xsp.n0_b 1e12
-eia2 ia2 0 rx_out_b 0 1
+eia2 ia2 0 rx_out 0 1
 eoa2 oa2 0 xsp.n0 0 1
 eob2 ob2 0 xsp.n0_b 0 1
 vh3 h3 0 {v_hold0}
@@ -300,57 +304,68 @@ vh4 h4 0 {v_hold0}
 rha4 h4 xsp.n1 1e12
 rhb4 h4 xsp.n1_b 1e12
 vp4 p4 0 {v_hold0}
-rpa4 p4 sp 1e12
-rpb4 p4 sp_b 1e12
-rxa4 h4 sp 1e12
-rxb4 h4 sp_b 1e12
+rpa4 p4 xsp.n2 1e12
+rpb4 p4 xsp.n2_b 1e12
+rxa4 h4 xsp.n2 1e12
+rxb4 h4 xsp.n2_b 1e12
 eia4 ia4 0 xsp.n1 0 1
-eoa4 oa4 0 sp 0 1
-eob4 ob4 0 sp_b 0 1
+eoa4 oa4 0 xsp.n2 0 1
+eob4 ob4 0 xsp.n2_b 0 1
 vh5 h5 0 {v_hold0}
-rha5 h5 sp 1e12
-rhb5 h5 sp_b 1e12
+rha5 h5 xsp.n2 1e12
+rhb5 h5 xsp.n2_b 1e12
 vp5 p5 0 {v_hold0}
-rpa5 p5 xbuf.n1 1e12
-rpb5 p5 xbuf.n1_b 1e12
-rxa5 h5 xbuf.n1 1e12
-rxb5 h5 xbuf.n1_b 1e12
-eia5 ia5 0 sp 0 1
-eoa5 oa5 0 xbuf.n1 0 1
-eob5 ob5 0 xbuf.n1_b 0 1
+rpa5 p5 sp 1e12
+rpb5 p5 sp_b 1e12
+rxa5 h5 sp 1e12
+rxb5 h5 sp_b 1e12
+eia5 ia5 0 xsp.n2 0 1
+eoa5 oa5 0 sp 0 1
+eob5 ob5 0 sp_b 0 1
 vh6 h6 0 {v_hold0}
-rha6 h6 xbuf.n1 1e12
-rhb6 h6 xbuf.n1_b 1e12
+rha6 h6 sp 1e12
+rhb6 h6 sp_b 1e12
 vp6 p6 0 {v_hold0}
-rpa6 p6 xbuf.n2 1e12
-rpb6 p6 xbuf.n2_b 1e12
-rxa6 h6 xbuf.n2 1e12
-rxb6 h6 xbuf.n2_b 1e12
-eia6 ia6 0 xbuf.n1 0 1
-eoa6 oa6 0 xbuf.n2 0 1
-eob6 ob6 0 xbuf.n2_b 0 1
+rpa6 p6 xbuf.n1 1e12
+rpb6 p6 xbuf.n1_b 1e12
+rxa6 h6 xbuf.n1 1e12
+rxb6 h6 xbuf.n1_b 1e12
+eia6 ia6 0 sp 0 1
+eoa6 oa6 0 xbuf.n1 0 1
+eob6 ob6 0 xbuf.n1_b 0 1
 vh7 h7 0 {v_hold0}
-rha7 h7 xbuf.n2 1e12
-rhb7 h7 xbuf.n2_b 1e12
+rha7 h7 xbuf.n1 1e12
+rhb7 h7 xbuf.n1_b 1e12
 vp7 p7 0 {v_hold0}
-rpa7 p7 xbuf.n3 1e12
-rpb7 p7 xbuf.n3_b 1e12
-rxa7 h7 xbuf.n3 1e12
-rxb7 h7 xbuf.n3_b 1e12
-eia7 ia7 0 xbuf.n2 0 1
-eoa7 oa7 0 xbuf.n3 0 1
-eob7 ob7 0 xbuf.n3_b 0 1
+rpa7 p7 xbuf.n2 1e12
+rpb7 p7 xbuf.n2_b 1e12
+rxa7 h7 xbuf.n2 1e12
+rxb7 h7 xbuf.n2_b 1e12
+eia7 ia7 0 xbuf.n1 0 1
+eoa7 oa7 0 xbuf.n2 0 1
+eob7 ob7 0 xbuf.n2_b 0 1
 vh8 h8 0 {v_hold0}
-rha8 h8 xbuf.n3 1e12
-rhb8 h8 xbuf.n3_b 1e12
+rha8 h8 xbuf.n2 1e12
+rhb8 h8 xbuf.n2_b 1e12
 vp8 p8 0 {v_hold0}
-rpa8 p8 ck 1e12
-rpb8 p8 ck_b 1e12
-rxa8 h8 ck 1e12
-rxb8 h8 ck_b 1e12
-eia8 ia8 0 xbuf.n3 0 1
-eoa8 oa8 0 ck 0 1
-eob8 ob8 0 ck_b 0 1
+rpa8 p8 xbuf.n3 1e12
+rpb8 p8 xbuf.n3_b 1e12
+rxa8 h8 xbuf.n3 1e12
+rxb8 h8 xbuf.n3_b 1e12
+eia8 ia8 0 xbuf.n2 0 1
+eoa8 oa8 0 xbuf.n3 0 1
+eob8 ob8 0 xbuf.n3_b 0 1
+vh9 h9 0 {v_hold0}
+rha9 h9 xbuf.n3 1e12
+rhb9 h9 xbuf.n3_b 1e12
+vp9 p9 0 {v_hold0}
+rpa9 p9 ck 1e12
+rpb9 p9 ck_b 1e12
+rxa9 h9 ck 1e12
+rxb9 h9 ck_b 1e12
+eia9 ia9 0 xbuf.n3 0 1
+eoa9 oa9 0 ck 0 1
+eob9 ob9 0 ck_b 0 1
 vh11 h11 0 {v_hold0}
 rha11 h11 i 1e12
 rhb11 h11 i_b 1e12
@@ -440,7 +455,7 @@ eoa18 oa18 0 xpd.mid_p 0 1
 .control
 set num_threads=1
 * ---- the path running, every hold off: each node's slope at its crossing of its stage's switching level
-save oa1 ob1 ia1 oa2 ob2 ia2 oa3 ob3 ia3 oa4 ob4 ia4 oa5 ob5 ia5 oa6 ob6 ia6 oa7 ob7 ia7 oa8 ob8 ia8
+save oa1 ob1 ia1 oa2 ob2 ia2 oa3 ob3 ia3 oa4 ob4 ia4 oa5 ob5 ia5 oa6 ob6 ia6 oa7 ob7 ia7 oa8 ob8 ia8 oa9 ob9 ia9
 save oa11 ob11 ia11 oa12 ob12 ia12 oa13 ob13 ia13 oa14 ob14 ia14 oa15 ob15 ia15 oa16 ob16 ia16 oa17 ob17 ia17
 tran 1p 12n 0 2p
 set tplot = $curplot
@@ -474,14 +489,14 @@ echo "v_sw_18 = $vm18"
 alter rpa17 = 1e12
 alter rpb17 = 1e12
 set vmnext = 0
-foreach lv 8 7 6 5 4 3 2 1 17 16 15 14 13 12 11
+foreach lv 9 8 7 6 5 4 3 2 1 17 16 15 14 13 12 11
   $ the pin: the next stage's outputs at that stage's switching level (level 12: the a stage's, past the mixer)
   let pl = $lv + 1
   if $lv = 12
     let pl = 14
   end
   set plv = "$&pl"
-  if $lv = 8
+  if $lv = 9
     set plv = 0
   end
   if $lv = 17
@@ -490,7 +505,7 @@ foreach lv 8 7 6 5 4 3 2 1 17 16 15 14 13 12 11
   $ the stage after the pin has its outputs pinned at 0 V (none past ck, nor past predrv's first stage)
   let pl2 = $plv + 1
   set pl2v = "$&pl2"
-  if $plv = 8
+  if $plv = 9
     set pl2v = 0
   end
   if $plv = 18
@@ -510,16 +525,19 @@ foreach lv 8 7 6 5 4 3 2 1 17 16 15 14 13 12 11
   end
   $ the edge on the sampling path (ck rising, ck_b rising; out rising, out_b rising): 1 rising, 0 falling
   let isr = 0
-  if $lv = 2
+  if $lv = 1
     let isr = 1
   end
-  if $lv = 4
+  if $lv = 3
     let isr = 1
   end
-  if $lv = 6
+  if $lv = 5
     let isr = 1
   end
-  if $lv = 8
+  if $lv = 7
+    let isr = 1
+  end
+  if $lv = 9
     let isr = 1
   end
   if $lv = 12
@@ -535,16 +553,13 @@ foreach lv 8 7 6 5 4 3 2 1 17 16 15 14 13 12 11
     let isr = 1
   end
   set isrv = "$&isr"
-  $ a stage with a cross-coupled pair on its outputs (levels 3, 7, 8, 15, 16) is measured one side at a
+  $ a stage with a cross-coupled pair on its outputs (levels 8, 9, 15, 16) is measured one side at a
   $ time, the other side's output tied to the hold: pass 1 side a, pass 2 side b; any other stage both at once
   let npr = 0
-  if $lv = 3
-    let npr = 1
-  end
-  if $lv = 7
-    let npr = 1
-  end
   if $lv = 8
+    let npr = 1
+  end
+  if $lv = 9
     let npr = 1
   end
   if $lv = 15
