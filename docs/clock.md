@@ -279,25 +279,27 @@ a cross-coupled stage is read one side at a time, the other side's output tied t
 (the pair's symmetric point is a latch's, where ngspice's operating point did not converge); the
 slope is the node's dv/dt at the same level in the deck's own transient of the path (12 ns, steps
 of at most 2 ps, three edges of each sign). The receive path is clkrx's second stage, clkspine's
-three stages with the spine's wire, and clkbuf's four at fine code 10 into the two slicers' pins,
+four stages with the spine's wire, and clkbuf's four at fine code 10 into the two slicers' pins,
 from benches/clkpath_tb.sp's line (250 mV a side); clkpi is at code 0, driven and loaded as in
 benches/clkpi_tb.sp. The band is 10 kHz to 10 GHz, benches/model_clk.sp's own, so that these figures
 add to t_rj on one footing: nothing tracks the clock's phase after training, so a slow wander
 moves the instant against the data as a fast one does (1 MHz to 10 GHz and 10 kHz to 100 GHz below,
-for the band's ends). Design-time runs of the deck at 3f3454e, schematic (the slicer too), supplies
-quiet:
+for the band's ends). Design-time runs of the deck at 25028f5, schematic (the slicer too), supplies
+quiet, on clkspine's four-stage spine driver (in, n0, n1, n2, spc: four inversions, so ck rises with
+clkrx's out rising, where on the former three-stage driver it rose with out_b falling):
 
 | ps rms on the sampling edge | typical | slow | fast | slow_cold | typical: noise / slope |
 |---|---|---|---|---|---|
-| clkrx stage 2 (out_b falling) | 0.097 | 0.171 | 0.059 | 0.103 | 1.84 mV / 19.0 V/ns |
-| clkspine stage 0 (n0 rising) | 0.115 | 0.179 | 0.075 | 0.135 | 2.38 mV / 20.6 V/ns |
-| clkspine stage 1, cross pair (n1 falling) | 0.048 | 0.082 | 0.028 | 0.055 | 1.28 mV / 26.7 V/ns |
-| clkspine driver and the wire (the far end rising) | 0.039 | 0.061 | 0.026 | 0.055 | 0.72 mV / 18.4 V/ns |
-| clkbuf stage 1, trim on n1 (n1 falling) | 0.225 | 0.378 | 0.148 | 0.235 | 3.51 mV / 15.6 V/ns |
-| clkbuf stage 2, trim on n2 (n2 rising) | 0.154 | 0.248 | 0.105 | 0.169 | 2.56 mV / 16.7 V/ns |
-| clkbuf stage 3, cross pair (n3 falling) | 0.088 | 0.150 | 0.054 | 0.092 | 2.08 mV / 23.7 V/ns |
-| clkbuf stage 4, cross pair (ck rising) | 0.049 | 0.080 | 0.029 | 0.061 | 1.31 mV / 26.8 V/ns |
-| **receive path, ck rising** (ck_b rising) | **0.333** (0.333) | **0.552** (0.553) | **0.218** (0.218) | **0.362** (0.362) | |
+| clkrx stage 2 (out rising) | 0.133 | 0.240 | 0.077 | 0.151 | 1.88 mV / 14.1 V/ns |
+| clkspine stage 0 (n0 falling) | 0.099 | 0.173 | 0.058 | 0.100 | 2.72 mV / 27.4 V/ns |
+| clkspine stage 1 (n1 rising) | 0.061 | 0.100 | 0.038 | 0.075 | 1.79 mV / 29.5 V/ns |
+| clkspine stage 2 (n2 falling) | 0.033 | 0.056 | 0.020 | 0.038 | 1.22 mV / 36.7 V/ns |
+| clkspine driver and the wire (the far end rising) | 0.039 | 0.060 | 0.026 | 0.056 | 0.72 mV / 18.6 V/ns |
+| clkbuf stage 1, trim on n1 (n1 falling) | 0.223 | 0.375 | 0.148 | 0.234 | 3.51 mV / 15.7 V/ns |
+| clkbuf stage 2, trim on n2 (n2 rising) | 0.154 | 0.247 | 0.104 | 0.170 | 2.56 mV / 16.7 V/ns |
+| clkbuf stage 3, cross pair (n3 falling) | 0.086 | 0.138 | 0.053 | 0.093 | 2.08 mV / 24.3 V/ns |
+| clkbuf stage 4, cross pair (ck rising) | 0.047 | 0.073 | 0.029 | 0.062 | 1.31 mV / 27.8 V/ns |
+| **receive path, ck rising** (ck_b rising) | **0.342** (0.342) | **0.575** (0.577) | **0.220** (0.220) | **0.373** (0.374) | |
 | clkpi input inverter (s0 falling) | 0.198 | 0.323 | 0.123 | 0.215 | 2.88 mV / 14.6 V/ns |
 | clkpi phase driver (z0 rising) | 0.084 | 0.137 | 0.053 | 0.121 | 1.01 mV / 12.0 V/ns |
 | clkpi mixer (mix rising) | 0.032 | 0.045 | 0.023 | 0.045 | 0.13 mV / 3.9 V/ns |
@@ -309,21 +311,26 @@ quiet:
 
 | band | typical | slow | fast | slow_cold |
 |---|---|---|---|---|
-| receive, ck rising: 1 MHz..10 GHz / 10 kHz..10 GHz / 10 kHz..100 GHz | 0.303 / 0.333 / 0.336 | 0.504 / 0.552 / 0.556 | 0.199 / 0.218 / 0.221 | 0.317 / 0.362 / 0.362 |
+| receive, ck rising: 1 MHz..10 GHz / 10 kHz..10 GHz / 10 kHz..100 GHz | 0.314 / 0.342 / 0.345 | 0.530 / 0.575 / 0.579 | 0.202 / 0.220 / 0.223 | 0.331 / 0.373 / 0.374 |
 | clkpi, out rising: the same | 0.366 / 0.393 / 0.396 | 0.629 / 0.675 / 0.679 | 0.224 / 0.241 / 0.244 | 0.424 / 0.477 / 0.478 |
-| the other edge (ck falling / out falling) | 0.352 / 0.393 | 0.560 / 0.625 | 0.244 / 0.257 | 0.395 / 0.481 |
+| the other edge (ck falling / out falling) | 0.343 / 0.393 | 0.535 / 0.625 | 0.241 / 0.257 | 0.380 / 0.481 |
 | t_rj, the first stage (the link model's parameters) | 0.158 | 0.353 | 0.091 | 0.247 |
-| all three in quadrature: t_rj (the first stage), the receive path, clkpi | 0.539 | 0.941 | 0.337 | 0.648 |
+| all three in quadrature: t_rj (the first stage), the receive path, clkpi | 0.544 | 0.954 | 0.338 | 0.654 |
 
-The receive path's own noise adds 0.22..0.55 ps rms to ck's rising edge and clkpi's 0.24..0.68 ps
+The receive path's own noise adds 0.22..0.57 ps rms to ck's rising edge and clkpi's 0.24..0.68 ps
 to the launch, both larger than the first stage's t_rj (0.09..0.35 ps, the link model's
-parameters from the design-time lane runs of 4eb0f1b); the three together are 0.34..0.94 ps rms,
+parameters from the design-time lane runs of 4eb0f1b); the three together are 0.34..0.95 ps rms,
 against 3.37..9.08 ps of supply-induced jitter (t_sj, above). slow (ss at 105 C) is the worst
 corner here, not slow_cold: hot, the noise is larger and the edges slower (clkbuf's stage 1: 4.17
-against 3.55 mV, 11.0 against 15.1 V/ns). The largest parts are the
+against 3.55 mV, 11.1 against 15.1 V/ns). The largest parts are the
 first, smallest stages of each chain: clkbuf's stage 1 (0.6 / 1.5 um, its trim units on n1) and
 clkpi's stage a (0.84 / 2.6 um, behind the 70 ps mixing node). On the path to ck the other edge
-(ck falling) reads 0.24..0.56 ps; ck_b and out_b read as ck and out to within 0.001 ps.
+(ck falling) reads 0.24..0.54 ps; ck_b reads as ck to within 0.002 ps and out_b as out to within
+0.001 ps. Against the former three-stage driver (design-time runs of the deck at 3f3454e: 0.333 /
+0.552 / 0.218 / 0.362 ps on ck rising) the receive path is 0.002..0.023 ps larger: clkrx's second
+stage now takes ck's rising edge on its out rising, a pull-up (14.1 V/ns at typical, 1.88 mV), where
+out_b fell at 19.0 V/ns (1.84 mV): 0.133 against 0.097 ps at typical; the spine's four stages
+together are 0.127 ps at typical against the three's 0.131.
 
 What the figures leave out or may overstate:
 - The kit's poly resistors (xhigh_po) carry their body as a resistance that depends on the voltage
