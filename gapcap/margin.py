@@ -18,8 +18,10 @@ gapcap.model; the sampling instant of stream bit n is n T + t_mid + phi T):
               Q(x) = erfc(x / sqrt 2) / 2,  sigma_v^2 = v_noise_rms^2 + v_noise_slicer_rms^2,
               th = trim_data_mv[trim code] + offset_mv  (per slicer)
     jitter    BER(phi) = integral BER_0(phi + delta) N(delta; 0, sigma_t) d delta,
-              sigma_t^2 = t_rj_rms^2 + t_sj_rms^2 (the clock path's random jitter and its jitter from
-              supply noise, taken as Gaussian and independent: clock_jitter_rms_s)
+              sigma_t^2 = t_rj_rms^2 + t_sj_rms^2 + t_pn_tx_rms^2 + t_pn_rx_rms^2 (the clock path's
+              random jitter at clkrx's first stage, its jitter from supply noise, and the device noise
+              of clkpi and of the receive path's later stages, taken as Gaussian and independent:
+              clock_jitter_rms_s)
               (Gaussian jitter of the sampling instant, independent of bits and noise, so
               the average over bits and noise commutes with the one over delta: a convolution;
               done on log BER_0 interpolated to steps of sigma_t/8 or finer, kernel to +-10 sigma)
@@ -67,13 +69,17 @@ LOG_FLOOR = 1e-300
 
 
 def clock_jitter_rms_s(params) -> float:
-    """The sampling clock's jitter (s rms) that the bathtub convolves: the path's random jitter and
-    its supply-induced jitter, independent:  sigma_t = sqrt(t_rj^2 + t_sj^2). A field that is not
-    set (NaN) or negative is a ValueError."""
-    rj, sj = params.t_rj_rms_s, params.t_sj_rms_s
-    if not (math.isfinite(rj) and math.isfinite(sj) and rj >= 0 and sj >= 0):
-        raise ValueError(f"clock jitter fields t_rj_rms_s = {rj!r}, t_sj_rms_s = {sj!r}: both must be set, >= 0")
-    return math.hypot(rj, sj)
+    """The sampling clock's jitter (s rms) that the bathtub convolves: the path's random jitter at
+    clkrx's first stage, its supply-induced jitter, and the device noise of clkpi (transmit die) and
+    of the receive path beyond clkrx's first stage, independent:
+        sigma_t = sqrt(t_rj^2 + t_sj^2 + t_pn_tx^2 + t_pn_rx^2).
+    A field that is not set (NaN) or negative is a ValueError naming it."""
+    names = ("t_rj_rms_s", "t_sj_rms_s", "t_pn_tx_rms_s", "t_pn_rx_rms_s")
+    vals = [getattr(params, n) for n in names]
+    bad = [f"{n} = {v!r}" for n, v in zip(names, vals) if not (math.isfinite(v) and v >= 0)]
+    if bad:
+        raise ValueError(f"clock jitter fields {', '.join(bad)}: each must be set, >= 0")
+    return math.sqrt(sum(v * v for v in vals))
 
 
 def q_of(x: np.ndarray) -> np.ndarray:

@@ -86,6 +86,8 @@ class ModelParams:
     v_noise_slicer_rms_v: float = math.nan             # the slicer's own input-referred noise (stated method in docs/model.md)
     t_rj_rms_s: float = math.nan                       # random jitter of the sampling clock (clock path noise over its slew)
     t_sj_rms_s: float = math.nan                       # the sampling clock's jitter from supply noise (10 mV rms a supply of the path)
+    t_pn_tx_rms_s: float = math.nan                    # the clock's jitter from clkpi's own device noise (the transmit die's; the data does not share it)
+    t_pn_rx_rms_s: float = math.nan                    # the clock's jitter from the receive path's device noise beyond clkrx's first stage
     # where each number came from: field name -> "bench (deck name), corner"
     source: dict = field(default_factory=dict)
 
@@ -140,13 +142,13 @@ class ModelParams:
 # The transmitting die's fields: the driver, its plates' edges and launch delays, its energy, its
 # supply, and the phase interpolator's shared-code tables (clkpi sits on the transmit die).
 TX_FIELDS = ("vdd_v", "cs_on_f", "g_s", "c_tx_f", "t_bot_rise_s", "t_bot_fall_s", "t_tx_data_s",
-             "t_tx_clk_s", "t_pi_s", "e_tx_transition_j", "t_cdly_e_s", "t_cdly_o_s")
+             "t_tx_clk_s", "t_pi_s", "e_tx_transition_j", "t_cdly_e_s", "t_cdly_o_s", "t_pn_tx_rms_s")
 # The receiving die's fields: its load, the slicers, the clock path and clkbuf's fine-code tables,
 # the slicer's noise and the clock's random jitter, its temperature.
 RX_FIELDS = ("temp_c", "rl_ohm", "v_line_idle_v", "v_line_data_v", "c_rx_f", "c_in_slicer_f",
              "c_clkrx_in_f", "trim_data_mv", "trim_idle_mv", "t_sample_offset_s", "t_clk_q_s",
              "clk_q_overdrive_mv", "hysteresis_mv", "t_rxclk_rise_s", "t_rxclk_fall_s", "t_dly_e_s",
-             "t_dly_o_s", "v_noise_slicer_rms_v", "t_rj_rms_s", "t_sj_rms_s")
+             "t_dly_o_s", "v_noise_slicer_rms_v", "t_rj_rms_s", "t_sj_rms_s", "t_pn_rx_rms_s")
 # Fields of both ends that the model holds once: the larger of the two (the worse for the eye).
 WORSE_FIELDS = ("c_pad_f", "r_pad_ohm", "v_noise_rms_v")
 # The same on both sides by construction (the benches' own setting): must be equal.

@@ -84,15 +84,17 @@ def blocks_dir(tmp_path_factory) -> Path:
 
 
 SJ_STANDIN_PS = 1.75  # the supply-noise figure the stand-in run takes for its corner (a made-up value)
+PN_STANDIN_PS = (0.31, 0.57)  # the stage-noise figures it takes (clkpi, the receive path; made-up values)
 
 
 @pytest.fixture(scope="module")
 def params(blocks_dir) -> ModelParams:
     """One run of every deck on the stand-ins, through measure() (the same path as the command benches),
-    with the supply-noise table holding the stand-in corner (SJ_STANDIN_PS)."""
+    with the supply-noise and stage-noise tables holding the stand-in corner (SJ_STANDIN_PS, PN_STANDIN_PS)."""
     env = standin_env(blocks_dir)
     with pytest.MonkeyPatch.context() as mp:
         mp.setitem(clock.SUPPLY_JITTER_RMS_PS, env.corner, SJ_STANDIN_PS)
+        mp.setitem(clock.STAGE_NOISE_RMS_PS, env.corner, PN_STANDIN_PS)
         return measure(env, slicer=standin_slicer, levels=LEVELS)
 
 
@@ -108,6 +110,26 @@ def test_supply_jitter_is_the_tables_figure(params):
     assert math.isclose(v, 2.0e-12) and src == "benches/clkpath_noise_tb.sp, typical, run X", (v, src)
     with pytest.raises(clock.BenchError, match="is not a jitter"):
         clock.t_sj_s("typical", table={"typical": float("nan")})
+
+
+def test_stage_noise_is_the_tables_figures(params):
+    """t_pn_tx_rms_s and t_pn_rx_rms_s are the stage-noise table's two figures for the run's corner, in
+    seconds and not swapped (0.31 and 0.57 ps), with sources naming the stage-noise bench; a corner the
+    table lacks, a figure that is not a jitter or not a pair fails with a clear error; a corner with a
+    design-time temperature takes its locked corner's figures."""
+    close(params.t_pn_tx_rms_s, PN_STANDIN_PS[0] * 1e-12, 1e-9, "t_pn_tx_rms_s")
+    close(params.t_pn_rx_rms_s, PN_STANDIN_PS[1] * 1e-12, 1e-9, "t_pn_rx_rms_s")
+    for name in ("t_pn_tx_rms_s", "t_pn_rx_rms_s"):
+        assert params.source[name].startswith("benches/clkpath_stage_noise.sp"), params.source[name]
+    with pytest.raises(clock.BenchError, match="no stage-noise figure for corner 'no_such_corner'"):
+        clock.t_pn_s("no_such_corner", table={"typical": (1.0, 2.0)})
+    tx, rx, src = clock.t_pn_s("typical_t105", table={"typical": (1.0, 2.0), "slow": (3.0, 4.0)}, run="run X")
+    assert (tx, rx) == pytest.approx((1.0e-12, 2.0e-12)) and src == "benches/clkpath_stage_noise.sp, typical, run X", \
+        (tx, rx, src)
+    with pytest.raises(clock.BenchError, match="receive path: nan ps is not a jitter"):
+        clock.t_pn_s("typical", table={"typical": (1.0, float("nan"))})
+    with pytest.raises(clock.BenchError, match="not a pair of jitters"):
+        clock.t_pn_s("typical", table={"typical": (1.0,)})
 
 
 @pytest.fixture(scope="module")

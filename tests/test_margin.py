@@ -98,6 +98,22 @@ def test_opening_edges_in_both_orders():
     assert closed.closed and closed.width_ui == 0.0 and math.isnan(closed.margin_ui), "a closed eye has no opening"
 
 
+def test_clock_jitter_adds_its_four_terms_in_quadrature():
+    """sigma_t = sqrt(t_rj^2 + t_sj^2 + t_pn_tx^2 + t_pn_rx^2): 3, 4, 12 and 0 ps give 13 ps, and the
+    same terms in another order (12, 0, 3, 4) the same (a sum would give 19, a term left out 12 or 5);
+    a missing (NaN) or negative term is a ValueError naming it."""
+    p = ModelParams(corner="test", vdd_v=1.8, temp_c=27.0)
+    for rj, sj, tx, rx in ((3.0, 4.0, 12.0, 0.0), (12.0, 0.0, 3.0, 4.0), (0.0, 12.0, 4.0, 3.0)):
+        p.t_rj_rms_s, p.t_sj_rms_s, p.t_pn_tx_rms_s, p.t_pn_rx_rms_s = (x * 1e-12 for x in (rj, sj, tx, rx))
+        assert mg.clock_jitter_rms_s(p) == pytest.approx(13e-12), f"terms {rj, sj, tx, rx} ps"
+    p.t_pn_rx_rms_s = float("nan")
+    with pytest.raises(ValueError, match=r"t_pn_rx_rms_s = nan"):
+        mg.clock_jitter_rms_s(p)
+    p.t_pn_rx_rms_s, p.t_pn_tx_rms_s = 0.0, -1e-12
+    with pytest.raises(ValueError, match=r"t_pn_tx_rms_s = -1e-12"):
+        mg.clock_jitter_rms_s(p)
+
+
 def test_inputs_are_checked():
     """Garbled inputs fail: NaN levels, sigma 0, a non-uniform phase grid, NaN in a BER curve, a
     sampling instant that is not a number."""

@@ -702,10 +702,10 @@ def test_mixed_takes_each_side_from_its_die(params):
         m = mixed(tx, rx)
         assert m.corner == f"tx_{tx.corner}_rx_{rx.corner}", f"corner {m.corner}"
         for name in ("cs_on_f", "g_s", "t_tx_data_s", "t_tx_clk_s", "t_bot_rise_s", "e_tx_transition_j", "vdd_v",
-                     "t_cdly_e_s", "t_cdly_o_s"):
+                     "t_cdly_e_s", "t_cdly_o_s", "t_pn_tx_rms_s"):
             assert getattr(m, name) == getattr(tx, name), f"{name} should come from the tx die ({tx.corner})"
         for name in ("rl_ohm", "trim_data_mv", "t_rxclk_rise_s", "t_rxclk_fall_s", "t_dly_e_s", "t_dly_o_s",
-                     "t_sample_offset_s", "v_noise_slicer_rms_v", "t_rj_rms_s",
+                     "t_sample_offset_s", "v_noise_slicer_rms_v", "t_rj_rms_s", "t_pn_rx_rms_s",
                      "c_in_slicer_f", "v_line_idle_v"):
             assert getattr(m, name) == getattr(rx, name), f"{name} should come from the rx die ({rx.corner})"
         for name in WORSE_FIELDS:

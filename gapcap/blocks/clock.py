@@ -276,6 +276,37 @@ def t_sj_s(corner: str, table: dict | None = None, run: str | None = None) -> tu
     return v * 1e-12, f"benches/clkpath_noise_tb.sp, {base}, {run}"
 
 
+# The clock's jitter from the path's own device noise beyond clkrx's first stage, ps rms, (clkpi on the
+# transmit die, the receive path after clkrx's first stage): benches/clkpath_stage_noise.sp (each
+# switching stage biased at its own switching point, .noise at its output with its real load over the
+# band, divided by the slope at its crossing; the stages in quadrature), the design-time runs named in
+# STAGE_NOISE_RUN. Not re-run with the block benches (the pending row ci_cost).
+STAGE_NOISE_RMS_PS = {"typical": (0.393, 0.333), "slow": (0.675, 0.552), "fast": (0.241, 0.218),
+                      "slow_cold": (0.477, 0.362)}
+STAGE_NOISE_RUN = ("design-time runs of 3f3454e (schematic, extracted slicer; 10 kHz to 10 GHz), clkpi's out "
+                   "rising (jit_pi_out_rise_ps) and ck rising (jit_rx_ck_rise_ps)")
+
+
+def t_pn_s(corner: str, table: dict | None = None, run: str | None = None) -> tuple[float, float, str]:
+    """(t_pn_tx_rms_s, t_pn_rx_rms_s, their source) at a locked corner, from STAGE_NOISE_RMS_PS (or
+    table: corner -> (clkpi's ps, the receive path's ps)); a corner the table does not hold, or a figure
+    that is not a jitter, is a BenchError."""
+    table = STAGE_NOISE_RMS_PS if table is None else table
+    run = STAGE_NOISE_RUN if run is None else run
+    base = corner.split("_t")[0] if corner not in table else corner
+    if base not in table:
+        raise BenchError(f"no stage-noise figure for corner {corner!r}: benches/clkpath_stage_noise.sp was run at "
+                         f"{sorted(table)}")
+    try:
+        tx, rx = (float(x) for x in table[base])
+    except (TypeError, ValueError):
+        raise BenchError(f"stage-noise figures for {base}: {table[base]!r} is not a pair of jitters") from None
+    for name, v in (("clkpi", tx), ("the receive path", rx)):
+        if not (math.isfinite(v) and v >= 0):
+            raise BenchError(f"stage-noise figure for {base}, {name}: {v!r} ps is not a jitter")
+    return tx * 1e-12, rx * 1e-12, f"benches/clkpath_stage_noise.sp, {base}, {run}"
+
+
 def t_pi_s(run: BenchRun) -> float:
     """clkpi's launch delay at code 0: the i phase's rising crossing -> out rising (s), model_clkpi's
     t_pi_ps_0, read within its search window (T_SKIP_CDLY_PS .. one period more)."""
@@ -517,6 +548,9 @@ def measure_clock(env, route: codes.RouteCodes = codes.PRESETS["long"], levels=L
     fields["t_pi_s"] = t_pi_s(run_cd)
     sources["t_pi_s"] = run_cd.source
     fields["t_sj_rms_s"], sources["t_sj_rms_s"] = t_sj_s(env.corner)
+    fields["t_pn_tx_rms_s"], fields["t_pn_rx_rms_s"], src = t_pn_s(env.corner)
+    sources["t_pn_tx_rms_s"] = src + ", clkpi at code 0"
+    sources["t_pn_rx_rms_s"] = src + ", the receive path after clkrx's first stage"
     for r, reader in ((run, dly_fields), (run_cd, cdly_fields)):
         dfields, notes = reader(r)
         drift = dly_drift_ps(r)

@@ -332,8 +332,11 @@ What the figures leave out or may overstate:
 - Not counted: the clock lane's predrv and capdrv (the clock's own devices too), the transmit die's
   clock distribution, and the supplies (t_sj).
 
-The figures are not in the model (the pending row clock_path_noise): they would enter as a stated
-constant per corner beside SUPPLY_JITTER_RMS_PS.
+The link model takes them as stated constants per corner (gapcap.blocks.clock.STAGE_NOISE_RMS_PS:
+clkpi's out rising as t_pn_tx_rms_s, ck rising as t_pn_rx_rms_s, the 10 kHz..10 GHz band) beside
+SUPPLY_JITTER_RMS_PS, and its 1e-12 margin convolves sigma_t = sqrt(t_rj^2 + t_sj^2 + t_pn_tx^2 +
+t_pn_rx^2) (docs/model.md). They were measured on the spine driver of three stages (3f3454e's
+netlists).
 
 ## Drift over temperature, and an ss die trained hot and run cold
 

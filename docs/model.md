@@ -223,6 +223,8 @@ run, through signoff's header and netlist).
 | t_rj_rms_s | random jitter of the sampling clock | bathtub | model_clk: .noise of clkrx's first stage over its slew at the crossings |
 | t_pi_s | the i phase's rising crossing to clkpi's out rising at code 0 (the launch's delay ahead of t_tx_clk) | 7 | model_clkpi |
 | t_sj_rms_s | the sampling clock's jitter under 10 mV rms of supply noise on each supply of the path | bathtub | benches/clkpath_noise_tb.sp, design-time runs (gapcap.blocks.clock.SUPPLY_JITTER_RMS_PS) |
+| t_pn_tx_rms_s | the clock's jitter from clkpi's own device noise at code 0 (transmit die) | bathtub | benches/clkpath_stage_noise.sp, design-time runs (gapcap.blocks.clock.STAGE_NOISE_RMS_PS) |
+| t_pn_rx_rms_s | the clock's jitter from the receive path's device noise beyond clkrx's first stage (receive die) | bathtub | benches/clkpath_stage_noise.sp, design-time runs (gapcap.blocks.clock.STAGE_NOISE_RMS_PS) |
 | source | field -> where the number came from | (printed by the benches) | every bench |
 
 The clock's fields at the four corners (the parameter files tests/cases/model_params_C.json, the
@@ -280,9 +282,14 @@ The supply-induced jitter t_sj_rms_s is the supply-noise bench's figure at the c
 (benches/clkpath_noise_tb.sp: each supply of the clock path, and the code lines' high levels,
 carrying an independent seeded stream of 10 mV rms from 10 MHz to 1 GHz; gapcap.blocks.clock
 SUPPLY_JITTER_RMS_PS, design-time runs named there), not re-run with the block benches (its two
-105-ns transients take 20 to 40 CPU-min a corner). The margin's jitter is sigma_t = sqrt(t_rj^2 +
-t_sj^2); the path's own noise beyond clkrx's first stage is not counted yet (the pending row
-clock_path_noise).
+105-ns transients take 20 to 40 CPU-min a corner). The path's own device noise beyond clkrx's first
+stage is t_pn_tx_rms_s (clkpi, on the transmit die: the data does not share it) and t_pn_rx_rms_s
+(clkrx's second stage, clkspine, clkbuf at fine code 10), the stage-noise bench's figures at the
+corner (benches/clkpath_stage_noise.sp: each switching stage held at its own switching point, .noise
+over 10 kHz to 10 GHz at its output with its real load, over the slope at its crossing, the stages in
+quadrature; gapcap.blocks.clock STAGE_NOISE_RMS_PS, design-time runs named there; about 7 to 22 CPU-min
+a corner, not re-run with the block benches). The margin's jitter is sigma_t = sqrt(t_rj^2 + t_sj^2 +
+t_pn_tx^2 + t_pn_rx^2): each term taken as Gaussian and independent.
 
 ### The idle common mode's trim table (benches/model_slicer_trim.sp, list mode)
 
