@@ -33,7 +33,7 @@
 *   its devices fight each edge until it has crossed.
 * Ports: in_p, in_n: low-swing line side, 150..350 mV peak-to-peak each, any common mode the
 *   line carries (0.95..1.25 V from rxterm), seen at high impedance through the coupling caps;
-*   out, out_b: CMOS 0..vdd to the clock lane's next block (clkdly); vdd, vss.
+*   out, out_b: CMOS 0..vdd to the clock lane's next block (clkspine); vdd, vss.
 * Sizing (typical unless stated):
 *   Coupling cap 6 x 6 um MIM = 75.6 fF (measured at 1 GHz). The stage-1 gate node gets 0.86 of
 *     the line swing at 1 GHz (benches/clkrx_tb.sp; 0.91 slow_cold, 0.90 slow, 0.82 fast), so
@@ -70,7 +70,8 @@
 *     0.3..0.6 % higher at 150 than at 250 mV at the hot points and 0.2 % lower at ss -40 C,
 *     which no single ratio removes.
 *   Stage 2 nfet_01v8_lvt 1.15 um / 0.15, pfet_01v8_lvt 2.76 um / 0.35 (Wp/Wn 2.40), 0.6 of
-*     stage 1: drives 10 fF of wire and clkdly's input (one inverter 1/2 um). 1.5/3.6 um was
+*     stage 1: sized for 10 fF of wire and one inverter 1/2 um (the spine driver's first stage, 2/4 um, is
+*     its load now: below). 1.5/3.6 um was
 *     3..8 ps slower with a worst skew of 11.5 ps, 0.9/2.16 um about as fast with 9.0 ps (the six
 *     points, l = 27 um). With no clock, stage 2's input sits at its own trip point, so stage 2
 *     draws idle current as stage 1 does.
@@ -93,6 +94,13 @@
 *   At 350 mV (a design-time copy of the bench, six points): d_rx 99.8 / 116.4 ps tt,
 *   137.7 / 147.6 ps ss, 77.8 / 93.3 ps ff at -40 / 105 C; duty 49.8..50.6 %; skew at most
 *   1.6 ps except at ss -40 C, 5.8 ps.
+* With the spine driver's first stage as its load (make clkrx-temp, clkrx_temp_tb.sp's load a
+*   2 / 4.8 um inverter, the three-stage spine driver's; design-time runs, schematic, the merge of
+*   3761429): d_rx -40 / 105 C 119.2 / 140.8 ps tt, 165.2 / 178.6 ps ss, 92.9 / 112.8 ps ff at
+*   250 mV (+21.6 / +13.4 / +19.9 ps), 139.9 / 163.2, 197.9 / 211.2, 106.0 / 127.9 ps at 150 mV;
+*   duty 48.86..50.09 %, out/out_b skew 0.95..11.38 ps, input 9.83..14.61 fF, idle 178..731 uA.
+*   The figures above, on one 1 / 2 um inverter, are this block's own; the spine's four-stage
+*   driver (spice/clkspine.spice) now starts with 2 / 4 um, a little lighter than the bench's load.
 * With the previous clkbuf (delay trim at code 0) and the drawn slicer's extraction on ck and
 *   ck_b (benches/clkpath_tb.sp, typical): D_rx to ck 459.0 / 482.4 / 445.7 ps at 250 / 150 /
 *   350 mV (the previous design: 473 / 511 / 454), ck duty 50.0..50.2 %, ck_skew 0.3..1.6 ps,

@@ -329,7 +329,7 @@ What still stands in signoff/pending are parts and aims of the project's own, wh
 judge: CI's cost, the logic's area, the clock-gated idle state, the 16-bit port, and the clock
 path's targets of the block list and the clock note (the interpolator's steps and its walk against
 the glitch rule, the receive path's delay, the supply sensitivity, the drift over temperature, the
-path's own noise beyond clkrx's first stage, the clock's energy and the ck/ck_b skew).
+clock's energy and the ck/ck_b skew).
 
 ## Where things live
 

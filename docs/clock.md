@@ -416,17 +416,15 @@ Each item is a row of signoff/pending, with its figures there:
 
 - clkpi's steps reach 20.7 / 20.6 ps at fast / slow_cold against 20, each code's step spreads
   -21 % / +28 % over the corners against +-20 %, and an edge in flight when a unit moves can move by
-  about 1.5 largest steps against one (clock_phase_steps); its walk leaves a phase of 461.6 ps at
-  slow_cold against the glitch rule's 469..471 ps (clock_glitch_rule).
+  about 1.5 largest steps against one (clock_phase_steps; three attempts recorded, the third not
+  adopted); its walk leaves a phase of 461.6 ps at slow_cold against the glitch rule's 469..471 ps
+  (clock_glitch_rule).
 - The receive path from the line to ck at fine code 0 takes 534.2 ps at typical against 400
   (clock_insertion_delay); 548.8 ps with the four-stage spine driver (benches/clkpath_tb.sp,
   design-time run).
 - The sampling instant moves by 0.93 / 1.39 / 0.66 / 2.04 ps/mV at typical / slow / fast / slow_cold with every supply of the path together, against 0.5
   (clock_supply_sensitivity): the interpolator's own CMOS delay is the larger part.
 - The trained instant's drift over temperature (clock_path_drift): the cold die's instant moves 57.2 ps earlier at the hot die's codes (make hot-cold, ss), against 30 ps, leaving the model's 1e-12 margin at 0.264 UI against 0.40.
-- The path's own noise beyond clkrx's first stage is not counted in the model's margin yet
-  (clock_path_noise; measured: 0.22..0.55 ps rms on the receive side and 0.24..0.68 ps in clkpi,
-  benches/clkpath_stage_noise.sp); the supply-induced jitter is.
 - The clock's energy per bit is 0.91 pJ/bit at typical in the lane against 0.30 pJ/bit (clock_energy).
 - The ck/ck_b crossing skew is 2.24 / 4.71 / 4.35 / 7.84 ps at typical / slow / fast / slow_cold
   (benches/clkpath_tb.sp at 250 mV, clkbuf at code 0; 9.49 ps at slow_cold, 150 mV) against 5
