@@ -281,9 +281,9 @@ def t_sj_s(corner: str, table: dict | None = None, run: str | None = None) -> tu
 # switching stage biased at its own switching point, .noise at its output with its real load over the
 # band, divided by the slope at its crossing; the stages in quadrature), the design-time runs named in
 # STAGE_NOISE_RUN. Not re-run with the block benches (the pending row ci_cost).
-STAGE_NOISE_RMS_PS = {"typical": (0.393, 0.333), "slow": (0.675, 0.552), "fast": (0.241, 0.218),
-                      "slow_cold": (0.477, 0.362)}
-STAGE_NOISE_RUN = ("design-time runs of 3f3454e (schematic, extracted slicer; 10 kHz to 10 GHz), clkpi's out "
+STAGE_NOISE_RMS_PS = {"typical": (0.393, 0.342), "slow": (0.675, 0.575), "fast": (0.241, 0.220),
+                      "slow_cold": (0.477, 0.373)}
+STAGE_NOISE_RUN = ("design-time runs of 25028f5 (schematic, extracted slicer; 10 kHz to 10 GHz), clkpi's out "
                    "rising (jit_pi_out_rise_ps) and ck rising (jit_rx_ck_rise_ps)")
 
 

@@ -350,8 +350,7 @@ What the figures leave out or may overstate:
 The link model takes them as stated constants per corner (gapcap.blocks.clock.STAGE_NOISE_RMS_PS:
 clkpi's out rising as t_pn_tx_rms_s, ck rising as t_pn_rx_rms_s, the 10 kHz..10 GHz band) beside
 SUPPLY_JITTER_RMS_PS, and its 1e-12 margin convolves sigma_t = sqrt(t_rj^2 + t_sj^2 + t_pn_tx^2 +
-t_pn_rx^2) (docs/model.md). They were measured on the spine driver of three stages (3f3454e's
-netlists).
+t_pn_rx^2) (docs/model.md), from the runs above (25028f5's netlists, the four-stage spine driver).
 
 ## Drift over temperature, and an ss die trained hot and run cold
 
