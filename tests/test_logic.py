@@ -991,22 +991,23 @@ def test_phase_expectation_known_answers():
     """phase_expectation from the model alone, on the typical parameter file with the made-up
     clock tables of tests/cases/clock_tables_standin.json (15.625 ps a code and a small
     nonlinearity; the file's other fields from the interpolator's blocks). At typical (the long
-    route's presets, dly 10) two zones, 23.58 and 55.58, 32 codes (one UI) apart, the centre 39.58
-    between them and the one-zone rule's 40, 8 and 40; at the centre case's parameters (12.5 ps a
-    code, the receive clock 150 ps earlier) two zones, 1.4 and 41.5, 40.1 codes apart, the centre
-    21.43 and the one-zone rule's 17, 57 and 25.
+    route's presets, dly 10) two zones, 22.78 and 54.78, 32 codes (one UI) apart, the centre 38.78
+    between them and the one-zone rule's 39, 7 and 39; at the centre case's parameters (12.5 ps a
+    code, the receive clock 150 ps earlier) two zones, 0.4 and 40.5, 40.1 codes apart, the centre
+    20.46 and the one-zone rule's 16, 57 and 25. (The figures follow the parameter file: its receive
+    path with the four-stage spine driver is about 9 ps slower than the one before, 23.58 / 55.58.)
     Cross-checked by trained_instants, which reads no zone: at the code nearest each zone the even
     instant lies within a code's step of the crossings' middle, (1 + W) / 2 after the eye's left
     edge, and at the code nearest the centre within one of W / 2."""
     typ = clock_tables.load(ROOT / "tests" / "cases" / "model_params_typical.json")
     codes_ = {"cs": 10, "gm": 4, "rl": 4, "dly": 10}
     pe = logic_bench.phase_expectation(typ, "long", codes_)
-    assert [round(x, 2) for x in pe["zones"]] == [23.58, 55.58], pe
-    assert pe["centre"] == pytest.approx(39.58, abs=0.01) and pe["one_zone"] == [40, 8, 40], pe
+    assert [round(x, 2) for x in pe["zones"]] == [22.78, 54.78], pe
+    assert pe["centre"] == pytest.approx(38.78, abs=0.01) and pe["one_zone"] == [39, 7, 39], pe
     p = logic_bench.centre_params(typ, **logic_bench.CASES["centre"]["centre"])
     pe2 = logic_bench.phase_expectation(p, "long", codes_)
-    assert [round(x, 1) for x in pe2["zones"]] == [1.4, 41.5], pe2
-    assert pe2["centre"] == pytest.approx(21.43, abs=0.05) and pe2["one_zone"] == [17, 57, 25], pe2
+    assert [round(x, 1) for x in pe2["zones"]] == [0.4, 40.5], pe2
+    assert pe2["centre"] == pytest.approx(20.46, abs=0.05) and pe2["one_zone"] == [16, 57, 25], pe2
     for prm, e, step in ((typ, pe, 15.625e-12 / 500e-12), (p, pe2, 12.5e-12 / 500e-12)):
         for x, at in [(x, None) for x in e["zones"]] + [(e["centre"], "centre")]:
             ins = logic_bench.trained_instants(prm, "long", dict(codes_, cdly=int(round(x))))

@@ -119,15 +119,16 @@ safe to step while data runs; div4 on the spine drives the port's word clock. Th
 the 64 codes at a stressed threshold and centres on the crossings it finds (docs/logic.md).
 Not met (signoff/pending): the interpolator's steps at fast and slow_cold (20.7 / 20.6 ps
 against 20), their spread and the one-period change of an edge in flight, and its walk against the
-glitch rule at slow_cold; the receive path's 534 ps against 400 at typical; the supply sensitivity
-(0.93 ps/mV at typical, 2.04 at slow_cold, all supplies together, against 0.5); the drift between
--40 and 105 C at ss (the cold die's instant 57 ps early at the hot die's codes, `make hot-cold`:
-the model's margin 0.390 UI hot, 0.264 UI cold, against 0.40); the path's own noise beyond clkrx's
-first stage, not counted; the clock's 0.91 pJ/bit against 0.30; the ck/ck_b skew at the spine
-(26.7 ps at slow). The margin estimate assumes Gaussian noise at the slicer
-(the line's `.noise` run and the slicer's own front-end estimate) and Gaussian clock jitter: the
-clock receiver's first-stage noise over its slew and the path's jitter under 10 mV rms of supply
-noise on each supply (benches/clkpath_noise_tb.sp, design-time runs); the deterministic jitter is
+glitch rule at slow_cold (three attempts recorded); the receive path's 549 ps against 400 at
+typical; the supply sensitivity (0.93 ps/mV at typical, 2.04 at slow_cold, all supplies together,
+against 0.5); the drift between -40 and 105 C at ss (the cold die's instant 55 ps early at the hot
+die's codes, `make hot-cold`: the model's margin 0.386 UI hot, 0.268 UI cold, against 0.40); the
+clock's 0.91 pJ/bit against 0.30; the ck/ck_b skew at clkbuf's pins (7.8 ps at slow_cold; the
+spine's far end now under 5 ps at every corner). The margin estimate assumes Gaussian noise at the
+slicer (the line's `.noise` run and the slicer's own front-end estimate) and Gaussian clock jitter:
+the clock receiver's first-stage noise over its slew, the path's jitter under 10 mV rms of supply
+noise on each supply (benches/clkpath_noise_tb.sp) and the device noise of clkpi and of the receive
+path's later stages (benches/clkpath_stage_noise.sp), design-time runs; the deterministic jitter is
 the pattern's own ISI and crosstalk and the clock's duty error (docs/model.md). A rate from the
 model is an estimate; the lane's 264 bits prove no low error rate.
 

@@ -356,24 +356,27 @@ t_pn_rx^2) (docs/model.md), from the runs above (25028f5's netlists, the four-st
 
 `make hot-cold` (gapcap.hot_cold: the block benches at slow and slow_cold, the logic trains the long
 route on the slow parameters, then the model's figures at those codes with each parameter set;
-design-time run on 62b137c's netlists, extracted slicer):
+here run on the parameter files tests/cases/model_params_slow.json and model_params_slow_cold.json,
+the block benches' design-time runs on the netlists with the four-stage spine driver, extracted
+slicer):
 
 | | trained at 105 C, run at 105 C | the same codes at -40 C |
 |---|---|---|
-| trained codes | cs 9, gm 4, rl 4, trims 33 / 33, dly 10, cdly 20 | (the same) |
-| the model's 1e-12 margin | 0.390 UI | 0.264 UI |
-| even / odd instant after each corner's own pulse centre | +0.009 / +0.004 UI | -0.105 / -0.104 UI |
-| vertical opening at the instants, even / odd | 226.6 / 227.6 mV | 223.2 / 223.2 mV |
+| trained codes | cs 9, gm 4, rl 4, trims 33 / 33, dly 10, cdly 19 | (the same) |
+| the model's 1e-12 margin | 0.386 UI | 0.268 UI |
+| even / odd instant after each corner's own pulse centre | +0.008 / +0.012 UI | -0.101 / -0.089 UI |
+| vertical opening at the instants, even / odd | 226.7 / 225.8 mV | 223.2 / 223.1 mV |
 
-The cold die's even instant moves 57.2 ps (0.11 UI) earlier at the same codes (93.4 ps on the path
-with the receive-side delay line). Its parts (even slicer, cold less hot): the line's crossing
--5.5 ps, the receive path at codes 0 (clkrx, the spine, clkbuf) -30.0 ps, clkpi's table at code 20
--9.2 ps, clkbuf's table at code 10 -14.6 ps (its units' steps shrink in the cold), the slicer's
-sampling offset -9.8 ps, and the pulse centre's own move +11.9 ps. The drift is asked to be at most
-30 ps at each process, and the margin cold at least 0.40 UI: both are missed (the pending row
-clock_path_drift). The margin hot, 0.390 UI, is itself below 0.40 now that the model counts the
-clock's supply-induced jitter, 6.50 ps rms at slow and 9.08 ps at slow_cold, beside its random
-jitter (0.35 / 0.25 ps): at 1e-12 the bathtub's edges move in by about 7 sigma each. Nothing
+The cold die's even instant moves 54.6 ps (0.11 UI) earlier at the same codes (57.2 ps with the
+three-stage spine driver, 93.4 ps on the path with the receive-side delay line). Its parts (even
+slicer, cold less hot): the line's crossing -5.4 ps, the receive path at codes 0 (clkrx, the spine,
+clkbuf) -28.5 ps, clkpi's table at code 19 -8.0 ps, clkbuf's table at code 10 -15.0 ps (its units'
+steps shrink in the cold), the slicer's sampling offset -9.5 ps, and the pulse centre's own move
++11.9 ps. The drift is asked to be at most 30 ps at each process, and the margin cold at least 0.40
+UI: both are missed (the pending row clock_path_drift). The margin hot, 0.386 UI, is itself below
+0.40 now that the model counts the clock's supply-induced jitter, 6.50 ps rms at slow and 9.08 ps at
+slow_cold, beside its random jitter (0.35 / 0.25 ps) and the stage noise (clkpi 0.68 / 0.48, the
+receive path 0.58 / 0.37 ps): at 1e-12 the bathtub's edges move in by about 7 sigma each. Nothing
 follows the drift after training (no background tracking is built).
 
 ## Phase training on the interpolator's code
@@ -430,7 +433,7 @@ Each item is a row of signoff/pending, with its figures there:
   design-time run).
 - The sampling instant moves by 0.93 / 1.39 / 0.66 / 2.04 ps/mV at typical / slow / fast / slow_cold with every supply of the path together, against 0.5
   (clock_supply_sensitivity): the interpolator's own CMOS delay is the larger part.
-- The trained instant's drift over temperature (clock_path_drift): the cold die's instant moves 57.2 ps earlier at the hot die's codes (make hot-cold, ss), against 30 ps, leaving the model's 1e-12 margin at 0.264 UI against 0.40.
+- The trained instant's drift over temperature (clock_path_drift): the cold die's instant moves 54.6 ps earlier at the hot die's codes (make hot-cold, ss), against 30 ps, leaving the model's 1e-12 margin at 0.268 UI against 0.40.
 - The clock's energy per bit is 0.91 pJ/bit at typical in the lane against 0.30 pJ/bit (clock_energy).
 - The ck/ck_b crossing skew is 2.24 / 4.71 / 4.35 / 7.84 ps at typical / slow / fast / slow_cold
   (benches/clkpath_tb.sp at 250 mV, clkbuf at code 0; 9.49 ps at slow_cold, 150 mV) against 5
