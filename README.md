@@ -45,29 +45,29 @@ the link model on the block benches of the same run and corner; "-": the row doe
 | figure | specification's limit | typical | slow | fast | slow_cold | run |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, 2 Gb/s, long route, trained codes | 0 | 0 of 264 bits | 0 of 264 | 0 of 264 | 0 of 264 | lane bench, extracted slicer |
-| slicer-input eye height, differential | >= 80 mV | 244.0 mV | 246.2 mV | 236.6 mV | 226.6 mV | lane bench, extracted slicer |
-| slicer-input eye width | >= 0.55 UI | 0.982 UI | 0.983 UI | 0.987 UI | 0.967 UI | lane bench, extracted slicer |
-| sampling margin: effective sampling instant to the nearer edge of the open eye, both slicers | >= 0.25 UI | 0.478 UI | 0.469 UI | 0.480 UI | 0.471 UI | lane bench, extracted slicer (clock crossings of that run plus the slicer bench's sampling offset) |
-| sampling instant after the data crossing, even / odd slicer (mean) | - | 0.501 / 0.497 UI | 0.511 / 0.506 UI | 0.487 / 0.484 UI | 0.477 / 0.473 UI | lane bench, extracted slicer |
-| receiver-pad eye height, short route, trained codes | >= 80 mV | 467.4 mV | 450.4 mV | 423.7 mV | - | pad bench, extracted slicer (the slicers are the pad's load; the line starts at rest) |
-| model eye height against the pad bench's, short route | <= 20 % | 0.9 % | 3.5 % | 1.4 % | - | pad bench, model against extracted slicer |
+| slicer-input eye height, differential | >= 80 mV | 250.4 mV | 245.3 mV | 236.4 mV | 225.6 mV | lane bench, extracted slicer |
+| slicer-input eye width | >= 0.55 UI | 0.986 UI | 0.982 UI | 0.987 UI | 0.966 UI | lane bench, extracted slicer |
+| sampling margin: effective sampling instant to the nearer edge of the open eye, both slicers | >= 0.25 UI | 0.489 UI | 0.468 UI | 0.481 UI | 0.477 UI | lane bench, extracted slicer (clock crossings of that run plus the slicer bench's sampling offset) |
+| sampling instant after the data crossing, even / odd slicer (mean) | - | 0.490 / 0.493 UI | 0.510 / 0.513 UI | 0.500 / 0.501 UI | 0.479 / 0.481 UI | lane bench, extracted slicer |
+| receiver-pad eye height, short route, trained codes | >= 80 mV | 466.9 mV | 451.7 mV | 426.4 mV | - | pad bench, extracted slicer (the slicers are the pad's load; the line starts at rest) |
+| model eye height against the pad bench's, short route | <= 20 % | 0.9 % | 3.2 % | 0.8 % | - | pad bench, model against extracted slicer |
 | slicer-input level after 32 equal bits, long route, -40 / 105 C | >= 50 mV | 125.3 / 148.7 mV | 94.8 / 161.3 mV | 130.5 / 120.1 mV | - | cid deck, the driver's design codes, extracted slicer |
 | the same, short route, -40 / 105 C | >= 50 mV | 134.8 / 163.6 mV | 97.2 / 175.9 mV | 145.8 / 137.0 mV | - | cid deck, the driver's design codes, extracted slicer |
-| slicer offset after the logic's trim search, worst of 30 mismatch samples (the worse of the thresholds after a 1 and after a 0) | <= 10 mV | 2.78 mV | 2.39 mV | 4.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch (the same in signoff/slicer.toml, SIGNOFF PASS); figures of the CI run of b8e4c52 (the slicer, its trim and this deck are unchanged since; this run's were not read) |
-| raw slicer offset before trim, sigma of 30 samples (stretch) | - | 9.16 mV | 9.03 mV | 9.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch; figures of the CI run of b8e4c52 (the slicer, its trim and this deck are unchanged since; this run's were not read) |
-| energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 2.28 pJ/bit | (2.07) | (2.50) | (1.96) | lane bench, extracted slicer |
-| the slicers' clock buffers with the fine deskew (vdd_cb), energy per bit | - (the whole clock 0.30 aimed at, pending) | 0.587 pJ/bit | (0.530) | (0.647) | (0.483) | lane bench, extracted slicer |
-| training, reset to error-free, long route, from the route's preset | <= 250 us | 168.6 us | 176.1 us | 168.9 us | 176.0 us | model bench, model (logic on Verilator) |
-| training, reset to error-free, short route, from the route's preset | <= 250 us | 177.8 us | 174.1 us | 175.9 us | 174.0 us | model bench, model (logic on Verilator) |
-| model eye height against the lane's, long route | <= 20 % | 1.5 % | 0.8 % | 2.9 % | 1.3 % | lane bench, model against extracted slicer |
-| model eye width against the lane's (model less lane), long route | - | +0.005 UI | -0.006 UI | +0.006 UI | -0.003 UI | lane bench, model against extracted slicer |
-| timing margin at 1e-12, sampling instant to the nearer edge (stretch); its assumed jitter: random, and under 10 mV rms of supply noise, rms | - | 0.419 UI; 0.16 ps, 4.98 ps | 0.389 UI; 0.35, 6.50 ps | 0.439 UI; 0.09, 3.37 ps | 0.358 UI; 0.25, 9.08 ps | model bench, model estimate (the supply-noise jitter from benches/clkpath_noise_tb.sp, design-time runs) |
+| slicer offset after the logic's trim search, worst of 30 mismatch samples (the worse of the thresholds after a 1 and after a 0) | <= 10 mV | 2.78 mV | 2.39 mV | 4.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch (the same in signoff/slicer.toml) |
+| raw slicer offset before trim, sigma of 30 samples (stretch) | - | 9.16 mV | 9.03 mV | 9.54 mV | - | slicer_mm deck, extracted slicer with the kit's mismatch |
+| energy per bit, random data (the specification's blocks, 1/16 of the clock lane) | <= 5 pJ/bit at typical (stretch 3) | 2.29 pJ/bit | (2.08) | (2.51) | (1.96) | lane bench, extracted slicer |
+| the slicers' clock buffers with the fine deskew (vdd_cb), energy per bit | - (the whole clock 0.30 aimed at, pending) | 0.591 pJ/bit | (0.530) | (0.654) | (0.482) | lane bench, extracted slicer |
+| training, reset to error-free, long route, from the route's preset | <= 250 us | 170.8 us | 176.1 us | 168.9 us | 176.0 us | model bench, model (logic on Verilator) |
+| training, reset to error-free, short route, from the route's preset | <= 250 us | 177.8 us | 174.2 us | 175.9 us | 174.1 us | model bench, model (logic on Verilator) |
+| model eye height against the lane's, long route | <= 20 % | 1.1 % | 1.2 % | 2.9 % | 0.8 % | lane bench, model against extracted slicer |
+| model eye width against the lane's (model less lane), long route | - | +0.002 UI | -0.005 UI | +0.006 UI | -0.002 UI | lane bench, model against extracted slicer |
+| timing margin at 1e-12, sampling instant to the nearer edge (stretch); its assumed clock jitter, rms: all terms together (random at clkrx's first stage; under 10 mV rms of supply noise; clkpi's and the receive path's stage noise) | - | 0.425 UI; 5.00 ps (0.16, 4.97, 0.39, 0.34) | 0.385 UI; 6.57 ps (0.35, 6.50, 0.68, 0.57) | 0.444 UI; 3.39 ps (0.10, 3.37, 0.24, 0.22) | 0.358 UI; 9.11 ps (0.25, 9.08, 0.48, 0.37) | model bench, model estimate (the supply-noise and stage-noise jitter from benches/clkpath_noise_tb.sp and benches/clkpath_stage_noise.sp, design-time runs) |
 | logic bench: cases that missed their expectation (15 cases) | 0 | 0 | | | | logic bench (Verilator, typical parameters; the mixed-corner cases on the slow and fast parameter files) |
 | logic reset test: outputs unknown after reset, and ports and registers off their reset values (both strap values) | 0 | 0 | | | | logic bench (Icarus 13) |
-| the logic's flow: route violations; worst setup / hold slack over slow and fast, 5 % derate | 0; >= 0 / >= 0 ns | 0; +0.261 / +0.151 ns | | | | flow bench (stock OpenROAD flow, sky130hd, ss 1.60 V 100 C and ff 1.95 V -40 C) in that CI run (the same as its design-time run on the RTL of f667ab3) |
+| the logic's flow: route violations; worst setup / hold slack over slow and fast, 5 % derate | 0; >= 0 / >= 0 ns | 0; +0.261 / +0.151 ns | | | | flow bench (stock OpenROAD flow, sky130hd, ss 1.60 V 100 C and ff 1.95 V -40 C) in that CI run |
 | the logic: cells, area, utilisation, power at typical | - | 7,530 cells, 91,690 um^2, 36.1 %, 28.35 mW (activity 0.5 on the rx words, 0.1 elsewhere) | | | | flow bench in that CI run |
-| trained codes, long route: cs, gm, rl, trim even, trim odd, fine deskew (held), phase | - | 10, 4, 4, 33, 33, 10, 41 | 9, 4, 4, 33, 33, 10, 20 | 11, 4, 4, 33, 33, 10, 25 | 9, 4, 4, 33, 33, 10, 23 | lane bench, logic on the model |
-| lane transient's CPU time per simulated bit | - | 2.78 s | 2.45 s | 3.21 s | 2.62 s | lane bench under signoff, in that CI run |
+| trained codes, long route: cs, gm, rl, trim even, trim odd, fine deskew (held), phase | - | 10, 4, 4, 33, 33, 10, 40 | 9, 4, 4, 33, 33, 10, 19 | 11, 4, 4, 33, 33, 10, 25 | 9, 4, 4, 33, 33, 10, 22 | lane bench, logic on the model |
+| lane transient's CPU time per simulated bit | - | 2.70 s | 2.58 s | 3.29 s | 2.83 s | lane bench under signoff, in that CI run |
 
 Every figure names its run. "extracted slicer" means the transistor netlists with the slicer (and
 its trim DAC) replaced by its C-only extraction from the drawn layout (layout/slicer.py, signoff's
@@ -76,31 +76,27 @@ signoff labels these rows "met on the schematic". "model" means the link model w
 parameters from the block benches of the same run at the same corner (themselves transistor runs
 with the extracted slicer). The whole table, every row at every corner with its source, the
 trained codes, the energy split, the register map and the pins, is the datasheet,
-[docs/datasheet.md](docs/datasheet.md), built by `make datasheet` from a whole run: the one there is
-the CI run of b8e4c52's, on the clock path before the interpolator (its clock blocks, ports and
-register map are stale), since the run above had not finished.
+[docs/datasheet.md](docs/datasheet.md), built by `make datasheet` from the whole run below.
 
 Figures of `signoff run` (its spec/values.csv and the benches' logs) in `.ci/run` on a clean clone
-of commit 64350f3 on this machine, with an empty HOME and the machine to itself, started at 01:08 UTC: its 615 unit tests passed, and
-its spec phase passed 22 of 22 rows in 2806 s (the lane at four corners, the model, pad, cid, logic
-and flow benches, with the figures of this table); when this commit was made the run was still in
-its faults phase, with signoff/slicer.toml after it, so its verdict and its time are not known here
-(the last whole run, of b8e4c52: 42.8 minutes, 255.0 CPU-minutes,
-SIGNOFF PASS on both configurations). The lane
-figures equal the design-time lane runs of 4eb0f1b at every corner (the same netlists). The lane ran the codes that the logic trained on
+of commit 1482bc4 on this machine, with an empty HOME and the machine to itself: rc 0 in 52.3
+minutes of wall time and 305.6 CPU-minutes (user 300.5 + sys 5.1 of `/usr/bin/time -v bash
+.ci/run`), 625 unit tests passed, signoff/gapcap.toml SIGNOFF PASS (22 of 22 rows in a spec phase
+of 2234 s, 4 of 4 faults caught in 743 s) and signoff/slicer.toml SIGNOFF PASS. That is over CI's
+budget of 30 minutes and 150 CPU-minutes (the pending row ci_cost; docs/ci_cost.md). The lane ran the codes that the logic trained on
 the model at each corner (long route, 8 mm, PRBS7, the neighbouring pair with PRBS9 from its bench
 source); the pad bench ran the short route's trained codes; cid runs the driver's design codes (a
 plain deck cannot train). slow_cold is ss, 1.71 V, -40 C with the resistors and capacitors high;
 it holds the lane's and the model's rows ("-": the row does not run there).
 
 
-The sampling margin at slow (0.469 UI) is the tightest lane row; every trained instant lies within
+The sampling margin at slow (0.468 UI) is the tightest lane row; every trained instant lies within
 0.03 UI of the eye's centre. The model starts its line in the pattern's periodic steady state, the
 state the lane's compared bits are in: it agrees with the lane's eye within 2.9 % in height and
-0.006 UI in width at the four corners, and with the pad bench's within 3.5 % (docs/model.md,
+0.006 UI in width at the four corners, and with the pad bench's within 3.3 % (docs/model.md,
 section Agreement with the transistor benches). CI's cost per bench is in [docs/ci_cost.md](docs/ci_cost.md). The logic's flow: 7,530 cells, 91,690 um^2, 36.1 %, 28.35 mW at
-typical, routed with +0.261 ns of setup slack at slow and +0.151 ns of hold at fast, a design-time
-run of the flow bench on the RTL of f667ab3 (docs/flow.md); its sequencer is one module a step under a small top, with a registered read port of two cycles'
+typical, routed with +0.261 ns of setup slack at slow and +0.151 ns of hold at fast, the flow bench
+in the CI run above (the same as its design-time run on the RTL of f667ab3; docs/flow.md); its sequencer is one module a step under a small top, with a registered read port of two cycles'
 latency (docs/logic.md).
 
 Trim codes are the 6-bit register values (bit 5 the sign: 33 is one step down, 0 and 32 are the
@@ -135,11 +131,10 @@ model is an estimate; the lane's 264 bits prove no low error rate.
 ![slicer-input eye](docs/eye_long_typical.png)
 
 The eye above is the slicer-input differential waveform of the lane bench's typical run in the
-clean-clone CI run of b8e4c52, on the clock path before the transmit-side interpolator (trained
-codes cs 10, gm 4, rl 4, the shared delay code 11 of that path's receive-side delay line, the fine
-code held at 8; the extracted slicer; not redrawn from the run above), folded on two UIs
-(`python -m gapcap.plots eye DIR docs/eye_long_typical.png --corner typical --run RUN` on the
-run's lane_rx.txt and lane_figures.txt). The short route's receiver-pad eye, from the pad bench's typical run in the same
+clean-clone CI run of 1482bc4 (trained codes cs 10, gm 4, rl 4, the interpolator's phase code 40,
+the fine code held at 10; the extracted slicer), folded on two UIs (`python -m gapcap.plots eye DIR
+docs/eye_long_typical.png --corner typical --run RUN` on the run's lane_rx.txt and
+lane_figures.txt). The short route's receiver-pad eye, from the pad bench's typical run in the same
 CI run (`python -m gapcap.plots pad-eye ... --corner typical --run RUN`; `make plots-pad` makes it
 from a design-time run):
 
@@ -148,7 +143,7 @@ from a design-time run):
 The channel's loss and crosstalk are in [docs/channel_loss.png](docs/channel_loss.png) and
 [docs/channel.md](docs/channel.md). Training of the long route by the logic on the model at
 typical, step by step, with the phase code cdly and the fine code dly traced (the model
-bench's typical run in the clean-clone CI run of b8e4c52, on the clock path before the interpolator, `python -m gapcap.plots training ... --corner typical
+bench's typical run in the clean-clone CI run of 1482bc4, `python -m gapcap.plots training ... --corner typical
 --run RUN`), and the model's bathtub at every trained code of that run, both trims, cdly and dly
 among them (`python -m gapcap.plots bathtub` on the run's parameter file and training result;
 `make plots-model` makes both from a design-time run):

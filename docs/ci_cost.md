@@ -4,23 +4,40 @@ The specification aims CI at 30 minutes; the project holds it to CI's budget, 30
 time on 8 cores and 150 CPU-minutes (user + sys of `time bash .ci/run`), so that a 2-core machine
 lands inside CI's 120 minutes. Neither is met yet: the row `ci_cost` in signoff/pending.
 
-## The run of 64350f3 (not finished here)
+## The last whole run, of 1482bc4
 
-`.ci/run` on a clean clone of 64350f3 (the transmit-side interpolator clkpi, the thermometer fine
-deskew, the spine with div4 on it, the deserialisers' r0, the supply-noise generator's tests),
-HOME an empty folder, CI=true, on this 8-core machine with nothing else running, started at 01:08
-UTC: its 615 unit tests passed (729.6 s beside signoff), and its lane, model, pad, cid and logic
-benches finished with every figure within its row's limit; signoff/gapcap.toml's spec phase passed
-22 of 22 rows in 2806 s (1638 s in the run of b8e4c52); when this was written, 50 minutes in, it
-was in its faults phase, with signoff/slicer.toml to come, so its verdict and its wall and CPU
-time are not known here. What grew, from design-time
-runs: the lane transient took 841..1020 CPU-s a corner beside other runs (453..493 for 1ac282c's
-netlists): clkpi's 424 transistors and 64 code lines on the transmit side, the deserialisers' r0
-on a 1 GHz clock, the spine's ladder and the 15 other bits' inputs; model_clkpi runs 65 windows
-where model_clkdly ran 33; the slicer's timing deck runs at a 5 ps step (16..26 s a corner against
-about 6).
+`.ci/run` on a clean clone of 1482bc4 (the transmit-side interpolator, the four-stage spine driver,
+the stage noise in the model, the two clock decks made cheaper), HOME an empty folder, CI=true, on
+this 8-core machine with nothing else running: rc 0, **52.3 min of wall time, 305.6 CPU-min** (user
+300.5 + sys 5.1 of `/usr/bin/time -v bash .ci/run`), 625 unit tests passed (677 s of wall beside
+signoff), signoff/gapcap.toml SIGNOFF PASS (22 of 22 rows; 4 of 4 faults caught; the spec phase
+2234 s, the faults phase 743 s), signoff/slicer.toml SIGNOFF PASS (its spec phase 111 s). The run
+of 64350f3 before it (the same clock path with the three-stage spine driver and the clock decks as
+they were) passed in 3956 s of wall, its CPU not taken; its spec phase took 2806 s.
 
-## The last whole run
+Where the ngspice analysis time went (the `Total analysis time` of every log under the run's
+build/signoff/gapcap, summed; the flow's own figure beside it):
+
+| piece | runs | CPU-min, 1482bc4 | CPU-min, 64350f3 |
+|---|---|---|---|
+| lane transients | 4 | 56.6 | 53.2 |
+| model_clk (the block-bench set's clock path: the lane, model and pad benches and the model-row fault) | 15 | 32.9 | 65.4 |
+| model_clkpi | 15 | 19.3 | 62.3 |
+| slicer_mm (spec row and the trim fault; slicer.toml not in this folder) | 180 | 32.9 | 38.0 |
+| cid (row and the rxterm fault) | 12 | 18.8 | 19.3 |
+| pad transients | 3 | 8.4 | 6.7 |
+| model_tx, model_txmux | 30 | 5.6 | 6.4 |
+| the flow (its own flow_cpu_s) | 1 | 44.3 | 28.5 (b8e4c52's) |
+
+The two clock decks took 52.2 CPU-min against 127.7 (docs/model.md, "The clock decks cheaper"): a
+quadrant of clkpi's codes with the rotation, and model_clk's launch repeated from model_clkpi's
+run in place of clkpi. The flow took 2,655 CPU-s against 1,710 in b8e4c52's run on the same RTL
+and settings (its OpenMP threads beside the other benches; it ran the same 963.9 s of wall as
+before). The lane's transients are the clkpi and spine netlists' own cost (about 780 to 950 CPU-s
+a corner). On a 2-core machine the run would take about 153 min of CPU-bound wall, over CI's 120:
+the pending row ci_cost.
+
+## The run of b8e4c52
 
 `.ci/run` on a clean clone of b8e4c52 (the split sequencer, the model's periodic start, the logic
 bench's fifteen cases), HOME an empty folder, CI=true, on this 8-core machine with nothing else
@@ -118,9 +135,19 @@ and bits.
 | flow | the global router kept off 60 % of met1 and 40 % of met2, the first detailed-route pass without pin access, the antenna repair in its own step, OpenMP threads that sleep | the router's first iteration 3,115 -> 2,088 violations; 32.6 -> 22.7 CPU-min, 12 -> 9 min of wall (CI runs) | 0 violations; setup at slow -0.587 -> -0.498 ns with the RTL of the third setup attempt (docs/flow.md) |
 | model-row fault | caught at every corner (the idle trim deck measures a flat table whole) instead of stopping in the block benches | 22.4 -> 17.6 CPU-min (with the cheaper set) | training_long 800 us at the four corners |
 | make signoff | the configurations one after the other (side by side tried: more CPU, about the same wall) | the slicer run's mismatch samples 13.7 -> 10.5 CPU-s (about -5 CPU-min; the two CI runs' totals differ by the flow's changes too) | none |
+| model_clkpi, model_clk | model_clkpi reads codes 0..16 and the 64-code table takes the quarter-period rotation; model_clk repeats clkpi's output at code 0 from model_clkpi's run (two behavioural pwl sources) in place of clkpi's 424 transistors | 565 -> 154 CPU-s a set at typical (design-time runs, each alone); 127.7 -> 52.2 CPU-min over CI's fifteen sets (CI runs of 64350f3 and 1482bc4) | codes 0..16 identical; the path's fields within 2.5 ps, the fine tables within 2.6 ps, the first stage's slew within 5.3 % (docs/model.md, "The clock decks cheaper") |
 | block benches (the record "ci_cost, attempt 3") | model_clk's transient on KLU (its noise analysis stays on Sparse), taken back: its operating point failed at fast in the clean-clone CI run of e5297b0 (the failure note "model_clk: KLU's operating point failed at fast"); every other block deck as it was (KLU there gave no shorter factor and solve; bypass, model_clkdly's shorter windows and lead-in moved its tables) | model_clk's factor and solve 22.2 -> 15.3 s at typical and 39.0 -> 22.7 s at slow_cold, 138.9 -> 132.2 and 195.8 -> 166.0 CPU-s (means of two back-to-back pairs): about 2 % of the set at typical (328.5 CPU-s) and 3-6 % at slow_cold (520.4; design-time runs) | every model parameter within 0.28 ps, 0.0015 mV and 0.01 % at typical and the same to its last digit at slow_cold (one entry 0.01 ps), but the fine-code tables at typical within 1.4 ps: each code is read on one cycle, and the deck on Sparse with trtol 7.0001 moved them by 2.7 ps (the record "ci_cost, attempt 3") |
 
 ## What is left, and what would reach the limits
+
+In the run of 1482bc4 (305.6 CPU-min, 52.3 min): the lane transients (57 CPU-min), the flow (44),
+slicer_mm over its three uses (about 47 with slicer.toml's), the fifteen block-bench sets (their
+clock decks 52, the slicer's decks and the driver's the rest), cid with its fault (19), the pad
+transients (8), the Verilator builds and trainings, and the unit tests beside them. Reaching 150
+CPU-min would take about half of all of it: the lane's netlist grew with clkpi and the
+deserialisers' word-clock flops, the flow's CPU moves with the load beside it, and the block-bench
+set runs once a bench and corner because the benches share no results. The list below is the
+analysis of the run of deef2ef, kept for its per-bench floors.
 
 - Wall time (36.2 min): the spec phase (23 min) ends with the flow, which signoff starts after
   every lane, pad, cid, slicer_mm and model run has started (the rows' order in the locked
