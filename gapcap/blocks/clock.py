@@ -261,16 +261,23 @@ SUPPLY_JITTER_RMS_PS = {"typical": 4.975, "slow": 6.503, "fast": 3.371, "slow_co
 SUPPLY_JITTER_RUN = "design-time runs of a6fd0fe (schematic, extracted slicer), ck rising (jit_rms_ps)"
 
 
+def corner_entry(table: dict, corner: str, what: str, bench: str) -> tuple[str, object]:
+    """(the locked corner, its entry) for a corner of a design-time table: the corner itself, or the
+    locked corner a design-time temperature's name starts with ('typical_t105' -> 'typical'); a corner
+    the table does not hold is a BenchError naming what was looked up and where it was run."""
+    base = corner.split("_t")[0] if corner not in table else corner
+    if base not in table:
+        raise BenchError(f"no {what} figure for corner {corner!r}: {bench} was run at {sorted(table)}")
+    return base, table[base]
+
+
 def t_sj_s(corner: str, table: dict | None = None, run: str | None = None) -> tuple[float, str]:
     """(t_sj_rms_s, its source) at a locked corner, from SUPPLY_JITTER_RMS_PS (or table); a corner
     the table does not hold is a BenchError (no supply-noise run at that corner)."""
     table = SUPPLY_JITTER_RMS_PS if table is None else table
     run = SUPPLY_JITTER_RUN if run is None else run
-    base = corner.split("_t")[0] if corner not in table else corner
-    if base not in table:
-        raise BenchError(f"no supply-noise figure for corner {corner!r}: benches/clkpath_noise_tb.sp was run at "
-                         f"{sorted(table)}")
-    v = float(table[base])
+    base, entry = corner_entry(table, corner, "supply-noise", "benches/clkpath_noise_tb.sp")
+    v = float(entry)
     if not (math.isfinite(v) and v >= 0):
         raise BenchError(f"supply-noise figure for {base}: {v!r} ps is not a jitter")
     return v * 1e-12, f"benches/clkpath_noise_tb.sp, {base}, {run}"
@@ -283,7 +290,7 @@ def t_sj_s(corner: str, table: dict | None = None, run: str | None = None) -> tu
 # STAGE_NOISE_RUN. Not re-run with the block benches (the pending row ci_cost).
 STAGE_NOISE_RMS_PS = {"typical": (0.393, 0.342), "slow": (0.675, 0.575), "fast": (0.241, 0.220),
                       "slow_cold": (0.477, 0.373)}
-STAGE_NOISE_RUN = ("design-time runs of 25028f5 (schematic, extracted slicer; 10 kHz to 10 GHz), clkpi's out "
+STAGE_NOISE_RUN = ("design-time runs of 25028f5 (schematic, the slicer's too; 10 kHz to 10 GHz), clkpi's out "
                    "rising (jit_pi_out_rise_ps) and ck rising (jit_rx_ck_rise_ps)")
 
 
@@ -293,12 +300,9 @@ def t_pn_s(corner: str, table: dict | None = None, run: str | None = None) -> tu
     that is not a jitter, is a BenchError."""
     table = STAGE_NOISE_RMS_PS if table is None else table
     run = STAGE_NOISE_RUN if run is None else run
-    base = corner.split("_t")[0] if corner not in table else corner
-    if base not in table:
-        raise BenchError(f"no stage-noise figure for corner {corner!r}: benches/clkpath_stage_noise.sp was run at "
-                         f"{sorted(table)}")
+    base, entry = corner_entry(table, corner, "stage-noise", "benches/clkpath_stage_noise.sp")
     try:
-        tx, rx = (float(x) for x in table[base])
+        tx, rx = (float(x) for x in entry)
     except (TypeError, ValueError):
         raise BenchError(f"stage-noise figures for {base}: {table[base]!r} is not a pair of jitters") from None
     for name, v in (("clkpi", tx), ("the receive path", rx)):

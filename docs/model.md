@@ -513,7 +513,7 @@ four): about 141 CPU-min. Two changes, each checked against that run:
 - model_clkpi reads codes 0..16 and takes the rest by the quarter-period rotation (above). That CI run
   read all 64 codes at the four corners: every code c + 16 read within 0.6..1.8 ps of code c plus 250
   ps, the deck's own repeatability. Codes 0..16 read the same figures to the 0.01 ps printed, at
-  typical and slow_cold.
+  typical (the corner compared).
 - model_clk no longer holds clkpi (424 transistors, about a third of its device evaluations): its
   predriver takes one period of clkpi's output at code 0 from model_clkpi's run, repeated by two
   behavioural sources (gapcap.blocks.clock.launch_replay: the period cut in out's low phase, the
